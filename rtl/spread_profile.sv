@@ -1,0 +1,123 @@
+// Triangular down-spread of the fraction, 0.5 % of the ratio over 8,000 fb cycles.
+module spread_profile (
+    input  logic        clk_fb,
+    input  logic        reset,
+    input  logic [4:0]  n,          // integer part of the ratio
+    input  logic [19:0] k0,         // nominal fraction
+    input  logic        spread,
+    output logic [19:0] k,
+    output logic        sweeping
+);
+
+  // ARITHMETIC
+  // Each of the 4,000 steps of a slope adds ratio / 800,000 to the offset, so a
+  // slope spans ratio / 200. The quotient and remainder of that division are
+  // found once, bit by bit, and a remainder accumulator that starts at half the
+  // modulus lands the offset on round(ratio / 200) and back on zero exactly.
+  localparam int HALF_PERIOD = 4000;
+  localparam int PERIOD = 2 * HALF_PERIOD;
+  localparam logic [25:0] MODULUS = 800_000;
+  localparam logic [1:0] PARK = 2'd0, DIVIDE = 2'd1, SWEEP = 2'd2;
+
+  logic [1:0]  state;
+  logic [24:0] ratio;        // n and k0 held for the sweep
+  logic [24:0] dividend;     // ends as the remainder
+  logic [5:0]  quotient;
+  logic [2:0]  bit_index;
+  logic [12:0] count;
+  logic [17:0] offset;
+  logic [19:0] residue;
+
+  logic [25:0] trial;
+  logic        falling;
+  logic [20:0] residue_up;
+  logic [20:0] residue_down;
+  logic        carry, borrow;
+  logic [19:0] residue_next;
+  logic [17:0] offset_next;
+  logic [20:0] difference;
+  logic        top;
+
+  // DIVISION STEP
+  assign trial = {1'b0, dividend} - (MODULUS << bit_index);
+
+  // SLOPE STEP
+  assign falling = count < HALF_PERIOD;
+  assign residue_up = residue + dividend[19:0];
+  assign carry = residue_up >= MODULUS[20:0];
+  assign residue_down = {1'b0, residue} - {1'b0, dividend[19:0]};
+  assign borrow = residue_down[20];
+  assign residue_next = falling ? (carry ? 20'(residue_up - MODULUS[20:0]) : residue_up[19:0])
+                      : (borrow ? 20'(residue_down + MODULUS[20:0]) : residue_down[19:0]);
+  assign offset_next = falling ? offset + quotient + carry : offset - quotient - borrow;
+  assign top = count == PERIOD - 1;
+
+  // OUTPUT FRACTION
+  // A fraction smaller than the depth is refused by the registers; the
+  // clamp keeps k from wrapping to the top of the range if one gets through.
+  assign difference = {1'b0, ratio[19:0]} - {3'b0, offset_next};
+
+  always_ff @(posedge clk_fb) begin
+    if (reset) begin
+      state <= PARK;
+      ratio <= '0;
+      dividend <= '0;
+      quotient <= '0;
+      bit_index <= '0;
+      count <= '0;
+      offset <= '0;
+      residue <= '0;
+      k <= k0;
+    end else begin
+      case (state)
+        PARK: begin
+          k <= k0;
+          if (spread) begin
+            state <= DIVIDE;
+            ratio <= {n, k0};
+            dividend <= {n, k0};
+            quotient <= '0;
+            bit_index <= 3'd5;
+          end
+        end
+
+        DIVIDE: begin
+          k <= ratio[19:0];
+          if (!trial[25]) begin
+            dividend <= trial[24:0];
+            quotient[bit_index] <= 1'b1;
+          end
+          if (!spread)
+            state <= PARK;
+          else if (bit_index == 3'd0) begin
+            state <= SWEEP;
+            count <= '0;
+            offset <= '0;
+            residue <= 20'(MODULUS / 2);
+          end else
+            bit_index <= bit_index - 3'd1;
+        end
+
+        default: begin
+          count <= top ? '0 : count + 13'd1;
+          offset <= offset_next;
+          residue <= residue_next;
+          k <= difference[20] ? '0 : difference[19:0];
+          // Spread stops, and a new ratio is taken, only at the top.
+          if (top && !spread)
+            state <= PARK;
+          else if (top && {n, k0} != ratio) begin
+            state <= DIVIDE;
+            ratio <= {n, k0};
+            dividend <= {n, k0};
+            quotient <= '0;
+            bit_index <= 3'd5;
+          end
+        end
+      endcase
+    end
+  end
+
+  assign sweeping = state == SWEEP;
+
+endmodule

@@ -1,0 +1,2 @@
+.subckt bias pd iu iamp vbias vmid vdd vss
+.ends bias

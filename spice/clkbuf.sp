@@ -1,0 +1,2 @@
+.subckt clkbuf in out vdd vss
+.ends clkbuf
