@@ -16,7 +16,6 @@ START_ERROR = 0.5e-9
 MAX_STEP = 2e-12
 SEARCH_WINDOW = (0.25, 0.45)
 RING_KICK = "xvco.n1"  # the node that .ic kicks so the ring leaves its DC point
-MOD_BUFFER = "BUFx2_ASAP7_75t_R"
 
 
 def target_hz():
@@ -60,7 +59,7 @@ def core_deck(corner, band, stop, ref_delay=None, vctrl=None, forced=None, cosim
     else:
         lines += ["Rref ref 0 200", f"Vforce xcore.vctrl 0 {forced}", f".ic v(xcore.{RING_KICK})=0"]
         vectors = "v(xcore.ring)"
-    lines += [".options method=trap", f".tran 1p {stop} 0 {MAX_STEP}", ".control",
+    lines += [".options method=trap abstol=1e-10", f".tran 1p {stop} 0 {MAX_STEP}", ".control",
               "set filetype=binary", f"save {vectors}", "run", f"write core.raw {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -109,24 +108,27 @@ def main():
     corner = Corner()
     band, vctrl = find_start(corner)
     folder = corner.folder / "loop"
-    cosim_lines = cosim.build(folder, RATIO, FRACTION, SPREAD, clock="fb", out="mod", vdd="vdd",
-                              buffer=MOD_BUFFER)
+    cosim_lines = cosim.build(folder, RATIO, FRACTION, SPREAD, clock="fb", out="mod")
 
     # The first fb edge of a run with the reference held back sets the start error.
     deck = core_deck(corner, band, 12e-9, ref_delay=1e-6, vctrl=vctrl, cosim_lines=cosim_lines)
     wave = ngspice.run(deck, folder, "core").raw()
     fb_edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
-    fb_edges = fb_edges[fb_edges > START_ERROR + 0.2e-9]
     if fb_edges.size == 0:
         raise SimulationError("no fb edge in the first 12 ns")
-    ref_delay = fb_edges[0] - START_ERROR
+
+    # The reference leads the first fb edge where there is room before it, else it lags.
+    if fb_edges[0] > START_ERROR + 0.1e-9:
+        ref_delay = fb_edges[0] - START_ERROR
+    else:
+        ref_delay = fb_edges[0] + START_ERROR
 
     deck = core_deck(corner, band, RUN, ref_delay=ref_delay, vctrl=vctrl, cosim_lines=cosim_lines)
     result = ngspice.run(deck, folder, "core")
     wave = result.raw()
     print(f"cpu: {result.cpu_seconds:.0f} s for {RUN * 1e9:.0f} ns, "
           f"{result.cpu_seconds / (RUN * 1e9):.2f} s/ns", file=sys.stderr)
-    edges = measure.loop_edges(wave, corner.vdd / 2)
+    edges = measure.loop_edges(wave, corner.vdd / 2, up="v(xcore.up)", dn="v(xcore.dn)")
     t_k, e_k = measure.phase_errors(edges.ref, edges.fb, edges.up, edges.dn)
     slip_count, slip_times = measure.slips(edges.ref, edges.fb, edges.up, edges.dn)
     bits_out = cosim.mod_bits(wave["time"], wave["v(fb)"], wave["v(mod)"], corner.vdd / 2)

@@ -28,16 +28,21 @@ class Settling(NamedTuple):
     index: int  # cycle
 
 
+class LoopEdges(NamedTuple):
+    ref: np.ndarray  # s, rising edges
+    fb: np.ndarray  # s, rising edges
+    up: np.ndarray  # s, rows of rise and fall
+    dn: np.ndarray  # s, rows of rise and fall
+    run_end: float  # s
+
+
 class LoopRecord(NamedTuple):
     t: np.ndarray  # s, ref edge of each pair
     error: np.ndarray  # s, fb edge less ref edge
     slips: int
     slip_times: np.ndarray  # s
     run_end: float  # s
-    ref_rise: np.ndarray  # s
-    fb_rise: np.ndarray  # s
-    up_intervals: np.ndarray  # s, rows of rise and fall
-    dn_intervals: np.ndarray  # s
+    edges: LoopEdges
 
 
 # INPUT CHECKS
@@ -75,7 +80,8 @@ def _waveform(time, voltage, time_name="time", voltage_name="voltage"):
     time = _vector(time_name, time)
     voltage = _vector(voltage_name, voltage)
     if time.size != voltage.size:
-        raise MeasurementError(f"{time_name} has {time.size} samples and {voltage_name} {voltage.size}")
+        raise MeasurementError(f"{time_name} has {time.size} samples and {voltage_name} "
+                               f"{voltage.size}")
     if time.size < 2:
         raise MeasurementError(f"{voltage_name} needs at least two samples, it has {time.size}")
     return _increasing(time_name, time), voltage
@@ -135,9 +141,15 @@ def crossings(time, voltage, level, rising=True):
 
 
 def high_intervals(time, voltage, level):
-    """Rows of rise and fall (s) where the waveform is above the level, open ends at the record's ends."""
+    """Rows of rise and fall (s) where the waveform is above the level.
+
+    A waveform high at an end of the record has a row beginning at time[0] or ending at time[-1].
+    """
     time, voltage = _waveform(time, voltage)
-    level = _scalar("level", level)
+    return _high_intervals(time, voltage, _scalar("level", level))
+
+
+def _high_intervals(time, voltage, level):
     rises = _crossings(time, voltage, level, True)
     falls = _crossings(time, voltage, level, False)
     side = np.sign(voltage - level)
@@ -175,12 +187,13 @@ def _setting_edge(name, output, edges, rises):
     index = np.searchsorted(edges, rises + COINCIDENCE, side="right") - 1
     if np.any(index < 0):
         first = rises[index < 0][0]
-        raise MeasurementError(f"{output} rose at {first:.6g} s with no {name} edge at or before it")
+        raise MeasurementError(f"{output} rose at {first:.6g} s with no {name} edge at or "
+                               "before it")
     return edges[index]
 
 
 def phase_errors(ref_rise, fb_rise, up_intervals, dn_intervals):
-    """Phase error of every PFD reset: (t_k, e_k) in s, t_k the ref edge and e_k fb less ref.
+    """Phase error of every PFD reset as (t_k, e_k) in s, t_k the ref edge and e_k fb less ref.
 
     A reset is an overlap of an up pulse and a dn pulse. Its pair is the latest ref edge at or
     before the rise of up and the latest fb edge at or before the rise of dn.
@@ -220,7 +233,7 @@ def slips(ref_rise, fb_rise, up_intervals, dn_intervals):
 # SETTLING
 
 def centred_mean(error, window=64):
-    """Mean over cycles k - window//2 to k - window//2 + window - 1, with the cycles k where it exists."""
+    """Means of cycles k - window//2 to k - window//2 + window - 1, and the cycles k having one."""
     error = _vector("error", error)
     window = _window(window)
     if error.size < window:
@@ -230,7 +243,8 @@ def centred_mean(error, window=64):
 
 
 def settle(t, error, run_end, tolerance=25e-12, window=64, tail=200e-9):
-    """First cycle from which the centred mean of e_k stays within the tolerance to the last full window.
+    """Time and index of the first cycle from which the centred mean of e_k stays within the
+    tolerance to the last full window.
 
     Raises NotSettled where no such cycle exists or the run ends less than the tail after it.
     """
@@ -242,7 +256,8 @@ def settle(t, error, run_end, tolerance=25e-12, window=64, tail=200e-9):
         raise MeasurementError("no cycles")
     run_end = _scalar("run_end", run_end)
     if run_end < t[-1]:
-        raise MeasurementError(f"run_end {run_end:.6g} s comes before the last cycle at {t[-1]:.6g} s")
+        raise MeasurementError(f"run_end {run_end:.6g} s comes before the last cycle at "
+                               f"{t[-1]:.6g} s")
     tolerance = _scalar("tolerance", tolerance)
     tail = _scalar("tail", tail)
     if tolerance <= 0 or tail < 0:
@@ -265,36 +280,41 @@ def settle(t, error, run_end, tolerance=25e-12, window=64, tail=200e-9):
 
 # NGSPICE RUNS
 
-def measure_loop(raw, threshold, ref="v(ref)", fb="v(fb)", up="v(up)", dn="v(dn)", time="time",
-                 drop_start_pulses=False):
-    """Edges, pulses, phase errors and slips of a run read by ngspice.read_raw.
+def loop_edges(raw, threshold, ref="v(ref)", fb="v(fb)", up="v(up)", dn="v(dn)", time="time",
+               drop_start_pulses=False):
+    """PFD input edges and output pulses of a run read by ngspice.read_raw.
 
-    With drop_start_pulses, a PFD output already high at the first sample is dropped with the
+    With drop_start_pulses, a PFD output already high at the first sample is dropped, with the
     reset it ends and the slips inside it, since its rise was not recorded.
     """
     if not isinstance(raw, Mapping):
         raise MeasurementError("the run must be a mapping of vector names to arrays")
     missing = [name for name in (time, ref, fb, up, dn) if name not in raw]
     if missing:
-        raise MeasurementError(f"the run has no {', '.join(missing)} (it has {', '.join(sorted(raw))})")
+        raise MeasurementError(f"the run has no {', '.join(missing)} "
+                               f"(it has {', '.join(sorted(raw))})")
     threshold = _scalar("threshold", threshold)
-    samples, _ = _waveform(raw[time], raw[time], time, time)
 
     edges = {}
     for name in (ref, fb):
-        _, voltage = _waveform(samples, raw[name], time, name)
+        samples, voltage = _waveform(raw[time], raw[name], time, name)
         edges[name] = _crossings(samples, voltage, threshold, True)
         if edges[name].size == 0:
             raise MeasurementError(f"{name} never rises through {threshold:.4g} V")
     pulses = {}
     for name in (up, dn):
-        pulses[name] = high_intervals(*_waveform(samples, raw[name], time, name), threshold)
+        samples, voltage = _waveform(raw[time], raw[name], time, name)
+        pulses[name] = _high_intervals(samples, voltage, threshold)
         if drop_start_pulses:
             pulses[name] = pulses[name][pulses[name][:, 0] > samples[0]]
+    return LoopEdges(edges[ref], edges[fb], pulses[up], pulses[dn], float(samples[-1]))
 
-    t, error = phase_errors(edges[ref], edges[fb], pulses[up], pulses[dn])
+
+def measure_loop(raw, threshold, **options):
+    """Phase errors and slips of a run, with the names and options of loop_edges."""
+    edges = loop_edges(raw, threshold, **options)
+    t, error = phase_errors(edges.ref, edges.fb, edges.up, edges.dn)
     if t.size == 0:
-        raise MeasurementError(f"{up} and {dn} are never high together, no PFD reset")
-    count, slip_times = slips(edges[ref], edges[fb], pulses[up], pulses[dn])
-    return LoopRecord(t, error, count, slip_times, float(samples[-1]), edges[ref], edges[fb],
-                      pulses[up], pulses[dn])
+        raise MeasurementError("up and dn are never high together, no PFD reset")
+    count, slip_times = slips(edges.ref, edges.fb, edges.up, edges.dn)
+    return LoopRecord(t, error, count, slip_times, edges.run_end, edges)

@@ -5,12 +5,12 @@ module dsm2 (
     input  logic        enable,
     input  logic [19:0] k,          // fraction, k / 2^20
     output logic        mod,
-    output logic        overload
+    output logic        overload    // an accumulator clamped on the last edge
 );
 
   // WIDTHS
-  // Both accumulators count in units of 2^-20. The second one reaches -133 on a
-  // 4,000-cycle ramp out of integer mode, so it holds -256 to 256.
+  // Both accumulators count in units of 2^-20. The second one falls to about -132
+  // on a 4,000-cycle ramp out of integer mode, so it holds -256 to 256.
   localparam int FIRST_BITS = 23;   // -4 to 4
   localparam int SECOND_BITS = 29;  // -256 to 256
   localparam logic signed [FIRST_BITS:0] FIRST_MAX = 2 ** (FIRST_BITS - 1) - 1;
@@ -35,14 +35,14 @@ module dsm2 (
   assign first_feedback = mod ? ONE[FIRST_BITS:0] : '0;
 
   // FIRST ACCUMULATOR
-  assign first_sum = first + $signed({1'b0, k}) - first_feedback;
+  assign first_sum = (FIRST_BITS + 1)'(first) + $signed({4'b0, k}) - first_feedback;
   assign first_high = first_sum > FIRST_MAX;
   assign first_low = first_sum < FIRST_MIN;
   assign first_next = first_high ? FIRST_MAX[FIRST_BITS-1:0]
                     : first_low ? FIRST_MIN[FIRST_BITS-1:0] : first_sum[FIRST_BITS-1:0];
 
   // SECOND ACCUMULATOR
-  assign second_sum = second + first_next - feedback;
+  assign second_sum = (SECOND_BITS + 1)'(second) + (SECOND_BITS + 1)'(first_next) - feedback;
   assign second_high = second_sum > SECOND_MAX;
   assign second_low = second_sum < SECOND_MIN;
   assign second_next = second_high ? SECOND_MAX[SECOND_BITS-1:0]

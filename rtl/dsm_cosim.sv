@@ -15,7 +15,7 @@ module dsm_cosim #(
   // Held for the first RESET_CYCLES rising edges. The initializer makes this
   // wrapper simulation only.
   logic [7:0] reset_count = '0;
-  wire reset = reset_count < RESET_CYCLES;
+  wire reset = reset_count < 8'(RESET_CYCLES);
 
   always @(posedge clock[0])
     if (reset)
@@ -23,7 +23,7 @@ module dsm_cosim #(
 
   // DATAPATH
   logic [19:0] k;
-  logic sweeping, modulator_bit, overload;
+  logic modulator_bit;
 
   spread_profile profile (
       .clk_fb(clock[0]),
@@ -32,7 +32,7 @@ module dsm_cosim #(
       .k0(20'(K0)),
       .spread(SPREAD != 0),
       .k(k),
-      .sweeping(sweeping)
+      .sweeping()
   );
 
   dsm2 modulator (
@@ -41,7 +41,7 @@ module dsm_cosim #(
       .enable(1'b1),
       .k(k),
       .mod(modulator_bit),
-      .overload(overload)
+      .overload()
   );
 
   // Low before the first edge, when the registers are still unknown.

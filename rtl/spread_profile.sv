@@ -42,19 +42,20 @@ module spread_profile (
   assign trial = {1'b0, dividend} - (MODULUS << bit_index);
 
   // SLOPE STEP
-  assign falling = count < HALF_PERIOD;
+  assign falling = count < 13'(HALF_PERIOD);
   assign residue_up = residue + dividend[19:0];
   assign carry = residue_up >= MODULUS[20:0];
   assign residue_down = {1'b0, residue} - {1'b0, dividend[19:0]};
   assign borrow = residue_down[20];
   assign residue_next = falling ? (carry ? 20'(residue_up - MODULUS[20:0]) : residue_up[19:0])
                       : (borrow ? 20'(residue_down + MODULUS[20:0]) : residue_down[19:0]);
-  assign offset_next = falling ? offset + quotient + carry : offset - quotient - borrow;
-  assign top = count == PERIOD - 1;
+  assign offset_next = falling ? offset + 18'(quotient) + 18'(carry)
+                                : offset - 18'(quotient) - 18'(borrow);
+  assign top = count == 13'(PERIOD - 1);
 
   // OUTPUT FRACTION
-  // A fraction smaller than the depth is refused by the registers; the
-  // clamp keeps k from wrapping to the top of the range if one gets through.
+  // The register block refuses a fraction smaller than the depth. The clamp
+  // keeps k from wrapping to the top of its range if one gets through.
   assign difference = {1'b0, ratio[19:0]} - {3'b0, offset_next};
 
   always_ff @(posedge clk_fb) begin

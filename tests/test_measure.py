@@ -67,11 +67,11 @@ def uniform_grid():
 def irregular_grid():
     steps = np.random.default_rng(7).uniform(0.3, 1.7, 20000) * PS
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= 17100 * PS]
+    return np.append(time[time < 17099 * PS], 17100 * PS)
 
 
-def case_run(time, initial=None):
-    rows = ramps()
+def case_run(time, initial=None, extra=()):
+    rows = ramps() + list(extra)
     initial = initial or {}
     run = {"time": time}
     for signal in ("ref", "fb", "up", "dn"):
@@ -145,18 +145,16 @@ def step_mean(k, window, lead):
     return STEP / window * ratio ** (k - lead) * (1 - ratio ** window) / (1 - ratio)
 
 
-def expected_settle(window, tolerance, lead=None, count=COUNT):
+def expected_settle(window, tolerance, lead=None):
     lead = window // 2 if lead is None else lead
-    dither_means = explicit_means(dither(COUNT)[:count], window, lead)
     inside = {k: abs(step_mean(k, window, lead) + OFFSET + mean) <= tolerance
-              for k, mean in dither_means.items()}
-    last = max(inside)
+              for k, mean in explicit_means(dither(COUNT), window, lead).items()}
     settled = None
     for k in sorted(inside, reverse=True):
         if not inside[k]:
             break
         settled = k
-    assert settled is not None and settled <= last
+    assert settled is not None
     return settled
 
 
@@ -173,17 +171,19 @@ def test_crossings_interpolate_both_directions():
 def test_crossings_sample_on_level():
     time = np.arange(9) * PS
     through = np.array([0.0, 0.1, THRESHOLD, 0.6, 0.7, 0.6, THRESHOLD, 0.1, 0.0])
-    assert list(measure.crossings(time, through, THRESHOLD)) == [2 * PS]
-    assert list(measure.crossings(time, through, THRESHOLD, rising=False)) == [6 * PS]
+    assert measure.crossings(time, through, THRESHOLD) == pytest.approx([2 * PS], abs=EXACT)
+    assert measure.crossings(time, through, THRESHOLD, rising=False) == pytest.approx([6 * PS],
+                                                                                      abs=EXACT)
 
     touch = np.array([0.0, 0.2, THRESHOLD, 0.2, 0.0, 0.5, THRESHOLD, 0.5, 0.7])
-    assert list(measure.crossings(time, touch, THRESHOLD)) == pytest.approx([4.7 * PS], abs=EXACT)
+    assert measure.crossings(time, touch, THRESHOLD) == pytest.approx([4.7 * PS], abs=EXACT)
     assert measure.crossings(time, touch, THRESHOLD, rising=False).size == 0
 
     flat_up = np.array([0.0, THRESHOLD, THRESHOLD, THRESHOLD, 0.7, 0.7, 0.7, 0.7, 0.7])
     flat_down = VDD - flat_up
-    assert list(measure.crossings(time, flat_up, THRESHOLD)) == [1 * PS]
-    assert list(measure.crossings(time, flat_down, THRESHOLD, rising=False)) == [1 * PS]
+    assert measure.crossings(time, flat_up, THRESHOLD) == pytest.approx([PS], abs=EXACT)
+    assert measure.crossings(time, flat_down, THRESHOLD, rising=False) == pytest.approx([PS],
+                                                                                        abs=EXACT)
 
 
 def test_high_intervals_open_ends():
@@ -313,11 +313,14 @@ def test_slip_window_excludes_pulse_ends():
 def test_waveforms_end_to_end(grid):
     run = case_run(grid())
 
+    edges = measure.loop_edges(run, THRESHOLD, **CASE_NAMES)
+    assert edges.ref == pytest.approx(CASE_REF, abs=EXACT)
+    assert edges.fb == pytest.approx(CASE_FB, abs=EXACT)
+    assert edges.up == pytest.approx(CASE_UP, abs=EXACT)
+    assert edges.dn == pytest.approx(CASE_DN, abs=EXACT)
+    assert edges.run_end == pytest.approx(17100 * PS, abs=EXACT)
+
     result = measure.measure_loop(run, THRESHOLD, **CASE_NAMES)
-    assert result.ref_rise == pytest.approx(CASE_REF, abs=EXACT)
-    assert result.fb_rise == pytest.approx(CASE_FB, abs=EXACT)
-    assert result.up_intervals == pytest.approx(CASE_UP, abs=EXACT)
-    assert result.dn_intervals == pytest.approx(CASE_DN, abs=EXACT)
     assert result.t == pytest.approx(CASE_T, abs=EXACT)
     assert result.error == pytest.approx(CASE_ERROR, abs=EXACT)
     assert result.slips == 2
@@ -336,12 +339,11 @@ def test_waveforms_through_raw_file(tmp_path):
 
 def test_pulses_high_at_start():
     run = case_run(uniform_grid())
-    opened = case_run(uniform_grid(), initial={"up": VDD, "dn": VDD})
-    for name in ("up", "dn"):
-        fall = 40 * PS if name == "up" else 42 * PS
-        start = opened["time"] < fall + 10 * PS
-        opened[CASE_NAMES[name]][start] = np.interp(opened["time"][start], [0.0, fall, fall + 10 * PS],
-                                                    [VDD, VDD, 0.0])
+    falls = [{"signal": "up", "start_ps": "40", "ramp_ps": "10", "edge": "fall"},
+             {"signal": "dn", "start_ps": "42", "ramp_ps": "10", "edge": "fall"}]
+    opened = case_run(uniform_grid(), initial={"up": VDD, "dn": VDD}, extra=falls)
+    assert measure.high_intervals(opened["time"], opened[CASE_NAMES["up"]], THRESHOLD)[0] == \
+        pytest.approx([0.0, 45 * PS], abs=EXACT)
     with pytest.raises(measure.MeasurementError, match="no ref edge"):
         measure.measure_loop(opened, THRESHOLD, **CASE_NAMES)
 
@@ -361,7 +363,7 @@ def test_centred_mean_alignment():
 
     for window in (64, 32):
         square, index = measure.centred_mean(np.arange(count, dtype=float) ** 2, window)
-        assert square == pytest.approx(index ** 2 - index + (window ** 2 / 2 + 1) / 3, abs=1e-6)
+        assert square == pytest.approx(index ** 2 - index + (window ** 2 / 2 + 1) / 6, abs=1e-6)
         assert index[0] == window // 2 and index[-1] == count - window // 2
 
 
@@ -397,8 +399,9 @@ def test_step_settles_at_known_cycle():
     assert result.index == 49
     assert result.time == pytest.approx(FIRST_EDGE + 49 * REF_PERIOD, abs=EXACT)
 
-    for window, tolerance, lead in ((32, 25 * PS, None), (128, 25 * PS, None), (64, 12.5 * PS, None),
-                                    (64, 50 * PS, None), (64, 25 * PS, 0), (64, 25 * PS, 31)):
+    for window, tolerance, lead in ((32, 25 * PS, None), (128, 25 * PS, None),
+                                    (64, 12.5 * PS, None), (64, 50 * PS, None),
+                                    (64, 25 * PS, 0), (64, 25 * PS, 31)):
         assert expected_settle(window, tolerance, lead) != 49
 
 
@@ -484,9 +487,9 @@ def altered(name, change):
     return run
 
 
-def with_nan(values):
-    values = values.copy()
-    values[1000] = np.nan
+def with_nan(values, index=100):
+    values = np.array(values, dtype=float)
+    values[index] = np.nan
     return values
 
 
@@ -499,7 +502,8 @@ BAD = {
     "nan voltage": lambda: measure.crossings(TIME, [0.0, np.nan, 0.7, 0.0], THRESHOLD),
     "infinite voltage": lambda: measure.crossings(TIME, [0.0, np.inf, 0.7, 0.0], THRESHOLD),
     "mismatched lengths": lambda: measure.crossings(TIME, VOLTAGE[:3], THRESHOLD),
-    "two-dimensional": lambda: measure.crossings(TIME.reshape(2, 2), VOLTAGE.reshape(2, 2), THRESHOLD),
+    "two-dimensional": lambda: measure.crossings(TIME.reshape(2, 2), VOLTAGE.reshape(2, 2),
+                                                 THRESHOLD),
     "text": lambda: measure.crossings(["a", "b"], [0.0, 0.7], THRESHOLD),
     "nan level": lambda: measure.crossings(TIME, VOLTAGE, np.nan),
     "empty pulse waveform": lambda: measure.high_intervals([], [], THRESHOLD),
@@ -516,10 +520,9 @@ BAD = {
     "nan error": lambda: measure.centred_mean(np.append(STEP_ERROR, np.nan)),
     "settle empty": lambda: measure.settle([], [], RUN_END),
     "settle mismatched": lambda: measure.settle(STEP_T, STEP_ERROR[:-1], RUN_END),
-    "settle repeated t": lambda: measure.settle(np.sort(np.append(STEP_T[1:], STEP_T[-1])), STEP_ERROR,
+    "settle repeated t": lambda: measure.settle(np.append(STEP_T[1:], STEP_T[-1]), STEP_ERROR,
                                                 RUN_END),
-    "settle nan error": lambda: measure.settle(STEP_T, with_nan(np.resize(STEP_ERROR, 1200))[:150],
-                                               RUN_END),
+    "settle nan error": lambda: measure.settle(STEP_T, with_nan(STEP_ERROR), RUN_END),
     "settle early end": lambda: measure.settle(STEP_T, STEP_ERROR, STEP_T[-1] - 1e-9),
     "settle nan end": lambda: measure.settle(STEP_T, STEP_ERROR, np.nan),
     "settle zero tolerance": lambda: measure.settle(STEP_T, STEP_ERROR, RUN_END, tolerance=0.0),
@@ -535,7 +538,8 @@ BAD = {
                                                  **CASE_NAMES),
     "run no reset": lambda: measure.measure_loop(altered("dn", np.zeros_like), THRESHOLD,
                                                  **CASE_NAMES),
-    "run nan threshold": lambda: measure.measure_loop(case_run(uniform_grid()), np.nan, **CASE_NAMES),
+    "run nan threshold": lambda: measure.measure_loop(case_run(uniform_grid()), np.nan,
+                                                      **CASE_NAMES),
 }
 
 

@@ -1,0 +1,129 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SOURCES = [ROOT / "rtl" / name for name in ("dsm_cosim.sv", "spread_profile.sv", "dsm2.sv")]
+PROGRAM = "dsm_cosim.vvp"
+BUFFER = "BUFx2_ASAP7_75t_R"
+KIT_NETLIST = Path(PDK_ROOT) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+
+# Icarus counts 0 to x and x to 1 as two edges, so the clock bridge has no
+# undefined band. d_cosim needs at least 1 ps of its own delay.
+BRIDGE_DELAY = 1e-12
+LOGIC_DELAY = 20e-12
+DRIVE_EDGE = 10e-12
+
+
+def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", extra=()):
+    """Compiles the wrapper with its channel into folder/program for d_cosim or a testbench."""
+    if not 0 <= int(n) < 32:
+        raise ValueError(f"integer part {n} does not fit 5 bits")
+    if not 0 <= int(k0) < 1 << 20:
+        raise ValueError(f"fraction {k0} does not fit 20 bits")
+    if spread not in (0, 1, False, True):
+        raise ValueError(f"spread must be 0 or 1, not {spread!r}")
+    if program != program.lower() or "/" in program:
+        raise ValueError(f"{program}: ngspice lowers the case of sim_args, use a plain lower-case name")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top,
+               f"-P{top}.N={int(n)}", f"-P{top}.K0={int(k0)}", f"-P{top}.SPREAD={int(spread)}",
+               "-o", program, *[str(path) for path in extra], *[str(path) for path in SOURCES]]
+    process = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    message = (process.stdout + process.stderr).strip()
+    if process.returncode != 0 or message or not (folder / program).is_file():
+        raise RuntimeError(f"iverilog failed or warned: {message}")
+    return folder / program
+
+
+def build(folder, n, k0, spread, clock="fb", out="mod", vdd="vdd", ground="0", buffer=BUFFER,
+          prefix="cosim", logic_delay=LOGIC_DELAY, edge=DRIVE_EDGE):
+    """Compiles the wrapper into folder and returns the SPICE lines of the bridges, the
+    d_cosim instance and the kit buffer that drives out, as one string.
+
+    clock, out, vdd and ground are net names. The bridge levels follow the deck's vdd parameter.
+    """
+    for net in (clock, out, vdd, ground, buffer, prefix):
+        if not net or re.search(r"[\s\[\]{}]", str(net)):
+            raise ValueError(f"bad net or cell name {net!r}")
+    if logic_delay < 1e-12:
+        raise ValueError("d_cosim needs at least 1 ps of delay")
+    compile_wrapper(folder, n, k0, spread)
+    lines = [
+        "* MODULATOR CO-SIMULATION",
+        f"A{prefix}_clock [{clock}] [{prefix}_clock] {prefix}_clock_bridge",
+        f".model {prefix}_clock_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
+        f" rise_delay={BRIDGE_DELAY:.3g} fall_delay={BRIDGE_DELAY:.3g}",
+        f"A{prefix}_logic [{prefix}_clock] [{prefix}_mod] {prefix}_logic",
+        f'.model {prefix}_logic d_cosim simulation="ivlng" sim_args=["{PROGRAM}"]'
+        f" delay={logic_delay:.3g}",
+        f"A{prefix}_drive [{prefix}_mod] [{prefix}_drive] {prefix}_drive_bridge",
+        f".model {prefix}_drive_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
+        f" t_rise={edge:.3g} t_fall={edge:.3g}",
+        f"X{prefix}_buffer {ground} {vdd} {prefix}_drive {out} {buffer}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cell(name=BUFFER, netlist=KIT_NETLIST):
+    """The kit's own netlist of one cell and its parasitic subcircuits, for decks run by hand.
+
+    Device names get the N that OSDI needs, and W and the layout annotations are dropped.
+    """
+    text = Path(netlist).read_text()
+    pattern = rf"^\.subckt ((?:PM_)?{re.escape(name)}(?:%\S+)?)\s.*?^\.ends[^\n]*"
+    blocks = [match for match in re.finditer(pattern, text, re.S | re.M)]
+    if not any(match.group(1) == name for match in blocks):
+        raise ValueError(f"{name} is not in {netlist}")
+    lines = []
+    for line in "\n".join(match.group(0) for match in blocks).splitlines():
+        line = re.sub(r"\s\$.*$", "", line)
+        if line.strip() in ("", "+", "*"):
+            continue
+        if line[:1] in "Mm":
+            line = "N" + re.sub(r"\sW=\S+", "", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def rising_edges(time, wave, level):
+    """Times at which wave crosses level upwards, linearly interpolated."""
+    below = wave[:-1] < level
+    index = np.nonzero(below & (wave[1:] >= level))[0]
+    step = wave[index + 1] - wave[index]
+    return time[index] + (level - wave[index]) / step * (time[index + 1] - time[index])
+
+
+def mod_bits(time, clock, mod, threshold, margin=0.25):
+    """The mod bit launched by each rising clock edge, read at the next rising edge.
+
+    threshold is mid-rail (vdd / 2). Element i belongs to rising edge i of clock, counted
+    from the first one in the waveform. A sample within margin * vdd of mid-rail fails.
+    """
+    time, clock, mod = (np.asarray(array, dtype=float) for array in (time, clock, mod))
+    if time.ndim != 1 or time.shape != clock.shape or time.shape != mod.shape:
+        raise ValueError("time, clock and mod must be one-dimensional and of one length")
+    if time.size < 3 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(clock))
+                             and np.all(np.isfinite(mod))):
+        raise ValueError("waveform is empty or not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    if not 0.15 < threshold < 0.6:
+        raise ValueError(f"threshold {threshold} V is not half a supply of this kit")
+    vdd = 2 * threshold
+    if clock.min() > 0.1 * vdd or clock.max() < 0.9 * vdd:
+        raise ValueError("clock does not swing rail to rail")
+    edges = rising_edges(time, clock, threshold)
+    if edges.size < 2:
+        raise ValueError("fewer than two rising clock edges")
+    samples = np.interp(edges[1:], time, mod)
+    unclear = np.abs(samples - threshold) < margin * vdd
+    if np.any(unclear):
+        first = int(np.argmax(unclear))
+        raise ValueError(f"mod is {samples[first]:.3f} V at the edge at {edges[first + 1]:.4g} s")
+    return (samples > threshold).astype(int)
