@@ -16,6 +16,11 @@ FAILURE = re.compile(r"timestep too small|aborted|^\s*error|fatal|singular matri
                      r"unknown subckt|could not find|no such|failed!?$|not found",
                      re.IGNORECASE | re.MULTILINE)
 
+# Every operating point of the OSDI devices goes through gmin stepping, which may warn
+# of a singular matrix on its way and still converge; a failed last method is still caught.
+BENIGN = (r"^Warning: singular matrix:\s+check node", r"^Warning: Dynamic gmin stepping failed",
+          r"^Warning: True gmin stepping failed")
+
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
@@ -79,7 +84,7 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
-def run(deck, folder, name, allow=(), timeout=None):
+def run(deck, folder, name, allow=BENIGN, timeout=None):
     """Runs one batch deck and fails on any sign of a bad simulation."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
