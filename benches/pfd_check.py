@@ -1,5 +1,6 @@
 import argparse
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -12,16 +13,21 @@ SOURCE_OHMS = 200
 GATE_LOAD = "0.3f"
 MAX_STEP = 2e-12
 WARMUP_CYCLES = 2
-COARSE_ERRORS = np.arange(-200, 201, 25) * 1e-12
+# The ends reach past 200 ps because the two inputs' own drivers offset the pins by 6 to 9 ps.
+COARSE_ERRORS = np.array([-210, -160, -120, -80, -50, 50, 80, 120, 160, 210]) * 1e-12
 FINE_ERRORS = np.arange(-30, 31, 3) * 1e-12
+FINE_SPAN = 20e-12
+SLOPE_SPAN = 50e-12
+CAPACITANCE_CYCLES = 3
 SLIP_CYCLES = 40
 SLIP_FREQUENCIES = (250e6, 260e6)
-SLOPE_SPAN = 50e-12
 RESET_LIMITS = (30e-12, 60e-12)
 OVERLAP_MARGIN = 20e-12
+SLOPE_LIMITS = (0.8, 1.2)
+DOMINANCE = 5
 SKEW_LIMIT = 5e-12
-FOLDER = "/tmp/run_pfd"
-VECTORS = ("v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ref_source) i(vfb_sense) i(vdd)")
+VECTORS = "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vdd)"
+IDEAL_VECTORS = "v(ref) v(fb) v(up) v(dn) i(vref_source) i(vfb_source)"
 
 
 class MeasurementError(ValueError):
@@ -140,6 +146,26 @@ def monotonic(errors, nets):
     return float(np.min(np.diff(nets[order]) / step))
 
 
+def at_zero(errors, values):
+    """Value at zero phase error, interpolated between the two points that bracket it."""
+    errors = np.asarray(errors, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if errors.shape != values.shape or errors.ndim != 1:
+        raise MeasurementError("errors and values differ in shape")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(values))):
+        raise MeasurementError("a point is not finite")
+    below = np.flatnonzero(errors <= 0)
+    above = np.flatnonzero(errors >= 0)
+    if below.size == 0 or above.size == 0:
+        raise MeasurementError("zero error is not bracketed")
+    low = below[np.argmax(errors[below])]
+    high = above[np.argmin(errors[above])]
+    if errors[high] == errors[low]:
+        return float(values[low])
+    share = -errors[low] / (errors[high] - errors[low])
+    return float(values[low] + share * (values[high] - values[low]))
+
+
 def charge(time, current, start, stop):
     time, current = checked(time, current)
     inside = (time >= start) & (time <= stop)
@@ -148,13 +174,24 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(current[inside], time[inside]))
 
 
-# DECK
+# DECKS
 
-def clock_pwl(rises, stop, vdd, invert=False):
+@dataclass
+class Setup:
+    corner: str
+    wire: str
+    folder: str
+
+    @property
+    def vdd(self):
+        return ngspice.CORNERS[self.corner]["vdd"]
+
+
+def clock_pwl(rises, high_time, stop, vdd, invert=False):
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
     points = [(0.0, low)]
     for rise in rises:
-        fall = rise + PERIOD / 2
+        fall = rise + high_time
         points += [(rise, low), (rise + EDGE, high), (fall, high), (fall + EDGE, low)]
     points.append((stop, low))
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
@@ -167,29 +204,42 @@ def device(name, drain, gate, source, bulk, model, fins):
             f"adej={{{area}}} psej={{{perimeter}}} pdej={{{perimeter}}}")
 
 
-def deck(corner, ref_rises, fb_rises, stop, name):
-    vdd = ngspice.CORNERS[corner]["vdd"]
-    lines = [f"* pfd check {name}", hand_header(corner, cells=["pfd"]).rstrip(),
-             "Vdd vdd 0 {vdd}",
-             f"Vref_source ref_source 0 PWL({clock_pwl(ref_rises, stop, vdd)})",
-             f"Rref ref_source ref {{{SOURCE_OHMS}*rscale}}",
-             f"Vfb_source fb_source 0 PWL({clock_pwl(fb_rises, stop, vdd, invert=True)})",
-             device("Nfb_driver_p", "fb_driver", "fb_source", "vdd", "vdd", "pmos_lvt", 3),
-             device("Nfb_driver_n", "fb_driver", "fb_source", "0", "0", "nmos_lvt", 3),
-             "Vfb_sense fb_driver fb 0",
-             "xpfd ref fb up upb dn dnb vdd 0 pfd"]
+def deck(setup, ref_clock, fb_clock, stop, name, ideal_inputs=False):
+    """The pfd with its pump's gate and wire loads, ref through its source resistance and fb
+    from a divider-sized inverter, or both inputs straight from ideal sources.
+
+    A clock is (rising edge times, high time)."""
+    vdd = setup.vdd
+    ref_wave = clock_pwl(*ref_clock, stop, vdd)
+    lines = [f"* pfd check {name}",
+             hand_header(setup.corner, wire=setup.wire, cells=["pfd"]).rstrip(),
+             "Vdd vdd 0 {vdd}", "xpfd ref fb up upb dn dnb vdd 0 pfd"]
+    if ideal_inputs:
+        lines += [f"Vref_source ref 0 PWL({ref_wave})",
+                  f"Vfb_source fb 0 PWL({clock_pwl(*fb_clock, stop, vdd)})"]
+        vectors = IDEAL_VECTORS
+    else:
+        lines += [f"Vref_source ref_source 0 PWL({ref_wave})",
+                  f"Rref ref_source ref {{{SOURCE_OHMS}*rscale}}",
+                  f"Vfb_source fb_source 0 PWL({clock_pwl(*fb_clock, stop, vdd, invert=True)})",
+                  device("Nfb_driver_p", "fb", "fb_source", "vdd", "vdd", "pmos_lvt", 3),
+                  device("Nfb_driver_n", "fb", "fb_source", "0", "0", "nmos_lvt", 3)]
+        vectors = VECTORS
     for net in ("up", "upb", "dn", "dnb"):
         lines += [f"Cgate_{net} {net} 0 {{{GATE_LOAD}*cscale}}", f"Cw_{net} {net} 0 {{wload}}"]
-    lines += [".options method=trap gminsteps=0", f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}", ".control",
-              "set filetype=binary", f"save {VECTORS}", "run", f"write {name}.raw {VECTORS}",
-              ".endc", ".end", ""]
+
+    # Newton from zero and then gmin stepping both fail on this block's operating point, and
+    # run() rejects the logged failure, so the operating point goes straight to source stepping.
+    lines += [".options method=trap gminsteps=0", f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+              ".control", "set filetype=binary", f"save {vectors}", "run",
+              f"write {name}.raw {vectors}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(corner, ref_rises, fb_rises, stop, name):
-    folder = f"{FOLDER}/{corner}"
-    result = ngspice.run(deck(corner, ref_rises, fb_rises, stop, name), folder, name)
-    print(f"{corner} {name}: {result.cpu_seconds:.1f} s cpu for {stop * 1e9:.0f} ns",
+def simulate(setup, ref_clock, fb_clock, stop, name, ideal_inputs=False):
+    folder = f"{setup.folder}/{setup.corner}_{setup.wire}"
+    result = ngspice.run(deck(setup, ref_clock, fb_clock, stop, name, ideal_inputs), folder, name)
+    print(f"{setup.corner} {name}: {result.cpu_seconds:.1f} s cpu for {stop * 1e9:.0f} ns",
           file=sys.stderr)
     return result.raw()
 
@@ -203,13 +253,13 @@ def edges_in(edges, start, stop):
     return float(chosen[0])
 
 
-def transfer(corner):
+def transfer(setup):
+    """One cycle for each phase error, each ended by its own reset."""
     errors = np.concatenate([np.zeros(WARMUP_CYCLES), COARSE_ERRORS, FINE_ERRORS])
     starts = PERIOD * (1 + np.arange(errors.size))
     stop = starts[-1] + PERIOD
-    wave = simulate(corner, starts, starts + errors, stop, "transfer")
-    vdd = ngspice.CORNERS[corner]["vdd"]
-    half = vdd / 2
+    wave = simulate(setup, (starts, PERIOD / 2), (starts + errors, PERIOD / 2), stop, "transfer")
+    half = setup.vdd / 2
     time = wave["time"]
     ref_rises = crossings(time, wave["v(ref)"], half, +1)
     fb_rises = crossings(time, wave["v(fb)"], half, +1)
@@ -217,144 +267,190 @@ def transfer(corner):
     dn = pulses(time, wave["v(dn)"], half)
 
     rows = []
-    for index, start in enumerate(starts):
-        if index < WARMUP_CYCLES:
-            continue
+    for index, start in enumerate(starts[WARMUP_CYCLES:], WARMUP_CYCLES):
         window = (start - PERIOD / 2, start + PERIOD / 2)
         ref_edge = edges_in(ref_rises, *window)
         fb_edge = edges_in(fb_rises, *window)
-        up_here = up[(up[:, 0] >= window[0]) & (up[:, 0] < window[1])]
-        dn_here = dn[(dn[:, 0] >= window[0]) & (dn[:, 0] < window[1])]
         rows.append({"error": fb_edge - ref_edge, "net": net_on_time(up, dn, *window),
-                     "up": up_here, "dn": dn_here, "ref": ref_edge, "fb": fb_edge,
-                     "source": errors[index]})
+                     "up": up[(up[:, 0] >= window[0]) & (up[:, 0] < window[1])],
+                     "dn": dn[(dn[:, 0] >= window[0]) & (dn[:, 0] < window[1])],
+                     "ref": ref_edge, "fb": fb_edge, "source": errors[index]})
 
     measured = np.array([row["error"] for row in rows])
     nets = np.array([row["net"] for row in rows])
-    zero = rows[int(np.argmin(np.abs(measured)))]
-    if zero["up"].shape[0] != 1 or zero["dn"].shape[0] != 1:
-        raise MeasurementError("no single up and dn pulse at zero phase error")
-    widths = np.array([np.diff(zero["up"][0])[0], np.diff(zero["dn"][0])[0]])
-    up_delay = zero["up"][0, 0] - zero["ref"]
-    dn_delay = zero["dn"][0, 0] - zero["fb"]
+    near = [row for row in rows if abs(row["error"]) <= FINE_SPAN]
+    if any(row["up"].shape[0] != 1 or row["dn"].shape[0] != 1 for row in near):
+        raise MeasurementError("a cycle near zero error lacks a single up or dn pulse")
+    near_errors = [row["error"] for row in near]
 
-    skew_up = worst(complement_skew(time, wave["v(up)"], wave["v(upb)"], half))
-    skew_dn = worst(complement_skew(time, wave["v(dn)"], wave["v(dnb)"], half))
+    def zero(values):
+        return at_zero(near_errors, values)
 
-    # Input charge over each full cycle after warm-up, rising and falling edges together.
-    ref_current = (wave["v(ref_source)"] - wave["v(ref)"]) / (SOURCE_OHMS
-                                                             * ngspice.CORNERS[corner]["rscale"])
-    ref_charges, fb_charges = [], []
-    for row in rows:
-        rise = row["ref"]
-        ref_charges.append(charge(time, np.abs(ref_current), rise - 0.2e-9, rise + 1.8e-9))
-        rise = row["fb"]
-        fb_charges.append(charge(time, np.abs(wave["i(vfb_sense)"]), rise - 0.2e-9,
-                                 rise + 1.8e-9))
-    supply = -charge(time, wave["i(vdd)"], starts[WARMUP_CYCLES] - PERIOD / 2, stop - PERIOD / 2)
-    power = supply * vdd / (stop - starts[WARMUP_CYCLES])
+    up_widths = np.array([row["up"][0, 1] - row["up"][0, 0] for row in near])
+    dn_widths = np.array([row["dn"][0, 1] - row["dn"][0, 0] for row in near])
+    first = starts[WARMUP_CYCLES] - PERIOD / 2
+    last = stop - PERIOD / 2
+    supply = -charge(time, wave["i(vdd)"], first, last)
     order = np.argsort(measured)
     return {"errors": measured[order], "nets": nets[order],
             "source_offset": float(np.median(measured - np.array([r["source"] for r in rows]))),
-            "zero_error": zero["error"], "reset_width": float(widths.min()),
-            "up_width": widths[0], "dn_width": widths[1], "zero_net": zero["net"],
-            "up_delay": up_delay, "dn_delay": dn_delay, "skew_up": skew_up, "skew_dn": skew_dn,
+            "reset_width": zero(np.minimum(up_widths, dn_widths)),
+            "up_width": zero(up_widths), "dn_width": zero(dn_widths),
+            "zero_net": zero([row["net"] for row in near]),
+            "up_delay": zero([row["up"][0, 0] - row["ref"] for row in near]),
+            "dn_delay": zero([row["dn"][0, 0] - row["fb"] for row in near]),
+            "skew_up": worst(complement_skew(time, wave["v(up)"], wave["v(upb)"], half)),
+            "skew_dn": worst(complement_skew(time, wave["v(dn)"], wave["v(dnb)"], half)),
             "slope": transfer_slope(measured, nets, SLOPE_SPAN),
             "min_slope": monotonic(measured, nets),
-            "ref_capacitance": float(np.median(ref_charges)) / vdd,
-            "fb_capacitance": float(np.median(fb_charges)) / vdd,
-            "power": power}
+            "power": supply * setup.vdd / (last - first)}
 
 
-def slip(corner, ref_frequency, fb_frequency):
+def ideal_inputs(setup):
+    """Input capacitance from the charge that an ideal source delivers into ref and fb over a
+    cycle's two edges, and the delays from identical aligned edges."""
+    rises = PERIOD * (1 + np.arange(CAPACITANCE_CYCLES))
+    stop = rises[-1] + PERIOD
+    clock = (rises, PERIOD / 2)
+    wave = simulate(setup, clock, clock, stop, "ideal_inputs", ideal_inputs=True)
+    time = wave["time"]
+    half = setup.vdd / 2
+    result = {}
+    for pin in ("ref", "fb"):
+        current = -wave[f"i(v{pin}_source)"]
+        swings = []
+        for rise in rises[1:]:
+            fall = rise + PERIOD / 2
+            swings.append(charge(time, current, rise - 0.2e-9, fall - 0.2e-9)
+                          - charge(time, current, fall - 0.2e-9, rise + PERIOD - 0.2e-9))
+        result[f"{pin}_capacitance"] = float(np.mean(swings)) / (2 * setup.vdd)
+    delays = {}
+    for pin, output in (("ref", "up"), ("fb", "dn")):
+        inputs = crossings(time, wave[f"v({pin})"], half, +1)
+        outputs = crossings(time, wave[f"v({output})"], half, +1)
+        last = rises[-1] - PERIOD / 2, rises[-1] + PERIOD / 2
+        delays[output] = edges_in(outputs, *last) - edges_in(inputs, *last)
+    result["mismatch"] = delays["up"] - delays["dn"]
+    return result
+
+
+def slip(setup, ref_frequency, fb_frequency):
+    """Two free-running inputs of different frequency, so that the phase wraps."""
     ref_rises = 1e-9 + np.arange(SLIP_CYCLES) / ref_frequency
     fb_rises = 1e-9 + np.arange(SLIP_CYCLES) / fb_frequency
     stop = max(ref_rises[-1], fb_rises[-1]) + PERIOD
     name = f"slip_{ref_frequency / 1e6:.0f}_{fb_frequency / 1e6:.0f}"
-    wave = simulate(corner, ref_rises, fb_rises, stop, name)
-    half = ngspice.CORNERS[corner]["vdd"] / 2
+    wave = simulate(setup, (ref_rises, 0.5 / ref_frequency), (fb_rises, 0.5 / fb_frequency),
+                    stop, name)
+    half = setup.vdd / 2
     time = wave["time"]
     up = pulses(time, wave["v(up)"], half)
     dn = pulses(time, wave["v(dn)"], half)
-    span = (1e-9, stop)
+    span = (ref_rises[0], min(ref_rises[-1], fb_rises[-1]))
     return {"up_duty": on_time(up, *span) / (span[1] - span[0]),
             "dn_duty": on_time(dn, *span) / (span[1] - span[0]),
             "up_longest": float(np.max(np.diff(up, axis=1), initial=0)),
             "dn_longest": float(np.max(np.diff(dn, axis=1), initial=0)),
-            "overlap": longest_overlap(up, dn),
-            "final": (wave["v(up)"][-1] > half, wave["v(dn)"][-1] > half)}
+            "overlap": longest_overlap(up, dn)}
 
 
-def report(corner, result, fast_ref, fast_fb):
+def report(title, result):
     ps = 1e12
-    width = result["reset_width"]
-    lines = [f"corner {corner}",
-             f"  reset width        {width * ps:6.1f} ps (up {result['up_width'] * ps:.1f}, "
-             f"dn {result['dn_width'] * ps:.1f}) at pin error {result['zero_error'] * ps:.2f} ps",
-             f"  delay ref to up    {result['up_delay'] * ps:6.2f} ps",
-             f"  delay fb to dn     {result['dn_delay'] * ps:6.2f} ps",
-             f"  delay mismatch     {(result['up_delay'] - result['dn_delay']) * ps:6.2f} ps",
-             f"  net on-time at 0   {result['zero_net'] * ps:6.2f} ps",
-             f"  skew upb less up   {result['skew_up'] * ps:6.2f} ps (worst)",
-             f"  skew dnb less dn   {result['skew_dn'] * ps:6.2f} ps (worst)",
-             f"  slope near zero    {result['slope']:6.3f} (|error| <= {SLOPE_SPAN * ps:.0f} ps)",
-             f"  smallest slope     {result['min_slope']:6.3f} (-200 to 200 ps)",
-             f"  ref capacitance    {result['ref_capacitance'] * 1e15:6.3f} fF",
-             f"  fb capacitance     {result['fb_capacitance'] * 1e15:6.3f} fF",
-             f"  power at 250 MHz   {result['power'] * 1e6:6.1f} uW",
-             f"  source to pin offset {result['source_offset'] * ps:.2f} ps"]
-    for label, slip_result in (("ref fast", fast_ref), ("fb fast", fast_fb)):
-        lines.append(f"  {label:8s} up duty {slip_result['up_duty']:.3f}, dn duty "
-                     f"{slip_result['dn_duty']:.3f}, longest up "
-                     f"{slip_result['up_longest'] * ps:.0f} ps, longest dn "
-                     f"{slip_result['dn_longest'] * ps:.0f} ps, both high "
-                     f"{slip_result['overlap'] * ps:.1f} ps, ends up={slip_result['final'][0]:d} "
-                     f"dn={slip_result['final'][1]:d}")
-    lines.append("  transfer (pin error ps, net on-time ps):")
-    lines += [f"    {e * ps:8.2f} {n * ps:8.2f}" for e, n in zip(result["errors"], result["nets"])]
+    lines = [f"corner {title}"]
+    transfer_result = result.get("transfer")
+    if transfer_result:
+        width, up_width, dn_width = (transfer_result[key] * ps
+                                     for key in ("reset_width", "up_width", "dn_width"))
+        up_delay, dn_delay = transfer_result["up_delay"] * ps, transfer_result["dn_delay"] * ps
+        lines += [f"  reset width          {width:7.2f} ps (up {up_width:.2f}, dn {dn_width:.2f})"
+                  " at zero pin error",
+                  f"  delay ref to up      {up_delay:7.2f} ps",
+                  f"  delay fb to dn       {dn_delay:7.2f} ps",
+                  f"  delay mismatch       {up_delay - dn_delay:7.2f} ps",
+                  f"  net on-time at zero  {transfer_result['zero_net'] * ps:7.2f} ps",
+                  f"  skew upb less up     {transfer_result['skew_up'] * ps:7.2f} ps, worst edge",
+                  f"  skew dnb less dn     {transfer_result['skew_dn'] * ps:7.2f} ps, worst edge",
+                  f"  slope near zero      {transfer_result['slope']:7.3f}"
+                  f" over |error| <= {SLOPE_SPAN * ps:.0f} ps",
+                  f"  smallest slope       {transfer_result['min_slope']:7.3f}"
+                  " between neighbouring points",
+                  f"  power at 250 MHz     {transfer_result['power'] * 1e6:7.2f} uW,"
+                  " mixed phase errors",
+                  f"  fb pin less ref pin  {transfer_result['source_offset'] * ps:7.2f} ps"
+                  " for aligned sources"]
+    ideal = result.get("ideal")
+    if ideal:
+        lines += [f"  ref capacitance      {ideal['ref_capacitance'] * 1e15:7.3f} fF",
+                  f"  fb capacitance       {ideal['fb_capacitance'] * 1e15:7.3f} fF",
+                  f"  mismatch, same edges {ideal['mismatch'] * ps:7.2f} ps"]
+    for key, label in (("ref_fast", "ref fast"), ("fb_fast", "fb fast")):
+        slip_result = result.get(key)
+        if slip_result:
+            lines.append(f"  {label:9s} up duty {slip_result['up_duty']:.3f}, dn duty "
+                         f"{slip_result['dn_duty']:.3f}, longest up "
+                         f"{slip_result['up_longest'] * ps:.0f} ps, longest dn "
+                         f"{slip_result['dn_longest'] * ps:.0f} ps, both high "
+                         f"{slip_result['overlap'] * ps:.1f} ps")
+    if transfer_result:
+        lines.append("  transfer: pin error, net on-time (ps)")
+        lines += [f"    {error * ps:8.2f} {net * ps:8.2f}"
+                  for error, net in zip(transfer_result["errors"], transfer_result["nets"])]
     return "\n".join(lines)
 
 
-def failures(result, fast_ref, fast_fb):
+def failures(result):
     problems = []
-    if not RESET_LIMITS[0] <= result["reset_width"] <= RESET_LIMITS[1]:
-        problems.append("reset width outside 30 to 60 ps")
-    if result["min_slope"] <= 0:
-        problems.append("transfer not monotonic")
-    if not 0.8 <= result["slope"] <= 1.2:
-        problems.append("slope near zero not close to 1")
-    for label, slip_result in (("ref fast", fast_ref), ("fb fast", fast_fb)):
-        if slip_result["overlap"] > result["reset_width"] + OVERLAP_MARGIN:
-            problems.append(f"{label}: up and dn high together too long")
-    if not fast_ref["up_duty"] > 5 * fast_ref["dn_duty"]:
-        problems.append("ref fast: up not dominant")
-    if not fast_fb["dn_duty"] > 5 * fast_fb["up_duty"]:
-        problems.append("fb fast: dn not dominant")
+    transfer_result = result.get("transfer")
+    if transfer_result:
+        width = transfer_result["reset_width"]
+        if not RESET_LIMITS[0] <= width <= RESET_LIMITS[1]:
+            problems.append("reset width outside 30 to 60 ps")
+        if transfer_result["min_slope"] <= 0:
+            problems.append("transfer not monotonic")
+        if not SLOPE_LIMITS[0] <= transfer_result["slope"] <= SLOPE_LIMITS[1]:
+            problems.append("slope near zero not close to 1")
+        if max(abs(transfer_result["skew_up"]), abs(transfer_result["skew_dn"])) > SKEW_LIMIT:
+            problems.append("complement skew above 5 ps")
+        for key in ("ref_fast", "fb_fast"):
+            slip_result = result.get(key)
+            if slip_result and slip_result["overlap"] > width + OVERLAP_MARGIN:
+                problems.append(f"{key}: up and dn high together too long")
+    for key, leading, trailing in (("ref_fast", "up", "dn"), ("fb_fast", "dn", "up")):
+        slip_result = result.get(key)
+        if slip_result and not (slip_result[f"{leading}_duty"]
+                                > DOMINANCE * slip_result[f"{trailing}_duty"]):
+            problems.append(f"{key}: {leading} does not dominate")
     return problems
 
 
 def main():
     parser = argparse.ArgumentParser(description="Characterise the pfd at hand-run corners.")
     parser.add_argument("corners", nargs="*", default=list(ngspice.CORNERS))
-    parser.add_argument("--transfer-only", action="store_true")
+    parser.add_argument("--runs", default="transfer,ideal,slip",
+                        help="comma-separated subset of transfer, ideal, slip")
+    parser.add_argument("--wire", default="1x", choices=("1x", "2x"))
+    parser.add_argument("--folder", default=str(ngspice.ROOT / "build" / "pfd_check"),
+                        help="for decks, logs and raw files")
     arguments = parser.parse_args()
+    runs = set(arguments.runs.split(","))
     status = 0
     for corner in arguments.corners:
-        result = transfer(corner)
-        if arguments.transfer_only:
-            fast_ref = fast_fb = None
-            print(report(corner, result, *(dict(up_duty=0, dn_duty=0, up_longest=0,
-                                                dn_longest=0, overlap=0, final=(0, 0)),) * 2))
-            continue
-        low, high = SLIP_FREQUENCIES
-        fast_ref = slip(corner, high, low)
-        fast_fb = slip(corner, low, high)
-        print(report(corner, result, fast_ref, fast_fb), flush=True)
-        problems = failures(result, fast_ref, fast_fb)
+        setup = Setup(corner, arguments.wire, arguments.folder)
+        result = {}
+        if "transfer" in runs:
+            result["transfer"] = transfer(setup)
+        if "ideal" in runs:
+            result["ideal"] = ideal_inputs(setup)
+        if "slip" in runs:
+            low, high = SLIP_FREQUENCIES
+            result["ref_fast"] = slip(setup, high, low)
+            result["fb_fast"] = slip(setup, low, high)
+        print(report(f"{corner}, wire {setup.wire}", result), flush=True)
+        problems = failures(result)
         for problem in problems:
             print(f"  FAIL {problem}")
         status |= bool(problems)
-    return status
+    return int(status)
 
 
 if __name__ == "__main__":
