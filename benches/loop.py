@@ -59,7 +59,9 @@ def core_deck(corner, band, stop, ref_delay=None, vctrl=None, forced=None, cosim
     else:
         lines += ["Rref ref 0 200", f"Vforce xcore.vctrl 0 {forced}", f".ic v(xcore.{RING_KICK})=0"]
         vectors = "v(xcore.ring)"
-    lines += [".options method=trap abstol=1e-10", f".tran 1p {stop} 0 {MAX_STEP}", ".control",
+    # The dynamic nodes of the detector and the divider have no DC path, so the operating point
+    # needs a 10 Gohm shunt on every node; abstol suits the kit cell's milliohm straps.
+    lines += [".options method=trap abstol=1e-10 rshunt=1e10", f".tran 1p {stop} 0 {MAX_STEP}", ".control",
               "set filetype=binary", f"save {vectors}", "run", f"write core.raw {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
