@@ -1,2 +1,106 @@
 .subckt vco vctrl band3 band2 band1 band0 vbias hold out vdd vss
+* BIAS FILTER
+Rfilter vbias vbias_filtered {2meg*rscale} $ 20 kHz with Cfilter
+Cfilter vbias_filtered vss {4p*cscale}
+Nhold vbias hold vbias_filtered vss nmos_slvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ shorts Rfilter in hold
+
+* PMOS MIRROR
+Nmirror_n pmirror vbias_filtered vss vss nmos_lvt l=40n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6} $ 30 uA
+Nmirror_p pmirror pmirror vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
+* The mirror is common to all three stages, so its noise is filtered near 1 MHz.
+Rpgate pmirror pgate {25k*rscale}
+Nhold_p pmirror hold pgate vss nmos_slvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ shorts Rpgate in hold
+Cpgate pgate vdd {6.4p*cscale}
+
+* RING
+* The starving devices set the edge rates, so the frequency spread over corners stays below
+* 10 %. The inverters are at minimum length because at 40n they cannot reach 4.5 GHz and stay
+* starved. The tuning devices are slvt at 20n, which gives the flattest gain and the least spread
+* of gain over corners.
+Np1 n2 n1 head1 vdd pmos_lvt l=20n nfin=183 asej={183*1.458e-15} adej={183*1.458e-15} psej={183*0.162e-6} pdej={183*0.162e-6}
+Nn1 n2 n1 foot1 vss nmos_lvt l=20n nfin=153 asej={153*1.458e-15} adej={153*1.458e-15} psej={153*0.162e-6} pdej={153*0.162e-6}
+Nhead1 head1 pgate vdd vdd pmos_lvt l=40n nfin=192 asej={192*1.458e-15} adej={192*1.458e-15} psej={192*0.162e-6} pdej={192*0.162e-6} $ 32 times the mirror
+Nfixed1 foot1 vbias_filtered vss vss nmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6} $ fixed branch, 48 times vbias
+Ntune1 foot1 vctrl vss vss nmos_slvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6} $ vctrl branch
+
+Np2 n3 n2 head2 vdd pmos_lvt l=20n nfin=183 asej={183*1.458e-15} adej={183*1.458e-15} psej={183*0.162e-6} pdej={183*0.162e-6}
+Nn2 n3 n2 foot2 vss nmos_lvt l=20n nfin=153 asej={153*1.458e-15} adej={153*1.458e-15} psej={153*0.162e-6} pdej={153*0.162e-6}
+Nhead2 head2 pgate vdd vdd pmos_lvt l=40n nfin=192 asej={192*1.458e-15} adej={192*1.458e-15} psej={192*0.162e-6} pdej={192*0.162e-6}
+Nfixed2 foot2 vbias_filtered vss vss nmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6}
+Ntune2 foot2 vctrl vss vss nmos_slvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
+
+Np3 n1 n3 head3 vdd pmos_lvt l=20n nfin=183 asej={183*1.458e-15} adej={183*1.458e-15} psej={183*0.162e-6} pdej={183*0.162e-6}
+Nn3 n1 n3 foot3 vss nmos_lvt l=20n nfin=153 asej={153*1.458e-15} adej={153*1.458e-15} psej={153*0.162e-6} pdej={153*0.162e-6}
+Nhead3 head3 pgate vdd vdd pmos_lvt l=40n nfin=192 asej={192*1.458e-15} adej={192*1.458e-15} psej={192*0.162e-6} pdej={192*0.162e-6}
+Nfixed3 foot3 vbias_filtered vss vss nmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6}
+Ntune3 foot3 vctrl vss vss nmos_slvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
+
+* BAND CAPACITORS
+* Each switch adds its channel and far junction when on. Its bleed keeps the far node defined
+* in the operating point, with a conductance near 1 % of the switched capacitance at 4 GHz.
+Nband1_0 n2 band0 cap1_0 vss nmos_lvt l=20n nfin=18 asej={18*1.458e-15} adej={18*1.458e-15} psej={18*0.162e-6} pdej={18*0.162e-6} $ LSB, about 2.5 % a step
+Rbleed1_0 cap1_0 vss {2.4meg*rscale}
+Nband1_1 n2 band1 cap1_1 vss nmos_lvt l=20n nfin=36 asej={36*1.458e-15} adej={36*1.458e-15} psej={36*0.162e-6} pdej={36*0.162e-6}
+Rbleed1_1 cap1_1 vss {1.2meg*rscale}
+Nband1_2 n2 band2 cap1_2 vss nmos_lvt l=20n nfin=72 asej={72*1.458e-15} adej={72*1.458e-15} psej={72*0.162e-6} pdej={72*0.162e-6}
+Rbleed1_2 cap1_2 vss {600k*rscale}
+Nband1_3 n2 band3 cap1_3 vss nmos_lvt l=20n nfin=144 asej={144*1.458e-15} adej={144*1.458e-15} psej={144*0.162e-6} pdej={144*0.162e-6}
+Rbleed1_3 cap1_3 vss {300k*rscale}
+Nband2_0 n3 band0 cap2_0 vss nmos_lvt l=20n nfin=18 asej={18*1.458e-15} adej={18*1.458e-15} psej={18*0.162e-6} pdej={18*0.162e-6}
+Rbleed2_0 cap2_0 vss {2.4meg*rscale}
+Nband2_1 n3 band1 cap2_1 vss nmos_lvt l=20n nfin=36 asej={36*1.458e-15} adej={36*1.458e-15} psej={36*0.162e-6} pdej={36*0.162e-6}
+Rbleed2_1 cap2_1 vss {1.2meg*rscale}
+Nband2_2 n3 band2 cap2_2 vss nmos_lvt l=20n nfin=72 asej={72*1.458e-15} adej={72*1.458e-15} psej={72*0.162e-6} pdej={72*0.162e-6}
+Rbleed2_2 cap2_2 vss {600k*rscale}
+Nband2_3 n3 band3 cap2_3 vss nmos_lvt l=20n nfin=144 asej={144*1.458e-15} adej={144*1.458e-15} psej={144*0.162e-6} pdej={144*0.162e-6}
+Rbleed2_3 cap2_3 vss {300k*rscale}
+Nband3_0 n1 band0 cap3_0 vss nmos_lvt l=20n nfin=18 asej={18*1.458e-15} adej={18*1.458e-15} psej={18*0.162e-6} pdej={18*0.162e-6}
+Rbleed3_0 cap3_0 vss {2.4meg*rscale}
+Nband3_1 n1 band1 cap3_1 vss nmos_lvt l=20n nfin=36 asej={36*1.458e-15} adej={36*1.458e-15} psej={36*0.162e-6} pdej={36*0.162e-6}
+Rbleed3_1 cap3_1 vss {1.2meg*rscale}
+Nband3_2 n1 band2 cap3_2 vss nmos_lvt l=20n nfin=72 asej={72*1.458e-15} adej={72*1.458e-15} psej={72*0.162e-6} pdej={72*0.162e-6}
+Rbleed3_2 cap3_2 vss {600k*rscale}
+Nband3_3 n1 band3 cap3_3 vss nmos_lvt l=20n nfin=144 asej={144*1.458e-15} adej={144*1.458e-15} psej={144*0.162e-6} pdej={144*0.162e-6}
+Rbleed3_3 cap3_3 vss {300k*rscale}
+
+* OUTPUT
+Ntap_p tap n3 vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6} $ light load on n3
+Ntap_n tap n3 vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nout_p out tap vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6} $ drives clkbuf and div
+Nout_n out tap vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
+
+* WIRE LOADS
+Cw_vctrl vctrl vss {wload}
+Cw_band3 band3 vss {wload}
+Cw_band2 band2 vss {wload}
+Cw_band1 band1 vss {wload}
+Cw_band0 band0 vss {wload}
+Cw_vbias vbias vss {wload}
+Cw_hold hold vss {wload}
+Cw_out out vss {wload}
+Cw_vbias_filtered vbias_filtered vss {wload}
+Cw_pmirror pmirror vss {wload}
+Cw_pgate pgate vss {wload}
+Cw_n1 n1 vss {wload}
+Cw_n2 n2 vss {wload}
+Cw_n3 n3 vss {wload}
+Cw_head1 head1 vss {wload}
+Cw_head2 head2 vss {wload}
+Cw_head3 head3 vss {wload}
+Cw_foot1 foot1 vss {wload}
+Cw_foot2 foot2 vss {wload}
+Cw_foot3 foot3 vss {wload}
+Cw_cap1_0 cap1_0 vss {wload}
+Cw_cap1_1 cap1_1 vss {wload}
+Cw_cap1_2 cap1_2 vss {wload}
+Cw_cap1_3 cap1_3 vss {wload}
+Cw_cap2_0 cap2_0 vss {wload}
+Cw_cap2_1 cap2_1 vss {wload}
+Cw_cap2_2 cap2_2 vss {wload}
+Cw_cap2_3 cap2_3 vss {wload}
+Cw_cap3_0 cap3_0 vss {wload}
+Cw_cap3_1 cap3_1 vss {wload}
+Cw_cap3_2 cap3_2 vss {wload}
+Cw_cap3_3 cap3_3 vss {wload}
+Cw_tap tap vss {wload}
 .ends vco

@@ -1,0 +1,281 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+
+BASE_RATIO = 14
+NSEL_VALUES = range(5)
+# Ten states clocked by out: nsel steps every second division, mod toggles every division.
+SEQUENCE = [(nsel, mod) for nsel in NSEL_VALUES for mod in (0, 1)]
+MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
+SEGMENT_CYCLES = 205  # ten whole divisions of the sequence in every segment
+SETTLE_CYCLES = 60
+# ideal pulse from the phase, 10 to 90 % in 4.4 % of a period
+SHARPNESS = 8
+MOD_DELAY = 0.5e-9
+NSEL_DELAY = 30e-12
+LOAD = "2f"
+# The divider's dynamic nodes give the operating point no unique solution.
+SHUNT = "1e10"
+# Steps per period at the top of the sweep, 50 at the ring's own frequency.
+STEPS_PER_CYCLE = 25
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# MEASUREMENT
+
+def _checked(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasurementError(f"{name} is not a list of numbers")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return values
+
+
+def rising_edges(time, voltage, level):
+    """Times at which voltage rises through level, interpolated between samples."""
+    time = _checked(time, "time")
+    voltage = _checked(voltage, "voltage")
+    if time.size != voltage.size or time.size < 2:
+        raise MeasurementError("time and voltage differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def division_ratios(input_edges, output_edges):
+    """Input periods between successive output edges, read from the interpolated input phase.
+
+    The phase is used rather than a count of edges between output edges so that an output edge
+    landing close to an input edge does not move an edge from one division to the next.
+    """
+    inputs = _checked(input_edges, "input edges")
+    outputs = _checked(output_edges, "output edges")
+    if inputs.size < 2 or outputs.size < 2:
+        raise MeasurementError("fewer than two input or output edges")
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise MeasurementError("edges are not in order")
+    if outputs[0] < inputs[0] or outputs[-1] > inputs[-1]:
+        raise MeasurementError("output edges outside the input record")
+    phase = np.interp(outputs, inputs, np.arange(inputs.size, dtype=float))
+    return np.diff(phase)
+
+
+def expected_ratios(nsel, mod, latency=1):
+    """Ratio of every division from the nsel and mod values presented after its starting edge.
+
+    nsel[k] and mod[k] are the values presented after output edge k. Division k runs from edge k
+    to edge k + 1 and divides by 14 + nsel[k] + mod[k - latency]; divisions without a mod value
+    that old are returned as NaN.
+    """
+    nsel = np.asarray(nsel, dtype=float)
+    mod = np.asarray(mod, dtype=float)
+    if nsel.shape != mod.shape or nsel.ndim != 1:
+        raise MeasurementError("nsel and mod differ in length")
+    if not np.all(np.isin(nsel, list(NSEL_VALUES))) or not np.all(np.isin(mod, (0, 1))):
+        raise MeasurementError("nsel or mod outside its range")
+    expected = np.full(nsel.size, np.nan)
+    expected[latency:] = BASE_RATIO + nsel[latency:] + mod[: nsel.size - latency]
+    return expected
+
+
+def miscounts(measured, expected):
+    """Divisions whose measured ratio is not exactly the expected whole number."""
+    measured = _checked(measured, "measured ratios")
+    expected = np.asarray(expected, dtype=float)
+    if measured.shape != expected.shape:
+        raise MeasurementError("measured and expected ratios differ in length")
+    checked = np.isfinite(expected)
+    wrong = np.abs(measured - expected) > 0.25
+    return int(np.count_nonzero(wrong & checked))
+
+
+def highest_correct(frequencies, errors, covered):
+    """Highest frequency below which every segment counted every ratio right; None if the lowest fails."""
+    frequencies = _checked(frequencies, "frequencies")
+    errors = np.asarray(errors)
+    covered = np.asarray(covered, dtype=bool)
+    if not (frequencies.size == errors.size == covered.size) or frequencies.size == 0:
+        raise MeasurementError("frequencies, errors and coverage differ in length")
+    if np.unique(frequencies).size != frequencies.size:
+        raise MeasurementError("a frequency appears twice")
+    best = None
+    for index in np.argsort(frequencies):
+        if errors[index] != 0 or not covered[index]:
+            break
+        best = float(frequencies[index])
+    return best
+
+
+def segment_results(segments, output_edges, ratios, expected, nsel, mod):
+    """Miscounts and coverage for every segment of constant input frequency.
+
+    segments holds (start, end, frequency). Only divisions lying wholly inside a segment count
+    for it. A segment is covered when its checked divisions hold every nsel with both mod values
+    of the division before.
+    """
+    outputs = _checked(output_edges, "output edges")
+    if not (ratios.size == expected.size == outputs.size - 1 == len(nsel) == len(mod)):
+        raise MeasurementError("division records differ in length")
+    results = []
+    for start, end, frequency in segments:
+        inside = (outputs[:-1] >= start) & (outputs[1:] <= end) & np.isfinite(expected)
+        index = np.nonzero(inside)[0]
+        combinations = {(int(nsel[k]), int(mod[k - 1])) for k in index}
+        results.append({"frequency": frequency, "divisions": int(index.size),
+                        "errors": miscounts(ratios[index], expected[index]),
+                        "covered": combinations >= set(SEQUENCE),
+                        "ratios": sorted({int(round(r)) for r in ratios[index]})})
+    return results
+
+
+# DECKS
+
+def device(name, drain, gate, source, model, nfin, length="20n"):
+    bulk = "vdd" if model.startswith("p") else "vss"
+    area, perimeter = f"{{{nfin}*1.458e-15}}", f"{{{nfin}*0.162e-6}}"
+    return (f"N{name} {drain} {gate} {source} {bulk} {model} l={length} nfin={nfin} "
+            f"asej={area} adej={area} psej={perimeter} pdej={perimeter}\n")
+
+
+def ring_deck(corner):
+    vdd = corner.vdd
+    return (f"* ring at its fastest, band 0 and vctrl at vdd\n{corner.includes()}"
+            f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+            "Ibias vdd vbias 10u\n"
+            + device("bias", "vbias", "vbias", "vss", "nmos_lvt", 2, "40n")
+            + "Xvco vdd vss vss vss vss vbias vss ring vdd vss vco\n"
+            "Xbuffer ring spine vdd vss clkbuf\nCspine spine vss {20f*cscale}\n"
+            f"Xdiv ring vss vss vss vss divided vdd vss div\nCdivided divided vss {LOAD}\n"
+            "* One ring node held low in the operating point starts the oscillation.\n"
+            ".ic v(xvco.n1)=0\n"
+            f".options method=trap rshunt={SHUNT}\n"
+            ".tran 1p 3n 0 1p\n.control\nrun\nwrite ring.raw v(ring)\n.endc\n.end\n")
+
+
+def source_phase(frequencies):
+    """Phase of the stepped-frequency source as PWL points, with the segment boundaries.
+
+    The phase ramps at constant slope within a segment, so the source sets a breakpoint only at
+    each step of frequency rather than at every edge.
+    """
+    points, segments = ["0 0"], []
+    time, phase = 0.0, 0.0
+    for number, frequency in enumerate(frequencies):
+        cycles = SEGMENT_CYCLES + (SETTLE_CYCLES if number == 0 else 0)
+        skip = SETTLE_CYCLES / frequency if number == 0 else 0.0
+        end = time + cycles / frequency
+        segments.append((time + skip, end, frequency))
+        time, phase = end, phase + 2 * np.pi * cycles
+        points.append(f"{time:.9e} {phase:.9e}")
+    return points, segments, time
+
+
+def sequence_logic(vdd):
+    """Bench logic clocked by out, stepping nsel and mod right after every rising edge."""
+    lines = [f"Aclock [out] [clock] bridge_in\n"
+             f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)\n"]
+    for state in range(len(SEQUENCE)):
+        model = "state_first" if state == 0 else "state_next"
+        lines.append(f"Astate{state} state{(state - 1) % len(SEQUENCE)} clock NULL NULL state{state} NULL {model}\n")
+    for model, start in (("state_first", 1), ("state_next", 0)):
+        lines.append(f".model {model} d_dff(clk_delay=20e-12 set_delay=1e-12 reset_delay=1e-12 ic={start} "
+                     "rise_delay=1e-12 fall_delay=1e-12)\n")
+
+    def states(test):
+        return " ".join(f"state{k}" for k, (nsel, mod) in enumerate(SEQUENCE) if test(nsel, mod))
+    lines += [f"Amod [{states(lambda n, m: m)}] mod_early gate_or\n",
+              f"Ansel0 [{states(lambda n, m: n & 1)}] nsel0_digital gate_or\n",
+              f"Ansel1 [{states(lambda n, m: n & 2)}] nsel1_digital gate_or\n",
+              f"Ansel2 [{states(lambda n, m: n & 4)}] nsel2_digital gate_or\n",
+              ".model gate_or d_or(rise_delay=1e-12 fall_delay=1e-12)\n",
+              "Amod_delay mod_early mod_digital mod_delay\n",
+              f".model mod_delay d_buffer(rise_delay={MOD_DELAY - 40e-12:.3e} fall_delay={MOD_DELAY - 40e-12:.3e})\n",
+              "Aout [mod_digital nsel0_digital nsel1_digital nsel2_digital] [mod nsel0 nsel1 nsel2] bridge_out\n",
+              f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12 input_load=1e-15)\n"]
+    return "".join(lines)
+
+
+def divider_deck(corner, frequencies):
+    vdd = corner.vdd
+    points, segments, stop = source_phase(frequencies)
+    step = 1.0 / max(frequencies) / STEPS_PER_CYCLE
+    deck = (f"* divider from a source of real edges, every ratio, mod toggling\n{corner.includes()}"
+            f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+            f"Vphase phase 0 PWL({' '.join(points)})\n"
+            f"Bpulse pulse 0 V={vdd / 2}*(1+tanh({SHARPNESS}*sin(v(phase))))\n"
+            "Rsource pulse drive 1k\n"
+            + device("first_p", "edge", "drive", "vdd", "pmos_lvt", 3) + device("first_n", "edge", "drive", "vss", "nmos_lvt", 3)
+            + device("second_p", "in", "edge", "vdd", "pmos_lvt", 3) + device("second_n", "in", "edge", "vss", "nmos_lvt", 3)
+            + f"Xdiv in nsel2 nsel1 nsel0 mod out vdd vss div\nCout out vss {LOAD}\n"
+            + sequence_logic(vdd)
+            + f".options method=trap\n.tran {step:.3e} {stop:.6e} 0 {step:.3e} uic\n"
+            ".control\nrun\nwrite divider.raw v(in) v(out) v(mod) v(nsel0) v(nsel1) v(nsel2)\n.endc\n.end\n")
+    return deck, segments
+
+
+# RUNS
+
+def ring_frequency(corner):
+    result = ngspice.run(ring_deck(corner), corner.folder, "ring")
+    data = result.raw()
+    edges = rising_edges(data["time"], data["v(ring)"], corner.vdd / 2)
+    edges = edges[edges > 1.0e-9]
+    if edges.size < 6:
+        raise ngspice.SimulationError(f"ring gave {edges.size} rising edges after 1 ns")
+    cycles = min(edges.size - 1, 10)
+    frequency = cycles / (edges[-1] - edges[-1 - cycles])
+    return frequency, result.cpu_seconds
+
+
+def divider_sweep(corner, frequencies):
+    deck, segments = divider_deck(corner, frequencies)
+    result = ngspice.run(deck, corner.folder, "divider")
+    data = result.raw()
+    time, level = data["time"], corner.vdd / 2
+    inputs = rising_edges(time, data["v(in)"], level)
+    outputs = rising_edges(time, data["v(out)"], level)
+    outputs = outputs[(outputs > inputs[0]) & (outputs < inputs[-1])]
+    ratios = division_ratios(inputs, outputs)
+
+    # values presented after edge k, read just before edge k + 1
+    def presented(name):
+        return (np.interp(outputs[1:] - 5e-12, time, data[name]) > level).astype(int)
+    nsel = presented("v(nsel0)") + 2 * presented("v(nsel1)") + 4 * presented("v(nsel2)")
+    mod = presented("v(mod)")
+    expected = expected_ratios(nsel, mod)
+    return segment_results(segments, outputs, ratios, expected, nsel, mod), result.cpu_seconds
+
+
+def main():
+    corner = ngspice.Corner()
+    fastest, ring_cpu = ring_frequency(corner)
+    print(f"{corner.name}: ring fastest {fastest / 1e9:.3f} GHz (band 0, vctrl at vdd), {ring_cpu:.0f} s CPU",
+          file=sys.stderr)
+    frequencies = [fastest * multiplier for multiplier in MULTIPLIERS]
+    results, sweep_cpu = divider_sweep(corner, frequencies)
+    for row in results:
+        print(f"  {row['frequency'] / 1e9:6.3f} GHz: {row['divisions']} divisions, {row['errors']} miscounted, "
+              f"ratios {row['ratios']}, {'all' if row['covered'] else 'not all'} nsel and mod seen",
+              file=sys.stderr)
+    print(f"  sweep {sweep_cpu:.0f} s CPU", file=sys.stderr)
+    best = highest_correct([r["frequency"] for r in results], [r["errors"] for r in results],
+                           [r["covered"] for r in results])
+    if best is None:
+        raise ngspice.SimulationError("the divider miscounts at the ring's own fastest frequency")
+    if best == max(frequencies):
+        print("  no miscount in the sweep, so the margin is a lower bound", file=sys.stderr)
+    ngspice.figure("margin_pct", 100.0 * (best / fastest - 1.0))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,203 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+
+BANDS = 16
+WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
+GAIN_BANDS = (7, 8)
+GAIN_DELTA = 0.025  # V either side of vmid
+# A 2 ps step reads at most 0.06 % below a 0.5 ps step on this ring.
+STEP = 2e-12
+# Every band and vctrl gets one segment of a single transient, so that the operating point, which
+# takes a third of a run's CPU, is solved once. Each segment starts with a settling time.
+# The ring settles within a cycle of the kick, but the charge it pushes onto the bias filters takes
+# some 15 ns to leave through the hold switches and the vbias diode.
+START = 15e-9
+SETTLE = 0.3e-9  # s after a step of band or vctrl
+WINDOW = 2.0e-9  # s measured in each segment
+EDGE = 10e-12  # s, band and vctrl steps
+MIN_CYCLES = 5
+# The period of a settled ring drifts far less than this between the two halves of a window.
+DRIFT = 2e-3
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class BandOrderError(MeasurementError):
+    pass
+
+
+# MEASUREMENT
+
+def _series(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def rising_crossings(time, voltage, level):
+    """Times at which voltage rises through level, interpolated between samples."""
+    time = _series("time", time)
+    voltage = _series("voltage", voltage)
+    if time.size != voltage.size or time.size < 2:
+        raise MeasurementError("time and voltage differ in length or are too short")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, voltage, level, start=0.0, stop=np.inf):
+    """Mean frequency of the rising crossings from start to stop; fails on a ring that has not settled."""
+    edges = rising_crossings(time, voltage, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < MIN_CYCLES + 1:
+        raise MeasurementError(f"{edges.size} rising crossings from {start:.4g} s to {stop:.4g} s, "
+                               f"fewer than {MIN_CYCLES + 1}")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    early, late = periods[:half].mean(), periods[-half:].mean()
+    if abs(late / early - 1.0) > DRIFT:
+        raise MeasurementError(f"period drifts by {100 * (late / early - 1):.2f} % over the record")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_overlaps(low, high):
+    """Overlap of each adjacent pair of bands, in percent of the band step.
+
+    low and high hold each band's frequency at the bottom and the top of the control window,
+    band 0 (fastest) first. For the pair of bands k and k + 1 the shared range is high[k + 1]
+    less low[k], and the band step is the mean over the two window ends of the difference of the
+    two bands' frequencies at the same control voltage:
+    ((low[k] - low[k + 1]) + (high[k] - high[k + 1])) / 2. A step that is not positive means the
+    bands are out of order, for which an overlap has no meaning, so BandOrderError is raised.
+    """
+    low = _series("low", low)
+    high = _series("high", high)
+    if low.size != high.size or low.size < 2:
+        raise MeasurementError("low and high differ in length or hold fewer than two bands")
+    if np.any(low <= 0):
+        raise MeasurementError("a frequency is not positive")
+    rising = high > low
+    if not np.all(rising):
+        raise MeasurementError(f"band {int(np.argmin(rising))} does not rise with vctrl")
+    step = ((low[:-1] - low[1:]) + (high[:-1] - high[1:])) / 2
+    if np.any(step <= 0):
+        pair = int(np.argmax(step <= 0))
+        raise BandOrderError(f"band {pair + 1} is not slower than band {pair}")
+    shared = high[1:] - low[:-1]
+    return 100.0 * shared / step
+
+
+def worst_pair(overlaps):
+    """Index k of the pair (k, k + 1) with the least overlap, and that overlap."""
+    overlaps = _series("overlaps", overlaps)
+    if overlaps.size == 0:
+        raise MeasurementError("no band pairs")
+    index = int(np.argmin(overlaps))
+    return index, float(overlaps[index])
+
+
+# DECK
+
+def points(vdd):
+    """Band and vctrl of every segment: the table first, then the gain points around vmid."""
+    table = [(band, vctrl) for band in range(BANDS) for vctrl in (WINDOW_EDGE, vdd - WINDOW_EDGE)]
+    gain = [(band, vdd / 2 + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
+    return table + gain
+
+
+def windows(count):
+    """Start and end of the measured window of each segment; each step comes at the end of a window."""
+    starts = START + np.arange(count) * (SETTLE + WINDOW)
+    return starts, starts + WINDOW
+
+
+def _steps(values, count):
+    """PWL source text holding each segment's value, stepped at the segment boundaries."""
+    starts, ends = windows(count)
+    pairs = [(0.0, values[0])]
+    for index in range(1, count):
+        pairs += [(ends[index - 1], values[index - 1]), (ends[index - 1] + EDGE, values[index])]
+    text = " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
+    return f"PWL({text})"
+
+
+def deck(corner, runs, name="osc", step=STEP):
+    vdd = corner.vdd
+    count = len(runs)
+    stop = windows(count)[1][-1]
+    lines = [f"* ring with clkbuf and divider, {count} segments of band and vctrl", corner.includes(),
+             f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "* vbias stand-in: the diode of the bias block at its 10 uA",
+             "Ibias vdd vbias 10u",
+             "Nbias vbias vbias vss vss nmos_lvt l=40n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} "
+             "psej={2*0.162e-6} pdej={2*0.162e-6}",
+             "* hold shorts the bias filters, as in the band search, so that they settle before the first window",
+             f"Vhold hold 0 {vdd}", f"Vctrl vctrl 0 {_steps([vctrl for _, vctrl in runs], count)}"]
+    lines += [f"Vband{bit} band{bit} 0 {_steps([vdd if band >> bit & 1 else 0 for band, _ in runs], count)}"
+              for bit in range(4)]
+    lines += ["Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco",
+              "Xbuffer out spine vdd vss clkbuf", "Cspine spine vss {20f*cscale}",
+              "* divide by 15, mod held low",
+              "Xdiv out vss vss vdd vss divided vdd vss div",
+              "* One node held low in the operating point starts the ring.",
+              ".ic v(xvco.n1)=0",
+              "* The divider's dynamic nodes need a shunt to give the operating point a solution.",
+              ".options method=trap rshunt=1e10", ".save v(out)",
+              ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"write {name}.raw v(out)", ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(corner, runs, name="osc", step=STEP):
+    """Frequencies of every segment from one transient, and its CPU seconds."""
+    result = ngspice.run(deck(corner, runs, name, step), corner.folder, name)
+    raw = result.raw()
+    starts, ends = windows(len(runs))
+    frequencies = [frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)
+                   for start, end in zip(starts, ends)]
+    return np.array(frequencies), result.cpu_seconds
+
+
+def main():
+    corner = ngspice.Corner()
+    runs = points(corner.vdd)
+    frequencies, cpu = measure(corner, runs)
+    table = frequencies[:2 * BANDS].reshape(BANDS, 2)
+    low, high = table[:, 0], table[:, 1]
+    gains = (frequencies[2 * BANDS + 1::2] - frequencies[2 * BANDS::2]) / (2 * GAIN_DELTA)
+
+    stop = windows(len(runs))[1][-1]
+    print(f"osc at {corner.name}, vdd {corner.vdd} V, {cpu:.1f} s CPU for {stop * 1e9:.1f} ns, "
+          f"{cpu / (stop * 1e9):.2f} s/ns", file=sys.stderr)
+    print(f"  band  f({WINDOW_EDGE} V)  f({corner.vdd - WINDOW_EDGE:.3f} V)  span", file=sys.stderr)
+    for band in range(BANDS):
+        print(f"  {band:4d}  {low[band] / 1e9:8.4f}  {high[band] / 1e9:10.4f}  "
+              f"{100 * (high[band] / low[band] - 1):5.2f} %", file=sys.stderr)
+    for band, gain in zip(GAIN_BANDS, gains):
+        print(f"  Kvco band {band} at vmid {gain / 1e9:.3f} GHz/V", file=sys.stderr)
+
+    ngspice.figure("fmin_ghz", low[-1] / 1e9)
+    ngspice.figure("fmax_ghz", high[0] / 1e9)
+    overlaps = band_overlaps(low, high)
+    pair, least = worst_pair(overlaps)
+    print(f"  least overlap between bands {pair} and {pair + 1}", file=sys.stderr)
+    ngspice.figure("overlap_pct", least)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,164 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import divider  # noqa: E402
+from divider import MeasurementError  # noqa: E402
+
+PERIOD = 150e-12
+
+
+def divided_edges(nsel, mod, latency=1, delay=0.98 * PERIOD, first=3):
+    """Input and output edges of an ideal divider that reads mod with the given latency."""
+    ratios = [divider.BASE_RATIO + nsel[k] + (mod[k - latency] if k >= latency else 0)
+              for k in range(len(nsel))]
+    indices = np.concatenate(([first], first + np.cumsum(ratios)))
+    inputs = PERIOD * np.arange(indices[-1] + 4)
+    return inputs, inputs[indices] + delay, np.array(ratios)
+
+
+def pattern(count):
+    """The bench's sequence: nsel steps every second division, mod toggles every division."""
+    states = [divider.SEQUENCE[k % len(divider.SEQUENCE)] for k in range(count)]
+    return np.array([s[0] for s in states]), np.array([s[1] for s in states])
+
+
+def test_edges_of_a_sampled_square_wave():
+    index = np.arange(1001)
+    voltage = np.where((index // 100) % 2 == 1, 0.7, 0.0)
+    edges = divider.rising_edges(index * 1e-12, voltage, 0.35)
+    assert edges == pytest.approx([99.5e-12, 299.5e-12, 499.5e-12, 699.5e-12, 899.5e-12], abs=1e-16)
+
+
+def test_edges_interpolate_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 0.2, 0.6, 0.0])
+    assert divider.rising_edges(time, voltage, 0.35) == pytest.approx([1.375])
+
+
+def test_ratios_of_a_short_hand_made_record():
+    inputs = np.arange(0.0, 40.0)
+    outputs = np.array([2.3, 16.3, 31.3])
+    assert divider.division_ratios(inputs, outputs) == pytest.approx([14.0, 15.0])
+    expected = divider.expected_ratios([0, 0], [1, 0])
+    assert np.isnan(expected[0]) and expected[1] == 15
+    assert divider.miscounts(divider.division_ratios(inputs, outputs), expected) == 0
+
+
+def test_correct_sequence_gives_no_error():
+    nsel, mod = pattern(40)
+    inputs, outputs, ratios = divided_edges(nsel, mod)
+    measured = divider.division_ratios(inputs, outputs)
+    assert measured == pytest.approx(ratios, abs=1e-9)
+    assert divider.miscounts(measured, divider.expected_ratios(nsel, mod)) == 0
+    assert set(np.round(measured).astype(int)) == set(range(14, 20))
+
+
+def test_one_missing_input_edge_is_one_error():
+    nsel, mod = pattern(40)
+    inputs, outputs, _ = divided_edges(nsel, mod)
+    middle = int(np.searchsorted(inputs, (outputs[7] + outputs[8]) / 2))
+    measured = divider.division_ratios(np.delete(inputs, middle), outputs)
+    assert divider.miscounts(measured, divider.expected_ratios(nsel, mod)) == 1
+    assert measured[7] == pytest.approx(divider.expected_ratios(nsel, mod)[7] - 1, abs=1e-9)
+
+
+def test_swapped_divisions_are_two_errors():
+    nsel, mod = pattern(40)
+    inputs, _, ratios = divided_edges(nsel, mod)
+    ratios = ratios.copy()
+    assert ratios[11] != ratios[12]
+    ratios[[11, 12]] = ratios[[12, 11]]
+    outputs = inputs[np.concatenate(([3], 3 + np.cumsum(ratios)))] + 0.98 * PERIOD
+    measured = divider.division_ratios(inputs, outputs)
+    assert divider.miscounts(measured, divider.expected_ratios(nsel, mod)) == 2
+
+
+@pytest.mark.parametrize("latency", [0, 2])
+def test_latency_off_by_one_division_is_caught(latency):
+    nsel, mod = pattern(40)
+    inputs, outputs, _ = divided_edges(nsel, mod, latency=latency)
+    measured = divider.division_ratios(inputs, outputs)
+    errors = divider.miscounts(measured, divider.expected_ratios(nsel, mod))
+    # mod toggles every division, so every checked division is one off
+    checked = np.arange(max(1, latency), 40)
+    assert errors == checked.size
+    assert divider.miscounts(measured, divider.expected_ratios(nsel, mod, latency=latency)) == 0
+
+
+def test_output_edge_next_to_an_input_edge_still_counts():
+    nsel, mod = pattern(20)
+    inputs, outputs, ratios = divided_edges(nsel, mod, delay=1e-16)
+    wobble = np.where(np.arange(outputs.size) % 2 == 0, 2e-15, -2e-15)
+    measured = divider.division_ratios(inputs, outputs + wobble)
+    assert divider.miscounts(measured, divider.expected_ratios(nsel, mod)) == 0
+
+
+def test_highest_correct_in_both_orders():
+    frequencies = [6e9, 6.6e9, 7.2e9, 7.8e9]
+    errors = [0, 0, 3, 0]
+    covered = [True] * 4
+    assert divider.highest_correct(frequencies, errors, covered) == 6.6e9
+    assert divider.highest_correct(frequencies[::-1], errors[::-1], covered) == 6.6e9
+    assert divider.highest_correct([6e9, 7e9], [0, 0], [True, True]) == 7e9
+    assert divider.highest_correct([7e9, 6e9], [0, 0], [True, True]) == 7e9
+
+
+def test_highest_correct_stops_at_a_segment_without_every_ratio():
+    assert divider.highest_correct([6e9, 6.6e9, 7.2e9], [0, 0, 0], [True, False, True]) == 6e9
+    assert divider.highest_correct([7.2e9, 6.6e9, 6e9], [0, 0, 0], [True, False, True]) == 6e9
+
+
+def test_highest_correct_is_none_when_the_lowest_fails():
+    assert divider.highest_correct([6e9, 6.6e9], [1, 0], [True, True]) is None
+    assert divider.highest_correct([6.6e9, 6e9], [0, 1], [True, True]) is None
+
+
+def test_segments_count_errors_and_coverage():
+    nsel, mod = pattern(30)
+    inputs, outputs, _ = divided_edges(nsel, mod)
+    measured = divider.division_ratios(inputs, outputs)
+    expected = divider.expected_ratios(nsel, mod)
+    middle = outputs[15]
+    segments = [(0.0, middle, 6e9), (middle, outputs[-1], 6.6e9)]
+    first, second = divider.segment_results(segments, outputs, measured, expected, nsel, mod)
+    assert first["errors"] == 0 and second["errors"] == 0
+    assert first["divisions"] == 14 and second["divisions"] == 15
+    assert first["covered"] and second["covered"]
+    short = [(outputs[2], outputs[9], 6e9)]
+    assert not divider.segment_results(short, outputs, measured, expected, nsel, mod)[0]["covered"]
+
+
+def test_missing_inputs_fail():
+    with pytest.raises(MeasurementError):
+        divider.division_ratios([], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        divider.division_ratios([0.0, 1.0, 2.0], [1.5])
+    with pytest.raises(MeasurementError):
+        divider.highest_correct([], [], [])
+    with pytest.raises(MeasurementError):
+        divider.rising_edges([0.0], [0.0], 0.35)
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(MeasurementError):
+        divider.rising_edges([0.0, 1.0, 1.0], [0.0, 0.7, 0.0], 0.35)
+    with pytest.raises(MeasurementError):
+        divider.rising_edges([0.0, 1.0, 2.0], [0.0, np.nan, 0.7], 0.35)
+    with pytest.raises(MeasurementError):
+        divider.rising_edges([0.0, 1.0, 2.0], [0.0, 0.7], 0.35)
+    with pytest.raises(MeasurementError):
+        divider.division_ratios([0.0, 1.0, 2.0, 3.0], [2.5, 1.5])
+    with pytest.raises(MeasurementError):
+        divider.division_ratios([0.0, 1.0, 2.0, 3.0], [1.5, 3.5])
+    with pytest.raises(MeasurementError):
+        divider.expected_ratios([0, 5], [0, 1])
+    with pytest.raises(MeasurementError):
+        divider.expected_ratios([0, 1], [0, 2])
+    with pytest.raises(MeasurementError):
+        divider.miscounts([14.0, 15.0], [14.0])
+    with pytest.raises(MeasurementError):
+        divider.highest_correct([6e9, 6e9], [0, 0], [True, True])

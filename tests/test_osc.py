@@ -1,0 +1,190 @@
+import numpy as np
+import pytest
+
+import osc
+
+
+def uneven_time(stop, mean_step, seed):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.2, 1.8, int(stop / mean_step) + 1) * mean_step
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def band_table(low, step_ratio, spans):
+    """Bands falling from low by a fixed ratio, each spanning its own share over the window."""
+    low = low * step_ratio ** -np.arange(len(spans))
+    return low, low * (1 + np.asarray(spans))
+
+
+class Corner:
+    vdd = 0.7
+
+    def includes(self):
+        return ".include header.sp\n.include netlist.sp\n"
+
+
+# FREQUENCY
+
+def test_sine_sampled_unevenly_gives_its_frequency():
+    time = uneven_time(3e-9, 2e-12, seed=1)
+    voltage = 0.35 + 0.3 * np.sin(2 * np.pi * 4.2e9 * time + 0.4)
+    assert osc.frequency(time, voltage, 0.35, start=0.5e-9) == pytest.approx(4.2e9, rel=1e-3)
+
+
+def test_square_with_short_duty_gives_its_frequency_not_twice_it():
+    time = uneven_time(4e-9, 2e-12, seed=2)
+    phase = (time * 3.6e9) % 1.0
+    voltage = np.where(phase < 0.3, 0.7, 0.0)
+    assert osc.frequency(time, voltage, 0.35) == pytest.approx(3.6e9, rel=1e-3)
+
+
+def test_crossings_are_interpolated_on_rising_edges_only():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    voltage = np.array([0.0, 1.0, 0.0, 0.5, 1.5, 0.0])
+    assert osc.rising_crossings(time, voltage, 0.75) == pytest.approx([0.75, 3.25])
+
+
+def test_too_few_cycles_fail():
+    time = np.linspace(0, 1e-9, 500)
+    voltage = np.sin(2 * np.pi * 4e9 * time)
+    with pytest.raises(osc.MeasurementError):
+        osc.frequency(time, voltage, 0.0)
+
+
+def test_drifting_ring_fails():
+    time = uneven_time(3e-9, 2e-12, seed=3)
+    chirp = 4e9 * time + 0.1e9 / 3e-9 * time ** 2
+    voltage = np.sin(2 * np.pi * chirp)
+    with pytest.raises(osc.MeasurementError, match="drifts"):
+        osc.frequency(time, voltage, 0.0)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    (np.array([0.0, 1.0, np.nan, 3.0]), np.zeros(4)),
+    (np.array([0.0, 2.0, 1.0, 3.0]), np.zeros(4)),
+    (np.arange(4.0), np.zeros(3)),
+    (np.arange(4.0), ["high", "low", "high", "low"]),
+    (np.zeros((2, 2)), np.zeros((2, 2))),
+    (np.array([]), np.array([])),
+])
+def test_garbled_waveform_fails(time, voltage):
+    with pytest.raises(osc.MeasurementError):
+        osc.frequency(time, voltage, 0.35)
+
+
+# BAND OVERLAP
+
+def test_overlap_known_answer():
+    low = np.array([5.0, 4.8, 4.7])
+    high = np.array([5.4, 5.1, 4.9])
+    # steps (0.2 + 0.3) / 2 and (0.1 + 0.2) / 2; shared 5.1 - 5.0 and 4.9 - 4.8
+    assert osc.band_overlaps(low, high) == pytest.approx([40.0, 100.0 * 0.1 / 0.15])
+
+
+@pytest.mark.parametrize("worst", [0, 14])
+def test_worst_pair_is_found_first_or_last(worst):
+    spans = np.full(16, 0.05)
+    spans[worst + 1] = 0.035
+    low, high = band_table(4.6e9, 1.025, spans)
+    overlaps = osc.band_overlaps(low, high)
+    others = np.delete(overlaps, worst)
+    assert np.all(others > overlaps[worst] + 10)
+    assert osc.worst_pair(overlaps) == (worst, pytest.approx(overlaps[worst]))
+
+
+def test_worst_pair_of_unequal_values_in_both_orders():
+    values = np.array([31.0, 55.0, 47.0, 29.5, 60.0])
+    assert osc.worst_pair(values) == (3, 29.5)
+    assert osc.worst_pair(values[::-1]) == (1, 29.5)
+
+
+def test_gap_between_bands_reads_negative():
+    low, high = band_table(4.6e9, 1.06, np.full(16, 0.04))
+    assert np.all(osc.band_overlaps(low, high) < 0)
+
+
+def test_swapped_pair_raises():
+    low, high = band_table(4.6e9, 1.025, np.full(16, 0.05))
+    low[[6, 7]], high[[6, 7]] = low[[7, 6]], high[[7, 6]]
+    with pytest.raises(osc.BandOrderError, match="band 7"):
+        osc.band_overlaps(low, high)
+
+
+def test_band_that_falls_with_vctrl_fails():
+    low, high = band_table(4.6e9, 1.025, np.full(16, 0.05))
+    low[3], high[3] = high[3], low[3]
+    with pytest.raises(osc.MeasurementError):
+        osc.band_overlaps(low, high)
+
+
+@pytest.mark.parametrize("low, high", [
+    (np.array([5.0, np.nan]), np.array([5.2, 5.0])),
+    (np.array([5.0, 4.9, 4.8]), np.array([5.2, 5.1])),
+    (np.array([5.0]), np.array([5.2])),
+    (np.array([5.0, -4.9]), np.array([5.2, 5.1])),
+    ("5.0 4.9", "5.2 5.1"),
+])
+def test_garbled_table_fails(low, high):
+    with pytest.raises(osc.MeasurementError):
+        osc.band_overlaps(low, high)
+
+
+def test_no_pairs_fail():
+    with pytest.raises(osc.MeasurementError):
+        osc.worst_pair([])
+
+
+# DECK
+
+def test_runs_are_the_table_in_band_order_then_the_gain_points():
+    runs = osc.points(0.7)
+    assert runs[:4] == [(0, 0.2), (0, pytest.approx(0.5)), (1, 0.2), (1, pytest.approx(0.5))]
+    assert len(runs) == 2 * osc.BANDS + 4
+    assert [band for band, _ in runs[2 * osc.BANDS:]] == [7, 7, 8, 8]
+    assert [vctrl for _, vctrl in runs[2 * osc.BANDS:]] == pytest.approx([0.325, 0.375] * 2)
+
+
+def pwl(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = np.array(line[line.index("PWL(") + 4:line.index(")")].split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_windows_follow_each_step_after_the_settling_time():
+    starts, ends = osc.windows(3)
+    assert starts[0] == pytest.approx(osc.START)
+    assert ends - starts == pytest.approx([osc.WINDOW] * 3)
+    assert starts[1:] - ends[:-1] == pytest.approx([osc.SETTLE] * 2)
+
+
+def test_deck_holds_each_run_for_its_window():
+    runs = [(5, 0.2), (10, 0.5), (10, 0.2)]
+    text = osc.deck(Corner(), runs)
+    assert text.count("\ntran ") == 1
+    starts, ends = osc.windows(len(runs))
+    middles = (starts + ends) / 2
+    for bit in range(4):
+        time, value = pwl(text, f"Vband{bit}")
+        assert np.interp(middles, time, value) == pytest.approx([0.7 * (band >> bit & 1) for band, _ in runs])
+        # no step inside a window
+        assert not np.any((time > starts[:, None]) & (time < ends[:, None]))
+    time, value = pwl(text, "Vctrl")
+    assert np.interp(middles, time, value) == pytest.approx([0.2, 0.5, 0.2])
+    assert f"tran {osc.STEP:.3g} {ends[-1]:.6g}" in text
+
+
+def test_deck_loads_the_ring_with_buffer_and_divider():
+    text = osc.deck(Corner(), [(0, 0.2)])
+    assert "Xdiv out vss vss vdd vss divided vdd vss div" in text
+    assert "Xbuffer out spine vdd vss clkbuf" in text
+    assert "Cspine spine vss {20f*cscale}" in text
+    assert ".ic v(xvco.n1)=0" in text
+    assert "Vhold hold 0 0.7" in text
+    assert "write osc.raw v(out)" in text
+
+
+def test_frequency_is_read_inside_its_window_only():
+    time = uneven_time(4e-9, 2e-12, seed=4)
+    voltage = np.where(time < 2e-9, np.sin(2 * np.pi * 4.0e9 * time), np.sin(2 * np.pi * 5.0e9 * time))
+    assert osc.frequency(time, voltage, 0.0, 0.1e-9, 1.9e-9) == pytest.approx(4.0e9, rel=1e-3)
+    assert osc.frequency(time, voltage, 0.0, 2.1e-9, 3.9e-9) == pytest.approx(5.0e9, rel=1e-3)

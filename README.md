@@ -18,9 +18,22 @@ bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacke
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn), with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER` runs of the benches that `signoff run` also runs. Rows not met yet are listed in `signoff/pending`.
 
-Figures come from `signoff run signoff/bamspreadclock.toml` or `signoff sim` of one bench, as the table says. Random jitter and phase noise, once the model exists, are estimates from simulated sensitivities and device noise.
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|
+| range_low, band 15 at 0.2 V | at most 3.5 GHz | 3.375 | 3.220 | 3.377 | osc | met |
+| range_high, band 0 at vdd - 0.2 V | at least 4.5 GHz | 4.996 | 4.669 | 5.201 | osc | met |
+| band_overlap | at least 20 % | 166.8 | 49.9 | 302.8 | osc | met |
+| divider_margin | at least 20 % | at least 100 | 80 | at least 100 | divider | met |
+| lock_typical, settling | at most 1,000 ns | 162.9 | | | loop | met |
+| lock_typical_slips | 0 | 0 | | | loop | met |
+| lock, settling | at most 1,000 ns | 162.9 | 164.9 | no band found | loop | not met at ff_cold |
+| lock_slips | 0 | 0 | 0 | no band found | loop | not met at ff_cold |
+
+The osc and divider benches bias the ring with a fixed 10 µA stand-in for the bias block at every corner. The bias block itself gives 8.4 to 14.2 µA over the corners, and with it the ring at ff_cold is too fast for 3.875 GHz in every band, which is why the loop misses there (`doc/design_notes.md`). The loop at tt and ss_hot starts 0.5 ns off in phase and settles with no cycle slip; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop run). The pump, cycles, model, logic and flow rows are not built yet, and neither are the sequencer, band search, lock detector, register block, model and the four planted faults.
+
+Random jitter and phase noise, once the model exists, will be estimates from simulated sensitivities and device noise.
 
 ## Use
 

@@ -24,6 +24,76 @@ The mod bit reaches the divider through the kit's BUFx2 with its extracted paras
 
 The loop bench first closed on behavioural stand-ins: an XSPICE tri-state detector, an ideal pump of 15 × 2.5 µA, a phase-integrating oscillator of 1 GHz/V and a counting divider, with the real loop filter and the RTL modulator. At tt it settled in 131 ns with no slip and 88 ps rms of phase error in lock, close to the 93 ps that quantization alone gives. Those stand-ins were scaffolding and are not kept.
 
+## Oscillator and band bank
+
+The ring has three current-starved stages. The NMOS foot of each stage is starved hard by a fixed branch on the filtered vbias (48 times the bias diode) in parallel with a small slvt vctrl branch, and the PMOS head is a 32-times copy of a common mirror whose gate is filtered near 1 MHz. The band bank is switch channel and junction capacitance only, binary 18, 36, 72 and 144 fins a stage, each far node bled to vss. The vbias filter is 2 MΩ with 4 pF (20 kHz), shorted in hold together with the mirror's filter resistor.
+
+- The lightly starved first cut gave X = f(ff_cold)/f(ss_hot) of 1.59 at 0.2 V and 1.69 at vmid, and a span of 7.4 % at ss against 22.8 % at ff. Starving the NMOS side hard from the vbias mirror brought X to about 1.05.
+- The first cut of the hard-starved ring with a half-size bank, loaded by clkbuf, its spine and the real divider, gave X = 1.060 (band 0) and 1.063 (band 15) at 0.2 V, and 1.090 and 1.086 at each corner's vmid. These figures use the osc bench's stand-in bias of 10 µA at every corner (see the last section).
+- From (1 + s)(1 + 15 s/1.4) >= 1.29 X with X = 1.09 the span must be at least 0.034. We chose s = 0.040 at ss_hot, the corner with the smallest span, because a higher span keeps Kvco at ss above 0.6 GHz/V. The span is 0.065 to 0.073 at tt and 0.095 to 0.115 at ff.
+- Kvco around vmid at bands 7 and 8 is 1.056 and 1.027 GHz/V at tt, 0.634 and 0.625 at ss_hot, 1.514 and 1.464 at ff_cold. The spread comes from the tuning device's own gm.
+- A 4 fF ideal capacitor a node raised X from 1.11 to 1.33, because ideal capacitors follow cscale. The bank uses device capacitance only.
+- A MOS capacitor with drain tied to source, or a switch in front of a floating ideal capacitor, broke the operating point. Each switch's far node has a bleed resistor of 0.3 to 2.4 MΩ.
+- An lvt tuning device at 40n gave a Kvco spread of 2.6 to 3.2 and almost no gain at 0.2 V. An slvt device at 20n and a PMOS side at twice the NMOS current bring it to 2.4.
+- The starting ring pushes charge onto its bias nodes, and with the filters active the frequency drifted 0.3 % in 80 ns at ff. The osc bench runs with hold = 1, which shorts both filters.
+
+The osc bench (`signoff sim signoff/bamspreadclock.toml osc`, schematic, real divider as load) gives:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 15 at 0.2 V (GHz) | 3.375 | 3.220 | 3.377 |
+| band 0 at vdd - 0.2 V (GHz) | 4.996 | 4.669 | 5.201 |
+| least overlap of adjacent bands (% of step) | 166.8 | 49.9 | 302.8 |
+
+## Divider
+
+The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, with a swallow of nsel + mod extra input periods, so N = 14 + nsel and one more with mod. It has 90 devices. mod is sampled at the start of the last prescaler cycle, 68 ps before out rises at tt (50 ps at ff_cold, 96 ps at ss_hot), and a value set after rising edge k stretches the division that starts at edge k + 1. The divider bench counts every ratio from 14 to 19 with mod toggling, from a buffered source of real edges.
+
+- The TSPC nodes hold charge and the operating point has no unique solution. Decks with the divider run with `rshunt=1e10`.
+- The counter flop's output dipped by up to 0.3 V when it stayed high across a clock edge, so the toggle flop is clocked from the complementary output.
+
+## Detector
+
+The detector has a dynamic flop on each side, with its data tied high, and a NAND of the two buffered outputs that resets both. The reset width comes from that loop alone, so there is no separate delay chain. It has 32 devices, mostly slvt at minimum length. Measured with `benches/pfd_check.py` (ref through 200 Ω with 20 ps edges, fb from an inverter, 0.3 fF on each output):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reset width (ps) | 42.0 | 57.8 | 31.8 |
+| ref to up, fb to dn (ps) | 23.5, 22.0 | 30.5, 29.9 | 18.9, 17.0 |
+| net on-time at zero error (ps) | -1.55 | -0.67 | -1.98 |
+| slope near zero | 1.010 | 1.019 | 1.006 |
+
+- With ref low the latch had no DC path, and the operating point came out NaN. A weak keeper PMOS on the latch fixed it.
+- The reset loop through the dynamic nodes still defeated gmin stepping. The detector's own bench runs with `gminsteps=0`.
+- The first cut had a 66.5 ps reset width at tt, because a 2-fin buffer drove the pass gate, the complement inverter and the NAND, and three inverters followed the NAND. A 3-fin buffer, a 1-fin pass gate and a single inverter after the NAND gave 42 ps.
+- All-lvt devices spread 1.88 over corners and put ss_hot at 62 ps. slvt spreads 1.82 and gives 31.8 to 57.8 ps.
+- With fb high at DC the two slvt leakages balanced on the dn precharge node, the operating point had dn set, and the first ref edge paired with the next fb edge. An lvt precharge device lets the node leak low, so every input state starts in reset.
+- With doubled wire loads the reset width is 67.7 ps at ss_hot. A corner spread of 1.82 cannot fit 30 to 60 ps at both wire loads, and we left the 1x design as it is.
+
+## Pump, amplifier and bias
+
+The pump steers permanently-on cascoded sources of (icp + 4) · Iu between vctrl and dump, and the dump amplifier (a two-stage Miller amplifier on its own 5 µA) holds dump at vctrl. The bias sets Iu = 2.49 µA from a Vgs/R loop on 65.8 kΩ, so Iu · R tracks the filter resistor within 3 %, and makes the ring bias from a device stack that does not use the resistor. `benches/pump_current.py` gives these errors against N · Iu over 0.2 V to vdd - 0.2 V, for N = 14 to 18 and both directions:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump current error | -0.99 to +1.14 % | -2.55 to +3.39 % | -0.89 to +0.52 % |
+| DN less UP at vmid | +0.12 to +0.16 % | +0.43 to +0.48 % | +0.07 to +0.10 % |
+| Iu · rscale (µA) | 2.489 | 2.419 | 2.538 |
+| ring bias current (µA) | 10.07 | 8.42 | 14.17 |
+
+- A single-device source rose 9 to 10 % in current from 0.2 to 0.5 V at every length from 40n to 320n, so the sources are cascoded.
+- With lvt steering switches of 5 fins and a 10-fin pass gate the UP current fell 15 % at the top of the window. slvt switches of 8 fins, a 64-fin pass gate and low-density sources fixed it.
+- Low-density lvt mains left the reference cascode about 0.1 V of headroom at ss_hot, and the mirrors ran 1.2 to 1.8 % high. rvt mains under lvt cascodes fixed it.
+- The array drains sat 0.12 V above the unit diode at ss_hot (+4 to 5 %). An rvt unit diode and array with 0.6 kΩ in the reference leg fixed it without the droop that a larger resistor gave.
+- With the amplifier's sink at 12 times its bias the output stage starved when sinking 38 µA at the bottom of the window. The sink is 16 times, and the output PMOS grew to 128 fins.
+- The 8-fin power-down switch in the vmid divider dropped 15 mV. A 64-fin switch fixed it.
+- A 10-fin hold switch took 320 ns to pull vctrl to within 1 mV of vmid at ss_hot. 24 fins take 210 ns. With the loop filter the settling is set by R1 · C1 (about 110 ns at tt and 160 ns at ss_hot).
+- Trap integration alternates source branch currents between time points, so currents are measured in DC or as integrated charge.
+
 ## Operating point of the whole core
 
 - The operating point of pll_core failed at tt: Newton, gmin stepping, source stepping and the transient operating point all gave up on the detector's precharge stack (`Timestep too small; initial timepoint`). The dynamic nodes of the detector and the divider have no DC path, so the matrix is singular there. A transient operating point with a 2 ps step converged, but it ends after 1 ns, long before the 20 kHz vbias filter settles, and the ring then stayed stopped. The core decks run with `rshunt=1e10`, a 10 GΩ shunt on every node (35 pA at mid-rail, far below any current that matters here). With a 1 GΩ shunt the ring ran 2.4 % slower over the first 4 ns, and 100 GΩ did not converge.
+
+## Ring bias over corners (open)
+
+The osc and divider benches bias the ring with a stand-in, an ideal 10 µA into the bias block's diode device, at every corner. The bias block's own ring branch is a stack of diode devices, so it follows process: 10.07 µA at tt, 8.42 µA at ss_hot and 14.17 µA at ff_cold. With the real bias the ring at ff_cold runs about 1.3 times faster than the osc bench shows (band 15 at 0.45 V gave 4.66 GHz in the loop's own band search, against 3.6 GHz in the osc bench), and the loop bench finds no band for 3.875 GHz there. The corner spread X that sized the bank therefore leaves out most of the bias spread. The fix is to measure the ring with the bias block in the osc bench and either size the bank for the larger spread or make the ring branch track less. Until then the loop is judged at tt only.
