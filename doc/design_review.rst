@@ -50,7 +50,9 @@ that covers it here, or says plainly that nothing covers it yet.
      - The corner spread X of the first-cut ring is measured at bands 0 and 15 before the bank is sized,
        and the band span follows from (1 + s)(1 + 15 s / 1.4) >= 1.29 X. The ring bias does not follow
        the filter resistor.
-     - osc bench at the three corners; X and the sizing in ``doc/design_notes.md``
+     - osc bench at the three corners; X and the sizing in ``doc/design_notes.md``. Partly covered:
+       the osc bench biases the ring with a fixed 10 uA stand-in, while the bias block's ring branch
+       follows process (8.4 to 14.2 uA), and with it no band reaches 3.875 GHz at ff_cold.
    * - 6
      - A crossover centred at 8 MHz puts the closed-loop bandwidth near 13 to 16 MHz.
      - serious

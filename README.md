@@ -18,14 +18,14 @@ bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacke
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn), with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER` runs of the benches that `signoff run` also runs. Rows not met yet are listed in `signoff/pending`.
+All figures below are from the schematic (no layout is drawn), with 1x wire loads, from a whole `signoff run signoff/bamspreadclock.toml` in CI (31 minutes of wall time on 8 cores). A divider margin of 100 % is the top of the bench's sweep (twice the ring's fastest frequency), so it is a lower bound. Rows not met yet are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
 | range_low, band 15 at 0.2 V | at most 3.5 GHz | 3.375 | 3.220 | 3.377 | osc | met |
 | range_high, band 0 at vdd - 0.2 V | at least 4.5 GHz | 4.996 | 4.669 | 5.201 | osc | met |
 | band_overlap | at least 20 % | 166.8 | 49.9 | 302.8 | osc | met |
-| divider_margin | at least 20 % | at least 100 | 80 | at least 100 | divider | met |
+| divider_margin | at least 20 % | at least 100 | at least 100 | at least 100 | divider | met |
 | lock_typical, settling | at most 1,000 ns | 162.9 | | | loop | met |
 | lock_typical_slips | 0 | 0 | | | loop | met |
 | lock, settling | at most 1,000 ns | 162.9 | 164.9 | no band found | loop | not met at ff_cold |

@@ -51,6 +51,12 @@ The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, w
 
 - The TSPC nodes hold charge and the operating point has no unique solution. Decks with the divider run with `rshunt=1e10`.
 - The counter flop's output dipped by up to 0.3 V when it stayed high across a clock edge, so the toggle flop is clocked from the complementary output.
+- With the data NMOS next to the output of a flop's last stage, charge sharing pulled a held-high output to 0.45 V as the clock fell. The clocked NMOS now sits next to the output.
+- The retime latch loaded the node that clocks the toggle flop, so out moved by 1.26 ps when the sampled mod was 1. The latch has its own inverter, and the mod devices sit next to the swallow gate's output. The delay now differs by at most 0.03 ps between N and N + 1.
+- A swallow decided at the end of the last prescaler cycle stretched the next division, so every change of nsel miscounted once. Every swallow state now lies in the first six cycles.
+- The nsel0 decode needed a late-settling node and miscounted at 8.4 GHz at tt. It moved to the second cycle.
+- The divider bench first set a breakpoint at every edge of a PWL pulse train and took 209 s. It now drives a tanh of a piecewise-linear phase, and each division's ratio comes from the interpolated input phase, because counting edges is ambiguous where out lands within picoseconds of an input edge.
+- mod must be steady from 150 ps to 25 ps before out's rising edge (measured setup and hold of 20 ps at tt and 30 ps at ss_hot around the sampling edge). The co-simulated modulator changes mod about 47 ps after out rises.
 
 ## Detector
 
@@ -93,6 +99,18 @@ The pump steers permanently-on cascoded sources of (icp + 4) · Iu between vctrl
 ## Operating point of the whole core
 
 - The operating point of pll_core failed at tt: Newton, gmin stepping, source stepping and the transient operating point all gave up on the detector's precharge stack (`Timestep too small; initial timepoint`). The dynamic nodes of the detector and the divider have no DC path, so the matrix is singular there. A transient operating point with a 2 ps step converged, but it ends after 1 ns, long before the 20 kHz vbias filter settles, and the ring then stayed stopped. The core decks run with `rshunt=1e10`, a 10 GΩ shunt on every node (35 pA at mid-rail, far below any current that matters here). With a 1 GΩ shunt the ring ran 2.4 % slower over the first 4 ns, and 100 GΩ did not converge.
+
+## Loop run and CPU
+
+The loop bench finds its own band and vctrl at each corner by successive approximation on the band at vmid and interpolation of five control voltages, with the core's vctrl held by a source and the reference idle. It then runs the whole transistor core (221 devices of our own and the kit's BUFx2 on the mod path) for 600 ns in spread mode at N = 15 and k0 = 2^19, with mod from the RTL through d_cosim. The reference, a 20 ps-edged pulse through 200 Ω, is placed 0.5 ns ahead of the first fb edge of a 12 ns probe run from the same start.
+
+| Corner | band, vctrl | settle_ns | slips | static offset, last 64 cycles | CPU of the 600 ns run |
+|---|---|---|---|---|---|
+| tt | 10, 0.381 V | 162.9 | 0 | -11.0 ps | 1,606 s (2.68 s/ns) |
+| ss_hot | 2, 0.308 V | 164.9 | 0 | -10.4 ps | 1,626 s (2.71 s/ns) |
+| ff_cold | none | not run | not run | | |
+
+These come from the loop bench of a whole `signoff run` in CI, on the schematic; the static offsets are from `signoff sim` runs of the same decks. The loop run alone sits under the 30 CPU-minute budget, and the whole bench, with its band search and probe run, near it. The whole CI run took 31 minutes of wall time on 8 cores (76 CPU-minutes), with the three corners of each bench in parallel. The loop filter is R1 = 14.5 kΩ, C1 = 7.6 pF and C2 = 0.76 pF, sized for a closed-loop bandwidth of 7.8 MHz and a continuous-time phase margin of 56° (53° with the sampling delay) at the measured 0.96 GHz/V and 37 µA of pump current at tt. These loop figures are from a hand calculation, not from the model, which is not built yet.
 
 ## Ring bias over corners (open)
 
