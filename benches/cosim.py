@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import crossings
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SOURCES = [ROOT / "rtl" / name for name in ("dsm_cosim.sv", "spread_profile.sv", "dsm2.sv")]
@@ -91,14 +93,6 @@ def kit_cell(name=BUFFER, netlist=KIT_NETLIST):
     return "\n".join(lines) + "\n"
 
 
-def rising_edges(time, wave, level):
-    """Times at which wave crosses level upwards, linearly interpolated."""
-    below = wave[:-1] < level
-    index = np.nonzero(below & (wave[1:] >= level))[0]
-    step = wave[index + 1] - wave[index]
-    return time[index] + (level - wave[index]) / step * (time[index + 1] - time[index])
-
-
 def mod_bits(time, clock, mod, threshold, margin=0.25):
     """The mod bit launched by each rising clock edge, read at the next rising edge.
 
@@ -118,7 +112,7 @@ def mod_bits(time, clock, mod, threshold, margin=0.25):
     vdd = 2 * threshold
     if clock.min() > 0.1 * vdd or clock.max() < 0.9 * vdd:
         raise ValueError("clock does not swing rail to rail")
-    edges = rising_edges(time, clock, threshold)
+    edges = crossings(time, clock, threshold)
     if edges.size < 2:
         raise ValueError("fewer than two rising clock edges")
     samples = np.interp(edges[1:], time, mod)

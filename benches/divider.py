@@ -5,6 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from measure import MeasurementError, crossings, vector  # noqa: E402
 
 BASE_RATIO = 14
 NSEL_VALUES = range(5)
@@ -24,33 +25,7 @@ SHUNT = "1e10"
 STEPS_PER_CYCLE = 25
 
 
-class MeasurementError(ValueError):
-    pass
-
-
 # MEASUREMENT
-
-def _checked(values, name):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1:
-        raise MeasurementError(f"{name} is not a list of numbers")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError(f"{name} holds a value that is not finite")
-    return values
-
-
-def rising_edges(time, voltage, level):
-    """Times at which voltage rises through level, interpolated between samples."""
-    time = _checked(time, "time")
-    voltage = _checked(voltage, "voltage")
-    if time.size != voltage.size or time.size < 2:
-        raise MeasurementError("time and voltage differ in length or are too short")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def division_ratios(input_edges, output_edges):
     """Input periods between successive output edges, read from the interpolated input phase.
@@ -58,8 +33,8 @@ def division_ratios(input_edges, output_edges):
     The phase is used rather than a count of edges between output edges so that an output edge
     landing close to an input edge does not move an edge from one division to the next.
     """
-    inputs = _checked(input_edges, "input edges")
-    outputs = _checked(output_edges, "output edges")
+    inputs = vector("input edges", input_edges)
+    outputs = vector("output edges", output_edges)
     if inputs.size < 2 or outputs.size < 2:
         raise MeasurementError("fewer than two input or output edges")
     if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
@@ -90,7 +65,7 @@ def expected_ratios(nsel, mod, latency=1):
 
 def miscounts(measured, expected):
     """Divisions whose measured ratio is not exactly the expected whole number."""
-    measured = _checked(measured, "measured ratios")
+    measured = vector("measured ratios", measured)
     expected = np.asarray(expected, dtype=float)
     if measured.shape != expected.shape:
         raise MeasurementError("measured and expected ratios differ in length")
@@ -101,7 +76,7 @@ def miscounts(measured, expected):
 
 def highest_correct(frequencies, errors, covered):
     """Highest frequency below which every segment counted every ratio right; None if the lowest fails."""
-    frequencies = _checked(frequencies, "frequencies")
+    frequencies = vector("frequencies", frequencies)
     errors = np.asarray(errors)
     covered = np.asarray(covered, dtype=bool)
     if not (frequencies.size == errors.size == covered.size) or frequencies.size == 0:
@@ -123,7 +98,7 @@ def segment_results(segments, output_edges, ratios, expected, nsel, mod):
     for it. A segment is covered when its checked divisions hold every nsel with both mod values
     of the division before.
     """
-    outputs = _checked(output_edges, "output edges")
+    outputs = vector("output edges", output_edges)
     if not (ratios.size == expected.size == outputs.size - 1 == len(nsel) == len(mod)):
         raise MeasurementError("division records differ in length")
     results = []
@@ -228,7 +203,7 @@ def divider_deck(corner, frequencies):
 def ring_frequency(corner):
     result = ngspice.run(ring_deck(corner), corner.folder, "ring")
     data = result.raw()
-    edges = rising_edges(data["time"], data["v(ring)"], corner.vdd / 2)
+    edges = crossings(data["time"], data["v(ring)"], corner.vdd / 2)
     edges = edges[edges > 1.0e-9]
     if edges.size < 6:
         raise ngspice.SimulationError(f"ring gave {edges.size} rising edges after 1 ns")
@@ -242,8 +217,8 @@ def divider_sweep(corner, frequencies):
     result = ngspice.run(deck, corner.folder, "divider")
     data = result.raw()
     time, level = data["time"], corner.vdd / 2
-    inputs = rising_edges(time, data["v(in)"], level)
-    outputs = rising_edges(time, data["v(out)"], level)
+    inputs = crossings(time, data["v(in)"], level)
+    outputs = crossings(time, data["v(out)"], level)
     outputs = outputs[(outputs > inputs[0]) & (outputs < inputs[-1])]
     ratios = division_ratios(inputs, outputs)
 

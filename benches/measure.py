@@ -47,7 +47,7 @@ class LoopRecord(NamedTuple):
 
 # INPUT CHECKS
 
-def _vector(name, values):
+def vector(name, values):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -77,8 +77,8 @@ def _increasing(name, array):
 
 
 def _waveform(time, voltage, time_name="time", voltage_name="voltage"):
-    time = _vector(time_name, time)
-    voltage = _vector(voltage_name, voltage)
+    time = vector(time_name, time)
+    voltage = vector(voltage_name, voltage)
     if time.size != voltage.size:
         raise MeasurementError(f"{time_name} has {time.size} samples and {voltage_name} "
                                f"{voltage.size}")
@@ -88,7 +88,7 @@ def _waveform(time, voltage, time_name="time", voltage_name="voltage"):
 
 
 def _edges(name, edges):
-    return _increasing(name, _vector(name, edges))
+    return _increasing(name, vector(name, edges))
 
 
 def _intervals(name, intervals):
@@ -234,7 +234,7 @@ def slips(ref_rise, fb_rise, up_intervals, dn_intervals):
 
 def centred_mean(error, window=64):
     """Means of cycles k - window//2 to k - window//2 + window - 1, and the cycles k having one."""
-    error = _vector("error", error)
+    error = vector("error", error)
     window = _window(window)
     if error.size < window:
         return np.empty(0), np.empty(0, dtype=int)
@@ -249,7 +249,7 @@ def settle(t, error, run_end, tolerance=25e-12, window=64, tail=200e-9):
     Raises NotSettled where no such cycle exists or the run ends less than the tail after it.
     """
     t = _edges("t", t)
-    error = _vector("error", error)
+    error = vector("error", error)
     if t.size != error.size:
         raise MeasurementError(f"t has {t.size} cycles and error {error.size}")
     if t.size == 0:

@@ -5,6 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from measure import MeasurementError, crossings, vector  # noqa: E402
 
 BANDS = 16
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
@@ -25,44 +26,15 @@ MIN_CYCLES = 5
 DRIFT = 2e-3
 
 
-class MeasurementError(ValueError):
-    pass
-
-
 class BandOrderError(MeasurementError):
     pass
 
 
 # MEASUREMENT
 
-def _series(name, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{name} is not numeric") from error
-    if array.ndim != 1:
-        raise MeasurementError(f"{name} must be one-dimensional, not of shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name} holds a value that is not finite")
-    return array
-
-
-def rising_crossings(time, voltage, level):
-    """Times at which voltage rises through level, interpolated between samples."""
-    time = _series("time", time)
-    voltage = _series("voltage", voltage)
-    if time.size != voltage.size or time.size < 2:
-        raise MeasurementError("time and voltage differ in length or are too short")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def frequency(time, voltage, level, start=0.0, stop=np.inf):
     """Mean frequency of the rising crossings from start to stop; fails on a ring that has not settled."""
-    edges = rising_crossings(time, voltage, level)
+    edges = crossings(time, voltage, level)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < MIN_CYCLES + 1:
         raise MeasurementError(f"{edges.size} rising crossings from {start:.4g} s to {stop:.4g} s, "
@@ -85,8 +57,8 @@ def band_overlaps(low, high):
     ((low[k] - low[k + 1]) + (high[k] - high[k + 1])) / 2. A step that is not positive means the
     bands are out of order, for which an overlap has no meaning, so BandOrderError is raised.
     """
-    low = _series("low", low)
-    high = _series("high", high)
+    low = vector("low", low)
+    high = vector("high", high)
     if low.size != high.size or low.size < 2:
         raise MeasurementError("low and high differ in length or hold fewer than two bands")
     if np.any(low <= 0):
@@ -104,7 +76,7 @@ def band_overlaps(low, high):
 
 def worst_pair(overlaps):
     """Index k of the pair (k, k + 1) with the least overlap, and that overlap."""
-    overlaps = _series("overlaps", overlaps)
+    overlaps = vector("overlaps", overlaps)
     if overlaps.size == 0:
         raise MeasurementError("no band pairs")
     index = int(np.argmin(overlaps))

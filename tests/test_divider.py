@@ -29,14 +29,14 @@ def pattern(count):
 def test_edges_of_a_sampled_square_wave():
     index = np.arange(1001)
     voltage = np.where((index // 100) % 2 == 1, 0.7, 0.0)
-    edges = divider.rising_edges(index * 1e-12, voltage, 0.35)
+    edges = divider.crossings(index * 1e-12, voltage, 0.35)
     assert edges == pytest.approx([99.5e-12, 299.5e-12, 499.5e-12, 699.5e-12, 899.5e-12], abs=1e-16)
 
 
 def test_edges_interpolate_between_samples():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     voltage = np.array([0.0, 0.2, 0.6, 0.0])
-    assert divider.rising_edges(time, voltage, 0.35) == pytest.approx([1.375])
+    assert divider.crossings(time, voltage, 0.35) == pytest.approx([1.375])
 
 
 def test_ratios_of_a_short_hand_made_record():
@@ -140,16 +140,16 @@ def test_missing_inputs_fail():
     with pytest.raises(MeasurementError):
         divider.highest_correct([], [], [])
     with pytest.raises(MeasurementError):
-        divider.rising_edges([0.0], [0.0], 0.35)
+        divider.crossings([0.0], [0.0], 0.35)
 
 
 def test_garbled_inputs_fail():
     with pytest.raises(MeasurementError):
-        divider.rising_edges([0.0, 1.0, 1.0], [0.0, 0.7, 0.0], 0.35)
+        divider.crossings([0.0, 1.0, 1.0], [0.0, 0.7, 0.0], 0.35)
     with pytest.raises(MeasurementError):
-        divider.rising_edges([0.0, 1.0, 2.0], [0.0, np.nan, 0.7], 0.35)
+        divider.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 0.7], 0.35)
     with pytest.raises(MeasurementError):
-        divider.rising_edges([0.0, 1.0, 2.0], [0.0, 0.7], 0.35)
+        divider.crossings([0.0, 1.0, 2.0], [0.0, 0.7], 0.35)
     with pytest.raises(MeasurementError):
         divider.division_ratios([0.0, 1.0, 2.0, 3.0], [2.5, 1.5])
     with pytest.raises(MeasurementError):

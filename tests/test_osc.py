@@ -41,7 +41,7 @@ def test_square_with_short_duty_gives_its_frequency_not_twice_it():
 def test_crossings_are_interpolated_on_rising_edges_only():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
     voltage = np.array([0.0, 1.0, 0.0, 0.5, 1.5, 0.0])
-    assert osc.rising_crossings(time, voltage, 0.75) == pytest.approx([0.75, 3.25])
+    assert osc.crossings(time, voltage, 0.75) == pytest.approx([0.75, 3.25])
 
 
 def test_too_few_cycles_fail():
