@@ -1,0 +1,309 @@
+import math
+
+import numpy as np
+
+from model.fits import BANDS
+
+# Gauss-Legendre nodes on [0, 1] for the ring phase between events
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(6)
+NODES = tuple(float(x) for x in (_NODES + 1) / 2)
+WEIGHTS = tuple(float(w) for w in _WEIGHTS / 2)
+SUBSTEP = 0.5e-9  # s, longest stretch one quadrature covers
+NEWTON_STEPS = 30
+TIME_TOLERANCE = 1e-17  # s
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class _Band:
+    """One band's tuning polynomial, evaluated by Horner's rule, with tangent extension."""
+
+    def __init__(self, fit, band):
+        coefficients = fit.coefficients(band)
+        self.coefficients = tuple(float(c) for c in coefficients)
+        self.derivative = tuple(float(c) for c in np.polyder(coefficients))
+        self.low, self.high = float(fit.vctrl[0]), float(fit.vctrl[-1])
+        self.low_value, self.low_slope = self._inside(self.low), self._slope(self.low)
+        self.high_value, self.high_slope = self._inside(self.high), self._slope(self.high)
+
+    def _inside(self, v):
+        value = 0.0
+        for c in self.coefficients:
+            value = value * v + c
+        return value
+
+    def _slope(self, v):
+        value = 0.0
+        for c in self.derivative:
+            value = value * v + c
+        return value
+
+    def __call__(self, v):
+        if v < self.low:
+            value = self.low_value + self.low_slope * (v - self.low)
+        elif v > self.high:
+            value = self.high_value + self.high_slope * (v - self.high)
+        else:
+            value = self._inside(v)
+        return value if value > 0.0 else 0.0
+
+
+class LoopModel:
+    """Event model of the loop, edge by edge: detector, pump, R C1 C2 filter, ring and divider.
+
+    The filter state is the total charge q = C2 v + C1 vz and the difference d = v - vz. With a
+    constant pump current I, q grows as I t and d relaxes to I tau / C2 with
+    tau = R1 C1 C2 / (C1 + C2), so v = (q + C1 d) / (C1 + C2) is exact between events.
+    The ring phase, in cycles, is the integral of f(band, v(t)) times the ring bias share, and a
+    division of ratio ends when the phase since its start reaches the ratio. Reference edges
+    come every 1 / f_ref from ref_start. Up is set by a reference edge, dn by an fb edge, and both
+    clear reset_width after both are set; an edge that finds its own output still set is a slip.
+    The pump timing skew up_delay - dn_delay moves the reference edges that the detector sees,
+    so the zero-charge phase error is that skew with matched currents.
+    """
+
+    def __init__(self, fit, band, vctrl, icp, hold=False, running=True, ref_start=0.0,
+                 vzero=None, bias=None):
+        self.fit = fit
+        self.c1, self.c2, self.r1 = fit.c1, fit.c2, fit.r1
+        self.ctotal = self.c1 + self.c2
+        self.tau = self.r1 * self.c1 * self.c2 / self.ctotal
+        self.tau_hold = (self.r1 + fit.r_hold) * self.c1
+        self.period = 1.0 / fit.f_ref
+        self.skew = fit.up_delay - fit.dn_delay
+        self._bands = [_Band(fit, b) for b in range(BANDS)]
+
+        vzero = vctrl if vzero is None else vzero
+        self.q = self.c2 * vctrl + self.c1 * vzero
+        self.d = vctrl - vzero
+        self.now = 0.0
+        self.band = self._check_band(band)
+        self.icp = int(icp)
+        fit.pump_current(self.icp)
+        self.hold = bool(hold)
+        self.running = bool(running)
+        self.bias = (1.0 if running else 0.0) if bias is None else float(bias)
+        self.phase = 0.0  # ring cycles since the division in progress began
+
+        self.ref_index = 0
+        self.ref_start = float(ref_start)
+        self.up = self.dn = False
+        self.up_edge = self.dn_edge = None  # s, the edges that set them
+        self.reset_at = None
+
+        self.pairs = []  # (ref edge, fb less ref) of every detector reset
+        self.slips = []  # s
+        self.fb_edges = []  # s
+        self.ref_edges = []  # s
+        self.vctrl_at_ref = []  # V, at each reference edge
+
+    # STATE
+
+    @property
+    def vctrl(self):
+        return (self.q + self.c1 * self.d) / self.ctotal
+
+    @property
+    def vzero(self):
+        return self.vctrl - self.d
+
+    def frequency(self):
+        return self._bands[self.band](self.vctrl) * self.bias
+
+    def _check_band(self, band):
+        band = int(band)
+        if not 0 <= band < BANDS:
+            raise ModelError(f"band {band} is outside 0 to {BANDS - 1}")
+        return band
+
+    def set_controls(self, band=None, icp=None, hold=None, running=None):
+        """Changes codes and modes from now on."""
+        if band is not None:
+            self.band = self._check_band(band)
+        if icp is not None:
+            self.fit.pump_current(int(icp))
+            self.icp = int(icp)
+        if hold is not None:
+            self.hold = bool(hold)
+        if running is not None:
+            if not running:
+                self.bias = 0.0
+            self.running = bool(running)
+
+    # CURRENT AND TRAJECTORY
+
+    def _current(self):
+        if self.hold or not (self.up or self.dn):
+            return 0.0
+        unit = self.fit.pump_current(self.icp)
+        up_scale, dn_scale = self.fit.scales(self.vctrl)
+        return unit * ((up_scale if self.up else 0.0) - (dn_scale if self.dn else 0.0))
+
+    def _trajectory(self, current):
+        """v(s) and bias(s) for s seconds from now, at a constant pump current."""
+        q0, d0, c1, ctotal, tau = self.q, self.d, self.c1, self.ctotal, self.tau
+        if self.hold:
+            vmid, vz0, tau_hold = self.fit.vmid, self.vzero, self.tau_hold
+
+            def voltage(s):
+                return vmid
+        else:
+            settled = current * tau / self.c2
+
+            def voltage(s):
+                return (q0 + current * s + c1 * (settled + (d0 - settled) * math.exp(-s / tau))) / ctotal
+
+        if not self.running:
+            def bias(s):
+                return 0.0
+        else:
+            gap = 1.0 - self.bias
+            tau_bias = self.fit.bias_tau_hold if self.hold else self.fit.bias_tau_open
+
+            def bias(s):
+                return 1.0 - gap * math.exp(-s / tau_bias)
+        return voltage, bias
+
+    def _move(self, span, current):
+        """Advances the filter and bias state by span seconds (the phase is integrated apart)."""
+        if span <= 0:
+            return
+        if self.hold:
+            vmid = self.fit.vmid
+            vzero = vmid + (self.vzero - vmid) * math.exp(-span / self.tau_hold)
+            self.q = self.c2 * vmid + self.c1 * vzero
+            self.d = vmid - vzero
+        else:
+            settled = current * self.tau / self.c2
+            self.q += current * span
+            self.d = settled + (self.d - settled) * math.exp(-span / self.tau)
+        if self.running:
+            tau_bias = self.fit.bias_tau_hold if self.hold else self.fit.bias_tau_open
+            self.bias = 1.0 - (1.0 - self.bias) * math.exp(-span / tau_bias)
+        else:
+            self.bias = 0.0
+        self.now += span
+
+    def _integral(self, rate, start, stop):
+        width = stop - start
+        return width * sum(w * rate(start + width * x) for x, w in zip(NODES, WEIGHTS))
+
+    def _crossing(self, span, current, needed):
+        """Time after now (s) within span at which the ring gains needed cycles, or None.
+
+        Returns also the cycles gained over the whole span when there is no crossing.
+        """
+        if not self.running:
+            return None, 0.0
+        voltage, bias = self._trajectory(current)
+        ring = self._bands[self.band]
+
+        def rate(s):
+            return ring(voltage(s)) * bias(s)
+
+        pieces = max(1, math.ceil(span / SUBSTEP))
+        width = span / pieces
+        gained = 0.0
+        for piece in range(pieces):
+            start = piece * width
+            stop = span if piece == pieces - 1 else start + width
+            step = self._integral(rate, start, stop)
+            if gained + step >= needed:
+                return self._solve(rate, start, stop, needed - gained, step), None
+            gained += step
+        return None, gained
+
+    def _solve(self, rate, start, stop, needed, whole):
+        """Newton's method for the time in [start, stop] at which the integral from start is needed."""
+        guess = start + (stop - start) * needed / whole if whole > 0 else stop
+        for _ in range(NEWTON_STEPS):
+            error = self._integral(rate, start, guess) - needed
+            slope = rate(guess)
+            if slope <= 0:
+                raise ModelError("ring stopped while a division was ending")
+            change = error / slope
+            guess = min(max(guess - change, start), stop)
+            if abs(change) < TIME_TOLERANCE:
+                return guess
+        raise ModelError("the fb edge time did not converge")
+
+    # EVENTS
+
+    def _next_ref(self):
+        return self.ref_start + self.ref_index * self.period + self.skew
+
+    def _on_ref(self):
+        edge = self.ref_start + self.ref_index * self.period
+        self.ref_index += 1
+        self.ref_edges.append(edge)
+        self.vctrl_at_ref.append(self.vctrl)
+        if self.up:
+            self.slips.append(edge)
+        else:
+            self.up = True
+            self.up_edge = edge
+            self._arm_reset()
+
+    def _on_fb(self):
+        self.fb_edges.append(self.now)
+        if self.dn:
+            self.slips.append(self.now)
+        else:
+            self.dn = True
+            self.dn_edge = self.now
+            self._arm_reset()
+
+    def _arm_reset(self):
+        if self.up and self.dn and self.reset_at is None:
+            self.reset_at = self.now + self.fit.reset_width
+
+    def _on_reset(self):
+        self.pairs.append((self.up_edge, self.dn_edge - self.up_edge))
+        self.up = self.dn = False
+        self.reset_at = None
+
+    def next_fb_edge(self, ratio, limit=math.inf):
+        """Runs the loop to the next fb edge of a division by ratio and returns its time (s).
+
+        Returns None at limit when no fb edge comes before it (for example with the ring off).
+        The division in progress keeps its count across calls, so the ratio may change mid-way.
+        """
+        if ratio <= 0:
+            raise ModelError(f"ratio {ratio} is not positive")
+        for _ in range(1_000_000):
+            events = [(self._next_ref(), "ref"), (limit, "limit")]
+            if self.reset_at is not None:
+                events.append((self.reset_at, "reset"))
+            when, kind = min(events)
+            if when == math.inf:
+                raise ModelError("no event ahead: the ring is off and no limit was given")
+            span = max(when - self.now, 0.0)
+            current = self._current()
+            offset, gained = self._crossing(span, current, ratio - self.phase)
+            if offset is not None:
+                self._move(offset, current)
+                self.phase = 0.0
+                self._on_fb()
+                return self.now
+            self._move(span, current)
+            self.phase += gained
+            if kind == "ref":
+                self._on_ref()
+            elif kind == "reset":
+                self._on_reset()
+            else:
+                return None
+        raise ModelError("a million events without an fb edge")
+
+    def run_ratios(self, ratios):
+        """Divides by each ratio in turn and returns the fb edge times."""
+        return np.array([self.next_fb_edge(ratio) for ratio in ratios])
+
+    def phase_errors(self):
+        """Reference edge and phase error (fb less ref, s) of every detector reset so far."""
+        if not self.pairs:
+            return np.empty(0), np.empty(0)
+        table = np.array(self.pairs)
+        return table[:, 0], table[:, 1]

@@ -1,0 +1,179 @@
+import json
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 16
+F_REF = 250e6
+REQUIRED = ("corner", "vdd", "vctrl", "band_hz", "i_unit", "r1", "c1", "c2", "reset_width")
+
+
+class FitError(ValueError):
+    pass
+
+
+def _polynomial(voltages, frequencies):
+    """Coefficients, highest power first, of the least-squares polynomial f(v) of degree up to 3."""
+    degree = min(3, voltages.size - 1)
+    return np.polyfit(voltages, frequencies, degree)
+
+
+@dataclass
+class Fit:
+    """Parameters of the loop at one corner, as the block benches measured them.
+
+    The ring of band b runs at band_hz[b, j] with the control at vctrl[j]. The pump sources
+    i_up(v) = (icp + 4) i_unit up_scale(v) into the filter while up is set, and sinks
+    i_dn(v) = (icp + 4) i_unit dn_scale(v) while dn is set; up and dn rise up_delay and dn_delay
+    after their edges and fall reset_width after both are set. The filter is R1 in series with C1,
+    beside C2. In hold the pump is steered away and the control is held at vmid through r_hold.
+    """
+
+    corner: str
+    vdd: float
+    vctrl: np.ndarray  # V, grid shared by every band
+    band_hz: np.ndarray  # Hz, one row a band, band 0 fastest
+    i_unit: float  # A
+    r1: float  # ohm
+    c1: float  # F
+    c2: float  # F
+    reset_width: float  # s
+    up_scale: np.ndarray = None  # on the vctrl grid, default 1
+    dn_scale: np.ndarray = None
+    up_delay: float = 0.0  # s
+    dn_delay: float = 0.0  # s
+    divider_delay: float = 0.0  # s, ring edge to fb edge
+    latency: int = 1  # divisions from a mod value to the division it stretches
+    window: tuple = (0.2, None)  # V, None for vdd - 0.2
+    vmid: float = None  # V, default vdd / 2
+    r_hold: float = 2e3  # ohm, hold switch
+    bias_tau_hold: float = 20e-9  # s, ring bias settling with its filter shorted
+    bias_tau_open: float = 8e-6  # s, ring bias settling through its 20 kHz filter
+    f_ref: float = F_REF  # Hz
+    source: str = ""  # the run that made it
+    _coefficients: list = field(default=None, repr=False)
+
+    def __post_init__(self):
+        self.vctrl = np.asarray(self.vctrl, dtype=float)
+        self.band_hz = np.asarray(self.band_hz, dtype=float)
+        if self.vctrl.ndim != 1 or self.vctrl.size < 2 or np.any(np.diff(self.vctrl) <= 0):
+            raise FitError("vctrl must be an increasing grid of at least two voltages")
+        if self.band_hz.shape != (BANDS, self.vctrl.size):
+            raise FitError(f"band_hz must be {BANDS} rows of {self.vctrl.size}, not {self.band_hz.shape}")
+        if not np.all(np.isfinite(self.band_hz)) or np.any(self.band_hz <= 0):
+            raise FitError("a band frequency is not positive and finite")
+        for name in ("up_scale", "dn_scale"):
+            value = getattr(self, name)
+            value = np.ones(self.vctrl.size) if value is None else np.asarray(value, dtype=float)
+            if value.shape != self.vctrl.shape or np.any(value <= 0):
+                raise FitError(f"{name} must be positive on the vctrl grid")
+            setattr(self, name, value)
+        for name in ("vdd", "i_unit", "r1", "c1", "c2", "f_ref", "bias_tau_hold", "bias_tau_open"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+                raise FitError(f"{name} must be a positive number, not {value!r}")
+        if not 0 <= self.reset_width < 1 / self.f_ref:
+            raise FitError(f"reset_width {self.reset_width} s is not inside a reference period")
+        if self.vmid is None:
+            self.vmid = self.vdd / 2
+        low, high = self.window
+        self.window = (float(low), float(self.vdd - 0.2 if high is None else high))
+        self._coefficients = [_polynomial(self.vctrl, row) for row in self.band_hz]
+
+    # RING
+
+    def frequency(self, band, v):
+        """Ring frequency (Hz) of band at control voltage v, from the band's fitted polynomial.
+
+        Outside the measured grid the curve goes on along its end tangent.
+        """
+        coefficients = self._coefficients[self._band(band)]
+        low, high = self.vctrl[0], self.vctrl[-1]
+        if v < low or v > high:
+            edge = low if v < low else high
+            value = float(np.polyval(coefficients, edge))
+            slope = float(np.polyval(np.polyder(coefficients), edge))
+            return max(value + slope * (v - edge), 0.0)
+        return max(float(np.polyval(coefficients, v)), 0.0)
+
+    def kvco(self, band, v):
+        """Local gain df/dv (Hz/V) of band at v."""
+        coefficients = self._coefficients[self._band(band)]
+        v = min(max(v, self.vctrl[0]), self.vctrl[-1])
+        return float(np.polyval(np.polyder(coefficients), v))
+
+    def coefficients(self, band):
+        return self._coefficients[self._band(band)]
+
+    def _band(self, band):
+        band = int(band)
+        if not 0 <= band < BANDS:
+            raise FitError(f"band {band} is outside 0 to {BANDS - 1}")
+        return band
+
+    # PUMP
+
+    def pump_current(self, icp):
+        if not 0 <= int(icp) <= 15:
+            raise FitError(f"icp {icp} is outside 0 to 15")
+        return (int(icp) + 4) * self.i_unit
+
+    def scales(self, v):
+        """UP and DN current scales at control voltage v."""
+        return (float(np.interp(v, self.vctrl, self.up_scale)),
+                float(np.interp(v, self.vctrl, self.dn_scale)))
+
+    # FILES
+
+    def to_json(self, path=None):
+        data = {}
+        for item in fields(self):
+            if item.name.startswith("_"):
+                continue
+            value = getattr(self, item.name)
+            data[item.name] = value.tolist() if isinstance(value, np.ndarray) else value
+        data["window"] = list(self.window)
+        text = json.dumps(data, indent=1) + "\n"
+        if path is not None:
+            Path(path).write_text(text)
+        return text
+
+    @classmethod
+    def from_json(cls, path):
+        """A Fit from a JSON file; every field without a default must be present."""
+        return cls.from_text(Path(path).read_text())
+
+    @classmethod
+    def from_text(cls, text):
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise FitError(f"fit is not JSON: {error}") from error
+        if not isinstance(data, dict):
+            raise FitError("fit must be a JSON object")
+        known = {item.name for item in fields(cls) if not item.name.startswith("_")}
+        unknown = set(data) - known
+        if unknown:
+            raise FitError(f"unknown fit fields {sorted(unknown)}")
+        missing = set(REQUIRED) - set(data)
+        if missing:
+            raise FitError(f"fit lacks {sorted(missing)}")
+        if "window" in data:
+            data["window"] = tuple(data["window"])
+        return cls(**data)
+
+    @classmethod
+    def synthetic(cls, fastest_hz=5.2e9, step=0.06, span=0.13, vdd=0.7, i_unit=2.5e-6,
+                  r1=14.5e3, c1=7.6e-12, c2=0.76e-12, reset_width=40e-12, corner="made-up", **options):
+        """A made-up ring whose band b spans span over the window, each band step times slower.
+
+        Band 0 at the top of the window runs at fastest_hz; the tuning curve is linear in v.
+        """
+        low, high = 0.2, vdd - 0.2
+        vctrl = np.linspace(low, high, 7)
+        tops = fastest_hz * (1 + step) ** -np.arange(BANDS)
+        bottoms = tops / (1 + span)
+        band_hz = bottoms[:, None] + (tops - bottoms)[:, None] * (vctrl - low) / (high - low)
+        return cls(corner=corner, vdd=vdd, vctrl=vctrl, band_hz=band_hz, i_unit=i_unit, r1=r1,
+                   c1=c1, c2=c2, reset_width=reset_width, source="synthetic", **options)
