@@ -2,18 +2,27 @@ CONFIG := signoff/bamspreadclock.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: test osc divider loop signoff signoff-2x ci clean
+.PHONY: deps test osc divider loop signoff signoff-2x ci clean
 
-test:
+# Python packages, installed once for each change of requirements.txt
+DEPS := build/.deps
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-osc divider loop:
+osc divider loop: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff:
+signoff: $(DEPS)
 	signoff run $(CONFIG)
 
-signoff-2x:
+signoff-2x: $(DEPS)
 	signoff run $(CONFIG) -D wire=2x
 
 ci:
