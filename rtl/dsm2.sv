@@ -50,9 +50,13 @@ module dsm2 (
 
   // STATE
   // The second accumulator clears to -1 so that a zero fraction is a fixed
-  // point with mod low.
-  always_ff @(posedge clk_fb) begin
-    if (reset || !enable) begin
+  // point with mod low. Reset is asynchronous because clk_fb is still at power-up.
+  always_ff @(posedge clk_fb or posedge reset) begin
+    if (reset) begin
+      first <= '0;
+      second <= '1;
+      overload <= 1'b0;
+    end else if (!enable) begin
       first <= '0;
       second <= '1;
       overload <= 1'b0;

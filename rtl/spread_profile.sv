@@ -27,6 +27,7 @@ module spread_profile (
   logic [12:0] count;
   logic [17:0] offset;
   logic [19:0] residue;
+  logic [19:0] swept;        // k while dividing or sweeping
 
   logic [25:0] trial;
   logic        falling;
@@ -58,7 +59,11 @@ module spread_profile (
   // keeps k from wrapping to the top of its range if one gets through.
   assign difference = {1'b0, ratio[19:0]} - {3'b0, offset_next};
 
-  always_ff @(posedge clk_fb) begin
+  // Reset is asynchronous because clk_fb is still at power-up. A parked profile passes
+  // k0 straight through, so k is k0 from reset on without an asynchronous load.
+  assign k = state == PARK ? k0 : swept;
+
+  always_ff @(posedge clk_fb or posedge reset) begin
     if (reset) begin
       state <= PARK;
       ratio <= '0;
@@ -68,11 +73,11 @@ module spread_profile (
       count <= '0;
       offset <= '0;
       residue <= '0;
-      k <= k0;
+      swept <= '0;
     end else begin
       case (state)
         PARK: begin
-          k <= k0;
+          swept <= k0;
           if (spread) begin
             state <= DIVIDE;
             ratio <= {n, k0};
@@ -83,7 +88,7 @@ module spread_profile (
         end
 
         DIVIDE: begin
-          k <= ratio[19:0];
+          swept <= ratio[19:0];
           if (!trial[25]) begin
             dividend <= trial[24:0];
             quotient[bit_index] <= 1'b1;
@@ -103,7 +108,7 @@ module spread_profile (
           count <= top ? '0 : count + 13'd1;
           offset <= offset_next;
           residue <= residue_next;
-          k <= difference[20] ? '0 : difference[19:0];
+          swept <= difference[20] ? '0 : difference[19:0];
           // Spread stops, and a new ratio is taken, only at the top.
           if (top && !spread)
             state <= PARK;

@@ -1,0 +1,629 @@
+import heapq
+import itertools
+import json
+import math
+import os
+import resource
+import sys
+import xml.etree.ElementTree as ElementTree
+from collections import deque
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ReadOnly, Timer
+
+from model.events import LoopModel
+from model.fits import Fit
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+SOURCES = [ROOT / "rtl" / name for name in (
+    "sscg_ctrl.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv",
+    "gray_count.sv", "synchronizer.sv", "ratio_ramp.sv", "spread_profile.sv", "dsm2.sv")]
+TOP = "sscg_ctrl"
+ONE = 1 << 20
+
+# REGISTERS
+CTRL, NINT, FRAC, STATUS = range(4)
+ENABLE, SPREAD, MODE, PAIR = 1, 2, 4, 8
+LOCK, LOL, CAL_FAIL, REFUSED = 1, 2, 4, 8
+STATES = ("off", "hold", "search", "lock_wait", "locked", "failed")
+
+# CLOCKS
+FB_HIGH_FS = 400_000  # the divider's output pulse
+RESET_CYCLES = 8
+BUS_READY_CYCLES = 4
+
+# RUN LENGTHS
+LOCK_LIMIT = 30e-6  # s after reset release
+SETTLE_STEP = 0.5e-6  # s
+SETTLE_LIMIT = 40e-6  # s after reset release
+VBIAS_TOLERANCE = 1e-3  # share of the settled ring bias
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def fraction_code(fraction):
+    """The FRAC register code of a fraction given as a number from 0 to 1."""
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)):
+        raise ValueError(f"fraction {fraction!r} is not a number")
+    if not 0 <= fraction < 1:
+        raise ValueError(f"fraction {fraction} is outside 0 to 1")
+    return round(fraction * ONE)
+
+
+def control_word(enable=True, spread=False, fractional=False, pair=False):
+    return (ENABLE if enable else 0) | (SPREAD if spread else 0) | (MODE if fractional else 0) \
+        | (PAIR if pair else 0)
+
+
+class BusOperation:
+    def __init__(self, address, data=None):
+        self.address = address
+        self.data = data
+        self.started = False
+        self.done = False
+        self.value = None
+
+
+class Harness:
+    """sscg_ctrl in Icarus closed around the event model of the loop.
+
+    clk_ref rises at the model's own reference edges. clk_fb rises at each fb edge that the
+    model gives, dividing by 14 + nsel + the mod bit launched fit.latency divisions earlier.
+    band, icp, hold and pd go into the model at every clk_ref edge; the ring runs only while
+    pd is low. stop_ring stops it whatever pd says, and force_hold keeps the loop open.
+    """
+
+    def __init__(self, dut, fit, start_vctrl=0.0, origin_fs=0):
+        self.dut = dut
+        self.fit = fit
+        self.period_fs = round(1e15 / fit.f_ref)
+        self.origin_fs = origin_fs  # simulator time of the harness's start
+        self.model = LoopModel(fit, band=8, vctrl=start_vctrl, vzero=start_vctrl, icp=11,
+                               hold=True, running=False,
+                               ref_start=(origin_fs + self.period_fs) * 1e-15)
+        self.now_fs = origin_fs
+        self.read_only = False
+        self.ref_index = 1
+        self.events = []
+        self.order = itertools.count()
+        self.bus = deque()
+        self.operation = None
+        self.stop_ring = False
+        self.force_hold = False
+        self.mods = deque([0] * (fit.latency - 1))  # mod bits launched but not yet used
+        self.nsel = 1
+        self.ratio = 15.0
+        self.fb_edges = 0
+        self.controls = {}
+        self.status = {}
+        self.changes = {name: [] for name in ("state", "lock", "cal_fail", "lol", "band", "hold",
+                                              "pd", "nsel", "icp")}
+        self.on_ref = []
+        self.on_fb = []
+        self.reset_release = None
+
+    # TIME
+
+    @property
+    def now(self):
+        return self.now_fs * 1e-15
+
+    def _schedule(self, when_fs, action):
+        heapq.heappush(self.events, (when_fs, next(self.order), action))
+
+    async def _advance(self, when_fs):
+        while self.events and self.events[0][0] <= when_fs:
+            moment, _, action = heapq.heappop(self.events)
+            await self._wait_until(moment)
+            action()
+        await self._wait_until(when_fs)
+
+    async def _wait_until(self, when_fs):
+        # Inputs cannot change in the read-only phase, so a tie moves on by 1 fs.
+        if when_fs <= self.now_fs and self.read_only:
+            when_fs = self.now_fs + 1
+        if when_fs > self.now_fs:
+            await Timer(when_fs - self.now_fs, unit="fs")
+            self.now_fs = when_fs
+            self.read_only = False
+
+    async def _read_only(self):
+        await ReadOnly()
+        self.read_only = True
+
+    # SIGNALS
+
+    def _read(self, name, handle=None):
+        value = (handle if handle is not None else getattr(self.dut, name)).value
+        if not value.is_resolvable:
+            raise HarnessError(f"{name} is {value} at {self.now * 1e9:.3f} ns")
+        return int(value)
+
+    def _record(self, name, value):
+        history = self.changes[name]
+        if not history or history[-1][1] != value:
+            history.append((self.now, value))
+
+    def _on_ref_rise(self):
+        band = self._read("band")
+        icp = self._read("icp")
+        hold = self._read("hold")
+        pd = self._read("pd")
+        running = not pd and not self.stop_ring
+        held = bool(hold) or self.force_hold
+        wanted = {"band": band, "icp": icp, "hold": held, "running": running}
+        changed = {key: value for key, value in wanted.items() if self.controls.get(key) != value}
+        if changed:
+            self.model.set_controls(**changed)
+            self.controls.update(changed)
+        state = self._read("state", self.dut.control.state)
+        self.status = {"state": state, "lock": self._read("lock"),
+                       "cal_fail": self._read("cal_fail"), "lol": self._read("lol"),
+                       "band": band, "hold": hold, "pd": pd, "icp": icp}
+        for name, value in self.status.items():
+            self._record(name, value)
+        if self.operation is not None and self.operation.started and not self.operation.done:
+            self.operation.value = self._read("read_data")
+            self.operation.done = True
+        for action in self.on_ref:
+            action(self)
+
+    def _on_ref_fall(self):
+        self.dut.clk_ref.value = 0
+        if self.operation is not None and self.operation.done:
+            self.dut.write.value = 0
+            self.operation = None
+        if self.operation is None and self.bus:
+            self.operation = self.bus.popleft()
+            self.operation.started = True
+            self.dut.address.value = self.operation.address
+            if self.operation.data is not None:
+                self.dut.write_data.value = self.operation.data
+                self.dut.write.value = 1
+
+    def _before_fb_rise(self):
+        # mod and nsel still hold what the previous fb edge launched, so they are read just
+        # before this edge rather than in a read-only phase after the last one.
+        mod = self._read("mod")
+        self.nsel = self._read("nsel")
+        self._record("nsel", self.nsel)
+        self.fb_edges += 1
+        self.mods.append(mod)
+        launched = self.mods.popleft()
+        for action in self.on_fb:
+            action(self)
+        return launched
+
+    def _fb_fall(self):
+        self.dut.clk_fb.value = 0
+
+    # STEPS
+
+    async def step(self):
+        """One reference period, from its rising edge to the last fb edge before the next."""
+        rise = self.origin_fs + self.ref_index * self.period_fs
+        await self._advance(rise)
+        self.dut.clk_ref.value = 1
+        await self._read_only()
+        self._on_ref_rise()
+        self._schedule(rise + self.period_fs // 2, self._on_ref_fall)
+        self.ref_index += 1
+        limit = (rise + self.period_fs) * 1e-15
+        while True:
+            edge = self.model.next_fb_edge(self.ratio, limit)
+            if edge is None:
+                break
+            moment = max(round(edge * 1e15), self.now_fs + 1)
+            await self._advance(moment)
+            launched = self._before_fb_rise()
+            self.dut.clk_fb.value = 1
+            self._schedule(moment + FB_HIGH_FS, self._fb_fall)
+            self.ratio = 14 + self.nsel + launched
+
+    async def run(self, until=None, duration=None, stop=None):
+        """Steps until until() holds, for duration seconds or to stop (s), whichever is first.
+
+        Returns whether until() held.
+        """
+        end = math.inf
+        if duration is not None:
+            end = min(end, self.now + duration)
+        if stop is not None:
+            end = min(end, stop)
+        if end == math.inf and until is None:
+            raise HarnessError("run needs a condition or an end")
+        while (self.origin_fs + self.ref_index * self.period_fs) * 1e-15 < end:
+            await self.step()
+            if until is not None and until():
+                return True
+        return False
+
+    # BUS
+
+    async def write(self, address, data):
+        operation = BusOperation(address, int(data))
+        self.bus.append(operation)
+        while not operation.done:
+            await self.step()
+
+    async def read(self, address):
+        operation = BusOperation(address)
+        self.bus.append(operation)
+        while not operation.done:
+            await self.step()
+        return operation.value
+
+    # SEQUENCES
+
+    async def power_up(self):
+        """Reset with clk_fb still and the ring off, then reset release between two clk_ref edges."""
+        self.read_only = True
+        await self._wait_until(self.now_fs)
+        for name in ("clk_ref", "clk_fb", "write", "address", "write_data"):
+            getattr(self.dut, name).value = 0
+        self.dut.reset.value = 1
+        for _ in range(RESET_CYCLES):
+            await self.step()
+        release = self.origin_fs + self.ref_index * self.period_fs - self.period_fs // 4
+
+        def release_reset():
+            self.dut.reset.value = 0
+
+        self._schedule(release, release_reset)
+        self.reset_release = release * 1e-15
+
+        # The register block leaves reset two clk_ref edges after release.
+        for _ in range(BUS_READY_CYCLES):
+            await self.step()
+
+    async def configure(self, nint, frac=0, spread=False, fractional=None, pair=False):
+        """Writes the channel and then enable; fractional defaults to a non-zero frac."""
+        fractional = (frac != 0 and not pair) if fractional is None else fractional
+        await self.write(NINT, nint)
+        await self.write(FRAC, frac)
+        await self.write(CTRL, control_word(True, spread, fractional, pair))
+
+    # OBSERVATIONS
+
+    @property
+    def state(self):
+        return STATES[self.status["state"]] if self.status.get("state", 99) < len(STATES) \
+            else "unknown"
+
+    def first(self, name, value, after=0.0):
+        """Time of the first change of name to value at or after after (s), or None."""
+        for moment, seen in self.changes[name]:
+            if moment >= after and seen == value:
+                return moment
+        return None
+
+    def ever(self, name, value, after=0.0):
+        return self.first(name, value, after) is not None
+
+    def slips_after(self, start):
+        return sum(1 for moment in self.model.slips if moment >= start)
+
+    def errors_after(self, start):
+        t, error = self.model.phase_errors()
+        keep = t >= start
+        return t[keep], error[keep]
+
+    def settling(self, start):
+        """Settling time (s) of the phase error after start, or None."""
+        t, error = self.errors_after(start)
+        if t.size == 0:
+            return None
+        try:
+            return measure.settle(t, error, max(self.now, self.model.now)).time
+        except measure.NotSettled:
+            return None
+
+
+# COLD START
+
+async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fractional=None,
+                         lock_limit=LOCK_LIMIT, settle_limit=SETTLE_LIMIT):
+    """Reset release through band search to settled and lock asserted."""
+    bias = {}
+
+    def watch_bias(h):
+        state = h.status["state"]
+        if state == 2 and "search" not in bias:
+            bias["search"] = h.model.bias
+        if state == 3 and "release" not in bias:
+            bias["release"] = h.model.bias
+
+    harness.on_ref.append(watch_bias)
+    await harness.power_up()
+    start = harness.reset_release
+    await harness.configure(nint, frac, spread, fractional, pair)
+    await harness.run(until=lambda: harness.status["lock"] or harness.status["cal_fail"],
+                      stop=start + lock_limit)
+    lock_asserted = harness.first("lock", 1, start)
+    release = harness.first("hold", 0, start)
+
+    settled = None
+    if lock_asserted is not None:
+        while True:
+            await harness.run(duration=SETTLE_STEP)
+            settled = harness.settling(release)
+            if settled is not None and harness.now - settled >= 200e-9:
+                break
+            if harness.now - start >= settle_limit:
+                break
+    harness.on_ref.remove(watch_bias)
+
+    def since(moment):
+        return None if moment is None else moment - start
+
+    lock_time = None
+    if settled is not None and lock_asserted is not None:
+        lock_time = max(settled, lock_asserted) - start
+    search = harness.first("state", 2, start)
+    return {
+        "lock_time_s": lock_time,
+        "settle_time_s": since(settled),
+        "lock_asserted_s": since(lock_asserted),
+        "release_s": since(release),
+        "search_start_s": since(search),
+        "band": harness.status["band"],
+        "cal_fail": bool(harness.status["cal_fail"]),
+        "state": harness.state,
+        "slips": harness.slips_after(release if release is not None else start),
+        "vbias_error_at_search": None if "search" not in bias else 1 - bias["search"],
+        "vbias_error_at_release": None if "release" not in bias else 1 - bias["release"],
+        "vbias_settled": "search" in bias and 1 - bias["search"] <= VBIAS_TOLERANCE,
+        "run_end_s": harness.now - start,
+    }
+
+
+# MODE SWITCHES
+
+class FbWatch:
+    """The fb-domain datapath at every fb edge: ramp fraction, swept fraction, overloads."""
+
+    def __init__(self, harness):
+        self.overloads = 0
+        self.ramp = []
+        self.fractions = []
+        self.sweeping = []
+        self.mods = []
+        harness.on_fb.append(self)
+
+    def __call__(self, harness):
+        dut = harness.dut
+        self.overloads += harness._read("overload", dut.modulator.overload)
+        self.ramp.append(harness._read("fraction", dut.ramp.fraction))
+        self.fractions.append(harness._read("k", dut.profile.k))
+        self.sweeping.append(harness._read("sweeping", dut.profile.sweeping))
+        self.mods.append(harness._read("mod"))
+
+
+def _span(values):
+    changes = np.flatnonzero(np.diff(np.asarray(values)) != 0)
+    return int(changes[-1] - changes[0] + 1) if changes.size else 0
+
+
+async def spread_on_off_run(harness, nint=15, frac=0.5, sweep_share=0.5):
+    """A fixed fraction locked, spread on, and spread off sweep_share into the triangle."""
+    code = fraction_code(frac)
+    start_result = await cold_start_run(harness, nint, code)
+    if harness.status["lock"] != 1:
+        return {"locked": False, "cold_start": start_result, "slips": None}
+    watch = FbWatch(harness)
+    switched = harness.now
+    await harness.write(CTRL, control_word(True, True, True))
+    period = 8000
+    await harness.run(until=lambda: sum(watch.sweeping) > period * sweep_share, duration=60e-6)
+    off_request = len(watch.fractions)
+    await harness.write(CTRL, control_word(True, False, True))
+    await harness.run(until=lambda: len(watch.sweeping) > off_request + 10
+                      and not any(watch.sweeping[-10:]), duration=60e-6)
+    await harness.run(duration=1e-6)
+    fractions = np.array(watch.fractions)
+    sweeping = np.array(watch.sweeping, dtype=bool)
+    on = np.flatnonzero(sweeping)
+    after = fractions[on[-1] + 1:] if on.size else fractions[:0]
+    return {
+        "locked": True,
+        "cold_start": start_result,
+        "slips": harness.slips_after(switched),
+        "overloads": watch.overloads,
+        "lost_lock": harness.ever("lock", 0, switched),
+        "new_searches": harness.ever("state", 2, switched),
+        "sweep_cycles": int(on[-1] - on[0] + 1) if on.size else 0,
+        "sweep_gaps": int(np.count_nonzero(~sweeping[on[0]:on[-1] + 1])) if on.size else 0,
+        "starts_at_top": bool(on.size and fractions[on[0]] == code),
+        "ends_at_top": bool(after.size and np.all(after == code)),
+        "depth": int(code - fractions.min()),
+        "off_requested_at_cycle": int(off_request - (on[0] if on.size else 0)),
+        "max_error_s": float(np.abs(harness.errors_after(switched)[1]).max()),
+    }
+
+
+async def integer_spread_run(harness, nint=15, frac=0.9, start_fractional=False, legs=None,
+                             dwell=2e-6):
+    """Integer mode and spread mode into each other by the ramp, with the loop closed.
+
+    The band search aims at the middle of the pair. legs lists the modes to switch to in turn
+    (True for spread), by default the other mode and back.
+    """
+    code = fraction_code(frac)
+    legs = (not start_fractional, start_fractional) if legs is None else legs
+    start_result = await cold_start_run(harness, nint, code, spread=True, pair=True,
+                                        fractional=start_fractional)
+    if harness.status["lock"] != 1:
+        return {"locked": False, "cold_start": start_result, "slips": None}
+    watch = FbWatch(harness)
+    switched = harness.now
+    results = []
+    for fractional in legs:
+        begin = len(watch.ramp)
+        await harness.write(CTRL, control_word(True, True, fractional, True))
+        target = code if fractional else 0
+
+        def arrived():
+            return (len(watch.ramp) > begin + 8 and watch.ramp[-1] == target
+                    and not harness._read("ramping", harness.dut.ramp.ramping))
+
+        await harness.run(until=arrived, duration=80e-6)
+        done = arrived()
+        await harness.run(duration=dwell)
+        ramp = np.array(watch.ramp[begin:])
+        sweeping = np.array(watch.sweeping[begin:], dtype=bool)
+        moving = np.flatnonzero(np.diff(ramp) != 0)
+        last_move = moving[-1] + 1 if moving.size else 0
+        results.append({
+            "to": "spread" if fractional else "integer",
+            "arrived": done,
+            "ramp_cycles": _span(ramp),
+            "largest_step": int(np.abs(np.diff(ramp)).max()) if ramp.size > 1 else 0,
+            "swept_before_ramp": bool(moving.size and sweeping[:moving[0] + 1].any()),
+            "sweeps_after": bool(sweeping[last_move:].any()),
+            "mod_after": int(np.count_nonzero(watch.mods[begin + last_move + 2:])),
+        })
+    return {
+        "locked": True,
+        "cold_start": start_result,
+        "slips": harness.slips_after(switched),
+        "overloads": watch.overloads,
+        "lost_lock": harness.ever("lock", 0, switched),
+        "new_searches": harness.ever("state", 2, switched),
+        "legs": results,
+        "max_error_s": float(np.abs(harness.errors_after(switched)[1]).max()),
+    }
+
+
+# SIMULATOR
+
+def build(folder):
+    """Compiles sscg_ctrl for cocotb into folder/sim_build."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=[str(path) for path in SOURCES], hdl_toplevel=TOP,
+                 build_dir=str(Path(folder) / "sim_build"), timescale=("1ns", "1fs"),
+                 build_args=["-Wall"], always=True, log_file=str(Path(folder) / "build.log"))
+    log = (Path(folder) / "build.log").read_text()
+    if "warning" in log.lower() or "error" in log.lower():
+        raise HarnessError(f"iverilog warned or failed:\n{log}")
+    return runner
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_tests(folder, module, testcase=None, environment=None):
+    """Runs cocotb tests of module on sscg_ctrl in folder and returns {test: passed}, with
+    the CPU seconds of the build and the simulation in folder/cpu_seconds.
+
+    A missing or unreadable results file raises HarnessError.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = child_cpu()
+    runner = build(folder)
+    # The runner hands the simulator's Python this process's own sys.path.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    results = folder / "results.xml"
+    if results.exists():
+        results.unlink()
+    runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, test_dir=str(folder),
+                build_dir=str(folder / "sim_build"), results_xml=str(results), seed=1,
+                extra_env=dict(environment or {}), log_file=str(folder / "sim.log"))
+    (folder / "cpu_seconds").write_text(f"{child_cpu() - started:.2f}\n")
+    return read_results(results)
+
+
+def read_results(path):
+    """{test name: passed} from a cocotb results file."""
+    path = Path(path)
+    if not path.is_file():
+        raise HarnessError(f"no results file {path}")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise HarnessError(f"{path} is not readable: {error}") from error
+    outcome = {}
+    for case in tree.getroot().iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise HarnessError(f"{path} holds a test case without a name")
+        failed = case.find("failure") is not None or case.find("error") is not None
+        skipped = case.find("skipped") is not None
+        outcome[name] = not failed and not skipped
+    if not outcome:
+        raise HarnessError(f"{path} lists no test")
+    return outcome
+
+
+# JOBS FOR THE MODEL BENCH
+
+def _job(folder, kind, fit, arguments):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    job = folder / "job.json"
+    answer = folder / "result.json"
+    if answer.exists():
+        answer.unlink()
+    job.write_text(json.dumps({"kind": kind, "fit": json.loads(fit.to_json()),
+                               "arguments": arguments}, indent=1) + "\n")
+    outcome = run_tests(folder, "model.rtl", testcase="job", environment={"RTL_JOB": str(job)})
+    if outcome != {"job": True} or not answer.is_file():
+        raise HarnessError(f"the {kind} run in {folder} failed, see its sim.log")
+    result = json.loads(answer.read_text())
+    result["cpu_s"] = float((folder / "cpu_seconds").read_text())
+    return result
+
+
+def cold_start(fit, folder, nint, frac=0, spread=False):
+    """Cold start of the RTL around the model: reset release to settled and lock asserted.
+
+    frac is the fraction (0 to 1) of a fixed-fraction or spread channel, 0 for integer mode.
+    Times are in seconds from reset release.
+    """
+    return _job(folder, "cold_start", fit, {"nint": int(nint), "frac": fraction_code(frac),
+                                            "spread": bool(spread)})
+
+
+def mode_switch(fit, folder, nint=15, frac=0.9, spread_nint=15, spread_frac=0.5):
+    """Spread on and off at spread_nint + spread_frac, and integer nint to spread at
+    nint + frac and back through the ramp. slips adds both runs.
+    """
+    return _job(folder, "mode_switch", fit, {"nint": int(nint), "frac": float(frac),
+                                             "spread_nint": int(spread_nint),
+                                             "spread_frac": float(spread_frac)})
+
+
+@cocotb.test()
+async def job(dut):
+    request = json.loads(Path(os.environ["RTL_JOB"]).read_text())
+    fit = Fit.from_text(json.dumps(request["fit"]))
+    arguments = request["arguments"]
+    if request["kind"] == "cold_start":
+        harness = Harness(dut, fit)
+        result = await cold_start_run(harness, arguments["nint"], arguments["frac"],
+                                      arguments["spread"])
+    elif request["kind"] == "mode_switch":
+        harness = Harness(dut, fit)
+        spread = await spread_on_off_run(harness, arguments["spread_nint"],
+                                         arguments["spread_frac"])
+        harness = Harness(dut, fit, origin_fs=harness.now_fs)
+        ramp = await integer_spread_run(harness, arguments["nint"], arguments["frac"])
+        slips = None if spread["slips"] is None or ramp["slips"] is None \
+            else spread["slips"] + ramp["slips"]
+        result = {"slips": slips, "spread_on_off": spread, "integer_spread": ramp}
+    else:
+        raise HarnessError(f"unknown job {request['kind']!r}")
+    (Path(os.environ["RTL_JOB"]).parent / "result.json").write_text(
+        json.dumps(result, indent=1) + "\n")

@@ -1,0 +1,101 @@
+// Register block on clk_ref with range checks on every channel write.
+module regs (
+    input  logic        clk_ref,
+    input  logic        ref_reset,
+    input  logic [1:0]  address,
+    input  logic [31:0] write_data,
+    input  logic        write,
+    output logic [31:0] read_data,
+    // channel
+    output logic        enable,
+    output logic        spread,
+    output logic        mode,          // 1 for a fractional ratio
+    output logic        pair,          // integer and fractional share one band search
+    output logic [4:0]  nint,
+    output logic [19:0] frac,
+    // status
+    input  logic        lock,
+    input  logic        lost,
+    input  logic        cal_fail,
+    input  logic [2:0]  state,
+    input  logic [3:0]  band,
+    output logic        lol,
+    output logic        refused
+);
+
+  localparam logic [1:0] CTRL = 2'd0, NINT = 2'd1, FRAC = 2'd2, STATUS = 2'd3;
+  localparam logic [19:0] FRAC_MIN = 20'd104858;   // 0.1 of 2^20, rounded up
+  localparam logic [19:0] FRAC_MAX = 20'd943718;   // 0.9 of 2^20, rounded down
+
+  // CANDIDATE CHANNEL
+  logic [3:0] control_next;
+  logic [4:0] nint_next;
+  logic [19:0] frac_next;
+  logic high_bits;
+
+  assign control_next = write && address == CTRL ? write_data[3:0] : {pair, mode, spread, enable};
+  assign nint_next = write && address == NINT ? write_data[4:0] : nint;
+  assign frac_next = write && address == FRAC ? write_data[19:0] : frac;
+  assign high_bits = address == CTRL ? write_data[31:4] != '0
+                   : address == NINT ? write_data[31:5] != '0
+                   : address == FRAC ? write_data[31:20] != '0 : 1'b0;
+
+  // RANGE CHECK
+  // FRAC less the spread depth round(ratio / 200) must stay at or above FRAC_MIN. Written
+  // without a divider: ratio + 100 <= 200 (FRAC - FRAC_MIN) + 199.
+  logic spread_next, fractional_next, has_fraction;
+  logic [24:0] ratio_next;
+  logic [19:0] headroom;
+  logic [27:0] headroom_times_200;
+  logic fraction_in_range, depth_fits, valid;
+
+  assign spread_next = control_next[1];
+  assign fractional_next = control_next[2] || control_next[3];
+  assign has_fraction = frac_next != '0;
+  assign ratio_next = {nint_next, frac_next};
+  assign headroom = frac_next - FRAC_MIN;
+  assign headroom_times_200 = (28'(headroom) << 7) + (28'(headroom) << 6) + (28'(headroom) << 3);
+  assign fraction_in_range = frac_next >= FRAC_MIN && frac_next <= FRAC_MAX;
+  assign depth_fits = 28'(ratio_next) + 28'd100 <= headroom_times_200 + 28'd199;
+  assign valid = !high_bits && nint_next >= 5'd14 && nint_next <= 5'd18
+              && (!has_fraction || (fraction_in_range && nint_next <= 5'd17))
+              && (!fractional_next || has_fraction)
+              && (!(spread_next && has_fraction) || depth_fits);
+
+  // REGISTERS
+  always_ff @(posedge clk_ref or posedge ref_reset) begin
+    if (ref_reset) begin
+      {pair, mode, spread, enable} <= '0;
+      nint <= 5'd15;
+      frac <= '0;
+      lol <= 1'b0;
+      refused <= 1'b0;
+    end else begin
+      if (write && address == STATUS) begin
+        if (write_data[1])
+          lol <= 1'b0;
+        if (write_data[3])
+          refused <= 1'b0;
+      end else if (write && valid) begin
+        {pair, mode, spread, enable} <= control_next;
+        nint <= nint_next;
+        frac <= frac_next;
+      end else if (write) begin
+        refused <= 1'b1;
+      end
+      if (lost)
+        lol <= 1'b1;
+    end
+  end
+
+  // READ
+  always_comb begin
+    case (address)
+      CTRL:    read_data = {28'd0, pair, mode, spread, enable};
+      NINT:    read_data = {27'd0, nint};
+      FRAC:    read_data = {12'd0, frac};
+      default: read_data = {20'd0, band, 1'b0, state, refused, cal_fail, lol, lock};
+    endcase
+  end
+
+endmodule
