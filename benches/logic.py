@@ -1,0 +1,102 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+from model import rtl  # noqa: E402
+
+RESET_BENCH = ROOT / "tests" / "logic" / "reset_bench.sv"
+CASES_MODULE = "logic_cases"
+UNKNOWN = re.compile(r"^unknown (\S+) at (\d+)$")
+COUNT = re.compile(r"^reset_unknowns = (\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# RESET TEST
+
+def parse_reset(text):
+    """Count and names of the unknown output bits that the reset bench printed.
+
+    Fails unless the output holds exactly one count, equal to the bits it names.
+    """
+    names, counts = [], []
+    for line in text.splitlines():
+        line = line.strip()
+        if match := UNKNOWN.match(line):
+            names.append(match.group(1))
+        elif match := COUNT.match(line):
+            counts.append(int(match.group(1)))
+        elif line.startswith(("unknown", "reset_unknowns")):
+            raise BenchError(f"unreadable line from the reset bench: {line!r}")
+    if len(counts) != 1:
+        raise BenchError(f"the reset bench printed {len(counts)} counts, not one")
+    if counts[0] != len(names) or len(set(names)) != len(names):
+        raise BenchError(f"the reset bench counted {counts[0]} unknown bits and named {names}")
+    return counts[0], names
+
+
+def run_reset(folder, top="sscg_ctrl", extra=()):
+    """Compiles and runs the reset bench on top and returns the count and names of unknown bits."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "reset.cmd").write_text("+timescale+1ns/1ps\n")
+    sources = [str(RESET_BENCH), *[str(path) for path in extra], *[str(path) for path in rtl.SOURCES]]
+    command = ["iverilog", "-g2012", "-Wall", "-c", "reset.cmd", f"-DDUT={top}", "-s", "reset_bench",
+               "-o", "reset.vvp", *sources]
+    build = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    message = (build.stdout + build.stderr).strip()
+    if build.returncode != 0 or message:
+        raise BenchError(f"iverilog failed or warned on the reset bench: {message}")
+    run = subprocess.run(["vvp", "-n", "reset.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the reset bench exited with {run.returncode}: {run.stderr.strip()}")
+    return parse_reset(run.stdout)
+
+
+# CASES AROUND THE MODEL
+
+def run_cases(folder):
+    """Runs every check of the logic bench and returns {check: passed}."""
+    import logic_cases
+
+    outcome = rtl.run_tests(folder, CASES_MODULE)
+    missing = [name for name in logic_cases.CHECKS if name not in outcome]
+    unknown = [name for name in outcome if name not in logic_cases.CHECKS]
+    if missing or unknown:
+        raise BenchError(f"checks missing from the results: {missing}, not listed: {unknown}")
+    return outcome
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        unknowns, names = run_reset(folder / "reset")
+        outcome = run_cases(folder / "cases")
+    except (BenchError, rtl.HarnessError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"unknown after reset: {name}", file=sys.stderr)
+    failed = [name for name, passed in outcome.items() if not passed]
+    for name in failed:
+        print(f"failed check: {name}", file=sys.stderr)
+    cpu = float((folder / "cases" / "cpu_seconds").read_text())
+    print(f"checks = {len(outcome)}")
+    print(f"failures = {len(failed)}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cases_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
