@@ -381,6 +381,7 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
         "vbias_error_at_release": None if "release" not in bias else 1 - bias["release"],
         "vbias_settled": "search" in bias and 1 - bias["search"] <= VBIAS_TOLERANCE,
         "run_end_s": harness.now - start,
+        "ring_hz": harness.model.frequency(),
     }
 
 

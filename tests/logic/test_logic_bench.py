@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+from model import rtl  # noqa: E402
+from model.fits import Fit  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PLANTED = ROOT / "tests" / "logic" / "planted_x.sv"
+
+
+# RESET TEST
+
+def test_reset_bench_finds_no_unknown_bit(tmp_path):
+    assert logic.run_reset(tmp_path) == (0, [])
+
+
+def test_reset_bench_sees_the_planted_x(tmp_path):
+    assert logic.run_reset(tmp_path, top="sscg_ctrl_planted", extra=[PLANTED]) == (1, ["mod"])
+
+
+def test_parse_reset_known_answer():
+    text = (CASES / "reset_bench_planted.txt").read_text()
+    assert logic.parse_reset(text) == (2, ["mod", "band[2]"])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "unknown mod at 2000\n",
+    "reset_unknowns = 0\nreset_unknowns = 0\n",
+    "unknown mod at 2000\nreset_unknowns = 0\n",
+    "unknown mod at 2000\nunknown mod at 3000\nreset_unknowns = 2\n",
+    "unknown mod\nreset_unknowns = 1\n",
+    "reset_unknowns = x\n",
+])
+def test_parse_reset_rejects_garbled_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(text)
+
+
+# COCOTB RESULTS
+
+def test_results_known_answer():
+    outcome = rtl.read_results(CASES / "cocotb_results.xml")
+    assert outcome == {"cold_start_nint_15": True, "range_miss_slow": False,
+                       "no_fb_from_reset": False, "refused_nint_13": False}
+
+
+def test_results_missing_garbled_or_empty_fail(tmp_path):
+    with pytest.raises(rtl.HarnessError):
+        rtl.read_results(tmp_path / "none.xml")
+    with pytest.raises(rtl.HarnessError):
+        rtl.read_results(CASES / "cocotb_results_garbled.xml")
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites><testsuite name='all'/></testsuites>")
+    with pytest.raises(rtl.HarnessError):
+        rtl.read_results(empty)
+
+
+# HARNESS PIECES
+
+def test_fraction_code_and_control_word():
+    assert rtl.fraction_code(0.5) == 1 << 19
+    assert rtl.fraction_code(0) == 0
+    for bad in (1.0, -0.1, "0.5", True, None):
+        with pytest.raises(ValueError):
+            rtl.fraction_code(bad)
+    assert rtl.control_word() == rtl.ENABLE
+    assert rtl.control_word(True, True, True, True) == 0b1111
+    assert rtl.control_word(False, spread=True) == rtl.SPREAD
+
+
+def test_span_counts_from_first_to_last_change():
+    assert rtl._span([5, 5, 6, 7, 7, 8, 8]) == 4
+    assert rtl._span([8, 8, 7, 7, 6, 6]) == 3
+    assert rtl._span([3, 3, 3]) == 0
+
+
+def test_cold_start_divides_by_the_channel(tmp_path):
+    # A wrong nsel or a dropped mod bit moves the locked ring by 3 to 6 %.
+    fit = Fit.from_json(CASES / "fit_tt.json")
+    result = rtl.cold_start(fit, tmp_path, 15, frac=0.5)
+    assert not result["cal_fail"] and result["lock_asserted_s"] is not None
+    assert result["ring_hz"] == pytest.approx(15.5 * fit.f_ref, rel=5e-3)
+    assert result["slips"] == 0
+    assert 0 < result["settle_time_s"] <= result["lock_time_s"] < 20e-6
+    assert np.isfinite(result["cpu_s"])
