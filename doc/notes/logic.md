@@ -114,7 +114,7 @@ The logic bench (`benches/logic.py`) runs the reset test and 34 checks around th
 | spread_off_mid_triangle | 15.5, spread off 4,001 cycles into the triangle | passed |
 | reset test | clk_fb still through reset, 100 cycles of each clock | 0 unknown bits |
 
-The whole bench took 75 CPU seconds (cases 73 s) against its 5 minutes. The planted fault `tests/faults/band_search_direction.patch`, applied to a copy and run with `python3 benches/logic.py`, gave 33 failed checks of 34.
+The whole bench took 77.6 CPU seconds (the cases 75.5 s) against its 5 minutes. The planted fault `tests/faults/band_search_direction.patch`, applied to a copy and run with `python3 benches/logic.py`, gave 33 failed checks of 34.
 
 Cold start figures from `cold_start()` on the provisional fit (model, not schematic), in µs from reset release:
 
