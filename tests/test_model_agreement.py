@@ -1,0 +1,95 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import agreement  # noqa: E402
+from model.agreement import AgreementError  # noqa: E402
+from model.fits import Fit  # noqa: E402
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+GOAL = 15.5 * F_REF
+
+
+def modulator(fraction, count):
+    """Second-order single-bit loop of the RTL's equations, on floats."""
+    first, second, bits = 0.0, -1e-6, []
+    for _ in range(count):
+        bit = 1 if second >= 0 else 0
+        bits.append(bit)
+        first += fraction - bit
+        second += first - bit
+    return np.array(bits)
+
+
+@pytest.fixture(scope="module")
+def setup():
+    fit = Fit.synthetic()
+    band = int(np.argmin([abs(fit.frequency(b, fit.vmid) - GOAL) for b in range(16)]))
+    grid = np.linspace(0.2, 0.5, 601)
+    vctrl = float(np.interp(GOAL, [fit.frequency(band, v) for v in grid], grid))
+    bits = modulator(0.5, 140)
+    ratios = agreement.ratios(15, bits, 110)
+    _, t, error = agreement.replay(fit, band, vctrl, 11, ratios, 0.5e-9, 20e-9)
+    return fit, band, vctrl, bits, t, error
+
+
+def test_ratios_follow_the_bits_one_division_late():
+    assert list(agreement.ratios(15, [1, 0, 1, 1], 5)) == [15, 16, 15, 16, 16]
+    assert list(agreement.ratios(15, [1, 0, 1, 1], 4, latency=2)) == [15, 15, 16, 15]
+    with pytest.raises(AgreementError):
+        agreement.ratios(15, [1, 0, 2], 3)
+    with pytest.raises(AgreementError):
+        agreement.ratios(15, [1, 0], 5)
+
+
+def test_replay_starts_at_the_recorded_error_and_settles(setup):
+    fit, band, vctrl, bits, t, error = setup
+    assert t[0] == pytest.approx(20e-9, abs=1e-15)
+    assert error[0] == pytest.approx(0.5e-9, abs=1e-15)
+    assert abs(np.mean(error[-40:])) < 0.1 * 0.5e-9
+
+
+def test_the_same_model_agrees_with_itself(setup):
+    fit, band, vctrl, bits, t, error = setup
+    percent, _, _ = agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t, error)
+    assert percent < 0.01
+
+
+def test_a_known_offset_gives_its_share_of_the_step(setup):
+    fit, band, vctrl, bits, t, error = setup
+    percent, model, free = agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t,
+                                             error + 10e-12)
+    count = 100
+    step = model[1][:count] - free[1][:count]
+    assert percent == pytest.approx(100 * 10e-12 / math.sqrt(np.mean(step ** 2)), rel=1e-6)
+
+
+def test_bits_one_division_out_of_step_are_caught(setup):
+    fit, band, vctrl, bits, t, error = setup
+    late, _, _ = agreement.compare(fit, band, vctrl, 11, 15, bits[1:], 0.5e-9, t, error)
+    early, _, _ = agreement.compare(fit, band, vctrl, 11, 15, np.concatenate(([0], bits)), 0.5e-9,
+                                    t, error)
+    assert late > 20 and early > 20
+
+
+def test_a_slower_pump_is_seen_but_the_quantization_is_not_counted(setup):
+    fit, band, vctrl, bits, t, error = setup
+    weaker = Fit.synthetic(i_unit=fit.i_unit * 0.8)
+    percent, _, _ = agreement.compare(weaker, band, vctrl, 11, 15, bits, 0.5e-9, t, error)
+    assert 2 < percent < 20
+
+
+def test_missing_pairs_and_a_zero_step_fail(setup):
+    fit, band, vctrl, bits, t, error = setup
+    with pytest.raises(AgreementError):
+        agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, np.delete(t, 30),
+                          np.delete(error, 30))
+    with pytest.raises(AgreementError):
+        agreement.compare(fit, band, vctrl, 11, 15, bits, 0.0, t, error)
+    with pytest.raises(AgreementError):
+        agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t[:50], error[:50])
