@@ -61,11 +61,14 @@ class LoopModel:
     come every 1 / f_ref from ref_start. Up is set by a reference edge, dn by an fb edge, and both
     clear reset_width after both are set; an edge that finds its own output still set is a slip.
     The pump timing skew up_delay - dn_delay moves the reference edges that the detector sees,
-    so the zero-charge phase error is that skew with matched currents.
+    so the zero-charge phase error is that skew with matched currents. Where the fit holds a
+    measured charge table, each reset adds the measured less the modelled charge of its pair
+    to the filter at once, so the charge a cycle follows the transistors.
+    The run starts phase ring cycles into its first division.
     """
 
     def __init__(self, fit, band, vctrl, icp, hold=False, running=True, ref_start=0.0,
-                 vzero=None, bias=None):
+                 vzero=None, bias=None, phase=0.0):
         self.fit = fit
         self.c1, self.c2, self.r1 = fit.c1, fit.c2, fit.r1
         self.ctotal = self.c1 + self.c2
@@ -85,7 +88,8 @@ class LoopModel:
         self.hold = bool(hold)
         self.running = bool(running)
         self.bias = (1.0 if running else 0.0) if bias is None else float(bias)
-        self.phase = 0.0  # ring cycles since the division in progress began
+        self.phase = float(phase)  # ring cycles since the division in progress began
+        self.cycles = -self.phase  # ring cycles from the start to the division in progress
 
         self.ref_index = 0
         self.ref_start = float(ref_start)
@@ -98,6 +102,7 @@ class LoopModel:
         self.fb_edges = []  # s
         self.ref_edges = []  # s
         self.vctrl_at_ref = []  # V, at each reference edge
+        self.cycles_at_ref = []  # ring cycles since the start, at each reference edge
 
     # STATE
 
@@ -239,6 +244,7 @@ class LoopModel:
         self.ref_index += 1
         self.ref_edges.append(edge)
         self.vctrl_at_ref.append(self.vctrl)
+        self.cycles_at_ref.append(self.cycles + self.phase)
         if self.up:
             self.slips.append(edge)
         else:
@@ -260,9 +266,14 @@ class LoopModel:
             self.reset_at = self.now + self.fit.reset_width
 
     def _on_reset(self):
-        self.pairs.append((self.up_edge, self.dn_edge - self.up_edge))
+        error = self.dn_edge - self.up_edge
+        self.pairs.append((self.up_edge, error))
         self.up = self.dn = False
         self.reset_at = None
+        if not self.hold:
+            extra = self.fit.charge_correction(error, self.icp, self.vctrl)
+            self.q += extra
+            self.d += extra / self.c2
 
     def next_fb_edge(self, ratio, limit=math.inf):
         """Runs the loop to the next fb edge of a division by ratio and returns its time (s).
@@ -284,6 +295,7 @@ class LoopModel:
             offset, gained = self._crossing(span, current, ratio - self.phase)
             if offset is not None:
                 self._move(offset, current)
+                self.cycles += ratio
                 self.phase = 0.0
                 self._on_fb()
                 return self.now

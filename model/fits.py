@@ -51,6 +51,11 @@ class Fit:
     bias_tau_hold: float = 20e-9  # s, ring bias settling with its filter shorted
     bias_tau_open: float = 8e-6  # s, ring bias settling through its 20 kHz filter
     f_ref: float = F_REF  # Hz
+    charge_error: np.ndarray = None  # s, phase errors of the measured charge table
+    charge: np.ndarray = None  # C, net charge into the filter a cycle at each error
+    charge_icp: int = 11  # code and control voltage at which the table was measured
+    charge_vctrl: float = None  # V, default vmid
+    measured_bands: list = None  # bands whose whole curve was measured, default all
     source: str = ""  # the run that made it
     _coefficients: list = field(default=None, repr=False)
 
@@ -77,6 +82,11 @@ class Fit:
             raise FitError(f"reset_width {self.reset_width} s is not inside a reference period")
         if self.vmid is None:
             self.vmid = self.vdd / 2
+        if self.charge_vctrl is None:
+            self.charge_vctrl = self.vmid
+        self.measured_bands = (list(range(BANDS)) if self.measured_bands is None
+                               else sorted({self._band(b) for b in self.measured_bands}))
+        self._check_charge()
         low, high = self.window
         self.window = (float(low), float(self.vdd - 0.2 if high is None else high))
         self._coefficients = [_polynomial(self.vctrl, row) for row in self.band_hz]
@@ -124,6 +134,73 @@ class Fit:
         return (float(np.interp(v, self.vctrl, self.up_scale)),
                 float(np.interp(v, self.vctrl, self.dn_scale)))
 
+    # MEASURED CHARGE AGAINST PHASE
+
+    def _check_charge(self):
+        if self.charge_error is None and self.charge is None:
+            return
+        if self.charge_error is None or self.charge is None:
+            raise FitError("charge_error and charge come together")
+        self.charge_error = np.asarray(self.charge_error, dtype=float)
+        self.charge = np.asarray(self.charge, dtype=float)
+        if (self.charge_error.ndim != 1 or self.charge_error.shape != self.charge.shape
+                or self.charge_error.size < 3):
+            raise FitError("the charge table needs three or more errors with one charge each")
+        if not (np.all(np.isfinite(self.charge_error)) and np.all(np.isfinite(self.charge))):
+            raise FitError("the charge table holds a value that is not finite")
+        if np.any(np.diff(self.charge_error) <= 0):
+            raise FitError("the charge table's errors must increase")
+        if not (self.charge_error[0] < 0 < self.charge_error[-1]):
+            raise FitError("the charge table must span zero error")
+        if np.any(np.diff(self.charge) <= 0):
+            raise FitError("the measured charge does not rise with the phase error")
+        self.pump_current(self.charge_icp)
+
+    def ideal_charge(self, error, icp, v):
+        """Charge a cycle (C) of the event model's own pulses for a phase error (fb less ref)."""
+        up_scale, dn_scale = self.scales(v)
+        unit = self.pump_current(icp)
+        up_rise = self.up_delay
+        dn_rise = error + self.dn_delay
+        reset = max(up_rise, dn_rise) + self.reset_width
+        return unit * (up_scale * (reset - up_rise) - dn_scale * (reset - dn_rise))
+
+    def charge_correction(self, error, icp, v):
+        """Measured less ideal charge (C) at a phase error, scaled from the table's code and
+        control voltage to these by the pump current; the ends of the table hold outside it."""
+        if self.charge is None:
+            return 0.0
+        edge = min(max(error, self.charge_error[0]), self.charge_error[-1])
+        measured = float(np.interp(edge, self.charge_error, self.charge))
+        table = measured - self.ideal_charge(edge, self.charge_icp, self.charge_vctrl)
+        here = self.pump_current(icp) * sum(self.scales(v))
+        there = self.pump_current(self.charge_icp) * sum(self.scales(self.charge_vctrl))
+        return table * here / there
+
+    def charge_gain(self, icp, v, span=30e-12):
+        """Charge a cycle per second of phase error (A) near the zero-charge error."""
+        up_scale, dn_scale = self.scales(v)
+        unit = self.pump_current(icp)
+        if self.charge is None:
+            return unit * (up_scale + dn_scale) / 2
+        zero = self.zero_charge_error()
+        near = np.abs(self.charge_error - zero) <= span
+        if np.count_nonzero(near) < 2:
+            below = np.searchsorted(self.charge_error, zero)
+            near = np.zeros(self.charge_error.size, dtype=bool)
+            near[max(below - 1, 0): below + 1] = True
+        slope = float(np.polyfit(self.charge_error[near], self.charge[near], 1)[0])
+        there = self.pump_current(self.charge_icp) * sum(self.scales(self.charge_vctrl))
+        return slope * unit * (up_scale + dn_scale) / there
+
+    def zero_charge_error(self):
+        """Phase error (s) at which the measured table delivers no net charge."""
+        if self.charge is None:
+            raise FitError("the fit holds no measured charge table")
+        if not self.charge[0] < 0 < self.charge[-1]:
+            raise FitError("the measured charge does not change sign over the table")
+        return float(np.interp(0.0, self.charge, self.charge_error))
+
     # FILES
 
     def to_json(self, path=None):
@@ -161,7 +238,10 @@ class Fit:
             raise FitError(f"fit lacks {sorted(missing)}")
         if "window" in data:
             data["window"] = tuple(data["window"])
-        return cls(**data)
+        try:
+            return cls(**data)
+        except (TypeError, ValueError) as error:
+            raise FitError(f"fit fields unusable: {error}") from error
 
     @classmethod
     def synthetic(cls, fastest_hz=5.2e9, step=0.06, span=0.13, vdd=0.7, i_unit=2.5e-6,
