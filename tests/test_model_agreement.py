@@ -93,3 +93,54 @@ def test_missing_pairs_and_a_zero_step_fail(setup):
         agreement.compare(fit, band, vctrl, 11, 15, bits, 0.0, t, error)
     with pytest.raises(AgreementError):
         agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t[:50], error[:50])
+
+
+# RECORDED TRANSISTOR RUN
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def recorded():
+    import json
+    return json.loads((CASES / "loop_run_tt.json").read_text()), Fit.from_json(CASES / "fit_tt.json")
+
+
+def test_the_tt_fit_follows_the_recorded_transistor_step():
+    run, fit = recorded()
+    percent, model, _ = agreement.compare(fit, run["band"], run["vctrl"], 11, 15, run["mod_bits"],
+                                          run["start_error"], run["t"], run["error"])
+    assert percent < 20
+    assert model[1][0] == pytest.approx(run["start_error"], abs=1e-15)
+
+
+def test_the_recorded_run_catches_bits_one_division_late():
+    run, fit = recorded()
+    percent, _, _ = agreement.compare(fit, run["band"], run["vctrl"], 11, 15, run["mod_bits"][1:],
+                                      run["start_error"], run["t"], run["error"])
+    assert percent > 20
+
+
+# LOOP BENCH COMPARISON
+
+def test_the_loop_bench_comparison_on_a_synthetic_run(setup):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import pll_model
+
+    fit, band, vctrl, bits, t, error = setup
+    grid = np.linspace(0.25, 0.45, 5)
+    points = [(band, v, fit.frequency(band, v)) for v in grid] + [(band + 1, 0.35, 3e9)]
+    errors = np.linspace(-600e-12, 600e-12, 13)
+    table = {"unit": fit.i_unit, "r1": fit.r1, "c1": fit.c1, "c2": fit.c2,
+             "reset_width": fit.reset_width, "up_delay": fit.up_delay, "dn_delay": fit.dn_delay,
+             "error": errors, "charge": np.array([fit.ideal_charge(e, 11, vctrl) for e in errors]),
+             "icp": 11, "vctrl": vctrl}
+    record = {"band": band, "vctrl": vctrl, "points": points, "mod_bits": bits,
+              "start_error": 0.5e-9, "t": t, "error": error}
+    percent, _ = pll_model.comparison(record, table, "made-up", 0.7, 15, "synthetic")
+    assert percent < 1.0
+    late = dict(record, mod_bits=bits[1:])
+    assert pll_model.comparison(late, table, "made-up", 0.7, 15, "synthetic")[0] > 20
+    with pytest.raises(pll_model.BenchError):
+        pll_model.comparison(dict(record, points=points[:2]), table, "made-up", 0.7, 15, "x")
+    with pytest.raises(pll_model.BenchError):
+        pll_model.comparison({"band": band}, table, "made-up", 0.7, 15, "x")

@@ -1,0 +1,36 @@
+* bamspreadclock model bench: charge a cycle against phase error through the detector, pump and amplifier
+.param vdd=0.7 rscale=1 cscale=1 wload=0.15f
+
+* model_corner.sp holds the corner header and the cells; model_pump_steps.sp holds the
+* reference and fb edges, the pump code, the starting control voltage, the transient and what
+* it writes.
+.include model_corner.sp
+.include model_pump_steps.sp
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vhold hold 0 0
+
+* REFERENCE THROUGH ITS SOURCE RESISTANCE, FB FROM THE DIVIDER'S OUTPUT INVERTER SIZE
+Rref ref_source ref 200
+Nfb_p fb fb_drive vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
+Nfb_n fb fb_drive 0 0 nmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
+Cw_ref_source ref_source 0 {wload}
+Cw_fb_drive fb_drive 0 {wload}
+
+* DETECTOR, PUMP, AMPLIFIER, FILTER AND BIAS
+* Vsense reads the pump's current into the filter and Viu the bias block's unit current.
+Xbias pd bias_iu iamp vbias vmid vdd 0 bias
+Viu bias_iu iu 0
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold pump_out dump iu vmid vdd 0 cp
+Vsense pump_out vctrl 0
+Xamp vctrl dump dump iamp vdd 0 cp_amp
+Xlpf vctrl 0 lpf
+Cw_pump_out pump_out 0 {wload}
+Cw_bias_iu bias_iu 0 {wload}
+
+* The detector's dynamic nodes defeat gmin stepping, so the operating point goes straight to
+* source stepping.
+.options method=trap gminsteps=0
+.end

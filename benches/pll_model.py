@@ -1,0 +1,1010 @@
+import argparse
+import dataclasses
+import importlib.util
+import json
+import math
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import ngspice  # noqa: E402
+from measure import MeasurementError, crossings, high_intervals  # noqa: E402
+from model import agreement, blocks, channels, noise, spread  # noqa: E402
+from model.events import LoopModel, ModelError  # noqa: E402
+from model.fits import BANDS, Fit, FitError  # noqa: E402
+from model.loop import LoopError, SampledLoop  # noqa: E402
+from model.noise import NoiseError  # noqa: E402
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
+ESTIMATE = "estimate from simulated sensitivities and device noise"
+
+# RING TRANSIENTS
+TUNING_STEP = 4e-12  # s, at most; 50 steps a cycle up to 5 GHz
+KICK_STEP = 4e-12  # s, at most; the ISF read at 2 ps differed by 3 % rms at tt
+START = 2e-9  # s of ring start before the first segment, in hold with the bias up
+SETTLE = 0.25e-9  # s after a step of band or vctrl
+WINDOW = 0.6e-9  # s measured in each segment, from the crossings of four nodes
+RING_NODES = ("v(out)", "v(xvco.n1)", "v(xvco.n2)", "v(xvco.n3)")
+EDGE = 10e-12  # s, steps of band and vctrl
+GAIN_BANDS = (7, 8)
+GAIN_DELTA = 0.025  # V either side of vmid
+FINE_POINTS = 5  # vctrl points of each picked band, window edge to window edge, vmid in the middle
+SETTLED = 2e-3  # share of the settled frequency within which the ring's start has settled
+ISF_CHANNEL = "spread 3.875 GHz top"
+NOISE_CHANNELS = tuple(f"integer {n}" for n in range(14, 19)) + (ISF_CHANNEL,)
+WAVE_SETTLE = 0.4e-9  # s after the step into a segment whose cycle gives the bias points
+ISF_SETTLE = 1.0e-9  # s after the step into the kicked segment
+KICKS = 30
+KICK_SPACING = 2  # periods from one kick slot to the next
+KICK_CURRENT = 40e-6  # A
+KICK_WIDTH = 8e-12  # s at full current
+KICK_EDGE = 2e-12  # s
+GOLDEN = 0.6180339887
+
+# NOISE
+BIAS_POINTS = 18
+NOISE_GRID = (1e4, 1e9, 3)  # Hz from, to, points a decade
+
+# DETECTOR AND PUMP
+PUMP_ERRORS = np.array([-600, -300, -150, -60, -30, -15, -5, 0, 5, 15, 30, 60, 150, 300, 600]) * 1e-12
+WARMUP_CYCLES = 2
+PUMP_STEP = 5e-12  # s, at most; within 0.01 fC of 3 ps at tt, where 10 ps moved it by 0.13 fC
+EDGE_TIME = 20e-12  # s, reference and fb drive edges
+SWEEP_STEP = 0.025  # V
+HOLD_OFFSET = 0.02  # V either side of vmid for the hold switch
+TABLE_POINT = "spread 3.875 GHz top"
+
+# SPREAD
+SPREAD_NINT = 15
+SPREAD_FRACTION = 1 << 19
+SPREAD_AT = 1000  # fb cycles of fixed fraction before the sweep
+TRIANGLE = 8000  # fb cycles
+SPREAD_TAIL = 300
+INTEGRATION_POINTS = 600
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CPU
+
+class Ledger:
+    """CPU seconds of each part: this process and the simulators it starts."""
+
+    def __init__(self):
+        self.parts = {}
+
+    def _now(self):
+        own = time.process_time()
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own + children.ru_utime + children.ru_stime
+
+    def part(self, name):
+        ledger = self
+
+        class Part:
+            def __enter__(self):
+                self.start = ledger._now()
+
+            def __exit__(self, *exc):
+                ledger.parts[name] = ledger.parts.get(name, 0.0) + ledger._now() - self.start
+                return False
+        return Part()
+
+    def report(self, folder):
+        total = sum(self.parts.values())
+        print(f"CPU by part, {total:.0f} s in all:", file=sys.stderr)
+        for name, seconds in self.parts.items():
+            print(f"  {name:28s} {seconds:7.1f} s", file=sys.stderr)
+        (folder / "cpu.json").write_text(json.dumps(self.parts, indent=1) + "\n")
+
+
+# DECKS
+
+def deck_text(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def write_corner(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_corner.sp").write_text(corner.includes())
+
+
+def simulate(corner, folder, name, files):
+    """Runs a deck of benches/ with its generated include files, in folder."""
+    write_corner(corner, folder)
+    for file_name, text in files.items():
+        (folder / file_name).write_text(text)
+    result = ngspice.run(deck_text(name), folder, name)
+    print(f"{name}: {result.cpu_seconds:.1f} s CPU", file=sys.stderr)
+    return result
+
+
+def pwl(pairs):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in pairs) + ")"
+
+
+def stepped(values, starts, edge=EDGE):
+    """PWL pairs holding values[0] from time 0 and stepping to values[i] at starts[i]."""
+    pairs = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            pairs += [(starts[index] - edge, values[index - 1]), (starts[index], values[index])]
+    return pairs
+
+
+def bits(value, width=4):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def band_sources(bands, starts, vdd):
+    lines = []
+    for bit in range(4):
+        levels = [vdd * ((band >> bit) & 1) for band in bands]
+        lines.append(f"Vband{bit} band{bit} 0 {pwl(stepped(levels, starts))}")
+    return lines
+
+
+# RING TRANSIENTS
+
+def ring_deck(corner, folder, ledger, part, name, segments, stop, step, kicks=(),
+              vectors=" ".join(RING_NODES + ("v(fb)",))):
+    """One transient of the ring in hold through segments of (start, band, vctrl), with charge
+    kicks into n1 centred at kicks. Returns the waveforms."""
+    vdd = corner.vdd
+    starts = [start for start, _, _ in segments]
+    pairs = [(0.0, 0.0)]
+    for centre in kicks:
+        left, right = centre - KICK_WIDTH / 2, centre + KICK_WIDTH / 2
+        pairs += [(left - KICK_EDGE, 0.0), (left, KICK_CURRENT), (right, KICK_CURRENT),
+                  (right + KICK_EDGE, 0.0)]
+    kick = f"Ikick 0 xvco.n1 {pwl(pairs)}" if len(kicks) else "Ikick 0 xvco.n1 0"
+    lines = ["Vpd pd 0 0", f"Vhold hold 0 {vdd}",
+             f"Vctrl vctrl 0 {pwl(stepped([v for _, _, v in segments], starts))}",
+             *band_sources([b for _, b, _ in segments], starts, vdd), kick,
+             "* One node held low in the operating point starts the ring.",
+             ".ic v(xvco.n1)=0",
+             f".tran 1p {stop:.9g} 0 {step:.3g}",
+             ".control", "set filetype=binary", f"save {vectors}", "run",
+             f"write {name}.raw {vectors}", ".endc", ""]
+    with ledger.part(part):
+        simulate(corner, folder, "model_ring", {"model_ring_steps.sp": "\n".join(lines)})
+    return ngspice.read_raw(folder / f"{name}.raw")
+
+
+def segments_from(points):
+    """(start, band, vctrl) of consecutive segments after the ring's start, their measured
+    windows and the end of the last one. The first segment holds from time 0."""
+    segments, windows = [], []
+    moment = START
+    for band, v in points:
+        segments.append((moment if segments else 0.0, band, v))
+        # the window closes before the next step's ramp begins
+        windows.append((moment + SETTLE, moment + SETTLE + WINDOW - 2 * EDGE))
+        moment += SETTLE + WINDOW
+    return segments, windows, moment
+
+
+def start_settling(edges, settled):
+    """Time constant of the ring's frequency settling from its start: fitted where the start
+    is slow enough, else the time to come within SETTLED of the settled value over
+    ln(1 / SETTLED)."""
+    try:
+        return blocks.start_time_constant(edges, 0.0, settled)
+    except MeasurementError:
+        share = 1 / np.diff(edges) / settled
+        outside = np.flatnonzero(np.abs(share - 1) > SETTLED)
+        last = edges[outside[-1] + 1] if outside.size else edges[0]
+        return float(last / math.log(1 / SETTLED))
+
+
+def first_pass(corner, folder, ledger):
+    vdd = corner.vdd
+    vmid = vdd / 2
+    points = [(band, vmid) for band in range(BANDS)]
+    points += [(band, vmid + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
+    segments, windows, stop = segments_from(points)
+    wave = ring_deck(corner, folder, ledger, "ring, every band at vmid", "ring_vmid", segments,
+                     stop, TUNING_STEP)
+    time_, out = wave["time"], wave["v(out)"]
+    frequencies = blocks.window_frequencies(time_, [wave[node] for node in RING_NODES], vdd / 2,
+                                            windows)
+    edges = crossings(time_, out, vdd / 2)
+    tau_hold = start_settling(edges[edges < windows[0][1]], frequencies[0])
+    fb_edges = crossings(time_, wave["v(fb)"], vdd / 2)
+    delay = blocks.divider_delay(edges[edges > START], fb_edges[fb_edges > START])
+    vmid_hz = frequencies[:BANDS]
+    gains = (frequencies[BANDS + 1::2] - frequencies[BANDS::2]) / (2 * GAIN_DELTA)
+    relative_gain = float(np.mean(gains / vmid_hz[list(GAIN_BANDS)]))
+    print(f"bands at vmid {vmid_hz[0] / 1e9:.4f} to {vmid_hz[-1] / 1e9:.4f} GHz, gain "
+          f"{relative_gain:.3f} of f a volt, ring start {tau_hold * 1e9:.3f} ns, divider delay "
+          f"{delay * 1e12:.1f} ps", file=sys.stderr)
+    return {"vmid_hz": vmid_hz, "relative_gain": relative_gain, "tau_hold": tau_hold,
+            "divider_delay": delay}
+
+
+def fine_pass(corner, folder, ledger, plan, first):
+    """Curves of the picked bands on a grid over the control window; the middle point is the
+    first pass's own, from the same step and loads."""
+    vdd = corner.vdd
+    grid = np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, FINE_POINTS)
+    middle = FINE_POINTS // 2
+    picked = sorted({plan[name]["band"] for name in plan})
+    points = [(band, v) for band in picked for k, v in enumerate(grid) if k != middle]
+    segments, windows, stop = segments_from(points)
+    wave = ring_deck(corner, folder, ledger, "ring, picked bands", "ring_fine", segments, stop,
+                     TUNING_STEP)
+    frequencies = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES],
+                                            vdd / 2, windows)
+    per_band = FINE_POINTS - 1
+    curves = {}
+    for k, band in enumerate(picked):
+        measured = frequencies[k * per_band:(k + 1) * per_band]
+        curves[band] = np.insert(measured, middle, first["vmid_hz"][band])
+        if np.any(np.diff(curves[band]) <= 0):
+            raise BenchError(f"band {band} does not rise with vctrl: {curves[band] / 1e9}")
+    print(f"picked bands {picked}", file=sys.stderr)
+    return {"grid": grid, "curves": curves}
+
+
+def bias_cycle(time_, wave, start, stop, period=None):
+    """Node levels at BIAS_POINTS phases of one cycle of n1 that starts on its rising crossing,
+    the period and the lags of n2 and n3 behind n1 in cycles."""
+    half = float(np.max(wave["v(xvco.n1)"])) / 2
+    rises = {node: crossings(time_, wave[f"v(xvco.{node})"], half)
+             for node in ("n1", "n2", "n3")}
+    inside = rises["n1"][(rises["n1"] > start) & (rises["n1"] < stop)]
+    if inside.size < 3:
+        raise BenchError(f"fewer than three n1 edges from {start:.4g} s to {stop:.4g} s")
+    base = inside[-3]
+    period = inside[-2] - inside[-3] if period is None else period
+    lags = {}
+    for node in ("n2", "n3"):
+        later = rises[node][rises[node] > base]
+        lags[node] = float(((later[0] - base) / period) % 1.0)
+    for node, expected in (("n2", 2 / 3), ("n3", 1 / 3)):
+        if abs(lags[node] - expected) > 0.05:
+            raise BenchError(f"{node} lags n1 by {lags[node]:.3f} of a cycle, not "
+                             f"{expected:.3f}; the stages are not alike")
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    levels = {node: np.interp(base + phases * period, time_, wave[f"v(xvco.{node})"])
+              for node in ("n1", "n2", "n3")}
+    return {"levels": levels, "phases": phases, "period": period, "lags": lags}
+
+
+def kick_pass(corner, folder, ledger, plan):
+    """One cycle of the ring at each noise channel, then charge kicks into n1 at ISF_CHANNEL."""
+    vdd = corner.vdd
+    segments, windows = [], {}
+    moment = 0.0
+    for name in NOISE_CHANNELS:
+        band, hz, v = plan[name]["band"], plan[name]["frequency"], plan[name]["vctrl"]
+        segments.append((moment, band, v))
+        settle = START if not segments[:-1] else WAVE_SETTLE
+        windows[name] = (moment + settle, moment + settle + 3.5 / hz, band, v)
+        moment = windows[name][1]
+    band, hz, v = plan[ISF_CHANNEL]["band"], plan[ISF_CHANNEL]["frequency"], plan[ISF_CHANNEL]["vctrl"]
+    segments.append((moment, band, v))
+    period = 1 / hz
+    first_slot = moment + ISF_SETTLE
+    kicks = np.array([first_slot + (KICK_SPACING * (k + 1) + (k * GOLDEN) % 1.0) * period
+                      for k in range(KICKS)])
+    stop = kicks[-1] + 4 * period
+    wave = ring_deck(corner, folder, ledger, "ring, kicks", "ring_kicks", segments, stop,
+                     KICK_STEP, kicks=kicks)
+    time_ = wave["time"]
+    half = vdd / 2
+    edges = {}
+    for node in ("n1", "n2", "n3"):
+        for rising in (True, False):
+            found = crossings(time_, wave[f"v(xvco.{node})"], half, rising)
+            edges[f"{node}_{'rise' if rising else 'fall'}"] = found[(found > first_slot)
+                                                                    & (found < stop)]
+    charge = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
+    isf = noise.isf_from_kicks(edges, "n1_rise", kicks, charge)
+    print(f"ISF at {ISF_CHANNEL} from {KICKS} kicks of {charge * 1e15:.2f} fC: "
+          f"{np.min(isf.value):.3g} to {np.max(isf.value):.3g} s/C, mean {np.mean(isf.value):.3g}",
+          file=sys.stderr)
+    channels_ = {}
+    for name, (start, end, band, v) in windows.items():
+        cycle = bias_cycle(time_, wave, start, end)
+        channels_[name] = {"band": band, "vctrl": v, "frequency": 1 / cycle["period"], **cycle}
+    return isf, channels_
+
+
+# DETECTOR AND PUMP
+
+SCALAR = r"^{name}\s*=\s*(\S+)"
+
+
+def printed(log, name):
+    """A scalar that an ngspice print wrote into the log."""
+    found = re.findall(SCALAR.format(name=re.escape(name)), log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the log holds {len(found)} values of {name}, not one")
+    return float(found[0])
+
+
+def pump_dc(corner, folder, ledger, icp):
+    vdd = corner.vdd
+    vmid = vdd / 2
+    top = vdd - WINDOW_EDGE
+    lines = [f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))]
+    lines += [".control", "set wr_singlescale", "op", "print i(viu) v(vmid)"]
+    for direction, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+        lines += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
+                  f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
+                  f"dc Vctrl {WINDOW_EDGE} {top + SWEEP_STEP / 2:.4f} {SWEEP_STEP}",
+                  f"wrdata pump_dc_{direction}.txt i(vsense) i(viu)"]
+    lines += ["alter Vup dc = 0", f"alter Vupb dc = {vdd}", "alter Vdn dc = 0",
+              f"alter Vdnb dc = {vdd}", f"alter Vhold dc = {vdd}",
+              f"dc Vctrl {vmid - HOLD_OFFSET:.4f} {vmid + HOLD_OFFSET + 1e-4:.4f} {2 * HOLD_OFFSET:.4f}",
+              "wrdata pump_dc_hold.txt i(vctrl)", ".endc", ""]
+    for path in folder.glob("pump_dc_*.txt"):
+        path.unlink()
+    with ledger.part("pump, current against vctrl"):
+        result = simulate(corner, folder, "model_pump_dc",
+                          {"model_pump_dc_steps.sp": "\n".join(lines)})
+    unit, vmid_measured = printed(result.log, "i(viu)"), printed(result.log, "v(vmid)")
+    sweeps = {}
+    for direction in ("up", "dn"):
+        table = np.loadtxt(folder / f"pump_dc_{direction}.txt", ndmin=2)
+        if table.shape[1] != 3 or table.shape[0] < 3 or not np.all(np.isfinite(table)):
+            raise BenchError(f"pump_dc_{direction}.txt is not a sweep of two currents")
+        sweeps[direction] = (table[:, 0], table[:, 1])
+    hold = np.loadtxt(folder / "pump_dc_hold.txt", ndmin=2)
+    if hold.shape != (2, 2) or not np.all(np.isfinite(hold)):
+        raise BenchError("pump_dc_hold.txt does not hold two points")
+    # Vctrl takes what the hold switch draws towards vmid, so its current falls as vctrl rises.
+    r_hold = float((hold[1, 0] - hold[0, 0]) / -(hold[1, 1] - hold[0, 1]))
+    if not (math.isfinite(unit) and unit > 0 and r_hold > 0):
+        raise BenchError(f"unit current {unit!r} A or hold switch {r_hold!r} ohm is not positive")
+    vctrl = sweeps["up"][0]
+    up_current = sweeps["up"][1]
+    dn_current = -sweeps["dn"][1]
+    if np.any(up_current <= 0) or np.any(dn_current <= 0):
+        raise BenchError("the pump's up current does not source or its dn current does not sink")
+    code = icp + 4
+    return {"i_unit": unit, "vmid": vmid_measured, "r_hold": r_hold, "sweep_vctrl": vctrl,
+            "up_scale": up_current / (code * unit), "dn_scale": dn_current / (code * unit)}
+
+
+def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS, name="model_pump"):
+    """Charge a cycle against the pin phase error, the detector's timing, the unit current and
+    the filter's element values as the netlist gives them at the corner."""
+    vdd = corner.vdd
+    elements = blocks.lpf_elements(corner.netlist.read_text())
+    prints = [f"print @{element[0]}.xlpf.{element}"
+              f"[{'resistance' if element[0] == 'r' else 'capacitance'}]"
+              for names in elements.values() for element in names]
+    sequence = np.concatenate((np.zeros(WARMUP_CYCLES), errors))
+    ref_edges = PERIOD * (1 + np.arange(sequence.size))
+    stop = ref_edges[-1] + PERIOD
+    high = PERIOD / 2
+
+    def clock(rises, invert):
+        low_level, high_level = (vdd, 0.0) if invert else (0.0, vdd)
+        pairs = [(0.0, low_level)]
+        for rise in rises:
+            pairs += [(rise, low_level), (rise + EDGE_TIME, high_level),
+                      (rise + high, high_level), (rise + high + EDGE_TIME, low_level)]
+        return pwl(pairs)
+
+    vectors = "v(ref) v(fb) v(up) v(dn) i(vsense) i(viu) v(vctrl)"
+    lines = [f"Vref ref_source 0 {clock(ref_edges, False)}",
+             f"Vfb fb_drive 0 {clock(ref_edges + sequence, True)}",
+             *[f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))],
+             f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
+             f".tran 1p {stop:.9g} 0 {PUMP_STEP:.3g}",
+             ".control", "set filetype=binary", f"save {vectors}", "run",
+             f"write {name}.raw {vectors}", *prints, ".endc", ""]
+    with ledger.part("pump, charge against phase"):
+        result = simulate(corner, folder, "model_pump", {"model_pump_steps.sp": "\n".join(lines)})
+    values = blocks.lpf_values(elements, blocks.element_values(result.log))
+    wave = ngspice.read_raw(folder / f"{name}.raw")
+    time_ = wave["time"]
+    half = vdd / 2
+    refs = crossings(time_, wave["v(ref)"], half)
+    fbs = crossings(time_, wave["v(fb)"], half)
+    up = high_intervals(time_, wave["v(up)"], half)
+    dn = high_intervals(time_, wave["v(dn)"], half)
+    if refs.size != sequence.size or fbs.size != sequence.size:
+        raise BenchError(f"{refs.size} ref and {fbs.size} fb edges for {sequence.size} cycles")
+    if up.shape[0] != sequence.size or dn.shape[0] != sequence.size:
+        raise BenchError(f"{up.shape[0]} up and {dn.shape[0]} dn pulses for {sequence.size} cycles")
+    keep = slice(WARMUP_CYCLES, None)
+    error = fbs[keep] - refs[keep]
+    charge = blocks.cycle_charges(time_, wave["i(vsense)"], ref_edges[keep], PERIOD)
+    timing = blocks.pulse_timing(refs[keep], fbs[keep], up[keep], dn[keep])
+    unit = float(np.mean(wave["i(viu)"]))
+    order = np.argsort(error)
+    return {"error": error[order], "charge": charge[order], "unit": unit, **timing, **values}
+
+
+# NOISE AT BIAS POINTS
+
+def noise_deck(corner, folder, ledger, waves, pump_points):
+    vdd = corner.vdd
+    low, high, per_decade = NOISE_GRID
+    sweep = f"dec {per_decade} {low:g} {high:g}"
+    lines = [*[f"Vband{bit} band{bit} 0 0" for bit in range(4)],
+             *[f"Vicp{bit} icp{bit} 0 0" for bit in range(4)], ".control"]
+    files = []
+
+    def codes(band, icp):
+        return ([f"alter Vband{bit} dc = {vdd * level}" for bit, level in enumerate(bits(band))]
+                + [f"alter Vicp{bit} dc = {vdd * level}" for bit, level in enumerate(bits(icp))])
+
+    def noise_run(output, name):
+        files.append(name)
+        return [f"noise {output} Vnoise_input {sweep} 1", "setplot previous", f"write {name}.raw all",
+                "setplot const", "destroy all"]
+
+    for key, channel in waves.items():
+        tag = tag_of(key)
+        lines += codes(channel["band"], 11) + [f"alter Vctrl dc = {channel['vctrl']:.6g}"]
+        for index in range(BIAS_POINTS):
+            lines += [f"alter Vf{k} dc = {channel['levels'][f'n{k}'][index]:.6g}" for k in (1, 2, 3)]
+            lines += noise_run("v(ring_current)", f"ring_{tag}_{index}")
+            tests = [("bias", "Ibias_test"), ("gate", "Igate_test")]
+            if key == ISF_CHANNEL:
+                tests.append(("ctrl", "Vctrl"))
+            for test, source in tests:
+                lines += [f"alter {source} acmag = 1", f"ac {sweep}",
+                          f"wrdata ac_{test}_{tag}_{index}.txt i(vs1) v(xvco.vbias_filtered) "
+                          f"v(xvco.pgate)", f"alter {source} acmag = 0", "destroy all"]
+        lines += noise_run("v(xvco.vbias_filtered)", f"node_bias_{tag}")
+        lines += noise_run("v(xvco.pgate)", f"node_gate_{tag}")
+    for key, point in pump_points.items():
+        tag = tag_of(key)
+        lines += codes(point["band"], point["icp"]) + [f"alter Vctrl dc = {point['vctrl']:.6g}"]
+        for state, level in (("on", 1), ("off", 0)):
+            lines += [f"alter Vup dc = {vdd * level}", f"alter Vupb dc = {vdd * (1 - level)}",
+                      f"alter Vdn dc = {vdd * level}", f"alter Vdnb dc = {vdd * (1 - level)}"]
+            lines += noise_run("v(ctrl_current)", f"pump_{tag}_{state}")
+    lines += [".endc", ""]
+    with ledger.part("noise at bias points"):
+        simulate(corner, folder, "model_noise", {"model_noise_points.sp": "\n".join(lines)})
+    return files
+
+
+def tag_of(key):
+    return key.replace(" ", "_").replace(".", "p")
+
+
+def ring_rates(folder, key, channel, isf):
+    """Rate-of-drift PSD (1/Hz) of the ring at one channel by source group, and the ring gain
+    that its ISF and the control's transfer give."""
+    tag = tag_of(key)
+    h = isf(channel["phases"])
+    runs = [blocks.device_noise(ngspice.read_raw(folder / f"ring_{tag}_{index}.raw"))
+            for index in range(BIAS_POINTS)]
+    frequency = ngspice.read_raw(folder / f"ring_{tag}_0.raw")["frequency"]
+    tests = {}
+    for test in ("bias", "gate", "ctrl") if key == ISF_CHANNEL else ("bias", "gate"):
+        rows = [blocks.read_wrdata(folder / f"ac_{test}_{tag}_{index}.txt", 3)
+                for index in range(BIAS_POINTS)]
+        if not np.allclose(rows[0][0], frequency):
+            raise BenchError("the small-signal and noise runs use different frequencies")
+        tests[test] = {"current": np.array([row[1][0] for row in rows]),
+                       "node_bias": np.array([row[1][1] for row in rows]),
+                       "node_gate": np.array([row[1][2] for row in rows])}
+    nodes = {"bias": blocks.device_noise(ngspice.read_raw(folder / f"node_bias_{tag}.raw"),
+                                         prefix="onoise_"),
+             "gate": blocks.device_noise(ngspice.read_raw(folder / f"node_gate_{tag}.raw"),
+                                         prefix="onoise_")}
+
+    # Ring gain from the control's transfer, as a check of the ISF against the tuning curve.
+    ring_gain = None
+    if "ctrl" in tests:
+        ring_gain = noise.gain_from_isf(h, np.real(tests["ctrl"]["current"][:, 0]),
+                                        channel["frequency"])
+
+    rates = {}
+    devices = sorted(runs[0])
+    for device in devices:
+        total = np.array([run[device][0] for run in runs])
+        flicker = np.array([run[device][1] for run in runs])
+        white = np.sqrt(np.maximum(total[:, -1] ** 2 - flicker[:, -1] ** 2, 0.0))
+        sign = np.ones(BIAS_POINTS)
+        coherent = False
+        for test in ("bias", "gate"):
+            at_node = nodes[test].get(device)
+            if at_node is None:
+                continue
+            node_voltage = at_node[0]
+            impedance = tests[test][f"node_{test}"]
+            explained = np.abs(tests[test]["current"]) * node_voltage / np.abs(impedance)
+            if np.max(explained) >= 0.5 * np.max(total) and np.max(total) > 0:
+                sign = np.sign(np.real(tests[test]["current"][:, 0]))
+                sign[sign == 0] = 1.0
+                coherent = True
+                break
+        if np.max(total) <= 0:
+            continue
+        rate = noise.cycle_rate_density((h * sign)[:, None] * total, h * sign * white, coherent)
+        name = blocks.group(device)
+        rates[name] = rates.get(name, 0.0) + rate
+    return frequency, rates, ring_gain
+
+
+def pump_rates(folder, key, duty):
+    """Current PSD (A^2/Hz) into the filter by source group at one channel's code and vctrl."""
+    tag = tag_of(key)
+    on = blocks.device_noise(ngspice.read_raw(folder / f"pump_{tag}_on.raw"))
+    off = blocks.device_noise(ngspice.read_raw(folder / f"pump_{tag}_off.raw"))
+    frequency = ngspice.read_raw(folder / f"pump_{tag}_on.raw")["frequency"]
+    rates = {}
+    for device in sorted(set(on) | set(off)):
+        zero = (np.zeros_like(frequency), np.zeros_like(frequency))
+        total_on, flicker_on = on.get(device, zero)
+        total_off, flicker_off = off.get(device, zero)
+        white_on = math.sqrt(max(total_on[-1] ** 2 - flicker_on[-1] ** 2, 0.0))
+        white_off = math.sqrt(max(total_off[-1] ** 2 - flicker_off[-1] ** 2, 0.0))
+        # The filter's resistor is never switched; every other source is weighted by the pump state.
+        share = duty if blocks.group(device) != "filter" else 1.0
+        rate = noise.gated_rate_density(total_on, total_off, white_on, white_off, share)
+        name = blocks.group(device)
+        rates[name] = rates.get(name, 0.0) + rate
+    return frequency, rates
+
+
+def single_pole(frequency, impedance):
+    """Time constant (s) of a node whose impedance falls as one pole: |Z(0)| over |Z| squared,
+    less one, rises as (f / fp)^2; fitted where it lies between 0.1 and 10."""
+    magnitude = np.abs(np.asarray(impedance))
+    rise = (magnitude[0] / magnitude) ** 2 - 1
+    usable = (rise > 0.1) & (rise < 100)
+    if np.count_nonzero(usable) < 2:
+        raise BenchError("the bias node's pole is not inside the noise grid")
+    pole = float(np.exp(np.mean(np.log(frequency[usable]) - 0.5 * np.log(rise[usable]))))
+    return 1 / (2 * math.pi * pole)
+
+
+# FIT
+
+def assemble_fit(corner, first, fine, dc, table, tau_open, source):
+    vdd = corner.vdd
+    grid = fine["grid"]
+    vmid = vdd / 2
+    measured = sorted(fine["curves"])
+    band_hz = np.zeros((BANDS, grid.size))
+    for band in measured:
+        band_hz[band] = fine["curves"][band]
+    middle = int(np.argmin(np.abs(grid - vmid)))
+    for band in range(BANDS):
+        if band in measured:
+            continue
+        nearest = min(measured, key=lambda other: abs(other - band))
+        shape = fine["curves"][nearest] / fine["curves"][nearest][middle]
+        band_hz[band] = first["vmid_hz"][band] * shape
+    up_scale = np.interp(grid, dc["sweep_vctrl"], dc["up_scale"])
+    dn_scale = np.interp(grid, dc["sweep_vctrl"], dc["dn_scale"])
+    return Fit(corner=corner.name, vdd=vdd, vctrl=grid, band_hz=band_hz, i_unit=dc["i_unit"],
+               r1=table["r1"], c1=table["c1"], c2=table["c2"], reset_width=table["reset_width"],
+               up_scale=up_scale, dn_scale=dn_scale, up_delay=table["up_delay"],
+               dn_delay=table["dn_delay"], divider_delay=first["divider_delay"], latency=1,
+               window=(WINDOW_EDGE, vdd - WINDOW_EDGE), vmid=dc["vmid"], r_hold=dc["r_hold"],
+               bias_tau_hold=first["tau_hold"], bias_tau_open=tau_open,
+               charge_error=table["error"], charge=table["charge"], charge_icp=table["icp"],
+               charge_vctrl=table["vctrl"], measured_bands=measured, source=source)
+
+
+def solve_vctrl(fit, band, hz):
+    """Control voltage at which band runs at hz, inside the control window, or None."""
+    low, high = fit.window
+    grid = np.linspace(low, high, 601)
+    curve = np.array([fit.frequency(band, v) for v in grid])
+    if not (np.all(np.diff(curve) > 0) and curve[0] <= hz <= curve[-1]):
+        return None
+    return float(np.interp(hz, curve, grid))
+
+
+def loop_at(fit, band, vctrl, point):
+    delay = fit.divider_delay + (fit.up_delay + fit.dn_delay) / 2
+    return SampledLoop(gain=fit.charge_gain(point.icp, vctrl), kvco=fit.kvco(band, vctrl),
+                       f_out=point.frequency, r1=fit.r1, c1=fit.c1, c2=fit.c2, delay=delay,
+                       f_ref=fit.f_ref)
+
+
+def plan_points(vmid_hz):
+    plan = {}
+    for point in channels.points():
+        plan[point.name] = {"point": point, "band": channels.pick_band(vmid_hz, point.target),
+                            "frequency": point.frequency}
+    return plan
+
+
+# MODEL BENCH
+
+def figures_of_loop(fit, plan):
+    rows, failed = [], []
+    for name, entry in plan.items():
+        point, band = entry["point"], entry["band"]
+        v = solve_vctrl(fit, band, point.frequency)
+        if v is None:
+            failed.append(name)
+            print(f"  {name}: band {band} does not reach {point.frequency / 1e9:.4f} GHz inside "
+                  "the control window", file=sys.stderr)
+            continue
+        loop = loop_at(fit, band, v, point)
+        crossover, pm = loop.phase_margin()
+        _, pm_continuous = loop.phase_margin(sampled=False)
+        bandwidth = loop.bandwidth()
+        entry.update(vctrl=v, loop=loop)
+        rows.append((name, band, v, loop.kvco, loop.gain, crossover, pm, pm_continuous, bandwidth))
+    print("  point                                  band  vctrl   Kvco GHz/V  gain uA  "
+          "crossover MHz  PM sampled  PM continuous  -3 dB MHz", file=sys.stderr)
+    for name, band, v, kvco, gain, crossover, pm, pm_c, bandwidth in rows:
+        print(f"  {name:38s} {band:4d}  {v:.4f}  {kvco / 1e9:7.3f}  {gain * 1e6:7.2f}  "
+              f"{crossover / 1e6:10.2f}  {pm:9.2f}  {pm_c:12.2f}  {bandwidth / 1e6:9.2f}",
+              file=sys.stderr)
+    return rows, failed
+
+
+def closed_loop_jitter(fit, entry, ring, pump, frequency_grid):
+    """Timing PSD (s^2/Hz) at the output by group, and the open-loop ring's, on a fine grid."""
+    loop, point = entry["loop"], entry["point"]
+    ring_f, ring_rates_ = ring
+    pump_f, pump_rates_ = pump
+    f = frequency_grid
+    omega = 2 * math.pi * f
+    shaping = np.abs(loop.error_transfer(f)) ** 2
+    impedance = np.abs(loop.impedance(f)) ** 2
+    result, free = {}, {}
+
+    def on_grid(source_f, density):
+        return np.exp(np.interp(np.log(f), np.log(source_f), np.log(np.maximum(density, 1e-300))))
+
+    for name, rate in ring_rates_.items():
+        free[name] = free.get(name, 0.0) + on_grid(ring_f, rate) / omega ** 2
+    for name, current in pump_rates_.items():
+        voltage = on_grid(pump_f, current) * impedance
+        free[name] = free.get(name, 0.0) + (loop.kvco / point.frequency) ** 2 * voltage / omega ** 2
+    for name, density in free.items():
+        result[name] = density * shaping
+    return result, free
+
+
+def rtl_bits(folder, nint, fraction, spread_at, cycles):
+    """Fraction word and mod bit of every fb cycle from the RTL in Icarus."""
+    sources = [ROOT / "benches" / "model_dsm.sv", ROOT / "rtl" / "spread_profile.sv",
+               ROOT / "rtl" / "dsm2.sv"]
+    program = folder / "model_dsm.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "model_dsm",
+               f"-Pmodel_dsm.N={nint}", f"-Pmodel_dsm.K0={fraction}",
+               f"-Pmodel_dsm.SPREAD_AT={spread_at}", f"-Pmodel_dsm.CYCLES={cycles}",
+               "-o", str(program), *[str(path) for path in sources]]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0 or (compiled.stdout + compiled.stderr).strip():
+        raise BenchError(f"iverilog failed or warned: {(compiled.stdout + compiled.stderr).strip()}")
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    if ran.returncode != 0:
+        raise BenchError(f"vvp failed: {ran.stderr.strip()}")
+    rows = [line.split() for line in ran.stdout.splitlines()
+            if line and line[0].isdigit()]
+    if len(rows) != cycles or any(len(row) != 2 for row in rows):
+        raise BenchError(f"the RTL bench printed {len(rows)} cycles, not {cycles}")
+    table = np.array(rows, dtype=np.int64)
+    if not np.all(np.isin(table[:, 1], (0, 1))):
+        raise BenchError("the RTL bench printed a mod value that is not 0 or 1")
+    return table[:, 0], table[:, 1]
+
+
+def spread_run(fit, entry, words, mod_bits):
+    point = entry["point"]
+    band, vctrl = entry["band"], entry["vctrl"]
+    division_ratios = agreement.ratios(point.nint, mod_bits, mod_bits.size)
+    model = LoopModel(fit, band, vctrl, point.icp, ref_start=division_ratios[0] / point.frequency)
+    for ratio in division_ratios:
+        model.next_fb_edge(ratio)
+    return model
+
+
+def rtl_module():
+    path = ROOT / "model" / "rtl.py"
+    if not path.is_file():
+        return None
+    spec = importlib.util.spec_from_file_location("model.rtl", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def midway(fit, target):
+    """The fit with every band scaled so that target falls midway between two band centres."""
+    centres = np.array([fit.frequency(band, fit.vmid) for band in range(BANDS)])
+    above = np.flatnonzero(centres >= target)
+    if above.size == 0 or above[-1] + 1 >= BANDS:
+        raise BenchError(f"no two bands straddle {target / 1e9:.4f} GHz")
+    upper = int(above[-1])
+    scale = target / ((centres[upper] + centres[upper + 1]) / 2)
+    return dataclasses.replace(fit, band_hz=fit.band_hz * scale,
+                               source=fit.source + f", scaled by {scale:.5f}")
+
+
+def model_bench():
+    corner = ngspice.Corner()
+    folder = corner.folder
+    ledger = Ledger()
+    source = f"signoff sim signoff/bamspreadclock.toml model --corner {corner.name}, schematic"
+    print(f"model bench at {corner.name}; random jitter and phase noise are an {ESTIMATE}",
+          file=sys.stderr)
+
+    first = first_pass(corner, folder / "ring", ledger)
+    plan = plan_points(first["vmid_hz"])
+    fine = fine_pass(corner, folder / "ring", ledger, plan, first)
+
+    table_entry = plan[TABLE_POINT]
+    table_curve = fine["curves"][table_entry["band"]]
+    table_vctrl = float(np.interp(table_entry["frequency"], table_curve, fine["grid"]))
+    table_icp = table_entry["point"].icp
+    dc = pump_dc(corner, folder / "pump", ledger, table_icp)
+    table = pump_transient(corner, folder / "pump", ledger, table_icp, table_vctrl)
+    table.update(icp=table_icp, vctrl=table_vctrl)
+    print(f"pump: unit {dc['i_unit'] * 1e6:.3f} uA, reset width {table['reset_width'] * 1e12:.1f} ps, "
+          f"up and dn delays {table['up_delay'] * 1e12:.1f} and {table['dn_delay'] * 1e12:.1f} ps, "
+          f"filter {table['r1'] / 1e3:.2f} kohm, {table['c1'] * 1e12:.3f} pF, "
+          f"{table['c2'] * 1e12:.3f} pF, hold switch {dc['r_hold']:.0f} ohm", file=sys.stderr)
+
+    # The fit before the bias filter's time constant is known sets every channel's vctrl.
+    with ledger.part("fit and loop"):
+        provisional = assemble_fit(corner, first, fine, dc, table, 1.0, source)
+        for name in NOISE_CHANNELS:
+            entry = plan[name]
+            entry["vctrl"] = solve_vctrl(provisional, entry["band"], entry["frequency"])
+            if entry["vctrl"] is None:
+                raise BenchError(f"{name} is outside its band's control window")
+    isf, waves = kick_pass(corner, folder / "ring", ledger, plan)
+    noise_folder = folder / "noise"
+    noise_deck(corner, noise_folder, ledger, waves,
+               {name: {"band": plan[name]["band"], "vctrl": plan[name]["vctrl"],
+                       "icp": plan[name]["point"].icp} for name in NOISE_CHANNELS})
+
+    with ledger.part("fit and loop"):
+        frequency, (_, node_bias, _) = blocks.read_wrdata(
+            noise_folder / f"ac_bias_{tag_of(NOISE_CHANNELS[0])}_0.txt", 3)
+        tau_open = single_pole(frequency, node_bias)
+        fit = dataclasses.replace(provisional, bias_tau_open=tau_open)
+        fit.to_json(folder / "fit.json")
+        print(f"fit written to {folder / 'fit.json'}; ring bias filter {tau_open * 1e6:.2f} us",
+              file=sys.stderr)
+        rows, failed = figures_of_loop(fit, plan)
+
+    with ledger.part("noise and jitter"):
+        ring = {}
+        for name, channel in waves.items():
+            f, rates, gain = ring_rates(noise_folder, name, channel, isf)
+            ring[name] = (f, rates)
+            if gain is not None:
+                tuning = fit.kvco(channel["band"], channel["vctrl"])
+                print(f"  {name}: ring gain from the ISF and the control's transfer "
+                      f"{gain / 1e9:.3f} GHz/V, from the tuning curve {tuning / 1e9:.3f} GHz/V",
+                      file=sys.stderr)
+        grid = np.geomspace(noise.BAND[0], noise.BAND[1], INTEGRATION_POINTS)
+        jitters, spectra = {}, {}
+        duty = fit.reset_width * F_REF
+        for nint in channels.INTEGER_RATIOS:
+            name = f"integer {nint}"
+            entry = plan[name]
+            if "loop" not in entry:
+                continue
+            pump = pump_rates(noise_folder, name, duty)
+            closed, free = closed_loop_jitter(fit, entry, ring[name], pump, grid)
+            by_group = {group: noise.rms_jitter(grid, density) for group, density in closed.items()}
+            total = noise.rms_jitter(grid, sum(closed.values()))
+            jitters[name] = total
+            spectra[name] = (closed, free, entry["frequency"])
+            parts = ", ".join(f"{group} {value * 1e12:.3f}" for group, value in sorted(by_group.items()))
+            print(f"  {name}: {total * 1e12:.3f} ps rms ({parts} ps)", file=sys.stderr)
+
+    with ledger.part("spread run"):
+        entry = plan[TABLE_POINT]
+        cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
+        words, mod_bits = rtl_bits(folder, SPREAD_NINT, SPREAD_FRACTION, SPREAD_AT, cycles)
+        model = spread_run(fit, entry, words, mod_bits)
+        refs = np.array(model.ref_edges)
+        out_cycles = np.array(model.cycles_at_ref)
+        first_ref = SPREAD_AT
+        last_ref = first_ref + TRIANGLE + 1
+        if out_cycles.size <= last_ref:
+            raise BenchError("the spread run ended before a whole triangle")
+        record = slice(first_ref, last_ref + 1)
+        frequency_out = np.diff(out_cycles[record]) / np.diff(refs[record])
+        middles = (refs[record][1:] + refs[record][:-1]) / 2
+        spread_pct = spread.spread_percent(middles, frequency_out, TRIANGLE * PERIOD)
+        error, lag = spread.profile_removed_error(out_cycles[record], words, first_ref,
+                                                  SPREAD_NINT, entry["frequency"])
+        quantization = spread.band_rms(error, F_REF)
+        _, e_k = model.phase_errors()
+        mean_error = float(np.mean(np.abs(e_k[first_ref:last_ref])))
+
+    with ledger.part("noise and jitter"):
+        key = TABLE_POINT
+        duty = min(1.0, (fit.reset_width + mean_error) * F_REF)
+        pump = pump_rates(noise_folder, key, duty)
+        closed, free = closed_loop_jitter(fit, entry, ring[key], pump, grid)
+        random_spread = noise.rms_jitter(grid, sum(closed.values()))
+        spectra[key] = (closed, free, entry["frequency"])
+        jitter_spread = math.sqrt(quantization ** 2 + random_spread ** 2)
+        print(f"  spread at 3.875 GHz: quantization and loop {quantization * 1e12:.3f} ps (profile "
+              f"lag {lag} cycles), random {random_spread * 1e12:.3f} ps with the pump on "
+              f"{100 * duty:.2f} % of a cycle", file=sys.stderr)
+        write_spectra(folder / "phase_noise.csv", spectra, jitters)
+
+    rtl = rtl_module()
+    lock_time, slips = None, None
+    if rtl is None:
+        print("model/rtl.py is not there: lock_time_us and mode_switch_slips are not printed",
+              file=sys.stderr)
+    else:
+        with ledger.part("cold start and mode switches"):
+            lock_time, slips = rtl_figures(rtl, fit, folder / "rtl")
+
+    # FIGURES
+    print("reference, detector and divider noise are left out of the jitter", file=sys.stderr)
+    if len(jitters) == len(channels.INTEGER_RATIOS):
+        worst = max(jitters, key=jitters.get)
+        print(f"jitter_integer_ps is {worst}, an {ESTIMATE}", file=sys.stderr)
+        ngspice.figure("jitter_integer_ps", jitters[worst] * 1e12)
+    else:
+        print("jitter_integer_ps is not printed: an integer channel has no loop", file=sys.stderr)
+    ngspice.figure("jitter_spread_ps", jitter_spread * 1e12)
+    if failed:
+        print(f"phase margin and bandwidth are not printed: {len(failed)} points lie outside "
+              "their band's control window", file=sys.stderr)
+    else:
+        ngspice.figure("phase_margin_deg", min(row[6] for row in rows))
+        ngspice.figure("bandwidth_min_mhz", min(row[8] for row in rows) / 1e6)
+        ngspice.figure("bandwidth_max_mhz", max(row[8] for row in rows) / 1e6)
+    ngspice.figure("spread_pct", spread_pct)
+    if lock_time is not None:
+        ngspice.figure("lock_time_us", lock_time * 1e6)
+        ngspice.figure("mode_switch_slips", slips)
+    ledger.report(folder)
+    return 0
+
+
+def rtl_figures(rtl, fit, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    starts = [rtl.cold_start(fit, folder, nint) for nint in channels.INTEGER_RATIOS]
+    starts.append(rtl.cold_start(fit, folder, SPREAD_NINT, frac=SPREAD_FRACTION / (1 << 20),
+                                 spread=True))
+    lock_time = max(float(result["lock_time_s"]) for result in starts)
+    slips = 0
+    for nint, frac, target in ((SPREAD_NINT, SPREAD_FRACTION / (1 << 20), 3.875e9 * 0.9975),
+                               (15, 0.9, (15 + 15.9) / 2 * F_REF), (14, 0.9, (14 + 14.9) / 2 * F_REF)):
+        result = rtl.mode_switch(midway(fit, target), folder, nint, frac)
+        slips += int(result["slips"])
+    return lock_time, slips
+
+
+def write_spectra(path, spectra, jitters):
+    """Phase noise by source of the worst integer channel and of the spread channel."""
+    worst = max(jitters, key=jitters.get)
+    rows = {}
+    for name in (worst, TABLE_POINT):
+        closed, free, f_out = spectra[name]
+        for group, density in closed.items():
+            rows[f"{name}: {group}"] = noise.phase_noise_dbc(density, f_out)
+        rows[f"{name}: total"] = noise.phase_noise_dbc(sum(closed.values()), f_out)
+        rows[f"{name}: free-running ring"] = noise.phase_noise_dbc(free.get("ring", 0.0), f_out)
+    grid = np.geomspace(noise.BAND[0], noise.BAND[1], INTEGRATION_POINTS)
+    header = "frequency_hz," + ",".join(rows)
+    table = np.column_stack([grid] + [np.broadcast_to(values, grid.shape) for values in rows.values()])
+    np.savetxt(path, table, delimiter=",", header=header, comments="", fmt="%.6g")
+
+
+# LOOP BENCH
+
+def field(record, name):
+    if isinstance(record, dict):
+        if name not in record:
+            raise BenchError(f"the loop run has no {name}")
+        return record[name]
+    if not hasattr(record, name):
+        raise BenchError(f"the loop run has no {name}")
+    return getattr(record, name)
+
+
+def search_curve(points, band):
+    """vctrl and frequency of the search points at one band, from (band, vctrl, hz) rows or a
+    mapping of band to (vctrl, hz) rows."""
+    if isinstance(points, dict):
+        rows = [(band, v, hz) for v, hz in points.get(band, ())]
+    else:
+        rows = [tuple(row) for row in points]
+        if any(len(row) != 3 for row in rows):
+            raise BenchError("search points must be rows of band, vctrl and frequency")
+    chosen = sorted((float(v), float(hz)) for b, v, hz in rows if int(b) == int(band))
+    if len(chosen) < 3:
+        raise BenchError(f"{len(chosen)} search points at band {band}, fewer than three")
+    vctrl, hz = np.array(chosen).T
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(hz) <= 0):
+        raise BenchError("the search points do not rise with vctrl")
+    return vctrl, hz
+
+
+def comparison_fit(name, vdd, band, curve, table, source):
+    """A fit of the run's own band from its search points, the rest of the bank a copy of it."""
+    vctrl, hz = curve
+    return Fit(corner=name, vdd=vdd, vctrl=vctrl, band_hz=np.tile(hz, (BANDS, 1)),
+               i_unit=table["unit"], r1=table["r1"], c1=table["c1"], c2=table["c2"],
+               reset_width=table["reset_width"], up_delay=table["up_delay"],
+               dn_delay=table["dn_delay"], window=(WINDOW_EDGE, vdd - WINDOW_EDGE),
+               charge_error=table["error"], charge=table["charge"], charge_icp=table["icp"],
+               charge_vctrl=table["vctrl"], measured_bands=[band], source=source)
+
+
+def comparison(record, table, name, vdd, base, source):
+    """Model error (percent) of a transistor run against the fit from its own search points and
+    the pump table, with the model's record."""
+    band = int(field(record, "band"))
+    vctrl = float(field(record, "vctrl"))
+    fit = comparison_fit(name, vdd, band, search_curve(field(record, "points"), band), table,
+                         source)
+    percent, model, _ = agreement.compare(
+        fit, band, vctrl, base - 4, base, np.asarray(field(record, "mod_bits")),
+        float(field(record, "start_error")), field(record, "t"), field(record, "error"),
+        latency=fit.latency)
+    return percent, model
+
+
+def loop_bench():
+    import loop as transistor_loop
+    corner = ngspice.Corner()
+    ledger = Ledger()
+    if not hasattr(transistor_loop, "run"):
+        raise BenchError("benches/loop.py has no run(corner), which the comparison needs")
+    with ledger.part("transistor loop"):
+        record = transistor_loop.run(corner)
+    ngspice.figure("slips", field(record, "slips"))
+    settling = field(record, "settling")
+    settle_time = getattr(settling, "time", settling)
+    if settle_time is None:
+        print("loop: not settled", file=sys.stderr)
+    else:
+        ngspice.figure("settle_ns", float(settle_time) * 1e9)
+
+    base = int(transistor_loop.RATIO)
+    vctrl = float(field(record, "vctrl"))
+    folder = corner.folder / "comparison"
+    table = pump_transient(corner, folder, ledger, base - 4, vctrl)
+    table.update(icp=base - 4, vctrl=vctrl)
+    source = f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, schematic"
+    with ledger.part("comparison model"):
+        percent, model = comparison(record, table, corner.name, corner.vdd, base, source)
+    np.savetxt(folder / "model_phase_error.txt", np.column_stack(model), header="t_s e_s")
+    print(f"model against transistors over the first {agreement.SPAN * 1e9:.0f} ns: "
+          f"{percent:.2f} % of the step response", file=sys.stderr)
+    ngspice.figure("model_error_pct", percent)
+    ledger.report(corner.folder)
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Phase-domain model bench and loop comparison.")
+    parser.add_argument("bench", choices=("model", "loop"))
+    arguments = parser.parse_args()
+    try:
+        return model_bench() if arguments.bench == "model" else loop_bench()
+    except (ngspice.SimulationError, MeasurementError, NoiseError, FitError, LoopError,
+            ModelError, agreement.AgreementError, channels.ChannelError, BenchError,
+            OSError) as error:
+        print(f"pll_model {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+RUN = Path("build/signoff/bamspreadclock.sim.model/spec/model/tt")
+OUTPUT = Path("doc/plots/phase_noise_tt.png")
+STYLES = {"ring": "C0", "bias": "C1", "pump": "C2", "filter": "C3", "buffer": "C7",
+          "total": "k", "free-running ring": "C0"}
+
+
+def read(path):
+    """Columns of the bench's phase_noise.csv: frequency, then 'channel: source' in dBc/Hz."""
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3 or rows[0][0] != "frequency_hz":
+        raise ValueError(f"{path} is not a phase-noise table of the model bench")
+    table = np.array(rows[1:], dtype=float)
+    columns = {}
+    for index, name in enumerate(rows[0][1:], start=1):
+        channel, source = name.split(": ", 1)
+        columns.setdefault(channel, {})[source] = table[:, index]
+    return table[:, 0], columns
+
+
+def main(run=RUN, output=OUTPUT):
+    frequency, columns = read(run / "phase_noise.csv")
+    figure, axes = plt.subplots(1, len(columns), sharey=True, figsize=(8.0, 3.6), dpi=90)
+    for axis, (channel, sources) in zip(np.atleast_1d(axes), columns.items()):
+        for source, values in sources.items():
+            if np.max(values) < -200:
+                continue
+            dashed = "--" if source == "free-running ring" else "-"
+            total = source == "total"
+            axis.semilogx(frequency, values, dashed, color=STYLES.get(source, "C4"),
+                          linewidth=3.0 if total else 1.0, alpha=0.4 if total else 1.0,
+                          label=source)
+        axis.set_title(channel, fontsize=9)
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(True, which="both", linewidth=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("phase noise (dBc/Hz)")
+    np.atleast_1d(axes)[0].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Closed-loop phase noise by source at tt, model fitted to the schematic;\n"
+                    "an estimate from simulated sensitivities and device noise", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main(*[Path(argument) for argument in sys.argv[1:]])
