@@ -33,9 +33,12 @@ TUNING_STEP = 4e-12  # s, at most; 50 steps a cycle up to 5 GHz
 KICK_STEP = 4e-12  # s, at most; the ISF read at 2 ps differed by 3 % rms at tt
 START = 2e-9  # s of ring start before the first segment, in hold with the bias up
 SETTLE = 0.25e-9  # s after a step of band or vctrl
-WINDOW = 0.6e-9  # s measured in each segment, from the crossings of four nodes
+WINDOW = 0.8e-9  # s in each segment, from the crossings of four nodes
 RING_NODES = ("v(out)", "v(xvco.n1)", "v(xvco.n2)", "v(xvco.n3)")
-EDGE = 10e-12  # s, steps of band and vctrl
+# Band and vctrl steps ramp over EDGE; at 10 ps a 133 mV vctrl step stopped ss_hot with
+# "Timestep too small".
+EDGE = 40e-12  # s
+QUIET = 10e-12  # s between a window's end and the next ramp
 GAIN_BANDS = (7, 8)
 GAIN_DELTA = 0.025  # V either side of vmid
 FINE_POINTS = 5  # vctrl points of each picked band, window edge to window edge, vmid in the middle
@@ -191,7 +194,7 @@ def segments_from(points):
     for band, v in points:
         segments.append((moment if segments else 0.0, band, v))
         # the window closes before the next step's ramp begins
-        windows.append((moment + SETTLE, moment + SETTLE + WINDOW - 2 * EDGE))
+        windows.append((moment + SETTLE, moment + SETTLE + WINDOW - EDGE - QUIET))
         moment += SETTLE + WINDOW
     return segments, windows, moment
 
@@ -283,18 +286,18 @@ def bias_cycle(time_, wave, start, stop, period=None):
     return {"levels": levels, "phases": phases, "period": period, "lags": lags}
 
 
-def kick_pass(corner, folder, ledger, plan):
-    """One cycle of the ring at each noise channel, then charge kicks into n1 at ISF_CHANNEL."""
+def kick_pass(corner, folder, ledger, plan, names, kicked):
+    """One cycle of the ring at each channel in names, then charge kicks into n1 at kicked."""
     vdd = corner.vdd
     segments, windows = [], {}
     moment = 0.0
-    for name in NOISE_CHANNELS:
+    for name in names:
         band, hz, v = plan[name]["band"], plan[name]["frequency"], plan[name]["vctrl"]
         segments.append((moment, band, v))
         settle = START if not segments[:-1] else WAVE_SETTLE
         windows[name] = (moment + settle, moment + settle + 3.5 / hz, band, v)
         moment = windows[name][1]
-    band, hz, v = plan[ISF_CHANNEL]["band"], plan[ISF_CHANNEL]["frequency"], plan[ISF_CHANNEL]["vctrl"]
+    band, hz, v = plan[kicked]["band"], plan[kicked]["frequency"], plan[kicked]["vctrl"]
     segments.append((moment, band, v))
     period = 1 / hz
     first_slot = moment + ISF_SETTLE
@@ -313,7 +316,7 @@ def kick_pass(corner, folder, ledger, plan):
                                                                     & (found < stop)]
     charge = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
     isf = noise.isf_from_kicks(edges, "n1_rise", kicks, charge)
-    print(f"ISF at {ISF_CHANNEL} from {KICKS} kicks of {charge * 1e15:.2f} fC: "
+    print(f"ISF at {kicked} from {KICKS} kicks of {charge * 1e15:.2f} fC: "
           f"{np.min(isf.value):.3g} to {np.max(isf.value):.3g} s/C, mean {np.mean(isf.value):.3g}",
           file=sys.stderr)
     channels_ = {}
@@ -341,7 +344,7 @@ def pump_dc(corner, folder, ledger, icp):
     vmid = vdd / 2
     top = vdd - WINDOW_EDGE
     lines = [f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))]
-    lines += [".control", "set wr_singlescale", "op", "print i(viu) v(vmid)"]
+    lines += [".control", "set wr_singlescale", "op", "print i(viu) v(vmid)", "print all"]
     for direction, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
         lines += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
                   f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
@@ -357,6 +360,13 @@ def pump_dc(corner, folder, ledger, icp):
         result = simulate(corner, folder, "model_pump_dc",
                           {"model_pump_dc_steps.sp": "\n".join(lines)})
     unit, vmid_measured = printed(result.log, "i(viu)"), printed(result.log, "v(vmid)")
+    # The bias block's nodes start the noise deck's operating points, whose source stepping can
+    # otherwise land its start-up circuit in the wrong state.
+    bias_nodes = {("iu" if name == "bias_iu" else name): float(value) for name, value in
+                  re.findall(r"^(xbias\.[a-z0-9_]+|vbias|vmid|iamp|bias_iu) = (\S+)$", result.log,
+                             re.MULTILINE)}
+    if "vbias" not in bias_nodes or not any(name.startswith("xbias.") for name in bias_nodes):
+        raise BenchError("the pump deck printed no bias block nodes")
     sweeps = {}
     for direction in ("up", "dn"):
         table = np.loadtxt(folder / f"pump_dc_{direction}.txt", ndmin=2)
@@ -377,6 +387,7 @@ def pump_dc(corner, folder, ledger, icp):
         raise BenchError("the pump's up current does not source or its dn current does not sink")
     code = icp + 4
     return {"i_unit": unit, "vmid": vmid_measured, "r_hold": r_hold, "sweep_vctrl": vctrl,
+            "bias_nodes": bias_nodes,
             "up_scale": up_current / (code * unit), "dn_scale": dn_current / (code * unit)}
 
 
@@ -434,12 +445,13 @@ def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS, name=
 
 # NOISE AT BIAS POINTS
 
-def noise_deck(corner, folder, ledger, waves, pump_points):
+def noise_deck(corner, folder, ledger, waves, pump_points, kicked, bias_nodes):
     vdd = corner.vdd
     low, high, per_decade = NOISE_GRID
     sweep = f"dec {per_decade} {low:g} {high:g}"
+    nodeset = " ".join(f"v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
     lines = [*[f"Vband{bit} band{bit} 0 0" for bit in range(4)],
-             *[f"Vicp{bit} icp{bit} 0 0" for bit in range(4)], ".control"]
+             *[f"Vicp{bit} icp{bit} 0 0" for bit in range(4)], f".nodeset {nodeset}", ".control"]
     files = []
 
     def codes(band, icp):
@@ -458,7 +470,7 @@ def noise_deck(corner, folder, ledger, waves, pump_points):
             lines += [f"alter Vf{k} dc = {channel['levels'][f'n{k}'][index]:.6g}" for k in (1, 2, 3)]
             lines += noise_run("v(ring_current)", f"ring_{tag}_{index}")
             tests = [("bias", "Ibias_test"), ("gate", "Igate_test")]
-            if key == ISF_CHANNEL:
+            if key == kicked:
                 tests.append(("ctrl", "Vctrl"))
             for test, source in tests:
                 lines += [f"alter {source} acmag = 1", f"ac {sweep}",
@@ -466,6 +478,11 @@ def noise_deck(corner, folder, ledger, waves, pump_points):
                           f"v(xvco.pgate)", f"alter {source} acmag = 0", "destroy all"]
         lines += noise_run("v(xvco.vbias_filtered)", f"node_bias_{tag}")
         lines += noise_run("v(xvco.pgate)", f"node_gate_{tag}")
+    # The ring's bias filter seen from its own node, with the ring held at mid-supply.
+    lines += [f"alter Vf{k} dc = {vdd / 2}" for k in (1, 2, 3)]
+    lines += ["alter Ibias_test acmag = 1", f"ac {sweep}",
+              "wrdata ac_bias_node.txt v(xvco.vbias_filtered)", "alter Ibias_test acmag = 0",
+              "destroy all"]
     for key, point in pump_points.items():
         tag = tag_of(key)
         lines += codes(point["band"], point["icp"]) + [f"alter Vctrl dc = {point['vctrl']:.6g}"]
@@ -483,7 +500,7 @@ def tag_of(key):
     return key.replace(" ", "_").replace(".", "p")
 
 
-def ring_rates(folder, key, channel, isf):
+def ring_rates(folder, key, channel, isf, kicked):
     """Rate-of-drift PSD (1/Hz) of the ring at one channel by source group, and the ring gain
     that its ISF and the control's transfer give."""
     tag = tag_of(key)
@@ -492,7 +509,7 @@ def ring_rates(folder, key, channel, isf):
             for index in range(BIAS_POINTS)]
     frequency = ngspice.read_raw(folder / f"ring_{tag}_0.raw")["frequency"]
     tests = {}
-    for test in ("bias", "gate", "ctrl") if key == ISF_CHANNEL else ("bias", "gate"):
+    for test in ("bias", "gate", "ctrl") if key == kicked else ("bias", "gate"):
         rows = [blocks.read_wrdata(folder / f"ac_{test}_{tag}_{index}.txt", 3)
                 for index in range(BIAS_POINTS)]
         if not np.allclose(rows[0][0], frequency):
@@ -561,15 +578,20 @@ def pump_rates(folder, key, duty):
 
 
 def single_pole(frequency, impedance):
-    """Time constant (s) of a node whose impedance falls as one pole: |Z(0)| over |Z| squared,
-    less one, rises as (f / fp)^2; fitted where it lies between 0.1 and 10."""
+    """Time constant (s) of a node whose impedance falls as one pole: 1 / |Z|^2 is fitted as a
+    straight line in f^2 where |Z| is within a factor of 30 of its value at the lowest point."""
+    frequency = np.asarray(frequency, dtype=float)
     magnitude = np.abs(np.asarray(impedance))
-    rise = (magnitude[0] / magnitude) ** 2 - 1
-    usable = (rise > 0.1) & (rise < 100)
-    if np.count_nonzero(usable) < 2:
-        raise BenchError("the bias node's pole is not inside the noise grid")
-    pole = float(np.exp(np.mean(np.log(frequency[usable]) - 0.5 * np.log(rise[usable]))))
-    return 1 / (2 * math.pi * pole)
+    usable = magnitude > magnitude[0] / 30
+    if np.count_nonzero(usable) < 3:
+        raise BenchError("the bias node has fewer than three points above its roll-off")
+    slope, floor = np.polyfit(frequency[usable] ** 2, 1 / magnitude[usable] ** 2, 1)
+    if not (slope > 0 and floor > 0):
+        raise BenchError("the bias node's impedance does not fall as one pole")
+    residual = np.abs(floor + slope * frequency[usable] ** 2 - 1 / magnitude[usable] ** 2)
+    if np.max(residual * magnitude[usable] ** 2) > 0.05:
+        raise BenchError("the bias node's impedance does not fall as one pole")
+    return math.sqrt(slope / floor) / (2 * math.pi)
 
 
 # FIT
@@ -761,20 +783,27 @@ def model_bench():
     # The fit before the bias filter's time constant is known sets every channel's vctrl.
     with ledger.part("fit and loop"):
         provisional = assemble_fit(corner, first, fine, dc, table, 1.0, source)
+        reachable = []
         for name in NOISE_CHANNELS:
             entry = plan[name]
             entry["vctrl"] = solve_vctrl(provisional, entry["band"], entry["frequency"])
             if entry["vctrl"] is None:
-                raise BenchError(f"{name} is outside its band's control window")
-    isf, waves = kick_pass(corner, folder / "ring", ledger, plan)
+                print(f"{name}: band {entry['band']} does not reach {entry['frequency'] / 1e9:.4f} "
+                      "GHz inside the control window, so its noise is not run", file=sys.stderr)
+            else:
+                reachable.append(name)
+    isf = waves = None
+    kicked = ISF_CHANNEL if ISF_CHANNEL in reachable else (reachable[0] if reachable else None)
+    if kicked:
+        isf, waves = kick_pass(corner, folder / "ring", ledger, plan, reachable, kicked)
     noise_folder = folder / "noise"
-    noise_deck(corner, noise_folder, ledger, waves,
+    noise_deck(corner, noise_folder, ledger, waves or {},
                {name: {"band": plan[name]["band"], "vctrl": plan[name]["vctrl"],
-                       "icp": plan[name]["point"].icp} for name in NOISE_CHANNELS})
+                       "icp": plan[name]["point"].icp} for name in reachable}, kicked,
+               dc["bias_nodes"])
 
     with ledger.part("fit and loop"):
-        frequency, (_, node_bias, _) = blocks.read_wrdata(
-            noise_folder / f"ac_bias_{tag_of(NOISE_CHANNELS[0])}_0.txt", 3)
+        frequency, (node_bias,) = blocks.read_wrdata(noise_folder / "ac_bias_node.txt", 1)
         tau_open = single_pole(frequency, node_bias)
         fit = dataclasses.replace(provisional, bias_tau_open=tau_open)
         fit.to_json(folder / "fit.json")
@@ -784,8 +813,8 @@ def model_bench():
 
     with ledger.part("noise and jitter"):
         ring = {}
-        for name, channel in waves.items():
-            f, rates, gain = ring_rates(noise_folder, name, channel, isf)
+        for name, channel in (waves or {}).items():
+            f, rates, gain = ring_rates(noise_folder, name, channel, isf, kicked)
             ring[name] = (f, rates)
             if gain is not None:
                 tuning = fit.kvco(channel["band"], channel["vctrl"])
@@ -798,7 +827,7 @@ def model_bench():
         for nint in channels.INTEGER_RATIOS:
             name = f"integer {nint}"
             entry = plan[name]
-            if "loop" not in entry:
+            if "loop" not in entry or name not in ring:
                 continue
             pump = pump_rates(noise_folder, name, duty)
             closed, free = closed_loop_jitter(fit, entry, ring[name], pump, grid)
@@ -809,8 +838,54 @@ def model_bench():
             parts = ", ".join(f"{group} {value * 1e12:.3f}" for group, value in sorted(by_group.items()))
             print(f"  {name}: {total * 1e12:.3f} ps rms ({parts} ps)", file=sys.stderr)
 
+    spread_pct = jitter_spread = None
+    entry = plan[TABLE_POINT]
+    if "loop" not in entry or TABLE_POINT not in ring:
+        print(f"{TABLE_POINT} has no loop, so the spread run is not made", file=sys.stderr)
+    else:
+        spread_pct, jitter_spread = spread_figures(folder, ledger, fit, entry, ring, noise_folder,
+                                                   grid, spectra)
+    if spectra:
+        write_spectra(folder / "phase_noise.csv", spectra, jitters)
+
+    rtl = rtl_module()
+    lock_time, slips = None, None
+    if rtl is None:
+        print("model/rtl.py is not there: lock_time_us and mode_switch_slips are not printed",
+              file=sys.stderr)
+    else:
+        with ledger.part("cold start and mode switches"):
+            lock_time, slips = rtl_figures(rtl, fit, folder / "rtl")
+
+    # FIGURES
+    print("reference, detector and divider noise are left out of the jitter", file=sys.stderr)
+    if len(jitters) == len(channels.INTEGER_RATIOS):
+        worst = max(jitters, key=jitters.get)
+        print(f"jitter_integer_ps is {worst}, an {ESTIMATE}", file=sys.stderr)
+        ngspice.figure("jitter_integer_ps", jitters[worst] * 1e12)
+    else:
+        print("jitter_integer_ps is not printed: an integer channel has no loop", file=sys.stderr)
+    if jitter_spread is not None:
+        ngspice.figure("jitter_spread_ps", jitter_spread * 1e12)
+    if failed:
+        print(f"phase margin and bandwidth are not printed: {len(failed)} points lie outside "
+              "their band's control window", file=sys.stderr)
+    else:
+        ngspice.figure("phase_margin_deg", min(row[6] for row in rows))
+        ngspice.figure("bandwidth_min_mhz", min(row[8] for row in rows) / 1e6)
+        ngspice.figure("bandwidth_max_mhz", max(row[8] for row in rows) / 1e6)
+    if spread_pct is not None:
+        ngspice.figure("spread_pct", spread_pct)
+    if lock_time is not None:
+        ngspice.figure("lock_time_us", lock_time * 1e6)
+        ngspice.figure("mode_switch_slips", slips)
+    ledger.report(folder)
+    return 0
+
+
+def spread_figures(folder, ledger, fit, entry, ring, noise_folder, grid, spectra):
+    """Down-spread and spread-mode jitter at 3.875 GHz from the RTL's own bits."""
     with ledger.part("spread run"):
-        entry = plan[TABLE_POINT]
         cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
         words, mod_bits = rtl_bits(folder, SPREAD_NINT, SPREAD_FRACTION, SPREAD_AT, cycles)
         model = spread_run(fit, entry, words, mod_bits)
@@ -841,39 +916,7 @@ def model_bench():
         print(f"  spread at 3.875 GHz: quantization and loop {quantization * 1e12:.3f} ps (profile "
               f"lag {lag} cycles), random {random_spread * 1e12:.3f} ps with the pump on "
               f"{100 * duty:.2f} % of a cycle", file=sys.stderr)
-        write_spectra(folder / "phase_noise.csv", spectra, jitters)
-
-    rtl = rtl_module()
-    lock_time, slips = None, None
-    if rtl is None:
-        print("model/rtl.py is not there: lock_time_us and mode_switch_slips are not printed",
-              file=sys.stderr)
-    else:
-        with ledger.part("cold start and mode switches"):
-            lock_time, slips = rtl_figures(rtl, fit, folder / "rtl")
-
-    # FIGURES
-    print("reference, detector and divider noise are left out of the jitter", file=sys.stderr)
-    if len(jitters) == len(channels.INTEGER_RATIOS):
-        worst = max(jitters, key=jitters.get)
-        print(f"jitter_integer_ps is {worst}, an {ESTIMATE}", file=sys.stderr)
-        ngspice.figure("jitter_integer_ps", jitters[worst] * 1e12)
-    else:
-        print("jitter_integer_ps is not printed: an integer channel has no loop", file=sys.stderr)
-    ngspice.figure("jitter_spread_ps", jitter_spread * 1e12)
-    if failed:
-        print(f"phase margin and bandwidth are not printed: {len(failed)} points lie outside "
-              "their band's control window", file=sys.stderr)
-    else:
-        ngspice.figure("phase_margin_deg", min(row[6] for row in rows))
-        ngspice.figure("bandwidth_min_mhz", min(row[8] for row in rows) / 1e6)
-        ngspice.figure("bandwidth_max_mhz", max(row[8] for row in rows) / 1e6)
-    ngspice.figure("spread_pct", spread_pct)
-    if lock_time is not None:
-        ngspice.figure("lock_time_us", lock_time * 1e6)
-        ngspice.figure("mode_switch_slips", slips)
-    ledger.report(folder)
-    return 0
+    return spread_pct, jitter_spread
 
 
 def rtl_figures(rtl, fit, folder):
@@ -892,9 +935,10 @@ def rtl_figures(rtl, fit, folder):
 
 def write_spectra(path, spectra, jitters):
     """Phase noise by source of the worst integer channel and of the spread channel."""
-    worst = max(jitters, key=jitters.get)
+    names = ([max(jitters, key=jitters.get)] if jitters else []) + [
+        name for name in (TABLE_POINT,) if name in spectra]
     rows = {}
-    for name in (worst, TABLE_POINT):
+    for name in names:
         closed, free, f_out = spectra[name]
         for group, density in closed.items():
             rows[f"{name}: {group}"] = noise.phase_noise_dbc(density, f_out)

@@ -55,7 +55,18 @@ def triangle_depth(time, frequency, period):
                                        bounds=(best - step, best + step), method="bounded",
                                        options={"xatol": 1e-6 * step})
     top, depth, _ = _fit_at(time, frequency, period, refined.x)
-    return top, depth, float(refined.x)
+    return upright(top, depth, float(refined.x), period, time[0])
+
+
+def upright(top, depth, offset, period, start):
+    """The same triangle with a depth that is not negative and its offset in the first period.
+
+    A triangle turned over and shifted by half a period is the same wave, so a fit may land on
+    a negative depth; the top is always the triangle's highest point.
+    """
+    if depth < 0:
+        top, depth, offset = top - depth, -depth, offset + period / 2
+    return top, depth, start + (offset - start) % period
 
 
 def spread_percent(time, frequency, period):

@@ -35,11 +35,23 @@ def test_half_the_depth_reads_half():
     assert spread.spread_percent(time, frequency, PERIOD) == pytest.approx(0.25, abs=0.005)
 
 
-def test_offset_of_the_top_is_found():
-    time, frequency = swept(0.005, 0.0, offset=11.7e-6)
-    top, depth, offset = spread.triangle_depth(time, frequency, PERIOD)
+@pytest.mark.parametrize("offset", [3.1e-6, 11.7e-6, 19.0e-6, 27.3e-6])
+def test_the_top_and_a_positive_depth_are_found_at_any_offset(offset):
+    time, frequency = swept(0.005, 0.0, offset=offset)
+    top, depth, found = spread.triangle_depth(time, frequency, PERIOD)
     assert top == pytest.approx(TOP, rel=1e-9)
-    assert (offset - 11.7e-6) % PERIOD == pytest.approx(0.0, abs=1e-12)
+    assert depth == pytest.approx(0.005 * TOP, rel=1e-6)
+    assert (found - offset + PERIOD / 2) % PERIOD - PERIOD / 2 == pytest.approx(0.0, abs=1e-12)
+
+
+def test_a_turned_over_fit_is_set_upright():
+    top, depth, offset = spread.upright(TOP * 0.995, -0.005 * TOP, 20e-6, PERIOD, 0.0)
+    assert (top, depth) == pytest.approx((TOP, 0.005 * TOP))
+    assert offset == pytest.approx(4e-6)
+    time = np.linspace(0, PERIOD, 400)
+    first = TOP * 0.995 + 0.005 * TOP * spread.triangle((time - 20e-6) / PERIOD)
+    second = top - depth * spread.triangle((time - offset) / PERIOD)
+    assert second == pytest.approx(first, rel=1e-12)
 
 
 def test_depth_needs_a_whole_period_of_clean_samples():
