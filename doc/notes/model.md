@@ -28,7 +28,7 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 - A start phase, the ring cycles already done in the first division, so that a replay can place its first fb edge exactly.
 - `cycles_at_ref`, the ring's cycles since the start at every reference edge, which the spread figures read.
 
-The pump showed why the table is needed. Its charge a cycle rises by 42 to 48 uA per second of error within 15 ps of zero, and by 34 to 35 uA beyond 150 ps, against 37.5 uA of DC current (tt, `model_pump`). The loop gain near lock is therefore 20 % above N Iu.
+The pump showed why the table is needed. The slope of its charge a cycle against phase error is 42 to 48 uA within 15 ps of zero and 34 to 35 uA beyond 150 ps, against 37.5 uA of DC current (tt, `model_pump`). The loop gain near lock is therefore 20 % above N Iu.
 
 ## Loop, phase margin and bandwidth
 
