@@ -1,0 +1,522 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+from ngspice import SimulationError  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "pump.sp"
+REF_PERIOD = 4e-9
+RATIO = 16
+ICP = 12
+EDGE = 20e-12
+
+# RING RUNS
+RING_STEP = 5e-12  # 50 steps a cycle at 4 GHz
+RING_START = 2e-9
+RING_SETTLE = 0.25e-9
+STEP_EDGE = 10e-12
+BAND_WINDOW = 1.0e-9
+TUNE_WINDOW = 1.0e-9
+GAIN_WINDOW = 1.5e-9
+TUNE_POINTS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # V about vmid
+GAIN_DELTA = 0.025  # V either side of the locked vctrl
+MIN_EDGES = 3
+DRIFT = 5e-3
+
+# PUMP RUNS
+# The OSDI devices give ngspice no truncation error, so the step sits at its maximum, and a
+# pulse's charge needs a fine one: against 1 ps, a 5 ps step moved the zero-charge offset by
+# 0.5 ps and 20 ps by 3 ps, while 2 ps stayed within 0.05 ps. Runs without the ring therefore
+# put flat PWL points every FINE_STEP around each clock edge, and ngspice, which must land on
+# every breakpoint, keeps a fine step there and takes up to QUIET_STEP elsewhere. This gave the
+# 1 ps charges within 0.003 fC in half the CPU of a 2 ps step.
+PUMP_STEP = 2e-12
+QUIET_STEP = 20e-12
+FINE_STEP = 6e-12
+FINE_BEFORE = 60e-12
+FINE_AFTER = 320e-12
+FIRST_EDGE = 1e-9
+SEARCH_SPAN = 20e-12
+SEARCH_CYCLES = 2  # a point; its last cycle is read
+SEARCH_TRIES = 3
+SPUR_CYCLES = 2
+HARMONICS = 24
+
+# MISMATCH
+SEEDS = range(1, 21)
+SIGMA_ONE_FIN = 0.020  # V, divided by sqrt(nfin)
+MISMATCH_CELLS = ("pfd", "cp", "cp_amp")
+SEED_SPAN = 15e-12
+
+
+class NotBracketed(MeasurementError):
+    pass
+
+
+# RING MEASUREMENTS
+
+def segment_frequency(edges, start, stop, drift=DRIFT):
+    """Mean frequency of the rising edges from start to stop; fails on a ring that has not settled."""
+    edges = measure.vector("edges", edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < MIN_EDGES:
+        raise MeasurementError(f"{inside.size} rising edges from {start:.4g} s to {stop:.4g} s, "
+                               f"fewer than {MIN_EDGES}")
+    periods = np.diff(inside)
+    half = periods.size // 2
+    early, late = periods[:half].mean(), periods[-half:].mean()
+    if abs(late / early - 1.0) > drift:
+        raise MeasurementError(f"period drifts by {100 * (late / early - 1):.2f} % from "
+                               f"{start:.4g} s to {stop:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def pick_band(frequencies, goal):
+    """The band that a successive approximation at vmid picks for the goal.
+
+    Band 0 is the fastest. MSB first, a trial band is kept while it still reaches the goal, and
+    the nearer of the result and the next slower band wins.
+    """
+    frequencies = measure.vector("frequencies", frequencies)
+    if frequencies.size != 16 or np.any(frequencies <= 0):
+        raise MeasurementError("a band table holds 16 positive frequencies")
+    band = 0
+    for weight in (8, 4, 2, 1):
+        if frequencies[band + weight] >= goal:
+            band += weight
+    candidates = [band] + ([band + 1] if band < 15 else [])
+    return min(candidates, key=lambda candidate: abs(frequencies[candidate] - goal))
+
+
+def lock_voltage(voltages, frequencies, goal):
+    """Control voltage at which a rising tuning curve reaches the goal, interpolated."""
+    voltages = measure.vector("voltages", voltages)
+    frequencies = measure.vector("frequencies", frequencies)
+    if voltages.size != frequencies.size or voltages.size < 2:
+        raise MeasurementError("voltages and frequencies differ in length or hold one point")
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if np.any(np.diff(voltages) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("the tuning curve does not rise with vctrl")
+    if not frequencies[0] <= goal <= frequencies[-1]:
+        raise MeasurementError(f"{goal / 1e9:.4f} GHz lies outside {frequencies[0] / 1e9:.4f} to "
+                               f"{frequencies[-1] / 1e9:.4f} GHz")
+    return float(np.interp(goal, frequencies, voltages))
+
+
+def gain(voltages, frequencies):
+    """Slope in Hz/V between two points of the tuning curve."""
+    voltages = measure.vector("voltages", voltages)
+    frequencies = measure.vector("frequencies", frequencies)
+    if voltages.size != 2 or frequencies.size != 2 or voltages[0] == voltages[1]:
+        raise MeasurementError("the gain needs two points at different voltages")
+    return float((frequencies[1] - frequencies[0]) / (voltages[1] - voltages[0]))
+
+
+# PUMP MEASUREMENTS
+
+def charge(time, current, start, stop):
+    """Integral of a sampled current from start to stop, exact for a piecewise-linear current."""
+    time = measure.vector("time", time)
+    current = measure.vector("current", current)
+    if time.size != current.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time and current differ in length or time does not increase")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, current), points))
+
+
+def window_edge(edges, start, stop, name):
+    chosen = edges[(edges >= start) & (edges < stop)]
+    if chosen.size != 1:
+        raise MeasurementError(f"{chosen.size} {name} edges from {start:.4g} to {stop:.4g} s")
+    return float(chosen[0])
+
+
+def cycle_record(time, ref, fb, current, threshold, ref_times, period=REF_PERIOD):
+    """Pin offset (fb less ref) and net charge of each cycle, the cycle taken from a quarter
+    period before its ref edge to three quarters after it."""
+    ref_edges = measure.crossings(time, ref, threshold)
+    fb_edges = measure.crossings(time, fb, threshold)
+    offsets, charges = [], []
+    for ref_time in ref_times:
+        start, stop = ref_time - period / 4, ref_time + 3 * period / 4
+        offsets.append(window_edge(fb_edges, start, stop, "fb")
+                       - window_edge(ref_edges, start, stop, "ref"))
+        charges.append(charge(time, current, start, stop))
+    return np.array(offsets), np.array(charges)
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the net charge crosses zero, interpolated between its two neighbours.
+
+    Raises NotBracketed when every charge has one sign.
+    """
+    offsets = measure.vector("offsets", offsets)
+    charges = measure.vector("charges", charges)
+    if offsets.size != charges.size or offsets.size < 2:
+        raise MeasurementError("offsets and charges differ in length or hold one point")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("two points share one offset")
+    exact = np.flatnonzero(charges == 0)
+    if exact.size:
+        return float(offsets[exact[0]])
+    changes = np.flatnonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))
+    if changes.size == 0:
+        raise NotBracketed(f"the charge keeps one sign from {offsets[0] * 1e12:.1f} to "
+                           f"{offsets[-1] * 1e12:.1f} ps")
+    if changes.size > 1:
+        raise MeasurementError("the charge crosses zero more than once")
+    low = changes[0]
+    share = -charges[low] / (charges[low + 1] - charges[low])
+    return float(offsets[low] + share * (offsets[low + 1] - offsets[low]))
+
+
+def extrapolated_zero(offsets, charges):
+    """Zero of the straight line fitted to charge against offset."""
+    offsets = measure.vector("offsets", offsets)
+    charges = measure.vector("charges", charges)
+    if offsets.size != charges.size or offsets.size < 2 or np.ptp(offsets) == 0:
+        raise MeasurementError("a line needs two points at different offsets")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope == 0:
+        raise MeasurementError("the charge does not move with the offset")
+    return float(-intercept / slope)
+
+
+def ripple_amplitude(time, voltage, start, stop, frequency, harmonics=HARMONICS):
+    """Amplitude of the component at frequency of a waveform over whole periods.
+
+    The waveform is fitted by least squares with a constant, a straight line for its drift and
+    harmonics 1 to harmonics, so that neither the drift nor the other harmonics leak into it.
+    """
+    time = measure.vector("time", time)
+    voltage = measure.vector("voltage", voltage)
+    if time.size != voltage.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time and voltage differ in length or time does not increase")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError(f"the window holds {periods:.4f} periods, not a whole number")
+    samples = max(4000, 16 * harmonics * int(round(periods)))
+    grid = start + (stop - start) * np.arange(samples) / samples
+    values = np.interp(grid, time, voltage)
+    phase = 2 * np.pi * frequency * (grid - start)
+    columns = [np.ones(samples), (grid - start) / (stop - start)]
+    for harmonic in range(1, harmonics + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    fit = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def spur_dbc(kvco, amplitude, reference):
+    """Sideband of a control ripple of the given amplitude at the reference, as narrow-band FM."""
+    for name, value in (("kvco", kvco), ("amplitude", amplitude), ("reference", reference)):
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    if kvco == 0 or amplitude <= 0 or reference <= 0:
+        raise MeasurementError("kvco must be non-zero and amplitude and reference positive")
+    return float(20 * np.log10(abs(kvco) * amplitude / (2 * reference)))
+
+
+# MISMATCH NETLISTS
+
+def mismatch_netlist(text, cells, seed, sigma=SIGMA_ONE_FIN):
+    """The netlist with a delvtrand on every device of the named subcircuits.
+
+    Each device draws from a normal distribution of sigma / sqrt(nfin), in netlist order, from a
+    generator seeded with seed. Returns the new text and rows of (cell, device, nfin, value).
+    """
+    wanted = {cell.lower() for cell in cells}
+    lines = text.splitlines()
+    generator = np.random.default_rng(seed)
+    draws, seen = [], set()
+    cell = None
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise MeasurementError(f"line {index + 1}: .subckt without a name")
+            cell = words[1].lower()
+            if cell in wanted:
+                seen.add(cell)
+        elif keyword == ".ends":
+            cell = None
+        elif cell in wanted and keyword[:1] == "n":
+            last = index
+            while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
+                last += 1
+            device = " ".join(lines[index:last + 1])
+            if re.search(r"\bdelvtrand\s*=", device, re.IGNORECASE):
+                raise MeasurementError(f"{words[0]} in {cell} already has a delvtrand")
+            fins = re.search(r"\bnfin\s*=\s*(\d+)\b", device, re.IGNORECASE)
+            if not fins or int(fins.group(1)) < 1:
+                raise MeasurementError(f"{words[0]} in {cell} has no fin count")
+            nfin = int(fins.group(1))
+            value = float(generator.normal(0.0, sigma / np.sqrt(nfin)))
+            lines[last] += f" delvtrand={value:.6e}"
+            draws.append((cell, words[0], nfin, value))
+            index = last
+        index += 1
+    missing = wanted - seen
+    if missing:
+        raise MeasurementError(f"the netlist has no subcircuit {', '.join(sorted(missing))}")
+    empty = wanted - {row[0] for row in draws}
+    if empty:
+        raise MeasurementError(f"no device found in {', '.join(sorted(empty))}")
+    return "\n".join(lines) + "\n", draws
+
+
+# STIMULUS
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def code_params(ratio, icp):
+    if not 14 <= ratio <= 18 or not 0 <= icp <= 15:
+        raise ValueError(f"ratio {ratio} or icp {icp} out of range")
+    icp_bits = bits(icp, 4)
+    nsel_bits = bits(ratio - 14, 3)
+    return (" ".join(f"icp{3 - k}={b}" for k, b in enumerate(icp_bits)) + " "
+            + " ".join(f"nsel{2 - k}={b}" for k, b in enumerate(nsel_bits)))
+
+
+def steps(values, boundaries):
+    """PWL text holding values[k] up to boundaries[k], each step taking STEP_EDGE."""
+    pairs = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        pairs += [(boundaries[index - 1], values[index - 1]),
+                  (boundaries[index - 1] + STEP_EDGE, values[index])]
+    return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs) + ")"
+
+
+def clock(rises, stop, vdd, period=REF_PERIOD, fine=None):
+    """PWL text of a 50 % clock with EDGE ramps rising at the given times.
+
+    With fine set, flat points every fine seconds from FINE_BEFORE ahead of each rising edge to
+    FINE_AFTER past it hold the simulator's step down there.
+    """
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        before = after = []
+        if fine:
+            before = [(time, 0.0) for time in np.arange(rise - FINE_BEFORE, rise - fine / 2, fine)
+                      if time > points[-1][0]]
+            after = [(time, vdd) for time in np.arange(rise + EDGE + fine, rise + EDGE + FINE_AFTER,
+                                                       fine)]
+        points += before + [(rise, 0.0), (rise + EDGE, vdd)] + after
+        points += [(fall, vdd), (fall + EDGE, 0.0)]
+    points.append((max(stop, points[-1][0] + EDGE), 0.0))
+    return "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in points) + ")"
+
+
+def ring_segments(windows):
+    """End of each measured window and start of its measurement; a step follows every window."""
+    ends, starts = [], []
+    time = RING_START
+    for window in windows:
+        starts.append(time)
+        ends.append(time + window)
+        time += window + RING_SETTLE
+    return np.array(starts), np.array(ends)
+
+
+def ring_stimulus(vdd, points, windows, ratio=RATIO):
+    """Bands and control voltages of a ring run, one segment each."""
+    starts, ends = ring_segments(windows)
+    lines = [f".param mode=0 hold=1 {code_params(ratio, 0)}",
+             f".param stop={ends[-1]:.9g} max_step={RING_STEP:.3g}",
+             f"Vctrl vctrl 0 {steps([vctrl for _, vctrl in points], ends)}"]
+    for bit in range(4):
+        levels = [vdd * (band >> bit & 1) for band, _ in points]
+        lines.append(f"Vband{bit} band{bit} 0 {steps(levels, ends)}")
+    return "\n".join(lines) + "\n", starts, ends
+
+
+def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None):
+    """Ref and fb clocks of a pump run, fb shifted by offsets[k] in cycle k."""
+    rises = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
+    if stop is None:
+        stop = rises[-1] + 3 * REF_PERIOD / 4 + EDGE
+    fine = None if running else FINE_STEP
+    lines = [f".param mode={1 if running else 2} hold=0 vctrl_start={vctrl:.6g} "
+             f"{code_params(ratio, icp)}",
+             f".param stop={stop:.9g} max_step={PUMP_STEP if running else QUIET_STEP:.3g}",
+             f"Vref ref_source 0 {clock(rises, stop, vdd, fine=fine)}",
+             f"Vfb fb_source 0 {clock(rises + np.asarray(offsets), stop, vdd, fine=fine)}"]
+    lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
+    return "\n".join(lines) + "\n", rises
+
+
+# RUNS
+
+class Bench:
+    """Runs of one deck at one corner, each in its own folder, with their CPU time."""
+
+    def __init__(self, corner, deck=DECK):
+        self.corner = corner
+        self.deck = Path(deck).read_text()
+        self.name = Path(deck).stem
+        self.netlist = corner.netlist.read_text()
+        self.cpu = 0.0
+
+    def run(self, name, stimulus, netlist=None):
+        folder = self.corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "corner.sp").write_text(f".include {self.corner.header}\n")
+        cells = f".include {self.corner.netlist}\n" if netlist is None else netlist
+        (folder / "cells.sp").write_text(cells)
+        (folder / "stimulus.sp").write_text(stimulus)
+        result = ngspice.run(self.deck, folder, self.name)
+        self.cpu += result.cpu_seconds
+        return result.raw()
+
+
+def ring_frequencies(bench, name, points, windows, ratio=RATIO):
+    stimulus, starts, ends = ring_stimulus(bench.corner.vdd, points, windows, ratio)
+    wave = bench.run(name, stimulus)
+    edges = measure.crossings(wave["time"], wave["v(ring)"], bench.corner.vdd / 2)
+    return np.array([segment_frequency(edges, start, end) for start, end in zip(starts, ends)])
+
+
+def search_band(bench, goal, ratio=RATIO):
+    vmid = bench.corner.vdd / 2
+    table = ring_frequencies(bench, "band_search", [(band, vmid) for band in range(16)],
+                             [BAND_WINDOW] * 16, ratio)
+    return pick_band(table, goal), table
+
+
+def tune(bench, band, goal, ratio=RATIO):
+    vmid = bench.corner.vdd / 2
+    voltages = vmid + np.array(TUNE_POINTS)
+    curve = ring_frequencies(bench, "tuning", [(band, v) for v in voltages],
+                             [TUNE_WINDOW] * len(voltages), ratio)
+    vctrl = lock_voltage(voltages, curve, goal)
+    around = np.array([vctrl - GAIN_DELTA, vctrl + GAIN_DELTA])
+    pair = ring_frequencies(bench, "gain", [(band, v) for v in around], [GAIN_WINDOW] * 2, ratio)
+    return vctrl, gain(around, pair), (voltages, curve, around, pair)
+
+
+def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, netlist=None,
+                stop=None):
+    """Pin offsets and net pump charges of every cycle of one run, and the waveform."""
+    stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
+                                    running, stop)
+    wave = bench.run(name, stimulus, netlist)
+    whole = rises[rises + 3 * REF_PERIOD / 4 <= wave["time"][-1] + 1e-15]
+    pins, charges = cycle_record(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["i(vsense)"],
+                                 bench.corner.vdd / 2, whole)
+    return pins, charges, wave, rises
+
+
+def search_zero(bench, name, centre, span, band, vctrl, ratio, icp, points=3, cycles=1,
+                netlist=None):
+    """Zero-charge pin offset from runs of points offsets, each held for cycles cycles.
+
+    Returns the zero, the mean of pin offset less source offset, and the points read.
+    """
+    history = []
+    for attempt in range(SEARCH_TRIES):
+        sources = centre + span * np.linspace(-1, 1, points)
+        offsets = np.repeat(sources, cycles)
+        pins, charges, _, _ = pump_cycles(bench, f"{name}_{attempt}", offsets, band, vctrl,
+                                          ratio, icp, netlist=netlist)
+        last = np.arange(cycles - 1, offsets.size, cycles)
+        pins, charges = pins[last], charges[last]
+        skew = float(np.mean(pins - sources))
+        history.append((pins, charges))
+        try:
+            return zero_offset(pins, charges), skew, history
+        except NotBracketed:
+            centre = extrapolated_zero(pins, charges) - skew
+    raise MeasurementError(f"no zero-charge offset found in {SEARCH_TRIES} runs near "
+                           f"{centre * 1e12:.1f} ps")
+
+
+def main():
+    corner = ngspice.Corner()
+    bench = Bench(corner)
+    goal = RATIO / REF_PERIOD
+    ps = 1e12
+
+    band, table = search_band(bench, goal)
+    print(f"pump at {corner.name}: band table at vmid (GHz) "
+          + " ".join(f"{value / 1e9:.3f}" for value in table), file=sys.stderr)
+    vctrl, kvco, (voltages, curve, around, pair) = tune(bench, band, goal)
+    ring_cpu = bench.cpu
+    print(f"  band {band}, vctrl {vctrl:.4f} V for {goal / 1e9:.3f} GHz, Kvco {kvco / 1e9:.3f} GHz/V "
+          f"({pair[0] / 1e9:.4f} and {pair[1] / 1e9:.4f} GHz at {around[0]:.4f} and "
+          f"{around[1]:.4f} V), {ring_cpu:.0f} s CPU", file=sys.stderr)
+
+    zero, skew, history = search_zero(bench, "offset", 0.0, SEARCH_SPAN, band, vctrl, RATIO, ICP,
+                                      points=3, cycles=SEARCH_CYCLES)
+    for pins, charges in history:
+        print("  offset search: " + ", ".join(f"{p * ps:.2f} ps {q * 1e15:+.4f} fC"
+                                              for p, q in zip(pins, charges)), file=sys.stderr)
+    search_cpu = bench.cpu
+    print(f"  zero-charge offset {zero * ps:.2f} ps (ring as load), pins less sources "
+          f"{skew * ps:.2f} ps, {search_cpu - ring_cpu:.0f} s CPU", file=sys.stderr)
+
+    # SPUR
+    offsets = np.full(SPUR_CYCLES + 1, zero - skew)
+    start = FIRST_EDGE + REF_PERIOD / 4
+    stop = start + SPUR_CYCLES * REF_PERIOD
+    pins, charges, wave, _ = pump_cycles(bench, "spur", offsets, band, vctrl, RATIO, ICP,
+                                         running=True, stop=stop)
+    ring_edges = measure.crossings(wave["time"], wave["v(ring)"], corner.vdd / 2)
+    running_at = segment_frequency(ring_edges, start, stop, drift=np.inf)
+    ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], start, stop, 1 / REF_PERIOD)
+    spur = spur_dbc(kvco, ripple, 1 / REF_PERIOD)
+    spur_cpu = bench.cpu
+    print(f"  spur run: ring at {running_at / 1e9:.4f} GHz, pins {pins[0] * ps:.2f} ps, net charge "
+          + ", ".join(f"{q * 1e15:+.4f}" for q in charges) + " fC a cycle, ripple at "
+          f"250 MHz {ripple * 1e6:.3f} uV, {spur_cpu - search_cpu:.0f} s CPU", file=sys.stderr)
+
+    # MISMATCH
+    worst = 0.0
+    values = []
+    for seed in SEEDS:
+        netlist, draws = mismatch_netlist(bench.netlist, MISMATCH_CELLS, seed)
+        offset, _, _ = search_zero(bench, f"seed_{seed:02d}", zero - skew, SEED_SPAN, band, vctrl,
+                                   RATIO, ICP, points=2, cycles=1, netlist=netlist)
+        values.append(offset)
+        worst = max(worst, abs(offset))
+    print(f"  mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
+          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}", file=sys.stderr)
+    print("  zero-charge offsets (ps): "
+          + " ".join(f"{seed}:{value * ps:.2f}" for seed, value in zip(SEEDS, values)),
+          file=sys.stderr)
+    print(f"  {bench.cpu - spur_cpu:.0f} s CPU for the seeds, {bench.cpu:.0f} s in all",
+          file=sys.stderr)
+
+    ngspice.figure("band", band)
+    ngspice.figure("vctrl_v", vctrl)
+    ngspice.figure("kvco_ghz_v", kvco / 1e9)
+    ngspice.figure("zero_offset_ps", zero * ps)
+    ngspice.figure("ripple_uv", ripple * 1e6)
+    ngspice.figure("spur_dbc", spur)
+    ngspice.figure("static_error_ps", worst * ps)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        sys.exit(1)

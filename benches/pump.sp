@@ -1,0 +1,89 @@
+* bamspreadclock detector, pump and filter with the ring, integer mode
+.param vdd=0.7 rscale=1.0 cscale=1.0 wload=0.15f
+* mode 0: ring with its bias and loads, vctrl and band from the stimulus
+* mode 1: detector and pump into the filter, ring running with its loads
+* mode 2: detector and pump into the filter, ring stopped as the load on vctrl
+.param mode=1
+.param icp3=1 icp2=1 icp1=0 icp0=0
+.param nsel2=0 nsel1=1 nsel0=0
+.param hold=0
+.param vctrl_start=0.35
+.param source_ohms=200
+.param stop=20n max_step=2p
+
+* corner header, cells and stimulus, written next to this deck by benches/pump.py
+.include corner.sp
+.include cells.sp
+.include stimulus.sp
+
+* SUPPLY AND CODES
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vhold hold 0 {hold*vdd}
+Vicp3 icp3 0 {icp3*vdd}
+Vicp2 icp2 0 {icp2*vdd}
+Vicp1 icp1 0 {icp1*vdd}
+Vicp0 icp0 0 {icp0*vdd}
+
+* BIAS
+Xbias pd iu iamp vbias vmid vdd 0 bias
+
+.if (mode == 0)
+* RING, BUFFER AND DIVIDER
+Xvco vctrl band3 band2 band1 band0 vbias hold ring vdd 0 vco
+Xbuffer ring clk_out vdd 0 clkbuf
+Cspine clk_out 0 {20f*cscale}
+Vnsel2 nsel2 0 {nsel2*vdd}
+Vnsel1 nsel1 0 {nsel1*vdd}
+Vnsel0 nsel0 0 {nsel0*vdd}
+Xdiv ring nsel2 nsel1 nsel0 0 divided vdd 0 div
+Cw_divided divided 0 {wload}
+.ic v(xvco.n1)=0
+.save v(ring)
+.else
+
+* DETECTOR
+Rref ref_source ref {source_ohms*rscale}
+Rfb fb_source fb {source_ohms*rscale}
+Cw_ref_source ref_source 0 {wload}
+Cw_fb_source fb_source 0 {wload}
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+
+* PUMP AND FILTER
+* Vsense carries the pump's whole output current into the filter node.
+Xcp up upb dn dnb icp3 icp2 icp1 icp0 hold pump dump iu vmid vdd 0 cp
+Vsense pump vctrl 0
+Xamp vctrl dump dump iamp vdd 0 cp_amp
+Xlpf vctrl 0 lpf
+.ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
+
+.if (mode == 1)
+* RING, BUFFER AND DIVIDER
+Xvco vctrl band3 band2 band1 band0 vbias hold ring vdd 0 vco
+Xbuffer ring clk_out vdd 0 clkbuf
+Cspine clk_out 0 {20f*cscale}
+Vnsel2 nsel2 0 {nsel2*vdd}
+Vnsel1 nsel1 0 {nsel1*vdd}
+Vnsel0 nsel0 0 {nsel0*vdd}
+Xdiv ring nsel2 nsel1 nsel0 0 divided vdd 0 div
+Cw_divided divided 0 {wload}
+.ic v(xvco.n1)=0
+.save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) i(vdd)
+.else
+* The ring's bias input is tied low, so the ring stands still and only its tuning
+* devices load vctrl. The bias block's own vbias output is then unloaded.
+Xvco vctrl band3 band2 band1 band0 0 hold ring vdd 0 vco
+Cw_vbias vbias 0 {wload}
+.save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense)
+.endif
+.endif
+
+* The detector's and the divider's dynamic nodes have no DC path, so every node gets 10 Gohm.
+.options method=trap rshunt=1e10
+.tran 1p {stop} 0 {max_step}
+.control
+set filetype=binary
+run
+write pump.raw
+.endc
+.end
