@@ -1,0 +1,232 @@
+import inspect
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+import pump  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+from ngspice import SimulationError  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "cycles.sp"
+REF_PERIOD = 4e-9
+RATIO = 18
+ICP = 14
+TARGET = RATIO / REF_PERIOD
+CYCLES = 10
+START_ERROR = 100e-12
+DEAD_BAND = 15e-12
+MAX_STEP = 4e-12  # 55 steps a cycle at 4.5 GHz
+PROBE = 6e-9
+EDGE = 20e-12
+
+
+# MEASUREMENTS
+
+def division_counts(ring_edges, fb_edges):
+    """Ring edges in each division, from just after one fb edge to its next."""
+    ring_edges = measure.vector("ring edges", ring_edges)
+    fb_edges = measure.vector("fb edges", fb_edges)
+    if fb_edges.size < 2:
+        raise MeasurementError("fewer than two fb edges")
+    if np.any(np.diff(ring_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise MeasurementError("edges are not in order")
+    if ring_edges.size == 0 or fb_edges[0] < ring_edges[0] or fb_edges[-1] > ring_edges[-1]:
+        raise MeasurementError("fb edges outside the ring's record")
+    index = np.searchsorted(ring_edges, fb_edges, side="right")
+    return np.diff(index)
+
+
+def count_errors(counts, ratio):
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasurementError("no divisions to count")
+    return int(np.count_nonzero(counts != ratio))
+
+
+def sign_errors(errors, charges, zero, dead_band=DEAD_BAND):
+    """Cycles whose net charge does not share the sign of e_k less zero, where that exceeds
+    the dead band. A charge of exactly zero there is wrong too."""
+    errors = measure.vector("errors", errors)
+    charges = measure.vector("charges", charges)
+    if errors.size != charges.size or errors.size == 0:
+        raise MeasurementError("errors and charges differ in length or are empty")
+    if not np.isfinite(zero) or not dead_band >= 0:
+        raise MeasurementError("zero must be finite and the dead band not negative")
+    judged = np.abs(errors - zero) > dead_band
+    wrong = np.sign(charges) != np.sign(errors - zero)
+    return int(np.count_nonzero(judged & wrong))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply whose source current is current (negative while it
+    delivers), from start to stop."""
+    return -vdd * pump.charge(time, current, start, stop) / (stop - start)
+
+
+def filter_capacitors(netlist, cell="lpf"):
+    """Names of every capacitor in the filter's subcircuit."""
+    inside = False
+    names = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "c":
+            names.append(keyword)
+    if not names:
+        raise MeasurementError(f"no capacitor found in subcircuit {cell}")
+    return names
+
+
+def cycle_charges(time, current, ref_times, period=REF_PERIOD):
+    """Net charge of each cycle, from a quarter period before its ref edge to three quarters
+    after it; the first window starts no earlier than the record."""
+    charges = []
+    for ref_time in ref_times:
+        start = max(ref_time - period / 4, time[0])
+        charges.append(pump.charge(time, current, start, ref_time + 3 * period / 4))
+    return np.array(charges)
+
+
+# START IN LOCK
+
+def local_start(corner, target, ratio, icp):
+    """Band and vctrl for the target from the ring deck of benches/pump.sp."""
+    bench = pump.Bench(corner)
+    band, table = pump.search_band(bench, target, ratio)
+    vctrl, kvco, points = pump.tune(bench, band, target, ratio)
+    return band, vctrl, points
+
+
+def find_start(corner):
+    parameters = inspect.signature(loop.find_start).parameters
+    if len(parameters) < 3 or "icp" not in parameters:
+        return local_start(corner, TARGET, RATIO, icp=ICP)
+    return loop.find_start(corner, TARGET, RATIO, icp=ICP)
+
+
+# RUNS
+
+class Runs:
+    """Runs of the core deck at one corner, each in its own folder, with their CPU time."""
+
+    def __init__(self, corner, band, vctrl):
+        self.corner = corner
+        self.deck = DECK.read_text()
+        self.band = band
+        self.vctrl = vctrl
+        self.capacitors = filter_capacitors(corner.netlist.read_text())
+        self.cpu = 0.0
+
+    def run(self, name, ref_delay, stop):
+        folder = self.corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "corner.sp").write_text(f".include {self.corner.header}\n")
+        (folder / "cells.sp").write_text(f".include {self.corner.netlist}\n"
+                                         f".include {ngspice.ROOT}/spice/pll_core.sp\n")
+        band = " ".join(f"band{3 - k}={b}" for k, b in enumerate(pump.bits(self.band, 4)))
+        probes = " ".join(f"@c.xcore.xlpf.{name}[i]" for name in self.capacitors)
+        (folder / "setup.sp").write_text(
+            f".param {band} {pump.code_params(RATIO, ICP)}\n"
+            f".param vctrl_start={self.vctrl:.6g} ref_delay={ref_delay:.9g}\n"
+            f".param stop={stop:.9g} max_step={MAX_STEP:.3g}\n"
+            f".save {probes}\n")
+        result = ngspice.run(self.deck, folder, "cycles")
+        self.cpu += result.cpu_seconds
+        wave = result.raw()
+        wave["filter"] = sum(wave[f"i(@c.xcore.xlpf.{name}[i])"] for name in self.capacitors)
+        return wave
+
+
+def measure_run(wave, vdd, ref_delay):
+    """e_k, net charge, ring counts and power of the ten cycles of one run."""
+    time = wave["time"]
+    threshold = vdd / 2
+    edges = measure.loop_edges(wave, threshold, up="v(xcore.xpfd.up_buffer)",
+                               dn="v(xcore.xpfd.dn_buffer)")
+    ref_times, errors = measure.phase_errors(edges.ref, edges.fb, edges.up, edges.dn)
+    if ref_times.size < CYCLES:
+        raise MeasurementError(f"{ref_times.size} detector resets in {CYCLES} cycles")
+    ref_times, errors = ref_times[:CYCLES], errors[:CYCLES]
+    charges = cycle_charges(time, wave["filter"], ref_times)
+    ring = measure.crossings(time, wave["v(xcore.ring)"], threshold)
+    fb = edges.fb[edges.fb <= ring[-1]]
+    counts = division_counts(ring, fb)
+    start = max(ref_delay - REF_PERIOD / 4, time[0])
+    power = mean_power(time, wave["i(vdd)"], vdd, start, start + CYCLES * REF_PERIOD)
+    return errors, charges, counts, power
+
+
+def main():
+    corner = ngspice.Corner()
+    ps = 1e12
+
+    band, vctrl, _ = find_start(corner)
+    print(f"cycles at {corner.name}: band {band}, vctrl {vctrl:.4f} V for "
+          f"{TARGET / 1e9:.3f} GHz", file=sys.stderr)
+
+    # ZERO-CHARGE OFFSET
+    offsets = pump.Bench(corner)
+    zero, skew, history = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
+                                           RATIO, ICP, points=3, cycles=pump.SEARCH_CYCLES)
+    print(f"  zero-charge offset e0 {zero * ps:.2f} ps at N = {RATIO}, icp = {ICP}, "
+          f"{offsets.cpu:.0f} s CPU", file=sys.stderr)
+
+    # PROBE FOR THE FIRST FB EDGE
+    runs = Runs(corner, band, vctrl)
+    wave = runs.run("probe", 1e-6, PROBE)
+    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
+    if fb_edges.size == 0:
+        raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
+    first = float(fb_edges[0])
+    print(f"  first fb edge at {first * 1e9:.3f} ns", file=sys.stderr)
+
+    # TEN CYCLES, FB LATE AND FB EARLY
+    counts_wrong = signs_wrong = 0
+    powers = []
+    for name, shift in (("late", START_ERROR), ("early", -START_ERROR)):
+        # The ramp starts half an edge ahead of its mid-rail crossing.
+        ref_delay = first - shift - EDGE / 2
+        stop = ref_delay + (CYCLES - 0.25) * REF_PERIOD + 2 * EDGE
+        wave = runs.run(name, ref_delay, stop)
+        errors, charges, counts, power = measure_run(wave, corner.vdd, ref_delay)
+        wrong = sign_errors(errors, charges, zero)
+        miscounted = count_errors(counts, RATIO)
+        counts_wrong += miscounted
+        signs_wrong += wrong
+        powers.append(power)
+        print(f"  fb {name}: e_k (ps) " + " ".join(f"{e * ps:.1f}" for e in errors), file=sys.stderr)
+        print(f"    net charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in charges), file=sys.stderr)
+        print(f"    ring cycles a division " + " ".join(str(c) for c in counts)
+              + f", {wrong} sign errors, {miscounted} miscounts, {power * 1e3:.3f} mW",
+              file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",
+          file=sys.stderr)
+
+    ngspice.figure("band", band)
+    ngspice.figure("vctrl_v", vctrl)
+    ngspice.figure("zero_offset_ps", zero * ps)
+    ngspice.figure("count_errors", counts_wrong)
+    ngspice.figure("sign_errors", signs_wrong)
+    ngspice.figure("power_mw", max(powers) * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError) as error:
+        print(f"cycles: {error}", file=sys.stderr)
+        sys.exit(1)

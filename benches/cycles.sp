@@ -1,0 +1,50 @@
+* bamspreadclock core on transistors, ten reference cycles from lock, integer mode
+.param vdd=0.7 rscale=1.0 cscale=1.0 wload=0.15f
+.param band3=0 band2=0 band1=0 band0=0
+.param icp3=1 icp2=1 icp1=1 icp0=0
+.param nsel2=1 nsel1=0 nsel0=0
+.param vctrl_start=0.35
+.param ref_delay=1u period=4n edge=20p source_ohms=200
+.param stop=44n max_step=2p
+
+* corner header, cells with pll_core, and the run's settings and probes, written next to
+* this deck by benches/cycles.py
+.include corner.sp
+.include cells.sp
+.include setup.sp
+
+* SUPPLY AND CODES
+Vdd vdd 0 {vdd}
+Vband3 band3 0 {band3*vdd}
+Vband2 band2 0 {band2*vdd}
+Vband1 band1 0 {band1*vdd}
+Vband0 band0 0 {band0*vdd}
+Vicp3 icp3 0 {icp3*vdd}
+Vicp2 icp2 0 {icp2*vdd}
+Vicp1 icp1 0 {icp1*vdd}
+Vicp0 icp0 0 {icp0*vdd}
+Vnsel2 nsel2 0 {nsel2*vdd}
+Vnsel1 nsel1 0 {nsel1*vdd}
+Vnsel0 nsel0 0 {nsel0*vdd}
+
+* REFERENCE
+Vref ref_source 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period})
+Rref ref_source ref {source_ohms*rscale}
+Cw_ref_source ref_source 0 {wload}
+
+* CORE
+* pd, hold and mod are held low: the ring runs, the loop is closed and the ratio is fixed.
+Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0
++ pll_core
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
+.save v(ref) v(fb) v(xcore.ring) v(xcore.xpfd.up_buffer) v(xcore.xpfd.dn_buffer) i(vdd)
+
+* The detector's and the divider's dynamic nodes have no DC path, so every node gets 10 Gohm.
+.options method=trap rshunt=1e10
+.tran 1p {stop} 0 {max_step}
+.control
+set filetype=binary
+run
+write cycles.raw
+.endc
+.end
