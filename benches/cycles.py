@@ -69,6 +69,13 @@ def mean_power(time, current, vdd, start, stop):
     return -vdd * pump.charge(time, current, start, stop) / (stop - start)
 
 
+def highest(values):
+    values = measure.vector("values", values)
+    if values.size == 0:
+        raise MeasurementError("no values to pick from")
+    return float(np.max(values))
+
+
 def filter_capacitors(netlist, cell="lpf"):
     """Names of every capacitor in the filter's subcircuit."""
     inside = False
@@ -151,6 +158,9 @@ class Runs:
 
 def measure_run(wave, vdd, ref_delay):
     """e_k, net charge, ring counts and power of the ten cycles of one run."""
+    missing = [name for name in ("time", "v(xcore.ring)", "filter", "i(vdd)") if name not in wave]
+    if missing:
+        raise MeasurementError(f"the run has no {', '.join(missing)}")
     time = wave["time"]
     threshold = vdd / 2
     edges = measure.loop_edges(wave, threshold, up="v(xcore.xpfd.up_buffer)",
@@ -220,7 +230,7 @@ def main():
     ngspice.figure("zero_offset_ps", zero * ps)
     ngspice.figure("count_errors", counts_wrong)
     ngspice.figure("sign_errors", signs_wrong)
-    ngspice.figure("power_mw", max(powers) * 1e3)
+    ngspice.figure("power_mw", highest(powers) * 1e3)
     return 0
 
 

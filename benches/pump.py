@@ -24,7 +24,8 @@ STEP_EDGE = 10e-12
 BAND_WINDOW = 1.0e-9
 TUNE_WINDOW = 1.0e-9
 GAIN_WINDOW = 1.5e-9
-TUNE_POINTS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # V about vmid
+WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
+TUNE_POINTS = 7
 GAIN_DELTA = 0.025  # V either side of the locked vctrl
 MIN_EDGES = 3
 DRIFT = 5e-3
@@ -230,6 +231,14 @@ def spur_dbc(kvco, amplitude, reference):
     return float(20 * np.log10(abs(kvco) * amplitude / (2 * reference)))
 
 
+def largest_magnitude(values):
+    """The largest magnitude among the values."""
+    values = measure.vector("values", values)
+    if values.size == 0:
+        raise MeasurementError("no values to pick from")
+    return float(np.max(np.abs(values)))
+
+
 # MISMATCH NETLISTS
 
 def mismatch_netlist(text, cells, seed, sigma=SIGMA_ONE_FIN):
@@ -402,8 +411,7 @@ def search_band(bench, goal, ratio=RATIO):
 
 
 def tune(bench, band, goal, ratio=RATIO):
-    vmid = bench.corner.vdd / 2
-    voltages = vmid + np.array(TUNE_POINTS)
+    voltages = np.linspace(WINDOW_EDGE, bench.corner.vdd - WINDOW_EDGE, TUNE_POINTS)
     curve = ring_frequencies(bench, "tuning", [(band, v) for v in voltages],
                              [TUNE_WINDOW] * len(voltages), ratio)
     vctrl = lock_voltage(voltages, curve, goal)
@@ -488,14 +496,13 @@ def main():
           f"250 MHz {ripple * 1e6:.3f} uV, {spur_cpu - search_cpu:.0f} s CPU", file=sys.stderr)
 
     # MISMATCH
-    worst = 0.0
     values = []
     for seed in SEEDS:
         netlist, draws = mismatch_netlist(bench.netlist, MISMATCH_CELLS, seed)
         offset, _, _ = search_zero(bench, f"seed_{seed:02d}", zero - skew, SEED_SPAN, band, vctrl,
                                    RATIO, ICP, points=2, cycles=1, netlist=netlist)
         values.append(offset)
-        worst = max(worst, abs(offset))
+    worst = largest_magnitude(values)
     print(f"  mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
           f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}", file=sys.stderr)
     print("  zero-charge offsets (ps): "

@@ -1,0 +1,166 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cycles
+from measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+VDD = 0.7
+PERIOD = 4e-9
+RING_PERIOD = PERIOD / 18
+PUMP = 45e-6
+
+
+def trapezoids(time, rises, widths, edge=10 * PS, high=VDD):
+    value = np.zeros_like(time)
+    for rise, width in zip(rises, widths):
+        up = np.clip((time - (rise - edge / 2)) / edge, 0, 1)
+        down = np.clip((time - (rise + width - edge / 2)) / edge, 0, 1)
+        value += high * (up - down)
+    return value
+
+
+def core_run(errors, ring_ratio=18, first_fb=3.6e-9, supply=-1.2e-3):
+    """Waveforms of an ideal loop: ring, divider, detector and pump, one cycle an error."""
+    errors = np.asarray(errors)
+    stop = first_fb + len(errors) * PERIOD
+    time = np.arange(0, stop, 0.5 * PS)
+    ring_period = PERIOD / ring_ratio
+    ring_rises = first_fb - 30 * PS - ring_period * (ring_ratio - np.arange(
+        int(stop / ring_period) + 2 * ring_ratio))
+    ring_rises = ring_rises[ring_rises > 20 * PS]
+    ring = trapezoids(time, ring_rises, [ring_period / 2] * ring_rises.size)
+    fb_rises = first_fb + PERIOD * np.arange(len(errors))
+    fb = trapezoids(time, fb_rises, [PERIOD / 2] * fb_rises.size)
+    ref_rises = fb_rises - errors
+    ref = trapezoids(time, ref_rises, [PERIOD / 2] * ref_rises.size)
+    up_rises = ref_rises + 20 * PS
+    dn_rises = fb_rises + 20 * PS
+    falls = np.maximum(up_rises, dn_rises) + 40 * PS
+    up = trapezoids(time, up_rises, falls - up_rises)
+    dn = trapezoids(time, dn_rises, falls - dn_rises)
+    current = PUMP * (up - dn) / VDD
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(xcore.ring)": ring,
+            "v(xcore.xpfd.up_buffer)": up, "v(xcore.xpfd.dn_buffer)": dn,
+            "filter": current, "i(vdd)": np.full_like(time, supply)}, ref_rises[0] - 10 * PS
+
+
+# DIVISIONS
+
+def test_divisions_of_eighteen_ring_cycles():
+    ring = 1e-9 + RING_PERIOD * np.arange(200)
+    fb = ring[5::18] + 30 * PS
+    counts = cycles.division_counts(ring, fb)
+    assert np.all(counts == 18)
+    assert cycles.count_errors(counts, 18) == 0
+    assert cycles.count_errors(counts, 9) == counts.size
+
+
+def test_a_short_and_a_doubled_division_are_both_counted():
+    ring = 1e-9 + RING_PERIOD * np.arange(200)
+    picks = np.array([5, 23, 40, 58, 94, 112])
+    counts = cycles.division_counts(ring, ring[picks] + 30 * PS)
+    assert list(counts) == [18, 17, 18, 36, 18]
+    assert cycles.count_errors(counts, 18) == 2
+
+
+def test_divisions_fail_outside_the_ring_record():
+    ring = 1e-9 + RING_PERIOD * np.arange(40)
+    with pytest.raises(MeasurementError):
+        cycles.division_counts(ring, [0.5e-9, 2e-9])
+    with pytest.raises(MeasurementError):
+        cycles.division_counts(ring, [2e-9])
+    with pytest.raises(MeasurementError):
+        cycles.count_errors([], 18)
+
+
+# SIGNS
+
+def test_correction_with_the_right_sign_has_no_error():
+    errors = np.array([100, 60, 20, -40, -100]) * PS
+    assert cycles.sign_errors(errors, 4.5e-6 * errors, 0.0) == 0
+
+
+def test_a_wrong_sign_is_found_in_either_position():
+    errors = np.array([100, -100]) * PS
+    assert cycles.sign_errors(errors, [-1e-15, -1e-15], 0.0) == 1
+    assert cycles.sign_errors(errors[::-1], [-1e-15, -1e-15], 0.0) == 1
+    assert cycles.sign_errors(errors, [-1e-15, 1e-15], 0.0) == 2
+
+
+def test_signs_are_judged_against_e0_outside_the_dead_band():
+    zero = -11 * PS
+    errors = np.array([-5, 10, -30]) * PS
+    # -5 ps lies 6 ps above e0: not judged; +10 ps lies 21 ps above: needs a positive charge
+    assert cycles.sign_errors(errors, [-1e-15, 1e-15, -1e-15], zero) == 0
+    assert cycles.sign_errors(errors, [-1e-15, -1e-15, -1e-15], zero) == 1
+    assert cycles.sign_errors(errors, [-1e-15, 1e-15, 0.0], zero) == 1
+
+
+def test_signs_fail_on_garbled_input():
+    with pytest.raises(MeasurementError):
+        cycles.sign_errors([1e-10], [1e-15, 2e-15], 0.0)
+    with pytest.raises(MeasurementError):
+        cycles.sign_errors([1e-10], [1e-15], np.nan)
+
+
+# POWER AND CHARGE
+
+def test_power_of_a_constant_supply_current():
+    time = np.linspace(0, 40e-9, 1001)
+    assert cycles.mean_power(time, np.full_like(time, -1.25e-3), 0.7, 0, 40e-9) == pytest.approx(
+        0.875e-3)
+    assert cycles.mean_power(time, np.full_like(time, 1.25e-3), 0.7, 0, 40e-9) < 0
+
+
+def test_highest_in_both_orders():
+    assert cycles.highest([0.88e-3, 0.90e-3]) == pytest.approx(0.90e-3)
+    assert cycles.highest([0.90e-3, 0.88e-3]) == pytest.approx(0.90e-3)
+    with pytest.raises(MeasurementError):
+        cycles.highest([])
+
+
+def test_filter_capacitors_from_the_netlist():
+    text = (CASES / "pump_cells.sp").read_text()
+    assert cycles.filter_capacitors(text) == ["c1", "c2", "cw_vctrl"]
+    with pytest.raises(MeasurementError):
+        cycles.filter_capacitors(text.replace(".subckt lpf", ".subckt other"))
+
+
+# A WHOLE RUN
+
+def test_ideal_loop_gives_its_errors_charges_and_counts():
+    errors = np.array([100, 90, 80, 65, 50, 35, 20, 10, 0, -5]) * PS
+    wave, ref_delay = core_run(errors)
+    measured, charges, counts, power = cycles.measure_run(wave, VDD, ref_delay)
+    assert measured == pytest.approx(errors, abs=0.05 * PS)
+    assert charges == pytest.approx(PUMP * errors, abs=0.02e-15)
+    assert np.all(counts == 18) and counts.size >= 9
+    assert power == pytest.approx(0.84e-3, rel=1e-6)
+    assert cycles.sign_errors(measured, charges, 0.0) == 0
+    assert cycles.sign_errors(measured, -charges, 0.0) == 7
+
+
+def test_a_leading_fb_reads_negative():
+    errors = np.full(10, -100 * PS)
+    wave, ref_delay = core_run(errors)
+    measured, charges, _, _ = cycles.measure_run(wave, VDD, ref_delay)
+    assert np.all(measured == pytest.approx(-100 * PS, abs=0.05 * PS))
+    assert np.all(charges < 0)
+
+
+def test_a_ring_at_the_wrong_ratio_is_counted():
+    wave, ref_delay = core_run(np.zeros(10), ring_ratio=17)
+    _, _, counts, _ = cycles.measure_run(wave, VDD, ref_delay)
+    assert np.all(counts == 17)
+    assert cycles.count_errors(counts, 18) == counts.size
+
+
+def test_a_run_without_its_probes_fails():
+    wave, ref_delay = core_run(np.zeros(10))
+    del wave["filter"]
+    with pytest.raises(MeasurementError, match="filter"):
+        cycles.measure_run(wave, VDD, ref_delay)

@@ -1,0 +1,317 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import ngspice
+import pump
+from measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+VDD = 0.7
+PERIOD = 4e-9
+
+
+def uneven_time(stop, mean_step, seed):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.2, 1.8, int(stop / mean_step) + 1) * mean_step
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def trapezoids(time, rises, widths, edge=10 * PS, high=VDD):
+    """Pulses whose half-height width is exactly the given width."""
+    value = np.zeros_like(time)
+    for rise, width in zip(rises, widths):
+        up = np.clip((time - (rise - edge / 2)) / edge, 0, 1)
+        down = np.clip((time - (rise + width - edge / 2)) / edge, 0, 1)
+        value += high * (up - down)
+    return value
+
+
+# RING
+
+def test_square_wave_gives_its_frequency():
+    time = uneven_time(3e-9, 2 * PS, seed=1)
+    voltage = np.where((time * 4.1e9) % 1.0 < 0.5, VDD, 0.0)
+    edges = pump.measure.crossings(time, voltage, VDD / 2)
+    assert pump.segment_frequency(edges, 0.5e-9, 2.5e-9) == pytest.approx(4.1e9, rel=2e-3)
+
+
+def test_too_few_edges_fail():
+    edges = np.array([1.0, 1.25]) * 1e-9
+    with pytest.raises(MeasurementError, match="fewer than"):
+        pump.segment_frequency(edges, 0.0, 2e-9)
+
+
+def test_drifting_ring_fails():
+    periods = 250 * PS * (1 + 0.02 * np.arange(8))
+    edges = np.cumsum(periods)
+    with pytest.raises(MeasurementError, match="drifts"):
+        pump.segment_frequency(edges, 0.0, edges[-1])
+
+
+def band_table():
+    return 4.8e9 * 0.975 ** np.arange(16)
+
+
+def test_band_search_keeps_slowest_band_reaching_goal_then_nearer():
+    table = band_table()
+    # goal just below band 7, so band 7 is kept and band 8 is farther
+    goal = table[7] - 0.1 * (table[7] - table[8])
+    assert pump.pick_band(table, goal) == 7
+    # goal just above band 8, so band 7 is kept and band 8 is nearer
+    goal = table[8] + 0.1 * (table[7] - table[8])
+    assert pump.pick_band(table, goal) == 8
+
+
+def test_band_search_at_the_ends():
+    table = band_table()
+    assert pump.pick_band(table, 2 * table[0]) in (0, 1)
+    assert pump.pick_band(table, table[15] / 2) == 15
+
+
+def test_band_search_follows_the_table_not_a_fixed_answer():
+    table = band_table()
+    for band in (0, 3, 11, 15):
+        assert pump.pick_band(table, table[band]) == band
+
+
+def test_band_table_must_hold_16_bands():
+    with pytest.raises(MeasurementError):
+        pump.pick_band(band_table()[:15], 4e9)
+    with pytest.raises(MeasurementError):
+        pump.pick_band(np.append(band_table()[:15], np.nan), 4e9)
+
+
+def test_lock_voltage_interpolates_in_any_order():
+    voltages = np.array([0.2, 0.3, 0.4, 0.5])
+    frequencies = 4e9 + 1e9 * (voltages - 0.35)
+    assert pump.lock_voltage(voltages, frequencies, 4.02e9) == pytest.approx(0.37)
+    assert pump.lock_voltage(voltages[::-1], frequencies[::-1], 4.02e9) == pytest.approx(0.37)
+
+
+def test_lock_voltage_fails_outside_or_falling():
+    voltages = np.array([0.2, 0.3, 0.4])
+    with pytest.raises(MeasurementError, match="outside"):
+        pump.lock_voltage(voltages, [3.8e9, 3.9e9, 3.95e9], 4e9)
+    with pytest.raises(MeasurementError, match="rise"):
+        pump.lock_voltage(voltages, [4.1e9, 4.0e9, 3.9e9], 4e9)
+
+
+def test_gain_is_the_slope_with_its_sign():
+    assert pump.gain([0.3, 0.35], [3.975e9, 4.025e9]) == pytest.approx(1e9)
+    assert pump.gain([0.35, 0.3], [3.975e9, 4.025e9]) == pytest.approx(-1e9)
+    with pytest.raises(MeasurementError):
+        pump.gain([0.3, 0.3], [4e9, 4.1e9])
+
+
+# CHARGE AND OFFSET
+
+def test_charge_of_a_rectangle_and_its_window():
+    time = np.array([0, 10, 10.001, 35, 35.001, 100]) * PS
+    current = np.array([0, 0, 40e-6, 40e-6, 0, 0])
+    assert pump.charge(time, current, 0, 100 * PS) == pytest.approx(1e-15, rel=1e-3)
+    assert pump.charge(time, current, 20 * PS, 30 * PS) == pytest.approx(0.4e-15, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        pump.charge(time, current, 0, 200 * PS)
+
+
+def test_cycle_record_reads_offsets_and_charges():
+    time = np.arange(0, 3 * PERIOD, 0.5 * PS)
+    rises = 1e-9 + PERIOD * np.arange(2)
+    offsets = np.array([-30, 20]) * PS
+    ref = trapezoids(time, rises, [PERIOD / 2] * 2)
+    fb = trapezoids(time, rises + offsets, [PERIOD / 2] * 2)
+    # a pump pulse as long as the error, of 40 uA with the sign of fb less ref
+    current = np.zeros_like(time)
+    for rise, offset in zip(rises, offsets):
+        inside = (time >= min(rise, rise + offset)) & (time < max(rise, rise + offset))
+        current[inside] = 40e-6 * np.sign(offset)
+    pins, charges = pump.cycle_record(time, ref, fb, current, VDD / 2, rises)
+    assert pins == pytest.approx(offsets, abs=0.01 * PS)
+    assert charges == pytest.approx(40e-6 * offsets, rel=0.02)
+
+
+def test_cycle_record_fails_on_a_missing_edge():
+    time = np.arange(0, 2 * PERIOD, 1 * PS)
+    ref = trapezoids(time, [1e-9], [PERIOD / 2])
+    fb = np.zeros_like(time)
+    with pytest.raises(MeasurementError, match="0 fb edges"):
+        pump.cycle_record(time, ref, fb, np.zeros_like(time), VDD / 2, [1e-9])
+
+
+def test_zero_offset_of_a_line_in_both_orders():
+    offsets = np.array([-20, 0, 20]) * PS
+    charges = 41e-6 * (offsets + 5.5 * PS)
+    assert pump.zero_offset(offsets, charges) == pytest.approx(-5.5 * PS)
+    assert pump.zero_offset(offsets[::-1], charges[::-1]) == pytest.approx(-5.5 * PS)
+
+
+def test_zero_offset_of_a_falling_line_keeps_its_place():
+    offsets = np.array([-20, 0, 20]) * PS
+    charges = -41e-6 * (offsets - 7 * PS)
+    assert pump.zero_offset(offsets, charges) == pytest.approx(7 * PS)
+
+
+def test_zero_offset_needs_a_sign_change_once():
+    offsets = np.array([-20, 0, 20]) * PS
+    with pytest.raises(pump.NotBracketed):
+        pump.zero_offset(offsets, 41e-6 * (offsets + 30 * PS))
+    with pytest.raises(MeasurementError, match="more than once"):
+        pump.zero_offset(offsets, [-1e-15, 1e-15, -1e-15])
+    with pytest.raises(MeasurementError):
+        pump.zero_offset(offsets[:1], [1e-15])
+
+
+def test_extrapolated_zero_of_a_line():
+    offsets = np.array([-15, 15]) * PS
+    assert pump.extrapolated_zero(offsets, 40e-6 * (offsets - 25 * PS)) == pytest.approx(25 * PS)
+    with pytest.raises(MeasurementError):
+        pump.extrapolated_zero(offsets, [1e-15, 1e-15])
+
+
+# RIPPLE AND SPUR
+
+def test_ripple_of_a_sine_with_drift_and_harmonics():
+    time = uneven_time(8e-9, 2 * PS, seed=4)
+    time = np.append(time[time < 8e-9], 8e-9)
+    frequency = 1 / PERIOD
+    voltage = (0.35 + 2e3 * time + 3e-6 * np.sin(2 * np.pi * frequency * time + 0.7)
+               + 5e-6 * np.cos(2 * np.pi * 3 * frequency * time))
+    amplitude = pump.ripple_amplitude(time, voltage, 0.0, 2 * PERIOD, frequency)
+    assert amplitude == pytest.approx(3e-6, rel=1e-3)
+
+
+def test_ripple_of_a_pulse_train_is_its_fundamental():
+    time = np.arange(0, 8e-9 + PS / 2, PS / 2)
+    width = 0.5e-9
+    voltage = 1e-3 * (((time - 0.3e-9) % PERIOD) < width)
+    expected = 2e-3 / np.pi * np.sin(np.pi * width / PERIOD)
+    amplitude = pump.ripple_amplitude(time, voltage, 0.0, 2 * PERIOD, 1 / PERIOD, harmonics=60)
+    assert amplitude == pytest.approx(expected, rel=0.01)
+
+
+def test_ripple_needs_whole_periods_inside_the_record():
+    time = np.linspace(0, 8e-9, 4001)
+    voltage = np.sin(2 * np.pi * time / PERIOD)
+    with pytest.raises(MeasurementError, match="whole"):
+        pump.ripple_amplitude(time, voltage, 0.0, 1.5 * PERIOD, 1 / PERIOD)
+    with pytest.raises(MeasurementError, match="outside"):
+        pump.ripple_amplitude(time, voltage, 0.0, 3 * PERIOD, 1 / PERIOD)
+
+
+def test_spur_is_narrow_band_fm():
+    assert pump.spur_dbc(1e9, 1e-3, 250e6) == pytest.approx(20 * np.log10(1e6 / 5e8))
+    assert pump.spur_dbc(-1e9, 1e-3, 250e6) == pytest.approx(pump.spur_dbc(1e9, 1e-3, 250e6))
+    assert pump.spur_dbc(2e9, 1e-3, 250e6) - pump.spur_dbc(1e9, 1e-3, 250e6) == pytest.approx(
+        20 * np.log10(2))
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(1e9, 0.0, 250e6)
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(np.nan, 1e-3, 250e6)
+
+
+# MISMATCH
+
+def test_mismatch_on_every_device_of_the_named_cells_only():
+    text = (CASES / "pump_cells.sp").read_text()
+    changed, draws = pump.mismatch_netlist(text, ("pfd", "cp", "cp_amp"), seed=7)
+    assert [row[1] for row in draws] == ["Nup", "Ndn", "Nsource", "Nsink"]
+    assert [row[2] for row in draws] == [1, 4, 16, 64]
+    assert "delvtrand" not in re.search(r"^Ntune.*$", changed, re.M).group(0)
+    # the continued device gets its value on its last line
+    assert re.search(r"^\+ nfin=16 .*delvtrand=\S+$", changed, re.M)
+    assert changed.count("delvtrand=") == 4
+
+
+def test_mismatch_draws_scale_with_one_over_root_fins():
+    text = (CASES / "pump_cells.sp").read_text()
+    _, draws = pump.mismatch_netlist(text, ("pfd", "cp", "cp_amp"), seed=3, sigma=0.02)
+    normal = np.random.default_rng(3).standard_normal(4)
+    values = np.array([row[3] for row in draws])
+    fins = np.array([row[2] for row in draws])
+    assert values == pytest.approx(0.02 * normal / np.sqrt(fins))
+
+
+def test_mismatch_seeds_are_fixed_and_differ():
+    text = (CASES / "pump_cells.sp").read_text()
+    first, _ = pump.mismatch_netlist(text, ("pfd",), seed=1)
+    again, _ = pump.mismatch_netlist(text, ("pfd",), seed=1)
+    other, _ = pump.mismatch_netlist(text, ("pfd",), seed=2)
+    assert first == again and first != other
+
+
+def test_mismatch_fails_on_a_missing_cell_or_fin_count():
+    text = (CASES / "pump_cells.sp").read_text()
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        pump.mismatch_netlist(text, ("pfd", "bias"), seed=1)
+    with pytest.raises(MeasurementError, match="fin count"):
+        pump.mismatch_netlist(text.replace("nfin=4", "nfins=4"), ("pfd",), seed=1)
+    with pytest.raises(MeasurementError, match="already"):
+        pump.mismatch_netlist(text.replace("nfin=4", "nfin=4 delvtrand=0.01"), ("pfd",), seed=1)
+
+
+# STIMULUS
+
+def test_codes_of_integer_mode():
+    assert pump.code_params(16, 12) == "icp3=1 icp2=1 icp1=0 icp0=0 nsel2=0 nsel1=1 nsel0=0"
+    assert pump.code_params(18, 14) == "icp3=1 icp2=1 icp1=1 icp0=0 nsel2=1 nsel1=0 nsel0=0"
+    with pytest.raises(ValueError):
+        pump.code_params(19, 14)
+
+
+def pwl_points(text):
+    numbers = [float(value) for value in re.search(r"PWL\((.*)\)", text).group(1).split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_clock_rises_where_asked_and_fine_points_keep_its_shape():
+    rises = np.array([1e-9, 5e-9])
+    for fine in (None, 6 * PS):
+        times, values = pwl_points(pump.clock(rises, 8e-9, VDD, fine=fine))
+        assert np.all(np.diff(times) > 0)
+        sample = np.linspace(0, 8e-9, 8001)
+        wave = np.interp(sample, times, values)
+        edges = pump.measure.crossings(sample, wave, VDD / 2)
+        assert edges == pytest.approx(rises + pump.EDGE / 2, abs=0.5 * PS)
+
+
+def test_steps_hold_each_value_up_to_its_boundary():
+    times, values = pwl_points(pump.steps([0.1, 0.2, 0.3], [2e-9, 3e-9, 4e-9]))
+    level = np.interp([1.9e-9, 2.5e-9, 3.9e-9], times, values)
+    assert level == pytest.approx([0.1, 0.2, 0.3])
+
+
+# DECK
+
+def test_pump_deck_charges_with_the_sign_of_fb_less_ref(tmp_path):
+    class Corner:
+        name = "tt"
+        vdd = ngspice.CORNERS["tt"]["vdd"]
+        folder = tmp_path
+        header = tmp_path / "header.sp"
+        netlist = tmp_path / "netlist.sp"
+
+    Corner.header.write_text(ngspice.hand_header("tt"))
+    Corner.netlist.write_text("".join(
+        f".include {ngspice.ROOT}/spice/{cell}.sp\n"
+        for cell in ("pfd", "cp", "cp_amp", "lpf", "bias", "vco", "clkbuf", "div")))
+    bench = pump.Bench(Corner)
+    pins, charges, _, _ = pump.pump_cycles(bench, "short", np.array([-30, 30]) * PS, 8, 0.35,
+                                           16, 12)
+    assert pins == pytest.approx(np.array([-30, 30]) * PS, abs=0.5 * PS)
+    # 16 units of about 2.5 uA for about 30 ps, less the static offset of a few ps
+    assert -1.6e-15 < charges[0] < -0.6e-15
+    assert 0.6e-15 < charges[1] < 1.8e-15
+
+
+def test_largest_magnitude_in_both_orders():
+    assert pump.largest_magnitude([-17.3, 12.1]) == pytest.approx(17.3)
+    assert pump.largest_magnitude([12.1, -17.3]) == pytest.approx(17.3)
+    assert pump.largest_magnitude([21.0, -3.0]) == pytest.approx(21.0)
+    with pytest.raises(MeasurementError):
+        pump.largest_magnitude([])
+    with pytest.raises(MeasurementError):
+        pump.largest_magnitude([1.0, np.nan])
