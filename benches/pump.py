@@ -18,12 +18,15 @@ EDGE = 20e-12
 
 # RING RUNS
 RING_STEP = 5e-12  # 50 steps a cycle at 4 GHz
+# A 5 ps step leaves the ring's periods 0.2 % apart from cycle to cycle, which would put 10 % of
+# noise on a gain read over 50 mV, so the gain run takes 2 ps, where they stay within 0.05 %.
+GAIN_STEP = 2e-12
 RING_START = 2e-9
 RING_SETTLE = 0.25e-9
 STEP_EDGE = 10e-12
 BAND_WINDOW = 1.0e-9
 TUNE_WINDOW = 1.0e-9
-GAIN_WINDOW = 1.5e-9
+GAIN_WINDOW = 2.0e-9
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 TUNE_POINTS = 7
 GAIN_DELTA = 0.025  # V either side of the locked vctrl
@@ -335,7 +338,7 @@ def clock(rises, stop, vdd, period=REF_PERIOD, fine=None):
 
 
 def ring_segments(windows):
-    """End of each measured window and start of its measurement; a step follows every window."""
+    """Start and end of each measured window; band and vctrl step right after every window."""
     ends, starts = [], []
     time = RING_START
     for window in windows:
@@ -345,11 +348,11 @@ def ring_segments(windows):
     return np.array(starts), np.array(ends)
 
 
-def ring_stimulus(vdd, points, windows, ratio=RATIO):
+def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP):
     """Bands and control voltages of a ring run, one segment each."""
     starts, ends = ring_segments(windows)
     lines = [f".param mode=0 hold=1 {code_params(ratio, 0)}",
-             f".param stop={ends[-1]:.9g} max_step={RING_STEP:.3g}",
+             f".param stop={ends[-1]:.9g} max_step={step:.3g}",
              f"Vctrl vctrl 0 {steps([vctrl for _, vctrl in points], ends)}"]
     for bit in range(4):
         levels = [vdd * (band >> bit & 1) for band, _ in points]
@@ -396,8 +399,8 @@ class Bench:
         return result.raw()
 
 
-def ring_frequencies(bench, name, points, windows, ratio=RATIO):
-    stimulus, starts, ends = ring_stimulus(bench.corner.vdd, points, windows, ratio)
+def ring_frequencies(bench, name, points, windows, ratio=RATIO, step=RING_STEP):
+    stimulus, starts, ends = ring_stimulus(bench.corner.vdd, points, windows, ratio, step)
     wave = bench.run(name, stimulus)
     edges = measure.crossings(wave["time"], wave["v(ring)"], bench.corner.vdd / 2)
     return np.array([segment_frequency(edges, start, end) for start, end in zip(starts, ends)])
@@ -416,7 +419,8 @@ def tune(bench, band, goal, ratio=RATIO):
                              [TUNE_WINDOW] * len(voltages), ratio)
     vctrl = lock_voltage(voltages, curve, goal)
     around = np.array([vctrl - GAIN_DELTA, vctrl + GAIN_DELTA])
-    pair = ring_frequencies(bench, "gain", [(band, v) for v in around], [GAIN_WINDOW] * 2, ratio)
+    pair = ring_frequencies(bench, "gain", [(band, v) for v in around], [GAIN_WINDOW] * 2, ratio,
+                            GAIN_STEP)
     return vctrl, gain(around, pair), (voltages, curve, around, pair)
 
 
@@ -462,6 +466,7 @@ def main():
     goal = RATIO / REF_PERIOD
     ps = 1e12
 
+    # BAND AND RING GAIN
     band, table = search_band(bench, goal)
     print(f"pump at {corner.name}: band table at vmid (GHz) "
           + " ".join(f"{value / 1e9:.3f}" for value in table), file=sys.stderr)
@@ -470,7 +475,10 @@ def main():
     print(f"  band {band}, vctrl {vctrl:.4f} V for {goal / 1e9:.3f} GHz, Kvco {kvco / 1e9:.3f} GHz/V "
           f"({pair[0] / 1e9:.4f} and {pair[1] / 1e9:.4f} GHz at {around[0]:.4f} and "
           f"{around[1]:.4f} V), {ring_cpu:.0f} s CPU", file=sys.stderr)
+    print("  tuning of band (GHz) " + " ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in
+                                            zip(voltages, curve)), file=sys.stderr)
 
+    # ZERO-CHARGE OFFSET
     zero, skew, history = search_zero(bench, "offset", 0.0, SEARCH_SPAN, band, vctrl, RATIO, ICP,
                                       points=3, cycles=SEARCH_CYCLES)
     for pins, charges in history:

@@ -68,7 +68,7 @@ Vnsel0 nsel0 0 {nsel0*vdd}
 Xdiv ring nsel2 nsel1 nsel0 0 divided vdd 0 div
 Cw_divided divided 0 {wload}
 .ic v(xvco.n1)=0
-.save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) i(vdd)
+.save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense)
 .else
 * The ring's bias input is tied low, so the ring stands still and only its tuning
 * devices load vctrl. The bias block's own vbias output is then unloaded.
