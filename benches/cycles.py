@@ -1,4 +1,3 @@
-import inspect
 import resource
 import sys
 from pathlib import Path
@@ -106,23 +105,6 @@ def cycle_charges(time, current, ref_times, period=REF_PERIOD):
     return np.array(charges)
 
 
-# START IN LOCK
-
-def local_start(corner, target, ratio, icp):
-    """Band and vctrl for the target from the ring deck of benches/pump.sp."""
-    bench = pump.Bench(corner)
-    band, table = pump.search_band(bench, target, ratio)
-    vctrl, kvco, points = pump.tune(bench, band, target, ratio)
-    return band, vctrl, points
-
-
-def find_start(corner):
-    parameters = inspect.signature(loop.find_start).parameters
-    if len(parameters) < 3 or "icp" not in parameters:
-        return local_start(corner, TARGET, RATIO, icp=ICP)
-    return loop.find_start(corner, TARGET, RATIO, icp=ICP)
-
-
 # RUNS
 
 class Runs:
@@ -182,7 +164,7 @@ def main():
     corner = ngspice.Corner()
     ps = 1e12
 
-    band, vctrl, _ = find_start(corner)
+    band, vctrl, _ = loop.find_start(corner, TARGET, RATIO, icp=ICP)
     print(f"cycles at {corner.name}: band {band}, vctrl {vctrl:.4f} V for "
           f"{TARGET / 1e9:.3f} GHz", file=sys.stderr)
 
