@@ -170,7 +170,7 @@ def main():
 
     # ZERO-CHARGE OFFSET
     offsets = pump.Bench(corner)
-    zero, skew, history = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
+    zero, _, _ = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
                                            RATIO, ICP, points=3, cycles=pump.SEARCH_CYCLES)
     print(f"  zero-charge offset e0 {zero * ps:.2f} ps at N = {RATIO}, icp = {ICP}, "
           f"{offsets.cpu:.0f} s CPU", file=sys.stderr)
@@ -199,8 +199,8 @@ def main():
         signs_wrong += wrong
         powers.append(power)
         print(f"  fb {name}: e_k (ps) " + " ".join(f"{e * ps:.1f}" for e in errors), file=sys.stderr)
-        print(f"    net charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in charges), file=sys.stderr)
-        print(f"    ring cycles a division " + " ".join(str(c) for c in counts)
+        print("    net charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in charges), file=sys.stderr)
+        print("    ring cycles a division " + " ".join(str(c) for c in counts)
               + f", {wrong} sign errors, {miscounted} miscounts, {power * 1e3:.3f} mW",
               file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
