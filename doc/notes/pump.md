@@ -56,9 +56,9 @@ A 6 ns probe run with the reference held back gives the first fb edge, and the r
 | count_errors (limit 0, 18 divisions read) | 0 | not measured | 0 |
 | sign_errors (limit 0) | 0 | not measured | 0 |
 | power_mw, higher of the two runs (limit 12 mW at tt) | 0.882 | | 1.209 |
-| CPU (s): core runs, all | 223, 283 | 60 until it stopped | 171, 251 |
+| CPU (s): core runs, all | 223, 283 | not timed, stops at the start search | 171, 251 |
 
-The net charge falls steadily with e_k in both runs, from +4.59 and -4.04 fC in the first cycles at tt. The tt CPU figures were taken while the pump bench ran beside it; the same runs took 168 s and 232 s alone.
+The net charge falls steadily with e_k in both runs, from +4.59 and -4.04 fC in the first cycles at tt. CPU seconds move with the load on the machine, because other benches ran beside every run here. An earlier tt run of the same decks took 168 s in the core runs and 232 s in all.
 
 ## Up and dn swap
 
