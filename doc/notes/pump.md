@@ -43,7 +43,7 @@ The mismatch offsets at tt were -8.71, -17.39, -1.11, 1.56, -8.73, 12.02, -9.09,
 
 ## Cycles bench
 
-The deck is the whole pll_core from `spice/pll_core.sp`, integer mode at N = 18 with mod, pd and hold tied low and icp = 14, ref from a 20 ps-edged pulse through 200 Ω. The bench takes the band and vctrl for 4.5 GHz from `loop.find_start(corner, 4.5e9, 18, icp=14)`. Until that function lands from the ring work, the runs below took them from a local search on the ring deck of `benches/pump.sp` (the same band table and tuning curve as the pump bench, at N = 18), which has since been removed from the bench. The zero-charge offset e0 at N = 18 and icp = 14 comes from the pump deck in mode 2 at the same band and vctrl.
+The deck is the whole pll_core from `spice/pll_core.sp`, integer mode at N = 18 with mod, pd and hold tied low and icp = 14, ref from a 20 ps-edged pulse through 200 Ω. The bench takes the band and vctrl for 4.5 GHz from `loop.find_start(corner, 4.5e9, 18, icp=14)`. Until that function lands from the ring work, the runs below took them from a local search on the ring deck of `benches/pump.sp` (the same band table and tuning curve as the pump bench, at N = 18), which has since been removed from the bench. The bench as committed was then run once at tt in a copy whose `benches/loop.py` had a `find_start` of that signature around the same local search, and it gave the same figures in 208 s of CPU. The zero-charge offset e0 at N = 18 and icp = 14 comes from the pump deck in mode 2 at the same band and vctrl.
 
 A 6 ns probe run with the reference held back gives the first fb edge, and the reference is then started 100 ps ahead of it (fb late) in one run and 100 ps after it (fb early) in the other, each for ten reference cycles at a 4 ps maximum step. e_k comes from the detector's own up and dn buffers (`xpfd.up_buffer`, `xpfd.dn_buffer`), so a wiring fault between detector and pump does not change how e_k is read. The net charge of a cycle is the integral of the current into every capacitor of the filter, and a division's count is the number of ring rising edges between two fb edges.
 
