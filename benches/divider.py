@@ -14,11 +14,8 @@ SEQUENCE = [(nsel, mod) for nsel in NSEL_VALUES for mod in (0, 1)]
 MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
 SEGMENT_CYCLES = 205  # ten whole divisions of the sequence in every segment
 SETTLE_CYCLES = 60
-# ideal pulse from the phase, 10 to 90 % in 4.4 % of a period
-SHARPNESS = 8
 MOD_DELAY = 0.5e-9
 NSEL_DELAY = 30e-12
-LOAD = "2f"
 # The divider's dynamic nodes give the operating point no unique solution.
 SHUNT = "1e10"
 # Steps per period at the top of the sweep, 50 at the ring's own frequency.
@@ -115,26 +112,10 @@ def segment_results(segments, output_edges, ratios, expected, nsel, mod):
 
 # DECKS
 
-def device(name, drain, gate, source, model, nfin, length="20n"):
-    bulk = "vdd" if model.startswith("p") else "vss"
-    area, perimeter = f"{{{nfin}*1.458e-15}}", f"{{{nfin}*0.162e-6}}"
-    return (f"N{name} {drain} {gate} {source} {bulk} {model} l={length} nfin={nfin} "
-            f"asej={area} adej={area} psej={perimeter} pdej={perimeter}\n")
-
-
-def ring_deck(corner):
-    vdd = corner.vdd
-    return (f"* ring at its fastest, band 0 and vctrl at vdd\n{corner.includes()}"
-            f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"
-            "Ibias vdd vbias 10u\n"
-            + device("bias", "vbias", "vbias", "vss", "nmos_lvt", 2, "40n")
-            + "Xvco vdd vss vss vss vss vbias vss ring vdd vss vco\n"
-            "Xbuffer ring spine vdd vss clkbuf\nCspine spine vss {20f*cscale}\n"
-            f"Xdiv ring vss vss vss vss divided vdd vss div\nCdivided divided vss {LOAD}\n"
-            "* One ring node held low in the operating point starts the oscillation.\n"
-            ".ic v(xvco.n1)=0\n"
-            f".options method=trap rshunt={SHUNT}\n"
-            ".tran 1p 3n 0 1p\n.control\nrun\nwrite ring.raw v(ring)\n.endc\n.end\n")
+HERE = Path(__file__).resolve().parent
+RING_DECK = HERE / "divider_ring.sp"
+DIVIDER_DECK = HERE / "divider.sp"
+SOURCES = "divider_sources.sp"
 
 
 def source_phase(frequencies):
@@ -155,10 +136,10 @@ def source_phase(frequencies):
     return points, segments, time
 
 
-def sequence_logic(vdd):
+def sequence_logic():
     """Bench logic clocked by out, stepping nsel and mod right after every rising edge."""
-    lines = [f"Aclock [out] [clock] bridge_in\n"
-             f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)\n"]
+    lines = ["Aclock [out] [clock] bridge_in\n"
+             ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)\n"]
     for state in range(len(SEQUENCE)):
         model = "state_first" if state == 0 else "state_next"
         lines.append(f"Astate{state} state{(state - 1) % len(SEQUENCE)} clock NULL NULL state{state} NULL {model}\n")
@@ -176,32 +157,23 @@ def sequence_logic(vdd):
               "Amod_delay mod_early mod_digital mod_delay\n",
               f".model mod_delay d_buffer(rise_delay={MOD_DELAY - 40e-12:.3e} fall_delay={MOD_DELAY - 40e-12:.3e})\n",
               "Aout [mod_digital nsel0_digital nsel1_digital nsel2_digital] [mod nsel0 nsel1 nsel2] bridge_out\n",
-              f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12 input_load=1e-15)\n"]
+              ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12 input_load=1e-15)\n"]
     return "".join(lines)
 
 
-def divider_deck(corner, frequencies):
-    vdd = corner.vdd
+def divider_sources(frequencies):
+    """The text that divider.sp includes, and the segments of constant frequency."""
     points, segments, stop = source_phase(frequencies)
     step = 1.0 / max(frequencies) / STEPS_PER_CYCLE
-    deck = (f"* divider from a source of real edges, every ratio, mod toggling\n{corner.includes()}"
-            f"Vdd vdd 0 {vdd}\nVss vss 0 0\n"
-            f"Vphase phase 0 PWL({' '.join(points)})\n"
-            f"Bpulse pulse 0 V={vdd / 2}*(1+tanh({SHARPNESS}*sin(v(phase))))\n"
-            "Rsource pulse drive 1k\n"
-            + device("first_p", "edge", "drive", "vdd", "pmos_lvt", 3) + device("first_n", "edge", "drive", "vss", "nmos_lvt", 3)
-            + device("second_p", "in", "edge", "vdd", "pmos_lvt", 3) + device("second_n", "in", "edge", "vss", "nmos_lvt", 3)
-            + f"Xdiv in nsel2 nsel1 nsel0 mod out vdd vss div\nCout out vss {LOAD}\n"
-            + sequence_logic(vdd)
-            + f".options method=trap\n.tran {step:.3e} {stop:.6e} 0 {step:.3e} uic\n"
-            ".control\nrun\nwrite divider.raw v(in) v(out) v(mod) v(nsel0) v(nsel1) v(nsel2)\n.endc\n.end\n")
-    return deck, segments
+    text = (f"Vphase phase 0 PWL({' '.join(points)})\n" + sequence_logic()
+            + f".param step={step:.3e} stop={stop:.6e}\n")
+    return text, segments
 
 
 # RUNS
 
 def ring_frequency(corner):
-    result = ngspice.run(ring_deck(corner), corner.folder, "ring")
+    result = ngspice.run(RING_DECK.read_text(), corner.folder, "ring")
     data = result.raw()
     edges = crossings(data["time"], data["v(ring)"], corner.vdd / 2)
     edges = edges[edges > 1.0e-9]
@@ -213,8 +185,9 @@ def ring_frequency(corner):
 
 
 def divider_sweep(corner, frequencies):
-    deck, segments = divider_deck(corner, frequencies)
-    result = ngspice.run(deck, corner.folder, "divider")
+    text, segments = divider_sources(frequencies)
+    Path(corner.folder, SOURCES).write_text(text)
+    result = ngspice.run(DIVIDER_DECK.read_text(), corner.folder, "divider")
     data = result.raw()
     time, level = data["time"], corner.vdd / 2
     inputs = crossings(time, data["v(in)"], level)

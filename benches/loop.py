@@ -1,150 +1,204 @@
+import os
 import sys
+from pathlib import Path
+from typing import NamedTuple, Optional
 
 import numpy as np
 
-import cosim
-import measure
-import ngspice
-from ngspice import Corner, SimulationError, figure
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cosim  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+import osc  # noqa: E402
+from ngspice import Corner, SimulationError, figure  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+LOOP_DECK = HERE / "loop.sp"
+SEARCH_DECK = HERE / "search.sp"
+# The decks include spice/pll_core.sp through this variable.
+os.environ.setdefault("BAMSPREADCLOCK_ROOT", str(ngspice.ROOT))
 
 REF_PERIOD = 4e-9
 RATIO = 15
 FRACTION = 2 ** 19
 SPREAD = True
 RUN = 600e-9
+PROBE = 12e-9
 START_ERROR = 0.5e-9
 MAX_STEP = 2e-12
-SEARCH_WINDOW = (0.25, 0.45)
-RING_KICK = "xvco.n1"  # the node that .ic kicks so the ring leaves its DC point
+SEARCH_START = 5e-9  # s before the first window, hold settles the bias filters meanwhile
+SEARCH_SPAN = 0.1  # V either side of vmid for the tuning points
+SEARCH_POINTS = 5
 
 
-def target_hz():
-    return (RATIO + FRACTION / 2 ** 20) / REF_PERIOD
+class Run(NamedTuple):
+    band: int
+    vctrl: float  # V at the start
+    points: list  # (band, vctrl in V, frequency in Hz) of every ring measurement of the search
+    start_error: float  # s, first ref edge less the first fb edge of the probe run
+    t: np.ndarray  # s, ref edge of each pair
+    error: np.ndarray  # s, e_k
+    slips: int
+    mod_bits: np.ndarray  # bit launched by each fb edge
+    ref_edges: np.ndarray  # s
+    fb_edges: np.ndarray  # s
+    run_end: float  # s
+    cpu_seconds: float  # the whole bench, search included
+    step: float  # s, maximum time step of the loop run
+    settling: Optional[measure.Settling]
+
+
+def target_hz(ratio=RATIO, fraction=FRACTION):
+    return (ratio + fraction / 2 ** 20) / REF_PERIOD
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def rail(bit):
-    return "vdd" if bit else "0"
+def code_params(band=None, ratio=RATIO, icp=None):
+    """The .param line of the codes: band, pump current icp (ratio - 4 by default) and nsel."""
+    icp = ratio - 4 if icp is None else icp
+    if not 14 <= ratio <= 18 or not 0 <= icp <= 15:
+        raise ValueError(f"ratio {ratio} or icp {icp} out of range")
+    values = {f"icp{3 - k}": bit for k, bit in enumerate(bits(icp, 4))}
+    values.update({f"nsel{2 - k}": bit for k, bit in enumerate(bits(ratio - 14, 3))})
+    if band is not None:
+        if not 0 <= band <= 15:
+            raise ValueError(f"band {band} out of range")
+        values.update({f"band{3 - k}": bit for k, bit in enumerate(bits(band, 4))})
+    return ".param " + " ".join(f"{name}={value}" for name, value in values.items())
 
 
-def codes(band):
-    return {"band": [rail(b) for b in bits(band, 4)],
-            "icp": [rail(b) for b in bits(RATIO - 4, 4)],
-            "nsel": [rail(b) for b in bits(RATIO - 14, 3)]}
+# SEARCH FOR BAND AND CONTROL VOLTAGE
 
+def nearest_band(frequencies, target):
+    """The band whose frequency at vmid is nearest the target; frequencies[b] belongs to band b.
 
-# CORE DECK
-
-def core_deck(corner, band, stop, ref_delay=None, vctrl=None, forced=None, cosim_lines=""):
-    """The transistor core with its codes tied to the rails.
-
-    With forced set, vctrl is held by a source and the reference is idle (open-loop ring search).
+    The bands must fall in frequency from band 0, as the search logic assumes.
     """
-    code = codes(band)
-    mod = "mod" if cosim_lines else "0"
-    ports = " ".join(["ref", "0", "0"] + code["band"] + code["icp"] + code["nsel"]
-                     + [mod, "fb", "clk_out", "vdd", "0"])
-    lines = [f"* bamspreadclock core band {band}", corner.includes().rstrip(),
-             f".include {ngspice.ROOT}/spice/pll_core.sp", "Vdd vdd 0 {vdd}",
-             f"xcore {ports} pll_core", cosim_lines]
-    if forced is None:
-        lines += [f"Vref refsource 0 pulse(0 {{vdd}} {ref_delay} 20p 20p "
-                  f"{REF_PERIOD / 2 - 20e-12} {REF_PERIOD})",
-                  "Rref refsource ref 200",
-                  f".ic v(xcore.vctrl)={vctrl} v(xcore.xlpf.zero)={vctrl} v(xcore.{RING_KICK})=0"]
-        vectors = "v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)"
-    else:
-        lines += ["Rref ref 0 200", f"Vforce xcore.vctrl 0 {forced}", f".ic v(xcore.{RING_KICK})=0"]
-        vectors = "v(xcore.ring)"
-    # The dynamic nodes of the detector and the divider have no DC path, so the operating point
-    # needs a 10 Gohm shunt on every node; abstol suits the kit cell's milliohm straps.
-    lines += [".options method=trap abstol=1e-10 rshunt=1e10", f".tran 1p {stop} 0 {MAX_STEP}", ".control",
-              "set filetype=binary", f"save {vectors}", "run", f"write core.raw {vectors}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    frequencies = measure.vector("frequencies", frequencies)
+    if frequencies.size < 2 or np.any(frequencies <= 0):
+        raise measure.MeasurementError("fewer than two bands or a frequency that is not positive")
+    if np.any(np.diff(frequencies) >= 0):
+        raise measure.MeasurementError("the bands do not fall in frequency from band 0")
+    return int(np.argmin(np.abs(frequencies - target)))
 
 
-# OPEN-LOOP SEARCH FOR BAND AND CONTROL VOLTAGE
+def tuning_voltage(voltages, frequencies, target):
+    """vctrl at which a rising tuning curve reaches the target, interpolated between its points."""
+    voltages = measure.vector("voltages", voltages)
+    frequencies = measure.vector("frequencies", frequencies)
+    if voltages.size != frequencies.size or voltages.size < 2:
+        raise measure.MeasurementError("voltages and frequencies differ in length or hold one point")
+    if np.any(np.diff(voltages) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasurementError("the tuning curve does not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise measure.MeasurementError(f"{target / 1e9:.4f} GHz lies outside {frequencies[0] / 1e9:.4f} "
+                                       f"to {frequencies[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, frequencies, voltages))
 
-def ring_frequency(corner, band, vctrl):
-    deck = core_deck(corner, band, 4e-9, forced=vctrl)
-    wave = ngspice.run(deck, corner.folder / "search", "core").raw()
-    edges = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2)
-    edges = edges[edges > 1.5e-9]
-    if edges.size < 4:
-        raise SimulationError(f"ring does not oscillate at band {band}, vctrl {vctrl}")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+
+def ring_segments(corner, runs, name, ratio=RATIO, icp=None):
+    """Ring frequency of every (band, vctrl) segment of one transient of the core, and its CPU."""
+    folder = Path(corner.folder) / "search"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = osc.segments(corner.vdd, runs, MAX_STEP, SEARCH_START, control="Vforce xcore.vctrl 0")
+    (folder / "search_segments.sp").write_text(code_params(None, ratio, icp) + "\n" + text)
+    result = ngspice.run(SEARCH_DECK.read_text(), folder, name)
+    wave = ngspice.read_raw(folder / "search.raw")
+    starts, ends = osc.windows(len(runs), SEARCH_START)
+    frequencies = [osc.frequency(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, start, end)
+                   for start, end in zip(starts, ends)]
+    return frequencies, result.cpu_seconds
 
 
-def find_start(corner):
-    """Successive approximation on the band at vmid, the nearer neighbour, then vctrl by interpolation."""
+def find_start(corner, target_hz, ratio, icp=None):
+    """Band nearest the target at vmid, then vctrl by interpolation on that band.
+
+    Returns (band, vctrl, points) with points the (band, vctrl, frequency) of every measurement.
+    """
+    return _find_start(corner, target_hz, ratio, icp)[0]
+
+
+def _find_start(corner, target, ratio, icp):
     vmid = corner.vdd / 2
-    goal = target_hz()
-    measured = {}
+    runs = [(band, vmid) for band in range(16)]
+    centres, cpu_bands = ring_segments(corner, runs, "bands", ratio, icp)
+    band = nearest_band(centres, target)
 
-    def frequency(band):
-        if band not in measured:
-            measured[band] = ring_frequency(corner, band, vmid)
-        return measured[band]
+    voltages = np.linspace(vmid - SEARCH_SPAN, vmid + SEARCH_SPAN, SEARCH_POINTS)
+    runs_tuning = [(band, float(v)) for v in voltages]
+    tuning, cpu_tuning = ring_segments(corner, runs_tuning, "tuning", ratio, icp)
+    points = [(b, float(v), float(f)) for (b, v), f in zip(runs + runs_tuning, centres + tuning)]
+    vctrl = tuning_voltage(voltages, tuning, target)
+    kvco = np.gradient(tuning, voltages)[SEARCH_POINTS // 2]
+    print(f"start: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
+          f"search {cpu_bands + cpu_tuning:.0f} s CPU", file=sys.stderr)
+    return (band, vctrl, points), cpu_bands + cpu_tuning
 
-    band = 0
-    for weight in (8, 4, 2, 1):
-        if frequency(band + weight) >= goal:
-            band += weight
-    candidates = [b for b in (band, band + 1) if b <= 15]
-    band = min(candidates, key=lambda b: abs(frequency(b) - goal))
-    voltages = np.linspace(*SEARCH_WINDOW, 5)
-    tuning = np.array([ring_frequency(corner, band, v) for v in voltages])
-    if not (np.all(np.diff(tuning) > 0) and tuning[0] <= goal <= tuning[-1]):
-        raise SimulationError(f"band {band} does not reach {goal / 1e9:.4f} GHz in the window")
-    vctrl = float(np.interp(goal, tuning, voltages))
-    kvco = np.gradient(tuning, voltages)[2]
-    print(f"start: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V", file=sys.stderr)
-    return band, vctrl
+
+# LOOP RUN
+
+def loop_run(corner, folder, band, vctrl, stop, ref_delay, step):
+    (folder / "loop_run.sp").write_text(
+        code_params(band) + "\n"
+        f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} stop={stop:.6g}\n")
+    result = ngspice.run(LOOP_DECK.read_text(), folder, "core")
+    return result.raw(), result.cpu_seconds
+
+
+def run(corner, step=MAX_STEP):
+    """The whole bench: search, probe run for the start error, and the closed-loop run."""
+    (band, vctrl, points), cpu = _find_start(corner, target_hz(), RATIO, None)
+    folder = Path(corner.folder) / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop_cosim.sp").write_text(cosim.build(folder, RATIO, FRACTION, SPREAD, clock="fb", out="mod"))
+
+    # The first fb edge of a run with the reference held back sets the start error.
+    wave, cpu_probe = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step)
+    cpu += cpu_probe
+    fb_first = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
+    if fb_first.size == 0:
+        raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
+
+    # The reference leads the first fb edge where there is room before it, else it lags.
+    if fb_first[0] > START_ERROR + 0.1e-9:
+        ref_delay = fb_first[0] - START_ERROR
+    else:
+        ref_delay = fb_first[0] + START_ERROR
+
+    wave, cpu_loop = loop_run(corner, folder, band, vctrl, RUN, ref_delay, step)
+    cpu += cpu_loop
+    print(f"cpu: {cpu_loop:.0f} s for {RUN * 1e9:.0f} ns, {cpu_loop / (RUN * 1e9):.2f} s/ns, "
+          f"bench {cpu / 60:.1f} min", file=sys.stderr)
+    threshold = corner.vdd / 2
+    edges = measure.loop_edges(wave, threshold, up="v(xcore.up)", dn="v(xcore.dn)")
+    t_k, e_k = measure.phase_errors(edges.ref, edges.fb, edges.up, edges.dn)
+    slip_count, _ = measure.slips(edges.ref, edges.fb, edges.up, edges.dn)
+    mod_bits = cosim.mod_bits(wave["time"], wave["v(fb)"], wave["v(mod)"], threshold)
+    np.savetxt(folder / "mod_bits.txt", mod_bits, fmt="%d")
+    np.savetxt(folder / "phase_error.txt", np.column_stack([t_k, e_k]), header="t_s e_s")
+    try:
+        settling = measure.settle(t_k, e_k, edges.run_end)
+    except measure.NotSettled as reason:
+        print(f"not settled: {reason}", file=sys.stderr)
+        settling = None
+    return Run(band, vctrl, points, float(ref_delay - fb_first[0]), t_k, e_k, slip_count, mod_bits,
+               edges.ref, edges.fb, edges.run_end, cpu, step, settling)
 
 
 def main():
-    corner = Corner()
-    band, vctrl = find_start(corner)
-    folder = corner.folder / "loop"
-    cosim_lines = cosim.build(folder, RATIO, FRACTION, SPREAD, clock="fb", out="mod")
-
-    # The first fb edge of a run with the reference held back sets the start error.
-    deck = core_deck(corner, band, 12e-9, ref_delay=1e-6, vctrl=vctrl, cosim_lines=cosim_lines)
-    wave = ngspice.run(deck, folder, "core").raw()
-    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
-    if fb_edges.size == 0:
-        raise SimulationError("no fb edge in the first 12 ns")
-
-    # The reference leads the first fb edge where there is room before it, else it lags.
-    if fb_edges[0] > START_ERROR + 0.1e-9:
-        ref_delay = fb_edges[0] - START_ERROR
-    else:
-        ref_delay = fb_edges[0] + START_ERROR
-
-    deck = core_deck(corner, band, RUN, ref_delay=ref_delay, vctrl=vctrl, cosim_lines=cosim_lines)
-    result = ngspice.run(deck, folder, "core")
-    wave = result.raw()
-    print(f"cpu: {result.cpu_seconds:.0f} s for {RUN * 1e9:.0f} ns, "
-          f"{result.cpu_seconds / (RUN * 1e9):.2f} s/ns", file=sys.stderr)
-    edges = measure.loop_edges(wave, corner.vdd / 2, up="v(xcore.up)", dn="v(xcore.dn)")
-    t_k, e_k = measure.phase_errors(edges.ref, edges.fb, edges.up, edges.dn)
-    slip_count, slip_times = measure.slips(edges.ref, edges.fb, edges.up, edges.dn)
-    bits_out = cosim.mod_bits(wave["time"], wave["v(fb)"], wave["v(mod)"], corner.vdd / 2)
-    np.savetxt(folder / "mod_bits.txt", bits_out, fmt="%d")
-    np.savetxt(folder / "phase_error.txt", np.column_stack([t_k, e_k]), header="t_s e_s")
-    print(f"first e_k {e_k[0] * 1e12:.0f} ps, last 64 mean {np.mean(e_k[-64:]) * 1e12:.1f} ps",
+    record = run(Corner())
+    error = record.error
+    print(f"first e_k {error[0] * 1e12:.0f} ps, last 64 mean {np.mean(error[-64:]) * 1e12:.1f} ps",
           file=sys.stderr)
-    figure("slips", slip_count)
-    try:
-        settled, _ = measure.settle(t_k, e_k, wave["time"][-1])
-    except measure.NotSettled as reason:
-        print(f"not settled: {reason}", file=sys.stderr)
-        return 0
-    figure("settle_ns", settled * 1e9)
+    if record.settling is not None:
+        tail = error[record.settling.index:]
+        print(f"rms of e_k from settling {np.sqrt(np.mean(tail ** 2)) * 1e12:.1f} ps", file=sys.stderr)
+    figure("slips", record.slips)
+    if record.settling is not None:
+        figure("settle_ns", record.settling.time * 1e9)
     return 0
 
 

@@ -15,11 +15,11 @@ GAIN_DELTA = 0.025  # V either side of vmid
 STEP = 2e-12
 # Every band and vctrl gets one segment of a single transient, so that the operating point, which
 # takes a third of a run's CPU, is solved once. Each segment starts with a settling time.
-# The ring settles within a cycle of the kick, but the charge it pushes onto the bias filters takes
-# some 15 ns to leave through the hold switches and the vbias diode.
-START = 15e-9
-SETTLE = 0.3e-9  # s after a step of band or vctrl
-WINDOW = 2.0e-9  # s measured in each segment
+# With hold the bias filters are shorted, and the ring fed by the bias block is within 0.05 % of its
+# final frequency 2 ns after the kick.
+START = 3e-9
+SETTLE = 1.2e-9  # s after a step of band or vctrl, three cycles of the slowest band
+WINDOW = 2.4e-9  # s measured in each segment, six cycles of the slowest band
 EDGE = 10e-12  # s, band and vctrl steps
 MIN_CYCLES = 5
 # The period of a settled ring drifts far less than this between the two halves of a window.
@@ -85,6 +85,10 @@ def worst_pair(overlaps):
 
 # DECK
 
+DECK = Path(__file__).resolve().parent / "osc.sp"
+SEGMENTS = "osc_segments.sp"
+
+
 def points(vdd):
     """Band and vctrl of every segment: the table first, then the gain points around vmid."""
     table = [(band, vctrl) for band in range(BANDS) for vctrl in (WINDOW_EDGE, vdd - WINDOW_EDGE)]
@@ -92,15 +96,15 @@ def points(vdd):
     return table + gain
 
 
-def windows(count):
+def windows(count, start=START):
     """Start and end of the measured window of each segment; each step comes at the end of a window."""
-    starts = START + np.arange(count) * (SETTLE + WINDOW)
+    starts = start + np.arange(count) * (SETTLE + WINDOW)
     return starts, starts + WINDOW
 
 
-def _steps(values, count):
+def steps(values, count, start=START):
     """PWL source text holding each segment's value, stepped at the segment boundaries."""
-    starts, ends = windows(count)
+    starts, ends = windows(count, start)
     pairs = [(0.0, values[0])]
     for index in range(1, count):
         pairs += [(ends[index - 1], values[index - 1]), (ends[index - 1] + EDGE, values[index])]
@@ -108,36 +112,23 @@ def _steps(values, count):
     return f"PWL({text})"
 
 
-def deck(corner, runs, name="osc", step=STEP):
-    vdd = corner.vdd
+def segments(vdd, runs, step=STEP, start=START, control="Vctrl vctrl 0"):
+    """The sources that a segment deck includes: vctrl and the band bits of every segment, and the
+    stop time. control is the start of the vctrl source's line."""
     count = len(runs)
-    stop = windows(count)[1][-1]
-    lines = [f"* ring with clkbuf and divider, {count} segments of band and vctrl", corner.includes(),
-             f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             "* vbias stand-in: the diode of the bias block at its 10 uA",
-             "Ibias vdd vbias 10u",
-             "Nbias vbias vbias vss vss nmos_lvt l=40n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} "
-             "psej={2*0.162e-6} pdej={2*0.162e-6}",
-             "* hold shorts the bias filters, as in the band search, so that they settle before the first window",
-             f"Vhold hold 0 {vdd}", f"Vctrl vctrl 0 {_steps([vctrl for _, vctrl in runs], count)}"]
-    lines += [f"Vband{bit} band{bit} 0 {_steps([vdd if band >> bit & 1 else 0 for band, _ in runs], count)}"
+    lines = [f"{control} {steps([vctrl for _, vctrl in runs], count, start)}"]
+    lines += [f"Vband{bit} band{bit} 0 {steps([vdd if band >> bit & 1 else 0 for band, _ in runs], count, start)}"
               for bit in range(4)]
-    lines += ["Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco",
-              "Xbuffer out spine vdd vss clkbuf", "Cspine spine vss {20f*cscale}",
-              "* divide by 15, mod held low",
-              "Xdiv out vss vss vdd vss divided vdd vss div",
-              "* One node held low in the operating point starts the ring.",
-              ".ic v(xvco.n1)=0",
-              "* The divider's dynamic nodes need a shunt to give the operating point a solution.",
-              ".options method=trap rshunt=1e10", ".save v(out)",
-              ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"write {name}.raw v(out)", ".endc",
-              ".end", ""]
-    return "\n".join(lines)
+    lines.append(f".param step={step:.3g} stop={windows(count, start)[1][-1]:.6g}")
+    return "\n".join(lines) + "\n"
 
 
-def measure(corner, runs, name="osc", step=STEP):
+def measure(corner, runs, step=STEP):
     """Frequencies of every segment from one transient, and its CPU seconds."""
-    result = ngspice.run(deck(corner, runs, name, step), corner.folder, name)
+    folder = Path(corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SEGMENTS).write_text(segments(corner.vdd, runs, step))
+    result = ngspice.run(DECK.read_text(), folder, "osc")
     raw = result.raw()
     starts, ends = windows(len(runs))
     frequencies = [frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)

@@ -27,9 +27,9 @@ Nunit iu vbp vdd vdd pmos_lvt l=40n nfin=5 asej={5*1.458e-15} adej={5*1.458e-15}
 Namp iamp vbp vdd vdd pmos_lvt l=40n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={10*0.162e-6} pdej={10*0.162e-6} $ 5 uA
 
 * RING BIAS
-Nring_switch ring_top pd vdd vdd pmos_lvt l=20n nfin=12 asej={12*1.458e-15} adej={12*1.458e-15} psej={12*0.162e-6} pdej={12*0.162e-6}
-Nring_p vbias vbias ring_top vdd pmos_lvt l=40n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
-Nring_n vbias vbias vss vss nmos_lvt l=40n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ 10 uA at tt
+* The ring's current is a copy of the reference, so that its fixed and tuning currents share one scale.
+Nring_p vbias vbp vdd vdd pmos_lvt l=40n nfin=11 asej={11*1.458e-15} adej={11*1.458e-15} psej={11*0.162e-6} pdej={11*0.162e-6} $ 5.5 uA
+Nring_n vbias vbias vss vss nmos_lvt l=40n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 Nring_off vbias pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
 * MID SUPPLY
@@ -48,7 +48,6 @@ Cw_vbp vbp vss {wload}
 Cw_sense sense vss {wload}
 Cw_ref ref vss {wload}
 Cw_start start vss {wload}
-Cw_ring_top ring_top vss {wload}
 Cw_mid_top mid_top vss {wload}
 
 .ends bias

@@ -16,13 +16,6 @@ def band_table(low, step_ratio, spans):
     return low, low * (1 + np.asarray(spans))
 
 
-class Corner:
-    vdd = 0.7
-
-    def includes(self):
-        return ".include header.sp\n.include netlist.sp\n"
-
-
 # FREQUENCY
 
 def test_sine_sampled_unevenly_gives_its_frequency():
@@ -157,10 +150,9 @@ def test_windows_follow_each_step_after_the_settling_time():
     assert starts[1:] - ends[:-1] == pytest.approx([osc.SETTLE] * 2)
 
 
-def test_deck_holds_each_run_for_its_window():
+def test_segments_hold_each_run_for_its_window():
     runs = [(5, 0.2), (10, 0.5), (10, 0.2)]
-    text = osc.deck(Corner(), runs)
-    assert text.count("\ntran ") == 1
+    text = osc.segments(0.7, runs)
     starts, ends = osc.windows(len(runs))
     middles = (starts + ends) / 2
     for bit in range(4):
@@ -170,17 +162,33 @@ def test_deck_holds_each_run_for_its_window():
         assert not np.any((time > starts[:, None]) & (time < ends[:, None]))
     time, value = pwl(text, "Vctrl")
     assert np.interp(middles, time, value) == pytest.approx([0.2, 0.5, 0.2])
-    assert f"tran {osc.STEP:.3g} {ends[-1]:.6g}" in text
+    assert f".param step={osc.STEP:.3g} stop={ends[-1]:.6g}" in text
 
 
-def test_deck_loads_the_ring_with_buffer_and_divider():
-    text = osc.deck(Corner(), [(0, 0.2)])
-    assert "Xdiv out vss vss vdd vss divided vdd vss div" in text
-    assert "Xbuffer out spine vdd vss clkbuf" in text
-    assert "Cspine spine vss {20f*cscale}" in text
-    assert ".ic v(xvco.n1)=0" in text
-    assert "Vhold hold 0 0.7" in text
-    assert "write osc.raw v(out)" in text
+def test_segments_take_another_start_and_control_source():
+    runs = [(3, 0.3), (4, 0.4)]
+    text = osc.segments(0.7, runs, start=5e-9, control="Vforce xcore.vctrl 0")
+    starts, ends = osc.windows(len(runs), 5e-9)
+    assert starts[0] == pytest.approx(5e-9)
+    time, value = pwl(text, "Vforce")
+    assert np.interp((starts + ends) / 2, time, value) == pytest.approx([0.3, 0.4])
+    assert f"stop={ends[-1]:.6g}" in text
+
+
+def test_deck_feeds_the_ring_from_the_bias_block_and_loads_it():
+    text = osc.DECK.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert ".include $SIGNOFF_HEADER" in lines and ".include $SIGNOFF_NETLIST" in lines
+    assert f".include {osc.SEGMENTS}" in lines
+    assert "Xbias pd iu iamp vbias vmid vdd vss bias" in lines
+    assert "Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco" in lines
+    assert "Xdiv out vss vss vdd vss divided vdd vss div" in lines
+    assert "Xbuffer out spine vdd vss clkbuf" in lines
+    assert "Cspine spine vss {20f*cscale}" in lines
+    assert "Vpd pd 0 0" in lines and "Vhold hold 0 {vdd}" in lines
+    assert not any(line.split()[0].upper().startswith("I") for line in lines if line.strip() and line[0] != "*")
+    assert "write osc.raw v(out) i(vdd)" in lines
 
 
 def test_frequency_is_read_inside_its_window_only():

@@ -1,0 +1,32 @@
+* bamspreadclock divider: the ring at its fastest, band 0 and vctrl at vdd, fed by the bias block
+.param vdd=0.7 rscale=1 cscale=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vhold hold 0 {vdd}
+
+* BIAS AND ITS OTHER LOADS
+Xbias pd iu iamp vbias vmid vdd vss bias
+Nunit_load iu iu vss vss nmos_rvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ the pump's unit diode
+Namp_load iamp iamp vss vss nmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ the amplifier's bias diode
+
+* RING, BUFFER AND DIVIDER
+Xvco vdd vss vss vss vss vbias hold ring vdd vss vco
+Xbuffer ring spine vdd vss clkbuf
+Cspine spine vss {20f*cscale}
+Xdiv ring vss vss vss vss divided vdd vss div
+Cdivided divided vss 2f
+
+* One ring node held low in the operating point starts the oscillation.
+.ic v(xvco.n1)=0
+.options method=trap rshunt=1e10
+.tran 1p 3n 0 1p
+.control
+run
+write ring.raw v(ring)
+.endc
+.end

@@ -1,0 +1,45 @@
+* bamspreadclock loop: the transistor core closed in spread mode, mod from the RTL through d_cosim
+.param vdd=0.7 rscale=1 cscale=1 step=2p stop=600n
+.param band3=1 band2=0 band1=1 band0=0 icp3=1 icp2=0 icp1=1 icp0=1 nsel2=0 nsel1=0 nsel0=1
+.param ref_delay=1n vctrl_start=0.35
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $BAMSPREADCLOCK_ROOT/spice/pll_core.sp
+* codes, start state and stop time of this run, written by benches/loop.py
+.include loop_run.sp
+* modulator bridges, d_cosim instance and the kit buffer on mod, written by benches/cosim.py
+.include loop_cosim.sp
+
+* SUPPLY AND CODES
+Vdd vdd 0 {vdd}
+Vband3 band3 0 {band3*vdd}
+Vband2 band2 0 {band2*vdd}
+Vband1 band1 0 {band1*vdd}
+Vband0 band0 0 {band0*vdd}
+Vicp3 icp3 0 {icp3*vdd}
+Vicp2 icp2 0 {icp2*vdd}
+Vicp1 icp1 0 {icp1*vdd}
+Vicp0 icp0 0 {icp0*vdd}
+Vnsel2 nsel2 0 {nsel2*vdd}
+Vnsel1 nsel1 0 {nsel1*vdd}
+Vnsel0 nsel0 0 {nsel0*vdd}
+
+* REFERENCE
+Vref refsource 0 pulse(0 {vdd} {ref_delay} 20p 20p 1.98n 4n)
+Rref refsource ref 200
+
+* CORE
+xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod fb clk_out vdd 0 pll_core
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
+
+* The dynamic nodes of the detector and the divider have no DC path, so the operating point
+* needs a 10 Gohm shunt on every node. abstol suits the kit cell's milliohm straps.
+.options method=trap abstol=1e-10 rshunt=1e10
+.tran 1p {stop} 0 {step}
+.control
+set filetype=binary
+save v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+run
+write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+.endc
+.end

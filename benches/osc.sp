@@ -1,0 +1,37 @@
+* bamspreadclock osc: ring fed by the bias block, loaded by the clock buffer and the divider
+.param vdd=0.7 rscale=1 cscale=1 step=2p stop=20n
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+* Vctrl, Vband0 to Vband3 and the stop time of the segments, written by benches/osc.py
+.include osc_segments.sp
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+* hold shorts the bias filters, as in the band search, so that they settle before the first window
+Vhold hold 0 {vdd}
+
+* BIAS AND ITS OTHER LOADS
+Xbias pd iu iamp vbias vmid vdd vss bias
+Nunit_load iu iu vss vss nmos_rvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ the pump's unit diode
+Namp_load iamp iamp vss vss nmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ the amplifier's bias diode
+
+* RING, BUFFER AND DIVIDER
+Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco
+Xbuffer out spine vdd vss clkbuf
+Cspine spine vss {20f*cscale}
+* divide by 15, mod held low
+Xdiv out vss vss vdd vss divided vdd vss div
+
+* One node held low in the operating point starts the ring.
+.ic v(xvco.n1)=0
+* The divider's dynamic nodes need a shunt to give the operating point a solution.
+.options method=trap rshunt=1e10
+.tran {step} {stop} 0 {step}
+.save v(out) i(vdd)
+.control
+run
+write osc.raw v(out) i(vdd)
+.endc
+.end

@@ -1,0 +1,35 @@
+* bamspreadclock search: the transistor core with vctrl forced and the band stepped by segment
+.param vdd=0.7 rscale=1 cscale=1 step=2p stop=20n
+.param icp3=1 icp2=0 icp1=1 icp0=1 nsel2=0 nsel1=0 nsel0=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $BAMSPREADCLOCK_ROOT/spice/pll_core.sp
+* Vforce on vctrl, Vband0 to Vband3, the codes and the stop time, written by benches/loop.py
+.include search_segments.sp
+
+* SUPPLY AND CODES
+Vdd vdd 0 {vdd}
+Vicp3 icp3 0 {icp3*vdd}
+Vicp2 icp2 0 {icp2*vdd}
+Vicp1 icp1 0 {icp1*vdd}
+Vicp0 icp0 0 {icp0*vdd}
+Vnsel2 nsel2 0 {nsel2*vdd}
+Vnsel1 nsel1 0 {nsel1*vdd}
+Vnsel0 nsel0 0 {nsel0*vdd}
+* hold, as in the band search, shorts the ring's bias filters so that they settle at once
+Vhold hold 0 {vdd}
+
+* CORE, REFERENCE IDLE
+Rref ref 0 200
+xcore ref 0 hold band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0 pll_core
+.ic v(xcore.xvco.n1)=0
+
+.options method=trap abstol=1e-10 rshunt=1e10
+.tran {step} {stop} 0 {step}
+.control
+set filetype=binary
+save v(xcore.ring)
+run
+write search.raw v(xcore.ring)
+.endc
+.end

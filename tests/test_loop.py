@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+import loop
+from measure import MeasurementError
+
+
+def falling_bands(top=5.0e9, ratio=1.04, count=16):
+    return top * ratio ** -np.arange(count)
+
+
+# BAND CHOICE
+
+@pytest.mark.parametrize("band", [0, 5, 15])
+def test_nearest_band_is_the_one_at_the_target(band):
+    centres = falling_bands()
+    assert loop.nearest_band(centres, centres[band]) == band
+
+
+def test_nearest_band_picks_the_nearer_of_two_in_both_directions():
+    centres = falling_bands()
+    low, high = centres[8], centres[7]
+    assert loop.nearest_band(centres, low + 0.4 * (high - low)) == 8
+    assert loop.nearest_band(centres, low + 0.6 * (high - low)) == 7
+
+
+def test_nearest_band_clamps_outside_the_bank():
+    centres = falling_bands()
+    assert loop.nearest_band(centres, 9e9) == 0
+    assert loop.nearest_band(centres, 1e9) == 15
+
+
+def test_bands_out_of_order_fail():
+    centres = falling_bands()
+    centres[[4, 5]] = centres[[5, 4]]
+    with pytest.raises(MeasurementError, match="fall"):
+        loop.nearest_band(centres, centres[4])
+
+
+@pytest.mark.parametrize("centres", [[], [4e9], [4e9, np.nan], [4e9, -3e9], "4e9 3.9e9"])
+def test_garbled_band_frequencies_fail(centres):
+    with pytest.raises(MeasurementError):
+        loop.nearest_band(centres, 4e9)
+
+
+# CONTROL VOLTAGE
+
+def test_tuning_voltage_of_a_straight_curve():
+    voltages = np.linspace(0.25, 0.45, 5)
+    frequencies = 3.8e9 + 2.0e9 * (voltages - 0.25)
+    assert loop.tuning_voltage(voltages, frequencies, 3.95e9) == pytest.approx(0.325, abs=1e-6)
+
+
+def test_tuning_voltage_interpolates_between_points():
+    voltages = np.array([0.3, 0.4])
+    frequencies = np.array([3.8e9, 4.2e9])
+    assert loop.tuning_voltage(voltages, frequencies, 3.9e9) == pytest.approx(0.325)
+    assert loop.tuning_voltage(voltages, frequencies, 4.1e9) == pytest.approx(0.375)
+
+
+def test_target_outside_the_points_fails():
+    voltages = np.linspace(0.25, 0.45, 5)
+    frequencies = 3.8e9 + 2.0e9 * (voltages - 0.25)
+    with pytest.raises(MeasurementError, match="outside"):
+        loop.tuning_voltage(voltages, frequencies, 3.7e9)
+    with pytest.raises(MeasurementError, match="outside"):
+        loop.tuning_voltage(voltages, frequencies, 4.3e9)
+
+
+def test_falling_curve_fails():
+    voltages = np.linspace(0.25, 0.45, 5)
+    with pytest.raises(MeasurementError, match="rise"):
+        loop.tuning_voltage(voltages, 4.2e9 - 1e9 * voltages, 3.9e9)
+
+
+@pytest.mark.parametrize("voltages, frequencies", [
+    ([0.3], [3.9e9]),
+    ([0.3, 0.4], [3.9e9]),
+    ([0.3, np.nan], [3.8e9, 4.0e9]),
+    ([0.4, 0.3], [3.8e9, 4.0e9]),
+])
+def test_garbled_tuning_points_fail(voltages, frequencies):
+    with pytest.raises(MeasurementError):
+        loop.tuning_voltage(voltages, frequencies, 3.9e9)
+
+
+# CODES AND DECKS
+
+def test_codes_of_the_spread_channel():
+    line = loop.code_params(10, 15)
+    assert line.startswith(".param ")
+    values = dict(item.split("=") for item in line.split()[1:])
+    assert values == {"icp3": "1", "icp2": "0", "icp1": "1", "icp0": "1",
+                      "nsel2": "0", "nsel1": "0", "nsel0": "1",
+                      "band3": "1", "band2": "0", "band1": "1", "band0": "0"}
+
+
+def test_codes_take_another_pump_current_and_leave_the_band_out():
+    values = dict(item.split("=") for item in loop.code_params(None, 18, icp=12).split()[1:])
+    assert values == {"icp3": "1", "icp2": "1", "icp1": "0", "icp0": "0",
+                      "nsel2": "1", "nsel1": "0", "nsel0": "0"}
+
+
+@pytest.mark.parametrize("band, ratio, icp", [(16, 15, None), (3, 13, None), (3, 19, None), (3, 15, 16)])
+def test_codes_out_of_range_fail(band, ratio, icp):
+    with pytest.raises(ValueError):
+        loop.code_params(band, ratio, icp)
+
+
+def test_target_of_the_spread_channel():
+    assert loop.target_hz() == pytest.approx(3.875e9)
+
+
+@pytest.mark.parametrize("deck, include", [(loop.LOOP_DECK, "loop_run.sp"), (loop.SEARCH_DECK, "search_segments.sp")])
+def test_decks_include_the_corner_the_core_and_their_sources(deck, include):
+    lines = deck.read_text().splitlines()
+    assert lines[0].startswith("* ")
+    for needed in (".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST",
+                   ".include $BAMSPREADCLOCK_ROOT/spice/pll_core.sp", f".include {include}"):
+        assert needed in lines
+    assert any(line.startswith("xcore ") and line.endswith(" pll_core") for line in lines)
