@@ -23,10 +23,11 @@ RATIO = 15
 FRACTION = 2 ** 19
 SPREAD = True
 RUN = 600e-9
-PROBE = 12e-9
+PROBE = 8e-9
 START_ERROR = 0.5e-9
-MAX_STEP = 2e-12
+MAX_STEP = 4e-12
 SEARCH_START = 5e-9  # s before the first window, hold settles the bias filters meanwhile
+COARSE_BANDS = (0, 3, 6, 9, 12, 15)
 SEARCH_SPAN = 0.1  # V either side of vmid for the tuning points
 SEARCH_POINTS = 5
 
@@ -85,6 +86,19 @@ def nearest_band(frequencies, target):
     return int(np.argmin(np.abs(frequencies - target)))
 
 
+def estimated_band(bands, frequencies, target, count=16):
+    """The band nearest the target, estimated from a few bands by interpolating the band number
+    against the logarithm of frequency."""
+    bands = measure.vector("bands", bands)
+    frequencies = measure.vector("frequencies", frequencies)
+    if bands.size != frequencies.size or bands.size < 2:
+        raise measure.MeasurementError("bands and frequencies differ in length or hold one band")
+    if np.any(np.diff(bands) <= 0) or np.any(frequencies <= 0) or np.any(np.diff(frequencies) >= 0):
+        raise measure.MeasurementError("the bands do not fall in frequency from band 0")
+    position = np.interp(np.log(target), np.log(frequencies[::-1]), bands[::-1])
+    return int(np.clip(np.rint(position), 0, count - 1))
+
+
 def tuning_voltage(voltages, frequencies, target):
     """vctrl at which a rising tuning curve reaches the target, interpolated between its points."""
     voltages = measure.vector("voltages", voltages)
@@ -103,7 +117,7 @@ def ring_segments(corner, runs, name, ratio=RATIO, icp=None):
     """Ring frequency of every (band, vctrl) segment of one transient of the core, and its CPU."""
     folder = Path(corner.folder) / "search"
     folder.mkdir(parents=True, exist_ok=True)
-    text = osc.segments(corner.vdd, runs, MAX_STEP, SEARCH_START, control="Vforce xcore.vctrl 0")
+    text = osc.segments(corner.vdd, runs, osc.STEP, SEARCH_START, control="Vforce xcore.vctrl 0")
     (folder / "search_segments.sp").write_text(code_params(None, ratio, icp) + "\n" + text)
     result = ngspice.run(SEARCH_DECK.read_text(), folder, name)
     wave = ngspice.read_raw(folder / "search.raw")
@@ -122,20 +136,40 @@ def find_start(corner, target_hz, ratio, icp=None):
 
 
 def _find_start(corner, target, ratio, icp):
+    # A few bands at vmid give an estimate, then the estimate's neighbours and its tuning points
+    # settle the band. A third run is needed only where a neighbour is nearer than the estimate.
     vmid = corner.vdd / 2
-    runs = [(band, vmid) for band in range(16)]
-    centres, cpu_bands = ring_segments(corner, runs, "bands", ratio, icp)
-    band = nearest_band(centres, target)
+    voltages = vmid + SEARCH_SPAN * np.linspace(-1, 1, SEARCH_POINTS)
+    voltages[SEARCH_POINTS // 2] = vmid
+    runs = [(band, vmid) for band in COARSE_BANDS]
+    frequencies, cpu = ring_segments(corner, runs, "coarse", ratio, icp)
+    points = [(b, v, f) for (b, v), f in zip(runs, frequencies)]
+    guess = estimated_band(COARSE_BANDS, frequencies, target)
 
-    voltages = np.linspace(vmid - SEARCH_SPAN, vmid + SEARCH_SPAN, SEARCH_POINTS)
-    runs_tuning = [(band, float(v)) for v in voltages]
-    tuning, cpu_tuning = ring_segments(corner, runs_tuning, "tuning", ratio, icp)
-    points = [(b, float(v), float(f)) for (b, v), f in zip(runs + runs_tuning, centres + tuning)]
+    tried = set()
+    while guess not in tried:
+        tried.add(guess)
+        centres = {b: f for b, v, f in points if v == vmid}
+        runs = [(b, vmid) for b in (guess - 1, guess + 1) if 0 <= b <= 15 and b not in centres]
+        runs += [(guess, float(v)) for v in voltages]
+        frequencies, cpu_run = ring_segments(corner, runs, f"band{guess}", ratio, icp)
+        cpu += cpu_run
+        points += [(b, float(v), float(f)) for (b, v), f in zip(runs, frequencies)]
+        centres.update({b: f for (b, v), f in zip(runs, frequencies) if v == vmid})
+        near = [b for b in (guess - 1, guess, guess + 1) if b in centres]
+        band = min(near, key=lambda b: abs(centres[b] - target))
+        if band == guess:
+            break
+        guess = band
+    else:
+        raise SimulationError(f"the search for {target / 1e9:.4f} GHz turns back to band {guess}")
+
+    tuning = [f for b, v, f in points[-SEARCH_POINTS:]]
     vctrl = tuning_voltage(voltages, tuning, target)
     kvco = np.gradient(tuning, voltages)[SEARCH_POINTS // 2]
     print(f"start: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
-          f"search {cpu_bands + cpu_tuning:.0f} s CPU", file=sys.stderr)
-    return (band, vctrl, points), cpu_bands + cpu_tuning
+          f"search {cpu:.0f} s CPU", file=sys.stderr)
+    return (band, vctrl, [(b, float(v), float(f)) for b, v, f in points]), cpu
 
 
 # LOOP RUN

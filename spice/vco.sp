@@ -5,7 +5,7 @@ Cfilter vbias_filtered vss {4p*cscale}
 Nhold vbias hold vbias_filtered vss nmos_slvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ shorts Rfilter in hold
 
 * PMOS MIRROR
-Nmirror_n pmirror vbias_filtered vss vss nmos_lvt l=40n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6} $ 30 uA
+Nmirror_n pmirror vbias_filtered vss vss nmos_lvt l=40n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6} $ three times the bias diode
 Nmirror_p pmirror pmirror vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 * The mirror is common to all three stages, so its noise is filtered near 1 MHz.
 Rpgate pmirror pgate {25k*rscale}
@@ -14,18 +14,18 @@ Cpgate pgate vdd {6.4p*cscale}
 
 * TUNING CURRENT
 * vctrl sets about (vctrl - Vgs)/Rtune. Rtune is of the same kind as the bias reference's resistor,
-* so the tuning current keeps its ratio to the fixed current when the resistors spread.
-Nvi tune_p vctrl tune_x vss nmos_slvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6}
-Rtune tune_x vss {49k*rscale}
+* so the tuning current keeps its ratio to the fixed current when the resistors spread. Nvi is wide
+* so that it stays in weak inversion, where its low Vgs keeps the gain up at vctrl = 0.2 V.
+Nvi tune_p vctrl tune_x vss nmos_slvt l=40n nfin=192 asej={192*1.458e-15} adej={192*1.458e-15} psej={192*0.162e-6} pdej={192*0.162e-6}
+Rtune tune_x vss {42k*rscale}
 Ntune_pd tune_p tune_p vdd vdd pmos_slvt l=40n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6}
-Ntune_pm tune_n tune_p vdd vdd pmos_slvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ twice Nvi
+Ntune_pm tune_n tune_p vdd vdd pmos_slvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ twice Ntune_pd
 Ntune_nd tune_n tune_n vss vss nmos_lvt l=40n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 
 * RING
-* The starving devices set the edge rates, so the frequency spread over corners stays below
-* 10 %. The inverters are at minimum length because at 40n they cannot reach 4.5 GHz and stay
-* starved. The tuning devices are slvt at 20n, which gives the flattest gain and the least spread
-* of gain over corners.
+* The inverters are at minimum length because at 40n they cannot reach 4.5 GHz and stay starved.
+* Heads and feet are copies of the bias reference, so the frequency follows the resistor spread
+* and the band bank covers it.
 Np1 n2 n1 head1 vdd pmos_lvt l=20n nfin=183 asej={183*1.458e-15} adej={183*1.458e-15} psej={183*0.162e-6} pdej={183*0.162e-6}
 Nn1 n2 n1 foot1 vss nmos_lvt l=20n nfin=153 asej={153*1.458e-15} adej={153*1.458e-15} psej={153*0.162e-6} pdej={153*0.162e-6}
 Nhead1 head1 pgate vdd vdd pmos_lvt l=40n nfin=192 asej={192*1.458e-15} adej={192*1.458e-15} psej={192*0.162e-6} pdej={192*0.162e-6} $ 32 times the mirror

@@ -43,6 +43,35 @@ def test_garbled_band_frequencies_fail(centres):
         loop.nearest_band(centres, 4e9)
 
 
+def test_estimated_band_from_a_few_bands():
+    centres = falling_bands()
+    coarse = [0, 3, 6, 9, 12, 15]
+    for band in range(16):
+        assert loop.estimated_band(coarse, centres[coarse], centres[band]) == band
+    low, high = centres[8], centres[7]
+    assert loop.estimated_band(coarse, centres[coarse], low + 0.4 * (high - low)) == 8
+    assert loop.estimated_band(coarse, centres[coarse], low + 0.6 * (high - low)) == 7
+
+
+def test_estimated_band_clamps_outside_the_bank():
+    centres = falling_bands()
+    coarse = [0, 5, 10, 15]
+    assert loop.estimated_band(coarse, centres[coarse], 9e9) == 0
+    assert loop.estimated_band(coarse, centres[coarse], 1e9) == 15
+
+
+@pytest.mark.parametrize("bands, frequencies", [
+    ([0, 5], [4e9]),
+    ([0], [4e9]),
+    ([5, 0], [4e9, 3.6e9]),
+    ([0, 5], [3.6e9, 4e9]),
+    ([0, 5], [4e9, np.nan]),
+])
+def test_garbled_coarse_bands_fail(bands, frequencies):
+    with pytest.raises(MeasurementError):
+        loop.estimated_band(bands, frequencies, 3.8e9)
+
+
 # CONTROL VOLTAGE
 
 def test_tuning_voltage_of_a_straight_curve():
