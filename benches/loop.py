@@ -121,7 +121,7 @@ def ring_segments(corner, runs, name, ratio=RATIO, icp=None):
     (folder / "search_segments.sp").write_text(code_params(None, ratio, icp) + "\n" + text)
     result = ngspice.run(SEARCH_DECK.read_text(), folder, name)
     wave = ngspice.read_raw(folder / "search.raw")
-    starts, ends = osc.windows(len(runs), SEARCH_START)
+    starts, ends = osc.windows(runs, SEARCH_START)
     frequencies = [osc.frequency(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, start, end)
                    for start, end in zip(starts, ends)]
     return frequencies, result.cpu_seconds

@@ -18,7 +18,9 @@ STEP = 2e-12
 # With hold the bias filters are shorted, and the ring fed by the bias block is within 0.05 % of its
 # final frequency 2 ns after the kick.
 START = 3e-9
-SETTLE = 1.2e-9  # s after a step of band or vctrl, three cycles of the slowest band
+SETTLE = 1.2e-9  # s after a step of band or of vctrl up, three cycles of the slowest band
+# After a step of vctrl down the tuning branch undershoots, and the ring takes six cycles to settle.
+SETTLE_DOWN = 2.6e-9
 WINDOW = 2.4e-9  # s measured in each segment, six cycles of the slowest band
 EDGE = 10e-12  # s, band and vctrl steps
 MIN_CYCLES = 5
@@ -45,6 +47,20 @@ def frequency(time, voltage, level, start=0.0, stop=np.inf):
     if abs(late / early - 1.0) > DRIFT:
         raise MeasurementError(f"period drifts by {100 * (late / early - 1):.2f} % over the record")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power (W) drawn from the supply between start and stop; current flows into the
+    source's positive node, as ngspice reports i(vdd), so a drawn current is negative."""
+    time = vector("time", time)
+    current = vector("current", current)
+    if time.size != current.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time and current differ in length or time does not rise")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples from {start:.4g} s to {stop:.4g} s")
+    t, i = time[inside], current[inside]
+    return float(-vdd * np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
 
 
 def band_overlaps(low, high):
@@ -96,17 +112,20 @@ def points(vdd):
     return table + gain
 
 
-def windows(count, start=START):
-    """Start and end of the measured window of each segment; each step comes at the end of a window."""
-    starts = start + np.arange(count) * (SETTLE + WINDOW)
+def windows(runs, start=START):
+    """Start and end of the measured window of each (band, vctrl) segment; each step comes at the
+    end of a window, and a step of vctrl down gets the longer settling time."""
+    vctrl = np.array([value for _, value in runs], dtype=float)
+    settle = np.where(np.diff(vctrl) < 0, SETTLE_DOWN, SETTLE)
+    starts = start + np.concatenate(([0.0], np.cumsum(settle + WINDOW)))
     return starts, starts + WINDOW
 
 
-def steps(values, count, start=START):
+def steps(values, runs, start=START):
     """PWL source text holding each segment's value, stepped at the segment boundaries."""
-    starts, ends = windows(count, start)
+    starts, ends = windows(runs, start)
     pairs = [(0.0, values[0])]
-    for index in range(1, count):
+    for index in range(1, len(runs)):
         pairs += [(ends[index - 1], values[index - 1]), (ends[index - 1] + EDGE, values[index])]
     text = " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
     return f"PWL({text})"
@@ -115,11 +134,10 @@ def steps(values, count, start=START):
 def segments(vdd, runs, step=STEP, start=START, control="Vctrl vctrl 0"):
     """The sources that a segment deck includes: vctrl and the band bits of every segment, and the
     stop time. control is the start of the vctrl source's line."""
-    count = len(runs)
-    lines = [f"{control} {steps([vctrl for _, vctrl in runs], count, start)}"]
-    lines += [f"Vband{bit} band{bit} 0 {steps([vdd if band >> bit & 1 else 0 for band, _ in runs], count, start)}"
+    lines = [f"{control} {steps([vctrl for _, vctrl in runs], runs, start)}"]
+    lines += [f"Vband{bit} band{bit} 0 {steps([vdd if band >> bit & 1 else 0 for band, _ in runs], runs, start)}"
               for bit in range(4)]
-    lines.append(f".param step={step:.3g} stop={windows(count, start)[1][-1]:.6g}")
+    lines.append(f".param step={step:.3g} stop={windows(runs, start)[1][-1]:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -130,27 +148,31 @@ def measure(corner, runs, step=STEP):
     (folder / SEGMENTS).write_text(segments(corner.vdd, runs, step))
     result = ngspice.run(DECK.read_text(), folder, "osc")
     raw = result.raw()
-    starts, ends = windows(len(runs))
+    starts, ends = windows(runs)
     frequencies = [frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)
                    for start, end in zip(starts, ends)]
-    return np.array(frequencies), result.cpu_seconds
+    powers = [mean_power(raw["time"], raw["i(vdd)"], corner.vdd, start, end) for start, end in zip(starts, ends)]
+    return np.array(frequencies), np.array(powers), result.cpu_seconds
 
 
 def main():
     corner = ngspice.Corner()
     runs = points(corner.vdd)
-    frequencies, cpu = measure(corner, runs)
+    frequencies, powers, cpu = measure(corner, runs)
     table = frequencies[:2 * BANDS].reshape(BANDS, 2)
     low, high = table[:, 0], table[:, 1]
+    power = powers[:2 * BANDS].reshape(BANDS, 2)
     gains = (frequencies[2 * BANDS + 1::2] - frequencies[2 * BANDS::2]) / (2 * GAIN_DELTA)
 
-    stop = windows(len(runs))[1][-1]
+    stop = windows(runs)[1][-1]
     print(f"osc at {corner.name}, vdd {corner.vdd} V, {cpu:.1f} s CPU for {stop * 1e9:.1f} ns, "
           f"{cpu / (stop * 1e9):.2f} s/ns", file=sys.stderr)
-    print(f"  band  f({WINDOW_EDGE} V)  f({corner.vdd - WINDOW_EDGE:.3f} V)  span", file=sys.stderr)
+    print(f"  band  f({WINDOW_EDGE} V)  f({corner.vdd - WINDOW_EDGE:.3f} V)  span     power (mW, ring, bias, "
+          "buffer, divider)", file=sys.stderr)
     for band in range(BANDS):
         print(f"  {band:4d}  {low[band] / 1e9:8.4f}  {high[band] / 1e9:10.4f}  "
-              f"{100 * (high[band] / low[band] - 1):5.2f} %", file=sys.stderr)
+              f"{100 * (high[band] / low[band] - 1):5.2f} %  {power[band, 0] * 1e3:.3f} {power[band, 1] * 1e3:.3f}",
+              file=sys.stderr)
     for band, gain in zip(GAIN_BANDS, gains):
         print(f"  Kvco band {band} at vmid {gain / 1e9:.3f} GHz/V", file=sys.stderr)
 

@@ -65,6 +65,37 @@ def test_garbled_waveform_fails(time, voltage):
         osc.frequency(time, voltage, 0.35)
 
 
+# POWER
+
+def test_mean_power_of_a_known_current():
+    time = uneven_time(4e-9, 2e-12, seed=5)
+    current = -1.0e-3 * (1 + 0.5 * np.sin(2 * np.pi * 4e9 * time))
+    assert osc.mean_power(time, current, 0.7, 0.5e-9, 3.5e-9) == pytest.approx(0.7e-3, rel=2e-3)
+
+
+def test_mean_power_is_read_inside_its_window_and_keeps_its_sign():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where(time < 2e-9, -1e-3, -3e-3)
+    assert osc.mean_power(time, current, 0.7, 0.1e-9, 1.9e-9) == pytest.approx(0.7e-3)
+    assert osc.mean_power(time, current, 0.7, 2.1e-9, 3.9e-9) == pytest.approx(2.1e-3)
+    assert osc.mean_power(time, -current, 0.7, 2.1e-9, 3.9e-9) == pytest.approx(-2.1e-3)
+
+
+@pytest.mark.parametrize("time, current", [
+    (np.linspace(0, 1e-9, 10), np.zeros(9)),
+    (np.linspace(0, 1e-9, 10), np.full(10, np.nan)),
+    (np.linspace(1e-9, 0, 10), np.zeros(10)),
+])
+def test_garbled_supply_current_fails(time, current):
+    with pytest.raises(osc.MeasurementError):
+        osc.mean_power(time, current, 0.7, 0.0, 1e-9)
+
+
+def test_window_outside_the_record_fails():
+    with pytest.raises(osc.MeasurementError):
+        osc.mean_power(np.linspace(0, 1e-9, 10), np.zeros(10), 0.7, 2e-9, 3e-9)
+
+
 # BAND OVERLAP
 
 def test_overlap_known_answer():
@@ -144,16 +175,17 @@ def pwl(text, source):
 
 
 def test_windows_follow_each_step_after_the_settling_time():
-    starts, ends = osc.windows(3)
+    starts, ends = osc.windows([(0, 0.2), (0, 0.5), (1, 0.2), (2, 0.2), (2, 0.5)])
     assert starts[0] == pytest.approx(osc.START)
-    assert ends - starts == pytest.approx([osc.WINDOW] * 3)
-    assert starts[1:] - ends[:-1] == pytest.approx([osc.SETTLE] * 2)
+    assert ends - starts == pytest.approx([osc.WINDOW] * 5)
+    assert starts[1:] - ends[:-1] == pytest.approx([osc.SETTLE, osc.SETTLE_DOWN, osc.SETTLE, osc.SETTLE])
+    assert osc.SETTLE_DOWN > osc.SETTLE
 
 
 def test_segments_hold_each_run_for_its_window():
     runs = [(5, 0.2), (10, 0.5), (10, 0.2)]
     text = osc.segments(0.7, runs)
-    starts, ends = osc.windows(len(runs))
+    starts, ends = osc.windows(runs)
     middles = (starts + ends) / 2
     for bit in range(4):
         time, value = pwl(text, f"Vband{bit}")
@@ -168,7 +200,7 @@ def test_segments_hold_each_run_for_its_window():
 def test_segments_take_another_start_and_control_source():
     runs = [(3, 0.3), (4, 0.4)]
     text = osc.segments(0.7, runs, start=5e-9, control="Vforce xcore.vctrl 0")
-    starts, ends = osc.windows(len(runs), 5e-9)
+    starts, ends = osc.windows(runs, 5e-9)
     assert starts[0] == pytest.approx(5e-9)
     time, value = pwl(text, "Vforce")
     assert np.interp((starts + ends) / 2, time, value) == pytest.approx([0.3, 0.4])
