@@ -162,3 +162,33 @@ def test_garbled_inputs_fail():
         divider.miscounts([14.0, 15.0], [14.0])
     with pytest.raises(MeasurementError):
         divider.highest_correct([6e9, 6e9], [0, 0], [True, True])
+
+
+# DECKS
+
+def test_sources_hold_the_phase_the_sequence_and_the_stop_time():
+    frequencies = [6e9, 7.2e9]
+    text, segments = divider.divider_sources(frequencies)
+    assert text.startswith("Vphase phase 0 PWL(0 0 ")
+    assert f".param step={1 / 7.2e9 / divider.STEPS_PER_CYCLE:.3e} stop=" in text
+    assert text.count("\nAstate") == len(divider.SEQUENCE) and text.count("d_dff") == 2
+    assert [round(f) for _, _, f in segments] == [6e9, 7.2e9]
+    first, second = segments
+    assert first[1] == pytest.approx(first[0] + divider.SEGMENT_CYCLES / 6e9)
+    assert second[1] - second[0] == pytest.approx(divider.SEGMENT_CYCLES / 7.2e9)
+
+
+def test_ring_deck_runs_the_fastest_band_on_the_bias_block():
+    lines = divider.RING_DECK.read_text().splitlines()
+    assert lines[0].startswith("* ")
+    assert ".include $SIGNOFF_HEADER" in lines and ".include $SIGNOFF_NETLIST" in lines
+    assert "Xbias pd iu iamp vbias vmid vdd vss bias" in lines
+    assert "Xvco vdd vss vss vss vss vbias hold ring vdd vss vco" in lines
+    assert "Xdiv ring vss vss vss vss divided vdd vss div" in lines
+    assert not any(line.split()[0].upper().startswith("I") for line in lines if line.strip() and line[0] != "*")
+
+
+def test_divider_deck_includes_its_sources():
+    lines = divider.DIVIDER_DECK.read_text().splitlines()
+    assert f".include {divider.SOURCES}" in lines
+    assert "Xdiv in nsel2 nsel1 nsel0 mod out vdd vss div" in lines
