@@ -17,7 +17,7 @@ X = f(ff_cold)/f(ss_hot) at one band and control voltage.
 | Ring | Bias | X | Run |
 |---|---|---|---|
 | first cut | ideal 10 µA into the bias diode | 1.09 | old osc bench |
-| first cut | old bias block, diode stack | 1.55 | hand run of the old osc deck |
+| first cut | old bias block, diode stack | 1.55 | hand run of the old osc deck in the review of the first loop |
 | first-cut inverters and bank, new tuning branch | reference mirror | 1.40 to 1.44 | scratch, bands 0 and 15 at 0.2, 0.35 and 0.5 V |
 | final, band 0 at 0.2 V | reference mirror | 1.30 | osc bench |
 | final, band 15 at 0.2 V | reference mirror | 1.22 | osc bench |
@@ -137,7 +137,7 @@ loop bench, `signoff sim signoff/bamspreadclock.toml loop --corner ss_hot,ff_col
 | loop run CPU (s), per simulated ns | 1,568, 2.61 | 1,353, 2.25 | 1,879, 3.13 |
 | bench CPU (min) | 29.6 | 26.8 | 35.2 |
 
-The same benches with the 6.66 kΩ filter and uniform settling in the search, run earlier with the machine less loaded (`--corner tt,ss_hot,ff_cold -j 3`), gave 130.9, 252.9 and 130.9 ns with no slip, loop runs of 1,248, 1,112 and 1,521 s (2.08, 1.85 and 2.53 s/ns) and benches of 23.2, 21.2 and 28.0 CPU-minutes. The CPU of one run moves by up to a quarter with the load of the machine. ff_cold exceeded the 25-minute budget in both runs and 30 minutes in the later one (35.2 CPU-minutes), because its fast edges cut the time step most. The 21-segment search of the first design took 303 to 319 s, the six-band search takes 129 to 235 s.
+The same benches with the 6.66 kΩ filter and uniform settling in the search, run earlier with the machine less loaded (`--corner tt,ss_hot,ff_cold -j 3`), gave 130.9, 252.9 and 130.9 ns with no slip, loop runs of 1,248, 1,112 and 1,521 s (2.08, 1.85 and 2.53 s/ns) and benches of 23.2, 21.2 and 28.0 CPU-minutes. The CPU of one run moves by up to a quarter with the load of the machine. In the later runs every corner exceeded the 25-minute budget and ff_cold exceeded 30 minutes (35.2 CPU-minutes). In the earlier runs tt and ss_hot stayed within it and ff_cold took 28.0, since its fast edges cut the time step most. The 21-segment search of the first design took 303 to 319 s, the six-band search takes 129 to 235 s.
 
 Step comparison at tt, same design and search (6.66 kΩ filter, band 10 at 0.3702 V), a 2 ps run by hand beside the bench's 4 ps run:
 
@@ -149,7 +149,6 @@ Step comparison at tt, same design and search (6.66 kΩ filter, band 10 at 0.370
 settle_ns agrees to 0.01 % and the rms of e_k to 0.5 %, so the bench keeps 4 ps. The two runs' e_k differ by 6.7 ps rms (17.3 ps at most), and their static offsets by 4 ps.
 
 benches/loop.py serves other benches as a library. find_start(corner, target_hz, ratio, icp) returns the band, vctrl and every (band, vctrl, frequency) point of its search, and run(corner) returns a record of the whole bench with the search points, start error, e_k and its ref edges, slips, mod bits, edges, run end, CPU seconds, step and settling.
-
 
 ## R and C set apart
 
@@ -169,7 +168,7 @@ Moving rscale against the process corner is a different matter. At ss_hot with r
 ## Design failures
 
 - **Segments too short for the real bias.** With 0.3 ns of settling and 2 ns windows, the osc bench failed its drift check (−0.47 % in a scratch run, then −0.32 % at tt, −0.24 % at ss_hot and −0.21 % at ff_cold with 0.5 ns), and band 15 at ss_hot gave only 5 crossings in a window. The ring takes about three cycles to settle after a band step. We set windows of 2.4 ns and 1.2 ns of settling.
-- **Undershoot after a step of vctrl down.** With the wide tuning device the osc bench failed again at −0.29 % (tt) and −0.28 % (ss_hot) on the segments at 0.2 V that follow a band's top. The tuning branch undershoots and the ring needs six cycles. A step of vctrl down now gets 2.6 ns of settling, the others 1.2 ns. The undershoot is a pole near 200 MHz in the tuning branch, far above the loop's crossover.
+- **Undershoot after a step of vctrl down.** With the wide tuning device the osc bench failed again at −0.29 % (tt) and −0.28 % (ss_hot) on the segments at 0.2 V that follow a band's top. The tuning branch undershoots and the ring needs six cycles, about 2 ns. A step of vctrl down now gets 2.6 ns of settling, the others 1.2 ns. A settling of 2 ns puts the branch's pole far above the loop's crossover of 3.5 to 7.1 MHz.
 - **Dead capacitance of the old bank.** Enlarging the switch-only bank to 32 to 256 fins a bit slowed band 0 at ff_cold from 6.0 to 4.56 GHz and still gave a band ratio of only 1.54 (scratch). The MOS-capacitor bank fixed it.
 - **Stronger heads cut the span.** Heads at 1.5 times raised ss_hot's frequency by 25 % but cut band 0's span from 11.7 to 4.6 % (scratch). The falling edge first draws on the foot node's own capacitance, so the foot current loses its grip. The heads stay at 32 times the mirror.
 - **Span floor at ss_hot.** With a 64-fin tuning device and Rtune = 49 kΩ, ss_hot's curves were convex, the reach below the centre was 3.9 to 4.9 % on bands 0 to 5 against 5.1 to 5.2 % needed, and the floor failed there by up to 1.2 %. At 125 °C and 0.2 V the device's gm·Rtune was about 3. A 192-fin device in deeper weak inversion and Rtune = 42 kΩ raised the reach to 5.7 % and the least margin to +0.45 % (osc bench and scratch centres).
