@@ -170,10 +170,10 @@ Moving rscale against the process corner is a different matter. At ss_hot with r
 - **Segments too short for the real bias.** With 0.3 ns of settling and 2 ns windows, the osc bench failed its drift check (−0.47 % in a scratch run, then −0.32 % at tt, −0.24 % at ss_hot and −0.21 % at ff_cold with 0.5 ns), and band 15 at ss_hot gave only 5 crossings in a window. The ring takes about three cycles to settle after a band step. We set windows of 2.4 ns and 1.2 ns of settling.
 - **Undershoot after a step of vctrl down.** With the wide tuning device the osc bench failed again at −0.29 % (tt) and −0.28 % (ss_hot) on the segments at 0.2 V that follow a band's top. The tuning branch undershoots and the ring needs six cycles, about 2 ns. A step of vctrl down now gets 2.6 ns of settling, the others 1.2 ns. A settling of 2 ns puts the branch's pole far above the loop's crossover of 3.5 to 7.1 MHz.
 - **Dead capacitance of the old bank.** Enlarging the switch-only bank to 32 to 256 fins a bit slowed band 0 at ff_cold from 6.0 to 4.56 GHz and still gave a band ratio of only 1.54 (scratch). The MOS-capacitor bank fixed it.
-- **Stronger heads cut the span.** Heads at 1.5 times raised ss_hot's frequency by 25 % but cut band 0's span from 11.7 to 4.6 % (scratch). The falling edge first draws on the foot node's own capacitance, so the foot current loses its grip. The heads stay at 32 times the mirror.
-- **Span floor at ss_hot.** With a 64-fin tuning device and Rtune = 49 kΩ, ss_hot's curves were convex, the reach below the centre was 3.9 to 4.9 % on bands 0 to 5 against 5.1 to 5.2 % needed, and the floor failed there by up to 1.2 %. At 125 °C and 0.2 V the device's gm·Rtune was about 3. A 192-fin device in deeper weak inversion and Rtune = 42 kΩ raised the reach to 5.7 % and the least margin to +0.45 % (osc bench and scratch centres).
+- **Stronger heads cut the span.** Heads at 1.5 times raised ss_hot's band 0 by 26 % but cut its span from 8.7 to 4.6 % (scratch, 60 kΩ Rtune in both). The falling edge first draws on the foot node's own capacitance, so the foot current loses its grip. The heads stay at 32 times the mirror.
+- **Span floor at ss_hot.** With a 64-fin tuning device and Rtune = 49 kΩ, ss_hot's curves were convex, the reach below the centre was 3.9 to 4.9 % on bands 0 to 5 against 5.1 to 5.2 % needed, and the floor failed there by up to 1.2 %. At 125 °C and 0.2 V the device's gm·Rtune is about 3 by hand estimate. A 192-fin device in deeper weak inversion and Rtune = 42 kΩ raised the reach to 5.7 % and the least margin to +0.45 % (osc bench and scratch centres).
 - **Search at a 4 ps step.** The core deck stopped with "Timestep too small" at a band step (at the icp1 source). The search keeps the osc bench's 2 ps step, and only the closed-loop run uses 4 ps.
-- **Search CPU.** Measuring all 16 bands and five tuning points took 303 to 319 s of CPU. Six bands, an estimate and its neighbours take 129 to 145 s.
+- **Search CPU.** Measuring all 16 bands and five tuning points took 303 to 319 s of CPU. Six bands, an estimate and its neighbours take 129 to 145 s (183 to 235 s with the machine loaded).
 - **Phase margin at the high-gain end.** With R1 = 6.66 kΩ the estimate gave 46.2° at ff_cold's highest gain with R·C at 1.44. R1 = 6.3 kΩ gives 47.6°.
 - **Resistor spread against process.** Open, see the section above.
 
