@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 from measure import MeasurementError  # noqa: E402
@@ -17,18 +18,22 @@ ICP = 12
 EDGE = 20e-12
 
 # RING RUNS
-RING_STEP = 5e-12  # 50 steps a cycle at 4 GHz
-# A 5 ps step leaves the ring's periods 0.2 % apart from cycle to cycle, which would put 10 % of
+# The band table reaches 6.7 GHz at ff_cold, so 3 ps keeps 50 steps a cycle on every band.
+RING_STEP = 3e-12
+# A coarse step leaves the ring's periods apart from cycle to cycle (0.2 % at 5 ps), which puts
 # noise on a gain read over 50 mV, so the gain run takes 2 ps, where they stay within 0.05 %.
 GAIN_STEP = 2e-12
-RING_START = 2e-9
-RING_SETTLE = 0.25e-9
+RING_START = 3e-9  # hold shorts the bias filters, so the ring is settled 2 ns after the kick
+RING_SETTLE = 1.2e-9  # after a band step or vctrl up, three cycles of the slowest band
+# After a step of vctrl down the tuning branch undershoots, and the ring takes six cycles.
+RING_SETTLE_DOWN = 2.6e-9
 STEP_EDGE = 10e-12
-BAND_WINDOW = 1.0e-9
-TUNE_WINDOW = 1.0e-9
-GAIN_WINDOW = 2.0e-9
+BAND_WINDOW = 1.2e-9
+TUNE_WINDOW = 1.2e-9
+GAIN_WINDOW = 2.4e-9
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
-TUNE_POINTS = 7
+COARSE_BANDS = (0, 3, 6, 9, 12, 15)
+TUNE_POINTS = 5  # odd, so that vmid is one of them
 GAIN_DELTA = 0.025  # V either side of the locked vctrl
 MIN_EDGES = 3
 DRIFT = 5e-3
@@ -81,21 +86,18 @@ def segment_frequency(edges, start, stop, drift=DRIFT):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def pick_band(frequencies, goal):
-    """The band that a successive approximation at vmid picks for the goal.
+def nearest_neighbour(centres, band, goal):
+    """Of band and its neighbours, the one whose measured frequency at vmid is nearest the goal.
 
-    Band 0 is the fastest. MSB first, a trial band is kept while it still reaches the goal, and
-    the nearer of the result and the next slower band wins.
+    centres maps a band to its frequency at vmid and must hold band itself.
     """
-    frequencies = measure.vector("frequencies", frequencies)
-    if frequencies.size != 16 or np.any(frequencies <= 0):
-        raise MeasurementError("a band table holds 16 positive frequencies")
-    band = 0
-    for weight in (8, 4, 2, 1):
-        if frequencies[band + weight] >= goal:
-            band += weight
-    candidates = [band] + ([band + 1] if band < 15 else [])
-    return min(candidates, key=lambda candidate: abs(frequencies[candidate] - goal))
+    if band not in centres:
+        raise MeasurementError(f"band {band} has no frequency at vmid")
+    near = [other for other in (band - 1, band, band + 1) if other in centres]
+    values = measure.vector("centres", [centres[other] for other in near])
+    if np.any(values <= 0):
+        raise MeasurementError("a frequency is not positive")
+    return near[int(np.argmin(np.abs(values - goal)))]
 
 
 def lock_voltage(voltages, frequencies, goal):
@@ -337,20 +339,21 @@ def clock(rises, stop, vdd, period=REF_PERIOD, fine=None):
     return "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in points) + ")"
 
 
-def ring_segments(windows):
-    """Start and end of each measured window; band and vctrl step right after every window."""
-    ends, starts = [], []
-    time = RING_START
-    for window in windows:
-        starts.append(time)
-        ends.append(time + window)
-        time += window + RING_SETTLE
-    return np.array(starts), np.array(ends)
+def ring_segments(points, windows):
+    """Start and end of each measured window; band and vctrl step right after every window, and a
+    step of vctrl down gets the longer settling."""
+    if len(points) != len(windows) or not points:
+        raise ValueError("one window is needed for every point")
+    vctrl = np.array([value for _, value in points], dtype=float)
+    settle = np.where(np.diff(vctrl) < 0, RING_SETTLE_DOWN, RING_SETTLE)
+    windows = np.asarray(windows, dtype=float)
+    starts = RING_START + np.concatenate(([0.0], np.cumsum(windows[:-1] + settle)))
+    return starts, starts + windows
 
 
 def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP):
     """Bands and control voltages of a ring run, one segment each."""
-    starts, ends = ring_segments(windows)
+    starts, ends = ring_segments(points, windows)
     lines = [f".param mode=0 hold=1 {code_params(ratio, 0)}",
              f".param stop={ends[-1]:.9g} max_step={step:.3g}",
              f"Vctrl vctrl 0 {steps([vctrl for _, vctrl in points], ends)}"]
@@ -406,22 +409,45 @@ def ring_frequencies(bench, name, points, windows, ratio=RATIO, step=RING_STEP):
     return np.array([segment_frequency(edges, start, end) for start, end in zip(starts, ends)])
 
 
-def search_band(bench, goal, ratio=RATIO):
+def find_band(bench, goal, ratio=RATIO):
+    """Band nearest the goal at vmid and its tuning curve over the control window.
+
+    A few bands at vmid give an estimate, and each run after that measures the estimate's tuning
+    points with its neighbours at vmid. A further run is made only where a neighbour is nearer.
+    Returns the band, the tuning voltages and frequencies, and every band's frequency at vmid.
+    """
     vmid = bench.corner.vdd / 2
-    table = ring_frequencies(bench, "band_search", [(band, vmid) for band in range(16)],
-                             [BAND_WINDOW] * 16, ratio)
-    return pick_band(table, goal), table
-
-
-def tune(bench, band, goal, ratio=RATIO):
     voltages = np.linspace(WINDOW_EDGE, bench.corner.vdd - WINDOW_EDGE, TUNE_POINTS)
-    curve = ring_frequencies(bench, "tuning", [(band, v) for v in voltages],
-                             [TUNE_WINDOW] * len(voltages), ratio)
-    vctrl = lock_voltage(voltages, curve, goal)
+    voltages[TUNE_POINTS // 2] = vmid
+    coarse = ring_frequencies(bench, "band_search", [(band, vmid) for band in COARSE_BANDS],
+                              [BAND_WINDOW] * len(COARSE_BANDS), ratio)
+    centres = dict(zip(COARSE_BANDS, coarse))
+    guess = loop.estimated_band(COARSE_BANDS, coarse, goal)
+    tried = set()
+    while True:
+        tried.add(guess)
+        points = [(band, vmid) for band in (guess - 1, guess + 1)
+                  if 0 <= band <= 15 and band not in centres]
+        points += [(guess, vctrl) for vctrl in voltages]
+        measured = ring_frequencies(bench, f"tuning_{guess}", points, [TUNE_WINDOW] * len(points),
+                                    ratio)
+        curve = measured[-TUNE_POINTS:]
+        centres.update({band: frequency for (band, _), frequency
+                        in zip(points[:-TUNE_POINTS], measured)})
+        centres[guess] = curve[TUNE_POINTS // 2]
+        band = nearest_neighbour(centres, guess, goal)
+        if band == guess:
+            return band, voltages, curve, centres
+        if band in tried:
+            raise MeasurementError(f"the search for {goal / 1e9:.4f} GHz turns back to band {band}")
+        guess = band
+
+
+def ring_gain(bench, band, vctrl, ratio=RATIO):
     around = np.array([vctrl - GAIN_DELTA, vctrl + GAIN_DELTA])
     pair = ring_frequencies(bench, "gain", [(band, v) for v in around], [GAIN_WINDOW] * 2, ratio,
                             GAIN_STEP)
-    return vctrl, gain(around, pair), (voltages, curve, around, pair)
+    return gain(around, pair), around, pair
 
 
 def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, netlist=None,
@@ -467,10 +493,11 @@ def main():
     ps = 1e12
 
     # BAND AND RING GAIN
-    band, table = search_band(bench, goal)
-    print(f"pump at {corner.name}: band table at vmid (GHz) "
-          + " ".join(f"{value / 1e9:.3f}" for value in table), file=sys.stderr)
-    vctrl, kvco, (voltages, curve, around, pair) = tune(bench, band, goal)
+    band, voltages, curve, centres = find_band(bench, goal)
+    print(f"pump at {corner.name}: bands at vmid (GHz) "
+          + " ".join(f"{key}:{centres[key] / 1e9:.3f}" for key in sorted(centres)), file=sys.stderr)
+    vctrl = lock_voltage(voltages, curve, goal)
+    kvco, around, pair = ring_gain(bench, band, vctrl)
     ring_cpu = bench.cpu
     print(f"  band {band}, vctrl {vctrl:.4f} V for {goal / 1e9:.3f} GHz, Kvco {kvco / 1e9:.3f} GHz/V "
           f"({pair[0] / 1e9:.4f} and {pair[1] / 1e9:.4f} GHz at {around[0]:.4f} and "

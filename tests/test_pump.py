@@ -52,37 +52,74 @@ def test_drifting_ring_fails():
         pump.segment_frequency(edges, 0.0, edges[-1])
 
 
-def band_table():
-    return 4.8e9 * 0.975 ** np.arange(16)
+def test_segments_settle_longer_after_vctrl_falls():
+    points = [(8, 0.2), (8, 0.5), (8, 0.3), (7, 0.3)]
+    windows = [1e-9, 2e-9, 1e-9, 1e-9]
+    starts, ends = pump.ring_segments(points, windows)
+    assert starts[0] == pytest.approx(pump.RING_START)
+    assert ends - starts == pytest.approx(windows)
+    settle = starts[1:] - ends[:-1]
+    assert settle == pytest.approx([pump.RING_SETTLE, pump.RING_SETTLE_DOWN, pump.RING_SETTLE])
+    assert pump.RING_SETTLE_DOWN > 2 * pump.RING_SETTLE
 
 
-def test_band_search_keeps_slowest_band_reaching_goal_then_nearer():
-    table = band_table()
-    # goal just below band 7, so band 7 is kept and band 8 is farther
-    goal = table[7] - 0.1 * (table[7] - table[8])
-    assert pump.pick_band(table, goal) == 7
-    # goal just above band 8, so band 7 is kept and band 8 is nearer
-    goal = table[8] + 0.1 * (table[7] - table[8])
-    assert pump.pick_band(table, goal) == 8
+def test_segments_need_a_window_for_every_point():
+    with pytest.raises(ValueError):
+        pump.ring_segments([(8, 0.2), (8, 0.3)], [1e-9])
+    with pytest.raises(ValueError):
+        pump.ring_segments([], [])
 
 
-def test_band_search_at_the_ends():
-    table = band_table()
-    assert pump.pick_band(table, 2 * table[0]) in (0, 1)
-    assert pump.pick_band(table, table[15] / 2) == 15
+def test_ring_stimulus_steps_after_each_window():
+    points = [(9, 0.35), (6, 0.25)]
+    text, starts, ends = pump.ring_stimulus(VDD, points, [1.2e-9, 1.2e-9])
+    vctrl = next(line for line in text.splitlines() if line.startswith("Vctrl"))
+    band0 = next(line for line in text.splitlines() if line.startswith("Vband0"))
+    band1 = next(line for line in text.splitlines() if line.startswith("Vband1"))
+    times, values = pwl_points(vctrl)
+    assert np.interp([ends[0] - 1e-12, starts[1]], times, values) == pytest.approx([0.35, 0.25])
+    times, values = pwl_points(band0)
+    assert np.interp([ends[0] - 1e-12, starts[1]], times, values) == pytest.approx([VDD, 0.0])
+    times, values = pwl_points(band1)
+    assert np.interp([ends[0] - 1e-12, starts[1]], times, values) == pytest.approx([0.0, VDD])
+    assert f"stop={ends[-1]:.9g}" in text
 
 
-def test_band_search_follows_the_table_not_a_fixed_answer():
-    table = band_table()
-    for band in (0, 3, 11, 15):
-        assert pump.pick_band(table, table[band]) == band
+def band_centres():
+    return dict(enumerate(4.8e9 * 0.965 ** np.arange(16)))
 
 
-def test_band_table_must_hold_16_bands():
+def test_nearest_neighbour_keeps_the_band_nearest_the_goal():
+    centres = band_centres()
+    assert pump.nearest_neighbour(centres, 8, centres[8] * 1.001) == 8
+    assert pump.nearest_neighbour(centres, 8, centres[8] * 0.999) == 8
+
+
+def test_nearest_neighbour_moves_either_way():
+    centres = band_centres()
+    # two thirds of the way from band 8 to band 7, then to band 9
+    assert pump.nearest_neighbour(centres, 8, centres[8] + 0.67 * (centres[7] - centres[8])) == 7
+    assert pump.nearest_neighbour(centres, 8, centres[8] + 0.67 * (centres[9] - centres[8])) == 9
+
+
+def test_nearest_neighbour_at_the_ends_and_with_one_side_missing():
+    centres = band_centres()
+    assert pump.nearest_neighbour(centres, 0, 2 * centres[0]) == 0
+    assert pump.nearest_neighbour(centres, 15, centres[15] / 2) == 15
+    del centres[7]
+    assert pump.nearest_neighbour(centres, 8, centres[8] * 1.2) == 8
+
+
+def test_nearest_neighbour_fails_without_the_band_or_on_a_bad_value():
+    centres = band_centres()
     with pytest.raises(MeasurementError):
-        pump.pick_band(band_table()[:15], 4e9)
+        pump.nearest_neighbour({7: centres[7], 9: centres[9]}, 8, 4e9)
+    centres[9] = np.nan
     with pytest.raises(MeasurementError):
-        pump.pick_band(np.append(band_table()[:15], np.nan), 4e9)
+        pump.nearest_neighbour(centres, 8, 4e9)
+    centres[9] = -1.0
+    with pytest.raises(MeasurementError):
+        pump.nearest_neighbour(centres, 8, 4e9)
 
 
 def test_lock_voltage_interpolates_in_any_order():
