@@ -351,10 +351,10 @@ def ring_segments(points, windows):
     return starts, starts + windows
 
 
-def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP):
+def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
     """Bands and control voltages of a ring run, one segment each."""
     starts, ends = ring_segments(points, windows)
-    lines = [f".param mode=0 hold=1 {code_params(ratio, 0)}",
+    lines = [f".param mode=0 hold={hold} {code_params(ratio, 0)}",
              f".param stop={ends[-1]:.9g} max_step={step:.3g}",
              f"Vctrl vctrl 0 {steps([vctrl for _, vctrl in points], ends)}"]
     for bit in range(4):
@@ -402,8 +402,8 @@ class Bench:
         return result.raw()
 
 
-def ring_frequencies(bench, name, points, windows, ratio=RATIO, step=RING_STEP):
-    stimulus, starts, ends = ring_stimulus(bench.corner.vdd, points, windows, ratio, step)
+def ring_frequencies(bench, name, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
+    stimulus, starts, ends = ring_stimulus(bench.corner.vdd, points, windows, ratio, step, hold)
     wave = bench.run(name, stimulus)
     edges = measure.crossings(wave["time"], wave["v(ring)"], bench.corner.vdd / 2)
     return np.array([segment_frequency(edges, start, end) for start, end in zip(starts, ends)])

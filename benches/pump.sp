@@ -1,6 +1,6 @@
 * bamspreadclock detector, pump and filter with the ring, integer mode
 .param vdd=0.7 rscale=1.0 cscale=1.0 wload=0.15f
-* mode 0: ring with its bias and loads, vctrl and band from the stimulus
+* mode 0: ring with its bias and loads, vctrl, band and hold from the stimulus
 * mode 1: detector and pump into the filter, ring running with its loads
 * mode 2: detector and pump into the filter, ring stopped as the load on vctrl
 .param mode=1
@@ -29,6 +29,11 @@ Vicp0 icp0 0 {icp0*vdd}
 Xbias pd iu iamp vbias vmid vdd 0 bias
 
 .if (mode == 0)
+* BIAS LOADS
+* iu and iamp each see the first device of the block that they bias, as in the loop.
+Nunit_load iu iu 0 0 nmos_rvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+Namp_load iamp iamp 0 0 nmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+
 * RING, BUFFER AND DIVIDER
 Xvco vctrl band3 band2 band1 band0 vbias hold ring vdd 0 vco
 Xbuffer ring clk_out vdd 0 clkbuf
