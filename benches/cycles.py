@@ -75,6 +75,23 @@ def highest(values):
     return float(np.max(values))
 
 
+def tuning_slope(points, band, vctrl):
+    """Slope in Hz/V of a band's tuning curve at vctrl, from the segment of measured points that
+    holds it. points are (band, vctrl, frequency) rows of a search."""
+    rows = sorted((v, f) for b, v, f in points if b == band)
+    voltages = measure.vector("voltages", [v for v, _ in rows])
+    frequencies = measure.vector("frequencies", [f for _, f in rows])
+    if voltages.size < 2 or np.any(np.diff(voltages) <= 0):
+        raise MeasurementError(f"band {band} has fewer than two tuning points at distinct voltages")
+    if not voltages[0] <= vctrl <= voltages[-1]:
+        raise MeasurementError(f"{vctrl:.4f} V lies outside the tuning points of band {band}")
+    right = int(np.clip(np.searchsorted(voltages, vctrl), 1, voltages.size - 1))
+    slope = (frequencies[right] - frequencies[right - 1]) / (voltages[right] - voltages[right - 1])
+    if slope <= 0:
+        raise MeasurementError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
+    return float(slope)
+
+
 def filter_capacitors(netlist, cell="lpf"):
     """Names of every capacitor in the filter's subcircuit."""
     inside = False
@@ -164,9 +181,23 @@ def main():
     corner = ngspice.Corner()
     ps = 1e12
 
-    band, vctrl, _ = loop.find_start(corner, TARGET, RATIO, icp=ICP)
-    print(f"cycles at {corner.name}: band {band}, vctrl {vctrl:.4f} V for "
-          f"{TARGET / 1e9:.3f} GHz", file=sys.stderr)
+    band, searched, points = loop.find_start(corner, TARGET, RATIO, icp=ICP)
+    print(f"cycles at {corner.name}: band {band}, vctrl {searched:.4f} V for "
+          f"{TARGET / 1e9:.3f} GHz with hold", file=sys.stderr)
+
+    # START WITH HOLD LOW
+    # The search shorts the ring's bias filters (hold) and takes 2 ps steps. With hold low and at
+    # this bench's step the ring runs about 0.3 % slower, which would start the runs off lock in
+    # frequency, so vctrl is moved by that difference over the band's slope.
+    ring = pump.Bench(corner)
+    kvco = tuning_slope(points, band, searched)
+    running = pump.ring_frequencies(ring, "start_searched", [(band, searched)],
+                                    [pump.GAIN_WINDOW], RATIO, MAX_STEP, hold=0)[0]
+    vctrl = searched + (TARGET - running) / kvco
+    started = pump.ring_frequencies(ring, "start", [(band, vctrl)], [pump.GAIN_WINDOW], RATIO,
+                                    MAX_STEP, hold=0)[0]
+    print(f"  hold low: {running / 1e9:.4f} GHz at {searched:.4f} V, {started / 1e9:.4f} GHz at "
+          f"{vctrl:.4f} V (slope {kvco / 1e9:.3f} GHz/V), {ring.cpu:.0f} s CPU", file=sys.stderr)
 
     # ZERO-CHARGE OFFSET
     offsets = pump.Bench(corner)
