@@ -77,12 +77,13 @@ def highest(values):
 
 def tuning_slope(points, band, vctrl):
     """Slope in Hz/V of a band's tuning curve at vctrl, from the segment of measured points that
-    holds it. points are (band, vctrl, frequency) rows of a search."""
-    rows = sorted((v, f) for b, v, f in points if b == band)
+    holds it. points are (band, vctrl, frequency) rows of a search, and where a voltage was
+    measured twice the later row counts."""
+    rows = sorted({v: f for b, v, f in points if b == band}.items())
     voltages = measure.vector("voltages", [v for v, _ in rows])
     frequencies = measure.vector("frequencies", [f for _, f in rows])
-    if voltages.size < 2 or np.any(np.diff(voltages) <= 0):
-        raise MeasurementError(f"band {band} has fewer than two tuning points at distinct voltages")
+    if voltages.size < 2:
+        raise MeasurementError(f"band {band} has fewer than two tuning points")
     if not voltages[0] <= vctrl <= voltages[-1]:
         raise MeasurementError(f"{vctrl:.4f} V lies outside the tuning points of band {band}")
     right = int(np.clip(np.searchsorted(voltages, vctrl), 1, voltages.size - 1))

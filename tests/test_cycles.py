@@ -139,6 +139,14 @@ def test_tuning_slope_of_the_segment_that_holds_vctrl():
     assert cycles.tuning_slope(points, 6, 0.25) == pytest.approx(2.5e9 + 4e9 * 0.15, rel=1e-9)
 
 
+def test_tuning_slope_takes_the_later_of_two_rows_at_one_voltage():
+    # a coarse search row of band 6 at vmid comes first, then its tuning points
+    points = [(6, 0.35, 4.3e9)] + search_points()
+    assert cycles.tuning_slope(points, 6, 0.37) == pytest.approx(2.5e9 - 4e9 * 0.05, rel=1e-9)
+    assert cycles.tuning_slope(points[::-1], 6, 0.37) == pytest.approx(
+        (4.5e9 + 2.5e9 * 0.05 - 4e9 * 0.05 ** 2 - 4.3e9) / 0.05, rel=1e-9)
+
+
 def test_tuning_slope_fails_outside_or_without_its_band():
     points = search_points()
     with pytest.raises(MeasurementError, match="outside"):
