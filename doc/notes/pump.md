@@ -1,6 +1,6 @@
 # Detector, pump and ten-cycle benches
 
-These notes cover the pump bench (`benches/pump.py` with the deck `benches/pump.sp`), the cycles bench (`benches/cycles.py` with `benches/cycles.sp`) and the planted up and dn swap. Every figure below is from the schematic with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER` runs on the circuits of this branch (the first-cut ring and its bias). No doubled-wire run was made. The detector, pump and amplifier netlists were not changed.
+These notes cover the pump bench (`benches/pump.py` with the deck `benches/pump.sp`), the cycles bench (`benches/cycles.py` with `benches/cycles.sp`) and the planted up and dn swap. They describe the redesigned ring and bias (the vctrl branch is a degenerated device mirrored into the feet, the bank is MOS capacitors) with the filter R1 = 6.3 kΩ, C1 = 16.6 pF and C2 = 1.66 pF. Every figure below is from the schematic with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` runs of this branch. No doubled-wire run was made. The detector, pump and amplifier netlists were not changed. Runs called scratch were made by hand with a header from `ngspice.hand_header` and the cells from `spice/`, and are not committed.
 
 ## Pump bench
 
@@ -8,70 +8,122 @@ The deck holds the bias block, the detector, the pump with its dump amplifier, t
 
 | mode | Circuit | Used for |
 |---|---|---|
-| 0 | bias, ring, clkbuf with its 20 fF spine, divider at N = 16; vctrl and band stepped by PWL, hold high | band search, tuning curve, gain |
+| 0 | bias with diode loads on iu and iamp (the pump's unit diode and the amplifier's bias diode), ring, clkbuf with its 20 fF spine, divider; vctrl and band stepped by PWL, hold set by the stimulus | band search, tuning curve, gain, the cycles bench's start |
 | 1 | bias, detector, pump into the filter, ring running with clkbuf, spine and divider as its loads | ripple and spur |
-| 2 | as mode 1, with the ring's vbias input tied low, so the ring stands still and only its tuning devices load vctrl | zero-charge offset and mismatch seeds |
+| 2 | as mode 1, with the ring's vbias input tied low, so the ring stands still and only its tuning device loads vctrl | zero-charge offset and mismatch seeds |
 
 Ref and fb come from PWL sources with 20 ps edges through 200 Ω (scaled by rscale). The pump's output reaches the filter node through a 0 V source, and the net charge of a cycle is the integral of its current from a quarter period before the ref edge to three quarters after it. The phase offset is fb less ref at the detector's pins.
 
 The bench runs these steps at each corner:
 
-- A band search at vmid picks the band for 4 GHz. The bench measures all 16 bands in one transient and applies the successive approximation of the loop's own search to that table, with the nearer-neighbour step at the end.
-- A tuning curve of that band at seven control voltages over 0.2 V to vdd - 0.2 V gives the locked vctrl by interpolation.
-- A gain run at the locked vctrl ± 25 mV gives Kvco in Hz/V.
+- Bands 0, 3, 6, 9, 12 and 15 at vmid in one transient give an estimate of the band for 4 GHz, by interpolating the band number against the logarithm of frequency (`loop.estimated_band`).
+- A second transient measures the estimate's two neighbours at vmid and five tuning points of the estimate from 0.2 V to vdd - 0.2 V, vmid among them. The band nearest 4 GHz at vmid wins. A further run of the same kind is made only when a neighbour is nearer, which happened at ss_hot (estimate 4, band 5).
+- The locked vctrl comes from the tuning curve by interpolation, and a gain run at the locked vctrl ± 25 mV gives Kvco in Hz/V.
 - The zero-charge offset comes from three offsets of -20, 0 and +20 ps, two cycles each, in mode 2 with the filter started at the locked vctrl (N = 16, icp = 12).
 - The spur run holds that offset for two reference cycles in mode 1. The ripple amplitude A1 at 250 MHz is fitted by least squares with a constant, a linear drift and harmonics 1 to 24, and spur_dbc = 20 log10(Kvco A1 / (2 f_ref)).
 - Each of 20 seeds (1 to 20) gives every device of pfd, cp and cp_amp a delvtrand drawn with sigma = 20 mV / sqrt(nfin) (70 devices, NumPy's default generator, netlist order). Its zero-charge offset comes from two cycles at the nominal offset ± 15 ps, and a seed whose zero falls outside that pair is rerun around the extrapolated zero. static_error_ps is the largest magnitude over the seeds.
 
+The ring segments follow the osc bench. Every ring run starts its first window 3 ns after the kick, with hold high so that the bias filters are shorted. Each later window follows 1.2 ns of settling after a band step or a step of vctrl up and 2.6 ns after a step of vctrl down. Band and tuning windows are 1.2 ns long at a 3 ps step, which keeps 50 steps a cycle up to 6.7 GHz (band 0 at ff_cold). Gain windows are 2.4 ns long at a 2 ps step. A window still fails when its period drifts by more than 0.5 % between its two halves.
+
+### Results
+
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band picked for 4 GHz | 8 | 1 | none |
-| locked vctrl (V) | 0.3381 | 0.3372 | |
-| Kvco (GHz/V) | 1.006 | 0.801 | |
-| zero-charge offset, no mismatch (ps) | -5.59 | -7.68 | |
-| net charge in the spur run (fC a cycle) | -0.006 | -0.005 | |
-| ripple A1 at 250 MHz (µV) | 3.62 | 4.49 | |
-| spur_dbc (limit -30 dBc) | -102.8 | -102.9 | not measured |
-| static_error_ps (limit 30 ps, stretch) | 17.39 (seed 2) | 21.22 (seed 2) | not measured |
-| CPU (s): ring, offset, spur, seeds, all | 71, 11, 36, 84, 202 | 55, 11, 36, 101, 203 | 33 until it stopped |
+| band picked for 4 GHz | 9 | 5 | 12 |
+| bands measured at vmid (GHz) | 8: 4.110, 9: 3.961, 10: 3.825 | 4: 4.134, 5: 3.977, 6: 3.833 | 11: 4.181, 12: 4.042, 13: 3.899 |
+| locked vctrl (V) | 0.3663 | 0.3452 | 0.3532 |
+| Kvco (GHz/V) | 2.447 | 1.906 | 2.951 |
+| zero-charge offset, no mismatch (ps) | -6.60 | -7.99 | -4.55 |
+| ring in the spur run (GHz) | 3.9933 | 3.9934 | 3.9913 |
+| net charge in the spur run (fC a cycle) | -0.0078 | -0.0061 | -0.0207 |
+| ripple A1 at 250 MHz (µV) | 2.062 | 2.229 | 4.568 |
+| spur_dbc (limit -30 dBc) | -99.92 | -101.4 | -91.39 |
+| static_error_ps (limit 30 ps, stretch) | 18.58 (seed 2) | 21.44 (seed 2) | 14.68 (seed 2) |
+| mean and standard deviation of the 20 seeds (ps) | -7.58, 7.05 | -9.30, 7.08 | -5.46, 6.46 |
 
-The mismatch offsets at tt were -8.71, -17.39, -1.11, 1.56, -8.73, 12.02, -9.09, -11.16, -5.47, -10.16, -6.73, -7.60, -16.40, -11.16, 0.46, -9.90, -11.40, 1.15, -13.41 and -2.26 ps for seeds 1 to 20. Their mean is -6.8 ps with 7.0 ps rms, close to the offset without mismatch. At ss_hot every seed moved by -0.3 to -4.9 ps (mean -9.1 ps, 7.1 ps rms) and seed 2 gave -21.22 ps again. Most of the worst case is therefore the nominal offset plus about 2.5 sigma of the spread.
+The mismatch offsets at tt were -9.23, -18.58, -2.08, 0.71, -9.49, 11.19, -9.76, -11.83, -6.10, -10.87, -7.36, -8.25, -17.32, -11.93, -0.73, -10.81, -12.48, 0.93, -14.27 and -3.36 ps for seeds 1 to 20. Seed 2 is the worst at every corner and lies 1.4 to 1.7 standard deviations beyond the mean of the seeds.
 
-- The zero-charge offset found with the ring standing still holds with it running: the spur run at that offset integrated -0.006 fC a cycle at tt, which is 0.15 ps of offset at 41 µA.
-- The ring in the spur run ran at 3.999 GHz at tt and 3.996 GHz at ss_hot, so the locked vctrl from the ring deck also holds with the pump and filter attached.
-- The spur is about 73 dB inside its limit at both corners.
+- The spur is 61 dB inside its limit at ff_cold and about 70 dB at the other corners. At tt and ss_hot A1 is lower than on the first-cut ring (2.06 against 3.62 µV at tt), but Kvco is 2.4 times higher, so spur_dbc rose by 2.9 and 1.5 dB.
+- The zero-charge offset found with the ring standing still holds with it running. The spur run at that offset integrated -0.021 fC a cycle at ff_cold, which is 0.4 ps of offset at 51 µA.
+- The ring in the spur run runs 0.16 to 0.22 % below 4 GHz. The spur run has hold low, which slows the ring (see the cycles bench), and the figure only serves as a check of the locked vctrl.
+
+### Mode 2 on the new ring
+
+The tuning branch of the new ring hangs on vctrl alone (the gate of the 192-fin Nvi, degenerated by Rtune) and does not depend on vbias. With vbias tied low the fixed feet and the PMOS mirror carry no current, pgate rises to within 38 mV of vdd at tt, and the heads are off. The tuning branch keeps its own current, while the feet that it drives sit at 0 V with nothing to sink. Scratch runs of the pump deck in modes 2 and 1 at the locked vctrl, with the branch's nodes saved and averaged over the last 4 ns, gave these means:
+
+| Node (V) | tt mode 2 | tt mode 1 | ff_cold mode 2 | ff_cold mode 1 |
+|---|---|---|---|---|
+| vctrl | 0.36637 | 0.36637 | 0.35354 | 0.35352 |
+| tune_x (source of Nvi) | 0.25403 | 0.25403 | 0.21306 | 0.21305 |
+| tune_p (drain of Nvi) | 0.50855 | 0.50855 | 0.51410 | 0.51410 |
+| tune_n (mirror into the feet) | 0.38832 | 0.38832 | 0.37314 | 0.37313 |
+| pgate | 0.66214 | 0.34203 | 0.63284 | 0.36065 |
+| swing of n1 | 24 nV | 0.593 V | 33 nV | 0.651 V |
+
+The branch is at the same operating point within 10 µV, so vctrl sees the same gate in mode 2 as with the ring running, and the ring stands still. Mode 2 therefore needed no change for the new ring.
 
 ## Cycles bench
 
-The deck is the whole pll_core from `spice/pll_core.sp`, integer mode at N = 18 with mod, pd and hold tied low and icp = 14, ref from a 20 ps-edged pulse through 200 Ω. The bench takes the band and vctrl for 4.5 GHz from `loop.find_start(corner, 4.5e9, 18, icp=14)`. Until that function lands from the ring work, the runs below took them from a local search on the ring deck of `benches/pump.sp` (the same band table and tuning curve as the pump bench, at N = 18), which has since been removed from the bench. The bench as committed was then run once at tt in a copy whose `benches/loop.py` had a `find_start` of that signature around the same local search, and it gave the same figures in 208 s of CPU. The zero-charge offset e0 at N = 18 and icp = 14 comes from the pump deck in mode 2 at the same band and vctrl.
+The deck is the whole pll_core from `spice/pll_core.sp`, integer mode at N = 18 with mod, pd and hold tied low and icp = 14, ref from a 20 ps-edged pulse through 200 Ω. The zero-charge offset e0 at N = 18 and icp = 14 comes from the pump deck in mode 2 at the run's band and vctrl.
 
-A 6 ns probe run with the reference held back gives the first fb edge, and the reference is then started 100 ps ahead of it (fb late) in one run and 100 ps after it (fb early) in the other, each for ten reference cycles at a 4 ps maximum step. e_k comes from the detector's own up and dn buffers (`xpfd.up_buffer`, `xpfd.dn_buffer`), so a wiring fault between detector and pump does not change how e_k is read. The net charge of a cycle is the integral of the current into every capacitor of the filter, and a division's count is the number of ring rising edges between two fb edges.
+The start comes in two steps:
+
+- `loop.find_start(corner, 4.5e9, 18, icp=14)` gives the band and vctrl for 4.5 GHz, measured on the core deck with hold high and vctrl forced, at a 2 ps step.
+- With hold low and at this bench's 4 ps step, the ring runs about 0.3 % slower at that vctrl. The pump deck in mode 0 (hold low, 4 ps, one 2.4 ns window after 3 ns) measures the ring there, and vctrl is moved by the difference from 4.5 GHz over the slope of the search's two tuning points around it. A second run of the same kind reports the frequency at the new vctrl.
+
+A 6 ns probe run with the reference held back gives the first fb edge, and the reference is then started 100 ps ahead of it (fb late) in one run and 100 ps after it (fb early) in the other, each for ten reference cycles at a 4 ps maximum step. e_k comes from the detector's own up and dn buffers (`xpfd.up_buffer`, `xpfd.dn_buffer`), so a wiring fault between detector and pump does not change how e_k is read. The net charge of a cycle is the integral of the current into every capacitor of the filter, and a division's count is the number of ring rising edges between two fb edges. A cycle is judged only when e_k less e0 exceeds 15 ps.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctrl for 4.5 GHz | 3, 0.3745 V | none | 15, 0.3079 V |
-| e0 (ps) | -6.88 | | -3.56 |
-| e_k, fb late, first and tenth cycle (ps) | 100.0, 16.9 | | 99.5, 16.0 |
-| e_k, fb early, first and tenth cycle (ps) | -100.1, -4.4 | | -100.1, -5.7 |
-| count_errors (limit 0, 18 divisions read) | 0 | not measured | 0 |
-| sign_errors (limit 0) | 0 | not measured | 0 |
-| power_mw, higher of the two runs (limit 12 mW at tt) | 0.882 | | 1.209 |
-| CPU (s): core runs, all | 223, 283 | not timed, stops at the start search | 171, 251 |
+| band, vctrl from the search with hold high | 6, 0.3785 V | 2, 0.3497 V | 9, 0.3630 V |
+| ring with hold low at that vctrl (GHz) | 4.4855 | 4.4882 | 4.4832 |
+| slope of the band at vctrl (GHz/V) | 2.696 | 2.029 | 3.253 |
+| start vctrl, and the ring there with hold low (GHz) | 0.3839 V, 4.5002 | 0.3556 V, 4.5002 | 0.3681 V, 4.5004 |
+| e0 (ps) | -7.21 | -8.28 | -5.01 |
+| e_k, fb late, first and tenth cycle (ps) | 99.9, 0.3 | 99.9, 27.0 | 99.5, -21.4 |
+| e_k, fb early, first and tenth cycle (ps) | -100.1, -20.8 | -100.1, -41.1 | -100.1, -8.2 |
+| count_errors (limit 0, 18 divisions read) | 0 | 0 | 0 |
+| sign_errors (limit 0) | 0 | 0 | 0 |
+| power_mw, higher of the two runs (limit 12 mW at tt) | 0.822 | 0.676 | 1.055 |
 
-The net charge falls steadily with e_k in both runs, from +4.59 and -4.04 fC in the first cycles at tt. CPU seconds move with the load on the machine, because other benches ran beside every run here. An earlier tt run of the same decks took 168 s in the core runs and 232 s in all.
+Every division counted 18 ring cycles at every corner. In both runs e_k falls steadily toward e0, faster at the corners of higher gain. At ff_cold the fb late run passes e0 between its eighth and ninth cycles and reaches -21.4 ps in the tenth, and the charge turns negative with it (-0.63 and -1.09 fC in the last two cycles). The ss_hot run was made before the start slope learnt to take one row for a voltage measured twice, which does not arise at ss_hot (band 2 is not one of the search's coarse bands).
 
 ## Up and dn swap
 
-`tests/faults/up_dn_swap.patch` swaps up with dn and upb with dnb at the pump's instance in pll_core. It applies with `patch -p1 --dry-run` on this branch. With it applied to a copy, the cycles bench gave 20 sign errors at tt and 20 at ff_cold (10 in each run). At tt e_k grew from 100 to 287 ps and from -100 to -251 ps over the ten cycles, and at ff_cold from 99.5 to 292 ps and from -100 to -274 ps, with the charge of the wrong sign in every cycle. Count errors stayed at 0. These runs used the local start search described above.
+`tests/faults/up_dn_swap.patch` swaps up with dn and upb with dnb at the pump's instance in pll_core. It applies with `patch -p1` to a copy of this branch (`git archive HEAD`), and the cycles bench there at tt gave 20 sign errors (10 in each run). e_k grew from 99.9 to 254.0 ps and from -100.1 to -296.7 ps over the ten cycles, with the charge of the wrong sign in every cycle (-4.07 to -10.84 fC and +4.85 to +13.56 fC). Count errors stayed at 0 and power was 0.825 mW. The start search, the start correction and e0 gave the same figures as the unpatched bench, because none of them uses the pump's instance in pll_core. Only tt was run with the patch on this ring.
+
+## CPU by bench and corner
+
+CPU seconds of ngspice as each bench counts them, and the user and system seconds of the whole `signoff sim` command from `/usr/bin/time`. The machine's load average was 6 to 9 on 8 cores during these runs, and CPU seconds grow with the load.
+
+| Bench and steps | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump: ring runs (band, tuning, gain) | 110 | 106 | 109 |
+| pump: zero-charge offset | 16 | 15 | 17 |
+| pump: spur run | 45 | 50 | 55 |
+| pump: 20 seeds | 156 | 138 | 147 |
+| pump: all ngspice, and the command | 327, 331 | 309, 313 | 327, 330 |
+| cycles: start search (`loop.find_start`) | 249 | 209 | 281 |
+| cycles: start with hold low (two ring runs) | 20 | 21 | 19 |
+| cycles: e0 | 14 | 11 | 14 |
+| cycles: probe and the two ten-cycle runs | 224 | 181 | 232 |
+| cycles: all, and the command | 507, 510 | 422, 425 | 546, 550 |
+| cycles with the up and dn swap, all | 515 | | |
+
+The pump bench stays within its 6 CPU-minutes at every corner, with 33 to 51 s to spare. A rerun at tt with the load average at 1.3 to 4 took 309 s (ring runs 98 s, spur run 38 s, seeds 157 s) and gave the same figures. The cycles bench exceeds 6 CPU-minutes at every corner, and its start search alone takes 209 to 281 s. A search on the pump deck's ring mode with hold low at the bench's 4 ps step, like the pump bench's own (106 to 110 s), would need no start correction. By estimate that would bring the bench to about 350 s at tt under this load. It was not tried, and the bench keeps the loop bench's start search.
 
 ## Design failures
 
-- No band reaches 4 GHz at ff_cold. The band table at vmid runs from 6.295 GHz (band 0) to 4.564 GHz (band 15), and band 15 spans 4.423 to 4.739 GHz over 0.2 to 0.535 V. The cause is the ring bias, which follows process (the design notes give 14.17 µA in the bias block's ring branch at ff_cold against 10.07 µA at tt). The fix belongs to the ring and bias redesign, and the pump bench stops at its tuning step there until it lands.
-- 4.5 GHz is out of reach at ss_hot. Band 0 gives at most 4.214 GHz at vdd - 0.2 V with the real bias, so the cycles bench stops at its start search there. The cause and the fix are the same as above.
+- **Ring deck too short for the new ring.** The pump bench stopped at tt in its tuning run with "period drifts by 1.88 % from 3.25e-09 s to 4.25e-09 s". Its segments had 0.25 ns of settling, while the new ring needs about three cycles after a band step and about 2 ns after a step of vctrl down. We took the osc bench's settling (1.2 ns, and 2.6 ns after a step down), a 3 ns start and 1.2 ns windows, and kept the 0.5 % drift limit.
+- **Pump bench over its CPU budget.** With that settling, all 16 bands at vmid and seven tuning points at a 3 ps step, the ring runs took 167 to 174 s and the bench 363 s (tt), 365 s (ss_hot) and 386 s (ff_cold). Six coarse bands with the estimate's neighbours and five tuning points bring the ring runs to 106 to 110 s and the bench to 309 to 327 s. The band picked, vctrl and Kvco did not change, and the zero-charge offsets moved by at most 0.2 ps, since the new vctrl is within 0.2 mV of the old.
+- **Cycles runs started off lock in frequency.** The cycles bench with the start taken straight from `loop.find_start` met every row (tt 0.821 mW, ss_hot 0.675 mW, ff_cold 1.054 mW, no count or sign error), but e_k in both runs drifted the same way. At tt the fb late run rose from 100.0 to 109.1 ps before it fell to 72.7 ps, and the fb early run went from -100.1 to +50.8 ps. At ss_hot the fb late run was still at 98.5 ps after ten cycles. The half-sum of the two runs grew by about 12 ps a cycle at first, which is 0.3 % of frequency at tt. Scratch runs of the pump deck in mode 0 at tt (band 6, 0.3785 V, N = 18) gave 4.4999 GHz with hold high at 2 ps, 4.4908 GHz with hold low at 2 ps and 4.4856 GHz with hold low at 4 ps, so hold alone slows the ring by 0.20 % and the 4 ps step by another 0.12 %. The start correction above fixes this.
+- **Start slope on a band measured twice.** The first runs with the start correction stopped at tt and ff_cold with "band 6 has fewer than two tuning points at distinct voltages" (band 9 at ff_cold). The search measures its coarse bands at vmid and then again among their tuning points. The slope now takes the later row where a voltage appears twice.
+- **Bias outputs unloaded in the ring mode.** Mode 0 left iu and iamp without their loads. They now carry the pump's unit diode and the amplifier's bias diode, as in the osc bench. The pump bench's figures at all three corners did not change in their fourth digit.
+- **Resolved by the ring and bias redesign.** On the first-cut ring no band reached 4 GHz at ff_cold and 4.5 GHz was out of reach at ss_hot, so the pump bench stopped at ff_cold and the cycles bench at ss_hot. The new ring gives bands 12 and 2 there.
 
 ## Bench notes
 
-- The OSDI devices give ngspice no truncation error, so the step sits at its maximum. Against a 1 ps step, the zero-charge offset at tt moved by 0.5 ps at a 5 ps step and by about 3 ps at 20 ps, and only 2 ps or finer held it within 0.05 ps. Runs without the ring now put flat PWL points every 6 ps from 60 ps before each clock edge to 340 ps after it, with a 20 ps maximum step elsewhere. This matched the 1 ps charges within 0.003 fC at about half the CPU of a plain 2 ps step.
-- A 5 ps step leaves the ring's periods about 0.2 % apart from one cycle to the next, and a gain read over ± 25 mV at that step moved by 6 % between two runs whose locked vctrl differed by 2 mV. The gain run uses a 2 ps step, where periods stay within 0.05 %.
+- The OSDI devices give ngspice no truncation error, so the step sits at its maximum. Against a 1 ps step, the zero-charge offset at tt moved by 0.5 ps at a 5 ps step and by about 3 ps at 20 ps, and only 2 ps or finer held it within 0.05 ps. Runs without the ring put flat PWL points every 6 ps from 60 ps before each clock edge to 340 ps after it, with a 20 ps maximum step elsewhere. On the first-cut ring this matched the 1 ps charges within 0.003 fC at about half the CPU of a plain 2 ps step.
+- The ring's frequency depends on hold and on the step. Hold low took 0.20 % off at tt (band 6, 2 ps), and hold low with a 4 ps step took 0.32 % at tt, 0.26 % at ss_hot and 0.37 % at ff_cold against the search at 2 ps with hold high. Range and span figures measured with hold high therefore sit slightly above what the closed loop sees.
 - ngspice expands subcircuit calls before it drops the false branches of `.if`, so every cell that any mode of `benches/pump.sp` calls must be in the bench's netlist, clkbuf and div included.
 - Two `signoff sim` runs of one bench share its output folder, and the second refuses to start. Parallel corners need `--out`.
