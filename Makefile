@@ -2,7 +2,7 @@ CONFIG := signoff/bamspreadclock.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop signoff signoff-2x ci clean
+.PHONY: deps test osc divider loop pump cycles model logic signoff signoff-2x ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -16,7 +16,7 @@ $(DEPS): requirements.txt
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-osc divider loop: $(DEPS)
+osc divider loop pump cycles model logic: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: $(DEPS)

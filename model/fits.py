@@ -255,5 +255,6 @@ class Fit:
         tops = fastest_hz * (1 + step) ** -np.arange(BANDS)
         bottoms = tops / (1 + span)
         band_hz = bottoms[:, None] + (tops - bottoms)[:, None] * (vctrl - low) / (high - low)
+        options.setdefault("source", "synthetic")
         return cls(corner=corner, vdd=vdd, vctrl=vctrl, band_hz=band_hz, i_unit=i_unit, r1=r1,
-                   c1=c1, c2=c2, reset_width=reset_width, source="synthetic", **options)
+                   c1=c1, c2=c2, reset_width=reset_width, **options)

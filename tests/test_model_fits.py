@@ -85,3 +85,8 @@ def test_output_cycles_of_a_held_ring_run_at_its_frequency():
     expected = frequency * np.array(model.ref_edges)
     assert np.array(model.cycles_at_ref) == pytest.approx(expected, rel=1e-9)
     assert model.fb_edges[0] == pytest.approx(11.5 / frequency, rel=1e-12)
+
+
+def test_a_made_up_ring_takes_its_source():
+    assert Fit.synthetic().source == "synthetic"
+    assert Fit.synthetic(source="logic case").source == "logic case"
