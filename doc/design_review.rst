@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
-finding below was shown by a failing case and fixed in the plan. The last column names the test or run
-that covers it here, or says plainly that nothing covers it yet.
+The plan was reviewed before design work, after the first loop and before the logic, model and
+corners, and a second review of the plan added two cases. Each finding below was shown by a failing
+case. Findings 1 to 23 were fixed in the plan, 24 and 25 in the design, and 26 was found in the
+ring's own scratch runs and is open. The last column names the test or run that covers each, or says
+plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,80 +18,177 @@ that covers it here, or says plainly that nothing covers it yet.
      - Covered by
    * - 1
      - In spread mode quantization alone gives 93 ps rms of phase error. Counting any two edges of one
-       input as a slip found thousands of slips in a working loop, a leading fb edge read as +4 ns, and a
-       16-cycle mean missed settling in most runs.
+       input as a slip found thousands of slips in a working loop, a leading fb edge read as +4 ns, and
+       a 16-cycle mean missed settling in most runs.
      - serious
      - Phase error taken from the ref and fb edges that one PFD reset ends, signed (fb leading is
        negative). A slip is a second edge at an input whose flop is still set. Settling uses a centred
        64-cycle mean within 25 ps and needs a 200 ns tail.
-     - ``tests/test_measure.py`` (alternating sign, one extra edge, a 0.5 ns step with recorded dither
-       and a 10 ps offset); loop bench at tt (``lock_typical``, ``lock_typical_slips``)
+     - ``tests/test_measure.py`` (alternating sign, one extra edge on either input, a 0.5 ns step with
+       recorded dither and a 10 ps offset); loop bench at every corner (``lock``, ``lock_slips``)
    * - 2
      - Without the transistor run's own modulator bits the model cannot agree within 20 %; one division
        out of step reads 65 %.
      - serious
      - The model replays the recorded mod bits division by division with the retime latency.
-     - The loop bench records the mod bits of its run (``mod_bits.txt`` in its run folder). The model
-       and ``model_agreement`` are not built yet.
+     - ``tests/test_model_agreement.py`` (bits one division late are caught on a synthetic run and on
+       the recorded tt run); loop bench ``model_agreement`` at every corner
    * - 3
      - A plain successive-approximation band search can stop a whole band step from the target and
        raise cal_fail falsely.
      - serious
      - A fifth window compares the end code's other neighbour; the search aims at the middle of the
        channel's range; cal_fail only past the band's reach, on a silent window or without lock.
-     - Not covered yet: band search and its logic bench are not built.
+     - logic bench: band choice at 0.1 to 0.99 of a step from either side, rings that just meet the
+       range rows at 3.5 and 4.5 GHz, rings that miss by 12 %; planted fault ``band_search_direction``
    * - 4
      - The lock detector accepts a steady 0.65 % frequency error and hangs when clk_fb stops.
      - serious
      - Free-running Gray count of fb edges sampled into clk_ref; lock and loss of lock on the count
        difference; no handshake waits on clk_fb.
-     - Not covered yet: lock detection is not built.
+     - logic bench: ring parked 0.65 % slow (no lock, cal_fail), clk_fb stopped for 1 µs while locked
+       (lol, restart, lock), no clk_fb from reset (cal_fail, no hang)
    * - 5
      - A 4-bit bank sized for a typical Kvco cannot cover the corner spread of the ring.
      - serious
-     - The corner spread X of the first-cut ring is measured at bands 0 and 15 before the bank is sized,
-       and the band span follows from (1 + s)(1 + 15 s / 1.4) >= 1.29 X. The ring bias does not follow
-       the filter resistor.
-     - osc bench at the three corners; X and the sizing in ``doc/design_notes.md``. Partly covered:
-       the osc bench biases the ring with a fixed 10 uA stand-in, while the bias block's ring branch
-       follows process (8.4 to 14.2 uA), and with it no band reaches 3.875 GHz at ff_cold.
+     - The corner spread X of the first-cut ring is measured at bands 0 and 15 before the bank is
+       sized, and the band span follows from (1 + s)(1 + 15 s / 1.4) >= 1.29 X. The ring bias does not
+       follow the filter resistor.
+     - osc bench at the three corners with the ring fed by the bias block (``range_low``,
+       ``range_high``, ``band_overlap``); X, spans and Kvco by band in ``doc/design_notes.md``. Not
+       covered: a resistor spread independent of process (finding 26)
    * - 6
      - A crossover centred at 8 MHz puts the closed-loop bandwidth near 13 to 16 MHz.
      - serious
      - Bandwidth is the closed-loop -3 dB frequency, centred at 8 MHz at tt (crossover about 4.7 MHz).
-     - Loop filter sized from the measured Kvco (``doc/design_notes.md``). The model rows and the
-       known-answer test of the bandwidth measure are not built yet.
+     - ``tests/test_model_loop.py`` (second order at zeta = 0.707 falls 3 dB at 2.06 fn); model bench
+       ``bandwidth_low`` and ``bandwidth_high`` at every corner
    * - 7
      - Bias noise reaches the ring unfiltered and takes 11 to 39 ps of jitter at ss.
      - serious
      - vbias is low-passed near 20 kHz inside the ring, its resistor shorted during hold.
-     - In the vco schematic. The noise estimate and the cold-start check of vbias are not built yet.
+     - model bench: ``.noise`` of the bias block at the ring's bias points folded into
+       ``jitter_integer``; logic bench cold starts check that the ring bias has settled at the search
    * - 8
      - The loop run and the benches exceed the CI time on a few cores.
      - serious
      - The loop run is held to 600 ns and about 250 devices; the two-run form serves where a corner
        exceeds 30 minutes; the doubled-wire rerun is a make target.
-     - CPU seconds per simulated ns of the loop deck at tt and the wall time of a whole CI run, in
-       ``doc/design_notes.md``
+     - CPU per simulated ns and bench CPU minutes per corner in ``doc/design_notes.md``. Not met: the
+       loop bench exceeds 30 CPU-minutes at ff_cold under load, and CI's wall time exceeds 30 minutes
    * - 9
      - The modulator's accumulators wrap during the integer-to-spread ramp and cause slips.
      - moderate
      - A 4,000-cycle ramp and accumulators sized for it.
-     - ``tests/test_dsm2.py`` (ramp 0 to 0.2 and back, no accumulator reaches its limit). The ramp
-       logic and the model's mode switch are not built yet.
+     - ``tests/test_dsm2.py`` (ramp 0 to 0.2 and back, no accumulator at its limit); logic bench mode
+       switches both ways (no clamp, no slip); model bench ``mode_switch``
    * - 10
      - Out-of-range register values reach the datapath (NINT 13 divides by 21).
      - moderate
      - Ranges checked in the register block; a refused write leaves the channel and sets a status bit.
-     - Not covered yet: the register block is not built.
+     - logic bench: six refused writes while locked (NINT 13, 19, 18 with a fraction, FRAC 0.05 and
+       0.95, FRAC 0.15 with spread at NINT 17)
    * - 11
      - An amplifier tail taken from iu halves the pump current; bias.pd has no driver.
      - moderate
      - A separate mirror output iamp for cp_amp; pd from the logic's enable.
-     - ``tests/test_pump_current.py``: operating point of bias, cp and cp_amp at tt, pump current N Iu
-       within 5 % at icp = N - 4
+     - ``tests/test_pump_current.py`` (operating point of bias, cp and cp_amp at tt, N Iu within 5 %);
+       ``benches/pump_current.py`` at every corner by hand
    * - 12
      - A railed control voltage drives the fastest band above what the divider was checked for.
      - moderate
      - Divider margin taken against the fastest band with vctrl at its rail.
-     - divider bench at the three corners
+     - divider bench at the three corners (``divider_margin``)
+   * - 13
+     - The osc and divider benches biased the ring with an ideal 10 µA source into a diode, so range,
+       overlap and divider margin were judged on a circuit that is not the IP.
+     - serious
+     - bias in both benches' cells and the ring fed by the bias block; every block in a bench fed by
+       its real neighbours.
+     - osc and divider benches at every corner; the configuration's cells
+   * - 14
+     - The ring's bias followed process, so the ring spread 1.55 over corners and its gain 2.4, and no
+       band reached 3.875 GHz at ff_cold.
+     - serious
+     - Ring fixed and tuning currents from the one Vgs/R reference, MOS-capacitor band bank sized for
+       the remaining spread (X = 1.22 to 1.30).
+     - osc bench and the loop bench at every corner; X, spans and Kvco in ``doc/design_notes.md``
+   * - 15
+     - .ci/run installed no Debian package and the README's set-up needed a separate pip step.
+     - moderate
+     - .ci/run installs what it uses; make targets install the Python packages.
+     - ``.ci/run`` on a fresh clone with an empty HOME
+   * - 16
+     - CI took 31 minutes of wall time on 8 cores with more benches still to come.
+     - moderate
+     - CPU per corner recorded for each bench; the two-run form only with a recorded reason.
+     - CPU tables in ``doc/design_notes.md``. Not met: CI's wall time is over its 30-minute aim
+   * - 17
+     - Bench decks were built inside Python strings.
+     - style
+     - Each bench a plain ngspice deck under benches/ with .param defaults.
+     - ``benches/*.sp``
+   * - 18
+     - The detector's reset width is 67.7 ps at ss_hot with doubled wires.
+     - minor
+     - Judged in the doubled-wire table.
+     - Not covered yet: the doubled-wire table has not been run on the present design
+   * - 19
+     - A reset test that clocks clk_fb during reset cannot see a power-up failure of the fb domain.
+     - serious
+     - The reset test holds clk_fb still through reset; every fb-domain flop has an asynchronous reset;
+       the logic bench's ring runs only while pd is low.
+     - logic bench reset test (``logic_reset``) and its planted x wrapper in
+       ``tests/logic/test_logic_bench.py``
+   * - 20
+     - Phase margin and bandwidth judged only at the band centre miss where the loop sits after a mode
+       switch.
+     - serious
+     - Margin and bandwidth at every point held without a new search, at the local gain; NINT 14 with
+       FRAC 0.9 in the mode switches and the span floor.
+     - model bench at every held point; span floor in ``doc/design_notes.md``
+   * - 21
+     - The raw peak of the output frequency fails an exact 0.5 % profile.
+     - serious
+     - Depth of a triangle fitted to the output frequency.
+     - ``tests/test_model_spread.py`` (exact profile under quantization, half depth, turned-over fit);
+       model bench ``spread``
+   * - 22
+     - Sign errors judged against zero fail a working loop.
+     - serious
+     - Judge e_k less e0 (measured by the bench) above 15 ps, from ±100 ps starts in two runs.
+     - ``tests/test_cycles.py``; cycles bench at every corner (``count``, ``correction``); planted
+       fault ``up_dn_swap``
+   * - 23
+     - The benches as ordered break the 30-minute aim.
+     - serious
+     - Budgets a corner (loop 25, model 8, pump 6, cycles 6 CPU-minutes), the loop's fit from its own
+       search points, short mismatch runs, a 4 ps step tried against 2 ps.
+     - CPU tables in ``doc/design_notes.md``. Not met: the loop bench (27 to 38 CPU-minutes), the
+       cycles bench (7 to 9) and the model bench are over their budgets
+   * - 24
+     - The chosen band need not hold both frequencies of an integer and spread pair: with a 425 MHz
+       step and a 510 MHz span, NINT 15 with FRAC 0.9 and the target midway between two band centres
+       leaves the integer end 65 MHz below the band.
+     - serious
+     - Span floor of step/2 plus half the widest pair (6.2 % for NINT 14 with FRAC 0.9) on both sides
+       of every band centre at every corner; the mode switch run at FRAC 0.9 with the target midway
+       between two band centres.
+     - span floor by band and corner in ``doc/design_notes.md`` (least margin +0.45 % at ss_hot); model
+       bench ``mode_switch`` at FRAC 0.9 midway between two centres
+   * - 25
+     - Quantization in the denominator of the model agreement lets a model 25 % wrong on the phase step
+       pass the 20 % limit.
+     - serious
+     - Divide the rms difference by the rms of the model's step response alone, the same mod bits
+       replayed with and without the start error.
+     - ``model/agreement.py``; ``tests/test_model_agreement.py`` (a known offset gives its share of the
+       step, a slower pump is seen while the quantization is not counted)
+   * - 26
+     - With rscale moving against the process corner the ring leaves its range: at ss_hot with rscale
+       0.8 band 15 at 0.2 V runs at 3.864 GHz, and band 0 reaches 4.1 % above its centre against the
+       5.1 % that the span floor needs.
+     - serious
+     - Open. A bank about 7 % lower and wider and more headroom in the tuning branch are needed.
+     - Nothing covers it yet: the sign-off corners tie rscale to process. Scratch runs in
+       ``doc/design_notes.md``
