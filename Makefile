@@ -2,7 +2,7 @@ CONFIG := signoff/bamspreadclock.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop pump cycles model logic signoff signoff-2x ci clean
+.PHONY: deps test osc divider loop pump cycles model logic tuning signoff signoff-2x ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -18,6 +18,11 @@ test: $(DEPS)
 
 osc divider loop pump cycles model logic: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# tuning curves of every band at the three corners, outside signoff, and their plot
+tuning: $(DEPS)
+	for corner in tt ss_hot ff_cold; do $(PYTHON) benches/tuning.py --corner $$corner || exit 1; done
+	$(PYTHON) benches/plot_tuning.py build/tuning doc/plots/tuning.png
 
 signoff: $(DEPS)
 	signoff run $(CONFIG)

@@ -141,12 +141,13 @@ def segments(vdd, runs, step=STEP, start=START, control="Vctrl vctrl 0"):
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, runs, step=STEP):
-    """Frequencies of every segment from one transient, and its CPU seconds."""
+def measure(corner, runs, step=STEP, deck=None):
+    """Frequencies of every segment from one transient, and its CPU seconds. deck is the osc
+    deck's text where a run outside signoff has changed its includes."""
     folder = Path(corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / SEGMENTS).write_text(segments(corner.vdd, runs, step))
-    result = ngspice.run(DECK.read_text(), folder, "osc")
+    result = ngspice.run(deck or DECK.read_text(), folder, "osc")
     raw = result.raw()
     starts, ends = windows(runs)
     frequencies = [frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)

@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tuning  # noqa: E402
+
+
+def test_every_band_rises_through_the_window():
+    runs = tuning.points(0.7)
+    assert len(runs) == 16 * tuning.POINTS
+    assert runs[0] == (0, 0.2) and runs[tuning.POINTS - 1] == (0, pytest.approx(0.5))
+    assert runs[-1] == (15, pytest.approx(0.5))
+    for band in range(16):
+        voltages = [v for b, v in runs if b == band]
+        assert np.all(np.diff(voltages) > 0)
+
+
+def test_a_short_or_garbled_table_fails(tmp_path):
+    path = tmp_path / tuning.TABLE
+    rows = np.array([(b, v, 4e9, 1e-3) for b, v in tuning.points(0.7)])
+    np.savetxt(path, rows, delimiter=",", header="h", comments="")
+    assert tuning.read(path).shape == (80, 4)
+    np.savetxt(path, rows[:-1], delimiter=",", header="h", comments="")
+    with pytest.raises(ValueError):
+        tuning.read(path)
+    rows[3, 2] = np.nan
+    np.savetxt(path, rows, delimiter=",", header="h", comments="")
+    with pytest.raises(ValueError):
+        tuning.read(path)

@@ -93,6 +93,8 @@ Frequencies in GHz. The window ends come from the osc bench, the centres at vmid
 | 14 | 3.038 | 3.358 | 3.649 | 2.724 | 2.943 | 3.127 | 3.332 | 3.770 | 4.193 |
 | 15 | 2.941 | 3.254 | 3.536 | 2.640 | 2.854 | 3.034 | 3.217 | 3.645 | 4.053 |
 
+`doc/plots/tuning.png` shows every band at five control voltages at the three corners, from `make tuning` (`benches/tuning.py`, the osc deck run outside signoff with the same cells, models and scales, 589, 592 and 651 s of CPU at tt, ss_hot and ff_cold). Its window ends agree with the osc bench within 0.04 %.
+
 Span over the window, and Kvco in GHz/V at vmid from a quadratic through the three points of each band:
 
 | Band | tt span | tt Kvco | ss_hot span | ss_hot Kvco | ff_cold span | ff_cold Kvco |
