@@ -19,8 +19,9 @@ Xpump up upb dn dnb icp3 icp2 icp1 icp0 0 vctrl dump iu vmid vdd 0 cp
 Xamp vctrl dump dump iamp vdd 0 cp_amp
 Xlpf vctrl 0 lpf
 Xvco vctrl band3 band2 band1 band0 vbias hold out vdd 0 vco
-Xbuffer out spine vdd 0 clkbuf
-Cspine spine 0 {20f*cscale}
+* The clock buffer is left out. With the ring's nodes held, nothing past n3 reaches n1, and at
+* bias points where n3 sits at the trip point the buffer chain had no operating point that
+* source stepping could find at ff_cold.
 
 * HELD NODES
 * The control voltage and the three ring nodes are held at a bias point. A zero-volt source
@@ -41,6 +42,7 @@ Hctrl ctrl_current 0 Vctrl_sense 1
 * Test currents into the ring's shared bias nodes give the sign of their effect at n1.
 Ibias_test 0 xvco.vbias_filtered dc 0 ac 0
 Igate_test 0 xvco.pgate dc 0 ac 0
+Itune_test 0 xvco.tune_n dc 0 ac 0
 Vnoise_input noise_input 0 dc 0 ac 1
 Rnoise_input noise_input 0 1 noisy=0
 

@@ -1,6 +1,5 @@
 import argparse
 import dataclasses
-import importlib.util
 import json
 import math
 import re
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import ngspice  # noqa: E402
 from measure import MeasurementError, crossings, high_intervals  # noqa: E402
-from model import agreement, blocks, channels, noise, spread  # noqa: E402
+from model import agreement, blocks, channels, noise, rtl, spread  # noqa: E402
 from model.events import LoopModel, ModelError  # noqa: E402
 from model.fits import BANDS, Fit, FitError  # noqa: E402
 from model.loop import LoopError, SampledLoop  # noqa: E402
@@ -32,7 +31,9 @@ ESTIMATE = "estimate from simulated sensitivities and device noise"
 TUNING_STEP = 4e-12  # s, at most; 50 steps a cycle up to 5 GHz
 KICK_STEP = 4e-12  # s, at most; the ISF read at 2 ps differed by 3 % rms at tt
 START = 2e-9  # s of ring start before the first segment, in hold with the bias up
-SETTLE = 0.25e-9  # s after a step of band or vctrl
+SETTLE = 1.2e-9  # s after a step of band or of vctrl up, three cycles of the slowest band
+# After a step of vctrl down the tuning branch undershoots, and the ring takes six cycles to settle.
+SETTLE_DOWN = 2.6e-9
 WINDOW = 0.8e-9  # s in each segment, from the crossings of four nodes
 RING_NODES = ("v(out)", "v(xvco.n1)", "v(xvco.n2)", "v(xvco.n3)")
 # Band and vctrl steps ramp over EDGE; at 10 ps a 133 mV vctrl step stopped ss_hot with
@@ -45,8 +46,7 @@ FINE_POINTS = 5  # vctrl points of each picked band, window edge to window edge,
 SETTLED = 2e-3  # share of the settled frequency within which the ring's start has settled
 ISF_CHANNEL = "spread 3.875 GHz top"
 NOISE_CHANNELS = tuple(f"integer {n}" for n in range(14, 19)) + (ISF_CHANNEL,)
-WAVE_SETTLE = 0.4e-9  # s after the step into a segment whose cycle gives the bias points
-ISF_SETTLE = 1.0e-9  # s after the step into the kicked segment
+ISF_SETTLE = 1.0e-9  # s at least after the step into the kicked segment
 KICKS = 30
 KICK_SPACING = 2  # periods from one kick slot to the next
 KICK_CURRENT = 40e-6  # A
@@ -56,6 +56,11 @@ GOLDEN = 0.6180339887
 
 # NOISE
 BIAS_POINTS = 18
+# test, test source and node of each node shared by the three stages
+SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("gate", "Igate_test", "pgate"),
+                ("tune", "Itune_test", "tune_n"))
+NODE_VECTORS = "i(vs1) " + " ".join(f"v(xvco.{node})" for _, _, node in SHARED_NODES)
+TOP_DEVICES = 5
 NOISE_GRID = (1e4, 1e9, 3)  # Hz from, to, points a decade
 
 # DETECTOR AND PUMP
@@ -74,6 +79,11 @@ SPREAD_AT = 1000  # fb cycles of fixed fraction before the sweep
 TRIANGLE = 8000  # fb cycles
 SPREAD_TAIL = 300
 INTEGRATION_POINTS = 600
+
+# COLD START AND MODE SWITCHES
+# The widest integer-to-spread pairs for their frequency, each searched at its middle
+SWITCH_PAIRS = (15, 14)
+SWITCH_FRACTION = 0.9
 
 
 class BenchError(RuntimeError):
@@ -186,16 +196,24 @@ def ring_deck(corner, folder, ledger, part, name, segments, stop, step, kicks=()
     return ngspice.read_raw(folder / f"{name}.raw")
 
 
+def settling(previous, vctrl):
+    """Settling time (s) after a step from control voltage previous to vctrl."""
+    return SETTLE_DOWN if previous is not None and vctrl < previous else SETTLE
+
+
 def segments_from(points):
     """(start, band, vctrl) of consecutive segments after the ring's start, their measured
     windows and the end of the last one. The first segment holds from time 0."""
     segments, windows = [], []
     moment = START
+    previous = None
     for band, v in points:
         segments.append((moment if segments else 0.0, band, v))
+        settle = settling(previous, v)
         # the window closes before the next step's ramp begins
-        windows.append((moment + SETTLE, moment + SETTLE + WINDOW - EDGE - QUIET))
-        moment += SETTLE + WINDOW
+        windows.append((moment + settle, moment + settle + WINDOW - EDGE - QUIET))
+        moment += settle + WINDOW
+        previous = v
     return segments, windows, moment
 
 
@@ -291,16 +309,18 @@ def kick_pass(corner, folder, ledger, plan, names, kicked):
     vdd = corner.vdd
     segments, windows = [], {}
     moment = 0.0
+    previous = None
     for name in names:
         band, hz, v = plan[name]["band"], plan[name]["frequency"], plan[name]["vctrl"]
         segments.append((moment, band, v))
-        settle = START if not segments[:-1] else WAVE_SETTLE
+        settle = START if previous is None else settling(previous, v)
         windows[name] = (moment + settle, moment + settle + 3.5 / hz, band, v)
         moment = windows[name][1]
+        previous = v
     band, hz, v = plan[kicked]["band"], plan[kicked]["frequency"], plan[kicked]["vctrl"]
     segments.append((moment, band, v))
     period = 1 / hz
-    first_slot = moment + ISF_SETTLE
+    first_slot = moment + max(ISF_SETTLE, settling(previous, v))
     kicks = np.array([first_slot + (KICK_SPACING * (k + 1) + (k * GOLDEN) % 1.0) * period
                       for k in range(KICKS)])
     stop = kicks[-1] + 4 * period
@@ -469,15 +489,15 @@ def noise_deck(corner, folder, ledger, waves, pump_points, kicked, bias_nodes):
         for index in range(BIAS_POINTS):
             lines += [f"alter Vf{k} dc = {channel['levels'][f'n{k}'][index]:.6g}" for k in (1, 2, 3)]
             lines += noise_run("v(ring_current)", f"ring_{tag}_{index}")
-            tests = [("bias", "Ibias_test"), ("gate", "Igate_test")]
+            tests = [(test, source) for test, source, _ in SHARED_NODES]
             if key == kicked:
                 tests.append(("ctrl", "Vctrl"))
             for test, source in tests:
                 lines += [f"alter {source} acmag = 1", f"ac {sweep}",
-                          f"wrdata ac_{test}_{tag}_{index}.txt i(vs1) v(xvco.vbias_filtered) "
-                          f"v(xvco.pgate)", f"alter {source} acmag = 0", "destroy all"]
-        lines += noise_run("v(xvco.vbias_filtered)", f"node_bias_{tag}")
-        lines += noise_run("v(xvco.pgate)", f"node_gate_{tag}")
+                          f"wrdata ac_{test}_{tag}_{index}.txt {NODE_VECTORS}",
+                          f"alter {source} acmag = 0", "destroy all"]
+        for test, _, node in SHARED_NODES:
+            lines += noise_run(f"v(xvco.{node})", f"node_{test}_{tag}")
     # The ring's bias filter seen from its own node, with the ring held at mid-supply.
     lines += [f"alter Vf{k} dc = {vdd / 2}" for k in (1, 2, 3)]
     lines += ["alter Ibias_test acmag = 1", f"ac {sweep}",
@@ -501,26 +521,25 @@ def tag_of(key):
 
 
 def ring_rates(folder, key, channel, isf, kicked):
-    """Rate-of-drift PSD (1/Hz) of the ring at one channel by source group, and the ring gain
-    that its ISF and the control's transfer give."""
+    """Rate-of-drift PSD (1/Hz) of the ring at one channel by source group and by device, and
+    the ring gain that its ISF and the control's transfer give."""
     tag = tag_of(key)
     h = isf(channel["phases"])
     runs = [blocks.device_noise(ngspice.read_raw(folder / f"ring_{tag}_{index}.raw"))
             for index in range(BIAS_POINTS)]
     frequency = ngspice.read_raw(folder / f"ring_{tag}_0.raw")["frequency"]
     tests = {}
-    for test in ("bias", "gate", "ctrl") if key == kicked else ("bias", "gate"):
-        rows = [blocks.read_wrdata(folder / f"ac_{test}_{tag}_{index}.txt", 3)
+    names = [test for test, _, _ in SHARED_NODES] + (["ctrl"] if key == kicked else [])
+    for test in names:
+        rows = [blocks.read_wrdata(folder / f"ac_{test}_{tag}_{index}.txt", 1 + len(SHARED_NODES))
                 for index in range(BIAS_POINTS)]
         if not np.allclose(rows[0][0], frequency):
             raise BenchError("the small-signal and noise runs use different frequencies")
-        tests[test] = {"current": np.array([row[1][0] for row in rows]),
-                       "node_bias": np.array([row[1][1] for row in rows]),
-                       "node_gate": np.array([row[1][2] for row in rows])}
-    nodes = {"bias": blocks.device_noise(ngspice.read_raw(folder / f"node_bias_{tag}.raw"),
-                                         prefix="onoise_"),
-             "gate": blocks.device_noise(ngspice.read_raw(folder / f"node_gate_{tag}.raw"),
-                                         prefix="onoise_")}
+        tests[test] = {"current": np.array([row[1][0] for row in rows])}
+        for column, (node_test, _, _) in enumerate(SHARED_NODES, start=1):
+            tests[test][f"node_{node_test}"] = np.array([row[1][column] for row in rows])
+    nodes = {test: blocks.device_noise(ngspice.read_raw(folder / f"node_{test}_{tag}.raw"),
+                                       prefix="onoise_") for test, _, _ in SHARED_NODES}
 
     # Ring gain from the control's transfer, as a check of the ISF against the tuning curve.
     ring_gain = None
@@ -528,32 +547,61 @@ def ring_rates(folder, key, channel, isf, kicked):
         ring_gain = noise.gain_from_isf(h, np.real(tests["ctrl"]["current"][:, 0]),
                                         channel["frequency"])
 
-    rates = {}
-    devices = sorted(runs[0])
-    for device in devices:
+    rates, by_device = {}, {}
+    for device in sorted(runs[0]):
         total = np.array([run[device][0] for run in runs])
         flicker = np.array([run[device][1] for run in runs])
-        white = np.sqrt(np.maximum(total[:, -1] ** 2 - flicker[:, -1] ** 2, 0.0))
-        sign = np.ones(BIAS_POINTS)
-        coherent = False
-        for test in ("bias", "gate"):
-            at_node = nodes[test].get(device)
-            if at_node is None:
-                continue
-            node_voltage = at_node[0]
-            impedance = tests[test][f"node_{test}"]
-            explained = np.abs(tests[test]["current"]) * node_voltage / np.abs(impedance)
-            if np.max(explained) >= 0.5 * np.max(total) and np.max(total) > 0:
-                sign = np.sign(np.real(tests[test]["current"][:, 0]))
-                sign[sign == 0] = 1.0
-                coherent = True
-                break
         if np.max(total) <= 0:
             continue
+        white = np.sqrt(np.maximum(total[:, -1] ** 2 - flicker[:, -1] ** 2, 0.0))
+        sign, _ = shared_sign(total, {test: nodes[test].get(device) for test in nodes}, tests)
+        coherent = sign is not None
+        sign = np.ones(BIAS_POINTS) if sign is None else sign
         rate = noise.cycle_rate_density((h * sign)[:, None] * total, h * sign * white, coherent)
         name = blocks.group(device)
         rates[name] = rates.get(name, 0.0) + rate
-    return frequency, rates, ring_gain
+        by_device[device] = rate
+    return frequency, rates, ring_gain, by_device
+
+
+def shared_sign(total, at_nodes, tests):
+    """Sign at each bias point and the test of the shared node through which a device drives
+    the ring, or (None, None) for a device of one stage.
+
+    total is the device's noise current at n1 (bias point by frequency), at_nodes its noise
+    voltage at each shared node (or None), and tests the short-circuit current at n1 and the
+    node voltages for a unit test current into each node. A device counts as acting through a
+    node where the node's own noise, carried to n1 by the test's transfer, gives half its
+    largest current or more.
+    """
+    total = np.asarray(total, dtype=float)
+    if total.ndim != 2 or not np.all(np.isfinite(total)):
+        raise BenchError("a device's noise at n1 must be a finite table of points by frequency")
+    if np.max(total) <= 0:
+        return None, None
+    for test, _, _ in SHARED_NODES:
+        at_node = at_nodes.get(test)
+        if at_node is None:
+            continue
+        if test not in tests:
+            raise BenchError(f"no small-signal test of the {test} node")
+        impedance = np.abs(tests[test][f"node_{test}"])
+        if np.any(impedance <= 0):
+            raise BenchError(f"the {test} node shows no impedance to its test current")
+        explained = np.abs(tests[test]["current"]) * np.asarray(at_node[0]) / impedance
+        if np.max(explained) >= 0.5 * np.max(total):
+            sign = np.sign(np.real(tests[test]["current"][:, 0]))
+            sign[sign == 0] = 1.0
+            return sign, test
+    return None, None
+
+
+def top_devices(jitters, count=TOP_DEVICES):
+    """The count devices of largest jitter, largest first, as (device, jitter) pairs."""
+    for device, value in jitters.items():
+        if not (isinstance(value, float) and math.isfinite(value) and value >= 0):
+            raise BenchError(f"jitter of {device} is {value!r}")
+    return sorted(jitters.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
 def pump_rates(folder, key, duty):
@@ -734,23 +782,17 @@ def spread_run(fit, entry, words, mod_bits):
     return model
 
 
-def rtl_module():
-    path = ROOT / "model" / "rtl.py"
-    if not path.is_file():
-        return None
-    spec = importlib.util.spec_from_file_location("model.rtl", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def midway(fit, target):
-    """The fit with every band scaled so that target falls midway between two band centres."""
+    """The fit with every band scaled so that target falls midway between two band centres:
+    the two that straddle it, or the two at the end of the bank that it lies beyond."""
     centres = np.array([fit.frequency(band, fit.vmid) for band in range(BANDS)])
+    if np.any(np.diff(centres) >= 0):
+        raise BenchError("the band centres do not fall from band 0")
     above = np.flatnonzero(centres >= target)
-    if above.size == 0 or above[-1] + 1 >= BANDS:
-        raise BenchError(f"no two bands straddle {target / 1e9:.4f} GHz")
-    upper = int(above[-1])
+    upper = min(int(above[-1]), BANDS - 2) if above.size else 0
+    if above.size in (0, BANDS):
+        print(f"{target / 1e9:.4f} GHz lies beyond the band centres, so the ring is scaled to "
+              f"put it midway between bands {upper} and {upper + 1}", file=sys.stderr)
     scale = target / ((centres[upper] + centres[upper + 1]) / 2)
     return dataclasses.replace(fit, band_hz=fit.band_hz * scale,
                                source=fit.source + f", scaled by {scale:.5f}")
@@ -813,8 +855,9 @@ def model_bench():
 
     with ledger.part("noise and jitter"):
         ring = {}
+        devices = {}
         for name, channel in (waves or {}).items():
-            f, rates, gain = ring_rates(noise_folder, name, channel, isf, kicked)
+            f, rates, gain, devices[name] = ring_rates(noise_folder, name, channel, isf, kicked)
             ring[name] = (f, rates)
             if gain is not None:
                 tuning = fit.kvco(channel["band"], channel["vctrl"])
@@ -837,6 +880,14 @@ def model_bench():
             spectra[name] = (closed, free, entry["frequency"])
             parts = ", ".join(f"{group} {value * 1e12:.3f}" for group, value in sorted(by_group.items()))
             print(f"  {name}: {total * 1e12:.3f} ps rms ({parts} ps)", file=sys.stderr)
+        if jitters:
+            worst = max(jitters, key=jitters.get)
+            f, _ = ring[worst]
+            closed, _ = closed_loop_jitter(fit, plan[worst], (f, devices[worst]), (f, {}), grid)
+            ranked = top_devices({device: noise.rms_jitter(grid, density)
+                                  for device, density in closed.items()})
+            print(f"  largest ring sources at {worst}: " + ", ".join(
+                f"{device} {value * 1e12:.2f} ps" for device, value in ranked), file=sys.stderr)
 
     spread_pct = jitter_spread = None
     entry = plan[TABLE_POINT]
@@ -848,14 +899,10 @@ def model_bench():
     if spectra:
         write_spectra(folder / "phase_noise.csv", spectra, jitters)
 
-    rtl = rtl_module()
-    lock_time, slips = None, None
-    if rtl is None:
-        print("model/rtl.py is not there: lock_time_us and mode_switch_slips are not printed",
-              file=sys.stderr)
-    else:
-        with ledger.part("cold start and mode switches"):
-            lock_time, slips = rtl_figures(rtl, fit, folder / "rtl")
+    with ledger.part("cold start and mode switches"):
+        starts, switches = rtl_runs(fit, folder / "rtl")
+    lock_time, lock_reason = lock_time_of(starts)
+    slips, slip_reason = switch_slips_of(switches)
 
     # FIGURES
     print("reference, detector and divider noise are left out of the jitter", file=sys.stderr)
@@ -876,8 +923,13 @@ def model_bench():
         ngspice.figure("bandwidth_max_mhz", max(row[8] for row in rows) / 1e6)
     if spread_pct is not None:
         ngspice.figure("spread_pct", spread_pct)
-    if lock_time is not None:
+    if lock_time is None:
+        print(f"lock_time_us is not printed: {lock_reason}", file=sys.stderr)
+    else:
         ngspice.figure("lock_time_us", lock_time * 1e6)
+    if slips is None:
+        print(f"mode_switch_slips is not printed: {slip_reason}", file=sys.stderr)
+    else:
         ngspice.figure("mode_switch_slips", slips)
     ledger.report(folder)
     return 0
@@ -919,18 +971,107 @@ def spread_figures(folder, ledger, fit, entry, ring, noise_folder, grid, spectra
     return spread_pct, jitter_spread
 
 
-def rtl_figures(rtl, fit, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    starts = [rtl.cold_start(fit, folder, nint) for nint in channels.INTEGER_RATIOS]
-    starts.append(rtl.cold_start(fit, folder, SPREAD_NINT, frac=SPREAD_FRACTION / (1 << 20),
-                                 spread=True))
-    lock_time = max(float(result["lock_time_s"]) for result in starts)
-    slips = 0
-    for nint, frac, target in ((SPREAD_NINT, SPREAD_FRACTION / (1 << 20), 3.875e9 * 0.9975),
-                               (15, 0.9, (15 + 15.9) / 2 * F_REF), (14, 0.9, (14 + 14.9) / 2 * F_REF)):
-        result = rtl.mode_switch(midway(fit, target), folder, nint, frac)
-        slips += int(result["slips"])
-    return lock_time, slips
+def rtl_runs(fit, folder):
+    """Cold starts of every integer channel and of 3.875 GHz with spread, then the mode
+    switches of each pair in SWITCH_PAIRS on the fit scaled to put the pair's search target
+    midway between two band centres. Each run has its own folder."""
+    starts = {}
+    for nint in channels.INTEGER_RATIOS:
+        starts[f"integer {nint}"] = rtl.cold_start(fit, folder / f"cold_start_{nint}", nint)
+    frac = SPREAD_FRACTION / (1 << 20)
+    starts[f"spread {SPREAD_NINT + frac:g}"] = rtl.cold_start(
+        fit, folder / "cold_start_spread", SPREAD_NINT, frac=frac, spread=True)
+    switches = {}
+    for nint in SWITCH_PAIRS:
+        target = (nint + SWITCH_FRACTION / 2) * F_REF
+        switches[f"pair {nint} and {nint + SWITCH_FRACTION:g}"] = rtl.mode_switch(
+            midway(fit, target), folder / f"mode_switch_{nint}", nint, SWITCH_FRACTION,
+            spread_nint=SPREAD_NINT, spread_frac=frac)
+    for name, result in starts.items():
+        print(f"  cold start {name}: {describe_start(result)}", file=sys.stderr)
+    for name, result in switches.items():
+        print(f"  mode switch {name}: {describe_switch(result)}", file=sys.stderr)
+    return starts, switches
+
+
+def _microseconds(value):
+    return "none" if value is None else f"{value * 1e6:.3f} us"
+
+
+def describe_start(result):
+    return (f"band {result.get('band')}, release {_microseconds(result.get('release_s'))}, "
+            f"settled {_microseconds(result.get('settle_time_s'))}, lock "
+            f"{_microseconds(result.get('lock_asserted_s'))}, cal_fail {result.get('cal_fail')}, "
+            f"{result.get('slips')} slips, {result.get('cpu_s', 0.0):.1f} s CPU")
+
+
+def describe_switch(result):
+    parts = []
+    for leg in ("spread_on_off", "integer_spread"):
+        run = result.get(leg) or {}
+        error = run.get("max_error_s")
+        parts.append(f"{leg.replace('_', ' ')} {run.get('slips')} slips, lost lock "
+                     f"{run.get('lost_lock')}, new search {run.get('new_searches')}, largest error "
+                     + ("none" if error is None else f"{error * 1e12:.0f} ps"))
+    return "; ".join(parts) + f", {result.get('cpu_s', 0.0):.1f} s CPU"
+
+
+def lock_time_of(starts):
+    """Longest cold start (s) from reset release to settled and lock asserted, or None and the
+    reason where a start did not get there."""
+    if not starts:
+        raise BenchError("no cold start was run")
+    missed = []
+    times = {}
+    for name, result in starts.items():
+        if not isinstance(result, dict) or "lock_time_s" not in result:
+            raise BenchError(f"cold start {name} returned no lock time")
+        value = result["lock_time_s"]
+        if value is None or result.get("cal_fail"):
+            missed.append(f"{name} did not lock and settle (state {result.get('state')}, "
+                          f"cal_fail {result.get('cal_fail')})")
+            continue
+        value = float(value)
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"cold start {name} gave a lock time of {value!r} s")
+        times[name] = value
+    if missed:
+        return None, "; ".join(missed)
+    worst = max(times, key=times.get)
+    print(f"lock_time_us is the cold start at {worst}", file=sys.stderr)
+    return times[worst], None
+
+
+def switch_slips_of(switches):
+    """Slips over every mode switch, or None and the reason where a switch was not made as
+    defined: locked first, every ramp arrived, lock held and no new band search."""
+    if not switches:
+        raise BenchError("no mode switch was run")
+    total, missed = 0, []
+    for name, result in switches.items():
+        legs = {leg: result.get(leg) if isinstance(result, dict) else None
+                for leg in ("spread_on_off", "integer_spread")}
+        for leg, run in legs.items():
+            if not isinstance(run, dict) or "locked" not in run:
+                raise BenchError(f"mode switch {name} returned no {leg} run")
+            if not run["locked"]:
+                missed.append(f"{name}: the {leg.replace('_', ' ')} run never locked")
+                continue
+            if not isinstance(run.get("slips"), int) or run["slips"] < 0:
+                raise BenchError(f"mode switch {name}, {leg}: slips {run.get('slips')!r}")
+            if run.get("new_searches"):
+                missed.append(f"{name}: the {leg.replace('_', ' ')} run searched again")
+            if run.get("lost_lock"):
+                missed.append(f"{name}: the {leg.replace('_', ' ')} run lost lock")
+            if leg == "integer_spread":
+                if not run.get("legs"):
+                    raise BenchError(f"mode switch {name} ran no ramp")
+                if not all(part.get("arrived") for part in run["legs"]):
+                    missed.append(f"{name}: a ramp did not arrive")
+            total += run["slips"]
+    if missed:
+        return None, "; ".join(missed)
+    return total, None
 
 
 def write_spectra(path, spectra, jitters):
@@ -1044,8 +1185,8 @@ def main():
     try:
         return model_bench() if arguments.bench == "model" else loop_bench()
     except (ngspice.SimulationError, MeasurementError, NoiseError, FitError, LoopError,
-            ModelError, agreement.AgreementError, channels.ChannelError, BenchError,
-            OSError) as error:
+            ModelError, agreement.AgreementError, channels.ChannelError, rtl.HarnessError,
+            BenchError, OSError) as error:
         print(f"pll_model {arguments.bench}: {error}", file=sys.stderr)
         return 1
 

@@ -1,4 +1,5 @@
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -28,8 +29,17 @@ def read(path):
     return table[:, 0], columns
 
 
+def run_name(run):
+    """The run that made the table, from the fit that the bench wrote beside it."""
+    source = json.loads((run / "fit.json").read_text()).get("source")
+    if not source:
+        raise ValueError(f"{run / 'fit.json'} names no run")
+    return source
+
+
 def main(run=RUN, output=OUTPUT):
     frequency, columns = read(run / "phase_noise.csv")
+    label = run_name(run)
     figure, axes = plt.subplots(1, len(columns), sharey=True, figsize=(8.0, 3.6), dpi=90)
     for axis, (channel, sources) in zip(np.atleast_1d(axes), columns.items()):
         for source, values in sources.items():
@@ -45,8 +55,8 @@ def main(run=RUN, output=OUTPUT):
         axis.grid(True, which="both", linewidth=0.3)
     np.atleast_1d(axes)[0].set_ylabel("phase noise (dBc/Hz)")
     np.atleast_1d(axes)[0].legend(fontsize=7, loc="lower left")
-    figure.suptitle("Closed-loop phase noise by source at tt, model fitted to the schematic;\n"
-                    "an estimate from simulated sensitivities and device noise", fontsize=9)
+    figure.suptitle("Closed-loop phase noise by source, model fitted to the schematic, an estimate "
+                    f"from simulated sensitivities and device noise\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}", file=sys.stderr)

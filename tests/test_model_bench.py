@@ -71,3 +71,137 @@ def test_steps_hold_each_value_until_the_next_start():
     pairs = pll_model.stepped([0.2, 0.2, 0.5], [0.0, 1e-9, 2e-9], edge=40e-12)
     assert pairs == [(0.0, 0.2), (2e-9 - 40e-12, 0.2), (2e-9, 0.5)]
     assert pll_model.pwl(pairs).startswith("PWL(0 0.2 1.96e-09 0.2")
+
+
+def test_segments_settle_longer_after_a_step_of_vctrl_down():
+    points = [(0, 0.35), (1, 0.35), (1, 0.5), (1, 0.2), (2, 0.2)]
+    segments, windows, stop = pll_model.segments_from(points)
+    assert segments[0][0] == 0.0
+    starts = [segment[0] for segment in segments[1:]]
+    opened = [window[0] for window in windows]
+    settle = [opened[k] - start for k, start in enumerate([pll_model.START] + starts)]
+    expected = [pll_model.SETTLE, pll_model.SETTLE, pll_model.SETTLE, pll_model.SETTLE_DOWN,
+                pll_model.SETTLE]
+    assert settle == pytest.approx(expected, abs=1e-15)
+    assert pll_model.SETTLE_DOWN > 2 * pll_model.SETTLE
+    for (start, end), following in zip(windows, starts + [stop]):
+        assert end == pytest.approx(following - pll_model.EDGE - pll_model.QUIET, abs=1e-15)
+        assert end - start == pytest.approx(pll_model.WINDOW - pll_model.EDGE - pll_model.QUIET)
+
+
+def start(lock_time, cal_fail=False):
+    return {"lock_time_s": lock_time, "cal_fail": cal_fail, "state": "locked", "band": 8}
+
+
+def test_lock_time_is_the_slowest_start_in_either_order():
+    slow, fast = start(9.1e-6), start(7.3e-6)
+    for order in ((slow, fast), (fast, slow)):
+        value, reason = pll_model.lock_time_of(dict(zip(("a", "b"), order)))
+        assert value == pytest.approx(9.1e-6)
+        assert reason is None
+
+
+def test_lock_time_is_withheld_when_a_start_fails_and_garbled_starts_raise():
+    value, reason = pll_model.lock_time_of({"integer 14": start(None, cal_fail=True),
+                                            "integer 15": start(7e-6)})
+    assert value is None and "integer 14" in reason
+    value, reason = pll_model.lock_time_of({"integer 15": start(7e-6, cal_fail=True)})
+    assert value is None
+    for garbled in ({}, {"x": {"band": 3}}, {"x": start(-1e-6)}, {"x": start(float("nan"))}):
+        with pytest.raises(pll_model.BenchError):
+            pll_model.lock_time_of(garbled)
+
+
+def switch(on_off_slips=0, ramp_slips=0, **faults):
+    on_off = {"locked": True, "slips": on_off_slips, "lost_lock": False, "new_searches": False}
+    ramp = {"locked": True, "slips": ramp_slips, "lost_lock": faults.get("lost_lock", False),
+            "new_searches": faults.get("new_searches", False),
+            "legs": [{"arrived": True}, {"arrived": faults.get("arrived", True)}]}
+    return {"spread_on_off": on_off, "integer_spread": ramp}
+
+
+def test_mode_switch_slips_add_over_runs_and_legs():
+    value, reason = pll_model.switch_slips_of({"15": switch(1, 2), "14": switch(0, 3)})
+    assert (value, reason) == (6, None)
+    assert pll_model.switch_slips_of({"15": switch(), "14": switch()}) == (0, None)
+
+
+def test_mode_switch_is_withheld_when_a_switch_is_not_made_as_defined():
+    for fault in ({"new_searches": True}, {"lost_lock": True}, {"arrived": False}):
+        value, reason = pll_model.switch_slips_of({"15": switch(), "14": switch(**fault)})
+        assert value is None and reason.startswith("14")
+    unlocked = switch()
+    unlocked["integer_spread"] = {"locked": False, "slips": None}
+    value, reason = pll_model.switch_slips_of({"15": unlocked})
+    assert value is None and "never locked" in reason
+
+
+def test_mode_switch_with_missing_parts_raises():
+    no_ramp = switch()
+    no_ramp["integer_spread"]["legs"] = []
+    bad_count = switch()
+    bad_count["spread_on_off"]["slips"] = None
+    for garbled in ({}, {"15": {}}, {"15": {"spread_on_off": {"locked": True}}}, {"15": no_ramp},
+                    {"15": bad_count}):
+        with pytest.raises(pll_model.BenchError):
+            pll_model.switch_slips_of(garbled)
+
+
+def test_top_devices_are_the_largest_in_either_order():
+    values = {"n.xvco.nhead3": 2e-12, "r.xvco.rpgate": 5e-12, "n.xvco.nn3": 1e-12}
+    for order in (list(values.items()), list(reversed(values.items()))):
+        ranked = pll_model.top_devices(dict(order), count=2)
+        assert ranked == [("r.xvco.rpgate", 5e-12), ("n.xvco.nhead3", 2e-12)]
+    with pytest.raises(pll_model.BenchError):
+        pll_model.top_devices({"n.xvco.nn3": float("nan")})
+
+
+def shared_tests(transfer_sign=1.0, impedance=2e5):
+    points = pll_model.BIAS_POINTS
+    sign = transfer_sign * np.where(np.arange(points) < points // 2, 1.0, -1.0)
+    current = np.tile(sign[:, None] * 1e-3, (1, 4)).astype(complex)
+    tests = {}
+    for test, _, _ in pll_model.SHARED_NODES:
+        tests[test] = {"current": current, **{f"node_{other}": np.full((points, 4), impedance + 0j)
+                                              for other, _, _ in pll_model.SHARED_NODES}}
+    return tests, sign
+
+
+def test_a_device_seen_at_the_tuning_node_drives_the_stages_together():
+    tests, sign = shared_tests()
+    points = pll_model.BIAS_POINTS
+    # 2e-6 V at a 2e5 ohm node is 1e-11 A into it, which gives 1e-14 A at n1.
+    total = np.full((points, 4), 1e-14)
+    at_node = {"bias": None, "gate": None, "tune": (np.full(4, 2e-6), np.zeros(4))}
+    found, test = pll_model.shared_sign(total, at_node, tests)
+    assert test == "tune"
+    assert np.array_equal(found, sign)
+    flipped, _ = pll_model.shared_sign(total, at_node, shared_tests(transfer_sign=-1.0)[0])
+    assert np.array_equal(flipped, -sign)
+    # Ten times less at the node explains a tenth of its current: a device of one stage.
+    weak = {"tune": (np.full(4, 2e-7), np.zeros(4))}
+    assert pll_model.shared_sign(total, weak, tests) == (None, None)
+    assert pll_model.shared_sign(total, {}, tests) == (None, None)
+
+
+def test_shared_sign_fails_on_garbled_input():
+    tests, _ = shared_tests()
+    points = pll_model.BIAS_POINTS
+    total = np.full((points, 4), 1e-14)
+    at_node = {"tune": (np.full(4, 2e-6), np.zeros(4))}
+    with pytest.raises(pll_model.BenchError):
+        pll_model.shared_sign(np.full(points, 1e-14), at_node, tests)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.shared_sign(total, at_node, {"bias": tests["bias"]})
+    dead = {test: dict(value, node_tune=np.zeros((points, 4))) for test, value in tests.items()}
+    with pytest.raises(pll_model.BenchError):
+        pll_model.shared_sign(total, at_node, dead)
+
+
+def test_midway_beyond_the_bank_uses_its_end_bands():
+    fit = Fit.synthetic(fastest_hz=5.0e9, step=0.06, span=0.13)
+    centres = [fit.frequency(band, fit.vmid) for band in range(16)]
+    for target, pair in ((centres[15] * 0.99, (14, 15)), (centres[0] * 1.01, (0, 1))):
+        scaled = pll_model.midway(fit, target)
+        low, high = (scaled.frequency(band, scaled.vmid) for band in pair)
+        assert (low + high) / 2 == pytest.approx(target, rel=1e-9)
