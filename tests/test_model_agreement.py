@@ -101,8 +101,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def recorded():
+    # The recorded run is of the first ring, so it is replayed on that ring's own tt fit.
     import json
-    return json.loads((CASES / "loop_run_tt.json").read_text()), Fit.from_json(CASES / "fit_tt.json")
+    return (json.loads((CASES / "loop_run_tt.json").read_text()),
+            Fit.from_json(CASES / "fit_tt_first_ring.json"))
 
 
 def test_the_tt_fit_follows_the_recorded_transistor_step():
