@@ -1,6 +1,26 @@
 # Phase-domain model
 
-The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model and the sampled loop on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are from the schematic with 1x wire loads, and each names its run.
+The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (bias-block-fed ring, MOS-capacitor bank, Rtune 42 kohm, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from these runs, made side by side on one core each:
+
+- `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/sim_tt`
+- the same with `--corner ss_hot --out build/sim_ss_hot` and `--corner ff_cold --out build/sim_ff_cold`
+
+The tt run was repeated on the committed bench and gave the same fit and figures.
+
+## Figures
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| jitter_integer_ps | at most 5 | 8.24 (missed) | 10.06 (missed) | 6.58 (missed) |
+| jitter_spread_ps | at most 20 (stretch 15) | 9.83 | 10.35 | 10.94 |
+| phase_margin_deg | at least 45 | 54.80 | 54.31 | 55.36 |
+| bandwidth_min_mhz | at least 4 | 8.34 | 6.09 | 10.44 |
+| bandwidth_max_mhz | at most 16 | 11.09 | 8.30 | 13.60 |
+| lock_time_us | at most 20 | 7.297 | 7.301 | 7.297 |
+| mode_switch_slips | 0 | 0 | 0 | 0 |
+| spread_pct | 0.45 to 0.55 | 0.5004 | 0.5003 | 0.5005 |
+
+Every figure is printed at every corner. The integer-mode jitter misses its limit at every corner (see the design findings).
 
 ## Block decks
 
@@ -11,120 +31,155 @@ The model bench (`python3 benches/pll_model.py model`) fits the loop at each cor
 | `benches/model_ring.sp`, third transient | as above | one settled cycle at each noise channel, then 30 charge kicks of 0.4 fC into n1 at 3.875 GHz |
 | `benches/model_pump.sp` | pfd, cp, cp_amp, lpf, bias | charge a cycle against pin phase error (-600 to 600 ps, 15 points), reset width, ref to up and fb to dn delays, unit current, filter element values |
 | `benches/model_pump_dc.sp` | cp, cp_amp, lpf, bias | UP and DN current against vctrl, vmid, hold switch resistance, the bias block's operating point |
-| `benches/model_noise.sp` | bias, cp, cp_amp, lpf, vco, clkbuf | `.noise` of the ring at 18 bias points of its cycle, small-signal tests of its shared bias nodes, pump noise with the sources steered to vctrl and to dump |
+| `benches/model_noise.sp` | bias, cp, cp_amp, lpf, vco | `.noise` of the ring at 18 bias points of its cycle, small-signal tests of its three shared bias nodes, pump noise with the sources steered to vctrl and to dump |
 | `benches/model_dsm.sv` | RTL profile and modulator in Icarus | the fraction word and the mod bit of every fb cycle |
+| `model/rtl.py` | `sscg_ctrl` in Icarus under cocotb, around the event model | cold starts and mode switches |
 
-The reference is driven through 200 ohm with 20 ps edges and fb through an inverter of the divider's output size. The ring decks run in hold, as the band search does, and step band and vctrl with 40 ps ramps. The frequency of a segment is read from the rising and falling crossings of out, n1, n2 and n3 over 0.8 ns. The filter's R1, C1 and C2 are printed by ngspice from the netlist the bench is given, so a change in `spice/lpf.sp` moves the model. The ring's gate on vctrl (three 3-fin devices) is left out of the pump deck, beside 0.76 pF of C2.
+The reference is driven through 200 ohm with 20 ps edges and fb through an inverter of the divider's output size. The ring decks run in hold, as the band search does, and step band and vctrl with 40 ps ramps. Each segment then settles for 1.2 ns, or 2.6 ns after a step of vctrl down, before its 0.8 ns window opens. These are the osc bench's settling times, since the tuning branch undershoots on a step down. The frequency of a window is read from the rising and falling crossings of out, n1, n2 and n3, and all crossing sets must agree within 0.3 %. The filter's R1, C1 and C2 are printed by ngspice from the netlist the bench is given, so a change in `spice/lpf.sp` moves the model.
+
+The noise deck holds the three ring nodes with sources, so no load past the gate of the vco's own output stage reaches n1. The clock buffer is therefore left out of that deck (the ring transients keep it).
 
 The band the search picks for a target is the band whose frequency at vmid is nearest to it, which is where the successive approximation and its check of the end code's other neighbour leave the search. The search aims at the middle of a channel's range.
 
-## Model
+## Fit
 
-`model/fits.py` holds the fit, which is written to `fit.json` in the run folder. `tests/cases/fit_tt.json` is that file from `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/sim_tt` (schematic), copied by hand, and it must be regenerated once the new ring lands. Bands whose curve was not measured take the shape of the nearest measured band, scaled to their own frequency at vmid; `measured_bands` lists the others.
+`model/fits.py` holds the fit, which is written to `fit.json` in the run folder. Bands whose curve was not measured take the shape of the nearest measured band, scaled to their own frequency at vmid, and `measured_bands` lists the others. `tests/cases/fit_tt.json` is `build/sim_tt/spec/model/tt/fit.json` of the tt run above, copied as it is; its `source` field names the command. The logic bench reads it through `tests/cases/logic_cases.json`, and `signoff sim signoff/bamspreadclock.toml logic --out build/sim_logic` on it gave 34 checks, 0 failures and 0 reset unknowns (53.7 CPU seconds of cases).
 
-`model/events.py` gained these parts, with its names and meanings kept:
-
-- The measured charge table. At each detector reset the event model adds the measured less its own modelled charge for that pair's error, scaled by the pump current at the code and vctrl of the moment.
-- A start phase, the ring cycles already done in the first division, so that a replay can place its first fb edge exactly.
-- `cycles_at_ref`, the ring's cycles since the start at every reference edge, which the spread figures read.
-
-The pump showed why the table is needed. The slope of its charge a cycle against phase error is 42 to 48 uA within 15 ps of zero and 34 to 35 uA beyond 150 ps, against 37.5 uA of DC current (tt, `model_pump`). The loop gain near lock is therefore 20 % above N Iu.
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bands at vmid (GHz) | 5.628 to 3.253 | 4.826 to 2.853 | 6.649 to 3.644 |
+| unit current (µA) | 2.489 | 2.015 | 3.173 |
+| reset width (ps) | 41.8 | 56.5 | 32.4 |
+| up and dn delays (ps) | 23.9, 21.4 | 30.3, 28.1 | 19.5, 17.2 |
+| divider delay (ps) | 129.1 | 180.4 | 95.5 |
+| R1, C1, C2 | 6.30 kohm, 16.60 pF, 1.660 pF | 7.56 kohm, 19.92 pF, 1.992 pF | 5.04 kohm, 13.28 pF, 1.328 pF |
+| hold switch (ohm) | 3044 | 3811 | 2355 |
+| ring bias filter, open (µs) | 8.08 | 11.62 | 5.19 |
+| ring start in hold (ns) | 0.081 | 0.096 | 0.480 |
 
 ## Loop, phase margin and bandwidth
 
-`model/loop.py` is the exact sampled loop: the pump's charge is an impulse a reference period, and the open loop is the closed-form sum of the filter's response over the fb edges that follow it, with the divider and detector delays. The charge gain is the slope of the measured table at its zero-charge error, and Kvco is the fitted curve's slope at each point's own vctrl. Bandwidth is the first -3 dB point of reference phase to output phase. The points are every integer channel, every spread channel on the 50 MHz grid with 3.875 GHz added (both ends of each sweep), and both ends and the sweep bottom of each pair NINT, NINT + 0.9 for NINT 14 to 17, each at the band the search picks for it.
+`model/loop.py` is the exact sampled loop. The charge gain is the slope of the measured table at its zero-charge error, and Kvco is the fitted curve's slope at each point's own vctrl. Bandwidth is the first -3 dB point of reference phase to output phase. The 51 points are every integer channel, every spread channel on the 50 MHz grid with 3.875 GHz added (both ends of each sweep), and both ends and the sweep bottom of each pair NINT, NINT + 0.9 for NINT 14 to 17, each at the band the search picks for it. A point outside its band's control window would be listed on stderr, and none of the three figures would then be printed. All 51 points are held at every corner.
 
-A point outside its band's control window is listed on stderr, and then none of the three figures is printed.
+| Corner | Bands used | vctrl (V) | Kvco (GHz/V) | Least PM, sampled (point) | Bandwidth (MHz) |
+|---|---|---|---|---|---|
+| tt | 6 to 13 | 0.289 to 0.417 | 2.13 to 2.74 | 54.80 deg (integer 18) | 8.34 to 11.09 |
+| ss_hot | 2 to 9 | 0.266 to 0.431 | 1.57 to 2.08 | 54.31 deg (integer 18) | 6.09 to 8.30 |
+| ff_cold | 9 to 15 | 0.308 to 0.411 | 2.62 to 3.27 | 55.36 deg (switch 14 to 14.9, spread top) | 10.44 to 13.60 |
 
-| Corner | Points held | Least PM (sampled) | Bandwidth | Run |
-|---|---|---|---|---|
-| tt | 49 of 51 | 54.1 deg (integer 18) | 5.17 to 11.53 MHz | `--corner tt --out build/sim_tt` |
-| ss_hot | 33 of 51 | 54.6 deg | 5.53 to 7.69 MHz | `--corner ss_hot --out build/sim_ss` |
-| ff_cold | 4 of 51 | 51.7 deg (spread 4.45 GHz top) | 6.50 to 9.82 MHz | `--corner ff_cold --out build/sim_ff` |
+The continuous loop reads 0.1 to 0.5 degrees more than the sampled one. The lowest bandwidth is at the spread top of the pair 14 to 14.9 and the highest at integer 18 at every corner.
 
-The continuous loop reads 0.1 to 0.3 degrees more than the sampled one at every point at tt.
-
-We also checked by hand how the margin and bandwidth move when R and C spread independently by 20 %, on `tests/cases/fit_tt.json` over the integer channels and both ends of the 3.875 GHz sweep. The unit current follows R, so the pump current falls as R rises.
+We also checked by hand how the margin and bandwidth move when R and C spread independently by 20 %, on `tests/cases/fit_tt.json` over the integer channels and both ends of the 3.875 GHz sweep. The unit current follows R, so the pump current and the charge table fall as R rises.
 
 | R | C | Least PM | Bandwidth |
 |---|---|---|---|
-| 0.8 | 0.8 | 54.8 deg | 8.90 to 12.06 MHz |
-| 0.8 | 1.2 | 54.4 deg | 8.59 to 11.60 MHz |
-| 1.0 | 1.0 | 54.1 deg | 8.56 to 11.54 MHz |
-| 1.2 | 0.8 | 54.4 deg | 8.59 to 11.60 MHz |
-| 1.2 | 1.2 | 50.3 deg | 8.23 to 10.79 MHz |
+| 0.8 | 0.8 | 54.7 deg | 9.37 to 11.54 MHz |
+| 0.8 | 1.2 | 55.0 deg | 9.05 to 11.14 MHz |
+| 1.0 | 1.0 | 54.8 deg | 9.02 to 11.09 MHz |
+| 1.2 | 0.8 | 55.0 deg | 9.05 to 11.14 MHz |
+| 1.2 | 1.2 | 51.6 deg | 8.67 to 10.48 MHz |
 
 ## Jitter
 
-The ring's ISF comes from the third ring transient. Each kick shifts every later edge, and all six edge sets of n1, n2 and n3 are fitted at once with a shared period and a slow drift, leaving out edges within a period of each kick. The ISF is taken at 3.875 GHz and used at every channel. A first run kicked 3.5, 3.875 and 4.5 GHz with 24 kicks each, and their ISFs in s/C agreed within 4 % rms, because the bands change the node capacitance and the period together. The rms ISF is 1.28e3 s/C at tt. Its mean over the cycle moved between about 10 and 150 s/C from run to run. The flicker term does not rest on that mean: it averages the ISF times each device's own current over the cycle, and a device conducts only where the ISF has one sign.
+The ring's ISF comes from the third ring transient at 3.875 GHz and is used at every channel. Each device's noise is the short-circuit current that `.noise` gives at n1 with the three ring nodes held at 18 points of one cycle. A device that acts through a node shared by the three stages is found by the noise it leaves there, and its sign at each point comes from a test current into that node. The shared nodes are vbias_filtered, pgate and tune_n (the gate of the three tuning feet). Such a device drives the three stages together, a third of a cycle apart. Every other device is taken once a stage. Pump, bias and filter noise enter as current into vctrl, and every source is shaped by the closed loop and integrated from 100 kHz to 100 MHz. Reference, detector and divider noise are left out, and the bench says so.
 
-Each device's noise is the short-circuit current that ngspice's `.noise` gives at n1, with the three ring nodes held at 18 points of one cycle. Its flicker and thermal parts are separated by the device summary. A device that acts through the shared bias nodes (vbias_filtered or pgate) is found by the noise it leaves there, and its sign at each point comes from a test current into that node; it drives the three stages together, a third of a cycle apart. Every other device is taken once a stage. Near zero offset a source adds its cycle average of ISF times current; thermal noise folded from the ring's harmonics adds its variance over the cycle. As a check of the method, the ISF with the control's transfer gives the ring's gain within 2 % of the tuning curve at 3.875 GHz (1.013 against 0.993 GHz/V at tt, 0.737 against 0.722 at ss_hot), and within 7 % at the other channels in a first run.
+As a check of the method, the ISF with the control's transfer gives the ring's gain at 3.875 GHz as 2.379 GHz/V at tt against 2.373 from the tuning curve, 1.995 against 1.839 at ss_hot (+8.5 %) and 2.589 against 2.828 at ff_cold (-8.5 %).
 
-Pump, bias and filter noise enter as current into vctrl, again from `.noise`, with the pump sources steered to vctrl for the reset width (plus the mean error in spread mode) and to dump for the rest. Every source is shaped by the closed loop (1 - H for all of them here) and integrated from 100 kHz to 100 MHz. Reference, detector and divider noise are left out, and the bench says so.
+| Corner | Worst integer channel | ring | filter | pump | bias |
+|---|---|---|---|---|---|
+| tt | 8.24 ps (3.5 GHz) | 8.22 | 0.50 | 0.23 | 0.17 |
+| ss_hot | 10.06 ps (3.5 GHz) | 10.04 | 0.57 | 0.25 | 0.19 |
+| ff_cold | 6.58 ps (3.75 GHz) | 6.57 | 0.42 | 0.20 | 0.14 |
 
-| Corner | Integer channel (worst) | ring | pump | filter | bias | Run |
-|---|---|---|---|---|---|---|
-| tt | 3.04 ps (3.5 GHz) | 3.02 | 0.22 | 0.32 | 0.09 | build/sim_tt |
-| ss_hot | 4.30 ps at 3.5 GHz, 4.25 and 4.5 GHz not reached | 4.29 | 0.22 | 0.33 | 0.09 | build/sim_ss |
-| ff_cold | 2.76 ps at 4.5 GHz, the others not reached | 2.74 | 0.16 | 0.21 | 0.05 | build/sim_ff |
+The bench also prints the five largest ring sources of the worst channel, each integrated alone through the same loop:
 
-The ring's flicker noise dominates: the free-running ring reads about -75 dBc/Hz at 1 MHz at 3.5 GHz (tt) and still falls at 30 dB a decade up to a few MHz. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at tt, made by `benches/plot_phase_noise.py build/sim_tt/spec/model/tt` from that run's `phase_noise.csv`.
+| Corner | Largest ring sources (ps rms each) |
+|---|---|
+| tt | Ntune_pd 4.39, Ntune_pm 3.30, Rpgate 3.02, Ntune_nd 2.57, Nhead3 2.04 |
+| ss_hot | Ntune_pd 5.12, Ntune_pm 3.93, Ntune_nd 3.22, Nhead3 3.17, Nfixed3 2.88 |
+| ff_cold | Ntune_pd 3.45, Rpgate 3.05, Ntune_pm 2.52, Ntune_nd 1.87, Rtune 1.49 |
 
-Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction, then one triangle and a tail) through the event model at 3.875 GHz. The output's cycles at each reference edge, less the ideal clock of the RTL's fraction words, give the timing error; the lag between word and division is chosen from 0 to 6 cycles by the least residual (it is one cycle). The random part above is added in rms.
+`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, made by `python3 benches/plot_phase_noise.py build/sim_tt/spec/model/tt doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.csv`. The free-running ring reads about -71 dBc/Hz at 1 MHz at 3.5 GHz.
+
+Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction, then one triangle and a tail) through the event model at 3.875 GHz. The output's cycles at each reference edge, less the ideal clock of the RTL's fraction words, give the timing error, with the lag between word and division chosen by the least residual (one cycle at every corner). The random part is added in rms.
 
 | Corner | Quantization and loop | Random | jitter_spread_ps | spread_pct |
 |---|---|---|---|---|
-| tt | 5.31 ps | 2.83 ps | 6.02 | 0.5003 |
-| ss_hot | 3.08 ps | 3.85 ps | 4.93 | 0.5003 |
-| ff_cold | 3.875 GHz not reached | | not printed | not printed |
+| tt | 5.83 ps | 7.92 ps | 9.83 | 0.5004 |
+| ss_hot | 3.77 ps | 9.63 ps | 10.35 | 0.5003 |
+| ff_cold | 8.75 ps | 6.56 ps | 10.94 | 0.5005 |
+
+## Cold start and mode switches
+
+The bench calls `cold_start` of `model/rtl.py` for every integer channel and for 3.875 GHz with spread, each in its own folder under `rtl/`. lock_time_us is the longest time from reset release until settled and lock asserted. A start that ends in cal_fail or never settles leaves the figure unprinted, with the channel named on stderr.
+
+| Corner | Bands (14 to 18, spread 15.5) | Release | Settled | Lock asserted | Slips after release |
+|---|---|---|---|---|---|
+| tt | 13, 11, 9, 7, 5, 10 | 6.013 µs | 6.21 to 6.40 µs | 7.297 µs | 0 |
+| ss_hot | 9, 7, 5, 3, 2, 6 | 6.017 µs | 6.41 to 6.53 µs | 7.301 µs | 1 (integer 15), else 0 |
+| ff_cold | 15, 14, 12, 11, 9, 13 | 6.013 µs | 6.23 to 6.28 µs | 7.297 µs | 0 |
+
+Lock is asserted five lock windows after release on every channel, so the lock detector sets the figure. The fit's ring start is the ring's own start in hold with the bias up, so the bias block's power-up is not in the model. On the first ring it took about 87 ns at tt, and it was not measured again on this ring.
+
+`mode_switch` runs spread on and off at 3.875 GHz from a locked fixed fraction, then integer NINT to NINT + FRAC and back by the 4,000-cycle ramp. It is run for NINT 15 and NINT 14 with FRAC 0.9, the widest pairs for their frequency. Each run uses the fit with every band scaled so that the pair's search target, NINT + 0.45, lies midway between two band centres. At ff_cold the target of the pair 14 (3.6125 GHz) lies below band 15's centre, so it is put midway between bands 14 and 15. mode_switch_slips adds the slips of every switch. It is not printed when a switch never locked, searched again, lost lock or left a ramp unfinished.
+
+| Corner | Pair | Slips | New search | Lost lock | Largest phase error, spread on and off / ramp |
+|---|---|---|---|---|---|
+| tt | 15 and 15.9 | 0 | no | no | 225 / 514 ps |
+| tt | 14 and 14.9 | 0 | no | no | 225 / 552 ps |
+| ss_hot | 15 and 15.9 | 0 | no | no | 222 / 574 ps |
+| ss_hot | 14 and 14.9 | 0 | no | no | 220 / 619 ps |
+| ff_cold | 15 and 15.9 | 0 | no | no | 241 / 506 ps |
+| ff_cold | 14 and 14.9 | 0 | no | no | 236 / 544 ps |
+
+The largest error comes early in the ramp out of integer mode, where the fraction is small and the modulator makes long runs. 619 ps is about 2.2 ring cycles at 3.5 GHz and far from a slip, which needs a whole reference period.
 
 ## Model agreement
 
-On the transistor loop run at tt (`signoff sim signoff/bamspreadclock.toml loop --corner tt`, recorded in `tests/cases/loop_run_tt.json` by `benches/record_loop_case.py`), the tt fit replays the run's own mod bits from its 489 ps start error and reads 6.7 % over the first 400 ns. The same bits one division late read 110 %. The model settles to a mean error of +4 ps where the transistors settle to -11 ps; the measured table's zero-charge error is -2 ps, so the 15 ps left is not explained yet. The loop bench's own comparison (its search points and one pump deck) has not run, because `benches/loop.py` has no `run()` in this tree.
+`tests/cases/loop_run_tt.json` was recorded on the first ring. Its test now replays it on that ring's own tt fit, kept as `tests/cases/fit_tt_first_ring.json`, where it reads below 20 %. On the present tt fit it reads 53 %, because the two rings differ. The loop bench's comparison on the present ring was not run here.
 
 ## CPU
 
-CPU seconds of one `signoff sim ... model` run, by part. The machine was shared, and the same tt deck took 60 to 102 s in different runs.
+CPU seconds of one `signoff sim ... model` run, by part, on a shared machine. The ss_hot and ff_cold columns are from the three runs side by side, and the tt column from a second tt run on the committed bench, which gave the same fit and figures. The same deck moved by up to a third between runs (ring kicks 42 and 63 s at tt).
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring, every band at vmid | 34.5 | 36.0 | 31.7 |
-| ring, picked bands | 102.5 | 59.9 | 11.9 |
-| ring, kicks | 38.1 | 40.2 | 44.3 |
-| pump, charge against phase | 21.2 | 28.9 | 29.5 |
-| pump, current against vctrl | 0.6 | 0.6 | 0.7 |
-| noise at bias points | 48.4 | 33.8 | 16.1 |
-| fit, loop, jitter and spread run | 7.1 | 5.7 | 1.0 |
-| all | 252 | 205 | 135 |
+| ring, every band at vmid | 63.9 | 72.8 | 82.0 |
+| ring, picked bands | 102.5 | 113.0 | 103.2 |
+| ring, kicks | 63.0 | 40.2 | 47.0 |
+| pump, charge against phase | 21.0 | 18.7 | 19.8 |
+| pump, current against vctrl | 0.5 | 0.5 | 0.3 |
+| noise at bias points | 64.3 | 62.2 | 70.1 |
+| fit and loop | 1.2 | 1.2 | 1.0 |
+| noise and jitter | 1.9 | 2.0 | 1.7 |
+| spread run | 4.3 | 3.1 | 2.7 |
+| cold start and mode switches | 56.8 | 52.0 | 49.3 |
+| all | 379 | 366 | 377 |
 
-At ff_cold only 4.5 GHz is reached, so the ISF is taken there and the spread run is not made.
+Each cold start costs 1.6 to 2.6 s and each mode switch 18 to 22 s. The longer settling took the first ring transient at tt from 34.5 s (first ring, 0.25 ns settling) to 64 to 82 s.
 
 ## Failures and fixes
 
-- The first ring transient started from pd high and the ring never ran in 36 ns. The bias block starts slowly: in a separate 150 ns run at tt with a 10 ps step the ring started about 87 ns after pd fell, and pgate was still settling at 150 ns. The bench now starts from the operating point with the bias up. The fit's ring start constant is the ring's own start in hold (55 ps at tt), so the bias block's power-up is not in the model, and a cold start in the model misses about 0.2 us.
-- With 0.9 ns windows the slow bands left fewer than five rising edges of out. Reading all crossings of four nodes over 0.8 ns fixed it.
-- A window that closed on the next step's ramp disagreed by 0.8 % between crossing sets. Windows now close 10 ps before the ramp.
-- A 133 mV vctrl step in 10 ps stopped ss_hot with "Timestep too small"; 40 ps ramps run.
-- The pump table at a 10 ps step moved the charge near zero error by up to 0.13 fC against 2 ps, and a 4 ps step aborted with "Timestep too small". At 5 ps it is within 0.01 fC of 3 ps.
-- The `.noise` operating points took 0.6 s each through gmin stepping. Source stepping alone gives the same noise within 1e-5 in a third of the time, but at one bias point it landed the bias block's start-up circuit in the wrong state and failed. The bias block's own operating point from the DC deck now seeds every noise point.
-- `setplot noise1` after each analysis wrote the first analysis every time; `setplot previous` selects the new one.
-- `.noise` gives magnitudes only, so a device that pulls current through the feet and pushes it through the heads cancelled over the cycle instead of adding. The test currents into vbias_filtered and pgate give its sign.
-- Sorting the per-device names took 280 s of Python; a set of name stems takes under a second.
-- Three kicked channels at a 2 ps step cost 129 s. One kicked channel at 4 ps, whose ISF is within 3 % rms of the 2 ps one, costs 38 s.
-- The triangle fit can land on the same wave turned over with a negative depth, which the C2 fault showed (-0.503 %). The fit now sets it upright.
-- The replay skipped division 0 of the recorded bits; we found it while reading the code, before any figure used it, and fixed it.
+- On the present ring the bench stopped at every corner with "crossing sets disagree by more than 0.30 % from 2.115e-08 s; the ring has not settled". The ring decks allowed 0.25 ns after a band or vctrl step, the noise channels' cycles 0.4 ns and the kicks 1.0 ns. They now take the osc bench's 1.2 ns, or 2.6 ns after a step of vctrl down, and the kicks at least 1.0 ns.
+- At ff_cold the noise deck stopped with "Warning: source stepping failed" and a failed transient operating point, with every node NaN. It happened at bias point 15, where n3 sits near the trip point. A 10 Gohm shunt on every node got past it on integer 16 but not on integers 14 and 15 and the spread channel. With the ring's nodes held, the clock buffer's chain sat at its trip point and had no operating point that Newton found. Without the buffer, and without the shunt, every point converged, and the tt jitter read 8.237 ps against 8.236 ps with both.
+- tune_n, the gate of the three tuning feet, was not among the shared nodes, so the tuning branch was taken once a stage. Its thermal noise was then folded as if each stage saw it alone, and the tt jitter read 9.39 ps. With tune_n a shared node it reads 8.24 ps.
+- The first wiring of the cold start and mode switches took the worst lock time without checking for a failed start, and ran one mode switch at FRAC 0.5. It now checks every start and runs the pairs 14 and 15 with FRAC 0.9 on the midway fit.
+- `midway()` failed where the target lies outside the band centres (the pair 14 at ff_cold). It now uses the two end bands there.
+- The recorded loop case of the first ring read 53 % on the new tt fit and failed its test. It is replayed on the first ring's own fit.
 
 ## Design findings
 
-- At tt the band picked for the pairs 14, 14.9 and 17, 17.9 cannot reach the pair's integer end inside the control window (band 13 runs at 3.523 GHz at 0.2 V against 3.5 GHz, band 4 at 4.251 GHz against 4.25 GHz). One band must span the pair plus the band-search offset, and the present ring's band spans 6.5 to 7 % over the window. That is why phase margin and bandwidth are not printed at tt.
-- At ss_hot no band reaches 4.25 GHz or more, and at ff_cold every channel below 4.5 GHz falls under band 15's lowest frequency, as the review of the first loop found for the ring fed by its own bias.
-- The transistor loop at tt took 43 CPU-minutes (`signoff sim ... loop --corner tt`), over its 25-minute budget.
+- Integer-mode jitter misses 5 ps at every corner, 8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold, all from the ring. The tuning branch dominates: the flicker noise of Ntune_pd, Ntune_pm and Ntune_nd reaches all three feet together through the mirror gain of 30, and Rpgate's thermal noise reaches the three heads through pgate. The free-running ring at about -71 dBc/Hz at 1 MHz is about 12 dB above the plan's share. Larger tuning mirror devices, a lower mirror gain or a pole on tune_n would each lower it, and a pole there must stay well above the loop's crossover.
+- The ring's gain from the ISF is 8.5 % off the tuning curve at ss_hot and ff_cold, against 0.3 % at tt, so the noise estimate is less certain there.
+- Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.3 deg at worst, 6.09 to 13.60 MHz, 7.30 µs and 0 slips.
 
 ## Planted fault
 
-`tests/faults/lpf_c2.patch` gives C2 the value of C1. Applied by hand to a copy at tt, the model bench read a sampled phase margin of 18.1 to 19.3 deg at all 49 held points, bandwidth 2.9 to 4.9 MHz and integer jitter 9.0 ps, against 54.1 deg, 5.2 to 11.5 MHz and 3.0 ps without it. Through signoff the fault can only fail phase_margin once that figure is printed, which needs every point inside its band's window.
+`tests/faults/lpf_c2.patch` gives C2 the value of C1. We applied it to a copy of this tree in /tmp and ran `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/fault_c2_tt` there. The sampled phase margin fell to 18.35 to 19.13 deg over the 51 points, so phase_margin_deg read 18.35 deg against its limit of 45. Bandwidth read 4.11 to 4.90 MHz, jitter_integer_ps 20.83 and jitter_spread_ps 20.17, and lock_time_us, mode_switch_slips and spread_pct stayed within their limits (7.461 µs, 0, 0.5001 %). The run took 376 CPU seconds.
 
 ## Not done
 
-- lock_time_us and mode_switch_slips need `model/rtl.py`, which is not in this tree; the bench calls `cold_start` and `mode_switch` with the arguments its interface names once the file is there, and prints neither figure until then.
-- The loop bench's comparison has been run on the recorded tt run and on a synthetic run, not through `signoff sim ... loop`.
+- The model bench was not run with doubled wire loads.
+- The loop bench and its comparison were not run.
+- Reference, detector and divider noise are not in the jitter, and the ISF is taken at 3.875 GHz only.
+- R and C spreading apart was checked by hand at tt only.
