@@ -49,7 +49,9 @@ NOISE_CHANNELS = tuple(f"integer {n}" for n in range(14, 19)) + (ISF_CHANNEL,)
 ISF_SETTLE = 1.0e-9  # s at least after the step into the kicked segment
 KICKS = 30
 KICK_SPACING = 2  # periods from one kick slot to the next
-KICK_CURRENT = 40e-6  # A
+# A kick of 0.4 fC moved the fourfold ring's edge by only a third of a picosecond, and its ISF
+# then read the ring's gain 19 % low at tt. 1.6 fC reads it within 0.1 %.
+KICK_CURRENT = 160e-6  # A
 KICK_WIDTH = 8e-12  # s at full current
 KICK_EDGE = 2e-12  # s
 GOLDEN = 0.6180339887

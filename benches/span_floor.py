@@ -33,7 +33,31 @@ def margins(table, half_pair=HALF_PAIR):
     return 1 - low / centre - need, high / centre - 1 - need
 
 
+def band_figures(table):
+    """Span over the window and Kvco (Hz/V) at the window's middle of each band, the gain from a
+    quadratic through the window ends and the middle."""
+    figures = []
+    for band in np.unique(table[:, 0]).astype(int):
+        rows = table[table[:, 0] == band]
+        middle = rows.shape[0] // 2
+        v, f = rows[[0, middle, -1], 1], rows[[0, middle, -1], 2]
+        a, b, _ = np.polyfit(v, f, 2)
+        figures.append((band, f[-1] / f[0] - 1, 2 * a * v[1] + b))
+    return figures
+
+
 def main(runs=Path("build/tuning")):
+    print("| Band | " + " | ".join(f"{c} 0.2 V | {c} vmid | {c} top | {c} span | {c} Kvco"
+                                     for c in ("tt", "ss_hot", "ff_cold")) + " |")
+    tables = {c: tuning.read(runs / c / tuning.TABLE) for c in ("tt", "ss_hot", "ff_cold")}
+    for band in range(tuning.osc.BANDS):
+        cells = []
+        for corner, table in tables.items():
+            rows = table[table[:, 0] == band]
+            _, span, gain = band_figures(table)[band]
+            f = rows[[0, rows.shape[0] // 2, -1], 2] / 1e9
+            cells.append(f"{f[0]:.3f} | {f[1]:.3f} | {f[2]:.3f} | {100 * span:.1f} % | {gain / 1e9:.2f}")
+        print(f"| {band} | " + " | ".join(cells) + " |")
     for corner in ("tt", "ss_hot", "ff_cold"):
         below, above = margins(tuning.read(runs / corner / tuning.TABLE))
         print(f"{corner}: least margin below the centre {100 * below.min():+.2f} % (band "

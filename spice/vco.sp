@@ -7,8 +7,9 @@ Nhold vbias hold vbias_filtered vss nmos_slvt l=20n nfin=16 asej={16*1.458e-15} 
 * PMOS MIRROR
 Nmirror_n pmirror vbias_filtered vss vss nmos_lvt l=40n nfin=24 asej={24*1.458e-15} adej={24*1.458e-15} psej={24*0.162e-6} pdej={24*0.162e-6} $ twelve times the bias diode
 Nmirror_p pmirror pmirror vdd vdd pmos_lvt l=40n nfin=24 asej={24*1.458e-15} adej={24*1.458e-15} psej={24*0.162e-6} pdej={24*0.162e-6}
-* The mirror is common to all three stages, so its noise and Rpgate's are filtered near 250 kHz.
-Rpgate pmirror pgate {25k*rscale}
+* The mirror is common to all three stages, so its noise is filtered near 1 MHz. The large Cpgate
+* keeps Rpgate's own noise down at the same corner, so the heads settle as fast after hold.
+Rpgate pmirror pgate {6.25k*rscale}
 Nhold_p pmirror hold pgate vss nmos_slvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ shorts Rpgate in hold
 Cpgate pgate vdd {25.6p*cscale}
 

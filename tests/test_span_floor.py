@@ -48,3 +48,15 @@ def test_bands_out_of_order_or_uneven_fail():
         span_floor.margins(rows[:-1])
     with pytest.raises(ValueError):
         span_floor.margins(rows[rows[:, 0] != 1])
+
+
+def test_kvco_of_a_known_quadratic():
+    rows = []
+    for band in range(2):
+        for v in (0.2, 0.35, 0.5):
+            rows.append((band, v, (4e9 - band * 2e8) + 2e9 * (v - 0.35) + 3e9 * (v - 0.35) ** 2, 1e-3))
+    figures = span_floor.band_figures(np.array(rows))
+    assert figures[0][2] == pytest.approx(2e9)
+    assert figures[1][2] == pytest.approx(2e9)
+    low, high = 4e9 - 0.3e9 + 3e9 * 0.0225, 4e9 + 0.3e9 + 3e9 * 0.0225
+    assert figures[0][1] == pytest.approx(high / low - 1)
