@@ -98,7 +98,7 @@ The Gray counts need a bus skew below one clk_fb period into the first flop stag
 
 `model/rtl.py` runs sscg_ctrl in Icarus under cocotb, closed around `model.events.LoopModel`. clk_ref rises at the model's own reference edges and clk_fb at each fb edge that the model returns. Each division uses 14 + nsel + the mod bit launched `fit.latency` divisions earlier. band, icp, hold and pd go into the model at every clk_ref edge, and the ring runs only while pd is low. The model bench calls `cold_start(fit, folder, nint, frac, spread)` and `mode_switch(fit, folder, ...)`. Each call builds and runs one simulation and costs about 2.7 CPU seconds of start-up (iverilog, vvp, Python imports) on top of the run.
 
-The logic bench (`benches/logic.py`) runs the reset test and 34 checks around the tt fit. `tests/cases/fit_tt.json` is the model bench's tt fit of the present ring, and on it `signoff sim signoff/bamspreadclock.toml logic` gave 34 checks, 0 failures and 0 reset unknowns. The table below is from the earlier provisional fit. The made-up rings of the edge cases are in `tests/cases/logic_cases.json`.
+The logic bench (`benches/logic.py`) runs the reset test and 34 checks around the tt fit. `tests/cases/fit_tt.json` is the model bench's tt fit of the present ring, and on it `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` gave 34 checks, 0 failures and 0 reset unknowns (39.3 CPU seconds of cases). The table below is from the earlier provisional fit. The made-up rings of the edge cases are in `tests/cases/logic_cases.json`.
 
 | Check | Case | Result (`signoff sim ... logic --corner tt`) |
 |---|---|---|
@@ -139,3 +139,4 @@ Not covered yet: the mod latency of the harness has no known-answer test of its 
 - With the ring stopped for 1 µs while locked, the restart's hold ended with the ring still stopped, the first window counted a ring that came back halfway, and the search ended on a wrong band and cal_fail. Hold now counts only cycles with fb edges, with an 8 µs limit after which the search finds no edge and fails.
 - Resetting spread_profile's k to k0 would be an asynchronous load of an input. A parked profile now passes k0 straight through. The first cut left the dividing state on the old k for one cycle, a step of 524,288 that `tests/test_dsm2.py` caught, and PARK now loads the register as it leaves.
 - cocotb refuses writes in the read-only phase, which a run ends in after a clock edge, and a fb edge can fall on the same femtosecond as a clk_ref edge. The harness moves such a tie on by 1 fs.
+- On the model bench's fit of the first ring (before the ring's redesign), mode_switch_integer_to_spread failed with a largest phase error of 597 ps against its limit of two ring cycles (533 ps at 3.75 GHz), and the whole CI run failed on it. The error comes from the modulator's long runs at small fractions early in the ramp, shaped by the loop. On the present ring's fit the check passes, and the model bench reads 514 ps for the same pair at tt. The limit was not changed.

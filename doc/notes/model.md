@@ -1,26 +1,21 @@
 # Phase-domain model
 
-The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (bias-block-fed ring, MOS-capacitor bank, Rtune 42 kohm, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from these runs, made side by side on one core each:
-
-- `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/sim_tt`
-- the same with `--corner ss_hot --out build/sim_ss_hot` and `--corner ff_cold --out build/sim_ff_cold`
-
-The tt run was repeated on the committed bench and gave the same fit and figures.
+The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (fourfold ring fed by the bias block, MOS-capacitor bank, tuning mirrors of 3 and 5, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/m_CORNER`, the three corners side by side on one core each, on a copy of the tree that differs from the committed one in comments only. The tables of the ring before its fourfold size, where they are kept, say so.
 
 ## Figures
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| jitter_integer_ps | at most 5 | 8.24 (missed) | 10.06 (missed) | 6.58 (missed) |
-| jitter_spread_ps | at most 20 (stretch 15) | 9.83 | 10.35 | 10.94 |
-| phase_margin_deg | at least 45 | 54.80 | 54.31 | 55.36 |
-| bandwidth_min_mhz | at least 4 | 8.34 | 6.09 | 10.44 |
-| bandwidth_max_mhz | at most 16 | 11.09 | 8.30 | 13.60 |
+| jitter_integer_ps | at most 5 | 3.45 | 4.20 | 2.96 |
+| jitter_spread_ps | at most 20 (stretch 15) | 6.75 | 5.56 | 9.28 |
+| phase_margin_deg | at least 45 | 54.76 | 54.21 | 55.40 |
+| bandwidth_min_mhz | at least 4 | 8.45 | 6.23 | 10.56 |
+| bandwidth_max_mhz | at most 16 | 11.15 | 8.39 | 13.62 |
 | lock_time_us | at most 20 | 7.297 | 7.301 | 7.297 |
 | mode_switch_slips | 0 | 0 | 0 | 0 |
 | spread_pct | 0.45 to 0.55 | 0.5004 | 0.5003 | 0.5005 |
 
-Every figure is printed at every corner. The integer-mode jitter misses its limit at every corner (see the design findings).
+Every figure is printed at every corner, and every row is met. On the ring before its fourfold size jitter_integer_ps read 8.24, 10.06 and 6.58 ps (see the design findings).
 
 ## Block decks
 
@@ -43,19 +38,19 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 
 ## Fit
 
-`model/fits.py` holds the fit, which is written to `fit.json` in the run folder. Bands whose curve was not measured take the shape of the nearest measured band, scaled to their own frequency at vmid, and `measured_bands` lists the others. `tests/cases/fit_tt.json` is `build/sim_tt/spec/model/tt/fit.json` of the tt run above, copied as it is; its `source` field names the command. The logic bench reads it through `tests/cases/logic_cases.json`, and `signoff sim signoff/bamspreadclock.toml logic --out build/sim_logic` on it gave 34 checks, 0 failures and 0 reset unknowns (53.7 CPU seconds of cases).
+`model/fits.py` holds the fit, which is written to `fit.json` in the run folder. Bands whose curve was not measured take the shape of the nearest measured band, scaled to their own frequency at vmid, and `measured_bands` lists the others. `tests/cases/fit_tt.json` is `build/m_tt/spec/model/tt/fit.json` of the tt run above, copied as it is; its `source` field names the command. The logic bench reads it through `tests/cases/logic_cases.json`, and `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` on it gave 34 checks, 0 failures and 0 reset unknowns (39.3 CPU seconds of cases).
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bands at vmid (GHz) | 5.628 to 3.253 | 4.826 to 2.853 | 6.649 to 3.644 |
+| bands at vmid (GHz) | 5.644 to 3.277 | 4.838 to 2.873 | 6.677 to 3.672 |
 | unit current (µA) | 2.489 | 2.015 | 3.173 |
 | reset width (ps) | 41.8 | 56.5 | 32.4 |
 | up and dn delays (ps) | 23.9, 21.4 | 30.3, 28.1 | 19.5, 17.2 |
 | divider delay (ps) | 129.1 | 180.4 | 95.5 |
 | R1, C1, C2 | 6.30 kohm, 16.60 pF, 1.660 pF | 7.56 kohm, 19.92 pF, 1.992 pF | 5.04 kohm, 13.28 pF, 1.328 pF |
 | hold switch (ohm) | 3044 | 3811 | 2355 |
-| ring bias filter, open (µs) | 8.08 | 11.62 | 5.19 |
-| ring start in hold (ns) | 0.081 | 0.096 | 0.480 |
+| ring bias filter, open (µs) | 8.20 | 11.72 | 5.31 |
+| ring start in hold (ns) | 0.081 | 0.096 | 0.285 |
 
 ## Loop, phase margin and bandwidth
 
@@ -63,13 +58,13 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 
 | Corner | Bands used | vctrl (V) | Kvco (GHz/V) | Least PM, sampled (point) | Bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | 6 to 13 | 0.289 to 0.417 | 2.13 to 2.74 | 54.80 deg (integer 18) | 8.34 to 11.09 |
-| ss_hot | 2 to 9 | 0.266 to 0.431 | 1.57 to 2.08 | 54.31 deg (integer 18) | 6.09 to 8.30 |
-| ff_cold | 9 to 15 | 0.308 to 0.411 | 2.62 to 3.27 | 55.36 deg (switch 14 to 14.9, spread top) | 10.44 to 13.60 |
+| tt | 6 to 13 | 0.280 to 0.408 | 2.16 to 2.76 | 54.76 deg (integer 18) | 8.45 to 11.15 |
+| ss_hot | 2 to 9 | 0.258 to 0.419 | 1.60 to 2.10 | 54.21 deg (integer 18) | 6.23 to 8.39 |
+| ff_cold | 9 to 15 | 0.305 to 0.423 | 2.65 to 3.27 | 55.40 deg (switch 14 to 14.9, spread top) | 10.56 to 13.62 |
 
 The continuous loop reads 0.1 to 0.5 degrees more than the sampled one. The lowest bandwidth is at the spread top of the pair 14 to 14.9 and the highest at integer 18 at every corner.
 
-We also checked by hand how the margin and bandwidth move when R and C spread independently by 20 %, on `tests/cases/fit_tt.json` over the integer channels and both ends of the 3.875 GHz sweep. The unit current follows R, so the pump current and the charge table fall as R rises.
+We also checked by hand how the margin and bandwidth move when R and C spread independently by 20 %, on the tt fit of the ring before its fourfold size, over the integer channels and both ends of the 3.875 GHz sweep. The unit current follows R, so the pump current and the charge table fall as R rises.
 
 | R | C | Least PM | Bandwidth |
 |---|---|---|---|
@@ -83,31 +78,31 @@ We also checked by hand how the margin and bandwidth move when R and C spread in
 
 The ring's ISF comes from the third ring transient at 3.875 GHz and is used at every channel. Each device's noise is the short-circuit current that `.noise` gives at n1 with the three ring nodes held at 18 points of one cycle. A device that acts through a node shared by the three stages is found by the noise it leaves there, and its sign at each point comes from a test current into that node. The shared nodes are vbias_filtered, pgate and tune_n (the gate of the three tuning feet). Such a device drives the three stages together, a third of a cycle apart. Every other device is taken once a stage. Pump, bias and filter noise enter as current into vctrl, and every source is shaped by the closed loop and integrated from 100 kHz to 100 MHz. Reference, detector and divider noise are left out, and the bench says so.
 
-As a check of the method, the ISF with the control's transfer gives the ring's gain at 3.875 GHz as 2.379 GHz/V at tt against 2.373 from the tuning curve, 1.995 against 1.839 at ss_hot (+8.5 %) and 2.589 against 2.828 at ff_cold (-8.5 %).
+As a check of the method, the ISF with the control's transfer gives the ring's gain at 3.875 GHz as 2.396 GHz/V at tt against 2.400 from the tuning curve, 1.989 against 1.875 at ss_hot (+6.1 %) and 2.760 against 2.844 at ff_cold (-3.0 %).
 
 | Corner | Worst integer channel | ring | filter | pump | bias |
 |---|---|---|---|---|---|
-| tt | 8.24 ps (3.5 GHz) | 8.22 | 0.50 | 0.23 | 0.17 |
-| ss_hot | 10.06 ps (3.5 GHz) | 10.04 | 0.57 | 0.25 | 0.19 |
-| ff_cold | 6.58 ps (3.75 GHz) | 6.57 | 0.42 | 0.20 | 0.14 |
+| tt | 3.45 ps (3.5 GHz) | 3.40 | 0.51 | 0.23 | 0.16 |
+| ss_hot | 4.20 ps (3.5 GHz) | 4.15 | 0.57 | 0.25 | 0.19 |
+| ff_cold | 2.96 ps (3.75 GHz) | 2.92 | 0.42 | 0.20 | 0.14 |
 
 The bench also prints the five largest ring sources of the worst channel, each integrated alone through the same loop:
 
 | Corner | Largest ring sources (ps rms each) |
 |---|---|
-| tt | Ntune_pd 4.39, Ntune_pm 3.30, Rpgate 3.02, Ntune_nd 2.57, Nhead3 2.04 |
-| ss_hot | Ntune_pd 5.12, Ntune_pm 3.93, Ntune_nd 3.22, Nhead3 3.17, Nfixed3 2.88 |
-| ff_cold | Ntune_pd 3.45, Rpgate 3.05, Ntune_pm 2.52, Ntune_nd 1.87, Rtune 1.49 |
+| tt | Ntune_pd 1.56, Rpgate 1.50, Rfilter 1.05, Nhead3 1.01, Ntune_pm 0.97 |
+| ss_hot | Ntune_pd 1.81, Nhead3 1.58, Rpgate 1.34, Nfixed3 1.26, Ntune3 1.16 |
+| ff_cold | Rpgate 1.54, Ntune_pd 1.30, Rfilter 1.04, Ntune_pm 0.78, Nhead3 0.70 |
 
-`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, made by `python3 benches/plot_phase_noise.py build/sim_tt/spec/model/tt doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.csv`. The free-running ring reads about -71 dBc/Hz at 1 MHz at 3.5 GHz.
+`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, made by `python3 benches/plot_phase_noise.py build/m_tt/spec/model/tt doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.csv`.
 
 Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction, then one triangle and a tail) through the event model at 3.875 GHz. The output's cycles at each reference edge, less the ideal clock of the RTL's fraction words, give the timing error, with the lag between word and division chosen by the least residual (one cycle at every corner). The random part is added in rms.
 
 | Corner | Quantization and loop | Random | jitter_spread_ps | spread_pct |
 |---|---|---|---|---|
-| tt | 5.83 ps | 7.92 ps | 9.83 | 0.5004 |
-| ss_hot | 3.77 ps | 9.63 ps | 10.35 | 0.5003 |
-| ff_cold | 8.75 ps | 6.56 ps | 10.94 | 0.5005 |
+| tt | 5.88 ps | 3.31 ps | 6.75 | 0.5004 |
+| ss_hot | 3.83 ps | 4.03 ps | 5.56 | 0.5003 |
+| ff_cold | 8.80 ps | 2.97 ps | 9.28 | 0.5005 |
 
 ## Cold start and mode switches
 
@@ -115,9 +110,9 @@ The bench calls `cold_start` of `model/rtl.py` for every integer channel and for
 
 | Corner | Bands (14 to 18, spread 15.5) | Release | Settled | Lock asserted | Slips after release |
 |---|---|---|---|---|---|
-| tt | 13, 11, 9, 7, 5, 10 | 6.013 µs | 6.21 to 6.40 µs | 7.297 µs | 0 |
-| ss_hot | 9, 7, 5, 3, 2, 6 | 6.017 µs | 6.41 to 6.53 µs | 7.301 µs | 1 (integer 15), else 0 |
-| ff_cold | 15, 14, 12, 11, 9, 13 | 6.013 µs | 6.23 to 6.28 µs | 7.297 µs | 0 |
+| tt | 13, 11, 9, 7, 6, 10 | 6.013 µs | 6.19 to 6.36 µs | 7.297 µs | 0 |
+| ss_hot | 9, 7, 5, 3, 2, 6 | 6.017 µs | 6.16 to 6.54 µs | 7.301 µs | 0 |
+| ff_cold | 15, 14, 12, 11, 9, 13 | 6.013 µs | 6.27 to 6.31 µs | 7.297 µs | 0 |
 
 Lock is asserted five lock windows after release on every channel, so the lock detector sets the figure. The fit's ring start is the ring's own start in hold with the bias up, so the bias block's power-up is not in the model. On the first ring it took about 87 ns at tt, and it was not measured again on this ring.
 
@@ -125,14 +120,14 @@ Lock is asserted five lock windows after release on every channel, so the lock d
 
 | Corner | Pair | Slips | New search | Lost lock | Largest phase error, spread on and off / ramp |
 |---|---|---|---|---|---|
-| tt | 15 and 15.9 | 0 | no | no | 225 / 514 ps |
+| tt | 15 and 15.9 | 0 | no | no | 232 / 514 ps |
 | tt | 14 and 14.9 | 0 | no | no | 225 / 552 ps |
-| ss_hot | 15 and 15.9 | 0 | no | no | 222 / 574 ps |
-| ss_hot | 14 and 14.9 | 0 | no | no | 220 / 619 ps |
+| ss_hot | 15 and 15.9 | 0 | no | no | 221 / 573 ps |
+| ss_hot | 14 and 14.9 | 0 | no | no | 220 / 618 ps |
 | ff_cold | 15 and 15.9 | 0 | no | no | 241 / 506 ps |
-| ff_cold | 14 and 14.9 | 0 | no | no | 236 / 544 ps |
+| ff_cold | 14 and 14.9 | 0 | no | no | 241 / 544 ps |
 
-The largest error comes early in the ramp out of integer mode, where the fraction is small and the modulator makes long runs. 619 ps is about 2.2 ring cycles at 3.5 GHz and far from a slip, which needs a whole reference period.
+The largest error comes early in the ramp out of integer mode, where the fraction is small and the modulator makes long runs. 618 ps is about 2.2 ring cycles at 3.5 GHz and far from a slip, which needs a whole reference period. The logic bench's own mode-switch check holds the ramp's error to two ring cycles at tt (533 ps for the pair 15 and 15.9), which 514 ps meets with little to spare, and ss_hot would not meet it.
 
 ## Model agreement
 
@@ -140,23 +135,23 @@ The largest error comes early in the ramp out of integer mode, where the fractio
 
 ## CPU
 
-CPU seconds of one `signoff sim ... model` run, by part, on a shared machine. The ss_hot and ff_cold columns are from the three runs side by side, and the tt column from a second tt run on the committed bench, which gave the same fit and figures. The same deck moved by up to a third between runs (ring kicks 42 and 63 s at tt).
+CPU seconds of one `signoff sim ... model` run, by part, from the three runs above side by side, with the machine's load average near 8 on 8 cores.
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring, every band at vmid | 63.9 | 72.8 | 82.0 |
-| ring, picked bands | 102.5 | 113.0 | 103.2 |
-| ring, kicks | 63.0 | 40.2 | 47.0 |
-| pump, charge against phase | 21.0 | 18.7 | 19.8 |
-| pump, current against vctrl | 0.5 | 0.5 | 0.3 |
-| noise at bias points | 64.3 | 62.2 | 70.1 |
-| fit and loop | 1.2 | 1.2 | 1.0 |
-| noise and jitter | 1.9 | 2.0 | 1.7 |
-| spread run | 4.3 | 3.1 | 2.7 |
-| cold start and mode switches | 56.8 | 52.0 | 49.3 |
-| all | 379 | 366 | 377 |
+| ring, every band at vmid | 40.3 | 36.9 | 44.3 |
+| ring, picked bands | 63.6 | 63.8 | 64.0 |
+| ring, kicks | 30.8 | 29.9 | 34.3 |
+| pump, charge against phase | 13.0 | 13.6 | 13.3 |
+| pump, current against vctrl | 0.3 | 0.4 | 0.3 |
+| noise at bias points | 45.5 | 51.1 | 48.9 |
+| fit and loop | 0.9 | 0.8 | 0.8 |
+| noise and jitter | 1.2 | 1.3 | 1.2 |
+| spread run | 2.5 | 3.1 | 2.2 |
+| cold start and mode switches | 40.5 | 41.9 | 41.5 |
+| all | 239 | 243 | 251 |
 
-Each cold start costs 1.6 to 2.6 s and each mode switch 18 to 22 s. The longer settling took the first ring transient at tt from 34.5 s (first ring, 0.25 ns settling) to 64 to 82 s.
+Each cold start costs 1.4 to 2.3 s and each mode switch 14 to 17 s. The bench stays within its 8 CPU-minute budget at every corner. On the ring before its fourfold size, with the machine more loaded, the same bench took 366 to 379 s.
 
 ## Failures and fixes
 
@@ -166,20 +161,21 @@ Each cold start costs 1.6 to 2.6 s and each mode switch 18 to 22 s. The longer s
 - The first wiring of the cold start and mode switches took the worst lock time without checking for a failed start, and ran one mode switch at FRAC 0.5. It now checks every start and runs the pairs 14 and 15 with FRAC 0.9 on the midway fit.
 - `midway()` failed where the target lies outside the band centres (the pair 14 at ff_cold). It now uses the two end bands there.
 - The recorded loop case of the first ring read 53 % on the new tt fit and failed its test. It is replayed on the first ring's own fit.
+- On the fourfold ring the 0.4 fC kicks moved an edge by only about 0.3 ps, and the ISF read the ring's gain 19 % low at tt and 35 % low at ff_cold, which would have put the jitter too low. Kicks of 1.6 fC, the same share of the node's charge as before, read it within 0.2 % at tt, +6.1 % at ss_hot and -3.0 % at ff_cold.
 
 ## Design findings
 
-- Integer-mode jitter misses 5 ps at every corner, 8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold, all from the ring. The tuning branch dominates: the flicker noise of Ntune_pd, Ntune_pm and Ntune_nd reaches all three feet together through the mirror gain of 30, and Rpgate's thermal noise reaches the three heads through pgate. The free-running ring at about -71 dBc/Hz at 1 MHz is about 12 dB above the plan's share. Larger tuning mirror devices, a lower mirror gain or a pole on tune_n would each lower it, and a pole there must stay well above the loop's crossover.
-- The ring's gain from the ISF is 8.5 % off the tuning curve at ss_hot and ff_cold, against 0.3 % at tt, so the noise estimate is less certain there.
-- Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.3 deg at worst, 6.09 to 13.60 MHz, 7.30 µs and 0 slips.
+- On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and a 25.6 pF head filter gives 3.45, 4.20 and 2.96 ps (the ring's notes hold the steps).
+- The ring's gain from the ISF is 6 % off the tuning curve at ss_hot and 3 % at ff_cold, against 0.2 % at tt, so the noise estimate is less certain there.
+- Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.2 deg at worst, 6.23 to 13.62 MHz, 7.30 µs and 0 slips.
 
 ## Planted fault
 
-`tests/faults/lpf_c2.patch` gives C2 the value of C1. We applied it to a copy of this tree in /tmp and ran `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/fault_c2_tt` there. The sampled phase margin fell to 18.35 to 19.13 deg over the 51 points, so phase_margin_deg read 18.35 deg against its limit of 45. Bandwidth read 4.11 to 4.90 MHz, jitter_integer_ps 20.83 and jitter_spread_ps 20.17, and lock_time_us, mode_switch_slips and spread_pct stayed within their limits (7.461 µs, 0, 0.5001 %). The run took 376 CPU seconds.
+`tests/faults/lpf_c2.patch` gives C2 the value of C1. On the ring before its fourfold size we applied it to a copy of the tree in /tmp and ran `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/fault_c2_tt` there. The sampled phase margin fell to 18.35 to 19.13 deg over the 51 points, so phase_margin_deg read 18.35 deg against its limit of 45. Bandwidth read 4.11 to 4.90 MHz, jitter_integer_ps 20.83 and jitter_spread_ps 20.17, and lock_time_us, mode_switch_slips and spread_pct stayed within their limits (7.461 µs, 0, 0.5001 %). The run took 376 CPU seconds.
 
 ## Not done
 
 - The model bench was not run with doubled wire loads.
-- The loop bench and its comparison were not run.
+- The loop bench's comparison is in the loop's notes.
 - Reference, detector and divider noise are not in the jitter, and the ISF is taken at 3.875 GHz only.
 - R and C spreading apart was checked by hand at tt only.
