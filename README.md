@@ -1,6 +1,6 @@
 # bamspreadclock
 
-bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-starved CMOS ring with a 4-bit band bank. The design is pre-layout: every analog block is a hand-written SPICE subcircuit and the logic is synthesisable SystemVerilog.
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-starved CMOS ring with a 4-bit bank of MOS capacitors, fed from the same Vgs/R reference as the pump. The control logic starts the loop, picks the band by a counted search, detects lock and ramps the ratio for mode switches. The design is pre-layout: every analog block is a hand-written SPICE subcircuit and the logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model.
 
 ```
  ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐ vctrl ┌─────┐ ring ┌────────┐
@@ -18,31 +18,19 @@ bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacke
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn), with 1x wire loads, from a whole `signoff run signoff/bamspreadclock.toml` in CI (31 minutes of wall time on 8 cores). A divider margin of 100 % is the top of the bench's sweep (twice the ring's fastest frequency), so it is a lower bound. Rows not met yet are listed in `signoff/pending`.
+Every figure below comes from the schematic (no layout is drawn) with 1x wire loads, or from the phase-domain model fitted at the same corner to block decks of the schematic, and names its bench. The sign-off figures are those of the CI run's `signoff run signoff/bamspreadclock.toml`; RESULTS_RUN. Random jitter and phase noise are estimates from simulated sensitivities and device noise. A divider margin of 100 % is the top of the bench's sweep (twice the ring's fastest frequency), so it is a lower bound. Rows not met yet are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
-|---|---|---|---|---|---|---|
-| range_low, band 15 at 0.2 V | at most 3.5 GHz | 3.375 | 3.220 | 3.377 | osc | met |
-| range_high, band 0 at vdd - 0.2 V | at least 4.5 GHz | 4.996 | 4.669 | 5.201 | osc | met |
-| band_overlap | at least 20 % | 166.8 | 49.9 | 302.8 | osc | met |
-| divider_margin | at least 20 % | at least 100 | at least 100 | at least 100 | divider | met |
-| lock_typical, settling | at most 1,000 ns | 162.9 | | | loop | met |
-| lock_typical_slips | 0 | 0 | | | loop | met |
-| lock, settling | at most 1,000 ns | 162.9 | 164.9 | no band found | loop | not met at ff_cold |
-| lock_slips | 0 | 0 | 0 | no band found | loop | not met at ff_cold |
+RESULTS_TABLE
 
-The osc and divider benches bias the ring with a fixed 10 µA stand-in for the bias block at every corner. The bias block itself gives 8.4 to 14.2 µA over the corners, and with it the ring at ff_cold is too fast for 3.875 GHz in every band, which is why the loop misses there (`doc/design_notes.md`). The loop at tt and ss_hot starts 0.5 ns off in phase and settles with no cycle slip; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop run). The pump, cycles, model, logic and flow rows are not built yet, and neither are the sequencer, band search, lock detector, register block, model and the four planted faults.
-
-Random jitter and phase noise, once the model exists, will be estimates from simulated sensitivities and device noise.
+The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with no cycle slip at every corner; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop bench's run). `doc/plots/tuning.png` shows every band at the three corners (`make tuning`), and `doc/plots/phase_noise_tt.png` the closed-loop phase noise by source at tt from the model bench's run. The design notes (`doc/design_notes.md`) hold the figures behind these, every failure met on the way, and the open findings; `doc/design_review.rst` lists the review findings and what covers each. Not built yet: the logic's OpenROAD flow and its planted fault, and the doubled-wire table.
 
 ## Use
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every figure against the specification's limits), ngspice 45 with OSDI and d_cosim support, Icarus Verilog, Python 3.11 and GNU make, and the ASAP7 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from signoff means signed off. A run that ends `SIGNOFF OPEN` has every failure on `signoff/pending`, the list of what is not met yet.
 
-Install the Python packages and run the closed loop on transistors at the typical corner:
+Run the closed loop on transistors at the typical corner (every make target first installs the Python packages of `requirements.txt`, cocotb among them):
 
 ```
-python3 -m pip install -r requirements.txt
 make loop
 ```
 
@@ -52,15 +40,16 @@ Run the tests:
 make test
 ```
 
-Other targets: `make osc` and `make divider` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make signoff` runs the whole sign-off, `make signoff-2x` reruns every row with doubled wire loads, and `make ci` runs `.ci/run` as CI does.
+Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make tuning` sweeps every band at the three corners and plots them, `make signoff` runs the whole sign-off, `make signoff-2x` reruns every row with doubled wire loads, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one analog block a file, `pll_core.sp` as the level above, wire-load files |
-| `rtl/` | the modulator, the spread profile and the d_cosim wrapper |
-| `benches/` | the signoff command benches and their measurement code |
+| `rtl/` | the control logic `sscg_ctrl` (sequencer, band search, lock detector, registers, ratio ramp), the modulator and the spread profile |
+| `benches/` | the bench decks, the signoff command benches and their measurement code |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project wrote |
-| `doc/` | design notes and the design review table |
+| `model/` | the phase-domain model: fits, sampled loop, noise, event model, spread, agreement, RTL harness |
+| `doc/` | design notes, the design review table and the plots |
