@@ -67,6 +67,10 @@ SWEEP_STEP = 0.025  # V
 HOLD_OFFSET = 0.02  # V either side of vmid for the hold switch
 TABLE_POINT = "spread 3.875 GHz top"
 
+# LOOP COMPARISON
+RING_WINDOW = 2.4e-9  # s, each segment of the ring with hold low
+RING_GAIN_DELTA = 0.025  # V either side of the run's start
+
 # SPREAD
 SPREAD_NINT = 15
 SPREAD_FRACTION = 1 << 19
@@ -964,25 +968,64 @@ def field(record, name):
 
 def search_curve(points, band):
     """vctrl and frequency of the search points at one band, from (band, vctrl, hz) rows or a
-    mapping of band to (vctrl, hz) rows."""
+    mapping of band to (vctrl, hz) rows.
+
+    The coarse run and the band's own tuning run can both measure vmid, so where a voltage was
+    measured twice the later row counts.
+    """
     if isinstance(points, dict):
         rows = [(band, v, hz) for v, hz in points.get(band, ())]
     else:
         rows = [tuple(row) for row in points]
         if any(len(row) != 3 for row in rows):
             raise BenchError("search points must be rows of band, vctrl and frequency")
-    chosen = sorted((float(v), float(hz)) for b, v, hz in rows if int(b) == int(band))
-    if len(chosen) < 3:
-        raise BenchError(f"{len(chosen)} search points at band {band}, fewer than three")
-    vctrl, hz = np.array(chosen).T
+    latest = {}
+    for b, v, hz in rows:
+        if int(b) == int(band):
+            latest[float(v)] = float(hz)
+    if len(latest) < 3:
+        raise BenchError(f"{len(latest)} search voltages at band {band}, fewer than three")
+    vctrl, hz = np.array(sorted(latest.items())).T
+    return rising_curve(vctrl, hz, f"the search points of band {band}")
+
+
+def rising_curve(vctrl, hz, name):
+    vctrl = np.asarray(vctrl, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != hz.shape or vctrl.size < 3:
+        raise BenchError(f"{name}: three or more voltages with one frequency each are needed")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(hz))):
+        raise BenchError(f"{name}: a value is not finite")
     if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(hz) <= 0):
-        raise BenchError("the search points do not rise with vctrl")
+        raise BenchError(f"{name} do not rise with vctrl")
     return vctrl, hz
 
 
+def comparison_voltages(vmid, vctrl):
+    """Control voltages of the comparison's ring run: the search's tuning points and the run's
+    start with a point either side of it."""
+    import loop as transistor_loop
+    spread = transistor_loop.SEARCH_SPAN * np.linspace(-1, 1, transistor_loop.SEARCH_POINTS)
+    voltages = set(np.round(vmid + spread, 6)) | set(np.round(vctrl + RING_GAIN_DELTA * np.array(
+        [-1.0, 0.0, 1.0]), 6))
+    return np.array(sorted(voltages))
+
+
+def ring_hold_low(corner, band, voltages, step):
+    """Ring frequency of one band at each control voltage with hold low and at the loop run's
+    step, the state in which the closed loop runs, from the pump deck's ring mode."""
+    import loop as transistor_loop
+    import pump
+    bench = pump.Bench(corner)
+    points = [(int(band), float(v)) for v in voltages]
+    hz = pump.ring_frequencies(bench, "comparison_ring", points, [RING_WINDOW] * len(points),
+                               transistor_loop.RATIO, step, hold=0)
+    return rising_curve(voltages, hz, f"the ring of band {band} with hold low"), bench.cpu
+
+
 def comparison_fit(name, vdd, band, curve, table, source):
-    """A fit of the run's own band from its search points, the rest of the bank a copy of it."""
-    vctrl, hz = curve
+    """A fit of the run's own band from its ring curve, the rest of the bank a copy of it."""
+    vctrl, hz = rising_curve(*curve, f"the ring curve of band {band}")
     return Fit(corner=name, vdd=vdd, vctrl=vctrl, band_hz=np.tile(hz, (BANDS, 1)),
                i_unit=table["unit"], r1=table["r1"], c1=table["c1"], c2=table["c2"],
                reset_width=table["reset_width"], up_delay=table["up_delay"],
@@ -991,18 +1034,47 @@ def comparison_fit(name, vdd, band, curve, table, source):
                charge_vctrl=table["vctrl"], measured_bands=[band], source=source)
 
 
-def comparison(record, table, name, vdd, base, source):
-    """Model error (percent) of a transistor run against the fit from its own search points and
-    the pump table, with the model's record."""
+def start_error_of(record):
+    """The run's start error, fb less ref of its first detector reset, as the model replays it."""
+    error = np.asarray(field(record, "error"), dtype=float)
+    if error.ndim != 1 or error.size == 0 or not math.isfinite(error[0]):
+        raise BenchError("the loop run has no first phase error")
+    return float(error[0])
+
+
+def comparison(record, table, curve, name, vdd, base, source):
+    """Model error (percent) of a transistor run against the fit from its ring curve and the
+    pump table, with the model's record."""
     band = int(field(record, "band"))
     vctrl = float(field(record, "vctrl"))
-    fit = comparison_fit(name, vdd, band, search_curve(field(record, "points"), band), table,
-                         source)
+    fit = comparison_fit(name, vdd, band, curve, table, source)
     percent, model, _ = agreement.compare(
         fit, band, vctrl, base - 4, base, np.asarray(field(record, "mod_bits")),
-        float(field(record, "start_error")), field(record, "t"), field(record, "error"),
-        latency=fit.latency)
+        start_error_of(record), field(record, "t"), field(record, "error"), latency=fit.latency)
     return percent, model
+
+
+def write_record(path, record, table, curve, corner, source):
+    """The run's start, search points, ring curve, pump table, e_k and mod bits, for replay
+    off line."""
+    def plain(value):
+        if isinstance(value, np.ndarray):
+            return value.tolist()
+        if isinstance(value, (np.floating, np.integer)):
+            return value.item()
+        return value
+
+    data = {"source": source, "corner": corner.name, "vdd": corner.vdd,
+            "band": int(field(record, "band")), "vctrl": float(field(record, "vctrl")),
+            "points": [list(map(float, row)) for row in field(record, "points")],
+            "ring": [plain(np.asarray(part)) for part in curve],
+            "start_error": start_error_of(record),
+            "t": plain(np.asarray(field(record, "t"))),
+            "error": plain(np.asarray(field(record, "error"))),
+            "mod_bits": [int(bit) for bit in field(record, "mod_bits")],
+            "cpu_seconds": float(getattr(record, "cpu_seconds", float("nan"))),
+            "table": {key: plain(value) for key, value in table.items()}}
+    Path(path).write_text(json.dumps(data) + "\n")
 
 
 def loop_bench():
@@ -1022,13 +1094,29 @@ def loop_bench():
         ngspice.figure("settle_ns", float(settle_time) * 1e9)
 
     base = int(transistor_loop.RATIO)
+    band = int(field(record, "band"))
     vctrl = float(field(record, "vctrl"))
     folder = corner.folder / "comparison"
     table = pump_transient(corner, folder, ledger, base - 4, vctrl)
     table.update(icp=base - 4, vctrl=vctrl)
+
+    # The search runs the ring with hold high at a 2 ps step, the loop with hold low at its own
+    # step, and the ring is about 0.3 % slower there, so the comparison measures it that way.
+    with ledger.part("ring with hold low"):
+        curve, _ = ring_hold_low(corner, band, comparison_voltages(corner.vdd / 2, vctrl),
+                                 float(field(record, "step")))
+    searched = search_curve(field(record, "points"), band)
+    ring_fit = comparison_fit(corner.name, corner.vdd, band, curve, table, "")
+    search_fit = comparison_fit(corner.name, corner.vdd, band, searched, table, "")
+    print(f"ring at {vctrl:.4f} V: {ring_fit.frequency(band, vctrl) / 1e9:.4f} GHz and "
+          f"{ring_fit.kvco(band, vctrl) / 1e9:.3f} GHz/V with hold low, "
+          f"{search_fit.frequency(band, vctrl) / 1e9:.4f} GHz and "
+          f"{search_fit.kvco(band, vctrl) / 1e9:.3f} GHz/V in the search", file=sys.stderr)
+
     source = f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, schematic"
+    write_record(corner.folder / "loop_record.json", record, table, curve, corner, source)
     with ledger.part("comparison model"):
-        percent, model = comparison(record, table, corner.name, corner.vdd, base, source)
+        percent, model = comparison(record, table, curve, corner.name, corner.vdd, base, source)
     np.savetxt(folder / "model_phase_error.txt", np.column_stack(model), header="t_s e_s")
     print(f"model against transistors over the first {agreement.SPAN * 1e9:.0f} ns: "
           f"{percent:.2f} % of the step response", file=sys.stderr)

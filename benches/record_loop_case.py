@@ -1,30 +1,39 @@
 import json
-import re
 import sys
 from pathlib import Path
 
-import numpy as np
+KEEP = ("source", "corner", "vdd", "band", "vctrl", "points", "ring", "start_error", "t", "error",
+        "mod_bits", "table")
+TABLE_KEEP = ("error", "charge", "unit", "r1", "c1", "c2", "reset_width", "up_delay", "dn_delay",
+              "icp", "vctrl")
 
-RUN = Path("build/signoff/bamspreadclock.sim.loop/spec/loop/tt")
-OUTPUT = Path("tests/cases/loop_run_tt.json")
+
+def case_of(record, command):
+    """The parts of a loop bench record that the comparison replays, with the command that made
+    them."""
+    missing = [key for key in KEEP if key not in record]
+    missing += [f"table.{key}" for key in TABLE_KEEP if key not in record.get("table", {})]
+    if missing:
+        raise SystemExit(f"the record lacks {', '.join(missing)}")
+    case = {key: record[key] for key in KEEP}
+    case["table"] = {key: record["table"][key] for key in TABLE_KEEP}
+    case["source"] = (f"{record['source']}; written to tests/cases by {command}")
+    return case
 
 
-def main(run=RUN, output=OUTPUT):
-    """Writes the phase errors, mod bits and start of a transistor loop run as a test case."""
-    pairs = np.loadtxt(run / "loop" / "phase_error.txt", ndmin=2)
-    bits = np.loadtxt(run / "loop" / "mod_bits.txt", dtype=int)
-    start = re.search(r"^start: band (\d+), vctrl (\S+) V", (run / "command.log").read_text(),
-                      re.MULTILINE)
-    if start is None or pairs.shape[1] != 2:
-        raise SystemExit(f"{run} holds no finished loop run")
-    case = {"source": "benches/record_loop_case.py from signoff sim signoff/bamspreadclock.toml "
-                      "loop --corner tt, schematic",
-            "band": int(start.group(1)), "vctrl": float(start.group(2)),
-            "start_error": float(pairs[0, 1]), "t": pairs[:, 0].tolist(),
-            "error": pairs[:, 1].tolist(), "mod_bits": bits.tolist()}
-    output.write_text(json.dumps(case) + "\n")
+def main(run, output):
+    """Writes the loop bench record of one signoff sim run (its loop_record.json) as a test case."""
+    record_path = Path(run) / "loop_record.json"
+    if not record_path.is_file():
+        raise SystemExit(f"{run} holds no loop_record.json, so no loop bench ran to its end there")
+    command = f"python3 benches/record_loop_case.py {run} {output}"
+    case = case_of(json.loads(record_path.read_text()), command)
+    Path(output).write_text(json.dumps(case) + "\n")
     print(f"wrote {output}", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    main(*[Path(argument) for argument in sys.argv[1:]])
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: record_loop_case.py RUN_FOLDER OUTPUT.json, the run folder being "
+                         "build/.../spec/loop/CORNER of a signoff sim of the loop bench")
+    main(sys.argv[1], sys.argv[2])

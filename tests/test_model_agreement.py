@@ -122,25 +122,84 @@ def test_the_recorded_run_catches_bits_one_division_late():
 
 # LOOP BENCH COMPARISON
 
-def test_the_loop_bench_comparison_on_a_synthetic_run(setup):
+def bench_module():
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import pll_model
+    return pll_model
 
+
+def synthetic_record(setup):
     fit, band, vctrl, bits, t, error = setup
     grid = np.linspace(0.25, 0.45, 5)
     points = [(band, v, fit.frequency(band, v)) for v in grid] + [(band + 1, 0.35, 3e9)]
+    curve = (grid, np.array([fit.frequency(band, v) for v in grid]))
     errors = np.linspace(-600e-12, 600e-12, 13)
     table = {"unit": fit.i_unit, "r1": fit.r1, "c1": fit.c1, "c2": fit.c2,
              "reset_width": fit.reset_width, "up_delay": fit.up_delay, "dn_delay": fit.dn_delay,
              "error": errors, "charge": np.array([fit.ideal_charge(e, 11, vctrl) for e in errors]),
              "icp": 11, "vctrl": vctrl}
+    # benches/loop.py gives the start error as ref less fb, the opposite sign of e_k
     record = {"band": band, "vctrl": vctrl, "points": points, "mod_bits": bits,
-              "start_error": 0.5e-9, "t": t, "error": error}
-    percent, _ = pll_model.comparison(record, table, "made-up", 0.7, 15, "synthetic")
+              "start_error": -0.5e-9, "t": t, "error": error}
+    return record, table, curve
+
+
+def test_the_loop_bench_comparison_on_a_synthetic_run(setup):
+    pll_model = bench_module()
+    record, table, curve = synthetic_record(setup)
+    percent, _ = pll_model.comparison(record, table, curve, "made-up", 0.7, 15, "synthetic")
     assert percent < 1.0
-    late = dict(record, mod_bits=bits[1:])
-    assert pll_model.comparison(late, table, "made-up", 0.7, 15, "synthetic")[0] > 20
+    late = dict(record, mod_bits=record["mod_bits"][1:])
+    assert pll_model.comparison(late, table, curve, "made-up", 0.7, 15, "synthetic")[0] > 20
     with pytest.raises(pll_model.BenchError):
-        pll_model.comparison(dict(record, points=points[:2]), table, "made-up", 0.7, 15, "x")
+        pll_model.comparison(record, table, (curve[0][:2], curve[1][:2]), "made-up", 0.7, 15, "x")
     with pytest.raises(pll_model.BenchError):
-        pll_model.comparison({"band": band}, table, "made-up", 0.7, 15, "x")
+        pll_model.comparison({"band": record["band"]}, table, curve, "made-up", 0.7, 15, "x")
+    with pytest.raises(pll_model.BenchError):
+        pll_model.comparison(dict(record, error=[]), table, curve, "made-up", 0.7, 15, "x")
+
+
+def test_the_comparison_starts_from_the_first_pair_of_the_run(setup):
+    pll_model = bench_module()
+    record, table, curve = synthetic_record(setup)
+    assert pll_model.start_error_of(record) == pytest.approx(0.5e-9, abs=1e-15)
+    flipped = dict(record, error=-np.asarray(record["error"]))
+    assert pll_model.start_error_of(flipped) == pytest.approx(-0.5e-9, abs=1e-15)
+    # the same run replayed from the opposite start reads about twice the step
+    fit, band, vctrl, bits, t, error = setup
+    wrong, _, _ = agreement.compare(fit, band, vctrl, 11, 15, bits, -0.5e-9, t, error)
+    assert wrong > 150
+
+
+def test_a_ring_slower_than_the_fit_is_seen(setup):
+    pll_model = bench_module()
+    record, table, curve = synthetic_record(setup)
+    slower = (curve[0], curve[1] * 0.997)
+    percent, _ = pll_model.comparison(record, table, slower, "made-up", 0.7, 15, "synthetic")
+    assert percent > 15
+
+
+def test_search_points_measured_twice_count_once():
+    pll_model = bench_module()
+    points = [(6, 0.3325, 3.80e9), (3, 0.3325, 4.3e9), (6, 0.2325, 3.60e9), (6, 0.2825, 3.70e9),
+              (6, 0.3325, 3.81e9), (6, 0.3825, 3.90e9), (6, 0.4325, 4.00e9)]
+    vctrl, hz = pll_model.search_curve(points, 6)
+    assert list(vctrl) == pytest.approx([0.2325, 0.2825, 0.3325, 0.3825, 0.4325])
+    assert hz[2] == pytest.approx(3.81e9)
+    falling = points + [(6, 0.4825, 3.95e9)]
+    with pytest.raises(pll_model.BenchError):
+        pll_model.search_curve(falling, 6)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.search_curve(points[:3], 6)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.search_curve([(6, 0.3, 3.8e9, 1)], 6)
+
+
+def test_comparison_voltages_hold_the_start_and_its_neighbours():
+    pll_model = bench_module()
+    voltages = pll_model.comparison_voltages(0.35, 0.3702)
+    assert np.all(np.diff(voltages) > 0)
+    for v in (0.25, 0.30, 0.35, 0.40, 0.45, 0.3452, 0.3702, 0.3952):
+        assert np.min(np.abs(voltages - v)) < 1e-9
+    assert voltages.size == 8
+    assert pll_model.comparison_voltages(0.35, 0.375).size == 6
