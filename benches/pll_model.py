@@ -70,6 +70,9 @@ TABLE_POINT = "spread 3.875 GHz top"
 # LOOP COMPARISON
 RING_WINDOW = 2.4e-9  # s, each segment of the ring with hold low
 RING_GAIN_DELTA = 0.025  # V either side of the run's start
+DRIFT_WINDOW = 10e-9  # s
+DRIFT_WINDOWS = 15
+DRIFT_FLOOR = 2e-5  # share of the frequency below which the ring counts as settled
 
 # SPREAD
 SPREAD_NINT = 15
@@ -1011,27 +1014,94 @@ def comparison_voltages(vmid, vctrl):
     return np.array(sorted(voltages))
 
 
-def ring_hold_low(corner, band, voltages, step):
-    """Ring frequency of one band at each control voltage with hold low and at the loop run's
-    step, the state in which the closed loop runs, from the pump deck's ring mode."""
+def ring_hold_low(corner, band, vctrl, voltages, step):
+    """The ring as the closed loop runs it (hold low, the loop run's step), from the pump deck's
+    ring mode: one run through the control voltages of one band, and one run that stays at the
+    start's voltage. Returns the measurements that ring_model reads and the CPU seconds."""
     import loop as transistor_loop
     import pump
     bench = pump.Bench(corner)
     points = [(int(band), float(v)) for v in voltages]
-    hz = pump.ring_frequencies(bench, "comparison_ring", points, [RING_WINDOW] * len(points),
-                               transistor_loop.RATIO, step, hold=0)
-    return rising_curve(voltages, hz, f"the ring of band {band} with hold low"), bench.cpu
+    windows = [RING_WINDOW] * len(points)
+    hz = pump.ring_frequencies(bench, "comparison_ring", points, windows, transistor_loop.RATIO,
+                               step, hold=0)
+    starts, ends = pump.ring_segments(points, windows)
+
+    # DRIFT AT THE START VOLTAGE
+    span = DRIFT_WINDOW * DRIFT_WINDOWS
+    start_point = [(int(band), float(vctrl))]
+    stimulus, drift_start, _ = pump.ring_stimulus(corner.vdd, start_point, [span],
+                                                  transistor_loop.RATIO, step, hold=0)
+    wave = bench.run("comparison_drift", stimulus)
+    edges = crossings(wave["time"], wave["v(ring)"], corner.vdd / 2)
+    drift_starts = drift_start[0] + DRIFT_WINDOW * np.arange(DRIFT_WINDOWS)
+    drift_hz = [pump.segment_frequency(edges, a, a + DRIFT_WINDOW) for a in drift_starts]
+    ring = {"vctrl": [float(v) for v in voltages], "hz": [float(f) for f in hz],
+            "time": [float(t) for t in (starts + ends) / 2],
+            "drift_vctrl": start_point[0][1],
+            "drift_time": [float(t) for t in drift_starts + DRIFT_WINDOW / 2],
+            "drift_hz": [float(f) for f in drift_hz]}
+    return ring, bench.cpu
 
 
-def comparison_fit(name, vdd, band, curve, table, source):
-    """A fit of the run's own band from its ring curve, the rest of the bank a copy of it."""
+def ring_settling(times, hz):
+    """Settled frequency, gap and time constant of a ring whose frequency follows
+    f(t) = f_settled (1 - gap exp(-t / tau)); gap 0 and tau None where it does not move."""
+    from scipy import optimize
+    times = np.asarray(times, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    if times.ndim != 1 or times.shape != hz.shape or times.size < 4:
+        raise BenchError("the ring's drift needs four or more windows with one frequency each")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(hz)) and np.all(hz > 0)):
+        raise BenchError("the ring's drift holds a value that is not finite and positive")
+    if np.any(np.diff(times) <= 0):
+        raise BenchError("the ring's drift windows are not in time order")
+    if np.ptp(hz) < DRIFT_FLOOR * np.mean(hz):
+        return float(np.mean(hz)), 0.0, None
+    span = times[-1] - times[0]
+
+    def curve(t, settled, gap, tau):
+        return settled * (1 - gap * np.exp(-t / tau))
+
+    guess = (hz[-1], (hz[-1] - hz[0]) / hz[-1] * 2, span)
+    try:
+        (settled, gap, tau), _ = optimize.curve_fit(curve, times, hz, p0=guess, maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"the ring's drift does not fit one time constant: {error}") from error
+    if not (np.isfinite(tau) and 0 < tau < 100 * span and np.isfinite(gap) and abs(gap) < 0.1):
+        raise BenchError(f"the ring's drift fit is unusable (gap {gap:.3g}, tau {tau:.3g} s)")
+    residual = hz - curve(times, settled, gap, tau)
+    if np.max(np.abs(residual)) > 0.25 * np.ptp(hz) + DRIFT_FLOOR * np.mean(hz):
+        raise BenchError("the ring's drift does not follow one time constant")
+    return float(settled), float(gap), float(tau)
+
+
+def ring_model(ring):
+    """The settled tuning curve, the drift's gap and its time constant from ring_hold_low's
+    measurements; each curve point is brought to its settled value at its own window's time."""
+    for key in ("vctrl", "hz", "time", "drift_time", "drift_hz"):
+        if key not in ring:
+            raise BenchError(f"the ring measurement has no {key}")
+    _, gap, tau = ring_settling(ring["drift_time"], ring["drift_hz"])
+    times = np.asarray(ring["time"], dtype=float)
+    hz = np.asarray(ring["hz"], dtype=float)
+    if times.shape != hz.shape:
+        raise BenchError("the ring curve needs one window time a point")
+    share = 1 - gap * np.exp(-times / tau) if tau else np.ones(hz.size)
+    return rising_curve(ring["vctrl"], hz / share, "the ring with hold low"), gap, tau
+
+
+def comparison_fit(name, vdd, band, curve, table, source, tau=None):
+    """A fit of the run's own band from its ring curve, the rest of the bank a copy of it; tau is
+    the time constant of the ring's drift with hold low."""
     vctrl, hz = rising_curve(*curve, f"the ring curve of band {band}")
+    options = {} if tau is None else {"bias_tau_open": tau}
     return Fit(corner=name, vdd=vdd, vctrl=vctrl, band_hz=np.tile(hz, (BANDS, 1)),
                i_unit=table["unit"], r1=table["r1"], c1=table["c1"], c2=table["c2"],
                reset_width=table["reset_width"], up_delay=table["up_delay"],
                dn_delay=table["dn_delay"], window=(WINDOW_EDGE, vdd - WINDOW_EDGE),
                charge_error=table["error"], charge=table["charge"], charge_icp=table["icp"],
-               charge_vctrl=table["vctrl"], measured_bands=[band], source=source)
+               charge_vctrl=table["vctrl"], measured_bands=[band], source=source, **options)
 
 
 def start_error_of(record):
@@ -1042,21 +1112,35 @@ def start_error_of(record):
     return float(error[0])
 
 
-def comparison(record, table, curve, name, vdd, base, source):
-    """Model error (percent) of a transistor run against the fit from its ring curve and the
-    pump table, with the model's record."""
+def comparison(record, table, ring, name, vdd, base, source):
+    """Model error (percent) of a transistor run against the fit from its ring measurements and
+    the pump table, with the model's record.
+
+    ring is either ring_hold_low's measurements or a plain (vctrl, hz) curve of a ring that does
+    not drift. The ring starts with the transistor run at time 0, and the model starts
+    agreement.LEAD before the run's first reference edge, so its ring share there follows the
+    measured drift.
+    """
     band = int(field(record, "band"))
     vctrl = float(field(record, "vctrl"))
-    fit = comparison_fit(name, vdd, band, curve, table, source)
+    if isinstance(ring, dict):
+        curve, gap, tau = ring_model(ring)
+    else:
+        curve, gap, tau = ring, 0.0, None
+    fit = comparison_fit(name, vdd, band, curve, table, source, tau)
+    run_t = np.asarray(field(record, "t"), dtype=float)
+    if run_t.size == 0:
+        raise BenchError("the loop run has no pairs")
+    bias = 1 - gap * math.exp(-(run_t[0] - agreement.LEAD) / tau) if tau else None
     percent, model, _ = agreement.compare(
         fit, band, vctrl, base - 4, base, np.asarray(field(record, "mod_bits")),
-        start_error_of(record), field(record, "t"), field(record, "error"), latency=fit.latency)
+        start_error_of(record), run_t, field(record, "error"), latency=fit.latency, bias=bias)
     return percent, model
 
 
-def write_record(path, record, table, curve, corner, source):
-    """The run's start, search points, ring curve, pump table, e_k and mod bits, for replay
-    off line."""
+def write_record(path, record, table, ring, corner, source):
+    """The run's start, search points, ring measurements, pump table, e_k and mod bits, for
+    replay off line."""
     def plain(value):
         if isinstance(value, np.ndarray):
             return value.tolist()
@@ -1067,8 +1151,7 @@ def write_record(path, record, table, curve, corner, source):
     data = {"source": source, "corner": corner.name, "vdd": corner.vdd,
             "band": int(field(record, "band")), "vctrl": float(field(record, "vctrl")),
             "points": [list(map(float, row)) for row in field(record, "points")],
-            "ring": [plain(np.asarray(part)) for part in curve],
-            "start_error": start_error_of(record),
+            "ring": ring, "start_error": start_error_of(record),
             "t": plain(np.asarray(field(record, "t"))),
             "error": plain(np.asarray(field(record, "error"))),
             "mod_bits": [int(bit) for bit in field(record, "mod_bits")],
@@ -1100,23 +1183,27 @@ def loop_bench():
     table = pump_transient(corner, folder, ledger, base - 4, vctrl)
     table.update(icp=base - 4, vctrl=vctrl)
 
-    # The search runs the ring with hold high at a 2 ps step, the loop with hold low at its own
-    # step, and the ring is about 0.3 % slower there, so the comparison measures it that way.
+    # The search runs the ring with hold high at a 2 ps step. The loop runs it with hold low at
+    # its own step, where it starts about 0.3 % slower and then drifts up as the ring's
+    # filtered head gate settles, so the comparison measures it that way.
     with ledger.part("ring with hold low"):
-        curve, _ = ring_hold_low(corner, band, comparison_voltages(corner.vdd / 2, vctrl),
-                                 float(field(record, "step")))
-    searched = search_curve(field(record, "points"), band)
-    ring_fit = comparison_fit(corner.name, corner.vdd, band, curve, table, "")
-    search_fit = comparison_fit(corner.name, corner.vdd, band, searched, table, "")
-    print(f"ring at {vctrl:.4f} V: {ring_fit.frequency(band, vctrl) / 1e9:.4f} GHz and "
-          f"{ring_fit.kvco(band, vctrl) / 1e9:.3f} GHz/V with hold low, "
-          f"{search_fit.frequency(band, vctrl) / 1e9:.4f} GHz and "
-          f"{search_fit.kvco(band, vctrl) / 1e9:.3f} GHz/V in the search", file=sys.stderr)
+        ring, _ = ring_hold_low(corner, band, vctrl, comparison_voltages(corner.vdd / 2, vctrl),
+                                float(field(record, "step")))
+    curve, gap, tau = ring_model(ring)
+    settled = comparison_fit(corner.name, corner.vdd, band, curve, table, "")
+    searched = comparison_fit(corner.name, corner.vdd, band,
+                              search_curve(field(record, "points"), band), table, "")
+    drift = (f"drifting by {100 * gap:+.3f} % with {tau * 1e9:.0f} ns" if tau
+             else "not drifting")
+    print(f"ring at {vctrl:.4f} V: settled {settled.frequency(band, vctrl) / 1e9:.4f} GHz and "
+          f"{settled.kvco(band, vctrl) / 1e9:.3f} GHz/V with hold low, {drift}; "
+          f"{searched.frequency(band, vctrl) / 1e9:.4f} GHz and "
+          f"{searched.kvco(band, vctrl) / 1e9:.3f} GHz/V in the search", file=sys.stderr)
 
     source = f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, schematic"
-    write_record(corner.folder / "loop_record.json", record, table, curve, corner, source)
+    write_record(corner.folder / "loop_record.json", record, table, ring, corner, source)
     with ledger.part("comparison model"):
-        percent, model = comparison(record, table, curve, corner.name, corner.vdd, base, source)
+        percent, model = comparison(record, table, ring, corner.name, corner.vdd, base, source)
     np.savetxt(folder / "model_phase_error.txt", np.column_stack(model), header="t_s e_s")
     print(f"model against transistors over the first {agreement.SPAN * 1e9:.0f} ns: "
           f"{percent:.2f} % of the step response", file=sys.stderr)

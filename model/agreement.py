@@ -31,14 +31,16 @@ def ratios(base, bits, count, latency=1):
     return base + padded[:count]
 
 
-def replay(fit, band, vctrl, icp, division_ratios, start_error, ref_first):
+def replay(fit, band, vctrl, icp, division_ratios, start_error, ref_first, bias=None):
     """Event model from the same start as a recorded run, division by division.
 
     The first fb edge comes start_error after the first reference edge (ref_first, in the run's
     own time), with the control at vctrl and the filter at rest, and division k of
     division_ratios runs from fb edge k to k + 1. The model starts LEAD before the earlier of
     the two edges, partway through a division that it sets so that its first fb edge lands on
-    time. Returns the model and its pairs (reference edge in the run's time, e_k).
+    time. bias is the ring's share of its settled frequency there (1 by default), which then
+    settles with the fit's bias_tau_open. Returns the model and its pairs (reference edge in the
+    run's time, e_k).
     """
     division_ratios = np.asarray(division_ratios, dtype=float)
     if division_ratios.ndim != 1 or division_ratios.size < 2 or np.any(division_ratios <= 0):
@@ -51,9 +53,9 @@ def replay(fit, band, vctrl, icp, division_ratios, start_error, ref_first):
     first_ratio = float(np.max(division_ratios))
 
     def start(phase):
-        return LoopModel(fit, band, vctrl, icp, ref_start=ref_start, phase=phase)
+        return LoopModel(fit, band, vctrl, icp, ref_start=ref_start, phase=phase, bias=bias)
 
-    rate = fit.frequency(band, vctrl)
+    rate = fit.frequency(band, vctrl) * (1.0 if bias is None else bias)
     phase = first_ratio - rate * fb_first
     for _ in range(ALIGN_STEPS):
         if not 0 <= phase < first_ratio:
@@ -111,9 +113,9 @@ def agreement(run, model, free, ref_first, period, span=SPAN):
 
 
 def compare(fit, band, vctrl, icp, base, bits, start_error, run_t, run_error, latency=1,
-            span=SPAN):
+            span=SPAN, bias=None):
     """Replays a recorded run with and without its start error and returns the model error
-    (percent) with both model records."""
+    (percent) with both model records. bias is as in replay."""
     run_t = np.asarray(run_t, dtype=float)
     if run_t.size == 0:
         raise AgreementError("the run has no pairs")
@@ -123,8 +125,9 @@ def compare(fit, band, vctrl, icp, base, bits, start_error, run_t, run_error, la
     ref_first = float(run_t[0])
     try:
         _, model_t, model_error = replay(fit, band, vctrl, icp, division_ratios, start_error,
-                                         ref_first)
-        _, free_t, free_error = replay(fit, band, vctrl, icp, division_ratios, 0.0, ref_first)
+                                         ref_first, bias)
+        _, free_t, free_error = replay(fit, band, vctrl, icp, division_ratios, 0.0, ref_first,
+                                       bias)
     except ModelError as error:
         raise AgreementError(f"model: {error}") from error
     percent = agreement((run_t, run_error), (model_t, model_error), (free_t, free_error),

@@ -95,29 +95,48 @@ def test_missing_pairs_and_a_zero_step_fail(setup):
         agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t[:50], error[:50])
 
 
-# RECORDED TRANSISTOR RUN
+# RECORDED TRANSISTOR RUNS
 
 CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
-def recorded():
+def recorded(corner):
     import json
-    return json.loads((CASES / "loop_run_tt.json").read_text()), Fit.from_json(CASES / "fit_tt.json")
+    case = json.loads((CASES / f"loop_run_{corner}.json").read_text())
+    table = {key: np.asarray(value) if isinstance(value, list) else value
+             for key, value in case["table"].items()}
+    return case, table
 
 
-def test_the_tt_fit_follows_the_recorded_transistor_step():
-    run, fit = recorded()
-    percent, model, _ = agreement.compare(fit, run["band"], run["vctrl"], 11, 15, run["mod_bits"],
-                                          run["start_error"], run["t"], run["error"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_recorded_run_agrees_with_its_own_ring_and_pump(corner):
+    pll_model = bench_module()
+    case, table = recorded(corner)
+    percent, model = pll_model.comparison(case, table, case["ring"], corner, case["vdd"], 15,
+                                          case["source"])
     assert percent < 20
-    assert model[1][0] == pytest.approx(run["start_error"], abs=1e-15)
+    assert model[1][0] == pytest.approx(case["error"][0], abs=1e-15)
 
 
-def test_the_recorded_run_catches_bits_one_division_late():
-    run, fit = recorded()
-    percent, _, _ = agreement.compare(fit, run["band"], run["vctrl"], 11, 15, run["mod_bits"][1:],
-                                      run["start_error"], run["t"], run["error"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_recorded_run_catches_bits_one_division_late(corner):
+    pll_model = bench_module()
+    case, table = recorded(corner)
+    late = dict(case, mod_bits=case["mod_bits"][1:])
+    percent, _ = pll_model.comparison(late, table, case["ring"], corner, case["vdd"], 15, "x")
     assert percent > 20
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_recorded_run_needs_the_ring_as_the_loop_runs_it(corner):
+    # the search's own points, hold high at 2 ps, leave the ring 0.3 % fast
+    pll_model = bench_module()
+    case, table = recorded(corner)
+    searched = pll_model.search_curve(case["points"], case["band"])
+    with_search, _ = pll_model.comparison(case, table, searched, corner, case["vdd"], 15, "x")
+    with_ring, _ = pll_model.comparison(case, table, case["ring"], corner, case["vdd"], 15, "x")
+    assert with_search > with_ring + 5
 
 
 # LOOP BENCH COMPARISON
@@ -203,3 +222,88 @@ def test_comparison_voltages_hold_the_start_and_its_neighbours():
         assert np.min(np.abs(voltages - v)) < 1e-9
     assert voltages.size == 8
     assert pll_model.comparison_voltages(0.35, 0.375).size == 6
+
+
+# RING DRIFT WITH HOLD LOW
+
+def settling_ring(gap, tau, count=15, window=10e-9, settled=3.87e9):
+    times = 3e-9 + window * (np.arange(count) + 0.5)
+    return times, settled * (1 - gap * np.exp(-times / tau))
+
+
+def test_ring_settling_of_a_known_drift():
+    pll_model = bench_module()
+    times, hz = settling_ring(0.002, 250e-9)
+    settled, gap, tau = pll_model.ring_settling(times, hz)
+    assert settled == pytest.approx(3.87e9, rel=1e-6)
+    assert gap == pytest.approx(0.002, rel=0.01)
+    assert tau == pytest.approx(250e-9, rel=0.01)
+    times, hz = settling_ring(-0.001, 120e-9)
+    _, gap, tau = pll_model.ring_settling(times, hz)
+    assert gap == pytest.approx(-0.001, rel=0.01) and tau == pytest.approx(120e-9, rel=0.01)
+    assert pll_model.ring_settling(times, np.full(times.size, 3.87e9)) == (3.87e9, 0.0, None)
+
+
+def test_ring_settling_fails_on_a_garbled_drift():
+    pll_model = bench_module()
+    times, hz = settling_ring(0.002, 250e-9)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.ring_settling(times[:3], hz[:3])
+    with pytest.raises(pll_model.BenchError):
+        pll_model.ring_settling(times, np.where(np.arange(hz.size) == 4, np.nan, hz))
+    with pytest.raises(pll_model.BenchError):
+        pll_model.ring_settling(times[::-1], hz)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.ring_settling(times, hz * (1 + 0.002 * (-1) ** np.arange(hz.size)))
+
+
+def test_ring_model_brings_each_point_to_its_settled_value():
+    pll_model = bench_module()
+    gap, tau = 0.003, 200e-9
+    voltages = np.array([0.30, 0.35, 0.40])
+    settled = np.array([3.70e9, 3.82e9, 3.94e9])
+    times = np.array([4.2e-9, 7.8e-9, 11.4e-9])
+    drift_time, drift_hz = settling_ring(gap, tau, settled=3.82e9)
+    ring = {"vctrl": voltages, "hz": settled * (1 - gap * np.exp(-times / tau)), "time": times,
+            "drift_time": drift_time, "drift_hz": drift_hz}
+    (v, hz), gap_read, tau_read = pll_model.ring_model(ring)
+    assert np.allclose(hz, settled, rtol=1e-5)
+    assert gap_read == pytest.approx(gap, rel=0.01) and tau_read == pytest.approx(tau, rel=0.01)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.ring_model({key: value for key, value in ring.items() if key != "time"})
+
+
+def test_a_drifting_ring_is_followed_and_its_drift_is_needed(setup):
+    import dataclasses
+    pll_model = bench_module()
+    fit, band, vctrl, bits, t, error = setup
+    gap, tau = 0.002, 150e-9
+    drifting = dataclasses.replace(fit, bias_tau_open=tau)
+    bias = 1 - gap * math.exp(-(20e-9 - agreement.LEAD) / tau)
+    ratios = agreement.ratios(15, bits, 110)
+    _, run_t, run_error = agreement.replay(drifting, band, vctrl, 11, ratios, 0.5e-9, 20e-9, bias)
+    record, table, curve = synthetic_record(setup)
+    record = dict(record, t=run_t, error=run_error)
+    drift_time, drift_hz = settling_ring(gap, tau, settled=fit.frequency(band, vctrl))
+    times = np.linspace(4e-9, 8e-9, curve[0].size)
+    ring = {"vctrl": curve[0], "hz": curve[1] * (1 - gap * np.exp(-times / tau)),
+            "time": times, "drift_time": drift_time, "drift_hz": drift_hz}
+    followed, _ = pll_model.comparison(record, table, ring, "made-up", 0.7, 15, "synthetic")
+    assert followed < 1.0
+    settled_only, _ = pll_model.comparison(record, table, curve, "made-up", 0.7, 15, "synthetic")
+    assert settled_only > 5
+
+
+def test_a_record_without_its_ring_or_table_is_refused():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import record_loop_case
+    case, _ = recorded("tt")
+    record = dict(case, cpu_seconds=1.0)
+    kept = record_loop_case.case_of(record, "python3 benches/record_loop_case.py RUN OUT")
+    assert "cpu_seconds" not in kept and kept["ring"] == case["ring"]
+    assert "record_loop_case.py RUN OUT" in kept["source"]
+    with pytest.raises(SystemExit):
+        record_loop_case.case_of({key: value for key, value in record.items() if key != "ring"}, "x")
+    table = {key: value for key, value in case["table"].items() if key != "charge"}
+    with pytest.raises(SystemExit):
+        record_loop_case.case_of(dict(record, table=table), "x")
