@@ -50,11 +50,11 @@ The search measures the ring with hold high (the ring's bias filters shorted) at
 
 The transistor run's own vctrl shows the same drift. At tt its 50 ns mean fell from 374.5 mV (100 to 150 ns) to 371.3 mV (550 to 600 ns), which is 0.2 % of frequency at the band's gain, while the profile's sweep accounts for 0.2 mV. The gain with hold low matches the search's within 0.5 % at every corner, so only the frequency needed the new measurement. Over the first 400 ns the loop's vctrl stays within −15 to +21 mV of the start at every corner, inside the ±25 mV points.
 
-The 150 ns fit underestimates τ against the 463 ns fit, but the model figure moves by at most 0.5 % between the two (tt 3.6 % against 3.2 %, ss_hot 3.1 % against 2.7 %, ff_cold 5.7 % against 5.5 %, from the first recordings with scratch ring runs), and the long run would add about 5 CPU-minutes a corner.
+The 150 ns fit underestimates τ against the 463 ns fit, but the model figure moves by at most 0.5 % between the two (tt 3.6 % against 3.2 %, ss_hot 3.1 % against 2.7 %, ff_cold 5.7 % against 5.5 %, from the first recordings with scratch ring runs). We keep the shorter run, because the long one would add about 5 CPU-minutes a corner.
 
 ## Failures met
 
-The first recordings (`signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.CORNER`, the bench as it stood) read model_error_pct = 201.2 at tt and 202 at ff_cold, and stopped at ss_hot. The same runs replayed off line from their records gave the figures below, one fix at a time.
+We first recorded each corner with the bench as it stood (`signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.CORNER`, with only the record file added). It read model_error_pct = 201.2 at tt and 202 at ff_cold, and stopped at ss_hot. We then replayed those runs off line from their records, one fix at a time.
 
 | Step | tt | ss_hot | ff_cold |
 |---|---|---|---|
