@@ -131,7 +131,7 @@ The largest error comes early in the ramp out of integer mode, where the fractio
 
 ## Model agreement
 
-`tests/cases/loop_run_tt.json` was recorded on the first ring. Its test now replays it on that ring's own tt fit, kept as `tests/cases/fit_tt_first_ring.json`, where it reads below 20 %. On the present tt fit it reads 53 %, because the two rings differ. The loop bench's comparison on the present ring was not run here.
+The loop bench's comparison, and the transistor runs recorded for its tests (`tests/cases/loop_run_CORNER.json`), are in the loop's notes.
 
 ## CPU
 
@@ -160,7 +160,7 @@ Each cold start costs 1.4 to 2.3 s and each mode switch 14 to 17 s. The bench st
 - tune_n, the gate of the three tuning feet, was not among the shared nodes, so the tuning branch was taken once a stage. Its thermal noise was then folded as if each stage saw it alone, and the tt jitter read 9.39 ps. With tune_n a shared node it reads 8.24 ps.
 - The first wiring of the cold start and mode switches took the worst lock time without checking for a failed start, and ran one mode switch at FRAC 0.5. It now checks every start and runs the pairs 14 and 15 with FRAC 0.9 on the midway fit.
 - `midway()` failed where the target lies outside the band centres (the pair 14 at ff_cold). It now uses the two end bands there.
-- The recorded loop case of the first ring read 53 % on the new tt fit and failed its test. It is replayed on the first ring's own fit.
+- The recorded loop case of the first ring read 53 % on the new tt fit and failed its test, because the two rings differ. The loop bench's records now carry their own fit.
 - On the fourfold ring the 0.4 fC kicks moved an edge by only about 0.3 ps, and the ISF read the ring's gain 19 % low at tt and 35 % low at ff_cold, which would have put the jitter too low. Kicks of 1.6 fC, the same share of the node's charge as before, read it within 0.2 % at tt, +6.1 % at ss_hot and -3.0 % at ff_cold.
 
 ## Design findings
