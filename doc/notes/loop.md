@@ -75,7 +75,21 @@ Checked and found sound:
 
 ## Open
 
-- The model still sits about 4 to 6 ps above the transistors (the mean of the difference over 400 ns). The pump table is not the cause: at tt a scratch table at a 2 ps step crossed zero at −3.57 ps against −3.52 ps at the bench's 5 ps, and the model figure moved from 3.62 % to 3.55 %. The loop run's own 4 ps step is the next suspect, since a 2 ps run moved the loop's settled mean by 4 ps in the ring notes. A 2 ps loop run costs about 40 CPU-minutes and was not made.
-- At ff_cold the difference shows a hump of about −10 ps near the twelfth cycle. The tuning branch's own settling (about six ring cycles after a step of vctrl) is not in the model, which takes the ring's frequency as a function of vctrl alone. It was not modelled.
+- The model still sits about 4 to 6 ps above the transistors (the mean of the difference over 400 ns). The pump table is not the cause: at tt a scratch table at a 2 ps step crossed zero at −3.57 ps against −3.52 ps at the bench's 5 ps, and the model figure moved from 3.62 % to 3.55 %. About half of it is the loop run's own 4 ps step. Scratch runs of the whole bench with the loop run and the ring runs at 2 ps (`loop.run` with step = 2 ps from a script, on the confirming runs' header and cells) gave the figures below. The bench keeps 4 ps, which meets the row with margin.
+
+| 2 ps scratch run | tt | ff_cold |
+|---|---|---|
+| slips, settle_ns | 0, 130.9 | 0, 130.9 |
+| model_error_pct | 1.96 | 2.82 |
+| transistor less model over 400 ns, mean and rms (ps) | −2.2, 2.3 | −2.8, 2.9 |
+| mean of the last 64 e_k, 2 ps and 4 ps (ps) | −11.1, −15.4 | −6.7, −11.1 |
+| rms of e_k, 2 ps run less 4 ps run (ps) | 6.9 | 5.2 |
+| ring drift, gap and τ | +0.144 %, 227 ns | +0.260 %, 126 ns |
+| loop run CPU (s), per simulated ns | 1,190, 1.98 | 1,230, 2.05 |
+| ring with hold low CPU (s), bench CPU (min) | 216, 25.9 | 222, 26.8 |
+
+The 2 ps loop runs cost about as much CPU as the 4 ps confirming runs (1,106 and 1,293 s), where the ring notes found a factor of two on the first design, so the loop's step can be revisited. The machine was shared in both cases, and CPU moves by up to a quarter with its load.
+
+- At ff_cold the difference shows a hump of about −10 ps near the tenth cycle (−5 ps at 2 ps). The tuning branch's own settling (about six ring cycles after a step of vctrl) is not in the model, which takes the ring's frequency as a function of vctrl alone. It was not modelled.
 - The drift is measured at the start voltage only and taken to scale every point of the curve.
 - The bench's CPU exceeds the loop's 25-minute budget at ff_cold (27.8 CPU-minutes), and the comparison's ring runs account for about three minutes of that.
