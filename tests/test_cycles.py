@@ -5,6 +5,7 @@ import pytest
 
 import cycles
 from measure import MeasurementError
+from signals import trapezoids
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -12,15 +13,6 @@ VDD = 0.7
 PERIOD = 4e-9
 RING_PERIOD = PERIOD / 18
 PUMP = 45e-6
-
-
-def trapezoids(time, rises, widths, edge=10 * PS, high=VDD):
-    value = np.zeros_like(time)
-    for rise, width in zip(rises, widths):
-        up = np.clip((time - (rise - edge / 2)) / edge, 0, 1)
-        down = np.clip((time - (rise + width - edge / 2)) / edge, 0, 1)
-        value += high * (up - down)
-    return value
 
 
 def core_run(errors, ring_ratio=18, first_fb=3.6e-9, supply=-1.2e-3):

@@ -7,6 +7,7 @@ import pytest
 import ngspice
 import pump
 from measure import MeasurementError
+from signals import trapezoids
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -18,16 +19,6 @@ def uneven_time(stop, mean_step, seed):
     generator = np.random.default_rng(seed)
     steps = generator.uniform(0.2, 1.8, int(stop / mean_step) + 1) * mean_step
     return np.concatenate(([0.0], np.cumsum(steps)))
-
-
-def trapezoids(time, rises, widths, edge=10 * PS, high=VDD):
-    """Pulses whose half-height width is exactly the given width."""
-    value = np.zeros_like(time)
-    for rise, width in zip(rises, widths):
-        up = np.clip((time - (rise - edge / 2)) / edge, 0, 1)
-        down = np.clip((time - (rise + width - edge / 2)) / edge, 0, 1)
-        value += high * (up - down)
-    return value
 
 
 # RING
