@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (fourfold ring fed by the bias block, MOS-capacitor bank, tuning mirrors of 3 and 5, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/m_CORNER`, the three corners side by side on one core each, on a copy of the tree that differs from the committed one in comments only. The tables of the ring before its fourfold size, where they are kept, say so.
+The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (fourfold ring fed by the bias block, MOS-capacitor bank, tuning mirrors of 3 and 5, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER`, the three corners side by side on one core each. An earlier set of the same runs on a copy of the tree that differed in comments only gave the same figures. The tables of the ring before its fourfold size, where they are kept, say so.
 
 ## Figures
 
@@ -38,7 +38,7 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 
 ## Fit
 
-`model/fits.py` holds the fit, which is written to `fit.json` in the run folder. Bands whose curve was not measured take the shape of the nearest measured band, scaled to their own frequency at vmid, and `measured_bands` lists the others. `tests/cases/fit_tt.json` is `build/m_tt/spec/model/tt/fit.json` of the tt run above, copied as it is; its `source` field names the command. The logic bench reads it through `tests/cases/logic_cases.json`, and `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` on it gave 34 checks, 0 failures and 0 reset unknowns (39.3 CPU seconds of cases).
+`model/fits.py` holds the fit, which is written to `fit.json` in the run folder. Bands whose curve was not measured take the shape of the nearest measured band, scaled to their own frequency at vmid, and `measured_bands` lists the others. `tests/cases/fit_tt.json` is `build/runs/model.tt/spec/model/tt/fit.json` of the tt run above, copied as it is; its `source` field names the command. The logic bench reads it through `tests/cases/logic_cases.json`, and `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` on it gave 34 checks, 0 failures and 0 reset unknowns (39.3 CPU seconds of cases).
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -94,7 +94,7 @@ The bench also prints the five largest ring sources of the worst channel, each i
 | ss_hot | Ntune_pd 1.81, Nhead3 1.58, Rpgate 1.34, Nfixed3 1.26, Ntune3 1.16 |
 | ff_cold | Rpgate 1.54, Ntune_pd 1.30, Rfilter 1.04, Ntune_pm 0.78, Nhead3 0.70 |
 
-`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, made by `python3 benches/plot_phase_noise.py build/m_tt/spec/model/tt doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.csv`.
+`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, made by `python3 benches/plot_phase_noise.py build/runs/model.tt/spec/model/tt doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.csv`.
 
 Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction, then one triangle and a tail) through the event model at 3.875 GHz. The output's cycles at each reference edge, less the ideal clock of the RTL's fraction words, give the timing error, with the lag between word and division chosen by the least residual (one cycle at every corner). The random part is added in rms.
 
@@ -135,21 +135,21 @@ The loop bench's comparison, and the transistor runs recorded for its tests (`te
 
 ## CPU
 
-CPU seconds of one `signoff sim ... model` run, by part, from the three runs above side by side, with the machine's load average near 8 on 8 cores.
+CPU seconds of one `signoff sim ... model` run, by part, from the three runs above side by side, with the three loop benches running beside them.
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring, every band at vmid | 40.3 | 36.9 | 44.3 |
-| ring, picked bands | 63.6 | 63.8 | 64.0 |
-| ring, kicks | 30.8 | 29.9 | 34.3 |
-| pump, charge against phase | 13.0 | 13.6 | 13.3 |
-| pump, current against vctrl | 0.3 | 0.4 | 0.3 |
-| noise at bias points | 45.5 | 51.1 | 48.9 |
-| fit and loop | 0.9 | 0.8 | 0.8 |
-| noise and jitter | 1.2 | 1.3 | 1.2 |
-| spread run | 2.5 | 3.1 | 2.2 |
-| cold start and mode switches | 40.5 | 41.9 | 41.5 |
-| all | 239 | 243 | 251 |
+| ring, every band at vmid | 41.1 | 44.9 | 47.1 |
+| ring, picked bands | 73.7 | 77.6 | 76.8 |
+| ring, kicks | 32.4 | 33.4 | 34.8 |
+| pump, charge against phase | 15.1 | 15.4 | 13.8 |
+| pump, current against vctrl | 0.3 | 0.3 | 0.6 |
+| noise at bias points | 49.8 | 52.4 | 55.8 |
+| fit and loop | 0.7 | 1.1 | 0.8 |
+| noise and jitter | 1.0 | 1.4 | 1.3 |
+| spread run | 2.3 | 3.0 | 2.6 |
+| cold start and mode switches | 42.4 | 43.0 | 41.0 |
+| all | 259 | 272 | 275 |
 
 Each cold start costs 1.4 to 2.3 s and each mode switch 14 to 17 s. The bench stays within its 8 CPU-minute budget at every corner. On the ring before its fourfold size, with the machine more loaded, the same bench took 366 to 379 s.
 

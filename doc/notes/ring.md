@@ -29,26 +29,24 @@ From (1 + s)(1 + 15·r) ≥ 1.29·X with X = 1.43, and the span floor s ≥ r + 
 
 ## Range and overlap
 
-Tuning runs (`make tuning`), whose window ends are the osc bench's points on the same deck. The osc bench itself gives these figures in CI.
+osc bench, `signoff sim signoff/bamspreadclock.toml osc --corner CORNER --out build/runs/osc.CORNER`, the three corners side by side, 36 segments in one transient of 155.2 ns at a 2 ps step.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| range_low, band 15 at 0.2 V (GHz) | at most 3.5 | 2.956 | 2.655 | 3.234 |
-| range_high, band 0 at vdd − 0.2 V (GHz) | at least 4.5 | 6.165 | 5.114 | 7.568 |
-| band_overlap, least (% of step) | at least 20 | 318.4 | 193.3 | 392.1 |
+| range_low, band 15 at 0.2 V (GHz) | at most 3.5 | 2.958 | 2.657 | 3.234 |
+| range_high, band 0 at vdd − 0.2 V (GHz) | at least 4.5 | 6.166 | 5.114 | 7.575 |
+| band_overlap, least (% of step) | at least 20 | 322.7 | 193.0 | 396.4 |
+| osc bench CPU (s) | | 219 | 216 | 226 |
 
-On the ring before its fourfold size the osc bench (`signoff sim signoff/bamspreadclock.toml osc`) gave 2.941, 2.640 and 3.218 GHz, 6.148, 5.101 and 7.547 GHz and 309.8, 183.7 and 389.8 %, at 346, 359 and 459 s of CPU.
+On the ring before its fourfold size the osc bench gave 2.941, 2.640 and 3.218 GHz, 6.148, 5.101 and 7.547 GHz and 309.8, 183.7 and 389.8 %.
 
-The divider bench below ran on the ring before its fourfold size, whose band 0 was 0.3 % slower.
-
-divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner tt` (and ss_hot, ff_cold in separate runs):
+divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner CORNER --out build/runs/divider.CORNER`:
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring's fastest, band 0 at vctrl = vdd (GHz) | 6.474 | 5.287 | 8.080 |
-| first miscount (GHz) | none up to 12.95 | 10.57 | none up to 16.16 |
+| ring's fastest, band 0 at vctrl = vdd (GHz) | 6.495 | 5.301 | 8.114 |
+| first miscount (GHz) | none up to 12.99 | 10.60 | none up to 16.23 |
 | divider_margin (%) | at least 100 | 80 | at least 100 |
-| bench CPU (s) | 179 | 165 | 201 |
 
 The tuning branch runs out of headroom above the window, so band 0 gains only 5 % from vdd − 0.2 V to vdd at tt, which keeps the divider margin wide.
 
