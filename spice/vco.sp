@@ -1,8 +1,10 @@
 .subckt vco vctrl band3 band2 band1 band0 vbias hold out vdd vss
 * BIAS FILTER
-Rfilter vbias vbias_filtered {2meg*rscale} $ 20 kHz with Cfilter
-Cfilter vbias_filtered vss {4p*cscale}
-Nhold vbias hold vbias_filtered vss nmos_slvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ shorts Rfilter in hold
+* The ring's edges kick vbias_filtered through the feet's gates. Cfilter is four times the first
+* ring's, as the feet are, so the kick and the slow drift it leaves after hold stay as small.
+Rfilter vbias vbias_filtered {500k*rscale} $ 20 kHz with Cfilter
+Cfilter vbias_filtered vss {16p*cscale}
+Nhold vbias hold vbias_filtered vss nmos_slvt l=20n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ shorts Rfilter in hold, sized with Cfilter
 
 * PMOS MIRROR
 Nmirror_n pmirror vbias_filtered vss vss nmos_lvt l=40n nfin=24 asej={24*1.458e-15} adej={24*1.458e-15} psej={24*0.162e-6} pdej={24*0.162e-6} $ twelve times the bias diode
@@ -10,7 +12,7 @@ Nmirror_p pmirror pmirror vdd vdd pmos_lvt l=40n nfin=24 asej={24*1.458e-15} ade
 * The mirror is common to all three stages, so its noise is filtered near 1 MHz. The large Cpgate
 * keeps Rpgate's own noise down at the same corner, so the heads settle as fast after hold.
 Rpgate pmirror pgate {6.25k*rscale}
-Nhold_p pmirror hold pgate vss nmos_slvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ shorts Rpgate in hold
+Nhold_p pmirror hold pgate vss nmos_slvt l=20n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ shorts Rpgate in hold, sized with Cpgate
 Cpgate pgate vdd {25.6p*cscale}
 
 * TUNING CURRENT

@@ -1,16 +1,16 @@
 # Phase-domain model
 
-The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (fourfold ring fed by the bias block, MOS-capacitor bank, tuning mirrors of 3 and 5, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER`, the three corners side by side on one core each. An earlier set of the same runs on a copy of the tree that differed in comments only gave the same figures. The tables of the ring before its fourfold size, where they are kept, say so.
+The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (fourfold ring fed by the bias block, MOS-capacitor bank, tuning mirrors of 3 and 5, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER`, the three corners side by side on one core each.  The tables of the ring before its fourfold size, where they are kept, say so.
 
 ## Figures
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| jitter_integer_ps | at most 5 | 3.45 | 4.20 | 2.96 |
-| jitter_spread_ps | at most 20 (stretch 15) | 6.75 | 5.56 | 9.28 |
-| phase_margin_deg | at least 45 | 54.76 | 54.21 | 55.40 |
-| bandwidth_min_mhz | at least 4 | 8.45 | 6.23 | 10.56 |
-| bandwidth_max_mhz | at most 16 | 11.15 | 8.39 | 13.62 |
+| jitter_integer_ps | at most 5 | 3.31 | 4.14 | 2.84 |
+| jitter_spread_ps | at most 20 (stretch 15) | 6.70 | 5.53 | 9.28 |
+| phase_margin_deg | at least 45 | 54.73 | 54.22 | 55.43 |
+| bandwidth_min_mhz | at least 4 | 8.50 | 6.23 | 10.63 |
+| bandwidth_max_mhz | at most 16 | 11.19 | 8.39 | 13.70 |
 | lock_time_us | at most 20 | 7.297 | 7.301 | 7.297 |
 | mode_switch_slips | 0 | 0 | 0 | 0 |
 | spread_pct | 0.45 to 0.55 | 0.5004 | 0.5003 | 0.5005 |
@@ -42,15 +42,15 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bands at vmid (GHz) | 5.644 to 3.277 | 4.838 to 2.873 | 6.677 to 3.672 |
+| bands at vmid (GHz) | 5.633 to 3.271 | 4.834 to 2.870 | 6.653 to 3.665 |
 | unit current (µA) | 2.489 | 2.015 | 3.173 |
 | reset width (ps) | 41.8 | 56.5 | 32.4 |
 | up and dn delays (ps) | 23.9, 21.4 | 30.3, 28.1 | 19.5, 17.2 |
 | divider delay (ps) | 129.1 | 180.4 | 95.5 |
 | R1, C1, C2 | 6.30 kohm, 16.60 pF, 1.660 pF | 7.56 kohm, 19.92 pF, 1.992 pF | 5.04 kohm, 13.28 pF, 1.328 pF |
 | hold switch (ohm) | 3044 | 3811 | 2355 |
-| ring bias filter, open (µs) | 8.20 | 11.72 | 5.31 |
-| ring start in hold (ns) | 0.081 | 0.096 | 0.285 |
+| ring bias filter, open (µs) | 8.21 | 11.84 | 5.25 |
+| ring start in hold (ns) | 0.081 | 0.096 | 0.431 |
 
 ## Loop, phase margin and bandwidth
 
@@ -58,9 +58,9 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 
 | Corner | Bands used | vctrl (V) | Kvco (GHz/V) | Least PM, sampled (point) | Bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | 6 to 13 | 0.280 to 0.408 | 2.16 to 2.76 | 54.76 deg (integer 18) | 8.45 to 11.15 |
-| ss_hot | 2 to 9 | 0.258 to 0.419 | 1.60 to 2.10 | 54.21 deg (integer 18) | 6.23 to 8.39 |
-| ff_cold | 9 to 15 | 0.305 to 0.423 | 2.65 to 3.27 | 55.40 deg (switch 14 to 14.9, spread top) | 10.56 to 13.62 |
+| tt | 6 to 13 | 0.283 to 0.409 | 2.17 to 2.77 | 54.73 deg (integer 18) | 8.50 to 11.19 |
+| ss_hot | 2 to 9 | 0.260 to 0.421 | 1.60 to 2.10 | 54.22 deg (integer 18) | 6.23 to 8.39 |
+| ff_cold | 9 to 15 | 0.307 to 0.426 | 2.65 to 3.29 | 55.43 deg (switch 14 to 14.9, spread top) | 10.63 to 13.70 |
 
 The continuous loop reads 0.1 to 0.5 degrees more than the sampled one. The lowest bandwidth is at the spread top of the pair 14 to 14.9 and the highest at integer 18 at every corner.
 
@@ -78,21 +78,21 @@ We also checked by hand how the margin and bandwidth move when R and C spread in
 
 The ring's ISF comes from the third ring transient at 3.875 GHz and is used at every channel. Each device's noise is the short-circuit current that `.noise` gives at n1 with the three ring nodes held at 18 points of one cycle. A device that acts through a node shared by the three stages is found by the noise it leaves there, and its sign at each point comes from a test current into that node. The shared nodes are vbias_filtered, pgate and tune_n (the gate of the three tuning feet). Such a device drives the three stages together, a third of a cycle apart. Every other device is taken once a stage. Pump, bias and filter noise enter as current into vctrl, and every source is shaped by the closed loop and integrated from 100 kHz to 100 MHz. Reference, detector and divider noise are left out, and the bench says so.
 
-As a check of the method, the ISF with the control's transfer gives the ring's gain at 3.875 GHz as 2.396 GHz/V at tt against 2.400 from the tuning curve, 1.989 against 1.875 at ss_hot (+6.1 %) and 2.760 against 2.844 at ff_cold (-3.0 %).
+As a check of the method, the ISF with the control's transfer gives the ring's gain at 3.875 GHz as 2.264 GHz/V at tt against 2.405 from the tuning curve (-5.9 %), 1.977 against 1.875 at ss_hot (+5.4 %) and 2.701 against 2.856 at ff_cold (-5.4 %). With the bias filter at 2 MΩ and 4 pF the same check read -0.2 %, +6.1 % and -3.0 %, and the jitter 3.45, 4.20 and 2.96 ps.
 
 | Corner | Worst integer channel | ring | filter | pump | bias |
 |---|---|---|---|---|---|
-| tt | 3.45 ps (3.5 GHz) | 3.40 | 0.51 | 0.23 | 0.16 |
-| ss_hot | 4.20 ps (3.5 GHz) | 4.15 | 0.57 | 0.25 | 0.19 |
-| ff_cold | 2.96 ps (3.75 GHz) | 2.92 | 0.42 | 0.20 | 0.14 |
+| tt | 3.31 ps (3.5 GHz) | 3.26 | 0.51 | 0.23 | 0.16 |
+| ss_hot | 4.14 ps (3.5 GHz) | 4.09 | 0.57 | 0.25 | 0.19 |
+| ff_cold | 2.84 ps (3.75 GHz) | 2.80 | 0.42 | 0.20 | 0.14 |
 
 The bench also prints the five largest ring sources of the worst channel, each integrated alone through the same loop:
 
 | Corner | Largest ring sources (ps rms each) |
 |---|---|
-| tt | Ntune_pd 1.56, Rpgate 1.50, Rfilter 1.05, Nhead3 1.01, Ntune_pm 0.97 |
-| ss_hot | Ntune_pd 1.81, Nhead3 1.58, Rpgate 1.34, Nfixed3 1.26, Ntune3 1.16 |
-| ff_cold | Rpgate 1.54, Ntune_pd 1.30, Rfilter 1.04, Ntune_pm 0.78, Nhead3 0.70 |
+| tt | Rpgate 1.54, Ntune_pd 1.49, Nhead3 1.02, Nfixed3 0.94, Ntune_pm 0.93 |
+| ss_hot | Ntune_pd 1.80, Nhead3 1.58, Nfixed3 1.44, Rpgate 1.35, Ntune3 1.16 |
+| ff_cold | Rpgate 1.59, Ntune_pd 1.27, Ntune_pm 0.76, Nhead3 0.71, Nfixed3 0.69 |
 
 `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, made by `python3 benches/plot_phase_noise.py build/runs/model.tt/spec/model/tt doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.csv`.
 
@@ -100,9 +100,9 @@ Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction
 
 | Corner | Quantization and loop | Random | jitter_spread_ps | spread_pct |
 |---|---|---|---|---|
-| tt | 5.88 ps | 3.31 ps | 6.75 | 0.5004 |
-| ss_hot | 3.83 ps | 4.03 ps | 5.56 | 0.5003 |
-| ff_cold | 8.80 ps | 2.97 ps | 9.28 | 0.5005 |
+| tt | 5.90 ps | 3.19 ps | 6.70 | 0.5004 |
+| ss_hot | 3.84 ps | 3.98 ps | 5.53 | 0.5003 |
+| ff_cold | 8.83 ps | 2.85 ps | 9.28 | 0.5005 |
 
 ## Cold start and mode switches
 
@@ -110,9 +110,9 @@ The bench calls `cold_start` of `model/rtl.py` for every integer channel and for
 
 | Corner | Bands (14 to 18, spread 15.5) | Release | Settled | Lock asserted | Slips after release |
 |---|---|---|---|---|---|
-| tt | 13, 11, 9, 7, 6, 10 | 6.013 µs | 6.19 to 6.36 µs | 7.297 µs | 0 |
-| ss_hot | 9, 7, 5, 3, 2, 6 | 6.017 µs | 6.16 to 6.54 µs | 7.301 µs | 0 |
-| ff_cold | 15, 14, 12, 11, 9, 13 | 6.013 µs | 6.27 to 6.31 µs | 7.297 µs | 0 |
+| tt | 13, 11, 9, 7, 6, 10 | 6.013 µs | 6.35 to 6.40 µs | 7.297 µs | 0 |
+| ss_hot | 9, 7, 5, 3, 2, 6 | 6.017 µs | 6.41 to 6.58 µs | 7.301 µs | 0 |
+| ff_cold | 15, 14, 12, 11, 9, 13 | 6.013 µs | 6.20 to 6.29 µs | 7.297 µs | 0 |
 
 Lock is asserted five lock windows after release on every channel, so the lock detector sets the figure. The fit's ring start is the ring's own start in hold with the bias up, so the bias block's power-up is not in the model. On the first ring it took about 87 ns at tt, and it was not measured again on this ring.
 
@@ -139,19 +139,19 @@ CPU seconds of one `signoff sim ... model` run, by part, from the three runs abo
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring, every band at vmid | 41.1 | 44.9 | 47.1 |
-| ring, picked bands | 73.7 | 77.6 | 76.8 |
-| ring, kicks | 32.4 | 33.4 | 34.8 |
-| pump, charge against phase | 15.1 | 15.4 | 13.8 |
-| pump, current against vctrl | 0.3 | 0.3 | 0.6 |
-| noise at bias points | 49.8 | 52.4 | 55.8 |
-| fit and loop | 0.7 | 1.1 | 0.8 |
-| noise and jitter | 1.0 | 1.4 | 1.3 |
-| spread run | 2.3 | 3.0 | 2.6 |
-| cold start and mode switches | 42.4 | 43.0 | 41.0 |
-| all | 259 | 272 | 275 |
+| ring, every band at vmid | 53.2 | 50.1 | 58.9 |
+| ring, picked bands | 92.0 | 91.8 | 89.2 |
+| ring, kicks | 51.1 | 49.1 | 55.7 |
+| pump, charge against phase | 18.7 | 20.6 | 22.6 |
+| pump, current against vctrl | 0.4 | 0.5 | 0.6 |
+| noise at bias points | 72.5 | 74.8 | 84.6 |
+| fit and loop | 0.8 | 1.2 | 1.2 |
+| noise and jitter | 2.0 | 1.9 | 1.7 |
+| spread run | 3.4 | 4.0 | 3.7 |
+| cold start and mode switches | 56.4 | 60.8 | 61.5 |
+| all | 351 | 355 | 380 |
 
-Each cold start costs 1.4 to 2.3 s and each mode switch 14 to 17 s. The bench stays within its 8 CPU-minute budget at every corner. On the ring before its fourfold size, with the machine more loaded, the same bench took 366 to 379 s.
+Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench stays within its 8 CPU-minute budget at every corner. With the machine less loaded the same bench took 239 to 251 s, and on the ring before its fourfold size 366 to 379 s.
 
 ## Failures and fixes
 
@@ -165,9 +165,9 @@ Each cold start costs 1.4 to 2.3 s and each mode switch 14 to 17 s. The bench st
 
 ## Design findings
 
-- On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and a 25.6 pF head filter gives 3.45, 4.20 and 2.96 ps (the ring's notes hold the steps).
-- The ring's gain from the ISF is 6 % off the tuning curve at ss_hot and 3 % at ff_cold, against 0.2 % at tt, so the noise estimate is less certain there.
-- Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.2 deg at worst, 6.23 to 13.62 MHz, 7.30 µs and 0 slips.
+- On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and the larger filters gives 3.31, 4.14 and 2.84 ps (the ring's notes hold the steps).
+- The ring's gain from the ISF is 5 to 6 % off the tuning curve at every corner, so the noise estimate carries about that uncertainty in the ring's share (about 12 % in its power).
+- Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.2 deg at worst, 6.23 to 13.70 MHz, 7.30 µs and 0 slips.
 
 ## Planted fault
 
