@@ -74,8 +74,9 @@ plainly that nothing covers it yet.
      - serious
      - The loop run is held to 600 ns and about 250 devices; the two-run form serves where a corner
        exceeds 30 minutes; the doubled-wire rerun is a make target.
-     - CPU per simulated ns and bench CPU minutes per corner in ``doc/design_notes.md``. Not met: the
-       loop bench exceeds 30 CPU-minutes at ff_cold under load, and CI's wall time exceeds 30 minutes
+     - CPU per simulated ns and bench CPU minutes per corner in ``doc/design_notes.md`` (loop run 1.48
+       to 1.90 s/ns, loop bench 20.4 to 24.5 CPU-minutes). Not met: the whole CI run's wall time is
+       over 30 minutes (README)
    * - 9
      - The modulator's accumulators wrap during the integer-to-spread ramp and cause slips.
      - moderate
@@ -122,7 +123,8 @@ plainly that nothing covers it yet.
      - CI took 31 minutes of wall time on 8 cores with more benches still to come.
      - moderate
      - CPU per corner recorded for each bench; the two-run form only with a recorded reason.
-     - CPU tables in ``doc/design_notes.md``. Not met: CI's wall time is over its 30-minute aim
+     - CPU tables in ``doc/design_notes.md``. Not met: the whole CI run's wall time is over its
+       30-minute aim (README)
    * - 17
      - Bench decks were built inside Python strings.
      - style
@@ -164,8 +166,9 @@ plainly that nothing covers it yet.
      - serious
      - Budgets a corner (loop 25, model 8, pump 6, cycles 6 CPU-minutes), the loop's fit from its own
        search points, short mismatch runs, a 4 ps step tried against 2 ps.
-     - CPU tables in ``doc/design_notes.md``. Not met: the loop bench (27 to 38 CPU-minutes), the
-       cycles bench (7 to 9) and the model bench are over their budgets
+     - CPU tables in ``doc/design_notes.md``: loop 20.4 to 24.5, model 5.9 to 6.3, pump 3.6 to 4.0 and
+       cycles 4.8 to 4.9 CPU-minutes a corner, in runs with other benches beside them. Earlier runs
+       under heavier load exceeded the loop's and the cycles' budgets
    * - 24
      - The chosen band need not hold both frequencies of an integer and spread pair: with a 425 MHz
        step and a 510 MHz span, NINT 15 with FRAC 0.9 and the target midway between two band centres
@@ -190,5 +193,5 @@ plainly that nothing covers it yet.
        5.1 % that the span floor needs.
      - serious
      - Open. A bank about 7 % lower and wider and more headroom in the tuning branch are needed.
-     - Nothing covers it yet: the sign-off corners tie rscale to process. Scratch runs in
+     - Nothing covers it yet: the sign-off corners tie rscale to process. Scratch runs on the ring before its fourfold size in
        ``doc/design_notes.md``

@@ -30,21 +30,21 @@ The ring segments follow the osc bench. Every ring run starts its first window 3
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band picked for 4 GHz | 9 | 5 | 12 |
-| bands measured at vmid (GHz) | 8: 4.128, 9: 3.983, 10: 3.846 | 4: 4.150, 5: 3.996, 6: 3.852 | 11: 4.214, 12: 4.070, 13: 3.930 |
-| locked vctrl (V) | 0.3571 | 0.3345 | 0.3437 |
-| Kvco (GHz/V) | 2.486 | 1.945 | 2.973 |
-| zero-charge offset, no mismatch (ps) | -6.28 | -7.57 | -4.28 |
-| ring in the spur run (GHz) | 3.9887 | 3.9861 | 3.9886 |
-| net charge in the spur run (fC a cycle) | -0.0085 | -0.0059 | -0.0234 |
-| ripple A1 at 250 MHz (µV) | 2.068 | 2.131 | 5.092 |
-| spur_dbc (limit -30 dBc) | -99.76 | -101.6 | -90.38 |
-| static_error_ps (limit 30 ps, stretch) | 18.18 (seed 2) | 20.98 (seed 2) | 14.26 (seed 2) |
+| bands measured at vmid (GHz) | 8: 4.120, 9: 3.976, 10: 3.839 | 4: 4.146, 5: 3.993, 6: 3.848 | 11: 4.199, 12: 4.057, 13: 3.915 |
+| locked vctrl (V) | 0.3601 | 0.3365 | 0.3481 |
+| Kvco (GHz/V) | 2.488 | 1.943 | 2.990 |
+| zero-charge offset, no mismatch (ps) | -6.38 | -7.65 | -4.40 |
+| ring in the spur run (GHz) | 3.9970 | 3.9967 | 3.9932 |
+| net charge in the spur run (fC a cycle) | -0.0082 | -0.0059 | -0.0224 |
+| ripple A1 at 250 MHz (µV) | 2.052 | 2.145 | 4.872 |
+| spur_dbc (limit -30 dBc) | -99.82 | -101.6 | -90.71 |
+| static_error_ps (limit 30 ps, stretch) | 18.27 (seed 2) | 21.07 (seed 2) | 14.48 (seed 2) |
 
-Seed 2 is the worst at every corner (-18.18 ps at tt, against -9.08 and -1.78 ps for seeds 1 and 3). On the first present ring the figures were -99.92, -101.4 and -91.39 dBc and 18.58, 21.44 and 14.68 ps.
+Seed 2 is the worst at every corner (-18.27 ps at tt, against -9.12 and -1.88 ps for seeds 1 and 3). On the first present ring the figures were -99.92, -101.4 and -91.39 dBc and 18.58, 21.44 and 14.68 ps.
 
 - The spur is 60 dB inside its limit at ff_cold and about 70 dB at the other corners. At tt and ss_hot A1 is lower than on the first-cut ring (2.07 against 3.62 µV at tt), but Kvco is 2.4 times higher, so spur_dbc rose by about 3 and 1.5 dB.
-- The zero-charge offset found with the ring standing still holds with it running. The spur run at that offset integrated -0.023 fC a cycle at ff_cold, which is 0.5 ps of offset at 51 µA.
-- The ring in the spur run runs 0.28 to 0.35 % below 4 GHz. The spur run has hold low, which slows the ring (see the cycles bench), and the figure only serves as a check of the locked vctrl.
+- The zero-charge offset found with the ring standing still holds with it running. The spur run at that offset integrated -0.022 fC a cycle at ff_cold, which is 0.4 ps of offset at 51 µA.
+- The ring in the spur run runs 0.08 to 0.17 % below 4 GHz. The spur run has hold low, which slows the ring (see the cycles bench), and the figure only serves as a check of the locked vctrl.
 
 ### Mode 2 on the new ring
 
@@ -74,18 +74,18 @@ A 6 ns probe run with the reference held back gives the first fb edge, and the r
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctrl from the search with hold high | 6, 0.3694 V | 2, 0.3416 V | 9, 0.3538 V |
-| ring with hold low at that vctrl (GHz) | 4.4816 | 4.4813 | 4.4816 |
-| slope of the band at vctrl (GHz/V) | 2.723 | 2.044 | 3.260 |
-| start vctrl, and the ring there with hold low (GHz) | 0.3762 V, 4.4998 | 0.3507 V, 4.5002 | 0.3594 V, 4.4999 |
-| e0 (ps) | -6.94 | -8.12 | -4.76 |
-| e_k, fb late, first and tenth cycle (ps) | 100.0, -7.3 | 99.9, 22.8 | 100.0, -38.8 |
-| e_k, fb early, first and tenth cycle (ps) | -100.1, -26.8 | -100.1, -44.2 | -100.1, -26.0 |
+| band, vctrl from the search with hold high | 6, 0.3721 V | 2, 0.3435 V | 9, 0.3576 V |
+| ring with hold low at that vctrl (GHz) | 4.4895 | 4.4915 | 4.4852 |
+| slope of the band at vctrl (GHz/V) | 2.736 | 2.048 | 3.297 |
+| start vctrl, and the ring there with hold low (GHz) | 0.3760 V, 4.4999 | 0.3476 V, 4.5001 | 0.3621 V, 4.4998 |
+| e0 (ps) | -6.94 | -8.02 | -4.83 |
+| e_k, fb late, first and tenth cycle (ps) | 100.0, -0.2 | 99.9, 26.0 | 100.0, -19.9 |
+| e_k, fb early, first and tenth cycle (ps) | -100.1, -19.5 | -100.1, -40.6 | -100.1, -5.9 |
 | count_errors (limit 0, 18 divisions read) | 0 | 0 | 0 |
 | sign_errors (limit 0) | 0 | 0 | 0 |
-| power_mw, higher of the two runs (limit 12 mW at tt) | 2.370 | 1.946 | 3.060 |
+| power_mw, higher of the two runs (limit 12 mW at tt) | 2.369 | 1.945 | 3.060 |
 
-Every division counted 18 ring cycles at every corner. In both runs e_k falls steadily toward e0, faster at the corners of higher gain. At ff_cold the fb late run passes e0 between its seventh and eighth cycles and reaches -38.8 ps in the tenth, and the charge turns negative with it (-0.67 to -2.03 fC in the last three cycles). The fourfold ring raised the power from 0.82, 0.68 and 1.05 mW on the first present ring.
+Every division counted 18 ring cycles at every corner. In both runs e_k falls steadily toward e0, faster at the corners of higher gain. At ff_cold the fb late run passes e0 between its eighth and ninth cycles and reaches -19.9 ps in the tenth, and the charge turns negative with it (-0.48 and -0.95 fC in the last two cycles). The fourfold ring raised the power from 0.82, 0.68 and 1.05 mW on the first present ring.
 
 ## Up and dn swap
 
@@ -97,18 +97,18 @@ CPU seconds of ngspice as each bench counts them, and the user and system second
 
 | Bench and steps | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump: ring runs (band, tuning, gain) | 53 | 53 | 76 |
-| pump: zero-charge offset | 8 | 10 | 7 |
-| pump: spur run | 23 | 26 | 23 |
-| pump: 20 seeds | 68 | 66 | 68 |
-| pump: all ngspice | 152 | 155 | 174 |
-| cycles: start search (`loop.find_start`) | 119 | 115 | 125 |
-| cycles: start with hold low (two ring runs) | 11 | 12 | 10 |
-| cycles: e0 | 7 | 8 | 8 |
-| cycles: probe and the two ten-cycle runs | 106 | 109 | 112 |
-| cycles: all | 243 | 244 | 255 |
+| pump: ring runs (band, tuning, gain) | 72 | 74 | 75 |
+| pump: zero-charge offset | 11 | 10 | 11 |
+| pump: spur run | 36 | 42 | 40 |
+| pump: 20 seeds | 98 | 101 | 110 |
+| pump: all ngspice | 216 | 227 | 237 |
+| cycles: start search (`loop.find_start`) | 138 | 141 | 139 |
+| cycles: start with hold low (two ring runs) | 12 | 18 | 13 |
+| cycles: e0 | 11 | 9 | 9 |
+| cycles: probe and the two ten-cycle runs | 131 | 120 | 126 |
+| cycles: all | 292 | 288 | 288 |
 
-These are the fourfold ring's runs, with the load average near 7 on 8 cores. On the first present ring, with the load average at 6 to 9, the pump bench took 327, 309 and 327 s and the cycles bench 507, 422 and 546 s (515 s with the up and dn swap), the start search alone 209 to 281 s. The CPU of one run moves with the load by up to half.
+These are the fourfold ring's runs, with six to nine other runs beside them on 8 cores. On the first present ring, with the load average at 6 to 9, the pump bench took 327, 309 and 327 s and the cycles bench 507, 422 and 546 s (515 s with the up and dn swap), the start search alone 209 to 281 s. The CPU of one run moves with the load by up to half.
 
 Both benches stay within their 6 CPU-minutes at every corner in these runs. Under the heavier load of the earlier runs the cycles bench exceeded it at every corner, and a start search on the pump deck's ring mode with hold low would shorten it; that was not tried.
 

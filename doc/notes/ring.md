@@ -9,7 +9,7 @@ The ring is fed by the bias block itself in every bench now. Its fixed and tunin
 - **Band bank.** Each bit of each stage is an lvt switch of 7·2^k fins in front of an nmos_lvt MOS capacitor of 28·2^k fins at 40n, with a bleed resistor on the capacitor node. The old bank (switch channel and junction only) carried much dead capacitance. In an AC test at tt (5 GHz, node at 0.35 V), a 32-fin switch alone added 2.7 fF when off and 6.4 fF when on, while an 8-fin switch with a 32-fin MOS capacitor added 0.7 fF off and 4.0 fF on.
 - **Loop filter.** R1 = 6.3 kΩ, C1 = 16.6 pF, C2 = 1.66 pF (zero at 1.52 MHz), sized from the Kvco measured below. Iu is unchanged (2.49 µA at tt), because the pump's own test holds it between 2 and 3 µA.
 - **Size.** Every device of the ring, its bank, its mirrors and its hold switches is four times the size that range alone needs. The head filter is 6.25 kΩ with 25.6 pF (1 MHz, as before, with half the resistor's noise voltage), and the foot bias filter 500 kΩ with 16 pF (20 kHz, as before), so every filter's capacitor grew with the gates that kick it. That sets the integer-mode jitter (below).
-- **Power.** The osc deck reads the supply of ring, bias, buffer and divider at every segment. In the tuning run at tt it is at most 2.43 mW over all bands and the window (1.93 mW at ss_hot, 3.32 mW at ff_cold), inside the ring's 5 mW share.
+- **Power.** The osc deck reads the supply of ring, bias, buffer and divider at every segment. In the tuning run at tt it is at most 2.42 mW over all bands and the window (1.93 mW at ss_hot, 3.31 mW at ff_cold), inside the ring's 5 mW share.
 
 ## Corner spread X and band sizing
 
@@ -33,10 +33,10 @@ osc bench, `signoff sim signoff/bamspreadclock.toml osc --corner CORNER --out bu
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| range_low, band 15 at 0.2 V (GHz) | at most 3.5 | 2.958 | 2.657 | 3.234 |
-| range_high, band 0 at vdd − 0.2 V (GHz) | at least 4.5 | 6.166 | 5.114 | 7.575 |
-| band_overlap, least (% of step) | at least 20 | 322.7 | 193.0 | 396.4 |
-| osc bench CPU (s) | | 219 | 216 | 226 |
+| range_low, band 15 at 0.2 V (GHz) | at most 3.5 | 2.958 | 2.656 | 3.235 |
+| range_high, band 0 at vdd − 0.2 V (GHz) | at least 4.5 | 6.158 | 5.110 | 7.557 |
+| band_overlap, least (% of step) | at least 20 | 325.2 | 193.2 | 405.6 |
+| osc bench CPU (s) | | 277 | 285 | 308 |
 
 On the ring before its fourfold size the osc bench gave 2.941, 2.640 and 3.218 GHz, 6.148, 5.101 and 7.547 GHz and 309.8, 183.7 and 389.8 %.
 
@@ -44,55 +44,55 @@ divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner CORNER 
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring's fastest, band 0 at vctrl = vdd (GHz) | 6.495 | 5.301 | 8.114 |
-| first miscount (GHz) | none up to 12.99 | 10.60 | none up to 16.23 |
+| ring's fastest, band 0 at vctrl = vdd (GHz) | 6.486 | 5.297 | 8.093 |
+| first miscount (GHz) | none up to 12.97 | 10.60 | none up to 16.19 |
 | divider_margin (%) | at least 100 | 80 | at least 100 |
 
 The tuning branch runs out of headroom above the window, so band 0 gains only 5 % from vdd − 0.2 V to vdd at tt, which keeps the divider margin wide.
 
 ## Frequency and Kvco by band and corner
 
-Frequencies in GHz from the tuning runs (`make tuning`, every band at 0.2 V, vmid and three further points of the window, 471, 462 and 471 s of CPU at tt, ss_hot and ff_cold). The window ends are the osc bench's own points.
+Frequencies in GHz from the tuning runs (`make tuning`, every band at 0.2 V, vmid and three further points of the window, 458, 440 and 488 s of CPU at tt, ss_hot and ff_cold). The window ends are the osc bench's own points, and `doc/plots/tuning.png` plots every curve.
 
 | Band | tt 0.2 V | tt vmid | tt vdd - 0.2 V | ss_hot 0.2 V | ss_hot vmid | ss_hot vdd - 0.2 V | ff_cold 0.2 V | ff_cold vmid | ff_cold vdd - 0.2 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 5.164 | 5.654 | 6.165 | 4.562 | 4.843 | 5.114 | 5.940 | 6.697 | 7.568 |
-| 1 | 4.961 | 5.426 | 5.911 | 4.385 | 4.658 | 4.921 | 5.693 | 6.393 | 7.207 |
-| 2 | 4.765 | 5.208 | 5.670 | 4.214 | 4.481 | 4.736 | 5.445 | 6.104 | 6.869 |
-| 3 | 4.572 | 4.998 | 5.439 | 4.049 | 4.311 | 4.558 | 5.204 | 5.828 | 6.547 |
-| 4 | 4.391 | 4.802 | 5.225 | 3.893 | 4.151 | 4.391 | 4.978 | 5.574 | 6.251 |
-| 5 | 4.217 | 4.615 | 5.019 | 3.742 | 3.997 | 4.230 | 4.762 | 5.332 | 5.972 |
-| 6 | 4.053 | 4.439 | 4.827 | 3.601 | 3.852 | 4.080 | 4.560 | 5.108 | 5.713 |
-| 7 | 3.898 | 4.273 | 4.646 | 3.467 | 3.715 | 3.936 | 4.370 | 4.898 | 5.472 |
-| 8 | 3.755 | 4.122 | 4.481 | 3.345 | 3.589 | 3.805 | 4.196 | 4.707 | 5.254 |
-| 9 | 3.618 | 3.975 | 4.322 | 3.227 | 3.466 | 3.676 | 4.029 | 4.525 | 5.046 |
-| 10 | 3.490 | 3.840 | 4.174 | 3.117 | 3.352 | 3.557 | 3.874 | 4.356 | 4.855 |
-| 11 | 3.369 | 3.710 | 4.033 | 3.012 | 3.244 | 3.443 | 3.728 | 4.197 | 4.675 |
-| 12 | 3.258 | 3.592 | 3.905 | 2.916 | 3.144 | 3.338 | 3.594 | 4.051 | 4.512 |
-| 13 | 3.151 | 3.477 | 3.781 | 2.823 | 3.047 | 3.237 | 3.466 | 3.912 | 4.355 |
-| 14 | 3.051 | 3.371 | 3.665 | 2.737 | 2.957 | 3.142 | 3.347 | 3.783 | 4.210 |
-| 15 | 2.956 | 3.270 | 3.555 | 2.655 | 2.870 | 3.051 | 3.234 | 3.660 | 4.073 |
+| 0 | 5.154 | 5.645 | 6.158 | 4.559 | 4.839 | 5.111 | 5.919 | 6.678 | 7.557 |
+| 1 | 4.953 | 5.419 | 5.906 | 4.382 | 4.654 | 4.917 | 5.676 | 6.383 | 7.205 |
+| 2 | 4.757 | 5.203 | 5.667 | 4.211 | 4.478 | 4.733 | 5.435 | 6.100 | 6.870 |
+| 3 | 4.567 | 4.995 | 5.437 | 4.045 | 4.308 | 4.555 | 5.199 | 5.829 | 6.551 |
+| 4 | 4.387 | 4.801 | 5.225 | 3.890 | 4.148 | 4.389 | 4.976 | 5.576 | 6.256 |
+| 5 | 4.214 | 4.614 | 5.019 | 3.740 | 3.995 | 4.229 | 4.761 | 5.335 | 5.977 |
+| 6 | 4.051 | 4.439 | 4.829 | 3.599 | 3.851 | 4.079 | 4.560 | 5.111 | 5.719 |
+| 7 | 3.897 | 4.274 | 4.648 | 3.466 | 3.713 | 3.935 | 4.370 | 4.901 | 5.477 |
+| 8 | 3.755 | 4.123 | 4.484 | 3.344 | 3.588 | 3.804 | 4.195 | 4.710 | 5.259 |
+| 9 | 3.618 | 3.977 | 4.324 | 3.226 | 3.466 | 3.676 | 4.028 | 4.527 | 5.050 |
+| 10 | 3.491 | 3.841 | 4.176 | 3.116 | 3.352 | 3.557 | 3.873 | 4.358 | 4.859 |
+| 11 | 3.370 | 3.712 | 4.036 | 3.012 | 3.244 | 3.444 | 3.727 | 4.199 | 4.679 |
+| 12 | 3.258 | 3.593 | 3.907 | 2.916 | 3.144 | 3.339 | 3.593 | 4.052 | 4.515 |
+| 13 | 3.151 | 3.479 | 3.783 | 2.823 | 3.047 | 3.237 | 3.464 | 3.913 | 4.358 |
+| 14 | 3.051 | 3.372 | 3.667 | 2.737 | 2.957 | 3.143 | 3.345 | 3.784 | 4.213 |
+| 15 | 2.956 | 3.271 | 3.557 | 2.655 | 2.871 | 3.052 | 3.232 | 3.661 | 4.076 |
 
 Span over the window, and Kvco in GHz/V at vmid from a quadratic through the window ends and vmid (`benches/span_floor.py`):
 
 | Band | tt span | tt Kvco | ss_hot span | ss_hot Kvco | ff_cold span | ff_cold Kvco |
 |---|---|---|---|---|---|---|
-| 0 | 19.4 % | 3.34 | 12.1 % | 2.08 | 27.4 % | 4.86 |
-| 1 | 19.1 % | 3.16 | 12.2 % | 2.02 | 26.6 % | 4.52 |
-| 2 | 19.0 % | 3.02 | 12.4 % | 1.97 | 26.1 % | 4.25 |
-| 3 | 18.9 % | 2.89 | 12.6 % | 1.92 | 25.8 % | 4.01 |
-| 4 | 19.0 % | 2.78 | 12.8 % | 1.88 | 25.6 % | 3.80 |
-| 5 | 19.0 % | 2.67 | 13.0 % | 1.84 | 25.4 % | 3.61 |
-| 6 | 19.1 % | 2.58 | 13.3 % | 1.80 | 25.3 % | 3.44 |
-| 7 | 19.2 % | 2.49 | 13.5 % | 1.77 | 25.2 % | 3.29 |
-| 8 | 19.3 % | 2.42 | 13.7 % | 1.73 | 25.2 % | 3.16 |
-| 9 | 19.4 % | 2.35 | 13.9 % | 1.70 | 25.3 % | 3.04 |
-| 10 | 19.6 % | 2.28 | 14.1 % | 1.66 | 25.3 % | 2.93 |
-| 11 | 19.7 % | 2.21 | 14.3 % | 1.63 | 25.4 % | 2.83 |
-| 12 | 19.9 % | 2.16 | 14.5 % | 1.59 | 25.5 % | 2.74 |
-| 13 | 20.0 % | 2.10 | 14.7 % | 1.56 | 25.7 % | 2.65 |
-| 14 | 20.1 % | 2.05 | 14.8 % | 1.53 | 25.8 % | 2.58 |
-| 15 | 20.3 % | 2.00 | 14.9 % | 1.50 | 26.0 % | 2.51 |
+| 0 | 19.5 % | 3.35 | 12.1 % | 2.08 | 27.7 % | 4.89 |
+| 1 | 19.2 % | 3.18 | 12.2 % | 2.02 | 26.9 % | 4.56 |
+| 2 | 19.1 % | 3.03 | 12.4 % | 1.97 | 26.4 % | 4.28 |
+| 3 | 19.0 % | 2.90 | 12.6 % | 1.93 | 26.0 % | 4.03 |
+| 4 | 19.1 % | 2.79 | 12.9 % | 1.89 | 25.7 % | 3.82 |
+| 5 | 19.1 % | 2.68 | 13.1 % | 1.85 | 25.5 % | 3.63 |
+| 6 | 19.2 % | 2.59 | 13.3 % | 1.81 | 25.4 % | 3.46 |
+| 7 | 19.3 % | 2.50 | 13.5 % | 1.77 | 25.3 % | 3.30 |
+| 8 | 19.4 % | 2.43 | 13.8 % | 1.74 | 25.3 % | 3.17 |
+| 9 | 19.5 % | 2.35 | 14.0 % | 1.70 | 25.4 % | 3.05 |
+| 10 | 19.6 % | 2.29 | 14.2 % | 1.66 | 25.4 % | 2.94 |
+| 11 | 19.8 % | 2.22 | 14.3 % | 1.63 | 25.5 % | 2.84 |
+| 12 | 19.9 % | 2.16 | 14.5 % | 1.60 | 25.7 % | 2.75 |
+| 13 | 20.0 % | 2.10 | 14.7 % | 1.56 | 25.8 % | 2.67 |
+| 14 | 20.2 % | 2.05 | 14.8 % | 1.53 | 25.9 % | 2.59 |
+| 15 | 20.3 % | 2.00 | 15.0 % | 1.50 | 26.1 % | 2.52 |
 
 The tables of the ring before it was made four times larger (below) read within 0.3 % at band 0 and 0.7 % at band 15 of these, the larger ring running faster because the fixed load of the output tap is a smaller share of it.
 
@@ -119,8 +119,8 @@ The search aims at the middle of a pair and picks the band whose centre at vmid 
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| least margin below the centre (band) | +3.32 % (2) | +0.71 % (0) | +5.24 % (3) |
-| least margin above the centre (band) | +3.61 % (3) | +0.52 % (0) | +6.40 % (11) |
+| least margin below the centre (band) | +3.38 % (2) | +0.71 % (0) | +5.36 % (3) |
+| least margin above the centre (band) | +3.67 % (5) | +0.54 % (0) | +6.44 % (11) |
 
 The floor is met on every band at every corner, with the least margin at ss_hot on band 0. The model bench's mode switches on the pairs 14 with 14.9 and 15 with 15.9, each with the target midway between two centres, kept their band at every corner with no slip (see the model). On the first design the ss_hot curve was convex (Kvco 1.13 GHz/V at 0.2 V against 2.15 at the top on band 0), the reach below the centre was 3.9 %, and the floor failed on bands 0 to 5 (see the failures below).
 
