@@ -133,7 +133,7 @@ On the ring sized for range alone (192-fin tuning device, Rtune 42 kΩ, mirrors 
 | four times, head filter 6.25 kΩ with 25.6 pF (1 MHz) | 1.6 fC | 3.45 ps | 4.20 ps | Ntune_pd 1.56, Rpgate 1.50, Rfilter 1.05 ps |
 | as above, bias filter 500 kΩ with 16 pF, hold switches four times (the design) | 1.6 fC | 3.31 ps | 4.14 ps | Rpgate 1.54, Ntune_pd 1.49, Nhead3 1.02 ps |
 
-The larger rings took their ISF from kicks of 0.4 fC at first, which moved an edge by only about 0.3 ps, and on the fourfold ring the ISF then read the ring's gain 19 % low at tt (the model's notes). Those rows compare with each other but read the ring's noise low, and the kicks are 1.6 fC now. The longer tuning PMOS made its flicker worse, not better, so the lengths stayed at 40n. Halving the mirror gain and doubling the tuning current, with Rtune halved so that Kvco holds, cut the tuning mirrors' share by about a third. The head filter went back to the 1 MHz corner with a quarter of the resistor, so that the heads' gate settles after hold as fast as on the first ring, whose drift the loop comparison measures and models (see the loop). A 250 kHz corner would have stretched that drift fourfold, and no loop run was made with it. The 1 MHz corner costs about 0.4 ps at tt. The fourfold ring costs about 1.6 mW at tt (the cycles bench reads 2.37 mW for the whole core). Its frequencies moved by 0.3 to 0.7 %, phase margin and bandwidth by less than 1 %.
+The larger rings took their ISF from kicks of 0.4 fC at first, which moved an edge by only about 0.3 ps, and on the fourfold ring the ISF then read the ring's gain 19 % low at tt (see the model). Those rows compare with each other but read the ring's noise low, and the kicks are 1.6 fC now. The longer tuning PMOS made its flicker worse, not better, so the lengths stayed at 40n. Halving the mirror gain and doubling the tuning current, with Rtune halved so that Kvco holds, cut the tuning mirrors' share by about a third. The head filter went back to the 1 MHz corner with a quarter of the resistor, so that the heads' gate settles after hold as fast as on the first ring, whose drift the loop comparison measures and models (see the loop section). A 250 kHz corner would have stretched that drift fourfold, and no loop run was made with it. The 1 MHz corner costs about 0.4 ps at tt. The fourfold ring costs about 1.6 mW at tt (the cycles bench reads 2.37 mW for the whole core). Its frequencies moved by 0.3 to 0.7 %, phase margin and bandwidth by less than 1 %.
 
 ### Span floor of the mode switches
 
@@ -260,7 +260,7 @@ The pump steers permanently-on cascoded sources of (icp + 4) · Iu between vctrl
 
 ## Detector, pump and ten-cycle benches
 
-These notes cover the pump bench (`benches/pump.py` with the deck `benches/pump.sp`), the cycles bench (`benches/cycles.py` with `benches/cycles.sp`) and the planted up and dn swap. They describe the redesigned ring and bias (the vctrl branch is a degenerated device mirrored into the feet, the bank is MOS capacitors, the whole ring four times the size that range alone needs) with the filter R1 = 6.3 kΩ, C1 = 16.6 pF and C2 = 1.66 pF. Every figure below is from the schematic with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` runs. The results tables are from the fourfold ring; the failures and the CPU comparisons further down were met on the ring before its fourfold size, which the text names as the first present ring. No doubled-wire run was made. The detector, pump and amplifier netlists were not changed. Runs called scratch were made by hand with a header from `ngspice.hand_header` and the cells from `spice/`, and are not committed.
+This section covers the pump bench (`benches/pump.py` with the deck `benches/pump.sp`), the cycles bench (`benches/cycles.py` with `benches/cycles.sp`) and the planted up and dn swap. They describe the redesigned ring and bias (the vctrl branch is a degenerated device mirrored into the feet, the bank is MOS capacitors, the whole ring four times the size that range alone needs) with the filter R1 = 6.3 kΩ, C1 = 16.6 pF and C2 = 1.66 pF. Every figure below is from the schematic with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` runs. The results tables are from the fourfold ring; the failures and the CPU comparisons further down were met on the ring before its fourfold size, which the text names as the first present ring. No doubled-wire run was made. The detector, pump and amplifier netlists were not changed. Runs called scratch were made by hand with a header from `ngspice.hand_header` and the cells from `spice/`, and are not committed.
 
 ### Pump bench
 
@@ -444,7 +444,7 @@ The comparison's own runs add about three CPU-minutes a corner. The whole bench 
 
 #### Ring as the loop runs it
 
-The search measures the ring with hold high (the ring's bias filters shorted) at a 2 ps step. The closed loop runs with hold low at a 4 ps step, where the ring starts slower and then drifts up as its filtered head gate (Rpgate with Cpgate) settles after the ring starts. The time constants below go with the corner's R·C (1 : 1.28 : 0.56 against 1 : 1.44 : 0.64), and the foot bias filter, at 8 µs, is far too slow to give them. The pump notes saw the start of this (0.20 % from hold and 0.12 % from the step at tt). Scratch runs of the pump deck in ring mode, hold low at 4 ps, 46 windows of 10 ns at each first recording's start point, read:
+The search measures the ring with hold high (the ring's bias filters shorted) at a 2 ps step. The closed loop runs with hold low at a 4 ps step, where the ring starts slower and then drifts up as its filtered head gate (Rpgate with Cpgate) settles after the ring starts. The time constants below go with the corner's R·C (1 : 1.28 : 0.56 against 1 : 1.44 : 0.64), and the foot bias filter, at 8 µs, is far too slow to give them. The pump benches saw the start of this (0.20 % from hold and 0.12 % from the step at tt). Scratch runs of the pump deck in ring mode, hold low at 4 ps, 46 windows of 10 ns at each first recording's start point, read:
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -475,7 +475,7 @@ We first recorded each corner with the bench as it stood (`signoff sim signoff/b
 - **Start error of the wrong sign.** `loop.run` gives the start error as the first ref edge less the first fb edge of the probe run (−0.5 ns), while the model takes fb less ref (+0.5 ns, e_k's sign). The model stepped the other way, which reads close to 200 %. The comparison now takes the run's first pair, e_k[0] (489.4 ps at tt, 489.8 ps at ss_hot, 487.9 ps at ff_cold), which is also where the model's first fb edge must land.
 - **A voltage measured twice.** At ss_hot the band picked (6) is one of the coarse bands, so the coarse run and the tuning run both measured it at vmid (3.83395 and 3.83401 GHz), and the sorted search points held one voltage twice. The later row now counts, as in the cycles bench.
 - **Ring 0.3 % slow against the search.** With the sign fixed, the transistor fb edges fell behind the model's by about 10 ps a cycle for the first five cycles and the difference peaked at 70 ps at tt. This is the ring with hold low at the loop's step, about 0.3 % slower at the start than the search's hold-high points at 2 ps. The comparison measures the ring that way.
-- **Ring drift with hold low.** With the hold-low ring from its first 30 ns the difference still averaged −10 to −17 ps over 400 ns, much like the 15 ps that the model notes left unexplained on the first ring. The loop's vctrl falls through the run because the ring drifts up with τ of 140 to 370 ns. The model now follows the measured drift through its bias share.
+- **Ring drift with hold low.** With the hold-low ring from its first 30 ns the difference still averaged −10 to −17 ps over 400 ns, much like the 15 ps that the model's first comparison left unexplained on the first ring. The loop's vctrl falls through the run because the ring drifts up with τ of 140 to 370 ns. The model now follows the measured drift through its bias share.
 
 Checked and found sound:
 
@@ -497,7 +497,7 @@ Checked and found sound:
 | loop run CPU (s), per simulated ns | 1,190, 1.98 | 1,230, 2.05 |
 | ring with hold low CPU (s), bench CPU (min) | 216, 25.9 | 222, 26.8 |
 
-The 2 ps loop runs cost about as much CPU as the 4 ps confirming runs (1,106 and 1,293 s), where the ring notes found a factor of two on the first design, so the loop's step can be revisited. The machine was shared in both cases, and CPU moves by up to a quarter with its load.
+The 2 ps loop runs cost about as much CPU as the 4 ps confirming runs (1,106 and 1,293 s), where the ring's step comparison found a factor of two on the first design, so the loop's step can be revisited. The machine was shared in both cases, and CPU moves by up to a quarter with its load.
 
 - At ff_cold the difference shows a hump of about −10 ps near the tenth cycle (−5 ps at 2 ps). The tuning branch's own settling (about six ring cycles after a step of vctrl) is not in the model, which takes the ring's frequency as a function of vctrl alone. It was not modelled.
 - The drift is measured at the start voltage only and taken to scale every point of the curve.
@@ -665,7 +665,7 @@ The largest error comes early in the ramp out of integer mode, where the fractio
 
 ### Model agreement
 
-The loop bench's comparison, and the transistor runs recorded for its tests (`tests/cases/loop_run_CORNER.json`), are in the loop's notes.
+The loop bench's comparison, and the transistor runs recorded for its tests (`tests/cases/loop_run_CORNER.json`), are in the loop section above.
 
 ### CPU
 
@@ -699,7 +699,7 @@ Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench st
 
 ### Design findings
 
-- On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and the larger filters gives 3.31, 4.14 and 2.84 ps (the ring's notes hold the steps).
+- On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and the larger filters gives 3.31, 4.14 and 2.84 ps (the ring section holds the steps).
 - The ring's gain from the ISF is 5 to 6 % off the tuning curve at every corner, so the noise estimate carries about that uncertainty in the ring's share (about 12 % in its power).
 - Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.2 deg at worst, 6.23 to 13.70 MHz, 7.30 µs and 0 slips.
 
@@ -710,7 +710,7 @@ Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench st
 ### Not done
 
 - The model bench was not run with doubled wire loads.
-- The loop bench's comparison is in the loop's notes.
+- The loop bench's comparison is in the loop section above.
 - Reference, detector and divider noise are not in the jitter, and the ISF is taken at 3.875 GHz only.
 - R and C spreading apart was checked by hand at tt only.
 
