@@ -37,6 +37,9 @@ Cw_ref_source ref_source 0 {wload}
 Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0
 + pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
+* The operating point of the fourfold ring's bank can go singular on the way to the solution.
+* Starting Newton from the detector's reset state, where every input state starts, avoids it.
+.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 .save v(ref) v(fb) v(xcore.ring) v(xcore.xpfd.up_buffer) v(xcore.xpfd.dn_buffer) i(vdd)
 
 * The detector's and the divider's dynamic nodes have no DC path, so every node gets 10 Gohm.

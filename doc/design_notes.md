@@ -349,7 +349,7 @@ Every division counted 18 ring cycles at every corner. In both runs e_k falls st
 
 ### Up and dn swap
 
-`tests/faults/up_dn_swap.patch` swaps up with dn and upb with dnb at the pump's instance in pll_core. It applies with `patch -p1` to a copy of this branch (`git archive HEAD`), and the cycles bench there at tt gave 20 sign errors (10 in each run). e_k grew from 99.9 to 254.0 ps and from -100.1 to -296.7 ps over the ten cycles, with the charge of the wrong sign in every cycle (-4.07 to -10.84 fC and +4.85 to +13.56 fC). Count errors stayed at 0 and power was 0.825 mW. The start search, the start correction and e0 gave the same figures as the unpatched bench, because none of them uses the pump's instance in pll_core. This run was made on the first present ring, and only at tt; the CI run's fault entry reruns the cycles bench with the patch at every corner.
+`tests/faults/up_dn_swap.patch` swaps up with dn and upb with dnb at the pump's instance in pll_core. It applies with `patch -p1` to a copy of this branch (`git archive HEAD`), and the cycles bench there at tt gave 20 sign errors (10 in each run). e_k grew from 99.9 to 254.0 ps and from -100.1 to -296.7 ps over the ten cycles, with the charge of the wrong sign in every cycle (-4.07 to -10.84 fC and +4.85 to +13.56 fC). Count errors stayed at 0 and power was 0.825 mW. The start search, the start correction and e0 gave the same figures as the unpatched bench, because none of them uses the pump's instance in pll_core. This run was made on the first present ring, and only at tt. On the fourfold ring a patched copy gave 20 sign errors at every corner and no count error (see the failures below).
 
 ### CPU by bench and corner
 
@@ -378,6 +378,7 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 - **Pump bench over its CPU budget.** With that settling, all 16 bands at vmid and seven tuning points at a 3 ps step, the ring runs took 167 to 174 s and the bench 363 s (tt), 365 s (ss_hot) and 386 s (ff_cold). Six coarse bands with the estimate's neighbours and five tuning points bring the ring runs to 106 to 110 s and the bench to 309 to 327 s. The band picked, vctrl and Kvco did not change, and the zero-charge offsets moved by at most 0.2 ps, since the new vctrl is within 0.2 mV of the old.
 - **Cycles runs started off lock in frequency.** The cycles bench with the start taken straight from `loop.find_start` met every row (tt 0.821 mW, ss_hot 0.675 mW, ff_cold 1.054 mW, no count or sign error), but e_k in both runs drifted the same way. At tt the fb late run rose from 100.0 to 109.1 ps before it fell to 72.7 ps, and the fb early run went from -100.1 to +50.8 ps. At ss_hot the fb late run was still at 98.5 ps after ten cycles. The half-sum of the two runs grew by about 12 ps a cycle at first, which is 0.3 % of frequency at tt. Scratch runs of the pump deck in mode 0 at tt (band 6, 0.3785 V, N = 18) gave 4.4999 GHz with hold high at 2 ps, 4.4908 GHz with hold low at 2 ps and 4.4856 GHz with hold low at 4 ps, so hold alone slows the ring by 0.20 % and the 4 ps step by another 0.12 %. The start correction above fixes this.
 - **Start slope on a band measured twice.** The first runs with the start correction stopped at tt and ff_cold with "band 6 has fewer than two tuning points at distinct voltages" (band 9 at ff_cold). The search measures its coarse bands at vmid and then again among their tuning points. The slope now takes the later row where a voltage appears twice.
+- **Operating point of the patched core at tt.** In the CI run on the fourfold ring, the cycles bench with `tests/faults/up_dn_swap.patch` applied stopped at tt in its probe run: gmin and source stepping went singular at the internal nodes of the bank's MOS capacitors and the transient operating point failed, while ss_hot and ff_cold gave 20 sign errors each. A crash is no catch, so the fault was not caught. The unpatched deck converged, so the solution exists, and the swap only changes the order in which Newton meets it. A `.nodeset` at the detector's reset state (up and dn low, upb and dnb high) got the same deck through in one pass. It is a starting guess, not a constraint. With it the bench gives the same figures as before at every corner, and on a patched copy 20 sign errors at every corner (`signoff sim signoff/bamspreadclock.toml cycles`, power 2.379, 1.948 and 3.086 mW, no count error).
 - **Bias outputs unloaded in the ring mode.** Mode 0 left iu and iamp without their loads. They now carry the pump's unit diode and the amplifier's bias diode, as in the osc bench. The pump bench's figures at all three corners did not change in their fourth digit.
 - **Resolved by the ring and bias redesign.** On the first-cut ring no band reached 4 GHz at ff_cold and 4.5 GHz was out of reach at ss_hot, so the pump bench stopped at ff_cold and the cycles bench at ss_hot. The new ring gives bands 12 and 2 there.
 
