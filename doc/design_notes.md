@@ -706,7 +706,7 @@ Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench st
 
 ### Planted fault
 
-`tests/faults/lpf_c2.patch` gives C2 the value of C1. On the ring before its fourfold size we applied it to a copy of the tree in /tmp and ran `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/fault_c2_tt` there. The sampled phase margin fell to 18.35 to 19.13 deg over the 51 points, so phase_margin_deg read 18.35 deg against its limit of 45. Bandwidth read 4.11 to 4.90 MHz, jitter_integer_ps 20.83 and jitter_spread_ps 20.17, and lock_time_us, mode_switch_slips and spread_pct stayed within their limits (7.461 µs, 0, 0.5001 %). The run took 376 CPU seconds.
+`tests/faults/lpf_c2.patch` gives C2 the value of C1. In the CI run on the present design (the fault entry of `signoff run`) it took phase_margin_deg to 17.91 to 19.01 deg at the three corners. On the ring before its fourfold size we applied it to a copy of the tree in /tmp and ran `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/fault_c2_tt` there. The sampled phase margin fell to 18.35 to 19.13 deg over the 51 points, so phase_margin_deg read 18.35 deg against its limit of 45. Bandwidth read 4.11 to 4.90 MHz, jitter_integer_ps 20.83 and jitter_spread_ps 20.17, and lock_time_us, mode_switch_slips and spread_pct stayed within their limits (7.461 µs, 0, 0.5001 %). The run took 376 CPU seconds.
 
 ### Not done
 
