@@ -47,19 +47,21 @@ def band_figures(table):
 
 
 def main(runs=Path("build/tuning")):
+    corners = ("tt", "ss_hot", "ff_cold")
+    tables = {c: tuning.read(runs / c / tuning.TABLE) for c in corners}
+    figures = {c: band_figures(table) for c, table in tables.items()}
     print("| Band | " + " | ".join(f"{c} 0.2 V | {c} vmid | {c} top | {c} span | {c} Kvco"
-                                     for c in ("tt", "ss_hot", "ff_cold")) + " |")
-    tables = {c: tuning.read(runs / c / tuning.TABLE) for c in ("tt", "ss_hot", "ff_cold")}
+                                     for c in corners) + " |")
     for band in range(tuning.osc.BANDS):
         cells = []
         for corner, table in tables.items():
             rows = table[table[:, 0] == band]
-            _, span, gain = band_figures(table)[band]
+            _, span, gain = figures[corner][band]
             f = rows[[0, rows.shape[0] // 2, -1], 2] / 1e9
             cells.append(f"{f[0]:.3f} | {f[1]:.3f} | {f[2]:.3f} | {100 * span:.1f} % | {gain / 1e9:.2f}")
         print(f"| {band} | " + " | ".join(cells) + " |")
-    for corner in ("tt", "ss_hot", "ff_cold"):
-        below, above = margins(tuning.read(runs / corner / tuning.TABLE))
+    for corner, table in tables.items():
+        below, above = margins(table)
         print(f"{corner}: least margin below the centre {100 * below.min():+.2f} % (band "
               f"{int(np.argmin(below))}), above {100 * above.min():+.2f} % (band {int(np.argmin(above))})")
     return 0
