@@ -1,0 +1,1 @@
+.param wload=0.45f
