@@ -1,0 +1,236 @@
+# bamspreadclock datasheet
+
+## Overview
+
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models. A single N/N+1 divider with an embedded prescaler is dithered by a single-bit second-order delta-sigma modulator, and a triangular profile sweeps the fraction for a 0.5 % down-spread. The oscillator is a three-stage current-starved CMOS ring with a 4-bit bank of MOS capacitors, fed from the same Vgs/R reference as the pump. The control logic (`sscg_ctrl`) powers up the loop, picks the ring's band by a counted search, detects lock and ramps the ratio for mode switches.
+
+The analog core (`pll_core`) contains the phase-frequency detector, the current-steering pump with its dump amplifier, the passive filter, the ring, the divider, the bias block and the output buffer with its 20 fF spine. The design is pre-layout. Every analog block is a hand-written SPICE subcircuit, and the logic is synthesisable SystemVerilog.
+
+```
+ ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐ vctrl ┌─────┐ ring ┌────────┐
+        │ pfd ├───────►│ cp       ├────►│ lpf ├──────►│ vco ├──┬──►│ clkbuf ├──► clk_out, 20 fF spine
+  ┌────►└─────┘        │ + cp_amp │     └─────┘       └──▲──┘  │   └────────┘
+  │ fb                 └────▲─────┘                      │     │
+  │   ┌──────────────────┐  │ icp, hold    bias: iu, iamp, vbias, vmid
+  └───┤ div  N/N+1       │◄─┼────────────────────────────┼─────┘
+      │ prescaler, retime│  │ band, hold ────────────────┘
+      └──▲────────▲──────┘  │
+     nsel│     mod│  ┌──────┴────┐
+         └────────┴──┤ sscg_ctrl │◄── clk_ref, clk_fb, register bus
+                     └───────────┘
+```
+
+| Parameter | Value |
+|---|---|
+| Reference | 250 MHz |
+| Output | 3.5 to 4.5 GHz, f_out = (N + k/2^20) · f_ref, N = 14 to 18 |
+| Spread | 0.5 % triangular down-spread at 31.25 kHz |
+| Supply | 0.7 V ±5 % |
+| Temperature | -40 to 125 °C |
+| Power at tt | 2.369 mW, whole core in integer mode at 4.5 GHz (schematic, cycles bench) |
+
+The analog figures are judged at three corners: tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, ideal resistors and capacitors 20 % high) and ff_cold (0.735 V, -40 °C, 20 % low). The figures at each corner, each marked schematic or model, are in the results section below.
+
+## Pins
+
+### Analog core
+
+The ports are those of `.subckt pll_core` in `spice/pll_core.sp`. Every control input is a CMOS level between vss and vdd, driven by `sscg_ctrl`.
+
+| Pin | Direction | Width | Domain or level | Function |
+|---|---|---|---|---|
+| ref | in | 1 | 250 MHz clock, CMOS | reference into the detector |
+| pd | in | 1 | static, CMOS | high powers down the bias block, which stops the ring and turns off vmid |
+| hold | in | 1 | static, CMOS | high steers both pump currents to dump, ties vctrl to vmid (vdd/2) and shorts the ring's bias filters |
+| band3 to band0 | in | 4 | static, CMOS | ring band, 0 fastest and 15 slowest, each bit switching a binary-weighted MOS capacitor onto every stage |
+| icp3 to icp0 | in | 4 | static, CMOS | pump current (icp + 4) · Iu, with Iu = 2.49 µA at tt |
+| nsel2 to nsel0 | in | 3 | static, CMOS | divide ratio 14 + nsel |
+| mod | in | 1 | fb, CMOS | one more input period in a division, retimed inside the divider |
+| fb | out | 1 | divider output, CMOS | feedback into the detector and clk_fb of `sscg_ctrl` |
+| clk_out | out | 1 | ring frequency, CMOS | buffered ring output, with the 20 fF spine inside `pll_core` |
+| vdd | supply | 1 | 0.7 V ±5 % | supply |
+| vss | supply | 1 | 0 V | ground |
+
+mod must be steady from 150 ps to 25 ps before the rising edge of fb. A value set after rising edge k stretches the division that starts at edge k + 1. nsel is first read at least four input periods after a division starts, so a change made just after fb rises counts from that division on.
+
+### Control logic
+
+The ports are those of `module sscg_ctrl` in `rtl/sscg_ctrl.sv`.
+
+| Pin | Direction | Width | Domain | Function |
+|---|---|---|---|---|
+| clk_ref | in | 1 | clock | reference, 250 MHz |
+| clk_fb | in | 1 | clock | divider output (fb) |
+| reset | in | 1 | asynchronous | reset, active high |
+| address | in | 2 | clk_ref | register address |
+| write_data | in | 32 | clk_ref | write data, taken with write |
+| write | in | 1 | clk_ref | write strobe, one cycle a write |
+| read_data | out | 32 | clk_ref | register at address, combinational |
+| band | out | 4 | clk_ref | ring band, 0 fastest |
+| icp | out | 4 | clk_ref | pump current code, N - 4 |
+| nsel | out | 3 | clk_fb | divide ratio, N - 14 |
+| hold | out | 1 | clk_ref | hold of the pump and ring |
+| pd | out | 1 | clk_ref | power-down of the bias and ring |
+| mod | out | 1 | clk_fb | modulator bit |
+| lock | out | 1 | clk_ref | sequencer locked (STATUS.lock) |
+| lol | out | 1 | clk_ref | lock lost since lol was last cleared (STATUS.lol) |
+| cal_fail | out | 1 | clk_ref | band search or lock failed (STATUS.cal_fail) |
+
+After reset the outputs are band 8, icp 11, nsel 1, hold and pd high, and mod, lock, lol and cal_fail low. Every flop has an asynchronous reset, so the fb domain comes out of reset known although clk_fb is still while pd is high. The fastest clk_fb period in a band search is about 1.5 ns.
+
+The logic has these clock crossings:
+
+| Signal | From, to | Scheme |
+|---|---|---|
+| reset | pin to both clocks | asserted asynchronously, released through two flops of each clock |
+| pd | clk_ref to clk_fb | holds the fb domain in reset, released through the same two flops |
+| channel (26 bits) | clk_ref to clk_fb | request and acknowledge toggles, each through two flops, data held while they differ |
+| spread enable | clk_ref to clk_fb | two flops, gated by the channel's sweep bit |
+| fb edge counts | clk_fb to clk_ref | Gray code through two flops, one counter for the search and one for lock |
+
+The Gray counts need a bus skew below one clk_fb period from their flops into the first synchronizer stage. The ref side never waits on clk_fb except for its next send on the channel, so a stopped ring cannot hang the logic.
+
+## Registers
+
+The register block sits on clk_ref. It leaves reset on the second clk_ref edge after reset falls, and writes in those two cycles are lost. A write takes one cycle of write with address and write_data. read_data shows the register at address at all times.
+
+| Address | Name | Bits | Field | Reset | Access | Description |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | 0 | RW | 1 starts the sequence, 0 powers the loop down from any state |
+| 0 | CTRL | 1 | spread | 0 | RW | triangular down-spread of a fractional channel, not used in integer mode |
+| 0 | CTRL | 2 | mode | 0 | RW | 1 fractional (N + k/2^20), 0 integer (N) |
+| 0 | CTRL | 3 | pair | 0 | RW | the channel switches between integer N and fractional N + k with the loop closed |
+| 0 | CTRL | 31:4 | | 0 | reserved | reads 0, a write of 1 is refused |
+| 1 | NINT | 4:0 | N | 15 | RW | integer part of the ratio, 14 to 18 |
+| 1 | NINT | 31:5 | | 0 | reserved | reads 0, a write of 1 is refused |
+| 2 | FRAC | 19:0 | k | 0 | RW | fraction in units of 2^-20 |
+| 2 | FRAC | 31:20 | | 0 | reserved | reads 0, a write of 1 is refused |
+| 3 | STATUS | 0 | lock | 0 | RO | sequencer in the locked state |
+| 3 | STATUS | 1 | lol | 0 | RW1C | set when a held lock is lost, cleared by writing 1 |
+| 3 | STATUS | 2 | cal_fail | 0 | RO | sequencer in the failed state |
+| 3 | STATUS | 3 | refused | 0 | RW1C | set by a refused write, cleared by writing 1 |
+| 3 | STATUS | 6:4 | state | 0 | RO | sequencer state (table below) |
+| 3 | STATUS | 7 | | 0 | RO | reads 0 |
+| 3 | STATUS | 11:8 | band | 8 | RO | band applied to the ring, the trial band during a search |
+| 3 | STATUS | 31:12 | | 0 | RO | reads 0 |
+
+STATUS therefore reads 0x800 after reset.
+
+| State code | State | pd | hold |
+|---|---|---|---|
+| 0 | off | 1 | 1 |
+| 1 | hold | 0 | 1 |
+| 2 | search | 0 | 1 |
+| 3 | lock wait | 0 | 0 |
+| 4 | locked | 0 | 0 |
+| 5 | failed | 0 | 1 |
+
+The output frequency is
+
+f_out = (N + k/2^20) · f_ref
+
+in fractional mode and N · f_ref in integer mode, with N from NINT and k from FRAC. One step of k is f_ref/2^20 (238.4 Hz at 250 MHz).
+
+A write to CTRL, NINT or FRAC is checked against the channel it would make, in which the other two registers keep their values. It is accepted only if all of these hold:
+
+- No bit above the written field is set.
+- NINT is 14 to 18.
+- FRAC is 0, or 104,858 to 943,718 (0.1 to 0.9 of 2^20), and a non-zero FRAC needs NINT 17 or less.
+- mode or pair needs a non-zero FRAC.
+- With spread and a non-zero FRAC, FRAC less the spread depth round((NINT · 2^20 + FRAC)/200) is at least 104,858. The logic checks this without a divider as NINT · 2^20 + FRAC + 100 ≤ 200 · (FRAC - 104,858) + 199.
+
+FRAC is checked in integer mode as well, although it is not used there. A refused write changes no register, sends nothing to the fb domain and sets STATUS.refused. Because each write is checked on its own, the order of writes matters. For example, a move from integer 18 to fractional 17.5 takes NINT first, then FRAC, then CTRL, and mode and pair must be cleared before FRAC is set to 0.
+
+A write to STATUS is never refused. Bit 1 clears lol and bit 3 clears refused, and the other bits are ignored. A loss of lock in the same cycle as a clear leaves lol set.
+
+## Modes
+
+| Mode | CTRL.mode, CTRL.spread | NINT | FRAC | Ratio | Output at 250 MHz |
+|---|---|---|---|---|---|
+| Integer | 0, either | 14 to 18 | not used | N | 3.5, 3.75, 4.0, 4.25, 4.5 GHz |
+| Fixed fraction | 1, 0 | 14 to 17 | 104,858 to 943,718 | N + 0.1 to N + 0.9 | 3.525 to 3.725 GHz at NINT 14, up to 4.275 to 4.475 GHz at NINT 17 |
+| Spread | 1, 1 | 14 to 17 | FRAC less the depth at least 104,858, FRAC at most 943,718 | N + k/2^20 at the top of the triangle, swept 0.5 % down | tops in the table below |
+
+In integer mode the modulator is off and mod stays low. In both fractional modes the modulator runs. In spread mode the triangle starts at the nominal fraction (the top, the nominal frequency), falls by round((N · 2^20 + k)/200) units of 2^-20, which is 0.5 % of the ratio, over 4,000 fb cycles and rises back over the next 4,000. The period of 8,000 fb cycles is 32 µs (31.25 kHz) with the loop locked.
+
+The depth check leaves these nominal frequencies for spread mode, with gaps near each multiple of 250 MHz:
+
+| NINT | Least FRAC | Nominal output |
+|---|---|---|
+| 14 | 179,154 | 3.5427 to 3.7250 GHz |
+| 15 | 184,423 | 3.7940 to 3.9750 GHz |
+| 16 | 189,693 | 4.0452 to 4.2250 GHz |
+| 17 | 194,962 | 4.2965 to 4.4750 GHz |
+
+### Entering and leaving a mode
+
+A channel is entered by writing NINT, FRAC and CTRL. While the loop is enabled, every accepted write that changes NINT, FRAC or pair is a new channel, which sends the sequencer back to hold and runs a new band search.
+
+- **Spread on and off.** In lock wait and locked, a change of CTRL.spread never searches again. Spread starts with the triangle at its top, and when spread is turned off the triangle runs on to its top before it parks, so the loop never sees a step. In hold, search or failed, a spread change restarts hold.
+- **Integer and fractional with pair.** When pair is set, the band search aims at the middle of the pair (FRAC/2), so the band holds both frequencies. In the locked state a change of CTRL.mode keeps the band and moves the ratio by a ramp with the loop closed. In lock wait a mode change restarts hold.
+- **Mode change without pair.** This is a new channel and runs a new band search.
+
+The ratio ramp runs on clk_fb. A ramp first lets a running triangle finish at its top, divides the distance by 4,000 and then steps the fraction for 4,000 fb cycles (16 µs with fb at 250 MHz), landing on the new fraction with no residue. The modulator runs through the ramp and stops at its end in integer mode. Out of integer mode the triangle starts once the ramp has ended. At search and release the fraction steps at once.
+
+## Start-up sequence and timing
+
+The times below are the RTL's counts at 250 MHz (4 ns a clk_ref cycle).
+
+| Step | clk_ref cycles | Time |
+|---|---|---|
+| register block out of reset | 2 | 8 ns |
+| hold, with the ring running | 128 | 0.512 µs |
+| hold limit, ring stopped | 2,000 | 8 µs |
+| band search, five windows of 16 + 256 | 1,360 | 5.44 µs |
+| lock detection, an anchor window and four windows of 64 | 320 | 1.28 µs |
+| lock timeout after release | 2,000 | 8 µs |
+| enable to lock, hold, search and lock detection | 1,808 | 7.232 µs |
+
+1. **Reset.** reset is asynchronous and active high. It puts the sequencer in off with pd and hold high, and the fb domain stays in reset while pd is high.
+2. **Enable.** With CTRL.enable set, the sequencer takes the channel and enters hold. pd falls and the bias and ring start, while hold keeps the pump on dump, vctrl at vmid and the ring's bias filters shorted. The fb domain leaves reset on the second clk_fb edge. icp is set to N - 4 and nsel to N - 14.
+3. **Hold.** Hold lasts 128 clk_ref cycles in which the search's fb counter has moved within the last four cycles, so a search never starts on a ring that is still stopped. After 2,000 cycles in hold the search starts anyway, and it then finds no fb edge.
+4. **Band search.** The divider divides by the middle of the range that the channel holds without a new search, so the fb count of a band on target is 256 in every channel. The search fraction is 0 for an integer channel (modulator off), FRAC/2 for a pair, FRAC for a fixed fraction, and FRAC less half the spread depth in spread mode. Each of five windows waits 16 cycles for the ring and counter to follow the band, then counts fb edges over 256 cycles. The search starts at band 8, and windows 1 to 4 test bits 3 to 0 by successive approximation, keeping a bit while the count is 256 or more (the ring still too fast). The fifth window counts the end code's slower neighbour, or band 0 itself where no bit was kept, and the count nearer 256 wins.
+5. **Release.** hold falls, the ratio steps to the channel's own fraction and the lock detector is armed. In spread mode the triangle starts from its top.
+6. **Lock.** Every clk_ref cycle adds the fb edges it saw less one to a phase, which is summed over windows of 64 cycles. Lock is claimed when the four windows after an anchor window each sum to within 64 of the anchor's sum (a window mean within one count). A steady frequency error of 0.65 % is not claimed as lock. STATUS.lock and the lock pin then go high.
+7. **Loss of lock.** A locked window whose sum moves 128 or more from the anchor (a mean of two counts), or a saturated phase, loses lock. A stopped clk_fb drops lock within two windows. The sequencer then sets lol, returns to hold and runs a new search on the same channel.
+8. **Failure.** cal_fail is raised when a search window sees no fb edge, when the winning band ends more than 15 counts (5.9 %) from 256, or when lock is not seen within 2,000 cycles (8 µs) of release. A band that misses by more than 15 counts is never released, so hold stays high. The failed state is left by a new channel or by clearing enable.
+
+From enable, the counts give 1,808 clk_ref cycles (7.232 µs) to lock. The model run with the RTL in the loop, which also holds the register writes after reset and the latency of the synchronizers, gives a cold start of 7.297 µs from reset release to lock at tt (7.301 µs at ss_hot and 7.297 µs at ff_cold). Release comes at 6.013 µs at tt, the loop settles at 6.35 to 6.40 µs, and lock is asserted five lock windows after release on every channel, so the lock detector sets the figure.
+
+## Results
+
+<!-- results: generated by doc/wire_loads.py -->
+
+## Power by block
+
+<!-- power by block: filled from the cycles bench -->
+
+## Plots
+
+![Tuning curves of every band at the three corners](plots/tuning.png)
+
+The tuning curves show the ring frequency of bands 0 to 15 over the control window at ss_hot, tt and ff_cold, with the ring fed by the bias block and hold high. They were made by `benches/plot_tuning.py` from the runs of `make tuning`.
+
+![Lock transient of the transistor loop at tt](plots/lock_tt.png)
+
+The lock transient shows the phase error, its centred 64-cycle mean and vctrl of the transistor loop at tt, started 0.5 ns off in phase in spread mode at 3.875 GHz. It was made by `benches/plot_lock.py` from the loop bench's run at tt in `build/runs/loop.tt`.
+
+![Closed-loop phase noise by source at tt](plots/phase_noise_tt.png)
+
+The phase noise plot shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, an estimate from the model fitted to the schematic. It was made by `benches/plot_phase_noise.py` from `phase_noise.csv` of the model bench's run at tt in `build/runs/model.tt`.
+
+## Limitations
+
+The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or extracted netlist, and every analog figure comes from the schematic or from the model fitted to it. Every net carries an estimated wire load of 0.15 fF (`spice/wire_1x.sp`), and a rerun of every row with doubled wire loads (`spice/wire_2x.sp`, `make signoff-2x`) stands in for layout parasitics. The doubled-wire table has not been run on the present design, and the model bench was not run with doubled wires. On the detector, doubled wires gave a reset width of 67.7 ps at ss_hot, outside the 30 to 60 ps that the detector was designed for, and the 1x design was kept.
+
+These findings are open:
+
+- The logic's OpenROAD flow is not built, so routing and the setup and hold slack at the slow and fast corners are not known, and the flow's planted fault is not built either. The five flow rows, the flow and its fault are listed in `signoff/pending`, and the sign-off ends `SIGNOFF OPEN` on those rows alone. The clock crossings have no constraints until the flow exists.
+- With the resistors spread against the process corner (rscale 0.8 at ss_hot), the ring leaves its range. Band 15 at 0.2 V then runs at 3.864 GHz, above 3.5 GHz, and band 0 reaches only 4.1 % above its centre against the 5.1 % that the mode switches need. The sign-off corners tie rscale to process and do not cover this. A bank placed about 7 % lower and wider, and more headroom in the tuning branch, are needed (finding 26 of the design review).
+- Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only. The ring's gain from it reads 5 to 6 % off the tuning curve, which is the uncertainty of the ring's share.
+- In the loop comparison the model sits about 4 to 6 ps above the transistors, about half of it from the loop run's 4 ps step. The tuning branch's own settling is not modelled, and the ring's drift is measured at the start voltage only.
+- The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the 7.297 µs. It took about 87 ns at tt on an earlier ring and was not measured on this one.
+- In the model, mode switches reach a largest phase error of 506 to 618 ps early in the ramp out of integer mode. The logic bench's own check of two ring cycles (533 ps for the pair 15 and 15.9 at tt) is met with 514 ps, with little to spare, and the 573 ps read at ss_hot would not meet it. No switch slipped.
+- The spread of R and C apart from each other was checked by hand at tt only.
+- The mod latency of the logic bench's harness has no known-answer test of its own.
+- The whole CI run takes 39.5 minutes of wall time on 8 cores, over its 30-minute aim.
