@@ -28,17 +28,24 @@ EDGE = 20e-12
 # MEASUREMENTS
 
 def division_counts(ring_edges, fb_edges):
-    """Ring edges in each division, from just after one fb edge to its next."""
+    """Ring cycles in each division, from the ring's interpolated phase at successive fb edges.
+
+    The divider's delay can come within a picosecond of a whole ring period, so counting ring
+    edges between fb edges would give 19 and 17 where the divider divided by 18 twice. A
+    division more than a quarter cycle off a whole number is returned as it is and counts wrong.
+    """
     ring_edges = measure.vector("ring edges", ring_edges)
     fb_edges = measure.vector("fb edges", fb_edges)
     if fb_edges.size < 2:
         raise MeasurementError("fewer than two fb edges")
     if np.any(np.diff(ring_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
         raise MeasurementError("edges are not in order")
-    if ring_edges.size == 0 or fb_edges[0] < ring_edges[0] or fb_edges[-1] > ring_edges[-1]:
+    if ring_edges.size < 2 or fb_edges[0] < ring_edges[0] or fb_edges[-1] > ring_edges[-1]:
         raise MeasurementError("fb edges outside the ring's record")
-    index = np.searchsorted(ring_edges, fb_edges, side="right")
-    return np.diff(index)
+    phase = np.interp(fb_edges, ring_edges, np.arange(ring_edges.size, dtype=float))
+    cycles = np.diff(phase)
+    whole = np.round(cycles)
+    return np.where(np.abs(cycles - whole) <= 0.25, whole, cycles)
 
 
 def count_errors(counts, ratio):
@@ -232,7 +239,7 @@ def main():
         powers.append(power)
         print(f"  fb {name}: e_k (ps) " + " ".join(f"{e * ps:.1f}" for e in errors), file=sys.stderr)
         print("    net charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in charges), file=sys.stderr)
-        print("    ring cycles a division " + " ".join(str(c) for c in counts)
+        print("    ring cycles a division " + " ".join(f"{c:g}" for c in counts)
               + f", {wrong} sign errors, {miscounted} miscounts, {power * 1e3:.3f} mW",
               file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

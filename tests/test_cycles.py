@@ -59,6 +59,22 @@ def test_a_short_and_a_doubled_division_are_both_counted():
     assert cycles.count_errors(counts, 18) == 2
 
 
+def test_an_fb_edge_on_a_ring_edge_counts_whole_divisions():
+    # A divider delay of one ring period puts fb within a picosecond of a ring edge, on
+    # either side of it from one division to the next.
+    ring = 1e-9 + RING_PERIOD * np.arange(200)
+    fb = ring[5::18][:8] + np.array([-0.3, 0.4, 0.0, 0.5, -0.2, 0.7, 0.1, -0.4]) * PS
+    assert list(cycles.division_counts(ring, fb)) == [18] * 7
+
+
+def test_a_division_off_a_whole_number_counts_wrong():
+    ring = 1e-9 + RING_PERIOD * np.arange(200)
+    fb = ring[[5, 23, 41, 59]] + np.array([0, 0, 0.5, 0]) * RING_PERIOD
+    counts = cycles.division_counts(ring, fb)
+    assert counts[0] == 18 and counts[1] == pytest.approx(18.5) and counts[2] == pytest.approx(17.5)
+    assert cycles.count_errors(counts, 18) == 2
+
+
 def test_divisions_fail_outside_the_ring_record():
     ring = 1e-9 + RING_PERIOD * np.arange(40)
     with pytest.raises(MeasurementError):
