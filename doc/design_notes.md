@@ -218,21 +218,21 @@ The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, w
 
 ## Detector
 
-The detector has a dynamic flop on each side, with its data tied high, and a NAND of the two buffered outputs that resets both. The reset width comes from that loop alone, so there is no separate delay chain. It has 32 devices, mostly slvt at minimum length. Measured with `benches/pfd_check.py` (ref through 200 Ω with 20 ps edges, fb from an inverter, 0.3 fF on each output):
+The detector has a dynamic flop on each side, with its data tied high, and a NAND of the two buffered outputs that resets both. The reset width comes from that loop alone, so there is no separate delay chain. It has 32 devices, mostly slvt at minimum length, each at three times its first size except the reset inverter, at two. Measured with `benches/pfd_check.py CORNER --runs transfer --wire WIRE` (ref through 200 Ω with 20 ps edges, fb from an inverter, 0.3 fF on each output), schematic:
 
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| reset width (ps) | 42.0 | 57.8 | 31.8 |
-| ref to up, fb to dn (ps) | 23.5, 22.0 | 30.5, 29.9 | 18.9, 17.0 |
-| net on-time at zero error (ps) | -1.55 | -0.67 | -1.98 |
-| slope near zero | 1.010 | 1.019 | 1.006 |
+| | tt 1x | ss_hot 1x | ff_cold 1x | tt 2x | ss_hot 2x | ff_cold 2x |
+|---|---|---|---|---|---|---|
+| reset width (ps) | 39.5 | 53.5 | 30.3 | 42.4 | 57.8 | 32.1 |
+| ref to up, fb to dn (ps) | 19.3, 18.5 | 24.3, 24.6 | 16.1, 14.6 | 20.7, 20.0 | 26.1, 26.8 | 17.1, 15.7 |
+| net on-time at zero error (ps) | -0.95 | 0.25 | -1.51 | -0.69 | 0.62 | -1.38 |
+| slope near zero | 1.003 | 1.003 | 1.002 | 1.003 | 1.004 | 1.003 |
 
 - With ref low the latch had no DC path, and the operating point came out NaN. A weak keeper PMOS on the latch fixed it.
 - The reset loop through the dynamic nodes still defeated gmin stepping. The detector's own bench runs with `gminsteps=0`.
 - The first cut had a 66.5 ps reset width at tt, because a 2-fin buffer drove the pass gate, the complement inverter and the NAND, and three inverters followed the NAND. A 3-fin buffer, a 1-fin pass gate and a single inverter after the NAND gave 42 ps.
 - All-lvt devices spread 1.88 over corners and put ss_hot at 62 ps. slvt spreads 1.82 and gives 31.8 to 57.8 ps.
 - With fb high at DC the two slvt leakages balanced on the dn precharge node, the operating point had dn set, and the first ref edge paired with the next fb edge. An lvt precharge device lets the node leak low, so every input state starts in reset.
-- With doubled wire loads the reset width is 67.7 ps at ss_hot. A corner spread of 1.82 cannot fit 30 to 60 ps at both wire loads, and we left the 1x design as it is.
+- With doubled wire loads the reset width of that detector was 67.7 ps at ss_hot, 17 % over its 1x width, against 31.8 ps at ff_cold with 1x wires. A corner spread of 1.82 and a wire share of 17 % need a ratio of 2.13 where 30 to 60 ps allows 2.0. Every device at three times its size cut the wire share to 7 % (50.2 and 54.1 ps at ss_hot, 28.4 and 30.0 ps at ff_cold), and a 2-fin reset inverter in place of a 3-fin one brought ff_cold back over 30 ps. Each of ref and fb now loads 15 fins where it loaded 5. On the pump bench at tt the static error moved from 18.27 to 18.1 ps and the spur from -99.8 to -96.8 dBc (scratch runs before the change landed).
 
 ## Pump, amplifier and bias
 
@@ -330,7 +330,7 @@ The start comes in two steps:
 - `loop.find_start(corner, 4.5e9, 18, icp=14)` gives the band and vctrl for 4.5 GHz, measured on the core deck with hold high and vctrl forced, at a 2 ps step.
 - With hold low and at this bench's 4 ps step, the ring runs about 0.3 % slower at that vctrl. The pump deck in mode 0 (hold low, 4 ps, one 2.4 ns window after 3 ns) measures the ring there, and vctrl is moved by the difference from 4.5 GHz over the slope of the search's two tuning points around it. A second run of the same kind reports the frequency at the new vctrl.
 
-A 6 ns probe run with the reference held back gives the first fb edge, and the reference is then started 100 ps ahead of it (fb late) in one run and 100 ps after it (fb early) in the other, each for ten reference cycles at a 4 ps maximum step. e_k comes from the detector's own up and dn buffers (`xpfd.up_buffer`, `xpfd.dn_buffer`), so a wiring fault between detector and pump does not change how e_k is read. The net charge of a cycle is the integral of the current into every capacitor of the filter, and a division's count is the number of ring rising edges between two fb edges. A cycle is judged only when e_k less e0 exceeds 15 ps.
+A 6 ns probe run with the reference held back gives the first fb edge, and the reference is then started 100 ps ahead of it (fb late) in one run and 100 ps after it (fb early) in the other, each for ten reference cycles at a 4 ps maximum step. e_k comes from the detector's own up and dn buffers (`xpfd.up_buffer`, `xpfd.dn_buffer`), so a wiring fault between detector and pump does not change how e_k is read. The net charge of a cycle is the integral of the current into every capacitor of the filter, and a division's count is the difference of the ring's phase at two fb edges, interpolated between ring rising edges and rounded where it lies within a quarter cycle of a whole number. A cycle is judged only when e_k less e0 exceeds 15 ps.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -346,6 +346,8 @@ A 6 ns probe run with the reference held back gives the first fb edge, and the r
 | power_mw, higher of the two runs (limit 12 mW at tt) | 2.369 | 1.945 | 3.060 |
 
 Every division counted 18 ring cycles at every corner. In both runs e_k falls steadily toward e0, faster at the corners of higher gain. At ff_cold the fb late run passes e0 between its eighth and ninth cycles and reaches -19.9 ps in the tenth, and the charge turns negative with it (-0.48 and -0.95 fC in the last two cycles). The fourfold ring raised the power from 0.82, 0.68 and 1.05 mW on the first present ring.
+
+- With doubled wire loads at ss_hot the divider's delay from its input edge to fb came within 0.7 ps of one ring period, so fb fell on either side of a ring edge from one division to the next. Counting ring edges between fb edges then read 19, 18, 17 where the divider divided by 18 every time (3 count errors in the whole 2x run at ss_hot). The count now comes from the ring's interpolated phase at each fb edge, which read 18 in every division of the same two runs.
 
 ### Up and dn swap
 
