@@ -1,9 +1,10 @@
 * bamspreadclock model bench: noise of the ring at bias points of its cycle, and of the pump, bias and filter
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
 
-* model_corner.sp holds the corner header and the cells; model_noise_points.sp holds the codes,
-* the bias points and the noise and small-signal runs at each of them.
-.include model_corner.sp
+* corner.sp holds the corner header and cells.sp the block netlists. model_noise_points.sp
+* holds the codes, the bias points and the noise and small-signal runs at each of them.
+.include corner.sp
+.include cells.sp
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0

@@ -1,10 +1,11 @@
 * bamspreadclock model bench: charge a cycle against phase error through the detector, pump and amplifier
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
 
-* model_corner.sp holds the corner header and the cells; model_pump_steps.sp holds the
-* reference and fb edges, the pump code, the starting control voltage, the transient and what
-* it writes.
-.include model_corner.sp
+* corner.sp holds the corner header and cells.sp the block netlists. model_pump_steps.sp holds
+* the reference and fb edges, the pump code, the starting control voltage, the transient and
+* what it writes.
+.include corner.sp
+.include cells.sp
 .include model_pump_steps.sp
 
 Vdd vdd 0 {vdd}

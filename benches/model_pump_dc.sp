@@ -1,9 +1,10 @@
 * bamspreadclock model bench: pump current against control voltage, unit current, hold switch and filter values
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
 
-* model_corner.sp holds the corner header and the cells; model_pump_dc_steps.sp holds the
-* code, the sweeps and what they write.
-.include model_corner.sp
+* corner.sp holds the corner header and cells.sp the block netlists. model_pump_dc_steps.sp
+* holds the code, the sweeps and what they write.
+.include corner.sp
+.include cells.sp
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0

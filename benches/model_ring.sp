@@ -1,9 +1,10 @@
 * bamspreadclock model bench: ring tuning, divider delay, bias start and charge kicks
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
 
-* model_corner.sp holds the corner header and the cells; model_ring_steps.sp holds the pd,
-* band and vctrl steps, the kick current into xvco.n1, the transient and what it writes.
-.include model_corner.sp
+* corner.sp holds the corner header and cells.sp the block netlists. model_ring_steps.sp holds
+* the pd, band and vctrl steps, the kick current into xvco.n1, the transient and what it writes.
+.include corner.sp
+.include cells.sp
 .include model_ring_steps.sp
 
 Vdd vdd 0 {vdd}

@@ -140,7 +140,8 @@ def deck_text(name):
 
 def write_corner(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_corner.sp").write_text(corner.includes())
+    (folder / "corner.sp").write_text(f".include {corner.header}\n")
+    (folder / "cells.sp").write_text(f".include {corner.netlist}\n")
 
 
 def simulate(corner, folder, name, files):
