@@ -1,8 +1,10 @@
 * bamspreadclock model bench: ring tuning, divider delay, bias start and charge kicks
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
+.param tstop=4n tmax=4p
 
 * corner.sp holds the corner header and cells.sp the block netlists. model_ring_steps.sp holds
-* the pd, band and vctrl steps, the kick current into xvco.n1, the transient and what it writes.
+* the pd, hold, band and vctrl sources, the kick current into xvco.n1 and the transient's stop
+* time and largest step.
 .include corner.sp
 .include cells.sp
 .include model_ring_steps.sp
@@ -21,6 +23,17 @@ Xbuffer out spine vdd 0 clkbuf
 Cspine spine 0 {20f*cscale}
 Xdiv out 0 0 0 0 fb vdd 0 div
 
+* One node held low in the operating point starts the ring.
+.ic v(xvco.n1)=0
+.tran 1p {tstop} 0 {tmax}
+
 * The divider's dynamic nodes need a shunt to give the operating point a solution.
 .options method=trap rshunt=1e10
+
+.control
+set filetype=binary
+save v(out) v(xvco.n1) v(xvco.n2) v(xvco.n3) v(fb)
+run
+write model_ring.raw v(out) v(xvco.n1) v(xvco.n2) v(xvco.n3) v(fb)
+.endc
 .end

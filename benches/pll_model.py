@@ -144,11 +144,15 @@ def write_corner(corner, folder):
     (folder / "cells.sp").write_text(f".include {corner.netlist}\n")
 
 
-def simulate(corner, folder, name, files):
-    """Runs a deck of benches/ with its generated include files, in folder."""
+def simulate(corner, folder, name, files, outputs=()):
+    """Runs a deck of benches/ in folder with its corner, its cells and the stimulus files that
+    the driver wrote, after removing the outputs of an earlier run."""
     write_corner(corner, folder)
     for file_name, text in files.items():
         (folder / file_name).write_text(text)
+    for pattern in outputs:
+        for path in folder.glob(pattern):
+            path.unlink()
     result = ngspice.run(deck_text(name), folder, name)
     print(f"{name}: {result.cpu_seconds:.1f} s CPU", file=sys.stderr)
     return result
@@ -181,10 +185,9 @@ def band_sources(bands, starts, vdd):
 
 # RING TRANSIENTS
 
-def ring_deck(corner, folder, ledger, part, name, segments, stop, step, kicks=(),
-              vectors=" ".join(RING_NODES + ("v(fb)",))):
+def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=()):
     """One transient of the ring in hold through segments of (start, band, vctrl), with charge
-    kicks into n1 centred at kicks. Returns the waveforms."""
+    kicks into n1 centred at kicks, in a folder of its own. Returns the waveforms."""
     vdd = corner.vdd
     starts = [start for start, _, _ in segments]
     pairs = [(0.0, 0.0)]
@@ -196,14 +199,11 @@ def ring_deck(corner, folder, ledger, part, name, segments, stop, step, kicks=()
     lines = ["Vpd pd 0 0", f"Vhold hold 0 {vdd}",
              f"Vctrl vctrl 0 {pwl(stepped([v for _, _, v in segments], starts))}",
              *band_sources([b for _, b, _ in segments], starts, vdd), kick,
-             "* One node held low in the operating point starts the ring.",
-             ".ic v(xvco.n1)=0",
-             f".tran 1p {stop:.9g} 0 {step:.3g}",
-             ".control", "set filetype=binary", f"save {vectors}", "run",
-             f"write {name}.raw {vectors}", ".endc", ""]
+             f".param tstop={stop:.9g} tmax={step:.3g}", ""]
     with ledger.part(part):
-        simulate(corner, folder, "model_ring", {"model_ring_steps.sp": "\n".join(lines)})
-    return ngspice.read_raw(folder / f"{name}.raw")
+        simulate(corner, folder, "model_ring", {"model_ring_steps.sp": "\n".join(lines)},
+                 outputs=("model_ring.raw",))
+    return ngspice.read_raw(folder / "model_ring.raw")
 
 
 def settling(previous, vctrl):
@@ -246,8 +246,8 @@ def first_pass(corner, folder, ledger):
     points = [(band, vmid) for band in range(BANDS)]
     points += [(band, vmid + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
     segments, windows, stop = segments_from(points)
-    wave = ring_deck(corner, folder, ledger, "ring, every band at vmid", "ring_vmid", segments,
-                     stop, TUNING_STEP)
+    wave = ring_deck(corner, folder / "vmid", ledger, "ring, every band at vmid", segments, stop,
+                     TUNING_STEP)
     time_, out = wave["time"], wave["v(out)"]
     frequencies = blocks.window_frequencies(time_, [wave[node] for node in RING_NODES], vdd / 2,
                                             windows)
@@ -274,7 +274,7 @@ def fine_pass(corner, folder, ledger, plan, first):
     picked = sorted({plan[name]["band"] for name in plan})
     points = [(band, v) for band in picked for k, v in enumerate(grid) if k != middle]
     segments, windows, stop = segments_from(points)
-    wave = ring_deck(corner, folder, ledger, "ring, picked bands", "ring_fine", segments, stop,
+    wave = ring_deck(corner, folder / "fine", ledger, "ring, picked bands", segments, stop,
                      TUNING_STEP)
     frequencies = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES],
                                             vdd / 2, windows)
@@ -334,8 +334,8 @@ def kick_pass(corner, folder, ledger, plan, names, kicked):
     kicks = np.array([first_slot + (KICK_SPACING * (k + 1) + (k * GOLDEN) % 1.0) * period
                       for k in range(KICKS)])
     stop = kicks[-1] + 4 * period
-    wave = ring_deck(corner, folder, ledger, "ring, kicks", "ring_kicks", segments, stop,
-                     KICK_STEP, kicks=kicks)
+    wave = ring_deck(corner, folder / "kicks", ledger, "ring, kicks", segments, stop, KICK_STEP,
+                     kicks=kicks)
     time_ = wave["time"]
     half = vdd / 2
     edges = {}
