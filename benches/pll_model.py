@@ -371,24 +371,12 @@ def printed(log, name):
 
 def pump_dc(corner, folder, ledger, icp):
     vdd = corner.vdd
-    vmid = vdd / 2
-    top = vdd - WINDOW_EDGE
     lines = [f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))]
-    lines += [".control", "set wr_singlescale", "op", "print i(viu) v(vmid)", "print all"]
-    for direction, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
-        lines += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
-                  f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
-                  f"dc Vctrl {WINDOW_EDGE} {top + SWEEP_STEP / 2:.4f} {SWEEP_STEP}",
-                  f"wrdata pump_dc_{direction}.txt i(vsense) i(viu)"]
-    lines += ["alter Vup dc = 0", f"alter Vupb dc = {vdd}", "alter Vdn dc = 0",
-              f"alter Vdnb dc = {vdd}", f"alter Vhold dc = {vdd}",
-              f"dc Vctrl {vmid - HOLD_OFFSET:.4f} {vmid + HOLD_OFFSET + 1e-4:.4f} {2 * HOLD_OFFSET:.4f}",
-              "wrdata pump_dc_hold.txt i(vctrl)", ".endc", ""]
-    for path in folder.glob("pump_dc_*.txt"):
-        path.unlink()
+    lines += [f".param window_edge={WINDOW_EDGE} sweep_step={SWEEP_STEP} hold_offset={HOLD_OFFSET}",
+              ""]
     with ledger.part("pump, current against vctrl"):
         result = simulate(corner, folder, "model_pump_dc",
-                          {"model_pump_dc_steps.sp": "\n".join(lines)})
+                          {"model_pump_dc_code.sp": "\n".join(lines)}, outputs=("pump_dc_*.txt",))
     unit, vmid_measured = printed(result.log, "i(viu)"), printed(result.log, "v(vmid)")
     # The bias block's nodes start the noise deck's operating points, whose source stepping can
     # otherwise land its start-up circuit in the wrong state.
