@@ -1,9 +1,10 @@
 * bamspreadclock model bench: charge a cycle against phase error through the detector, pump and amplifier
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
+.param vctrl_start=0.35 tstop=24n tmax=5p
 
 * corner.sp holds the corner header and cells.sp the block netlists. model_pump_steps.sp holds
-* the reference and fb edges, the pump code, the starting control voltage, the transient and
-* what it writes.
+* the reference and fb edges, the pump code, the starting control voltage and the transient's
+* stop time and largest step.
 .include corner.sp
 .include cells.sp
 .include model_pump_steps.sp
@@ -31,7 +32,26 @@ Xlpf vctrl 0 lpf
 Cw_pump_out pump_out 0 {wload}
 Cw_bias_iu bias_iu 0 {wload}
 
+.ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
+.tran 1p {tstop} 0 {tmax}
+
 * The detector's dynamic nodes defeat gmin stepping, so the operating point goes straight to
 * source stepping.
 .options method=trap gminsteps=0
+
+.control
+set filetype=binary
+save v(ref) v(fb) v(up) v(dn) i(vsense) i(viu) v(vctrl)
+run
+write model_pump.raw v(ref) v(fb) v(up) v(dn) i(vsense) i(viu) v(vctrl)
+
+* FILTER ELEMENTS
+* The driver sums these into R1, C1 and C2 and fails on an element of spice/lpf.sp that is not
+* printed here.
+print @r.xlpf.r1[resistance]
+print @c.xlpf.c1[capacitance]
+print @c.xlpf.c2[capacitance]
+print @c.xlpf.cw_vctrl[capacitance]
+print @c.xlpf.cw_zero[capacitance]
+.endc
 .end

@@ -409,14 +409,11 @@ def pump_dc(corner, folder, ledger, icp):
             "up_scale": up_current / (code * unit), "dn_scale": dn_current / (code * unit)}
 
 
-def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS, name="model_pump"):
+def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS):
     """Charge a cycle against the pin phase error, the detector's timing, the unit current and
     the filter's element values as the netlist gives them at the corner."""
     vdd = corner.vdd
     elements = blocks.lpf_elements(corner.netlist.read_text())
-    prints = [f"print @{element[0]}.xlpf.{element}"
-              f"[{'resistance' if element[0] == 'r' else 'capacitance'}]"
-              for names in elements.values() for element in names]
     sequence = np.concatenate((np.zeros(WARMUP_CYCLES), errors))
     ref_edges = PERIOD * (1 + np.arange(sequence.size))
     stop = ref_edges[-1] + PERIOD
@@ -430,18 +427,15 @@ def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS, name=
                       (rise + high, high_level), (rise + high + EDGE_TIME, low_level)]
         return pwl(pairs)
 
-    vectors = "v(ref) v(fb) v(up) v(dn) i(vsense) i(viu) v(vctrl)"
     lines = [f"Vref ref_source 0 {clock(ref_edges, False)}",
              f"Vfb fb_drive 0 {clock(ref_edges + sequence, True)}",
              *[f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))],
-             f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
-             f".tran 1p {stop:.9g} 0 {PUMP_STEP:.3g}",
-             ".control", "set filetype=binary", f"save {vectors}", "run",
-             f"write {name}.raw {vectors}", *prints, ".endc", ""]
+             f".param vctrl_start={vctrl:.6g} tstop={stop:.9g} tmax={PUMP_STEP:.3g}", ""]
     with ledger.part("pump, charge against phase"):
-        result = simulate(corner, folder, "model_pump", {"model_pump_steps.sp": "\n".join(lines)})
+        result = simulate(corner, folder, "model_pump", {"model_pump_steps.sp": "\n".join(lines)},
+                          outputs=("model_pump.raw",))
     values = blocks.lpf_values(elements, blocks.element_values(result.log))
-    wave = ngspice.read_raw(folder / f"{name}.raw")
+    wave = ngspice.read_raw(folder / "model_pump.raw")
     time_ = wave["time"]
     half = vdd / 2
     refs = crossings(time_, wave["v(ref)"], half)
