@@ -1,8 +1,10 @@
 * bamspreadclock model bench: noise of the ring at bias points of its cycle, and of the pump, bias and filter
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
 
-* corner.sp holds the corner header and cells.sp the block netlists. model_noise_points.sp
-* holds the codes, the bias points and the noise and small-signal runs at each of them.
+* corner.sp holds the corner header and cells.sp the block netlists. model_noise_nodeset.sp
+* holds the bias block's node voltages that start every operating point, and
+* model_noise_points.sp the channels' codes and control voltages and the ring's node levels at
+* each bias point.
 .include corner.sp
 .include cells.sp
 
@@ -48,5 +50,148 @@ Vnoise_input noise_input 0 dc 0 ac 1
 Rnoise_input noise_input 0 1 noisy=0
 
 .options gminsteps=0
+
+* CODES
+* The control block sets the band and pump codes of each channel.
+Vband0 band0 0 0
+Vband1 band1 0 0
+Vband2 band2 0 0
+Vband3 band3 0 0
+Vicp0 icp0 0 0
+Vicp1 icp1 0 0
+Vicp2 icp2 0 0
+Vicp3 icp3 0 0
+
+.include model_noise_nodeset.sp
+
+* The supply goes to the control block as supply, because a vector named vdd would be the node's
+* voltage in a plot.
+.csparam supply={vdd}
+
+.control
+* channel_count, point_count, kicked (the channel whose control voltage is tested too, or -1),
+* channels (band, icp and vctrl of each channel) and levels (n1, n2 and n3 of each bias point,
+* channel by channel). The values go in threes because ngspice cannot index a vector of one.
 .include model_noise_points.sp
+
+* Every analysis ends with destroy all, so that the loop's own vectors stay in the constants
+* plot. The pump stays idle at icp 11 while the ring is held.
+let ring_icp = 11
+
+* RING AT EACH BIAS POINT OF EACH CHANNEL
+let channel = 0
+while channel < channel_count
+  let band = channels[3 * channel]
+  alter vband0 dc = supply * (floor(band) % 2)
+  alter vband1 dc = supply * (floor(band / 2) % 2)
+  alter vband2 dc = supply * (floor(band / 4) % 2)
+  alter vband3 dc = supply * (floor(band / 8) % 2)
+  alter vicp0 dc = supply * (floor(ring_icp) % 2)
+  alter vicp1 dc = supply * (floor(ring_icp / 2) % 2)
+  alter vicp2 dc = supply * (floor(ring_icp / 4) % 2)
+  alter vicp3 dc = supply * (floor(ring_icp / 8) % 2)
+  alter vctrl dc = channels[3 * channel + 2]
+  let point = 0
+  while point < point_count
+    let at = 3 * (channel * point_count + point)
+    alter vf1 dc = levels[at]
+    alter vf2 dc = levels[at + 1]
+    alter vf3 dc = levels[at + 2]
+    noise v(ring_current) vnoise_input dec 3 10000 1e+09 1
+    setplot previous
+    write ring_{$&channel}_{$&point}.raw all
+    setplot const
+    destroy all
+
+    * Each shared node's test gives the current at n1 and the voltage of every shared node.
+    alter ibias_test acmag = 1
+    ac dec 3 10000 1e+09
+    wrdata ac_bias_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
+    alter ibias_test acmag = 0
+    destroy all
+    alter igate_test acmag = 1
+    ac dec 3 10000 1e+09
+    wrdata ac_gate_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
+    alter igate_test acmag = 0
+    destroy all
+    alter itune_test acmag = 1
+    ac dec 3 10000 1e+09
+    wrdata ac_tune_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
+    alter itune_test acmag = 0
+    destroy all
+    if channel = kicked
+      alter vctrl acmag = 1
+      ac dec 3 10000 1e+09
+      wrdata ac_ctrl_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
+      alter vctrl acmag = 0
+      destroy all
+    end
+    let point = point + 1
+  end
+
+  * Noise at each shared node
+  noise v(xvco.vbias_filtered) vnoise_input dec 3 10000 1e+09 1
+  setplot previous
+  write node_bias_{$&channel}.raw all
+  setplot const
+  destroy all
+  noise v(xvco.pgate) vnoise_input dec 3 10000 1e+09 1
+  setplot previous
+  write node_gate_{$&channel}.raw all
+  setplot const
+  destroy all
+  noise v(xvco.tune_n) vnoise_input dec 3 10000 1e+09 1
+  setplot previous
+  write node_tune_{$&channel}.raw all
+  setplot const
+  destroy all
+  let channel = channel + 1
+end
+
+* RING BIAS FILTER
+* Its own node's impedance, with the ring held at mid-supply.
+alter vf1 dc = supply / 2
+alter vf2 dc = supply / 2
+alter vf3 dc = supply / 2
+alter ibias_test acmag = 1
+ac dec 3 10000 1e+09
+wrdata ac_bias_node.txt v(xvco.vbias_filtered)
+alter ibias_test acmag = 0
+destroy all
+
+* PUMP, BIAS AND FILTER AT EACH CHANNEL, PUMP ON AND OFF
+let channel = 0
+while channel < channel_count
+  let band = channels[3 * channel]
+  let icp = channels[3 * channel + 1]
+  alter vband0 dc = supply * (floor(band) % 2)
+  alter vband1 dc = supply * (floor(band / 2) % 2)
+  alter vband2 dc = supply * (floor(band / 4) % 2)
+  alter vband3 dc = supply * (floor(band / 8) % 2)
+  alter vicp0 dc = supply * (floor(icp) % 2)
+  alter vicp1 dc = supply * (floor(icp / 2) % 2)
+  alter vicp2 dc = supply * (floor(icp / 4) % 2)
+  alter vicp3 dc = supply * (floor(icp / 8) % 2)
+  alter vctrl dc = channels[3 * channel + 2]
+  alter vup dc = supply
+  alter vupb dc = 0
+  alter vdn dc = supply
+  alter vdnb dc = 0
+  noise v(ctrl_current) vnoise_input dec 3 10000 1e+09 1
+  setplot previous
+  write pump_{$&channel}_on.raw all
+  setplot const
+  destroy all
+  alter vup dc = 0
+  alter vupb dc = supply
+  alter vdn dc = 0
+  alter vdnb dc = supply
+  noise v(ctrl_current) vnoise_input dec 3 10000 1e+09 1
+  setplot previous
+  write pump_{$&channel}_off.raw all
+  setplot const
+  destroy all
+  let channel = channel + 1
+end
+.endc
 .end

@@ -61,9 +61,7 @@ BIAS_POINTS = 18
 # test, test source and node of each node shared by the three stages
 SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("gate", "Igate_test", "pgate"),
                 ("tune", "Itune_test", "tune_n"))
-NODE_VECTORS = "i(vs1) " + " ".join(f"v(xvco.{node})" for _, _, node in SHARED_NODES)
 TOP_DEVICES = 5
-NOISE_GRID = (1e4, 1e9, 3)  # Hz from, to, points a decade
 
 # DETECTOR AND PUMP
 PUMP_ERRORS = np.array([-600, -300, -150, -60, -30, -15, -5, 0, 5, 15, 30, 60, 150, 300, 600]) * 1e-12
@@ -173,6 +171,16 @@ def stepped(values, starts, edge=EDGE):
 
 def bits(value, width=4):
     return [(value >> bit) & 1 for bit in range(width)]
+
+
+def vector_line(name, values, digits=6):
+    """A vector of values for a deck's control block. A negative value is put in parentheses,
+    because ngspice reads a minus between two numbers as a subtraction."""
+    words = [f"{value:.{digits}g}" for value in values]
+    if not words:
+        raise BenchError(f"the vector {name} has no values")
+    return f"compose {name} values " + " ".join(
+        f"({word})" if word.startswith("-") else word for word in words)
 
 
 def band_sources(bands, starts, vdd):
@@ -457,80 +465,52 @@ def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS):
 
 # NOISE AT BIAS POINTS
 
-def noise_deck(corner, folder, ledger, waves, pump_points, kicked, bias_nodes):
-    vdd = corner.vdd
-    low, high, per_decade = NOISE_GRID
-    sweep = f"dec {per_decade} {low:g} {high:g}"
+def noise_deck(corner, folder, ledger, noise_channels, kicked, bias_nodes):
+    """The ring's noise and small-signal tests at every bias point of each channel, the ring
+    bias filter's impedance, and the pump's noise at each channel's code and vctrl. Returns each
+    channel's index, which names its files."""
+    names = list(noise_channels)
+    channels_ = [noise_channels[name] for name in names]
+    stages = ("n1", "n2", "n3")
+    for name, channel in zip(names, channels_):
+        if any(len(channel["levels"][node]) != BIAS_POINTS for node in stages):
+            raise BenchError(f"{name} has no level at each of {BIAS_POINTS} bias points")
     nodeset = " ".join(f"v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
-    lines = [*[f"Vband{bit} band{bit} 0 0" for bit in range(4)],
-             *[f"Vicp{bit} icp{bit} 0 0" for bit in range(4)], f".nodeset {nodeset}", ".control"]
-    files = []
-
-    def codes(band, icp):
-        return ([f"alter Vband{bit} dc = {vdd * level}" for bit, level in enumerate(bits(band))]
-                + [f"alter Vicp{bit} dc = {vdd * level}" for bit, level in enumerate(bits(icp))])
-
-    def noise_run(output, name):
-        files.append(name)
-        return [f"noise {output} Vnoise_input {sweep} 1", "setplot previous", f"write {name}.raw all",
-                "setplot const", "destroy all"]
-
-    for key, channel in waves.items():
-        tag = tag_of(key)
-        lines += codes(channel["band"], 11) + [f"alter Vctrl dc = {channel['vctrl']:.6g}"]
-        for index in range(BIAS_POINTS):
-            lines += [f"alter Vf{k} dc = {channel['levels'][f'n{k}'][index]:.6g}" for k in (1, 2, 3)]
-            lines += noise_run("v(ring_current)", f"ring_{tag}_{index}")
-            tests = [(test, source) for test, source, _ in SHARED_NODES]
-            if key == kicked:
-                tests.append(("ctrl", "Vctrl"))
-            for test, source in tests:
-                lines += [f"alter {source} acmag = 1", f"ac {sweep}",
-                          f"wrdata ac_{test}_{tag}_{index}.txt {NODE_VECTORS}",
-                          f"alter {source} acmag = 0", "destroy all"]
-        for test, _, node in SHARED_NODES:
-            lines += noise_run(f"v(xvco.{node})", f"node_{test}_{tag}")
-    # The ring's bias filter seen from its own node, with the ring held at mid-supply.
-    lines += [f"alter Vf{k} dc = {vdd / 2}" for k in (1, 2, 3)]
-    lines += ["alter Ibias_test acmag = 1", f"ac {sweep}",
-              "wrdata ac_bias_node.txt v(xvco.vbias_filtered)", "alter Ibias_test acmag = 0",
-              "destroy all"]
-    for key, point in pump_points.items():
-        tag = tag_of(key)
-        lines += codes(point["band"], point["icp"]) + [f"alter Vctrl dc = {point['vctrl']:.6g}"]
-        for state, level in (("on", 1), ("off", 0)):
-            lines += [f"alter Vup dc = {vdd * level}", f"alter Vupb dc = {vdd * (1 - level)}",
-                      f"alter Vdn dc = {vdd * level}", f"alter Vdnb dc = {vdd * (1 - level)}"]
-            lines += noise_run("v(ctrl_current)", f"pump_{tag}_{state}")
-    lines += [".endc", ""]
+    data = [f"let channel_count = {len(names)}", f"let point_count = {BIAS_POINTS}",
+            f"let kicked = {names.index(kicked) if kicked in names else -1}"]
+    if names:
+        settings = [(int(channel["band"]), int(channel["icp"]), channel["vctrl"])
+                    for channel in channels_]
+        levels = [channel["levels"][node][point] for channel in channels_
+                  for point in range(BIAS_POINTS) for node in stages]
+        data += [vector_line("channels", np.ravel(settings)), vector_line("levels", levels)]
+    files = {"model_noise_nodeset.sp": f".nodeset {nodeset}\n",
+             "model_noise_points.sp": "\n".join(data) + "\n"}
     with ledger.part("noise at bias points"):
-        simulate(corner, folder, "model_noise", {"model_noise_points.sp": "\n".join(lines)})
-    return files
+        simulate(corner, folder, "model_noise", files,
+                 outputs=("ring_*.raw", "node_*.raw", "pump_*.raw", "ac_*.txt"))
+    return {name: index for index, name in enumerate(names)}
 
 
-def tag_of(key):
-    return key.replace(" ", "_").replace(".", "p")
-
-
-def ring_rates(folder, key, channel, isf, kicked):
-    """Rate-of-drift PSD (1/Hz) of the ring at one channel by source group and by device, and
-    the ring gain that its ISF and the control's transfer give."""
-    tag = tag_of(key)
+def ring_rates(folder, index, channel, isf, kicked):
+    """Rate-of-drift PSD (1/Hz) of the ring at the channel of the noise run's index by source
+    group and by device, and the ring gain that its ISF and the control's transfer give where
+    the channel is the kicked one."""
     h = isf(channel["phases"])
-    runs = [blocks.device_noise(ngspice.read_raw(folder / f"ring_{tag}_{index}.raw"))
-            for index in range(BIAS_POINTS)]
-    frequency = ngspice.read_raw(folder / f"ring_{tag}_0.raw")["frequency"]
+    runs = [blocks.device_noise(ngspice.read_raw(folder / f"ring_{index}_{point}.raw"))
+            for point in range(BIAS_POINTS)]
+    frequency = ngspice.read_raw(folder / f"ring_{index}_0.raw")["frequency"]
     tests = {}
-    names = [test for test, _, _ in SHARED_NODES] + (["ctrl"] if key == kicked else [])
+    names = [test for test, _, _ in SHARED_NODES] + (["ctrl"] if kicked else [])
     for test in names:
-        rows = [blocks.read_wrdata(folder / f"ac_{test}_{tag}_{index}.txt", 1 + len(SHARED_NODES))
-                for index in range(BIAS_POINTS)]
+        rows = [blocks.read_wrdata(folder / f"ac_{test}_{index}_{point}.txt", 1 + len(SHARED_NODES))
+                for point in range(BIAS_POINTS)]
         if not np.allclose(rows[0][0], frequency):
             raise BenchError("the small-signal and noise runs use different frequencies")
         tests[test] = {"current": np.array([row[1][0] for row in rows])}
         for column, (node_test, _, _) in enumerate(SHARED_NODES, start=1):
             tests[test][f"node_{node_test}"] = np.array([row[1][column] for row in rows])
-    nodes = {test: blocks.device_noise(ngspice.read_raw(folder / f"node_{test}_{tag}.raw"),
+    nodes = {test: blocks.device_noise(ngspice.read_raw(folder / f"node_{test}_{index}.raw"),
                                        prefix="onoise_") for test, _, _ in SHARED_NODES}
 
     # Ring gain from the control's transfer, as a check of the ISF against the tuning curve.
@@ -596,12 +576,12 @@ def top_devices(jitters, count=TOP_DEVICES):
     return sorted(jitters.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
-def pump_rates(folder, key, duty):
-    """Current PSD (A^2/Hz) into the filter by source group at one channel's code and vctrl."""
-    tag = tag_of(key)
-    on = blocks.device_noise(ngspice.read_raw(folder / f"pump_{tag}_on.raw"))
-    off = blocks.device_noise(ngspice.read_raw(folder / f"pump_{tag}_off.raw"))
-    frequency = ngspice.read_raw(folder / f"pump_{tag}_on.raw")["frequency"]
+def pump_rates(folder, index, duty):
+    """Current PSD (A^2/Hz) into the filter by source group at the code and vctrl of the channel
+    of the noise run's index."""
+    on = blocks.device_noise(ngspice.read_raw(folder / f"pump_{index}_on.raw"))
+    off = blocks.device_noise(ngspice.read_raw(folder / f"pump_{index}_off.raw"))
+    frequency = ngspice.read_raw(folder / f"pump_{index}_on.raw")["frequency"]
     rates = {}
     for device in sorted(set(on) | set(off)):
         zero = (np.zeros_like(frequency), np.zeros_like(frequency))
@@ -831,10 +811,10 @@ def model_bench():
     if kicked:
         isf, waves = kick_pass(corner, folder / "ring", ledger, plan, reachable, kicked)
     noise_folder = folder / "noise"
-    noise_deck(corner, noise_folder, ledger, waves or {},
-               {name: {"band": plan[name]["band"], "vctrl": plan[name]["vctrl"],
-                       "icp": plan[name]["point"].icp} for name in reachable}, kicked,
-               dc["bias_nodes"])
+    noise_channels = {name: dict(channel, icp=plan[name]["point"].icp)
+                      for name, channel in (waves or {}).items()}
+    noise_index = noise_deck(corner, noise_folder, ledger, noise_channels, kicked,
+                             dc["bias_nodes"])
 
     with ledger.part("fit and loop"):
         frequency, (node_bias,) = blocks.read_wrdata(noise_folder / "ac_bias_node.txt", 1)
@@ -849,7 +829,8 @@ def model_bench():
         ring = {}
         devices = {}
         for name, channel in (waves or {}).items():
-            f, rates, gain, devices[name] = ring_rates(noise_folder, name, channel, isf, kicked)
+            f, rates, gain, devices[name] = ring_rates(noise_folder, noise_index[name], channel,
+                                                       isf, name == kicked)
             ring[name] = (f, rates)
             if gain is not None:
                 tuning = fit.kvco(channel["band"], channel["vctrl"])
@@ -864,7 +845,7 @@ def model_bench():
             entry = plan[name]
             if "loop" not in entry or name not in ring:
                 continue
-            pump = pump_rates(noise_folder, name, duty)
+            pump = pump_rates(noise_folder, noise_index[name], duty)
             closed, free = closed_loop_jitter(fit, entry, ring[name], pump, grid)
             by_group = {group: noise.rms_jitter(grid, density) for group, density in closed.items()}
             total = noise.rms_jitter(grid, sum(closed.values()))
@@ -887,7 +868,7 @@ def model_bench():
         print(f"{TABLE_POINT} has no loop, so the spread run is not made", file=sys.stderr)
     else:
         spread_pct, jitter_spread = spread_figures(folder, ledger, fit, entry, ring, noise_folder,
-                                                   grid, spectra)
+                                                   noise_index[TABLE_POINT], grid, spectra)
     if spectra:
         write_spectra(folder / "phase_noise.csv", spectra, jitters)
 
@@ -927,7 +908,7 @@ def model_bench():
     return 0
 
 
-def spread_figures(folder, ledger, fit, entry, ring, noise_folder, grid, spectra):
+def spread_figures(folder, ledger, fit, entry, ring, noise_folder, noise_index, grid, spectra):
     """Down-spread and spread-mode jitter at 3.875 GHz from the RTL's own bits."""
     with ledger.part("spread run"):
         cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
@@ -952,7 +933,7 @@ def spread_figures(folder, ledger, fit, entry, ring, noise_folder, grid, spectra
     with ledger.part("noise and jitter"):
         key = TABLE_POINT
         duty = min(1.0, (fit.reset_width + mean_error) * F_REF)
-        pump = pump_rates(noise_folder, key, duty)
+        pump = pump_rates(noise_folder, noise_index, duty)
         closed, free = closed_loop_jitter(fit, entry, ring[key], pump, grid)
         random_spread = noise.rms_jitter(grid, sum(closed.values()))
         spectra[key] = (closed, free, entry["frequency"])
