@@ -61,9 +61,7 @@ BIAS_POINTS = 18
 # test, test source and node of each node shared by the three stages
 SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("gate", "Igate_test", "pgate"),
                 ("tune", "Itune_test", "tune_n"))
-NODE_VECTORS = "i(vs1) " + " ".join(f"v(xvco.{node})" for _, _, node in SHARED_NODES)
 TOP_DEVICES = 5
-NOISE_GRID = (1e4, 1e9, 3)  # Hz from, to, points a decade
 
 # DETECTOR AND PUMP
 PUMP_ERRORS = np.array([-600, -300, -150, -60, -30, -15, -5, 0, 5, 15, 30, 60, 150, 300, 600]) * 1e-12
@@ -140,14 +138,19 @@ def deck_text(name):
 
 def write_corner(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_corner.sp").write_text(corner.includes())
+    (folder / "corner.sp").write_text(f".include {corner.header}\n")
+    (folder / "cells.sp").write_text(f".include {corner.netlist}\n")
 
 
-def simulate(corner, folder, name, files):
-    """Runs a deck of benches/ with its generated include files, in folder."""
+def simulate(corner, folder, name, files, outputs=()):
+    """Runs a deck of benches/ in folder with its corner, its cells and the stimulus files that
+    the driver wrote, after removing the outputs of an earlier run."""
     write_corner(corner, folder)
     for file_name, text in files.items():
         (folder / file_name).write_text(text)
+    for pattern in outputs:
+        for path in folder.glob(pattern):
+            path.unlink()
     result = ngspice.run(deck_text(name), folder, name)
     print(f"{name}: {result.cpu_seconds:.1f} s CPU", file=sys.stderr)
     return result
@@ -170,6 +173,16 @@ def bits(value, width=4):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+def vector_line(name, values, digits=6):
+    """A vector of values for a deck's control block. A negative value is put in parentheses,
+    because ngspice reads a minus between two numbers as a subtraction."""
+    words = [f"{value:.{digits}g}" for value in values]
+    if not words:
+        raise BenchError(f"the vector {name} has no values")
+    return f"compose {name} values " + " ".join(
+        f"({word})" if word.startswith("-") else word for word in words)
+
+
 def band_sources(bands, starts, vdd):
     lines = []
     for bit in range(4):
@@ -180,10 +193,9 @@ def band_sources(bands, starts, vdd):
 
 # RING TRANSIENTS
 
-def ring_deck(corner, folder, ledger, part, name, segments, stop, step, kicks=(),
-              vectors=" ".join(RING_NODES + ("v(fb)",))):
+def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=()):
     """One transient of the ring in hold through segments of (start, band, vctrl), with charge
-    kicks into n1 centred at kicks. Returns the waveforms."""
+    kicks into n1 centred at kicks, in a folder of its own. Returns the waveforms."""
     vdd = corner.vdd
     starts = [start for start, _, _ in segments]
     pairs = [(0.0, 0.0)]
@@ -195,14 +207,11 @@ def ring_deck(corner, folder, ledger, part, name, segments, stop, step, kicks=()
     lines = ["Vpd pd 0 0", f"Vhold hold 0 {vdd}",
              f"Vctrl vctrl 0 {pwl(stepped([v for _, _, v in segments], starts))}",
              *band_sources([b for _, b, _ in segments], starts, vdd), kick,
-             "* One node held low in the operating point starts the ring.",
-             ".ic v(xvco.n1)=0",
-             f".tran 1p {stop:.9g} 0 {step:.3g}",
-             ".control", "set filetype=binary", f"save {vectors}", "run",
-             f"write {name}.raw {vectors}", ".endc", ""]
+             f".param tstop={stop:.9g} tmax={step:.3g}", ""]
     with ledger.part(part):
-        simulate(corner, folder, "model_ring", {"model_ring_steps.sp": "\n".join(lines)})
-    return ngspice.read_raw(folder / f"{name}.raw")
+        simulate(corner, folder, "model_ring", {"model_ring_steps.sp": "\n".join(lines)},
+                 outputs=("model_ring.raw",))
+    return ngspice.read_raw(folder / "model_ring.raw")
 
 
 def settling(previous, vctrl):
@@ -245,8 +254,8 @@ def first_pass(corner, folder, ledger):
     points = [(band, vmid) for band in range(BANDS)]
     points += [(band, vmid + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
     segments, windows, stop = segments_from(points)
-    wave = ring_deck(corner, folder, ledger, "ring, every band at vmid", "ring_vmid", segments,
-                     stop, TUNING_STEP)
+    wave = ring_deck(corner, folder / "vmid", ledger, "ring, every band at vmid", segments, stop,
+                     TUNING_STEP)
     time_, out = wave["time"], wave["v(out)"]
     frequencies = blocks.window_frequencies(time_, [wave[node] for node in RING_NODES], vdd / 2,
                                             windows)
@@ -273,7 +282,7 @@ def fine_pass(corner, folder, ledger, plan, first):
     picked = sorted({plan[name]["band"] for name in plan})
     points = [(band, v) for band in picked for k, v in enumerate(grid) if k != middle]
     segments, windows, stop = segments_from(points)
-    wave = ring_deck(corner, folder, ledger, "ring, picked bands", "ring_fine", segments, stop,
+    wave = ring_deck(corner, folder / "fine", ledger, "ring, picked bands", segments, stop,
                      TUNING_STEP)
     frequencies = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES],
                                             vdd / 2, windows)
@@ -333,8 +342,8 @@ def kick_pass(corner, folder, ledger, plan, names, kicked):
     kicks = np.array([first_slot + (KICK_SPACING * (k + 1) + (k * GOLDEN) % 1.0) * period
                       for k in range(KICKS)])
     stop = kicks[-1] + 4 * period
-    wave = ring_deck(corner, folder, ledger, "ring, kicks", "ring_kicks", segments, stop,
-                     KICK_STEP, kicks=kicks)
+    wave = ring_deck(corner, folder / "kicks", ledger, "ring, kicks", segments, stop, KICK_STEP,
+                     kicks=kicks)
     time_ = wave["time"]
     half = vdd / 2
     edges = {}
@@ -370,24 +379,12 @@ def printed(log, name):
 
 def pump_dc(corner, folder, ledger, icp):
     vdd = corner.vdd
-    vmid = vdd / 2
-    top = vdd - WINDOW_EDGE
     lines = [f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))]
-    lines += [".control", "set wr_singlescale", "op", "print i(viu) v(vmid)", "print all"]
-    for direction, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
-        lines += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
-                  f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
-                  f"dc Vctrl {WINDOW_EDGE} {top + SWEEP_STEP / 2:.4f} {SWEEP_STEP}",
-                  f"wrdata pump_dc_{direction}.txt i(vsense) i(viu)"]
-    lines += ["alter Vup dc = 0", f"alter Vupb dc = {vdd}", "alter Vdn dc = 0",
-              f"alter Vdnb dc = {vdd}", f"alter Vhold dc = {vdd}",
-              f"dc Vctrl {vmid - HOLD_OFFSET:.4f} {vmid + HOLD_OFFSET + 1e-4:.4f} {2 * HOLD_OFFSET:.4f}",
-              "wrdata pump_dc_hold.txt i(vctrl)", ".endc", ""]
-    for path in folder.glob("pump_dc_*.txt"):
-        path.unlink()
+    lines += [f".param window_edge={WINDOW_EDGE} sweep_step={SWEEP_STEP} hold_offset={HOLD_OFFSET}",
+              ""]
     with ledger.part("pump, current against vctrl"):
         result = simulate(corner, folder, "model_pump_dc",
-                          {"model_pump_dc_steps.sp": "\n".join(lines)})
+                          {"model_pump_dc_code.sp": "\n".join(lines)}, outputs=("pump_dc_*.txt",))
     unit, vmid_measured = printed(result.log, "i(viu)"), printed(result.log, "v(vmid)")
     # The bias block's nodes start the noise deck's operating points, whose source stepping can
     # otherwise land its start-up circuit in the wrong state.
@@ -420,14 +417,11 @@ def pump_dc(corner, folder, ledger, icp):
             "up_scale": up_current / (code * unit), "dn_scale": dn_current / (code * unit)}
 
 
-def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS, name="model_pump"):
+def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS):
     """Charge a cycle against the pin phase error, the detector's timing, the unit current and
     the filter's element values as the netlist gives them at the corner."""
     vdd = corner.vdd
     elements = blocks.lpf_elements(corner.netlist.read_text())
-    prints = [f"print @{element[0]}.xlpf.{element}"
-              f"[{'resistance' if element[0] == 'r' else 'capacitance'}]"
-              for names in elements.values() for element in names]
     sequence = np.concatenate((np.zeros(WARMUP_CYCLES), errors))
     ref_edges = PERIOD * (1 + np.arange(sequence.size))
     stop = ref_edges[-1] + PERIOD
@@ -441,18 +435,15 @@ def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS, name=
                       (rise + high, high_level), (rise + high + EDGE_TIME, low_level)]
         return pwl(pairs)
 
-    vectors = "v(ref) v(fb) v(up) v(dn) i(vsense) i(viu) v(vctrl)"
     lines = [f"Vref ref_source 0 {clock(ref_edges, False)}",
              f"Vfb fb_drive 0 {clock(ref_edges + sequence, True)}",
              *[f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))],
-             f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
-             f".tran 1p {stop:.9g} 0 {PUMP_STEP:.3g}",
-             ".control", "set filetype=binary", f"save {vectors}", "run",
-             f"write {name}.raw {vectors}", *prints, ".endc", ""]
+             f".param vctrl_start={vctrl:.6g} tstop={stop:.9g} tmax={PUMP_STEP:.3g}", ""]
     with ledger.part("pump, charge against phase"):
-        result = simulate(corner, folder, "model_pump", {"model_pump_steps.sp": "\n".join(lines)})
+        result = simulate(corner, folder, "model_pump", {"model_pump_steps.sp": "\n".join(lines)},
+                          outputs=("model_pump.raw",))
     values = blocks.lpf_values(elements, blocks.element_values(result.log))
-    wave = ngspice.read_raw(folder / f"{name}.raw")
+    wave = ngspice.read_raw(folder / "model_pump.raw")
     time_ = wave["time"]
     half = vdd / 2
     refs = crossings(time_, wave["v(ref)"], half)
@@ -474,80 +465,52 @@ def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS, name=
 
 # NOISE AT BIAS POINTS
 
-def noise_deck(corner, folder, ledger, waves, pump_points, kicked, bias_nodes):
-    vdd = corner.vdd
-    low, high, per_decade = NOISE_GRID
-    sweep = f"dec {per_decade} {low:g} {high:g}"
+def noise_deck(corner, folder, ledger, noise_channels, kicked, bias_nodes):
+    """The ring's noise and small-signal tests at every bias point of each channel, the ring
+    bias filter's impedance, and the pump's noise at each channel's code and vctrl. Returns each
+    channel's index, which names its files."""
+    names = list(noise_channels)
+    channels_ = [noise_channels[name] for name in names]
+    stages = ("n1", "n2", "n3")
+    for name, channel in zip(names, channels_):
+        if any(len(channel["levels"][node]) != BIAS_POINTS for node in stages):
+            raise BenchError(f"{name} has no level at each of {BIAS_POINTS} bias points")
     nodeset = " ".join(f"v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
-    lines = [*[f"Vband{bit} band{bit} 0 0" for bit in range(4)],
-             *[f"Vicp{bit} icp{bit} 0 0" for bit in range(4)], f".nodeset {nodeset}", ".control"]
-    files = []
-
-    def codes(band, icp):
-        return ([f"alter Vband{bit} dc = {vdd * level}" for bit, level in enumerate(bits(band))]
-                + [f"alter Vicp{bit} dc = {vdd * level}" for bit, level in enumerate(bits(icp))])
-
-    def noise_run(output, name):
-        files.append(name)
-        return [f"noise {output} Vnoise_input {sweep} 1", "setplot previous", f"write {name}.raw all",
-                "setplot const", "destroy all"]
-
-    for key, channel in waves.items():
-        tag = tag_of(key)
-        lines += codes(channel["band"], 11) + [f"alter Vctrl dc = {channel['vctrl']:.6g}"]
-        for index in range(BIAS_POINTS):
-            lines += [f"alter Vf{k} dc = {channel['levels'][f'n{k}'][index]:.6g}" for k in (1, 2, 3)]
-            lines += noise_run("v(ring_current)", f"ring_{tag}_{index}")
-            tests = [(test, source) for test, source, _ in SHARED_NODES]
-            if key == kicked:
-                tests.append(("ctrl", "Vctrl"))
-            for test, source in tests:
-                lines += [f"alter {source} acmag = 1", f"ac {sweep}",
-                          f"wrdata ac_{test}_{tag}_{index}.txt {NODE_VECTORS}",
-                          f"alter {source} acmag = 0", "destroy all"]
-        for test, _, node in SHARED_NODES:
-            lines += noise_run(f"v(xvco.{node})", f"node_{test}_{tag}")
-    # The ring's bias filter seen from its own node, with the ring held at mid-supply.
-    lines += [f"alter Vf{k} dc = {vdd / 2}" for k in (1, 2, 3)]
-    lines += ["alter Ibias_test acmag = 1", f"ac {sweep}",
-              "wrdata ac_bias_node.txt v(xvco.vbias_filtered)", "alter Ibias_test acmag = 0",
-              "destroy all"]
-    for key, point in pump_points.items():
-        tag = tag_of(key)
-        lines += codes(point["band"], point["icp"]) + [f"alter Vctrl dc = {point['vctrl']:.6g}"]
-        for state, level in (("on", 1), ("off", 0)):
-            lines += [f"alter Vup dc = {vdd * level}", f"alter Vupb dc = {vdd * (1 - level)}",
-                      f"alter Vdn dc = {vdd * level}", f"alter Vdnb dc = {vdd * (1 - level)}"]
-            lines += noise_run("v(ctrl_current)", f"pump_{tag}_{state}")
-    lines += [".endc", ""]
+    data = [f"let channel_count = {len(names)}", f"let point_count = {BIAS_POINTS}",
+            f"let kicked = {names.index(kicked) if kicked in names else -1}"]
+    if names:
+        settings = [(int(channel["band"]), int(channel["icp"]), channel["vctrl"])
+                    for channel in channels_]
+        levels = [channel["levels"][node][point] for channel in channels_
+                  for point in range(BIAS_POINTS) for node in stages]
+        data += [vector_line("channels", np.ravel(settings)), vector_line("levels", levels)]
+    files = {"model_noise_nodeset.sp": f".nodeset {nodeset}\n",
+             "model_noise_points.sp": "\n".join(data) + "\n"}
     with ledger.part("noise at bias points"):
-        simulate(corner, folder, "model_noise", {"model_noise_points.sp": "\n".join(lines)})
-    return files
+        simulate(corner, folder, "model_noise", files,
+                 outputs=("ring_*.raw", "node_*.raw", "pump_*.raw", "ac_*.txt"))
+    return {name: index for index, name in enumerate(names)}
 
 
-def tag_of(key):
-    return key.replace(" ", "_").replace(".", "p")
-
-
-def ring_rates(folder, key, channel, isf, kicked):
-    """Rate-of-drift PSD (1/Hz) of the ring at one channel by source group and by device, and
-    the ring gain that its ISF and the control's transfer give."""
-    tag = tag_of(key)
+def ring_rates(folder, index, channel, isf, kicked):
+    """Rate-of-drift PSD (1/Hz) of the ring at the channel of the noise run's index by source
+    group and by device, and the ring gain that its ISF and the control's transfer give where
+    the channel is the kicked one."""
     h = isf(channel["phases"])
-    runs = [blocks.device_noise(ngspice.read_raw(folder / f"ring_{tag}_{index}.raw"))
-            for index in range(BIAS_POINTS)]
-    frequency = ngspice.read_raw(folder / f"ring_{tag}_0.raw")["frequency"]
+    runs = [blocks.device_noise(ngspice.read_raw(folder / f"ring_{index}_{point}.raw"))
+            for point in range(BIAS_POINTS)]
+    frequency = ngspice.read_raw(folder / f"ring_{index}_0.raw")["frequency"]
     tests = {}
-    names = [test for test, _, _ in SHARED_NODES] + (["ctrl"] if key == kicked else [])
+    names = [test for test, _, _ in SHARED_NODES] + (["ctrl"] if kicked else [])
     for test in names:
-        rows = [blocks.read_wrdata(folder / f"ac_{test}_{tag}_{index}.txt", 1 + len(SHARED_NODES))
-                for index in range(BIAS_POINTS)]
+        rows = [blocks.read_wrdata(folder / f"ac_{test}_{index}_{point}.txt", 1 + len(SHARED_NODES))
+                for point in range(BIAS_POINTS)]
         if not np.allclose(rows[0][0], frequency):
             raise BenchError("the small-signal and noise runs use different frequencies")
         tests[test] = {"current": np.array([row[1][0] for row in rows])}
         for column, (node_test, _, _) in enumerate(SHARED_NODES, start=1):
             tests[test][f"node_{node_test}"] = np.array([row[1][column] for row in rows])
-    nodes = {test: blocks.device_noise(ngspice.read_raw(folder / f"node_{test}_{tag}.raw"),
+    nodes = {test: blocks.device_noise(ngspice.read_raw(folder / f"node_{test}_{index}.raw"),
                                        prefix="onoise_") for test, _, _ in SHARED_NODES}
 
     # Ring gain from the control's transfer, as a check of the ISF against the tuning curve.
@@ -613,12 +576,12 @@ def top_devices(jitters, count=TOP_DEVICES):
     return sorted(jitters.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
-def pump_rates(folder, key, duty):
-    """Current PSD (A^2/Hz) into the filter by source group at one channel's code and vctrl."""
-    tag = tag_of(key)
-    on = blocks.device_noise(ngspice.read_raw(folder / f"pump_{tag}_on.raw"))
-    off = blocks.device_noise(ngspice.read_raw(folder / f"pump_{tag}_off.raw"))
-    frequency = ngspice.read_raw(folder / f"pump_{tag}_on.raw")["frequency"]
+def pump_rates(folder, index, duty):
+    """Current PSD (A^2/Hz) into the filter by source group at the code and vctrl of the channel
+    of the noise run's index."""
+    on = blocks.device_noise(ngspice.read_raw(folder / f"pump_{index}_on.raw"))
+    off = blocks.device_noise(ngspice.read_raw(folder / f"pump_{index}_off.raw"))
+    frequency = ngspice.read_raw(folder / f"pump_{index}_on.raw")["frequency"]
     rates = {}
     for device in sorted(set(on) | set(off)):
         zero = (np.zeros_like(frequency), np.zeros_like(frequency))
@@ -848,10 +811,10 @@ def model_bench():
     if kicked:
         isf, waves = kick_pass(corner, folder / "ring", ledger, plan, reachable, kicked)
     noise_folder = folder / "noise"
-    noise_deck(corner, noise_folder, ledger, waves or {},
-               {name: {"band": plan[name]["band"], "vctrl": plan[name]["vctrl"],
-                       "icp": plan[name]["point"].icp} for name in reachable}, kicked,
-               dc["bias_nodes"])
+    noise_channels = {name: dict(channel, icp=plan[name]["point"].icp)
+                      for name, channel in (waves or {}).items()}
+    noise_index = noise_deck(corner, noise_folder, ledger, noise_channels, kicked,
+                             dc["bias_nodes"])
 
     with ledger.part("fit and loop"):
         frequency, (node_bias,) = blocks.read_wrdata(noise_folder / "ac_bias_node.txt", 1)
@@ -866,7 +829,8 @@ def model_bench():
         ring = {}
         devices = {}
         for name, channel in (waves or {}).items():
-            f, rates, gain, devices[name] = ring_rates(noise_folder, name, channel, isf, kicked)
+            f, rates, gain, devices[name] = ring_rates(noise_folder, noise_index[name], channel,
+                                                       isf, name == kicked)
             ring[name] = (f, rates)
             if gain is not None:
                 tuning = fit.kvco(channel["band"], channel["vctrl"])
@@ -881,7 +845,7 @@ def model_bench():
             entry = plan[name]
             if "loop" not in entry or name not in ring:
                 continue
-            pump = pump_rates(noise_folder, name, duty)
+            pump = pump_rates(noise_folder, noise_index[name], duty)
             closed, free = closed_loop_jitter(fit, entry, ring[name], pump, grid)
             by_group = {group: noise.rms_jitter(grid, density) for group, density in closed.items()}
             total = noise.rms_jitter(grid, sum(closed.values()))
@@ -904,7 +868,7 @@ def model_bench():
         print(f"{TABLE_POINT} has no loop, so the spread run is not made", file=sys.stderr)
     else:
         spread_pct, jitter_spread = spread_figures(folder, ledger, fit, entry, ring, noise_folder,
-                                                   grid, spectra)
+                                                   noise_index[TABLE_POINT], grid, spectra)
     if spectra:
         write_spectra(folder / "phase_noise.csv", spectra, jitters)
 
@@ -944,7 +908,7 @@ def model_bench():
     return 0
 
 
-def spread_figures(folder, ledger, fit, entry, ring, noise_folder, grid, spectra):
+def spread_figures(folder, ledger, fit, entry, ring, noise_folder, noise_index, grid, spectra):
     """Down-spread and spread-mode jitter at 3.875 GHz from the RTL's own bits."""
     with ledger.part("spread run"):
         cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
@@ -969,7 +933,7 @@ def spread_figures(folder, ledger, fit, entry, ring, noise_folder, grid, spectra
     with ledger.part("noise and jitter"):
         key = TABLE_POINT
         duty = min(1.0, (fit.reset_width + mean_error) * F_REF)
-        pump = pump_rates(noise_folder, key, duty)
+        pump = pump_rates(noise_folder, noise_index, duty)
         closed, free = closed_loop_jitter(fit, entry, ring[key], pump, grid)
         random_spread = noise.rms_jitter(grid, sum(closed.values()))
         spectra[key] = (closed, free, entry["frequency"])
