@@ -560,7 +560,7 @@ Every figure is printed at every corner, and every row is met. On the ring befor
 |---|---|---|
 | `benches/model_ring.sp`, first transient | bias (with its pump and amplifier loads), vco in hold, clkbuf, 20 fF spine, divider | every band at vmid, Kvco at bands 7 and 8 from vmid ± 25 mV, divider delay, ring start |
 | `benches/model_ring.sp`, second transient | as above | the picked bands at five points from 0.2 V to vdd - 0.2 V, the middle point taken from the first transient |
-| `benches/model_ring.sp`, third transient | as above | one settled cycle at each noise channel, then 30 charge kicks of 0.4 fC into n1 at 3.875 GHz |
+| `benches/model_ring.sp`, third transient | as above | one settled cycle at each noise channel, then 30 charge kicks of 1.6 fC into n1 at 3.875 GHz |
 | `benches/model_pump.sp` | pfd, cp, cp_amp, lpf, bias | charge a cycle against pin phase error (-600 to 600 ps, 15 points), reset width, ref to up and fb to dn delays, unit current, filter element values |
 | `benches/model_pump_dc.sp` | cp, cp_amp, lpf, bias | UP and DN current against vctrl, vmid, hold switch resistance, the bias block's operating point |
 | `benches/model_noise.sp` | bias, cp, cp_amp, lpf, vco | `.noise` of the ring at 18 bias points of its cycle, small-signal tests of its three shared bias nodes, pump noise with the sources steered to vctrl and to dump |
