@@ -817,7 +817,7 @@ The Gray counts need a bus skew below one clk_fb period into the first flop stag
 
 `model/rtl.py` runs sscg_ctrl in Icarus under cocotb, closed around `model.events.LoopModel`. clk_ref rises at the model's own reference edges and clk_fb at each fb edge that the model returns. Each division uses 14 + nsel + the mod bit launched `fit.latency` divisions earlier. band, icp, hold and pd go into the model at every clk_ref edge, and the ring runs only while pd is low. The model bench calls `cold_start(fit, folder, nint, frac, spread)` and `mode_switch(fit, folder, ...)`. Each call builds and runs one simulation and costs about 2.7 CPU seconds of start-up (iverilog, vvp, Python imports) on top of the run.
 
-The logic bench (`benches/logic.py`) runs the reset test and 34 checks around the tt fit. `tests/cases/fit_tt.json` is the model bench's tt fit of the present ring, and on it `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` gave 34 checks, 0 failures and 0 reset unknowns (39.3 CPU seconds of cases). The table below is from the earlier provisional fit. The made-up rings of the edge cases are in `tests/cases/logic_cases.json`.
+The logic bench (`benches/logic.py`) runs the reset test and 34 checks around the tt fit. `tests/cases/fit_tt.json` is the model bench's tt fit of the present ring with the threefold detector (`signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model.tt` on a copy of commit 4db9677), and on it `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` gave 34 checks, 0 failures and 0 reset unknowns (71.5 CPU seconds of cases on a loaded machine). The table below is from the earlier provisional fit. The made-up rings of the edge cases are in `tests/cases/logic_cases.json`.
 
 | Check | Case | Result (`signoff sim ... logic --corner tt`) |
 |---|---|---|
