@@ -11,6 +11,11 @@ from measure import MeasurementError, crossings, vector  # noqa: E402
 MIN_PERIODS = 6
 SPREAD = 3e-3  # largest disagreement of one crossing set with the window's mean frequency
 DELAY_SPREAD = 3e-12  # s, largest spread of the divider delay over a record
+# Input to out is three gates at least (113 ps at ff_cold and over 200 ps at ss_hot were
+# measured with doubled wires). At ss_hot the delay comes within a picosecond of one ring
+# period, so the edge that ends a division is the last one at least this long before out,
+# not the last one before it.
+DIVIDER_MIN_DELAY = 50e-12  # s
 GROUPS = {"xvco": "ring", "xbias": "bias", "xpump": "pump", "xamp": "pump", "xlpf": "filter",
           "xbuffer": "buffer"}
 VALUE = re.compile(r"^@([a-z])\.(\S+?)\[(resistance|capacitance)\]\s*=\s*(\S+)", re.MULTILINE)
@@ -75,14 +80,16 @@ def start_time_constant(edges, release, settled):
 
 def divider_delay(input_edges, output_edges):
     """Output rising edge less the input rising edge that ends its division, the median over
-    the record; the input period bounds it, and a wide spread fails."""
+    the record; a wide spread fails."""
     inputs = vector("input edges", input_edges)
     outputs = vector("output edges", output_edges)
     outputs = outputs[(outputs > inputs[0]) & (outputs < inputs[-1])]
     if outputs.size < 2:
         raise MeasurementError("fewer than two output edges inside the input record")
-    before = inputs[np.searchsorted(inputs, outputs) - 1]
-    delays = outputs - before
+    index = np.searchsorted(inputs, outputs - DIVIDER_MIN_DELAY, side="right") - 1
+    if np.any(index < 0):
+        raise MeasurementError("an output edge has no input edge before it")
+    delays = outputs - inputs[index]
     if np.ptp(delays) > DELAY_SPREAD:
         raise MeasurementError(f"divider delay spreads by {np.ptp(delays) * 1e12:.2f} ps")
     return float(np.median(delays))

@@ -71,6 +71,16 @@ def test_divider_delay_and_its_spread():
         blocks.divider_delay(inputs, outputs)
 
 
+def test_divider_delay_of_about_one_input_period():
+    # out lands within a picosecond of the next input edge, on either side of it
+    period = 1 / 4.5e9
+    inputs = np.arange(600) * period
+    outputs = inputs[17::18][:25] + period + np.tile([-0.4e-12, 0.3e-12], 13)[:25]
+    assert blocks.divider_delay(inputs, outputs) == pytest.approx(period, abs=0.5e-12)
+    with pytest.raises(MeasurementError):
+        blocks.divider_delay(inputs, inputs[:3] + 20e-12)
+
+
 # DETECTOR AND PUMP
 
 def test_cycle_charge_of_known_pulses():
