@@ -700,6 +700,8 @@ Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench st
 - The recorded loop case of the first ring read 53 % on the new tt fit and failed its test, because the two rings differ. The loop bench's records now carry their own fit.
 - On the fourfold ring the 0.4 fC kicks moved an edge by only about 0.3 ps, and the ISF read the ring's gain 19 % low at tt and 35 % low at ff_cold, which would have put the jitter too low. Kicks of 1.6 fC, the same share of the node's charge as before, read it within 0.2 % at tt, +6.1 % at ss_hot and -3.0 % at ff_cold.
 
+- With doubled wire loads at ss_hot the model bench stopped with "divider delay spreads by 210.11 ps". The divider's delay from its input edge to fb came within a picosecond of the fastest bands' ring period, so the last input edge before fb was sometimes the one after the edge that ended the division. The fit now takes the last input edge at least 50 ps before fb (the delay is 113 ps at ff_cold and over 200 ps at ss_hot with doubled wires).
+
 ### Design findings
 
 - On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and the larger filters gives 3.31, 4.14 and 2.84 ps (the ring section holds the steps).
