@@ -2,7 +2,7 @@ CONFIG := signoff/bamspreadclock.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop pump cycles model logic tuning divider-wires signoff signoff-2x ci clean
+.PHONY: deps test osc divider loop pump cycles model logic tuning divider-wires signoff signoff-2x wire-loads ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -36,11 +36,24 @@ divider-wires: $(DEPS)
 	done
 	$(PYTHON) benches/divider_wires.py build/runs doc/divider_wires.md
 
+# whole sign-off at 1x and at 2x wire loads; each run's report is kept in build/wire/WIRE with
+# its command and commit for the margin table
 signoff: $(DEPS)
-	signoff run $(CONFIG)
+	$(call keep-run,1x,signoff run $(CONFIG))
 
 signoff-2x: $(DEPS)
-	signoff run $(CONFIG) -D wire=2x
+	$(call keep-run,2x,signoff run $(CONFIG) -D wire=2x)
+
+wire-loads:
+	$(PYTHON) doc/wire_loads.py build/wire/1x build/wire/2x doc/wire_loads.md doc/datasheet.md
+
+define keep-run
+	git describe --always --dirty > build/commit.$(1)
+	$(2); status=$$?; \
+	rm -rf build/wire/$(1) && mkdir -p build/wire/$(1)/spec && cp build/signoff/bamspreadclock/report.json build/wire/$(1)/ && \
+	cp build/signoff/bamspreadclock/spec/values.csv build/signoff/bamspreadclock/spec/table.md build/wire/$(1)/spec/ && \
+	mv build/commit.$(1) build/wire/$(1)/commit && echo "$(2)" > build/wire/$(1)/command; exit $$status
+endef
 
 ci:
 	bash .ci/run
