@@ -29,10 +29,10 @@ WIRES := 1x 2x 3x
 
 divider-wires: $(DEPS)
 	for wire in $(WIRES); do \
-	  rm -rf build/runs/divider.$$wire && mkdir -p build/runs/divider.$$wire && \
-	  git describe --always --dirty > build/runs/divider.$$wire/commit && \
+	  rm -rf build/runs/divider.$$wire && mkdir -p build/runs && \
+	  git describe --always --dirty > build/runs/divider.$$wire.commit && \
 	  signoff sim $(CONFIG) divider -D wire=$$wire -j 3 --out build/runs/divider.$$wire \
-	    > build/runs/divider.$$wire/sim.log 2>&1; \
+	    > build/runs/divider.$$wire.log 2>&1; \
 	done
 	$(PYTHON) benches/divider_wires.py build/runs doc/divider_wires.md
 

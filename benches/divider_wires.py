@@ -75,7 +75,7 @@ def main(folder, output):
     folder = Path(folder)
     runs, commits = {}, {}
     for wire in WIRES:
-        commit_file = folder / f"divider.{wire}" / "commit"
+        commit_file = folder / f"divider.{wire}.commit"
         if not commit_file.is_file():
             raise MeasurementError(f"missing {commit_file}")
         commits[wire] = commit_file.read_text().strip()
