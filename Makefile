@@ -33,6 +33,7 @@ divider-wires: $(DEPS)
 	  git describe --always --dirty > build/runs/divider.$$wire.commit && \
 	  signoff sim $(CONFIG) divider -D wire=$$wire -j 3 --out build/runs/divider.$$wire \
 	    > build/runs/divider.$$wire.log 2>&1; \
+	  echo "signoff sim exit $$? (a row missed at 3x exits 1)" >> build/runs/divider.$$wire.log; \
 	done
 	$(PYTHON) benches/divider_wires.py build/runs doc/divider_wires.md
 

@@ -53,7 +53,7 @@ def read_log(text, corner):
 def table(runs, commits):
     """Markdown of every wire load and corner; runs[(wire, corner)] is what read_log gave."""
     lines = ["| Wire load | Corner | Ring fastest (GHz) | Highest correct count (GHz) | First miscount (GHz) "
-             "| Margin (%) | Margin less 20 % | Run |", "|---|---|---|---|---|---|---|---|"]
+             "| Margin (%) | Over the 20 % limit (points) | Run |", "|---|---|---|---|---|---|---|---|"]
     for wire in WIRES:
         for corner in CORNERS:
             run = runs[(wire, corner)]
