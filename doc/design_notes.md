@@ -216,6 +216,8 @@ The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, w
 - The divider bench first set a breakpoint at every edge of a PWL pulse train and took 209 s. It now drives a tanh of a piecewise-linear phase, and each division's ratio comes from the interpolated input phase, because counting edges is ambiguous where out lands within picoseconds of an input edge.
 - mod must be steady from 150 ps to 25 ps before out's rising edge (measured setup and hold of 20 ps at tt and 30 ps at ss_hot around the sampling edge). The co-simulated modulator changes mod about 47 ps after out rises.
 
+- `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` holds its table. The margin is 80 % or more at 1x, 40 % or more at 2x (40 % at ss_hot) and 0 to 40 % at 3x, where ss_hot miscounts one step above the ring's own fastest frequency. The divider kept its 1x sizes, since 2x leaves 20 points over the limit at the worst corner.
+
 ## Detector
 
 The detector has a dynamic flop on each side, with its data tied high, and a NAND of the two buffered outputs that resets both. The reset width comes from that loop alone, so there is no separate delay chain. It has 32 devices, mostly slvt at minimum length, each at three times its first size except the reset inverter, at two. Measured with `benches/pfd_check.py CORNER --runs transfer --wire WIRE` (ref through 200 Ω with 20 ps edges, fb from an inverter, 0.3 fF on each output), schematic:
