@@ -22,27 +22,92 @@ BENIGN = (r"^Warning: singular matrix:\s+check node", r"^Warning: Dynamic gmin s
           r"^Warning: True gmin stepping failed")
 
 
-CORNERS = {
-    "tt": {"process": "tt", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
-    "ss_hot": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
-    "ff_cold": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
-}
 ROOT = Path(__file__).resolve().parent.parent
+CORNER_FOLDER = ROOT / "benches" / "corners"
+CORNER_NAMES = ("tt", "ss_hot", "ff_cold")
+BLOCKS = ("bias", "clkbuf", "cp", "cp_amp", "div", "lpf", "pfd", "vco")
+CORE = ROOT / "spice" / "pll_core.sp"
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def hand_header(corner="tt", wire="1x", cells=()):
-    """The header of a deck run outside signoff: models, corner, wire load and cells."""
-    values = CORNERS[corner]
-    models = f"{PDK_ROOT}/asap7/models/ngspice/7nm_{values['process'].upper()}.pm"
-    lines = [f"* {corner}", f".include {models}", f".temp {values['temp']}",
-             f".param vdd={values['vdd']}", f".param rscale={values['rscale']}",
-             f".param cscale={values['cscale']}", f".include {ROOT}/spice/wire_{wire}.sp"]
-    lines += [f".include {ROOT}/spice/{cell}.sp" for cell in cells]
-    return "\n".join(lines) + "\n"
+# CORNERS FOR HAND RUNS
+
+def read_corner(path):
+    """Process, vdd, temperature and scales of a committed corner header."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot read the corner header") from error
+    values = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        models = re.fullmatch(r".*/7nm_(TT|SS|FF)\.pm", " ".join(words[1:]))
+        if keyword == ".include" and len(words) == 2 and models:
+            values["process"] = models.group(1).lower()
+        elif keyword == ".temp" and len(words) == 2:
+            values["temp"] = _number(path, words[1])
+        elif keyword == ".param" and len(words) > 1:
+            for item in words[1:]:
+                key, _, value = item.partition("=")
+                if key not in ("vdd", "rscale", "cscale") or not value:
+                    raise SimulationError(f"{path}: unexpected parameter {item!r}")
+                values[key] = _number(path, value)
+        else:
+            raise SimulationError(f"{path}: unexpected line {line.strip()!r}")
+    missing = [key for key in ("process", "vdd", "temp", "rscale", "cscale") if key not in values]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def _number(path, text):
+    try:
+        return float(text)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {text!r} is not a number") from error
+
+
+CORNERS = {name: read_corner(CORNER_FOLDER / f"{name}.sp") for name in CORNER_NAMES}
+
+
+def hand_header(corner="tt", wire="1x"):
+    """The corner.sp of a run outside signoff: the committed corner header and a wire load."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}")
+    wire_file = ROOT / "spice" / f"wire_{wire}.sp"
+    if not wire_file.is_file():
+        raise SimulationError(f"no wire load {wire_file}")
+    return f".include {CORNER_FOLDER / (corner + '.sp')}\n.include {wire_file}\n"
+
+
+def hand_cells(cells=BLOCKS, extra=()):
+    """Includes of block netlists of spice/ and of further netlist files."""
+    paths = [ROOT / "spice" / f"{cell}.sp" for cell in cells] + [Path(path) for path in extra]
+    for path in paths:
+        if not path.is_file():
+            raise SimulationError(f"no netlist {path}")
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def write_includes(corner, folder, core=False, netlist=None):
+    """Writes the corner.sp and cells.sp that every bench deck includes into a run folder.
+
+    netlist is the text of a rewritten cells netlist that takes the place of the corner's own.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.sp").write_text(f".include {corner.header}\n")
+    cells = f".include {corner.netlist}\n" if netlist is None else netlist
+    if core:
+        cells += f".include {CORE}\n"
+    (folder / "cells.sp").write_text(cells)
 
 
 class Corner:
@@ -68,6 +133,37 @@ class Corner:
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
 
+    def write_includes(self, folder, core=False, netlist=None):
+        write_includes(self, folder, core, netlist)
+
+
+class HandCorner:
+    """A corner for runs outside signoff, from the committed corner headers and spice/.
+
+    It writes its header and cells netlist into folder and then serves the benches as a
+    Corner does.
+    """
+
+    def __init__(self, name, folder, wire="1x", cells=BLOCKS, extra=()):
+        if name not in CORNERS:
+            raise SimulationError(f"unknown corner {name!r}")
+        values = CORNERS[name]
+        self.name = name
+        self.vdd, self.temp = values["vdd"], values["temp"]
+        self.rscale, self.cscale = values["rscale"], values["cscale"]
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = self.folder / "hand_header.sp"
+        self.header.write_text(hand_header(name, wire))
+        self.netlist = self.folder / "hand_cells.sp"
+        self.netlist.write_text(hand_cells(cells, extra))
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+    def write_includes(self, folder, core=False, netlist=None):
+        write_includes(self, folder, core, netlist)
+
 
 class Result:
     def __init__(self, log, cpu_seconds, folder, name):
@@ -85,11 +181,16 @@ def write_spiceinit(folder):
 
 
 def run(deck, folder, name, allow=BENIGN, timeout=None):
-    """Runs one batch deck and fails on any sign of a bad simulation."""
+    """Runs one batch deck and fails on any sign of a bad simulation.
+
+    deck is the path of a committed deck, whose text is copied unchanged into folder as
+    name.sp, or the text itself.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    (folder / f"{name}.sp").write_text(deck)
+    text = deck.read_text() if isinstance(deck, Path) else deck
+    (folder / f"{name}.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,

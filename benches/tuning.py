@@ -18,25 +18,9 @@ def points(vdd):
     return [(band, float(v)) for band in range(osc.BANDS) for v in grid]
 
 
-class HandCorner:
-    """A corner for a run outside signoff, from the same models, scales and cells."""
-
-    def __init__(self, name, folder):
-        values = ngspice.CORNERS[name]
-        self.name, self.vdd = name, values["vdd"]
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        header = self.folder / "header.sp"
-        header.write_text(ngspice.hand_header(name, cells=("vco", "bias", "clkbuf", "div")))
-        self.header = header
-
-
 def sweep(corner):
     runs = points(corner.vdd)
-    deck = osc.DECK.read_text()
-    deck = deck.replace(".include $SIGNOFF_HEADER", f".include {corner.header}")
-    deck = deck.replace(".include $SIGNOFF_NETLIST\n", "")
-    frequencies, powers, cpu = osc.measure(corner, runs, deck=deck)
+    frequencies, powers, cpu = osc.measure(corner, runs)
     table = np.array([(band, v, f, p) for (band, v), f, p in zip(runs, frequencies, powers)])
     np.savetxt(corner.folder / TABLE, table, delimiter=",", fmt="%.6g",
                header=f"{corner.name} band,vctrl_v,frequency_hz,power_w from benches/tuning.py",
@@ -59,7 +43,8 @@ def main():
     arguments = parser.parse_args()
     folder = arguments.folder or ngspice.ROOT / "build" / "tuning" / arguments.corner
     try:
-        table, cpu = sweep(HandCorner(arguments.corner, folder))
+        corner = ngspice.HandCorner(arguments.corner, folder, cells=("vco", "bias", "clkbuf", "div"))
+        table, cpu = sweep(corner)
     except (ngspice.SimulationError, osc.MeasurementError) as error:
         print(f"tuning {arguments.corner}: {error}", file=sys.stderr)
         return 1
