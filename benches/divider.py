@@ -9,15 +9,12 @@ from measure import MeasurementError, crossings, vector  # noqa: E402
 
 BASE_RATIO = 14
 NSEL_VALUES = range(5)
-# Ten states clocked by out: nsel steps every second division, mod toggles every division.
+# The ten states of divider.sp's sequence, clocked by out: nsel steps every second division,
+# mod toggles every division.
 SEQUENCE = [(nsel, mod) for nsel in NSEL_VALUES for mod in (0, 1)]
 MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
 SEGMENT_CYCLES = 205  # ten whole divisions of the sequence in every segment
 SETTLE_CYCLES = 60
-MOD_DELAY = 0.5e-9
-NSEL_DELAY = 30e-12
-# The divider's dynamic nodes give the operating point no unique solution.
-SHUNT = "1e10"
 # Steps per period at the top of the sweep, 50 at the ring's own frequency.
 STEPS_PER_CYCLE = 25
 
@@ -136,44 +133,19 @@ def source_phase(frequencies):
     return points, segments, time
 
 
-def sequence_logic():
-    """Bench logic clocked by out, stepping nsel and mod right after every rising edge."""
-    lines = ["Aclock [out] [clock] bridge_in\n"
-             ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)\n"]
-    for state in range(len(SEQUENCE)):
-        model = "state_first" if state == 0 else "state_next"
-        lines.append(f"Astate{state} state{(state - 1) % len(SEQUENCE)} clock NULL NULL state{state} NULL {model}\n")
-    for model, start in (("state_first", 1), ("state_next", 0)):
-        lines.append(f".model {model} d_dff(clk_delay=20e-12 set_delay=1e-12 reset_delay=1e-12 ic={start} "
-                     "rise_delay=1e-12 fall_delay=1e-12)\n")
-
-    def states(test):
-        return " ".join(f"state{k}" for k, (nsel, mod) in enumerate(SEQUENCE) if test(nsel, mod))
-    lines += [f"Amod [{states(lambda n, m: m)}] mod_early gate_or\n",
-              f"Ansel0 [{states(lambda n, m: n & 1)}] nsel0_digital gate_or\n",
-              f"Ansel1 [{states(lambda n, m: n & 2)}] nsel1_digital gate_or\n",
-              f"Ansel2 [{states(lambda n, m: n & 4)}] nsel2_digital gate_or\n",
-              ".model gate_or d_or(rise_delay=1e-12 fall_delay=1e-12)\n",
-              "Amod_delay mod_early mod_digital mod_delay\n",
-              f".model mod_delay d_buffer(rise_delay={MOD_DELAY - 40e-12:.3e} fall_delay={MOD_DELAY - 40e-12:.3e})\n",
-              "Aout [mod_digital nsel0_digital nsel1_digital nsel2_digital] [mod nsel0 nsel1 nsel2] bridge_out\n",
-              ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12 input_load=1e-15)\n"]
-    return "".join(lines)
-
-
 def divider_sources(frequencies):
-    """The text that divider.sp includes, and the segments of constant frequency."""
+    """The source file that divider.sp includes, and the segments of constant frequency."""
     points, segments, stop = source_phase(frequencies)
     step = 1.0 / max(frequencies) / STEPS_PER_CYCLE
-    text = (f"Vphase phase 0 PWL({' '.join(points)})\n" + sequence_logic()
-            + f".param step={step:.3e} stop={stop:.6e}\n")
+    text = f"Vphase phase 0 PWL({' '.join(points)})\n.param step={step:.3e} stop={stop:.6e}\n"
     return text, segments
 
 
 # RUNS
 
 def ring_frequency(corner):
-    result = ngspice.run(RING_DECK.read_text(), corner.folder, "ring")
+    corner.write_includes(corner.folder)
+    result = ngspice.run(RING_DECK, corner.folder, "ring")
     data = result.raw()
     edges = crossings(data["time"], data["v(ring)"], corner.vdd / 2)
     edges = edges[edges > 1.0e-9]
@@ -186,8 +158,9 @@ def ring_frequency(corner):
 
 def divider_sweep(corner, frequencies):
     text, segments = divider_sources(frequencies)
+    corner.write_includes(corner.folder)
     Path(corner.folder, SOURCES).write_text(text)
-    result = ngspice.run(DIVIDER_DECK.read_text(), corner.folder, "divider")
+    result = ngspice.run(DIVIDER_DECK, corner.folder, "divider")
     data = result.raw()
     time, level = data["time"], corner.vdd / 2
     inputs = crossings(time, data["v(in)"], level)

@@ -1,7 +1,8 @@
 * bamspreadclock divider: the ring at its fastest, band 0 and vctrl at vdd, fed by the bias block
 .param vdd=0.7 rscale=1 cscale=1
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+* corner header and cells, written next to this deck by benches/divider.py
+.include corner.sp
+.include cells.sp
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}

@@ -141,13 +141,12 @@ def segments(vdd, runs, step=STEP, start=START, control="Vctrl vctrl 0"):
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, runs, step=STEP, deck=None):
-    """Frequencies of every segment from one transient, and its CPU seconds. deck is the osc
-    deck's text where a run outside signoff has changed its includes."""
+def measure(corner, runs, step=STEP):
+    """Frequencies and supply powers of every segment from one transient, and its CPU seconds."""
     folder = Path(corner.folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    corner.write_includes(folder)
     (folder / SEGMENTS).write_text(segments(corner.vdd, runs, step))
-    result = ngspice.run(deck or DECK.read_text(), folder, "osc")
+    result = ngspice.run(DECK, folder, "osc")
     raw = result.raw()
     starts, ends = windows(runs)
     frequencies = [frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)

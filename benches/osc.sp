@@ -1,8 +1,9 @@
 * bamspreadclock osc: ring fed by the bias block, loaded by the clock buffer and the divider
 .param vdd=0.7 rscale=1 cscale=1 step=2p stop=20n
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-* Vctrl, Vband0 to Vband3 and the stop time of the segments, written by benches/osc.py
+* corner header, cells, and Vctrl, Vband0 to Vband3 and the stop time of the segments,
+* written next to this deck by benches/osc.py
+.include corner.sp
+.include cells.sp
 .include osc_segments.sp
 
 * SUPPLY AND CONTROLS

@@ -166,12 +166,13 @@ def test_garbled_inputs_fail():
 
 # DECKS
 
-def test_sources_hold_the_phase_the_sequence_and_the_stop_time():
+def test_sources_hold_the_phase_and_the_stop_time():
     frequencies = [6e9, 7.2e9]
     text, segments = divider.divider_sources(frequencies)
-    assert text.startswith("Vphase phase 0 PWL(0 0 ")
-    assert f".param step={1 / 7.2e9 / divider.STEPS_PER_CYCLE:.3e} stop=" in text
-    assert text.count("\nAstate") == len(divider.SEQUENCE) and text.count("d_dff") == 2
+    lines = text.splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith("Vphase phase 0 PWL(0 0 ")
+    assert lines[1].startswith(f".param step={1 / 7.2e9 / divider.STEPS_PER_CYCLE:.3e} stop=")
     assert [round(f) for _, _, f in segments] == [6e9, 7.2e9]
     first, second = segments
     assert first[1] == pytest.approx(first[0] + divider.SEGMENT_CYCLES / 6e9)
@@ -181,7 +182,7 @@ def test_sources_hold_the_phase_the_sequence_and_the_stop_time():
 def test_ring_deck_runs_the_fastest_band_on_the_bias_block():
     lines = divider.RING_DECK.read_text().splitlines()
     assert lines[0].startswith("* ")
-    assert ".include $SIGNOFF_HEADER" in lines and ".include $SIGNOFF_NETLIST" in lines
+    assert ".include corner.sp" in lines and ".include cells.sp" in lines
     assert "Xbias pd iu iamp vbias vmid vdd vss bias" in lines
     assert "Xvco vdd vss vss vss vss vbias hold ring vdd vss vco" in lines
     assert "Xdiv ring vss vss vss vss divided vdd vss div" in lines
@@ -192,3 +193,41 @@ def test_divider_deck_includes_its_sources():
     lines = divider.DIVIDER_DECK.read_text().splitlines()
     assert f".include {divider.SOURCES}" in lines
     assert "Xdiv in nsel2 nsel1 nsel0 mod out vdd vss div" in lines
+
+
+def deck_sequence(text):
+    """nsel and mod of each state of the divider deck's one-hot ring, from its gates."""
+    lines = text.splitlines()
+    chain = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("Astate"):
+            chain[int(words[0][len("Astate"):])] = (words[1], words[2], words[5], words[7])
+    gates = {}
+    for line in lines:
+        words = line.split(None, 1)
+        if words and words[0] in ("Amod", "Ansel0", "Ansel1", "Ansel2"):
+            inputs = words[1][words[1].index("[") + 1:words[1].index("]")].split()
+            gates[words[0]] = {int(name[len("state"):]) for name in inputs}
+    sequence = []
+    for state in sorted(chain):
+        nsel = sum(1 << bit for bit in range(3) if state in gates[f"Ansel{bit}"])
+        sequence.append((nsel, int(state in gates["Amod"])))
+    return chain, sequence
+
+
+def test_divider_deck_steps_through_the_sequence_in_order():
+    chain, sequence = deck_sequence(divider.DIVIDER_DECK.read_text())
+    assert sequence == divider.SEQUENCE
+    count = len(divider.SEQUENCE)
+    for state, (data, clock, output, model) in chain.items():
+        assert data == f"state{(state - 1) % count}" and clock == "clock"
+        assert output == f"state{state}"
+        assert model == ("state_first" if state == 0 else "state_next")
+
+
+def test_a_swapped_gate_input_changes_the_sequence():
+    text = divider.DIVIDER_DECK.read_text()
+    swapped = text.replace("Amod [state1 state3", "Amod [state0 state3")
+    assert swapped != text
+    assert deck_sequence(swapped)[1] != divider.SEQUENCE

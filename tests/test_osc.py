@@ -211,7 +211,7 @@ def test_deck_feeds_the_ring_from_the_bias_block_and_loads_it():
     text = osc.DECK.read_text()
     lines = text.splitlines()
     assert lines[0].startswith("* ")
-    assert ".include $SIGNOFF_HEADER" in lines and ".include $SIGNOFF_NETLIST" in lines
+    assert ".include corner.sp" in lines and ".include cells.sp" in lines
     assert f".include {osc.SEGMENTS}" in lines
     assert "Xbias pd iu iamp vbias vmid vdd vss bias" in lines
     assert "Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco" in lines
