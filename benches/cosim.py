@@ -14,15 +14,15 @@ PROGRAM = "dsm_cosim.vvp"
 BUFFER = "BUFx2_ASAP7_75t_R"
 KIT_NETLIST = Path(PDK_ROOT) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
-# Icarus counts 0 to x and x to 1 as two edges, so the clock bridge has no
-# undefined band. d_cosim needs at least 1 ps of its own delay.
-BRIDGE_DELAY = 1e-12
-LOGIC_DELAY = 20e-12
-DRIVE_EDGE = 10e-12
+# the bridges, d_cosim instance and kit buffer between fb and mod, whose sim_args name PROGRAM
+MODULATOR = ROOT / "benches" / "modulator.sp"
 
 
 def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", extra=()):
-    """Compiles the wrapper with its channel into folder/program for d_cosim or a testbench."""
+    """Compiles the wrapper with its channel into folder/program for d_cosim or a testbench.
+
+    benches/modulator.sp runs the program of the default name in the folder of its deck.
+    """
     if not 0 <= int(n) < 32:
         raise ValueError(f"integer part {n} does not fit 5 bits")
     if not 0 <= int(k0) < 1 << 20:
@@ -41,35 +41,6 @@ def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", ext
     if process.returncode != 0 or message or not (folder / program).is_file():
         raise RuntimeError(f"iverilog failed or warned: {message}")
     return folder / program
-
-
-def build(folder, n, k0, spread, clock="fb", out="mod", vdd="vdd", ground="0", buffer=BUFFER,
-          prefix="cosim", logic_delay=LOGIC_DELAY, edge=DRIVE_EDGE):
-    """Compiles the wrapper into folder and returns the SPICE lines of the bridges, the
-    d_cosim instance and the kit buffer that drives out, as one string.
-
-    clock, out, vdd and ground are net names. The bridge levels follow the deck's vdd parameter.
-    """
-    for net in (clock, out, vdd, ground, buffer, prefix):
-        if not net or re.search(r"[\s\[\]{}]", str(net)):
-            raise ValueError(f"bad net or cell name {net!r}")
-    if logic_delay < 1e-12:
-        raise ValueError("d_cosim needs at least 1 ps of delay")
-    compile_wrapper(folder, n, k0, spread)
-    lines = [
-        "* MODULATOR CO-SIMULATION",
-        f"A{prefix}_clock [{clock}] [{prefix}_clock] {prefix}_clock_bridge",
-        f".model {prefix}_clock_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
-        f" rise_delay={BRIDGE_DELAY:.3g} fall_delay={BRIDGE_DELAY:.3g}",
-        f"A{prefix}_logic [{prefix}_clock] [{prefix}_mod] {prefix}_logic",
-        f'.model {prefix}_logic d_cosim simulation="ivlng" sim_args=["{PROGRAM}"]'
-        f" delay={logic_delay:.3g}",
-        f"A{prefix}_drive [{prefix}_mod] [{prefix}_drive] {prefix}_drive_bridge",
-        f".model {prefix}_drive_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
-        f" t_rise={edge:.3g} t_fall={edge:.3g}",
-        f"X{prefix}_buffer {ground} {vdd} {prefix}_drive {out} {buffer}",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def kit_cell(name=BUFFER, netlist=KIT_NETLIST):

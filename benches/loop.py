@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple, Optional
@@ -15,8 +14,8 @@ from ngspice import Corner, SimulationError, figure  # noqa: E402
 HERE = Path(__file__).resolve().parent
 LOOP_DECK = HERE / "loop.sp"
 SEARCH_DECK = HERE / "search.sp"
-# The decks include spice/pll_core.sp through this variable.
-os.environ.setdefault("BAMSPREADCLOCK_ROOT", str(ngspice.ROOT))
+SEARCH_SEGMENTS = "search_segments.sp"
+LOOP_SETTINGS = "loop_run.sp"
 
 REF_PERIOD = 4e-9
 RATIO = 15
@@ -116,10 +115,10 @@ def tuning_voltage(voltages, frequencies, target):
 def ring_segments(corner, runs, name, ratio=RATIO, icp=None):
     """Ring frequency of every (band, vctrl) segment of one transient of the core, and its CPU."""
     folder = Path(corner.folder) / "search"
-    folder.mkdir(parents=True, exist_ok=True)
+    corner.write_includes(folder, core=True)
     text = osc.segments(corner.vdd, runs, osc.STEP, SEARCH_START, control="Vforce xcore.vctrl 0")
-    (folder / "search_segments.sp").write_text(code_params(None, ratio, icp) + "\n" + text)
-    result = ngspice.run(SEARCH_DECK.read_text(), folder, name)
+    (folder / SEARCH_SEGMENTS).write_text(code_params(None, ratio, icp) + "\n" + text)
+    result = ngspice.run(SEARCH_DECK, folder, name)
     wave = ngspice.read_raw(folder / "search.raw")
     starts, ends = osc.windows(runs, SEARCH_START)
     frequencies = [osc.frequency(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, start, end)
@@ -175,10 +174,10 @@ def _find_start(corner, target, ratio, icp):
 # LOOP RUN
 
 def loop_run(corner, folder, band, vctrl, stop, ref_delay, step):
-    (folder / "loop_run.sp").write_text(
+    (folder / LOOP_SETTINGS).write_text(
         code_params(band) + "\n"
         f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} stop={stop:.6g}\n")
-    result = ngspice.run(LOOP_DECK.read_text(), folder, "core")
+    result = ngspice.run(LOOP_DECK, folder, "core")
     return result.raw(), result.cpu_seconds
 
 
@@ -186,8 +185,9 @@ def run(corner, step=MAX_STEP):
     """The whole bench: search, probe run for the start error, and the closed-loop run."""
     (band, vctrl, points), cpu = _find_start(corner, target_hz(), RATIO, None)
     folder = Path(corner.folder) / "loop"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop_cosim.sp").write_text(cosim.build(folder, RATIO, FRACTION, SPREAD, clock="fb", out="mod"))
+    corner.write_includes(folder, core=True)
+    (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
+    cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD)
 
     # The first fb edge of a run with the reference held back sets the start error.
     wave, cpu_probe = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step)

@@ -2,13 +2,13 @@
 .param vdd=0.7 rscale=1 cscale=1 step=2p stop=600n
 .param band3=1 band2=0 band1=1 band0=0 icp3=1 icp2=0 icp1=1 icp0=1 nsel2=0 nsel1=0 nsel0=1
 .param ref_delay=1n vctrl_start=0.35
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $BAMSPREADCLOCK_ROOT/spice/pll_core.sp
-* codes, start state and stop time of this run, written by benches/loop.py
+* corner header and cells with pll_core and the kit buffer, written next to this deck by
+* benches/loop.py, and the codes, start state and stop time of this run
+.include corner.sp
+.include cells.sp
 .include loop_run.sp
-* modulator bridges, d_cosim instance and the kit buffer on mod, written by benches/cosim.py
-.include loop_cosim.sp
+* the RTL modulator clocked by fb and driving mod, copied next to this deck by benches/loop.py
+.include modulator.sp
 
 * SUPPLY AND CODES
 Vdd vdd 0 {vdd}

@@ -1,10 +1,10 @@
 * bamspreadclock search: the transistor core with vctrl forced and the band stepped by segment
 .param vdd=0.7 rscale=1 cscale=1 step=2p stop=20n
 .param icp3=1 icp2=0 icp1=1 icp0=1 nsel2=0 nsel1=0 nsel0=1
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $BAMSPREADCLOCK_ROOT/spice/pll_core.sp
-* Vforce on vctrl, Vband0 to Vband3, the codes and the stop time, written by benches/loop.py
+* corner header, cells with pll_core, and Vforce on vctrl, Vband0 to Vband3, the codes and the
+* stop time, written next to this deck by benches/loop.py
+.include corner.sp
+.include cells.sp
 .include search_segments.sp
 
 * SUPPLY AND CODES

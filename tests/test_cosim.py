@@ -8,13 +8,15 @@ import cosim
 import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 VDD = 0.7
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 CLOCK_EDGE = 20e-12
 ONE = 1 << 20
 RESET_CYCLES = 4
-CYCLES = 300  # about 7 s of CPU, most of it in the kit buffer
+# the reference cycles of tests/cases/cosim.sp, about 7 s of CPU, most of it in the kit buffer
+CYCLES = 300
 
 
 # SYNTHETIC WAVEFORMS
@@ -72,29 +74,32 @@ def test_mod_bits_rejects_bad_waveforms(garble):
         cosim.mod_bits(time, clock, mod, threshold)
 
 
-# DECK LINES
+# MODULATOR INCLUDE
 
-def test_build_lines(tmp_path):
-    text = cosim.build(tmp_path, 15, ONE // 2, True, clock="fb", out="mod", vdd="vdd")
-    assert (tmp_path / "dsm_cosim.vvp").is_file()
-    lines = text.splitlines()
+def test_modulator_lines():
+    lines = cosim.MODULATOR.read_text().splitlines()
     assert "Acosim_clock [fb] [cosim_clock] cosim_clock_bridge" in lines
     assert any("adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12" in line
                for line in lines)
-    assert any('d_cosim simulation="ivlng" sim_args=["dsm_cosim.vvp"] delay=2e-11' in line
+    assert any(f'd_cosim simulation="ivlng" sim_args=["{cosim.PROGRAM}"] delay=2e-11' in line
                for line in lines)
     assert any("dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11"
                in line for line in lines)
-    assert lines[-1] == "Xcosim_buffer 0 vdd cosim_drive mod BUFx2_ASAP7_75t_R"
+    assert lines[-1] == f"Xcosim_buffer 0 vdd cosim_drive mod {cosim.BUFFER}"
+
+
+def test_compiled_program_is_the_one_the_modulator_runs(tmp_path):
+    assert cosim.compile_wrapper(tmp_path, 15, ONE // 2, True) == tmp_path / cosim.PROGRAM
+    assert (tmp_path / cosim.PROGRAM).is_file()
 
 
 @pytest.mark.parametrize("arguments", [
-    {"n": 32}, {"k0": ONE}, {"k0": -1}, {"spread": 2}, {"clock": "f b"}, {"out": ""},
-    {"logic_delay": 0.5e-12}])
-def test_build_rejects_bad_arguments(tmp_path, arguments):
+    {"n": 32}, {"k0": ONE}, {"k0": -1}, {"spread": 2}, {"program": "Dsm.vvp"},
+    {"program": "sub/dsm.vvp"}])
+def test_compile_rejects_bad_arguments(tmp_path, arguments):
     values = {"n": 15, "k0": ONE // 2, "spread": 1} | arguments
     with pytest.raises(ValueError):
-        cosim.build(tmp_path, **values)
+        cosim.compile_wrapper(tmp_path, **values)
 
 
 def test_kit_cell():
@@ -110,37 +115,15 @@ def test_kit_cell():
 
 # CO-SIMULATION AGAINST PLAIN ICARUS
 
-def device(name, drain, gate, source, kind, fins):
-    junction = f"asej={{{fins}*1.458e-15}} adej={{{fins}*1.458e-15}} psej={{{fins}*0.162e-6}} " \
-               f"pdej={{{fins}*0.162e-6}}"
-    return f"{name} {drain} {gate} {source} {source} {kind} l=20n nfin={fins} {junction}"
-
-
-def cosim_deck(folder, n, k0, spread):
-    (folder / "buffer.sp").write_text(cosim.kit_cell())
-    stop = FIRST_EDGE + CYCLES * PERIOD
-    lines = ["* dsm_cosim on an analog clock", ngspice.hand_header("tt").rstrip(),
-             ".include buffer.sp",
-             "* The kit buffer's 10 uohm straps turn rounding into currents above the default",
-             "* abstol, and at a 2 ps step Newton then takes ten times the iterations.",
-             ".options method=trap abstol=1e-10",
-             "Vdd vdd 0 {vdd}",
-             f"Vclock source 0 pulse(0 {{vdd}} {FIRST_EDGE} {CLOCK_EDGE} {CLOCK_EDGE} "
-             f"{PERIOD / 2 - CLOCK_EDGE} {PERIOD})",
-             "Rclock source clock_in {1k*rscale}",
-             "* CLOCK DRIVER",
-             device("Nclock_n1", "clock_mid", "clock_in", "0", "nmos_lvt", 2),
-             device("Nclock_p1", "clock_mid", "clock_in", "vdd", "pmos_lvt", 2),
-             device("Nclock_n2", "fb", "clock_mid", "0", "nmos_lvt", 2),
-             device("Nclock_p2", "fb", "clock_mid", "vdd", "pmos_lvt", 2),
-             "Cw_clock_in clock_in 0 {wload}", "Cw_clock_mid clock_mid 0 {wload}",
-             "Cfb fb 0 {2f*cscale}",
-             cosim.build(folder, n, k0, spread, clock="fb", out="mod", vdd="vdd").rstrip(),
-             "Cmod mod 0 {2f*cscale}",
-             f".tran 10p {stop:.6g} 0 100p",
-             ".control", "set filetype=binary", "save v(fb) v(mod)", "run",
-             "write cosim.raw v(fb) v(mod)", ".endc", ".end", ""]
-    return "\n".join(lines)
+def cosim_folder(folder, n, k0, spread):
+    """The includes of tests/cases/cosim.sp: the tt corner, the kit buffer, the modulator and
+    its program."""
+    buffer = folder / f"{cosim.BUFFER}.sp"
+    buffer.write_text(cosim.kit_cell())
+    corner = ngspice.HandCorner("tt", folder, cells=(), extra=[buffer])
+    corner.write_includes(folder)
+    (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
+    cosim.compile_wrapper(folder, n, k0, spread)
 
 
 def icarus_reference(folder, n, k0, spread, cycles):
@@ -158,7 +141,8 @@ def icarus_reference(folder, n, k0, spread, cycles):
 
 def test_cosim_matches_icarus(tmp_path):
     n, k0, spread = 15, 555_555, 1
-    result = ngspice.run(cosim_deck(tmp_path, n, k0, spread), tmp_path, "cosim")
+    cosim_folder(tmp_path, n, k0, spread)
+    result = ngspice.run(CASES / "cosim.sp", tmp_path, "cosim")
     wave = result.raw()
     bits = cosim.mod_bits(wave["time"], wave["v(fb)"], wave["v(mod)"], VDD / 2)
     assert bits.size == CYCLES - 1

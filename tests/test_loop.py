@@ -140,11 +140,13 @@ def test_target_of_the_spread_channel():
     assert loop.target_hz() == pytest.approx(3.875e9)
 
 
-@pytest.mark.parametrize("deck, include", [(loop.LOOP_DECK, "loop_run.sp"), (loop.SEARCH_DECK, "search_segments.sp")])
-def test_decks_include_the_corner_the_core_and_their_sources(deck, include):
+@pytest.mark.parametrize("deck, includes", [
+    (loop.LOOP_DECK, [loop.LOOP_SETTINGS, "modulator.sp"]),
+    (loop.SEARCH_DECK, [loop.SEARCH_SEGMENTS])])
+def test_decks_include_the_corner_the_cells_and_their_sources(deck, includes):
     lines = deck.read_text().splitlines()
     assert lines[0].startswith("* ")
-    for needed in (".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST",
-                   ".include $BAMSPREADCLOCK_ROOT/spice/pll_core.sp", f".include {include}"):
+    for needed in [".include corner.sp", ".include cells.sp"] + [f".include {name}" for name in includes]:
         assert needed in lines
+    assert not any("$" in line for line in lines if line.startswith(".include"))
     assert any(line.startswith("xcore ") and line.endswith(" pll_core") for line in lines)
