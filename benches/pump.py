@@ -12,6 +12,7 @@ from measure import MeasurementError  # noqa: E402
 from ngspice import SimulationError  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "pump.sp"
+STIMULUS = "pump_stimulus.sp"
 REF_PERIOD = 4e-9
 RATIO = 16
 ICP = 12
@@ -385,18 +386,17 @@ class Bench:
 
     def __init__(self, corner, deck=DECK):
         self.corner = corner
-        self.deck = Path(deck).read_text()
-        self.name = Path(deck).stem
+        self.deck = Path(deck)
+        self.name = self.deck.stem
         self.netlist = corner.netlist.read_text()
         self.cpu = 0.0
 
     def run(self, name, stimulus, netlist=None):
-        folder = self.corner.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "corner.sp").write_text(f".include {self.corner.header}\n")
-        cells = f".include {self.corner.netlist}\n" if netlist is None else netlist
-        (folder / "cells.sp").write_text(cells)
-        (folder / "stimulus.sp").write_text(stimulus)
+        """One run in its own folder; netlist replaces the corner's cells, as the mismatch
+        seeds do."""
+        folder = Path(self.corner.folder) / name
+        self.corner.write_includes(folder, netlist=netlist)
+        (folder / STIMULUS).write_text(stimulus)
         result = ngspice.run(self.deck, folder, self.name)
         self.cpu += result.cpu_seconds
         return result.raw()

@@ -14,7 +14,7 @@
 * corner header, cells and stimulus, written next to this deck by benches/pump.py
 .include corner.sp
 .include cells.sp
-.include stimulus.sp
+.include pump_stimulus.sp
 
 * SUPPLY AND CODES
 Vdd vdd 0 {vdd}

@@ -315,18 +315,8 @@ def test_steps_hold_each_value_up_to_its_boundary():
 # DECK
 
 def test_pump_deck_charges_with_the_sign_of_fb_less_ref(tmp_path):
-    class Corner:
-        name = "tt"
-        vdd = ngspice.CORNERS["tt"]["vdd"]
-        folder = tmp_path
-        header = tmp_path / "header.sp"
-        netlist = tmp_path / "netlist.sp"
-
-    Corner.header.write_text(ngspice.hand_header("tt"))
-    Corner.netlist.write_text("".join(
-        f".include {ngspice.ROOT}/spice/{cell}.sp\n"
-        for cell in ("pfd", "cp", "cp_amp", "lpf", "bias", "vco", "clkbuf", "div")))
-    bench = pump.Bench(Corner)
+    corner = ngspice.HandCorner("tt", tmp_path)
+    bench = pump.Bench(corner)
     pins, charges, _, _ = pump.pump_cycles(bench, "short", np.array([-30, 30]) * PS, 8, 0.35,
                                            16, 12)
     assert pins == pytest.approx(np.array([-30, 30]) * PS, abs=0.5 * PS)
