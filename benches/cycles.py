@@ -13,6 +13,13 @@ from measure import MeasurementError  # noqa: E402
 from ngspice import SimulationError  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "cycles.sp"
+SETUP = "cycles_setup.sp"
+# Every block of pll_core draws its supply through its own zero-volt source.
+BLOCKS = ("pfd", "cp", "amp", "bias", "vco", "div", "buf")
+SUPPLY_SENSOR = "i(v.xcore.vsupply_{})"
+# The block supplies sum to the whole core's by Kirchhoff, so a larger gap means a block
+# outside the sensors.
+SUPPLY_SHARE = 1e-3
 REF_PERIOD = 4e-9
 RATIO = 18
 ICP = 14
@@ -130,30 +137,58 @@ class Runs:
 
     def __init__(self, corner, band, vctrl):
         self.corner = corner
-        self.deck = DECK.read_text()
         self.band = band
         self.vctrl = vctrl
         self.capacitors = filter_capacitors(corner.netlist.read_text())
         self.cpu = 0.0
 
     def run(self, name, ref_delay, stop):
-        folder = self.corner.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "corner.sp").write_text(f".include {self.corner.header}\n")
-        (folder / "cells.sp").write_text(f".include {self.corner.netlist}\n"
-                                         f".include {ngspice.ROOT}/spice/pll_core.sp\n")
+        folder = Path(self.corner.folder) / name
+        self.corner.write_includes(folder, core=True)
         band = " ".join(f"band{3 - k}={b}" for k, b in enumerate(pump.bits(self.band, 4)))
-        probes = " ".join(f"@c.xcore.xlpf.{name}[i]" for name in self.capacitors)
-        (folder / "setup.sp").write_text(
+        (folder / SETUP).write_text(
             f".param {band} {pump.code_params(RATIO, ICP)}\n"
             f".param vctrl_start={self.vctrl:.6g} ref_delay={ref_delay:.9g}\n"
-            f".param stop={stop:.9g} max_step={MAX_STEP:.3g}\n"
-            f".save {probes}\n")
-        result = ngspice.run(self.deck, folder, "cycles")
+            f".param stop={stop:.9g} max_step={MAX_STEP:.3g}\n")
+        result = ngspice.run(DECK, folder, "cycles")
         self.cpu += result.cpu_seconds
         wave = result.raw()
-        wave["filter"] = sum(wave[f"i(@c.xcore.xlpf.{name}[i])"] for name in self.capacitors)
-        return wave
+        return with_filter_current(wave, self.capacitors)
+
+
+def with_filter_current(wave, capacitors):
+    """The wave with the sum of the filter's capacitor currents as "filter". The deck saves
+    them by name, so a capacitor of the netlist that it does not save fails."""
+    names = [f"i(@c.xcore.xlpf.{name}[i])" for name in capacitors]
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise MeasurementError(f"the run has no {', '.join(missing)}, which cycles.sp must save")
+    wave["filter"] = sum(wave[name] for name in names)
+    return wave
+
+
+def power_window(time, ref_delay):
+    start = max(ref_delay - REF_PERIOD / 4, time[0])
+    return start, start + CYCLES * REF_PERIOD
+
+
+def block_powers(wave, vdd, ref_delay):
+    """Mean power of each block over the measured cycles, from its supply sensor, whose
+    current is positive while the block draws, and the whole core's."""
+    names = [SUPPLY_SENSOR.format(block) for block in BLOCKS]
+    missing = [name for name in names + ["time", "i(vdd)"] if name not in wave]
+    if missing:
+        raise MeasurementError(f"the run has no {', '.join(missing)}")
+    time = wave["time"]
+    start, stop = power_window(time, ref_delay)
+    powers = {block: -mean_power(time, wave[name], vdd, start, stop)
+              for block, name in zip(BLOCKS, names)}
+    whole = mean_power(time, wave["i(vdd)"], vdd, start, stop)
+    total = sum(powers.values())
+    if not abs(total - whole) <= SUPPLY_SHARE * abs(whole):
+        raise MeasurementError(f"the blocks draw {total * 1e3:.4f} mW and the core "
+                               f"{whole * 1e3:.4f} mW")
+    return powers, whole
 
 
 def measure_run(wave, vdd, ref_delay):
@@ -173,8 +208,7 @@ def measure_run(wave, vdd, ref_delay):
     ring = measure.crossings(time, wave["v(xcore.ring)"], threshold)
     fb = edges.fb[edges.fb <= ring[-1]]
     counts = division_counts(ring, fb)
-    start = max(ref_delay - REF_PERIOD / 4, time[0])
-    power = mean_power(time, wave["i(vdd)"], vdd, start, start + CYCLES * REF_PERIOD)
+    power = mean_power(time, wave["i(vdd)"], vdd, *power_window(time, ref_delay))
     return errors, charges, counts, power
 
 
@@ -225,6 +259,7 @@ def main():
         stop = ref_delay + (CYCLES - 0.25) * REF_PERIOD + 2 * EDGE
         wave = runs.run(name, ref_delay, stop)
         errors, charges, counts, power = measure_run(wave, corner.vdd, ref_delay)
+        blocks, _ = block_powers(wave, corner.vdd, ref_delay)
         wrong = sign_errors(errors, charges, zero)
         miscounted = count_errors(counts, RATIO)
         counts_wrong += miscounted
@@ -234,6 +269,9 @@ def main():
         print("    net charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in charges), file=sys.stderr)
         print("    ring cycles a division " + " ".join(str(c) for c in counts)
               + f", {wrong} sign errors, {miscounted} miscounts, {power * 1e3:.3f} mW",
+              file=sys.stderr)
+        print("    power by block (mW) " + " ".join(f"{block} {value * 1e3:.4f}"
+                                                  for block, value in blocks.items()),
               file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",

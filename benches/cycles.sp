@@ -7,11 +7,11 @@
 .param ref_delay=1u period=4n edge=20p source_ohms=200
 .param stop=44n max_step=2p
 
-* corner header, cells with pll_core, and the run's settings and probes, written next to
+* corner header, cells with pll_core, and the run's codes, start and stop, written next to
 * this deck by benches/cycles.py
 .include corner.sp
 .include cells.sp
-.include setup.sp
+.include cycles_setup.sp
 
 * SUPPLY AND CODES
 Vdd vdd 0 {vdd}
@@ -41,6 +41,11 @@ Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb
 * Starting Newton from the detector's reset state, where every input state starts, avoids it.
 .nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 .save v(ref) v(fb) v(xcore.ring) v(xcore.xpfd.up_buffer) v(xcore.xpfd.dn_buffer) i(vdd)
+* every capacitor of the filter, whose currents sum to the pump's net charge
+.save @c.xcore.xlpf.c1[i] @c.xcore.xlpf.c2[i] @c.xcore.xlpf.cw_vctrl[i] @c.xcore.xlpf.cw_zero[i]
+* supply of each block
+.save i(v.xcore.vsupply_pfd) i(v.xcore.vsupply_cp) i(v.xcore.vsupply_amp) i(v.xcore.vsupply_bias)
+.save i(v.xcore.vsupply_vco) i(v.xcore.vsupply_div) i(v.xcore.vsupply_buf)
 
 * The detector's and the divider's dynamic nodes have no DC path, so every node gets 10 Gohm.
 .options method=trap rshunt=1e10

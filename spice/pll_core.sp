@@ -2,15 +2,24 @@
 + fb clk_out vdd vss
 
 * DETECTOR AND PUMP
-xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd vss cp
-xamp vctrl dump dump iamp vdd vss cp_amp
+xpfd ref fb up upb dn dnb vdd_pfd vss pfd
+xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd_cp vss cp
+xamp vctrl dump dump iamp vdd_amp vss cp_amp
 xlpf vctrl vss lpf
-xbias pd iu iamp vbias vmid vdd vss bias
+xbias pd iu iamp vbias vmid vdd_bias vss bias
 
 * OSCILLATOR, DIVIDER AND BUFFER
-xvco vctrl band3 band2 band1 band0 vbias hold ring vdd vss vco
-xdiv ring nsel2 nsel1 nsel0 mod fb vdd vss div
-xbuf ring clk_out vdd vss clkbuf
+xvco vctrl band3 band2 band1 band0 vbias hold ring vdd_vco vss vco
+xdiv ring nsel2 nsel1 nsel0 mod fb vdd_div vss div
+xbuf ring clk_out vdd_buf vss clkbuf
 Cspine clk_out vss {20f*cscale}
+
+* SUPPLY SENSORS
+Vsupply_pfd vdd vdd_pfd 0
+Vsupply_cp vdd vdd_cp 0
+Vsupply_amp vdd vdd_amp 0
+Vsupply_bias vdd vdd_bias 0
+Vsupply_vco vdd vdd_vco 0
+Vsupply_div vdd vdd_div 0
+Vsupply_buf vdd vdd_buf 0
 .ends pll_core

@@ -191,3 +191,72 @@ def test_a_run_without_its_probes_fails():
     del wave["filter"]
     with pytest.raises(MeasurementError, match="filter"):
         cycles.measure_run(wave, VDD, ref_delay)
+
+
+# POWER BY BLOCK
+
+def with_sensors(wave, shares):
+    """The wave with a supply sensor for each block, drawing the given shares of the core."""
+    for block, share in zip(cycles.BLOCKS, shares):
+        wave[cycles.SUPPLY_SENSOR.format(block)] = -share * wave["i(vdd)"]
+    return wave
+
+
+SHARES = [0.01, 0.04, 0.03, 0.03, 0.8, 0.05, 0.04]
+
+
+def test_block_powers_share_the_whole_core():
+    wave, ref_delay = core_run(np.zeros(10))
+    powers, whole = cycles.block_powers(with_sensors(wave, SHARES), VDD, ref_delay)
+    assert whole == pytest.approx(0.84e-3, rel=1e-6)
+    assert list(powers) == list(cycles.BLOCKS)
+    assert [powers[block] for block in cycles.BLOCKS] == pytest.approx(
+        [share * 0.84e-3 for share in SHARES], rel=1e-6)
+    assert powers["vco"] > 0
+
+
+def test_block_powers_fail_when_a_block_is_missing_or_left_out():
+    wave, ref_delay = core_run(np.zeros(10))
+    wave = with_sensors(wave, SHARES)
+    short = dict(wave)
+    del short[cycles.SUPPLY_SENSOR.format("div")]
+    with pytest.raises(MeasurementError, match="vsupply_div"):
+        cycles.block_powers(short, VDD, ref_delay)
+    # a block drawing 5 % of the core outside every sensor
+    wave[cycles.SUPPLY_SENSOR.format("div")] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError, match="blocks draw"):
+        cycles.block_powers(wave, VDD, ref_delay)
+
+
+def test_block_powers_with_a_sensor_the_wrong_way_round_fail():
+    wave, ref_delay = core_run(np.zeros(10))
+    wave = with_sensors(wave, SHARES)
+    name = cycles.SUPPLY_SENSOR.format("vco")
+    wave[name] = -wave[name]
+    with pytest.raises(MeasurementError, match="blocks draw"):
+        cycles.block_powers(wave, VDD, ref_delay)
+
+
+def test_filter_current_sums_every_capacitor_and_needs_each():
+    time = np.linspace(0, 1e-9, 11)
+    wave = {"time": time, "i(@c.xcore.xlpf.c1[i])": np.full(11, 1e-6),
+            "i(@c.xcore.xlpf.c2[i])": np.full(11, 2e-7)}
+    summed = cycles.with_filter_current(dict(wave), ["c1", "c2"])
+    assert summed["filter"] == pytest.approx(np.full(11, 1.2e-6))
+    with pytest.raises(MeasurementError, match="cw_zero"):
+        cycles.with_filter_current(dict(wave), ["c1", "c2", "cw_zero"])
+
+
+def test_the_deck_saves_every_capacitor_of_the_filter_and_every_sensor():
+    lpf = (Path(cycles.ngspice.ROOT) / "spice" / "lpf.sp").read_text()
+    saves = " ".join(line for line in cycles.DECK.read_text().splitlines()
+                     if line.startswith(".save")).split()
+    for name in cycles.filter_capacitors(lpf):
+        assert f"@c.xcore.xlpf.{name}[i]" in saves
+    core = (Path(cycles.ngspice.ROOT) / "spice" / "pll_core.sp").read_text()
+    for block in cycles.BLOCKS:
+        assert cycles.SUPPLY_SENSOR.format(block) in saves
+        assert f"Vsupply_{block} vdd vdd_{block} 0" in core.splitlines()
+    instances = [line.split() for line in core.splitlines() if line[:1].lower() == "x"]
+    assert len(instances) == len(cycles.BLOCKS) + 1  # the filter has no supply
+    assert not any("vdd" in words for words in instances)
