@@ -1,16 +1,16 @@
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-import ngspice
-from ngspice import SimulationError, hand_header
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+from ngspice import SimulationError  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 20e-12
-SOURCE_OHMS = 200
-GATE_LOAD = "0.3f"
 MAX_STEP = 2e-12
 WARMUP_CYCLES = 2
 # The ends reach past 200 ps because the two inputs' own drivers offset the pins by 6 to 9 ps.
@@ -26,8 +26,8 @@ OVERLAP_MARGIN = 20e-12
 SLOPE_LIMITS = (0.8, 1.2)
 DOMINANCE = 5
 SKEW_LIMIT = 5e-12
-VECTORS = "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vdd)"
-IDEAL_VECTORS = "v(ref) v(fb) v(up) v(dn) i(vref_source) i(vfb_source)"
+DECK = Path(__file__).resolve().parent / "pfd_check.sp"
+CLOCKS = "pfd_check_clocks.sp"
 
 
 class MeasurementError(ValueError):
@@ -197,48 +197,29 @@ def clock_pwl(rises, high_time, stop, vdd, invert=False):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def device(name, drain, gate, source, bulk, model, fins):
-    area = f"{fins}*1.458e-15"
-    perimeter = f"{fins}*0.162e-6"
-    return (f"{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins} asej={{{area}}} "
-            f"adej={{{area}}} psej={{{perimeter}}} pdej={{{perimeter}}}")
-
-
-def deck(setup, ref_clock, fb_clock, stop, name, ideal_inputs=False):
-    """The pfd with its pump's gate and wire loads, ref through its source resistance and fb
-    from a divider-sized inverter, or both inputs straight from ideal sources.
-
-    A clock is (rising edge times, high time)."""
+def clocks(setup, ref_clock, fb_clock, stop, ideal_inputs=False):
+    """The clock file that pfd_check.sp includes. Driven, ref goes through its source
+    resistance and fb through the deck's inverter, so fb's source is inverted. Ideal, both
+    sources drive the pins. A clock is (rising edge times, high time)."""
     vdd = setup.vdd
     ref_wave = clock_pwl(*ref_clock, stop, vdd)
-    lines = [f"* pfd check {name}",
-             hand_header(setup.corner, wire=setup.wire, cells=["pfd"]).rstrip(),
-             "Vdd vdd 0 {vdd}", "xpfd ref fb up upb dn dnb vdd 0 pfd"]
+    lines = [f".param ideal={int(ideal_inputs)} stop={stop:.6e} max_step={MAX_STEP:.3e}"]
     if ideal_inputs:
         lines += [f"Vref_source ref 0 PWL({ref_wave})",
                   f"Vfb_source fb 0 PWL({clock_pwl(*fb_clock, stop, vdd)})"]
-        vectors = IDEAL_VECTORS
     else:
         lines += [f"Vref_source ref_source 0 PWL({ref_wave})",
-                  f"Rref ref_source ref {{{SOURCE_OHMS}*rscale}}",
-                  f"Vfb_source fb_source 0 PWL({clock_pwl(*fb_clock, stop, vdd, invert=True)})",
-                  device("Nfb_driver_p", "fb", "fb_source", "vdd", "vdd", "pmos_lvt", 3),
-                  device("Nfb_driver_n", "fb", "fb_source", "0", "0", "nmos_lvt", 3)]
-        vectors = VECTORS
-    for net in ("up", "upb", "dn", "dnb"):
-        lines += [f"Cgate_{net} {net} 0 {{{GATE_LOAD}*cscale}}", f"Cw_{net} {net} 0 {{wload}}"]
-
-    # Newton from zero and then gmin stepping both fail on this block's operating point, and
-    # run() rejects the logged failure, so the operating point goes straight to source stepping.
-    lines += [".options method=trap gminsteps=0", f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-              ".control", "set filetype=binary", f"save {vectors}", "run",
-              f"write {name}.raw {vectors}", ".endc", ".end", ""]
-    return "\n".join(lines)
+                  f"Vfb_source fb_source 0 PWL({clock_pwl(*fb_clock, stop, vdd, invert=True)})"]
+    return "\n".join(lines) + "\n"
 
 
 def simulate(setup, ref_clock, fb_clock, stop, name, ideal_inputs=False):
-    folder = f"{setup.folder}/{setup.corner}_{setup.wire}"
-    result = ngspice.run(deck(setup, ref_clock, fb_clock, stop, name, ideal_inputs), folder, name)
+    base = Path(setup.folder) / f"{setup.corner}_{setup.wire}"
+    corner = ngspice.HandCorner(setup.corner, base, setup.wire, cells=("pfd",))
+    folder = base / name
+    corner.write_includes(folder)
+    (folder / CLOCKS).write_text(clocks(setup, ref_clock, fb_clock, stop, ideal_inputs))
+    result = ngspice.run(DECK, folder, DECK.stem)
     print(f"{setup.corner} {name}: {result.cpu_seconds:.1f} s cpu for {stop * 1e9:.0f} ns",
           file=sys.stderr)
     return result.raw()

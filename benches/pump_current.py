@@ -10,12 +10,11 @@ import ngspice  # noqa: E402
 
 RATIOS = range(14, 19)
 DIRECTIONS = ("up", "dn")
-EDGE = 0.2
-STEP = 0.01
 LIMIT = 0.05
+DECK = Path(__file__).resolve().parent / "pump_current.sp"
+RATIO_LIST = "pump_current_ratios.sp"
 
-# The operating point of these BSIM-CMG devices needs gmin stepping, which may print this
-# warning and still converge. A failed stepping or a failed convergence is still caught.
+
 def codes(ratio):
     icp = ratio - 4
     if not 0 <= icp <= 15:
@@ -27,35 +26,11 @@ def sweep_file(ratio, direction):
     return f"pump_{ratio}_{direction}.txt"
 
 
-def deck(corner, folder, ratios=RATIOS):
-    vdd = ngspice.CORNERS[corner]["vdd"]
-    top = vdd - EDGE
-    lines = [ngspice.hand_header(corner, cells=["bias", "cp", "cp_amp"]),
-             f"Vsupply vdd 0 {vdd}",
-             "Vpd pd 0 0",
-             "Vhold hold 0 0",
-             f"Vup up 0 {vdd}",
-             "Vupb upb 0 0",
-             "Vdn dn 0 0",
-             f"Vdnb dnb 0 {vdd}"]
-    lines += [f"Vicp{bit} icp{bit} 0 0" for bit in range(4)]
-    lines += [f"Vctrl vctrl 0 {vdd / 2}",
-              "Vunit bias_iu iu 0",
-              "Xbias pd bias_iu iamp vbias vmid vdd 0 bias",
-              "Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd 0 cp",
-              "Xamp vctrl dump dump iamp vdd 0 cp_amp",
-              ".control"]
+def ratio_list(ratios=RATIOS):
+    """The ratio file that pump_current.sp's control block loops over."""
     for ratio in ratios:
-        for bit, value in enumerate(codes(ratio)):
-            lines.append(f"alter Vicp{bit} dc = {vdd * value}")
-        for direction in DIRECTIONS:
-            up = 1 if direction == "up" else 0
-            lines += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
-                      f"alter Vdn dc = {vdd * (1 - up)}", f"alter Vdnb dc = {vdd * up}",
-                      f"dc Vctrl {EDGE} {top + STEP / 2:.4f} {STEP}",
-                      f"wrdata {Path(folder) / sweep_file(ratio, direction)} vctrl#branch vunit#branch"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        codes(ratio)
+    return "compose ratios values " + " ".join(str(int(ratio)) for ratio in ratios) + "\n"
 
 
 def read_sweep(path):
@@ -109,11 +84,13 @@ def worst(errors):
 def measure(corner, folder, ratios=RATIOS):
     """Runs the sweeps at one corner and returns {(ratio, direction): (vctrl, error)} and iu."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    hand = ngspice.HandCorner(corner, folder, cells=("bias", "cp", "cp_amp"))
+    hand.write_includes(folder)
+    (folder / RATIO_LIST).write_text(ratio_list(ratios))
     for ratio in ratios:
         for direction in DIRECTIONS:
             (folder / sweep_file(ratio, direction)).unlink(missing_ok=True)
-    ngspice.run(deck(corner, folder, ratios), folder, f"pump_{corner}")
+    ngspice.run(DECK, folder, f"pump_{corner}")
     errors = {}
     units = []
     for ratio in ratios:

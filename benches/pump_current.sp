@@ -1,0 +1,72 @@
+* bamspreadclock pump current: vctrl swept with up or dn on, for every ratio of the ratio list
+.param vdd=0.7 rscale=1 cscale=1
+* corner header and cells, written next to this deck by benches/pump_current.py
+.include corner.sp
+.include cells.sp
+
+* SUPPLY AND CODES
+Vsupply vdd 0 {vdd}
+Vpd pd 0 0
+Vhold hold 0 0
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vicp0 icp0 0 0
+Vicp1 icp1 0 0
+Vicp2 icp2 0 0
+Vicp3 icp3 0 0
+Vctrl vctrl 0 {vdd/2}
+
+* BIAS, PUMP AND AMPLIFIER
+* Vunit carries the unit current that the bias delivers into the pump.
+Vunit bias_iu iu 0
+Xbias pd bias_iu iamp vbias vmid vdd 0 bias
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd 0 cp
+Xamp vctrl dump dump iamp vdd 0 cp_amp
+
+.control
+* the ratios to sweep, written next to this deck by benches/pump_current.py
+.include pump_current_ratios.sp
+let supply = @vsupply[dc]
+* the window is 0.2 V to vdd - 0.2 V in 10 mV steps, its top reached
+let top = supply - 0.2 + 0.005
+let index = 0
+while index < length(ratios)
+  let ratio = ratios[index]
+
+  * CODE
+  * icp is the ratio less four
+  let code = ratio - 4
+  let bit = code - 2 * floor(code / 2)
+  alter vicp0 dc = supply * bit
+  let code = floor(code / 2)
+  let bit = code - 2 * floor(code / 2)
+  alter vicp1 dc = supply * bit
+  let code = floor(code / 2)
+  let bit = code - 2 * floor(code / 2)
+  alter vicp2 dc = supply * bit
+  let code = floor(code / 2)
+  let bit = code - 2 * floor(code / 2)
+  alter vicp3 dc = supply * bit
+
+  * UP
+  alter vup dc = supply
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = supply
+  dc vctrl 0.2 $&top 0.01
+  wrdata pump_{$&ratio}_up.txt vctrl#branch vunit#branch
+
+  * DN
+  alter vup dc = 0
+  alter vupb dc = supply
+  alter vdn dc = supply
+  alter vdnb dc = 0
+  dc vctrl 0.2 $&top 0.01
+  wrdata pump_{$&ratio}_dn.txt vctrl#branch vunit#branch
+
+  let index = index + 1
+end
+.endc
+.end
