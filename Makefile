@@ -1,8 +1,9 @@
 CONFIG := signoff/bamspreadclock.toml
 CORNER ?= tt
+WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop pump cycles model logic tuning signoff signoff-2x ci clean
+.PHONY: deps test osc divider loop pump cycles model logic tuning hand signoff signoff-2x ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -23,6 +24,10 @@ osc divider loop pump cycles model logic: $(DEPS)
 tuning: $(DEPS)
 	for corner in tt ss_hot ff_cold; do $(PYTHON) benches/tuning.py --corner $$corner || exit 1; done
 	$(PYTHON) benches/plot_tuning.py build/tuning doc/plots/tuning.png
+
+# folder for running any deck of benches/ by hand, build/hand/CORNER-WIRE
+hand:
+	$(PYTHON) benches/hand.py --corner $(CORNER) --wire $(WIRE)
 
 signoff: $(DEPS)
 	signoff run $(CONFIG)

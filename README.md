@@ -64,6 +64,13 @@ Run the tests:
 make test
 ```
 
+The decks of the osc, divider, loop, pump and cycles benches and of the detector and pump-current scripts also run by hand with ngspice at one corner. `make hand CORNER=tt WIRE=1x` writes `build/hand/tt-1x/` with the `.spiceinit`, the corner header (`benches/corners/tt.sp` with the wire load), the cells (every `spice/*.sp` and the kit buffer) and the compiled modulator that `loop.sp` runs. A deck started there takes its short default stimulus from `benches/`, and a stimulus file of the same name in the folder takes its place:
+
+```
+make hand CORNER=tt WIRE=1x
+cd build/hand/tt-1x && ngspice -b ../../../benches/osc.sp
+```
+
 Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make tuning` sweeps every band at the three corners and plots them, `make signoff` runs the whole sign-off, `make signoff-2x` reruns every row with doubled wire loads, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
 
 ## Layout of the repository
@@ -72,7 +79,7 @@ Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run 
 |---|---|
 | `spice/` | one analog block a file, `pll_core.sp` as the level above, wire-load files |
 | `rtl/` | the control logic `sscg_ctrl` (sequencer, band search, lock detector, registers, ratio ramp), the modulator and the spread profile |
-| `benches/` | the bench decks, the signoff command benches and their measurement code |
+| `benches/` | the bench decks with their default stimulus for hand runs, the corner headers for hand runs (`corners/`), the signoff command benches and their measurement code |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project wrote |
 | `model/` | the phase-domain model: fits, sampled loop, noise, event model, spread, agreement, RTL harness |
