@@ -38,7 +38,8 @@ def main():
     parser.add_argument("--wire", default="1x")
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args()
-    folder = arguments.folder or ngspice.ROOT / "build" / "hand" / f"{arguments.corner}-{arguments.wire}"
+    name = f"{arguments.corner}-{arguments.wire}"
+    folder = arguments.folder or ngspice.ROOT / "build" / "hand" / name
     try:
         folder = write(folder, arguments.corner, arguments.wire)
     except (ngspice.SimulationError, ValueError, RuntimeError, OSError) as error:

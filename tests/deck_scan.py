@@ -19,11 +19,11 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?$", re
 
 
 def cell_names():
-    """Subcircuits of spice/ and the kit buffer, and the device models, as an instance names them."""
+    """Subcircuits of spice/ and the kit buffer, in lower case."""
     names = {"bufx2_asap7_75t_r"}
+    pattern = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
     for path in (ROOT / "spice").glob("*.sp"):
-        names.update(match.group(1).lower() for match in
-                     re.finditer(r"^\.subckt\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE))
+        names.update(match.group(1).lower() for match in pattern.finditer(path.read_text()))
     return names
 
 

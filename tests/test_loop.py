@@ -146,7 +146,7 @@ def test_target_of_the_spread_channel():
 def test_decks_include_the_corner_the_cells_and_their_sources(deck, includes):
     lines = deck.read_text().splitlines()
     assert lines[0].startswith("* ")
-    for needed in [".include corner.sp", ".include cells.sp"] + [f".include {name}" for name in includes]:
-        assert needed in lines
+    for name in ["corner.sp", "cells.sp"] + includes:
+        assert f".include {name}" in lines
     assert not any("$" in line for line in lines if line.startswith(".include"))
     assert any(line.startswith("xcore ") and line.endswith(" pll_core") for line in lines)
