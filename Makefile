@@ -1,8 +1,9 @@
 CONFIG := signoff/bamspreadclock.toml
 CORNER ?= tt
+WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop pump cycles model logic tuning divider-wires signoff signoff-2x wire-loads ci clean
+.PHONY: deps test osc divider loop pump cycles model logic tuning divider-wires hand signoff signoff-2x wire-loads ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -36,6 +37,10 @@ divider-wires: $(DEPS)
 	  echo "signoff sim exit $$? (a row missed at 3x exits 1)" >> build/runs/divider.$$wire.log; \
 	done
 	$(PYTHON) benches/divider_wires.py build/runs doc/divider_wires.md
+
+# folder for running any deck of benches/ by hand, build/hand/CORNER-WIRE
+hand:
+	$(PYTHON) benches/hand.py --corner $(CORNER) --wire $(WIRE)
 
 # whole sign-off at 1x and at 2x wire loads; each run's report is kept in build/wire/WIRE with
 # its command and commit for the margin table
