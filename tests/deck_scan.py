@@ -5,9 +5,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # A Python string under benches/ may hold .param and .include lines, V and I sources and plain
-# data (compose and let lines), and nothing else of a deck. These are what the scan looks for.
+# data (compose and let lines, and a .nodeset of node voltages read from an earlier run), and
+# nothing else of a deck. These are what the scan looks for.
 DOT_COMMANDS = {"ac", "control", "dc", "disto", "end", "endc", "ends", "four", "fourier", "func",
-                "global", "ic", "if", "lib", "meas", "measure", "model", "nodeset", "noise", "op",
+                "global", "ic", "if", "lib", "meas", "measure", "model", "noise", "op",
                 "option", "options", "plot", "print", "probe", "pz", "save", "sens", "subckt",
                 "temp", "tf", "tran"}
 CONTROL_COMMANDS = {"ac", "alter", "altermod", "dc", "meas", "noise", "op", "plot", "print", "run",

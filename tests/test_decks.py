@@ -77,7 +77,7 @@ def test_hand_header_includes_the_corner_and_the_wire():
     with pytest.raises(ngspice.SimulationError):
         ngspice.hand_header("tt_hot")
     with pytest.raises(ngspice.SimulationError):
-        ngspice.hand_header("tt", "3x")
+        ngspice.hand_header("tt", "4x")
     with pytest.raises(ngspice.SimulationError):
         ngspice.hand_cells(("pfd", "nosuchblock"))
 
@@ -242,11 +242,7 @@ def test_scan_fails_on_a_missing_or_garbled_file(tmp_path):
         deck_scan.deck_text(tmp_path / "garbled.py")
 
 
-@pytest.mark.parametrize("path", [
-    pytest.param(path, marks=pytest.mark.xfail(
-        strict=True, reason="the model bench's decks still sit in pll_model.py"))
-    if path.name == "pll_model.py" else path
-    for path in sorted(BENCHES.glob("*.py"))], ids=lambda path: path.name)
+@pytest.mark.parametrize("path", sorted(BENCHES.glob("*.py")), ids=lambda path: path.name)
 def test_no_python_file_under_benches_holds_deck_text(path):
     assert deck_scan.deck_text(path) == []
 
@@ -274,4 +270,4 @@ def test_hand_folder_refuses_an_unknown_corner_or_wire(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         hand.write(tmp_path / "x", "tt_hot", "1x")
     with pytest.raises(ngspice.SimulationError):
-        hand.write(tmp_path / "y", "tt", "3x")
+        hand.write(tmp_path / "y", "tt", "4x")

@@ -64,14 +64,14 @@ Run the tests:
 make test
 ```
 
-The decks of the osc, divider, loop, pump and cycles benches and of the detector and pump-current scripts also run by hand with ngspice at one corner. `make hand CORNER=tt WIRE=1x` writes `build/hand/tt-1x/` with the `.spiceinit`, the corner header (`benches/corners/tt.sp` with the wire load), the cells (every `spice/*.sp` and the kit buffer) and the compiled modulator that `loop.sp` runs. A deck started there takes its short default stimulus from `benches/`, and a stimulus file of the same name in the folder takes its place:
+The decks of the osc, divider, loop, pump and cycles benches, the model's four block decks (`benches/model_*.sp`) and those of the detector and pump-current scripts also run by hand with ngspice at one corner. `make hand CORNER=tt WIRE=1x` writes `build/hand/tt-1x/` with the `.spiceinit`, the corner header (`benches/corners/tt.sp` with the wire load), the cells (every `spice/*.sp` and the kit buffer) and the compiled modulator that `loop.sp` runs. A deck started there takes its short default stimulus from `benches/`, and a stimulus file of the same name in the folder takes its place:
 
 ```
 make hand CORNER=tt WIRE=1x
 cd build/hand/tt-1x && ngspice -b ../../../benches/osc.sp
 ```
 
-Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make tuning` sweeps every band at the three corners and plots them, `make signoff` runs the whole sign-off, `make signoff-2x` reruns every row with doubled wire loads, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
+Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make tuning` sweeps every band at the three corners and plots them, `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner and writes `doc/divider_wires.md`, `make signoff` runs the whole sign-off and `make signoff-2x` reruns it with doubled wire loads, each keeping its report in `build/wire/`, `make wire-loads` then writes the margin table `doc/wire_loads.md` and the datasheet's results from the two reports, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
 
 ## Layout of the repository
 
