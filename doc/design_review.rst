@@ -128,13 +128,17 @@ plainly that nothing covers it yet.
    * - 17
      - Bench decks were built inside Python strings.
      - style
-     - Each bench a plain ngspice deck under benches/ with .param defaults.
-     - ``benches/*.sp``
+     - Each bench a plain ngspice deck under benches/ with .param defaults, includes of corner.sp
+       and cells.sp and committed stimulus defaults; the drivers write only sources, .params and data.
+     - ``benches/*.sp``; ``tests/test_decks.py`` and ``tests/test_model_decks.py`` scan the drivers'
+       strings and check every include; every deck run by hand from ``make hand``
    * - 18
      - The detector's reset width is 67.7 ps at ss_hot with doubled wires.
      - minor
-     - Judged in the doubled-wire table.
-     - Not covered yet: the doubled-wire table has not been run on the present design
+     - Every detector device at three times its size and a 2-fin reset inverter: 30.3 to 57.8 ps at
+       every corner and both wire loads.
+     - ``benches/pfd_check.py`` at both wire loads (design notes); the margin table
+       ``doc/wire_loads.md``
    * - 19
      - A reset test that clocks clk_fb during reset cannot see a power-up failure of the fb domain.
      - serious
