@@ -392,6 +392,7 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 - The ring's frequency depends on hold and on the step. Hold low took 0.20 % off at tt (band 6, 2 ps), and hold low with a 4 ps step took 0.32 % at tt, 0.26 % at ss_hot and 0.37 % at ff_cold against the search at 2 ps with hold high. Range and span figures measured with hold high therefore sit slightly above what the closed loop sees.
 - ngspice expands subcircuit calls before it drops the false branches of `.if`, so every cell that any mode of `benches/pump.sp` calls must be in the bench's netlist, clkbuf and div included.
 - Two `signoff sim` runs of one bench share its output folder, and the second refuses to start. Parallel corners need `--out`.
+- Two whole sign-off runs at once (1x and 2x, on 8 cores) put the cycles bench over its 15-minute time-out at every corner in both, with the fb early run unfinished, because its nine CPU-minutes then took more than twice as long in wall time. The first doubled-wire run, made beside two helpers' runs, lost cycles at ff_cold the same way. The 1x and 2x sign-off runs are made one after the other.
 
 ## Loop bench and its comparison with the model
 
