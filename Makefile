@@ -42,13 +42,13 @@ divider-wires: $(DEPS)
 hand:
 	$(PYTHON) benches/hand.py --corner $(CORNER) --wire $(WIRE)
 
-# whole sign-off at 1x and at 2x wire loads; each run's report is kept in build/wire/WIRE with
-# its command and commit for the margin table
+# whole sign-off at 1x and at 2x wire loads (ONLY=spec for the rows alone); each run's report
+# is kept in build/wire/WIRE with its command and commit for the margin table
 signoff: $(DEPS)
-	$(call keep-run,1x,signoff run $(CONFIG))
+	$(call keep-run,1x,signoff run $(CONFIG)$(if $(ONLY), --only $(ONLY)))
 
 signoff-2x: $(DEPS)
-	$(call keep-run,2x,signoff run $(CONFIG) -D wire=2x)
+	$(call keep-run,2x,signoff run $(CONFIG) -D wire=2x$(if $(ONLY), --only $(ONLY)))
 
 wire-loads:
 	$(PYTHON) doc/wire_loads.py build/wire/1x build/wire/2x doc/wire_loads.md doc/datasheet.md
