@@ -31,6 +31,9 @@ Rref refsource ref 200
 * CORE
 xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod fb clk_out vdd 0 pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
+* Newton starts from the detector's reset state, where every input state starts; without it
+* the operating point of the threefold detector failed at tt with doubled wires.
+.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 
 * The dynamic nodes of the detector and the divider have no DC path, so the operating point
 * needs a 10 Gohm shunt on every node. abstol suits the kit cell's milliohm straps.

@@ -23,6 +23,9 @@ Vhold hold 0 {vdd}
 Rref ref 0 200
 xcore ref 0 hold band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0 pll_core
 .ic v(xcore.xvco.n1)=0
+* Newton starts from the detector's reset state, where every input state starts; without it
+* the operating point of the threefold detector failed at tt with doubled wires.
+.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 
 .options method=trap abstol=1e-10 rshunt=1e10
 .tran {step} {stop} 0 {step}

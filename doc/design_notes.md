@@ -351,6 +351,8 @@ Every division counted 18 ring cycles at every corner. In both runs e_k falls st
 
 - With doubled wire loads at ss_hot the divider's delay from its input edge to fb came within 0.7 ps of one ring period, so fb fell on either side of a ring edge from one division to the next. Counting ring edges between fb edges then read 19, 18, 17 where the divider divided by 18 every time (3 count errors in the whole 2x run at ss_hot). The count now comes from the ring's interpolated phase at each fb edge, which read 18 in every division of the same two runs.
 
+- With the threefold detector and doubled wires, the operating point of the search deck failed at tt on band 10 ("Transient op failed, timestep too small", trouble with node ref). The search and loop decks now start Newton from the detector's reset state with a `.nodeset`, as the cycles deck does, and the band 10 run then converged.
+
 ### Up and dn swap
 
 `tests/faults/up_dn_swap.patch` swaps up with dn and upb with dnb at the pump's instance in pll_core. It applies with `patch -p1` to a copy of this branch (`git archive HEAD`), and the cycles bench there at tt gave 20 sign errors (10 in each run). e_k grew from 99.9 to 254.0 ps and from -100.1 to -296.7 ps over the ten cycles, with the charge of the wrong sign in every cycle (-4.07 to -10.84 fC and +4.85 to +13.56 fC). Count errors stayed at 0 and power was 0.825 mW. The start search, the start correction and e0 gave the same figures as the unpatched bench, because none of them uses the pump's instance in pll_core. This run was made on the first present ring, and only at tt. On the fourfold ring a patched copy gave 20 sign errors at every corner and no count error (see the failures below).
