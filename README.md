@@ -46,7 +46,7 @@ Every figure below comes from the schematic (no layout is drawn) with 1x wire lo
 | logic_reset, unknown output bits | 0 | 0 |  |  | logic | RTL in Icarus |
 | flow_routing, setup and hold at both corners | 0 violations, no negative slack | not built |  |  | flow | pending |
 
-The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with no cycle slip at every corner; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop bench's run in `build/runs/loop.tt`). `doc/plots/tuning.png` shows every band at the three corners (`make tuning`), and `doc/plots/phase_noise_tt.png` the closed-loop phase noise by source at tt from the model bench's run. The design notes (`doc/design_notes.md`) hold the figures behind these, every failure met on the way, and the open findings; `doc/design_review.rst` lists the review findings and what covers each. The whole CI run (`.ci/run` on a fresh clone with an empty HOME, on 8 cores) ends `SIGNOFF OPEN` with only the five flow rows open, in 39.5 minutes of wall time (28.0 for the rows, 11.0 for the faults), which is over its 30-minute aim. Its three planted faults are caught: the band search stepping the wrong way fails 33 of the 34 logic checks, up and dn swapped give 20 sign errors at every corner, and C2 equal to C1 takes the phase margin to 17.9 to 19.0°. Not built yet: the logic's OpenROAD flow and its planted fault, and the doubled-wire table. Open: with the resistors spread against the process corner (rscale 0.8 at ss_hot) the ring leaves its range, which the sign-off corners, with rscale tied to process, do not cover (finding 26 of the design review).
+The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with no cycle slip at every corner; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop bench's run in `build/runs/loop.tt`). `doc/plots/tuning.png` shows every band at the three corners (`make tuning`), and `doc/plots/phase_noise_tt.png` the closed-loop phase noise by source at tt from the model bench's run. The design notes (`doc/design_notes.md`) hold the figures behind these, every failure met on the way, and the open findings; `doc/design_review.rst` lists the review findings and what covers each. The whole CI run (`.ci/run` on a fresh clone with an empty HOME, on 8 cores) ends `SIGNOFF OPEN` with only the five flow rows open, in 39.5 minutes of wall time (28.0 for the rows, 11.0 for the faults), which is over its 30-minute aim. Its three planted faults are caught: the band search stepping the wrong way fails 33 of the 34 logic checks, up and dn swapped give 20 sign errors at every corner, and C2 equal to C1 takes the phase margin to 17.9 to 19.0°. Not built yet: the logic's OpenROAD flow and its planted fault. Open: with the resistors spread against the process corner (rscale 0.8 at ss_hot) the ring leaves its range, which the sign-off corners, with rscale tied to process, do not cover (finding 26 of the design review).
 
 ## Use
 

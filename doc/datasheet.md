@@ -221,7 +221,7 @@ The phase noise plot shows the closed-loop phase noise by source at integer 14 a
 
 ## Limitations
 
-The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or extracted netlist, and every analog figure comes from the schematic or from the model fitted to it. Every net carries an estimated wire load of 0.15 fF (`spice/wire_1x.sp`), and a rerun of every row with doubled wire loads (`spice/wire_2x.sp`, `make signoff-2x`) stands in for layout parasitics. The doubled-wire table has not been run on the present design, and the model bench was not run with doubled wires. On the detector, doubled wires gave a reset width of 67.7 ps at ss_hot, outside the 30 to 60 ps that the detector was designed for, and the 1x design was kept.
+The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or extracted netlist, and every analog figure comes from the schematic or from the model fitted to it. Every local net carries an estimated wire load of 0.15 fF (`spice/wire_1x.sp`), and the whole sign-off rerun with doubled wire loads (`spice/wire_2x.sp`, `make signoff-2x`) stands in for layout parasitics. The results above give both, and `doc/wire_loads.md` gives the margin of every row at every corner at both loads. The divider is also swept at three times the wire load (`doc/divider_wires.md`), where it keeps no margin at ss_hot.
 
 These findings are open:
 
