@@ -234,7 +234,7 @@ The detector has a dynamic flop on each side, with its data tied high, and a NAN
 - The first cut had a 66.5 ps reset width at tt, because a 2-fin buffer drove the pass gate, the complement inverter and the NAND, and three inverters followed the NAND. A 3-fin buffer, a 1-fin pass gate and a single inverter after the NAND gave 42 ps.
 - All-lvt devices spread 1.88 over corners and put ss_hot at 62 ps. slvt spreads 1.82 and gives 31.8 to 57.8 ps.
 - With fb high at DC the two slvt leakages balanced on the dn precharge node, the operating point had dn set, and the first ref edge paired with the next fb edge. An lvt precharge device lets the node leak low, so every input state starts in reset.
-- With doubled wire loads the reset width of that detector was 67.7 ps at ss_hot, 17 % over its 1x width, against 31.8 ps at ff_cold with 1x wires. A corner spread of 1.82 and a wire share of 17 % need a ratio of 2.13 where 30 to 60 ps allows 2.0. Every device at three times its size cut the wire share to 7 % (50.2 and 54.1 ps at ss_hot, 28.4 and 30.0 ps at ff_cold), and a 2-fin reset inverter in place of a 3-fin one brought ff_cold back over 30 ps. Each of ref and fb now loads 15 fins where it loaded 5. On the pump bench at tt the static error moved from 18.27 to 18.1 ps and the spur from -99.8 to -96.8 dBc (scratch runs before the change landed).
+- With doubled wire loads the reset width of that detector was 67.7 ps at ss_hot, 17 % over its 1x width, against 31.8 ps at ff_cold with 1x wires. A corner spread of 1.82 and a wire share of 17 % need a ratio of 2.13 where 30 to 60 ps allows 2.0. Every device at three times its size cut the wire share to 7 % (50.2 and 54.1 ps at ss_hot, 28.4 and 30.0 ps at ff_cold), and a 2-fin reset inverter in place of a 3-fin one brought ff_cold back over 30 ps. Each of ref and fb now loads 15 fins where it loaded 5. The tables of the pump, cycles, loop and model sections below come from runs made before this change; the figures of the present design are those of README.md, `doc/datasheet.md` and `doc/wire_loads.md`. On the pump bench at tt the static error moved from 18.27 to 18.1 ps and the spur from -99.8 to -96.8 dBc (scratch runs before the change landed).
 
 ## Pump, amplifier and bias
 
