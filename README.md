@@ -18,27 +18,27 @@ bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacke
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn) with 1x wire loads, or from the phase-domain model fitted at the same corner to block decks of the schematic, and names its bench. The figures come from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` runs of this design, which the whole `signoff run` of CI repeats. The logic rows have no process corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. A divider margin of 100 % is the top of the bench's sweep (twice the ring's fastest frequency), so it is a lower bound. Rows not met yet are listed in `signoff/pending`.
+Every figure below comes from the schematic (no layout is drawn) with 1x wire loads, or from the phase-domain model fitted at the same corner to block decks of the schematic, and names its bench. The figures come from the whole `signoff run signoff/bamspreadclock.toml` that `.ci/run` made on a fresh clone of commit d261302 (the design of this commit). `doc/wire_loads.md` sets every row beside the same sign-off with doubled wire loads (`make signoff-2x` at commit 5581d84, the same design), and `doc/datasheet.md` holds both with the pins, registers, modes and start-up sequence. The logic rows have no process corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. A divider margin of 100 % is the top of the bench's sweep (twice the ring's fastest frequency), so it is a lower bound. Rows not met yet are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | From |
 |---|---|---|---|---|---|---|
 | range_low, band 15 at 0.2 V | at most 3.5 GHz | 2.958 | 2.656 | 3.235 | osc | schematic |
-| range_high, band 0 at vdd - 0.2 V | at least 4.5 GHz | 6.158 | 5.110 | 7.557 | osc | schematic |
+| range_high, band 0 at vdd - 0.2 V | at least 4.5 GHz | 6.158 | 5.11 | 7.557 | osc | schematic |
 | band_overlap | at least 20 % | 325.2 | 193.2 | 405.6 | osc | schematic |
-| divider_margin | at least 20 % | at least 100 | 80 | at least 100 | divider | schematic |
-| reference_spur | at most -30 dBc | -99.82 | -101.6 | -90.71 | pump | schematic |
-| static_phase_error (stretch), 20 mismatch seeds | at most 30 ps | 18.27 | 21.07 | 14.48 | pump | schematic |
-| power, whole core at 4.5 GHz | at most 12 mW at tt | 2.369 | 1.945 | 3.060 | cycles | schematic |
+| divider_margin | at least 20 % | at least 100 | 80.0 | at least 100 | divider | schematic |
+| reference_spur | at most -30 dBc | -96.8 | -99.4 | -92.83 | pump | schematic |
+| static_phase_error (stretch), 20 mismatch seeds | at most 30 ps | 18.1 | 20.27 | 14.54 | pump | schematic |
+| power, whole core at 4.5 GHz | at most 12 mW at tt | 2.377 | 1.945 | 3.060 | cycles | schematic |
 | count, ten cycles | 0 errors | 0 | 0 | 0 | cycles | schematic |
 | correction, ten cycles | 0 errors | 0 | 0 | 0 | cycles | schematic |
 | lock, settling from a 0.5 ns error | at most 1,000 ns | 130.9 | 128.9 | 130.9 | loop | schematic |
 | lock_slips | 0 | 0 | 0 | 0 | loop | schematic |
-| model_agreement | at most 20 % | 2.991 | 2.979 | 6.817 | loop | schematic against model |
-| jitter_integer, 100 kHz to 100 MHz | at most 5 ps | 3.31 | 4.14 | 2.84 | model | model, estimate |
-| jitter_spread | at most 20 ps (stretch 15) | 6.70 | 5.53 | 9.28 | model | model, estimate |
-| phase_margin | at least 45° | 54.73 | 54.22 | 55.43 | model | model |
-| bandwidth_low | at least 4 MHz | 8.50 | 6.23 | 10.63 | model | model |
-| bandwidth_high | at most 16 MHz | 11.19 | 8.39 | 13.70 | model | model |
+| model_agreement | at most 20 % | 2.719 | 2.589 | 6.864 | loop | schematic against model |
+| jitter_integer, 100 kHz to 100 MHz | at most 5 ps | 3.391 | 4.229 | 2.846 | model | model, estimate |
+| jitter_spread | at most 20 ps (stretch 15) | 6.697 | 5.557 | 9.319 | model | model, estimate |
+| phase_margin | at least 45° | 55.01 | 54.56 | 55.42 | model | model |
+| bandwidth_low | at least 4 MHz | 8.168 | 5.991 | 10.6 | model | model |
+| bandwidth_high | at most 16 MHz | 10.77 | 8.083 | 13.66 | model | model |
 | cold_start, reset release to lock | at most 20 µs | 7.297 | 7.301 | 7.297 | model | model with the RTL |
 | mode_switch, slips | 0 | 0 | 0 | 0 | model | model with the RTL |
 | spread, fitted depth | 0.45 to 0.55 % | 0.5004 | 0.5003 | 0.5005 | model | model |
@@ -46,7 +46,7 @@ Every figure below comes from the schematic (no layout is drawn) with 1x wire lo
 | logic_reset, unknown output bits | 0 | 0 |  |  | logic | RTL in Icarus |
 | flow_routing, setup and hold at both corners | 0 violations, no negative slack | not built |  |  | flow | pending |
 
-The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with no cycle slip at every corner; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop bench's run in `build/runs/loop.tt`). `doc/plots/tuning.png` shows every band at the three corners (`make tuning`), and `doc/plots/phase_noise_tt.png` the closed-loop phase noise by source at tt from the model bench's run. The design notes (`doc/design_notes.md`) hold the figures behind these, every failure met on the way, and the open findings; `doc/design_review.rst` lists the review findings and what covers each. The whole CI run (`.ci/run` on a fresh clone with an empty HOME, on 8 cores) ends `SIGNOFF OPEN` with only the five flow rows open, in 39.5 minutes of wall time (28.0 for the rows, 11.0 for the faults), which is over its 30-minute aim. Its three planted faults are caught: the band search stepping the wrong way fails 33 of the 34 logic checks, up and dn swapped give 20 sign errors at every corner, and C2 equal to C1 takes the phase margin to 17.9 to 19.0°. Not built yet: the logic's OpenROAD flow and its planted fault. Open: with the resistors spread against the process corner (rscale 0.8 at ss_hot) the ring leaves its range, which the sign-off corners, with rscale tied to process, do not cover (finding 26 of the design review).
+The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with no cycle slip at every corner; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop bench's run in `build/runs/loop.tt`). `doc/plots/tuning.png` shows every band at the three corners (`make tuning`), and `doc/plots/phase_noise_tt.png` the closed-loop phase noise by source at tt from the model bench's run. The design notes (`doc/design_notes.md`) hold the figures behind these, every failure met on the way, and the open findings; `doc/design_review.rst` lists the review findings and what covers each. The whole CI run (`.ci/run` on a fresh clone of d261302 with an empty HOME, on 8 cores) ends `SIGNOFF OPEN` with only the five flow rows open, in 68.3 minutes of wall time (49.3 for the rows, 18.2 for the faults), which is over its 30-minute aim. Its first 8 minutes shared the machine with the end of the doubled-wire run. Its three planted faults are caught: the band search stepping the wrong way fails 33 of the 34 logic checks, up and dn swapped give 20 to 20 sign errors at the three corners, and C2 equal to C1 takes the phase margin to 18.15 to 19.02°. Not built yet: the logic's OpenROAD flow and its planted fault. Open: with the resistors spread against the process corner (rscale 0.8 at ss_hot) the ring leaves its range, which the sign-off corners, with rscale tied to process, do not cover (finding 26 of the design review).
 
 ## Use
 
