@@ -28,7 +28,7 @@ Every figure below comes from the schematic (no layout is drawn) with 1x wire lo
 | divider_margin | at least 20 % | at least 100 | 80.0 | at least 100 | divider | schematic |
 | reference_spur | at most -30 dBc | -96.8 | -99.4 | -92.83 | pump | schematic |
 | static_phase_error (stretch), 20 mismatch seeds | at most 30 ps | 18.1 | 20.27 | 14.54 | pump | schematic |
-| power, whole core at 4.5 GHz | at most 12 mW at tt | 2.377 | 1.945 | 3.060 | cycles | schematic |
+| power, whole core at 4.5 GHz | at most 12 mW at tt | 2.377 | 1.951 | 3.068 | cycles | schematic |
 | count, ten cycles | 0 errors | 0 | 0 | 0 | cycles | schematic |
 | correction, ten cycles | 0 errors | 0 | 0 | 0 | cycles | schematic |
 | lock, settling from a 0.5 ns error | at most 1,000 ns | 130.9 | 128.9 | 130.9 | loop | schematic |
