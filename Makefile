@@ -3,7 +3,7 @@ CORNER ?= tt
 WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop pump cycles model logic tuning divider-wires hand signoff signoff-2x wire-loads ci clean
+.PHONY: deps test osc divider loop pump cycles model logic flow layout tuning divider-wires hand signoff signoff-2x wire-loads ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -19,6 +19,14 @@ test: $(DEPS)
 
 osc divider loop pump cycles model logic: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic's stock OpenROAD flow as signoff runs it, and by hand in build/flow with the plot
+flow: $(DEPS)
+	signoff sim $(CONFIG) flow
+
+layout: $(DEPS)
+	$(PYTHON) benches/flow.py
+	$(PYTHON) benches/plot_layout.py build/flow doc/plots/logic_layout.png
 
 # tuning curves of every band at the three corners, outside signoff, and their plot
 tuning: $(DEPS)

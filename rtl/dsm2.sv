@@ -30,8 +30,11 @@ module dsm2 (
   logic first_high, first_low, second_high, second_low;
 
   // QUANTIZER
+  // Both integrators delay, so that one adder stands between flops at the fastest clk_fb.
+  // The second one's feedback is doubled to keep the (1 - z^-1)^2 noise shaping, and mod
+  // lags k by two edges where a delay-free second integrator gave one.
   assign mod = ~second[SECOND_BITS-1];
-  assign feedback = mod ? ONE : '0;
+  assign feedback = mod ? 2 * ONE : '0;
   assign first_feedback = mod ? ONE[FIRST_BITS:0] : '0;
 
   // FIRST ACCUMULATOR
@@ -42,7 +45,7 @@ module dsm2 (
                     : first_low ? FIRST_MIN[FIRST_BITS-1:0] : first_sum[FIRST_BITS-1:0];
 
   // SECOND ACCUMULATOR
-  assign second_sum = (SECOND_BITS + 1)'(second) + (SECOND_BITS + 1)'(first_next) - feedback;
+  assign second_sum = (SECOND_BITS + 1)'(second) + (SECOND_BITS + 1)'(first) - feedback;
   assign second_high = second_sum > SECOND_MAX;
   assign second_low = second_sum < SECOND_MIN;
   assign second_next = second_high ? SECOND_MAX[SECOND_BITS-1:0]

@@ -24,11 +24,11 @@ module ratio_ramp #(
 
   localparam int STEP_BITS = $clog2(STEPS);
   localparam int QUOTIENT_BITS = 9;   // 2^20 / 4,000 is below 2^9
-  localparam logic [1:0] IDLE = 2'd0, PARKING = 2'd1, DIVIDE = 2'd2, RAMP = 2'd3;
+  localparam logic [2:0] IDLE = 3'd0, PARKING = 3'd1, DIVIDE = 3'd2, RAMP = 3'd3, PREPARE = 3'd4;
   localparam logic [STEP_BITS-1:0] STEPS_LESS_ONE = STEP_BITS'(STEPS - 1);
   localparam logic [STEP_BITS:0] MODULUS = (STEP_BITS + 1)'(STEPS);
 
-  logic [1:0] state;
+  logic [2:0] state;
   logic [19:0] goal;
   logic fractional;                   // modulator state at the end of the move
   logic sweep;
@@ -37,7 +37,8 @@ module ratio_ramp #(
   logic [QUOTIENT_BITS-1:0] quotient;
   logic [3:0] bit_index;
   logic [STEP_BITS-1:0] step;
-  logic [STEP_BITS:0] residue;
+  logic [STEP_BITS:0] residue;       // remainder after the present step
+  logic adjust;                       // carry of the present step
   logic parked;
 
   // DIVISION STEP
@@ -47,15 +48,22 @@ module ratio_ramp #(
 
   // RAMP STEP
   // The remainder accumulator starts at half the modulus and carries exactly remainder
-  // times over the ramp, so the fraction lands on the goal.
+  // times over the ramp, so the fraction lands on the goal. It runs one step ahead of
+  // the fraction, so that one adder stands between flops at the fastest clk_fb, and
+  // PREPARE takes its first step.
   logic [STEP_BITS+1:0] residue_sum;
+  logic [STEP_BITS+1:0] residue_over;
+  logic [STEP_BITS:0] residue_next;
   logic carry;
   logic [19:0] increment;
   logic [19:0] load_goal;
 
   assign residue_sum = (STEP_BITS + 2)'(residue) + (STEP_BITS + 2)'(dividend);
+  assign residue_over = (STEP_BITS + 2)'(residue) + (STEP_BITS + 2)'(dividend)
+                      - (STEP_BITS + 2)'(STEPS);
   assign carry = residue_sum >= (STEP_BITS + 2)'(STEPS);
-  assign increment = 20'(quotient) + 20'(carry);
+  assign residue_next = carry ? residue_over[STEP_BITS:0] : residue_sum[STEP_BITS:0];
+  assign increment = 20'(quotient) + 20'(adjust);
   assign load_goal = new_fractional ? new_fraction : '0;
 
   // The spread level crosses on its own two flops and can arrive before the channel it
@@ -75,6 +83,7 @@ module ratio_ramp #(
       bit_index <= '0;
       step <= '0;
       residue <= '0;
+      adjust <= 1'b0;
       parked <= 1'b0;
       nsel <= 3'd1;
       fraction <= '0;
@@ -117,14 +126,20 @@ module ratio_ramp #(
           if (bit_index == '0) begin
             step <= '0;
             residue <= MODULUS >> 1;
-            state <= RAMP;
+            state <= PREPARE;
           end else
             bit_index <= bit_index - 1'b1;
         end
 
+        PREPARE: begin
+          residue <= residue_next;
+          adjust <= carry;
+          state <= RAMP;
+        end
+
         RAMP: begin
-          residue <= carry ? (STEP_BITS + 1)'(residue_sum - (STEP_BITS + 2)'(STEPS))
-                           : residue_sum[STEP_BITS:0];
+          residue <= residue_next;
+          adjust <= carry;
           fraction <= upward ? fraction + increment : fraction - increment;
           step <= step + 1'b1;
           if (step == STEPS_LESS_ONE) begin

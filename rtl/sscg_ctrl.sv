@@ -189,13 +189,23 @@ module sscg_ctrl (
       .q(acknowledge_ref)
   );
 
-  // CROSSING: spread enable, a level, through two flops of clk_fb.
+  // CROSSING: spread enable, a level, through two flops of clk_fb. It is registered on
+  // clk_ref first, because fb_spread is decoded from the sequencer's state and a decode
+  // glitch must never reach the first stage.
+  logic spread_ref;
   logic spread_fb;
+
+  always_ff @(posedge clk_ref or posedge ref_reset) begin
+    if (ref_reset)
+      spread_ref <= 1'b0;
+    else
+      spread_ref <= fb_spread;
+  end
 
   synchronizer spread_sync (
       .clock(clk_fb),
       .reset(fb_reset),
-      .d(fb_spread),
+      .d(spread_ref),
       .q(spread_fb)
   );
 

@@ -35,8 +35,8 @@ def modulator_model(fractions, enables=None, bounded=False):
         firsts.append(first)
         seconds.append(second)
         if enable:
-            first = clamp(first + int(fraction) - mod * ONE, first_limit)
-            second = clamp(second + first - mod * ONE, second_limit)
+            first, second = (clamp(first + int(fraction) - mod * ONE, first_limit),
+                             clamp(second + first - 2 * mod * ONE, second_limit))
         else:
             first, second = 0, -1
     return np.array(mods), np.array(firsts), np.array(seconds)

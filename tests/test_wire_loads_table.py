@@ -73,7 +73,7 @@ def test_datasheet_block_is_replaced_once(tables):
     twice = wire_loads.fill_datasheet(once, rows, first, second)
     assert once == twice and once.endswith("\n\n## Plots\n")
     assert "| range_low | at most 3.5 GHz | 2.958 | 2.954 | 2.656 | 3.6 | 3.235 | 3.231 | schematic, osc |" in once
-    assert "| flow_routing | at most 0 | not built | not built |  |  |  |  | flow, flow |" in once
+    assert "| flow_routing | at most 0 | not built | not built |  |  |  |  | routed logic, flow |" in once
     assert "at commit abc1234" in once
     with pytest.raises(TableError):
         wire_loads.fill_datasheet("# no marker\n", rows, first, second)

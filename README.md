@@ -1,6 +1,6 @@
 # bamspreadclock
 
-bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-starved CMOS ring with a 4-bit bank of MOS capacitors, fed from the same Vgs/R reference as the pump. The control logic starts the loop, picks the band by a counted search, detects lock and ramps the ratio for mode switches. The design is pre-layout: every analog block is a hand-written SPICE subcircuit and the logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model.
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-starved CMOS ring with a 4-bit bank of MOS capacitors, fed from the same Vgs/R reference as the pump. The control logic starts the loop, picks the band by a counted search, detects lock and ramps the ratio for mode switches. The analog core is pre-layout: every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model, and taken through the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners.
 
 ```
  ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐ vctrl ┌─────┐ ring ┌────────┐
@@ -50,7 +50,7 @@ The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every figure against the specification's limits), ngspice 45 with OSDI and d_cosim support, Icarus Verilog, Python 3.11 and GNU make, and the ASAP7 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from signoff means signed off. A run that ends `SIGNOFF OPEN` has every failure on `signoff/pending`, the list of what is not met yet.
+The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every figure against the specification's limits), ngspice 45 with OSDI and d_cosim support, Icarus Verilog, OpenROAD and Yosys with read_slang, Python 3.11 and GNU make, with the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`. Only a last line of `SIGNOFF PASS` from signoff means signed off. A run that ends `SIGNOFF OPEN` has every failure on `signoff/pending`, the list of what is not met yet.
 
 Run the closed loop on transistors at the typical corner (every make target first installs the Python packages of `requirements.txt`, cocotb among them):
 
@@ -71,13 +71,14 @@ make hand CORNER=tt WIRE=1x
 cd build/hand/tt-1x && ngspice -b ../../../benches/osc.sp
 ```
 
-Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make tuning` sweeps every band at the three corners and plots them, `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner and writes `doc/divider_wires.md`, `make signoff` runs the whole sign-off and `make signoff-2x` reruns it with doubled wire loads, each keeping its report in `build/wire/`, `make wire-loads` then writes the margin table `doc/wire_loads.md` and the datasheet's results from the two reports, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
+Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make flow` runs the logic's flow bench as signoff runs it, `make layout` runs the flow in `build/flow` and redraws `doc/plots/logic_layout.png` from its routed picture, `make tuning` sweeps every band at the three corners and plots them, `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner and writes `doc/divider_wires.md`, `make signoff` runs the whole sign-off and `make signoff-2x` reruns it with doubled wire loads, each keeping its report in `build/wire/`, `make wire-loads` then writes the margin table `doc/wire_loads.md` and the datasheet's results from the two reports, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one analog block a file, `pll_core.sp` as the level above, wire-load files |
+| `flow/` | the logic's OpenROAD flow: its settings, its constraints in ps and fF, and the per-corner report it adds |
 | `rtl/` | the control logic `sscg_ctrl` (sequencer, band search, lock detector, registers, ratio ramp), the modulator and the spread profile |
 | `benches/` | the bench decks with their default stimulus for hand runs, the corner headers for hand runs (`corners/`), the signoff command benches and their measurement code |
 | `signoff/` | the locked limits, the configuration and the pending list |

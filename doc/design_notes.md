@@ -808,6 +808,8 @@ The window mean replaces a single sample at each window's end. For a steady 0.65
 
 The channel goes across as 26 bits (nsel, fraction, fractional, sweep, ramp). `rtl/ratio_ramp.sv` takes each one and either steps to it (search, release) or ramps to it over 4,000 fb cycles (a mode change while locked). A ramp first lets a running triangle finish at its top, divides the distance by 4,000 bit by bit, and then steps by the quotient with a remainder accumulator that starts at 2,000, so it lands on the goal exactly. The modulator runs through the ramp and stops at its end in integer mode. `spread_profile` sweeps only when the spread level, the channel's sweep bit and an idle ramp agree.
 
+Every fb-domain register is one adder from the next at most, because clk_fb is timed at 1.5 ns on the kit's slow Liberty (see Logic flow). Both of the modulator's integrators delay, and the second one's feedback is doubled, which keeps the noise transfer (1 - z^-1)^2 and makes the signal transfer z^-2, one edge more than a delay-free second integrator gives. The profile keeps its level (k0 less the offset) as an accumulator of its own, and the profile and the ramp run their remainder accumulators one step ahead of the value they carry into, so the carry of a step is a flop. Each takes the first remainder step in a PREPARE state, one fb cycle before the sweep or the ramp starts. The outputs are otherwise those of the first cut, and `tests/test_dsm2.py` and the logic bench passed on them unchanged but for the modulator model's doubled feedback.
+
 ### Crossings
 
 | Signal | From, to | Scheme |
@@ -815,10 +817,10 @@ The channel goes across as 26 bits (nsel, fraction, fractional, sweep, ramp). `r
 | reset | pin to both | asynchronous assert, release through two flops of each clock |
 | pd into the fb reset | clk_ref to clk_fb | asynchronous assert with reset, release through the same two flops |
 | channel (sent[25:0]) | clk_ref to clk_fb | request and acknowledge toggles, each through two flops, data held while they differ |
-| spread level | clk_ref to clk_fb | two flops, gated by the channel's sweep bit |
+| spread level | clk_ref to clk_fb | a clk_ref flop, then two flops of clk_fb, gated by the channel's sweep bit |
 | fb edge counts | clk_fb to clk_ref | Gray code through two flops, one counter for the search and one for lock |
 
-The Gray counts need a bus skew below one clk_fb period into the first flop stage. The ref side never waits on the acknowledge for anything but its next send.
+The Gray counts need a bus skew below one clk_fb period into the first flop stage. The ref side never waits on the acknowledge for anything but its next send. The spread level is decoded from the sequencer's state, so it is registered on clk_ref before it crosses, and a decode glitch never reaches the first stage.
 
 ### Harness and bench
 
@@ -855,7 +857,7 @@ Cold start figures from `cold_start()` on the provisional fit (model, not schema
 
 Lock is asserted five lock windows (1.28 µs) after release on every channel, so it sets the lock time. The ring bias was within 1e-12 of its settled value at the first window. `mode_switch()` on the same fit gave no slip, no modulator clamp and no new search in 25.7 CPU seconds. Its largest phase error, 526 ps, comes early in the ramp out of integer mode, where the fraction is below 0.05 and the modulator makes long runs. That is 1.97 ring cycles at 3.75 GHz against the check's two.
 
-Not covered yet: the mod latency of the harness has no known-answer test of its own (a wrong ratio or a dropped mod bit is caught by `tests/logic/test_logic_bench.py`), and the crossings have no constraints until the flow exists.
+Not covered yet: the mod latency of the harness has no known-answer test of its own (a wrong ratio or a dropped mod bit is caught by `tests/logic/test_logic_bench.py`), and the crossings are constrained in `flow/sscg_ctrl.sdc` (see Logic flow).
 
 ### Failures met
 
@@ -866,3 +868,31 @@ Not covered yet: the mod latency of the harness has no known-answer test of its 
 - Resetting spread_profile's k to k0 would be an asynchronous load of an input. A parked profile now passes k0 straight through. The first cut left the dividing state on the old k for one cycle, a step of 524,288 that `tests/test_dsm2.py` caught, and PARK now loads the register as it leaves.
 - cocotb refuses writes in the read-only phase, which a run ends in after a clock edge, and a fb edge can fall on the same femtosecond as a clk_ref edge. The harness moves such a tie on by 1 fs.
 - On the model bench's fit of the first ring (before the ring's redesign), mode_switch_integer_to_spread failed with a largest phase error of 597 ps against its limit of two ring cycles (533 ps at 3.75 GHz), and the whole CI run failed on it. The error comes from the modulator's long runs at small fractions early in the ramp, shaped by the loop. On the present ring's fit the check passes, and the model bench reads 514 ps for the same pair at tt. The limit was not changed.
+
+## Logic flow
+
+`benches/flow.py` runs the stock OpenROAD flow of the kit's asap7 platform (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`) on `sscg_ctrl` in its run folder, from Yosys with read_slang to the final report with OpenRCX parasitics. Synthesis maps to the slow Liberty (CORNER = WC), and repair, the tree and the final report see both corners (CORNERS = slow fast with the WC and BC NLDM lists). The kit's slow Liberty is 0.63 V at 100 °C and its fast one 0.77 V at 0 °C, both outside our own corners of 0.665 V at 125 °C and 0.735 V at -40 °C, and we time the logic on them as they are. `flow/final_corners.tcl` runs after the flow's own final report and writes `6_corners.rpt` with the worst setup and hold path of each corner and a count of crossings that no constraint covers. The bench reads the router's DRC report and its last count, the antenna check, the final report's slew, capacitance, fanout, setup and hold counts and the crossing count, adds them into `violations`, and takes each corner's slack from `6_corners.rpt`. It fails on a missing report, a count the router and its report disagree on, or a report whose clock edges are not at the constrained periods in ps.
+
+### Constraints
+
+`flow/sscg_ctrl.sdc` is in ps and fF.
+
+| Item | Value | Reason |
+|---|---|---|
+| clk_ref | 4,000 ps | the reference |
+| clk_fb | 1,500 ps | the plan's fastest divider output, top band with N = 14 at the fast corner; the ring's own top (7.557 GHz at ff_cold with vctrl at vdd - 0.2 V) gives 1,853 ps |
+| derate | early 0.95, late 1.05 | cells and wires, data and clocks |
+| uncertainty, transition | 20 ps, 30 ps | |
+| register bus in, analog controls out | 800 ps of clk_ref | |
+| mod, nsel out | 300 ps of clk_fb | the divider's retiming flop |
+| crossings | max delay 1,500 ps without clock latency, min delay 0 | Gray bus skew below one fb count, channel settled before load |
+| reset, and pd into the fb reset stage | false path | asserted asynchronously, released through two flops |
+
+The crossings are the first stages of request, spread level, acknowledge and both Gray counts, and the channel `sent` into the fb datapath. Every other path between the clocks would be timed on their edges, and the bench counts any such path as a violation.
+
+### Failures met
+
+- The first run missed setup by 1.43 ns at the slow corner on 110 endpoints: the modulator's second accumulator (-1.43 ns), the profile's output (-1.05 ns), the ramp's fraction (-0.76 ns), the profile's offset (-0.72 ns) and the modulator's first accumulator (-0.18 ns). The platform's adder map builds every adder as a ripple chain of full adders, and the modulator chained both accumulators in one cycle, the profile subtracted a stepped offset from k0, and the ramp and the profile carried a remainder compare into the stepped value. The adder map is off, ABC is given clk_fb's period in place of clk_ref's (it takes the first clock's), and the fb datapath was rebuilt with one adder between flops (fb domain, above). After that the slow corner's worst setup slack was +41 ps at a hold margin of 20 ps, with the fast corner's hold at +18 ps.
+- The spread level reached its first fb stage straight from a decode of the sequencer's state, so a decode glitch could have been sampled as a one-cycle spread enable. It is now registered on clk_ref first.
+- With the repair margins at 20 ps, hold at the fast corner ended at +18 ps after routing. At 50 ps for setup and 40 ps for hold it ended at +35 ps, with setup at +51 ps, for 5 % more cell area.
+- A die 34.5 µm square (the planted fault) stops the flow in global placement, where the density would exceed 1. At 36 µm (87 % of the core) the flow placed and globally routed the design; the detailed route of that die was stopped unfinished, so whether it would have routed clean is not known.
