@@ -18,7 +18,7 @@ bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacke
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn) with 1x wire loads, or from the phase-domain model fitted at the same corner to block decks of the schematic, and names its bench. The figures come from the whole `signoff run signoff/bamspreadclock.toml` that `.ci/run` made on a fresh clone of commit d261302 (the design of this commit). `doc/wire_loads.md` sets every row beside the same sign-off with doubled wire loads (`make signoff-2x` at commit 5581d84, the same design), and `doc/datasheet.md` holds both with the pins, registers, modes and start-up sequence. The logic rows have no process corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. A divider margin of 100 % is the top of the bench's sweep (twice the ring's fastest frequency), so it is a lower bound. Rows not met yet are listed in `signoff/pending`.
+Every analog figure below comes from the schematic (no analog layout is drawn) with 1x wire loads, or from the phase-domain model fitted at the same corner to block decks of the schematic, and names its bench. The flow rows come from the routed logic, timed on the kit's own slow and fast Liberty. The figures come from the whole `signoff run signoff/bamspreadclock.toml` that `.ci/run` made on a fresh clone of commit cf1b7dc, whose rows and design this commit keeps. `doc/wire_loads.md` sets every row beside the sign-off with doubled wire loads (`make signoff-2x` at commit 5581d84). That run has the same analog design but predates the flow and the rebuilt fb datapath of the logic, whose modulator delays mod by one more edge, so its loop and model rows ran on another mod sequence. `doc/datasheet.md` holds both with the pins, registers, modes, start-up sequence and the logic's implementation. The logic rows have no process corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. A divider margin of 100 % is the top of the bench's sweep (twice the ring's fastest frequency), so it is a lower bound. Anything not met yet is listed in `signoff/pending`, which holds no row of this table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | From |
 |---|---|---|---|---|---|---|
@@ -31,22 +31,26 @@ Every figure below comes from the schematic (no layout is drawn) with 1x wire lo
 | power, whole core at 4.5 GHz | at most 12 mW at tt | 2.377 | 1.951 | 3.068 | cycles | schematic |
 | count, ten cycles | 0 errors | 0 | 0 | 0 | cycles | schematic |
 | correction, ten cycles | 0 errors | 0 | 0 | 0 | cycles | schematic |
-| lock, settling from a 0.5 ns error | at most 1,000 ns | 130.9 | 128.9 | 130.9 | loop | schematic |
+| lock, settling from a 0.5 ns error | at most 1,000 ns | 210.9 | 272.9 | 130.9 | loop | schematic |
 | lock_slips | 0 | 0 | 0 | 0 | loop | schematic |
-| model_agreement | at most 20 % | 2.719 | 2.589 | 6.864 | loop | schematic against model |
+| model_agreement | at most 20 % | 2.622 | 2.536 | 6.546 | loop | schematic against model |
 | jitter_integer, 100 kHz to 100 MHz | at most 5 ps | 3.391 | 4.229 | 2.846 | model | model, estimate |
-| jitter_spread | at most 20 ps (stretch 15) | 6.697 | 5.557 | 9.319 | model | model, estimate |
+| jitter_spread | at most 20 ps (stretch 15) | 6.729 | 5.561 | 9.373 | model | model, estimate |
 | phase_margin | at least 45° | 55.01 | 54.56 | 55.42 | model | model |
 | bandwidth_low | at least 4 MHz | 8.168 | 5.991 | 10.6 | model | model |
 | bandwidth_high | at most 16 MHz | 10.77 | 8.083 | 13.66 | model | model |
 | cold_start, reset release to lock | at most 20 µs | 7.297 | 7.301 | 7.297 | model | model with the RTL |
 | mode_switch, slips | 0 | 0 | 0 | 0 | model | model with the RTL |
-| spread, fitted depth | 0.45 to 0.55 % | 0.5004 | 0.5003 | 0.5005 | model | model |
+| spread, fitted depth | 0.45 to 0.55 % | 0.5002 | 0.5002 | 0.5003 | model | model |
 | logic_bench, failed checks of 34 | 0 | 0 |  |  | logic | RTL in Icarus |
 | logic_reset, unknown output bits | 0 | 0 |  |  | logic | RTL in Icarus |
-| flow_routing, setup and hold at both corners | 0 violations, no negative slack | not built |  |  | flow | pending |
+| flow_routing, violations of every kind | 0 | 0 |  |  | flow | routed logic |
+| flow_setup_slow, 5 % derate | at least 0 ns | 0.0508 |  |  | flow | routed logic, slow Liberty |
+| flow_hold_slow, 5 % derate | at least 0 ns | 0.0838 |  |  | flow | routed logic, slow Liberty |
+| flow_setup_fast, 5 % derate | at least 0 ns | 0.8259 |  |  | flow | routed logic, fast Liberty |
+| flow_hold_fast, 5 % derate | at least 0 ns | 0.0348 |  |  | flow | routed logic, fast Liberty |
 
-The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with no cycle slip at every corner; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop bench's run in `build/runs/loop.tt`). `doc/plots/tuning.png` shows every band at the three corners (`make tuning`), and `doc/plots/phase_noise_tt.png` the closed-loop phase noise by source at tt from the model bench's run. The design notes (`doc/design_notes.md`) hold the figures behind these, every failure met on the way, and the open findings; `doc/design_review.rst` lists the review findings and what covers each. The whole CI run (`.ci/run` on a fresh clone of d261302 with an empty HOME, on 8 cores) ends `SIGNOFF OPEN` with only the five flow rows open, in 68.3 minutes of wall time (49.3 for the rows, 18.2 for the faults), which is over its 30-minute aim. Its first 8 minutes shared the machine with the end of the doubled-wire run. Its three planted faults are caught: the band search stepping the wrong way fails 33 of the 34 logic checks, up and dn swapped give 20 to 20 sign errors at the three corners, and C2 equal to C1 takes the phase margin to 18.15 to 19.02°. Not built yet: the logic's OpenROAD flow and its planted fault. Open: with the resistors spread against the process corner (rscale 0.8 at ss_hot) the ring leaves its range, which the sign-off corners, with rscale tied to process, do not cover (finding 26 of the design review).
+The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with no cycle slip at every corner; its lock transient at tt is in `doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from the loop bench's run in `build/runs/loop.tt`). `doc/plots/tuning.png` shows every band at the three corners (`make tuning`), and `doc/plots/phase_noise_tt.png` the closed-loop phase noise by source at tt from the model bench's run. The design notes (`doc/design_notes.md`) hold the figures behind these, every failure met on the way, and the open findings; `doc/design_review.rst` lists the review findings and what covers each. The CI run that gave the figures (`.ci/run` on a fresh clone of cf1b7dc with an empty HOME, on 8 cores) met all 28 rows in 53.4 minutes and took 71.7 minutes of wall time in all, over its 30-minute aim. It ended `SIGNOFF FAIL` on one planted fault. The band search stepping the wrong way, up and dn swapped and C2 equal to C1 were caught. The die too small to route (`tests/faults/flow_die.patch`) stops the flow in global placement, before any routing figure, and signoff does not count a bench that gives no value as a catch. That fault is listed in `signoff/pending` with what was tried. The flow bench took 68 minutes of CPU on 3 threads. The layout of the routed logic is in `doc/plots/logic_layout.png`. Open: with the resistors spread against the process corner (rscale 0.8 at ss_hot) the ring leaves its range, which the sign-off corners, with rscale tied to process, do not cover (finding 26 of the design review).
 
 ## Use
 

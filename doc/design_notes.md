@@ -808,7 +808,7 @@ The window mean replaces a single sample at each window's end. For a steady 0.65
 
 The channel goes across as 26 bits (nsel, fraction, fractional, sweep, ramp). `rtl/ratio_ramp.sv` takes each one and either steps to it (search, release) or ramps to it over 4,000 fb cycles (a mode change while locked). A ramp first lets a running triangle finish at its top, divides the distance by 4,000 bit by bit, and then steps by the quotient with a remainder accumulator that starts at 2,000, so it lands on the goal exactly. The modulator runs through the ramp and stops at its end in integer mode. `spread_profile` sweeps only when the spread level, the channel's sweep bit and an idle ramp agree.
 
-Every fb-domain register is one adder from the next at most, because clk_fb is timed at 1.5 ns on the kit's slow Liberty (see Logic flow). Both of the modulator's integrators delay, and the second one's feedback is doubled, which keeps the noise transfer (1 - z^-1)^2 and makes the signal transfer z^-2, one edge more than a delay-free second integrator gives. The profile keeps its level (k0 less the offset) as an accumulator of its own, and the profile and the ramp run their remainder accumulators one step ahead of the value they carry into, so the carry of a step is a flop. Each takes the first remainder step in a PREPARE state, one fb cycle before the sweep or the ramp starts. The outputs are otherwise those of the first cut, and `tests/test_dsm2.py` and the logic bench passed on them unchanged but for the modulator model's doubled feedback.
+Every fb-domain register is one adder from the next at most, because clk_fb is timed at 1.5 ns on the kit's slow Liberty (see Logic flow). Both of the modulator's integrators delay, and the second one's feedback is doubled, which keeps the noise transfer (1 - z^-1)^2 and makes the signal transfer z^-2, one edge more than a delay-free second integrator gives. The profile keeps its level (k0 less the offset) as an accumulator of its own, and the profile and the ramp run their remainder accumulators one step ahead of the value they carry into, so the carry of a step is a flop. Each takes the first remainder step in a PREPARE state, one fb cycle before the sweep or the ramp starts. The outputs are otherwise those of the first cut, and `tests/test_dsm2.py` and the logic bench passed on them unchanged but for the modulator model's doubled feedback. With the modulator's extra edge, the transistor loop's settling in the CI run moved from 130.9, 128.9 and 130.9 ns to 210.9, 272.9 and 130.9 ns (tt, ss_hot, ff_cold), against 1,000 ns. The model's agreement with the same runs moved from 2.72, 2.59 and 6.86 % to 2.62, 2.54 and 6.55 %, so the loop's response is unchanged. The mod sequence is another, and so is the quantization error that the centred 64-cycle mean must bring inside 25 ps. This was not looked into further.
 
 ### Crossings
 
@@ -890,9 +890,25 @@ Not covered yet: the mod latency of the harness has no known-answer test of its 
 
 The crossings are the first stages of request, spread level, acknowledge and both Gray counts, and the channel `sent` into the fb datapath. Every other path between the clocks would be timed on their edges, and the bench counts any such path as a violation.
 
+### Results
+
+From the flow bench of the CI run named in README.md, on the kit's slow and fast Liberty with the 5 % derate:
+
+| Figure | Value |
+|---|---|
+| violations (routing, antenna, slew, capacitance, fanout, setup, hold, uncovered crossings) | 0 |
+| setup slack, slow | 0.0508 ns |
+| hold slack, slow | 0.0838 ns |
+| setup slack, fast | 0.8259 ns |
+| hold slack, fast | 0.0348 ns |
+| cell area | 950 µm², 46 % of the core |
+| CPU | 68 min on 3 threads (4,051 s), of which the detailed route takes about two thirds |
+
+The detailed route took eight iterations in the CI run (1,621 violations after the first, none after the eighth) and 46 of the 68 CPU minutes. The worst setup paths are the modulator's and the profile's single adders.
+
 ### Failures met
 
-- The first run missed setup by 1.43 ns at the slow corner on 110 endpoints: the modulator's second accumulator (-1.43 ns), the profile's output (-1.05 ns), the ramp's fraction (-0.76 ns), the profile's offset (-0.72 ns) and the modulator's first accumulator (-0.18 ns). The platform's adder map builds every adder as a ripple chain of full adders, and the modulator chained both accumulators in one cycle, the profile subtracted a stepped offset from k0, and the ramp and the profile carried a remainder compare into the stepped value. The adder map is off, ABC is given clk_fb's period in place of clk_ref's (it takes the first clock's), and the fb datapath was rebuilt with one adder between flops (fb domain, above). After that the slow corner's worst setup slack was +41 ps at a hold margin of 20 ps, with the fast corner's hold at +18 ps.
+- The first run of the flow, by hand on the first cut of the logic and with the platform's adder map, missed setup by 1.43 ns at the slow corner on 110 endpoints after the tree: the modulator's second accumulator (-1.43 ns), the profile's output (-1.05 ns), the ramp's fraction (-0.76 ns), the profile's offset (-0.72 ns) and the modulator's first accumulator (-0.18 ns). The platform's adder map builds every adder as a ripple chain of full adders, and the modulator chained both accumulators in one cycle, the profile subtracted a stepped offset from k0, and the ramp and the profile carried a remainder compare into the stepped value. The adder map is off, ABC is given clk_fb's period in place of clk_ref's (it takes the first clock's), and the fb datapath was rebuilt with one adder between flops (fb domain, above). After that `signoff sim signoff/bamspreadclock.toml flow` at repair margins of 20 ps (build/runs/flow_sim) met every flow row, with setup at +41.5 ps at the slow corner and hold at +17.5 ps at the fast one.
 - The spread level reached its first fb stage straight from a decode of the sequencer's state, so a decode glitch could have been sampled as a one-cycle spread enable. It is now registered on clk_ref first.
-- With the repair margins at 20 ps, hold at the fast corner ended at +18 ps after routing. At 50 ps for setup and 40 ps for hold it ended at +35 ps, with setup at +51 ps, for 5 % more cell area.
-- A die 34.5 µm square (the planted fault) stops the flow in global placement, where the density would exceed 1. At 36 µm (87 % of the core) the flow placed and globally routed the design; the detailed route of that die was stopped unfinished, so whether it would have routed clean is not known.
+- With the repair margins at 20 ps, hold at the fast corner ended at +17.5 ps after routing. The margins are now 50 ps for setup and 40 ps for hold, which gave the figures above for 5 % more cell area (905 to 950 µm²).
+- The planted fault, a die 34.5 µm square, stops the flow in global placement, where the density would exceed 1. The flow bench then exits with an error and prints no figure, and signoff counts a row with no value as not caught, so the CI run on cf1b7dc ended `SIGNOFF FAIL` on this fault alone (3 of 4 faults caught). Dies of 35, 35.3 and 35.6 µm also stopped in placement, and dies of 35.9 and 36 µm (about 87 % of the core) placed and routed globally. Their detailed routes were stopped unfinished, because on the dense die one takes longer than the fault stage can give, so whether they would have ended with violations is not known. No die was found that places and then fails routing, and the fault stays on `signoff/pending`.
