@@ -911,4 +911,4 @@ The detailed route took eight iterations in the CI run (1,621 violations after t
 - The first run of the flow, by hand on the first cut of the logic and with the platform's adder map, missed setup by 1.43 ns at the slow corner on 110 endpoints after the tree: the modulator's second accumulator (-1.43 ns), the profile's output (-1.05 ns), the ramp's fraction (-0.76 ns), the profile's offset (-0.72 ns) and the modulator's first accumulator (-0.18 ns). The platform's adder map builds every adder as a ripple chain of full adders, and the modulator chained both accumulators in one cycle, the profile subtracted a stepped offset from k0, and the ramp and the profile carried a remainder compare into the stepped value. The adder map is off, ABC is given clk_fb's period in place of clk_ref's (it takes the first clock's), and the fb datapath was rebuilt with one adder between flops (fb domain, above). After that `signoff sim signoff/bamspreadclock.toml flow` at repair margins of 20 ps (build/runs/flow_sim) met every flow row, with setup at +41.5 ps at the slow corner and hold at +17.5 ps at the fast one.
 - The spread level reached its first fb stage straight from a decode of the sequencer's state, so a decode glitch could have been sampled as a one-cycle spread enable. It is now registered on clk_ref first.
 - With the repair margins at 20 ps, hold at the fast corner ended at +17.5 ps after routing. The margins are now 50 ps for setup and 40 ps for hold, which gave the figures above for 5 % more cell area (905 to 950 µm²).
-- The planted fault, a die 34.5 µm square, stops the flow in global placement, where the density would exceed 1. The flow bench then exits with an error and prints no figure, and signoff counts a row with no value as not caught, so the CI run on cf1b7dc ended `SIGNOFF FAIL` on this fault alone (3 of 4 faults caught). Dies of 35, 35.3 and 35.6 µm also stopped in placement, and dies of 35.9 and 36 µm (about 87 % of the core) placed and routed globally. Their detailed routes were stopped unfinished, because on the dense die one takes longer than the fault stage can give, so whether they would have ended with violations is not known. No die was found that places and then fails routing, and the fault stays on `signoff/pending`.
+- The planted fault, a die 34.5 µm square, stops the flow in global placement, where the density would exceed 1. The flow bench then exits with an error and prints no figure, and signoff counts a row with no value as not caught, so the CI run on cf1b7dc ended `SIGNOFF FAIL` on this fault alone (3 of 4 faults caught). Dies of 35, 35.3 and 35.6 µm also stopped in placement, and dies of 35.9 and 36 µm (87 and 86 % of the core) placed and routed globally (`doc/attempts/flow_die.md`). Their detailed routes were not run to their end, so whether they would have ended with violations, and how long that takes, is not known. No die was found that places and then fails routing, and the fault stays on `signoff/pending`.
