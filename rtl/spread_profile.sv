@@ -67,10 +67,6 @@ module spread_profile (
   assign residue_next = falling_ahead ? (carry ? residue_over[19:0] : residue_up[19:0])
                                       : (borrow ? residue_under[19:0] : residue_down[19:0]);
 
-  // OUTPUT FRACTION
-  // The register block refuses a fraction smaller than the depth. The clamp
-  // keeps k from wrapping to the top of its range if one gets through.
-
   // Reset is asynchronous because clk_fb is still at power-up. A parked profile passes
   // k0 straight through, so k is k0 from reset on without an asynchronous load.
   assign k = state == PARK ? k0 : swept;
@@ -128,6 +124,8 @@ module spread_profile (
           level <= level_next;
           residue <= residue_next;
           adjust <= falling_ahead ? carry : borrow;
+          // The register block refuses a fraction smaller than the depth. The clamp
+          // keeps k from wrapping to the top of its range if one gets through.
           swept <= level_next < 0 ? '0 : level_next[19:0];
           // Spread stops, and a new ratio is taken, only at the top.
           if (top && !spread)
