@@ -13,6 +13,7 @@ import loop
 import ngspice
 import osc
 import pfd_check
+import mismatch
 import pump
 import pump_current
 import tuning
@@ -41,7 +42,9 @@ def test_corner_headers_hold_the_signoff_corners():
     assert ngspice.CORNERS == {
         "tt": {"process": "tt", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
         "ss_hot": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2},
-        "ff_cold": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8}}
+        "ff_cold": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.8},
+        "ss_hot_rlow": {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 0.8, "cscale": 0.8},
+        "ff_cold_rhigh": {"process": "ff", "vdd": 0.735, "temp": -40, "rscale": 1.2, "cscale": 1.2}}
     assert list(ngspice.CORNERS) == list(ngspice.CORNER_NAMES)
     for name in ngspice.CORNER_NAMES:
         text = (ngspice.CORNER_FOLDER / f"{name}.sp").read_text()
@@ -159,7 +162,7 @@ def run_loop(corner, folder, monkeypatch):
 
 def run_seed(corner, folder, monkeypatch):
     bench = pump.Bench(corner)
-    netlist, _ = pump.mismatch_netlist(bench.netlist, pump.MISMATCH_CELLS, seed=1)
+    netlist, _ = mismatch.mismatch_netlist(bench.netlist, pump.MISMATCH_CELLS, seed=1)
     pump.pump_cycles(bench, "seed_01", [0.0], 8, 0.35, 16, 12, netlist=netlist)
 
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import ngspice
+import mismatch
 import pump
 from measure import MeasurementError
 from signals import trapezoids
@@ -245,7 +246,7 @@ def test_spur_is_narrow_band_fm():
 
 def test_mismatch_on_every_device_of_the_named_cells_only():
     text = (CASES / "pump_cells.sp").read_text()
-    changed, draws = pump.mismatch_netlist(text, ("pfd", "cp", "cp_amp"), seed=7)
+    changed, draws = mismatch.mismatch_netlist(text, ("pfd", "cp", "cp_amp"), seed=7)
     assert [row[1] for row in draws] == ["Nup", "Ndn", "Nsource", "Nsink"]
     assert [row[2] for row in draws] == [1, 4, 16, 64]
     assert "delvtrand" not in re.search(r"^Ntune.*$", changed, re.M).group(0)
@@ -256,7 +257,7 @@ def test_mismatch_on_every_device_of_the_named_cells_only():
 
 def test_mismatch_draws_scale_with_one_over_root_fins():
     text = (CASES / "pump_cells.sp").read_text()
-    _, draws = pump.mismatch_netlist(text, ("pfd", "cp", "cp_amp"), seed=3, sigma=0.02)
+    _, draws = mismatch.mismatch_netlist(text, ("pfd", "cp", "cp_amp"), seed=3, sigma=0.02)
     normal = np.random.default_rng(3).standard_normal(4)
     values = np.array([row[3] for row in draws])
     fins = np.array([row[2] for row in draws])
@@ -265,20 +266,20 @@ def test_mismatch_draws_scale_with_one_over_root_fins():
 
 def test_mismatch_seeds_are_fixed_and_differ():
     text = (CASES / "pump_cells.sp").read_text()
-    first, _ = pump.mismatch_netlist(text, ("pfd",), seed=1)
-    again, _ = pump.mismatch_netlist(text, ("pfd",), seed=1)
-    other, _ = pump.mismatch_netlist(text, ("pfd",), seed=2)
+    first, _ = mismatch.mismatch_netlist(text, ("pfd",), seed=1)
+    again, _ = mismatch.mismatch_netlist(text, ("pfd",), seed=1)
+    other, _ = mismatch.mismatch_netlist(text, ("pfd",), seed=2)
     assert first == again and first != other
 
 
 def test_mismatch_fails_on_a_missing_cell_or_fin_count():
     text = (CASES / "pump_cells.sp").read_text()
     with pytest.raises(MeasurementError, match="no subcircuit"):
-        pump.mismatch_netlist(text, ("pfd", "bias"), seed=1)
+        mismatch.mismatch_netlist(text, ("pfd", "bias"), seed=1)
     with pytest.raises(MeasurementError, match="fin count"):
-        pump.mismatch_netlist(text.replace("nfin=4", "nfins=4"), ("pfd",), seed=1)
+        mismatch.mismatch_netlist(text.replace("nfin=4", "nfins=4"), ("pfd",), seed=1)
     with pytest.raises(MeasurementError, match="already"):
-        pump.mismatch_netlist(text.replace("nfin=4", "nfin=4 delvtrand=0.01"), ("pfd",), seed=1)
+        mismatch.mismatch_netlist(text.replace("nfin=4", "nfin=4 delvtrand=0.01"), ("pfd",), seed=1)
 
 
 # STIMULUS
