@@ -6,6 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
 from measure import MeasurementError, crossings, vector  # noqa: E402
+from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 
 BANDS = 16
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
@@ -26,6 +27,7 @@ EDGE = 10e-12  # s, band and vctrl steps
 MIN_CYCLES = 5
 # The period of a settled ring drifts far less than this between the two halves of a window.
 DRIFT = 2e-3
+MISMATCH_CELLS = ("bias", "vco")
 
 
 class BandOrderError(MeasurementError):
@@ -90,6 +92,24 @@ def band_overlaps(low, high):
     return 100.0 * shared / step
 
 
+def worst_ends(nominal, seeds):
+    """The range ends that the rows judge: the fastest band-15 bottom and the slowest band-0 top.
+
+    nominal is the (bottom, top) pair of the nominal netlist and seeds maps each seed to its own
+    pair. Returns (bottom, where, top, where), where naming "nominal" or the seed.
+    """
+    ends = {"nominal": nominal, **{f"seed {seed}": pair for seed, pair in seeds.items()}}
+    if not seeds or any(len(pair) != 2 for pair in ends.values()):
+        raise MeasurementError("the ends need a (bottom, top) pair for the nominal and each seed")
+    rows = np.column_stack([vector("bottoms", [pair[0] for pair in ends.values()]),
+                            vector("tops", [pair[1] for pair in ends.values()])])
+    if np.any(rows <= 0):
+        raise MeasurementError("a frequency is not positive")
+    names = list(ends)
+    bottom, top = int(np.argmax(rows[:, 0])), int(np.argmin(rows[:, 1]))
+    return float(rows[bottom, 0]), names[bottom], float(rows[top, 1]), names[top]
+
+
 def worst_pair(overlaps):
     """Index k of the pair (k, k + 1) with the least overlap, and that overlap."""
     overlaps = vector("overlaps", overlaps)
@@ -141,10 +161,17 @@ def segments(vdd, runs, step=STEP, start=START, control="Vctrl vctrl 0"):
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, runs, step=STEP):
-    """Frequencies and supply powers of every segment from one transient, and its CPU seconds."""
-    folder = Path(corner.folder)
-    corner.write_includes(folder)
+def end_points(vdd):
+    """Band 15 at the bottom of the window and band 0 at its top, the two ends of the range."""
+    return [(BANDS - 1, WINDOW_EDGE), (0, vdd - WINDOW_EDGE)]
+
+
+def measure(corner, runs, step=STEP, folder=None, netlist=None):
+    """Frequencies and supply powers of every segment from one transient, and its CPU seconds.
+
+    netlist is the text of a cells netlist in place of the corner's, as for a mismatch seed."""
+    folder = Path(folder or corner.folder)
+    corner.write_includes(folder, netlist=netlist)
     (folder / SEGMENTS).write_text(segments(corner.vdd, runs, step))
     result = ngspice.run(DECK, folder, "osc")
     raw = result.raw()
@@ -176,8 +203,28 @@ def main():
     for band, gain in zip(GAIN_BANDS, gains):
         print(f"  Kvco band {band} at vmid {gain / 1e9:.3f} GHz/V", file=sys.stderr)
 
-    ngspice.figure("fmin_ghz", low[-1] / 1e9)
-    ngspice.figure("fmax_ghz", high[0] / 1e9)
+    # MISMATCH
+    text = Path(corner.netlist).read_text()
+    ends = end_points(corner.vdd)
+    seeds = {}
+    seed_cpu = 0.0
+    for seed in SEEDS:
+        netlist, draws = mismatch_netlist(text, MISMATCH_CELLS, seed)
+        pair, _, spent = measure(corner, ends, folder=Path(corner.folder) / f"seed_{seed:02d}",
+                                 netlist=netlist)
+        seeds[seed] = tuple(pair)
+        seed_cpu += spent
+    print(f"  mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
+          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}, "
+          f"{seed_cpu:.1f} s CPU", file=sys.stderr)
+    print("  seed  band 15 at the bottom  band 0 at the top (GHz)", file=sys.stderr)
+    for seed, (bottom, top) in seeds.items():
+        print(f"  {seed:4d}  {bottom / 1e9:8.4f}  {top / 1e9:8.4f}", file=sys.stderr)
+    fmin, fmin_from, fmax, fmax_from = worst_ends((low[-1], high[0]), seeds)
+    print(f"  fmin_ghz from {fmin_from}, fmax_ghz from {fmax_from}", file=sys.stderr)
+
+    ngspice.figure("fmin_ghz", fmin / 1e9)
+    ngspice.figure("fmax_ghz", fmax / 1e9)
     overlaps = band_overlaps(low, high)
     pair, least = worst_pair(overlaps)
     print(f"  least overlap between bands {pair} and {pair + 1}", file=sys.stderr)

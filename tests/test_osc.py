@@ -158,6 +158,38 @@ def test_no_pairs_fail():
         osc.worst_pair([])
 
 
+# RANGE ENDS UNDER MISMATCH
+
+def test_worst_ends_pick_the_fastest_bottom_and_the_slowest_top():
+    assert osc.worst_ends((3.0e9, 5.0e9), {1: (3.2e9, 5.1e9), 2: (2.9e9, 4.8e9)}) == (
+        3.2e9, "seed 1", 4.8e9, "seed 2")
+
+
+def test_worst_ends_in_the_other_order():
+    assert osc.worst_ends((3.0e9, 5.0e9), {1: (2.9e9, 4.8e9), 2: (3.2e9, 5.1e9)}) == (
+        3.2e9, "seed 2", 4.8e9, "seed 1")
+
+
+def test_worst_ends_keep_the_nominal_where_no_seed_is_worse():
+    assert osc.worst_ends((3.3e9, 4.7e9), {1: (3.2e9, 4.8e9)}) == (3.3e9, "nominal", 4.7e9, "nominal")
+
+
+@pytest.mark.parametrize("nominal, seeds", [
+    ((3.0e9, 5.0e9), {}),
+    ((3.0e9,), {1: (3.2e9, 5.1e9)}),
+    ((3.0e9, 5.0e9), {1: (3.2e9, np.nan)}),
+    ((3.0e9, 5.0e9), {1: (0.0, 5.1e9)}),
+    ((3.0e9, 5.0e9), {1: ("fast", "slow")}),
+])
+def test_worst_ends_of_garbled_runs_fail(nominal, seeds):
+    with pytest.raises(osc.MeasurementError):
+        osc.worst_ends(nominal, seeds)
+
+
+def test_end_points_are_band_15_at_the_bottom_and_band_0_at_the_top():
+    assert osc.end_points(0.7) == [(15, 0.2), (0, pytest.approx(0.5))]
+
+
 # DECK
 
 def test_runs_are_the_table_in_band_order_then_the_gain_points():
