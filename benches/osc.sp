@@ -25,9 +25,8 @@ Cspine spine vss {20f*cscale}
 * divide by 15, mod held low
 Xdiv out vss vss vdd vss divided vdd vss div
 
-* The ring starts from near its balanced point with 10 mV between two nodes, about what noise
-* gives on silicon, so a ring whose balanced point is stable never starts here.
-.ic v(xvco.n1)={vdd/2+0.01} v(xvco.n2)={vdd/2} v(xvco.n3)={vdd/2}
+* One node held low in the operating point starts the ring.
+.ic v(xvco.n1)=0
 * The divider's dynamic nodes need a shunt to give the operating point a solution.
 .options method=trap rshunt=1e10
 .tran {step} {stop} 0 {step}
