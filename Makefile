@@ -28,9 +28,11 @@ layout: $(DEPS)
 	$(PYTHON) benches/flow.py
 	$(PYTHON) benches/plot_layout.py build/flow doc/plots/logic_layout.png
 
-# tuning curves of every band at the three corners, outside signoff, and their plot
+# tuning curves of every band at the five corners, outside signoff, and their plot
+TUNING_CORNERS := tt ss_hot ff_cold ss_hot_rlow ff_cold_rhigh
+
 tuning: $(DEPS)
-	for corner in tt ss_hot ff_cold; do $(PYTHON) benches/tuning.py --corner $$corner || exit 1; done
+	for corner in $(TUNING_CORNERS); do $(PYTHON) benches/tuning.py --corner $$corner || exit 1; done
 	$(PYTHON) benches/plot_tuning.py build/tuning doc/plots/tuning.png
 
 # divider bench at 1x, 2x and 3x wire loads at every corner, and its table

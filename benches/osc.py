@@ -12,17 +12,22 @@ BANDS = 16
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 GAIN_BANDS = (7, 8)
 GAIN_DELTA = 0.025  # V either side of vmid
-# A 2 ps step reads at most 0.06 % below a 0.5 ps step on this ring.
-STEP = 2e-12
+# A 3 ps step reads within 0.01 % of a 2 ps step on this ring (tt, bands 0 and 8).
+STEP = 3e-12
 # Every band and vctrl gets one segment of a single transient, so that the operating point, which
 # takes a third of a run's CPU, is solved once. Each segment starts with a settling time.
 # With hold the bias filters are shorted, and the ring fed by the bias block is within 0.05 % of its
 # final frequency 2 ns after the kick.
 START = 3e-9
 SETTLE = 1.2e-9  # s after a step of band or of vctrl up, three cycles of the slowest band
-# After a step of vctrl down the tuning branch undershoots, and the ring takes six cycles to settle.
-SETTLE_DOWN = 2.6e-9
-WINDOW = 2.4e-9  # s measured in each segment, six cycles of the slowest band
+# After a step of vctrl down the tuning branch undershoots, and at ff_cold_rhigh, where its
+# current is least, the ring is still 0.2 % slow 2.6 ns after the step.
+SETTLE_DOWN = 3.6e-9
+SEED_START = 2e-9  # s; a seed's run starts at its two points, with the bias already settled
+WINDOW = 2.4e-9  # s measured in each segment of bands 0 to 3
+# Bands 4 to 15 reach down to 1.3 GHz at ff_cold_rhigh, so their windows hold six cycles there.
+SLOW_BAND = 4
+WINDOW_SLOW = 4.8e-9
 EDGE = 10e-12  # s, band and vctrl steps
 MIN_CYCLES = 5
 # The period of a settled ring drifts far less than this between the two halves of a window.
@@ -126,19 +131,25 @@ SEGMENTS = "osc_segments.sp"
 
 
 def points(vdd):
-    """Band and vctrl of every segment: the table first, then the gain points around vmid."""
-    table = [(band, vctrl) for band in range(BANDS) for vctrl in (WINDOW_EDGE, vdd - WINDOW_EDGE)]
+    """Band and vctrl of every segment: the table first, then the gain points around vmid.
+
+    The table runs up one band's window and down the next one's, so that most steps change only
+    the band, and only half of them take vctrl down."""
+    ends = (WINDOW_EDGE, vdd - WINDOW_EDGE)
+    table = [(band, vctrl) for band in range(BANDS) for vctrl in (ends if band % 2 == 0 else ends[::-1])]
     gain = [(band, vdd / 2 + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
     return table + gain
 
 
 def windows(runs, start=START):
     """Start and end of the measured window of each (band, vctrl) segment; each step comes at the
-    end of a window, and a step of vctrl down gets the longer settling time."""
+    end of a window, a step of vctrl down gets the longer settling time, and the slow bands the
+    longer window."""
     vctrl = np.array([value for _, value in runs], dtype=float)
+    length = np.array([WINDOW_SLOW if band >= SLOW_BAND else WINDOW for band, _ in runs])
     settle = np.where(np.diff(vctrl) < 0, SETTLE_DOWN, SETTLE)
-    starts = start + np.concatenate(([0.0], np.cumsum(settle + WINDOW)))
-    return starts, starts + WINDOW
+    starts = start + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
+    return starts, starts + length
 
 
 def steps(values, runs, start=START):
@@ -166,16 +177,16 @@ def end_points(vdd):
     return [(BANDS - 1, WINDOW_EDGE), (0, vdd - WINDOW_EDGE)]
 
 
-def measure(corner, runs, step=STEP, folder=None, netlist=None):
+def measure(corner, runs, step=STEP, folder=None, netlist=None, start=START):
     """Frequencies and supply powers of every segment from one transient, and its CPU seconds.
 
     netlist is the text of a cells netlist in place of the corner's, as for a mismatch seed."""
     folder = Path(folder or corner.folder)
     corner.write_includes(folder, netlist=netlist)
-    (folder / SEGMENTS).write_text(segments(corner.vdd, runs, step))
+    (folder / SEGMENTS).write_text(segments(corner.vdd, runs, step, start))
     result = ngspice.run(DECK, folder, "osc")
     raw = result.raw()
-    starts, ends = windows(runs)
+    starts, ends = windows(runs, start)
     frequencies = [frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)
                    for start, end in zip(starts, ends)]
     powers = [mean_power(raw["time"], raw["i(vdd)"], corner.vdd, start, end) for start, end in zip(starts, ends)]
@@ -186,9 +197,11 @@ def main():
     corner = ngspice.Corner()
     runs = points(corner.vdd)
     frequencies, powers, cpu = measure(corner, runs)
-    table = frequencies[:2 * BANDS].reshape(BANDS, 2)
-    low, high = table[:, 0], table[:, 1]
-    power = powers[:2 * BANDS].reshape(BANDS, 2)
+    order = {run: index for index, run in enumerate(runs)}
+    low, high = (np.array([frequencies[order[band, vctrl]] for band in range(BANDS)])
+                 for vctrl in (WINDOW_EDGE, corner.vdd - WINDOW_EDGE))
+    power = np.array([[powers[order[band, vctrl]] for vctrl in (WINDOW_EDGE, corner.vdd - WINDOW_EDGE)]
+                      for band in range(BANDS)])
     gains = (frequencies[2 * BANDS + 1::2] - frequencies[2 * BANDS::2]) / (2 * GAIN_DELTA)
 
     stop = windows(runs)[1][-1]
@@ -211,7 +224,7 @@ def main():
     for seed in SEEDS:
         netlist, draws = mismatch_netlist(text, MISMATCH_CELLS, seed)
         pair, _, spent = measure(corner, ends, folder=Path(corner.folder) / f"seed_{seed:02d}",
-                                 netlist=netlist)
+                                 netlist=netlist, start=SEED_START)
         seeds[seed] = tuple(pair)
         seed_cpu += spent
     print(f"  mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "

@@ -8,11 +8,11 @@ import matplotlib.pyplot as plt
 
 import tuning
 
-CORNERS = ("ss_hot", "tt", "ff_cold")
+CORNERS = ("ss_hot", "ss_hot_rlow", "tt", "ff_cold", "ff_cold_rhigh")
 
 
 def main(runs=Path("build/tuning"), output=Path("doc/plots/tuning.png")):
-    figure, axes = plt.subplots(1, len(CORNERS), sharey=True, figsize=(9, 3.6), dpi=100)
+    figure, axes = plt.subplots(1, len(CORNERS), sharey=True, figsize=(12, 3.6), dpi=100)
     for axis, corner in zip(axes, CORNERS):
         table = tuning.read(runs / corner / tuning.TABLE)
         for band in range(tuning.osc.BANDS):

@@ -47,7 +47,7 @@ def band_figures(table):
 
 
 def main(runs=Path("build/tuning")):
-    corners = ("tt", "ss_hot", "ff_cold")
+    corners = ("tt", "ss_hot", "ff_cold", "ss_hot_rlow", "ff_cold_rhigh")
     tables = {c: tuning.read(runs / c / tuning.TABLE) for c in corners}
     figures = {c: band_figures(table) for c, table in tables.items()}
     print("| Band | " + " | ".join(f"{c} 0.2 V | {c} vmid | {c} top | {c} span | {c} Kvco"

@@ -13,15 +13,16 @@ TABLE = "tuning.csv"
 
 
 def points(vdd):
-    """Every band at POINTS control voltages, each band rising through the window."""
+    """Every band at POINTS control voltages, up through one band's window and down through the
+    next one's, so that no step crosses the whole window."""
     grid = np.linspace(osc.WINDOW_EDGE, vdd - osc.WINDOW_EDGE, POINTS)
-    return [(band, float(v)) for band in range(osc.BANDS) for v in grid]
+    return [(band, float(v)) for band in range(osc.BANDS) for v in (grid if band % 2 == 0 else grid[::-1])]
 
 
 def sweep(corner):
     runs = points(corner.vdd)
     frequencies, powers, cpu = osc.measure(corner, runs)
-    table = np.array([(band, v, f, p) for (band, v), f, p in zip(runs, frequencies, powers)])
+    table = np.array(sorted((band, v, f, p) for (band, v), f, p in zip(runs, frequencies, powers)))
     np.savetxt(corner.folder / TABLE, table, delimiter=",", fmt="%.6g",
                header=f"{corner.name} band,vctrl_v,frequency_hz,power_w from benches/tuning.py",
                comments="")

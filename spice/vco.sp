@@ -1,99 +1,105 @@
 .subckt vco vctrl band3 band2 band1 band0 vbias hold out vdd vss
 * BIAS FILTER
-* The ring's edges kick vbias_filtered through the feet's gates. Cfilter is four times the first
-* ring's, as the feet are, so the kick and the slow drift it leaves after hold stay as small.
+* The ring's edges kick vbias_filtered through the gate of the fixed sink, and the filter lets
+* the kick relax only slowly after hold, so Cfilter is large against that gate.
 Rfilter vbias vbias_filtered {500k*rscale} $ 20 kHz with Cfilter
 Cfilter vbias_filtered vss {16p*cscale}
 Nhold vbias hold vbias_filtered vss nmos_slvt l=20n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ shorts Rfilter in hold, sized with Cfilter
-
-* PMOS MIRROR
-Nmirror_n pmirror vbias_filtered vss vss nmos_lvt l=40n nfin=24 asej={24*1.458e-15} adej={24*1.458e-15} psej={24*0.162e-6} pdej={24*0.162e-6} $ twelve times the bias diode
-Nmirror_p pmirror pmirror vdd vdd pmos_lvt l=40n nfin=24 asej={24*1.458e-15} adej={24*1.458e-15} psej={24*0.162e-6} pdej={24*0.162e-6}
-* The mirror is common to all three stages, so its noise is filtered near 1 MHz. The large Cpgate
-* keeps Rpgate's own noise down at the same corner, so the heads settle as fast after hold.
-Rpgate pmirror pgate {6.25k*rscale}
-Nhold_p pmirror hold pgate vss nmos_slvt l=20n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ shorts Rpgate in hold, sized with Cpgate
-Cpgate pgate vdd {25.6p*cscale}
 
 * TUNING CURRENT
 * vctrl sets about (vctrl - Vgs)/Rtune. Rtune is of the same kind as the bias reference's resistor,
 * so the tuning current keeps its ratio to the fixed current when the resistors spread. Nvi is wide
 * so that it stays in weak inversion, where its low Vgs keeps the gain up at vctrl = 0.2 V.
-* The flicker of the tuning mirrors reaches all three feet at once and set the jitter, so the branch
-* runs a large current through a low mirror gain (three, then five).
+* The flicker of the tuning mirrors reaches the whole ring at once, so the branch runs a large
+* current through a low mirror gain.
 Nvi tune_p vctrl tune_x vss nmos_slvt l=40n nfin=1536 asej={1536*1.458e-15} adej={1536*1.458e-15} psej={1536*0.162e-6} pdej={1536*0.162e-6}
 Rtune tune_x vss {5.25k*rscale}
 Ntune_pd tune_p tune_p vdd vdd pmos_slvt l=40n nfin=128 asej={128*1.458e-15} adej={128*1.458e-15} psej={128*0.162e-6} pdej={128*0.162e-6}
 Ntune_pm tune_n tune_p vdd vdd pmos_slvt l=40n nfin=384 asej={384*1.458e-15} adej={384*1.458e-15} psej={384*0.162e-6} pdej={384*0.162e-6} $ three times Ntune_pd
 Ntune_nd tune_n tune_n vss vss nmos_lvt l=40n nfin=24 asej={24*1.458e-15} adej={24*1.458e-15} psej={24*0.162e-6} pdej={24*0.162e-6}
 
+* RING CURRENT
+* The three stages share one virtual ground, vbot, fed by the two sinks. The ring draws what
+* they sink, so its frequency follows their current at every corner and it starts from any
+* state, because each inverter switches between vdd and a stiff vbot with its full gain.
+Nfixed vbot vbias_filtered fixed_source vss nmos_lvt l=40n nfin=464 asej={464*1.458e-15} adej={464*1.458e-15} psej={464*0.162e-6} pdej={464*0.162e-6} $ eight times the bias diode
+Rfixed fixed_source vss {39*rscale} $ the diode's source resistor over eight
+Ntune vbot tune_n vss vss nmos_lvt l=40n nfin=150 asej={150*1.458e-15} adej={150*1.458e-15} psej={150*0.162e-6} pdej={150*0.162e-6} $ 6.25 times Ntune_nd
+* The decap's channel sits on vbot with its gate at vdd, inverted over vbot's whole range. It
+* holds vbot within 10 mV through each edge and puts vbot's pole near 200 MHz.
+Ndecap vbot vdd vbot vss nmos_lvt l=200n nfin=8000 asej={8000*1.458e-15} adej={8000*1.458e-15} psej={8000*0.162e-6} pdej={8000*0.162e-6}
+
 * RING
-* The inverters are at minimum length because at 40n they cannot reach 4.5 GHz and stay starved.
-* Heads and feet are copies of the bias reference, so the frequency follows the resistor spread
-* and the band bank covers it. Every device and bleed is four times the size that range alone
-* needs, which buys the integer-mode jitter with about 2 mW.
-Np1 n2 n1 head1 vdd pmos_lvt l=20n nfin=732 asej={732*1.458e-15} adej={732*1.458e-15} psej={732*0.162e-6} pdej={732*0.162e-6}
-Nn1 n2 n1 foot1 vss nmos_lvt l=20n nfin=612 asej={612*1.458e-15} adej={612*1.458e-15} psej={612*0.162e-6} pdej={612*0.162e-6}
-Nhead1 head1 pgate vdd vdd pmos_lvt l=40n nfin=768 asej={768*1.458e-15} adej={768*1.458e-15} psej={768*0.162e-6} pdej={768*0.162e-6} $ 32 times the mirror
-Nfixed1 foot1 vbias_filtered vss vss nmos_lvt l=40n nfin=384 asej={384*1.458e-15} adej={384*1.458e-15} psej={384*0.162e-6} pdej={384*0.162e-6} $ fixed branch, 192 times vbias
-Ntune1 foot1 tune_n vss vss nmos_lvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6} $ vctrl branch, five times Ntune_nd
+* The inverters are at minimum length and four times the size that range alone needs, which
+* buys the integer-mode jitter.
+Np1 n2 n1 vdd vdd pmos_lvt l=20n nfin=732 asej={732*1.458e-15} adej={732*1.458e-15} psej={732*0.162e-6} pdej={732*0.162e-6}
+Nn1 n2 n1 vbot vss nmos_lvt l=20n nfin=612 asej={612*1.458e-15} adej={612*1.458e-15} psej={612*0.162e-6} pdej={612*0.162e-6}
+Np2 n3 n2 vdd vdd pmos_lvt l=20n nfin=732 asej={732*1.458e-15} adej={732*1.458e-15} psej={732*0.162e-6} pdej={732*0.162e-6}
+Nn2 n3 n2 vbot vss nmos_lvt l=20n nfin=612 asej={612*1.458e-15} adej={612*1.458e-15} psej={612*0.162e-6} pdej={612*0.162e-6}
+Np3 n1 n3 vdd vdd pmos_lvt l=20n nfin=732 asej={732*1.458e-15} adej={732*1.458e-15} psej={732*0.162e-6} pdej={732*0.162e-6}
+Nn3 n1 n3 vbot vss nmos_lvt l=20n nfin=612 asej={612*1.458e-15} adej={612*1.458e-15} psej={612*0.162e-6} pdej={612*0.162e-6}
 
-Np2 n3 n2 head2 vdd pmos_lvt l=20n nfin=732 asej={732*1.458e-15} adej={732*1.458e-15} psej={732*0.162e-6} pdej={732*0.162e-6}
-Nn2 n3 n2 foot2 vss nmos_lvt l=20n nfin=612 asej={612*1.458e-15} adej={612*1.458e-15} psej={612*0.162e-6} pdej={612*0.162e-6}
-Nhead2 head2 pgate vdd vdd pmos_lvt l=40n nfin=768 asej={768*1.458e-15} adej={768*1.458e-15} psej={768*0.162e-6} pdej={768*0.162e-6}
-Nfixed2 foot2 vbias_filtered vss vss nmos_lvt l=40n nfin=384 asej={384*1.458e-15} adej={384*1.458e-15} psej={384*0.162e-6} pdej={384*0.162e-6}
-Ntune2 foot2 tune_n vss vss nmos_lvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6}
-
-Np3 n1 n3 head3 vdd pmos_lvt l=20n nfin=732 asej={732*1.458e-15} adej={732*1.458e-15} psej={732*0.162e-6} pdej={732*0.162e-6}
-Nn3 n1 n3 foot3 vss nmos_lvt l=20n nfin=612 asej={612*1.458e-15} adej={612*1.458e-15} psej={612*0.162e-6} pdej={612*0.162e-6}
-Nhead3 head3 pgate vdd vdd pmos_lvt l=40n nfin=768 asej={768*1.458e-15} adej={768*1.458e-15} psej={768*0.162e-6} pdej={768*0.162e-6}
-Nfixed3 foot3 vbias_filtered vss vss nmos_lvt l=40n nfin=384 asej={384*1.458e-15} adej={384*1.458e-15} psej={384*0.162e-6} pdej={384*0.162e-6}
-Ntune3 foot3 tune_n vss vss nmos_lvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6}
+* FIXED LOAD
+* slvt gate capacitors are inverted over the ring's whole swing (vbot to vdd) at every corner, so
+* their capacitance holds within a few percent of Cox. The load sets band 0.
+Nload1 vss n1 vss vss nmos_slvt l=40n nfin=580 asej={580*1.458e-15} adej={580*1.458e-15} psej={580*0.162e-6} pdej={580*0.162e-6}
+Nload2 vss n2 vss vss nmos_slvt l=40n nfin=580 asej={580*1.458e-15} adej={580*1.458e-15} psej={580*0.162e-6} pdej={580*0.162e-6}
+Nload3 vss n3 vss vss nmos_slvt l=40n nfin=580 asej={580*1.458e-15} adej={580*1.458e-15} psej={580*0.162e-6} pdej={580*0.162e-6}
 
 * BAND CAPACITORS
-* Each bit is a small switch in front of a MOS capacitor, which gives far more capacitance when
-* on for its load when off than a switch's own channel. The bleed keeps the capacitor node defined
-* in the operating point while the switch is off.
-Nband1_0 n2 band0 cap1_0 vss nmos_lvt l=20n nfin=28 asej={28*1.458e-15} adej={28*1.458e-15} psej={28*0.162e-6} pdej={28*0.162e-6}
-Ncap1_0 vss cap1_0 vss vss nmos_lvt l=40n nfin=112 asej={112*1.458e-15} adej={112*1.458e-15} psej={112*0.162e-6} pdej={112*0.162e-6}
+* Each bit is a PMOS switch in front of a capacitor of the load's kind. The ring's nodes never go
+* below vbot, and a PMOS switch passes that upper part of the swing, where an NMOS one would turn
+* off. The bleed keeps the capacitor node defined while the switch is off.
+Ninvn0 bandb0 band0 vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ninvp0 bandb0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ninvn1 bandb1 band1 vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ninvp1 bandb1 band1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ninvn2 bandb2 band2 vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ninvp2 bandb2 band2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ninvn3 bandb3 band3 vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ninvp3 bandb3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nband1_0 n2 bandb0 cap1_0 vdd pmos_slvt l=20n nfin=58 asej={58*1.458e-15} adej={58*1.458e-15} psej={58*0.162e-6} pdej={58*0.162e-6}
+Ncap1_0 vss cap1_0 vss vss nmos_slvt l=40n nfin=232 asej={232*1.458e-15} adej={232*1.458e-15} psej={232*0.162e-6} pdej={232*0.162e-6}
 Rbleed1_0 cap1_0 vss {600k*rscale}
-Nband1_1 n2 band1 cap1_1 vss nmos_lvt l=20n nfin=56 asej={56*1.458e-15} adej={56*1.458e-15} psej={56*0.162e-6} pdej={56*0.162e-6}
-Ncap1_1 vss cap1_1 vss vss nmos_lvt l=40n nfin=224 asej={224*1.458e-15} adej={224*1.458e-15} psej={224*0.162e-6} pdej={224*0.162e-6}
+Nband1_1 n2 bandb1 cap1_1 vdd pmos_slvt l=20n nfin=116 asej={116*1.458e-15} adej={116*1.458e-15} psej={116*0.162e-6} pdej={116*0.162e-6}
+Ncap1_1 vss cap1_1 vss vss nmos_slvt l=40n nfin=464 asej={464*1.458e-15} adej={464*1.458e-15} psej={464*0.162e-6} pdej={464*0.162e-6}
 Rbleed1_1 cap1_1 vss {300k*rscale}
-Nband1_2 n2 band2 cap1_2 vss nmos_lvt l=20n nfin=112 asej={112*1.458e-15} adej={112*1.458e-15} psej={112*0.162e-6} pdej={112*0.162e-6}
-Ncap1_2 vss cap1_2 vss vss nmos_lvt l=40n nfin=448 asej={448*1.458e-15} adej={448*1.458e-15} psej={448*0.162e-6} pdej={448*0.162e-6}
+Nband1_2 n2 bandb2 cap1_2 vdd pmos_slvt l=20n nfin=232 asej={232*1.458e-15} adej={232*1.458e-15} psej={232*0.162e-6} pdej={232*0.162e-6}
+Ncap1_2 vss cap1_2 vss vss nmos_slvt l=40n nfin=928 asej={928*1.458e-15} adej={928*1.458e-15} psej={928*0.162e-6} pdej={928*0.162e-6}
 Rbleed1_2 cap1_2 vss {150k*rscale}
-Nband1_3 n2 band3 cap1_3 vss nmos_lvt l=20n nfin=224 asej={224*1.458e-15} adej={224*1.458e-15} psej={224*0.162e-6} pdej={224*0.162e-6}
-Ncap1_3 vss cap1_3 vss vss nmos_lvt l=40n nfin=896 asej={896*1.458e-15} adej={896*1.458e-15} psej={896*0.162e-6} pdej={896*0.162e-6}
+Nband1_3 n2 bandb3 cap1_3 vdd pmos_slvt l=20n nfin=464 asej={464*1.458e-15} adej={464*1.458e-15} psej={464*0.162e-6} pdej={464*0.162e-6}
+Ncap1_3 vss cap1_3 vss vss nmos_slvt l=40n nfin=1856 asej={1856*1.458e-15} adej={1856*1.458e-15} psej={1856*0.162e-6} pdej={1856*0.162e-6}
 Rbleed1_3 cap1_3 vss {75k*rscale}
-Nband2_0 n3 band0 cap2_0 vss nmos_lvt l=20n nfin=28 asej={28*1.458e-15} adej={28*1.458e-15} psej={28*0.162e-6} pdej={28*0.162e-6}
-Ncap2_0 vss cap2_0 vss vss nmos_lvt l=40n nfin=112 asej={112*1.458e-15} adej={112*1.458e-15} psej={112*0.162e-6} pdej={112*0.162e-6}
+Nband2_0 n3 bandb0 cap2_0 vdd pmos_slvt l=20n nfin=58 asej={58*1.458e-15} adej={58*1.458e-15} psej={58*0.162e-6} pdej={58*0.162e-6}
+Ncap2_0 vss cap2_0 vss vss nmos_slvt l=40n nfin=232 asej={232*1.458e-15} adej={232*1.458e-15} psej={232*0.162e-6} pdej={232*0.162e-6}
 Rbleed2_0 cap2_0 vss {600k*rscale}
-Nband2_1 n3 band1 cap2_1 vss nmos_lvt l=20n nfin=56 asej={56*1.458e-15} adej={56*1.458e-15} psej={56*0.162e-6} pdej={56*0.162e-6}
-Ncap2_1 vss cap2_1 vss vss nmos_lvt l=40n nfin=224 asej={224*1.458e-15} adej={224*1.458e-15} psej={224*0.162e-6} pdej={224*0.162e-6}
+Nband2_1 n3 bandb1 cap2_1 vdd pmos_slvt l=20n nfin=116 asej={116*1.458e-15} adej={116*1.458e-15} psej={116*0.162e-6} pdej={116*0.162e-6}
+Ncap2_1 vss cap2_1 vss vss nmos_slvt l=40n nfin=464 asej={464*1.458e-15} adej={464*1.458e-15} psej={464*0.162e-6} pdej={464*0.162e-6}
 Rbleed2_1 cap2_1 vss {300k*rscale}
-Nband2_2 n3 band2 cap2_2 vss nmos_lvt l=20n nfin=112 asej={112*1.458e-15} adej={112*1.458e-15} psej={112*0.162e-6} pdej={112*0.162e-6}
-Ncap2_2 vss cap2_2 vss vss nmos_lvt l=40n nfin=448 asej={448*1.458e-15} adej={448*1.458e-15} psej={448*0.162e-6} pdej={448*0.162e-6}
+Nband2_2 n3 bandb2 cap2_2 vdd pmos_slvt l=20n nfin=232 asej={232*1.458e-15} adej={232*1.458e-15} psej={232*0.162e-6} pdej={232*0.162e-6}
+Ncap2_2 vss cap2_2 vss vss nmos_slvt l=40n nfin=928 asej={928*1.458e-15} adej={928*1.458e-15} psej={928*0.162e-6} pdej={928*0.162e-6}
 Rbleed2_2 cap2_2 vss {150k*rscale}
-Nband2_3 n3 band3 cap2_3 vss nmos_lvt l=20n nfin=224 asej={224*1.458e-15} adej={224*1.458e-15} psej={224*0.162e-6} pdej={224*0.162e-6}
-Ncap2_3 vss cap2_3 vss vss nmos_lvt l=40n nfin=896 asej={896*1.458e-15} adej={896*1.458e-15} psej={896*0.162e-6} pdej={896*0.162e-6}
+Nband2_3 n3 bandb3 cap2_3 vdd pmos_slvt l=20n nfin=464 asej={464*1.458e-15} adej={464*1.458e-15} psej={464*0.162e-6} pdej={464*0.162e-6}
+Ncap2_3 vss cap2_3 vss vss nmos_slvt l=40n nfin=1856 asej={1856*1.458e-15} adej={1856*1.458e-15} psej={1856*0.162e-6} pdej={1856*0.162e-6}
 Rbleed2_3 cap2_3 vss {75k*rscale}
-Nband3_0 n1 band0 cap3_0 vss nmos_lvt l=20n nfin=28 asej={28*1.458e-15} adej={28*1.458e-15} psej={28*0.162e-6} pdej={28*0.162e-6}
-Ncap3_0 vss cap3_0 vss vss nmos_lvt l=40n nfin=112 asej={112*1.458e-15} adej={112*1.458e-15} psej={112*0.162e-6} pdej={112*0.162e-6}
+Nband3_0 n1 bandb0 cap3_0 vdd pmos_slvt l=20n nfin=58 asej={58*1.458e-15} adej={58*1.458e-15} psej={58*0.162e-6} pdej={58*0.162e-6}
+Ncap3_0 vss cap3_0 vss vss nmos_slvt l=40n nfin=232 asej={232*1.458e-15} adej={232*1.458e-15} psej={232*0.162e-6} pdej={232*0.162e-6}
 Rbleed3_0 cap3_0 vss {600k*rscale}
-Nband3_1 n1 band1 cap3_1 vss nmos_lvt l=20n nfin=56 asej={56*1.458e-15} adej={56*1.458e-15} psej={56*0.162e-6} pdej={56*0.162e-6}
-Ncap3_1 vss cap3_1 vss vss nmos_lvt l=40n nfin=224 asej={224*1.458e-15} adej={224*1.458e-15} psej={224*0.162e-6} pdej={224*0.162e-6}
+Nband3_1 n1 bandb1 cap3_1 vdd pmos_slvt l=20n nfin=116 asej={116*1.458e-15} adej={116*1.458e-15} psej={116*0.162e-6} pdej={116*0.162e-6}
+Ncap3_1 vss cap3_1 vss vss nmos_slvt l=40n nfin=464 asej={464*1.458e-15} adej={464*1.458e-15} psej={464*0.162e-6} pdej={464*0.162e-6}
 Rbleed3_1 cap3_1 vss {300k*rscale}
-Nband3_2 n1 band2 cap3_2 vss nmos_lvt l=20n nfin=112 asej={112*1.458e-15} adej={112*1.458e-15} psej={112*0.162e-6} pdej={112*0.162e-6}
-Ncap3_2 vss cap3_2 vss vss nmos_lvt l=40n nfin=448 asej={448*1.458e-15} adej={448*1.458e-15} psej={448*0.162e-6} pdej={448*0.162e-6}
+Nband3_2 n1 bandb2 cap3_2 vdd pmos_slvt l=20n nfin=232 asej={232*1.458e-15} adej={232*1.458e-15} psej={232*0.162e-6} pdej={232*0.162e-6}
+Ncap3_2 vss cap3_2 vss vss nmos_slvt l=40n nfin=928 asej={928*1.458e-15} adej={928*1.458e-15} psej={928*0.162e-6} pdej={928*0.162e-6}
 Rbleed3_2 cap3_2 vss {150k*rscale}
-Nband3_3 n1 band3 cap3_3 vss nmos_lvt l=20n nfin=224 asej={224*1.458e-15} adej={224*1.458e-15} psej={224*0.162e-6} pdej={224*0.162e-6}
-Ncap3_3 vss cap3_3 vss vss nmos_lvt l=40n nfin=896 asej={896*1.458e-15} adej={896*1.458e-15} psej={896*0.162e-6} pdej={896*0.162e-6}
+Nband3_3 n1 bandb3 cap3_3 vdd pmos_slvt l=20n nfin=464 asej={464*1.458e-15} adej={464*1.458e-15} psej={464*0.162e-6} pdej={464*0.162e-6}
+Ncap3_3 vss cap3_3 vss vss nmos_slvt l=40n nfin=1856 asej={1856*1.458e-15} adej={1856*1.458e-15} psej={1856*0.162e-6} pdej={1856*0.162e-6}
 Rbleed3_3 cap3_3 vss {75k*rscale}
 
 * OUTPUT
-Ntap_p tap n3 vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6} $ light load on n3
-Ntap_n tap n3 vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+* The tap sees the ring's swing from vbot to vdd. A weak rvt NMOS against a strong PMOS puts its
+* threshold high enough that vbot (up to 0.38 V at ff_cold_rhigh) reads as a low.
+Ntap_p tap n3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ light load on n3
+Ntap_n tap n3 vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nout_p out tap vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6} $ drives clkbuf and div
 Nout_n out tap vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 
@@ -107,17 +113,19 @@ Cw_vbias vbias vss {wload}
 Cw_hold hold vss {wload}
 Cw_out out vss {wload}
 Cw_vbias_filtered vbias_filtered vss {wload}
-Cw_pmirror pmirror vss {wload}
-Cw_pgate pgate vss {wload}
+Cw_vbot vbot vss {wload}
 Cw_n1 n1 vss {wload}
 Cw_n2 n2 vss {wload}
 Cw_n3 n3 vss {wload}
-Cw_head1 head1 vss {wload}
-Cw_head2 head2 vss {wload}
-Cw_head3 head3 vss {wload}
-Cw_foot1 foot1 vss {wload}
-Cw_foot2 foot2 vss {wload}
-Cw_foot3 foot3 vss {wload}
+Cw_tap tap vss {wload}
+Cw_tune_p tune_p vss {wload}
+Cw_tune_x tune_x vss {wload}
+Cw_tune_n tune_n vss {wload}
+Cw_fixed_source fixed_source vss {wload}
+Cw_bandb0 bandb0 vss {wload}
+Cw_bandb1 bandb1 vss {wload}
+Cw_bandb2 bandb2 vss {wload}
+Cw_bandb3 bandb3 vss {wload}
 Cw_cap1_0 cap1_0 vss {wload}
 Cw_cap1_1 cap1_1 vss {wload}
 Cw_cap1_2 cap1_2 vss {wload}
@@ -130,8 +138,4 @@ Cw_cap3_0 cap3_0 vss {wload}
 Cw_cap3_1 cap3_1 vss {wload}
 Cw_cap3_2 cap3_2 vss {wload}
 Cw_cap3_3 cap3_3 vss {wload}
-Cw_tap tap vss {wload}
-Cw_tune_p tune_p vss {wload}
-Cw_tune_x tune_x vss {wload}
-Cw_tune_n tune_n vss {wload}
 .ends vco
