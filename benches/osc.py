@@ -10,8 +10,6 @@ from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 
 BANDS = 16
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
-GAIN_BANDS = (7, 8)
-GAIN_DELTA = 0.025  # V either side of vmid
 # A 3 ps step reads within 0.01 % of a 2 ps step on this ring (tt, bands 0 and 8).
 STEP = 3e-12
 # Every band and vctrl gets one segment of a single transient, so that the operating point, which
@@ -23,13 +21,12 @@ SETTLE = 1.2e-9  # s after a step of band or of vctrl up, three cycles of the sl
 # After a step of vctrl down the tuning branch undershoots, and at ff_cold_rhigh, where its
 # current is least, the ring is still 0.2 % slow 2.6 ns after the step.
 SETTLE_DOWN = 3.6e-9
-SEED_START = 2e-9  # s; a seed's run starts at its two points, with the bias already settled
-WINDOW = 2.4e-9  # s measured in each segment of bands 0 to 3
-# Bands 4 to 15 reach down to 1.3 GHz at ff_cold_rhigh, so their windows hold six cycles there.
-SLOW_BAND = 4
-WINDOW_SLOW = 4.8e-9
+SEED_START = 1.2e-9  # s; a seed's run starts at its two points, with the bias already settled
+# Each window holds five cycles of its band at its slowest, ff_cold_rhigh at 0.2 V under the
+# worst seed: 2.8 GHz for bands 0 to 3, 1.7 GHz for 4 to 7 and 1.1 GHz for 8 to 15.
+WINDOWS = ((0, 1.8e-9), (4, 3.0e-9), (8, 4.8e-9))  # first band, window (s)
 EDGE = 10e-12  # s, band and vctrl steps
-MIN_CYCLES = 5
+MIN_CYCLES = 4  # a seed can put band 15 near 1.1 GHz at ff_cold_rhigh, five periods of a slow window
 # The period of a settled ring drifts far less than this between the two halves of a window.
 DRIFT = 2e-3
 MISMATCH_CELLS = ("bias", "vco")
@@ -131,14 +128,17 @@ SEGMENTS = "osc_segments.sp"
 
 
 def points(vdd):
-    """Band and vctrl of every segment: the table first, then the gain points around vmid.
+    """Band and vctrl of every segment of the table.
 
-    The table runs up one band's window and down the next one's, so that most steps change only
-    the band, and only half of them take vctrl down."""
+    It runs up one band's window and down the next one's, so that most steps change only the
+    band, and only half of them take vctrl down."""
     ends = (WINDOW_EDGE, vdd - WINDOW_EDGE)
-    table = [(band, vctrl) for band in range(BANDS) for vctrl in (ends if band % 2 == 0 else ends[::-1])]
-    gain = [(band, vdd / 2 + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
-    return table + gain
+    return [(band, vctrl) for band in range(BANDS) for vctrl in (ends if band % 2 == 0 else ends[::-1])]
+
+
+def window(band):
+    """Length of the measured window of a band's segment."""
+    return [length for first, length in WINDOWS if band >= first][-1]
 
 
 def windows(runs, start=START):
@@ -146,7 +146,7 @@ def windows(runs, start=START):
     end of a window, a step of vctrl down gets the longer settling time, and the slow bands the
     longer window."""
     vctrl = np.array([value for _, value in runs], dtype=float)
-    length = np.array([WINDOW_SLOW if band >= SLOW_BAND else WINDOW for band, _ in runs])
+    length = np.array([window(band) for band, _ in runs])
     settle = np.where(np.diff(vctrl) < 0, SETTLE_DOWN, SETTLE)
     starts = start + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
     return starts, starts + length
@@ -202,7 +202,6 @@ def main():
                  for vctrl in (WINDOW_EDGE, corner.vdd - WINDOW_EDGE))
     power = np.array([[powers[order[band, vctrl]] for vctrl in (WINDOW_EDGE, corner.vdd - WINDOW_EDGE)]
                       for band in range(BANDS)])
-    gains = (frequencies[2 * BANDS + 1::2] - frequencies[2 * BANDS::2]) / (2 * GAIN_DELTA)
 
     stop = windows(runs)[1][-1]
     print(f"osc at {corner.name}, vdd {corner.vdd} V, {cpu:.1f} s CPU for {stop * 1e9:.1f} ns, "
@@ -213,8 +212,6 @@ def main():
         print(f"  {band:4d}  {low[band] / 1e9:8.4f}  {high[band] / 1e9:10.4f}  "
               f"{100 * (high[band] / low[band] - 1):5.2f} %  {power[band, 0] * 1e3:.3f} {power[band, 1] * 1e3:.3f}",
               file=sys.stderr)
-    for band, gain in zip(GAIN_BANDS, gains):
-        print(f"  Kvco band {band} at vmid {gain / 1e9:.3f} GHz/V", file=sys.stderr)
 
     # MISMATCH
     text = Path(corner.netlist).read_text()

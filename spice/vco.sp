@@ -42,9 +42,9 @@ Nn3 n1 n3 vbot vss nmos_lvt l=20n nfin=612 asej={612*1.458e-15} adej={612*1.458e
 * FIXED LOAD
 * slvt gate capacitors are inverted over the ring's whole swing (vbot to vdd) at every corner, so
 * their capacitance holds within a few percent of Cox. The load sets band 0.
-Nload1 vss n1 vss vss nmos_slvt l=40n nfin=580 asej={580*1.458e-15} adej={580*1.458e-15} psej={580*0.162e-6} pdej={580*0.162e-6}
-Nload2 vss n2 vss vss nmos_slvt l=40n nfin=580 asej={580*1.458e-15} adej={580*1.458e-15} psej={580*0.162e-6} pdej={580*0.162e-6}
-Nload3 vss n3 vss vss nmos_slvt l=40n nfin=580 asej={580*1.458e-15} adej={580*1.458e-15} psej={580*0.162e-6} pdej={580*0.162e-6}
+Nload1 vss n1 vss vss nmos_slvt l=40n nfin=650 asej={650*1.458e-15} adej={650*1.458e-15} psej={650*0.162e-6} pdej={650*0.162e-6}
+Nload2 vss n2 vss vss nmos_slvt l=40n nfin=650 asej={650*1.458e-15} adej={650*1.458e-15} psej={650*0.162e-6} pdej={650*0.162e-6}
+Nload3 vss n3 vss vss nmos_slvt l=40n nfin=650 asej={650*1.458e-15} adej={650*1.458e-15} psej={650*0.162e-6} pdej={650*0.162e-6}
 
 * BAND CAPACITORS
 * Each bit is a PMOS switch in front of a capacitor of the load's kind. The ring's nodes never go

@@ -192,15 +192,12 @@ def test_end_points_are_band_15_at_the_bottom_and_band_0_at_the_top():
 
 # DECK
 
-def test_runs_are_the_table_in_band_order_then_the_gain_points():
+def test_runs_are_the_table_up_one_band_and_down_the_next():
     runs = osc.points(0.7)
     assert runs[:6] == [(0, 0.2), (0, pytest.approx(0.5)), (1, pytest.approx(0.5)), (1, 0.2), (2, 0.2),
                         (2, pytest.approx(0.5))]
-    assert sorted((band, round(v, 9)) for band, v in runs[:2 * osc.BANDS]) == [
+    assert sorted((band, round(v, 9)) for band, v in runs) == [
         (band, v) for band in range(osc.BANDS) for v in (0.2, 0.5)]
-    assert len(runs) == 2 * osc.BANDS + 4
-    assert [band for band, _ in runs[2 * osc.BANDS:]] == [7, 7, 8, 8]
-    assert [vctrl for _, vctrl in runs[2 * osc.BANDS:]] == pytest.approx([0.325, 0.375] * 2)
 
 
 def pwl(text, source):
@@ -212,16 +209,17 @@ def pwl(text, source):
 def test_windows_follow_each_step_after_the_settling_time():
     starts, ends = osc.windows([(0, 0.2), (0, 0.5), (1, 0.2), (2, 0.2), (2, 0.5)])
     assert starts[0] == pytest.approx(osc.START)
-    assert ends - starts == pytest.approx([osc.WINDOW] * 5)
+    assert ends - starts == pytest.approx([osc.window(band) for band, _ in [(0, 0.2), (0, 0.5), (1, 0.2), (2, 0.2), (2, 0.5)]])
     assert starts[1:] - ends[:-1] == pytest.approx([osc.SETTLE, osc.SETTLE_DOWN, osc.SETTLE, osc.SETTLE])
     assert osc.SETTLE_DOWN > osc.SETTLE
 
 
-def test_slow_bands_get_the_longer_window():
-    starts, ends = osc.windows([(3, 0.2), (4, 0.2), (15, 0.5), (0, 0.5)])
-    assert ends - starts == pytest.approx([osc.WINDOW, osc.WINDOW_SLOW, osc.WINDOW_SLOW, osc.WINDOW])
-    assert starts[1:] - ends[:-1] == pytest.approx([osc.SETTLE] * 3)
-    assert osc.WINDOW_SLOW > osc.WINDOW
+def test_slower_bands_get_longer_windows():
+    starts, ends = osc.windows([(3, 0.2), (4, 0.2), (8, 0.2), (15, 0.5), (0, 0.5)])
+    lengths = [length for _, length in osc.WINDOWS]
+    assert ends - starts == pytest.approx([lengths[0], lengths[1], lengths[2], lengths[2], lengths[0]])
+    assert starts[1:] - ends[:-1] == pytest.approx([osc.SETTLE] * 4)
+    assert lengths == sorted(lengths) and lengths[0] < lengths[-1]
 
 
 def test_segments_hold_each_run_for_its_window():
