@@ -181,8 +181,23 @@ def loop_run(corner, folder, band, vctrl, stop, ref_delay, step):
     return result.raw(), result.cpu_seconds
 
 
-def run(corner, step=MAX_STEP):
-    """The whole bench: search, probe run for the start error, and the closed-loop run."""
+class Start(NamedTuple):
+    band: int
+    vctrl: float  # V at the start
+    points: list  # (band, vctrl in V, frequency in Hz) of every ring measurement of the search
+    fb_first: float  # s, first fb edge of the probe run
+    ref_delay: float  # s, first reference edge of the closed-loop run
+    folder: Path
+    cpu_seconds: float  # search and probe
+
+    @property
+    def error(self):
+        """The start error as e_k gives it, fb less ref."""
+        return self.fb_first - self.ref_delay
+
+
+def prepare(corner, step=MAX_STEP):
+    """The search, then a probe run that sets the reference edge for the start error."""
     (band, vctrl, points), cpu = _find_start(corner, target_hz(), RATIO, None)
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
@@ -201,10 +216,17 @@ def run(corner, step=MAX_STEP):
         ref_delay = fb_first[0] - START_ERROR
     else:
         ref_delay = fb_first[0] + START_ERROR
+    return Start(band, vctrl, points, float(fb_first[0]), float(ref_delay), folder, cpu)
 
-    wave, cpu_loop = loop_run(corner, folder, band, vctrl, RUN, ref_delay, step)
-    cpu += cpu_loop
-    print(f"cpu: {cpu_loop:.0f} s for {RUN * 1e9:.0f} ns, {cpu_loop / (RUN * 1e9):.2f} s/ns, "
+
+def closed_loop(corner, start, stop=RUN, step=MAX_STEP):
+    """The closed-loop run from a prepared start, for stop seconds, and its settling."""
+    if not 0 < stop <= RUN:
+        raise SimulationError(f"a run of {stop * 1e9:.1f} ns is not inside 0 to {RUN * 1e9:.0f} ns")
+    folder = start.folder
+    wave, cpu_loop = loop_run(corner, folder, start.band, start.vctrl, stop, start.ref_delay, step)
+    cpu = start.cpu_seconds + cpu_loop
+    print(f"cpu: {cpu_loop:.0f} s for {stop * 1e9:.0f} ns, {cpu_loop / (stop * 1e9):.2f} s/ns, "
           f"bench {cpu / 60:.1f} min", file=sys.stderr)
     threshold = corner.vdd / 2
     edges = measure.loop_edges(wave, threshold, up="v(xcore.up)", dn="v(xcore.dn)")
@@ -218,8 +240,13 @@ def run(corner, step=MAX_STEP):
     except measure.NotSettled as reason:
         print(f"not settled: {reason}", file=sys.stderr)
         settling = None
-    return Run(band, vctrl, points, float(ref_delay - fb_first[0]), t_k, e_k, slip_count, mod_bits,
-               edges.ref, edges.fb, edges.run_end, cpu, step, settling)
+    return Run(start.band, start.vctrl, start.points, float(start.ref_delay - start.fb_first), t_k,
+               e_k, slip_count, mod_bits, edges.ref, edges.fb, edges.run_end, cpu, step, settling)
+
+
+def run(corner, step=MAX_STEP, stop=RUN):
+    """The whole bench: search, probe run for the start error, and the closed-loop run."""
+    return closed_loop(corner, prepare(corner, step), stop, step)
 
 
 def main():

@@ -14,13 +14,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 import ngspice  # noqa: E402
 from measure import MeasurementError, crossings, high_intervals  # noqa: E402
-from model import agreement, blocks, channels, noise, rtl, spread  # noqa: E402
+from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
+from model import agreement, blocks, channels, noise, rtl, seeds, spread  # noqa: E402
 from model.events import LoopModel, ModelError  # noqa: E402
 from model.fits import BANDS, Fit, FitError  # noqa: E402
 from model.loop import LoopError, SampledLoop  # noqa: E402
 from model.noise import NoiseError  # noqa: E402
+from model.seeds import SeedError  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -31,10 +34,19 @@ ESTIMATE = "estimate from simulated sensitivities and device noise"
 TUNING_STEP = 4e-12  # s, at most; 50 steps a cycle up to 5 GHz
 KICK_STEP = 4e-12  # s, at most; the ISF read at 2 ps differed by 3 % rms at tt
 START = 2e-9  # s of ring start before the first segment, in hold with the bias up
-SETTLE = 1.2e-9  # s after a step of band or of vctrl up, three cycles of the slowest band
+# A segment settles for the longer of a time and a count of its own periods, and its window holds
+# WINDOW_PERIODS. A short run of the slowest band sets the periods of the first pass, and is itself
+# laid out for a ring of SLOWEST_HZ.
+SETTLE = 1.2e-9  # s after a step of band or of vctrl up
+SETTLE_PERIODS = 3
 # After a step of vctrl down the tuning branch undershoots, and the ring takes six cycles to settle.
 SETTLE_DOWN = 2.6e-9
-WINDOW = 0.8e-9  # s in each segment, from the crossings of four nodes
+SETTLE_DOWN_PERIODS = 6
+WINDOW_PERIODS = 3  # in each segment, from the crossings of four nodes
+SLOWEST_HZ = 1.5e9
+# A point below vmid is taken to run this many times the band's relative gain slower, so that its
+# window still holds its periods where the curve bends down.
+LOW_SIDE_MARGIN = 1.5
 RING_NODES = ("v(out)", "v(xvco.n1)", "v(xvco.n2)", "v(xvco.n3)")
 # Band and vctrl steps ramp over EDGE; at 10 ps a 133 mV vctrl step stopped ss_hot with
 # "Timestep too small".
@@ -72,12 +84,33 @@ SWEEP_STEP = 0.025  # V
 HOLD_OFFSET = 0.02  # V either side of vmid for the hold switch
 TABLE_POINT = "spread 3.875 GHz top"
 
+# MISMATCH
+# Every device of these blocks draws its own threshold offset; the pump's unit and array, the
+# amplifier and the ring's mirrors all reach the loop's gain.
+MISMATCH_CELLS = ("bias", "cp", "cp_amp", "vco")
+SEED_SLOW_SHARE = 0.8  # a seed's ring is laid out as if it ran this share of the nominal
+PUMP_LINE = re.compile(r"^pump code (\S+) (up|dn) (\S+) unit (\S+)\s*$", re.MULTILINE)
+
 # LOOP COMPARISON
 RING_WINDOW = 2.4e-9  # s, each segment of the ring with hold low
 RING_GAIN_DELTA = 0.025  # V either side of the run's start
 DRIFT_WINDOW = 10e-9  # s
 DRIFT_WINDOWS = 15
 DRIFT_FLOOR = 2e-5  # share of the frequency below which the ring counts as settled
+
+# LOOP RUN LENGTH
+# The model of the comparison's own block runs replays the same start with the RTL's own mod bits,
+# and the transistor run lasts until its predicted settling, the rule's tail and RUN_MARGIN. The
+# prediction holds the model's centred mean within the rule's tolerance less OFFSET_ALLOWANCE, so
+# that a transistor run whose mean sits up to that far from the model's has settled by then.
+SETTLE_TOLERANCE = 25e-12  # s, the settling rule's
+SETTLE_TAIL = 200e-9  # s, the settling rule's
+OFFSET_ALLOWANCE = 10e-12  # s
+RUN_MARGIN = 40e-9  # s
+AGREEMENT_CYCLES = 6  # reference cycles past the agreement's span, for the divisions it replays
+# The wrapper holds mod low through its reset, so the first fb edges launch zeros before the
+# modulator bench's first cycle.
+RESET_EDGES = 4
 
 # SPREAD
 SPREAD_NINT = 15
@@ -136,16 +169,18 @@ def deck_text(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
 
 
-def write_corner(corner, folder):
+def write_corner(corner, folder, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.sp").write_text(f".include {corner.header}\n")
-    (folder / "cells.sp").write_text(f".include {corner.netlist}\n")
+    cells = f".include {corner.netlist}\n" if netlist is None else netlist
+    (folder / "cells.sp").write_text(cells)
 
 
-def simulate(corner, folder, name, files, outputs=()):
+def simulate(corner, folder, name, files, outputs=(), netlist=None):
     """Runs a deck of benches/ in folder with its corner, its cells and the stimulus files that
-    the driver wrote, after removing the outputs of an earlier run."""
-    write_corner(corner, folder)
+    the driver wrote, after removing the outputs of an earlier run. netlist is the text of a
+    mismatch seed's cells, which takes the place of the corner's own."""
+    write_corner(corner, folder, netlist)
     for file_name, text in files.items():
         (folder / file_name).write_text(text)
     for pattern in outputs:
@@ -193,7 +228,7 @@ def band_sources(bands, starts, vdd):
 
 # RING TRANSIENTS
 
-def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=()):
+def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netlist=None):
     """One transient of the ring in hold through segments of (start, band, vctrl), with charge
     kicks into n1 centred at kicks, in a folder of its own. Returns the waveforms."""
     vdd = corner.vdd
@@ -210,27 +245,45 @@ def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=()):
              f".param tstop={stop:.9g} tmax={step:.3g}", ""]
     with ledger.part(part):
         simulate(corner, folder, "model_ring", {"model_ring_steps.sp": "\n".join(lines)},
-                 outputs=("model_ring.raw",))
+                 outputs=("model_ring.raw",), netlist=netlist)
     return ngspice.read_raw(folder / "model_ring.raw")
 
 
-def settling(previous, vctrl):
-    """Settling time (s) after a step from control voltage previous to vctrl."""
-    return SETTLE_DOWN if previous is not None and vctrl < previous else SETTLE
+def settling(previous, vctrl, hz):
+    """Settling time (s) after a step from control voltage previous to vctrl, for a ring that
+    runs at hz or faster."""
+    if not (math.isfinite(hz) and hz > 0):
+        raise BenchError(f"expected ring frequency {hz!r} Hz is not positive")
+    if previous is not None and vctrl < previous:
+        return max(SETTLE_DOWN, SETTLE_DOWN_PERIODS / hz)
+    return max(SETTLE, SETTLE_PERIODS / hz)
 
 
-def segments_from(points):
+def expected_hz(vmid_hz, relative_gain, v, vmid):
+    """A lower bound of a band's frequency at v from its frequency at vmid."""
+    if not (vmid_hz > 0 and relative_gain >= 0):
+        raise BenchError(f"band at {vmid_hz!r} Hz with a relative gain of {relative_gain!r} a volt")
+    share = 1 - LOW_SIDE_MARGIN * relative_gain * max(vmid - v, 0.0)
+    return vmid_hz * max(share, 0.5)
+
+
+def segments_from(points, hz=None):
     """(start, band, vctrl) of consecutive segments after the ring's start, their measured
-    windows and the end of the last one. The first segment holds from time 0."""
+    windows and the end of the last one. hz holds a lower bound of each point's frequency,
+    SLOWEST_HZ where it is not given. The first segment holds from time 0."""
+    hz = [SLOWEST_HZ] * len(points) if hz is None else list(hz)
+    if len(hz) != len(points):
+        raise BenchError(f"{len(hz)} expected frequencies for {len(points)} ring points")
     segments, windows = [], []
     moment = START
     previous = None
-    for band, v in points:
+    for (band, v), rate in zip(points, hz):
         segments.append((moment if segments else 0.0, band, v))
-        settle = settling(previous, v)
+        settle = settling(previous, v, rate)
+        window = WINDOW_PERIODS / rate
         # the window closes before the next step's ramp begins
-        windows.append((moment + settle, moment + settle + WINDOW - EDGE - QUIET))
-        moment += settle + WINDOW
+        windows.append((moment + settle, moment + settle + window))
+        moment += settle + window + EDGE + QUIET
         previous = v
     return segments, windows, moment
 
@@ -248,12 +301,25 @@ def start_settling(edges, settled):
         return float(last / math.log(1 / SETTLED))
 
 
+def slowest_band(corner, folder, ledger):
+    """Frequency (Hz) of the slowest band at vmid, from a run laid out for SLOWEST_HZ."""
+    vdd = corner.vdd
+    segments, windows, stop = segments_from([(BANDS - 1, vdd / 2)])
+    wave = ring_deck(corner, folder, ledger, "ring, slowest band", segments, stop, TUNING_STEP)
+    (hz,) = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES], vdd / 2,
+                                      windows)
+    print(f"band {BANDS - 1} at vmid {hz / 1e9:.4f} GHz", file=sys.stderr)
+    return float(hz)
+
+
 def first_pass(corner, folder, ledger):
     vdd = corner.vdd
     vmid = vdd / 2
+    slowest = slowest_band(corner, folder / "slowest", ledger)
     points = [(band, vmid) for band in range(BANDS)]
     points += [(band, vmid + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
-    segments, windows, stop = segments_from(points)
+    # every band runs at least as fast as the slowest at vmid, which sets each segment
+    segments, windows, stop = segments_from(points, [slowest] * len(points))
     wave = ring_deck(corner, folder / "vmid", ledger, "ring, every band at vmid", segments, stop,
                      TUNING_STEP)
     time_, out = wave["time"], wave["v(out)"]
@@ -281,7 +347,9 @@ def fine_pass(corner, folder, ledger, plan, first):
     middle = FINE_POINTS // 2
     picked = sorted({plan[name]["band"] for name in plan})
     points = [(band, v) for band in picked for k, v in enumerate(grid) if k != middle]
-    segments, windows, stop = segments_from(points)
+    hz = [expected_hz(first["vmid_hz"][band], first["relative_gain"], v, vdd / 2)
+          for band, v in points]
+    segments, windows, stop = segments_from(points, hz)
     wave = ring_deck(corner, folder / "fine", ledger, "ring, picked bands", segments, stop,
                      TUNING_STEP)
     frequencies = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES],
@@ -331,14 +399,14 @@ def kick_pass(corner, folder, ledger, plan, names, kicked):
     for name in names:
         band, hz, v = plan[name]["band"], plan[name]["frequency"], plan[name]["vctrl"]
         segments.append((moment, band, v))
-        settle = START if previous is None else settling(previous, v)
+        settle = START if previous is None else settling(previous, v, hz)
         windows[name] = (moment + settle, moment + settle + 3.5 / hz, band, v)
         moment = windows[name][1]
         previous = v
     band, hz, v = plan[kicked]["band"], plan[kicked]["frequency"], plan[kicked]["vctrl"]
     segments.append((moment, band, v))
     period = 1 / hz
-    first_slot = moment + max(ISF_SETTLE, settling(previous, v))
+    first_slot = moment + max(ISF_SETTLE, settling(previous, v, hz))
     kicks = np.array([first_slot + (KICK_SPACING * (k + 1) + (k * GOLDEN) % 1.0) * period
                       for k in range(KICKS)])
     stop = kicks[-1] + 4 * period
@@ -614,6 +682,164 @@ def single_pole(frequency, impedance):
     return math.sqrt(slope / floor) / (2 * math.pi)
 
 
+# MISMATCH
+
+def code_currents(log, codes):
+    """Pump current at each code, the mean of its up and dn currents, and the unit current, from
+    the lines of the codes deck."""
+    rows = {}
+    for code_text, direction, current_text, unit_text in PUMP_LINE.findall(log):
+        try:
+            code, current, unit = int(float(code_text)), float(current_text), float(unit_text)
+        except ValueError as error:
+            raise BenchError(f"unreadable pump line for code {code_text}: {error}") from error
+        if (code, direction) in rows:
+            raise BenchError(f"the pump deck printed code {code} {direction} twice")
+        rows[(code, direction)] = (current, unit)
+    wanted = {(int(code), direction) for code in codes for direction in ("up", "dn")}
+    if set(rows) != wanted:
+        raise BenchError(f"the pump deck printed {sorted(rows)}, not {sorted(wanted)}")
+    currents, units = {}, {}
+    for code in codes:
+        (up, unit_up), (dn, unit_dn) = rows[(int(code), "up")], rows[(int(code), "dn")]
+        values = (up, dn, unit_up, unit_dn)
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"code {code}: a pump current is not finite")
+        # Vsense reads the current into vctrl, so the dn current reads negative.
+        if not (up > 0 and dn < 0 and unit_up > 0 and unit_dn > 0):
+            raise BenchError(f"code {code}: up {up!r} A does not source or dn {dn!r} A does "
+                             "not sink")
+        currents[int(code)] = (up - dn) / 2
+        units[int(code)] = (unit_up + unit_dn) / 2
+    return currents, units
+
+
+def pump_codes(corner, folder, ledger, codes, netlist=None):
+    """Pump current (A) at each code with vctrl at mid-supply, for the nominal netlist or a
+    seed's, and the unit currents."""
+    lines = [f"let code_count = {len(codes)}", vector_line("codes", codes), ""]
+    with ledger.part("mismatch, pump at every code"):
+        result = simulate(corner, folder, "model_pump_codes",
+                          {"model_pump_codes_list.sp": "\n".join(lines)}, netlist=netlist)
+    return code_currents(result.log, codes)
+
+
+def ring_gain(corner, folder, ledger, band, vctrl, hz, netlist=None):
+    """Ring gain (Hz/V) of one band at vctrl from a step of GAIN_DELTA either side, and the
+    frequency there, for the nominal netlist or a seed's."""
+    vdd = corner.vdd
+    points = [(band, vctrl - GAIN_DELTA), (band, vctrl + GAIN_DELTA)]
+    segments, windows, stop = segments_from(points, [SEED_SLOW_SHARE * hz] * 2)
+    wave = ring_deck(corner, folder, ledger, "mismatch, ring gain", segments, stop, TUNING_STEP,
+                     netlist=netlist)
+    low, high = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES],
+                                          vdd / 2, windows)
+    if not high > low:
+        raise BenchError(f"band {band} does not speed up from {vctrl - GAIN_DELTA:.4f} to "
+                         f"{vctrl + GAIN_DELTA:.4f} V")
+    return float((high - low) / (2 * GAIN_DELTA)), float((high + low) / 2)
+
+
+def mismatch_runs(corner, folder, ledger, codes, band, vctrl, hz):
+    """The pump at every code and the ring's gain at the locked point, on the nominal netlist and
+    on every seed's."""
+    text = corner.netlist.read_text()
+    nominal_pump, _ = pump_codes(corner, folder / "nominal", ledger, codes)
+    nominal_gain, nominal_hz = ring_gain(corner, folder / "nominal", ledger, band, vctrl, hz)
+    pump, ring, frequency = {}, {}, {}
+    for seed in SEEDS:
+        netlist, draws = mismatch_netlist(text, MISMATCH_CELLS, seed)
+        seed_folder = folder / f"seed_{seed:02d}"
+        pump[seed], _ = pump_codes(corner, seed_folder, ledger, codes, netlist)
+        ring[seed], frequency[seed] = ring_gain(corner, seed_folder, ledger, band, vctrl, hz,
+                                                netlist)
+    print(f"mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
+          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}; ring at band "
+          f"{band}, {vctrl:.4f} V ({nominal_hz / 1e9:.4f} GHz, {nominal_gain / 1e9:.3f} GHz/V "
+          "nominal)", file=sys.stderr)
+    return {"codes": [int(code) for code in codes], "band": int(band), "vctrl": float(vctrl),
+            "nominal": {"pump": nominal_pump, "ring_gain": nominal_gain, "ring_hz": nominal_hz},
+            "pump": pump, "ring_gain": ring, "ring_hz": frequency}
+
+
+def write_mismatch(path, runs):
+    """The seeds' pump currents and ring gains, for the design notes."""
+    def keyed(table):
+        return {str(key): keyed(value) if isinstance(value, dict) else value
+                for key, value in table.items()}
+    Path(path).write_text(json.dumps(keyed(runs), indent=1) + "\n")
+
+
+def seed_rows(plan, pump_ratio, ring_ratio):
+    """(name, phase margin, bandwidth) of every loop point for one seed's ratios."""
+    rows = []
+    for name, entry in plan.items():
+        if "loop" not in entry:
+            continue
+        loop = seeds.scaled(entry["loop"], pump_ratio[entry["point"].icp], ring_ratio)
+        _, pm = loop.phase_margin()
+        rows.append((name, pm, loop.bandwidth()))
+    if not rows:
+        raise BenchError("no loop point to judge under the seeds")
+    return rows
+
+
+def judged(nominal, low, high):
+    """The printed phase margin and bandwidths: each the worse of the nominal netlist's and that
+    of the seed of least (low) or most (high) loop gain. nominal, low and high are rows of
+    (name, phase margin, bandwidth); returns each figure's value with the two it was taken from."""
+    def least(rows, column):
+        return min(rows, key=lambda row: (row[column], row[0]))
+
+    def most(rows, column):
+        return max(rows, key=lambda row: (row[column], row[0]))
+
+    result = {}
+    for figure, pick, column, rows in (("phase_margin_deg", least, 1, low),
+                                       ("bandwidth_min_mhz", least, 2, low),
+                                       ("bandwidth_max_mhz", most, 2, high)):
+        at_nominal, at_seed = pick(nominal, column), pick(rows, column)
+        worse = pick([at_nominal, at_seed], column)[column]
+        result[figure] = (worse, at_nominal, at_seed)
+    return result
+
+
+def mismatch_figures(plan, rows, runs):
+    """Phase margin and bandwidths judged beside the seeds of least and most loop gain. The
+    ring's gain ratio at the locked point is taken at every loop point, and the pump's ratio of
+    each code at mid-supply at every point of that code."""
+    pump = seeds.pump_ratios(runs["nominal"]["pump"], runs["pump"])
+    ring = seeds.ring_ratios(runs["nominal"]["ring_gain"], runs["ring_gain"])
+    gains = seeds.gain_ratios(pump, ring)
+    low, high = seeds.extremes(gains)
+    codes = runs["codes"]
+    print("  seed  pump current ratio at icp " + " ".join(f"{code:6d}" for code in codes)
+          + "  ring gain ratio  ring frequency ratio  loop gain ratio", file=sys.stderr)
+    for seed in sorted(gains):
+        ratios = " ".join(f"{pump[seed][code]:6.4f}" for code in codes)
+        shift = runs["ring_hz"][seed] / runs["nominal"]["ring_hz"]
+        print(f"  {seed:4d}  {ratios:>{26 + 7 * len(codes)}s}  {ring[seed]:15.4f}  {shift:20.4f}"
+              f"  {min(gains[seed].values()):.4f} to {max(gains[seed].values()):.4f}",
+              file=sys.stderr)
+
+    nominal = [(row[0], row[6], row[8]) for row in rows]
+    result = judged(nominal, seed_rows(plan, pump[low], ring[low]),
+                    seed_rows(plan, pump[high], ring[high]))
+    figures = {}
+    for figure, (value, at_nominal, at_seed) in result.items():
+        if figure == "phase_margin_deg":
+            seed, gain, column, scale, unit = low, min(gains[low].values()), 1, 1.0, "deg"
+        elif figure == "bandwidth_min_mhz":
+            seed, gain, column, scale, unit = low, min(gains[low].values()), 2, 1e6, "MHz"
+        else:
+            seed, gain, column, scale, unit = high, max(gains[high].values()), 2, 1e6, "MHz"
+        print(f"  {figure}: nominal {at_nominal[column] / scale:.3f} {unit} ({at_nominal[0]}), "
+              f"seed {seed} at {gain:.4f} of the nominal loop gain {at_seed[column] / scale:.3f} "
+              f"{unit} ({at_seed[0]})", file=sys.stderr)
+        figures[figure] = value / scale
+    return figures
+
+
 # FIT
 
 def assemble_fit(corner, first, fine, dc, table, tau_open, source):
@@ -825,6 +1051,20 @@ def model_bench():
               file=sys.stderr)
         rows, failed = figures_of_loop(fit, plan)
 
+    # The seeds matter only to the phase margin and bandwidths, which need every point.
+    under_seeds = None
+    if failed:
+        print("the mismatch seeds are not run, since phase margin and bandwidth are not printed",
+              file=sys.stderr)
+    else:
+        locked = plan[TABLE_POINT]
+        codes = sorted({entry["point"].icp for entry in plan.values()})
+        runs = mismatch_runs(corner, folder / "mismatch", ledger, codes, locked["band"],
+                             locked["vctrl"], locked["frequency"])
+        write_mismatch(folder / "mismatch.json", runs)
+        with ledger.part("fit and loop"):
+            under_seeds = mismatch_figures(plan, rows, runs)
+
     with ledger.part("noise and jitter"):
         ring = {}
         devices = {}
@@ -891,9 +1131,10 @@ def model_bench():
         print(f"phase margin and bandwidth are not printed: {len(failed)} points lie outside "
               "their band's control window", file=sys.stderr)
     else:
-        ngspice.figure("phase_margin_deg", min(row[6] for row in rows))
-        ngspice.figure("bandwidth_min_mhz", min(row[8] for row in rows) / 1e6)
-        ngspice.figure("bandwidth_max_mhz", max(row[8] for row in rows) / 1e6)
+        print("phase margin and bandwidth are the worse of the nominal netlist and the seeds of "
+              "least and most loop gain", file=sys.stderr)
+        for name, value in under_seeds.items():
+            ngspice.figure(name, value)
     if spread_pct is not None:
         ngspice.figure("spread_pct", spread_pct)
     if lock_time is None:
@@ -1238,16 +1479,16 @@ def comparison(record, table, ring, name, vdd, base, source):
     run_t = np.asarray(field(record, "t"), dtype=float)
     if run_t.size == 0:
         raise BenchError("the loop run has no pairs")
-    bias = 1 - gap * math.exp(-(run_t[0] - agreement.LEAD) / tau) if tau else None
+    bias = start_bias(gap, tau, run_t[0])
     percent, model, _ = agreement.compare(
         fit, band, vctrl, base - 4, base, np.asarray(field(record, "mod_bits")),
         start_error_of(record), run_t, field(record, "error"), latency=fit.latency, bias=bias)
     return percent, model
 
 
-def write_record(path, record, table, ring, corner, source):
+def write_record(path, record, table, ring, corner, source, length=None):
     """The run's start, search points, ring measurements, pump table, e_k and mod bits, for
-    replay off line."""
+    replay off line; length holds the predicted settling and the run's stop time."""
     def plain(value):
         if isinstance(value, np.ndarray):
             return value.tolist()
@@ -1264,42 +1505,94 @@ def write_record(path, record, table, ring, corner, source):
             "mod_bits": [int(bit) for bit in field(record, "mod_bits")],
             "cpu_seconds": float(getattr(record, "cpu_seconds", float("nan"))),
             "table": {key: plain(value) for key, value in table.items()}}
+    if length is not None:
+        data["length"] = {key: plain(value) for key, value in length.items()}
     Path(path).write_text(json.dumps(data) + "\n")
+
+
+def cosim_bits(folder, cycles):
+    """The mod bit that each fb edge of the loop run launches, from the RTL's own profile and
+    modulator behind the co-simulation wrapper's reset."""
+    import loop as transistor_loop
+    if cycles <= RESET_EDGES:
+        raise BenchError(f"{cycles} fb cycles do not reach past the wrapper's reset")
+    _, bits = rtl_bits(folder, transistor_loop.RATIO, transistor_loop.FRACTION, 0,
+                       cycles - RESET_EDGES)
+    return np.concatenate((np.zeros(RESET_EDGES, dtype=np.int64), bits))
+
+
+def start_bias(gap, tau, first_ref):
+    """The ring's share of its settled frequency where the model starts, agreement.LEAD before
+    the run's first reference edge, or None for a ring that does not drift."""
+    return 1 - gap * math.exp(-(first_ref - agreement.LEAD) / tau) if tau else None
+
+
+def settle_prediction(fit, band, vctrl, icp, base, bits, start_error, first_ref, bias=None):
+    """Time (s) from which the model's centred mean of e_k stays within the rule's tolerance
+    less OFFSET_ALLOWANCE, over every division that bits cover, or None where it never does;
+    and the model's pairs."""
+    bits = np.asarray(bits)
+    division_ratios = agreement.ratios(base, bits, bits.size)
+    _, t, error = agreement.replay(fit, band, vctrl, icp, division_ratios, start_error,
+                                   first_ref, bias)
+    try:
+        settling = measure.settle(t, error, t[-1], tolerance=SETTLE_TOLERANCE - OFFSET_ALLOWANCE,
+                                  tail=0.0)
+    except measure.NotSettled:
+        return None, (t, error)
+    return settling.time, (t, error)
+
+
+def run_length(predicted, first_ref, longest):
+    """Stop time (s) of the transistor run: the predicted settling with the rule's tail and
+    RUN_MARGIN, and at least the agreement's span from the first reference edge, never more
+    than longest; longest where no settling was predicted."""
+    if not (math.isfinite(first_ref) and first_ref >= 0 and longest > 0):
+        raise BenchError(f"first reference edge {first_ref!r} s or run {longest!r} s is unusable")
+    if predicted is None:
+        return float(longest)
+    if not (math.isfinite(predicted) and predicted >= first_ref):
+        raise BenchError(f"predicted settling at {predicted!r} s comes before the first edge")
+    floor = first_ref + agreement.SPAN + AGREEMENT_CYCLES * PERIOD
+    return float(min(longest, max(floor, predicted + SETTLE_TAIL + RUN_MARGIN)))
+
+
+def first_difference(predicted, recorded):
+    """Index of the first fb edge at which two bit sequences differ over their common length,
+    or None."""
+    predicted, recorded = np.asarray(predicted), np.asarray(recorded)
+    count = min(predicted.size, recorded.size)
+    differ = np.flatnonzero(predicted[:count] != recorded[:count])
+    return int(differ[0]) if differ.size else None
 
 
 def loop_bench():
     import loop as transistor_loop
     corner = ngspice.Corner()
     ledger = Ledger()
-    if not hasattr(transistor_loop, "run"):
-        raise BenchError("benches/loop.py has no run(corner), which the comparison needs")
-    with ledger.part("transistor loop"):
-        record = transistor_loop.run(corner)
-    ngspice.figure("slips", field(record, "slips"))
-    settling = field(record, "settling")
-    settle_time = getattr(settling, "time", settling)
-    if settle_time is None:
-        print("loop: not settled", file=sys.stderr)
-    else:
-        ngspice.figure("settle_ns", float(settle_time) * 1e9)
-
+    for name in ("prepare", "closed_loop"):
+        if not hasattr(transistor_loop, name):
+            raise BenchError(f"benches/loop.py has no {name}, which the loop bench needs")
     base = int(transistor_loop.RATIO)
-    band = int(field(record, "band"))
-    vctrl = float(field(record, "vctrl"))
-    folder = corner.folder / "comparison"
-    table = pump_transient(corner, folder, ledger, base - 4, vctrl)
-    table.update(icp=base - 4, vctrl=vctrl)
+    step = float(transistor_loop.MAX_STEP)
+    with ledger.part("search and probe"):
+        start = transistor_loop.prepare(corner, step)
+    band, vctrl = int(start.band), float(start.vctrl)
 
+    # COMPARISON BLOCKS
     # The search runs the ring with hold high at a 2 ps step. The loop runs it with hold low at
     # its own step, where it starts about 0.3 % slower and then drifts up as the ring's
     # filtered head gate settles, so the comparison measures it that way.
+    folder = corner.folder / "comparison"
+    table = pump_transient(corner, folder, ledger, base - 4, vctrl)
+    table.update(icp=base - 4, vctrl=vctrl)
     with ledger.part("ring with hold low"):
         ring, _ = ring_hold_low(corner, band, vctrl, comparison_voltages(corner.vdd / 2, vctrl),
-                                float(field(record, "step")))
+                                step)
     curve, gap, tau = ring_model(ring)
-    settled = comparison_fit(corner.name, corner.vdd, band, curve, table, "")
-    searched = comparison_fit(corner.name, corner.vdd, band,
-                              search_curve(field(record, "points"), band), table, "")
+    settled = comparison_fit(corner.name, corner.vdd, band, curve, table, "", tau)
+    searched = comparison_fit(corner.name, corner.vdd, band, search_curve(start.points, band),
+                              table, "")
     drift = (f"drifting by {100 * gap:+.3f} % with {tau * 1e9:.0f} ns" if tau
              else "not drifting")
     print(f"ring at {vctrl:.4f} V: settled {settled.frequency(band, vctrl) / 1e9:.4f} GHz and "
@@ -1307,8 +1600,43 @@ def loop_bench():
           f"{searched.frequency(band, vctrl) / 1e9:.4f} GHz and "
           f"{searched.kvco(band, vctrl) / 1e9:.3f} GHz/V in the search", file=sys.stderr)
 
+    # RUN LENGTH
+    with ledger.part("settling prediction"):
+        longest = float(transistor_loop.RUN)
+        bits = cosim_bits(folder, int(math.ceil(longest / PERIOD)) + 8)
+        predicted, _ = settle_prediction(settled, band, vctrl, base - 4, base, bits,
+                                         start.error, start.ref_delay,
+                                         start_bias(gap, tau, start.ref_delay))
+        stop = run_length(predicted, start.ref_delay, longest)
+    if predicted is None:
+        print(f"the model does not settle within {(SETTLE_TOLERANCE - OFFSET_ALLOWANCE) * 1e12:.0f}"
+              f" ps in {longest * 1e9:.0f} ns, so the run takes {stop * 1e9:.0f} ns",
+              file=sys.stderr)
+    else:
+        print(f"the model settles within {(SETTLE_TOLERANCE - OFFSET_ALLOWANCE) * 1e12:.0f} ps at "
+              f"{predicted * 1e9:.1f} ns, so the run takes {stop * 1e9:.1f} ns (tail "
+              f"{SETTLE_TAIL * 1e9:.0f} ns, margin {RUN_MARGIN * 1e9:.0f} ns, at least "
+              f"{agreement.SPAN * 1e9:.0f} ns of agreement)", file=sys.stderr)
+
+    with ledger.part("transistor loop"):
+        record = transistor_loop.closed_loop(corner, start, stop, step)
+    differ = first_difference(bits, field(record, "mod_bits"))
+    if differ is not None:
+        print(f"the run's mod bits differ from the RTL's own sequence from fb edge {differ}, so "
+              "the run length was predicted on other bits", file=sys.stderr)
+    ngspice.figure("slips", field(record, "slips"))
+    settling = field(record, "settling")
+    settle_time = getattr(settling, "time", settling)
+    if settle_time is None:
+        print(f"loop: not settled in {stop * 1e9:.1f} ns with the rule's tail, so settle_ns is "
+              "not printed", file=sys.stderr)
+    else:
+        ngspice.figure("settle_ns", float(settle_time) * 1e9)
+
     source = f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, schematic"
-    write_record(corner.folder / "loop_record.json", record, table, ring, corner, source)
+    length = {"predicted_settle": predicted, "stop": stop, "ref_delay": start.ref_delay,
+              "planned_error": start.error, "predicted_bits": bits}
+    write_record(corner.folder / "loop_record.json", record, table, ring, corner, source, length)
     with ledger.part("comparison model"):
         percent, model = comparison(record, table, ring, corner.name, corner.vdd, base, source)
     np.savetxt(folder / "model_phase_error.txt", np.column_stack(model), header="t_s e_s")
@@ -1327,7 +1655,7 @@ def main():
         return model_bench() if arguments.bench == "model" else loop_bench()
     except (ngspice.SimulationError, MeasurementError, NoiseError, FitError, LoopError,
             ModelError, agreement.AgreementError, channels.ChannelError, rtl.HarnessError,
-            BenchError, OSError) as error:
+            SeedError, BenchError, OSError) as error:
         print(f"pll_model {arguments.bench}: {error}", file=sys.stderr)
         return 1
 

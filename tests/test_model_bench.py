@@ -75,7 +75,8 @@ def test_steps_hold_each_value_until_the_next_start():
 
 def test_segments_settle_longer_after_a_step_of_vctrl_down():
     points = [(0, 0.35), (1, 0.35), (1, 0.5), (1, 0.2), (2, 0.2)]
-    segments, windows, stop = pll_model.segments_from(points)
+    fast = 5e9
+    segments, windows, stop = pll_model.segments_from(points, [fast] * len(points))
     assert segments[0][0] == 0.0
     starts = [segment[0] for segment in segments[1:]]
     opened = [window[0] for window in windows]
@@ -86,7 +87,59 @@ def test_segments_settle_longer_after_a_step_of_vctrl_down():
     assert pll_model.SETTLE_DOWN > 2 * pll_model.SETTLE
     for (start, end), following in zip(windows, starts + [stop]):
         assert end == pytest.approx(following - pll_model.EDGE - pll_model.QUIET, abs=1e-15)
-        assert end - start == pytest.approx(pll_model.WINDOW - pll_model.EDGE - pll_model.QUIET)
+        assert end - start == pytest.approx(pll_model.WINDOW_PERIODS / fast)
+
+
+def test_segments_of_a_slow_ring_follow_its_periods():
+    points = [(15, 0.35), (15, 0.5), (15, 0.2)]
+    slow = 1.6e9
+    segments, windows, _ = pll_model.segments_from(points, [slow] * len(points))
+    starts = [pll_model.START] + [segment[0] for segment in segments[1:]]
+    settle = [window[0] - start for window, start in zip(windows, starts)]
+    assert settle == pytest.approx([pll_model.SETTLE_PERIODS / slow, pll_model.SETTLE_PERIODS / slow,
+                                    pll_model.SETTLE_DOWN_PERIODS / slow], abs=1e-15)
+    assert settle[0] > pll_model.SETTLE and settle[2] > pll_model.SETTLE_DOWN
+    assert [end - start for start, end in windows] == pytest.approx(
+        [pll_model.WINDOW_PERIODS / slow] * 3)
+    # no expected frequency means the slowest ring the bench is laid out for
+    _, default, _ = pll_model.segments_from(points)
+    assert default[0][1] - default[0][0] == pytest.approx(
+        pll_model.WINDOW_PERIODS / pll_model.SLOWEST_HZ)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.segments_from(points, [slow] * 2)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.segments_from(points, [slow, 0.0, slow])
+
+
+def ring_waveforms(frequency, stop, step=4e-12):
+    time = np.arange(0.0, stop, step)
+    phase = frequency * time
+    return time, [0.35 + 0.35 * np.sin(2 * math.pi * (phase - lag)) for lag in (0, 0, 2 / 3, 1 / 3)]
+
+
+@pytest.mark.parametrize("frequency", [1.6e9, 2.1e9, 7.5e9])
+def test_windows_of_the_slowest_and_fastest_rings_hold_their_periods(frequency):
+    points = [(band, 0.35) for band in range(16)]
+    # the first pass is laid out from the slowest band, here the ring itself
+    segments, windows, stop = pll_model.segments_from(points, [frequency] * len(points))
+    time, waves = ring_waveforms(frequency, stop)
+    measured = pll_model.blocks.window_frequencies(time, waves, 0.35, windows)
+    assert measured == pytest.approx([frequency] * len(points), rel=1e-4)
+    # the windows of the fixed 0.8 ns segments held too few periods at 2.1 GHz
+    short = [(start, start + 0.75e-9) for start, _ in windows]
+    if frequency < 2.2e9:
+        with pytest.raises(pll_model.MeasurementError):
+            pll_model.blocks.window_frequencies(time, waves, 0.35, short)
+
+
+def test_expected_frequency_is_a_lower_bound_below_vmid():
+    assert pll_model.expected_hz(4e9, 0.6, 0.5, 0.35) == pytest.approx(4e9)
+    low = pll_model.expected_hz(4e9, 0.6, 0.2, 0.35)
+    assert low == pytest.approx(4e9 * (1 - pll_model.LOW_SIDE_MARGIN * 0.6 * 0.15))
+    assert low < 4e9 * (1 - 0.6 * 0.15)
+    assert pll_model.expected_hz(4e9, 10.0, 0.2, 0.35) == pytest.approx(2e9)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.expected_hz(0.0, 0.6, 0.2, 0.35)
 
 
 def start(lock_time, cal_fail=False):

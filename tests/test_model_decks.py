@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pll_model  # noqa: E402
 
 BENCHES = ROOT / "benches"
-DECKS = ("model_ring", "model_pump_dc", "model_pump", "model_noise")
+DECKS = ("model_ring", "model_pump_dc", "model_pump", "model_noise", "model_pump_codes")
 CORNER_FILES = ("corner.sp", "cells.sp")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -194,6 +194,8 @@ def drivers(tmp_path, corner):
         "model_noise": lambda: pll_model.noise_deck(
             corner, tmp_path / "noise", ledger, noise_channels(), "spread 3.875 GHz top",
             {"vbias": 0.328643, "xbias.start": 0.0018617}),
+        "model_pump_codes": lambda: pll_model.pump_codes(corner, tmp_path / "codes", ledger,
+                                                         [10, 11, 12, 13, 14]),
     }
 
 
@@ -261,6 +263,21 @@ def test_every_stimulus_file_has_a_hand_run_default(deck):
         assert len(comments) == 1 and text.startswith("* Hand-run default: "), stimulus
         assert stimulus_faults(text) == [], stimulus
         assert deck_parameters(text) <= defaults, stimulus
+
+
+def test_seed_runs_take_the_seed_netlist_in_place_of_the_corner_cells(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path / "corner")
+    monkeypatch.setattr(pll_model.ngspice, "run", stop)
+    seed_text = "* seed 3\n.subckt lpf vctrl vss\n.ends\n"
+    ledger = pll_model.Ledger()
+    with pytest.raises(Stop):
+        pll_model.pump_codes(corner, tmp_path / "codes", ledger, [10, 11], netlist=seed_text)
+    assert (tmp_path / "codes" / "cells.sp").read_text() == seed_text
+    assert (tmp_path / "codes" / "model_pump_codes_list.sp").read_text().splitlines() == [
+        "let code_count = 2", "compose codes values 10 11"]
+    with pytest.raises(Stop):
+        pll_model.ring_gain(corner, tmp_path / "ring", ledger, 9, 0.36, 3.875e9, netlist=seed_text)
+    assert (tmp_path / "ring" / "cells.sp").read_text() == seed_text
 
 
 def test_pump_deck_prints_every_filter_element():

@@ -1,0 +1,118 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import pll_model  # noqa: E402
+from model import agreement  # noqa: E402
+from model.fits import Fit  # noqa: E402
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+GOAL = 15.5 * F_REF
+FIRST_REF = 2.5e-9
+
+
+def modulator(fraction, count):
+    """Second-order single-bit loop of the RTL's equations, on floats."""
+    first, second, bits = 0.0, -1e-6, []
+    for _ in range(count):
+        bit = 1 if second >= 0 else 0
+        bits.append(bit)
+        first += fraction - bit
+        second += first - bit
+    return np.array(bits)
+
+
+@pytest.fixture(scope="module")
+def start():
+    fit = Fit.synthetic()
+    band = int(np.argmin([abs(fit.frequency(b, fit.vmid) - GOAL) for b in range(16)]))
+    grid = np.linspace(0.2, 0.5, 601)
+    vctrl = float(np.interp(GOAL, [fit.frequency(band, v) for v in grid], grid))
+    return fit, band, vctrl, np.concatenate((np.zeros(4, dtype=int), modulator(0.5, 156)))
+
+
+# RUN LENGTH
+
+def test_run_length_of_known_predictions():
+    floor = FIRST_REF + agreement.SPAN + pll_model.AGREEMENT_CYCLES * PERIOD
+    assert pll_model.run_length(100e-9, FIRST_REF, 600e-9) == pytest.approx(floor)
+    assert pll_model.run_length(300e-9, FIRST_REF, 600e-9) == pytest.approx(540e-9)
+    assert pll_model.run_length(500e-9, FIRST_REF, 600e-9) == pytest.approx(600e-9)
+    assert pll_model.run_length(None, FIRST_REF, 600e-9) == pytest.approx(600e-9)
+    assert 300e-9 + pll_model.SETTLE_TAIL + pll_model.RUN_MARGIN == pytest.approx(540e-9)
+
+
+@pytest.mark.parametrize("predicted, first_ref, longest", [
+    (1e-9, FIRST_REF, 600e-9), (math.nan, FIRST_REF, 600e-9), (100e-9, -1e-9, 600e-9),
+    (100e-9, FIRST_REF, 0.0), (100e-9, math.inf, 600e-9)])
+def test_garbled_run_length_inputs_fail(predicted, first_ref, longest):
+    with pytest.raises(pll_model.BenchError):
+        pll_model.run_length(predicted, first_ref, longest)
+
+
+# PREDICTION
+
+def test_prediction_is_tighter_than_the_rule(start):
+    fit, band, vctrl, bits = start
+    predicted, (t, error) = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9,
+                                                        FIRST_REF)
+    assert t[0] == pytest.approx(FIRST_REF, abs=1e-15) and error[0] == pytest.approx(0.5e-9)
+    assert t.size == bits.size
+    rule = measure.settle(t, error, t[-1], tail=0.0).time
+    assert FIRST_REF < rule <= predicted
+    means, cycles = measure.centred_mean(error, 64)
+    after = cycles >= np.searchsorted(t, predicted)
+    assert np.all(np.abs(means[after]) <= 25e-12 - pll_model.OFFSET_ALLOWANCE)
+
+
+@pytest.mark.parametrize("offset", [-8e-12, 8e-12])
+def test_a_run_offset_inside_the_allowance_settles_within_its_length(start, offset):
+    fit, band, vctrl, bits = start
+    predicted, (t, error) = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9,
+                                                        FIRST_REF)
+    stop = pll_model.run_length(predicted, FIRST_REF, 600e-9)
+    inside = t <= stop
+    settling = measure.settle(t[inside], error[inside] + offset, stop)
+    assert settling.time <= predicted
+    assert stop - settling.time >= pll_model.SETTLE_TAIL
+
+
+def test_a_run_far_from_the_model_gets_no_settling_figure(start):
+    fit, band, vctrl, bits = start
+    predicted, (t, error) = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9,
+                                                        FIRST_REF)
+    stop = pll_model.run_length(predicted, FIRST_REF, 600e-9)
+    inside = t <= stop
+    with pytest.raises(measure.NotSettled):
+        measure.settle(t[inside], error[inside] - 30e-12, stop)
+
+
+def test_a_slower_loop_is_predicted_later(start):
+    fit, band, vctrl, bits = start
+    weaker = Fit.synthetic(i_unit=fit.i_unit * 0.4)
+    normal, _ = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
+    slow, _ = pll_model.settle_prediction(weaker, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
+    assert normal < slow < 600e-9
+
+
+def test_a_model_that_never_settles_runs_the_whole_length(start):
+    fit, band, vctrl, bits = start
+    # a tenth of the pump current leaves the step unsettled after 640 ns
+    weak = Fit.synthetic(i_unit=fit.i_unit * 0.1)
+    predicted, (t, _) = pll_model.settle_prediction(weak, band, vctrl, 11, 15, bits, 0.5e-9,
+                                                    FIRST_REF)
+    assert predicted is None and t.size == bits.size
+    assert pll_model.run_length(predicted, FIRST_REF, 600e-9) == pytest.approx(600e-9)
+
+
+def test_first_difference_of_two_bit_sequences():
+    assert pll_model.first_difference([0, 1, 1, 0], [0, 1, 1]) is None
+    assert pll_model.first_difference([0, 1, 1, 0], [0, 1, 0, 0, 1]) == 2
