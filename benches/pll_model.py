@@ -870,13 +870,25 @@ def assemble_fit(corner, first, fine, dc, table, tau_open, source):
 
 
 def solve_vctrl(fit, band, hz):
-    """Control voltage at which band runs at hz, inside the control window, or None."""
+    """Control voltage at which band runs at hz inside the control window, or None.
+
+    hz must lie between the fitted curve's values at the window's ends, and the curve must pass
+    it exactly once inside the window, rising. Where the curve's cubic dips near a flat end of
+    the window, a frequency inside the dip has two or no crossings and is refused.
+    """
     low, high = fit.window
     grid = np.linspace(low, high, 601)
     curve = np.array([fit.frequency(band, v) for v in grid])
-    if not (np.all(np.diff(curve) > 0) and curve[0] <= hz <= curve[-1]):
+    if not curve[0] <= hz <= curve[-1]:
         return None
-    return float(np.interp(hz, curve, grid))
+    above = curve >= hz
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if changes.size != 1:
+        return None
+    index = int(changes[0])
+    if not curve[index + 1] > curve[index]:
+        return None
+    return float(np.interp(hz, curve[index:index + 2], grid[index:index + 2]))
 
 
 def loop_at(fit, band, vctrl, point):
@@ -897,6 +909,13 @@ def plan_points(vmid_hz):
 # MODEL BENCH
 
 def figures_of_loop(fit, plan):
+    falling = {band: fit.falling_below(band) for band in sorted({entry["band"] for entry in
+                                                                 plan.values()})}
+    falling = {band: v for band, v in falling.items() if v is not None}
+    if falling:
+        print("  the fitted curve falls inside the window up to " + ", ".join(
+            f"{v:.4f} V at band {band}" for band, v in falling.items())
+            + "; no point is solved there", file=sys.stderr)
     rows, failed = [], []
     for name, entry in plan.items():
         point, band = entry["point"], entry["band"]

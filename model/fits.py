@@ -7,6 +7,7 @@ import numpy as np
 BANDS = 16
 F_REF = 250e6
 REQUIRED = ("corner", "vdd", "vctrl", "band_hz", "i_unit", "r1", "c1", "c2", "reset_width")
+RESIDUAL = 0.01  # largest share by which a band's polynomial may miss its own points
 
 
 class FitError(ValueError):
@@ -90,6 +91,10 @@ class Fit:
         low, high = self.window
         self.window = (float(low), float(self.vdd - 0.2 if high is None else high))
         self._coefficients = [_polynomial(self.vctrl, row) for row in self.band_hz]
+        for band, (row, coefficients) in enumerate(zip(self.band_hz, self._coefficients)):
+            miss = np.max(np.abs(np.polyval(coefficients, self.vctrl) / row - 1))
+            if miss > RESIDUAL:
+                raise FitError(f"band {band}'s cubic misses its points by {100 * miss:.2f} %")
 
     # RING
 
@@ -115,6 +120,15 @@ class Fit:
 
     def coefficients(self, band):
         return self._coefficients[self._band(band)]
+
+    def falling_below(self, band, points=601):
+        """The highest control voltage of the window at which band's fitted curve still falls,
+        or None where it rises over the whole window."""
+        low, high = self.window
+        grid = np.linspace(low, high, points)
+        slope = np.polyval(np.polyder(self.coefficients(band)), grid)
+        falling = np.flatnonzero(slope <= 0)
+        return float(grid[falling[-1]]) if falling.size else None
 
     def _band(self, band):
         band = int(band)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import pll_model  # noqa: E402
-from model.fits import Fit  # noqa: E402
+from model.fits import Fit, FitError  # noqa: E402
 
 
 def test_single_pole_of_a_known_node():
@@ -258,3 +258,33 @@ def test_midway_beyond_the_bank_uses_its_end_bands():
         scaled = pll_model.midway(fit, target)
         low, high = (scaled.frequency(band, scaled.vmid) for band in pair)
         assert (low + high) / 2 == pytest.approx(target, rel=1e-9)
+
+
+def test_vctrl_on_a_curve_whose_cubic_dips_at_the_flat_end():
+    # ff_cold_rhigh bands 1 and 5: nearly flat from 0.2 to 0.28 V, so the cubic dips up to
+    # 0.226 V at band 1 and 0.202 V at band 5
+    vctrl = np.array([0.2, 0.28375, 0.3675, 0.45125, 0.535])
+    fast = np.array([4.1973, 4.2365, 4.4793, 4.8476, 5.3058]) * 1e9
+    slow = np.array([3.2691, 3.3348, 3.513, 3.7504, 4.0061]) * 1e9
+    band_hz = np.array([fast * 1.06 ** (1 - band) if band < 5 else slow * 1.06 ** (5 - band)
+                        for band in range(16)])
+    fit = Fit(corner="ff_cold_rhigh", vdd=0.735, vctrl=vctrl, band_hz=band_hz, i_unit=2e-6,
+              r1=7.56e3, c1=19.9e-12, c2=1.99e-12, reset_width=31e-12)
+    assert fit.falling_below(5) is not None and fit.falling_below(5) < 0.21
+    assert fit.falling_below(0) > 0.22
+    v = pll_model.solve_vctrl(fit, 5, 3.5e9)
+    assert v == pytest.approx(0.36, abs=0.01) and fit.kvco(5, v) > 0
+    assert fit.frequency(5, v) == pytest.approx(3.5e9, rel=1e-6)
+    # a frequency inside the dip crosses twice, one below the window's first point not at all
+    dip = min(fit.frequency(0, u) for u in np.linspace(0.2, 0.25, 101))
+    inside = (dip + fit.frequency(0, 0.2)) / 2
+    assert pll_model.solve_vctrl(fit, 0, inside) is None
+    assert pll_model.solve_vctrl(fit, 0, dip * 0.999) is None
+
+
+def test_a_cubic_that_misses_its_points_is_refused():
+    vctrl = np.linspace(0.2, 0.5, 5)
+    row = np.array([3.0, 3.3, 3.0, 3.3, 3.0]) * 1e9
+    with pytest.raises(FitError):
+        Fit(corner="made-up", vdd=0.7, vctrl=vctrl, band_hz=np.tile(row, (16, 1)), i_unit=2e-6,
+            r1=7e3, c1=20e-12, c2=2e-12, reset_width=30e-12)

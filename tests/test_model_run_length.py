@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -116,3 +117,44 @@ def test_a_model_that_never_settles_runs_the_whole_length(start):
 def test_first_difference_of_two_bit_sequences():
     assert pll_model.first_difference([0, 1, 1, 0], [0, 1, 1]) is None
     assert pll_model.first_difference([0, 1, 1, 0], [0, 1, 0, 0, 1]) == 2
+
+
+# RECORDED TRANSISTOR RUNS OF THE PRESENT RING
+
+LENGTH_CASES = ("tt", "ff_cold")
+
+
+def recorded(corner):
+    case = json.loads((ROOT / "tests" / "cases" / f"loop_length_{corner}.json").read_text())
+    table = {key: np.asarray(value) if isinstance(value, list) else value
+             for key, value in case["table"].items()}
+    return case, table
+
+
+@pytest.fixture(scope="module")
+def rtl_bits(tmp_path_factory):
+    return pll_model.cosim_bits(tmp_path_factory.mktemp("bits"), 160)
+
+
+@pytest.mark.parametrize("corner", LENGTH_CASES)
+def test_the_rtl_bits_are_the_bits_of_the_recorded_run(corner, rtl_bits):
+    case, _ = recorded(corner)
+    recorded_bits = np.asarray(case["mod_bits"])
+    assert np.array_equal(rtl_bits[:recorded_bits.size], recorded_bits)
+    assert pll_model.first_difference(rtl_bits[1:], recorded_bits) is not None
+
+
+@pytest.mark.parametrize("corner", LENGTH_CASES)
+def test_the_recorded_run_settles_inside_its_predicted_length(corner, rtl_bits):
+    case, table = recorded(corner)
+    curve, gap, tau = pll_model.ring_model(case["ring"])
+    fit = pll_model.comparison_fit(corner, case["vdd"], case["band"], curve, table, "", tau)
+    t, error = np.asarray(case["t"]), np.asarray(case["error"])
+    predicted, _ = pll_model.settle_prediction(fit, case["band"], case["vctrl"], 11, 15, rtl_bits,
+                                               error[0], t[0], pll_model.start_bias(gap, tau, t[0]))
+    stop = pll_model.run_length(predicted, t[0], 600e-9)
+    whole = measure.settle(t, error, t[-1] + 1e-9)
+    inside = t <= stop
+    shortened = measure.settle(t[inside], error[inside], stop)
+    assert shortened.time == pytest.approx(whole.time, abs=1e-12)
+    assert stop < 500e-9
