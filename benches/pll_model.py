@@ -744,13 +744,13 @@ def mismatch_runs(corner, folder, ledger, codes, band, vctrl, hz):
     """The pump at every code and the ring's gain at the locked point, on the nominal netlist and
     on every seed's."""
     text = corner.netlist.read_text()
-    nominal_pump, _ = pump_codes(corner, folder / "nominal", ledger, codes)
+    nominal_pump, nominal_unit = pump_codes(corner, folder / "nominal", ledger, codes)
     nominal_gain, nominal_hz = ring_gain(corner, folder / "nominal", ledger, band, vctrl, hz)
-    pump, ring, frequency = {}, {}, {}
+    pump, unit, ring, frequency = {}, {}, {}, {}
     for seed in SEEDS:
         netlist, draws = mismatch_netlist(text, MISMATCH_CELLS, seed)
         seed_folder = folder / f"seed_{seed:02d}"
-        pump[seed], _ = pump_codes(corner, seed_folder, ledger, codes, netlist)
+        pump[seed], unit[seed] = pump_codes(corner, seed_folder, ledger, codes, netlist)
         ring[seed], frequency[seed] = ring_gain(corner, seed_folder, ledger, band, vctrl, hz,
                                                 netlist)
     print(f"mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
@@ -758,8 +758,9 @@ def mismatch_runs(corner, folder, ledger, codes, band, vctrl, hz):
           f"{band}, {vctrl:.4f} V ({nominal_hz / 1e9:.4f} GHz, {nominal_gain / 1e9:.3f} GHz/V "
           "nominal)", file=sys.stderr)
     return {"codes": [int(code) for code in codes], "band": int(band), "vctrl": float(vctrl),
-            "nominal": {"pump": nominal_pump, "ring_gain": nominal_gain, "ring_hz": nominal_hz},
-            "pump": pump, "ring_gain": ring, "ring_hz": frequency}
+            "nominal": {"pump": nominal_pump, "unit": nominal_unit, "ring_gain": nominal_gain,
+                        "ring_hz": nominal_hz},
+            "pump": pump, "unit": unit, "ring_gain": ring, "ring_hz": frequency}
 
 
 def write_mismatch(path, runs):
