@@ -121,7 +121,7 @@ def test_first_difference_of_two_bit_sequences():
 
 # RECORDED TRANSISTOR RUNS OF THE PRESENT RING
 
-LENGTH_CASES = ("tt", "ff_cold")
+LENGTH_CASES = ("tt", "ss_hot", "ff_cold")
 
 
 def recorded(corner):
@@ -157,4 +157,4 @@ def test_the_recorded_run_settles_inside_its_predicted_length(corner, rtl_bits):
     inside = t <= stop
     shortened = measure.settle(t[inside], error[inside], stop)
     assert shortened.time == pytest.approx(whole.time, abs=1e-12)
-    assert stop < 500e-9
+    assert stop < 600e-9
