@@ -786,9 +786,12 @@ def seed_rows(plan, pump_ratio, ring_ratio):
 
 
 def judged(nominal, low, high):
-    """The printed phase margin and bandwidths: each the worse of the nominal netlist's and that
-    of the seed of least (low) or most (high) loop gain. nominal, low and high are rows of
-    (name, phase margin, bandwidth); returns each figure's value with the two it was taken from."""
+    """The printed phase margin and bandwidths, each the worse of the nominal netlist's and the
+    seeds'. nominal, low and high are rows of (name, phase margin, bandwidth) of the nominal
+    netlist and of the seeds of least and most loop gain. The least bandwidth is taken at the
+    least gain and the most at the most; the margin at both, because it falls with a gain above
+    the filter's optimum as well as below it. Returns each figure's value with the rows it was
+    taken from, the nominal's first."""
     def least(rows, column):
         return min(rows, key=lambda row: (row[column], row[0]))
 
@@ -796,12 +799,11 @@ def judged(nominal, low, high):
         return max(rows, key=lambda row: (row[column], row[0]))
 
     result = {}
-    for figure, pick, column, rows in (("phase_margin_deg", least, 1, low),
-                                       ("bandwidth_min_mhz", least, 2, low),
-                                       ("bandwidth_max_mhz", most, 2, high)):
-        at_nominal, at_seed = pick(nominal, column), pick(rows, column)
-        worse = pick([at_nominal, at_seed], column)[column]
-        result[figure] = (worse, at_nominal, at_seed)
+    for figure, pick, column, sets in (("phase_margin_deg", least, 1, (low, high)),
+                                       ("bandwidth_min_mhz", least, 2, (low,)),
+                                       ("bandwidth_max_mhz", most, 2, (high,))):
+        picked = [pick(rows, column) for rows in (nominal, *sets)]
+        result[figure] = (pick(picked, column)[column], *picked)
     return result
 
 
@@ -826,17 +828,18 @@ def mismatch_figures(plan, rows, runs):
     nominal = [(row[0], row[6], row[8]) for row in rows]
     result = judged(nominal, seed_rows(plan, pump[low], ring[low]),
                     seed_rows(plan, pump[high], ring[high]))
+    least, most = min(gains[low].values()), max(gains[high].values())
     figures = {}
-    for figure, (value, at_nominal, at_seed) in result.items():
-        if figure == "phase_margin_deg":
-            seed, gain, column, scale, unit = low, min(gains[low].values()), 1, 1.0, "deg"
-        elif figure == "bandwidth_min_mhz":
-            seed, gain, column, scale, unit = low, min(gains[low].values()), 2, 1e6, "MHz"
-        else:
-            seed, gain, column, scale, unit = high, max(gains[high].values()), 2, 1e6, "MHz"
+    for figure, (value, at_nominal, *at_seeds) in result.items():
+        column, scale, unit = (1, 1.0, "deg") if figure == "phase_margin_deg" else (2, 1e6, "MHz")
+        picked = {"phase_margin_deg": ((low, least), (high, most)),
+                  "bandwidth_min_mhz": ((low, least),),
+                  "bandwidth_max_mhz": ((high, most),)}[figure]
+        seeds_text = ", ".join(
+            f"seed {seed} at {gain:.4f} of the nominal loop gain {row[column] / scale:.3f} {unit} "
+            f"({row[0]})" for (seed, gain), row in zip(picked, at_seeds))
         print(f"  {figure}: nominal {at_nominal[column] / scale:.3f} {unit} ({at_nominal[0]}), "
-              f"seed {seed} at {gain:.4f} of the nominal loop gain {at_seed[column] / scale:.3f} "
-              f"{unit} ({at_seed[0]})", file=sys.stderr)
+              f"{seeds_text}", file=sys.stderr)
         figures[figure] = value / scale
     return figures
 

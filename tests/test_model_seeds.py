@@ -96,13 +96,22 @@ def test_the_printed_figure_is_the_worse_of_nominal_and_seed():
     assert result["phase_margin_deg"][0] == 53.0
     assert result["bandwidth_min_mhz"][0] == 7.0e6
     assert result["bandwidth_max_mhz"][0] == 12.5e6
-    # the nominal netlist is printed where it is worse than the seed
+    # the nominal netlist is printed where it is worse than the seeds
     result = pll_model.judged(weaker, nominal, nominal)
     assert result["phase_margin_deg"][0] == 53.0
     assert result["bandwidth_min_mhz"][0] == 7.0e6
     assert result["bandwidth_max_mhz"][0] == 11.0e6
-    assert result["phase_margin_deg"][1] == ("a", 53.0, 7.0e6)
-    assert result["phase_margin_deg"][2] == ("b", 54.0, 11.0e6)
+    assert result["phase_margin_deg"][1:] == (("a", 53.0, 7.0e6), ("b", 54.0, 11.0e6),
+                                              ("b", 54.0, 11.0e6))
+
+
+def test_the_margin_is_taken_at_the_most_loop_gain_too():
+    # above the filter's optimum the margin falls with more gain
+    nominal = [("a", 50.0, 8.0e6)]
+    weaker = [("a", 54.0, 5.0e6)]
+    stronger = [("a", 40.0, 12.0e6)]
+    assert pll_model.judged(nominal, weaker, stronger)["phase_margin_deg"][0] == 40.0
+    assert pll_model.judged(nominal, stronger, weaker)["phase_margin_deg"][0] == 40.0
 
 
 def test_mismatch_figures_of_known_runs():
@@ -125,8 +134,8 @@ def test_mismatch_figures_of_known_runs():
     assert figures["bandwidth_min_mhz"] == pytest.approx(min(row[2] for row in half) / 1e6)
     assert figures["bandwidth_max_mhz"] == pytest.approx(max(row[2] for row in more) / 1e6)
     nominal_pm = min(row[6] for row in rows)
-    assert figures["phase_margin_deg"] == pytest.approx(min(nominal_pm,
-                                                            min(row[1] for row in half)))
+    assert figures["phase_margin_deg"] == pytest.approx(min(
+        nominal_pm, min(row[1] for row in half), min(row[1] for row in more)))
 
 
 # MISSING OR GARBLED SEEDS
