@@ -150,3 +150,19 @@ def test_decks_include_the_corner_the_cells_and_their_sources(deck, includes):
         assert f".include {name}" in lines
     assert not any("$" in line for line in lines if line.startswith(".include"))
     assert any(line.startswith("xcore ") and line.endswith(" pll_core") for line in lines)
+
+
+def test_start_error_is_fb_less_ref():
+    leading = loop.Start(10, 0.36, [], fb_first=2.0e-9, ref_delay=1.5e-9, folder=None,
+                         cpu_seconds=0.0)
+    assert leading.error == pytest.approx(0.5e-9)
+    lagging = leading._replace(fb_first=0.3e-9, ref_delay=0.8e-9)
+    assert lagging.error == pytest.approx(-0.5e-9)
+
+
+@pytest.mark.parametrize("stop", [0.0, -1e-9, loop.RUN * 1.01])
+def test_a_run_outside_its_length_is_refused(stop):
+    start = loop.Start(10, 0.36, [], fb_first=2.0e-9, ref_delay=1.5e-9, folder=None,
+                       cpu_seconds=0.0)
+    with pytest.raises(loop.SimulationError):
+        loop.closed_loop(None, start, stop)
