@@ -398,14 +398,37 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 
 ## Loop bench and its comparison with the model
 
-The loop bench (`python3 benches/pll_model.py loop`, bench `loop` of `signoff/bamspreadclock.toml`) runs `benches/loop.py` at one corner: a band search on the transistor core with vctrl forced and hold high, then the whole core closed in spread mode at 3.875 GHz (N = 15, k0 = 2^19) for 600 ns at a 4 ps maximum step, with mod from the RTL through d_cosim and a 0.5 ns start error. It prints slips, settle_ns and model_error_pct.
+The loop bench (`python3 benches/pll_model.py loop`, bench `loop` of `signoff/bamspreadclock.toml`) runs `benches/loop.py` at one corner: a band search on the transistor core with vctrl forced and hold high, then the whole core closed in spread mode at 3.875 GHz (N = 15, k0 = 2^19) at a 4 ps maximum step, with mod from the RTL through d_cosim and a 0.5 ns start error. The closed-loop run lasts as long as its settling rule needs, and at most 600 ns (see the run length below). It prints slips, settle_ns and model_error_pct.
 
-The comparison replays the run in the event model (`model/events.py`, unchanged) with the run's own mod bits, one division of retime latency, from the run's own first pair. Its fit comes from block decks at the corner, made by the same bench:
+The comparison replays the run in the event model (`model/events.py`, unchanged) with the run's own mod bits, one division of retime latency, from the run's own first pair. Its fit comes from block decks at the corner, made by the same bench after the search and before the closed-loop run:
 
 - the pump table, charge a cycle against pin error from the pump deck (`benches/model_pump.sp`) at icp = 11 and the run's start vctrl;
 - the ring as the closed loop runs it, from the pump deck's ring mode with hold low and at the loop run's step: one run through eight control voltages of the run's band (the search's five and the start with a point 25 mV either side), and one run of 150 ns at the start voltage that gives the ring's drift.
 
 The drift is fitted as f(t) = f_settled (1 − gap·exp(−t/τ)) from the ring's start. Each curve point is brought to its settled value at its own window's time, the model's ring starts at the share that the drift gives at its own start (1 ns before the run's first reference edge), and the share then settles with τ through the model's bias share, which `model/agreement.py` now sets at the start of both replays. model_error_pct is the rms of the transistor e_k less the model's over the first 400 ns, over the rms of the model's step response alone (the model with the start error less the model from the same bits without it).
+
+#### Run length
+
+Before the closed-loop run, the bench replays the same start in the event model on the comparison's own fit, with the mod bits that the RTL will give. These come from `benches/model_dsm.sv` with the sweep on from its first cycle, behind the four fb edges of the co-simulation wrapper's reset. They matched the recorded bits of the 600 ns runs below at every one of their 149 fb edges at all three corners, and the bench prints the first fb edge at which a run's bits differ from them. The model's settling is read with the rule's 64-cycle centred mean, but within 15 ps instead of 25 ps, so that a transistor run whose mean sits up to 10 ps from the model's has settled by then. The run then stops 240 ns later (the rule's 200 ns tail and 40 ns of margin), and never sooner than 424 ns after its first reference edge, which the agreement's 400 ns and its replayed divisions need. Where the model does not settle within 600 ns the run takes 600 ns. settle_ns is then judged on the transistor run by the rule itself, so a run that has not settled with 200 ns to spare prints no settle_ns and the row fails. `tests/cases/loop_length_CORNER.json` holds the three 600 ns runs below (written by `benches/record_loop_case.py`), and their tests check that each one settles at the same time when cut at its predicted length.
+
+Schematic runs, 1x wire loads, `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.CORNER`. The 600 ns runs were made on a copy of commit d36320b, the shortened ones on copies of commits 74209f5 (tt) and ab3f74d (ss_hot, ff_cold), two at a time. The machine was shared with other runs throughout, at a load average of 6 to 15 on 8 cores, and the CPU seconds of every run here are about 1.5 to 2 times those of the earlier runs below. The CPU before and after should be compared within this table only.
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, start vctrl | 10, 0.3640 V | 6, 0.3462 V | 13, 0.3521 V |
+| settle_ns of the 600 ns run | 210.9 | 272.9 | 130.9 |
+| model settling of the same start and bits, off line from the 600 ns record, within 25 ps and within 15 ps (ns) | 210.9, 246.9 | 276.9, 320.9 | 130.9, 210.9 |
+| model settling within 15 ps, predicted by the bench before its shortened run (ns) | 242.9 | SSPRED | 210.9 |
+| transistor less model over the 600 ns run, mean and rms (ps) | −2.7, 2.8 | −3.5, 3.6 | −6.4, 6.6 |
+| lowest and highest centred mean of the 600 ns run after 100 ns (ps) | −17.1, 25.2 | −13.4, 41.5 | −20.3, 13.6 |
+| run length of the shortened run (ns) | 482.9 | SSRUN | 450.9 |
+| slips, settle_ns, model_error_pct: 600 ns run | 0, 210.9, 2.622 | 0, 272.9, 2.536 | 0, 130.9, 6.546 |
+| slips, settle_ns, model_error_pct: shortened run | 0, 210.9, 2.622 | SSFIG | 0, 130.9, 6.546 |
+| loop run CPU (s), per simulated ns: 600 ns run | 1,815, 3.03 | 1,606, 2.68 | 2,110, 3.52 |
+| loop run CPU (s), per simulated ns: shortened run | 1,374, 2.85 | SSCPU | 1,461, 3.24 |
+| bench CPU (min), 600 ns run and shortened run | 40.4, 33.5 | 37.9, SSBENCH | 46.1, 35.1 |
+
+The 15 ps prediction sits 36 to 80 ns after the transistor's own settling at every corner. Read with the rule's own 25 ps, the model gives the transistor's settling exactly at tt and ff_cold and 4 ns late at ss_hot. Its mean sits 3 to 6 ps above the transistors', and the settling time moves in steps of several cycles as the centred mean swings through the 25 ps band (up to +41.5 ps at ss_hot), so the bench keeps the 10 ps allowance. At ss_hot the shortened run saves little, because the run settles late and needs its 200 ns after that. The search (237 to 284 s), the pump table (about 34 s) and the ring with hold low (about 340 s) are the same in both kinds of run.
 
 #### Results
 
@@ -559,20 +582,40 @@ The model bench (`python3 benches/pll_model.py model`) fits the loop at each cor
 
 Every figure is printed at every corner, and every row is met. On the ring before its fourfold size jitter_integer_ps read 8.24, 10.06 and 6.58 ps (see the design findings).
 
+The same ring with the ring decks laid out from its own periods and the margin and bandwidths judged under the mismatch seeds (below) gave these, from copies of commit ab3f74d:
+
+| Figure | Limit | tt | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|
+| jitter_integer_ps | at most 5 | 3.439 | not printed | 4.84 |
+| jitter_spread_ps | at most 20 (stretch 15) | 6.759 | not printed | 6.938 |
+| phase_margin_deg | at least 45 | 49.95 | not printed | 25.48 |
+| bandwidth_min_mhz | at least 4 | 4.048 | not printed | 2.64 |
+| bandwidth_max_mhz | at most 16 | 16.44 | not printed | 32.4 |
+| lock_time_us | at most 20 | 7.297 | not printed | 7.301 |
+| mode_switch_slips | 0 | 0 | 0 | 0 |
+| spread_pct | 0.45 to 0.55 | 0.5002 | not printed | 0.5002 |
+
+On the nominal netlist the margin and bandwidths at tt are as before (55.01 deg, 8.17 to 10.78 MHz) and at ff_cold_rhigh they read 47.52 deg and 5.22 to 13.25 MHz. Under the seeds bandwidth_max_mhz fails at tt, and the margin and both bandwidths fail at ff_cold_rhigh. At ff_cold_rhigh the integer jitter is 4.84 ps (integer 14, ring 4.80 ps), and the ring's gain from the ISF reads 21 % above the tuning curve (3.342 against 2.762 GHz/V), against 1.5 % below it at tt in the same runs, so the ring's share there is the least certain.
+
+At ss_hot_rlow the bands at vmid run from 6.290 to 4.145 GHz, so no band reaches 3.5, 3.75 or 3.875 GHz inside the control window. The bench says so for each of the 21 points outside their band's window and for the noise channels integer 14, integer 15 and 3.875 GHz, and leaves phase margin and bandwidths, integer and spread jitter, spread_pct and lock_time_us unprinted, each with its reason on stderr. The cold starts at integer 14, integer 15 and spread 15.5 end in cal_fail, the mismatch seeds are not run, and integer 16 to 18 lock with 2.46 to 2.67 ps of integer jitter. Only mode_switch_slips is printed, on the fit scaled to put each pair midway between two bands.
+
 ### Block decks
 
 | Deck | Blocks | What it gives |
 |---|---|---|
-| `benches/model_ring.sp`, first transient | bias (with its pump and amplifier loads), vco in hold, clkbuf, 20 fF spine, divider | every band at vmid, Kvco at bands 7 and 8 from vmid ± 25 mV, divider delay, ring start |
+| `benches/model_ring.sp`, slowest band | bias (with its pump and amplifier loads), vco in hold, clkbuf, 20 fF spine, divider | band 15 at vmid, which lays out the first transient |
+| `benches/model_ring.sp`, first transient | as above | every band at vmid, Kvco at bands 7 and 8 from vmid ± 25 mV, divider delay, ring start |
 | `benches/model_ring.sp`, second transient | as above | the picked bands at five points from 0.2 V to vdd - 0.2 V, the middle point taken from the first transient |
 | `benches/model_ring.sp`, third transient | as above | one settled cycle at each noise channel, then 30 charge kicks of 1.6 fC into n1 at 3.875 GHz |
 | `benches/model_pump.sp` | pfd, cp, cp_amp, lpf, bias | charge a cycle against pin phase error (-600 to 600 ps, 15 points), reset width, ref to up and fb to dn delays, unit current, filter element values |
 | `benches/model_pump_dc.sp` | cp, cp_amp, lpf, bias | UP and DN current against vctrl, vmid, hold switch resistance, the bias block's operating point |
+| `benches/model_pump_codes.sp`, nominal and 20 seeds | cp, cp_amp, lpf, bias | UP and DN current and the unit current at every code the loop uses (icp 10 to 14), vctrl at vmid |
+| `benches/model_ring.sp`, nominal and 20 seeds | as the ring transients | the ring's gain at the locked band and vctrl of 3.875 GHz, from vctrl ± 25 mV |
 | `benches/model_noise.sp` | bias, cp, cp_amp, lpf, vco | `.noise` of the ring at 18 bias points of its cycle, small-signal tests of its three shared bias nodes, pump noise with the sources steered to vctrl and to dump |
 | `benches/model_dsm.sv` | RTL profile and modulator in Icarus | the fraction word and the mod bit of every fb cycle |
 | `model/rtl.py` | `sscg_ctrl` in Icarus under cocotb, around the event model | cold starts and mode switches |
 
-The reference is driven through 200 ohm with 20 ps edges and fb through an inverter of the divider's output size. The ring decks run in hold, as the band search does, and step band and vctrl with 40 ps ramps. Each segment then settles for 1.2 ns, or 2.6 ns after a step of vctrl down, before its 0.8 ns window opens. These are the osc bench's settling times, since the tuning branch undershoots on a step down. The frequency of a window is read from the rising and falling crossings of out, n1, n2 and n3, and all crossing sets must agree within 0.3 %. The filter's R1, C1 and C2 are printed by ngspice from the netlist the bench is given, so a change in `spice/lpf.sp` moves the model.
+The reference is driven through 200 ohm with 20 ps edges and fb through an inverter of the divider's output size. The ring decks run in hold, as the band search does, and step band and vctrl with 40 ps ramps. Each segment then settles for 1.2 ns or three of its own periods, whichever is longer, and for 2.6 ns or six periods after a step of vctrl down, since the tuning branch undershoots on a step down. Its window then holds three periods. The periods are those of a lower bound of the segment's frequency. The first transient takes the slowest band at vmid for every segment, from a short run of band 15 that is itself laid out for a 1.5 GHz ring. The picked bands take their own frequency at vmid, lowered below vmid by 1.5 times the relative gain of bands 7 and 8, and the kicks and the seeds take their channel's frequency (0.8 of it for a seed). The fixed 0.8 ns windows of the three first corners held five periods in all at the slowest band of ff_cold_rhigh (2.34 GHz), fewer than the six a window needs. The frequency of a window is read from the rising and falling crossings of out, n1, n2 and n3, and all crossing sets must agree within 0.3 %. The filter's R1, C1 and C2 are printed by ngspice from the netlist the bench is given, so a change in `spice/lpf.sp` moves the model.
 
 The noise deck holds the three ring nodes with sources, so no load past the gate of the vco's own output stage reaches n1. The clock buffer is therefore left out of that deck (the ring transients keep it).
 
@@ -593,6 +636,8 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 | hold switch (ohm) | 3044 | 3811 | 2355 |
 | ring bias filter, open (µs) | 8.21 | 11.84 | 5.25 |
 | ring start in hold (ns) | 0.081 | 0.096 | 0.431 |
+
+Each band's curve is the least-squares cubic of its five points, and the fit is refused where a cubic misses its own points by more than 1 %. At ff_cold_rhigh the picked bands are nearly flat from 0.2 to 0.28 V (0.5 to 0.8 GHz/V) and steep above (up to 5.5 GHz/V), so their cubics dip near 0.2 V (down to 0.225 V at band 1) while missing their points by at most 3.9 MHz. A point is therefore solved only where its frequency lies between the curve's values at the window's ends and the curve rises through it exactly once; a frequency inside such a dip is refused. The bench prints the voltage up to which each picked band's cubic falls.
 
 ### Loop, phase margin and bandwidth
 
@@ -615,6 +660,31 @@ We also checked by hand how the margin and bandwidth move when R and C spread in
 | 1.0 | 1.0 | 54.8 deg | 9.02 to 11.09 MHz |
 | 1.2 | 0.8 | 55.0 deg | 9.05 to 11.14 MHz |
 | 1.2 | 1.2 | 51.6 deg | 8.67 to 10.48 MHz |
+
+### Mismatch in the loop's gain
+
+Phase margin and both bandwidths are also judged under the 20 mismatch seeds of `benches/mismatch.py` (seeds 1 to 20, delvtrand of 20 mV/√nfin on each of the 107 devices of bias, cp, cp_amp and vco). For each seed, and for the nominal netlist in the same decks:
+
+- the pump current at every code that the loop uses (icp 10 to 14) is the mean of the UP and DN currents into vctrl held at vmid, from one DC deck (`benches/model_pump_codes.sp`) that steps through the codes;
+- the ring's gain is read at the band and vctrl at which the nominal fit runs at 3.875 GHz, from one short transient of the ring at that vctrl less and plus 25 mV.
+
+A seed's loop at each of the 51 points is the nominal loop with its charge gain scaled by the seed's pump ratio at the point's code and its Kvco scaled by the seed's ring ratio. The one ring ratio stands in for every point, and the pump ratio at vmid for every vctrl. The seed's own ring runs at another frequency at that vctrl (0.70 to 1.40 of the nominal at tt), so on the chip it would lock at another vctrl or band, and the ratio at the nominal point is only an estimate of its gain there. The seed of least loop gain is the one lowest at any code, and the seed of most loop gain the one highest at any code. bandwidth_min_mhz is the lower of the nominal's and the least-gain seed's, bandwidth_max_mhz the higher of the nominal's and the most-gain seed's, and phase_margin_deg the lowest of the nominal's and both seeds'. The margin is taken at both seeds because above the filter's optimum it falls with more gain, and the most-gain seed gave the least margin at tt and at ff_cold_rhigh. The bench prints every seed's ratios and the three figures with their seed numbers on stderr, and writes `mismatch.json`.
+
+Spread over the seeds, model figures fitted to the schematic, from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER` on copies of commit ab3f74d (the seeds' runs are the same as on 74209f5 at tt and 8fbe639 at ff_cold_rhigh). The margin and bandwidths of every seed were computed off line from each run's `fit.json` and `mismatch.json` with the bench's own functions.
+
+| | tt | ff_cold_rhigh |
+|---|---|---|
+| unit current over the nominal, lowest to highest (σ) | 0.544 to 1.379 (0.23) | 0.452 to 1.512 (0.30) |
+| pump current over the nominal at icp 11 (σ) | 0.464 to 1.605 (0.32) | 0.363 to 1.862 (0.44) |
+| ring gain over the nominal (σ) | 0.954 to 1.062 (0.028) | 0.731 to 5.09 (0.98) |
+| ring frequency at the nominal vctrl over the nominal's (σ) | 0.696 to 1.397 (0.20) | 0.634 to 1.634 (0.29) |
+| loop gain over the nominal, least and most (seed) | 0.451 (3), 1.693 (18) | 0.454 (3), 4.47 (8) |
+| least phase margin over the 51 points: nominal, seeds | 55.01, 49.95 to 55.70 deg | 47.52, 25.48 to 53.13 deg |
+| least bandwidth: nominal, seeds | 8.17, 4.05 to 12.25 MHz | 5.22, 2.64 to 17.58 MHz |
+| most bandwidth: nominal, seeds | 10.78, 5.28 to 16.44 MHz | 13.25, 7.02 to 32.40 MHz |
+| phase_margin_deg, bandwidth_min_mhz, bandwidth_max_mhz printed | 49.95, 4.048, 16.44 | 25.48, 2.64, 32.4 |
+
+On the present design the seeds move the pump current far more than its unit current (seed 3 at tt: unit 0.93, pump 0.46), so the pump array's own mirror dominates, and they move the ring's frequency at a fixed vctrl by about ±40 %. At tt the ring's gain hardly moves, but at ff_cold_rhigh, where the ring's bias runs in weak inversion at −40 °C, it moves by up to five times (seed 8, with the filtered vbias 10 mV low and pgate 23 mV high). bandwidth_max_mhz fails its 16 MHz at tt (seed 18), and at ff_cold_rhigh all three rows fail (seed 3 and seed 8). These are the mirror mismatch failures that the design review found, which the pump and bias redesign addresses.
 
 ### Jitter
 
@@ -695,6 +765,24 @@ CPU seconds of one `signoff sim ... model` run, by part, from the three runs abo
 
 Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench stays within its 8 CPU-minute budget at every corner. With the machine less loaded the same bench took 239 to 251 s, and on the ring before its fourfold size 366 to 379 s.
 
+The runs on copies of commit ab3f74d, two at a time beside other designers' runs at a load average of 6 to 13 on 8 cores, took the CPU seconds below. The parts that these runs share unchanged with the table above (the noise deck, the pump table, the cold starts) took 1.4 to 1.9 times their seconds there, so the load alone accounts for most of the difference.
+
+| Part | tt | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|
+| ring, slowest band | 14.1 | 18.2 | 13.5 |
+| ring, every band at vmid | 113.5 | 102.2 | 110.8 |
+| ring, picked bands | 175.5 | 82.2 | 85.3 |
+| ring, kicks | 80.1 | 64.5 | 81.0 |
+| pump, charge against phase and current against vctrl | 33.3 | 34.5 | 30.8 |
+| noise at bias points | 101.0 | 58.6 | 110.0 |
+| mismatch, pump at every code | 17.9 | not run | 28.8 |
+| mismatch, ring gain (21 transients) | 315.4 | not run | 328.3 |
+| fit, loop, noise, jitter and spread run | 14.4 | 3.4 | 12.7 |
+| cold start and mode switches | 108.8 | 121.9 | 98.9 |
+| all | 974 | 486 | 900 |
+
+The simulated time of the ring transients does not depend on the load. The windows that follow the ring's periods give 6.1 ns for the slowest band, then 48.2 ns for the first transient at tt (44.8 ns with the fixed windows), 44.3 ns at ss_hot_rlow and 57.0 ns at ff_cold_rhigh, and 77.9, 37.7 and 49.1 ns for the picked bands (75.8, 38.2 and 47.6 ns with the fixed windows). The ring transients of the fit therefore grew by 7 % at tt and by 4 % at ss_hot_rlow. The mismatch runs add 21 transients of 6.4 ns (135 ns in all, about as much as the fit's own ring transients) and 21 DC runs, 5.5 to 5.9 CPU-minutes in these runs. Scaled by the load ratio of the shared parts (about 1.7), that is an estimate of about 3.5 CPU-minutes at the load of the table above, and of about 9.5 CPU-minutes a corner for the whole bench with the seeds (16 CPU-minutes at tt in these runs, 15 at ff_cold_rhigh, 8 at ss_hot_rlow without the seeds).
+
 ### Failures and fixes
 
 - On the present ring the bench stopped at every corner with "crossing sets disagree by more than 0.30 % from 2.115e-08 s; the ring has not settled". The ring decks allowed 0.25 ns after a band or vctrl step, the noise channels' cycles 0.4 ns and the kicks 1.0 ns. They now take the osc bench's 1.2 ns, or 2.6 ns after a step of vctrl down, and the kicks at least 1.0 ns.
@@ -706,6 +794,10 @@ Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench st
 - On the fourfold ring the 0.4 fC kicks moved an edge by only about 0.3 ps, and the ISF read the ring's gain 19 % low at tt and 35 % low at ff_cold, which would have put the jitter too low. Kicks of 1.6 fC, the same share of the node's charge as before, read it within 0.2 % at tt, +6.1 % at ss_hot and -3.0 % at ff_cold.
 
 - With doubled wire loads at ss_hot the model bench stopped with "divider delay spreads by 210.11 ps". The divider's delay from its input edge to fb came within a picosecond of the fastest bands' ring period, so the last input edge before fb was sometimes the one after the edge that ended the division. The fit now takes the last input edge at least 50 ps before fb (the delay is 113 ps at ff_cold and over 200 ps at ss_hot with doubled wires).
+
+- At ff_cold_rhigh the bench stopped in its first ring transient, whose fixed 0.8 ns windows held five periods in all at the slowest band (2.34 GHz), fewer than six. The windows and settling now follow each segment's own periods (see the block decks), laid out from a short run of band 15.
+- With those windows the ff_cold_rhigh bench ran through, but every one of the 51 points read "does not reach" and no margin, bandwidth or jitter was printed. The picked bands' least-squares cubics dip just above 0.2 V, where the measured curves are nearly flat, and the solver refused any curve that was not rising over the whole window. It now solves a point on the rising part only and refuses a frequency inside the dip (see the fit), and all 51 points are held there.
+- The margin was first judged at the least-gain seed alone. At tt and ff_cold_rhigh that seed has the most margin, because the loop sits above the filter's optimum, and the least margin is at the most-gain seed (49.95 against 50.63 deg at tt, 25.48 against 49.72 deg at ff_cold_rhigh). The margin is now judged at both seeds.
 
 ### Design findings
 
@@ -719,7 +811,8 @@ Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench st
 
 ### Not done
 
-- The model bench was not run with doubled wire loads.
+- The model bench was not run with doubled wire loads, nor on this branch at ss_hot and ff_cold.
+- Under mismatch the ring's gain is read at the nominal's locked band and vctrl only, not at each seed's own locked point, and the pump's current at vmid only.
 - The loop bench's comparison is in the loop section above.
 - Reference, detector and divider noise are not in the jitter, and the ISF is taken at 3.875 GHz only.
 - R and C spreading apart was checked by hand at tt only.
