@@ -804,6 +804,8 @@ The simulated time of the ring transients does not depend on the load. The windo
 - On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and the larger filters gives 3.31, 4.14 and 2.84 ps (the ring section holds the steps).
 - The ring's gain from the ISF is 5 to 6 % off the tuning curve at every corner, so the noise estimate carries about that uncertainty in the ring's share (about 12 % in its power).
 - Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.2 deg at worst, 6.23 to 13.70 MHz, 7.30 µs and 0 slips.
+- Under the mismatch seeds the loop's gain spreads from 0.45 to 1.69 of the nominal at tt and from 0.45 to 4.47 at ff_cold_rhigh, mostly through the pump array and, at ff_cold_rhigh, the ring's bias. bandwidth_max_mhz then fails at tt (16.44 MHz) and the margin and both bandwidths fail at ff_cold_rhigh (see the mismatch section).
+- At ff_cold_rhigh every picked band is nearly flat over the lowest 80 mV of the window (0.5 to 0.8 GHz/V) and its gain reaches 5.5 GHz/V at the top, so Kvco over the loop's points spreads from 1.31 GHz/V (the integer end of the pair 14 and 14.9, at 0.270 V) to 3.89 GHz/V there on the nominal netlist.
 
 ### Planted fault
 
