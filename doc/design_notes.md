@@ -684,7 +684,7 @@ Spread over the seeds, model figures fitted to the schematic, from `signoff sim 
 | most bandwidth: nominal, seeds | 10.78, 5.28 to 16.44 MHz | 8.08, 4.55 to 11.37 MHz | 13.25, 7.02 to 32.40 MHz |
 | phase_margin_deg, bandwidth_min_mhz, bandwidth_max_mhz printed | 49.95, 4.048, 16.44 | 50.21, 3.363, 11.37 | 25.48, 2.64, 32.4 |
 
-On the present design the seeds move the pump current far more than its unit current (seed 3 at tt: unit 0.93, pump 0.46), so the pump array's own mirror dominates, and they move the ring's frequency at a fixed vctrl by about ±40 %. At tt the ring's gain hardly moves, but at ff_cold_rhigh, where the ring's bias runs in weak inversion at −40 °C, it moves by up to five times (seed 8, with the filtered vbias 10 mV low and pgate 23 mV high). bandwidth_max_mhz fails its 16 MHz at tt (seed 18), bandwidth_min_mhz its 4 MHz at ss_hot (seed 3), and at ff_cold_rhigh all three rows fail (seed 3 and seed 8). These are the mirror mismatch failures that the design review found, which the pump and bias redesign addresses.
+On the present design the seeds move the pump current far more than its unit current (seed 3 at tt: unit 0.93, pump 0.46), so the pump array's own mirror dominates, and they move the ring's frequency at a fixed vctrl by 24 to 40 % either way (up to 63 % at ff_cold_rhigh). At tt and ss_hot the ring's gain moves by at most 15 %, but at ff_cold_rhigh it moves by up to five times (seed 8, whose filtered vbias sits 10 mV low and pgate 23 mV high). Why the gain moves so far there was not looked into. bandwidth_max_mhz fails its 16 MHz at tt (seed 18), bandwidth_min_mhz its 4 MHz at ss_hot (seed 3), and at ff_cold_rhigh all three rows fail (seed 3 and seed 8). These are the mirror mismatch failures that the design review found, which the pump and bias redesign addresses.
 
 ### Jitter
 
