@@ -33,7 +33,8 @@ Vicp1 icp1 0 0
 Vicp2 icp2 0 0
 Vicp3 icp3 0 0
 
-.options gminsteps=0
+* Every op starts from nothing, and source stepping alone failed at one code of a seed at
+* ff_cold, so the default gmin stepping goes first.
 
 * The supply goes to the control block as supply, because a vector named vdd would be the node's
 * voltage in a plot.

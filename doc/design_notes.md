@@ -797,6 +797,7 @@ The simulated time of the ring transients does not depend on the load. The windo
 
 - At ff_cold_rhigh the bench stopped in its first ring transient, whose fixed 0.8 ns windows held five periods in all at the slowest band (2.34 GHz), fewer than six. The windows and settling now follow each segment's own periods (see the block decks), laid out from a short run of band 15.
 - With those windows the ff_cold_rhigh bench ran through, but every one of the 51 points read "does not reach" and no margin, bandwidth or jitter was printed. The picked bands' least-squares cubics dip just above 0.2 V, where the measured curves are nearly flat, and the solver refused any curve that was not rising over the whole window. It now solves a point on the rising part only and refuses a frequency inside the dip (see the fit), and all 51 points are held there.
+- At ff_cold the bench stopped in the pump codes deck of seed 9 with "source stepping failed": each code's operating point starts from nothing, and the deck, copied from the pump's DC deck, allowed source stepping only. With ngspice's default gmin stepping first, all 21 netlists at each of the five corners converge (a scratch run of the deck alone), and the ratios at icp 11 came out as in the bench runs.
 - The margin was first judged at the least-gain seed alone. At tt and ff_cold_rhigh that seed has the most margin, because the loop sits above the filter's optimum, and the least margin is at the most-gain seed (49.95 against 50.63 deg at tt, 25.48 against 49.72 deg at ff_cold_rhigh). The margin is now judged at both seeds.
 
 ### Design findings
