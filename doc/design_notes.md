@@ -533,6 +533,8 @@ The 2 ps loop runs cost about as much CPU as the 4 ps confirming runs (1,106 and
 - At ff_cold the difference shows a hump of about −10 ps near the tenth cycle (−5 ps at 2 ps). The tuning branch's own settling (about six ring cycles after a step of vctrl) is not in the model, which takes the ring's frequency as a function of vctrl alone. It was not modelled.
 - The drift is measured at the start voltage only and taken to scale every point of the curve.
 - On the ring before its fourfold size, under a heavier load, the bench exceeded the loop's 25-minute budget at ff_cold (27.8 CPU-minutes); the comparison's ring runs account for about three minutes a corner. The CPU of one run moves with the machine's load by a quarter or more.
+- The run length's 10 ps allowance and 40 ns margin rest on one start a corner at tt, ss_hot and ff_cold. The loop bench was not run at ss_hot_rlow and ff_cold_rhigh, where its rows are not judged.
+- Even shortened, the loop bench took 33 to 35 CPU-minutes a corner on the shared machine, over its 25-minute budget; on the less loaded machine of the earlier runs (22.0, 20.4 and 24.5 CPU-minutes at 600 ns) the same lengths would come to an estimated 19 to 20.
 
 ### Runs on the ring before its fourfold size
 
