@@ -578,26 +578,26 @@ The model bench (`python3 benches/pll_model.py model`) fits the loop at each cor
 | phase_margin_deg | at least 45 | 54.73 | 54.22 | 55.43 |
 | bandwidth_min_mhz | at least 4 | 8.50 | 6.23 | 10.63 |
 | bandwidth_max_mhz | at most 16 | 11.19 | 8.39 | 13.70 |
-| lock_time_us | at most 20 | 7.297 | 7.301 | 7.297 |
+| lock_time_us | at most 20 | 7.297 | 7.301 | 7.297 | 7.297 |
 | mode_switch_slips | 0 | 0 | 0 | 0 |
 | spread_pct | 0.45 to 0.55 | 0.5004 | 0.5003 | 0.5005 |
 
 Every figure is printed at every corner, and every row is met. On the ring before its fourfold size jitter_integer_ps read 8.24, 10.06 and 6.58 ps (see the design findings).
 
-The same ring with the ring decks laid out from its own periods and the margin and bandwidths judged under the mismatch seeds (below) gave these, from copies of commit ab3f74d (ss_hot on 7a3fdab, whose benches are the same):
+The same ring with the ring decks laid out from its own periods and the margin and bandwidths judged under the mismatch seeds (below) gave these, from copies of commit ab3f74d (ss_hot on 7a3fdab, whose benches are the same, and ff_cold on 7528487, with the pump codes deck's convergence fix below):
 
-| Figure | Limit | tt | ss_hot | ss_hot_rlow | ff_cold_rhigh |
-|---|---|---|---|---|---|
-| jitter_integer_ps | at most 5 | 3.439 | 4.219 | not printed | 4.84 |
-| jitter_spread_ps | at most 20 (stretch 15) | 6.759 | 5.556 | not printed | 6.938 |
-| phase_margin_deg | at least 45 | 49.95 | 50.21 | not printed | 25.48 |
-| bandwidth_min_mhz | at least 4 | 4.048 | 3.363 | not printed | 2.64 |
-| bandwidth_max_mhz | at most 16 | 16.44 | 11.37 | not printed | 32.4 |
-| lock_time_us | at most 20 | 7.297 | 7.301 | not printed | 7.301 |
-| mode_switch_slips | 0 | 0 | 0 | 0 | 0 |
-| spread_pct | 0.45 to 0.55 | 0.5002 | 0.5002 | not printed | 0.5002 |
+| Figure | Limit | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|---|
+| jitter_integer_ps | at most 5 | 3.439 | 4.219 | 2.845 | not printed | 4.84 |
+| jitter_spread_ps | at most 20 (stretch 15) | 6.759 | 5.556 | 9.376 | not printed | 6.938 |
+| phase_margin_deg | at least 45 | 49.95 | 50.21 | 45.63 | not printed | 25.48 |
+| bandwidth_min_mhz | at least 4 | 4.048 | 3.363 | 4.836 | not printed | 2.64 |
+| bandwidth_max_mhz | at most 16 | 16.44 | 11.37 | 22.98 | not printed | 32.4 |
+| lock_time_us | at most 20 | 7.297 | 7.301 | 7.297 | not printed | 7.301 |
+| mode_switch_slips | 0 | 0 | 0 | 0 | 0 | 0 |
+| spread_pct | 0.45 to 0.55 | 0.5002 | 0.5002 | 0.5003 | not printed | 0.5002 |
 
-On the nominal netlist the margin and bandwidths at tt and ss_hot are as before (55.01 deg and 8.17 to 10.78 MHz, 54.56 deg and 5.99 to 8.08 MHz) and at ff_cold_rhigh they read 47.52 deg and 5.22 to 13.25 MHz. Under the seeds bandwidth_max_mhz fails at tt, bandwidth_min_mhz at ss_hot, and the margin and both bandwidths at ff_cold_rhigh. At ff_cold_rhigh the integer jitter is 4.84 ps (integer 14, ring 4.80 ps), and the ring's gain from the ISF reads 21 % above the tuning curve (3.342 against 2.762 GHz/V), against 1.5 % below it at tt in the same runs, so the ring's share there is the least certain.
+On the nominal netlist the margin and bandwidths at tt, ss_hot and ff_cold are as before (55.01 deg and 8.17 to 10.78 MHz, 54.56 deg and 5.99 to 8.08 MHz, 55.42 deg and 10.59 to 13.69 MHz) and at ff_cold_rhigh they read 47.52 deg and 5.22 to 13.25 MHz. Under the seeds bandwidth_max_mhz fails at tt and ff_cold, bandwidth_min_mhz at ss_hot, and the margin and both bandwidths at ff_cold_rhigh. At ff_cold_rhigh the integer jitter is 4.84 ps (integer 14, ring 4.80 ps), and the ring's gain from the ISF reads 21 % above the tuning curve (3.342 against 2.762 GHz/V), against 1.5 % below it at tt in the same runs, so the ring's share there is the least certain.
 
 At ss_hot_rlow the bands at vmid run from 6.290 to 4.145 GHz, so no band reaches 3.5, 3.75 or 3.875 GHz inside the control window. The bench says so for each of the 21 points outside their band's window and for the noise channels integer 14, integer 15 and 3.875 GHz, and leaves phase margin and bandwidths, integer and spread jitter, spread_pct and lock_time_us unprinted, each with its reason on stderr. The cold starts at integer 14, integer 15 and spread 15.5 end in cal_fail, the mismatch seeds are not run, and integer 16 to 18 lock with 2.46 to 2.67 ps of integer jitter. Only mode_switch_slips is printed, on the fit scaled to put each pair midway between two bands.
 
@@ -670,23 +670,23 @@ Phase margin and both bandwidths are also judged under the 20 mismatch seeds of 
 - the pump current at every code that the loop uses (icp 10 to 14) is the mean of the UP and DN currents into vctrl held at vmid, from one DC deck (`benches/model_pump_codes.sp`) that steps through the codes;
 - the ring's gain is read at the band and vctrl at which the nominal fit runs at 3.875 GHz, from one short transient of the ring at that vctrl less and plus 25 mV.
 
-A seed's loop at each of the 51 points is the nominal loop with its charge gain scaled by the seed's pump ratio at the point's code and its Kvco scaled by the seed's ring ratio. The one ring ratio stands in for every point, and the pump ratio at vmid for every vctrl. The seed's own ring runs at another frequency at that vctrl (0.70 to 1.40 of the nominal at tt), so on the chip it would lock at another vctrl or band, and the ratio at the nominal point is only an estimate of its gain there. The seed of least loop gain is the one lowest at any code, and the seed of most loop gain the one highest at any code. bandwidth_min_mhz is the lower of the nominal's and the least-gain seed's, bandwidth_max_mhz the higher of the nominal's and the most-gain seed's, and phase_margin_deg the lowest of the nominal's and both seeds'. The margin is taken at both seeds because above the filter's optimum it falls with more gain, and the most-gain seed gave the least margin at tt, ss_hot and ff_cold_rhigh. The bench prints every seed's ratios and the three figures with their seed numbers on stderr, and writes `mismatch.json`.
+A seed's loop at each of the 51 points is the nominal loop with its charge gain scaled by the seed's pump ratio at the point's code and its Kvco scaled by the seed's ring ratio. The one ring ratio stands in for every point, and the pump ratio at vmid for every vctrl. The seed's own ring runs at another frequency at that vctrl (0.70 to 1.40 of the nominal at tt), so on the chip it would lock at another vctrl or band, and the ratio at the nominal point is only an estimate of its gain there. The seed of least loop gain is the one lowest at any code, and the seed of most loop gain the one highest at any code. bandwidth_min_mhz is the lower of the nominal's and the least-gain seed's, bandwidth_max_mhz the higher of the nominal's and the most-gain seed's, and phase_margin_deg the lowest of the nominal's and both seeds'. The margin is taken at both seeds because above the filter's optimum it falls with more gain, and the most-gain seed gave the least margin at tt, ss_hot and ff_cold_rhigh, the least-gain seed at ff_cold. The bench prints every seed's ratios and the three figures with their seed numbers on stderr, and writes `mismatch.json`.
 
-Spread over the seeds, model figures fitted to the schematic, from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER` on copies of commit ab3f74d (ss_hot on 7a3fdab; the seeds' runs are the same as on 74209f5 at tt and 8fbe639 at ff_cold_rhigh). The margin and bandwidths of every seed were computed off line from each run's `fit.json` and `mismatch.json` with the bench's own functions.
+Spread over the seeds, model figures fitted to the schematic, from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER` on copies of commit ab3f74d (ss_hot on 7a3fdab, ff_cold on 7528487; the seeds' runs are the same as on 74209f5 at tt and 8fbe639 at ff_cold_rhigh). The margin and bandwidths of every seed were computed off line from each run's `fit.json` and `mismatch.json` with the bench's own functions.
 
-| | tt | ss_hot | ff_cold_rhigh |
-|---|---|---|---|
-| unit current over the nominal, lowest to highest (σ) | 0.544 to 1.379 (0.23) | 0.606 to 1.307 (0.19) | 0.452 to 1.512 (0.30) |
-| pump current over the nominal at icp 11 (σ) | 0.464 to 1.605 (0.32) | 0.546 to 1.464 (0.25) | 0.363 to 1.862 (0.44) |
-| ring gain over the nominal (σ) | 0.954 to 1.062 (0.028) | 0.898 to 1.150 (0.059) | 0.731 to 5.09 (0.98) |
-| ring frequency at the nominal vctrl over the nominal's (σ) | 0.696 to 1.397 (0.20) | 0.763 to 1.278 (0.15) | 0.634 to 1.634 (0.29) |
-| loop gain over the nominal, least and most (seed) | 0.451 (3), 1.693 (18) | 0.528 (3), 1.531 (18) | 0.454 (3), 4.47 (8) |
-| least phase margin over the 51 points: nominal, seeds | 55.01, 49.95 to 55.70 deg | 54.56, 50.21 to 55.66 deg | 47.52, 25.48 to 53.13 deg |
-| least bandwidth: nominal, seeds | 8.17, 4.05 to 12.25 MHz | 5.99, 3.36 to 8.38 MHz | 5.22, 2.64 to 17.58 MHz |
-| most bandwidth: nominal, seeds | 10.78, 5.28 to 16.44 MHz | 8.08, 4.55 to 11.37 MHz | 13.25, 7.02 to 32.40 MHz |
-| phase_margin_deg, bandwidth_min_mhz, bandwidth_max_mhz printed | 49.95, 4.048, 16.44 | 50.21, 3.363, 11.37 | 25.48, 2.64, 32.4 |
+| | tt | ss_hot | ff_cold | ff_cold_rhigh |
+|---|---|---|---|---|
+| unit current over the nominal, lowest to highest (σ) | 0.544 to 1.379 (0.23) | 0.606 to 1.307 (0.19) | 0.482 to 1.454 (0.27) | 0.452 to 1.512 (0.30) |
+| pump current over the nominal at icp 11 (σ) | 0.464 to 1.605 (0.32) | 0.546 to 1.464 (0.25) | 0.395 to 1.747 (0.39) | 0.363 to 1.862 (0.44) |
+| ring gain over the nominal (σ) | 0.954 to 1.062 (0.028) | 0.898 to 1.150 (0.059) | 0.897 to 1.088 (0.048) | 0.731 to 5.09 (0.98) |
+| ring frequency at the nominal vctrl over the nominal's (σ) | 0.696 to 1.397 (0.20) | 0.763 to 1.278 (0.15) | 0.631 to 1.532 (0.26) | 0.634 to 1.634 (0.29) |
+| loop gain over the nominal, least and most (seed) | 0.451 (3), 1.693 (18) | 0.528 (3), 1.531 (18) | 0.389 (3), 1.848 (18) | 0.454 (3), 4.47 (8) |
+| least phase margin over the 51 points: nominal, seeds | 55.01, 49.95 to 55.70 deg | 54.56, 50.21 to 55.66 deg | 55.42, 45.63 to 55.56 deg | 47.52, 25.48 to 53.13 deg |
+| least bandwidth: nominal, seeds | 8.17, 4.05 to 12.25 MHz | 5.99, 3.36 to 8.38 MHz | 10.59, 4.84 to 17.19 MHz | 5.22, 2.64 to 17.58 MHz |
+| most bandwidth: nominal, seeds | 10.78, 5.28 to 16.44 MHz | 8.08, 4.55 to 11.37 MHz | 13.69, 6.05 to 22.98 MHz | 13.25, 7.02 to 32.40 MHz |
+| phase_margin_deg, bandwidth_min_mhz, bandwidth_max_mhz printed | 49.95, 4.048, 16.44 | 50.21, 3.363, 11.37 | 45.63, 4.836, 22.98 | 25.48, 2.64, 32.4 |
 
-On the present design the seeds move the pump current far more than its unit current (seed 3 at tt: unit 0.93, pump 0.46), so the pump array's own mirror dominates, and they move the ring's frequency at a fixed vctrl by 24 to 40 % either way (up to 63 % at ff_cold_rhigh). At tt and ss_hot the ring's gain moves by at most 15 %, but at ff_cold_rhigh it moves by up to five times (seed 8, whose filtered vbias sits 10 mV low and pgate 23 mV high). Why the gain moves so far there was not looked into. bandwidth_max_mhz fails its 16 MHz at tt (seed 18), bandwidth_min_mhz its 4 MHz at ss_hot (seed 3), and at ff_cold_rhigh all three rows fail (seed 3 and seed 8). These are the mirror mismatch failures that the design review found, which the pump and bias redesign addresses.
+On the present design the seeds move the pump current far more than its unit current (seed 3 at tt: unit 0.93, pump 0.46), so the pump array's own mirror dominates, and they move the ring's frequency at a fixed vctrl by 24 to 53 % either way (up to 63 % at ff_cold_rhigh). At tt, ss_hot and ff_cold the ring's gain moves by at most 15 %, but at ff_cold_rhigh it moves by up to five times (seed 8, whose filtered vbias sits 10 mV low and pgate 23 mV high). Why the gain moves so far there was not looked into. bandwidth_max_mhz fails its 16 MHz at tt and ff_cold (seed 18), bandwidth_min_mhz its 4 MHz at ss_hot (seed 3), and at ff_cold_rhigh all three rows fail (seed 3 and seed 8). These are the mirror mismatch failures that the design review found, which the pump and bias redesign addresses.
 
 ### Jitter
 
@@ -767,23 +767,23 @@ CPU seconds of one `signoff sim ... model` run, by part, from the three runs abo
 
 Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench stays within its 8 CPU-minute budget at every corner. With the machine less loaded the same bench took 239 to 251 s, and on the ring before its fourfold size 366 to 379 s.
 
-The runs on copies of commit ab3f74d (ss_hot on 7a3fdab), two at a time beside other designers' runs at a load average of 6 to 13 on 8 cores, took the CPU seconds below. The parts that these runs share unchanged with the table above (the noise deck, the pump table, the cold starts) took 1.4 to 1.9 times their seconds there, so the load alone accounts for most of the difference.
+The runs on copies of commit ab3f74d (ss_hot on 7a3fdab, ff_cold on 7528487), two at a time beside other designers' runs at a load average of 6 to 13 on 8 cores, took the CPU seconds below. The parts that these runs share unchanged with the table above (the noise deck, the pump table, the cold starts) took 1.4 to 1.9 times their seconds there, so the load alone accounts for most of the difference.
 
-| Part | tt | ss_hot | ss_hot_rlow | ff_cold_rhigh |
-|---|---|---|---|---|
-| ring, slowest band | 14.1 | 19.5 | 18.2 | 13.5 |
-| ring, every band at vmid | 113.5 | 110.1 | 102.2 | 110.8 |
-| ring, picked bands | 175.5 | 163.8 | 82.2 | 85.3 |
-| ring, kicks | 80.1 | 82.5 | 64.5 | 81.0 |
-| pump, charge against phase and current against vctrl | 33.3 | 34.9 | 34.5 | 30.8 |
-| noise at bias points | 101.0 | 114.4 | 58.6 | 110.0 |
-| mismatch, pump at every code | 17.9 | 17.4 | not run | 28.8 |
-| mismatch, ring gain (21 transients) | 315.4 | 368.2 | not run | 328.3 |
-| fit, loop, noise, jitter and spread run | 14.4 | 13.2 | 3.4 | 12.7 |
-| cold start and mode switches | 108.8 | 90.1 | 121.9 | 98.9 |
-| all | 974 | 1,014 | 486 | 900 |
+| Part | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| ring, slowest band | 14.1 | 19.5 | 16.5 | 18.2 | 13.5 |
+| ring, every band at vmid | 113.5 | 110.1 | 119.7 | 102.2 | 110.8 |
+| ring, picked bands | 175.5 | 163.8 | 150.7 | 82.2 | 85.3 |
+| ring, kicks | 80.1 | 82.5 | 69.3 | 64.5 | 81.0 |
+| pump, charge against phase and current against vctrl | 33.3 | 34.9 | 26.1 | 34.5 | 30.8 |
+| noise at bias points | 101.0 | 114.4 | 94.9 | 58.6 | 110.0 |
+| mismatch, pump at every code | 17.9 | 17.4 | 53.1 | not run | 28.8 |
+| mismatch, ring gain (21 transients) | 315.4 | 368.2 | 329.2 | not run | 328.3 |
+| fit, loop, noise, jitter and spread run | 14.4 | 13.2 | 13.7 | 3.4 | 12.7 |
+| cold start and mode switches | 108.8 | 90.1 | 119.4 | 121.9 | 98.9 |
+| all | 974 | 1,014 | 993 | 486 | 900 |
 
-The simulated time of the ring transients does not depend on the load. The windows that follow the ring's periods give 6.1 ns for the slowest band, then 48.2 ns for the first transient at tt (44.8 ns with the fixed windows), 44.3 ns at ss_hot_rlow and 57.0 ns at ff_cold_rhigh, and 77.9, 37.7 and 49.1 ns for the picked bands (75.8, 38.2 and 47.6 ns with the fixed windows). The ring transients of the fit therefore grew by 7 % at tt and by 4 % at ss_hot_rlow. The mismatch runs add 21 transients of 6.4 ns (135 ns in all, about as much as the fit's own ring transients) and 21 DC runs, 5.5 to 5.9 CPU-minutes in these runs. Scaled by the load ratio of the shared parts (about 1.7), that is an estimate of about 3.5 CPU-minutes at the load of the table above, and of about 9.5 CPU-minutes a corner for the whole bench with the seeds (16 to 17 CPU-minutes at tt and ss_hot in these runs, 15 at ff_cold_rhigh, 8 at ss_hot_rlow without the seeds).
+The simulated time of the ring transients does not depend on the load. The windows that follow the ring's periods give 6.1 ns for the slowest band, then 48.2 ns for the first transient at tt (44.8 ns with the fixed windows), 44.3 ns at ss_hot_rlow and 57.0 ns at ff_cold_rhigh, and 77.9, 37.7 and 49.1 ns for the picked bands (75.8, 38.2 and 47.6 ns with the fixed windows). The ring transients of the fit therefore grew by 7 % at tt and by 5 % at ss_hot_rlow. The mismatch runs add 21 transients of 6.4 ns (135 ns in all, about as much as the fit's own ring transients) and 21 DC runs, 5.6 to 6.4 CPU-minutes in these runs. Scaled by the load ratio of the shared parts (about 1.7), that is an estimate of about 3.5 CPU-minutes at the load of the table above, and of about 9.5 CPU-minutes a corner for the whole bench with the seeds (16 to 17 CPU-minutes at tt, ss_hot and ff_cold in these runs, 15 at ff_cold_rhigh, 8 at ss_hot_rlow without the seeds). The pump codes deck with gmin stepping, which only the ff_cold run used, took 53 s for its 21 runs, against 17 to 29 s with source stepping alone.
 
 ### Failures and fixes
 
@@ -807,7 +807,7 @@ The simulated time of the ring transients does not depend on the load. The windo
 - On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and the larger filters gives 3.31, 4.14 and 2.84 ps (the ring section holds the steps).
 - The ring's gain from the ISF is 5 to 6 % off the tuning curve at every corner, so the noise estimate carries about that uncertainty in the ring's share (about 12 % in its power).
 - Phase margin, bandwidth, cold start, mode switches and spread meet their limits at every corner with margin: 54.2 deg at worst, 6.23 to 13.70 MHz, 7.30 µs and 0 slips.
-- Under the mismatch seeds the loop's gain spreads from 0.45 to 1.69 of the nominal at tt, 0.53 to 1.53 at ss_hot and 0.45 to 4.47 at ff_cold_rhigh, mostly through the pump array and, at ff_cold_rhigh, the ring's bias. bandwidth_max_mhz then fails at tt (16.44 MHz), bandwidth_min_mhz at ss_hot (3.363 MHz), and the margin and both bandwidths at ff_cold_rhigh (see the mismatch section).
+- Under the mismatch seeds the loop's gain spreads from 0.45 to 1.69 of the nominal at tt, 0.53 to 1.53 at ss_hot, 0.39 to 1.85 at ff_cold and 0.45 to 4.47 at ff_cold_rhigh, mostly through the pump array and, at ff_cold_rhigh, the ring. bandwidth_max_mhz then fails at tt (16.44 MHz) and ff_cold (22.98 MHz), bandwidth_min_mhz at ss_hot (3.363 MHz), and the margin and both bandwidths at ff_cold_rhigh (see the mismatch section).
 - At ff_cold_rhigh every picked band is nearly flat over the lowest 80 mV of the window (0.5 to 0.8 GHz/V) and its gain reaches 5.5 GHz/V at the top, so Kvco over the loop's points spreads from 1.31 GHz/V (the integer end of the pair 14 and 14.9, at 0.270 V) to 3.89 GHz/V there on the nominal netlist.
 
 ### Planted fault
