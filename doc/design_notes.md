@@ -534,7 +534,7 @@ The 2 ps loop runs cost about as much CPU as the 4 ps confirming runs (1,106 and
 - The drift is measured at the start voltage only and taken to scale every point of the curve.
 - On the ring before its fourfold size, under a heavier load, the bench exceeded the loop's 25-minute budget at ff_cold (27.8 CPU-minutes); the comparison's ring runs account for about three minutes a corner. The CPU of one run moves with the machine's load by a quarter or more.
 - The run length's 10 ps allowance and 40 ns margin rest on one start a corner at tt, ss_hot and ff_cold. The loop bench was not run at ss_hot_rlow and ff_cold_rhigh, where its rows are not judged.
-- Even shortened, the loop bench took 33 to 35 CPU-minutes a corner on the shared machine, over its 25-minute budget; on the less loaded machine of the earlier runs (22.0, 20.4 and 24.5 CPU-minutes at 600 ns) the same lengths would come to an estimated 19 to 20.
+- Even shortened, the loop bench took 33 to 35 CPU-minutes a corner on the shared machine, over its 25-minute budget. On the less loaded machine of the earlier runs (22.0, 20.4 and 24.5 CPU-minutes at 600 ns) the same lengths would come to an estimated 19 to 20.
 
 ### Runs on the ring before its fourfold size
 
@@ -639,7 +639,7 @@ The band the search picks for a target is the band whose frequency at vmid is ne
 | ring bias filter, open (µs) | 8.21 | 11.84 | 5.25 |
 | ring start in hold (ns) | 0.081 | 0.096 | 0.431 |
 
-Each band's curve is the least-squares cubic of its five points, and the fit is refused where a cubic misses its own points by more than 1 %. At ff_cold_rhigh the picked bands are nearly flat from 0.2 to 0.28 V (0.5 to 0.8 GHz/V) and steep above (up to 5.5 GHz/V), so their cubics dip near 0.2 V (down to 0.225 V at band 1) while missing their points by at most 3.9 MHz. A point is therefore solved only where its frequency lies between the curve's values at the window's ends and the curve rises through it exactly once; a frequency inside such a dip is refused. The bench prints the voltage up to which each picked band's cubic falls.
+Each band's curve is the least-squares cubic of its five points, and the fit is refused where a cubic misses its own points by more than 1 %. At ff_cold_rhigh the picked bands are nearly flat from 0.2 to 0.28 V (0.5 to 0.8 GHz/V) and steep above (up to 5.5 GHz/V), so their cubics dip near 0.2 V (falling up to 0.225 V at band 1) while missing their points by at most 3.9 MHz. A point is therefore solved only where its frequency lies between the curve's values at the window's ends and the curve rises through it exactly once, so a frequency inside such a dip is refused. The bench prints the voltage up to which each picked band's cubic falls.
 
 ### Loop, phase margin and bandwidth
 
@@ -672,7 +672,7 @@ Phase margin and both bandwidths are also judged under the 20 mismatch seeds of 
 
 A seed's loop at each of the 51 points is the nominal loop with its charge gain scaled by the seed's pump ratio at the point's code and its Kvco scaled by the seed's ring ratio. The one ring ratio stands in for every point, and the pump ratio at vmid for every vctrl. The seed's own ring runs at another frequency at that vctrl (0.70 to 1.40 of the nominal at tt), so on the chip it would lock at another vctrl or band, and the ratio at the nominal point is only an estimate of its gain there. The seed of least loop gain is the one lowest at any code, and the seed of most loop gain the one highest at any code. bandwidth_min_mhz is the lower of the nominal's and the least-gain seed's, bandwidth_max_mhz the higher of the nominal's and the most-gain seed's, and phase_margin_deg the lowest of the nominal's and both seeds'. The margin is taken at both seeds because above the filter's optimum it falls with more gain, and the most-gain seed gave the least margin at tt, ss_hot and ff_cold_rhigh, the least-gain seed at ff_cold. The bench prints every seed's ratios and the three figures with their seed numbers on stderr, and writes `mismatch.json`.
 
-Spread over the seeds, model figures fitted to the schematic, from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER` on copies of commit ab3f74d (ss_hot on 7a3fdab, ff_cold on 7528487; the seeds' runs are the same as on 74209f5 at tt and 8fbe639 at ff_cold_rhigh). The margin and bandwidths of every seed were computed off line from each run's `fit.json` and `mismatch.json` with the bench's own functions.
+Spread over the seeds, model figures fitted to the schematic, from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER` on copies of commit ab3f74d (ss_hot on 7a3fdab, ff_cold on 7528487). The seeds' runs at tt and ff_cold_rhigh are the same as on 74209f5 and 8fbe639. The margin and bandwidths of every seed were computed off line from each run's `fit.json` and `mismatch.json` with the bench's own functions.
 
 | | tt | ss_hot | ff_cold | ff_cold_rhigh |
 |---|---|---|---|---|
