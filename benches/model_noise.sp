@@ -44,7 +44,7 @@ Hctrl ctrl_current 0 Vctrl_sense 1
 * SMALL-SIGNAL TESTS
 * Test currents into the ring's shared bias nodes give the sign of their effect at n1.
 Ibias_test 0 xvco.vbias_filtered dc 0 ac 0
-Igate_test 0 xvco.pgate dc 0 ac 0
+Iground_test 0 xvco.vbot dc 0 ac 0
 Itune_test 0 xvco.tune_n dc 0 ac 0
 Vnoise_input noise_input 0 dc 0 ac 1
 Rnoise_input noise_input 0 1 noisy=0
@@ -106,23 +106,23 @@ while channel < channel_count
     * Each shared node's test gives the current at n1 and the voltage of every shared node.
     alter ibias_test acmag = 1
     ac dec 3 10000 1e+09
-    wrdata ac_bias_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
+    wrdata ac_bias_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.vbot) v(xvco.tune_n)
     alter ibias_test acmag = 0
     destroy all
-    alter igate_test acmag = 1
+    alter iground_test acmag = 1
     ac dec 3 10000 1e+09
-    wrdata ac_gate_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
-    alter igate_test acmag = 0
+    wrdata ac_ground_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.vbot) v(xvco.tune_n)
+    alter iground_test acmag = 0
     destroy all
     alter itune_test acmag = 1
     ac dec 3 10000 1e+09
-    wrdata ac_tune_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
+    wrdata ac_tune_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.vbot) v(xvco.tune_n)
     alter itune_test acmag = 0
     destroy all
     if channel = kicked
       alter vctrl acmag = 1
       ac dec 3 10000 1e+09
-      wrdata ac_ctrl_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.pgate) v(xvco.tune_n)
+      wrdata ac_ctrl_{$&channel}_{$&point}.txt i(vs1) v(xvco.vbias_filtered) v(xvco.vbot) v(xvco.tune_n)
       alter vctrl acmag = 0
       destroy all
     end
@@ -135,9 +135,9 @@ while channel < channel_count
   write node_bias_{$&channel}.raw all
   setplot const
   destroy all
-  noise v(xvco.pgate) vnoise_input dec 3 10000 1e+09 1
+  noise v(xvco.vbot) vnoise_input dec 3 10000 1e+09 1
   setplot previous
-  write node_gate_{$&channel}.raw all
+  write node_ground_{$&channel}.raw all
   setplot const
   destroy all
   noise v(xvco.tune_n) vnoise_input dec 3 10000 1e+09 1

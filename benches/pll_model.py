@@ -71,7 +71,7 @@ GOLDEN = 0.6180339887
 # NOISE
 BIAS_POINTS = 18
 # test, test source and node of each node shared by the three stages
-SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("gate", "Igate_test", "pgate"),
+SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("ground", "Iground_test", "vbot"),
                 ("tune", "Itune_test", "tune_n"))
 TOP_DEVICES = 5
 

@@ -225,7 +225,7 @@ def test_a_device_seen_at_the_tuning_node_drives_the_stages_together():
     points = pll_model.BIAS_POINTS
     # 2e-6 V at a 2e5 ohm node is 1e-11 A into it, which gives 1e-14 A at n1.
     total = np.full((points, 4), 1e-14)
-    at_node = {"bias": None, "gate": None, "tune": (np.full(4, 2e-6), np.zeros(4))}
+    at_node = {"bias": None, "ground": None, "tune": (np.full(4, 2e-6), np.zeros(4))}
     found, test = pll_model.shared_sign(total, at_node, tests)
     assert test == "tune"
     assert np.array_equal(found, sign)
