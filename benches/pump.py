@@ -51,6 +51,10 @@ QUIET_STEP = 20e-12
 FINE_STEP = 6e-12
 FINE_BEFORE = 60e-12
 FINE_AFTER = 320e-12
+# A cycle that only settles gets coarser points over a shorter window. With none at all a
+# 20 ps step failed to converge on the first reset pulse of some mismatch seeds.
+SETTLE_STEP = 12e-12
+SETTLE_AFTER = 120e-12
 FIRST_EDGE = 1e-9
 SEARCH_SPAN = 20e-12
 SEARCH_CYCLES = 2  # a point; its last cycle is read
@@ -59,8 +63,9 @@ SPUR_CYCLES = 2
 HARMONICS = 24
 
 # MISMATCH
-MISMATCH_CELLS = ("pfd", "cp", "cp_amp")
+MISMATCH_CELLS = ("pfd", "cp", "cp_amp", "bias")
 SEED_SPAN = 15e-12
+SEED_CYCLES = 2  # a point; the first cycle leaves the operating point and the last is read
 
 
 class NotBracketed(MeasurementError):
@@ -235,12 +240,28 @@ def spur_dbc(kvco, amplitude, reference):
     return float(20 * np.log10(abs(kvco) * amplitude / (2 * reference)))
 
 
-def largest_magnitude(values):
-    """The largest magnitude among the values."""
+def worst_index(values):
+    """Index of the value of largest magnitude; the first of equal ones."""
     values = measure.vector("values", values)
     if values.size == 0:
         raise MeasurementError("no values to pick from")
-    return float(np.max(np.abs(values)))
+    return int(np.argmax(np.abs(values)))
+
+
+def worse_spur(nominal, seed):
+    """The higher of the spur on the nominal netlist and the spur at the worst seed."""
+    for name, value in (("nominal", nominal), ("seed", seed)):
+        if not np.isfinite(value):
+            raise MeasurementError(f"the {name} spur is not finite")
+    return float(max(nominal, seed))
+
+
+def spread(values):
+    """Mean and sample standard deviation of the values."""
+    values = measure.vector("values", values)
+    if values.size < 2:
+        raise MeasurementError(f"a spread needs two or more values, not {values.size}")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
 
 
 # STIMULUS
@@ -267,21 +288,27 @@ def steps(values, boundaries):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs) + ")"
 
 
-def clock(rises, stop, vdd, period=REF_PERIOD, fine=None):
+def clock(rises, stop, vdd, period=REF_PERIOD, fine=None, read=None):
     """PWL text of a 50 % clock with EDGE ramps rising at the given times.
 
     With fine set, flat points every fine seconds from FINE_BEFORE ahead of each rising edge to
-    FINE_AFTER past it hold the simulator's step down there.
+    FINE_AFTER past it hold the simulator's step down there. read, one flag a rise, marks the
+    cycles whose charge is read; the others get points every SETTLE_STEP up to SETTLE_AFTER.
     """
+    if read is None:
+        read = [True] * len(rises)
+    if len(read) != len(rises):
+        raise ValueError("one read flag is needed for every rise")
     points = [(0.0, 0.0)]
-    for rise in rises:
+    for rise, kept in zip(rises, read):
         fall = rise + period / 2
         before = after = []
         if fine:
-            before = [(time, 0.0) for time in np.arange(rise - FINE_BEFORE, rise - fine / 2, fine)
+            step, span = (fine, FINE_AFTER) if kept else (SETTLE_STEP, SETTLE_AFTER)
+            before = [(time, 0.0) for time in np.arange(rise - FINE_BEFORE, rise - step / 2, step)
                       if time > points[-1][0]]
-            after = [(time, vdd) for time in np.arange(rise + EDGE + fine, rise + EDGE + FINE_AFTER,
-                                                       fine)]
+            after = [(time, vdd) for time in np.arange(rise + EDGE + step, rise + EDGE + span,
+                                                       step)]
         points += before + [(rise, 0.0), (rise + EDGE, vdd)] + after
         points += [(fall, vdd), (fall + EDGE, 0.0)]
     points.append((max(stop, points[-1][0] + EDGE), 0.0))
@@ -312,8 +339,11 @@ def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
     return "\n".join(lines) + "\n", starts, ends
 
 
-def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None):
-    """Ref and fb clocks of a pump run, fb shifted by offsets[k] in cycle k."""
+def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, read=None):
+    """Ref and fb clocks of a pump run, fb shifted by offsets[k] in cycle k.
+
+    read flags the cycles whose charge is read; the others settle with the coarse step.
+    """
     rises = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
     if stop is None:
         stop = rises[-1] + 3 * REF_PERIOD / 4 + EDGE
@@ -321,8 +351,9 @@ def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None):
     lines = [f".param mode={1 if running else 2} hold=0 vctrl_start={vctrl:.6g} "
              f"{code_params(ratio, icp)}",
              f".param stop={stop:.9g} max_step={PUMP_STEP if running else QUIET_STEP:.3g}",
-             f"Vref ref_source 0 {clock(rises, stop, vdd, fine=fine)}",
-             f"Vfb fb_source 0 {clock(rises + np.asarray(offsets), stop, vdd, fine=fine)}"]
+             f"Vref ref_source 0 {clock(rises, stop, vdd, fine=fine, read=read)}",
+             f"Vfb fb_source 0 "
+             f"{clock(rises + np.asarray(offsets), stop, vdd, fine=fine, read=read)}"]
     lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
     return "\n".join(lines) + "\n", rises
 
@@ -399,10 +430,10 @@ def ring_gain(bench, band, vctrl, ratio=RATIO):
 
 
 def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, netlist=None,
-                stop=None):
+                stop=None, read=None):
     """Pin offsets and net pump charges of every cycle of one run, and the waveform."""
     stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
-                                    running, stop)
+                                    running, stop, read)
     wave = bench.run(name, stimulus, netlist)
     whole = rises[rises + 3 * REF_PERIOD / 4 <= wave["time"][-1] + 1e-15]
     pins, charges = cycle_record(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["i(vsense)"],
@@ -420,9 +451,10 @@ def search_zero(bench, name, centre, span, band, vctrl, ratio, icp, points=3, cy
     for attempt in range(SEARCH_TRIES):
         sources = centre + span * np.linspace(-1, 1, points)
         offsets = np.repeat(sources, cycles)
-        pins, charges, _, _ = pump_cycles(bench, f"{name}_{attempt}", offsets, band, vctrl,
-                                          ratio, icp, netlist=netlist)
         last = np.arange(cycles - 1, offsets.size, cycles)
+        read = np.isin(np.arange(offsets.size), last)
+        pins, charges, _, _ = pump_cycles(bench, f"{name}_{attempt}", offsets, band, vctrl,
+                                          ratio, icp, netlist=netlist, read=read)
         pins, charges = pins[last], charges[last]
         skew = float(np.mean(pins - sources))
         history.append((pins, charges))
@@ -432,6 +464,26 @@ def search_zero(bench, name, centre, span, band, vctrl, ratio, icp, points=3, cy
             centre = extrapolated_zero(pins, charges) - skew
     raise MeasurementError(f"no zero-charge offset found in {SEARCH_TRIES} runs near "
                            f"{centre * 1e12:.1f} ps")
+
+
+def spur_run(bench, name, source_offset, band, vctrl, kvco, netlist=None):
+    """Spur of SPUR_CYCLES cycles held at one source offset with the ring running.
+
+    Returns spur_dbc, the ripple amplitude and a line that records the run.
+    """
+    offsets = np.full(SPUR_CYCLES + 1, source_offset)
+    start = FIRST_EDGE + REF_PERIOD / 4
+    stop = start + SPUR_CYCLES * REF_PERIOD
+    pins, charges, wave, _ = pump_cycles(bench, name, offsets, band, vctrl, RATIO, ICP,
+                                         running=True, netlist=netlist, stop=stop)
+    vdd = bench.corner.vdd
+    ring_edges = measure.crossings(wave["time"], wave["v(ring)"], vdd / 2)
+    running_at = segment_frequency(ring_edges, start, stop, drift=np.inf)
+    ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], start, stop, 1 / REF_PERIOD)
+    record = (f"ring at {running_at / 1e9:.4f} GHz, pins {pins[0] * 1e12:.2f} ps, net charge "
+              + ", ".join(f"{q * 1e15:+.4f}" for q in charges) + " fC a cycle, ripple at "
+              f"250 MHz {ripple * 1e6:.3f} uV")
+    return spur_dbc(kvco, ripple, 1 / REF_PERIOD), ripple, record
 
 
 def main():
@@ -464,43 +516,54 @@ def main():
           f"{skew * ps:.2f} ps, {search_cpu - ring_cpu:.0f} s CPU", file=sys.stderr)
 
     # SPUR
-    offsets = np.full(SPUR_CYCLES + 1, zero - skew)
-    start = FIRST_EDGE + REF_PERIOD / 4
-    stop = start + SPUR_CYCLES * REF_PERIOD
-    pins, charges, wave, _ = pump_cycles(bench, "spur", offsets, band, vctrl, RATIO, ICP,
-                                         running=True, stop=stop)
-    ring_edges = measure.crossings(wave["time"], wave["v(ring)"], corner.vdd / 2)
-    running_at = segment_frequency(ring_edges, start, stop, drift=np.inf)
-    ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], start, stop, 1 / REF_PERIOD)
-    spur = spur_dbc(kvco, ripple, 1 / REF_PERIOD)
+    spur, ripple, record = spur_run(bench, "spur", zero - skew, band, vctrl, kvco)
     spur_cpu = bench.cpu
-    print(f"  spur run: ring at {running_at / 1e9:.4f} GHz, pins {pins[0] * ps:.2f} ps, net charge "
-          + ", ".join(f"{q * 1e15:+.4f}" for q in charges) + " fC a cycle, ripple at "
-          f"250 MHz {ripple * 1e6:.3f} uV, {spur_cpu - search_cpu:.0f} s CPU", file=sys.stderr)
+    print(f"  spur run: {record}, {spur_cpu - search_cpu:.0f} s CPU", file=sys.stderr)
 
     # MISMATCH
-    values = []
+    values, skews, netlists = [], [], []
     for seed in SEEDS:
         netlist, draws = mismatch_netlist(bench.netlist, MISMATCH_CELLS, seed)
-        offset, _, _ = search_zero(bench, f"seed_{seed:02d}", zero - skew, SEED_SPAN, band, vctrl,
-                                   RATIO, ICP, points=2, cycles=1, netlist=netlist)
+        offset, seed_skew, _ = search_zero(bench, f"seed_{seed:02d}", zero - skew, SEED_SPAN, band,
+                                           vctrl, RATIO, ICP, points=2, cycles=SEED_CYCLES,
+                                           netlist=netlist)
         values.append(offset)
-    worst = largest_magnitude(values)
+        skews.append(seed_skew)
+        netlists.append(netlist)
+    worst = worst_index(values)
+    mean, sigma = spread(values)
+    seeds_cpu = bench.cpu
     print(f"  mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
-          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}", file=sys.stderr)
+          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}, "
+          f"{SEED_CYCLES} cycles a point and the last read", file=sys.stderr)
     print("  zero-charge offsets (ps): "
           + " ".join(f"{seed}:{value * ps:.2f}" for seed, value in zip(SEEDS, values)),
           file=sys.stderr)
-    print(f"  {bench.cpu - spur_cpu:.0f} s CPU for the seeds, {bench.cpu:.0f} s in all",
+    print(f"  static error: worst {values[worst] * ps:+.2f} ps (seed {SEEDS[worst]}), mean "
+          f"{mean * ps:+.2f} ps, 3 sigma {3 * sigma * ps:.2f} ps, mean - 3 sigma to mean + 3 sigma "
+          f"{(mean - 3 * sigma) * ps:+.2f} to {(mean + 3 * sigma) * ps:+.2f} ps, "
+          f"{seeds_cpu - spur_cpu:.0f} s CPU", file=sys.stderr)
+
+    # SPUR AT THE WORST SEED
+    seed_spur, _, record = spur_run(bench, f"spur_seed_{SEEDS[worst]:02d}",
+                                    values[worst] - skews[worst], band, vctrl, kvco,
+                                    netlists[worst])
+    print(f"  spur run at seed {SEEDS[worst]}: {record}, {bench.cpu - seeds_cpu:.0f} s CPU",
           file=sys.stderr)
+    print(f"  spur {spur:.2f} dBc nominal, {seed_spur:.2f} dBc at seed {SEEDS[worst]}; "
+          f"{bench.cpu:.0f} s CPU in all", file=sys.stderr)
 
     ngspice.figure("band", band)
     ngspice.figure("vctrl_v", vctrl)
     ngspice.figure("kvco_ghz_v", kvco / 1e9)
     ngspice.figure("zero_offset_ps", zero * ps)
     ngspice.figure("ripple_uv", ripple * 1e6)
-    ngspice.figure("spur_dbc", spur)
-    ngspice.figure("static_error_ps", worst * ps)
+    ngspice.figure("spur_nominal_dbc", spur)
+    ngspice.figure("spur_seed_dbc", seed_spur)
+    ngspice.figure("spur_dbc", worse_spur(spur, seed_spur))
+    ngspice.figure("static_error_mean_ps", mean * ps)
+    ngspice.figure("static_error_3sigma_ps", 3 * sigma * ps)
+    ngspice.figure("static_error_ps", abs(values[worst]) * ps)
     return 0
 
 

@@ -31,8 +31,9 @@ Xbias pd iu iamp vbias vmid vdd 0 bias
 .if (mode == 0)
 * BIAS LOADS
 * iu and iamp each see the first device of the block that they bias, as in the loop.
-Nunit_load iu iu 0 0 nmos_rvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
-Namp_load iamp iamp 0 0 nmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+Nunit_load iu iu unit_load_source 0 nmos_lvt l=480n nfin=128 asej={128*1.458e-15} adej={128*1.458e-15} psej={128*0.162e-6} pdej={128*0.162e-6}
+Runit_load unit_load_source 0 {44k*rscale}
+Namp_load iamp iamp 0 0 nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6}
 
 * RING, BUFFER AND DIVIDER
 Xvco vctrl band3 band2 band1 band0 vbias hold ring vdd 0 vco

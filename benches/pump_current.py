@@ -3,16 +3,23 @@ import io
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
+from pump import spread, worst_index  # noqa: E402
 
 RATIOS = range(14, 19)
 DIRECTIONS = ("up", "dn")
 LIMIT = 0.05
+DUMP_LIMIT = 0.02  # V, dump less vctrl while the amplifier sources or sinks the whole pump current
 DECK = Path(__file__).resolve().parent / "pump_current.sp"
 RATIO_LIST = "pump_current_ratios.sp"
+CELLS = ("bias", "cp", "cp_amp")
+MISMATCH_CELLS = ("cp", "cp_amp")
 
 
 def codes(ratio):
@@ -24,6 +31,10 @@ def codes(ratio):
 
 def sweep_file(ratio, direction):
     return f"pump_{ratio}_{direction}.txt"
+
+
+def dump_file(ratio, direction):
+    return f"pump_{ratio}_{direction}_dump.txt"
 
 
 def ratio_list(ratios=RATIOS):
@@ -47,6 +58,20 @@ def read_sweep(path):
     if not np.array_equal(table[:, 0], table[:, 2]):
         raise ngspice.SimulationError(f"{path}: sweep columns disagree")
     return table[:, 0], table[:, 1], table[:, 3]
+
+
+def read_dump(path):
+    """Reads one wrdata sweep of v(dump): vctrl and dump."""
+    try:
+        text = Path(path).read_text()
+        table = np.loadtxt(io.StringIO(text), ndmin=2) if text.strip() else np.empty((0, 0))
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: unreadable sweep") from error
+    if table.shape[0] < 2 or table.shape[1] != 2:
+        raise ngspice.SimulationError(f"{path}: expected 2 columns and 2 or more rows")
+    if not np.all(np.isfinite(table)):
+        raise ngspice.SimulationError(f"{path}: non-finite values")
+    return table[:, 0], table[:, 1]
 
 
 def ratio_error(pump, unit, ratio, direction):
@@ -81,24 +106,34 @@ def worst(errors):
     return key, float(peaks[key])
 
 
-def measure(corner, folder, ratios=RATIOS):
-    """Runs the sweeps at one corner and returns {(ratio, direction): (vctrl, error)} and iu."""
+def measure(corner, folder, ratios=RATIOS, netlist=None):
+    """Runs the sweeps at one corner.
+
+    netlist is the text of the cells in place of spice/, as the mismatch seeds give it. Returns
+    {(ratio, direction): (vctrl, error)}, iu and {(ratio, direction): (vctrl, dump less vctrl)}.
+    """
     folder = Path(folder)
-    hand = ngspice.HandCorner(corner, folder, cells=("bias", "cp", "cp_amp"))
-    hand.write_includes(folder)
+    hand = ngspice.HandCorner(corner, folder, cells=CELLS)
+    hand.write_includes(folder, netlist=netlist)
     (folder / RATIO_LIST).write_text(ratio_list(ratios))
     for ratio in ratios:
         for direction in DIRECTIONS:
             (folder / sweep_file(ratio, direction)).unlink(missing_ok=True)
+            (folder / dump_file(ratio, direction)).unlink(missing_ok=True)
     ngspice.run(DECK, folder, f"pump_{corner}")
-    errors = {}
+    errors, dump = {}, {}
     units = []
     for ratio in ratios:
         for direction in DIRECTIONS:
             vctrl, pump, unit = read_sweep(folder / sweep_file(ratio, direction))
             errors[(ratio, direction)] = (vctrl, ratio_error(pump, unit, ratio, direction))
             units.append(unit)
-    return errors, np.concatenate(units)
+            dump_vctrl, voltage = read_dump(folder / dump_file(ratio, direction))
+            if not np.array_equal(dump_vctrl, vctrl):
+                raise ngspice.SimulationError(f"{dump_file(ratio, direction)}: vctrl differs "
+                                              "from the current sweep")
+            dump[(ratio, direction)] = (vctrl, voltage - vctrl)
+    return errors, np.concatenate(units), dump
 
 
 def mismatch_at(errors, ratio, voltage):
@@ -110,8 +145,72 @@ def mismatch_at(errors, ratio, voltage):
     return (dn - up) / ((dn + up) / 2)
 
 
+def cell_text(cells=CELLS):
+    """The cells of spice/ as one netlist, without inline comments.
+
+    mismatch_netlist appends delvtrand to a device's last line, and a trailing $ comment there
+    would swallow it.
+    """
+    lines = []
+    for cell in cells:
+        path = ngspice.ROOT / "spice" / f"{cell}.sp"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise ngspice.SimulationError(f"no netlist {path}") from error
+        lines += [re.sub(r"\s+[$;].*$", "", line) for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
+
+
+def at_vmid(errors, vdd):
+    """Each sweep's error at vdd/2, interpolated."""
+    return {key: float(np.interp(vdd / 2, vctrl, error)) for key, (vctrl, error) in errors.items()}
+
+
+def gain_change(seed, nominal):
+    """Relative change of the pump current against N * Iu of a seed from the nominal netlist."""
+    if set(seed) != set(nominal):
+        raise ValueError("the seed and the nominal run hold different sweeps")
+    return {key: (1 + seed[key]) / (1 + nominal[key]) - 1 for key in nominal}
+
+
+def seed_spread(corner, folder, seeds=SEEDS):
+    """Pump current at vmid of every seed of threshold mismatch on cp and cp_amp, against the
+    nominal netlist. Returns {(ratio, direction): changes by seed} and the UP/DN mismatch of
+    each ratio by seed."""
+    folder = Path(folder)
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    text = cell_text()
+    nominal = at_vmid(measure(corner, folder / "nominal", netlist=text)[0], vdd)
+    changes = {key: [] for key in nominal}
+    for seed in seeds:
+        netlist, _ = mismatch_netlist(text, MISMATCH_CELLS, seed)
+        errors = measure(corner, folder / f"seed_{seed:02d}", netlist=netlist)[0]
+        for key, value in gain_change(at_vmid(errors, vdd), nominal).items():
+            changes[key].append(value)
+    changes = {key: np.array(values) for key, values in changes.items()}
+    mismatch = {ratio: (1 + changes[(ratio, "dn")]) / (1 + changes[(ratio, "up")]) - 1
+                for ratio in sorted({ratio for ratio, _ in changes})}
+    return changes, mismatch
+
+
+def seed_report(corner, folder):
+    changes, mismatch = seed_spread(corner, folder)
+    print(f"{corner}: pump current at vmid under mismatch on {', '.join(MISMATCH_CELLS)}, sigma "
+          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}")
+    print("  N  dir  mean     sigma   worst seed")
+    for (ratio, direction), values in sorted(changes.items()):
+        mean, sigma = spread(values)
+        worst_seed = worst_index(values)
+        print(f"  {ratio}  {direction}  {mean * 100:+5.2f} %  {sigma * 100:5.2f} %  "
+              f"{values[worst_seed] * 100:+6.2f} % (seed {SEEDS[worst_seed]})")
+    for ratio, values in mismatch.items():
+        mean, sigma = spread(values)
+        print(f"  {ratio}  DN less UP  {mean * 100:+5.2f} %  {sigma * 100:5.2f} %")
+
+
 def report(corner, folder):
-    errors, units = measure(corner, folder)
+    errors, units, dump = measure(corner, folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
     print(f"{corner}: iu {units.min() * 1e6:.3f} to {units.max() * 1e6:.3f} uA")
     print("  N  dir  at vmid   min over window  max over window   UP/DN mismatch at vmid")
@@ -125,17 +224,28 @@ def report(corner, folder):
     key, value = worst({key: error for key, (vctrl, error) in errors.items()})
     verdict = "pass" if abs(value) <= LIMIT else "FAIL"
     print(f"  worst ratio error {value * 100:+.2f} % (N {key[0]}, {key[1]}), {verdict} against 5 %")
-    return value
+    dump_key, offset = worst({key: difference for key, (vctrl, difference) in dump.items()})
+    dump_verdict = "pass" if abs(offset) <= DUMP_LIMIT else "FAIL"
+    print(f"  worst dump less vctrl {offset * 1e3:+.2f} mV (N {dump_key[0]}, {dump_key[1]}), "
+          f"{dump_verdict} against {DUMP_LIMIT * 1e3:.0f} mV")
+    return abs(value) <= LIMIT and abs(offset) <= DUMP_LIMIT
 
 
 def main():
     parser = argparse.ArgumentParser(description="Pump current against N*Iu over the control window.")
     parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), action="append")
     parser.add_argument("--folder", default=str(ngspice.ROOT / "build" / "pump_current"))
+    parser.add_argument("--seeds", action="store_true",
+                        help="also the spread of the pump current over the mismatch seeds")
     arguments = parser.parse_args()
-    worst_values = [report(corner, Path(arguments.folder) / corner)
-                    for corner in arguments.corner or list(ngspice.CORNERS)]
-    return 0 if max(abs(value) for value in worst_values) <= LIMIT else 1
+    # The run folders' includes name the header by its path, which ngspice reads from inside them.
+    folder = Path(arguments.folder).resolve()
+    passed = []
+    for corner in arguments.corner or list(ngspice.CORNERS):
+        passed.append(report(corner, folder / corner))
+        if arguments.seeds:
+            seed_report(corner, folder / corner / "seeds")
+    return 0 if all(passed) else 1
 
 
 if __name__ == "__main__":

@@ -57,6 +57,7 @@ while index < length(ratios)
   alter vdnb dc = supply
   dc vctrl 0.2 $&top 0.01
   wrdata pump_{$&ratio}_up.txt vctrl#branch vunit#branch
+  wrdata pump_{$&ratio}_up_dump.txt v(dump)
 
   * DN
   alter vup dc = 0
@@ -65,6 +66,7 @@ while index < length(ratios)
   alter vdnb dc = 0
   dc vctrl 0.2 $&top 0.01
   wrdata pump_{$&ratio}_dn.txt vctrl#branch vunit#branch
+  wrdata pump_{$&ratio}_dn_dump.txt v(dump)
 
   let index = index + 1
 end

@@ -1,20 +1,29 @@
 .subckt cp_amp inp inn out iamp vdd vss
 
 * BIAS
-Nbias iamp iamp vss vss nmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
-Ntail tail iamp vss vss nmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+* The sink's 16 iamp comes through a stage of 2 iamp, so that no copy is more than 8 times
+* its reference. Every device runs at about 0.16 uA a fin at tt.
+Nbias iamp iamp vss vss nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ iamp, 3.5 mV of sigma
+Ntail tail iamp vss vss nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ 1:1
+Nstage stage iamp vss vss nmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 2:1
+Nstage_diode stage stage vdd vdd pmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 2 iamp
+Nsink_feed sink_gate stage vdd vdd pmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 1:1
+Nsink_ref sink_gate sink_gate vss vss nmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 2 iamp
 
 * INPUT STAGE
-* slvt pair at 0.25 uA a fin keeps the tail out of the rail at inp = 0.2 V.
-Ninp first inp tail vss nmos_slvt l=40n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={10*0.162e-6} pdej={10*0.162e-6}
-Ninn mirror inn tail vss nmos_slvt l=40n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={10*0.162e-6} pdej={10*0.162e-6}
-Nload_diode mirror mirror vdd vdd pmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
-Nload first mirror vdd vdd pmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+* An offset of dump against vctrl moves the charge of the sources' drain nodes into vctrl on every
+* pulse, about 1 ps of static error a millivolt, so the pair and its load are sized for offset
+* (3.8 mV of sigma in all). The slvt pair at 21 nA a fin keeps the tail out of the rail at
+* inp = 0.2 V.
+Ninp first inp tail vss nmos_slvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6} $ 1.8 mV of sigma
+Ninn mirror inn tail vss nmos_slvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6}
+Nload_diode mirror mirror vdd vdd pmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6} $ 2.0 mV of sigma, 1:1
+Nload first mirror vdd vdd pmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6}
 
 * OUTPUT STAGE
 * The sink runs 16 times iamp, above the largest pump current that dump must take.
-Nsource out first vdd vdd pmos_lvt l=40n nfin=128 asej={128*1.458e-15} adej={128*1.458e-15} psej={128*0.162e-6} pdej={128*0.162e-6} $ density of the loads
-Nsink out iamp vss vss nmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6}
+Nsource out first vdd vdd pmos_lvt l=40n nfin=3072 asej={3072*1.458e-15} adej={3072*1.458e-15} psej={3072*0.162e-6} pdej={3072*0.162e-6} $ density of the loads
+Nsink out sink_gate vss vss nmos_lvt l=40n nfin=512 asej={512*1.458e-15} adej={512*1.458e-15} psej={512*0.162e-6} pdej={512*0.162e-6} $ 8:1, 16 iamp
 Rzero first zero {1k*rscale}
 Cmiller zero out {0.12p*cscale}
 Cdump out vss {0.5p*cscale} $ holds dump through a pump pulse
@@ -25,6 +34,8 @@ Cw_inn inn vss {wload}
 Cw_out out vss {wload}
 Cw_iamp iamp vss {wload}
 Cw_tail tail vss {wload}
+Cw_stage stage vss {wload}
+Cw_sink_gate sink_gate vss {wload}
 Cw_first first vss {wload}
 Cw_mirror mirror vss {wload}
 Cw_zero zero vss {wload}

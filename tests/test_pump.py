@@ -326,11 +326,61 @@ def test_pump_deck_charges_with_the_sign_of_fb_less_ref(tmp_path):
     assert 0.6e-15 < charges[1] < 1.8e-15
 
 
-def test_largest_magnitude_in_both_orders():
-    assert pump.largest_magnitude([-17.3, 12.1]) == pytest.approx(17.3)
-    assert pump.largest_magnitude([12.1, -17.3]) == pytest.approx(17.3)
-    assert pump.largest_magnitude([21.0, -3.0]) == pytest.approx(21.0)
+def test_worst_index_in_both_orders():
+    assert pump.worst_index([-17.3, 12.1]) == 0
+    assert pump.worst_index([12.1, -17.3]) == 1
+    assert pump.worst_index([21.0, -3.0, 20.9]) == 0
+    assert pump.worst_index([3.0, -20.9, 21.0]) == 2
+
+
+def test_worst_index_fails_on_missing_or_garbled_input():
     with pytest.raises(MeasurementError):
-        pump.largest_magnitude([])
+        pump.worst_index([])
     with pytest.raises(MeasurementError):
-        pump.largest_magnitude([1.0, np.nan])
+        pump.worst_index([1.0, np.nan])
+    with pytest.raises(MeasurementError):
+        pump.worst_index(["a", 1.0])
+
+
+def test_spread_known_answer():
+    # mean 2.5 and sample sigma sqrt(5/3); the population sigma would read 1.118
+    mean, sigma = pump.spread([1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(np.sqrt(5 / 3))
+    mean, sigma = pump.spread(np.array([-6.0, -10.0, -8.0]) * PS)
+    assert mean == pytest.approx(-8 * PS)
+    assert 3 * sigma == pytest.approx(6 * PS)
+
+
+def test_spread_of_the_same_values_in_any_order():
+    values = [-18.1, -8.6, 13.8, -0.8, 2.1]
+    assert pump.spread(values) == pytest.approx(pump.spread(values[::-1]))
+
+
+def test_spread_fails_on_missing_or_garbled_input():
+    with pytest.raises(MeasurementError):
+        pump.spread([])
+    with pytest.raises(MeasurementError):
+        pump.spread([4.0])
+    with pytest.raises(MeasurementError):
+        pump.spread([1.0, np.inf])
+
+
+def test_worse_spur_in_both_orders():
+    assert pump.worse_spur(-96.8, -90.2) == pytest.approx(-90.2)
+    assert pump.worse_spur(-90.2, -96.8) == pytest.approx(-90.2)
+    with pytest.raises(MeasurementError):
+        pump.worse_spur(-96.8, np.nan)
+
+
+def test_clock_keeps_fine_points_on_read_cycles_only():
+    rises = np.array([1e-9, 5e-9, 9e-9])
+    times, _ = pwl_points(pump.clock(rises, 12e-9, VDD, fine=6 * PS, read=[False, True, False]))
+    near = [np.sum(np.abs(times - rise) < pump.FINE_AFTER + 2 * pump.EDGE) for rise in rises]
+    settle = (pump.FINE_BEFORE + pump.SETTLE_AFTER) / pump.SETTLE_STEP
+    fine = (pump.FINE_BEFORE + pump.FINE_AFTER) / (6 * PS)
+    assert near[0] == near[2] == pytest.approx(settle, abs=3)
+    assert near[1] == pytest.approx(fine, abs=3)
+    assert near[1] > 3 * near[0]
+    with pytest.raises(ValueError):
+        pump.clock(rises, 12e-9, VDD, fine=6 * PS, read=[True])
