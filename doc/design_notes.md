@@ -238,20 +238,64 @@ The detector has a dynamic flop on each side, with its data tied high, and a NAN
 
 ## Pump, amplifier and bias
 
-The pump steers permanently-on cascoded sources of (icp + 4) · Iu between vctrl and dump, and the dump amplifier (a two-stage Miller amplifier on its own 5 µA) holds dump at vctrl. The bias sets Iu = 2.49 µA from a Vgs/R loop on 65.8 kΩ, so Iu · R tracks the filter resistor within 3 %, and mirrors the same reference into the ring's bias diode (see the ring above). `benches/pump_current.py` gives these errors against N · Iu (rerun by hand on the present bias block, `python3 benches/pump_current.py --corner CORNER`, with the same worst errors as on the first one) over 0.2 V to vdd - 0.2 V, for N = 14 to 18 and both directions:
+The pump steers permanently-on cascoded sources of (icp + 4) · Iu between vctrl and dump, and the dump amplifier (a two-stage Miller amplifier on its own iamp, twice Iu) holds dump at vctrl. The bias sets Iu = 2.49 µA from a Vgs/R loop on 65.8 kΩ, so Iu · R tracks the filter resistor within 3 %, and mirrors the same reference into the ring's bias diode (see the ring above).
 
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| pump current error | -0.99 to +1.14 % | -2.55 to +3.39 % | -0.89 to +0.52 % |
-| DN less UP at vmid | +0.12 to +0.16 % | +0.43 to +0.48 % | +0.07 to +0.10 % |
-| Iu · rscale (µA) | 2.489 | 2.419 | 2.538 |
-| ring bias current (µA) | 5.48 | 4.42 | 7.00 |
+### Mirrors
+
+Every reference device runs at the current density of its copies, and no stage of the pump has more than 4.5 times the fins of its reference (8 times in the amplifier's sink). Iu enters a unit diode of 128 fins, and the code array copies it in quarter units (four fixed and icp switched), so the array carries N · Iu/4. A PMOS quarter reference takes the array current, and two feeds bring it up to N · Iu at 4:1, one straight into the NMOS output reference and one through an NMOS turn into the PMOS output reference. The two output references are 1:1 with the up and dn sources.
+
+| Stage | Reference | Copies | Current | Source resistor drop |
+|---|---|---|---|---|
+| unit | Nunit, nmos_lvt l=480n, 128 fins | Nfixed 128, legs 32, 64, 128 and 256 | Iu to N · Iu/4 | 0.11 V |
+| quarter | Nquarter, pmos_lvt l=480n, 128 fins | Nfeed_dn 512, Nturn 128 | N · Iu/4 to N · Iu and N · Iu/4 | 0.1 V at N = 16 |
+| turn | Nturn_n, nmos_slvt l=480n, 128 fins | Nfeed_up 512 | N · Iu/4 to N · Iu | 0.1 V at N = 16 |
+| PMOS output | Npref, pmos_rvt l=40n, 240 fins, lvt cascode | Nup 240 | N · Iu | none |
+| NMOS output | Nnref, nmos_rvt l=40n, 240 fins, lvt cascode | Ndn 240 | N · Iu | none |
+| amplifier bias | Nbias, nmos_lvt l=40n, 32 fins | Ntail 32, Nstage 64 | iamp to iamp and 2 iamp | none |
+| amplifier stage | Nstage_diode, pmos_lvt l=40n, 64 fins | Nsink_feed 64 | 2 iamp | none |
+| amplifier sink | Nsink_ref, nmos_lvt l=40n, 64 fins | Nsink 512 | 2 iamp to 16 iamp | none |
+
+- Only the output sources need the compliance of the window. Source, cascode and switch must fit in 0.2 V at the window's edge, so the output pairs run in weak inversion without degeneration. Every mirror ahead of them has an ideal source resistor of about 0.11 V, which turns a threshold offset ΔVt into a current error of about ΔVt/(V_R + n·Ut) instead of ΔVt/(n·Ut), about a quarter.
+- The degenerated stages run at l=480n. A diode and its copies sit at drain voltages up to 0.1 V apart, which at l=40n put 0.7 to 1.4 % of error into each stage and +8.7 % into the up current at ss_hot_rlow (scratch runs of `benches/pump_current.py` on candidate netlists). At 480n the whole chain stays within the window figures below.
+- Beside the two sources the pump draws 2.5 · N · Iu (the quarter reference, the turn and the two feeds) where the old pump drew 2 · N · Iu, about 22 µA more at tt with N = 18.
+
+The amplifier's first stage is sized for offset, because dump less vctrl moves the charge of the sources' drain nodes into vctrl on every pulse. Scratch runs of the pump deck in mode 2 at tt, with an earlier amplifier of 40 and 32 fins, moved the zero-charge offset by 1.02 ps for each millivolt of threshold on Ninp (0.5 ps on the old pump, whose switches had 8 fins and whose NMOS cascodes 120). The pair has 120 slvt fins a side and the load mirror 96 lvt fins a side, with Nsource at the loads' density (3072 fins). Threshold steps of one sigma on each device of the amplifier (scratch DC runs at tt, N = 16 at vmid) moved dump by 1.83 mV for each input device, 1.91 and 1.96 mV for the loads and below 0.1 mV for every other device, 3.8 mV of sigma in all. The old amplifier (a 10-fin pair and 4-fin loads) gave 13.1 mV in the same runs. A 20 mV step at the input and a 40 µA load step at dump showed no overshoot at tt, ss_hot_rlow and ff_cold.
+
+### Pump current
+
+`benches/pump_current.py --corner CORNER` sweeps vctrl from 0.2 V to vdd - 0.2 V in DC for N = 14 to 18 in both directions, with the bias block feeding the pump and the amplifier. It compares the current into vctrl with N times the current that the bias delivers into iu, and it reads dump less vctrl while the amplifier sources or sinks the whole pump current (the script fails above 5 % or 20 mV). With `--seeds` it also runs the 20 mismatch seeds on every device of cp and cp_amp and gives the pump current at vmid of each seed against the nominal netlist. Figures from the schematic, `python3 benches/pump_current.py --corner CORNER --seeds` on this netlist:
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| Iu delivered (µA) | 2.485 | 2.020 | 3.160 | 3.277 | 2.009 |
+| pump current error over the window, every N and direction | -1.16 to +1.18 % | -0.49 to +4.10 % | -1.20 to +0.55 % | -4.61 to +1.87 % | -0.42 to +1.32 % |
+| worst case | N 14 up | N 14 up | N 18 up | N 18 up, top of the window | N 14 up |
+| DN less UP at vmid | -0.68 to +0.08 % | -1.70 to -0.71 % | -0.44 to +0.21 % | -0.96 to +0.25 % | -0.72 to -0.10 % |
+| worst dump less vctrl (mV) | -0.57 | +2.90 | -0.42 | +1.96 | -0.42 |
+
+Under the 20 seeds (sigma 20 mV/sqrt(nfin) on every device of cp and cp_amp), the pump current at vmid for N = 16 spreads as follows. The other ratios give the same sigma within 0.3 %.
+
+| 1 sigma of the seeds | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| UP current | 3.25 % | 2.60 % | 3.93 % | 2.33 % | 4.25 % |
+| DN current | 5.53 % | 4.27 % | 6.77 % | 3.96 % | 7.19 % |
+| DN less UP | 4.70 % | 3.35 % | 6.12 % | 3.09 % | 6.57 % |
+| worst seed, UP and DN | -7.76 % (13), +12.30 % (20) | -6.07 % (13), +9.09 % (20) | -9.24 % (13), +15.48 % (20) | -5.50 % (14), +8.47 % (20) | -9.93 % (13), +16.53 % (20) |
+
+- The spread is largest at the cold corners, where weak inversion has the highest gm/Id, and smallest at the hot ones.
+- One-sigma threshold steps device by device (scratch DC runs at tt) put 3.5 % on the UP current from Npref and 3.6 % from Nup, 4.1 % and 4.2 % on the DN current from Nnref and Ndn, and 0.3 to 1.2 % from each degenerated device, 5.6 % (UP) and 6.2 % (DN) in all. The old pump gave 25 % and 26 %, of which 23.5 % came from its 4-fin unit diode. The output pairs now set the spread, and halving it would need four times their fins, with the drain capacitance that comes with them.
+- A larger iu from the bias block would not help much, since the unit stage gives about 1.2 % of the spread.
+
+### Design failures
 
 - A single-device source rose 9 to 10 % in current from 0.2 to 0.5 V at every length from 40n to 320n, so the sources are cascoded.
 - With lvt steering switches of 5 fins and a 10-fin pass gate the UP current fell 15 % at the top of the window. slvt switches of 8 fins, a 64-fin pass gate and low-density sources fixed it.
 - Low-density lvt mains left the reference cascode about 0.1 V of headroom at ss_hot, and the mirrors ran 1.2 to 1.8 % high. rvt mains under lvt cascodes fixed it.
-- The array drains sat 0.12 V above the unit diode at ss_hot (+4 to 5 %). An rvt unit diode and array with 0.6 kΩ in the reference leg fixed it without the droop that a larger resistor gave.
-- With the amplifier's sink at 12 times its bias the output stage starved when sinking 38 µA at the bottom of the window. The sink is 16 times, and the output PMOS grew to 128 fins.
+- The array drains of the old pump sat 0.12 V above its unit diode at ss_hot (+4 to 5 %). An rvt unit diode and array with 0.6 kΩ in the reference leg fixed it then. The degenerated chain at l=480n has replaced both.
+- With the amplifier's sink at 12 times its bias the output stage starved when sinking 38 µA at the bottom of the window. The sink is 16 times, and the output PMOS grew to 128 fins (3072 fins now, for offset).
+- **A 4-fin unit diode set the 64-fin array.** Threshold steps of one sigma put 23.5 % on the pump current from the unit diode alone, and no mirror of the pump had ever been run under mismatch. The unit is now 128 fins with the degenerated chain above.
+- **UP current 11.6 % low at ss_hot_rlow.** With Iu 62 % above ss_hot, N = 18 gives 59 µA at 125 °C, and at the top of the window the 8-fin steering switch dropped 84 mV of the 0.2 V, which left the cascode 35 mV. The switches are now 24 fins (about 30 mV at the top). With 16 and 12 fins the worst error read -6.0 and -7.9 %. The wider switches and the 240-fin NMOS cascodes doubled the static error that an amplifier offset gives (above); 12-fin switches with 120-fin cascodes gave 0.63 ps a millivolt.
+- **Static error of -59 ps at one seed.** The first pump bench run on the new mirrors at tt gave a worst seed of -58.99 ps. That seed held dump 47 mV above vctrl (scratch DC run), because its 4-fin amplifier loads drew 2.9 and -1.7 sigma. Loads of 32 fins with a 40-fin pair still read -30.63 ps at tt and -36.73 ps at ss_hot. The 120-fin pair with 96-fin loads gave the figures of the pump bench below.
 - The 8-fin power-down switch in the vmid divider dropped 15 mV. A 64-fin switch fixed it.
 - A 10-fin hold switch took 320 ns to pull vctrl to within 1 mV of vmid at ss_hot. 24 fins take 210 ns. With the loop filter the settling is set by R1 · C1 (about 110 ns at tt and 160 ns at ss_hot).
 - Trap integration alternates source branch currents between time points, so currents are measured in DC or as integrated charge.
@@ -262,7 +306,7 @@ The pump steers permanently-on cascoded sources of (icp + 4) · Iu between vctrl
 
 ## Detector, pump and ten-cycle benches
 
-This section covers the pump bench (`benches/pump.py` with the deck `benches/pump.sp`), the cycles bench (`benches/cycles.py` with `benches/cycles.sp`) and the planted up and dn swap. They describe the redesigned ring and bias (the vctrl branch is a degenerated device mirrored into the feet, the bank is MOS capacitors, the whole ring four times the size that range alone needs) with the filter R1 = 6.3 kΩ, C1 = 16.6 pF and C2 = 1.66 pF. Every figure below is from the schematic with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` runs. The results tables are from the fourfold ring; the failures and the CPU comparisons further down were met on the ring before its fourfold size, which the text names as the first present ring. No doubled-wire run was made. The detector, pump and amplifier netlists were not changed. Runs called scratch were made by hand with a header from `ngspice.hand_header` and the cells from `spice/`, and are not committed.
+This section covers the pump bench (`benches/pump.py` with the deck `benches/pump.sp`), the cycles bench (`benches/cycles.py` with `benches/cycles.sp`) and the planted up and dn swap. They describe the redesigned ring and bias (the vctrl branch is a degenerated device mirrored into the feet, the bank is MOS capacitors, the whole ring four times the size that range alone needs) with the filter R1 = 6.3 kΩ, C1 = 16.6 pF and C2 = 1.66 pF. Every figure below is from the schematic with 1x wire loads, from `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` runs. The results tables are from the fourfold ring; the failures and the CPU comparisons further down were met on the ring before its fourfold size, which the text names as the first present ring. No doubled-wire run was made. The pump bench's results come from the present pump and amplifier (see the pump section above), while the cycles bench's and the failures' figures come from the pump and amplifier before them. Runs called scratch were made by hand with a header from `ngspice.hand_header` and the cells from `spice/`, and are not committed.
 
 ### Pump bench
 
@@ -283,30 +327,44 @@ The bench runs these steps at each corner:
 - The locked vctrl comes from the tuning curve by interpolation, and a gain run at the locked vctrl ± 25 mV gives Kvco in Hz/V.
 - The zero-charge offset comes from three offsets of -20, 0 and +20 ps, two cycles each, in mode 2 with the filter started at the locked vctrl (N = 16, icp = 12).
 - The spur run holds that offset for two reference cycles in mode 1. The ripple amplitude A1 at 250 MHz is fitted by least squares with a constant, a linear drift and harmonics 1 to 24, and spur_dbc = 20 log10(Kvco A1 / (2 f_ref)).
-- Each of 20 seeds (1 to 20) gives every device of pfd, cp and cp_amp a delvtrand drawn with sigma = 20 mV / sqrt(nfin) (70 devices, NumPy's default generator, netlist order). Its zero-charge offset comes from two cycles at the nominal offset ± 15 ps, and a seed whose zero falls outside that pair is rerun around the extrapolated zero. static_error_ps is the largest magnitude over the seeds.
+- Each of 20 seeds (1 to 20) gives every device of pfd, cp, cp_amp and bias a delvtrand drawn with sigma = 20 mV / sqrt(nfin) (95 devices, NumPy's default generator, netlist order). Its zero-charge offset comes from the nominal offset ± 15 ps, two cycles at each offset in one run, and only the second cycle of each is read. A seed whose zero falls outside that pair is rerun around the extrapolated zero. static_error_ps is the largest magnitude over the seeds, and the bench prints the mean and 3 sigma (sample standard deviation) of the seeds beside it, as static_error_mean_ps and static_error_3sigma_ps.
+- The spur run is repeated with the worst seed's netlist at that seed's own zero-charge offset, with the nominal Kvco. spur_dbc is the higher of the two (spur_nominal_dbc and spur_seed_dbc).
+- A cycle that is not read gets flat PWL points every 12 ps up to 120 ps past its edges instead of every 6 ps up to 320 ps. On the nominal offset search at tt (scratch runs) this moved the charges by at most 0.0002 fC and the zero by 0.003 ps, and the six cycles took 11.7 s of CPU against 16.8 s. Without any points there, a 20 ps step did not converge on the first reset pulse of one seed.
 
 The ring segments follow the osc bench. Every ring run starts its first window 3 ns after the kick, with hold high so that the bias filters are shorted. Each later window follows 1.2 ns of settling after a band step or a step of vctrl up and 2.6 ns after a step of vctrl down. Band and tuning windows are 1.2 ns long at a 3 ps step, which keeps 50 steps a cycle up to 6.7 GHz (band 0 at ff_cold). Gain windows are 2.4 ns long at a 2 ps step. A window still fails when its period drifts by more than 0.5 % between its two halves.
 
 #### Results
 
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band picked for 4 GHz | 9 | 5 | 12 |
-| bands measured at vmid (GHz) | 8: 4.120, 9: 3.976, 10: 3.839 | 4: 4.146, 5: 3.993, 6: 3.848 | 11: 4.199, 12: 4.057, 13: 3.915 |
-| locked vctrl (V) | 0.3601 | 0.3365 | 0.3481 |
-| Kvco (GHz/V) | 2.488 | 1.943 | 2.990 |
-| zero-charge offset, no mismatch (ps) | -6.38 | -7.65 | -4.40 |
-| ring in the spur run (GHz) | 3.9970 | 3.9967 | 3.9932 |
-| net charge in the spur run (fC a cycle) | -0.0082 | -0.0059 | -0.0224 |
-| ripple A1 at 250 MHz (µV) | 2.052 | 2.145 | 4.872 |
-| spur_dbc (limit -30 dBc) | -99.82 | -101.6 | -90.71 |
-| static_error_ps (limit 30 ps, stretch) | 18.27 (seed 2) | 21.07 (seed 2) | 14.48 (seed 2) |
+From the schematic with 1x wire loads, `signoff sim signoff/bamspreadclock.toml pump --corner CORNER --out build/runs/pump.CORNER`, on the mirrors of the section above, two corners at once with a load average of about 9 on 8 cores. Every corner reaches 4 GHz inside the control window, ss_hot_rlow on its slowest band.
 
-Seed 2 is the worst at every corner (-18.27 ps at tt, against -9.12 and -1.88 ps for seeds 1 and 3). On the first present ring the figures were -99.92, -101.4 and -91.39 dBc and 18.58, 21.44 and 14.68 ps.
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| band picked for 4 GHz | 9 | 5 | 12 | 15 | 3 |
+| locked vctrl (V) | 0.3601 | 0.3365 | 0.3481 | 0.2548 | 0.3891 |
+| Kvco (GHz/V) | 2.488 | 1.943 | 2.990 | 2.049 | 3.216 |
+| zero-charge offset, no mismatch (ps) | -7.22 | -8.95 | -5.20 | -7.31 | -4.86 |
+| ripple A1 at 250 MHz, nominal (µV) | 4.677 | 2.640 | 7.152 | 4.507 | 1.224 |
+| spur, nominal (dBc) | -92.66 | -99.78 | -87.38 | -94.67 | -102.1 |
+| spur at the worst seed (dBc) | -93.70 | -94.33 | -91.37 | -89.28 | -96.35 |
+| spur_dbc (limit -30 dBc) | -92.66 | -94.33 | -87.38 | -89.28 | -96.35 |
+| static_error_ps, worst seed (limit 30 ps, stretch) | 20.48 (seed 17) | 24.56 (seed 17) | 15.97 (seed 17) | 16.79 (seed 17) | 22.83 (seed 17) |
+| mean of the seeds (ps) | -7.50 | -9.89 | -5.31 | -8.05 | -5.32 |
+| 3 sigma of the seeds (ps) | 17.90 | 18.38 | 17.27 | 12.24 | 25.34 |
+| mean - 3 sigma to mean + 3 sigma (ps) | -25.40 to +10.41 | -28.27 to +8.49 | -22.58 to +11.96 | -20.29 to +4.20 | -30.67 to +20.02 |
+| seeds rerun around their extrapolated zero | 1 | 2 | 1 | 0 | 3 |
+| CPU: ring runs, offset search, spur, seeds, spur at the seed (s) | 112, 17, 51, 229, 51 | 117, 14, 57, 297, 57 | 120, 14, 52, 208, 48 | 115, 13, 54, 215, 51 | 114, 13, 51, 246, 51 |
+| CPU of the bench, ngspice (s) | 461 | 543 | 441 | 448 | 476 |
 
-- The spur is 60 dB inside its limit at ff_cold and about 70 dB at the other corners. At tt and ss_hot A1 is lower than on the first-cut ring (2.07 against 3.62 µV at tt), but Kvco is 2.4 times higher, so spur_dbc rose by about 3 and 1.5 dB.
-- The zero-charge offset found with the ring standing still holds with it running. The spur run at that offset integrated -0.022 fC a cycle at ff_cold, which is 0.4 ps of offset at 51 µA.
-- The ring in the spur run runs 0.08 to 0.17 % below 4 GHz. The spur run has hold low, which slows the ring (see the cycles bench), and the figure only serves as a check of the locked vctrl.
+- Seed 17 is the worst at every corner. In the spur run at that seed the ring runs at 2.99 GHz (tt) to 3.35 GHz (ss_hot_rlow) instead of 4 GHz, since its draw on the bias block moves vbias. The bench keeps the nominal Kvco for that spur.
+- At ss_hot, ss_hot_rlow and ff_cold_rhigh the spur at the worst seed is the higher one, by 5.4 to 5.7 dB. Every figure stays more than 57 dB inside the limit.
+- Scratch runs at tt with the mismatch on one cell at a time (20 seeds of the same kind on a netlist of the cells in another order, so not the bench's own draws) gave 1 sigma of 4.22 ps from cp_amp, 1.97 ps from cp, 0.59 ps from pfd and 0.12 ps from bias. The amplifier's offset sets the spread, at about 1 ps a millivolt.
+- The bench took 461 s of CPU at tt, where the bench of the previous commit took 322 s at tt in the same conditions (a copy of that commit run beside one other simulation). The seeds now take two cycles a point and draw on 95 devices, and the spur is run a second time. ss_hot, with two reruns and the slowest cycles, took 543 s. Both are above the bench's aim of about 6 CPU-minutes in absolute terms under this load.
+- The nominal ripple rose from 2.9 to 4.7 µV at tt against the pump of the previous commit, and spur_dbc from -96.8 to -92.66 dBc. The 24-fin steering switches, with three times the gate charge of the 8-fin ones, are the likely cause, but no run separated it.
+- The zero-charge offset found with the ring standing still holds with it running. The spur run at that offset integrated -0.033 fC a cycle at ff_cold, which is 0.6 ps of offset at 51 µA.
+- The ring in the spur run runs 0.04 to 0.25 % below 4 GHz. The spur run has hold low, which slows the ring (see the cycles bench), and the figure only serves as a check of the locked vctrl.
+- In the bench's own seed runs the second cycle of a point differs from the first by up to 0.020 fC at tt and 0.043 fC at ss_hot_rlow (about 0.5 and 0.8 ps). Scratch runs at tt on the amplifier of 40 and 32 fins, with a netlist of another cell order, found a draw whose first cycle moved -40 fC, after which the following cycles still crept by 0.06 to 0.09 fC a cycle while the filter's C2 gave its charge to C1. Reading the second offset straight after the first, without its own settling cycle, moved that draw's zero by 1.1 ps, so each offset keeps its own first cycle.
+
+On the pump of the previous commit, with seeds on pfd, cp and cp_amp only and a single cycle an offset, the three process corners gave -96.8, -99.4 and -92.83 dBc and 18.1, 20.27 and 14.54 ps (the README's figures). Before the threefold detector they were -99.82, -101.6 and -90.71 dBc and 18.27, 21.07 and 14.48 ps, seed 2 the worst at every corner.
 
 #### Mode 2 on the new ring
 
@@ -374,7 +432,7 @@ CPU seconds of ngspice as each bench counts them, and the user and system second
 | cycles: probe and the two ten-cycle runs | 131 | 120 | 126 |
 | cycles: all | 292 | 288 | 288 |
 
-These are the fourfold ring's runs, with six to nine other runs beside them on 8 cores. On the first present ring, with the load average at 6 to 9, the pump bench took 327, 309 and 327 s and the cycles bench 507, 422 and 546 s (515 s with the up and dn swap), the start search alone 209 to 281 s. The CPU of one run moves with the load by up to half.
+These are the fourfold ring's runs, with six to nine other runs beside them on 8 cores. The pump rows predate the seeds on bias, the two cycles an offset and the spur at the worst seed; the pump bench's present CPU is in its results table. On the first present ring, with the load average at 6 to 9, the pump bench took 327, 309 and 327 s and the cycles bench 507, 422 and 546 s (515 s with the up and dn swap), the start search alone 209 to 281 s. The CPU of one run moves with the load by up to half.
 
 Both benches stay within their 6 CPU-minutes at every corner in these runs. Under the heavier load of the earlier runs the cycles bench exceeded it at every corner, and a start search on the pump deck's ring mode with hold low would shorten it; that was not tried.
 
@@ -386,6 +444,7 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 - **Start slope on a band measured twice.** The first runs with the start correction stopped at tt and ff_cold with "band 6 has fewer than two tuning points at distinct voltages" (band 9 at ff_cold). The search measures its coarse bands at vmid and then again among their tuning points. The slope now takes the later row where a voltage appears twice.
 - **Operating point of the patched core at tt.** In the CI run on the fourfold ring, the cycles bench with `tests/faults/up_dn_swap.patch` applied stopped at tt in its probe run: gmin and source stepping went singular at the internal nodes of the bank's MOS capacitors and the transient operating point failed, while ss_hot and ff_cold gave 20 sign errors each. A crash is no catch, so the fault was not caught. The unpatched deck converged, so the solution exists, and the swap only changes the order in which Newton meets it. A `.nodeset` at the detector's reset state (up and dn low, upb and dnb high) got the same deck through in one pass. It is a starting guess, not a constraint. With it the bench gives the same figures as before at every corner, and on a patched copy 20 sign errors at every corner (`signoff sim signoff/bamspreadclock.toml cycles`, power 2.379, 1.948 and 3.086 mW, no count error).
 - **Bias outputs unloaded in the ring mode.** Mode 0 left iu and iamp without their loads. They now carry the pump's unit diode and the amplifier's bias diode, as in the osc bench. The pump bench's figures at all three corners did not change in their fourth digit.
+- **Settling cycle left to the coarse step.** With no PWL points on the cycles that are not read, the first bench run with two cycles an offset stopped at tt in seed 1 with "Timestep too small ... trouble with node xbias.pdb" on the first reset pulse. Points every 12 ps up to 120 ps past each edge of those cycles fixed it (see the steps above).
 - **Resolved by the ring and bias redesign.** On the first-cut ring no band reached 4 GHz at ff_cold and 4.5 GHz was out of reach at ss_hot, so the pump bench stopped at ff_cold and the cycles bench at ss_hot. The new ring gives bands 12 and 2 there.
 
 ### Bench notes
