@@ -1,3 +1,5 @@
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -61,6 +63,19 @@ SEARCH_CYCLES = 2  # a point; its last cycle is read
 SEARCH_TRIES = 3
 SPUR_CYCLES = 2
 HARMONICS = 24
+
+# OPERATING POINT
+# A mismatch seed drawn on both bias and cp_amp can leave Newton without an operating point
+# (gmin and source stepping and the transient operating point all fail), and which starting
+# guess gets through differs from seed to seed and corner to corner. A run whose operating
+# point fails is repeated from the next guess; the first has none, as every run before.
+STARTS = ("", ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(dump)={vctrl_start}",
+          ".nodeset v(dump)={vctrl_start}")
+# Source stepping may fail on the way to a transient operating point that then succeeds; a
+# failed transient operating point still stops the run.
+ALLOW = ngspice.BENIGN + (r"^Warning: source stepping failed",)
+NO_OPERATING_POINT = re.compile(r"source stepping failed|operating point|initial timepoint|"
+                                r"transient op failed", re.IGNORECASE)
 
 # MISMATCH
 MISMATCH_CELLS = ("pfd", "cp", "cp_amp", "bias")
@@ -369,16 +384,29 @@ class Bench:
         self.name = self.deck.stem
         self.netlist = corner.netlist.read_text()
         self.cpu = 0.0
+        self.restarts = []
 
-    def run(self, name, stimulus, netlist=None):
+    def run(self, name, stimulus, netlist=None, starts=("",)):
         """One run in its own folder; netlist replaces the corner's cells, as the mismatch
-        seeds do."""
+        seeds do. A run whose operating point fails is repeated from the next of starts."""
         folder = Path(self.corner.folder) / name
         self.corner.write_includes(folder, netlist=netlist)
-        (folder / STIMULUS).write_text(stimulus)
-        result = ngspice.run(self.deck, folder, self.name)
-        self.cpu += result.cpu_seconds
-        return result.raw()
+        for index, start in enumerate(starts):
+            (folder / STIMULUS).write_text(stimulus + (start + "\n" if start else ""))
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                result = ngspice.run(self.deck, folder, self.name, allow=ALLOW)
+            except SimulationError as error:
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+                log = folder / f"{self.name}.log"
+                text = str(error) + (log.read_text() if log.is_file() else "")
+                if index + 1 == len(starts) or not NO_OPERATING_POINT.search(text):
+                    raise
+                self.restarts.append(f"{name} from start {index + 2}")
+                continue
+            self.cpu += result.cpu_seconds
+            return result.raw()
 
 
 def ring_frequencies(bench, name, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
@@ -434,7 +462,7 @@ def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, ne
     """Pin offsets and net pump charges of every cycle of one run, and the waveform."""
     stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
                                     running, stop, read)
-    wave = bench.run(name, stimulus, netlist)
+    wave = bench.run(name, stimulus, netlist, STARTS)
     whole = rises[rises + 3 * REF_PERIOD / 4 <= wave["time"][-1] + 1e-15]
     pins, charges = cycle_record(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["i(vsense)"],
                                  bench.corner.vdd / 2, whole)
@@ -552,6 +580,8 @@ def main():
           file=sys.stderr)
     print(f"  spur {spur:.2f} dBc nominal, {seed_spur:.2f} dBc at seed {SEEDS[worst]}; "
           f"{bench.cpu:.0f} s CPU in all", file=sys.stderr)
+    print("  runs repeated from another start: " + (", ".join(bench.restarts) or "none"),
+          file=sys.stderr)
 
     ngspice.figure("band", band)
     ngspice.figure("vctrl_v", vctrl)

@@ -13,16 +13,16 @@ Nsink_ref sink_gate sink_gate vss vss nmos_lvt l=40n nfin=64 asej={64*1.458e-15}
 * INPUT STAGE
 * An offset of dump against vctrl moves the charge of the sources' drain nodes into vctrl on every
 * pulse, about 1 ps of static error a millivolt, so the pair and its load are sized for offset
-* (3.8 mV of sigma in all). The slvt pair at 21 nA a fin keeps the tail out of the rail at
+* (5.2 mV of sigma in all). The slvt pair at 42 nA a fin keeps the tail out of the rail at
 * inp = 0.2 V.
-Ninp first inp tail vss nmos_slvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6} $ 1.8 mV of sigma
-Ninn mirror inn tail vss nmos_slvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6}
-Nload_diode mirror mirror vdd vdd pmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6} $ 2.0 mV of sigma, 1:1
-Nload first mirror vdd vdd pmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6}
+Ninp first inp tail vss nmos_slvt l=40n nfin=60 asej={60*1.458e-15} adej={60*1.458e-15} psej={60*0.162e-6} pdej={60*0.162e-6} $ 2.6 mV of sigma
+Ninn mirror inn tail vss nmos_slvt l=40n nfin=60 asej={60*1.458e-15} adej={60*1.458e-15} psej={60*0.162e-6} pdej={60*0.162e-6}
+Nload_diode mirror mirror vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.458e-15} adej={48*1.458e-15} psej={48*0.162e-6} pdej={48*0.162e-6} $ 2.9 mV of sigma, 1:1
+Nload first mirror vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.458e-15} adej={48*1.458e-15} psej={48*0.162e-6} pdej={48*0.162e-6}
 
 * OUTPUT STAGE
 * The sink runs 16 times iamp, above the largest pump current that dump must take.
-Nsource out first vdd vdd pmos_lvt l=40n nfin=3072 asej={3072*1.458e-15} adej={3072*1.458e-15} psej={3072*0.162e-6} pdej={3072*0.162e-6} $ density of the loads
+Nsource out first vdd vdd pmos_lvt l=40n nfin=1536 asej={1536*1.458e-15} adej={1536*1.458e-15} psej={1536*0.162e-6} pdej={1536*0.162e-6} $ density of the loads
 Nsink out sink_gate vss vss nmos_lvt l=40n nfin=512 asej={512*1.458e-15} adej={512*1.458e-15} psej={512*0.162e-6} pdej={512*0.162e-6} $ 8:1, 16 iamp
 Rzero first zero {1k*rscale}
 Cmiller zero out {0.12p*cscale}

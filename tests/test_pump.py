@@ -384,3 +384,54 @@ def test_clock_keeps_fine_points_on_read_cycles_only():
     assert near[1] > 3 * near[0]
     with pytest.raises(ValueError):
         pump.clock(rises, 12e-9, VDD, fine=6 * PS, read=[True])
+
+
+# OPERATING POINT
+
+class FakeRun:
+    """Stands for ngspice.run: fails the first calls with the given errors, then succeeds."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.stimuli = []
+
+    def __call__(self, deck, folder, name, **options):
+        self.stimuli.append((Path(folder) / pump.STIMULUS).read_text())
+        if self.errors:
+            # ngspice exits 1 after a failed operating point, which only its log tells
+            (Path(folder) / f"{name}.log").write_text(self.errors.pop(0))
+            raise ngspice.SimulationError(f"{name}: ngspice exit 1")
+        return ngspice.Result("", 1.5, Path(folder), name)
+
+
+def fake_bench(tmp_path, monkeypatch, errors):
+    run = FakeRun(errors)
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice.Result, "raw", lambda self: {"time": np.zeros(2)})
+    return pump.Bench(ngspice.HandCorner("tt", tmp_path)), run
+
+
+def test_a_failed_operating_point_is_retried_from_the_next_start(tmp_path, monkeypatch):
+    failures = ["pump: Warning: source stepping failed",
+                "pump: Error: Transient op failed, timestep too small"]
+    bench, run = fake_bench(tmp_path, monkeypatch, failures)
+    bench.run("seed_09_0", "STIMULUS\n", starts=pump.STARTS)
+    assert len(run.stimuli) == 3
+    assert run.stimuli[2] == "STIMULUS\n" + pump.STARTS[2] + "\n"
+    assert run.stimuli[0] == "STIMULUS\n"
+    assert run.stimuli[1] == "STIMULUS\n" + pump.STARTS[1] + "\n"
+    assert bench.restarts == ["seed_09_0 from start 2", "seed_09_0 from start 3"]
+    assert bench.cpu == pytest.approx(1.5, abs=0.5)
+
+
+def test_other_failures_and_the_last_start_are_not_retried(tmp_path, monkeypatch):
+    bench, run = fake_bench(tmp_path, monkeypatch, ["pump: doAnalyses: TRAN: Timestep too small; "
+                                                     "time = 1.05e-09"])
+    with pytest.raises(ngspice.SimulationError):
+        bench.run("seed_01_0", "STIMULUS\n", starts=pump.STARTS)
+    assert len(run.stimuli) == 1
+    failures = ["pump: The operating point could not be simulated successfully."] * 3
+    bench, run = fake_bench(tmp_path, monkeypatch, failures)
+    with pytest.raises(ngspice.SimulationError):
+        bench.run("seed_02_0", "STIMULUS\n", starts=pump.STARTS)
+    assert len(run.stimuli) == 3

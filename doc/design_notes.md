@@ -259,7 +259,7 @@ Every reference device runs at the current density of its copies, and no stage o
 - The degenerated stages run at l=480n. A diode and its copies sit at drain voltages up to 0.1 V apart, which at l=40n put 0.7 to 1.4 % of error into each stage and +8.7 % into the up current at ss_hot_rlow (scratch runs of `benches/pump_current.py` on candidate netlists). At 480n the whole chain stays within the window figures below.
 - Beside the two sources the pump draws 2.5 · N · Iu (the quarter reference, the turn and the two feeds) where the old pump drew 2 · N · Iu, about 22 µA more at tt with N = 18.
 
-The amplifier's first stage is sized for offset, because dump less vctrl moves the charge of the sources' drain nodes into vctrl on every pulse. Scratch runs of the pump deck in mode 2 at tt, with an earlier amplifier of 40 and 32 fins, moved the zero-charge offset by 1.02 ps for each millivolt of threshold on Ninp (0.5 ps on the old pump, whose switches had 8 fins and whose NMOS cascodes 120). The pair has 120 slvt fins a side and the load mirror 96 lvt fins a side, with Nsource at the loads' density (3072 fins). Threshold steps of one sigma on each device of the amplifier (scratch DC runs at tt, N = 16 at vmid) moved dump by 1.83 mV for each input device, 1.91 and 1.96 mV for the loads and below 0.1 mV for every other device, 3.8 mV of sigma in all. The old amplifier (a 10-fin pair and 4-fin loads) gave 13.1 mV in the same runs. A 20 mV step at the input and a 40 µA load step at dump showed no overshoot at tt, ss_hot_rlow and ff_cold.
+The amplifier's first stage is sized for offset, because dump less vctrl moves the charge of the sources' drain nodes into vctrl on every pulse. Scratch runs of the pump deck in mode 2 at tt, with an earlier amplifier of 40 and 32 fins, moved the zero-charge offset by 1.02 ps for each millivolt of threshold on Ninp (0.5 ps on the old pump, whose switches had 8 fins and whose NMOS cascodes 120). The pair has 60 slvt fins a side and the load mirror 48 lvt fins a side, with Nsource at the loads' density (1536 fins). Threshold steps of one sigma on each device of the amplifier (scratch DC runs at tt, N = 16 at vmid) moved dump by 2.58 mV for each input device, 2.62 and 2.69 mV for the loads and below 0.1 mV for every other device, 5.2 mV of sigma in all. The old amplifier (a 10-fin pair and 4-fin loads) gave 13.1 mV in the same runs. A 20 mV step at the input and a 40 µA load step at dump showed no overshoot at tt, ss_hot_rlow and ff_cold.
 
 ### Pump current
 
@@ -271,7 +271,7 @@ The amplifier's first stage is sized for offset, because dump less vctrl moves t
 | pump current error over the window, every N and direction | -1.16 to +1.18 % | -0.49 to +4.10 % | -1.20 to +0.55 % | -4.61 to +1.87 % | -0.42 to +1.32 % |
 | worst case | N 14 up | N 14 up | N 18 up | N 18 up, top of the window | N 14 up |
 | DN less UP at vmid | -0.68 to +0.08 % | -1.70 to -0.71 % | -0.44 to +0.21 % | -0.96 to +0.25 % | -0.72 to -0.10 % |
-| worst dump less vctrl (mV) | -0.57 | +2.90 | -0.42 | +1.96 | -0.42 |
+| worst dump less vctrl (mV) | -0.61 | -1.49 | -0.46 | -1.40 | -0.45 |
 
 Under the 20 seeds (sigma 20 mV/sqrt(nfin) on every device of cp and cp_amp), the pump current at vmid for N = 16 spreads as follows. The other ratios give the same sigma within 0.3 %.
 
@@ -292,10 +292,11 @@ Under the 20 seeds (sigma 20 mV/sqrt(nfin) on every device of cp and cp_amp), th
 - With lvt steering switches of 5 fins and a 10-fin pass gate the UP current fell 15 % at the top of the window. slvt switches of 8 fins, a 64-fin pass gate and low-density sources fixed it.
 - Low-density lvt mains left the reference cascode about 0.1 V of headroom at ss_hot, and the mirrors ran 1.2 to 1.8 % high. rvt mains under lvt cascodes fixed it.
 - The array drains of the old pump sat 0.12 V above its unit diode at ss_hot (+4 to 5 %). An rvt unit diode and array with 0.6 kΩ in the reference leg fixed it then. The degenerated chain at l=480n has replaced both.
-- With the amplifier's sink at 12 times its bias the output stage starved when sinking 38 µA at the bottom of the window. The sink is 16 times, and the output PMOS grew to 128 fins (3072 fins now, for offset).
+- With the amplifier's sink at 12 times its bias the output stage starved when sinking 38 µA at the bottom of the window. The sink is 16 times, and the output PMOS grew to 128 fins (1536 fins now, at the density of the larger loads).
 - **A 4-fin unit diode set the 64-fin array.** Threshold steps of one sigma put 23.5 % on the pump current from the unit diode alone, and no mirror of the pump had ever been run under mismatch. The unit is now 128 fins with the degenerated chain above.
 - **UP current 11.6 % low at ss_hot_rlow.** With Iu 62 % above ss_hot, N = 18 gives 59 µA at 125 °C, and at the top of the window the 8-fin steering switch dropped 84 mV of the 0.2 V, which left the cascode 35 mV. The switches are now 24 fins (about 30 mV at the top). With 16 and 12 fins the worst error read -6.0 and -7.9 %. The wider switches and the 240-fin NMOS cascodes doubled the static error that an amplifier offset gives (above); 12-fin switches with 120-fin cascodes gave 0.63 ps a millivolt.
-- **Static error of -59 ps at one seed.** The first pump bench run on the new mirrors at tt gave a worst seed of -58.99 ps. That seed held dump 47 mV above vctrl (scratch DC run), because its 4-fin amplifier loads drew 2.9 and -1.7 sigma. Loads of 32 fins with a 40-fin pair still read -30.63 ps at tt and -36.73 ps at ss_hot. The 120-fin pair with 96-fin loads gave the figures of the pump bench below.
+- **Static error of -59 ps at one seed.** The first pump bench run on the new mirrors at tt gave a worst seed of -58.99 ps. That seed held dump 47 mV above vctrl (scratch DC run), because its 4-fin amplifier loads drew 2.9 and -1.7 sigma. Loads of 32 fins with a 40-fin pair still read -30.63 ps at tt and -36.73 ps at ss_hot, and a 120-fin pair with 96-fin loads (3.8 mV of sigma) read -20.48 ps and -24.56 ps.
+- **Operating point of the core with the large amplifier.** With the 120-fin pair and 96-fin loads, and again with 80 and 64 fins, the cycles bench stopped at tt in its band search: dynamic and true gmin stepping, source stepping and the transient operating point of the search deck all failed, with a singular matrix at the internal nodes of the bank's MOS capacitors and NaN at ref. The old amplifier converged on the same deck, and so did the new pump with the old amplifier. The outcome moved with small changes of the amplifier (Nsource of 1024 or 128 fins converged, 512 and 2048 did not, and 4-fin bias and tail devices converged), so it is a fragile Newton path rather than a property of one size, and every one of these cases converged at the other four corners. The pair of 60 fins with 48-fin loads converged in the coarse and band-6 search decks at all five corners and through the whole cycles bench at tt and ss_hot (no count or sign error, 2.421 and 1.989 mW), and it tracks vctrl better than an 80-fin pair with a 1024-fin Nsource (-1.4 against -3.7 mV at ss_hot_rlow). A 120-fin pair with 96-fin loads and 16-fin bias devices converged in the band-6 search at every corner but not in the coarse search at tt. The smaller amplifier costs static error (below).
 - The 8-fin power-down switch in the vmid divider dropped 15 mV. A 64-fin switch fixed it.
 - A 10-fin hold switch took 320 ns to pull vctrl to within 1 mV of vmid at ss_hot. 24 fins take 210 ns. With the loop filter the settling is set by R1 · C1 (about 110 ns at tt and 160 ns at ss_hot).
 - Trap integration alternates source branch currents between time points, so currents are measured in DC or as integrated charge.
@@ -329,40 +330,42 @@ The bench runs these steps at each corner:
 - The spur run holds that offset for two reference cycles in mode 1. The ripple amplitude A1 at 250 MHz is fitted by least squares with a constant, a linear drift and harmonics 1 to 24, and spur_dbc = 20 log10(Kvco A1 / (2 f_ref)).
 - Each of 20 seeds (1 to 20) gives every device of pfd, cp, cp_amp and bias a delvtrand drawn with sigma = 20 mV / sqrt(nfin) (95 devices, NumPy's default generator, netlist order). Its zero-charge offset comes from the nominal offset ± 15 ps, two cycles at each offset in one run, and only the second cycle of each is read. A seed whose zero falls outside that pair is rerun around the extrapolated zero. static_error_ps is the largest magnitude over the seeds, and the bench prints the mean and 3 sigma (sample standard deviation) of the seeds beside it, as static_error_mean_ps and static_error_3sigma_ps.
 - The spur run is repeated with the worst seed's netlist at that seed's own zero-charge offset, with the nominal Kvco. spur_dbc is the higher of the two (spur_nominal_dbc and spur_seed_dbc).
+- A run of the detector and pump whose operating point fails (gmin stepping, source stepping and the transient operating point all give up) is repeated with a `.nodeset` as the starting guess, first the detector's reset state with dump at the start vctrl, then dump alone. The first try has none, as every run before. The bench lists the runs that needed it. A failed source stepping alone is no longer taken as a failed run, since the transient operating point that follows it may succeed; when that fails too, the run still fails.
 - A cycle that is not read gets flat PWL points every 12 ps up to 120 ps past its edges instead of every 6 ps up to 320 ps. On the nominal offset search at tt (scratch runs) this moved the charges by at most 0.0002 fC and the zero by 0.003 ps, and the six cycles took 11.7 s of CPU against 16.8 s. Without any points there, a 20 ps step did not converge on the first reset pulse of one seed.
 
 The ring segments follow the osc bench. Every ring run starts its first window 3 ns after the kick, with hold high so that the bias filters are shorted. Each later window follows 1.2 ns of settling after a band step or a step of vctrl up and 2.6 ns after a step of vctrl down. Band and tuning windows are 1.2 ns long at a 3 ps step, which keeps 50 steps a cycle up to 6.7 GHz (band 0 at ff_cold). Gain windows are 2.4 ns long at a 2 ps step. A window still fails when its period drifts by more than 0.5 % between its two halves.
 
 #### Results
 
-From the schematic with 1x wire loads, `signoff sim signoff/bamspreadclock.toml pump --corner CORNER --out build/runs/pump.CORNER`, on the mirrors of the section above, two corners at once with a load average of about 9 on 8 cores. Every corner reaches 4 GHz inside the control window, ss_hot_rlow on its slowest band.
+From the schematic with 1x wire loads, `signoff sim signoff/bamspreadclock.toml pump --corner CORNER --out build/runs/pump.CORNER`, on the mirrors and the 60-fin amplifier of the section above, two corners at once with a load average of about 9 on 8 cores. Every corner reaches 4 GHz inside the control window, ss_hot_rlow on its slowest band. The tt, ss_hot and ss_hot_rlow runs were made before the bench repeated a run from another start or allowed a failed source stepping. None of their runs failed, so the present bench takes the same path there. At ff_cold seed 9 and at ff_cold_rhigh seed 19 were repeated from the second start.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
 | band picked for 4 GHz | 9 | 5 | 12 | 15 | 3 |
 | locked vctrl (V) | 0.3601 | 0.3365 | 0.3481 | 0.2548 | 0.3891 |
-| Kvco (GHz/V) | 2.488 | 1.943 | 2.990 | 2.049 | 3.216 |
-| zero-charge offset, no mismatch (ps) | -7.22 | -8.95 | -5.20 | -7.31 | -4.86 |
-| ripple A1 at 250 MHz, nominal (µV) | 4.677 | 2.640 | 7.152 | 4.507 | 1.224 |
-| spur, nominal (dBc) | -92.66 | -99.78 | -87.38 | -94.67 | -102.1 |
-| spur at the worst seed (dBc) | -93.70 | -94.33 | -91.37 | -89.28 | -96.35 |
-| spur_dbc (limit -30 dBc) | -92.66 | -94.33 | -87.38 | -89.28 | -96.35 |
-| static_error_ps, worst seed (limit 30 ps, stretch) | 20.48 (seed 17) | 24.56 (seed 17) | 15.97 (seed 17) | 16.79 (seed 17) | 22.83 (seed 17) |
-| mean of the seeds (ps) | -7.50 | -9.89 | -5.31 | -8.05 | -5.32 |
-| 3 sigma of the seeds (ps) | 17.90 | 18.38 | 17.27 | 12.24 | 25.34 |
-| mean - 3 sigma to mean + 3 sigma (ps) | -25.40 to +10.41 | -28.27 to +8.49 | -22.58 to +11.96 | -20.29 to +4.20 | -30.67 to +20.02 |
-| seeds rerun around their extrapolated zero | 1 | 2 | 1 | 0 | 3 |
-| CPU: ring runs, offset search, spur, seeds, spur at the seed (s) | 112, 17, 51, 229, 51 | 117, 14, 57, 297, 57 | 120, 14, 52, 208, 48 | 115, 13, 54, 215, 51 | 114, 13, 51, 246, 51 |
-| CPU of the bench, ngspice (s) | 461 | 543 | 441 | 448 | 476 |
+| Kvco (GHz/V) | 2.488 | 1.943 | 2.99 | 2.049 | 3.216 |
+| zero-charge offset, no mismatch (ps) | -7.21 | -8.88 | -5.20 | -7.26 | -4.86 |
+| ripple A1 at 250 MHz, nominal (µV) | 4.735 | 2.668 | 7.232 | 4.485 | 1.267 |
+| spur, nominal (dBc) | -92.56 | -99.68 | -87.28 | -94.71 | -101.8 |
+| spur at the worst seed (dBc) | -91.82 | -92.61 | -91.13 | -88.75 | -96.06 |
+| spur_dbc (limit -30 dBc) | -91.82 | -92.61 | -87.28 | -88.75 | -96.06 |
+| static_error_ps, worst seed (limit 30 ps, stretch) | 26.33 (seed 17) | 31.44 (seed 17) | 20.62 (seed 17) | 20.63 (seed 17) | 30.08 (seed 17) |
+| mean of the seeds (ps) | -7.71 | -10.05 | -5.22 | -8.14 | -4.82 |
+| 3 sigma of the seeds (ps) | 23.68 | 25.14 | 22.05 | 15.63 | 34.87 |
+| mean - 3 sigma to mean + 3 sigma (ps) | -31.38 to +15.97 | -35.19 to +15.10 | -27.28 to +16.83 | -23.78 to +7.49 | -39.69 to +30.04 |
+| seeds rerun around their extrapolated zero | 2 | 2 | 2 | 0 | 3 |
+| CPU: ring runs, offset search, spur, seeds, spur at the seed (s) | 111, 14, 52, 233, 48 | 113, 13, 57, 279, 55 | 90, 10, 40, 233, 42 | 106, 11, 56, 202, 53 | 87, 12, 41, 240, 40 |
+| CPU of the bench, ngspice (s) | 457 | 518 | 415 | 427 | 420 |
 
-- Seed 17 is the worst at every corner. In the spur run at that seed the ring runs at 2.99 GHz (tt) to 3.35 GHz (ss_hot_rlow) instead of 4 GHz, since its draw on the bias block moves vbias. The bench keeps the nominal Kvco for that spur.
-- At ss_hot, ss_hot_rlow and ff_cold_rhigh the spur at the worst seed is the higher one, by 5.4 to 5.7 dB. Every figure stays more than 57 dB inside the limit.
-- Scratch runs at tt with the mismatch on one cell at a time (20 seeds of the same kind on a netlist of the cells in another order, so not the bench's own draws) gave 1 sigma of 4.22 ps from cp_amp, 1.97 ps from cp, 0.59 ps from pfd and 0.12 ps from bias. The amplifier's offset sets the spread, at about 1 ps a millivolt.
-- The bench took 461 s of CPU at tt, where the bench of the previous commit took 322 s at tt in the same conditions (a copy of that commit run beside one other simulation). The seeds now take two cycles a point and draw on 95 devices, and the spur is run a second time. ss_hot, with two reruns and the slowest cycles, took 543 s. Both are above the bench's aim of about 6 CPU-minutes in absolute terms under this load.
-- The nominal ripple rose from 2.9 to 4.7 µV at tt against the pump of the previous commit, and spur_dbc from -96.8 to -92.66 dBc. The 24-fin steering switches, with three times the gate charge of the 8-fin ones, are the likely cause, but no run separated it.
+- Seed 17 is the worst at every corner. In the spur run at that seed the ring runs at 2.78 GHz (ff_cold) to 3.35 GHz (ss_hot_rlow) instead of 4 GHz, since its draw on the bias block moves vbias. The bench keeps the nominal Kvco for that spur.
+- The spur at the worst seed is the higher one at every corner but ff_cold, by 0.7 dB at tt and 5.7 to 7.1 dB at the other three. Every figure stays more than 57 dB inside the limit.
+- static_error_ps misses the stretch limit of 30 ps at ss_hot (31.44 ps) and ff_cold_rhigh (30.08 ps). With the 120-fin amplifier, whose operating point failed in the cycles bench (see the pump section), the worst seed read 20.48, 24.56, 15.97, 16.79 and 22.83 ps at the five corners.
+- Scratch runs at tt with the mismatch on one cell at a time (20 seeds of the same kind on a netlist of the cells in another order, so not the bench's own draws) gave 1 sigma of 0.59 ps from pfd, 1.97 ps from cp and 0.12 ps from bias. cp_amp gave 7.2 ps with the 40-fin amplifier and 4.22 ps with the 120-fin one, so the amplifier's offset sets the spread, at about 1 ps a millivolt.
+- The bench took 457 s of CPU at tt, where the bench of the previous commit took 322 s at tt in the same conditions (a copy of that commit run beside one other simulation). The seeds now take two cycles an offset and draw on 95 devices, and the spur is run a second time. ss_hot, with two reruns and the slowest cycles, took 518 s. Every corner is above the bench's aim of about 6 CPU-minutes in absolute terms under this load.
+- The nominal ripple rose from 2.9 to 4.7 µV at tt against the pump of the previous commit, and spur_dbc from -96.8 to -92.56 dBc. The 24-fin steering switches, with three times the gate charge of the 8-fin ones, are the likely cause, but no run separated it.
 - The zero-charge offset found with the ring standing still holds with it running. The spur run at that offset integrated -0.033 fC a cycle at ff_cold, which is 0.6 ps of offset at 51 µA.
 - The ring in the spur run runs 0.04 to 0.25 % below 4 GHz. The spur run has hold low, which slows the ring (see the cycles bench), and the figure only serves as a check of the locked vctrl.
-- In the bench's own seed runs the second cycle of a point differs from the first by up to 0.020 fC at tt and 0.043 fC at ss_hot_rlow (about 0.5 and 0.8 ps). Scratch runs at tt on the amplifier of 40 and 32 fins, with a netlist of another cell order, found a draw whose first cycle moved -40 fC, after which the following cycles still crept by 0.06 to 0.09 fC a cycle while the filter's C2 gave its charge to C1. Reading the second offset straight after the first, without its own settling cycle, moved that draw's zero by 1.1 ps, so each offset keeps its own first cycle.
+- In the bench's own seed runs the second cycle of a point differs from the first by up to 0.020 fC at tt and 0.043 fC at ss_hot_rlow (about 0.5 and 0.8 ps), on the 120-fin amplifier. Scratch runs at tt on the amplifier of 40 and 32 fins, with a netlist of another cell order, found a draw whose first cycle moved -40 fC, after which the following cycles still crept by 0.06 to 0.09 fC a cycle while the filter's C2 gave its charge to C1. Reading the second offset straight after the first, without its own settling cycle, moved that draw's zero by 1.1 ps, so each offset keeps its own first cycle.
 
 On the pump of the previous commit, with seeds on pfd, cp and cp_amp only and a single cycle an offset, the three process corners gave -96.8, -99.4 and -92.83 dBc and 18.1, 20.27 and 14.54 ps (the README's figures). Before the threefold detector they were -99.82, -101.6 and -90.71 dBc and 18.27, 21.07 and 14.48 ps, seed 2 the worst at every corner.
 
@@ -444,6 +447,7 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 - **Start slope on a band measured twice.** The first runs with the start correction stopped at tt and ff_cold with "band 6 has fewer than two tuning points at distinct voltages" (band 9 at ff_cold). The search measures its coarse bands at vmid and then again among their tuning points. The slope now takes the later row where a voltage appears twice.
 - **Operating point of the patched core at tt.** In the CI run on the fourfold ring, the cycles bench with `tests/faults/up_dn_swap.patch` applied stopped at tt in its probe run: gmin and source stepping went singular at the internal nodes of the bank's MOS capacitors and the transient operating point failed, while ss_hot and ff_cold gave 20 sign errors each. A crash is no catch, so the fault was not caught. The unpatched deck converged, so the solution exists, and the swap only changes the order in which Newton meets it. A `.nodeset` at the detector's reset state (up and dn low, upb and dnb high) got the same deck through in one pass. It is a starting guess, not a constraint. With it the bench gives the same figures as before at every corner, and on a patched copy 20 sign errors at every corner (`signoff sim signoff/bamspreadclock.toml cycles`, power 2.379, 1.948 and 3.086 mW, no count error).
 - **Bias outputs unloaded in the ring mode.** Mode 0 left iu and iamp without their loads. They now carry the pump's unit diode and the amplifier's bias diode, as in the osc bench. The pump bench's figures at all three corners did not change in their fourth digit.
+- **Operating point of a mismatch seed.** With the 60-fin amplifier, seed 9 stopped the bench at ff_cold and at ff_cold_rhigh: dynamic and true gmin stepping, source stepping and the transient operating point failed ("trouble with node xbias.pdb"). Without mismatch on either bias or cp_amp the same deck converged, and in DC (`benches/pump_current.sp` with that seed's cells) it converged with dump 6 mV from vctrl, so the circuit has its operating point and Newton misses it. At ff_cold the detector's reset state with dump at vctrl as a `.nodeset` got through and no nodeset did not; at ff_cold_rhigh it was the other way round, and a `.nodeset` of every node of the nominal operating point did not help either. The bench now tries the starting guesses in turn (see the steps above). At ff_cold_rhigh the first bench run with the guesses still stopped, because source stepping failed before a transient operating point that succeeded, and `ngspice.run` takes that warning as a failure; the pump bench now allows it.
 - **Settling cycle left to the coarse step.** With no PWL points on the cycles that are not read, the first bench run with two cycles an offset stopped at tt in seed 1 with "Timestep too small ... trouble with node xbias.pdb" on the first reset pulse. Points every 12 ps up to 120 ps past each edge of those cycles fixed it (see the steps above).
 - **Resolved by the ring and bias redesign.** On the first-cut ring no band reached 4 GHz at ff_cold and 4.5 GHz was out of reach at ss_hot, so the pump bench stopped at ff_cold and the cycles bench at ss_hot. The new ring gives bands 12 and 2 there.
 
