@@ -44,7 +44,9 @@ def mismatch_netlist(text, cells, seed, sigma=SIGMA_ONE_FIN):
                 raise MeasurementError(f"{words[0]} in {cell} has no fin count")
             nfin = int(fins.group(1))
             value = float(generator.normal(0.0, sigma / np.sqrt(nfin)))
-            lines[last] += f" delvtrand={value:.6e}"
+            # ahead of a trailing comment, where ngspice would drop it
+            code, mark, comment = lines[last].partition(" $")
+            lines[last] = f"{code} delvtrand={value:.6e}" + (mark + comment if mark else "")
             draws.append((cell, words[0], nfin, value))
             index = last
         index += 1

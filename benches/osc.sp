@@ -15,8 +15,9 @@ Vhold hold 0 {vdd}
 
 * BIAS AND ITS OTHER LOADS
 Xbias pd iu iamp vbias vmid vdd vss bias
-Nunit_load iu iu vss vss nmos_rvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ the pump's unit diode
-Namp_load iamp iamp vss vss nmos_lvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ the amplifier's bias diode
+Nunit_load iu iu unit_load_source vss nmos_lvt l=480n nfin=128 asej={128*1.458e-15} adej={128*1.458e-15} psej={128*0.162e-6} pdej={128*0.162e-6} $ the pump's unit diode
+Runit_load unit_load_source vss {44k*rscale}
+Namp_load iamp iamp vss vss nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ the amplifier's bias diode
 
 * RING, BUFFER AND DIVIDER
 Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco

@@ -10,6 +10,7 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 import ngspice  # noqa: E402
+import osc  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from ngspice import SimulationError  # noqa: E402
 
@@ -31,6 +32,8 @@ RING_SETTLE = 1.2e-9  # after a band step or vctrl up, three cycles of the slowe
 # After a step of vctrl down the tuning branch undershoots, and the ring takes six cycles.
 RING_SETTLE_DOWN = 2.6e-9
 STEP_EDGE = 10e-12
+# The coarse pass takes the osc bench's windows, which hold five cycles of the slow bands at
+# ff_cold_rhigh. The tuning pass sits near its goal, where 1.2 ns holds four.
 BAND_WINDOW = 1.2e-9
 TUNE_WINDOW = 1.2e-9
 GAIN_WINDOW = 2.4e-9
@@ -427,7 +430,7 @@ def find_band(bench, goal, ratio=RATIO):
     voltages = np.linspace(WINDOW_EDGE, bench.corner.vdd - WINDOW_EDGE, TUNE_POINTS)
     voltages[TUNE_POINTS // 2] = vmid
     coarse = ring_frequencies(bench, "band_search", [(band, vmid) for band in COARSE_BANDS],
-                              [BAND_WINDOW] * len(COARSE_BANDS), ratio)
+                              [max(BAND_WINDOW, osc.window(band)) for band in COARSE_BANDS], ratio)
     centres = dict(zip(COARSE_BANDS, coarse))
     guess = loop.estimated_band(COARSE_BANDS, coarse, goal)
     tried = set()

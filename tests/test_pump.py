@@ -435,3 +435,10 @@ def test_other_failures_and_the_last_start_are_not_retried(tmp_path, monkeypatch
     with pytest.raises(ngspice.SimulationError):
         bench.run("seed_02_0", "STIMULUS\n", starts=pump.STARTS)
     assert len(run.stimuli) == 3
+
+
+def test_mismatch_goes_ahead_of_a_trailing_comment():
+    text = ".subckt pfd a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4 $ a comment\n.ends pfd\n"
+    changed, _ = mismatch.mismatch_netlist(text, ("pfd",), seed=1)
+    line = changed.splitlines()[1]
+    assert re.search(r"nfin=4 delvtrand=\S+ \$ a comment$", line)
