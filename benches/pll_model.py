@@ -48,6 +48,7 @@ SLOWEST_HZ = 1.5e9
 # window still holds its periods where the curve bends down.
 LOW_SIDE_MARGIN = 1.5
 RING_NODES = ("v(out)", "v(xvco.n1)", "v(xvco.n2)", "v(xvco.n3)")
+SWING_AFTER = 0.5e-9  # s; the held node is released at 0 and swings fully within this
 # Band and vctrl steps ramp over EDGE; at 10 ps a 133 mV vctrl step stopped ss_hot with
 # "Timestep too small".
 EDGE = 40e-12  # s
@@ -249,6 +250,15 @@ def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netl
     return ngspice.read_raw(folder / "model_ring.raw")
 
 
+def ring_waves(wave, vdd):
+    """The waveforms of RING_NODES and the level at which each is read: half of vdd for the
+    buffered output, the middle of its own swing for each inner node."""
+    waves = [wave[node] for node in RING_NODES]
+    levels = [vdd / 2 if node == "v(out)" else blocks.swing_middle(wave["time"], wave[node], SWING_AFTER)
+              for node in RING_NODES]
+    return waves, levels
+
+
 def settling(previous, vctrl, hz):
     """Settling time (s) after a step from control voltage previous to vctrl, for a ring that
     runs at hz or faster."""
@@ -306,8 +316,7 @@ def slowest_band(corner, folder, ledger):
     vdd = corner.vdd
     segments, windows, stop = segments_from([(BANDS - 1, vdd / 2)])
     wave = ring_deck(corner, folder, ledger, "ring, slowest band", segments, stop, TUNING_STEP)
-    (hz,) = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES], vdd / 2,
-                                      windows)
+    (hz,) = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
     print(f"band {BANDS - 1} at vmid {hz / 1e9:.4f} GHz", file=sys.stderr)
     return float(hz)
 
@@ -323,8 +332,7 @@ def first_pass(corner, folder, ledger):
     wave = ring_deck(corner, folder / "vmid", ledger, "ring, every band at vmid", segments, stop,
                      TUNING_STEP)
     time_, out = wave["time"], wave["v(out)"]
-    frequencies = blocks.window_frequencies(time_, [wave[node] for node in RING_NODES], vdd / 2,
-                                            windows)
+    frequencies = blocks.window_frequencies(time_, *ring_waves(wave, vdd), windows)
     edges = crossings(time_, out, vdd / 2)
     tau_hold = start_settling(edges[edges < windows[0][1]], frequencies[0])
     fb_edges = crossings(time_, wave["v(fb)"], vdd / 2)
@@ -352,8 +360,7 @@ def fine_pass(corner, folder, ledger, plan, first):
     segments, windows, stop = segments_from(points, hz)
     wave = ring_deck(corner, folder / "fine", ledger, "ring, picked bands", segments, stop,
                      TUNING_STEP)
-    frequencies = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES],
-                                            vdd / 2, windows)
+    frequencies = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
     per_band = FINE_POINTS - 1
     curves = {}
     for k, band in enumerate(picked):
@@ -368,8 +375,8 @@ def fine_pass(corner, folder, ledger, plan, first):
 def bias_cycle(time_, wave, start, stop, period=None):
     """Node levels at BIAS_POINTS phases of one cycle of n1 that starts on its rising crossing,
     the period and the lags of n2 and n3 behind n1 in cycles."""
-    half = float(np.max(wave["v(xvco.n1)"])) / 2
-    rises = {node: crossings(time_, wave[f"v(xvco.{node})"], half)
+    rises = {node: crossings(time_, wave[f"v(xvco.{node})"],
+                             blocks.swing_middle(time_, wave[f"v(xvco.{node})"], SWING_AFTER))
              for node in ("n1", "n2", "n3")}
     inside = rises["n1"][(rises["n1"] > start) & (rises["n1"] < stop)]
     if inside.size < 3:
@@ -413,11 +420,11 @@ def kick_pass(corner, folder, ledger, plan, names, kicked):
     wave = ring_deck(corner, folder / "kicks", ledger, "ring, kicks", segments, stop, KICK_STEP,
                      kicks=kicks)
     time_ = wave["time"]
-    half = vdd / 2
     edges = {}
     for node in ("n1", "n2", "n3"):
+        middle = blocks.swing_middle(time_, wave[f"v(xvco.{node})"], SWING_AFTER)
         for rising in (True, False):
-            found = crossings(time_, wave[f"v(xvco.{node})"], half, rising)
+            found = crossings(time_, wave[f"v(xvco.{node})"], middle, rising)
             edges[f"{node}_{'rise' if rising else 'fall'}"] = found[(found > first_slot)
                                                                     & (found < stop)]
     charge = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
@@ -732,8 +739,7 @@ def ring_gain(corner, folder, ledger, band, vctrl, hz, netlist=None):
     segments, windows, stop = segments_from(points, [SEED_SLOW_SHARE * hz] * 2)
     wave = ring_deck(corner, folder, ledger, "mismatch, ring gain", segments, stop, TUNING_STEP,
                      netlist=netlist)
-    low, high = blocks.window_frequencies(wave["time"], [wave[node] for node in RING_NODES],
-                                          vdd / 2, windows)
+    low, high = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
     if not high > low:
         raise BenchError(f"band {band} does not speed up from {vctrl - GAIN_DELTA:.4f} to "
                          f"{vctrl + GAIN_DELTA:.4f} V")

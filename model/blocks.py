@@ -23,17 +23,31 @@ VALUE = re.compile(r"^@([a-z])\.(\S+?)\[(resistance|capacitance)\]\s*=\s*(\S+)",
 
 # RING
 
+def swing_middle(time, wave, after):
+    """Middle of a waveform's swing after a time: the ring's inner nodes swing from its virtual
+    ground to vdd, so half of vdd can miss them."""
+    time, wave = vector("time", time), vector("wave", wave)
+    if time.size != wave.size:
+        raise MeasurementError("time and wave differ in length")
+    later = wave[time > after]
+    if later.size < 2 or np.ptp(later) <= 0:
+        raise MeasurementError(f"the wave does not swing after {after:.4g} s")
+    return float((np.min(later) + np.max(later)) / 2)
+
+
 def window_frequencies(time, waves, level, windows):
     """Mean frequency inside each (start, stop) window from the rising and falling crossings
     of every waveform in waves, which all run at the ring's frequency.
 
-    Each crossing set gives whole periods over its span; the spans add up. A window needs
-    MIN_PERIODS in all, and every set with two periods or more must agree within SPREAD.
+    level is one crossing level for every waveform or a sequence of one for each. Each crossing
+    set gives whole periods over its span; the spans add up. A window needs MIN_PERIODS in all,
+    and every set with two periods or more must agree within SPREAD.
     """
+    levels = np.broadcast_to(np.asarray(level, dtype=float), (len(waves),))
     sets = []
-    for wave in waves:
+    for wave, at in zip(waves, levels):
         for rising in (True, False):
-            sets.append(crossings(time, wave, level, rising))
+            sets.append(crossings(time, wave, at, rising))
     result = []
     for start, stop in windows:
         periods, span, rates = 0, 0.0, []

@@ -183,3 +183,23 @@ def test_wrdata_reads_complex_columns(tmp_path):
     path.write_text(" 1e6 0.5 -0.1 2e6 2.0 3.0\n")
     with pytest.raises(MeasurementError):
         blocks.read_wrdata(path, 2)
+
+
+def test_inner_nodes_are_read_at_the_middle_of_their_own_swing():
+    time = np.linspace(0, 4e-9, 8001)
+    inner = 0.55 + 0.15 * np.sin(2 * np.pi * 3e9 * time)  # from a virtual ground at 0.4 V to 0.7 V
+    out = 0.35 + 0.35 * np.sin(2 * np.pi * 3e9 * time)
+    middle = blocks.swing_middle(time, inner, 0.5e-9)
+    assert middle == pytest.approx(0.55, abs=1e-3)
+    (hz,) = blocks.window_frequencies(time, [out, inner], [0.35, middle], [(1e-9, 3.5e-9)])
+    assert hz == pytest.approx(3e9, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        blocks.window_frequencies(time, [inner], 0.35, [(1e-9, 3.5e-9)])
+
+
+def test_a_wave_that_does_not_swing_has_no_middle():
+    time = np.linspace(0, 4e-9, 101)
+    with pytest.raises(MeasurementError):
+        blocks.swing_middle(time, np.full(101, 0.4), 0.5e-9)
+    with pytest.raises(MeasurementError):
+        blocks.swing_middle(time, np.zeros(100), 0.5e-9)
