@@ -27,7 +27,9 @@ xcore ref 0 hold band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0
 * the operating point of the threefold detector failed at tt with doubled wires.
 .nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 
-.options method=trap abstol=1e-10 rshunt=1e10
+* The whole core's operating point needs a 1 GOhm shunt on every node with the ring's MOS
+* capacitors; it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
+.options method=trap abstol=1e-10 rshunt=1e9
 .tran {step} {stop} 0 {step}
 .control
 set filetype=binary
