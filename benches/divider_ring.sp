@@ -25,7 +25,9 @@ Cdivided divided vss 2f
 
 * One ring node held low in the operating point starts the oscillation.
 .ic v(xvco.n1)=0
-.options method=trap rshunt=1e10
+* With the ring's MOS capacitors a seed's operating point needed a 1 GOhm shunt on every node;
+* it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
+.options method=trap rshunt=1e9
 .tran 1p 3n 0 1p
 .control
 run

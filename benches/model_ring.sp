@@ -28,7 +28,9 @@ Xdiv out 0 0 0 0 fb vdd 0 div
 .tran 1p {tstop} 0 {tmax}
 
 * The divider's dynamic nodes need a shunt to give the operating point a solution.
-.options method=trap rshunt=1e10
+* With the ring's MOS capacitors a seed's operating point needed a 1 GOhm shunt on every node;
+* it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
+.options method=trap rshunt=1e9
 
 .control
 set filetype=binary

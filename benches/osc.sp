@@ -29,7 +29,9 @@ Xdiv out vss vss vdd vss divided vdd vss div
 * One node held low in the operating point starts the ring.
 .ic v(xvco.n1)=0
 * The divider's dynamic nodes need a shunt to give the operating point a solution.
-.options method=trap rshunt=1e10
+* With the ring's MOS capacitors a seed's operating point needed a 1 GOhm shunt on every node;
+* it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
+.options method=trap rshunt=1e9
 .tran {step} {stop} 0 {step}
 .save v(out) i(vdd)
 .control
