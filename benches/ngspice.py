@@ -17,8 +17,10 @@ FAILURE = re.compile(r"timestep too small|aborted|^\s*error|fatal|singular matri
                      re.IGNORECASE | re.MULTILINE)
 
 # Every operating point of the OSDI devices goes through gmin stepping, which may warn
-# of a singular matrix on its way and still converge; a failed last method is still caught.
+# of a singular matrix on its way and still converge, and source stepping may fail on the way
+# to a transient operating point that then succeeds; a failed last method is still caught.
 BENIGN = (r"^Warning: singular matrix:\s+check node", r"^Warning: Dynamic gmin stepping failed",
+          r"^Warning: source stepping failed",
           r"^Warning: True gmin stepping failed")
 
 
@@ -203,10 +205,15 @@ def run(deck, folder, name, allow=BENIGN, timeout=None):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {folder / name}.log")
+    check_log(log, name, allow)
+    return Result(log, cpu, folder, name)
+
+
+def check_log(log, name, allow=BENIGN):
+    """Fails on the first line of an ngspice log that tells of a bad simulation, allowed ones aside."""
     for line in log.splitlines():
         if FAILURE.search(line) and not any(re.search(pattern, line) for pattern in allow):
             raise SimulationError(f"{name}: {line.strip()}")
-    return Result(log, cpu, folder, name)
 
 
 def read_raw(path):

@@ -74,9 +74,6 @@ HARMONICS = 24
 # point fails is repeated from the next guess; the first has none, as every run before.
 STARTS = ("", ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(dump)={vctrl_start}",
           ".nodeset v(dump)={vctrl_start}")
-# Source stepping may fail on the way to a transient operating point that then succeeds; a
-# failed transient operating point still stops the run.
-ALLOW = ngspice.BENIGN + (r"^Warning: source stepping failed",)
 NO_OPERATING_POINT = re.compile(r"source stepping failed|operating point|initial timepoint|"
                                 r"transient op failed", re.IGNORECASE)
 
@@ -398,7 +395,7 @@ class Bench:
             (folder / STIMULUS).write_text(stimulus + (start + "\n" if start else ""))
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             try:
-                result = ngspice.run(self.deck, folder, self.name, allow=ALLOW)
+                result = ngspice.run(self.deck, folder, self.name)
             except SimulationError as error:
                 after = resource.getrusage(resource.RUSAGE_CHILDREN)
                 self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
