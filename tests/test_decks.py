@@ -282,7 +282,7 @@ def test_a_stepping_warning_alone_passes_but_a_failed_operating_point_fails():
     steps = "Warning: source stepping failed\nWarning: Dynamic gmin stepping failed\nNo. of Data Rows : 12\n"
     ngspice.check_log(steps, "deck")
     for line in ("Error: The operating point could not be simulated successfully.",
-                 "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \\"ref\\"",
+                 "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node ref",
                  "run simulation(s) aborted"):
         with pytest.raises(ngspice.SimulationError):
-            ngspice.check_log(steps + line + "\\n", "deck")
+            ngspice.check_log(steps + line + "\n", "deck")
