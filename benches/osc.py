@@ -23,8 +23,8 @@ SETTLE = 1.2e-9  # s after a step of band or of vctrl up, three cycles of the sl
 SETTLE_DOWN = 3.6e-9
 SEED_START = 1.2e-9  # s; a seed's run starts at its two points, with the bias already settled
 # Each window holds five cycles of its band at its slowest, ff_cold_rhigh at 0.2 V under the
-# worst seed: 2.8 GHz for bands 0 to 3, 1.7 GHz for 4 to 7 and 1.1 GHz for 8 to 15.
-WINDOWS = ((0, 1.8e-9), (4, 3.0e-9), (8, 4.8e-9))  # first band, window (s)
+# worst seed: 2.3 GHz for bands 0 to 3, 1.7 GHz for 4 to 7 and 1.1 GHz for 8 to 15.
+WINDOWS = ((0, 2.4e-9), (4, 3.0e-9), (8, 4.8e-9))  # first band, window (s)
 EDGE = 10e-12  # s, band and vctrl steps
 MIN_CYCLES = 4  # a seed can put band 15 near 1.1 GHz at ff_cold_rhigh, five periods of a slow window
 # The period of a settled ring drifts far less than this between the two halves of a window.
