@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+import simcache
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 CORNER_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -168,18 +170,23 @@ class HandCorner:
 
 
 class Result:
-    def __init__(self, log, cpu_seconds, folder, name):
+    def __init__(self, log, cpu_seconds, folder, name, cached=False):
         self.log = log
         self.cpu_seconds = cpu_seconds
         self.folder = folder
         self.name = name
+        self.cached = cached
 
     def raw(self, suffix=".raw"):
         return read_raw(self.folder / (self.name + suffix))
 
 
+def spiceinit():
+    return f"set num_threads=1\nosdi {OSDI}\n"
+
+
 def write_spiceinit(folder):
-    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    Path(folder, ".spiceinit").write_text(spiceinit())
 
 
 def run(deck, folder, name, allow=BENIGN, timeout=None):
@@ -193,6 +200,17 @@ def run(deck, folder, name, allow=BENIGN, timeout=None):
     write_spiceinit(folder)
     text = deck.read_text() if isinstance(deck, Path) else deck
     (folder / f"{name}.sp").write_text(text)
+
+    # A run whose every input is unchanged is read back from the cache.
+    cache = simcache.folder_of_cache()
+    digest = simcache.key(text, folder, spiceinit())
+    log = simcache.load(cache, digest, folder)
+    if log is not None:
+        (folder / f"{name}.log").write_text(log)
+        check_log(log, name, allow)
+        return Result(log, 0.0, folder, name, cached=True)
+
+    files_before = simcache.snapshot(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
@@ -206,6 +224,7 @@ def run(deck, folder, name, allow=BENIGN, timeout=None):
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {folder / name}.log")
     check_log(log, name, allow)
+    simcache.store(cache, digest, folder, simcache.outputs(files_before, simcache.snapshot(folder), name), log)
     return Result(log, cpu, folder, name)
 
 
