@@ -1,6 +1,6 @@
 # bamspreadclock
 
-bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-starved CMOS ring with a 4-bit bank of MOS capacitors, fed from the same Vgs/R reference as the pump. The control logic starts the loop, picks the band by a counted search, detects lock and ramps the ratio for mode switches. The analog core is pre-layout: every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model, and taken through the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners.
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. The control logic starts the loop, picks the band by a counted search, detects lock and ramps the ratio for mode switches. The analog core is pre-layout: every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model, and taken through the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners.
 
 ```
  ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐ vctrl ┌─────┐ ring ┌────────┐

@@ -2,7 +2,7 @@
 
 ## Overview
 
-bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models. A single N/N+1 divider with an embedded prescaler is dithered by a single-bit second-order delta-sigma modulator, and a triangular profile sweeps the fraction for a 0.5 % down-spread. The oscillator is a three-stage current-starved CMOS ring with a 4-bit bank of MOS capacitors, fed from the same Vgs/R reference as the pump. The control logic (`sscg_ctrl`) powers up the loop, picks the ring's band by a counted search, detects lock and ramps the ratio for mode switches.
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models. A single N/N+1 divider with an embedded prescaler is dithered by a single-bit second-order delta-sigma modulator, and a triangular profile sweeps the fraction for a 0.5 % down-spread. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. The control logic (`sscg_ctrl`) powers up the loop, picks the ring's band by a counted search, detects lock and ramps the ratio for mode switches.
 
 The analog core (`pll_core`) contains the phase-frequency detector, the current-steering pump with its dump amplifier, the passive filter, the ring, the divider, the bias block and the output buffer with its 20 fF spine. The analog core is pre-layout, and every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, routed by the stock OpenROAD flow of the kit and timed at its slow and fast corners (Logic implementation).
 
