@@ -3,7 +3,7 @@ CORNER ?= tt
 WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop pump cycles model logic flow layout tuning divider-wires hand signoff signoff-2x wire-loads ci clean
+.PHONY: deps test osc divider loop pump cycles model logic flow layout tuning divider-wires hand signoff signoff-2x wire-loads results ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -62,6 +62,10 @@ signoff-2x: $(DEPS)
 
 wire-loads:
 	$(PYTHON) doc/wire_loads.py build/wire/1x build/wire/2x doc/wire_loads.md doc/datasheet.md
+
+# results table of README.md and the datasheet from the run that make signoff kept
+results:
+	$(PYTHON) doc/results.py build/wire/1x README.md doc/datasheet.md
 
 define keep-run
 	git describe --always --dirty > build/commit.$(1)
