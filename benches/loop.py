@@ -22,13 +22,21 @@ RATIO = 15
 FRACTION = 2 ** 19
 SPREAD = True
 RUN = 600e-9
-PROBE = 8e-9
+PROBE = 6e-9  # s; the first fb edge comes near 3 ns
 START_ERROR = 0.5e-9
-MAX_STEP = 4e-12
+# Against 4 ps, a 5 ps step gave the same settling and e_k rms at tt, with e_k within 1.1 ps rms.
+MAX_STEP = 5e-12
 SEARCH_START = 5e-9  # s before the first window, hold settles the bias filters meanwhile
 COARSE_BANDS = (0, 3, 6, 9, 12, 15)
 SEARCH_SPAN = 0.1  # V either side of vmid for the tuning points
 SEARCH_POINTS = 5
+# The loop's own search sits near 3.875 GHz at the three process corners, so it takes shorter
+# windows than the osc bench, whose windows hold five periods of the slowest band at
+# ff_cold_rhigh. A window that holds fewer than five periods fails its measurement.
+LOOP_SEARCH_START = 3e-9  # s; with hold the ring is within 0.05 % 2 ns after its start
+LOOP_WINDOW = 1.6e-9  # s
+LOOP_SLOW_WINDOW = 2.4e-9  # s
+LOOP_SLOW_BAND = 8
 
 
 class Run(NamedTuple):
@@ -112,15 +120,51 @@ def tuning_voltage(voltages, frequencies, target):
     return float(np.interp(target, frequencies, voltages))
 
 
-def ring_segments(corner, runs, name, ratio=RATIO, icp=None):
-    """Ring frequency of every (band, vctrl) segment of one transient of the core, and its CPU."""
+def loop_windows(runs, start=LOOP_SEARCH_START):
+    """Start and end of the measured window of each (band, vctrl) segment of the loop's search,
+    with the osc bench's settling after each step."""
+    vctrl = np.array([value for _, value in runs], dtype=float)
+    length = np.array([LOOP_SLOW_WINDOW if band >= LOOP_SLOW_BAND else LOOP_WINDOW
+                       for band, _ in runs])
+    settle = np.where(np.diff(vctrl) < 0, osc.SETTLE_DOWN, osc.SETTLE)
+    starts = start + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
+    return starts, starts + length
+
+
+def loop_segments(vdd, runs, step, start=LOOP_SEARCH_START, control="Vforce xcore.vctrl 0"):
+    """The sources of the loop's search deck: vctrl and the band bits of every segment, each
+    stepped at the end of the window before it, and the stop time."""
+    starts, ends = loop_windows(runs, start)
+
+    def steps(values):
+        pairs = [(0.0, values[0])]
+        for index in range(1, len(runs)):
+            pairs += [(ends[index - 1], values[index - 1]),
+                      (ends[index - 1] + osc.EDGE, values[index])]
+        return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs) + ")"
+
+    lines = [f"{control} {steps([vctrl for _, vctrl in runs])}"]
+    lines += [f"Vband{bit} band{bit} 0 {steps([vdd if band >> bit & 1 else 0 for band, _ in runs])}"
+              for bit in range(4)]
+    lines.append(f".param step={step:.3g} stop={ends[-1]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def ring_segments(corner, runs, name, ratio=RATIO, icp=None, short=False):
+    """Ring frequency of every (band, vctrl) segment of one transient of the core, and its CPU.
+    short takes the loop's own windows in place of the osc bench's."""
     folder = Path(corner.folder) / "search"
     corner.write_includes(folder, core=True)
-    text = osc.segments(corner.vdd, runs, osc.STEP, SEARCH_START, control="Vforce xcore.vctrl 0")
+    if short:
+        text = loop_segments(corner.vdd, runs, osc.STEP)
+        starts, ends = loop_windows(runs)
+    else:
+        text = osc.segments(corner.vdd, runs, osc.STEP, SEARCH_START,
+                            control="Vforce xcore.vctrl 0")
+        starts, ends = osc.windows(runs, SEARCH_START)
     (folder / SEARCH_SEGMENTS).write_text(code_params(None, ratio, icp) + "\n" + text)
     result = ngspice.run(SEARCH_DECK, folder, name)
     wave = ngspice.read_raw(folder / "search.raw")
-    starts, ends = osc.windows(runs, SEARCH_START)
     frequencies = [osc.frequency(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, start, end)
                    for start, end in zip(starts, ends)]
     return frequencies, result.cpu_seconds
@@ -134,14 +178,14 @@ def find_start(corner, target_hz, ratio, icp=None):
     return _find_start(corner, target_hz, ratio, icp)[0]
 
 
-def _find_start(corner, target, ratio, icp):
+def _find_start(corner, target, ratio, icp, short=False):
     # A few bands at vmid give an estimate, then the estimate's neighbours and its tuning points
     # settle the band. A third run is needed only where a neighbour is nearer than the estimate.
     vmid = corner.vdd / 2
     voltages = vmid + SEARCH_SPAN * np.linspace(-1, 1, SEARCH_POINTS)
     voltages[SEARCH_POINTS // 2] = vmid
     runs = [(band, vmid) for band in COARSE_BANDS]
-    frequencies, cpu = ring_segments(corner, runs, "coarse", ratio, icp)
+    frequencies, cpu = ring_segments(corner, runs, "coarse", ratio, icp, short)
     points = [(b, v, f) for (b, v), f in zip(runs, frequencies)]
     guess = estimated_band(COARSE_BANDS, frequencies, target)
 
@@ -151,7 +195,7 @@ def _find_start(corner, target, ratio, icp):
         centres = {b: f for b, v, f in points if v == vmid}
         runs = [(b, vmid) for b in (guess - 1, guess + 1) if 0 <= b <= 15 and b not in centres]
         runs += [(guess, float(v)) for v in voltages]
-        frequencies, cpu_run = ring_segments(corner, runs, f"band{guess}", ratio, icp)
+        frequencies, cpu_run = ring_segments(corner, runs, f"band{guess}", ratio, icp, short)
         cpu += cpu_run
         points += [(b, float(v), float(f)) for (b, v), f in zip(runs, frequencies)]
         centres.update({b: f for (b, v), f in zip(runs, frequencies) if v == vmid})
@@ -198,7 +242,7 @@ class Start(NamedTuple):
 
 def prepare(corner, step=MAX_STEP):
     """The search, then a probe run that sets the reference edge for the start error."""
-    (band, vctrl, points), cpu = _find_start(corner, target_hz(), RATIO, None)
+    (band, vctrl, points), cpu = _find_start(corner, target_hz(), RATIO, None, True)
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
     (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())

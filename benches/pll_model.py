@@ -96,8 +96,14 @@ PUMP_LINE = re.compile(r"^pump code (\S+) (up|dn) (\S+) unit (\S+)\s*$", re.MULT
 RING_WINDOW = 2.4e-9  # s, each segment of the ring with hold low
 RING_GAIN_DELTA = 0.025  # V either side of the run's start
 DRIFT_WINDOW = 10e-9  # s
-DRIFT_WINDOWS = 15
-DRIFT_FLOOR = 2e-5  # share of the frequency below which the ring counts as settled
+DRIFT_WINDOWS = 8
+# The 10 ns windows of a ring that does not drift scatter by up to about 0.006 % at the loop's
+# step, so a record within DRIFT_FLOOR counts as settled.
+DRIFT_FLOOR = 1e-4  # share of the frequency
+# The ring's slowest node is its 20 kHz bias filter. A fitted time constant longer than the
+# filter's, or a negative one, is no time constant of the ring, so such a drift is fitted again
+# with the filter's own, which over the record and the run is a straight line.
+DRIFT_SLOWEST = 8e-6  # s
 
 # LOOP RUN LENGTH
 # The model of the comparison's own block runs replays the same start with the RTL's own mod bits,
@@ -1443,9 +1449,15 @@ def ring_settling(times, hz):
     guess = (hz[-1], (hz[-1] - hz[0]) / hz[-1] * 2, span)
     try:
         (settled, gap, tau), _ = optimize.curve_fit(curve, times, hz, p0=guess, maxfev=20000)
-    except (RuntimeError, ValueError) as error:
-        raise BenchError(f"the ring's drift does not fit one time constant: {error}") from error
-    if not (np.isfinite(tau) and 0 < tau < 100 * span and np.isfinite(gap) and abs(gap) < 0.1):
+    except (RuntimeError, ValueError):
+        tau = math.nan
+    if not (np.isfinite(tau) and 0 < tau <= DRIFT_SLOWEST):
+        tau = DRIFT_SLOWEST
+        decay = np.exp(-times / tau)
+        (settled, product), *_ = np.linalg.lstsq(np.column_stack((np.ones(times.size), -decay)),
+                                                hz, rcond=None)
+        gap = product / settled
+    if not (np.isfinite(gap) and abs(gap) < 0.1 and np.isfinite(settled) and settled > 0):
         raise BenchError(f"the ring's drift fit is unusable (gap {gap:.3g}, tau {tau:.3g} s)")
     residual = hz - curve(times, settled, gap, tau)
     if np.max(np.abs(residual)) > 0.25 * np.ptp(hz) + DRIFT_FLOOR * np.mean(hz):
@@ -1609,9 +1621,9 @@ def loop_bench():
     band, vctrl = int(start.band), float(start.vctrl)
 
     # COMPARISON BLOCKS
-    # The search runs the ring with hold high at a 2 ps step. The loop runs it with hold low at
-    # its own step, where it starts about 0.3 % slower and then drifts up as the ring's
-    # filtered head gate settles, so the comparison measures it that way.
+    # The search runs the ring with hold high at a 3 ps step. The loop runs it with hold low at
+    # its own step, where it runs about 0.1 % slower at tt, and a ring can drift as its bias
+    # filter settles after the start, so the comparison measures it that way.
     folder = corner.folder / "comparison"
     table = pump_transient(corner, folder, ledger, base - 4, vctrl)
     table.update(icp=base - 4, vctrl=vctrl)
