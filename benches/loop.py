@@ -123,6 +123,8 @@ def tuning_voltage(voltages, frequencies, target):
 def loop_windows(runs, start=LOOP_SEARCH_START):
     """Start and end of the measured window of each (band, vctrl) segment of the loop's search,
     with the osc bench's settling after each step."""
+    if not runs:
+        raise ValueError("the search has no segment")
     vctrl = np.array([value for _, value in runs], dtype=float)
     length = np.array([LOOP_SLOW_WINDOW if band >= LOOP_SLOW_BAND else LOOP_WINDOW
                        for band, _ in runs])
@@ -240,9 +242,20 @@ class Start(NamedTuple):
         return self.fb_first - self.ref_delay
 
 
+def search(corner):
+    """The loop's own band search: (band, vctrl, points) and its CPU seconds."""
+    return _find_start(corner, target_hz(), RATIO, None, True)
+
+
 def prepare(corner, step=MAX_STEP):
     """The search, then a probe run that sets the reference edge for the start error."""
-    (band, vctrl, points), cpu = _find_start(corner, target_hz(), RATIO, None, True)
+    (band, vctrl, points), cpu = search(corner)
+    return probe(corner, band, vctrl, points, cpu, step)
+
+
+def probe(corner, band, vctrl, points, cpu=0.0, step=MAX_STEP):
+    """The probe run from a start of band and vctrl, which sets the reference edge for the start
+    error; cpu is the search's, carried into the start."""
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
     (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())

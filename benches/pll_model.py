@@ -95,6 +95,7 @@ PUMP_LINE = re.compile(r"^pump code (\S+) (up|dn) (\S+) unit (\S+)\s*$", re.MULT
 # LOOP COMPARISON
 RING_WINDOW = 2.4e-9  # s, each segment of the ring with hold low
 RING_GAIN_DELTA = 0.025  # V either side of the run's start
+START_STEPS = 4  # Newton steps from the search's vctrl to the loop's start
 DRIFT_WINDOW = 10e-9  # s
 DRIFT_WINDOWS = 8
 # The 10 ns windows of a ring that does not drift scatter by up to about 0.006 % at the loop's
@@ -1562,6 +1563,26 @@ def cosim_bits(folder, cycles):
     return np.concatenate((np.zeros(RESET_EDGES, dtype=np.int64), bits))
 
 
+def start_voltage(fit, band, goal, vctrl, share=1.0):
+    """vctrl near vctrl at which the fitted ring, at share of its settled frequency, runs at
+    goal."""
+    if not (math.isfinite(goal) and goal > 0 and math.isfinite(share) and share > 0):
+        raise BenchError(f"goal {goal!r} Hz or share {share!r} is unusable")
+    voltage = float(vctrl)
+    for _ in range(START_STEPS):
+        rate = fit.frequency(band, voltage) * share
+        slope = fit.kvco(band, voltage) * share
+        if not slope > 0:
+            raise BenchError(f"the ring's gain at {voltage:.4f} V is not positive")
+        voltage += (goal - rate) / slope
+    if abs(fit.frequency(band, voltage) * share / goal - 1) > 1e-6:
+        raise BenchError(f"no control voltage near {vctrl:.4f} V gives {goal / 1e9:.4f} GHz")
+    if abs(voltage - vctrl) > RING_GAIN_DELTA:
+        raise BenchError(f"the ring with hold low reaches {goal / 1e9:.4f} GHz at {voltage:.4f} V, "
+                         f"more than {RING_GAIN_DELTA * 1e3:.0f} mV from the search's {vctrl:.4f} V")
+    return voltage
+
+
 def start_bias(gap, tau, first_ref):
     """The ring's share of its settled frequency where the model starts, agreement.LEAD before
     the run's first reference edge, or None for a ring that does not drift."""
@@ -1611,35 +1632,44 @@ def loop_bench():
     import loop as transistor_loop
     corner = ngspice.Corner()
     ledger = Ledger()
-    for name in ("prepare", "closed_loop"):
+    for name in ("search", "probe", "closed_loop"):
         if not hasattr(transistor_loop, name):
             raise BenchError(f"benches/loop.py has no {name}, which the loop bench needs")
     base = int(transistor_loop.RATIO)
     step = float(transistor_loop.MAX_STEP)
-    with ledger.part("search and probe"):
-        start = transistor_loop.prepare(corner, step)
-    band, vctrl = int(start.band), float(start.vctrl)
+    with ledger.part("search"):
+        (band, searched, points), search_cpu = transistor_loop.search(corner)
+    band = int(band)
 
     # COMPARISON BLOCKS
     # The search runs the ring with hold high at a 3 ps step. The loop runs it with hold low at
-    # its own step, where it runs about 0.1 % slower at tt, and a ring can drift as its bias
-    # filter settles after the start, so the comparison measures it that way.
+    # its own step, where it runs up to 0.2 % slower, and a ring can drift as its bias filter
+    # settles after the start, so the comparison measures it that way.
     folder = corner.folder / "comparison"
-    table = pump_transient(corner, folder, ledger, base - 4, vctrl)
-    table.update(icp=base - 4, vctrl=vctrl)
+    table = pump_transient(corner, folder, ledger, base - 4, searched)
+    table.update(icp=base - 4, vctrl=searched)
     with ledger.part("ring with hold low"):
-        ring, _ = ring_hold_low(corner, band, vctrl, comparison_voltages(corner.vdd / 2, vctrl),
-                                step)
+        ring, _ = ring_hold_low(corner, band, searched,
+                                comparison_voltages(corner.vdd / 2, searched), step)
     curve, gap, tau = ring_model(ring)
     settled = comparison_fit(corner.name, corner.vdd, band, curve, table, "", tau)
-    searched = comparison_fit(corner.name, corner.vdd, band, search_curve(start.points, band),
-                              table, "")
+    searched_fit = comparison_fit(corner.name, corner.vdd, band, search_curve(points, band),
+                                  table, "")
+
+    # START
+    # The loop starts where the ring with hold low runs at the target, so that only the phase
+    # error is left to settle, as the cycles bench starts its runs.
+    vctrl = start_voltage(settled, band, transistor_loop.target_hz(), searched,
+                          1 - gap if tau else 1.0)
     drift = (f"drifting by {100 * gap:+.3f} % with {tau * 1e9:.0f} ns" if tau
              else "not drifting")
-    print(f"ring at {vctrl:.4f} V: settled {settled.frequency(band, vctrl) / 1e9:.4f} GHz and "
-          f"{settled.kvco(band, vctrl) / 1e9:.3f} GHz/V with hold low, {drift}; "
-          f"{searched.frequency(band, vctrl) / 1e9:.4f} GHz and "
-          f"{searched.kvco(band, vctrl) / 1e9:.3f} GHz/V in the search", file=sys.stderr)
+    print(f"ring at {searched:.4f} V: {searched_fit.frequency(band, searched) / 1e9:.4f} GHz and "
+          f"{searched_fit.kvco(band, searched) / 1e9:.3f} GHz/V in the search, settled "
+          f"{settled.frequency(band, searched) / 1e9:.4f} GHz and "
+          f"{settled.kvco(band, searched) / 1e9:.3f} GHz/V with hold low, {drift}; the loop starts "
+          f"at {vctrl:.4f} V", file=sys.stderr)
+    with ledger.part("probe"):
+        start = transistor_loop.probe(corner, band, vctrl, points, search_cpu, step)
 
     # RUN LENGTH
     with ledger.part("settling prediction"):
