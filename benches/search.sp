@@ -16,7 +16,7 @@ Vicp0 icp0 0 {icp0*vdd}
 Vnsel2 nsel2 0 {nsel2*vdd}
 Vnsel1 nsel1 0 {nsel1*vdd}
 Vnsel0 nsel0 0 {nsel0*vdd}
-* hold, as in the band search, shorts the ring's bias filters so that they settle at once
+* hold, as in the band search, shorts the ring's bias filter so that it settles at once
 Vhold hold 0 {vdd}
 
 * CORE, REFERENCE IDLE
