@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import pump  # noqa: E402
@@ -29,6 +28,7 @@ START_ERROR = 100e-12
 DEAD_BAND = 15e-12
 MAX_STEP = 4e-12  # 55 steps a cycle at 4.5 GHz
 PROBE = 6e-9
+START_WINDOW = 2.4e-9
 EDGE = 20e-12
 
 
@@ -89,22 +89,13 @@ def highest(values):
     return float(np.max(values))
 
 
-def tuning_slope(points, band, vctrl):
-    """Slope in Hz/V of a band's tuning curve at vctrl, from the segment of measured points that
-    holds it. points are (band, vctrl, frequency) rows of a search, and where a voltage was
-    measured twice the later row counts."""
-    rows = sorted({v: f for b, v, f in points if b == band}.items())
-    voltages = measure.vector("voltages", [v for v, _ in rows])
-    frequencies = measure.vector("frequencies", [f for _, f in rows])
-    if voltages.size < 2:
-        raise MeasurementError(f"band {band} has fewer than two tuning points")
-    if not voltages[0] <= vctrl <= voltages[-1]:
-        raise MeasurementError(f"{vctrl:.4f} V lies outside the tuning points of band {band}")
-    right = int(np.clip(np.searchsorted(voltages, vctrl), 1, voltages.size - 1))
-    slope = (frequencies[right] - frequencies[right - 1]) / (voltages[right] - voltages[right - 1])
-    if slope <= 0:
-        raise MeasurementError(f"band {band} does not rise with vctrl near {vctrl:.4f} V")
-    return float(slope)
+def start_vctrl(searched, running, target, slope):
+    """vctrl that brings a ring running at running (Hz) at searched (V) to target, on a tuning
+    slope in Hz/V."""
+    values = (searched, running, target, slope)
+    if not all(np.isfinite(value) for value in values) or not slope > 0:
+        raise MeasurementError("the start needs finite values and a rising tuning slope")
+    return float(searched + (target - running) / slope)
 
 
 def filter_capacitors(netlist, cell="lpf"):
@@ -223,30 +214,36 @@ def main():
     corner = ngspice.Corner()
     ps = 1e12
 
-    band, searched, points = loop.find_start(corner, TARGET, RATIO, icp=ICP)
+    # BAND AND VCTRL WITH HOLD
+    ring = pump.Bench(corner)
+    band, voltages, curve, _ = pump.find_band(ring, TARGET, RATIO)
+    searched = pump.lock_voltage(voltages, curve, TARGET)
+    kvco = pump.curve_gain(voltages, curve, searched)
+    search_cpu = ring.cpu
     print(f"cycles at {corner.name}: band {band}, vctrl {searched:.4f} V for "
-          f"{TARGET / 1e9:.3f} GHz with hold", file=sys.stderr)
+          f"{TARGET / 1e9:.3f} GHz with hold, {search_cpu:.0f} s CPU", file=sys.stderr)
 
     # START WITH HOLD LOW
-    # The search shorts the ring's bias filters (hold) and takes 2 ps steps. With hold low and at
+    # The search shorts the ring's bias filters (hold) and takes 3 ps steps. With hold low and at
     # this bench's step the ring runs about 0.3 % slower, which would start the runs off lock in
     # frequency, so vctrl is moved by that difference over the band's slope.
-    ring = pump.Bench(corner)
-    kvco = tuning_slope(points, band, searched)
-    running = pump.ring_frequencies(ring, "start_searched", [(band, searched)],
-                                    [pump.GAIN_WINDOW], RATIO, MAX_STEP, hold=0)[0]
-    vctrl = searched + (TARGET - running) / kvco
-    started = pump.ring_frequencies(ring, "start", [(band, vctrl)], [pump.GAIN_WINDOW], RATIO,
+    running = pump.ring_frequencies(ring, "start_searched", [(band, searched)], [START_WINDOW],
+                                    RATIO, MAX_STEP, hold=0)[0]
+    vctrl = start_vctrl(searched, running, TARGET, kvco)
+    started = pump.ring_frequencies(ring, "start", [(band, vctrl)], [START_WINDOW], RATIO,
                                     MAX_STEP, hold=0)[0]
     print(f"  hold low: {running / 1e9:.4f} GHz at {searched:.4f} V, {started / 1e9:.4f} GHz at "
-          f"{vctrl:.4f} V (slope {kvco / 1e9:.3f} GHz/V), {ring.cpu:.0f} s CPU", file=sys.stderr)
+          f"{vctrl:.4f} V (slope {kvco / 1e9:.3f} GHz/V), {ring.cpu - search_cpu:.0f} s CPU",
+          file=sys.stderr)
 
     # ZERO-CHARGE OFFSET
     offsets = pump.Bench(corner)
+    nudge = pump.find_guess(offsets, band, vctrl, RATIO, ICP)
     zero, _, _ = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
-                                           RATIO, ICP, points=3, cycles=pump.SEARCH_CYCLES)
-    print(f"  zero-charge offset e0 {zero * ps:.2f} ps at N = {RATIO}, icp = {ICP}, "
-          f"{offsets.cpu:.0f} s CPU", file=sys.stderr)
+                                  RATIO, ICP, points=3, cycles=pump.SEARCH_CYCLES)
+    print(f"  zero-charge offset e0 {zero * ps:.2f} ps at N = {RATIO}, icp = {ICP}, from an "
+          f"operating point found at {1e3 * nudge:+.0f} mV from vctrl, {offsets.cpu:.0f} s CPU",
+          file=sys.stderr)
 
     # PROBE FOR THE FIRST FB EDGE
     runs = Runs(corner, band, vctrl)

@@ -6,11 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 import measure  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 import ngspice  # noqa: E402
-import osc  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from ngspice import SimulationError  # noqa: E402
 
@@ -24,42 +22,49 @@ EDGE = 20e-12
 # RING RUNS
 # The band table reaches 6.7 GHz at ff_cold, so 3 ps keeps 50 steps a cycle on every band.
 RING_STEP = 3e-12
-# A coarse step leaves the ring's periods apart from cycle to cycle (0.2 % at 5 ps), which puts
-# noise on a gain read over 50 mV, so the gain run takes 2 ps, where they stay within 0.05 %.
-GAIN_STEP = 2e-12
 RING_START = 3e-9  # hold shorts the bias filters, so the ring is settled 2 ns after the kick
 RING_SETTLE = 1.2e-9  # after a band step or vctrl up, three cycles of the slowest band
 # After a step of vctrl down the tuning branch undershoots, and the ring takes six cycles.
 RING_SETTLE_DOWN = 2.6e-9
 STEP_EDGE = 10e-12
-# The coarse pass takes the osc bench's windows, which hold five cycles of the slow bands at
-# ff_cold_rhigh. The tuning pass sits near its goal, where 1.2 ns holds four.
-BAND_WINDOW = 1.2e-9
+# The period at vmid is a straight line in the band number within 2 % at every corner, so three
+# bands place the goal. Their windows hold four cycles at vmid at ff_cold_rhigh (band 15 at
+# 1.69 GHz), and a drift of 2 % passes there because the estimate only picks the band that the
+# tuning pass then measures.
+COARSE_BANDS = (0, 7, 15)
+COARSE_WINDOWS = (1.2e-9, 1.8e-9, 2.4e-9)
+COARSE_DRIFT = 0.02
+# The tuning pass sits near its goal, where 1.2 ns holds four cycles.
 TUNE_WINDOW = 1.2e-9
-GAIN_WINDOW = 2.4e-9
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
-COARSE_BANDS = (0, 3, 6, 9, 12, 15)
-TUNE_POINTS = 5  # odd, so that vmid is one of them
-GAIN_DELTA = 0.025  # V either side of the locked vctrl
+TUNE_POINTS = 3  # odd, so that vmid is one of them
 MIN_EDGES = 3
 DRIFT = 5e-3
 
 # PUMP RUNS
 # The OSDI devices give ngspice no truncation error, so the step sits at its maximum, and a
-# pulse's charge needs a fine one: against 1 ps, a 5 ps step moved the zero-charge offset by
-# 0.5 ps and 20 ps by 3 ps, while 2 ps stayed within 0.05 ps. Runs without the ring therefore
-# put flat PWL points every FINE_STEP around each clock edge, and ngspice, which must land on
-# every breakpoint, keeps a fine step there and takes up to QUIET_STEP elsewhere. This gave the
-# 1 ps charges within 0.003 fC in half the CPU of a 2 ps step.
-PUMP_STEP = 2e-12
-QUIET_STEP = 20e-12
-FINE_STEP = 6e-12
-FINE_BEFORE = 60e-12
-FINE_AFTER = 320e-12
-# A cycle that only settles gets coarser points over a shorter window. With none at all a
+# pulse's charge needs a fine one. Both clocks therefore carry flat PWL points on one shared
+# grid around each pair of edges, and ngspice, which must land on every breakpoint, keeps a
+# fine step there and takes up to QUIET_STEP elsewhere. After a breakpoint ngspice restarts at a
+# tenth of the gap to the next one, so two clocks on grids of their own double the steps. At
+# ff_cold_rhigh a 3 ps grid put the nominal zero-charge offset 0.08 ps and that of seed 1
+# 0.11 ps from a plain 1 ps step, where the two 6 ps grids of the previous bench were 0.79 and
+# 0.09 ps off. Spans of 80 and 120 ps past the edges and quiet steps of 80 to 200 ps read the
+# same within 0.001 ps.
+QUIET_STEP = 100e-12
+FINE_STEP = 3e-12
+FINE_BEFORE = 15e-12  # ahead of the earlier edge of a pair
+FINE_AFTER = 80e-12  # past the later edge
+# A cycle that only settles gets coarser points over the same window. With none at all a
 # 20 ps step failed to converge on the first reset pulse of some mismatch seeds.
 SETTLE_STEP = 12e-12
-SETTLE_AFTER = 120e-12
+GRID_CLEARANCE = 0.5e-12  # no grid point this near a corner of either clock
+# With the ring running, the ripple at the reference comes from the pump's pulses alone: the
+# nominal spur at ff_cold_rhigh read the same to 0.01 dB with a 3 ps and a 5 ps step on a 3 ps
+# grid. Against a plain 1 ps step it read 0.26 dB low on a 1.5 ps grid, 0.94 dB low on a 3 ps
+# grid and 2.8 dB low with a plain 2 ps step.
+RUNNING_STEP = 5e-12  # 50 steps a cycle at 4 GHz
+RUNNING_FINE_STEP = 1.5e-12
 FIRST_EDGE = 1e-9
 SEARCH_SPAN = 20e-12
 SEARCH_CYCLES = 2  # a point; its last cycle is read
@@ -68,12 +73,26 @@ SPUR_CYCLES = 2
 HARMONICS = 24
 
 # OPERATING POINT
-# A mismatch seed drawn on both bias and cp_amp can leave Newton without an operating point
-# (gmin and source stepping and the transient operating point all fail), and which starting
-# guess gets through differs from seed to seed and corner to corner. A run whose operating
-# point fails is repeated from the next guess; the first has none, as every run before.
-STARTS = ("", ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(dump)={vctrl_start}",
+# Dynamic and true gmin stepping mostly fail on this deck, and source stepping then finds the
+# operating point. Going to source stepping at once took a seed's operating point from 5.6 to
+# 1.2 s of CPU with the same node voltages within 31 uV, but the nominal deck at ff_cold_rhigh
+# then found none from any guess. A mismatch seed drawn on both bias and cp_amp can also leave
+# Newton without an operating point, and which starting guess gets through differs from seed to
+# seed and corner to corner. A run whose operating point fails is therefore repeated from the
+# next of these starts.
+SOURCE_STEPPING = Path(__file__).resolve().parent / "pump_source_stepping.sp"
+STARTS = (f".include {SOURCE_STEPPING}", "",
+          ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(dump)={vctrl_start}",
           ".nodeset v(dump)={vctrl_start}")
+# With pd low the detector's flops hold either state at DC, and stepping left up or dn high at
+# the operating point of some seeds (4, 8, 10 and 17 of 20 at ff_cold_rhigh), so that their first
+# cycle began with a pulse several nanoseconds long. An operating point of the nominal deck with
+# the detector in reset therefore serves every later pump run at the corner as a .nodeset of all
+# its nodes, from which Newton also converges in a few iterations. Where the nominal deck finds
+# none at the locked vctrl, it is found at a vctrl a few millivolts away.
+GUESS_NUDGES = (0.0, 1e-3, -1e-3, 2e-3, -2e-3, 4e-3, -4e-3)  # V
+GUESS_STOP = 10e-12
+HELD = ("vctrl", "xlpf.zero", "xvco.n1")  # nodes that the deck sets by .ic
 NO_OPERATING_POINT = re.compile(r"source stepping failed|operating point|initial timepoint|"
                                 r"transient op failed", re.IGNORECASE)
 
@@ -120,7 +139,8 @@ def nearest_neighbour(centres, band, goal):
 
 
 def lock_voltage(voltages, frequencies, goal):
-    """Control voltage at which a rising tuning curve reaches the goal, interpolated."""
+    """Control voltage at which a rising tuning curve reaches the goal, on the parabola through
+    the three points nearest the straight-line estimate, or on the line where there are two."""
     voltages = measure.vector("voltages", voltages)
     frequencies = measure.vector("frequencies", frequencies)
     if voltages.size != frequencies.size or voltages.size < 2:
@@ -132,16 +152,51 @@ def lock_voltage(voltages, frequencies, goal):
     if not frequencies[0] <= goal <= frequencies[-1]:
         raise MeasurementError(f"{goal / 1e9:.4f} GHz lies outside {frequencies[0] / 1e9:.4f} to "
                                f"{frequencies[-1] / 1e9:.4f} GHz")
-    return float(np.interp(goal, frequencies, voltages))
+    line = float(np.interp(goal, frequencies, voltages))
+    if voltages.size < 3:
+        return line
+    nearest = np.sort(np.argsort(np.abs(voltages - line), kind="stable")[:3])
+    fit = np.polyfit(voltages[nearest], frequencies[nearest] - goal, 2)
+    roots = np.roots(fit).real[np.isreal(np.roots(fit))] if fit[0] else np.roots(fit[1:])
+    low, high = voltages[nearest[0]], voltages[nearest[-1]]
+    inside = [root for root in np.atleast_1d(roots) if low <= root <= high]
+    if len(inside) != 1:
+        raise MeasurementError("the parabola through the tuning points does not cross the goal "
+                               "once between them")
+    return float(inside[0])
 
 
-def gain(voltages, frequencies):
-    """Slope in Hz/V between two points of the tuning curve."""
+def estimated_band(bands, frequencies, goal, count=16):
+    """Band whose period at vmid is nearest the goal's, interpolated in period between measured
+    bands, which must fall in frequency from the lowest band number."""
+    bands = measure.vector("bands", bands)
+    frequencies = measure.vector("frequencies", frequencies)
+    if bands.size != frequencies.size or bands.size < 2:
+        raise MeasurementError("bands and frequencies differ in length or hold one band")
+    if np.any(frequencies <= 0) or not goal > 0:
+        raise MeasurementError("a frequency is not positive")
+    if np.any(np.diff(bands) <= 0) or np.any(np.diff(frequencies) >= 0):
+        raise MeasurementError("the bands do not fall in frequency from band 0")
+    periods = 1 / frequencies
+    slope = np.diff(bands) / np.diff(periods)
+    segment = int(np.clip(np.searchsorted(periods, 1 / goal), 1, periods.size - 1)) - 1
+    position = bands[segment] + slope[segment] * (1 / goal - periods[segment])
+    return int(np.clip(np.rint(position), 0, count - 1))
+
+
+def curve_gain(voltages, frequencies, vctrl):
+    """Slope in Hz/V at vctrl of the parabola through the three tuning points nearest it."""
     voltages = measure.vector("voltages", voltages)
     frequencies = measure.vector("frequencies", frequencies)
-    if voltages.size != 2 or frequencies.size != 2 or voltages[0] == voltages[1]:
-        raise MeasurementError("the gain needs two points at different voltages")
-    return float((frequencies[1] - frequencies[0]) / (voltages[1] - voltages[0]))
+    if voltages.size != frequencies.size or voltages.size < 3:
+        raise MeasurementError("the gain needs three tuning points")
+    if not np.isfinite(vctrl) or not voltages.min() <= vctrl <= voltages.max():
+        raise MeasurementError(f"{vctrl:.4f} V lies outside the tuning points")
+    nearest = np.sort(np.argsort(np.abs(voltages - vctrl), kind="stable")[:3])
+    if np.ptp(voltages[nearest]) == 0 or np.unique(voltages[nearest]).size < 3:
+        raise MeasurementError("the gain needs three tuning points at different voltages")
+    fit = np.polyfit(voltages[nearest], frequencies[nearest], 2)
+    return float(np.polyval(np.polyder(fit), vctrl))
 
 
 # PUMP MEASUREMENTS
@@ -303,31 +358,44 @@ def steps(values, boundaries):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs) + ")"
 
 
-def clock(rises, stop, vdd, period=REF_PERIOD, fine=None, read=None):
-    """PWL text of a 50 % clock with EDGE ramps rising at the given times.
+def clock(rises, stop, vdd, period=REF_PERIOD, grid=()):
+    """PWL text of a 50 % clock with EDGE ramps rising at the given times, with a flat point at
+    each time of grid that holds the simulator's step down there."""
+    corners = clock_corners(rises, stop, vdd, period)
+    times = np.array([time for time, _ in corners])
+    grid = np.asarray(grid, dtype=float)
+    grid = grid[(grid > 0) & (grid < times[-1])]
+    if grid.size:
+        if np.min(np.abs(grid[:, None] - times[None, :])) <= GRID_CLEARANCE:
+            raise ValueError("a grid point lies on a corner of the clock")
+        values = np.interp(grid, times, [value for _, value in corners])
+        corners = sorted(corners + list(zip(grid, values)))
+    return "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
 
-    With fine set, flat points every fine seconds from FINE_BEFORE ahead of each rising edge to
-    FINE_AFTER past it hold the simulator's step down there. read, one flag a rise, marks the
-    cycles whose charge is read; the others get points every SETTLE_STEP up to SETTLE_AFTER.
-    """
-    if read is None:
-        read = [True] * len(rises)
-    if len(read) != len(rises):
-        raise ValueError("one read flag is needed for every rise")
-    points = [(0.0, 0.0)]
-    for rise, kept in zip(rises, read):
+
+def clock_corners(rises, stop, vdd, period=REF_PERIOD):
+    corners = [(0.0, 0.0)]
+    for rise in rises:
         fall = rise + period / 2
-        before = after = []
-        if fine:
-            step, span = (fine, FINE_AFTER) if kept else (SETTLE_STEP, SETTLE_AFTER)
-            before = [(time, 0.0) for time in np.arange(rise - FINE_BEFORE, rise - step / 2, step)
-                      if time > points[-1][0]]
-            after = [(time, vdd) for time in np.arange(rise + EDGE + step, rise + EDGE + span,
-                                                       step)]
-        points += before + [(rise, 0.0), (rise + EDGE, vdd)] + after
-        points += [(fall, vdd), (fall + EDGE, 0.0)]
-    points.append((max(stop, points[-1][0] + EDGE), 0.0))
-    return "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in points) + ")"
+        corners += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    corners.append((max(stop, corners[-1][0] + EDGE), 0.0))
+    return corners
+
+
+def edge_grid(ref_rises, fb_rises, read, stop, vdd, step=FINE_STEP):
+    """Times of the flat points that both clocks of a pump run share: every step from
+    FINE_BEFORE ahead of the earlier edge of each pair to FINE_AFTER past the later one, or
+    every SETTLE_STEP on a cycle that is not read, less any time near a corner of either clock."""
+    if not len(ref_rises) == len(fb_rises) == len(read):
+        raise ValueError("one fb rise and one read flag are needed for every ref rise")
+    grid = [np.arange(min(ref, fb) - FINE_BEFORE, max(ref, fb) + EDGE + FINE_AFTER,
+                      step if kept else SETTLE_STEP)
+            for ref, fb, kept in zip(ref_rises, fb_rises, read)]
+    grid = np.concatenate(grid) if grid else np.zeros(0)
+    corners = np.array([time for rises in (ref_rises, fb_rises)
+                        for time, _ in clock_corners(rises, stop, vdd)])
+    apart = np.min(np.abs(grid[:, None] - corners[None, :]), axis=1) > 2 * GRID_CLEARANCE
+    return grid[apart]
 
 
 def ring_segments(points, windows):
@@ -357,18 +425,20 @@ def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
 def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, read=None):
     """Ref and fb clocks of a pump run, fb shifted by offsets[k] in cycle k.
 
-    read flags the cycles whose charge is read; the others settle with the coarse step.
+    read flags the cycles whose charge is read; the others settle on the coarser grid.
     """
     rises = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
+    fb_rises = rises + np.asarray(offsets, dtype=float)
     if stop is None:
         stop = rises[-1] + 3 * REF_PERIOD / 4 + EDGE
-    fine = None if running else FINE_STEP
+    read = [True] * len(rises) if read is None else list(read)
+    grid = edge_grid(rises, fb_rises, read, stop, vdd,
+                     RUNNING_FINE_STEP if running else FINE_STEP)
     lines = [f".param mode={1 if running else 2} hold=0 vctrl_start={vctrl:.6g} "
              f"{code_params(ratio, icp)}",
-             f".param stop={stop:.9g} max_step={PUMP_STEP if running else QUIET_STEP:.3g}",
-             f"Vref ref_source 0 {clock(rises, stop, vdd, fine=fine, read=read)}",
-             f"Vfb fb_source 0 "
-             f"{clock(rises + np.asarray(offsets), stop, vdd, fine=fine, read=read)}"]
+             f".param stop={stop:.9g} max_step={RUNNING_STEP if running else QUIET_STEP:.3g}",
+             f"Vref ref_source 0 {clock(rises, stop, vdd, grid=grid)}",
+             f"Vfb fb_source 0 {clock(fb_rises, stop, vdd, grid=grid)}"]
     lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
     return "\n".join(lines) + "\n", rises
 
@@ -385,12 +455,16 @@ class Bench:
         self.netlist = corner.netlist.read_text()
         self.cpu = 0.0
         self.restarts = []
+        self.guess = None  # operating point of the nominal deck, {node: V}
+        self.last_log = ""
 
-    def run(self, name, stimulus, netlist=None, starts=("",)):
+    def run(self, name, stimulus, netlist=None, starts=("",), guess=None):
         """One run in its own folder; netlist replaces the corner's cells, as the mismatch
-        seeds do. A run whose operating point fails is repeated from the next of starts."""
+        seeds do. A run whose operating point fails is repeated from the next of starts, and
+        guess, a .nodeset line, goes ahead of them."""
         folder = Path(self.corner.folder) / name
         self.corner.write_includes(folder, netlist=netlist)
+        starts = ((guess,) if guess else ()) + tuple(starts)
         for index, start in enumerate(starts):
             (folder / STIMULUS).write_text(stimulus + (start + "\n" if start else ""))
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -400,26 +474,106 @@ class Bench:
                 after = resource.getrusage(resource.RUSAGE_CHILDREN)
                 self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
                 log = folder / f"{self.name}.log"
-                text = str(error) + (log.read_text() if log.is_file() else "")
-                if index + 1 == len(starts) or not NO_OPERATING_POINT.search(text):
+                self.last_log = log.read_text() if log.is_file() else ""
+                if index + 1 == len(starts) or not NO_OPERATING_POINT.search(str(error)
+                                                                             + self.last_log):
                     raise
                 self.restarts.append(f"{name} from start {index + 2}")
                 continue
             self.cpu += result.cpu_seconds
+            self.last_log = result.log
             return result.raw()
 
 
-def ring_frequencies(bench, name, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
+def operating_point(log):
+    """Node voltages of the operating point that an ngspice log prints before a transient."""
+    lines = log.splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError as error:
+        raise MeasurementError("the log holds no operating point") from error
+    table = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words:
+            if table:
+                break
+            continue
+        if set(words[0]) <= {"-"} or words[0] == "Node":
+            continue
+        if len(words) != 2:
+            raise MeasurementError(f"unexpected line {line.strip()!r} in the operating point")
+        try:
+            value = float(words[1])
+        except ValueError as error:
+            raise MeasurementError(f"{words[1]!r} is not a voltage") from error
+        if not np.isfinite(value):
+            raise MeasurementError(f"node {words[0]} has no finite voltage")
+        table[words[0]] = value
+    if not table:
+        raise MeasurementError("the operating point holds no node")
+    return table
+
+
+def nodeset(table, running=False):
+    """.nodeset line of every node voltage of an operating point, without branch currents,
+    device nodes, the nodes that the deck holds by .ic and, for a running ring, the ring's."""
+    chosen = {node: value for node, value in table.items()
+              if "#" not in node and node not in HELD
+              and not (running and node.startswith("xvco."))}
+    if not chosen:
+        raise MeasurementError("no node to set")
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in chosen.items())
+
+
+def find_guess(bench, band, vctrl, ratio, icp):
+    """Operating point of the nominal deck in mode 2 at vctrl, or at the nearest nudge of it
+    where none is found there. Returns the nudge."""
+    for nudge in GUESS_NUDGES:
+        stimulus, _ = pump_stimulus(bench.corner.vdd, [0.0], band, vctrl + nudge, ratio, icp,
+                                    False, stop=GUESS_STOP)
+        name = f"operating_point_{1e3 * nudge:+.0f}mV"
+        try:
+            bench.run(name, stimulus, starts=STARTS)
+        except SimulationError as error:
+            if not NO_OPERATING_POINT.search(str(error) + bench.last_log):
+                raise
+            bench.restarts.append(f"{name} failed")
+            continue
+        table = operating_point(bench.last_log)
+        if not all(table.get(node, np.inf) < bench.corner.vdd / 2 for node in ("up", "dn")):
+            bench.restarts.append(f"{name} with the detector out of reset")
+            continue
+        bench.guess = table
+        return nudge
+    raise MeasurementError(f"no operating point within {1e3 * max(GUESS_NUDGES):.0f} mV of "
+                           f"{vctrl:.4f} V")
+
+
+def ring_frequencies(bench, name, points, windows, ratio=RATIO, step=RING_STEP, hold=1,
+                     drift=DRIFT):
     stimulus, starts, ends = ring_stimulus(bench.corner.vdd, points, windows, ratio, step, hold)
     wave = bench.run(name, stimulus)
     edges = measure.crossings(wave["time"], wave["v(ring)"], bench.corner.vdd / 2)
-    return np.array([segment_frequency(edges, start, end) for start, end in zip(starts, ends)])
+    return np.array([segment_frequency(edges, start, end, drift)
+                     for start, end in zip(starts, ends)])
+
+
+def tuning_points(guess, voltages, centres):
+    """Points of a tuning pass: the guess's tuning points with the neighbours that have no
+    frequency at vmid yet measured beside its own vmid point, so that vctrl never steps down."""
+    vmid = voltages[len(voltages) // 2]
+    neighbours = [(band, vmid) for band in (guess - 1, guess + 1)
+                  if 0 <= band <= 15 and band not in centres]
+    tuning = [(guess, float(vctrl)) for vctrl in voltages]
+    middle = len(voltages) // 2 + 1
+    return tuning[:middle] + neighbours + tuning[middle:]
 
 
 def find_band(bench, goal, ratio=RATIO):
     """Band nearest the goal at vmid and its tuning curve over the control window.
 
-    A few bands at vmid give an estimate, and each run after that measures the estimate's tuning
+    Three bands at vmid give an estimate, and each run after that measures the estimate's tuning
     points with its neighbours at vmid. A further run is made only where a neighbour is nearer.
     Returns the band, the tuning voltages and frequencies, and every band's frequency at vmid.
     """
@@ -427,20 +581,19 @@ def find_band(bench, goal, ratio=RATIO):
     voltages = np.linspace(WINDOW_EDGE, bench.corner.vdd - WINDOW_EDGE, TUNE_POINTS)
     voltages[TUNE_POINTS // 2] = vmid
     coarse = ring_frequencies(bench, "band_search", [(band, vmid) for band in COARSE_BANDS],
-                              [max(BAND_WINDOW, osc.window(band)) for band in COARSE_BANDS], ratio)
+                              COARSE_WINDOWS, ratio, drift=COARSE_DRIFT)
     centres = dict(zip(COARSE_BANDS, coarse))
-    guess = loop.estimated_band(COARSE_BANDS, coarse, goal)
+    guess = estimated_band(COARSE_BANDS, coarse, goal)
     tried = set()
     while True:
         tried.add(guess)
-        points = [(band, vmid) for band in (guess - 1, guess + 1)
-                  if 0 <= band <= 15 and band not in centres]
-        points += [(guess, vctrl) for vctrl in voltages]
+        points = tuning_points(guess, voltages, centres)
         measured = ring_frequencies(bench, f"tuning_{guess}", points, [TUNE_WINDOW] * len(points),
                                     ratio)
-        curve = measured[-TUNE_POINTS:]
-        centres.update({band: frequency for (band, _), frequency
-                        in zip(points[:-TUNE_POINTS], measured)})
+        curve = np.array([frequency for (band, _), frequency in zip(points, measured)
+                          if band == guess])
+        centres.update({band: frequency for (band, _), frequency in zip(points, measured)
+                        if band != guess})
         centres[guess] = curve[TUNE_POINTS // 2]
         band = nearest_neighbour(centres, guess, goal)
         if band == guess:
@@ -450,19 +603,13 @@ def find_band(bench, goal, ratio=RATIO):
         guess = band
 
 
-def ring_gain(bench, band, vctrl, ratio=RATIO):
-    around = np.array([vctrl - GAIN_DELTA, vctrl + GAIN_DELTA])
-    pair = ring_frequencies(bench, "gain", [(band, v) for v in around], [GAIN_WINDOW] * 2, ratio,
-                            GAIN_STEP)
-    return gain(around, pair), around, pair
-
-
 def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, netlist=None,
                 stop=None, read=None):
     """Pin offsets and net pump charges of every cycle of one run, and the waveform."""
     stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
                                     running, stop, read)
-    wave = bench.run(name, stimulus, netlist, STARTS)
+    guess = nodeset(bench.guess, running) if bench.guess else None
+    wave = bench.run(name, stimulus, netlist, STARTS, guess)
     whole = rises[rises + 3 * REF_PERIOD / 4 <= wave["time"][-1] + 1e-15]
     pins, charges = cycle_record(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["i(vsense)"],
                                  bench.corner.vdd / 2, whole)
@@ -503,7 +650,8 @@ def spur_run(bench, name, source_offset, band, vctrl, kvco, netlist=None):
     start = FIRST_EDGE + REF_PERIOD / 4
     stop = start + SPUR_CYCLES * REF_PERIOD
     pins, charges, wave, _ = pump_cycles(bench, name, offsets, band, vctrl, RATIO, ICP,
-                                         running=True, netlist=netlist, stop=stop)
+                                         running=True, netlist=netlist, stop=stop,
+                                         read=[False] + [True] * SPUR_CYCLES)
     vdd = bench.corner.vdd
     ring_edges = measure.crossings(wave["time"], wave["v(ring)"], vdd / 2)
     running_at = segment_frequency(ring_edges, start, stop, drift=np.inf)
@@ -525,13 +673,19 @@ def main():
     print(f"pump at {corner.name}: bands at vmid (GHz) "
           + " ".join(f"{key}:{centres[key] / 1e9:.3f}" for key in sorted(centres)), file=sys.stderr)
     vctrl = lock_voltage(voltages, curve, goal)
-    kvco, around, pair = ring_gain(bench, band, vctrl)
+    kvco = curve_gain(voltages, curve, vctrl)
     ring_cpu = bench.cpu
     print(f"  band {band}, vctrl {vctrl:.4f} V for {goal / 1e9:.3f} GHz, Kvco {kvco / 1e9:.3f} GHz/V "
-          f"({pair[0] / 1e9:.4f} and {pair[1] / 1e9:.4f} GHz at {around[0]:.4f} and "
-          f"{around[1]:.4f} V), {ring_cpu:.0f} s CPU", file=sys.stderr)
+          f"(parabola through the three tuning points nearest vctrl), {ring_cpu:.0f} s CPU",
+          file=sys.stderr)
     print("  tuning of band (GHz) " + " ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in
                                             zip(voltages, curve)), file=sys.stderr)
+
+    # OPERATING POINT
+    nudge = find_guess(bench, band, vctrl, RATIO, ICP)
+    guess_cpu = bench.cpu
+    print(f"  operating point of the nominal deck found at {1e3 * nudge:+.0f} mV from vctrl, "
+          f"{guess_cpu - ring_cpu:.0f} s CPU", file=sys.stderr)
 
     # ZERO-CHARGE OFFSET
     zero, skew, history = search_zero(bench, "offset", 0.0, SEARCH_SPAN, band, vctrl, RATIO, ICP,
@@ -541,7 +695,7 @@ def main():
                                               for p, q in zip(pins, charges)), file=sys.stderr)
     search_cpu = bench.cpu
     print(f"  zero-charge offset {zero * ps:.2f} ps (ring as load), pins less sources "
-          f"{skew * ps:.2f} ps, {search_cpu - ring_cpu:.0f} s CPU", file=sys.stderr)
+          f"{skew * ps:.2f} ps, {search_cpu - guess_cpu:.0f} s CPU", file=sys.stderr)
 
     # SPUR
     spur, ripple, record = spur_run(bench, "spur", zero - skew, band, vctrl, kvco)

@@ -133,37 +133,20 @@ def test_highest_in_both_orders():
 
 # START
 
-def search_points(band=6):
-    voltages = [0.25, 0.30, 0.35, 0.40, 0.45]
-    rows = [(band, v, 4.5e9 + 2.5e9 * (v - 0.35) - 4e9 * (v - 0.35) ** 2) for v in voltages]
-    return [(band - 1, 0.35, 4.7e9), (band + 1, 0.35, 4.3e9)] + rows[::-1]
+def test_start_vctrl_moves_a_slow_ring_up_and_a_fast_one_down():
+    # 13.5 MHz slow on 2.7 GHz/V is 5 mV
+    assert cycles.start_vctrl(0.372, 4.4865e9, 4.5e9, 2.7e9) == pytest.approx(0.377)
+    assert cycles.start_vctrl(0.372, 4.5135e9, 4.5e9, 2.7e9) == pytest.approx(0.367)
+    assert cycles.start_vctrl(0.372, 4.5e9, 4.5e9, 2.7e9) == pytest.approx(0.372)
 
 
-def test_tuning_slope_of_the_segment_that_holds_vctrl():
-    points = search_points()
-    # chord of 2.5 GHz/V less the curvature over 0.35 to 0.40 V
-    assert cycles.tuning_slope(points, 6, 0.37) == pytest.approx(2.5e9 - 4e9 * 0.05, rel=1e-9)
-    assert cycles.tuning_slope(points, 6, 0.32) == pytest.approx(2.5e9 + 4e9 * 0.05, rel=1e-9)
-    assert cycles.tuning_slope(points, 6, 0.25) == pytest.approx(2.5e9 + 4e9 * 0.15, rel=1e-9)
-
-
-def test_tuning_slope_takes_the_later_of_two_rows_at_one_voltage():
-    # a coarse search row of band 6 at vmid comes first, then its tuning points
-    points = [(6, 0.35, 4.3e9)] + search_points()
-    assert cycles.tuning_slope(points, 6, 0.37) == pytest.approx(2.5e9 - 4e9 * 0.05, rel=1e-9)
-    assert cycles.tuning_slope(points[::-1], 6, 0.37) == pytest.approx(
-        (4.5e9 + 2.5e9 * 0.05 - 4e9 * 0.05 ** 2 - 4.3e9) / 0.05, rel=1e-9)
-
-
-def test_tuning_slope_fails_outside_or_without_its_band():
-    points = search_points()
-    with pytest.raises(MeasurementError, match="outside"):
-        cycles.tuning_slope(points, 6, 0.46)
-    with pytest.raises(MeasurementError, match="fewer"):
-        cycles.tuning_slope(points, 5, 0.35)
-    falling = [(b, v, -f) for b, v, f in points]
-    with pytest.raises(MeasurementError, match="rise"):
-        cycles.tuning_slope(falling, 6, 0.35)
+def test_start_vctrl_fails_on_a_falling_slope_or_garbled_input():
+    with pytest.raises(MeasurementError):
+        cycles.start_vctrl(0.372, 4.49e9, 4.5e9, -2.7e9)
+    with pytest.raises(MeasurementError):
+        cycles.start_vctrl(0.372, np.nan, 4.5e9, 2.7e9)
+    with pytest.raises(MeasurementError):
+        cycles.start_vctrl(0.372, 4.49e9, 4.5e9, 0.0)
 
 
 def test_filter_capacitors_from_the_netlist():

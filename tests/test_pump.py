@@ -121,6 +121,18 @@ def test_lock_voltage_interpolates_in_any_order():
     assert pump.lock_voltage(voltages[::-1], frequencies[::-1], 4.02e9) == pytest.approx(0.37)
 
 
+def test_lock_voltage_on_a_parabola_through_three_points():
+    voltages = np.array([0.2, 0.3675, 0.535])
+    frequencies = 4.17e9 + 5.3e9 * (voltages - 0.3675) - 1.2e9 * (voltages - 0.3675) ** 2
+    # root of 1.2 x^2 - 5.3 x - 0.17 = 0 (GHz, V), where a straight line would read 0.3366 V
+    exact = 0.3675 + (5.3 - np.sqrt(5.3 ** 2 + 4 * 1.2 * 0.17)) / (2 * 1.2)
+    assert pump.lock_voltage(voltages, frequencies, 4e9) == pytest.approx(exact, abs=1e-9)
+    assert abs(exact - 0.3366) > 8e-4
+    five = np.linspace(0.2, 0.535, 5)
+    curve = 4.17e9 + 5.3e9 * (five - 0.3675) - 1.2e9 * (five - 0.3675) ** 2
+    assert pump.lock_voltage(five, curve, 4e9) == pytest.approx(exact, abs=1e-9)
+
+
 def test_lock_voltage_fails_outside_or_falling():
     voltages = np.array([0.2, 0.3, 0.4])
     with pytest.raises(MeasurementError, match="outside"):
@@ -129,11 +141,77 @@ def test_lock_voltage_fails_outside_or_falling():
         pump.lock_voltage(voltages, [4.1e9, 4.0e9, 3.9e9], 4e9)
 
 
-def test_gain_is_the_slope_with_its_sign():
-    assert pump.gain([0.3, 0.35], [3.975e9, 4.025e9]) == pytest.approx(1e9)
-    assert pump.gain([0.35, 0.3], [3.975e9, 4.025e9]) == pytest.approx(-1e9)
+def test_curve_gain_is_the_slope_of_a_parabola_at_vctrl():
+    voltages = np.array([0.2, 0.275, 0.35, 0.425, 0.5])
+    frequencies = 4e9 + 2.5e9 * (voltages - 0.35) - 3e9 * (voltages - 0.35) ** 2
+    # slope 2.5 GHz/V less 2 * 3 GHz/V^2 * 0.03 V at 0.38 V
+    assert pump.curve_gain(voltages, frequencies, 0.38) == pytest.approx(2.32e9, rel=1e-9)
+    assert pump.curve_gain(voltages[::-1], frequencies[::-1], 0.38) == pytest.approx(2.32e9)
+    assert pump.curve_gain(voltages, frequencies, 0.2) == pytest.approx(3.4e9)
+    assert pump.curve_gain(voltages, -frequencies, 0.38) == pytest.approx(-2.32e9)
+
+
+def test_curve_gain_reads_the_points_nearest_vctrl():
+    # a kink above 0.35 V that the points below vctrl do not see
+    voltages = np.array([0.2, 0.275, 0.35, 0.425, 0.5])
+    frequencies = 4e9 + 1e9 * (voltages - 0.35) + 4e9 * np.maximum(voltages - 0.35, 0) ** 1.5
+    assert pump.curve_gain(voltages, frequencies, 0.24) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_curve_gain_fails_outside_or_on_garbled_points():
+    voltages = np.array([0.2, 0.275, 0.35])
+    with pytest.raises(MeasurementError, match="outside"):
+        pump.curve_gain(voltages, [3.8e9, 3.9e9, 4e9], 0.4)
     with pytest.raises(MeasurementError):
-        pump.gain([0.3, 0.3], [4e9, 4.1e9])
+        pump.curve_gain(voltages[:2], [3.8e9, 3.9e9], 0.25)
+    with pytest.raises(MeasurementError):
+        pump.curve_gain([0.2, 0.2, 0.35], [3.8e9, 3.9e9, 4e9], 0.25)
+    with pytest.raises(MeasurementError):
+        pump.curve_gain(voltages, [3.8e9, np.nan, 4e9], 0.25)
+
+
+def linear_periods(first=0.2148e-9, step=0.0251e-9):
+    return 1 / (first + step * np.arange(16))
+
+
+def test_estimated_band_from_three_bands_on_a_line_in_period():
+    frequencies = linear_periods()
+    bands = [0, 7, 15]
+    for band in range(16):
+        assert pump.estimated_band(bands, frequencies[bands], frequencies[band]) == band
+    # 40 % of a band in period past band 1 stays there, 60 % goes on to band 2
+    assert pump.estimated_band(bands, frequencies[bands], 1 / (0.2148e-9 + 1.4 * 0.0251e-9)) == 1
+    assert pump.estimated_band(bands, frequencies[bands], 1 / (0.2148e-9 + 1.6 * 0.0251e-9)) == 2
+
+
+def test_estimated_band_clips_to_the_bank():
+    frequencies = linear_periods()[[0, 7, 15]]
+    assert pump.estimated_band([0, 7, 15], frequencies, 2 * frequencies[0]) == 0
+    assert pump.estimated_band([0, 7, 15], frequencies, frequencies[-1] / 2) == 15
+
+
+def test_estimated_band_fails_on_bands_out_of_order_or_garbled():
+    frequencies = linear_periods()[[0, 7, 15]]
+    with pytest.raises(MeasurementError, match="fall"):
+        pump.estimated_band([0, 7, 15], frequencies[::-1], 4e9)
+    with pytest.raises(MeasurementError, match="fall"):
+        pump.estimated_band([15, 7, 0], frequencies, 4e9)
+    with pytest.raises(MeasurementError):
+        pump.estimated_band([0, 7], frequencies, 4e9)
+    with pytest.raises(MeasurementError):
+        pump.estimated_band([0, 7, 15], [4e9, np.nan, 2e9], 4e9)
+
+
+def test_tuning_points_never_step_vctrl_down():
+    voltages = np.linspace(0.2, 0.5, 5)
+    points = pump.tuning_points(8, voltages, {0: 6e9, 7: 4.2e9, 15: 2e9})
+    assert points == [(8, 0.2), (8, 0.275), (8, 0.35), (9, 0.35), (8, 0.425), (8, 0.5)]
+    starts, ends = pump.ring_segments(points, [1.2e-9] * len(points))
+    assert starts[1:] - ends[:-1] == pytest.approx([pump.RING_SETTLE] * (len(points) - 1))
+    points = pump.tuning_points(0, voltages, {15: 2e9})
+    assert [band for band, _ in points] == [0, 0, 0, 1, 0, 0]
+    points = pump.tuning_points(4, voltages, {})
+    assert points[3:5] == [(3, 0.35), (5, 0.35)]
 
 
 # CHARGE AND OFFSET
@@ -296,15 +374,24 @@ def pwl_points(text):
     return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
-def test_clock_rises_where_asked_and_fine_points_keep_its_shape():
+def test_clock_rises_where_asked_and_grid_points_keep_its_shape():
     rises = np.array([1e-9, 5e-9])
-    for fine in (None, 6 * PS):
-        times, values = pwl_points(pump.clock(rises, 8e-9, VDD, fine=fine))
+    grid = np.concatenate([np.arange(rise - 15 * PS, rise + 140 * PS, 3 * PS) for rise in rises])
+    grid = grid[np.min(np.abs(grid[:, None] - np.array([1e-9, 1.02e-9, 5e-9, 5.02e-9])), axis=1)
+                > PS]
+    for points in ((), grid):
+        times, values = pwl_points(pump.clock(rises, 8e-9, VDD, grid=points))
         assert np.all(np.diff(times) > 0)
         sample = np.linspace(0, 8e-9, 8001)
         wave = np.interp(sample, times, values)
         edges = pump.measure.crossings(sample, wave, VDD / 2)
         assert edges == pytest.approx(rises + pump.EDGE / 2, abs=0.5 * PS)
+    assert len(pwl_points(pump.clock(rises, 8e-9, VDD, grid=grid))[0]) == 10 + grid.size
+
+
+def test_clock_refuses_a_grid_point_on_a_corner():
+    with pytest.raises(ValueError):
+        pump.clock([1e-9], 4e-9, VDD, grid=[1e-9 + 0.1 * PS])
 
 
 def test_steps_hold_each_value_up_to_its_boundary():
@@ -373,17 +460,34 @@ def test_worse_spur_in_both_orders():
         pump.worse_spur(-96.8, np.nan)
 
 
-def test_clock_keeps_fine_points_on_read_cycles_only():
+def test_edge_grid_is_fine_on_read_cycles_and_spans_both_edges():
     rises = np.array([1e-9, 5e-9, 9e-9])
-    times, _ = pwl_points(pump.clock(rises, 12e-9, VDD, fine=6 * PS, read=[False, True, False]))
-    near = [np.sum(np.abs(times - rise) < pump.FINE_AFTER + 2 * pump.EDGE) for rise in rises]
-    settle = (pump.FINE_BEFORE + pump.SETTLE_AFTER) / pump.SETTLE_STEP
-    fine = (pump.FINE_BEFORE + pump.FINE_AFTER) / (6 * PS)
-    assert near[0] == near[2] == pytest.approx(settle, abs=3)
-    assert near[1] == pytest.approx(fine, abs=3)
-    assert near[1] > 3 * near[0]
+    fb = rises + np.array([-22.21, 7.79, -47.3]) * PS
+    grid = pump.edge_grid(rises, fb, [False, True, True], 12e-9, VDD)
+    for ref, other, step in zip(rises, fb, (pump.SETTLE_STEP, pump.FINE_STEP, pump.FINE_STEP)):
+        near = grid[(grid > ref - 400 * PS) & (grid < ref + 400 * PS)]
+        assert near.min() == pytest.approx(min(ref, other) - pump.FINE_BEFORE, abs=step)
+        assert near.max() == pytest.approx(max(ref, other) + pump.EDGE + pump.FINE_AFTER, abs=step)
+        span = max(ref, other) - min(ref, other) + pump.FINE_BEFORE + pump.EDGE + pump.FINE_AFTER
+        assert near.size == pytest.approx(span / step, abs=5)
     with pytest.raises(ValueError):
-        pump.clock(rises, 12e-9, VDD, fine=6 * PS, read=[True])
+        pump.edge_grid(rises, fb[:2], [True] * 3, 12e-9, VDD)
+
+
+def test_both_clocks_of_a_pump_run_share_one_grid():
+    offsets = np.array([-22.21, -22.21, 7.79, 7.79]) * PS
+    text, rises = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, False,
+                                     read=[False, True, False, True])
+    lines = text.splitlines()
+    ref_times, _ = pwl_points(next(line for line in lines if line.startswith("Vref")))
+    fb_times, fb_values = pwl_points(next(line for line in lines if line.startswith("Vfb")))
+    own = np.concatenate([rises + offsets, rises + offsets + pump.EDGE,
+                          rises + offsets + PERIOD / 2, rises + offsets + PERIOD / 2 + pump.EDGE])
+    extra = [time for time in fb_times if np.min(np.abs(ref_times - time)) > 1e-16]
+    assert extra == pytest.approx(np.sort(own), abs=1e-16)
+    sample = np.linspace(0, fb_times[-1], 40001)
+    edges = pump.measure.crossings(sample, np.interp(sample, fb_times, fb_values), VDD / 2)
+    assert edges == pytest.approx(rises + offsets + pump.EDGE / 2, abs=0.5 * PS)
 
 
 # OPERATING POINT
@@ -417,9 +521,10 @@ def test_a_failed_operating_point_is_retried_from_the_next_start(tmp_path, monke
     bench, run = fake_bench(tmp_path, monkeypatch, failures)
     bench.run("seed_09_0", "STIMULUS\n", starts=pump.STARTS)
     assert len(run.stimuli) == 3
+    assert run.stimuli[0] == f"STIMULUS\n.include {pump.SOURCE_STEPPING}\n"
+    assert pump.SOURCE_STEPPING.read_text() == ".options gminsteps=0\n"
+    assert run.stimuli[1] == "STIMULUS\n"
     assert run.stimuli[2] == "STIMULUS\n" + pump.STARTS[2] + "\n"
-    assert run.stimuli[0] == "STIMULUS\n"
-    assert run.stimuli[1] == "STIMULUS\n" + pump.STARTS[1] + "\n"
     assert bench.restarts == ["seed_09_0 from start 2", "seed_09_0 from start 3"]
     assert bench.cpu == pytest.approx(1.5, abs=0.5)
 
@@ -430,11 +535,11 @@ def test_other_failures_and_the_last_start_are_not_retried(tmp_path, monkeypatch
     with pytest.raises(ngspice.SimulationError):
         bench.run("seed_01_0", "STIMULUS\n", starts=pump.STARTS)
     assert len(run.stimuli) == 1
-    failures = ["pump: The operating point could not be simulated successfully."] * 3
+    failures = ["pump: The operating point could not be simulated successfully."] * 4
     bench, run = fake_bench(tmp_path, monkeypatch, failures)
     with pytest.raises(ngspice.SimulationError):
         bench.run("seed_02_0", "STIMULUS\n", starts=pump.STARTS)
-    assert len(run.stimuli) == 3
+    assert len(run.stimuli) == len(pump.STARTS) == 4
 
 
 def test_mismatch_goes_ahead_of_a_trailing_comment():
@@ -442,3 +547,93 @@ def test_mismatch_goes_ahead_of_a_trailing_comment():
     changed, _ = mismatch.mismatch_netlist(text, ("pfd",), seed=1)
     line = changed.splitlines()[1]
     assert re.search(r"nfin=4 delvtrand=\S+ \$ a comment$", line)
+
+
+# OPERATING POINT AS A GUESS
+
+def test_operating_point_reads_every_node_and_branch():
+    table = pump.operating_point((CASES / "pump_operating_point.log").read_text())
+    assert len(table) == 14
+    assert table["xbias.vbp"] == pytest.approx(0.409146)
+    assert table["up"] == pytest.approx(3.63786e-07)
+    assert table["vdd#branch"] == pytest.approx(-0.00121828)
+
+
+def test_operating_point_fails_on_a_garbled_or_missing_table():
+    with pytest.raises(MeasurementError, match="finite"):
+        pump.operating_point((CASES / "pump_operating_point_garbled.log").read_text())
+    with pytest.raises(MeasurementError, match="no operating point"):
+        pump.operating_point("Circuit: * pump\nNo. of Data Rows : 16\n")
+    text = (CASES / "pump_operating_point.log").read_text()
+    with pytest.raises(MeasurementError):
+        pump.operating_point(text.replace("0.343714", "0.34x3714"))
+    with pytest.raises(MeasurementError):
+        pump.operating_point(text.replace("iu                                    0.343714",
+                                          "iu 0.343714 V"))
+
+
+def test_nodeset_leaves_out_branches_held_nodes_and_a_running_ring():
+    table = pump.operating_point((CASES / "pump_operating_point.log").read_text())
+    line = pump.nodeset(table)
+    assert line.startswith(".nodeset ")
+    assert "v(xbias.vbp)=0.409146" in line and "v(dump)=0.334712" in line
+    assert "v(xvco.tune_n)=0.346212" in line
+    assert "#" not in line and "v(vctrl)" not in line and "v(xlpf.zero)" not in line
+    assert "xvco" not in pump.nodeset(table, running=True)
+    with pytest.raises(MeasurementError):
+        pump.nodeset({"vctrl": 0.33, "vdd#branch": -1e-3})
+
+
+def test_the_guess_comes_from_the_nearest_nudge_with_an_operating_point(tmp_path, monkeypatch):
+    log = (CASES / "pump_operating_point.log").read_text()
+    failures = ["pump: Error: Transient op failed, timestep too small"] * len(pump.STARTS)
+    run = FakeRun(failures)
+    succeed = run.__call__
+
+    def with_log(deck, folder, name, **options):
+        result = succeed(deck, folder, name, **options)
+        return ngspice.Result(log, result.cpu_seconds, result.folder, result.name)
+
+    monkeypatch.setattr(ngspice, "run", with_log)
+    monkeypatch.setattr(ngspice.Result, "raw", lambda self: {"time": np.zeros(2)})
+    bench = pump.Bench(ngspice.HandCorner("tt", tmp_path))
+    assert pump.find_guess(bench, 8, 0.35, 16, 12) == pytest.approx(pump.GUESS_NUDGES[1])
+    assert bench.guess["xbias.vbp"] == pytest.approx(0.409146)
+    assert "vctrl_start=0.351" in run.stimuli[-1]
+    assert all("vctrl_start=0.35 " in stimulus for stimulus in run.stimuli[:-1])
+    assert bench.restarts[-1].endswith("failed")
+
+
+def test_a_guess_with_the_detector_out_of_reset_is_refused(tmp_path, monkeypatch):
+    log = (CASES / "pump_operating_point.log").read_text()
+    high = log.replace("up                                 3.63786e-07",
+                       "up                                    0.656941")
+    logs = [high, log]
+    run = FakeRun([])
+
+    def with_log(deck, folder, name, **options):
+        result = run(deck, folder, name, **options)
+        return ngspice.Result(logs.pop(0), result.cpu_seconds, result.folder, result.name)
+
+    monkeypatch.setattr(ngspice, "run", with_log)
+    monkeypatch.setattr(ngspice.Result, "raw", lambda self: {"time": np.zeros(2)})
+    bench = pump.Bench(ngspice.HandCorner("tt", tmp_path))
+    assert pump.find_guess(bench, 8, 0.35, 16, 12) == pytest.approx(pump.GUESS_NUDGES[1])
+    assert bench.guess["up"] < 1e-6
+    assert bench.restarts == ["operating_point_+0mV with the detector out of reset"]
+
+
+def test_no_guess_anywhere_fails(tmp_path, monkeypatch):
+    failures = ["pump: Error: Transient op failed, timestep too small"] * (
+        len(pump.STARTS) * len(pump.GUESS_NUDGES))
+    bench, run = fake_bench(tmp_path, monkeypatch, failures)
+    with pytest.raises(MeasurementError, match="no operating point"):
+        pump.find_guess(bench, 8, 0.35, 16, 12)
+    assert len(run.stimuli) == len(failures)
+
+
+def test_a_guess_goes_ahead_of_the_starts(tmp_path, monkeypatch):
+    bench, run = fake_bench(tmp_path, monkeypatch, ["pump: Error: Transient op failed"])
+    bench.run("seed_03_0", "STIMULUS\n", starts=pump.STARTS, guess=".nodeset v(dump)=0.3")
+    assert run.stimuli == ["STIMULUS\n.nodeset v(dump)=0.3\n",
+                           "STIMULUS\n" + pump.STARTS[0] + "\n"]

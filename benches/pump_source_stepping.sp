@@ -1,0 +1,1 @@
+.options gminsteps=0
