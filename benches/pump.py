@@ -45,13 +45,16 @@ DRIFT = 5e-3
 # The OSDI devices give ngspice no truncation error, so the step sits at its maximum, and a
 # pulse's charge needs a fine one. Both clocks therefore carry flat PWL points on one shared
 # grid around each pair of edges, and ngspice, which must land on every breakpoint, keeps a
-# fine step there and takes up to QUIET_STEP elsewhere. After a breakpoint ngspice restarts at a
+# fine step there and takes up to a quiet step elsewhere. After a breakpoint ngspice restarts at a
 # tenth of the gap to the next one, so two clocks on grids of their own double the steps. At
 # ff_cold_rhigh a 3 ps grid put the nominal zero-charge offset 0.08 ps and that of seed 1
 # 0.11 ps from a plain 1 ps step, where the two 6 ps grids of the previous bench were 0.79 and
 # 0.09 ps off. Spans of 80 and 120 ps past the edges and quiet steps of 80 to 200 ps read the
 # same within 0.001 ps.
-QUIET_STEP = 100e-12
+# A run whose step fails between the edges (seed 9 at tt, 345 ps past an edge) is repeated at
+# the 20 ps quiet step of the previous bench, which every seed had passed at every corner.
+QUIET_STEPS = (100e-12, 20e-12)
+STEP_FAILURE = re.compile(r"timestep too small; time = ", re.IGNORECASE)
 FINE_STEP = 3e-12
 FINE_BEFORE = 15e-12  # ahead of the earlier edge of a pair
 FINE_AFTER = 80e-12  # past the later edge
@@ -422,7 +425,8 @@ def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
     return "\n".join(lines) + "\n", starts, ends
 
 
-def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, read=None):
+def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, read=None,
+                  quiet=QUIET_STEPS[0]):
     """Ref and fb clocks of a pump run, fb shifted by offsets[k] in cycle k.
 
     read flags the cycles whose charge is read; the others settle on the coarser grid.
@@ -436,7 +440,7 @@ def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, rea
                      RUNNING_FINE_STEP if running else FINE_STEP)
     lines = [f".param mode={1 if running else 2} hold=0 vctrl_start={vctrl:.6g} "
              f"{code_params(ratio, icp)}",
-             f".param stop={stop:.9g} max_step={RUNNING_STEP if running else QUIET_STEP:.3g}",
+             f".param stop={stop:.9g} max_step={RUNNING_STEP if running else quiet:.3g}",
              f"Vref ref_source 0 {clock(rises, stop, vdd, grid=grid)}",
              f"Vfb fb_source 0 {clock(fb_rises, stop, vdd, grid=grid)}"]
     lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
@@ -606,10 +610,18 @@ def find_band(bench, goal, ratio=RATIO):
 def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, netlist=None,
                 stop=None, read=None):
     """Pin offsets and net pump charges of every cycle of one run, and the waveform."""
-    stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
-                                    running, stop, read)
     guess = nodeset(bench.guess, running) if bench.guess else None
-    wave = bench.run(name, stimulus, netlist, STARTS, guess)
+    for index, quiet in enumerate(QUIET_STEPS):
+        stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
+                                        running, stop, read, quiet)
+        try:
+            wave = bench.run(name, stimulus, netlist, STARTS, guess)
+            break
+        except SimulationError as error:
+            if (running or index + 1 == len(QUIET_STEPS)
+                    or not STEP_FAILURE.search(str(error) + bench.last_log)):
+                raise
+            bench.restarts.append(f"{name} at a {quiet * 1e12:.0f} ps quiet step")
     whole = rises[rises + 3 * REF_PERIOD / 4 <= wave["time"][-1] + 1e-15]
     pins, charges = cycle_record(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["i(vsense)"],
                                  bench.corner.vdd / 2, whole)

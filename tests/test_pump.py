@@ -637,3 +637,37 @@ def test_a_guess_goes_ahead_of_the_starts(tmp_path, monkeypatch):
     bench.run("seed_03_0", "STIMULUS\n", starts=pump.STARTS, guess=".nodeset v(dump)=0.3")
     assert run.stimuli == ["STIMULUS\n.nodeset v(dump)=0.3\n",
                            "STIMULUS\n" + pump.STARTS[0] + "\n"]
+
+
+def still_clocks(offsets):
+    time = np.linspace(0, pump.FIRST_EDGE + len(offsets) * PERIOD, 40001)
+    rises = pump.FIRST_EDGE + PERIOD * np.arange(len(offsets)) + pump.EDGE / 2
+    return {"time": time, "v(ref)": trapezoids(time, rises, [PERIOD / 2] * len(offsets)),
+            "v(fb)": trapezoids(time, rises + np.asarray(offsets), [PERIOD / 2] * len(offsets)),
+            "i(vsense)": np.zeros_like(time)}
+
+
+def test_a_step_failure_between_edges_is_repeated_at_the_finer_quiet_step(tmp_path, monkeypatch):
+    failure = ('pump: doAnalyses: TRAN:  Timestep too small; time = 1.33465e-08, '
+               'timestep = 1.25e-22: trouble with node "xbias.pdb"')
+    bench, run = fake_bench(tmp_path, monkeypatch, [failure])
+    offsets = [0.0, 10 * PS]
+    monkeypatch.setattr(ngspice.Result, "raw", lambda self: still_clocks(offsets))
+    pins, _, _, _ = pump.pump_cycles(bench, "seed_09_0", offsets, 8, 0.35, 16, 12)
+    assert pins == pytest.approx(offsets, abs=0.1 * PS)
+    assert len(run.stimuli) == 2
+    assert "max_step=1e-10" in run.stimuli[0] and "max_step=2e-11" in run.stimuli[1]
+    assert bench.restarts == ["seed_09_0 at a 100 ps quiet step"]
+
+
+def test_an_operating_point_or_a_second_step_failure_is_not_repeated(tmp_path, monkeypatch):
+    failure = 'pump: doAnalyses: TRAN:  Timestep too small; time = 1.33465e-08, timestep = 1.25e-22'
+    bench, run = fake_bench(tmp_path, monkeypatch, [failure, failure])
+    with pytest.raises(ngspice.SimulationError):
+        pump.pump_cycles(bench, "seed_09_0", [0.0, 0.0], 8, 0.35, 16, 12)
+    assert len(run.stimuli) == 2
+    failures = ["pump: Timestep too small; initial timepoint: trouble with node xbias.pdb"]
+    bench, run = fake_bench(tmp_path, monkeypatch, failures * len(pump.STARTS))
+    with pytest.raises(ngspice.SimulationError):
+        pump.pump_cycles(bench, "seed_09_0", [0.0, 0.0], 8, 0.35, 16, 12)
+    assert len(run.stimuli) == len(pump.STARTS)
