@@ -186,7 +186,7 @@ def run_flow(folder, cores):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    cores = int(os.environ.get("FLOW_CORES", "3"))
+    cores = int(os.environ.get("FLOW_CORES", "2"))
     try:
         run_flow(folder, cores)
         figures, slacks, area, utilization = collect(folder)

@@ -13,6 +13,9 @@ export SDC_FILE          = $(FLOW_DIR)sscg_ctrl.sdc
 # would take the period of the first clock, clk_ref's 4 ns, and is given clk_fb's.
 export ADDER_MAP_FILE    =
 export ABC_CLOCK_PERIOD_IN_PS = 1500
+# ABC's area script leaves 6 % less cell area than its speed script, and repair still
+# closes setup on it.
+export ABC_AREA          = 1
 
 # CORNERS
 export CORNER            = WC
@@ -22,15 +25,35 @@ export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 
 # REPAIR
 # Repair aims this far above zero, because the final report's extracted wires come after
-# it.
+# it. A hold margin of 40 ps put 672 hold buffers into the tree's repair, and 15 ps puts
+# about 40.
 export SETUP_SLACK_MARGIN = 50
-export HOLD_SLACK_MARGIN  = 40
+export HOLD_SLACK_MARGIN  = 15
 
 # FLOORPLAN
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY_LB_ADDON = 0.20
+
+# PLACEMENT
+# Global placement is neither timing nor routability driven. The design is far from
+# congested, and the detailed route then took 14 to 23 % less CPU. The density target
+# sits 0.10 above its lower bound, which kept 51 ps of setup slack at the slow corner
+# where 0.20 kept 26 ps. A site of padding on each side keeps cells from abutting, so
+# pin access has no rows of neighbours to check against each other, which took
+# 5 CPU-minutes in global route and again in detailed route.
+export PLACE_DENSITY_LB_ADDON = 0.10
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ROUTING
+# Signals route on M2 to M5, and the tracks stop at M5. The detailed router builds its
+# grid from every layer's track coordinates, and those of M6 to M9 fall between the
+# lower ones. The platform sets MAKE_TRACKS after this file, hence the override.
+export MAX_ROUTING_LAYER = M5
+override export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
+export FASTROUTE_TCL     = $(FLOW_DIR)fastroute.tcl
 
 export OR_SEED           = 7
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)final_corners.tcl
