@@ -34,6 +34,9 @@ export HOLD_SLACK_MARGIN  = 15
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
+# The platform's grid with sparse cuts between the M1 and M2 rails, which took the
+# detailed router's memory from 1.94 to 1.41 GB in its first iteration.
+export PDN_TCL           = $(FLOW_DIR)pdn.tcl
 
 # PLACEMENT
 # Global placement is neither timing nor routability driven. The design is far from

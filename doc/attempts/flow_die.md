@@ -9,4 +9,6 @@ The fault must make the flow bench print a failing `violations` figure. A bench 
 | 35.9 | 87 % | passed global route; stopped by hand during repair after it | not reached |
 | 36.0 | 86 % | passed global route in both runs; stopped by hand at the start of the detailed route and during repair after global route | not reached |
 
-Between the die that stops placement and the die that routes globally there is less than 0.3 µm, and the global router cleared every die that placed. A die that fails only in the detailed router would leave violations after that router's last iteration (64 by default). No detailed route of a dense die was run to its end, so its time and result are not known. The fault stays on `signoff/pending`.
+Between the die that stops placement and the die that routes globally there is less than 0.3 µm, and the global router cleared every die that placed. A die that fails only in the detailed router would leave violations after that router's last iteration (64 by default). No detailed route of a dense die was run to its end, so its time and result are not known.
+
+The die fault was then replaced by a constraint fault, `tests/faults/flow_mod_clock.patch`, which gives nsel and mod their output delay on clk_ref instead of clk_fb. A die too small stops the flow in placement, and signoff counts a bench that stops as no catch. The constraint fault changes no cell, die, density or clock period, so the flow runs to its final report and flow_routing fails on the count of untimed crossings.
