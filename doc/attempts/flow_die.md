@@ -11,4 +11,6 @@ The fault must make the flow bench print a failing `violations` figure. A bench 
 
 Between the die that stops placement and the die that routes globally there is less than 0.3 µm, and the global router cleared every die that placed. A die that fails only in the detailed router would leave violations after that router's last iteration (64 by default). No detailed route of a dense die was run to its end, so its time and result are not known.
 
-The die fault was then replaced by a constraint fault, `tests/faults/flow_mod_clock.patch`, which gives nsel and mod their output delay on clk_ref instead of clk_fb. A die too small stops the flow in placement, and signoff counts a bench that stops as no catch. The constraint fault changes no cell, die, density or clock period, so the flow runs to its final report and flow_routing fails on the count of untimed crossings.
+The die fault was then replaced by a constraint fault, `tests/faults/flow_mod_clock.patch`, which gives nsel and mod their output delay on clk_ref instead of clk_fb. A die too small stops the flow in placement, and signoff counts a bench that stops as no catch. The constraint fault changes no cell, die, density or clock period, so the flow runs to its final report and flow_routing fails with a count.
+
+On the flow of commit bd98785, `signoff sim signoff/bamspreadclock.toml flow --out build/runs/flow_fault_f` in a copy with the patch applied ran to its final report and gave violations = 12. Eight are the four ports counted as untimed crossings at each corner, and four are the same ports missing setup at the slow corner (setup_slow_ns = -0.1432). The run took 1,166 CPU-seconds and 13.0 minutes on two cores.
