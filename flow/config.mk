@@ -54,8 +54,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Signals route on M2 to M5, and the tracks stop at M5. The detailed router builds its
 # grid from every layer's track coordinates, and those of M6 to M9 fall between the
 # lower ones. With M4 and M5 also moved onto the grid of M1 and M2, the detailed route
-# took 12.2 CPU-minutes on one core in place of 17.4. The platform sets MAKE_TRACKS after this
-# file, hence the override.
+# took 12.2 CPU-minutes on one core in place of 17.4. The platform sets MAKE_TRACKS
+# after this file, hence the override.
 export MAX_ROUTING_LAYER = M5
 override export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL     = $(FLOW_DIR)fastroute.tcl
