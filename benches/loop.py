@@ -16,6 +16,8 @@ LOOP_DECK = HERE / "loop.sp"
 SEARCH_DECK = HERE / "search.sp"
 SEARCH_SEGMENTS = "search_segments.sp"
 LOOP_SETTINGS = "loop_run.sp"
+SETTLE_DECK = HERE / "settle.sp"
+SETTLE_SETTINGS = "settle_run.sp"
 
 REF_PERIOD = 4e-9
 RATIO = 15
@@ -26,6 +28,7 @@ PROBE = 6e-9  # s; the first fb edge comes near 3 ns
 START_ERROR = 0.5e-9
 # Against 4 ps, a 5 ps step gave the same settling and e_k rms at tt, with e_k within 1.1 ps rms.
 MAX_STEP = 5e-12
+SETTLE_STEP = 5e-12  # s; at 10 ps the settling run stopped on mod's falling edge (Timestep too small)
 SEARCH_START = 5e-9  # s before the first window, hold settles the bias filters meanwhile
 COARSE_BANDS = (0, 3, 6, 9, 12, 15)
 SEARCH_SPAN = 0.1  # V either side of vmid for the tuning points
@@ -219,11 +222,35 @@ def _find_start(corner, target, ratio, icp, short=False):
 
 # LOOP RUN
 
-def loop_run(corner, folder, band, vctrl, stop, ref_delay, step):
-    (folder / LOOP_SETTINGS).write_text(
-        code_params(band) + "\n"
-        f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} stop={stop:.6g}\n")
-    result = ngspice.run(LOOP_DECK, folder, "core")
+class Ring(NamedTuple):
+    """The behavioural ring of the settling run: f(v, t) = (hz + gain (v - vctrl)
+    + curve (v - vctrl)^2) (1 - gap exp(-t / tau))."""
+    hz: float
+    vctrl: float  # V
+    gain: float  # Hz/V
+    curve: float  # Hz/V^2
+    gap: float = 0.0
+    tau: float = 1.0  # s
+
+
+def ring_params(ring, ratio=RATIO):
+    if not (ring.hz > 0 and ring.gain > 0 and ring.tau > 0 and abs(ring.gap) < 0.1
+            and all(np.isfinite(ring))):
+        raise SimulationError(f"behavioural ring {ring} is not one to run")
+    return (f".param ratio={ratio} ring_hz={ring.hz:.9g} ring_v={ring.vctrl:.9g} "
+            f"ring_gain={ring.gain:.9g} ring_curve={ring.curve:.9g} ring_gap={ring.gap:.9g} "
+            f"ring_tau={ring.tau:.9g}")
+
+
+def loop_run(corner, folder, band, vctrl, stop, ref_delay, step, ring=None):
+    """The transistor loop, or with ring the settling run on a behavioural ring and divider."""
+    timing = f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} stop={stop:.6g}\n"
+    if ring is None:
+        (folder / LOOP_SETTINGS).write_text(code_params(band) + "\n" + timing)
+        result = ngspice.run(LOOP_DECK, folder, "core")
+    else:
+        (folder / SETTLE_SETTINGS).write_text(code_params(None) + "\n" + ring_params(ring) + "\n" + timing)
+        result = ngspice.run(SETTLE_DECK, folder, "core")
     return result.raw(), result.cpu_seconds
 
 
@@ -235,6 +262,7 @@ class Start(NamedTuple):
     ref_delay: float  # s, first reference edge of the closed-loop run
     folder: Path
     cpu_seconds: float  # search and probe
+    ring: Optional[Ring] = None  # behavioural ring of a settling run, None for the transistor loop
 
     @property
     def error(self):
@@ -253,16 +281,16 @@ def prepare(corner, step=MAX_STEP):
     return probe(corner, band, vctrl, points, cpu, step)
 
 
-def probe(corner, band, vctrl, points, cpu=0.0, step=MAX_STEP):
+def probe(corner, band, vctrl, points, cpu=0.0, step=MAX_STEP, ring=None):
     """The probe run from a start of band and vctrl, which sets the reference edge for the start
-    error; cpu is the search's, carried into the start."""
+    error; cpu is the search's, carried into the start. ring makes it a settling run's."""
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
     (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
     cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD)
 
     # The first fb edge of a run with the reference held back sets the start error.
-    wave, cpu_probe = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step)
+    wave, cpu_probe = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step, ring)
     cpu += cpu_probe
     fb_first = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
     if fb_first.size == 0:
@@ -273,7 +301,7 @@ def probe(corner, band, vctrl, points, cpu=0.0, step=MAX_STEP):
         ref_delay = fb_first[0] - START_ERROR
     else:
         ref_delay = fb_first[0] + START_ERROR
-    return Start(band, vctrl, points, float(fb_first[0]), float(ref_delay), folder, cpu)
+    return Start(band, vctrl, points, float(fb_first[0]), float(ref_delay), folder, cpu, ring)
 
 
 def closed_loop(corner, start, stop=RUN, step=MAX_STEP):
@@ -281,7 +309,8 @@ def closed_loop(corner, start, stop=RUN, step=MAX_STEP):
     if not 0 < stop <= RUN:
         raise SimulationError(f"a run of {stop * 1e9:.1f} ns is not inside 0 to {RUN * 1e9:.0f} ns")
     folder = start.folder
-    wave, cpu_loop = loop_run(corner, folder, start.band, start.vctrl, stop, start.ref_delay, step)
+    wave, cpu_loop = loop_run(corner, folder, start.band, start.vctrl, stop, start.ref_delay, step,
+                              start.ring)
     cpu = start.cpu_seconds + cpu_loop
     print(f"cpu: {cpu_loop:.0f} s for {stop * 1e9:.0f} ns, {cpu_loop / (stop * 1e9):.2f} s/ns, "
           f"bench {cpu / 60:.1f} min", file=sys.stderr)

@@ -1,4 +1,5 @@
 import argparse
+import os
 import dataclasses
 import json
 import math
@@ -1628,7 +1629,22 @@ def first_difference(predicted, recorded):
     return int(differ[0]) if differ.size else None
 
 
-def loop_bench():
+def behavioural_ring(fit, band, vctrl, gap, tau, delta=RING_GAIN_DELTA):
+    """The settling run's ring from the fit of the ring with hold low: frequency, gain and
+    curvature at vctrl, and the drift."""
+    import loop as transistor_loop
+    low, middle, high = (fit.frequency(band, v) for v in (vctrl - delta, vctrl, vctrl + delta))
+    return transistor_loop.Ring(hz=float(middle), vctrl=float(vctrl),
+                                gain=float((high - low) / (2 * delta)),
+                                curve=float((high - 2 * middle + low) / (2 * delta ** 2)),
+                                gap=float(gap) if tau else 0.0, tau=float(tau) if tau else 1.0)
+
+
+def loop_bench(transistor=False):
+    """The loop bench. By default its run is the settling run of the specification's two-run
+    form (detector, pump, amplifier, filter and bias on transistors around a behavioural ring
+    and divider fitted with hold low at the corner), and with transistor the whole transistor
+    loop."""
     import loop as transistor_loop
     corner = ngspice.Corner()
     ledger = Ledger()
@@ -1668,8 +1684,16 @@ def loop_bench():
           f"{settled.frequency(band, searched) / 1e9:.4f} GHz and "
           f"{settled.kvco(band, searched) / 1e9:.3f} GHz/V with hold low, {drift}; the loop starts "
           f"at {vctrl:.4f} V", file=sys.stderr)
+    ring_run = None
+    if not transistor:
+        ring_run = behavioural_ring(settled, band, vctrl, gap, tau)
+        step = float(transistor_loop.SETTLE_STEP)
+        print(f"settling run: detector, pump, amplifier, filter and bias on transistors, ring and "
+              f"divider behavioural at {ring_run.hz / 1e9:.4f} GHz and {ring_run.gain / 1e9:.3f} GHz/V "
+              f"({ring_run.curve / 1e9:.2f} GHz/V^2) from the ring with hold low, step "
+              f"{step * 1e12:.0f} ps", file=sys.stderr)
     with ledger.part("probe"):
-        start = transistor_loop.probe(corner, band, vctrl, points, search_cpu, step)
+        start = transistor_loop.probe(corner, band, vctrl, points, search_cpu, step, ring_run)
 
     # RUN LENGTH
     with ledger.part("settling prediction"):
@@ -1689,7 +1713,7 @@ def loop_bench():
               f"{SETTLE_TAIL * 1e9:.0f} ns, margin {RUN_MARGIN * 1e9:.0f} ns, at least "
               f"{agreement.SPAN * 1e9:.0f} ns of agreement)", file=sys.stderr)
 
-    with ledger.part("transistor loop"):
+    with ledger.part("transistor loop" if transistor else "settling run"):
         record = transistor_loop.closed_loop(corner, start, stop, step)
     differ = first_difference(bits, field(record, "mod_bits"))
     if differ is not None:
@@ -1704,7 +1728,9 @@ def loop_bench():
     else:
         ngspice.figure("settle_ns", float(settle_time) * 1e9)
 
-    source = f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, schematic"
+    source = (f"python3 benches/pll_model.py loop --transistor at {corner.name}, schematic" if transistor
+              else f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, settling run "
+                   "on the schematic's detector, pump, amplifier, filter and bias")
     length = {"predicted_settle": predicted, "stop": stop, "ref_delay": start.ref_delay,
               "planned_error": start.error, "predicted_bits": bits}
     write_record(corner.folder / "loop_record.json", record, table, ring, corner, source, length)
@@ -1721,9 +1747,12 @@ def loop_bench():
 def main():
     parser = argparse.ArgumentParser(description="Phase-domain model bench and loop comparison.")
     parser.add_argument("bench", choices=("model", "loop"))
+    parser.add_argument("--transistor", action="store_true",
+                        help="loop: run the whole transistor loop in place of the settling run")
     arguments = parser.parse_args()
     try:
-        return model_bench() if arguments.bench == "model" else loop_bench()
+        transistor = arguments.transistor or os.environ.get("BAMSPREAD_LOOP") == "transistor"
+        return model_bench() if arguments.bench == "model" else loop_bench(transistor)
     except (ngspice.SimulationError, MeasurementError, NoiseError, FitError, LoopError,
             ModelError, agreement.AgreementError, channels.ChannelError, rtl.HarnessError,
             SeedError, BenchError, OSError) as error:

@@ -1,0 +1,72 @@
+* bamspreadclock settle: detector, pump, amplifier, filter and bias on transistors around a behavioural ring and divider
+.param vdd=0.7 rscale=1 cscale=1 wload=0.15f step=5p stop=600n
+.param icp3=1 icp2=0 icp1=1 icp0=1 ratio=15
+.param ref_delay=1n vctrl_start=0.35 phase_start=0.25
+.param ring_hz=3.875e9 ring_v=0.35 ring_gain=4e9 ring_curve=0 ring_gap=0 ring_tau=1
+* corner header and cells, written next to this deck by benches/loop.py, then the codes, start
+* state, ring fit and stop time of this run
+.include corner.sp
+.include cells.sp
+.include settle_run.sp
+* the RTL modulator clocked by fb and driving mod, copied next to this deck by benches/loop.py
+.include modulator.sp
+
+* SUPPLY AND CODES
+Vdd vdd 0 {vdd}
+Vicp3 icp3 0 {icp3*vdd}
+Vicp2 icp2 0 {icp2*vdd}
+Vicp1 icp1 0 {icp1*vdd}
+Vicp0 icp0 0 {icp0*vdd}
+
+* REFERENCE
+Vref refsource 0 pulse(0 {vdd} {ref_delay} 20p 20p 1.98n 4n)
+Rref refsource ref 200
+
+* DETECTOR, PUMP, AMPLIFIER, FILTER AND BIAS
+* As connected in pll_core, with the names the loop bench reads.
+xcore ref fb icp3 icp2 icp1 icp0 vdd 0 settle_core
+.subckt settle_core ref fb icp3 icp2 icp1 icp0 vdd vss
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd vss cp
+xamp vctrl dump dump iamp vdd vss cp_amp
+xlpf vctrl vss lpf
+xbias pd iu iamp vbias vmid vdd vss bias
+Vpd pd vss 0
+Vhold hold vss 0
+.ends settle_core
+
+* BEHAVIOURAL RING AND DIVIDER
+* The divided phase is t*ring_hz/ratio plus v(lead), in divisions. The ring runs at the
+* quadratic fit about ring_v, drifting by ring_gap with ring_tau as its bias filter settles,
+* and each division takes ratio cycles, one more when the mod latched at its first edge was
+* high, as the transistor divider counts a mod set after edge k from edge k + 1 on.
+Blead 0 lead I = 1e-12*((ring_hz + ring_gain*(v(xcore.vctrl) - ring_v)
++ + ring_curve*(v(xcore.vctrl) - ring_v)^2)*(1 - ring_gap*exp(-time/ring_tau))/(ratio + v(mod_held))
++ - ring_hz/ratio)
+Clead lead 0 1e-12
+Bdivider fb_drive 0 V = {vdd/2}*(1 - tanh(40*sin(2*pi*(time*ring_hz/ratio + v(lead)))))
+Rdivider fb_drive divider_out 1k
+Cdivider divider_out 0 1f
+Nfb_p fb divider_out vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6} $ the divider's output inverter
+Nfb_n fb divider_out 0 0 nmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
+Cw_fb fb 0 {2f*cscale}
+
+* mod latched at each fb rising edge
+Amod_in [mod] [mod_level] mod_in_bridge
+.model mod_in_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-12 fall_delay=1e-12
+Amod_latch mod_level cosim_clock null null mod_latched mod_latched_n mod_latch
+.model mod_latch d_dff clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11 ic=0 rise_delay=1e-11 fall_delay=1e-11
+Amod_held [mod_latched] [mod_held] mod_held_bridge
+.model mod_held_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=2e-11 t_fall=2e-11
+
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(lead)={phase_start}
+.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
+.options method=trap abstol=1e-10 rshunt=1e9
+.tran 1p {stop} 0 {step}
+.control
+set filetype=binary
+save v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+run
+write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+.endc
+.end
