@@ -256,6 +256,51 @@ This section covers the pump bench (`benches/pump.py` with the deck `benches/pum
 
 ### Pump bench
 
+On the current-controlled ring, after the CPU cuts, the bench runs these steps at each corner:
+
+- Bands 0, 7 and 15 at vmid in one transient give an estimate of the band for 4 GHz. The windows are 1.2, 1.8 and 2.4 ns with a drift limit of 2 %. The period at vmid is a straight line in the band number within about 1 % (0.2148 ns plus 0.0251 ns a band at ff_cold_rhigh), so the band number is interpolated against the period.
+- A second transient measures the estimate's tuning points (0.2 V, vmid and vdd − 0.2 V) and its neighbours at vmid, ordered so that vctrl never steps down. The band nearest 4 GHz at vmid wins. A further run is made only where a neighbour is nearer.
+- The locked vctrl and Kvco come from the parabola through the three tuning points, and there is no gain run. At ff_cold_rhigh this gave 5.244 GHz/V where the old gain run gave 5.279 GHz/V.
+- An operating point of the nominal deck in mode 2 with up and dn low is found first. Source stepping alone is tried, then the previous starts, then vctrl ± 1, ± 2 and ± 4 mV. That operating point then starts every later pump run of the corner as a .nodeset of all its nodes, leaving out the ring's nodes in mode 1. Source stepping and the previous starts remain as fallbacks.
+- The zero-charge offset, the spur and the 20 seeds run as before.
+
+Both clocks of a pump run carry flat PWL points on one shared grid. The grid has a point every 3 ps from 15 ps ahead of the earlier edge of a pair to 80 ps past the later one and its ramp. A cycle that is not read gets a point every 12 ps instead. The step elsewhere is 100 ps, and a run whose step fails between the edges is repeated at 20 ps. With the ring running, the step is 5 ps and the grid 1.5 ps, and the first cycle, outside the spur window, takes the 12 ps grid. ngspice restarts at a tenth of the gap to the next breakpoint after every breakpoint, so separate grids for ref and fb would double the steps, and the grid must cover the ramps: a shared grid that left out the 26 ps around the ref edge put seed 1 at ff_cold_rhigh 1.3 ps off.
+
+Step checks at ff_cold_rhigh (scratch runs on that corner's netlist, band 1):
+
+| Stimulus | Seed 1 zero (ps), CPU (s) | Nominal zero (ps) | Nominal spur (dBc) |
+|---|---|---|---|
+| plain 1 ps step | −11.581, 81 | −3.169 | −98.19 |
+| shared 1.5 ps grid | −11.584, 11.0 | −3.177 | −98.45 |
+| shared 3 ps grid (bench) | −11.470, 9.4 | −3.09 | −99.13 |
+| old bench | −11.669, 18.9 | −3.961 | −100.97 |
+
+#### Start state of the detector
+
+With pd low the detector's flops hold either state at DC. The old bench's gmin and source stepping left dn high at the operating point of seeds 4, 8 and 10 at ff_cold_rhigh, and up high for seed 17. Their first cycle therefore began with a pulse several nanoseconds long. Seed 17's spur run integrated +35.3 fC in that cycle and read −71.87 dBc. Started in reset, seed 17 moves from −31.93 to −28.37 ps and seed 4 from −10.23 to −15.64 ps. ff_cold was not checked seed by seed, and its spur moved from −72.1 to −90.55 dBc in the same way.
+
+#### Results on the current-controlled ring
+
+Schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml pump|cycles --corner CORNER --out build/runs/final.pump|final.cycles.CORNER` at 333e1aa, one at a time with a load average of 7 to 8 on 8 cores. CPU is the user and system time of the command.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| spur_dbc, seed 17 (limit −30) | −90.83 | −91.55 | −90.55 | −87.86 | −95.51 |
+| spur_nominal_dbc | −97.90 | −99.25 | −93.73 | −94.57 | −96.38 |
+| static_error_ps (stretch limit 30) | 25.49 | 30.87, missed | 19.67 | 22.15 | 28.37 |
+| mean, 3σ of the seeds (ps) | −7.72, 21.60 | −10.37, 23.33 | −5.22, 19.49 | −10.19, 14.37 | −4.61, 30.39 |
+| pump CPU (s) | 367 | 288 | 326 | 311 | 292 |
+| cycles power_mw (limit 12 at tt) | 2.143 | 1.814 | 2.835 | 2.459 | 1.853 |
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| cycles e0 (ps) | −6.04 | −8.59 | −4.81 | −8.13 | −3.45 |
+| cycles CPU (s) | 335 | 315 | 312 | 284 | 317 |
+
+static_error_ps, a stretch row, misses 30 ps only at ss_hot (30.87 ps). Before these cuts the pump bench took 742 s at ff_cold_rhigh and the cycles bench 584 s at tt. The band search fell from 188 to 50 s, the seeds from 411 to 142 s and each spur run from 54 to 30 s. The probe and the two ten-cycle core runs of the cycles bench at 4 ps (194 to 254 s) were not changed. The cycles bench's start now comes from the pump bench's own search on the pump deck in mode 0, for 4.5 GHz at N = 18, with hold high, which took 39 to 59 s where `loop.find_start` took 246 s.
+
+#### Earlier design
+
+The rest of this section describes the pump and cycles benches on the first ring.
+
 The deck holds the bias block, the detector, the pump with its dump amplifier, the loop filter and the ring, and a `mode` parameter selects what runs:
 
 | mode | Circuit | Used for |
@@ -361,9 +406,13 @@ Every division counted 18 ring cycles at every corner. In both runs e_k falls st
 
 ### Up and dn swap
 
+On the current-controlled ring, a patched copy of 333e1aa (`patch -p1 < tests/faults/up_dn_swap.patch` on `git archive`) gave 20 sign errors and no count error in the cycles bench at ss_hot. e_k grew from 99.8 to 194.1 ps and from −100.2 to −219.4 ps, with the charge of the wrong sign in every cycle. The runs below were made on the first ring.
+
 `tests/faults/up_dn_swap.patch` swaps up with dn and upb with dnb at the pump's instance in pll_core. It applies with `patch -p1` to a copy of this branch (`git archive HEAD`), and the cycles bench there at tt gave 20 sign errors (10 in each run). e_k grew from 99.9 to 254.0 ps and from -100.1 to -296.7 ps over the ten cycles, with the charge of the wrong sign in every cycle (-4.07 to -10.84 fC and +4.85 to +13.56 fC). Count errors stayed at 0 and power was 0.825 mW. The start search, the start correction and e0 gave the same figures as the unpatched bench, because none of them uses the pump's instance in pll_core. This run was made on the first present ring, and only at tt. On the fourfold ring a patched copy gave 20 sign errors at every corner and no count error (see the failures below).
 
 ### CPU by bench and corner
+
+These runs were made on the first ring, before the CPU cuts. The present CPU is in the pump bench's results above and in the CI section of the model below.
 
 CPU seconds of ngspice as each bench counts them, and the user and system seconds of the whole `signoff sim` command from `/usr/bin/time`. The machine's load average was 6 to 9 on 8 cores during these runs, and CPU seconds grow with the load.
 
@@ -405,6 +454,28 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 - Two whole sign-off runs at once (1x and 2x, on 8 cores) put the cycles bench over its 15-minute time-out at every corner in both, with the fb early run unfinished, because its nine CPU-minutes then took more than twice as long in wall time. The first doubled-wire run, made beside two helpers' runs, lost cycles at ff_cold the same way. The 1x and 2x sign-off runs are made one after the other.
 
 ## Loop bench and its comparison with the model
+
+### Settling run and the transistor loop
+
+The whole transistor loop takes 25 to 29 CPU-minutes a corner on the current-controlled ring (table below), so the three corners alone would take about 80 of the 150 CPU-minutes that a 2-core machine can spend in CI's 120 minutes. CI therefore runs the specification's two-run form at tt, ss_hot and ff_cold. The loop bench's run is the settling run (`benches/settle.sp`), in which the detector, the pump, the amplifier, the filter and the bias block are transistors and the ring and divider are behavioural, fitted at that corner to the bench's own ring with hold low. The ten reference cycles on transistors alone are the cycles bench's (count and correction at every corner). `make loop-transistor CORNER=...` runs the whole transistor loop by the same bench (`BAMSPREAD_LOOP=transistor`), and its results stand below.
+
+- **Behavioural ring.** The ring runs at the quadratic through the fit of the ring with hold low at the start voltage and 25 mV either side (f, Kvco and curvature), with the drift of that fit, which is none on this ring. Its divided phase is integrated as the lead over a nominal ramp, so that the node stays small, and fb is a tanh of the sine of that phase through a 3-fin inverter, the size of the divider's output stage.
+- **Behavioural divider.** Each division takes 15 ring cycles, or 16 when the mod latched at its first fb edge was high, so a mod set after edge k counts from edge k + 1 on, as in the transistor divider. mod comes from the RTL by d_cosim, as in the transistor loop.
+- **Step.** At 10 ps the run stopped at tt on mod's falling edge with "Timestep too small" (the co-simulation's bridges), so it runs at 5 ps, as the transistor loop does.
+
+Results on the current-controlled ring, schematic, 1x wire loads. The settling runs are `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/settle.CORNER`, the transistor loop runs `... --out build/runs/final.CORNER` on commit 5249337 with the transistor loop as the bench's run, two at a time at a load average of 7 to 9 on 8 cores.
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band; search vctrl, start vctrl | 5; 0.3355, 0.3367 V | 5; 0.3208, 0.3227 V | 6; 0.3741, 0.3742 V |
+| transistor loop: slips, settle_ns, model_error_pct | 0, 210.6, 1.112 | 0, 156.7, 1.47 | 0, 210.5, 1.183 |
+| transistor loop: run length (ns), loop run CPU (s), bench (min) | 494.6, 1,363, 29.2 | 512.7, 1,138, 25.2 | 482.4, 1,278, 27.2 |
+| settling run: slips, settle_ns, model_error_pct | 0, 150.4, 3.045 | @SS@ | @FF@ |
+| settling run: run CPU (s), bench (min) | 266, 9.1 | @SSCPU@ | @FFCPU@ |
+
+The current-controlled ring has no head filter, and its only slow node is the 20 kHz bias filter, so with hold low it hardly moves after its start: the drift records at 8b479ed read −0.005 % at ff_cold and −0.001 % at tt over 130 ns, where the ring before it drifted up by 0.07 to 0.35 %. The drift fit took any spread above 0.002 % as drift and fitted the windows' scatter of about ±0.002 %, which stopped the bench at ff_cold with τ = −81 µs in the last CI run. A record within 0.01 % now counts as settled, a fitted τ that is negative or longer than the filter's 8 µs is refitted at 8 µs, and a gap of 10 % or a record that misses the fitted curve still fails. The loop starts where the ring with hold low runs at the target, as the cycles bench does, because with hold low at 5 ps the ring runs 0.01 to 0.2 % below the search. The search takes its own windows (1.6 ns, or 2.4 ns from band 8) and a 3 ns start, the drift record is 80 ns, the probe 6 ns and the maximum step 5 ps. Against 4 ps from the same start at tt, a 5 ps step gave the same settling (226.6 ns) and e_k rms (91.90 ps). In the transistor loop deck the co-simulation causes about 400 rejected timepoints in every 10 ns, where mod tied low leaves 8 and costs 17 % less CPU.
+
+The rest of this section describes the transistor loop and its comparison on the rings before the current one.
 
 The loop bench (`python3 benches/pll_model.py loop`, bench `loop` of `signoff/bamspreadclock.toml`) runs `benches/loop.py` at one corner: a band search on the transistor core with vctrl forced and hold high, then the whole core closed in spread mode at 3.875 GHz (N = 15, k0 = 2^19) at a 4 ps maximum step, with mod from the RTL through d_cosim and a 0.5 ns start error. The closed-loop run lasts as long as its settling rule needs, and at most 600 ns (see the run length below). It prints slips, settle_ns and model_error_pct.
 
@@ -998,23 +1069,35 @@ The crossings are the first stages of request, spread level, acknowledge and bot
 
 ### Results
 
-From the flow bench of the CI run named in README.md, on the kit's slow and fast Liberty with the 5 % derate:
+From the flow bench on commit bd98785 (`signoff sim signoff/bamspreadclock.toml flow --out build/runs/flow_g`), on the kit's slow and fast Liberty with the 5 % derate. The CI run's figures are in README.md.
 
 | Figure | Value |
 |---|---|
 | violations (routing, antenna, slew, capacitance, fanout, setup, hold, uncovered crossings) | 0 |
-| setup slack, slow | 0.0508 ns |
-| hold slack, slow | 0.0838 ns |
-| setup slack, fast | 0.8259 ns |
-| hold slack, fast | 0.0348 ns |
+| setup slack, slow | 0.0580 ns |
+| hold slack, slow | 0.0525 ns |
+| setup slack, fast | 0.8189 ns |
+| hold slack, fast | 0.0126 ns |
 | cell area | 950 µm², 46 % of the core |
-| CPU | 68 min on 3 threads (4,051 s), of which the detailed route takes about two thirds |
+| CPU | 19.4 min on 2 threads (1,163 s), of which the detailed route takes 710 s |
 
-The detailed route took eight iterations in the CI run (1,621 violations after the first, none after the eighth) and 46 of the 68 CPU minutes. The worst setup paths are the modulator's and the profile's single adders.
+The worst setup paths are the modulator's and the profile's single adders. Hold at the fast corner is thin at 12.6 ps, against a repair margin of 15 ps.
+
+### Run time
+
+The flow bench on bd98785 took 1,163 CPU-seconds and 12.5 minutes on two cores, where the earlier settings took 69 CPU-minutes (eight detailed-route iterations from 1,621 violations). The detailed route took 710 s in four iterations (1,173, 75, 28 and 0 violations), and the stages before it about 350 s: synthesis 28, floorplan 47, placement 105, clock tree 52, global route 115, fill 23 and final report 48 s. Every stage reads the ten Liberty files again, about 10 CPU-seconds each time.
+
+- A hold margin of 40 ps put 672 hold buffers into the tree's repair, and 15 ps puts about 40. ABC's area script leaves 6 % less cell area than its speed script, and repair still closes setup on it.
+- Global placement is neither timing nor routability driven, at the density's lower bound plus 0.10. Padding of one site keeps cells apart, so pin access takes about 30 CPU-seconds instead of 5.5 minutes.
+- Signals route on M2 to M5, and every track lies on a coordinate of M1 or M2 (`flow/make_tracks.tcl`). The router builds its grid from the track coordinates of all layers, and the platform's 48 nm M4 and M5 tracks fell between them. The detailed route went from 17.4 to 12.2 CPU-minutes on one core.
+- The M1 and M2 rails share a cut every 0.54 µm (`flow/pdn.tcl`), where pdngen filled the whole overlap with 218,251 cuts. The router's memory fell from 1.94 to 1.41 GB.
+- A lower utilization (30 %), two sites of padding, and M2 and M3 eased further in the global router each left the router's first iteration as slow, so none was kept.
+
+The bench stays above the 12 CPU-minutes we aimed at, because the router's first two iterations visit almost every window whatever the violation count.
 
 ### Failures met
 
 - The first run of the flow, by hand on the first cut of the logic and with the platform's adder map, missed setup by 1.43 ns at the slow corner on 110 endpoints after the tree: the modulator's second accumulator (-1.43 ns), the profile's output (-1.05 ns), the ramp's fraction (-0.76 ns), the profile's offset (-0.72 ns) and the modulator's first accumulator (-0.18 ns). The platform's adder map builds every adder as a ripple chain of full adders, and the modulator chained both accumulators in one cycle, the profile subtracted a stepped offset from k0, and the ramp and the profile carried a remainder compare into the stepped value. The adder map is off, ABC is given clk_fb's period in place of clk_ref's (it takes the first clock's), and the fb datapath was rebuilt with one adder between flops (fb domain, above). After that `signoff sim signoff/bamspreadclock.toml flow` at repair margins of 20 ps (build/runs/flow_sim) met every flow row, with setup at +41.5 ps at the slow corner and hold at +17.5 ps at the fast one.
 - The spread level reached its first fb stage straight from a decode of the sequencer's state, so a decode glitch could have been sampled as a one-cycle spread enable. It is now registered on clk_ref first.
 - With the repair margins at 20 ps, hold at the fast corner ended at +17.5 ps after routing. The margins are now 50 ps for setup and 40 ps for hold, which gave the figures above for 5 % more cell area (905 to 950 µm²).
-- The planted fault, a die 34.5 µm square, stops the flow in global placement, where the density would exceed 1. The flow bench then exits with an error and prints no figure, and signoff counts a row with no value as not caught, so the CI run on cf1b7dc ended `SIGNOFF FAIL` on this fault alone (3 of 4 faults caught). Dies of 35, 35.3 and 35.6 µm also stopped in placement, and dies of 35.9 and 36 µm (87 and 86 % of the core) placed and routed globally (`doc/attempts/flow_die.md`). Their detailed routes were not run to their end, so whether they would have ended with violations, and how long that takes, is not known. No die was found that places and then fails routing, and the fault stays on `signoff/pending`.
+- The first planted fault, a die too small to route, stopped the flow in global placement, and signoff counts a bench with no value as no catch (`doc/attempts/flow_die.md` holds the dies tried). A constraint fault replaced it: `tests/faults/flow_mod_clock.patch` gives nsel and mod their output delay on clk_ref. In a patched copy of bd98785 (`build/runs/flow_fault_f`, 1,166 CPU-seconds) the flow ran to its final report with violations = 12, four untimed crossings at each corner and four setup misses at the slow corner (−0.143 ns).
