@@ -13,10 +13,15 @@ NSEL_VALUES = range(5)
 # mod toggles every division.
 SEQUENCE = [(nsel, mod) for nsel in NSEL_VALUES for mod in (0, 1)]
 MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
-SEGMENT_CYCLES = 205  # ten whole divisions of the sequence in every segment
-SETTLE_CYCLES = 60
-# Steps per period at the top of the sweep, 50 at the ring's own frequency.
-STEPS_PER_CYCLE = 25
+# The division in progress at a segment's start ends within 19 input cycles and the next ten
+# divisions take one pass of the sequence, 165 cycles; two more cover the output's delay.
+SEGMENT_CYCLES = 186
+SETTLE_CYCLES = 20  # from the start the divider counts right from its second division, 12 cycles in
+# Steps per input period of each segment. The sweep in one transient gave its top segment 25, and
+# 20 read the same counts at ss_hot_rlow, where the divider first miscounts 40 % above the ring.
+STEPS_PER_CYCLE = 20
+RING_SETTLE = 1.0e-9  # s before the ring's edges are counted
+RING_CYCLES = 10
 
 
 # MEASUREMENT
@@ -115,30 +120,19 @@ DIVIDER_DECK = HERE / "divider.sp"
 SOURCES = "divider_sources.sp"
 
 
-def source_phase(frequencies):
-    """Phase of the stepped-frequency source as PWL points, with the segment boundaries.
+def segment_sources(frequency):
+    """The source file that divider.sp includes for one segment of constant frequency, and the
+    segment as (start, end, frequency): SETTLE_CYCLES, then SEGMENT_CYCLES that are counted.
 
-    The phase ramps at constant slope within a segment, so the source sets a breakpoint only at
-    each step of frequency rather than at every edge.
-    """
-    points, segments = ["0 0"], []
-    time, phase = 0.0, 0.0
-    for number, frequency in enumerate(frequencies):
-        cycles = SEGMENT_CYCLES + (SETTLE_CYCLES if number == 0 else 0)
-        skip = SETTLE_CYCLES / frequency if number == 0 else 0.0
-        end = time + cycles / frequency
-        segments.append((time + skip, end, frequency))
-        time, phase = end, phase + 2 * np.pi * cycles
-        points.append(f"{time:.9e} {phase:.9e}")
-    return points, segments, time
-
-
-def divider_sources(frequencies):
-    """The source file that divider.sp includes, and the segments of constant frequency."""
-    points, segments, stop = source_phase(frequencies)
-    step = 1.0 / max(frequencies) / STEPS_PER_CYCLE
-    text = f"Vphase phase 0 PWL({' '.join(points)})\n.param step={step:.3e} stop={stop:.6e}\n"
-    return text, segments
+    The phase ramps at constant slope, so the source sets no breakpoint at its edges."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasurementError(f"{frequency} is not a frequency")
+    cycles = SETTLE_CYCLES + SEGMENT_CYCLES
+    stop = cycles / frequency
+    step = 1.0 / frequency / STEPS_PER_CYCLE
+    text = (f"Vphase phase 0 PWL(0 0 {stop:.9e} {2 * np.pi * cycles:.9e})\n"
+            f".param step={step:.3e} stop={stop:.6e}\n")
+    return text, (SETTLE_CYCLES / frequency, stop, frequency)
 
 
 # RUNS
@@ -148,23 +142,26 @@ def ring_frequency(corner):
     result = ngspice.run(RING_DECK, corner.folder, "ring")
     data = result.raw()
     edges = crossings(data["time"], data["v(ring)"], corner.vdd / 2)
-    edges = edges[edges > 1.0e-9]
+    edges = edges[edges > RING_SETTLE]
     if edges.size < 6:
-        raise ngspice.SimulationError(f"ring gave {edges.size} rising edges after 1 ns")
-    cycles = min(edges.size - 1, 10)
+        raise ngspice.SimulationError(f"ring gave {edges.size} rising edges after {RING_SETTLE * 1e9:.1f} ns")
+    cycles = min(edges.size - 1, RING_CYCLES)
     frequency = cycles / (edges[-1] - edges[-1 - cycles])
     return frequency, result.cpu_seconds
 
 
-def divider_sweep(corner, frequencies):
-    text, segments = divider_sources(frequencies)
-    corner.write_includes(corner.folder)
-    Path(corner.folder, SOURCES).write_text(text)
-    result = ngspice.run(DIVIDER_DECK, corner.folder, "divider")
+def count_segment(corner, folder, frequency):
+    """Miscounts and coverage of one segment of constant input frequency, and its CPU seconds."""
+    text, segment = segment_sources(frequency)
+    corner.write_includes(folder)
+    Path(folder, SOURCES).write_text(text)
+    result = ngspice.run(DIVIDER_DECK, folder, "divider")
     data = result.raw()
     time, level = data["time"], corner.vdd / 2
     inputs = crossings(time, data["v(in)"], level)
     outputs = crossings(time, data["v(out)"], level)
+    if inputs.size < 2:
+        raise MeasurementError(f"{folder}: the source gave {inputs.size} rising edges")
     outputs = outputs[(outputs > inputs[0]) & (outputs < inputs[-1])]
     ratios = division_ratios(inputs, outputs)
 
@@ -174,7 +171,21 @@ def divider_sweep(corner, frequencies):
     nsel = presented("v(nsel0)") + 2 * presented("v(nsel1)") + 4 * presented("v(nsel2)")
     mod = presented("v(mod)")
     expected = expected_ratios(nsel, mod)
-    return segment_results(segments, outputs, ratios, expected, nsel, mod), result.cpu_seconds
+    return segment_results([segment], outputs, ratios, expected, nsel, mod)[0], result.cpu_seconds
+
+
+def divider_sweep(corner, frequencies):
+    """Every segment from the lowest frequency up, each in its own transient at its own step,
+    until one miscounts or misses a ratio; the segments above that one cannot move the margin
+    and are not run."""
+    results, cpu = [], 0.0
+    for index, frequency in enumerate(sorted(frequencies)):
+        row, spent = count_segment(corner, Path(corner.folder) / f"segment_{index}", frequency)
+        results.append(row)
+        cpu += spent
+        if row["errors"] or not row["covered"]:
+            break
+    return results, cpu
 
 
 def main():
@@ -188,6 +199,8 @@ def main():
         print(f"  {row['frequency'] / 1e9:6.3f} GHz: {row['divisions']} divisions, {row['errors']} miscounted, "
               f"ratios {row['ratios']}, {'all' if row['covered'] else 'not all'} nsel and mod seen",
               file=sys.stderr)
+    for frequency in sorted(frequencies)[len(results):]:
+        print(f"  {frequency / 1e9:6.3f} GHz: not run, above the first miscount", file=sys.stderr)
     print(f"  sweep {sweep_cpu:.0f} s CPU", file=sys.stderr)
     best = highest_correct([r["frequency"] for r in results], [r["errors"] for r in results],
                            [r["covered"] for r in results])

@@ -28,7 +28,7 @@ Cdivided divided vss 2f
 * With the ring's MOS capacitors a seed's operating point needed a 1 GOhm shunt on every node;
 * it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
 .options method=trap rshunt=1e9
-.tran 1p 3n 0 1p
+.tran 2p 2.4n 0 2p
 .control
 run
 write ring.raw v(ring)

@@ -1,5 +1,8 @@
+import re
+import resource
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,10 +13,17 @@ from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 
 BANDS = 16
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
+EDGE = 10e-12  # s, band and vctrl steps
+MIN_CYCLES = 4
+# The period of a settled ring drifts far less than this between the two halves of a window.
+DRIFT = 2e-3
+MISMATCH_CELLS = ("bias", "vco")
+
+# FIXED LAYOUT
+# The tuning sweep and the loop bench's search lay out their segments by these, which hold at
+# every corner without a measured period.
 # A 3 ps step reads within 0.01 % of a 2 ps step on this ring (tt, bands 0 and 8).
 STEP = 3e-12
-# Every band and vctrl gets one segment of a single transient, so that the operating point, which
-# takes a third of a run's CPU, is solved once. Each segment starts with a settling time.
 # With hold the bias filters are shorted, and the ring fed by the bias block is within 0.05 % of its
 # final frequency 2 ns after the kick.
 START = 3e-9
@@ -21,15 +31,46 @@ SETTLE = 1.2e-9  # s after a step of band or of vctrl up, three cycles of the sl
 # After a step of vctrl down the tuning branch undershoots, and at ff_cold_rhigh, where its
 # current is least, the ring is still 0.2 % slow 2.6 ns after the step.
 SETTLE_DOWN = 3.6e-9
-SEED_START = 1.2e-9  # s; a seed's run starts at its two points, with the bias already settled
 # Each window holds five cycles of its band at its slowest, ff_cold_rhigh at 0.2 V under the
 # worst seed: 2.3 GHz for bands 0 to 3, 1.7 GHz for 4 to 7 and 1.1 GHz for 8 to 15.
 WINDOWS = ((0, 2.4e-9), (4, 3.0e-9), (8, 4.8e-9))  # first band, window (s)
-EDGE = 10e-12  # s, band and vctrl steps
-MIN_CYCLES = 4  # a seed can put band 15 near 1.1 GHz at ff_cold_rhigh, five periods of a slow window
-# The period of a settled ring drifts far less than this between the two halves of a window.
-DRIFT = 2e-3
-MISMATCH_CELLS = ("bias", "vco")
+
+# BENCH LAYOUT
+# The bench lays out each transient from an estimate of every segment's period: a window of
+# WINDOW_PERIODS estimated periods stretched by a margin, so that a ring that much slower still
+# gives MIN_CYCLES + 1 edges, and a step of STEPS_PER_CYCLE to the shortest estimated period.
+STEPS_PER_CYCLE = 50
+LEAST_STEPS_PER_CYCLE = 40  # a run whose fastest ring got fewer is run again at its own step
+WINDOW_PERIODS = MIN_CYCLES + 1
+SEED_MARGIN = 1.2  # the seeds put band 15 at the bottom 11 % below to 19 % above the nominal (ff_cold)
+# The table's estimate, linear in the band, read within 1.5 % of every period at ff_cold.
+TABLE_MARGIN = 1.1
+START_PERIODS = 4  # the ring starts from its held node within about four periods of band 15
+SHORTEST_START = 1.2e-9  # s; and within 1.1 ns at band 0, where its bias settles slower than it runs
+# After a band step or a step of vctrl up every window of the ff_cold table read within 0.04 %
+# of its mean with a window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling). At the
+# top of the window, where the tuning current is larger, a band step settled as well in 0.5 ns.
+BAND_SETTLE = 1.0e-9
+TOP_SETTLE = 0.7e-9
+STRETCH = 1.5  # windows and settling of a run again after a ring too slow or not settled
+ATTEMPTS = 2
+# Periods assumed for the first runs of a corner, before any ring of it has been measured: the
+# slowest and the fastest nominal ring over the five corners, each with some room, so that these
+# runs take no further margin.
+FIRST_PERIODS = {(BANDS - 1, "bottom"): (0.85e-9, 0.30e-9), (BANDS - 1, "top"): (0.60e-9, 0.22e-9),
+                 (0, "top"): (0.22e-9, 0.115e-9)}
+FIRST_GROUPS = ((BANDS - 1, "bottom"), (BANDS - 1, "top")), ((0, "top"),)
+# Each group of bands is one transient with its own step, the slow ones first, each from the
+# bottom of the window; band 15's ends come from the first runs.
+TABLE_GROUPS = (range(BANDS - 2, 11, -1), range(11, 7, -1), range(7, 3, -1), range(3, -1, -1))
+# The ring's held node at the start, and the state it gives the stage outputs and the tap, as a
+# starting guess of the operating point where Newton fails without one.
+RING_START = {"xvco.n2": "vdd", "xvco.n3": 0.0, "xvco.vbot": 0.0, "xvco.tap": "vdd", "out": 0.0}
+# A run that stops in its operating point, or on a step that shrinks to nothing, is started again
+# from the next guess: a seed at ff_cold_rhigh that stopped at 4 ns from one start ran through
+# from another.
+START_FAILED = re.compile(r"transient op failed|operating point could not be simulated|timestep too small",
+                          re.IGNORECASE)
 
 
 class BandOrderError(MeasurementError):
@@ -127,13 +168,26 @@ DECK = Path(__file__).resolve().parent / "osc.sp"
 SEGMENTS = "osc_segments.sp"
 
 
+class Layout(NamedTuple):
+    starts: np.ndarray  # s, window of each segment
+    ends: np.ndarray  # s
+    step: float  # s
+
+
 def points(vdd):
-    """Band and vctrl of every segment of the table.
+    """Band and vctrl of every segment of a tuning table in one transient.
 
     It runs up one band's window and down the next one's, so that most steps change only the
     band, and only half of them take vctrl down."""
     ends = (WINDOW_EDGE, vdd - WINDOW_EDGE)
     return [(band, vctrl) for band in range(BANDS) for vctrl in (ends if band % 2 == 0 else ends[::-1])]
+
+
+def table_points(vdd, bands):
+    """The given bands at the bottom of the window in their order, then at its top in reverse,
+    so that vctrl steps once, and up."""
+    bands = list(bands)
+    return [(band, WINDOW_EDGE) for band in bands] + [(band, vdd - WINDOW_EDGE) for band in bands[::-1]]
 
 
 def window(band):
@@ -152,33 +206,83 @@ def windows(runs, start=START):
     return starts, starts + length
 
 
-def steps(values, runs, start=START):
-    """PWL source text holding each segment's value, stepped at the segment boundaries."""
-    starts, ends = windows(runs, start)
+def layout(runs, slow, fast, margin, stretch=1.0):
+    """Windows and step of one transient from the longest and the shortest period expected of
+    each segment (s), each window margin times WINDOW_PERIODS slow periods long.
+
+    The first window follows START_PERIODS of its slow period (at least SHORTEST_START), each
+    later one BAND_SETTLE, TOP_SETTLE after a band step at the top of the window, or
+    SETTLE_DOWN after a step of vctrl down. stretch lengthens the settling and the windows of a
+    run made again.
+    """
+    slow = vector("slow periods", slow)
+    fast = vector("fast periods", fast)
+    if not (slow.size == fast.size == len(runs)) or slow.size == 0:
+        raise MeasurementError("the periods and the segments differ in length")
+    if np.any(fast <= 0) or np.any(slow < fast):
+        raise MeasurementError("a period is not positive or its slow bound is below its fast one")
+    vctrl = np.array([value for _, value in runs], dtype=float)
+    top = np.isclose(vctrl[1:], vctrl[:-1]) & (vctrl[1:] > WINDOW_EDGE + 1e-3)
+    length = stretch * margin * WINDOW_PERIODS * slow
+    settle = stretch * np.select([np.diff(vctrl) < 0, top], [SETTLE_DOWN, TOP_SETTLE], BAND_SETTLE)
+    first = stretch * max(SHORTEST_START, START_PERIODS * slow[0])
+    starts = first + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
+    return Layout(starts, starts + length, float(fast.min() / STEPS_PER_CYCLE))
+
+
+def _pwl(values, ends):
     pairs = [(0.0, values[0])]
-    for index in range(1, len(runs)):
+    for index in range(1, len(values)):
         pairs += [(ends[index - 1], values[index - 1]), (ends[index - 1] + EDGE, values[index])]
     text = " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs)
     return f"PWL({text})"
 
 
+def _sources(vdd, runs, ends, control):
+    lines = [f"{control} {_pwl([vctrl for _, vctrl in runs], ends)}"]
+    lines += [f"Vband{bit} band{bit} 0 {_pwl([vdd if band >> bit & 1 else 0 for band, _ in runs], ends)}"
+              for bit in range(4)]
+    return lines
+
+
 def segments(vdd, runs, step=STEP, start=START, control="Vctrl vctrl 0"):
     """The sources that a segment deck includes: vctrl and the band bits of every segment, and the
     stop time. control is the start of the vctrl source's line."""
-    lines = [f"{control} {steps([vctrl for _, vctrl in runs], runs, start)}"]
-    lines += [f"Vband{bit} band{bit} 0 {steps([vdd if band >> bit & 1 else 0 for band, _ in runs], runs, start)}"
-              for bit in range(4)]
-    lines.append(f".param step={step:.3g} stop={windows(runs, start)[1][-1]:.6g}")
+    ends = windows(runs, start)[1]
+    lines = _sources(vdd, runs, ends, control)
+    lines.append(f".param step={step:.3g} stop={ends[-1]:.6g}")
     return "\n".join(lines) + "\n"
 
 
-def end_points(vdd):
-    """Band 15 at the bottom of the window and band 0 at its top, the two ends of the range."""
-    return [(BANDS - 1, WINDOW_EDGE), (0, vdd - WINDOW_EDGE)]
+def bench_segments(vdd, runs, plan, nodeset=None, save_all=False):
+    """osc_segments.sp of one bench transient: the sources, step and stop of a layout, a starting
+    guess of the operating point (node to volts) and, for a run whose operating point other runs
+    start from, every vector saved."""
+    lines = _sources(vdd, runs, plan.ends, "Vctrl vctrl 0")
+    lines.append(f".param step={plan.step:.4g} stop={plan.ends[-1]:.6g}")
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items()))
+    if save_all:
+        lines.append(".csparam capture=1")
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(raw):
+    """Node voltages at the first time point of a run that saved every vector, the internal
+    nodes of the devices left out."""
+    values = {}
+    for name, vector_values in raw.items():
+        inner = name[2:-1]
+        if name.startswith("v(") and name.endswith(")") and "#" not in inner and not inner.startswith("n."):
+            values[inner] = float(vector_values[0])
+    if "out" not in values or "xvco.n1" not in values:
+        raise MeasurementError("the run saved no node voltages of the ring")
+    return values
 
 
 def measure(corner, runs, step=STEP, folder=None, netlist=None, start=START):
-    """Frequencies and supply powers of every segment from one transient, and its CPU seconds.
+    """Frequencies and supply powers of every segment from one transient of fixed windows, and
+    its CPU seconds.
 
     netlist is the text of a cells netlist in place of the corner's, as for a mismatch seed."""
     folder = Path(folder or corner.folder)
@@ -193,45 +297,176 @@ def measure(corner, runs, step=STEP, folder=None, netlist=None, start=START):
     return np.array(frequencies), np.array(powers), result.cpu_seconds
 
 
+# BENCH RUNS
+
+class Run(NamedTuple):
+    frequencies: np.ndarray  # Hz
+    powers: np.ndarray  # W
+    cpu: float  # s, every attempt
+    operating_point: dict  # node voltages at the start, when the run saved them
+    notes: list  # attempts made again, and why
+
+
+def simulate(corner, folder, runs, plan, netlist=None, guesses=(None,), save_all=False):
+    """One transient, started again from the next starting guess where it fails to start or stops
+    on its step.
+
+    Returns the result of the run that got through, the CPU of every attempt and the guesses
+    tried."""
+    folder = Path(folder)
+    corner.write_includes(folder, netlist=netlist)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tried = []
+    for guess in guesses:
+        (folder / SEGMENTS).write_text(bench_segments(corner.vdd, runs, plan, guess, save_all))
+        tried.append("none" if guess is None else f"of {len(guess)} nodes")
+        try:
+            result = ngspice.run(DECK, folder, "osc")
+        except ngspice.SimulationError:
+            log = folder / "osc.log"
+            if not log.is_file() or not START_FAILED.search(log.read_text()):
+                raise
+            continue
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        return result, cpu, tried
+    raise ngspice.SimulationError(f"{folder}: no operating point from the starting guesses "
+                                  f"tried ({', '.join(tried)})")
+
+
+def measure_runs(corner, folder, runs, slow, fast, margin, netlist=None, guesses=(None,),
+                 save_all=False):
+    """Frequencies and powers of the segments of one transient laid out from their expected
+    periods (slow, fast), made again once where a ring is too slow for its window, has not
+    settled, or got fewer than LEAST_STEPS_PER_CYCLE steps a cycle."""
+    slow, fast = np.array(slow, dtype=float), np.array(fast, dtype=float)
+    cpu, notes, stretch = 0.0, [], 1.0
+    for attempt in range(ATTEMPTS):
+        plan = layout(runs, slow, fast, margin, stretch)
+        result, spent, tried = simulate(corner, folder, runs, plan, netlist, guesses, save_all)
+        cpu += spent
+        if len(tried) > 1:
+            notes.append(f"operating point from the guess {tried[-1]} after {', '.join(tried[:-1])}")
+        raw = result.raw()
+        try:
+            frequencies = np.array([frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)
+                                    for start, end in zip(plan.starts, plan.ends)])
+        except MeasurementError as error:
+            if attempt + 1 == ATTEMPTS:
+                raise
+            notes.append(f"windows stretched {STRETCH} times: {error}")
+            stretch *= STRETCH
+            continue
+        steps_per_cycle = 1.0 / (frequencies.max() * plan.step)
+        if steps_per_cycle < LEAST_STEPS_PER_CYCLE:
+            if attempt + 1 == ATTEMPTS:
+                raise MeasurementError(f"{folder}: {steps_per_cycle:.1f} steps a cycle at the fastest ring")
+            notes.append(f"step {plan.step * 1e12:.2f} ps gave {steps_per_cycle:.1f} steps a cycle")
+            fast = np.minimum(fast, 1.0 / frequencies)
+            continue
+        powers = np.array([mean_power(raw["time"], raw["i(vdd)"], corner.vdd, start, end)
+                           for start, end in zip(plan.starts, plan.ends)])
+        point = operating_point(raw) if save_all else {}
+        return Run(frequencies, powers, cpu, point, notes)
+    raise MeasurementError(f"{folder}: no attempt left")
+
+
+def ring_start(vdd):
+    return {node: (vdd if value == "vdd" else value) for node, value in RING_START.items()}
+
+
+def table_periods(bottom_last, top_last, top_first, runs, vdd):
+    """Expected period of each (band, vctrl) of the table from band 15 at both window ends and
+    band 0 at the top (s).
+
+    The period grows in proportion to the band's capacitance, so it is taken linear in the band
+    at each end of the window, and band 0 at the bottom is given band 15's ratio of bottom to
+    top."""
+    periods = {WINDOW_EDGE: (top_first * bottom_last / top_last, bottom_last),
+               vdd - WINDOW_EDGE: (top_first, top_last)}
+    estimate = []
+    for band, vctrl in runs:
+        first, last = periods[min(periods, key=lambda edge: abs(edge - vctrl))]
+        estimate.append(first + (last - first) * band / (BANDS - 1))
+    return np.array(estimate)
+
+
 def main():
     corner = ngspice.Corner()
-    runs = points(corner.vdd)
-    frequencies, powers, cpu = measure(corner, runs)
-    order = {run: index for index, run in enumerate(runs)}
-    low, high = (np.array([frequencies[order[band, vctrl]] for band in range(BANDS)])
-                 for vctrl in (WINDOW_EDGE, corner.vdd - WINDOW_EDGE))
-    power = np.array([[powers[order[band, vctrl]] for vctrl in (WINDOW_EDGE, corner.vdd - WINDOW_EDGE)]
-                      for band in range(BANDS)])
+    vdd, folder = corner.vdd, Path(corner.folder)
+    bottom, top = WINDOW_EDGE, vdd - WINDOW_EDGE
+    edge_of = {"bottom": bottom, "top": top}
+    first_guesses = (None, ring_start(vdd))
+    cpu = {}
 
-    stop = windows(runs)[1][-1]
-    print(f"osc at {corner.name}, vdd {corner.vdd} V, {cpu:.1f} s CPU for {stop * 1e9:.1f} ns, "
-          f"{cpu / (stop * 1e9):.2f} s/ns", file=sys.stderr)
-    print(f"  band  f({WINDOW_EDGE} V)  f({corner.vdd - WINDOW_EDGE:.3f} V)  span     power (mW, ring, bias, "
-          "buffer, divider)", file=sys.stderr)
+    # RANGE ENDS AND STARTS, NOMINAL
+    ends, end_powers, starts, notes = {}, {}, {}, []
+    for group in FIRST_GROUPS:
+        runs = [(band, edge_of[edge]) for band, edge in group]
+        slow, fast = zip(*(FIRST_PERIODS[point] for point in group))
+        name = "ends_" + "_".join(f"{band}_{edge}" for band, edge in group)
+        run = measure_runs(corner, folder / name, runs, slow, fast, 1.0, guesses=first_guesses, save_all=True)
+        ends.update(zip(runs, run.frequencies))
+        end_powers.update(zip(runs, run.powers))
+        starts[runs[0]] = run.operating_point
+        cpu["nominal ends"] = cpu.get("nominal ends", 0.0) + run.cpu
+        notes += [f"{name}: {note}" for note in run.notes]
+
+    # TUNING TABLE
+    periods = {run: 1.0 / f for run, f in ends.items()}
+    reused = ((BANDS - 1, bottom), (BANDS - 1, top))
+    table = {run: ends[run] for run in reused}
+    powers = {run: end_powers[run] for run in reused}
+    for bands in TABLE_GROUPS:
+        runs = table_points(vdd, bands)
+        expected = table_periods(periods[BANDS - 1, bottom], periods[BANDS - 1, top], periods[0, top], runs, vdd)
+        guesses = (starts[BANDS - 1, bottom],) + first_guesses
+        name = f"table_{bands[0]}_{bands[-1]}"
+        run = measure_runs(corner, folder / name, runs, expected, expected, TABLE_MARGIN, guesses=guesses)
+        table.update(zip(runs, run.frequencies))
+        powers.update(zip(runs, run.powers))
+        cpu["table"] = cpu.get("table", 0.0) + run.cpu
+        notes += [f"{name}: {note}" for note in run.notes]
+    low, high = (np.array([table[band, vctrl] for band in range(BANDS)]) for vctrl in (bottom, top))
+
+    simulated = sum(cpu.values())
+    print(f"osc at {corner.name}, vdd {vdd} V, {simulated:.1f} s CPU for the nominal runs "
+          f"({', '.join(f'{key} {value:.1f} s' for key, value in cpu.items())})", file=sys.stderr)
+    print(f"  band  f({bottom} V)  f({top:.3f} V)  span     power (mW, ring, bias, buffer, divider)",
+          file=sys.stderr)
     for band in range(BANDS):
         print(f"  {band:4d}  {low[band] / 1e9:8.4f}  {high[band] / 1e9:10.4f}  "
-              f"{100 * (high[band] / low[band] - 1):5.2f} %  {power[band, 0] * 1e3:.3f} {power[band, 1] * 1e3:.3f}",
-              file=sys.stderr)
+              f"{100 * (high[band] / low[band] - 1):5.2f} %  {powers[band, bottom] * 1e3:.3f} "
+              f"{powers[band, top] * 1e3:.3f}", file=sys.stderr)
 
     # MISMATCH
     text = Path(corner.netlist).read_text()
-    ends = end_points(corner.vdd)
-    seeds = {}
-    seed_cpu = 0.0
+    seeds, seed_cpu = {}, 0.0
     for seed in SEEDS:
         netlist, draws = mismatch_netlist(text, MISMATCH_CELLS, seed)
-        pair, _, spent = measure(corner, ends, folder=Path(corner.folder) / f"seed_{seed:02d}",
-                                 netlist=netlist, start=SEED_START)
+        pair = []
+        for point, edge in ((BANDS - 1, "bottom"), (0, "top")):
+            runs = [(point, edge_of[edge])]
+            nominal = 1.0 / ends[runs[0]]
+            name = f"seed_{seed:02d}/{point}_{edge}"
+            run = measure_runs(corner, folder / name, runs, [nominal], [nominal], SEED_MARGIN, netlist=netlist,
+                               guesses=(starts[runs[0]],) + first_guesses)
+            pair.append(float(run.frequencies[0]))
+            seed_cpu += run.cpu
+            notes += [f"{name}: {note}" for note in run.notes]
         seeds[seed] = tuple(pair)
-        seed_cpu += spent
     print(f"  mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
           f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}, "
           f"{seed_cpu:.1f} s CPU", file=sys.stderr)
     print("  seed  band 15 at the bottom  band 0 at the top (GHz)", file=sys.stderr)
-    for seed, (bottom, top) in seeds.items():
-        print(f"  {seed:4d}  {bottom / 1e9:8.4f}  {top / 1e9:8.4f}", file=sys.stderr)
-    fmin, fmin_from, fmax, fmax_from = worst_ends((low[-1], high[0]), seeds)
-    print(f"  fmin_ghz from {fmin_from}, fmax_ghz from {fmax_from}", file=sys.stderr)
+    print(f"  nominal  {ends[BANDS - 1, bottom] / 1e9:8.4f}  {ends[0, top] / 1e9:8.4f}", file=sys.stderr)
+    for seed, (low_end, high_end) in seeds.items():
+        print(f"  {seed:4d}  {low_end / 1e9:8.4f}  {high_end / 1e9:8.4f}", file=sys.stderr)
+    for note in notes:
+        print(f"  run again: {note}", file=sys.stderr)
+    fmin, fmin_from, fmax, fmax_from = worst_ends((ends[BANDS - 1, bottom], ends[0, top]), seeds)
+    print(f"  fmin_ghz from {fmin_from}, fmax_ghz from {fmax_from}; CPU in all "
+          f"{simulated + seed_cpu:.1f} s", file=sys.stderr)
 
     ngspice.figure("fmin_ghz", fmin / 1e9)
     ngspice.figure("fmax_ghz", fmax / 1e9)

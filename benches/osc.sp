@@ -2,6 +2,7 @@
 .param vdd=0.7 rscale=1 cscale=1 step=2p stop=20n
 * corner header, cells, and Vctrl, Vband0 to Vband3 and the stop time of the segments,
 * written next to this deck by benches/osc.py
+.csparam capture=0
 .include corner.sp
 .include cells.sp
 .include osc_segments.sp
@@ -33,9 +34,14 @@ Xdiv out vss vss vdd vss divided vdd vss div
 * it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
 .options method=trap rshunt=1e9
 .tran {step} {stop} 0 {step}
-.save v(out) i(vdd)
 .control
+* A run whose operating point is the starting guess of later runs saves every node.
+if $&capture
+  save all
+else
+  save v(out) i(vdd)
+end
 run
-write osc.raw v(out) i(vdd)
+write osc.raw
 .endc
 .end

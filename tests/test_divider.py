@@ -166,17 +166,71 @@ def test_garbled_inputs_fail():
 
 # DECKS
 
-def test_sources_hold_the_phase_and_the_stop_time():
-    frequencies = [6e9, 7.2e9]
-    text, segments = divider.divider_sources(frequencies)
+def test_segment_source_holds_the_phase_and_the_stop_time():
+    text, (start, stop, frequency) = divider.segment_sources(6e9)
     lines = text.splitlines()
     assert len(lines) == 2
-    assert lines[0].startswith("Vphase phase 0 PWL(0 0 ")
-    assert lines[1].startswith(f".param step={1 / 7.2e9 / divider.STEPS_PER_CYCLE:.3e} stop=")
-    assert [round(f) for _, _, f in segments] == [6e9, 7.2e9]
-    first, second = segments
-    assert first[1] == pytest.approx(first[0] + divider.SEGMENT_CYCLES / 6e9)
-    assert second[1] - second[0] == pytest.approx(divider.SEGMENT_CYCLES / 7.2e9)
+    cycles = divider.SETTLE_CYCLES + divider.SEGMENT_CYCLES
+    time, phase = (float(value) for value in lines[0][len("Vphase phase 0 PWL(0 0 "):-1].split())
+    assert time == pytest.approx(cycles / 6e9) and phase == pytest.approx(2 * np.pi * cycles)
+    assert lines[1] == f".param step={1 / 6e9 / divider.STEPS_PER_CYCLE:.3e} stop={cycles / 6e9:.6e}"
+    assert (start, stop, frequency) == (pytest.approx(divider.SETTLE_CYCLES / 6e9), pytest.approx(cycles / 6e9), 6e9)
+    slower = divider.segment_sources(3e9)[1]
+    assert slower[1] == pytest.approx(2 * stop)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -6e9, np.nan])
+def test_segment_source_of_no_frequency_fails(frequency):
+    with pytest.raises(MeasurementError):
+        divider.segment_sources(frequency)
+
+
+def test_a_segment_holds_ten_whole_divisions_of_the_longest_at_any_phase():
+    nsel, mod = pattern(60)
+    inputs, outputs, _ = divided_edges(nsel, mod, delay=0.98 * PERIOD)
+    measured = divider.division_ratios(inputs, outputs)
+    expected = divider.expected_ratios(nsel, mod)
+    for offset in range(0, 40, 3):
+        start = inputs[20 + offset] + 0.5 * PERIOD
+        segment = (start, start + divider.SEGMENT_CYCLES * PERIOD, 1 / PERIOD)
+        row = divider.segment_results([segment], outputs, measured, expected, nsel, mod)[0]
+        assert row["covered"] and row["divisions"] >= 10, offset
+
+
+class SweepStandIn:
+    """Counts of a divider that miscounts above a frequency, in place of count_segment."""
+
+    def __init__(self, fails_above):
+        self.fails_above = fails_above
+        self.frequencies = []
+
+    def __call__(self, corner, folder, frequency):
+        self.frequencies.append(frequency)
+        errors = int(frequency > self.fails_above)
+        return {"frequency": frequency, "divisions": 11, "errors": errors, "covered": True,
+                "ratios": list(range(14, 20))}, 10.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_runs_up_from_the_lowest_and_stops_at_the_first_miscount(monkeypatch, tmp_path, order):
+    stand_in = SweepStandIn(7.5e9)
+    monkeypatch.setattr(divider, "count_segment", stand_in)
+    frequencies = [6e9, 6.6e9, 7.2e9, 7.8e9, 8.4e9][::order]
+    corner = type("Corner", (), {"folder": tmp_path})()
+    results, cpu = divider.divider_sweep(corner, frequencies)
+    assert stand_in.frequencies == [6e9, 6.6e9, 7.2e9, 7.8e9]
+    assert [row["errors"] for row in results] == [0, 0, 0, 1] and cpu == 40.0
+    best = divider.highest_correct([r["frequency"] for r in results], [r["errors"] for r in results],
+                                   [r["covered"] for r in results])
+    assert best == 7.2e9
+
+
+def test_sweep_without_a_miscount_runs_every_segment(monkeypatch, tmp_path):
+    stand_in = SweepStandIn(1e12)
+    monkeypatch.setattr(divider, "count_segment", stand_in)
+    corner = type("Corner", (), {"folder": tmp_path})()
+    results, _ = divider.divider_sweep(corner, [6e9, 7.2e9, 8.4e9])
+    assert len(results) == 3 and stand_in.frequencies == [6e9, 7.2e9, 8.4e9]
 
 
 def test_ring_deck_runs_the_fastest_band_on_the_bias_block():

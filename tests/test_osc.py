@@ -1,6 +1,10 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import ngspice
 import osc
 
 
@@ -186,10 +190,6 @@ def test_worst_ends_of_garbled_runs_fail(nominal, seeds):
         osc.worst_ends(nominal, seeds)
 
 
-def test_end_points_are_band_15_at_the_bottom_and_band_0_at_the_top():
-    assert osc.end_points(0.7) == [(15, 0.2), (0, pytest.approx(0.5))]
-
-
 # DECK
 
 def test_runs_are_the_table_up_one_band_and_down_the_next():
@@ -259,8 +259,10 @@ def test_deck_feeds_the_ring_from_the_bias_block_and_loads_it():
     assert "Xbuffer out spine vdd vss clkbuf" in lines
     assert "Cspine spine vss {20f*cscale}" in lines
     assert "Vpd pd 0 0" in lines and "Vhold hold 0 {vdd}" in lines
-    assert not any(line.split()[0].upper().startswith("I") for line in lines if line.strip() and line[0] != "*")
-    assert "write osc.raw v(out) i(vdd)" in lines
+    netlist = lines[:lines.index(".control")]
+    assert not any(line.split()[0].upper().startswith("I") for line in netlist if line.strip() and line[0] != "*")
+    assert "  save v(out) i(vdd)" in lines and "  save all" in lines and "write osc.raw" in lines
+    assert lines.index(".csparam capture=0") < lines.index(f".include {osc.SEGMENTS}")
 
 
 def test_frequency_is_read_inside_its_window_only():
@@ -268,3 +270,228 @@ def test_frequency_is_read_inside_its_window_only():
     voltage = np.where(time < 2e-9, np.sin(2 * np.pi * 4.0e9 * time), np.sin(2 * np.pi * 5.0e9 * time))
     assert osc.frequency(time, voltage, 0.0, 0.1e-9, 1.9e-9) == pytest.approx(4.0e9, rel=1e-3)
     assert osc.frequency(time, voltage, 0.0, 2.1e-9, 3.9e-9) == pytest.approx(5.0e9, rel=1e-3)
+
+
+# BENCH LAYOUT
+
+def test_table_points_run_the_bottom_down_the_bands_and_the_top_back():
+    assert osc.table_points(0.7, range(15, 12, -1)) == [
+        (15, 0.2), (14, 0.2), (13, 0.2), (13, pytest.approx(0.5)), (14, pytest.approx(0.5)),
+        (15, pytest.approx(0.5))]
+    every = [point for bands in osc.TABLE_GROUPS for point in osc.table_points(0.7, bands)]
+    every += [(band, edge) for band, edge in ((15, 0.2), (15, 0.5))]
+    assert sorted((band, round(v, 9)) for band, v in every) == [
+        (band, v) for band in range(osc.BANDS) for v in (0.2, 0.5)]
+    first = [point for group in osc.FIRST_GROUPS for point in group]
+    assert first == [(15, "bottom"), (15, "top"), (0, "top")] and set(osc.FIRST_PERIODS) == set(first)
+
+
+def test_layout_known_answer():
+    runs = [(15, 0.2), (14, 0.2), (14, 0.5)]
+    plan = osc.layout(runs, [500e-12, 450e-12, 300e-12], [480e-12, 420e-12, 250e-12], 1.2)
+    lengths = 1.2 * osc.WINDOW_PERIODS * np.array([500e-12, 450e-12, 300e-12])
+    assert plan.starts[0] == pytest.approx(osc.START_PERIODS * 500e-12)
+    assert plan.ends - plan.starts == pytest.approx(lengths)
+    assert plan.starts[1:] - plan.ends[:-1] == pytest.approx([osc.BAND_SETTLE] * 2)
+    assert plan.step == pytest.approx(250e-12 / osc.STEPS_PER_CYCLE)
+
+
+def test_layout_of_a_fast_ring_starts_no_sooner_than_the_shortest_start():
+    plan = osc.layout([(0, 0.5)], [150e-12], [120e-12], 1.2)
+    assert plan.starts[0] == pytest.approx(osc.SHORTEST_START)
+    assert plan.step == pytest.approx(120e-12 / osc.STEPS_PER_CYCLE)
+
+
+def test_layout_gives_a_step_of_vctrl_down_the_long_settling_and_stretches():
+    runs = [(3, 0.5), (3, 0.2), (4, 0.2)]
+    plan = osc.layout(runs, [200e-12] * 3, [200e-12] * 3, 1.2)
+    assert plan.starts[1:] - plan.ends[:-1] == pytest.approx([osc.SETTLE_DOWN, osc.BAND_SETTLE])
+    up = osc.layout([(3, 0.2), (3, 0.5), (4, 0.5)], [200e-12] * 3, [200e-12] * 3, 1.2)
+    assert up.starts[1:] - up.ends[:-1] == pytest.approx([osc.BAND_SETTLE, osc.TOP_SETTLE])
+    assert osc.TOP_SETTLE < osc.BAND_SETTLE
+    stretched = osc.layout(runs, [200e-12] * 3, [200e-12] * 3, 1.2, stretch=1.5)
+    assert stretched.ends - stretched.starts == pytest.approx(1.5 * (plan.ends - plan.starts))
+    assert stretched.starts[0] == pytest.approx(1.5 * plan.starts[0])
+    assert stretched.step == plan.step
+
+
+@pytest.mark.parametrize("slow, fast", [
+    ([500e-12, 400e-12], [400e-12]),
+    ([500e-12, 400e-12], [400e-12, 450e-12]),
+    ([500e-12, 400e-12], [0.0, 300e-12]),
+    ([500e-12, np.nan], [400e-12, 300e-12]),
+    (["slow", "slower"], [400e-12, 300e-12]),
+])
+def test_layout_of_garbled_periods_fails(slow, fast):
+    with pytest.raises(osc.MeasurementError):
+        osc.layout([(15, 0.2), (15, 0.5)], slow, fast, 1.2)
+
+
+def test_bench_segments_hold_each_run_in_its_window_with_step_guess_and_saves():
+    runs = [(15, 0.2), (14, 0.2), (14, 0.5)]
+    plan = osc.layout(runs, [500e-12, 450e-12, 300e-12], [480e-12, 420e-12, 250e-12], 1.2)
+    text = osc.bench_segments(0.7, runs, plan, {"xvco.n2": 0.7, "out": 0.0}, save_all=True)
+    middles = (plan.starts + plan.ends) / 2
+    for bit in range(4):
+        time, value = pwl(text, f"Vband{bit}")
+        assert np.interp(middles, time, value) == pytest.approx([0.7 * (band >> bit & 1) for band, _ in runs])
+        assert not np.any((time > plan.starts[:, None] + 1e-15) & (time < plan.ends[:, None] - 1e-15))
+    time, value = pwl(text, "Vctrl")
+    assert np.interp(middles, time, value) == pytest.approx([0.2, 0.2, 0.5])
+    lines = text.splitlines()
+    assert f".param step={plan.step:.4g} stop={plan.ends[-1]:.6g}" in lines
+    assert ".nodeset v(xvco.n2)=0.7 v(out)=0" in lines and ".csparam capture=1" in lines
+    bare = osc.bench_segments(0.7, runs, plan).splitlines()
+    assert not any(line.startswith((".nodeset", ".csparam")) for line in bare)
+
+
+def test_operating_point_keeps_the_nodes_and_leaves_device_internals_out():
+    raw = {"time": np.array([0.0, 1e-12]), "v(out)": np.array([0.0, 0.1]),
+           "v(xvco.n1)": np.array([0.0, 0.2]), "v(xvco.n2)": np.array([0.7, 0.6]),
+           "v(n.xvco.nn1#di)": np.array([0.3, 0.3]), "i(vdd)": np.array([-1e-4, -1e-4])}
+    assert osc.operating_point(raw) == {"out": 0.0, "xvco.n1": 0.0, "xvco.n2": 0.7}
+
+
+def test_operating_point_of_a_run_that_saved_only_the_output_fails():
+    with pytest.raises(osc.MeasurementError):
+        osc.operating_point({"time": np.array([0.0]), "v(out)": np.array([0.0]), "i(vdd)": np.array([0.0])})
+
+
+def test_table_periods_known_answer():
+    runs = [(15, 0.2), (0, 0.2), (5, 0.2), (0, 0.5), (15, 0.5), (10, 0.5)]
+    expected = osc.table_periods(600e-12, 400e-12, 150e-12, runs, 0.7)
+    # band 0 at the bottom takes band 15's bottom to top ratio: 150 ps * 1.5
+    assert expected == pytest.approx([600e-12, 225e-12, 225e-12 + 375e-12 / 3, 150e-12, 400e-12,
+                                      150e-12 + 250e-12 * 2 / 3])
+
+
+def test_table_periods_tell_the_bottom_of_the_window_from_its_top():
+    bottom = osc.table_periods(600e-12, 400e-12, 150e-12, [(8, 0.2)], 0.7)
+    top = osc.table_periods(600e-12, 400e-12, 150e-12, [(8, 0.5)], 0.7)
+    assert bottom[0] / top[0] > 1.45
+
+
+# BENCH RUNS, ON A STAND-IN FOR NGSPICE
+
+class FakeNgspice:
+    """Writes a log and a raw file of a ring at a fixed frequency for every run of the osc deck;
+    operating points fail for the first `failures` runs."""
+
+    def __init__(self, frequency, failures=0, error="Error: Transient op failed, timestep too small"):
+        self.frequency = frequency
+        self.failures = failures
+        self.error = error
+        self.segments = []
+
+    def __call__(self, deck, folder, name, **options):
+        text = (folder / osc.SEGMENTS).read_text()
+        self.segments.append(text)
+        if len(self.segments) <= self.failures:
+            (folder / "osc.log").write_text(self.error + "\n")
+            raise ngspice.SimulationError(f"{name}: ngspice exit 1, see {folder / name}.log")
+        step, stop = (float(value) for value in re.search(r"step=(\S+) stop=(\S+)", text).groups())
+        time = np.arange(0.0, stop + step, step)
+        raw = {"time": time, "v(out)": 0.35 + 0.3 * np.sin(2 * np.pi * self.frequency * time),
+               "i(vdd)": np.full(time.size, -1e-3), "v(xvco.n1)": np.zeros(time.size),
+               "v(xvco.vbot)": np.where(time < 1e-9, 0.0, 0.33)}
+        return FakeResult(raw)
+
+
+class FakeResult:
+    cpu_seconds = 0.0
+
+    def __init__(self, raw):
+        self._raw = raw
+
+    def raw(self):
+        return self._raw
+
+
+def fake_corner(tmp_path):
+    class Corner:
+        vdd = 0.7
+        folder = tmp_path
+
+        def write_includes(self, folder, netlist=None):
+            Path(folder).mkdir(parents=True, exist_ok=True)
+    return Corner()
+
+
+def test_a_ring_at_its_expected_period_is_measured_once(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9)
+    monkeypatch.setattr(ngspice, "run", fake)
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
+                           save_all=True)
+    assert run.frequencies == pytest.approx([2.0e9], rel=1e-3)
+    assert run.powers == pytest.approx([0.7e-3])
+    assert len(fake.segments) == 1 and run.notes == []
+    assert run.operating_point == {"out": pytest.approx(0.35), "xvco.n1": 0.0, "xvco.vbot": 0.0}
+
+
+def test_a_ring_too_slow_for_its_window_is_run_again_with_longer_windows(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9 / 1.6)
+    monkeypatch.setattr(ngspice, "run", fake)
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2)
+    assert run.frequencies == pytest.approx([1.25e9], rel=1e-3)
+    assert len(fake.segments) == 2 and "stretched" in run.notes[0]
+
+
+def test_a_ring_too_fast_for_its_step_is_run_again_at_its_own_step(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9 * 1.5)
+    monkeypatch.setattr(ngspice, "run", fake)
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2)
+    assert run.frequencies == pytest.approx([3.0e9], rel=1e-3)
+    steps = [float(re.search(r"step=(\S+)", text).group(1)) for text in fake.segments]
+    assert steps[0] == pytest.approx(10e-12, rel=1e-3) and 1 / (3e9 * steps[1]) >= osc.STEPS_PER_CYCLE - 0.5
+    assert "steps a cycle" in run.notes[0]
+
+
+def test_a_ring_far_slower_than_expected_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", FakeNgspice(2.0e9 / 3))
+    with pytest.raises(osc.MeasurementError, match="fewer than"):
+        osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2)
+
+
+def test_a_ring_three_times_faster_is_measured_at_its_own_step(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9 * 3)
+    monkeypatch.setattr(ngspice, "run", fake)
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2)
+    assert run.frequencies == pytest.approx([6.0e9], rel=1e-3) and len(fake.segments) == 2
+
+
+def test_a_failed_operating_point_starts_again_from_the_next_guess(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9, failures=1)
+    monkeypatch.setattr(ngspice, "run", fake)
+    guesses = ({"xvco.n2": 0.6}, {"xvco.n2": 0.7, "xvco.n3": 0.0})
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
+                           guesses=guesses)
+    assert run.frequencies == pytest.approx([2.0e9], rel=1e-3)
+    assert ".nodeset v(xvco.n2)=0.6" in fake.segments[0]
+    assert ".nodeset v(xvco.n2)=0.7 v(xvco.n3)=0" in fake.segments[1]
+    assert "guess of 2 nodes after of 1 nodes" in run.notes[0]
+
+
+def test_a_seed_whose_every_guess_fails_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", FakeNgspice(2.0e9, failures=3))
+    with pytest.raises(ngspice.SimulationError, match="no operating point"):
+        osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
+                         guesses=(None, {"xvco.n2": 0.7}))
+
+
+def test_a_run_stopped_by_its_step_starts_again_from_the_next_guess(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9, failures=1, error='doAnalyses: TRAN:  Timestep too small; time = 4.02055e-09, '
+                                                'timestep = 1.88625e-23: trouble with node "xbias.pdb"')
+    monkeypatch.setattr(ngspice, "run", fake)
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
+                           guesses=({"xvco.n2": 0.6}, None))
+    assert len(fake.segments) == 2 and ".nodeset" not in fake.segments[1]
+    assert run.frequencies == pytest.approx([2.0e9], rel=1e-3)
+
+
+def test_a_failure_other_than_the_start_is_not_tried_again(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9, failures=1, error="Error: unknown subckt: xvco vctrl band3 vco")
+    monkeypatch.setattr(ngspice, "run", fake)
+    with pytest.raises(ngspice.SimulationError, match="exit 1"):
+        osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
+                         guesses=(None, {"xvco.n2": 0.7}))
+    assert len(fake.segments) == 1
