@@ -47,9 +47,10 @@ SEED_MARGIN = 1.2  # the seeds put band 15 at the bottom 11 % below to 19 % abov
 TABLE_MARGIN = 1.1
 START_PERIODS = 4  # the ring starts from its held node within about four periods of band 15
 SHORTEST_START = 1.2e-9  # s; and within 1.1 ns at band 0, where its bias settles slower than it runs
-# After a band step or a step of vctrl up every window of the ff_cold table read within 0.04 %
-# of its mean with a window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling). At the
-# top of the window, where the tuning current is larger, a band step settled as well in 0.5 ns.
+# After a band step every window of the ff_cold table read within 0.04 % of its mean with a
+# window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling). At the top of the window,
+# where the tuning current is larger, a band step settled as well in 0.5 ns. The one step of vctrl
+# up keeps SETTLE, since band 0 at ss_hot still drifted 0.33 % across a window 1.0 ns after it.
 BAND_SETTLE = 1.0e-9
 TOP_SETTLE = 0.7e-9
 STRETCH = 1.5  # windows and settling of a run again after a ring too slow or not settled
@@ -211,9 +212,9 @@ def layout(runs, slow, fast, margin, stretch=1.0):
     each segment (s), each window margin times WINDOW_PERIODS slow periods long.
 
     The first window follows START_PERIODS of its slow period (at least SHORTEST_START), each
-    later one BAND_SETTLE, TOP_SETTLE after a band step at the top of the window, or
-    SETTLE_DOWN after a step of vctrl down. stretch lengthens the settling and the windows of a
-    run made again.
+    later one BAND_SETTLE after a band step, TOP_SETTLE after a band step at the top of the
+    window, SETTLE after a step of vctrl up and SETTLE_DOWN after a step down. stretch lengthens
+    the settling and the windows of a run made again.
     """
     slow = vector("slow periods", slow)
     fast = vector("fast periods", fast)
@@ -224,7 +225,9 @@ def layout(runs, slow, fast, margin, stretch=1.0):
     vctrl = np.array([value for _, value in runs], dtype=float)
     top = np.isclose(vctrl[1:], vctrl[:-1]) & (vctrl[1:] > WINDOW_EDGE + 1e-3)
     length = stretch * margin * WINDOW_PERIODS * slow
-    settle = stretch * np.select([np.diff(vctrl) < 0, top], [SETTLE_DOWN, TOP_SETTLE], BAND_SETTLE)
+    change = np.diff(vctrl)
+    settle = stretch * np.select([change < -1e-3, change > 1e-3, top], [SETTLE_DOWN, SETTLE, TOP_SETTLE],
+                                 BAND_SETTLE)
     first = stretch * max(SHORTEST_START, START_PERIODS * slow[0])
     starts = first + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
     return Layout(starts, starts + length, float(fast.min() / STEPS_PER_CYCLE))

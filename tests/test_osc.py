@@ -292,7 +292,7 @@ def test_layout_known_answer():
     lengths = 1.2 * osc.WINDOW_PERIODS * np.array([500e-12, 450e-12, 300e-12])
     assert plan.starts[0] == pytest.approx(osc.START_PERIODS * 500e-12)
     assert plan.ends - plan.starts == pytest.approx(lengths)
-    assert plan.starts[1:] - plan.ends[:-1] == pytest.approx([osc.BAND_SETTLE] * 2)
+    assert plan.starts[1:] - plan.ends[:-1] == pytest.approx([osc.BAND_SETTLE, osc.SETTLE])
     assert plan.step == pytest.approx(250e-12 / osc.STEPS_PER_CYCLE)
 
 
@@ -307,7 +307,7 @@ def test_layout_gives_a_step_of_vctrl_down_the_long_settling_and_stretches():
     plan = osc.layout(runs, [200e-12] * 3, [200e-12] * 3, 1.2)
     assert plan.starts[1:] - plan.ends[:-1] == pytest.approx([osc.SETTLE_DOWN, osc.BAND_SETTLE])
     up = osc.layout([(3, 0.2), (3, 0.5), (4, 0.5)], [200e-12] * 3, [200e-12] * 3, 1.2)
-    assert up.starts[1:] - up.ends[:-1] == pytest.approx([osc.BAND_SETTLE, osc.TOP_SETTLE])
+    assert up.starts[1:] - up.ends[:-1] == pytest.approx([osc.SETTLE, osc.TOP_SETTLE])
     assert osc.TOP_SETTLE < osc.BAND_SETTLE
     stretched = osc.layout(runs, [200e-12] * 3, [200e-12] * 3, 1.2, stretch=1.5)
     assert stretched.ends - stretched.starts == pytest.approx(1.5 * (plan.ends - plan.starts))
