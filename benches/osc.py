@@ -41,6 +41,9 @@ WINDOWS = ((0, 2.4e-9), (4, 3.0e-9), (8, 4.8e-9))  # first band, window (s)
 # gives MIN_CYCLES + 1 edges, and a step of STEPS_PER_CYCLE to the shortest estimated period.
 STEPS_PER_CYCLE = 50
 LEAST_STEPS_PER_CYCLE = 40  # a run whose fastest ring got fewer is run again at its own step
+# Every seed at ff_cold ran at 10.6 ps, and a 15 ps step stopped seed 1 at ff_cold_rhigh with
+# Timestep too small from every start.
+MAX_STEP = 11e-12
 WINDOW_PERIODS = MIN_CYCLES + 1
 SEED_MARGIN = 1.2  # the seeds put band 15 at the bottom 11 % below to 19 % above the nominal (ff_cold)
 # The table's estimate, linear in the band, read within 1.5 % of every period at ff_cold.
@@ -72,6 +75,7 @@ RING_START = {"xvco.n2": "vdd", "xvco.n3": 0.0, "xvco.vbot": 0.0, "xvco.tap": "v
 # from another.
 START_FAILED = re.compile(r"transient op failed|operating point could not be simulated|timestep too small",
                           re.IGNORECASE)
+TIMESTEP_FAILED = re.compile(r"TRAN:\s+Timestep too small; time =", re.IGNORECASE)  # after the start
 
 
 class BandOrderError(MeasurementError):
@@ -230,7 +234,7 @@ def layout(runs, slow, fast, margin, stretch=1.0):
                                  BAND_SETTLE)
     first = stretch * max(SHORTEST_START, START_PERIODS * slow[0])
     starts = first + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
-    return Layout(starts, starts + length, float(fast.min() / STEPS_PER_CYCLE))
+    return Layout(starts, starts + length, float(min(fast.min() / STEPS_PER_CYCLE, MAX_STEP)))
 
 
 def _pwl(values, ends):
@@ -330,9 +334,7 @@ def simulate(corner, folder, runs, plan, netlist=None, guesses=(None,), save_all
             if not log.is_file() or not START_FAILED.search(log.read_text()):
                 raise
             continue
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        return result, cpu, tried
+        return result, _spent_since(before), tried
     raise ngspice.SimulationError(f"{folder}: no operating point from the starting guesses "
                                   f"tried ({', '.join(tried)})")
 
@@ -341,12 +343,23 @@ def measure_runs(corner, folder, runs, slow, fast, margin, netlist=None, guesses
                  save_all=False):
     """Frequencies and powers of the segments of one transient laid out from their expected
     periods (slow, fast), made again once where a ring is too slow for its window, has not
-    settled, or got fewer than LEAST_STEPS_PER_CYCLE steps a cycle."""
+    settled, or got fewer than LEAST_STEPS_PER_CYCLE steps a cycle, and at half the step where
+    it stops on its step from every start."""
     slow, fast = np.array(slow, dtype=float), np.array(fast, dtype=float)
     cpu, notes, stretch = 0.0, [], 1.0
     for attempt in range(ATTEMPTS):
         plan = layout(runs, slow, fast, margin, stretch)
-        result, spent, tried = simulate(corner, folder, runs, plan, netlist, guesses, save_all)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            result, spent, tried = simulate(corner, folder, runs, plan, netlist, guesses, save_all)
+        except ngspice.SimulationError as error:
+            log = Path(folder) / "osc.log"
+            if attempt + 1 == ATTEMPTS or not log.is_file() or not TIMESTEP_FAILED.search(log.read_text()):
+                raise
+            cpu += _spent_since(before)
+            notes.append(f"step {plan.step * 1e12:.2f} ps halved: {error}")
+            fast = fast / 2
+            continue
         cpu += spent
         if len(tried) > 1:
             notes.append(f"operating point from the guess {tried[-1]} after {', '.join(tried[:-1])}")
@@ -372,6 +385,11 @@ def measure_runs(corner, folder, runs, slow, fast, margin, netlist=None, guesses
         point = operating_point(raw) if save_all else {}
         return Run(frequencies, powers, cpu, point, notes)
     raise MeasurementError(f"{folder}: no attempt left")
+
+
+def _spent_since(before):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def ring_start(vdd):

@@ -495,3 +495,26 @@ def test_a_failure_other_than_the_start_is_not_tried_again(tmp_path, monkeypatch
         osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
                          guesses=(None, {"xvco.n2": 0.7}))
     assert len(fake.segments) == 1
+
+
+def test_the_step_is_capped_for_a_slow_ring():
+    plan = osc.layout([(15, 0.2)], [800e-12], [750e-12], 1.2)
+    assert plan.step == pytest.approx(osc.MAX_STEP)
+    assert osc.layout([(15, 0.2)], [500e-12], [450e-12], 1.2).step == pytest.approx(450e-12 / osc.STEPS_PER_CYCLE)
+
+
+def test_a_run_stopped_on_its_step_from_every_start_is_made_again_at_half_the_step(tmp_path, monkeypatch):
+    fake = FakeNgspice(2.0e9, failures=2, error="doAnalyses: TRAN:  Timestep too small; time = 2.56e-09")
+    monkeypatch.setattr(ngspice, "run", fake)
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
+                           guesses=({"xvco.n2": 0.6}, None))
+    steps = [float(re.search(r"step=(\S+)", text).group(1)) for text in fake.segments]
+    assert len(steps) == 3 and steps[2] == pytest.approx(steps[0] / 2, rel=1e-3)
+    assert run.frequencies == pytest.approx([2.0e9], rel=1e-3) and "halved" in run.notes[0]
+
+
+def test_a_run_stopped_on_its_step_at_half_the_step_too_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", FakeNgspice(2.0e9, failures=4, error="TRAN:  Timestep too small; time = 2e-9"))
+    with pytest.raises(ngspice.SimulationError, match="no operating point"):
+        osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
+                         guesses=({"xvco.n2": 0.6}, None))
