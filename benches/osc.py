@@ -49,7 +49,11 @@ SEED_MARGIN = 1.2  # the seeds put band 15 at the bottom 11 % below to 19 % abov
 # The table's estimate, linear in the band, read within 1.5 % of every period at ff_cold.
 TABLE_MARGIN = 1.1
 START_PERIODS = 4  # the ring starts from its held node within about four periods of band 15
-SHORTEST_START = 1.2e-9  # s; and within 1.1 ns at band 0, where its bias settles slower than it runs
+# At least this long, at the top of the window, where band 0 settles within 1.1 ns. At the bottom,
+# where the tuning current is least, band 3 at ss_hot still drifted 0.28 % across a window 1.2 ns
+# after the start and 0.03 % after 1.5 ns.
+SHORTEST_START = 1.2e-9
+SHORTEST_START_BOTTOM = 1.5e-9
 # After a band step every window of the ff_cold table read within 0.04 % of its mean with a
 # window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling). At the top of the window,
 # where the tuning current is larger, a band step settled as well in 0.5 ns. The one step of vctrl
@@ -215,7 +219,8 @@ def layout(runs, slow, fast, margin, stretch=1.0):
     """Windows and step of one transient from the longest and the shortest period expected of
     each segment (s), each window margin times WINDOW_PERIODS slow periods long.
 
-    The first window follows START_PERIODS of its slow period (at least SHORTEST_START), each
+    The first window follows START_PERIODS of its slow period (at least SHORTEST_START, or
+    SHORTEST_START_BOTTOM at the bottom of the window), each
     later one BAND_SETTLE after a band step, TOP_SETTLE after a band step at the top of the
     window, SETTLE after a step of vctrl up and SETTLE_DOWN after a step down. stretch lengthens
     the settling and the windows of a run made again.
@@ -232,7 +237,8 @@ def layout(runs, slow, fast, margin, stretch=1.0):
     change = np.diff(vctrl)
     settle = stretch * np.select([change < -1e-3, change > 1e-3, top], [SETTLE_DOWN, SETTLE, TOP_SETTLE],
                                  BAND_SETTLE)
-    first = stretch * max(SHORTEST_START, START_PERIODS * slow[0])
+    shortest = SHORTEST_START_BOTTOM if vctrl[0] < WINDOW_EDGE + 1e-3 else SHORTEST_START
+    first = stretch * max(shortest, START_PERIODS * slow[0])
     starts = first + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
     return Layout(starts, starts + length, float(min(fast.min() / STEPS_PER_CYCLE, MAX_STEP)))
 

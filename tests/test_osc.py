@@ -299,6 +299,8 @@ def test_layout_known_answer():
 def test_layout_of_a_fast_ring_starts_no_sooner_than_the_shortest_start():
     plan = osc.layout([(0, 0.5)], [150e-12], [120e-12], 1.2)
     assert plan.starts[0] == pytest.approx(osc.SHORTEST_START)
+    bottom = osc.layout([(3, 0.2)], [250e-12], [250e-12], 1.2)
+    assert bottom.starts[0] == pytest.approx(osc.SHORTEST_START_BOTTOM) and osc.SHORTEST_START_BOTTOM > osc.SHORTEST_START
     assert plan.step == pytest.approx(120e-12 / osc.STEPS_PER_CYCLE)
 
 
