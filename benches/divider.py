@@ -18,7 +18,7 @@ MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
 SEGMENT_CYCLES = 186
 SETTLE_CYCLES = 20  # from the start the divider counts right from its second division, 12 cycles in
 # Steps per input period of each segment. The sweep in one transient gave its top segment 25, and
-# 20 read the same counts at ss_hot_rlow, where the divider first miscounts 40 % above the ring.
+# 20 read the same margin at all five corners (80, 40, 100, 20 and 100 %).
 STEPS_PER_CYCLE = 20
 RING_SETTLE = 1.0e-9  # s before the ring's edges are counted
 RING_CYCLES = 10
