@@ -73,6 +73,36 @@ The aims of range_low at 3.4 GHz and range_high at 4.6 GHz hold at every corner 
 
 At ff_cold and ff_cold_rhigh the tuning current at 0.2 V is small: the tuning device's Vgs at -40 °C is about 70 mV higher than at 125 °C for the same weakly inverted current, so the bottom of each band sits low there and its span reaches 50 %. That sets the ring's highest gain (see Kvco below).
 
+#### Osc and divider benches after the CPU cuts
+
+The osc bench lays out each transient from the periods it expects of its segments, so that every ring gets 50 steps a cycle and a window of five periods. The first two runs of a corner measure band 15 at both ends of the window and band 0 at the top on the nominal netlist. They save every node, and a seed's run at the same point starts from that operating point as a `.nodeset`. The table then runs as four transients (bands 14 to 12, 11 to 8, 7 to 4 and 3 to 0), each going down its bands at 0.2 V and back up them at vdd − 0.2 V, so that vctrl steps once, and up. Each seed runs its two points as two short transients, each laid out from the nominal ring at that point.
+
+| Setting | Value | Reason |
+|---|---|---|
+| step | 50 steps a cycle of the fastest expected ring, at most 11 ps | a 15 ps step stopped seed 1 at ff_cold_rhigh on every start |
+| window | five expected periods, with 10 % room in the table and 20 % for the seeds | the seeds put band 15 at 0.2 V 11 % below to 19 % above the nominal at ff_cold |
+| start | four expected periods, and at least 1.2 ns (1.5 ns at 0.2 V) | band 3 at ss_hot drifted 0.28 % across a window 1.2 ns after the start |
+| settling after a band step | 1.0 ns at 0.2 V, 0.7 ns at vdd − 0.2 V | windows 2 ns later read within 0.04 % at ff_cold |
+| settling after the step of vctrl up | 1.2 ns | band 0 at ss_hot drifted 0.33 % across a window 1.0 ns after it |
+
+- A run is made again, and the bench prints why, when a ring is too slow for its window or has not settled (windows and settling 1.5 times longer), or when its fastest ring got fewer than 40 steps a cycle (at its own step). It is also made again at half the step when it stops on its step from every start. A second failure fails the bench.
+- A run that fails in its operating point or stops on its step starts again from the nominal operating point, then from no guess, then from the ring's held state. A seed that no start gets through fails the bench.
+- The last CI run failed at ff_cold on seed 17, whose operating point failed at every stage ("trouble with node xbias.pdb"). The same deck converges with the 10 GΩ shunt that the osc deck had before a94469b, and with 1 GΩ when started from the nominal operating point (91 Newton iterations).
+- A step study at ss_hot_rlow, band 0 at the top, read −0.06 % at 3 ps, −0.24 % at 5 ps and −0.50 % at 7 ps against 2 ps.
+
+The divider bench runs each segment of its sweep as its own transient at 20 steps of its input period, from the lowest frequency up, and stops at the first segment that miscounts. A segment counts 186 input cycles after 20 of settling. 20 steps a period gave the same margin as 25 at all five corners. The ring deck runs 2.4 ns at a 2 ps step.
+
+Figures from `signoff sim signoff/bamspreadclock.toml osc|divider --corner CORNER` on 22f499f for osc and 19fb9d5 for the divider, schematic, with a load average of 3 to 8 on 8 cores. Every range figure is within 0.13 % of the slow bench's, and the overlap at ff_cold moved by 1.1 % because band 0 at 0.2 V was the old bench's first window, where its ring was still settling.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| range_low (GHz, at most 3.5) | 2.248 | 2.335 | 2.252 | 2.958 | 1.613 |
+| range_high (GHz, at least 4.5) | 6.202 | 5.768 | 6.994 | 7.336 | 4.990 |
+| band_overlap (%, at least 20) | 261.2 | 208.7 | 269.9 | 182.8 | 284.1 |
+| osc CPU (s) | 258 | 252 | 324 | 282 | 315 |
+| divider_margin (%, at least 20) | 80 | 40 | at least 100 | 20 | at least 100 |
+| divider CPU (s) | 113 | 79 | 99 | 55 | 118 |
+
 ### Mismatch
 
 The osc bench draws a delvtrand on each of the 71 devices of bias and vco with sigma = 20 mV/sqrt(nfin) from NumPy's default generator seeded 1 to 20, in netlist order, and reads band 15 at 0.2 V and band 0 at the top of the window under each seed. The spread of the seeds against the nominal netlist, from the osc runs above:
