@@ -9,10 +9,6 @@
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vhold hold 0 0
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
 
 * The control voltage is held at mid-supply by Vctrl; Vsense reads the pump's current into it
 * and Viu the bias block's unit current.
@@ -27,18 +23,18 @@ Cw_pump_out pump_out 0 {wload}
 Cw_bias_iu bias_iu 0 {wload}
 
 * CODES
-* The control block sets each code in turn.
-Vicp0 icp0 0 0
-Vicp1 icp1 0 0
-Vicp2 icp2 0 0
-Vicp3 icp3 0 0
-
-* Every op starts from nothing, and source stepping alone failed at one code of a seed at
-* ff_cold, so the default gmin stepping goes first.
-
-* The supply goes to the control block as supply, because a vector named vdd would be the node's
-* voltage in a plot.
-.csparam supply={vdd}
+* Each code and direction is a point of one dc sweep, which starts every point from the one
+* before. A full operating point at every code took three times as long.
+Vcode code 0 10
+Vdirection direction 0 0
+Bicp0 icp0 0 V = {vdd} * (floor((v(code) + 0.25)) - 2 * floor((v(code) + 0.25) / 2))
+Bicp1 icp1 0 V = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+Bicp2 icp2 0 V = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
+Bicp3 icp3 0 V = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
+Bup up 0 V = {vdd} * (1 - v(direction))
+Bupb upb 0 V = {vdd} * v(direction)
+Bdn dn 0 V = {vdd} * v(direction)
+Bdnb dnb 0 V = {vdd} * (1 - v(direction))
 
 .control
 * code_count and codes
@@ -46,33 +42,21 @@ Vicp3 icp3 0 0
 set numdgt=12
 
 * UP AND DN CURRENT AT EACH CODE
-* One line a code for the driver. Every analysis ends with destroy all, so that the loop's own
-* vectors stay in the constants plot.
+* The sweep runs up and then dn at every code from the lowest to the highest; one line a code
+* and direction for the driver.
+let first_code = vecmin(codes)
+let last_code = vecmax(codes)
+dc vdirection 0 1 1 vcode $&first_code $&last_code 1
 let index = 0
 while index < code_count
   let icp = codes[index]
-  alter vicp0 dc = supply * (floor(icp) % 2)
-  alter vicp1 dc = supply * (floor(icp / 2) % 2)
-  alter vicp2 dc = supply * (floor(icp / 4) % 2)
-  alter vicp3 dc = supply * (floor(icp / 8) % 2)
-  alter vup dc = supply
-  alter vupb dc = 0
-  alter vdn dc = 0
-  alter vdnb dc = supply
-  op
-  let up_current = i(vsense)
-  let unit_current = i(viu)
+  let at = 2 * (icp - first_code)
+  let up_current = i(vsense)[at]
+  let unit_current = i(viu)[at]
   echo "pump code $&icp up $&up_current unit $&unit_current"
-  destroy all
-  alter vup dc = 0
-  alter vupb dc = supply
-  alter vdn dc = supply
-  alter vdnb dc = 0
-  op
-  let dn_current = i(vsense)
-  let unit_current = i(viu)
+  let dn_current = i(vsense)[at + 1]
+  let unit_current = i(viu)[at + 1]
   echo "pump code $&icp dn $&dn_current unit $&unit_current"
-  destroy all
   let index = index + 1
 end
 .endc

@@ -31,7 +31,9 @@ WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 
 # RING TRANSIENTS
-TUNING_STEP = 4e-12  # s, at most; 50 steps a cycle up to 5 GHz
+# Against 4 ps, an 8 ps step moved the bands at vmid by 0.14 % at most at tt and 0.16 % at
+# ff_cold. The kicks keep 4 ps.
+TUNING_STEP = 8e-12  # s, at most
 KICK_STEP = 4e-12  # s, at most; the ISF read at 2 ps differed by 3 % rms at tt
 START = 2e-9  # s of ring start before the first segment, in hold with the bias up
 # A segment settles for the longer of a time and a count of its own periods, and its window holds
@@ -53,7 +55,7 @@ SWING_AFTER = 0.5e-9  # s; the held node is released at 0 and swings fully withi
 # "Timestep too small".
 EDGE = 40e-12  # s
 QUIET = 10e-12  # s between a window's end and the next ramp
-GAIN_BANDS = (7, 8)
+GAIN_BAND = 8
 GAIN_DELTA = 0.025  # V either side of vmid
 FINE_POINTS = 5  # vctrl points of each picked band, window edge to window edge, vmid in the middle
 SETTLED = 2e-3  # share of the settled frequency within which the ring's start has settled
@@ -75,6 +77,10 @@ BIAS_POINTS = 18
 SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("ground", "Iground_test", "vbot"),
                 ("tune", "Itune_test", "tune_n"))
 TOP_DEVICES = 5
+# Source stepping failed at some of the noise deck's operating points at -40 C, so colder
+# corners step gmin.
+GMIN_STEPPING_BELOW = 0.0  # C
+TRANSIENT_OP = "transient op started"  # in the log, read in lower case
 
 # DETECTOR AND PUMP
 PUMP_ERRORS = np.array([-600, -300, -150, -60, -30, -15, -5, 0, 5, 15, 30, 60, 150, 300, 600]) * 1e-12
@@ -90,6 +96,12 @@ TABLE_POINT = "spread 3.875 GHz top"
 # amplifier and the ring's mirrors all reach the loop's gain.
 MISMATCH_CELLS = ("bias", "cp", "cp_amp", "vco")
 SEED_SLOW_SHARE = 0.8  # a seed's ring is laid out as if it ran this share of the nominal
+# The seeds' gain is read as a ratio to the nominal's, taken the same way, so a shorter start and
+# settling and a coarser step serve there. At tt they moved the 20 seeds' ratios by -0.14 to
+# +0.67 % against a 2 ns start, 1.2 ns of settling and a 4 ps step.
+SEED_START = 0.8e-9  # s
+SEED_SETTLE = 0.6e-9  # s at least, and SETTLE_PERIODS
+SEED_STEP = 8e-12  # s, at most
 PUMP_LINE = re.compile(r"^pump code (\S+) (up|dn) (\S+) unit (\S+)\s*$", re.MULTILINE)
 
 # LOOP COMPARISON
@@ -259,14 +271,14 @@ def ring_waves(wave, vdd):
     return waves, levels
 
 
-def settling(previous, vctrl, hz):
+def settling(previous, vctrl, hz, settle=SETTLE):
     """Settling time (s) after a step from control voltage previous to vctrl, for a ring that
-    runs at hz or faster."""
+    runs at hz or faster; settle is the least time after a step up or of band."""
     if not (math.isfinite(hz) and hz > 0):
         raise BenchError(f"expected ring frequency {hz!r} Hz is not positive")
     if previous is not None and vctrl < previous:
         return max(SETTLE_DOWN, SETTLE_DOWN_PERIODS / hz)
-    return max(SETTLE, SETTLE_PERIODS / hz)
+    return max(settle, SETTLE_PERIODS / hz)
 
 
 def expected_hz(vmid_hz, relative_gain, v, vmid):
@@ -277,23 +289,24 @@ def expected_hz(vmid_hz, relative_gain, v, vmid):
     return vmid_hz * max(share, 0.5)
 
 
-def segments_from(points, hz=None):
-    """(start, band, vctrl) of consecutive segments after the ring's start, their measured
-    windows and the end of the last one. hz holds a lower bound of each point's frequency,
-    SLOWEST_HZ where it is not given. The first segment holds from time 0."""
+def segments_from(points, hz=None, start=START, settle=SETTLE):
+    """(start, band, vctrl) of consecutive segments after the ring's start of start seconds,
+    their measured windows and the end of the last one. hz holds a lower bound of each point's
+    frequency, SLOWEST_HZ where it is not given, and settle is passed to settling. The first
+    segment holds from time 0."""
     hz = [SLOWEST_HZ] * len(points) if hz is None else list(hz)
     if len(hz) != len(points):
         raise BenchError(f"{len(hz)} expected frequencies for {len(points)} ring points")
     segments, windows = [], []
-    moment = START
+    moment = start
     previous = None
     for (band, v), rate in zip(points, hz):
         segments.append((moment if segments else 0.0, band, v))
-        settle = settling(previous, v, rate)
+        wait = settling(previous, v, rate, settle)
         window = WINDOW_PERIODS / rate
         # the window closes before the next step's ramp begins
-        windows.append((moment + settle, moment + settle + window))
-        moment += settle + window + EDGE + QUIET
+        windows.append((moment + wait, moment + wait + window))
+        moment += wait + window + EDGE + QUIET
         previous = v
     return segments, windows, moment
 
@@ -325,8 +338,10 @@ def first_pass(corner, folder, ledger):
     vdd = corner.vdd
     vmid = vdd / 2
     slowest = slowest_band(corner, folder / "slowest", ledger)
-    points = [(band, vmid) for band in range(BANDS)]
-    points += [(band, vmid + sign * GAIN_DELTA) for band in GAIN_BANDS for sign in (-1, 1)]
+    # The gain band's low point opens the run and its high point closes it, so that no step
+    # of vctrl goes down.
+    points = [(GAIN_BAND, vmid - GAIN_DELTA)] + [(band, vmid) for band in range(BANDS)]
+    points += [(GAIN_BAND, vmid + GAIN_DELTA)]
     # every band runs at least as fast as the slowest at vmid, which sets each segment
     segments, windows, stop = segments_from(points, [slowest] * len(points))
     wave = ring_deck(corner, folder / "vmid", ledger, "ring, every band at vmid", segments, stop,
@@ -337,14 +352,24 @@ def first_pass(corner, folder, ledger):
     tau_hold = start_settling(edges[edges < windows[0][1]], frequencies[0])
     fb_edges = crossings(time_, wave["v(fb)"], vdd / 2)
     delay = blocks.divider_delay(edges[edges > START], fb_edges[fb_edges > START])
-    vmid_hz = frequencies[:BANDS]
-    gains = (frequencies[BANDS + 1::2] - frequencies[BANDS::2]) / (2 * GAIN_DELTA)
-    relative_gain = float(np.mean(gains / vmid_hz[list(GAIN_BANDS)]))
+    vmid_hz = frequencies[1:BANDS + 1]
+    relative_gain = float((frequencies[-1] - frequencies[0]) / (2 * GAIN_DELTA) / vmid_hz[GAIN_BAND])
     print(f"bands at vmid {vmid_hz[0] / 1e9:.4f} to {vmid_hz[-1] / 1e9:.4f} GHz, gain "
           f"{relative_gain:.3f} of f a volt, ring start {tau_hold * 1e9:.3f} ns, divider delay "
           f"{delay * 1e12:.1f} ps", file=sys.stderr)
     return {"vmid_hz": vmid_hz, "relative_gain": relative_gain, "tau_hold": tau_hold,
             "divider_delay": delay}
+
+
+def fine_points(picked, grid, middle):
+    """(band, grid index) of the fine pass in run order: the picked bands at each voltage off
+    the middle, lowest voltage first, every other voltage with the bands in reverse, so that
+    vctrl only steps up and each band step is to a neighbour."""
+    points = []
+    for order, k in enumerate(k for k in range(len(grid)) if k != middle):
+        bands = picked if order % 2 == 0 else picked[::-1]
+        points += [(band, k) for band in bands]
+    return points
 
 
 def fine_pass(corner, folder, ledger, plan, first):
@@ -354,18 +379,19 @@ def fine_pass(corner, folder, ledger, plan, first):
     grid = np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, FINE_POINTS)
     middle = FINE_POINTS // 2
     picked = sorted({plan[name]["band"] for name in plan})
-    points = [(band, v) for band in picked for k, v in enumerate(grid) if k != middle]
+    order = fine_points(picked, grid, middle)
+    points = [(band, grid[k]) for band, k in order]
     hz = [expected_hz(first["vmid_hz"][band], first["relative_gain"], v, vdd / 2)
           for band, v in points]
     segments, windows, stop = segments_from(points, hz)
     wave = ring_deck(corner, folder / "fine", ledger, "ring, picked bands", segments, stop,
                      TUNING_STEP)
     frequencies = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
-    per_band = FINE_POINTS - 1
+    measured = {point: value for point, value in zip(order, frequencies)}
     curves = {}
-    for k, band in enumerate(picked):
-        measured = frequencies[k * per_band:(k + 1) * per_band]
-        curves[band] = np.insert(measured, middle, first["vmid_hz"][band])
+    for band in picked:
+        curves[band] = np.array([first["vmid_hz"][band] if k == middle else measured[(band, k)]
+                                 for k in range(FINE_POINTS)])
         if np.any(np.diff(curves[band]) <= 0):
             raise BenchError(f"band {band} does not rise with vctrl: {curves[band] / 1e9}")
     print(f"picked bands {picked}", file=sys.stderr)
@@ -403,7 +429,11 @@ def kick_pass(corner, folder, ledger, plan, names, kicked):
     segments, windows = [], {}
     moment = 0.0
     previous = None
-    for name in names:
+    # Rising vctrl settles sooner, and the kicked channel goes last so that its kicks follow
+    # its own cycle without a step.
+    ordered = sorted((name for name in names if name != kicked), key=lambda name: plan[name]["vctrl"])
+    ordered += [kicked] if kicked in names else []
+    for name in ordered:
         band, hz, v = plan[name]["band"], plan[name]["frequency"], plan[name]["vctrl"]
         segments.append((moment, band, v))
         settle = START if previous is None else settling(previous, v, hz)
@@ -411,9 +441,12 @@ def kick_pass(corner, folder, ledger, plan, names, kicked):
         moment = windows[name][1]
         previous = v
     band, hz, v = plan[kicked]["band"], plan[kicked]["frequency"], plan[kicked]["vctrl"]
-    segments.append((moment, band, v))
     period = 1 / hz
-    first_slot = moment + max(ISF_SETTLE, settling(previous, v, hz))
+    if segments and segments[-1][1:] == (band, v):
+        first_slot = moment
+    else:
+        segments.append((moment, band, v))
+        first_slot = moment + max(ISF_SETTLE, settling(previous, v, hz))
     kicks = np.array([first_slot + (KICK_SPACING * (k + 1) + (k * GOLDEN) % 1.0) * period
                       for k in range(KICKS)])
     stop = kicks[-1] + 4 * period
@@ -552,6 +585,7 @@ def noise_deck(corner, folder, ledger, noise_channels, kicked, bias_nodes):
             raise BenchError(f"{name} has no level at each of {BIAS_POINTS} bias points")
     nodeset = " ".join(f"v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
     data = [f"let channel_count = {len(names)}", f"let point_count = {BIAS_POINTS}",
+            f"let gmin_stepping = {int(corner.temp < GMIN_STEPPING_BELOW)}",
             f"let kicked = {names.index(kicked) if kicked in names else -1}"]
     if names:
         settings = [(int(channel["band"]), int(channel["icp"]), channel["vctrl"])
@@ -562,8 +596,13 @@ def noise_deck(corner, folder, ledger, noise_channels, kicked, bias_nodes):
     files = {"model_noise_nodeset.sp": f".nodeset {nodeset}\n",
              "model_noise_points.sp": "\n".join(data) + "\n"}
     with ledger.part("noise at bias points"):
-        simulate(corner, folder, "model_noise", files,
-                 outputs=("ring_*.raw", "node_*.raw", "pump_*.raw", "ac_*.txt"))
+        result = simulate(corner, folder, "model_noise", files,
+                          outputs=("ring_*.raw", "node_*.raw", "pump_*.raw", "ac_*.txt"))
+    # A transient operating point ends long before the ring bias filter settles, so a point
+    # that needed one is refused rather than used.
+    if TRANSIENT_OP in result.log.lower():
+        raise BenchError("an operating point of the noise deck fell back to a transient, whose "
+                         "ring bias filter had not settled")
     return {name: index for index, name in enumerate(names)}
 
 
@@ -736,8 +775,9 @@ def ring_gain(corner, folder, ledger, band, vctrl, hz, netlist=None):
     frequency there, for the nominal netlist or a seed's."""
     vdd = corner.vdd
     points = [(band, vctrl - GAIN_DELTA), (band, vctrl + GAIN_DELTA)]
-    segments, windows, stop = segments_from(points, [SEED_SLOW_SHARE * hz] * 2)
-    wave = ring_deck(corner, folder, ledger, "mismatch, ring gain", segments, stop, TUNING_STEP,
+    segments, windows, stop = segments_from(points, [SEED_SLOW_SHARE * hz] * 2, SEED_START,
+                                            SEED_SETTLE)
+    wave = ring_deck(corner, folder, ledger, "mismatch, ring gain", segments, stop, SEED_STEP,
                      netlist=netlist)
     low, high = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
     if not high > low:
@@ -1226,10 +1266,11 @@ def rtl_runs(fit, folder):
         fit, folder / "cold_start_spread", SPREAD_NINT, frac=frac, spread=True)
     switches = {}
     for nint in SWITCH_PAIRS:
+        # Spread on and off is one case, so it runs with the first pair only.
         target = (nint + SWITCH_FRACTION / 2) * F_REF
         switches[f"pair {nint} and {nint + SWITCH_FRACTION:g}"] = rtl.mode_switch(
             midway(fit, target), folder / f"mode_switch_{nint}", nint, SWITCH_FRACTION,
-            spread_nint=SPREAD_NINT, spread_frac=frac)
+            spread_nint=SPREAD_NINT, spread_frac=frac, spread_on_off=nint == SWITCH_PAIRS[0])
     for name, result in starts.items():
         print(f"  cold start {name}: {describe_start(result)}", file=sys.stderr)
     for name, result in switches.items():
@@ -1251,6 +1292,9 @@ def describe_start(result):
 def describe_switch(result):
     parts = []
     for leg in ("spread_on_off", "integer_spread"):
+        if leg in result and result[leg] is None:
+            parts.append(f"{leg.replace('_', ' ')} not run")
+            continue
         run = result.get(leg) or {}
         error = run.get("max_error_s")
         parts.append(f"{leg.replace('_', ' ')} {run.get('slips')} slips, lost lock "
@@ -1287,13 +1331,19 @@ def lock_time_of(starts):
 
 def switch_slips_of(switches):
     """Slips over every mode switch, or None and the reason where a switch was not made as
-    defined: locked first, every ramp arrived, lock held and no new band search."""
+    defined: locked first, every ramp arrived, lock held and no new band search. Every pair
+    holds a ramp run, and spread on and off may be None in all pairs but one."""
     if not switches:
         raise BenchError("no mode switch was run")
-    total, missed = 0, []
+    total, missed, on_off_runs = 0, [], 0
     for name, result in switches.items():
-        legs = {leg: result.get(leg) if isinstance(result, dict) else None
-                for leg in ("spread_on_off", "integer_spread")}
+        if not isinstance(result, dict) or "spread_on_off" not in result:
+            raise BenchError(f"mode switch {name} returned no spread_on_off entry")
+        legs = {leg: result.get(leg) for leg in ("spread_on_off", "integer_spread")}
+        if legs["spread_on_off"] is None:
+            del legs["spread_on_off"]
+        else:
+            on_off_runs += 1
         for leg, run in legs.items():
             if not isinstance(run, dict) or "locked" not in run:
                 raise BenchError(f"mode switch {name} returned no {leg} run")
@@ -1312,6 +1362,8 @@ def switch_slips_of(switches):
                 if not all(part.get("arrived") for part in run["legs"]):
                     missed.append(f"{name}: a ramp did not arrive")
             total += run["slips"]
+    if not on_off_runs:
+        raise BenchError("no mode switch ran spread on and off")
     if missed:
         return None, "; ".join(missed)
     return total, None

@@ -597,13 +597,16 @@ def cold_start(fit, folder, nint, frac=0, spread=False):
                                             "spread": bool(spread)})
 
 
-def mode_switch(fit, folder, nint=15, frac=0.9, spread_nint=15, spread_frac=0.5):
+def mode_switch(fit, folder, nint=15, frac=0.9, spread_nint=15, spread_frac=0.5,
+                spread_on_off=True):
     """Spread on and off at spread_nint + spread_frac, and integer nint to spread at
-    nint + frac and back through the ramp. slips adds both runs.
+    nint + frac and back through the ramp. slips adds both runs. Without spread_on_off only
+    the ramp is run, and the result holds None for the other run.
     """
     return _job(folder, "mode_switch", fit, {"nint": int(nint), "frac": float(frac),
                                              "spread_nint": int(spread_nint),
-                                             "spread_frac": float(spread_frac)})
+                                             "spread_frac": float(spread_frac),
+                                             "spread_on_off": bool(spread_on_off)})
 
 
 @cocotb.test()
@@ -617,12 +620,15 @@ async def job(dut):
                                       arguments["spread"])
     elif request["kind"] == "mode_switch":
         harness = Harness(dut, fit)
-        spread = await spread_on_off_run(harness, arguments["spread_nint"],
-                                         arguments["spread_frac"])
-        harness = Harness(dut, fit, origin_fs=harness.now_fs)
+        spread = None
+        if arguments.get("spread_on_off", True):
+            spread = await spread_on_off_run(harness, arguments["spread_nint"],
+                                             arguments["spread_frac"])
+            harness = Harness(dut, fit, origin_fs=harness.now_fs)
         ramp = await integer_spread_run(harness, arguments["nint"], arguments["frac"])
-        slips = None if spread["slips"] is None or ramp["slips"] is None \
-            else spread["slips"] + ramp["slips"]
+        runs = [run for run in (spread, ramp) if run is not None]
+        slips = None if any(run["slips"] is None for run in runs) \
+            else sum(run["slips"] for run in runs)
         result = {"slips": slips, "spread_on_off": spread, "integer_spread": ramp}
     else:
         raise HarnessError(f"unknown job {request['kind']!r}")

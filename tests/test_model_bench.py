@@ -111,6 +111,35 @@ def test_segments_of_a_slow_ring_follow_its_periods():
         pll_model.segments_from(points, [slow, 0.0, slow])
 
 
+def test_segments_take_their_own_start():
+    points = [(5, 0.31), (5, 0.36)]
+    _, default, _ = pll_model.segments_from(points, [3e9] * 2)
+    segments, windows, _ = pll_model.segments_from(points, [3e9] * 2, start=1.2e-9)
+    assert segments[0][0] == 0.0
+    assert windows[0][0] == pytest.approx(1.2e-9 + pll_model.SETTLE, abs=1e-15)
+    shift = pll_model.START - 1.2e-9
+    assert [start for start, _ in windows] == pytest.approx(
+        [start - shift for start, _ in default], abs=1e-15)
+
+
+def test_fine_points_only_step_vctrl_up_and_visit_every_point_once():
+    grid = np.linspace(0.2, 0.5, 5)
+    picked = [3, 4, 6, 7]
+    order = pll_model.fine_points(picked, grid, 2)
+    assert sorted(order) == sorted((band, k) for band in picked for k in (0, 1, 3, 4))
+    assert order[:4] == [(3, 0), (4, 0), (6, 0), (7, 0)]
+    assert order[4:8] == [(7, 1), (6, 1), (4, 1), (3, 1)]
+    voltages = [grid[k] for _, k in order]
+    assert all(later >= earlier for earlier, later in zip(voltages, voltages[1:]))
+    # the middle voltage is the first pass's own
+    assert all(k != 2 for _, k in order)
+    segments, windows, _ = pll_model.segments_from([(band, grid[k]) for band, k in order],
+                                                   [3e9] * len(order))
+    opened = [window[0] - start for window, start in
+              zip(windows, [pll_model.START] + [segment[0] for segment in segments[1:]])]
+    assert max(opened) == pytest.approx(pll_model.SETTLE, abs=1e-15)
+
+
 def ring_waveforms(frequency, stop, step=4e-12):
     time = np.arange(0.0, stop, step)
     phase = frequency * time
@@ -187,6 +216,19 @@ def test_mode_switch_is_withheld_when_a_switch_is_not_made_as_defined():
     unlocked["integer_spread"] = {"locked": False, "slips": None}
     value, reason = pll_model.switch_slips_of({"15": unlocked})
     assert value is None and "never locked" in reason
+
+
+def test_spread_on_and_off_may_run_with_one_pair_only():
+    without = switch(0, 4)
+    without["spread_on_off"] = None
+    for order in ((("15", switch(1, 2)), ("14", without)), (("14", without), ("15", switch(1, 2)))):
+        assert pll_model.switch_slips_of(dict(order)) == (7, None)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.switch_slips_of({"15": without, "14": dict(without)})
+    dropped = switch()
+    del dropped["spread_on_off"]
+    with pytest.raises(pll_model.BenchError):
+        pll_model.switch_slips_of({"15": switch(), "14": dropped})
 
 
 def test_mode_switch_with_missing_parts_raises():
@@ -288,3 +330,50 @@ def test_a_cubic_that_misses_its_points_is_refused():
     with pytest.raises(FitError):
         Fit(corner="made-up", vdd=0.7, vctrl=vctrl, band_hz=np.tile(row, (16, 1)), i_unit=2e-6,
             r1=7e3, c1=20e-12, c2=2e-12, reset_width=30e-12)
+
+
+class Captured(Exception):
+    pass
+
+
+def test_kick_pass_visits_channels_with_rising_vctrl_and_kicks_the_last(monkeypatch):
+    plan = {"a": {"band": 7, "frequency": 3.5e9, "vctrl": 0.36},
+            "b": {"band": 5, "frequency": 4.0e9, "vctrl": 0.33},
+            "kicked": {"band": 5, "frequency": 3.875e9, "vctrl": 0.31},
+            "c": {"band": 3, "frequency": 4.5e9, "vctrl": 0.35}}
+    seen = {}
+
+    def capture(corner, folder, ledger, part, segments, stop, step, kicks=(), netlist=None):
+        seen.update(segments=segments, kicks=kicks, stop=stop)
+        raise Captured
+
+    monkeypatch.setattr(pll_model, "ring_deck", capture)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    with pytest.raises(Captured):
+        pll_model.kick_pass(corner, Path("unused"), pll_model.Ledger(), plan, list(plan), "kicked")
+    segments = seen["segments"]
+    assert [segment[1:] for segment in segments] == [(5, 0.33), (3, 0.35), (7, 0.36), (5, 0.31)]
+    # the kicks follow the kicked channel's own window, with no segment of their own
+    period = 1 / 3.875e9
+    last_window_end = segments[-1][0] + pll_model.settling(0.36, 0.31, 3.875e9) + 3.5 * period
+    assert seen["kicks"][0] == pytest.approx(last_window_end + pll_model.KICK_SPACING * period)
+    assert len(seen["kicks"]) == pll_model.KICKS
+
+
+def test_kick_pass_steps_into_a_kicked_channel_it_did_not_visit(monkeypatch):
+    plan = {"a": {"band": 7, "frequency": 3.5e9, "vctrl": 0.36},
+            "kicked": {"band": 5, "frequency": 3.875e9, "vctrl": 0.31}}
+    seen = {}
+
+    def capture(corner, folder, ledger, part, segments, stop, step, kicks=(), netlist=None):
+        seen.update(segments=segments, kicks=kicks)
+        raise Captured
+
+    monkeypatch.setattr(pll_model, "ring_deck", capture)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    with pytest.raises(Captured):
+        pll_model.kick_pass(corner, Path("unused"), pll_model.Ledger(), plan, ["a"], "kicked")
+    segments = seen["segments"]
+    assert [segment[1:] for segment in segments] == [(7, 0.36), (5, 0.31)]
+    first_slot = segments[-1][0] + max(pll_model.ISF_SETTLE, pll_model.SETTLE_DOWN)
+    assert seen["kicks"][0] == pytest.approx(first_slot + pll_model.KICK_SPACING / 3.875e9)

@@ -167,12 +167,12 @@ def stop(*args, **kwargs):
     raise Stop
 
 
-def fake_corner(folder):
+def fake_corner(folder, temp=25.0):
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
     netlist.write_text((ROOT / "spice" / "lpf.sp").read_text())
-    return SimpleNamespace(name="tt", vdd=0.7, header=header, netlist=netlist)
+    return SimpleNamespace(name="tt", vdd=0.7, temp=temp, header=header, netlist=netlist)
 
 
 def noise_channels():
@@ -305,15 +305,47 @@ def test_noise_points_hold_each_channel_in_turn(tmp_path, monkeypatch):
     with pytest.raises(Stop):
         drivers(tmp_path, corner)["model_noise"]()
     lines = (tmp_path / "noise" / "model_noise_points.sp").read_text().splitlines()
-    assert lines[:3] == ["let channel_count = 2", f"let point_count = {pll_model.BIAS_POINTS}",
-                         "let kicked = 1"]
-    assert lines[3] == "compose channels values 13 10 0.359985 9 11 0.41"
-    levels = lines[4].split()
+    assert lines[:4] == ["let channel_count = 2", f"let point_count = {pll_model.BIAS_POINTS}",
+                         "let gmin_stepping = 0", "let kicked = 1"]
+    assert lines[4] == "compose channels values 13 10 0.359985 9 11 0.41"
+    levels = lines[5].split()
     assert levels[:3] == ["compose", "levels", "values"]
     assert levels[3:9] == ["0.05", "(-0.01)", "0.06", "0.0852941", "0.0252941", "0.0952941"]
     assert len(levels) == 3 + 2 * pll_model.BIAS_POINTS * 3
     nodeset = (tmp_path / "noise" / "model_noise_nodeset.sp").read_text()
     assert nodeset == ".nodeset v(vbias)=0.328643 v(xbias.start)=0.0018617\n"
+
+
+@pytest.mark.parametrize("temp, stepping", [(-40.0, 1), (25.0, 0), (125.0, 0)])
+def test_noise_deck_steps_gmin_at_the_cold_corners_only(tmp_path, monkeypatch, temp, stepping):
+    corner = fake_corner(tmp_path / "corner", temp)
+    monkeypatch.setattr(pll_model.ngspice, "run", stop)
+    with pytest.raises(Stop):
+        pll_model.noise_deck(corner, tmp_path / "noise", pll_model.Ledger(), noise_channels(),
+                             None, {"vbias": 0.33})
+    lines = (tmp_path / "noise" / "model_noise_points.sp").read_text().splitlines()
+    assert f"let gmin_stepping = {stepping}" in lines
+    deck = (BENCHES / "model_noise.sp").read_text()
+    assert "if gmin_stepping = 1\n  option gminsteps=1\nend\n" in deck
+    assert deck.index("option gminsteps=1") > deck.index(".include model_noise_points.sp")
+
+
+def test_noise_deck_refuses_a_transient_operating_point(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path / "corner")
+    logs = {"clean": "Note: Starting source stepping\nNote: Source stepping completed\n",
+            "fallen back": "Warning: source stepping failed\nNote: Transient op started\n"
+                           "Note: Transient op finished successfully\n"}
+    for name, log in logs.items():
+        monkeypatch.setattr(pll_model.ngspice, "run",
+                            lambda deck, folder, deck_name, log=log: SimpleNamespace(
+                                log=log, cpu_seconds=0.0))
+        run = lambda: pll_model.noise_deck(corner, tmp_path / name, pll_model.Ledger(),
+                                           noise_channels(), None, {"vbias": 0.33})
+        if name == "clean":
+            assert run() == {"integer 14": 0, "spread 3.875 GHz top": 1}
+        else:
+            with pytest.raises(pll_model.BenchError):
+                run()
 
 
 def test_noise_deck_refuses_a_channel_short_of_bias_points(tmp_path, monkeypatch):
