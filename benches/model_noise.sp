@@ -50,11 +50,10 @@ Vnoise_input noise_input 0 dc 0 ac 1
 Rnoise_input noise_input 0 1 noisy=0
 
 * Direct iteration never converges here, because the band capacitors' internal nodes are
-* singular at the first junction guess, so it is skipped. True source stepping in ten steps
-* converged at every operating point at tt in a third of the time of dynamic gmin stepping, but
-* failed at some at ff_cold, where gmin stepping converged at all; the driver asks for gmin
-* stepping at the cold corners.
-.options gminsteps=0 noopiter srcsteps=10
+* singular at the first junction guess, so it is skipped. Source stepping failed at some of the
+* operating points at ff_cold, and dynamic gmin stepping converged at all of them at tt and
+* ff_cold; a gmin factor of 2 took half the time of the default 10.
+.options noopiter gminfactor=2
 
 * CODES
 * The control block sets the band and pump codes of each channel.
@@ -75,13 +74,9 @@ Vicp3 icp3 0 0
 
 .control
 * channel_count, point_count, kicked (the channel whose control voltage is tested too, or -1),
-* gmin_stepping, channels (band, icp and vctrl of each channel) and levels (n1, n2 and n3 of each
-* bias point, channel by channel). The values go in threes because ngspice cannot index a
-* vector of one.
+* channels (band, icp and vctrl of each channel) and levels (n1, n2 and n3 of each bias point,
+* channel by channel). The values go in threes because ngspice cannot index a vector of one.
 .include model_noise_points.sp
-if gmin_stepping = 1
-  option gminsteps=1
-end
 
 * Every analysis ends with destroy all, so that the loop's own vectors stay in the constants
 * plot. The pump stays idle at icp 11 while the ring is held.

@@ -77,9 +77,6 @@ BIAS_POINTS = 18
 SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("ground", "Iground_test", "vbot"),
                 ("tune", "Itune_test", "tune_n"))
 TOP_DEVICES = 5
-# Source stepping failed at some of the noise deck's operating points at -40 C, so colder
-# corners step gmin.
-GMIN_STEPPING_BELOW = 0.0  # C
 TRANSIENT_OP = "transient op started"  # in the log, read in lower case
 
 # DETECTOR AND PUMP
@@ -585,7 +582,6 @@ def noise_deck(corner, folder, ledger, noise_channels, kicked, bias_nodes):
             raise BenchError(f"{name} has no level at each of {BIAS_POINTS} bias points")
     nodeset = " ".join(f"v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
     data = [f"let channel_count = {len(names)}", f"let point_count = {BIAS_POINTS}",
-            f"let gmin_stepping = {int(corner.temp < GMIN_STEPPING_BELOW)}",
             f"let kicked = {names.index(kicked) if kicked in names else -1}"]
     if names:
         settings = [(int(channel["band"]), int(channel["icp"]), channel["vctrl"])

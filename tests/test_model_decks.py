@@ -305,29 +305,15 @@ def test_noise_points_hold_each_channel_in_turn(tmp_path, monkeypatch):
     with pytest.raises(Stop):
         drivers(tmp_path, corner)["model_noise"]()
     lines = (tmp_path / "noise" / "model_noise_points.sp").read_text().splitlines()
-    assert lines[:4] == ["let channel_count = 2", f"let point_count = {pll_model.BIAS_POINTS}",
-                         "let gmin_stepping = 0", "let kicked = 1"]
-    assert lines[4] == "compose channels values 13 10 0.359985 9 11 0.41"
-    levels = lines[5].split()
+    assert lines[:3] == ["let channel_count = 2", f"let point_count = {pll_model.BIAS_POINTS}",
+                         "let kicked = 1"]
+    assert lines[3] == "compose channels values 13 10 0.359985 9 11 0.41"
+    levels = lines[4].split()
     assert levels[:3] == ["compose", "levels", "values"]
     assert levels[3:9] == ["0.05", "(-0.01)", "0.06", "0.0852941", "0.0252941", "0.0952941"]
     assert len(levels) == 3 + 2 * pll_model.BIAS_POINTS * 3
     nodeset = (tmp_path / "noise" / "model_noise_nodeset.sp").read_text()
     assert nodeset == ".nodeset v(vbias)=0.328643 v(xbias.start)=0.0018617\n"
-
-
-@pytest.mark.parametrize("temp, stepping", [(-40.0, 1), (25.0, 0), (125.0, 0)])
-def test_noise_deck_steps_gmin_at_the_cold_corners_only(tmp_path, monkeypatch, temp, stepping):
-    corner = fake_corner(tmp_path / "corner", temp)
-    monkeypatch.setattr(pll_model.ngspice, "run", stop)
-    with pytest.raises(Stop):
-        pll_model.noise_deck(corner, tmp_path / "noise", pll_model.Ledger(), noise_channels(),
-                             None, {"vbias": 0.33})
-    lines = (tmp_path / "noise" / "model_noise_points.sp").read_text().splitlines()
-    assert f"let gmin_stepping = {stepping}" in lines
-    deck = (BENCHES / "model_noise.sp").read_text()
-    assert "if gmin_stepping = 1\n  option gminsteps=1\nend\n" in deck
-    assert deck.index("option gminsteps=1") > deck.index(".include model_noise_points.sp")
 
 
 def test_noise_deck_refuses_a_transient_operating_point(tmp_path, monkeypatch):
