@@ -3,8 +3,8 @@
 .param tstop=4n tmax=4p
 
 * corner.sp holds the corner header and cells.sp the block netlists. model_ring_steps.sp holds
-* the pd, hold, band and vctrl sources, the kick current into xvco.n1 and the transient's stop
-* time and largest step.
+* the pd, hold, band and vctrl sources, the kick current into xvco.n1, the transient's stop
+* time and largest step, and op_retry.
 .include corner.sp
 .include cells.sp
 .include model_ring_steps.sp
@@ -33,6 +33,10 @@ Xdiv out 0 0 0 0 fb vdd 0 div
 .options method=trap rshunt=1e9
 
 .control
+* op_retry asks for a gmin factor of 2, for an operating point that the default missed.
+if op_retry = 1
+  option gminfactor=2
+end
 set filetype=binary
 save v(out) v(xvco.n1) v(xvco.n2) v(xvco.n3) v(fb)
 run

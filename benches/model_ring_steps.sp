@@ -8,3 +8,4 @@ Vband2 band2 0 0
 Vband3 band3 0 {vdd}
 Ikick 0 xvco.n1 0
 .param tstop=4n tmax=4p
+.csparam op_retry=0

@@ -70,6 +70,10 @@ KICK_CURRENT = 160e-6  # A
 KICK_WIDTH = 8e-12  # s at full current
 KICK_EDGE = 2e-12  # s
 GOLDEN = 0.6180339887
+# Seed 20 at ff_cold_rhigh found no operating point by any method with the default gmin factor
+# of 10 and converged with 2. The factor can land the divider in another state, which moved a
+# seed's ring gain by 0.4 % at tt, so it serves only where the default fails.
+NO_OPERATING_POINT = "the operating point could not be simulated successfully"  # lower case
 
 # NOISE
 BIAS_POINTS = 18
@@ -252,10 +256,20 @@ def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netl
     lines = ["Vpd pd 0 0", f"Vhold hold 0 {vdd}",
              f"Vctrl vctrl 0 {pwl(stepped([v for _, _, v in segments], starts))}",
              *band_sources([b for _, b, _ in segments], starts, vdd), kick,
-             f".param tstop={stop:.9g} tmax={step:.3g}", ""]
-    with ledger.part(part):
-        simulate(corner, folder, "model_ring", {"model_ring_steps.sp": "\n".join(lines)},
-                 outputs=("model_ring.raw",), netlist=netlist)
+             f".param tstop={stop:.9g} tmax={step:.3g}"]
+    for retry in (0, 1):
+        files = {"model_ring_steps.sp": "\n".join(lines + [f".csparam op_retry={retry}", ""])}
+        try:
+            with ledger.part(part):
+                simulate(corner, folder, "model_ring", files, outputs=("model_ring.raw",),
+                         netlist=netlist)
+            break
+        except ngspice.SimulationError:
+            log = folder / "model_ring.log"
+            if retry or not (log.is_file() and NO_OPERATING_POINT in log.read_text().lower()):
+                raise
+            print(f"{part}: no operating point in {folder}, so the deck runs again with a gmin "
+                  "factor of 2", file=sys.stderr)
     return ngspice.read_raw(folder / "model_ring.raw")
 
 

@@ -359,3 +359,35 @@ def test_vector_line_reads_back_in_ngspice(tmp_path):
     assert ran.returncode == 0 and "error" not in (ran.stdout + ran.stderr).lower()
     rows = re.findall(r"^\d+\s+(\S+)\s*$", ran.stdout, re.MULTILINE)
     assert np.allclose([float(row) for row in rows], values, rtol=1e-12, atol=0)
+
+
+def test_ring_deck_runs_again_with_a_smaller_gmin_factor_only_without_an_operating_point(
+        tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path / "corner")
+    segments = [(0.0, 8, 0.35), (2e-9, 9, 0.4)]
+    failed = "Note: Starting source stepping\nError: The operating point could not be simulated successfully.\n"
+    for outcomes, expected in ((["ok"], [0]), ([failed, "ok"], [0, 1]), (["Error: Timestep too small"], None),
+                               ([failed, failed], None)):
+        calls = []
+
+        def run(deck, folder, name, outcomes=outcomes, calls=calls):
+            retry = int(re.search(r"^\.csparam op_retry=(\d)$",
+                                  (Path(folder) / "model_ring_steps.sp").read_text(), re.M).group(1))
+            calls.append(retry)
+            log = outcomes[len(calls) - 1]
+            (Path(folder) / "model_ring.log").write_text(log)
+            if log != "ok":
+                raise pll_model.ngspice.SimulationError(log.splitlines()[-1])
+            return SimpleNamespace(log=log, cpu_seconds=0.0)
+
+        monkeypatch.setattr(pll_model.ngspice, "run", run)
+        monkeypatch.setattr(pll_model.ngspice, "read_raw", lambda path: {"time": np.zeros(1)})
+        folder = tmp_path / f"ring_{len(outcomes)}_{outcomes[-1][:2]}"
+        if expected is None:
+            with pytest.raises(pll_model.ngspice.SimulationError):
+                pll_model.ring_deck(corner, folder, pll_model.Ledger(), "ring", segments, 5e-9, 8e-12)
+        else:
+            pll_model.ring_deck(corner, folder, pll_model.Ledger(), "ring", segments, 5e-9, 8e-12)
+            assert calls == expected
+    deck = (BENCHES / "model_ring.sp").read_text()
+    assert "if op_retry = 1\n  option gminfactor=2\nend\n" in deck
