@@ -49,7 +49,11 @@ Itune_test 0 xvco.tune_n dc 0 ac 0
 Vnoise_input noise_input 0 dc 0 ac 1
 Rnoise_input noise_input 0 1 noisy=0
 
-.options gminsteps=0
+* Direct iteration never converges here, because the band capacitors' internal nodes are
+* singular at the first junction guess, so it is skipped. Source stepping failed at some of the
+* operating points at ff_cold, and dynamic gmin stepping converged at all of them at tt and
+* ff_cold; a gmin factor of 2 took half the time of the default 10.
+.options noopiter gminfactor=2
 
 * CODES
 * The control block sets the band and pump codes of each channel.

@@ -167,12 +167,12 @@ def stop(*args, **kwargs):
     raise Stop
 
 
-def fake_corner(folder):
+def fake_corner(folder, temp=25.0):
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
     netlist.write_text((ROOT / "spice" / "lpf.sp").read_text())
-    return SimpleNamespace(name="tt", vdd=0.7, header=header, netlist=netlist)
+    return SimpleNamespace(name="tt", vdd=0.7, temp=temp, header=header, netlist=netlist)
 
 
 def noise_channels():
@@ -316,6 +316,24 @@ def test_noise_points_hold_each_channel_in_turn(tmp_path, monkeypatch):
     assert nodeset == ".nodeset v(vbias)=0.328643 v(xbias.start)=0.0018617\n"
 
 
+def test_noise_deck_refuses_a_transient_operating_point(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path / "corner")
+    logs = {"clean": "Note: Starting source stepping\nNote: Source stepping completed\n",
+            "fallen back": "Warning: source stepping failed\nNote: Transient op started\n"
+                           "Note: Transient op finished successfully\n"}
+    for name, log in logs.items():
+        monkeypatch.setattr(pll_model.ngspice, "run",
+                            lambda deck, folder, deck_name, log=log: SimpleNamespace(
+                                log=log, cpu_seconds=0.0))
+        run = lambda: pll_model.noise_deck(corner, tmp_path / name, pll_model.Ledger(),
+                                           noise_channels(), None, {"vbias": 0.33})
+        if name == "clean":
+            assert run() == {"integer 14": 0, "spread 3.875 GHz top": 1}
+        else:
+            with pytest.raises(pll_model.BenchError):
+                run()
+
+
 def test_noise_deck_refuses_a_channel_short_of_bias_points(tmp_path, monkeypatch):
     corner = fake_corner(tmp_path / "corner")
     monkeypatch.setattr(pll_model.ngspice, "run", stop)
@@ -341,3 +359,35 @@ def test_vector_line_reads_back_in_ngspice(tmp_path):
     assert ran.returncode == 0 and "error" not in (ran.stdout + ran.stderr).lower()
     rows = re.findall(r"^\d+\s+(\S+)\s*$", ran.stdout, re.MULTILINE)
     assert np.allclose([float(row) for row in rows], values, rtol=1e-12, atol=0)
+
+
+def test_ring_deck_runs_again_with_a_smaller_gmin_factor_only_without_an_operating_point(
+        tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path / "corner")
+    segments = [(0.0, 8, 0.35), (2e-9, 9, 0.4)]
+    failed = "Note: Starting source stepping\nError: The operating point could not be simulated successfully.\n"
+    for outcomes, expected in ((["ok"], [0]), ([failed, "ok"], [0, 1]), (["Error: Timestep too small"], None),
+                               ([failed, failed], None)):
+        calls = []
+
+        def run(deck, folder, name, outcomes=outcomes, calls=calls):
+            retry = int(re.search(r"^\.csparam op_retry=(\d)$",
+                                  (Path(folder) / "model_ring_steps.sp").read_text(), re.M).group(1))
+            calls.append(retry)
+            log = outcomes[len(calls) - 1]
+            (Path(folder) / "model_ring.log").write_text(log)
+            if log != "ok":
+                raise pll_model.ngspice.SimulationError(log.splitlines()[-1])
+            return SimpleNamespace(log=log, cpu_seconds=0.0)
+
+        monkeypatch.setattr(pll_model.ngspice, "run", run)
+        monkeypatch.setattr(pll_model.ngspice, "read_raw", lambda path: {"time": np.zeros(1)})
+        folder = tmp_path / f"ring_{len(outcomes)}_{outcomes[-1][:2]}"
+        if expected is None:
+            with pytest.raises(pll_model.ngspice.SimulationError):
+                pll_model.ring_deck(corner, folder, pll_model.Ledger(), "ring", segments, 5e-9, 8e-12)
+        else:
+            pll_model.ring_deck(corner, folder, pll_model.Ledger(), "ring", segments, 5e-9, 8e-12)
+            assert calls == expected
+    deck = (BENCHES / "model_ring.sp").read_text()
+    assert "if op_retry = 1\n  option gminfactor=2\nend\n" in deck
