@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, after the first loop and before the logic, model and
 corners, and a second review of the plan added two cases. Each finding below was shown by a failing
 case. Findings 1 to 23 were fixed in the plan, 24 and 25 in the design, and 26 was found in the
-ring's own scratch runs and is open. The last column names the test or run that covers each, or says
+ring's own scratch runs. Findings 27 to 36 come from the review of the built specification, and 37
+from the runs of the redesigned ring. The last column names the test or run that covers each, or says
 plainly that nothing covers it yet.
 
 .. list-table::
@@ -196,6 +197,93 @@ plainly that nothing covers it yet.
        0.8 band 15 at 0.2 V runs at 3.864 GHz, and band 0 reaches 4.1 % above its centre against the
        5.1 % that the span floor needs.
      - serious
-     - Open. A bank about 7 % lower and wider and more headroom in the tuning branch are needed.
-     - Nothing covers it yet: the sign-off corners tie rscale to process. Scratch runs on the ring before its fourfold size in
-       ``doc/design_notes.md``
+     - Superseded by finding 27, which the new ring fixes.
+     - See finding 27
+   * - 27
+     - The ring's range follows the resistors, and the corners tied them to the process (finding 26
+       on the ring of that time). At ss with rscale 0.8, band 15 at 0.2 V ran at 3.884 GHz against
+       the 3.5 GHz limit, and band 0 reached only 4.1 % above vmid against the 5.1 % span floor.
+     - serious
+     - Two corners set R and C against the process (ss_hot_rlow, ff_cold_rhigh). A new ring on a
+       shared virtual ground, fed by current sinks, with slvt gate capacitors behind PMOS switches,
+       holds range, overlap, divider margin and the span floor at all five. Every row runs at all
+       five but the transistor loop's three.
+     - osc, divider and model benches at all five corners (range_low at most 2.958 GHz at ss_hot_rlow, range_high at least 4.990 GHz at ff_cold_rhigh, overlap at least 182.8 %, divider margin at least 20 %); span floor by band and corner in
+       ``doc/design_notes.md`` (least margin +1.78 % at ss_hot_rlow)
+   * - 28
+     - Mirror mismatch in the bias paths was never simulated. A 2-fin diode set 1,152 ring foot fins,
+       and the seeds touched only pfd, cp and cp_amp.
+     - serious
+     - Reference devices at the density of their copies, with at most 8:1 a stage. range_low and
+       range_high are the worst of the nominal netlist and 20 seeds on bias and vco. The pump current
+       at every code and the ring gain at the locked point under 20 seeds on bias, cp, cp_amp and vco
+       set the loop gain, and phase margin and bandwidth are judged at the seeds of least and most
+       loop gain beside the nominal.
+     - osc bench seeds and model bench seeds at all five corners; spreads in ``doc/design_notes.md``
+       (band 15 at 0.2 V within −12.5 to +21.9 % of the nominal at ff_cold_rhigh; loop gain of the seeds from 0.876 to 1.148 of the nominal at ss_hot)
+   * - 29
+     - The model agreement cannot see a gain error, and is judged on another fit than the model rows.
+     - serious
+     - Open, for the next piece of work.
+     - Nothing covers it yet
+   * - 30
+     - A ratio write in spread mode leaves the old triangle running.
+     - serious
+     - Open, for the next piece of work.
+     - Nothing covers it yet
+   * - 31
+     - Lock is claimed on a frequency error below 0.39 %, and a lost lock retries for ever.
+     - serious
+     - Open, for the next piece of work.
+     - Nothing covers it yet
+   * - 32
+     - No die both places and then fails routing, and signoff counts a stopped flow as no catch.
+     - moderate
+     - A constraint fault in place of the die: nsel and mod get their output delay on clk_ref instead
+       of clk_fb, which leaves them as untimed crossings. The flow finishes and counts them.
+     - ``tests/faults/flow_mod_clock.patch`` (a patched copy routed with violations = 12); the dies tried in
+       ``doc/attempts/flow_die.md``
+   * - 33
+     - CI took 314 CPU-minutes, which a 2-core machine cannot run in 120 minutes, and a later run
+       with five corners did not finish within 120 minutes on 2 cores.
+     - serious
+     - The flow's detailed route brought down (69 to 19.4 CPU-minutes). Every bench cut to the runs its rows
+       need. ngspice runs are read back from a cache in build/ keyed on everything a run reads, so
+       that a planted fault's rerun simulates only the decks that it changes.
+     - CPU of every bench a corner and of the whole CI run in ``doc/design_notes.md`` (the CI run in README.md);
+       ``tests/test_simcache.py``
+   * - 34
+     - The static phase error was the worst of 20 single-cycle seeds.
+     - moderate
+     - Two cycles a seed, the last read, and mean ± 3σ printed beside the worst seed.
+     - pump bench at all five corners (worst seed 30.87 ps at ss_hot, a stretch row)
+   * - 35
+     - The reference spur was a best case, measured on the nominal netlist only.
+     - minor
+     - The spur is the worse of the nominal netlist and the worst mismatch seed.
+     - pump bench at all five corners (at most −87.86 dBc at ss_hot_rlow)
+   * - 36
+     - The operating point rests on a 10 GΩ shunt.
+     - moderate
+     - Open, for the next piece of work. The shunt is 1 GΩ on every deck now, which a mismatch
+       seed's operating point needed and which moves the ring by 0.006 %.
+     - Nothing covers it yet
+   * - 37
+     - The lightly starved first ring had a stable balanced point at ff_cold_rhigh: a kicked start
+       died away, and the opened ring's gain crossed +1 twice (2.5 GHz at 32, 5.4 GHz at 5.6), with no
+       net encirclement.
+     - serious
+     - The ring on a shared virtual ground of finding 27, whose inverters switch between two stiff
+       rails with their full gain.
+     - osc bench at ff_cold_rhigh, every band started from band changes in one transient (and the osc bench's seeds)
+   * - 38
+     - With the CPU cuts of finding 33, the whole transistor loop still takes 25 to 29 CPU-minutes a
+       corner (1,138 to 1,363 s for its closed-loop run alone), so its three corners would take about
+       80 of the 150 CPU-minutes that a 2-core machine can spend in CI's 120 minutes.
+     - serious
+     - CI runs the specification's two-run form at tt, ss_hot and ff_cold: the settling run on the
+       transistor detector, pump, amplifier, filter and bias around a behavioural ring and divider
+       fitted with hold low at the corner, and the ten transistor cycles of the cycles bench. The
+       whole transistor loop stays as ``make loop-transistor``, with its results recorded.
+     - loop bench (settling run at tt 150.4 ns, no slip, model error 3.05 %); cycles bench at all five corners; transistor loop runs at the three
+       corners in ``doc/design_notes.md``; ``tests/test_settle.py``
