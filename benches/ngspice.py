@@ -203,8 +203,8 @@ def run(deck, folder, name, allow=BENIGN, timeout=None):
 
     # A run whose every input is unchanged is read back from the cache.
     cache = simcache.folder_of_cache()
-    digest = simcache.key(text, folder, spiceinit())
-    log = simcache.load(cache, digest, folder)
+    digest = simcache.key(text, folder, spiceinit()) if cache else None
+    log = simcache.load(cache, digest, folder) if cache else None
     if log is not None:
         (folder / f"{name}.log").write_text(log)
         check_log(log, name, allow)

@@ -1,7 +1,7 @@
 * bamspreadclock settle: detector, pump, amplifier, filter and bias on transistors around a behavioural ring and divider
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f step=5p stop=600n
 .param icp3=1 icp2=0 icp1=1 icp0=1 ratio=15
-.param ref_delay=1n vctrl_start=0.35 phase_start=0.25
+.param ref_delay=1n vctrl_start=0.35 phase_start=0.75
 .param ring_hz=3.875e9 ring_v=0.35 ring_gain=4e9 ring_curve=0 ring_gap=0 ring_tau=1
 * corner header and cells, written next to this deck by benches/loop.py, then the codes, start
 * state, ring fit and stop time of this run
@@ -59,8 +59,10 @@ Amod_latch mod_level cosim_clock null null mod_latched mod_latched_n mod_latch
 Amod_held [mod_latched] [mod_held] mod_held_bridge
 .model mod_held_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=2e-11 t_fall=2e-11
 
+* The detector starts in reset, with fb low. As a nodeset alone, its DC state came out with up
+* or dn set at ff_cold.
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(lead)={phase_start}
-.nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
++ v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 .options method=trap abstol=1e-10 rshunt=1e9
 .tran 1p {stop} 0 {step}
 .control
