@@ -678,6 +678,33 @@ benches/loop.py serves other benches as a library. find_start(corner, target_hz,
 
 The model bench (`python3 benches/pll_model.py model`) fits the loop at each corner from its own block decks and then runs the event model, the sampled loop, the noise estimate and the RTL around the model on that fit. Every number comes from a simulation that the bench makes at the corner it is given, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Random jitter and phase noise are estimates from simulated sensitivities and device noise. All figures below are model figures, fitted to the schematic with 1x wire loads, on the present ring (fourfold ring fed by the bias block, MOS-capacitor bank, tuning mirrors of 3 and 5, R1 6.3 kohm, C1 16.6 pF, C2 1.66 pF). They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER`, the three corners side by side on one core each.  The tables of the ring before its fourfold size, where they are kept, say so.
 
+### Results and CPU on the current-controlled ring
+
+Model bench, `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/final2.CORNER` on 6410942, two at a time on a shared 8-core machine. Every figure comes from the model fitted to the schematic's block decks at that corner, and jitter is an estimate from simulated sensitivities and device noise.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| jitter_integer (ps, at most 5) | 3.000 | 3.495 | 2.407 | 2.317 | 3.587 |
+| jitter_spread (ps, at most 20) | 6.756 | 5.356 | 8.525 | 6.240 | 6.350 |
+| phase_margin (°, at least 45) | 53.23 | 51.88 | 53.25 | 49.30 | 46.77 |
+| bandwidth_min, bandwidth_max (MHz, 4 to 16) | 7.481, 13.11 | 6.076, 10.23 | 7.829, 14.90 | 5.940, 10.11 | 6.776, 13.76 |
+| cold start (µs), mode-switch slips, spread (%) | 7.301, 0, 0.5002 | 7.301, 0, 0.5002 | 7.301, 0, 0.5002 | 7.297, 0, 0.5002 | 7.305, 0, 0.5002 |
+| CPU (s) | 520 | 675 | 707 | 652 | 688 |
+
+Phase margin is least at ff_cold_rhigh (46.77°, set by seed 3 at 1.296 times the nominal loop gain) and bandwidth_max highest at ff_cold (14.9 MHz, seed 3 at 1.249 times, integer 18). If bandwidth_max moved past 16 MHz, R1 about 10 % lower would be the first change, with phase margin checked again at ff_cold_rhigh.
+
+The bench took 1,062 CPU-seconds at tt and could not finish at ff_cold. There the noise deck's operating points diverged under source stepping, and the deck would have ended on its error lines after hours. Direct iteration never converges in that deck, because the band capacitors' internal nodes are singular at the first junction guess, so the deck skips it and steps gmin dynamically by a factor of 2. That converged at all 481 points at tt and ff_cold, within 5e-6 of source stepping. A point that falls back to a transient operating point is refused, since that ends before the ring bias filter settles. Every other part was shortened without changing a row's definition:
+
+- The tuning passes run at an 8 ps step, which moved the bands at vmid by 0.16 % at most, and no segment steps vctrl down (vmid pass 138 to 49 s, picked bands 120 to 43 s at tt).
+- The kicks follow the kicked channel's own cycle (84 to 61 s).
+- The seeds' ring gain comes from a 0.8 ns start and three periods of settling at 8 ps, which moved the 20 ratios by −0.14 to +0.67 % at tt (349 to 140 s).
+- The pump codes are one dc sweep, within 2e-5 of a full operating point at each code (71.5 to 20 s).
+- Spread on and off runs with the first pair only, and a ring run without an operating point is rerun once with a gmin factor of 2, which seed 20 at ff_cold_rhigh needs.
+
+Against the slow bench at tt, jitter_integer moved from 2.883 to 3.000 ps because the kicks sample the ISF at other phases, the bandwidths by about 2 % and phase margin by 0.4 %. The bench stays above the 7 CPU-minutes we aimed at. Its largest parts are the seeds' ring gain (140 to 222 s), the noise deck (83 to 190 s), the cold start and mode switches (74 to 106 s) and the kicks (about 60 s).
+
+The tables below come from the rings before the current one.
+
 ### Figures
 
 | Figure | Limit | tt | ss_hot | ff_cold |
