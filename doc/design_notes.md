@@ -123,7 +123,7 @@ The spread is largest at the bottom of the window and at the cold corners, where
 | tuning PMOS, slvt 40n | Ntune_pd, 128 fins | Ntune_pm, 384 fins | 3:1 | one current a fin |
 | tuning NMOS, 40n | Ntune_nd, 24 fins | Ntune, 150 fins | 6.25:1 | one current a fin |
 
-The model bench draws the same sigma on the 116 devices of bias, cp, cp_amp and vco with seeds 1 to 20, and reads the pump current N·Iu at every code (a DC sweep) and the ring's gain at the locked point under each seed. At ss_hot (`signoff sim signoff/bamspreadclock.toml model --corner ss_hot` on 8b479ed, band 5 at 0.3207 V) the pump current at icp = 12 spread from 0.845 to 1.165 of the nominal (sigma 9.2 %), the ring's gain from 0.959 to 1.039 (sigma 2.4 %), its frequency from 0.952 to 1.034 (sigma 2.7 %) and the loop gain from 0.876 to 1.148 (sigma 8.2 %). The pump current's spread comes mostly from the bias block's PMOS mirror that sets Iu, which moves every code alike. Phase margin and bandwidth_min are judged at the seed of least loop gain and bandwidth_max at the most (seed 17 and seed 3 at ss_hot), beside the nominal.
+The model bench draws the same sigma on the 116 devices of bias, cp, cp_amp and vco with seeds 1 to 20, and reads the pump current N·Iu at every code (a DC sweep) and the ring's gain at the locked point under each seed. At ss_hot (`signoff sim signoff/bamspreadclock.toml model --corner ss_hot` on 8b479ed, band 5 at 0.3207 V) the pump current at icp = 12 spread from 0.845 to 1.165 of the nominal (sigma 9.2 %), the ring's gain from 0.959 to 1.039 (sigma 2.4 %), its frequency from 0.952 to 1.034 (sigma 2.7 %) and the loop gain from 0.876 to 1.148 (sigma 8.2 %). Every code of a seed moves alike, within 1 %, so the pump current's spread comes from Iu and the pump's unit mirror rather than from its code switches. Phase margin and bandwidth_min are judged at the seed of least loop gain and bandwidth_max at the most (seed 17 and seed 3 at ss_hot), beside the nominal.
 
 ### Frequency and Kvco by band and corner
 
