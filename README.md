@@ -29,11 +29,13 @@ The loop starts 0.5 ns off in phase in spread mode at 3.875 GHz and settles with
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every figure against the specification's limits), ngspice 45 with OSDI and d_cosim support, Icarus Verilog, OpenROAD and Yosys with read_slang, Python 3.11 and GNU make, with the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`. Only a last line of `SIGNOFF PASS` from signoff means signed off. A run that ends `SIGNOFF OPEN` has every failure on `signoff/pending`, the list of what is not met yet.
 
-Run the closed loop on transistors at the typical corner (every make target first installs the Python packages of `requirements.txt`, cocotb among them):
+Run the whole closed loop on transistors at the typical corner, about 30 CPU-minutes (every make target first installs the Python packages of `requirements.txt`, cocotb among them):
 
 ```
-make loop
+make loop-transistor CORNER=tt
 ```
+
+`make loop` runs the loop bench as CI does, with the settling run on a behavioural ring and divider.
 
 Run the tests:
 
@@ -48,7 +50,7 @@ make hand CORNER=tt WIRE=1x
 cd build/hand/tt-1x && ngspice -b ../../../benches/osc.sp
 ```
 
-Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot` or `CORNER=ff_cold` for the others), `make flow` runs the logic's flow bench as signoff runs it, `make layout` runs the flow in `build/flow` and redraws `doc/plots/logic_layout.png` from its routed picture, `make tuning` sweeps every band at the three corners and plots them, `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner and writes `doc/divider_wires.md`, `make signoff` runs the whole sign-off and `make signoff-2x` reruns it with doubled wire loads, each keeping its report in `build/wire/`, `make wire-loads` then writes the margin table `doc/wire_loads.md` and the datasheet's results from the two reports, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
+Other targets: `make osc`, `divider`, `pump`, `cycles`, `model` and `logic` run those benches at tt (`CORNER=ss_hot`, `ff_cold`, `ss_hot_rlow` or `ff_cold_rhigh` for the others), `make flow` runs the logic's flow bench as signoff runs it, `make layout` runs the flow in `build/flow` and redraws `doc/plots/logic_layout.png` from its routed picture, `make tuning` sweeps every band at the five corners and plots them, `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner and writes `doc/divider_wires.md`, `make signoff` runs the whole sign-off and `make signoff-2x` reruns it with doubled wire loads, each keeping its report in `build/wire/`, `make wire-loads` then writes the margin table `doc/wire_loads.md` and the datasheet's results from the two reports, `make results` writes the results tables of this file and the datasheet from the run that `make signoff` kept, and `make ci` runs `.ci/run` as CI does. `.ci/run` installs the Debian packages it uses where they are missing (Icarus Verilog, make, patch, git).
 
 ## Layout of the repository
 
