@@ -285,5 +285,5 @@ plainly that nothing covers it yet.
        transistor detector, pump, amplifier, filter and bias around a behavioural ring and divider
        fitted with hold low at the corner, and the ten transistor cycles of the cycles bench. The
        whole transistor loop stays as ``make loop-transistor``, with its results recorded.
-     - loop bench (settling run at tt 150.4 ns, no slip, model error 3.05 %); cycles bench at all five corners; transistor loop runs at the three
+     - loop bench (settling run with no slip, settling in 128.5 to 164.5 ns and model error 3.0 to 4.1 % at the three corners); cycles bench at all five corners; transistor loop runs at the three
        corners in ``doc/design_notes.md``; ``tests/test_settle.py``

@@ -495,15 +495,15 @@ The whole transistor loop takes 25 to 29 CPU-minutes a corner on the current-con
 - **Behavioural divider.** Each division takes 15 ring cycles, or 16 when the mod latched at its first fb edge was high, so a mod set after edge k counts from edge k + 1 on, as in the transistor divider. mod comes from the RTL by d_cosim, as in the transistor loop.
 - **Step.** At 10 ps the run stopped at tt on mod's falling edge with "Timestep too small" (the co-simulation's bridges), so it runs at 5 ps, as the transistor loop does.
 
-Results on the current-controlled ring, schematic, 1x wire loads. The settling runs are `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/settle.CORNER`, the transistor loop runs `... --out build/runs/final.CORNER` on commit 5249337 with the transistor loop as the bench's run, two at a time at a load average of 7 to 9 on 8 cores.
+Results on the current-controlled ring, schematic, 1x wire loads. The settling runs are `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/settle.CORNER` on the deck of 8a6f630 (the three at once, cache off), the transistor loop runs `... --out build/runs/final.CORNER` on commit 5249337, where the transistor loop was the bench's run, two at a time at a load average of 7 to 9 on 8 cores.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band; search vctrl, start vctrl | 5; 0.3355, 0.3367 V | 5; 0.3208, 0.3227 V | 6; 0.3741, 0.3742 V |
 | transistor loop: slips, settle_ns, model_error_pct | 0, 210.6, 1.112 | 0, 156.7, 1.47 | 0, 210.5, 1.183 |
 | transistor loop: run length (ns), loop run CPU (s), bench (min) | 494.6, 1,363, 29.2 | 512.7, 1,138, 25.2 | 482.4, 1,278, 27.2 |
-| settling run: slips, settle_ns, model_error_pct | 0, 150.4, 3.045 | @SS@ | @FF@ |
-| settling run: run CPU (s), bench (min) | 266, 9.1 | @SSCPU@ | @FFCPU@ |
+| settling run: slips, settle_ns, model_error_pct | 0, 148.5, 3.031 | 0, 164.5, 4.096 | 0, 128.5, 3.412 |
+| settling run: bench CPU (s) | 449 | 459 | 456 |
 
 The current-controlled ring has no head filter, and its only slow node is the 20 kHz bias filter, so with hold low it hardly moves after its start: the drift records at 8b479ed read −0.005 % at ff_cold and −0.001 % at tt over 130 ns, where the ring before it drifted up by 0.07 to 0.35 %. The drift fit took any spread above 0.002 % as drift and fitted the windows' scatter of about ±0.002 %, which stopped the bench at ff_cold with τ = −81 µs in the last CI run. A record within 0.01 % now counts as settled, a fitted τ that is negative or longer than the filter's 8 µs is refitted at 8 µs, and a gap of 10 % or a record that misses the fitted curve still fails. The loop starts where the ring with hold low runs at the target, as the cycles bench does, because with hold low at 5 ps the ring runs 0.01 to 0.2 % below the search. The search takes its own windows (1.6 ns, or 2.4 ns from band 8) and a 3 ns start, the drift record is 80 ns, the probe 6 ns and the maximum step 5 ps. Against 4 ps from the same start at tt, a 5 ps step gave the same settling (226.6 ns) and e_k rms (91.90 ps). In the transistor loop deck the co-simulation causes about 400 rejected timepoints in every 10 ns, where mod tied low leaves 8 and costs 17 % less CPU.
 
