@@ -283,13 +283,13 @@ The routed layout is the flow's own picture of the final routing in the same CI 
 
 ## Plots
 
-![Tuning curves of every band at the three corners](plots/tuning.png)
+![Tuning curves of every band at the five corners](plots/tuning.png)
 
-The tuning curves show the ring frequency of bands 0 to 15 over the control window at ss_hot, tt and ff_cold, with the ring fed by the bias block and hold high. They were made by `benches/plot_tuning.py` from the runs of `make tuning`.
+The tuning curves show the ring frequency of bands 0 to 15 over the control window at the five corners, with the ring fed by the bias block and hold high. They were made by `benches/plot_tuning.py` from the runs of `make tuning` on the ring of 9186cf5 (schematic).
 
 ![Lock transient of the transistor loop at tt](plots/lock_tt.png)
 
-The lock transient shows the phase error, its centred 64-cycle mean and vctrl of the transistor loop at tt, started 0.5 ns off in phase in spread mode at 3.875 GHz. It was made by `benches/plot_lock.py` from the loop bench's run at tt in `build/runs/loop.tt`.
+The lock transient shows the phase error, its centred 64-cycle mean and vctrl of the transistor loop at tt, started 0.5 ns off in phase in spread mode at 3.875 GHz. It was made by `benches/plot_lock.py` from the whole transistor loop's run at tt on 5249337 (schematic).
 
 ![Closed-loop phase noise by source at tt](plots/phase_noise_tt.png)
 
@@ -301,13 +301,12 @@ The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or e
 
 These findings are open:
 
-- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic.
-- With the resistors spread against the process corner (rscale 0.8 at ss_hot), the ring leaves its range. Band 15 at 0.2 V then runs at 3.864 GHz, above 3.5 GHz, and band 0 reaches only 4.1 % above its centre against the 5.1 % that the mode switches need. The sign-off corners tie rscale to process and do not cover this. A bank placed about 7 % lower and wider, and more headroom in the tuning branch, are needed (finding 26 of the design review).
-- Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only. The ring's gain from it reads 5 to 6 % off the tuning curve, which is the uncertainty of the ring's share.
-- In the loop comparison the model sits about 4 to 6 ps above the transistors, about half of it from the loop run's 4 ps step. The tuning branch's own settling is not modelled, and the ring's drift is measured at the start voltage only.
-- The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the 7.297 µs. It took about 87 ns at tt on an earlier ring and was not measured on this one.
-- In the model, mode switches reach a largest phase error of 506 to 618 ps early in the ramp out of integer mode. The logic bench's own check of two ring cycles (533 ps for the pair 15 and 15.9 at tt) is met with 514 ps, with little to spare, and the 573 ps read at ss_hot would not meet it. No switch slipped.
-- The spread of R and C apart from each other was checked by hand at tt only.
-- The mod latency of the logic bench's harness has no known-answer test of its own.
-- The whole CI run took 71.7 minutes of wall time on 8 cores (53.4 for the rows), over its 30-minute aim.
-- The planted fault of the flow, a die too small to route, stops the flow in global placement, so the flow bench gives no value and signoff does not count it as caught. It is listed in `signoff/pending`.
+- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.6 ps in the flow bench's run on bd98785).
+- In CI the loop rows come from the settling run of the specification's two-run form, with the detector, pump, amplifier, filter and bias on transistors around a behavioural ring and divider, and the ten transistor cycles of the cycles bench. The whole transistor loop (`make loop-transistor`) settled at tt, ss_hot and ff_cold with no slip in 210.6, 156.7 and 210.5 ns, with model errors of 1.1 to 1.5 % (design notes), but it is not rerun by CI, because it takes 25 to 29 CPU-minutes a corner.
+- Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
+- Phase margin is least at ff_cold_rhigh (46.77° at the seed of most loop gain in the model bench's run on 6410942), and the divider's margin at ss_hot_rlow is the bench's first step of 20 %.
+- static_phase_error, a stretch row, misses 30 ps at ss_hot at the worst of 20 mismatch seeds.
+- The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the cold-start time.
+- The operating point of the decks rests on a 1 GΩ shunt on every node, since the detector's and the divider's dynamic nodes have no DC path (finding 36 of the design review).
+- The doubled-wire comparison above was made on the first ring and has not been rerun on the present design.
+- The whole CI run takes @CIWALL@ of wall time on 8 cores and @CICPU@ CPU-minutes, over its 30-minute aim.
