@@ -1160,3 +1160,29 @@ The bench stays above the 12 CPU-minutes we aimed at, because the router's first
 - The spread level reached its first fb stage straight from a decode of the sequencer's state, so a decode glitch could have been sampled as a one-cycle spread enable. It is now registered on clk_ref first.
 - With the repair margins at 20 ps, hold at the fast corner ended at +17.5 ps after routing. The margins are now 50 ps for setup and 40 ps for hold, which gave the figures above for 5 % more cell area (905 to 950 µm²).
 - The first planted fault, a die too small to route, stopped the flow in global placement, and signoff counts a bench with no value as no catch (`doc/attempts/flow_die.md` holds the dies tried). A constraint fault replaced it: `tests/faults/flow_mod_clock.patch` gives nsel and mod their output delay on clk_ref. In a patched copy of bd98785 (`build/runs/flow_fault_f`, 1,166 CPU-seconds) the flow ran to its final report with violations = 12, four untimed crossings at each corner and four setup misses at the slow corner (−0.143 ns).
+
+## CI run time
+
+`.ci/run` on a fresh clone of 768a4d7 with an empty HOME, on 8 cores, took 49.1 minutes of wall time and 267 CPU-minutes (15,773 s user and 240 s system, from `/usr/bin/time` and the run's own `times`). signoff's spec check took 1,947 s of wall time and its faults 950 s. CPU seconds a corner, as each bench prints them in that run:
+
+| Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| osc | 268 | 241 | 307 | about 280 | about 290 |
+| divider sweep | 73 | 56 | 70 | 37 | 99 |
+| pump | 307 | 298 | 293 | 299 | 283 |
+| cycles | 339 | 326 | 334 | 307 | 355 |
+| model | 682 | 814 | 798 | 788 | 791 |
+| loop (settling run form) | 634 | 666 | 663 | | |
+| lpf_c2 fault, model rerun | 241 | 284 | 370 | 280 | 359 |
+| up_dn_swap fault, cycles rerun | 213 | 203 | 236 | 231 | 245 |
+
+The flow bench took 1,107 s and its planted fault's run 1,171 s. The runs of one bench took 15 to 30 % more CPU here than the same bench alone with two runs beside it, because the run kept all 8 cores busy.
+
+The faults' reruns read every deck that the fault leaves unchanged from `build/simcache`, which signoff copies with the build: the lpf_c2 fault reran the model bench's ring decks in no time and only its pump, noise and event-model parts, and the up_dn_swap fault only the cycles bench's core runs. Without the cache those reruns would have taken about 40 CPU-minutes more.
+
+A 2-core machine would need at least 134 minutes for this run, over CI's 120. These are the largest parts left, with what we would try next:
+
+- the model bench, 11 to 14 CPU-minutes a corner and 4 to 6 more in the C2 fault: the seeds' ring gain (140 to 222 s), the noise deck (83 to 190 s, rerun by the fault because it holds the filter), and the cold start and mode switches in the event model and Icarus (74 to 106 s, also rerun);
+- the flow, twice 18.5 CPU-minutes, whose detailed route's first two iterations visit nearly every window;
+- the cycles bench, ten runs of 3.5 to 6 CPU-minutes with the fault, whose probe and two ten-cycle core runs at 4 ps were not changed;
+- the osc bench's 50 steps a cycle, where 40 would save about a fifth for 0.05 % of frequency.
