@@ -1167,7 +1167,7 @@ The bench stays above the 12 CPU-minutes we aimed at, because the router's first
 
 | Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| osc | 268 | 241 | 307 | about 280 | about 290 |
+| osc | 268 | 241 | 307 | 263 | 293 |
 | divider sweep | 73 | 56 | 70 | 37 | 99 |
 | pump | 307 | 298 | 293 | 299 | 283 |
 | cycles | 339 | 326 | 334 | 307 | 355 |
@@ -1176,7 +1176,7 @@ The bench stays above the 12 CPU-minutes we aimed at, because the router's first
 | lpf_c2 fault, model rerun | 241 | 284 | 370 | 280 | 359 |
 | up_dn_swap fault, cycles rerun | 213 | 203 | 236 | 231 | 245 |
 
-The flow bench took 1,107 s and its planted fault's run 1,171 s. The runs of one bench took 15 to 30 % more CPU here than the same bench alone with two runs beside it, because the run kept all 8 cores busy.
+The flow bench took 1,107 s and its planted fault's run 1,171 s. The model bench took 13 to 31 % more CPU here than in runs made two at a time, because the CI run kept all 8 cores busy.
 
 The faults' reruns read every deck that the fault leaves unchanged from `build/simcache`, which signoff copies with the build: the lpf_c2 fault reran the model bench's ring decks in no time and only its pump, noise and event-model parts, and the up_dn_swap fault only the cycles bench's core runs. Without the cache those reruns would have taken about 40 CPU-minutes more.
 
