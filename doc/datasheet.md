@@ -27,9 +27,9 @@ The analog core (`pll_core`) contains the phase-frequency detector, the current-
 | Spread | 0.5 % triangular down-spread at 31.25 kHz |
 | Supply | 0.7 V ±5 % |
 | Temperature | -40 to 125 °C |
-| Power at tt | 2.377 mW, whole core in integer mode at 4.5 GHz (schematic, cycles bench of the CI run named below) |
+| Power at tt | 2.143 mW, whole core in integer mode at 4.5 GHz (schematic, cycles bench of the CI run named below) |
 
-The analog figures are judged at three corners: tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, ideal resistors and capacitors 20 % high) and ff_cold (0.735 V, -40 °C, 20 % low). The figures at each corner, each marked schematic or model, are in the results section below.
+The analog figures are judged at five corners: tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, ideal resistors and capacitors 20 % high), ff_cold (0.735 V, -40 °C, 20 % low), and ss_hot_rlow and ff_cold_rhigh, which set the resistors and capacitors 20 % against the process (ss at 125 °C with them 20 % low, ff at -40 °C with them 20 % high). The transistor loop's rows are judged at the first three. The figures at each corner, each marked schematic or model, are in the results section below.
 
 ## Pins
 
