@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wire_loads import SOURCES, TableError, cell, limit_text, read_run  # noqa: E402
+from wire_loads import SOURCES, TableError, cell, limit_text, read_limits, read_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bamspreadclock.limits.toml"
@@ -15,18 +15,10 @@ END = "<!-- end of results of one run -->"
 
 def read_rows(path=LIMITS):
     """Every [[spec]] row of the locked limits, with its corners, and the corners in order."""
-    limits = tomllib.loads(Path(path).read_text())
-    corners = [corner["name"] for corner in limits.get("corner", [])]
-    rows = limits.get("spec", [])
-    if not corners or not rows:
-        raise TableError(f"{path} has no corners or no [[spec]] row")
-    for row in rows:
-        if "min" not in row and "max" not in row:
-            raise TableError(f"row {row.get('name')} has no bound")
-        row.setdefault("corners", list(corners))
-        row.setdefault("unit", "")
-        row.setdefault("stretch", False)
-    return rows, corners
+    corners = [corner["name"] for corner in tomllib.loads(Path(path).read_text()).get("corner", [])]
+    if not corners:
+        raise TableError(f"{path} has no corners")
+    return read_limits(path, corners), corners
 
 
 def table(rows, corners, run):

@@ -23,15 +23,16 @@ class TableError(RuntimeError):
 
 # INPUTS
 
-def read_limits(path=LIMITS):
-    """Every [[spec]] row of the locked limits, in file order."""
+def read_limits(path=LIMITS, corners=CORNERS):
+    """Every [[spec]] row of the locked limits, in file order; a row that names no corners
+    holds at corners."""
     rows = tomllib.loads(Path(path).read_text()).get("spec", [])
     if not rows:
         raise TableError(f"{path} has no [[spec]] row")
     for row in rows:
         if "min" not in row and "max" not in row:
             raise TableError(f"row {row.get('name')} has no bound")
-        row.setdefault("corners", list(CORNERS))
+        row.setdefault("corners", list(corners))
         row.setdefault("unit", "")
         row.setdefault("stretch", False)
     return rows
