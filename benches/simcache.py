@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = "simcache 1"
 INCLUDE = re.compile(r"^\.inc(?:lude)?\s+(\S+)$", re.IGNORECASE)
+LIBRARY = re.compile(r"^\.lib\s+(\S+)\s+\S+$", re.IGNORECASE)
 TOKEN = re.compile(r"[^\s\"'\[\](){},=]+")
 SKIPPED = (".spiceinit",)
 
@@ -86,6 +87,15 @@ def expand(text, base, folder, depth=0):
             if path.is_file():
                 lines += expand(path.read_text(errors="replace"), path.parent, folder, depth + 1)
                 continue
+
+        # A library section is read by ngspice, not here, so the whole file's digest stands in.
+        match = LIBRARY.match(line)
+        if match:
+            path = Path(match.group(1).strip("\"'"))
+            if not path.is_absolute():
+                path = Path(base) / path
+            if path.is_file():
+                line += " @" + file_digest(path)
         if local:
             digests = [file_digest(Path(folder) / token) for token in TOKEN.findall(line)
                        if not token.startswith(".") and (Path(folder) / token).is_file()]
@@ -108,7 +118,8 @@ def subckt_of(words):
 def pruned(lines):
     """The lines of the top level and of every subcircuit the top level reaches.
 
-    Where an instance names no subcircuit of the deck, every line stays.
+    Where an instance names no subcircuit of the deck, or a name is defined twice, every line
+    stays.
     """
     top, bodies, order, current = [], {}, [], None
     for line in lines:
@@ -116,6 +127,8 @@ def pruned(lines):
         keyword = words[0].lower()
         if keyword == ".subckt" and current is None and len(words) > 1:
             current = words[1].lower()
+            if current in bodies:
+                return lines
             order.append(current)
             bodies[current] = [line]
         elif keyword == ".ends" and current is not None:

@@ -68,6 +68,25 @@ def test_instance_of_unknown_subckt_keeps_every_line(tmp_path):
     assert nominal != changed
 
 
+def test_subckt_defined_twice_keeps_every_line(tmp_path):
+    twice = CELLS + ".subckt inv a y vdd vss\nRup vdd y 3k\n.ends\n"
+    nominal = key_of(*run_folder(tmp_path, "a", cells=twice))
+    changed = key_of(*run_folder(tmp_path, "b", cells=twice.replace("Rup vdd y 1k", "Rup vdd y 2k")))
+    assert nominal != changed
+
+
+def test_library_file_named_in_an_included_file_is_read_into_the_key(tmp_path):
+    deck = DECK.replace(".include cells.sp", ".include cells.sp\n.include kit/corner.sp")
+    keys = []
+    for name, threshold in (("a", "0.3"), ("b", "0.4")):
+        folder, _ = run_folder(tmp_path, name, deck=deck)
+        (folder / "kit").mkdir()
+        (folder / "kit" / "corner.sp").write_text(".lib models.lib tt\n")
+        (folder / "kit" / "models.lib").write_text(f".lib tt\n.model n nmos vto={threshold}\n.endl\n")
+        keys.append(key_of(folder, deck))
+    assert keys[0] != keys[1]
+
+
 def test_instance_parameters_do_not_hide_the_subckt(tmp_path):
     assert simcache.subckt_of("x1 a b inv w=2 l=3".split()) == "inv"
     assert simcache.subckt_of("x1 a b INV params: w=2".split()) == "inv"
