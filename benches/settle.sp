@@ -36,15 +36,15 @@ Vhold hold vss 0
 .ends settle_core
 
 * BEHAVIOURAL RING AND DIVIDER
-* The divided phase is t*ring_hz/ratio plus v(lead), in divisions. The ring runs at the
+* The divided phase is t*ring_hz/ratio plus v(excess), in divisions. The ring runs at the
 * quadratic fit about ring_v, drifting by ring_gap with ring_tau as its bias filter settles,
 * and each division takes ratio cycles, one more when the mod latched at its first edge was
 * high, as the transistor divider counts a mod set after edge k from edge k + 1 on.
-Blead 0 lead I = 1e-12*((ring_hz + ring_gain*(v(xcore.vctrl) - ring_v)
+Bexcess 0 excess I = 1e-12*((ring_hz + ring_gain*(v(xcore.vctrl) - ring_v)
 + + ring_curve*(v(xcore.vctrl) - ring_v)^2)*(1 - ring_gap*exp(-time/ring_tau))/(ratio + v(mod_held))
 + - ring_hz/ratio)
-Clead lead 0 1e-12
-Bdivider fb_drive 0 V = {vdd/2}*(1 - tanh(40*sin(2*pi*(time*ring_hz/ratio + v(lead)))))
+Cexcess excess 0 1e-12
+Bdivider fb_drive 0 V = {vdd/2}*(1 - tanh(40*sin(2*pi*(time*ring_hz/ratio + v(excess)))))
 Rdivider fb_drive divider_out 1k
 Cdivider divider_out 0 1f
 Nfb_p fb divider_out vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6} $ the divider's output inverter
@@ -61,7 +61,7 @@ Amod_held [mod_latched] [mod_held] mod_held_bridge
 
 * The detector starts in reset, with fb low. As a nodeset alone, its DC state came out with up
 * or dn set at ff_cold.
-.ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(lead)={phase_start}
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(excess)={phase_start}
 + v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 .options method=trap abstol=1e-10 rshunt=1e9
 .tran 1p {stop} 0 {step}
