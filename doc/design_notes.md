@@ -491,9 +491,10 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 
 The whole transistor loop takes 25 to 29 CPU-minutes a corner on the current-controlled ring (table below), so the three corners alone would take about 80 of the 150 CPU-minutes that a 2-core machine can spend in CI's 120 minutes. CI therefore runs the specification's two-run form at tt, ss_hot and ff_cold. The loop bench's run is the settling run (`benches/settle.sp`), in which the detector, the pump, the amplifier, the filter and the bias block are transistors and the ring and divider are behavioural, fitted at that corner to the bench's own ring with hold low. The ten reference cycles on transistors alone are the cycles bench's (count and correction at every corner). `make loop-transistor CORNER=...` runs the whole transistor loop by the same bench (`BAMSPREAD_LOOP=transistor`), and its results stand below.
 
-- **Behavioural ring.** The ring runs at the quadratic through the fit of the ring with hold low at the start voltage and 25 mV either side (f, Kvco and curvature), with the drift of that fit, which is none on this ring. Its divided phase is integrated as the lead over a nominal ramp, so that the node stays small, and fb is a tanh of the sine of that phase through a 3-fin inverter, the size of the divider's output stage.
+- **Behavioural ring.** The ring runs at the quadratic through the fit of the ring with hold low at the start voltage and 25 mV either side (f, Kvco and curvature), with the drift of that fit, which is none on this ring. Its divided phase is integrated as its excess over a nominal ramp, so that the node stays small, and fb is a tanh of the sine of that phase through a 3-fin inverter, the size of the divider's output stage.
 - **Behavioural divider.** Each division takes 15 ring cycles, or 16 when the mod latched at its first fb edge was high, so a mod set after edge k counts from edge k + 1 on, as in the transistor divider. mod comes from the RTL by d_cosim, as in the transistor loop.
 - **Step.** At 10 ps the run stopped at tt on mod's falling edge with "Timestep too small" (the co-simulation's bridges), so it runs at 5 ps, as the transistor loop does.
+- **Stand-ins.** The behavioural ring and divider stand in for the vco and div blocks, so the loop rows that CI judges on this run are not met by it under the rule that every block is fed by its real neighbours. They are met by the transistor loop runs below, which CI does not repeat. Bringing the transistor loop back into CI waits on the CPU cuts of the CI section.
 
 Results on the current-controlled ring, schematic, 1x wire loads. The settling runs are `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/settle.CORNER` on the deck of 8a6f630 (the three at once, cache off), the transistor loop runs `... --out build/runs/final.CORNER` on commit 5249337, where the transistor loop was the bench's run, two at a time at a load average of 7 to 9 on 8 cores.
 
