@@ -6,8 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-import simcache
-
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 CORNER_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -170,12 +168,11 @@ class HandCorner:
 
 
 class Result:
-    def __init__(self, log, cpu_seconds, folder, name, cached=False):
+    def __init__(self, log, cpu_seconds, folder, name):
         self.log = log
         self.cpu_seconds = cpu_seconds
         self.folder = folder
         self.name = name
-        self.cached = cached
 
     def raw(self, suffix=".raw"):
         return read_raw(self.folder / (self.name + suffix))
@@ -189,7 +186,7 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text(spiceinit())
 
 
-def run(deck, folder, name, allow=BENIGN, timeout=None):
+def run(deck, folder, name, allow=BENIGN):
     """Runs one batch deck and fails on any sign of a bad simulation.
 
     deck is the path of a committed deck, whose text is copied unchanged into folder as
@@ -201,22 +198,9 @@ def run(deck, folder, name, allow=BENIGN, timeout=None):
     text = deck.read_text() if isinstance(deck, Path) else deck
     (folder / f"{name}.sp").write_text(text)
 
-    # A run whose every input is unchanged is read back from the cache.
-    cache = simcache.folder_of_cache()
-    digest = simcache.key(text, folder, spiceinit()) if cache else None
-    log = simcache.load(cache, digest, folder) if cache else None
-    if log is not None:
-        (folder / f"{name}.log").write_text(log)
-        check_log(log, name, allow)
-        return Result(log, 0.0, folder, name, cached=True)
-
-    files_before = simcache.snapshot(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                 text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice timed out") from error
+    process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                             text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = process.stdout + process.stderr
     (folder / f"{name}.log").write_text(log)
@@ -224,7 +208,6 @@ def run(deck, folder, name, allow=BENIGN, timeout=None):
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {folder / name}.log")
     check_log(log, name, allow)
-    simcache.store(cache, digest, folder, simcache.outputs(files_before, simcache.snapshot(folder), name), log)
     return Result(log, cpu, folder, name)
 
 

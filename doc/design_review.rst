@@ -248,10 +248,8 @@ plainly that nothing covers it yet.
        with five corners did not finish within 120 minutes on 2 cores.
      - serious
      - The flow's detailed route brought down (69 to 19.4 CPU-minutes). Every bench cut to the runs its rows
-       need. ngspice runs are read back from a cache in build/ keyed on everything a run reads, so
-       that a planted fault's rerun simulates only the decks that it changes.
-     - CPU of every bench a corner and of the whole CI run in ``doc/design_notes.md`` (the CI run in README.md);
-       ``tests/test_simcache.py``
+       need. Every run simulates afresh, since benches share no results and nothing writes a cache.
+     - CPU of every bench a corner and of the whole CI run in ``doc/design_notes.md`` (the CI run in README.md)
    * - 34
      - The static phase error was the worst of 20 single-cycle seeds.
      - moderate

@@ -212,7 +212,6 @@ def test_run_copies_the_committed_deck_unchanged(tmp_path, monkeypatch):
     def finished(command, cwd, **options):
         return subprocess.CompletedProcess(command, 0, "", "")
     monkeypatch.setattr(ngspice.subprocess, "run", finished)
-    monkeypatch.setenv("BAMSPREAD_SIMCACHE", "off")
     ngspice.run(osc.DECK, tmp_path, "osc")
     assert (tmp_path / "osc.sp").read_text() == osc.DECK.read_text()
 

@@ -355,7 +355,7 @@ def test_vector_line_reads_back_in_ngspice(tmp_path):
         "* vector read-back\nV1 a 0 1\nR1 a 0 1k\n.control\n.include data.sp\nset numdgt=15\n"
         "print levels\nop\n.endc\n.end\n")
     ran = subprocess.run(["ngspice", "-b", "read.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=60)
+                         text=True)
     assert ran.returncode == 0 and "error" not in (ran.stdout + ran.stderr).lower()
     rows = re.findall(r"^\d+\s+(\S+)\s*$", ran.stdout, re.MULTILINE)
     assert np.allclose([float(row) for row in rows], values, rtol=1e-12, atol=0)
