@@ -2,6 +2,8 @@ import os
 import re
 import resource
 import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -186,11 +188,12 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text(spiceinit())
 
 
-def run(deck, folder, name, allow=BENIGN):
+def run(deck, folder, name, allow=BENIGN, progress=None):
     """Runs one batch deck and fails on any sign of a bad simulation.
 
     deck is the path of a committed deck, whose text is copied unchanged into folder as
-    name.sp, or the text itself.
+    name.sp, or the text itself. With progress (s of simulated time), a line goes to stderr
+    each time the transient passes another multiple of it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -199,16 +202,47 @@ def run(deck, folder, name, allow=BENIGN):
     (folder / f"{name}.sp").write_text(text)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                             text=True)
+    with tempfile.TemporaryFile() as errors:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=subprocess.PIPE, stderr=errors)
+        output = follow(process.stdout, name, progress)
+        process.wait()
+        errors.seek(0)
+        log = (output + errors.read()).decode(errors="replace")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = process.stdout + process.stderr
     (folder / f"{name}.log").write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {folder / name}.log")
     check_log(log, name, allow)
     return Result(log, cpu, folder, name)
+
+
+# In batch mode ngspice writes the transient's time to stdout four times a second.
+REFERENCE = re.compile(rb"Reference value :\s*([-+0-9.eE]+)")
+
+
+def follow(stream, name, progress=None):
+    """All that stream gives, read as it comes; with progress (s), a line to stderr each time
+    the reference value passes another multiple of it."""
+    output = bytearray()
+    mark = progress
+    while True:
+        chunk = stream.read1(65536)
+        if not chunk:
+            return bytes(output)
+        scanned = max(0, len(output) - 64)
+        output += chunk
+        if progress is None:
+            continue
+        for match in REFERENCE.finditer(output, scanned):
+            try:
+                reached = float(match.group(1))
+            except ValueError:
+                continue
+            while reached >= mark:
+                print(f"{name}: {mark * 1e9:.0f} ns simulated", file=sys.stderr, flush=True)
+                mark += progress
 
 
 def check_log(log, name, allow=BENIGN):

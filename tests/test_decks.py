@@ -1,3 +1,4 @@
+import io
 import re
 import subprocess
 from pathlib import Path
@@ -208,12 +209,42 @@ def test_a_driver_that_leaves_a_file_out_is_caught(tmp_path, monkeypatch):
     assert recorder.runs == [("osc", ["osc_segments.sp"])]
 
 
+class Finished:
+    """Stands for an ngspice process that prints output and exits 0."""
+    output = b""
+
+    def __init__(self, command, cwd, stdout, stderr):
+        self.stdout = io.BytesIO(self.output)
+        self.returncode = 0
+
+    def wait(self):
+        return 0
+
+
 def test_run_copies_the_committed_deck_unchanged(tmp_path, monkeypatch):
-    def finished(command, cwd, **options):
-        return subprocess.CompletedProcess(command, 0, "", "")
-    monkeypatch.setattr(ngspice.subprocess, "run", finished)
+    monkeypatch.setattr(ngspice.subprocess, "Popen", Finished)
     ngspice.run(osc.DECK, tmp_path, "osc")
     assert (tmp_path / "osc.sp").read_text() == osc.DECK.read_text()
+
+
+def test_run_reports_each_100_ns_of_the_transient(tmp_path, monkeypatch, capsys):
+    class Progressing(Finished):
+        output = (b"Doing analysis\nReference value :  4.5e-08\rReference value :  1.02e-07\r"
+                  b"Reference value :  1.9e-07\rReference value : garbled\r"
+                  b"Reference value :  3.05e-07\rNo. of Data Rows : 10\n")
+    monkeypatch.setattr(ngspice.subprocess, "Popen", Progressing)
+    result = ngspice.run("* deck\n.end\n", tmp_path, "core", progress=100e-9)
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["core: 100 ns simulated", "core: 200 ns simulated", "core: 300 ns simulated"]
+    assert "No. of Data Rows" in result.log
+
+
+def test_run_is_quiet_without_progress(tmp_path, monkeypatch, capsys):
+    class Progressing(Finished):
+        output = b"Reference value :  3.05e-07\r"
+    monkeypatch.setattr(ngspice.subprocess, "Popen", Progressing)
+    ngspice.run("* deck\n.end\n", tmp_path, "core")
+    assert capsys.readouterr().err == ""
 
 
 # DECK TEXT IN PYTHON
