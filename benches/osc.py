@@ -39,8 +39,9 @@ WINDOWS = ((0, 2.4e-9), (4, 3.0e-9), (8, 4.8e-9))  # first band, window (s)
 # The bench lays out each transient from an estimate of every segment's period: a window of
 # WINDOW_PERIODS estimated periods stretched by a margin, so that a ring that much slower still
 # gives MIN_CYCLES + 1 edges, and a step of STEPS_PER_CYCLE to the shortest estimated period.
-STEPS_PER_CYCLE = 50
-LEAST_STEPS_PER_CYCLE = 40  # a run whose fastest ring got fewer is run again at its own step
+# 40 steps a cycle read every segment of the tt table within 0.05 % of 50.
+STEPS_PER_CYCLE = 40
+LEAST_STEPS_PER_CYCLE = 32  # a run whose fastest ring got fewer is run again at its own step
 # Every seed at ff_cold ran at 10.6 ps, and a 15 ps step stopped seed 1 at ff_cold_rhigh with
 # Timestep too small from every start.
 MAX_STEP = 11e-12
@@ -48,18 +49,21 @@ WINDOW_PERIODS = MIN_CYCLES + 1
 SEED_MARGIN = 1.2  # the seeds put band 15 at the bottom 11 % below to 19 % above the nominal (ff_cold)
 # The table's estimate, linear in the band, read within 1.5 % of every period at ff_cold.
 TABLE_MARGIN = 1.1
-START_PERIODS = 4  # the ring starts from its held node within about four periods of band 15
+# Band 15 at the bottom of the window, started from its held node, reads 0.04 % slow over five
+# periods from three periods in, and 0.03 % from four (seed 1 at tt).
+START_PERIODS = 3
 # At least this long, at the top of the window, where band 0 settles within 1.1 ns. At the bottom,
 # where the tuning current is least, band 3 at ss_hot still drifted 0.28 % across a window 1.2 ns
 # after the start and 0.03 % after 1.5 ns.
 SHORTEST_START = 1.2e-9
 SHORTEST_START_BOTTOM = 1.5e-9
 # After a band step every window of the ff_cold table read within 0.04 % of its mean with a
-# window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling). At the top of the window,
-# where the tuning current is larger, a band step settled as well in 0.5 ns. The one step of vctrl
-# up keeps SETTLE, since band 0 at ss_hot still drifted 0.33 % across a window 1.0 ns after it.
-BAND_SETTLE = 1.0e-9
-TOP_SETTLE = 0.7e-9
+# window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling), and the tt table with
+# 0.5 ns at the bottom and 0.4 ns at the top read within 0.05 % of the table with 1.0 and 0.7 ns.
+# The one step of vctrl up keeps SETTLE, since band 0 at ss_hot still drifted 0.33 % across a
+# window 1.0 ns after it.
+BAND_SETTLE = 0.6e-9
+TOP_SETTLE = 0.4e-9
 STRETCH = 1.5  # windows and settling of a run again after a ring too slow or not settled
 ATTEMPTS = 2
 # Periods assumed for the first runs of a corner, before any ring of it has been measured: the

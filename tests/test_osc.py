@@ -444,7 +444,9 @@ def test_a_ring_too_fast_for_its_step_is_run_again_at_its_own_step(tmp_path, mon
     run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2)
     assert run.frequencies == pytest.approx([3.0e9], rel=1e-3)
     steps = [float(re.search(r"step=(\S+)", text).group(1)) for text in fake.segments]
-    assert steps[0] == pytest.approx(10e-12, rel=1e-3) and 1 / (3e9 * steps[1]) >= osc.STEPS_PER_CYCLE - 0.5
+    first = min(500e-12 / osc.STEPS_PER_CYCLE, osc.MAX_STEP)
+    assert 1 / (3e9 * first) < osc.LEAST_STEPS_PER_CYCLE
+    assert steps[0] == pytest.approx(first, rel=1e-3) and 1 / (3e9 * steps[1]) >= osc.STEPS_PER_CYCLE - 0.5
     assert "steps a cycle" in run.notes[0]
 
 
