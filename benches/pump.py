@@ -50,7 +50,7 @@ DRIFT = 5e-3
 # ff_cold_rhigh a 3 ps grid put the nominal zero-charge offset 0.08 ps and that of seed 1
 # 0.11 ps from a plain 1 ps step, where the two 6 ps grids of the previous bench were 0.79 and
 # 0.09 ps off. Spans of 80 and 120 ps past the edges and quiet steps of 80 to 200 ps read the
-# same within 0.001 ps.
+# same within 0.001 ps, and a span of 40 ps moved the nominal zero by 1.4 ps.
 # A run whose step fails between the edges (seed 9 at tt, 345 ps past an edge) is repeated at
 # the 20 ps quiet step of the previous bench, which every seed had passed at every corner.
 QUIET_STEPS = (100e-12, 20e-12)
@@ -68,6 +68,11 @@ GRID_CLEARANCE = 0.5e-12  # no grid point this near a corner of either clock
 # grid and 2.8 dB low with a plain 2 ps step.
 RUNNING_STEP = 5e-12  # 50 steps a cycle at 4 GHz
 RUNNING_FINE_STEP = 1.5e-12
+# With the ring standing still, trap rings from point to point on the pump's nodes, which took
+# five Newton iterations a step and a seventh of the steps rejected. A little damping of trap
+# halves the iterations, and it moved the charge of a read cycle by at most 0.003 fC (seed 1 at
+# tt, 0.07 ps). With the ring running it would put the ring 0.3 % fast, so that mode keeps trap.
+STILL_XMU = 0.4
 FIRST_EDGE = 1e-9
 SEARCH_SPAN = 20e-12
 SEARCH_CYCLES = 2  # a point; its last cycle is read
@@ -101,7 +106,8 @@ NO_OPERATING_POINT = re.compile(r"source stepping failed|operating point|initial
 
 # MISMATCH
 MISMATCH_CELLS = ("pfd", "cp", "cp_amp", "bias")
-SEED_SPAN = 15e-12
+# Seeds at tt sit up to 19 ps from the nominal zero, and one outside the span takes a second run.
+SEED_SPAN = 20e-12
 SEED_CYCLES = 2  # a point; the first cycle leaves the operating point and the last is read
 
 
@@ -444,6 +450,8 @@ def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, rea
              f"Vref ref_source 0 {clock(rises, stop, vdd, grid=grid)}",
              f"Vfb fb_source 0 {clock(fb_rises, stop, vdd, grid=grid)}"]
     lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
+    if not running:
+        lines.append(f".param xmu={STILL_XMU}")
     return "\n".join(lines) + "\n", rises
 
 
@@ -574,7 +582,7 @@ def tuning_points(guess, voltages, centres):
     return tuning[:middle] + neighbours + tuning[middle:]
 
 
-def find_band(bench, goal, ratio=RATIO):
+def find_band(bench, goal, ratio=RATIO, step=RING_STEP):
     """Band nearest the goal at vmid and its tuning curve over the control window.
 
     Three bands at vmid give an estimate, and each run after that measures the estimate's tuning
@@ -585,7 +593,7 @@ def find_band(bench, goal, ratio=RATIO):
     voltages = np.linspace(WINDOW_EDGE, bench.corner.vdd - WINDOW_EDGE, TUNE_POINTS)
     voltages[TUNE_POINTS // 2] = vmid
     coarse = ring_frequencies(bench, "band_search", [(band, vmid) for band in COARSE_BANDS],
-                              COARSE_WINDOWS, ratio, drift=COARSE_DRIFT)
+                              COARSE_WINDOWS, ratio, step, drift=COARSE_DRIFT)
     centres = dict(zip(COARSE_BANDS, coarse))
     guess = estimated_band(COARSE_BANDS, coarse, goal)
     tried = set()
@@ -593,7 +601,7 @@ def find_band(bench, goal, ratio=RATIO):
         tried.add(guess)
         points = tuning_points(guess, voltages, centres)
         measured = ring_frequencies(bench, f"tuning_{guess}", points, [TUNE_WINDOW] * len(points),
-                                    ratio)
+                                    ratio, step)
         curve = np.array([frequency for (band, _), frequency in zip(points, measured)
                           if band == guess])
         centres.update({band: frequency for (band, _), frequency in zip(points, measured)

@@ -9,7 +9,7 @@
 .param hold=0
 .param vctrl_start=0.35
 .param source_ohms=200
-.param stop=20n max_step=2p
+.param stop=20n max_step=2p xmu=0.5
 
 * corner header, cells and stimulus, written next to this deck by benches/pump.py
 .include corner.sp
@@ -88,6 +88,7 @@ Cw_vbias vbias 0 {wload}
 * With the ring's MOS capacitors in the deck the operating point needs a 1 GOhm shunt on every
 * node; it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
 .options method=trap rshunt=1e9
+.options xmu={xmu}
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary

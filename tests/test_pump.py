@@ -490,6 +490,19 @@ def test_both_clocks_of_a_pump_run_share_one_grid():
     assert edges == pytest.approx(rises + offsets + pump.EDGE / 2, abs=0.5 * PS)
 
 
+def test_only_a_run_with_the_ring_standing_still_damps_trap():
+    offsets = np.array([0.0, 0.0]) * PS
+    still, _ = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, False)
+    running, _ = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, True)
+    assert f".param xmu={pump.STILL_XMU}" in still.splitlines() and ".param mode=2" in still
+    assert "xmu" not in running and ".param mode=1" in running
+    assert 0 < pump.STILL_XMU < 0.5
+    # the deck holds plain trap unless the stimulus sets xmu
+    deck = pump.DECK.read_text().splitlines()
+    assert ".options xmu={xmu}" in deck
+    assert any(line.startswith(".param ") and " xmu=0.5" in line for line in deck)
+
+
 # OPERATING POINT
 
 class FakeRun:
