@@ -26,7 +26,11 @@ TARGET = RATIO / REF_PERIOD
 CYCLES = 10
 START_ERROR = 100e-12
 DEAD_BAND = 15e-12
-MAX_STEP = 4e-12  # 55 steps a cycle at 4.5 GHz
+# The loop bench's closed loop runs at 5 ps, where e_k read within 1.1 ps rms of 4 ps.
+MAX_STEP = 5e-12  # 44 steps a cycle at 4.5 GHz
+# e0 only centres the dead band of the sign check, and the charge is straight within 2 % over
+# the span, so its two ends serve: they read e0 at tt 0.13 ps from three points.
+E0_POINTS = 2
 PROBE = 6e-9
 START_WINDOW = 2.4e-9
 EDGE = 20e-12
@@ -216,7 +220,9 @@ def main():
 
     # BAND AND VCTRL WITH HOLD
     ring = pump.Bench(corner)
-    band, voltages, curve, _ = pump.find_band(ring, TARGET, RATIO)
+    # The search runs at the bench's own step, since the start below measures the ring with hold
+    # low and moves vctrl by what it finds.
+    band, voltages, curve, _ = pump.find_band(ring, TARGET, RATIO, MAX_STEP)
     searched = pump.lock_voltage(voltages, curve, TARGET)
     kvco = pump.curve_gain(voltages, curve, searched)
     search_cpu = ring.cpu
@@ -224,9 +230,9 @@ def main():
           f"{TARGET / 1e9:.3f} GHz with hold, {search_cpu:.0f} s CPU", file=sys.stderr)
 
     # START WITH HOLD LOW
-    # The search shorts the ring's bias filters (hold) and takes 3 ps steps. With hold low and at
-    # this bench's step the ring runs about 0.3 % slower, which would start the runs off lock in
-    # frequency, so vctrl is moved by that difference over the band's slope.
+    # The search shorts the ring's bias filters (hold). With hold low the ring runs about 0.2 %
+    # slower, which would start the runs off lock in frequency, so vctrl is moved by that
+    # difference over the band's slope.
     running = pump.ring_frequencies(ring, "start_searched", [(band, searched)], [START_WINDOW],
                                     RATIO, MAX_STEP, hold=0)[0]
     vctrl = start_vctrl(searched, running, TARGET, kvco)
@@ -240,7 +246,7 @@ def main():
     offsets = pump.Bench(corner)
     nudge = pump.find_guess(offsets, band, vctrl, RATIO, ICP)
     zero, _, _ = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
-                                  RATIO, ICP, points=3, cycles=pump.SEARCH_CYCLES)
+                                  RATIO, ICP, points=E0_POINTS, cycles=pump.SEARCH_CYCLES)
     print(f"  zero-charge offset e0 {zero * ps:.2f} ps at N = {RATIO}, icp = {ICP}, from an "
           f"operating point found at {1e3 * nudge:+.0f} mV from vctrl, {offsets.cpu:.0f} s CPU",
           file=sys.stderr)
