@@ -58,12 +58,14 @@ START_PERIODS = 3
 SHORTEST_START = 1.2e-9
 SHORTEST_START_BOTTOM = 1.5e-9
 # After a band step every window of the ff_cold table read within 0.04 % of its mean with a
-# window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling), and the tt table with
-# 0.5 ns at the bottom and 0.4 ns at the top read within 0.05 % of the table with 1.0 and 0.7 ns.
-# The one step of vctrl up keeps SETTLE, since band 0 at ss_hot still drifted 0.33 % across a
-# window 1.0 ns after it.
+# window 2 ns later (tables of 36 segments, 1.0 and 1.2 ns of settling). At the bottom of the
+# window a band step settles within two periods at ff_cold_rhigh, and the tt table with 0.5 ns
+# there read within 0.05 % of the table with 1.0 ns. At the top band 2 at ff_cold_rhigh was
+# still 1.4 % slow two periods after its step, and 0.4 ns there failed the drift check on two
+# of the four table runs. The one step of vctrl up keeps SETTLE, since band 0 at ss_hot still
+# drifted 0.33 % across a window 1.0 ns after it.
 BAND_SETTLE = 0.6e-9
-TOP_SETTLE = 0.4e-9
+TOP_SETTLE = 0.7e-9
 STRETCH = 1.5  # windows and settling of a run again after a ring too slow or not settled
 ATTEMPTS = 2
 # Periods assumed for the first runs of a corner, before any ring of it has been measured: the
