@@ -71,8 +71,12 @@ RUNNING_FINE_STEP = 1.5e-12
 # With the ring standing still, trap rings from point to point on the pump's nodes, which took
 # five Newton iterations a step and a seventh of the steps rejected. A little damping of trap
 # halves the iterations, and it moved the charge of a read cycle by at most 0.003 fC (seed 1 at
-# tt, 0.07 ps). With the ring running it would put the ring 0.3 % fast, so that mode keeps trap.
-STILL_XMU = 0.4
+# tt, 0.07 ps). The spur runs take the same damping, which puts the running ring 0.3 % fast;
+# only the spur run's check of the locked vctrl reads that. With plain trap in the spur runs
+# spur_dbc read 0.7 dB above plain trap throughout at tt and 3.8 dB at ff_cold_rhigh, and with
+# the damping in both 0.3 and 2.8 dB. The ripple moves by up to 40 % when the held offset moves
+# by a few tenths of a picosecond.
+PUMP_XMU = 0.4
 FIRST_EDGE = 1e-9
 SEARCH_SPAN = 20e-12
 SEARCH_CYCLES = 2  # a point; its last cycle is read
@@ -450,8 +454,7 @@ def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, rea
              f"Vref ref_source 0 {clock(rises, stop, vdd, grid=grid)}",
              f"Vfb fb_source 0 {clock(fb_rises, stop, vdd, grid=grid)}"]
     lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
-    if not running:
-        lines.append(f".param xmu={STILL_XMU}")
+    lines.append(f".param xmu={PUMP_XMU}")
     return "\n".join(lines) + "\n", rises
 
 

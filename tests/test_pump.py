@@ -490,13 +490,15 @@ def test_both_clocks_of_a_pump_run_share_one_grid():
     assert edges == pytest.approx(rises + offsets + pump.EDGE / 2, abs=0.5 * PS)
 
 
-def test_only_a_run_with_the_ring_standing_still_damps_trap():
+def test_pump_runs_damp_trap_and_ring_runs_do_not():
     offsets = np.array([0.0, 0.0]) * PS
     still, _ = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, False)
     running, _ = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, True)
-    assert f".param xmu={pump.STILL_XMU}" in still.splitlines() and ".param mode=2" in still
-    assert "xmu" not in running and ".param mode=1" in running
-    assert 0 < pump.STILL_XMU < 0.5
+    ring, _, _ = pump.ring_stimulus(VDD, [(8, 0.35)], [1e-9])
+    assert f".param xmu={pump.PUMP_XMU}" in still.splitlines() and ".param mode=2" in still
+    assert f".param xmu={pump.PUMP_XMU}" in running.splitlines() and ".param mode=1" in running
+    assert "xmu" not in ring and ".param mode=0" in ring
+    assert 0 < pump.PUMP_XMU < 0.5
     # the deck holds plain trap unless the stimulus sets xmu
     deck = pump.DECK.read_text().splitlines()
     assert ".options xmu={xmu}" in deck
