@@ -11,17 +11,18 @@ OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 CORNER_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
-# A bad run often exits 0, so the log is searched as well.
+# A bad run often exits 0, so the log is searched as well. "failed" counts anywhere in a line,
+# because a failed operating point prints "DC solution failed -" with text after the word.
 FAILURE = re.compile(r"timestep too small|aborted|^\s*error|fatal|singular matrix|"
-                     r"unknown subckt|could not find|no such|failed!?$|not found",
+                     r"unknown subckt|could not find|no such|\bfailed\b|not found",
                      re.IGNORECASE | re.MULTILINE)
 
 # Every operating point of the OSDI devices goes through gmin stepping, which may warn
 # of a singular matrix on its way and still converge, and source stepping may fail on the way
 # to a transient operating point that then succeeds; a failed last method is still caught.
-BENIGN = (r"^Warning: singular matrix:\s+check node", r"^Warning: Dynamic gmin stepping failed",
-          r"^Warning: source stepping failed",
-          r"^Warning: True gmin stepping failed")
+BENIGN = (r"^Warning: singular matrix:\s+check node", r"^Warning: Dynamic gmin stepping failed\s*$",
+          r"^Warning: source stepping failed\s*$",
+          r"^Warning: True gmin stepping failed\s*$")
 
 
 ROOT = Path(__file__).resolve().parent.parent
