@@ -37,6 +37,11 @@ Cw_ref_source ref_source 0 {wload}
 Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0
 + pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
+* pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
+* low, and the divider's and the detector's held nodes start from the state that pd gives them.
+* With the ring held by its .ic that state is the only solution, so no node needs a shunt.
+.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.a_n)=0 v(xcore.xdiv.b)=0 v(xcore.xdiv.t)=0
+.ic v(xcore.xpfd.up_latch)={vdd} v(xcore.xpfd.dn_latch)={vdd}
 * The operating point of the fourfold ring's bank can go singular on the way to the solution.
 * Starting Newton from the detector's reset state, where every input state starts, avoids it.
 .nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
@@ -47,10 +52,7 @@ Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb
 .save i(v.xcore.vsupply_pfd) i(v.xcore.vsupply_cp) i(v.xcore.vsupply_amp) i(v.xcore.vsupply_bias)
 .save i(v.xcore.vsupply_vco) i(v.xcore.vsupply_div) i(v.xcore.vsupply_buf)
 
-* The detector's and the divider's dynamic nodes have no DC path, so every node gets 10 Gohm.
-* The whole core's operating point needs a 1 GOhm shunt on every node with the ring's MOS
-* capacitors; it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
-.options method=trap rshunt=1e9
+.options method=trap
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary

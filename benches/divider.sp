@@ -1,6 +1,6 @@
 * bamspreadclock divider: every ratio with mod toggling, from a buffered source of real edges
 .param vdd=0.7 rscale=1 cscale=1 step=4p stop=10n
-.param state_delay=20p gate_delay=1p bridge_edge=20p mod_delay=0.5n
+.param state_delay=20p gate_delay=1p bridge_edge=20p mod_delay=0.5n release=0.2n
 * corner header, cells, and the phase of the stepped-frequency source and the stop time,
 * written next to this deck by benches/divider.py
 .include corner.sp
@@ -35,13 +35,17 @@ Amod_delay mod_early mod_digital mod_delay
 Aout [mod_digital nsel0_digital nsel1_digital nsel2_digital] [mod nsel0 nsel1 nsel2] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise={bridge_edge} t_fall={bridge_edge} input_load=1e-15)
 
-* SUPPLY
+* SUPPLY AND POWER DOWN
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* pd holds the divider in reset through the operating point, and it falls within the cycles
+* that are not counted.
+Vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+bridge_edge} 0)
 
 * SOURCE
-* ideal pulse from the phase, 10 to 90 % in 4.4 % of a period, through 1 kohm and two inverters
-Bpulse pulse 0 V={vdd/2}*(1+tanh(8*sin(v(phase))))
+* ideal pulse from the phase, 10 to 90 % in 4.4 % of a period, through 1 kohm and two inverters;
+* the cosine starts in low, a clean level for the operating point
+Bpulse pulse 0 V={vdd/2}*(1-tanh(8*cos(v(phase))))
 Rsource pulse drive 1k
 Nfirst_p edge drive vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
 Nfirst_n edge drive vss vss nmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
@@ -49,11 +53,11 @@ Nsecond_p in edge vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458
 Nsecond_n in edge vss vss nmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
 
 * DIVIDER
-Xdiv in nsel2 nsel1 nsel0 mod out vdd vss div
+Xdiv in nsel2 nsel1 nsel0 mod pd out vdd vss div
 Cout out vss 2f
 
 .options method=trap
-.tran {step} {stop} 0 {step} uic
+.tran {step} {stop} 0 {step}
 .control
 run
 write divider.raw v(in) v(out) v(mod) v(nsel0) v(nsel1) v(nsel2)

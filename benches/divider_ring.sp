@@ -20,14 +20,14 @@ Namp_load iamp iamp vss vss nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*
 Xvco vdd vss vss vss vss vbias hold ring vdd vss vco
 Xbuffer ring spine vdd vss clkbuf
 Cspine spine vss {20f*cscale}
-Xdiv ring vss vss vss vss divided vdd vss div
+* The divider is held in reset through the operating point and released at once.
+Vdivider_pd divider_pd 0 pwl(0 {vdd} 10p {vdd} 30p 0)
+Xdiv ring vss vss vss vss divider_pd divided vdd vss div
 Cdivided divided vss 2f
 
 * One ring node held low in the operating point starts the oscillation.
 .ic v(xvco.n1)=0
-* With the ring's MOS capacitors a seed's operating point needed a 1 GOhm shunt on every node;
-* it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
-.options method=trap rshunt=1e9
+.options method=trap
 .tran 2p 2.4n 0 2p
 .control
 run

@@ -24,7 +24,7 @@ Cw_fb_drive fb_drive 0 {wload}
 * Vsense reads the pump's current into the filter and Viu the bias block's unit current.
 Xbias pd bias_iu iamp vbias vmid vdd 0 bias
 Viu bias_iu iu 0
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb 0 up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold pump_out dump iu vmid vdd 0 cp
 Vsense pump_out vctrl 0
 Xamp vctrl dump dump iamp vdd 0 cp_amp

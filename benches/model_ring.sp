@@ -21,7 +21,7 @@ Xamp vctrl dump dump iamp vdd 0 cp_amp
 Xvco vctrl band3 band2 band1 band0 vbias hold out vdd 0 vco
 Xbuffer out spine vdd 0 clkbuf
 Cspine spine 0 {20f*cscale}
-Xdiv out 0 0 0 0 fb vdd 0 div
+Xdiv out 0 0 0 0 0 fb vdd 0 div
 
 * One node held low in the operating point starts the ring.
 .ic v(xvco.n1)=0

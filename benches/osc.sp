@@ -25,14 +25,14 @@ Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco
 Xbuffer out spine vdd vss clkbuf
 Cspine spine vss {20f*cscale}
 * divide by 15, mod held low
-Xdiv out vss vss vdd vss divided vdd vss div
+* The divider is held in reset through the operating point and released at once, while the
+* bias block runs from the start as before.
+Vdivider_pd divider_pd 0 pwl(0 {vdd} 10p {vdd} 30p 0)
+Xdiv out vss vss vdd vss divider_pd divided vdd vss div
 
 * One node held low in the operating point starts the ring.
 .ic v(xvco.n1)=0
-* The divider's dynamic nodes need a shunt to give the operating point a solution.
-* With the ring's MOS capacitors a seed's operating point needed a 1 GOhm shunt on every node;
-* it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
-.options method=trap rshunt=1e9
+.options method=trap
 .tran {step} {stop} 0 {step}
 .control
 * A run whose operating point is the starting guess of later runs saves every node.

@@ -28,6 +28,18 @@ DOMINANCE = 5
 SKEW_LIMIT = 5e-12
 DECK = Path(__file__).resolve().parent / "pfd_check.sp"
 CLOCKS = "pfd_check_clocks.sp"
+RESET_DECK = Path(__file__).resolve().parent / "pfd_reset.sp"
+# pfd_reset.sp: pd falls at 1.5 ns, ref rises from 2.5 ns every 4 ns, and the divider divides
+# its 3.75 GHz input by 15.
+RESET_RELEASE = 1.5e-9
+RESET_HOLD_FROM = 0.1e-9  # outputs low from here until pd falls
+RESET_RATIO = 15
+RESET_REF_DELAY = 2.5e-9
+RESET_LONGEST = 100e-12  # longest time up and dn may be high together in a normal reset
+# Recovery is stated as at most this many wrong divisions and reference cycles after pd falls.
+RESET_WRONG_DIVISIONS = 0
+RESET_WRONG_CYCLES = 0
+RESET_FEWEST = 3  # correct divisions and cycles that must follow
 
 
 class MeasurementError(ValueError):
@@ -174,6 +186,59 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(current[inside], time[inside]))
 
 
+def leading_wrong(correct, fewest=RESET_FEWEST):
+    """How many entries come before the run of correct ones that lasts to the end."""
+    correct = np.asarray(correct)
+    if correct.ndim != 1 or correct.dtype != bool:
+        raise MeasurementError("correctness must be a sequence of booleans")
+    wrong = np.flatnonzero(~correct)
+    count = int(wrong[-1]) + 1 if wrong.size else 0
+    if correct.size - count < fewest:
+        raise MeasurementError(f"only {correct.size - count} correct entries at the end, "
+                               f"fewer than {fewest}")
+    return count
+
+
+def wrong_divisions(input_edges, output_edges, release, ratio):
+    """Divisions after release that come before the divider divides by ratio for good.
+
+    The first counted division starts at the first output edge after release."""
+    inputs = np.asarray(input_edges, dtype=float)
+    outputs = np.asarray(output_edges, dtype=float)
+    outputs = outputs[outputs > release]
+    if inputs.ndim != 1 or outputs.size < 2 or not np.all(np.isfinite(inputs)):
+        raise MeasurementError("fewer than two output edges after release")
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise MeasurementError("edges are not in order")
+    if outputs[0] < inputs[0] or outputs[-1] > inputs[-1]:
+        raise MeasurementError("output edges outside the input record")
+    phase = np.interp(outputs, inputs, np.arange(inputs.size, dtype=float))
+    return leading_wrong(np.abs(np.diff(phase) - ratio) < 0.25)
+
+
+def wrong_cycles(ref_edges, up, dn, release, longest=RESET_LONGEST):
+    """Reference cycles after release that come before every cycle holds one up pulse and one
+    dn pulse ending in a single reset no longer than longest.
+
+    A cycle runs from a ref edge to the next, and only cycles wholly after release count."""
+    edges = np.asarray(ref_edges, dtype=float)
+    edges = edges[edges > release]
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("fewer than two ordered ref edges after release")
+    up = np.asarray(up, dtype=float).reshape(-1, 2)
+    dn = np.asarray(dn, dtype=float).reshape(-1, 2)
+    correct = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        ups = up[(up[:, 0] >= start) & (up[:, 0] < stop)]
+        dns = dn[(dn[:, 0] >= start - (stop - start) / 2) & (dn[:, 0] < stop - (stop - start) / 2)]
+        if ups.shape[0] != 1 or dns.shape[0] != 1:
+            correct.append(False)
+            continue
+        both = min(ups[0, 1], dns[0, 1]) - max(ups[0, 0], dns[0, 0])
+        correct.append(bool(0 < both <= longest))
+    return leading_wrong(np.array(correct))
+
+
 # DECKS
 
 @dataclass
@@ -214,7 +279,7 @@ def clocks(setup, ref_clock, fb_clock, stop, ideal_inputs=False):
 
 
 def simulate(setup, ref_clock, fb_clock, stop, name, ideal_inputs=False):
-    base = Path(setup.folder) / f"{setup.corner}_{setup.wire}"
+    base = Path(setup.folder).resolve() / f"{setup.corner}_{setup.wire}"
     corner = ngspice.HandCorner(setup.corner, base, setup.wire, cells=("pfd",))
     folder = base / name
     corner.write_includes(folder)
@@ -335,6 +400,31 @@ def slip(setup, ref_frequency, fb_frequency):
             "overlap": longest_overlap(up, dn)}
 
 
+def reset_recovery(setup):
+    """The divider and the detector held in pd from wrong states, then released."""
+    base = Path(setup.folder).resolve() / f"{setup.corner}_{setup.wire}"
+    corner = ngspice.HandCorner(setup.corner, base / "reset_cells", setup.wire, cells=("pfd", "div"))
+    folder = base / "reset"
+    corner.write_includes(folder)
+    result = ngspice.run(RESET_DECK, folder, RESET_DECK.stem)
+    print(f"{setup.corner} reset: {result.cpu_seconds:.1f} s cpu", file=sys.stderr)
+    wave = result.raw()
+    half = setup.vdd / 2
+    time = wave["time"]
+    held = (time >= RESET_HOLD_FROM) & (time <= RESET_RELEASE)
+    if np.count_nonzero(held) < 2:
+        raise MeasurementError("no samples while pd is high")
+    outputs_low = all(float(np.max(wave[name][held])) < half for name in ("v(up)", "v(dn)", "v(fb)"))
+    ref_edges = crossings(time, wave["v(ref)"], half, +1)
+    return {"held_low": outputs_low,
+            "divisions": wrong_divisions(crossings(time, wave["v(in)"], half, +1),
+                                         crossings(time, wave["v(fb)"], half, +1),
+                                         RESET_RELEASE, RESET_RATIO),
+            "cycles": wrong_cycles(ref_edges, pulses(time, wave["v(up)"], half),
+                                   pulses(time, wave["v(dn)"], half), RESET_RELEASE),
+            "cpu": result.cpu_seconds}
+
+
 def report(title, result):
     ps = 1e12
     lines = [f"corner {title}"]
@@ -372,6 +462,12 @@ def report(title, result):
                          f"{slip_result['up_longest'] * ps:.0f} ps, longest dn "
                          f"{slip_result['dn_longest'] * ps:.0f} ps, both high "
                          f"{slip_result['overlap'] * ps:.1f} ps")
+    recovery = result.get("reset")
+    if recovery:
+        lines.append(f"  reset from wrong states: up, dn and fb {'low' if recovery['held_low'] else 'not low'}"
+                     f" while pd is high; after pd falls {recovery['divisions']} wrong divisions by"
+                     f" {RESET_RATIO} and {recovery['cycles']} wrong reference cycles,"
+                     f" {recovery['cpu']:.1f} s CPU")
     if transfer_result:
         lines.append("  transfer: pin error, net on-time (ps)")
         lines += [f"    {error * ps:8.2f} {net * ps:8.2f}"
@@ -396,6 +492,12 @@ def failures(result):
             slip_result = result.get(key)
             if slip_result and slip_result["overlap"] > width + OVERLAP_MARGIN:
                 problems.append(f"{key}: up and dn high together too long")
+    recovery = result.get("reset")
+    if recovery:
+        if not recovery["held_low"]:
+            problems.append("reset: an output is high while pd is high")
+        if recovery["divisions"] > RESET_WRONG_DIVISIONS or recovery["cycles"] > RESET_WRONG_CYCLES:
+            problems.append("reset: the divider or the detector is wrong after pd falls")
     for key, leading, trailing in (("ref_fast", "up", "dn"), ("fb_fast", "dn", "up")):
         slip_result = result.get(key)
         if slip_result and not (slip_result[f"{leading}_duty"]
@@ -407,8 +509,8 @@ def failures(result):
 def main():
     parser = argparse.ArgumentParser(description="Characterise the pfd at hand-run corners.")
     parser.add_argument("corners", nargs="*", default=list(ngspice.CORNERS))
-    parser.add_argument("--runs", default="transfer,ideal,slip",
-                        help="comma-separated subset of transfer, ideal, slip")
+    parser.add_argument("--runs", default="transfer,ideal,slip,reset",
+                        help="comma-separated subset of transfer, ideal, slip, reset")
     parser.add_argument("--wire", default="1x", choices=("1x", "2x"))
     parser.add_argument("--folder", default=str(ngspice.ROOT / "build" / "pfd_check"),
                         help="for decks, logs and raw files")
@@ -426,6 +528,8 @@ def main():
             low, high = SLIP_FREQUENCIES
             result["ref_fast"] = slip(setup, high, low)
             result["fb_fast"] = slip(setup, low, high)
+        if "reset" in runs:
+            result["reset"] = reset_recovery(setup)
         print(report(f"{corner}, wire {setup.wire}", result), flush=True)
         problems = failures(result)
         for problem in problems:

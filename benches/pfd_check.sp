@@ -11,7 +11,10 @@
 .include pfd_check_clocks.sp
 
 Vdd vdd 0 {vdd}
-xpfd ref fb up upb dn dnb vdd 0 pfd
+* pd holds the detector in reset through the operating point, and it is released before the
+* first edge at 1 ns.
+Vpd pd 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+xpfd ref fb pd up upb dn dnb vdd 0 pfd
 
 .if (ideal == 0)
 * INPUT DRIVERS
@@ -31,10 +34,7 @@ Cw_dn dn 0 {wload}
 Cgate_dnb dnb 0 {gate_load*cscale}
 Cw_dnb dnb 0 {wload}
 
-* Newton from zero and then gmin stepping both fail on this block's operating point, and
-* benches/ngspice.py rejects the logged failure, so the operating point goes straight to
-* source stepping.
-.options method=trap gminsteps=0
+.options method=trap
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary

@@ -27,6 +27,9 @@ Vicp0 icp0 0 {icp0*vdd}
 
 * BIAS
 Xbias pd iu iamp vbias vmid vdd 0 bias
+* The detector and the divider are held in reset through the operating point and released long
+* before the first edge, while the bias block runs from the start.
+Vreset_pd reset_pd 0 pwl(0 {vdd} 10p {vdd} 30p 0)
 
 .if (mode == 0)
 * BIAS LOADS
@@ -42,7 +45,7 @@ Cspine clk_out 0 {20f*cscale}
 Vnsel2 nsel2 0 {nsel2*vdd}
 Vnsel1 nsel1 0 {nsel1*vdd}
 Vnsel0 nsel0 0 {nsel0*vdd}
-Xdiv ring nsel2 nsel1 nsel0 0 divided vdd 0 div
+Xdiv ring nsel2 nsel1 nsel0 0 reset_pd divided vdd 0 div
 Cw_divided divided 0 {wload}
 .ic v(xvco.n1)=0
 .save v(ring)
@@ -53,7 +56,7 @@ Rref ref_source ref {source_ohms*rscale}
 Rfb fb_source fb {source_ohms*rscale}
 Cw_ref_source ref_source 0 {wload}
 Cw_fb_source fb_source 0 {wload}
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb reset_pd up upb dn dnb vdd 0 pfd
 
 * PUMP AND FILTER
 * Vsense carries the pump's whole output current into the filter node.
@@ -71,7 +74,7 @@ Cspine clk_out 0 {20f*cscale}
 Vnsel2 nsel2 0 {nsel2*vdd}
 Vnsel1 nsel1 0 {nsel1*vdd}
 Vnsel0 nsel0 0 {nsel0*vdd}
-Xdiv ring nsel2 nsel1 nsel0 0 divided vdd 0 div
+Xdiv ring nsel2 nsel1 nsel0 0 reset_pd divided vdd 0 div
 Cw_divided divided 0 {wload}
 .ic v(xvco.n1)=0
 .save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense)
@@ -84,10 +87,7 @@ Cw_vbias vbias 0 {wload}
 .endif
 .endif
 
-* The detector's and the divider's dynamic nodes have no DC path, so every node gets 10 Gohm.
-* With the ring's MOS capacitors in the deck the operating point needs a 1 GOhm shunt on every
-* node; it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
-.options method=trap rshunt=1e9
+.options method=trap
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary

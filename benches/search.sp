@@ -23,13 +23,16 @@ Vhold hold 0 {vdd}
 Rref ref 0 200
 xcore ref 0 hold band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0 pll_core
 .ic v(xcore.xvco.n1)=0
+* pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
+* low, and the divider's and the detector's held nodes start from the state that pd gives them.
+* With the ring held by its .ic that state is the only solution, so no node needs a shunt.
+.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.a_n)=0 v(xcore.xdiv.b)=0 v(xcore.xdiv.t)=0
+.ic v(xcore.xpfd.up_latch)={vdd} v(xcore.xpfd.dn_latch)={vdd}
 * Newton starts from the detector's reset state, where every input state starts; without it
 * the operating point of the threefold detector failed at tt with doubled wires.
 .nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 
-* The whole core's operating point needs a 1 GOhm shunt on every node with the ring's MOS
-* capacitors; it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
-.options method=trap abstol=1e-10 rshunt=1e9
+.options method=trap abstol=1e-10
 .tran {step} {stop} 0 {step}
 .control
 set filetype=binary

@@ -26,7 +26,7 @@ Rref refsource ref 200
 * As connected in pll_core, with the names the loop bench reads.
 xcore ref fb icp3 icp2 icp1 icp0 vdd 0 settle_core
 .subckt settle_core ref fb icp3 icp2 icp1 icp0 vdd vss
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb vss up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd vss cp
 xamp vctrl dump dump iamp vdd vss cp_amp
 xlpf vctrl vss lpf

@@ -1,7 +1,12 @@
-.subckt div in nsel2 nsel1 nsel0 mod out vdd vss
+.subckt div in nsel2 nsel1 nsel0 mod pd out vdd vss
+* POWER DOWN
+* pd holds q1 and q2 high, which stops the counter's clock, and sets the counter to s6 with out
+* low. Each reset device drives a node whose own drivers are off in that state, so none fights,
+* and every node has a DC path while pd is high. The first input edge after pd falls starts s0.
+Npd_inv_p pdb pd vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ minimum, drives two gates that switch only with pd
+Npd_inv_n pdb pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+
 * PRESCALER
-* Every flop is TSPC, so its nodes hold charge and the operating point has no unique solution.
-* Decks start with uic or with .options rshunt=1e10.
 * q1 flop, next q1 = NOR(q1, q2)
 Nq1_latch_p1 q1_latch_a q2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_latch_p2 q1_latch_b q1 q1_latch_a vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -15,6 +20,8 @@ Nq1_charge_n2 q1_charge_a in vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} ad
 Nq1_drive_p q1 q1_charge vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_drive_n1 q1 in q1_drive_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_drive_n2 q1_drive_a q1_charge vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nq1_reset_n q1_charge pd q1_charge_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ clears q1_charge while in is high, single fin on the fast node
+Nq1_reset_p q1 pdb vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ holds q1 while in is low, single fin on the fast node
 
 * q2 flop, next q2 = q1 AND NOT swallow_n
 Nq2_latch_p1 q2_latch_a swallow_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -28,6 +35,8 @@ Nq2_charge_n2 q2_charge_a in vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} ad
 Nq2_drive_p q2 q2_charge vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_drive_n1 q2 in q2_drive_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_drive_n2 q2_drive_a q2_charge vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nq2_reset_n q2_charge pd q2_charge_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ clears q2_charge while in is high, single fin on the fast node
+Nq2_reset_p q2 pdb vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ holds q2 while in is low, single fin on the fast node
 
 * counter clock, rises at each swallow decision
 Nprescaled_p prescaled q1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -50,6 +59,7 @@ Na_n_charge_n2 a_n_charge_a prescaled vss vss nmos_lvt l=40n nfin=2 asej={2*1.45
 Na_n_drive_p a_n a_n_charge vdd vdd pmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Na_n_drive_n1 a_n prescaled a_n_drive_a vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Na_n_drive_n2 a_n_drive_a a_n_charge vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Na_n_reset a_n pd vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin at the counter's 40n, its node's drivers are off in reset
 
 * b flop, next b = a
 Nb_latch_p1 b_latch_a a_n vdd vdd pmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -61,6 +71,7 @@ Nb_charge_n2 b_charge_a prescaled vss vss nmos_lvt l=40n nfin=2 asej={2*1.458e-1
 Nb_drive_p b b_charge vdd vdd pmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nb_drive_n1 b prescaled b_drive_a vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nb_drive_n2 b_drive_a b_charge vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nb_reset b pd vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin at the counter's 40n, its node's drivers are off in reset
 Nb_n_p b_n b vdd vdd pmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nb_n_n b_n b vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
@@ -75,6 +86,7 @@ Nt_charge_p2 t_charge_a b_n vdd vdd pmos_lvt l=40n nfin=2 asej={2*1.458e-15} ade
 Nt_drive_n t t_charge vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nt_drive_p1 t b_n t_drive_a vdd pmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nt_drive_p2 t_drive_a t_charge vdd vdd pmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_reset t pd vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin at the counter's 40n, its node's drivers are off in reset
 Nt_n_p t_n t vdd vdd pmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nt_n_n t_n t vss vss nmos_lvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
@@ -130,6 +142,8 @@ Cw_nsel2 nsel2 vss {wload}
 Cw_nsel1 nsel1 vss {wload}
 Cw_nsel0 nsel0 vss {wload}
 Cw_mod mod vss {wload}
+Cw_pd pd vss {wload}
+Cw_pdb pdb vss {wload}
 Cw_out out vss {wload}
 Cw_a_n a_n vss {wload}
 Cw_a_n_charge a_n_charge vss {wload}

@@ -1,12 +1,16 @@
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb pd up upb dn dnb vdd vss
 
 * UP FLOP
-* The precharge device is lvt and leaks less than the slvt clear device. An input held high
-* then leaves the precharge node low, and the operating point lands in the reset state at
-* every input level.
-Nup_precharge up_precharge_stack ref vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
+* While pd is high the enable device cuts the precharge path and the power-down device holds
+* the precharge node low, so the flop sits in its reset state at either input level and the
+* operating point needs no shunt. Both stay off the buffer-to-reset loop that sets the width.
+* The lvt precharge device leaks less than the slvt clear device, so an input held high with pd
+* low also leaves the precharge node low.
+Nup_enable up_precharge_supply pd vdd vdd pmos_lvt l=20n nfin=12 asej={12*1.458e-15} adej={12*1.458e-15} psej={12*0.162e-6} pdej={12*0.162e-6} $ twice the precharge fins, so the stack slows the precharge little
+Nup_precharge up_precharge_stack ref up_precharge_supply vdd pmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Nup_block up_precharge reset up_precharge_stack vdd pmos_slvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Nup_clear up_precharge reset vss vss nmos_slvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
+Nup_power_down up_precharge pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one lvt fin, little load and leakage on the reset loop
 * evaluate on ref
 Nup_restore up_latch up_precharge vdd vdd pmos_slvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Nup_clock up_latch ref up_stack vss nmos_slvt l=20n nfin=9 asej={9*1.458e-15} adej={9*1.458e-15} psej={9*0.162e-6} pdej={9*0.162e-6}
@@ -26,9 +30,11 @@ Nupb_n upb up_buffer vss vss nmos_slvt l=20n nfin=9 asej={9*1.458e-15} adej={9*1
 
 * DN FLOP
 * precharge
-Ndn_precharge dn_precharge_stack fb vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
+Ndn_enable dn_precharge_supply pd vdd vdd pmos_lvt l=20n nfin=12 asej={12*1.458e-15} adej={12*1.458e-15} psej={12*0.162e-6} pdej={12*0.162e-6} $ twice the precharge fins, so the stack slows the precharge little
+Ndn_precharge dn_precharge_stack fb dn_precharge_supply vdd pmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Ndn_block dn_precharge reset dn_precharge_stack vdd pmos_slvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Ndn_clear dn_precharge reset vss vss nmos_slvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
+Ndn_power_down dn_precharge pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one lvt fin, little load and leakage on the reset loop
 * evaluate on fb
 Ndn_restore dn_latch dn_precharge vdd vdd pmos_slvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Ndn_clock dn_latch fb dn_stack vss nmos_slvt l=20n nfin=9 asej={9*1.458e-15} adej={9*1.458e-15} psej={9*0.162e-6} pdej={9*0.162e-6}
@@ -62,15 +68,18 @@ Nreset_n reset reset_bar vss vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej=
 * WIRE LOADS
 Cw_ref ref vss {wload}
 Cw_fb fb vss {wload}
+Cw_pd pd vss {wload}
 Cw_up up vss {wload}
 Cw_upb upb vss {wload}
 Cw_dn dn vss {wload}
 Cw_dnb dnb vss {wload}
+Cw_up_precharge_supply up_precharge_supply vss {wload}
 Cw_up_precharge_stack up_precharge_stack vss {wload}
 Cw_up_precharge up_precharge vss {wload}
 Cw_up_latch up_latch vss {wload}
 Cw_up_stack up_stack vss {wload}
 Cw_up_buffer up_buffer vss {wload}
+Cw_dn_precharge_supply dn_precharge_supply vss {wload}
 Cw_dn_precharge_stack dn_precharge_stack vss {wload}
 Cw_dn_precharge dn_precharge vss {wload}
 Cw_dn_latch dn_latch vss {wload}

@@ -2,7 +2,7 @@
 + fb clk_out vdd vss
 
 * DETECTOR AND PUMP
-xpfd ref fb up upb dn dnb vdd_pfd vss pfd
+xpfd ref fb pd up upb dn dnb vdd_pfd vss pfd
 xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd_cp vss cp
 xamp vctrl dump dump iamp vdd_amp vss cp_amp
 xlpf vctrl vss lpf
@@ -10,7 +10,7 @@ xbias pd iu iamp vbias vmid vdd_bias vss bias
 
 * OSCILLATOR, DIVIDER AND BUFFER
 xvco vctrl band3 band2 band1 band0 vbias hold ring vdd_vco vss vco
-xdiv ring nsel2 nsel1 nsel0 mod fb vdd_div vss div
+xdiv ring nsel2 nsel1 nsel0 mod pd fb vdd_div vss div
 xbuf ring clk_out vdd_buf vss clkbuf
 Cspine clk_out vss {20f*cscale}
 

@@ -21,7 +21,7 @@ import tuning
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
-DECKS = ("osc", "divider", "divider_ring", "loop", "search", "pump", "cycles", "pfd_check",
+DECKS = ("osc", "divider", "divider_ring", "loop", "search", "pump", "cycles", "pfd_check", "pfd_reset",
          "pump_current")
 SHARED = ("corner.sp", "cells.sp")  # written into every run folder, no default in benches/
 COPIED = ("modulator.sp",)  # committed includes that a driver copies into its run folder
@@ -179,6 +179,8 @@ DRIVERS = {
     "cycles": lambda corner, folder, patch: cycles.Runs(corner, 6, 0.376).run("probe", 1e-6, 6e-9),
     "pfd_check": lambda corner, folder, patch: pfd_check.simulate(
         pfd_check.Setup("tt", "1x", str(folder)), CLOCK, CLOCK, 8e-9, "transfer"),
+    "pfd_reset": lambda corner, folder, patch: pfd_check.reset_recovery(
+        pfd_check.Setup("tt", "1x", str(folder))),
     "pump_current": lambda corner, folder, patch: pump_current.measure("tt", folder),
     "tuning": lambda corner, folder, patch: tuning.sweep(
         ngspice.HandCorner("tt", folder, cells=("vco", "bias", "clkbuf", "div"))),
@@ -286,3 +288,15 @@ def test_a_stepping_warning_alone_passes_but_a_failed_operating_point_fails():
                  "run simulation(s) aborted"):
         with pytest.raises(ngspice.SimulationError):
             ngspice.check_log(steps + line + "\n", "deck")
+
+
+def test_a_failed_solution_with_text_after_the_word_fails():
+    converged = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\nWarning: source stepping failed\n"
+                 "Warning: singular matrix:  check node xdiv.q1\nInitial Transient Solution\n")
+    ngspice.check_log(converged, "deck")
+    for line in ("DC solution failed -", "Transient solution failed -", "operating point failed - ",
+                 "Warning: Dynamic gmin stepping failed; no solution"):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.check_log(converged + line + "\n", "deck")

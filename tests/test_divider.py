@@ -239,14 +239,14 @@ def test_ring_deck_runs_the_fastest_band_on_the_bias_block():
     assert ".include corner.sp" in lines and ".include cells.sp" in lines
     assert "Xbias pd iu iamp vbias vmid vdd vss bias" in lines
     assert "Xvco vdd vss vss vss vss vbias hold ring vdd vss vco" in lines
-    assert "Xdiv ring vss vss vss vss divided vdd vss div" in lines
+    assert "Xdiv ring vss vss vss vss divider_pd divided vdd vss div" in lines
     assert not any(line.split()[0].upper().startswith("I") for line in lines if line.strip() and line[0] != "*")
 
 
 def test_divider_deck_includes_its_sources():
     lines = divider.DIVIDER_DECK.read_text().splitlines()
     assert f".include {divider.SOURCES}" in lines
-    assert "Xdiv in nsel2 nsel1 nsel0 mod out vdd vss div" in lines
+    assert "Xdiv in nsel2 nsel1 nsel0 mod pd out vdd vss div" in lines
 
 
 def deck_sequence(text):

@@ -199,3 +199,85 @@ def test_clock_pwl_edges_and_polarity():
     points = np.array(pfd_check.clock_pwl([1e-9], 2e-9, 4e-9, VDD, invert=True).split(),
                       dtype=float)
     assert pfd_check.crossings(points[0::2], points[1::2], VDD / 2, -1) == pytest.approx([1.01e-9])
+
+
+# RESET FROM WRONG STATES
+
+def test_leading_wrong_counts_entries_before_the_correct_run():
+    assert pfd_check.leading_wrong(np.array([True] * 4)) == 0
+    assert pfd_check.leading_wrong(np.array([False, True, True, True])) == 1
+    assert pfd_check.leading_wrong(np.array([True, False, True, True, True])) == 2
+    with pytest.raises(MeasurementError):
+        pfd_check.leading_wrong(np.array([True, True, True, False]))
+    with pytest.raises(MeasurementError):
+        pfd_check.leading_wrong(np.array([1, 1, 1, 1]))
+
+
+def divided(ratios, release=1.5e-9, period=1e-9 / 3.75):
+    inputs = release + period * (0.3 + np.arange(sum(ratios) + 40))
+    indices = np.concatenate(([2], 2 + np.cumsum(ratios)))
+    return inputs, inputs[indices] + 0.4 * period
+
+
+def test_wrong_divisions_known_answers():
+    assert pfd_check.wrong_divisions(*divided([15] * 5), 1.5e-9, 15) == 0
+    assert pfd_check.wrong_divisions(*divided([14, 15, 15, 15]), 1.5e-9, 15) == 1
+    assert pfd_check.wrong_divisions(*divided([15, 16, 15, 15, 15]), 1.5e-9, 15) == 2
+    # a divider at half the ratio is wrong everywhere
+    with pytest.raises(MeasurementError):
+        pfd_check.wrong_divisions(*divided([15] * 5), 1.5e-9, 30)
+
+
+def test_wrong_divisions_ignore_edges_before_release():
+    inputs, outputs = divided([15] * 5)
+    early = np.concatenate(([inputs[0] - 1e-9, inputs[0] - 0.5e-9], inputs))
+    outputs = np.concatenate(([early[1]], outputs))
+    assert pfd_check.wrong_divisions(early, outputs, inputs[0] - 0.1e-9, 15) == 0
+
+
+@pytest.mark.parametrize("garble", ["reversed", "empty", "outside"])
+def test_wrong_divisions_refuse_garbled_edges(garble):
+    inputs, outputs = divided([15] * 5)
+    if garble == "reversed":
+        outputs = outputs[::-1]
+    elif garble == "empty":
+        outputs = outputs[:0]
+    else:
+        outputs = np.append(outputs, inputs[-1] + 1e-9)
+    with pytest.raises(MeasurementError):
+        pfd_check.wrong_divisions(inputs, outputs, 1.5e-9, 15)
+
+
+def cycles(count=5, error=150e-12, width=40e-12, stuck=None):
+    """ref edges every 4 ns and the pulses of a detector whose fb trails ref by error."""
+    ref = 2.5e-9 + 4e-9 * np.arange(count)
+    fb = ref + error
+    up = np.column_stack((np.minimum(ref, fb), np.maximum(ref, fb) + width))
+    dn = up.copy()
+    up[:, 0] = ref + 20e-12
+    dn[:, 0] = fb + 20e-12
+    if stuck is not None:
+        up[stuck, 1] = dn[stuck, 1] = up[stuck, 1] + 1e-9
+    return ref, up, dn
+
+
+@pytest.mark.parametrize("error", [150e-12, -150e-12])
+def test_wrong_cycles_pass_normal_resets_in_both_orders(error):
+    assert pfd_check.wrong_cycles(*cycles(error=error), 1.5e-9) == 0
+
+
+def test_wrong_cycles_catch_both_outputs_held_high_and_a_missing_pulse():
+    assert pfd_check.wrong_cycles(*cycles(stuck=0), 1.5e-9) == 1
+    ref, up, dn = cycles(count=6)
+    assert pfd_check.wrong_cycles(ref, up, dn[1:], 1.5e-9) == 1
+    assert pfd_check.wrong_cycles(ref, up, np.delete(dn, 1, axis=0), 1.5e-9) == 2
+
+
+def test_wrong_cycles_refuse_too_few_edges():
+    ref, up, dn = cycles()
+    with pytest.raises(MeasurementError):
+        pfd_check.wrong_cycles(ref[:1], up, dn, 1.5e-9)
+    with pytest.raises(MeasurementError):
+        pfd_check.wrong_cycles(ref[::-1], up, dn, 1.5e-9)
+    with pytest.raises(MeasurementError):
+        pfd_check.wrong_cycles(ref, up, dn, 1.5e-9 + 8e-9)
