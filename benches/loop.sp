@@ -32,9 +32,10 @@ Rref refsource ref 200
 xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod fb clk_out vdd 0 pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
-* low, and the divider's and the detector's held nodes start from the state that pd gives them.
-* With the ring held by its .ic that state is the only solution, so no node needs a shunt.
-.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.a_n)=0 v(xcore.xdiv.b)=0 v(xcore.xdiv.t)=0
+* low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the
+* counter in s2 with fb high, so that the first fb edge comes most of a division after the start.
+* With the ring held by its .ic every other node is then driven, so no node needs a shunt.
+.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.a_n)={vdd} v(xcore.xdiv.b)=0 v(xcore.xdiv.t)={vdd}
 .ic v(xcore.xpfd.up_latch)={vdd} v(xcore.xpfd.dn_latch)={vdd}
 * Newton starts from the detector's reset state, where every input state starts; without it
 * the operating point of the threefold detector failed at tt with doubled wires.
