@@ -1,10 +1,10 @@
 .subckt div in nsel2 nsel1 nsel0 mod pd out vdd vss
-* POWER DOWN
 * pd holds q1 and q2 high, which stops the counter's clock, and sets the counter to s6 with out
 * low. Each reset device drives a node whose own drivers are off in that state, so none fights,
 * and every node has a DC path while pd is high. The first input edge after pd falls starts s0.
-Npd_inv_p pdb pd vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ minimum, drives two gates that switch only with pd
-Npd_inv_n pdb pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+* In the prescaler pd cuts the precharge and clears the precharge node, which then holds the
+* output high. Nothing is added on q1, q2 or inside the evaluate stacks, which set the top
+* frequency.
 
 * PRESCALER
 * q1 flop, next q1 = NOR(q1, q2)
@@ -13,15 +13,15 @@ Nq1_latch_p2 q1_latch_b q1 q1_latch_a vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-1
 Nq1_latch_p3 q1_latch in q1_latch_b vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_latch_n1 q1_latch q1 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_latch_n2 q1_latch q2 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nq1_charge_p q1_charge in vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ single fins keep the input near 0.5 fF
+Nq1_enable q1_supply pd vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two fins, so the stack slows the precharge little
+Nq1_charge_p q1_charge in q1_supply vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ single fins keep the input near 0.5 fF
 Nq1_charge_n1 q1_charge q1_latch q1_charge_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_charge_n2 q1_charge_a in vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 * The clocked nmos sits next to the output so that a held output shares no charge as the clock falls.
 Nq1_drive_p q1 q1_charge vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_drive_n1 q1 in q1_drive_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq1_drive_n2 q1_drive_a q1_charge vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nq1_reset_n q1_charge pd q1_charge_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ clears q1_charge while in is high, single fin on the fast node
-Nq1_reset_p q1 pdb vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ holds q1 while in is low, single fin on the fast node
+Nq1_clear q1_charge pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin, a drain on the dynamic node and none in the stack
 
 * q2 flop, next q2 = q1 AND NOT swallow_n
 Nq2_latch_p1 q2_latch_a swallow_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -29,14 +29,14 @@ Nq2_latch_p2 q2_latch_b prescaled q2_latch_a vdd pmos_lvt l=20n nfin=1 asej={1*1
 Nq2_latch_p3 q2_latch in q2_latch_b vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_latch_n1 q2_latch prescaled vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_latch_n2 q2_latch swallow_n vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nq2_charge_p q2_charge in vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nq2_enable q2_supply pd vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two fins, so the stack slows the precharge little
+Nq2_charge_p q2_charge in q2_supply vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_charge_n1 q2_charge q2_latch q2_charge_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_charge_n2 q2_charge_a in vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_drive_p q2 q2_charge vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_drive_n1 q2 in q2_drive_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nq2_drive_n2 q2_drive_a q2_charge vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nq2_reset_n q2_charge pd q2_charge_a vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ clears q2_charge while in is high, single fin on the fast node
-Nq2_reset_p q2 pdb vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ holds q2 while in is low, single fin on the fast node
+Nq2_clear q2_charge pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin, a drain on the dynamic node and none in the stack
 
 * counter clock, rises at each swallow decision
 Nprescaled_p prescaled q1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -143,7 +143,6 @@ Cw_nsel1 nsel1 vss {wload}
 Cw_nsel0 nsel0 vss {wload}
 Cw_mod mod vss {wload}
 Cw_pd pd vss {wload}
-Cw_pdb pdb vss {wload}
 Cw_out out vss {wload}
 Cw_a_n a_n vss {wload}
 Cw_a_n_charge a_n_charge vss {wload}
@@ -169,6 +168,7 @@ Cw_prescaled prescaled vss {wload}
 Cw_q1 q1 vss {wload}
 Cw_q1_charge q1_charge vss {wload}
 Cw_q1_charge_a q1_charge_a vss {wload}
+Cw_q1_supply q1_supply vss {wload}
 Cw_q1_drive_a q1_drive_a vss {wload}
 Cw_q1_latch q1_latch vss {wload}
 Cw_q1_latch_a q1_latch_a vss {wload}
@@ -176,6 +176,7 @@ Cw_q1_latch_b q1_latch_b vss {wload}
 Cw_q2 q2 vss {wload}
 Cw_q2_charge q2_charge vss {wload}
 Cw_q2_charge_a q2_charge_a vss {wload}
+Cw_q2_supply q2_supply vss {wload}
 Cw_q2_drive_a q2_drive_a vss {wload}
 Cw_q2_latch q2_latch vss {wload}
 Cw_q2_latch_a q2_latch_a vss {wload}
