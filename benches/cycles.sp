@@ -40,7 +40,7 @@ Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
 * low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the
 * counter in s2 with fb high, so that the first fb edge comes most of a division after the start.
-* With the ring held by its .ic every other node is then driven, so no node needs a shunt.
+* With the ring held by its .ic every other node of the divider and the detector is driven.
 .ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.a_n)={vdd} v(xcore.xdiv.b)=0 v(xcore.xdiv.t)={vdd}
 .ic v(xcore.xpfd.up_latch)={vdd} v(xcore.xpfd.dn_latch)={vdd}
 * The operating point of the fourfold ring's bank can go singular on the way to the solution.
@@ -53,7 +53,10 @@ Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb
 .save i(v.xcore.vsupply_pfd) i(v.xcore.vsupply_cp) i(v.xcore.vsupply_amp) i(v.xcore.vsupply_bias)
 .save i(v.xcore.vsupply_vco) i(v.xcore.vsupply_div) i(v.xcore.vsupply_buf)
 
-.options method=trap
+* At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the core
+* without a shunt on every node, even with the divider and the detector held, so every node
+* keeps 10 GOhm, which moves the ring by less than 0.1 %.
+.options method=trap rshunt=1e10
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary

@@ -16,7 +16,7 @@ MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
 # The division in progress at a segment's start ends within 19 input cycles and the next ten
 # divisions take one pass of the sequence, 165 cycles; two more cover the output's delay.
 SEGMENT_CYCLES = 186
-SETTLE_CYCLES = 20  # from the start the divider counts right from its second division, 12 cycles in
+SETTLE_CYCLES = 20  # pd falls at 0.2 ns and the first division, counted right, starts within six cycles
 # Steps per input period of each segment. The sweep in one transient gave its top segment 25, and
 # 20 read the same margin at all five corners (80, 40, 100, 20 and 100 %).
 STEPS_PER_CYCLE = 20

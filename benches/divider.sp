@@ -38,13 +38,13 @@ Aout [mod_digital nsel0_digital nsel1_digital nsel2_digital] [mod nsel0 nsel1 ns
 * SUPPLY AND POWER DOWN
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* pd holds the divider in reset through the operating point, and it falls within the cycles
-* that are not counted.
+* The run starts without an operating point, which at ff_cold_rhigh Newton does not find
+* without a shunt. pd sets the divider's state from the first time point and falls within the
+* cycles that are not counted.
 Vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+bridge_edge} 0)
 
 * SOURCE
-* ideal pulse from the phase, 10 to 90 % in 4.4 % of a period, through 1 kohm and two inverters;
-* the cosine starts in low, a clean level for the operating point
+* ideal pulse from the phase, 10 to 90 % in 4.4 % of a period, through 1 kohm and two inverters
 Bpulse pulse 0 V={vdd/2}*(1-tanh(8*cos(v(phase))))
 Rsource pulse drive 1k
 Nfirst_p edge drive vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e-15} psej={3*0.162e-6} pdej={3*0.162e-6}
@@ -57,7 +57,7 @@ Xdiv in nsel2 nsel1 nsel0 mod pd out vdd vss div
 Cout out vss 2f
 
 .options method=trap
-.tran {step} {stop} 0 {step}
+.tran {step} {stop} 0 {step} uic
 .control
 run
 write divider.raw v(in) v(out) v(mod) v(nsel0) v(nsel1) v(nsel2)

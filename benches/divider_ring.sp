@@ -27,9 +27,9 @@ Cdivided divided vss 2f
 
 * One ring node held low in the operating point starts the oscillation.
 .ic v(xvco.n1)=0
-* The band bank's capacitors, all switched off in band 0, leave the operating point without a
-* solution at ff_cold_rhigh, so every node keeps a 10 GOhm shunt, which moves the ring by less
-* than 0.1 %. The divider itself needs none, since pd holds it through the operating point.
+* At ff_cold_rhigh (-40 C) Newton finds no operating point of the ring and the bias block
+* without a shunt on every node, even with the divider held, so every node keeps 10 GOhm, which
+* moves the ring by less than 0.1 %.
 .options method=trap rshunt=1e10
 .tran 2p 2.4n 0 2p
 .control

@@ -34,7 +34,7 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod 
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
 * low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the
 * counter in s2 with fb high, so that the first fb edge comes most of a division after the start.
-* With the ring held by its .ic every other node is then driven, so no node needs a shunt.
+* With the ring held by its .ic every other node of the divider and the detector is driven.
 .ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.a_n)={vdd} v(xcore.xdiv.b)=0 v(xcore.xdiv.t)={vdd}
 .ic v(xcore.xpfd.up_latch)={vdd} v(xcore.xpfd.dn_latch)={vdd}
 * Newton starts from the detector's reset state, where every input state starts; without it
@@ -42,7 +42,10 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod 
 .nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 
 * abstol suits the kit cell's milliohm straps.
-.options method=trap abstol=1e-10
+* At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the core
+* without a shunt on every node, even with the divider and the detector held, so every node
+* keeps 10 GOhm, which moves the ring by less than 0.1 %.
+.options method=trap abstol=1e-10 rshunt=1e10
 .tran 1p {stop} 0 {step}
 .control
 set filetype=binary

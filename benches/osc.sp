@@ -32,7 +32,10 @@ Xdiv out vss vss vdd vss divider_pd divided vdd vss div
 
 * One node held low in the operating point starts the ring.
 .ic v(xvco.n1)=0
-.options method=trap
+* At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the ring and the bias block
+* without a shunt on every node, even with the divider and the detector held, so every node
+* keeps 10 GOhm, which moves the ring by less than 0.1 %.
+.options method=trap rshunt=1e10
 .tran {step} {stop} 0 {step}
 .control
 * A run whose operating point is the starting guess of later runs saves every node.

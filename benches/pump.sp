@@ -87,7 +87,10 @@ Cw_vbias vbias 0 {wload}
 .endif
 .endif
 
-.options method=trap
+* At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the ring, the pump and the bias block
+* without a shunt on every node, even with the divider and the detector held, so every node
+* keeps 10 GOhm, which moves the ring by less than 0.1 %.
+.options method=trap rshunt=1e10
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary
