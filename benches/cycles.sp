@@ -37,6 +37,12 @@ Cw_ref_source ref_source 0 {wload}
 Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0
 + pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
+* pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
+* low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the
+* counter in s2 with fb high, so that the first fb edge comes most of a division after the start.
+* With the ring held by its .ic every other node of the divider and the detector is driven.
+.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.a_n)={vdd} v(xcore.xdiv.b)=0 v(xcore.xdiv.t)={vdd}
+.ic v(xcore.xpfd.up_latch)={vdd} v(xcore.xpfd.dn_latch)={vdd}
 * The operating point of the fourfold ring's bank can go singular on the way to the solution.
 * Starting Newton from the detector's reset state, where every input state starts, avoids it.
 .nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
@@ -47,10 +53,10 @@ Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb
 .save i(v.xcore.vsupply_pfd) i(v.xcore.vsupply_cp) i(v.xcore.vsupply_amp) i(v.xcore.vsupply_bias)
 .save i(v.xcore.vsupply_vco) i(v.xcore.vsupply_div) i(v.xcore.vsupply_buf)
 
-* The detector's and the divider's dynamic nodes have no DC path, so every node gets 10 Gohm.
-* The whole core's operating point needs a 1 GOhm shunt on every node with the ring's MOS
-* capacitors; it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
-.options method=trap rshunt=1e9
+* At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the core
+* without a shunt on every node, even with the divider and the detector held, so every node
+* keeps 10 GOhm, which moves the ring by less than 0.1 %.
+.options method=trap rshunt=1e10
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary
