@@ -12,8 +12,9 @@ from model import rtl  # noqa: E402
 
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_bench.sv"
 CASES_MODULE = "logic_cases"
-UNKNOWN = re.compile(r"^unknown (\S+) at (\d+)$")
-COUNT = re.compile(r"^reset_unknowns = (\d+)$")
+LINE = re.compile(r"^(unknown|wrong) (\S+) at (\d+)$")
+COUNT = re.compile(r"^reset_(unknowns|wrong) = (\d+)$")
+RESET_CHECK = "reset_values"
 
 
 class BenchError(RuntimeError):
@@ -23,28 +24,35 @@ class BenchError(RuntimeError):
 # RESET TEST
 
 def parse_reset(text):
-    """Count and names of the unknown output bits that the reset bench printed.
+    """Names of the output bits that the reset bench found unknown and found at a wrong value
+    in reset, as {"unknown": [...], "wrong": [...]}.
 
-    Fails unless the output holds exactly one count, equal to the bits it names.
+    Fails unless the output holds exactly one count of each kind, equal to the bits it names.
     """
-    names, counts = [], []
+    names = {"unknown": [], "wrong": []}
+    counts = {"unknowns": [], "wrong": []}
     for line in text.splitlines():
         line = line.strip()
-        if match := UNKNOWN.match(line):
-            names.append(match.group(1))
+        if match := LINE.match(line):
+            names[match.group(1)].append(match.group(2))
         elif match := COUNT.match(line):
-            counts.append(int(match.group(1)))
-        elif line.startswith(("unknown", "reset_unknowns")):
+            counts[match.group(1)].append(int(match.group(2)))
+        elif line.startswith(("unknown", "wrong", "reset_unknowns", "reset_wrong")):
             raise BenchError(f"unreadable line from the reset bench: {line!r}")
-    if len(counts) != 1:
-        raise BenchError(f"the reset bench printed {len(counts)} counts, not one")
-    if counts[0] != len(names) or len(set(names)) != len(names):
-        raise BenchError(f"the reset bench counted {counts[0]} unknown bits and named {names}")
-    return counts[0], names
+    for kind, count in (("unknown", "unknowns"), ("wrong", "wrong")):
+        if len(counts[count]) != 1:
+            raise BenchError(f"the reset bench printed {len(counts[count])} counts of {kind} "
+                             "bits, not one")
+        listed = names[kind]
+        if counts[count][0] != len(listed) or len(set(listed)) != len(listed):
+            raise BenchError(f"the reset bench counted {counts[count][0]} {kind} bits and "
+                             f"named {listed}")
+    return names
 
 
 def run_reset(folder, top="sscg_ctrl", extra=()):
-    """Compiles and runs the reset bench on top and returns the count and names of unknown bits."""
+    """Compiles and runs the reset bench on top and returns the names of its unknown bits and
+    of its bits at a wrong value in reset."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "reset.cmd").write_text("+timescale+1ns/1ps\n")
@@ -80,20 +88,24 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        unknowns, names = run_reset(folder / "reset")
+        reset = run_reset(folder / "reset")
         outcome = run_cases(folder / "cases")
     except (BenchError, rtl.HarnessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
-    for name in names:
+    for name in reset["unknown"]:
         print(f"unknown after reset: {name}", file=sys.stderr)
+    for name in reset["wrong"]:
+        print(f"wrong value in reset: {name}", file=sys.stderr)
+    outcome = {RESET_CHECK: not reset["wrong"], **outcome}
     failed = [name for name, passed in outcome.items() if not passed]
     for name in failed:
         print(f"failed check: {name}", file=sys.stderr)
     cpu = float((folder / "cases" / "cpu_seconds").read_text())
     print(f"checks = {len(outcome)}")
     print(f"failures = {len(failed)}")
-    print(f"reset_unknowns = {unknowns}")
+    print(f"reset_unknowns = {len(reset['unknown'])}")
+    print(f"reset_wrong = {len(reset['wrong'])}")
     print(f"cases_cpu_s = {cpu:.1f}")
     return 0
 

@@ -388,7 +388,8 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
 # MODE SWITCHES
 
 class FbWatch:
-    """The fb-domain datapath at every fb edge: ramp fraction, swept fraction, overloads."""
+    """The fb-domain datapath at every fb edge: ramp fraction, swept fraction, overloads, and
+    the sequencer state seen at the last clk_ref edge."""
 
     def __init__(self, harness):
         self.overloads = 0
@@ -396,6 +397,7 @@ class FbWatch:
         self.fractions = []
         self.sweeping = []
         self.mods = []
+        self.states = []
         harness.on_fb.append(self)
 
     def __call__(self, harness):
@@ -405,6 +407,7 @@ class FbWatch:
         self.fractions.append(harness._read("k", dut.profile.k))
         self.sweeping.append(harness._read("sweeping", dut.profile.sweeping))
         self.mods.append(harness._read("mod"))
+        self.states.append(harness.status.get("state"))
 
 
 def _span(values):

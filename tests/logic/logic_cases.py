@@ -15,7 +15,6 @@ RESOLUTION = CASES["resolution_counts"]
 WINDOW = 256
 LOCK_WINDOW = 64
 COLD_START_LIMIT = 20e-6
-LOCK_TIMEOUT = 8e-6
 HOLD_LIMIT = 8e-6
 CHECKS = []
 
@@ -132,22 +131,32 @@ async def band_choice(dut, bracket, steps_from_faster):
 
 # LOCK DETECTION
 
-async def frequency_error(dut):
+def cycles_between(fit, early, late):
+    return round((late - early) * fit.f_ref)
+
+
+async def frequency_error(dut, case):
     config = CASES["frequency_error"]
     target = config["nint"] * TT.f_ref
-    fit = ring(target * (1 + config["error"]), config["band"], config["step"], config["span"])
+    fit = ring(target * (1 + case["error"]), config["band"], config["step"], config["span"])
     harness = start(dut, fit)
     harness.force_hold = True
     await harness.power_up()
     await harness.configure(config["nint"])
-    await harness.run(until=lambda: harness.status["cal_fail"], duration=20e-6)
+    await harness.run(until=lambda: harness.status["cal_fail"], duration=40e-6)
     release = harness.first("hold", 0, harness.reset_release)
     failed = harness.first("cal_fail", 1, harness.reset_release)
+    locks = [moment for moment, value in harness.changes["lock"] if value == 1]
+    searches = [moment for moment, value in harness.changes["state"] if value == 2]
+    dut._log.info(f"error {case['error']:+.4f}: band {harness.status['band']}, release "
+                  f"{release}, lock at {locks}, searches at {searches}, cal_fail at {failed}")
     require(harness.status["band"] == config["band"], f"band {harness.status['band']}")
     require(release is not None, "never released")
-    require(not harness.ever("lock", 1), "lock claimed on a steady frequency error")
-    require(failed is not None and abs(failed - release - LOCK_TIMEOUT) < 0.1e-6,
-            f"cal_fail at {failed} after release at {release}")
+    require(not locks, f"lock claimed on a steady frequency error at {locks}")
+    require(failed is not None, "no cal_fail")
+    cycles = cycles_between(fit, release, failed)
+    require(abs(cycles - config["cal_fail_cycles"]) <= 1,
+            f"cal_fail {cycles} ref cycles after release")
 
 
 async def stopped_fb(dut):
@@ -173,6 +182,47 @@ async def stopped_fb(dut):
     await harness.write(rtl.STATUS, rtl.LOL)
     status = await harness.read(rtl.STATUS)
     require(not status & rtl.LOL, f"lol not cleared, STATUS {status:#x}")
+
+
+async def second_loss(dut):
+    config = CASES["second_loss"]
+    harness = start(dut, TT)
+    result = await rtl.cold_start_run(harness, config["nint"])
+    check_locked(result)
+    stops = []
+    for _ in range(2):
+        await harness.run(until=lambda: harness.status["lock"] or harness.status["cal_fail"],
+                          duration=20e-6)
+        if not harness.status["lock"]:
+            break
+        stops.append(harness.now)
+        harness.stop_ring = True
+        await harness.run(duration=config["gap_s"])
+        harness.stop_ring = False
+    await harness.run(duration=2e-6)
+    losses = [moment for moment, value in harness.changes["lock"]
+              if value == 0 and stops and moment >= stops[0]]
+    failed = harness.first("cal_fail", 1, harness.reset_release)
+    dut._log.info(f"ring stopped at {stops}, lock lost at {losses}, cal_fail at {failed}, "
+                  f"state {harness.state}")
+    require(len(stops) == 2, f"no lock again after the first loss, state {harness.state}")
+    require(harness.ever("state", 2, stops[0]), "no new search after the first loss")
+    require(not harness.ever("state", 1, stops[1]), "a new start after the second loss")
+    require(harness.state == "failed" and harness.status["cal_fail"] == 1,
+            f"state {harness.state} after the second loss")
+    require(failed is not None and cycles_between(TT, stops[1], failed) <= config["loss_cycles"],
+            f"cal_fail at {failed}, ring stopped at {stops[1]}")
+    status = await harness.read(rtl.STATUS)
+    require(status & rtl.CAL_FAIL and status & rtl.LOL and not status & rtl.LOCK,
+            f"STATUS {status:#x}")
+
+    # A new channel clears the count of losses.
+    moment = harness.now
+    await harness.write(rtl.NINT, config["new_nint"])
+    await harness.run(until=lambda: harness.status["lock"], duration=20e-6)
+    require(harness.status["lock"] == 1 and harness.status["cal_fail"] == 0,
+            f"no lock on the new channel, state {harness.state}")
+    require(harness.ever("state", 2, moment), "no search for the new channel")
 
 
 async def no_fb_from_reset(dut):
@@ -217,6 +267,66 @@ async def refused(dut, write):
     await harness.write(rtl.STATUS, rtl.REFUSED)
     status = await harness.read(rtl.STATUS)
     require(not status & rtl.REFUSED, f"refused bit not cleared, STATUS {status:#x}")
+
+
+# CHANNEL LOAD IN SPREAD
+
+def search_middle(nint, code):
+    """Nominal middle of a spread channel's sweep, as a FRAC code."""
+    return code - (nint * rtl.ONE + code) / 400
+
+
+def fraction_span(codes):
+    return f"{codes.min() / rtl.ONE:.4f} to {codes.max() / rtl.ONE:.4f}" if codes.size else "none"
+
+
+async def channel_load(dut):
+    config = CASES["channel_load"]
+    nint, code = config["nint"], rtl.fraction_code(config["frac"])
+    new_code = rtl.fraction_code(config["new_frac"])
+    depth = round((nint * rtl.ONE + new_code) / 200)
+    harness = start(dut, TT)
+    result = await rtl.cold_start_run(harness, nint, code, spread=True)
+    check_locked(result)
+    watch = rtl.FbWatch(harness)
+    await harness.run(until=lambda: sum(watch.sweeping) >= config["slope_cycles"], duration=40e-6)
+    require(sum(watch.sweeping) >= config["slope_cycles"], "the triangle never ran")
+    written = harness.now
+    begin = len(watch.fractions)
+    await harness.write(rtl.FRAC, new_code)
+    await harness.run(duration=written + config["watch_s"] - harness.now)
+    status = await harness.read(rtl.STATUS)
+    require(not status & rtl.REFUSED, f"the write was refused, STATUS {status:#x}")
+
+    states = np.array(watch.states[begin:])
+    fractions = np.array(watch.fractions[begin:])
+    searching = np.flatnonzero(states == 2)
+    require(searching.size > 0, "no band search after the write")
+    states, fractions = states[searching[0]:], fractions[searching[0]:]
+    searched = fractions[states == 2]
+    released = np.flatnonzero(states >= 3)
+    locked = fractions[states == 4]
+    lock_at = harness.first("lock", 1, written)
+    error_times, errors = harness.errors_after(lock_at if lock_at is not None else harness.now)
+    largest = float(np.abs(errors).max()) if errors.size else None
+    largest_at = float(error_times[np.argmax(np.abs(errors))]) - written if errors.size else None
+    dut._log.info(f"written at {written} s, search fraction {fraction_span(searched)} against "
+                  f"{search_middle(nint, new_code) / rtl.ONE:.4f}, lock at "
+                  f"{None if lock_at is None else lock_at - written} s after the write, locked "
+                  f"fraction {fraction_span(locked)}, largest error after lock {largest} s at "
+                  f"{largest_at} s after the write")
+    require(searched.min() == searched.max()
+            and abs(searched[0] - search_middle(nint, new_code)) <= config["search_tolerance_codes"],
+            f"the search counted with fractions {searched.min()} to {searched.max()}")
+    require(lock_at is not None and lock_at - written <= config["lock_limit_s"],
+            f"lock at {lock_at} after the write at {written}")
+    after = fractions[released[0]:] if released.size else fractions[:0]
+    require(after.size and after.max() <= new_code and after.min() >= new_code - depth - 1,
+            f"fraction after release from {after.min() if after.size else None} to "
+            f"{after.max() if after.size else None}, channel {new_code} less {depth}")
+    ring_cycle = 1 / ((nint + config["new_frac"]) * TT.f_ref)
+    require(largest is not None and largest < 2 * ring_cycle,
+            f"phase error {largest} s after lock")
 
 
 # MODE SWITCHES
@@ -293,11 +403,14 @@ for side in ("faster", "slower"):
         steps = share if side == "faster" else 1 - share
         label = f"{share:g}".replace(".", "p")
         register(f"band_choice_{label}_from_{side}", band_choice, config["bracket"], steps)
-register("frequency_error_0p65", frequency_error)
+for case in CASES["frequency_error"]["cases"]:
+    register(f"frequency_error_{case['name']}", frequency_error, case)
 register("stopped_fb_while_locked", stopped_fb)
+register("second_loss_fails", second_loss)
 register("no_fb_from_reset", no_fb_from_reset)
 for write in CASES["refused"]["writes"]:
     register(f"refused_{write['name']}", refused, write)
 register("mode_switch_integer_to_spread", integer_to_spread)
 register("mode_switch_spread_to_integer", spread_to_integer)
 register("spread_off_mid_triangle", spread_off_mid_triangle)
+register("channel_load_in_spread", channel_load)

@@ -1,4 +1,4 @@
-// Power-up of the control logic as on the chip, with clk_fb still until pd falls.
+// Power-up of the control logic as on the chip, then a reset with both clocks running.
 `ifndef DUT
 `define DUT sscg_ctrl
 `endif
@@ -6,6 +6,7 @@
 module reset_bench;
   localparam int CYCLES = 100;
   localparam int RESET_CYCLES = 20;
+  localparam int MID_RUN_CYCLES = 450;   // past the first search window, so band has moved
 
   logic clk_ref = 1'b0;
   logic clk_fb = 1'b0;
@@ -15,6 +16,8 @@ module reset_bench;
   logic [31:0] write_data = '0;
   logic fb_running = 1'b0;
   logic watching = 1'b0;
+  logic in_reset = 1'b0;
+  logic bus_busy = 1'b0;
   wire [31:0] read_data;
   wire [3:0] band, icp;
   wire [2:0] nsel;
@@ -26,12 +29,9 @@ module reset_bench;
   always #2 clk_ref = !clk_ref;
   always #1.95 if (fb_running) clk_fb = !clk_fb;
 
-  // UNKNOWN OUTPUT BITS
-  // Each output bit is counted once, the first time it reads x or z.
+  // OUTPUT BITS
   localparam int BITS = 49;
   wire [BITS-1:0] outputs = {read_data, band, icp, nsel, hold, pd, mod, lock, lol, cal_fail};
-  logic [BITS-1:0] seen = '0;
-  int unknowns = 0;
 
   function automatic string bit_name(input int index);
     if (index >= 17) return $sformatf("read_data[%0d]", index - 17);
@@ -48,12 +48,44 @@ module reset_bench;
     endcase
   endfunction
 
+  // RESET VALUES
+  // CTRL 0, NINT 15, FRAC 0, STATUS with band 8 in bits 11:8; band 8, icp 11 and nsel 1 for
+  // NINT 15; hold and pd high, the rest low.
+  function automatic logic [31:0] register_reset(input logic [1:0] at);
+    case (at)
+      2'd0: return 32'd0;
+      2'd1: return 32'd15;
+      2'd2: return 32'd0;
+      default: return 32'h800;
+    endcase
+  endfunction
+
+  function automatic logic [BITS-1:0] reset_values(input logic [1:0] at);
+    return {register_reset(at), 4'd8, 4'd11, 3'd1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+  endfunction
+
+  // CHECKS
+  // Each bit is counted once as unknown, the first time it reads x or z, and once as wrong,
+  // the first time it reads a known value other than its reset value while reset is high.
+  logic [BITS-1:0] seen_unknown = '0;
+  logic [BITS-1:0] seen_wrong = '0;
+  int unknowns = 0;
+  int wrong = 0;
+
   task automatic sample;
+    logic [BITS-1:0] expected;
+    expected = reset_values(address);
     for (int index = 0; index < BITS; index++)
-      if ($isunknown(outputs[index]) && !seen[index]) begin
-        seen[index] = 1'b1;
-        unknowns++;
-        $display("unknown %s at %0t", bit_name(index), $time);
+      if ($isunknown(outputs[index])) begin
+        if (!seen_unknown[index]) begin
+          seen_unknown[index] = 1'b1;
+          unknowns++;
+          $display("unknown %s at %0t", bit_name(index), $time);
+        end
+      end else if (in_reset && outputs[index] !== expected[index] && !seen_wrong[index]) begin
+        seen_wrong[index] = 1'b1;
+        wrong++;
+        $display("wrong %s at %0t", bit_name(index), $time);
       end
   endtask
 
@@ -61,30 +93,58 @@ module reset_bench;
   always @(posedge clk_fb) if (watching) sample();
 
   // Every read path is looked at while the clocks run.
-  always @(negedge clk_ref) if (fb_running) address <= address + 2'd1;
+  always @(negedge clk_ref) if (fb_running && !bus_busy) address <= address + 2'd1;
 
   // SEQUENCE
   int fb_edges = 0;
   always @(posedge clk_fb) fb_edges++;
 
-  initial begin
-    #1 reset = 1'b1;
-    watching = 1'b1;
-    repeat (RESET_CYCLES) @(negedge clk_ref);
-    reset = 1'b0;
-    repeat (4) @(negedge clk_ref);
-    write_data = 32'd1;
+  task automatic bus_write(input logic [1:0] at, input logic [31:0] data);
+    bus_busy = 1'b1;
+    @(negedge clk_ref);
+    address = at;
+    write_data = data;
     write = 1'b1;
     @(negedge clk_ref);
     write = 1'b0;
     write_data = '0;
+    bus_busy = 1'b0;
+  endtask
+
+  task automatic assert_reset;
+    reset = 1'b1;
+    #0.5 in_reset = 1'b1;
+    sample();
+    repeat (RESET_CYCLES) @(negedge clk_ref);
+    sample();
+    in_reset = 1'b0;
+    reset = 1'b0;
+  endtask
+
+  initial begin
+    #1 watching = 1'b1;
+    assert_reset();
+
+    // Power-up with clk_fb still until pd falls
+    repeat (4) @(negedge clk_ref);
+    bus_write(2'd1, 32'd17);
+    bus_write(2'd0, 32'd1);
     wait (pd === 1'b0);
     fb_running = 1'b1;
+    repeat (MID_RUN_CYCLES) @(posedge clk_ref);
+
+    // Reset with both clocks running
+    @(negedge clk_ref);
+    assert_reset();
+    repeat (4) @(negedge clk_ref);
+    bus_write(2'd0, 32'd1);
+    fb_edges = 0;
     fork
       repeat (CYCLES) @(posedge clk_ref);
       wait (fb_edges >= CYCLES);
     join
     $display("reset_unknowns = %0d", unknowns);
+    $display("reset_wrong = %0d", wrong);
     $finish;
   end
 

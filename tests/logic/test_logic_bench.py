@@ -14,31 +14,45 @@ from model.fits import Fit  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PLANTED = ROOT / "tests" / "logic" / "planted_x.sv"
+PLANTED_RESET = ROOT / "tests" / "logic" / "planted_reset.sv"
 
 
 # RESET TEST
 
-def test_reset_bench_finds_no_unknown_bit(tmp_path):
-    assert logic.run_reset(tmp_path) == (0, [])
+def test_reset_bench_finds_no_unknown_or_wrong_bit(tmp_path):
+    assert logic.run_reset(tmp_path) == {"unknown": [], "wrong": []}
+    log = (tmp_path / "reset.log").read_text()
+    assert "reset_wrong = 0" in log
 
 
 def test_reset_bench_sees_the_planted_x(tmp_path):
-    assert logic.run_reset(tmp_path, top="sscg_ctrl_planted", extra=[PLANTED]) == (1, ["mod"])
+    assert logic.run_reset(tmp_path, top="sscg_ctrl_planted", extra=[PLANTED]) == \
+        {"unknown": ["mod"], "wrong": []}
+
+
+def test_reset_bench_sees_the_planted_reset_value(tmp_path):
+    assert logic.run_reset(tmp_path, top="sscg_ctrl_planted_reset", extra=[PLANTED_RESET]) == \
+        {"unknown": [], "wrong": ["lol"]}
 
 
 def test_parse_reset_known_answer():
     text = (CASES / "reset_bench_planted.txt").read_text()
-    assert logic.parse_reset(text) == (2, ["mod", "band[2]"])
+    assert logic.parse_reset(text) == {"unknown": ["mod", "band[2]"], "wrong": ["lol", "icp[0]"]}
 
 
 @pytest.mark.parametrize("text", [
     "",
     "unknown mod at 2000\n",
-    "reset_unknowns = 0\nreset_unknowns = 0\n",
-    "unknown mod at 2000\nreset_unknowns = 0\n",
-    "unknown mod at 2000\nunknown mod at 3000\nreset_unknowns = 2\n",
-    "unknown mod\nreset_unknowns = 1\n",
-    "reset_unknowns = x\n",
+    "reset_unknowns = 0\n",
+    "reset_wrong = 0\n",
+    "reset_unknowns = 0\nreset_unknowns = 0\nreset_wrong = 0\n",
+    "unknown mod at 2000\nreset_unknowns = 0\nreset_wrong = 0\n",
+    "wrong lol at 2000\nreset_unknowns = 0\nreset_wrong = 0\n",
+    "wrong lol at 2000\nreset_unknowns = 1\nreset_wrong = 0\n",
+    "unknown mod at 2000\nunknown mod at 3000\nreset_unknowns = 2\nreset_wrong = 0\n",
+    "unknown mod\nreset_unknowns = 1\nreset_wrong = 0\n",
+    "wrong lol\nreset_unknowns = 0\nreset_wrong = 1\n",
+    "reset_unknowns = x\nreset_wrong = 0\n",
 ])
 def test_parse_reset_rejects_garbled_output(text):
     with pytest.raises(logic.BenchError):
