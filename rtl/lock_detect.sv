@@ -1,7 +1,7 @@
 // Lock and loss-of-lock detection from the fb count less the ref count.
 module lock_detect #(
     parameter int WINDOW = 64,       // ref cycles
-    parameter int LOCK_WINDOWS = 4,
+    parameter int LOCK_WINDOWS = 16,  // one count over 1,024 cycles, 0.098 %
     parameter int COUNT_BITS = 12,
     parameter int PHASE_BITS = 10
 ) (
@@ -17,6 +17,9 @@ module lock_detect #(
   // The difference is summed over each window, so its move is judged on the window mean.
   // A single sample a window moves by 1 or 2 for a steady 0.65 % error, depending on the
   // start phase, while the mean moves by 1.66 over four windows at every phase.
+  // The count is an integer, so a steady error up to 0.18 % can still pass 16 windows at
+  // some start phases. Such a near miss drifts two counts soon after lock, and the
+  // sequencer fails on its second loss.
   localparam int SUM_BITS = PHASE_BITS + $clog2(WINDOW) + 1;
   localparam int LOCK_SPAN = WINDOW;           // window mean within 1
   localparam int LOSS_SPAN = 2 * WINDOW;       // window mean moved by 2

@@ -50,6 +50,7 @@ module sequencer #(
   logic [TIMER_BITS-1:0] held;
 
   logic new_ratio, new_mode, new_spread;
+  logic lost_before;                      // lock lost once since the channel was captured
 
   assign new_ratio = nint != active_nint || frac != active_frac || pair != active_pair;
   assign new_mode = mode != active_mode;
@@ -94,7 +95,9 @@ module sequencer #(
 
         LOCKED: begin
           // A mode change keeps the band only where the search aimed at the pair.
-          if (lost || new_ratio || (new_mode && !active_pair)) begin
+          if (lost && lost_before)
+            state_next = FAILED;
+          else if (lost || new_ratio || (new_mode && !active_pair)) begin
             state_next = HOLD;
             capture = 1'b1;
           end
@@ -126,6 +129,7 @@ module sequencer #(
       lock_arm <= 1'b0;
       lock <= 1'b0;
       cal_fail <= 1'b0;
+      lost_before <= 1'b0;
     end else begin
       state <= state_next;
       timer <= state_next != state || capture ? '0 : timer + 1'b1;
@@ -134,6 +138,12 @@ module sequencer #(
       // that is still stopped. Past HOLD_LIMIT the search goes ahead and finds no fb edge.
       if (state_next == HOLD && state == HOLD && !capture && !fb_active)
         timer <= '0;
+      // A restart after a loss captures the same channel and keeps the count, so a narrow
+      // miss that locks and drifts off fails on its second loss instead of retrying.
+      if (state == LOCKED && lost)
+        lost_before <= 1'b1;
+      else if (capture)
+        lost_before <= 1'b0;
       if (capture) begin
         active_spread <= spread;
         active_mode <= mode;

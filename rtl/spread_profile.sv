@@ -5,6 +5,7 @@ module spread_profile (
     input  logic [4:0]  n,          // integer part of the ratio
     input  logic [19:0] k0,         // nominal fraction
     input  logic        spread,
+    input  logic        park = 1'b0, // stop the sweep now, for a new fraction
     output logic [19:0] k,
     output logic        sweeping
 );
@@ -83,6 +84,9 @@ module spread_profile (
       residue <= '0;
       adjust <= 1'b0;
       swept <= '0;
+    end else if (park) begin
+      state <= PARK;
+      swept <= k0;
     end else begin
       case (state)
         PARK: begin

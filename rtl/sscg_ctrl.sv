@@ -210,9 +210,14 @@ module sscg_ctrl (
   );
 
   // FB DATAPATH
+  // A channel loaded without a ramp (search, release, restart) parks the triangle at once,
+  // so that neither the band search nor lock runs on the old sweep.
   logic profile_spread, sweeping, modulating;
   logic [19:0] fraction;
   logic [19:0] swept;
+  logic park;
+
+  assign park = load && !sent[0];
 
   ratio_ramp ramp (
       .clk_fb(clk_fb),
@@ -238,6 +243,7 @@ module sscg_ctrl (
       .n(5'd14 + 5'(nsel)),
       .k0(fraction),
       .spread(profile_spread),
+      .park(park),
       .k(swept),
       .sweeping(sweeping)
   );
