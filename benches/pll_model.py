@@ -1275,20 +1275,22 @@ def spread_figures(folder, ledger, fit, entry, ring, noise_folder, noise_index, 
 def rtl_runs(fit, folder):
     """Cold starts of every integer channel and of 3.875 GHz with spread, then the mode
     switches of each pair in SWITCH_PAIRS on the fit scaled to put the pair's search target
-    midway between two band centres. Each run has its own folder."""
-    starts = {}
-    for nint in channels.INTEGER_RATIOS:
-        starts[f"integer {nint}"] = rtl.cold_start(fit, folder / f"cold_start_{nint}", nint)
+    midway between two band centres. All run in one simulation, each from its own power-up,
+    which saves the simulator's start-up of each."""
     frac = SPREAD_FRACTION / (1 << 20)
-    starts[f"spread {SPREAD_NINT + frac:g}"] = rtl.cold_start(
-        fit, folder / "cold_start_spread", SPREAD_NINT, frac=frac, spread=True)
+    starts = {f"integer {nint}": rtl.cold_start_job(fit, nint) for nint in channels.INTEGER_RATIOS}
+    starts[f"spread {SPREAD_NINT + frac:g}"] = rtl.cold_start_job(fit, SPREAD_NINT, frac=frac,
+                                                                   spread=True)
     switches = {}
     for nint in SWITCH_PAIRS:
         # Spread on and off is one case, so it runs with the first pair only.
         target = (nint + SWITCH_FRACTION / 2) * F_REF
-        switches[f"pair {nint} and {nint + SWITCH_FRACTION:g}"] = rtl.mode_switch(
-            midway(fit, target), folder / f"mode_switch_{nint}", nint, SWITCH_FRACTION,
-            spread_nint=SPREAD_NINT, spread_frac=frac, spread_on_off=nint == SWITCH_PAIRS[0])
+        switches[f"pair {nint} and {nint + SWITCH_FRACTION:g}"] = rtl.mode_switch_job(
+            midway(fit, target), nint, SWITCH_FRACTION, spread_nint=SPREAD_NINT,
+            spread_frac=frac, spread_on_off=nint == SWITCH_PAIRS[0])
+    results = rtl.run_jobs(folder, [*starts.values(), *switches.values()])
+    starts = dict(zip(starts, results[:len(starts)]))
+    switches = dict(zip(switches, results[len(starts):]))
     for name, result in starts.items():
         print(f"  cold start {name}: {describe_start(result)}", file=sys.stderr)
     for name, result in switches.items():

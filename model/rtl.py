@@ -5,6 +5,7 @@ import math
 import os
 import resource
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from collections import deque
 from pathlib import Path
@@ -349,15 +350,17 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
     lock_asserted = harness.first("lock", 1, start)
     release = harness.first("hold", 0, start)
 
+    # The loop has mostly settled long before lock is asserted, so it is judged first on
+    # what has run, and run on only where that is not enough.
     settled = None
     if lock_asserted is not None:
         while True:
-            await harness.run(duration=SETTLE_STEP)
             settled = harness.settling(release)
             if settled is not None and harness.now - settled >= 200e-9:
                 break
             if harness.now - start >= settle_limit:
                 break
+            await harness.run(duration=SETTLE_STEP)
     harness.on_ref.remove(watch_bias)
 
     def since(moment):
@@ -573,56 +576,71 @@ def read_results(path):
 
 # JOBS FOR THE MODEL BENCH
 
-def _job(folder, kind, fit, arguments):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    job = folder / "job.json"
-    answer = folder / "result.json"
-    if answer.exists():
-        answer.unlink()
-    job.write_text(json.dumps({"kind": kind, "fit": json.loads(fit.to_json()),
-                               "arguments": arguments}, indent=1) + "\n")
-    outcome = run_tests(folder, "model.rtl", testcase="job", environment={"RTL_JOB": str(job)})
-    if outcome != {"job": True} or not answer.is_file():
-        raise HarnessError(f"the {kind} run in {folder} failed, see its sim.log")
-    result = json.loads(answer.read_text())
-    result["cpu_s"] = float((folder / "cpu_seconds").read_text())
-    return result
-
-
-def cold_start(fit, folder, nint, frac=0, spread=False):
-    """Cold start of the RTL around the model: reset release to settled and lock asserted.
+def cold_start_job(fit, nint, frac=0, spread=False):
+    """A cold start for run_jobs(): reset release to settled and lock asserted.
 
     frac is the fraction (0 to 1) of a fixed-fraction or spread channel, 0 for integer mode.
     Times are in seconds from reset release.
     """
-    return _job(folder, "cold_start", fit, {"nint": int(nint), "frac": fraction_code(frac),
-                                            "spread": bool(spread)})
+    return {"kind": "cold_start", "fit": json.loads(fit.to_json()),
+            "arguments": {"nint": int(nint), "frac": fraction_code(frac), "spread": bool(spread)}}
+
+
+def mode_switch_job(fit, nint=15, frac=0.9, spread_nint=15, spread_frac=0.5, spread_on_off=True):
+    """Mode switches for run_jobs(): spread on and off at spread_nint + spread_frac, and
+    integer nint to spread at nint + frac and back through the ramp. slips adds both runs.
+    Without spread_on_off only the ramp is run, and the result holds None for the other run.
+    """
+    return {"kind": "mode_switch", "fit": json.loads(fit.to_json()),
+            "arguments": {"nint": int(nint), "frac": float(frac), "spread_nint": int(spread_nint),
+                          "spread_frac": float(spread_frac),
+                          "spread_on_off": bool(spread_on_off)}}
+
+
+def run_jobs(folder, jobs):
+    """Runs the jobs one after another in one simulation, each from its own power-up, and
+    returns their results in order.
+
+    One simulation saves the build and start-up of each (about 2 CPU seconds). Each result's
+    cpu_s is the simulator's CPU for its own run, and folder/cpu_seconds holds the whole.
+    """
+    if not jobs:
+        raise HarnessError("no job to run")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    request = folder / "job.json"
+    answer = folder / "result.json"
+    if answer.exists():
+        answer.unlink()
+    request.write_text(json.dumps({"jobs": list(jobs)}, indent=1) + "\n")
+    outcome = run_tests(folder, "model.rtl", testcase="job", environment={"RTL_JOB": str(request)})
+    if outcome != {"job": True} or not answer.is_file():
+        raise HarnessError(f"the runs in {folder} failed, see its sim.log")
+    results = json.loads(answer.read_text())
+    if not isinstance(results, list) or len(results) != len(jobs):
+        raise HarnessError(f"{answer} holds no result for every run")
+    return results
+
+
+def cold_start(fit, folder, nint, frac=0, spread=False):
+    """One cold start in its own simulation, as cold_start_job() describes it."""
+    return run_jobs(folder, [cold_start_job(fit, nint, frac, spread)])[0]
 
 
 def mode_switch(fit, folder, nint=15, frac=0.9, spread_nint=15, spread_frac=0.5,
                 spread_on_off=True):
-    """Spread on and off at spread_nint + spread_frac, and integer nint to spread at
-    nint + frac and back through the ramp. slips adds both runs. Without spread_on_off only
-    the ramp is run, and the result holds None for the other run.
-    """
-    return _job(folder, "mode_switch", fit, {"nint": int(nint), "frac": float(frac),
-                                             "spread_nint": int(spread_nint),
-                                             "spread_frac": float(spread_frac),
-                                             "spread_on_off": bool(spread_on_off)})
+    """The mode switches in their own simulation, as mode_switch_job() describes them."""
+    return run_jobs(folder, [mode_switch_job(fit, nint, frac, spread_nint, spread_frac,
+                                             spread_on_off)])[0]
 
 
-@cocotb.test()
-async def job(dut):
-    request = json.loads(Path(os.environ["RTL_JOB"]).read_text())
-    fit = Fit.from_text(json.dumps(request["fit"]))
-    arguments = request["arguments"]
-    if request["kind"] == "cold_start":
-        harness = Harness(dut, fit)
+async def _run(dut, kind, fit, arguments, origin_fs):
+    """One job from its own power-up at origin_fs; returns its result and the end (fs)."""
+    harness = Harness(dut, fit, origin_fs=origin_fs)
+    if kind == "cold_start":
         result = await cold_start_run(harness, arguments["nint"], arguments["frac"],
                                       arguments["spread"])
-    elif request["kind"] == "mode_switch":
-        harness = Harness(dut, fit)
+    elif kind == "mode_switch":
         spread = None
         if arguments.get("spread_on_off", True):
             spread = await spread_on_off_run(harness, arguments["spread_nint"],
@@ -634,6 +652,20 @@ async def job(dut):
             else sum(run["slips"] for run in runs)
         result = {"slips": slips, "spread_on_off": spread, "integer_spread": ramp}
     else:
-        raise HarnessError(f"unknown job {request['kind']!r}")
+        raise HarnessError(f"unknown job {kind!r}")
+    return result, harness.now_fs
+
+
+@cocotb.test()
+async def job(dut):
+    request = json.loads(Path(os.environ["RTL_JOB"]).read_text())
+    results = []
+    origin_fs = 0
+    for entry in request["jobs"]:
+        fit = Fit.from_text(json.dumps(entry["fit"]))
+        began = time.process_time()
+        result, origin_fs = await _run(dut, entry["kind"], fit, entry["arguments"], origin_fs)
+        result["cpu_s"] = time.process_time() - began
+        results.append(result)
     (Path(os.environ["RTL_JOB"]).parent / "result.json").write_text(
-        json.dumps(result, indent=1) + "\n")
+        json.dumps(results, indent=1) + "\n")
