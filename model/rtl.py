@@ -43,6 +43,9 @@ LOCK_LIMIT = 30e-6  # s after reset release
 SETTLE_STEP = 0.5e-6  # s
 SETTLE_LIMIT = 40e-6  # s after reset release
 VBIAS_TOLERANCE = 1e-3  # share of the settled ring bias
+# The triangle starts within about ten fb cycles of a ramp's end and the loop settles
+# within about 0.3 us, so a longer dwell after each switch only costs CPU.
+SWITCH_DWELL = 0.5e-6  # s
 
 
 class HarnessError(RuntimeError):
@@ -456,7 +459,7 @@ async def spread_on_off_run(harness, nint=15, frac=0.5, sweep_share=0.5):
 
 
 async def integer_spread_run(harness, nint=15, frac=0.9, start_fractional=False, legs=None,
-                             dwell=2e-6):
+                             dwell=SWITCH_DWELL):
     """Integer mode and spread mode into each other by the ramp, with the loop closed.
 
     The band search aims at the middle of the pair. legs lists the modes to switch to in turn

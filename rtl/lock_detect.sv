@@ -17,7 +17,8 @@ module lock_detect #(
   // The difference is summed over each window, so its move is judged on the window mean.
   // A single sample a window moves by 1 or 2 for a steady 0.65 % error, depending on the
   // start phase, while the mean moves by 1.66 over four windows at every phase.
-  // The count is an integer, so a steady error up to 0.18 % can still pass 16 windows at
+  // The count is an integer, so each window mean can be off by up to half a count, and a
+  // steady error below two counts over 1,024 cycles (0.195 %) can still pass 16 windows at
   // some start phases. Such a near miss drifts two counts soon after lock, and the
   // sequencer fails on its second loss.
   localparam int SUM_BITS = PHASE_BITS + $clog2(WINDOW) + 1;
