@@ -84,9 +84,6 @@ module spread_profile (
       residue <= '0;
       adjust <= 1'b0;
       swept <= '0;
-    end else if (park) begin
-      state <= PARK;
-      swept <= k0;
     end else begin
       case (state)
         PARK: begin
@@ -143,6 +140,12 @@ module spread_profile (
           end
         end
       endcase
+      // Park overrides only the state and swept, so that the channel crossing reaches no
+      // other register. The rest is loaded again on the way out of PARK.
+      if (park) begin
+        state <= PARK;
+        swept <= k0;
+      end
     end
   end
 
