@@ -5,6 +5,7 @@ module spread_profile (
     input  logic [4:0]  n,          // integer part of the ratio
     input  logic [19:0] k0,         // nominal fraction
     input  logic        spread,
+    input  logic        park = 1'b0, // stop the sweep now, for a new fraction
     output logic [19:0] k,
     output logic        sweeping
 );
@@ -139,6 +140,12 @@ module spread_profile (
           end
         end
       endcase
+      // Park overrides only the state and swept, so that the channel crossing reaches no
+      // other register. The rest is loaded again on the way out of PARK.
+      if (park) begin
+        state <= PARK;
+        swept <= k0;
+      end
     end
   end
 
