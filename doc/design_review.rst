@@ -229,13 +229,20 @@ plainly that nothing covers it yet.
    * - 30
      - A ratio write in spread mode leaves the old triangle running.
      - serious
-     - Open, for the next piece of work.
-     - Nothing covers it yet
+     - A channel loaded without a ramp parks the spread profile in the same fb cycle, so the band
+       search and lock run on the new fraction. The park sets only the profile's state and swept.
+     - logic bench case channel_load_in_spread (FRAC 0.8 written mid-slope while locked in spread:
+       search at 0.7605 against 0.7605, lock, largest phase error 232 ps after lock); it failed on
+       the RTL before the change (the search counted 0.42 to 0.45)
    * - 31
      - Lock is claimed on a frequency error below 0.39 %, and a lost lock retries for ever.
      - serious
-     - Open, for the next piece of work.
-     - Nothing covers it yet
+     - Lock over 16 windows of 64 reference cycles (one count in 1,024, 0.098 %), and failed with
+       cal_fail on the second loss since the channel was captured. The reset test checks every
+       output's reset value and resets once mid-run with both clocks running.
+     - logic bench cases frequency_error_0p3, 0p3_fast, 0p65 (no lock, cal_fail 2,000 reference
+       cycles after release) and second_loss_fails, which failed on the RTL before the change; the
+       reset test with ``tests/logic/planted_reset.sv``; cold_start at 10.37 µs (model bench)
    * - 32
      - No die both places and then fails routing, and signoff counts a stopped flow as no catch.
      - moderate
@@ -263,9 +270,15 @@ plainly that nothing covers it yet.
    * - 36
      - The operating point rests on a 10 GΩ shunt.
      - moderate
-     - Open, for the next piece of work. The shunt is 1 GΩ on every deck now, which a mismatch
-       seed's operating point needed and which moves the ring by 0.006 %.
-     - Nothing covers it yet
+     - pd resets the detector (a series PMOS cuts each precharge stack and an NMOS holds the
+       precharge node low) and the divider (precharge cut and clear in the prescaler, the counter
+       set to s6), through devices in those blocks. The detector's and the divider's decks run
+       without a shunt. The decks that hold the ring and the bias block keep 10 GΩ, stated beside
+       the option in each, since Newton finds no operating point at −40 °C without it (singular at
+       the band capacitors' internal nodes).
+     - ``benches/pfd_check.py CORNER --runs reset`` at all five corners: from the divider's unused
+       state and both detector outputs high, no wrong division or reference cycle after pd falls;
+       ``tests/test_pfd_check.py``
    * - 37
      - The lightly starved first ring had a stable balanced point at ff_cold_rhigh: a kicked start
        died away, and the opened ring's gain crossed +1 twice (2.5 GHz at 32, 5.4 GHz at 5.6), with no

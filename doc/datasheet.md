@@ -164,7 +164,7 @@ The depth check leaves these nominal frequencies for spread mode, with gaps near
 
 ### Entering and leaving a mode
 
-A channel is entered by writing NINT, FRAC and CTRL. While the loop is enabled, every accepted write that changes NINT, FRAC or pair is a new channel, which sends the sequencer back to hold and runs a new band search.
+A channel is entered by writing NINT, FRAC and CTRL. While the loop is enabled, every accepted write that changes NINT, FRAC or pair is a new channel, which sends the sequencer back to hold and runs a new band search. In spread mode a new channel parks the triangle at once, so the search and lock run on the new channel's fraction, and the triangle starts again from the new channel's top at release.
 
 - **Spread on and off.** In lock wait and locked, a change of CTRL.spread never searches again. Spread starts with the triangle at its top, and when spread is turned off the triangle runs on to its top before it parks, so the loop never sees a step. In hold, search or failed, a spread change restarts hold.
 - **Integer and fractional with pair.** When pair is set, the band search aims at the middle of the pair (FRAC/2), so the band holds both frequencies. In the locked state a change of CTRL.mode keeps the band and moves the ratio by a ramp with the loop closed. In lock wait a mode change restarts hold.
@@ -182,20 +182,20 @@ The times below are the RTL's counts at 250 MHz (4 ns a clk_ref cycle).
 | hold, with the ring running | 128 | 0.512 µs |
 | hold limit, ring stopped | 2,000 | 8 µs |
 | band search, five windows of 16 + 256 | 1,360 | 5.44 µs |
-| lock detection, an anchor window and four windows of 64 | 320 | 1.28 µs |
+| lock detection, an anchor window and 16 windows of 64 | 1,088 | 4.352 µs |
 | lock timeout after release | 2,000 | 8 µs |
-| enable to lock, hold, search and lock detection | 1,808 | 7.232 µs |
+| enable to lock, hold, search and lock detection | 2,576 | 10.304 µs |
 
 1. **Reset.** reset is asynchronous and active high. It puts the sequencer in off with pd and hold high, and the fb domain stays in reset while pd is high.
 2. **Enable.** With CTRL.enable set, the sequencer takes the channel and enters hold. pd falls and the bias and ring start, while hold keeps the pump on dump, vctrl at vmid and the ring's bias filters shorted. The fb domain leaves reset on the second clk_fb edge. icp is set to N - 4 and nsel to N - 14.
 3. **Hold.** Hold lasts 128 clk_ref cycles in which the search's fb counter has moved within the last four cycles, so a search never starts on a ring that is still stopped. After 2,000 cycles in hold the search starts anyway, and it then finds no fb edge.
 4. **Band search.** The divider divides by the middle of the range that the channel holds without a new search, so the fb count of a band on target is 256 in every channel. The search fraction is 0 for an integer channel (modulator off), FRAC/2 for a pair, FRAC for a fixed fraction, and FRAC less half the spread depth in spread mode. Each of five windows waits 16 cycles for the ring and counter to follow the band, then counts fb edges over 256 cycles. The search starts at band 8, and windows 1 to 4 test bits 3 to 0 by successive approximation, keeping a bit while the count is 256 or more (the ring still too fast). The fifth window counts the end code's slower neighbour, or band 0 itself where no bit was kept, and the count nearer 256 wins.
 5. **Release.** hold falls, the ratio steps to the channel's own fraction and the lock detector is armed. In spread mode the triangle starts from its top.
-6. **Lock.** Every clk_ref cycle adds the fb edges it saw less one to a phase, which is summed over windows of 64 cycles. Lock is claimed when the four windows after an anchor window each sum to within 64 of the anchor's sum (a window mean within one count). A steady frequency error of 0.65 % is not claimed as lock. STATUS.lock and the lock pin then go high.
-7. **Loss of lock.** A locked window whose sum moves 128 or more from the anchor (a mean of two counts), or a saturated phase, loses lock. A stopped clk_fb drops lock within two windows. The sequencer then sets lol, returns to hold and runs a new search on the same channel.
-8. **Failure.** cal_fail is raised when a search window sees no fb edge, when the winning band ends more than 15 counts (5.9 %) from 256, or when lock is not seen within 2,000 cycles (8 µs) of release. A band that misses by more than 15 counts is never released, so hold stays high. The failed state is left by a new channel or by clearing enable.
+6. **Lock.** Every clk_ref cycle adds the fb edges it saw less one to a phase, which is summed over windows of 64 cycles. Lock is claimed when the 16 windows after an anchor window each sum to within 64 of the anchor's sum (a window mean within one count in 1,024 cycles, 0.098 %). Steady frequency errors of 0.3 % and 0.65 % are not claimed as lock (logic bench). Since the count is an integer, an error below about 0.19 % can pass at some start phases; it then drifts two counts, loses lock, and its second loss fails. STATUS.lock and the lock pin then go high.
+7. **Loss of lock.** A locked window whose sum moves 128 or more from the anchor (a mean of two counts), or a saturated phase, loses lock. A stopped clk_fb drops lock within two windows. The sequencer then sets lol, returns to hold and runs a new search on the same channel. A second loss since the channel was captured goes to failed with cal_fail and no new search.
+8. **Failure.** cal_fail is raised when a search window sees no fb edge, when the winning band ends more than 15 counts (5.9 %) from 256, when lock is not seen within 2,000 cycles (8 µs) of release, or at the second loss of lock since the channel was captured (a write that changes the channel, or enable set again, clears the count). A band that misses by more than 15 counts is never released, so hold stays high. The failed state is left by a new channel or by clearing enable.
 
-From enable, the counts give 1,808 clk_ref cycles (7.232 µs) to lock. The model run with the RTL in the loop, which also holds the register writes after reset and the latency of the synchronizers, gives a cold start of 7.297 µs from reset release to lock at tt (7.301 µs at ss_hot and 7.297 µs at ff_cold). Release comes at 6.013 µs at tt, the loop settles at 6.35 to 6.40 µs, and lock is asserted five lock windows after release on every channel, so the lock detector sets the figure.
+From enable, the counts give 2,576 clk_ref cycles (10.304 µs) to lock. The model run with the RTL in the loop, which also holds the register writes after reset and the latency of the synchronizers, gives a cold start of 10.373 µs from reset release to lock at tt (model bench on 1c7d361; the results table gives every corner). Release comes at 6.017 µs at tt, the loop settles at 6.28 to 6.39 µs, and lock is asserted 17 lock windows after release on every channel, so the lock detector sets the figure.
 
 ## Results
 

@@ -166,7 +166,7 @@ The floor is met on every band at every corner with at least 1.78 % to spare, le
 - **Ring on a shared virtual ground, first versions.** With sinks far larger than the ring needed, the first versions ran from 12 to 16 GHz at ss_hot_rlow, and an NMOS-switched bank barely acted, because its capacitors sit high in the swing where an NMOS switch turns off (scratch). Smaller sinks, a fixed load, PMOS switches and slvt capacitors fixed both.
 - **Degenerated tuning sink.** A 50 mV source resistor on Ntune_nd and Ntune, as on the fixed path, cut band 0's reach above vmid at ss_hot_rlow by 2.2 % and failed the span floor (scratch). The tuning sinks have none, and their offset is covered by the mismatch seeds.
 - **Symmetric start.** Starting the osc deck with every ring node at the same voltage broke Newton's iteration at the first time point. The decks keep `.ic v(n1)=0`, which starts the ring at once.
-- **Shunt of 10 GΩ.** With the MOS capacitors of the new bank, a mismatch seed's operating point failed at rshunt = 1e10. Every deck that holds the ring now runs at 1e9, which moved the ring by 0.006 %.
+- **Shunt of 10 GΩ.** With the MOS capacitors of the new bank, a mismatch seed's operating point failed at rshunt = 1e10 while the detector and divider had no reset, and every deck that holds the ring ran at 1e9. With pd resetting both blocks the decks that hold the ring and bias run at 1e10 again, which the osc bench met at tt, ss_hot_rlow and ff_cold_rhigh with all 20 seeds (every frequency within 0.035 % of 1e9 at tt). Without any shunt Newton found no operating point at −40 °C (ff_cold, ff_cold_rhigh) in the ring, divider-ring, search, cycles and osc decks, singular at the band capacitors' internal nodes, with the divider and detector held. gmin and source stepping, `noopiter`, `gminfactor=2`, `itl1=1000`, `gmin=1e-10`, `gshunt=1e-12` and shunts of 1e11 and 1e12 were tried on the ring deck, and none converged.
 - **Tuning dead zone at the cold corners.** At ff_cold_rhigh the tuning device's Vgs at −40 °C is about 70 mV higher than at 125 °C for the same weakly inverted current, so the tuning current at 0.2 V is small and the bottom of each band sits low. Band 3 at 0.2 V ran near 2.71 GHz there and needed a 2.4 ns window, so bands 0 to 3 get one.
 - **First rings.** The ring's earlier forms met these failures, which still shape the design: ideal capacitors on the ring nodes followed cscale and raised X from 1.11 to 1.33, so the bank is device capacitance only; a MOS capacitor with drain tied to source, or a switch in front of a floating ideal capacitor, broke the operating point, so each capacitor node has a bleed; an lvt tuning device had almost no gain at 0.2 V, so it is slvt; the starting ring pushes charge onto its bias nodes and drifted 0.3 % in 80 ns at ff, so the ring benches run with hold high, which shorts the filters; the osc and divider benches first fed the ring from an ideal 10 µA, and both now hold the bias block; the ring sized for range alone gave 8.24 ps of integer-mode jitter at tt, mostly from the tuning mirrors' flicker, so the ring and its mirrors are sized for noise.
 
@@ -174,7 +174,11 @@ The floor is met on every band at every corner with at least 1.78 % to spare, le
 
 The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, with a swallow of nsel + mod extra input periods, so N = 14 + nsel and one more with mod. It has 90 devices. mod is sampled at the start of the last prescaler cycle, 68 ps before out rises at tt (50 ps at ff_cold, 96 ps at ss_hot), and a value set after rising edge k stretches the division that starts at edge k + 1. The divider bench counts every ratio from 14 to 19 with mod toggling, from a buffered source of real edges.
 
-- The TSPC nodes hold charge and the operating point has no unique solution. Decks with the divider run with `rshunt=1e9`.
+- pd holds q1 and q2 high, which stops the counter's clock, and sets the counter to s6 with out low, so every node has a DC path while pd is high. In the prescaler a 2-fin PMOS in series cuts each precharge and a 1-fin NMOS clears the precharge node, and a 1-fin NMOS on each of a_n, b and t puts the counter in s6. Nothing is added on q1, q2 or the evaluate stacks. The divider deck starts without an operating point and no shunt, and pd sets the state from the first time point.
+- The first reset put a PMOS pull-up on q1 and q2 and the clears into the evaluate stacks. The divider bench read 60 % at tt and 0 % at ss_hot_rlow. The prescaler's reset moved into the precharge path, which gave 80 % and 20 % back.
+- The reset still costs speed. Scratch segments at ss_hot_rlow count right up to 9.82 GHz on the divider without reset and up to 9.52 GHz (missing from 9.62 GHz) with it, so the top frequency is 2 to 4 % lower, and the bench still reads 20 % there. Without the three counter reset devices it counted right at 9.72 GHz. Removing one of them alone, or moving the counter's reset onto its precharge nodes, did not help.
+- The pll_core decks keep pd low, because pd also stops the bias block and its 20 kHz filter would then start from zero. They start the divider's held nodes by `.ic` from the state pd gives them, with the counter in s2 so that the first fb edge comes about 2 ns after the start. From s6 it came at 0.25 ns, and the cycles bench stopped because its first window lay outside the record.
+- `benches/pfd_check.py CORNER --runs reset` starts the divider in its unused state 110 and the detector with both outputs high (uic, the 3.75 GHz input running), holds pd high to 1.5 ns at divide by 15, and counts wrong divisions and reference cycles after pd falls. At all five corners up, dn and fb stay low while pd is high and no division or reference cycle is wrong after it (25 to 31 s of CPU a corner).
 - The counter flop's output dipped by up to 0.3 V when it stayed high across a clock edge, so the toggle flop is clocked from the complementary output.
 - With the data NMOS next to the output of a flop's last stage, charge sharing pulled a held-high output to 0.45 V as the clock fell. The clocked NMOS now sits next to the output.
 - The retime latch loaded the node that clocks the toggle flop, so out moved by 1.26 ps when the sampled mod was 1. The latch has its own inverter, and the mod devices sit next to the swallow gate's output. The delay now differs by at most 0.03 ps between N and N + 1.
@@ -207,10 +211,10 @@ The detector has a dynamic flop on each side, with its data tied high, and a NAN
 | slope near zero | 1.003 | 1.003 | 1.002 | 1.003 | 1.004 | 1.003 |
 
 - With ref low the latch had no DC path, and the operating point came out NaN. A weak keeper PMOS on the latch fixed it.
-- The reset loop through the dynamic nodes still defeated gmin stepping. The detector's own bench runs with `gminsteps=0`.
+- The reset loop through the dynamic nodes defeated gmin stepping, and the detector's own bench ran with `gminsteps=0`. pd now cuts each precharge stack with a 12-fin lvt PMOS in series and holds the precharge node low with a 1-fin lvt NMOS, both off the buffer-to-reset loop, and the detector's deck needs neither a shunt nor `gminsteps=0`. The reset width moved from 39.52, 53.53, 30.29, 53.41 and 30.40 ps to 39.83, 53.90, 30.52, 53.79 and 30.63 ps at tt, ss_hot, ff_cold, ss_hot_rlow and ff_cold_rhigh (`benches/pfd_check.py CORNER --runs transfer`, schematic, 1x wires).
 - The first cut had a 66.5 ps reset width at tt, because a 2-fin buffer drove the pass gate, the complement inverter and the NAND, and three inverters followed the NAND. A 3-fin buffer, a 1-fin pass gate and a single inverter after the NAND gave 42 ps.
 - All-lvt devices spread 1.88 over corners and put ss_hot at 62 ps. slvt spreads 1.82 and gives 31.8 to 57.8 ps.
-- With fb high at DC the two slvt leakages balanced on the dn precharge node, the operating point had dn set, and the first ref edge paired with the next fb edge. An lvt precharge device lets the node leak low, so every input state starts in reset.
+- With fb high at DC the two slvt leakages balanced on the dn precharge node, the operating point had dn set, and the first ref edge paired with the next fb edge. An lvt precharge device let the node leak low, so every input state started in reset. pd now sets that state by its own devices.
 - With doubled wire loads the reset width of that detector was 67.7 ps at ss_hot, 17 % over its 1x width, against 31.8 ps at ff_cold with 1x wires. A corner spread of 1.82 and a wire share of 17 % need a ratio of 2.13 where 30 to 60 ps allows 2.0. Every device at three times its size cut the wire share to 7 % (50.2 and 54.1 ps at ss_hot, 28.4 and 30.0 ps at ff_cold), and a 2-fin reset inverter in place of a 3-fin one brought ff_cold back over 30 ps. Each of ref and fb now loads 15 fins where it loaded 5. The tables of the pump, cycles, loop and model sections below come from runs made before this change; the figures of the present design are those of README.md, `doc/datasheet.md` and `doc/wire_loads.md`. On the pump bench at tt the static error moved from 18.27 to 18.1 ps and the spur from -99.8 to -96.8 dBc (scratch runs before the change landed).
 
 ## Pump, amplifier and bias
@@ -280,7 +284,7 @@ Under the 20 seeds (sigma 20 mV/sqrt(nfin) on every device of cp and cp_amp), th
 
 ## Operating point of the whole core
 
-- The operating point of pll_core failed at tt: Newton, gmin stepping, source stepping and the transient operating point all gave up on the detector's precharge stack (`Timestep too small; initial timepoint`). The dynamic nodes of the detector and the divider have no DC path, so the matrix is singular there. A transient operating point with a 2 ps step converged, but it ends after 1 ns, long before the 20 kHz vbias filter settles, and the ring then stayed stopped. The core decks run with `rshunt=1e10`, a 10 GΩ shunt on every node (35 pA at mid-rail, far below any current that matters here). With a 1 GΩ shunt the ring ran 2.4 % slower over the first 4 ns, and 100 GΩ did not converge.
+- The operating point of pll_core failed at tt: Newton, gmin stepping, source stepping and the transient operating point all gave up on the detector's precharge stack (`Timestep too small; initial timepoint`). The dynamic nodes of the detector and the divider have no DC path, so the matrix is singular there. A transient operating point with a 2 ps step converged, but it ends after 1 ns, long before the 20 kHz vbias filter settles, and the ring then stayed stopped. The core decks run with `rshunt=1e10`, a 10 GΩ shunt on every node (35 pA at mid-rail, far below any current that matters here). With a 1 GΩ shunt the ring ran 2.4 % slower over the first 4 ns, and 100 GΩ did not converge. pd now resets the detector and the divider, so those blocks have a single state, but the decks that hold the ring and the bias block still find no operating point at −40 °C without a shunt (see the ring's design failures), so they keep 10 GΩ and say so beside the option. The detector's deck and the divider deck run without one.
 
 ## Detector, pump and ten-cycle benches
 
@@ -859,15 +863,18 @@ Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction
 
 ### Cold start and mode switches
 
-The bench calls `cold_start` of `model/rtl.py` for every integer channel and for 3.875 GHz with spread, each in its own folder under `rtl/`. lock_time_us is the longest time from reset release until settled and lock asserted. A start that ends in cal_fail or never settles leaves the figure unprinted, with the channel named on stderr.
+The bench calls `cold_start` of `model/rtl.py` for every integer channel and for 3.875 GHz with spread. lock_time_us is the longest time from reset release until settled and lock asserted. A start that ends in cal_fail or never settles leaves the figure unprinted, with the channel named on stderr.
 
-| Corner | Bands (14 to 18, spread 15.5) | Release | Settled | Lock asserted | Slips after release |
-|---|---|---|---|---|---|
-| tt | 13, 11, 9, 7, 6, 10 | 6.013 µs | 6.35 to 6.40 µs | 7.297 µs | 0 |
-| ss_hot | 9, 7, 5, 3, 2, 6 | 6.017 µs | 6.41 to 6.58 µs | 7.301 µs | 0 |
-| ff_cold | 15, 14, 12, 11, 9, 13 | 6.013 µs | 6.20 to 6.29 µs | 7.297 µs | 0 |
+With the 16-window lock detector, `signoff sim signoff/bamspreadclock.toml model --corner CORNER` (model on the schematic's fit, commits of the logic change as noted):
 
-Lock is asserted five lock windows after release on every channel, so the lock detector sets the figure. The fit's ring start is the ring's own start in hold with the bias up, so the bias block's power-up is not in the model. On the first ring it took about 87 ns at tt, and it was not measured again on this ring.
+| Corner | Commit | Release | Settled | Lock asserted |
+|---|---|---|---|---|
+| tt | 1c7d361 | 6.017 µs | 6.277 to 6.385 µs | 10.373 µs |
+| ss_hot | 1a89796 | 6.017 µs | 6.285 to 6.573 µs | 10.373 µs |
+| ss_hot_rlow | 1c7d361 | 6.013 µs | 6.257 to 6.341 µs | 10.369 µs |
+| ff_cold_rhigh | 5433ef5 | 6.021 µs | 6.277 to 6.601 µs | 10.377 µs |
+
+Lock is asserted 17 lock windows after release on every channel, so the lock detector sets the figure, 3.07 µs later than with four windows (7.297 µs at tt). The eight runs (cold starts and mode switches) share one Icarus simulation, a cold start stops at lock once it has settled, and the mode switches dwell 0.5 µs after each ramp where they dwelt 2 µs. Run side by side on the same tt fit, the part took 105.0 CPU seconds against 117.3 s before the change.
 
 `mode_switch` runs spread on and off at 3.875 GHz from a locked fixed fraction, then integer NINT to NINT + FRAC and back by the 4,000-cycle ramp. It is run for NINT 15 and NINT 14 with FRAC 0.9, the widest pairs for their frequency. Each run uses the fit with every band scaled so that the pair's search target, NINT + 0.45, lies midway between two band centres. At ff_cold the target of the pair 14 (3.6125 GHz) lies below band 15's centre, so it is put midway between bands 14 and 15. mode_switch_slips adds the slips of every switch. It is not printed when a switch never locked, searched again, lost lock or left a ramp unfinished.
 
@@ -1014,10 +1021,10 @@ Pair marks a channel that will switch between integer NINT and fractional NINT +
 | hold | 1 | 0 | 1 | 128 clk_ref cycles (0.5 µs) of a running ring, or 2,000 cycles in all |
 | search | 2 | 0 | 1 | the band search ends, to lock wait or to failed |
 | lock wait | 3 | 0 | 0 | lock is seen, or 2,000 cycles (8 µs) pass (failed) |
-| locked | 4 | 0 | 0 | lock is lost (hold, lol set), or a new channel (hold) |
+| locked | 4 | 0 | 0 | lock is lost (hold, lol set), lost a second time since the channel was captured (failed, lol set), or a new channel (hold) |
 | failed | 5 | 0 | 1 | a new channel or enable |
 
-Hold counts only cycles in which the band search's fb counter moved within the last four, so a search never starts on a ring that is still stopped. A channel change in hold, search or failed restarts hold. In locked, a mode change of a pair channel and every spread change stay in locked and go to the fb domain as a ramp.
+A restart after a loss of lock keeps the channel and its count of losses, and a captured channel (a write that changes it, or enable set again) clears the count. Hold counts only cycles in which the band search's fb counter moved within the last four, so a search never starts on a ring that is still stopped. A channel change in hold, search or failed restarts hold. In locked, a mode change of a pair channel and every spread change stay in locked and go to the fb domain as a ramp.
 
 The search divides by the middle of the range that the channel holds without a new search:
 
@@ -1037,15 +1044,19 @@ Each of five windows waits 16 clk_ref cycles for the ring and the counter to fol
 
 ### Lock detector
 
-A free-running Gray count of fb edges is sampled into clk_ref through two flops. Every clk_ref cycle adds the fb edges seen less one to a phase, and the phase is summed over each window of 64 cycles. A run starts with an anchor window whose phase starts at zero. Lock is claimed when the four windows after it each have a sum within 64 of the anchor's, that is a window mean within one count. Lock is lost when a window's sum moves 128 or more from the anchor (a mean of two counts), or the phase saturates. A stopped clk_fb moves a whole window's mean by about 32, so lock drops within two windows.
+A free-running Gray count of fb edges is sampled into clk_ref through two flops. Every clk_ref cycle adds the fb edges seen less one to a phase, and the phase is summed over each window of 64 cycles. A run starts with an anchor window whose phase starts at zero. Lock is claimed when each of the 16 windows after it has a sum within 64 of the anchor's, that is a window mean within one count, so lock is asserted 17 windows (1,088 clk_ref cycles, 4.352 µs) after release. One count over 1,024 cycles is 0.098 % of frequency. Lock is lost once a window moves two counts from the anchor, and a failed run starts a new anchor window.
 
-The window mean replaces a single sample at each window's end. For a steady 0.65 % error a single sample moves by one count over four windows for 33.6 % of start phases (a NumPy sweep of 1,000 phases), and because a failed run starts a new anchor at another phase, lock would be claimed within a few runs. The window mean moves by 1.19 to 2.0 at every phase, so no lock is claimed.
+The count is an integer, so each window mean can sit half a count off, and a steady error below about 0.19 % can still pass at some start phases (a NumPy sweep of 500 start phases claimed lock at 71 % of them for 0.15 %, 25 % for 0.18 % and none from 0.185 % up). Such a near miss moves two counts soon after lock, and its second loss ends in failed with cal_fail.
+
+The window mean replaces a single sample at each window's end. For a steady 0.65 % error a single sample moves by one count over four windows for 33.6 % of start phases (a NumPy sweep of 1,000 phases), and because a failed run starts a new anchor at another phase, lock would be claimed within a few runs.
 
 ### fb domain
 
 The channel goes across as 26 bits (nsel, fraction, fractional, sweep, ramp). `rtl/ratio_ramp.sv` takes each one and either steps to it (search, release) or ramps to it over 4,000 fb cycles (a mode change while locked). A ramp first lets a running triangle finish at its top, divides the distance by 4,000 bit by bit, and then steps by the quotient with a remainder accumulator that starts at 2,000, so it lands on the goal exactly. The modulator runs through the ramp and stops at its end in integer mode. `spread_profile` sweeps only when the spread level, the channel's sweep bit and an idle ramp agree.
 
 Every fb-domain register is one adder from the next at most, because clk_fb is timed at 1.5 ns on the kit's slow Liberty (see Logic flow). Both of the modulator's integrators delay, and the second one's feedback is doubled, which keeps the noise transfer (1 - z^-1)^2 and makes the signal transfer z^-2, one edge more than a delay-free second integrator gives. The profile keeps its level (k0 less the offset) as an accumulator of its own, and the profile and the ramp run their remainder accumulators one step ahead of the value they carry into, so the carry of a step is a flop. Each takes the first remainder step in a PREPARE state, one fb cycle before the sweep or the ramp starts. The outputs are otherwise those of the first cut, and `tests/test_dsm2.py` and the logic bench passed on them unchanged but for the modulator model's doubled feedback. With the modulator's extra edge, the transistor loop's settling in the CI run moved from 130.9, 128.9 and 130.9 ns to 210.9, 272.9 and 130.9 ns (tt, ss_hot, ff_cold), against 1,000 ns. The model's agreement with the same runs moved from 2.72, 2.59 and 6.86 % to 2.62, 2.54 and 6.55 %, so the loop's response is unchanged. The mod sequence is another, and so is the quantization error that the centred 64-cycle mean must bring inside 25 ps. This was not looked into further.
+
+A channel loaded without the ramp bit (the search fraction at hold, the channel at release) parks the profile in the same fb cycle, so the triangle's k is the new k0 from the next cycle. The park sets only the profile's state and swept. A channel with the ramp bit still lets a running triangle finish at its top.
 
 ### Crossings
 
@@ -1071,15 +1082,19 @@ The logic bench (`benches/logic.py`) runs the reset test and 34 checks around th
 | cold_start_edge_ring_3p5, 4p5 | band 15 at 0.2 V 3.49 GHz, band 0 at 0.5 V 4.51 GHz | passed |
 | range_miss_slow, fast | nearest band 12 % from the target | passed (cal_fail, never released) |
 | band_choice (12) | target 0.1 to 0.99 of a step from the faster band (bands 7, 8) and from the slower band (3, 4) | passed |
-| frequency_error_0p65 | chosen band parked 0.65 % slow, loop held open | passed (no lock, cal_fail 8 µs after release) |
+| frequency_error_0p65, 0p3, 0p3_fast | chosen band held 0.65 % slow, 0.3 % slow, 0.3 % fast, loop held open | passed (no lock, one search, cal_fail 2,000 ref cycles after release) |
+| second_loss_fails | ring stopped for 1 µs twice while locked, then NINT 16 written | passed (lock lost 62 and 63 cycles after each stop, restart and lock after the first, failed with cal_fail and no search after the second, lock on NINT 16) |
+| channel_load_in_spread | 15.5 with spread, FRAC 0.8 written 2,000 fb cycles into the falling slope | passed (search at 0.7605 against 0.7605, lock 10.32 µs after the write, 0.7210 to 0.7787 after release, largest phase error 232 ps after lock) |
 | stopped_fb_while_locked | ring stopped for 1 µs | passed (lol, restart, lock again) |
 | no_fb_from_reset | ring never starts | passed (cal_fail after the 8 µs hold limit) |
 | refused (6) | NINT 13, 19, 18 with a fraction, FRAC 0.05, 0.95, 0.15 with spread at NINT 17 | passed |
 | mode_switch_integer_to_spread, spread_to_integer | NINT 15 pair with FRAC 0.9 | passed |
 | spread_off_mid_triangle | 15.5, spread off 4,001 cycles into the triangle | passed |
-| reset test | clk_fb still through reset, 100 cycles of each clock | 0 unknown bits |
+| reset test | power-up reset with clk_fb still, 450 cycles running, a reset with both clocks running, 100 cycles more | 0 unknown bits, 0 wrong values |
 
-The whole bench took 77.6 CPU seconds (the cases 75.5 s) against its 5 minutes. The planted fault `tests/faults/band_search_direction.patch`, applied to a copy and run with `python3 benches/logic.py`, gave 33 failed checks of 34.
+The reset test checks every output bit's reset value, in the power-up reset and in the reset with both clocks running: read_data 0 at CTRL and FRAC, 15 at NINT and 0x800 at STATUS, band 8, icp 11, nsel 1, hold and pd high, mod, lock, lol and cal_fail low. A wrong value is printed as `reset_wrong` and counted as the check reset_values among the failures, since logic_reset counts unknown bits. `tests/logic/planted_reset.sv` (lol resetting high) gives one wrong value and `tests/logic/planted_x.sv` one unknown bit.
+
+With the cases above, `signoff sim signoff/bamspreadclock.toml logic --out build/runs/logic2` on 1c7d361 passed 38 checks and the reset values with no failure in 110 CPU seconds. The planted fault `tests/faults/band_search_direction.patch`, applied to a copy, failed 37 of 39 checks (all but no_fb_from_reset and reset_values).
 
 Cold start figures from `cold_start()` on the provisional fit (model, not schematic), in µs from reset release:
 
@@ -1098,6 +1113,9 @@ Not covered yet: the mod latency of the harness has no known-answer test of its 
 
 ### Failures met
 
+- With the ring held 0.3 % slow and the loop open, the four-window detector asserted lock 1.284 µs after release, lost it, and claimed it four times with five searches in 40 µs, never raising cal_fail. 0.3 % fast behaved the same. Four windows passed any move below 0.39 %. With the ring stopped twice while locked, a third search followed the second loss. The 16-window detector and failed on the second loss fixed both (the new cases failed on the RTL before 97f4082 and pass on it).
+- With FRAC 0.8 written while locked in spread, the search counted with the old triangle (0.4238 to 0.4503 against 0.7605), lock was asserted 7.25 µs after the write, and at the old triangle's top (22.3 µs) the fraction jumped with the loop closed, a 601 ps phase error. A load without a ramp now parks the profile.
+- The first park held every profile register, which let the channel reach five `dividend` flops that synthesis leaves unnamed, outside the SDC's `profile.*`, and the flow counted 10 untimed crossings (on 1a89796). The park now sets only state and swept. Any later path from the channel into those flops would show the same way, since the SDC's `fb_datapath` group depends on register names.
 - The lock detector never claimed lock on the first cold start at NINT 15, although e_k had settled to 0 ps, and cal_fail came 8 µs after release. The phase step was written as `step − 1'sd1`, and a one-bit signed 1 is −1, so every cycle added two. The step now subtracts a sized signed 1.
 - NINT 14 and 18 ran as 15 (band 12 on every channel). The harness wrote NINT on the first clk_ref edge after reset release, while the register block was still in reset. The harness now waits four cycles, and the two lost cycles are stated above.
 - The spread level crossed on its two flops ahead of the release channel on the handshake, so the triangle started around the search fraction (0.45 for the pair 15 with 0.9) and ran a whole period there. Spread off then parked it with a step of 0.45 to the operating fraction, and the spread-to-integer switch reached 981 ps of phase error. The channel now carries a sweep bit that gates the level. In a run that switches both ways, the ramp back to integer then stayed within 245 ps and the triangle within 238 ps.
