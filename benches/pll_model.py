@@ -46,6 +46,10 @@ SETTLE_PERIODS = 3
 SETTLE_DOWN = 2.6e-9
 SETTLE_DOWN_PERIODS = 6
 WINDOW_PERIODS = 3  # in each segment, from the crossings of four nodes
+# The first pass runs the gain band at vmid before, between and after three groups of bands,
+# and those longer windows give the ring's drift with hold low.
+DRIFT_GROUPS = 3
+DRIFT_PERIODS = 6
 SLOWEST_HZ = 1.5e9
 # A point below vmid is taken to run this many times the band's relative gain slower, so that its
 # window still holds its periods where the curve bends down.
@@ -77,7 +81,8 @@ GOLDEN = 0.6180339887
 NO_OPERATING_POINT = "the operating point could not be simulated successfully"  # lower case
 
 # NOISE
-BIAS_POINTS = 18
+# 12 points a cycle read the integer jitter at tt within 0.2 % of 18 points, and 9 points 3.8 % low.
+BIAS_POINTS = 12
 # test, test source and node of each node shared by the three stages
 SHARED_NODES = (("bias", "Ibias_test", "vbias_filtered"), ("ground", "Iground_test", "vbot"),
                 ("tune", "Itune_test", "tune_n"))
@@ -98,20 +103,20 @@ TABLE_POINT = "spread 3.875 GHz top"
 # amplifier and the ring's mirrors all reach the loop's gain.
 MISMATCH_CELLS = ("bias", "cp", "cp_amp", "vco")
 SEED_SLOW_SHARE = 0.8  # a seed's ring is laid out as if it ran this share of the nominal
-# The seeds' gain is read as a ratio to the nominal's, taken the same way, so a shorter start and
-# settling and a coarser step serve there. At tt they moved the 20 seeds' ratios by -0.14 to
-# +0.67 % against a 2 ns start, 1.2 ns of settling and a 4 ps step.
-SEED_START = 0.8e-9  # s
-SEED_SETTLE = 0.6e-9  # s at least, and SETTLE_PERIODS
+# The seeds' gain is read as a ratio to the nominal's, taken the same way, so a short start and
+# settling serve there. At tt a 0.5 ns start and two periods of settling moved the 20 seeds'
+# ratios by -0.8 to +0.7 % against 0.8 ns and three periods. The window keeps three periods,
+# since a seed's ring can run at 0.63 of the nominal's at a fixed vctrl.
+SEED_START = 0.5e-9  # s
+SEED_SETTLE = 0.4e-9  # s at least, and SEED_SETTLE_PERIODS
+SEED_SETTLE_PERIODS = 2
+SEED_WINDOW_PERIODS = 3
 SEED_STEP = 8e-12  # s, at most
 PUMP_LINE = re.compile(r"^pump code (\S+) (up|dn) (\S+) unit (\S+)\s*$", re.MULTILINE)
 
 # LOOP COMPARISON
-RING_WINDOW = 2.4e-9  # s, each segment of the ring with hold low
 RING_GAIN_DELTA = 0.025  # V either side of the run's start
 START_STEPS = 4  # Newton steps from the search's vctrl to the loop's start
-DRIFT_WINDOW = 10e-9  # s
-DRIFT_WINDOWS = 8
 # The 10 ns windows of a ring that does not drift scatter by up to about 0.006 % at the loop's
 # step, so a record within DRIFT_FLOOR counts as settled.
 DRIFT_FLOOR = 1e-4  # share of the frequency
@@ -250,9 +255,11 @@ def band_sources(bands, starts, vdd):
 
 # RING TRANSIENTS
 
-def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netlist=None):
-    """One transient of the ring in hold through segments of (start, band, vctrl), with charge
-    kicks into n1 centred at kicks, in a folder of its own. Returns the waveforms."""
+def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netlist=None,
+              hold=True):
+    """One transient of the ring through segments of (start, band, vctrl), in hold or with
+    hold low, with charge kicks into n1 centred at kicks, in a folder of its own. Returns the
+    waveforms."""
     vdd = corner.vdd
     starts = [start for start, _, _ in segments]
     pairs = [(0.0, 0.0)]
@@ -261,7 +268,7 @@ def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netl
         pairs += [(left - KICK_EDGE, 0.0), (left, KICK_CURRENT), (right, KICK_CURRENT),
                   (right + KICK_EDGE, 0.0)]
     kick = f"Ikick 0 xvco.n1 {pwl(pairs)}" if len(kicks) else "Ikick 0 xvco.n1 0"
-    lines = ["Vpd pd 0 0", f"Vhold hold 0 {vdd}",
+    lines = ["Vpd pd 0 0", f"Vhold hold 0 {vdd if hold else 0}",
              f"Vctrl vctrl 0 {pwl(stepped([v for _, _, v in segments], starts))}",
              *band_sources([b for _, b, _ in segments], starts, vdd), kick,
              f".param tstop={stop:.9g} tmax={step:.3g}"]
@@ -290,14 +297,14 @@ def ring_waves(wave, vdd):
     return waves, levels
 
 
-def settling(previous, vctrl, hz, settle=SETTLE):
+def settling(previous, vctrl, hz, settle=SETTLE, periods=SETTLE_PERIODS):
     """Settling time (s) after a step from control voltage previous to vctrl, for a ring that
-    runs at hz or faster; settle is the least time after a step up or of band."""
+    runs at hz or faster; settle and periods set the least time after a step up or of band."""
     if not (math.isfinite(hz) and hz > 0):
         raise BenchError(f"expected ring frequency {hz!r} Hz is not positive")
     if previous is not None and vctrl < previous:
         return max(SETTLE_DOWN, SETTLE_DOWN_PERIODS / hz)
-    return max(settle, SETTLE_PERIODS / hz)
+    return max(settle, periods / hz)
 
 
 def expected_hz(vmid_hz, relative_gain, v, vmid):
@@ -308,21 +315,25 @@ def expected_hz(vmid_hz, relative_gain, v, vmid):
     return vmid_hz * max(share, 0.5)
 
 
-def segments_from(points, hz=None, start=START, settle=SETTLE):
+def segments_from(points, hz=None, start=START, settle=SETTLE, periods=None,
+                  settle_periods=SETTLE_PERIODS):
     """(start, band, vctrl) of consecutive segments after the ring's start of start seconds,
     their measured windows and the end of the last one. hz holds a lower bound of each point's
-    frequency, SLOWEST_HZ where it is not given, and settle is passed to settling. The first
-    segment holds from time 0."""
+    frequency, SLOWEST_HZ where it is not given, settle and settle_periods are passed to
+    settling, and periods holds each window's length in periods, WINDOW_PERIODS where it is not
+    given. The first segment holds from time 0."""
     hz = [SLOWEST_HZ] * len(points) if hz is None else list(hz)
-    if len(hz) != len(points):
-        raise BenchError(f"{len(hz)} expected frequencies for {len(points)} ring points")
+    periods = [WINDOW_PERIODS] * len(points) if periods is None else list(periods)
+    if len(hz) != len(points) or len(periods) != len(points):
+        raise BenchError(f"{len(hz)} expected frequencies and {len(periods)} window lengths for "
+                         f"{len(points)} ring points")
     segments, windows = [], []
     moment = start
     previous = None
-    for (band, v), rate in zip(points, hz):
+    for (band, v), rate, count in zip(points, hz, periods):
         segments.append((moment if segments else 0.0, band, v))
-        wait = settling(previous, v, rate, settle)
-        window = WINDOW_PERIODS / rate
+        wait = settling(previous, v, rate, settle, settle_periods)
+        window = count / rate
         # the window closes before the next step's ramp begins
         windows.append((moment + wait, moment + wait + window))
         moment += wait + window + EDGE + QUIET
@@ -344,40 +355,84 @@ def start_settling(edges, settled):
 
 
 def slowest_band(corner, folder, ledger):
-    """Frequency (Hz) of the slowest band at vmid, from a run laid out for SLOWEST_HZ."""
+    """Frequency (Hz) of the slowest band at vmid, from a run in hold laid out for SLOWEST_HZ,
+    and the time constant of the ring's start in hold."""
     vdd = corner.vdd
     segments, windows, stop = segments_from([(BANDS - 1, vdd / 2)])
     wave = ring_deck(corner, folder, ledger, "ring, slowest band", segments, stop, TUNING_STEP)
     (hz,) = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
-    print(f"band {BANDS - 1} at vmid {hz / 1e9:.4f} GHz", file=sys.stderr)
-    return float(hz)
+    edges = crossings(wave["time"], wave["v(out)"], vdd / 2)
+    tau_hold = start_settling(edges[edges < windows[0][1]], hz)
+    print(f"band {BANDS - 1} at vmid {hz / 1e9:.4f} GHz, ring start in hold {tau_hold * 1e9:.3f} ns",
+          file=sys.stderr)
+    return float(hz), tau_hold
 
 
-def first_pass(corner, folder, ledger):
+def first_points(vmid, bands):
+    """Points of the first pass in run order: the gain band below vmid, every band of bands at
+    vmid with the drift point (the gain band at vmid) before, between and after three groups of
+    them, and the gain band above vmid. Returns the points and the indices of the drift
+    points."""
+    bands = list(bands)
+    if not bands:
+        raise BenchError("the first pass needs a band at vmid")
+    groups = np.array_split(np.array(bands, dtype=int), DRIFT_GROUPS)
+    points, drift = [(GAIN_BAND, vmid - GAIN_DELTA)], []
+    for group in groups:
+        drift.append(len(points))
+        points.append((GAIN_BAND, vmid))
+        points += [(int(band), vmid) for band in group]
+    drift.append(len(points))
+    points.append((GAIN_BAND, vmid))
+    points.append((GAIN_BAND, vmid + GAIN_DELTA))
+    return points, drift
+
+
+def first_pass(corner, folder, ledger, bands=range(BANDS)):
+    """Bands at vmid, the gain of the gain band and the divider delay, with hold low as the
+    loop runs, and the drift of the ring's frequency from its start."""
     vdd = corner.vdd
     vmid = vdd / 2
-    slowest = slowest_band(corner, folder / "slowest", ledger)
+    slowest, tau_hold = slowest_band(corner, folder / "slowest", ledger)
     # The gain band's low point opens the run and its high point closes it, so that no step
     # of vctrl goes down.
-    points = [(GAIN_BAND, vmid - GAIN_DELTA)] + [(band, vmid) for band in range(BANDS)]
-    points += [(GAIN_BAND, vmid + GAIN_DELTA)]
+    points, drift_index = first_points(vmid, bands)
     # every band runs at least as fast as the slowest at vmid, which sets each segment
-    segments, windows, stop = segments_from(points, [slowest] * len(points))
+    periods = [DRIFT_PERIODS if index in drift_index else WINDOW_PERIODS
+               for index in range(len(points))]
+    segments, windows, stop = segments_from(points, [slowest] * len(points), periods=periods)
     wave = ring_deck(corner, folder / "vmid", ledger, "ring, every band at vmid", segments, stop,
-                     TUNING_STEP)
+                     TUNING_STEP, hold=False)
     time_, out = wave["time"], wave["v(out)"]
     frequencies = blocks.window_frequencies(time_, *ring_waves(wave, vdd), windows)
+    middles = np.array([(start + end) / 2 for start, end in windows])
+    drift = ring_settling(middles[drift_index], frequencies[drift_index])
+    settled = np.asarray(frequencies) / drift_share(drift, middles)
     edges = crossings(time_, out, vdd / 2)
-    tau_hold = start_settling(edges[edges < windows[0][1]], frequencies[0])
     fb_edges = crossings(time_, wave["v(fb)"], vdd / 2)
     delay = blocks.divider_delay(edges[edges > START], fb_edges[fb_edges > START])
-    vmid_hz = frequencies[1:BANDS + 1]
-    relative_gain = float((frequencies[-1] - frequencies[0]) / (2 * GAIN_DELTA) / vmid_hz[GAIN_BAND])
-    print(f"bands at vmid {vmid_hz[0] / 1e9:.4f} to {vmid_hz[-1] / 1e9:.4f} GHz, gain "
-          f"{relative_gain:.3f} of f a volt, ring start {tau_hold * 1e9:.3f} ns, divider delay "
+    vmid_hz = np.full(BANDS, np.nan)
+    for (band, v), value in zip(points[1:-1], settled[1:-1]):
+        vmid_hz[band] = value
+    relative_gain = float((settled[-1] - settled[0]) / (2 * GAIN_DELTA) / vmid_hz[GAIN_BAND])
+    _, gap, tau = drift
+    drifting = f"drifting by {100 * gap:+.4f} % with {tau * 1e9:.0f} ns" if tau else "not drifting"
+    print(f"hold low: bands at vmid {np.nanmax(vmid_hz) / 1e9:.4f} to {np.nanmin(vmid_hz) / 1e9:.4f}"
+          f" GHz, gain {relative_gain:.3f} of f a volt, {drifting} over "
+          f"{1e9 * (middles[drift_index[-1]] - middles[drift_index[0]]):.1f} ns, divider delay "
           f"{delay * 1e12:.1f} ps", file=sys.stderr)
     return {"vmid_hz": vmid_hz, "relative_gain": relative_gain, "tau_hold": tau_hold,
-            "divider_delay": delay}
+            "divider_delay": delay, "drift": (gap, tau),
+            "drift_record": {"time": middles[drift_index].tolist(),
+                             "hz": frequencies[drift_index].tolist()}}
+
+
+def drift_share(drift, times):
+    """The ring's share of its settled frequency at each time, from a drift fit of
+    ring_settling."""
+    _, gap, tau = drift
+    times = np.asarray(times, dtype=float)
+    return 1 - gap * np.exp(-times / tau) if tau else np.ones(times.size)
 
 
 def fine_points(picked, grid, middle):
@@ -391,22 +446,25 @@ def fine_points(picked, grid, middle):
     return points
 
 
-def fine_pass(corner, folder, ledger, plan, first):
-    """Curves of the picked bands on a grid over the control window; the middle point is the
-    first pass's own, from the same step and loads."""
+def fine_pass(corner, folder, ledger, picked, first):
+    """Curves of the picked bands on a grid over the control window, with hold low, each point
+    brought to its settled value by the first pass's drift; the middle point is the first
+    pass's own, from the same step and loads."""
     vdd = corner.vdd
     grid = np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, FINE_POINTS)
     middle = FINE_POINTS // 2
-    picked = sorted({plan[name]["band"] for name in plan})
+    picked = sorted(set(picked))
     order = fine_points(picked, grid, middle)
     points = [(band, grid[k]) for band, k in order]
     hz = [expected_hz(first["vmid_hz"][band], first["relative_gain"], v, vdd / 2)
           for band, v in points]
     segments, windows, stop = segments_from(points, hz)
     wave = ring_deck(corner, folder / "fine", ledger, "ring, picked bands", segments, stop,
-                     TUNING_STEP)
+                     TUNING_STEP, hold=False)
     frequencies = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
-    measured = {point: value for point, value in zip(order, frequencies)}
+    middles = [(start + end) / 2 for start, end in windows]
+    settled = np.asarray(frequencies) / drift_share((None, *first["drift"]), middles)
+    measured = {point: value for point, value in zip(order, settled)}
     curves = {}
     for band in picked:
         curves[band] = np.array([first["vmid_hz"][band] if k == middle else measured[(band, k)]
@@ -794,7 +852,8 @@ def ring_gain(corner, folder, ledger, band, vctrl, hz, netlist=None):
     vdd = corner.vdd
     points = [(band, vctrl - GAIN_DELTA), (band, vctrl + GAIN_DELTA)]
     segments, windows, stop = segments_from(points, [SEED_SLOW_SHARE * hz] * 2, SEED_START,
-                                            SEED_SETTLE)
+                                            SEED_SETTLE, [SEED_WINDOW_PERIODS] * 2,
+                                            SEED_SETTLE_PERIODS)
     wave = ring_deck(corner, folder, ledger, "mismatch, ring gain", segments, stop, SEED_STEP,
                      netlist=netlist)
     low, high = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
@@ -959,9 +1018,21 @@ def solve_vctrl(fit, band, hz):
     return float(np.interp(hz, curve[index:index + 2], grid[index:index + 2]))
 
 
-def loop_at(fit, band, vctrl, point):
+def fractional(point):
+    ratio = point.frequency / F_REF
+    return abs(ratio - round(ratio)) > 1e-9
+
+
+def loop_at(fit, band, vctrl, point, visited=None):
+    """The sampled loop at a point. At a fractional point the pump gain is averaged over the
+    phase errors visited, a (lowest, highest) pair from the spread run, where one is given,
+    and elsewhere it is the table's slope at its zero-charge error."""
     delay = fit.divider_delay + (fit.up_delay + fit.dn_delay) / 2
-    return SampledLoop(gain=fit.charge_gain(point.icp, vctrl), kvco=fit.kvco(band, vctrl),
+    if visited is not None and fractional(point):
+        gain = fit.average_charge_gain(point.icp, vctrl, *visited)
+    else:
+        gain = fit.charge_gain(point.icp, vctrl)
+    return SampledLoop(gain=gain, kvco=fit.kvco(band, vctrl),
                        f_out=point.frequency, r1=fit.r1, c1=fit.c1, c2=fit.c2, delay=delay,
                        f_ref=fit.f_ref)
 
@@ -974,9 +1045,40 @@ def plan_points(vmid_hz):
     return plan
 
 
+def block_fit(corner, folder, ledger, source, loop_band=None):
+    """The fit from the block decks at the corner: the ring with hold low as the loop runs it
+    (every band at vmid, then the curves of the picked bands) and the pump at the table point.
+    The model bench picks the band of every loop point. The loop bench passes its own band,
+    whose curve alone is then measured and holds the table point. The ring bias filter's time
+    constant stays at DRIFT_SLOWEST until the noise deck gives it. Returns the fit, the loop
+    points, the first pass and the pump's DC results."""
+    first = first_pass(corner, folder / "ring", ledger)
+    plan = plan_points(first["vmid_hz"])
+    table_entry = plan[TABLE_POINT]
+    if loop_band is None:
+        picked = {entry["band"] for entry in plan.values()}
+        table_band = table_entry["band"]
+    else:
+        picked, table_band = {int(loop_band)}, int(loop_band)
+    fine = fine_pass(corner, folder / "ring", ledger, picked, first)
+    table_vctrl = float(np.interp(table_entry["frequency"], fine["curves"][table_band],
+                                  fine["grid"]))
+    table_icp = table_entry["point"].icp
+    dc = pump_dc(corner, folder / "pump", ledger, table_icp)
+    table = pump_transient(corner, folder / "pump", ledger, table_icp, table_vctrl)
+    table.update(icp=table_icp, vctrl=table_vctrl)
+    print(f"pump: unit {dc['i_unit'] * 1e6:.3f} uA, reset width {table['reset_width'] * 1e12:.1f} ps, "
+          f"up and dn delays {table['up_delay'] * 1e12:.1f} and {table['dn_delay'] * 1e12:.1f} ps, "
+          f"filter {table['r1'] / 1e3:.2f} kohm, {table['c1'] * 1e12:.3f} pF, "
+          f"{table['c2'] * 1e12:.3f} pF, hold switch {dc['r_hold']:.0f} ohm", file=sys.stderr)
+    with ledger.part("fit and loop"):
+        fit = assemble_fit(corner, first, fine, dc, table, DRIFT_SLOWEST, source)
+    return fit, plan, first, dc
+
+
 # MODEL BENCH
 
-def figures_of_loop(fit, plan):
+def figures_of_loop(fit, plan, visited=None):
     falling = {band: fit.falling_below(band) for band in sorted({entry["band"] for entry in
                                                                  plan.values()})}
     falling = {band: v for band, v in falling.items() if v is not None}
@@ -984,7 +1086,7 @@ def figures_of_loop(fit, plan):
         print("  the fitted curve falls inside the window up to " + ", ".join(
             f"{v:.4f} V at band {band}" for band, v in falling.items())
             + "; no point is solved there", file=sys.stderr)
-    rows, failed = [], []
+    rows, failed, slope_rows = [], [], []
     for name, entry in plan.items():
         point, band = entry["point"], entry["band"]
         v = solve_vctrl(fit, band, point.frequency)
@@ -993,18 +1095,28 @@ def figures_of_loop(fit, plan):
             print(f"  {name}: band {band} does not reach {point.frequency / 1e9:.4f} GHz inside "
                   "the control window", file=sys.stderr)
             continue
-        loop = loop_at(fit, band, v, point)
+        loop = loop_at(fit, band, v, point, visited)
         crossover, pm = loop.phase_margin()
         _, pm_continuous = loop.phase_margin(sampled=False)
         bandwidth = loop.bandwidth()
         entry.update(vctrl=v, loop=loop)
         rows.append((name, band, v, loop.kvco, loop.gain, crossover, pm, pm_continuous, bandwidth))
+        at_slope = loop_at(fit, band, v, point)
+        slope_rows.append((at_slope.phase_margin()[1], at_slope.bandwidth()))
     print("  point                                  band  vctrl   Kvco GHz/V  gain uA  "
           "crossover MHz  PM sampled  PM continuous  -3 dB MHz", file=sys.stderr)
     for name, band, v, kvco, gain, crossover, pm, pm_c, bandwidth in rows:
         print(f"  {name:38s} {band:4d}  {v:.4f}  {kvco / 1e9:7.3f}  {gain * 1e6:7.2f}  "
               f"{crossover / 1e6:10.2f}  {pm:9.2f}  {pm_c:12.2f}  {bandwidth / 1e6:9.2f}",
               file=sys.stderr)
+    if rows and visited is not None:
+        margins, widths = np.array(slope_rows).T
+        print(f"  nominal netlist, fractional points at the pump gain over {visited[0] * 1e12:.1f} "
+              f"to {visited[1] * 1e12:.1f} ps: least PM {min(row[6] for row in rows):.2f} deg, "
+              f"bandwidth {min(row[8] for row in rows) / 1e6:.3f} to "
+              f"{max(row[8] for row in rows) / 1e6:.3f} MHz; at the slope at zero error "
+              f"{np.min(margins):.2f} deg, {np.min(widths) / 1e6:.3f} to "
+              f"{np.max(widths) / 1e6:.3f} MHz", file=sys.stderr)
     return rows, failed
 
 
@@ -1091,25 +1203,10 @@ def model_bench():
     print(f"model bench at {corner.name}; random jitter and phase noise are an {ESTIMATE}",
           file=sys.stderr)
 
-    first = first_pass(corner, folder / "ring", ledger)
-    plan = plan_points(first["vmid_hz"])
-    fine = fine_pass(corner, folder / "ring", ledger, plan, first)
-
-    table_entry = plan[TABLE_POINT]
-    table_curve = fine["curves"][table_entry["band"]]
-    table_vctrl = float(np.interp(table_entry["frequency"], table_curve, fine["grid"]))
-    table_icp = table_entry["point"].icp
-    dc = pump_dc(corner, folder / "pump", ledger, table_icp)
-    table = pump_transient(corner, folder / "pump", ledger, table_icp, table_vctrl)
-    table.update(icp=table_icp, vctrl=table_vctrl)
-    print(f"pump: unit {dc['i_unit'] * 1e6:.3f} uA, reset width {table['reset_width'] * 1e12:.1f} ps, "
-          f"up and dn delays {table['up_delay'] * 1e12:.1f} and {table['dn_delay'] * 1e12:.1f} ps, "
-          f"filter {table['r1'] / 1e3:.2f} kohm, {table['c1'] * 1e12:.3f} pF, "
-          f"{table['c2'] * 1e12:.3f} pF, hold switch {dc['r_hold']:.0f} ohm", file=sys.stderr)
+    provisional, plan, _, dc = block_fit(corner, folder, ledger, source)
 
     # The fit before the bias filter's time constant is known sets every channel's vctrl.
     with ledger.part("fit and loop"):
-        provisional = assemble_fit(corner, first, fine, dc, table, 1.0, source)
         reachable = []
         for name in NOISE_CHANNELS:
             entry = plan[name]
@@ -1136,7 +1233,17 @@ def model_bench():
         fit.to_json(folder / "fit.json")
         print(f"fit written to {folder / 'fit.json'}; ring bias filter {tau_open * 1e6:.2f} us",
               file=sys.stderr)
-        rows, failed = figures_of_loop(fit, plan)
+
+    # The fractional points take the pump gain over the errors that the spread run visits.
+    swept_run = visited = None
+    if plan[TABLE_POINT].get("vctrl") is None:
+        print(f"{TABLE_POINT} is not reached, so the spread run is not made and the fractional "
+              "points take the pump gain at zero error", file=sys.stderr)
+    else:
+        swept_run = spread_model(folder, ledger, fit, plan[TABLE_POINT])
+        visited = swept_run[2]
+    with ledger.part("fit and loop"):
+        rows, failed = figures_of_loop(fit, plan, visited)
 
     # The seeds matter only to the phase margin and bandwidths, which need every point.
     under_seeds = None
@@ -1191,11 +1298,12 @@ def model_bench():
 
     spread_pct = jitter_spread = None
     entry = plan[TABLE_POINT]
-    if "loop" not in entry or TABLE_POINT not in ring:
-        print(f"{TABLE_POINT} has no loop, so the spread run is not made", file=sys.stderr)
+    if "loop" not in entry or TABLE_POINT not in ring or swept_run is None:
+        print(f"{TABLE_POINT} has no loop, so the spread figures are not printed", file=sys.stderr)
     else:
-        spread_pct, jitter_spread = spread_figures(folder, ledger, fit, entry, ring, noise_folder,
-                                                   noise_index[TABLE_POINT], grid, spectra)
+        spread_pct, jitter_spread = spread_figures(ledger, fit, entry, ring, noise_folder,
+                                                   noise_index[TABLE_POINT], grid, spectra,
+                                                   swept_run)
     if spectra:
         write_spectra(folder / "phase_noise.csv", spectra, jitters)
 
@@ -1236,12 +1344,25 @@ def model_bench():
     return 0
 
 
-def spread_figures(folder, ledger, fit, entry, ring, noise_folder, noise_index, grid, spectra):
-    """Down-spread and spread-mode jitter at 3.875 GHz from the RTL's own bits."""
+def spread_model(folder, ledger, fit, entry):
+    """The event model through the RTL's own bits at 3.875 GHz: one triangle after a stretch
+    of fixed fraction. Returns the fraction words, the model, and the lowest and highest e_k
+    over the triangle."""
     with ledger.part("spread run"):
         cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
         words, mod_bits = rtl_bits(folder, SPREAD_NINT, SPREAD_FRACTION, SPREAD_AT, cycles)
         model = spread_run(fit, entry, words, mod_bits)
+        _, e_k = model.phase_errors()
+        if e_k.size <= SPREAD_AT + TRIANGLE + 1:
+            raise BenchError("the spread run ended before a whole triangle")
+        swept = e_k[SPREAD_AT:SPREAD_AT + TRIANGLE + 1]
+    return words, model, (float(np.min(swept)), float(np.max(swept)))
+
+
+def spread_figures(ledger, fit, entry, ring, noise_folder, noise_index, grid, spectra, swept_run):
+    """Down-spread and spread-mode jitter at 3.875 GHz from spread_model's run."""
+    words, model, _ = swept_run
+    with ledger.part("spread run"):
         refs = np.array(model.ref_edges)
         out_cycles = np.array(model.cycles_at_ref)
         first_ref = SPREAD_AT
@@ -1416,81 +1537,6 @@ def field(record, name):
     return getattr(record, name)
 
 
-def search_curve(points, band):
-    """vctrl and frequency of the search points at one band, from (band, vctrl, hz) rows or a
-    mapping of band to (vctrl, hz) rows.
-
-    The coarse run and the band's own tuning run can both measure vmid, so where a voltage was
-    measured twice the later row counts.
-    """
-    if isinstance(points, dict):
-        rows = [(band, v, hz) for v, hz in points.get(band, ())]
-    else:
-        rows = [tuple(row) for row in points]
-        if any(len(row) != 3 for row in rows):
-            raise BenchError("search points must be rows of band, vctrl and frequency")
-    latest = {}
-    for b, v, hz in rows:
-        if int(b) == int(band):
-            latest[float(v)] = float(hz)
-    if len(latest) < 3:
-        raise BenchError(f"{len(latest)} search voltages at band {band}, fewer than three")
-    vctrl, hz = np.array(sorted(latest.items())).T
-    return rising_curve(vctrl, hz, f"the search points of band {band}")
-
-
-def rising_curve(vctrl, hz, name):
-    vctrl = np.asarray(vctrl, dtype=float)
-    hz = np.asarray(hz, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != hz.shape or vctrl.size < 3:
-        raise BenchError(f"{name}: three or more voltages with one frequency each are needed")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(hz))):
-        raise BenchError(f"{name}: a value is not finite")
-    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(hz) <= 0):
-        raise BenchError(f"{name} do not rise with vctrl")
-    return vctrl, hz
-
-
-def comparison_voltages(vmid, vctrl):
-    """Control voltages of the comparison's ring run: the search's tuning points and the run's
-    start with a point either side of it."""
-    import loop as transistor_loop
-    spread = transistor_loop.SEARCH_SPAN * np.linspace(-1, 1, transistor_loop.SEARCH_POINTS)
-    voltages = set(np.round(vmid + spread, 6)) | set(np.round(vctrl + RING_GAIN_DELTA * np.array(
-        [-1.0, 0.0, 1.0]), 6))
-    return np.array(sorted(voltages))
-
-
-def ring_hold_low(corner, band, vctrl, voltages, step):
-    """The ring as the closed loop runs it (hold low, the loop run's step), from the pump deck's
-    ring mode: one run through the control voltages of one band, and one run that stays at the
-    start's voltage. Returns the measurements that ring_model reads and the CPU seconds."""
-    import loop as transistor_loop
-    import pump
-    bench = pump.Bench(corner)
-    points = [(int(band), float(v)) for v in voltages]
-    windows = [RING_WINDOW] * len(points)
-    hz = pump.ring_frequencies(bench, "comparison_ring", points, windows, transistor_loop.RATIO,
-                               step, hold=0)
-    starts, ends = pump.ring_segments(points, windows)
-
-    # DRIFT AT THE START VOLTAGE
-    span = DRIFT_WINDOW * DRIFT_WINDOWS
-    start_point = [(int(band), float(vctrl))]
-    stimulus, drift_start, _ = pump.ring_stimulus(corner.vdd, start_point, [span],
-                                                  transistor_loop.RATIO, step, hold=0)
-    wave = bench.run("comparison_drift", stimulus)
-    edges = crossings(wave["time"], wave["v(ring)"], corner.vdd / 2)
-    drift_starts = drift_start[0] + DRIFT_WINDOW * np.arange(DRIFT_WINDOWS)
-    drift_hz = [pump.segment_frequency(edges, a, a + DRIFT_WINDOW) for a in drift_starts]
-    ring = {"vctrl": [float(v) for v in voltages], "hz": [float(f) for f in hz],
-            "time": [float(t) for t in (starts + ends) / 2],
-            "drift_vctrl": start_point[0][1],
-            "drift_time": [float(t) for t in drift_starts + DRIFT_WINDOW / 2],
-            "drift_hz": [float(f) for f in drift_hz]}
-    return ring, bench.cpu
-
-
 def ring_settling(times, hz):
     """Settled frequency, gap and time constant of a ring whose frequency follows
     f(t) = f_settled (1 - gap exp(-t / tau)); gap 0 and tau None where it does not move."""
@@ -1529,34 +1575,6 @@ def ring_settling(times, hz):
     return float(settled), float(gap), float(tau)
 
 
-def ring_model(ring):
-    """The settled tuning curve, the drift's gap and its time constant from ring_hold_low's
-    measurements; each curve point is brought to its settled value at its own window's time."""
-    for key in ("vctrl", "hz", "time", "drift_time", "drift_hz"):
-        if key not in ring:
-            raise BenchError(f"the ring measurement has no {key}")
-    _, gap, tau = ring_settling(ring["drift_time"], ring["drift_hz"])
-    times = np.asarray(ring["time"], dtype=float)
-    hz = np.asarray(ring["hz"], dtype=float)
-    if times.shape != hz.shape:
-        raise BenchError("the ring curve needs one window time a point")
-    share = 1 - gap * np.exp(-times / tau) if tau else np.ones(hz.size)
-    return rising_curve(ring["vctrl"], hz / share, "the ring with hold low"), gap, tau
-
-
-def comparison_fit(name, vdd, band, curve, table, source, tau=None):
-    """A fit of the run's own band from its ring curve, the rest of the bank a copy of it; tau is
-    the time constant of the ring's drift with hold low."""
-    vctrl, hz = rising_curve(*curve, f"the ring curve of band {band}")
-    options = {} if tau is None else {"bias_tau_open": tau}
-    return Fit(corner=name, vdd=vdd, vctrl=vctrl, band_hz=np.tile(hz, (BANDS, 1)),
-               i_unit=table["unit"], r1=table["r1"], c1=table["c1"], c2=table["c2"],
-               reset_width=table["reset_width"], up_delay=table["up_delay"],
-               dn_delay=table["dn_delay"], window=(WINDOW_EDGE, vdd - WINDOW_EDGE),
-               charge_error=table["error"], charge=table["charge"], charge_icp=table["icp"],
-               charge_vctrl=table["vctrl"], measured_bands=[band], source=source, **options)
-
-
 def start_error_of(record):
     """The run's start error, fb less ref of its first detector reset, as the model replays it."""
     error = np.asarray(field(record, "error"), dtype=float)
@@ -1565,34 +1583,29 @@ def start_error_of(record):
     return float(error[0])
 
 
-def comparison(record, table, ring, name, vdd, base, source):
-    """Model error (percent) of a transistor run against the fit from its ring measurements and
-    the pump table, with the model's record.
+def comparison(record, fit, drift, base):
+    """Model agreement of a loop run against a fit of the model bench's, with the ring's drift
+    with hold low as (gap, tau): an agreement.Comparison.
 
-    ring is either ring_hold_low's measurements or a plain (vctrl, hz) curve of a ring that does
-    not drift. The ring starts with the transistor run at time 0, and the model starts
-    agreement.LEAD before the run's first reference edge, so its ring share there follows the
-    measured drift.
+    The ring starts with the run at time 0, and the model starts agreement.LEAD before the run's
+    first reference edge, so its ring share there follows the drift.
     """
     band = int(field(record, "band"))
     vctrl = float(field(record, "vctrl"))
-    if isinstance(ring, dict):
-        curve, gap, tau = ring_model(ring)
-    else:
-        curve, gap, tau = ring, 0.0, None
-    fit = comparison_fit(name, vdd, band, curve, table, source, tau)
+    gap, tau = drift
+    if tau:
+        fit = dataclasses.replace(fit, bias_tau_open=tau)
     run_t = np.asarray(field(record, "t"), dtype=float)
     if run_t.size == 0:
         raise BenchError("the loop run has no pairs")
     bias = start_bias(gap, tau, run_t[0])
-    percent, model, _ = agreement.compare(
-        fit, band, vctrl, base - 4, base, np.asarray(field(record, "mod_bits")),
-        start_error_of(record), run_t, field(record, "error"), latency=fit.latency, bias=bias)
-    return percent, model
+    return agreement.compare(fit, band, vctrl, base - 4, base,
+                             np.asarray(field(record, "mod_bits")), start_error_of(record), run_t,
+                             field(record, "error"), latency=fit.latency, bias=bias)
 
 
-def write_record(path, record, table, ring, corner, source, length=None):
-    """The run's start, search points, ring measurements, pump table, e_k and mod bits, for
+def write_record(path, record, fit, drift, corner, source, length=None):
+    """The run's start, search points, the fit and the ring's drift, e_k and mod bits, for
     replay off line; length holds the predicted settling and the run's stop time."""
     def plain(value):
         if isinstance(value, np.ndarray):
@@ -1601,15 +1614,16 @@ def write_record(path, record, table, ring, corner, source, length=None):
             return value.item()
         return value
 
+    gap, tau = drift
     data = {"source": source, "corner": corner.name, "vdd": corner.vdd,
             "band": int(field(record, "band")), "vctrl": float(field(record, "vctrl")),
             "points": [list(map(float, row)) for row in field(record, "points")],
-            "ring": ring, "start_error": start_error_of(record),
+            "fit": json.loads(fit.to_json()), "drift": {"gap": gap, "tau": tau},
+            "start_error": start_error_of(record),
             "t": plain(np.asarray(field(record, "t"))),
             "error": plain(np.asarray(field(record, "error"))),
             "mod_bits": [int(bit) for bit in field(record, "mod_bits")],
-            "cpu_seconds": float(getattr(record, "cpu_seconds", float("nan"))),
-            "table": {key: plain(value) for key, value in table.items()}}
+            "cpu_seconds": float(getattr(record, "cpu_seconds", float("nan")))}
     if length is not None:
         data["length"] = {key: plain(value) for key, value in length.items()}
     Path(path).write_text(json.dumps(data) + "\n")
@@ -1720,32 +1734,25 @@ def loop_bench(transistor=False):
     band = int(band)
 
     # COMPARISON BLOCKS
-    # The search runs the ring with hold high at a 3 ps step. The loop runs it with hold low at
-    # its own step, where it runs up to 0.2 % slower, and a ring can drift as its bias filter
-    # settles after the start, so the comparison measures it that way.
+    # The model bench's own fit, recomputed here from the same decks at the loop's band. Its
+    # ring runs with hold low as the loop runs it, and the search's ring, with hold high,
+    # runs up to 0.2 % faster.
     folder = corner.folder / "comparison"
-    table = pump_transient(corner, folder, ledger, base - 4, searched)
-    table.update(icp=base - 4, vctrl=searched)
-    with ledger.part("ring with hold low"):
-        ring, _ = ring_hold_low(corner, band, searched,
-                                comparison_voltages(corner.vdd / 2, searched), step)
-    curve, gap, tau = ring_model(ring)
-    settled = comparison_fit(corner.name, corner.vdd, band, curve, table, "", tau)
-    searched_fit = comparison_fit(corner.name, corner.vdd, band, search_curve(points, band),
-                                  table, "")
+    fit, _, first, _ = block_fit(corner, folder, ledger, "", loop_band=band)
+    gap, tau = first["drift"]
+    settled = dataclasses.replace(fit, bias_tau_open=tau) if tau else fit
 
     # START
-    # The loop starts where the ring with hold low runs at the target, so that only the phase
-    # error is left to settle, as the cycles bench starts its runs.
+    # The loop starts where the fitted ring runs at the target, so that only the phase error is
+    # left to settle, as the cycles bench starts its runs.
     vctrl = start_voltage(settled, band, transistor_loop.target_hz(), searched,
                           1 - gap if tau else 1.0)
     drift = (f"drifting by {100 * gap:+.3f} % with {tau * 1e9:.0f} ns" if tau
              else "not drifting")
-    print(f"ring at {searched:.4f} V: {searched_fit.frequency(band, searched) / 1e9:.4f} GHz and "
-          f"{searched_fit.kvco(band, searched) / 1e9:.3f} GHz/V in the search, settled "
+    print(f"ring at {searched:.4f} V, band {band}: searched with hold high, fitted with hold low "
           f"{settled.frequency(band, searched) / 1e9:.4f} GHz and "
-          f"{settled.kvco(band, searched) / 1e9:.3f} GHz/V with hold low, {drift}; the loop starts "
-          f"at {vctrl:.4f} V", file=sys.stderr)
+          f"{settled.kvco(band, searched) / 1e9:.3f} GHz/V, {drift}; the loop starts at "
+          f"{vctrl:.4f} V", file=sys.stderr)
     ring_run = None
     if not transistor:
         ring_run = behavioural_ring(settled, band, vctrl, gap, tau)
@@ -1795,12 +1802,18 @@ def loop_bench(transistor=False):
                    "on the schematic's detector, pump, amplifier, filter and bias")
     length = {"predicted_settle": predicted, "stop": stop, "ref_delay": start.ref_delay,
               "planned_error": start.error, "predicted_bits": bits}
-    write_record(corner.folder / "loop_record.json", record, table, ring, corner, source, length)
+    fit = dataclasses.replace(fit, source=source)
+    write_record(corner.folder / "loop_record.json", record, fit, (gap, tau), corner, source,
+                 length)
     with ledger.part("comparison model"):
-        percent, model = comparison(record, table, ring, corner.name, corner.vdd, base, source)
-    np.savetxt(folder / "model_phase_error.txt", np.column_stack(model), header="t_s e_s")
-    print(f"model against transistors over the first {agreement.SPAN * 1e9:.0f} ns: "
-          f"{percent:.2f} % of the step response", file=sys.stderr)
+        result = comparison(record, fit, (gap, tau), base)
+    np.savetxt(folder / "model_phase_error.txt", np.column_stack(result.model), header="t_s e_s")
+    print(f"model against transistors over the first {agreement.SPAN * 1e9:.0f} ns, with the "
+          f"ring {100 * result.offset:+.4f} % in frequency: rms {result.rms_percent:.2f} % of the "
+          f"step response; bandwidth {result.model_bandwidth / 1e6:.3f} MHz against "
+          f"{result.run_bandwidth / 1e6:.3f} MHz at the loop gain fitted to the run "
+          f"({result.gain:.4f} of the model's), {result.bandwidth_percent:.2f} %", file=sys.stderr)
+    percent = result.percent
     ngspice.figure("model_error_pct", percent)
     ledger.report(corner.folder)
     return 0

@@ -2,21 +2,17 @@ import json
 import sys
 from pathlib import Path
 
-KEEP = ("source", "corner", "vdd", "band", "vctrl", "points", "ring", "start_error", "t", "error",
-        "mod_bits", "table")
-TABLE_KEEP = ("error", "charge", "unit", "r1", "c1", "c2", "reset_width", "up_delay", "dn_delay",
-              "icp", "vctrl")
+KEEP = ("source", "corner", "vdd", "band", "vctrl", "points", "fit", "drift", "start_error", "t",
+        "error", "mod_bits")
 
 
 def case_of(record, command):
     """The parts of a loop bench record that the comparison replays, with the command that made
     them."""
     missing = [key for key in KEEP if key not in record]
-    missing += [f"table.{key}" for key in TABLE_KEEP if key not in record.get("table", {})]
     if missing:
         raise SystemExit(f"the record lacks {', '.join(missing)}")
     case = {key: record[key] for key in KEEP}
-    case["table"] = {key: record["table"][key] for key in TABLE_KEEP}
     case["source"] = (f"{record['source']}; written to tests/cases by {command}")
     return case
 

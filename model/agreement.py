@@ -1,13 +1,28 @@
+import dataclasses
 import math
+from typing import NamedTuple
 
 import numpy as np
 
 from model.events import LoopModel, ModelError
+from model.loop import LoopError, SampledLoop
 
 LEAD = 1e-9  # s, model time before the first edge of the run
 ALIGN_STEPS = 12
 ALIGN_TOLERANCE = 1e-16  # s
 SPAN = 400e-9  # s, the stretch of the run that the agreement covers
+
+# STATIC FREQUENCY OFFSET
+FIT_STEPS = 12  # Gauss-Newton steps
+OFFSET_PROBE = 1e-5  # share of the frequency, for the slope of e_k against the offset
+OFFSET_DONE = 1e-8  # share of the frequency
+OFFSET_LIMIT = 0.02  # share of the frequency; a larger offset is no small static error
+
+# LOOP GAIN FITTED TO A RUN
+GAIN_PROBE = 1e-3  # share of the gain, for the slope of e_k against it
+GAIN_DONE = 1e-5  # share of the gain
+GAIN_LIMITS = (0.2, 5.0)
+HALVINGS = 8
 
 
 class AgreementError(ValueError):
@@ -112,24 +127,129 @@ def agreement(run, model, free, ref_first, period, span=SPAN):
     return 100.0 * math.sqrt(float(np.mean((measured - modelled) ** 2))) / denominator
 
 
+# COMPARISON
+
+class Comparison(NamedTuple):
+    percent: float  # the worse of the two terms
+    rms_percent: float
+    bandwidth_percent: float
+    offset: float  # share of the frequency fitted to the run
+    gain: float  # loop gain fitted to the run with its own offset, over the model's
+    run_bandwidth: float  # Hz, of the model's loop at the fitted gain
+    model_bandwidth: float  # Hz
+    model: tuple  # (t, e_k) of the model with the start error
+    free: tuple  # (t, e_k) of the model from the same divisions without it
+
+
+def with_offset(fit, share, gain=1.0):
+    """The fit with every band's frequency raised by share and the pump's charge a cycle,
+    table and all, scaled by gain."""
+    charge = None if fit.charge is None else fit.charge * gain
+    return dataclasses.replace(fit, band_hz=fit.band_hz * (1 + share), i_unit=fit.i_unit * gain,
+                               charge=charge)
+
+
+def loop_bandwidth(fit, band, vctrl, icp, f_out):
+    """Bandwidth (Hz) of the sampled loop of a fit at one band, control voltage and code."""
+    delay = fit.divider_delay + (fit.up_delay + fit.dn_delay) / 2
+    try:
+        return SampledLoop(gain=fit.charge_gain(icp, vctrl), kvco=fit.kvco(band, vctrl),
+                           f_out=f_out, r1=fit.r1, c1=fit.c1, c2=fit.c2, delay=delay,
+                           f_ref=fit.f_ref).bandwidth()
+    except LoopError as error:
+        raise AgreementError(f"loop: {error}") from error
+
+
+def fitted_run(measured, model_of, gain=False, steps=FIT_STEPS):
+    """Static frequency offset, and with gain the loop gain, of the model that brings its e_k
+    nearest measured in the least-squares sense, by Gauss-Newton steps that are halved where
+    they would raise the residual. model_of(share, gain) gives the model's e_k on the same grid
+    as measured. Returns (share, gain)."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or not np.all(np.isfinite(measured)):
+        raise AgreementError("the run's e_k must be two or more finite values")
+    probes = np.array([OFFSET_PROBE, GAIN_PROBE])
+    done = np.array([OFFSET_DONE, GAIN_DONE])
+    free = [0, 1] if gain else [0]
+
+    def residual(values):
+        if abs(values[0]) > OFFSET_LIMIT:
+            raise AgreementError(f"the fitted frequency offset {100 * values[0]:+.3f} % is beyond "
+                                 f"{100 * OFFSET_LIMIT:.0f} %")
+        if not GAIN_LIMITS[0] <= values[1] <= GAIN_LIMITS[1]:
+            raise AgreementError(f"the fitted loop gain {values[1]:.3f} of the model's is outside "
+                                 f"{GAIN_LIMITS[0]} to {GAIN_LIMITS[1]}")
+        return measured - np.asarray(model_of(*values), dtype=float)
+
+    values = np.array([0.0, 1.0])
+    miss = residual(values)
+    for _ in range(steps):
+        columns = []
+        for index in free:
+            moved = values.copy()
+            moved[index] += probes[index]
+            columns.append((miss - residual(moved)) / probes[index])
+        slopes = np.column_stack(columns)
+        if np.linalg.matrix_rank(slopes) < len(free):
+            raise AgreementError("the model's e_k does not move with its offset and gain")
+        change, *_ = np.linalg.lstsq(slopes, miss, rcond=None)
+        for _ in range(HALVINGS):
+            trial = values.copy()
+            trial[free] += change
+            trial_miss = residual(trial)
+            if np.dot(trial_miss, trial_miss) <= np.dot(miss, miss):
+                break
+            change = change / 2
+        else:
+            # no step along the slope lowers the residual, so this is its least
+            return float(values[0]), float(values[1])
+        values, miss = trial, trial_miss
+        if np.all(np.abs(change) < done[free]):
+            return float(values[0]), float(values[1])
+    raise AgreementError("the fit of the model to the run did not converge")
+
+
 def compare(fit, band, vctrl, icp, base, bits, start_error, run_t, run_error, latency=1,
             span=SPAN, bias=None):
-    """Replays a recorded run with and without its start error and returns the model error
-    (percent) with both model records. bias is as in replay."""
+    """Replays a recorded run with and without its start error and returns a Comparison.
+
+    A static frequency offset of the ring is fitted first, the one that brings the model's e_k
+    nearest the run's over span. The model error is the worse of two terms on that fit: the
+    rms term (agreement) and the bandwidth term, the bandwidth of the model's loop at the gain
+    fitted to the run (with its own offset) against the model's own bandwidth, in percent of
+    the fitted one. bias is as in replay."""
     run_t = np.asarray(run_t, dtype=float)
+    run_error = np.asarray(run_error, dtype=float)
     if run_t.size == 0:
         raise AgreementError("the run has no pairs")
     period = 1.0 / fit.f_ref
     count = int(math.ceil(span / period)) + 4
+    grid_count = int(math.floor(span / period + 1e-9))
     division_ratios = ratios(base, bits, count, latency)
     ref_first = float(run_t[0])
-    try:
-        _, model_t, model_error = replay(fit, band, vctrl, icp, division_ratios, start_error,
-                                         ref_first, bias)
-        _, free_t, free_error = replay(fit, band, vctrl, icp, division_ratios, 0.0, ref_first,
-                                       bias)
-    except ModelError as error:
-        raise AgreementError(f"model: {error}") from error
-    percent = agreement((run_t, run_error), (model_t, model_error), (free_t, free_error),
-                        ref_first, period, span)
-    return percent, (model_t, model_error), (free_t, free_error)
+    measured = _on_grid("run", run_t, run_error, ref_first, period, grid_count)
+
+    def model_of(share, error, gain=1.0):
+        try:
+            _, t, e = replay(with_offset(fit, share, gain), band, vctrl, icp, division_ratios,
+                             error, ref_first, bias)
+        except ModelError as failure:
+            raise AgreementError(f"model: {failure}") from failure
+        return t, e
+
+    def stepped(share, gain):
+        return _on_grid("model", *model_of(share, start_error, gain), ref_first, period,
+                        grid_count)
+
+    share, _ = fitted_run(measured, stepped)
+    model = model_of(share, start_error)
+    free = model_of(share, 0.0)
+    rms_percent = agreement((run_t, run_error), model, free, ref_first, period, span)
+
+    _, gain = fitted_run(measured, stepped, gain=True)
+    f_out = fit.frequency(band, vctrl) * (1 + share)
+    model_bandwidth = loop_bandwidth(fit, band, vctrl, icp, f_out)
+    run_bandwidth = loop_bandwidth(with_offset(fit, 0.0, gain), band, vctrl, icp, f_out)
+    bandwidth_percent = 100.0 * abs(model_bandwidth / run_bandwidth - 1)
+    return Comparison(max(rms_percent, bandwidth_percent), rms_percent, bandwidth_percent, share,
+                      gain, run_bandwidth, model_bandwidth, model, free)

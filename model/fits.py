@@ -207,6 +207,22 @@ class Fit:
         there = self.pump_current(self.charge_icp) * sum(self.scales(self.charge_vctrl))
         return slope * unit * (up_scale + dn_scale) / there
 
+    def average_charge_gain(self, icp, v, low, high):
+        """Charge a cycle per second of phase error (A) averaged over errors from low to high:
+        the chord of the measured table between them, scaled as charge_gain."""
+        if not (np.isfinite(low) and np.isfinite(high) and low < high):
+            raise FitError(f"errors {low!r} to {high!r} s are not a range")
+        if self.charge is None:
+            return self.charge_gain(icp, v)
+        if low < self.charge_error[0] or high > self.charge_error[-1]:
+            raise FitError(f"errors {low * 1e12:.1f} to {high * 1e12:.1f} ps reach outside the "
+                           "measured table")
+        charge = np.interp([low, high], self.charge_error, self.charge)
+        slope = float((charge[1] - charge[0]) / (high - low))
+        up_scale, dn_scale = self.scales(v)
+        there = self.pump_current(self.charge_icp) * sum(self.scales(self.charge_vctrl))
+        return slope * self.pump_current(icp) * (up_scale + dn_scale) / there
+
     def zero_charge_error(self):
         """Phase error (s) at which the measured table delivers no net charge."""
         if self.charge is None:

@@ -123,30 +123,3 @@ def test_garbled_drift_records_fail(times, hz):
     with pytest.raises((pll_model.BenchError, ValueError)):
         pll_model.ring_settling(times, hz)
 
-
-# RECORDED RUN ON THE CURRENT-CONTROLLED RING
-
-def recorded_run():
-    case = json.loads((CASES / "loop_current_ring_ff_cold.json").read_text())
-    table = {key: np.asarray(value) if isinstance(value, list) else value
-             for key, value in case["table"].items()}
-    return case, table
-
-
-def test_the_recorded_ff_cold_run_agrees_with_its_ring_and_pump():
-    case, table = recorded_run()
-    percent, model = pll_model.comparison(case, table, case["ring"], "ff_cold", case["vdd"], 15,
-                                          case["source"])
-    assert percent == pytest.approx(1.124, abs=0.01)
-    assert model[1][0] == pytest.approx(case["error"][0], abs=1e-15)
-    late = dict(case, mod_bits=case["mod_bits"][1:])
-    assert pll_model.comparison(late, table, case["ring"], "ff_cold", case["vdd"], 15, "x")[0] > 20
-
-
-def test_the_recorded_ff_cold_run_needs_the_ring_with_hold_low():
-    case, table = recorded_run()
-    curve, gap, tau = pll_model.ring_model(case["ring"])
-    assert (gap, tau) == (0.0, None)
-    fast = (curve[0], curve[1] * 1.001)
-    percent, _ = pll_model.comparison(case, table, fast, "ff_cold", case["vdd"], 15, "x")
-    assert percent > 5

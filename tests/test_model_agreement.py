@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import math
 import sys
 from pathlib import Path
@@ -54,34 +56,113 @@ def test_replay_starts_at_the_recorded_error_and_settles(setup):
     assert abs(np.mean(error[-40:])) < 0.1 * 0.5e-9
 
 
+def scaled(fit, gain=1.0, **changes):
+    """The fit with its pump's charge a cycle scaled by gain and other fields replaced."""
+    return dataclasses.replace(agreement.with_offset(fit, 0.0, gain), **changes)
+
+
+def bandwidth(fit, band, vctrl):
+    return agreement.loop_bandwidth(fit, band, vctrl, 11, GOAL)
+
+
 def test_the_same_model_agrees_with_itself(setup):
     fit, band, vctrl, bits, t, error = setup
-    percent, _, _ = agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t, error)
-    assert percent < 0.01
+    result = agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t, error)
+    assert result.percent < 0.01
+    assert result.offset == pytest.approx(0.0, abs=1e-7)
+    assert result.gain == pytest.approx(1.0, abs=1e-4)
 
 
 def test_a_known_offset_gives_its_share_of_the_step(setup):
     fit, band, vctrl, bits, t, error = setup
-    percent, model, free = agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t,
-                                             error + 10e-12)
+    result = agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t, error)
     count = 100
-    step = model[1][:count] - free[1][:count]
+    step = result.model[1][:count] - result.free[1][:count]
+    percent = agreement.agreement((t, error + 10e-12), result.model, result.free, t[0], PERIOD)
     assert percent == pytest.approx(100 * 10e-12 / math.sqrt(np.mean(step ** 2)), rel=1e-6)
+
+
+@pytest.mark.parametrize("ring", [1.003, 0.997])
+def test_a_static_frequency_offset_is_fitted_in_either_direction(setup, ring):
+    fit, band, vctrl, bits, t, error = setup
+    result = agreement.compare(agreement.with_offset(fit, ring - 1), band, vctrl, 11, 15, bits,
+                               0.5e-9, t, error)
+    assert result.offset == pytest.approx(1 / ring - 1, rel=1e-3)
+    assert result.percent < 0.05
+
+
+def test_an_offset_beyond_its_limit_fails(setup):
+    fit, band, vctrl, bits, t, error = setup
+    with pytest.raises(AgreementError):
+        agreement.compare(agreement.with_offset(fit, 0.05), band, vctrl, 11, 15, bits, 0.5e-9, t,
+                          error)
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.25])
+def test_the_fitted_gain_and_bandwidth_of_a_known_pump_error(setup, gain):
+    fit, band, vctrl, bits, t, error = setup
+    wrong = scaled(fit, gain)
+    result = agreement.compare(wrong, band, vctrl, 11, 15, bits, 0.5e-9, t, error)
+    assert result.gain == pytest.approx(1 / gain, rel=0.01)
+    assert result.run_bandwidth == pytest.approx(bandwidth(fit, band, vctrl), rel=0.01)
+    assert result.model_bandwidth == pytest.approx(bandwidth(wrong, band, vctrl), rel=1e-3)
+    expected = 100 * abs(bandwidth(wrong, band, vctrl) / bandwidth(fit, band, vctrl) - 1)
+    assert result.bandwidth_percent == pytest.approx(expected, abs=0.5)
+    assert result.percent == max(result.rms_percent, result.bandwidth_percent)
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_a_pump_off_by_a_factor_of_two_is_caught(setup, gain):
+    fit, band, vctrl, bits, t, error = setup
+    result = agreement.compare(scaled(fit, gain), band, vctrl, 11, 15, bits, 0.5e-9, t, error)
+    assert result.gain == pytest.approx(1 / gain, rel=0.02)
+    assert result.bandwidth_percent > 30 and result.percent > 30
+
+
+def test_the_fitted_gain_follows_the_run_not_the_model(setup):
+    # a run made with a stronger pump reads a gain above one, a weaker one below
+    fit, band, vctrl, bits, t, error = setup
+    ratios = agreement.ratios(15, bits, 110)
+    for gain in (0.7, 1.4):
+        _, run_t, run_error = agreement.replay(scaled(fit, gain), band, vctrl, 11, ratios, 0.5e-9,
+                                               20e-9)
+        result = agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, run_t, run_error)
+        assert result.gain == pytest.approx(gain, rel=0.01)
+
+
+def test_fitted_run_of_a_linear_model_is_exact():
+    shape = np.linspace(1.0, -0.5, 40)
+    ripple = np.cos(np.arange(40))
+
+    def model_of(share, gain):
+        return share * 1e-9 * shape + gain * 1e-12 * ripple
+
+    share, gain = agreement.fitted_run(3e-12 * shape + 1e-12 * ripple, model_of)
+    assert share == pytest.approx(3e-3, rel=1e-6) and gain == 1.0
+    share, gain = agreement.fitted_run(3e-12 * shape + 2e-12 * ripple, model_of, gain=True)
+    assert share == pytest.approx(3e-3, rel=1e-6) and gain == pytest.approx(2.0, rel=1e-6)
+    share, gain = agreement.fitted_run(-3e-12 * shape + 0.5e-12 * ripple, model_of, gain=True)
+    assert share == pytest.approx(-3e-3, rel=1e-6) and gain == pytest.approx(0.5, rel=1e-6)
+
+
+def test_fitted_run_fails_on_garbled_input():
+    def model_of(share, gain):
+        return np.full(10, share)
+
+    with pytest.raises(AgreementError):
+        agreement.fitted_run([1e-3] * 5 + [np.nan] * 5, model_of)
+    with pytest.raises(AgreementError):
+        agreement.fitted_run([1e-3], model_of)
+    with pytest.raises(AgreementError):
+        agreement.fitted_run(np.full(10, 1e-3), model_of, gain=True)
 
 
 def test_bits_one_division_out_of_step_are_caught(setup):
     fit, band, vctrl, bits, t, error = setup
-    late, _, _ = agreement.compare(fit, band, vctrl, 11, 15, bits[1:], 0.5e-9, t, error)
-    early, _, _ = agreement.compare(fit, band, vctrl, 11, 15, np.concatenate(([0], bits)), 0.5e-9,
-                                    t, error)
+    late = agreement.compare(fit, band, vctrl, 11, 15, bits[1:], 0.5e-9, t, error).percent
+    early = agreement.compare(fit, band, vctrl, 11, 15, np.concatenate(([0], bits)), 0.5e-9, t,
+                              error).percent
     assert late > 20 and early > 20
-
-
-def test_a_slower_pump_is_seen_but_the_quantization_is_not_counted(setup):
-    fit, band, vctrl, bits, t, error = setup
-    weaker = Fit.synthetic(i_unit=fit.i_unit * 0.8)
-    percent, _, _ = agreement.compare(weaker, band, vctrl, 11, 15, bits, 0.5e-9, t, error)
-    assert 2 < percent < 20
 
 
 def test_missing_pairs_and_a_zero_step_fail(setup):
@@ -95,50 +176,6 @@ def test_missing_pairs_and_a_zero_step_fail(setup):
         agreement.compare(fit, band, vctrl, 11, 15, bits, 0.5e-9, t[:50], error[:50])
 
 
-# RECORDED TRANSISTOR RUNS
-
-CASES = Path(__file__).resolve().parent / "cases"
-CORNERS = ("tt", "ss_hot", "ff_cold")
-
-
-def recorded(corner):
-    import json
-    case = json.loads((CASES / f"loop_run_{corner}.json").read_text())
-    table = {key: np.asarray(value) if isinstance(value, list) else value
-             for key, value in case["table"].items()}
-    return case, table
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_the_recorded_run_agrees_with_its_own_ring_and_pump(corner):
-    pll_model = bench_module()
-    case, table = recorded(corner)
-    percent, model = pll_model.comparison(case, table, case["ring"], corner, case["vdd"], 15,
-                                          case["source"])
-    assert percent < 20
-    assert model[1][0] == pytest.approx(case["error"][0], abs=1e-15)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_the_recorded_run_catches_bits_one_division_late(corner):
-    pll_model = bench_module()
-    case, table = recorded(corner)
-    late = dict(case, mod_bits=case["mod_bits"][1:])
-    percent, _ = pll_model.comparison(late, table, case["ring"], corner, case["vdd"], 15, "x")
-    assert percent > 20
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_the_recorded_run_needs_the_ring_as_the_loop_runs_it(corner):
-    # the search's own points, hold high at 2 ps, leave the ring 0.3 % fast
-    pll_model = bench_module()
-    case, table = recorded(corner)
-    searched = pll_model.search_curve(case["points"], case["band"])
-    with_search, _ = pll_model.comparison(case, table, searched, corner, case["vdd"], 15, "x")
-    with_ring, _ = pll_model.comparison(case, table, case["ring"], corner, case["vdd"], 15, "x")
-    assert with_search > with_ring + 5
-
-
 # LOOP BENCH COMPARISON
 
 def bench_module():
@@ -149,132 +186,38 @@ def bench_module():
 
 def synthetic_record(setup):
     fit, band, vctrl, bits, t, error = setup
-    grid = np.linspace(0.25, 0.45, 5)
-    points = [(band, v, fit.frequency(band, v)) for v in grid] + [(band + 1, 0.35, 3e9)]
-    curve = (grid, np.array([fit.frequency(band, v) for v in grid]))
-    errors = np.linspace(-600e-12, 600e-12, 13)
-    table = {"unit": fit.i_unit, "r1": fit.r1, "c1": fit.c1, "c2": fit.c2,
-             "reset_width": fit.reset_width, "up_delay": fit.up_delay, "dn_delay": fit.dn_delay,
-             "error": errors, "charge": np.array([fit.ideal_charge(e, 11, vctrl) for e in errors]),
-             "icp": 11, "vctrl": vctrl}
-    # benches/loop.py gives the start error as ref less fb, the opposite sign of e_k
+    points = [(band, v, fit.frequency(band, v)) for v in np.linspace(0.25, 0.45, 5)]
     record = {"band": band, "vctrl": vctrl, "points": points, "mod_bits": bits,
               "start_error": -0.5e-9, "t": t, "error": error}
-    return record, table, curve
+    return record
 
 
 def test_the_loop_bench_comparison_on_a_synthetic_run(setup):
     pll_model = bench_module()
-    record, table, curve = synthetic_record(setup)
-    percent, _ = pll_model.comparison(record, table, curve, "made-up", 0.7, 15, "synthetic")
-    assert percent < 1.0
+    fit = setup[0]
+    record = synthetic_record(setup)
+    assert pll_model.comparison(record, fit, (0.0, None), 15).percent < 0.05
     late = dict(record, mod_bits=record["mod_bits"][1:])
-    assert pll_model.comparison(late, table, curve, "made-up", 0.7, 15, "synthetic")[0] > 20
+    assert pll_model.comparison(late, fit, (0.0, None), 15).percent > 20
     with pytest.raises(pll_model.BenchError):
-        pll_model.comparison(record, table, (curve[0][:2], curve[1][:2]), "made-up", 0.7, 15, "x")
+        pll_model.comparison({"band": record["band"]}, fit, (0.0, None), 15)
     with pytest.raises(pll_model.BenchError):
-        pll_model.comparison({"band": record["band"]}, table, curve, "made-up", 0.7, 15, "x")
-    with pytest.raises(pll_model.BenchError):
-        pll_model.comparison(dict(record, error=[]), table, curve, "made-up", 0.7, 15, "x")
+        pll_model.comparison(dict(record, error=[]), fit, (0.0, None), 15)
 
 
 def test_the_comparison_starts_from_the_first_pair_of_the_run(setup):
     pll_model = bench_module()
-    record, table, curve = synthetic_record(setup)
+    record = synthetic_record(setup)
     assert pll_model.start_error_of(record) == pytest.approx(0.5e-9, abs=1e-15)
     flipped = dict(record, error=-np.asarray(record["error"]))
     assert pll_model.start_error_of(flipped) == pytest.approx(-0.5e-9, abs=1e-15)
-    # the same run replayed from the opposite start reads about twice the step
+    # no loop gain brings the model from the opposite start onto the run
     fit, band, vctrl, bits, t, error = setup
-    wrong, _, _ = agreement.compare(fit, band, vctrl, 11, 15, bits, -0.5e-9, t, error)
-    assert wrong > 150
-
-
-def test_a_ring_slower_than_the_fit_is_seen(setup):
-    pll_model = bench_module()
-    record, table, curve = synthetic_record(setup)
-    slower = (curve[0], curve[1] * 0.997)
-    percent, _ = pll_model.comparison(record, table, slower, "made-up", 0.7, 15, "synthetic")
-    assert percent > 15
-
-
-def test_search_points_measured_twice_count_once():
-    pll_model = bench_module()
-    points = [(6, 0.3325, 3.80e9), (3, 0.3325, 4.3e9), (6, 0.2325, 3.60e9), (6, 0.2825, 3.70e9),
-              (6, 0.3325, 3.81e9), (6, 0.3825, 3.90e9), (6, 0.4325, 4.00e9)]
-    vctrl, hz = pll_model.search_curve(points, 6)
-    assert list(vctrl) == pytest.approx([0.2325, 0.2825, 0.3325, 0.3825, 0.4325])
-    assert hz[2] == pytest.approx(3.81e9)
-    falling = points + [(6, 0.4825, 3.95e9)]
-    with pytest.raises(pll_model.BenchError):
-        pll_model.search_curve(falling, 6)
-    with pytest.raises(pll_model.BenchError):
-        pll_model.search_curve(points[:3], 6)
-    with pytest.raises(pll_model.BenchError):
-        pll_model.search_curve([(6, 0.3, 3.8e9, 1)], 6)
-
-
-def test_comparison_voltages_hold_the_start_and_its_neighbours():
-    pll_model = bench_module()
-    voltages = pll_model.comparison_voltages(0.35, 0.3702)
-    assert np.all(np.diff(voltages) > 0)
-    for v in (0.25, 0.30, 0.35, 0.40, 0.45, 0.3452, 0.3702, 0.3952):
-        assert np.min(np.abs(voltages - v)) < 1e-9
-    assert voltages.size == 8
-    assert pll_model.comparison_voltages(0.35, 0.375).size == 6
-
-
-# RING DRIFT WITH HOLD LOW
-
-def settling_ring(gap, tau, count=15, window=10e-9, settled=3.87e9):
-    times = 3e-9 + window * (np.arange(count) + 0.5)
-    return times, settled * (1 - gap * np.exp(-times / tau))
-
-
-def test_ring_settling_of_a_known_drift():
-    pll_model = bench_module()
-    times, hz = settling_ring(0.002, 250e-9)
-    settled, gap, tau = pll_model.ring_settling(times, hz)
-    assert settled == pytest.approx(3.87e9, rel=1e-6)
-    assert gap == pytest.approx(0.002, rel=0.01)
-    assert tau == pytest.approx(250e-9, rel=0.01)
-    times, hz = settling_ring(-0.001, 120e-9)
-    _, gap, tau = pll_model.ring_settling(times, hz)
-    assert gap == pytest.approx(-0.001, rel=0.01) and tau == pytest.approx(120e-9, rel=0.01)
-    assert pll_model.ring_settling(times, np.full(times.size, 3.87e9)) == (3.87e9, 0.0, None)
-
-
-def test_ring_settling_fails_on_a_garbled_drift():
-    pll_model = bench_module()
-    times, hz = settling_ring(0.002, 250e-9)
-    with pytest.raises(pll_model.BenchError):
-        pll_model.ring_settling(times[:3], hz[:3])
-    with pytest.raises(pll_model.BenchError):
-        pll_model.ring_settling(times, np.where(np.arange(hz.size) == 4, np.nan, hz))
-    with pytest.raises(pll_model.BenchError):
-        pll_model.ring_settling(times[::-1], hz)
-    with pytest.raises(pll_model.BenchError):
-        pll_model.ring_settling(times, hz * (1 + 0.002 * (-1) ** np.arange(hz.size)))
-
-
-def test_ring_model_brings_each_point_to_its_settled_value():
-    pll_model = bench_module()
-    gap, tau = 0.003, 200e-9
-    voltages = np.array([0.30, 0.35, 0.40])
-    settled = np.array([3.70e9, 3.82e9, 3.94e9])
-    times = np.array([4.2e-9, 7.8e-9, 11.4e-9])
-    drift_time, drift_hz = settling_ring(gap, tau, settled=3.82e9)
-    ring = {"vctrl": voltages, "hz": settled * (1 - gap * np.exp(-times / tau)), "time": times,
-            "drift_time": drift_time, "drift_hz": drift_hz}
-    (v, hz), gap_read, tau_read = pll_model.ring_model(ring)
-    assert np.allclose(hz, settled, rtol=1e-5)
-    assert gap_read == pytest.approx(gap, rel=0.01) and tau_read == pytest.approx(tau, rel=0.01)
-    with pytest.raises(pll_model.BenchError):
-        pll_model.ring_model({key: value for key, value in ring.items() if key != "time"})
+    with pytest.raises(AgreementError):
+        agreement.compare(fit, band, vctrl, 11, 15, bits, -0.5e-9, t, error)
 
 
 def test_a_drifting_ring_is_followed_and_its_drift_is_needed(setup):
-    import dataclasses
     pll_model = bench_module()
     fit, band, vctrl, bits, t, error = setup
     gap, tau = 0.002, 150e-9
@@ -282,28 +225,66 @@ def test_a_drifting_ring_is_followed_and_its_drift_is_needed(setup):
     bias = 1 - gap * math.exp(-(20e-9 - agreement.LEAD) / tau)
     ratios = agreement.ratios(15, bits, 110)
     _, run_t, run_error = agreement.replay(drifting, band, vctrl, 11, ratios, 0.5e-9, 20e-9, bias)
-    record, table, curve = synthetic_record(setup)
-    record = dict(record, t=run_t, error=run_error)
-    drift_time, drift_hz = settling_ring(gap, tau, settled=fit.frequency(band, vctrl))
-    times = np.linspace(4e-9, 8e-9, curve[0].size)
-    ring = {"vctrl": curve[0], "hz": curve[1] * (1 - gap * np.exp(-times / tau)),
-            "time": times, "drift_time": drift_time, "drift_hz": drift_hz}
-    followed, _ = pll_model.comparison(record, table, ring, "made-up", 0.7, 15, "synthetic")
-    assert followed < 1.0
-    settled_only, _ = pll_model.comparison(record, table, curve, "made-up", 0.7, 15, "synthetic")
-    assert settled_only > 5
+    record = dict(synthetic_record(setup), t=run_t, error=run_error)
+    assert pll_model.comparison(record, fit, (gap, tau), 15).percent < 0.05
+    assert pll_model.comparison(record, fit, (0.0, None), 15).percent > 5
 
 
-def test_a_record_without_its_ring_or_table_is_refused():
+def test_a_record_without_its_fit_or_drift_is_refused(setup):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import record_loop_case
-    case, _ = recorded("tt")
-    record = dict(case, cpu_seconds=1.0)
+    fit = setup[0]
+    record = dict(synthetic_record(setup), source="synthetic", corner="made-up", vdd=0.7,
+                  fit=json.loads(fit.to_json()), drift={"gap": 0.0, "tau": None},
+                  cpu_seconds=1.0)
+    record = {key: value.tolist() if isinstance(value, np.ndarray) else value
+              for key, value in record.items()}
     kept = record_loop_case.case_of(record, "python3 benches/record_loop_case.py RUN OUT")
-    assert "cpu_seconds" not in kept and kept["ring"] == case["ring"]
+    assert "cpu_seconds" not in kept and kept["fit"] == record["fit"]
     assert "record_loop_case.py RUN OUT" in kept["source"]
-    with pytest.raises(SystemExit):
-        record_loop_case.case_of({key: value for key, value in record.items() if key != "ring"}, "x")
-    table = {key: value for key, value in case["table"].items() if key != "charge"}
-    with pytest.raises(SystemExit):
-        record_loop_case.case_of(dict(record, table=table), "x")
+    for key in ("fit", "drift", "mod_bits"):
+        with pytest.raises(SystemExit):
+            record_loop_case.case_of({name: value for name, value in record.items()
+                                      if name != key}, "x")
+
+
+# RECORDED SETTLING RUN AT TT
+
+def recorded_settling_run():
+    case = json.loads((CASES / "loop_settle_tt.json").read_text())
+    return case, Fit.from_text(json.dumps(case["fit"])), (case["drift"]["gap"], case["drift"]["tau"])
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_the_recorded_run_agrees_with_the_model_bench_fit():
+    pll_model = bench_module()
+    case, fit, drift = recorded_settling_run()
+    result = pll_model.comparison(case, fit, drift, 15)
+    assert result.percent < 20
+    assert result.percent == pytest.approx(2.44, abs=0.05)
+    assert result.model[1][0] == pytest.approx(case["error"][0], abs=1e-15)
+
+
+@pytest.mark.parametrize("gain", [0.75, 1.25])
+def test_the_recorded_run_sees_a_pump_gain_25_percent_off(gain):
+    pll_model = bench_module()
+    case, fit, drift = recorded_settling_run()
+    assert pll_model.comparison(case, scaled(fit, gain), drift, 15).percent > 20
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: C2 halved reads 15.06 % (rms term 15.06 %, "
+                   "bandwidth term 10.53 %) on the recorded tt settling run")
+def test_the_recorded_run_sees_c2_halved():
+    pll_model = bench_module()
+    case, fit, drift = recorded_settling_run()
+    halved = dataclasses.replace(fit, c2=fit.c2 / 2)
+    assert pll_model.comparison(case, halved, drift, 15).percent > 20
+
+
+def test_the_recorded_run_catches_bits_one_division_late():
+    pll_model = bench_module()
+    case, fit, drift = recorded_settling_run()
+    late = dict(case, mod_bits=case["mod_bits"][1:])
+    assert pll_model.comparison(late, fit, drift, 15).percent > 20

@@ -377,3 +377,74 @@ def test_kick_pass_steps_into_a_kicked_channel_it_did_not_visit(monkeypatch):
     assert [segment[1:] for segment in segments] == [(7, 0.36), (5, 0.31)]
     first_slot = segments[-1][0] + max(pll_model.ISF_SETTLE, pll_model.SETTLE_DOWN)
     assert seen["kicks"][0] == pytest.approx(first_slot + pll_model.KICK_SPACING / 3.875e9)
+
+
+# RING WITH HOLD LOW AND ITS DRIFT
+
+def test_windows_take_their_own_count_of_periods():
+    points = [(8, 0.325), (8, 0.35), (3, 0.35)]
+    _, windows, _ = pll_model.segments_from(points, [4e9] * 3, periods=[3, 6, 3])
+    assert [end - start for start, end in windows] == pytest.approx([0.75e-9, 1.5e-9, 0.75e-9])
+    with pytest.raises(pll_model.BenchError):
+        pll_model.segments_from(points, [4e9] * 3, periods=[3, 6])
+
+
+def test_first_pass_holds_every_band_and_the_drift_point_four_times():
+    vmid = 0.35
+    points, drift = pll_model.first_points(vmid, range(16))
+    gain = pll_model.GAIN_BAND
+    assert points[0] == (gain, vmid - pll_model.GAIN_DELTA)
+    assert points[-1] == (gain, vmid + pll_model.GAIN_DELTA)
+    assert len(drift) == pll_model.DRIFT_GROUPS + 1 >= 4
+    assert drift[0] == 1 and drift[-1] == len(points) - 2
+    assert all(points[index] == (gain, vmid) for index in drift)
+    at_vmid = [band for index, (band, v) in enumerate(points[1:-1], 1) if index not in drift]
+    assert at_vmid == list(range(16))
+    assert np.all(np.diff([v for _, v in points]) >= 0)
+    assert np.diff(drift).min() > 1
+    one, one_drift = pll_model.first_points(vmid, [5])
+    assert [band for index, (band, _) in enumerate(one[1:-1], 1) if index not in one_drift] == [5]
+    assert len(one_drift) == len(drift)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.first_points(vmid, [])
+
+
+def test_drift_share_of_a_known_drift_and_of_a_settled_ring():
+    times = np.array([0.0, 100e-9, 1e-6])
+    share = pll_model.drift_share((3.8e9, 0.002, 100e-9), times)
+    assert share == pytest.approx([0.998, 1 - 0.002 * math.exp(-1), 1 - 0.002 * math.exp(-10)])
+    assert np.all(pll_model.drift_share((3.8e9, 0.0, None), times) == 1.0)
+
+
+# PUMP GAIN AT FRACTIONAL POINTS
+
+def test_fractional_points_are_the_spread_and_switch_ends():
+    from model import channels
+    kinds = {point.name: pll_model.fractional(point) for point in channels.points()}
+    assert not kinds["integer 15"] and not kinds["switch 15 to 15.9 integer end"]
+    assert kinds["spread 3.875 GHz top"] and kinds["switch 15 to 15.9 spread bottom"]
+
+
+def test_loop_at_a_fractional_point_takes_the_gain_over_the_visited_errors():
+    from model import channels
+    errors = np.array([-600, -300, -100, 0, 100, 300, 600]) * 1e-12
+    fit = Fit.synthetic()
+    ideal = np.array([fit.ideal_charge(e, 11, fit.vmid) for e in errors])
+    # the table is twice as steep beyond 100 ps either side
+    bent = np.where(np.abs(errors) > 100e-12, ideal + np.sign(errors) * (np.abs(ideal) - abs(
+        fit.ideal_charge(100e-12, 11, fit.vmid))), ideal)
+    import dataclasses
+    fit = dataclasses.replace(fit, charge_error=errors, charge=bent)
+    points = {point.name: point for point in channels.points()}
+    spread, integer = points["spread 3.875 GHz top"], points["integer 15"]
+    band, v = 8, fit.vmid
+    slope = pll_model.loop_at(fit, band, v, spread).gain
+    assert pll_model.loop_at(fit, band, v, spread, (-50e-12, 50e-12)).gain == pytest.approx(
+        slope, rel=0.02)
+    wide = pll_model.loop_at(fit, band, v, spread, (-300e-12, 300e-12)).gain
+    assert wide == pytest.approx(slope * 5 / 3, rel=0.02)
+    assert pll_model.loop_at(fit, band, v, integer, (-300e-12, 300e-12)).gain == slope
+    with pytest.raises(FitError):
+        pll_model.loop_at(fit, band, v, spread, (300e-12, -300e-12))
+    with pytest.raises(FitError):
+        pll_model.loop_at(fit, band, v, spread, (-700e-12, 300e-12))

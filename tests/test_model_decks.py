@@ -310,7 +310,7 @@ def test_noise_points_hold_each_channel_in_turn(tmp_path, monkeypatch):
     assert lines[3] == "compose channels values 13 10 0.359985 9 11 0.41"
     levels = lines[4].split()
     assert levels[:3] == ["compose", "levels", "values"]
-    assert levels[3:9] == ["0.05", "(-0.01)", "0.06", "0.0852941", "0.0252941", "0.0952941"]
+    assert levels[3:9] == ["0.05", "(-0.01)", "0.06", "0.104545", "0.0445455", "0.114545"]
     assert len(levels) == 3 + 2 * pll_model.BIAS_POINTS * 3
     nodeset = (tmp_path / "noise" / "model_noise_nodeset.sp").read_text()
     assert nodeset == ".nodeset v(vbias)=0.328643 v(xbias.start)=0.0018617\n"

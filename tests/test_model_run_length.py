@@ -131,6 +131,24 @@ def recorded(corner):
     return case, table
 
 
+def fit_of_record(case, table):
+    """The fit of a record made before the loop bench took the model bench's fit: its ring run
+    with hold low, each point brought to its settled value by the drift, at every band, and its
+    pump table."""
+    ring = case["ring"]
+    _, gap, tau = pll_model.ring_settling(ring["drift_time"], ring["drift_hz"])
+    share = pll_model.drift_share((None, gap, tau), ring["time"])
+    hz = np.asarray(ring["hz"]) / share
+    vdd = case["vdd"]
+    fit = Fit(corner=case["corner"], vdd=vdd, vctrl=ring["vctrl"], band_hz=np.tile(hz, (16, 1)),
+              i_unit=table["unit"], r1=table["r1"], c1=table["c1"], c2=table["c2"],
+              reset_width=table["reset_width"], up_delay=table["up_delay"],
+              dn_delay=table["dn_delay"], window=(0.2, vdd - 0.2), charge_error=table["error"],
+              charge=table["charge"], charge_icp=table["icp"], charge_vctrl=table["vctrl"],
+              measured_bands=[case["band"]], **({"bias_tau_open": tau} if tau else {}))
+    return fit, gap, tau
+
+
 @pytest.fixture(scope="module")
 def rtl_bits(tmp_path_factory):
     return pll_model.cosim_bits(tmp_path_factory.mktemp("bits"), 160)
@@ -147,8 +165,7 @@ def test_the_rtl_bits_are_the_bits_of_the_recorded_run(corner, rtl_bits):
 @pytest.mark.parametrize("corner", LENGTH_CASES)
 def test_the_recorded_run_settles_inside_its_predicted_length(corner, rtl_bits):
     case, table = recorded(corner)
-    curve, gap, tau = pll_model.ring_model(case["ring"])
-    fit = pll_model.comparison_fit(corner, case["vdd"], case["band"], curve, table, "", tau)
+    fit, gap, tau = fit_of_record(case, table)
     t, error = np.asarray(case["t"]), np.asarray(case["error"])
     predicted, _ = pll_model.settle_prediction(fit, case["band"], case["vctrl"], 11, 15, rtl_bits,
                                                error[0], t[0], pll_model.start_bias(gap, tau, t[0]))
