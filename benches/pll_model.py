@@ -388,7 +388,7 @@ def first_points(vmid, bands):
     return points, drift
 
 
-def first_pass(corner, folder, ledger, bands=range(BANDS)):
+def first_pass(corner, folder, ledger):
     """Bands at vmid, the gain of the gain band and the divider delay, with hold low as the
     loop runs, and the drift of the ring's frequency from its start."""
     vdd = corner.vdd
@@ -396,7 +396,7 @@ def first_pass(corner, folder, ledger, bands=range(BANDS)):
     slowest, tau_hold = slowest_band(corner, folder / "slowest", ledger)
     # The gain band's low point opens the run and its high point closes it, so that no step
     # of vctrl goes down.
-    points, drift_index = first_points(vmid, bands)
+    points, drift_index = first_points(vmid, range(BANDS))
     # every band runs at least as fast as the slowest at vmid, which sets each segment
     periods = [DRIFT_PERIODS if index in drift_index else WINDOW_PERIODS
                for index in range(len(points))]
@@ -422,9 +422,7 @@ def first_pass(corner, folder, ledger, bands=range(BANDS)):
           f"{1e9 * (middles[drift_index[-1]] - middles[drift_index[0]]):.1f} ns, divider delay "
           f"{delay * 1e12:.1f} ps", file=sys.stderr)
     return {"vmid_hz": vmid_hz, "relative_gain": relative_gain, "tau_hold": tau_hold,
-            "divider_delay": delay, "drift": (gap, tau),
-            "drift_record": {"time": middles[drift_index].tolist(),
-                             "hz": frequencies[drift_index].tolist()}}
+            "divider_delay": delay, "drift": (gap, tau)}
 
 
 def drift_share(drift, times):
