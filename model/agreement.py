@@ -12,17 +12,15 @@ ALIGN_STEPS = 12
 ALIGN_TOLERANCE = 1e-16  # s
 SPAN = 400e-9  # s, the stretch of the run that the agreement covers
 
-# STATIC FREQUENCY OFFSET
+# FIT OF THE MODEL TO A RUN
 FIT_STEPS = 12  # Gauss-Newton steps
+HALVINGS = 8  # of a step that would raise the residual
 OFFSET_PROBE = 1e-5  # share of the frequency, for the slope of e_k against the offset
 OFFSET_DONE = 1e-8  # share of the frequency
 OFFSET_LIMIT = 0.02  # share of the frequency; a larger offset is no small static error
-
-# LOOP GAIN FITTED TO A RUN
 GAIN_PROBE = 1e-3  # share of the gain, for the slope of e_k against it
 GAIN_DONE = 1e-5  # share of the gain
 GAIN_LIMITS = (0.2, 5.0)
-HALVINGS = 8
 
 
 class AgreementError(ValueError):
