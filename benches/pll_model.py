@@ -135,6 +135,9 @@ SETTLE_TAIL = 200e-9  # s, the settling rule's
 OFFSET_ALLOWANCE = 10e-12  # s
 RUN_MARGIN = 40e-9  # s
 AGREEMENT_CYCLES = 6  # reference cycles past the agreement's span, for the divisions it replays
+# At ss_hot the settling run once stopped at 60.5 ns on a time step too small at its 5 ps, so it
+# is made again at the 4 ps that the 5 ps step was checked against.
+SETTLE_RETRY_STEP = 4e-12  # s
 # The wrapper holds mod low through its reset, so the first fb edges launch zeros before the
 # modulator bench's first cycle.
 RESET_EDGES = 4
@@ -1781,7 +1784,16 @@ def loop_bench(transistor=False):
               f"{agreement.SPAN * 1e9:.0f} ns of agreement)", file=sys.stderr)
 
     with ledger.part("transistor loop" if transistor else "settling run"):
-        record = transistor_loop.closed_loop(corner, start, stop, step)
+        try:
+            record = transistor_loop.closed_loop(corner, start, stop, step)
+        except ngspice.SimulationError as error:
+            log = start.folder / "core.log"
+            if transistor or not (log.is_file() and "timestep too small" in log.read_text().lower()):
+                raise
+            print(f"settling run: {error}; ngspice stopped on a time step too small, so the run is "
+                  f"made again at {SETTLE_RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
+            step = SETTLE_RETRY_STEP
+            record = transistor_loop.closed_loop(corner, start, stop, step)
     differ = first_difference(bits, field(record, "mod_bits"))
     if differ is not None:
         print(f"the run's mod bits differ from the RTL's own sequence from fb edge {differ}, so "
