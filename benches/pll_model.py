@@ -46,10 +46,12 @@ SETTLE_PERIODS = 3
 SETTLE_DOWN = 2.6e-9
 SETTLE_DOWN_PERIODS = 6
 WINDOW_PERIODS = 3  # in each segment, from the crossings of four nodes
-# The first pass runs the gain band at vmid before, between and after three groups of bands,
-# and those longer windows give the ring's drift with hold low.
-DRIFT_GROUPS = 3
-DRIFT_PERIODS = 6
+# The drift with hold low is read at one band and vctrl from the ring's start, since each band
+# kicks the ring bias filter at its own rate. At ss_hot the gain band at vmid slowed by 0.05 %
+# over 51 ns between groups of other bands in the first pass, and band 5 held at 0.3234 V moved
+# by 0.005 % over 40 ns.
+DRIFT_WINDOW = 4e-9  # s
+DRIFT_WINDOWS = 5
 SLOWEST_HZ = 1.5e9
 # A point below vmid is taken to run this many times the band's relative gain slower, so that its
 # window still holds its periods where the curve bends down.
@@ -371,61 +373,50 @@ def slowest_band(corner, folder, ledger):
     return float(hz), tau_hold
 
 
-def first_points(vmid, bands):
-    """Points of the first pass in run order: the gain band below vmid, every band of bands at
-    vmid with the drift point (the gain band at vmid) before, between and after three groups of
-    them, and the gain band above vmid. Returns the points and the indices of the drift
-    points."""
-    bands = list(bands)
-    if not bands:
-        raise BenchError("the first pass needs a band at vmid")
-    groups = np.array_split(np.array(bands, dtype=int), DRIFT_GROUPS)
-    points, drift = [(GAIN_BAND, vmid - GAIN_DELTA)], []
-    for group in groups:
-        drift.append(len(points))
-        points.append((GAIN_BAND, vmid))
-        points += [(int(band), vmid) for band in group]
-    drift.append(len(points))
-    points.append((GAIN_BAND, vmid))
-    points.append((GAIN_BAND, vmid + GAIN_DELTA))
-    return points, drift
-
-
 def first_pass(corner, folder, ledger):
     """Bands at vmid, the gain of the gain band and the divider delay, with hold low as the
-    loop runs, and the drift of the ring's frequency from its start."""
+    loop runs, each with its window's time."""
     vdd = corner.vdd
     vmid = vdd / 2
     slowest, tau_hold = slowest_band(corner, folder / "slowest", ledger)
     # The gain band's low point opens the run and its high point closes it, so that no step
     # of vctrl goes down.
-    points, drift_index = first_points(vmid, range(BANDS))
+    points = [(GAIN_BAND, vmid - GAIN_DELTA)] + [(band, vmid) for band in range(BANDS)]
+    points += [(GAIN_BAND, vmid + GAIN_DELTA)]
     # every band runs at least as fast as the slowest at vmid, which sets each segment
-    periods = [DRIFT_PERIODS if index in drift_index else WINDOW_PERIODS
-               for index in range(len(points))]
-    segments, windows, stop = segments_from(points, [slowest] * len(points), periods=periods)
+    segments, windows, stop = segments_from(points, [slowest] * len(points))
     wave = ring_deck(corner, folder / "vmid", ledger, "ring, every band at vmid", segments, stop,
                      TUNING_STEP, hold=False)
     time_, out = wave["time"], wave["v(out)"]
-    frequencies = blocks.window_frequencies(time_, *ring_waves(wave, vdd), windows)
+    frequencies = np.asarray(blocks.window_frequencies(time_, *ring_waves(wave, vdd), windows))
     middles = np.array([(start + end) / 2 for start, end in windows])
-    drift = ring_settling(middles[drift_index], frequencies[drift_index])
-    settled = np.asarray(frequencies) / drift_share(drift, middles)
     edges = crossings(time_, out, vdd / 2)
     fb_edges = crossings(time_, wave["v(fb)"], vdd / 2)
     delay = blocks.divider_delay(edges[edges > START], fb_edges[fb_edges > START])
-    vmid_hz = np.full(BANDS, np.nan)
-    for (band, v), value in zip(points[1:-1], settled[1:-1]):
-        vmid_hz[band] = value
-    relative_gain = float((settled[-1] - settled[0]) / (2 * GAIN_DELTA) / vmid_hz[GAIN_BAND])
+    vmid_hz = frequencies[1:BANDS + 1]
+    relative_gain = float((frequencies[-1] - frequencies[0]) / (2 * GAIN_DELTA) / vmid_hz[GAIN_BAND])
+    print(f"hold low: bands at vmid {vmid_hz[0] / 1e9:.4f} to {vmid_hz[-1] / 1e9:.4f} GHz, gain "
+          f"{relative_gain:.3f} of f a volt, divider delay {delay * 1e12:.1f} ps", file=sys.stderr)
+    return {"vmid_hz": vmid_hz, "vmid_time": middles[1:BANDS + 1],
+            "relative_gain": relative_gain, "tau_hold": tau_hold, "divider_delay": delay}
+
+
+def drift_pass(corner, folder, ledger, band, vctrl):
+    """The ring's drift with hold low at one band and control voltage from its start, as
+    ring_settling fits it to DRIFT_WINDOWS windows."""
+    vdd = corner.vdd
+    windows = [(START + k * DRIFT_WINDOW, START + (k + 1) * DRIFT_WINDOW)
+               for k in range(DRIFT_WINDOWS)]
+    wave = ring_deck(corner, folder / "drift", ledger, "ring, drift with hold low",
+                     [(0.0, band, vctrl)], windows[-1][1] + QUIET, TUNING_STEP, hold=False)
+    frequencies = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
+    middles = [(start + end) / 2 for start, end in windows]
+    drift = ring_settling(middles, frequencies)
     _, gap, tau = drift
-    drifting = f"drifting by {100 * gap:+.4f} % with {tau * 1e9:.0f} ns" if tau else "not drifting"
-    print(f"hold low: bands at vmid {np.nanmax(vmid_hz) / 1e9:.4f} to {np.nanmin(vmid_hz) / 1e9:.4f}"
-          f" GHz, gain {relative_gain:.3f} of f a volt, {drifting} over "
-          f"{1e9 * (middles[drift_index[-1]] - middles[drift_index[0]]):.1f} ns, divider delay "
-          f"{delay * 1e12:.1f} ps", file=sys.stderr)
-    return {"vmid_hz": vmid_hz, "relative_gain": relative_gain, "tau_hold": tau_hold,
-            "divider_delay": delay, "drift": (gap, tau)}
+    print(f"hold low at band {band} and {vctrl:.4f} V: " + (
+        f"drifting by {100 * gap:+.4f} % with {tau * 1e9:.0f} ns" if tau else "not drifting")
+        + f" over {1e9 * (middles[-1] - middles[0]):.0f} ns", file=sys.stderr)
+    return drift
 
 
 def drift_share(drift, times):
@@ -448,9 +439,9 @@ def fine_points(picked, grid, middle):
 
 
 def fine_pass(corner, folder, ledger, picked, first):
-    """Curves of the picked bands on a grid over the control window, with hold low, each point
-    brought to its settled value by the first pass's drift; the middle point is the first
-    pass's own, from the same step and loads."""
+    """Curves of the picked bands on a grid over the control window, with hold low, and each
+    point's window time; the middle point is the first pass's own, from the same step and
+    loads."""
     vdd = corner.vdd
     grid = np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, FINE_POINTS)
     middle = FINE_POINTS // 2
@@ -463,17 +454,28 @@ def fine_pass(corner, folder, ledger, picked, first):
     wave = ring_deck(corner, folder / "fine", ledger, "ring, picked bands", segments, stop,
                      TUNING_STEP, hold=False)
     frequencies = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
-    middles = [(start + end) / 2 for start, end in windows]
-    settled = np.asarray(frequencies) / drift_share((None, *first["drift"]), middles)
-    measured = {point: value for point, value in zip(order, settled)}
-    curves = {}
+    measured = {point: (value, (start + end) / 2)
+                for point, value, (start, end) in zip(order, frequencies, windows)}
+    curves, times = {}, {}
     for band in picked:
-        curves[band] = np.array([first["vmid_hz"][band] if k == middle else measured[(band, k)]
-                                 for k in range(FINE_POINTS)])
+        rows = [(first["vmid_hz"][band], first["vmid_time"][band]) if k == middle
+                else measured[(band, k)] for k in range(FINE_POINTS)]
+        curves[band] = np.array([value for value, _ in rows])
+        times[band] = np.array([moment for _, moment in rows])
         if np.any(np.diff(curves[band]) <= 0):
             raise BenchError(f"band {band} does not rise with vctrl: {curves[band] / 1e9}")
     print(f"picked bands {picked}", file=sys.stderr)
-    return {"grid": grid, "curves": curves}
+    return {"grid": grid, "curves": curves, "times": times}
+
+
+def settled_passes(first, fine, drift):
+    """The first and fine passes with every frequency brought to its settled value by the
+    drift, at its own window's time."""
+    first = dict(first, vmid_hz=np.asarray(first["vmid_hz"]) / drift_share(drift,
+                                                                              first["vmid_time"]))
+    curves = {band: curve / drift_share(drift, fine["times"][band])
+              for band, curve in fine["curves"].items()}
+    return first, dict(fine, curves=curves)
 
 
 def bias_cycle(time_, wave, start, stop, period=None):
@@ -1050,7 +1052,8 @@ def block_fit(corner, folder, ledger, source, loop_band=None):
     """The fit from the block decks at the corner: the ring with hold low as the loop runs it
     (every band at vmid, then the curves of the picked bands) and the pump at the table point.
     The model bench picks the band of every loop point. The loop bench passes its own band,
-    whose curve alone is then measured and holds the table point. The ring bias filter's time
+    whose curve alone is then measured and holds the table point. The drift is read at the
+    table point, and every frequency of the fit is its settled value. The ring bias filter's time
     constant stays at DRIFT_SLOWEST until the noise deck gives it. Returns the fit, the loop
     points, the first pass and the pump's DC results."""
     first = first_pass(corner, folder / "ring", ledger)
@@ -1064,6 +1067,9 @@ def block_fit(corner, folder, ledger, source, loop_band=None):
     fine = fine_pass(corner, folder / "ring", ledger, picked, first)
     table_vctrl = float(np.interp(table_entry["frequency"], fine["curves"][table_band],
                                   fine["grid"]))
+    drift = drift_pass(corner, folder / "ring", ledger, table_band, table_vctrl)
+    first, fine = settled_passes(first, fine, drift)
+    first["drift"] = drift[1:]
     table_icp = table_entry["point"].icp
     dc = pump_dc(corner, folder / "pump", ledger, table_icp)
     table = pump_transient(corner, folder / "pump", ledger, table_icp, table_vctrl)

@@ -389,24 +389,21 @@ def test_windows_take_their_own_count_of_periods():
         pll_model.segments_from(points, [4e9] * 3, periods=[3, 6])
 
 
-def test_first_pass_holds_every_band_and_the_drift_point_four_times():
-    vmid = 0.35
-    points, drift = pll_model.first_points(vmid, range(16))
-    gain = pll_model.GAIN_BAND
-    assert points[0] == (gain, vmid - pll_model.GAIN_DELTA)
-    assert points[-1] == (gain, vmid + pll_model.GAIN_DELTA)
-    assert len(drift) == pll_model.DRIFT_GROUPS + 1 >= 4
-    assert drift[0] == 1 and drift[-1] == len(points) - 2
-    assert all(points[index] == (gain, vmid) for index in drift)
-    at_vmid = [band for index, (band, v) in enumerate(points[1:-1], 1) if index not in drift]
-    assert at_vmid == list(range(16))
-    assert np.all(np.diff([v for _, v in points]) >= 0)
-    assert np.diff(drift).min() > 1
-    one, one_drift = pll_model.first_points(vmid, [5])
-    assert [band for index, (band, _) in enumerate(one[1:-1], 1) if index not in one_drift] == [5]
-    assert len(one_drift) == len(drift)
-    with pytest.raises(pll_model.BenchError):
-        pll_model.first_points(vmid, [])
+def test_settled_passes_divide_each_point_by_its_own_share():
+    drift = (3.8e9, 0.002, 100e-9)
+    first = {"vmid_hz": np.array([4.0e9, 3.9e9]), "vmid_time": np.array([0.0, 100e-9]),
+             "relative_gain": 1.1}
+    fine = {"grid": np.array([0.2, 0.35, 0.5]), "curves": {1: np.array([3.8e9, 3.9e9, 4.0e9])},
+            "times": {1: np.array([1e-6, 100e-9, 0.0])}}
+    settled_first, settled_fine = pll_model.settled_passes(first, fine, drift)
+    assert settled_first["vmid_hz"] == pytest.approx([4.0e9 / 0.998,
+                                                      3.9e9 / (1 - 0.002 * math.exp(-1))])
+    assert settled_first["relative_gain"] == 1.1
+    assert settled_fine["curves"][1] == pytest.approx(
+        [3.8e9 / (1 - 0.002 * math.exp(-10)), 3.9e9 / (1 - 0.002 * math.exp(-1)), 4.0e9 / 0.998])
+    assert first["vmid_hz"][0] == 4.0e9 and fine["curves"][1][2] == 4.0e9
+    unchanged, _ = pll_model.settled_passes(first, fine, (3.8e9, 0.0, None))
+    assert np.all(unchanged["vmid_hz"] == first["vmid_hz"])
 
 
 def test_drift_share_of_a_known_drift_and_of_a_settled_ring():
