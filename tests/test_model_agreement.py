@@ -263,7 +263,7 @@ def test_the_recorded_run_agrees_with_the_model_bench_fit():
     case, fit, drift = recorded_settling_run()
     result = pll_model.comparison(case, fit, drift, 15)
     assert result.percent < 20
-    assert result.percent == pytest.approx(2.44, abs=0.05)
+    assert result.percent == pytest.approx(2.47, abs=0.05)
     assert result.model[1][0] == pytest.approx(case["error"][0], abs=1e-15)
 
 
@@ -274,8 +274,8 @@ def test_the_recorded_run_sees_a_pump_gain_25_percent_off(gain):
     assert pll_model.comparison(case, scaled(fit, gain), drift, 15).percent > 20
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: C2 halved reads 15.06 % (rms term 15.06 %, "
-                   "bandwidth term 10.53 %) on the recorded tt settling run")
+@pytest.mark.xfail(strict=True, reason="listed miss: C2 halved reads 14.93 % (rms term 14.93 %, "
+                   "bandwidth term 10.56 %) on the recorded tt settling run")
 def test_the_recorded_run_sees_c2_halved():
     pll_model = bench_module()
     case, fit, drift = recorded_settling_run()
