@@ -29,6 +29,7 @@ START_ERROR = 0.5e-9
 # Against 4 ps, a 5 ps step gave the same settling and e_k rms at tt, with e_k within 1.1 ps rms.
 MAX_STEP = 5e-12
 SETTLE_STEP = 5e-12  # s; at 10 ps the settling run stopped on mod's falling edge (Timestep too small)
+PROGRESS = 100e-9  # s of simulated time between the progress lines of a loop run
 SEARCH_START = 5e-9  # s before the first window, hold settles the bias filters meanwhile
 COARSE_BANDS = (0, 3, 6, 9, 12, 15)
 SEARCH_SPAN = 0.1  # V either side of vmid for the tuning points
@@ -247,10 +248,10 @@ def loop_run(corner, folder, band, vctrl, stop, ref_delay, step, ring=None):
     timing = f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} stop={stop:.6g}\n"
     if ring is None:
         (folder / LOOP_SETTINGS).write_text(code_params(band) + "\n" + timing)
-        result = ngspice.run(LOOP_DECK, folder, "core")
+        result = ngspice.run(LOOP_DECK, folder, "core", progress=PROGRESS)
     else:
         (folder / SETTLE_SETTINGS).write_text(code_params(None) + "\n" + ring_params(ring) + "\n" + timing)
-        result = ngspice.run(SETTLE_DECK, folder, "core")
+        result = ngspice.run(SETTLE_DECK, folder, "core", progress=PROGRESS)
     return result.raw(), result.cpu_seconds
 
 
