@@ -27,10 +27,10 @@ Xdiv out 0 0 0 0 0 fb vdd 0 div
 .ic v(xvco.n1)=0
 .tran 1p {tstop} 0 {tmax}
 
-* The divider's dynamic nodes need a shunt to give the operating point a solution.
-* With the ring's MOS capacitors a seed's operating point needed a 1 GOhm shunt on every node;
-* it moved the ring by 0.006 % against 10 GOhm in the osc deck at tt.
-.options method=trap rshunt=1e9
+* Newton finds no operating point of the ring and the bias block without a shunt on every node
+* at -40 C, and with the divider's pd devices a 1 GOhm shunt failed the slowest band's operating
+* point at ss_hot and ss_hot_rlow, so every node keeps 10 GOhm, as in the osc deck.
+.options method=trap rshunt=1e10
 
 .control
 * op_retry asks for a gmin factor of 2, for an operating point that the default missed.

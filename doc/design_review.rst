@@ -224,8 +224,14 @@ plainly that nothing covers it yet.
    * - 29
      - The model agreement cannot see a gain error, and is judged on another fit than the model rows.
      - serious
-     - Open, for the next piece of work.
-     - Nothing covers it yet
+     - Both benches take their fit from ``block_fit``, with the ring measured as the loop runs it
+       (hold low, with its drift), and only a static frequency offset is fitted to the run. The
+       figure is the worse of the rms term and a bandwidth term, the model's bandwidth against the
+       one fitted to the transistor step. Fractional and spread points use the pump gain averaged
+       over the phase errors that the spread run visits.
+     - ``tests/test_model_agreement.py`` replaying ``tests/cases/loop_settle_tt.json``: pump gain ×0.75
+       and ×1.25 read 24.40 and 21.11 %, R1 ×0.7 and ×1.4 23.87 and 22.68 %; C2 halved reads 14.93 %
+       and stays a listed miss; loop bench at tt, ss_hot, ff_cold (settling run, 2.47 to 3.84 %)
    * - 30
      - A ratio write in spread mode leaves the old triangle running.
      - serious

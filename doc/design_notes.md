@@ -512,6 +512,50 @@ Results on the current-controlled ring, schematic, 1x wire loads. The settling r
 
 The current-controlled ring has no head filter, and its only slow node is the 20 kHz bias filter, so with hold low it hardly moves after its start: the drift records at 8b479ed read −0.005 % at ff_cold and −0.001 % at tt over 130 ns, where the ring before it drifted up by 0.07 to 0.35 %. The drift fit took any spread above 0.002 % as drift and fitted the windows' scatter of about ±0.002 %, which stopped the bench at ff_cold with τ = −81 µs in the last CI run. A record within 0.01 % now counts as settled, a fitted τ that is negative or longer than the filter's 8 µs is refitted at 8 µs, and a gap of 10 % or a record that misses the fitted curve still fails. The loop starts where the ring with hold low runs at the target, as the cycles bench does, because with hold low at 5 ps the ring runs 0.01 to 0.2 % below the search. The search takes its own windows (1.6 ns, or 2.4 ns from band 8) and a 3 ns start, the drift record is 80 ns, the probe 6 ns and the maximum step 5 ps. Against 4 ps from the same start at tt, a 5 ps step gave the same settling (226.6 ns) and e_k rms (91.90 ps). In the transistor loop deck the co-simulation causes about 400 rejected timepoints in every 10 ns, where mod tied low leaves 8 and costs 17 % less CPU.
 
+### Agreement on the model bench's own fit
+
+The loop bench measures no ring of its own any more. `block_fit` in `benches/pll_model.py` builds the fit from the block decks, and both benches call it: the model bench with the bands of every loop point, the loop bench with its searched band, whose curve alone is then measured and holds the table point. The ring passes run with hold low at the 8 ps tuning step, as the loop runs the ring, and the slowest band still runs in hold for the ring's start. A run of its own holds the ring at the table point for 2 ns and five windows of 4 ns, and every frequency of both passes is brought to its settled value at its own window's time. The settling run's behavioural ring, the loop's start voltage and the comparison all come from that fit.
+
+model_error_pct is the worse of two terms on that fit, with only a static frequency offset fitted to the run by least squares over the first 400 ns:
+
+- the rms term, the transistor e_k less the model's over the first 400 ns, over the rms of the step response alone;
+- the bandwidth term, in which the offset and the loop gain are fitted to the run together and the model's sampled-loop bandwidth is compared with that of the same loop at the fitted gain (`agreement.loop_bandwidth`, with tests of a known answer, a factor of 2 either way, both orders and garbled input).
+
+`tests/test_model_agreement.py` replays the recorded tt settling run (`tests/cases/loop_settle_tt.json`, from `signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop.tt` on 507828d) with planted model errors:
+
+| Model change | model_error_pct (%) |
+|---|---|
+| none | 2.47 |
+| pump gain ×0.75, ×1.25 | 24.40, 21.11 |
+| pump gain ×0.6, ×1.5 | 38.37, 41.86 |
+| R1 ×0.7, ×1.4 | 23.87, 22.68 |
+| C2 ×0.5, ×2 | 14.93 (listed miss), 18.80 |
+| mod bits one division late, early | 115.6, 113.7 |
+
+C2 halved stays in the suite as a listed miss (xfail, strict), since the fitted loop gain takes up most of its effect and C2 moves the bandwidth by only a few percent. The rms term alone read 17 to 18 % for a pump gain 40 % low or 50 % high. A second-order fit to the step response was tried first for the bandwidth term and read only 9.5 % for a pump 25 % low.
+
+At fractional and spread points the loop takes the chord of the charge table over the e_k that the model's own spread run visits (−223.6 to +230.1 ps at tt, −226.8 to +227.3 ps at ss_hot_rlow), not the slope at zero error. Under the seeds this moved (slope, then chord):
+
+| Corner | Least PM (°) | bandwidth_min (MHz) |
+|---|---|---|
+| tt | 53.24, 53.24 | 7.424, 6.834 |
+| ss_hot | 52.00, 52.00 | 6.042, 5.469 |
+| ff_cold | 53.26, 52.73 | 7.844, 7.479 |
+| ss_hot_rlow (lowest bandwidth) | 49.29, 47.79 | 5.937, 5.45 |
+| ff_cold_rhigh | 46.87, 46.87 | 7.062, 6.685 |
+
+Settling runs on 507828d (`signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.CORNER`, schematic detector, pump, amplifier, filter and bias around the behavioural ring and divider):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| slips, settle_ns | 0, 148.5 | 0, 164.5 | 0, 128.5 |
+| rms term, bandwidth term (%) | 2.47, 1.15 | 2.87, 2.06 | 3.84, 0.18 |
+| bench CPU (s) | 524 | 530 | 567 |
+
+- **Drift through band steps.** The drift was first read from the gain band repeated between groups of bands in the first pass. At ss_hot that record slowed by 0.05 % over 51 ns, because each band kicks the ring's bias filter at its own rate, and the refit with the filter's 8 µs made it a −8.7 % gap that kept the settling run from settling (mean 43.4 ps). A fixed point drifts by 0.005 % in 40 ns, so the drift now has its own run, and none is read at any corner.
+- **Step.** At ss_hot (on 96a031e) and at ff_cold the 5 ps settling run stopped on "Timestep too small" at the hold switch's branch, so the bench makes such a run again at 4 ps.
+- **Not run.** The whole transistor loop was not rerun on the fit of `block_fit`, the pd resets or the 16-window lock detector. Its figures above are those of 5249337.
+
 The rest of this section describes the transistor loop and its comparison on the rings before the current one.
 
 The loop bench (`python3 benches/pll_model.py loop`, bench `loop` of `signoff/bamspreadclock.toml`) runs `benches/loop.py` at one corner: a band search on the transistor core with vctrl forced and hold high, then the whole core closed in spread mode at 3.875 GHz (N = 15, k0 = 2^19) at a 4 ps maximum step, with mod from the RTL through d_cosim and a 0.5 ns start error. The closed-loop run lasts as long as its settling rule needs, and at most 600 ns (see the run length below). It prints slips, settle_ns and model_error_pct.
@@ -563,7 +607,7 @@ Schematic runs on the fourfold ring, 1x wire loads, `signoff sim signoff/bamspre
 | pump table and ring with hold low, CPU (s) | 14, 159 | 16, 151 | 14, 162 |
 | bench CPU (min) | 22.0 | 20.4 | 24.5 |
 
-Every corner stays within the loop's 25 CPU-minute budget in these runs. The records in `tests/cases/loop_run_CORNER.json` come from the runs on the ring before its fourfold size (below), and their tests replay them with that ring's own pump table and curves.
+Every corner stays within the loop's 25 CPU-minute budget in these runs. The records of those runs (`tests/cases/loop_run_CORNER.json`, from the ring before its fourfold size) were removed with the comparison fit that they replayed, and `tests/cases/loop_settle_tt.json` takes their place.
 
 #### Runs on the ring before its fourfold size
 
@@ -891,7 +935,7 @@ The largest error comes early in the ramp out of integer mode, where the fractio
 
 ### Model agreement
 
-The loop bench's comparison, and the transistor runs recorded for its tests (`tests/cases/loop_run_CORNER.json`), are in the loop section above.
+The loop bench's comparison on the model bench's own fit, its bandwidth term and the known-answer replays of `tests/cases/loop_settle_tt.json` are in the loop section above.
 
 ### CPU
 
