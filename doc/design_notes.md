@@ -992,6 +992,8 @@ The simulated time of the ring transients does not depend on the load. The windo
 - At ff_cold the bench stopped in the pump codes deck of seed 9 with "source stepping failed": each code's operating point starts from nothing, and the deck, copied from the pump's DC deck, allowed source stepping only. With ngspice's default gmin stepping first, all 21 netlists at each of the five corners converge (a scratch run of the deck alone), and the ratios at icp 11 came out as in the bench runs.
 - The margin was first judged at the least-gain seed alone. At tt and ff_cold_rhigh that seed has the most margin, because the loop sits above the filter's optimum, and the least margin is at the most-gain seed (49.95 against 50.63 deg at tt, 25.48 against 49.72 deg at ff_cold_rhigh). The margin is now judged at both seeds.
 
+- With the pd devices of the divider, the ring deck's 1 GΩ shunt left the slowest band's operating point unsolved at ss_hot and ss_hot_rlow (singular at the band capacitors' internal nodes, branch currents near 1e22 A, and the retry with a gmin factor of 2 failed too), which stopped the model and loop benches there in the CI run of fb70f18. The ring deck keeps 10 GΩ, as the osc deck does, and the same deck then converged by hand.
+
 ### Design findings
 
 - On the ring sized for range alone, integer-mode jitter missed 5 ps at every corner (8.24 ps at tt, 10.06 ps at ss_hot and 6.58 ps at ff_cold), all from the ring. The flicker of Ntune_pd, Ntune_pm and Ntune_nd reached all three feet together through the mirror gain of 30, and Rpgate's thermal noise reached the three heads through pgate. The fourfold ring with mirrors of 3 and 5 and the larger filters gives 3.31, 4.14 and 2.84 ps (the ring section holds the steps).
