@@ -18,11 +18,8 @@ MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
 SEGMENT_CYCLES = 186
 SETTLE_CYCLES = 20  # pd falls at 0.2 ns and the first division, counted right, starts within six cycles
 # Steps per input period of each segment. The sweep in one transient gave its top segment 25, and
-# 20 read the same margin at all five corners (80, 40, 100, 20 and 100 %), as did 12 at tt, ss_hot
-# and ss_hot_rlow. A step of 10 or 13.4 ps stopped the lowest segment at ff_cold_rhigh with
-# Timestep too small, where 8 ps, the 20-step sweep's own step there, ran through.
-STEPS_PER_CYCLE = 12
-MAX_STEP = 8e-12
+# 20 read the same margin at all five corners (80, 40, 100, 20 and 100 %).
+STEPS_PER_CYCLE = 20
 RING_SETTLE = 1.0e-9  # s before the ring's edges are counted
 RING_CYCLES = 10
 
@@ -132,7 +129,7 @@ def segment_sources(frequency):
         raise MeasurementError(f"{frequency} is not a frequency")
     cycles = SETTLE_CYCLES + SEGMENT_CYCLES
     stop = cycles / frequency
-    step = min(1.0 / frequency / STEPS_PER_CYCLE, MAX_STEP)
+    step = 1.0 / frequency / STEPS_PER_CYCLE
     text = (f"Vphase phase 0 PWL(0 0 {stop:.9e} {2 * np.pi * cycles:.9e})\n"
             f".param step={step:.3e} stop={stop:.6e}\n")
     return text, (SETTLE_CYCLES / frequency, stop, frequency)

@@ -173,19 +173,10 @@ def test_segment_source_holds_the_phase_and_the_stop_time():
     cycles = divider.SETTLE_CYCLES + divider.SEGMENT_CYCLES
     time, phase = (float(value) for value in lines[0][len("Vphase phase 0 PWL(0 0 "):-1].split())
     assert time == pytest.approx(cycles / 6e9) and phase == pytest.approx(2 * np.pi * cycles)
-    assert lines[1] == f".param step={min(1 / 6e9 / divider.STEPS_PER_CYCLE, divider.MAX_STEP):.3e} stop={cycles / 6e9:.6e}"
+    assert lines[1] == f".param step={1 / 6e9 / divider.STEPS_PER_CYCLE:.3e} stop={cycles / 6e9:.6e}"
     assert (start, stop, frequency) == (pytest.approx(divider.SETTLE_CYCLES / 6e9), pytest.approx(cycles / 6e9), 6e9)
     slower = divider.segment_sources(3e9)[1]
     assert slower[1] == pytest.approx(2 * stop)
-
-
-def test_segment_step_is_a_share_of_the_period_up_to_the_cap():
-    def step(frequency):
-        return float(divider.segment_sources(frequency)[0].splitlines()[1].split()[1].split("=")[1])
-    fast = 1.5 / (divider.STEPS_PER_CYCLE * divider.MAX_STEP)
-    assert step(fast) == pytest.approx(1 / fast / divider.STEPS_PER_CYCLE, rel=1e-3)
-    assert step(fast / 3) == pytest.approx(divider.MAX_STEP, rel=1e-3)
-    assert step(fast) < step(fast / 3)
 
 
 @pytest.mark.parametrize("frequency", [0.0, -6e9, np.nan])
