@@ -79,13 +79,13 @@ The osc bench lays out each transient from the periods it expects of its segment
 
 | Setting | Value | Reason |
 |---|---|---|
-| step | 50 steps a cycle of the fastest expected ring, at most 11 ps | a 15 ps step stopped seed 1 at ff_cold_rhigh on every start |
+| step | 40 steps a cycle of the fastest expected ring, at most 11 ps | 40 against 50 moved no range figure by more than 0.02 % at tt, ss_hot_rlow and ff_cold_rhigh; a 15 ps step stopped seed 1 at ff_cold_rhigh on every start |
 | window | five expected periods, with 10 % room in the table and 20 % for the seeds | the seeds put band 15 at 0.2 V 11 % below to 19 % above the nominal at ff_cold |
-| start | four expected periods, and at least 1.2 ns (1.5 ns at 0.2 V) | band 3 at ss_hot drifted 0.28 % across a window 1.2 ns after the start |
-| settling after a band step | 1.0 ns at 0.2 V, 0.7 ns at vdd − 0.2 V | windows 2 ns later read within 0.04 % at ff_cold |
+| start | three expected periods, and at least 1.2 ns (1.5 ns at 0.2 V) | band 3 at ss_hot drifted 0.28 % across a window 1.2 ns after the start |
+| settling after a band step | 0.6 ns at 0.2 V, 0.7 ns at vdd − 0.2 V | windows 2 ns later read within 0.04 % at ff_cold; 0.4 ns at the top failed the drift check on two table runs at ff_cold_rhigh, where band 2 was still 1.4 % slow two periods after its step |
 | settling after the step of vctrl up | 1.2 ns | band 0 at ss_hot drifted 0.33 % across a window 1.0 ns after it |
 
-- A run is made again, and the bench prints why, when a ring is too slow for its window or has not settled (windows and settling 1.5 times longer), or when its fastest ring got fewer than 40 steps a cycle (at its own step). It is also made again at half the step when it stops on its step from every start. A second failure fails the bench.
+- A run is made again, and the bench prints why, when a ring is too slow for its window or has not settled (windows and settling 1.5 times longer), or when its fastest ring got fewer than 32 steps a cycle (at its own step). It is also made again at half the step when it stops on its step from every start. A second failure fails the bench.
 - A run that fails in its operating point or stops on its step starts again from the nominal operating point, then from no guess, then from the ring's held state. A seed that no start gets through fails the bench.
 - The last CI run failed at ff_cold on seed 17, whose operating point failed at every stage ("trouble with node xbias.pdb"). The same deck converges with the 10 GΩ shunt that the osc deck had before a94469b, and with 1 GΩ when started from the nominal operating point (91 Newton iterations).
 - A step study at ss_hot_rlow, band 0 at the top, read −0.06 % at 3 ps, −0.24 % at 5 ps and −0.50 % at 7 ps against 2 ps.
@@ -317,6 +317,12 @@ Step checks at ff_cold_rhigh (scratch runs on that corner's netlist, band 1):
 
 With pd low the detector's flops hold either state at DC. The old bench's gmin and source stepping left dn high at the operating point of seeds 4, 8 and 10 at ff_cold_rhigh, and up high for seed 17. Their first cycle therefore began with a pulse several nanoseconds long. Seed 17's spur run integrated +35.3 fC in that cycle and read −71.87 dBc. Started in reset, seed 17 moves from −31.93 to −28.37 ps and seed 4 from −10.23 to −15.64 ps. ff_cold was not checked seed by seed, and its spur moved from −72.1 to −90.55 dBc in the same way.
 
+#### Damped trap while the ring stands still
+
+With the ring standing still, trap rang from point to point on the pump's nodes and took five Newton iterations a step. The zero search, the seeds and the spur runs take trap with xmu = 0.4 (`.options xmu` from a parameter that `benches/pump.py` sets, 0.5 and plain trap by default), which halves the iterations (seed 1 at tt: 5,432 to 2,869, 8.6 to 4.7 s) and moved the read cycles' charges by at most 0.003 fC. The spur runs' running ring then runs 0.3 % fast, and spur_dbc read 0.3 dB above plain trap at tt and 2.8 dB at ff_cold_rhigh. The spur measurement is sensitive to the held offset, since a few tenths of a picosecond move its ripple by up to 40 %. On the osc and cycles benches, where the ring runs, the damping saved nothing and moved the frequency by +0.22 %, so they keep plain trap. The seeds' span is 20 ps, so no seed at tt needs a second run. The pump bench took 187 s at tt against 322 s before (`--out build/runs/final2.pump.tt` on c418ba9, a shared machine).
+
+With the pd devices in the detector, the mismatch draws that follow them in netlist order moved, so the seeds are other seeds: the worst static error is now seed 2 (−17.17 ps at tt in the CI run), where it was seed 17. This is no gain of the design, and the 3σ figure beside it is the better guide.
+
 #### Results on the current-controlled ring
 
 Schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml pump|cycles --corner CORNER --out build/runs/final.pump|final.cycles.CORNER` at 333e1aa, one at a time with a load average of 7 to 8 on 8 cores. CPU is the user and system time of the command.
@@ -441,6 +447,8 @@ Every division counted 18 ring cycles at every corner. In both runs e_k falls st
 - With doubled wire loads at ss_hot the divider's delay from its input edge to fb came within 0.7 ps of one ring period, so fb fell on either side of a ring edge from one division to the next. Counting ring edges between fb edges then read 19, 18, 17 where the divider divided by 18 every time (3 count errors in the whole 2x run at ss_hot). The count now comes from the ring's interpolated phase at each fb edge, which read 18 in every division of the same two runs.
 
 - With the threefold detector and doubled wires, the operating point of the search deck failed at tt on band 10 ("Transient op failed, timestep too small", trouble with node ref). The search and loop decks now start Newton from the detector's reset state with a `.nodeset`, as the cycles deck does, and the band 10 run then converged.
+
+The bench runs at 5 ps, as the loop bench's closed loop does, and so does its band search, since the hold-low start corrects vctrl, and e0 comes from the two ends of its span. On 34c73cf it read at tt 2.143 mW, no count or sign error and e0 −5.91 ps in 258 s (373 s before the change), at ss_hot_rlow 2.460 mW in 261 s and at ff_cold_rhigh 1.854 mW in 260 s.
 
 ### Up and dn swap
 
