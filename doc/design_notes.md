@@ -1238,26 +1238,32 @@ The bench stays above the 12 CPU-minutes we aimed at, because the router's first
 
 ## CI run time
 
-`.ci/run` on a fresh clone of 768a4d7 with an empty HOME, on 8 cores, took 49.1 minutes of wall time and 267 CPU-minutes (15,773 s user and 240 s system, from `/usr/bin/time` and the run's own `times`). signoff's spec check took 1,947 s of wall time and its faults 950 s. CPU seconds a corner, as each bench prints them in that run:
+`.ci/run` on a fresh clone of 36999bc with an empty HOME, on 8 cores, took 66.2 minutes of wall time and 309 CPU-minutes (18,287 s user and 252 s system, from `/usr/bin/time`; the job got 467 % of a core on average). signoff's spec check took 2,110 s of wall time and its faults 1,776 s, in which fewer benches ran at once. Every run simulates afresh: benches share no results and nothing writes a cache, so a planted fault reruns its whole bench at every corner of its row. CPU seconds a corner, as each bench prints them in that run:
 
 | Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| osc | 268 | 241 | 307 | 263 | 293 |
-| divider sweep | 73 | 56 | 70 | 37 | 99 |
-| pump | 307 | 298 | 293 | 299 | 283 |
-| cycles | 339 | 326 | 334 | 307 | 355 |
-| model | 682 | 814 | 798 | 788 | 791 |
-| loop (settling run form) | 634 | 666 | 663 | | |
-| lpf_c2 fault, model rerun | 241 | 284 | 370 | 280 | 359 |
-| up_dn_swap fault, cycles rerun | 213 | 203 | 236 | 231 | 245 |
+| osc | 256 | 227 | 337 | 246 | 294 |
+| divider sweep | 96 | 68 | 107 | 47 | 111 |
+| pump | 265 | 253 | 283 | 265 | 269 |
+| cycles | 303 | 298 | 318 | 299 | 309 |
+| model | 686 | 843 | 789 | 826 | 783 |
+| loop (settling run) | 643 | 963 | 781 | | |
+| lpf_c2 fault, model rerun | 639 | 784 | 623 | 613 | 488 |
+| up_dn_swap fault, cycles rerun | 273 | 262 | 293 | 272 | 274 |
 
-The flow bench took 1,107 s and its planted fault's run 1,171 s. The model bench took 13 to 31 % more CPU here than in runs made two at a time, because the CI run kept all 8 cores busy.
+The logic bench's cases took 154 s, and the flow 1,291 s (flow_cpu_s), its planted fault's run 1,330 s. The CPU of a bench moves by 15 to 30 % with the machine's load, so these figures, taken with every core busy, run above those of the same benches run two at a time.
 
-The faults' reruns read every deck that the fault leaves unchanged from `build/simcache`, which signoff copies with the build: the lpf_c2 fault reran the model bench's ring decks in no time and only its pump, noise and event-model parts, and the up_dn_swap fault only the cycles bench's core runs. Without the cache those reruns would have taken about 40 CPU-minutes more.
+The cuts of this round, each measured against the bench before it at the same corner:
 
-A 2-core machine would need at least 134 minutes for this run, over CI's 120. These are the largest parts left, with what we would try next:
+- osc: 40 steps a cycle where it had 50, a start of three periods where it had four, and 0.6 ns of settling after a band step at the bottom of the window (243 s against 316 s at tt, run alone).
+- pump: trap damped with xmu = 0.4 while the ring stands still and a seed span of 20 ps (187 s against 322 s at tt, run alone).
+- cycles: 5 ps where it ran at 4 ps, its search at its own step, e0 from two points (258 s against 373 s at tt, run alone).
+- model: 12 noise bias points where it had 20, shorter seed runs for the ring gain, and the cold starts and mode switches in one Icarus simulation with a shorter dwell. The model bench now measures its ring with hold low and reads the drift in a run of its own (25 to 40 s), which took back much of the saving (548 s against 663 s at tt, run alone).
+- The ngspice result cache that the last run used is removed, since nothing may write a cache, so the faults' reruns are whole again (about 40 CPU-minutes more than with it).
 
-- the model bench, 11 to 14 CPU-minutes a corner and 4 to 6 more in the C2 fault: the seeds' ring gain (140 to 222 s), the noise deck (83 to 190 s, rerun by the fault because it holds the filter), and the cold start and mode switches in the event model and Icarus (74 to 106 s, also rerun);
-- the flow, twice 18.5 CPU-minutes, whose detailed route's first two iterations visit nearly every window;
-- the cycles bench, ten runs of 3.5 to 6 CPU-minutes with the fault, whose probe and two ten-cycle core runs at 4 ps were not changed;
-- the osc bench's 50 steps a cycle, where 40 would save about a fifth for 0.05 % of frequency.
+A 2-core machine would need at least 155 minutes for this run, which is over CI's 120 minutes, so the aim of about 200 CPU-minutes is not met. These are the largest parts left, with what we would try next:
+
+- the model bench, 11 to 14 CPU-minutes a corner and as much again in the lpf_c2 fault: the seeds' ring gain (128 s at tt, 287 s at ss_hot), the noise deck (58 to 108 s), the kicks (62 to 83 s) and the cold starts and mode switches (95 s);
+- the loop bench's own band search (149 s a corner), which repeats the fit's first pass and could take its band from it, and the settling run at 5 ps, which stopped on its step at ss_hot and ff_cold and was made again at 4 ps (at ss_hot 621 s for both);
+- the flow, twice about 21 CPU-minutes;
+- the cycles bench, ten runs of 4.4 to 5.3 CPU-minutes with the fault.
