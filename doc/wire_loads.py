@@ -144,12 +144,12 @@ def margin_table(rows, first, second):
     return "\n".join(lines) + "\n", movers
 
 
-def results_table(rows, first, second):
-    head = "| Row | Limit | " + " | ".join(f"{corner} 1x | {corner} 2x" for corner in CORNERS) + " | From |"
-    lines = [head, "|" + "---|" * (3 + 2 * len(CORNERS))]
+def results_table(rows, first, second, corners=CORNERS):
+    head = "| Row | Limit | " + " | ".join(f"{corner} 1x | {corner} 2x" for corner in corners) + " | From |"
+    lines = [head, "|" + "---|" * (3 + 2 * len(corners))]
     for row in rows:
         texts = []
-        for corner in CORNERS:
+        for corner in corners:
             for run in (first, second):
                 if corner not in row["corners"]:
                     texts.append("")
@@ -184,7 +184,7 @@ def wire_loads(rows, first, second):
             + f"\nMargins that moved by more than a quarter: {moved_text}.\n")
 
 
-def fill_datasheet(text, rows, first, second):
+def fill_datasheet(text, rows, first, second, corners=CORNERS):
     if text.count(RESULTS_START) != 1:
         raise TableError("the datasheet has no single results marker")
     start = text.index(RESULTS_START) + len(RESULTS_START)
@@ -195,7 +195,7 @@ def fill_datasheet(text, rows, first, second):
              "fitted to the schematic's block decks at that corner, RTL the logic in Icarus, routed logic the logic "
              "after the stock OpenROAD flow, timed on the kit's slow and fast Liberty. "
              + runs_text(first, second) + " Random jitter is an estimate from simulated sensitivities and device "
-             "noise.\n\n" + results_table(rows, first, second) + "\n" + RESULTS_END)
+             "noise.\n\n" + results_table(rows, first, second, corners) + "\n" + RESULTS_END)
     return text[:start] + block + tail
 
 
@@ -205,10 +205,13 @@ def main(arguments):
     first, second = read_run(arguments[0]), read_run(arguments[1])
     if not re.search(r"-D wire=2x\b", second["command"]) or "wire=" in first["command"].replace("wire=1x", ""):
         raise TableError("the first run must be at 1x wire loads and the second at 2x")
-    rows = read_limits()
+    corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])]
+    if not corners:
+        raise TableError(f"{LIMITS} has no corners")
+    rows = read_limits(corners=corners)
     Path(arguments[2]).write_text(wire_loads(rows, first, second))
     datasheet = Path(arguments[3])
-    datasheet.write_text(fill_datasheet(datasheet.read_text(), rows, first, second))
+    datasheet.write_text(fill_datasheet(datasheet.read_text(), rows, first, second, corners))
     return 0
 
 

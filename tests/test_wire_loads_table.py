@@ -113,3 +113,10 @@ def test_a_missing_value_with_a_passed_item_fails(tables):
 def test_runs_in_the_wrong_order_fail(tmp_path):
     with pytest.raises(TableError):
         wire_loads.main([str(RUNS / "2x"), str(RUNS / "1x"), str(tmp_path / "a.md"), str(tmp_path / "b.md")])
+
+
+def test_datasheet_table_takes_the_corners_it_is_given(tables):
+    rows, first, second = tables
+    table = wire_loads.results_table(rows, first, second, ("ff_cold", "tt"))
+    assert table.splitlines()[0] == "| Row | Limit | ff_cold 1x | ff_cold 2x | tt 1x | tt 2x | From |"
+    assert "| range_low | at most 3.5 GHz | 3.235 | 3.231 | 2.958 | 2.954 | schematic, osc |" in table
