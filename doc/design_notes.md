@@ -198,6 +198,7 @@ divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner CORNER 
 ss_hot_rlow holds the margin with no step to spare, because its resistors run the ring 22 % faster than at ss_hot while the divider keeps its ss speed. The divider counts correctly at 9.52 GHz and misses at 11.11 GHz there.
 
 - The sweep was cut to 12 steps an input period, at most 8 ps, which read the same margins on the divider without reset. With the pd-reset divider it read 0 % at ss_hot_rlow and 60 % at tt in the CI run of cae24e0, where 20 steps read 20 % and 80 % (`signoff sim signoff/bamspreadclock.toml divider --corner CORNER --out build/runs/r.div.CORNER` on 36999bc). Near its limit the divider's count depends on the step, so the sweep keeps 20 steps an input period.
+- With doubled wire loads (`make signoff-2x ONLY=spec` on 68701ab) the pd-reset divider miscounts at the ring's own fastest frequency at ss_hot_rlow and reads 0 % at ss_hot, 40 % at tt, 60 % at ff_cold and 100 % at ff_cold_rhigh, and the model bench stops at ss_hot_rlow because the divider's delay spreads by 177.86 ps. The divider keeps its 1x sizes, so the layout must hold its wire loads near 1x, or the divider needs more speed (`doc/wire_loads.md`).
 
 - `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` holds its table, made on the first ring at the three process corners and not rerun since. The margin is 80 % or more at 1x, 40 % or more at 2x (40 % at ss_hot) and 0 to 40 % at 3x, where ss_hot miscounts one step above the ring's own fastest frequency. The divider kept its 1x sizes, since 2x leaves 20 points over the limit at the worst corner.
 
