@@ -38,6 +38,14 @@ def read_limits(path=LIMITS, corners=CORNERS):
     return rows
 
 
+def read_rows(path=LIMITS):
+    """Every [[spec]] row of the locked limits, with its corners, and the corners in order."""
+    corners = [corner["name"] for corner in tomllib.loads(Path(path).read_text()).get("corner", [])]
+    if not corners:
+        raise TableError(f"{path} has no corners")
+    return read_limits(path, corners), corners
+
+
 def read_run(folder):
     """Verdict, command, commit, per-corner values and the spec check's item texts of one run."""
     folder = Path(folder)
@@ -205,10 +213,7 @@ def main(arguments):
     first, second = read_run(arguments[0]), read_run(arguments[1])
     if not re.search(r"-D wire=2x\b", second["command"]) or "wire=" in first["command"].replace("wire=1x", ""):
         raise TableError("the first run must be at 1x wire loads and the second at 2x")
-    corners = [corner["name"] for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])]
-    if not corners:
-        raise TableError(f"{LIMITS} has no corners")
-    rows = read_limits(corners=corners)
+    rows, corners = read_rows()
     Path(arguments[2]).write_text(wire_loads(rows, first, second))
     datasheet = Path(arguments[3])
     datasheet.write_text(fill_datasheet(datasheet.read_text(), rows, first, second, corners))
