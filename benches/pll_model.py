@@ -163,6 +163,11 @@ TRIANGLE = 8000  # fb cycles
 SPREAD_TAIL = 300
 INTEGRATION_POINTS = 600
 
+# STABILITY
+# A healthy loop holds 45 to 56 degrees at every corner, so a point at no more than this margin
+# is no near miss of the limit: its loop cannot hold lock.
+UNSTABLE_MARGIN = 0.0  # deg
+
 # COLD START AND MODE SWITCHES
 # The widest integer-to-spread pairs for their frequency, each searched at its middle
 SWITCH_PAIRS = (15, 14)
@@ -1086,14 +1091,16 @@ def plan_points(vmid_hz):
     return plan
 
 
-def block_fit(corner, folder, ledger, source, loop_band=None):
+def block_fit(corner, folder, ledger, source, loop_band=None, stop=None):
     """The fit from the block decks at the corner: the ring with hold low as the loop runs it
     (every band at vmid, then the curves of the picked bands) and the pump at the table point.
     The model bench picks the band of every loop point. The loop bench passes its own band,
     whose curve alone is then measured and holds the table point. The drift is read at the
     table point, and every frequency of the fit is its settled value. The ring bias filter's time
     constant stays at DRIFT_SLOWEST until the noise deck gives it. Returns the fit, the loop
-    points, the first pass and the pump's DC results."""
+    points, the first pass and the pump's DC results. stop, where given, is called with the fit
+    before the drift is read and with the loop points, and where it returns True the drift is
+    not read and None is returned."""
     first = first_pass(corner, folder / "ring", ledger)
     plan = plan_points(first["vmid_hz"])
     table_entry = plan[TABLE_POINT]
@@ -1105,9 +1112,6 @@ def block_fit(corner, folder, ledger, source, loop_band=None):
     fine = fine_pass(corner, folder / "ring", ledger, picked, first)
     table_vctrl = float(np.interp(table_entry["frequency"], fine["curves"][table_band],
                                   fine["grid"]))
-    drift = drift_pass(corner, folder / "ring", ledger, table_band, table_vctrl)
-    first, fine = settled_passes(first, fine, drift)
-    first["drift"] = drift[1:]
     table_icp = table_entry["point"].icp
     dc = pump_dc(corner, folder / "pump", ledger, table_icp)
     table = pump_transient(corner, folder / "pump", ledger, table_icp, table_vctrl)
@@ -1116,6 +1120,14 @@ def block_fit(corner, folder, ledger, source, loop_band=None):
           f"up and dn delays {table['up_delay'] * 1e12:.1f} and {table['dn_delay'] * 1e12:.1f} ps, "
           f"filter {table['r1'] / 1e3:.2f} kohm, {table['c1'] * 1e12:.3f} pF, "
           f"{table['c2'] * 1e12:.3f} pF, hold switch {dc['r_hold']:.0f} ohm", file=sys.stderr)
+    # No deck depends on the drift, which read below the record's scatter at tt, ss_hot, ff_cold
+    # and ff_cold_rhigh, so it is read last and a fit that stop refuses costs no drift run.
+    if stop is not None and stop(assemble_fit(corner, first, fine, dc, table, DRIFT_SLOWEST,
+                                              source), plan):
+        return None
+    drift = drift_pass(corner, folder / "ring", ledger, table_band, table_vctrl)
+    first, fine = settled_passes(first, fine, drift)
+    first["drift"] = drift[1:]
     with ledger.part("fit and loop"):
         fit = assemble_fit(corner, first, fine, dc, table, DRIFT_SLOWEST, source)
     return fit, plan, first, dc
@@ -1240,6 +1252,47 @@ def midway(fit, target):
                                source=fit.source + f", scaled by {scale:.5f}")
 
 
+def margins_of_loop(fit, plan):
+    """(name, crossover, sampled phase margin) of every point that its band reaches, at the
+    pump gain of the table's slope at zero error."""
+    rows = []
+    for name, entry in plan.items():
+        point, band = entry["point"], entry["band"]
+        v = solve_vctrl(fit, band, point.frequency)
+        if v is None:
+            continue
+        crossover, pm = loop_at(fit, band, v, point).phase_margin()
+        rows.append((name, crossover, pm))
+    return rows
+
+
+def unstable_points(rows):
+    """The rows of (name, crossover, phase margin) with no more than UNSTABLE_MARGIN, least
+    margin first."""
+    if not rows:
+        raise BenchError("no loop point to judge for stability")
+    for row in rows:
+        if len(row) != 3 or not all(isinstance(value, float) and math.isfinite(value)
+                                    for value in row[1:]):
+            raise BenchError(f"loop point {row!r} has no finite crossover and phase margin")
+    return sorted((row for row in rows if row[2] <= UNSTABLE_MARGIN),
+                  key=lambda row: (row[2], row[0]))
+
+
+def stop_unstable(unstable, count):
+    """Prints the margin of a loop that cannot hold lock. The bench stops after it."""
+    print(f"the sampled loop has no positive phase margin at {len(unstable)} of {count} points, "
+          "so it cannot hold lock there; the bench stops before the drift run, the kicks, the "
+          "noise deck, the seeds and the cold starts", file=sys.stderr)
+    for name, crossover, pm in unstable:
+        print(f"  {name}: crossover {crossover / 1e6:.2f} MHz, PM sampled {pm:.2f} deg",
+              file=sys.stderr)
+    print("phase_margin_deg is the least margin of the nominal netlist, before the drift and the "
+          "seeds; an unstable loop has no closed-loop bandwidth, so the bandwidths and the other "
+          "figures are not printed", file=sys.stderr)
+    ngspice.figure("phase_margin_deg", unstable[0][2])
+
+
 def model_bench():
     corner = ngspice.Corner()
     folder = corner.folder
@@ -1248,7 +1301,26 @@ def model_bench():
     print(f"model bench at {corner.name}; random jitter and phase noise are an {ESTIMATE}",
           file=sys.stderr)
 
-    provisional, plan, _, dc = block_fit(corner, folder, ledger, source)
+    # STABILITY
+    # The sampled loop needs neither the drift, the noise deck's bias filter nor the spread run,
+    # so a loop that cannot lock stops the bench once the pump is measured.
+    def cannot_lock(fit, plan):
+        with ledger.part("fit and loop"):
+            margins = margins_of_loop(fit, plan)
+            unstable = unstable_points(margins)
+        if unstable:
+            stop_unstable(unstable, len(margins))
+            return True
+        print(f"least sampled phase margin before the drift and the seeds "
+              f"{min(row[2] for row in margins):.2f} deg over {len(margins)} points",
+              file=sys.stderr)
+        return False
+
+    fitted = block_fit(corner, folder, ledger, source, stop=cannot_lock)
+    if fitted is None:
+        ledger.report(folder)
+        return 0
+    provisional, plan, _, dc = fitted
 
     # The fit before the bias filter's time constant is known sets every channel's vctrl.
     with ledger.part("fit and loop"):

@@ -445,3 +445,100 @@ def test_loop_at_a_fractional_point_takes_the_gain_over_the_visited_errors():
         pll_model.loop_at(fit, band, v, spread, (300e-12, -300e-12))
     with pytest.raises(FitError):
         pll_model.loop_at(fit, band, v, spread, (-700e-12, 300e-12))
+
+
+# STABILITY STOP
+
+def synthetic_plan(fit):
+    from model.fits import BANDS
+    return pll_model.plan_points(np.array([fit.frequency(band, fit.vmid) for band in range(BANDS)]))
+
+
+def test_a_healthy_loop_has_margin_at_every_point_and_no_unstable_point():
+    fit = Fit.synthetic()
+    rows = pll_model.margins_of_loop(fit, synthetic_plan(fit))
+    assert len(rows) == 51
+    assert min(row[2] for row in rows) > 45
+    assert pll_model.unstable_points(rows) == []
+
+
+def test_a_filter_without_its_zero_leaves_no_positive_margin():
+    import dataclasses
+    fit = Fit.synthetic()
+    plan = synthetic_plan(fit)
+    name, crossover, pm = pll_model.margins_of_loop(fit, plan)[0]
+    entry = plan[name]
+    v = pll_model.solve_vctrl(fit, entry["band"], entry["point"].frequency)
+    loop = pll_model.loop_at(fit, entry["band"], v, entry["point"])
+    assert (crossover, pm) == loop.phase_margin()
+    # C1 in femtofarads, with the detector's delay that every measured fit has
+    broken = dataclasses.replace(fit, c1=fit.c1 / 1000, up_delay=20e-12, dn_delay=20e-12,
+                                 divider_delay=130e-12)
+    rows = pll_model.margins_of_loop(broken, plan)
+    unstable = pll_model.unstable_points(rows)
+    assert len(unstable) == len(rows) == 51
+    assert all(-2 < row[2] < 0 for row in unstable)
+    # half of R1 still leaves the loop stable
+    assert pll_model.unstable_points(pll_model.margins_of_loop(
+        dataclasses.replace(fit, r1=fit.r1 / 2), plan)) == []
+
+
+def test_unstable_points_are_the_least_margin_first_in_either_order():
+    rows = [("integer 14", 3.1e6, -0.2), ("integer 18", 3.4e6, -0.6),
+            ("spread 3.875 GHz top", 5e6, 54.0)]
+    for order in (rows, rows[::-1]):
+        assert pll_model.unstable_points(order) == [rows[1], rows[0]]
+    assert pll_model.unstable_points([("integer 14", 3e6, 0.0)]) == [("integer 14", 3e6, 0.0)]
+
+
+@pytest.mark.parametrize("rows", [[], [("integer 14", 3e6, float("nan"))], [("integer 14", 3e6)],
+                                  [("integer 14", None, -1.0)]])
+def test_unstable_points_refuse_garbled_rows(rows):
+    with pytest.raises(pll_model.BenchError):
+        pll_model.unstable_points(rows)
+
+
+def test_the_stop_prints_the_least_margin_as_the_figure(capsys):
+    pll_model.stop_unstable([("integer 18", 3.4e6, -0.6), ("integer 14", 3.1e6, -0.2)], 51)
+    captured = capsys.readouterr()
+    assert captured.out == "phase_margin_deg = -0.6\n"
+    assert "2 of 51 points" in captured.err
+
+
+def fake_fit_decks(monkeypatch, calls):
+    fit = Fit.synthetic()
+    vmid_hz = np.array([fit.frequency(band, fit.vmid) for band in range(16)])
+    grid = np.linspace(0.2, 0.5, pll_model.FINE_POINTS)
+    curves = {band: np.array([fit.frequency(band, v) for v in grid]) for band in range(16)}
+    monkeypatch.setattr(pll_model, "first_pass", lambda *args: calls.append("first") or {
+        "vmid_hz": vmid_hz, "vmid_time": np.zeros(16), "relative_gain": 1.0, "tau_hold": 1e-10,
+        "divider_delay": 1.3e-10})
+    monkeypatch.setattr(pll_model, "fine_pass", lambda *args: calls.append("fine") or {
+        "grid": grid, "curves": curves, "times": {band: np.zeros(grid.size) for band in curves}})
+    monkeypatch.setattr(pll_model, "drift_pass", lambda *args: calls.append("drift") or (
+        3.875e9, 0.0, None))
+    monkeypatch.setattr(pll_model, "pump_dc", lambda *args: calls.append("pump dc") or {
+        "i_unit": 2.5e-6, "r_hold": 3e3})
+    monkeypatch.setattr(pll_model, "pump_transient", lambda *args: calls.append("pump") or {
+        "reset_width": 4e-11, "up_delay": 2e-11, "dn_delay": 2e-11, "r1": 1.0, "c1": 1.0,
+        "c2": 1.0})
+    monkeypatch.setattr(pll_model, "assemble_fit", lambda *args: calls.append("fit") or fit)
+    return type("Corner", (), {"vdd": 0.7})()
+
+
+def test_a_stop_before_the_drift_leaves_the_drift_unrun(monkeypatch):
+    calls = []
+    corner = fake_fit_decks(monkeypatch, calls)
+    seen = []
+    assert pll_model.block_fit(corner, Path("unused"), pll_model.Ledger(), "test",
+                               stop=lambda fit, plan: seen.append(len(plan)) or True) is None
+    assert calls == ["first", "fine", "pump dc", "pump", "fit"]
+    assert seen == [51]
+    calls.clear()
+    fitted = pll_model.block_fit(corner, Path("unused"), pll_model.Ledger(), "test",
+                                 stop=lambda fit, plan: False)
+    assert calls == ["first", "fine", "pump dc", "pump", "fit", "drift", "fit"]
+    assert len(fitted) == 4
+    calls.clear()
+    pll_model.block_fit(corner, Path("unused"), pll_model.Ledger(), "test")
+    assert calls == ["first", "fine", "pump dc", "pump", "drift", "fit"]
