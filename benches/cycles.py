@@ -80,6 +80,14 @@ def sign_errors(errors, charges, zero, dead_band=DEAD_BAND):
     return int(np.count_nonzero(judged & wrong))
 
 
+def correction_failed(wrong):
+    """Whether a run's count of sign errors already fails the correction, whatever the other
+    run gives."""
+    if isinstance(wrong, bool) or not isinstance(wrong, (int, np.integer)) or wrong < 0:
+        raise MeasurementError(f"sign errors {wrong!r} is not a count")
+    return wrong > 0
+
+
 def mean_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply whose source current is current (negative while it
     delivers), from start to stop."""
@@ -262,6 +270,7 @@ def main():
     # TEN CYCLES, FB LATE AND FB EARLY
     counts_wrong = signs_wrong = 0
     powers = []
+    stopped = None
     for name, shift in (("late", START_ERROR), ("early", -START_ERROR)):
         # The ramp starts half an edge ahead of its mid-rail crossing.
         ref_delay = first - shift - EDGE / 2
@@ -285,6 +294,13 @@ def main():
         print("    power by block (mW) " + " ".join(f"{block} {value * 1e3:.4f}"
                                                   for block, value in blocks.items()),
               file=sys.stderr)
+        # A pump that drives the error the wrong way fails the correction for certain, so the
+        # other run is not made. Counts and power from one run alone are not printed.
+        if correction_failed(wrong):
+            stopped = name
+            print(f"  the fb {name} run corrects the wrong way, so the other run is not made and "
+                  "count_errors and power_mw are not printed", file=sys.stderr)
+            break
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",
           file=sys.stderr)
@@ -292,9 +308,11 @@ def main():
     ngspice.figure("band", band)
     ngspice.figure("vctrl_v", vctrl)
     ngspice.figure("zero_offset_ps", zero * ps)
-    ngspice.figure("count_errors", counts_wrong)
+    if stopped is None:
+        ngspice.figure("count_errors", counts_wrong)
     ngspice.figure("sign_errors", signs_wrong)
-    ngspice.figure("power_mw", highest(powers) * 1e3)
+    if stopped is None:
+        ngspice.figure("power_mw", highest(powers) * 1e3)
     return 0
 
 

@@ -259,3 +259,15 @@ def test_the_deck_saves_every_capacitor_of_the_filter_and_every_sensor():
     instances = [line.split() for line in core.splitlines() if line[:1].lower() == "x"]
     assert len(instances) == len(cycles.BLOCKS) + 1  # the filter has no supply
     assert not any("vdd" in words for words in instances)
+
+
+def test_a_run_with_a_sign_error_fails_the_correction_and_a_clean_one_does_not():
+    assert not cycles.correction_failed(0)
+    assert cycles.correction_failed(1)
+    assert cycles.correction_failed(np.int64(10))
+
+
+@pytest.mark.parametrize("wrong", [-1, 0.5, None, True, "3"])
+def test_a_garbled_count_of_sign_errors_fails(wrong):
+    with pytest.raises(MeasurementError):
+        cycles.correction_failed(wrong)
