@@ -36,6 +36,11 @@ Bupb upb 0 V = {vdd} * v(direction)
 Bdn dn 0 V = {vdd} * v(direction)
 Bdnb dnb 0 V = {vdd} * (1 - v(direction))
 
+* Direct iteration fails from the first junction guess and the sweep's points fall back to gmin
+* stepping, so it is skipped, and gmin steps by a factor of 2 took 0.40 to 0.66 of the default's
+* Newton iterations over the 21 netlists of each corner, with every current within 1e-5.
+.options noopiter gminfactor=2
+
 .control
 * code_count and codes
 .include model_pump_codes_list.sp
