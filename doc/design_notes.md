@@ -487,6 +487,16 @@ The bench runs at 5 ps, as the loop bench's closed loop does, and so does its ba
 
 ### Up and dn swap
 
+The cycles bench stops after the fb late run when that run has a sign error. A pump that drives the error the wrong way fails the correction whatever the fb early run gives, so that run is not made, sign_errors is printed, and count_errors and power_mw are left unprinted, since one run alone does not decide them. A sound design has no sign error at any corner, so the bench runs both as before. `signoff sim signoff/bamspreadclock.toml cycles --corner tt --out build/runs/cycles.tt` on this branch gave no count or sign error and 2.141 mW, as in the CI run of 18b737f, with band 3, vctrl 0.3457 V and e0 −6.166 ps, in 166 CPU seconds. With `tests/faults/up_dn_swap.patch` on a copy of this worktree (`cp -a` into `build/fault_swap`, `patch -p1`):
+
+| | tt | ss_hot |
+|---|---|---|
+| e_k of the fb late run, first and tenth cycle (ps) | 99.7, 273.2 | 99.9, 196.3 |
+| sign_errors | 10 | 10 |
+| bench CPU (s) | 96 | 94 |
+
+The rerun of each corner takes about 0.57 of the whole bench, about 11 CPU-minutes of CI in place of 19. We weighed aiming the fault at another bench, but only the cycles and loop benches run pll_core, and the loop bench costs more.
+
 On the current-controlled ring, a patched copy of 333e1aa (`patch -p1 < tests/faults/up_dn_swap.patch` on `git archive`) gave 20 sign errors and no count error in the cycles bench at ss_hot. e_k grew from 99.8 to 194.1 ps and from −100.2 to −219.4 ps, with the charge of the wrong sign in every cycle. The runs below were made on the first ring.
 
 `tests/faults/up_dn_swap.patch` swaps up with dn and upb with dnb at the pump's instance in pll_core. It applies with `patch -p1` to a copy of this branch (`git archive HEAD`), and the cycles bench there at tt gave 20 sign errors (10 in each run). e_k grew from 99.9 to 254.0 ps and from -100.1 to -296.7 ps over the ten cycles, with the charge of the wrong sign in every cycle (-4.07 to -10.84 fC and +4.85 to +13.56 fC). Count errors stayed at 0 and power was 0.825 mW. The start search, the start correction and e0 gave the same figures as the unpatched bench, because none of them uses the pump's instance in pll_core. This run was made on the first present ring, and only at tt. On the fourfold ring a patched copy gave 20 sign errors at every corner and no count error (see the failures below).
@@ -1096,6 +1106,54 @@ The model bench took 686 s at tt and 843 s at ss_hot in the CI run of 36999bc, a
 
 Phase margin, bandwidths, spread, lock time and mode-switch slips are the CI run's at these four corners. With `tests/faults/lpf_c2.patch` on a copy of 7c1d2b9 the phase margin at tt is 17.67°, as in CI. Fewer periods in the seeds' ring-gain decks were tried and dropped: a two-period window moved seed 6's gain ratio by 1.05 % at tt, and one period of settling left seed 3's ring unsettled. The nominal operating point as a .nodeset for the seed decks saved about 6 % of the iterations and was not kept. Fewer noise bias points and faster tuning decks at tt were not tried, since the tuning decks' values feed `block_fit` and the loop bench.
 
+#### CPU on dcf45c3, and what was tried
+
+CPU seconds by part of `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/before.CORNER` on dcf45c3 and of the same command on c278a54 (after), schematic, 1x wires, two at a time on the 8-core machine while other benches ran beside them (load 1 to 8). The bench's normal path changed in three ways: the stability check of the planted fault below, the drift run after the pump decks in place of before them, and the pump codes deck's convergence options. Every figure and `fit.json` of the two runs are the same to the byte at all three corners, and the figures are the CI run's of 18b737f. In `mismatch.json` the ring gains are the same, and the pump currents moved by at most 1.4e-6 (tt), 4.6e-6 (ss_hot) and 2.2e-6 (ff_cold_rhigh) of their value. Runs on 65d0516, without the pump codes change, gave the same figures and a `mismatch.json` the same to the byte in 328, 276 and 457 s.
+
+| Figure, before and after | tt | ss_hot | ff_cold_rhigh |
+|---|---|---|---|
+| jitter_integer_ps | 3.002 | 3.427 | 3.659 |
+| jitter_spread_ps | 6.805 | 5.405 | 6.417 |
+| phase_margin_deg | 53.39 | 51.98 | 47.14 |
+| bandwidth_min_mhz | 6.855 | 5.485 | 6.42 |
+| bandwidth_max_mhz | 12.92 | 10.15 | 13.51 |
+| spread_pct | 0.5002 | 0.5002 | 0.5002 |
+| lock_time_us | 10.37 | 10.37 | 10.38 |
+| mode_switch_slips | 0 | 0 | 0 |
+
+| Part | tt | ss_hot | ff_cold_rhigh |
+|---|---|---|---|
+| ring, slowest band | 7.0, 6.9 | 10.5, 11.0 | 6.5, 8.7 |
+| ring, every band at vmid | 52.4, 52.4 | 45.9, 45.2 | 66.2, 72.2 |
+| ring, picked bands | 46.9, 48.8 | 46.7, 45.2 | 33.1, 43.9 |
+| ring, drift with hold low | 25.0, 20.0 | 18.4, 20.4 | 14.4, 20.6 |
+| pump, current against vctrl and charge against phase | 26.2, 30.3 | 27.7, 29.8 | 15.2, 29.3 |
+| fit and loop | 3.0, 4.0 | 2.2, 3.4 | 2.7, 3.6 |
+| ring, kicks | 31.3, 46.0 | 36.9, 39.1 | 36.2, 42.1 |
+| noise at bias points | 32.3, 53.2 | 25.3, 26.4 | 79.9, 121.0 |
+| mismatch, pump at every code | 21.1, 9.6 | 16.3, 12.8 | 23.4, 13.9 |
+| mismatch, ring gain (21 transients) | 110.3, 135.5 | 81.1, 97.7 | 122.3, 128.7 |
+| spread run, noise and jitter | 4.3, 4.7 | 3.4, 4.4 | 4.1, 4.6 |
+| cold start and mode switches | 42.6, 44.1 | 42.1, 42.5 | 39.4, 37.5 |
+| all | 402, 455 | 357, 378 | 443, 526 |
+
+The same decks moved by up to 65 % from one run to the next (the noise deck at tt went from 32.3 to 53.2 s on the same points, with the load at 8 in the later runs), so the load sets these seconds more than the branch does, and the Newton iteration counts below, from decks of these runs rerun by hand, are the better measure. The fit's ring and pump decks (157 s of 402 at tt) are shared with the loop bench, which must get the same fit, so they were left as they are.
+
+One cut was kept. The pump codes deck (21 dc sweeps a corner, each an operating point and ten points) now skips direct iteration, which failed from the first junction guess, and steps gmin by a factor of 2. Over the 21 netlists of each corner it took 16,680 Newton iterations against 41,828 at tt, 22,398 against 34,172 at ss_hot, 28,005 against 50,209 at ff_cold, 19,201 against 33,052 at ss_hot_rlow and 28,596 against 49,758 at ff_cold_rhigh, every deck converged, and no current moved by more than 1e-5 of its value in its six printed digits (2.5e-6 at ff_cold and ss_hot_rlow, which were run by hand only). The part went from 21.1 to 9.6 s at tt, from 16.3 to 12.8 s at ss_hot and from 23.4 to 13.9 s at ff_cold_rhigh, 2 to 3 % of the bench.
+
+| Tried | Result | Kept |
+|---|---|---|
+| seeds' ring gain at a 12 ps step in place of 8 ps | 2,392 Newton iterations a seed deck against 2,756 (−13 %); against a 4 ps step the 20 ratios moved by −0.46 to +0.81 %, where 8 ps reads −0.26 to +0.56 % | no |
+| seeds' ring decks with the pump codes deck's options | the ratios of the first 11 seeds moved by −0.12 to +0.35 % at tt, since gmin steps of 2 can land the divider in another state | no |
+| the 21 ring-gain decks in one ngspice process with alterparam | loading and parsing take 0.01 to 0.02 s of a deck, and every analysis solves its own operating point afresh, so nothing is saved | not built |
+| a seed's ring deck started from a .nodeset of the nominal's 141 nodes at the same band and vctrl | 2,500 iterations against 2,756 (−9 %), still through dynamic gmin stepping, since the OSDI devices' internal nodes take no nodeset | no |
+| pump codes swept code inside direction | 3,913 iterations against 2,105 | no |
+| pump codes with itl2 of 200 and 400 | 3,317 and 5,917 iterations | no |
+| noise deck with gmin factors of 1.5, 3, 4 and 10 in place of 2 (one channel, two bias points) | 4,016, 4,261, 5,507 and 4,877 iterations against 2,506 | no |
+| noise deck with source stepping alone at tt | 27,303 iterations against 48,730 (−44 %), every output within 1.3e-5 of its file's largest source; at ff_cold_rhigh source stepping failed at the 16th analysis and fell back to a transient operating point, so the deck would run twice there, and tt alone is worth about 0.3 CPU-minutes of CI | no |
+
+Each analysis of the noise deck repeats its operating point (331 in a deck, about 95 % of its CPU), because ngspice skips it only in a linear circuit (option noopac). A profile of the mode switch of the pair 14 and 14.9 at tt (18,768 reference cycles) put 37 % of its CPU in the event model and 29 % in 268,501 signal reads through cocotb. A faster read would need cocotb's private handle, and the harness is the logic bench's as well, so it was left. No cold-start or mode-switch case is the same case as another: the mode switches start from a fixed fraction or a pair search on the midway fit, which no cold start runs.
+
 ### Failures and fixes
 
 - On the present ring the bench stopped at every corner with "crossing sets disagree by more than 0.30 % from 2.115e-08 s; the ring has not settled". The ring decks allowed 0.25 ns after a band or vctrl step, the noise channels' cycles 0.4 ns and the kicks 1.0 ns. They now take the osc bench's 1.2 ns, or 2.6 ns after a step of vctrl down, and the kicks at least 1.0 ns.
@@ -1125,7 +1183,35 @@ Phase margin, bandwidths, spread, lock time and mode-switch slips are the CI run
 
 ### Planted fault
 
-`tests/faults/lpf_c2.patch` gives C2 the value of C1. In the CI run on the present design (the fault entry of `signoff run`) it took phase_margin_deg to 17.91 to 19.01 deg at the three corners. On the ring before its fourfold size we applied it to a copy of the tree in /tmp and ran `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/fault_c2_tt` there. The sampled phase margin fell to 18.35 to 19.13 deg over the 51 points, so phase_margin_deg read 18.35 deg against its limit of 45. Bandwidth read 4.11 to 4.90 MHz, jitter_integer_ps 20.83 and jitter_spread_ps 20.17, and lock_time_us, mode_switch_slips and spread_pct stayed within their limits (7.461 µs, 0, 0.5001 %). The run took 376 CPU seconds.
+`tests/faults/lpf_c1_femtofarads.patch` writes C1 of the loop filter as 28.6 fF where 28.6 pF was meant. The zero of R1 and C1 moves from about 1.5 MHz to about 1.5 GHz with the filter's pole beside it, so the loop is a double integrator whose phase lies below −180° by the lag of the divider and detector delays. Its sampled loop has no positive phase margin at any point and cannot lock.
+
+The model bench stops on a loop like this. Once the pump decks have run, it solves every one of the 51 loop points on the fit and takes the sampled margin at the slope of the charge table at zero error. Where a point has 0° or less, it prints that point's crossover and margin, prints phase_margin_deg as the least of them and exits 0, without the drift run, the kicks, the noise deck, the seeds and the cold starts. The sampled loop takes only the charge gain, Kvco, R1, C1, C2 and the delays, so neither the drift (not drifting at tt, ss_hot, ff_cold and ff_cold_rhigh in these runs) nor the ring bias filter's time constant, which the noise deck gives later, bears on it. Without the patch the check printed 54.82° at tt and 53.36° at ss_hot, the same as the nominal netlist's least margin at the end of the bench, and 50.65° at ff_cold_rhigh. With the seeds the judged figure was 47.14° at its lowest over the five corners in the CI run of 18b737f, so the rule cannot fire on this design. It takes under a second.
+
+The patch was applied to a copy of this worktree (`cp -a` into `build/fault_c1`, then `patch -p1`), and `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/fault_c1.CORNER` was run there. Each run printed `row phase_margin, missed on the schematic` with the value below and no bench error. Model figures, fitted to the schematic.
+
+| Corner | phase_margin_deg | Margin over the 51 points | Crossover | Bench CPU (s) | Whole bench CPU (s) |
+|---|---|---|---|---|---|
+| tt | −0.5842 | −0.58 to −0.51° | 9.22 to 10.56 MHz | 121 | 328 to 402 |
+| ff_cold | −0.5563 | −0.56 to −0.48° | 11.67 to 13.48 MHz | 101 | not run on this branch |
+| ff_cold_rhigh | −0.3814 | −0.38 to −0.32° | 7.63 to 9.22 MHz | 118 | 443 |
+
+A first version of the rule, which stopped after the drift run, gave the same margins in 154 s at tt and 106 s at ff_cold.
+
+A fault run takes 0.26 to 0.33 of the whole bench at the same corner, so the fault's five runs come to about 15 CPU-minutes of CI at the load of the CI run of 18b737f, where lpf_c2 took about 47.
+
+`tests/faults/lpf_c2.patch`, which gave C2 the value of C1, is removed. Its loop stays stable (15.2 to 18.8° in the CI run of 18b737f), so only the whole bench decides its row, and its five reruns were a fifth of that CI run's CPU. The new fault moves the same row. We weighed the filter slips below on each corner's fit from the runs above, with the element scaled in the fit (model figures, not simulated with the patch):
+
+| Slip | tt | ss_hot | ff_cold_rhigh |
+|---|---|---|---|
+| none | 54.82 to 55.94° | 53.36 to 55.63° | 50.65 to 54.60° |
+| C2 equal to C1 (lpf_c2) | 18.26 to 19.01° | 17.51 to 18.66° | 16.44 to 18.09° |
+| C1 and C2 swapped | 0.79 to 0.89° | 0.85 to 0.98° | 1.01 to 1.19° |
+| C2 in nanofarads | 0.09 to 0.10° | 0.10 to 0.11° | 0.11 to 0.13° |
+| R1 in ohms | −0.07 to −0.06° | −0.07 to −0.06° | 0.02° |
+| R1 in megohms | −0.52 to −0.44° | −0.57 to −0.46° | −0.33 to −0.25° |
+| C1 in femtofarads | −0.60 to −0.52° | −0.63 to −0.54° | −0.39 to −0.32° |
+
+R1 in ohms keeps a zero near 1.5 GHz whose lead nearly cancels the delays' lag at a crossover near 3 MHz. At ff_cold_rhigh, where R and C are 20 % high and the delays are short, its margin is +0.02°, so the rule would not fire there and the bench would run on with a loop that cannot settle. C1 in femtofarads leaves nothing to offset the delays at any corner.
 
 ### Not done
 
@@ -1374,3 +1460,26 @@ The cuts since 36999bc, each in its bench's section above:
 - flow: the router's first two passes in windows of 14 gcells, and no metrics reports or IR-drop analysis (694 s against 1,291 s).
 
 The whole run stays over the 200 CPU-minutes that the five-corner plan aimed at. `.ci/run` on a fresh clone of 8f43be2 (the same benches and design as 18b737f) pinned to two cores of this machine with `taskset -c 6,7`, HOME empty, ended `SIGNOFF PASS` in 112.0 minutes of wall time and 209 CPU-minutes (12,406 s user and 128 s system; spec check 3,928 s, faults 2,675 s), within CI's 120 minutes with 8 to spare. signoff ran two benches at a time there, and the same benches took 8 % less CPU than with all eight cores busy. The margin of 8 minutes is thin: a machine with slower cores, or any bench that grows, takes it. The largest parts left are the model bench, 8.7 to 11.5 CPU-minutes a corner and as much again in the lpf_c2 fault (its seeds' ring gain, 93 to 134 s, its fit's ring decks, about 150 s, and its noise deck at the ff corners), and the cycles bench's two ten-cycle runs, whose step can't grow without moving e_k by more than 2 ps. Bringing the whole transistor loop into CI (about 1,400 to 1,650 s a corner in place of 390 s) would add about 55 CPU-minutes, which no cut in view makes room for.
+
+### CPU plan with the whole transistor loop
+
+The loop bench is to run the whole transistor loop at tt, ss_hot and ff_cold, at about 12 CPU-minutes a corner. With the two planted faults aimed at shorter runs (the model bench stopped on an unstable loop, the cycles bench stopped after a run that corrects the wrong way), the whole CI comes to the CPU-minutes below. Each bench's CPU a corner is from the CI run of 18b737f, with every core busy. The fault reruns are those figures scaled by the share of the bench that the patched runs of this branch took at the same corners (0.3 for the model bench, from 0.26 to 0.33 at three corners, and 0.57 for the cycles bench), and the model bench by the 2 % that its pump codes deck no longer takes.
+
+| Bench | CPU a corner (min) | Corners | Spec runs | Fault reruns | Total (min) |
+|---|---|---|---|---|---|
+| osc | 3.0 to 4.0 | 5 | 1 | 0 | 16.8 |
+| divider | 0.8 to 1.8 | 5 | 1 | 0 | 6.6 |
+| pump | 2.7 to 3.4 | 5 | 1 | 0 | 14.9 |
+| cycles | 3.9 to 4.2 | 5 | 1 | 0 | 20.1 |
+| cycles, up_dn_swap (stops after the fb late run) | 2.1 to 2.5 | 5 | 0 | 1 | 11.2 |
+| model (pump codes deck cut) | 8.5 to 11.2 | 5 | 1 | 0 | 49.1 |
+| model, lpf_c1_femtofarads (stops after the pump decks) | 2.6 to 3.5 | 5 | 0 | 1 | 15.1 |
+| loop, whole transistor loop | 12 | 3 | 1 | 0 | 36.0 |
+| logic | 2.0 | 1 | 1 | 0 | 2.0 |
+| logic, band_search_direction | 0.5 | 1 | 0 | 1 | 0.5 |
+| flow | 11.6 | 1 | 1 | 0 | 11.6 |
+| flow, flow_mod_clock | 14.1 | 1 | 0 | 1 | 14.1 |
+| builds, installs and signoff's own work (CI run of 18b737f) | | | | | 3 |
+| all | | | | | 201 |
+
+The faults of the CI run of 18b737f (lpf_c2 at about 47 and up_dn_swap at about 19) would put the run at 242 CPU-minutes. At the load of that CI run the plan is 11 over the 190. The 2-core run of 8f43be2 took 8 % less CPU than the 8-core run of the same benches, and at that load the plan comes to about 188 with the loop kept at 12 a corner, inside 190 with almost nothing to spare. Neither total has been measured: no whole CI was run on this branch. The largest parts left are the model bench (49 CPU-minutes, whose fit decks the loop bench also runs and must keep as they are, see the model's CPU section), the cycles bench and its fault (31), and the flow and its fault (26).
