@@ -164,8 +164,8 @@ SPREAD_TAIL = 300
 INTEGRATION_POINTS = 600
 
 # STABILITY
-# A healthy loop holds 45 to 56 degrees at every corner, so a point at no more than this margin
-# is no near miss of the limit: its loop cannot hold lock.
+# A loop with no positive margin cannot hold lock. Every corner's loop holds more than 47 degrees,
+# on the nominal netlist and under the seeds, so this stop lies far from the specification's limit.
 UNSTABLE_MARGIN = 0.0  # deg
 
 # COLD START AND MODE SWITCHES
@@ -1120,8 +1120,9 @@ def block_fit(corner, folder, ledger, source, loop_band=None, stop=None):
           f"up and dn delays {table['up_delay'] * 1e12:.1f} and {table['dn_delay'] * 1e12:.1f} ps, "
           f"filter {table['r1'] / 1e3:.2f} kohm, {table['c1'] * 1e12:.3f} pF, "
           f"{table['c2'] * 1e12:.3f} pF, hold switch {dc['r_hold']:.0f} ohm", file=sys.stderr)
-    # No deck depends on the drift, which read below the record's scatter at tt, ss_hot, ff_cold
-    # and ff_cold_rhigh, so it is read last and a fit that stop refuses costs no drift run.
+    # The pump decks do not depend on the drift, which read below the record's scatter at tt,
+    # ss_hot, ff_cold and ff_cold_rhigh, so it is read after them and a fit that stop refuses
+    # costs no drift run.
     if stop is not None and stop(assemble_fit(corner, first, fine, dc, table, DRIFT_SLOWEST,
                                               source), plan):
         return None
