@@ -1152,7 +1152,7 @@ One cut was kept. The pump codes deck (21 dc sweeps a corner, each an operating 
 | noise deck with gmin factors of 1.5, 3, 4 and 10 in place of 2 (one channel, two bias points) | 4,016, 4,261, 5,507 and 4,877 iterations against 2,506 | no |
 | noise deck with source stepping alone at tt | 27,303 iterations against 48,730 (−44 %), every output within 1.3e-5 of its file's largest source; at ff_cold_rhigh source stepping failed at the 16th analysis and fell back to a transient operating point, so the deck would run twice there, and tt alone is worth about 0.3 CPU-minutes of CI | no |
 
-Each analysis of the noise deck repeats its operating point (331 in a deck, about 95 % of its CPU), because ngspice skips it only in a linear circuit (option noopac). A profile of the mode switch of the pair 14 and 14.9 at tt (18,768 reference cycles) put 37 % of its CPU in the event model and 29 % in 268,501 signal reads through cocotb. A faster read would need cocotb's private handle, and the harness is the logic bench's as well, so it was left. No cold-start or mode-switch case is the same case as another: the mode switches start from a fixed fraction or a pair search on the midway fit, which no cold start runs.
+Each analysis of the noise deck repeats its operating point (331 in a deck), because ngspice skips it only in a linear circuit (option noopac), and those operating points take nearly all of its CPU (the ac analyses took 0.02 of 2.54 s in a deck of one channel and two bias points). A profile of the mode switch of the pair 14 and 14.9 at tt (18,768 reference cycles) put 37 % of its CPU in the event model and 29 % in 268,501 signal reads through cocotb. A faster read would need cocotb's private handle, and the harness is the logic bench's as well, so it was left. No cold-start or mode-switch case is the same case as another: the mode switches start from a fixed fraction or a pair search on the midway fit, which no cold start runs.
 
 ### Failures and fixes
 
