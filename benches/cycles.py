@@ -80,12 +80,17 @@ def sign_errors(errors, charges, zero, dead_band=DEAD_BAND):
     return int(np.count_nonzero(judged & wrong))
 
 
-def correction_failed(wrong):
-    """Whether a run's count of sign errors already fails the correction, whatever the other
-    run gives."""
-    if isinstance(wrong, bool) or not isinstance(wrong, (int, np.integer)) or wrong < 0:
-        raise MeasurementError(f"sign errors {wrong!r} is not a count")
-    return wrong > 0
+def reversed_pump(errors, charges, zero, dead_band=DEAD_BAND):
+    """Whether every cycle judged by the sign rule, and at least half of the run's cycles, got
+    charge of the wrong sign: a pump that pushes every error further cannot lock the loop."""
+    errors = measure.vector("errors", errors)
+    charges = measure.vector("charges", charges)
+    if errors.size != charges.size or errors.size == 0:
+        raise MeasurementError("errors and charges differ in length or are empty")
+    judged = np.abs(errors - zero) > dead_band
+    if 2 * np.count_nonzero(judged) < errors.size:
+        return False
+    return sign_errors(errors, charges, zero, dead_band) == np.count_nonzero(judged)
 
 
 def mean_power(time, current, vdd, start, stop):
@@ -294,11 +299,11 @@ def main():
         print("    power by block (mW) " + " ".join(f"{block} {value * 1e3:.4f}"
                                                   for block, value in blocks.items()),
               file=sys.stderr)
-        # A pump that drives the error the wrong way fails the correction for certain, so the
-        # other run is not made. Counts and power from one run alone are not printed.
-        if correction_failed(wrong):
+        # A pump that drives every error further cannot lock the loop, so the other run is not
+        # made. Counts and power from one run alone are not printed.
+        if reversed_pump(errors, charges, zero):
             stopped = name
-            print(f"  the fb {name} run corrects the wrong way, so the other run is not made and "
+            print(f"  the fb {name} run corrects the wrong way in every judged cycle, so the other run is not made and "
                   "count_errors and power_mw are not printed", file=sys.stderr)
             break
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

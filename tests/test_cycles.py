@@ -261,13 +261,23 @@ def test_the_deck_saves_every_capacitor_of_the_filter_and_every_sensor():
     assert not any("vdd" in words for words in instances)
 
 
-def test_a_run_with_a_sign_error_fails_the_correction_and_a_clean_one_does_not():
-    assert not cycles.correction_failed(0)
-    assert cycles.correction_failed(1)
-    assert cycles.correction_failed(np.int64(10))
+def test_only_a_pump_wrong_in_every_judged_cycle_counts_as_reversed():
+    errors = np.array([100, 80, 60, 40, 25, 20, 18, 17, 16, 16]) * 1e-12
+    pushed = -np.abs(errors) * 1e3
+    assert cycles.reversed_pump(errors, pushed, 0.0)
+    assert not cycles.reversed_pump(errors, -pushed, 0.0)
+    one_wrong = -pushed
+    one_wrong[3] = -one_wrong[3]
+    assert not cycles.reversed_pump(errors, one_wrong, 0.0)
+    assert not cycles.reversed_pump(errors[::-1], one_wrong[::-1], 0.0)
 
 
-@pytest.mark.parametrize("wrong", [-1, 0.5, None, True, "3"])
-def test_a_garbled_count_of_sign_errors_fails(wrong):
+def test_a_run_mostly_inside_the_dead_band_is_not_called_reversed():
+    errors = np.array([30, 20, 10, 5, 2, 1, 0, 0, 0, 0]) * 1e-12
+    assert not cycles.reversed_pump(errors, -np.ones(10), 0.0)
+
+
+@pytest.mark.parametrize("charges", [np.ones(3), np.array([])])
+def test_a_garbled_run_fails_the_reversed_pump_check(charges):
     with pytest.raises(MeasurementError):
-        cycles.correction_failed(wrong)
+        cycles.reversed_pump(np.ones(10) * 1e-10, charges, 0.0)

@@ -487,7 +487,7 @@ The bench runs at 5 ps, as the loop bench's closed loop does, and so does its ba
 
 ### Up and dn swap
 
-The cycles bench stops after the fb late run when that run has a sign error. A pump that drives the error the wrong way fails the correction whatever the fb early run gives, so that run is not made, sign_errors is printed, and count_errors and power_mw are left unprinted, since one run alone does not decide them. A sound design has no sign error at any corner, so the bench runs both as before. `signoff sim signoff/bamspreadclock.toml cycles --corner tt --out build/runs/cycles.tt` on this branch gave no count or sign error and 2.141 mW, as in the CI run of 18b737f, with band 3, vctrl 0.3457 V and e0 −6.166 ps, in 166 CPU seconds. With `tests/faults/up_dn_swap.patch` on a copy of this worktree (`cp -a` into `build/fault_swap`, `patch -p1`):
+The cycles bench stops after the fb late run when every cycle that the sign rule judges got charge of the wrong sign, and at least half of the run's cycles are judged. A pump that pushes every error further cannot lock the loop, so the fb early run is not made, sign_errors is printed, and count_errors and power_mw are left unprinted, since one run alone does not decide them. A single wrong cycle does not stop the bench, because that is the row's limit and not a loop that certainly fails. A sound design has no sign error at any corner, so the bench runs both as before. `signoff sim signoff/bamspreadclock.toml cycles --corner tt --out build/runs/cycles.tt` on this branch gave no count or sign error and 2.141 mW, as in the CI run of 18b737f, with band 3, vctrl 0.3457 V and e0 −6.166 ps, in 166 CPU seconds. With `tests/faults/up_dn_swap.patch` on a copy of this worktree (`cp -a` into `build/fault_swap`, `patch -p1`):
 
 | | tt | ss_hot |
 |---|---|---|
@@ -1463,7 +1463,7 @@ The whole run stays over the 200 CPU-minutes that the five-corner plan aimed at.
 
 ### CPU plan with the whole transistor loop
 
-The loop bench is to run the whole transistor loop at tt, ss_hot and ff_cold, at about 12 CPU-minutes a corner. With the two planted faults aimed at shorter runs (the model bench stopped on an unstable loop, the cycles bench stopped after a run that corrects the wrong way), the whole CI comes to the CPU-minutes below. Each bench's CPU a corner is from the CI run of 18b737f, with every core busy. The fault reruns are those figures scaled by the share of the bench that the patched runs of this branch took at the same corners (0.3 for the model bench, from 0.26 to 0.33 at three corners, and 0.57 for the cycles bench), and the model bench by the 2 % that its pump codes deck no longer takes.
+The loop bench is to run the whole transistor loop at tt, ss_hot and ff_cold, at about 12 CPU-minutes a corner. With the two planted faults aimed at shorter runs (the model bench stopped on an unstable loop, the cycles bench stopped after a run that corrects the wrong way in every judged cycle), the whole CI comes to the CPU-minutes below. Each bench's CPU a corner is from the CI run of 18b737f, with every core busy. The fault reruns are those figures scaled by the share of the bench that the patched runs of this branch took at the same corners (0.3 for the model bench, from 0.26 to 0.33 at three corners, and 0.57 for the cycles bench), and the model bench by the 2 % that its pump codes deck no longer takes.
 
 | Bench | CPU a corner (min) | Corners | Spec runs | Fault reruns | Total (min) |
 |---|---|---|---|---|---|
