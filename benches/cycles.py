@@ -80,6 +80,19 @@ def sign_errors(errors, charges, zero, dead_band=DEAD_BAND):
     return int(np.count_nonzero(judged & wrong))
 
 
+def reversed_pump(errors, charges, zero, dead_band=DEAD_BAND):
+    """Whether every cycle judged by the sign rule, and at least half of the run's cycles, got
+    charge of the wrong sign: a pump that pushes every error further cannot lock the loop."""
+    errors = measure.vector("errors", errors)
+    charges = measure.vector("charges", charges)
+    if errors.size != charges.size or errors.size == 0:
+        raise MeasurementError("errors and charges differ in length or are empty")
+    judged = np.abs(errors - zero) > dead_band
+    if 2 * np.count_nonzero(judged) < errors.size:
+        return False
+    return sign_errors(errors, charges, zero, dead_band) == np.count_nonzero(judged)
+
+
 def mean_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply whose source current is current (negative while it
     delivers), from start to stop."""
@@ -262,6 +275,7 @@ def main():
     # TEN CYCLES, FB LATE AND FB EARLY
     counts_wrong = signs_wrong = 0
     powers = []
+    stopped = None
     for name, shift in (("late", START_ERROR), ("early", -START_ERROR)):
         # The ramp starts half an edge ahead of its mid-rail crossing.
         ref_delay = first - shift - EDGE / 2
@@ -285,6 +299,13 @@ def main():
         print("    power by block (mW) " + " ".join(f"{block} {value * 1e3:.4f}"
                                                   for block, value in blocks.items()),
               file=sys.stderr)
+        # A pump that drives every error further cannot lock the loop, so the other run is not
+        # made. Counts and power from one run alone are not printed.
+        if reversed_pump(errors, charges, zero):
+            stopped = name
+            print(f"  the fb {name} run corrects the wrong way in every judged cycle, so the other run is not made and "
+                  "count_errors and power_mw are not printed", file=sys.stderr)
+            break
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",
           file=sys.stderr)
@@ -292,9 +313,11 @@ def main():
     ngspice.figure("band", band)
     ngspice.figure("vctrl_v", vctrl)
     ngspice.figure("zero_offset_ps", zero * ps)
-    ngspice.figure("count_errors", counts_wrong)
+    if stopped is None:
+        ngspice.figure("count_errors", counts_wrong)
     ngspice.figure("sign_errors", signs_wrong)
-    ngspice.figure("power_mw", highest(powers) * 1e3)
+    if stopped is None:
+        ngspice.figure("power_mw", highest(powers) * 1e3)
     return 0
 
 
