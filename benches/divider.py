@@ -12,7 +12,11 @@ NSEL_VALUES = range(5)
 # The ten states of divider.sp's sequence, clocked by out: nsel steps every second division,
 # mod toggles every division.
 SEQUENCE = [(nsel, mod) for nsel in NSEL_VALUES for mod in (0, 1)]
-MULTIPLIERS = [1.0 + 0.2 * step for step in range(6)]
+# Coarse steps of 20 % of the ring's fastest frequency up to twice it, then steps of 5 % between
+# the last coarse step counted right and the first that was not.
+COARSE_STEP = 0.2
+FINE_STEP = 0.05
+MULTIPLIERS = [1.0 + COARSE_STEP * step for step in range(6)]
 # The division in progress at a segment's start ends within 19 input cycles and the next ten
 # divisions take one pass of the sequence, 165 cycles; two more cover the output's delay.
 SEGMENT_CYCLES = 186
@@ -88,6 +92,27 @@ def highest_correct(frequencies, errors, covered):
             break
         best = float(frequencies[index])
     return best
+
+
+def fine_frequencies(fastest, results):
+    """Frequencies of the fine steps between the last coarse step counted right and the first
+    that was not; none when every coarse step counted right or the lowest did not."""
+    if not np.isfinite(fastest) or fastest <= 0:
+        raise MeasurementError(f"{fastest} is not a frequency")
+    if not results:
+        raise MeasurementError("no coarse step was run")
+    rows = sorted(results, key=lambda row: row["frequency"])
+    frequencies = [row["frequency"] for row in rows]
+    if np.unique(frequencies).size != len(frequencies):
+        raise MeasurementError("a frequency appears twice")
+    failing = [index for index, row in enumerate(rows) if row["errors"] or not row["covered"]]
+    if not failing or failing[0] == 0:
+        return []
+    good, bad = frequencies[failing[0] - 1], frequencies[failing[0]]
+    steps = (bad - good) / (FINE_STEP * fastest)
+    if abs(steps - round(steps)) > 1e-6 or round(steps) < 1:
+        raise MeasurementError(f"{good / 1e9:.3f} and {bad / 1e9:.3f} GHz are not whole fine steps apart")
+    return [good + FINE_STEP * fastest * step for step in range(1, round(steps))]
 
 
 def segment_results(segments, output_edges, ratios, expected, nsel, mod):
@@ -174,18 +199,26 @@ def count_segment(corner, folder, frequency):
     return segment_results([segment], outputs, ratios, expected, nsel, mod)[0], result.cpu_seconds
 
 
-def divider_sweep(corner, frequencies):
+def divider_sweep(corner, frequencies, name="segment"):
     """Every segment from the lowest frequency up, each in its own transient at its own step,
     until one miscounts or misses a ratio; the segments above that one cannot move the margin
     and are not run."""
     results, cpu = [], 0.0
     for index, frequency in enumerate(sorted(frequencies)):
-        row, spent = count_segment(corner, Path(corner.folder) / f"segment_{index}", frequency)
+        row, spent = count_segment(corner, Path(corner.folder) / f"{name}_{index}", frequency)
         results.append(row)
         cpu += spent
         if row["errors"] or not row["covered"]:
             break
     return results, cpu
+
+
+def stepped_sweep(corner, fastest):
+    """The coarse sweep, then the fine steps above its last step counted right; the rows come
+    back in order of frequency."""
+    coarse, cpu = divider_sweep(corner, [fastest * multiplier for multiplier in MULTIPLIERS])
+    fine, fine_cpu = divider_sweep(corner, fine_frequencies(fastest, coarse), "fine")
+    return sorted(coarse + fine, key=lambda row: row["frequency"]), cpu + fine_cpu
 
 
 def main():
@@ -194,13 +227,15 @@ def main():
     print(f"{corner.name}: ring fastest {fastest / 1e9:.3f} GHz (band 0, vctrl at vdd), {ring_cpu:.0f} s CPU",
           file=sys.stderr)
     frequencies = [fastest * multiplier for multiplier in MULTIPLIERS]
-    results, sweep_cpu = divider_sweep(corner, frequencies)
+    results, sweep_cpu = stepped_sweep(corner, fastest)
     for row in results:
         print(f"  {row['frequency'] / 1e9:6.3f} GHz: {row['divisions']} divisions, {row['errors']} miscounted, "
               f"ratios {row['ratios']}, {'all' if row['covered'] else 'not all'} nsel and mod seen",
               file=sys.stderr)
-    for frequency in sorted(frequencies)[len(results):]:
-        print(f"  {frequency / 1e9:6.3f} GHz: not run, above the first miscount", file=sys.stderr)
+    top = max(row["frequency"] for row in results)
+    for frequency in sorted(frequencies):
+        if frequency > top:
+            print(f"  {frequency / 1e9:6.3f} GHz: not run, above the first miscount", file=sys.stderr)
     print(f"  sweep {sweep_cpu:.0f} s CPU", file=sys.stderr)
     best = highest_correct([r["frequency"] for r in results], [r["errors"] for r in results],
                            [r["covered"] for r in results])

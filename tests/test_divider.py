@@ -285,3 +285,79 @@ def test_a_swapped_gate_input_changes_the_sequence():
     swapped = text.replace("Amod [state1 state3", "Amod [state0 state3")
     assert swapped != text
     assert deck_sequence(swapped)[1] != divider.SEQUENCE
+
+
+# FINE STEPS
+
+def coarse_rows(fastest, first_wrong):
+    """Coarse rows up to and including the first wrong one (None: every step counted right)."""
+    rows = []
+    for step, multiplier in enumerate(divider.MULTIPLIERS):
+        errors = int(first_wrong is not None and step >= first_wrong)
+        rows.append({"frequency": fastest * multiplier, "errors": errors, "covered": True})
+        if errors:
+            break
+    return rows
+
+
+def test_fine_steps_fill_the_coarse_step_that_failed():
+    fastest = 8e9
+    fine = divider.fine_frequencies(fastest, coarse_rows(fastest, 2))
+    assert fine == pytest.approx([10e9, 10.4e9, 10.8e9])
+    assert divider.fine_frequencies(fastest, coarse_rows(fastest, 2)[::-1]) == pytest.approx(fine)
+
+
+def test_fine_steps_follow_a_segment_without_every_ratio():
+    rows = coarse_rows(8e9, None)[:3]
+    rows[2]["covered"] = False
+    assert divider.fine_frequencies(8e9, rows) == pytest.approx([10e9, 10.4e9, 10.8e9])
+
+
+def test_no_fine_steps_without_a_miscount_or_below_the_first_step():
+    assert divider.fine_frequencies(8e9, coarse_rows(8e9, None)) == []
+    assert divider.fine_frequencies(8e9, coarse_rows(8e9, 0)) == []
+
+
+def test_garbled_coarse_rows_fail():
+    rows = coarse_rows(8e9, 2)
+    with pytest.raises(MeasurementError):
+        divider.fine_frequencies(8e9, [])
+    with pytest.raises(MeasurementError):
+        divider.fine_frequencies(float("nan"), rows)
+    with pytest.raises(MeasurementError):
+        divider.fine_frequencies(0.0, rows)
+    with pytest.raises(MeasurementError):
+        divider.fine_frequencies(8e9, rows + [dict(rows[0])])
+    with pytest.raises(MeasurementError):
+        divider.fine_frequencies(7e9, rows)
+
+
+@pytest.mark.parametrize("limit, runs, margin", [
+    (1.32, [1.0, 1.2, 1.4, 1.25, 1.3, 1.35], 30.0),
+    (1.21, [1.0, 1.2, 1.4, 1.25], 20.0),
+    (1.39, [1.0, 1.2, 1.4, 1.25, 1.3, 1.35], 35.0),
+    (1.07, [1.0, 1.2, 1.05, 1.1], 5.0),
+    (2.5, divider.MULTIPLIERS, 100.0),
+])
+def test_stepped_sweep_resolves_the_margin_to_five_percent(monkeypatch, tmp_path, limit, runs, margin):
+    fastest = 8e9
+    stand_in = SweepStandIn(limit * fastest)
+    monkeypatch.setattr(divider, "count_segment", stand_in)
+    corner = type("Corner", (), {"folder": tmp_path})()
+    results, cpu = divider.stepped_sweep(corner, fastest)
+    assert stand_in.frequencies == pytest.approx([fastest * run for run in runs])
+    assert cpu == 10.0 * len(runs)
+    frequencies = [row["frequency"] for row in results]
+    assert frequencies == sorted(frequencies)
+    best = divider.highest_correct(frequencies, [r["errors"] for r in results], [r["covered"] for r in results])
+    assert 100.0 * (best / fastest - 1.0) == pytest.approx(margin)
+
+
+def test_stepped_sweep_with_a_miscount_at_the_first_step_gives_no_margin(monkeypatch, tmp_path):
+    stand_in = SweepStandIn(0.9 * 8e9)
+    monkeypatch.setattr(divider, "count_segment", stand_in)
+    corner = type("Corner", (), {"folder": tmp_path})()
+    results, _ = divider.stepped_sweep(corner, 8e9)
+    assert stand_in.frequencies == [8e9]
+    assert divider.highest_correct([r["frequency"] for r in results], [r["errors"] for r in results],
+                                   [r["covered"] for r in results]) is None

@@ -25,7 +25,7 @@ def test_miscount_at_the_ring_frequency_is_a_miss():
     assert run["best"] is None and run["margin"] is None
     row = divider_wires.table({(w, c): run for w in divider_wires.WIRES for c in divider_wires.CORNERS},
                               {w: "abc1234" for w in divider_wires.WIRES})
-    assert row.count("**miss**") == 9
+    assert row.count("**miss**") == len(divider_wires.WIRES) * len(divider_wires.CORNERS) == 15
 
 
 def test_margin_under_the_limit_is_marked():
@@ -52,5 +52,37 @@ def test_garbled_log_fails(change):
 
 
 def test_missing_run_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        divider_wires.main(tmp_path, tmp_path / "out.md")
+
+
+def write_runs(folder, wires):
+    for wire in wires:
+        (folder / f"divider.{wire}.commit").write_text("abc1234\n")
+        for corner in divider_wires.CORNERS:
+            log = folder / f"divider.{wire}" / "spec" / "divider" / corner / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(LOG.replace("tt: ring", f"{corner}: ring"))
+
+
+def test_a_wire_load_that_did_not_run_is_named(tmp_path):
+    write_runs(tmp_path, ["1x", "2x"])
+    divider_wires.main(tmp_path, tmp_path / "out.md")
+    text = (tmp_path / "out.md").read_text()
+    assert "The 3x wire load was not run for this table." in text
+    rows = [line for line in text.splitlines() if line.startswith("| 1x") or line.startswith("| 2x")]
+    assert len(rows) == 10 and "| 3x" not in text
+
+
+def test_a_wire_load_with_a_missing_corner_fails(tmp_path):
+    write_runs(tmp_path, ["1x", "2x"])
+    (tmp_path / "divider.2x" / "spec" / "divider" / "ff_cold_rhigh" / "command.log").unlink()
+    with pytest.raises(MeasurementError):
+        divider_wires.main(tmp_path, tmp_path / "out.md")
+
+
+def test_a_run_folder_without_its_commit_fails(tmp_path):
+    write_runs(tmp_path, ["1x"])
+    (tmp_path / "divider.2x").mkdir()
     with pytest.raises(MeasurementError):
         divider_wires.main(tmp_path, tmp_path / "out.md")
