@@ -86,3 +86,15 @@ def test_a_run_folder_without_its_commit_fails(tmp_path):
     (tmp_path / "divider.2x").mkdir()
     with pytest.raises(MeasurementError):
         divider_wires.main(tmp_path, tmp_path / "out.md")
+
+
+def test_known_log_with_fine_steps():
+    text = (CASES / "divider_log_fine_ss_hot_rlow.txt").read_text()
+    run = divider_wires.read_log(text, "ss_hot_rlow")
+    assert run["fastest"] == pytest.approx(7.930e9)
+    assert run["best"] == pytest.approx(11.498e9)
+    assert run["first_wrong"] == pytest.approx(11.895e9)
+    assert run["top"] == pytest.approx(12.688e9)
+    assert run["margin"] == 45
+    with pytest.raises(MeasurementError):
+        divider_wires.read_log(text.replace("margin_pct = 45", "margin_pct = 40"), "ss_hot_rlow")
