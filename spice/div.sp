@@ -7,8 +7,8 @@
 * frequency.
 
 * PRESCALER
-* Every device of the prescaler, counter, swallow gate and retime is slvt: with lvt, 2x wire loads
-* left q2_latch short of its level within half an input period at ss_hot_rlow.
+* Every device but the output inverter is slvt, and the latch stacks are wider, because with lvt
+* and single fins the divider lost swallows at ss_hot_rlow with 2x wire loads.
 * q1 flop, next q1 = NOR(q1, q2)
 Nq1_latch_p1 q1_latch_a q2 vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two fins, the three-high stack must charge in half a period
 Nq1_latch_p2 q1_latch_b q1 q1_latch_a vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}

@@ -261,9 +261,10 @@ The ring is barely loaded by the larger divider input, because the ring's output
 
 - `benches/pfd_check.py CORNER --runs reset --folder build/runs/pfd_reset.CORNER` on 1d7817f passed at all five corners at 1x: up, dn and fb stay low while pd is high, and no division by 15 or reference cycle is wrong after pd falls (21.3 to 25.0 s of CPU a corner).
 - The same reset case with `--wire 2x` passed at all five corners too, on the divider of a6f3b10 (13.0 to 20.6 s of CPU a corner).
-- The cycles bench at tt (`signoff sim signoff/bamspreadclock.toml cycles --corner tt --out build/runs/cycles.tt` on a6f3b10, with documents changed in the worktree), which starts the divider from `.ic` on q1, q2, a_n, b and t, gave 0 count errors and 0 sign errors in both runs and 2.144 mW against 2.141 mW in the CI run of 18b737f. The divider took 0.0098 mW of it against 0.0076 mW (167 s of CPU).
+- The cycles bench at tt (`signoff sim signoff/bamspreadclock.toml cycles --corner tt --out build/runs/cycles.tt` on a6f3b10, with documents changed in the worktree), which starts the divider from `.ic` on q1, q2, a_n, b and t, gave 0 count errors and 0 sign errors in both runs and 2.144 mW against 2.141 mW in the CI run of 18b737f. The divider took 0.0098 mW of it against 0.0076 mW (167 s of CPU). At ff_cold and ss_hot_rlow (`--out build/runs/cycles.CORNER` on 5685049) it gave 0 count and 0 sign errors too, at 2.835 and 2.457 mW against 2.833 and 2.455 mW (185 and 156 s of CPU).
+- The model bench with doubled wire loads at ss_hot_rlow (`signoff sim signoff/bamspreadclock.toml model --corner ss_hot_rlow -D wire=2x --out build/runs/model2x.ss_hot_rlow` on 5685049, model), where the lvt divider's delay spread by 177.86 ps and stopped it, met every model row: 2.394 ps of integer jitter, 6.31 ps in spread mode, 47.85° of phase margin, bandwidth 5.47 to 10.1 MHz, cold start 10.37 µs, no mode-switch slip and a 0.5002 % spread (343 s of CPU). Jitter is an estimate from simulated sensitivities and device noise. The run exits 1 only because jitter_spread_cancelled, a row of the cancellation work on the pending list, is not measured yet.
 - `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` holds its table. We made it from the runs above for 1x and 2x and from `signoff sim signoff/bamspreadclock.toml divider --corner CORNER -D wire=3x --out build/runs/div3x.CORNER` for 3x, each copied into `build/runs/divider.WIRE` as the Makefile lays it out, so the generator read every corner's own log. At 3x the margin is 20 % at ss_hot_rlow, with no step to spare (9.511 GHz counted, 9.908 GHz missed), 50 % at ss_hot, 85 % at tt and at least 100 % at ff_cold and ff_cold_rhigh, in 46 to 121 s of CPU a corner for the whole run. The 3x runs at tt and ss_hot ran on 1d7817f, and those at ff_cold and ss_hot_rlow on 1d7817f with comments and documents changed in the worktree. The one at ff_cold_rhigh ran on a6f3b10, which changes only a comment of the divider.
-- `doc/wire_loads.md` and the datasheet's table at 2x still hold the lvt divider's `make signoff-2x ONLY=spec` run of 68701ab, in which the model bench stopped at ss_hot_rlow because the divider's delay spread by 177.86 ps. The whole sign-off at 2x was not rerun on the slvt divider, so the model, pump, cycles and loop rows at 2x are not known for it.
+- `doc/wire_loads.md` and the datasheet's table at 2x still hold the lvt divider's `make signoff-2x ONLY=spec` run of 68701ab, in which the model bench stopped at ss_hot_rlow because the divider's delay spread by 177.86 ps. The whole sign-off at 2x was not rerun on the slvt divider, so of its rows at 2x only the divider's and the model's at ss_hot_rlow are known for it.
 
 ### Design failures at doubled wire loads
 
