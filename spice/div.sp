@@ -52,7 +52,7 @@ Nprescaled_n prescaled q1 vss vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej
 * One division is seven prescaler cycles s0 to s6 with (a, b, t) = 111, 011, 001, 101, 010, 000, 100.
 * a and b divide by 4 while t is low and by 3 while t is high, and t toggles as b rises.
 * a_n flop, next a = NOR(b, a AND t)
-Na_n_latch_p1 a_n_latch_a a_n vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ 40n against flicker, slvt for f/2 at 2x wires
+Na_n_latch_p1 a_n_latch_a a_n vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ a and b 40n against flicker, slvt for f/2 at 2x wires
 Na_n_latch_p2 a_n_latch_b t_n a_n_latch_a vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Na_n_latch_p3 a_n_latch_b b_n vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Na_n_latch_p4 a_n_latch prescaled a_n_latch_b vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -78,23 +78,25 @@ Nb_drive_p b b_charge vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*
 Nb_drive_n1 b prescaled b_drive_a vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nb_drive_n2 b_drive_a b_charge vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nb_reset b pd vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin at the counter's 40n, its node's drivers are off in reset
-Nb_n_p b_n b vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nb_n_n b_n b vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nb_n_p b_n b vdd vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ 20n, clocks t
+Nb_n_n b_n b vss vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
 * t toggle on the falling edge of b_n
 * b dips by up to 0.3 V when it stays high across a clock edge, so t is clocked from the clean b_n.
-Nt_latch_p t_latch t vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_latch_n1 t_latch b_n t_latch_a vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_latch_n2 t_latch_a t vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_charge_n t_charge b_n vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_charge_p1 t_charge t_latch t_charge_a vdd pmos_slvt l=40n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two fins for out's edge
-Nt_charge_p2 t_charge_a b_n vdd vdd pmos_slvt l=40n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
-Nt_drive_n t t_charge vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_drive_p1 t b_n t_drive_a vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_drive_p2 t_drive_a t_charge vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_reset t pd vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin at the counter's 40n, its node's drivers are off in reset
-Nt_n_p t_n t vdd vdd pmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nt_n_n t_n t vss vss nmos_slvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+* From s3 to s4 t falls after b rises, so the swallow gate sees s1 and s2 for a moment. b_n, t and
+* t_n are 20n to end that well before q2 samples swallow_n, which a mismatch draw at 40n did not.
+Nt_latch_p t_latch t vdd vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ 20n, t settles early in s4
+Nt_latch_n1 t_latch b_n t_latch_a vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_latch_n2 t_latch_a t vss vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_charge_n t_charge b_n vss vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_charge_p1 t_charge t_latch t_charge_a vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two fins for out's edge
+Nt_charge_p2 t_charge_a b_n vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nt_drive_n t t_charge vss vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_drive_p1 t b_n t_drive_a vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_drive_p2 t_drive_a t_charge vdd vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_reset t pd vss vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one fin, its node's drivers are off in reset
+Nt_n_p t_n t vdd vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nt_n_n t_n t vss vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
 * SWALLOW
 * swallow_n low at the end of a cycle stretches the next one by an input period. It is low for
