@@ -122,10 +122,9 @@ Nswallow_p7 swallow_a t swallow_h vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} 
 Nswallow_p8 swallow_n extra swallow_a vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
 * MODULUS RETIME
-* mod is sampled as sample_n falls at the start of s0, 60 ps before out rises at tt (45 ps at
-* ff_cold, 83 ps at ss_hot). It must be steady from 150 ps to 25 ps before out's rising edge, a
-* window measured before the divider went slvt, so a value set after rising edge k stretches the
-* division that starts at edge k + 1.
+* mod is sampled as sample_n falls at the start of s0, 43 ps before out rises at tt (33 ps at
+* ff_cold, 57 ps at ss_hot), so a value set after rising edge k stretches the division that starts
+* at edge k + 1. Its setup and hold, 20 to 30 ps around that edge, were measured on the lvt divider.
 * own copy of b_n, keeps the latch load off t's clock
 Nsample_n_p sample_n b vdd vdd pmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nsample_n_n sample_n b vss vss nmos_slvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}

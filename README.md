@@ -80,7 +80,7 @@ Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_co
 |---|---|---|---|
 | `make test` | the pytest suite | 1.3 min | the terminal |
 | `make osc` | tuning range, overlap and 20 mismatch seeds of the end points | 3.0 to 4.0 min | `build/signoff/bamspreadclock/spec/osc/CORNER/command.log` |
-| `make divider` | the divider's ratios from 14 to 19 with mod, swept up in frequency by 20 % and then by 5 % near the limit | 1.1 to 2.2 min (on 5c6f65b) | the same, under `divider/` |
+| `make divider` | the divider's ratios from 14 to 19 with mod, swept up in frequency by 20 % and then by 5 % near the limit | 1.5 to 2.0 min (on e8e0cf2) | the same, under `divider/` |
 | `make pump` | zero-charge offset, spur and static error under 20 seeds | 2.7 to 3.4 min | the same, under `pump/` |
 | `make cycles` | ten transistor cycles from each side, count, sign and power | 3.9 to 4.2 min | the same, under `cycles/` |
 | `make model` | block fit, phase margin, bandwidth, jitter, cold start, mode switches and spread | 8.7 to 11.5 min | the same, under `model/` |

@@ -333,16 +333,16 @@ The phase noise plot shows the closed-loop phase noise by source at integer 14 a
 
 ## Limitations
 
-The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or extracted netlist, and every analog figure comes from the schematic or from the model fitted to it. Every local net carries an estimated wire load of 0.15 fF (`spice/wire_1x.sp`), and the whole sign-off rerun with doubled wire loads (`spice/wire_2x.sp`, `make signoff-2x`) stands in for layout parasitics. The results above give both, and `doc/wire_loads.md` gives the margin of every row at every corner at both loads. The divider is also swept at three times the wire load (`doc/divider_wires.md`), where the slvt divider of 5c6f65b holds 20 % at ss_hot_rlow, exactly the limit, and at least 50 % at the other corners.
+The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or extracted netlist, and every analog figure comes from the schematic or from the model fitted to it. Every local net carries an estimated wire load of 0.15 fF (`spice/wire_1x.sp`), and the whole sign-off rerun with doubled wire loads (`spice/wire_2x.sp`, `make signoff-2x`) stands in for layout parasitics. The results above give both, and `doc/wire_loads.md` gives the margin of every row at every corner at both loads. The divider is also swept at three times the wire load (`doc/divider_wires.md`), where the slvt divider of e8e0cf2 holds 20 % at ss_hot_rlow, exactly the limit, and at least 50 % at the other corners.
 
 These findings are open:
 
 - The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.2 ps in the CI run of 18b737f).
 - In CI the loop rows come from the settling run of the specification's two-run form, with the detector, pump, amplifier, filter and bias on transistors around a behavioural ring and divider, and the ten transistor cycles of the cycles bench. The whole transistor loop takes 23 to 27 CPU-minutes a corner, under the specification's 30, so the specification asks for it in CI; it is left out to hold CI's CPU, and this stays open. Run on the present blocks (`make loop-transistor` on 18d692b) it settled at tt, ss_hot and ff_cold with no slip in 157.6, 169.7 and 129.4 ns, with model errors of 1.51, 2.34 and 1.50 % (design notes).
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
-- Phase margin is least at ff_cold_rhigh (47.14° in the CI run of 18b737f). The divider_margin of the results above is the lvt divider's of 18b737f (20 % at ss_hot_rlow, the bench's first step). The slvt divider of 5c6f65b reads 75 % there at 1x and 45 % at 2x, resolved to 5 % (divider bench, design notes), and of the other rows only the osc bench at tt, ss_hot_rlow and ff_cold_rhigh and the cycles bench at tt were rerun on it (both as before within 0.5 %).
+- Phase margin is least at ff_cold_rhigh (47.14° in the CI run of 18b737f). The divider_margin of the results above is the lvt divider's of 18b737f (20 % at ss_hot_rlow, the bench's first step). The slvt divider of e8e0cf2 reads 80 % there at 1x and 45 % at 2x, resolved to 5 % (divider bench, design notes), and of the other rows only the osc bench at tt, ss_hot_rlow and ff_cold_rhigh, the cycles bench at tt, ff_cold and ss_hot_rlow and the model bench at ss_hot_rlow with doubled wires were rerun on it (the osc and cycles figures as before within 0.5 %).
 - static_phase_error, a stretch row, is met at every corner (at most 19.53 ps), but only because the detector's pd devices moved the mismatch draws that follow them in netlist order; the seeds are other seeds, and the earlier set read 30.87 ps at ss_hot.
 - The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the cold-start time.
 - pd resets the detector and the divider, and their own decks need no shunt, but every deck that holds the ring and the bias block keeps a 10 GΩ shunt on every node, since Newton finds no operating point at −40 °C without it.
-- With doubled wire loads the lvt divider of the 2x table failed at ss_hot (0 %) and ss_hot_rlow (a miscount at the ring's own fastest frequency), and the model bench stopped at ss_hot_rlow. The slvt divider of 5c6f65b holds at least 45 % at 2x at every corner (divider bench), but the whole sign-off at 2x has not been rerun on it.
+- With doubled wire loads the lvt divider of the 2x table failed at ss_hot (0 %) and ss_hot_rlow (a miscount at the ring's own fastest frequency), and the model bench stopped at ss_hot_rlow. The slvt divider of e8e0cf2 holds at least 45 % at 2x at every corner (divider bench), but of the whole sign-off at 2x only the model bench at ss_hot_rlow has been rerun on it.
 - The whole CI run took 53.3 minutes of wall time on 8 cores and 227 CPU-minutes, over its 30-minute aim and over the 200 CPU-minutes of the five-corner plan. Pinned to two cores of the same machine it passed in 112.0 minutes (209 CPU-minutes), within CI's 120 with 8 to spare.

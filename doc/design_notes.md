@@ -206,7 +206,7 @@ The floor is met on every band at every corner with at least 1.78 % to spare, le
 
 ## Divider
 
-The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, with a swallow of nsel + mod extra input periods, so N = 14 + nsel and one more with mod. It has 97 devices, all slvt but the output inverter. mod is sampled at the start of the last prescaler cycle, 60 ps before out rises at tt (45 ps at ff_cold, 83 ps at ss_hot, at a 4.5 GHz input), and a value set after rising edge k stretches the division that starts at edge k + 1. The divider bench counts every ratio from 14 to 19 with mod toggling, from a buffered source of real edges.
+The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, with a swallow of nsel + mod extra input periods, so N = 14 + nsel and one more with mod. It has 97 devices, all slvt but the output inverter. mod is sampled at the start of the last prescaler cycle, 43 ps before out rises at tt (33 ps at ff_cold, 57 ps at ss_hot, at a 4.5 GHz input), and a value set after rising edge k stretches the division that starts at edge k + 1. The divider bench counts every ratio from 14 to 19 with mod toggling, from a buffered source of real edges.
 
 - pd holds q1 and q2 high, which stops the counter's clock, and sets the counter to s6 with out low, so every node has a DC path while pd is high. In the prescaler a 2-fin PMOS in series cuts each precharge and a 1-fin NMOS clears the precharge node, and a 1-fin NMOS on each of a_n, b and t puts the counter in s6. Nothing is added on q1, q2 or the evaluate stacks. The divider deck starts without an operating point and no shunt, and pd sets the state from the first time point.
 - The first reset put a PMOS pull-up on q1 and q2 and the clears into the evaluate stacks. The divider bench read 60 % at tt and 0 % at ss_hot_rlow. The prescaler's reset moved into the precharge path, which gave 80 % and 20 % back.
@@ -215,56 +215,65 @@ The divider is a TSPC 2/3 prescaler under a counter of seven prescaler cycles, w
 - `benches/pfd_check.py CORNER --runs reset` starts the divider in its unused state 110 and the detector with both outputs high (uic, the 3.75 GHz input running), holds pd high to 1.5 ns at divide by 15, and counts wrong divisions and reference cycles after pd falls. At all five corners up, dn and fb stay low while pd is high and no division or reference cycle is wrong after it (25 to 31 s of CPU a corner).
 - The counter flop's output dipped by up to 0.3 V when it stayed high across a clock edge, so the toggle flop is clocked from the complementary output.
 - With the data NMOS next to the output of a flop's last stage, charge sharing pulled a held-high output to 0.45 V as the clock fell. The clocked NMOS now sits next to the output.
-- The retime latch loaded the node that clocks the toggle flop, so out moved by 1.26 ps when the sampled mod was 1. The latch has its own inverter, and the mod devices sit next to the swallow gate's output. On the slvt divider at a 4.5 GHz input, out follows its input edge by 119.9 ps at tt, 163.8 ps at ss_hot and 90.7 ps at ff_cold, and the delay differs by at most 0.05 ps between a sampled mod of 0 and 1 (scratch segments at 50 steps an input period).
+- The retime latch loaded the node that clocks the toggle flop, so out moved by 1.26 ps when the sampled mod was 1. The latch has its own inverter, and the mod devices sit next to the swallow gate's output. On the slvt divider of e8e0cf2 at a 4.5 GHz input, out follows its input edge by 102.0 ps at tt, 136.9 ps at ss_hot and 78.0 ps at ff_cold, and the delay differs by at most 0.05 ps between a sampled mod of 0 and 1 (scratch segments at 50 steps an input period, 32 s of CPU each).
 - A swallow decided at the end of the last prescaler cycle stretched the next division, so every change of nsel miscounted once. Every swallow state now lies in the first six cycles.
 - The nsel0 decode needed a late-settling node and miscounted at 8.4 GHz at tt. It moved to the second cycle.
 - The divider bench first set a breakpoint at every edge of a PWL pulse train and took 209 s. It now drives a tanh of a piecewise-linear phase, and each division's ratio comes from the interpolated input phase, because counting edges is ambiguous where out lands within picoseconds of an input edge.
-- mod must be steady from 150 ps to 25 ps before out's rising edge (measured setup and hold of 20 ps at tt and 30 ps at ss_hot around the sampling edge, on the lvt divider). The slvt divider samples 6 to 11 ps later, so its window lies about that much nearer out, and it was not measured again. The co-simulated modulator changes mod about 47 ps after out rises, several nanoseconds clear of the window.
+- mod must be steady from 150 ps to 25 ps before out's rising edge (measured setup and hold of 20 ps at tt and 30 ps at ss_hot around the sampling edge, on the lvt divider). The slvt divider samples 15 to 40 ps nearer out (43 against 68 ps at tt), so its window lies about that much later, and it was not measured again. The co-simulated modulator changes mod about 47 ps after out rises, 80 ps or more after the sampling edge at ff_cold, where the lvt divider left about 97 ps. The loop bench, which co-simulates mod, was not rerun on the slvt divider.
 
 ### Speed at doubled wire loads
 
 With doubled wire loads the lvt divider miscounted 9 of 11 divisions at the ring's own fastest frequency at ss_hot_rlow (7.930 GHz, `signoff sim signoff/bamspreadclock.toml divider --corner ss_hot_rlow -D wire=2x` on 552fa5c), and at 1x it read 20 %, the sweep's first step. The lost counts were lost swallows, since only ratios 14 to 17 came out. q2_latch is charged through a three-high stack of single-fin PMOS, and its NOT q1 input was the counter's clock, which also drives the counter's 40n clock gates. In a scratch run with the prescaler already slvt but those two unchanged, q2_latch reached only 0.19 to 0.41 V at 9.52 GHz within the half period in which it must charge, so q2 missed the third input period of a divide-by-3 cycle.
 
-The divider is now faster in three ways:
-- Every device but the output inverter is slvt. The counter keeps its 40n lengths against flicker.
+The divider is now faster in four ways:
+- Every device but the output inverter is slvt.
 - q2_latch takes NOT q1 from a 1-fin inverter of its own, and the counter's clock (prescaled) comes from a 2-fin inverter beside it.
 - The latch stacks have two fins (q1) and three fins (q2), where the other prescaler devices keep one, so the input presents 11 fins where it presented 8.
+- The t flop and the b_n and t_n inverters are 20n, where the a and b flops keep 40n against flicker. From s3 to s4 all three counter bits change and t falls after b rises, so the swallow gate sees s1 and s2 for a moment. At 40n that glitch reached q2's sampling window under a mismatch draw (below).
 
 The device count rose from 95 to 97, and every port, the pd reset and its states, the retime and the internal node names that the benches start by `.ic` stayed as they were. The new node is q1_n.
 
 ### Results
 
-divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner CORNER --out build/runs/div.CORNER` at 1x and the same with `-D wire=2x --out build/runs/div2x.CORNER`, on the divider and bench of 5c6f65b. The 1x runs and the 2x run at ss_hot_rlow ran on 5c6f65b (three of the 1x runs with test files changed in the worktree), and the other 2x runs on 1d7817f, which changes only tests. The sweep steps the input from the ring's fastest frequency upward by 20 % of it to twice it, then by 5 % between the last step counted right and the first that was not. A margin of 100 % is the top of the sweep, so it is a lower bound. CPU is the bench's own ledger (ring run and sweep) and then the whole `signoff sim` from `/usr/bin/time`, with up to two benches running at once on the shared machine (load average 5 to 7 on 8 cores with the other workers).
+divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner CORNER --out build/runs/div.CORNER` at 1x and the same with `-D wire=2x --out build/runs/div2x.CORNER`, on e8e0cf2. The sweep steps the input from the ring's fastest frequency upward by 20 % of it to twice it, then by 5 % between the last step counted right and the first that was not. A margin of 100 % is the top of the sweep, so it is a lower bound. CPU is the bench's own ledger (ring run and sweep) and then the whole `signoff sim` from `/usr/bin/time`, with two benches running at once on the shared machine (load average 5 to 8 on 8 cores with the other workers).
 
 | Wire load | Corner | Ring fastest (GHz) | Highest correct (GHz) | First miscount (GHz) | divider_margin (%, at least 20) | Segments run | CPU, ring + sweep (s) | CPU, whole run (s) |
 |---|---|---|---|---|---|---|---|---|
-| 1x | tt | 7.290 | 14.581 | none up to 14.581 | at least 100 | 6 | 7 + 94 | 103 |
-| 1x | ss_hot | 6.519 | 13.037 | none up to 13.037 | at least 100 | 6 | 4 + 62 | 68 |
-| 1x | ff_cold | 8.411 | 16.822 | none up to 16.822 | at least 100 | 6 | 6 + 69 | 76 |
-| 1x | ss_hot_rlow | 7.934 | 13.884 | 14.280 | 75 | 8 | 6 + 79 | 87 |
-| 1x | ff_cold_rhigh | 6.215 | 12.430 | none up to 12.430 | at least 100 | 6 | 4 + 80 | 86 |
-| 2x | tt | 7.287 | 14.575 | none up to 14.575 | at least 100 | 6 | 6 + 94 | 101 |
-| 2x | ss_hot | 6.516 | 11.402 | 11.728 | 75 | 8 | 7 + 123 | 133 |
-| 2x | ff_cold | 8.408 | 16.815 | none up to 16.815 | at least 100 | 6 | 7 + 97 | 106 |
-| 2x | ss_hot_rlow | 7.930 | 11.498 | 11.895 | 45 | 6 | 6 + 78 | 86 |
-| 2x | ff_cold_rhigh | 6.212 | 12.425 | none up to 12.425 | at least 100 | 6 | 7 + 90 | 98 |
+| 1x | tt | 7.290 | 14.581 | none up to 14.581 | at least 100 | 6 | 6 + 100 | 108 |
+| 1x | ss_hot | 6.519 | 13.037 | none up to 13.037 | at least 100 | 6 | 7 + 94 | 103 |
+| 1x | ff_cold | 8.411 | 16.822 | none up to 16.822 | at least 100 | 6 | 6 + 84 | 92 |
+| 1x | ss_hot_rlow | 7.934 | 14.280 | 14.677 | 80 | 7 | 5 + 96 | 104 |
+| 1x | ff_cold_rhigh | 6.215 | 12.430 | none up to 12.430 | at least 100 | 6 | 7 + 98 | 106 |
+| 2x | tt | 7.287 | 14.575 | none up to 14.575 | at least 100 | 6 | 7 + 104 | 112 |
+| 2x | ss_hot | 6.516 | 11.728 | 12.054 | 80 | 7 | 7 + 109 | 119 |
+| 2x | ff_cold | 8.408 | 16.815 | none up to 16.815 | at least 100 | 6 | 7 + 100 | 109 |
+| 2x | ss_hot_rlow | 7.930 | 11.498 | 11.895 | 45 | 6 | 6 + 84 | 92 |
+| 2x | ff_cold_rhigh | 6.212 | 12.425 | none up to 12.425 | at least 100 | 6 | 8 + 104 | 114 |
 
-Before the change (lvt divider, the same bench with 20 % steps only) the margins were 80, 40, at least 100, 20 and at least 100 % at 1x (tt, ss_hot, ff_cold, ss_hot_rlow, ff_cold_rhigh) and 40, 0, 60, a miscount at the ring's own frequency and 100 % at 2x (`make signoff-2x ONLY=spec` on 68701ab). ss_hot_rlow is still the worst corner at both loads, because its resistors run the ring 22 % faster than at ss_hot while the divider keeps its ss speed. At 2x it now holds 45 % there, 25 points over the limit. The sweep runs 6 to 8 segments a corner, where it ran 2 to 6, so the bench takes 1.1 to 2.2 CPU-minutes a corner against 0.8 to 1.8.
+Before the change (lvt divider, the same bench with 20 % steps only) the margins were 80, 40, at least 100, 20 and at least 100 % at 1x (tt, ss_hot, ff_cold, ss_hot_rlow, ff_cold_rhigh) and 40, 0, 60, a miscount at the ring's own frequency and 100 % at 2x (`make signoff-2x ONLY=spec` on 68701ab). ss_hot_rlow is still the worst corner at both loads, because its resistors run the ring 22 % faster than at ss_hot while the divider keeps its ss speed. At 2x it now holds 45 % there, 25 points over the limit. The sweep runs 6 or 7 segments a corner, where it ran 2 to 6, so the bench takes 1.5 to 1.9 CPU-minutes a corner against 0.8 to 1.8.
 
-The ring is barely loaded by the larger divider input, because the ring's output inverter drives it. The osc bench at 1x after the change (`signoff sim signoff/bamspreadclock.toml osc --corner CORNER --out build/runs/osc.CORNER` on 1d7817f), against the CI run of 18b737f:
+Under mismatch the divider holds the limit with a step to spare at its worst point. Each of its 97 devices got a delvtrand drawn with sigma = 20 mV/sqrt(nfin) from NumPy's default generator seeded 1 to 10, in netlist order, and one segment of the divider bench's deck ran at ss_hot_rlow with 2x wire loads (scratch, 8 to 16 s of CPU a segment). Every seed counted right at 9.52 and 10.32 GHz, 1.2 and 1.3 times the ring's fastest frequency at 1x. The bench itself runs only the nominal netlist.
+
+The ring is barely loaded by the larger divider input, because the ring's output inverter drives it. The osc bench at 1x after the change (`signoff sim signoff/bamspreadclock.toml osc --corner CORNER --out build/runs/osc.CORNER` on e8e0cf2), against the CI run of 18b737f in parentheses:
 
 | Corner | range_low (GHz, at most 3.5) | range_high (GHz, at least 4.5) | band_overlap (%, at least 20) | CPU (s) |
 |---|---|---|---|---|
-| tt | 2.245 (2.245) | 6.195 (6.196) | 263.3 (262.8) | 152 |
-| ss_hot_rlow | 2.954 (2.954) | 7.331 (7.33) | 183.4 (183.8) | 141 |
-| ff_cold_rhigh | 1.61 (1.61) | 4.985 (4.985) | 285.6 (285.2) | 166 |
+OSC| 1x | tt | 7.290 | 14.581 | none up to 14.581 | at least 100 | 6 | 6 + 100 | 108 |
+| 1x | ss_hot | 6.519 | 13.037 | none up to 13.037 | at least 100 | 6 | 7 + 94 | 103 |
+| 1x | ff_cold | 8.411 | 16.822 | none up to 16.822 | at least 100 | 6 | 6 + 84 | 92 |
+| 1x | ss_hot_rlow | 7.934 | 14.280 | 14.677 | 80 | 7 | 5 + 96 | 104 |
+| 1x | ff_cold_rhigh | 6.215 | 12.430 | none up to 12.430 | at least 100 | 6 | 7 + 98 | 106 |
+| 2x | tt | 7.287 | 14.575 | none up to 14.575 | at least 100 | 6 | 7 + 104 | 112 |
+| 2x | ss_hot | 6.516 | 11.728 | 12.054 | 80 | 7 | 7 + 109 | 119 |
+| 2x | ff_cold | 8.408 | 16.815 | none up to 16.815 | at least 100 | 6 | 7 + 100 | 109 |
+| 2x | ss_hot_rlow | 7.930 | 11.498 | 11.895 | 45 | 6 | 6 + 84 | 92 |
+| 2x | ff_cold_rhigh | 6.212 | 12.425 | none up to 12.425 | at least 100 | 6 | 8 + 104 | 114 |
 
-- `benches/pfd_check.py CORNER --runs reset --folder build/runs/pfd_reset.CORNER` on 1d7817f passed at all five corners at 1x: up, dn and fb stay low while pd is high, and no division by 15 or reference cycle is wrong after pd falls (21.3 to 25.0 s of CPU a corner).
-- The same reset case with `--wire 2x` passed at all five corners too, on the divider of a6f3b10 (13.0 to 20.6 s of CPU a corner).
-- The cycles bench at tt (`signoff sim signoff/bamspreadclock.toml cycles --corner tt --out build/runs/cycles.tt` on a6f3b10, with documents changed in the worktree), which starts the divider from `.ic` on q1, q2, a_n, b and t, gave 0 count errors and 0 sign errors in both runs and 2.144 mW against 2.141 mW in the CI run of 18b737f. The divider took 0.0098 mW of it against 0.0076 mW (167 s of CPU). At ff_cold and ss_hot_rlow (`--out build/runs/cycles.CORNER` on 5685049) it gave 0 count and 0 sign errors too, at 2.835 and 2.457 mW against 2.833 and 2.455 mW (185 and 156 s of CPU).
-- The model bench with doubled wire loads at ss_hot_rlow (`signoff sim signoff/bamspreadclock.toml model --corner ss_hot_rlow -D wire=2x --out build/runs/model2x.ss_hot_rlow` on 5685049, model), where the lvt divider's delay spread by 177.86 ps and stopped it, met every model row: 2.394 ps of integer jitter, 6.31 ps in spread mode, 47.85° of phase margin, bandwidth 5.47 to 10.1 MHz, cold start 10.37 µs, no mode-switch slip and a 0.5002 % spread (343 s of CPU). Jitter is an estimate from simulated sensitivities and device noise. The run exits 1 only because jitter_spread_cancelled, a row of the cancellation work on the pending list, is not measured yet.
-- `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` holds its table. We made it from the runs above for 1x and 2x and from `signoff sim signoff/bamspreadclock.toml divider --corner CORNER -D wire=3x --out build/runs/div3x.CORNER` for 3x, each copied into `build/runs/divider.WIRE` as the Makefile lays it out, so the generator read every corner's own log. At 3x the margin is 20 % at ss_hot_rlow, with no step to spare (9.511 GHz counted, 9.908 GHz missed), 50 % at ss_hot, 85 % at tt and at least 100 % at ff_cold and ff_cold_rhigh, in 46 to 121 s of CPU a corner for the whole run. The 3x runs at tt and ss_hot ran on 1d7817f, and those at ff_cold and ss_hot_rlow on 1d7817f with comments and documents changed in the worktree. The one at ff_cold_rhigh ran on a6f3b10, which changes only a comment of the divider.
-- `doc/wire_loads.md` and the datasheet's table at 2x still hold the lvt divider's `make signoff-2x ONLY=spec` run of 68701ab, in which the model bench stopped at ss_hot_rlow because the divider's delay spread by 177.86 ps. The whole sign-off at 2x was not rerun on the slvt divider, so of its rows at 2x only the divider's and the model's at ss_hot_rlow are known for it.
+- `benches/pfd_check.py CORNER --runs reset --wire WIRE --folder build/runs/pfd_resetWIRE.CORNER` on e8e0cf2 passed at all five corners at 1x and at 2x: up, dn and fb stay low while pd is high, and no division by 15 or reference cycle is wrong after pd falls (19.0 to 25.4 s of CPU a corner at 1x and 19.9 to 24.2 s at 2x).
+- The cycles bench (`signoff sim signoff/bamspreadclock.toml cycles --corner CORNER --out build/runs/cycles.CORNER` on e8e0cf2), which starts the divider from `.ic` on q1, q2, a_n, b and t, gave 0 count errors and 0 sign errors in both runs at tt, ff_cold and ss_hot_rlow. power_mw at tt is 2.144 against 2.141 in the CI run of 18b737f, and the divider takes 0.0097 mW of it against 0.0076 mW. At ff_cold and ss_hot_rlow the core took 2.835 and 2.457 mW against 2.833 and 2.455 mW (211, 188 and 173 s of CPU).
+- The model bench with doubled wire loads at ss_hot_rlow (`signoff sim signoff/bamspreadclock.toml model --corner ss_hot_rlow -D wire=2x --out build/runs/model2x.ss_hot_rlow` on e8e0cf2, model), where the lvt divider's delay spread by 177.86 ps and stopped it, met every model row: 2.393 ps of integer jitter, 6.309 ps in spread mode, 47.88° of phase margin, bandwidth 5.467 to 10.09 MHz, cold start 10.37 µs, no mode-switch slip and a 0.5002 % spread (366 s of CPU). Jitter is an estimate from simulated sensitivities and device noise. The run exits 1 only because jitter_spread_cancelled, a row of the cancellation work on the pending list, is not measured yet.
+- `make divider-wires` runs the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` holds its table. We made it from the runs above for 1x and 2x and from `signoff sim signoff/bamspreadclock.toml divider --corner CORNER -D wire=3x --out build/runs/div3x.CORNER` on e8e0cf2 for 3x, each copied into `build/runs/divider.WIRE` as the Makefile lays it out, so the generator read every corner's own log. At 3x the margin is 20 % at ss_hot_rlow, with no step to spare (9.511 GHz counted, 9.908 GHz missed), 50 % at ss_hot, 85 % at tt and at least 100 % at ff_cold and ff_cold_rhigh, in 61 to 117 s of CPU a corner for the whole run.
+- `doc/wire_loads.md` and the datasheet's table at 2x still hold the lvt divider's `make signoff-2x ONLY=spec` run of 68701ab. The whole sign-off at 2x was not rerun on the slvt divider, so of its rows at 2x only the divider's and the model's at ss_hot_rlow are known for it.
 
 ### Design failures at doubled wire loads
 
@@ -274,8 +283,9 @@ Each of these is a scratch run of the divider bench's own deck and measurement a
 - **slvt prescaler alone.** With every prescaler device slvt and the shared inverter, the divider counted right at 7.94 GHz and miscounted 10 of 11 divisions at 9.52 GHz (20 %).
 - **Two-fin latch stacks on the shared inverter.** 2 of 10 divisions were wrong at 9.52 GHz.
 - **Own NOT q1 and two-fin stacks, lvt counter.** Right at 9.52 GHz, but 2 of 10 wrong at 9.92 GHz (25 %) and 6 of 10 at 11.11 GHz, with too many counts. extra, which is high only in s0, rose twice in one division, so the counter's 40n lvt flops, clocked at up to half the input, had left their sequence. The counter, swallow gate and retime went slvt, which left 1 of 10 wrong at 11.11 GHz. There q2_latch reached 0.40 V with swallow_n falling late, so one swallow was weak.
-- **Three-fin q2 latch stack.** This cleared the weak swallow. The divider counted right at 11.11 GHz and missed 5 of 10 at 11.90 GHz, which the bench confirms (45 %).
 - **Counter slvt without the swallow gate.** With only the counter made slvt, 8 of 11 divisions were wrong at 11.11 GHz, more than with it lvt. We did not trace why, and the swallow gate and retime went slvt with the counter.
+- **Three-fin q2 latch stack.** This cleared the weak swallow. That divider (5c6f65b) read 75 % at 1x and 45 % at 2x at ss_hot_rlow in the bench and at least 50 % elsewhere at 2x.
+- **Swallow glitch under mismatch.** On 5c6f65b, seed 10 of the mismatch draws above miscounted 2 of 10 divisions at 9.52 GHz at ss_hot_rlow with 2x wires, one count too many at nsel 3, while the other nine seeds counted right (all ten counted right at ff_cold with 1x wires at 8.41 GHz). swallow_n fell to 0.28 V early in s4, where no swallow is due, while the counter was still leaving s3 (t falls last, after b rises). Two-fin swallow gate devices made it worse (the nominal netlist missed 2 of 10 at 11.11 GHz, four seeds missed at 9.52 GHz), since they load the counter's outputs. The whole counter at 20n cleared seeds 1, 3, 5 and 10 and counted right to 11.90 GHz. The t flop with b_n and t_n at 20n alone cleared every seed at 9.52 and 10.32 GHz and counted right to 11.11 GHz, and we took it, because it leaves the a and b flops at 40n.
 - **Divider deck at 4.5 GHz.** A scratch run of the divider deck at a 4.5 GHz input and 20 steps an input period (11.1 ps) stopped at ff_cold with "Timestep too small", on the lvt divider as on the slvt one. The bench never runs below the ring's fastest frequency (8 ps or less a step). The timing figures above at 4.5 GHz come from 50 steps an input period.
 
 ### Sweep step

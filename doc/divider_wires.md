@@ -5,18 +5,18 @@ Each log is `signoff sim signoff/bamspreadclock.toml divider -D wire=WIRE` on th
 
 | Wire load | Corner | Ring fastest (GHz) | Highest correct count (GHz) | First miscount (GHz) | Margin (%) | Over the 20 % limit (points) | Run |
 |---|---|---|---|---|---|---|---|
-| 1x (0.15 fF) | tt | 7.290 | 14.581 | none up to 14.581 | at least 100 | +80 | 5c6f65b |
-| 1x (0.15 fF) | ss_hot | 6.519 | 13.037 | none up to 13.037 | at least 100 | +80 | 5c6f65b |
-| 1x (0.15 fF) | ff_cold | 8.411 | 16.822 | none up to 16.822 | at least 100 | +80 | 5c6f65b |
-| 1x (0.15 fF) | ss_hot_rlow | 7.934 | 13.884 | 14.280 | 75 | +55 | 5c6f65b |
-| 1x (0.15 fF) | ff_cold_rhigh | 6.215 | 12.430 | none up to 12.430 | at least 100 | +80 | 5c6f65b |
-| 2x (0.30 fF) | tt | 7.287 | 14.575 | none up to 14.575 | at least 100 | +80 | 1d7817f (ss_hot_rlow 5c6f65b) |
-| 2x (0.30 fF) | ss_hot | 6.516 | 11.402 | 11.728 | 75 | +55 | 1d7817f (ss_hot_rlow 5c6f65b) |
-| 2x (0.30 fF) | ff_cold | 8.408 | 16.815 | none up to 16.815 | at least 100 | +80 | 1d7817f (ss_hot_rlow 5c6f65b) |
-| 2x (0.30 fF) | ss_hot_rlow | 7.930 | 11.498 | 11.895 | 45 | +25 | 1d7817f (ss_hot_rlow 5c6f65b) |
-| 2x (0.30 fF) | ff_cold_rhigh | 6.212 | 12.425 | none up to 12.425 | at least 100 | +80 | 1d7817f (ss_hot_rlow 5c6f65b) |
-| 3x (0.45 fF) | tt | 7.286 | 13.478 | 13.843 | 85 | +65 | 1d7817f (ff_cold_rhigh a6f3b10) |
-| 3x (0.45 fF) | ss_hot | 6.513 | 9.769 | 10.095 | 50 | +30 | 1d7817f (ff_cold_rhigh a6f3b10) |
-| 3x (0.45 fF) | ff_cold | 8.404 | 16.808 | none up to 16.808 | at least 100 | +80 | 1d7817f (ff_cold_rhigh a6f3b10) |
-| 3x (0.45 fF) | ss_hot_rlow | 7.926 | 9.511 | 9.908 | 20 | +0 | 1d7817f (ff_cold_rhigh a6f3b10) |
-| 3x (0.45 fF) | ff_cold_rhigh | 6.210 | 12.420 | none up to 12.420 | at least 100 | +80 | 1d7817f (ff_cold_rhigh a6f3b10) |
+| 1x (0.15 fF) | tt | 7.290 | 14.581 | none up to 14.581 | at least 100 | +80 | e8e0cf2 |
+| 1x (0.15 fF) | ss_hot | 6.519 | 13.037 | none up to 13.037 | at least 100 | +80 | e8e0cf2 |
+| 1x (0.15 fF) | ff_cold | 8.411 | 16.822 | none up to 16.822 | at least 100 | +80 | e8e0cf2 |
+| 1x (0.15 fF) | ss_hot_rlow | 7.934 | 14.280 | 14.677 | 80 | +60 | e8e0cf2 |
+| 1x (0.15 fF) | ff_cold_rhigh | 6.215 | 12.430 | none up to 12.430 | at least 100 | +80 | e8e0cf2 |
+| 2x (0.30 fF) | tt | 7.287 | 14.575 | none up to 14.575 | at least 100 | +80 | e8e0cf2 |
+| 2x (0.30 fF) | ss_hot | 6.516 | 11.728 | 12.054 | 80 | +60 | e8e0cf2 |
+| 2x (0.30 fF) | ff_cold | 8.408 | 16.815 | none up to 16.815 | at least 100 | +80 | e8e0cf2 |
+| 2x (0.30 fF) | ss_hot_rlow | 7.930 | 11.498 | 11.895 | 45 | +25 | e8e0cf2 |
+| 2x (0.30 fF) | ff_cold_rhigh | 6.212 | 12.425 | none up to 12.425 | at least 100 | +80 | e8e0cf2 |
+| 3x (0.45 fF) | tt | 7.286 | 13.478 | 13.843 | 85 | +65 | e8e0cf2 |
+| 3x (0.45 fF) | ss_hot | 6.513 | 9.769 | 10.095 | 50 | +30 | e8e0cf2 |
+| 3x (0.45 fF) | ff_cold | 8.404 | 16.808 | none up to 16.808 | at least 100 | +80 | e8e0cf2 |
+| 3x (0.45 fF) | ss_hot_rlow | 7.926 | 9.511 | 9.908 | 20 | +0 | e8e0cf2 |
+| 3x (0.45 fF) | ff_cold_rhigh | 6.210 | 12.420 | none up to 12.420 | at least 100 | +80 | e8e0cf2 |
