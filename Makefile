@@ -3,7 +3,7 @@ CORNER ?= tt
 WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop loop-transistor pump cycles model logic flow layout tuning divider-wires hand signoff signoff-2x wire-loads results ci clean
+.PHONY: deps test osc divider loop settle pump cycles model logic flow layout tuning divider-wires hand signoff signoff-2x wire-loads results ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -20,9 +20,10 @@ test: $(DEPS)
 osc divider loop pump cycles model logic: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the whole transistor loop, for which CI runs the settling run and the ten cycles
-loop-transistor: $(DEPS)
-	BAMSPREAD_LOOP=transistor signoff sim $(CONFIG) loop --corner $(CORNER) --out build/runs/loop_transistor.$(CORNER)
+# the loop bench's settling run, the transistor detector, pump, amplifier, filter and bias
+# around a behavioural ring and divider fitted at the corner, for design work outside CI
+settle: $(DEPS)
+	BAMSPREAD_LOOP=settle signoff sim $(CONFIG) loop --corner $(CORNER) --out build/runs/settle.$(CORNER)
 
 # the logic's stock OpenROAD flow as signoff runs it, and by hand in build/flow with the plot
 flow: $(DEPS)

@@ -1,3 +1,6 @@
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple, Optional
@@ -18,20 +21,22 @@ SEARCH_SEGMENTS = "search_segments.sp"
 LOOP_SETTINGS = "loop_run.sp"
 SETTLE_DECK = HERE / "settle.sp"
 SETTLE_SETTINGS = "settle_run.sp"
+PAUSE_COMMANDS = HERE / "loop_pause.txt"  # sent to ngspice at each pause of a closed-loop run
 
 REF_PERIOD = 4e-9
 RATIO = 15
 FRACTION = 2 ** 19
 SPREAD = True
-RUN = 600e-9
+RUN = 600e-9  # s, longest closed-loop run
 PROBE = 6e-9  # s; the first fb edge comes near 3 ns
 START_ERROR = 0.5e-9
-# Against 4 ps, a 5 ps step gave the same settling and e_k rms at tt, with e_k within 1.1 ps rms.
 MAX_STEP = 5e-12
 # Against 5 ps, a 7 ps settling run gave the same settling at tt and ff_cold, with e_k within
 # 0.9 ps rms, and 8 ps moved it 4 ns at tt.
 SETTLE_STEP = 7e-12  # s
 PROGRESS = 100e-9  # s of simulated time between the progress lines of a loop run
+CHECK = 8e-9  # s of simulated time between the settling checks of a closed-loop run
+PAUSED = "loop run paused"  # echoed by ngspice once a pause's raw file is written
 SEARCH_START = 5e-9  # s before the first window, hold settles the bias filters meanwhile
 COARSE_BANDS = (0, 3, 6, 9, 12, 15)
 SEARCH_SPAN = 0.1  # V either side of vmid for the tuning points
@@ -245,16 +250,93 @@ def ring_params(ring, ratio=RATIO):
             f"ring_tau={ring.tau:.9g}")
 
 
-def loop_run(corner, folder, band, vctrl, stop, ref_delay, step, ring=None):
-    """The transistor loop, or with ring the settling run on a behavioural ring and divider."""
-    timing = f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} stop={stop:.6g}\n"
+def write_settings(folder, band, vctrl, stop, ref_delay, step, ring=None, paused=False):
+    """The run's own include: codes, start state, step and stop time, the ring of a settling run,
+    and whether the bench pauses the run itself. Returns the deck to run."""
+    timing = (f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} "
+              f"stop={stop:.6g}\n.csparam paused={int(paused)}\n")
     if ring is None:
         (folder / LOOP_SETTINGS).write_text(code_params(band) + "\n" + timing)
-        result = ngspice.run(LOOP_DECK, folder, "core", progress=PROGRESS)
-    else:
-        (folder / SETTLE_SETTINGS).write_text(code_params(None) + "\n" + ring_params(ring) + "\n" + timing)
-        result = ngspice.run(SETTLE_DECK, folder, "core", progress=PROGRESS)
+        return LOOP_DECK
+    (folder / SETTLE_SETTINGS).write_text(code_params(None) + "\n" + ring_params(ring) + "\n" + timing)
+    return SETTLE_DECK
+
+
+def loop_run(corner, folder, band, vctrl, stop, ref_delay, step, ring=None):
+    """The transistor loop, or with ring the settling run on a behavioural ring and divider, in
+    one batch run."""
+    deck = write_settings(folder, band, vctrl, stop, ref_delay, step, ring)
+    result = ngspice.run(deck, folder, "core", progress=PROGRESS)
     return result.raw(), result.cpu_seconds
+
+
+# PAUSED RUN
+
+def pauses(shortest, longest, progress=PROGRESS, check=CHECK):
+    """(time, checked) of every pause of a closed-loop run: one each progress up to shortest,
+    then one each check from shortest to longest, where the run's settling is read."""
+    if not (0 < shortest <= longest and progress > 0 and check > 0):
+        raise SimulationError(f"pauses from {shortest!r} s to {longest!r} s are not in order")
+    early = [(time, False) for time in np.arange(progress, shortest, progress)
+             if time < shortest - 0.5 * check]
+    count = int(np.ceil((longest - shortest) / check - 1e-9))
+    late = [(min(shortest + index * check, longest), True) for index in range(count + 1)]
+    return early + late
+
+
+def paused_run(deck, folder, name, stops, decided):
+    """Runs a deck in ngspice's pipe mode, pausing at each (time, checked) of stops, where
+    PAUSE_COMMANDS write its raw file. At a checked pause the raw file is read, and the run ends
+    at the first one at which decided(wave) is true, or at the last. Returns the last wave read
+    and the CPU seconds.
+
+    The deck's own transient stays idle where its paused parameter is 1.
+    """
+    folder = Path(folder)
+    ngspice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(Path(deck).read_text())
+    template = PAUSE_COMMANDS.read_text()
+    marker = re.compile(rb"^" + re.escape(PAUSED.encode()) + rb"\s*$", re.MULTILINE)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = bytearray()
+    wave = None
+    process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    try:
+        for index, (time, checked) in enumerate(stops):
+            commands = template.format(time=f"{time:.6g}", go="resume" if index else "run",
+                                       marker=PAUSED)
+            process.stdin.write(commands.encode())
+            process.stdin.flush()
+            seen = len(log)
+            while not marker.search(log, seen):
+                chunk = process.stdout.read1(65536)
+                if not chunk:
+                    raise SimulationError(f"{name}: ngspice ended before its pause at "
+                                          f"{time * 1e9:.0f} ns, see {folder / name}.log")
+                log += chunk
+            ngspice.check_log(log.decode(errors="replace"), name)
+            print(f"{name}: {time * 1e9:.0f} ns simulated", file=sys.stderr, flush=True)
+            if checked:
+                wave = ngspice.read_raw(folder / "core.raw")
+                if decided(wave):
+                    break
+        process.stdin.write(b"quit\n")
+        process.stdin.flush()
+        log += process.communicate()[0]
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        (folder / f"{name}.log").write_text(log.decode(errors="replace"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {folder / name}.log")
+    ngspice.check_log(log.decode(errors="replace"), name)
+    if wave is None:
+        raise SimulationError(f"{name}: no pause was read")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return wave, cpu
 
 
 class Start(NamedTuple):
@@ -307,35 +389,57 @@ def probe(corner, band, vctrl, points, cpu=0.0, step=MAX_STEP, ring=None):
     return Start(band, vctrl, points, float(fb_first[0]), float(ref_delay), folder, cpu, ring)
 
 
-def closed_loop(corner, start, stop=RUN, step=MAX_STEP):
-    """The closed-loop run from a prepared start, for stop seconds, and its settling."""
-    if not 0 < stop <= RUN:
-        raise SimulationError(f"a run of {stop * 1e9:.1f} ns is not inside 0 to {RUN * 1e9:.0f} ns")
-    folder = start.folder
-    wave, cpu_loop = loop_run(corner, folder, start.band, start.vctrl, stop, start.ref_delay, step,
-                              start.ring)
-    cpu = start.cpu_seconds + cpu_loop
-    print(f"cpu: {cpu_loop:.0f} s for {stop * 1e9:.0f} ns, {cpu_loop / (stop * 1e9):.2f} s/ns, "
-          f"{cpu / 60:.1f} min with its start", file=sys.stderr)
-    threshold = corner.vdd / 2
-    edges = measure.loop_edges(wave, threshold, up="v(xcore.up)", dn="v(xcore.dn)")
+def decided_settling(t, error, run_end):
+    """The settling of a run that its rule has decided by run_end, or None."""
+    try:
+        return measure.settle(t, error, run_end)
+    except measure.NotSettled:
+        return None
+
+
+def loop_measurements(corner, wave):
+    """Detector edges, pairs (t, e_k) and slips of a closed-loop run's wave."""
+    edges = measure.loop_edges(wave, corner.vdd / 2, up="v(xcore.up)", dn="v(xcore.dn)")
     t_k, e_k = measure.phase_errors(edges.ref, edges.fb, edges.up, edges.dn)
     slip_count, _ = measure.slips(edges.ref, edges.fb, edges.up, edges.dn)
-    mod_bits = cosim.mod_bits(wave["time"], wave["v(fb)"], wave["v(mod)"], threshold)
+    return edges, t_k, e_k, slip_count
+
+
+def closed_loop(corner, start, shortest, step=MAX_STEP, longest=RUN):
+    """The closed-loop run from a prepared start. It runs at least to shortest (s) and ends at
+    the first check after that at which its settling rule is decided, or at longest."""
+    if not 0 < shortest <= longest <= RUN:
+        raise SimulationError(f"a run of {shortest * 1e9:.1f} to {longest * 1e9:.1f} ns is not "
+                              f"inside 0 to {RUN * 1e9:.0f} ns")
+    folder = start.folder
+    deck = write_settings(folder, start.band, start.vctrl, longest, start.ref_delay, step,
+                          start.ring, paused=True)
+
+    def decided(wave):
+        _, t_k, e_k, _ = loop_measurements(corner, wave)
+        return decided_settling(t_k, e_k, float(wave["time"][-1])) is not None
+
+    wave, cpu_loop = paused_run(deck, folder, "core", pauses(shortest, longest), decided)
+    cpu = start.cpu_seconds + cpu_loop
+    edges, t_k, e_k, slip_count = loop_measurements(corner, wave)
+    length = edges.run_end
+    print(f"cpu: {cpu_loop:.0f} s for {length * 1e9:.1f} ns, {cpu_loop / (length * 1e9):.2f} s/ns, "
+          f"{cpu / 60:.1f} min with its start", file=sys.stderr)
+    mod_bits = cosim.mod_bits(wave["time"], wave["v(fb)"], wave["v(mod)"], corner.vdd / 2)
     np.savetxt(folder / "mod_bits.txt", mod_bits, fmt="%d")
     np.savetxt(folder / "phase_error.txt", np.column_stack([t_k, e_k]), header="t_s e_s")
-    try:
-        settling = measure.settle(t_k, e_k, edges.run_end)
-    except measure.NotSettled as reason:
-        print(f"not settled: {reason}", file=sys.stderr)
-        settling = None
+    settling = decided_settling(t_k, e_k, edges.run_end)
+    if settling is None:
+        print(f"not settled with the rule's tail in {length * 1e9:.1f} ns", file=sys.stderr)
     return Run(start.band, start.vctrl, start.points, float(start.ref_delay - start.fb_first), t_k,
                e_k, slip_count, mod_bits, edges.ref, edges.fb, edges.run_end, cpu, step, settling)
 
 
-def run(corner, step=MAX_STEP, stop=RUN):
-    """The whole bench: search, probe run for the start error, and the closed-loop run."""
-    return closed_loop(corner, prepare(corner, step), stop, step)
+def run(corner, step=MAX_STEP):
+    """The whole bench: search, probe run for the start error, and the closed-loop run until its
+    settling is decided."""
+    start = prepare(corner, step)
+    return closed_loop(corner, start, start.ref_delay, step)
 
 
 def main():

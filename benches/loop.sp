@@ -2,6 +2,7 @@
 .param vdd=0.7 rscale=1 cscale=1 step=2p stop=600n
 .param band3=1 band2=0 band1=1 band0=0 icp3=1 icp2=0 icp1=1 icp0=1 nsel2=0 nsel1=0 nsel0=1
 .param ref_delay=1n vctrl_start=0.35
+.csparam paused=0
 * corner header and cells with pll_core and the kit buffer, written next to this deck by
 * benches/loop.py, and the codes, start state and stop time of this run
 .include corner.sp
@@ -11,18 +12,32 @@
 .include modulator.sp
 
 * SUPPLY AND CODES
+* Each code bit is tied to the rail it names through 1 Ohm, as in the settling deck, whose
+* 7 ps run a code bit from a source of its own stopped on "Timestep too small" at that
+* source's branch.
 Vdd vdd 0 {vdd}
-Vband3 band3 0 {band3*vdd}
-Vband2 band2 0 {band2*vdd}
-Vband1 band1 0 {band1*vdd}
-Vband0 band0 0 {band0*vdd}
-Vicp3 icp3 0 {icp3*vdd}
-Vicp2 icp2 0 {icp2*vdd}
-Vicp1 icp1 0 {icp1*vdd}
-Vicp0 icp0 0 {icp0*vdd}
-Vnsel2 nsel2 0 {nsel2*vdd}
-Vnsel1 nsel1 0 {nsel1*vdd}
-Vnsel0 nsel0 0 {nsel0*vdd}
+Rband3_high band3 vdd {band3 > 0.5 ? 1 : 1e12}
+Rband3_low band3 0 {band3 > 0.5 ? 1e12 : 1}
+Rband2_high band2 vdd {band2 > 0.5 ? 1 : 1e12}
+Rband2_low band2 0 {band2 > 0.5 ? 1e12 : 1}
+Rband1_high band1 vdd {band1 > 0.5 ? 1 : 1e12}
+Rband1_low band1 0 {band1 > 0.5 ? 1e12 : 1}
+Rband0_high band0 vdd {band0 > 0.5 ? 1 : 1e12}
+Rband0_low band0 0 {band0 > 0.5 ? 1e12 : 1}
+Ricp3_high icp3 vdd {icp3 > 0.5 ? 1 : 1e12}
+Ricp3_low icp3 0 {icp3 > 0.5 ? 1e12 : 1}
+Ricp2_high icp2 vdd {icp2 > 0.5 ? 1 : 1e12}
+Ricp2_low icp2 0 {icp2 > 0.5 ? 1e12 : 1}
+Ricp1_high icp1 vdd {icp1 > 0.5 ? 1 : 1e12}
+Ricp1_low icp1 0 {icp1 > 0.5 ? 1e12 : 1}
+Ricp0_high icp0 vdd {icp0 > 0.5 ? 1 : 1e12}
+Ricp0_low icp0 0 {icp0 > 0.5 ? 1e12 : 1}
+Rnsel2_high nsel2 vdd {nsel2 > 0.5 ? 1 : 1e12}
+Rnsel2_low nsel2 0 {nsel2 > 0.5 ? 1e12 : 1}
+Rnsel1_high nsel1 vdd {nsel1 > 0.5 ? 1 : 1e12}
+Rnsel1_low nsel1 0 {nsel1 > 0.5 ? 1e12 : 1}
+Rnsel0_high nsel0 vdd {nsel0 > 0.5 ? 1 : 1e12}
+Rnsel0_low nsel0 0 {nsel0 > 0.5 ? 1e12 : 1}
 
 * REFERENCE
 Vref refsource 0 pulse(0 {vdd} {ref_delay} 20p 20p 1.98n 4n)
@@ -47,10 +62,14 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod 
 * keeps 10 GOhm, which moves the ring by less than 0.1 %.
 .options method=trap abstol=1e-10 rshunt=1e10
 .tran 1p {stop} 0 {step}
+* With paused set the bench runs the transient itself from ngspice's pipe mode, pausing to
+* read its settling.
 .control
 set filetype=binary
 save v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
-run
-write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+if paused = 0
+  run
+  write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+end
 .endc
 .end

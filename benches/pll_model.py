@@ -139,15 +139,12 @@ DRIFT_FLOOR = 1e-4  # share of the frequency
 DRIFT_SLOWEST = 8e-6  # s
 
 # LOOP RUN LENGTH
-# The model of the comparison's own block runs replays the same start with the RTL's own mod bits,
-# and the transistor run lasts until its predicted settling, the rule's tail and RUN_MARGIN. The
-# prediction holds the model's centred mean within the rule's tolerance less OFFSET_ALLOWANCE, so
-# that a transistor run whose mean sits up to that far from the model's has settled by then.
-SETTLE_TOLERANCE = 25e-12  # s, the settling rule's
+# The agreement window holds the model's step response, from the same start and bits, until it
+# stays below WINDOW_SHARE of its peak, and the run goes on until its settling rule is decided.
+WINDOW_SHARE = 0.02
+SETTLE_WINDOW = 64  # cycles of the settling rule's centred mean
 SETTLE_TAIL = 200e-9  # s, the settling rule's
-OFFSET_ALLOWANCE = 10e-12  # s
-RUN_MARGIN = 40e-9  # s
-AGREEMENT_CYCLES = 6  # reference cycles past the agreement's span, for the divisions it replays
+AGREEMENT_CYCLES = 6  # reference cycles past the agreement window, for the divisions it replays
 # A settling run that stops on a time step too small is made again at 5 ps, which held at tt,
 # ss_hot and ff_cold once pd and hold were tied low and the divider's RC was taken out.
 SETTLE_RETRY_STEP = 5e-12  # s
@@ -1630,9 +1627,10 @@ def start_error_of(record):
     return float(error[0])
 
 
-def comparison(record, fit, drift, base):
+def comparison(record, fit, drift, base, window=None):
     """Model agreement of a loop run against a fit of the model bench's, with the ring's drift
-    with hold low as (gap, tau): an agreement.Comparison.
+    with hold low as (gap, tau), over window (s): an agreement.Comparison. Without a window it
+    is the agreement window of the fit, from the run's own start and bits.
 
     The ring starts with the run at time 0, and the model starts agreement.LEAD before the run's
     first reference edge, so its ring share there follows the drift.
@@ -1646,14 +1644,17 @@ def comparison(record, fit, drift, base):
     if run_t.size == 0:
         raise BenchError("the loop run has no pairs")
     bias = start_bias(gap, tau, run_t[0])
-    return agreement.compare(fit, band, vctrl, base - 4, base,
-                             np.asarray(field(record, "mod_bits")), start_error_of(record), run_t,
-                             field(record, "error"), latency=fit.latency, bias=bias)
+    bits = np.asarray(field(record, "mod_bits"))
+    if window is None:
+        window, _ = agreement_window(fit, band, vctrl, base - 4, base, bits,
+                                     start_error_of(record), run_t[0], bias)
+    return agreement.compare(fit, band, vctrl, base - 4, base, bits, start_error_of(record), run_t,
+                             field(record, "error"), latency=fit.latency, span=window, bias=bias)
 
 
 def write_record(path, record, fit, drift, corner, source, length=None):
     """The run's start, ring points, the fit and the ring's drift, e_k and mod bits, for
-    replay off line; length holds the predicted settling and the run's stop time."""
+    replay off line; length holds the agreement window and the run's shortest and actual end."""
     def plain(value):
         if isinstance(value, np.ndarray):
             return value.tolist()
@@ -1744,34 +1745,29 @@ def start_bias(gap, tau, first_ref):
     return 1 - gap * math.exp(-(first_ref - agreement.LEAD) / tau) if tau else None
 
 
-def settle_prediction(fit, band, vctrl, icp, base, bits, start_error, first_ref, bias=None):
-    """Time (s) from which the model's centred mean of e_k stays within the rule's tolerance
-    less OFFSET_ALLOWANCE, over every division that bits cover, or None where it never does;
-    and the model's pairs."""
+def agreement_window(fit, band, vctrl, icp, base, bits, start_error, first_ref, bias=None):
+    """The agreement window (s) of a run from the model's own step response: the model with the
+    start error less the model from the same bits without it, until it stays below
+    WINDOW_SHARE of its peak, and at most agreement.SPAN. Also the step response (t, step)."""
     bits = np.asarray(bits)
     division_ratios = agreement.ratios(base, bits, bits.size)
-    _, t, error = agreement.replay(fit, band, vctrl, icp, division_ratios, start_error,
-                                   first_ref, bias)
-    try:
-        settling = measure.settle(t, error, t[-1], tolerance=SETTLE_TOLERANCE - OFFSET_ALLOWANCE,
-                                  tail=0.0)
-    except measure.NotSettled:
-        return None, (t, error)
-    return settling.time, (t, error)
+    _, t, stepped = agreement.replay(fit, band, vctrl, icp, division_ratios, start_error,
+                                     first_ref, bias)
+    _, t_free, free = agreement.replay(fit, band, vctrl, icp, division_ratios, 0.0, first_ref,
+                                       bias)
+    count = min(t.size, t_free.size)
+    step = stepped[:count] - free[:count]
+    length = agreement.step_length(t[:count], step, WINDOW_SHARE, 1.0 / fit.f_ref)
+    return min(length, agreement.SPAN), (t[:count], step)
 
 
-def run_length(predicted, first_ref, longest):
-    """Stop time (s) of the transistor run: the predicted settling with the rule's tail and
-    RUN_MARGIN, and at least the agreement's span from the first reference edge, never more
-    than longest; longest where no settling was predicted."""
-    if not (math.isfinite(first_ref) and first_ref >= 0 and longest > 0):
-        raise BenchError(f"first reference edge {first_ref!r} s or run {longest!r} s is unusable")
-    if predicted is None:
-        return float(longest)
-    if not (math.isfinite(predicted) and predicted >= first_ref):
-        raise BenchError(f"predicted settling at {predicted!r} s comes before the first edge")
-    floor = first_ref + agreement.SPAN + AGREEMENT_CYCLES * PERIOD
-    return float(min(longest, max(floor, predicted + SETTLE_TAIL + RUN_MARGIN)))
+def shortest_run(window, first_ref):
+    """The earliest end (s) of a transistor run: the agreement window with the divisions that it
+    replays, and the first cycle that the settling rule can take with the rule's tail."""
+    if not (math.isfinite(first_ref) and first_ref >= 0 and math.isfinite(window) and window > 0):
+        raise BenchError(f"first reference edge {first_ref!r} s or window {window!r} s is unusable")
+    return first_ref + max(window + AGREEMENT_CYCLES * PERIOD,
+                           SETTLE_WINDOW // 2 * PERIOD + SETTLE_TAIL)
 
 
 def first_difference(predicted, recorded):
@@ -1794,11 +1790,10 @@ def behavioural_ring(fit, band, vctrl, gap, tau, delta=RING_GAIN_DELTA):
                                 gap=float(gap) if tau else 0.0, tau=float(tau) if tau else 1.0)
 
 
-def loop_bench(transistor=False):
-    """The loop bench. By default its run is the settling run of the specification's two-run
-    form (detector, pump, amplifier, filter and bias on transistors around a behavioural ring
-    and divider fitted with hold low at the corner), and with transistor the whole transistor
-    loop."""
+def loop_bench(settling=False):
+    """The loop bench: the whole transistor loop, or with settling the settling run of the
+    detector, pump, amplifier, filter and bias on transistors around a behavioural ring and
+    divider fitted with hold low at the corner."""
     import loop as transistor_loop
     corner = ngspice.Corner()
     ledger = Ledger()
@@ -1832,7 +1827,7 @@ def loop_bench(transistor=False):
           f"{settled.kvco(band, vctrl) / 1e9:.3f} GHz/V, {drift}; the loop starts there",
           file=sys.stderr)
     ring_run = None
-    if not transistor:
+    if settling:
         ring_run = behavioural_ring(settled, band, vctrl, gap, tau)
         step = float(transistor_loop.SETTLE_STEP)
         print(f"settling run: detector, pump, amplifier, filter and bias on transistors, ring and "
@@ -1842,66 +1837,60 @@ def loop_bench(transistor=False):
     with ledger.part("probe"):
         start = transistor_loop.probe(corner, band, vctrl, points, step=step, ring=ring_run)
 
-    # RUN LENGTH
-    with ledger.part("settling prediction"):
+    # AGREEMENT WINDOW AND RUN LENGTH
+    with ledger.part("agreement window"):
         longest = float(transistor_loop.RUN)
         bits = cosim_bits(folder, int(math.ceil(longest / PERIOD)) + 8)
-        predicted, _ = settle_prediction(settled, band, vctrl, base - 4, base, bits,
-                                         start.error, start.ref_delay,
-                                         start_bias(gap, tau, start.ref_delay))
-        stop = run_length(predicted, start.ref_delay, longest)
-    if predicted is None:
-        print(f"the model does not settle within {(SETTLE_TOLERANCE - OFFSET_ALLOWANCE) * 1e12:.0f}"
-              f" ps in {longest * 1e9:.0f} ns, so the run takes {stop * 1e9:.0f} ns",
-              file=sys.stderr)
-    else:
-        print(f"the model settles within {(SETTLE_TOLERANCE - OFFSET_ALLOWANCE) * 1e12:.0f} ps at "
-              f"{predicted * 1e9:.1f} ns, so the run takes {stop * 1e9:.1f} ns (tail "
-              f"{SETTLE_TAIL * 1e9:.0f} ns, margin {RUN_MARGIN * 1e9:.0f} ns, at least "
-              f"{agreement.SPAN * 1e9:.0f} ns of agreement)", file=sys.stderr)
+        window, _ = agreement_window(settled, band, vctrl, base - 4, base, bits, start.error,
+                                     start.ref_delay, start_bias(gap, tau, start.ref_delay))
+        shortest = shortest_run(window, start.ref_delay)
+    print(f"agreement window {window * 1e9:.0f} ns, where the model's step response stays below "
+          f"{100 * WINDOW_SHARE:.0f} % of its peak; the run lasts at least {shortest * 1e9:.1f} ns "
+          f"and ends once its settling is decided", file=sys.stderr)
 
-    with ledger.part("transistor loop" if transistor else "settling run"):
+    with ledger.part("settling run" if settling else "transistor loop"):
         try:
-            record = transistor_loop.closed_loop(corner, start, stop, step)
+            record = transistor_loop.closed_loop(corner, start, shortest, step, longest)
         except ngspice.SimulationError as error:
             log = start.folder / "core.log"
-            if transistor or not (log.is_file() and "timestep too small" in log.read_text().lower()):
+            if not settling or not (log.is_file() and "timestep too small" in log.read_text().lower()):
                 raise
             print(f"settling run: {error}; ngspice stopped on a time step too small, so the run is "
                   f"made again at {SETTLE_RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
             step = SETTLE_RETRY_STEP
-            record = transistor_loop.closed_loop(corner, start, stop, step)
+            record = transistor_loop.closed_loop(corner, start, shortest, step, longest)
     differ = first_difference(bits, field(record, "mod_bits"))
     if differ is not None:
         print(f"the run's mod bits differ from the RTL's own sequence from fb edge {differ}, so "
-              "the run length was predicted on other bits", file=sys.stderr)
+              "the agreement window was found on other bits", file=sys.stderr)
     ngspice.figure("slips", field(record, "slips"))
-    settling = field(record, "settling")
-    settle_time = getattr(settling, "time", settling)
+    settling_of_run = field(record, "settling")
+    settle_time = getattr(settling_of_run, "time", settling_of_run)
+    run_end = float(field(record, "run_end"))
     if settle_time is None:
-        print(f"loop: not settled in {stop * 1e9:.1f} ns with the rule's tail, so settle_ns is "
+        print(f"loop: not settled in {run_end * 1e9:.1f} ns with the rule's tail, so settle_ns is "
               "not printed", file=sys.stderr)
     else:
         ngspice.figure("settle_ns", float(settle_time) * 1e9)
 
-    source = (f"python3 benches/pll_model.py loop --transistor at {corner.name}, schematic" if transistor
-              else f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, settling run "
-                   "on the schematic's detector, pump, amplifier, filter and bias")
-    length = {"predicted_settle": predicted, "stop": stop, "ref_delay": start.ref_delay,
-              "planned_error": start.error, "predicted_bits": bits}
+    source = (f"make settle CORNER={corner.name}, settling run on the schematic's detector, pump, "
+              "amplifier, filter and bias around a behavioural ring and divider" if settling
+              else f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, schematic, "
+                   "whole transistor loop")
+    length = {"window": window, "shortest": shortest, "stop": run_end,
+              "ref_delay": start.ref_delay, "planned_error": start.error, "predicted_bits": bits}
     fit = dataclasses.replace(fit, source=source)
     write_record(corner.folder / "loop_record.json", record, fit, (gap, tau), corner, source,
                  length)
     with ledger.part("comparison model"):
-        result = comparison(record, fit, (gap, tau), base)
+        result = comparison(record, fit, (gap, tau), base, window)
     np.savetxt(folder / "model_phase_error.txt", np.column_stack(result.model), header="t_s e_s")
-    print(f"model against transistors over the first {agreement.SPAN * 1e9:.0f} ns, with the "
+    print(f"model against transistors over the first {window * 1e9:.0f} ns, with the "
           f"ring {100 * result.offset:+.4f} % in frequency: rms {result.rms_percent:.2f} % of the "
           f"step response; bandwidth {result.model_bandwidth / 1e6:.3f} MHz against "
           f"{result.run_bandwidth / 1e6:.3f} MHz at the loop gain fitted to the run "
           f"({result.gain:.4f} of the model's), {result.bandwidth_percent:.2f} %", file=sys.stderr)
-    percent = result.percent
-    ngspice.figure("model_error_pct", percent)
+    ngspice.figure("model_error_pct", result.percent)
     ledger.report(corner.folder)
     return 0
 
@@ -1909,12 +1898,13 @@ def loop_bench(transistor=False):
 def main():
     parser = argparse.ArgumentParser(description="Phase-domain model bench and loop comparison.")
     parser.add_argument("bench", choices=("model", "loop"))
-    parser.add_argument("--transistor", action="store_true",
-                        help="loop: run the whole transistor loop in place of the settling run")
+    parser.add_argument("--settling", action="store_true",
+                        help="loop: the settling run on a behavioural ring and divider in place of "
+                             "the whole transistor loop")
     arguments = parser.parse_args()
     try:
-        transistor = arguments.transistor or os.environ.get("BAMSPREAD_LOOP") == "transistor"
-        return model_bench() if arguments.bench == "model" else loop_bench(transistor)
+        settling = arguments.settling or os.environ.get("BAMSPREAD_LOOP") == "settle"
+        return model_bench() if arguments.bench == "model" else loop_bench(settling)
     except (ngspice.SimulationError, MeasurementError, NoiseError, FitError, LoopError,
             ModelError, agreement.AgreementError, channels.ChannelError, rtl.HarnessError,
             SeedError, BenchError, OSError) as error:

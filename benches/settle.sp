@@ -3,6 +3,7 @@
 .param icp3=1 icp2=0 icp1=1 icp0=1 ratio=15
 .param ref_delay=1n vctrl_start=0.35 phase_start=0.75
 .param ring_hz=3.875e9 ring_v=0.35 ring_gain=4e9 ring_curve=0 ring_gap=0 ring_tau=1
+.csparam paused=0
 * corner header and cells, written next to this deck by benches/loop.py, then the codes, start
 * state, ring fit and stop time of this run
 .include corner.sp
@@ -81,10 +82,14 @@ Amod_held [mod_latched] [mod_held] mod_held_bridge
 + v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 .options method=trap abstol=1e-10 rshunt=1e9
 .tran 1p {stop} 0 {step}
+* With paused set the bench runs the transient itself from ngspice's pipe mode, pausing to
+* read its settling.
 .control
 set filetype=binary
 save v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
-run
-write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+if paused = 0
+  run
+  write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+end
 .endc
 .end

@@ -10,7 +10,7 @@ from model.loop import LoopError, SampledLoop
 LEAD = 1e-9  # s, model time before the first edge of the run
 ALIGN_STEPS = 12
 ALIGN_TOLERANCE = 1e-16  # s
-SPAN = 400e-9  # s, the stretch of the run that the agreement covers
+SPAN = 400e-9  # s, the longest stretch of the run that the agreement covers
 
 # FIT OF THE MODEL TO A RUN
 FIT_STEPS = 30  # Gauss-Newton steps
@@ -116,6 +116,31 @@ def _on_grid(name, t, error, ref_first, period, count):
         missing = int(np.flatnonzero(np.isnan(table))[0])
         raise AgreementError(f"{name}: no pair at reference edge {missing} of the first {count}")
     return table
+
+
+def step_length(t, step, share, period):
+    """Length (s) of a step response from its first pair: to one period past the last pair at
+    which |step| reaches share of its peak, in whole periods. The response must end below that
+    share, and its pairs must fall one a period."""
+    t = np.asarray(t, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if t.ndim != 1 or t.shape != step.shape or t.size < 2:
+        raise AgreementError("the step response must be two or more pairs of t and e_k")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(step))):
+        raise AgreementError("the step response holds a value that is not finite")
+    if not (0 < share < 1 and period > 0):
+        raise AgreementError(f"share {share!r} or period {period!r} is unusable")
+    if np.any(np.abs(np.diff(t) - period) > 0.25 * period):
+        raise AgreementError("the step response's pairs are not one a period")
+    magnitude = np.abs(step)
+    peak = float(np.max(magnitude))
+    if peak <= 0:
+        raise AgreementError("the step response is zero")
+    above = np.flatnonzero(magnitude >= share * peak)
+    if above[-1] == step.size - 1:
+        raise AgreementError(f"the step response is still {magnitude[-1] / peak:.1%} of its peak "
+                             f"at its last pair, {(t[-1] - t[0]) * 1e9:.0f} ns in")
+    return float((above[-1] + 1) * period)
 
 
 def agreement(run, model, free, ref_first, period, span=SPAN):

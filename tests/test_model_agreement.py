@@ -285,26 +285,37 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_the_recorded_run_agrees_with_the_model_bench_fit():
     pll_model = bench_module()
     case, fit, drift = recorded_settling_run()
+    window, _ = pll_model.agreement_window(fit, case["band"], case["vctrl"], 11, 15,
+                                           case["mod_bits"], case["error"][0], case["t"][0])
+    assert window == pytest.approx(264e-9, abs=1e-12)
     result = pll_model.comparison(case, fit, drift, 15)
     assert result.percent < 20
-    assert result.percent == pytest.approx(2.47, abs=0.05)
-    assert result.bandwidth_percent == pytest.approx(1.45, abs=0.05)
+    assert result.percent == pytest.approx(1.73, abs=0.05)
+    assert result.bandwidth_percent == pytest.approx(1.55, abs=0.05)
     assert result.model[1][0] == pytest.approx(case["error"][0], abs=1e-15)
+    before = pll_model.comparison(case, fit, drift, 15, agreement.SPAN)
+    assert before.percent == pytest.approx(2.47, abs=0.05)
 
 
+# The replays run on the window of the model under test, and on the 400 ns window of before.
+WINDOWS = [None, agreement.SPAN]
+
+
+@pytest.mark.parametrize("window", WINDOWS)
 @pytest.mark.parametrize("gain", [0.75, 1.25])
-def test_the_recorded_run_sees_a_pump_gain_25_percent_off(gain):
+def test_the_recorded_run_sees_a_pump_gain_25_percent_off(gain, window):
     pll_model = bench_module()
     case, fit, drift = recorded_settling_run()
-    assert pll_model.comparison(case, scaled(fit, gain), drift, 15).percent > 20
+    assert pll_model.comparison(case, scaled(fit, gain), drift, 15, window).percent > 20
 
 
+@pytest.mark.parametrize("window", WINDOWS)
 @pytest.mark.parametrize("ratio", [0.7, 1.4])
-def test_the_recorded_run_sees_r1_off(ratio):
+def test_the_recorded_run_sees_r1_off(ratio, window):
     pll_model = bench_module()
     case, fit, drift = recorded_settling_run()
     wrong = dataclasses.replace(fit, r1=fit.r1 * ratio)
-    assert pll_model.comparison(case, wrong, drift, 15).percent > 20
+    assert pll_model.comparison(case, wrong, drift, 15, window).percent > 20
 
 
 def test_the_fitted_filter_of_the_recorded_run_takes_up_c2_halved():
@@ -318,10 +329,10 @@ def test_the_fitted_filter_of_the_recorded_run_takes_up_c2_halved():
     assert halved.model_bandwidth == pytest.approx(0.980 * nominal.model_bandwidth, rel=0.002)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: C2 halved reads 14.93 % (rms term 14.93 %, "
-                   "bandwidth term 3.37 %) on the recorded tt settling run, because halving C2 "
-                   "moves the model's -3 dB bandwidth by 1.95 % and its step response by 13.0 % "
-                   "rms")
+@pytest.mark.xfail(strict=True, reason="listed miss: C2 halved reads 14.59 % (rms term 14.59 %, "
+                   "bandwidth term 3.49 %) on the recorded tt settling run over its 272 ns window, "
+                   "and 14.93 % over 400 ns, because halving C2 moves the model's -3 dB bandwidth "
+                   "by 1.95 % and its step response by 13.0 % rms")
 def test_the_recorded_run_sees_c2_halved():
     pll_model = bench_module()
     case, fit, drift = recorded_settling_run()

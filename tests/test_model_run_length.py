@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 import pll_model  # noqa: E402
 from model import agreement  # noqa: E402
@@ -30,78 +31,119 @@ def start():
     return fit, band, vctrl, np.concatenate((np.zeros(4, dtype=int), modulator(0.5, 156)))
 
 
+# AGREEMENT WINDOW
+
+def decaying(count=120, tau=40e-9, ring=0.0):
+    """A step response of 500 ps from its first pair, decaying with tau, and turning negative
+    as a cosine of ring (Hz) where given."""
+    t = FIRST_REF + PERIOD * np.arange(count)
+    since = t - FIRST_REF
+    return t, 500e-12 * np.exp(-since / tau) * np.cos(2 * np.pi * ring * since)
+
+
+def test_step_length_of_an_exponential():
+    t, step = decaying()
+    # 2 % of the peak is reached at 40 ns ln(50) = 156.5 ns, pair 39
+    assert agreement.step_length(t, step, 0.02, PERIOD) == pytest.approx(40 * PERIOD)
+    assert agreement.step_length(t, step, 0.05, PERIOD) == pytest.approx(30 * PERIOD)
+    assert agreement.step_length(t, 2 * step, 0.02, PERIOD) == pytest.approx(40 * PERIOD)
+
+
+def test_step_length_reads_an_undershoot_by_its_size():
+    t, step = decaying(tau=60e-9, ring=2e6)
+    length = agreement.step_length(t, step, 0.02, PERIOD)
+    above = np.flatnonzero(np.abs(step) >= 0.02 * 500e-12)
+    assert length == pytest.approx((above[-1] + 1) * PERIOD)
+    assert length > agreement.step_length(t, np.clip(step, 0, None), 0.02, PERIOD)
+    assert agreement.step_length(t, -step, 0.02, PERIOD) == pytest.approx(length)
+
+
+def test_a_late_bump_lengthens_the_step_in_either_order():
+    t, step = decaying()
+    late = step.copy()
+    late[80] = 0.03 * 500e-12
+    assert agreement.step_length(t, late, 0.02, PERIOD) == pytest.approx(81 * PERIOD)
+    early = step.copy()
+    early[20] = 0.5 * 500e-12
+    assert agreement.step_length(t, early, 0.02, PERIOD) == pytest.approx(40 * PERIOD)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "length", "zero", "unsettled", "gap", "share"])
+def test_a_garbled_step_response_fails(change):
+    t, step = decaying()
+    share = 0.02
+    if change == "nan":
+        step[5] = np.nan
+    elif change == "short":
+        t, step = t[:1], step[:1]
+    elif change == "length":
+        t = t[:-1]
+    elif change == "zero":
+        step = np.zeros_like(step)
+    elif change == "unsettled":
+        t, step = t[:30], step[:30]
+    elif change == "gap":
+        t, step = np.delete(t, 10), np.delete(step, 10)
+    else:
+        share = 1.5
+    with pytest.raises(agreement.AgreementError):
+        agreement.step_length(t, step, share, PERIOD)
+
+
+def test_the_window_holds_the_model_step_response(start):
+    fit, band, vctrl, bits = start
+    window, (t, step) = pll_model.agreement_window(fit, band, vctrl, 11, 15, bits, 0.5e-9,
+                                                   FIRST_REF)
+    assert t[0] == pytest.approx(FIRST_REF, abs=1e-15) and step[0] == pytest.approx(0.5e-9)
+    inside = t < FIRST_REF + window - PERIOD / 2
+    assert np.all(np.abs(step[~inside]) < pll_model.WINDOW_SHARE * 0.5e-9)
+    assert np.abs(step[inside][-1]) >= pll_model.WINDOW_SHARE * 0.5e-9
+    assert 100e-9 < window < agreement.SPAN
+
+
+def test_a_slower_loop_gets_a_longer_window_up_to_the_span(start):
+    fit, band, vctrl, bits = start
+    normal, _ = pll_model.agreement_window(fit, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
+    weaker = Fit.synthetic(i_unit=fit.i_unit * 0.5)
+    slow, _ = pll_model.agreement_window(weaker, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
+    assert normal < slow
+    # 0.3 of the pump current holds the step above its share for about 540 ns
+    weak = Fit.synthetic(i_unit=fit.i_unit * 0.3)
+    longest, _ = pll_model.agreement_window(weak, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
+    assert longest == agreement.SPAN
+
+
+def test_a_step_response_that_outlasts_its_bits_fails(start):
+    fit, band, vctrl, bits = start
+    weak = Fit.synthetic(i_unit=fit.i_unit * 0.1)
+    with pytest.raises(agreement.AgreementError, match="last pair"):
+        pll_model.agreement_window(weak, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
+
+
 # RUN LENGTH
 
-def test_run_length_of_known_predictions():
-    floor = FIRST_REF + agreement.SPAN + pll_model.AGREEMENT_CYCLES * PERIOD
-    assert pll_model.run_length(100e-9, FIRST_REF, 600e-9) == pytest.approx(floor)
-    assert pll_model.run_length(300e-9, FIRST_REF, 600e-9) == pytest.approx(540e-9)
-    assert pll_model.run_length(500e-9, FIRST_REF, 600e-9) == pytest.approx(600e-9)
-    assert pll_model.run_length(None, FIRST_REF, 600e-9) == pytest.approx(600e-9)
-    assert 300e-9 + pll_model.SETTLE_TAIL + pll_model.RUN_MARGIN == pytest.approx(540e-9)
+def test_shortest_run_of_known_windows():
+    rule = FIRST_REF + 32 * PERIOD + pll_model.SETTLE_TAIL
+    assert pll_model.shortest_run(200e-9, FIRST_REF) == pytest.approx(rule)
+    assert pll_model.shortest_run(360e-9, FIRST_REF) == pytest.approx(FIRST_REF + 384e-9)
 
 
-@pytest.mark.parametrize("predicted, first_ref, longest", [
-    (1e-9, FIRST_REF, 600e-9), (math.nan, FIRST_REF, 600e-9), (100e-9, -1e-9, 600e-9),
-    (100e-9, FIRST_REF, 0.0), (100e-9, math.inf, 600e-9)])
-def test_garbled_run_length_inputs_fail(predicted, first_ref, longest):
+@pytest.mark.parametrize("window, first_ref", [(0.0, FIRST_REF), (math.nan, FIRST_REF),
+                                               (200e-9, -1e-9), (200e-9, math.inf)])
+def test_garbled_run_length_inputs_fail(window, first_ref):
     with pytest.raises(pll_model.BenchError):
-        pll_model.run_length(predicted, first_ref, longest)
+        pll_model.shortest_run(window, first_ref)
 
 
-# PREDICTION
-
-def test_prediction_is_tighter_than_the_rule(start):
-    fit, band, vctrl, bits = start
-    predicted, (t, error) = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9,
-                                                        FIRST_REF)
-    assert t[0] == pytest.approx(FIRST_REF, abs=1e-15) and error[0] == pytest.approx(0.5e-9)
-    assert t.size == bits.size
-    rule = measure.settle(t, error, t[-1], tail=0.0).time
-    assert FIRST_REF < rule <= predicted
-    means, cycles = measure.centred_mean(error, 64)
-    after = cycles >= np.searchsorted(t, predicted)
-    assert np.all(np.abs(means[after]) <= 25e-12 - pll_model.OFFSET_ALLOWANCE)
-
-
-@pytest.mark.parametrize("offset", [-8e-12, 8e-12])
-def test_a_run_offset_inside_the_allowance_settles_within_its_length(start, offset):
-    fit, band, vctrl, bits = start
-    predicted, (t, error) = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9,
-                                                        FIRST_REF)
-    stop = pll_model.run_length(predicted, FIRST_REF, 600e-9)
-    inside = t <= stop
-    settling = measure.settle(t[inside], error[inside] + offset, stop)
-    assert settling.time <= predicted
-    assert stop - settling.time >= pll_model.SETTLE_TAIL
-
-
-def test_a_run_far_from_the_model_gets_no_settling_figure(start):
-    fit, band, vctrl, bits = start
-    predicted, (t, error) = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9,
-                                                        FIRST_REF)
-    stop = pll_model.run_length(predicted, FIRST_REF, 600e-9)
-    inside = t <= stop
-    with pytest.raises(measure.NotSettled):
-        measure.settle(t[inside], error[inside] - 30e-12, stop)
-
-
-def test_a_slower_loop_is_predicted_later(start):
-    fit, band, vctrl, bits = start
-    weaker = Fit.synthetic(i_unit=fit.i_unit * 0.4)
-    normal, _ = pll_model.settle_prediction(fit, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
-    slow, _ = pll_model.settle_prediction(weaker, band, vctrl, 11, 15, bits, 0.5e-9, FIRST_REF)
-    assert normal < slow < 600e-9
-
-
-def test_a_model_that_never_settles_runs_the_whole_length(start):
-    fit, band, vctrl, bits = start
-    # a tenth of the pump current leaves the step unsettled after 640 ns
-    weak = Fit.synthetic(i_unit=fit.i_unit * 0.1)
-    predicted, (t, _) = pll_model.settle_prediction(weak, band, vctrl, 11, 15, bits, 0.5e-9,
-                                                    FIRST_REF)
-    assert predicted is None and t.size == bits.size
-    assert pll_model.run_length(predicted, FIRST_REF, 600e-9) == pytest.approx(600e-9)
+def test_pauses_of_a_run():
+    stops = loop.pauses(330e-9, 360e-9)
+    assert stops == [(pytest.approx(100e-9), False), (pytest.approx(200e-9), False),
+                     (pytest.approx(300e-9), False), (pytest.approx(330e-9), True),
+                     (pytest.approx(338e-9), True), (pytest.approx(346e-9), True),
+                     (pytest.approx(354e-9), True), (pytest.approx(360e-9), True)]
+    assert loop.pauses(600e-9, 600e-9)[-1] == (pytest.approx(600e-9), True)
+    with pytest.raises(loop.SimulationError):
+        loop.pauses(400e-9, 300e-9)
 
 
 def test_first_difference_of_two_bit_sequences():
@@ -152,16 +194,23 @@ def test_the_rtl_bits_are_the_bits_of_the_recorded_run(corner, rtl_bits):
     assert pll_model.first_difference(rtl_bits[1:], recorded_bits) is not None
 
 
-@pytest.mark.parametrize("corner", LENGTH_CASES)
-def test_the_recorded_run_settles_inside_its_predicted_length(corner, rtl_bits):
+@pytest.mark.parametrize("corner, window, stop", [("tt", 268e-9, 410.9e-9),
+                                                  ("ss_hot", 372e-9, 476.9e-9),
+                                                  ("ff_cold", 188e-9, 330.9e-9)])
+def test_the_recorded_run_is_decided_where_the_whole_run_settles(corner, window, stop, rtl_bits):
+    # each record is a 600 ns run, read at every check of a run with a decided end
     case, table = recorded(corner)
     fit, gap, tau = fit_of_record(case, table)
     t, error = np.asarray(case["t"]), np.asarray(case["error"])
-    predicted, _ = pll_model.settle_prediction(fit, case["band"], case["vctrl"], 11, 15, rtl_bits,
-                                               error[0], t[0], pll_model.start_bias(gap, tau, t[0]))
-    stop = pll_model.run_length(predicted, t[0], 600e-9)
+    found, _ = pll_model.agreement_window(fit, case["band"], case["vctrl"], 11, 15, rtl_bits,
+                                          error[0], t[0], pll_model.start_bias(gap, tau, t[0]))
+    assert found == pytest.approx(window, abs=1e-12)
     whole = measure.settle(t, error, t[-1] + 1e-9)
-    inside = t <= stop
-    shortened = measure.settle(t[inside], error[inside], stop)
-    assert shortened.time == pytest.approx(whole.time, abs=1e-12)
-    assert stop < 600e-9
+    for time, checked in loop.pauses(pll_model.shortest_run(found, t[0]), 600e-9):
+        inside = t <= time - 1e-9
+        settling = loop.decided_settling(t[inside], error[inside], time) if checked else None
+        if settling is not None:
+            break
+    assert time == pytest.approx(stop, abs=0.1e-9)
+    assert settling.time == pytest.approx(whole.time, abs=1e-12)
+    assert loop.decided_settling(t[t <= time - 9e-9], error[t <= time - 9e-9], time - 8e-9) is None
