@@ -11,13 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
-import osc  # noqa: E402
-from ngspice import Corner, SimulationError, figure  # noqa: E402
+from ngspice import SimulationError  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LOOP_DECK = HERE / "loop.sp"
-SEARCH_DECK = HERE / "search.sp"
-SEARCH_SEGMENTS = "search_segments.sp"
 LOOP_SETTINGS = "loop_run.sp"
 SETTLE_DECK = HERE / "settle.sp"
 SETTLE_SETTINGS = "settle_run.sp"
@@ -37,17 +34,6 @@ SETTLE_STEP = 7e-12  # s
 PROGRESS = 100e-9  # s of simulated time between the progress lines of a loop run
 CHECK = 8e-9  # s of simulated time between the settling checks of a closed-loop run
 PAUSED = "loop run paused"  # echoed by ngspice once a pause's raw file is written
-SEARCH_START = 5e-9  # s before the first window, hold settles the bias filters meanwhile
-COARSE_BANDS = (0, 3, 6, 9, 12, 15)
-SEARCH_SPAN = 0.1  # V either side of vmid for the tuning points
-SEARCH_POINTS = 5
-# The loop's own search sits near 3.875 GHz at the three process corners, so it takes shorter
-# windows than the osc bench, whose windows hold five periods of the slowest band at
-# ff_cold_rhigh. A window that holds fewer than five periods fails its measurement.
-LOOP_SEARCH_START = 3e-9  # s; with hold the ring is within 0.05 % 2 ns after its start
-LOOP_WINDOW = 1.6e-9  # s
-LOOP_SLOW_WINDOW = 2.4e-9  # s
-LOOP_SLOW_BAND = 8
 
 
 class Run(NamedTuple):
@@ -62,7 +48,7 @@ class Run(NamedTuple):
     ref_edges: np.ndarray  # s
     fb_edges: np.ndarray  # s
     run_end: float  # s
-    cpu_seconds: float  # the run and its start, the search included where one was made
+    cpu_seconds: float  # the run and its probe
     step: float  # s, maximum time step of the loop run
     settling: Optional[measure.Settling]
 
@@ -87,145 +73,6 @@ def code_params(band=None, ratio=RATIO, icp=None):
             raise ValueError(f"band {band} out of range")
         values.update({f"band{3 - k}": bit for k, bit in enumerate(bits(band, 4))})
     return ".param " + " ".join(f"{name}={value}" for name, value in values.items())
-
-
-# SEARCH FOR BAND AND CONTROL VOLTAGE
-
-def nearest_band(frequencies, target):
-    """The band whose frequency at vmid is nearest the target; frequencies[b] belongs to band b.
-
-    The bands must fall in frequency from band 0, as the search logic assumes.
-    """
-    frequencies = measure.vector("frequencies", frequencies)
-    if frequencies.size < 2 or np.any(frequencies <= 0):
-        raise measure.MeasurementError("fewer than two bands or a frequency that is not positive")
-    if np.any(np.diff(frequencies) >= 0):
-        raise measure.MeasurementError("the bands do not fall in frequency from band 0")
-    return int(np.argmin(np.abs(frequencies - target)))
-
-
-def estimated_band(bands, frequencies, target, count=16):
-    """The band nearest the target, estimated from a few bands by interpolating the band number
-    against the logarithm of frequency."""
-    bands = measure.vector("bands", bands)
-    frequencies = measure.vector("frequencies", frequencies)
-    if bands.size != frequencies.size or bands.size < 2:
-        raise measure.MeasurementError("bands and frequencies differ in length or hold one band")
-    if np.any(np.diff(bands) <= 0) or np.any(frequencies <= 0) or np.any(np.diff(frequencies) >= 0):
-        raise measure.MeasurementError("the bands do not fall in frequency from band 0")
-    position = np.interp(np.log(target), np.log(frequencies[::-1]), bands[::-1])
-    return int(np.clip(np.rint(position), 0, count - 1))
-
-
-def tuning_voltage(voltages, frequencies, target):
-    """vctrl at which a rising tuning curve reaches the target, interpolated between its points."""
-    voltages = measure.vector("voltages", voltages)
-    frequencies = measure.vector("frequencies", frequencies)
-    if voltages.size != frequencies.size or voltages.size < 2:
-        raise measure.MeasurementError("voltages and frequencies differ in length or hold one point")
-    if np.any(np.diff(voltages) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise measure.MeasurementError("the tuning curve does not rise with vctrl")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise measure.MeasurementError(f"{target / 1e9:.4f} GHz lies outside {frequencies[0] / 1e9:.4f} "
-                                       f"to {frequencies[-1] / 1e9:.4f} GHz")
-    return float(np.interp(target, frequencies, voltages))
-
-
-def loop_windows(runs, start=LOOP_SEARCH_START):
-    """Start and end of the measured window of each (band, vctrl) segment of the loop's search,
-    with the osc bench's settling after each step."""
-    if not runs:
-        raise ValueError("the search has no segment")
-    vctrl = np.array([value for _, value in runs], dtype=float)
-    length = np.array([LOOP_SLOW_WINDOW if band >= LOOP_SLOW_BAND else LOOP_WINDOW
-                       for band, _ in runs])
-    settle = np.where(np.diff(vctrl) < 0, osc.SETTLE_DOWN, osc.SETTLE)
-    starts = start + np.concatenate(([0.0], np.cumsum(settle + length[:-1])))
-    return starts, starts + length
-
-
-def loop_segments(vdd, runs, step, start=LOOP_SEARCH_START, control="Vforce xcore.vctrl 0"):
-    """The sources of the loop's search deck: vctrl and the band bits of every segment, each
-    stepped at the end of the window before it, and the stop time."""
-    starts, ends = loop_windows(runs, start)
-
-    def steps(values):
-        pairs = [(0.0, values[0])]
-        for index in range(1, len(runs)):
-            pairs += [(ends[index - 1], values[index - 1]),
-                      (ends[index - 1] + osc.EDGE, values[index])]
-        return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs) + ")"
-
-    lines = [f"{control} {steps([vctrl for _, vctrl in runs])}"]
-    lines += [f"Vband{bit} band{bit} 0 {steps([vdd if band >> bit & 1 else 0 for band, _ in runs])}"
-              for bit in range(4)]
-    lines.append(f".param step={step:.3g} stop={ends[-1]:.6g}")
-    return "\n".join(lines) + "\n"
-
-
-def ring_segments(corner, runs, name, ratio=RATIO, icp=None, short=False):
-    """Ring frequency of every (band, vctrl) segment of one transient of the core, and its CPU.
-    short takes the loop's own windows in place of the osc bench's."""
-    folder = Path(corner.folder) / "search"
-    corner.write_includes(folder, core=True)
-    if short:
-        text = loop_segments(corner.vdd, runs, osc.STEP)
-        starts, ends = loop_windows(runs)
-    else:
-        text = osc.segments(corner.vdd, runs, osc.STEP, SEARCH_START,
-                            control="Vforce xcore.vctrl 0")
-        starts, ends = osc.windows(runs, SEARCH_START)
-    (folder / SEARCH_SEGMENTS).write_text(code_params(None, ratio, icp) + "\n" + text)
-    result = ngspice.run(SEARCH_DECK, folder, name)
-    wave = ngspice.read_raw(folder / "search.raw")
-    frequencies = [osc.frequency(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, start, end)
-                   for start, end in zip(starts, ends)]
-    return frequencies, result.cpu_seconds
-
-
-def find_start(corner, target_hz, ratio, icp=None):
-    """Band nearest the target at vmid, then vctrl by interpolation on that band.
-
-    Returns (band, vctrl, points) with points the (band, vctrl, frequency) of every measurement.
-    """
-    return _find_start(corner, target_hz, ratio, icp)[0]
-
-
-def _find_start(corner, target, ratio, icp, short=False):
-    # A few bands at vmid give an estimate, then the estimate's neighbours and its tuning points
-    # settle the band. A third run is needed only where a neighbour is nearer than the estimate.
-    vmid = corner.vdd / 2
-    voltages = vmid + SEARCH_SPAN * np.linspace(-1, 1, SEARCH_POINTS)
-    voltages[SEARCH_POINTS // 2] = vmid
-    runs = [(band, vmid) for band in COARSE_BANDS]
-    frequencies, cpu = ring_segments(corner, runs, "coarse", ratio, icp, short)
-    points = [(b, v, f) for (b, v), f in zip(runs, frequencies)]
-    guess = estimated_band(COARSE_BANDS, frequencies, target)
-
-    tried = set()
-    while guess not in tried:
-        tried.add(guess)
-        centres = {b: f for b, v, f in points if v == vmid}
-        runs = [(b, vmid) for b in (guess - 1, guess + 1) if 0 <= b <= 15 and b not in centres]
-        runs += [(guess, float(v)) for v in voltages]
-        frequencies, cpu_run = ring_segments(corner, runs, f"band{guess}", ratio, icp, short)
-        cpu += cpu_run
-        points += [(b, float(v), float(f)) for (b, v), f in zip(runs, frequencies)]
-        centres.update({b: f for (b, v), f in zip(runs, frequencies) if v == vmid})
-        near = [b for b in (guess - 1, guess, guess + 1) if b in centres]
-        band = min(near, key=lambda b: abs(centres[b] - target))
-        if band == guess:
-            break
-        guess = band
-    else:
-        raise SimulationError(f"the search for {target / 1e9:.4f} GHz turns back to band {guess}")
-
-    tuning = [f for b, v, f in points[-SEARCH_POINTS:]]
-    vctrl = tuning_voltage(voltages, tuning, target)
-    kvco = np.gradient(tuning, voltages)[SEARCH_POINTS // 2]
-    print(f"start: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
-          f"search {cpu:.0f} s CPU", file=sys.stderr)
-    return (band, vctrl, [(b, float(v), float(f)) for b, v, f in points]), cpu
 
 
 # LOOP RUN
@@ -346,7 +193,7 @@ class Start(NamedTuple):
     fb_first: float  # s, first fb edge of the probe run
     ref_delay: float  # s, first reference edge of the closed-loop run
     folder: Path
-    cpu_seconds: float  # the search's, where one was made, and the probe's
+    cpu_seconds: float  # the probe's
     ring: Optional[Ring] = None  # behavioural ring of a settling run, None for the transistor loop
 
     @property
@@ -355,28 +202,16 @@ class Start(NamedTuple):
         return self.fb_first - self.ref_delay
 
 
-def search(corner):
-    """The loop's own band search: (band, vctrl, points) and its CPU seconds."""
-    return _find_start(corner, target_hz(), RATIO, None, True)
-
-
-def prepare(corner, step=MAX_STEP):
-    """The search, then a probe run that sets the reference edge for the start error."""
-    (band, vctrl, points), cpu = search(corner)
-    return probe(corner, band, vctrl, points, cpu, step)
-
-
-def probe(corner, band, vctrl, points, cpu=0.0, step=MAX_STEP, ring=None):
+def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None):
     """The probe run from a start of band and vctrl, which sets the reference edge for the start
-    error; cpu is the search's, carried into the start. ring makes it a settling run's."""
+    error. ring makes it a settling run's."""
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
     (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
     cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD)
 
     # The first fb edge of a run with the reference held back sets the start error.
-    wave, cpu_probe = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step, ring)
-    cpu += cpu_probe
+    wave, cpu = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step, ring)
     fb_first = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
     if fb_first.size == 0:
         raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
@@ -433,32 +268,3 @@ def closed_loop(corner, start, shortest, step=MAX_STEP, longest=RUN):
         print(f"not settled with the rule's tail in {length * 1e9:.1f} ns", file=sys.stderr)
     return Run(start.band, start.vctrl, start.points, float(start.ref_delay - start.fb_first), t_k,
                e_k, slip_count, mod_bits, edges.ref, edges.fb, edges.run_end, cpu, step, settling)
-
-
-def run(corner, step=MAX_STEP):
-    """The whole bench: search, probe run for the start error, and the closed-loop run until its
-    settling is decided."""
-    start = prepare(corner, step)
-    return closed_loop(corner, start, start.ref_delay, step)
-
-
-def main():
-    record = run(Corner())
-    error = record.error
-    print(f"first e_k {error[0] * 1e12:.0f} ps, last 64 mean {np.mean(error[-64:]) * 1e12:.1f} ps",
-          file=sys.stderr)
-    if record.settling is not None:
-        tail = error[record.settling.index:]
-        print(f"rms of e_k from settling {np.sqrt(np.mean(tail ** 2)) * 1e12:.1f} ps", file=sys.stderr)
-    figure("slips", record.slips)
-    if record.settling is not None:
-        figure("settle_ns", record.settling.time * 1e9)
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)

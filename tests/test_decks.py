@@ -22,7 +22,7 @@ import tuning
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
-DECKS = ("osc", "divider", "divider_ring", "loop", "search", "pump", "cycles", "pfd_check", "pfd_reset",
+DECKS = ("osc", "divider", "divider_ring", "loop", "pump", "cycles", "pfd_check", "pfd_reset",
          "pump_current")
 SHARED = ("corner.sp", "cells.sp")  # written into every run folder, no default in benches/
 COPIED = ("modulator.sp",)  # committed includes that a driver copies into its run folder
@@ -157,8 +157,7 @@ def signoff_corner(folder):
 
 
 def run_loop(corner, folder, monkeypatch):
-    monkeypatch.setattr(loop, "_find_start", lambda *arguments: ((10, 0.35, []), 0.0))
-    loop.run(corner)
+    loop.probe(corner, 10, 0.35, [])
 
 
 def run_seed(corner, folder, monkeypatch):
@@ -172,7 +171,6 @@ DRIVERS = {
     "osc": lambda corner, folder, patch: osc.measure(corner, osc.points(corner.vdd)),
     "divider_ring": lambda corner, folder, patch: divider.ring_frequency(corner),
     "divider": lambda corner, folder, patch: divider.divider_sweep(corner, [6e9, 7.2e9]),
-    "search": lambda corner, folder, patch: loop.ring_segments(corner, [(8, 0.35)], "coarse"),
     "loop": run_loop,
     "pump ring": lambda corner, folder, patch: pump.ring_frequencies(
         pump.Bench(corner), "ring", [(8, 0.35)], [1.2e-9]),

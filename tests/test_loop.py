@@ -5,115 +5,6 @@ import pytest
 
 import loop
 import ngspice
-from measure import MeasurementError
-
-
-def falling_bands(top=5.0e9, ratio=1.04, count=16):
-    return top * ratio ** -np.arange(count)
-
-
-# BAND CHOICE
-
-@pytest.mark.parametrize("band", [0, 5, 15])
-def test_nearest_band_is_the_one_at_the_target(band):
-    centres = falling_bands()
-    assert loop.nearest_band(centres, centres[band]) == band
-
-
-def test_nearest_band_picks_the_nearer_of_two_in_both_directions():
-    centres = falling_bands()
-    low, high = centres[8], centres[7]
-    assert loop.nearest_band(centres, low + 0.4 * (high - low)) == 8
-    assert loop.nearest_band(centres, low + 0.6 * (high - low)) == 7
-
-
-def test_nearest_band_clamps_outside_the_bank():
-    centres = falling_bands()
-    assert loop.nearest_band(centres, 9e9) == 0
-    assert loop.nearest_band(centres, 1e9) == 15
-
-
-def test_bands_out_of_order_fail():
-    centres = falling_bands()
-    centres[[4, 5]] = centres[[5, 4]]
-    with pytest.raises(MeasurementError, match="fall"):
-        loop.nearest_band(centres, centres[4])
-
-
-@pytest.mark.parametrize("centres", [[], [4e9], [4e9, np.nan], [4e9, -3e9], "4e9 3.9e9"])
-def test_garbled_band_frequencies_fail(centres):
-    with pytest.raises(MeasurementError):
-        loop.nearest_band(centres, 4e9)
-
-
-def test_estimated_band_from_a_few_bands():
-    centres = falling_bands()
-    coarse = [0, 3, 6, 9, 12, 15]
-    for band in range(16):
-        assert loop.estimated_band(coarse, centres[coarse], centres[band]) == band
-    low, high = centres[8], centres[7]
-    assert loop.estimated_band(coarse, centres[coarse], low + 0.4 * (high - low)) == 8
-    assert loop.estimated_band(coarse, centres[coarse], low + 0.6 * (high - low)) == 7
-
-
-def test_estimated_band_clamps_outside_the_bank():
-    centres = falling_bands()
-    coarse = [0, 5, 10, 15]
-    assert loop.estimated_band(coarse, centres[coarse], 9e9) == 0
-    assert loop.estimated_band(coarse, centres[coarse], 1e9) == 15
-
-
-@pytest.mark.parametrize("bands, frequencies", [
-    ([0, 5], [4e9]),
-    ([0], [4e9]),
-    ([5, 0], [4e9, 3.6e9]),
-    ([0, 5], [3.6e9, 4e9]),
-    ([0, 5], [4e9, np.nan]),
-])
-def test_garbled_coarse_bands_fail(bands, frequencies):
-    with pytest.raises(MeasurementError):
-        loop.estimated_band(bands, frequencies, 3.8e9)
-
-
-# CONTROL VOLTAGE
-
-def test_tuning_voltage_of_a_straight_curve():
-    voltages = np.linspace(0.25, 0.45, 5)
-    frequencies = 3.8e9 + 2.0e9 * (voltages - 0.25)
-    assert loop.tuning_voltage(voltages, frequencies, 3.95e9) == pytest.approx(0.325, abs=1e-6)
-
-
-def test_tuning_voltage_interpolates_between_points():
-    voltages = np.array([0.3, 0.4])
-    frequencies = np.array([3.8e9, 4.2e9])
-    assert loop.tuning_voltage(voltages, frequencies, 3.9e9) == pytest.approx(0.325)
-    assert loop.tuning_voltage(voltages, frequencies, 4.1e9) == pytest.approx(0.375)
-
-
-def test_target_outside_the_points_fails():
-    voltages = np.linspace(0.25, 0.45, 5)
-    frequencies = 3.8e9 + 2.0e9 * (voltages - 0.25)
-    with pytest.raises(MeasurementError, match="outside"):
-        loop.tuning_voltage(voltages, frequencies, 3.7e9)
-    with pytest.raises(MeasurementError, match="outside"):
-        loop.tuning_voltage(voltages, frequencies, 4.3e9)
-
-
-def test_falling_curve_fails():
-    voltages = np.linspace(0.25, 0.45, 5)
-    with pytest.raises(MeasurementError, match="rise"):
-        loop.tuning_voltage(voltages, 4.2e9 - 1e9 * voltages, 3.9e9)
-
-
-@pytest.mark.parametrize("voltages, frequencies", [
-    ([0.3], [3.9e9]),
-    ([0.3, 0.4], [3.9e9]),
-    ([0.3, np.nan], [3.8e9, 4.0e9]),
-    ([0.4, 0.3], [3.8e9, 4.0e9]),
-])
-def test_garbled_tuning_points_fail(voltages, frequencies):
-    with pytest.raises(MeasurementError):
-        loop.tuning_voltage(voltages, frequencies, 3.9e9)
 
 
 # CODES AND DECKS
@@ -143,9 +34,7 @@ def test_target_of_the_spread_channel():
     assert loop.target_hz() == pytest.approx(3.875e9)
 
 
-@pytest.mark.parametrize("deck, includes", [
-    (loop.LOOP_DECK, [loop.LOOP_SETTINGS, "modulator.sp"]),
-    (loop.SEARCH_DECK, [loop.SEARCH_SEGMENTS])])
+@pytest.mark.parametrize("deck, includes", [(loop.LOOP_DECK, [loop.LOOP_SETTINGS, "modulator.sp"])])
 def test_decks_include_the_corner_the_cells_and_their_sources(deck, includes):
     lines = deck.read_text().splitlines()
     assert lines[0].startswith("* ")
