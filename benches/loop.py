@@ -27,7 +27,9 @@ SPREAD = True
 RUN = 600e-9  # s, longest closed-loop run
 PROBE = 6e-9  # s; the first fb edge comes near 3 ns
 START_ERROR = 0.5e-9
-MAX_STEP = 5e-12
+# Against 4 ps, a 5 ps step gave the same settling and slips at tt, with e_k within 1.4 ps rms
+# and 8 % less CPU.
+MAX_STEP = 5e-12  # s, 50 steps a ring cycle at 3.875 GHz
 # Against 5 ps, a 7 ps settling run gave the same settling at tt and ff_cold, with e_k within
 # 0.9 ps rms, and 8 ps moved it 4 ns at tt.
 SETTLE_STEP = 7e-12  # s

@@ -141,7 +141,7 @@ DRIFT_SLOWEST = 8e-6  # s
 # LOOP RUN LENGTH
 # The agreement window holds the model's step response, from the same start and bits, until it
 # stays below WINDOW_SHARE of its peak, and the run goes on until its settling rule is decided.
-WINDOW_SHARE = 0.02
+WINDOW_SHARE = 0.02  # 10 ps of the 0.5 ns start
 SETTLE_WINDOW = 64  # cycles of the settling rule's centred mean
 SETTLE_TAIL = 200e-9  # s, the settling rule's
 AGREEMENT_CYCLES = 6  # reference cycles past the agreement window, for the divisions it replays

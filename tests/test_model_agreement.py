@@ -272,48 +272,63 @@ def test_a_record_without_its_fit_or_drift_is_refused(setup):
                                       if name != key}, "x")
 
 
-# RECORDED SETTLING RUN AT TT
+# RECORDED RUNS AT TT
+# The settling run of 507828d and the transistor loop of 2259b0a, both written by
+# benches/record_loop_case.py. The settling run is replayed on its own window and on the 400 ns
+# window of before; the transistor run ends too soon for 400 ns.
 
-def recorded_settling_run():
-    case = json.loads((CASES / "loop_settle_tt.json").read_text())
+CASES = Path(__file__).resolve().parent / "cases"
+SETTLING = "loop_settle_tt.json"
+TRANSISTOR = "loop_transistor_tt.json"
+REPLAYS = [(SETTLING, None), (SETTLING, agreement.SPAN), (TRANSISTOR, None)]
+
+
+def recorded_run(name=SETTLING):
+    case = json.loads((CASES / name).read_text())
     return case, Fit.from_text(json.dumps(case["fit"])), (case["drift"]["gap"], case["drift"]["tau"])
 
 
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def test_the_recorded_run_agrees_with_the_model_bench_fit():
+@pytest.mark.parametrize("name, window, percent, bandwidth", [
+    (SETTLING, 264e-9, 1.73, 1.55), (TRANSISTOR, 264e-9, 1.37, 1.37)])
+def test_the_recorded_run_agrees_with_the_model_bench_fit(name, window, percent, bandwidth):
     pll_model = bench_module()
-    case, fit, drift = recorded_settling_run()
-    window, _ = pll_model.agreement_window(fit, case["band"], case["vctrl"], 11, 15,
-                                           case["mod_bits"], case["error"][0], case["t"][0])
-    assert window == pytest.approx(264e-9, abs=1e-12)
+    case, fit, drift = recorded_run(name)
+    found, _ = pll_model.agreement_window(fit, case["band"], case["vctrl"], 11, 15,
+                                          case["mod_bits"], case["error"][0], case["t"][0])
+    assert found == pytest.approx(window, abs=1e-12)
     result = pll_model.comparison(case, fit, drift, 15)
-    assert result.percent < 20
-    assert result.percent == pytest.approx(1.73, abs=0.05)
-    assert result.bandwidth_percent == pytest.approx(1.55, abs=0.05)
+    assert result.percent == pytest.approx(percent, abs=0.05)
+    assert result.bandwidth_percent == pytest.approx(bandwidth, abs=0.05)
     assert result.model[1][0] == pytest.approx(case["error"][0], abs=1e-15)
-    before = pll_model.comparison(case, fit, drift, 15, agreement.SPAN)
-    assert before.percent == pytest.approx(2.47, abs=0.05)
 
 
-# The replays run on the window of the model under test, and on the 400 ns window of before.
-WINDOWS = [None, agreement.SPAN]
-
-
-@pytest.mark.parametrize("window", WINDOWS)
-@pytest.mark.parametrize("gain", [0.75, 1.25])
-def test_the_recorded_run_sees_a_pump_gain_25_percent_off(gain, window):
+def test_the_recorded_settling_run_over_the_window_of_before():
     pll_model = bench_module()
-    case, fit, drift = recorded_settling_run()
+    case, fit, drift = recorded_run()
+    assert pll_model.comparison(case, fit, drift, 15, agreement.SPAN).percent == \
+        pytest.approx(2.47, abs=0.05)
+
+
+def test_the_transistor_run_is_too_short_for_the_window_of_before():
+    pll_model = bench_module()
+    case, fit, drift = recorded_run(TRANSISTOR)
+    with pytest.raises(AgreementError, match="do not cover"):
+        pll_model.comparison(case, fit, drift, 15, agreement.SPAN)
+
+
+@pytest.mark.parametrize("name, window", REPLAYS)
+@pytest.mark.parametrize("gain", [0.75, 1.25])
+def test_the_recorded_run_sees_a_pump_gain_25_percent_off(gain, name, window):
+    pll_model = bench_module()
+    case, fit, drift = recorded_run(name)
     assert pll_model.comparison(case, scaled(fit, gain), drift, 15, window).percent > 20
 
 
-@pytest.mark.parametrize("window", WINDOWS)
+@pytest.mark.parametrize("name, window", REPLAYS)
 @pytest.mark.parametrize("ratio", [0.7, 1.4])
-def test_the_recorded_run_sees_r1_off(ratio, window):
+def test_the_recorded_run_sees_r1_off(ratio, name, window):
     pll_model = bench_module()
-    case, fit, drift = recorded_settling_run()
+    case, fit, drift = recorded_run(name)
     wrong = dataclasses.replace(fit, r1=fit.r1 * ratio)
     assert pll_model.comparison(case, wrong, drift, 15, window).percent > 20
 
@@ -321,7 +336,7 @@ def test_the_recorded_run_sees_r1_off(ratio, window):
 def test_the_fitted_filter_of_the_recorded_run_takes_up_c2_halved():
     # the run's loop is the same one whichever model it is fitted from
     pll_model = bench_module()
-    case, fit, drift = recorded_settling_run()
+    case, fit, drift = recorded_run()
     nominal = pll_model.comparison(case, fit, drift, 15)
     halved = pll_model.comparison(case, dataclasses.replace(fit, c2=fit.c2 / 2), drift, 15)
     assert halved.loop.c2 == pytest.approx(2 * nominal.loop.c2, rel=0.01)
@@ -331,18 +346,19 @@ def test_the_fitted_filter_of_the_recorded_run_takes_up_c2_halved():
 
 @pytest.mark.xfail(strict=True, reason="listed miss: C2 halved reads 14.59 % (rms term 14.59 %, "
                    "bandwidth term 3.49 %) on the recorded tt settling run over its 272 ns window, "
-                   "and 14.93 % over 400 ns, because halving C2 moves the model's -3 dB bandwidth "
-                   "by 1.95 % and its step response by 13.0 % rms")
+                   "because halving C2 moves the model's -3 dB bandwidth by 1.95 % and its step "
+                   "response by 13.0 % rms")
 def test_the_recorded_run_sees_c2_halved():
     pll_model = bench_module()
-    case, fit, drift = recorded_settling_run()
+    case, fit, drift = recorded_run()
     halved = dataclasses.replace(fit, c2=fit.c2 / 2)
     assert pll_model.comparison(case, halved, drift, 15).percent > 20
 
 
-def test_the_recorded_run_catches_bits_one_division_late():
+@pytest.mark.parametrize("name", [SETTLING, TRANSISTOR])
+def test_the_recorded_run_catches_bits_one_division_late(name):
     pll_model = bench_module()
-    case, fit, drift = recorded_settling_run()
+    case, fit, drift = recorded_run(name)
     late = dict(case, mod_bits=case["mod_bits"][1:])
     assert pll_model.comparison(late, fit, drift, 15).percent > 20
 
@@ -350,7 +366,7 @@ def test_the_recorded_run_catches_bits_one_division_late():
 def test_the_recorded_run_fails_with_bits_one_division_early():
     # no filter fits this run, so the comparison stops instead of giving a figure
     pll_model = bench_module()
-    case, fit, drift = recorded_settling_run()
+    case, fit, drift = recorded_run()
     early = dict(case, mod_bits=[0] + case["mod_bits"])
     with pytest.raises(AgreementError, match="c2"):
         pll_model.comparison(early, fit, drift, 15)
