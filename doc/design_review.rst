@@ -311,5 +311,19 @@ plainly that nothing covers it yet.
      - loop bench (settling run with no slip, settling in 128.5 to 164.5 ns and model error 2.5 to 3.2 %
        at the three corners in the CI run of 18b737f); cycles bench at all five corners; transistor loop
        runs at the three corners on 18d692b (no slip, 129.4 to 169.7 ns) in ``doc/design_notes.md``;
-       ``tests/test_settle.py``. Open: the whole loop takes under the specification's 30 minutes a
-       corner, so the two-run form in CI departs from the specification's letter to hold CI's CPU.
+       ``tests/test_settle.py``. Closed by finding 39: the whole transistor loop is the loop bench.
+   * - 39
+     - CI judges the loop rows on a behavioural ring and divider, though the whole transistor loop
+       runs in under 30 minutes a corner, and the run lasts about 90 ns past its settling rule.
+     - serious
+     - The loop bench runs the whole transistor loop at tt, ss_hot and ff_cold. ngspice runs it in
+       pipe mode, paused every 8 ns once the agreement window is covered, and the run ends at the
+       first pause at which the settling rule is decided. The agreement window ends where the
+       model's step response stays below 2 % of its peak, at most 400 ns. The deck's code bits are
+       tied to their rails through 1 ohm, and it runs at a 5 ps step. The settling run stays as
+       ``make settle``.
+     - loop bench at the three corners on 59c432f (no slip, settling in 129.4 to 173.7 ns, model
+       error 1.35 to 1.52 %, 11.7 to 13.8 CPU-minutes) in ``doc/design_notes.md``;
+       ``tests/test_model_run_length.py`` (window, shortest run, pauses, the recorded 600 ns runs
+       decided where they settle), ``tests/test_loop.py`` (paused runs in ngspice),
+       ``tests/test_model_agreement.py`` (planted errors over both windows)

@@ -578,64 +578,88 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 
 ## Loop bench and its comparison with the model
 
-### Settling run and the transistor loop
+### Transistor loop in CI
 
-The whole transistor loop takes 25 to 29 CPU-minutes a corner on the current-controlled ring (table below), so the three corners alone would take about 80 of the 150 CPU-minutes that a 2-core machine can spend in CI's 120 minutes. CI therefore runs the specification's two-run form at tt, ss_hot and ff_cold. The loop bench's run is the settling run (`benches/settle.sp`), in which the detector, the pump, the amplifier, the filter and the bias block are transistors and the ring and divider are behavioural, fitted at that corner to the bench's own ring with hold low. The ten reference cycles on transistors alone are the cycles bench's (count and correction at every corner). `make loop-transistor CORNER=...` runs the whole transistor loop by the same bench (`BAMSPREAD_LOOP=transistor`), and its results stand below.
+The loop bench (`python3 benches/pll_model.py loop`, bench `loop` of `signoff/bamspreadclock.toml`) runs the whole transistor loop at tt, ss_hot and ff_cold, and the five loop rows (lock, lock_slips, lock_typical, lock_typical_slips, model_agreement) come from it. It calls `block_fit` as the model bench does, runs the fit's spread channel at 3.875 GHz in the band that the fit picked for it, and starts from the preset codes where the fitted ring with hold low runs at 3.875 GHz, with a 0.5 ns phase error. mod comes from the RTL by d_cosim. The comparison with the model then runs on the same fit.
 
-- **Behavioural ring.** The ring runs at the quadratic through the fit of the ring with hold low at the start voltage and 25 mV either side (f, Kvco and curvature), with the drift of that fit, which is none on this ring. Its divided phase is integrated as its excess over a nominal ramp, so that the node stays small, and fb is a tanh of the sine of that phase through a 3-fin inverter, the size of the divider's output stage.
-- **Behavioural divider.** Each division takes 15 ring cycles, or 16 when the mod latched at its first fb edge was high, so a mod set after edge k counts from edge k + 1 on, as in the transistor divider. mod comes from the RTL by d_cosim, as in the transistor loop.
-- **Step.** At 10 ps the run stopped at tt on mod's falling edge with "Timestep too small" (the co-simulation's bridges), and at 5 ps at the branches of the sources that fed pd, hold and the pump code bits. With those tied (see CPU of the loop bench below) it runs at 7 ps, and a run that still stops is made again at 5 ps.
-- **Stand-ins.** The behavioural ring and divider stand in for the vco and div blocks, so the loop rows that CI judges on this run are not met by it under the rule that every block is fed by its real neighbours. They are met by the transistor loop runs below, which CI does not repeat. Bringing the transistor loop back into CI waits on the CPU cuts of the CI section.
+- **Deck.** `benches/loop.sp` ties each code bit (band, icp and nsel) to the rail it names through 1 Ω, as the settling deck does, where each bit had a voltage source of its own. pd and hold go straight to vss at the core's instance, so no source branch sits on a gate. The reference still comes from its source through 200 Ω.
+- **Run length.** ngspice runs the deck in its pipe mode, and the bench pauses it with the commands of `benches/loop_pause.txt` every 100 ns, then every 8 ns from the shortest run on. At each of the later pauses the bench reads the run so far and ends it at the first pause at which the settling rule is decided, that is, the run has settled and goes on 200 ns after it. The shortest run is the agreement window with the six reference cycles that its replay needs, or the first cycle that the rule's centred mean can take with its 200 ns tail (cycle 32), whichever ends later. No run goes past 600 ns. A paused run differs from a batch run only by the time points at its pauses (a test deck's vctrl within 1 µV).
+- **Agreement window.** The window ends where the model's own step response (the model with the start error less the model from the same bits without it) falls and stays below 2 % of its peak, 10 ps of the 0.5 ns start, and it is at most 400 ns. The bench finds it before the run from the RTL's bits: 264 ns at tt, 364 ns at ss_hot and 196 ns at ff_cold (on 59c432f). We take this in place of the first 400 ns of the definition because the step response is over by then. Past the window it holds under 0.06 % of its mean square over the first 400 ns (tt and ff_cold), so the later cycles add only the steady residual of two settled loops, which dilutes the rms term's denominator and inflates the figure (2.47 % over 400 ns against 1.73 % over 264 ns on the recorded settling run). The run then lasts as long as the settling rule needs, and the window sets it only where the step is slow (ss_hot).
+- **Step.** 5 ps, 50 steps a ring cycle at 3.875 GHz. Against 4 ps at tt it gave the same settling and slips and moved e_k by 1.4 ps rms (table below).
 
-Results on the current-controlled ring, schematic, 1x wire loads. The rows on 18d692b are `make loop-transistor CORNER=CORNER` runs (`build/runs/loop_transistor.CORNER`) on the present blocks. The settling runs are `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/settle.CORNER` on the deck of 8a6f630 (the three at once, cache off), the transistor loop runs `... --out build/runs/final.CORNER` on commit 5249337, where the transistor loop was the bench's run, two at a time at a load average of 7 to 9 on 8 cores.
+Before this, the run length came from the model's predicted settling within 15 ps, plus the rule's tail and 40 ns, and at least 424 ns for the 400 ns window. The prediction sat about 100 ns after the transistor's own settling, so on 18d692b the runs took 481 to 514 ns for settling at 129 to 170 ns. Replaying the three 600 ns records of `tests/cases/loop_length_CORNER.json` with pauses gives the same settle_ns as the whole runs at all three corners, with runs of 410.9, 476.9 and 330.9 ns in place of 482.9, 556.9 and 450.9 ns (`tests/test_model_run_length.py`).
+
+Results on the present blocks, schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.CORNER` on 59c432f, the three corners side by side at a load average of 6 to 9 on 8 cores shared with other benches. The first runs, on 2259b0a (tt and ff_cold, beside the 4 ps run) and 5fbfd89 (ss_hot), the same bench, gave the same figures with the CPU in the last row.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band; search vctrl, start vctrl | 5; 0.3355, 0.3367 V | 5; 0.3208, 0.3227 V | 6; 0.3741, 0.3742 V |
-| transistor loop: slips, settle_ns, model_error_pct | 0, 210.6, 1.112 | 0, 156.7, 1.47 | 0, 210.5, 1.183 |
-| transistor loop: run length (ns), loop run CPU (s), bench (min) | 494.6, 1,363, 29.2 | 512.7, 1,138, 25.2 | 482.4, 1,278, 27.2 |
+| band, start vctrl | 5, 0.3361 V | 5, 0.3230 V | 6, 0.3737 V |
+| agreement window (ns) | 264 | 364 | 196 |
+| slips (lock_slips, 0) | 0 | 0 | 0 |
+| settle_ns (lock, at most 1,000) | 157.6 | 173.7 | 129.4 |
+| model_error_pct (at most 20), rms and bandwidth terms | 1.37 (1.03, 1.37) | 1.348 (1.32, 1.35) | 1.516 (1.08, 1.52) |
+| run length (ns) | 361.6 | 389.7 | 337.4 |
+| loop run CPU (s), per simulated ns | 657, 1.82 | 584, 1.50 | 696, 2.06 |
+| fit for the comparison, probe (s) | 124, 14 | 110, 8 | 118, 11 |
+| bench CPU (s, minutes) | 797, 13.3 | 703, 11.7 | 826, 13.8 |
+| first runs: loop run CPU, bench CPU (s) | 682, 799 | 602, 720 | 696, 815 |
+
+settle_ns at tt and ff_cold is that of the runs on 18d692b (157.6 and 129.4 ns) to the cycle, and 4 ns later at ss_hot (169.7 ns there). The ss_hot run ends at its shortest, which its 364 ns window sets. tt and ff_cold end at the first pause that holds 200 ns after their settling, 32 and 8 ns after their shortest. Only ss_hot meets the 12 CPU-minutes aimed at, and tt and ff_cold miss it by 1.3 and 1.8 minutes under this load. The closed-loop run takes 83 to 85 % of the bench, and its CPU per simulated ns sits at or above the top of the 1.5 to 1.9 s/ns seen on the less loaded machine of earlier runs. The fit takes 110 to 124 s (every band at vmid 35 to 45 s, the five picked bands 28 to 36 s, drift 14 to 19 s, pump table 19 to 20 s) and the probe 8 to 14 s. The fit measures the five bands that the model bench picks, so that the comparison stays on the model bench's own fit; the loop band alone would save about 20 s.
+
+Step comparison at tt, the same fit and start, `signoff sim ... loop --corner tt` on a copy of 2259b0a with the step set to 4 ps, beside the 5 ps run:
+
+| Maximum step | settle_ns | slips | model_error_pct | e_k rms from settling | last 64 e_k | loop run CPU (s), per ns | bench CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 4 ps | 157.6 | 0 | 1.417 | 93.97 ps | +14.4 ps | 738, 2.04 | 855 |
+| 5 ps | 157.6 | 0 | 1.37 | 94.00 ps | +14.8 ps | 682, 1.88 | 799 |
+
+The two runs' e_k differ by 1.39 ps rms (3.0 ps at most, 0.88 ps on average). A hand run of the deck at tt for 24 ns at 5 ps (`make hand`, ngspice's rusage) took 5,278 accepted time points (4.5 ps on average) and 675 rejected ones, 3.5 Newton iterations a time point, and 90 % of its CPU in device loads. The step is held to 50 steps a ring cycle, so it gives no more than the 8 % above.
+
+Two cuts of the closed-loop run's CPU were tried on the same 24 ns hand run. trtol = 14 left every time point as it was, so the local truncation error does not hold the step back. reltol = 2e-3 cut the Newton iterations by 12 % and the rejected time points from 675 to 249; it was not taken, because it would need its own check of settle_ns and e_k at every corner.
+
+- **Failure met: a paused run read the pause before.** The first paused run at tt found the previous pause's marker in the last 64 bytes of its log, so the bench went on without waiting for ngspice and read a raw file one pause old. The paused-run test in `tests/test_loop.py` caught it (a read at 10 ns returned the run to 5 ns). The bench now looks for the marker only in what ngspice wrote after the commands were sent. That run was stopped after its fit (about 160 CPU-s).
+
+### Settling run
+
+`make settle CORNER=...` (`BAMSPREAD_LOOP=settle`, or `--settling`) runs the same bench on the settling deck (`benches/settle.sp`): the detector, pump, amplifier, filter and bias block are transistors, and the ring and divider behavioural, fitted at that corner to the ring with hold low. With the same pauses it took 224 s at tt on 5fbfd89 (`make settle CORNER=tt`, 352.5 ns, settle_ns 148.5, no slip, model_error_pct 2.03), and it stays for design work on the pump and filter. It is not a CI bench, since its ring and divider stand in for the vco and div blocks.
+
+- **Behavioural ring.** The ring runs at the quadratic through the fit at the start voltage and 25 mV either side (f, Kvco and curvature), with the fit's drift. Its divided phase is integrated as its excess over a nominal ramp, and fb is a tanh of the sine of that phase through a 3-fin inverter, the size of the divider's output stage.
+- **Behavioural divider.** Each division takes 15 ring cycles, or 16 when the mod latched at its first fb edge was high, as the transistor divider counts.
+- **Step.** It runs at 7 ps. It stopped on "Timestep too small" at the branches of the sources that fed hold (5 ps, ff_cold), pd (5 ps, ss_hot) and the pump code bit icp3 (7 ps, tt), so those are tied to their rails, and the tanh drives the fb inverter's gate itself. A run that still stops is made again at 5 ps. Gear at 10 ps moved settle_ns to 208.5 ns at tt and stopped at ff_cold.
+
+Earlier results, schematic, 1x wire loads. The settling runs are `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/settle.CORNER` on 8a6f630, when the settling run was the bench's run; the transistor loop runs are `make loop-transistor` on 18d692b (the target that `make loop` has replaced), with the run length of before.
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
 | transistor loop on 18d692b: slips, settle_ns, model_error_pct | 0, 157.6, 1.508 | 0, 169.7, 2.343 | 0, 129.4, 1.497 |
 | transistor loop on 18d692b: run length (ns), loop run CPU (s), bench (min) | 493.6, 1,155, 23.9 | 513.7, 1,115, 23.2 | 481.4, 1,353, 27.4 |
 | settling run: slips, settle_ns, model_error_pct | 0, 148.5, 3.031 | 0, 164.5, 4.096 | 0, 128.5, 3.412 |
 | settling run: bench CPU (s) | 449 | 459 | 456 |
 
-The current-controlled ring has no head filter, and its only slow node is the 20 kHz bias filter, so with hold low it hardly moves after its start: the drift records at 8b479ed read −0.005 % at ff_cold and −0.001 % at tt over 130 ns, where the ring before it drifted up by 0.07 to 0.35 %. The drift fit took any spread above 0.002 % as drift and fitted the windows' scatter of about ±0.002 %, which stopped the bench at ff_cold with τ = −81 µs in the last CI run. A record within 0.01 % now counts as settled, a fitted τ that is negative or longer than the filter's 8 µs is refitted at 8 µs, and a gap of 10 % or a record that misses the fitted curve still fails. The loop starts where the ring with hold low runs at the target, as the cycles bench does, because with hold low at 5 ps the ring runs 0.01 to 0.2 % below the search. The search takes its own windows (1.6 ns, or 2.4 ns from band 8) and a 3 ns start, the drift record is 80 ns, the probe 6 ns and the maximum step 5 ps. Against 4 ps from the same start at tt, a 5 ps step gave the same settling (226.6 ns) and e_k rms (91.90 ps). In the transistor loop deck the co-simulation causes about 400 rejected timepoints in every 10 ns, where mod tied low leaves 8 and costs 17 % less CPU.
-
-#### CPU of the loop bench
-
-The loop bench makes no band search of its own. It calls `block_fit` as the model bench does, so the comparison runs on the model bench's own fit. The loop runs the fit's spread channel at 3.875 GHz in the band that the fit picked for it (5, 5 and 6 at tt, ss_hot and ff_cold, as the search picked), and starts where the fitted ring with hold low runs at 3.875 GHz, from the table point's vctrl, with the preset codes and the 0.5 ns phase error as before. The fit's pass through the picked bands now measures five bands (four at ff_cold) in place of one, 42 to 56 s against 16 to 22 s, where the search took 149 to 178 s in the CI run of 36999bc.
-
-The settling run holds at 7 ps once no gate is driven from a source of its own. pd and hold are tied to vss and each pump code bit to its rail through 1 Ω, because the run stopped on "Timestep too small" at the branches of Vhold (5 ps, ff_cold), Vpd (5 ps, ss_hot) and Vicp3 (7 ps, tt). The tanh drives the fb inverter's gate itself, because through 1 kΩ into 1 fF the run stopped at 10 ps at tt and ff_cold and at 5 ps at ff_cold. mod comes from the co-simulation's bridge without the kit buffer, which drives no divider input here and cost 10 % of the run. Gear at 10 ps moved settle_ns to 208.5 ns at tt from a +2.2 ps e_k offset and stopped at ff_cold, so it was not kept.
-
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| slips, settle_ns, model_error_pct, CI run of 36999bc | 0, 148.5, 2.513 | 0, 164.5, 2.938 | 0, 128.5, 2.84 |
-| the same, 34e3644 | 0, 148.5, 2.501 | 0, 164.5, 2.889 | 0, 128.5, 3.238 |
-| settling run CPU (s), CI and 34e3644 | 305, 167 | 621, 165 | 414, 168 |
-| bench CPU (s), CI and 34e3644 | 643, 361 | 963, 360 | 781, 330 |
-
-Schematic, `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.final_CORNER` on 34e3644, on a machine shared at a load average of 8 to 9, where the fit's decks ran at 0.75 to 0.93 of their CPU in CI. Against 5 ps the 7 ps run moved e_k by 0.85 ps rms at tt. The largest centred mean after settling at tt is 23.4 ps against the rule's 25 ps, so a shift of 1.6 ps would move settle_ns to about 204 ns. The transistor loop's deck (`benches/loop.sp`) still drives its codes, pd and hold from voltage sources and runs at 4 ps.
+The current-controlled ring has no head filter, and its only slow node is the 20 kHz bias filter, so with hold low it hardly moves after its start (−0.005 % at ff_cold and −0.001 % at tt over 130 ns on 8b479ed). A drift record within 0.01 % counts as settled, a fitted τ that is negative or longer than the filter's 8 µs is refitted at 8 µs, and a gap of 10 % or a record that misses the fitted curve still fails.
 
 ### Agreement on the model bench's own fit
 
-The loop bench measures no ring of its own any more. `block_fit` in `benches/pll_model.py` builds the fit from the block decks, and both benches call it: the model bench with the bands of every loop point, the loop bench with its searched band, whose curve alone is then measured and holds the table point. The ring passes run with hold low at the 8 ps tuning step, as the loop runs the ring, and the slowest band still runs in hold for the ring's start. A run of its own holds the ring at the table point for 2 ns and five windows of 4 ns, and every frequency of both passes is brought to its settled value at its own window's time. The settling run's behavioural ring, the loop's start voltage and the comparison all come from that fit.
+The loop bench measures no ring of its own. `block_fit` in `benches/pll_model.py` builds the fit from the block decks, and both benches call it with the bands of every loop point, so the loop's comparison runs on the model bench's own fit. The ring passes run with hold low at the 8 ps tuning step, as the loop runs the ring, and the slowest band still runs in hold for the ring's start. A run of its own holds the ring at the table point for 2 ns and five windows of 4 ns, and every frequency of both passes is brought to its settled value at its own window's time. The loop's start voltage, the comparison and the settling run's behavioural ring all come from that fit.
 
-model_error_pct is the worse of two terms on that fit, with only a static frequency offset fitted to the run by least squares over the first 400 ns:
+model_error_pct is the worse of two terms on that fit, with only a static frequency offset fitted to the run by least squares over the agreement window (above):
 
-- the rms term, the transistor e_k less the model's over the first 400 ns, over the rms of the step response alone;
+- the rms term, the transistor e_k less the model's over the window, over the rms of the step response alone;
 - the bandwidth term, in which the offset, the pump gain, R1 and C2 are fitted to the run together and the model's sampled-loop -3 dB bandwidth is compared with that of the fitted loop (`agreement.fitted_run` and `agreement.loop_bandwidth`, with tests of known R1, C2 and pump errors, both orders, the fit's limits and garbled input). It fitted the loop gain alone before, which a filter error can't be mimicked by, so for C2 halved that loop missed the run by 13.3 % of the step rms and its bandwidth was not that of the run's loop.
 
-`tests/test_model_agreement.py` replays the recorded tt settling run (`tests/cases/loop_settle_tt.json`, from `signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop.tt` on 507828d) with planted model errors:
+`tests/test_model_agreement.py` replays the recorded tt settling run (`tests/cases/loop_settle_tt.json`, from `signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop.tt` on 507828d) and the recorded tt transistor run of the table above (`tests/cases/loop_transistor_tt.json`, 2259b0a) with planted model errors. Both cases are written by `benches/record_loop_case.py` from a run's `loop_record.json`. Each replay takes the window of the model under test, as the bench would have found it. The settling run is also replayed over the 400 ns of before; the transistor run ends at 361.6 ns, too soon for that.
 
-| Model change | model_error_pct (%) |
-|---|---|
-| none | 2.47 |
-| pump gain ×0.75, ×1.25 | 24.62, 20.74 |
-| pump gain ×0.6, ×1.5 | 38.56, 41.43 |
-| R1 ×0.7, ×1.4 | 26.31, 24.78 |
-| C2 ×0.5, ×2 | 14.93 (listed miss), 18.80 |
-| mod bits one division late | 115.6 |
-| mod bits one division early | no filter fits within 0.2 to 5 of the model's, so the comparison stops with an error |
+| Model change | settling run, 400 ns (%) | settling run, its window (%) | window (ns) | transistor run, its window (%) |
+|---|---|---|---|---|
+| none | 2.47 | 1.73 | 264 | 1.37 |
+| pump gain ×0.75, ×1.25 | 24.62, 20.74 | 24.71, 20.68 | 292, 244 | 24.58, 20.83 |
+| pump gain ×0.6, ×1.5 | 38.56, 41.43 | 38.60, 41.47 | 320, 228 | |
+| R1 ×0.7, ×1.4 | 26.31, 24.78 | 26.35, 24.63 | 248, 284 | 26.26, 24.78 |
+| C2 ×0.5, ×2 | 14.93, 18.80 | 14.59 (listed miss), 18.73 | 272, 220 | 14.91, 18.91 |
+| mod bits one division late | 115.6 | 93.7 | | |
+| mod bits one division early | no filter fits within 0.2 to 5 of the model's, so the comparison stops with an error | the same | | |
+
+The pump and R1 errors read above 20 % over either window, and the window moves none of them by more than 0.2 %. The three 600 ns transistor records of the fourfold ring (`tests/cases/loop_length_CORNER.json`) read 1.38, 1.89 and 4.98 % over 400 ns and 0.98, 1.74 and 2.38 % over their windows of 268, 372 and 188 ns at tt, ss_hot and ff_cold.
 
 With the whole filter fitted, every planted pump or filter error lands on the same loop (9.67 to 9.70 MHz), with a residual of 1.8 to 2.5 % of the step rms. The pump gain 25 % high reads only just above 20 %, and that margin is the loop's own, since the model's bandwidth rises 22.5 %. C2 halved stays in the suite as a listed miss (xfail, strict). Halving the ripple capacitor moves the model's -3 dB bandwidth by 1.95 % and its step response by 13.0 % rms, and with the model's own replay standing in for the run it reads 14.16 %, so no faithful figure of this definition reaches 20 % for it. The analysis and the three attempts are in `doc/attempts/agreement_c2.md`. Replaying the CI run's loop records of 36999bc with this term gives 2.513, 2.938 and 2.84 % at tt, ss_hot and ff_cold, the rms term in each case (bandwidth term 1.53, 2.53 and 1.68 %). The rms term alone read 17 to 18 % for a pump gain 40 % low or 50 % high. A second-order fit to the step response was tried first for the bandwidth term and read only 9.5 % for a pump 25 % low.
 
@@ -672,9 +696,9 @@ The comparison replays the run in the event model (`model/events.py`, unchanged)
 
 The drift is fitted as f(t) = f_settled (1 − gap·exp(−t/τ)) from the ring's start. Each curve point is brought to its settled value at its own window's time, the model's ring starts at the share that the drift gives at its own start (1 ns before the run's first reference edge), and the share then settles with τ through the model's bias share, which `model/agreement.py` now sets at the start of both replays. model_error_pct is the rms of the transistor e_k less the model's over the first 400 ns, over the rms of the model's step response alone (the model with the start error less the model from the same bits without it).
 
-#### Run length
+#### Run length from the model's prediction
 
-Before the closed-loop run, the bench replays the same start in the event model on the comparison's own fit, with the mod bits that the RTL will give. These come from `benches/model_dsm.sv` with the sweep on from its first cycle, behind the four fb edges of the co-simulation wrapper's reset. They matched the recorded bits of the 600 ns runs below at every one of their 149 fb edges at all three corners, and the bench prints the first fb edge at which a run's bits differ from them. The model's settling is read with the rule's 64-cycle centred mean, but within 15 ps instead of 25 ps, so that a transistor run whose mean sits up to 10 ps from the model's has settled by then. The run then stops 240 ns later (the rule's 200 ns tail and 40 ns of margin), and never sooner than 424 ns after its first reference edge, which the agreement's 400 ns and its replayed divisions need. Where the model does not settle within 600 ns the run takes 600 ns. settle_ns is then judged on the transistor run by the rule itself, so a run that has not settled with 200 ns to spare prints no settle_ns and the row fails. `tests/cases/loop_length_CORNER.json` holds the three 600 ns runs below (written by `benches/record_loop_case.py`), and their tests check that each one settles at the same time when cut at its predicted length.
+Until the run was paused and ended once decided (above), its length came from the model. The bench replayed the same start in the event model on the comparison's own fit, with the mod bits that the RTL will give (`benches/model_dsm.sv` with the sweep on from its first cycle, behind the four fb edges of the co-simulation wrapper's reset, which matched the recorded bits of the 600 ns runs below at every one of their 149 fb edges). It read the model's settling with the rule's 64-cycle centred mean within 15 ps in place of 25 ps, so that a transistor run whose mean sat up to 10 ps from the model's had settled by then, and stopped the run 240 ns later (the rule's tail and 40 ns of margin), never sooner than 424 ns after its first reference edge. The bench still takes the RTL's bits for the agreement window and prints the first fb edge at which a run's bits differ from them. `tests/cases/loop_length_CORNER.json` holds the three 600 ns runs below (written by `benches/record_loop_case.py`), which the tests now read at every pause of a run with a decided end.
 
 Schematic runs, 1x wire loads, `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.CORNER`. The 600 ns runs were made on a copy of commit d36320b, the shortened ones on copies of commits 74209f5 (tt) and ab3f74d (ss_hot, ff_cold), two at a time. The machine was shared with other runs throughout, at a load average of 6 to 15 on 8 cores, and the CPU seconds of every run here are about 1.5 to 2 times those of the earlier runs below. The CPU before and after should be compared within this table only.
 
@@ -828,7 +852,7 @@ Step comparison at tt, same design and search (6.66 kΩ filter, band 10 at 0.370
 
 settle_ns agrees to 0.01 % and the rms of e_k to 0.5 %, so the bench keeps 4 ps. The two runs' e_k differ by 6.7 ps rms (17.3 ps at most), and their static offsets by 4 ps.
 
-benches/loop.py serves other benches as a library. find_start(corner, target_hz, ratio, icp) returns the band, vctrl and every (band, vctrl, frequency) point of its search, and run(corner) returns a record of the whole bench with the search points, start error, e_k and its ref edges, slips, mod bits, edges, run end, CPU seconds, step and settling.
+benches/loop.py holds the loop's decks and runs for `benches/pll_model.py`: `probe` sets the reference edge for the start error, and `closed_loop` returns a record of the run with e_k and its ref edges, slips, mod bits, edges, run end, CPU seconds, step and settling.
 
 ## Phase-domain model
 
@@ -1373,4 +1397,4 @@ The cuts since 36999bc, each in its bench's section above:
 - loop: band and start from the fit in place of its own search, and the settling run at 7 ps with its gates tied (387 s against 963 s at ss_hot).
 - flow: the router's first two passes in windows of 14 gcells, and no metrics reports or IR-drop analysis (694 s against 1,291 s).
 
-The whole run stays over the 200 CPU-minutes that the five-corner plan aimed at. `.ci/run` on a fresh clone of 8f43be2 (the same benches and design as 18b737f) pinned to two cores of this machine with `taskset -c 6,7`, HOME empty, ended `SIGNOFF PASS` in 112.0 minutes of wall time and 209 CPU-minutes (12,406 s user and 128 s system; spec check 3,928 s, faults 2,675 s), within CI's 120 minutes with 8 to spare. signoff ran two benches at a time there, and the same benches took 8 % less CPU than with all eight cores busy. The margin of 8 minutes is thin: a machine with slower cores, or any bench that grows, takes it. The largest parts left are the model bench, 8.7 to 11.5 CPU-minutes a corner and as much again in the lpf_c2 fault (its seeds' ring gain, 93 to 134 s, its fit's ring decks, about 150 s, and its noise deck at the ff corners), and the cycles bench's two ten-cycle runs, whose step can't grow without moving e_k by more than 2 ps. Bringing the whole transistor loop into CI (about 1,400 to 1,650 s a corner in place of 390 s) would add about 55 CPU-minutes, which no cut in view makes room for.
+The whole run stays over the 200 CPU-minutes that the five-corner plan aimed at. `.ci/run` on a fresh clone of 8f43be2 (the same benches and design as 18b737f) pinned to two cores of this machine with `taskset -c 6,7`, HOME empty, ended `SIGNOFF PASS` in 112.0 minutes of wall time and 209 CPU-minutes (12,406 s user and 128 s system; spec check 3,928 s, faults 2,675 s), within CI's 120 minutes with 8 to spare. signoff ran two benches at a time there, and the same benches took 8 % less CPU than with all eight cores busy. The margin of 8 minutes is thin: a machine with slower cores, or any bench that grows, takes it. The largest parts left are the model bench, 8.7 to 11.5 CPU-minutes a corner and as much again in the lpf_c2 fault (its seeds' ring gain, 93 to 134 s, its fit's ring decks, about 150 s, and its noise deck at the ff corners), and the cycles bench's two ten-cycle runs, whose step can't grow without moving e_k by more than 2 ps. The whole transistor loop is now the loop bench (loop section): 703 to 826 s a corner on 59c432f in place of 384 to 390 s, so on an estimate from those runs it adds about 16 CPU-minutes to a CI run. No CI run has been made with it.
