@@ -60,7 +60,8 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod 
 * At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the core
 * without a shunt on every node, even with the divider and the detector held, so every node
 * keeps 10 GOhm, which moves the ring by less than 0.1 %.
-* reltol 2e-3 cut the Newton iterations of a 24 ns run at tt by 12 %.
+* reltol 2e-3 took 21 % less CPU than the default over 60 ns at tt, with e_k within 0.6 ps rms
+* and the same settling at tt, ss_hot and ff_cold.
 .options method=trap abstol=1e-10 rshunt=1e10 reltol=2e-3
 .tran 1p {stop} 0 {step}
 * With paused set the bench runs the transient itself from ngspice's pipe mode, pausing to
