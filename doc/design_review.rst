@@ -320,10 +320,10 @@ plainly that nothing covers it yet.
        pipe mode, paused every 8 ns once the agreement window is covered, and the run ends at the
        first pause at which the settling rule is decided. The agreement window ends where the
        model's step response stays below 2 % of its peak, at most 400 ns. The deck's code bits are
-       tied to their rails through 1 ohm, and it runs at a 5 ps step. The settling run stays as
+       tied to their rails through 1 ohm, and it runs at a 5 ps step and reltol 2e-3. The settling run stays as
        ``make settle``.
-     - loop bench at the three corners on 59c432f (no slip, settling in 129.4 to 173.7 ns, model
-       error 1.35 to 1.52 %, 11.7 to 13.8 CPU-minutes) in ``doc/design_notes.md``;
+     - loop bench at the three corners on a19ca11 (no slip, settling in 129.4 to 173.7 ns, model
+       error 1.23 to 1.77 %, 13.4 to 14.1 CPU-minutes) in ``doc/design_notes.md``;
        ``tests/test_model_run_length.py`` (window, shortest run, pauses, the recorded 600 ns runs
        decided where they settle), ``tests/test_loop.py`` (paused runs in ngspice),
        ``tests/test_model_agreement.py`` (planted errors over both windows)

@@ -338,7 +338,7 @@ The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or e
 These findings are open:
 
 - The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.2 ps in the CI run of 18b737f).
-- The loop bench now runs the whole transistor loop, but the tables above come from the CI run of 18b737f, whose loop rows came from the settling run of the specification's two-run form (the detector, pump, amplifier, filter and bias on transistors around a behavioural ring and divider, beside the ten transistor cycles of the cycles bench). No CI run has been made with the transistor loop bench yet. Run by itself on the present blocks (`signoff sim signoff/bamspreadclock.toml loop` on 59c432f, schematic) it settled at tt, ss_hot and ff_cold with no slip in 157.6, 173.7 and 129.4 ns, with model errors of 1.37, 1.348 and 1.516 % (design notes).
+- The loop bench now runs the whole transistor loop, but the tables above come from the CI run of 18b737f, whose loop rows came from the settling run of the specification's two-run form (the detector, pump, amplifier, filter and bias on transistors around a behavioural ring and divider, beside the ten transistor cycles of the cycles bench). No CI run has been made with the transistor loop bench yet. Run by itself on the present blocks (`signoff sim signoff/bamspreadclock.toml loop` on a19ca11, schematic) it settled at tt, ss_hot and ff_cold with no slip in 157.6, 173.7 and 129.4 ns, with model errors of 1.23, 1.32 and 1.765 % (design notes).
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
 - Phase margin is least at ff_cold_rhigh (47.14° in the CI run of 18b737f), and the divider's margin at ss_hot_rlow is the bench's first step of 20 %; the divider's pd reset lowered its top frequency there by 2 to 4 %.
 - static_phase_error, a stretch row, is met at every corner (at most 19.53 ps), but only because the detector's pd devices moved the mismatch draws that follow them in netlist order; the seeds are other seeds, and the earlier set read 30.87 ps at ss_hot.

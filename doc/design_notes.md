@@ -582,14 +582,14 @@ Both benches stay within their 6 CPU-minutes at every corner in these runs. Unde
 
 The loop bench (`python3 benches/pll_model.py loop`, bench `loop` of `signoff/bamspreadclock.toml`) runs the whole transistor loop at tt, ss_hot and ff_cold, and the five loop rows (lock, lock_slips, lock_typical, lock_typical_slips, model_agreement) come from it. It calls `block_fit` as the model bench does, runs the fit's spread channel at 3.875 GHz in the band that the fit picked for it, and starts from the preset codes where the fitted ring with hold low runs at 3.875 GHz, with a 0.5 ns phase error. mod comes from the RTL by d_cosim. The comparison with the model then runs on the same fit.
 
-- **Deck.** `benches/loop.sp` ties each code bit (band, icp and nsel) to the rail it names through 1 Ω, as the settling deck does, where each bit had a voltage source of its own. pd and hold go straight to vss at the core's instance, so no source branch sits on a gate. The reference still comes from its source through 200 Ω.
+- **Deck.** `benches/loop.sp` ties each code bit (band, icp and nsel) to the rail it names through 1 Ω, as the settling deck does, where each bit had a voltage source of its own. pd and hold go straight to vss at the core's instance, so no source branch sits on a gate. The reference still comes from its source through 200 Ω. The deck runs at reltol = 2e-3 (below).
 - **Run length.** ngspice runs the deck in its pipe mode, and the bench pauses it with the commands of `benches/loop_pause.txt` every 100 ns, then every 8 ns from the shortest run on. At each of the later pauses the bench reads the run so far and ends it at the first pause at which the settling rule is decided, that is, the run has settled and goes on 200 ns after it. The shortest run is the agreement window with the six reference cycles that its replay needs, or the first cycle that the rule's centred mean can take with its 200 ns tail (cycle 32), whichever ends later. No run goes past 600 ns. A paused run differs from a batch run only by the time points at its pauses (a test deck's vctrl within 1 µV).
-- **Agreement window.** The window ends where the model's own step response (the model with the start error less the model from the same bits without it) falls and stays below 2 % of its peak, 10 ps of the 0.5 ns start, and it is at most 400 ns. The bench finds it before the run from the RTL's bits: 264 ns at tt, 364 ns at ss_hot and 196 ns at ff_cold (on 59c432f). We take this in place of the first 400 ns of the definition because the step response is over by then. Past the window it holds under 0.06 % of its mean square over the first 400 ns (tt and ff_cold), so the later cycles add only the steady residual of two settled loops, which dilutes the rms term's denominator and inflates the figure (2.47 % over 400 ns against 1.73 % over 264 ns on the recorded settling run). The run then lasts as long as the settling rule needs, and the window sets it only where the step is slow (ss_hot).
+- **Agreement window.** The window ends where the model's own step response (the model with the start error less the model from the same bits without it) falls and stays below 2 % of its peak, 10 ps of the 0.5 ns start, and it is at most 400 ns. The bench finds it before the run from the RTL's bits: 264 ns at tt, 364 ns at ss_hot and 196 ns at ff_cold (on a19ca11). We take this in place of the first 400 ns of the definition because the step response is over by then. Past the window it holds under 0.06 % of its mean square over the first 400 ns (tt and ff_cold), so the later cycles add only the steady residual of two settled loops, which dilutes the rms term's denominator and inflates the figure (2.47 % over 400 ns against 1.73 % over 264 ns on the recorded settling run). The run then lasts as long as the settling rule needs, and the window sets it only where the step is slow (ss_hot).
 - **Step.** 5 ps, 50 steps a ring cycle at 3.875 GHz. Against 4 ps at tt it gave the same settling and slips and moved e_k by 1.4 ps rms (table below).
 
 Before this, the run length came from the model's predicted settling within 15 ps, plus the rule's tail and 40 ns, and at least 424 ns for the 400 ns window. The prediction sat about 100 ns after the transistor's own settling, so on 18d692b the runs took 481 to 514 ns for settling at 129 to 170 ns. Replaying the three 600 ns records of `tests/cases/loop_length_CORNER.json` with pauses gives the same settle_ns as the whole runs at all three corners, with runs of 410.9, 476.9 and 330.9 ns in place of 482.9, 556.9 and 450.9 ns (`tests/test_model_run_length.py`).
 
-Results on the present blocks, schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop.CORNER` on 59c432f, the three corners side by side at a load average of 6 to 9 on 8 cores shared with other benches. The first runs, on 2259b0a (tt and ff_cold, beside the 4 ps run) and 5fbfd89 (ss_hot), the same bench, gave the same figures with the CPU in the last row.
+Results on the present blocks, schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/final.CORNER` on a19ca11, the three corners side by side at a load average of 2 to 8 on 8 cores shared with other benches. The runs at the default reltol on 59c432f (`--out build/runs/loop.CORNER`) and the first runs on 2259b0a (tt and ff_cold) and 5fbfd89 (ss_hot) gave the same slips and settle_ns, with the CPU in the last rows.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -597,14 +597,18 @@ Results on the present blocks, schematic, 1x wire loads, `signoff sim signoff/ba
 | agreement window (ns) | 264 | 364 | 196 |
 | slips (lock_slips, 0) | 0 | 0 | 0 |
 | settle_ns (lock, at most 1,000) | 157.6 | 173.7 | 129.4 |
-| model_error_pct (at most 20), rms and bandwidth terms | 1.37 (1.03, 1.37) | 1.348 (1.32, 1.35) | 1.516 (1.08, 1.52) |
+| model_error_pct (model_agreement, at most 20) | 1.23 | 1.32 | 1.765 |
 | run length (ns) | 361.6 | 389.7 | 337.4 |
-| loop run CPU (s), per simulated ns | 657, 1.82 | 584, 1.50 | 696, 2.06 |
-| fit for the comparison, probe (s) | 124, 14 | 110, 8 | 118, 11 |
-| bench CPU (s, minutes) | 797, 13.3 | 703, 11.7 | 826, 13.8 |
-| first runs: loop run CPU, bench CPU (s) | 682, 799 | 602, 720 | 696, 815 |
+| loop run CPU (s), per simulated ns | 643, 1.77 | 641, 1.64 | 679, 2.01 |
+| fit for the comparison, probe (s) | 151, 15 | 148, 12 | 148, 17 |
+| bench CPU (s, minutes) | 809, 13.5 | 801, 13.4 | 845, 14.1 |
+| default reltol on 59c432f: model_error_pct | 1.37 | 1.348 | 1.516 |
+| default reltol on 59c432f: loop run, fit, bench CPU (s) | 657, 124, 797 | 584, 110, 703 | 696, 118, 826 |
+| first runs: loop run, bench CPU (s) | 682, 799 | 602, 720 | 696, 815 |
 
-settle_ns at tt and ff_cold is that of the runs on 18d692b (157.6 and 129.4 ns) to the cycle, and 4 ns later at ss_hot (169.7 ns there). The ss_hot run ends at its shortest, which its 364 ns window sets. tt and ff_cold end at the first pause that holds 200 ns after their settling, 32 and 8 ns after their shortest. Only ss_hot meets the 12 CPU-minutes aimed at, and tt and ff_cold miss it by 1.3 and 1.8 minutes under this load. The closed-loop run takes 83 to 85 % of the bench, and its CPU per simulated ns sits at or above the top of the 1.5 to 1.9 s/ns seen on the less loaded machine of earlier runs. The fit takes 110 to 124 s (every band at vmid 35 to 45 s, the five picked bands 28 to 36 s, drift 14 to 19 s, pump table 19 to 20 s) and the probe 8 to 14 s. The fit measures the five bands that the model bench picks, so that the comparison stays on the model bench's own fit; the loop band alone would save about 20 s.
+settle_ns at tt and ff_cold is that of the runs on 18d692b (157.6 and 129.4 ns) to the cycle, and 4 ns later at ss_hot (169.7 ns there). The ss_hot run ends at its shortest, which its 364 ns window sets. tt and ff_cold end at the first pause that holds 200 ns after their settling, 32 and 8 ns after their shortest.
+
+The bench misses the 12 CPU-minutes aimed at by 1.4 to 2.1 minutes in these runs, and met it only at ss_hot on 59c432f (11.7). The CPU of one run moves with the machine's load by up to a third: the fit's decks, the same in every run, took 110 to 124 s on 59c432f and 148 to 151 s on a19ca11. The closed-loop run takes about 80 % of the bench, and its CPU per simulated ns sits at the top of the 1.5 to 1.9 s/ns seen on the less loaded machine of earlier runs. The fit consists of every band at vmid (35 to 48 s), the five picked bands (28 to 46 s), the drift record (14 to 26 s) and the pump table (19 to 29 s), and the probe takes 8 to 17 s. The fit measures the five bands that the model bench picks, so that the comparison stays on the model bench's own fit; the loop band alone would save about a fifth of the fit.
 
 Step comparison at tt, the same fit and start, `signoff sim ... loop --corner tt` on a copy of 2259b0a with the step set to 4 ps, beside the 5 ps run:
 
@@ -615,7 +619,15 @@ Step comparison at tt, the same fit and start, `signoff sim ... loop --corner tt
 
 The two runs' e_k differ by 1.39 ps rms (3.0 ps at most, 0.88 ps on average). A hand run of the deck at tt for 24 ns at 5 ps (`make hand`, ngspice's rusage) took 5,278 accepted time points (4.5 ps on average) and 675 rejected ones, 3.5 Newton iterations a time point, and 90 % of its CPU in device loads. The step is held to 50 steps a ring cycle, so it gives no more than the 8 % above.
 
-Two cuts of the closed-loop run's CPU were tried on the same 24 ns hand run. trtol = 14 left every time point as it was, so the local truncation error does not hold the step back. reltol = 2e-3 cut the Newton iterations by 12 % and the rejected time points from 675 to 249; it was not taken, because it would need its own check of settle_ns and e_k at every corner.
+Two cuts of the closed-loop run's CPU were tried on hand runs of the deck at tt. trtol = 14 left every time point of the 24 ns run as it was, so the local truncation error does not hold the step back. reltol = 2e-3 took 21 % less CPU than the default over 60 ns with both runs side by side (102 s against 130 s, 45,499 against 51,302 Newton iterations, 593 against 1,607 rejected time points), so the deck now runs at reltol = 2e-3. The bench on a19ca11 (and on a9c99b1, the same deck, with the same figures) against the runs on 59c432f at the default:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| slips, settle_ns, both | 0, 157.6 | 0, 173.7 | 0, 129.4 |
+| model_error_pct, default and 2e-3 | 1.37, 1.23 | 1.348, 1.32 | 1.516, 1.765 |
+| e_k of the two runs, rms and largest difference (ps) | 0.28, 0.51 | 0.13, 0.28 | 0.58, 1.57 |
+
+The e_k difference lies within that of the 4 ps and 5 ps runs (1.39 ps rms), and the step comparison above was made at the default reltol. The whole runs' CPU does not compare across the two commits, since the load moved the fit's unchanged decks by 22 to 35 %.
 
 - **Failure met: a paused run read the pause before.** The first paused run at tt found the previous pause's marker in the last 64 bytes of its log, so the bench went on without waiting for ngspice and read a raw file one pause old. The paused-run test in `tests/test_loop.py` caught it (a read at 10 ns returned the run to 5 ns). The bench now looks for the marker only in what ngspice wrote after the commands were sent. That run was stopped after its fit (about 160 CPU-s).
 
@@ -1397,4 +1409,4 @@ The cuts since 36999bc, each in its bench's section above:
 - loop: band and start from the fit in place of its own search, and the settling run at 7 ps with its gates tied (387 s against 963 s at ss_hot).
 - flow: the router's first two passes in windows of 14 gcells, and no metrics reports or IR-drop analysis (694 s against 1,291 s).
 
-The whole run stays over the 200 CPU-minutes that the five-corner plan aimed at. `.ci/run` on a fresh clone of 8f43be2 (the same benches and design as 18b737f) pinned to two cores of this machine with `taskset -c 6,7`, HOME empty, ended `SIGNOFF PASS` in 112.0 minutes of wall time and 209 CPU-minutes (12,406 s user and 128 s system; spec check 3,928 s, faults 2,675 s), within CI's 120 minutes with 8 to spare. signoff ran two benches at a time there, and the same benches took 8 % less CPU than with all eight cores busy. The margin of 8 minutes is thin: a machine with slower cores, or any bench that grows, takes it. The largest parts left are the model bench, 8.7 to 11.5 CPU-minutes a corner and as much again in the lpf_c2 fault (its seeds' ring gain, 93 to 134 s, its fit's ring decks, about 150 s, and its noise deck at the ff corners), and the cycles bench's two ten-cycle runs, whose step can't grow without moving e_k by more than 2 ps. The whole transistor loop is now the loop bench (loop section): 703 to 826 s a corner on 59c432f in place of 384 to 390 s, so on an estimate from those runs it adds about 16 CPU-minutes to a CI run. No CI run has been made with it.
+The whole run stays over the 200 CPU-minutes that the five-corner plan aimed at. `.ci/run` on a fresh clone of 8f43be2 (the same benches and design as 18b737f) pinned to two cores of this machine with `taskset -c 6,7`, HOME empty, ended `SIGNOFF PASS` in 112.0 minutes of wall time and 209 CPU-minutes (12,406 s user and 128 s system; spec check 3,928 s, faults 2,675 s), within CI's 120 minutes with 8 to spare. signoff ran two benches at a time there, and the same benches took 8 % less CPU than with all eight cores busy. The margin of 8 minutes is thin: a machine with slower cores, or any bench that grows, takes it. The largest parts left are the model bench, 8.7 to 11.5 CPU-minutes a corner and as much again in the lpf_c2 fault (its seeds' ring gain, 93 to 134 s, its fit's ring decks, about 150 s, and its noise deck at the ff corners), and the cycles bench's two ten-cycle runs, whose step can't grow without moving e_k by more than 2 ps. The whole transistor loop is now the loop bench (loop section): 703 to 845 s a corner on 59c432f and a19ca11 in place of 384 to 390 s, so on an estimate from those runs it adds about 16 to 22 CPU-minutes to a CI run. No CI run has been made with it.
