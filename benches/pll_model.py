@@ -19,6 +19,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 from measure import MeasurementError, crossings, high_intervals  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
+from pump_current import DELIVERED_UNITS  # noqa: E402
 from model import agreement, blocks, channels, noise, rtl, seeds, spread  # noqa: E402
 from model.events import LoopModel, ModelError  # noqa: E402
 from model.fits import BANDS, Fit, FitError  # noqa: E402
@@ -599,7 +600,8 @@ def pump_dc(corner, folder, ledger, icp):
     with ledger.part("pump, current against vctrl"):
         result = simulate(corner, folder, "model_pump_dc",
                           {"model_pump_dc_code.sp": "\n".join(lines)}, outputs=("pump_dc_*.txt",))
-    unit, vmid_measured = printed(result.log, "i(viu)"), printed(result.log, "v(vmid)")
+    unit = printed(result.log, "i(viu)") / DELIVERED_UNITS
+    vmid_measured = printed(result.log, "v(vmid)")
     # The bias block's nodes start the noise deck's operating points, whose source stepping can
     # otherwise land its start-up circuit in the wrong state.
     bias_nodes = {("iu" if name == "bias_iu" else name): float(value) for name, value in
@@ -672,7 +674,7 @@ def pump_transient(corner, folder, ledger, icp, vctrl, errors=PUMP_ERRORS):
     error = fbs[keep] - refs[keep]
     charge = blocks.cycle_charges(time_, wave["i(vsense)"], ref_edges[keep], PERIOD)
     timing = blocks.pulse_timing(refs[keep], fbs[keep], up[keep], dn[keep])
-    unit = float(np.mean(wave["i(viu)"]))
+    unit = float(np.mean(wave["i(viu)"])) / DELIVERED_UNITS
     order = np.argsort(error)
     return {"error": error[order], "charge": charge[order], "unit": unit, **timing, **values}
 
@@ -884,7 +886,8 @@ def pump_codes(corner, folder, ledger, codes, netlist=None):
     with ledger.part("mismatch, pump at every code"):
         result = simulate(corner, folder, "model_pump_codes",
                           {"model_pump_codes_list.sp": "\n".join(lines)}, netlist=netlist)
-    return code_currents(result.log, codes)
+    currents, units = code_currents(result.log, codes)
+    return currents, {code: unit / DELIVERED_UNITS for code, unit in units.items()}
 
 
 def ring_gain(corner, folder, ledger, band, vctrl, hz, netlist=None):

@@ -34,8 +34,8 @@ Vreset_pd reset_pd 0 pwl(0 {vdd} 10p {vdd} 30p 0)
 .if (mode == 0)
 * BIAS LOADS
 * iu and iamp each see the first device of the block that they bias, as in the loop.
-Nunit_load iu iu unit_load_source 0 nmos_lvt l=480n nfin=128 asej={128*1.458e-15} adej={128*1.458e-15} psej={128*0.162e-6} pdej={128*0.162e-6}
-Runit_load unit_load_source 0 {44k*rscale}
+Nunit_load iu iu unit_load_source 0 nmos_lvt l=480n nfin=1024 asej={1024*1.458e-15} adej={1024*1.458e-15} psej={1024*0.162e-6} pdej={1024*0.162e-6}
+Runit_load unit_load_source 0 {5.5k*rscale}
 Namp_load iamp iamp 0 0 nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6}
 
 * RING, BUFFER AND DIVIDER

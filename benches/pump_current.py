@@ -16,6 +16,12 @@ RATIOS = range(14, 19)
 DIRECTIONS = ("up", "dn")
 LIMIT = 0.05
 DUMP_LIMIT = 0.02  # V, dump less vctrl while the amplifier sources or sinks the whole pump current
+# cp.iu carries eight unit currents, which the pump's unit diode divides by eight.
+DELIVERED_UNITS = 8
+SUPPLY = (0.665, 0.735)  # V, the specification's 0.7 V +-5 %
+SUPPLY_NOMINAL = 0.7  # V
+SUPPLY_LIMIT = 0.02  # span of Iu over the supply, against Iu at SUPPLY_NOMINAL
+SUPPLY_RATIO = 16
 DECK = Path(__file__).resolve().parent / "pump_current.sp"
 RATIO_LIST = "pump_current_ratios.sp"
 CELLS = ("bias", "cp", "cp_amp")
@@ -35,6 +41,10 @@ def sweep_file(ratio, direction):
 
 def dump_file(ratio, direction):
     return f"pump_{ratio}_{direction}_dump.txt"
+
+
+def supply_file(direction):
+    return f"pump_supply_{direction}.txt"
 
 
 def ratio_list(ratios=RATIOS):
@@ -92,6 +102,28 @@ def ratio_error(pump, unit, ratio, direction):
     return sign * pump / (ratio * unit) - 1.0
 
 
+def supply_span(supply, current, nominal=SUPPLY_NOMINAL):
+    """Span of a current over a supply sweep, max less min, against its value at nominal.
+
+    The sweep must rise, reach both ends of SUPPLY and hold one sign of current throughout.
+    """
+    supply = np.asarray(supply, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if supply.ndim != 1 or supply.size < 2 or supply.shape != current.shape:
+        raise ValueError("supply and current arrays unusable")
+    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(current))):
+        raise ValueError("non-finite supply or current")
+    if np.any(np.diff(supply) <= 0):
+        raise ValueError("the supply does not rise through the sweep")
+    if supply[0] > SUPPLY[0] + 1e-9 or supply[-1] < SUPPLY[1] - 1e-9:
+        raise ValueError(f"the sweep runs {supply[0]:.4f} to {supply[-1]:.4f} V, not "
+                         f"{SUPPLY[0]} to {SUPPLY[1]} V")
+    if not (np.all(current > 0) or np.all(current < 0)):
+        raise ValueError("the current is zero or changes sign over the sweep")
+    magnitude = np.abs(current)
+    return float((magnitude.max() - magnitude.min()) / np.interp(nominal, supply, magnitude))
+
+
 def worst(errors):
     """The entry of a mapping whose error has the largest magnitude, as (key, error)."""
     if not errors:
@@ -110,7 +142,8 @@ def measure(corner, folder, ratios=RATIOS, netlist=None):
     """Runs the sweeps at one corner.
 
     netlist is the text of the cells in place of spice/, as the mismatch seeds give it. Returns
-    {(ratio, direction): (vctrl, error)}, iu and {(ratio, direction): (vctrl, dump less vctrl)}.
+    {(ratio, direction): (vctrl, error)}, Iu, {(ratio, direction): (vctrl, dump less vctrl)} and
+    {direction: (supply, pump current, Iu)} of the supply sweep at SUPPLY_RATIO.
     """
     folder = Path(folder)
     hand = ngspice.HandCorner(corner, folder, cells=CELLS)
@@ -120,12 +153,15 @@ def measure(corner, folder, ratios=RATIOS, netlist=None):
         for direction in DIRECTIONS:
             (folder / sweep_file(ratio, direction)).unlink(missing_ok=True)
             (folder / dump_file(ratio, direction)).unlink(missing_ok=True)
+    for direction in DIRECTIONS:
+        (folder / supply_file(direction)).unlink(missing_ok=True)
     ngspice.run(DECK, folder, f"pump_{corner}")
     errors, dump = {}, {}
     units = []
     for ratio in ratios:
         for direction in DIRECTIONS:
             vctrl, pump, unit = read_sweep(folder / sweep_file(ratio, direction))
+            unit = unit / DELIVERED_UNITS
             errors[(ratio, direction)] = (vctrl, ratio_error(pump, unit, ratio, direction))
             units.append(unit)
             dump_vctrl, voltage = read_dump(folder / dump_file(ratio, direction))
@@ -133,7 +169,11 @@ def measure(corner, folder, ratios=RATIOS, netlist=None):
                 raise ngspice.SimulationError(f"{dump_file(ratio, direction)}: vctrl differs "
                                               "from the current sweep")
             dump[(ratio, direction)] = (vctrl, voltage - vctrl)
-    return errors, np.concatenate(units), dump
+    supply = {}
+    for direction in DIRECTIONS:
+        voltage, pump, unit = read_sweep(folder / supply_file(direction))
+        supply[direction] = (voltage, pump, unit / DELIVERED_UNITS)
+    return errors, np.concatenate(units), dump, supply
 
 
 def mismatch_at(errors, ratio, voltage):
@@ -210,7 +250,7 @@ def seed_report(corner, folder):
 
 
 def report(corner, folder):
-    errors, units, dump = measure(corner, folder)
+    errors, units, dump, supply = measure(corner, folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
     print(f"{corner}: iu {units.min() * 1e6:.3f} to {units.max() * 1e6:.3f} uA")
     print("  N  dir  at vmid   min over window  max over window   UP/DN mismatch at vmid")
@@ -228,11 +268,26 @@ def report(corner, folder):
     dump_verdict = "pass" if abs(offset) <= DUMP_LIMIT else "FAIL"
     print(f"  worst dump less vctrl {offset * 1e3:+.2f} mV (N {dump_key[0]}, {dump_key[1]}), "
           f"{dump_verdict} against {DUMP_LIMIT * 1e3:.0f} mV")
-    return abs(value) <= LIMIT and abs(offset) <= DUMP_LIMIT
+    spans = []
+    for direction in DIRECTIONS:
+        voltage, pump, unit = supply[direction]
+        unit_span, pump_span = supply_span(voltage, unit), supply_span(voltage, pump)
+        spans.append(unit_span)
+        print(f"  supply {voltage[0]:.3f} to {voltage[-1]:.3f} V, N {SUPPLY_RATIO} {direction}: iu "
+              f"{np.interp(voltage[0], voltage, unit) * 1e6:.3f}, "
+              f"{np.interp(SUPPLY_NOMINAL, voltage, unit) * 1e6:.3f}, "
+              f"{np.interp(voltage[-1], voltage, unit) * 1e6:.3f} uA at the ends and "
+              f"{SUPPLY_NOMINAL} V, span {unit_span * 100:.2f} %; pump current span "
+              f"{pump_span * 100:.2f} %")
+    supply_verdict = "pass" if max(spans) <= SUPPLY_LIMIT else "FAIL"
+    print(f"  worst span of iu over the supply {max(spans) * 100:.2f} %, {supply_verdict} against "
+          f"{SUPPLY_LIMIT * 100:.0f} %")
+    return abs(value) <= LIMIT and abs(offset) <= DUMP_LIMIT and max(spans) <= SUPPLY_LIMIT
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Pump current against N*Iu over the control window.")
+    parser = argparse.ArgumentParser(description="Pump current against N*Iu over the control window, "
+                                     "and Iu over the supply.")
     parser.add_argument("--corner", choices=sorted(ngspice.CORNERS), action="append")
     parser.add_argument("--folder", default=str(ngspice.ROOT / "build" / "pump_current"))
     parser.add_argument("--seeds", action="store_true",

@@ -19,7 +19,7 @@ Vicp3 icp3 0 0
 Vctrl vctrl 0 {vdd/2}
 
 * BIAS, PUMP AND AMPLIFIER
-* Vunit carries the unit current that the bias delivers into the pump.
+* Vunit carries the eight unit currents that the bias delivers into the pump.
 Vunit bias_iu iu 0
 Xbias pd bias_iu iamp vbias vmid vdd 0 bias
 Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd 0 cp
@@ -70,5 +70,25 @@ while index < length(ratios)
 
   let index = index + 1
 end
+
+* SUPPLY
+* N = 16 with vctrl at the corner's vdd/2 while the supply runs over the specification's 0.7 V
+* +-5 %. The codes and switches stay at the corner's levels, which Iu does not see.
+alter vicp0 dc = 0
+alter vicp1 dc = 0
+alter vicp2 dc = supply
+alter vicp3 dc = supply
+alter vup dc = supply
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = supply
+dc vsupply 0.665 0.7351 0.005
+wrdata pump_supply_up.txt vctrl#branch vunit#branch
+alter vup dc = 0
+alter vupb dc = supply
+alter vdn dc = supply
+alter vdnb dc = 0
+dc vsupply 0.665 0.7351 0.005
+wrdata pump_supply_dn.txt vctrl#branch vunit#branch
 .endc
 .end

@@ -2,36 +2,44 @@
 
 * POWER DOWN
 Npd_inv_n pdb pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Npd_inv_p pdb pd vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Npd_inv_p pdb pd vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ also feeds Rbleed
 Noff_vbp vbp pdb vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
 Noff_sense sense pd vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
 
 * REFERENCE
-* Iref = Vgs(Nsense)/Rref = 20 uA. Nsense runs at 2.5 uA a fin, where its Vgs is about 0.32 V at
-* every corner, and its eight fins hold its threshold's share of Iref near 2 % at one sigma.
-* The PMOS mirrors are 160n long, which puts them nearer strong inversion than at 40n, so a
-* threshold offset moves their current less.
-Nmirror vbp vbp vdd vdd pmos_lvt l=160n nfin=40 asej={40*1.458e-15} adej={40*1.458e-15} psej={40*0.162e-6} pdej={40*0.162e-6} $ reference of every PMOS copy, 0.5 uA a fin
-Nfeed sense vbp vdd vdd pmos_lvt l=160n nfin=40 asej={40*1.458e-15} adej={40*1.458e-15} psej={40*0.162e-6} pdej={40*0.162e-6}
-Nfollow vbp sense ref vss nmos_slvt l=40n nfin=40 asej={40*1.458e-15} adej={40*1.458e-15} psej={40*0.162e-6} pdej={40*0.162e-6} $ low Vgs, headroom for Nfeed
-Nsense sense ref vss vss nmos_lvt l=40n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6}
-Rref ref vss {16.0k*rscale}
+* Iref = Vgs(Nsense)/Rref = 20 uA. slvt and 1.25 uA a fin put Vgs(Nsense) near 0.23 V, about
+* 0.1 V below an lvt device at 2.5 uA a fin, which the follower and Nfeed need at ss_hot_rlow.
+* The PMOS mirrors are slvt at 160n with about 80 mV across their source resistors, which
+* divides the effect of their threshold offsets by about two.
+Rmirror vdd mirror_source {4k*rscale}
+Nmirror vbp vbp mirror_source vdd pmos_slvt l=160n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={80*0.162e-6} pdej={80*0.162e-6} $ reference of every PMOS copy, 0.25 uA a fin
+Rfeed vdd feed_source {4k*rscale}
+Nfeed sense vbp feed_source vdd pmos_slvt l=160n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={80*0.162e-6} pdej={80*0.162e-6}
+Nfollow vbp sense ref vss nmos_slvt l=40n nfin=120 asej={120*1.458e-15} adej={120*1.458e-15} psej={120*0.162e-6} pdej={120*0.162e-6} $ low Vgs, headroom for Nfeed
+Nsense sense ref vss vss nmos_slvt l=40n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ 16 fins hold its share of Iref near 3 % at one sigma
+Rref ref vss {10.82k*rscale}
+* Rbleed takes a current that grows with vdd out of the follower, which cancels the rise of
+* the PMOS copies with their drain voltage (Iu within 1 % from 0.665 to 0.735 V).
+Rbleed pdb ref {500k*rscale}
 
 * START-UP
 * The sensing inverter runs from pdb and draws nothing while pd is high.
 Nstart_up start ref pdb vdd pmos_rvt l=40n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nstart_down start ref vss vss nmos_slvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6}
+Nstart_down start ref vss vss nmos_slvt l=20n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ holds start low down to ref near 0.19 V
 Nstart_reset start pd vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nstart vbp start vss vss nmos_rvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
 
 * MIRROR OUTPUTS
-Nunit iu vbp vdd vdd pmos_lvt l=160n nfin=5 asej={5*1.458e-15} adej={5*1.458e-15} psej={5*0.162e-6} pdej={5*0.162e-6} $ 2.5 uA, one eighth of the reference
-Namp iamp vbp vdd vdd pmos_lvt l=160n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={10*0.162e-6} pdej={10*0.162e-6} $ 5 uA
+Runit vdd unit_source {4k*rscale}
+Nunit iu vbp unit_source vdd pmos_slvt l=160n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={80*0.162e-6} pdej={80*0.162e-6} $ 8 Iu, 1:1 with the reference, divided by eight in the pump
+Ramp vdd amp_source {16k*rscale}
+Namp iamp vbp amp_source vdd pmos_slvt l=160n nfin=20 asej={20*1.458e-15} adej={20*1.458e-15} psej={20*0.162e-6} pdej={20*0.162e-6} $ 5 uA
 
 * RING BIAS
 * The ring's diode is one eighth of the ring's fixed sink at the sink's density, and the PMOS
 * copy that feeds it is eight times the reference.
-Nring_p vbias vbp vdd vdd pmos_lvt l=160n nfin=320 asej={320*1.458e-15} adej={320*1.458e-15} psej={320*0.162e-6} pdej={320*0.162e-6} $ 160 uA
+Rring_p vdd ring_p_source {500*rscale}
+Nring_p vbias vbp ring_p_source vdd pmos_slvt l=160n nfin=640 asej={640*1.458e-15} adej={640*1.458e-15} psej={640*0.162e-6} pdej={640*0.162e-6} $ 160 uA
 Nring_n vbias vbias ring_source vss nmos_lvt l=40n nfin=58 asej={58*1.458e-15} adej={58*1.458e-15} psej={58*0.162e-6} pdej={58*0.162e-6}
 * 50 mV across the diode's and the sink's source resistors divides the effect of their
 * threshold offsets by about three.
@@ -55,6 +63,11 @@ Cw_sense sense vss {wload}
 Cw_ref ref vss {wload}
 Cw_start start vss {wload}
 Cw_ring_source ring_source vss {wload}
+Cw_mirror_source mirror_source vss {wload}
+Cw_feed_source feed_source vss {wload}
+Cw_unit_source unit_source vss {wload}
+Cw_amp_source amp_source vss {wload}
+Cw_ring_p_source ring_p_source vss {wload}
 Cw_mid_top mid_top vss {wload}
 
 .ends bias
