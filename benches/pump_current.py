@@ -22,10 +22,15 @@ SUPPLY = (0.665, 0.735)  # V, the specification's 0.7 V +-5 %
 SUPPLY_NOMINAL = 0.7  # V
 SUPPLY_LIMIT = 0.02  # span of Iu over the supply, against Iu at SUPPLY_NOMINAL
 SUPPLY_RATIO = 16
+# Vds of the reference's follower and of its feed, at least, with Nsense HEADROOM_SIGMAS slow
+FOLLOW_HEADROOM = 0.08  # V
+FEED_HEADROOM = 0.15  # V
+HEADROOM_SIGMAS = 3
+HEADROOM_LINE = re.compile(r"^(follow_vds|feed_vds) = (\S+)\s*$", re.MULTILINE)
 DECK = Path(__file__).resolve().parent / "pump_current.sp"
 RATIO_LIST = "pump_current_ratios.sp"
 CELLS = ("bias", "cp", "cp_amp")
-MISMATCH_CELLS = ("cp", "cp_amp")
+MISMATCH_CELLS = ("bias", "cp", "cp_amp")
 
 
 def codes(ratio):
@@ -102,6 +107,49 @@ def ratio_error(pump, unit, ratio, direction):
     return sign * pump / (ratio * unit) - 1.0
 
 
+def read_headroom(log):
+    """Vds of Nfollow and Nfeed from the lines of the deck's operating point."""
+    found = {}
+    for name, text in HEADROOM_LINE.findall(log):
+        if name in found:
+            raise ngspice.SimulationError(f"the log holds {name} twice")
+        try:
+            found[name] = float(text)
+        except ValueError as error:
+            raise ngspice.SimulationError(f"unreadable {name} {text!r}") from error
+    if set(found) != {"follow_vds", "feed_vds"}:
+        raise ngspice.SimulationError("the log lacks the headroom of the reference")
+    if not all(np.isfinite(value) for value in found.values()):
+        raise ngspice.SimulationError("non-finite headroom")
+    return {"follow": found["follow_vds"], "feed": found["feed_vds"]}
+
+
+def slow_sense(text, sigmas=HEADROOM_SIGMAS):
+    """The cells' text with Nsense of bias given a threshold sigmas of its sigma slow.
+
+    A positive delvtrand lowers the threshold, so the slow draw is negative.
+    """
+    lines = text.splitlines()
+    cell, hits = None, []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else None
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif cell == "bias" and words and words[0] == "Nsense":
+            hits.append(index)
+    if len(hits) != 1:
+        raise ValueError(f"bias holds {len(hits)} Nsense devices, not one")
+    line = lines[hits[0]]
+    fins = re.search(r"\bnfin=(\d+)\b", line)
+    if not fins or "delvtrand" in line.lower():
+        raise ValueError("Nsense has no fin count or already a delvtrand")
+    value = -sigmas * SIGMA_ONE_FIN / np.sqrt(int(fins.group(1)))
+    lines[hits[0]] = f"{line} delvtrand={value:.6e}"
+    return "\n".join(lines) + "\n"
+
+
 def supply_span(supply, current, nominal=SUPPLY_NOMINAL):
     """Span of a current over a supply sweep, max less min, against its value at nominal.
 
@@ -143,7 +191,8 @@ def measure(corner, folder, ratios=RATIOS, netlist=None):
 
     netlist is the text of the cells in place of spice/, as the mismatch seeds give it. Returns
     {(ratio, direction): (vctrl, error)}, Iu, {(ratio, direction): (vctrl, dump less vctrl)} and
-    {direction: (supply, pump current, Iu)} of the supply sweep at SUPPLY_RATIO.
+    {direction: (supply, pump current, Iu)} of the supply sweep at SUPPLY_RATIO, and the Vds of
+    the reference's follower and feed, {"follow": ..., "feed": ...}.
     """
     folder = Path(folder)
     hand = ngspice.HandCorner(corner, folder, cells=CELLS)
@@ -155,7 +204,8 @@ def measure(corner, folder, ratios=RATIOS, netlist=None):
             (folder / dump_file(ratio, direction)).unlink(missing_ok=True)
     for direction in DIRECTIONS:
         (folder / supply_file(direction)).unlink(missing_ok=True)
-    ngspice.run(DECK, folder, f"pump_{corner}")
+    result = ngspice.run(DECK, folder, f"pump_{corner}")
+    headroom = read_headroom(result.log)
     errors, dump = {}, {}
     units = []
     for ratio in ratios:
@@ -173,7 +223,7 @@ def measure(corner, folder, ratios=RATIOS, netlist=None):
     for direction in DIRECTIONS:
         voltage, pump, unit = read_sweep(folder / supply_file(direction))
         supply[direction] = (voltage, pump, unit / DELIVERED_UNITS)
-    return errors, np.concatenate(units), dump, supply
+    return errors, np.concatenate(units), dump, supply, headroom
 
 
 def mismatch_at(errors, ratio, voltage):
@@ -214,28 +264,48 @@ def gain_change(seed, nominal):
     return {key: (1 + seed[key]) / (1 + nominal[key]) - 1 for key in nominal}
 
 
+def supply_point(supply, vdd):
+    """Pump current, the mean of the UP and DN magnitudes, and Iu at one supply of the sweep."""
+    if set(supply) != set(DIRECTIONS):
+        raise ValueError("the supply sweep lacks a direction")
+    pumps, units = [], []
+    for direction in DIRECTIONS:
+        voltage, pump, unit = (np.asarray(values, dtype=float) for values in supply[direction])
+        if not voltage[0] <= vdd <= voltage[-1]:
+            raise ValueError(f"{vdd} V lies outside the {direction} sweep")
+        pumps.append(abs(float(np.interp(vdd, voltage, pump))))
+        units.append(float(np.interp(vdd, voltage, unit)))
+    return sum(pumps) / 2, sum(units) / 2
+
+
 def seed_spread(corner, folder, seeds=SEEDS):
-    """Pump current at vmid of every seed of threshold mismatch on cp and cp_amp, against the
-    nominal netlist. Returns {(ratio, direction): changes by seed} and the UP/DN mismatch of
-    each ratio by seed."""
+    """Pump current at vmid of every seed of threshold mismatch on bias, cp and cp_amp, against
+    the nominal netlist. Returns {(ratio, direction): changes of the ratio to N * Iu by seed},
+    the UP/DN mismatch of each ratio by seed, and the changes of the pump current at
+    SUPPLY_RATIO and of Iu themselves by seed, {"pump": ..., "unit": ...}."""
     folder = Path(folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
     text = cell_text()
-    nominal = at_vmid(measure(corner, folder / "nominal", netlist=text)[0], vdd)
+    errors, _, _, supply, _ = measure(corner, folder / "nominal", netlist=text)
+    nominal, nominal_currents = at_vmid(errors, vdd), supply_point(supply, vdd)
     changes = {key: [] for key in nominal}
+    currents = {"pump": [], "unit": []}
     for seed in seeds:
         netlist, _ = mismatch_netlist(text, MISMATCH_CELLS, seed)
-        errors = measure(corner, folder / f"seed_{seed:02d}", netlist=netlist)[0]
+        errors, _, _, supply, _ = measure(corner, folder / f"seed_{seed:02d}", netlist=netlist)
         for key, value in gain_change(at_vmid(errors, vdd), nominal).items():
             changes[key].append(value)
+        for name, value, reference in zip(("pump", "unit"), supply_point(supply, vdd),
+                                          nominal_currents):
+            currents[name].append(value / reference - 1)
     changes = {key: np.array(values) for key, values in changes.items()}
     mismatch = {ratio: (1 + changes[(ratio, "dn")]) / (1 + changes[(ratio, "up")]) - 1
                 for ratio in sorted({ratio for ratio, _ in changes})}
-    return changes, mismatch
+    return changes, mismatch, {name: np.array(values) for name, values in currents.items()}
 
 
 def seed_report(corner, folder):
-    changes, mismatch = seed_spread(corner, folder)
+    changes, mismatch, currents = seed_spread(corner, folder)
     print(f"{corner}: pump current at vmid under mismatch on {', '.join(MISMATCH_CELLS)}, sigma "
           f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}")
     print("  N  dir  mean     sigma   worst seed")
@@ -247,10 +317,16 @@ def seed_report(corner, folder):
     for ratio, values in mismatch.items():
         mean, sigma = spread(values)
         print(f"  {ratio}  DN less UP  {mean * 100:+5.2f} %  {sigma * 100:5.2f} %")
+    for name, label in (("pump", f"pump current at N {SUPPLY_RATIO}"), ("unit", "iu")):
+        values = currents[name]
+        mean, sigma = spread(values)
+        print(f"  {label}, mean of UP and DN: {mean * 100:+5.2f} %, sigma {sigma * 100:5.2f} %, "
+              f"{values.min() * 100:+6.2f} to {values.max() * 100:+6.2f} % (seeds "
+              f"{SEEDS[int(np.argmin(values))]} and {SEEDS[int(np.argmax(values))]})")
 
 
 def report(corner, folder):
-    errors, units, dump, supply = measure(corner, folder)
+    errors, units, dump, supply, headroom = measure(corner, folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
     print(f"{corner}: iu {units.min() * 1e6:.3f} to {units.max() * 1e6:.3f} uA")
     print("  N  dir  at vmid   min over window  max over window   UP/DN mismatch at vmid")
@@ -282,7 +358,21 @@ def report(corner, folder):
     supply_verdict = "pass" if max(spans) <= SUPPLY_LIMIT else "FAIL"
     print(f"  worst span of iu over the supply {max(spans) * 100:.2f} %, {supply_verdict} against "
           f"{SUPPLY_LIMIT * 100:.0f} %")
-    return abs(value) <= LIMIT and abs(offset) <= DUMP_LIMIT and max(spans) <= SUPPLY_LIMIT
+
+    # HEADROOM
+    slow = measure(corner, Path(folder) / "slow_sense", netlist=slow_sense(cell_text()))
+    slow_span = max(supply_span(voltage, unit) for voltage, _, unit in slow[3].values())
+    roomy = True
+    for label, room in (("nominal", headroom), (f"Nsense {HEADROOM_SIGMAS} sigma slow", slow[4])):
+        fits = room["follow"] >= FOLLOW_HEADROOM and room["feed"] >= FEED_HEADROOM
+        roomy = roomy and fits
+        print(f"  headroom, {label}: Nfollow {room['follow'] * 1e3:.1f} mV, Nfeed "
+              f"{room['feed'] * 1e3:.1f} mV, {'pass' if fits else 'FAIL'} against "
+              f"{FOLLOW_HEADROOM * 1e3:.0f} and {FEED_HEADROOM * 1e3:.0f} mV")
+    print(f"  span of iu over the supply with Nsense {HEADROOM_SIGMAS} sigma slow "
+          f"{slow_span * 100:.2f} %")
+    return (abs(value) <= LIMIT and abs(offset) <= DUMP_LIMIT and max(spans) <= SUPPLY_LIMIT
+            and roomy)
 
 
 def main():

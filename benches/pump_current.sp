@@ -29,6 +29,13 @@ Xamp vctrl dump dump iamp vdd 0 cp_amp
 * the ratios to sweep, written next to this deck by benches/pump_current.py
 .include pump_current_ratios.sp
 let supply = @vsupply[dc]
+
+* HEADROOM OF THE REFERENCE
+op
+let follow_vds = v(xbias.vbp) - v(xbias.ref)
+let feed_vds = v(xbias.feed_source) - v(xbias.sense)
+print follow_vds feed_vds
+
 * the window is 0.2 V to vdd - 0.2 V in 10 mV steps, its top reached
 let top = supply - 0.2 + 0.005
 let index = 0

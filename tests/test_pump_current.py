@@ -13,8 +13,18 @@ CASES = Path(__file__).resolve().parent / "cases"
 # SIMULATION AT TT
 
 def test_pump_current_is_n_times_unit_at_tt(tmp_path):
-    errors, units, dump = pump_current.measure("tt", tmp_path)
+    errors, units, dump, supply, headroom = pump_current.measure("tt", tmp_path)
+    assert headroom["follow"] >= pump_current.FOLLOW_HEADROOM
+    assert headroom["feed"] >= pump_current.FEED_HEADROOM
     assert np.all(units > 2.0e-6) and np.all(units < 3.0e-6)
+    assert set(supply) == set(pump_current.DIRECTIONS)
+    for direction, (voltage, pump, unit) in supply.items():
+        assert voltage[0] == pytest.approx(0.665) and voltage[-1] == pytest.approx(0.735)
+        assert np.all(unit > 2.0e-6) and np.all(unit < 3.0e-6)
+        assert pump_current.supply_span(voltage, unit) <= pump_current.SUPPLY_LIMIT, direction
+        # up sources into vctrl and dn sinks, about N times Iu
+        sign = 1 if direction == "up" else -1
+        assert sign * pump / (pump_current.SUPPLY_RATIO * unit) == pytest.approx(1, abs=0.05)
     assert set(errors) == {(ratio, direction) for ratio in pump_current.RATIOS
                            for direction in pump_current.DIRECTIONS}
     assert set(dump) == set(errors)
@@ -25,7 +35,11 @@ def test_pump_current_is_n_times_unit_at_tt(tmp_path):
 
 
 def test_seeds_move_the_pump_current_at_tt(tmp_path):
-    changes, mismatch = pump_current.seed_spread("tt", tmp_path, seeds=(1, 2))
+    changes, mismatch, currents = pump_current.seed_spread("tt", tmp_path, seeds=(1, 2))
+    assert set(currents) == {"pump", "unit"}
+    for values in currents.values():
+        assert values.shape == (2,) and np.all(np.abs(values) < 0.5)
+        assert np.max(np.abs(values)) > 1e-3
     assert set(changes) == {(ratio, direction) for ratio in pump_current.RATIOS
                             for direction in pump_current.DIRECTIONS}
     for key, values in changes.items():
@@ -156,8 +170,9 @@ def test_read_dump_refuses_garbled_and_missing(tmp_path):
         pump_current.read_dump(tmp_path / "absent.txt")
 
 def test_read_sweep_known_answer():
-    vctrl, pump, unit = pump_current.read_sweep(CASES / "pump_sweep.txt")
+    vctrl, pump, delivered = pump_current.read_sweep(CASES / "pump_sweep.txt")
     assert vctrl == pytest.approx([0.2, 0.3, 0.4, 0.5])
+    unit = delivered / pump_current.DELIVERED_UNITS
     error = pump_current.ratio_error(pump, unit, 16, "up")
     assert error == pytest.approx([0.02, 0.0, 0.0, 0.0])
     assert pump_current.worst({(16, "up"): error}) == ((16, "up"), pytest.approx(0.02))
@@ -171,3 +186,114 @@ def test_read_sweep_refuses_garbled_and_missing(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(ngspice.SimulationError):
         pump_current.read_sweep(tmp_path / "empty.txt")
+
+
+# SUPPLY SWEEP
+
+def test_supply_span_known_answer():
+    supply = np.array([0.665, 0.7, 0.735])
+    rising = np.array([2.45e-6, 2.5e-6, 2.53e-6])
+    assert pump_current.supply_span(supply, rising) == pytest.approx(0.032)
+    # the extremes in the other order, and a current that sinks
+    falling = rising[::-1].copy()
+    assert pump_current.supply_span(supply, falling) == pytest.approx(0.032)
+    assert pump_current.supply_span(supply, -rising) == pytest.approx(0.032)
+    # a peak inside the sweep counts, and the span is taken against 0.7 V, not an end
+    peaked = np.array([2.5e-6, 2.6e-6, 2.5e-6])
+    assert pump_current.supply_span(supply, peaked) == pytest.approx(0.1 / 2.6)
+    assert pump_current.supply_span(supply, 2 * rising) == pytest.approx(0.032)
+
+
+def test_supply_span_catches_a_doubled_point():
+    supply = np.array([0.665, 0.7, 0.735])
+    assert pump_current.supply_span(supply, [2.5e-6, 2.5e-6, 5e-6]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("supply, current", [
+    ([0.665, 0.7, 0.735], [2.5e-6, np.nan, 2.5e-6]),
+    ([0.665, 0.7, 0.735], [2.5e-6, 0.0, 2.5e-6]),
+    ([0.665, 0.7, 0.735], [2.5e-6, -2.5e-6, 2.5e-6]),
+    ([0.665, 0.7, 0.735], [2.5e-6, 2.5e-6]),
+    ([0.735, 0.7, 0.665], [2.5e-6, 2.5e-6, 2.5e-6]),
+    ([0.68, 0.7, 0.735], [2.5e-6, 2.5e-6, 2.5e-6]),
+    ([0.665, 0.7, 0.72], [2.5e-6, 2.5e-6, 2.5e-6]),
+    ([0.7], [2.5e-6]),
+    ([], []),
+])
+def test_supply_span_refuses_bad_input(supply, current):
+    with pytest.raises(ValueError):
+        pump_current.supply_span(supply, current)
+
+
+def test_read_supply_sweep_known_answer():
+    supply, pump, delivered = pump_current.read_sweep(CASES / "pump_supply.txt")
+    assert supply == pytest.approx([0.665, 0.7, 0.735])
+    unit = delivered / pump_current.DELIVERED_UNITS
+    assert unit == pytest.approx([2.475e-6, 2.5e-6, 2.52e-6])
+    assert pump_current.supply_span(supply, unit) == pytest.approx(0.018)
+    assert pump_current.supply_span(supply, pump) == pytest.approx(0.05)
+
+
+def test_read_supply_sweep_refuses_garbled():
+    with pytest.raises(ngspice.SimulationError):
+        pump_current.read_sweep(CASES / "pump_supply_garbled.txt")
+
+
+def test_the_pump_divides_what_the_bias_delivers():
+    devices = {}
+    for line in (pump_current.ngspice.ROOT / "spice" / "cp.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("Nunit", "Nfixed"):
+            devices[words[0]] = int(re.search(r"\bnfin=(\d+)", line).group(1))
+        elif words and words[0] in ("Runit", "Rfixed"):
+            devices[words[0]] = float(re.search(r"\{([\d.]+)k\*rscale\}", line).group(1))
+    # Nfixed carries one Iu at the unit diode's density
+    assert devices["Nunit"] / devices["Nfixed"] == pump_current.DELIVERED_UNITS
+    assert devices["Rfixed"] / devices["Runit"] == pump_current.DELIVERED_UNITS
+
+
+def test_supply_point_known_answer():
+    voltage = np.array([0.665, 0.7, 0.735])
+    supply = {"up": (voltage, np.array([39e-6, 40e-6, 41e-6]), np.full(3, 2.5e-6)),
+              "dn": (voltage, np.array([-41e-6, -42e-6, -43e-6]), np.full(3, 2.4e-6))}
+    assert pump_current.supply_point(supply, 0.7) == (pytest.approx(41e-6), pytest.approx(2.45e-6))
+    assert pump_current.supply_point(supply, 0.665)[0] == pytest.approx(40e-6)
+    with pytest.raises(ValueError):
+        pump_current.supply_point(supply, 0.75)
+    with pytest.raises(ValueError):
+        pump_current.supply_point({"up": supply["up"]}, 0.7)
+
+
+# HEADROOM
+
+def test_read_headroom_known_answer():
+    log = "Doing analysis\nfollow_vds = 1.683000e-01\nfeed_vds = 2.364000e-01\nNo. of Data Rows\n"
+    assert pump_current.read_headroom(log) == {"follow": pytest.approx(0.1683),
+                                               "feed": pytest.approx(0.2364)}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "follow_vds = 1.683000e-01\n",
+    "follow_vds = 1.683000e-01\nfeed_vds = garbled\n",
+    "follow_vds = 1.683000e-01\nfeed_vds = nan\n",
+    "follow_vds = 1.683000e-01\nfeed_vds = 2.3e-01\nfeed_vds = 2.3e-01\n",
+])
+def test_read_headroom_refuses_missing_or_garbled(log):
+    with pytest.raises(ngspice.SimulationError):
+        pump_current.read_headroom(log)
+
+
+def test_slow_sense_raises_only_the_threshold_of_nsense():
+    text = pump_current.cell_text()
+    slow = pump_current.slow_sense(text)
+    changed = [(old, new) for old, new in zip(text.splitlines(), slow.splitlines()) if old != new]
+    assert len(changed) == 1 and changed[0][0].startswith("Nsense ")
+    fins = int(re.search(r"\bnfin=(\d+)", changed[0][0]).group(1))
+    value = float(re.search(r"delvtrand=(\S+)$", changed[0][1]).group(1))
+    # negative, since a positive delvtrand lowers the threshold
+    assert value == pytest.approx(-3 * 0.020 / np.sqrt(fins))
+    with pytest.raises(ValueError):
+        pump_current.slow_sense(slow)
+    with pytest.raises(ValueError):
+        pump_current.slow_sense(text.replace("Nsense ", "Nsensor "))
