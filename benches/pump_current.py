@@ -26,7 +26,9 @@ SUPPLY_RATIO = 16
 FOLLOW_HEADROOM = 0.08  # V
 FEED_HEADROOM = 0.15  # V
 HEADROOM_SIGMAS = 3
-HEADROOM_LINE = re.compile(r"^(follow_vds|feed_vds) = (\S+)\s*$", re.MULTILINE)
+HEADROOM_LINE = re.compile(r"^((?:follow|feed)(?:_low)?_vds) = (\S+)\s*$", re.MULTILINE)
+HEADROOM_NAMES = {"follow_vds": "follow", "feed_vds": "feed", "follow_low_vds": "follow_low",
+                  "feed_low_vds": "feed_low"}
 DECK = Path(__file__).resolve().parent / "pump_current.sp"
 RATIO_LIST = "pump_current_ratios.sp"
 CELLS = ("bias", "cp", "cp_amp")
@@ -108,7 +110,8 @@ def ratio_error(pump, unit, ratio, direction):
 
 
 def read_headroom(log):
-    """Vds of Nfollow and Nfeed from the lines of the deck's operating point."""
+    """Vds of Nfollow and Nfeed from the lines of the deck's operating points, at the corner's
+    vdd and (the names ending _low) at the bottom of SUPPLY."""
     found = {}
     for name, text in HEADROOM_LINE.findall(log):
         if name in found:
@@ -117,11 +120,11 @@ def read_headroom(log):
             found[name] = float(text)
         except ValueError as error:
             raise ngspice.SimulationError(f"unreadable {name} {text!r}") from error
-    if set(found) != {"follow_vds", "feed_vds"}:
+    if set(found) != set(HEADROOM_NAMES):
         raise ngspice.SimulationError("the log lacks the headroom of the reference")
     if not all(np.isfinite(value) for value in found.values()):
         raise ngspice.SimulationError("non-finite headroom")
-    return {"follow": found["follow_vds"], "feed": found["feed_vds"]}
+    return {HEADROOM_NAMES[name]: value for name, value in found.items()}
 
 
 def slow_sense(text, sigmas=HEADROOM_SIGMAS):
@@ -368,7 +371,8 @@ def report(corner, folder):
         roomy = roomy and fits
         print(f"  headroom, {label}: Nfollow {room['follow'] * 1e3:.1f} mV, Nfeed "
               f"{room['feed'] * 1e3:.1f} mV, {'pass' if fits else 'FAIL'} against "
-              f"{FOLLOW_HEADROOM * 1e3:.0f} and {FEED_HEADROOM * 1e3:.0f} mV")
+              f"{FOLLOW_HEADROOM * 1e3:.0f} and {FEED_HEADROOM * 1e3:.0f} mV; at {SUPPLY[0]} V "
+              f"{room['follow_low'] * 1e3:.1f} and {room['feed_low'] * 1e3:.1f} mV")
     print(f"  span of iu over the supply with Nsense {HEADROOM_SIGMAS} sigma slow "
           f"{slow_span * 100:.2f} %")
     return (abs(value) <= LIMIT and abs(offset) <= DUMP_LIMIT and max(spans) <= SUPPLY_LIMIT

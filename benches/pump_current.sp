@@ -30,12 +30,6 @@ Xamp vctrl dump dump iamp vdd 0 cp_amp
 .include pump_current_ratios.sp
 let supply = @vsupply[dc]
 
-* HEADROOM OF THE REFERENCE
-op
-let follow_vds = v(xbias.vbp) - v(xbias.ref)
-let feed_vds = v(xbias.feed_source) - v(xbias.sense)
-print follow_vds feed_vds
-
 * the window is 0.2 V to vdd - 0.2 V in 10 mV steps, its top reached
 let top = supply - 0.2 + 0.005
 let index = 0
@@ -97,5 +91,17 @@ alter vdn dc = supply
 alter vdnb dc = 0
 dc vsupply 0.665 0.7351 0.005
 wrdata pump_supply_dn.txt vctrl#branch vunit#branch
+
+* HEADROOM OF THE REFERENCE
+* Last, since a vector made after an analysis lives in its plot. vsupply is back at the corner.
+op
+let follow_vds = v(xbias.vbp) - v(xbias.ref)
+let feed_vds = v(xbias.feed_source) - v(xbias.sense)
+print follow_vds feed_vds
+alter vsupply dc = 0.665
+op
+let follow_low_vds = v(xbias.vbp) - v(xbias.ref)
+let feed_low_vds = v(xbias.feed_source) - v(xbias.sense)
+print follow_low_vds feed_low_vds
 .endc
 .end

@@ -267,17 +267,23 @@ def test_supply_point_known_answer():
 # HEADROOM
 
 def test_read_headroom_known_answer():
-    log = "Doing analysis\nfollow_vds = 1.683000e-01\nfeed_vds = 2.364000e-01\nNo. of Data Rows\n"
-    assert pump_current.read_headroom(log) == {"follow": pytest.approx(0.1683),
-                                               "feed": pytest.approx(0.2364)}
+    log = ("Doing analysis\nfollow_vds = 1.683000e-01\nfeed_vds = 2.364000e-01\n"
+           "follow_low_vds = 9.800000e-02\nfeed_low_vds = 1.650000e-01\nNo. of Data Rows\n")
+    assert pump_current.read_headroom(log) == {
+        "follow": pytest.approx(0.1683), "feed": pytest.approx(0.2364),
+        "follow_low": pytest.approx(0.098), "feed_low": pytest.approx(0.165)}
+
+
+LOW = "follow_low_vds = 9.8e-02\nfeed_low_vds = 1.65e-01\n"
 
 
 @pytest.mark.parametrize("log", [
     "",
-    "follow_vds = 1.683000e-01\n",
-    "follow_vds = 1.683000e-01\nfeed_vds = garbled\n",
-    "follow_vds = 1.683000e-01\nfeed_vds = nan\n",
-    "follow_vds = 1.683000e-01\nfeed_vds = 2.3e-01\nfeed_vds = 2.3e-01\n",
+    "follow_vds = 1.683000e-01\n" + LOW,
+    "follow_vds = 1.683000e-01\nfeed_vds = 2.3e-01\n",
+    "follow_vds = 1.683000e-01\nfeed_vds = garbled\n" + LOW,
+    "follow_vds = 1.683000e-01\nfeed_vds = nan\n" + LOW,
+    "follow_vds = 1.683000e-01\nfeed_vds = 2.3e-01\nfeed_vds = 2.3e-01\n" + LOW,
 ])
 def test_read_headroom_refuses_missing_or_garbled(log):
     with pytest.raises(ngspice.SimulationError):
