@@ -36,10 +36,11 @@ Ramp vdd amp_source {16k*rscale}
 Namp iamp vbp amp_source vdd pmos_slvt l=160n nfin=20 asej={20*1.458e-15} adej={20*1.458e-15} psej={20*0.162e-6} pdej={20*0.162e-6} $ 5 uA
 
 * RING BIAS
-* The ring's diode is one eighth of the ring's fixed sink at the sink's density, and the PMOS
-* copy that feeds it is eight times the reference.
-Rring_p vdd ring_p_source {500*rscale}
-Nring_p vbias vbp ring_p_source vdd pmos_slvt l=160n nfin=640 asej={640*1.458e-15} adej={640*1.458e-15} psej={640*0.162e-6} pdej={640*0.162e-6} $ 160 uA
+* The ring's diode is one eighth of the ring's fixed sink at the sink's density. The PMOS copy
+* that feeds it is 7.7 times the reference, since eight times put the ring's top at ss_hot_rlow
+* (8.017 GHz) past what the divider counts with 20 % to spare.
+Rring_p vdd ring_p_source {519*rscale}
+Nring_p vbias vbp ring_p_source vdd pmos_slvt l=160n nfin=616 asej={616*1.458e-15} adej={616*1.458e-15} psej={616*0.162e-6} pdej={616*0.162e-6} $ 154 uA
 Nring_n vbias vbias ring_source vss nmos_lvt l=40n nfin=58 asej={58*1.458e-15} adej={58*1.458e-15} psej={58*0.162e-6} pdej={58*0.162e-6}
 * 50 mV across the diode's and the sink's source resistors divides the effect of their
 * threshold offsets by about three.
