@@ -7,8 +7,9 @@ Noff_vbp vbp pdb vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e
 Noff_sense sense pd vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
 
 * REFERENCE
-* Iref = Vgs(Nsense)/Rref = 20 uA. slvt and 1.25 uA a fin put Vgs(Nsense) near 0.23 V, about
-* 0.1 V below an lvt device at 2.5 uA a fin, which the follower and Nfeed need at ss_hot_rlow.
+* Iref = Vgs(Nsense)/Rref less what Rbleed takes, 20 uA at tt. slvt and 1.25 uA a fin put
+* Vgs(Nsense) near 0.23 V, about 0.1 V below an lvt device at 2.5 uA a fin, which the follower
+* and Nfeed need at ss_hot_rlow.
 * The PMOS mirrors are slvt at 160n with about 80 mV across their source resistors, which
 * divides the effect of their threshold offsets by about two.
 Rmirror vdd mirror_source {4k*rscale}
