@@ -43,7 +43,7 @@ The ports are those of `.subckt pll_core` in `spice/pll_core.sp`. Every control 
 | pd | in | 1 | static, CMOS | high powers down the bias block, which stops the ring and turns off vmid |
 | hold | in | 1 | static, CMOS | high steers both pump currents to dump, ties vctrl to vmid (vdd/2) and shorts the ring's bias filters |
 | band3 to band0 | in | 4 | static, CMOS | ring band, 0 fastest and 15 slowest, each bit switching a binary-weighted MOS capacitor onto every stage |
-| icp3 to icp0 | in | 4 | static, CMOS | pump current (icp + 4) · Iu, with Iu = 2.49 µA at tt |
+| icp3 to icp0 | in | 4 | static, CMOS | pump current (icp + 4) · Iu, with Iu = 2.50 µA at tt |
 | nsel2 to nsel0 | in | 3 | static, CMOS | divide ratio 14 + nsel |
 | mod | in | 1 | fb, CMOS | one more input period in a division, retimed inside the divider |
 | fb | out | 1 | divider output, CMOS | feedback into the detector and clk_fb of `sscg_ctrl` |
