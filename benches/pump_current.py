@@ -195,7 +195,7 @@ def measure(corner, folder, ratios=RATIOS, netlist=None):
     netlist is the text of the cells in place of spice/, as the mismatch seeds give it. Returns
     {(ratio, direction): (vctrl, error)}, Iu, {(ratio, direction): (vctrl, dump less vctrl)} and
     {direction: (supply, pump current, Iu)} of the supply sweep at SUPPLY_RATIO, and the Vds of
-    the reference's follower and feed, {"follow": ..., "feed": ...}.
+    the reference's follower and feed as read_headroom gives them.
     """
     folder = Path(folder)
     hand = ngspice.HandCorner(corner, folder, cells=CELLS)

@@ -372,7 +372,16 @@ The seeds' spread of the ring fell by about a third at the cold corners, because
 
 The bias draws 0.21 mW at tt, where it drew 0.19 mW, since Iu leaves it as 8 · Iu.
 
-No bench took more CPU than in the CI run of 18b737f (README: osc 3.0 to 4.0 CPU-minutes a corner, divider 0.8 to 1.8, pump 2.7 to 3.4, cycles 3.9 to 4.2, model 8.7 to 11.5). The model runs are in the model section (337 to 455 s).
+The loop bench (the settling run on the transistor detector, pump, amplifier, filter and bias around the fitted ring and divider) ran at its three corners on b05e3cf with the same setup.
+
+| loop | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock (ns, at most 1000), slips | 148.5, 0 | 164.5, 0 | 128.5, 0 |
+| model_agreement (%, at most 20) | 2.476 | 2.851 | 2.974 |
+| model_agreement before | 2.501 | 2.889 | 3.238 |
+| CPU (s, /usr/bin/time) | 185 | 181 | 151 |
+
+No bench took more CPU than in the CI run of 18b737f (README: osc 3.0 to 4.0 CPU-minutes a corner, divider 0.8 to 1.8, pump 2.7 to 3.4, cycles 3.9 to 4.2, model 8.7 to 11.5, loop 6.4 to 6.5). The model runs are in the model section (337 to 455 s).
 
 ### Pump current
 
