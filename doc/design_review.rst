@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, after the first loop and before the logic, model and
 corners, and a second review of the plan added two cases. Each finding below was shown by a failing
 case. Findings 1 to 23 were fixed in the plan, 24 and 25 in the design, and 26 was found in the
-ring's own scratch runs. Findings 27 to 36 come from the review of the built specification, and 37
-from the runs of the redesigned ring. The last column names the test or run that covers each, or says
+ring's own scratch runs. Findings 27 to 36 come from the review of the built specification, 37
+from the runs of the redesigned ring, 38 from the loop's CPU, and 39 to 44 from the review of the
+five-corner design. The last column names the test or run that covers each, or says
 plainly that nothing covers it yet.
 
 .. list-table::
@@ -327,3 +328,44 @@ plainly that nothing covers it yet.
        ``tests/test_model_run_length.py`` (window, shortest run, pauses, the recorded 600 ns runs
        decided where they settle), ``tests/test_loop.py`` (paused runs in ngspice),
        ``tests/test_model_agreement.py`` (planted errors over both windows)
+   * - 40
+     - The Vgs/R reference ran out of headroom at ss_hot_rlow (25.6 mV across Nfollow, 0.110 V across
+       Nfeed), so Iu rose 7.9 % over the supply there.
+     - moderate
+     - Nsense is a 16-fin slvt device with Rref rescaled to 10.82 kΩ, the PMOS mirrors are slvt with
+       about 80 mV of source degeneration, Nfollow has 120 fins, and a 500 kΩ bleed from pdb into ref
+       takes up the copies' drain-voltage gain.
+     - ``benches/pump_current.py`` at all five corners: at least 114 mV across Nfollow and 188 mV
+       across Nfeed at ss_hot_rlow with Nsense 3σ slow, Iu within 0.99 % over vdd ±5 % at every
+       corner (the script fails past 2 %, 80 mV or 150 mV); ``tests/test_pump_current.py``
+   * - 41
+     - Most of the loop-gain spread came from a 5-fin PMOS copy that delivered Iu (pump current
+       σ 9.2 % at ss_hot).
+     - moderate
+     - Iu is delivered as 8·Iu through an 80-fin copy, 1:1 with the reference, and divided by eight
+       inside the pump by a 1,024-fin input diode on 5.5 kΩ at the density and degeneration of its
+       copies.
+     - model bench seeds at all five corners on the bias branch: pump-current σ 3.8 to 5.2 %,
+       loop-gain σ 3.2 to 6.4 %. Open: the aim of at most 4 % is met only at ss_hot and ss_hot_rlow,
+       where the rest is the ring's own gain spread and the pump's output pairs
+   * - 42
+     - The divider failed at doubled wires (9 of 11 divisions wrong at 7.930 GHz at ss_hot_rlow),
+       and its 1x margin sat on the sweep's first step.
+     - serious
+     - The divider is slvt but for its output inverter, q2's latch has its own NOT q1, the latch
+       stacks are wider and the t path is 20 nm long. The sweep steps 20 % to twice the ring's fastest
+       frequency and then 5 % between the last good and first bad point.
+     - divider bench at all five corners at 1x, 2x and 3x (at least 80 % at 1x, 45 % at 2x, 20 % at
+       3x at ss_hot_rlow) in ``doc/divider_wires.md``; ``tests/test_divider.py``
+   * - 43
+     - The worst range_high corner is not among the five (5.048 GHz nominal and 4.626 GHz at the
+       worst seed at ss, −40 °C, 0.665 V, R 20 % high).
+     - minor
+     - None in the design. The osc bench at the sixteen process, supply, temperature and R extremes is
+       to be a make target.
+     - Open: the sixteen-corner osc sweep is not built, and it was not rerun on the new bias
+   * - 44
+     - The known-answer case with C2 halved reads 14.93 %, under 20 %.
+     - none
+     - The case stays a listed miss, with its analysis in ``doc/attempts/agreement_c2.md``.
+     - ``tests/test_model_agreement.py`` (strict xfail, 14.59 % over the new window)
