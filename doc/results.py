@@ -18,7 +18,9 @@ def table(rows, corners, run):
                 texts.append("")
                 continue
             value, text = cell(run, row, corner)
-            texts.append(text if value is not None else "no value")
+            if value is None:
+                text = "pending" if text.startswith("pending: ") else "no value"
+            texts.append(text)
         bench = row["figure"].split(".")[0]
         if bench not in SOURCES:
             raise TableError(f"row {row['name']} comes from an unknown bench")

@@ -34,6 +34,15 @@ def test_row_with_no_value_at_a_corner_says_so():
     assert line == "| spread | 0.45 to 0.55 % | 0.5002 | no value | model, model |"
 
 
+def test_row_on_the_pending_list_says_pending():
+    rows, corners, run = rows_and_run()
+    spread = next(row for row in rows if row["name"] == "spread")
+    run["items"]["spread"] = {"status": "fail", "text": "1 of 1 runs gave no value",
+                              "pending": "phase-domain spread not run yet"}
+    assert results.table([spread], corners, run).splitlines()[2] == (
+        "| spread | 0.45 to 0.55 % | 0.5002 | pending | model, model |")
+
+
 def test_fill_keeps_the_page_and_names_the_run():
     rows, corners, run = rows_and_run()
     page = results.fill(PAGE, rows, corners, run)

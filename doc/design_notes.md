@@ -1663,6 +1663,23 @@ The flow bench on 4e2560f took 683 CPU-seconds where the CI run of 36999bc took 
 
 ## CI run time
 
+### Run of de3e266 with the whole transistor loop
+
+`.ci/run` on a fresh clone of de3e266 with an empty HOME ended `SIGNOFF OPEN`, open only on the four cancellation rows of `signoff/pending`. It took 23.1 minutes of wall time and 124 CPU-minutes (7,298 s user and 115 s system, from `/usr/bin/time`, 534 % of a core on average). signoff's spec check took 953 s of wall time and its faults 374 s. A second `.ci/run` of the same commit, pinned to cores 6 and 7, ran beside it from its start, so this run had about six free cores. `make test` took 54 s (852 passed, 1 listed miss). CPU seconds a corner, as each bench prints them:
+
+| Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| osc | 113 | 104 | 124 | 111 | 150 |
+| divider (ring and sweep) | 63 | 63 | 65 | 66 | 69 |
+| pump | 83 | 78 | 82 | 91 | 81 |
+| cycles | 108 | 104 | 108 | 100 | 100 |
+| model | 294 | 255 | 304 | 270 | 336 |
+| loop (whole transistor loop) | 579 | 610 | 612 | | |
+| lpf_c1_femtofarads fault, model rerun | 143 | 138 | 104 | 105 | 124 |
+| up_dn_swap fault, cycles rerun | 126 | 119 | 110 | 98 | 85 |
+
+The logic bench's cases took 43.9 s (22.3 s in the band_search_direction fault), and the flow 434 s (flow_cpu_s), its planted fault's run 529 s. The loop's closed-loop runs took 489 to 525 s for 337 to 398 ns (1.32 to 1.56 s a simulated ns). These seconds are the benches' own ledgers, which leave out Python's own work, so they add up to less than the run's total. Every bench took 34 to 55 % less CPU than in the CI run of 18b737f below, where every core was busy. The cuts since then explain the faults' share (the model rerun stops on an unstable loop, the cycles rerun after a pump wrong in every judged cycle), the loop's length and step and part of the model bench. The osc, divider, pump and cycles benches changed only in the blocks they hold (the new bias and divider), and how much of their drop is the machine's load, which moved a bench's CPU by 15 to 30 % in earlier runs, was not measured. The CPU plan below therefore keeps the earlier, higher figures.
+
 `.ci/run` on a fresh clone of 18b737f with an empty HOME, on 8 cores, took 53.3 minutes of wall time and 227 CPU-minutes (13,435 s user and 165 s system, from `/usr/bin/time`; the job got 425 % of a core on average), where the run of 36999bc took 66.2 minutes and 309 CPU-minutes. signoff's spec check took 1,379 s of wall time and its faults 1,731 s. The faults run one after another, each with its corners side by side, so in their last 10 minutes only the lpf_c2 model reruns were left and most cores stood idle. Every run simulates afresh: benches share no results and nothing writes a cache, so a planted fault reruns its whole bench at every corner of its row. CPU seconds a corner, as each bench prints them:
 
 | Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
