@@ -3,7 +3,7 @@ CORNER ?= tt
 WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop settle pump cycles model logic flow layout tuning divider-wires hand signoff signoff-2x wire-loads results ci clean
+.PHONY: deps test osc divider loop settle pump cycles model logic flow layout tuning osc-extremes divider-wires hand signoff signoff-2x wire-loads results ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -39,6 +39,14 @@ TUNING_CORNERS := tt ss_hot ff_cold ss_hot_rlow ff_cold_rhigh
 tuning: $(DEPS)
 	for corner in $(TUNING_CORNERS); do $(PYTHON) benches/tuning.py --corner $$corner || exit 1; done
 	$(PYTHON) benches/plot_tuning.py build/tuning doc/plots/tuning.png
+
+# osc bench at the sixteen process, supply, temperature and scale extremes, outside signoff,
+# JOBS corners at a time, and its table in build/osc_extremes/table.md
+JOBS ?= 3
+
+osc-extremes: $(DEPS)
+	git describe --always --dirty > build/osc_extremes.commit
+	$(PYTHON) benches/osc_extremes.py all --jobs $(JOBS)
 
 # divider bench at 1x, 2x and 3x wire loads at every corner, and its table
 WIRES := 1x 2x 3x

@@ -80,25 +80,49 @@ def _number(path, text):
 
 
 CORNERS = {name: read_corner(CORNER_FOLDER / f"{name}.sp") for name in CORNER_NAMES}
+PROCESSES = ("tt", "ss", "ff")
 
 
-def hand_header(corner="tt", wire="1x"):
-    """The corner.sp of a run outside signoff: the committed corner header and a wire load."""
-    if corner not in CORNERS:
+def corner_header(values):
+    """A corner header in the form of benches/corners, from process, vdd, temp, rscale and cscale."""
+    keys = ("process", "vdd", "temp", "rscale", "cscale")
+    if set(values) != set(keys):
+        raise SimulationError(f"a corner needs exactly {', '.join(keys)}, not {', '.join(sorted(values))}")
+    if values["process"] not in PROCESSES:
+        raise SimulationError(f"unknown process {values['process']!r}")
+    numbers = [values[key] for key in keys[1:]]
+    if not all(isinstance(number, (int, float)) and np.isfinite(number) for number in numbers):
+        raise SimulationError(f"a corner value is not a finite number: {numbers}")
+    if not (0 < values["vdd"] < 1.0 and values["rscale"] > 0 and values["cscale"] > 0):
+        raise SimulationError(f"vdd {values['vdd']} V or a scale is out of range")
+    return (f".include $PDK_ROOT/asap7/models/ngspice/7nm_{values['process'].upper()}.pm\n"
+            f".temp {values['temp']:g}\n"
+            f".param vdd={values['vdd']:g} rscale={values['rscale']:g} cscale={values['cscale']:g}\n")
+
+
+def hand_header(corner="tt", wire="1x", values=None):
+    """The corner.sp of a run outside signoff: the committed corner header, or one written from
+    values for a corner of its own, and a wire load."""
+    if values is None and corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
     wire_file = ROOT / "spice" / f"wire_{wire}.sp"
     if not wire_file.is_file():
         raise SimulationError(f"no wire load {wire_file}")
+    if values is not None:
+        return corner_header(values) + f".include {wire_file}\n"
     return f".include {CORNER_FOLDER / (corner + '.sp')}\n.include {wire_file}\n"
 
 
 def hand_cells(cells=BLOCKS, extra=()):
-    """Includes of block netlists of spice/ and of further netlist files."""
+    """The text of block netlists of spice/ and of further netlist files.
+
+    The text goes in whole, as in the netlist that signoff hands a bench, so that the mismatch
+    seeds and the readers of elements find the devices."""
     paths = [ROOT / "spice" / f"{cell}.sp" for cell in cells] + [Path(path) for path in extra]
     for path in paths:
         if not path.is_file():
             raise SimulationError(f"no netlist {path}")
-    return "".join(f".include {path}\n" for path in paths)
+    return "".join(path.read_text().rstrip("\n") + "\n" for path in paths)
 
 
 def write_includes(corner, folder, core=False, netlist=None):
@@ -143,23 +167,24 @@ class Corner:
 
 
 class HandCorner:
-    """A corner for runs outside signoff, from the committed corner headers and spice/.
+    """A corner for runs outside signoff, from a committed corner header or from values (process,
+    vdd, temp, rscale and cscale) under a name of its own, and from spice/.
 
     It writes its header and cells netlist into folder and then serves the benches as a
     Corner does.
     """
 
-    def __init__(self, name, folder, wire="1x", cells=BLOCKS, extra=()):
-        if name not in CORNERS:
-            raise SimulationError(f"unknown corner {name!r}")
-        values = CORNERS[name]
+    def __init__(self, name, folder, wire="1x", cells=BLOCKS, extra=(), values=None):
+        header = hand_header(name, wire, values)
+        values = CORNERS[name] if values is None else values
         self.name = name
+        self.process = values["process"]
         self.vdd, self.temp = values["vdd"], values["temp"]
         self.rscale, self.cscale = values["rscale"], values["cscale"]
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = self.folder / "hand_header.sp"
-        self.header.write_text(hand_header(name, wire))
+        self.header.write_text(header)
         self.netlist = self.folder / "hand_cells.sp"
         self.netlist.write_text(hand_cells(cells, extra))
 

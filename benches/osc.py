@@ -484,8 +484,19 @@ def table_periods(bottom_last, top_last, top_first, runs, vdd):
     return np.array(estimate)
 
 
-def main():
-    corner = ngspice.Corner()
+class Ends(NamedTuple):
+    fmin: float  # Hz, worst band 15 at the bottom
+    fmin_from: str  # "nominal" or the seed
+    fmax: float  # Hz, worst band 0 at the top
+    fmax_from: str
+    low: np.ndarray  # Hz, every band at the bottom, nominal
+    high: np.ndarray  # Hz, every band at the top, nominal
+    cpu: float  # s, nominal runs and seeds
+
+
+def bench(corner):
+    """The nominal tuning table and the range ends under every seed at one corner, with the
+    bench's print-out on stderr."""
     vdd, folder = corner.vdd, Path(corner.folder)
     bottom, top = WINDOW_EDGE, vdd - WINDOW_EDGE
     edge_of = {"bottom": bottom, "top": top}
@@ -576,11 +587,14 @@ def main():
     fmin, fmin_from, fmax, fmax_from = worst_ends((ends[BANDS - 1, bottom], ends[0, top]), seeds)
     print(f"  fmin_ghz from {fmin_from}, fmax_ghz from {fmax_from}; CPU in all "
           f"{simulated + seed_cpu:.1f} s", file=sys.stderr)
+    return Ends(fmin, fmin_from, fmax, fmax_from, low, high, simulated + seed_cpu)
 
-    ngspice.figure("fmin_ghz", fmin / 1e9)
-    ngspice.figure("fmax_ghz", fmax / 1e9)
-    overlaps = band_overlaps(low, high)
-    pair, least = worst_pair(overlaps)
+
+def main():
+    ends = bench(ngspice.Corner())
+    ngspice.figure("fmin_ghz", ends.fmin / 1e9)
+    ngspice.figure("fmax_ghz", ends.fmax / 1e9)
+    pair, least = worst_pair(band_overlaps(ends.low, ends.high))
     print(f"  least overlap between bands {pair} and {pair + 1}", file=sys.stderr)
     ngspice.figure("overlap_pct", least)
 
