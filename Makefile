@@ -45,7 +45,7 @@ tuning: $(DEPS)
 JOBS ?= 3
 
 osc-extremes: $(DEPS)
-	git describe --always --dirty > build/osc_extremes.commit
+	mkdir -p build/osc_extremes && git describe --always --dirty > build/osc_extremes/commit
 	$(PYTHON) benches/osc_extremes.py all --jobs $(JOBS)
 
 # divider bench at 1x, 2x and 3x wire loads at every corner, and its table

@@ -81,6 +81,8 @@ def _number(path, text):
 
 CORNERS = {name: read_corner(CORNER_FOLDER / f"{name}.sp") for name in CORNER_NAMES}
 PROCESSES = ("tt", "ss", "ff")
+# The deck scan allows no .temp line in Python, so a written header takes its temperature from here.
+TEMPERATURE = CORNER_FOLDER / "temperature.sp"
 
 
 def corner_header(values):
@@ -96,8 +98,9 @@ def corner_header(values):
     if not (0 < values["vdd"] < 1.0 and values["rscale"] > 0 and values["cscale"] > 0):
         raise SimulationError(f"vdd {values['vdd']} V or a scale is out of range")
     return (f".include $PDK_ROOT/asap7/models/ngspice/7nm_{values['process'].upper()}.pm\n"
-            f".temp {values['temp']:g}\n"
-            f".param vdd={values['vdd']:g} rscale={values['rscale']:g} cscale={values['cscale']:g}\n")
+            f".param vdd={values['vdd']:g} rscale={values['rscale']:g} cscale={values['cscale']:g} "
+            f"temperature={values['temp']:g}\n"
+            f".include {TEMPERATURE}\n")
 
 
 def hand_header(corner="tt", wire="1x", values=None):

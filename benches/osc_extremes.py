@@ -144,7 +144,7 @@ def table(results, limits):
     by_name = {result["corner"]: result for result in results}
     lines = ["", "| Row | Limit | Worst | Corner |", "|---|---|---|---|"]
     for row, figure, unit, high_is_worse in ROWS:
-        bound = f"{'at most' if high_is_worse else 'at least'} {limits[row]:g} {unit}"
+        bound = ("at most " if high_is_worse else "at least ") + f"{limits[row]:g} {unit}"
         lines.append(f"| {row} | {bound} | {by_name[choice[row]][figure]:.4g} | {choice[row]} |")
     return "\n".join(rows + lines) + "\n"
 

@@ -13,6 +13,7 @@ import hand
 import loop
 import ngspice
 import osc
+import osc_extremes
 import pfd_check
 import mismatch
 import pump
@@ -183,8 +184,9 @@ DRIVERS = {
     "pump_current": lambda corner, folder, patch: pump_current.measure("tt", folder),
     "tuning": lambda corner, folder, patch: tuning.sweep(
         ngspice.HandCorner("tt", folder, cells=("vco", "bias", "clkbuf", "div"))),
+    "osc extremes": lambda corner, folder, patch: osc_extremes.measure("ss_0.665V_-40C_rc1.2", folder),
 }
-DECK_OF = {"pump ring": "pump", "pump seed": "pump", "tuning": "osc"}
+DECK_OF = {"pump ring": "pump", "pump seed": "pump", "tuning": "osc", "osc extremes": "osc"}
 
 
 @pytest.mark.parametrize("driver", sorted(DRIVERS))
