@@ -20,6 +20,7 @@ SCALES = (0.8, 1.2)  # rscale and cscale together
 CELLS = ("vco", "bias", "clkbuf", "div")  # the osc bench's cells in the configuration
 FOLDER = ngspice.ROOT / "build" / "osc_extremes"
 RESULT = "result.json"
+FAILURE = "failure.txt"
 LOG = "osc.log"
 TABLE = "table.md"
 LIMITS = ngspice.ROOT / "signoff" / "bamspreadclock.limits.toml"
@@ -56,7 +57,8 @@ def measure(name, folder):
     corners = extremes()
     if name not in corners:
         raise ExtremesError(f"unknown corner {name!r}")
-    folder = Path(folder)
+    # the decks include the corner's files by the folder's path from their own run folders
+    folder = Path(folder).resolve()
     corner = ngspice.HandCorner(name, folder, cells=CELLS, values=corners[name])
     ends = osc.bench(corner)
     pair, least = osc.worst_pair(osc.band_overlaps(ends.low, ends.high))
@@ -129,8 +131,9 @@ def worst(results):
     return choice
 
 
-def table(results, limits):
-    """The table of every corner and the worst of each row, in Markdown."""
+def table(results, limits, failures=()):
+    """The table of every corner and the worst of each row, in Markdown; failures are (corner,
+    reason) pairs of corners that gave no figures, each a miss of every row."""
     rows = ["| Corner | range_low (GHz) | from | range_high (GHz) | from | band_overlap (%) | "
             "bands | CPU (s) | holds |", "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
@@ -140,12 +143,16 @@ def table(results, limits):
                     f"{result['fmax_ghz']:.3f} | {result['fmax_from']} | {result['overlap_pct']:.1f} | "
                     f"{result['overlap_pair']}, {result['overlap_pair'] + 1} | {result['cpu_s']:.0f} | "
                     f"{'yes' if not misses else 'no, ' + ', '.join(misses)} |")
-    choice = worst(results)
-    by_name = {result["corner"]: result for result in results}
-    lines = ["", "| Row | Limit | Worst | Corner |", "|---|---|---|---|"]
-    for row, figure, unit, high_is_worse in ROWS:
-        bound = ("at most " if high_is_worse else "at least ") + f"{limits[row]:g} {unit}"
-        lines.append(f"| {row} | {bound} | {by_name[choice[row]][figure]:.4g} | {choice[row]} |")
+    for name, reason in failures:
+        rows.append(f"| {name} | no figures ({reason}) | | | | | | | no, no figures |")
+    lines = []
+    if results:
+        choice = worst(results)
+        by_name = {result["corner"]: result for result in results}
+        lines = ["", "| Row | Limit | Worst | Corner |", "|---|---|---|---|"]
+        for row, figure, unit, high_is_worse in ROWS:
+            bound = ("at most " if high_is_worse else "at least ") + f"{limits[row]:g} {unit}"
+            lines.append(f"| {row} | {bound} | {by_name[choice[row]][figure]:.4g} | {choice[row]} |")
     return "\n".join(rows + lines) + "\n"
 
 
@@ -168,18 +175,26 @@ def run_all(folder, jobs):
         list(pool.map(one, extremes()))
 
 
-def collect(folder, limits):
-    """The table of every corner's result; a corner without one fails."""
+def collect(folder):
+    """Every corner's result, and the reason of each corner that failed; a corner with neither
+    fails."""
     folder = Path(folder)
-    results, missing = [], []
+    results, failures, missing = [], [], []
     for name in extremes():
+        failure = folder / name / FAILURE
+        if not (folder / name / RESULT).is_file() and failure.is_file():
+            reason = failure.read_text().strip()
+            if not reason:
+                missing.append(f"{failure} is empty")
+            failures.append((name, reason))
+            continue
         try:
             results.append(read_result(folder / name / RESULT, name))
         except ExtremesError as error:
             missing.append(str(error))
     if missing:
         raise ExtremesError("; ".join(missing))
-    return results, table(results, limits)
+    return results, failures
 
 
 def main():
@@ -192,12 +207,17 @@ def main():
     every = commands.add_parser("all")
     every.add_argument("--jobs", type=int, default=3)
     every.add_argument("--folder", default=str(FOLDER))
+    again = commands.add_parser("table", help="the table of the corners already run in folder")
+    again.add_argument("--folder", default=str(FOLDER))
     arguments = parser.parse_args()
 
     if arguments.command == "corner":
+        failure = Path(arguments.folder) / FAILURE
+        failure.unlink(missing_ok=True)
         try:
             result = measure(arguments.name, arguments.folder)
         except (ngspice.SimulationError, osc.MeasurementError, ExtremesError) as error:
+            failure.write_text(f"{error}\n")
             print(f"osc_extremes {arguments.name}: {error}", file=sys.stderr)
             return 1
         print(f"osc_extremes {arguments.name}: fmin {result['fmin_ghz']:.4f} GHz, fmax "
@@ -205,20 +225,22 @@ def main():
               f"{result['cpu_s']:.0f} s CPU", file=sys.stderr)
         return 0
 
-    if arguments.jobs < 1:
-        parser.error("--jobs must be at least 1")
     folder = Path(arguments.folder)
     (folder / TABLE).unlink(missing_ok=True)
-    run_all(folder, arguments.jobs)
+    if arguments.command == "all":
+        if arguments.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        run_all(folder, arguments.jobs)
     try:
         limits = read_limits()
-        results, text = collect(folder, limits)
+        results, failures = collect(folder)
     except ExtremesError as error:
         print(f"osc_extremes: {error}", file=sys.stderr)
         return 1
+    text = table(results, limits, failures)
     (folder / TABLE).write_text(text)
     print(text)
-    return 0 if all(all(holds(result, limits).values()) for result in results) else 1
+    return 0 if not failures and all(all(holds(result, limits).values()) for result in results) else 1
 
 
 if __name__ == "__main__":

@@ -131,7 +131,23 @@ def test_a_missing_corner_fails_the_table(tmp_path):
         (tmp_path / name).mkdir()
         (tmp_path / name / osc_extremes.RESULT).write_text(json.dumps(result(name, 2.0, 5.0, 100.0)))
     with pytest.raises(osc_extremes.ExtremesError, match="ff_0.735V_"):
-        osc_extremes.collect(tmp_path, LIMITS)
+        osc_extremes.collect(tmp_path)
+
+
+def test_a_corner_that_failed_is_a_row_that_misses(tmp_path):
+    names = list(osc_extremes.extremes())
+    for name in names[:-1]:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / osc_extremes.RESULT).write_text(json.dumps(result(name, 2.0, 5.0, 100.0)))
+    (tmp_path / names[-1]).mkdir()
+    (tmp_path / names[-1] / osc_extremes.FAILURE).write_text("0 rising crossings\n")
+    results, failures = osc_extremes.collect(tmp_path)
+    assert len(results) == 15 and failures == [(names[-1], "0 rising crossings")]
+    lines = osc_extremes.table(results, LIMITS, failures).splitlines()
+    assert lines[17] == f"| {names[-1]} | no figures (0 rising crossings) | | | | | | | no, no figures |"
+    (tmp_path / names[-1] / osc_extremes.FAILURE).write_text("\n")
+    with pytest.raises(osc_extremes.ExtremesError):
+        osc_extremes.collect(tmp_path)
 
 
 # VERDICTS AND WORST CORNERS
@@ -177,3 +193,17 @@ def test_table_known_answer():
     assert lines[3].endswith("| 90.0 | 0, 1 | 120 | yes |")
     assert "| range_high | at least 4.5 GHz | 4.4 | " + names[0] + " |" in lines
     assert "| band_overlap | at least 20 % | 90 | " + names[1] + " |" in lines
+
+
+def test_a_relative_folder_gives_the_decks_absolute_includes(tmp_path, monkeypatch):
+    seen = []
+
+    def stop(deck, folder, name, **options):
+        seen.append((Path(folder) / "corner.sp").read_text().split()[1])
+        raise ngspice.SimulationError("stopped")
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(ngspice, "run", stop)
+    with pytest.raises(ngspice.SimulationError):
+        osc_extremes.measure(CASE, "relative")
+    assert Path(seen[0]).is_absolute() and Path(seen[0]).is_file()
