@@ -136,15 +136,19 @@ def table(results, limits, failures=()):
     reason) pairs of corners that gave no figures, each a miss of every row."""
     rows = ["| Corner | range_low (GHz) | from | range_high (GHz) | from | band_overlap (%) | "
             "bands | CPU (s) | holds |", "|---|---|---|---|---|---|---|---|---|"]
-    for result in results:
+    order = list(extremes())
+    entries = sorted([(result["corner"], result) for result in results] + list(failures),
+                     key=lambda entry: order.index(entry[0]))
+    for name, result in entries:
+        if isinstance(result, str):
+            rows.append(f"| {name} | no figures ({result}) | | | | | | | no, no figures |")
+            continue
         verdict = holds(result, limits)
         misses = [row for row in verdict if not verdict[row]]
-        rows.append(f"| {result['corner']} | {result['fmin_ghz']:.3f} | {result['fmin_from']} | "
+        rows.append(f"| {name} | {result['fmin_ghz']:.3f} | {result['fmin_from']} | "
                     f"{result['fmax_ghz']:.3f} | {result['fmax_from']} | {result['overlap_pct']:.1f} | "
                     f"{result['overlap_pair']}, {result['overlap_pair'] + 1} | {result['cpu_s']:.0f} | "
                     f"{'yes' if not misses else 'no, ' + ', '.join(misses)} |")
-    for name, reason in failures:
-        rows.append(f"| {name} | no figures ({reason}) | | | | | | | no, no figures |")
     lines = []
     if results:
         choice = worst(results)

@@ -361,9 +361,12 @@ plainly that nothing covers it yet.
      - The worst range_high corner is not among the five (5.048 GHz nominal and 4.626 GHz at the
        worst seed at ss, −40 °C, 0.665 V, R 20 % high).
      - minor
-     - None in the design. The osc bench at the sixteen process, supply, temperature and R extremes is
-       to be a make target.
-     - Open: the sixteen-corner osc sweep is not built, and it was not rerun on the new bias
+     - None in the design. ``make osc-extremes`` (``benches/osc_extremes.py``) runs the osc bench's own
+       measurement outside signoff at the sixteen process, supply, temperature and R and C extremes.
+     - ``make osc-extremes`` on af757f4 (circuits of 9a410b3, 1x) in the design notes: at fifteen
+       corners every row holds, range_high least 4.635 GHz at ff, 0.665 V, −40 °C, R and C high;
+       ``tests/test_osc_extremes.py``. Open: ff, 0.735 V, 125 °C, R and C high gives no figures (no
+       crossing in band 4 at 0.2 V, and in a scratch run no clock at the buffer in bands 6, 4, 2 and 0 there)
    * - 44
      - The known-answer case with C2 halved reads 14.93 %, under 20 %.
      - none

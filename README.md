@@ -94,6 +94,7 @@ Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_co
 | `make flow` | the stock OpenROAD flow on `sscg_ctrl` at its slow and fast corners | 7.2 min | `build/signoff/bamspreadclock/spec/flow/tt/flow.log`, and the stage logs in `logs/` beside it |
 | `make layout` | the same flow in `build/flow`, and `doc/plots/logic_layout.png` | about the flow's | `build/flow/logs/` |
 | `make tuning` | every band at five control voltages at the five corners, and `doc/plots/tuning.png` | not recorded | the terminal |
+| `make osc-extremes` | the osc bench outside signoff at the sixteen extremes of process, supply, temperature and R and C (JOBS corners at a time, 3 unless given), and `build/osc_extremes/table.md` | 2.3 to 3.6 min a corner (on af757f4) | `build/osc_extremes/CORNER/osc.log` |
 | `make divider-wires` | the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` | about three divider runs a corner | `build/runs/divider.WIRE.log` |
 | `make signoff`, `make signoff-2x` | the whole sign-off at 1x or doubled wire loads, each report kept in `build/wire/` | 124 min in all at 1x | `build/signoff/bamspreadclock/` (one folder a bench and corner) |
 | `make wire-loads`, `make results` | `doc/wire_loads.md` and the datasheet's tables from the two kept reports, the results tables of this file and the datasheet from the 1x report | seconds | the terminal |

@@ -137,6 +137,48 @@ Every range figure moved down, by 0.04 to 0.19 % for range_low and 0.04 to 0.13 
 
 The divider bench is unchanged. Its sweep runs each segment at 20 steps an input period, and its margin at ss_hot_rlow rests on a segment at 9.52 GHz that counts right while 9.62 GHz misses, so no cut of its segments or of the ring deck that sets their frequencies was made without a run at all five corners.
 
+#### Sixteen extremes
+
+The five signoff corners do not hold the worst of every row, so we ran the osc bench outside signoff at the sixteen extremes of process (ss, ff), supply (0.665, 0.735 V), temperature (−40, 125 °C) and R and C together (rscale = cscale = 0.8 or 1.2). `benches/osc_extremes.py` builds each corner as a hand corner from a written header and calls the osc bench's own measurement (`osc.bench`), so range_low and range_high are the worst of the nominal netlist and its 20 seeds and band_overlap is the least pair of the nominal table, exactly as signoff judges them. Four of the sixteen are signoff corners (ss_hot, ss_hot_rlow, ff_cold and ff_cold_rhigh), and they read the figures of the CI run of de3e266 in the README to the last digit, so the written headers stand in for the committed ones.
+
+Figures from `taskset -c 0-5 make osc-extremes JOBS=3` on af757f4, which has the circuits of 9a410b3, schematic with 1x wire loads. The one corner that failed was run again alone on de0adba (`benches/osc_extremes.py corner`, same measurement) and stopped at the same window, and the table is from `python3 benches/osc_extremes.py table` over the sixteen folders. A corner is named by process, vdd, temperature and the R and C scale. "from" names the seed that gave the worst end, and "bands" the pair of least overlap.
+
+| Corner | range_low (GHz) | from | range_high (GHz) | from | band_overlap (%) | bands | CPU (s) | holds |
+|---|---|---|---|---|---|---|---|---|
+| ss_0.665V_-40C_rc0.8 | 2.522 | seed 3 | 6.843 | seed 2 | 270.1 | 0, 1 | 172 | yes |
+| ss_0.665V_-40C_rc1.2 | 1.831 | seed 3 | 4.957 | seed 2 | 285.6 | 0, 1 | 170 | yes |
+| ss_0.665V_+125C_rc0.8 (ss_hot_rlow) | 2.966 | seed 3 | 7.356 | seed 2 | 182.7 | 0, 1 | 167 | yes |
+| ss_0.665V_+125C_rc1.2 (ss_hot) | 2.175 | seed 3 | 5.635 | seed 2 | 226.5 | 0, 1 | 140 | yes |
+| ss_0.735V_-40C_rc0.8 | 2.602 | seed 3 | 7.483 | seed 2 | 327.5 | 0, 1 | 162 | yes |
+| ss_0.735V_-40C_rc1.2 | 1.826 | seed 3 | 5.403 | seed 2 | 356.1 | 0, 1 | 144 | yes |
+| ss_0.735V_+125C_rc0.8 | 2.995 | seed 3 | 7.969 | seed 2 | 252.6 | 0, 1 | 155 | yes |
+| ss_0.735V_+125C_rc1.2 | 2.176 | seed 3 | 6.082 | seed 2 | 296.7 | 0, 1 | 146 | yes |
+| ff_0.665V_-40C_rc0.8 | 2.082 | seed 3 | 6.558 | seed 2 | 215.6 | 0, 1 | 192 | yes |
+| ff_0.665V_-40C_rc1.2 | 1.443 | seed 3 | 4.635 | seed 2 | 230.5 | 0, 1 | 151 | yes |
+| ff_0.665V_+125C_rc0.8 | 2.529 | seed 3 | 7.558 | seed 2 | 172.5 | 0, 1 | 155 | yes |
+| ff_0.665V_+125C_rc1.2 | 1.822 | seed 3 | 5.635 | seed 2 | 190.4 | 0, 1 | 152 | yes |
+| ff_0.735V_-40C_rc0.8 (ff_cold) | 2.052 | seed 3 | 7.119 | seed 2 | 270.7 | 0, 1 | 184 | yes |
+| ff_0.735V_-40C_rc1.2 (ff_cold_rhigh) | 1.425 | seed 3 | 5.064 | seed 2 | 291.2 | 0, 1 | 217 | yes |
+| ff_0.735V_+125C_rc0.8 | 2.503 | seed 3 | 8.120 | seed 2 | 227.4 | 0, 1 | 180 | yes |
+| ff_0.735V_+125C_rc1.2 | no figures | | | | | | 52 | no |
+
+| Row | Limit | Worst of the fifteen with figures | Corner |
+|---|---|---|---|
+| range_low | at most 3.5 GHz | 2.995 | ss_0.735V_+125C_rc0.8 |
+| range_high | at least 4.5 GHz | 4.635 | ff_0.665V_-40C_rc1.2 |
+| band_overlap | at least 20 % | 172.5 | ff_0.665V_+125C_rc0.8 |
+
+- The three rows do not hold at every one of the sixteen. ff_0.735V_+125C_rc1.2 gives no figures, because the table run of bands 7 to 4 at 0.2 V found no rising crossing of vdd/2 in band 4's window (13.98 to 16.64 ns), in both of its attempts. A check that cannot run fails, so that corner is a miss of all three rows.
+- At the other fifteen every row holds. range_low has 14.4 % to spare at ss_0.735V_+125C_rc0.8 and band_overlap is at least 172.5 %.
+- The least range_high is 4.635 GHz at ff, 0.665 V, −40 °C, R and C high (nominal band 0 at the top 5.093 GHz), 3.0 % above the limit. It is lower than the corner of the review's finding at ss (4.957 GHz at the worst seed and 5.319 GHz nominal on the present bias, against 5.048 and 4.626 on the older bias) and than ff_cold_rhigh (5.064 GHz).
+- Seed 3 gives the worst range_low and seed 2 the worst range_high at every corner, and bands 0 and 1 are always the pair of least overlap.
+- Five runs started again, two at ff_0.665V_-40C_rc0.8 and three at ff_0.735V_-40C_rc1.2, at half the step or from another starting guess, as the bench provides.
+- CPU was 2,487 s for the fifteen corners (140 to 217 s each) and 52 s for the failed one until it stopped, with the runs pinned to cores 0 to 5 three at a time beside other workers' benches (load average 9 to 11 on 8 cores).
+
+**No clock at the bottom of the fast bands at ff, 0.735 V, 125 °C, R and C high.** In a scratch run on that corner (bands 8, 6, 4, 2 and 0 at 0.2 V in one transient, 2 ns windows at a 5 ps step, vbot started at 0.44 V, every node saved, 16 s CPU), vbot sat at 0.443 V. The ring's output swung from 0.096 V to vdd in band 8, from 0.224 V in band 6, from 0.418 V in band 4 and from 0.631 V in band 0, and the clock buffer's output toggled in band 8 only. The same run at ff_0.735V_+125C_rc0.8, ff_0.665V_+125C_rc1.2 and ss_0.735V_+125C_rc1.2 put vbot at 0.375 to 0.407 V and toggled the buffer in all five bands. The cause is not established and no circuit was changed, so this stays open. The scratch script was not committed.
+
+- The osc bench reads the ring's output at vdd/2, not the buffered clock. In the scratch run band 6 at 0.2 V crossed vdd/2 while the buffer did not toggle, and in the bench run that window gave a frequency, so a band with no clock at the spine can still pass the range and overlap rows. This is open for the bench.
+
 ### Mismatch
 
 The osc bench draws a delvtrand on each of the 71 devices of bias and vco with sigma = 20 mV/sqrt(nfin) from NumPy's default generator seeded 1 to 20, in netlist order, and reads band 15 at 0.2 V and band 0 at the top of the window under each seed. The spread of the seeds against the nominal netlist, from the osc runs above:
