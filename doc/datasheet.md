@@ -345,12 +345,13 @@ The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or e
 
 These findings are open:
 
-- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.2 ps in the CI run of 18b737f).
-- The loop bench now runs the whole transistor loop, but the tables above come from the CI run of 18b737f, whose loop rows came from the settling run of the specification's two-run form (the detector, pump, amplifier, filter and bias on transistors around a behavioural ring and divider, beside the ten transistor cycles of the cycles bench). No CI run has been made with the transistor loop bench yet. Run by itself on the present blocks (`signoff sim signoff/bamspreadclock.toml loop` on a19ca11, schematic) it settled at tt, ss_hot and ff_cold with no slip in 157.6, 173.7 and 129.4 ns, with model errors of 1.23, 1.32 and 1.765 % (design notes).
+- The quantization-noise cancellation DAC, its sense comparator and its gain calibration are not built, so jitter_spread_cancelled, cancel_residual, dac_inl and cancel_settle stand in `signoff/pending`.
+- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.2 ps in the CI run of de3e266).
+- The whole transistor loop runs at tt, ss_hot and ff_cold, the corners of the locked loop rows. At ss_hot_rlow and ff_cold_rhigh the loop is judged by the model alone.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
-- Phase margin is least at ff_cold_rhigh (47.14° in the CI run of 18b737f). The divider_margin of the results above is the lvt divider's of 18b737f (20 % at ss_hot_rlow, the bench's first step). The slvt divider of e8e0cf2 reads 80 % there at 1x and 45 % at 2x, resolved to 5 % (divider bench, design notes), and of the other rows only the osc bench at tt, ss_hot_rlow and ff_cold_rhigh, the cycles bench at tt, ff_cold and ss_hot_rlow and the model bench at ss_hot_rlow with doubled wires were rerun on it (the osc and cycles figures as before within 0.5 %).
-- static_phase_error, a stretch row, is met at every corner (at most 19.53 ps), but only because the detector's pd devices moved the mismatch draws that follow them in netlist order; the seeds are other seeds, and the earlier set read 30.87 ps at ss_hot.
+- Phase margin is least at ss_hot_rlow (48.8° in the CI run of de3e266, the worse of the nominal netlist and the seeds). The loop-gain σ over the model bench's 20 seeds is 3.2 to 3.8 % at ss_hot and ss_hot_rlow but 4.8 to 6.4 % at tt, ff_cold and ff_cold_rhigh, over the aim of 4 %, where the ring's own gain spread and the pump's output pairs set it (design notes, bias section).
+- static_phase_error, a stretch row, is met at every corner (at most 21.13 ps at ss_hot). Its 20 seeds sample only about ±2σ, and an earlier draw of the same σ, before devices added ahead of them in the netlist moved the seeds, read 30.87 ps at ss_hot.
+- Outside the five corners, the osc bench at the sixteen process, supply, temperature and R extremes (`make osc-extremes`) holds every range row at fifteen of them, with range_high least at ff, 0.665 V, −40 °C with R and C high (4.635 GHz). At ff, 0.735 V, 125 °C with R and C high the ring's lower bands at vctrl 0.2 V give no clock (the ring's virtual ground sits at 0.443 V), so that corner gives no figures. Its cause is not found yet.
 - The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the cold-start time.
 - pd resets the detector and the divider, and their own decks need no shunt, but every deck that holds the ring and the bias block keeps a 10 GΩ shunt on every node, since Newton finds no operating point at −40 °C without it.
-- With doubled wire loads the lvt divider of the 2x table failed at ss_hot (0 %) and ss_hot_rlow (a miscount at the ring's own fastest frequency), and the model bench stopped at ss_hot_rlow. The slvt divider of e8e0cf2 holds at least 45 % at 2x at every corner (divider bench), but of the whole sign-off at 2x only the model bench at ss_hot_rlow has been rerun on it.
-- The whole CI run took 53.3 minutes of wall time on 8 cores and 227 CPU-minutes, over its 30-minute aim and over the 200 CPU-minutes of the five-corner plan. Pinned to two cores of the same machine it passed in 112.0 minutes (209 CPU-minutes), within CI's 120 with 8 to spare.
+- The CI run of de3e266 took 23.1 minutes of wall time and 124 CPU-minutes on 8 cores, under the 190 CPU-minutes that CI is held to. CI2_LIMITATION
