@@ -1722,7 +1722,7 @@ The flow bench on 4e2560f took 683 CPU-seconds where the CI run of 36999bc took 
 
 The logic bench's cases took 43.9 s (22.3 s in the band_search_direction fault), and the flow 434 s (flow_cpu_s), its planted fault's run 529 s. The loop's closed-loop runs took 489 to 525 s for 337 to 398 ns (1.32 to 1.56 s a simulated ns). These seconds are the benches' own ledgers, which leave out Python's own work, so they add up to less than the run's total. Every bench took 34 to 55 % less CPU than in the CI run of 18b737f below, where every core was busy. The cuts since then explain the faults' share (the model rerun stops on an unstable loop, the cycles rerun after a pump wrong in every judged cycle), the loop's length and step and part of the model bench. The osc, divider, pump and cycles benches changed only in the blocks they hold (the new bias and divider), and how much of their drop is the machine's load, which moved a bench's CPU by 15 to 30 % in earlier runs, was not measured. The CPU plan below therefore keeps the earlier, higher figures.
 
-`.ci/run` on a second fresh clone of de3e266, pinned to cores 6 and 7 with `taskset -c 6,7` and HOME empty, started with the run above and ended `SIGNOFF OPEN` on the same four pending rows in 74.6 minutes of wall time and 139 CPU-minutes (8,252 s user and 102 s system). Its spec check took 3,580 s and its faults 833 s, so a 2-core machine ends within the 105 minutes that CI is held to, with 30 to spare. signoff ran two benches at a time there. While it ran, the first run and then `make signoff-2x ONLY=spec` and the sixteen-extreme osc runs kept the other cores busy (load average up to 11), none of them pinned to cores 6 and 7.
+`.ci/run` on a second fresh clone of de3e266, pinned to cores 6 and 7 with `taskset -c 6,7` and HOME empty, started with the run above and ended `SIGNOFF OPEN` on the same four pending rows in 74.6 minutes of wall time and 139 CPU-minutes (8,252 s user and 102 s system). Its spec check took 3,580 s and its faults 833 s, so a 2-core machine ends within the 105 minutes that CI is held to, with 30 to spare. signoff ran two benches at a time there. While it ran, the first run (not pinned) and then `make signoff-2x ONLY=spec` and the sixteen-extreme osc runs (pinned to cores 0 to 5) kept the machine busy, at a load average of up to 11.
 
 `make signoff-2x ONLY=spec` on the clone of the first run (de3e266, doubled wire loads) ended `SIGNOFF OPEN` with the same 28 of 32 rows met, in 30.6 minutes of wall time on cores 0 to 5 and 123 CPU-minutes. It shared those six cores with three osc runs at a time, so its CPU is not comparable with the CI run's. `doc/wire_loads.md` and the datasheet's doubled-wire table are generated from these two runs.
 
