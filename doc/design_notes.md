@@ -1724,7 +1724,7 @@ The logic bench's cases took 43.9 s (22.3 s in the band_search_direction fault),
 
 `.ci/run` on a second fresh clone of de3e266, pinned to cores 6 and 7 with `taskset -c 6,7` and HOME empty, started with the run above and ended `SIGNOFF OPEN` on the same four pending rows in 74.6 minutes of wall time and 139 CPU-minutes (8,252 s user and 102 s system). Its spec check took 3,580 s and its faults 833 s, so a 2-core machine ends within the 105 minutes that CI is held to, with 30 to spare. signoff ran two benches at a time there. While it ran, the first run (not pinned) and then `make signoff-2x ONLY=spec` and the sixteen-extreme osc runs (pinned to cores 0 to 5) kept the machine busy, at a load average of up to 11.
 
-`.ci/run` on a fresh clone of 8d16c08 (the sixteen-extreme osc target and documents after de3e266), pinned to cores 0 to 5 with HOME empty and nothing else running, ended `SIGNOFF OPEN` on the same four pending rows with every figure of de3e266's run to the printed digit and the same four faults caught. It took 32.9 minutes of wall time and 146 CPU-minutes (8,631 s user and 120 s system; spec check 1,272 s, faults 608 s, `make test` 91 s for 889 tests). The 22 CPU-minutes over de3e266's run come with the same benches and figures, so they are the spread of the machine's CPU from run to run, which the budget must hold as well.
+`.ci/run` on a fresh clone of 8d16c08 (the sixteen-extreme osc target and documents after de3e266), pinned to cores 0 to 5 with HOME empty and nothing else running after its first minute, ended `SIGNOFF OPEN` on the same four pending rows with every figure of de3e266's run to the printed digit and the same four faults caught. It took 32.9 minutes of wall time and 146 CPU-minutes (8,631 s user and 120 s system; spec check 1,272 s, faults 608 s, `make test` 91 s for 889 tests). The 22 CPU-minutes more than de3e266's run come with the same benches and figures and 37 more tests (36 s), so most of them are the spread of CPU from one run to the next, which the budget must hold as well.
 
 `make signoff-2x ONLY=spec` on the clone of the first run (de3e266, doubled wire loads) ended `SIGNOFF OPEN` with the same 28 of 32 rows met, in 30.6 minutes of wall time on cores 0 to 5 and 123 CPU-minutes. It shared those six cores with three osc runs at a time, so its CPU is not comparable with the CI run's. `doc/wire_loads.md` and the datasheet's doubled-wire table are generated from these two runs.
 
