@@ -173,7 +173,7 @@ Figures from `taskset -c 0-5 make osc-extremes JOBS=3` on af757f4, which has the
 - The least range_high is 4.635 GHz at ff, 0.665 V, −40 °C, R and C high (nominal band 0 at the top 5.093 GHz), 3.0 % above the limit. It is lower than the corner of the review's finding at ss (4.957 GHz at the worst seed and 5.319 GHz nominal on the present bias, against 5.048 and 4.626 on the older bias) and than ff_cold_rhigh (5.064 GHz).
 - Seed 3 gives the worst range_low and seed 2 the worst range_high at every corner, and bands 0 and 1 are always the pair of least overlap.
 - Five runs started again, two at ff_0.665V_-40C_rc0.8 and three at ff_0.735V_-40C_rc1.2, at half the step or from another starting guess, as the bench provides.
-- CPU was 2,487 s for the fifteen corners (140 to 217 s each) and 52 s for the failed one until it stopped, with the runs pinned to cores 0 to 5 three at a time beside other workers' benches (load average 9 to 11 on 8 cores).
+- CPU was 2,487 s for the fifteen corners (140 to 217 s each) and 52 s for the failed one until it stopped, with the runs pinned to cores 0 to 5 three at a time beside other benches (load average 9 to 11 on 8 cores).
 
 **No clock at the bottom of the fast bands at ff, 0.735 V, 125 °C, R and C high.** In a scratch run on that corner (bands 8, 6, 4, 2 and 0 at 0.2 V in one transient, 2 ns windows at a 5 ps step, vbot started at 0.44 V, every node saved, 16 s CPU), vbot sat at 0.443 V. The ring's output swung from 0.096 V to vdd in band 8, from 0.224 V in band 6, from 0.418 V in band 4 and from 0.631 V in band 0, and the clock buffer's output toggled in band 8 only. The same run at ff_0.735V_+125C_rc0.8, ff_0.665V_+125C_rc1.2 and ss_0.735V_+125C_rc1.2 put vbot at 0.375 to 0.407 V and toggled the buffer in all five bands. The cause is not established and no circuit was changed, so this stays open. The scratch script was not committed.
 
@@ -277,7 +277,7 @@ The device count rose from 95 to 97, and every port, the pd reset and its states
 
 ### Results
 
-divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner CORNER --out build/runs/div.CORNER` at 1x and the same with `-D wire=2x --out build/runs/div2x.CORNER`, on e8e0cf2. The sweep steps the input from the ring's fastest frequency upward by 20 % of it to twice it, then by 5 % between the last step counted right and the first that was not. A margin of 100 % is the top of the sweep, so it is a lower bound. CPU is the bench's own ledger (ring run and sweep) and then the whole `signoff sim` from `/usr/bin/time`, with two benches running at once on the shared machine (load average 5 to 8 on 8 cores with the other workers).
+divider bench, `signoff sim signoff/bamspreadclock.toml divider --corner CORNER --out build/runs/div.CORNER` at 1x and the same with `-D wire=2x --out build/runs/div2x.CORNER`, on e8e0cf2. The sweep steps the input from the ring's fastest frequency upward by 20 % of it to twice it, then by 5 % between the last step counted right and the first that was not. A margin of 100 % is the top of the sweep, so it is a lower bound. CPU is the bench's own ledger (ring run and sweep) and then the whole `signoff sim` from `/usr/bin/time`, with two benches running at once on the shared machine (load average 5 to 8 on 8 cores with other runs).
 
 | Wire load | Corner | Ring fastest (GHz) | Highest correct (GHz) | First miscount (GHz) | divider_margin (%, at least 20) | Segments run | CPU, ring + sweep (s) | CPU, whole run (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -430,7 +430,7 @@ With pd high the slvt copies leak, and iu carries 0.30 µA at 125 °C and 0.35 n
 
 #### Benches on this reference
 
-Every run below is `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` on 92c2d27 or b05e3cf, which differ in a comment, schematic with 1x wire loads, two at a time while three other workers used the machine (load average 6 to 9 on 8 cores). CPU is the bench's own ledger, and /usr/bin/time of the command where the ledger has no total. The rows marked before come from the CI run of 18b737f (README).
+Every run below is `signoff sim signoff/bamspreadclock.toml BENCH --corner CORNER --out build/runs/BENCH.CORNER` on 92c2d27 or b05e3cf, which differ in a comment, schematic with 1x wire loads, two at a time while other runs shared the machine (load average 6 to 9 on 8 cores). CPU is the bench's own ledger, and /usr/bin/time of the command where the ledger has no total. The rows marked before come from the CI run of 18b737f (README).
 
 | osc | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
@@ -1341,7 +1341,7 @@ CPU seconds of one `signoff sim ... model` run, by part, from the three runs abo
 
 Each cold start costs 1.9 to 2.6 s and each mode switch 21 to 24 s. The bench stays within its 8 CPU-minute budget at every corner. With the machine less loaded the same bench took 239 to 251 s, and on the ring before its fourfold size 366 to 379 s.
 
-The runs on copies of commit ab3f74d (ss_hot on 7a3fdab, ff_cold on 7528487), two at a time beside other designers' runs at a load average of 6 to 13 on 8 cores, took the CPU seconds below. The parts that these runs share unchanged with the table above (the noise deck, the pump table, the cold starts) took 1.4 to 1.9 times their seconds there, so the load alone accounts for most of the difference.
+The runs on copies of commit ab3f74d (ss_hot on 7a3fdab, ff_cold on 7528487), two at a time beside other runs at a load average of 6 to 13 on 8 cores, took the CPU seconds below. The parts that these runs share unchanged with the table above (the noise deck, the pump table, the cold starts) took 1.4 to 1.9 times their seconds there, so the load alone accounts for most of the difference.
 
 | Part | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
