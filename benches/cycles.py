@@ -303,8 +303,8 @@ def main():
         # made. Counts and power from one run alone are not printed.
         if reversed_pump(errors, charges, zero):
             stopped = name
-            print(f"  the fb {name} run corrects the wrong way in every judged cycle, so the other run is not made and "
-                  "count_errors and power_mw are not printed", file=sys.stderr)
+            print(f"  the fb {name} run corrects the wrong way in every judged cycle, so the other "
+                  "run is not made and count_errors and power_mw are not printed", file=sys.stderr)
             break
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",

@@ -213,10 +213,14 @@ def divider_sweep(corner, frequencies, name="segment"):
     return results, cpu
 
 
+def coarse_frequencies(fastest):
+    return [fastest * multiplier for multiplier in MULTIPLIERS]
+
+
 def stepped_sweep(corner, fastest):
     """The coarse sweep, then the fine steps above its last step counted right; the rows come
     back in order of frequency."""
-    coarse, cpu = divider_sweep(corner, [fastest * multiplier for multiplier in MULTIPLIERS])
+    coarse, cpu = divider_sweep(corner, coarse_frequencies(fastest))
     fine, fine_cpu = divider_sweep(corner, fine_frequencies(fastest, coarse), "fine")
     return sorted(coarse + fine, key=lambda row: row["frequency"]), cpu + fine_cpu
 
@@ -226,7 +230,7 @@ def main():
     fastest, ring_cpu = ring_frequency(corner)
     print(f"{corner.name}: ring fastest {fastest / 1e9:.3f} GHz (band 0, vctrl at vdd), {ring_cpu:.0f} s CPU",
           file=sys.stderr)
-    frequencies = [fastest * multiplier for multiplier in MULTIPLIERS]
+    frequencies = coarse_frequencies(fastest)
     results, sweep_cpu = stepped_sweep(corner, fastest)
     for row in results:
         print(f"  {row['frequency'] / 1e9:6.3f} GHz: {row['divisions']} divisions, {row['errors']} miscounted, "
