@@ -1726,6 +1726,8 @@ The logic bench's cases took 43.9 s (22.3 s in the band_search_direction fault),
 
 `.ci/run` on a fresh clone of 8d16c08 (the sixteen-extreme osc target and documents after de3e266), pinned to cores 0 to 5 with HOME empty and nothing else running after its first minute, ended `SIGNOFF OPEN` on the same four pending rows with every figure of de3e266's run to the printed digit and the same four faults caught. It took 32.9 minutes of wall time and 146 CPU-minutes (8,631 s user and 120 s system; spec check 1,272 s, faults 608 s, `make test` 91 s for 889 tests). The 22 CPU-minutes more than de3e266's run come with the same benches and figures and 37 more tests (36 s), so most of them are the spread of CPU from one run to the next, which the budget must hold as well.
 
+`.ci/run` on a fresh clone of 6513eba (the divider bench's coarse frequencies from one function, a cycles message rewrapped) on 8 cores, HOME empty and nothing else running, ended the same way with every figure of de3e266's run to the printed digit and the same four faults caught, in 25.1 minutes of wall time and 150 CPU-minutes (8,885 s user and 121 s system; spec check 1,045 s, faults 372 s).
+
 `make signoff-2x ONLY=spec` on the clone of the first run (de3e266, doubled wire loads) ended `SIGNOFF OPEN` with the same 28 of 32 rows met, in 30.6 minutes of wall time on cores 0 to 5 and 123 CPU-minutes. It shared those six cores with three osc runs at a time, so its CPU is not comparable with the CI run's. `doc/wire_loads.md` and the datasheet's doubled-wire table are generated from these two runs.
 
 `.ci/run` on a fresh clone of 18b737f with an empty HOME, on 8 cores, took 53.3 minutes of wall time and 227 CPU-minutes (13,435 s user and 165 s system, from `/usr/bin/time`; the job got 425 % of a core on average), where the run of 36999bc took 66.2 minutes and 309 CPU-minutes. signoff's spec check took 1,379 s of wall time and its faults 1,731 s. The faults run one after another, each with its corners side by side, so in their last 10 minutes only the lpf_c2 model reruns were left and most cores stood idle. Every run simulates afresh: benches share no results and nothing writes a cache, so a planted fault reruns its whole bench at every corner of its row. CPU seconds a corner, as each bench prints them:
