@@ -33,9 +33,10 @@ Rref ref_source ref {source_ohms*rscale}
 Cw_ref_source ref_source 0 {wload}
 
 * CORE
-* pd, hold and mod are held low: the ring runs, the loop is closed and the ratio is fixed.
-Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb clk_out vdd 0
-+ pll_core
+* pd, hold and mod are held low: the ring runs, the loop is closed and the ratio is fixed. The
+* DAC code is 0 and the sense clocks are still, as in integer mode with cancellation off.
+Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0
++ 0 0 0 0 0 0 0 0 0 sense_sign fb clk_out vdd 0 pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
 * low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the
@@ -52,6 +53,7 @@ Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0 fb
 * supply of each block
 .save i(v.xcore.vsupply_pfd) i(v.xcore.vsupply_cp) i(v.xcore.vsupply_amp) i(v.xcore.vsupply_bias)
 .save i(v.xcore.vsupply_vco) i(v.xcore.vsupply_div) i(v.xcore.vsupply_buf)
+.save i(v.xcore.vsupply_dac) i(v.xcore.vsupply_sense)
 
 * At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the core
 * without a shunt on every node, even with the divider and the detector held, so every node

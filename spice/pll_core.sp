@@ -1,5 +1,5 @@
 .subckt pll_core ref pd hold band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod
-+ fb clk_out vdd vss
++ dac5 dac4 dac3 dac2 dac1 dac0 dac_sign sense_sample sense_compare sense_sign fb clk_out vdd vss
 
 * DETECTOR AND PUMP
 xpfd ref fb pd up upb dn dnb vdd_pfd vss pfd
@@ -7,6 +7,11 @@ xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd_cp vss cp
 xamp vctrl dump dump iamp vdd_amp vss cp_amp
 xlpf vctrl vss lpf
 xbias pd iu iamp vbias vmid vdd_bias vss bias
+
+* CANCELLATION DAC AND SENSE
+* The DAC copies its unit from the pump's own diode on iu and fires from the reference.
+xqdac dac5 dac4 dac3 dac2 dac1 dac0 dac_sign ref hold iu vctrl vdd_dac vss qdac
+xqsense vctrl sense_sample sense_compare sense_sign vdd_sense vss qsense
 
 * OSCILLATOR, DIVIDER AND BUFFER
 xvco vctrl band3 band2 band1 band0 vbias hold ring vdd_vco vss vco
@@ -22,4 +27,6 @@ Vsupply_bias vdd vdd_bias 0
 Vsupply_vco vdd vdd_vco 0
 Vsupply_div vdd vdd_div 0
 Vsupply_buf vdd vdd_buf 0
+Vsupply_dac vdd vdd_dac 0
+Vsupply_sense vdd vdd_sense 0
 .ends pll_core
