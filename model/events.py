@@ -13,6 +13,7 @@ WEIGHTS = tuple(float(w) for w in _WEIGHTS / 2)
 SUBSTEP = 2e-9  # s, longest stretch one quadrature covers
 NEWTON_STEPS = 30
 TIME_TOLERANCE = 1e-17  # s
+DAC_START = 10e-12  # s, reference edge to DAC pulse, about one gate delay
 
 
 class ModelError(RuntimeError):
@@ -67,10 +68,16 @@ class LoopModel:
     measured charge table, each reset adds the measured less the modelled charge of its pair
     to the filter at once, so the charge a cycle follows the transistors.
     The run starts phase ring cycles into its first division.
+
+    The optional cancellation DAC dac(n) gives the charge (C, positive into vctrl) of reference
+    cycle n, delivered as a constant current from dac_start after the reference edge to the
+    falling edge half a period later, exact between events as the pump's current is. Hold
+    steers it away with the pump. vctrl is recorded at every falling edge, so the window from
+    fall n - 1 to fall n holds the pump pulse and the DAC pulse of cycle n.
     """
 
     def __init__(self, fit, band, vctrl, icp, hold=False, running=True, ref_start=0.0,
-                 vzero=None, bias=None, phase=0.0):
+                 vzero=None, bias=None, phase=0.0, dac=None, dac_start=DAC_START):
         self.fit = fit
         self.c1, self.c2, self.r1 = fit.c1, fit.c2, fit.r1
         self.ctotal = self.c1 + self.c2
@@ -99,12 +106,26 @@ class LoopModel:
         self.up_edge = self.dn_edge = None  # s, the edges that set them
         self.reset_at = None
 
+        if dac is not None and not callable(dac):
+            raise ModelError(f"dac {dac!r} is not a function of the reference cycle")
+        if not (isinstance(dac_start, (int, float)) and 0.0 <= dac_start < self.period / 2):
+            raise ModelError(f"dac_start {dac_start} s is not inside the reference's high phase")
+        self.dac = dac
+        self.dac_start = float(dac_start)
+        self.dac_index = 0  # reference cycle of the DAC pulse in progress or next
+        self.dac_on = False
+        self.dac_current = 0.0  # A
+        self.fall_index = max(0, math.ceil((self.now - self.ref_start) / self.period - 0.5))
+
         self.pairs = []  # (ref edge, fb less ref) of every detector reset
         self.slips = []  # s
         self.fb_edges = []  # s
         self.ref_edges = []  # s
         self.vctrl_at_ref = []  # V, at each reference edge
         self.cycles_at_ref = []  # ring cycles since the start, at each reference edge
+        self.dac_charges = []  # C, of every DAC pulse begun
+        self.fall_edges = []  # s
+        self.vctrl_at_falls = []  # V, at each reference falling edge
 
     # STATE
 
@@ -142,25 +163,29 @@ class LoopModel:
     # CURRENT AND TRAJECTORY
 
     def _current(self):
-        if self.hold or not (self.up or self.dn):
+        if self.hold:
             return 0.0
+        if not (self.up or self.dn):
+            return self.dac_current
         unit = self.fit.pump_current(self.icp)
         up_scale, dn_scale = self.fit.scales(self.vctrl)
-        return unit * ((up_scale if self.up else 0.0) - (dn_scale if self.dn else 0.0))
+        pump = unit * ((up_scale if self.up else 0.0) - (dn_scale if self.dn else 0.0))
+        return pump + self.dac_current
+
+    def _filter(self, span, current):
+        """Filter state (q, d) span seconds from now at a constant current."""
+        if self.hold:
+            vmid = self.fit.vmid
+            vzero = vmid + (self.vzero - vmid) * math.exp(-span / self.tau_hold)
+            return self.c2 * vmid + self.c1 * vzero, vmid - vzero
+        settled = current * self.tau / self.c2
+        return self.q + current * span, settled + (self.d - settled) * math.exp(-span / self.tau)
 
     def _move(self, span, current):
         """Advances the filter and bias state by span seconds (the phase is integrated apart)."""
         if span <= 0:
             return
-        if self.hold:
-            vmid = self.fit.vmid
-            vzero = vmid + (self.vzero - vmid) * math.exp(-span / self.tau_hold)
-            self.q = self.c2 * vmid + self.c1 * vzero
-            self.d = vmid - vzero
-        else:
-            settled = current * self.tau / self.c2
-            self.q += current * span
-            self.d = settled + (self.d - settled) * math.exp(-span / self.tau)
+        self.q, self.d = self._filter(span, current)
         if self.running:
             tau_bias = self.fit.bias_tau_hold if self.hold else self.fit.bias_tau_open
             self.bias = 1.0 - (1.0 - self.bias) * math.exp(-span / tau_bias)
@@ -238,6 +263,36 @@ class LoopModel:
     def _next_ref(self):
         return self.ref_start + self.ref_index * self.period + self.skew
 
+    def _next_dac(self):
+        edge = self.ref_start + self.dac_index * self.period
+        return edge + (self.period / 2 if self.dac_on else self.dac_start)
+
+    def _on_dac(self):
+        if self.dac_on:
+            self.dac_on = False
+            self.dac_current = 0.0
+            self.dac_index += 1
+            return
+        charge = self.dac(self.dac_index)
+        if isinstance(charge, (bool, np.bool_)) or not isinstance(charge, (int, float, np.number)):
+            raise ModelError(f"dac({self.dac_index}) gave {charge!r}, not a charge")
+        charge = float(charge)
+        if not math.isfinite(charge):
+            raise ModelError(f"dac({self.dac_index}) gave {charge}, not a finite charge")
+        self.dac_charges.append(charge)
+        self.dac_on = True
+        self.dac_current = charge / (self.period / 2 - self.dac_start)
+
+    def _record_falls(self, stop, current):
+        """Records vctrl at the falling edges up to stop (s), reached at a constant current."""
+        fall = self.ref_start + (self.fall_index + 0.5) * self.period
+        while fall <= stop:
+            q, d = self._filter(fall - self.now, current)
+            self.fall_edges.append(fall)
+            self.vctrl_at_falls.append((q + self.c1 * d) / self.ctotal)
+            self.fall_index += 1
+            fall = self.ref_start + (self.fall_index + 0.5) * self.period
+
     def _on_ref(self):
         edge = self.ref_start + self.ref_index * self.period
         self.ref_index += 1
@@ -286,12 +341,15 @@ class LoopModel:
             events = [(self._next_ref(), "ref"), (limit, "limit")]
             if self.reset_at is not None:
                 events.append((self.reset_at, "reset"))
+            if self.dac is not None:
+                events.append((self._next_dac(), "dac"))
             when, kind = min(events)
             if when == math.inf:
                 raise ModelError("no event ahead: the ring is off and no limit was given")
             span = max(when - self.now, 0.0)
             current = self._current()
             offset, gained = self._crossing(span, current, ratio - self.phase)
+            self._record_falls(self.now + (span if offset is None else offset), current)
             if offset is not None:
                 self._move(offset, current)
                 self.cycles += ratio
@@ -304,6 +362,8 @@ class LoopModel:
                 self._on_ref()
             elif kind == "reset":
                 self._on_reset()
+            elif kind == "dac":
+                self._on_dac()
             else:
                 return None
         raise ModelError("a million events without an fb edge")

@@ -123,3 +123,105 @@ def test_ring_off_without_limit_fails():
     model = LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False)
     with pytest.raises(ModelError):
         model.next_fb_edge(0)
+
+
+# CANCELLATION DAC AND SENSE WINDOW
+
+def pump_pulse_model(fit, dac=None):
+    """A locked ring whose fb edge leads the first reference edge by 0.3 ns."""
+    goal = 16 * F_REF
+    band = int(np.argmin([abs(fit.frequency(b, fit.vmid) - goal) for b in range(16)]))
+    return LoopModel(fit, band=band, vctrl=target_vctrl(fit, band, goal), icp=12,
+                     ref_start=16 / goal + 0.3e-9, dac=dac)
+
+
+def test_dac_charge_opposite_to_the_pump_pulse_leaves_the_total_charge():
+    fit = Fit.synthetic()
+    pump = pump_pulse_model(fit)
+    pump.next_fb_edge(16)
+    start = pump.q
+    stop = pump.ref_start + 0.6 / F_REF
+    assert pump.next_fb_edge(16, limit=stop) is None
+    charge = pump.q - start
+    assert charge == pytest.approx(-fit.pump_current(12) * (0.3e-9 + fit.reset_width), rel=1e-6)
+
+    cancelled = pump_pulse_model(fit, dac=lambda n: -charge if n == 0 else 0.0)
+    cancelled.next_fb_edge(16)
+    assert cancelled.q == start
+    assert cancelled.next_fb_edge(16, limit=stop) is None
+    assert cancelled.q == pytest.approx(start, abs=1e-6 * abs(charge))
+    assert cancelled.dac_charges == [-charge]
+
+
+def test_dac_alone_moves_the_total_charge_by_its_charge_inside_its_window():
+    # With the ring off the pump sources from the first reference edge on, the same in both
+    # runs, so the difference of total charge is the DAC's alone.
+    fit = Fit.synthetic()
+    period = 1 / F_REF
+    charge = 3 * 0.625e-15
+    dac_start = 30e-12
+    width = period / 2 - dac_start
+    ref_start = 1e-9
+    for when, share in ((dac_start / 2, 0.0), (dac_start + width / 4, 0.25),
+                        (dac_start + width / 2, 0.5), (period / 2, 1.0), (0.9 * period, 1.0),
+                        (period + dac_start + width / 2, 0.5 * 2.0 / 3.0 + 1.0)):
+        plain = LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False, ref_start=ref_start)
+        plain.next_fb_edge(15, limit=ref_start + when)
+        pulsed = LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False, ref_start=ref_start,
+                           dac=lambda n: charge * (1.0 - n / 3.0), dac_start=dac_start)
+        pulsed.next_fb_edge(15, limit=ref_start + when)
+        assert pulsed.q - plain.q == pytest.approx(share * charge, abs=1e-6 * charge), when
+
+
+def test_dac_in_hold_puts_no_charge_and_zero_charges_keep_the_edges():
+    fit = Fit.synthetic()
+    held = LoopModel(fit, band=6, vctrl=fit.vmid, icp=11, hold=True, ref_start=1e-9,
+                     dac=lambda n: 1e-15)
+    held.next_fb_edge(15, limit=1e-9 + 1 / F_REF)
+    assert held.vctrl == pytest.approx(fit.vmid, abs=1e-15)
+
+    plain = pump_pulse_model(fit)
+    zero = pump_pulse_model(fit, dac=lambda n: 0)
+    assert zero.run_ratios([16, 17, 15] * 20) == pytest.approx(plain.run_ratios([16, 17, 15] * 20),
+                                                              abs=1e-15)
+    assert zero.vctrl_at_falls == pytest.approx(plain.vctrl_at_falls, abs=1e-12)
+
+
+def test_vctrl_is_recorded_at_every_falling_edge():
+    fit = Fit.synthetic()
+    model = pump_pulse_model(fit, dac=lambda n: 2e-15)
+    model.run_ratios([16] * 10)
+    period = 1 / F_REF
+    count = len(model.fall_edges)
+    assert count >= 9
+    assert model.fall_edges == pytest.approx(model.ref_start + period * (np.arange(count) + 0.5),
+                                             abs=1e-18)
+    assert len(model.vctrl_at_falls) == count
+
+    for index in (0, 4):
+        again = pump_pulse_model(fit, dac=lambda n: 2e-15)
+        again.next_fb_edge(16)
+        while again.next_fb_edge(16, limit=model.fall_edges[index]) is not None:
+            pass
+        assert again.now == model.fall_edges[index]
+        assert model.vctrl_at_falls[index] == pytest.approx(again.vctrl, abs=1e-12)
+
+
+@pytest.mark.parametrize("dac, dac_start", [
+    (2e-15, 10e-12),
+    (lambda n: 1e-15, -1e-12),
+    (lambda n: 1e-15, 2e-9),
+    (lambda n: 1e-15, "late"),
+])
+def test_garbled_dac_or_start_fails(dac, dac_start):
+    fit = Fit.synthetic()
+    with pytest.raises(ModelError):
+        LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False, dac=dac, dac_start=dac_start)
+
+
+@pytest.mark.parametrize("charge", [math.nan, math.inf, "1e-15", None, True])
+def test_dac_giving_no_charge_fails(charge):
+    fit = Fit.synthetic()
+    model = LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False, dac=lambda n: charge)
+    with pytest.raises(ModelError):
+        model.next_fb_edge(15, limit=1 / F_REF)
