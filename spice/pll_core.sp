@@ -9,8 +9,10 @@ xlpf vctrl vss lpf
 xbias pd iu iamp vbias vmid vdd_bias vss bias
 
 * CANCELLATION DAC AND SENSE
-* The DAC copies its unit from the pump's own diode on iu and fires from the reference.
-xqdac dac5 dac4 dac3 dac2 dac1 dac0 dac_sign ref hold iu vctrl vdd_dac vss qdac
+* The DAC copies its unit from the pump's own diode on iu and fires from the reference. Its
+* output reaches vctrl through a zero-volt sensor, so that a bench can read its charge apart.
+xqdac dac5 dac4 dac3 dac2 dac1 dac0 dac_sign ref hold iu dac_out vdd_dac vss qdac
+Vdac_out dac_out vctrl 0
 xqsense vctrl sense_sample sense_compare sense_sign vdd_sense vss qsense
 
 * OSCILLATOR, DIVIDER AND BUFFER

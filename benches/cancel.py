@@ -1,0 +1,351 @@
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import cosim  # noqa: E402
+import cycles  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+import pump  # noqa: E402
+import qdac  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+from model.cancel import gain_word  # noqa: E402
+from ngspice import SimulationError  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "cancel.sp"
+SETUP = "cancel_setup.sp"
+REF_PERIOD = 4e-9
+RATIO = loop.RATIO
+FRACTION = loop.FRACTION
+ICP = RATIO - 4
+TARGET = loop.target_hz()
+CYCLES = 10
+# The wrapper holds the modulator in reset for its first edge, and the code of a cycle is
+# taken at the falling edge before it, so the ten measured cycles begin SKIP cycles in.
+RESET_EDGES = 1
+SKIP = 2
+MAX_STEP = 5e-12  # s, 52 steps a ring cycle at 3.875 GHz, as the cycles bench
+E0_POINTS = 2
+PROBE = 6e-9
+START_WINDOW = 2.4e-9
+EDGE = 20e-12
+# The lock point is the mean of the modulator's phase walk over this many divisions of the
+# RTL's own sequence, from LOCK_FROM on. Over 256 divisions the sweep lowers the fraction by
+# 0.005, which moves the mean by about a hundredth of a ring period.
+LOCK_FROM = 16
+LOCK_DIVISIONS = 256
+PULSE_READ = REF_PERIOD / 4  # after the ref edge, the middle of the DAC pulse
+CODE_BITS = ("v(dac5)", "v(dac4)", "v(dac3)", "v(dac2)", "v(dac1)", "v(dac0)")
+CLEAR = 0.25  # share of vdd about mid-rail inside which a logic level is unclear
+DAC_CURRENT = "i(v.xcore.vdac_out)"
+
+
+# MEASUREMENTS
+
+def phase_walk(bits, base, fraction, latency=1):
+    """The modulator's phase walk in ring periods at every fb edge: S[0] = 0 and
+    S[i + 1] = S[i] + ratio of division i - base - fraction, division i running from fb edge
+    i to i + 1 and stretched by the bit that edge i - latency launched."""
+    bits = measure.vector("bits", bits)
+    fraction = measure.vector("fraction", np.broadcast_to(fraction, bits.shape))
+    if bits.size < 2 or not np.all(np.isin(bits, (0, 1))):
+        raise MeasurementError("the walk needs two or more bits, each 0 or 1")
+    if latency < 0 or not np.all((fraction >= 0) & (fraction < 1)):
+        raise MeasurementError("latency must not be negative and each fraction inside 0 to 1")
+    stretch = np.concatenate((np.zeros(latency), bits))[:bits.size]
+    steps = stretch - np.concatenate((np.full(latency, fraction[0]), fraction))[:bits.size]
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def lock_offset(walk, first=LOCK_FROM, count=LOCK_DIVISIONS):
+    """Mean of the walk over count divisions from first: the walk that a locked loop centres
+    on its zero-charge offset."""
+    walk = measure.vector("walk", walk)
+    if first < 0 or count < 1 or walk.size < first + count:
+        raise MeasurementError(f"the walk holds {walk.size} edges, not {first + count}")
+    return float(np.mean(walk[first:first + count]))
+
+
+def start_reference(fb_first, zero, walk_mean, ring_period):
+    """First reference edge for a run in lock: e_k of fb edge i is then
+    zero + ring_period (S[i] - walk_mean), S[0] being 0 at the first fb edge."""
+    values = (fb_first, zero, walk_mean, ring_period)
+    if not all(np.isfinite(value) for value in values) or not ring_period > 0:
+        raise MeasurementError("the start needs finite values and a positive ring period")
+    return float(fb_first - zero + ring_period * walk_mean)
+
+
+def levels(time, voltage, times, vdd, name):
+    """Logic level of a node at each of times; a level within CLEAR of mid-rail fails."""
+    time = measure.vector("time", time)
+    voltage = measure.vector(name, voltage)
+    times = measure.vector("times", times)
+    if time.size != voltage.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{name}: time and voltage differ in length or time does not increase")
+    if times.size and (times[0] < time[0] or times[-1] > time[-1]):
+        raise MeasurementError(f"{name}: a read lies outside the record")
+    values = np.interp(times, time, voltage)
+    unclear = np.abs(values - vdd / 2) < CLEAR * vdd
+    if np.any(unclear):
+        index = int(np.argmax(unclear))
+        raise MeasurementError(f"{name} is {values[index]:.3f} V at {times[index]:.4g} s")
+    return values > vdd / 2
+
+
+def pulse_codes(wave, ref_times, vdd):
+    """Signed DAC code of each cycle, read in the middle of its pulse: the magnitude with the
+    sign positive where the DAC sources charge into vctrl (dac_sign low)."""
+    missing = [name for name in ("time", "v(dac_sign)") + CODE_BITS if name not in wave]
+    if missing:
+        raise MeasurementError(f"the run has no {', '.join(missing)}")
+    times = np.asarray(ref_times, dtype=float) + PULSE_READ
+    magnitude = np.zeros(times.size, dtype=int)
+    for name in CODE_BITS:
+        magnitude = 2 * magnitude + levels(wave["time"], wave[name], times, vdd, name)
+    sinks = levels(wave["time"], wave["v(dac_sign)"], times, vdd, "v(dac_sign)")
+    return np.where(sinks, -magnitude, magnitude)
+
+
+def pump_gain(errors, charges):
+    """Slope (C/s) of the straight line fitted to net charge against e_k."""
+    errors = measure.vector("errors", errors)
+    charges = measure.vector("charges", charges)
+    if errors.size != charges.size or errors.size < 3:
+        raise MeasurementError("the pump's gain needs three or more cycles of e_k and charge")
+    if np.ptp(errors) < 50e-12:
+        raise MeasurementError(f"e_k spans {np.ptp(errors) * 1e12:.1f} ps, too little for a slope")
+    slope, _ = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise MeasurementError(f"the net charge falls with e_k ({slope:.4g} C/s)")
+    return float(slope)
+
+
+def residual_percent(with_dac, without):
+    """rms of the net charge with the DAC over the rms without it, in percent."""
+    with_dac = measure.vector("charges with the DAC", with_dac)
+    without = measure.vector("charges without the DAC", without)
+    if with_dac.size != without.size or with_dac.size == 0:
+        raise MeasurementError("the two runs differ in their count of cycles or are empty")
+    off = float(np.sqrt(np.mean(without ** 2)))
+    if not off > 0:
+        raise MeasurementError("the run without the DAC has no charge")
+    return 100.0 * float(np.sqrt(np.mean(with_dac ** 2))) / off
+
+
+def sense_decisions(wave, ref_times, vdd, period=REF_PERIOD):
+    """Cycles whose pulses the comparator held across (sample low at the ref edge) and its
+    decision on each, read at the next ref edge while compare is high: (index, above)."""
+    missing = [name for name in ("time", "v(sense_sample)", "v(sense_compare)", "v(sense_sign)")
+               if name not in wave]
+    if missing:
+        raise MeasurementError(f"the run has no {', '.join(missing)}")
+    ref_times = measure.vector("ref times", ref_times)
+    time = wave["time"]
+    inside = ref_times + period <= time[-1]
+    held = ~levels(time, wave["v(sense_sample)"], ref_times[inside], vdd, "v(sense_sample)")
+    indices = np.flatnonzero(inside)[held]
+    if indices.size == 0:
+        raise MeasurementError("no cycle was held by the comparator")
+    reads = ref_times[indices] + period
+    if not np.all(levels(time, wave["v(sense_compare)"], reads, vdd, "v(sense_compare)")):
+        raise MeasurementError("compare is low where the decision is read")
+    return indices, levels(time, wave["v(sense_sign)"], reads, vdd, "v(sense_sign)")
+
+
+def sense_agreement(indices, above, charges):
+    """Decisions that share the sign of the net charge of their cycle, and the count."""
+    charges = measure.vector("charges", charges)
+    indices = np.asarray(indices, dtype=int)
+    above = np.asarray(above, dtype=bool)
+    if indices.size == 0 or indices.size != above.size or np.any(indices >= charges.size):
+        raise MeasurementError("the decisions do not match the cycles")
+    return int(np.count_nonzero(above == (charges[indices] > 0))), int(indices.size)
+
+
+# RUNS
+
+class Runs:
+    """Runs of the cancel deck at one corner, each in its own folder, with their CPU time."""
+
+    def __init__(self, corner, band, vctrl):
+        self.corner = corner
+        self.band = band
+        self.vctrl = vctrl
+        self.capacitors = cycles.filter_capacitors(corner.netlist.read_text())
+        self.cpu = 0.0
+
+    def run(self, name, ref_delay, stop, gain, probe=False):
+        """One run with the cancel logic frozen at gain (0 keeps the DAC code at 0); a probe
+        ends at the first rising edge of fb."""
+        folder = Path(self.corner.folder) / name
+        self.corner.write_includes(folder, core=True)
+        (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
+        cosim.compile_wrapper(folder, RATIO, FRACTION, loop.SPREAD, gain=gain,
+                              reset_cycles=RESET_EDGES)
+        (folder / SETUP).write_text(
+            f"{loop.code_params(self.band, RATIO, ICP)}\n"
+            f".param vctrl_start={self.vctrl:.6g} ref_delay={ref_delay:.9g}\n"
+            f".param stop={stop:.9g} max_step={MAX_STEP:.3g} probe={int(probe)}\n")
+        result = ngspice.run(DECK, folder, "cancel")
+        self.cpu += result.cpu_seconds
+        return cycles.with_filter_current(result.raw(), self.capacitors)
+
+
+class Cycles:
+    """The measured cycles of one run."""
+
+    def __init__(self, wave, vdd, predicted_bits):
+        missing = [name for name in ("time", "v(fb)", "v(mod)", "v(xcore.ring)", "filter",
+                                     DAC_CURRENT) if name not in wave]
+        if missing:
+            raise MeasurementError(f"the run has no {', '.join(missing)}")
+        time = wave["time"]
+        edges = measure.loop_edges(wave, vdd / 2, up="v(xcore.xpfd.up_buffer)",
+                                   dn="v(xcore.xpfd.dn_buffer)")
+        ref_times, errors = measure.phase_errors(edges.ref, edges.fb, edges.up, edges.dn)
+        if ref_times.size < SKIP + CYCLES:
+            raise MeasurementError(f"{ref_times.size} detector resets, not {SKIP + CYCLES}")
+        self.ref_times = ref_times[SKIP:SKIP + CYCLES]
+        self.errors = errors[SKIP:SKIP + CYCLES]
+        self.charges = cycles.cycle_charges(time, wave["filter"], self.ref_times)
+        self.dac_charges = cycles.cycle_charges(time, wave[DAC_CURRENT], self.ref_times)
+        self.codes = pulse_codes(wave, self.ref_times, vdd)
+        ring = measure.crossings(time, wave["v(xcore.ring)"], vdd / 2)
+        self.ring_hz = pump.segment_frequency(ring, self.ref_times[0] - REF_PERIOD / 4,
+                                              self.ref_times[-1] + 3 * REF_PERIOD / 4,
+                                              drift=np.inf)
+        self.sensed, self.above = sense_decisions(wave, self.ref_times, vdd)
+
+        # The start placed the reference on the RTL's own bits, so the run must have them.
+        bits = cosim.mod_bits(time, wave["v(fb)"], wave["v(mod)"], vdd / 2)
+        count = min(bits.size, len(predicted_bits))
+        differ = np.flatnonzero(bits[:count] != np.asarray(predicted_bits)[:count])
+        if differ.size:
+            raise MeasurementError(f"the run's mod bits differ from the RTL's from fb edge "
+                                   f"{differ[0]}")
+
+    def describe(self, name):
+        agree, count = sense_agreement(self.sensed, self.above, self.charges)
+        lines = [f"  {name}: e_k (ps) " + " ".join(f"{e * 1e12:.1f}" for e in self.errors),
+                 "    DAC code " + " ".join(f"{code:+d}" for code in self.codes),
+                 "    net charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in self.charges),
+                 "    DAC charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in self.dac_charges),
+                 f"    rms {rms(self.charges) * 1e15:.3f} fC, ring at {self.ring_hz / 1e9:.4f} GHz, "
+                 f"sense held cycles {' '.join(str(SKIP + index) for index in self.sensed)}, "
+                 f"decisions {' '.join('up' if above else 'down' for above in self.above)}, "
+                 f"{agree} of {count} with the sign of the net charge"]
+        return "\n".join(lines)
+
+
+def rms(values):
+    values = measure.vector("values", values)
+    if values.size == 0:
+        raise MeasurementError("no values")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def predicted_bits(folder, cycles_count):
+    """The mod bit that each fb edge launches, from the RTL's own profile and modulator behind
+    the wrapper's reset, and the fraction of each edge."""
+    import pll_model
+    words, bits = pll_model.rtl_bits(folder, RATIO, FRACTION, 0, cycles_count - RESET_EDGES)
+    bits = np.concatenate((np.zeros(RESET_EDGES, dtype=np.int64), bits))
+    words = np.concatenate((np.full(RESET_EDGES, FRACTION), words))
+    return bits, words / 2 ** 20
+
+
+def main():
+    corner = ngspice.Corner()
+    ps = 1e12
+
+    # BAND AND VCTRL WITH HOLD
+    ring = pump.Bench(corner)
+    band, voltages, curve, _ = pump.find_band(ring, TARGET, RATIO, MAX_STEP)
+    searched = pump.lock_voltage(voltages, curve, TARGET)
+    kvco = pump.curve_gain(voltages, curve, searched)
+    running = pump.ring_frequencies(ring, "start_searched", [(band, searched)], [START_WINDOW],
+                                    RATIO, MAX_STEP, hold=0)[0]
+    vctrl = cycles.start_vctrl(searched, running, TARGET, kvco)
+    print(f"cancel at {corner.name}: band {band}, {searched:.4f} V for {TARGET / 1e9:.4f} GHz "
+          f"with hold, {running / 1e9:.4f} GHz there with hold low, start at {vctrl:.4f} V "
+          f"(slope {kvco / 1e9:.3f} GHz/V), {ring.cpu:.0f} s CPU", file=sys.stderr)
+
+    # ZERO-CHARGE OFFSET
+    offsets = pump.Bench(corner)
+    pump.find_guess(offsets, band, vctrl, RATIO, ICP)
+    zero, _, _ = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
+                                  RATIO, ICP, points=E0_POINTS, cycles=pump.SEARCH_CYCLES)
+    print(f"  zero-charge offset e0 {zero * ps:.2f} ps at N = {RATIO}, icp = {ICP}, "
+          f"{offsets.cpu:.0f} s CPU", file=sys.stderr)
+
+    # DAC STEP
+    lsb = qdac.lsb_charge(corner)
+    print(f"  DAC step q_lsb {lsb.charge * 1e15:.4f} fC from qdac's transfer at the nominal "
+          f"netlist, {lsb.cpu_seconds:.0f} s CPU", file=sys.stderr)
+
+    # START IN LOCK
+    runs = Runs(corner, band, vctrl)
+    wave = runs.run("probe", 1e-6, PROBE, 0, probe=True)
+    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
+    if fb_edges.size == 0:
+        raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
+    bits, fractions = predicted_bits(corner.folder, LOCK_FROM + LOCK_DIVISIONS + 1)
+    walk = phase_walk(bits, RATIO, fractions)
+    walk_mean = lock_offset(walk)
+    ring_period = 1 / TARGET
+    # The ramp starts half an edge ahead of its mid-rail crossing.
+    ref_delay = start_reference(float(fb_edges[0]), zero, walk_mean, ring_period) - EDGE / 2
+    stop = ref_delay + (SKIP + CYCLES - 0.25) * REF_PERIOD + 2 * EDGE
+    print(f"  first fb edge at {fb_edges[0] * 1e9:.3f} ns, the RTL's walk centres on "
+          f"{walk_mean:+.4f} periods, so the reference starts at {ref_delay * 1e9:.3f} ns; "
+          f"e_k planned (ps) " + " ".join(
+              f"{(zero + ring_period * (value - walk_mean)) * ps:.1f}"
+              for value in walk[SKIP:SKIP + CYCLES]), file=sys.stderr)
+
+    # WITHOUT THE DAC
+    # The cancel logic at gain 0 keeps the code at 0, so the pump alone charges the filter.
+    off = Cycles(runs.run("without", ref_delay, stop, 0), corner.vdd, bits)
+    if np.any(off.codes != 0):
+        raise MeasurementError("the DAC code is not 0 at gain 0")
+    print(off.describe("without the DAC"), file=sys.stderr)
+    slope = pump_gain(off.errors, off.charges)
+    period_charge = slope / off.ring_hz
+    gain = gain_word(period_charge, lsb.charge)
+    print(f"  pump {slope * 1e6:.3f} uA of net charge a second of e_k, so Q_period "
+          f"{period_charge * 1e15:.4f} fC at {off.ring_hz / 1e9:.4f} GHz, and G = {gain} "
+          f"({gain / 256:.4f})", file=sys.stderr)
+
+    # WITH THE DAC
+    on = Cycles(runs.run("with", ref_delay, stop, gain), corner.vdd, bits)
+    print(on.describe("with the DAC"), file=sys.stderr)
+    residual = residual_percent(on.charges, off.charges)
+    agree_on, count_on = sense_agreement(on.sensed, on.above, on.charges)
+    agree_off, count_off = sense_agreement(off.sensed, off.above, off.charges)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",
+          file=sys.stderr)
+
+    ngspice.figure("band", band)
+    ngspice.figure("zero_offset_ps", zero * ps)
+    ngspice.figure("q_lsb_fc", lsb.charge * 1e15)
+    ngspice.figure("q_period_fc", period_charge * 1e15)
+    ngspice.figure("gain_word", gain)
+    ngspice.figure("rms_without_fc", rms(off.charges) * 1e15)
+    ngspice.figure("rms_with_fc", rms(on.charges) * 1e15)
+    ngspice.figure("sense_agree_with", agree_on / count_on)
+    ngspice.figure("sense_agree_without", agree_off / count_off)
+    ngspice.figure("residual_pct", residual)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError, RuntimeError, ValueError, OSError) as error:
+        print(f"cancel: {error}", file=sys.stderr)
+        sys.exit(1)

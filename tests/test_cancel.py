@@ -1,0 +1,209 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cancel
+import cycles
+from measure import MeasurementError
+from signals import modulator, trapezoids
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+FC = 1e-15
+VDD = 0.7
+PERIOD = 4e-9
+PUMP = 37.5e-6  # A, N Iu at N = 15
+
+
+def read_case(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines()[1:]]
+    table = np.array(rows, dtype=float)
+    return table[:, 0] * PS, table[:, 1] * FC, table[:, 2] * FC
+
+
+# PHASE WALK AND START
+
+def test_phase_walk_known_answer():
+    # Division i is stretched by the bit that edge i - 1 launched.
+    walk = cancel.phase_walk([1, 0, 1, 1, 0], 15, 0.5)
+    assert walk == pytest.approx([0, -0.5, 0, -0.5, 0, 0.5])
+    assert cancel.phase_walk([1, 0, 1, 1, 0], 15, 0.5, latency=0) == pytest.approx(
+        [0, 0.5, 0, 0.5, 1, 0.5])
+
+
+def test_the_walk_of_the_modulator_stays_near_its_mean():
+    # A second-order modulator walks about -2 alpha from the edge where its state starts at 0.
+    for fraction in (0.3, 0.5, 0.7):
+        bits = modulator(fraction, 2000)
+        walk = cancel.phase_walk(bits, 15, fraction)
+        middle = cancel.lock_offset(walk, 16, 1024)
+        assert middle == pytest.approx(-2 * fraction, abs=0.05)
+        assert np.ptp(walk[16:]) < 4
+
+
+@pytest.mark.parametrize("bits", [[1], [0, 2, 1], [0, np.nan, 1]])
+def test_a_garbled_walk_fails(bits):
+    with pytest.raises(MeasurementError):
+        cancel.phase_walk(bits, 15, 0.5)
+
+
+def test_a_walk_shorter_than_its_window_fails():
+    with pytest.raises(MeasurementError):
+        cancel.lock_offset(np.zeros(100), 16, 256)
+
+
+def test_start_reference_known_answer():
+    # fb 300 ps after t = 3 ns, a walk centred one period low: ref leads by e0 less a period
+    ring_period = 1 / 3.875e9
+    start = cancel.start_reference(3e-9, -6 * PS, -1.0, ring_period)
+    assert start == pytest.approx(3e-9 + 6 * PS - ring_period)
+    # the first cycle then reads e0 plus a period, fb late
+    assert 3e-9 - start == pytest.approx(-6 * PS + ring_period)
+    with pytest.raises(MeasurementError):
+        cancel.start_reference(3e-9, np.nan, -1.0, ring_period)
+    with pytest.raises(MeasurementError):
+        cancel.start_reference(3e-9, 0.0, -1.0, 0.0)
+
+
+# PUMP GAIN AND RESIDUAL
+
+def test_pump_gain_and_residual_of_the_recorded_case():
+    errors, without, with_dac = read_case(CASES / "cancel_charges.txt")
+    assert cancel.pump_gain(errors, without) == pytest.approx(PUMP, rel=1e-4)
+    assert cancel.residual_percent(with_dac, without) == pytest.approx(3.0566, rel=1e-3)
+    assert cancel.residual_percent(2 * with_dac, without) == pytest.approx(6.1131, rel=1e-3)
+
+
+def test_pump_gain_fails_on_a_falling_or_short_record():
+    errors, without, _ = read_case(CASES / "cancel_charges.txt")
+    with pytest.raises(MeasurementError):
+        cancel.pump_gain(errors, -without)
+    with pytest.raises(MeasurementError):
+        cancel.pump_gain(errors[:2], without[:2])
+    with pytest.raises(MeasurementError):
+        cancel.pump_gain(np.full(10, 1e-12) + np.arange(10) * 1e-15, without)
+
+
+def test_residual_fails_on_unequal_or_empty_runs():
+    with pytest.raises(MeasurementError):
+        cancel.residual_percent(np.ones(9), np.ones(10))
+    with pytest.raises(MeasurementError):
+        cancel.residual_percent(np.zeros(0), np.zeros(0))
+    with pytest.raises(MeasurementError):
+        cancel.residual_percent(np.ones(10), np.zeros(10))
+    with pytest.raises(MeasurementError):
+        cancel.residual_percent(np.full(10, np.nan), np.ones(10))
+
+
+def test_a_garbled_case_fails(tmp_path):
+    text = (CASES / "cancel_charges.txt").read_text().replace("4.668750", "4.66e8750")
+    (tmp_path / "garbled.txt").write_text(text)
+    errors, without, with_dac = read_case(tmp_path / "garbled.txt")
+    with pytest.raises(MeasurementError):
+        cancel.pump_gain(errors, without)
+    with pytest.raises(MeasurementError):
+        cancel.residual_percent(with_dac, without)
+
+
+# CHARGE OF PUMP AND DAC PULSES
+
+def pulses(errors, dac_gain, dac_delay=10 * PS):
+    """Current into the filter of ideal pump pulses of PUMP for each e_k and a DAC pulse over
+    the reference's high phase that takes dac_gain of the pump's charge away."""
+    ref = 2e-9 + PERIOD * np.arange(len(errors))
+    time = np.arange(0, ref[-1] + PERIOD, 0.5 * PS)
+    start = np.minimum(ref, ref + errors)
+    width = np.abs(errors)
+    pump = PUMP * np.sign(errors)[None, :] * (
+        (time[:, None] >= start[None, :]) & (time[:, None] < (start + width)[None, :]))
+    width_dac = PERIOD / 2 - dac_delay
+    dac = -dac_gain * PUMP * errors / width_dac
+    dac_current = dac[None, :] * ((time[:, None] >= (ref + dac_delay)[None, :])
+                                  & (time[:, None] < (ref + PERIOD / 2)[None, :]))
+    return time, pump.sum(axis=1) + dac_current.sum(axis=1), ref
+
+
+@pytest.mark.parametrize("dac_gain, expected", [(0.0, 100.0), (0.75, 25.0), (1.0, 0.0),
+                                                 (1.5, 50.0), (-1.0, 200.0)])
+def test_residual_of_pump_and_dac_pulses(dac_gain, expected):
+    errors = np.array([212, 118, -64, 30, -151, 87, -19, -238, 140, 5]) * PS
+    time, alone, ref = pulses(errors, 0.0)
+    off = cycles.cycle_charges(time, alone, ref)
+    assert off == pytest.approx(PUMP * errors, abs=0.03 * FC)  # half a sample at each edge
+    time, both, ref = pulses(errors, dac_gain)
+    on = cycles.cycle_charges(time, both, ref)
+    assert cancel.residual_percent(on, off) == pytest.approx(expected, abs=0.5)
+
+
+# LOGIC LEVELS
+
+def code_wave(codes, delay=30 * PS):
+    """DAC code and sign nodes that take code i a delay after the falling edge before ref i."""
+    ref = 2e-9 + PERIOD * np.arange(len(codes))
+    time = np.arange(0, ref[-1] + PERIOD, 2 * PS)
+    wave = {"time": time}
+    changes = ref - PERIOD / 2 + delay
+    for bit, name in enumerate(cancel.CODE_BITS + ("v(dac_sign)",)):
+        wave[name] = np.zeros_like(time)
+        for change, code in zip(changes, codes):
+            high = code < 0 if bit == len(cancel.CODE_BITS) else (abs(code) >> (5 - bit)) & 1
+            if high:
+                wave[name] += trapezoids(time, [change], [PERIOD], high=VDD)
+    return wave, ref
+
+
+def test_pulse_codes_read_magnitude_and_sign():
+    codes = [5, -12, 0, 63, -63, 17, -1, 32]
+    wave, ref = code_wave(codes)
+    assert list(cancel.pulse_codes(wave, ref, VDD)) == codes
+
+
+def test_pulse_codes_fail_on_a_level_at_mid_rail_or_a_missing_node():
+    wave, ref = code_wave([5, -12, 0])
+    garbled = dict(wave)
+    garbled["v(dac2)"] = np.full_like(wave["time"], VDD / 2)
+    with pytest.raises(MeasurementError, match="dac2"):
+        cancel.pulse_codes(garbled, ref, VDD)
+    del garbled["v(dac2)"]
+    with pytest.raises(MeasurementError, match="dac2"):
+        cancel.pulse_codes(garbled, ref, VDD)
+
+
+def sense_wave(decisions, count=10, delay=25 * PS):
+    """Sample and compare high for one cycle and low the next from a fall after ref 0, and sign
+    taking each decision while compare is high."""
+    ref = 2e-9 + PERIOD * np.arange(count)
+    time = np.arange(0, ref[-1] + PERIOD / 2, 2 * PS)
+    rises = ref[0] + PERIOD / 2 + delay + 2 * PERIOD * np.arange(count // 2)
+    clock = trapezoids(time, rises, [PERIOD] * rises.size, high=VDD)
+    sign = trapezoids(time, [rise + 100 * PS for rise, up in zip(rises, decisions) if up],
+                      [PERIOD - 200 * PS] * sum(decisions), high=VDD)
+    return {"time": time, "v(sense_sample)": clock, "v(sense_compare)": clock,
+            "v(sense_sign)": sign}, ref
+
+
+def test_sense_decisions_of_the_held_cycles():
+    wave, ref = sense_wave([True, False, False, True, True])
+    indices, above = cancel.sense_decisions(wave, ref, VDD)
+    # held across the even cycles
+    assert list(indices) == [0, 2, 4, 6, 8]
+    assert list(above) == [True, False, False, True, True]
+    charges = np.array([1, 5, -2, 5, -3, 5, 4, 5, -1, 5]) * FC
+    assert cancel.sense_agreement(indices, above, charges) == (4, 5)
+    assert cancel.sense_agreement(indices, ~above, charges) == (1, 5)
+
+
+def test_sense_decisions_fail_without_compare_or_a_held_cycle():
+    wave, ref = sense_wave([True, False, False, True, True])
+    low = dict(wave)
+    low["v(sense_compare)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError, match="compare"):
+        cancel.sense_decisions(low, ref, VDD)
+    high = dict(wave)
+    high["v(sense_sample)"] = np.full_like(wave["time"], VDD)
+    with pytest.raises(MeasurementError, match="held"):
+        cancel.sense_decisions(high, ref, VDD)
+    del high["v(sense_sign)"]
+    with pytest.raises(MeasurementError, match="sense_sign"):
+        cancel.sense_decisions(high, ref, VDD)
