@@ -1,0 +1,134 @@
+.subckt qsense vctrl sample compare sign vdd vss
+
+* STAGES
+* Each inverter is zeroed by its own switch while sample is high. The switches open in
+* order, so that each stage stores the charge that the one before it injected, and only
+* the last one's is left, divided by the gain of the first two.
+Cin vctrl x1 {50f*cscale} $ kT/C near 0.3 mV, 1.7 % of C2
+Nstage1_p y1 x1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ one rvt fin, gain near 40 at about 1.7 uA
+Nstage1_n y1 x1 vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nswitch1_n x1 zero1 y1 vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ smallest pair, their charges of opposite sign nearly cancel
+Nswitch1_p x1 zero1_b y1 vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ccouple2 y1 x2 {2f*cscale} $ small, the next stage's load while it holds
+Nstage2_p y2 x2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ as stage 1
+Nstage2_n y2 x2 vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nswitch2_n x2 zero2 y2 vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nswitch2_p x2 zero2_b y2 vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ccouple3 y2 x3 {2f*cscale}
+Nstage3_p y3 x3 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ as stage 1
+Nstage3_n y3 x3 vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nswitch3_n x3 zero3 y3 vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nswitch3_p x3 zero3_b y3 vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+
+* LATCH
+* The latch compares the last stage's input with its output, which the zeroing left equal,
+* so that its own offset is divided by the whole gain. rose_b falls when vctrl rose.
+Nlatch_tail tail clock vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ as the input pair
+Nlatch_in_x drain_x x3 tail vss nmos_slvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ slvt for headroom at mid supply
+Nlatch_in_y drain_y y3 tail vss nmos_slvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+Nlatch_n_x rose_b fell_b drain_x vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nlatch_n_y fell_b rose_b drain_y vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nlatch_p_x rose_b fell_b vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nlatch_p_y fell_b rose_b vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nlatch_reset_x rose_b clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nlatch_reset_y fell_b clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nlatch_reset_dx drain_x clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nlatch_reset_dy drain_y clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+
+* RESULT
+* The cross-coupled pair keeps the decision while the latch is reset.
+Nset_pa sign_q rose_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nset_pb sign_q sign_qb vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nset_na sign_q rose_b set_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nset_nb set_stack sign_qb vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nreset_pa sign_qb fell_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nreset_pb sign_qb sign_q vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nreset_na sign_qb fell_b reset_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nreset_nb reset_stack sign_q vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nsign_b_p sign_b sign_q vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nsign_b_n sign_b sign_q vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nsign_p sign sign_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ drives the logic's input
+Nsign_n sign sign_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+
+* DECISION CLOCK
+* The latch fires about 0.8 ns after compare rises, once the stages have settled on the
+* step, and resets as soon as compare falls.
+Ncompare_b_p compare_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ncompare_b_n compare_b compare vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Rcompare compare_b compare_rc {150k*rscale}
+Ccompare compare_rc vss {8f*cscale} $ 1.2 ns with Rcompare
+Ncompare_late_p compare_late compare_rc vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ncompare_late_n compare_late compare_rc vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_pa clock_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_pb clock_b compare_late vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_na clock_b compare clock_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_nb clock_stack compare_late vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_p clock clock_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ drives the tail and four resets
+Nclock_n clock clock_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+
+* ZEROING CLOCKS
+* Zeroing starts only when the latch has decided, and stops at once when sample falls.
+* Each later stage follows its neighbour by one stagger delay.
+Ndecided_pa decided rose_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ndecided_pb decided fell_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ndecided_na decided rose_b decided_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ndecided_nb decided_stack fell_b vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_pa zero1_b sample vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_pb zero1_b decided vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_na zero1_b sample zero1_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_nb zero1_stack decided vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_p zero1 zero1_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_n zero1 zero1_b vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Rstagger2 zero1_b stagger2 {30k*rscale}
+Cstagger2 stagger2 vss {8f*cscale} $ about 0.2 ns
+Nzero2_p zero2 stagger2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero2_n zero2 stagger2 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero2_b_p zero2_b zero2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero2_b_n zero2_b zero2 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Rstagger3 zero2_b stagger3 {30k*rscale}
+Cstagger3 stagger3 vss {8f*cscale}
+Nzero3_p zero3 stagger3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero3_n zero3 stagger3 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero3_b_p zero3_b zero3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero3_b_n zero3_b zero3 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+
+* WIRE LOADS
+Cw_vctrl vctrl vss {wload}
+Cw_x1 x1 vss {wload}
+Cw_y1 y1 vss {wload}
+Cw_zero1 zero1 vss {wload}
+Cw_zero1_b zero1_b vss {wload}
+Cw_x2 x2 vss {wload}
+Cw_y2 y2 vss {wload}
+Cw_zero2 zero2 vss {wload}
+Cw_zero2_b zero2_b vss {wload}
+Cw_x3 x3 vss {wload}
+Cw_y3 y3 vss {wload}
+Cw_zero3 zero3 vss {wload}
+Cw_zero3_b zero3_b vss {wload}
+Cw_tail tail vss {wload}
+Cw_clock clock vss {wload}
+Cw_drain_x drain_x vss {wload}
+Cw_drain_y drain_y vss {wload}
+Cw_rose_b rose_b vss {wload}
+Cw_fell_b fell_b vss {wload}
+Cw_sign_q sign_q vss {wload}
+Cw_sign_qb sign_qb vss {wload}
+Cw_set_stack set_stack vss {wload}
+Cw_reset_stack reset_stack vss {wload}
+Cw_sign_b sign_b vss {wload}
+Cw_sign sign vss {wload}
+Cw_compare_b compare_b vss {wload}
+Cw_compare compare vss {wload}
+Cw_compare_rc compare_rc vss {wload}
+Cw_compare_late compare_late vss {wload}
+Cw_clock_b clock_b vss {wload}
+Cw_clock_stack clock_stack vss {wload}
+Cw_decided decided vss {wload}
+Cw_decided_stack decided_stack vss {wload}
+Cw_sample sample vss {wload}
+Cw_zero1_stack zero1_stack vss {wload}
+Cw_stagger2 stagger2 vss {wload}
+Cw_stagger3 stagger3 vss {wload}
+
+.ends qsense
