@@ -71,7 +71,7 @@ def test_up_pulse_charges_the_filter_by_current_times_width():
     assert model.next_fb_edge(15, limit=1e-9) is None
     current = fit.pump_current(11)
     total = fit.c1 * 0.35 + fit.c2 * 0.35 + current * 1e-9
-    assert model.q == pytest.approx(total, rel=1e-12)
+    assert model.q == pytest.approx(total, rel=1e-12, abs=0)
     # long after the pulse the two capacitors share the charge
     assert model.vctrl > 0.35 + current * 1e-9 / (fit.c1 + fit.c2)
 
@@ -143,7 +143,8 @@ def test_dac_charge_opposite_to_the_pump_pulse_leaves_the_total_charge():
     stop = pump.ref_start + 0.6 / F_REF
     assert pump.next_fb_edge(16, limit=stop) is None
     charge = pump.q - start
-    assert charge == pytest.approx(-fit.pump_current(12) * (0.3e-9 + fit.reset_width), rel=1e-6)
+    # dn from the fb edge, up from the reference edge, both until the reset
+    assert charge == pytest.approx(-fit.pump_current(12) * 0.3e-9, rel=1e-6, abs=0)
 
     cancelled = pump_pulse_model(fit, dac=lambda n: -charge if n == 0 else 0.0)
     cancelled.next_fb_edge(16)
