@@ -25,10 +25,12 @@ FRACTION = loop.FRACTION
 ICP = RATIO - 4
 TARGET = loop.target_hz()
 CYCLES = 10
-# The wrapper holds the modulator in reset for its first edge, and the code of a cycle is
-# taken at the falling edge before it, so the ten measured cycles begin SKIP cycles in.
+# Icarus takes the x to 1 of fb, which starts high, as the wrapper's first edge, so one reset
+# edge leaves the modulator running from the first fb edge of the run. The code of a cycle is
+# taken at the falling edge of ref before it, which the first cycle lacks, so the ten measured
+# cycles begin at the second.
 RESET_EDGES = 1
-SKIP = 2
+SKIP = 1
 MAX_STEP = 5e-12  # s, 52 steps a ring cycle at 3.875 GHz, as the cycles bench
 E0_POINTS = 2
 PROBE = 6e-9
@@ -39,10 +41,8 @@ EDGE = 20e-12
 # 0.005, which moves the mean by about a hundredth of a ring period.
 LOCK_FROM = 16
 LOCK_DIVISIONS = 256
-PULSE_READ = REF_PERIOD / 4  # after the ref edge, the middle of the DAC pulse
-CODE_BITS = ("v(dac5)", "v(dac4)", "v(dac3)", "v(dac2)", "v(dac1)", "v(dac0)")
-CLEAR = 0.25  # share of vdd about mid-rail inside which a logic level is unclear
 DAC_CURRENT = "i(v.xcore.vdac_out)"
+SAMPLE = COMPARE = "v(sense_clock)"  # the deck drives both from one source
 
 
 # MEASUREMENTS
@@ -80,37 +80,6 @@ def start_reference(fb_first, zero, walk_mean, ring_period):
     return float(fb_first - zero + ring_period * walk_mean)
 
 
-def levels(time, voltage, times, vdd, name):
-    """Logic level of a node at each of times; a level within CLEAR of mid-rail fails."""
-    time = measure.vector("time", time)
-    voltage = measure.vector(name, voltage)
-    times = measure.vector("times", times)
-    if time.size != voltage.size or time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{name}: time and voltage differ in length or time does not increase")
-    if times.size and (times[0] < time[0] or times[-1] > time[-1]):
-        raise MeasurementError(f"{name}: a read lies outside the record")
-    values = np.interp(times, time, voltage)
-    unclear = np.abs(values - vdd / 2) < CLEAR * vdd
-    if np.any(unclear):
-        index = int(np.argmax(unclear))
-        raise MeasurementError(f"{name} is {values[index]:.3f} V at {times[index]:.4g} s")
-    return values > vdd / 2
-
-
-def pulse_codes(wave, ref_times, vdd):
-    """Signed DAC code of each cycle, read in the middle of its pulse: the magnitude with the
-    sign positive where the DAC sources charge into vctrl (dac_sign low)."""
-    missing = [name for name in ("time", "v(dac_sign)") + CODE_BITS if name not in wave]
-    if missing:
-        raise MeasurementError(f"the run has no {', '.join(missing)}")
-    times = np.asarray(ref_times, dtype=float) + PULSE_READ
-    magnitude = np.zeros(times.size, dtype=int)
-    for name in CODE_BITS:
-        magnitude = 2 * magnitude + levels(wave["time"], wave[name], times, vdd, name)
-    sinks = levels(wave["time"], wave["v(dac_sign)"], times, vdd, "v(dac_sign)")
-    return np.where(sinks, -magnitude, magnitude)
-
-
 def pump_gain(errors, charges):
     """Slope (C/s) of the straight line fitted to net charge against e_k."""
     errors = measure.vector("errors", errors)
@@ -140,21 +109,20 @@ def residual_percent(with_dac, without):
 def sense_decisions(wave, ref_times, vdd, period=REF_PERIOD):
     """Cycles whose pulses the comparator held across (sample low at the ref edge) and its
     decision on each, read at the next ref edge while compare is high: (index, above)."""
-    missing = [name for name in ("time", "v(sense_sample)", "v(sense_compare)", "v(sense_sign)")
-               if name not in wave]
+    missing = [name for name in ("time", SAMPLE, COMPARE, "v(sense_sign)") if name not in wave]
     if missing:
         raise MeasurementError(f"the run has no {', '.join(missing)}")
     ref_times = measure.vector("ref times", ref_times)
     time = wave["time"]
     inside = ref_times + period <= time[-1]
-    held = ~levels(time, wave["v(sense_sample)"], ref_times[inside], vdd, "v(sense_sample)")
+    held = ~cosim.levels(time, wave[SAMPLE], ref_times[inside], vdd, SAMPLE)
     indices = np.flatnonzero(inside)[held]
     if indices.size == 0:
         raise MeasurementError("no cycle was held by the comparator")
     reads = ref_times[indices] + period
-    if not np.all(levels(time, wave["v(sense_compare)"], reads, vdd, "v(sense_compare)")):
+    if not np.all(cosim.levels(time, wave[COMPARE], reads, vdd, COMPARE)):
         raise MeasurementError("compare is low where the decision is read")
-    return indices, levels(time, wave["v(sense_sign)"], reads, vdd, "v(sense_sign)")
+    return indices, cosim.levels(time, wave["v(sense_sign)"], reads, vdd, "v(sense_sign)")
 
 
 def sense_agreement(indices, above, charges):
@@ -214,7 +182,7 @@ class Cycles:
         self.errors = errors[SKIP:SKIP + CYCLES]
         self.charges = cycles.cycle_charges(time, wave["filter"], self.ref_times)
         self.dac_charges = cycles.cycle_charges(time, wave[DAC_CURRENT], self.ref_times)
-        self.codes = pulse_codes(wave, self.ref_times, vdd)
+        self.codes = cosim.pulse_codes(wave, self.ref_times, vdd)
         ring = measure.crossings(time, wave["v(xcore.ring)"], vdd / 2)
         self.ring_hz = pump.segment_frequency(ring, self.ref_times[0] - REF_PERIOD / 4,
                                               self.ref_times[-1] + 3 * REF_PERIOD / 4,
@@ -253,9 +221,10 @@ def predicted_bits(folder, cycles_count):
     """The mod bit that each fb edge launches, from the RTL's own profile and modulator behind
     the wrapper's reset, and the fraction of each edge."""
     import pll_model
-    words, bits = pll_model.rtl_bits(folder, RATIO, FRACTION, 0, cycles_count - RESET_EDGES)
-    bits = np.concatenate((np.zeros(RESET_EDGES, dtype=np.int64), bits))
-    words = np.concatenate((np.full(RESET_EDGES, FRACTION), words))
+    held = RESET_EDGES - 1
+    words, bits = pll_model.rtl_bits(folder, RATIO, FRACTION, 0, cycles_count - held)
+    bits = np.concatenate((np.zeros(held, dtype=np.int64), bits))
+    words = np.concatenate((np.full(held, FRACTION), words))
     return bits, words / 2 ** 20
 
 

@@ -51,16 +51,16 @@ Cw_ref_source ref_source 0 {wload}
 * SENSE CLOCKS
 * sample and compare share one waveform, as the two flops of the logic give it: each toggles a
 * flop delay after every falling edge of ref, high for one cycle and low (hold) for the next.
-Vsense sense_source 0 pulse(0 {vdd} {ref_delay+period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
-Rsense sense_source sense_drive {source_ohms*rscale}
+* They start high, zeroed, since with both low Newton found no operating point of the
+* comparator's floating stages, and the first hold spans the pulses of cycle 1.
+Vsense sense_source 0 pulse({vdd} 0 {ref_delay+period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
+Rsense sense_source sense_clock {source_ohms*rscale}
 Cw_sense_source sense_source 0 {wload}
-Xsample_buffer 0 vdd sense_drive sense_sample BUFx2_ASAP7_75t_R
-Xcompare_buffer 0 vdd sense_drive sense_compare BUFx2_ASAP7_75t_R
 
 * CORE
 * pd and hold are held low: the ring runs and the loop is closed.
 xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod
-+ dac5 dac4 dac3 dac2 dac1 dac0 dac_sign sense_sample sense_compare sense_sign fb clk_out vdd 0
++ dac5 dac4 dac3 dac2 dac1 dac0 dac_sign sense_clock sense_clock sense_sign fb clk_out vdd 0
 + pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
@@ -73,7 +73,7 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod
 .save v(ref) v(fb) v(mod) v(xcore.ring) v(xcore.xpfd.up_buffer) v(xcore.xpfd.dn_buffer)
 .save v(xcore.vctrl) i(v.xcore.vdac_out) i(vdd)
 .save v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(dac_sign)
-.save v(sense_sample) v(sense_compare) v(sense_sign)
+.save v(sense_clock) v(sense_sign)
 * every capacitor of the filter, whose currents sum to the net charge into it
 .save @c.xcore.xlpf.c1[i] @c.xcore.xlpf.c2[i] @c.xcore.xlpf.cw_vctrl[i] @c.xcore.xlpf.cw_zero[i]
 .save i(v.xcore.vsupply_dac) i(v.xcore.vsupply_sense)
@@ -82,7 +82,9 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod
 * At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the core
 * without a shunt on every node, even with the divider and the detector held, so every node
 * keeps 10 GOhm, which moves the ring by less than 0.1 %.
-.options method=trap abstol=1e-10 rshunt=1e10
+* reltol 2e-3 took 10 % less CPU here, as it took 21 % off the loop deck with e_k within 0.6 ps
+* rms, about 0.02 fC of a cycle's charge.
+.options method=trap abstol=1e-10 rshunt=1e10 reltol=2e-3
 .tran 1p {stop} 0 {max_step}
 * A probe stops at the first rising edge of fb, which starts high.
 .csparam probe={probe} threshold={vdd/2}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import crossings
+from measure import MeasurementError, crossings, vector
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -14,12 +14,17 @@ PROGRAM = "dsm_cosim.vvp"
 BUFFER = "BUFx2_ASAP7_75t_R"
 KIT_NETLIST = Path(PDK_ROOT) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
-# the bridges, d_cosim instance and kit buffer between fb and mod, whose sim_args name PROGRAM
+# the bridges, d_cosim instance and kit buffer between ref, fb, mod and the DAC code, whose
+# sim_args name PROGRAM
 MODULATOR = ROOT / "benches" / "modulator.sp"
+CODE_BITS = ("v(dac5)", "v(dac4)", "v(dac3)", "v(dac2)", "v(dac1)", "v(dac0)")
+CLEAR = 0.25  # share of vdd about mid-rail inside which a logic level is unclear
 
 
-def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", extra=()):
-    """Compiles the wrapper with its channel into folder/program for d_cosim or a testbench.
+def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", extra=(), gain=0,
+                    reset_cycles=None):
+    """Compiles the wrapper with its channel and the cancel logic's frozen gain word into
+    folder/program for d_cosim or a testbench; reset_cycles sets the wrapper's own where given.
 
     benches/modulator.sp runs the program of the default name in the folder of its deck.
     """
@@ -29,12 +34,18 @@ def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", ext
         raise ValueError(f"fraction {k0} does not fit 20 bits")
     if spread not in (0, 1, False, True):
         raise ValueError(f"spread must be 0 or 1, not {spread!r}")
+    if isinstance(gain, bool) or not isinstance(gain, (int, np.integer)) or not 0 <= gain < 1 << 10:
+        raise ValueError(f"gain word {gain!r} is not a whole number from 0 to 1023")
+    if reset_cycles is not None and not 1 <= int(reset_cycles) < 256:
+        raise ValueError(f"the wrapper's reset of {reset_cycles} cycles is outside 1 to 255")
     if program != program.lower() or "/" in program:
         raise ValueError(f"{program}: ngspice lowers the case of sim_args, use a plain lower-case name")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top,
                f"-P{top}.N={int(n)}", f"-P{top}.K0={int(k0)}", f"-P{top}.SPREAD={int(spread)}",
+               f"-P{top}.GAIN={int(gain)}",
+               *([f"-P{top}.RESET_CYCLES={int(reset_cycles)}"] if reset_cycles else []),
                "-o", program, *[str(path) for path in extra], *[str(path) for path in SOURCES]]
     process = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     message = (process.stdout + process.stderr).strip()
@@ -92,3 +103,35 @@ def mod_bits(time, clock, mod, threshold, margin=0.25):
         first = int(np.argmax(unclear))
         raise ValueError(f"mod is {samples[first]:.3f} V at the edge at {edges[first + 1]:.4g} s")
     return (samples > threshold).astype(int)
+
+
+def levels(time, voltage, times, vdd, name):
+    """Logic level of a node at each of times; a level within CLEAR of mid-rail fails."""
+    time = vector("time", time)
+    voltage = vector(name, voltage)
+    times = vector("times", times)
+    if time.size != voltage.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{name}: time and voltage differ in length or time does not increase")
+    if times.size and (times[0] < time[0] or times[-1] > time[-1]):
+        raise MeasurementError(f"{name}: a read lies outside the record")
+    values = np.interp(times, time, voltage)
+    unclear = np.abs(values - vdd / 2) < CLEAR * vdd
+    if np.any(unclear):
+        index = int(np.argmax(unclear))
+        raise MeasurementError(f"{name} is {values[index]:.3f} V at {times[index]:.4g} s")
+    return values > vdd / 2
+
+
+def pulse_codes(wave, ref_times, vdd, period=4e-9):
+    """Signed DAC code of each reference cycle, read in the middle of its pulse, a quarter
+    period after the ref edge: the magnitude, positive where the DAC sources charge into vctrl
+    (dac_sign low)."""
+    missing = [name for name in ("time", "v(dac_sign)") + CODE_BITS if name not in wave]
+    if missing:
+        raise MeasurementError(f"the run has no {', '.join(missing)}")
+    times = np.asarray(ref_times, dtype=float) + period / 4
+    magnitude = np.zeros(times.size, dtype=int)
+    for name in CODE_BITS:
+        magnitude = 2 * magnitude + levels(wave["time"], wave[name], times, vdd, name)
+    sinks = levels(wave["time"], wave["v(dac_sign)"], times, vdd, "v(dac_sign)")
+    return np.where(sinks, -magnitude, magnitude)

@@ -36,6 +36,9 @@ SETTLE_STEP = 7e-12  # s
 PROGRESS = 100e-9  # s of simulated time between the progress lines of a loop run
 CHECK = 8e-9  # s of simulated time between the settling checks of a closed-loop run
 PAUSED = "loop run paused"  # echoed by ngspice once a pause's raw file is written
+# written at each pause; the transistor loop adds the DAC code
+VECTORS = "v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)"
+CODE_VECTORS = "v(dac_sign) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)"
 
 
 class Run(NamedTuple):
@@ -53,6 +56,7 @@ class Run(NamedTuple):
     cpu_seconds: float  # the run and its probe
     step: float  # s, maximum time step of the loop run
     settling: Optional[measure.Settling]
+    dac_codes: Optional[np.ndarray] = None  # signed code of each reference cycle from t[0]
 
 
 def target_hz(ratio=RATIO, fraction=FRACTION):
@@ -133,7 +137,7 @@ def pauses(shortest, longest, progress=PROGRESS, check=CHECK):
     return early + late
 
 
-def paused_run(deck, folder, name, stops, decided):
+def paused_run(deck, folder, name, stops, decided, vectors=VECTORS):
     """Runs a deck in ngspice's pipe mode, pausing at each (time, checked) of stops, where
     PAUSE_COMMANDS write its raw file. At a checked pause the raw file is read, and the run ends
     at the first one at which decided(wave) is true, or at the last. Returns the last wave read
@@ -154,7 +158,7 @@ def paused_run(deck, folder, name, stops, decided):
     try:
         for index, (time, checked) in enumerate(stops):
             commands = template.format(time=f"{time:.6g}", go="resume" if index else "run",
-                                       marker=PAUSED)
+                                       marker=PAUSED, vectors=vectors)
             process.stdin.write(commands.encode())
             process.stdin.flush()
             seen = len(log)
@@ -204,13 +208,13 @@ class Start(NamedTuple):
         return self.fb_first - self.ref_delay
 
 
-def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None):
+def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None, gain=0):
     """The probe run from a start of band and vctrl, which sets the reference edge for the start
-    error. ring makes it a settling run's."""
+    error, with the cancel logic frozen at gain. ring makes it a settling run's."""
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
     (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
-    cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD)
+    cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD, gain=gain)
 
     # The first fb edge of a run with the reference held back sets the start error.
     wave, cpu = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step, ring)
@@ -256,7 +260,8 @@ def closed_loop(corner, start, shortest, step=MAX_STEP, longest=RUN):
         _, t_k, e_k, _ = loop_measurements(corner, wave)
         return decided_settling(t_k, e_k, float(wave["time"][-1])) is not None
 
-    wave, cpu_loop = paused_run(deck, folder, "core", pauses(shortest, longest), decided)
+    vectors = VECTORS if start.ring else f"{VECTORS} {CODE_VECTORS}"
+    wave, cpu_loop = paused_run(deck, folder, "core", pauses(shortest, longest), decided, vectors)
     cpu = start.cpu_seconds + cpu_loop
     edges, t_k, e_k, slip_count = loop_measurements(corner, wave)
     length = edges.run_end
@@ -265,8 +270,14 @@ def closed_loop(corner, start, shortest, step=MAX_STEP, longest=RUN):
     mod_bits = cosim.mod_bits(wave["time"], wave["v(fb)"], wave["v(mod)"], corner.vdd / 2)
     np.savetxt(folder / "mod_bits.txt", mod_bits, fmt="%d")
     np.savetxt(folder / "phase_error.txt", np.column_stack([t_k, e_k]), header="t_s e_s")
+    dac_codes = None
+    if start.ring is None:
+        read = (edges.ref >= t_k[0] - REF_PERIOD / 4) & (edges.ref + REF_PERIOD / 4 < edges.run_end)
+        dac_codes = cosim.pulse_codes(wave, edges.ref[read], corner.vdd, REF_PERIOD)
+        np.savetxt(folder / "dac_codes.txt", dac_codes, fmt="%d")
     settling = decided_settling(t_k, e_k, edges.run_end)
     if settling is None:
         print(f"not settled with the rule's tail in {length * 1e9:.1f} ns", file=sys.stderr)
     return Run(start.band, start.vctrl, start.points, float(start.ref_delay - start.fb_first), t_k,
-               e_k, slip_count, mod_bits, edges.ref, edges.fb, edges.run_end, cpu, step, settling)
+               e_k, slip_count, mod_bits, edges.ref, edges.fb, edges.run_end, cpu, step, settling,
+               dac_codes)

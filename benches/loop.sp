@@ -8,7 +8,8 @@
 .include corner.sp
 .include cells.sp
 .include loop_run.sp
-* the RTL modulator clocked by fb and driving mod, copied next to this deck by benches/loop.py
+* the RTL modulator and cancel logic clocked by ref and fb, driving mod and the DAC code,
+* copied next to this deck by benches/loop.py
 .include modulator.sp
 
 * SUPPLY AND CODES
@@ -44,7 +45,11 @@ Vref refsource 0 pulse(0 {vdd} {ref_delay} 20p 20p 1.98n 4n)
 Rref refsource ref 200
 
 * CORE
-xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod fb clk_out vdd 0 pll_core
+* The DAC takes its code from the cancel logic at its preset gain, and the sense clocks are
+* still, since the frozen gain reads no decision. They are held high, zeroed, since with both
+* low Newton found no operating point of the comparator's floating stages.
+xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod
++ dac5 dac4 dac3 dac2 dac1 dac0 dac_sign vdd vdd sense_sign fb clk_out vdd 0 pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
 * low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the
@@ -68,10 +73,10 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod 
 * read its settling.
 .control
 set filetype=binary
-save v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+save v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod) v(dac_sign) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
 if paused = 0
   run
-  write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod)
+  write core.raw v(ref) v(fb) v(xcore.up) v(xcore.dn) v(xcore.vctrl) v(mod) v(dac_sign) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
 end
 .endc
 .end

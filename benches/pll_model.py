@@ -21,6 +21,7 @@ from measure import MeasurementError, crossings, high_intervals  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 from pump_current import DELIVERED_UNITS  # noqa: E402
 from model import agreement, blocks, channels, noise, rtl, seeds, spread  # noqa: E402
+from model.cancel import gain_word  # noqa: E402
 from model.events import LoopModel, ModelError  # noqa: E402
 from model.fits import BANDS, Fit, FitError  # noqa: E402
 from model.loop import LoopError, SampledLoop  # noqa: E402
@@ -1703,10 +1704,11 @@ def start_error_of(record):
     return float(error[0])
 
 
-def comparison(record, fit, drift, base, window=None):
+def comparison(record, fit, drift, base, window=None, dac=None):
     """Model agreement of a loop run against a fit of the model bench's, with the ring's drift
     with hold low as (gap, tau), over window (s): an agreement.Comparison. Without a window it
-    is the agreement window of the fit, from the run's own start and bits.
+    is the agreement window of the fit, from the run's own start and bits. dac(n) is the
+    cancellation DAC's charge in reference cycle n of the run, which the model replays.
 
     The ring starts with the run at time 0, and the model starts agreement.LEAD before the run's
     first reference edge, so its ring share there follows the drift.
@@ -1725,7 +1727,8 @@ def comparison(record, fit, drift, base, window=None):
         window, _ = agreement_window(fit, band, vctrl, base - 4, base, bits,
                                      start_error_of(record), run_t[0], bias)
     return agreement.compare(fit, band, vctrl, base - 4, base, bits, start_error_of(record), run_t,
-                             field(record, "error"), latency=fit.latency, span=window, bias=bias)
+                             field(record, "error"), latency=fit.latency, span=window, bias=bias,
+                             dac=dac)
 
 
 def write_record(path, record, fit, drift, corner, source, length=None):
@@ -1747,10 +1750,39 @@ def write_record(path, record, fit, drift, corner, source, length=None):
             "t": plain(np.asarray(field(record, "t"))),
             "error": plain(np.asarray(field(record, "error"))),
             "mod_bits": [int(bit) for bit in field(record, "mod_bits")],
+            "dac_codes": (None if getattr(record, "dac_codes", None) is None
+                          else [int(code) for code in record.dac_codes]),
             "cpu_seconds": float(getattr(record, "cpu_seconds", float("nan")))}
     if length is not None:
         data["length"] = {key: plain(value) for key, value in length.items()}
     Path(path).write_text(json.dumps(data) + "\n")
+
+
+def cancel_preset(fit, icp, target):
+    """The cancel logic's gain word preset from a fit, with Q_period the fit's pump current for
+    one ring period at target (Hz) and q_lsb the ideal Iu T_ref / 16 of the fit's unit. Returns
+    the word, Q_period and q_lsb (C)."""
+    if not (math.isfinite(target) and target > 0):
+        raise BenchError(f"target {target!r} Hz is unusable")
+    q_period = fit.pump_current(icp) / target
+    q_lsb = fit.i_unit / fit.f_ref / 16
+    return gain_word(q_period, q_lsb), q_period, q_lsb
+
+
+def recorded_dac(codes, q_lsb):
+    """dac(n) of the model's replay: the signed code recorded in reference cycle n of the run,
+    times q_lsb."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or not np.all(np.abs(codes) < 64):
+        raise BenchError("the run's DAC codes must be one record of codes from -63 to 63")
+    if not (math.isfinite(q_lsb) and q_lsb > 0):
+        raise BenchError(f"q_lsb {q_lsb!r} C is unusable")
+
+    def dac(n):
+        if not 0 <= n < codes.size:
+            raise BenchError(f"the run recorded no DAC code for reference cycle {n}")
+        return float(codes[n]) * q_lsb
+    return dac
 
 
 def cosim_bits(folder, cycles):
@@ -1910,8 +1942,17 @@ def loop_bench(settling=False):
               f"divider behavioural at {ring_run.hz / 1e9:.4f} GHz and {ring_run.gain / 1e9:.3f} GHz/V "
               f"({ring_run.curve / 1e9:.2f} GHz/V^2) from the ring with hold low, step "
               f"{step * 1e12:.0f} ps", file=sys.stderr)
+    # CANCELLATION DAC
+    # The transistor loop runs the cancel logic frozen at the gain that the fit gives, and the
+    # model replays the codes that the run records. The settling run has no DAC.
+    gain, q_period, q_lsb = cancel_preset(settled, base - 4, target)
+    if not settling:
+        print(f"DAC at G = {gain} ({gain / 256:.4f}) from the fit's Q_period "
+              f"{q_period * 1e15:.4f} fC and the ideal q_lsb {q_lsb * 1e15:.4f} fC",
+              file=sys.stderr)
     with ledger.part("probe"):
-        start = transistor_loop.probe(corner, band, vctrl, points, step=step, ring=ring_run)
+        start = transistor_loop.probe(corner, band, vctrl, points, step=step, ring=ring_run,
+                                      gain=0 if settling else gain)
 
     # AGREEMENT WINDOW AND RUN LENGTH
     with ledger.part("agreement window"):
@@ -1958,8 +1999,10 @@ def loop_bench(settling=False):
     fit = dataclasses.replace(fit, source=source)
     write_record(corner.folder / "loop_record.json", record, fit, (gap, tau), corner, source,
                  length)
+    codes = getattr(record, "dac_codes", None)
+    dac = None if codes is None else recorded_dac(codes, q_lsb)
     with ledger.part("comparison model"):
-        result = comparison(record, fit, (gap, tau), base, window)
+        result = comparison(record, fit, (gap, tau), base, window, dac)
     np.savetxt(folder / "model_phase_error.txt", np.column_stack(result.model), header="t_s e_s")
     print(f"model against transistors over the first {window * 1e9:.0f} ns, with the "
           f"ring {100 * result.offset:+.4f} % in frequency: rms {result.rms_percent:.2f} % of the "

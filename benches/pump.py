@@ -90,6 +90,7 @@ SEARCH_SPAN = 20e-12
 SEARCH_CYCLES = 2  # a point; its last cycle is read
 SEARCH_TRIES = 3
 SPUR_CYCLES = 2
+SENSE_DELAY = 25e-12  # s, ref falling edge to the sense clocks, a flop's clock to output
 HARMONICS = 24
 
 # OPERATING POINT
@@ -469,6 +470,8 @@ def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, rea
              f"Vfb fb_source 0 {clock(fb_rises, stop, vdd, grid=grid)}"]
     lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
     lines.append(f".param xmu={PUMP_XMU}")
+    if running:
+        lines.append(f".param sense_start={rises[0] + REF_PERIOD / 2 + SENSE_DELAY:.9g}")
     return "\n".join(lines) + "\n", rises
 
 
@@ -684,7 +687,8 @@ def search_zero(bench, name, centre, span, band, vctrl, ratio, icp, points=3, cy
 def spur_run(bench, name, source_offset, band, vctrl, kvco, netlist=None):
     """Spur of SPUR_CYCLES cycles held at one source offset with the ring running.
 
-    Returns spur_dbc, the ripple amplitude and a line that records the run.
+    Returns spur_dbc, the ripple amplitude, the spur at half the reference, where the sense
+    comparator's clocks toggle, and a line that records the run.
     """
     offsets = np.full(SPUR_CYCLES + 1, source_offset)
     start = FIRST_EDGE + REF_PERIOD / 4
@@ -696,10 +700,13 @@ def spur_run(bench, name, source_offset, band, vctrl, kvco, netlist=None):
     ring_edges = measure.crossings(wave["time"], wave["v(ring)"], vdd / 2)
     running_at = segment_frequency(ring_edges, start, stop, drift=np.inf)
     ripple = ripple_amplitude(wave["time"], wave["v(vctrl)"], start, stop, 1 / REF_PERIOD)
+    half = ripple_amplitude(wave["time"], wave["v(vctrl)"], start, stop, 1 / (2 * REF_PERIOD),
+                            2 * HARMONICS)
     record = (f"ring at {running_at / 1e9:.4f} GHz, pins {pins[0] * 1e12:.2f} ps, net charge "
               + ", ".join(f"{q * 1e15:+.4f}" for q in charges) + " fC a cycle, ripple at "
-              f"250 MHz {ripple * 1e6:.3f} uV")
-    return spur_dbc(kvco, ripple, 1 / REF_PERIOD), ripple, record
+              f"250 MHz {ripple * 1e6:.3f} uV, at 125 MHz {half * 1e6:.3f} uV")
+    return (spur_dbc(kvco, ripple, 1 / REF_PERIOD), ripple,
+            spur_dbc(kvco, half, 1 / (2 * REF_PERIOD)), record)
 
 
 def main():
@@ -738,7 +745,7 @@ def main():
           f"{skew * ps:.2f} ps, {search_cpu - guess_cpu:.0f} s CPU", file=sys.stderr)
 
     # SPUR
-    spur, ripple, record = spur_run(bench, "spur", zero - skew, band, vctrl, kvco)
+    spur, ripple, half_spur, record = spur_run(bench, "spur", zero - skew, band, vctrl, kvco)
     spur_cpu = bench.cpu
     print(f"  spur run: {record}, {spur_cpu - search_cpu:.0f} s CPU", file=sys.stderr)
 
@@ -767,12 +774,13 @@ def main():
           f"{seeds_cpu - spur_cpu:.0f} s CPU", file=sys.stderr)
 
     # SPUR AT THE WORST SEED
-    seed_spur, _, record = spur_run(bench, f"spur_seed_{SEEDS[worst]:02d}",
+    seed_spur, _, seed_half_spur, record = spur_run(bench, f"spur_seed_{SEEDS[worst]:02d}",
                                     values[worst] - skews[worst], band, vctrl, kvco,
                                     netlists[worst])
     print(f"  spur run at seed {SEEDS[worst]}: {record}, {bench.cpu - seeds_cpu:.0f} s CPU",
           file=sys.stderr)
-    print(f"  spur {spur:.2f} dBc nominal, {seed_spur:.2f} dBc at seed {SEEDS[worst]}; "
+    print(f"  spur {spur:.2f} dBc nominal, {seed_spur:.2f} dBc at seed {SEEDS[worst]}, at half "
+          f"the reference {half_spur:.2f} and {seed_half_spur:.2f} dBc; "
           f"{bench.cpu:.0f} s CPU in all", file=sys.stderr)
     print("  runs repeated from another start: " + (", ".join(bench.restarts) or "none"),
           file=sys.stderr)
@@ -785,6 +793,9 @@ def main():
     ngspice.figure("spur_nominal_dbc", spur)
     ngspice.figure("spur_seed_dbc", seed_spur)
     ngspice.figure("spur_dbc", worse_spur(spur, seed_spur))
+    ngspice.figure("spur_half_nominal_dbc", half_spur)
+    ngspice.figure("spur_half_seed_dbc", seed_half_spur)
+    ngspice.figure("spur_half_dbc", worse_spur(half_spur, seed_half_spur))
     ngspice.figure("static_error_mean_ps", mean * ps)
     ngspice.figure("static_error_3sigma_ps", 3 * sigma * ps)
     ngspice.figure("static_error_ps", abs(values[worst]) * ps)

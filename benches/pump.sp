@@ -9,6 +9,7 @@
 .param hold=0
 .param vctrl_start=0.35
 .param source_ohms=200
+.param period=4n edge=20p sense_start=3.025n
 .param stop=20n max_step=2p xmu=0.5
 
 * corner header, cells and stimulus, written next to this deck by benches/pump.py
@@ -77,7 +78,17 @@ Vnsel0 nsel0 0 {nsel0*vdd}
 Xdiv ring nsel2 nsel1 nsel0 0 reset_pd divided vdd 0 div
 Cw_divided divided 0 {wload}
 .ic v(xvco.n1)=0
-.save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense)
+
+* CANCELLATION DAC AND SENSE
+* The DAC runs as in integer mode, at code 0 with its strobe on the reference, and the sense
+* clocks toggle a flop delay after every falling edge of ref, so that the spur runs see both.
+* The clocks start high, zeroed, where the comparator has an operating point.
+Xqdac 0 0 0 0 0 0 0 ref hold iu vctrl vdd 0 qdac
+Xqsense vctrl sense_clock sense_clock sense_sign vdd 0 qsense
+Vsense_clock sense_source 0 pulse({vdd} 0 {sense_start} {edge} {edge} {period-edge} {2*period})
+Rsense_clock sense_source sense_clock {source_ohms*rscale}
+Cw_sense_source sense_source 0 {wload}
+.save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) v(sense_clock)
 .else
 * The ring's bias input is tied low, so the ring stands still and only its tuning
 * devices load vctrl. The bias block's own vbias output is then unloaded.

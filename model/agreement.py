@@ -54,7 +54,7 @@ def ratios(base, bits, count, latency=1):
     return base + padded[:count]
 
 
-def replay(fit, band, vctrl, icp, division_ratios, start_error, ref_first, bias=None):
+def replay(fit, band, vctrl, icp, division_ratios, start_error, ref_first, bias=None, dac=None):
     """Event model from the same start as a recorded run, division by division.
 
     The first fb edge comes start_error after the first reference edge (ref_first, in the run's
@@ -62,8 +62,9 @@ def replay(fit, band, vctrl, icp, division_ratios, start_error, ref_first, bias=
     division_ratios runs from fb edge k to k + 1. The model starts LEAD before the earlier of
     the two edges, partway through a division that it sets so that its first fb edge lands on
     time. bias is the ring's share of its settled frequency there (1 by default), which then
-    settles with the fit's bias_tau_open. Returns the model and its pairs (reference edge in the
-    run's time, e_k).
+    settles with the fit's bias_tau_open. dac(n), where given, is the cancellation DAC's charge
+    in reference cycle n counted from the run's first reference edge. Returns the model and its
+    pairs (reference edge in the run's time, e_k).
     """
     division_ratios = np.asarray(division_ratios, dtype=float)
     if division_ratios.ndim != 1 or division_ratios.size < 2 or np.any(division_ratios <= 0):
@@ -76,7 +77,8 @@ def replay(fit, band, vctrl, icp, division_ratios, start_error, ref_first, bias=
     first_ratio = float(np.max(division_ratios))
 
     def start(phase):
-        return LoopModel(fit, band, vctrl, icp, ref_start=ref_start, phase=phase, bias=bias)
+        return LoopModel(fit, band, vctrl, icp, ref_start=ref_start, phase=phase, bias=bias,
+                         dac=dac)
 
     rate = fit.frequency(band, vctrl) * (1.0 if bias is None else bias)
     phase = first_ratio - rate * fb_first
@@ -266,14 +268,14 @@ def fitted_run(measured, model_of, free=("offset",), steps=FIT_STEPS):
 
 
 def compare(fit, band, vctrl, icp, base, bits, start_error, run_t, run_error, latency=1,
-            span=SPAN, bias=None):
+            span=SPAN, bias=None, dac=None):
     """Replays a recorded run with and without its start error and returns a Comparison.
 
     A static frequency offset of the ring is fitted first, the one that brings the model's e_k
     nearest the run's over span, and the rms term (agreement) is taken on it. For the bandwidth
     term the offset, pump gain, R1 and C2 are fitted to the run together, and the model's own
     sampled-loop bandwidth is compared with that of the fitted loop, in percent of the fitted
-    one. bias is as in replay."""
+    one. bias and dac are as in replay."""
     run_t = np.asarray(run_t, dtype=float)
     run_error = np.asarray(run_error, dtype=float)
     if run_t.size == 0:
@@ -288,7 +290,7 @@ def compare(fit, band, vctrl, icp, base, bits, start_error, run_t, run_error, la
     def model_of(loop, error):
         try:
             _, t, e = replay(fitted_loop(fit, loop), band, vctrl, icp, division_ratios, error,
-                             ref_first, bias)
+                             ref_first, bias, dac)
         except ModelError as failure:
             raise AgreementError(f"model: {failure}") from failure
         return t, e

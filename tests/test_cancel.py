@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import cancel
+import cosim
 import cycles
 from measure import MeasurementError
 from signals import modulator, trapezoids
@@ -144,10 +145,10 @@ def code_wave(codes, delay=30 * PS):
     time = np.arange(0, ref[-1] + PERIOD, 2 * PS)
     wave = {"time": time}
     changes = ref - PERIOD / 2 + delay
-    for bit, name in enumerate(cancel.CODE_BITS + ("v(dac_sign)",)):
+    for bit, name in enumerate(cosim.CODE_BITS + ("v(dac_sign)",)):
         wave[name] = np.zeros_like(time)
         for change, code in zip(changes, codes):
-            high = code < 0 if bit == len(cancel.CODE_BITS) else (abs(code) >> (5 - bit)) & 1
+            high = code < 0 if bit == len(cosim.CODE_BITS) else (abs(code) >> (5 - bit)) & 1
             if high:
                 wave[name] += trapezoids(time, [change], [PERIOD], high=VDD)
     return wave, ref
@@ -156,7 +157,7 @@ def code_wave(codes, delay=30 * PS):
 def test_pulse_codes_read_magnitude_and_sign():
     codes = [5, -12, 0, 63, -63, 17, -1, 32]
     wave, ref = code_wave(codes)
-    assert list(cancel.pulse_codes(wave, ref, VDD)) == codes
+    assert list(cosim.pulse_codes(wave, ref, VDD)) == codes
 
 
 def test_pulse_codes_fail_on_a_level_at_mid_rail_or_a_missing_node():
@@ -164,10 +165,10 @@ def test_pulse_codes_fail_on_a_level_at_mid_rail_or_a_missing_node():
     garbled = dict(wave)
     garbled["v(dac2)"] = np.full_like(wave["time"], VDD / 2)
     with pytest.raises(MeasurementError, match="dac2"):
-        cancel.pulse_codes(garbled, ref, VDD)
+        cosim.pulse_codes(garbled, ref, VDD)
     del garbled["v(dac2)"]
     with pytest.raises(MeasurementError, match="dac2"):
-        cancel.pulse_codes(garbled, ref, VDD)
+        cosim.pulse_codes(garbled, ref, VDD)
 
 
 def sense_wave(decisions, count=10, delay=25 * PS):
@@ -179,8 +180,7 @@ def sense_wave(decisions, count=10, delay=25 * PS):
     clock = trapezoids(time, rises, [PERIOD] * rises.size, high=VDD)
     sign = trapezoids(time, [rise + 100 * PS for rise, up in zip(rises, decisions) if up],
                       [PERIOD - 200 * PS] * sum(decisions), high=VDD)
-    return {"time": time, "v(sense_sample)": clock, "v(sense_compare)": clock,
-            "v(sense_sign)": sign}, ref
+    return {"time": time, cancel.SAMPLE: clock, "v(sense_sign)": sign}, ref
 
 
 def test_sense_decisions_of_the_held_cycles():
@@ -197,11 +197,11 @@ def test_sense_decisions_of_the_held_cycles():
 def test_sense_decisions_fail_without_compare_or_a_held_cycle():
     wave, ref = sense_wave([True, False, False, True, True])
     low = dict(wave)
-    low["v(sense_compare)"] = np.zeros_like(wave["time"])
+    low[cancel.SAMPLE] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError, match="compare"):
         cancel.sense_decisions(low, ref, VDD)
     high = dict(wave)
-    high["v(sense_sample)"] = np.full_like(wave["time"], VDD)
+    high[cancel.SAMPLE] = np.full_like(wave["time"], VDD)
     with pytest.raises(MeasurementError, match="held"):
         cancel.sense_decisions(high, ref, VDD)
     del high["v(sense_sign)"]

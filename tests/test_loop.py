@@ -68,7 +68,8 @@ def test_decks_pause_only_when_the_bench_runs_them():
         control = lines[lines.index(".control"):lines.index(".endc")]
         assert control.index("if paused = 0") < control.index("  run")
     commands = loop.PAUSE_COMMANDS.read_text().format(time="3.3e-07", go="resume",
-                                                      marker=loop.PAUSED).splitlines()
+                                                      marker=loop.PAUSED,
+                                                      vectors=loop.VECTORS).splitlines()
     assert commands[1:3] == ["stop when time > 3.3e-07", "resume"]
     assert commands[-1] == f"echo {loop.PAUSED}"
     assert any(line.startswith("write core.raw ") for line in commands)

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import agreement  # noqa: E402
 from model.agreement import AgreementError  # noqa: E402
+from model.events import ModelError  # noqa: E402
 from model.fits import Fit  # noqa: E402
 from signals import modulator  # noqa: E402
 
@@ -44,6 +45,27 @@ def test_replay_starts_at_the_recorded_error_and_settles(setup):
     assert t[0] == pytest.approx(20e-9, abs=1e-15)
     assert error[0] == pytest.approx(0.5e-9, abs=1e-15)
     assert abs(np.mean(error[-40:])) < 0.1 * 0.5e-9
+
+
+def test_replay_delivers_the_dac_charge_of_each_reference_cycle(setup):
+    # A steady 0.375 fC into vctrl each cycle must be taken out by the pump, so the loop settles
+    # with fb early by the charge over the pump current, 10 ps at (11 + 4) units of 2.5 uA.
+    fit, band, vctrl, bits, t, error = setup
+    ratios = agreement.ratios(15, bits, 110)
+    charge = 0.375e-15
+    cycles = []
+
+    def dac(n):
+        cycles.append(n)
+        return charge
+
+    _, t_dac, with_dac = agreement.replay(fit, band, vctrl, 11, ratios, 0.5e-9, 20e-9, dac=dac)
+    shift = np.mean(with_dac[-40:] - error[-40:])
+    assert shift == pytest.approx(-charge / fit.pump_current(11), abs=1e-12)
+    # the alignment of the first fb edge starts the model again, and each start asks from cycle 0
+    assert sorted(set(cycles))[:3] == [0, 1, 2] and t_dac[0] == pytest.approx(20e-9, abs=1e-15)
+    with pytest.raises(ModelError):
+        agreement.replay(fit, band, vctrl, 11, ratios, 0.5e-9, 20e-9, dac=lambda n: "0.3 fC")
 
 
 def scaled(fit, gain=1.0, **changes):

@@ -505,6 +505,19 @@ def test_pump_runs_damp_trap_and_ring_runs_do_not():
     assert any(line.startswith(".param ") and " xmu=0.5" in line for line in deck)
 
 
+
+def test_the_sense_clocks_of_a_spur_run_follow_the_first_falling_edge():
+    offsets = np.array([0.0, 0.0, 0.0]) * PS
+    running, rises = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, True)
+    still, _ = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, False)
+    start = rises[0] + PERIOD / 2 + pump.SENSE_DELAY
+    assert f".param sense_start={start:.9g}" in running.splitlines()
+    assert "sense_start" not in still
+    deck = pump.DECK.read_text()
+    assert "Xqdac 0 0 0 0 0 0 0 ref hold iu vctrl vdd 0 qdac" in deck.splitlines()
+    assert "{sense_start}" in deck and "{2*period}" in deck
+
+
 # OPERATING POINT
 
 class FakeRun:
