@@ -1,0 +1,29 @@
+* bamspreadclock sense comparator on the loop filter, steps of vctrl across each hold window
+.param vdd=0.7 rscale=1.0 cscale=1.0 wload=0.15f
+.param vctrl_start=0.35
+.param stop=20n max_step=10p
+
+* corner header, cells and stimulus, written next to this deck by benches/qsense.py
+.include corner.sp
+.include cells.sp
+.include qsense_stimulus.sp
+
+* SUPPLY
+Vsupply vdd 0 {vdd}
+
+* FILTER AND COMPARATOR
+* The steps come from Istep into vctrl, a charge in each hold window.
+Xlpf vctrl 0 lpf
+Xsense vctrl sample compare sign vdd 0 qsense
+.ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
+
+* The steps are a few microvolts on 0.35 V, so the tolerances are tightened well below them.
+.options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-14
+.tran 1p {stop} 0 {max_step}
+.save v(vctrl) v(sample) v(compare) v(sign) v(xsense.x3) v(xsense.y3) v(xsense.clock) i(vsupply)
+.control
+set filetype=binary
+run
+write qsense.raw
+.endc
+.end
