@@ -13,6 +13,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
+# The DAC code and the sense controls leave flops on clk_ref's falling edge, and the DAC
+# fires at the rising edge after it. The comparator's decision follows compare's rise at the
+# falling edge and is read at the next rising edge.
+set_output_delay 800 -clock clk_ref [get_ports {dac_code* dac_sign sense_sample sense_compare}]
+set_input_delay 800 -clock clk_ref -clock_fall [get_ports sense_sign]
+
 # The register bus and the analog controls sit on clk_ref. mod and nsel go to the divider,
 # whose own flop samples them on clk_fb.
 set_input_delay 800 -clock clk_ref [get_ports {address* write_data* write}]
@@ -29,13 +35,18 @@ set to_fb_first [get_cells {request_sync.first* spread_sync.first*}]
 set to_ref_first [get_cells {acknowledge_sync.first* *counter.gray_sync.first*}]
 set channel [get_cells {sent*}]
 set fb_datapath [get_cells {ramp.* profile.* modulator.*}]
+# The cancel logic takes mod and its residue on clk_ref's falling edge, which in lock falls
+# about 2 ns from every fb edge, so the same bound keeps them settled there.
+set cancel_capture [get_cells {cancel.capture*}]
 
 set_max_delay 1500 -ignore_clock_latency -from [get_clocks clk_ref] -to $to_fb_first
 set_max_delay 1500 -ignore_clock_latency -from $channel -to $fb_datapath
 set_max_delay 1500 -ignore_clock_latency -from [get_clocks clk_fb] -to $to_ref_first
+set_max_delay 1500 -ignore_clock_latency -from [get_clocks clk_fb] -to $cancel_capture
 set_min_delay 0 -ignore_clock_latency -from [get_clocks clk_ref] -to $to_fb_first
 set_min_delay 0 -ignore_clock_latency -from $channel -to $fb_datapath
 set_min_delay 0 -ignore_clock_latency -from [get_clocks clk_fb] -to $to_ref_first
+set_min_delay 0 -ignore_clock_latency -from [get_clocks clk_fb] -to $cancel_capture
 
 # RESETS
 # reset is asserted asynchronously and released through the two-flop stages of each clock,

@@ -23,7 +23,8 @@ import measure  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / name for name in (
     "sscg_ctrl.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv",
-    "gray_count.sv", "synchronizer.sv", "ratio_ramp.sv", "spread_profile.sv", "dsm2.sv")]
+    "gray_count.sv", "synchronizer.sv", "ratio_ramp.sv", "spread_profile.sv", "dsm2.sv",
+    "qcancel.sv")]
 TOP = "sscg_ctrl"
 ONE = 1 << 20
 
@@ -270,7 +271,7 @@ class Harness:
         """Reset with clk_fb still and the ring off, then reset release between two clk_ref edges."""
         self.read_only = True
         await self._wait_until(self.now_fs)
-        for name in ("clk_ref", "clk_fb", "write", "address", "write_data"):
+        for name in ("clk_ref", "clk_fb", "write", "address", "write_data", "sense_sign"):
             getattr(self.dut, name).value = 0
         self.dut.reset.value = 1
         for _ in range(RESET_CYCLES):

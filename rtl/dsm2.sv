@@ -5,7 +5,8 @@ module dsm2 (
     input  logic        enable,
     input  logic [19:0] k,          // fraction, k / 2^20
     output logic        mod,
-    output logic        overload    // an accumulator clamped on the last edge
+    output logic        overload,   // an accumulator clamped on the last edge
+    output logic signed [22:0] first_state  // first accumulator, for the cancellation
 );
 
   // WIDTHS
@@ -34,6 +35,7 @@ module dsm2 (
   // The second one's feedback is doubled to keep the (1 - z^-1)^2 noise shaping, and mod
   // lags k by two edges where a delay-free second integrator gave one.
   assign mod = ~second[SECOND_BITS-1];
+  assign first_state = first;
   assign feedback = mod ? 2 * ONE : '0;
   assign first_feedback = mod ? ONE[FIRST_BITS:0] : '0;
 

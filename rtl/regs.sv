@@ -1,8 +1,11 @@
 // Register block on clk_ref with range checks on every channel write.
-module regs (
+module regs #(
+    parameter logic [8:0] GAIN_MIN = 9'd128,
+    parameter logic [8:0] GAIN_MAX = 9'd384
+) (
     input  logic        clk_ref,
     input  logic        ref_reset,
-    input  logic [1:0]  address,
+    input  logic [2:0]  address,
     input  logic [31:0] write_data,
     input  logic        write,
     output logic [31:0] read_data,
@@ -13,6 +16,14 @@ module regs (
     output logic        pair,          // integer and fractional share one band search
     output logic [4:0]  nint,
     output logic [19:0] frac,
+    // cancellation
+    output logic        cancel_enable,
+    output logic        freeze,
+    output logic [3:0]  step,
+    output logic        preset,        // one cycle, with preset_gain
+    output logic [8:0]  preset_gain,
+    input  logic [8:0]  gain,
+    input  logic        limit,
     // status
     input  logic        lock,
     input  logic        lost,
@@ -23,9 +34,11 @@ module regs (
     output logic        refused
 );
 
-  localparam logic [1:0] CTRL = 2'd0, NINT = 2'd1, FRAC = 2'd2, STATUS = 2'd3;
+  localparam logic [2:0] CTRL = 3'd0, NINT = 3'd1, FRAC = 3'd2, STATUS = 3'd3, CANCEL = 3'd4,
+                         GAIN = 3'd5;
   localparam logic [19:0] FRAC_MIN = 20'd104858;   // 0.1 of 2^20, rounded up
   localparam logic [19:0] FRAC_MAX = 20'd943718;   // 0.9 of 2^20, rounded down
+  localparam logic [3:0] STEP_RESET = 4'd4;
 
   // CANDIDATE CHANNEL
   logic [3:0] control_next;
@@ -62,21 +75,42 @@ module regs (
               && (!fractional_next || has_fraction)
               && (!(spread_next && has_fraction) || depth_fits);
 
+  // CANCELLATION WRITES
+  // CANCEL holds enable, freeze and step; a GAIN write presets the gain within its limits.
+  logic cancel_valid, gain_valid;
+
+  assign cancel_valid = write_data[31:8] == '0 && write_data[3:2] == '0;
+  assign gain_valid = write_data[31:9] == '0 && write_data[8:0] >= GAIN_MIN
+                   && write_data[8:0] <= GAIN_MAX;
+
   // REGISTERS
   always_ff @(posedge clk_ref or posedge ref_reset) begin
     if (ref_reset) begin
       {pair, mode, spread, enable} <= '0;
       nint <= 5'd15;
       frac <= '0;
+      cancel_enable <= 1'b1;
+      freeze <= 1'b0;
+      step <= STEP_RESET;
+      preset <= 1'b0;
+      preset_gain <= '0;
       lol <= 1'b0;
       refused <= 1'b0;
     end else begin
+      preset <= 1'b0;
       if (write && address == STATUS) begin
         if (write_data[1])
           lol <= 1'b0;
         if (write_data[3])
           refused <= 1'b0;
-      end else if (write && valid) begin
+      end else if (write && address == CANCEL && cancel_valid) begin
+        cancel_enable <= write_data[0];
+        freeze <= write_data[1];
+        step <= write_data[7:4];
+      end else if (write && address == GAIN && gain_valid) begin
+        preset <= 1'b1;
+        preset_gain <= write_data[8:0];
+      end else if (write && address <= FRAC && valid) begin
         {pair, mode, spread, enable} <= control_next;
         nint <= nint_next;
         frac <= frac_next;
@@ -94,7 +128,10 @@ module regs (
       CTRL:    read_data = {28'd0, pair, mode, spread, enable};
       NINT:    read_data = {27'd0, nint};
       FRAC:    read_data = {12'd0, frac};
-      default: read_data = {20'd0, band, 1'b0, state, refused, cal_fail, lol, lock};
+      STATUS:  read_data = {20'd0, band, 1'b0, state, refused, cal_fail, lol, lock};
+      CANCEL:  read_data = {24'd0, step, 2'd0, freeze, cancel_enable};
+      GAIN:    read_data = {15'd0, limit, 7'd0, gain};
+      default: read_data = '0;
     endcase
   end
 

@@ -4,7 +4,7 @@ module sscg_ctrl (
     input  logic        clk_fb,
     input  logic        reset,          // asynchronous, high
     // register bus (clk_ref)
-    input  logic [1:0]  address,
+    input  logic [2:0]  address,
     input  logic [31:0] write_data,
     input  logic        write,
     output logic [31:0] read_data,
@@ -15,6 +15,12 @@ module sscg_ctrl (
     output logic        hold,
     output logic        pd,
     output logic        mod,
+    // cancellation DAC and sense comparator
+    output logic [5:0]  dac_code,
+    output logic        dac_sign,
+    output logic        sense_sample,
+    output logic        sense_compare,
+    input  logic        sense_sign,
     // status
     output logic        lock,
     output logic        lol,
@@ -46,14 +52,20 @@ module sscg_ctrl (
   );
 
   // REGISTERS
+  localparam logic [8:0] GAIN_MIN = 9'd128;   // 0.5
+  localparam logic [8:0] GAIN_MAX = 9'd384;   // 1.5
+
   logic enable, spread, mode, pair;
   logic [4:0] nint;
   logic [19:0] frac;
   logic lost;
   logic refused;
   logic [2:0] state;
+  logic cancel_enable, freeze, preset, limit;
+  logic [3:0] step;
+  logic [8:0] preset_gain, gain;
 
-  regs registers (
+  regs #(.GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) registers (
       .clk_ref(clk_ref),
       .ref_reset(ref_reset),
       .address(address),
@@ -66,6 +78,13 @@ module sscg_ctrl (
       .pair(pair),
       .nint(nint),
       .frac(frac),
+      .cancel_enable(cancel_enable),
+      .freeze(freeze),
+      .step(step),
+      .preset(preset),
+      .preset_gain(preset_gain),
+      .gain(gain),
+      .limit(limit),
       .lock(lock),
       .lost(lost),
       .cal_fail(cal_fail),
@@ -248,13 +267,44 @@ module sscg_ctrl (
       .sweeping(sweeping)
   );
 
+  logic signed [22:0] first;
+
   dsm2 modulator (
       .clk_fb(clk_fb),
       .reset(fb_reset),
       .enable(modulating),
       .k(swept),
       .mod(mod),
-      .overload()
+      .overload(),
+      .first_state(first)
+  );
+
+  // CANCELLATION
+  // The code runs only while locked and released. In integer mode the modulator is off, so
+  // s~ and the code are 0 and the gain holds.
+  logic cancel_run;
+
+  assign cancel_run = cancel_enable && lock && !hold;
+
+  qcancel #(.GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) cancel (
+      .clk_ref(clk_ref),
+      .ref_reset(ref_reset),
+      .clk_fb(clk_fb),
+      .fb_reset(fb_reset),
+      .mod(mod),
+      .first(first),
+      .run(cancel_run),
+      .freeze(freeze),
+      .step(step),
+      .preset(preset),
+      .preset_gain(preset_gain),
+      .gain(gain),
+      .limit(limit),
+      .dac_code(dac_code),
+      .dac_sign(dac_sign),
+      .sense_sample(sense_sample),
+      .sense_compare(sense_compare),
+      .sense_sign(sense_sign)
   );
 
 endmodule

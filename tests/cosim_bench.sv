@@ -10,7 +10,7 @@ module cosim_bench #(
   wire [0:0] mod;
   integer cycles;
 
-  dsm_cosim #(.N(N), .K0(K0), .SPREAD(SPREAD)) dut (.clock(clock), .mod(mod));
+  dsm_cosim #(.N(N), .K0(K0), .SPREAD(SPREAD)) dut (.clock(clock), .outputs(mod));
 
   // The bit that each rising edge launches, read at the falling edge after it
   initial begin

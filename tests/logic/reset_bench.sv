@@ -12,7 +12,8 @@ module reset_bench;
   logic clk_fb = 1'b0;
   logic reset;                       // unknown until power-on reset rises
   logic write = 1'b0;
-  logic [1:0] address = '0;
+  logic [2:0] address = '0;
+  logic sense_sign = 1'b0;
   logic [31:0] write_data = '0;
   logic fb_running = 1'b0;
   logic watching = 1'b0;
@@ -21,7 +22,8 @@ module reset_bench;
   wire [31:0] read_data;
   wire [3:0] band, icp;
   wire [2:0] nsel;
-  wire hold, pd, mod, lock, lol, cal_fail;
+  wire [5:0] dac_code;
+  wire hold, pd, mod, dac_sign, sense_sample, sense_compare, lock, lol, cal_fail;
 
   `DUT dut (.*);
 
@@ -30,15 +32,20 @@ module reset_bench;
   always #1.95 if (fb_running) clk_fb = !clk_fb;
 
   // OUTPUT BITS
-  localparam int BITS = 49;
-  wire [BITS-1:0] outputs = {read_data, band, icp, nsel, hold, pd, mod, lock, lol, cal_fail};
+  localparam int BITS = 58;
+  wire [BITS-1:0] outputs = {read_data, band, icp, nsel, dac_code, dac_sign, sense_sample,
+                             sense_compare, hold, pd, mod, lock, lol, cal_fail};
 
   function automatic string bit_name(input int index);
-    if (index >= 17) return $sformatf("read_data[%0d]", index - 17);
-    if (index >= 13) return $sformatf("band[%0d]", index - 13);
-    if (index >= 9) return $sformatf("icp[%0d]", index - 9);
-    if (index >= 6) return $sformatf("nsel[%0d]", index - 6);
+    if (index >= 26) return $sformatf("read_data[%0d]", index - 26);
+    if (index >= 22) return $sformatf("band[%0d]", index - 22);
+    if (index >= 18) return $sformatf("icp[%0d]", index - 18);
+    if (index >= 15) return $sformatf("nsel[%0d]", index - 15);
+    if (index >= 9) return $sformatf("dac_code[%0d]", index - 9);
     case (index)
+      8: return "dac_sign";
+      7: return "sense_sample";
+      6: return "sense_compare";
       5: return "hold";
       4: return "pd";
       3: return "mod";
@@ -49,19 +56,24 @@ module reset_bench;
   endfunction
 
   // RESET VALUES
-  // CTRL 0, NINT 15, FRAC 0, STATUS with band 8 in bits 11:8; band 8, icp 11 and nsel 1 for
-  // NINT 15; hold and pd high, the rest low.
-  function automatic logic [31:0] register_reset(input logic [1:0] at);
+  // CTRL 0, NINT 15, FRAC 0, STATUS with band 8 in bits 11:8, CANCEL enabled with step 4,
+  // GAIN 256; band 8, icp 11 and nsel 1 for NINT 15; code 0 with the sense comparator
+  // tracking; hold and pd high, the rest low.
+  function automatic logic [31:0] register_reset(input logic [2:0] at);
     case (at)
-      2'd0: return 32'd0;
-      2'd1: return 32'd15;
-      2'd2: return 32'd0;
-      default: return 32'h800;
+      3'd0: return 32'd0;
+      3'd1: return 32'd15;
+      3'd2: return 32'd0;
+      3'd3: return 32'h800;
+      3'd4: return 32'h41;
+      3'd5: return 32'h100;
+      default: return 32'd0;
     endcase
   endfunction
 
-  function automatic logic [BITS-1:0] reset_values(input logic [1:0] at);
-    return {register_reset(at), 4'd8, 4'd11, 3'd1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+  function automatic logic [BITS-1:0] reset_values(input logic [2:0] at);
+    return {register_reset(at), 4'd8, 4'd11, 3'd1, 6'd0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0,
+            1'b0, 1'b0, 1'b0};
   endfunction
 
   // CHECKS
@@ -93,13 +105,13 @@ module reset_bench;
   always @(posedge clk_fb) if (watching) sample();
 
   // Every read path is looked at while the clocks run.
-  always @(negedge clk_ref) if (fb_running && !bus_busy) address <= address + 2'd1;
+  always @(negedge clk_ref) if (fb_running && !bus_busy) address <= address + 3'd1;
 
   // SEQUENCE
   int fb_edges = 0;
   always @(posedge clk_fb) fb_edges++;
 
-  task automatic bus_write(input logic [1:0] at, input logic [31:0] data);
+  task automatic bus_write(input logic [2:0] at, input logic [31:0] data);
     bus_busy = 1'b1;
     @(negedge clk_ref);
     address = at;
@@ -127,8 +139,8 @@ module reset_bench;
 
     // Power-up with clk_fb still until pd falls
     repeat (4) @(negedge clk_ref);
-    bus_write(2'd1, 32'd17);
-    bus_write(2'd0, 32'd1);
+    bus_write(3'd1, 32'd17);
+    bus_write(3'd0, 32'd1);
     wait (pd === 1'b0);
     fb_running = 1'b1;
     repeat (MID_RUN_CYCLES) @(posedge clk_ref);
@@ -137,7 +149,7 @@ module reset_bench;
     @(negedge clk_ref);
     assert_reset();
     repeat (4) @(negedge clk_ref);
-    bus_write(2'd0, 32'd1);
+    bus_write(3'd0, 32'd1);
     fb_edges = 0;
     fork
       repeat (CYCLES) @(posedge clk_ref);
