@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import re
 import subprocess
@@ -15,6 +17,9 @@ CASES_MODULE = "logic_cases"
 LINE = re.compile(r"^(unknown|wrong) (\S+) at (\d+)$")
 COUNT = re.compile(r"^reset_(unknowns|wrong) = (\d+)$")
 RESET_CHECK = "reset_values"
+FIGURES = "figures.json"
+SETTLE_FIGURES = ("cancel_settle_us", "cancel_settle_reset_us", "cancel_settle_low_us",
+                  "cancel_settle_high_us", "cancel_gain")
 
 
 class BenchError(RuntimeError):
@@ -76,12 +81,39 @@ def run_cases(folder):
     """Runs every check of the logic bench and returns {check: passed}."""
     import logic_cases
 
-    outcome = rtl.run_tests(folder, CASES_MODULE)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = folder / FIGURES
+    if figures.exists():
+        figures.unlink()
+    outcome = rtl.run_tests(folder, CASES_MODULE, environment={logic_cases.FIGURES: str(figures)})
     missing = [name for name in logic_cases.CHECKS if name not in outcome]
     unknown = [name for name in outcome if name not in logic_cases.CHECKS]
     if missing or unknown:
         raise BenchError(f"checks missing from the results: {missing}, not listed: {unknown}")
     return outcome
+
+
+def read_figures(path):
+    """The cancel settling figures that the cases wrote, {name: value or None}.
+
+    A missing or unreadable file, or one without every figure, fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the cases wrote no {path.name}")
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} is not readable: {error}") from error
+    missing = [name for name in SETTLE_FIGURES[1:] if name not in figures]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    for name, value in figures.items():
+        if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value)
+                                      and value >= 0):
+            raise BenchError(f"{name} = {value!r} in {path}")
+    return {name: figures.get(name) for name in SETTLE_FIGURES}
 
 
 def main():
@@ -90,6 +122,7 @@ def main():
     try:
         reset = run_reset(folder / "reset")
         outcome = run_cases(folder / "cases")
+        figures = read_figures(folder / "cases" / FIGURES)
     except (BenchError, rtl.HarnessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
@@ -106,6 +139,12 @@ def main():
     print(f"failures = {len(failed)}")
     print(f"reset_unknowns = {len(reset['unknown'])}")
     print(f"reset_wrong = {len(reset['wrong'])}")
+    # A gain that never settled leaves its figure out, so the row fails.
+    for name, value in figures.items():
+        if value is None:
+            print(f"no figure {name}: the gain did not settle", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.3f}")
     print(f"cases_cpu_s = {cpu:.1f}")
     return 0
 

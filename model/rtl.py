@@ -29,15 +29,25 @@ TOP = "sscg_ctrl"
 ONE = 1 << 20
 
 # REGISTERS
-CTRL, NINT, FRAC, STATUS = range(4)
+CTRL, NINT, FRAC, STATUS, CANCEL, GAIN = range(6)
 ENABLE, SPREAD, MODE, PAIR = 1, 2, 4, 8
 LOCK, LOL, CAL_FAIL, REFUSED = 1, 2, 4, 8
+CANCEL_ENABLE, FREEZE, STEP_SHIFT, STEP_RESET = 1, 2, 4, 4
+GAIN_MASK, GAIN_LIMIT = 0x1FF, 1 << 16
+GAIN_MIN, GAIN_MAX = 128, 384  # 0.5 and 1.5
 STATES = ("off", "hold", "search", "lock_wait", "locked", "failed")
 
 # CLOCKS
 FB_HIGH_FS = 400_000  # the divider's output pulse
 RESET_CYCLES = 8
 BUS_READY_CYCLES = 4
+
+# CANCELLATION DAC AND SENSE
+DAC_LSBS_A_PERIOD = 16  # a DAC LSB is 1/16 of a ring period's charge, i_unit T_ref / 16
+# kT/C estimate of the sense comparator's input noise, until its own figure is measured
+SENSE_NOISE = 300e-6  # V rms
+SENSE_SEED = 2024
+SENSE_READ_FS = 1000  # after the falling edge, once its flops have moved
 
 # RUN LENGTHS
 LOCK_LIMIT = 30e-6  # s after reset release
@@ -67,6 +77,12 @@ def control_word(enable=True, spread=False, fractional=False, pair=False):
         | (PAIR if pair else 0)
 
 
+def cancel_word(enable=True, freeze=False, step=STEP_RESET):
+    if not 0 <= int(step) < 16:
+        raise ValueError(f"step {step} does not fit 4 bits")
+    return (CANCEL_ENABLE if enable else 0) | (FREEZE if freeze else 0) | int(step) << STEP_SHIFT
+
+
 class BusOperation:
     def __init__(self, address, data=None):
         self.address = address
@@ -83,16 +99,35 @@ class Harness:
     model gives, dividing by 14 + nsel + the mod bit launched fit.latency divisions earlier.
     band, icp, hold and pd go into the model at every clk_ref edge; the ring runs only while
     pd is low. stop_ring stops it whatever pd says, and force_hold keeps the loop open.
+
+    The cancellation DAC puts dac_code * i_unit T_ref / 16 * dac_unit into the model in each
+    reference cycle, sunk with dac_sign high, from the code that stands at the rising edge.
+    The sense comparator holds the model's vctrl at the falling edge where sense_sample falls,
+    and where sense_compare rises it answers sense_sign = 1 when vctrl has risen since, with a
+    seeded Gaussian noise of sense_noise (V rms). While compare is low it gives random bits.
     """
 
-    def __init__(self, dut, fit, start_vctrl=0.0, origin_fs=0):
+    def __init__(self, dut, fit, start_vctrl=0.0, origin_fs=0, dac_unit=1.0,
+                 sense_noise=SENSE_NOISE, seed=SENSE_SEED):
         self.dut = dut
         self.fit = fit
         self.period_fs = round(1e15 / fit.f_ref)
         self.origin_fs = origin_fs  # simulator time of the harness's start
         self.model = LoopModel(fit, band=8, vctrl=start_vctrl, vzero=start_vctrl, icp=11,
                                hold=True, running=False,
-                               ref_start=(origin_fs + self.period_fs) * 1e-15)
+                               ref_start=(origin_fs + self.period_fs) * 1e-15,
+                               dac=self._dac_charge)
+        self.dac_lsb = fit.i_unit / fit.f_ref / DAC_LSBS_A_PERIOD * dac_unit  # C
+        self.dac_codes = {}  # signed code of each model reference cycle
+        self.sense_noise = sense_noise
+        self.random = np.random.default_rng(seed)
+        self.sense_levels = (1, 1)  # sense_sample and sense_compare after the last falling edge
+        self.held = None  # vctrl that the comparator holds
+        self.decisions = []  # (time, vctrl step, sense_sign)
+        self.dac_code = 0  # signed, fired in the cycle that began at the last rising edge
+        self.stopped_codes = 0  # codes fired although the edge before had hold high or no lock
+        self.fired_codes = 0  # codes other than 0
+        self.running = False  # lock asserted and hold low at the last rising edge
         self.now_fs = origin_fs
         self.read_only = False
         self.ref_index = 1
@@ -177,11 +212,51 @@ class Harness:
         if self.operation is not None and self.operation.started and not self.operation.done:
             self.operation.value = self._read("read_data")
             self.operation.done = True
+        # The code changes at the falling edge, so it answers to the controls of the edge
+        # before it.
+        code = self._read("dac_code")
+        self.dac_code = -code if self._read("dac_sign") else code
+        self.dac_codes[self.ref_index - 1] = self.dac_code
+        if self.dac_code:
+            self.fired_codes += 1
+            if not self.running:
+                self.stopped_codes += 1
+        self.running = bool(self.status["lock"]) and not hold
         for action in self.on_ref:
             action(self)
 
-    def _on_ref_fall(self):
+    # CANCELLATION DAC AND SENSE
+
+    def _dac_charge(self, cycle):
+        if cycle not in self.dac_codes:
+            raise HarnessError(f"the model asked for the DAC charge of cycle {cycle} before its "
+                               "rising edge")
+        return self.dac_codes.pop(cycle) * self.dac_lsb
+
+    def _on_sense(self, fall):
+        """The comparator after falling edge fall (the model's count) has moved its controls."""
+        sample = self._read("sense_sample")
+        compare = self._read("sense_compare")
+        was_sample, was_compare = self.sense_levels
+        self.sense_levels = (sample, compare)
+        if fall >= len(self.model.vctrl_at_falls):
+            raise HarnessError(f"the model has not reached falling edge {fall}")
+        vctrl = self.model.vctrl_at_falls[fall]
+        if compare and not was_compare and self.held is not None:
+            step = vctrl - self.held
+            sign = int(step + self.random.normal(0.0, self.sense_noise) > 0)
+            self.dut.sense_sign.value = sign
+            self.decisions.append((self.now, step, sign))
+        elif not compare:
+            self.dut.sense_sign.value = int(self.random.integers(2))
+        if was_sample and not sample:
+            self.held = vctrl
+        elif sample:
+            self.held = None
+
+    def _on_ref_fall(self, fall):
         self.dut.clk_ref.value = 0
+        self._schedule(self.now_fs + SENSE_READ_FS, lambda: self._on_sense(fall))
         if self.operation is not None and self.operation.done:
             self.dut.write.value = 0
             self.operation = None
@@ -218,7 +293,8 @@ class Harness:
         self.dut.clk_ref.value = 1
         await self._read_only()
         self._on_ref_rise()
-        self._schedule(rise + self.period_fs // 2, self._on_ref_fall)
+        fall = self.ref_index - 1
+        self._schedule(rise + self.period_fs // 2, lambda: self._on_ref_fall(fall))
         self.ref_index += 1
         limit = (rise + self.period_fs) * 1e-15
         while True:
@@ -389,7 +465,80 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
         "vbias_settled": "search" in bias and 1 - bias["search"] <= VBIAS_TOLERANCE,
         "run_end_s": harness.now - start,
         "ring_hz": harness.model.frequency(),
+        "stopped_codes": harness.stopped_codes,
+        "fired_codes": harness.fired_codes,
     }
+
+
+# CANCELLATION
+
+class CancelWatch:
+    """The cancel logic at every clk_ref rising edge: gain word, limit flag, the code that
+    fires in the cycle (negative when it sinks), and the s~ (2^-10) and gain that the next code
+    is made of."""
+
+    def __init__(self, harness):
+        self.times = []
+        self.gains = []
+        self.limits = []
+        self.codes = []
+        self.sums = []
+        self.gains_used = []
+        harness.on_ref.append(self)
+
+    def __call__(self, harness):
+        cancel = harness.dut.cancel
+        self.times.append(harness.now)
+        self.gains.append(harness._read("gain", cancel.gain))
+        self.limits.append(harness._read("limit", cancel.limit))
+        self.codes.append(harness.dac_code)
+        self.sums.append(cancel.sum.value.to_signed())
+        self.gains_used.append(harness._read("gain_used", cancel.gain_used))
+
+    def since(self, start, stop=math.inf):
+        """Times and gains from start to stop (s) as arrays."""
+        times = np.array(self.times)
+        keep = (times >= start) & (times < stop)
+        return times[keep], np.array(self.gains)[keep]
+
+    def shaping_errors(self):
+        """Each code less gain / 256 * 16 * s~ of the values it was made of, in LSBs. A code
+        sinks for s~ > 0, so it counts here with the sign of s~."""
+        codes = -np.array(self.codes[1:], dtype=float)
+        wanted = np.array(self.gains_used[:-1]) * np.array(self.sums[:-1]) / 16384
+        return codes - wanted
+
+
+def gain_settling(times, gains, start, hold, tolerance, value=None):
+    """Settled gain and settling time (s from start) of the gain words from start on.
+
+    The settled value is value, or else the mean over the last hold seconds, and the gain has
+    settled once it stays within tolerance (a share) of it to the end. The time is None when
+    the gain leaves that band inside the last hold seconds.
+    """
+    times, gains = np.asarray(times, dtype=float), np.asarray(gains, dtype=float)
+    if times.ndim != 1 or times.shape != gains.shape or not np.all(np.isfinite(times)) \
+            or not np.all(np.isfinite(gains)):
+        raise HarnessError("times and gains must be finite and of one length")
+    if np.any(np.diff(times) <= 0):
+        raise HarnessError("times do not rise")
+    if not (0 < tolerance < 1 and hold > 0):
+        raise HarnessError(f"tolerance {tolerance} or hold {hold} s is unusable")
+    keep = times >= start
+    times, gains = times[keep], gains[keep]
+    if times.size < 2 or times[-1] - times[0] < 2 * hold:
+        raise HarnessError(f"{times.size} samples from {start} s do not span twice the hold")
+    window = times >= times[-1] - hold
+    value = float(gains[window].mean()) if value is None else float(value)
+    if not value > 0:
+        raise HarnessError(f"settled gain {value} is not positive")
+    outside = np.flatnonzero(np.abs(gains - value) > tolerance * value)
+    if outside.size == 0:
+        return value, 0.0
+    last = outside[-1]
+    if window[last]:
+        return value, None
+    return value, float(times[last + 1] - start)
 
 
 # MODE SWITCHES
@@ -455,6 +604,7 @@ async def spread_on_off_run(harness, nint=15, frac=0.5, sweep_share=0.5):
         "ends_at_top": bool(after.size and np.all(after == code)),
         "depth": int(code - fractions.min()),
         "off_requested_at_cycle": int(off_request - (on[0] if on.size else 0)),
+        "stopped_codes": harness.stopped_codes,
         "max_error_s": float(np.abs(harness.errors_after(switched)[1]).max()),
     }
 
@@ -486,6 +636,9 @@ async def integer_spread_run(harness, nint=15, frac=0.9, start_fractional=False,
 
         await harness.run(until=arrived, duration=80e-6)
         done = arrived()
+        # The code follows the modulator's state two cycles on.
+        await harness.run(duration=4 / harness.fit.f_ref)
+        fired = harness.fired_codes
         await harness.run(duration=dwell)
         ramp = np.array(watch.ramp[begin:])
         sweeping = np.array(watch.sweeping[begin:], dtype=bool)
@@ -499,6 +652,7 @@ async def integer_spread_run(harness, nint=15, frac=0.9, start_fractional=False,
             "swept_before_ramp": bool(moving.size and sweeping[:moving[0] + 1].any()),
             "sweeps_after": bool(sweeping[last_move:].any()),
             "mod_after": int(np.count_nonzero(watch.mods[begin + last_move + 2:])),
+            "codes_after": harness.fired_codes - fired,
         })
     return {
         "locked": True,
@@ -509,6 +663,7 @@ async def integer_spread_run(harness, nint=15, frac=0.9, start_fractional=False,
         "new_searches": harness.ever("state", 2, switched),
         "legs": results,
         "max_error_s": float(np.abs(harness.errors_after(switched)[1]).max()),
+        "stopped_codes": harness.stopped_codes,
     }
 
 

@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 import cocotb
@@ -40,8 +41,8 @@ def edge_ring():
     return Fit.synthetic(**CASES["range_edge"]["ring"])
 
 
-def start(dut, fit):
-    return rtl.Harness(dut, fit, origin_fs=int(get_sim_time("fs")))
+def start(dut, fit, dac_unit=1.0):
+    return rtl.Harness(dut, fit, origin_fs=int(get_sim_time("fs")), dac_unit=dac_unit)
 
 
 def counts(fit, target_hz):
@@ -76,6 +77,8 @@ def check_locked(result, message=""):
     require(result["lock_time_s"] <= COLD_START_LIMIT, f"lock took {result['lock_time_s']}")
     require(result["slips"] == 0, f"{result['slips']} slips after release")
     require(result["vbias_settled"], f"ring bias not settled at the search: {result}")
+    require(result["stopped_codes"] == 0,
+            f"{result['stopped_codes']} DAC codes fired with hold high or without lock")
 
 
 async def cold_start(dut, case):
@@ -86,6 +89,8 @@ async def cold_start(dut, case):
     check_locked(result)
     allowed = nearest_bands(TT, middle_hz(TT, case["nint"], frac, case.get("spread", False)))
     require(result["band"] in allowed, f"band {result['band']}, expected one of {allowed}")
+    if not frac:
+        require(result["fired_codes"] == 0, f"{result['fired_codes']} DAC codes in integer mode")
 
 
 async def range_edge(dut, case):
@@ -327,12 +332,15 @@ async def channel_load(dut):
     ring_cycle = 1 / ((nint + config["new_frac"]) * TT.f_ref)
     require(largest is not None and largest < 2 * ring_cycle,
             f"phase error {largest} s after lock")
+    await check_cancel_running(harness)
 
 
 # MODE SWITCHES
 
 def check_switch(result):
     require(result["locked"], f"no lock before the switch: {result}")
+    require(result["stopped_codes"] == 0,
+            f"{result['stopped_codes']} DAC codes fired with hold high or without lock")
     require(result["slips"] == 0, f"{result['slips']} slips")
     require(result["overloads"] == 0, f"modulator clamped {result['overloads']} times")
     require(not result["lost_lock"], "lock lost")
@@ -353,6 +361,7 @@ async def integer_to_spread(dut):
     require(leg["sweeps_after"], "the triangle did not start after the ramp")
     ring_cycle = 1 / (config["nint"] * TT.f_ref)
     require(result["max_error_s"] < 2 * ring_cycle, f"phase error {result['max_error_s']} s")
+    await check_cancel_running(harness)
 
 
 async def spread_to_integer(dut):
@@ -366,6 +375,7 @@ async def spread_to_integer(dut):
     require(leg["ramp_cycles"] == 4000, f"ramp of {leg['ramp_cycles']} fb cycles")
     require(not leg["sweeps_after"], "still sweeping after the ramp")
     require(leg["mod_after"] == 0, f"mod set {leg['mod_after']} times in integer mode")
+    require(leg["codes_after"] == 0, f"{leg['codes_after']} DAC codes in integer mode")
     ring_cycle = 1 / (config["nint"] * TT.f_ref)
     require(result["max_error_s"] < 2 * ring_cycle, f"phase error {result['max_error_s']} s")
 
@@ -387,6 +397,132 @@ async def spread_off_mid_triangle(dut):
     code = rtl.fraction_code(config["frac"])
     depth = (config["nint"] * rtl.ONE + code + 100) // 200
     require(abs(result["depth"] - depth) <= 1, f"depth {result['depth']}, expected {depth}")
+    require(result["stopped_codes"] == 0,
+            f"{result['stopped_codes']} DAC codes fired with hold high or without lock")
+    await check_cancel_running(harness)
+
+
+# CANCELLATION
+
+FIGURES = "LOGIC_FIGURES"  # file for the bench's figures
+
+
+def write_figures(figures):
+    path = Path(os.environ[FIGURES])
+    known = json.loads(path.read_text()) if path.is_file() else {}
+    path.write_text(json.dumps({**known, **figures}, indent=1) + "\n")
+
+
+async def check_cancel_running(harness):
+    """The cancel logic fires codes at the end of a run, and its gain is at no limit."""
+    fired = harness.fired_codes
+    await harness.run(duration=64 / TT.f_ref)
+    require(harness.fired_codes > fired, "no DAC code at the end of the run")
+    word = await harness.read(rtl.GAIN)
+    require(not word & rtl.GAIN_LIMIT, f"gain at a limit, GAIN {word:#x}")
+    require(harness.stopped_codes == 0,
+            f"{harness.stopped_codes} DAC codes fired with hold high or without lock")
+
+
+def check_steady(harness, lock_at):
+    require(not harness.ever("lock", 0, lock_at), "lock lost")
+    require(harness.slips_after(lock_at) == 0, f"{harness.slips_after(lock_at)} slips")
+    require(not harness.ever("state", 2, lock_at), "a new band search ran")
+    require(harness.status["lol"] == 0, "lol set")
+
+
+async def cancel_settling(dut):
+    config = CASES["cancel_settle"]
+    harness = start(dut, TT)
+    watch = rtl.CancelWatch(harness)
+    result = await rtl.cold_start_run(harness, config["nint"], rtl.fraction_code(config["frac"]),
+                                      spread=True)
+    check_locked(result)
+    lock_at = harness.first("lock", 1)
+    segments = [("reset", lock_at)]
+    await harness.run(stop=lock_at + config["segment_s"])
+    for preset in config["presets"]:
+        await harness.write(rtl.GAIN, preset["gain"])
+        segments.append((preset["name"], harness.now))
+        await harness.run(duration=config["segment_s"])
+    # Every segment is timed against the value that the gain settled at from lock.
+    ends = [moment for _, moment in segments[1:]] + [harness.now]
+    settled, value = {}, None
+    for (name, begin), end in zip(segments, ends):
+        times, gains = watch.since(begin, end)
+        value, settled[name] = rtl.gain_settling(times, gains, begin, config["hold_s"],
+                                                 config["tolerance"], value)
+    dut._log.info(f"gain settled at {value} from lock at {lock_at} s, settling times {settled}")
+    figures = {f"cancel_settle_{name}_us": None if time is None else time * 1e6
+               for name, time in settled.items()}
+    figures["cancel_gain"] = value / 256
+    if None not in settled.values():
+        figures["cancel_settle_us"] = max(settled.values()) * 1e6
+    write_figures(figures)
+    require(None not in settled.values(), f"the gain did not settle: {settled}")
+    require(not any(watch.limits), "the limit flag rose")
+    require(rtl.GAIN_MIN < value < rtl.GAIN_MAX, f"gain {value}")
+    check_steady(harness, lock_at)
+    require(harness.stopped_codes == 0,
+            f"{harness.stopped_codes} DAC codes fired with hold high or without lock")
+
+
+async def cancel_limit(dut, case):
+    config = CASES["cancel_limit"]
+    harness = start(dut, TT, dac_unit=case["unit"])
+    result = await rtl.cold_start_run(harness, config["nint"], rtl.fraction_code(config["frac"]),
+                                      spread=True)
+    check_locked(result)
+    lock_at = harness.first("lock", 1)
+    await harness.run(stop=lock_at + config["run_s"])
+    word = await harness.read(rtl.GAIN)
+    dut._log.info(f"DAC unit {case['unit']}: GAIN {word:#x}")
+    require(word & rtl.GAIN_LIMIT, f"no limit flag, GAIN {word:#x}")
+    require(abs((word & rtl.GAIN_MASK) - case["gain"]) <= config["near_lsb"],
+            f"gain {word & rtl.GAIN_MASK}")
+    check_steady(harness, lock_at)
+
+
+async def cancel_fixed_fraction(dut):
+    config = CASES["cancel_fixed_fraction"]
+    harness = start(dut, TT)
+    result = await rtl.cold_start_run(harness, config["nint"], rtl.fraction_code(config["frac"]))
+    check_locked(result)
+    lock_at = harness.first("lock", 1)
+    watch = rtl.CancelWatch(harness)
+    await harness.run(duration=config["run_s"])
+    errors = watch.shaping_errors()[2:]
+    span = config["average_cycles"]
+    averaged = np.convolve(errors, np.ones(span) / span, mode="valid")
+    largest = float(np.abs(errors).max())
+    inband = float(np.sqrt(np.mean(averaged ** 2)))
+    dut._log.info(f"shaping error up to {largest:.3f} LSB, {inband:.4f} LSB rms over {span} cycles")
+    require(errors.size > 1000 and np.count_nonzero(watch.codes) > errors.size // 2,
+            "the DAC hardly ran")
+    require(largest <= 1.0, f"shaping error {largest} LSB")
+    require(inband <= config["limit_lsb"], f"shaping error {inband} LSB rms in the loop band")
+    check_steady(harness, lock_at)
+
+
+async def cancel_off(dut):
+    config = CASES["cancel_off"]
+    harness = start(dut, TT)
+    sense = []
+    harness.on_ref.append(lambda h: sense.append(h._read("sense_sample")
+                                                 & h._read("sense_compare")))
+    await harness.power_up()
+    await harness.write(rtl.CANCEL, rtl.cancel_word(enable=False))
+    await harness.configure(config["nint"], rtl.fraction_code(config["frac"]), spread=True)
+    await harness.run(until=lambda: harness.status["lock"] or harness.status["cal_fail"],
+                      duration=rtl.LOCK_LIMIT)
+    require(harness.status["lock"] == 1, f"no lock, state {harness.state}")
+    await harness.run(duration=config["run_s"])
+    word = await harness.read(rtl.GAIN)
+    require(harness.fired_codes == 0, f"{harness.fired_codes} DAC codes with cancellation off")
+    require(all(sense), "the sense comparator was driven with cancellation off")
+    require(word == 256, f"GAIN {word:#x} moved")
+    control = await harness.read(rtl.CANCEL)
+    require(control == rtl.cancel_word(enable=False), f"CANCEL {control:#x}")
 
 
 # REGISTRY
@@ -414,3 +550,8 @@ register("mode_switch_integer_to_spread", integer_to_spread)
 register("mode_switch_spread_to_integer", spread_to_integer)
 register("spread_off_mid_triangle", spread_off_mid_triangle)
 register("channel_load_in_spread", channel_load)
+register("cancel_settling", cancel_settling)
+for case in CASES["cancel_limit"]["cases"]:
+    register(f"cancel_limit_{case['name']}", cancel_limit, case)
+register("cancel_fixed_fraction", cancel_fixed_fraction)
+register("cancel_off", cancel_off)

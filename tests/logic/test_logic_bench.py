@@ -106,3 +106,84 @@ def test_cold_start_divides_by_the_channel(tmp_path):
     assert result["slips"] == 0
     assert 0 < result["settle_time_s"] <= result["lock_time_s"] < 20e-6
     assert np.isfinite(result["cpu_s"])
+
+
+# CANCEL SETTLING
+
+def approach(start, value, tau, noise=0.0, length=20e-6, step=8e-9, seed=1):
+    times = np.arange(0, length, step)
+    gains = value + (start - value) * np.exp(-times / tau)
+    return times, gains + np.random.default_rng(seed).normal(0, noise, times.size)
+
+
+def test_gain_settling_known_answer():
+    # From 300 to 230 with a 1 us time constant, 5 % of 230 is reached at ln(70 / 11.5) us.
+    times, gains = approach(300, 230, 1e-6)
+    value, settled = rtl.gain_settling(times, gains, 0.0, 4e-6, 0.05)
+    assert value == pytest.approx(230, abs=0.01)
+    assert settled == pytest.approx(1e-6 * np.log(70 / 11.5), abs=10e-9)
+    # From below, and a start later than the first sample
+    times, gains = approach(150, 230, 2e-6)
+    value, settled = rtl.gain_settling(times, gains, 1e-6, 4e-6, 0.05, value=230)
+    assert settled == pytest.approx(2e-6 * np.log(80 / 11.5) - 1e-6, abs=10e-9)
+
+
+def test_gain_settling_holds_to_the_end_or_gives_none():
+    times, gains = approach(256, 256, 1e-6)
+    assert rtl.gain_settling(times, gains, 0.0, 4e-6, 0.05) == (256.0, 0.0)
+    # A gain still 10 % off in the hold window has not settled against the given value.
+    times, gains = approach(400, 253, 8e-6)
+    assert rtl.gain_settling(times, gains, 0.0, 4e-6, 0.05, value=230)[1] is None
+    # One excursion near the end moves the settling time to it.
+    times, gains = approach(230, 230, 1e-6)
+    gains[np.searchsorted(times, 12e-6)] = 250
+    assert rtl.gain_settling(times, gains, 0.0, 4e-6, 0.05)[1] == pytest.approx(12e-6 + 8e-9)
+    gains[np.searchsorted(times, 18e-6)] = 210
+    assert rtl.gain_settling(times, gains, 0.0, 4e-6, 0.05)[1] is None
+
+
+@pytest.mark.parametrize("times, gains", [
+    ([], []),
+    ([0.0, 1e-6], [256.0]),
+    ([0.0, 1e-6, 1e-6], [256.0, 256.0, 256.0]),
+    ([0.0, 1e-6, float("nan")], [256.0, 256.0, 256.0]),
+    (np.arange(0, 5e-6, 1e-8), np.full(500, 256.0)),
+])
+def test_gain_settling_rejects_garbled_or_short_input(times, gains):
+    with pytest.raises(rtl.HarnessError):
+        rtl.gain_settling(times, gains, 0.0, 4e-6, 0.05)
+
+
+def test_read_figures_known_answer_and_garbled(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text('{"cancel_settle_us": 6.4, "cancel_settle_reset_us": 1.7, '
+                    '"cancel_settle_low_us": 4.0, "cancel_settle_high_us": 6.4, '
+                    '"cancel_gain": 0.9}')
+    assert logic.read_figures(path)["cancel_settle_us"] == 6.4
+    path.write_text('{"cancel_settle_reset_us": 1.7, "cancel_settle_low_us": null, '
+                    '"cancel_settle_high_us": 6.4, "cancel_gain": 0.9}')
+    figures = logic.read_figures(path)
+    assert figures["cancel_settle_us"] is None and figures["cancel_settle_low_us"] is None
+    for text in ("", "{", '{"cancel_settle_us": 1.0}',
+                 '{"cancel_settle_reset_us": -1, "cancel_settle_low_us": 1, '
+                 '"cancel_settle_high_us": 1, "cancel_gain": 0.9}',
+                 '{"cancel_settle_reset_us": "1", "cancel_settle_low_us": 1, '
+                 '"cancel_settle_high_us": 1, "cancel_gain": 0.9}'):
+        path.write_text(text)
+        with pytest.raises(logic.BenchError):
+            logic.read_figures(path)
+    with pytest.raises(logic.BenchError):
+        logic.read_figures(tmp_path / "none.json")
+
+
+def test_shaping_errors_known_answer():
+    class Bench:
+        on_ref = []
+
+    watch = rtl.CancelWatch(Bench())
+    # A code of 10 sunk (-10) for s~ = 0.5 at gain 1.25 (10 LSB) is exact; -9 at s~ = -0.5 is
+    # one LSB over, and a code of the wrong sign is 20 LSBs off.
+    watch.sums = [512, -512, 512, 0]
+    watch.gains_used = [320, 320, 320, 320]
+    watch.codes = [0, -10, 9, 10]
+    assert watch.shaping_errors() == pytest.approx([0.0, 1.0, -20.0])
