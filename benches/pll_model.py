@@ -20,7 +20,7 @@ import ngspice  # noqa: E402
 from measure import MeasurementError, crossings, high_intervals  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 from pump_current import DELIVERED_UNITS  # noqa: E402
-from model import agreement, blocks, channels, noise, rtl, seeds, spread  # noqa: E402
+from model import agreement, blocks, cancel, channels, noise, rtl, seeds, spread  # noqa: E402
 from model.events import LoopModel, ModelError  # noqa: E402
 from model.fits import BANDS, Fit, FitError  # noqa: E402
 from model.loop import LoopError, SampledLoop  # noqa: E402
@@ -160,6 +160,12 @@ SPREAD_AT = 1000  # fb cycles of fixed fraction before the sweep
 TRIANGLE = 8000  # fb cycles
 SPREAD_TAIL = 300
 INTEGRATION_POINTS = 600
+
+# CANCELLATION
+CANCELLED_POINT = "spread 3.875 GHz cancelled"
+DIVIDER_LATENCY = 1  # divisions from a mod bit to the division it stretches, as in spread_run
+# The model starts at fb edge 0, and its first fb edge (edge 1) meets reference edge 0.
+FIRST_EDGE_CYCLE = -1
 
 # STABILITY
 # A loop with no positive margin cannot hold lock. Every corner's loop holds more than 47 degrees,
@@ -1202,14 +1208,39 @@ def closed_loop_jitter(fit, entry, ring, pump, frequency_grid):
     return result, free
 
 
-def rtl_bits(folder, nint, fraction, spread_at, cycles):
-    """Fraction word and mod bit of every fb cycle from the RTL in Icarus."""
+def rtl_table(text, cycles, columns):
+    """The columns of the RTL bench's lines: fraction word and mod bit, then dac_sign and
+    dac_code where there are four."""
+    rows = [line.split() for line in text.splitlines() if line and line[0].isdigit()]
+    if len(rows) != cycles or any(len(row) != columns for row in rows):
+        raise BenchError(f"the RTL bench printed {len(rows)} cycles of "
+                         f"{sorted({len(row) for row in rows})} columns, not {cycles} of {columns}")
+    try:
+        table = np.array(rows, dtype=np.int64)
+    except ValueError as error:
+        raise BenchError(f"the RTL bench printed a value that is not a whole number: {error}")
+    if not np.all(np.isin(table[:, 1], (0, 1))):
+        raise BenchError("the RTL bench printed a mod value that is not 0 or 1")
+    if columns == 4 and not (np.all(np.isin(table[:, 2], (0, 1)))
+                             and np.all((table[:, 3] >= 0) & (table[:, 3] < cancel.CODES))):
+        raise BenchError("the RTL bench printed a dac_sign that is not 0 or 1, or a dac_code "
+                         f"outside 0 to {cancel.CODES - 1}")
+    return tuple(table.T)
+
+
+def rtl_bits(folder, nint, fraction, spread_at, cycles, gain_word=None):
+    """Fraction word and mod bit of every fb cycle from the RTL in Icarus. With a gain word the
+    cancel logic runs frozen at that gain and each cycle also gives the dac_sign and dac_code
+    that fire in the reference cycle beginning at that fb edge."""
     sources = [ROOT / "benches" / "model_dsm.sv", ROOT / "rtl" / "spread_profile.sv",
-               ROOT / "rtl" / "dsm2.sv"]
+               ROOT / "rtl" / "dsm2.sv", ROOT / "rtl" / "qcancel.sv"]
+    folder.mkdir(parents=True, exist_ok=True)
     program = folder / "model_dsm.vvp"
+    cancelled = [] if gain_word is None else ["-Pmodel_dsm.CANCEL=1",
+                                              f"-Pmodel_dsm.GAIN={int(gain_word)}"]
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "model_dsm",
                f"-Pmodel_dsm.N={nint}", f"-Pmodel_dsm.K0={fraction}",
-               f"-Pmodel_dsm.SPREAD_AT={spread_at}", f"-Pmodel_dsm.CYCLES={cycles}",
+               f"-Pmodel_dsm.SPREAD_AT={spread_at}", f"-Pmodel_dsm.CYCLES={cycles}", *cancelled,
                "-o", str(program), *[str(path) for path in sources]]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0 or (compiled.stdout + compiled.stderr).strip():
@@ -1217,14 +1248,7 @@ def rtl_bits(folder, nint, fraction, spread_at, cycles):
     ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
     if ran.returncode != 0:
         raise BenchError(f"vvp failed: {ran.stderr.strip()}")
-    rows = [line.split() for line in ran.stdout.splitlines()
-            if line and line[0].isdigit()]
-    if len(rows) != cycles or any(len(row) != 2 for row in rows):
-        raise BenchError(f"the RTL bench printed {len(rows)} cycles, not {cycles}")
-    table = np.array(rows, dtype=np.int64)
-    if not np.all(np.isin(table[:, 1], (0, 1))):
-        raise BenchError("the RTL bench printed a mod value that is not 0 or 1")
-    return table[:, 0], table[:, 1]
+    return rtl_table(ran.stdout, cycles, 2 if gain_word is None else 4)
 
 
 def spread_run(fit, entry, words, mod_bits):
@@ -1414,14 +1438,16 @@ def model_bench():
             print(f"  largest ring sources at {worst}: " + ", ".join(
                 f"{device} {value * 1e12:.2f} ps" for device, value in ranked), file=sys.stderr)
 
-    spread_pct = jitter_spread = None
+    spread_pct = jitter_spread = cancelled = None
     entry = plan[TABLE_POINT]
     if "loop" not in entry or TABLE_POINT not in ring or swept_run is None:
         print(f"{TABLE_POINT} has no loop, so the spread figures are not printed", file=sys.stderr)
     else:
-        spread_pct, jitter_spread = spread_figures(ledger, fit, entry, ring, noise_folder,
-                                                   noise_index[TABLE_POINT], grid, spectra,
-                                                   swept_run)
+        spread_pct, jitter_spread, random_spread = spread_figures(
+            ledger, fit, entry, ring, noise_folder, noise_index[TABLE_POINT], grid, spectra,
+            swept_run)
+        cancelled = cancel_figures(folder, ledger, fit, entry, swept_run, random_spread, spectra,
+                                   grid)
     if spectra:
         write_spectra(folder / "phase_noise.csv", spectra, jitters)
 
@@ -1440,6 +1466,13 @@ def model_bench():
         print("jitter_integer_ps is not printed: an integer channel has no loop", file=sys.stderr)
     if jitter_spread is not None:
         ngspice.figure("jitter_spread_ps", jitter_spread * 1e12)
+    if cancelled is not None:
+        worst_name, worst_jitter = cancel.worst(cancelled)
+        print(f"jitter_spread_cancelled_ps is the {worst_name} DAC of " + ", ".join(
+            f"{name} {value * 1e12:.3f} ps" for name, value in cancelled.items())
+            + f"; its random part is an {ESTIMATE}, without the DAC's own device noise",
+            file=sys.stderr)
+        ngspice.figure("jitter_spread_cancelled_ps", worst_jitter * 1e12)
     if failed:
         print(f"phase margin and bandwidth are not printed: {len(failed)} points lie outside "
               "their band's control window", file=sys.stderr)
@@ -1464,8 +1497,8 @@ def model_bench():
 
 def spread_model(folder, ledger, fit, entry):
     """The event model through the RTL's own bits at 3.875 GHz: one triangle after a stretch
-    of fixed fraction. Returns the fraction words, the model, and the lowest and highest e_k
-    over the triangle."""
+    of fixed fraction. Returns the fraction words, the model, the lowest and highest e_k over
+    the triangle, and the mod bits."""
     with ledger.part("spread run"):
         cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
         words, mod_bits = rtl_bits(folder, SPREAD_NINT, SPREAD_FRACTION, SPREAD_AT, cycles)
@@ -1474,26 +1507,41 @@ def spread_model(folder, ledger, fit, entry):
         if e_k.size <= SPREAD_AT + TRIANGLE + 1:
             raise BenchError("the spread run ended before a whole triangle")
         swept = e_k[SPREAD_AT:SPREAD_AT + TRIANGLE + 1]
-    return words, model, (float(np.min(swept)), float(np.max(swept)))
+    return words, model, (float(np.min(swept)), float(np.max(swept))), mod_bits
+
+
+def triangle_record(model):
+    """Reference edges and output cycles over the triangle of a spread run."""
+    refs = np.array(model.ref_edges)
+    out_cycles = np.array(model.cycles_at_ref)
+    last_ref = SPREAD_AT + TRIANGLE + 1
+    if out_cycles.size <= last_ref:
+        raise BenchError("the spread run ended before a whole triangle")
+    record = slice(SPREAD_AT, last_ref + 1)
+    return refs[record], out_cycles[record]
+
+
+def quantization_error(model, words, entry):
+    """Timing error (s) over the triangle with the profile removed, its profile lag, and its rms
+    in the jitter band."""
+    _, out_cycles = triangle_record(model)
+    error, lag = spread.profile_removed_error(out_cycles, words, SPREAD_AT, SPREAD_NINT,
+                                              entry["frequency"])
+    return error, lag, spread.band_rms(error, F_REF)
 
 
 def spread_figures(ledger, fit, entry, ring, noise_folder, noise_index, grid, spectra, swept_run):
-    """Down-spread and spread-mode jitter at 3.875 GHz from spread_model's run."""
-    words, model, _ = swept_run
+    """Down-spread and spread-mode jitter at 3.875 GHz from spread_model's run, and the random
+    part of that jitter."""
+    words, model = swept_run[:2]
     with ledger.part("spread run"):
-        refs = np.array(model.ref_edges)
-        out_cycles = np.array(model.cycles_at_ref)
         first_ref = SPREAD_AT
         last_ref = first_ref + TRIANGLE + 1
-        if out_cycles.size <= last_ref:
-            raise BenchError("the spread run ended before a whole triangle")
-        record = slice(first_ref, last_ref + 1)
-        frequency_out = np.diff(out_cycles[record]) / np.diff(refs[record])
-        middles = (refs[record][1:] + refs[record][:-1]) / 2
+        refs, out_cycles = triangle_record(model)
+        frequency_out = np.diff(out_cycles) / np.diff(refs)
+        middles = (refs[1:] + refs[:-1]) / 2
         spread_pct = spread.spread_percent(middles, frequency_out, TRIANGLE * PERIOD)
-        error, lag = spread.profile_removed_error(out_cycles[record], words, first_ref,
-                                                  SPREAD_NINT, entry["frequency"])
-        quantization = spread.band_rms(error, F_REF)
+        _, lag, quantization = quantization_error(model, words, entry)
         _, e_k = model.phase_errors()
         mean_error = float(np.mean(np.abs(e_k[first_ref:last_ref])))
 
@@ -1508,7 +1556,87 @@ def spread_figures(ledger, fit, entry, ring, noise_folder, noise_index, grid, sp
         print(f"  spread at 3.875 GHz: quantization and loop {quantization * 1e12:.3f} ps (profile "
               f"lag {lag} cycles), random {random_spread * 1e12:.3f} ps with the pump on "
               f"{100 * duty:.2f} % of a cycle", file=sys.stderr)
-    return spread_pct, jitter_spread
+    return spread_pct, jitter_spread, random_spread
+
+
+# CANCELLATION
+
+def dac_transfers(fit):
+    """The DAC's transfer at the corner by name, the nominal first."""
+    return {"ideal": cancel.ideal_transfer(fit.i_unit, PERIOD)}
+
+
+def cancel_gain(fit, entry, transfer, visited):
+    """The pump's charge a ring period of phase error (the chord of its table over the errors
+    the spread run visits), the gain at which the DAC cancels it, and that gain's word."""
+    point = entry["point"]
+    pump = fit.average_charge_gain(point.icp, entry["vctrl"], *visited) / entry["frequency"]
+    gain = cancel.cancelling_gain(pump, transfer.per_period())
+    return pump, gain, cancel.gain_word(gain)
+
+
+def cancelled_run(fit, entry, mod_bits, charges, shift):
+    """spread_run with the DAC, the charge of the code printed at fb edge j going to the
+    reference cycle that fb edge meets, plus shift."""
+    point = entry["point"]
+    division_ratios = agreement.ratios(point.nint, mod_bits, mod_bits.size,
+                                       latency=DIVIDER_LATENCY)
+    model = LoopModel(fit, entry["band"], entry["vctrl"], point.icp,
+                      ref_start=division_ratios[0] / point.frequency,
+                      dac=cancel.DacSequence(charges, FIRST_EDGE_CYCLE + shift))
+    for ratio in division_ratios:
+        model.next_fb_edge(ratio)
+    return model
+
+
+def cancel_figures(folder, ledger, fit, entry, swept_run, random_spread, spectra, grid):
+    """Spread-mode jitter at 3.875 GHz with the DAC at each transfer's own cancelling gain, on
+    the RTL's codes at that gain, the pairing fixed by least residual at the nominal transfer.
+    Returns the jitter by transfer."""
+    words, _, visited, mod_bits = swept_run
+    cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
+    jitters, rows, errors, tables = {}, [], {}, {}
+    shift = None
+    for name, transfer in dac_transfers(fit).items():
+        with ledger.part("cancelled spread run"):
+            pump, gain, word = cancel_gain(fit, entry, transfer, visited)
+            if word not in tables:
+                tables[word] = rtl_bits(folder / "cancel", SPREAD_NINT, SPREAD_FRACTION,
+                                        SPREAD_AT, cycles, gain_word=word)
+            table = tables[word]
+            if not (np.array_equal(table[0], words) and np.array_equal(table[1], mod_bits)):
+                raise BenchError("the fraction words or mod bits with the cancel logic differ "
+                                 "from those of the spread run")
+            charges = transfer.charges(table[2], table[3])
+            if shift is None:
+                residuals, runs = {}, {}
+                for trial in cancel.SHIFTS:
+                    model = cancelled_run(fit, entry, table[1], charges, trial)
+                    runs[trial] = quantization_error(model, words, entry)
+                    residuals[trial] = runs[trial][2]
+                shift, _ = cancel.least_residual(residuals)
+                print("  pairing of code and division by least residual: " + ", ".join(
+                    f"shift {trial:+d} {value * 1e12:.3f} ps" for trial, value in
+                    residuals.items()) + f"; shift {shift:+d} taken", file=sys.stderr)
+                error, lag, quantization = runs[shift]
+            else:
+                model = cancelled_run(fit, entry, table[1], charges, shift)
+                error, lag, quantization = quantization_error(model, words, entry)
+        jitters[name] = math.sqrt(quantization ** 2 + random_spread ** 2)
+        errors[name] = error
+        rows.append((name, transfer.per_period(), pump, gain, word, lag, quantization,
+                     jitters[name]))
+    print("  transfer of the DAC  16 codes (fC)  pump (fC/period)  gain    G  profile lag  "
+          "quantization (ps)  jitter (ps)", file=sys.stderr)
+    for name, dac, pump, gain, word, lag, quantization, jitter in rows:
+        print(f"  {name:19s}  {dac * 1e15:13.4f}  {pump * 1e15:16.4f}  {gain:.4f}  {word:3d}  "
+              f"{lag:11d}  {quantization * 1e12:17.3f}  {jitter * 1e12:11.3f}", file=sys.stderr)
+
+    worst_name, _ = cancel.worst(jitters)
+    closed, free, f_out = spectra[TABLE_POINT]
+    residual = spread.band_density(errors[worst_name], F_REF, grid)
+    spectra[CANCELLED_POINT] = ({**closed, "quantization": residual}, free, f_out)
+    return jitters
 
 
 def rtl_runs(fit, folder):
@@ -1629,9 +1757,10 @@ def switch_slips_of(switches):
 
 
 def write_spectra(path, spectra, jitters):
-    """Phase noise by source of the worst integer channel and of the spread channel."""
+    """Phase noise by source of the worst integer channel, of the spread channel and of the
+    spread channel with the DAC."""
     names = ([max(jitters, key=jitters.get)] if jitters else []) + [
-        name for name in (TABLE_POINT,) if name in spectra]
+        name for name in (TABLE_POINT, CANCELLED_POINT) if name in spectra]
     rows = {}
     for name in names:
         closed, free, f_out = spectra[name]

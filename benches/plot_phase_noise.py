@@ -12,7 +12,7 @@ import numpy as np
 RUN = Path("build/signoff/bamspreadclock.sim.model/spec/model/tt")
 OUTPUT = Path("doc/plots/phase_noise_tt.png")
 STYLES = {"ring": "C0", "bias": "C1", "pump": "C2", "filter": "C3", "buffer": "C7",
-          "total": "k", "free-running ring": "C0"}
+          "quantization": "C5", "total": "k", "free-running ring": "C0"}
 
 
 def read(path):
@@ -40,7 +40,8 @@ def run_name(run):
 def main(run=RUN, output=OUTPUT):
     frequency, columns = read(run / "phase_noise.csv")
     label = run_name(run)
-    figure, axes = plt.subplots(1, len(columns), sharey=True, figsize=(8.0, 3.6), dpi=90)
+    figure, axes = plt.subplots(1, len(columns), sharey=True, figsize=(4.0 * len(columns), 3.6),
+                                dpi=90)
     for axis, (channel, sources) in zip(np.atleast_1d(axes), columns.items()):
         for source, values in sources.items():
             if np.max(values) < -200:
@@ -54,9 +55,17 @@ def main(run=RUN, output=OUTPUT):
         axis.set_xlabel("offset (Hz)")
         axis.grid(True, which="both", linewidth=0.3)
     np.atleast_1d(axes)[0].set_ylabel("phase noise (dBc/Hz)")
-    np.atleast_1d(axes)[0].legend(fontsize=7, loc="lower left")
+    labelled = {}
+    for axis in np.atleast_1d(axes):
+        for handle, name in zip(*axis.get_legend_handles_labels()):
+            labelled.setdefault(name, handle)
+    np.atleast_1d(axes)[0].legend(labelled.values(), labelled.keys(), fontsize=7, loc="lower left")
+    cancelled = any("quantization" in sources for sources in columns.values())
     figure.suptitle("Closed-loop phase noise by source, model fitted to the schematic, an estimate "
-                    f"from simulated sensitivities and device noise\n{label}", fontsize=8)
+                    "from simulated sensitivities and device noise\n"
+                    + ("With the DAC, quantization is the event model's residual with the profile "
+                       "removed, at the worse DAC transfer\n" if cancelled else "")
+                    + label, fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}", file=sys.stderr)

@@ -99,6 +99,33 @@ def band_rms(samples, rate, low=BAND[0], high=BAND[1]):
     return math.sqrt(float(np.sum(power[inside])))
 
 
+def band_density(samples, rate, grid, share=0.1):
+    """One-sided PSD (unit^2/Hz) of a uniformly sampled record at each frequency of grid: the
+    Hann-windowed periodogram of band_rms averaged over the bins within share of that
+    frequency, or its nearest bin where none lies there."""
+    samples = np.asarray(samples, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if samples.ndim != 1 or samples.size < 64 or not np.all(np.isfinite(samples)):
+        raise NoiseError("samples must be one finite record of 64 or more")
+    if (grid.ndim != 1 or grid.size == 0 or not np.all(np.isfinite(grid)) or np.any(grid <= 0)
+            or np.any(grid > rate / 2)):
+        raise NoiseError(f"the grid must be positive frequencies up to {rate / 2:.4g} Hz")
+    if not 0 < share < 1:
+        raise NoiseError(f"share {share!r} is not between 0 and 1")
+    index = np.arange(samples.size)
+    samples = samples - np.polyval(np.polyfit(index, samples, 1), index)
+    window = np.hanning(samples.size)
+    spectrum = np.fft.rfft(samples * window)
+    frequency = np.fft.rfftfreq(samples.size, 1 / rate)
+    density = 2 * np.abs(spectrum) ** 2 / (np.sum(window ** 2) * rate)
+    result = np.empty(grid.size)
+    for k, f in enumerate(grid):
+        near = (frequency >= f * (1 - share)) & (frequency <= f * (1 + share))
+        result[k] = (np.mean(density[near]) if np.any(near)
+                     else density[int(np.argmin(np.abs(frequency - f)))])
+    return result
+
+
 def profile_removed_error(output_cycles, fractions, first, base, f_out):
     """Timing error (s) at each reference edge of the output against the ideal spread clock.
 

@@ -1,0 +1,141 @@
+import math
+
+import numpy as np
+
+CODES = 64  # magnitudes 0 to 63
+LSB_SHARE = 16  # codes a ring period
+GAIN_ONE = 256  # gain word of a gain of 1
+GAIN_WORD_MAX = 511  # nine bits
+# The spread channel's codes stay within 16 (|s~| within 0.91 at a gain near 1, plus one code
+# of reshaping), so the gain is fitted there and not over codes the channel never uses.
+GAIN_CODES = 16
+SHIFTS = range(-2, 3)  # reference cycles tried between a code and its division
+
+
+class CancelError(RuntimeError):
+    pass
+
+
+def _finite(name, value):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.number)):
+        raise CancelError(f"{name} {value!r} is not a number")
+    if not math.isfinite(value):
+        raise CancelError(f"{name} {value!r} is not finite")
+    return float(value)
+
+
+# TRANSFER
+
+class Transfer:
+    """Charge into vctrl (C) a reference cycle of each sign and magnitude of the DAC's code.
+
+    source[m] is the charge of magnitude m with sign 0 (positive), sink[m] that with sign 1
+    (negative). Code 0 of either sign holds what was measured there, which toggles no switch.
+    """
+
+    def __init__(self, source, sink, name):
+        self.source = self._side(source, 1.0, "source")
+        self.sink = self._side(sink, -1.0, "sink")
+        self.name = str(name)
+
+    @staticmethod
+    def _side(charges, sign, label):
+        charges = np.asarray(charges, dtype=float)
+        if charges.shape != (CODES,) or not np.all(np.isfinite(charges)):
+            raise CancelError(f"the {label} charges must be {CODES} finite values")
+        if np.any(sign * charges[1:] <= 0):
+            raise CancelError(f"a {label} charge has the wrong sign or is zero")
+        return charges
+
+    def charges(self, signs, codes):
+        """Charge (C) of each pair of sign and magnitude."""
+        signs = np.asarray(signs)
+        codes = np.asarray(codes)
+        if signs.shape != codes.shape or signs.ndim != 1:
+            raise CancelError("signs and codes must be one record of the same length")
+        if not (np.all(np.isin(signs, (0, 1))) and np.all((codes >= 0) & (codes < CODES))
+                and np.all(codes == np.round(codes))):
+            raise CancelError(f"a sign is not 0 or 1, or a code is outside 0 to {CODES - 1}")
+        codes = codes.astype(int)
+        return np.where(signs == 1, self.sink[codes], self.source[codes])
+
+    def per_period(self, largest=GAIN_CODES):
+        """Charge (C) of LSB_SHARE codes from the straight line fitted over signed codes
+        -largest to largest."""
+        if not 1 <= int(largest) < CODES:
+            raise CancelError(f"the fit's largest code {largest!r} is outside 1 to {CODES - 1}")
+        codes = np.arange(0, int(largest) + 1)
+        signed = np.concatenate((-codes[::-1], codes))
+        charge = np.concatenate((self.sink[codes][::-1], self.source[codes]))
+        slope = np.polyfit(signed, charge, 1)[0]
+        return float(LSB_SHARE * slope)
+
+
+def ideal_transfer(i_unit, period, name="ideal"):
+    """The DAC whose LSB is i_unit period / LSB_SHARE on both sides."""
+    lsb = _finite("i_unit", i_unit) * _finite("period", period) / LSB_SHARE
+    if lsb <= 0:
+        raise CancelError("the ideal LSB must be positive")
+    steps = lsb * np.arange(CODES)
+    return Transfer(steps, -steps, name)
+
+
+# GAIN
+
+def cancelling_gain(pump_per_period, dac_per_period):
+    """Gain at which the DAC's LSB_SHARE codes put the pump's charge of one ring period."""
+    pump = _finite("pump charge", pump_per_period)
+    dac = _finite("DAC charge", dac_per_period)
+    if pump <= 0 or dac <= 0:
+        raise CancelError(f"pump {pump!r} C and DAC {dac!r} C per period must be positive")
+    return pump / dac
+
+
+def gain_word(gain):
+    """The gain word G nearest a gain, gain = G / GAIN_ONE."""
+    word = round(_finite("gain", gain) * GAIN_ONE)
+    if not 1 <= word <= GAIN_WORD_MAX:
+        raise CancelError(f"gain {gain!r} needs a word of {word}, outside 1 to {GAIN_WORD_MAX}")
+    return word
+
+
+# PAIRING
+
+class DacSequence:
+    """dac(n) of the event model: the charge of code j goes to reference cycle first + j, and
+    the cycles outside the record get none."""
+
+    def __init__(self, charges, first):
+        charges = np.asarray(charges, dtype=float)
+        if charges.ndim != 1 or charges.size == 0 or not np.all(np.isfinite(charges)):
+            raise CancelError("the DAC charges must be one finite record")
+        if isinstance(first, (bool, np.bool_)) or int(first) != first:
+            raise CancelError(f"the first cycle {first!r} is not a whole number")
+        self.charges = [float(charge) for charge in charges]
+        self.first = int(first)
+
+    def __call__(self, cycle):
+        index = cycle - self.first
+        return self.charges[index] if 0 <= index < len(self.charges) else 0.0
+
+
+def least_residual(residuals):
+    """The shift of least residual from a mapping of shift to residual, and that residual."""
+    if not residuals:
+        raise CancelError("no pairing was tried")
+    for shift, residual in residuals.items():
+        if not (isinstance(shift, int) and math.isfinite(residual) and residual >= 0):
+            raise CancelError(f"shift {shift!r} has no residual, {residual!r}")
+    shift = min(residuals, key=lambda key: (residuals[key], abs(key)))
+    return shift, residuals[shift]
+
+
+def worst(jitters):
+    """Name and value of the largest of a mapping of name to jitter."""
+    if not jitters:
+        raise CancelError("no jitter to judge")
+    for name, value in jitters.items():
+        if not (isinstance(value, float) and math.isfinite(value) and value >= 0):
+            raise CancelError(f"{name} has no jitter, {value!r}")
+    name = max(jitters, key=jitters.get)
+    return name, jitters[name]

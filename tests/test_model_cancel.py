@@ -1,0 +1,283 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import pll_model  # noqa: E402
+from model import cancel, channels, spread  # noqa: E402
+from model.cancel import CancelError  # noqa: E402
+from model.fits import Fit  # noqa: E402
+from model.noise import NoiseError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F_REF = 250e6
+I_UNIT = 2.5e-6
+LSB = I_UNIT / F_REF / 16
+
+
+def bent_transfer(name="bent"):
+    case = json.loads((CASES / "cancel_transfer_bent.json").read_text())
+    return cancel.Transfer(case["source"], case["sink"], name)
+
+
+# TRANSFER
+
+def test_ideal_transfer_puts_one_sixteenth_of_iu_tref_a_code_with_its_sign():
+    transfer = cancel.ideal_transfer(I_UNIT, 1 / F_REF)
+    assert LSB == pytest.approx(0.625e-15, rel=1e-9, abs=0)
+    assert transfer.charges([0, 1, 1, 0], [5, 5, 0, 63]) == pytest.approx(
+        [5 * LSB, -5 * LSB, 0.0, 63 * LSB], rel=1e-12, abs=0)
+    assert transfer.per_period() == pytest.approx(16 * LSB, rel=1e-12, abs=0)
+
+
+def test_measured_transfer_gives_its_own_slope_and_charges():
+    # The case's source side is 3 % strong and its sink side 1 % weak, with a bow of period 16
+    # codes on each, so code 16 is on the straight lines.
+    transfer = bent_transfer()
+    assert transfer.charges([0, 1], [16, 16]) / LSB == pytest.approx([16.48, -15.84],
+                                                               rel=1e-5)
+    assert 0.99 < transfer.per_period() / (16 * LSB) < 1.03
+    assert transfer.per_period(largest=4) / transfer.per_period() > 1.02
+    # Without the bow the line over codes -16 to 16 takes the mean of the two sides.
+    codes = np.arange(64)
+    straight = cancel.Transfer(1.03 * LSB * codes, -0.99 * LSB * codes, "straight")
+    assert straight.per_period() == pytest.approx(16 * LSB * 1.01, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change", [
+    {"source": [0.0] * 63},
+    {"sink_sign": 1.0},
+    {"source_nan": math.nan},
+])
+def test_garbled_transfer_fails(change):
+    case = json.loads((CASES / "cancel_transfer_bent.json").read_text())
+    source, sink = list(case["source"]), list(case["sink"])
+    if "source" in change:
+        source = change["source"]
+    if "sink_sign" in change:
+        sink[7] = -sink[7]
+    if "source_nan" in change:
+        source[9] = change["source_nan"]
+    with pytest.raises(CancelError):
+        cancel.Transfer(source, sink, "garbled")
+
+
+def test_codes_outside_the_dac_fail():
+    transfer = cancel.ideal_transfer(I_UNIT, 1 / F_REF)
+    for signs, codes in (([0], [64]), ([2], [3]), ([0, 1], [3]), ([0], [1.5]), ([1], [-1])):
+        with pytest.raises(CancelError):
+            transfer.charges(signs, codes)
+    with pytest.raises(CancelError):
+        transfer.per_period(largest=64)
+    with pytest.raises(CancelError):
+        cancel.ideal_transfer(-I_UNIT, 1 / F_REF)
+
+
+# GAIN
+
+def test_gain_word_of_the_pump_over_the_dac():
+    gain = cancel.cancelling_gain(15 * I_UNIT / 3.875e9, 16 * LSB)
+    assert gain == pytest.approx(15 / 15.5, rel=1e-12, abs=0)
+    assert cancel.gain_word(gain) == 248
+    assert cancel.gain_word(1.0) == 256
+    assert cancel.gain_word(0.6 / 256) == 1
+    for pump, dac in ((-1e-15, 1e-14), (1e-14, 0.0), (math.nan, 1e-14), ("1", 1e-14)):
+        with pytest.raises(CancelError):
+            cancel.cancelling_gain(pump, dac)
+    for gain in (2.0, 0.0, math.inf, None):
+        with pytest.raises(CancelError):
+            cancel.gain_word(gain)
+
+
+def test_bench_gain_from_the_fit_and_the_transfer():
+    fit = Fit.synthetic(i_unit=I_UNIT)
+    point = channels.Point("spread 3.875 GHz top", 3.875e9, 3.875e9, 15)
+    entry = {"point": point, "vctrl": fit.vmid, "frequency": point.frequency}
+    ideal = cancel.ideal_transfer(fit.i_unit, 1 / F_REF)
+    pump, gain, word = pll_model.cancel_gain(fit, entry, ideal, (-200e-12, 200e-12))
+    assert pump == pytest.approx(15 * I_UNIT / 3.875e9, rel=1e-12, abs=0)
+    assert (gain, word) == (pytest.approx(15 / 15.5), 248)
+    _, strong_gain, strong_word = pll_model.cancel_gain(fit, entry, bent_transfer(),
+                                                        (-200e-12, 200e-12))
+    assert strong_gain == pytest.approx(gain * 16 * LSB / bent_transfer().per_period(),
+                                        rel=1e-12, abs=0)
+    assert strong_word == 246
+
+
+# PAIRING
+
+def test_dac_sequence_starts_at_its_first_cycle():
+    dac = cancel.DacSequence([1e-15, -2e-15, 3e-15], 2)
+    assert [dac(n) for n in range(6)] == [0.0, 0.0, 1e-15, -2e-15, 3e-15, 0.0]
+    assert cancel.DacSequence([1e-15], -1)(-1) == 1e-15
+    for charges, first in (([], 0), ([math.nan], 0), ([[1e-15]], 0), ([1e-15], 0.5)):
+        with pytest.raises(CancelError):
+            cancel.DacSequence(charges, first)
+
+
+def test_least_residual_in_either_order_and_nearest_zero_on_a_tie():
+    assert cancel.least_residual({-1: 3e-12, 0: 1e-12, 1: 2e-12}) == (0, 1e-12)
+    assert cancel.least_residual({1: 2e-12, 0: 4e-12, -1: 3e-12}) == (1, 2e-12)
+    assert cancel.least_residual({-2: 1e-12, 2: 1e-12, 1: 1e-12})[0] == 1
+    for residuals in ({}, {0: math.nan}, {0: -1e-12}, {0.5: 1e-12}):
+        with pytest.raises(CancelError):
+            cancel.least_residual(residuals)
+
+
+def test_worst_jitter_in_either_order():
+    assert cancel.worst({"nominal": 1.2e-12, "seed 7": 2.3e-12}) == ("seed 7", 2.3e-12)
+    assert cancel.worst({"seed 7": 2.3e-12, "nominal": 1.2e-12}) == ("seed 7", 2.3e-12)
+    assert cancel.worst({"seed 7": 0.9e-12, "nominal": 1.2e-12}) == ("nominal", 1.2e-12)
+    for jitters in ({}, {"nominal": math.nan}, {"nominal": None}, {"nominal": -1e-12}):
+        with pytest.raises(CancelError):
+            cancel.worst(jitters)
+
+
+def first_order_bits(fraction, count):
+    bits, total = [], 0.0
+    for _ in range(count):
+        total += fraction
+        bits.append(int(total >= 1.0))
+        total -= bits[-1]
+    return np.array(bits)
+
+
+def output_error(fit, shift=0, scale=1.0, count=1200):
+    """rms timing error (s) of the output against a straight line, in a loop at 15.3 whose DAC
+    puts scale times the pump's charge of the running sum, shifted by shift cycles."""
+    goal = 15.3 * F_REF
+    band = int(np.argmin([abs(fit.frequency(b, fit.vmid) - goal) for b in range(16)]))
+    grid = np.linspace(fit.window[0], fit.window[1], 401)
+    vctrl = float(np.interp(goal, [fit.frequency(band, v) for v in grid], grid))
+    point = channels.Point("spread test", goal, goal, 15)
+    entry = {"point": point, "band": band, "vctrl": vctrl, "frequency": goal}
+    mod_bits = first_order_bits(0.3, count)
+    running = np.cumsum(mod_bits - 0.3)
+    running -= np.mean(running)
+    # The bit of fb edge j stretches the division that fb edge j + 2 ends.
+    late = np.concatenate(([0.0, 0.0], running[:-2]))
+    charges = -scale * fit.pump_current(point.icp) / goal * late
+    model = pll_model.cancelled_run(fit, entry, mod_bits, charges, shift)
+    cycles = np.array(model.cycles_at_ref)[400:count - 10]
+    index = np.arange(cycles.size)
+    return float(np.std(cycles - np.polyval(np.polyfit(index, cycles, 1), index))) / goal
+
+
+def test_cancelled_run_cancels_the_pump_at_its_own_pairing_and_not_beside_it():
+    # What stays at the right pairing and gain is the ring's phase gained from the vctrl step
+    # between the pump's pulse at the edge and the DAC's over the reference's high phase.
+    fit = Fit.synthetic(i_unit=I_UNIT)
+    plain = output_error(fit, scale=0.0)
+    assert plain > 3e-12
+    assert output_error(fit) < 0.3 * plain
+    assert 0.4 * plain < output_error(fit, scale=0.5) < 0.7 * plain
+    assert output_error(fit, scale=-1.0) > 1.5 * plain
+    for shift in (-1, 1):
+        assert output_error(fit, shift=shift) > 0.5 * plain
+
+
+# QUANTIZATION RESIDUAL
+
+class Record:
+    def __init__(self, ref_edges, cycles_at_ref):
+        self.ref_edges = list(ref_edges)
+        self.cycles_at_ref = list(cycles_at_ref)
+
+
+def spread_record(words, lag, amplitude, hz, count):
+    """Output cycles at reference edges of the ideal spread clock with the words lag cycles late,
+    plus a sine of amplitude seconds at hz."""
+    f_out = (pll_model.SPREAD_NINT + words[0] / 2 ** 20) * F_REF
+    first = pll_model.SPREAD_AT
+    step = pll_model.SPREAD_NINT + words[first - lag: first - lag + count - 1] / 2 ** 20
+    before = pll_model.SPREAD_NINT + words[:first] / 2 ** 20
+    cycles = np.concatenate(([0.0], np.cumsum(np.concatenate((before, step)))))
+    time = np.arange(cycles.size) / F_REF
+    cycles = cycles + f_out * amplitude * np.sin(2 * math.pi * hz * time)
+    return Record(time, cycles), f_out
+
+
+def test_quantization_error_of_a_known_sine_and_lag():
+    count = pll_model.TRIANGLE + 2
+    total = pll_model.SPREAD_AT + count + 10
+    k0 = pll_model.SPREAD_FRACTION
+    depth = 0.005 * (pll_model.SPREAD_NINT * 2 ** 20 + k0)
+    phase = spread.triangle(np.arange(total) / pll_model.TRIANGLE)
+    words = np.round(k0 - depth * phase).astype(float)
+    record, f_out = spread_record(words, 2, 3e-12, 2.1e6, count)
+    entry = {"frequency": f_out}
+    error, lag, rms = pll_model.quantization_error(record, words, entry)
+    assert lag == 2
+    assert error.size == count
+    assert rms == pytest.approx(3e-12 / math.sqrt(2), rel=0.03, abs=0)
+    short = Record(record.ref_edges[:pll_model.SPREAD_AT + 100],
+                   record.cycles_at_ref[:pll_model.SPREAD_AT + 100])
+    with pytest.raises(pll_model.BenchError):
+        pll_model.quantization_error(short, words, entry)
+
+
+def test_band_density_of_white_noise_and_a_sine():
+    rng = np.random.default_rng(3)
+    white = rng.normal(0.0, 2e-12, 8001)
+    grid = np.geomspace(1e5, 1e8, 600)
+    density = spread.band_density(white, F_REF, grid)
+    assert np.mean(density[grid > 1e6]) / (2 * 2e-12 ** 2 / F_REF) == pytest.approx(1, rel=0.05)
+    time = np.arange(8001) / F_REF
+    sine = 1e-12 * np.sin(2 * math.pi * 2.03e6 * time)
+    density = spread.band_density(sine, F_REF, grid)
+    assert math.sqrt(np.trapezoid(density, grid)) == pytest.approx(1e-12 / math.sqrt(2), rel=0.05,
+                                                                   abs=0)
+    assert grid[int(np.argmax(density))] == pytest.approx(2.03e6, rel=0.1, abs=0)
+    for samples, frequencies in ((white[:10], grid), (white, [0.0]), (white, [2e8]),
+                                 (np.full(100, math.nan), grid)):
+        with pytest.raises(NoiseError):
+            spread.band_density(samples, F_REF, frequencies)
+
+
+# RTL CODES
+
+def test_rtl_table_reads_words_bits_signs_and_codes():
+    text = (CASES / "model_dsm_cancel.txt").read_text()
+    words, bits, signs, codes = pll_model.rtl_table(text, 6, 4)
+    assert list(words) == [524288] * 6
+    assert list(bits) == [1, 0, 1, 0, 1, 0]
+    assert list(signs) == [1, 0, 0, 1, 1, 0]
+    assert list(codes) == [7, 3, 0, 12, 1, 9]
+    plain = "\n".join(" ".join(line.split()[:2]) for line in text.splitlines())
+    assert [list(column) for column in pll_model.rtl_table(plain, 6, 2)] == [[524288] * 6, list(bits)]
+
+
+@pytest.mark.parametrize("line, replacement", [
+    ("524288 0 0 3", "524288 0 0"),
+    ("524288 0 0 3", "524288 2 0 3"),
+    ("524288 0 0 3", "524288 0 2 3"),
+    ("524288 0 0 3", "524288 0 0 64"),
+    ("524288 0 0 3", "524288 0 0 x"),
+    ("524288 0 0 3\n", ""),
+])
+def test_garbled_rtl_table_fails(line, replacement):
+    text = (CASES / "model_dsm_cancel.txt").read_text()
+    assert line in text
+    garbled = text.replace(line, replacement, 1)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.rtl_table(garbled, 6, 4)
+
+
+def test_rtl_codes_at_a_fraction_of_half_follow_the_gain(tmp_path):
+    # At a fraction of 0.5 the bits run 0 0 1 1, so s~ runs 0, 0.5, 0, -0.5 and the code is 16
+    # times the gain times that, two fb edges after the bit that ends its sum.
+    words, bits = pll_model.rtl_bits(tmp_path / "plain", 15, 1 << 19, 400, 200)
+    for word, magnitude in ((256, 8), (128, 4)):
+        table = pll_model.rtl_bits(tmp_path / str(word), 15, 1 << 19, 400, 200, gain_word=word)
+        assert np.array_equal(table[0], words) and np.array_equal(table[1], bits)
+        signed = np.where(table[2] == 1, table[3], -table[3])[100:]
+        assert set(np.abs(signed)) == {0, magnitude}
+        assert np.sum(signed) == 0
+        late = np.roll(np.cumsum(bits - 0.5), 2)[100:]
+        assert np.all(np.abs(signed - 16 * word / 256 * (late - np.mean(late))) < 1e-9)
