@@ -14,7 +14,7 @@ import ngspice  # noqa: E402
 import pump  # noqa: E402
 import qdac  # noqa: E402
 from measure import MeasurementError  # noqa: E402
-from model.cancel import gain_word  # noqa: E402
+from model import cancel as model_cancel  # noqa: E402
 from ngspice import SimulationError  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "cancel.sp"
@@ -26,11 +26,13 @@ ICP = RATIO - 4
 TARGET = loop.target_hz()
 CYCLES = 10
 # Icarus takes the x to 1 of fb, which starts high, as the wrapper's first edge, so one reset
-# edge leaves the modulator running from the first fb edge of the run. The code of a cycle is
-# taken at the falling edge of ref before it, which the first cycle lacks, so the ten measured
-# cycles begin at the second.
+# edge leaves the modulator running from the first fb edge of the run, whose state puts that
+# edge about a period late in lock. The deck's reference starts high and falls half a period
+# before its first rising edge, or at FIRST_FALL where that is earlier, so that the cancel
+# logic captures the code of the first cycle on a falling edge too.
 RESET_EDGES = 1
-SKIP = 1
+SKIP = 0
+FIRST_FALL = 0.25e-9  # s, earliest
 MAX_STEP = 5e-12  # s, 52 steps a ring cycle at 3.875 GHz, as the cycles bench
 E0_POINTS = 2
 PROBE = 6e-9
@@ -152,12 +154,13 @@ class Runs:
         ends at the first rising edge of fb."""
         folder = Path(self.corner.folder) / name
         self.corner.write_includes(folder, core=True)
-        (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
-        cosim.compile_wrapper(folder, RATIO, FRACTION, loop.SPREAD, gain=gain,
-                              reset_cycles=RESET_EDGES)
+        (folder / cosim.CANCEL_LOGIC.name).write_text(cosim.CANCEL_LOGIC.read_text())
+        cosim.compile_wrapper(folder, RATIO, FRACTION, loop.SPREAD, cosim.CANCEL_PROGRAM,
+                              gain=gain, reset_cycles=RESET_EDGES)
         (folder / SETUP).write_text(
             f"{loop.code_params(self.band, RATIO, ICP)}\n"
-            f".param vctrl_start={self.vctrl:.6g} ref_delay={ref_delay:.9g}\n"
+            f".param vctrl_start={self.vctrl:.6g} ref_delay={ref_delay:.9g} "
+            f"first_fall={first_fall(ref_delay):.9g}\n"
             f".param stop={stop:.9g} max_step={MAX_STEP:.3g} probe={int(probe)}\n")
         result = ngspice.run(DECK, folder, "cancel")
         self.cpu += result.cpu_seconds
@@ -208,6 +211,15 @@ class Cycles:
                  f"decisions {' '.join('up' if above else 'down' for above in self.above)}, "
                  f"{agree} of {count} with the sign of the net charge"]
         return "\n".join(lines)
+
+
+def first_fall(ref_delay, period=REF_PERIOD):
+    """The reference's first falling edge: half a period before its first rising edge, or at
+    FIRST_FALL where that comes earlier."""
+    if not ref_delay > FIRST_FALL:
+        raise MeasurementError(f"the first reference edge at {ref_delay * 1e9:.3f} ns leaves no "
+                               "room for a falling edge before it")
+    return max(ref_delay - period / 2, FIRST_FALL)
 
 
 def rms(values):
@@ -284,10 +296,11 @@ def main():
     print(off.describe("without the DAC"), file=sys.stderr)
     slope = pump_gain(off.errors, off.charges)
     period_charge = slope / off.ring_hz
-    gain = gain_word(period_charge, lsb.charge)
+    gain = model_cancel.gain_word(model_cancel.cancelling_gain(
+        period_charge, model_cancel.LSB_SHARE * lsb.charge))
     print(f"  pump {slope * 1e6:.3f} uA of net charge a second of e_k, so Q_period "
           f"{period_charge * 1e15:.4f} fC at {off.ring_hz / 1e9:.4f} GHz, and G = {gain} "
-          f"({gain / 256:.4f})", file=sys.stderr)
+          f"({gain / model_cancel.GAIN_ONE:.4f})", file=sys.stderr)
 
     # WITH THE DAC
     on = Cycles(runs.run("with", ref_delay, stop, gain), corner.vdd, bits)

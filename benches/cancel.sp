@@ -4,7 +4,7 @@
 .param icp3=1 icp2=0 icp1=1 icp0=1
 .param nsel2=0 nsel1=0 nsel0=1
 .param vctrl_start=0.35
-.param ref_delay=1u period=4n edge=20p source_ohms=200
+.param ref_delay=1u first_fall=1n period=4n edge=20p source_ohms=200
 .param sense_delay=25p
 .param stop=44n max_step=5p probe=0
 
@@ -15,7 +15,7 @@
 .include cancel_setup.sp
 * the RTL modulator and cancel logic clocked by ref and fb, driving mod and the DAC code, copied
 * next to this deck by benches/cancel.py
-.include modulator.sp
+.include cancel_logic.sp
 
 * SUPPLY AND CODES
 * Each code bit is tied to the rail it names through 1 Ohm, as in the loop deck.
@@ -44,18 +44,26 @@ Rnsel0_high nsel0 vdd {nsel0 > 0.5 ? 1 : 1e12}
 Rnsel0_low nsel0 0 {nsel0 > 0.5 ? 1e12 : 1}
 
 * REFERENCE
-Vref ref_source 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period})
+* The reference starts high and falls at first_fall, so that the cancel logic captures the code
+* of the first cycle on a falling edge as it does for every later one. Before first_fall the
+* DAC pulse carries code 0, which moves no charge.
+Vref ref_source ref_train pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period})
+Vref_first ref_train 0 pwl(0 {vdd} {first_fall} {vdd} {first_fall+edge} 0)
 Rref ref_source ref {source_ohms*rscale}
 Cw_ref_source ref_source 0 {wload}
+Cw_ref_train ref_train 0 {wload}
 
 * SENSE CLOCKS
 * sample and compare share one waveform, as the two flops of the logic give it: each toggles a
 * flop delay after every falling edge of ref, high for one cycle and low (hold) for the next.
 * They start high, zeroed, since with both low Newton found no operating point of the
-* comparator's floating stages, and the first hold spans the pulses of cycle 1.
-Vsense sense_source 0 pulse({vdd} 0 {ref_delay+period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
+* comparator's floating stages, and the first hold spans the pulses of cycle 0.
+Vsense sense_source sense_train pulse({vdd} 0 {ref_delay+3*period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
+Vsense_first sense_train 0 pwl(0 0 {first_fall+sense_delay} 0 {first_fall+sense_delay+edge} {-vdd}
++ {ref_delay+period/2+sense_delay} {-vdd} {ref_delay+period/2+sense_delay+edge} 0)
 Rsense sense_source sense_clock {source_ohms*rscale}
 Cw_sense_source sense_source 0 {wload}
+Cw_sense_train sense_train 0 {wload}
 
 * CORE
 * pd and hold are held low: the ring runs and the loop is closed.

@@ -9,24 +9,29 @@ from measure import MeasurementError, crossings, vector
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SOURCES = [ROOT / "rtl" / name for name in ("dsm_cosim.sv", "spread_profile.sv", "dsm2.sv")]
+SOURCES = [ROOT / "rtl" / name for name in ("dsm_cosim.sv", "spread_profile.sv", "dsm2.sv",
+                                             "qcancel.sv")]
 PROGRAM = "dsm_cosim.vvp"
+CANCEL_PROGRAM = "dsm_cancel.vvp"  # the wrapper with the cancel logic
 BUFFER = "BUFx2_ASAP7_75t_R"
 KIT_NETLIST = Path(PDK_ROOT) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
-# the bridges, d_cosim instance and kit buffer between ref, fb, mod and the DAC code, whose
-# sim_args name PROGRAM
+# the bridges, d_cosim instance and kit buffer between fb and mod, whose sim_args name PROGRAM
 MODULATOR = ROOT / "benches" / "modulator.sp"
+# the same between ref, fb, mod and the DAC code, whose sim_args name CANCEL_PROGRAM
+CANCEL_LOGIC = ROOT / "benches" / "cancel_logic.sp"
 CODE_BITS = ("v(dac5)", "v(dac4)", "v(dac3)", "v(dac2)", "v(dac1)", "v(dac0)")
 CLEAR = 0.25  # share of vdd about mid-rail inside which a logic level is unclear
 
 
-def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", extra=(), gain=0,
+def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", extra=(), gain=None,
                     reset_cycles=None):
-    """Compiles the wrapper with its channel and the cancel logic's frozen gain word into
-    folder/program for d_cosim or a testbench; reset_cycles sets the wrapper's own where given.
+    """Compiles the wrapper with its channel into folder/program for d_cosim or a testbench,
+    with the cancel logic frozen at the gain word gain where given; reset_cycles sets the
+    wrapper's own where given.
 
-    benches/modulator.sp runs the program of the default name in the folder of its deck.
+    benches/modulator.sp runs the program of the default name in the folder of its deck, and
+    benches/cancel_logic.sp the wrapper with the cancel logic as CANCEL_PROGRAM.
     """
     if not 0 <= int(n) < 32:
         raise ValueError(f"integer part {n} does not fit 5 bits")
@@ -34,8 +39,9 @@ def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", ext
         raise ValueError(f"fraction {k0} does not fit 20 bits")
     if spread not in (0, 1, False, True):
         raise ValueError(f"spread must be 0 or 1, not {spread!r}")
-    if isinstance(gain, bool) or not isinstance(gain, (int, np.integer)) or not 0 <= gain < 1 << 10:
-        raise ValueError(f"gain word {gain!r} is not a whole number from 0 to 1023")
+    if gain is not None and (isinstance(gain, bool) or not isinstance(gain, (int, np.integer))
+                             or not 0 <= gain < 1 << 9):
+        raise ValueError(f"gain word {gain!r} is not a whole number from 0 to 511")
     if reset_cycles is not None and not 1 <= int(reset_cycles) < 256:
         raise ValueError(f"the wrapper's reset of {reset_cycles} cycles is outside 1 to 255")
     if program != program.lower() or "/" in program:
@@ -44,7 +50,7 @@ def compile_wrapper(folder, n, k0, spread, program=PROGRAM, top="dsm_cosim", ext
     folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top,
                f"-P{top}.N={int(n)}", f"-P{top}.K0={int(k0)}", f"-P{top}.SPREAD={int(spread)}",
-               f"-P{top}.GAIN={int(gain)}",
+               *([] if gain is None else [f"-P{top}.CANCEL=1", f"-P{top}.GAIN={int(gain)}"]),
                *([f"-P{top}.RESET_CYCLES={int(reset_cycles)}"] if reset_cycles else []),
                "-o", program, *[str(path) for path in extra], *[str(path) for path in SOURCES]]
     process = subprocess.run(command, cwd=folder, capture_output=True, text=True)

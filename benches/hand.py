@@ -8,6 +8,9 @@ import loop  # noqa: E402
 import ngspice  # noqa: E402
 
 
+HAND_GAIN = 248  # the cancel logic's gain word in hand runs, about N / (N + a) at 15.5
+
+
 def netlists():
     """Every block netlist of spice/, the core among them, without the wire loads."""
     return sorted(path for path in (ngspice.ROOT / "spice").glob("*.sp")
@@ -27,8 +30,11 @@ def write(folder, corner, wire):
     (folder / "cells.sp").write_text("".join(f".include {path}\n" for path in netlists())
                                      + f".include {buffer}\n")
 
-    # modulator.sp runs this program from the folder that ngspice is started in
+    # modulator.sp and cancel_logic.sp run these programs from the folder that ngspice is
+    # started in
     cosim.compile_wrapper(folder, loop.RATIO, loop.FRACTION, loop.SPREAD)
+    cosim.compile_wrapper(folder, loop.RATIO, loop.FRACTION, loop.SPREAD, cosim.CANCEL_PROGRAM,
+                          gain=HAND_GAIN)
     return folder
 
 

@@ -213,8 +213,11 @@ def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None, gain=0):
     error, with the cancel logic frozen at gain. ring makes it a settling run's."""
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
-    (folder / cosim.MODULATOR.name).write_text(cosim.MODULATOR.read_text())
-    cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD, gain=gain)
+    if ring is None:
+        (folder / cosim.CANCEL_LOGIC.name).write_text(cosim.CANCEL_LOGIC.read_text())
+        cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD, cosim.CANCEL_PROGRAM, gain=gain)
+    else:
+        cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD)
 
     # The first fb edge of a run with the reference held back sets the start error.
     wave, cpu = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step, ring)

@@ -1,23 +1,12 @@
-* MODULATOR AND CANCEL LOGIC CO-SIMULATION
-* ref and fb clock the RTL modulator and cancel logic in Icarus, whose bit drives mod through the
-* kit buffer and whose DAC code reaches the core's code pins through a source resistance. Icarus
+* MODULATOR CO-SIMULATION
+* fb clocks the RTL modulator in Icarus, and its bit drives mod through the kit buffer. Icarus
 * takes 0 to x and x to 1 as two rising edges, so the clock bridge has no undefined band. Every
 * bridge is placed here with its delays, since the automatic ones add 1 ns, and d_cosim needs at
-* least 1 ps of its own delay. A vector lists its most significant bit first.
-Acosim_clock [ref fb] [cosim_ref cosim_clock] cosim_clock_bridge
+* least 1 ps of its own delay.
+Acosim_clock [fb] [cosim_clock] cosim_clock_bridge
 .model cosim_clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
-Acosim_logic [cosim_ref cosim_clock] [cosim_mod cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] cosim_logic
+Acosim_logic [cosim_clock] [cosim_mod] cosim_logic
 .model cosim_logic d_cosim simulation="ivlng" sim_args=["dsm_cosim.vvp"] delay=2e-11
-Acosim_code [cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] [code_sign code5 code4 code3 code2 code1 code0] cosim_drive_bridge
-* The code changes only after the falling edge of ref, between two DAC pulses, so 1 kOhm, about
-* a small gate's output, stands for the logic's drivers.
-Rcode_sign code_sign dac_sign {1k*rscale}
-Rcode5 code5 dac5 {1k*rscale}
-Rcode4 code4 dac4 {1k*rscale}
-Rcode3 code3 dac3 {1k*rscale}
-Rcode2 code2 dac2 {1k*rscale}
-Rcode1 code1 dac1 {1k*rscale}
-Rcode0 code0 dac0 {1k*rscale}
 Acosim_drive [cosim_mod] [cosim_drive] cosim_drive_bridge
 .model cosim_drive_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11
 Xcosim_buffer 0 vdd cosim_drive mod BUFx2_ASAP7_75t_R

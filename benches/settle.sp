@@ -57,14 +57,13 @@ Nfb_n fb divider_out 0 0 nmos_lvt l=20n nfin=3 asej={3*1.458e-15} adej={3*1.458e
 Cw_fb fb 0 {2f*cscale}
 
 * MODULATOR CO-SIMULATION
-* ref and fb clock the RTL modulator and cancel logic in Icarus, as in benches/modulator.sp,
-* whose clock bridge has no undefined band and whose bridges all carry their delays. Its bit
-* drives mod from the bridge: the kit buffer of the transistor loop's mod path has no divider
-* input to drive here, and it cost 10 % of the run's CPU. The settling run has no DAC, so the
-* code is left unread.
-Acosim_clock [ref fb] [cosim_ref cosim_clock] cosim_clock_bridge
+* fb clocks the RTL modulator in Icarus, as in benches/modulator.sp, whose clock bridge has no
+* undefined band and whose bridges all carry their delays. Its bit drives mod from the bridge:
+* the kit buffer of the transistor loop's mod path has no divider input to drive here, and it
+* cost 10 % of the run's CPU.
+Acosim_clock [fb] [cosim_clock] cosim_clock_bridge
 .model cosim_clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
-Acosim_logic [cosim_ref cosim_clock] [cosim_mod cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] cosim_logic
+Acosim_logic [cosim_clock] [cosim_mod] cosim_logic
 .model cosim_logic d_cosim simulation="ivlng" sim_args=["dsm_cosim.vvp"] delay=2e-11
 Acosim_drive [cosim_mod] [mod] cosim_drive_bridge
 .model cosim_drive_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11

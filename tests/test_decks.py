@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import cancel
 import cosim
 import cycles
 import deck_scan
@@ -24,9 +25,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 DECKS = ("osc", "divider", "divider_ring", "loop", "pump", "cycles", "pfd_check", "pfd_reset",
-         "pump_current")
+         "pump_current", "cancel")
 SHARED = ("corner.sp", "cells.sp")  # written into every run folder, no default in benches/
-COPIED = ("modulator.sp",)  # committed includes that a driver copies into its run folder
+COPIED = ("modulator.sp", "cancel_logic.sp")  # committed includes that a driver copies into its run folder
 
 
 def includes(text):
@@ -177,6 +178,8 @@ DRIVERS = {
         pump.Bench(corner), "ring", [(8, 0.35)], [1.2e-9]),
     "pump seed": run_seed,
     "cycles": lambda corner, folder, patch: cycles.Runs(corner, 6, 0.376).run("probe", 1e-6, 6e-9),
+    "cancel": lambda corner, folder, patch: cancel.Runs(corner, 5, 0.348).run("probe", 1e-6, 6e-9,
+                                                                              0, probe=True),
     "pfd_check": lambda corner, folder, patch: pfd_check.simulate(
         pfd_check.Setup("tt", "1x", str(folder)), CLOCK, CLOCK, 8e-9, "transfer"),
     "pfd_reset": lambda corner, folder, patch: pfd_check.reset_recovery(

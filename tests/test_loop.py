@@ -34,7 +34,7 @@ def test_target_of_the_spread_channel():
     assert loop.target_hz() == pytest.approx(3.875e9)
 
 
-@pytest.mark.parametrize("deck, includes", [(loop.LOOP_DECK, [loop.LOOP_SETTINGS, "modulator.sp"])])
+@pytest.mark.parametrize("deck, includes", [(loop.LOOP_DECK, [loop.LOOP_SETTINGS, "cancel_logic.sp"])])
 def test_decks_include_the_corner_the_cells_and_their_sources(deck, includes):
     lines = deck.read_text().splitlines()
     assert lines[0].startswith("* ")
