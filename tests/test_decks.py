@@ -18,13 +18,14 @@ import pfd_check
 import mismatch
 import pump
 import pump_current
+import qdac
 import tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 DECKS = ("osc", "divider", "divider_ring", "loop", "pump", "cycles", "pfd_check", "pfd_reset",
-         "pump_current")
+         "pump_current", "qdac")
 SHARED = ("corner.sp", "cells.sp")  # written into every run folder, no default in benches/
 COPIED = ("modulator.sp",)  # committed includes that a driver copies into its run folder
 
@@ -167,6 +168,13 @@ def run_seed(corner, folder, monkeypatch):
     pump.pump_cycles(bench, "seed_01", [0.0], 8, 0.35, 16, 12, netlist=netlist)
 
 
+def run_qdac(corner, folder, monkeypatch):
+    netlist = folder / "qdac_cells.spice"
+    netlist.write_text(corner.netlist.read_text() + (ROOT / "spice" / "qdac.sp").read_text())
+    qdac.Runs(folder / "qdac", corner.header, netlist, corner.vdd).run(
+        "probe", netlist.read_text(), 0.35)
+
+
 CLOCK = ([4e-9], 2e-9)
 DRIVERS = {
     "osc": lambda corner, folder, patch: osc.measure(corner, osc.points(corner.vdd)),
@@ -182,6 +190,7 @@ DRIVERS = {
     "pfd_reset": lambda corner, folder, patch: pfd_check.reset_recovery(
         pfd_check.Setup("tt", "1x", str(folder))),
     "pump_current": lambda corner, folder, patch: pump_current.measure("tt", folder),
+    "qdac": run_qdac,
     "tuning": lambda corner, folder, patch: tuning.sweep(
         ngspice.HandCorner("tt", folder, cells=("vco", "bias", "clkbuf", "div"))),
     "osc extremes": lambda corner, folder, patch: osc_extremes.measure("ss_0.665V_-40C_rc1.2", folder),

@@ -1,0 +1,290 @@
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import qdac
+from measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+LSB = 0.625e-15  # C
+UNIT = 2.5e-6  # A
+
+
+# NETLIST
+
+def test_every_leg_gets_its_two_meters():
+    text = qdac.metered_netlist((ROOT / "spice" / "qdac.sp").read_text())
+    lines = text.splitlines()
+    for leg in qdac.LEGS:
+        assert f"Vleg_{leg} {leg}_meter {leg}_mid 0" in lines
+        assert f"Vswitch_{leg} vctrl {leg}_switch 0" in lines
+        on = next(line.split() for line in lines if line.startswith(f"N{leg}_on "))
+        cascode = next(line.split() for line in lines if line.startswith(f"N{leg}_cascode "))
+        assert on[1] == f"{leg}_switch" and cascode[3] == f"{leg}_meter"
+    assert lines.index(".ends qdac") > max(index for index, line in enumerate(lines)
+                                           if line.startswith("V"))
+    assert sum(line.split()[1:2] == ["vctrl"] for line in lines if line.startswith("N")) == 0
+
+
+def test_meters_keep_a_delvtrand_and_a_comment():
+    line = ("Nsink3_on vctrl sink3_on sink3_out vss nmos_lvt l=20n nfin=4 delvtrand=1e-3 "
+            "$ a comment")
+    text = (ROOT / "spice" / "qdac.sp").read_text()
+    original = next(row for row in text.splitlines() if row.startswith("Nsink3_on "))
+    metered = qdac.metered_netlist(text.replace(original, line))
+    assert ("Nsink3_on sink3_switch sink3_on sink3_out vss nmos_lvt l=20n nfin=4 delvtrand=1e-3 "
+            "$ a comment") in metered.splitlines()
+
+
+@pytest.mark.parametrize("change", [
+    ("Nsource4_cascode ", "Nsource4_cascade "),
+    ("Nsink0_on vctrl ", "Nsink0_on dacout "),
+    (".subckt qdac ", ".subckt qdac_old "),
+])
+def test_a_netlist_without_a_leg_or_a_dac_fails(change):
+    text = (ROOT / "spice" / "qdac.sp").read_text()
+    assert change[0] in text
+    with pytest.raises(MeasurementError):
+        qdac.metered_netlist(text.replace(*change))
+
+
+def test_a_leg_twice_fails():
+    text = (ROOT / "spice" / "qdac.sp").read_text()
+    line = next(row for row in text.splitlines() if row.startswith("Nsink2_on "))
+    with pytest.raises(MeasurementError, match="twice"):
+        qdac.metered_netlist(text.replace(line, line + "\n" + line))
+
+
+# STIMULUS
+
+def pwl_points(line):
+    values = np.array([float(word) for word in re.search(r"PWL\((.*)\)", line).group(1).split()])
+    return values[0::2], values[1::2]
+
+
+def test_code_changes_25_ps_after_strobe_falls():
+    text, stop = qdac.stimulus(VDD, 0.35)
+    lines = text.splitlines()
+    strobe = pwl_points(next(line for line in lines if line.startswith("Vstrobe")))
+    code5 = pwl_points(next(line for line in lines if line.startswith("Vcode5")))
+    sign = pwl_points(next(line for line in lines if line.startswith("Vsign")))
+    falls = qdac.measure.crossings(*strobe, VDD / 2, rising=False)
+    code = qdac.measure.crossings(*code5, VDD / 2, rising=False)
+    assert len(falls) == len(qdac.CYCLES) and len(code) == 2
+    assert code[0] - falls[0] == pytest.approx(25e-12, abs=0.1e-12)
+    assert code[1] - falls[2] == pytest.approx(25e-12, abs=0.1e-12)
+    assert np.interp([1e-9, 9e-9], *sign) == pytest.approx([0.0, VDD])
+    assert np.interp([1e-9, 5e-9, 9e-9, 13e-9], *code5) == pytest.approx([VDD, 0, VDD, 0])
+    for line in lines[1:]:
+        times, _ = pwl_points(line)
+        assert np.all(np.diff(times) > 0)
+    assert f"vctrl_level=0.35 stop={stop:.9g}" in lines[0]
+
+
+def test_grid_follows_only_the_firing_edges():
+    points = qdac.grid()
+    rises = qdac.rises()
+    firing = [rises[0], rises[0] + 2e-9, rises[2], rises[2] + 2e-9]
+    for edge in firing:
+        near = points[(points > edge) & (points < edge + 60e-12)]
+        assert near.size >= 8
+    for edge in (rises[1], rises[3]):
+        assert not np.any((points > edge - 20e-12) & (points < edge + 100e-12))
+
+
+# RECORDS
+
+def record(charges, currents=None, widths=2e-9, extra=(), period=4e-9, seed=3):
+    """A run's vectors: every leg's switch current a rectangle of its charge over the width,
+    in the cycle of its sign's full code, and its meter current constant."""
+    generator = np.random.default_rng(seed)
+    time = np.sort(np.concatenate(([0.0], generator.uniform(0, 16e-9, 6000), [16e-9])))
+    raw = {"time": time, "i(vunit)": np.full(time.size, 8 * UNIT)}
+    rises = qdac.rises()
+    for leg in qdac.LEGS:
+        sign = 0 if leg.startswith("source") else 1
+        start = rises[qdac.CYCLES.index((sign, qdac.TOP))] + qdac.EDGE / 2 + 10e-12
+        inside = (time >= start) & (time < start + widths)
+        raw[f"i(v.xdac.vswitch_{leg})"] = np.where(inside, -charges[leg] / widths, 0.0)
+        for cycle, charge in extra:
+            begin = rises[cycle]
+            raw[f"i(v.xdac.vswitch_{leg})"] += np.where(
+                (time >= begin) & (time < begin + widths), -charge / widths, 0.0)
+        current = (currents or {}).get(leg, charges[leg] / widths)
+        raw[f"i(v.xdac.vleg_{leg})"] = np.full(time.size, -current)
+        gate = np.where(inside, VDD, 0.0)
+        raw[f"v(xdac.{leg}_on)" if sign else f"v(xdac.{leg}_on_b)"] = gate if sign else VDD - gate
+    return raw
+
+
+def ideal_charges(scale_source=1.0, scale_sink=1.0):
+    charges = {}
+    for leg in qdac.LEGS:
+        weight = 2 ** int(leg[-1])
+        charges[leg] = (scale_source if leg.startswith("source") else -scale_sink) * weight * LSB
+    return charges
+
+
+def test_leg_charges_read_each_leg_in_its_own_cycle():
+    charges = ideal_charges()
+    legs = qdac.leg_charges(record(charges), VDD)
+    for leg in qdac.LEGS:
+        assert legs.fire[leg] == pytest.approx(charges[leg], rel=2e-3)
+        assert legs.idle[0][leg] == pytest.approx(0, abs=1e-21)
+        assert legs.width[leg] == pytest.approx(2e-9, rel=1e-3)
+        assert legs.current[leg] == pytest.approx(charges[leg] / 2e-9)
+    assert legs.fire["source5"] > 0 > legs.fire["sink5"]
+    assert legs.fire["source5"] == pytest.approx(2 * legs.fire["source4"], rel=2e-3)
+    assert legs.unit == pytest.approx(UNIT)
+    assert legs.end["sink0"] == pytest.approx(10e-12, abs=3e-12)
+
+
+def test_idle_charges_come_from_the_zero_codes():
+    charges = ideal_charges()
+    legs = qdac.leg_charges(record(charges, extra=[(1, 3e-18), (3, -2e-18)]), VDD)
+    assert legs.idle[1]["sink2"] == pytest.approx(3e-18, rel=1e-2)
+    assert legs.idle[0]["source2"] == pytest.approx(-2e-18, rel=1e-2)
+
+
+@pytest.mark.parametrize("missing", ["i(v.xdac.vswitch_sink3)", "i(v.xdac.vleg_source1)",
+                                     "v(xdac.source2_on_b)", "i(vunit)", "time"])
+def test_a_missing_vector_fails(missing):
+    raw = record(ideal_charges())
+    del raw[missing]
+    with pytest.raises(MeasurementError):
+        qdac.leg_charges(raw, VDD)
+
+
+def test_a_garbled_record_fails():
+    raw = record(ideal_charges())
+    raw["i(v.xdac.vswitch_sink3)"][100] = np.nan
+    with pytest.raises(MeasurementError):
+        qdac.leg_charges(raw, VDD)
+    raw = record(ideal_charges())
+    raw["time"] = raw["time"][::-1]
+    with pytest.raises(MeasurementError):
+        qdac.leg_charges(raw, VDD)
+
+
+def test_a_leg_that_fires_twice_or_never_fails():
+    raw = record(ideal_charges())
+    raw["v(xdac.sink1_on)"] = np.zeros(raw["time"].size)
+    with pytest.raises(MeasurementError, match="0 pulses"):
+        qdac.leg_charges(raw, VDD)
+    raw = record(ideal_charges())
+    gate = raw["v(xdac.sink1_on)"]
+    raw["v(xdac.sink1_on)"] = np.maximum(gate, np.where(
+        (raw["time"] > 13e-9) & (raw["time"] < 14e-9), VDD, 0.0))
+    with pytest.raises(MeasurementError, match="2 pulses"):
+        qdac.leg_charges(raw, VDD)
+
+
+def test_window_charges_integrate_whole_periods():
+    time = np.linspace(0, 8e-9, 801)
+    current = np.where(time < 4e-9, 1e-6, -2e-6)
+    charges = qdac.window_charges(time, current, [0.0, 4e-9])
+    assert charges == pytest.approx([4e-15, -8e-15], rel=1e-2)
+    with pytest.raises(MeasurementError):
+        qdac.window_charges(time, current, [6e-9])
+    with pytest.raises(MeasurementError):
+        qdac.window_charges(time, current, [])
+
+
+# TRANSFER AND INL
+
+def legs_of(charges, idle=0.0):
+    return qdac.LegCharges(None, charges, {0: dict.fromkeys(qdac.LEGS, idle / 12),
+                                           1: dict.fromkeys(qdac.LEGS, idle / 12)},
+                           {}, UNIT, {}, {})
+
+
+def test_ideal_legs_give_every_code_and_no_inl():
+    codes, charges = qdac.code_charges(legs_of(ideal_charges()))
+    assert codes.size == 128 and list(codes[:2]) == [-63, -62] and list(codes[-2:]) == [62, 63]
+    assert charges == pytest.approx(codes * LSB, abs=1e-22)
+    line = qdac.linearity(codes, charges)
+    assert line.inl_lsb == pytest.approx(0, abs=1e-9)
+    assert line.lsb == pytest.approx(LSB)
+    assert line.negative == pytest.approx(LSB) and line.positive == pytest.approx(LSB)
+
+
+def test_swapped_sides_fail():
+    charges = {leg: -value for leg, value in ideal_charges().items()}
+    with pytest.raises(MeasurementError, match="falls"):
+        qdac.linearity(*qdac.code_charges(legs_of(charges)))
+
+
+def test_a_leg_of_twice_its_weight_reads_its_error():
+    charges = ideal_charges()
+    charges["sink4"] *= 2
+    line = qdac.linearity(*qdac.code_charges(legs_of(charges)))
+    assert line.inl_lsb > 8
+    charges = ideal_charges()
+    charges["source5"] *= 1.01
+    line = qdac.linearity(*qdac.code_charges(legs_of(charges)))
+    assert 0.1 < line.inl_lsb < 0.4
+
+
+def test_half_gains_reach_a_known_inl():
+    # With the positive half 2 % strong the line's slope is the mean of the halves and its offset
+    # 0.02 LSB times 2016/128 (the sum of codes 1..63 over the 128 words), which codes -63, 0 and
+    # +63 all miss by, in LSB of the line's slope.
+    line = qdac.linearity(*qdac.code_charges(legs_of(ideal_charges(scale_source=1.02))))
+    assert line.positive == pytest.approx(1.02 * LSB)
+    assert line.negative == pytest.approx(LSB)
+    assert line.lsb == pytest.approx(1.01 * LSB)
+    assert line.offset == pytest.approx(0.02 * 2016 / 128 * LSB)
+    assert line.inl_lsb == pytest.approx(0.02 * 2016 / 128 / 1.01)
+    assert line.worst_code in (-63, 0, 63)
+
+
+def test_code_zero_carries_the_idle_charge():
+    codes, charges = qdac.code_charges(legs_of(ideal_charges(), idle=0.3 * LSB))
+    zero = charges[codes == 0]
+    assert zero == pytest.approx([0.3 * LSB, 0.3 * LSB])
+    assert charges[codes == 63] == pytest.approx(63 * LSB)
+
+
+def test_linearity_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        qdac.linearity([1, 2], [1e-15, 2e-15])
+    with pytest.raises(MeasurementError):
+        qdac.linearity([1, 2, 3], [1e-15, np.nan, 3e-15])
+    with pytest.raises(MeasurementError):
+        qdac.linearity([1, 1, 1], [1e-15, 2e-15, 3e-15])
+
+
+@pytest.mark.parametrize("values, worst", [([0.2, 0.7, 0.4], 1), ([0.7, 0.2, 0.4], 0),
+                                           ([0.2, 0.4, 0.7], 2), ([0.4, 0.4], 0)])
+def test_the_worst_netlist_is_picked_in_any_order(values, worst):
+    assert qdac.worst_index(values) == worst
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        qdac.worst_index([])
+
+
+def test_recorded_tt_legs_give_their_inl():
+    case = json.loads((CASES / "qdac_legs_tt.json").read_text())
+    legs = qdac.LegCharges(None, case["fire"], {int(sign): values for sign, values
+                                                in case["idle"].items()}, {}, case["unit"], {}, {})
+    line = qdac.linearity(*qdac.code_charges(legs))
+    assert line.inl_lsb == pytest.approx(case["inl_lsb"], rel=1e-3)
+    assert line.lsb == pytest.approx(case["lsb"], rel=1e-4)
+
+
+# RUNS
+
+def test_nodeset_holds_nodes_and_leaves_devices_and_currents_out():
+    raw = {"time": np.array([0.0, 1e-12]), "v(iu)": np.array([0.3358, 0.3]),
+           "v(xdac.sink0_mid)": np.array([0.19, 0.2]), "v(n.xdac.nsink0#di)": np.array([0.1, 0.1]),
+           "i(vunit)": np.array([2e-5, 2e-5])}
+    assert qdac.nodeset(raw) == ".nodeset v(iu)=0.3358 v(xdac.sink0_mid)=0.19"
+    with pytest.raises(MeasurementError):
+        qdac.nodeset({"time": np.array([0.0])})
