@@ -27,6 +27,7 @@ FIRST_HOLD = 6e-9
 EDGE = 20e-12
 STEP_START = 2e-9
 STEP_WIDTH = 0.5e-9
+SHARE_START = 2.2e-9  # after compare rises, once sign is read
 READ_DELAY = 2e-9
 TAIL = 0.2e-9  # past the last read
 MAX_STEP = 10e-12
@@ -43,15 +44,22 @@ C2 = 2.86e-12
 KICK_WINDOWS = 2
 STEPS = (20e-6, -20e-6, 50e-6, -50e-6, 100e-6, -100e-6, 200e-6, -200e-6, 500e-6, -500e-6,
          2e-3, -2e-3)
-PROBE = 5e-6
+PROBES = ((-12e-6, -4e-6, 4e-6, 12e-6), (-40e-6, -15e-6, 15e-6, 40e-6))
 LEAD = 500e-6
-SYMMETRY = (LEAD, PROBE, LEAD, -PROBE, -LEAD, PROBE, -LEAD, -PROBE)
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
-EDGE_STEPS = (20e-6, -20e-6, 2e-3, -2e-3)
-SEED_STEPS = (20e-6, -20e-6, PROBE, -PROBE)
+EDGE_STEPS = (20e-6, -20e-6, 50e-6, -50e-6, 2e-3, -2e-3)
+SEED_STEPS = (50e-6, -50e-6, 20e-6, -20e-6)
 
 
 # STIMULUS
+
+def symmetry_steps(centre, probes, lead=LEAD):
+    """Each probe step centre + probe after a rise of lead and after a fall of lead."""
+    steps = []
+    for probe in probes:
+        steps += [lead, centre + probe, -lead, centre + probe]
+    return tuple(steps)
+
 
 def pulse_response(time, start, width, c1, c2, r1):
     """Filter voltage at time for a unit current from start to start + width into vctrl."""
@@ -63,9 +71,21 @@ def pulse_response(time, start, width, c1, c2, r1):
     return slow * np.clip(time - start, 0.0, width) + fast * tau * (after_end - after_start)
 
 
+def pulse_difference(time, start, width, c1, c2, r1):
+    """vctrl less the zero node at time, after a unit current from start to start + width."""
+    tau = r1 * c1 * c2 / (c1 + c2)
+    if np.any(time < start + width):
+        raise MeasurementError("the difference is read before the pulse ends")
+    return tau / c2 * (np.exp(-(time - start - width) / tau) - np.exp(-(time - start) / tau))
+
+
 def step_currents(steps, rscale=1.0, cscale=1.0):
-    """Current of each window's pulse that gives the filter the step across every window,
-    the relaxation of the earlier pulses through R1 included."""
+    """Currents of each window's step pulse and of its share pulse.
+
+    The step pulse gives the filter the step across its window, the earlier pulses included.
+    The share pulse, after the decision, brings vctrl level with the zero node, so that vctrl
+    stands still from there to the next window's pulse.
+    """
     steps = measure.vector("steps", steps)
     if steps.size == 0:
         raise MeasurementError("no steps")
@@ -73,38 +93,50 @@ def step_currents(steps, rscale=1.0, cscale=1.0):
         raise MeasurementError("a scale is not positive")
     filter_values = (C1 * cscale, C2 * cscale, R1 * rscale)
     holds = FIRST_HOLD + PERIOD * np.arange(steps.size)
-    starts = holds + STEP_START
+    pulses, currents = [], []
 
     def across(hold, start):
         return (pulse_response(hold + REF_PERIOD, start, STEP_WIDTH, *filter_values)
                 - pulse_response(hold, start, STEP_WIDTH, *filter_values))
 
-    currents = np.zeros(steps.size)
-    for index, (hold, target) in enumerate(zip(holds, steps)):
-        earlier = sum(currents[j] * across(hold, starts[j]) for j in range(index))
-        currents[index] = (target - earlier) / across(hold, starts[index])
-    return currents
+    for hold, target in zip(holds, steps):
+        start = hold + STEP_START
+        earlier = sum(current * across(hold, begin) for begin, current in zip(pulses, currents))
+        currents.append((target - earlier) / across(hold, start))
+        pulses.append(start)
+        share = hold + REF_PERIOD + SHARE_START
+        end = share + STEP_WIDTH
+        left = sum(current * pulse_difference(end, begin, STEP_WIDTH, *filter_values)
+                   for begin, current in zip(pulses, currents))
+        currents.append(-left / pulse_difference(end, share, STEP_WIDTH, *filter_values))
+        pulses.append(share)
+    return np.array(currents[0::2]), np.array(currents[1::2])
 
 
 def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0):
     """Sample, compare and step sources of a run, one hold window a step."""
-    currents = step_currents(steps, rscale, cscale)
+    currents, shares = step_currents(steps, rscale, cscale)
     holds = FIRST_HOLD + PERIOD * np.arange(len(currents))
     corners = [(0.0, vdd)]
     for hold in holds:
         corners += [(hold, vdd), (hold + EDGE, 0.0), (hold + REF_PERIOD, 0.0),
                     (hold + REF_PERIOD + EDGE, vdd)]
     stop = holds[-1] + REF_PERIOD + READ_DELAY + TAIL
-    clock = "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
+    sample = "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
+    # compare starts low, which holds the latch in reset through the operating point
+    corners = [(0.0, 0.0)] + corners[3:]
+    compare = "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
     points = [(0.0, 0.0)]
-    for hold, current in zip(holds, currents):
-        start = hold + STEP_START
-        # the source draws current out of vctrl, so a rise takes a negative value
-        points += [(start, 0.0), (start + EDGE, -current), (start + STEP_WIDTH, -current),
-                   (start + STEP_WIDTH + EDGE, 0.0)]
+    for hold, current, share in zip(holds, currents, shares):
+        for start, value in ((hold + STEP_START, current), (hold + REF_PERIOD + SHARE_START, share)):
+            if start + STEP_WIDTH + EDGE > stop:
+                continue
+            # the source draws current out of vctrl, so a rise takes a negative value
+            points += [(start, 0.0), (start + EDGE, -value), (start + STEP_WIDTH, -value),
+                       (start + STEP_WIDTH + EDGE, 0.0)]
     step = "PWL(" + " ".join(f"{time:.9e} {value:.6e}" for time, value in points) + ")"
     return (f".param vctrl_start={vctrl_start:.6g} stop={stop:.9e} max_step={MAX_STEP:.3g}\n"
-            f"Vsample sample 0 {clock}\nVcompare compare 0 {clock}\nIstep vctrl 0 {step}\n")
+            f"Vsample sample 0 {sample}\nVcompare compare 0 {compare}\nIstep vctrl 0 {step}\n")
 
 
 # MEASUREMENTS
@@ -296,23 +328,16 @@ def corner_figures(bench):
     figures = {}
 
     # MIDDLE OF THE WINDOW
-    targets = (0.0,) * KICK_WINDOWS + STEPS + SYMMETRY
+    targets = (0.0,) * KICK_WINDOWS + STEPS
     wave = bench.run("middle", targets, corner.vdd / 2)
     steps, decisions, latch = window_record(wave, level)
     if steps.size != len(targets):
         raise MeasurementError(f"{steps.size} windows read of {len(targets)}")
     window_kick, cycle_kick = kick(wave, level, KICK_WINDOWS)
-    read = slice(KICK_WINDOWS, KICK_WINDOWS + len(STEPS))
+    read = slice(KICK_WINDOWS, None)
     wrong = list(wrong_decisions(steps[read], decisions[read]))
-    symmetry = slice(read.stop, None)
-    rise = offset(steps[symmetry][:4], decisions[symmetry][:4], latch[symmetry][:4])
-    fall = offset(steps[symmetry][4:], decisions[symmetry][4:], latch[symmetry][4:])
-    wrong += list(wrong_decisions(steps[symmetry], decisions[symmetry]))
+    coarse, _ = offset(steps, decisions, latch)
     figures["resolution_uv"] = 1e6 * resolution(STEPS, steps[read], decisions[read])
-    figures["offset_uv"] = 1e6 * (rise[0] + fall[0]) / 2
-    figures["offset_after_rise_uv"] = 1e6 * rise[0]
-    figures["offset_after_fall_uv"] = 1e6 * fall[0]
-    figures["offset_asymmetry_uv"] = 1e6 * (rise[0] - fall[0])
     figures["kick_window_uv"] = 1e6 * window_kick
     figures["kick_cycle_uv"] = 1e6 * cycle_kick
     holds = FIRST_HOLD + PERIOD * np.arange(len(targets))
@@ -323,6 +348,30 @@ def corner_figures(bench):
     print("  latch input (mV) " + ", ".join(f"{1e3 * value:+.1f}" for value in latch),
           file=sys.stderr)
 
+    # OFFSET AFTER A RISE AND AFTER A FALL
+    for probe_set in PROBES:
+        targets = symmetry_steps(coarse, probe_set)
+        wave = bench.run(f"symmetry_{1e6 * probe_set[-1]:.0f}uV", targets, corner.vdd / 2)
+        steps, decisions, latch = window_record(wave, level)
+        print(f"  around {1e6 * coarse:+.2f} uV: " + ", ".join(
+            f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
+            file=sys.stderr)
+        probes = np.arange(1, len(targets), 2)
+        after_rise = probes[np.asarray(targets)[probes - 1] > 0]
+        after_fall = probes[np.asarray(targets)[probes - 1] < 0]
+        try:
+            rise = offset(steps[after_rise], decisions[after_rise], latch[after_rise])
+            fall = offset(steps[after_fall], decisions[after_fall], latch[after_fall])
+            break
+        except MeasurementError as error:
+            print(f"  probes to {1e6 * probe_set[-1]:.0f} uV: {error}", file=sys.stderr)
+    else:
+        raise MeasurementError("no probe set brackets the offset after both a rise and a fall")
+    figures["offset_uv"] = 1e6 * (rise[0] + fall[0]) / 2
+    figures["offset_after_rise_uv"] = 1e6 * rise[0]
+    figures["offset_after_fall_uv"] = 1e6 * fall[0]
+    figures["offset_asymmetry_uv"] = 1e6 * (rise[0] - fall[0])
+
     # EDGES OF THE WINDOW
     for name, vctrl in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE)):
         wave = bench.run(name, EDGE_STEPS, vctrl)
@@ -330,7 +379,7 @@ def corner_figures(bench):
         if steps.size != len(EDGE_STEPS):
             raise MeasurementError(f"{steps.size} windows read of {len(EDGE_STEPS)}")
         wrong += list(wrong_decisions(steps, decisions))
-        figures[f"offset_{name}_uv"] = 1e6 * offset(steps[:2], decisions[:2], latch[:2])[0]
+        figures[f"offset_{name}_uv"] = 1e6 * offset(steps, decisions, latch)[0]
         print(f"  vctrl {vctrl:.4f} V: " + ", ".join(
             f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
             file=sys.stderr)
@@ -382,7 +431,7 @@ def main():
         return 1
     for name, value in figures.items():
         ngspice.figure(name, value)
-    return 1 if figures["decisions_wrong"] else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -17,8 +17,9 @@ Xlpf vctrl 0 lpf
 Xsense vctrl sample compare sign vdd 0 qsense
 .ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
 
-* The steps are a few microvolts on 0.35 V, so the tolerances are tightened well below them.
-.options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-14
+* The steps are a few microvolts on 0.35 V, so reltol is tightened to 3.5 uV there. A vntol of
+* 1 nV left Newton with no operating point at ff_cold, so it stays at its default.
+.options method=trap reltol=1e-5 abstol=1e-13
 .tran 1p {stop} 0 {max_step}
 .save v(vctrl) v(sample) v(compare) v(sign) v(xsense.x3) v(xsense.y3) v(xsense.clock) i(vsupply)
 .control

@@ -2,21 +2,21 @@
 
 * STAGES
 * Each inverter is zeroed by its own switch while sample is high. The switches open in
-* order, so that each stage stores the charge that the one before it injected, and only
-* the last one's is left, divided by the gain of the first two.
+* order, about 0.2 ns apart, so that the next stage, still zeroing, stores part of the charge
+* that each switch injects.
 Cin vctrl x1 {50f*cscale} $ kT/C near 0.3 mV, 1.7 % of C2
-Nstage1_p y1 x1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ lvt, about 5 uA, which zeroes Cin within the zeroing phase
+Nstage1_p y1 x1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ lvt, about 5 uA, which zeroes Cin in about 0.7 ns
 Nstage1_n y1 x1 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nswitch1_n x1 zero1 y1 vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ smallest pair, whose charges of opposite sign partly cancel
 Nswitch1_p x1 zero1_b y1 vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Ccouple2 y1 x2 {2f*cscale} $ small, the next stage's load while it holds
-Nstage2_p y2 x2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ rvt, about 1.7 uA, gain near 40
-Nstage2_n y2 x2 vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ccouple2 y1 x2 {6f*cscale} $ six times the next input's own capacitance, which divides its switch's charge
+Nstage2_p y2 x2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ lvt, gain near 27, settles within the decision delay
+Nstage2_n y2 x2 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nswitch2_n x2 zero2 y2 vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nswitch2_p x2 zero2_b y2 vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Ccouple3 y2 x3 {2f*cscale}
-Nstage3_p y3 x3 vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ as stage 2
-Nstage3_n y3 x3 vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ccouple3 y2 x3 {6f*cscale}
+Nstage3_p y3 x3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ as stage 2
+Nstage3_n y3 x3 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nswitch3_n x3 zero3 y3 vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nswitch3_p x3 zero3_b y3 vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
@@ -51,12 +51,12 @@ Nsign_p sign sign_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.4
 Nsign_n sign sign_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 
 * DECISION CLOCK
-* The latch fires about 0.8 ns after compare rises, once the stages have settled on the
+* The latch fires about 1.1 ns after compare rises, once the stages have settled on the
 * step, and resets as soon as compare falls.
 Ncompare_b_p compare_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ncompare_b_n compare_b compare vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Rcompare compare_b compare_rc {150k*rscale}
-Ccompare compare_rc vss {8f*cscale} $ 1.2 ns with Rcompare
+Rcompare compare_b compare_rc {200k*rscale}
+Ccompare compare_rc vss {8f*cscale} $ 1.6 ns with Rcompare
 Ncompare_late_p compare_late compare_rc vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ncompare_late_n compare_late compare_rc vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nclock_pa clock_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -67,16 +67,22 @@ Nclock_p clock clock_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*
 Nclock_n clock clock_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 
 * ZEROING CLOCKS
-* Zeroing starts only when the latch has decided, and stops at once when sample falls.
-* Each later stage follows its neighbour by one stagger delay.
+* While a decision is pending (compare high, latch undecided) zeroing waits, and it stops
+* at once when sample falls. Each later stage follows by one stagger delay.
 Ndecided_pa decided rose_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ndecided_pb decided fell_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ndecided_na decided rose_b decided_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ndecided_nb decided_stack fell_b vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nundecided_p undecided decided vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nundecided_n undecided decided vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Npending_pa pending_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Npending_pb pending_b undecided vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Npending_na pending_b compare pending_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Npending_nb pending_stack undecided vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_pa zero1_b sample vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nzero1_pb zero1_b decided vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_pb zero1_b pending_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_na zero1_b sample zero1_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nzero1_nb zero1_stack decided vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_nb zero1_stack pending_b vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_p zero1 zero1_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_n zero1 zero1_b vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rstagger2 zero1_b stagger2 {30k*rscale}
@@ -126,6 +132,9 @@ Cw_clock_b clock_b vss {wload}
 Cw_clock_stack clock_stack vss {wload}
 Cw_decided decided vss {wload}
 Cw_decided_stack decided_stack vss {wload}
+Cw_undecided undecided vss {wload}
+Cw_pending_b pending_b vss {wload}
+Cw_pending_stack pending_stack vss {wload}
 Cw_sample sample vss {wload}
 Cw_zero1_stack zero1_stack vss {wload}
 Cw_stagger2 stagger2 vss {wload}
