@@ -207,8 +207,8 @@ def wrong_decisions(steps, decisions):
 
 def offset(steps, decisions, latch):
     """Step at which the decision turns, between the largest step decided as a fall and the
-    smallest decided as a rise, interpolated on the latch input. Returns the offset and the
-    bracket's half width."""
+    smallest decided as a rise, interpolated on the latch input where it changes sign there,
+    or the middle of the two. Returns the offset and the bracket's half width."""
     steps = measure.vector("steps", steps)
     decisions = measure.vector("decisions", decisions)
     latch = measure.vector("latch", latch)
@@ -222,11 +222,12 @@ def offset(steps, decisions, latch):
     if steps[low] >= steps[high]:
         raise MeasurementError(f"a step of {steps[low] * 1e6:.2f} uV is decided as a fall and one "
                                f"of {steps[high] * 1e6:.2f} uV as a rise")
+    half = float((steps[high] - steps[low]) / 2)
+    # Near the offset the latch's own offset can outweigh its input, and the middle stands.
     if not latch[low] < 0 < latch[high]:
-        raise MeasurementError("the latch input does not change sign across the bracket")
+        return float(steps[low] + half), half
     share = -latch[low] / (latch[high] - latch[low])
-    return (float(steps[low] + share * (steps[high] - steps[low])),
-            float((steps[high] - steps[low]) / 2))
+    return float(steps[low] + share * (steps[high] - steps[low])), half
 
 
 def resolution(targets, steps, decisions):
@@ -336,7 +337,7 @@ def corner_figures(bench):
     window_kick, cycle_kick = kick(wave, level, KICK_WINDOWS)
     read = slice(KICK_WINDOWS, None)
     wrong = list(wrong_decisions(steps[read], decisions[read]))
-    coarse, _ = offset(steps, decisions, latch)
+    coarse, _ = offset(steps[read], decisions[read], latch[read])
     figures["resolution_uv"] = 1e6 * resolution(STEPS, steps[read], decisions[read])
     figures["kick_window_uv"] = 1e6 * window_kick
     figures["kick_cycle_uv"] = 1e6 * cycle_kick

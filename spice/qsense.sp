@@ -34,6 +34,8 @@ Nlatch_reset_x rose_b clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} ade
 Nlatch_reset_y fell_b clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nlatch_reset_dx drain_x clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nlatch_reset_dy drain_y clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+* A tail left floating in reset gave Newton no operating point at -40 C.
+Nlatch_reset_tail tail clock vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
 * RESULT
 * The cross-coupled pair keeps the decision while the latch is reset.

@@ -18,13 +18,14 @@ import pfd_check
 import mismatch
 import pump
 import pump_current
+import qsense
 import tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 DECKS = ("osc", "divider", "divider_ring", "loop", "pump", "cycles", "pfd_check", "pfd_reset",
-         "pump_current")
+         "pump_current", "qsense")
 SHARED = ("corner.sp", "cells.sp")  # written into every run folder, no default in benches/
 COPIED = ("modulator.sp",)  # committed includes that a driver copies into its run folder
 
@@ -185,6 +186,7 @@ DRIVERS = {
     "tuning": lambda corner, folder, patch: tuning.sweep(
         ngspice.HandCorner("tt", folder, cells=("vco", "bias", "clkbuf", "div"))),
     "osc extremes": lambda corner, folder, patch: osc_extremes.measure("ss_0.665V_-40C_rc1.2", folder),
+    "qsense": lambda corner, folder, patch: qsense.Bench(corner).run("probe", [20e-6], 0.35),
 }
 DECK_OF = {"pump ring": "pump", "pump seed": "pump", "tuning": "osc", "osc extremes": "osc"}
 

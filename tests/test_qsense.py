@@ -149,13 +149,17 @@ def test_offset_is_interpolated_on_the_latch_input():
     assert value == pytest.approx(-6e-6)
 
 
+def test_offset_takes_the_middle_where_the_latch_input_disagrees():
+    value, half = qsense.offset([30e-6, -10e-6], [1, 0], [-0.1, 0.05])
+    assert value == pytest.approx(10e-6)
+    assert half == pytest.approx(20e-6)
+
+
 def test_offset_fails_unbracketed_or_out_of_order():
     with pytest.raises(MeasurementError):
         qsense.offset([30e-6, 10e-6], [1, 1], [0.1, 0.05])
     with pytest.raises(MeasurementError):
         qsense.offset([30e-6, -10e-6], [0, 1], [-0.1, 0.05])
-    with pytest.raises(MeasurementError):
-        qsense.offset([30e-6, -10e-6], [1, 0], [-0.1, 0.05])
     with pytest.raises(MeasurementError):
         qsense.offset([30e-6], [1, 0], [0.1, 0.0])
 
