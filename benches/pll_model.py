@@ -1468,8 +1468,8 @@ def model_bench():
         ngspice.figure("jitter_spread_ps", jitter_spread * 1e12)
     if cancelled is not None:
         worst_name, worst_jitter = cancel.worst(cancelled)
-        print(f"jitter_spread_cancelled_ps is the {worst_name} DAC of " + ", ".join(
-            f"{name} {value * 1e12:.3f} ps" for name, value in cancelled.items())
+        print(f"jitter_spread_cancelled_ps is the worse DAC transfer, {worst_name}, of "
+              + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in cancelled.items())
             + f"; its random part is an {ESTIMATE}, without the DAC's own device noise",
             file=sys.stderr)
         ngspice.figure("jitter_spread_cancelled_ps", worst_jitter * 1e12)

@@ -71,6 +71,20 @@ class Transfer:
         return float(LSB_SHARE * slope)
 
 
+def from_words(codes, charges, name):
+    """The Transfer of a charge for every input word in the order -63..-1, -0, +0, 1..63, the
+    first half with sign 1 and the second with sign 0."""
+    codes = np.asarray(codes, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    magnitudes = np.arange(CODES)
+    order = np.concatenate((-magnitudes[::-1], magnitudes))
+    if codes.shape != order.shape or not np.array_equal(codes, order):
+        raise CancelError(f"the words must run -{CODES - 1}..-0, +0..{CODES - 1}")
+    if charges.shape != codes.shape:
+        raise CancelError(f"{charges.size} charges for {codes.size} words")
+    return Transfer(charges[CODES:], charges[CODES - 1::-1], name)
+
+
 def ideal_transfer(i_unit, period, name="ideal"):
     """The DAC whose LSB is i_unit period / LSB_SHARE on both sides."""
     lsb = _finite("i_unit", i_unit) * _finite("period", period) / LSB_SHARE

@@ -50,6 +50,24 @@ def test_measured_transfer_gives_its_own_slope_and_charges():
     assert straight.per_period() == pytest.approx(16 * LSB * 1.01, rel=1e-9, abs=0)
 
 
+def test_transfer_from_every_word_in_the_qdac_order():
+    case = json.loads((CASES / "cancel_transfer_bent.json").read_text())
+    magnitudes = np.arange(64)
+    codes = np.concatenate((-magnitudes[::-1], magnitudes))
+    charges = np.concatenate((np.array(case["sink"])[::-1], case["source"]))
+    transfer = cancel.from_words(codes, charges, "words")
+    assert transfer.charges([1, 1, 0, 0], [63, 1, 1, 63]) == pytest.approx(
+        [case["sink"][63], case["sink"][1], case["source"][1], case["source"][63]], rel=1e-12,
+        abs=0)
+    for bad_codes, bad_charges in ((codes[::-1], charges), (codes[1:], charges[1:]),
+                                   (codes, charges[:-1])):
+        with pytest.raises(CancelError):
+            cancel.from_words(bad_codes, bad_charges, "garbled")
+    # the sides swapped put source charges on the sink side, whose signs are wrong
+    with pytest.raises(CancelError):
+        cancel.from_words(codes, charges[::-1], "swapped")
+
+
 @pytest.mark.parametrize("change", [
     {"source": [0.0] * 63},
     {"sink_sign": 1.0},
@@ -250,7 +268,8 @@ def test_rtl_table_reads_words_bits_signs_and_codes():
     assert list(signs) == [1, 0, 0, 1, 1, 0]
     assert list(codes) == [7, 3, 0, 12, 1, 9]
     plain = "\n".join(" ".join(line.split()[:2]) for line in text.splitlines())
-    assert [list(column) for column in pll_model.rtl_table(plain, 6, 2)] == [[524288] * 6, list(bits)]
+    columns = pll_model.rtl_table(plain, 6, 2)
+    assert [list(column) for column in columns] == [[524288] * 6, list(bits)]
 
 
 @pytest.mark.parametrize("line, replacement", [
