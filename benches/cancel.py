@@ -265,9 +265,16 @@ def main():
           f"{offsets.cpu:.0f} s CPU", file=sys.stderr)
 
     # DAC STEP
-    lsb = qdac.lsb_charge(corner)
-    print(f"  DAC step q_lsb {lsb.charge * 1e15:.4f} fC from qdac's transfer at the nominal "
-          f"netlist, {lsb.cpu_seconds:.0f} s CPU", file=sys.stderr)
+    # The qdac bench's own transfer of the nominal netlist: one operating point and one short
+    # transient, every word by superposition of its legs.
+    dac_runs = qdac.Runs(corner.folder / "qdac", corner.header, corner.netlist, corner.vdd)
+    legs = qdac.transfer(dac_runs.folder, corner.header, corner.netlist, corner.vdd, seeds=(),
+                         runs=dac_runs)[0]
+    line = qdac.linearity(*qdac.code_charges(legs))
+    lsb = line.lsb
+    print(f"  DAC step q_lsb {lsb * 1e15:.4f} fC from qdac's transfer at the nominal netlist "
+          f"(Iu T_ref/16 {legs.unit * REF_PERIOD / 16 * 1e15:.4f} fC, INL {line.inl_lsb:.3f} LSB), "
+          f"{sum(dac_runs.cpu.values()):.0f} s CPU", file=sys.stderr)
 
     # START IN LOCK
     runs = Runs(corner, band, vctrl)
@@ -297,7 +304,7 @@ def main():
     slope = pump_gain(off.errors, off.charges)
     period_charge = slope / off.ring_hz
     gain = model_cancel.gain_word(model_cancel.cancelling_gain(
-        period_charge, model_cancel.LSB_SHARE * lsb.charge))
+        period_charge, model_cancel.LSB_SHARE * lsb))
     print(f"  pump {slope * 1e6:.3f} uA of net charge a second of e_k, so Q_period "
           f"{period_charge * 1e15:.4f} fC at {off.ring_hz / 1e9:.4f} GHz, and G = {gain} "
           f"({gain / model_cancel.GAIN_ONE:.4f})", file=sys.stderr)
@@ -314,7 +321,7 @@ def main():
 
     ngspice.figure("band", band)
     ngspice.figure("zero_offset_ps", zero * ps)
-    ngspice.figure("q_lsb_fc", lsb.charge * 1e15)
+    ngspice.figure("q_lsb_fc", lsb * 1e15)
     ngspice.figure("q_period_fc", period_charge * 1e15)
     ngspice.figure("gain_word", gain)
     ngspice.figure("rms_without_fc", rms(off.charges) * 1e15)
