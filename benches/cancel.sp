@@ -56,14 +56,11 @@ Cw_ref_train ref_train 0 {wload}
 * SENSE CLOCKS
 * sample and compare share one waveform, as the two flops of the logic give it: each toggles a
 * flop delay after every falling edge of ref, high for one cycle and low (hold) for the next.
-* They start high, zeroed, since with both low Newton found no operating point of the
-* comparator's floating stages, and the first hold spans the pulses of cycle 0.
-Vsense sense_source sense_train pulse({vdd} 0 {ref_delay+3*period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
-Vsense_first sense_train 0 pwl(0 0 {first_fall+sense_delay} 0 {first_fall+sense_delay+edge} {-vdd}
-+ {ref_delay+period/2+sense_delay} {-vdd} {ref_delay+period/2+sense_delay+edge} 0)
+* They start low, so that the first hold, from the operating point on, spans the pulses of
+* cycle 0, and the later ones those of every other cycle.
+Vsense sense_source 0 pulse(0 {vdd} {ref_delay+period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
 Rsense sense_source sense_clock {source_ohms*rscale}
 Cw_sense_source sense_source 0 {wload}
-Cw_sense_train sense_train 0 {wload}
 
 * CORE
 * pd and hold are held low: the ring runs and the loop is closed.

@@ -34,11 +34,9 @@ Cw_ref_source ref_source 0 {wload}
 
 * CORE
 * pd, hold and mod are held low: the ring runs, the loop is closed and the ratio is fixed. The
-* DAC code is 0 and the sense clocks are still, as in integer mode with cancellation off. They
-* are held high, zeroed, since with both low Newton found no operating point of the
-* comparator's floating stages.
+* DAC code is 0 and the sense clocks are still, as in integer mode with cancellation off.
 Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0
-+ 0 0 0 0 0 0 0 vdd vdd sense_sign fb clk_out vdd 0 pll_core
++ 0 0 0 0 0 0 0 0 0 sense_sign fb clk_out vdd 0 pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
 * low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the

@@ -1886,15 +1886,15 @@ def write_record(path, record, fit, drift, corner, source, length=None):
     Path(path).write_text(json.dumps(data) + "\n")
 
 
-def cancel_preset(fit, icp, vctrl, target):
-    """The cancel logic's gain word preset from a fit: the fit's pump gain at vctrl for one ring
-    period at target (Hz) against the DAC's nominal transfer at the corner. Returns the word,
-    the pump's charge a period (C) and the transfer."""
-    if not (math.isfinite(target) and target > 0):
-        raise BenchError(f"target {target!r} Hz is unusable")
+def cancel_preset(fit, entry):
+    """The cancel logic's gain word preset from a fit by the model's own cancel_gain at the
+    loop's channel entry, against the DAC's nominal transfer at the corner, over one ring period
+    of phase error either side, about what the channel's quantization visits (|s~| within 0.91).
+    Returns the word, the pump's charge a period (C) and the transfer."""
     transfer = next(iter(dac_transfers(fit).values()))
-    pump = fit.charge_gain(icp, vctrl) / target
-    return cancel.gain_word(cancel.cancelling_gain(pump, transfer.per_period())), pump, transfer
+    period = 1 / entry["frequency"]
+    pump, _, word = cancel_gain(fit, entry, transfer, (-period, period))
+    return word, pump, transfer
 
 
 def recorded_dac(codes, transfer):
@@ -2073,7 +2073,7 @@ def loop_bench(settling=False):
     # CANCELLATION DAC
     # The transistor loop runs the cancel logic frozen at the gain that the fit gives, and the
     # model replays the codes that the run records. The settling run has no DAC.
-    gain, q_period, transfer = cancel_preset(settled, base - 4, vctrl, target)
+    gain, q_period, transfer = cancel_preset(settled, plan[TABLE_POINT])
     if not settling:
         print(f"DAC at G = {gain} ({gain / cancel.GAIN_ONE:.4f}) from the fit's Q_period "
               f"{q_period * 1e15:.4f} fC against 16 codes of the {transfer.name} transfer, "

@@ -82,10 +82,9 @@ Cw_divided divided 0 {wload}
 * CANCELLATION DAC AND SENSE
 * The DAC runs as in integer mode, at code 0 with its strobe on the reference, and the sense
 * clocks toggle a flop delay after every falling edge of ref, so that the spur runs see both.
-* The clocks start high, zeroed, where the comparator has an operating point.
 Xqdac 0 0 0 0 0 0 0 ref hold iu vctrl vdd 0 qdac
 Xqsense vctrl sense_clock sense_clock sense_sign vdd 0 qsense
-Vsense_clock sense_source 0 pulse({vdd} 0 {sense_start} {edge} {edge} {period-edge} {2*period})
+Vsense_clock sense_source 0 pulse(0 {vdd} {sense_start} {edge} {edge} {period-edge} {2*period})
 Rsense_clock sense_source sense_clock {source_ohms*rscale}
 Cw_sense_source sense_source 0 {wload}
 .save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) v(sense_clock)
