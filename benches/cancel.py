@@ -44,7 +44,7 @@ EDGE = 20e-12
 LOCK_FROM = 16
 LOCK_DIVISIONS = 256
 DAC_CURRENT = "i(v.xcore.vdac_out)"
-SAMPLE = COMPARE = "v(sense_clock)"  # the deck drives both from one source
+SAMPLE, COMPARE = "v(sense_sample)", "v(sense_compare)"
 
 
 # MEASUREMENTS

@@ -56,16 +56,19 @@ Cw_ref_train ref_train 0 {wload}
 * SENSE CLOCKS
 * sample and compare share one waveform, as the two flops of the logic give it: each toggles a
 * flop delay after every falling edge of ref, high for one cycle and low (hold) for the next.
-* They start low, so that the first hold, from the operating point on, spans the pulses of
-* cycle 0, and the later ones those of every other cycle.
-Vsense sense_source 0 pulse(0 {vdd} {ref_delay+period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
-Rsense sense_source sense_clock {source_ohms*rscale}
-Cw_sense_source sense_source 0 {wload}
+* sample is high from the start, so that the comparator starts zeroed. Started in hold instead,
+* its first zeroing put 8 fC into vctrl.
+Vcompare compare_source 0 pulse(0 {vdd} {ref_delay+period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
+Vsample sample_source compare_source pwl(0 {vdd} {ref_delay+period/2+sense_delay} {vdd} {ref_delay+period/2+sense_delay+edge} 0)
+Rcompare compare_source sense_compare {source_ohms*rscale}
+Rsample sample_source sense_sample {source_ohms*rscale}
+Cw_compare_source compare_source 0 {wload}
+Cw_sample_source sample_source 0 {wload}
 
 * CORE
 * pd and hold are held low: the ring runs and the loop is closed.
 xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod
-+ dac5 dac4 dac3 dac2 dac1 dac0 dac_sign sense_clock sense_clock sense_sign fb clk_out vdd 0
++ dac5 dac4 dac3 dac2 dac1 dac0 dac_sign sense_sample sense_compare sense_sign fb clk_out vdd 0
 + pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
@@ -78,7 +81,7 @@ xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod
 .save v(ref) v(fb) v(mod) v(xcore.ring) v(xcore.xpfd.up_buffer) v(xcore.xpfd.dn_buffer)
 .save v(xcore.vctrl) i(v.xcore.vdac_out) i(vdd)
 .save v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(dac_sign)
-.save v(sense_clock) v(sense_sign)
+.save v(sense_sample) v(sense_compare) v(sense_sign)
 * every capacitor of the filter, whose currents sum to the net charge into it
 .save @c.xcore.xlpf.c1[i] @c.xcore.xlpf.c2[i] @c.xcore.xlpf.cw_vctrl[i] @c.xcore.xlpf.cw_zero[i]
 .save i(v.xcore.vsupply_dac) i(v.xcore.vsupply_sense)

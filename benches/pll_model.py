@@ -2073,7 +2073,7 @@ def loop_bench(settling=False):
     # CANCELLATION DAC
     # The transistor loop runs the cancel logic frozen at the gain that the fit gives, and the
     # model replays the codes that the run records. The settling run has no DAC.
-    gain, q_period, transfer = cancel_preset(settled, plan[TABLE_POINT])
+    gain, q_period, transfer = cancel_preset(settled, {**plan[TABLE_POINT], "vctrl": vctrl})
     if not settling:
         print(f"DAC at G = {gain} ({gain / cancel.GAIN_ONE:.4f}) from the fit's Q_period "
               f"{q_period * 1e15:.4f} fC against 16 codes of the {transfer.name} transfer, "

@@ -83,11 +83,16 @@ Cw_divided divided 0 {wload}
 * The DAC runs as in integer mode, at code 0 with its strobe on the reference, and the sense
 * clocks toggle a flop delay after every falling edge of ref, so that the spur runs see both.
 Xqdac 0 0 0 0 0 0 0 ref hold iu vctrl vdd 0 qdac
-Xqsense vctrl sense_clock sense_clock sense_sign vdd 0 qsense
-Vsense_clock sense_source 0 pulse(0 {vdd} {sense_start} {edge} {edge} {period-edge} {2*period})
-Rsense_clock sense_source sense_clock {source_ohms*rscale}
-Cw_sense_source sense_source 0 {wload}
-.save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) v(sense_clock)
+* sample is high from the start, so that the comparator starts zeroed; started in hold, its
+* first zeroing put 8 fC into vctrl in the cancel deck.
+Xqsense vctrl sense_sample sense_compare sense_sign vdd 0 qsense
+Vcompare compare_source 0 pulse(0 {vdd} {sense_start} {edge} {edge} {period-edge} {2*period})
+Vsample sample_source compare_source pwl(0 {vdd} {sense_start} {vdd} {sense_start+edge} 0)
+Rcompare compare_source sense_compare {source_ohms*rscale}
+Rsample sample_source sense_sample {source_ohms*rscale}
+Cw_compare_source compare_source 0 {wload}
+Cw_sample_source sample_source 0 {wload}
+.save v(ring) v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) v(sense_sample)
 .else
 * The ring's bias input is tied low, so the ring stands still and only its tuning
 * devices load vctrl. The bias block's own vbias output is then unloaded.

@@ -180,7 +180,7 @@ def sense_wave(decisions, count=10, delay=25 * PS):
     clock = trapezoids(time, rises, [PERIOD] * rises.size, high=VDD)
     sign = trapezoids(time, [rise + 100 * PS for rise, up in zip(rises, decisions) if up],
                       [PERIOD - 200 * PS] * sum(decisions), high=VDD)
-    return {"time": time, cancel.SAMPLE: clock, "v(sense_sign)": sign}, ref
+    return {"time": time, cancel.SAMPLE: clock, cancel.COMPARE: clock, "v(sense_sign)": sign}, ref
 
 
 def test_sense_decisions_of_the_held_cycles():
@@ -197,7 +197,7 @@ def test_sense_decisions_of_the_held_cycles():
 def test_sense_decisions_fail_without_compare_or_a_held_cycle():
     wave, ref = sense_wave([True, False, False, True, True])
     low = dict(wave)
-    low[cancel.SAMPLE] = np.zeros_like(wave["time"])
+    low[cancel.COMPARE] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError, match="compare"):
         cancel.sense_decisions(low, ref, VDD)
     high = dict(wave)
