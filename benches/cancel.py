@@ -25,14 +25,15 @@ FRACTION = loop.FRACTION
 ICP = RATIO - 4
 TARGET = loop.target_hz()
 CYCLES = 10
-# Icarus takes the x to 1 of fb, which starts high, as the wrapper's first edge, so one reset
-# edge leaves the modulator running from the first fb edge of the run, whose state puts that
-# edge about a period late in lock. The deck's reference starts high and falls half a period
-# before its first rising edge, or at FIRST_FALL where that is earlier, so that the cancel
-# logic captures the code of the first cycle on a falling edge too.
-RESET_EDGES = 1
+# Icarus takes the x to 1 of fb, which starts high, as the wrapper's first edge. The deck
+# preclocks the logic with PRE_EDGES fb edges and falling edges of ref before the core's first
+# cycle, the first of them in reset with the x to 1, so that the modulator and the cancel logic,
+# whose pipeline takes two falling edges of ref from a capture to a code, run as in lock from
+# that cycle on. Started from reset at the first cycle, the logic left three cycles without a
+# code, whose 27 fC moved the loop by about 70 ps for the whole run.
+RESET_EDGES = 2
+PRE_EDGES = 16  # pre_count of cancel.sp
 SKIP = 0
-FIRST_FALL = 0.25e-9  # s, earliest
 MAX_STEP = 5e-12  # s, 52 steps a ring cycle at 3.875 GHz, as the cycles bench
 E0_POINTS = 2
 PROBE = 6e-9
@@ -159,8 +160,7 @@ class Runs:
                               gain=gain, reset_cycles=RESET_EDGES)
         (folder / SETUP).write_text(
             f"{loop.code_params(self.band, RATIO, ICP)}\n"
-            f".param vctrl_start={self.vctrl:.6g} ref_delay={ref_delay:.9g} "
-            f"first_fall={first_fall(ref_delay):.9g}\n"
+            f".param vctrl_start={self.vctrl:.6g} ref_delay={ref_delay:.9g}\n"
             f".param stop={stop:.9g} max_step={MAX_STEP:.3g} probe={int(probe)}\n")
         result = ngspice.run(DECK, folder, "cancel")
         self.cpu += result.cpu_seconds
@@ -213,15 +213,6 @@ class Cycles:
         return "\n".join(lines)
 
 
-def first_fall(ref_delay, period=REF_PERIOD):
-    """The reference's first falling edge: half a period before its first rising edge, or at
-    FIRST_FALL where that comes earlier."""
-    if not ref_delay > FIRST_FALL:
-        raise MeasurementError(f"the first reference edge at {ref_delay * 1e9:.3f} ns leaves no "
-                               "room for a falling edge before it")
-    return max(ref_delay - period / 2, FIRST_FALL)
-
-
 def rms(values):
     values = measure.vector("values", values)
     if values.size == 0:
@@ -230,14 +221,22 @@ def rms(values):
 
 
 def predicted_bits(folder, cycles_count):
-    """The mod bit that each fb edge launches, from the RTL's own profile and modulator behind
-    the wrapper's reset, and the fraction of each edge."""
+    """The mod bit that each fb edge of the core launches, from the RTL's own profile and
+    modulator behind the wrapper's reset and the preclocking, and the fraction of each edge;
+    both from PRE_EDGES edges ahead of the core's first on."""
     import pll_model
     held = RESET_EDGES - 1
-    words, bits = pll_model.rtl_bits(folder, RATIO, FRACTION, 0, cycles_count - held)
+    words, bits = pll_model.rtl_bits(folder, RATIO, FRACTION, 0, cycles_count + PRE_EDGES - held)
     bits = np.concatenate((np.zeros(held, dtype=np.int64), bits))
     words = np.concatenate((np.full(held, FRACTION), words))
     return bits, words / 2 ** 20
+
+
+def core_walk(bits, fractions):
+    """The phase walk at the core's fb edges, 0 at the first, from the bits and fractions of
+    every edge the logic saw, the preclocking's first."""
+    walk = phase_walk(bits, RATIO, fractions)
+    return walk[PRE_EDGES:] - walk[PRE_EDGES]
 
 
 def main():
@@ -283,8 +282,9 @@ def main():
     if fb_edges.size == 0:
         raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
     bits, fractions = predicted_bits(corner.folder, LOCK_FROM + LOCK_DIVISIONS + 1)
-    walk = phase_walk(bits, RATIO, fractions)
+    walk = core_walk(bits, fractions)
     walk_mean = lock_offset(walk)
+    bits = bits[PRE_EDGES:]
     ring_period = 1 / TARGET
     # The ramp starts half an edge ahead of its mid-rail crossing.
     ref_delay = start_reference(float(fb_edges[0]), zero, walk_mean, ring_period) - EDGE / 2

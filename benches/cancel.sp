@@ -4,7 +4,9 @@
 .param icp3=1 icp2=0 icp1=1 icp0=1
 .param nsel2=0 nsel1=0 nsel0=1
 .param vctrl_start=0.35
-.param ref_delay=1u first_fall=1n period=4n edge=20p source_ohms=200
+.param ref_delay=1u period=4n edge=20p source_ohms=200
+* the logic's preclocking, which must end before the first rising edge of ref or fb
+.param pre_start=50p pre_spacing=50p pre_count=16
 .param sense_delay=25p
 .param stop=44n max_step=5p probe=0
 
@@ -44,14 +46,9 @@ Rnsel0_high nsel0 vdd {nsel0 > 0.5 ? 1 : 1e12}
 Rnsel0_low nsel0 0 {nsel0 > 0.5 ? 1e12 : 1}
 
 * REFERENCE
-* The reference starts high and falls at first_fall, so that the cancel logic captures the code
-* of the first cycle on a falling edge as it does for every later one. Before first_fall the
-* DAC pulse carries code 0, which moves no charge.
-Vref ref_source ref_train pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period})
-Vref_first ref_train 0 pwl(0 {vdd} {first_fall} {vdd} {first_fall+edge} 0)
+Vref ref_source 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {period/2-edge} {period})
 Rref ref_source ref {source_ohms*rscale}
 Cw_ref_source ref_source 0 {wload}
-Cw_ref_train ref_train 0 {wload}
 
 * SENSE CLOCKS
 * sample and compare share one waveform, as the two flops of the logic give it: each toggles a

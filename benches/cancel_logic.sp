@@ -4,8 +4,22 @@
 * takes 0 to x and x to 1 as two rising edges, so the clock bridge has no undefined band. Every
 * bridge is placed here with its delays, since the automatic ones add 1 ns, and d_cosim needs at
 * least 1 ps of its own delay. A vector lists its most significant bit first.
-Acosim_clock [ref fb] [cosim_ref cosim_clock] cosim_clock_bridge
+Acosim_clock [ref fb] [cosim_ref_in cosim_fb_in] cosim_clock_bridge
 .model cosim_clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+
+* PRECLOCKING
+* pre_count fb edges and falling edges of ref, each pair pre_spacing apart from pre_start on,
+* clock the logic alone while ref and fb are still low before their first rising edges, so
+* that the modulator and the cancel logic have left their reset state when the core's first
+* cycle comes. The DAC does not fire while ref is low. The logic sees only their order, fb edge
+* and falling edge in turn as in lock. A deck that does not preclock sets pre_start past its run.
+Vpre_ref pre_ref_source 0 pulse(0 {vdd} {pre_start} 1p 1p {pre_spacing/4} {pre_spacing} {pre_count})
+Vpre_fb pre_fb_source 0 pulse(0 {vdd} {pre_start+pre_spacing/2} 1p 1p {pre_spacing/4} {pre_spacing} {pre_count})
+Apre_clock [pre_ref_source pre_fb_source] [pre_ref pre_fb] cosim_clock_bridge
+Acosim_ref_gate [cosim_ref_in pre_ref] cosim_ref cosim_or
+Acosim_fb_gate [cosim_fb_in pre_fb] cosim_clock cosim_or
+.model cosim_or d_or rise_delay=1e-12 fall_delay=1e-12
+
 Acosim_logic [cosim_ref cosim_clock] [cosim_mod cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] cosim_logic
 .model cosim_logic d_cosim simulation="ivlng" sim_args=["dsm_cancel.vvp"] delay=2e-11
 * d_cosim passes on only the changes of an output, so a code bit that keeps its value from

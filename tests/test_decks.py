@@ -171,10 +171,9 @@ def run_seed(corner, folder, monkeypatch):
 
 
 def run_qdac(corner, folder, monkeypatch):
-    netlist = folder / "qdac_cells.spice"
-    netlist.write_text(corner.netlist.read_text() + (ROOT / "spice" / "qdac.sp").read_text())
-    qdac.Runs(folder / "qdac", corner.header, netlist, corner.vdd).run(
-        "probe", netlist.read_text(), 0.35)
+    # the corner's cells hold qdac, as ngspice.BLOCKS does
+    qdac.Runs(folder / "qdac", corner.header, corner.netlist, corner.vdd).run(
+        "probe", corner.netlist.read_text(), 0.35)
 
 
 CLOCK = ([4e-9], 2e-9)
