@@ -25,12 +25,11 @@ FRACTION = loop.FRACTION
 ICP = RATIO - 4
 TARGET = loop.target_hz()
 CYCLES = 10
-# Icarus takes the x to 1 of fb, which starts high, as the wrapper's first edge. The deck
-# preclocks the logic with PRE_EDGES fb edges and falling edges of ref before the core's first
-# cycle, the first of them in reset with the x to 1, so that the modulator and the cancel logic,
-# whose pipeline takes two falling edges of ref from a capture to a code, run as in lock from
-# that cycle on. Started from reset at the first cycle, the logic left three cycles without a
-# code, whose 27 fC moved the loop by about 70 ps for the whole run.
+# The deck preclocks the logic with PRE_EDGES fb edges and falling edges of ref before the
+# core's first cycle, the first RESET_EDGES fb edges of them in reset, so that the modulator and
+# the cancel logic, whose pipeline takes two falling edges of ref from a capture to a code, run as
+# in lock from that cycle on. Started from reset at the first cycle, the logic left three cycles
+# without a code, whose 27 fC moved the loop by about 70 ps for the whole run.
 RESET_EDGES = 2
 PRE_EDGES = 16  # pre_count of cancel.sp
 SKIP = 0
@@ -225,7 +224,7 @@ def predicted_bits(folder, cycles_count):
     modulator behind the wrapper's reset and the preclocking, and the fraction of each edge;
     both from PRE_EDGES edges ahead of the core's first on."""
     import pll_model
-    held = RESET_EDGES - 1
+    held = RESET_EDGES
     words, bits = pll_model.rtl_bits(folder, RATIO, FRACTION, 0, cycles_count + PRE_EDGES - held)
     bits = np.concatenate((np.zeros(held, dtype=np.int64), bits))
     words = np.concatenate((np.full(held, FRACTION), words))
