@@ -3,7 +3,7 @@ CORNER ?= tt
 WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop settle pump cycles model logic flow layout tuning osc-extremes divider-wires hand signoff signoff-2x wire-loads results ci clean
+.PHONY: deps test osc divider loop settle pump cycles cancel model logic flow layout tuning osc-extremes divider-wires hand signoff signoff-2x wire-loads results ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -17,7 +17,7 @@ $(DEPS): requirements.txt
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-osc divider loop pump cycles model logic: $(DEPS)
+osc divider loop pump cycles cancel model logic: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the loop bench's settling run, the transistor detector, pump, amplifier, filter and bias

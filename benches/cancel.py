@@ -33,6 +33,7 @@ CYCLES = 10
 RESET_EDGES = 2
 PRE_EDGES = 16  # pre_count of cancel.sp
 SKIP = 0
+LAST_BIT_READ = 100e-12  # s before the core's first fb edge
 MAX_STEP = 5e-12  # s, 52 steps a ring cycle at 3.875 GHz, as the cycles bench
 E0_POINTS = 2
 PROBE = 6e-9
@@ -219,16 +220,25 @@ def rms(values):
     return float(np.sqrt(np.mean(values ** 2)))
 
 
-def predicted_bits(folder, cycles_count):
-    """The mod bit that each fb edge of the core launches, from the RTL's own profile and
-    modulator behind the wrapper's reset and the preclocking, and the fraction of each edge;
-    both from PRE_EDGES edges ahead of the core's first on."""
+def predicted_bits(folder, cycles_count, held):
+    """The mod bit that each fb edge launches, from the RTL's own profile and modulator behind
+    held edges of the wrapper's reset, and the fraction of each edge; both from the first
+    preclocking edge on, PRE_EDGES ahead of the core's first."""
     import pll_model
-    held = RESET_EDGES
     words, bits = pll_model.rtl_bits(folder, RATIO, FRACTION, 0, cycles_count + PRE_EDGES - held)
     bits = np.concatenate((np.zeros(held, dtype=np.int64), bits))
     words = np.concatenate((np.full(held, FRACTION), words))
     return bits, words / 2 ** 20
+
+
+def reset_edges(candidates, last_bit):
+    """Of candidates, a mapping of the wrapper's reset edges to the bits that follow, the one
+    whose last preclocking bit is last_bit."""
+    matching = [held for held, bits in candidates.items() if bits[PRE_EDGES - 1] == last_bit]
+    if len(matching) != 1:
+        raise MeasurementError(f"{len(matching)} counts of reset edges give the last "
+                               f"preclocking bit {last_bit}")
+    return matching[0]
 
 
 def core_walk(bits, fractions):
@@ -280,7 +290,15 @@ def main():
     fb_edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
     if fb_edges.size == 0:
         raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
-    bits, fractions = predicted_bits(corner.folder, LOCK_FROM + LOCK_DIVISIONS + 1)
+    # Icarus takes the first value of fb, which starts high, as a rising edge at some corners
+    # and not at others, so the wrapper's reset ends one preclocking edge earlier or not. The
+    # last preclocking bit, which stands on mod until the core's first fb edge, tells which.
+    candidates = {held: predicted_bits(corner.folder, LOCK_FROM + LOCK_DIVISIONS + 1, held)
+                  for held in (RESET_EDGES - 1, RESET_EDGES)}
+    last_bit = int(cosim.levels(wave["time"], wave["v(mod)"], [fb_edges[0] - LAST_BIT_READ],
+                                corner.vdd, "v(mod)")[0])
+    held = reset_edges({count: bits for count, (bits, _) in candidates.items()}, last_bit)
+    bits, fractions = candidates[held]
     walk = core_walk(bits, fractions)
     walk_mean = lock_offset(walk)
     bits = bits[PRE_EDGES:]
@@ -288,7 +306,8 @@ def main():
     # The ramp starts half an edge ahead of its mid-rail crossing.
     ref_delay = start_reference(float(fb_edges[0]), zero, walk_mean, ring_period) - EDGE / 2
     stop = ref_delay + (SKIP + CYCLES - 0.25) * REF_PERIOD + 2 * EDGE
-    print(f"  first fb edge at {fb_edges[0] * 1e9:.3f} ns, the RTL's walk centres on "
+    print(f"  {held} fb edges of the wrapper's reset, last preclocking bit {last_bit}; "
+          f"first fb edge at {fb_edges[0] * 1e9:.3f} ns, the RTL's walk centres on "
           f"{walk_mean:+.4f} periods, so the reference starts at {ref_delay * 1e9:.3f} ns; "
           f"e_k planned (ps) " + " ".join(
               f"{(zero + ring_period * (value - walk_mean)) * ps:.1f}"

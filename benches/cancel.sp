@@ -53,9 +53,9 @@ Cw_ref_source ref_source 0 {wload}
 * SENSE CLOCKS
 * sample and compare share one waveform, as the two flops of the logic give it: each toggles a
 * flop delay after every falling edge of ref, high for one cycle and low (hold) for the next.
-* sample is high from the start, so that the comparator starts zeroed. Started in hold instead,
-* its first zeroing put 8 fC into vctrl.
-Vcompare compare_source 0 pulse(0 {vdd} {ref_delay+period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
+* sample is high from the start, so that the comparator starts zeroed, and the first hold spans
+* the pulses of cycle 1. Started in hold instead, its first zeroing put 8 fC into vctrl.
+Vcompare compare_source 0 pulse(0 {vdd} {ref_delay+3*period/2+sense_delay} {edge} {edge} {period-edge} {2*period})
 Vsample sample_source compare_source pwl(0 {vdd} {ref_delay+period/2+sense_delay} {vdd} {ref_delay+period/2+sense_delay+edge} 0)
 Rcompare compare_source sense_compare {source_ohms*rscale}
 Rsample sample_source sense_sample {source_ohms*rscale}

@@ -207,3 +207,18 @@ def test_sense_decisions_fail_without_compare_or_a_held_cycle():
     del high["v(sense_sign)"]
     with pytest.raises(MeasurementError, match="sense_sign"):
         cancel.sense_decisions(high, ref, VDD)
+
+
+# RESET EDGES OF THE WRAPPER
+
+def test_reset_edges_picks_the_count_whose_last_preclocking_bit_matches():
+    one = np.zeros(cancel.PRE_EDGES + 4, dtype=int)
+    two = one.copy()
+    one[cancel.PRE_EDGES - 1] = 1
+    assert cancel.reset_edges({1: one, 2: two}, 1) == 1
+    assert cancel.reset_edges({1: one, 2: two}, 0) == 2
+    assert cancel.reset_edges({2: two, 1: one}, 1) == 1
+    with pytest.raises(MeasurementError):
+        cancel.reset_edges({1: two, 2: two}, 0)
+    with pytest.raises(MeasurementError):
+        cancel.reset_edges({1: one, 2: one}, 0)
