@@ -22,11 +22,8 @@ Acosim_fb_gate [cosim_fb_in pre_fb] cosim_clock cosim_or
 
 Acosim_logic [cosim_ref cosim_clock] [cosim_mod cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] cosim_logic
 .model cosim_logic d_cosim simulation="ivlng" sim_args=["dsm_cancel.vvp"] delay=2e-11
-* d_cosim passes on only the changes of an output, so a code bit that keeps its value from
-* reset (0) stays unknown in ngspice, and this bridge drives unknown low. The logic's reset
-* test in Icarus is what catches a truly unknown output.
-Acosim_code [cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] [code_sign code5 code4 code3 code2 code1 code0] cosim_code_bridge
-.model cosim_code_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1e-11 t_fall=1e-11
+* An unknown code bit sits at mid-rail, where the benches' reading of the code fails.
+Acosim_code [cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] [code_sign code5 code4 code3 code2 code1 code0] cosim_drive_bridge
 * The code changes only after the falling edge of ref, between two DAC pulses, so 1 kOhm, about
 * a small gate's output, stands for the logic's drivers.
 Rcode_sign code_sign dac_sign {1k*rscale}
