@@ -2,19 +2,19 @@
 
 * REFERENCES
 * Every leg copies the pump's unit diode on iu at its density, l=480n and 0.11 V of
-* degeneration, so a unit is Iu/8 with about 3 % of sigma and the 32-unit leg about 0.5 %.
+* degeneration, so a unit is Iu/8 with about 3 % of sigma and the 32-unit leg about 0.6 %.
 * The cascodes are slvt at two fins a unit with their gates on the main devices' own gate
 * voltage, which leaves each main device about 85 mV of Vds. Their gates are filtered so that
 * the switched drains do not kick iu or pgate.
 Rncascode iu ncascode {200k*rscale}
 Cncascode ncascode vss {1p*cscale} $ holds the gates within 0.1 mV through a pulse
-Ncopy copy_mid iu copy_source vss nmos_lvt l=480n nfin=512 asej={512*1.458e-15} adej={512*1.458e-15} psej={512*0.162e-6} pdej={512*0.162e-6} $ 32 units into the PMOS reference, 0.9 mV of sigma
-Rcopy copy_source vss {11k*rscale}
-Ncopy_cascode pgate ncascode copy_mid vss nmos_slvt l=20n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ as a leg's cascode, so the copy sees the legs' Vds
+Ncopy copy_mid iu copy_source vss nmos_lvt l=480n nfin=1024 asej={1024*1.458e-15} adej={1024*1.458e-15} psej={1024*0.162e-6} pdej={1024*0.162e-6} $ 64 units into the PMOS reference, 0.6 mV of sigma, as the pump's diode
+Rcopy copy_source vss {5.5k*rscale}
+Ncopy_cascode pgate ncascode copy_mid vss nmos_slvt l=20n nfin=128 asej={128*1.458e-15} adej={128*1.458e-15} psej={128*0.162e-6} pdej={128*0.162e-6} $ as a leg's cascode, so the copy sees the legs' Vds
 * The reference's cascode shares its gate, so its main device sits at the source legs' Vsd.
-Rpref vdd pref_source {11k*rscale}
-Npref pref_mid pgate pref_source vdd pmos_lvt l=480n nfin=512 asej={512*1.458e-15} adej={512*1.458e-15} psej={512*0.162e-6} pdej={512*0.162e-6} $ at the source legs' density
-Npref_cascode pgate pgate pref_mid vdd pmos_slvt l=20n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ as a source leg's cascode
+Rpref vdd pref_source {5.5k*rscale}
+Npref pref_mid pgate pref_source vdd pmos_lvt l=480n nfin=1024 asej={1024*1.458e-15} adej={1024*1.458e-15} psej={1024*0.162e-6} pdej={1024*0.162e-6} $ at the source legs' density
+Npref_cascode pgate pgate pref_mid vdd pmos_slvt l=20n nfin=128 asej={128*1.458e-15} adej={128*1.458e-15} psej={128*0.162e-6} pdej={128*0.162e-6} $ as a source leg's cascode
 Rpcascode pgate pcascode {200k*rscale}
 Cpcascode pcascode vss {1p*cscale}
 
