@@ -20,6 +20,11 @@ test: $(DEPS)
 osc divider loop pump cycles model logic: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# cancellation DAC bench: INL under 20 mismatch seeds, fed by the bias and the pump's unit diode
+.PHONY: qdac
+qdac: $(DEPS)
+	signoff sim $(CONFIG) qdac --corner $(CORNER)
+
 # the loop bench's settling run, the transistor detector, pump, amplifier, filter and bias
 # around a behavioural ring and divider fitted at the corner, for design work outside CI
 settle: $(DEPS)

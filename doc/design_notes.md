@@ -532,6 +532,84 @@ Under the 20 seeds (sigma 20 mV/sqrt(nfin) on every device of bias, cp and cp_am
 - **Ring's top past the divider at ss_hot_rlow.** The restored headroom raised Iref there by 3.4 % and the ring's top to 8.017 GHz, where the divider's 20 % segment miscounts. The ring's PMOS copy went from 640 fins, eight times the new reference, to 616 (see the reference above).
 - **Start-up with Nsense fast.** At ff_cold_rhigh with Nsense 3 sigma fast, ref sits near 0.19 V, the 8-fin Nstart_down let start rise to 0.32 V, and Nstart put 1.5 µA into vbp (scratch DC run). With 32 fins start stays at 13 mV there and at 44 mV with 6 sigma.
 
+## Cancellation DAC
+
+The DAC (`spice/qdac.sp`, 162 devices) has six binary sink legs and six binary source legs in sign-magnitude. Every leg is always on and is steered to vctrl while strobe is high, or to a rail (vdd for a sink leg, vss for a source leg) otherwise. A sink leg copies the pump's unit diode on iu at its density, 16 fins at l=480n for each unit of Iu/8, with 352 kΩ over its units of degeneration (0.11 V, as the pump's legs). The source legs copy a PMOS reference at the same density, which a 1,024-fin NMOS copy of the unit diode feeds. Each main device has an slvt cascode at two fins a unit whose gate is the main's own gate voltage through 200 kΩ and 1 pF, which leaves the main about 85 mV of Vds and keeps the switched drains off iu and pgate (at most 0.04 mV of kick on the cascode gates at tt). The copy and the reference are cascoded as the legs, so both halves see the same drain voltages.
+
+A leg's two switches share one drain. The switch to the rail is rvt at eight units a fin, so the drain sits one Vgs from its rail, near vmid, while the leg is idle, and the switch to vctrl is lvt at two units a fin, a triode switch of about 10 mV. The drain therefore hardly moves when the leg fires near vmid. A source leg's switches are driven by a NAND3 of strobe, the source side (sign and hold low) and its bit, and a sink leg's by a NOR2 of its inverted bit and one NAND2 of strobe and the sink side, each with an inverter for the rail switch. A leg whose bit is low toggles nothing, and hold high fires nothing.
+
+| Part | Devices | Size | Reason |
+|---|---|---|---|
+| main device | nmos_lvt, pmos_lvt, l=480n | 16 fins a unit (16 to 512) | the pump diode's 20 nA a fin, Iu/8 a unit |
+| degeneration | ideal resistor | 352 kΩ over the leg's units | 0.11 V, as the pump's legs |
+| cascode | nmos_slvt, pmos_slvt, l=20n | 2 fins a unit | about 85 mV of Vds on the main, gate on the main's gate voltage |
+| switch to vctrl | nmos_lvt, pmos_lvt, l=20n | 1 fin for two units, at least 1 | about 10 mV in triode |
+| switch to the rail | nmos_rvt, pmos_rvt | 1 fin for eight units at 20n; 1 fin at 220n, 104n and 48n on the 1, 2 and 4-unit legs | the same Vgs on every leg, the drain near vmid |
+| NMOS copy | nmos_lvt, l=480n, 5.5 kΩ, 128-fin cascode | 1,024 fins | 64 units into the PMOS reference, 0.6 mV of sigma |
+| PMOS reference | pmos_lvt, l=480n, 5.5 kΩ, 128-fin cascode on the same gate | 1,024 fins | the source legs' density and Vsd |
+| source leg's NAND3 | lvt, strobe's PMOS 3 fins, NMOS 1 fin | | ends the pulse one gate after strobe, starts it as late as a sink leg |
+| sink leg's NOR2 | lvt, PMOS 2 fins, NMOS on fire 3 fins | | |
+| NAND2 of strobe and the sink side | lvt, strobe's PMOS 10 fins, NMOS 6 fins | | drives six NOR2 inputs |
+
+Each switch turns one gate (source legs) or two gates (sink legs) after strobe, so a pulse is 1,975 to 1,987 ps wide and ends 13 to 20 ps after strobe's fall, before the code can change 25 ps after it. The two halves' widths differ by at most 2 ps. The DAC draws about 190 units of Iu/8 (59 µA at tt), a third of them in the reference chain.
+
+### Bench
+
+`benches/qdac.py` (command bench `qdac`) runs the DAC with the bias block, the pump and the pump's amplifier, with vctrl held at vdd/2 by a source and the pump idle at N = 16. It inserts a 0 V meter between each leg's main device and its cascode and one between vctrl and each leg's switch, in the netlist text it writes, and runs one deck a netlist.
+- The transient's first point is the DC operating point with strobe low, where every leg's meter gives its current.
+- The transient fires four codes, +63, -0, -63 and +0, each for one reference cycle of 4 ns, with the code changing 25 ps after each fall of strobe. Each leg's charge comes from its own meter in the cycle of its sign's full code, and every leg's idle charge from the zero of each sign. A leg's charge is its DC current times T_ref/2 plus its switching charge, the part of the transient's charge that the DC current does not give.
+- The charge of each of the 128 words (-63 to -1, -0, +0, 1 to 63) is the sum of its legs' charges. INL is the worst deviation from the least-squares straight line over all words, in LSB of that line's slope, and each half's gain is the slope of its own line over Iu·T_ref/16 with the netlist's own Iu.
+- The 20 seeds draw delvtrand with sigma = 20 mV/sqrt(nfin) on every device of qdac, bias and cp, seeds 1 to 20, in netlist order, and start from the nominal netlist's operating point. Two more runs of the nominal netlist hold vctrl at 0.2 V and at vdd - 0.2 V.
+- The OSDI devices give no truncation error, so the step is 200 ps except on a 5 ps grid of flat points from 10 ps before to 60 ps after each firing edge of strobe. Without the grid the transient stopped with "Timestep too small" 44 ps after the -63 cycle began, even at a 10 ps largest step. On an earlier netlist a 2 ps grid with a 50 ps step moved the nominal INL by 0.003 LSB and the leg charges by 0.01 % at tt against this setting, at three times the CPU (scratch).
+- `transfer(folder, header, netlist, vdd, seeds)` gives the model bench the nominal netlist's and each seed's leg charges, and `code_charges()` and `linearity()` turn them into the transfer and its INL.
+
+### Results
+
+`signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/qdac_CORNER` on 4c656e8, schematic with 1x wire loads, two runs at a time while other workers' runs shared the machine (load average 5 to 8 on 8 cores). CPU is the bench's own ledger.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| dac_inl, worst of nominal and 20 seeds (LSB, at most 1) | 0.569 (seed 6) | 0.605 (seed 18) | 0.587 (seed 6) | 0.606 (seed 18) | 0.690 (seed 6) |
+| INL of the nominal netlist (LSB) | 0.088 | 0.122 | 0.134 | 0.091 | 0.174 |
+| q_lsb, the line's slope (fC) | 0.6079 | 0.4471 | 0.8046 | 0.7792 | 0.4941 |
+| gain of the negative and positive halves | 0.9703, 0.9729 | 0.9576, 0.9524 | 0.9733, 0.9795 | 0.9725, 0.9735 | 0.9619, 0.9705 |
+| charge at code 0 (fC) | -0.0058 | +0.0053 | -0.0143 | +0.0051 | -0.0144 |
+| narrowest pulse, latest end after strobe's fall (ps) | 1983, 16.1 | 1975, 20.3 | 1987, 13.2 | 1975, 20.1 | 1987, 13.4 |
+| CPU (s) | 72.7 | 74.4 | 72.8 | 64.3 | 81.0 |
+
+- About 1.6 % of the 2.7 % of gain below 1.0 at tt is the main devices' current at 85 mV of Vds, and the rest is the width and the switching charge. The logic's gain calibration takes it up.
+- The worst seeds are set by the two halves' gains (seed 6 at ff_cold_rhigh: 0.9488 and 0.9816), whose spread comes from the PMOS reference chain and each half's sum of legs. With the chain at 512 fins that seed read 0.776 LSB (on b217434, same command), 0.650 at tt.
+- The planted fault `tests/faults/qdac_leg.patch` (the 16-unit sink leg built as 8 units) reads inl_lsb = 5.768 LSB at tt (seed 17, 5.456 on the nominal netlist), with the bench running to its figures, in a copy of 4c656e8 with the patch applied (`signoff sim ... qdac --corner tt`, 79.9 s of CPU by `/usr/bin/time`).
+
+### Control window
+
+The row is judged with vctrl at vdd/2. At the window's edges the half whose legs run out of headroom loses 10 to 24 % of its charge and the other half gains 4 to 8 %, so the transfer bends at code 0. The figures are from the same runs, nominal netlist.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| INL at vctrl = 0.2 V (LSB) | 3.27 | 4.54 | 2.42 | 3.67 | 3.52 |
+| gain of the negative half at 0.2 V | 0.837 | 0.776 | 0.875 | 0.814 | 0.831 |
+| INL at vctrl = vdd - 0.2 V (LSB) | 3.70 | 5.53 | 2.59 | 4.95 | 3.51 |
+| gain of the positive half at vdd - 0.2 V | 0.808 | 0.724 | 0.860 | 0.740 | 0.825 |
+
+A sink leg needs 0.11 V of degeneration, about 85 mV on its main device and 80 mV on its cascode, about 0.28 V in all. At vctrl = 0.2 V its cascode leaves saturation, the main's drain falls by about 20 mV with its 1.4 fF a unit, and that charge, with 1.5 % of the current, is lost from the pulse (tt). The source legs mirror this at the top. The other half's drain follows vctrl away from vmid through its triode switch and gives its charge to vctrl. A smaller degeneration would cost mismatch, which sets the row now. A gain for each half in the calibration would take up most of the bend, which was not tried.
+
+### Design failures
+
+- **Complementary switches on one gate.** The first cut drove an NMOS switch to vctrl and a PMOS switch to vdd (and the mirror for the source legs) from one gate, so the shared drain swung between vdd and vctrl, and code +63 gave 28.4 fC of 39.4 at tt (scratch). Both switches of a leg are now of one type.
+- **Rail switches at one fin a unit.** The shared drains sat at 0.41 V (sinks) and 0.28 V (sources) at tt, 60 to 80 mV from vmid, and the halves' gains differed by 1.5 % (0.924 and 0.938, nominal INL 0.25 LSB, scratch). The rail switches are rvt at eight units a fin.
+- **rvt switches to vctrl.** At eight units a fin the switch to vctrl was near saturation at vmid, its drain moved 36 to 57 mV, and at ss_hot_rlow the PMOS cascode left saturation, so the halves differed by 4 % there (nominal INL 0.67 LSB, scratch). They are lvt at two units a fin.
+- **Small legs' rail switches.** At one fin the 1, 2 and 4-unit legs ran at lower density, their drains sat 80 to 90 mV from the large legs', and the nominal INL read 0.28 LSB at code +7 at tt (scratch). They are lengthened to the large legs' Vgs.
+- **Pulse end after the code change.** With a NAND3, an inverter, a NAND2 and an inverter from strobe, the sink legs' pulses ended 39 ps after strobe's fall at tt, after the code may change. The source legs now turn through one gate and the sink legs through two, with wider strobe devices (13 to 20 ps over the corners).
+- **Unequal widths.** The sink legs then started 19 ps later than the source legs, so their pulses were 12 ps shorter and the halves differed by 0.8 % at tt. The source legs' NAND3 has 1-fin NMOS, which starts them as late.
+- **CPU of the bench.** With a 2 ps grid after every edge a run took 21 s of CPU (scratch). The grid above and the nominal operating point as a guess for the seeds bring a seed to about 3 s.
+
+### Not done
+
+- hold high is not in the bench. A hand run of the first cut at tt gave 0.0017 fC for code +63 with hold high and -0.006 fC for code -0.
+- The bench was not run at doubled wire loads.
+- The DAC is judged alone, with vctrl held by a source. The loop, the pump's spur and the residual with the DAC in the core are the core's benches.
+
 ## Operating point of the whole core
 
 - The operating point of pll_core failed at tt: Newton, gmin stepping, source stepping and the transient operating point all gave up on the detector's precharge stack (`Timestep too small; initial timepoint`). The dynamic nodes of the detector and the divider have no DC path, so the matrix is singular there. A transient operating point with a 2 ps step converged, but it ends after 1 ns, long before the 20 kHz vbias filter settles, and the ring then stayed stopped. The core decks run with `rshunt=1e10`, a 10 GΩ shunt on every node (35 pA at mid-rail, far below any current that matters here). With a 1 GΩ shunt the ring ran 2.4 % slower over the first 4 ns, and 100 GΩ did not converge. pd now resets the detector and the divider, so those blocks have a single state, but the decks that hold the ring and the bias block still find no operating point at −40 °C without a shunt (see the ring's design failures), so they keep 10 GΩ and say so beside the option. The detector's deck and the divider deck run without one.
