@@ -34,6 +34,7 @@ MISMATCH_CELLS = ("bias", "cp", "qdac")
 # own meter at once, and the two zeros the charge of each leg that does not fire. After each full
 # code the bits fall, so a pulse that outlived the code change would lose charge.
 CYCLES = ((0, TOP), (1, 0), (1, TOP), (0, 0))
+HELD_CODE = (0, TOP)  # asked for with hold high in a last cycle of the nominal run
 FIRST_RISE = 0.5e-9  # cycle k is read from k * REF_PERIOD to (k + 1) * REF_PERIOD
 # The OSDI devices give ngspice no truncation error, so the step sits at its maximum away from the
 # breakpoints. Flat points on a fine grid follow each edge of strobe and of the code, where the
@@ -53,7 +54,8 @@ class LegCharges(NamedTuple):
     full code of its sign; idle maps each sign (0, 1) to the charge of every leg in the cycle of
     code 0 of that sign. current maps each leg to its DC current into vctrl (A, sinks negative),
     unit to Iu (A) as delivered by the bias, width to the pulse of each leg's switch (s) and end
-    to the end of that pulse after strobe's fall (s, both at 50 %).
+    to the end of that pulse after strobe's fall (s, both at 50 %). held is the charge of every leg
+    with code +63 and hold high (C), or None where the run had no such cycle.
     """
     seed: object
     fire: dict
@@ -62,6 +64,7 @@ class LegCharges(NamedTuple):
     unit: float
     width: dict
     end: dict
+    held: object = None
 
 
 # NETLIST
@@ -150,14 +153,17 @@ def pwl(corners, points=()):
     return "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in merged) + ")"
 
 
-def stimulus(vdd, vctrl, cycles=CYCLES, step=None, fine=None):
-    """Strobe, sign and code of a run of the cycles, with vctrl held at vctrl, at a largest step of
-    step (COARSE_STEP unless given) and flat points every fine after the firing edges. Returns the
-    text and the stop time."""
+def stimulus(vdd, vctrl, cycles=CYCLES, step=None, fine=None, held=False):
+    """Strobe, sign, code and hold of a run of the cycles, with vctrl held at vctrl, at a largest
+    step of step (COARSE_STEP unless given) and flat points every fine after the firing edges.
+    With held, one more cycle asks for code +63 with hold high. Returns the text and the stop
+    time."""
     step = COARSE_STEP if step is None else step
+    points = grid(cycles, fine)
+    holds = [0] * len(cycles) + ([1] if held else [])
+    cycles = tuple(cycles) + (HELD_CODE,) * held
     starts = rises(cycles)
     stop = len(cycles) * REF_PERIOD
-    points = grid(cycles, fine)
     strobe = [(0.0, 0.0)]
     for start in starts:
         strobe += [(start, 0.0), (start + EDGE, vdd), (start + REF_PERIOD / 2, vdd),
@@ -177,6 +183,7 @@ def stimulus(vdd, vctrl, cycles=CYCLES, step=None, fine=None):
     for bit in reversed(range(BITS)):
         values = [(magnitude >> bit) & 1 for _, magnitude in cycles]
         lines.append(f"Vcode{bit} code{bit}_source 0 {pwl(levels(values), points)}")
+    lines.append(f"Vhold_dac hold_source 0 {pwl(levels(holds), points)}")
     return "\n".join(lines) + "\n", stop
 
 
@@ -242,6 +249,18 @@ def leg_charges(raw, vdd, seed=None, cycles=CYCLES):
     if not np.isfinite(unit) or unit <= 0:
         raise MeasurementError(f"the unit current {unit} A is not positive")
     return LegCharges(seed, fire, idle, current, unit, width, end)
+
+
+def held_charge(raw, cycles=CYCLES):
+    """Charge of every leg (C) in the cycle after the cycles, which asks for code +63 with hold high."""
+    time = measure.vector("time", raw.get("time", []))
+    total = 0.0
+    for leg in LEGS:
+        name = f"i(v.xdac.vswitch_{leg})"
+        if name not in raw:
+            raise MeasurementError(f"the run holds no {name}")
+        total -= float(window_charges(time, raw[name], [len(cycles) * REF_PERIOD])[0])
+    return total
 
 
 def code_charges(legs):
@@ -339,7 +358,7 @@ class Runs:
     def write_includes(self, folder, core=False, netlist=None):
         ngspice.write_includes(self, folder, core, netlist)
 
-    def run(self, name, netlist, vctrl):
+    def run(self, name, netlist, vctrl, held=False):
         """One run in its own folder, repeated as SETTINGS and the guess allow; its CPU, this
         process's share included, goes in cpu."""
         start = cpu_now()
@@ -349,7 +368,7 @@ class Runs:
         try:
             self.write_includes(folder, netlist=metered_netlist(netlist))
             for index, ((fine, coarse), guess) in enumerate(tries):
-                text, _ = stimulus(self.vdd, vctrl, step=coarse, fine=fine)
+                text, _ = stimulus(self.vdd, vctrl, step=coarse, fine=fine, held=held)
                 (folder / STIMULUS).write_text(text + (guess + "\n" if guess else ""))
                 try:
                     return ngspice.run(DECK, folder, DECK.stem).raw()
@@ -380,9 +399,10 @@ def transfer(folder, header, netlist, vdd, seeds=SEEDS, vctrl=None, runs=None):
     runs = Runs(folder, header, netlist, vdd) if runs is None else runs
     level = vdd / 2 if vctrl is None else vctrl
     raw = runs.run("nominal" if vctrl is None else f"nominal_{1e3 * vctrl:.0f}mV", runs.text,
-                   level)
+                   level, held=vctrl is None)
     runs.guess = nodeset(raw)
-    results = [leg_charges(raw, vdd)]
+    nominal = leg_charges(raw, vdd)
+    results = [nominal._replace(held=held_charge(raw)) if vctrl is None else nominal]
     for seed in seeds:
         text, _ = mismatch_netlist(runs.text, MISMATCH_CELLS, seed)
         results.append(leg_charges(runs.run(f"seed_{seed:02d}", text, level), vdd, seed))
@@ -429,6 +449,7 @@ def main():
     for sign in (0, 1):
         print(f"  code {'+-'[sign]}0: the legs put {sum(nominal.idle[sign].values()) * fc:+.5f} fC "
               "into vctrl", file=sys.stderr)
+    print(f"  code +63 with hold high: {nominal.held * fc:+.5f} fC", file=sys.stderr)
     print("  INL: worst deviation of the 128 words (-63..-1, -0, +0, 1..63) from their "
           "least-squares straight line, in LSB of that line's slope. A word's charge is the sum "
           "of its legs' charges, each leg's the DC current through its own meter at the operating "
@@ -470,6 +491,7 @@ def main():
     ngspice.figure("gain_negative", nominal_line.negative / ideal)
     ngspice.figure("gain_positive", nominal_line.positive / ideal)
     ngspice.figure("code0_fc", zero_charge(nominal) * fc)
+    ngspice.figure("hold_fc", nominal.held * fc)
     ngspice.figure("pulse_width_ps", min(nominal.width.values()) * 1e12)
     ngspice.figure("pulse_end_ps", max(max(legs.end.values()) for legs in results) * 1e12)
     ngspice.figure("inl_low_lsb", edges["low"][2].inl_lsb)

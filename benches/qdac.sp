@@ -33,7 +33,8 @@ Xamp vctrl dump dump iamp vdd 0 cp_amp
 Vctrl vctrl 0 {vctrl_level}
 
 * DAC
-* strobe and the code come from the stimulus through the output resistance of a logic gate.
+* strobe, the code and the DAC's hold come from the stimulus through the output resistance of a
+* logic gate, while the pump's hold stays low.
 Rstrobe strobe_source strobe {source_ohms*rscale}
 Rsign sign_source sign {source_ohms*rscale}
 Rcode5 code5_source code5 {source_ohms*rscale}
@@ -42,7 +43,8 @@ Rcode3 code3_source code3 {source_ohms*rscale}
 Rcode2 code2_source code2 {source_ohms*rscale}
 Rcode1 code1_source code1 {source_ohms*rscale}
 Rcode0 code0_source code0 {source_ohms*rscale}
-Xdac code5 code4 code3 code2 code1 code0 sign strobe hold iu vctrl vdd 0 qdac
+Rhold_dac hold_source dac_hold {source_ohms*rscale}
+Xdac code5 code4 code3 code2 code1 code0 sign strobe dac_hold iu vctrl vdd 0 qdac
 
 * The first point of the transient is the DC operating point, with strobe low.
 .options method=trap

@@ -8,3 +8,4 @@ Vcode3 code3_source 0 PWL(0 {vdd} 2.535n {vdd} 2.555n 0)
 Vcode2 code2_source 0 PWL(0 {vdd} 2.535n {vdd} 2.555n 0)
 Vcode1 code1_source 0 PWL(0 {vdd} 2.535n {vdd} 2.555n 0)
 Vcode0 code0_source 0 PWL(0 {vdd} 2.535n {vdd} 2.555n 0)
+Vhold_dac hold_source 0 0

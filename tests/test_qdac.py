@@ -86,6 +86,21 @@ def test_code_changes_25_ps_after_strobe_falls():
     assert f"vctrl_level=0.35 stop={stop:.9g}" in lines[0]
 
 
+def test_a_held_run_asks_for_code_63_with_hold_high_last():
+    text, stop = qdac.stimulus(VDD, 0.35, held=True)
+    lines = text.splitlines()
+    assert stop == pytest.approx(5 * 4e-9)
+    hold = pwl_points(next(line for line in lines if line.startswith("Vhold_dac")))
+    code5 = pwl_points(next(line for line in lines if line.startswith("Vcode5")))
+    sign = pwl_points(next(line for line in lines if line.startswith("Vsign")))
+    assert np.interp([1e-9, 13e-9, 17e-9], *hold) == pytest.approx([0, 0, VDD])
+    assert np.interp([13e-9, 17e-9], *code5) == pytest.approx([0, VDD])
+    assert np.interp(17e-9, *sign) == pytest.approx(0)
+    plain, _ = qdac.stimulus(VDD, 0.35)
+    hold = pwl_points(next(line for line in plain.splitlines() if line.startswith("Vhold_dac")))
+    assert np.all(hold[1] == 0)
+
+
 def test_grid_follows_only_the_firing_edges():
     points = qdac.grid()
     rises = qdac.rises()
@@ -182,6 +197,23 @@ def test_a_leg_that_fires_twice_or_never_fails():
         (raw["time"] > 13e-9) & (raw["time"] < 14e-9), VDD, 0.0))
     with pytest.raises(MeasurementError, match="2 pulses"):
         qdac.leg_charges(raw, VDD)
+
+
+def test_held_charge_reads_the_cycle_after_the_four():
+    raw = record(ideal_charges(), extra=[(3, 1e-18)])
+    time = raw["time"]
+    late = np.sort(np.concatenate([time, np.linspace(16e-9, 20e-9, 2001)[1:]]))
+    raw = {name: (late if name == "time" else np.interp(late, time, values))
+           for name, values in raw.items()}
+    inside = (late > 16.5e-9) & (late < 18.5e-9)
+    raw["i(v.xdac.vswitch_source5)"] = np.where(inside, -2e-18 / 2e-9, 0.0)
+    assert qdac.held_charge(raw) == pytest.approx(2e-18, rel=1e-2)
+    del raw["i(v.xdac.vswitch_sink5)"]
+    with pytest.raises(MeasurementError):
+        qdac.held_charge(raw)
+    with pytest.raises(MeasurementError):
+        qdac.held_charge({"time": time, **{f"i(v.xdac.vswitch_{leg})": np.zeros(time.size)
+                                           for leg in qdac.LEGS}})
 
 
 def test_window_charges_integrate_whole_periods():
