@@ -557,7 +557,7 @@ Each switch turns one gate (source legs) or two gates (sink legs) after strobe, 
 
 `benches/qdac.py` (command bench `qdac`) runs the DAC with the bias block, the pump and the pump's amplifier, with vctrl held at vdd/2 by a source and the pump idle at N = 16. It inserts a 0 V meter between each leg's main device and its cascode and one between vctrl and each leg's switch, in the netlist text it writes, and runs one deck a netlist.
 - The transient's first point is the DC operating point with strobe low, where every leg's meter gives its current.
-- The transient fires four codes, +63, -0, -63 and +0, each for one reference cycle of 4 ns, with the code changing 25 ps after each fall of strobe. Each leg's charge comes from its own meter in the cycle of its sign's full code, and every leg's idle charge from the zero of each sign. A leg's charge is its DC current times T_ref/2 plus its switching charge, the part of the transient's charge that the DC current does not give.
+- The transient fires four codes, +63, -0, -63 and +0, each for one reference cycle of 4 ns, with the code changing 25 ps after each fall of strobe. The nominal netlist's run adds a fifth cycle that asks for +63 with the DAC's hold high, and reads its charge. Each leg's charge comes from its own meter in the cycle of its sign's full code, and every leg's idle charge from the zero of each sign. A leg's charge is its DC current times T_ref/2 plus its switching charge, the part of the transient's charge that the DC current does not give.
 - The charge of each of the 128 words (-63 to -1, -0, +0, 1 to 63) is the sum of its legs' charges. INL is the worst deviation from the least-squares straight line over all words, in LSB of that line's slope, and each half's gain is the slope of its own line over Iu·T_ref/16 with the netlist's own Iu.
 - The 20 seeds draw delvtrand with sigma = 20 mV/sqrt(nfin) on every device of qdac, bias and cp, seeds 1 to 20, in netlist order, and start from the nominal netlist's operating point. Two more runs of the nominal netlist hold vctrl at 0.2 V and at vdd - 0.2 V.
 - The OSDI devices give no truncation error, so the step is 200 ps except on a 5 ps grid of flat points from 10 ps before to 60 ps after each firing edge of strobe. Without the grid the transient stopped with "Timestep too small" 44 ps after the -63 cycle began, even at a 10 ps largest step. On an earlier netlist a 2 ps grid with a 50 ps step moved the nominal INL by 0.003 LSB and the leg charges by 0.01 % at tt against this setting, at three times the CPU (scratch).
@@ -565,21 +565,22 @@ Each switch turns one gate (source legs) or two gates (sink legs) after strobe, 
 
 ### Results
 
-`signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/qdac_CORNER` on 4c656e8, schematic with 1x wire loads, two runs at a time while other workers' runs shared the machine (load average 5 to 8 on 8 cores). CPU is the bench's own ledger.
+`signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/qdac_CORNER` on 86d0cc3, schematic with 1x wire loads, two runs at a time while other workers' runs shared the machine (load average 5 to 8 on 8 cores). CPU is the bench's own ledger.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
 | dac_inl, worst of nominal and 20 seeds (LSB, at most 1) | 0.569 (seed 6) | 0.605 (seed 18) | 0.587 (seed 6) | 0.606 (seed 18) | 0.690 (seed 6) |
-| INL of the nominal netlist (LSB) | 0.088 | 0.122 | 0.134 | 0.091 | 0.174 |
+| INL of the nominal netlist (LSB) | 0.089 | 0.126 | 0.135 | 0.091 | 0.176 |
 | q_lsb, the line's slope (fC) | 0.6079 | 0.4471 | 0.8046 | 0.7792 | 0.4941 |
-| gain of the negative and positive halves | 0.9703, 0.9729 | 0.9576, 0.9524 | 0.9733, 0.9795 | 0.9725, 0.9735 | 0.9619, 0.9705 |
-| charge at code 0 (fC) | -0.0058 | +0.0053 | -0.0143 | +0.0051 | -0.0144 |
+| gain of the negative and positive halves | 0.9703, 0.9729 | 0.9577, 0.9523 | 0.9733, 0.9795 | 0.9725, 0.9735 | 0.9619, 0.9705 |
+| charge at code 0, the larger of -0 and +0 (fC) | -0.0058 | +0.0053 | -0.0143 | +0.0051 | -0.0144 |
+| charge of code +63 with hold high (fC) | -0.0018 | -0.0034 | -0.0024 | -0.0033 | -0.0026 |
 | narrowest pulse, latest end after strobe's fall (ps) | 1983, 16.1 | 1975, 20.3 | 1987, 13.2 | 1975, 20.1 | 1987, 13.4 |
-| CPU (s) | 72.7 | 74.4 | 72.8 | 64.3 | 81.0 |
+| CPU (s) | 64.9 | 69.5 | 64.6 | 62.6 | 73.7 |
 
 - About 1.6 % of the 2.7 % of gain below 1.0 at tt is the main devices' current at 85 mV of Vds, and the rest is the width and the switching charge. The logic's gain calibration takes it up.
-- The worst seeds are set by the two halves' gains (seed 6 at ff_cold_rhigh: 0.9488 and 0.9816), whose spread comes from the PMOS reference chain and each half's sum of legs. With the chain at 512 fins that seed read 0.776 LSB (on b217434, same command), 0.650 at tt.
-- The planted fault `tests/faults/qdac_leg.patch` (the 16-unit sink leg built as 8 units) reads inl_lsb = 5.768 LSB at tt (seed 17, 5.456 on the nominal netlist), with the bench running to its figures, in a copy of 4c656e8 with the patch applied (`signoff sim ... qdac --corner tt`, 79.9 s of CPU by `/usr/bin/time`).
+- The worst seeds are set by the two halves' gains (0.9488 and 0.9816 for seed 6 at ff_cold_rhigh), whose spread comes from the PMOS reference chain and each half's sum of legs. With the chain at 512 fins that seed read 0.776 LSB (on b217434, same command), 0.650 at tt. The same commands on 4c656e8, without the hold cycle, gave the same dac_inl at every corner.
+- The planted fault `tests/faults/qdac_leg.patch` (the 16-unit sink leg built as 8 units) reads inl_lsb = 5.768 LSB at tt (seed 17, 5.455 on the nominal netlist), with the bench running to its figures, in a copy of 86d0cc3 with the patch applied (`signoff sim signoff/bamspreadclock.toml qdac --corner tt --out build/runs/qdac_fault_tt`, 73.9 s of CPU by `/usr/bin/time`).
 
 ### Control window
 
@@ -592,7 +593,7 @@ The row is judged with vctrl at vdd/2. At the window's edges the half whose legs
 | INL at vctrl = vdd - 0.2 V (LSB) | 3.70 | 5.53 | 2.59 | 4.95 | 3.51 |
 | gain of the positive half at vdd - 0.2 V | 0.808 | 0.724 | 0.860 | 0.740 | 0.825 |
 
-A sink leg needs 0.11 V of degeneration, about 85 mV on its main device and 80 mV on its cascode, about 0.28 V in all. At vctrl = 0.2 V its cascode leaves saturation, the main's drain falls by about 20 mV with its 1.4 fF a unit, and that charge, with 1.5 % of the current, is lost from the pulse (tt). The source legs mirror this at the top. The other half's drain follows vctrl away from vmid through its triode switch and gives its charge to vctrl. A smaller degeneration would cost mismatch, which sets the row now. A gain for each half in the calibration would take up most of the bend, which was not tried.
+A sink leg needs 0.11 V of degeneration, about 85 mV on its main device and 80 mV on its cascode, about 0.28 V in all. At vctrl = 0.2 V its cascode leaves saturation, the main's drain falls by about 20 mV with its capacitance of about 1.4 fF a unit, and that charge, with 1.5 % of the current, is lost from the pulse (tt). The source legs mirror this at the top. The other half's drain follows vctrl away from vmid through its triode switch and gives its charge to vctrl. A smaller degeneration would cost mismatch, which sets the row now. A gain for each half in the calibration would take up most of the bend, which was not tried.
 
 ### Design failures
 
@@ -606,7 +607,6 @@ A sink leg needs 0.11 V of degeneration, about 85 mV on its main device and 80 m
 
 ### Not done
 
-- hold high is not in the bench. A hand run of the first cut at tt gave 0.0017 fC for code +63 with hold high and -0.006 fC for code -0.
 - The bench was not run at doubled wire loads.
 - The DAC is judged alone, with vctrl held by a source. The loop, the pump's spur and the residual with the DAC in the core are the core's benches.
 
