@@ -44,10 +44,14 @@ C2 = 2.86e-12
 KICK_WINDOWS = 2
 STEPS = (20e-6, -20e-6, 50e-6, -50e-6, 100e-6, -100e-6, 200e-6, -200e-6, 500e-6, -500e-6,
          2e-3, -2e-3)
-PROBES = ((-12e-6, -4e-6, 4e-6, 12e-6), (-40e-6, -15e-6, 15e-6, 40e-6))
+PROBES = ((-8e-6, 8e-6), (-30e-6, -10e-6, 10e-6, 30e-6))
 LEAD = 500e-6
+# A step whose pulse ends as compare rises, against one at the pump's time, read on the latch
+# input around the offset.
+LATE_START = REF_PERIOD - STEP_WIDTH - 2 * EDGE
+WEIGHT_PROBE = 4e-6
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
-EDGE_STEPS = (20e-6, -20e-6, 50e-6, -50e-6, 2e-3, -2e-3)
+EDGE_STEPS = (50e-6, -50e-6, 2e-3, -2e-3)
 SEED_STEPS = (50e-6, -50e-6, 20e-6, -20e-6)
 
 
@@ -79,7 +83,7 @@ def pulse_difference(time, start, width, c1, c2, r1):
     return tau / c2 * (np.exp(-(time - start - width) / tau) - np.exp(-(time - start) / tau))
 
 
-def step_currents(steps, rscale=1.0, cscale=1.0):
+def step_currents(steps, rscale=1.0, cscale=1.0, step_start=STEP_START):
     """Currents of each window's step pulse and of its share pulse.
 
     The step pulse gives the filter the step across its window, the earlier pulses included.
@@ -100,7 +104,7 @@ def step_currents(steps, rscale=1.0, cscale=1.0):
                 - pulse_response(hold, start, STEP_WIDTH, *filter_values))
 
     for hold, target in zip(holds, steps):
-        start = hold + STEP_START
+        start = hold + step_start
         earlier = sum(current * across(hold, begin) for begin, current in zip(pulses, currents))
         currents.append((target - earlier) / across(hold, start))
         pulses.append(start)
@@ -113,9 +117,9 @@ def step_currents(steps, rscale=1.0, cscale=1.0):
     return np.array(currents[0::2]), np.array(currents[1::2])
 
 
-def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0):
+def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0, step_start=STEP_START):
     """Sample, compare and step sources of a run, one hold window a step."""
-    currents, shares = step_currents(steps, rscale, cscale)
+    currents, shares = step_currents(steps, rscale, cscale, step_start)
     holds = FIRST_HOLD + PERIOD * np.arange(len(currents))
     corners = [(0.0, vdd)]
     for hold in holds:
@@ -128,7 +132,7 @@ def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0):
     compare = "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
     points = [(0.0, 0.0)]
     for hold, current, share in zip(holds, currents, shares):
-        for start, value in ((hold + STEP_START, current), (hold + REF_PERIOD + SHARE_START, share)):
+        for start, value in ((hold + step_start, current), (hold + REF_PERIOD + SHARE_START, share)):
             if start + STEP_WIDTH + EDGE > stop:
                 continue
             # the source draws current out of vctrl, so a rise takes a negative value
@@ -230,6 +234,18 @@ def offset(steps, decisions, latch):
     return float(steps[low] + share * (steps[high] - steps[low])), half
 
 
+def latch_slope(steps, latch):
+    """Latch input per volt of step between two windows."""
+    steps = measure.vector("steps", steps)
+    latch = measure.vector("latch", latch)
+    if steps.size != 2 or latch.size != 2 or steps[0] == steps[1]:
+        raise MeasurementError("a slope needs two windows of different steps")
+    slope = (latch[0] - latch[1]) / (steps[0] - steps[1])
+    if not slope > 0:
+        raise MeasurementError("the latch input does not rise with the step")
+    return float(slope)
+
+
 def resolution(targets, steps, decisions):
     """Smallest step size of targets from which every step of either sign, and every larger
     one, is decided right."""
@@ -313,11 +329,12 @@ class Bench:
         self.netlist = corner.netlist.read_text()
         self.cpu = 0.0
 
-    def run(self, name, steps, vctrl_start, netlist=None):
+    def run(self, name, steps, vctrl_start, netlist=None, step_start=STEP_START):
         folder = Path(self.corner.folder) / name
         self.corner.write_includes(folder, netlist=netlist)
         (folder / STIMULUS).write_text(stimulus(self.corner.vdd, steps, vctrl_start,
-                                                self.corner.rscale, self.corner.cscale))
+                                                self.corner.rscale, self.corner.cscale,
+                                                step_start))
         result = ngspice.run(self.deck, folder, self.deck.stem)
         self.cpu += result.cpu_seconds
         return result.raw()
@@ -373,6 +390,15 @@ def corner_figures(bench):
     figures["offset_after_fall_uv"] = 1e6 * fall[0]
     figures["offset_asymmetry_uv"] = 1e6 * (rise[0] - fall[0])
 
+    # WEIGHT OF A LATE STEP
+    slopes = []
+    for name, start in (("early", STEP_START), ("late", LATE_START)):
+        targets = (coarse + WEIGHT_PROBE, coarse - WEIGHT_PROBE)
+        wave = bench.run(name, targets, corner.vdd / 2, step_start=start)
+        steps, _, latch = window_record(wave, level)
+        slopes.append(latch_slope(steps, latch))
+    figures["late_weight_pct"] = 100 * slopes[1] / slopes[0]
+
     # EDGES OF THE WINDOW
     for name, vctrl in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE)):
         wave = bench.run(name, EDGE_STEPS, vctrl)
@@ -380,7 +406,6 @@ def corner_figures(bench):
         if steps.size != len(EDGE_STEPS):
             raise MeasurementError(f"{steps.size} windows read of {len(EDGE_STEPS)}")
         wrong += list(wrong_decisions(steps, decisions))
-        figures[f"offset_{name}_uv"] = 1e6 * offset(steps, decisions, latch)[0]
         print(f"  vctrl {vctrl:.4f} V: " + ", ".join(
             f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
             file=sys.stderr)

@@ -164,6 +164,15 @@ def test_offset_fails_unbracketed_or_out_of_order():
         qsense.offset([30e-6], [1, 0], [0.1, 0.0])
 
 
+def test_latch_slope_of_two_windows():
+    assert qsense.latch_slope([4e-6, -4e-6], [0.2, 0.12]) == pytest.approx(1e4)
+    assert qsense.latch_slope([-4e-6, 4e-6], [0.12, 0.2]) == pytest.approx(1e4)
+    with pytest.raises(MeasurementError):
+        qsense.latch_slope([4e-6, -4e-6], [0.12, 0.2])
+    with pytest.raises(MeasurementError):
+        qsense.latch_slope([4e-6, 4e-6], [0.2, 0.12])
+
+
 def test_resolution_is_the_smallest_size_decided_right_from_there_up():
     targets = [20e-6, -20e-6, 50e-6, -50e-6, 100e-6, -100e-6]
     steps = np.array(targets)
