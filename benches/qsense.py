@@ -27,7 +27,9 @@ FIRST_HOLD = 6e-9
 EDGE = 20e-12
 STEP_START = 2e-9
 STEP_WIDTH = 0.5e-9
-SHARE_START = 2.2e-9  # after compare rises, once sign is read
+# The share pulse follows the latest decision (1.25 ns after compare at ss_hot) closely, so that
+# the zeroing has 2 ns to settle on it before the next hold.
+SHARE_START = 1.5e-9
 READ_DELAY = 2e-9
 TAIL = 0.2e-9  # past the last read
 MAX_STEP = 10e-12

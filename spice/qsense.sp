@@ -7,8 +7,8 @@
 Cin vctrl x1 {50f*cscale} $ kT/C near 0.3 mV, 1.7 % of C2
 Nstage1_p y1 x1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two lvt fins, about 10 uA, which zero Cin in about 0.5 ns
 Nstage1_n y1 x1 vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
-Nswitch1_n x1 zero1 y1 vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two fins, so that a large step is zeroed before the next hold
-Nswitch1_p x1 zero1_b y1 vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nswitch1_n x1 zero1 y1 vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ smallest pair, whose charges of opposite sign partly cancel
+Nswitch1_p x1 zero1_b y1 vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ccouple2 y1 x2 {6f*cscale} $ six times the next input's own capacitance, which divides its switch's charge
 Nstage2_p y2 x2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6} $ lvt, gain near 27, settles within the decision delay
 Nstage2_n y2 x2 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
