@@ -1,4 +1,6 @@
 import argparse
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -32,7 +34,9 @@ STEP_WIDTH = 0.5e-9
 SHARE_START = 1.5e-9
 READ_DELAY = 2e-9
 TAIL = 0.2e-9  # past the last read
-MAX_STEP = 10e-12
+# A run whose step fails near a decision (ff_cold) is repeated at the finer step.
+MAX_STEPS = (10e-12, 5e-12)
+STEP_FAILURE = re.compile(r"timestep too small", re.IGNORECASE)
 
 # FILTER, as in spice/lpf.sp before the corner's scales
 R1 = 3.65e3
@@ -51,7 +55,7 @@ LEAD = 500e-6
 # A step whose pulse ends as compare rises, against one at the pump's time, read on the latch
 # input around the offset.
 LATE_START = REF_PERIOD - STEP_WIDTH - 2 * EDGE
-WEIGHT_PROBE = 4e-6
+WEIGHT_PROBE = 15e-6
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 EDGE_STEPS = (50e-6, -50e-6, 2e-3, -2e-3)
 SEED_STEPS = (50e-6, -50e-6, 20e-6, -20e-6)
@@ -119,7 +123,8 @@ def step_currents(steps, rscale=1.0, cscale=1.0, step_start=STEP_START):
     return np.array(currents[0::2]), np.array(currents[1::2])
 
 
-def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0, step_start=STEP_START):
+def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0, step_start=STEP_START,
+             max_step=MAX_STEPS[0]):
     """Sample, compare and step sources of a run, one hold window a step."""
     currents, shares = step_currents(steps, rscale, cscale, step_start)
     holds = FIRST_HOLD + PERIOD * np.arange(len(currents))
@@ -141,7 +146,7 @@ def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0, step_start=STEP_ST
             points += [(start, 0.0), (start + EDGE, -value), (start + STEP_WIDTH, -value),
                        (start + STEP_WIDTH + EDGE, 0.0)]
     step = "PWL(" + " ".join(f"{time:.9e} {value:.6e}" for time, value in points) + ")"
-    return (f".param vctrl_start={vctrl_start:.6g} stop={stop:.9e} max_step={MAX_STEP:.3g}\n"
+    return (f".param vctrl_start={vctrl_start:.6g} stop={stop:.9e} max_step={max_step:.3g}\n"
             f"Vsample sample 0 {sample}\nVcompare compare 0 {compare}\nIstep vctrl 0 {step}\n")
 
 
@@ -248,6 +253,19 @@ def latch_slope(steps, latch):
     return float(slope)
 
 
+def turning_step(steps, decisions):
+    """Middle of the largest step decided as a fall and the smallest decided as a rise, which
+    may overlap by a few microvolts near the offset."""
+    steps = measure.vector("steps", steps)
+    decisions = measure.vector("decisions", decisions)
+    if steps.size != decisions.size:
+        raise MeasurementError("steps and decisions differ in length")
+    falls, rises = steps[decisions == 0], steps[decisions == 1]
+    if falls.size == 0 or rises.size == 0:
+        raise MeasurementError("every decision has one sign, so the offset is not bracketed")
+    return float((falls.max() + rises.min()) / 2)
+
+
 def resolution(targets, steps, decisions):
     """Smallest step size of targets from which every step of either sign, and every larger
     one, is decided right."""
@@ -330,16 +348,27 @@ class Bench:
         self.deck = Path(deck)
         self.netlist = corner.netlist.read_text()
         self.cpu = 0.0
+        self.retries = []
 
     def run(self, name, steps, vctrl_start, netlist=None, step_start=STEP_START):
         folder = Path(self.corner.folder) / name
         self.corner.write_includes(folder, netlist=netlist)
-        (folder / STIMULUS).write_text(stimulus(self.corner.vdd, steps, vctrl_start,
-                                                self.corner.rscale, self.corner.cscale,
-                                                step_start))
-        result = ngspice.run(self.deck, folder, self.deck.stem)
-        self.cpu += result.cpu_seconds
-        return result.raw()
+        for index, max_step in enumerate(MAX_STEPS):
+            (folder / STIMULUS).write_text(stimulus(self.corner.vdd, steps, vctrl_start,
+                                                    self.corner.rscale, self.corner.cscale,
+                                                    step_start, max_step))
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                result = ngspice.run(self.deck, folder, self.deck.stem)
+            except SimulationError as error:
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+                if index + 1 == len(MAX_STEPS) or not STEP_FAILURE.search(str(error)):
+                    raise
+                self.retries.append(f"{name} at a {max_step * 1e12:.0f} ps step")
+                continue
+            self.cpu += result.cpu_seconds
+            return result.raw()
 
 
 def corner_figures(bench):
@@ -356,7 +385,7 @@ def corner_figures(bench):
     window_kick, cycle_kick = kick(wave, level, KICK_WINDOWS)
     read = slice(KICK_WINDOWS, None)
     wrong = list(wrong_decisions(steps[read], decisions[read]))
-    coarse, _ = offset(steps[read], decisions[read], latch[read])
+    coarse = turning_step(steps, decisions)
     figures["resolution_uv"] = 1e6 * resolution(STEPS, steps[read], decisions[read])
     figures["kick_window_uv"] = 1e6 * window_kick
     figures["kick_cycle_uv"] = 1e6 * cycle_kick
@@ -454,6 +483,8 @@ def main():
             figures.update(seed_figures(bench))
             figures["cpu_seeds_s"] = bench.cpu - cpu
         figures["cpu_s"] = cpu
+        print("  runs repeated at a finer step: " + (", ".join(bench.retries) or "none"),
+              file=sys.stderr)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"qsense: {error}", file=sys.stderr)
         return 1

@@ -173,6 +173,13 @@ def test_latch_slope_of_two_windows():
         qsense.latch_slope([4e-6, 4e-6], [0.2, 0.12])
 
 
+def test_turning_step_is_the_middle_of_the_bracket():
+    assert qsense.turning_step([0.2e-6, 0.4e-6, 20e-6, -20e-6], [1, 0, 1, 0]) == pytest.approx(0.3e-6)
+    assert qsense.turning_step([20e-6, -20e-6, 50e-6, -50e-6], [0, 0, 1, 0]) == pytest.approx(35e-6)
+    with pytest.raises(MeasurementError):
+        qsense.turning_step([20e-6, -20e-6], [1, 1])
+
+
 def test_resolution_is_the_smallest_size_decided_right_from_there_up():
     targets = [20e-6, -20e-6, 50e-6, -50e-6, 100e-6, -100e-6]
     steps = np.array(targets)
@@ -231,3 +238,18 @@ def test_the_check_writes_every_file_its_deck_includes(tmp_path, monkeypatch):
     with pytest.raises(ngspice.SimulationError):
         qsense.Bench(corner).run("probe", [20e-6], 0.35)
     assert {"corner.sp", "cells.sp", qsense.STIMULUS} <= set(written)
+
+
+def test_a_failed_step_is_repeated_once_at_the_finer_step(tmp_path, monkeypatch):
+    steps = []
+
+    def failing(deck, folder, name, **options):
+        steps.append((Path(folder) / qsense.STIMULUS).read_text().split("max_step=")[1].split()[0])
+        raise ngspice.SimulationError("qsense: doAnalyses: TRAN:  Timestep too small; time = 1e-07")
+
+    monkeypatch.setattr(ngspice, "run", failing)
+    bench = qsense.Bench(ngspice.HandCorner("tt", tmp_path, cells=qsense.CELLS))
+    with pytest.raises(ngspice.SimulationError):
+        bench.run("probe", [20e-6], 0.35)
+    assert steps == ["1e-11", "5e-12"]
+    assert bench.retries == ["probe at a 10 ps step"]
