@@ -363,7 +363,9 @@ class Bench:
             except SimulationError as error:
                 after = resource.getrusage(resource.RUSAGE_CHILDREN)
                 self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-                if index + 1 == len(MAX_STEPS) or not STEP_FAILURE.search(str(error)):
+                log = folder / f"{self.deck.stem}.log"
+                text = str(error) + (log.read_text() if log.is_file() else "")
+                if index + 1 == len(MAX_STEPS) or not STEP_FAILURE.search(text):
                     raise
                 self.retries.append(f"{name} at a {max_step * 1e12:.0f} ps step")
                 continue
