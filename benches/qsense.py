@@ -51,6 +51,7 @@ KICK_WINDOWS = 2
 STEPS = (20e-6, -20e-6, 50e-6, -50e-6, 100e-6, -100e-6, 200e-6, -200e-6, 500e-6, -500e-6,
          2e-3, -2e-3)
 PROBES = ((-8e-6, 8e-6), (-30e-6, -10e-6, 10e-6, 30e-6))
+FINE_PROBE = 2e-6
 LEAD = 500e-6
 # A step whose pulse ends as compare rises, against one at the pump's time, read on the latch
 # input around the offset.
@@ -58,7 +59,7 @@ LATE_START = REF_PERIOD - STEP_WIDTH - 2 * EDGE
 WEIGHT_PROBE = 15e-6
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 EDGE_STEPS = (50e-6, -50e-6, 2e-3, -2e-3)
-SEED_STEPS = (50e-6, -50e-6, 20e-6, -20e-6)
+SEED_STEPS = (24e-6, -24e-6, 8e-6, -8e-6)
 
 
 # STIMULUS
@@ -216,29 +217,18 @@ def wrong_decisions(steps, decisions):
     return np.flatnonzero((steps > 0) != (decisions == 1))
 
 
-def offset(steps, decisions, latch):
-    """Step at which the decision turns, between the largest step decided as a fall and the
-    smallest decided as a rise, interpolated on the latch input where it changes sign there,
-    or the middle of the two. Returns the offset and the bracket's half width."""
+def offset(steps, decisions):
+    """Middle of the largest step decided as a fall and the smallest decided as a rise, and half
+    the gap between them. Near the offset the two may overlap by the simulator's few microvolts,
+    and the gap is then their overlap."""
     steps = measure.vector("steps", steps)
     decisions = measure.vector("decisions", decisions)
-    latch = measure.vector("latch", latch)
-    if not steps.size == decisions.size == latch.size:
-        raise MeasurementError("steps, decisions and latch inputs differ in length")
+    if steps.size != decisions.size or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("steps and decisions differ in length or a decision is not 0 or 1")
     falls, rises = steps[decisions == 0], steps[decisions == 1]
     if falls.size == 0 or rises.size == 0:
         raise MeasurementError("every decision has one sign, so the offset is not bracketed")
-    low, high = int(np.flatnonzero(decisions == 0)[np.argmax(falls)]), \
-        int(np.flatnonzero(decisions == 1)[np.argmin(rises)])
-    if steps[low] >= steps[high]:
-        raise MeasurementError(f"a step of {steps[low] * 1e6:.2f} uV is decided as a fall and one "
-                               f"of {steps[high] * 1e6:.2f} uV as a rise")
-    half = float((steps[high] - steps[low]) / 2)
-    # Near the offset the latch's own offset can outweigh its input, and the middle stands.
-    if not latch[low] < 0 < latch[high]:
-        return float(steps[low] + half), half
-    share = -latch[low] / (latch[high] - latch[low])
-    return float(steps[low] + share * (steps[high] - steps[low])), half
+    return float((falls.max() + rises.min()) / 2), float(abs(rises.min() - falls.max()) / 2)
 
 
 def latch_slope(steps, latch):
@@ -251,19 +241,6 @@ def latch_slope(steps, latch):
     if not slope > 0:
         raise MeasurementError("the latch input does not rise with the step")
     return float(slope)
-
-
-def turning_step(steps, decisions):
-    """Middle of the largest step decided as a fall and the smallest decided as a rise, which
-    may overlap by a few microvolts near the offset."""
-    steps = measure.vector("steps", steps)
-    decisions = measure.vector("decisions", decisions)
-    if steps.size != decisions.size:
-        raise MeasurementError("steps and decisions differ in length")
-    falls, rises = steps[decisions == 0], steps[decisions == 1]
-    if falls.size == 0 or rises.size == 0:
-        raise MeasurementError("every decision has one sign, so the offset is not bracketed")
-    return float((falls.max() + rises.min()) / 2)
 
 
 def resolution(targets, steps, decisions):
@@ -387,7 +364,7 @@ def corner_figures(bench):
     window_kick, cycle_kick = kick(wave, level, KICK_WINDOWS)
     read = slice(KICK_WINDOWS, None)
     wrong = list(wrong_decisions(steps[read], decisions[read]))
-    coarse = turning_step(steps, decisions)
+    coarse, _ = offset(steps, decisions)
     figures["resolution_uv"] = 1e6 * resolution(STEPS, steps[read], decisions[read])
     figures["kick_window_uv"] = 1e6 * window_kick
     figures["kick_cycle_uv"] = 1e6 * cycle_kick
@@ -400,28 +377,37 @@ def corner_figures(bench):
           file=sys.stderr)
 
     # OFFSET AFTER A RISE AND AFTER A FALL
-    for probe_set in PROBES:
-        targets = symmetry_steps(coarse, probe_set)
-        wave = bench.run(f"symmetry_{1e6 * probe_set[-1]:.0f}uV", targets, corner.vdd / 2)
-        steps, decisions, latch = window_record(wave, level)
-        print(f"  around {1e6 * coarse:+.2f} uV: " + ", ".join(
-            f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
-            file=sys.stderr)
-        probes = np.arange(1, len(targets), 2)
-        after_rise = probes[np.asarray(targets)[probes - 1] > 0]
-        after_fall = probes[np.asarray(targets)[probes - 1] < 0]
+    # Each side's bracket comes from every probe that followed a lead of its sign; a second
+    # run probes each side's first bracket again at FINE_PROBE.
+    sides = {"rise": ([], []), "fall": ([], [])}
+
+    def probe_run(name, targets):
+        wave = bench.run(name, targets, corner.vdd / 2)
+        steps, decisions, _ = window_record(wave, level)
+        print(f"  {name}: " + ", ".join(f"{1e6 * step:+.2f}:{decision}"
+                                      for step, decision in zip(steps, decisions)), file=sys.stderr)
+        for index in range(1, len(targets), 2):
+            side = sides["rise" if targets[index - 1] > 0 else "fall"]
+            side[0].append(steps[index])
+            side[1].append(decisions[index])
+
+    for number, probe_set in enumerate(PROBES):
+        probe_run(f"symmetry_{number + 1}", symmetry_steps(coarse, probe_set))
         try:
-            rise = offset(steps[after_rise], decisions[after_rise], latch[after_rise])
-            fall = offset(steps[after_fall], decisions[after_fall], latch[after_fall])
+            centres = {side: offset(*sides[side])[0] for side in sides}
             break
         except MeasurementError as error:
             print(f"  probes to {1e6 * probe_set[-1]:.0f} uV: {error}", file=sys.stderr)
     else:
         raise MeasurementError("no probe set brackets the offset after both a rise and a fall")
+    probe_run("symmetry_fine", (LEAD, centres["rise"] - FINE_PROBE, -LEAD, centres["fall"] - FINE_PROBE,
+                                LEAD, centres["rise"] + FINE_PROBE, -LEAD, centres["fall"] + FINE_PROBE))
+    rise, fall = offset(*sides["rise"]), offset(*sides["fall"])
     figures["offset_uv"] = 1e6 * (rise[0] + fall[0]) / 2
     figures["offset_after_rise_uv"] = 1e6 * rise[0]
     figures["offset_after_fall_uv"] = 1e6 * fall[0]
     figures["offset_asymmetry_uv"] = 1e6 * (rise[0] - fall[0])
+    figures["offset_bracket_uv"] = 1e6 * max(rise[1], fall[1])
 
     # WEIGHT OF A LATE STEP
     slopes = []
@@ -454,12 +440,14 @@ def corner_figures(bench):
 def seed_figures(bench):
     corner = bench.corner
     level = corner.vdd / 2
-    offsets = []
+    offsets, brackets = [], []
     for seed in SEEDS:
         netlist, draws = mismatch_netlist(bench.netlist, ("qsense",), seed)
         wave = bench.run(f"seed_{seed:02d}", SEED_STEPS, corner.vdd / 2, netlist)
-        steps, decisions, latch = window_record(wave, level)
-        offsets.append(offset(steps, decisions, latch)[0])
+        steps, decisions, _ = window_record(wave, level)
+        value, half = offset(steps, decisions)
+        offsets.append(value)
+        brackets.append(half)
     offsets = np.array(offsets)
     worst = int(np.argmax(np.abs(offsets)))
     print(f"  mismatch: delvtrand on {len(draws)} devices of qsense, sigma "
@@ -467,7 +455,8 @@ def seed_figures(bench):
           + " ".join(f"{seed}:{1e6 * value:+.2f}" for seed, value in zip(SEEDS, offsets)),
           file=sys.stderr)
     return {"offset_seed_worst_uv": 1e6 * offsets[worst], "offset_seed_mean_uv": 1e6 * offsets.mean(),
-            "offset_seed_sigma_uv": 1e6 * offsets.std(ddof=1)}
+            "offset_seed_sigma_uv": 1e6 * offsets.std(ddof=1),
+            "offset_seed_bracket_uv": 1e6 * max(brackets)}
 
 
 def main():

@@ -141,27 +141,30 @@ def test_a_latch_that_never_fires_fails():
 
 # OFFSET AND RESOLUTION
 
-def test_offset_is_interpolated_on_the_latch_input():
-    value, half = qsense.offset([30e-6, -10e-6], [1, 0], [0.12, -0.08])
-    assert value == pytest.approx(6e-6)
-    assert half == pytest.approx(20e-6)
-    value, _ = qsense.offset([-10e-6, 30e-6, -40e-6], [0, 1, 0], [-0.02, 0.18, -0.3])
-    assert value == pytest.approx(-6e-6)
-
-
-def test_offset_takes_the_middle_where_the_latch_input_disagrees():
-    value, half = qsense.offset([30e-6, -10e-6], [1, 0], [-0.1, 0.05])
+def test_offset_is_the_middle_of_the_bracket():
+    value, half = qsense.offset([30e-6, -10e-6, 60e-6, -40e-6], [1, 0, 1, 0])
     assert value == pytest.approx(10e-6)
     assert half == pytest.approx(20e-6)
+    value, half = qsense.offset([-10e-6, 30e-6, -40e-6, 4e-6], [0, 1, 0, 0])
+    assert value == pytest.approx(17e-6)
+    assert half == pytest.approx(13e-6)
 
 
-def test_offset_fails_unbracketed_or_out_of_order():
+def test_offset_takes_an_overlap_near_zero_as_its_bracket():
+    value, half = qsense.offset([0.2e-6, 0.4e-6, 20e-6, -20e-6], [1, 0, 1, 0])
+    assert value == pytest.approx(0.3e-6)
+    assert half == pytest.approx(0.1e-6)
+
+
+def test_offset_fails_unbracketed_or_garbled():
     with pytest.raises(MeasurementError):
-        qsense.offset([30e-6, 10e-6], [1, 1], [0.1, 0.05])
+        qsense.offset([30e-6, 10e-6], [1, 1])
     with pytest.raises(MeasurementError):
-        qsense.offset([30e-6, -10e-6], [0, 1], [-0.1, 0.05])
+        qsense.offset([30e-6], [1, 0])
     with pytest.raises(MeasurementError):
-        qsense.offset([30e-6], [1, 0], [0.1, 0.0])
+        qsense.offset([30e-6, -10e-6], [1, 2])
+    with pytest.raises(MeasurementError):
+        qsense.offset([30e-6, np.nan], [1, 0])
 
 
 def test_latch_slope_of_two_windows():
@@ -171,13 +174,6 @@ def test_latch_slope_of_two_windows():
         qsense.latch_slope([4e-6, -4e-6], [0.12, 0.2])
     with pytest.raises(MeasurementError):
         qsense.latch_slope([4e-6, 4e-6], [0.2, 0.12])
-
-
-def test_turning_step_is_the_middle_of_the_bracket():
-    assert qsense.turning_step([0.2e-6, 0.4e-6, 20e-6, -20e-6], [1, 0, 1, 0]) == pytest.approx(0.3e-6)
-    assert qsense.turning_step([20e-6, -20e-6, 50e-6, -50e-6], [0, 0, 1, 0]) == pytest.approx(35e-6)
-    with pytest.raises(MeasurementError):
-        qsense.turning_step([20e-6, -20e-6], [1, 1])
 
 
 def test_resolution_is_the_smallest_size_decided_right_from_there_up():
