@@ -3,7 +3,7 @@ CORNER ?= tt
 WIRE ?= 1x
 PYTHON ?= python3
 
-.PHONY: deps test osc divider loop settle pump cycles model logic flow layout tuning osc-extremes divider-wires hand signoff signoff-2x wire-loads results ci clean
+.PHONY: deps test osc divider loop settle pump cycles model logic flow layout tuning osc-extremes divider-wires qsense hand signoff signoff-2x wire-loads results ci clean
 
 # Python packages, installed once for each change of requirements.txt
 DEPS := build/.deps
@@ -60,6 +60,17 @@ divider-wires: $(DEPS)
 	  echo "signoff sim exit $$? (a row missed at 3x exits 1)" >> build/runs/divider.$$wire.log; \
 	done
 	$(PYTHON) benches/divider_wires.py build/runs doc/divider_wires.md
+
+# sense comparator on the loop filter at the five corners, outside signoff, with the 20
+# mismatch seeds at tt; each corner's figures and log in build/qsense/
+QSENSE_CORNERS := tt ss_hot ff_cold ss_hot_rlow ff_cold_rhigh
+
+qsense: $(DEPS)
+	mkdir -p build/qsense && git describe --always --dirty > build/qsense/commit
+	for corner in $(QSENSE_CORNERS); do \
+	  $(PYTHON) benches/qsense.py --corner $$corner $$([ $$corner = tt ] && echo --seeds) \
+	    2> build/qsense/$$corner.log || exit 1; \
+	done
 
 # folder for running any deck of benches/ by hand, build/hand/CORNER-WIRE
 hand:

@@ -1703,6 +1703,94 @@ The flow bench on 4e2560f took 683 CPU-seconds where the CI run of 36999bc took 
 - `sta::max_fanout_violation_count` crashed with signal 11 when no limit check had been reported (build/runs/flow.w5a). `final_corners.tcl` reports the limit checks into `6_limits.rpt` first.
 - The first planted fault, a die too small to route, stopped the flow in global placement, and signoff counts a bench with no value as no catch (`doc/attempts/flow_die.md` holds the dies tried). A constraint fault replaced it: `tests/faults/flow_mod_clock.patch` gives nsel and mod their output delay on clk_ref. In a patched copy of bd98785 (`build/runs/flow_fault_f`, 1,166 CPU-seconds) the flow ran to its final report with violations = 12, four untimed crossings at each corner and four setup misses at the slow corner (−0.143 ns). In a patched copy of 4e2560f (`build/runs/flow.fault_w5`, 773 CPU-seconds) it gave violations = 12 again, with setup at −0.1397 ns.
 
+## Sense comparator (qsense)
+
+The sense comparator gives the sign of the vctrl step across each hold window for the cancellation DAC's sign-sign gain calibration. It is a chain of three auto-zeroed inverters behind a 50 fF input capacitor, read by a clocked latch that compares the last inverter's input with its output, with a cross-coupled NAND pair that keeps the decision on `sign` while the latch is reset. It has no bias input, so it needs no neighbour but the filter it reads.
+
+| Port | Direction | Function |
+|---|---|---|
+| vctrl | in | the filter node, through Cin only |
+| sample | in | high: zero (track); falling: hold |
+| compare | in | rising: decide; high: decision on sign; low: latch reset |
+| sign | out | 1 when vctrl rose across the hold window |
+| vdd, vss | supply | |
+
+### Design
+
+- **Stages.** While sample is high each inverter is shorted input to output by its own transmission gate, so Cin stores vctrl less the first trip point and each coupling capacitor the difference of two trip points. When sample falls the switches open in order, about 0.2 ns apart, and a step of vctrl then reaches the latch amplified about 27 times a stage. The latch's inputs are x3 and y3, which the zeroing left equal, so the latch's own offset is divided by the whole chain's gain.
+- **Decision.** compare goes through an RC delay (150 kΩ × rscale, 8 fF × cscale) and a NAND, so the latch fires 0.68 ns (ff_cold), 0.98 ns (tt) and 1.25 ns (ss_hot) after compare rises, once the stages have settled on the last of the window's charge, and resets as soon as compare falls. sign is valid well before the logic reads it 2 ns after compare rises.
+- **Zeroing.** Zeroing starts when sample is high and no decision is pending (compare high with the latch undecided), so the decision is taken first although sample and compare rise together. It stops at once when sample falls.
+
+| Devices | Size | Reason |
+|---|---|---|
+| Cin | 50 fF × cscale | kT/C near 0.29 mV, 1.7 % of C2 |
+| stage 1 | lvt, 2 fins, l=20n, about 10 µA | zeroes Cin in about 0.5 ns, so a 500 µV step leaves no trace in the next window at ss_hot |
+| stages 2 and 3 | lvt, 1 fin, gain near 27 | settle on a late step within the decision delay (rvt weighted it 70 %) |
+| zeroing switches | lvt pairs, 1 fin | their charges of opposite sign partly cancel |
+| Ccouple2, Ccouple3 | 6 fF × cscale | six times the next input's own capacitance, which divides its switch's charge |
+| latch | slvt input pair of 4 fins, lvt tail of 4, slvt cross pair of 2, lvt resets of 1 | headroom at mid supply; the tail is precharged in reset |
+| logic | lvt, 1 fin; the clock and sign drivers 2 | |
+
+### Check
+
+`make qsense` runs `python3 benches/qsense.py --corner CORNER` at the five corners, with `--seeds` at tt. Each run puts the comparator on the real filter (spice/lpf.sp) with hand corner headers built as benches/osc_extremes.py builds them, so it is not a signoff bench and no row reads it. sample and compare follow the interface's waveform, compare starting low so that the operating point has the latch in reset. A current pulse into vctrl 2 ns after each hold, where the pump's pulse lies, gives the step; its charge is solved from the filter's response so that the step across each window is the target, and a second pulse 1.5 ns after compare rises brings vctrl level with the zero node, so that vctrl stands still from there to the next window's pulse. The step that is judged is the simulated vctrl at compare rising less vctrl at sample falling.
+
+- **Decisions.** Steps of ±20, 50, 100, 200 and 500 µV and ±2 mV at vctrl = vdd/2, and ±50 µV and ±2 mV at 0.2 V and at vdd − 0.2 V. resolution_uv is the smallest step size decided right from there up.
+- **Offset.** The offset is the middle of the largest step decided as a fall and the smallest decided as a rise. Probes around the first estimate follow a lead step of +500 µV and of −500 µV, then a fine run probes each side again at ±2 µV; offset_after_rise_uv and offset_after_fall_uv are the two sides, offset_asymmetry_uv their difference and offset_bracket_uv the larger half width.
+- **Kick.** kick_window_uv and kick_cycle_uv are vctrl's largest move across a hold window and across a whole 8 ns sense cycle in two windows with no step, so they hold only what the comparator does to vctrl.
+- **Late step.** late_weight_pct is the latch input's slope for a step whose pulse ends as compare rises against one at the pump's time, both ±15 µV around the offset.
+- **Mismatch.** At tt, 20 seeds (1 to 20) of delvtrand with sigma 20 mV/sqrt(nfin) on all 70 devices, each seed with steps of ±24 and ±8 µV, so each seed's offset is known to ±8 µV.
+
+### Results
+
+Schematic, 1x wire loads, `python3 benches/qsense.py --corner CORNER` (`--seeds` at tt) on c9b443d, with the load of other workers' benches on the machine (load average about 6.5 on 8 cores).
+
+| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| offset (µV) | +0.13 | −3.1 | +18.6 | −4.1 | +14.5 |
+| offset after a rise, after a fall (µV) | −0.06, +0.32 | −3.14, −3.10 | +18.4, +18.9 | −4.5, −3.8 | +14.4, +14.5 |
+| bracket half width (µV) | 2.0 | 3.8 | 1.0 | 3.3 | 3.1 |
+| resolution (µV), wrong decisions | 20, 0 | 20, 0 | 20, 0 | 20, 0 | 20, 0 |
+| kick across a window, a cycle (µV) | 0.04, 0.13 | 0.34, 0.22 | 0.12, 0.11 | 0.36, 0.24 | 0.33, 0.19 |
+| weight of a late step (%) | 95.4 | 98.6 | 96.8 | 81.4 | 99.8 |
+| power (µW) | 16.2 | 13.7 | 22.6 | 12.9 | 23.5 |
+| kT/C of Cin (µV) | 287 | 303 | 284 | 371 | 232 |
+| CPU (s) | 57 | 76 | 142 | 56 | 50 |
+
+At tt the 20 mismatch seeds put every offset within ±24 µV: 8 seeds within ±8 µV, 8 between +8 and +24 µV and 4 between −24 and −8 µV (mean +3.2 µV and sigma 12.2 µV of the bracket middles, coarse because of the ±8 µV brackets). The seeds took 115 s of CPU. At ff_cold the three runs at 0.2 V, vdd/2 and vdd − 0.2 V each stopped with too small a step near the last decision and were repeated at a 5 ps step, which is why that corner took 142 s. tt, ss_hot_rlow and ff_cold_rhigh ran within 60 s and ss_hot took 76 s. The figures at 0.2 V and vdd − 0.2 V are the same as at vdd/2 to the printed digit, because only the ideal Cin touches vctrl.
+
+### Noise and load
+
+The noise figure is an estimate. We take kT/C of Cin (above) and the first stage's own thermal noise, from a scratch `.noise` deck of the first stage with the second stage as its load, biased at its trip point through 1 GΩ and integrated from 50 MHz to 2 GHz, which the later stages and the decision delay bound. That deck is not committed.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| first stage, referred to vctrl (µV rms) | 222 | 312 | 181 | 316 | 178 |
+| total sigma, with kT/C (µV rms) | 363 | 435 | 336 | 487 | 292 |
+
+The event model should take a decision as sign(Δvctrl + n) with n of 0.36 mV sigma at tt and up to 0.49 mV at ss_hot_rlow. vctrl sees Cin (50 fF × cscale) while the comparator zeroes and 1.3 to 1.8 fF in hold (Cin in series with x1's own capacitance, from the same scratch deck at 100 MHz).
+
+### Findings for the calibration
+
+- **Charge late in the window.** The decision weights charge that arrives just before compare rises 81 % (ss_hot_rlow) to 99.8 % (ff_cold_rhigh) of charge at the pump's time. The RC delay is shortest at ss_hot_rlow, where the stages are slow. A delay that tracks the devices would even this out.
+- **Filter weighting.** The filter alone weights the two charges unequally too. A charge at the reference edge has relaxed through R1 for 2 ns at the decision, and the DAC's charge, spread over the high phase, for 1 ns on average, so at the sign's zero the DAC's charge is 0.91 (tt) to 0.86 (ff_cold, ss_hot_rlow) of the pump's, from the filter's values. With the comparator's late weight the ratio is 0.93 at tt and 0.875 to 0.95 over the corners. The LMS would settle the gain that much low, unless the model and the logic take it in.
+- **Hold instant.** The last switch opens about 0.5 ns after sample falls, so a move of vctrl in that time is not seen. vctrl's relaxation through R1 in that time read as memory before the check shared the charge out (below).
+
+### Design failures
+
+- **First stage too slow to zero Cin.** A one-fin rvt first stage at 1.7 µA left a step of −500 µV moving the next window's offset by −150 µV at tt, because Cin zeroed with a time constant near 1.3 ns. An lvt stage fixed tt. At ss_hot one lvt fin still carried at least 12 % of a 500 µV step into the next window (shown with R1 open, so the filter had no part in it). Two fins, with the decision delay cut from 1.6 to 1.2 ns, brought it within the probes' 10 µV. A two-fin first switch also fixed it but put the offset at −43 µV at tt, so the switch stays at one fin.
+- **Switch charge.** With 2 fF couplings the offset was +23 µV at tt and +36 µV at ff_cold, mostly from the second switch's charge on x2. 6 fF brought it to −12 µV at tt.
+- **Slow stages.** rvt stages 2 and 3 (gain near 40) weighted a step at the end of the window 70 % of one at the pump's time. lvt stages give 81 to 99.8 %, at about 4 µW more at tt.
+- **No operating point at −40 °C.** With vntol at 1 nV, and with the latch's tail floating in reset, Newton found no operating point at ff_cold. The deck keeps the default vntol and reltol at 1e-5, the tail is precharged in reset, and the latch starts in reset (compare low at the operating point), with zeroing allowed whenever compare is low.
+- **The check's own.** Without the share pulse, vctrl's relaxation through R1 after a ±500 µV lead step read as up to 30 µV of asymmetry at tt. The share pulse sits 1.5 ns after compare rises, right after the latest decision, so that the zeroing has 2 ns to settle on its move before the next hold. The latch input at the clock edge disagreed in sign with the decision by up to 60 mV near the offset, and an interpolation on it put the offset 9 µV from the decisions' bracket at tt, so the offset is the bracket's middle.
+
+### Not done
+
+- Transient noise was not simulated; the noise figure is the estimate above.
+- Only the tt corner has mismatch seeds, and each seed's offset is known to ±8 µV.
+- The comparator has not run in the core or beside the DAC; the kick was read on the filter alone.
+- Power is 13 to 23 µW, over the few µW aimed at, for the settling speed above.
+
 ## CI run time
 
 ### Run of de3e266 with the whole transistor loop
