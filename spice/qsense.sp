@@ -53,8 +53,8 @@ Nsign_p sign sign_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.4
 Nsign_n sign sign_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 
 * DECISION CLOCK
-* The latch fires about 0.8 ns after compare rises, once the stages have settled on the
-* step, and resets as soon as compare falls.
+* The latch fires 0.7 to 1.25 ns after compare rises (1 ns at tt), once the stages have settled
+* on the step, and resets as soon as compare falls.
 Ncompare_b_p compare_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ncompare_b_n compare_b compare vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rcompare compare_b compare_rc {150k*rscale}
@@ -65,7 +65,7 @@ Nclock_pa clock_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej=
 Nclock_pb clock_b compare_late vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nclock_na clock_b compare clock_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nclock_nb clock_stack compare_late vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nclock_p clock clock_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ drives the tail and four resets
+Nclock_p clock clock_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ drives the tail and five resets
 Nclock_n clock clock_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 
 * ZEROING CLOCKS
