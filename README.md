@@ -98,7 +98,7 @@ Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_co
 | `make divider-wires` | the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` | about three divider runs a corner | `build/runs/divider.WIRE.log` |
 | `make signoff`, `make signoff-2x` | the whole sign-off at 1x or doubled wire loads, each report kept in `build/wire/` | 124 min in all at 1x | `build/signoff/bamspreadclock/` (one folder a bench and corner) |
 | `make wire-loads`, `make results` | `doc/wire_loads.md` and the datasheet's tables from the two kept reports, the results tables of this file and the datasheet from the 1x report | seconds | the terminal |
-| `make qsense` | the sense comparator's check on the loop filter at the five corners, outside signoff, with 20 mismatch seeds at tt | 0.8 to 2.9 min a corner (on c9b443d) | `build/qsense/CORNER.log` |
+| `make qsense` | the sense comparator's check on the loop filter at the five corners, outside signoff, with 20 mismatch seeds at tt | 0.7 to 2.4 min a corner (on f98ebad) | `build/qsense/CORNER.log` |
 | `make hand` | a folder for running any deck by hand (below) | none | |
 | `make ci` | `.ci/run`, as CI runs it | 124 min in all | `build/ci/bamspreadclock.log` |
 

@@ -1759,6 +1759,8 @@ Schematic, 1x wire loads, `python3 benches/qsense.py --corner CORNER` (`--seeds`
 
 At tt the 20 mismatch seeds put every offset within ±24 µV: 8 seeds within ±8 µV, 8 between +8 and +24 µV and 4 between −24 and −8 µV (mean +3.2 µV and sigma 12.2 µV of the bracket middles, coarse because of the ±8 µV brackets). The seeds took 115 s of CPU. At ff_cold the three runs at 0.2 V, vdd/2 and vdd − 0.2 V each stopped with too small a step near the last decision and were repeated at a 5 ps step, which is why that corner took 142 s. tt, ss_hot_rlow and ff_cold_rhigh ran within 60 s and ss_hot took 76 s. The figures at 0.2 V and vdd − 0.2 V are the same as at vdd/2 to the printed digit, because only the ideal Cin touches vctrl.
 
+`make qsense` on f98ebad (the same comparator and check) gave every figure again to the printed digit, at a lighter load (load average about 4), in 49 s at tt with 94 s for the seeds, 69 s at ss_hot, 97 s at ff_cold (the same three repeats), 42 s at ss_hot_rlow and 44 s at ff_cold_rhigh.
+
 ### Noise and load
 
 The noise figure is an estimate. We take kT/C of Cin (above) and the first stage's own thermal noise, from a scratch `.noise` deck of the first stage with the second stage as its load, biased at its trip point through 1 GΩ and integrated from 50 MHz to 2 GHz, which the later stages and the decision delay bound. That deck is not committed.
