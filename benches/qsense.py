@@ -1,4 +1,6 @@
 import argparse
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -27,10 +29,14 @@ FIRST_HOLD = 6e-9
 EDGE = 20e-12
 STEP_START = 2e-9
 STEP_WIDTH = 0.5e-9
-SHARE_START = 2.2e-9  # after compare rises, once sign is read
+# The share pulse follows the latest decision (1.25 ns after compare at ss_hot) closely, so that
+# the zeroing has 2 ns to settle on it before the next hold.
+SHARE_START = 1.5e-9
 READ_DELAY = 2e-9
 TAIL = 0.2e-9  # past the last read
-MAX_STEP = 10e-12
+# A run whose step fails near a decision (ff_cold) is repeated at the finer step.
+MAX_STEPS = (10e-12, 5e-12)
+STEP_FAILURE = re.compile(r"timestep too small", re.IGNORECASE)
 
 # FILTER, as in spice/lpf.sp before the corner's scales
 R1 = 3.65e3
@@ -44,11 +50,16 @@ C2 = 2.86e-12
 KICK_WINDOWS = 2
 STEPS = (20e-6, -20e-6, 50e-6, -50e-6, 100e-6, -100e-6, 200e-6, -200e-6, 500e-6, -500e-6,
          2e-3, -2e-3)
-PROBES = ((-12e-6, -4e-6, 4e-6, 12e-6), (-40e-6, -15e-6, 15e-6, 40e-6))
+PROBES = ((-8e-6, 8e-6), (-30e-6, -10e-6, 10e-6, 30e-6))
+FINE_PROBE = 2e-6
 LEAD = 500e-6
+# A step whose pulse ends as compare rises, against one at the pump's time, read on the latch
+# input around the offset.
+LATE_START = REF_PERIOD - STEP_WIDTH - 2 * EDGE
+WEIGHT_PROBE = 15e-6
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
-EDGE_STEPS = (20e-6, -20e-6, 50e-6, -50e-6, 2e-3, -2e-3)
-SEED_STEPS = (50e-6, -50e-6, 20e-6, -20e-6)
+EDGE_STEPS = (50e-6, -50e-6, 2e-3, -2e-3)
+SEED_STEPS = (24e-6, -24e-6, 8e-6, -8e-6)
 
 
 # STIMULUS
@@ -79,7 +90,7 @@ def pulse_difference(time, start, width, c1, c2, r1):
     return tau / c2 * (np.exp(-(time - start - width) / tau) - np.exp(-(time - start) / tau))
 
 
-def step_currents(steps, rscale=1.0, cscale=1.0):
+def step_currents(steps, rscale=1.0, cscale=1.0, step_start=STEP_START):
     """Currents of each window's step pulse and of its share pulse.
 
     The step pulse gives the filter the step across its window, the earlier pulses included.
@@ -100,7 +111,7 @@ def step_currents(steps, rscale=1.0, cscale=1.0):
                 - pulse_response(hold, start, STEP_WIDTH, *filter_values))
 
     for hold, target in zip(holds, steps):
-        start = hold + STEP_START
+        start = hold + step_start
         earlier = sum(current * across(hold, begin) for begin, current in zip(pulses, currents))
         currents.append((target - earlier) / across(hold, start))
         pulses.append(start)
@@ -113,9 +124,10 @@ def step_currents(steps, rscale=1.0, cscale=1.0):
     return np.array(currents[0::2]), np.array(currents[1::2])
 
 
-def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0):
+def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0, step_start=STEP_START,
+             max_step=MAX_STEPS[0]):
     """Sample, compare and step sources of a run, one hold window a step."""
-    currents, shares = step_currents(steps, rscale, cscale)
+    currents, shares = step_currents(steps, rscale, cscale, step_start)
     holds = FIRST_HOLD + PERIOD * np.arange(len(currents))
     corners = [(0.0, vdd)]
     for hold in holds:
@@ -128,14 +140,14 @@ def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0):
     compare = "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
     points = [(0.0, 0.0)]
     for hold, current, share in zip(holds, currents, shares):
-        for start, value in ((hold + STEP_START, current), (hold + REF_PERIOD + SHARE_START, share)):
+        for start, value in ((hold + step_start, current), (hold + REF_PERIOD + SHARE_START, share)):
             if start + STEP_WIDTH + EDGE > stop:
                 continue
             # the source draws current out of vctrl, so a rise takes a negative value
             points += [(start, 0.0), (start + EDGE, -value), (start + STEP_WIDTH, -value),
                        (start + STEP_WIDTH + EDGE, 0.0)]
     step = "PWL(" + " ".join(f"{time:.9e} {value:.6e}" for time, value in points) + ")"
-    return (f".param vctrl_start={vctrl_start:.6g} stop={stop:.9e} max_step={MAX_STEP:.3g}\n"
+    return (f".param vctrl_start={vctrl_start:.6g} stop={stop:.9e} max_step={max_step:.3g}\n"
             f"Vsample sample 0 {sample}\nVcompare compare 0 {compare}\nIstep vctrl 0 {step}\n")
 
 
@@ -205,29 +217,30 @@ def wrong_decisions(steps, decisions):
     return np.flatnonzero((steps > 0) != (decisions == 1))
 
 
-def offset(steps, decisions, latch):
-    """Step at which the decision turns, between the largest step decided as a fall and the
-    smallest decided as a rise, interpolated on the latch input where it changes sign there,
-    or the middle of the two. Returns the offset and the bracket's half width."""
+def offset(steps, decisions):
+    """Middle of the largest step decided as a fall and the smallest decided as a rise, and half
+    the gap between them. Near the offset the two may overlap by the simulator's few microvolts,
+    and the gap is then their overlap."""
     steps = measure.vector("steps", steps)
     decisions = measure.vector("decisions", decisions)
-    latch = measure.vector("latch", latch)
-    if not steps.size == decisions.size == latch.size:
-        raise MeasurementError("steps, decisions and latch inputs differ in length")
+    if steps.size != decisions.size or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("steps and decisions differ in length or a decision is not 0 or 1")
     falls, rises = steps[decisions == 0], steps[decisions == 1]
     if falls.size == 0 or rises.size == 0:
         raise MeasurementError("every decision has one sign, so the offset is not bracketed")
-    low, high = int(np.flatnonzero(decisions == 0)[np.argmax(falls)]), \
-        int(np.flatnonzero(decisions == 1)[np.argmin(rises)])
-    if steps[low] >= steps[high]:
-        raise MeasurementError(f"a step of {steps[low] * 1e6:.2f} uV is decided as a fall and one "
-                               f"of {steps[high] * 1e6:.2f} uV as a rise")
-    half = float((steps[high] - steps[low]) / 2)
-    # Near the offset the latch's own offset can outweigh its input, and the middle stands.
-    if not latch[low] < 0 < latch[high]:
-        return float(steps[low] + half), half
-    share = -latch[low] / (latch[high] - latch[low])
-    return float(steps[low] + share * (steps[high] - steps[low])), half
+    return float((falls.max() + rises.min()) / 2), float(abs(rises.min() - falls.max()) / 2)
+
+
+def latch_slope(steps, latch):
+    """Latch input per volt of step between two windows."""
+    steps = measure.vector("steps", steps)
+    latch = measure.vector("latch", latch)
+    if steps.size != 2 or latch.size != 2 or steps[0] == steps[1]:
+        raise MeasurementError("a slope needs two windows of different steps")
+    slope = (latch[0] - latch[1]) / (steps[0] - steps[1])
+    if not slope > 0:
+        raise MeasurementError("the latch input does not rise with the step")
+    return float(slope)
 
 
 def resolution(targets, steps, decisions):
@@ -312,15 +325,29 @@ class Bench:
         self.deck = Path(deck)
         self.netlist = corner.netlist.read_text()
         self.cpu = 0.0
+        self.retries = []
 
-    def run(self, name, steps, vctrl_start, netlist=None):
+    def run(self, name, steps, vctrl_start, netlist=None, step_start=STEP_START):
         folder = Path(self.corner.folder) / name
         self.corner.write_includes(folder, netlist=netlist)
-        (folder / STIMULUS).write_text(stimulus(self.corner.vdd, steps, vctrl_start,
-                                                self.corner.rscale, self.corner.cscale))
-        result = ngspice.run(self.deck, folder, self.deck.stem)
-        self.cpu += result.cpu_seconds
-        return result.raw()
+        for index, max_step in enumerate(MAX_STEPS):
+            (folder / STIMULUS).write_text(stimulus(self.corner.vdd, steps, vctrl_start,
+                                                    self.corner.rscale, self.corner.cscale,
+                                                    step_start, max_step))
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                result = ngspice.run(self.deck, folder, self.deck.stem)
+            except SimulationError as error:
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+                log = folder / f"{self.deck.stem}.log"
+                text = str(error) + (log.read_text() if log.is_file() else "")
+                if index + 1 == len(MAX_STEPS) or not STEP_FAILURE.search(text):
+                    raise
+                self.retries.append(f"{name} at a {max_step * 1e12:.0f} ps step")
+                continue
+            self.cpu += result.cpu_seconds
+            return result.raw()
 
 
 def corner_figures(bench):
@@ -337,7 +364,7 @@ def corner_figures(bench):
     window_kick, cycle_kick = kick(wave, level, KICK_WINDOWS)
     read = slice(KICK_WINDOWS, None)
     wrong = list(wrong_decisions(steps[read], decisions[read]))
-    coarse, _ = offset(steps[read], decisions[read], latch[read])
+    coarse, _ = offset(steps, decisions)
     figures["resolution_uv"] = 1e6 * resolution(STEPS, steps[read], decisions[read])
     figures["kick_window_uv"] = 1e6 * window_kick
     figures["kick_cycle_uv"] = 1e6 * cycle_kick
@@ -350,28 +377,46 @@ def corner_figures(bench):
           file=sys.stderr)
 
     # OFFSET AFTER A RISE AND AFTER A FALL
-    for probe_set in PROBES:
-        targets = symmetry_steps(coarse, probe_set)
-        wave = bench.run(f"symmetry_{1e6 * probe_set[-1]:.0f}uV", targets, corner.vdd / 2)
-        steps, decisions, latch = window_record(wave, level)
-        print(f"  around {1e6 * coarse:+.2f} uV: " + ", ".join(
-            f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
-            file=sys.stderr)
-        probes = np.arange(1, len(targets), 2)
-        after_rise = probes[np.asarray(targets)[probes - 1] > 0]
-        after_fall = probes[np.asarray(targets)[probes - 1] < 0]
+    # Each side's bracket comes from every probe that followed a lead of its sign; a second
+    # run probes each side's first bracket again at FINE_PROBE.
+    sides = {"rise": ([], []), "fall": ([], [])}
+
+    def probe_run(name, targets):
+        wave = bench.run(name, targets, corner.vdd / 2)
+        steps, decisions, _ = window_record(wave, level)
+        print(f"  {name}: " + ", ".join(f"{1e6 * step:+.2f}:{decision}"
+                                      for step, decision in zip(steps, decisions)), file=sys.stderr)
+        for index in range(1, len(targets), 2):
+            side = sides["rise" if targets[index - 1] > 0 else "fall"]
+            side[0].append(steps[index])
+            side[1].append(decisions[index])
+
+    for number, probe_set in enumerate(PROBES):
+        probe_run(f"symmetry_{number + 1}", symmetry_steps(coarse, probe_set))
         try:
-            rise = offset(steps[after_rise], decisions[after_rise], latch[after_rise])
-            fall = offset(steps[after_fall], decisions[after_fall], latch[after_fall])
+            centres = {side: offset(*sides[side])[0] for side in sides}
             break
         except MeasurementError as error:
             print(f"  probes to {1e6 * probe_set[-1]:.0f} uV: {error}", file=sys.stderr)
     else:
         raise MeasurementError("no probe set brackets the offset after both a rise and a fall")
+    probe_run("symmetry_fine", (LEAD, centres["rise"] - FINE_PROBE, -LEAD, centres["fall"] - FINE_PROBE,
+                                LEAD, centres["rise"] + FINE_PROBE, -LEAD, centres["fall"] + FINE_PROBE))
+    rise, fall = offset(*sides["rise"]), offset(*sides["fall"])
     figures["offset_uv"] = 1e6 * (rise[0] + fall[0]) / 2
     figures["offset_after_rise_uv"] = 1e6 * rise[0]
     figures["offset_after_fall_uv"] = 1e6 * fall[0]
     figures["offset_asymmetry_uv"] = 1e6 * (rise[0] - fall[0])
+    figures["offset_bracket_uv"] = 1e6 * max(rise[1], fall[1])
+
+    # WEIGHT OF A LATE STEP
+    slopes = []
+    for name, start in (("early", STEP_START), ("late", LATE_START)):
+        targets = (coarse + WEIGHT_PROBE, coarse - WEIGHT_PROBE)
+        wave = bench.run(name, targets, corner.vdd / 2, step_start=start)
+        steps, _, latch = window_record(wave, level)
+        slopes.append(latch_slope(steps, latch))
+    figures["late_weight_pct"] = 100 * slopes[1] / slopes[0]
 
     # EDGES OF THE WINDOW
     for name, vctrl in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE)):
@@ -380,7 +425,6 @@ def corner_figures(bench):
         if steps.size != len(EDGE_STEPS):
             raise MeasurementError(f"{steps.size} windows read of {len(EDGE_STEPS)}")
         wrong += list(wrong_decisions(steps, decisions))
-        figures[f"offset_{name}_uv"] = 1e6 * offset(steps, decisions, latch)[0]
         print(f"  vctrl {vctrl:.4f} V: " + ", ".join(
             f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
             file=sys.stderr)
@@ -396,12 +440,14 @@ def corner_figures(bench):
 def seed_figures(bench):
     corner = bench.corner
     level = corner.vdd / 2
-    offsets = []
+    offsets, brackets = [], []
     for seed in SEEDS:
         netlist, draws = mismatch_netlist(bench.netlist, ("qsense",), seed)
         wave = bench.run(f"seed_{seed:02d}", SEED_STEPS, corner.vdd / 2, netlist)
-        steps, decisions, latch = window_record(wave, level)
-        offsets.append(offset(steps, decisions, latch)[0])
+        steps, decisions, _ = window_record(wave, level)
+        value, half = offset(steps, decisions)
+        offsets.append(value)
+        brackets.append(half)
     offsets = np.array(offsets)
     worst = int(np.argmax(np.abs(offsets)))
     print(f"  mismatch: delvtrand on {len(draws)} devices of qsense, sigma "
@@ -409,7 +455,8 @@ def seed_figures(bench):
           + " ".join(f"{seed}:{1e6 * value:+.2f}" for seed, value in zip(SEEDS, offsets)),
           file=sys.stderr)
     return {"offset_seed_worst_uv": 1e6 * offsets[worst], "offset_seed_mean_uv": 1e6 * offsets.mean(),
-            "offset_seed_sigma_uv": 1e6 * offsets.std(ddof=1)}
+            "offset_seed_sigma_uv": 1e6 * offsets.std(ddof=1),
+            "offset_seed_bracket_uv": 1e6 * max(brackets)}
 
 
 def main():
@@ -427,6 +474,8 @@ def main():
             figures.update(seed_figures(bench))
             figures["cpu_seeds_s"] = bench.cpu - cpu
         figures["cpu_s"] = cpu
+        print("  runs repeated at a finer step: " + (", ".join(bench.retries) or "none"),
+              file=sys.stderr)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"qsense: {error}", file=sys.stderr)
         return 1
