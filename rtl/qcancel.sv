@@ -1,4 +1,4 @@
-// Quantization-noise cancellation: the DAC code from the modulator's state, and its gain calibration.
+// Cancellation DAC code from the modulator's own state, and the sign-sign calibration of its gain.
 module qcancel #(
     parameter int DEPTH = 1,                    // clk_ref cycles from capture to code
     parameter logic [8:0] GAIN_RESET = 9'd256,  // 1.0
@@ -31,7 +31,7 @@ module qcancel #(
   // WIDTHS
   // s~ is kept in units of 2^-10 ring periods, -8 to 8. The code is gain * 16 * s~ in DAC
   // LSBs, below 1.5 * 16 * 1.97 = 48 on the ratio ramp at the upper gain limit, and it
-  // saturates at 63 rather than wrap.
+  // saturates at 63 rather than wrapping.
   localparam int SUM_BITS = 14;
   localparam int PRODUCT_BITS = SUM_BITS + 10;
   localparam int SHAPE_BITS = 8;                 // fraction bits of the reshaped code

@@ -11,6 +11,7 @@ The modulator is a single-bit second-order loop with two accumulators, both fed 
 - A part-select of a signed value is unsigned, which would have zero-extended the first accumulator into the second. Explicit signed casts fix it, and the bit-true comparison catches it.
 - An adc_bridge with in_low below in_high gives the digital side an unknown state between them, and Icarus counts 0 to x and x to 1 as two rising edges. With thresholds at 0.3 and 0.7 of vdd, 22 of 59 bits were wrong. Every bridge into d_cosim has in_low equal to in_high, and `tests/test_cosim.py` compares the co-simulated bits with plain Icarus.
 - Only one Icarus d_cosim instance can live in one ngspice process ("This VVP simulation has already run and can not be reused"), and an Icarus instance beside a Verilator one crashed ngspice 45 in the loop deck. The loop therefore has exactly one d_cosim instance.
+- `rtl/dsm_cosim.sv` takes CANCEL and GAIN. With CANCEL = 0, the default, its ports are one bit each, clock (fb) and outputs (mod), and it behaves as before. With CANCEL = 1 it holds the cancel logic frozen at GAIN/256 and running from the end of its reset, with clock[1:0] = {ref, fb} and outputs[7:0] = {mod, dac_sign, dac_code[5:0]}, the DAC bits low in reset. Its compile then needs `rtl/qcancel.sv` and `-Pdsm_cosim.CANCEL=1 -Pdsm_cosim.GAIN=G`. `benches/model_dsm.sv` takes the same two parameters and then prints dac_sign and dac_code as a third and fourth column, where line n holds the code that fires in the reference cycle of fb edge n. `tests/logic/test_qcancel.py` checks that the two give the same codes with the reference 0.3 ns ahead of fb and 0.4 ns behind it, and that without CANCEL model_dsm prints its two columns unchanged.
 
 ## Kit cell on the mod path
 
@@ -1501,7 +1502,7 @@ The control logic (`rtl/sscg_ctrl.sv` and the modules under it) starts the loop,
 | clk_ref | in | | reference, 250 MHz |
 | clk_fb | in | | divider output |
 | reset | in | async | power-on reset, high |
-| address[1:0] | in | clk_ref | register address |
+| address[2:0] | in | clk_ref | register address |
 | write_data[31:0] | in | clk_ref | write data, taken with write |
 | write | in | clk_ref | write strobe, one cycle a write |
 | read_data[31:0] | out | clk_ref | register at address, combinational |
@@ -1511,6 +1512,11 @@ The control logic (`rtl/sscg_ctrl.sv` and the modules under it) starts the loop,
 | hold | out | clk_ref | pump steered to dump, vctrl at vmid, ring bias filter shorted |
 | pd | out | clk_ref | bias and ring powered down |
 | mod | out | clk_fb | modulator bit, one more input period in the division after next |
+| dac_code[5:0] | out | clk_ref fall | cancellation DAC magnitude, fired in the next high phase of clk_ref |
+| dac_sign | out | clk_ref fall | 1 sinks the DAC charge from vctrl |
+| sense_sample | out | clk_ref fall | sense comparator tracks while high, holds vctrl from its fall |
+| sense_compare | out | clk_ref fall | the comparator decides at its rise, its latch resets while low |
+| sense_sign | in | clk_ref | comparator decision, 1 when vctrl rose across the window, read while compare is high |
 | lock | out | clk_ref | sequencer locked |
 | lol | out | clk_ref | lock was lost since STATUS.lol was last cleared |
 | cal_fail | out | clk_ref | band search or lock failed |
@@ -1525,8 +1531,10 @@ The register block leaves reset on the second clk_ref edge after reset falls. Wr
 | 1 | NINT | 4:0 integer part N |
 | 2 | FRAC | 19:0 fraction k, in units of 2^-20 |
 | 3 | STATUS | 0 lock, 1 lol (write 1 to clear), 2 cal_fail, 3 refused (write 1 to clear), 6:4 sequencer state, 11:8 band |
+| 4 | CANCEL | 0 cancellation enable, 1 freeze the gain, 7:4 LMS step in 1/16 of a gain LSB |
+| 5 | GAIN | read: 8:0 gain word G (gain G/256), 16 limit flag; write: 8:0 gain preset, which clears the flag |
 
-Reset leaves CTRL at 0, NINT at 15 and FRAC at 0. A write is checked against the channel that it would make, and refused (STATUS.refused set, nothing changed, nothing sent to the fb domain) unless all of these hold:
+Reset leaves CTRL at 0, NINT at 15, FRAC at 0, CANCEL at 0x41 (enabled, not frozen, step 4) and GAIN at 256. A CANCEL write with bits 3:2 or above 7 set, a GAIN write outside 128 to 384 or with bits above 8 set, and a write to addresses 6 and 7 are refused like a channel write. A write is checked against the channel that it would make, and refused (STATUS.refused set, nothing changed, nothing sent to the fb domain) unless all of these hold:
 
 - NINT is 14 to 18, and no bit above the field is set.
 - FRAC is 0, or 104,858 to 943,718 (0.1 to 0.9 of 2^20). A non-zero FRAC needs NINT 17 or less.
@@ -1589,8 +1597,81 @@ A channel loaded without the ramp bit (the search fraction at hold, the channel 
 | channel (sent[25:0]) | clk_ref to clk_fb | request and acknowledge toggles, each through two flops, data held while they differ |
 | spread level | clk_ref to clk_fb | a clk_ref flop, then two flops of clk_fb, gated by the channel's sweep bit |
 | fb edge counts | clk_fb to clk_ref | Gray code through two flops, one counter for the search and one for lock |
+| mod and the cancel residue | clk_fb to clk_ref's falling edge | taken 2 ns from every fb edge while locked, zeros outside lock (Cancellation below) |
 
 The Gray counts need a bus skew below one clk_fb period into the first flop stage. The ref side never waits on the acknowledge for anything but its next send. The spread level is decoded from the sequencer's state, so it is registered on clk_ref before it crosses, and a decode glitch never reaches the first stage.
+
+### Cancellation
+
+`rtl/qcancel.sv` makes the code of the cancellation DAC from the modulator's own state and calibrates the DAC's gain. It runs while CANCEL.enable is set, lock is asserted and hold is low. Otherwise the code is 0, the carried fraction of the shaping is cleared, the gain holds and the sense controls stay high (tracking).
+
+**s~ from the modulator's state.** Let first[n], mod[n] and k[n] stand in division n, so that first[n+1] = first[n] + k[n] − mod[n]·2^20 from first = 0 at reset, and let s[n] be the running sum of mod less k/2^20. Then first[n] = Σ_{j<n} (k[j]/2^20 − mod[j]), and
+
+s~[n] = s[n] + (k[n] + k[n−1])/2^20 = Σ_{j≤n} mod[j] − Σ_{j≤n−2} k[j]/2^20 = mod[n] − first[n] + k[n−1] = mod[n] + mod[n−1] − first[n−1].
+
+The last form needs no k. A clk_fb register (the residue) holds mod − first of the division before, rounded to 2^-10, and s~ is the residue plus the present mod. `tests/logic/test_qcancel.py` checks the logic's s~ against s computed from the RTL's own mod bits and k, bit for bit over 3,000 random fractions, both ends of the range and a ramp, and that s has a mean of −2α where s~ has none (α = 0.1, 0.5 and 0.9).
+
+| Quantity | Format | Range |
+|---|---|---|
+| s~ | 14 bits signed, 2^-10 ring periods | −8 to 8 |
+| gain G | 9 bits, gain G/256, in a 13-bit accumulator of 1/4096 | 128 to 384 (0.5 to 1.5), reset 256 |
+| code before shaping | G·16·s~/256 LSBs, 8 fraction bits | |
+| code | 6-bit magnitude and a sign, saturating at 63 | |
+
+We size the code from the review's range, ±0.91 on every channel and −1.97 to +1.00 on the ramp, so at the upper gain limit it stays below 1.5·16·1.97 = 47.3 plus one LSB of shaping, and 6 bits hold it with room. In the range test of `tests/logic/test_qcancel.py` the RTL's s~ stayed within ±0.875 over 33 fractions from 0.1 to 0.9 (1,100 divisions each) and within −1.93 to +1.00 over 4,000-step ramps between 0 and 0.9 and between 0 and 0.1, and at G = 384 the largest code was 46 on the ramps and 21 on the channels. No legal fraction or ramp reaches saturation, so the test forces the residue beyond it and checks that the code holds ±63 with the sign of s~.
+
+**Pipeline.** The code that cancels the pump pulse of reference cycle n is made of s~[n−2], the division that the divider has just spent when fb edge n arrives (the divider stretches division n−1 by the bit of division n−2, and the modulator's lag sits in s~'s k terms).
+
+| Step | Edge | What |
+|---|---|---|
+| residue | fb edge | mod − first of the division, rounded to 2^-10 |
+| capture | clk_ref fall in division n−2 | mod and residue (the crossing), zeros when not running |
+| delay | DEPTH − 1 clk_ref falls | none at DEPTH = 1 |
+| code | clk_ref fall in division n−1 | G·16·s~/256, error feedback, saturation, sign and magnitude into dac_code and dac_sign |
+| fire | clk_ref rise n | the DAC's pulse in the high phase, beside the pump pulse of fb edge n |
+
+DEPTH (a parameter of qcancel, 1 by default, set nowhere else) moves the code one reference cycle later for each step. We checked the pairing in the harness by least residual, with the gain frozen at presets after lock (the rms vctrl step across the sense windows over 3 µs each, spread at 15.5, tt fit, scripts outside the repository on 5d5db8b):
+
+| DEPTH | G = 190 | 210 | 225 | 240 | 256 |
+|---|---|---|---|---|---|
+| 1 | 365 µV | 211 µV | 163 µV | 199 µV | 297 µV |
+| 2 | 2.66 mV | | 2.85 mV | | 3.08 mV |
+
+With the DAC off it was 1.93 mV, so one cycle of mispairing adds charge rather than removing it. A pairing one cycle earlier cannot be built, since the code would have to be made between its capture and its own falling edge.
+
+**Crossing.** The capture flops take mod and the residue on clk_ref's falling edge. While locked every fb edge lies within about 0.5 ns of a clk_ref rising edge, so both have stood still for at least 1.5 ns at the capture. Outside lock the capture loads zeros and cannot go metastable, and a whole clk_ref cycle of logic lies between it and any output. A loss of lock is seen one or two lock windows (64 to 128 cycles) after the ring moves off, and in those cycles a capture can be metastable and one code wrong. `flow/sscg_ctrl.sdc` gives the capture flops the same 1,500 ps max delay as the other crossings.
+
+**Shaping.** The code is floor(x + f) with f the fraction that the previous code left out, so the truncation error is f[n−1] − f[n], shaped by (1 − z^-1), with no mean. At 15.500488 (1/2048 above 1/2) the shaping error averaged over 64 cycles was 0.0067 LSB rms, and with plain rounding 0.103 LSB, the sawtooth of the review's finding 48.
+
+**Gain calibration.** sense_sample and sense_compare fall together at the falling edge that puts a code on the DAC, so the comparator holds vctrl before that code's pulse and the pump pulse beside it, and rise together a cycle later to decide. At the rising edge after that the gain moves by step·sgn(s~)·(sense_sign ? +1 : −1), where s~ is the one that made the code of the window: a net charge still positive with s~ > 0 means the DAC sank too little. The step is CANCEL[7:4] in 1/16 of a gain LSB, 4 at reset, so the gain moves by 1/1024 of full scale in each decision, one every 8 ns. The accumulator clamps at 0.5 and 1.5, and the limit flag rises when a step lands on a limit and stays until a gain preset. Freeze holds the gain and the code keeps running. A larger step settles faster, but each decision sees the 300 µV of comparator noise and about 160 µV of residual that the gain cannot remove. Over 16 µs of settled spread at 15.5 the gain spread 0.96 % rms (225 to 238) at step 4 and 1.42 % rms (220 to 240) at step 8, whose excursions reach the edge of the 5 % band (runs outside the repository on 5d5db8b).
+
+**Harness.** The DAC puts dac_code·i_unit·T_ref/16 into the model in each reference cycle, negative with dac_sign high, from the code that stands at the rising edge, as a constant current from 10 ps after the edge to the falling edge (the model's own pulse). The comparator holds the model's vctrl at the falling edge where sense_sample falls, and where sense_compare rises it answers 1 when vctrl has risen since, after a seeded Gaussian noise of 300 µV rms. That noise is our kT/C estimate, until qsense gives its own figure. While compare is low it gives random bits. `dac_unit` scales the DAC's LSB. Cancellation is on by default, so every case of the bench and every RTL run of the model bench runs with the DAC and the comparator.
+
+| Check | Case | Result |
+|---|---|---|
+| cancel_settling | 15.5 with spread from lock at tt, 12 µs from the reset gain, then 12 µs each from presets of 154 (0.60) and 358 (1.40) | gain settled at 230.7 (0.901), within 5 % 1.74 µs after lock, 4.03 µs after the low preset and 6.36 µs after the high one; no limit flag, no loss of lock or slip |
+| cancel_limit_dac_half, dac_double | DAC unit 0.5 and 2 | limit flag set, gain 383 and 128, lock held, no slip |
+| cancel_fixed_fraction | 15.500488, fixed | shaping error within 0.977 LSB, 0.0067 LSB rms over 64 cycles against a limit of 0.05 |
+| cancel_off | CANCEL.enable cleared before the channel | no code, comparator controls high, gain 256 |
+| cold starts, mode switches, spread_off_mid_triangle, channel_load_in_spread | as above, with cancellation on | no code fired after an edge with hold high or lock low, no code in integer mode, codes at the end and no limit flag after each switch and load |
+
+cancel_settle_us is the worst of the three settling times. The settled value is the mean gain over the last 4 µs of the run from lock, and each run has settled once its gain stays within 5 % of that to its end. The code is compared with the hold and lock of the rising edge before it, because it changes on the falling edge in between, and in the half cycle after a loss of lock the DAC is steered away by hold.
+
+From `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` on FIGURES_COMMIT (RTL around the model, tt fit): FIGURES_LINE
+
+**Failures before the fixes.** Every new case passed on the first cut (eef8791), whose RTL is the present one. Each was then run on a copy of the RTL without the feature it checks:
+
+| RTL without | Case | Failure |
+|---|---|---|
+| the LMS update | cancel_settling | the gain stayed at 256, and neither preset came within 5 % of it |
+| the gain's clamp and flag | cancel_limit_dac_half, dac_double | no limit flag, gain 405 and 124 and still moving |
+| the shaping (plain rounding) | cancel_fixed_fraction | 0.103 LSB rms over 64 cycles |
+| the enable gating | cancel_off | 702 codes with cancellation off |
+| the hold and lock gating | cold_start_spread_15_0p5, channel_load_in_spread, spread_off_mid_triangle | 1,289 and 2,401 codes with hold high or lock low |
+
+In the bench itself the first preset segments of 10 µs were too short for the gain to reach 5 % of the settled value from 1.40 (it stood at 239.5 against 230), so they run 12 µs. The cold start first also required a code after lock, but a cold start ends at lock, and that check was dropped.
+
+**Not done.** The pairing was checked here only between DEPTH 1 and 2, and the model's own least-residual result is still to come. The comparator's noise is an estimate. The settling was run at tt only, as the row asks, and on the model's DAC, whose transfer is exactly linear.
 
 ### Harness and bench
 
@@ -1614,7 +1695,7 @@ The logic bench (`benches/logic.py`) runs the reset test and 34 checks around th
 | spread_off_mid_triangle | 15.5, spread off 4,001 cycles into the triangle | passed |
 | reset test | power-up reset with clk_fb still, 450 cycles running, a reset with both clocks running, 100 cycles more | 0 unknown bits, 0 wrong values |
 
-The reset test checks every output bit's reset value, in the power-up reset and in the reset with both clocks running: read_data 0 at CTRL and FRAC, 15 at NINT and 0x800 at STATUS, band 8, icp 11, nsel 1, hold and pd high, mod, lock, lol and cal_fail low. A wrong value is printed as `reset_wrong` and counted as the check reset_values among the failures, since logic_reset counts unknown bits. `tests/logic/planted_reset.sv` (lol resetting high) gives one wrong value and `tests/logic/planted_x.sv` one unknown bit.
+The reset test checks every output bit's reset value, in the power-up reset and in the reset with both clocks running: read_data 0 at CTRL and FRAC, 15 at NINT, 0x800 at STATUS, 0x41 at CANCEL, 0x100 at GAIN and 0 at addresses 6 and 7, band 8, icp 11, nsel 1, dac_code 0, dac_sign low, sense_sample and sense_compare high, hold and pd high, mod, lock, lol and cal_fail low. A wrong value is printed as `reset_wrong` and counted as the check reset_values among the failures, since logic_reset counts unknown bits. `tests/logic/planted_reset.sv` (lol resetting high) gives one wrong value and `tests/logic/planted_x.sv` one unknown bit.
 
 With the cases above, `signoff sim signoff/bamspreadclock.toml logic --out build/runs/logic2` on 1c7d361 passed 38 checks and the reset values with no failure in 110 CPU seconds. The planted fault `tests/faults/band_search_direction.patch`, applied to a copy, failed 37 of 39 checks (all but no_fb_from_reset and reset_values).
 
@@ -1662,10 +1743,12 @@ Not covered yet: the mod latency of the harness has no known-answer test of its 
 | uncertainty, transition | 20 ps, 30 ps | |
 | register bus in, analog controls out | 800 ps of clk_ref | |
 | mod, nsel out | 300 ps of clk_fb | the divider's retiming flop |
+| dac_code, dac_sign, sense_sample, sense_compare out | 800 ps of clk_ref | launched on the falling edge, so 1.2 ns before the rising edge that fires the DAC |
+| sense_sign in | 800 ps after clk_ref's falling edge | decided at compare's rise, read at the next rising edge |
 | crossings | max delay 1,500 ps without clock latency, min delay 0 | Gray bus skew below one fb count, channel settled before load |
 | reset, and pd into the fb reset stage | false path | asserted asynchronously, released through two flops |
 
-The crossings are the first stages of request, spread level, acknowledge and both Gray counts, and the channel `sent` into the fb datapath. Every other path between the clocks would be timed on their edges, and the bench counts any such path as a violation.
+The crossings are the first stages of request, spread level, acknowledge and both Gray counts, the channel `sent` into the fb datapath, and the cancel logic's capture flops (`cancel.capture*`). Every other path between the clocks would be timed on their edges, and the bench counts any such path as a violation.
 
 ### Results
 
