@@ -1657,7 +1657,17 @@ With the DAC off it was 1.93 mV, so one cycle of mispairing adds charge rather t
 
 cancel_settle_us is the worst of the three settling times. The settled value is the mean gain over the last 4 µs of the run from lock, and each run has settled once its gain stays within 5 % of that to its end. The code is compared with the hold and lock of the rising edge before it, because it changes on the falling edge in between, and in the half cycle after a loss of lock the DAC is steered away by hold.
 
-From `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` on FIGURES_COMMIT (RTL around the model, tt fit): FIGURES_LINE
+From `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` on 5362d67 (RTL around the model, tt fit):
+
+| Figure | Value |
+|---|---|
+| checks, failures | 44, 0 |
+| reset_unknowns, reset_wrong | 0, 0 |
+| cancel_settle_us | 6.36 µs (from lock 1.74, from 0.60 4.03, from 1.40 6.36) |
+| cancel_gain | 0.901 |
+| cases_cpu_s | 101.5 s |
+
+The cases took 101.5 CPU-seconds, where an export of main's 5ecce67 took 65.5 right after it on the same machine (`--out build/runs/logic_main`, 39 checks), so the cancellation adds 36 s. The five new cases take 20 s of it, and the DAC's and comparator's events in the other cases the rest. Both ran beside three to five other runs. `make test` on the same tree passed 929 tests with the one listed miss in 111 s.
 
 **Failures before the fixes.** Every new case passed on the first cut (eef8791), whose RTL is the present one. Each was then run on a copy of the RTL without the feature it checks:
 
@@ -1765,6 +1775,24 @@ From the flow bench on commit 4e2560f (`signoff sim signoff/bamspreadclock.toml 
 | CPU | 683 s on 2 threads, of which the detailed route takes 349 s |
 
 The worst setup paths are the modulator's and the profile's single adders. Hold at the fast corner is thin at 12.2 ps, against a repair margin of 15 ps. The design is the same as the CI run's of 36999bc through global route (the odb checksums that the flow prints after the tree and the global route agree), and the new router schedule cost 3.8 ps of setup slack at the slow corner and 3.1 ps at the fast one.
+
+### With the cancel logic
+
+The cancel logic adds the residue register and its adder on clk_fb, and on clk_ref the capture, a 10 by 14 bit product, the shaping adder, the gain accumulator and the CANCEL and GAIN fields. We ran the flow bench on 5d5db8b (`signoff sim signoff/bamspreadclock.toml flow --corner tt --out build/runs/flow`) and, for the CPU under the same load, on an export of main's 5ecce67 (`--out build/runs/flow_main`), one after the other with three to five other runs on the machine.
+
+| Figure | 5d5db8b | 5ecce67 |
+|---|---|---|
+| violations | 0 | 0 |
+| setup slack, slow | 0.0909 ns | 0.0464 ns |
+| hold slack, slow | 0.0551 ns | 0.0529 ns |
+| setup slack, fast | 0.8398 ns | 0.8118 ns |
+| hold slack, fast | 0.0140 ns | 0.0122 ns |
+| cell area | 1,058 µm², 45 % | 888 µm², 45 % |
+| untimed crossings | 0 | 0 |
+| flow_cpu_s | 637 s | 518 s |
+| detailed route | 382 s, six passes (1,032, 76, 15, 1, 1, 0) | 266 s, four passes (617, 25, 7, 0) |
+
+The worst setup path at the slow corner is still the ramp's fraction, and no path of the cancel logic is among the worst of either corner. The flow took 23 % more CPU than main's under the same load, more than the 15 % we aimed at, and 47 % more than the 434 s of the CI run of de3e266. The area grew 19 %, and the router's first pass met 1,032 violations against 617. One spacing violation on M3 outlived two repair passes, and the pass that cleared it swept the whole die as a stubborn-tiles iteration for 70 CPU-seconds. We did not try to shrink the logic or retune the router for it.
 
 ### Run time
 
