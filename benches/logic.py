@@ -20,6 +20,7 @@ RESET_CHECK = "reset_values"
 FIGURES = "figures.json"
 SETTLE_FIGURES = ("cancel_settle_us", "cancel_settle_reset_us", "cancel_settle_low_us",
                   "cancel_settle_high_us", "cancel_gain")
+SETTLE_CHECK = "cancel_settling"
 
 
 class BenchError(RuntimeError):
@@ -94,12 +95,15 @@ def run_cases(folder):
     return outcome
 
 
-def read_figures(path):
+def read_figures(path, settled=True):
     """The cancel settling figures that the cases wrote, {name: value or None}.
 
-    A missing or unreadable file, or one without every figure, fails.
+    A settling check that failed before its figures leaves no file, and every figure is None.
+    A missing file after a passed check, an unreadable file, or one without every figure fails.
     """
     path = Path(path)
+    if not path.is_file() and not settled:
+        return dict.fromkeys(SETTLE_FIGURES)
     if not path.is_file():
         raise BenchError(f"the cases wrote no {path.name}")
     try:
@@ -122,7 +126,7 @@ def main():
     try:
         reset = run_reset(folder / "reset")
         outcome = run_cases(folder / "cases")
-        figures = read_figures(folder / "cases" / FIGURES)
+        figures = read_figures(folder / "cases" / FIGURES, outcome[SETTLE_CHECK])
     except (BenchError, rtl.HarnessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
@@ -142,7 +146,8 @@ def main():
     # A gain that never settled leaves its figure out, so the row fails.
     for name, value in figures.items():
         if value is None:
-            print(f"no figure {name}: the gain did not settle", file=sys.stderr)
+            print(f"no figure {name}: the gain did not settle or the check stopped before it",
+                  file=sys.stderr)
         else:
             print(f"{name} = {value:.3f}")
     print(f"cases_cpu_s = {cpu:.1f}")

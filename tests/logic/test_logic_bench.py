@@ -174,6 +174,9 @@ def test_read_figures_known_answer_and_garbled(tmp_path):
             logic.read_figures(path)
     with pytest.raises(logic.BenchError):
         logic.read_figures(tmp_path / "none.json")
+    # A settling check that stopped early, as under a planted fault, leaves every figure out.
+    assert logic.read_figures(tmp_path / "none.json", settled=False) == \
+        dict.fromkeys(logic.SETTLE_FIGURES)
 
 
 def test_shaping_errors_known_answer():

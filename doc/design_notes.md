@@ -1620,7 +1620,7 @@ The last form needs no k. A clk_fb register (the residue) holds mod − first of
 
 We size the code from the review's range, ±0.91 on every channel and −1.97 to +1.00 on the ramp, so at the upper gain limit it stays below 1.5·16·1.97 = 47.3 plus one LSB of shaping, and 6 bits hold it with room. In the range test of `tests/logic/test_qcancel.py` the RTL's s~ stayed within ±0.875 over 33 fractions from 0.1 to 0.9 (1,100 divisions each) and within −1.93 to +1.00 over 4,000-step ramps between 0 and 0.9 and between 0 and 0.1, and at G = 384 the largest code was 46 on the ramps and 21 on the channels. No legal fraction or ramp reaches saturation, so the test forces the residue beyond it and checks that the code holds ±63 with the sign of s~.
 
-**Pipeline.** The code that cancels the pump pulse of reference cycle n is made of s~[n−2], the division that the divider has just spent when fb edge n arrives (the divider stretches division n−1 by the bit of division n−2, and the modulator's lag sits in s~'s k terms).
+**Pipeline.** The code that cancels the pump pulse of reference cycle n is made of s~[n−2], the last division whose bit the divider has spent when fb edge n arrives (fb edge n ends division n−1, which the divider stretches by the bit of division n−2, and the modulator's lag sits in s~'s k terms).
 
 | Step | Edge | What |
 |---|---|---|
@@ -1643,7 +1643,7 @@ With the DAC off it was 1.93 mV, so one cycle of mispairing adds charge rather t
 
 **Shaping.** The code is floor(x + f) with f the fraction that the previous code left out, so the truncation error is f[n−1] − f[n], shaped by (1 − z^-1), with no mean. At 15.500488 (1/2048 above 1/2) the shaping error averaged over 64 cycles was 0.0067 LSB rms, and with plain rounding 0.103 LSB, the sawtooth of the review's finding 48.
 
-**Gain calibration.** sense_sample and sense_compare fall together at the falling edge that puts a code on the DAC, so the comparator holds vctrl before that code's pulse and the pump pulse beside it, and rise together a cycle later to decide. At the rising edge after that the gain moves by step·sgn(s~)·(sense_sign ? +1 : −1), where s~ is the one that made the code of the window: a net charge still positive with s~ > 0 means the DAC sank too little. The step is CANCEL[7:4] in 1/16 of a gain LSB, 4 at reset, so the gain moves by 1/1024 of full scale in each decision, one every 8 ns. The accumulator clamps at 0.5 and 1.5, and the limit flag rises when a step lands on a limit and stays until a gain preset. Freeze holds the gain and the code keeps running. A larger step settles faster, but each decision sees the 300 µV of comparator noise and about 160 µV of residual that the gain cannot remove. Over 16 µs of settled spread at 15.5 the gain spread 0.96 % rms (225 to 238) at step 4 and 1.42 % rms (220 to 240) at step 8, whose excursions reach the edge of the 5 % band (runs outside the repository on 5d5db8b).
+**Gain calibration.** sense_sample and sense_compare fall together at the falling edge that puts a code on the DAC, so the comparator holds vctrl before that code's pulse and the pump pulse beside it, and rise together a cycle later to decide. At the rising edge after that the gain moves by step·sgn(s~)·(sense_sign ? +1 : −1), where s~ is the one that made the code of the window: a net charge still positive with s~ > 0 means the DAC sank too little. The step is CANCEL[7:4] in 1/16 of a gain LSB, 4 at reset, so the gain moves by 1/1024 of unity in each decision, one every 8 ns. The accumulator clamps at 0.5 and 1.5, and the limit flag rises when a step lands on a limit and stays until a gain preset. Freeze holds the gain and the code keeps running. A larger step settles faster, but each decision sees the 300 µV of comparator noise and about 160 µV of residual that the gain cannot remove. Over 16 µs of settled spread at 15.5 the gain spread 0.96 % rms (225 to 238) at step 4 and 1.42 % rms (220 to 240) at step 8, whose excursions reach the edge of the 5 % band (runs outside the repository on 5d5db8b).
 
 **Harness.** The DAC puts dac_code·i_unit·T_ref/16 into the model in each reference cycle, negative with dac_sign high, from the code that stands at the rising edge, as a constant current from 10 ps after the edge to the falling edge (the model's own pulse). The comparator holds the model's vctrl at the falling edge where sense_sample falls, and where sense_compare rises it answers 1 when vctrl has risen since, after a seeded Gaussian noise of 300 µV rms. That noise is our kT/C estimate, until qsense gives its own figure. While compare is low it gives random bits. `dac_unit` scales the DAC's LSB. Cancellation is on by default, so every case of the bench and every RTL run of the model bench runs with the DAC and the comparator.
 
@@ -1669,7 +1669,7 @@ From `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs
 
 The cases took 101.5 CPU-seconds, where an export of main's 5ecce67 took 65.5 right after it on the same machine (`--out build/runs/logic_main`, 39 checks), so the cancellation adds 36 s. The five new cases take 20 s of it, and the DAC's and comparator's events in the other cases the rest. Both ran beside three to five other runs. `make test` on the same tree passed 929 tests with the one listed miss in 111 s.
 
-**Failures before the fixes.** Every new case passed on the first cut (eef8791), whose RTL is the present one. Each was then run on a copy of the RTL without the feature it checks:
+**Failures before the fixes.** The RTL of the first cut (eef8791) differs from the present one only in two comments, and every new case passes on it. Each case was then run on a copy of the RTL without the feature it checks:
 
 | RTL without | Case | Failure |
 |---|---|---|
@@ -1677,9 +1677,11 @@ The cases took 101.5 CPU-seconds, where an export of main's 5ecce67 took 65.5 ri
 | the gain's clamp and flag | cancel_limit_dac_half, dac_double | no limit flag, gain 405 and 124 and still moving |
 | the shaping (plain rounding) | cancel_fixed_fraction | 0.103 LSB rms over 64 cycles |
 | the enable gating | cancel_off | 702 codes with cancellation off |
-| the hold and lock gating | cold_start_spread_15_0p5, channel_load_in_spread, spread_off_mid_triangle | 1,289 and 2,401 codes with hold high or lock low |
+| the hold and lock gating | cold_start_spread_15_0p5, channel_load_in_spread, spread_off_mid_triangle | 1,289 to 2,401 codes with hold high or lock low in each |
 
 In the bench itself the first preset segments of 10 µs were too short for the gain to reach 5 % of the settled value from 1.40 (it stood at 239.5 against 230), so they run 12 µs. The cold start first also required a code after lock, but a cold start ends at lock, and that check was dropped.
+
+Under the planted fault `tests/faults/band_search_direction.patch` the settling check stops at the cold start, before it writes its figures, and the first bench then stopped with an error, which signoff counts as no catch. The bench now leaves the settling figures out when that check failed, so the cancel_settle row fails on a missing figure, and still prints its count of failures. On a patched copy of the present tree (`python3 benches/logic.py` by hand) it printed 42 failures of 44 checks and no settling figure in 32.4 CPU-seconds of cases.
 
 **Not done.** The pairing was checked here only between DEPTH 1 and 2, and the model's own least-residual result is still to come. The comparator's noise is an estimate. The settling was run at tt only, as the row asks, and on the model's DAC, whose transfer is exactly linear.
 
