@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+import qdac  # noqa: E402
 from measure import MeasurementError, crossings, high_intervals  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 from pump_current import DELIVERED_UNITS  # noqa: E402
@@ -1446,8 +1447,8 @@ def model_bench():
         spread_pct, jitter_spread, random_spread = spread_figures(
             ledger, fit, entry, ring, noise_folder, noise_index[TABLE_POINT], grid, spectra,
             swept_run)
-        cancelled = cancel_figures(folder, ledger, fit, entry, swept_run, random_spread, spectra,
-                                   grid)
+        cancelled = cancel_figures(corner, folder, ledger, fit, entry, swept_run, random_spread,
+                                   spectra, grid)
     if spectra:
         write_spectra(folder / "phase_noise.csv", spectra, jitters)
 
@@ -1561,9 +1562,24 @@ def spread_figures(ledger, fit, entry, ring, noise_folder, noise_index, grid, sp
 
 # CANCELLATION
 
-def dac_transfers(fit):
-    """The DAC's transfer at the corner by name, the nominal first."""
-    return {"ideal": cancel.ideal_transfer(fit.i_unit, PERIOD)}
+def dac_transfers(corner, folder, ledger, vctrl):
+    """The DAC's transfer at the corner from the qdac decks with the control at vctrl: the
+    nominal netlist and the mismatch seed of worst INL, by name, with the INL of each (LSB)."""
+    with ledger.part("qdac transfer"):
+        measured = qdac.transfer(folder, corner.header, corner.netlist, corner.vdd, vctrl=vctrl)
+        transfers, inl = {}, {}
+        for legs in measured:
+            name = "nominal" if legs.seed is None else f"seed {legs.seed}"
+            codes, charges = qdac.code_charges(legs)
+            transfers[name] = cancel.from_words(codes, charges, name)
+            inl[name] = qdac.linearity(codes, charges).inl_lsb
+    seeds = [name for name in transfers if name != "nominal"]
+    if not seeds or "nominal" not in transfers:
+        raise BenchError("the qdac decks gave no nominal netlist or no seed")
+    worst = seeds[qdac.worst_index([inl[name] for name in seeds])]
+    print(f"  qdac at vctrl {vctrl:.4f} V: INL {inl['nominal']:.3f} LSB on the nominal netlist, "
+          f"worst of {len(seeds)} seeds {inl[worst]:.3f} LSB at {worst}", file=sys.stderr)
+    return {"nominal": transfers["nominal"], worst: transfers[worst]}, inl
 
 
 def cancel_gain(fit, entry, transfer, visited):
@@ -1589,7 +1605,7 @@ def cancelled_run(fit, entry, mod_bits, charges, shift):
     return model
 
 
-def cancel_figures(folder, ledger, fit, entry, swept_run, random_spread, spectra, grid):
+def cancel_figures(corner, folder, ledger, fit, entry, swept_run, random_spread, spectra, grid):
     """Spread-mode jitter at 3.875 GHz with the DAC at each transfer's own cancelling gain, on
     the RTL's codes at that gain, the pairing fixed by least residual at the nominal transfer.
     Returns the jitter by transfer."""
@@ -1597,7 +1613,8 @@ def cancel_figures(folder, ledger, fit, entry, swept_run, random_spread, spectra
     cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
     jitters, rows, errors, tables = {}, [], {}, {}
     shift = None
-    for name, transfer in dac_transfers(fit).items():
+    transfers, inl = dac_transfers(corner, folder / "qdac", ledger, entry["vctrl"])
+    for name, transfer in transfers.items():
         with ledger.part("cancelled spread run"):
             pump, gain, word = cancel_gain(fit, entry, transfer, visited)
             if word not in tables:
@@ -1624,13 +1641,14 @@ def cancel_figures(folder, ledger, fit, entry, swept_run, random_spread, spectra
                 error, lag, quantization = quantization_error(model, words, entry)
         jitters[name] = math.sqrt(quantization ** 2 + random_spread ** 2)
         errors[name] = error
-        rows.append((name, transfer.per_period(), pump, gain, word, lag, quantization,
+        rows.append((name, inl[name], transfer.per_period(), pump, gain, word, lag, quantization,
                      jitters[name]))
-    print("  transfer of the DAC  16 codes (fC)  pump (fC/period)  gain    G  profile lag  "
-          "quantization (ps)  jitter (ps)", file=sys.stderr)
-    for name, dac, pump, gain, word, lag, quantization, jitter in rows:
-        print(f"  {name:19s}  {dac * 1e15:13.4f}  {pump * 1e15:16.4f}  {gain:.4f}  {word:3d}  "
-              f"{lag:11d}  {quantization * 1e12:17.3f}  {jitter * 1e12:11.3f}", file=sys.stderr)
+    print("  transfer of the DAC  INL (LSB)  16 codes (fC)  pump (fC/period)  gain    G  "
+          "profile lag  quantization (ps)  jitter (ps)", file=sys.stderr)
+    for name, lsb, dac, pump, gain, word, lag, quantization, jitter in rows:
+        print(f"  {name:19s}  {lsb:9.3f}  {dac * 1e15:13.4f}  {pump * 1e15:16.4f}  {gain:.4f}  "
+              f"{word:3d}  {lag:11d}  {quantization * 1e12:17.3f}  {jitter * 1e12:11.3f}",
+              file=sys.stderr)
 
     worst_name, _ = cancel.worst(jitters)
     closed, free, f_out = spectra[TABLE_POINT]

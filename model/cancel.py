@@ -85,15 +85,6 @@ def from_words(codes, charges, name):
     return Transfer(charges[CODES:], charges[CODES - 1::-1], name)
 
 
-def ideal_transfer(i_unit, period, name="ideal"):
-    """The DAC whose LSB is i_unit period / LSB_SHARE on both sides."""
-    lsb = _finite("i_unit", i_unit) * _finite("period", period) / LSB_SHARE
-    if lsb <= 0:
-        raise CancelError("the ideal LSB must be positive")
-    steps = lsb * np.arange(CODES)
-    return Transfer(steps, -steps, name)
-
-
 # GAIN
 
 def cancelling_gain(pump_per_period, dac_per_period):

@@ -14,11 +14,17 @@ from model import cancel, channels, spread  # noqa: E402
 from model.cancel import CancelError  # noqa: E402
 from model.fits import Fit  # noqa: E402
 from model.noise import NoiseError  # noqa: E402
+import qdac  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 F_REF = 250e6
 I_UNIT = 2.5e-6
 LSB = I_UNIT / F_REF / 16
+
+
+def ideal_transfer():
+    steps = LSB * np.arange(64)
+    return cancel.Transfer(steps, -steps, "ideal")
 
 
 def bent_transfer(name="bent"):
@@ -28,8 +34,8 @@ def bent_transfer(name="bent"):
 
 # TRANSFER
 
-def test_ideal_transfer_puts_one_sixteenth_of_iu_tref_a_code_with_its_sign():
-    transfer = cancel.ideal_transfer(I_UNIT, 1 / F_REF)
+def test_straight_transfer_puts_its_lsb_a_code_with_its_sign():
+    transfer = ideal_transfer()
     assert LSB == pytest.approx(0.625e-15, rel=1e-9, abs=0)
     assert transfer.charges([0, 1, 1, 0], [5, 5, 0, 63]) == pytest.approx(
         [5 * LSB, -5 * LSB, 0.0, 63 * LSB], rel=1e-12, abs=0)
@@ -87,14 +93,12 @@ def test_garbled_transfer_fails(change):
 
 
 def test_codes_outside_the_dac_fail():
-    transfer = cancel.ideal_transfer(I_UNIT, 1 / F_REF)
+    transfer = ideal_transfer()
     for signs, codes in (([0], [64]), ([2], [3]), ([0, 1], [3]), ([0], [1.5]), ([1], [-1])):
         with pytest.raises(CancelError):
             transfer.charges(signs, codes)
     with pytest.raises(CancelError):
         transfer.per_period(largest=64)
-    with pytest.raises(CancelError):
-        cancel.ideal_transfer(-I_UNIT, 1 / F_REF)
 
 
 # GAIN
@@ -117,7 +121,7 @@ def test_bench_gain_from_the_fit_and_the_transfer():
     fit = Fit.synthetic(i_unit=I_UNIT)
     point = channels.Point("spread 3.875 GHz top", 3.875e9, 3.875e9, 15)
     entry = {"point": point, "vctrl": fit.vmid, "frequency": point.frequency}
-    ideal = cancel.ideal_transfer(fit.i_unit, 1 / F_REF)
+    ideal = ideal_transfer()
     pump, gain, word = pll_model.cancel_gain(fit, entry, ideal, (-200e-12, 200e-12))
     assert pump == pytest.approx(15 * I_UNIT / 3.875e9, rel=1e-12, abs=0)
     assert (gain, word) == (pytest.approx(15 / 15.5), 248)
@@ -300,3 +304,43 @@ def test_rtl_codes_at_a_fraction_of_half_follow_the_gain(tmp_path):
         assert np.sum(signed) == 0
         late = np.roll(np.cumsum(bits - 0.5), 2)[100:]
         assert np.all(np.abs(signed - 16 * word / 256 * (late - np.mean(late))) < 1e-9)
+
+
+# MEASURED TRANSFER
+
+def recorded_legs(seed, bend=0.0):
+    """The recorded tt legs with the top source leg bent by a share, under a seed's number."""
+    case = json.loads((CASES / "qdac_legs_tt.json").read_text())
+    fire = dict(case["fire"], source5=case["fire"]["source5"] * (1 + bend))
+    idle = {int(sign): values for sign, values in case["idle"].items()}
+    return qdac.LegCharges(seed, fire, idle, {}, case["unit"], {}, {})
+
+
+class Corner:
+    header, netlist, vdd = Path("header.spice"), Path("cells.spice"), 0.7
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_transfers_are_the_nominal_and_the_seed_of_worst_inl(monkeypatch, order):
+    bends = {None: 0.0, 1: 0.01, 2: 0.05}
+    seen = {}
+
+    def measured(folder, header, netlist, vdd, vctrl=None):
+        seen.update(folder=folder, vctrl=vctrl)
+        return [recorded_legs(seed, bends[seed]) for seed in (None, *order)]
+    monkeypatch.setattr(pll_model.qdac, "transfer", measured)
+    transfers, inl = pll_model.dac_transfers(Corner(), Path("qdac"), pll_model.Ledger(), 0.349)
+    assert list(transfers) == ["nominal", "seed 2"]
+    assert seen == {"folder": Path("qdac"), "vctrl": 0.349}
+    case = json.loads((CASES / "qdac_legs_tt.json").read_text())
+    assert inl["nominal"] == pytest.approx(case["inl_lsb"], rel=1e-3)
+    assert inl["seed 2"] > inl["seed 1"] > inl["nominal"]
+    top = transfers["seed 2"].charges([0], [32])[0]
+    assert top == pytest.approx(case["fire"]["source5"] * 1.05 + sum(
+        case["idle"]["0"][leg] for leg in qdac.LEGS if leg != "source5"), rel=1e-9, abs=0)
+
+
+def test_transfers_without_a_seed_fail(monkeypatch):
+    monkeypatch.setattr(pll_model.qdac, "transfer", lambda *args, **kwargs: [recorded_legs(None)])
+    with pytest.raises(pll_model.BenchError):
+        pll_model.dac_transfers(Corner(), Path("qdac"), pll_model.Ledger(), 0.349)
