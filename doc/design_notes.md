@@ -1279,7 +1279,7 @@ The bench also prints the five largest ring sources of the worst channel, each i
 | ss_hot | Ntune_pd 1.80, Nhead3 1.58, Nfixed3 1.44, Rpgate 1.35, Ntune3 1.16 |
 | ff_cold | Rpgate 1.59, Ntune_pd 1.27, Ntune_pm 0.76, Nhead3 0.71, Nfixed3 0.69 |
 
-`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14 and at the 3.875 GHz spread channel, made by `python3 benches/plot_phase_noise.py build/runs/model.tt/spec/model/tt doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.csv`.
+`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14, at the 3.875 GHz spread channel and at that channel with the cancellation DAC (below), made by `python3 benches/plot_phase_noise.py build/runs/model_tt/spec/model/tt doc/plots/phase_noise_tt.png` from the `phase_noise.csv` of the tt run on 234f0c9.
 
 Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction, then one triangle and a tail) through the event model at 3.875 GHz. The output's cycles at each reference edge, less the ideal clock of the RTL's fraction words, give the timing error, with the lag between word and division chosen by the least residual (one cycle at every corner). The random part is added in rms.
 
@@ -1288,6 +1288,39 @@ Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction
 | tt | 5.90 ps | 3.19 ps | 6.70 | 0.5004 |
 | ss_hot | 3.84 ps | 3.98 ps | 5.53 | 0.5003 |
 | ff_cold | 8.83 ps | 2.85 ps | 9.28 | 0.5005 |
+
+### Spread jitter with the cancellation DAC
+
+The event model carries the DAC as an optional function `dac(n)` of `LoopModel` that gives the charge (C, positive into vctrl) of reference cycle n. The charge goes in as a constant current from `dac_start` after the reference's rising edge (10 ps by default) to its falling edge, and the filter state stays exact between events, as for the pump. Hold steers the DAC away with the pump. `vctrl_at_falls` records vctrl at every falling edge (times in `fall_edges`), so the window from fall n − 1 to fall n holds the pump pulse and the DAC pulse of cycle n, as the sense comparator sees it. Without a DAC the model gives the same fb edges to the last bit.
+
+The bench then finds jitter_spread_cancelled at 3.875 GHz in four steps:
+
+- The qdac decks of `benches/qdac.py` run at the corner with vctrl held at the spread channel's own vctrl, on the nominal netlist and 20 mismatch seeds. Each word's charge is the sum of its legs' charges. The bench keeps the nominal transfer and the seed of worst INL among the 20.
+- Each transfer gets its own cancelling gain, as the calibration would settle it. The pump's charge per ring period of phase error is the chord of its measured charge table over the errors that the uncancelled spread run visits, times T_vco at 3.875 GHz. The DAC's is 16 times the slope of its straight line over the codes −16 to 16, which the spread channel uses. G is 256 times their ratio, rounded.
+- `benches/model_dsm.sv` runs the RTL with the cancel logic frozen at G and prints dac_sign and dac_code with each fb cycle. The bench checks that the words and bits are those of the uncancelled run.
+- The code printed at fb edge j fires in the reference cycle that fb edge meets. The bench runs the nominal transfer with the codes shifted by −2 to +2 reference cycles and keeps the shift of least residual, then runs the worst-INL transfer at that shift.
+
+The residual is taken as for jitter_spread, with the profile removed and the rms taken from 100 kHz to 100 MHz, and is combined in rms with jitter_spread's random part. The figure is the worse of the two transfers. The DAC's own device noise is not in the random part. Random jitter is an estimate from simulated sensitivities and device noise.
+
+The runs were `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model_CORNER` on 234f0c9 (model fitted to the schematic), two at a time with the other workers' benches beside them (load average 6 to 8 on 8 cores).
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| jitter_spread_cancelled (ps, at most 5) | 3.195 | 3.546 | 2.894 | 2.598 | 3.841 |
+| nominal DAC, quantization residual and total (ps) | 1.047, 3.188 | 0.873, 3.543 | 1.420, 2.883 | 1.053, 2.585 | 0.927, 3.838 |
+| worst-INL seed, its INL (LSB), residual and total (ps) | 5, 0.601, 1.067, 3.195 | 2, 1.193, 0.888, 3.546 | 5, 0.524, 1.443, 2.894 | 17, 0.760, 1.084, 2.598 | 2, 0.874, 0.941, 3.841 |
+| nominal INL (LSB) | 0.100 | 0.788 | 0.067 | 0.347 | 0.403 |
+| G, nominal and worst-INL seed | 248, 245 | 261, 273 | 243, 240 | 248, 252 | 249, 258 |
+| pairing shift | 0 | 0 | 0 | 0 | 0 |
+| random part (ps) | 3.011 | 3.433 | 2.509 | 2.361 | 3.724 |
+| jitter_spread without the DAC (ps), its quantization | 6.825, 6.125 | 5.175, 3.872 | 8.769, 8.403 | 6.482, 6.036 | 6.485, 5.309 |
+| CPU added (s), qdac decks and cancelled runs | 69.8 + 19.2 | 65.2 + 19.0 | 55.4 + 15.4 | 43.8 + 11.6 | 47.2 + 13.4 |
+
+The least residual lies at shift 0 at every corner, so the RTL's pipeline pairs each code with its own division. One cycle either way leaves two to five times the residual (at tt 3.256 ps at −1 and 4.649 ps at +1 against 1.047 ps). The worst-INL seed adds at most 0.031 ps of residual over the nominal transfer, and G moves by −3 to +12 between the two.
+
+About 1 ps of quantization stays at the right pairing and gain. With an ideal DAC (q_lsb = Iu T_ref/16 from the fit) the bench gave 1.037 ps at tt on 1c72f93, and the same runs by hand on the fits of the CI run of 6513eba gave 0.87 to 1.43 ps at the other corners, so the floor is not the DAC's. In the tests a synthetic loop whose DAC puts exactly the pump's charge of each cycle keeps about a fifth of the uncancelled error, which is the ring's phase gained from the vctrl step between the pump's pulse at the edge and the DAC's pulse over the reference's high phase. The residual is a quarter to three fifths of the random part, so the random part sets the figure.
+
+The qdac decks took 43.8 to 69.8 CPU seconds and the cancelled runs (the RTL at each gain, six event-model runs) 11.6 to 19.2 s, so the bench grew by 55 to 89 s a corner against the 150 s allowed. Every other model figure is as in the CI run of 6513eba, to the printed digit.
 
 ### Cold start and mode switches
 
@@ -1489,6 +1522,8 @@ R1 in ohms keeps a zero near 1.5 GHz whose lead nearly cancels the delays' lag a
 - The loop bench's comparison is in the loop section above.
 - Reference, detector and divider noise are not in the jitter, and the ISF is taken at 3.875 GHz only.
 - R and C spreading apart was checked by hand at tt only.
+- The DAC's own device noise is not in jitter_spread_cancelled, and the model's DAC pulse ends exactly at the falling edge where the block's ends within a gate delay or two of it.
+- jitter_spread_cancelled is taken at a frozen gain computed from the fit, not at the gain the sign-sign calibration settles to in the loop.
 
 ## Control logic
 
