@@ -111,7 +111,8 @@ def residual_percent(with_dac, without):
 
 def sense_decisions(wave, ref_times, vdd, period=REF_PERIOD):
     """Cycles whose pulses the comparator held across (sample low at the ref edge) and its
-    decision on each, read at the next ref edge while compare is high: (index, above)."""
+    decision on each, read at the next ref edge while compare is high: (index, decision) with
+    the decision 1 (up), 0 (down) or -1 where sign is within CLEAR of mid-rail, undecided."""
     missing = [name for name in ("time", SAMPLE, COMPARE, "v(sense_sign)") if name not in wave]
     if missing:
         raise MeasurementError(f"the run has no {', '.join(missing)}")
@@ -125,17 +126,23 @@ def sense_decisions(wave, ref_times, vdd, period=REF_PERIOD):
     reads = ref_times[indices] + period
     if not np.all(cosim.levels(time, wave[COMPARE], reads, vdd, COMPARE)):
         raise MeasurementError("compare is low where the decision is read")
-    return indices, cosim.levels(time, wave["v(sense_sign)"], reads, vdd, "v(sense_sign)")
+    sign = np.interp(reads, time, measure.vector("v(sense_sign)", wave["v(sense_sign)"]))
+    decisions = np.where(sign > (0.5 + cosim.CLEAR) * vdd, 1,
+                         np.where(sign < (0.5 - cosim.CLEAR) * vdd, 0, -1))
+    return indices, decisions
 
 
-def sense_agreement(indices, above, charges):
-    """Decisions that share the sign of the net charge of their cycle, and the count."""
+def sense_agreement(indices, decisions, charges):
+    """Decisions that share the sign of the net charge of their cycle, the count of decisions
+    and the count of undecided ones, which do not agree."""
     charges = measure.vector("charges", charges)
     indices = np.asarray(indices, dtype=int)
-    above = np.asarray(above, dtype=bool)
-    if indices.size == 0 or indices.size != above.size or np.any(indices >= charges.size):
+    decisions = np.asarray(decisions, dtype=int)
+    if (indices.size == 0 or indices.size != decisions.size or np.any(indices >= charges.size)
+            or not np.all(np.isin(decisions, (-1, 0, 1)))):
         raise MeasurementError("the decisions do not match the cycles")
-    return int(np.count_nonzero(above == (charges[indices] > 0))), int(indices.size)
+    agree = np.count_nonzero(decisions == (charges[indices] > 0).astype(int))
+    return int(agree), int(indices.size), int(np.count_nonzero(decisions < 0))
 
 
 # RUNS
@@ -201,15 +208,15 @@ class Cycles:
                                    f"{differ[0]}")
 
     def describe(self, name):
-        agree, count = sense_agreement(self.sensed, self.above, self.charges)
+        agree, count, undecided = sense_agreement(self.sensed, self.above, self.charges)
         lines = [f"  {name}: e_k (ps) " + " ".join(f"{e * 1e12:.1f}" for e in self.errors),
                  "    DAC code " + " ".join(f"{code:+d}" for code in self.codes),
                  "    net charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in self.charges),
                  "    DAC charge (fC) " + " ".join(f"{q * 1e15:+.3f}" for q in self.dac_charges),
                  f"    rms {rms(self.charges) * 1e15:.3f} fC, ring at {self.ring_hz / 1e9:.4f} GHz, "
                  f"sense held cycles {' '.join(str(SKIP + index) for index in self.sensed)}, "
-                 f"decisions {' '.join('up' if above else 'down' for above in self.above)}, "
-                 f"{agree} of {count} with the sign of the net charge"]
+                 f"decisions {' '.join(('down', 'up', 'undecided')[above] for above in self.above)}, "
+                 f"{agree} of {count} with the sign of the net charge, {undecided} undecided"]
         return "\n".join(lines)
 
 
@@ -331,8 +338,8 @@ def main():
     on = Cycles(runs.run("with", ref_delay, stop, gain), corner.vdd, bits)
     print(on.describe("with the DAC"), file=sys.stderr)
     residual = residual_percent(on.charges, off.charges)
-    agree_on, count_on = sense_agreement(on.sensed, on.above, on.charges)
-    agree_off, count_off = sense_agreement(off.sensed, off.above, off.charges)
+    agree_on, count_on, _ = sense_agreement(on.sensed, on.above, on.charges)
+    agree_off, count_off, _ = sense_agreement(off.sensed, off.above, off.charges)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",
           file=sys.stderr)

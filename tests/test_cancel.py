@@ -188,10 +188,17 @@ def test_sense_decisions_of_the_held_cycles():
     indices, above = cancel.sense_decisions(wave, ref, VDD)
     # held across the even cycles
     assert list(indices) == [0, 2, 4, 6, 8]
-    assert list(above) == [True, False, False, True, True]
+    assert list(above) == [1, 0, 0, 1, 1]
     charges = np.array([1, 5, -2, 5, -3, 5, 4, 5, -1, 5]) * FC
-    assert cancel.sense_agreement(indices, above, charges) == (4, 5)
-    assert cancel.sense_agreement(indices, ~above, charges) == (1, 5)
+    assert cancel.sense_agreement(indices, above, charges) == (4, 5, 0)
+    assert cancel.sense_agreement(indices, 1 - above, charges) == (1, 5, 0)
+    # a sign left at mid-rail is undecided and does not agree
+    wave["v(sense_sign)"] = np.where(wave["time"] > ref[6], VDD / 2, wave["v(sense_sign)"])
+    indices, above = cancel.sense_decisions(wave, ref, VDD)
+    assert list(above) == [1, 0, 0, -1, -1]
+    assert cancel.sense_agreement(indices, above, charges) == (3, 5, 2)
+    with pytest.raises(MeasurementError):
+        cancel.sense_agreement(indices, [1, 0, 2, 1, 0], charges)
 
 
 def test_sense_decisions_fail_without_compare_or_a_held_cycle():
