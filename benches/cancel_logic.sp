@@ -8,12 +8,13 @@ Acosim_clock [ref fb] [cosim_ref_in cosim_fb_in] cosim_clock_bridge
 .model cosim_clock_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * PRECLOCKING
-* pre_count fb edges and falling edges of ref, each pair pre_spacing apart from pre_start on,
-* clock the logic alone while ref and fb are still low before their first rising edges, so
+* pre_count fb edges, each between two falling edges of ref, pre_spacing apart from pre_start
+* on, clock the logic alone while ref and fb are still low before their first rising edges, so
 * that the modulator and the cancel logic have left their reset state when the core's first
 * cycle comes. The DAC does not fire while ref is low. The logic sees only their order, fb edge
-* and falling edge in turn as in lock. A deck that does not preclock sets pre_start past its run.
-Vpre_ref pre_ref_source 0 pulse(0 {vdd} {pre_start} 1p 1p {pre_spacing/4} {pre_spacing} {pre_count})
+* and falling edge in turn as in lock, and the last falling edge stands for the one ahead of
+* the core's first cycle. A deck that does not preclock sets pre_start past its run.
+Vpre_ref pre_ref_source 0 pulse(0 {vdd} {pre_start} 1p 1p {pre_spacing/4} {pre_spacing} {pre_count+1})
 Vpre_fb pre_fb_source 0 pulse(0 {vdd} {pre_start+pre_spacing/2} 1p 1p {pre_spacing/4} {pre_spacing} {pre_count})
 Apre_clock [pre_ref_source pre_fb_source] [pre_ref pre_fb] cosim_clock_bridge
 Acosim_ref_gate [cosim_ref_in pre_ref] cosim_ref cosim_or
