@@ -337,7 +337,7 @@ The lock transient shows the phase error, its centred 64-cycle mean and vctrl of
 
 ![Closed-loop phase noise by source at tt](plots/phase_noise_tt.png)
 
-The phase noise plot shows the closed-loop phase noise by source at integer 14, at the 3.875 GHz spread channel and at the same channel with the cancellation DAC, an estimate from the model fitted to the schematic. With the DAC, quantization is the event model's residual with the profile removed, at the worse of the nominal and the worst-INL DAC transfer. It was made by `benches/plot_phase_noise.py` from `phase_noise.csv` of `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model_tt` on 234f0c9.
+The phase noise plot shows the closed-loop phase noise by source at integer 14, at the 3.875 GHz spread channel and at the same channel with the cancellation DAC, an estimate from the model fitted to the schematic. With the DAC, quantization is the event model's residual with the profile removed, at the worse of the nominal and the worst-INL DAC transfer. It was made by `benches/plot_phase_noise.py` from `phase_noise.csv` of `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model_tt` on 204a446.
 
 ## Limitations
 

@@ -1358,7 +1358,7 @@ The bench also prints the five largest ring sources of the worst channel, each i
 | ss_hot | Ntune_pd 1.80, Nhead3 1.58, Nfixed3 1.44, Rpgate 1.35, Ntune3 1.16 |
 | ff_cold | Rpgate 1.59, Ntune_pd 1.27, Ntune_pm 0.76, Nhead3 0.71, Nfixed3 0.69 |
 
-`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14, at the 3.875 GHz spread channel and at that channel with the cancellation DAC (below), made by `python3 benches/plot_phase_noise.py build/runs/model_tt/spec/model/tt doc/plots/phase_noise_tt.png` from the `phase_noise.csv` of the tt run on 234f0c9.
+`doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source at integer 14, at the 3.875 GHz spread channel and at that channel with the cancellation DAC (below), made by `python3 benches/plot_phase_noise.py build/runs/model_tt/spec/model/tt doc/plots/phase_noise_tt.png` from the `phase_noise.csv` of the tt run on 204a446.
 
 Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction, then one triangle and a tail) through the event model at 3.875 GHz. The output's cycles at each reference edge, less the ideal clock of the RTL's fraction words, give the timing error, with the lag between word and division chosen by the least residual (one cycle at every corner). The random part is added in rms.
 
@@ -1381,25 +1381,25 @@ The bench then finds jitter_spread_cancelled at 3.875 GHz in four steps:
 
 The residual is taken as for jitter_spread, with the profile removed and the rms taken from 100 kHz to 100 MHz, and is combined in rms with jitter_spread's random part. The figure is the worse of the two transfers. The DAC's own device noise is not in the random part. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The runs were `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model_CORNER` on 234f0c9 (model fitted to the schematic), two at a time with the other workers' benches beside them (load average 6 to 8 on 8 cores).
+The runs were `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model_CORNER` on 204a446 (model fitted to the schematic), two at a time with the other workers' benches beside them (load average 3.5 to 7 on 8 cores).
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| jitter_spread_cancelled (ps, at most 5) | 3.195 | 3.546 | 2.894 | 2.598 | 3.841 |
-| nominal DAC, quantization residual and total (ps) | 1.047, 3.188 | 0.873, 3.543 | 1.420, 2.883 | 1.053, 2.585 | 0.927, 3.838 |
-| worst-INL seed, its INL (LSB), residual and total (ps) | 5, 0.601, 1.067, 3.195 | 2, 1.193, 0.888, 3.546 | 5, 0.524, 1.443, 2.894 | 17, 0.760, 1.084, 2.598 | 2, 0.874, 0.941, 3.841 |
-| nominal INL (LSB) | 0.100 | 0.788 | 0.067 | 0.347 | 0.403 |
-| G, nominal and worst-INL seed | 248, 245 | 261, 273 | 243, 240 | 248, 252 | 249, 258 |
+| jitter_spread_cancelled (ps, at most 5) | 3.195 | 3.550 | 2.894 | 2.598 | 3.841 |
+| nominal DAC, quantization residual and total (ps) | 1.047, 3.188 | 0.873, 3.542 | 1.420, 2.883 | 1.054, 2.586 | 0.926, 3.838 |
+| worst-INL seed, its INL (LSB), residual and total (ps) | 5, 0.601, 1.067, 3.195 | 15, 1.140, 0.901, 3.550 | 5, 0.524, 1.443, 2.894 | 17, 0.697, 1.084, 2.598 | 2, 0.784, 0.939, 3.841 |
+| nominal INL (LSB) | 0.099 | 0.778 | 0.067 | 0.338 | 0.398 |
+| G, nominal and worst-INL seed | 248, 245 | 261, 241 | 243, 240 | 248, 252 | 249, 257 |
 | pairing shift | 0 | 0 | 0 | 0 | 0 |
 | random part (ps) | 3.011 | 3.433 | 2.509 | 2.361 | 3.724 |
 | jitter_spread without the DAC (ps), its quantization | 6.825, 6.125 | 5.175, 3.872 | 8.769, 8.403 | 6.482, 6.036 | 6.485, 5.309 |
-| CPU added (s), qdac decks and cancelled runs | 69.8 + 19.2 | 65.2 + 19.0 | 55.4 + 15.4 | 43.8 + 11.6 | 47.2 + 13.4 |
+| CPU added (s), qdac decks and cancelled runs | 54.6 + 18.3 | 44.4 + 15.6 | 46.2 + 14.0 | 56.6 + 12.0 | 57.3 + 18.3 |
 
-The least residual lies at shift 0 at every corner, so the RTL's pipeline pairs each code with its own division. One cycle either way leaves two to five times the residual (at tt 3.256 ps at −1 and 4.649 ps at +1 against 1.047 ps). The worst-INL seed adds at most 0.031 ps of residual over the nominal transfer, and G moves by −3 to +12 between the two.
+The INL is read at the spread channel's vctrl, where the qdac bench reads it at vdd/2. The least residual lies at shift 0 at every corner, so the RTL's pipeline pairs each code with its own division. One cycle either way leaves two to five times the residual (at tt 3.256 ps at −1 and 4.649 ps at +1 against 1.047 ps). The worst-INL seed adds at most 0.030 ps of residual over the nominal transfer, and G moves by −20 to +8 between the two.
 
 About 1 ps of quantization stays at the right pairing and gain. With an ideal DAC (q_lsb = Iu T_ref/16 from the fit) the bench gave 1.037 ps at tt on 1c72f93, and the same runs by hand on the fits of the CI run of 6513eba gave 0.87 to 1.43 ps at the other corners, so the floor is not the DAC's. In the tests a synthetic loop whose DAC puts exactly the pump's charge of each cycle keeps about a fifth of the uncancelled error, which is the ring's phase gained from the vctrl step between the pump's pulse at the edge and the DAC's pulse over the reference's high phase. The residual is a quarter to three fifths of the random part, so the random part sets the figure.
 
-The qdac decks took 43.8 to 69.8 CPU seconds and the cancelled runs (the RTL at each gain, six event-model runs) 11.6 to 19.2 s, so the bench grew by 55 to 89 s a corner against the 150 s allowed. Every other model figure is as in the CI run of 6513eba, to the printed digit.
+The qdac decks took 44.4 to 57.3 CPU seconds and the cancelled runs (the RTL at each gain, six event-model runs) 12.0 to 18.3 s, so the bench grew by 60 to 76 s a corner against the 150 s allowed. The planted C1 fault reruns the model bench at every corner, so a CI run grows by about twice the five corners' sum, about 675 CPU seconds. Every other model figure is as in the CI run of 6513eba, to the printed digit.
 
 ### Cold start and mode switches
 
