@@ -297,9 +297,9 @@ def main():
     fb_edges = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
     if fb_edges.size == 0:
         raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
-    # Icarus takes the first value of fb, which starts high, as a rising edge at some corners
-    # and not at others, so the wrapper's reset ends one preclocking edge earlier or not. The
-    # last preclocking bit, which stands on mod until the core's first fb edge, tells which.
+    # The count of the wrapper's reset edges is checked on the last preclocking bit, which
+    # stands on mod until the core's first fb edge: fb high over the preclocking once hid some
+    # of its edges, by a count that differed from corner to corner.
     candidates = {held: predicted_bits(corner.folder, LOCK_FROM + LOCK_DIVISIONS + 1, held)
                   for held in (RESET_EDGES - 1, RESET_EDGES)}
     last_bit = int(cosim.levels(wave["time"], wave["v(mod)"], [fb_edges[0] - LAST_BIT_READ],

@@ -5,8 +5,9 @@
 .param nsel2=0 nsel1=0 nsel0=1
 .param vctrl_start=0.35
 .param ref_delay=1u period=4n edge=20p source_ohms=200
-* the logic's preclocking, which must end before the first rising edge of ref or fb
-.param pre_start=50p pre_spacing=50p pre_count=16
+* the logic's preclocking, which must end before the first rising edge of ref or fb and after
+* fb's first fall
+.param pre_start=50p pre_spacing=50p pre_count=16 pre_end={pre_start+(pre_count+0.5)*pre_spacing}
 .param sense_delay=25p
 .param stop=44n max_step=5p probe=0
 

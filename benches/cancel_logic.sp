@@ -13,12 +13,17 @@ Acosim_clock [ref fb] [cosim_ref_in cosim_fb_in] cosim_clock_bridge
 * that the modulator and the cancel logic have left their reset state when the core's first
 * cycle comes. The DAC does not fire while ref is low. The logic sees only their order, fb edge
 * and falling edge in turn as in lock, and the last falling edge stands for the one ahead of
-* the core's first cycle. A deck that does not preclock sets pre_start past its run.
+* the core's first cycle. fb, which starts high and falls 0.4 to 0.7 ns in, is kept from the
+* logic until pre_end, so that it hides no preclocking edge and its first value is no edge. A
+* deck that does not preclock sets pre_start past its run and pre_end near 0.
 Vpre_ref pre_ref_source 0 pulse(0 {vdd} {pre_start} 1p 1p {pre_spacing/4} {pre_spacing} {pre_count+1})
 Vpre_fb pre_fb_source 0 pulse(0 {vdd} {pre_start+pre_spacing/2} 1p 1p {pre_spacing/4} {pre_spacing} {pre_count})
-Apre_clock [pre_ref_source pre_fb_source] [pre_ref pre_fb] cosim_clock_bridge
+Vpre_gate pre_gate_source 0 pwl(0 {vdd} {pre_end} {vdd} {pre_end+1p} 0)
+Apre_clock [pre_ref_source pre_fb_source pre_gate_source] [pre_ref pre_fb pre_gate] cosim_clock_bridge
 Acosim_ref_gate [cosim_ref_in pre_ref] cosim_ref cosim_or
-Acosim_fb_gate [cosim_fb_in pre_fb] cosim_clock cosim_or
+Acosim_fb_hold [cosim_fb_in ~pre_gate] cosim_fb_kept cosim_and
+.model cosim_and d_and rise_delay=1e-12 fall_delay=1e-12
+Acosim_fb_gate [cosim_fb_kept pre_fb] cosim_clock cosim_or
 .model cosim_or d_or rise_delay=1e-12 fall_delay=1e-12
 
 Acosim_logic [cosim_ref cosim_clock] [cosim_mod cosim_sign cosim_code5 cosim_code4 cosim_code3 cosim_code2 cosim_code1 cosim_code0] cosim_logic

@@ -3,7 +3,7 @@
 .param band3=1 band2=0 band1=1 band0=0 icp3=1 icp2=0 icp1=1 icp0=1 nsel2=0 nsel1=0 nsel0=1
 .param ref_delay=1n vctrl_start=0.35
 * no preclocking of the cancel logic, whose reset spans the first fb edges
-.param pre_start=1 pre_spacing=1n pre_count=1
+.param pre_start=1 pre_spacing=1n pre_count=1 pre_end=1p
 .csparam paused=0
 * corner header and cells with pll_core and the kit buffer, written next to this deck by
 * benches/loop.py, and the codes, start state and stop time of this run

@@ -2019,6 +2019,69 @@ The event model should take a decision as sign(Δvctrl + n) with n of 0.36 mV si
 - The comparator has not run in the core or beside the DAC; the kick was read on the filter alone.
 - Power is 13 to 23 µW, over the few µW aimed at, for the settling speed above.
 
+## Cancellation DAC on the core
+
+### Integration
+
+`spice/pll_core.sp` holds the DAC and the sense comparator beside the pump. Its ports gain `dac5 .. dac0 dac_sign sense_sample sense_compare sense_sign` after mod. xqdac takes ref as its strobe, the core's hold and the pump's own iu net, and reaches vctrl through a zero-volt sensor (Vdac_out), so that a bench reads the DAC's charge apart from the pump's. xqsense reads vctrl. Each has its own supply sensor (Vsupply_dac, Vsupply_sense), and the cycles bench sums them with the other blocks.
+
+| Deck | DAC code | Sense clocks |
+|---|---|---|
+| `benches/cycles.sp` | 0, tied to vss | still, low |
+| `benches/loop.sp` | the cancel logic at the gain preset from the model, by d_cosim | still, low |
+| `benches/cancel.sp` | the cancel logic at G, or at 0 for the run without the DAC | running, from a source through 200 Ω |
+| `benches/pump.sp`, spur runs (mode 1) | 0 with its strobe on ref | running |
+
+`benches/pfd_reset.sp` and `benches/settle.sp` hold no pll_core. The loop and cancel decks include `benches/cancel_logic.sp`, the wrapper with CANCEL = 1 compiled as `dsm_cancel.vvp`, whose DAC code reaches the core through 1 kΩ a bit. The settling run and the hand runs of the loop keep `benches/modulator.sp` with the plain wrapper. qdac and qsense are in the cells of the loop, pump, cycles and cancel benches.
+
+The sense clocks start with sample high and compare low wherever they run, which zeroes the comparator at the operating point. Both low was also tried: the first cut of qsense then had no operating point, and its later cut started in hold put 8 fC into vctrl at its first zeroing.
+
+### Cancel bench
+
+`benches/cancel.py` (bench `cancel`) runs the whole transistor core in spread mode at 3.875 GHz (NINT 15, fraction 0.5) for ten reference cycles with the DAC at G and the same ten with the DAC code at 0, and prints `residual_pct`, the rms of the net charge per cycle with the DAC over that without it, in percent.
+
+- **Start.** The band, the vctrl with hold and its hold-low correction come from the pump bench's ring runs, and the zero-charge offset e0 from two of its detector runs at N = 15 and icp = 11, as in the cycles bench. A probe gives the first fb edge.
+- **Lock.** The RTL's own bits (`model_dsm` through `rtl_bits`) give the phase walk S at each fb edge, and the loop in lock centres S on its mean over 256 divisions. The reference then starts where e_k of fb edge i is e0 + T_vco (S[i] − mean), which puts cycle i at its quantization alone. The run's mod bits are checked against the RTL's, and a difference fails the bench.
+- **Preclocking.** The cancel logic takes two falling edges of ref from a capture to a code, and from reset the modulator puts the first fb edge about a period late in lock. `cancel_logic.sp` therefore clocks the logic alone with 16 fb edges, each between two falling edges of ref, before the core's first cycle, while ref is low and the DAC idle. Whether Icarus takes fb's first value as an edge differs by corner, so the wrapper's reset ends one preclocking edge early or not; the last preclocking bit, read on mod before the core's first fb edge, tells which.
+- **Charge.** The net charge of a cycle is the sum of the currents of every capacitor of the filter, integrated by the trapezoid rule from a quarter period before its ref edge to three quarters after it, which holds the pump pulse and the DAC pulse. The DAC's own charge comes from Vdac_out over the same window.
+- **Gain.** Q_period is the slope of net charge against e_k over the ten cycles without the DAC, times the ring period measured over them. q_lsb is the slope of the qdac bench's transfer of the nominal netlist (one operating point and one transient, `qdac.transfer` with no seeds). G is `gain_word(cancelling_gain(Q_period, 16 q_lsb))` of `model/cancel.py`.
+- **Sense.** The comparator holds across every other cycle from cycle 1 on. Its decision, read at the next ref edge, is printed against the sign of the cycle's net charge (sense_agree_with and sense_agree_without, which no row reads). A decision within a quarter supply of mid-rail counts as undecided and does not agree.
+
+The tests (`tests/test_cancel.py`) cover the walk, the lock offset and the start with known answers, the residual of synthetic pump and DAC pulses (0.75 of the pump's charge reads 25 %, 1.5 reads 50 % and a DAC of the wrong sign 200 %), the gain and residual of the recorded case `tests/cases/cancel_charges.txt`, the code and sense readers, and missing or garbled inputs.
+
+### Results
+
+RESULTS_TABLE
+
+### Loop bench with the DAC
+
+The loop bench runs the whole transistor loop with the cancel logic frozen at the gain that the model part gives from its fit (`cancel_preset`, the model's `cancel_gain` over one ring period of phase error either side, against the DAC's nominal transfer in the model, which is still the ideal Iu T_ref/16), and records the signed code of every reference cycle. The model's replay takes those codes as DAC charges on the same transfer (`recorded_dac`), so model_agreement compares like with like. A test checks that a steady DAC charge in the replay moves the settled phase by the charge over the pump current, with its sign.
+
+LOOP_TABLE
+
+### Reference spur with the DAC
+
+The pump bench's spur runs now hold the DAC at code 0 with its strobe on ref and the sense comparator with its clocks running, and print the spur at half the reference as well (spur_half_dbc, which no row reads).
+
+PUMP_TABLE
+
+### CPU
+
+CPU_TEXT
+
+### Design failures
+
+- **Comparator without an operating point.** With its clocks tied low the first cut of qsense gave Newton no operating point in the core (tt), and its later cut none with both clocks high. The decks now start it zeroed (sample high, compare low), and tie both low where it is still.
+- **First zeroing.** Started in hold, the comparator's first zeroing put 8 fC into vctrl in cycle 1 of the cancel bench. Fix as above.
+- **Unknown codes.** With one reset edge the wrapper left reset at Icarus's first value of fb, before any falling edge of ref, so the logic's registers on clk_ref stayed unknown and the code pins sat at mid-rail. The reset now spans the first preclocking edges, which include a falling edge of ref.
+- **Cycles without a code.** Started from reset at the core's first cycle, the logic left the first three cycles without a code, whose 27 fC moved the loop by about 70 ps for the rest of the run: residual_pct read 63.06 % at tt with the cancelled cycles at −2.6 fC each. A first preclocking that ended on an fb edge gave the first two cycles the wrong codes (62.14 %). The preclocking now ends on a falling edge of ref, as in lock.
+
+### Not done
+
+- The cancel bench's CPU and the loop bench's are over their budgets (above).
+- cosim_bits of the loop bench still predicts four reset edges, where the run with the cancel logic shows three, so the loop's agreement window is found on bits one edge out (the bench says so); the agreement replays the run's own bits.
+- No doubled-wire run and no mismatch seed were made with the DAC on the core.
+
 ## CI run time
 
 ### Run of de3e266 with the whole transistor loop
