@@ -2042,7 +2042,7 @@ The sense clocks start with sample high and compare low wherever they run, which
 
 - **Start.** The band, the vctrl with hold and its hold-low correction come from the pump bench's ring runs, and the zero-charge offset e0 from two of its detector runs at N = 15 and icp = 11, as in the cycles bench. A probe gives the first fb edge.
 - **Lock.** The RTL's own bits (`model_dsm` through `rtl_bits`) give the phase walk S at each fb edge, and the loop in lock centres S on its mean over 256 divisions. The reference then starts where e_k of fb edge i is e0 + T_vco (S[i] − mean), which puts cycle i at its quantization alone. The run's mod bits are checked against the RTL's, and a difference fails the bench.
-- **Preclocking.** The cancel logic takes two falling edges of ref from a capture to a code, and from reset the modulator puts the first fb edge about a period late in lock. `cancel_logic.sp` therefore clocks the logic alone with 16 fb edges, each between two falling edges of ref, before the core's first cycle, while ref is low and the DAC idle. Whether Icarus takes fb's first value as an edge differs by corner, so the wrapper's reset ends one preclocking edge early or not; the last preclocking bit, read on mod before the core's first fb edge, tells which.
+- **Preclocking.** The cancel logic takes two falling edges of ref from a capture to a code, and from reset the modulator puts the first fb edge about a period late in lock. `cancel_logic.sp` therefore clocks the logic alone with 16 fb edges 50 ps apart, each between two falling edges of ref, before the core's first cycle, while ref is low and the DAC idle, and keeps the core's fb from the logic until they end. The last preclocking bit, read on mod before the core's first fb edge, checks the count of the wrapper's reset edges.
 - **Charge.** The net charge of a cycle is the sum of the currents of every capacitor of the filter, integrated by the trapezoid rule from a quarter period before its ref edge to three quarters after it, which holds the pump pulse and the DAC pulse. The DAC's own charge comes from Vdac_out over the same window.
 - **Gain.** Q_period is the slope of net charge against e_k over the ten cycles without the DAC, times the ring period measured over them. q_lsb is the slope of the qdac bench's transfer of the nominal netlist (one operating point and one transient, `qdac.transfer` with no seeds). G is `gain_word(cancelling_gain(Q_period, 16 q_lsb))` of `model/cancel.py`.
 - **Sense.** The comparator holds across every other cycle from cycle 1 on. Its decision, read at the next ref edge, is printed against the sign of the cycle's net charge (sense_agree_with and sense_agree_without, which no row reads). A decision within a quarter supply of mid-rail counts as undecided and does not agree.
@@ -2051,23 +2051,67 @@ The tests (`tests/test_cancel.py`) cover the walk, the lock offset and the start
 
 ### Results
 
-RESULTS_TABLE
+Schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml cancel --corner CORNER --out build/runs/cancel_CORNER` on 8465f36, at a load average of 1 to 7 on 8 cores shared with other benches.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| band | 5 | 5 | 6 | 10 | 2 |
+| e0 (ps) | -6.259 | -9.184 | -4.874 | -8.347 | -4.454 |
+| q_lsb (fC), qdac transfer, nominal netlist | 0.6079 | 0.4471 | 0.8046 | 0.7792 | 0.4941 |
+| Q_period (fC), run without the DAC | 9.296 | 7.226 | 11.84 | 11.8 | 7.552 |
+| G (gain G/256) | 245 (0.9570) | 259 (1.0117) | 235 (0.9180) | 242 (0.9453) | 245 (0.9570) |
+| rms without the DAC (fC) | 3.363 | 2.584 | 4.363 | 4.276 | 2.718 |
+| rms with the DAC (fC) | 0.3477 | 0.08325 | 0.3697 | 0.4526 | 0.2943 |
+| residual_pct (cancel_residual, at most 25) | 10.34 | 3.222 | 8.473 | 10.58 | 10.83 |
+| sense decisions agreeing, without / with the DAC | 4/4, 4/4 | 4/4, 0/4 | 4/4, 0/4 | 4/4, 0/4 | 4/4, 3/4 |
+| CPU (s), core runs / all | 315 / 359 | 288 / 329 | 381 / 422 | 342 / 373 | 402 / 441 |
+
+With the DAC the cycles of code ±7 or ±8 keep up to 0.7 fC, the truncation of the code to 1/16 of a period that the reshaping carries into the next cycle, and the cycles of code 0 keep 0.2 fC or less. Without the DAC the comparator's decision agreed with the sign of the net charge in every held cycle at every corner. With the DAC, where the held cycles keep a few tenths of a fC, it agreed in 4 of 4 at tt and 3 of 4 at ff_cold_rhigh, and went against the sign in every held cycle at ss_hot, ff_cold and ss_hot_rlow. The vctrl step that it reads is then as small as the relaxation of the earlier cycles' charge from C2 into C1, which the window also holds, so the calibration's sign-sign average near the right gain rests on more than the held cycle's own charge. No row reads these figures.
 
 ### Loop bench with the DAC
 
 The loop bench runs the whole transistor loop with the cancel logic frozen at the gain that the model part gives from its fit (`cancel_preset`, the model's `cancel_gain` over one ring period of phase error either side, against the DAC's nominal transfer in the model, which is still the ideal Iu T_ref/16), and records the signed code of every reference cycle. The model's replay takes those codes as DAC charges on the same transfer (`recorded_dac`), so model_agreement compares like with like. A test checks that a steady DAC charge in the replay moves the settled phase by the charge over the pump current, with its sign.
 
-LOOP_TABLE
+`signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop_tt` on 8502632, schematic, at a load average of 5 to 7 on 8 cores. That commit precedes the last cuts of qdac and qsense (merged at 930eaee) and the preclocking of the cancel include, which the loop deck leaves off; the loop was not run again on them.
+
+| | tt |
+|---|---|
+| G (from the fit's pump gain, 9.4257 fC a period, against the ideal 10.0015 fC) | 241 |
+| slips (lock_slips, 0) | 0 |
+| settle_ns (lock, at most 1,000) | 153.5 |
+| model_error_pct (model_agreement, at most 20) | 1.109 (rms 0.62 %, bandwidth 1.11 %) |
+| run length (ns) | 361.5 |
+| loop run CPU (s), per simulated ns | 1,137, 3.14 |
+| bench CPU (s) | 1,341 |
 
 ### Reference spur with the DAC
 
 The pump bench's spur runs now hold the DAC at code 0 with its strobe on ref and the sense comparator with its clocks running, and print the spur at half the reference as well (spur_half_dbc, which no row reads).
 
-PUMP_TABLE
+`signoff sim signoff/bamspreadclock.toml pump --corner tt --out build/runs/pump_tt` on 8465f36, schematic. The spur runs last two cycles, so the spur at half the reference is read over one of its periods.
+
+| | tt, DAC on | CI run of de3e266, no DAC |
+|---|---|---|
+| spur_nominal_dbc | −94.27 | −100.87 |
+| spur_seed_dbc (seed 2) | −87.65 | −90.12 |
+| spur_dbc (reference_spur, at most −30) | −87.65 | −90.12 |
+| spur_half_dbc, nominal and seed 2 | −99.22, −94.80 | |
+| static_error_ps (seed 2) | 17.1 | 17.1 |
+
+The DAC at code 0 and the comparator's kicks raise the spur by 2.5 to 6.6 dB, far inside the specification's −30 dBc. The other corners were not run with the DAC on.
 
 ### CPU
 
-CPU_TEXT
+The DAC (144 devices) and the comparator (63) nearly double the core's 255 devices, and every core bench pays for it. These CPU figures were taken at a load average of 1 to 7 on 8 cores shared with four other workers, against the CI run of de3e266:
+
+| Bench at tt | CPU before (CI run of de3e266) | CPU with the DAC | Budget |
+|---|---|---|---|
+| loop (8502632) | 579 s | 1,341 s | 612 s |
+| cycles (8465f36): power 2.206 mW, count 0, correction 0 | 108 s | 329 s | none set |
+| pump (8465f36) | 83 s | 165 s | none set |
+| cancel (8465f36), five corners | | 329 to 441 s | 200 s |
+
+The cancel bench spends about nine tenths of its CPU in its two core runs of 41 ns each. We found no cut in the decks that keeps the charge: the deck already runs at reltol 2e-3, the sense clocks come from a source and not a kit buffer (which cost 9 %), and the step stays at the cycles bench's 5 ps. Neither budget is met.
 
 ### Design failures
 
@@ -2075,6 +2119,7 @@ CPU_TEXT
 - **First zeroing.** Started in hold, the comparator's first zeroing put 8 fC into vctrl in cycle 1 of the cancel bench. Fix as above.
 - **Unknown codes.** With one reset edge the wrapper left reset at Icarus's first value of fb, before any falling edge of ref, so the logic's registers on clk_ref stayed unknown and the code pins sat at mid-rail. The reset now spans the first preclocking edges, which include a falling edge of ref.
 - **Cycles without a code.** Started from reset at the core's first cycle, the logic left the first three cycles without a code, whose 27 fC moved the loop by about 70 ps for the rest of the run: residual_pct read 63.06 % at tt with the cancelled cycles at −2.6 fC each. A first preclocking that ended on an fb edge gave the first two cycles the wrong codes (62.14 %). The preclocking now ends on a falling edge of ref, as in lock.
+- **Hidden preclocking edges.** fb starts high and falls 0.4 to 0.7 ns in, inside the preclocking, and while high it hid the preclocking's fb edges from the logic, by a count that differed by corner, so the run's mod bits differed from the prediction at ff_cold and ss_hot_rlow and the bench stopped. fb is now kept from the logic until the preclocking ends.
 
 ### Not done
 
