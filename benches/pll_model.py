@@ -167,6 +167,11 @@ CANCELLED_POINT = "spread 3.875 GHz cancelled"
 DIVIDER_LATENCY = 1  # divisions from a mod bit to the division it stretches, as in spread_run
 # The model starts at fb edge 0, and its first fb edge (edge 1) meets reference edge 0.
 FIRST_EDGE_CYCLE = -1
+# model_dsm's cancel logic holds vctrl for the codes of even fb cycles, counted from its first
+# line. In the loop the parity follows the cycle at which lock is asserted, so both are run.
+PARITIES = ("even", "odd")
+RTL_PARITY = 0
+CALIBRATION_RUNS = 3  # runs at new words before the calibrated word must settle
 
 # STABILITY
 # A loop with no positive margin cannot hold lock. Every corner's loop holds more than 47 degrees,
@@ -1605,50 +1610,125 @@ def cancelled_run(fit, entry, mod_bits, charges, shift):
     return model
 
 
-def cancel_figures(corner, folder, ledger, fit, entry, swept_run, random_spread, spectra, grid):
-    """Spread-mode jitter at 3.875 GHz with the DAC at each transfer's own cancelling gain, on
-    the RTL's codes at that gain, the pairing fixed by least residual at the nominal transfer.
-    Returns the jitter by transfer."""
-    words, _, visited, mod_bits = swept_run
+def sensed_steps(model, shift, parity):
+    """vctrl step (V) across the sense window of the code printed at each fb cycle of the
+    triangle of the given parity: fall n - 1 to fall n of the reference cycle n that the code
+    fires in. Returns the cycles and the steps."""
+    falls = np.array(model.vctrl_at_falls)
+    lines = np.arange(SPREAD_AT + parity, SPREAD_AT + TRIANGLE, 2)
+    cycles = lines + FIRST_EDGE_CYCLE + shift
+    if cycles[0] < 1 or cycles[-1] >= falls.size:
+        raise BenchError(f"the run recorded {falls.size} falling edges, too few for the triangle")
+    return lines, falls[cycles] - falls[cycles - 1]
+
+
+def calibrate(fit, entry, folder, tables, transfer, cancelled, signs, shift, parity, noise):
+    """The word at which the sign-sign LMS settles when it senses the fb cycles of a parity, by
+    the line through the vctrl steps with the DAC off and at the last word run, from the
+    cancelling word on, until the line gives a word already run. cancelled maps word 0 and
+    each word run to its model and grows with each run, and tables holds the RTL's tables by
+    word. Returns the gain (in words), the word and the runs it took.
+
+    Two runs a word or two apart do not give the line, because the shaped codes of the two
+    differ by more than the gain between them. With the DAC off the line spans the whole
+    step and holds the answer within a word at tt.
+    """
+    off, cancelling = list(cancelled)[:2]
+    lines, off_steps = sensed_steps(cancelled[off], shift, parity)
+    visited = [cancelling]
+    for _ in range(CALIBRATION_RUNS):
+        steps = {off: off_steps, visited[-1]: sensed_steps(cancelled[visited[-1]], shift, parity)[1]}
+        gain, word = cancel.calibrated_gain(signs[lines], steps, noise)
+        if word in visited:
+            return gain, word, len(visited) - 1
+        if word not in cancelled:
+            if word not in tables:
+                tables[word] = cancelled_table(folder, word, signs)
+            table = tables[word]
+            charges = transfer.charges(table[2], table[3])
+            cancelled[word] = cancelled_run(fit, entry, table[1], charges, shift)
+        visited.append(word)
+    raise BenchError(f"the calibrated word moved through {visited} without settling")
+
+
+def cancelled_table(folder, word, signs):
+    """The RTL's words, bits, signs and codes at a frozen gain word, with each code's sign
+    checked against s~ from the words and bits."""
     cycles = SPREAD_AT + TRIANGLE + SPREAD_TAIL
-    jitters, rows, errors, tables = {}, [], {}, {}
-    shift = None
+    table = rtl_bits(folder / "cancel", SPREAD_NINT, SPREAD_FRACTION, SPREAD_AT, cycles,
+                     gain_word=word)
+    if signs is not None and not np.array_equal(
+            cancel.code_signs(table[0], table[1], table[2], table[3]), signs):
+        raise BenchError(f"sgn(s~) at word {word} differs from that of the first word")
+    return table
+
+
+def cancel_figures(corner, folder, ledger, fit, entry, swept_run, random_spread, spectra, grid):
+    """Spread-mode jitter at 3.875 GHz with the DAC at each transfer's own cancelling gain and at
+    the gain the sign-sign LMS settles to, on the RTL's codes at each gain, the pairing fixed by
+    least residual at the nominal transfer and the cancelling gain. Returns the jitter at the
+    calibrated gain by transfer and sensed parity."""
+    words, uncancelled, visited, mod_bits = swept_run
+    noise = cancel.SENSE_NOISE[corner.name]
+    jitters, rows, presets, errors, tables = {}, [], [], {}, {}
+    shift = signs = None
     transfers, inl = dac_transfers(corner, folder / "qdac", ledger, entry["vctrl"])
     for name, transfer in transfers.items():
         with ledger.part("cancelled spread run"):
             pump, gain, word = cancel_gain(fit, entry, transfer, visited)
             if word not in tables:
-                tables[word] = rtl_bits(folder / "cancel", SPREAD_NINT, SPREAD_FRACTION,
-                                        SPREAD_AT, cycles, gain_word=word)
+                tables[word] = cancelled_table(folder, word, signs)
             table = tables[word]
             if not (np.array_equal(table[0], words) and np.array_equal(table[1], mod_bits)):
                 raise BenchError("the fraction words or mod bits with the cancel logic differ "
                                  "from those of the spread run")
+            if signs is None:
+                signs = cancel.code_signs(*table)
             charges = transfer.charges(table[2], table[3])
             if shift is None:
                 residuals, runs = {}, {}
                 for trial in cancel.SHIFTS:
-                    model = cancelled_run(fit, entry, table[1], charges, trial)
-                    runs[trial] = quantization_error(model, words, entry)
-                    residuals[trial] = runs[trial][2]
+                    runs[trial] = cancelled_run(fit, entry, table[1], charges, trial)
+                    residuals[trial] = quantization_error(runs[trial], words, entry)[2]
                 shift, _ = cancel.least_residual(residuals)
                 print("  pairing of code and division by least residual: " + ", ".join(
                     f"shift {trial:+d} {value * 1e12:.3f} ps" for trial, value in
                     residuals.items()) + f"; shift {shift:+d} taken", file=sys.stderr)
-                error, lag, quantization = runs[shift]
+                model = runs[shift]
             else:
                 model = cancelled_run(fit, entry, table[1], charges, shift)
-                error, lag, quantization = quantization_error(model, words, entry)
-        jitters[name] = math.sqrt(quantization ** 2 + random_spread ** 2)
-        errors[name] = error
-        rows.append((name, inl[name], transfer.per_period(), pump, gain, word, lag, quantization,
-                     jitters[name]))
+        with ledger.part("calibrated spread run"):
+            cancelled = {0: uncancelled, word: model}
+            for parity, sensed in enumerate(PARITIES):
+                calibrated, used, extra = calibrate(fit, entry, folder, tables, transfer,
+                                                   cancelled, signs, shift, parity, noise)
+                lines, steps = sensed_steps(cancelled[used], shift, parity)
+                drift = cancel.balance(signs[lines], steps, noise)
+                key = f"{name}, {sensed} cycles sensed"
+                error, lag, quantization = quantization_error(cancelled[used], words, entry)
+                jitters[key] = math.sqrt(quantization ** 2 + random_spread ** 2)
+                errors[key] = error
+                rows.append((key, calibrated / cancel.GAIN_ONE, used, used / word, drift, extra,
+                             lag, quantization, jitters[key]))
+        error, lag, quantization = quantization_error(model, words, entry)
+        preset = math.sqrt(quantization ** 2 + random_spread ** 2)
+        presets.append((name, inl[name], transfer.per_period(), pump, gain, word, lag,
+                        quantization, preset))
+    print("  at the cancelling gain", file=sys.stderr)
     print("  transfer of the DAC  INL (LSB)  16 codes (fC)  pump (fC/period)  gain    G  "
           "profile lag  quantization (ps)  jitter (ps)", file=sys.stderr)
-    for name, lsb, dac, pump, gain, word, lag, quantization, jitter in rows:
+    for name, lsb, dac, pump, gain, word, lag, quantization, jitter in presets:
         print(f"  {name:19s}  {lsb:9.3f}  {dac * 1e15:13.4f}  {pump * 1e15:16.4f}  {gain:.4f}  "
               f"{word:3d}  {lag:11d}  {quantization * 1e12:17.3f}  {jitter * 1e12:11.3f}",
               file=sys.stderr)
+    print(f"  at the calibrated gain, where the sign-sign LMS balances with the comparator's "
+          f"noise of {noise * 1e6:.0f} uV rms (the qsense estimate); the RTL of model_dsm senses the "
+          f"{PARITIES[RTL_PARITY]} cycles", file=sys.stderr)
+    print("  transfer and sensed cycles           gain    G  against the cancelling G  "
+          "drift at G  runs  profile lag  quantization (ps)  jitter (ps)", file=sys.stderr)
+    for name, gain, word, ratio, drift, extra, lag, quantization, jitter in rows:
+        print(f"  {name:35s}  {gain:.4f}  {word:3d}  {ratio:24.3f}  {drift:+10.4f}  {extra:4d}  "
+              f"{lag:11d}  {quantization * 1e12:17.3f}  {jitter * 1e12:11.3f}", file=sys.stderr)
 
     worst_name, _ = cancel.worst(jitters)
     closed, free, f_out = spectra[TABLE_POINT]

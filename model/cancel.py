@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.special import erf
 
 CODES = 64  # magnitudes 0 to 63
 LSB_SHARE = 16  # codes a ring period
@@ -10,6 +11,21 @@ GAIN_WORD_MAX = 511  # nine bits
 # of reshaping), so the gain is fitted there and not over codes the channel never uses.
 GAIN_CODES = 16
 SHIFTS = range(-2, 3)  # reference cycles tried between a code and its division
+
+# CALIBRATION
+LMS_LOWEST = 128  # qcancel's GAIN_MIN
+LMS_HIGHEST = 384  # qcancel's GAIN_MAX
+BISECTIONS = 60
+# Input-referred noise of the sense comparator (V rms), the kT/C of its input capacitor with
+# its first stage's thermal noise. These are the estimates in the qsense section of
+# doc/design_notes.md (Noise and load), from a scratch noise deck, not from a transient run.
+SENSE_NOISE = {
+    "tt": 363e-6,
+    "ss_hot": 435e-6,
+    "ff_cold": 336e-6,
+    "ss_hot_rlow": 487e-6,
+    "ff_cold_rhigh": 292e-6,
+}
 
 
 class CancelError(RuntimeError):
@@ -102,6 +118,95 @@ def gain_word(gain):
     if not 1 <= word <= GAIN_WORD_MAX:
         raise CancelError(f"gain {gain!r} needs a word of {word}, outside 1 to {GAIN_WORD_MAX}")
     return word
+
+
+# CALIBRATED GAIN
+
+def residues(words, bits):
+    """s~ of every division as qcancel's capture holds it, in 2^-10 ring periods:
+    S[c] = 1024 mod[c] + floor((2^20 mod[c-1] - first[c-1] + 512) / 1024), with
+    first[c] = k[0] + sum over i < c of (k[i] - 2^20 mod[i]) after fb edge c.
+
+    words and bits are the fraction word and mod bit standing after each fb edge. The first
+    accumulator takes k[0] at the first edge because the profile holds k[0] through reset.
+    """
+    words = np.asarray(words)
+    bits = np.asarray(bits)
+    if words.ndim != 1 or words.shape != bits.shape or words.size < 2:
+        raise CancelError("words and bits must be one record of the same length, two or more")
+    if not (np.all(np.isin(bits, (0, 1))) and np.all(words == np.round(words))
+            and np.all((words >= 0) & (words < 1 << 20))):
+        raise CancelError("a mod bit is not 0 or 1, or a word is outside 0 to 2^20 - 1")
+    words = words.astype(np.int64)
+    bits = bits.astype(np.int64)
+    first = words[0] + np.concatenate(([0], np.cumsum(words - (bits << 20))[:-1]))
+    first_before = np.concatenate(([0], first[:-1]))
+    bit_before = np.concatenate(([0], bits[:-1]))
+    return (bits << 10) + (((bit_before << 20) - first_before + 512) >> 10)
+
+
+def code_signs(words, bits, dac_signs, codes):
+    """sgn(s~) behind the code printed with each fb cycle, 0 for the first two. The code of
+    cycle j is made of s~ two divisions before, and every code that is not 0 must carry
+    that sign (dac_sign 1 for s~ > 0)."""
+    signs = np.sign(residues(words, bits))
+    signs = np.concatenate(([0, 0], signs[:-2]))
+    dac_signs = np.asarray(dac_signs)
+    codes = np.asarray(codes)
+    if dac_signs.shape != signs.shape or codes.shape != signs.shape:
+        raise CancelError(f"{dac_signs.size} signs and {codes.size} codes for {signs.size} cycles")
+    fired = codes != 0
+    wrong = np.flatnonzero(fired & (signs != np.where(dac_signs == 1, 1, -1)))
+    if wrong.size:
+        raise CancelError(f"{wrong.size} codes disagree with sgn(s~), first at cycle {wrong[0]}")
+    return signs
+
+
+def balance(signs, steps, noise):
+    """Mean drift of the sign-sign LMS a decision: sgn(s~[n]) erf(dv[n] / (sigma sqrt 2))."""
+    return float(np.mean(signs * erf(steps / (noise * math.sqrt(2)))))
+
+
+def calibrated_gain(signs, steps, noise):
+    """Gain word at which the sign-sign LMS balances, and the word it rounds to.
+
+    steps maps two gain words to the vctrl steps dv[n] (V) across the sensed windows at that
+    word (word 0 for the DAC off). dv[n](G) is the straight line through the two, and the
+    balance sum of sgn(s~[n]) erf(dv[n](G) / (sigma sqrt 2)) must fall through 0 as G rises
+    within the LMS limits, since a gain that sinks too little leaves dv with the sign of s~.
+    """
+    noise = _finite("sense noise", noise)
+    if noise <= 0:
+        raise CancelError(f"sense noise {noise!r} V must be positive")
+    if len(steps) != 2:
+        raise CancelError(f"{len(steps)} runs given where the line needs two")
+    signs = np.asarray(signs, dtype=float)
+    if signs.ndim != 1 or signs.size == 0 or not np.all(np.isin(signs, (-1, 0, 1))):
+        raise CancelError("the signs must be one record of -1, 0 and 1")
+    (low, low_steps), (high, high_steps) = sorted(
+        (_finite("gain word", word), np.asarray(dv, dtype=float)) for word, dv in steps.items())
+    for dv in (low_steps, high_steps):
+        if dv.shape != signs.shape or not np.all(np.isfinite(dv)):
+            raise CancelError(f"a run has {dv.size} steps for {signs.size} signs, or one not finite")
+    if low == high:
+        raise CancelError(f"both runs are at word {low:g}")
+    slope = (high_steps - low_steps) / (high - low)
+
+    def drift(word):
+        return balance(signs, low_steps + slope * (word - low), noise)
+
+    lower, upper = float(LMS_LOWEST), float(LMS_HIGHEST)
+    if not drift(lower) > 0 > drift(upper):
+        raise CancelError(f"the LMS drifts {drift(lower):+.4f} at word {lower:g} and "
+                          f"{drift(upper):+.4f} at {upper:g}, so it settles at a limit")
+    for _ in range(BISECTIONS):
+        middle = (lower + upper) / 2
+        if drift(middle) > 0:
+            lower = middle
+        else:
+            upper = middle
+    gain = (lower + upper) / 2
+    return gain, int(round(gain))
 
 
 # PAIRING
