@@ -188,8 +188,6 @@ def calibrated_gain(signs, steps, noise):
     for dv in (low_steps, high_steps):
         if dv.shape != signs.shape or not np.all(np.isfinite(dv)):
             raise CancelError(f"a run has {dv.size} steps for {signs.size} signs, or one not finite")
-    if low == high:
-        raise CancelError(f"both runs are at word {low:g}")
     slope = (high_steps - low_steps) / (high - low)
 
     def drift(word):

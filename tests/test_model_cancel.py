@@ -132,6 +132,125 @@ def test_bench_gain_from_the_fit_and_the_transfer():
     assert strong_word == 246
 
 
+# CALIBRATED GAIN
+
+def steps_towards(signs, zero, amplitude, words):
+    """vctrl steps at each word of windows whose step is amplitude times sgn(s~) at word 0 and
+    falls linearly through 0 at word zero."""
+    return {word: np.asarray(signs) * amplitude * (1 - word / zero) for word in words}
+
+
+def test_balance_of_one_window_is_the_mean_decision():
+    noise = 363e-6
+    # A step of one sigma is decided up in 84.1 % of the windows, so the LMS moves 0.683.
+    assert cancel.balance(np.array([1.0]), np.array([noise]), noise) == pytest.approx(
+        0.68269, abs=1e-5)
+    assert cancel.balance(np.array([-1.0, 1.0]), np.array([noise, noise]), noise) == 0.0
+    assert cancel.SENSE_NOISE["ss_hot_rlow"] / cancel.SENSE_NOISE["ff_cold_rhigh"] == (
+        pytest.approx(487 / 292))
+
+
+@pytest.mark.parametrize("words", [(0, 200), (250, 0), (210, 240)])
+def test_calibrated_gain_where_the_steps_cross_zero(words):
+    signs = np.tile([1, -1, 0, 1, -1], 40)
+    steps = steps_towards(signs, 231.0, 400e-6, words)
+    gain, word = cancel.calibrated_gain(signs, steps, 363e-6)
+    assert gain == pytest.approx(231.0, abs=1e-6)
+    assert word == 231
+
+
+def test_calibrated_gain_weights_the_windows_by_the_comparator_noise():
+    # Three windows cross zero at word 200 and one at 260, with equal slopes. A quiet
+    # comparator counts decisions and settles at 200, a noisy one balances the mean step at
+    # (3 * 200 + 260) / 4 = 215.
+    signs = np.array([1, -1, 1, -1])
+    zeros = np.array([200.0, 200.0, 200.0, 260.0])
+    steps = {word: signs * 1e-6 * (zeros - word) for word in (0, 300)}
+    assert cancel.calibrated_gain(signs, steps, 1e-9)[1] == 200
+    gain, word = cancel.calibrated_gain(signs, steps, 1.0)
+    assert gain == pytest.approx(215.0, abs=1e-3)
+    assert word == 215
+
+
+def test_calibrated_gain_of_a_dac_that_adds_to_the_pump_fails():
+    signs = np.tile([1, -1], 20)
+    adding = {word: signs * 400e-6 * (1 + word / 231) for word in (0, 200)}
+    for steps in (adding, steps_towards(-signs, 231.0, 400e-6, (0, 200)),
+                  steps_towards(signs, 100.0, 400e-6, (0, 200)),
+                  steps_towards(signs, 400.0, 400e-6, (0, 200))):
+        with pytest.raises(CancelError):
+            cancel.calibrated_gain(signs, steps, 363e-6)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "sign", "noise", "one run", "text word",
+                                    "word"])
+def test_garbled_calibration_input_fails(change):
+    signs = np.tile([1.0, -1.0], 20)
+    steps = steps_towards(signs, 231.0, 400e-6, (0, 200))
+    noise = 363e-6
+    if change == "nan":
+        steps[200][3] = math.nan
+    elif change == "short":
+        steps[0] = steps[0][:-1]
+    elif change == "sign":
+        signs[5] = 2.0
+    elif change == "noise":
+        noise = 0.0
+    elif change == "one run":
+        del steps[0]
+    elif change == "text word":
+        steps = {0: steps[0], "200": steps[200]}
+    elif change == "word":
+        steps = {math.nan: steps[0], 200: steps[200]}
+    with pytest.raises(CancelError):
+        cancel.calibrated_gain(signs, steps, noise)
+
+
+def test_residues_at_a_fraction_of_half():
+    # The bits of 0.5 run 0 1 0 0 1 1 0 0, so s~ runs 0, 0.5, 0, -0.5 in 2^-10 periods.
+    bits = np.array([0, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    words = np.full(bits.size, 1 << 19)
+    assert list(cancel.residues(words, bits)) == [0, 512, 0, -512] * 3
+    for garbled in ((words[:-1], bits), (words, np.where(bits == 1, 2, 0)),
+                    (words + 0.5, bits), (np.full(bits.size, 1 << 20), bits), (words[:1], bits[:1])):
+        with pytest.raises(CancelError):
+            cancel.residues(*garbled)
+
+
+def test_code_signs_follow_the_rtl_through_the_spread(tmp_path):
+    table = pll_model.rtl_bits(tmp_path, 15, 1 << 19, 200, 2400, gain_word=248)
+    signs = cancel.code_signs(*table)
+    fired = table[3] != 0
+    assert np.all(signs[fired] == np.where(table[2][fired] == 1, 1, -1))
+    assert np.sum(fired & (signs != 0)) > 2000
+    assert np.sum(~fired & (signs != 0)) > 50
+    flipped = np.flatnonzero(fired)[1000]
+    dac_signs = table[2].copy()
+    dac_signs[flipped] = 1 - dac_signs[flipped]
+    with pytest.raises(CancelError):
+        cancel.code_signs(table[0], table[1], dac_signs, table[3])
+    with pytest.raises(CancelError):
+        cancel.code_signs(table[0], table[1], table[2][:-1], table[3][:-1])
+
+
+class Falls:
+    def __init__(self, values):
+        self.vctrl_at_falls = list(values)
+
+
+def test_sensed_steps_of_each_parity_and_shift():
+    falls = np.arange(pll_model.SPREAD_AT + pll_model.TRIANGLE + 10) ** 2 * 1e-9
+    for parity in (0, 1):
+        for shift in (0, 1):
+            lines, steps = pll_model.sensed_steps(Falls(falls), shift, parity)
+            assert lines[0] == pll_model.SPREAD_AT + parity and np.all(np.diff(lines) == 2)
+            # The code of line j fires in reference cycle j - 1 + shift, fall j - 2 to j - 1.
+            cycles = lines - 1 + shift
+            assert steps == pytest.approx((2 * cycles - 1) * 1e-9, rel=1e-12, abs=0)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.sensed_steps(Falls(falls[:pll_model.SPREAD_AT + pll_model.TRIANGLE - 5]), 0, 0)
+
+
 # PAIRING
 
 def test_dac_sequence_starts_at_its_first_cycle():
