@@ -171,7 +171,7 @@ FIRST_EDGE_CYCLE = -1
 # line. In the loop the parity follows the cycle at which lock is asserted, so both are run.
 PARITIES = ("even", "odd")
 RTL_PARITY = 0
-CALIBRATION_RUNS = 3  # runs at new words before the calibrated word must settle
+CALIBRATION_RUNS = 8  # runs at new words before the calibrated word must settle
 
 # STABILITY
 # A loop with no positive margin cannot hold lock. Every corner's loop holds more than 47 degrees,
