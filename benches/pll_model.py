@@ -1986,10 +1986,12 @@ def write_record(path, record, fit, drift, corner, source, length=None):
 
 def cancel_preset(fit, entry):
     """The cancel logic's gain word preset from a fit by the model's own cancel_gain at the
-    loop's channel entry, against the DAC's nominal transfer at the corner, over one ring period
-    of phase error either side, about what the channel's quantization visits (|s~| within 0.91).
-    Returns the word, the pump's charge a period (C) and the transfer."""
-    transfer = next(iter(dac_transfers(fit).values()))
+    loop's channel entry, against the ideal DAC of the fit's unit (q_lsb = Iu T_ref / 16), over
+    one ring period of phase error either side, about what the channel's quantization visits
+    (|s~| within 0.91). Returns the word, the pump's charge a period (C) and the transfer.
+
+    The loop bench does not run the qdac decks, whose 20 seeds the model bench's transfers take."""
+    transfer = cancel.ideal_transfer(fit.i_unit, PERIOD)
     period = 1 / entry["frequency"]
     pump, _, word = cancel_gain(fit, entry, transfer, (-period, period))
     return word, pump, transfer
