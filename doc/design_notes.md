@@ -2070,7 +2070,7 @@ With the DAC the cycles of code ±7 or ±8 keep up to 0.7 fC, the truncation of 
 
 ### Loop bench with the DAC
 
-The loop bench runs the whole transistor loop with the cancel logic frozen at the gain that the model part gives from its fit (`cancel_preset`, the model's `cancel_gain` over one ring period of phase error either side, against the DAC's nominal transfer in the model, which is still the ideal Iu T_ref/16), and records the signed code of every reference cycle. The model's replay takes those codes as DAC charges on the same transfer (`recorded_dac`), so model_agreement compares like with like. A test checks that a steady DAC charge in the replay moves the settled phase by the charge over the pump current, with its sign.
+The loop bench runs the whole transistor loop with the cancel logic frozen at the gain that the model part gives from its fit (`cancel_preset`, the model's `cancel_gain` over one ring period of phase error either side, against the ideal DAC of the fit's unit, q_lsb = Iu T_ref/16, since the loop bench runs no qdac deck), and records the signed code of every reference cycle. The model's replay takes those codes as DAC charges on the same transfer (`recorded_dac`), so model_agreement compares like with like. A test checks that a steady DAC charge in the replay moves the settled phase by the charge over the pump current, with its sign.
 
 `signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop_tt` on 8502632, schematic, at a load average of 5 to 7 on 8 cores. That commit precedes the last cuts of qdac and qsense (merged at 930eaee) and the preclocking of the cancel include, which the loop deck leaves off; the loop was not run again on them.
 
