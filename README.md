@@ -87,7 +87,7 @@ Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_co
 | `make divider` | the divider's ratios from 14 to 19 with mod, swept up in frequency by 20 % and then by 5 % near the limit | 1.1 to 1.2 min | the same, under `divider/` |
 | `make pump` | zero-charge offset, spur and static error under 20 seeds | 1.3 to 1.5 min | the same, under `pump/` |
 | `make cycles` | ten transistor cycles from each side, count, sign and power | 1.7 to 1.8 min | the same, under `cycles/` |
-| `make cancel` | ten spread-mode transistor cycles from lock with the cancellation DAC at its gain and without it, residual charge | 5.6 to 5.8 min at tt and ss_hot (on fb2cca9, load average 1 to 7) | the same, under `cancel/` |
+| `make cancel` | ten spread-mode transistor cycles from lock with the cancellation DAC at its gain and without it, residual charge | 5.5 to 7.4 min (on 8465f36, load average 1 to 7) | the same, under `cancel/` |
 | `make qdac` | the cancellation DAC's INL on the nominal netlist and 20 mismatch seeds, and its gain at the window's edges | 1.0 to 1.2 min (on 86d0cc3) | the same, under `qdac/` |
 | `make model` | block fit, phase margin, bandwidth, jitter, cold start, mode switches and spread | 4.3 to 5.6 min | the same, under `model/` |
 | `make loop` | the whole transistor loop and its comparison with the model | 9.7 to 10.2 min | the same, under `loop/` |
