@@ -1372,34 +1372,77 @@ Spread-mode jitter runs the RTL's own 9,300 fb cycles (1,000 at a fixed fraction
 
 The event model carries the DAC as an optional function `dac(n)` of `LoopModel` that gives the charge (C, positive into vctrl) of reference cycle n. The charge goes in as a constant current from `dac_start` after the reference's rising edge (10 ps by default) to its falling edge, and the filter state stays exact between events, as for the pump. Hold steers the DAC away with the pump. `vctrl_at_falls` records vctrl at every falling edge (times in `fall_edges`), so the window from fall n − 1 to fall n holds the pump pulse and the DAC pulse of cycle n, as the sense comparator sees it. Without a DAC the model gives the same fb edges to the last bit.
 
-The bench then finds jitter_spread_cancelled at 3.875 GHz in four steps:
+The bench then finds jitter_spread_cancelled at 3.875 GHz in five steps:
 
 - The qdac decks of `benches/qdac.py` run at the corner with vctrl held at the spread channel's own vctrl, on the nominal netlist and 20 mismatch seeds. Each word's charge is the sum of its legs' charges. The bench keeps the nominal transfer and the seed of worst INL among the 20.
-- Each transfer gets its own cancelling gain, as the calibration would settle it. The pump's charge per ring period of phase error is the chord of its measured charge table over the errors that the uncancelled spread run visits, times T_vco at 3.875 GHz. The DAC's is 16 times the slope of its straight line over the codes −16 to 16, which the spread channel uses. G is 256 times their ratio, rounded.
+- Each transfer gets its own cancelling gain, at which the DAC's charge equals the pump's. The pump's charge per ring period of phase error is the chord of its measured charge table over the errors that the uncancelled spread run visits, times T_vco at 3.875 GHz. The DAC's is 16 times the slope of its straight line over the codes −16 to 16, which the spread channel uses. G is 256 times their ratio, rounded (`cancel_gain` in the bench, `cancelling_gain` and `gain_word` in `model/cancel.py`).
 - `benches/model_dsm.sv` runs the RTL with the cancel logic frozen at G and prints dac_sign and dac_code with each fb cycle. The bench checks that the words and bits are those of the uncancelled run.
 - The code printed at fb edge j fires in the reference cycle that fb edge meets. The bench runs the nominal transfer with the codes shifted by −2 to +2 reference cycles and keeps the shift of least residual, then runs the worst-INL transfer at that shift.
+- Each transfer then gets its calibrated gain, where the sign-sign LMS settles (below), and the model runs again through the RTL's codes at that gain.
 
-The residual is taken as for jitter_spread, with the profile removed and the rms taken from 100 kHz to 100 MHz, and is combined in rms with jitter_spread's random part. The figure is the worse of the two transfers. The DAC's own device noise is not in the random part. Random jitter is an estimate from simulated sensitivities and device noise.
+The residual is taken as for jitter_spread, with the profile removed and the rms taken from 100 kHz to 100 MHz, and is combined in rms with jitter_spread's random part. The figure is the worst at the calibrated gain, over the two transfers and both sensed parities. The DAC's own device noise is not in the random part. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The runs were `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model_CORNER` on 204a446 (model fitted to the schematic), two at a time with the other workers' benches beside them (load average 3.5 to 7 on 8 cores).
+#### Calibrated gain
+
+The LMS moves G by sgn(s~[n])·(sense_sign ? +1 : −1) on every other reference cycle, so it settles where the mean move is zero:
+
+Σ_n sgn(s~[n]) · erf(Δv[n](G) / (σ√2)) = 0,
+
+with Δv[n] the vctrl step from the falling edge before the code's pulse to the one after it and σ the comparator's input-referred noise. `calibrated_gain` in `model/cancel.py` solves this by bisection over the LMS's limits (128 to 384) and rounds to the RTL's word. It takes Δv[n](G) as the straight line through two runs, and it fails when the sum does not fall through zero as G rises, because the LMS then runs to a limit. The pump's charge lies near the reference edge and the DAC's is spread over the high phase, about 1 ns later on average, so the filter weights them unequally (vctrl relaxes through R1 with τ = R1·C1·C2/(C1 + C2)), and the balance lies below the cancelling gain.
+
+- sgn(s~[n]) comes from the words and bits, as qcancel's capture holds it (`residues` and `code_signs`). Every code that is not 0 must carry that sign, which the bench checks on every RTL table. About 6 % of the codes in the triangle are 0 with s~ not 0 (at tt, G = 248), and these windows still vote.
+- The sensed windows are every other one of the triangle's 8,000 fb cycles. model_dsm's RTL holds vctrl for the codes of even cycles. In the loop the parity follows the cycle where lock is asserted, so the bench solves both parities and takes the worse.
+- The line runs through the DAC off (the uncancelled spread run) and the last word run, starting at the cancelling word, and the bench runs the RTL and the model at each new word until the line gives a word already run.
+- σ is the qsense estimate in the Sense comparator section (kT/C of Cin with the first stage's noise): 363 µV at tt, 435 µV at ss_hot, 336 µV at ff_cold, 487 µV at ss_hot_rlow and 292 µV at ff_cold_rhigh.
+
+The tests hold a known answer, steps that cross zero at word 231 from runs at 0 and 200, 250 and 0, and 210 and 240. A quiet and a noisy comparator give different answers on the same windows (200 by count of decisions, 215 by the mean step), and a DAC that adds to the pump's charge fails.
+
+On the tt fit with an ideal DAC (q_lsb = Iu T_ref/16), direct runs at words 210 to 242 put the balance of the even cycles between +0.0126 at 223 and −0.0056 at 225, a slope near 0.009 a word, and the line through any pair of those runs ten or more words apart gave 224.3 to 225.1 for either parity (scripts outside the repository, on 65f2a29). The line through two runs a word or two apart does not hold, because the shaped codes of two words differ by more than the gain between them. A secant through the last two runs at first gave 258.8 for the odd cycles from runs at 224 and 225, where the wide line gives 225. The calibrated word is therefore known to about one word.
+
+#### Results
+
+`signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model2_CORNER` on 65f2a29 at tt, ss_hot and ff_cold_rhigh, and with `model3_CORNER` on 5caf1a6 at ff_cold and ss_hot_rlow (model fitted to the schematic), two at a time with the other workers' benches beside them (load average 2 to 4 on 8 cores). Every other figure of the model bench is the same as on 204a446 to the printed digit.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| jitter_spread_cancelled (ps, at most 5) | 3.195 | 3.550 | 2.894 | 2.598 | 3.841 |
+| jitter_spread_cancelled (ps, at most 5), at the calibrated gain | 3.250 | 3.559 | 3.193 | 2.759 | 3.861 |
+| commit | 65f2a29 | 65f2a29 | 5caf1a6 | 5caf1a6 | 65f2a29 |
+| comparator noise σ (µV, the qsense estimate) | 363 | 435 | 336 | 487 | 292 |
+| nominal DAC, cancelling G; calibrated G even, odd; calibrated over cancelling | 248; 230, 230; 0.927 | 261; 251, 250; 0.962, 0.958 | 243; 211, 210; 0.868, 0.864 | 248; 217, 218; 0.875, 0.879 | 249; 235, 235; 0.944 |
+| nominal DAC at the calibrated G, residual and total (ps) | 1.201, 3.242 | 0.907, 3.551; 0.910, 3.552 | 1.939, 3.171; 1.967, 3.188 | 1.401, 2.746; 1.392, 2.741 | 1.011, 3.859 |
+| worst-INL seed, cancelling G; calibrated G even, odd; calibrated over cancelling | 5: 245; 227, 227; 0.927 | 15: 241; 230, 229; 0.954, 0.950 | 5: 240; 208, 208; 0.867 | 17: 252; 220, 220; 0.873 | 2: 257; 242, 242; 0.942 |
+| worst-INL seed at the calibrated G, residual and total (ps) | 1.222, 3.250 | 0.937, 3.559; 0.912, 3.552 | 1.974, 3.193 | 1.428, 2.759 | 1.020, 3.861 |
+| jitter at the cancelling gain, the worse transfer (ps) | 3.195 | 3.550 | 2.894 | 2.598 | 3.841 |
+| runs at new words (nominal even, odd, seed even, odd) | 2, 1, 1, 1 | 2, 2, 2, 2 | 3, 2, 1, 1 | 1, 1, 2, 2 | 1, 1, 1, 1 |
+| CPU added (s), calibrated runs | 8.7 | 12.0 | 12.5 | 11.1 | 4.1 |
+
+Where a transfer and parity show two residuals and totals, the first is the even cycles and the second the odd. The calibrated word is 0.864 to 0.962 of the cancelling word, lowest at ff_cold and ss_hot_rlow and highest at ss_hot, and the two parities agree within one word, which is what the method resolves. At tt the calibrated gain of the nominal DAC is 0.898 against a cancelling gain of 0.967, which agrees with the logic bench's harness (0.901 settled, about 0.968 cancelling, on an exactly linear DAC with a comparator noise of 300 µV).
+
+The lower gain leaves more residual than the cancelling gain: 0.03 ps more at ss_hot, 0.08 ps at ff_cold_rhigh, 0.15 ps at tt, 0.35 ps at ss_hot_rlow and 0.53 ps at ff_cold. The figure rises by 0.009 to 0.30 ps and stays within 3.9 ps, because the random part still sets it everywhere but ff_cold, where the residual is now 0.79 of the random part. At ff_cold the nominal DAC's even cycles stopped at 211 with a drift of −0.0166 from that word's own run, after estimates of 211, 210, 209 and 211 again, so its balance lies between 209 and 211. The worst-INL seed's 208 has a drift of −0.0003 and sets the corner's figure.
+
+The runs at the cancelling gain on 204a446 (two at a time, load average 3.5 to 7 on 8 cores) gave these, which the runs above print again to the last digit:
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| jitter at the cancelling gain, the worse transfer (ps) | 3.195 | 3.550 | 2.894 | 2.598 | 3.841 |
 | nominal DAC, quantization residual and total (ps) | 1.047, 3.188 | 0.873, 3.542 | 1.420, 2.883 | 1.054, 2.586 | 0.926, 3.838 |
 | worst-INL seed, its INL (LSB), residual and total (ps) | 5, 0.601, 1.067, 3.195 | 15, 1.140, 0.901, 3.550 | 5, 0.524, 1.443, 2.894 | 17, 0.697, 1.084, 2.598 | 2, 0.784, 0.939, 3.841 |
 | nominal INL (LSB) | 0.099 | 0.778 | 0.067 | 0.338 | 0.398 |
-| G, nominal and worst-INL seed | 248, 245 | 261, 241 | 243, 240 | 248, 252 | 249, 257 |
+| cancelling G, nominal and worst-INL seed | 248, 245 | 261, 241 | 243, 240 | 248, 252 | 249, 257 |
 | pairing shift | 0 | 0 | 0 | 0 | 0 |
 | random part (ps) | 3.011 | 3.433 | 2.509 | 2.361 | 3.724 |
 | jitter_spread without the DAC (ps), its quantization | 6.825, 6.125 | 5.175, 3.872 | 8.769, 8.403 | 6.482, 6.036 | 6.485, 5.309 |
-| CPU added (s), qdac decks and cancelled runs | 54.6 + 18.3 | 44.4 + 15.6 | 46.2 + 14.0 | 56.6 + 12.0 | 57.3 + 18.3 |
+| CPU (s), qdac decks and cancelled runs | 54.6 + 18.3 | 44.4 + 15.6 | 46.2 + 14.0 | 56.6 + 12.0 | 57.3 + 18.3 |
 
-The INL is read at the spread channel's vctrl, where the qdac bench reads it at vdd/2. The least residual lies at shift 0 at every corner, so the RTL's pipeline pairs each code with its own division. One cycle either way leaves two to five times the residual (at tt 3.256 ps at −1 and 4.649 ps at +1 against 1.047 ps). The worst-INL seed adds at most 0.030 ps of residual over the nominal transfer, and G moves by −20 to +8 between the two.
+The INL is read at the spread channel's vctrl, where the qdac bench reads it at vdd/2. The least residual lies at shift 0 at every corner, so the RTL's pipeline pairs each code with its own division. One cycle either way leaves two to five times the residual (at tt 3.256 ps at −1 and 4.649 ps at +1 against 1.047 ps).
 
-About 1 ps of quantization stays at the right pairing and gain. With an ideal DAC (q_lsb = Iu T_ref/16 from the fit) the bench gave 1.037 ps at tt on 1c72f93, and the same runs by hand on the fits of the CI run of 6513eba gave 0.87 to 1.43 ps at the other corners, so the floor is not the DAC's. In the tests a synthetic loop whose DAC puts exactly the pump's charge of each cycle keeps about a fifth of the uncancelled error, which is the ring's phase gained from the vctrl step between the pump's pulse at the edge and the DAC's pulse over the reference's high phase. The residual is a quarter to three fifths of the random part, so the random part sets the figure.
+About 1 ps of quantization stays at the right pairing and gain. With an ideal DAC (q_lsb = Iu T_ref/16 from the fit) the bench gave 1.037 ps at tt on 1c72f93, and the same runs by hand on the fits of the CI run of 6513eba gave 0.87 to 1.43 ps at the other corners, so the floor is not the DAC's. In the tests a synthetic loop whose DAC puts exactly the pump's charge of each cycle keeps about a fifth of the uncancelled error, which is the ring's phase gained from the vctrl step between the pump's pulse at the edge and the DAC's pulse over the reference's high phase. At the cancelling gain the residual is a quarter to three fifths of the random part.
 
-The qdac decks took 44.4 to 57.3 CPU seconds and the cancelled runs (the RTL at each gain, six event-model runs) 12.0 to 18.3 s, so the bench grew by 60 to 76 s a corner against the 150 s allowed. The planted C1 fault reruns the model bench at every corner, so a CI run grows by about twice the five corners' sum, about 675 CPU seconds. Every other model figure is as in the CI run of 6513eba, to the printed digit.
+The calibrated runs added 4.1 to 12.5 CPU seconds a corner, 48.4 s over the five: the RTL at each new word and one event-model run for each, about 2 s each. The qdac decks (53.9 to 58.0 s) and the runs at the cancelling gain (14.7 to 15.6 s) are as before. The planted C1 fault reruns the model bench at every corner, so a CI run grows by about 97 CPU seconds.
+
+**Failure met.** At ff_cold the first run (on 65f2a29, `--out build/runs/model2_ff_cold`) stopped with the calibrated word moving through 243, 211, 210 and 209, because near the balance the line from the DAC off moves its estimate by a word at each run, and the bench allowed three runs at new words. The bench now allows eight (5caf1a6), and ff_cold and ss_hot_rlow ran on that commit (`--out build/runs/model3_CORNER`). The other three corners settled within two runs, so the limit does not change their figures.
+
+**Not done.** The calibrated gain takes the comparator's noise as the qsense estimate, not from a transient noise run, and it leaves out the comparator's offset (within ±24 µV over 20 seeds at tt) and its weight of late charge (81 to 99.8 %). It takes Δv from the model's filter with no kick of the comparator on vctrl. The settling of the LMS itself (its step, the spread of G about the balance) is the logic bench's and is not modelled here.
 
 ### Cold start and mode switches
 
