@@ -58,7 +58,8 @@ Xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 0
 * At ff_cold and ff_cold_rhigh (-40 C) Newton finds no operating point of the core
 * without a shunt on every node, even with the divider and the detector held, so every node
 * keeps 10 GOhm, which moves the ring by less than 0.1 %.
-.options method=trap rshunt=1e10
+* reltol 2e-3 took 20 % less CPU than the default at tt, with the same counts, signs and power
+.options method=trap rshunt=1e10 reltol=2e-3
 .tran 1p {stop} 0 {max_step}
 * A probe stops at the first rising edge of fb, which starts high.
 .csparam probe={probe} threshold={vdd/2}

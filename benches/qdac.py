@@ -2,6 +2,7 @@ import re
 import resource
 import sys
 import time as clock
+import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
@@ -28,6 +29,7 @@ LSB_SHARE = 16  # q_lsb = Iu * T_ref / 16
 SIDES = ("source", "sink")  # sign 0 sources charge into vctrl, sign 1 sinks it
 LEGS = tuple(f"{side}{bit}" for side in SIDES for bit in range(BITS))
 MISMATCH_CELLS = ("bias", "cp", "qdac")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "bamspreadclock.limits.toml"
 
 # STIMULUS
 # Each cycle fires one code, (sign, magnitude). The full codes give every leg's charge through its
@@ -388,13 +390,15 @@ def cpu_now():
     return clock.process_time() + usage.ru_utime + usage.ru_stime
 
 
-def transfer(folder, header, netlist, vdd, seeds=SEEDS, vctrl=None, runs=None):
+def transfer(folder, header, netlist, vdd, seeds=SEEDS, vctrl=None, runs=None, stop_above=None):
     """Leg charges of the nominal netlist and of each mismatch seed.
 
     folder receives one run folder a netlist; header and netlist are the corner's files as signoff
     hands them to a bench, and vdd its supply; vctrl is held at vdd / 2 unless given. Returns a
     list of LegCharges, the nominal netlist first (seed None) and then the seeds in order.
     code_charges() turns one into the charge of every input word, and linearity() gives its INL.
+    Where the nominal netlist's INL exceeds stop_above (LSB), the seeds are not run and the list
+    holds the nominal netlist alone.
     """
     runs = Runs(folder, header, netlist, vdd) if runs is None else runs
     level = vdd / 2 if vctrl is None else vctrl
@@ -403,6 +407,8 @@ def transfer(folder, header, netlist, vdd, seeds=SEEDS, vctrl=None, runs=None):
     runs.guess = nodeset(raw)
     nominal = leg_charges(raw, vdd)
     results = [nominal._replace(held=held_charge(raw)) if vctrl is None else nominal]
+    if stop_above is not None and linearity(*code_charges(nominal)).inl_lsb > stop_above:
+        return results
     for seed in seeds:
         text, _ = mismatch_netlist(runs.text, MISMATCH_CELLS, seed)
         results.append(leg_charges(runs.run(f"seed_{seed:02d}", text, level), vdd, seed))
@@ -410,6 +416,18 @@ def transfer(folder, header, netlist, vdd, seeds=SEEDS, vctrl=None, runs=None):
 
 
 # REPORT
+
+def inl_limit(path=LIMITS):
+    """The specification's most INL of the DAC, in LSB."""
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", [])
+            if row.get("name") == "dac_inl"]
+    if len(rows) != 1 or rows[0].get("figure") != "qdac.inl_lsb" or rows[0].get("unit") != "LSB":
+        raise MeasurementError(f"{path}: no single dac_inl row on qdac.inl_lsb in LSB")
+    limit = rows[0].get("max")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0:
+        raise MeasurementError(f"{path}: dac_inl has no positive max")
+    return float(limit)
+
 
 def zero_charge(legs):
     """The charge of code 0 of larger magnitude, of its two signs."""
@@ -421,8 +439,20 @@ def main():
     fc = 1e15
     vdd = corner.vdd
     runs = Runs(corner.folder, corner.header, corner.netlist, vdd)
-    results = transfer(corner.folder, corner.header, corner.netlist, vdd, runs=runs)
+    limit = inl_limit()
+    results = transfer(corner.folder, corner.header, corner.netlist, vdd, runs=runs,
+                       stop_above=limit)
     lines = [linearity(*code_charges(legs)) for legs in results]
+    if len(results) == 1:
+        # The worst of the seeds is at least the nominal netlist's, so the row is decided.
+        print(f"qdac at {corner.name}: the nominal netlist's INL {lines[0].inl_lsb:.4f} LSB at code "
+              f"{lines[0].worst_code:+d} exceeds the specification's {limit:g} LSB, so the seeds "
+              "and the window edges are not run and inl_lsb is the nominal netlist's, a lower bound "
+              "of the worst", file=sys.stderr)
+        ngspice.figure("inl_lsb", lines[0].inl_lsb)
+        ngspice.figure("inl_nominal_lsb", lines[0].inl_lsb)
+        ngspice.figure("cpu_s", sum(runs.cpu.values()))
+        return 0
     nominal, nominal_line = results[0], lines[0]
     names = ["nominal"] + [f"seed {legs.seed}" for legs in results[1:]]
     worst = worst_index([line.inl_lsb for line in lines])

@@ -87,6 +87,15 @@ class Transfer:
         return float(LSB_SHARE * slope)
 
 
+def ideal_transfer(i_unit, period, name="ideal"):
+    """The DAC whose LSB is i_unit period / LSB_SHARE on both sides."""
+    lsb = _finite("i_unit", i_unit) * _finite("period", period) / LSB_SHARE
+    if lsb <= 0:
+        raise CancelError("the ideal LSB must be positive")
+    steps = lsb * np.arange(CODES)
+    return Transfer(steps, -steps, name)
+
+
 def from_words(codes, charges, name):
     """The Transfer of a charge for every input word in the order -63..-1, -0, +0, 1..63, the
     first half with sign 1 and the second with sign 0."""

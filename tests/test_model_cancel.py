@@ -27,6 +27,19 @@ def ideal_transfer():
     return cancel.Transfer(steps, -steps, "ideal")
 
 
+def test_the_ideal_transfer_of_a_unit_is_its_sixteenth_of_a_period_each_side():
+    transfer = cancel.ideal_transfer(I_UNIT, 1 / F_REF)
+    assert transfer.charges([0, 1], [16, 16]) == pytest.approx([16 * LSB, -16 * LSB], rel=1e-12,
+                                                               abs=0)
+
+
+@pytest.mark.parametrize("unit, period", [(0.0, 4e-9), (-I_UNIT, 4e-9), (float("nan"), 4e-9),
+                                          (I_UNIT, "4 ns")])
+def test_an_ideal_transfer_of_no_unit_or_a_garbled_period_fails(unit, period):
+    with pytest.raises(cancel.CancelError):
+        cancel.ideal_transfer(unit, period)
+
+
 def bent_transfer(name="bent"):
     case = json.loads((CASES / "cancel_transfer_bent.json").read_text())
     return cancel.Transfer(case["source"], case["sink"], name)

@@ -320,3 +320,23 @@ def test_nodeset_holds_nodes_and_leaves_devices_and_currents_out():
     assert qdac.nodeset(raw) == ".nodeset v(iu)=0.3358 v(xdac.sink0_mid)=0.19"
     with pytest.raises(MeasurementError):
         qdac.nodeset({"time": np.array([0.0])})
+
+
+# LIMIT
+
+def test_the_limit_is_the_locked_rows():
+    assert qdac.inl_limit() == 1.0
+
+
+@pytest.mark.parametrize("row", [
+    'name = "other"\nfigure = "qdac.inl_lsb"\nmax = 1\nunit = "LSB"',
+    'name = "dac_inl"\nfigure = "qdac.gain"\nmax = 1\nunit = "LSB"',
+    'name = "dac_inl"\nfigure = "qdac.inl_lsb"\nmax = "one"\nunit = "LSB"',
+    'name = "dac_inl"\nfigure = "qdac.inl_lsb"\nmax = -1\nunit = "LSB"',
+    'name = "dac_inl"\nfigure = "qdac.inl_lsb"\nunit = "LSB"',
+])
+def test_a_limits_file_without_a_usable_row_fails(tmp_path, row):
+    path = tmp_path / "limits.toml"
+    path.write_text(f"[[spec]]\n{row}\n")
+    with pytest.raises(MeasurementError):
+        qdac.inl_limit(path)
