@@ -1,24 +1,27 @@
 # bamspreadclock
 
-bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. The control logic starts the loop, picks the band by a counted search, detects lock and ramps the ratio for mode switches. The analog core is pre-layout: every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model, and taken through the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners.
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. A DAC beside the pump cancels the charge of the modulator's quantization in each reference cycle, and a clocked comparator on the filter gives the sign that calibrates its gain. The control logic starts the loop, picks the band by a counted search, detects lock, ramps the ratio for mode switches and makes the DAC's code. The analog core is pre-layout: every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model, and taken through the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners.
 
 ```
- ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐ vctrl ┌─────┐ ring ┌────────┐
-        │ pfd ├───────►│ cp       ├────►│ lpf ├──────►│ vco ├──┬──►│ clkbuf ├──► clk_out, 20 fF spine
-  ┌────►└─────┘        │ + cp_amp │     └─────┘       └──▲──┘  │   └────────┘
-  │ fb                 └────▲─────┘                      │     │
-  │   ┌──────────────────┐  │ icp, hold    bias: iu, iamp, vbias, vmid
-  └───┤ div  N/N+1       │◄─┼────────────────────────────┼─────┘
-      │ prescaler, retime│  │ band, hold ────────────────┘
-      └──▲────────▲──────┘  │
-     nsel│     mod│  ┌──────┴────┐
-         └────────┴──┤ sscg_ctrl │◄── clk_ref, clk_fb, register bus
-                     └───────────┘
+ ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐     vctrl     ┌─────┐ ring ┌────────┐
+        │ pfd ├───────►│ cp       ├──┬─►│ lpf ├───┬──────────►│ vco ├──┬──►│ clkbuf ├──► clk_out, 20 fF spine
+  ┌────►└─────┘        │ + cp_amp │  │  └─────┘   │           └──▲──┘  │   └────────┘
+  │ fb                 └────▲─────┘  ▲            ▼              │     │   bias: iu, iamp, vbias, vmid
+  │                         │     ┌──┴───┐    ┌───┴──────┐       │     │
+  │        ref, iu, hold ───┼────►│ qdac │    │ qsense   │       │     │
+  │                         │     └──▲───┘    └─┬──────▲─┘       │     │
+  │   ┌──────────────────┐  │        │          │      │         │     │
+  └───┤ div  N/N+1       │◄─┼────────┼──────────┼──────┼─────────┼─────┘
+      │ prescaler, retime│  │ icp,   │ code,    │ sign │ sample, │ band, hold
+      └──▲────────▲──────┘  │ hold   │ sign     │      │ compare │
+     nsel│     mod│  ┌──────┴────────┴──────────▼──────┴─────────┴──┐
+         └────────┴──┤ sscg_ctrl                                    │◄── clk_ref, clk_fb, register bus
+                     └──────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/bamspreadclock.toml` that `.ci/run` made on a fresh clone of commit de3e266 with an empty HOME, and the table is generated from that run by `doc/results.py`. The analog rows come from the schematic with 1x wire loads (no analog layout is drawn), the five loop rows from the whole transistor loop at tt, ss_hot and ff_cold, and the model rows from the phase-domain model fitted at each corner to block decks of the schematic. The logic rows come from the RTL in Icarus and the flow rows from the routed logic, timed on the kit's own slow and fast Liberty. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The four rows of the cancellation DAC are not built yet and stand in `signoff/pending`.
+Every figure below comes from the whole `signoff run signoff/bamspreadclock.toml` that `.ci/run` made on a fresh clone of commit de3e266 with an empty HOME, and the table is generated from that run by `doc/results.py`. The analog rows come from the schematic with 1x wire loads (no analog layout is drawn), the five loop rows from the whole transistor loop at tt, ss_hot and ff_cold, and the model rows from the phase-domain model fitted at each corner to block decks of the schematic. The logic rows come from the RTL in Icarus and the flow rows from the routed logic, timed on the kit's own slow and fast Liberty. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The table is from the last CI run before the cancellation DAC was built, so its four rows read pending, and it will be regenerated from the next CI run. Those four rows now come from their own bench runs on later commits: jitter_spread_cancelled from the model (2.759 to 3.861 ps at the gain the calibration settles to, on 65f2a29 and 5caf1a6), cancel_residual from the schematic of the whole core (3.222 to 10.83 % on 8465f36), dac_inl from the schematic of the DAC (0.569 to 0.690 LSB on 86d0cc3) and cancel_settle from the RTL (6.36 µs at tt on 5362d67). Each is met at every corner it names, and the datasheet gives them by corner with their commands.
 
 <!-- results of one run: generated by doc/results.py -->
 
@@ -78,7 +81,7 @@ make test
 make loop CORNER=tt
 ```
 
-Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_cold, ss_hot_rlow or ff_cold_rhigh for the others) and prints its figures at the end. While it runs, its log grows in `build/signoff/bamspreadclock/spec/BENCH/CORNER/command.log`, and the loop bench's log gets a line for each 100 ns of its closed-loop run and for each 8 ns pause after that. CPU times are for one core (ngspice runs single-threaded), from the CI run of the results table, or from the run named.
+Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_cold, ss_hot_rlow or ff_cold_rhigh for the others) and prints its figures at the end. While it runs, its log grows in `build/signoff/bamspreadclock/spec/BENCH/CORNER/command.log`, and the loop bench's log gets a line for each 100 ns of its closed-loop run and for each 8 ns pause after that. CPU times are for one core (ngspice runs single-threaded), from the CI run of the results table, or from the run named. The loop, pump and cycles benches hold the DAC and the comparator since that run, which raised their CPU at tt to 1,341 s (loop, on 8502632), 165 s (pump) and 329 s (cycles, both on 8465f36).
 
 | Target | What it runs | CPU | Log that grows |
 |---|---|---|---|
@@ -87,8 +90,9 @@ Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_co
 | `make divider` | the divider's ratios from 14 to 19 with mod, swept up in frequency by 20 % and then by 5 % near the limit | 1.1 to 1.2 min | the same, under `divider/` |
 | `make pump` | zero-charge offset, spur and static error under 20 seeds | 1.3 to 1.5 min | the same, under `pump/` |
 | `make cycles` | ten transistor cycles from each side, count, sign and power | 1.7 to 1.8 min | the same, under `cycles/` |
-| `make cancel` | ten spread-mode transistor cycles from lock with the cancellation DAC at its gain and without it, residual charge | 5.5 to 7.4 min (on 8465f36, load average 1 to 7) | the same, under `cancel/` |
-| `make qdac` | the cancellation DAC's INL on the nominal netlist and 20 mismatch seeds, and its gain at the window's edges | 1.0 to 1.2 min (on 86d0cc3) | the same, under `qdac/` |
+| `make cancel` | ten spread-mode cycles of the whole transistor core from lock, with the cancellation DAC at its preset gain and with its code at 0, and the residual net charge | 5.5 to 7.4 min (on 8465f36, load average 1 to 7) | the same, under `cancel/` |
+| `make qdac` | the cancellation DAC's INL on the nominal netlist and 20 mismatch seeds at vctrl = vdd/2, and its INL and gain at the control window's edges | 1.0 to 1.2 min (on 86d0cc3) | the same, under `qdac/` |
+| `make qsense` | the sense comparator on the loop filter at the five corners, outside signoff: offset, resolution, kick, late weight and power, with 20 mismatch seeds at tt | 0.7 to 1.6 min a corner, 1.6 min more for the seeds (on f98ebad) | `build/qsense/CORNER.log` |
 | `make model` | block fit, phase margin, bandwidth, jitter, cold start, mode switches and spread | 4.3 to 5.6 min | the same, under `model/` |
 | `make loop` | the whole transistor loop and its comparison with the model | 9.7 to 10.2 min | the same, under `loop/` |
 | `make settle` | the loop bench's settling run on a behavioural ring and divider, for design work | 3.7 min at tt (on 5fbfd89) | `build/runs/settle.CORNER/spec/loop/CORNER/command.log` |
@@ -100,7 +104,6 @@ Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_co
 | `make divider-wires` | the divider bench at 1x, 2x and 3x wire loads at every corner, and `doc/divider_wires.md` | about three divider runs a corner | `build/runs/divider.WIRE.log` |
 | `make signoff`, `make signoff-2x` | the whole sign-off at 1x or doubled wire loads, each report kept in `build/wire/` | 124 min in all at 1x | `build/signoff/bamspreadclock/` (one folder a bench and corner) |
 | `make wire-loads`, `make results` | `doc/wire_loads.md` and the datasheet's tables from the two kept reports, the results tables of this file and the datasheet from the 1x report | seconds | the terminal |
-| `make qsense` | the sense comparator's check on the loop filter at the five corners, outside signoff, with 20 mismatch seeds at tt | 0.7 to 2.4 min a corner (on f98ebad) | `build/qsense/CORNER.log` |
 | `make hand` | a folder for running any deck by hand (below) | none | |
 | `make ci` | `.ci/run`, as CI runs it | 124 min in all | `build/ci/bamspreadclock.log` |
 
@@ -119,7 +122,7 @@ cd build/hand/tt-1x && ngspice -b ../../../benches/osc.sp
 |---|---|
 | `spice/` | one analog block a file, `pll_core.sp` as the level above, wire-load files |
 | `flow/` | the logic's OpenROAD flow: its settings, its constraints in ps and fF, and the per-corner report it adds |
-| `rtl/` | the control logic `sscg_ctrl` (sequencer, band search, lock detector, registers, ratio ramp), the modulator and the spread profile |
+| `rtl/` | the control logic `sscg_ctrl` (sequencer, band search, lock detector, registers, ratio ramp, cancel logic), the modulator and the spread profile |
 | `benches/` | the bench decks with their default stimulus for hand runs, the corner headers for hand runs (`corners/`), the signoff command benches and their measurement code |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project wrote |

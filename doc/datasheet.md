@@ -2,22 +2,25 @@
 
 ## Overview
 
-bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models. A single N/N+1 divider with an embedded prescaler is dithered by a single-bit second-order delta-sigma modulator, and a triangular profile sweeps the fraction for a 0.5 % down-spread. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. The control logic (`sscg_ctrl`) powers up the loop, picks the ring's band by a counted search, detects lock and ramps the ratio for mode switches.
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models. A single N/N+1 divider with an embedded prescaler is dithered by a single-bit second-order delta-sigma modulator, and a triangular profile sweeps the fraction for a 0.5 % down-spread. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. A DAC beside the pump cancels the charge that the modulator's quantization puts on the filter in each reference cycle, and a comparator on the filter calibrates its gain. The control logic (`sscg_ctrl`) powers up the loop, picks the ring's band by a counted search, detects lock, ramps the ratio for mode switches and drives the cancellation DAC.
 
-The analog core (`pll_core`) contains the phase-frequency detector, the current-steering pump with its dump amplifier, the passive filter, the ring, the divider, the bias block and the output buffer with its 20 fF spine. The analog core is pre-layout, and every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, routed by the stock OpenROAD flow of the kit and timed at its slow and fast corners (Logic implementation).
+The analog core (`pll_core`) contains the phase-frequency detector, the current-steering pump with its dump amplifier, the passive filter, the quantization-noise cancellation DAC (`qdac`) and its sense comparator (`qsense`), the ring, the divider, the bias block and the output buffer with its 20 fF spine. The analog core is pre-layout, and every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, routed by the stock OpenROAD flow of the kit and timed at its slow and fast corners (Logic implementation).
 
 ```
- ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐ vctrl ┌─────┐ ring ┌────────┐
-        │ pfd ├───────►│ cp       ├────►│ lpf ├──────►│ vco ├──┬──►│ clkbuf ├──► clk_out, 20 fF spine
-  ┌────►└─────┘        │ + cp_amp │     └─────┘       └──▲──┘  │   └────────┘
-  │ fb                 └────▲─────┘                      │     │
-  │   ┌──────────────────┐  │ icp, hold    bias: iu, iamp, vbias, vmid
-  └───┤ div  N/N+1       │◄─┼────────────────────────────┼─────┘
-      │ prescaler, retime│  │ band, hold ────────────────┘
-      └──▲────────▲──────┘  │
-     nsel│     mod│  ┌──────┴────┐
-         └────────┴──┤ sscg_ctrl │◄── clk_ref, clk_fb, register bus
-                     └───────────┘
+ ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐     vctrl     ┌─────┐ ring ┌────────┐
+        │ pfd ├───────►│ cp       ├──┬─►│ lpf ├───┬──────────►│ vco ├──┬──►│ clkbuf ├──► clk_out, 20 fF spine
+  ┌────►└─────┘        │ + cp_amp │  │  └─────┘   │           └──▲──┘  │   └────────┘
+  │ fb                 └────▲─────┘  ▲            ▼              │     │   bias: iu, iamp, vbias, vmid
+  │                         │     ┌──┴───┐    ┌───┴──────┐       │     │
+  │        ref, iu, hold ───┼────►│ qdac │    │ qsense   │       │     │
+  │                         │     └──▲───┘    └─┬──────▲─┘       │     │
+  │   ┌──────────────────┐  │        │          │      │         │     │
+  └───┤ div  N/N+1       │◄─┼────────┼──────────┼──────┼─────────┼─────┘
+      │ prescaler, retime│  │ icp,   │ code,    │ sign │ sample, │ band, hold
+      └──▲────────▲──────┘  │ hold   │ sign     │      │ compare │
+     nsel│     mod│  ┌──────┴────────┴──────────▼──────┴─────────┴──┐
+         └────────┴──┤ sscg_ctrl                                    │◄── clk_ref, clk_fb, register bus
+                     └──────────────────────────────────────────────┘
 ```
 
 | Parameter | Value |
@@ -46,12 +49,19 @@ The ports are those of `.subckt pll_core` in `spice/pll_core.sp`. Every control 
 | icp3 to icp0 | in | 4 | static, CMOS | pump current (icp + 4) · Iu, with Iu = 2.50 µA at tt |
 | nsel2 to nsel0 | in | 3 | static, CMOS | divide ratio 14 + nsel |
 | mod | in | 1 | fb, CMOS | one more input period in a division, retimed inside the divider |
+| dac5 to dac0 | in | 6 | ref falling edge, CMOS | magnitude of the cancellation DAC's code, 0 to 63 LSB, fired in the next high phase of ref |
+| dac_sign | in | 1 | ref falling edge, CMOS | 1 sinks the DAC's charge from vctrl (as dn), 0 sources it (as up) |
+| sense_sample | in | 1 | ref falling edge, CMOS | high zeroes the sense comparator, its fall holds vctrl |
+| sense_compare | in | 1 | ref falling edge, CMOS | its rise starts the decision, high keeps it on sense_sign, low resets the latch |
+| sense_sign | out | 1 | CMOS, valid while sense_compare is high | 1 when vctrl rose across the hold window |
 | fb | out | 1 | divider output, CMOS | feedback into the detector and clk_fb of `sscg_ctrl` |
 | clk_out | out | 1 | ring frequency, CMOS | buffered ring output, with the 20 fF spine inside `pll_core` |
 | vdd | supply | 1 | 0.7 V ±5 % | supply |
 | vss | supply | 1 | 0 V | ground |
 
 mod must be steady from 150 ps to 25 ps before the rising edge of fb. A value set after rising edge k stretches the division that starts at edge k + 1. nsel is first read at least four input periods after a division starts, so a change made just after fb rises counts from that division on.
+
+The DAC's code and sign must be steady from before ref rises until 25 ps after ref falls, because the DAC's pulse ends up to 20 ps after the fall (qdac bench). `sscg_ctrl` launches them on ref's falling edge, 1.2 ns ahead of the rising edge that fires them in its constraints. sense_sign is decided 0.68 ns (ff_cold) to 1.25 ns (ss_hot) after sense_compare rises, and the logic reads it 2 ns after the rise.
 
 ### Control logic
 
@@ -62,7 +72,7 @@ The ports are those of `module sscg_ctrl` in `rtl/sscg_ctrl.sv`.
 | clk_ref | in | 1 | clock | reference, 250 MHz |
 | clk_fb | in | 1 | clock | divider output (fb) |
 | reset | in | 1 | asynchronous | reset, active high |
-| address | in | 2 | clk_ref | register address |
+| address | in | 3 | clk_ref | register address |
 | write_data | in | 32 | clk_ref | write data, taken with write |
 | write | in | 1 | clk_ref | write strobe, one cycle a write |
 | read_data | out | 32 | clk_ref | register at address, combinational |
@@ -72,11 +82,16 @@ The ports are those of `module sscg_ctrl` in `rtl/sscg_ctrl.sv`.
 | hold | out | 1 | clk_ref | hold of the pump and ring |
 | pd | out | 1 | clk_ref | power-down of the bias and ring |
 | mod | out | 1 | clk_fb | modulator bit |
+| dac_code | out | 6 | clk_ref falling edge | magnitude of the cancellation DAC's code (dac5 to dac0) |
+| dac_sign | out | 1 | clk_ref falling edge | 1 sinks the DAC's charge from vctrl |
+| sense_sample | out | 1 | clk_ref falling edge | sense comparator zeroes while high, holds from its fall |
+| sense_compare | out | 1 | clk_ref falling edge | sense comparator decides at its rise |
+| sense_sign | in | 1 | clk_ref | comparator decision, read at the clk_ref rising edge 2 ns after sense_compare rose |
 | lock | out | 1 | clk_ref | sequencer locked (STATUS.lock) |
 | lol | out | 1 | clk_ref | lock lost since lol was last cleared (STATUS.lol) |
 | cal_fail | out | 1 | clk_ref | band search or lock failed (STATUS.cal_fail) |
 
-After reset the outputs are band 8, icp 11, nsel 1, hold and pd high, and mod, lock, lol and cal_fail low. Every flop has an asynchronous reset, so the fb domain comes out of reset known although clk_fb is still while pd is high. The fastest clk_fb period in a band search is about 1.5 ns.
+After reset the outputs are band 8, icp 11, nsel 1, hold, pd, sense_sample and sense_compare high, dac_code 0, and mod, dac_sign, lock, lol and cal_fail low. Every flop has an asynchronous reset, so the fb domain comes out of reset known although clk_fb is still while pd is high. The fastest clk_fb period in a band search is about 1.5 ns.
 
 The logic has these clock crossings:
 
@@ -87,8 +102,9 @@ The logic has these clock crossings:
 | channel (26 bits) | clk_ref to clk_fb | request and acknowledge toggles, each through two flops, data held while they differ |
 | spread enable | clk_ref to clk_fb | two flops, gated by the channel's sweep bit |
 | fb edge counts | clk_fb to clk_ref | Gray code through two flops, one counter for the search and one for lock |
+| mod and the cancel logic's residue | clk_fb to clk_ref | taken on clk_ref's falling edge while locked, when both have stood still for at least 1.5 ns, and zeros outside lock |
 
-The Gray counts need a bus skew below one clk_fb period from their flops into the first synchronizer stage. The ref side never waits on clk_fb except for its next send on the channel, so a stopped ring cannot hang the logic.
+The Gray counts need a bus skew below one clk_fb period from their flops into the first synchronizer stage, and the cancel logic's capture flops have the same bound in the constraints. In the one or two lock windows before a loss of lock is seen, a capture can be metastable and one DAC code wrong. The ref side never waits on clk_fb except for its next send on the channel, so a stopped ring cannot hang the logic.
 
 ## Registers
 
@@ -113,8 +129,18 @@ The register block sits on clk_ref. It leaves reset on the second clk_ref edge a
 | 3 | STATUS | 7 | | 0 | RO | reads 0 |
 | 3 | STATUS | 11:8 | band | 8 | RO | band applied to the ring, the trial band during a search |
 | 3 | STATUS | 31:12 | | 0 | RO | reads 0 |
+| 4 | CANCEL | 0 | enable | 1 | RW | cancellation DAC and gain calibration run while set, in lock with hold low |
+| 4 | CANCEL | 1 | freeze | 0 | RW | holds the gain, the code keeps running |
+| 4 | CANCEL | 3:2 | | 0 | reserved | reads 0, a write of 1 is refused |
+| 4 | CANCEL | 7:4 | step | 4 | RW | LMS step in 1/16 of a gain LSB a decision, 0 to 15 |
+| 4 | CANCEL | 31:8 | | 0 | reserved | reads 0, a write of 1 is refused |
+| 5 | GAIN | 8:0 | G | 256 | RW | read: the DAC's gain word, gain G/256; write: a gain preset, 128 to 384 |
+| 5 | GAIN | 15:9 | | 0 | reserved | reads 0, a write of 1 is refused |
+| 5 | GAIN | 16 | limit | 0 | RO | set when a step of the calibration lands on a limit, cleared by a preset, a write of 1 is refused |
+| 5 | GAIN | 31:17 | | 0 | reserved | reads 0, a write of 1 is refused |
+| 6, 7 | | 31:0 | | 0 | reserved | read 0, every write is refused |
 
-STATUS therefore reads 0x800 after reset.
+STATUS therefore reads 0x800 after reset, CANCEL 0x41 and GAIN 0x100.
 
 | State code | State | pd | hold |
 |---|---|---|---|
@@ -142,6 +168,8 @@ A write to CTRL, NINT or FRAC is checked against the channel it would make, in w
 FRAC is checked in integer mode as well, although it is not used there. A refused write changes no register, sends nothing to the fb domain and sets STATUS.refused. Because each write is checked on its own, the order of writes matters. For example, a move from integer 18 to fractional 17.5 takes NINT first, then FRAC, then CTRL, and mode and pair must be cleared before FRAC is set to 0.
 
 A write to STATUS is never refused. Bit 1 clears lol and bit 3 clears refused, and the other bits are ignored. A loss of lock in the same cycle as a clear leaves lol set.
+
+CANCEL and GAIN are not part of the channel, so a write to them never restarts the sequencer and sends nothing to the fb domain. A CANCEL write is accepted when bits 3:2 and 31:8 are 0. A GAIN write is accepted when bits 31:9 are 0 and G is 128 to 384 (0.5 to 1.5), and it loads G at the next clk_ref edge and clears the limit flag, in any state and also while frozen. A refused CANCEL or GAIN write changes no register and sets STATUS.refused, as a refused channel write does.
 
 ## Modes
 
@@ -197,7 +225,115 @@ The times below are the RTL's counts at 250 MHz (4 ns a clk_ref cycle).
 
 From enable, the counts give 2,576 clk_ref cycles (10.304 µs) to lock. The model run with the RTL in the loop, which also holds the register writes after reset and the latency of the synchronizers, gives a cold start of 10.373 µs from reset release to lock at tt (model bench on 1c7d361; the results table gives every corner). Release comes at 6.017 µs at tt, the loop settles at 6.28 to 6.39 µs, and lock is asserted 17 lock windows after release on every channel, so the lock detector sets the figure.
 
+## Quantization-noise cancellation
+
+The modulator moves each fb edge by T_vco · s[n], where s[n] is the running sum of its bit less the fraction, in ring periods. The logic knows the zero-mean part s~[n] = s[n] + (k[n] + k[n−1])/2^20 exactly, and in each reference cycle the DAC puts on vctrl the charge that cancels what the pump delivers for it. s[n] itself carries a mean of about −2α ring periods at a fraction α, which the DAC leaves alone because cancelling it would move the lock point. A clocked comparator reads the sign of the vctrl step across every other reference cycle, and a sign-sign LMS in the logic trims the DAC's gain from it.
+
+### Cancellation DAC
+
+The DAC (`spice/qdac.sp`, 162 transistors) takes a sign-magnitude code. The magnitude m is dac5 to dac0 (0 to 63), and the charge into vctrl in one reference cycle is
+
+Q = (dac_sign ? −1 : +1) · m · q_lsb, with q_lsb = Iu · T_ref/16 = 0.625 fC nominal,
+
+so 1 LSB is a unit current of Iu/8 for half a reference period, 1/16 of the charge of one ring period of phase error. The full scale of ±63 LSB is ±39 fC, about four ring periods, where the largest code at the upper gain limit is 46 on the ratio ramp and 21 on a fixed channel (RTL, `tests/logic/test_qcancel.py`).
+
+- **Legs.** Six binary sink legs and six binary source legs, each mirrored from the pump's iu net at the density and degeneration of the pump's own legs (16 fins at l=480n a unit). The source legs copy a PMOS reference that a 1,024-fin NMOS copy of the unit diode feeds. Every leg is always on and cascoded, and a switch pair steers it to vctrl during the pulse or to a rail otherwise, so the DAC draws a steady 59 µA at tt.
+- **Pulse.** The strobe is ref. A pulse starts one or two gate delays after ref rises and ends 13 to 20 ps after ref falls, before the code can change, so it is 1,975 to 1,987 ps wide over the corners and the two halves' widths differ by at most 2 ps.
+- **Idle.** Code 0 toggles no switch, and hold high fires nothing (at most 0.015 fC at code 0 and 0.004 fC for +63 with hold high).
+
+The figures below are from `signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/qdac_CORNER` on 86d0cc3, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
+
+| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| dac_inl, worst seed (LSB, at most 1) | 0.569 (6) | 0.605 (18) | 0.587 (6) | 0.606 (18) | 0.690 (6) |
+| INL of the nominal netlist (LSB) | 0.089 | 0.126 | 0.135 | 0.091 | 0.176 |
+| q_lsb (fC) | 0.6079 | 0.4471 | 0.8046 | 0.7792 | 0.4941 |
+| gain of the negative and positive halves | 0.9703, 0.9729 | 0.9577, 0.9523 | 0.9733, 0.9795 | 0.9725, 0.9735 | 0.9619, 0.9705 |
+| charge at code 0 (fC) | −0.0058 | +0.0053 | −0.0143 | +0.0051 | −0.0144 |
+| charge of +63 with hold high (fC) | −0.0018 | −0.0034 | −0.0024 | −0.0033 | −0.0026 |
+| narrowest pulse (ps), latest end after ref falls (ps) | 1983, 16.1 | 1975, 20.3 | 1987, 13.2 | 1975, 20.1 | 1987, 13.4 |
+
+**Compliance.** A leg needs about 0.28 V across its degeneration, main device and cascode, so its legs leave saturation before vctrl reaches either edge of the control window (0.2 V to vdd − 0.2 V). The same runs, with vctrl held at the window's edges on the nominal netlist, show the half whose legs run out of headroom losing 10 to 24 % of its charge against vctrl at vdd/2, while the other half gains 4 to 8 %, so the transfer bends at code 0. These figures are printed by the bench and judged by no row.
+
+| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| INL at vctrl = 0.2 V (LSB) | 3.27 | 4.54 | 2.42 | 3.67 | 3.52 |
+| gain of the sink half at 0.2 V | 0.837 | 0.776 | 0.875 | 0.814 | 0.831 |
+| INL at vctrl = vdd − 0.2 V (LSB) | 3.70 | 5.53 | 2.59 | 4.95 | 3.51 |
+| gain of the source half at vdd − 0.2 V | 0.808 | 0.724 | 0.860 | 0.740 | 0.825 |
+
+### Sense comparator
+
+The sense comparator (`spice/qsense.sp`, 70 transistors) reads vctrl through a 50 fF input capacitor into three auto-zeroed lvt inverters coupled by 6 fF. A clocked latch compares the last inverter's input with its output, which the zeroing left equal, so the latch's own offset is divided by the whole chain's gain, and a NAND pair keeps the decision on sense_sign while the latch is reset. The latch fires 0.68 to 1.25 ns after sense_compare rises, through an RC delay. Zeroing waits until a pending decision has been taken, so sense_sample and sense_compare can rise together. The comparator has no bias input.
+
+The figures are from `make qsense` on f98ebad (`python3 benches/qsense.py --corner CORNER`, with `--seeds` at tt), which gave the same figures as the same check on c9b443d. It runs the comparator on the real filter at hand corner headers, outside signoff, so no row reads it. Schematic, 1x wire loads.
+
+| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| offset (µV) | +0.13 | −3.1 | +18.6 | −4.1 | +14.5 |
+| offset after a rise less after a fall (µV) | −0.4 | 0.0 | −0.5 | −0.7 | −0.1 |
+| smallest step decided right (µV) | 20 | 20 | 20 | 20 | 20 |
+| kick on vctrl across a window, across a cycle (µV) | 0.04, 0.13 | 0.34, 0.22 | 0.12, 0.11 | 0.36, 0.24 | 0.33, 0.19 |
+| weight of a step late in the window (%) | 95.4 | 98.6 | 96.8 | 81.4 | 99.8 |
+| input noise σ, estimate (µV rms) | 363 | 435 | 336 | 487 | 292 |
+| power (µW) | 16.2 | 13.7 | 22.6 | 12.9 | 23.5 |
+
+The noise is an estimate from kT/C of the input capacitor and a `.noise` run of the first stage; no transient noise was simulated. At tt the 20 mismatch seeds put every offset within ±24 µV. vctrl sees the input capacitor while the comparator zeroes and 1.3 to 1.8 fF in hold.
+
+### Cancel logic
+
+`rtl/qcancel.sv` in `sscg_ctrl` makes the code and calibrates the gain. It runs while CANCEL.enable is set, lock is asserted and hold is low, so with the reset value it runs in every locked spread or fixed-fraction channel. In integer mode s~ is 0, so the code stays 0 and the gain does not move. While it is not running the code is 0, the sense clocks stay high (zeroing) and the gain holds.
+
+- **Code.** s~ comes from the modulator's own state as mod[n] + mod[n−1] − first[n−1] in 14 bits of 2^-10 ring periods. The code is G · 16 · s~/256 in LSB, reshaped to first order by carrying the fraction that each code leaves out into the next, and saturated at ±63.
+- **Pipeline.** mod and the residue are captured on clk_ref's falling edge, the code is made at the next falling edge and fired in the high phase after it, beside the pump pulse of the fb edge it cancels. The model bench's least residual lies at this pairing at every corner.
+- **Sensing.** sense_sample and sense_compare fall together at the falling edge that puts a code on the DAC, and rise together one reference cycle later. The hold window therefore holds exactly that code's pulse and the pump pulse beside it, and a decision is taken every 8 ns.
+- **LMS.** At the rising edge after a decision G moves by step/16 · sgn(s~) · (sense_sign ? +1 : −1) LSB, with s~ that of the window's code, in a 13-bit accumulator of 1/4096. The step of 4 at reset moves the gain by 1/1024 of unity a decision. A window whose s~ is 0 does not vote.
+- **Limits.** The accumulator clamps at G = 128 and 384 (gain 0.5 and 1.5). GAIN.limit rises when a step lands on a limit and stays until a gain preset.
+- **Freeze.** CANCEL.freeze holds G while the code keeps running. A GAIN write presets G whether frozen or not.
+
+The settling figures are from `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` on 5362d67, the RTL in Icarus around the model's tt fit, with a DAC of exactly linear transfer and a comparator noise of 300 µV rms.
+
+| Figure | Value |
+|---|---|
+| cancel_settle, the worst of three starts (µs, at most 20) | 6.36 |
+| settled G, mean over the last 4 µs from lock | 230.7 (0.901) |
+| within 5 % of it after lock at the reset gain, after presets of 154 and 358 (µs) | 1.74, 4.03, 6.36 |
+| limit flag with the DAC's unit at 0.5 and at 2 | set, at G = 383 and 128, lock held |
+| shaping error at 15.500488, fixed fraction (LSB rms over 64 cycles) | 0.0067 |
+| logic bench checks, failures | 44, 0 |
+
+The LMS settles below the gain that cancels the pump's charge, 0.901 here against about 0.968 (Limitations).
+
+### Cancelled jitter and residual charge
+
+jitter_spread_cancelled is the spread-mode jitter at 3.875 GHz with the DAC, from the model fitted to the schematic. The model bench runs the qdac decks at the channel's own vctrl, takes the nominal transfer and the seed of worst INL, runs the RTL's codes through the event model and adds jitter_spread's random part in rms. The figure is taken at the gain where the sign-sign LMS balances with the comparator's estimated noise, the worst over the two transfers and both parities of the sensed cycles. Random jitter is an estimate from simulated sensitivities and device noise, and the DAC's own device noise is not in it.
+
+cancel_residual is from the whole transistor core (schematic, 1x wire loads). The cancel bench runs ten spread-mode cycles at 3.875 GHz from lock with the DAC at a preset G and the same ten with its code at 0, and gives the rms of the net charge per cycle with the DAC over that without it. G comes from the pump's measured charge per ring period and the qdac bench's q_lsb, not from the LMS.
+
+| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| jitter_spread_cancelled at the calibrated gain (ps, at most 5), model | 3.250 | 3.559 | 3.193 | 2.759 | 3.861 |
+| the same at the cancelling gain (ps), model | 3.195 | 3.550 | 2.894 | 2.598 | 3.841 |
+| calibrated over cancelling gain, nominal DAC | 0.927 | 0.958 to 0.962 | 0.864 to 0.868 | 0.875 to 0.879 | 0.944 |
+| jitter_spread without the DAC (ps), model | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 |
+| cancel_residual (%, at most 25), schematic | 10.34 | 3.222 | 8.473 | 10.58 | 10.83 |
+| G of the cancel bench | 245 | 259 | 235 | 242 | 245 |
+| dac_inl (LSB, at most 1), schematic | 0.569 | 0.605 | 0.587 | 0.606 | 0.690 |
+| cancel_settle (µs, at most 20), RTL | 6.36 | | | | |
+
+The calibrated jitter is from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model2_CORNER` on 65f2a29 at tt, ss_hot and ff_cold_rhigh and on 5caf1a6 (`model3_CORNER`) at ff_cold and ss_hot_rlow, and the jitter at the cancelling gain from the same command on 204a446, which the later runs print again to the last digit. The comparator's noise in them is the estimate above. jitter_spread without the DAC is the CI run of de3e266. cancel_residual is from `signoff sim signoff/bamspreadclock.toml cancel --corner CORNER --out build/runs/cancel_CORNER` on 8465f36, dac_inl from the qdac runs on 86d0cc3 and cancel_settle from the logic run on 5362d67, all above.
+
+About 1 ps of quantization residual stays even with an ideal DAC at the cancelling gain (0.87 to 1.43 ps over the corners, model), because the ring gains phase from the vctrl step between the pump's pulse at the reference edge and the DAC's pulse over the high phase. The residual is below the random part at every corner, so the random part sets the figure.
+
+The whole transistor loop with the cancel logic frozen at the model's preset gain (`signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop_tt` on 8502632, schematic) settled in 153.5 ns with no slip and a model error of 1.109 %. With the DAC at code 0 and the comparator clocked, the pump bench at tt on 8465f36 gave a reference spur of −87.65 dBc and −94.80 dBc at half the reference, at the worst seed, with a static phase error of 17.1 ps. The other corners were not run with the DAC in the loop or the pump bench.
+
+### Power
+
+The DAC draws a steady 59 µA at tt (about 41 µW), a third of it in its reference chain, whatever its code. The comparator draws 12.9 to 23.5 µW with its clocks running (table above). The cycles bench at tt on 8465f36, with the DAC at code 0 and the comparator's clocks still, gave 2.206 mW for the whole core against 2.162 mW in the CI run of de3e266 (schematic). The DAC's and comparator's power at the other corners was not read from the core.
+
 ## Results
+
+The tables below are from the last CI run before the cancellation DAC was built (de3e266), so its four rows read pending there, and they will be regenerated from the next CI run. The figures of those four rows, from their own benches on later commits, are in the section above.
 
 <!-- results of one run: generated by doc/results.py -->
 
@@ -304,6 +440,8 @@ Each block's mean power over the ten cycles of the cycles bench's fb late run (i
 | clock buffer and spine (clkbuf) | 0.0873 | 0.0856 | 0.0901 | 0.0697 | 0.1096 |
 | whole core (power_mw) | 2.162 | 1.682 | 2.865 | 2.485 | 1.873 |
 
+The table predates the cancellation DAC and its comparator, whose power is given under Quantization-noise cancellation.
+
 
 ## Logic implementation
 
@@ -319,7 +457,7 @@ The control logic is taken through the stock OpenROAD flow of the kit's asap7 pl
 | Hold slack, fast corner | 0.0122 ns |
 | Flow CPU time | 7.2 min on 2 threads (434 s) |
 
-The figures are from the flow bench of the CI run of de3e266 named under Results. The worst setup paths are the fb datapath's single adders at the slow corner, and the worst hold paths sit at the fast corner. The flow's power report is not used, because it rests on a default switching activity.
+The figures are from the flow bench of the CI run of de3e266 named under Results, before the cancel logic. With the cancel logic, the flow bench on 5d5db8b (`signoff sim signoff/bamspreadclock.toml flow --corner tt --out build/runs/flow`) gave 0 violations and 0 untimed crossings, setup and hold slack of 0.0909 and 0.0551 ns at the slow corner and 0.8398 and 0.0140 ns at the fast corner, and 1,058 µm² of cells, in 637 CPU-seconds. The worst setup paths are the fb datapath's single adders at the slow corner, and the worst hold paths sit at the fast corner. The flow's power report is not used, because it rests on a default switching activity.
 
 ![Routed control logic](plots/logic_layout.png)
 
@@ -345,7 +483,11 @@ The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or e
 
 These findings are open:
 
-- The quantization-noise cancellation DAC, its sense comparator and its gain calibration are not built, so jitter_spread_cancelled, cancel_residual, dac_inl and cancel_settle stand in `signoff/pending`.
+- The cancellation DAC is judged at vctrl = vdd/2. At the control window's edges the half whose legs run out of headroom loses 10 to 24 % of its charge and the INL reads 2.4 to 5.5 LSB (qdac bench on 86d0cc3, schematic), which no row judges. A gain for each half in the calibration would take up most of the bend and was not tried.
+- The sense comparator weights the DAC's charge more than the pump's. vctrl peaks by C1/C2 after a charge and relaxes through R1 (τ about 9.5 ns), and the DAC's charge, spread over the reference's high phase, has relaxed about 1 ns less at the decision than the pump's. The comparator's zero therefore lies at a DAC charge of 0.86 to 0.91 of the pump's from the filter's values alone (0.875 to 0.95 with the comparator's own weight of late charge, qsense check), and the LMS settles at 0.86 to 0.96 of the cancelling gain (model bench on 65f2a29 and 5caf1a6), 0.901 against about 0.968 in the logic bench at tt. jitter_spread_cancelled is taken at that calibrated gain and rises by 0.009 to 0.30 ps over the cancelling gain. Sensing the filter's total charge, for example through input capacitors from vctrl and from the filter's zero node in the ratio C2:C1, would remove the bias and is not built. In the cancel bench, where the cycles keep a few tenths of a fC, the comparator's decision went against the sign of the cycle's net charge in every held cycle at ss_hot, ff_cold and ss_hot_rlow, because the step it reads then holds the relaxation of earlier cycles' charge.
+- The comparator's noise is an estimate (kT/C and a `.noise` run of its first stage), and the calibrated gain rests on it. It has mismatch seeds at tt only.
+- No doubled-wire run was made with the DAC and the comparator in the core, and no mismatch seed of the core with them. The doubled-wire table under Results is from de3e266 and predates the DAC.
+- The DAC and the comparator nearly double the core's devices, and every bench that holds the core pays for it. At tt the loop bench took 1,341 CPU-seconds on 8502632 against 579 in the CI run of de3e266 (612 allowed), the cycles bench 329 against 108 s, and the cancel bench 329 to 441 s a corner against the 200 s it was given. The CI times below predate the DAC. The loop with the DAC ran at tt only, and the pump bench with the DAC at tt only.
 - The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.2 ps in the CI run of de3e266).
 - The whole transistor loop runs at tt, ss_hot and ff_cold, the corners of the locked loop rows. At ss_hot_rlow and ff_cold_rhigh the loop is judged by the model alone.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
