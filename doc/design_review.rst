@@ -5,8 +5,9 @@ The plan was reviewed before design work, after the first loop and before the lo
 corners, and a second review of the plan added two cases. Each finding below was shown by a failing
 case. Findings 1 to 23 were fixed in the plan, 24 and 25 in the design, and 26 was found in the
 ring's own scratch runs. Findings 27 to 36 come from the review of the built specification, 37
-from the runs of the redesigned ring, 38 from the loop's CPU, and 39 to 44 from the review of the
-five-corner design. The last column names the test or run that covers each, or says
+from the runs of the redesigned ring, 38 from the loop's CPU, 39 to 44 from the review of the
+five-corner design, 45 to 49 from the review of the cancellation plan, and 50 and 51 from the
+benches of the cancellation DAC and its sense comparator. The last column names the test or run that covers each, or says
 plainly that nothing covers it yet.
 
 .. list-table::
@@ -372,3 +373,80 @@ plainly that nothing covers it yet.
      - none
      - The case stays a listed miss, with its analysis in ``doc/attempts/agreement_c2.md``.
      - ``tests/test_model_agreement.py`` (strict xfail, 14.59 % over the new window)
+   * - 45
+     - s[n] carries a mean of about −2α ring periods, so a DAC that cancelled it would move the
+       lock point to −459 ps at 3.975 GHz and, in hold, pull vctrl 13 mV off vmid.
+     - serious
+     - ``rtl/qcancel.sv`` takes s~[n] = mod[n] + mod[n−1] − first[n−1] from the modulator's first
+       accumulator, which equals s[n] + (k[n] + k[n−1])/2^20. The logic runs only with
+       CANCEL.enable set, lock asserted and hold low, and otherwise puts code 0 on the DAC.
+     - ``tests/logic/test_qcancel.py`` (s~ bit for bit against s from the RTL's own bits over 3,000
+       fractions, both ends and a ramp; s with a mean of −2α and s~ with none at α = 0.1, 0.5 and
+       0.9; s~ within ±0.875 on 33 channels and −1.93 to +1.00 on the ramps); logic bench on
+       5362d67, 44 checks with no failure, no code after an edge with hold high or lock low in the
+       cold starts, mode switches and loads, and no code in integer mode (the RTL without that gating
+       fired 1,289 to 2,401 such codes)
+   * - 46
+     - A sign-sign LMS on the timing error cannot see the gain, because the DAC cancels charge and
+       not time, so the gain runs to its 1.5 limit.
+     - serious
+     - The sense comparator ``spice/qsense.sp`` holds vctrl before each sensed code's pulse and
+       decides at the next falling edge of ref, every other reference cycle, and the gain moves by
+       step·sgn(s~)·(sense_sign ? +1 : −1). The gain clamps at 0.5 and 1.5, and GAIN.limit flags a
+       step that lands on a limit.
+     - logic bench on 5362d67 (settled at G = 230.7, within 5 % 1.74 µs after lock and 6.36 µs
+       after a preset of 1.40, cancel_settle 6.36 µs; the limit flag with the DAC's unit at 0.5 and
+       2; the RTL without the LMS update stays at 256); ``make qsense`` on f98ebad (offsets −4.1 to
+       +18.6 µV, every step from 20 µV up decided right at the five corners); model bench on 65f2a29 and
+       5caf1a6 (the LMS balances at 0.86 to 0.96 of the cancelling gain, none at a limit)
+   * - 47
+     - The code changed inside the DAC's pulse, and the pairing of code and division was not fixed;
+       one division of mispairing costs more than the DAC gains.
+     - serious
+     - The code is made one division ahead, captured on clk_ref's falling edge and fired in the
+       high phase of ref, whose pulse ends 13 to 20 ps after ref falls, before the code can change.
+       The capture flops are a crossing in ``flow/sscg_ctrl.sdc``, and the pairing (DEPTH 1) is the
+       one of least residual.
+     - qdac bench on 86d0cc3 (pulses 1,975 to 1,987 ps, ending 13.2 to 20.3 ps after ref falls);
+       model bench on 204a446 (least residual at shift 0 at every corner, two to five times the
+       residual one cycle either way); flow bench on 5d5db8b (0 violations, 0 untimed crossings)
+   * - 48
+     - The DAC's truncation is a periodic sawtooth, which at a fixed fraction near a multiple of
+       1/16 lands inside the loop band (5.29 ps against 3.22 ps with no DAC).
+     - moderate
+     - First-order error feedback: each code carries the fraction that the one before left out.
+     - logic bench on 5362d67, ``cancel_fixed_fraction`` at 15.500488 (0.0067 LSB rms over 64
+       cycles against 0.05; plain rounding gave 0.103 LSB and fails it)
+   * - 49
+     - The new figures did not fit CI. INL by a transient per code would take 56 to 78 CPU-minutes
+       a corner, and jitter at 21 transfers with the LMS in the loop 12 to 18 CPU-minutes of closed
+       RTL runs.
+     - serious
+     - INL from one DC operating point a seed, each leg read through its own 0 V meter, and one
+       short transient a seed; jitter at the nominal transfer and the worst-INL seed; LMS settling
+       in the logic bench at tt; the gain preset on transistors; a binary DAC of 162 transistors; a
+       CPU budget for each new bench.
+     - qdac bench on 86d0cc3 (62.6 to 73.7 s a corner, 90 s allowed); model bench on 204a446 (60
+       to 76 s a corner added) and 4.1 to 12.5 s more for the calibrated gain on 65f2a29 and
+       5caf1a6; logic bench on 5362d67 (36 s added, 120 s allowed). Open: the cancel bench takes 329
+       to 441 s a corner on 8465f36 (200 s allowed), the loop bench at tt 1,341 s on 8502632 (612 s
+       allowed), and the flow 23 % more than main's under the same load (15 % allowed)
+   * - 50
+     - The filter weights the DAC's charge, spread over the reference's high phase, more than the
+       pump's at its edge, because vctrl relaxes through R1 (τ about 9.5 ns) after each charge. The
+       comparator's zero lies at a DAC charge 0.86 to 0.91 of the pump's from the filter alone (0.875
+       to 0.95 with its own weight of late charge), so the LMS settles below the cancelling gain.
+     - moderate
+     - Open. The comparator would sense the filter's total charge, for example through input
+       capacitors from vctrl and from the filter's zero node in the ratio C2:C1.
+     - model bench at the calibrated gain on 65f2a29 and 5caf1a6 (0.864 to 0.962 of the cancelling
+       word, jitter_spread_cancelled 2.759 to 3.861 ps, 0.009 to 0.30 ps above the cancelling
+       gain); logic bench on 5362d67 (settled G 0.901 against about 0.968)
+   * - 51
+     - The DAC's legs need about 0.28 V of headroom, so at vctrl = 0.2 V the sink half loses 10 to
+       24 % of its charge, and the source half likewise at vdd − 0.2 V (INL 2.4 to 5.5 LSB there).
+     - moderate
+     - Open. A gain for each half in the calibration would take up most of the bend and was not
+       tried, and a smaller degeneration would cost the mismatch that sets dac_inl.
+     - qdac bench on 86d0cc3 at the five corners, the nominal netlist at both edges (printed, judged
+       by no row); dac_inl is judged at vdd/2
