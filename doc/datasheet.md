@@ -61,7 +61,7 @@ The ports are those of `.subckt pll_core` in `spice/pll_core.sp`. Every control 
 
 mod must be steady from 150 ps to 25 ps before the rising edge of fb. A value set after rising edge k stretches the division that starts at edge k + 1. nsel is first read at least four input periods after a division starts, so a change made just after fb rises counts from that division on.
 
-The DAC's code and sign must be steady from before ref rises until 25 ps after ref falls, because the DAC's pulse ends up to 20 ps after the fall (qdac bench). `sscg_ctrl` launches them on ref's falling edge, 1.2 ns ahead of the rising edge that fires them in its constraints. sense_sign is decided 0.68 ns (ff_cold) to 1.25 ns (ss_hot) after sense_compare rises, and the logic reads it 2 ns after the rise.
+The DAC's code and sign must be steady from before ref rises until 25 ps after ref falls, because the DAC's pulse ends up to 20 ps after the fall (qdac bench). `sscg_ctrl` launches them on ref's falling edge, with 800 ps of output delay in its constraints. sense_sign is decided 0.68 ns (ff_cold) to 1.25 ns (ss_hot) after sense_compare rises, and the logic reads it 2 ns after the rise.
 
 ### Control logic
 
@@ -227,7 +227,7 @@ From enable, the counts give 2,576 clk_ref cycles (10.304 µs) to lock. The mode
 
 ## Quantization-noise cancellation
 
-The modulator moves each fb edge by T_vco · s[n], where s[n] is the running sum of its bit less the fraction, in ring periods. The logic knows the zero-mean part s~[n] = s[n] + (k[n] + k[n−1])/2^20 exactly, and in each reference cycle the DAC puts on vctrl the charge that cancels what the pump delivers for it. s[n] itself carries a mean of about −2α ring periods at a fraction α, which the DAC leaves alone because cancelling it would move the lock point. A clocked comparator reads the sign of the vctrl step across every other reference cycle, and a sign-sign LMS in the logic trims the DAC's gain from it.
+The modulator moves each fb edge by T_vco · s[n], where s[n] is the running sum of its bit less the fraction, in ring periods. s[n] carries a mean of about −2α ring periods at a fraction α, and cancelling that mean would move the lock point, so the logic takes the zero-mean sequence s~[n] = s[n] + (k[n] + k[n−1])/2^20, which it knows exactly. In each reference cycle the DAC puts on vctrl the charge that cancels what the pump delivers for s~[n]. A clocked comparator reads the sign of the vctrl step across every other reference cycle, and a sign-sign LMS in the logic trims the DAC's gain from it.
 
 ### Cancellation DAC
 
@@ -235,10 +235,10 @@ The DAC (`spice/qdac.sp`, 162 transistors) takes a sign-magnitude code. The magn
 
 Q = (dac_sign ? −1 : +1) · m · q_lsb, with q_lsb = Iu · T_ref/16 = 0.625 fC nominal,
 
-so 1 LSB is a unit current of Iu/8 for half a reference period, 1/16 of the charge of one ring period of phase error. The full scale of ±63 LSB is ±39 fC, about four ring periods, where the largest code at the upper gain limit is 46 on the ratio ramp and 21 on a fixed channel (RTL, `tests/logic/test_qcancel.py`).
+so 1 LSB is a unit current of Iu/8 for half a reference period, 1/16 of the charge of one ring period of phase error. The full scale of ±63 LSB is ±39 fC, about four ring periods, and the largest code at the upper gain limit is 46 on the ratio ramp and 21 on a fixed channel (RTL, `tests/logic/test_qcancel.py`).
 
 - **Legs.** Six binary sink legs and six binary source legs, each mirrored from the pump's iu net at the density and degeneration of the pump's own legs (16 fins at l=480n a unit). The source legs copy a PMOS reference that a 1,024-fin NMOS copy of the unit diode feeds. Every leg is always on and cascoded, and a switch pair steers it to vctrl during the pulse or to a rail otherwise, so the DAC draws a steady 59 µA at tt.
-- **Pulse.** The strobe is ref. A pulse starts one or two gate delays after ref rises and ends 13 to 20 ps after ref falls, before the code can change, so it is 1,975 to 1,987 ps wide over the corners and the two halves' widths differ by at most 2 ps.
+- **Pulse.** The strobe is ref. A pulse starts one or two gate delays after ref rises and ends 13 to 20 ps after ref falls, before the code can change. It is 1,975 to 1,987 ps wide over the corners and the two halves' widths differ by at most 2 ps.
 - **Idle.** Code 0 toggles no switch, and hold high fires nothing (at most 0.015 fC at code 0 and 0.004 fC for +63 with hold high).
 
 The figures below are from `signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/qdac_CORNER` on 86d0cc3, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
@@ -314,16 +314,16 @@ cancel_residual is from the whole transistor core (schematic, 1x wire loads). Th
 |---|---|---|---|---|---|
 | jitter_spread_cancelled at the calibrated gain (ps, at most 5), model | 3.250 | 3.559 | 3.193 | 2.759 | 3.861 |
 | the same at the cancelling gain (ps), model | 3.195 | 3.550 | 2.894 | 2.598 | 3.841 |
-| calibrated over cancelling gain, nominal DAC | 0.927 | 0.958 to 0.962 | 0.864 to 0.868 | 0.875 to 0.879 | 0.944 |
+| calibrated over cancelling gain, nominal DAC, model | 0.927 | 0.958 to 0.962 | 0.864 to 0.868 | 0.875 to 0.879 | 0.944 |
 | jitter_spread without the DAC (ps), model | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 |
 | cancel_residual (%, at most 25), schematic | 10.34 | 3.222 | 8.473 | 10.58 | 10.83 |
-| G of the cancel bench | 245 | 259 | 235 | 242 | 245 |
+| G of the cancel bench, schematic | 245 | 259 | 235 | 242 | 245 |
 | dac_inl (LSB, at most 1), schematic | 0.569 | 0.605 | 0.587 | 0.606 | 0.690 |
 | cancel_settle (µs, at most 20), RTL | 6.36 | | | | |
 
 The calibrated jitter is from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model2_CORNER` on 65f2a29 at tt, ss_hot and ff_cold_rhigh and on 5caf1a6 (`model3_CORNER`) at ff_cold and ss_hot_rlow, and the jitter at the cancelling gain from the same command on 204a446, which the later runs print again to the last digit. The comparator's noise in them is the estimate above. jitter_spread without the DAC is the CI run of de3e266. cancel_residual is from `signoff sim signoff/bamspreadclock.toml cancel --corner CORNER --out build/runs/cancel_CORNER` on 8465f36, dac_inl from the qdac runs on 86d0cc3 and cancel_settle from the logic run on 5362d67, all above.
 
-About 1 ps of quantization residual stays even with an ideal DAC at the cancelling gain (0.87 to 1.43 ps over the corners, model), because the ring gains phase from the vctrl step between the pump's pulse at the reference edge and the DAC's pulse over the high phase. The residual is below the random part at every corner, so the random part sets the figure.
+About 1 ps of quantization residual stays even with an ideal DAC at the cancelling gain (0.87 to 1.43 ps over the corners, model), because the ring gains phase from the vctrl step between the pump's pulse at the reference edge and the DAC's pulse over the high phase. The residual stays below the random part at every corner, at most 0.79 of it (ff_cold at the calibrated gain).
 
 The whole transistor loop with the cancel logic frozen at the model's preset gain (`signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop_tt` on 8502632, schematic) settled in 153.5 ns with no slip and a model error of 1.109 %. With the DAC at code 0 and the comparator clocked, the pump bench at tt on 8465f36 gave a reference spur of −87.65 dBc and −94.80 dBc at half the reference, at the worst seed, with a static phase error of 17.1 ps. The other corners were not run with the DAC in the loop or the pump bench.
 
@@ -487,7 +487,7 @@ These findings are open:
 - The sense comparator weights the DAC's charge more than the pump's. vctrl peaks by C1/C2 after a charge and relaxes through R1 (τ about 9.5 ns), and the DAC's charge, spread over the reference's high phase, has relaxed about 1 ns less at the decision than the pump's. The comparator's zero therefore lies at a DAC charge of 0.86 to 0.91 of the pump's from the filter's values alone (0.875 to 0.95 with the comparator's own weight of late charge, qsense check), and the LMS settles at 0.86 to 0.96 of the cancelling gain (model bench on 65f2a29 and 5caf1a6), 0.901 against about 0.968 in the logic bench at tt. jitter_spread_cancelled is taken at that calibrated gain and rises by 0.009 to 0.30 ps over the cancelling gain. Sensing the filter's total charge, for example through input capacitors from vctrl and from the filter's zero node in the ratio C2:C1, would remove the bias and is not built. In the cancel bench, where the cycles keep a few tenths of a fC, the comparator's decision went against the sign of the cycle's net charge in every held cycle at ss_hot, ff_cold and ss_hot_rlow, because the step it reads then holds the relaxation of earlier cycles' charge.
 - The comparator's noise is an estimate (kT/C and a `.noise` run of its first stage), and the calibrated gain rests on it. It has mismatch seeds at tt only.
 - No doubled-wire run was made with the DAC and the comparator in the core, and no mismatch seed of the core with them. The doubled-wire table under Results is from de3e266 and predates the DAC.
-- The DAC and the comparator nearly double the core's devices, and every bench that holds the core pays for it. At tt the loop bench took 1,341 CPU-seconds on 8502632 against 579 in the CI run of de3e266 (612 allowed), the cycles bench 329 against 108 s, and the cancel bench 329 to 441 s a corner against the 200 s it was given. The CI times below predate the DAC. The loop with the DAC ran at tt only, and the pump bench with the DAC at tt only.
+- The DAC and the comparator nearly double the core's devices, and every bench that holds the core pays for it. At tt the loop bench took 1,341 CPU-seconds on 8502632 against 579 in the CI run of de3e266 (612 allowed), the cycles bench 329 against 108 s, and the cancel bench 329 to 441 s a corner against the 200 s it was given. The CI times below predate the DAC. The loop and pump benches ran with the DAC at tt only.
 - The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.2 ps in the CI run of de3e266).
 - The whole transistor loop runs at tt, ss_hot and ff_cold, the corners of the locked loop rows. At ss_hot_rlow and ff_cold_rhigh the loop is judged by the model alone.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
