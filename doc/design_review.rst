@@ -428,9 +428,10 @@ plainly that nothing covers it yet.
        CPU budget for each new bench.
      - qdac bench on 86d0cc3 (62.6 to 73.7 s a corner, 90 s allowed); model bench on 204a446 (60
        to 76 s a corner added) and 4.1 to 12.5 s more for the calibrated gain on 65f2a29 and
-       5caf1a6; logic bench on 5362d67 (36 s added, 120 s allowed). Open: the cancel bench takes 329
-       to 441 s a corner on 8465f36 (200 s allowed), the loop bench at tt 1,341 s on 8502632 (612 s
-       allowed), and the flow 23 % more than main's under the same load (15 % allowed)
+       5caf1a6; logic bench on 5362d67 (36 s added, 120 s allowed). Open: in the CI run of 7dab0d8 the
+       cancel bench took 331 to 429 s a corner (200 s allowed), the loop bench 1,382 s at tt (612 s
+       allowed), the flow 613 s, and the whole run 249 CPU-minutes against 190, since the DAC and the
+       comparator nearly double the devices of every deck that holds the core
    * - 50
      - The filter weights the DAC's charge, spread over the reference's high phase, more than the
        pump's at its edge, because vctrl relaxes through R1 (τ about 9.5 ns) after each charge. The

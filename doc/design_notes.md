@@ -2172,6 +2172,32 @@ The cancel bench spends about nine tenths of its CPU in its two core runs of 41 
 
 ## CI run time
 
+### Run of 7dab0d8 with the cancellation DAC
+
+`.ci/run` on a fresh clone of 7dab0d8 with an empty HOME, on 8 cores, ended `SIGNOFF PASS`: 32 of 32 rows met, `signoff/pending` empty, 5 of 5 faults caught (qdac_leg 5.385 to 5.638 LSB, band_search_direction 42 failed checks, up_dn_swap 10 sign errors at every corner, lpf_c1_femtofarads −0.63 to −0.30°, flow_mod_clock 12 violations), `make test` 1,070 passed and 1 listed miss. It took 52.3 minutes of wall time and 249 CPU-minutes (14,769 s user and 166 s system, from `/usr/bin/time`); spec check 2,131 s and faults 897 s of wall time. A second clone of the same commit ran pinned to cores 6 and 7 beside it for the whole of this run, so the wall time is longer than on an idle machine, and the CPU is over the 190 CPU-minutes that CI is held to.
+
+CPU seconds a corner, from each bench's own ledger (tt, ss_hot, ff_cold, ss_hot_rlow, ff_cold_rhigh):
+
+| Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | Budget | Before the DAC (de3e266, tt) |
+|---|---|---|---|---|---|---|---|
+| osc | 150 | 133 | 163 | 145 | 191 | | 113 |
+| divider (ring and sweep) | 86 | 77 | 86 | 84 | 91 | | 63 |
+| pump | 159 | 148 | 164 | 158 | 187 | | 83 |
+| cycles | 287 | 277 | 280 | 252 | 254 | | 108 |
+| cancel | 342 | 331 | 417 | 332 | 429 | 200 | new |
+| qdac | 65 | 61 | 67 | 59 | 63 | 90 | new |
+| model | 442 | 399 | 459 | 428 | 483 | 150 more than before | 294 |
+| loop (whole transistor loop) | 1,382 | 1,383 | | | | 15 % more than before | 579 |
+| lpf_c1_femtofarads fault, model rerun | 115 | 123 | 118 | 83 | 124 | | 143 |
+| up_dn_swap fault, cycles rerun | 185 | 193 | 155 | 154 | 201 | | 126 |
+| qdac_leg fault, qdac rerun | 4.6 | 5.1 | 5.8 | 4.7 | 6.6 | | new |
+
+The loop bench at ff_cold and the model bench's pieces are in the run's folders; the logic bench's cases took 85.3 s (32.2 s in the band_search_direction fault, budget 120 s more than the 44 s before) and the flow 613 s (574 s in its fault, budget 15 % more than 434 s). The budgets were set for each new bench before its design began. The qdac bench, the model bench's additions and the logic bench met theirs; the cancel bench, the loop bench and the flow did not.
+
+The cause is the device count. The DAC (162 transistors) and the comparator (70) nearly double the core's, and ngspice's device load time rises with them: 12 ns of the cycles deck at tt took 40.2 s with both, 28.4 s without the comparator, 20.7 s without the DAC and 17.2 s without either, with the same 2,447 time points and 9,100 Newton iterations in each. So every deck that holds the core pays about 2.3 times, whether the DAC fires or not. Two cuts went in before the run: the qdac bench stops after the nominal netlist when its INL already exceeds the specification's limit (the worst of the seeds can only be higher), which takes the qdac_leg fault from about 65 s to 5 s a corner, and the cycles deck runs at reltol 2e-3 (287 s against 329 s at tt, the same counts, signs and power). KLU took 7 % off the same 12 ns and was not adopted; a loop step of 6 ps was started and stopped unfinished.
+
+What would bring the run back under 190 CPU-minutes is a core with fewer devices: the DAC's twelve per-leg NOR gates and inverters replaced by series and parallel switches on a shared firing line (about 50 transistors fewer), and a comparator of two zeroed stages, together about a third of the 232 added; that alone takes about 25 CPU-minutes off, so the loop bench's length and step and the cycles bench's three runs are the next places to look. None of these was tried in this run.
+
 ### Run of de3e266 with the whole transistor loop
 
 `.ci/run` on a fresh clone of de3e266 with an empty HOME ended `SIGNOFF OPEN`, open only on the four cancellation rows of `signoff/pending`. It took 23.1 minutes of wall time and 124 CPU-minutes (7,298 s user and 115 s system, from `/usr/bin/time`, 534 % of a core on average). signoff's spec check took 953 s of wall time and its faults 374 s. A second `.ci/run` of the same commit, pinned to cores 6 and 7, ran beside it from its start, so this run had about six free cores. `make test` took 54 s (852 passed, 1 listed miss). CPU seconds a corner, as each bench prints them:
