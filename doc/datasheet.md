@@ -496,4 +496,4 @@ These findings are open:
 - Outside the five corners, the osc bench at the sixteen process, supply, temperature and R extremes (`make osc-extremes`) holds every range row at fifteen of them, with range_high least at ff, 0.665 V, −40 °C with R and C high (4.635 GHz). At ff, 0.735 V, 125 °C with R and C high the ring's lower bands at vctrl 0.2 V give no clock (the ring's virtual ground sits at 0.443 V), so that corner gives no figures. Its cause is not found yet.
 - The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the cold-start time.
 - pd resets the detector and the divider, and their own decks need no shunt, but every deck that holds the ring and the bias block keeps a 10 GΩ shunt on every node, since Newton finds no operating point at −40 °C without it.
-- The CI run of 7dab0d8 took 52.3 minutes of wall time and 249 CPU-minutes on 8 cores, shared with a second run pinned to two of them, over the 190 CPU-minutes that CI is held to, so a 2-core machine cannot end it within 105 minutes. The CI run of de3e266, before the DAC, took 124 CPU-minutes on 8 cores and 74.6 minutes pinned to two.
+- The CI run of 7dab0d8 took 52.3 minutes of wall time and 249 CPU-minutes on 8 cores, shared with a second run pinned to two of them, over the 190 CPU-minutes that CI is held to. Pinned to two cores of the same machine, the same commit ended `SIGNOFF PASS` in 126.7 minutes (233 CPU-minutes), over the 105 minutes that a 2-core machine is held to. The CI run of de3e266, before the DAC, took 124 CPU-minutes on 8 cores and 74.6 minutes pinned to two.

@@ -2176,6 +2176,8 @@ The cancel bench spends about nine tenths of its CPU in its two core runs of 41 
 
 `.ci/run` on a fresh clone of 7dab0d8 with an empty HOME, on 8 cores, ended `SIGNOFF PASS`: 32 of 32 rows met, `signoff/pending` empty, 5 of 5 faults caught (qdac_leg 5.385 to 5.638 LSB, band_search_direction 42 failed checks, up_dn_swap 10 sign errors at every corner, lpf_c1_femtofarads −0.63 to −0.30°, flow_mod_clock 12 violations), `make test` 1,070 passed and 1 listed miss. It took 52.3 minutes of wall time and 249 CPU-minutes (14,769 s user and 166 s system, from `/usr/bin/time`); spec check 2,131 s and faults 897 s of wall time. A second clone of the same commit ran pinned to cores 6 and 7 beside it for the whole of this run, so the wall time is longer than on an idle machine, and the CPU is over the 190 CPU-minutes that CI is held to.
 
+`.ci/run` on a second fresh clone of 7dab0d8 pinned to cores 6 and 7 with `taskset -c 6,7` and HOME empty, started with the run above, also ended `SIGNOFF PASS` with the same 32 rows and 5 faults, in 126.7 minutes of wall time and 233 CPU-minutes (13,851 s user and 143 s system; spec check 6,456 s, faults 1,036 s). That is over the 105 minutes that a 2-core machine is held to and over the 120 minutes that CI must end within. For its first 52 minutes the 8-core run shared the machine with it.
+
 CPU seconds a corner, from each bench's own ledger (tt, ss_hot, ff_cold, ss_hot_rlow, ff_cold_rhigh):
 
 | Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | Budget | Before the DAC (de3e266, tt) |
