@@ -2189,12 +2189,12 @@ CPU seconds a corner, from each bench's own ledger (tt, ss_hot, ff_cold, ss_hot_
 | cancel | 342 | 331 | 417 | 332 | 429 | 200 | new |
 | qdac | 65 | 61 | 67 | 59 | 63 | 90 | new |
 | model | 442 | 399 | 459 | 428 | 483 | 150 more than before | 294 |
-| loop (whole transistor loop) | 1,382 | 1,383 | | | | 15 % more than before | 579 |
+| loop (whole transistor loop) | 1,382 | 1,383 | 1,437 | | | 15 % more than before | 579 |
 | lpf_c1_femtofarads fault, model rerun | 115 | 123 | 118 | 83 | 124 | | 143 |
 | up_dn_swap fault, cycles rerun | 185 | 193 | 155 | 154 | 201 | | 126 |
 | qdac_leg fault, qdac rerun | 4.6 | 5.1 | 5.8 | 4.7 | 6.6 | | new |
 
-The loop bench at ff_cold and the model bench's pieces are in the run's folders; the logic bench's cases took 85.3 s (32.2 s in the band_search_direction fault, budget 120 s more than the 44 s before) and the flow 613 s (574 s in its fault, budget 15 % more than 434 s). The budgets were set for each new bench before its design began. The qdac bench, the model bench's additions and the logic bench met theirs; the cancel bench, the loop bench and the flow did not.
+The logic bench's cases took 85.3 s (32.2 s in the band_search_direction fault, budget 120 s more than the 44 s before) and the flow 613 s (574 s in its fault, budget 15 % more than 434 s). The budgets were set for each new bench before its design began. The qdac bench, the model bench's additions and the logic bench met theirs; the cancel bench, the loop bench and the flow did not.
 
 The cause is the device count. The DAC (162 transistors) and the comparator (70) nearly double the core's, and ngspice's device load time rises with them: 12 ns of the cycles deck at tt took 40.2 s with both, 28.4 s without the comparator, 20.7 s without the DAC and 17.2 s without either, with the same 2,447 time points and 9,100 Newton iterations in each. So every deck that holds the core pays about 2.3 times, whether the DAC fires or not. Two cuts went in before the run: the qdac bench stops after the nominal netlist when its INL already exceeds the specification's limit (the worst of the seeds can only be higher), which takes the qdac_leg fault from about 65 s to 5 s a corner, and the cycles deck runs at reltol 2e-3 (287 s against 329 s at tt, the same counts, signs and power). KLU took 7 % off the same 12 ns and was not adopted. After the run, the loop bench at tt on 2e42e25 with its step at 6 ps and at 7 ps (`signoff sim signoff/bamspreadclock.toml loop --corner tt`, MAX_STEP changed in a scratch copy) settled at 153.5 ns with no slip, with model errors of 0.924 and 1.226 % and transistor-loop runs of 962 and 951 s, against 1,252 s at 5 ps in the CI run. Those two ran with about half the CI run's load on the machine, and no 5 ps run was made beside them, so the saving of the longer step is not measured; 7 ps gained almost nothing over 6 ps.
 
