@@ -78,6 +78,16 @@ def spread_percent(time, frequency, period):
 
 # JITTER WITH THE PROFILE REMOVED
 
+def _periodogram(samples, rate):
+    """Bin frequencies and |X|^2 / sum(w^2) of a record with its mean and slope removed, X its
+    Hann-windowed spectrum."""
+    index = np.arange(samples.size)
+    samples = samples - np.polyval(np.polyfit(index, samples, 1), index)
+    window = np.hanning(samples.size)
+    spectrum = np.fft.rfft(samples * window)
+    return np.fft.rfftfreq(samples.size, 1 / rate), np.abs(spectrum) ** 2 / np.sum(window ** 2)
+
+
 def band_rms(samples, rate, low=BAND[0], high=BAND[1]):
     """rms of a uniformly sampled record between low and high (Hz), from a Hann-windowed
     spectrum of the record with its mean and slope removed."""
@@ -88,13 +98,9 @@ def band_rms(samples, rate, low=BAND[0], high=BAND[1]):
         raise NoiseError(f"band {low:.4g} to {high:.4g} Hz does not fit a rate of {rate:.4g} Hz")
     if samples.size / rate < 3 / low:
         raise NoiseError(f"a record of {samples.size / rate:.3g} s is too short for {low:.4g} Hz")
-    index = np.arange(samples.size)
-    samples = samples - np.polyval(np.polyfit(index, samples, 1), index)
-    window = np.hanning(samples.size)
-    spectrum = np.fft.rfft(samples * window)
-    frequency = np.fft.rfftfreq(samples.size, 1 / rate)
+    frequency, periodogram = _periodogram(samples, rate)
     # one-sided power of each bin, corrected for the window's noise bandwidth
-    power = 2 * np.abs(spectrum) ** 2 / (np.sum(window ** 2) * samples.size)
+    power = 2 * periodogram / samples.size
     inside = (frequency >= low) & (frequency <= high)
     return math.sqrt(float(np.sum(power[inside])))
 
@@ -112,12 +118,8 @@ def band_density(samples, rate, grid, share=0.1):
         raise NoiseError(f"the grid must be positive frequencies up to {rate / 2:.4g} Hz")
     if not 0 < share < 1:
         raise NoiseError(f"share {share!r} is not between 0 and 1")
-    index = np.arange(samples.size)
-    samples = samples - np.polyval(np.polyfit(index, samples, 1), index)
-    window = np.hanning(samples.size)
-    spectrum = np.fft.rfft(samples * window)
-    frequency = np.fft.rfftfreq(samples.size, 1 / rate)
-    density = 2 * np.abs(spectrum) ** 2 / (np.sum(window ** 2) * rate)
+    frequency, periodogram = _periodogram(samples, rate)
+    density = 2 * periodogram / rate
     result = np.empty(grid.size)
     for k, f in enumerate(grid):
         near = (frequency >= f * (1 - share)) & (frequency <= f * (1 + share))
