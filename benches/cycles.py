@@ -26,8 +26,10 @@ TARGET = RATIO / REF_PERIOD
 CYCLES = 10
 START_ERROR = 100e-12
 DEAD_BAND = 15e-12
-# The loop bench's closed loop runs at 5 ps, where e_k read within 1.1 ps rms of 4 ps.
-MAX_STEP = 5e-12  # 44 steps a cycle at 4.5 GHz
+# The loop bench's closed loop runs at 7 ps, as this bench. On 12 ns of this deck at tt, 7 ps took
+# 29 % less CPU than 5 ps and ran the ring 0.04 % slower (5 ps itself reads about 0.04 % below a
+# vanishing step); the loop tracks that offset.
+MAX_STEP = 7e-12  # 32 steps a cycle at 4.5 GHz
 # e0 only centres the dead band of the sign check, and the charge is straight within 2 % over
 # the span, so its two ends serve: they read e0 at tt 0.13 ps from three points.
 E0_POINTS = 2

@@ -28,8 +28,10 @@ RUN = 600e-9  # s, longest closed-loop run
 PROBE = 6e-9  # s; the first fb edge comes near 3 ns
 START_ERROR = 0.5e-9
 # Against 4 ps, a 5 ps step gave the same settling and slips at tt, with e_k within 1.4 ps rms
-# and 8 % less CPU.
-MAX_STEP = 5e-12  # s, 50 steps a ring cycle at 3.875 GHz
+# and 8 % less CPU. With the cancellation DAC in the core, 6 and 7 ps gave the same settling
+# (153.5 ns) and no slip at tt, with model errors of 0.92 and 1.23 % against 1.11 % at 5 ps; on a
+# 12 ns slice of the cycles deck 7 ps took 29 % less CPU than 5 ps.
+MAX_STEP = 7e-12  # s, 37 steps a ring cycle at 3.875 GHz
 # Against 5 ps, a 7 ps settling run gave the same settling at tt and ff_cold, with e_k within
 # 0.9 ps rms, and 8 ps moved it 4 ns at tt.
 SETTLE_STEP = 7e-12  # s
