@@ -49,14 +49,20 @@ GRID_CLEARANCE = 0.5e-12
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 
 
+# Every leg of a half fires from its half's line: fire_sink rises for the sink legs' NMOS on
+# switches, fire_source_b falls for the source legs' PMOS ones. Each line pulses in every cycle of
+# its sign, whatever the code.
+FIRE_LINES = ("v(xdac.fire_source_b)", "v(xdac.fire_sink)")  # by sign: source, sink
+
+
 class LegCharges(NamedTuple):
     """One netlist's measurement: seed None is the nominal netlist.
 
     fire maps each leg (source0..5, sink0..5) to its charge into vctrl (C) in the cycle of the
     full code of its sign; idle maps each sign (0, 1) to the charge of every leg in the cycle of
     code 0 of that sign. current maps each leg to its DC current into vctrl (A, sinks negative),
-    unit to Iu (A) as delivered by the bias, width to the pulse of each leg's switch (s) and end
-    to the end of that pulse after strobe's fall (s, both at 50 %). held is the charge of every leg
+    unit to Iu (A) as delivered by the bias, width to the pulse of each leg's firing line (s) and
+    end to the end of that pulse after strobe's fall (s, both at 50 %). held is the charge of every leg
     with code +63 and hold high (C), or None where the run had no such cycle.
     """
     seed: object
@@ -237,14 +243,17 @@ def leg_charges(raw, vdd, seed=None, cycles=CYCLES):
         for other in (0, 1):
             idle[other][leg] = float(charges[zero[other]])
         current[leg] = -float(measure.vector(leg, raw[f"i(v.xdac.vleg_{leg})"])[0])
-        gate = f"v(xdac.{leg}_on)" if sign else f"v(xdac.{leg}_on_b)"
+        gate = FIRE_LINES[sign]
         if gate not in raw:
             raise MeasurementError(f"the run holds no {gate}")
         widths, intervals = pulse_widths(time, raw[gate], vdd / 2, rising=bool(sign))
-        if widths.size != 1:
-            raise MeasurementError(f"{leg} fired {widths.size} pulses, not one")
-        width[leg] = float(widths[0])
-        end[leg] = float(intervals[0, 1] - (rises(cycles)[full[sign]] + REF_PERIOD / 2 + EDGE / 2))
+        cycle_start = rises(cycles)[full[sign]]
+        inside = (intervals[:, 0] >= cycle_start) & (intervals[:, 0] < cycle_start + REF_PERIOD)
+        if np.count_nonzero(inside) != 1:
+            raise MeasurementError(f"{leg}'s firing line gave {np.count_nonzero(inside)} pulses in "
+                                   "the cycle of its full code, not one")
+        width[leg] = float(widths[inside][0])
+        end[leg] = float(intervals[inside][0, 1] - (cycle_start + REF_PERIOD / 2 + EDGE / 2))
     if "i(vunit)" not in raw:
         raise MeasurementError("the run holds no i(vunit)")
     unit = float(raw["i(vunit)"][0]) / DELIVERED_UNITS

@@ -116,7 +116,8 @@ def test_grid_follows_only_the_firing_edges():
 
 def record(charges, currents=None, widths=2e-9, extra=(), period=4e-9, seed=3):
     """A run's vectors: every leg's switch current a rectangle of its charge over the width,
-    in the cycle of its sign's full code, and its meter current constant."""
+    in the cycle of its sign's full code, its meter current constant, and each half's firing
+    line pulsing in every cycle of its sign."""
     generator = np.random.default_rng(seed)
     time = np.sort(np.concatenate(([0.0], generator.uniform(0, 16e-9, 6000), [16e-9])))
     raw = {"time": time, "i(vunit)": np.full(time.size, 8 * UNIT)}
@@ -132,8 +133,13 @@ def record(charges, currents=None, widths=2e-9, extra=(), period=4e-9, seed=3):
                 (time >= begin) & (time < begin + widths), -charge / widths, 0.0)
         current = (currents or {}).get(leg, charges[leg] / widths)
         raw[f"i(v.xdac.vleg_{leg})"] = np.full(time.size, -current)
-        gate = np.where(inside, VDD, 0.0)
-        raw[f"v(xdac.{leg}_on)" if sign else f"v(xdac.{leg}_on_b)"] = gate if sign else VDD - gate
+    for sign, line in enumerate(qdac.FIRE_LINES):
+        starts = [rises[index] + qdac.EDGE / 2 + 10e-12 for index, (cycle_sign, _) in
+                  enumerate(qdac.CYCLES) if cycle_sign == sign]
+        gate = np.zeros(time.size)
+        for start in starts:
+            gate = np.where((time >= start) & (time < start + widths), VDD, gate)
+        raw[line] = gate if sign else VDD - gate
     return raw
 
 
@@ -167,7 +173,7 @@ def test_idle_charges_come_from_the_zero_codes():
 
 
 @pytest.mark.parametrize("missing", ["i(v.xdac.vswitch_sink3)", "i(v.xdac.vleg_source1)",
-                                     "v(xdac.source2_on_b)", "i(vunit)", "time"])
+                                     "v(xdac.fire_source_b)", "i(vunit)", "time"])
 def test_a_missing_vector_fails(missing):
     raw = record(ideal_charges())
     del raw[missing]
@@ -186,15 +192,16 @@ def test_a_garbled_record_fails():
         qdac.leg_charges(raw, VDD)
 
 
-def test_a_leg_that_fires_twice_or_never_fails():
+def test_a_firing_line_that_pulses_twice_or_never_in_the_full_cycle_fails():
     raw = record(ideal_charges())
-    raw["v(xdac.sink1_on)"] = np.zeros(raw["time"].size)
+    raw["v(xdac.fire_sink)"] = np.zeros(raw["time"].size)
     with pytest.raises(MeasurementError, match="0 pulses"):
         qdac.leg_charges(raw, VDD)
     raw = record(ideal_charges())
-    gate = raw["v(xdac.sink1_on)"]
-    raw["v(xdac.sink1_on)"] = np.maximum(gate, np.where(
-        (raw["time"] > 13e-9) & (raw["time"] < 14e-9), VDD, 0.0))
+    gate = raw["v(xdac.fire_sink)"]
+    full = qdac.rises()[qdac.CYCLES.index((1, qdac.TOP))]
+    raw["v(xdac.fire_sink)"] = np.maximum(gate, np.where(
+        (raw["time"] > full + 2.8e-9) & (raw["time"] < full + 3.6e-9), VDD, 0.0))
     with pytest.raises(MeasurementError, match="2 pulses"):
         qdac.leg_charges(raw, VDD)
 
