@@ -46,8 +46,10 @@ Rcode0 code0_source code0 {source_ohms*rscale}
 Rhold_dac hold_source dac_hold {source_ohms*rscale}
 Xdac code5 code4 code3 code2 code1 code0 sign strobe dac_hold iu vctrl vdd 0 qdac
 
-* The first point of the transient is the DC operating point, with strobe low.
-.options method=trap
+* The first point of the transient is the DC operating point, with strobe low. The zero
+* detector's series stack has no DC path while the code is not 0, and at -40 C its leakage left
+* no operating point, so 10 GOhm sits on every node as in the core's decks.
+.options method=trap rshunt=1e10
 .tran 1p {stop} 0 {max_step}
 .control
 set filetype=binary

@@ -45,17 +45,34 @@ Cdump dump vss {2p*cscale} $ 20 uA for 2 ns moves it 20 mV at most before the am
 * same pulse, and a code that changes between pulses only turns switches whose leg runs to
 * dump. strobe reaches the sink legs' on switches through two gates and the source legs'
 * through one. Each pulse has ended when the code changes, 25 ps after strobe falls at the
-* earliest.
+* earliest. Neither half fires while hold is high or the code is 0, so code 0 toggles no
+* switch.
 Nsign_inv_n signb sign vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nsign_inv_p signb sign vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero_p5 zero_x5 code5 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nzero_p4 zero_x4 code4 zero_x5 vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nzero_p3 zero_x3 code3 zero_x4 vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nzero_p2 zero_x2 code2 zero_x3 vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nzero_p1 zero_x1 code1 zero_x2 vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nzero_p0 zero code0 zero_x1 vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ six in series, settled long before the next pulse
+Nzero_n5 zero code5 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero_n4 zero code4 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero_n3 zero code3 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero_n2 zero code2 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero_n1 zero code1 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero_n0 zero code0 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nside_sink_p1 side_sink_x hold vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nside_sink_p2 side_sink signb side_sink_x vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_sink_p2 side_sink_y zero side_sink_x vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_sink_p3 side_sink signb side_sink_y vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nside_sink_n1 side_sink hold vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nside_sink_n2 side_sink signb vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_sink_n2 side_sink zero vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_sink_n3 side_sink signb vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nside_source_p1 side_source_x hold vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nside_source_p2 side_source sign side_source_x vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_source_p2 side_source_y zero side_source_x vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_source_p3 side_source sign side_source_y vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nside_source_n1 side_source hold vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nside_source_n2 side_source sign vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_source_n2 side_source zero vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nside_source_n3 side_source sign vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nfire_sink_n1 fire_sink_b strobe fire_sink_x1 vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6} $ drives the off switches and the line's inverter
 Nfire_sink_n2 fire_sink_x1 side_sink vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Nfire_sink_p1 fire_sink_b strobe vdd vdd pmos_lvt l=20n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={10*0.162e-6} pdej={10*0.162e-6} $ strobe's PMOS widest for the fall
@@ -201,6 +218,14 @@ Cw_dump_sink_source dump_sink_source vss {wload}
 Cw_dump_zero dump_zero vss {wload}
 Cw_side_sink_x side_sink_x vss {wload}
 Cw_side_source_x side_source_x vss {wload}
+Cw_side_sink_y side_sink_y vss {wload}
+Cw_side_source_y side_source_y vss {wload}
+Cw_zero zero vss {wload}
+Cw_zero_x1 zero_x1 vss {wload}
+Cw_zero_x2 zero_x2 vss {wload}
+Cw_zero_x3 zero_x3 vss {wload}
+Cw_zero_x4 zero_x4 vss {wload}
+Cw_zero_x5 zero_x5 vss {wload}
 Cw_signb signb vss {wload}
 Cw_side_sink side_sink vss {wload}
 Cw_side_source side_source vss {wload}
