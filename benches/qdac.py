@@ -33,9 +33,14 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "bamspreadclock.li
 
 # STIMULUS
 # Each cycle fires one code, (sign, magnitude). The full codes give every leg's charge through its
-# own meter at once, and the two zeros the charge of each leg that does not fire. After each full
-# code the bits fall, so a pulse that outlived the code change would lose charge.
-CYCLES = ((0, TOP), (1, 0), (1, TOP), (0, 0))
+# own meter at once. A half's six on switches share one firing line, so in every nonzero code the
+# legs whose bits are low still see their on switch turn: codes 1 and TOP - 1 of each sign give
+# each leg's charge while its half fires without it (bits 1 to 5 in code 1, bit 0 in TOP - 1),
+# and the same codes give each selected leg's charge again, to check the superposition. The two
+# zeros fire nothing and give each leg's charge then. After each full code the bits fall, so a
+# pulse that outlived the code change would lose charge.
+PARTIAL = (1, TOP - 1)
+CYCLES = ((0, TOP), (1, 1), (1, TOP), (0, 1), (0, TOP - 1), (1, TOP - 1), (1, 0), (0, 0))
 HELD_CODE = (0, TOP)  # asked for with hold high in a last cycle of the nominal run
 FIRST_RISE = 0.5e-9  # cycle k is read from k * REF_PERIOD to (k + 1) * REF_PERIOD
 # The OSDI devices give ngspice no truncation error, so the step sits at its maximum away from the
@@ -59,8 +64,12 @@ class LegCharges(NamedTuple):
     """One netlist's measurement: seed None is the nominal netlist.
 
     fire maps each leg (source0..5, sink0..5) to its charge into vctrl (C) in the cycle of the
-    full code of its sign; idle maps each sign (0, 1) to the charge of every leg in the cycle of
-    code 0 of that sign. current maps each leg to its DC current into vctrl (A, sinks negative),
+    full code of its sign; idle maps each sign (0, 1) to the charge of every leg in a nonzero code
+    of that sign whose bit for the leg is low (a leg of the other half: in code 1 of that sign);
+    quiet maps each sign to every leg's charge in code 0 of that sign, where nothing fires, or is
+    None for a record without such cycles, whose code 0 then reads idle; partial maps each leg to
+    its charge when selected in a partial code of its sign (code 1 for bit 0, TOP - 1 for the
+    others), or is None. current maps each leg to its DC current into vctrl (A, sinks negative),
     unit to Iu (A) as delivered by the bias, width to the pulse of each leg's firing line (s) and
     end to the end of that pulse after strobe's fall (s, both at 50 %). held is the charge of every leg
     with code +63 and hold high (C), or None where the run had no such cycle.
@@ -73,6 +82,8 @@ class LegCharges(NamedTuple):
     width: dict
     end: dict
     held: object = None
+    quiet: object = None
+    partial: object = None
 
 
 # NETLIST
@@ -232,16 +243,22 @@ def leg_charges(raw, vdd, seed=None, cycles=CYCLES):
     starts = rises(cycles) - FIRST_RISE
     full = {sign: cycles.index((sign, TOP)) for sign in (0, 1)}
     zero = {sign: cycles.index((sign, 0)) for sign in (0, 1)}
-    fire, idle, current, width, end = {}, {0: {}, 1: {}}, {}, {}, {}
+    low, high = ({sign: cycles.index((sign, code)) for sign in (0, 1)} for code in PARTIAL)
+    fire, idle, quiet, partial = {}, {0: {}, 1: {}}, {0: {}, 1: {}}, {}
+    current, width, end = {}, {}, {}
     for leg in LEGS:
         for name in (f"i(v.xdac.vswitch_{leg})", f"i(v.xdac.vleg_{leg})"):
             if name not in raw:
                 raise MeasurementError(f"the run holds no {name}")
         charges = -window_charges(time, raw[f"i(v.xdac.vswitch_{leg})"], starts)
         sign = SIDES.index(leg.rstrip("0123456789"))
+        bit = int(leg[-1])
         fire[leg] = float(charges[full[sign]])
+        partial[leg] = float(charges[low[sign] if bit == 0 else high[sign]])
         for other in (0, 1):
-            idle[other][leg] = float(charges[zero[other]])
+            own = other == sign and bit == 0
+            idle[other][leg] = float(charges[high[other] if own else low[other]])
+            quiet[other][leg] = float(charges[zero[other]])
         current[leg] = -float(measure.vector(leg, raw[f"i(v.xdac.vleg_{leg})"])[0])
         gate = FIRE_LINES[sign]
         if gate not in raw:
@@ -259,7 +276,7 @@ def leg_charges(raw, vdd, seed=None, cycles=CYCLES):
     unit = float(raw["i(vunit)"][0]) / DELIVERED_UNITS
     if not np.isfinite(unit) or unit <= 0:
         raise MeasurementError(f"the unit current {unit} A is not positive")
-    return LegCharges(seed, fire, idle, current, unit, width, end)
+    return LegCharges(seed, fire, idle, current, unit, width, end, quiet=quiet, partial=partial)
 
 
 def held_charge(raw, cycles=CYCLES):
@@ -276,7 +293,9 @@ def held_charge(raw, cycles=CYCLES):
 
 def code_charges(legs):
     """Charge into vctrl (C) of every input word, as (codes, charges) with codes -63..-1, -0, +0,
-    1..63, built from the legs' charges by superposition; -0 and +0 are both code 0."""
+    1..63, built from the legs' charges by superposition; -0 and +0 are both code 0. A nonzero word
+    takes each leg's charge fired or idle by its bit, code 0 each leg's quiet charge (idle where the
+    record has none)."""
     codes, charges = [], []
     for sign in (1, 0):
         magnitudes = range(TOP, -1, -1) if sign else range(0, TOP + 1)
@@ -286,7 +305,10 @@ def code_charges(legs):
                 side = SIDES.index(leg.rstrip("0123456789"))
                 bit = int(leg[-1])
                 fired = side == sign and (magnitude >> bit) & 1
-                total += legs.fire[leg] if fired else legs.idle[sign][leg]
+                if magnitude == 0:
+                    total += (legs.idle if legs.quiet is None else legs.quiet)[sign][leg]
+                else:
+                    total += legs.fire[leg] if fired else legs.idle[sign][leg]
             codes.append(-magnitude if sign else magnitude)
             charges.append(total)
     return np.array(codes, dtype=float), np.array(charges)
@@ -440,7 +462,18 @@ def inl_limit(path=LIMITS):
 
 def zero_charge(legs):
     """The charge of code 0 of larger magnitude, of its two signs."""
-    return max((sum(legs.idle[sign].values()) for sign in (0, 1)), key=abs)
+    zero = legs.idle if legs.quiet is None else legs.quiet
+    return max((sum(zero[sign].values()) for sign in (0, 1)), key=abs)
+
+
+def unselected_charge(legs, sign):
+    """Charge (C) of the legs of one half whose bits are low while that half fires, in all."""
+    return sum(legs.idle[sign][leg] for leg in LEGS if SIDES.index(leg.rstrip("0123456789")) == sign)
+
+
+def superposition_error(legs):
+    """Largest difference (C) of a leg's charge between a partial code and the full code."""
+    return max(abs(legs.partial[leg] - legs.fire[leg]) for leg in LEGS)
 
 
 def main():
@@ -486,14 +519,18 @@ def main():
               f"{(nominal.fire[leg] - steady) * fc:+8.4f} {nominal.fire[leg] * fc:+9.4f} "
               f"{nominal.width[leg] * 1e12:8.2f} {nominal.end[leg] * 1e12:6.2f}", file=sys.stderr)
     for sign in (0, 1):
-        print(f"  code {'+-'[sign]}0: the legs put {sum(nominal.idle[sign].values()) * fc:+.5f} fC "
-              "into vctrl", file=sys.stderr)
+        print(f"  code {'+-'[sign]}0: the legs put {sum(nominal.quiet[sign].values()) * fc:+.5f} fC "
+              f"into vctrl; the {SIDES[sign]} legs whose bits are low while their half fires put "
+              f"{unselected_charge(nominal, sign) * fc:+.5f} fC in all", file=sys.stderr)
+    print(f"  superposition: a leg's charge in a partial code differs from the full code's by at "
+          f"most {superposition_error(nominal) * fc:.5f} fC", file=sys.stderr)
     print(f"  code +63 with hold high: {nominal.held * fc:+.5f} fC", file=sys.stderr)
     print("  INL: worst deviation of the 128 words (-63..-1, -0, +0, 1..63) from their "
           "least-squares straight line, in LSB of that line's slope. A word's charge is the sum "
           "of its legs' charges, each leg's the DC current through its own meter at the operating "
-          "point times T_ref/2 plus its switching charge from one transient of four cycles "
-          "(+63, -0, -63, +0), each leg read through its own meter at its switch.",
+          "point times T_ref/2 plus its switching charge from one transient of eight cycles "
+          "(+63, -1, -63, +1, +62, -62, -0, +0), each leg read through its own meter at its "
+          "on switch, fired in the full code and idle in a code of its half with its bit low.",
           file=sys.stderr)
     print(f"  mismatch: delvtrand on every device of {', '.join(MISMATCH_CELLS)}, sigma "
           f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}",
@@ -531,6 +568,8 @@ def main():
     ngspice.figure("gain_positive", nominal_line.positive / ideal)
     ngspice.figure("code0_fc", zero_charge(nominal) * fc)
     ngspice.figure("hold_fc", nominal.held * fc)
+    ngspice.figure("idle_fc", max((unselected_charge(nominal, sign) for sign in (0, 1)), key=abs) * fc)
+    ngspice.figure("superposition_fc", superposition_error(nominal) * fc)
     ngspice.figure("pulse_width_ps", min(nominal.width.values()) * 1e12)
     ngspice.figure("pulse_end_ps", max(max(legs.end.values()) for legs in results) * 1e12)
     ngspice.figure("inl_low_lsb", edges["low"][2].inl_lsb)

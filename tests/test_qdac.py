@@ -75,11 +75,16 @@ def test_code_changes_25_ps_after_strobe_falls():
     sign = pwl_points(next(line for line in lines if line.startswith("Vsign")))
     falls = qdac.measure.crossings(*strobe, VDD / 2, rising=False)
     code = qdac.measure.crossings(*code5, VDD / 2, rising=False)
-    assert len(falls) == len(qdac.CYCLES) and len(code) == 2
+    # cycles +63, -1, -63, +1, +62, -62, -0, +0: bit 5 falls after the first, third and sixth
+    assert len(falls) == len(qdac.CYCLES) == 8 and len(code) == 3
     assert code[0] - falls[0] == pytest.approx(25e-12, abs=0.1e-12)
     assert code[1] - falls[2] == pytest.approx(25e-12, abs=0.1e-12)
-    assert np.interp([1e-9, 9e-9], *sign) == pytest.approx([0.0, VDD])
-    assert np.interp([1e-9, 5e-9, 9e-9, 13e-9], *code5) == pytest.approx([VDD, 0, VDD, 0])
+    assert code[2] - falls[5] == pytest.approx(25e-12, abs=0.1e-12)
+    middles = 1e-9 + 4e-9 * np.arange(8)
+    assert np.interp(middles, *sign) == pytest.approx(VDD * np.array([0, 1, 1, 0, 0, 1, 1, 0]))
+    assert np.interp(middles, *code5) == pytest.approx(VDD * np.array([1, 0, 1, 0, 1, 1, 0, 0]))
+    code0 = pwl_points(next(line for line in lines if line.startswith("Vcode0")))
+    assert np.interp(middles, *code0) == pytest.approx(VDD * np.array([1, 1, 1, 1, 0, 0, 0, 0]))
     for line in lines[1:]:
         times, _ = pwl_points(line)
         assert np.all(np.diff(times) > 0)
@@ -89,13 +94,13 @@ def test_code_changes_25_ps_after_strobe_falls():
 def test_a_held_run_asks_for_code_63_with_hold_high_last():
     text, stop = qdac.stimulus(VDD, 0.35, held=True)
     lines = text.splitlines()
-    assert stop == pytest.approx(5 * 4e-9)
+    assert stop == pytest.approx(9 * 4e-9)
     hold = pwl_points(next(line for line in lines if line.startswith("Vhold_dac")))
     code5 = pwl_points(next(line for line in lines if line.startswith("Vcode5")))
     sign = pwl_points(next(line for line in lines if line.startswith("Vsign")))
-    assert np.interp([1e-9, 13e-9, 17e-9], *hold) == pytest.approx([0, 0, VDD])
-    assert np.interp([13e-9, 17e-9], *code5) == pytest.approx([0, VDD])
-    assert np.interp(17e-9, *sign) == pytest.approx(0)
+    assert np.interp([1e-9, 29e-9, 33e-9], *hold) == pytest.approx([0, 0, VDD])
+    assert np.interp([29e-9, 33e-9], *code5) == pytest.approx([0, VDD])
+    assert np.interp(33e-9, *sign) == pytest.approx(0)
     plain, _ = qdac.stimulus(VDD, 0.35)
     hold = pwl_points(next(line for line in plain.splitlines() if line.startswith("Vhold_dac")))
     assert np.all(hold[1] == 0)
@@ -104,29 +109,37 @@ def test_a_held_run_asks_for_code_63_with_hold_high_last():
 def test_grid_follows_only_the_firing_edges():
     points = qdac.grid()
     rises = qdac.rises()
-    firing = [rises[0], rises[0] + 2e-9, rises[2], rises[2] + 2e-9]
-    for edge in firing:
-        near = points[(points > edge) & (points < edge + 60e-12)]
-        assert near.size >= 8
-    for edge in (rises[1], rises[3]):
+    for rise in rises[:6]:
+        for edge in (rise, rise + 2e-9):
+            near = points[(points > edge) & (points < edge + 60e-12)]
+            assert near.size >= 8
+    for edge in (rises[6], rises[7]):
         assert not np.any((points > edge - 20e-12) & (points < edge + 100e-12))
 
 
 # RECORDS
 
-def record(charges, currents=None, widths=2e-9, extra=(), period=4e-9, seed=3):
-    """A run's vectors: every leg's switch current a rectangle of its charge over the width,
-    in the cycle of its sign's full code, its meter current constant, and each half's firing
-    line pulsing in every cycle of its sign."""
+def record(charges, currents=None, widths=2e-9, extra=(), period=4e-9, seed=3, partial=None):
+    """A run's vectors: every leg's switch current a rectangle of its charge over the width, in
+    each cycle of its sign whose code selects it (partial's charge in place of charges' in the
+    partial codes, where given), its meter current constant, and each half's firing line pulsing
+    in every cycle of its sign with a nonzero code. extra adds (cycle, charge) to every leg."""
     generator = np.random.default_rng(seed)
-    time = np.sort(np.concatenate(([0.0], generator.uniform(0, 16e-9, 6000), [16e-9])))
+    end = len(qdac.CYCLES) * period
+    time = np.sort(np.concatenate(([0.0], generator.uniform(0, end, 12000), [end])))
     raw = {"time": time, "i(vunit)": np.full(time.size, 8 * UNIT)}
     rises = qdac.rises()
     for leg in qdac.LEGS:
         sign = 0 if leg.startswith("source") else 1
-        start = rises[qdac.CYCLES.index((sign, qdac.TOP))] + qdac.EDGE / 2 + 10e-12
-        inside = (time >= start) & (time < start + widths)
-        raw[f"i(v.xdac.vswitch_{leg})"] = np.where(inside, -charges[leg] / widths, 0.0)
+        bit = int(leg[-1])
+        raw[f"i(v.xdac.vswitch_{leg})"] = np.zeros(time.size)
+        for index, (cycle_sign, magnitude) in enumerate(qdac.CYCLES):
+            if cycle_sign != sign or not (magnitude >> bit) & 1:
+                continue
+            charge = charges[leg] if magnitude == qdac.TOP or partial is None else partial[leg]
+            start = rises[index] + qdac.EDGE / 2 + 10e-12
+            inside = (time >= start) & (time < start + widths)
+            raw[f"i(v.xdac.vswitch_{leg})"] += np.where(inside, -charge / widths, 0.0)
         for cycle, charge in extra:
             begin = rises[cycle]
             raw[f"i(v.xdac.vswitch_{leg})"] += np.where(
@@ -134,8 +147,8 @@ def record(charges, currents=None, widths=2e-9, extra=(), period=4e-9, seed=3):
         current = (currents or {}).get(leg, charges[leg] / widths)
         raw[f"i(v.xdac.vleg_{leg})"] = np.full(time.size, -current)
     for sign, line in enumerate(qdac.FIRE_LINES):
-        starts = [rises[index] + qdac.EDGE / 2 + 10e-12 for index, (cycle_sign, _) in
-                  enumerate(qdac.CYCLES) if cycle_sign == sign]
+        starts = [rises[index] + qdac.EDGE / 2 + 10e-12 for index, (cycle_sign, magnitude) in
+                  enumerate(qdac.CYCLES) if cycle_sign == sign and magnitude > 0]
         gate = np.zeros(time.size)
         for start in starts:
             gate = np.where((time >= start) & (time < start + widths), VDD, gate)
@@ -157,6 +170,8 @@ def test_leg_charges_read_each_leg_in_its_own_cycle():
     for leg in qdac.LEGS:
         assert legs.fire[leg] == pytest.approx(charges[leg], rel=2e-3)
         assert legs.idle[0][leg] == pytest.approx(0, abs=1e-21)
+        assert legs.quiet[1][leg] == pytest.approx(0, abs=1e-21)
+        assert legs.partial[leg] == pytest.approx(charges[leg], rel=2e-3)
         assert legs.width[leg] == pytest.approx(2e-9, rel=1e-3)
         assert legs.current[leg] == pytest.approx(charges[leg] / 2e-9)
     assert legs.fire["source5"] > 0 > legs.fire["sink5"]
@@ -165,11 +180,45 @@ def test_leg_charges_read_each_leg_in_its_own_cycle():
     assert legs.end["sink0"] == pytest.approx(10e-12, abs=3e-12)
 
 
-def test_idle_charges_come_from_the_zero_codes():
+def test_idle_charges_come_from_codes_with_the_bit_low_and_quiet_ones_from_the_zeros():
     charges = ideal_charges()
-    legs = qdac.leg_charges(record(charges, extra=[(1, 3e-18), (3, -2e-18)]), VDD)
-    assert legs.idle[1]["sink2"] == pytest.approx(3e-18, rel=1e-2)
-    assert legs.idle[0]["source2"] == pytest.approx(-2e-18, rel=1e-2)
+    # cycles +63, -1, -63, +1, +62, -62, -0, +0
+    extra = [(1, 3e-18), (3, -2e-18), (4, 5e-18), (5, 7e-18), (6, -4e-18), (7, 6e-18)]
+    legs = qdac.leg_charges(record(charges, extra=extra), VDD)
+    assert legs.idle[1]["sink2"] == pytest.approx(3e-18, rel=1e-2)  # -1, bit 2 low
+    assert legs.idle[1]["sink0"] == pytest.approx(7e-18, rel=1e-2)  # -62, bit 0 low
+    assert legs.idle[1]["source3"] == pytest.approx(3e-18, rel=1e-2)  # the other half, in -1
+    assert legs.idle[0]["source2"] == pytest.approx(-2e-18, rel=1e-2)  # +1
+    assert legs.idle[0]["source0"] == pytest.approx(5e-18, rel=1e-2)  # +62
+    assert legs.quiet[1]["sink4"] == pytest.approx(-4e-18, rel=1e-2)
+    assert legs.quiet[0]["source4"] == pytest.approx(6e-18, rel=1e-2)
+    assert qdac.unselected_charge(legs, 0) == pytest.approx(5 * -2e-18 + 5e-18, rel=1e-2)
+    assert qdac.zero_charge(legs) == pytest.approx(12 * 6e-18, rel=1e-2)
+
+
+def test_a_partial_code_that_breaks_superposition_shows():
+    charges = ideal_charges()
+    partial = dict(charges, sink3=charges["sink3"] * 1.05)
+    legs = qdac.leg_charges(record(charges, partial=partial), VDD)
+    # the random time grid reads each rectangle within about 0.03 fC
+    assert qdac.superposition_error(legs) == pytest.approx(0.05 * 8 * LSB, rel=0.2)
+    legs = qdac.leg_charges(record(charges), VDD)
+    assert qdac.superposition_error(legs) < 0.1 * LSB
+
+
+def test_words_take_fired_idle_and_quiet_charges():
+    charges = ideal_charges()
+    idle = {sign: dict.fromkeys(qdac.LEGS, 0.0) for sign in (0, 1)}
+    idle[0]["source5"] = 1e-17
+    quiet = {sign: dict.fromkeys(qdac.LEGS, 0.0) for sign in (0, 1)}
+    quiet[1]["sink0"] = -3e-17
+    legs = qdac.LegCharges(None, charges, idle, {}, UNIT, {}, {}, quiet=quiet)
+    codes, words = qdac.code_charges(legs)
+    word = dict(zip(codes[64:], words[64:]))  # +0 .. +63
+    assert word[31] == pytest.approx(31 * LSB + 1e-17)  # bit 5 low: its idle charge
+    assert word[32] == pytest.approx(32 * LSB)
+    assert words[63] == pytest.approx(-3e-17)  # -0 reads the quiet charges
+    assert word[0] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("missing", ["i(v.xdac.vswitch_sink3)", "i(v.xdac.vleg_source1)",
@@ -206,13 +255,13 @@ def test_a_firing_line_that_pulses_twice_or_never_in_the_full_cycle_fails():
         qdac.leg_charges(raw, VDD)
 
 
-def test_held_charge_reads_the_cycle_after_the_four():
-    raw = record(ideal_charges(), extra=[(3, 1e-18)])
+def test_held_charge_reads_the_cycle_after_the_eight():
+    raw = record(ideal_charges(), extra=[(7, 1e-18)])
     time = raw["time"]
-    late = np.sort(np.concatenate([time, np.linspace(16e-9, 20e-9, 2001)[1:]]))
+    late = np.sort(np.concatenate([time, np.linspace(32e-9, 36e-9, 2001)[1:]]))
     raw = {name: (late if name == "time" else np.interp(late, time, values))
            for name, values in raw.items()}
-    inside = (late > 16.5e-9) & (late < 18.5e-9)
+    inside = (late > 32.5e-9) & (late < 34.5e-9)
     raw["i(v.xdac.vswitch_source5)"] = np.where(inside, -2e-18 / 2e-9, 0.0)
     assert qdac.held_charge(raw) == pytest.approx(2e-18, rel=1e-2)
     del raw["i(v.xdac.vswitch_sink5)"]
