@@ -21,11 +21,10 @@ Cpcascode pcascode vss {1p*cscale}
 
 * DUMP
 * A leg that does not fire runs into dump, which a two-stage amplifier holds at vctrl, so every
-* leg's drain sits within a few mV of vctrl whether it fires or not: none of the drains moves
-* charge into vctrl when it fires, and the node between a code switch and its on switch keeps
-* vctrl's level. Between pulses the source legs' 63 units run into dump
+* leg's drain sits within about 15 mV of vctrl whether it fires or not, so no drain moves
+* much charge into vctrl when it fires. Between pulses the source legs' 63 units run into dump
 * and the sink legs' 63 out of it, so the amplifier carries their mismatch; through a pulse it
-* carries the fired units, up to 20 uA, which Cdump holds to a few mV over the pulse.
+* carries the fired units, up to 20 uA, which Cdump holds to about 15 mV over the pulse.
 Ndump_tail dump_tail iu dump_tail_source vss nmos_lvt l=480n nfin=256 asej={256*1.458e-15} adej={256*1.458e-15} psej={256*0.162e-6} pdej={256*0.162e-6} $ 2 Iu, 5 uA, as the pump amplifier's tail
 Rdump_tail dump_tail_source vss {22k*rscale} $ 0.11 V
 Ndump_inp dump_first vctrl dump_tail vss nmos_slvt l=40n nfin=60 asej={60*1.458e-15} adej={60*1.458e-15} psej={60*0.162e-6} pdej={60*0.162e-6} $ the pump amplifier's pair, 2.6 mV of sigma
@@ -77,9 +76,9 @@ Nfire_sink_n1 fire_sink_b strobe fire_sink_x1 vss nmos_lvt l=20n nfin=6 asej={6*
 Nfire_sink_n2 fire_sink_x1 side_sink vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 Nfire_sink_p1 fire_sink_b strobe vdd vdd pmos_lvt l=20n nfin=10 asej={10*1.458e-15} adej={10*1.458e-15} psej={10*0.162e-6} pdej={10*0.162e-6} $ strobe's PMOS widest for the fall
 Nfire_sink_p2 fire_sink_b side_sink vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nfire_sink_inv_n fire_sink fire_sink_b vss vss nmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6} $ ends the pulse on the 32 fins of the sink legs' on switches
+Nfire_sink_inv_n fire_sink fire_sink_b vss vss nmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6} $ ends the pulse on the 17 fins of the sink legs' on switches
 Nfire_sink_inv_p fire_sink fire_sink_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6}
-Nfire_source_n1 fire_source_b strobe fire_source_x1 vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ starts the pulse on the source legs' 32 fins as late as the sink line
+Nfire_source_n1 fire_source_b strobe fire_source_x1 vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ starts the pulse on the source legs' 17 fins of on switches as late as the sink line
 Nfire_source_n2 fire_source_x1 side_source vss vss nmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
 Nfire_source_p1 fire_source_b strobe vdd vdd pmos_lvt l=20n nfin=12 asej={12*1.458e-15} adej={12*1.458e-15} psej={12*0.162e-6} pdej={12*0.162e-6} $ strobe's PMOS widest, it ends the pulse
 Nfire_source_p2 fire_source_b side_source vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -99,9 +98,11 @@ Ncode5_inv_n code5_b code5 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej
 Ncode5_inv_p code5_b code5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
 * SINK LEGS
-* Each switch is lvt at two units a fin or fewer and drops about 10 mV. A leg whose bit is low
-* runs to dump through its idle switch; one whose bit is high runs to dump through its off
-* switch between pulses and into vctrl through its code and on switches during one.
+* The code and idle switches are lvt at two units a fin and drop about 10 mV; the on and off
+* switches, which turn on every pulse of their half, are lvt at four units a fin, with half the
+* charge on each edge, and drop about 20 mV. A leg whose bit is low runs to dump through its
+* idle switch; one whose bit is high runs to dump through its off switch between pulses and into
+* vctrl through its code and on switches during one.
 Nsink0 sink0_mid iu sink0_source vss nmos_lvt l=480n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6} $ one unit, Iu/8 at the pump diode's 20 nA a fin
 Rsink0 sink0_source vss {352k*rscale} $ 0.11 V, as the pump's legs
 Nsink0_cascode sink0_out ncascode sink0_mid vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ two fins a unit

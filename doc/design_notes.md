@@ -535,81 +535,95 @@ Under the 20 seeds (sigma 20 mV/sqrt(nfin) on every device of bias, cp and cp_am
 
 ## Cancellation DAC
 
-The DAC (`spice/qdac.sp`, 162 devices) has six binary sink legs and six binary source legs in sign-magnitude. Every leg is always on and is steered to vctrl while strobe is high, or to a rail (vdd for a sink leg, vss for a source leg) otherwise. A sink leg copies the pump's unit diode on iu at its density, 16 fins at l=480n for each unit of Iu/8, with 352 kΩ over its units of degeneration (0.11 V, as the pump's legs). The source legs copy a PMOS reference at the same density, which a 1,024-fin NMOS copy of the unit diode feeds. Each main device has an slvt cascode at two fins a unit whose gate is the main's own gate voltage through 200 kΩ and 1 pF, which leaves the main about 85 mV of Vds and keeps the switched drains off iu and pgate (at most 0.04 mV of kick on the cascode gates at tt). The copy and the reference are cascoded as the legs, so both halves see the same drain voltages.
+The DAC (`spice/qdac.sp`, 133 devices) has six binary sink legs and six binary source legs in sign-magnitude. Every leg is always on. A leg whose bit is high runs into vctrl while its half fires and into the DAC's own dump node otherwise; a leg whose bit is low always runs into dump. A two-stage amplifier holds dump at vctrl, so that every leg's drain sits within about 15 mV of vctrl whatever it does.
 
-A leg's two switches share one drain. The switch to the rail is rvt at eight units a fin, so the drain sits one Vgs from its rail, near vmid, while the leg is idle, and the switch to vctrl is lvt at two units a fin, a triode switch of about 10 mV. The drain therefore hardly moves when the leg fires near vmid. A source leg's switches are driven by a NAND3 of strobe, the source side (sign and hold low) and its bit, and a sink leg's by a NOR2 of its inverted bit and one NAND2 of strobe and the sink side, each with an inverter for the rail switch. A leg whose bit is low toggles nothing, and hold high fires nothing.
+- **Legs.** A sink leg copies the pump's unit diode on iu at its density, 16 fins at l=480n for each unit of Iu/8, with 352 kΩ over its units of degeneration (0.11 V, as the pump's legs). The source legs copy a PMOS reference at the same density, which a 1,024-fin NMOS copy of the unit diode feeds. Each main device has an slvt cascode at two fins a unit whose gate is the main's own gate voltage through 200 kΩ and 1 pF, which leaves the main about 85 mV of Vds and keeps the main's drain capacitance off the switched nodes. The copy and the reference are cascoded as the legs.
+- **Switches.** Below its cascode each leg has a code switch, static through a pulse, to a node x, and an idle switch to dump gated by the inverted bit. From x an on switch goes to vctrl and an off switch to dump. Each half has one firing line for its six on switches and one for its six off switches, so every leg of a half sees the same pulse. The code and idle switches are lvt at two units a fin, the on and off switches lvt at four units a fin, which halves their charge against two units a fin.
+- **Firing.** fire_sink_b is a NAND2 of strobe and the sink side (sign high, hold low, code not 0), fire_sink its inverter, for the sink legs' NMOS on switches and, through fire_sink_b, their off switches. fire_source_b is a NAND2 of strobe and the source side, for the source legs' PMOS on switches, and fire_source its inverter for their off switches. So strobe reaches the sink legs' on switches through two gates and the source legs' through one, and the two halves' pulses differ in width by about 1 ps. A NOR6 of the code bits gives zero, so code 0 fires neither half and toggles no switch, and hold high fires nothing.
+- **Dump.** The amplifier is the pump amplifier's topology: an slvt pair of 60 fins on a 5 µA tail mirrored from iu (2 Iu), a PMOS mirror load, a PMOS output of 512 fins against a 25 µA sink mirrored from iu (10 Iu), and 0.3 pF with 2.7 kΩ of Miller compensation, with 2 pF on dump. Between pulses the source legs' 63 units run into dump and the sink legs' 63 out of it, so the amplifier carries their mismatch; through a pulse it carries the fired units, up to 20 µA. Over the qdac bench's eight codes dump stays within −15 and +15 mV of vctrl, and within 6 mV of it when the next pulse starts (tt, nominal netlist of the run below).
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
 | main device | nmos_lvt, pmos_lvt, l=480n | 16 fins a unit (16 to 512) | the pump diode's 20 nA a fin, Iu/8 a unit |
 | degeneration | ideal resistor | 352 kΩ over the leg's units | 0.11 V, as the pump's legs |
 | cascode | nmos_slvt, pmos_slvt, l=20n | 2 fins a unit | about 85 mV of Vds on the main, gate on the main's gate voltage |
-| switch to vctrl | nmos_lvt, pmos_lvt, l=20n | 1 fin for two units, at least 1 | about 10 mV in triode |
-| switch to the rail | nmos_rvt, pmos_rvt | 1 fin for eight units at 20n; 1 fin at 220n, 104n and 48n on the 1, 2 and 4-unit legs | the same Vgs on every leg, the drain near vmid |
+| code and idle switches | nmos_lvt, pmos_lvt, l=20n | 1 fin for two units, at least 1 | about 10 mV in triode, static through a pulse |
+| on and off switches | nmos_lvt, pmos_lvt, l=20n | 1 fin for four units, at least 1 | about 20 mV, half the charge of two units a fin on every edge |
 | NMOS copy | nmos_lvt, l=480n, 5.5 kΩ, 128-fin cascode | 1,024 fins | 64 units into the PMOS reference, 0.6 mV of sigma |
 | PMOS reference | pmos_lvt, l=480n, 5.5 kΩ, 128-fin cascode on the same gate | 1,024 fins | the source legs' density and Vsd |
-| source leg's NAND3 | lvt, strobe's PMOS 3 fins, NMOS 1 fin | | ends the pulse one gate after strobe, starts it as late as a sink leg |
-| sink leg's NOR2 | lvt, PMOS 2 fins, NMOS on fire 3 fins | | |
-| NAND2 of strobe and the sink side | lvt, strobe's PMOS 10 fins, NMOS 6 fins | | drives six NOR2 inputs |
+| sink firing | NAND2, strobe's PMOS 10 fins and NMOS 6; inverter 8 and 8 fins | | ends the pulse on the sink legs' on switches |
+| source firing | NAND2, strobe's PMOS 12 fins and NMOS 4; inverter 2 and 2 fins | | starts the pulse as late as the sink line |
+| zero detector | NOR6, six PMOS of 2 fins in series | | settled long before the next pulse, since the code changes after a fall of strobe |
+| dump amplifier | slvt pair 60 fins at l=40n, load 48 fins, output 512 fins, tail and sink on iu at l=480n | 5 µA and 25 µA | holds dump within 15 mV of vctrl through a pulse of 20 µA |
 
-Each switch turns one gate (source legs) or two gates (sink legs) after strobe, so a pulse is 1,975 to 1,987 ps wide and ends 13 to 20 ps after strobe's fall, before the code can change 25 ps after it. The two halves' widths differ by at most 2 ps. The DAC draws about 190 units of Iu/8 (59 µA at tt), a third of them in the reference chain.
+A pulse ends 10 to 16 ps after strobe's fall, before the code can change 25 ps after it. The DAC drew 69.2 µA at tt in the cycles bench at code 0 (CI run of 91bf962): 63 units of Iu/8 through the two halves in series, 64 units in the reference chain and 30 µA in the amplifier. The first design drew 59 µA, with each half's legs in their own path to a rail.
 
 ### Bench
 
-`benches/qdac.py` (command bench `qdac`) runs the DAC with the bias block, the pump and the pump's amplifier, with vctrl held at vdd/2 by a source and the pump idle at N = 16. It inserts a 0 V meter between each leg's main device and its cascode and one between vctrl and each leg's switch, in the netlist text it writes, and runs one deck a netlist.
-- The transient's first point is the DC operating point with strobe low, where every leg's meter gives its current.
-- The transient fires four codes, +63, -0, -63 and +0, each for one reference cycle of 4 ns, with the code changing 25 ps after each fall of strobe. The nominal netlist's run adds a fifth cycle that asks for +63 with the DAC's hold high, and reads its charge. Each leg's charge comes from its own meter in the cycle of its sign's full code, and every leg's idle charge from the zero of each sign. A leg's charge is its DC current times T_ref/2 plus its switching charge, the part of the transient's charge that the DC current does not give.
-- The charge of each of the 128 words (-63 to -1, -0, +0, 1 to 63) is the sum of its legs' charges. INL is the worst deviation from the least-squares straight line over all words, in LSB of that line's slope, and each half's gain is the slope of its own line over Iu·T_ref/16 with the netlist's own Iu.
+`benches/qdac.py` (command bench `qdac`) runs the DAC with the bias block, the pump and the pump's amplifier, with vctrl held at vdd/2 by a source and the pump idle at N = 16. It inserts a 0 V meter between each leg's main device and its cascode and one between vctrl and each leg's on switch, in the netlist text it writes, and runs one deck a netlist. Each half's pulse is read on its firing line (fire_sink, fire_source_b), in the cycle of that half's full code.
+- The transient's first point is the DC operating point with strobe low, where every leg's meter gives its current. The deck puts 10 GΩ on every node (rshunt), as the core's decks do: the zero detector's series stack has no DC path while the code is not 0, and at ff_cold and ff_cold_rhigh the operating point failed without it.
+- The transient fires eight codes, +63, -1, -63, +1, +62, -62, -0 and +0, each for one reference cycle of 4 ns, with the code changing 25 ps after each fall of strobe. The nominal netlist's run adds a ninth cycle that asks for +63 with the DAC's hold high, and reads its charge. Each leg's fired charge comes from its own meter in the cycle of its sign's full code. Since a half's on switches share one line, a leg whose bit is low still sees its on switch turn whenever its half fires: its idle charge comes from code 1 of its sign (bits 1 to 5) or from code 62 (bit 0), and a leg of the other half gives its idle charge in code 1. Code 0 fires nothing, and each leg's charge then comes from the two zeros. A leg's charge is its DC current times T_ref/2 plus its switching charge, the part of the transient's charge that the DC current does not give.
+- The charge of each of the 128 words (-63 to -1, -0, +0, 1 to 63) is the sum of its legs' charges, fired or idle by its bits, and code 0 the sum of the quiet charges. INL is the worst deviation from the least-squares straight line over all words, in LSB of that line's slope, and each half's gain is the slope of its own line over Iu·T_ref/16 with the netlist's own Iu. The bench also prints how far a leg's charge in a partial code (1 or 62) lies from its charge in the full code, which bounds the error of building the words by superposition; the legs of one half share the dump amplifier, whose excursion grows with the fired current.
 - The 20 seeds draw delvtrand with sigma = 20 mV/sqrt(nfin) on every device of qdac, bias and cp, seeds 1 to 20, in netlist order, and start from the nominal netlist's operating point. Two more runs of the nominal netlist hold vctrl at 0.2 V and at vdd - 0.2 V.
 - The OSDI devices give no truncation error, so the step is 200 ps except on a 5 ps grid of flat points from 10 ps before to 60 ps after each firing edge of strobe. Without the grid the transient stopped with "Timestep too small" 44 ps after the -63 cycle began, even at a 10 ps largest step. On an earlier netlist a 2 ps grid with a 50 ps step moved the nominal INL by 0.003 LSB and the leg charges by 0.01 % at tt against this setting, at three times the CPU (scratch).
+- The bench stops after the nominal netlist when its INL already exceeds the specification's limit, since the worst of the seeds can only be higher, and prints that INL as a lower bound.
 - `transfer(folder, header, netlist, vdd, seeds)` gives the model bench the nominal netlist's and each seed's leg charges, and `code_charges()` and `linearity()` turn them into the transfer and its INL.
 
 ### Results
 
-`signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/qdac_CORNER` on 86d0cc3, schematic with 1x wire loads, two runs at a time while other workers' runs shared the machine (load average 5 to 8 on 8 cores). CPU is the bench's own ledger.
+`signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/p1_CORNER` on ffcb605, schematic with 1x wire loads, the four corners other than tt side by side on an otherwise idle machine and tt beside a CI run. CPU is the bench's own ledger.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| dac_inl, worst of nominal and 20 seeds (LSB, at most 1) | 0.569 (seed 6) | 0.605 (seed 18) | 0.587 (seed 6) | 0.606 (seed 18) | 0.690 (seed 6) |
-| INL of the nominal netlist (LSB) | 0.089 | 0.126 | 0.135 | 0.091 | 0.176 |
-| q_lsb, the line's slope (fC) | 0.6079 | 0.4471 | 0.8046 | 0.7792 | 0.4941 |
-| gain of the negative and positive halves | 0.9703, 0.9729 | 0.9577, 0.9523 | 0.9733, 0.9795 | 0.9725, 0.9735 | 0.9619, 0.9705 |
-| charge at code 0, the larger of -0 and +0 (fC) | -0.0058 | +0.0053 | -0.0143 | +0.0051 | -0.0144 |
-| charge of code +63 with hold high (fC) | -0.0018 | -0.0034 | -0.0024 | -0.0033 | -0.0026 |
-| narrowest pulse, latest end after strobe's fall (ps) | 1983, 16.1 | 1975, 20.3 | 1987, 13.2 | 1975, 20.1 | 1987, 13.4 |
-| CPU (s) | 64.9 | 69.5 | 64.6 | 62.6 | 73.7 |
+| dac_inl, worst of nominal and 20 seeds (LSB, at most 1) | 0.621 (seed 20) | 0.595 (seed 20) | 0.658 (seed 20) | 0.595 (seed 20) | 0.649 (seed 20) |
+| INL of the nominal netlist (LSB) | 0.213 | 0.264 | 0.219 | 0.246 | 0.190 |
+| q_lsb, the line's slope (fC) | 0.6135 | 0.4582 | 0.8105 | 0.7776 | 0.5033 |
+| gain of the negative and positive halves | 0.9864, 0.9753 | 0.9829, 0.9724 | 0.9907, 0.98 | 0.9781, 0.9647 | 0.9896, 0.9799 |
+| code -0 and +0, nothing fires (fC) | -0.0033, -0.0031 | -0.0031, -0.0029 | -0.0035, -0.0032 | -0.0032, -0.0030 | -0.0035, -0.0032 |
+| legs with their bit low while their half fires, sink and source halves (fC) | +0.0429, +0.0791 | +0.0115, +0.0959 | +0.0986, +0.0207 | +0.0448, +0.0811 | +0.0605, +0.0846 |
+| superposition: a leg's charge in a partial code against the full code, at most (fC) | 0.1121 | 0.0501 | 0.0236 | 0.2200 | 0.0814 |
+| charge of code +63 with hold high (fC) | -0.0036 | -0.0034 | -0.0041 | -0.0033 | -0.0041 |
+| pulse width, source and sink halves (ps) | 1993.1, 1994.0 | 1990.9, 1992.0 | 1994.4, 1995.2 | 1990.9, 1992.0 | 1994.4, 1995.2 |
+| latest pulse end after strobe's fall, over all netlists (ps) | 12.6 | 15.6 | 10.3 | 15.5 | 10.4 |
+| CPU (s) | 74.2 | 71.7 | 73.5 | 72.0 | 72.6 |
 
-- About 1.6 % of the 2.7 % of gain below 1.0 at tt is the main devices' current at 85 mV of Vds, and the rest is the width and the switching charge. The logic's gain calibration takes it up.
-- The worst seeds are set by the two halves' gains (0.9488 and 0.9816 for seed 6 at ff_cold_rhigh), whose spread comes from the PMOS reference chain and each half's sum of legs. With the chain at 512 fins that seed read 0.776 LSB (on b217434, same command), 0.650 at tt. The same commands on 4c656e8, without the hold cycle, gave the same dac_inl at every corner.
-- The planted fault `tests/faults/qdac_leg.patch` (the 16-unit sink leg built as 8 units) reads inl_lsb = 5.768 LSB at tt (seed 17, 5.455 on the nominal netlist), with the bench running to its figures, in a copy of 86d0cc3 with the patch applied (`signoff sim signoff/bamspreadclock.toml qdac --corner tt --out build/runs/qdac_fault_tt`, 73.9 s of CPU by `/usr/bin/time`).
+- The worst seed is seed 20 at every corner, where the halves' gains differ by 2.3 to 2.5 % (1.1 to 1.4 % on the nominal netlist). The unselected legs' charge, 0.01 to 0.10 fC a half, is the on switches' own charge with x held at dump at one edge and floating at the other; it rides on every nonzero code of a half and so puts a step of up to 0.21 LSB (ss_hot) between code 0 and ±1, which the INL includes.
+- The superposition error, 0.02 to 0.22 fC (0.03 to 0.28 LSB, the largest at ss_hot_rlow), is as large as the nominal INL and is not in dac_inl, which is built by superposition. The worst INL stays 0.34 LSB or more below the limit.
+- Against the first design (below), dac_inl went from 0.569 to 0.690 LSB to 0.595 to 0.658 LSB and the nominal INL from 0.089 to 0.176 to 0.190 to 0.264 LSB, while the INL at the window's edges fell from 2.42 to 5.53 LSB to 0.15 to 1.80 LSB.
+- The planted fault `tests/faults/qdac_leg.patch` (the 16-unit sink leg built as 8 units) read inl_lsb = 5.439 LSB at tt on the nominal netlist, where the bench stops (scratch copy of 7156285 with the patch applied, four-code bench).
 
 ### Control window
 
-The row is judged with vctrl at vdd/2. At the window's edges the half whose legs run out of headroom loses 10 to 24 % of its charge and the other half gains 4 to 8 %, so the transfer bends at code 0. The figures are from the same runs, nominal netlist.
+The row is judged with vctrl at vdd/2. With dump held at vctrl the legs' drains stay at vctrl's level at the window's edges too, and the halves keep 88 to 99 % of their charge there. The figures are from the same runs, nominal netlist.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| INL at vctrl = 0.2 V (LSB) | 3.27 | 4.54 | 2.42 | 3.67 | 3.52 |
-| gain of the negative half at 0.2 V | 0.837 | 0.776 | 0.875 | 0.814 | 0.831 |
-| INL at vctrl = vdd - 0.2 V (LSB) | 3.70 | 5.53 | 2.59 | 4.95 | 3.51 |
-| gain of the positive half at vdd - 0.2 V | 0.808 | 0.724 | 0.860 | 0.740 | 0.825 |
+| INL at vctrl = 0.2 V (LSB) | 0.21 | 0.38 | 0.15 | 0.85 | 0.19 |
+| gain of the sink half at 0.2 V | 0.971 | 0.960 | 0.983 | 0.924 | 0.987 |
+| INL at vctrl = vdd - 0.2 V (LSB) | 0.70 | 1.01 | 0.41 | 1.80 | 0.44 |
+| gain of the source half at vdd - 0.2 V | 0.952 | 0.932 | 0.967 | 0.878 | 0.972 |
 
-A sink leg needs 0.11 V of degeneration, about 85 mV on its main device and 80 mV on its cascode, about 0.28 V in all. At vctrl = 0.2 V its cascode leaves saturation, the main's drain falls by about 20 mV with its capacitance of about 1.4 fF a unit, and that charge, with 1.5 % of the current, is lost from the pulse (tt). The source legs mirror this at the top. The other half's drain follows vctrl away from vmid through its triode switch and gives its charge to vctrl. A smaller degeneration would cost mismatch, which sets the row now. A gain for each half in the calibration would take up most of the bend, which was not tried.
+Against the first design below (3.27 to 5.53 LSB at the edges, a half losing 10 to 24 % of its charge), most of the loss there was the drain's swing between its rail level and vctrl, not the legs' headroom. What remains at 0.2 V on the sink half and at vdd − 0.2 V on the source half is the cascode and main device leaving saturation.
+
+### First design
+
+The first DAC (162 devices, from b635364 to 77a94f0, the CI run of 7dab0d8) steered each leg by its own pair of switches on one drain, to vctrl or to a rail: the switch to the rail was rvt at eight units a fin, so the drain sat one Vgs from its rail near vmid while idle. A source leg's switches were driven by a NAND3 of strobe, the source side and its bit, a sink leg's by a NOR2 of its inverted bit and a NAND2 of strobe and the sink side, each with an inverter for the rail switch. It met dac_inl at 0.569 to 0.690 LSB at vdd/2 (qdac bench on 86d0cc3), but its INL at the window's edges was 2.42 to 5.53 LSB, and its per-leg gates made it 162 of the core's 489 devices, which every bench that holds the core paid for in device load time. Its design failures are kept below.
 
 ### Design failures
 
-- **Complementary switches on one gate.** The first cut drove an NMOS switch to vctrl and a PMOS switch to vdd (and the mirror for the source legs) from one gate, so the shared drain swung between vdd and vctrl, and code +63 gave 28.4 fC of 39.4 at tt (scratch). Both switches of a leg are now of one type.
-- **Rail switches at one fin a unit.** The shared drains sat at 0.41 V (sinks) and 0.28 V (sources) at tt, 60 to 80 mV from vmid, and the halves' gains differed by 1.5 % (0.924 and 0.938, nominal INL 0.25 LSB, scratch). The rail switches are rvt at eight units a fin.
-- **rvt switches to vctrl.** At eight units a fin the switch to vctrl was near saturation at vmid, its drain moved 36 to 57 mV, and at ss_hot_rlow the PMOS cascode left saturation, so the halves differed by 4 % there (nominal INL 0.67 LSB, scratch). They are lvt at two units a fin.
-- **Small legs' rail switches.** At one fin the 1, 2 and 4-unit legs ran at lower density, their drains sat 80 to 90 mV from the large legs', and the nominal INL read 0.28 LSB at code +7 at tt (scratch). They are lengthened to the large legs' Vgs.
-- **Pulse end after the code change.** With a NAND3, an inverter, a NAND2 and an inverter from strobe, the sink legs' pulses ended 39 ps after strobe's fall at tt, after the code may change. The source legs now turn through one gate and the sink legs through two, with wider strobe devices (13 to 20 ps over the corners).
-- **Unequal widths.** The sink legs then started 19 ps later than the source legs, so their pulses were 12 ps shorter and the halves differed by 0.8 % at tt. The source legs' NAND3 has 1-fin NMOS, which starts them as late.
-- **CPU of the bench.** With a 2 ps grid after every edge a run took 21 s of CPU (scratch). The grid above and the nominal operating point as a guess for the seeds bring a seed to about 3 s.
+- **Series code switches with rail dumps.** Shared firing lines with a code switch in series in each leg and the off switch on the leg's drain, dumping to the rails as the first design, left the node between a leg's code switch and its on switch at the dump level after the bit turned off, and the next firing of that half put that charge into vctrl: code ±0 read +0.121 and −0.109 fC after a full code, and dac_inl 0.86 LSB at tt (the charge depends on the earlier codes, a memory the transfer does not hold; scratch, 110 devices).
+- **Off switch at x with rail dumps.** With the off switch moved to that node, every leg's on switch swung it between the rail level and vctrl on every pulse, and code +0 read 2.25 LSB off the line at tt (scratch). The dump is now held at vctrl by the DAC's own amplifier.
+- **No cascodes.** With dump at vctrl the cascodes seemed spare, and without them (103 devices) the edges read 0.2 to 1.0 LSB; but the main devices' drain capacitance (about 15 fF on the 32-unit leg) then sat on the switched node, and the amplifier's offset made the halves' gains differ by up to 4.7 % under mismatch: dac_inl 0.63 to 0.98 LSB over the corners, and 1.04 at ss_hot with a larger amplifier pair, whose systematic offset moved the halves 3.6 % apart on the nominal netlist (scratch). The cascodes are back, and the halves differ by at most about 2 % under mismatch.
+- **Floating x at both edges.** Driving each off switch from its on switch's own gate line with the other device type (NMOS on, PMOS off) let x float through both edges, and code ±0 read −0.51 and +0.55 fC (scratch). x floating at one edge and held at the other, as now, gave the smallest difference between the halves' charges at code 0 of the four orders tried; held at both edges (a source path of three gates, 115 devices) gave +0.135 and −0.122 fC and ended the source pulse 27 ps after strobe fell, after the code may change.
+- **Shared lines at code 0.** Without the zero detector, both halves' on switches toggled every cycle at code 0, and the pump bench's reference spur at tt read −70.18 dBc (ripple 34 µV) against −88.02 dBc with the detector (ripple 2.0 µV).
+- **Operating point at −40 C.** The zero detector's six-PMOS stack floats while the code is not 0, and the qdac deck without rshunt found no operating point at ff_cold and ff_cold_rhigh.
+- **First design.** Complementary switches on one gate: the shared drain swung between vdd and vctrl, and +63 gave 28.4 fC of 39.4 at tt; both switches of a leg were made of one type. Rail switches at one fin a unit: the drains sat 60 to 80 mV from vmid and the halves differed by 1.5 %; they were made rvt at eight units a fin. rvt switches to vctrl: near saturation at vmid and the halves 4 % apart at ss_hot_rlow; made lvt. Small legs' rail switches at one fin: 0.28 LSB at code +7; lengthened. Pulse end after the code change (39 ps after strobe's fall) with four gates to the sink legs: cut to one and two gates. Unequal widths of the halves (0.8 % at tt): the source NAND3 given 1-fin NMOS. A 2 ps grid after every edge: 21 s a run, cut to about 3 s a seed. All scratch runs.
 
 ### Not done
 
 - The bench was not run at doubled wire loads.
 - The DAC is judged alone, with vctrl held by a source. The loop, the pump's spur and the residual with the DAC in the core are the core's benches.
+- The amplifier's noise on dump reaches vctrl only through the legs' output resistance and was not estimated.
 
 ## Operating point of the whole core
 
@@ -2145,7 +2159,7 @@ The DAC at code 0 and the comparator's kicks raise the spur by 2.5 to 6.6 dB, fa
 
 ### CPU
 
-The DAC (144 devices) and the comparator (63) nearly double the core's 255 devices, and every core bench pays for it. These CPU figures were taken at a load average of 1 to 7 on 8 cores shared with four other workers, against the CI run of de3e266:
+The DAC's first cut (144 devices) and the comparator's (63) nearly doubled the core's 255 devices, and every core bench paid for it. These CPU figures were taken at a load average of 1 to 7 on 8 cores shared with four other workers, against the CI run of de3e266; the present DAC (133 devices), the 7 ps step of the core runs and their CPU in CI are under CI run time:
 
 | Bench at tt | CPU before (CI run of de3e266) | CPU with the DAC | Budget |
 |---|---|---|---|
@@ -2154,7 +2168,7 @@ The DAC (144 devices) and the comparator (63) nearly double the core's 255 devic
 | pump (8465f36) | 83 s | 165 s | none set |
 | cancel (8465f36), five corners | | 329 to 441 s | 200 s |
 
-The cancel bench spends about nine tenths of its CPU in its two core runs of 41 ns each. We found no cut in the decks that keeps the charge: the deck already runs at reltol 2e-3, the sense clocks come from a source and not a kit buffer (which cost 9 %), and the step stays at the cycles bench's 5 ps. Neither budget is met.
+The cancel bench spends about nine tenths of its CPU in its two core runs of 41 ns each. No cut in the deck was found then that keeps the charge: the deck already ran at reltol 2e-3, the sense clocks come from a source and not a kit buffer (which cost 9 %), and the step stayed at the cycles bench's 5 ps. Neither budget was met in that run; the core runs' step is now 7 ps (residual_pct 10.47 % at tt against 10.34 % at 5 ps, on b6e6b0f, and 14.71 % at 10 ps, which was not taken).
 
 ### Design failures
 
