@@ -424,14 +424,13 @@ plainly that nothing covers it yet.
      - serious
      - INL from one DC operating point a seed, each leg read through its own 0 V meter, and one
        short transient a seed; jitter at the nominal transfer and the worst-INL seed; LMS settling
-       in the logic bench at tt; the gain preset on transistors; a binary DAC of 162 transistors; a
-       CPU budget for each new bench.
-     - qdac bench on 86d0cc3 (62.6 to 73.7 s a corner, 90 s allowed); model bench on 204a446 (60
-       to 76 s a corner added) and 4.1 to 12.5 s more for the calibrated gain on 65f2a29 and
-       5caf1a6; logic bench on 5362d67 (36 s added, 120 s allowed). Open: in the CI run of 7dab0d8 the
-       cancel bench took 331 to 429 s a corner (200 s allowed), the loop bench 1,382 s at tt (612 s
-       allowed), the flow 613 s, and the whole run 249 CPU-minutes against 190, since the DAC and the
-       comparator nearly double the devices of every deck that holds the core
+       in the logic bench at tt; the gain preset on transistors; a binary DAC with shared firing
+       lines, 133 transistors; the core's runs at 7 ps; a CPU budget for each new bench.
+     - CI run of ffcb605 on 8 cores: 134.6 CPU-minutes against 190, qdac 76 to 83 s a corner (90 s
+       allowed), cancel 143 to 187 s (200 s allowed), loop 584 to 649 s (666 s allowed), logic cases
+       60.4 s; CI run of 91bf962, the same DAC with its bench's four codes: 124.9 CPU-minutes. The
+       CI run of 7dab0d8, with the first DAC of 162 transistors and the core's runs at 5 ps, took 249
+       CPU-minutes beside a second run (design notes, CI run time)
    * - 50
      - The filter weights the DAC's charge, spread over the reference's high phase, more than the
        pump's at its edge, because vctrl relaxes through R1 (τ about 9.5 ns) after each charge. The
@@ -444,10 +443,11 @@ plainly that nothing covers it yet.
        word, jitter_spread_cancelled 2.759 to 3.861 ps, 0.009 to 0.30 ps above the cancelling
        gain); logic bench on 5362d67 (settled G 0.901 against about 0.968)
    * - 51
-     - The DAC's legs need about 0.28 V of headroom, so at vctrl = 0.2 V the sink half loses 10 to
-       24 % of its charge, and the source half likewise at vdd − 0.2 V (INL 2.4 to 5.5 LSB there).
+     - The DAC's idle legs dumped to the rails, so each leg's drain swung between its rail level
+       and vctrl, and at vctrl = 0.2 V the sink half lost 10 to 24 % of its charge, and the source
+       half likewise at vdd − 0.2 V (INL 2.4 to 5.5 LSB there, qdac bench on 86d0cc3).
      - moderate
-     - Open. A gain for each half in the calibration would take up most of the bend and was not
-       tried, and a smaller degeneration would cost the mismatch that sets dac_inl.
-     - qdac bench on 86d0cc3 at the five corners, the nominal netlist at both edges (printed, judged
-       by no row); dac_inl is judged at vdd/2
+     - The idle legs run into a dump node that the DAC's own amplifier holds at vctrl, so no drain
+       swings; the half with least headroom keeps 88 to 99 % of its charge at the window's edges.
+     - qdac bench in the CI run of ffcb605 at the five corners, the nominal netlist at both edges
+       (INL 0.15 to 1.80 LSB, printed, judged by no row); dac_inl is judged at vdd/2

@@ -61,7 +61,7 @@ The ports are those of `.subckt pll_core` in `spice/pll_core.sp`. Every control 
 
 mod must be steady from 150 ps to 25 ps before the rising edge of fb. A value set after rising edge k stretches the division that starts at edge k + 1. nsel is first read at least four input periods after a division starts, so a change made just after fb rises counts from that division on.
 
-The DAC's code and sign must be steady from before ref rises until 25 ps after ref falls, because the DAC's pulse ends up to 20 ps after the fall (qdac bench). `sscg_ctrl` launches them on ref's falling edge, with 800 ps of output delay in its constraints. sense_sign is decided 0.68 ns (ff_cold) to 1.25 ns (ss_hot) after sense_compare rises, and the logic reads it 2 ns after the rise.
+The DAC's code and sign must be steady from before ref rises until 25 ps after ref falls, because the DAC's pulse ends up to 16 ps after the fall and its zero detector reads the code before ref rises (qdac bench). `sscg_ctrl` launches them on ref's falling edge, with 800 ps of output delay in its constraints. sense_sign is decided 0.68 ns (ff_cold) to 1.25 ns (ss_hot) after sense_compare rises, and the logic reads it 2 ns after the rise.
 
 ### Control logic
 
@@ -231,36 +231,41 @@ The modulator moves each fb edge by T_vco · s[n], where s[n] is the running sum
 
 ### Cancellation DAC
 
-The DAC (`spice/qdac.sp`, 162 transistors) takes a sign-magnitude code. The magnitude m is dac5 to dac0 (0 to 63), and the charge into vctrl in one reference cycle is
+The DAC (`spice/qdac.sp`, 133 transistors) takes a sign-magnitude code. The magnitude m is dac5 to dac0 (0 to 63), and the charge into vctrl in one reference cycle is
 
 Q = (dac_sign ? −1 : +1) · m · q_lsb, with q_lsb = Iu · T_ref/16 = 0.625 fC nominal,
 
 so 1 LSB is a unit current of Iu/8 for half a reference period, 1/16 of the charge of one ring period of phase error. The full scale of ±63 LSB is ±39 fC, about four ring periods, and the largest code at the upper gain limit is 46 on the ratio ramp and 21 on a fixed channel (RTL, `tests/logic/test_qcancel.py`).
 
-- **Legs.** Six binary sink legs and six binary source legs, each mirrored from the pump's iu net at the density and degeneration of the pump's own legs (16 fins at l=480n a unit). The source legs copy a PMOS reference that a 1,024-fin NMOS copy of the unit diode feeds. Every leg is always on and cascoded, and a switch pair steers it to vctrl during the pulse or to a rail otherwise, so the DAC draws a steady 59 µA at tt.
-- **Pulse.** The strobe is ref. A pulse starts one or two gate delays after ref rises and ends 13 to 20 ps after ref falls, before the code can change. It is 1,975 to 1,987 ps wide over the corners and the two halves' widths differ by at most 2 ps.
-- **Idle.** Code 0 toggles no switch, and hold high fires nothing (at most 0.015 fC at code 0 and 0.004 fC for +63 with hold high).
+- **Legs.** Six binary sink legs and six binary source legs, each mirrored from the pump's iu net at the density and degeneration of the pump's own legs (16 fins at l=480n a unit) and cascoded. The source legs copy a PMOS reference that a 1,024-fin NMOS copy of the unit diode feeds. Every leg is always on: a leg whose bit is high runs into vctrl while its half fires and into the DAC's dump node otherwise, and a leg whose bit is low always runs into dump, through a code switch that is static through a pulse.
+- **Dump.** A two-stage amplifier, biased from iu, holds dump at vctrl, so every leg's drain stays within a few mV of vctrl whether it fires or not. Between pulses the two halves' legs run through dump in series, so the amplifier carries only their mismatch.
+- **Pulse.** The strobe is ref, and each half has one firing line for its six legs, so all legs of a half see the same pulse. A pulse starts one or two gate delays after ref rises and ends 10 to 16 ps after ref falls, before the code can change. It is 1,991 to 1,995 ps wide over the corners, and the two halves' widths differ by about 1 ps.
+- **Idle.** Neither half fires at code 0 or while hold is high (−0.0035 to −0.0029 fC at code 0 and −0.0041 to −0.0033 fC for +63 with hold high over the corners).
 
-The figures below are from `signoff sim signoff/bamspreadclock.toml qdac --corner CORNER --out build/runs/qdac_CORNER` on 86d0cc3, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
+The figures below are from the qdac bench in the CI run of ffcb605 named under Results, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. Each word's charge is built from each leg's charge fired (in the full code of its sign) or idle (in a code of its half with its bit low, since the half's on switches turn in every nonzero code). The superposition row bounds the error of that construction, which dac_inl does not include. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
 
-| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| dac_inl, worst seed (LSB, at most 1) | 0.569 (6) | 0.605 (18) | 0.587 (6) | 0.606 (18) | 0.690 (6) |
-| INL of the nominal netlist (LSB) | 0.089 | 0.126 | 0.135 | 0.091 | 0.176 |
-| q_lsb (fC) | 0.6079 | 0.4471 | 0.8046 | 0.7792 | 0.4941 |
-| gain of the negative and positive halves | 0.9703, 0.9729 | 0.9577, 0.9523 | 0.9733, 0.9795 | 0.9725, 0.9735 | 0.9619, 0.9705 |
-| charge at code 0 (fC) | −0.0058 | +0.0053 | −0.0143 | +0.0051 | −0.0144 |
-| charge of +63 with hold high (fC) | −0.0018 | −0.0034 | −0.0024 | −0.0033 | −0.0026 |
-| narrowest pulse (ps), latest end after ref falls (ps) | 1983, 16.1 | 1975, 20.3 | 1987, 13.2 | 1975, 20.1 | 1987, 13.4 |
+| dac_inl, worst of nominal and 20 seeds (LSB, at most 1) | 0.621 (seed 20) | 0.595 (seed 20) | 0.658 (seed 20) | 0.595 (seed 20) | 0.649 (seed 20) |
+| INL of the nominal netlist (LSB) | 0.213 | 0.264 | 0.219 | 0.246 | 0.190 |
+| q_lsb, the line's slope (fC) | 0.6135 | 0.4582 | 0.8105 | 0.7776 | 0.5033 |
+| gain of the negative and positive halves | 0.9864, 0.9753 | 0.9829, 0.9724 | 0.9907, 0.98 | 0.9781, 0.9647 | 0.9896, 0.9799 |
+| code -0 and +0, nothing fires (fC) | -0.0033, -0.0031 | -0.0031, -0.0029 | -0.0035, -0.0032 | -0.0032, -0.0030 | -0.0035, -0.0032 |
+| legs with their bit low while their half fires, sink and source halves (fC) | +0.0429, +0.0791 | +0.0115, +0.0959 | +0.0986, +0.0207 | +0.0448, +0.0811 | +0.0605, +0.0846 |
+| superposition: a leg's charge in a partial code against the full code, at most (fC) | 0.1121 | 0.0501 | 0.0236 | 0.2200 | 0.0814 |
+| charge of code +63 with hold high (fC) | -0.0036 | -0.0034 | -0.0041 | -0.0033 | -0.0041 |
+| pulse width, source and sink halves (ps) | 1993.1, 1994.0 | 1990.9, 1992.0 | 1994.4, 1995.2 | 1990.9, 1992.0 | 1994.4, 1995.2 |
+| latest pulse end after strobe's fall, over all netlists (ps) | 12.6 | 15.6 | 10.3 | 15.5 | 10.4 |
+| CPU (s) | 78.7 | 76.3 | 78.5 | 76.2 | 83.3 |
 
-**Compliance.** A leg needs about 0.28 V across its degeneration, main device and cascode, so its legs leave saturation before vctrl reaches either edge of the control window (0.2 V to vdd − 0.2 V). The same runs, with vctrl held at the window's edges on the nominal netlist, show the half whose legs run out of headroom losing 10 to 24 % of its charge against vctrl at vdd/2, while the other half gains 4 to 8 %, so the transfer bends at code 0. These figures are printed by the bench and judged by no row.
+**Compliance.** With the legs' drains held at vctrl, the DAC keeps most of its charge over the whole control window (0.2 V to vdd − 0.2 V). The same runs, with vctrl held at the window's edges on the nominal netlist, show the half whose legs have least headroom keeping 88 to 99 % of its charge. These figures are printed by the bench and judged by no row. The first design of the DAC, with its idle legs dumped to the rails, read 2.42 to 5.53 LSB at the edges.
 
-| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| INL at vctrl = 0.2 V (LSB) | 3.27 | 4.54 | 2.42 | 3.67 | 3.52 |
-| gain of the sink half at 0.2 V | 0.837 | 0.776 | 0.875 | 0.814 | 0.831 |
-| INL at vctrl = vdd − 0.2 V (LSB) | 3.70 | 5.53 | 2.59 | 4.95 | 3.51 |
-| gain of the source half at vdd − 0.2 V | 0.808 | 0.724 | 0.860 | 0.740 | 0.825 |
+| INL at vctrl = 0.2 V (LSB) | 0.21 | 0.38 | 0.15 | 0.85 | 0.19 |
+| gain of the sink half at 0.2 V | 0.971 | 0.960 | 0.983 | 0.924 | 0.987 |
+| INL at vctrl = vdd - 0.2 V (LSB) | 0.70 | 1.01 | 0.41 | 1.80 | 0.44 |
+| gain of the source half at vdd - 0.2 V | 0.952 | 0.932 | 0.967 | 0.878 | 0.972 |
 
 ### Sense comparator
 
@@ -312,32 +317,32 @@ cancel_residual is from the whole transistor core (schematic, 1x wire loads). Th
 
 | Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| jitter_spread_cancelled at the calibrated gain (ps, at most 5), model | 3.250 | 3.559 | 3.193 | 2.759 | 3.861 |
-| the same at the cancelling gain (ps), model | 3.195 | 3.550 | 2.894 | 2.598 | 3.841 |
-| calibrated over cancelling gain, nominal DAC, model | 0.927 | 0.958 to 0.962 | 0.864 to 0.868 | 0.875 to 0.879 | 0.944 |
+| jitter_spread_cancelled at the calibrated gain (ps, at most 5), model | 3.258 | 3.556 | 3.214 | 2.762 | 3.870 |
+| the same at the cancelling gain (ps), model | 3.195 | 3.549 | 2.921 | 2.591 | 3.843 |
+| calibrated over cancelling gain, nominal DAC, model | 0.927 | 0.949 | 0.872 to 0.877 | 0.880 | 0.939 to 0.943 |
 | jitter_spread without the DAC (ps), model | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 |
-| cancel_residual (%, at most 25), schematic | 10.34 | 3.222 | 8.473 | 10.58 | 10.83 |
-| G of the cancel bench, schematic | 245 | 259 | 235 | 242 | 245 |
-| dac_inl (LSB, at most 1), schematic | 0.569 | 0.605 | 0.587 | 0.606 | 0.690 |
+| cancel_residual (%, at most 25), schematic | 10.37 | 12.90 | 8.193 | 11.72 | 10.78 |
+| G of the cancel bench, schematic | 240 | 252 | 234 | 242 | 244 |
+| dac_inl (LSB, at most 1), schematic | 0.621 | 0.595 | 0.658 | 0.595 | 0.649 |
 | cancel_settle (µs, at most 20), RTL | 6.36 | | | | |
 
-The calibrated jitter is from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model2_CORNER` on 65f2a29 at tt, ss_hot and ff_cold_rhigh and on 5caf1a6 (`model3_CORNER`) at ff_cold and ss_hot_rlow, and the jitter at the cancelling gain from the same command on 204a446, which the later runs print again to the last digit. The comparator's noise in them is the estimate above. jitter_spread without the DAC is the CI run of de3e266. cancel_residual is from `signoff sim signoff/bamspreadclock.toml cancel --corner CORNER --out build/runs/cancel_CORNER` on 8465f36, dac_inl from the qdac runs on 86d0cc3 and cancel_settle from the logic run on 5362d67, all above.
+Every figure of the table but cancel_settle is from the CI run of ffcb605 named under Results (the model, cancel and qdac benches), with the comparator's noise at the estimate above; cancel_settle is from the logic run on 5362d67 above. In that run the model's own DAC decks, at each channel's vctrl, read a worst INL of 0.449 to 0.627 LSB over 20 seeds. With the first DAC (CI run of 7dab0d8) jitter_spread_cancelled read 2.759 to 3.861 ps and cancel_residual 3.222 to 10.83 %.
 
 About 1 ps of quantization residual stays even with an ideal DAC at the cancelling gain (0.87 to 1.43 ps over the corners, model), because the ring gains phase from the vctrl step between the pump's pulse at the reference edge and the DAC's pulse over the high phase. The residual stays below the random part at every corner, at most 0.79 of it (ff_cold at the calibrated gain).
 
-The whole transistor loop with the cancel logic frozen at the model's preset gain (`signoff sim signoff/bamspreadclock.toml loop --corner tt --out build/runs/loop_tt` on 8502632, schematic) settled in 153.5 ns with no slip and a model error of 1.109 %. With the DAC at code 0 and the comparator clocked, the pump bench at tt on 8465f36 gave a reference spur of −87.65 dBc and −94.80 dBc at half the reference, at the worst seed, with a static phase error of 17.1 ps. The other corners were not run with the DAC in the loop or the pump bench.
+In the CI run of ffcb605 the whole transistor loop with the cancel logic frozen at the model's preset gain settled in 153.5, 169.7 and 129.4 ns at tt, ss_hot and ff_cold with no slip, and a model error of 1.308, 1.267 and 0.901 % (schematic). With the DAC at code 0 and the comparator clocked, the pump bench gave a reference spur of −88.02 to −82.89 dBc at the worst seed over the five corners, and −109.3 to −86.97 dBc at half the reference; code 0 toggles no switch of the DAC.
 
 ### Power
 
-The DAC draws a steady 59 µA at tt (about 41 µW), a third of it in its reference chain, whatever its code. The comparator draws 12.9 to 23.5 µW with its clocks running (table above). The cycles bench at tt on 8465f36, with the DAC at code 0 and the comparator's clocks still, gave 2.206 mW for the whole core against 2.162 mW in the CI run of de3e266 (schematic). The DAC's and comparator's power at the other corners was not read from the core.
+The DAC drew 69.2 µA at tt (about 48 µW) in the cycles bench at code 0 (CI run of 91bf962): its two halves' legs in series through dump, its reference chain and 30 µA in its dump amplifier. The comparator draws 12.9 to 23.5 µW with its clocks running (table above). The cycles bench at tt in the CI run of ffcb605, with the DAC at code 0 and the comparator's clocks still, gave 2.215 mW for the whole core against 2.162 mW in the CI run of de3e266, before the DAC (schematic). The DAC's and comparator's power at the other corners was not read from the core.
 
 ## Results
 
-The table below is from the CI run of 7dab0d8 (`.ci/run` on a fresh clone with an empty HOME), which ended `SIGNOFF PASS` with every row met and `signoff/pending` empty. The transistor loop ran with the cancellation DAC at the gain preset from the model.
+The table below is from the CI run of ffcb605 (`.ci/run` on a fresh clone with an empty HOME), which ended `SIGNOFF PASS` with every row met and `signoff/pending` empty. The transistor loop ran with the cancellation DAC at the gain preset from the model.
 
 <!-- results of one run: generated by doc/results.py -->
 
-Generated by `doc/results.py` from `signoff run signoff/bamspreadclock.toml` at commit 7dab0d8 (verdict PASS). Each row is judged at the corners it names; the logic and flow rows have none. schematic means transistors with 1x wire loads and no layout, model the phase-domain model fitted to the schematic's block decks at that corner, RTL the logic in Icarus, routed logic the logic after the stock OpenROAD flow, timed on the kit's slow and fast Liberty. Random jitter is an estimate from simulated sensitivities and device noise.
+Generated by `doc/results.py` from `signoff run signoff/bamspreadclock.toml` at commit ffcb605 (verdict PASS). Each row is judged at the corners it names; the logic and flow rows have none. schematic means transistors with 1x wire loads and no layout, model the phase-domain model fitted to the schematic's block decks at that corner, RTL the logic in Icarus, routed logic the logic after the stock OpenROAD flow, timed on the kit's slow and fast Liberty. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | From |
 |---|---|---|---|---|---|---|---|
@@ -345,16 +350,16 @@ Generated by `doc/results.py` from `signoff run signoff/bamspreadclock.toml` at 
 | range_high | at least 4.5 GHz | 6.206 | 5.635 | 7.119 | 7.356 | 5.064 | schematic, osc |
 | band_overlap | at least 20 % | 270.6 | 226.5 | 270.7 | 182.7 | 291.2 | schematic, osc |
 | divider_margin | at least 20 % | 100.0 | 100.0 | 100.0 | 80.0 | 100.0 | schematic, divider |
-| reference_spur | at most -30 dBc | -87.65 | -92.63 | -82.56 | -85.97 | -94.45 | schematic, pump |
+| reference_spur | at most -30 dBc | -88.02 | -93.07 | -82.89 | -86.2 | -95.63 | schematic, pump |
 | static_phase_error (stretch) | at most 30 ps | 17.1 | 21.13 | 14.41 | 17.37 | 16.69 | schematic, pump |
-| power | at most 12 mW | 2.206 |  |  |  |  | schematic, cycles |
+| power | at most 12 mW | 2.215 |  |  |  |  | schematic, cycles |
 | count | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, cycles |
 | correction | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, cycles |
 | lock_typical | at most 1000 ns | 153.5 |  |  |  |  | schematic, loop |
 | lock_typical_slips | at most 0 | 0.0 |  |  |  |  | schematic, loop |
-| lock | at most 1000 ns | 153.5 | 181.7 | 129.4 |  |  | schematic, loop |
+| lock | at most 1000 ns | 153.5 | 169.7 | 129.4 |  |  | schematic, loop |
 | lock_slips | at most 0 | 0.0 | 0.0 | 0.0 |  |  | schematic, loop |
-| model_agreement | at most 20 % | 1.108 | 1.079 | 0.9725 |  |  | schematic, loop |
+| model_agreement | at most 20 % | 1.308 | 1.267 | 0.9013 |  |  | schematic, loop |
 | jitter_integer | at most 5 ps | 3.032 | 3.19 | 2.393 | 2.355 | 3.674 | model, model |
 | jitter_spread | at most 20 ps | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 | model, model |
 | jitter_spread_stretch (stretch) | at most 15 ps | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 | model, model |
@@ -364,9 +369,9 @@ Generated by `doc/results.py` from `signoff run signoff/bamspreadclock.toml` at 
 | cold_start | at most 20 us | 10.37 | 10.37 | 10.37 | 10.37 | 10.38 | model, model |
 | mode_switch | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | model, model |
 | spread | 0.45 to 0.55 % | 0.5002 | 0.5002 | 0.5002 | 0.5002 | 0.5002 | model, model |
-| jitter_spread_cancelled | at most 5 ps | 3.25 | 3.559 | 3.193 | 2.759 | 3.861 | model, model |
-| cancel_residual | at most 25 % | 10.34 | 3.222 | 8.473 | 10.58 | 10.83 | schematic, cancel |
-| dac_inl | at most 1 LSB | 0.569 | 0.6053 | 0.5867 | 0.6064 | 0.6903 | schematic, qdac |
+| jitter_spread_cancelled | at most 5 ps | 3.258 | 3.556 | 3.214 | 2.762 | 3.87 | model, model |
+| cancel_residual | at most 25 % | 10.37 | 12.9 | 8.193 | 11.72 | 10.78 | schematic, cancel |
+| dac_inl | at most 1 LSB | 0.6212 | 0.5953 | 0.6582 | 0.5945 | 0.6495 | schematic, qdac |
 | logic_bench | at most 0 | 0.0 |  |  |  |  | RTL, logic |
 | logic_reset | at most 0 | 0.0 |  |  |  |  | RTL, logic |
 | cancel_settle | at most 20 us | 6.36 |  |  |  |  | RTL, logic |
@@ -455,13 +460,13 @@ The control logic is taken through the stock OpenROAD flow of the kit's asap7 pl
 | Hold slack, slow corner | 0.0551 ns |
 | Setup slack, fast corner | 0.8398 ns |
 | Hold slack, fast corner | 0.0140 ns |
-| Flow CPU time | 10.2 min on 2 threads (613 s) |
+| Flow CPU time | 6.4 min on 2 threads (385 s) |
 
-The figures are from the flow bench of the CI run of 7dab0d8 named under Results, with the cancel logic. Before it, in the CI run of de3e266, the logic took 888 µm² of cells and the flow 434 CPU-seconds. The worst setup paths are the fb datapath's single adders at the slow corner, and the worst hold paths sit at the fast corner. The flow's power report is not used, because it rests on a default switching activity.
+The figures are from the flow bench of the CI run of ffcb605 named under Results, with the cancel logic; the CI run of 7dab0d8 gave the same figures in 613 CPU-seconds on a machine shared with a second run. Before the cancel logic, in the CI run of de3e266, the logic took 888 µm² of cells and the flow 434 CPU-seconds. The worst setup paths are the fb datapath's single adders at the slow corner, and the worst hold paths sit at the fast corner. The flow's power report is not used, because it rests on a default switching activity.
 
 ![Routed control logic](plots/logic_layout.png)
 
-The routed layout is the flow's own picture of the final routing of the flow bench in the CI run of 7dab0d8, reduced by `benches/plot_layout.py` (`make layout` redraws it from a run of its own).
+The routed layout is the flow's own picture of the final routing of the flow bench in the CI run of ffcb605, reduced by `benches/plot_layout.py` (`make layout` redraws it from a run of its own).
 
 ## Plots
 
@@ -471,7 +476,7 @@ The tuning curves show the ring frequency of bands 0 to 15 over the control wind
 
 ![Lock transient of the transistor loop at tt](plots/lock_tt.png)
 
-The lock transient shows the phase error, its centred 64-cycle mean and vctrl of the transistor loop at tt, started 0.5 ns off in phase in spread mode at 3.875 GHz. It was made by `benches/plot_lock.py` from the loop bench at tt in the CI run of 7dab0d8 (schematic, with the cancellation DAC at the gain preset from the model), which settled with no slip at 153.5 ns. The DAC cancels the modulator's charge, not its timing, so e_k still carries the quantization's ±150 ps while the 64-cycle mean and vctrl settle.
+The lock transient shows the phase error, its centred 64-cycle mean and vctrl of the transistor loop at tt, started 0.5 ns off in phase in spread mode at 3.875 GHz. It was made by `benches/plot_lock.py` from the loop bench at tt in the CI run of ffcb605 (schematic, with the cancellation DAC at the gain preset from the model), which settled with no slip at 153.5 ns. The DAC cancels the modulator's charge, not its timing, so e_k still carries the quantization's ±150 ps while the 64-cycle mean and vctrl settle.
 
 ![Closed-loop phase noise by source at tt](plots/phase_noise_tt.png)
 
@@ -483,12 +488,11 @@ The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or e
 
 These findings are open:
 
-- The cancellation DAC is judged at vctrl = vdd/2. At the control window's edges the half whose legs run out of headroom loses 10 to 24 % of its charge and the INL reads 2.4 to 5.5 LSB (qdac bench on 86d0cc3, schematic), which no row judges. A gain for each half in the calibration would take up most of the bend and was not tried.
+- The cancellation DAC is judged at vctrl = vdd/2. At the control window's edges its INL reads 0.15 to 1.80 LSB (1.80 at vdd − 0.2 V at ss_hot_rlow, where the source half keeps 88 % of its charge), which no row judges. Its words are built from each leg's charge by superposition, and a leg's charge in a partial code lies up to 0.22 fC (0.28 LSB, ss_hot_rlow) from its charge in the full code, which dac_inl does not include. cancel_residual at ss_hot is 12.9 % against 3.2 % with the first design of the DAC, the largest of the corners.
 - The sense comparator weights the DAC's charge more than the pump's. vctrl peaks by C1/C2 after a charge and relaxes through R1 (τ about 9.5 ns), and the DAC's charge, spread over the reference's high phase, has relaxed about 1 ns less at the decision than the pump's. The comparator's zero therefore lies at a DAC charge of 0.86 to 0.91 of the pump's from the filter's values alone (0.875 to 0.95 with the comparator's own weight of late charge, qsense check), and the LMS settles at 0.86 to 0.96 of the cancelling gain (model bench on 65f2a29 and 5caf1a6), 0.901 against about 0.968 in the logic bench at tt. jitter_spread_cancelled is taken at that calibrated gain and rises by 0.009 to 0.30 ps over the cancelling gain. Sensing the filter's total charge, for example through input capacitors from vctrl and from the filter's zero node in the ratio C2:C1, would remove the bias and is not built. In the cancel bench, where the cycles keep a few tenths of a fC, the comparator's decision went against the sign of the cycle's net charge in every held cycle at ss_hot, ff_cold and ss_hot_rlow, because the step it reads then holds the relaxation of earlier cycles' charge.
 - The comparator's noise is an estimate (kT/C and a `.noise` run of its first stage), and the calibrated gain rests on it. It has mismatch seeds at tt only.
 - No doubled-wire run was made with the DAC and the comparator in the core, and no mismatch seed of the core with them. The doubled-wire table under Results is from de3e266 and predates the DAC.
-- The DAC and the comparator nearly double the core's devices, and every bench that holds the core pays for it. In the CI run of 7dab0d8 the loop bench took 1,382 CPU-seconds at tt against 579 in the CI run of de3e266 (612 allowed), the cycles bench 287 against 108 s, the pump bench 159 against 83 s, and the cancel bench 331 to 429 s a corner against the 200 s it was given.
-- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (14.0 ps in the CI run of 7dab0d8).
+- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (14.0 ps in the CI run of ffcb605).
 - The whole transistor loop runs at tt, ss_hot and ff_cold, the corners of the locked loop rows. At ss_hot_rlow and ff_cold_rhigh the loop is judged by the model alone.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
 - Phase margin is least at ss_hot_rlow (48.8° in the CI run of de3e266, the worse of the nominal netlist and the seeds). The loop-gain σ over the model bench's 20 seeds is 3.2 to 3.8 % at ss_hot and ss_hot_rlow but 4.8 to 6.4 % at tt, ff_cold and ff_cold_rhigh, over the aim of 4 %, where the ring's own gain spread and the pump's output pairs set it (design notes, bias section).
@@ -496,4 +500,4 @@ These findings are open:
 - Outside the five corners, the osc bench at the sixteen process, supply, temperature and R extremes (`make osc-extremes`) holds every range row at fifteen of them, with range_high least at ff, 0.665 V, −40 °C with R and C high (4.635 GHz). At ff, 0.735 V, 125 °C with R and C high the ring's lower bands at vctrl 0.2 V give no clock (the ring's virtual ground sits at 0.443 V), so that corner gives no figures. Its cause is not found yet.
 - The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the cold-start time.
 - pd resets the detector and the divider, and their own decks need no shunt, but every deck that holds the ring and the bias block keeps a 10 GΩ shunt on every node, since Newton finds no operating point at −40 °C without it.
-- The CI run of 7dab0d8 took 52.3 minutes of wall time and 249 CPU-minutes on 8 cores, shared with a second run pinned to two of them, over the 190 CPU-minutes that CI is held to. Pinned to two cores of the same machine, the same commit ended `SIGNOFF PASS` in 126.7 minutes (233 CPU-minutes), over the 105 minutes that a 2-core machine is held to. The CI run of de3e266, before the DAC, took 124 CPU-minutes on 8 cores and 74.6 minutes pinned to two.
+- CPU of CI: the CI run of ffcb605 took 24.6 minutes of wall time and 134.6 CPU-minutes on 8 cores with nothing else running. Pinned to two cores of the same machine, 863f3aa (which changes only comments and documents after ffcb605) ended `SIGNOFF PASS` in 69.2 minutes and 133.7 CPU-minutes, within the 105 minutes that a 2-core machine is held to. The CI run of 7dab0d8, with the first DAC, the core's runs at 5 ps and a second run beside it, took 249 CPU-minutes. CPU seconds of one bench move by up to half with the machine's load, so a shared machine reads more.

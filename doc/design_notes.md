@@ -2125,6 +2125,20 @@ Schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml cancel --corn
 
 With the DAC the cycles of code ±7 or ±8 keep up to 0.7 fC, the truncation of the code to 1/16 of a period that the reshaping carries into the next cycle, and the cycles of code 0 keep 0.2 fC or less. Without the DAC the comparator's decision agreed with the sign of the net charge in every held cycle at every corner. With the DAC, where the held cycles keep a few tenths of a fC, it agreed in 4 of 4 at tt and 3 of 4 at ff_cold_rhigh, and went against the sign in every held cycle at ss_hot, ff_cold and ss_hot_rlow. The vctrl step that it reads is then as small as the relaxation of the earlier cycles' charge from C2 into C1, which the window also holds, so the calibration's sign-sign average near the right gain rests on more than the held cycle's own charge. No row reads these figures.
 
+In the CI run of ffcb605, with the present DAC (shared firing lines, dump at vctrl) and the core runs at 7 ps, the bench read (schematic):
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| q_lsb (fC), qdac transfer, nominal netlist | 0.6135 | 0.4582 | 0.8105 | 0.7776 | 0.5033 |
+| Q_period (fC), run without the DAC | 9.208 | 7.216 | 11.87 | 11.78 | 7.68 |
+| G | 240 | 252 | 234 | 242 | 244 |
+| rms without and with the DAC (fC) | 3.329, 0.3451 | 2.577, 0.3325 | 4.364, 0.3575 | 4.264, 0.4996 | 2.765, 0.2981 |
+| residual_pct (cancel_residual, at most 25) | 10.37 | 12.9 | 8.193 | 11.72 | 10.78 |
+| sense decisions agreeing, without / with the DAC (share) | 1, 0.5 | 1, 1 | 1, 0 | 1, 0 | 1, 1 |
+| CPU (s), all | 161 | 143 | 184 | 145 | 187 |
+
+ss_hot moved from 3.222 % to 12.9 %, the other corners by at most 1.1 points. At ss_hot the DAC's source legs whose bits are low put 0.096 fC into vctrl at every firing of their half and the sink legs 0.012 fC (qdac bench), a charge that follows the sign of the code and that no gain takes out; why ss_hot read so little with the first DAC was not looked into.
+
 ### Loop bench with the DAC
 
 The loop bench runs the whole transistor loop with the cancel logic frozen at the gain that the model part gives from its fit (`cancel_preset`, the model's `cancel_gain` over one ring period of phase error either side, against the ideal DAC of the fit's unit, q_lsb = Iu T_ref/16, since the loop bench runs no qdac deck), and records the signed code of every reference cycle. The model's replay takes those codes as DAC charges on the same transfer (`recorded_dac`), so model_agreement compares like with like. A test checks that a steady DAC charge in the replay moves the settled phase by the charge over the pump current, with its sign.
@@ -2141,6 +2155,16 @@ The loop bench runs the whole transistor loop with the cancel logic frozen at th
 | loop run CPU (s), per simulated ns | 1,137, 3.14 |
 | bench CPU (s) | 1,341 |
 
+In the CI run of ffcb605 (present DAC, 7 ps step) the loop bench gave, schematic:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| G | 241 | 249 | 238 |
+| slips | 0 | 0 | 0 |
+| settle_ns | 153.5 | 169.7 | 129.4 |
+| model_error_pct | 1.308 | 1.267 | 0.9013 |
+| transistor loop CPU (s), bench CPU (s) | 525, 613 | 501, 584 | 556, 649 |
+
 ### Reference spur with the DAC
 
 The pump bench's spur runs now hold the DAC at code 0 with its strobe on ref and the sense comparator with its clocks running, and print the spur at half the reference as well (spur_half_dbc, which no row reads).
@@ -2156,6 +2180,17 @@ The pump bench's spur runs now hold the DAC at code 0 with its strobe on ref and
 | static_error_ps (seed 2) | 17.1 | 17.1 |
 
 The DAC at code 0 and the comparator's kicks raise the spur by 2.5 to 6.6 dB, far inside the specification's −30 dBc. The other corners were not run with the DAC on.
+
+With the present DAC, whose code 0 toggles no switch, the CI run of ffcb605 gave, schematic:
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| spur_nominal_dbc | −95.21 | −97.35 | −97.75 | −91.97 | −102.3 |
+| spur_dbc, worst seed (reference_spur, at most −30) | −88.02 | −93.07 | −82.89 | −86.2 | −95.63 |
+| spur_half_dbc, the worse of nominal and seed | −94.91 | −99.82 | −86.97 | −95.44 | −109.3 |
+| ripple at 250 MHz (µV), nominal | 2.029 | 1.753 | 1.314 | 4.093 | 0.7304 |
+
+Without the zero detector both halves' lines fired at code 0, and the spur at tt read −70.18 dBc (Cancellation DAC, design failures).
 
 ### CPU
 
@@ -2180,11 +2215,39 @@ The cancel bench spends about nine tenths of its CPU in its two core runs of 41 
 
 ### Not done
 
-- The cancel bench's CPU and the loop bench's are over their budgets (above).
+- The cancel bench's CPU and the loop bench's were over their budgets in the runs above; in the CI run of ffcb605 both are within them (CI run time).
 - cosim_bits of the loop bench still predicts four reset edges, where the run with the cancel logic shows three, so the loop's agreement window is found on bits one edge out (the bench says so); the agreement replays the run's own bits.
 - No doubled-wire run and no mismatch seed were made with the DAC on the core.
 
 ## CI run time
+
+### Runs of 91bf962 and ffcb605 with the 7 ps step and the shared-line DAC
+
+Two changes went in after the run of 7dab0d8. The core's runs (loop, cycles and cancel benches) step at 7 ps in place of 5 ps, and the DAC fires each half's legs from one line with a static code switch in each leg and its idle legs into a dump that its own amplifier holds at vctrl (133 transistors in place of 162, Cancellation DAC above). On 12 ns of the cycles deck at tt (the deck of the CI run of 7dab0d8, scratch copies run four at a time on an otherwise idle machine), 7 ps took 29 % less CPU than 5 ps, at 3.9 Newton iterations a time point against 3.6, and ran the ring 0.04 % slower; 6, 8 and 10 ps took 17, 30 and 40 % less. At 10 ps cancel_residual read 14.71 % at tt against 10.47 % at 7 ps and 10.34 % at 5 ps, so 10 ps was not taken. Looser tolerances did not help: reltol 3e-3 and 5e-3, vntol 1e-5 and 1e-4, abstol 1e-9 and gear each left the Newton iterations within 2 %, and the CPU moved by 2 to 10 %, no more than two runs of one deck moved under different loads; KLU took 5 % off the core slice and nothing off an osc deck, and was not taken. Running eight copies of one deck at once on the 8 cores took 10 % more CPU each than one alone, and twelve at once 14 %.
+
+`.ci/run` on a fresh clone of 91bf962 (the DAC without its bench's partial codes) with an empty HOME, on 8 cores with nothing else running, ended `SIGNOFF PASS`: 32 of 32 rows, 5 of 5 faults, `make test` 1,070 passed and 1 listed miss, in 23.4 minutes of wall time and 124.9 CPU-minutes (7,398 s user and 95 s system, `/usr/bin/time`; spec 982 s, faults 367 s of wall time).
+
+`.ci/run` on a fresh clone of ffcb605 (the qdac bench with codes 1 and 62, Bench above) with an empty HOME, on 8 cores with nothing else running, ended `SIGNOFF PASS`: 32 of 32 rows, 5 of 5 faults (qdac_leg 5.369 to 5.513 LSB, band_search_direction 42 failed checks, up_dn_swap 10 sign errors at every corner, lpf_c1_femtofarads −0.63 to −0.30°, flow_mod_clock 12 violations), `make test` 1,072 passed and 1 listed miss, in 24.6 minutes of wall time and 134.6 CPU-minutes (7,979 s user and 95 s system; spec 1,025 s, faults 390 s of wall time). The README's results are from this run.
+
+`.ci/run` on a fresh clone of 863f3aa (after ffcb605, only comments of `spice/qdac.sp`, the fault patch's context and documents) pinned to cores 6 and 7 with `taskset -c 6,7`, HOME empty and nothing else running, ended `SIGNOFF PASS` with the same 32 rows and 5 faults and `make test` 1,072 passed and 1 listed miss, in 69.2 minutes of wall time and 133.7 CPU-minutes (7,930 s user and 94 s system; spec 3,514 s, faults 572 s), within the 105 minutes that a 2-core machine is held to. Its transistor loop took 536, 513 and 593 s at tt, ss_hot and ff_cold.
+
+CPU seconds a corner, from each bench's own ledger (tt, ss_hot, ff_cold, ss_hot_rlow, ff_cold_rhigh), against the run of 7dab0d8:
+
+| Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | Budget | 7dab0d8, tt |
+|---|---|---|---|---|---|---|---|
+| osc | 84.9 | 78.6 | 94.7 | 83.5 | 111.7 | | 150 |
+| divider (ring and sweep) | 48 | 46 | 49 | 52 | 52 | | 86 |
+| pump | 95 | 95 | 100 | 93 | 96 | | 159 |
+| cycles | 120 | 114 | 130 | 124 | 135 | | 287 |
+| cancel | 161 | 143 | 184 | 145 | 187 | 200 | 342 |
+| qdac | 78.7 | 76.3 | 78.5 | 76.2 | 83.3 | 90 | 65 |
+| model | 310 | 276 | 320 | 281 | 326 | 150 more than 294 | 442 |
+| loop (whole transistor loop) | 613 (525) | 584 (501) | 649 (556) | | | 15 % more than 579 | 1,382 (1,252) |
+| lpf_c1_femtofarads fault, model rerun | 67 | 68 | 66 | 73 | 73 | | 115 |
+| up_dn_swap fault, cycles rerun | 75 | 73 | 91 | 72 | 75 | | 185 |
+| qdac_leg fault, qdac rerun | 4.0 | 4.4 | 4.2 | 4.2 | 4.0 | | 4.6 |
+
+The logic bench's cases took 60.4 s (17.6 s in the band_search_direction fault) and the flow 385 s (376 s in its fault). Every budget is met. The osc, divider and flow benches changed in no way between the two runs and took 0.56 to 0.63 of their CPU in the run of 7dab0d8, which shared the machine with the 2-core run. By that ratio the same work reads about 1.7 times its CPU on the shared machine; how much 7dab0d8 alone would have taken was not measured. The qdac bench's partial codes (ffcb605 against 91bf962) took it from 30 to 34 s to 76 to 83 s a corner, and the model bench's DAC transfer with it, about 10 CPU-minutes in all (134.6 against 124.9).
 
 ### Run of 7dab0d8 with the cancellation DAC
 
