@@ -238,11 +238,11 @@ Q = (dac_sign ? −1 : +1) · m · q_lsb, with q_lsb = Iu · T_ref/16 = 0.625 fC
 so 1 LSB is a unit current of Iu/8 for half a reference period, 1/16 of the charge of one ring period of phase error. The full scale of ±63 LSB is ±39 fC, about four ring periods, and the largest code at the upper gain limit is 46 on the ratio ramp and 21 on a fixed channel (RTL, `tests/logic/test_qcancel.py`).
 
 - **Legs.** Six binary sink legs and six binary source legs, each mirrored from the pump's iu net at the density and degeneration of the pump's own legs (16 fins at l=480n a unit) and cascoded. The source legs copy a PMOS reference that a 1,024-fin NMOS copy of the unit diode feeds. Every leg is always on: a leg whose bit is high runs into vctrl while its half fires and into the DAC's dump node otherwise, and a leg whose bit is low always runs into dump, through a code switch that is static through a pulse.
-- **Dump.** A two-stage amplifier, biased from iu, holds dump at vctrl, so every leg's drain stays within a few mV of vctrl whether it fires or not. Between pulses the two halves' legs run through dump in series, so the amplifier carries only their mismatch.
+- **Dump.** A two-stage amplifier, biased from iu, holds dump at vctrl, so every leg's drain stays within about 15 mV of vctrl whether it fires or not. Between pulses the two halves' legs run through dump in series, so the amplifier carries only their mismatch.
 - **Pulse.** The strobe is ref, and each half has one firing line for its six legs, so all legs of a half see the same pulse. A pulse starts one or two gate delays after ref rises and ends 10 to 16 ps after ref falls, before the code can change. It is 1,991 to 1,995 ps wide over the corners, and the two halves' widths differ by about 1 ps.
 - **Idle.** Neither half fires at code 0 or while hold is high (−0.0035 to −0.0029 fC at code 0 and −0.0041 to −0.0033 fC for +63 with hold high over the corners).
 
-The figures below are from the qdac bench in the CI run of ffcb605 named under Results, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. Each word's charge is built from each leg's charge fired (in the full code of its sign) or idle (in a code of its half with its bit low, since the half's on switches turn in every nonzero code). The superposition row bounds the error of that construction, which dac_inl does not include. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
+The figures below are from the qdac bench in the CI run of ffcb605 named under Results, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. Each word's charge is built from each leg's charge fired (in the full code of its sign) or idle (in a code of its half with its bit low, since the half's on switches turn in every nonzero code). The superposition row shows how far a leg's charge moves between a partial code and the full code, an error of that construction which dac_inl does not include. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
