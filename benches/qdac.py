@@ -86,6 +86,11 @@ class LegCharges(NamedTuple):
     partial: object = None
 
 
+def side_and_bit(leg):
+    """The sign (0 source, 1 sink) and the bit of a leg's name, such as sink4."""
+    return SIDES.index(leg.rstrip("0123456789")), int(leg[-1])
+
+
 # NETLIST
 
 def metered_netlist(text):
@@ -246,13 +251,25 @@ def leg_charges(raw, vdd, seed=None, cycles=CYCLES):
     low, high = ({sign: cycles.index((sign, code)) for sign in (0, 1)} for code in PARTIAL)
     fire, idle, quiet, partial = {}, {0: {}, 1: {}}, {0: {}, 1: {}}, {}
     current, width, end = {}, {}, {}
+    # one firing line a half: its pulse in the cycle of the half's full code serves all six legs
+    pulses = {}
+    for sign, gate in enumerate(FIRE_LINES):
+        if gate not in raw:
+            raise MeasurementError(f"the run holds no {gate}")
+        widths, intervals = pulse_widths(time, raw[gate], vdd / 2, rising=bool(sign))
+        cycle_start = rises(cycles)[full[sign]]
+        inside = (intervals[:, 0] >= cycle_start) & (intervals[:, 0] < cycle_start + REF_PERIOD)
+        if np.count_nonzero(inside) != 1:
+            raise MeasurementError(f"the {SIDES[sign]} firing line gave {np.count_nonzero(inside)} "
+                                   "pulses in the cycle of its full code, not one")
+        pulses[sign] = (float(widths[inside][0]),
+                        float(intervals[inside][0, 1] - (cycle_start + REF_PERIOD / 2 + EDGE / 2)))
     for leg in LEGS:
         for name in (f"i(v.xdac.vswitch_{leg})", f"i(v.xdac.vleg_{leg})"):
             if name not in raw:
                 raise MeasurementError(f"the run holds no {name}")
         charges = -window_charges(time, raw[f"i(v.xdac.vswitch_{leg})"], starts)
-        sign = SIDES.index(leg.rstrip("0123456789"))
-        bit = int(leg[-1])
+        sign, bit = side_and_bit(leg)
         fire[leg] = float(charges[full[sign]])
         partial[leg] = float(charges[low[sign] if bit == 0 else high[sign]])
         for other in (0, 1):
@@ -260,17 +277,7 @@ def leg_charges(raw, vdd, seed=None, cycles=CYCLES):
             idle[other][leg] = float(charges[high[other] if own else low[other]])
             quiet[other][leg] = float(charges[zero[other]])
         current[leg] = -float(measure.vector(leg, raw[f"i(v.xdac.vleg_{leg})"])[0])
-        gate = FIRE_LINES[sign]
-        if gate not in raw:
-            raise MeasurementError(f"the run holds no {gate}")
-        widths, intervals = pulse_widths(time, raw[gate], vdd / 2, rising=bool(sign))
-        cycle_start = rises(cycles)[full[sign]]
-        inside = (intervals[:, 0] >= cycle_start) & (intervals[:, 0] < cycle_start + REF_PERIOD)
-        if np.count_nonzero(inside) != 1:
-            raise MeasurementError(f"{leg}'s firing line gave {np.count_nonzero(inside)} pulses in "
-                                   "the cycle of its full code, not one")
-        width[leg] = float(widths[inside][0])
-        end[leg] = float(intervals[inside][0, 1] - (cycle_start + REF_PERIOD / 2 + EDGE / 2))
+        width[leg], end[leg] = pulses[sign]
     if "i(vunit)" not in raw:
         raise MeasurementError("the run holds no i(vunit)")
     unit = float(raw["i(vunit)"][0]) / DELIVERED_UNITS
@@ -302,8 +309,7 @@ def code_charges(legs):
         for magnitude in magnitudes:
             total = 0.0
             for leg in LEGS:
-                side = SIDES.index(leg.rstrip("0123456789"))
-                bit = int(leg[-1])
+                side, bit = side_and_bit(leg)
                 fired = side == sign and (magnitude >> bit) & 1
                 if magnitude == 0:
                     total += (legs.idle if legs.quiet is None else legs.quiet)[sign][leg]
@@ -468,7 +474,7 @@ def zero_charge(legs):
 
 def unselected_charge(legs, sign):
     """Charge (C) of the legs of one half whose bits are low while that half fires, in all."""
-    return sum(legs.idle[sign][leg] for leg in LEGS if SIDES.index(leg.rstrip("0123456789")) == sign)
+    return sum(legs.idle[sign][leg] for leg in LEGS if side_and_bit(leg)[0] == sign)
 
 
 def superposition_error(legs):
