@@ -2219,6 +2219,25 @@ The cancel bench spends about nine tenths of its CPU in its two core runs of 41 
 - cosim_bits of the loop bench still predicts four reset edges, where the run with the cancel logic shows three, so the loop's agreement window is found on bits one edge out (the bench says so); the agreement replays the run's own bits.
 - No doubled-wire run and no mismatch seed were made with the DAC on the core.
 
+## Loop-gain calibration
+
+### CPU budget
+
+Set before the design of the calibration, the clock at every legal extreme and the review repairs, against the CI run of ffcb605 (134.6 CPU-minutes on 8 cores). Each new step is held to its line, and the whole `.ci/run` to 190 CPU-minutes on 8 cores and 105 minutes of wall time pinned to two cores.
+
+| Step | Budget |
+|---|---|
+| osc bench read at the buffer's output | 10 % over its CPU in that run (85 to 112 s a corner) |
+| pump bench: flatness and spur at the trim's two ends | 60 s a corner more |
+| qdac bench: the unit copied from the trimmed pump unit | no more than in that run (76 to 83 s a corner) |
+| model bench: level source, counts, trim, seeds, comparator noise deck | 90 s a corner more (276 to 326 s in that run) |
+| loop bench: count decks of the transistor ring at the two levels | 60 s a corner more |
+| cancel bench at the gain where the LMS balances | no more than in that run (143 to 187 s a corner) |
+| logic bench with the calibration cases | 60 s more (60.4 s in that run) |
+| flow with the calibration logic | 15 % over its 385 s |
+| planted fault of the calibration, model bench rerun at five corners | 30 CPU-minutes |
+| the whole `.ci/run` | 180 CPU-minutes on 8 cores |
+
 ## CI run time
 
 ### Runs of 91bf962 and ffcb605 with the 7 ps step and the shared-line DAC
