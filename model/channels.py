@@ -21,13 +21,15 @@ class ChannelError(ValueError):
 
 @dataclass(frozen=True)
 class Point:
-    """A frequency that the loop holds, the band-search target that put it in its band, and
-    the integer part of its ratio, which sets the pump code."""
+    """A frequency that the loop holds, the band-search target that put it in its band, the
+    integer part of its ratio, which sets the pump code, and the kind of channel whose trim
+    constant it takes."""
 
     name: str
     frequency: float  # Hz
     target: float  # Hz
     nint: int
+    kind: str = "integer"  # integer, fraction, spread or pair
 
     @property
     def icp(self):
@@ -71,15 +73,15 @@ def points(f_ref=F_REF):
         middle = nominal * (1 - DEPTH / 2)
         nint, _ = split(nominal / f_ref)
         label = f"spread {nominal / 1e9:.3f} GHz"
-        result.append(Point(f"{label} top", nominal, middle, nint))
-        result.append(Point(f"{label} bottom", nominal * (1 - DEPTH), middle, nint))
+        result.append(Point(f"{label} top", nominal, middle, nint, "spread"))
+        result.append(Point(f"{label} bottom", nominal * (1 - DEPTH), middle, nint, "spread"))
     for nint in SWITCH_INTEGERS:
         low, high = nint * f_ref, (nint + SWITCH_FRACTION) * f_ref
         middle = (low + high) / 2
         label = f"switch {nint} to {nint + SWITCH_FRACTION:.1f}"
-        result.append(Point(f"{label} integer end", low, middle, nint))
-        result.append(Point(f"{label} spread top", high, middle, nint))
-        result.append(Point(f"{label} spread bottom", high * (1 - DEPTH), middle, nint))
+        result.append(Point(f"{label} integer end", low, middle, nint, "pair"))
+        result.append(Point(f"{label} spread top", high, middle, nint, "pair"))
+        result.append(Point(f"{label} spread bottom", high * (1 - DEPTH), middle, nint, "pair"))
     return result
 
 
