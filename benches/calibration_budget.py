@@ -327,7 +327,8 @@ def summary(rows, family, constants, scheme):
         worst = min(range(len(solved)), key=lambda i: after[i]["margin"])
         before = [(family.bandwidth(row["scale"]), family.margin(row["scale"])) for row in solved]
         out[label] = {
-            "unsolved": [(row["seed"], row["point"].name) for row in chosen if row["vctrl"] is None],
+            "unsolved": [(row["seed"], row["point"].name) for row in chosen
+                         if row["vctrl"] is None],
             "before": (min(item[0] for item in before), max(item[0] for item in before),
                        min(item[1] for item in before)),
             "after": (after[least]["least"], after[most]["most"], after[worst]["margin"]),
@@ -448,7 +449,8 @@ def main(argv=None):
                 if band != row["band"] or abs(v - row["vctrl"]) > 6e-5:
                     raise BudgetError(f"{corner} {row['point'].name}: band {row['band']} at "
                                       f"{row['vctrl']:.4f} V, the bench had band {band} at {v} V")
-        scales = [row["scale"] for row in rows[corner] + untracked[corner] if row["vctrl"] is not None]
+        scales = [row["scale"] for row in rows[corner] + untracked[corner]
+                  if row["vctrl"] is not None]
         families[corner] = Family(fit, min(scales) / 4, max(scales) * 4)
 
     # THE CONTRACT'S TRIM
@@ -506,6 +508,20 @@ def main(argv=None):
               + " |")
     print("| d ln B / d ln G | " + " | ".join(f"{sensitivity(families[corner], middle):.3f}"
                                                for corner in runs) + " |")
+    # The loop's shape: Iu R1 Kvco over f_out that the corner's filter and delays need for the
+    # middle bandwidth, against its middle over the corners.
+    shapes = {corner: families[corner].scale_for(middle) * levels[corner][0]
+              / runs[corner][0].i_unit for corner in runs}
+    centre_shape = calibration.centre(list(shapes.values()))
+    print("| loop shape | " + " | ".join(f"{shapes[corner] / centre_shape:.3f}" for corner in runs)
+          + " |")
+    print("| reset width (ps) | " + " | ".join(f"{runs[corner][0].reset_width * 1e12:.1f}"
+                                               for corner in runs) + " |")
+    margins = {corner: (float(np.max(families[corner].margins)),
+                        math.exp(families[corner].widths[int(np.argmax(families[corner].margins))]))
+               for corner in runs}
+    print("| filter's best margin (deg, at MHz) | " + " | ".join(
+        f"{value:.2f} at {width / 1e6:.2f}" for value, width in margins.values()) + " |")
 
     # OTHER SCHEMES
     variants = [("ramp", None, rows), ("three", None, rows), ("three and ramp", None, rows),

@@ -1,16 +1,13 @@
 import dataclasses
 import math
 
-from scipy import optimize
-
-from model.loop import F_REF, LoopError, SampledLoop
+from model.loop import F_REF, SampledLoop
 
 WINDOW = 640  # reference cycles a count, CAL_WINDOW of the sequencer
 BASE = 40  # code of unit trim
 STEPS = 80  # codes a unit of trim
 TOP = 127
 KINDS = ("integer", "fraction", "spread", "pair")
-SHARE_RANGE = (0.05, 20.0)  # trims that share_for_bandwidth searches
 LEVEL_SCALE = 7.67  # dV over Iu R1, 70 mV at tt
 
 # K = 80 G_target F of each kind, from benches/calibration_budget.py on the five corners' model
@@ -133,27 +130,6 @@ def calibrated_figures(loop, code, fit_code=BASE, transfer=None):
     return trimmed.phase_margin()[1], trimmed.bandwidth()
 
 
-def share_for_bandwidth(loop, bandwidth):
-    """The scale of the loop's charge gain that puts its -3 dB point at bandwidth (Hz)."""
-    if not isinstance(loop, SampledLoop):
-        raise CalibrationError(f"{loop!r} is not a sampled loop")
-    goal = _positive("bandwidth", bandwidth)
-
-    def miss(share):
-        scaled = dataclasses.replace(loop, gain=loop.gain * share)
-        try:
-            return math.log(scaled.bandwidth() / goal)
-        except LoopError as error:
-            raise CalibrationError(f"at {share:.4g} of its gain the loop has no bandwidth: "
-                                   f"{error}") from error
-
-    low, high = SHARE_RANGE
-    if not miss(low) < 0 < miss(high):
-        raise CalibrationError(f"no trim from {low} to {high} puts the loop at "
-                               f"{goal / 1e6:.3f} MHz")
-    return float(optimize.brentq(miss, low, high, xtol=1e-10, rtol=1e-10))
-
-
 # LEVELS AND CONSTANTS
 
 def level_step(i_unit, r1, scale):
@@ -164,11 +140,6 @@ def level_step(i_unit, r1, scale):
 def ideal_constant(share, d, nint):
     """The constant that gives a loop counting d at nint exactly the trim share, unrounded."""
     return STEPS * _positive("share", share) * _positive("D", d) * _whole("nint", nint, 1)
-
-
-def kind_constant(target, factor):
-    """K of a channel kind, 80 G_target F_kind as the logic's integer parameter."""
-    return int(round(STEPS * _positive("target", target) * _positive("factor", factor)))
 
 
 def centre(values):

@@ -78,7 +78,8 @@ def test_twice_the_step_halves_the_trim():
     double = calibration.trim_code(*counts(0.14), 15, 200_000)
     assert single[2] == 95 and double[2] == 191
     assert single[:2] == (100, False) and double[:2] == (30, False)
-    assert calibration.trim_share(single[0]) / calibration.trim_share(double[0]) == pytest.approx(2.0)
+    ratio = calibration.trim_share(single[0]) / calibration.trim_share(double[0])
+    assert ratio == pytest.approx(2.0)
 
 
 def test_a_half_rounds_up():
@@ -157,15 +158,6 @@ def test_the_calibrated_loop_carries_the_trimmed_pump():
         calibration.calibrated_loop("loop", 40)
 
 
-def test_the_share_for_a_bandwidth_inverts_the_loop():
-    loop = loop_of()
-    assert calibration.share_for_bandwidth(loop, loop.bandwidth()) == pytest.approx(1.0, rel=1e-6)
-    raised = dataclasses.replace(loop, gain=1.3 * loop.gain)
-    assert calibration.share_for_bandwidth(loop, raised.bandwidth()) == pytest.approx(1.3, rel=1e-6)
-    with pytest.raises(CalibrationError):
-        calibration.share_for_bandwidth(loop, 200e6)
-
-
 # LEVELS AND CONSTANTS
 
 def test_the_step_follows_iu_r1():
@@ -177,7 +169,6 @@ def test_the_ideal_constant_gives_back_its_share():
     constant = calibration.ideal_constant(0.875, 95, 15)
     assert constant == pytest.approx(99_750)
     assert calibration.trim_code(592, 687, 15, int(round(constant)))[0] == 30
-    assert calibration.kind_constant(1247.0, 1.1) == 109_736
 
 
 def test_the_centre_is_the_geometric_middle_in_either_order():
