@@ -1661,6 +1661,104 @@ R1 in ohms keeps a zero near 1.5 GHz whose lead nearly cancels the delays' lag a
 - The DAC's own device noise is not in jitter_spread_cancelled, and the model's DAC pulse ends exactly at the falling edge where the block's ends within a gate delay or two of it.
 - jitter_spread_cancelled is taken at a frozen gain computed from the fit, not at the gain the sign-sign calibration settles to in the loop.
 
+### Calibrated loop
+
+After the band search the level source holds vctrl at vmid − dV and then at vmid + dV, and a fresh window of W = 640 reference cycles at each level counts fb edges at the search ratio. The trim logic takes D = count_high − count_low and sets the code c = round(K/(D·N)) − 40, clamped to 0 to 127, so the pump runs t·N·Iu with t = (40 + c)/80. D·N follows Iu·R·Kvco, so the code takes out the ring's gain, the ratio and the unit current together, and K carries one factor a channel kind for what the count does not see. `model/calibration.py` holds the counts as the counter counts them, D, the code as the logic computes it (halves rounded up, D ≤ 0 clamped at 127), the trimmed loop and its figures, with the constants below. `benches/calibration_budget.py` sets the constants and works out every figure of this section from the model bench's own `fit.json`, `mismatch.json` and log at each corner.
+
+The model bench does not run the calibration yet, because the level source and the trim logic are not built. The figures below are therefore the model's design arithmetic on the bench's fits, not printed rows. They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER` on c719391 (schematic, 1x wire loads, two at a time on two cores beside other runs, 374 to 491 CPU-seconds a corner by `/usr/bin/time`), whose `fit.json` and `mismatch.json` are byte for byte those of the same runs on a0b3b4e (245 to 303 CPU-seconds). The script then ran as `python3 benches/calibration_budget.py --json build/calibration_budget.json` on e4b3d32 (106 to 151 CPU-seconds in two runs, the same output).
+
+#### How a point is judged
+
+- Every one of the 51 loop points is taken at the band its search picks and at its own local gain, as the bench takes it, with the pump's slope at lock for integer points and its secant over the visited errors for fractional ones.
+- dV is 7.67·Iu·R1 from each corner's fitted unit current and R1 (70.0 mV at tt, 62.9 to 73.8 mV over the corners). The count is floor(f_ring·W/(R_count·f_ref)) plus the window's phase, and every phase of the two windows is taken, so D carries its ±1 count.
+- The trim transfer is ideal, (40 + c)/80 against the fit's code 40.
+- A seed's pump current is its ratio at its own code. Its dV follows its unit current, as if I_cal were an exact copy of Iu, so the count misses only the pump's own mirrors. Its ring is the nominal curve run faster by the seed's frequency ratio and steeper by its gain ratio, both read at the one band and vctrl that the mismatch decks measure. A seed therefore picks its own band, locks at its own vctrl and counts its own secant. This ring is an estimate, since the decks do not measure a seed at the levels.
+- All 20 seeds are judged at every point. Once the count takes out the ring's ratio, the seeds of least and most untrimmed loop gain are no longer the extremes: the calibrated extremes are seeds 14 and 20 at every corner but one, the seeds of least and most pump mirror.
+
+#### Constants
+
+| Constant | Value |
+|---|---|
+| dV | 7.67·Iu·R1 (70 mV at tt) |
+| CAL_WINDOW | 640 reference cycles |
+| G_target (K_integer/80) | 1228.2 |
+| K_integer | 98252 (F 1.0000) |
+| K_fraction | 105967 (F 1.0785) |
+| K_spread | 105967 (F 1.0785) |
+| K_pair | 99568 (F 1.0134) |
+
+Each kind's K is the value at which its least bandwidth over 6 MHz equals 10 MHz over its most, as near as whole codes allow, at every corner, seed and window phase. That puts the kinds' middles near 7.75 MHz, the geometric middle of the rows, rather than 8 MHz. The terms act as factors, and the rows sit at 0.75 and 1.25 of 8 MHz, so a range centred on 8 MHz reaches 10 MHz first. Centred on 8 MHz (K 101754, 109906 and 103602) the seeds reach 10.26 MHz at ss_hot_rlow. A fixed fraction has no loop point, so it takes the spread channels' K, since its pump also acts with the secant over the modulator's errors. Every K fits in 17 bits.
+
+#### Results
+
+| Corner | dV (mV) | Levels (V) | Least D | Before, bench print (MHz, °) | Before, nominal (MHz) | Before, seeds (MHz) | After, nominal (MHz) | After, seeds (MHz) | PM before, nominal and seeds (°) | PM after (°) | Codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 70.0 | 0.280 to 0.420 | 88 | 6.82 to 11.79, 54.38 | 8.03 to 11.30 | 7.19 to 12.15 | 7.00 to 8.41 | 6.44 to 9.04 | 54.73, 54.10 | 55.84, 55.49 | 11 to 44 |
+| ss_hot | 62.9 | 0.268 to 0.394 | 69 | 5.32 to 9.43, 53.05 | 5.98 to 9.21 | 5.65 to 9.93 | 6.70 to 8.60 | 6.39 to 9.18 | 53.33, 52.39 | 54.08, 53.37 | 25 to 68 |
+| ff_cold | 73.8 | 0.294 to 0.442 | 97 | 7.51 to 12.83, 52.82 | 9.06 to 12.25 | 7.93 to 13.19 | 7.26 to 8.26 | 6.76 to 8.93 | 54.60, 53.42 | 52.40, 51.47 | 5 to 37 |
+| ss_hot_rlow | 71.7 | 0.257 to 0.401 | 69 | 5.74 to 9.57, 48.80 | 6.16 to 9.29 | 5.74 to 10.17 | 6.89 to 9.40 | 6.42 to 9.86 | 49.96, 48.81 | 51.64, 50.61 | 28 to 68 |
+| ff_cold_rhigh | 68.6 | 0.301 to 0.438 | 92 | 6.74 to 11.84, 49.74 | 8.37 to 11.34 | 7.20 to 11.68 | 6.69 to 7.69 | 6.15 to 8.47 | 50.47, 49.98 | 55.11, 54.31 | 4 to 40 |
+
+The bench print is the bench's own untrimmed figure, judged at its seeds of least and most loop gain. The untrimmed columns here take every seed with the seed ring above, which is why they differ from it. No code clamps at any corner, seed or phase.
+
+- bandwidth_calibrated_low and bandwidth_calibrated_high are met on this arithmetic: 6.15 MHz at its lowest (ff_cold_rhigh, seed 14, spread top of the pair 14 to 14.9) and 9.86 MHz at its highest (ss_hot_rlow, seed 20, integer end of the pair 15 to 15.9), 2.5 % and 1.4 % inside the rows. The nominal netlist gives 6.69 to 9.40 MHz.
+- Phase margin is 50.61° at its least (ss_hot_rlow, seed 11), where it was 48.81° before the trim. It rises at every corner but ff_cold. There R and C are 20 % low, the filter's margin peaks near 12.4 MHz, and the trim moves the loop from 7.9 to 13.2 MHz down to near 7.75 MHz, away from that peak, so the least margin falls from 53.42° to 51.47°.
+- D is at least 69 (ss_hot and ss_hot_rlow, under the seeds), so one count is at most 1.45 % of D at every corner and ratio, inside the 2 % aimed at. W = 640 and dV of 70 mV at tt need no change, and vmid ± dV stays inside 0.2 V to vdd − 0.2 V at every corner.
+- The codes run 4 to 68, so t runs 0.55 to 1.35. At ff_cold and ff_cold_rhigh the lowest code is 4 above the clamp, because the untrimmed loop there runs at 8.4 to 12.3 MHz on the nominal netlist. The trim's reach above t = 1.35 is not used.
+
+Least and most bandwidth of each kind, every seed and phase included (MHz):
+
+| Kind | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| integer | 7.15 to 8.66 | 7.21 to 8.54 | 7.06 to 8.61 | 7.49 to 9.15 | 6.59 to 8.11 |
+| spread | 6.96 to 8.53 | 6.91 to 8.49 | 7.23 to 8.93 | 7.27 to 8.98 | 6.67 to 8.43 |
+| pair | 6.44 to 9.04 | 6.39 to 9.18 | 6.76 to 8.93 | 6.42 to 9.86 | 6.15 to 8.47 |
+
+#### Budget of the rows
+
+The rows leave a factor of 1.29 either way about 7.75 MHz, and near there the bandwidth moves with the 0.86 to 0.93 power of the loop gain. Each term below is a factor on the loop gain that the count does not see, from the same runs. The share is the one the plan gave it.
+
+| Term | Share | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | Held |
+|---|---|---|---|---|---|---|---|
+| curve's bend (local gain at lock over the counted secant, every point) | ±9 % | 0.987 to 1.018 | 0.945 to 1.029 | 0.993 to 1.012 | 0.915 to 1.081 | 0.978 to 1.013 | yes |
+| pair's span (each end about its pair's middle) | ±6 % | 0.915 to 1.093 | 0.887 to 1.127 | 0.942 to 1.061 | 0.859 to 1.164 | 0.941 to 1.063 | no |
+| corner (integer and spread points against their K, bend taken out) | none | 0.997 to 1.020 | 0.996 to 1.042 | 1.005 to 1.042 | 1.056 to 1.095 | 0.937 to 0.965 | no share |
+| pump's mirrors over seeds (pump ratio over unit ratio) | 0.913 to 1.090 | 0.914 to 1.079 | 0.922 to 1.059 | 0.906 to 1.099 | 0.929 to 1.054 | 0.900 to 1.107 | no |
+| seed's ring on the bend (seed's local over secant against the nominal's) | none | 0.973 to 1.027 | 0.941 to 1.063 | 0.981 to 1.014 | 0.894 to 1.093 | 0.971 to 1.031 | no share |
+| count, ±1 | ±2 % | ±1.14 % | ±1.45 % | ±1.03 % | ±1.45 % | ±1.09 % | yes |
+| trim's step | ±2 % | 0.990 to 1.009 | 0.993 to 1.007 | 0.989 to 1.009 | 0.994 to 1.006 | 0.990 to 1.009 | yes |
+| bandwidth per loop gain (d ln B / d ln G) | | 0.932 | 0.897 | 0.859 | 0.860 | 0.896 | |
+| pump's gain against N·Iu (slope at lock, secant over the visited errors) | | 0.975 to 1.072 | 1.006 to 1.132 | 0.961 to 1.002 | 0.977 to 1.091 | 0.972 to 1.021 | |
+| loop shape (Iu·R1·Kvco/f_out for 7.75 MHz against its middle) | | 1.010 | 1.044 | 0.958 | 0.956 | 1.046 | |
+| reset width (ps) | | 39.9 | 53.3 | 31.6 | 53.5 | 31.5 | |
+| filter's best margin (°, at MHz) | | 56.06 at 8.05 | 56.17 at 5.63 | 55.74 at 12.40 | 55.61 at 12.40 | 56.24 at 5.60 | |
+
+The pair's span, the mirrors and two terms that the plan does not list break the plan's shares, and together they would not fit the rows term by term. The rows hold on the computed extremes only because the terms peak at different points: the pair's span is widest at ss_hot_rlow, where the mirrors are narrowest (0.929 to 1.054), and the corner term lies high there and low at ff_cold_rhigh, where the pair's span is narrow. So 1.4 % is the whole margin, and any term that grows will cost a row.
+
+- **Pair's span.** The two ends of a pair share one band, one count and one trim, and differ in three ways: the pump acts with its slope in integer mode and its secant in spread mode (1.04 to 1.13 apart), the spread end runs at (N + 0.9)/(N + 0.45) of the counted ratio and the integer end at N/(N + 0.45) (1.06 apart), and the ends sit 0.04 to 0.08 V apart on a bent curve (1.02 apart at tt, 1.14 at ss_hot_rlow). No factor can split them under one trim. A second code would hold the span. Both codes come from the one D, one with K_pair_integer = 93296 and the other with K_pair_spread = 110544, and the code changes at the ramp. The pairs then run 6.49 to 9.27 MHz (integer ends) and 6.77 to 8.92 MHz (spread ends), and all points run 6.49 to 9.27 MHz with 51.91° at least, 8 % and 7 % inside the rows. That needs the shared contract changed, because it keeps the trim through a ramp. It also needs the analog branch to show that a step of the pump's unit (and of the DAC's, which copies it) is clean while locked.
+- **Corner.** The count sees neither the pump's gain against N·Iu nor the loop's shape. The pump's slope at lock runs 1.00 (ff_cold) to 1.13 (ss_hot) of N·Iu in integer mode and its secant 0.96 to 1.01 in spread mode. The slope rises with the reset width (31.5 ps at ff_cold to 53.5 ps at ss_hot_rlow) and is lower at ss_hot_rlow than at ss_hot, at the same width, where the pump current is 1.7 times larger. The Iu·R1·Kvco that a corner's filter and delays need for 7.75 MHz moves by ±4.5 % (the loop-shape row above), because R and C together move the filter's zero, and the filter's best margin lies at 5.6 MHz with R and C 20 % high and at 12.4 MHz with them 20 % low. The constants take the middle, and the remaining 0.94 to 1.10 is held by nothing in the count. A narrower spread of the detector's reset width is what would shrink the pump's part.
+- **Mirrors.** With dV following the seed's unit current, the count misses only the pump's own mirror, which spreads 0.900 to 1.107 at ff_cold_rhigh. The pump ratio alone spreads 0.907 to 1.092 there. If I_cal does not follow the seed's Iu, the count misses that whole ratio, and the rows give 6.14 to 9.78 MHz (K 98419, 105833 and 99225). How I_cal's copy shares the bias block's mismatch is the analog branch's to give. Larger pump output mirrors are what would hold the term itself.
+- **Seed's ring on the bend.** A seed whose ring runs up to 7 % off the nominal at one vctrl locks up to about 60 mV away on the same band, or on the next one, while the count stays at vmid ± dV. At ss_hot_rlow, where the curve bends most, that moves the gain by 0.894 to 1.093 against the nominal's bend. A third count at vmid would see it, but its second difference carries up to ±2 counts, about ±4/D on the local gain at a lock dV from vmid (±6 % at D = 69). That is more than it removes: with a third window the rows give 6.06 to 9.87 MHz, and 6.42 to 9.33 MHz with the second pair code as well. Windows about four times longer would make it pay, and that breaks the cold-start budget.
+- **Count and step.** These are held. dV could rise, or W fall to 512 (D at least 55, one count 1.8 %, 1.0 µs less cold start), but neither is needed.
+
+#### Cold start
+
+The sequence is HOLD (128 cycles), five search windows of 16 + 128 cycles, three settles of CAL_SETTLE = 128 cycles (the low level, the high level, back to vmid) and two windows of 640, in all 2,512 reference cycles or 10.05 µs. With about 4.4 µs from release to lock, as the cold-start runs give today (10.37 µs less 5.95 µs of hold and search), cold start comes to 14.5 µs, inside the 16 µs held to. This is arithmetic on the sequence, not a run.
+
+#### Failures met
+
+- The first version picked each point's band from the fitted cubics at vdd/2, and at ss_hot it picked band 5 for the 3.9 GHz spread top where the bench picks band 4 (the cubic misses its own points by up to 1 %). The script now picks from the measured frequencies at vdd/2, as the bench does, and stops where its nominal band or vctrl differs from the bench's log by more than 60 µV.
+- With K centred on 8 MHz the seeds reached 10.26 MHz at ss_hot_rlow. The constants are now balanced between the rows.
+- A third count at vmid for the curve's bend made the range wider (6.06 to 9.87 MHz), as its count error above shows.
+
+#### Not done
+
+- The model bench prints no calibrated row yet. It needs the level source's dV and settling, gain_trim run in Icarus, the counts of each seed's own ring at the two levels, and all 20 seeds at every point.
+- The seed's ring at the levels is the estimate above, not a simulation.
+- The trim transfer is ideal. The trim's own legs and I_cal's copy carry no mismatch here.
+- No fixed-fraction channel is among the loop points, so K_fraction is judged by no figure.
+- D ≤ 0 clamping at 127 is this model's reading of the shared contract, which leaves the end open.
+
 ## Control logic
 
 The control logic (`rtl/sscg_ctrl.sv` and the modules under it) starts the loop, picks the ring's band, watches lock and feeds the divider its ratio. It runs on two clocks. Everything that talks to the register bus, the pump and the ring sits on clk_ref (250 MHz). The spread profile, the modulator and the ratio ramp sit on clk_fb, the divider output, whose fastest period in a band search is about 1.5 ns. Every flop has an asynchronous reset, so the fb domain is known from power-up although clk_fb is still while pd is high.
