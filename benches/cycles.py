@@ -14,7 +14,7 @@ from ngspice import SimulationError  # noqa: E402
 DECK = Path(__file__).resolve().parent / "cycles.sp"
 SETUP = "cycles_setup.sp"
 # Every block of pll_core draws its supply through its own zero-volt source.
-BLOCKS = ("pfd", "cp", "amp", "bias", "vco", "div", "buf", "dac", "sense")
+BLOCKS = ("pfd", "cp", "amp", "bias", "vco", "div", "buf", "dac", "sense", "cal")
 SUPPLY_SENSOR = "i(v.xcore.vsupply_{})"
 # The block supplies sum to the whole core's by Kirchhoff, so a larger gap means a block
 # outside the sensors.

@@ -11,7 +11,7 @@ Vpd pd 0 0
 Vhold hold 0 {vdd}
 
 * BIAS AND ITS OTHER LOADS
-Xbias pd iu iamp vbias vmid vdd vss bias
+Xbias pd vss vdd vss vdd vss vss vss iu iamp ical vbias vmid vdd vss bias
 Nunit_load iu iu unit_load_source vss nmos_lvt l=480n nfin=1024 asej={1024*1.458e-15} adej={1024*1.458e-15} psej={1024*0.162e-6} pdej={1024*0.162e-6} $ the pump's unit diode
 Runit_load unit_load_source vss {5.5k*rscale}
 Namp_load iamp iamp vss vss nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ the amplifier's bias diode

@@ -49,8 +49,8 @@ Rref refsource ref 200
 * CORE
 * The DAC takes its code from the cancel logic at its preset gain, and the sense clocks are
 * still, since the frozen gain reads no decision.
-xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 nsel2 nsel1 nsel0 mod dac5 dac4 dac3 dac2 dac1 dac0 dac_sign 0 0 sense_sign fb clk_out vdd 0 pll_core
-.ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(xcore.xvco.n1)=0
+xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 0 vdd 0 vdd 0 0 0 0 0 nsel2 nsel1 nsel0 mod dac5 dac4 dac3 dac2 dac1 dac0 dac_sign 0 0 sense_sign fb clk_out vdd 0 pll_core
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.vzero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
 * low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the
 * counter in s2 with fb high, so that the first fb edge comes most of a division after the start.

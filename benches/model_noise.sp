@@ -17,10 +17,10 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 
 * LOOP BLOCKS
-Xbias pd iu iamp vbias vmid vdd 0 bias
-Xpump up upb dn dnb icp3 icp2 icp1 icp0 0 vctrl dump iu vmid vdd 0 cp
+Xbias pd 0 vdd 0 vdd 0 0 0 iu iamp ical vbias vmid vdd 0 bias
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 0 vctrl dump iu vdd 0 cp
 Xamp vctrl dump dump iamp vdd 0 cp_amp
-Xlpf vctrl 0 lpf
+Xlpf vctrl vzero 0 lpf
 Xvco vctrl band3 band2 band1 band0 vbias hold out vdd 0 vco
 * The clock buffer is left out. With the ring's nodes held, nothing past n3 reaches n1, and at
 * bias points where n3 sits at the trip point the buffer chain had no operating point that

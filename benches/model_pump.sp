@@ -22,17 +22,17 @@ Cw_fb_drive fb_drive 0 {wload}
 
 * DETECTOR, PUMP, AMPLIFIER, FILTER AND BIAS
 * Vsense reads the pump's current into the filter and Viu the bias block's unit current.
-Xbias pd bias_iu iamp vbias vmid vdd 0 bias
+Xbias pd 0 vdd 0 vdd 0 0 0 bias_iu iamp ical vbias vmid vdd 0 bias
 Viu bias_iu iu 0
 Xpfd ref fb 0 up upb dn dnb vdd 0 pfd
-Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold pump_out dump iu vmid vdd 0 cp
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold pump_out dump iu vdd 0 cp
 Vsense pump_out vctrl 0
 Xamp vctrl dump dump iamp vdd 0 cp_amp
-Xlpf vctrl 0 lpf
+Xlpf vctrl vzero 0 lpf
 Cw_pump_out pump_out 0 {wload}
 Cw_bias_iu bias_iu 0 {wload}
 
-.ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
+.ic v(vctrl)={vctrl_start} v(vzero)={vctrl_start}
 .tran 1p {tstop} 0 {tmax}
 
 * The detector's dynamic nodes defeat gmin stepping, so the operating point goes straight to

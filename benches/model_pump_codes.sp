@@ -12,12 +12,12 @@ Vhold hold 0 0
 
 * The control voltage is held at mid-supply by Vctrl; Vsense reads the pump's current into it
 * and Viu the bias block's unit current.
-Xbias pd bias_iu iamp vbias vmid vdd 0 bias
+Xbias pd 0 vdd 0 vdd 0 0 0 bias_iu iamp ical vbias vmid vdd 0 bias
 Viu bias_iu iu 0
-Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold pump_out dump iu vmid vdd 0 cp
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold pump_out dump iu vdd 0 cp
 Vsense pump_out vctrl 0
 Xamp vctrl dump dump iamp vdd 0 cp_amp
-Xlpf vctrl 0 lpf
+Xlpf vctrl vzero 0 lpf
 Vctrl vctrl 0 {vdd/2}
 Cw_pump_out pump_out 0 {wload}
 Cw_bias_iu bias_iu 0 {wload}

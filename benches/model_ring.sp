@@ -13,8 +13,8 @@ Vdd vdd 0 {vdd}
 
 * BIAS WITH ITS PUMP AND AMPLIFIER LOADS
 * The pump is idle at icp 11, both sources steered to dump, and the amplifier holds dump at vctrl.
-Xbias pd iu iamp vbias vmid vdd 0 bias
-Xpump 0 vdd 0 vdd vdd 0 vdd vdd 0 vctrl dump iu vmid vdd 0 cp
+Xbias pd 0 vdd 0 vdd 0 0 0 iu iamp ical vbias vmid vdd 0 bias
+Xpump 0 vdd 0 vdd vdd 0 vdd vdd 0 vctrl dump iu vdd 0 cp
 Xamp vctrl dump dump iamp vdd 0 cp_amp
 
 * RING, BUFFER, SPINE AND DIVIDER

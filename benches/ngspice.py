@@ -30,7 +30,7 @@ BENIGN = (r"^Warning: singular matrix:\s+check node", r"^Warning: Dynamic gmin s
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_FOLDER = ROOT / "benches" / "corners"
 CORNER_NAMES = ("tt", "ss_hot", "ff_cold", "ss_hot_rlow", "ff_cold_rhigh")
-BLOCKS = ("bias", "clkbuf", "cp", "cp_amp", "div", "lpf", "pfd", "qdac", "qsense", "vco")
+BLOCKS = ("bias", "clkbuf", "cp", "cp_amp", "div", "lpf", "pfd", "qdac", "qsense", "vcal", "vco")
 CORE = ROOT / "spice" / "pll_core.sp"
 
 

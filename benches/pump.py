@@ -113,7 +113,7 @@ STARTS = (f".include {SOURCE_STEPPING}", "",
 # none at the locked vctrl, it is found at a vctrl a few millivolts away.
 GUESS_NUDGES = (0.0, 1e-3, -1e-3, 2e-3, -2e-3, 4e-3, -4e-3)  # V
 GUESS_STOP = 10e-12
-HELD = ("vctrl", "xlpf.zero", "xvco.n1")  # nodes that the deck sets by .ic
+HELD = ("vctrl", "vzero", "xvco.n1")  # nodes that the deck sets by .ic
 # The stopped ring's output sits at vdd, while the running ring's .ic holds it low. Held at vdd by
 # a .nodeset, the nominal spur run at tt found no operating point (15.9 s of CPU) before the next
 # start got through, and left free, seed 2's spur run at ss_hot_rlow found none. A running ring

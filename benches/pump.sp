@@ -27,7 +27,7 @@ Vicp1 icp1 0 {icp1*vdd}
 Vicp0 icp0 0 {icp0*vdd}
 
 * BIAS
-Xbias pd iu iamp vbias vmid vdd 0 bias
+Xbias pd 0 vdd 0 vdd 0 0 0 iu iamp ical vbias vmid vdd 0 bias
 * The detector and the divider are held in reset through the operating point and released long
 * before the first edge, while the bias block runs from the start.
 Vreset_pd reset_pd 0 pwl(0 {vdd} 10p {vdd} 30p 0)
@@ -61,11 +61,11 @@ Xpfd ref fb reset_pd up upb dn dnb vdd 0 pfd
 
 * PUMP AND FILTER
 * Vsense carries the pump's whole output current into the filter node.
-Xcp up upb dn dnb icp3 icp2 icp1 icp0 hold pump dump iu vmid vdd 0 cp
+Xcp up upb dn dnb icp3 icp2 icp1 icp0 hold pump dump iu vdd 0 cp
 Vsense pump vctrl 0
 Xamp vctrl dump dump iamp vdd 0 cp_amp
-Xlpf vctrl 0 lpf
-.ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
+Xlpf vctrl vzero 0 lpf
+.ic v(vctrl)={vctrl_start} v(vzero)={vctrl_start}
 
 .if (mode == 1)
 * RING, BUFFER AND DIVIDER

@@ -21,8 +21,8 @@ Vctrl vctrl 0 {vdd/2}
 * BIAS, PUMP AND AMPLIFIER
 * Vunit carries the eight unit currents that the bias delivers into the pump.
 Vunit bias_iu iu 0
-Xbias pd bias_iu iamp vbias vmid vdd 0 bias
-Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd 0 cp
+Xbias pd 0 vdd 0 vdd 0 0 0 bias_iu iamp ical vbias vmid vdd 0 bias
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vdd 0 cp
 Xamp vctrl dump dump iamp vdd 0 cp_amp
 
 .control

@@ -18,7 +18,7 @@ Vhold hold 0 0
 * Vunit carries the eight unit currents that the bias delivers into the pump's unit diode.
 * The pump idles at N = 16 with up and dn low, its sources steered into dump.
 Vunit bias_iu iu 0
-Xbias pd bias_iu iamp vbias vmid vdd 0 bias
+Xbias pd 0 vdd 0 vdd 0 0 0 bias_iu iamp ical vbias vmid vdd 0 bias
 Cw_vbias vbias 0 {wload}
 Vup up 0 0
 Vupb upb 0 {vdd}
@@ -28,7 +28,7 @@ Vicp3 icp3 0 {vdd}
 Vicp2 icp2 0 {vdd}
 Vicp1 icp1 0 0
 Vicp0 icp0 0 0
-Xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vmid vdd 0 cp
+Xcp up upb dn dnb icp3 icp2 icp1 icp0 hold vctrl dump iu vdd 0 cp
 Xamp vctrl dump dump iamp vdd 0 cp_amp
 Vctrl vctrl 0 {vctrl_level}
 

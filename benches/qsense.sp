@@ -13,9 +13,9 @@ Vsupply vdd 0 {vdd}
 
 * FILTER AND COMPARATOR
 * The steps come from Istep into vctrl, a charge in each hold window.
-Xlpf vctrl 0 lpf
+Xlpf vctrl vzero 0 lpf
 Xsense vctrl sample compare sign vdd 0 qsense
-.ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
+.ic v(vctrl)={vctrl_start} v(vzero)={vctrl_start}
 
 * The steps are a few microvolts on 0.35 V, so reltol is tightened to 3.5 uV there. A vntol of
 * 1 nV left Newton with no operating point at ff_cold, so it stays at its default.

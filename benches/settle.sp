@@ -34,10 +34,11 @@ xcore ref fb icp3 icp2 icp1 icp0 vdd 0 settle_core
 xpfd ref fb vss up upb dn dnb vdd vss pfd
 * pd and hold are tied to vss. Each through a 0 V source stopped the 5 ps run on "Timestep
 * too small" at that source's branch (hold at ff_cold, pd at ss_hot).
-xcp up upb dn dnb icp3 icp2 icp1 icp0 vss vctrl dump iu vmid vdd vss cp
+xcp up upb dn dnb icp3 icp2 icp1 icp0 vss vctrl dump iu vdd vss cp
 xamp vctrl dump dump iamp vdd vss cp_amp
-xlpf vctrl vss lpf
-xbias vss iu iamp vbias vmid vdd vss bias
+xlpf vctrl vzero vss lpf
+xbias vss vss vdd vss vdd vss vss vss iu iamp ical vbias vmid vdd vss bias
+xvcal vss vss vss ical vmid vctrl vzero vdd vss vcal
 .ends settle_core
 
 * BEHAVIOURAL RING AND DIVIDER
@@ -78,7 +79,7 @@ Amod_held [mod_latched] [mod_held] mod_held_bridge
 
 * The detector starts in reset, with fb low. As a nodeset alone, its DC state came out with up
 * or dn set at ff_cold.
-.ic v(xcore.vctrl)={vctrl_start} v(xcore.xlpf.zero)={vctrl_start} v(excess)={phase_start}
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.vzero)={vctrl_start} v(excess)={phase_start}
 + v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 .options method=trap abstol=1e-10 rshunt=1e9
 .tran 1p {stop} 0 {step}

@@ -201,7 +201,7 @@ def with_sensors(wave, shares):
     return wave
 
 
-SHARES = [0.01, 0.04, 0.03, 0.03, 0.78, 0.05, 0.04, 0.01, 0.01]
+SHARES = [0.01, 0.04, 0.03, 0.03, 0.77, 0.05, 0.04, 0.01, 0.01, 0.01]
 
 
 def test_block_powers_share_the_whole_core():

@@ -237,7 +237,7 @@ def test_ring_deck_runs_the_fastest_band_on_the_bias_block():
     lines = divider.RING_DECK.read_text().splitlines()
     assert lines[0].startswith("* ")
     assert ".include corner.sp" in lines and ".include cells.sp" in lines
-    assert "Xbias pd iu iamp vbias vmid vdd vss bias" in lines
+    assert "Xbias pd vss vdd vss vdd vss vss vss iu iamp ical vbias vmid vdd vss bias" in lines
     assert "Xvco vdd vss vss vss vss vbias hold ring vdd vss vco" in lines
     assert "Xdiv ring vss vss vss vss divider_pd divided vdd vss div" in lines
     assert not any(line.split()[0].upper().startswith("I") for line in lines if line.strip() and line[0] != "*")

@@ -253,7 +253,7 @@ def test_deck_feeds_the_ring_from_the_bias_block_and_loads_it():
     assert lines[0].startswith("* ")
     assert ".include corner.sp" in lines and ".include cells.sp" in lines
     assert f".include {osc.SEGMENTS}" in lines
-    assert "Xbias pd iu iamp vbias vmid vdd vss bias" in lines
+    assert "Xbias pd vss vdd vss vdd vss vss vss iu iamp ical vbias vmid vdd vss bias" in lines
     assert "Xvco vctrl band3 band2 band1 band0 vbias hold out vdd vss vco" in lines
     assert "Xdiv out vss vss vdd vss divider_pd divided vdd vss div" in lines
     assert "Xbuffer out spine vdd vss clkbuf" in lines

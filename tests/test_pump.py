@@ -606,7 +606,7 @@ def test_nodeset_leaves_out_branches_held_nodes_and_a_running_ring():
     assert line.startswith(".nodeset ")
     assert "v(xbias.vbp)=0.409146" in line and "v(dump)=0.334712" in line
     assert "v(xvco.tune_n)=0.346212" in line
-    assert "#" not in line and "v(vctrl)" not in line and "v(xlpf.zero)" not in line
+    assert "#" not in line and "v(vctrl)" not in line and "v(vzero)" not in line
     assert "v(ring)=0.734998" in line
     running = pump.nodeset(table, running=True)
     assert "xvco" not in running and "v(dump)=0.334712" in running
