@@ -93,6 +93,16 @@ SPUR_CYCLES = 2
 SENSE_DELAY = 25e-12  # s, ref falling edge to the sense clocks, a flop's clock to output
 HARMONICS = 24
 
+# TRIM
+# The calibration sets the pump's unit to t = (40 + trim)/80 of its value, 0.55 to 1.8 over its
+# reach, trim 4 to 104. Every run but the spur runs at the trim's ends takes trim 40.
+NOMINAL_TRIM = 40
+TRIM_ENDS = (4, 104)
+# The spur runs at the trim's ends take a 3 ps grid, so that their four runs keep within a
+# minute of CPU. Against a plain 1 ps step the nominal spur at ff_cold_rhigh read 0.94 dB low on
+# a 3 ps grid and 0.26 dB low on the 1.5 ps grid of the runs at trim 40.
+TRIM_FINE_STEP = 3e-12
+
 # OPERATING POINT
 # Dynamic and true gmin stepping mostly fail on this deck, and source stepping then finds the
 # operating point. Going to source stepping at once took a seed's operating point from 5.6 to
@@ -368,6 +378,13 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
+def trim_params(code):
+    """The deck's trim parameters for a trim code, bit 6 first."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code <= 127):
+        raise ValueError(f"trim code {code!r} is not 0 to 127")
+    return " ".join(f"trim{6 - k}={b}" for k, b in enumerate(bits(int(code), 7)))
+
+
 def code_params(ratio, icp):
     if not 14 <= ratio <= 18 or not 0 <= icp <= 15:
         raise ValueError(f"ratio {ratio} or icp {icp} out of range")
@@ -451,20 +468,23 @@ def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
 
 
 def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, read=None,
-                  quiet=QUIET_STEPS[0]):
+                  quiet=QUIET_STEPS[0], trim=NOMINAL_TRIM, fine=None):
     """Ref and fb clocks of a pump run, fb shifted by offsets[k] in cycle k.
 
-    read flags the cycles whose charge is read; the others settle on the coarser grid.
+    read flags the cycles whose charge is read; the others settle on the coarser grid. fine
+    replaces the grid step of the read cycles.
     """
     rises = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
     fb_rises = rises + np.asarray(offsets, dtype=float)
     if stop is None:
         stop = rises[-1] + 3 * REF_PERIOD / 4 + EDGE
     read = [True] * len(rises) if read is None else list(read)
-    grid = edge_grid(rises, fb_rises, read, stop, vdd,
-                     RUNNING_FINE_STEP if running else FINE_STEP)
+    if fine is None:
+        fine = RUNNING_FINE_STEP if running else FINE_STEP
+    grid = edge_grid(rises, fb_rises, read, stop, vdd, fine)
     lines = [f".param mode={1 if running else 2} hold=0 vctrl_start={vctrl:.6g} "
              f"{code_params(ratio, icp)}",
+             f".param {trim_params(trim)}",
              f".param stop={stop:.9g} max_step={RUNNING_STEP if running else quiet:.3g}",
              f"Vref ref_source 0 {clock(rises, stop, vdd, grid=grid)}",
              f"Vfb fb_source 0 {clock(fb_rises, stop, vdd, grid=grid)}"]
@@ -639,12 +659,12 @@ def find_band(bench, goal, ratio=RATIO, step=RING_STEP):
 
 
 def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, netlist=None,
-                stop=None, read=None):
+                stop=None, read=None, trim=NOMINAL_TRIM, fine=None):
     """Pin offsets and net pump charges of every cycle of one run, and the waveform."""
     guess = nodeset(bench.guess, running) if bench.guess else None
     for index, quiet in enumerate(QUIET_STEPS):
         stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
-                                        running, stop, read, quiet)
+                                        running, stop, read, quiet, trim, fine)
         try:
             wave = bench.run(name, stimulus, netlist, STARTS, guess)
             break
@@ -660,7 +680,7 @@ def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, ne
 
 
 def search_zero(bench, name, centre, span, band, vctrl, ratio, icp, points=3, cycles=1,
-                netlist=None):
+                netlist=None, trim=NOMINAL_TRIM):
     """Zero-charge pin offset from runs of points offsets, each held for cycles cycles.
 
     Returns the zero, the mean of pin offset less source offset, and the points read.
@@ -672,7 +692,7 @@ def search_zero(bench, name, centre, span, band, vctrl, ratio, icp, points=3, cy
         last = np.arange(cycles - 1, offsets.size, cycles)
         read = np.isin(np.arange(offsets.size), last)
         pins, charges, _, _ = pump_cycles(bench, f"{name}_{attempt}", offsets, band, vctrl,
-                                          ratio, icp, netlist=netlist, read=read)
+                                          ratio, icp, netlist=netlist, read=read, trim=trim)
         pins, charges = pins[last], charges[last]
         skew = float(np.mean(pins - sources))
         history.append((pins, charges))
@@ -684,7 +704,8 @@ def search_zero(bench, name, centre, span, band, vctrl, ratio, icp, points=3, cy
                            f"{centre * 1e12:.1f} ps")
 
 
-def spur_run(bench, name, source_offset, band, vctrl, kvco, netlist=None):
+def spur_run(bench, name, source_offset, band, vctrl, kvco, netlist=None, trim=NOMINAL_TRIM,
+             fine=None):
     """Spur of SPUR_CYCLES cycles held at one source offset with the ring running.
 
     Returns spur_dbc, the ripple amplitude, the spur at half the reference, where the sense
@@ -695,7 +716,8 @@ def spur_run(bench, name, source_offset, band, vctrl, kvco, netlist=None):
     stop = start + SPUR_CYCLES * REF_PERIOD
     pins, charges, wave, _ = pump_cycles(bench, name, offsets, band, vctrl, RATIO, ICP,
                                          running=True, netlist=netlist, stop=stop,
-                                         read=[False] + [True] * SPUR_CYCLES)
+                                         read=[False] + [True] * SPUR_CYCLES, trim=trim,
+                                         fine=fine)
     vdd = bench.corner.vdd
     ring_edges = measure.crossings(wave["time"], wave["v(ring)"], vdd / 2)
     running_at = segment_frequency(ring_edges, start, stop, drift=np.inf)
@@ -780,8 +802,36 @@ def main():
     print(f"  spur run at seed {SEEDS[worst]}: {record}, {bench.cpu - seeds_cpu:.0f} s CPU",
           file=sys.stderr)
     print(f"  spur {spur:.2f} dBc nominal, {seed_spur:.2f} dBc at seed {SEEDS[worst]}, at half "
-          f"the reference {half_spur:.2f} and {seed_half_spur:.2f} dBc; "
-          f"{bench.cpu:.0f} s CPU in all", file=sys.stderr)
+          f"the reference {half_spur:.2f} and {seed_half_spur:.2f} dBc", file=sys.stderr)
+
+    # TRIM ENDS
+    # The worst seed of trim 40 stands for the seeds at both ends, each at its own zero there.
+    ends = {}
+    for trim in TRIM_ENDS:
+        start_cpu = bench.cpu
+        end_zero, end_skew, _ = search_zero(bench, f"offset_trim_{trim}", zero - skew,
+                                            SEARCH_SPAN, band, vctrl, RATIO, ICP, points=3,
+                                            cycles=SEARCH_CYCLES, trim=trim)
+        end_spur, _, end_half, record = spur_run(bench, f"spur_trim_{trim}", end_zero - end_skew,
+                                                 band, vctrl, kvco, trim=trim,
+                                                 fine=TRIM_FINE_STEP)
+        print(f"  trim {trim}: zero-charge offset {end_zero * ps:.2f} ps, spur run: {record}",
+              file=sys.stderr)
+        end_seed_zero, end_seed_skew, _ = search_zero(
+            bench, f"seed_{SEEDS[worst]:02d}_trim_{trim}", values[worst] - skews[worst],
+            SEED_SPAN, band, vctrl, RATIO, ICP, points=2, cycles=SEED_CYCLES,
+            netlist=netlists[worst], trim=trim)
+        end_seed_spur, _, end_seed_half, record = spur_run(
+            bench, f"spur_seed_{SEEDS[worst]:02d}_trim_{trim}", end_seed_zero - end_seed_skew,
+            band, vctrl, kvco, netlists[worst], trim=trim, fine=TRIM_FINE_STEP)
+        print(f"  trim {trim}, seed {SEEDS[worst]}: zero-charge offset {end_seed_zero * ps:.2f} ps, "
+              f"spur run: {record}", file=sys.stderr)
+        print(f"  trim {trim}: spur {end_spur:.2f} dBc nominal, {end_seed_spur:.2f} dBc at seed "
+              f"{SEEDS[worst]}, at half the reference {end_half:.2f} and {end_seed_half:.2f} dBc, "
+              f"{bench.cpu - start_cpu:.0f} s CPU", file=sys.stderr)
+        ends[trim] = {"zero": end_zero, "seed_zero": end_seed_zero, "spur": end_spur,
+                      "seed_spur": end_seed_spur, "half": worse_spur(end_half, end_seed_half)}
+    print(f"  {bench.cpu:.0f} s CPU in all", file=sys.stderr)
     print("  runs repeated from another start: " + (", ".join(bench.restarts) or "none"),
           file=sys.stderr)
 
@@ -792,10 +842,17 @@ def main():
     ngspice.figure("ripple_uv", ripple * 1e6)
     ngspice.figure("spur_nominal_dbc", spur)
     ngspice.figure("spur_seed_dbc", seed_spur)
-    ngspice.figure("spur_dbc", worse_spur(spur, seed_spur))
+    low, high = (ends[trim] for trim in TRIM_ENDS)
+    for label, end in (("low", low), ("high", high)):
+        ngspice.figure(f"zero_offset_trim_{label}_ps", end["zero"] * ps)
+        ngspice.figure(f"spur_trim_{label}_nominal_dbc", end["spur"])
+        ngspice.figure(f"spur_trim_{label}_seed_dbc", end["seed_spur"])
+    ngspice.figure("spur_dbc", max(worse_spur(spur, seed_spur),
+                                   *(worse_spur(end["spur"], end["seed_spur"]) for end in ends.values())))
     ngspice.figure("spur_half_nominal_dbc", half_spur)
     ngspice.figure("spur_half_seed_dbc", seed_half_spur)
-    ngspice.figure("spur_half_dbc", worse_spur(half_spur, seed_half_spur))
+    ngspice.figure("spur_half_dbc", max(worse_spur(half_spur, seed_half_spur),
+                                        *(end["half"] for end in ends.values())))
     ngspice.figure("static_error_mean_ps", mean * ps)
     ngspice.figure("static_error_3sigma_ps", 3 * sigma * ps)
     ngspice.figure("static_error_ps", abs(values[worst]) * ps)

@@ -5,6 +5,8 @@
 * mode 2: detector and pump into the filter, ring stopped as the load on vctrl
 .param mode=1
 .param icp3=1 icp2=1 icp1=0 icp0=0
+* trim 40, t = 1
+.param trim6=0 trim5=1 trim4=0 trim3=1 trim2=0 trim1=0 trim0=0
 .param nsel2=0 nsel1=1 nsel0=0
 .param hold=0
 .param vctrl_start=0.35
@@ -25,9 +27,16 @@ Vicp3 icp3 0 {icp3*vdd}
 Vicp2 icp2 0 {icp2*vdd}
 Vicp1 icp1 0 {icp1*vdd}
 Vicp0 icp0 0 {icp0*vdd}
+Vtrim6 trim6 0 {trim6*vdd}
+Vtrim5 trim5 0 {trim5*vdd}
+Vtrim4 trim4 0 {trim4*vdd}
+Vtrim3 trim3 0 {trim3*vdd}
+Vtrim2 trim2 0 {trim2*vdd}
+Vtrim1 trim1 0 {trim1*vdd}
+Vtrim0 trim0 0 {trim0*vdd}
 
 * BIAS
-Xbias pd 0 vdd 0 vdd 0 0 0 iu iamp ical vbias vmid vdd 0 bias
+Xbias pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 iu iamp ical vbias vmid vdd 0 bias
 * The detector and the divider are held in reset through the operating point and released long
 * before the first edge, while the bias block runs from the start.
 Vreset_pd reset_pd 0 pwl(0 {vdd} 10p {vdd} 30p 0)

@@ -14,6 +14,11 @@ from pump import spread, worst_index  # noqa: E402
 
 RATIOS = range(14, 19)
 DIRECTIONS = ("up", "dn")
+# The trim's ends of the calibration's reach, t = 0.55 and 1.8, and its middle, t = 1.
+TRIMS = (4, 40, 104)
+NOMINAL_TRIM = 40
+TRIM_BASE = 40  # fins always on, so t = (TRIM_BASE + code) / TRIM_UNITS
+TRIM_UNITS = 80
 LIMIT = 0.05
 DUMP_LIMIT = 0.02  # V, dump less vctrl while the amplifier sources or sinks the whole pump current
 # cp.iu carries eight unit currents, which the pump's unit diode divides by eight.
@@ -42,23 +47,33 @@ def codes(ratio):
     return [(icp >> bit) & 1 for bit in range(4)]
 
 
-def sweep_file(ratio, direction):
-    return f"pump_{ratio}_{direction}.txt"
+def trim_ratio(code):
+    """t of a trim code, the pump's unit over its value at t = 1."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code <= 127):
+        raise ValueError(f"trim code {code!r} is not 0 to 127")
+    return (TRIM_BASE + int(code)) / TRIM_UNITS
 
 
-def dump_file(ratio, direction):
-    return f"pump_{ratio}_{direction}_dump.txt"
+def sweep_file(trim, ratio, direction):
+    return f"pump_{trim}_{ratio}_{direction}.txt"
+
+
+def dump_file(trim, ratio, direction):
+    return f"pump_{trim}_{ratio}_{direction}_dump.txt"
 
 
 def supply_file(direction):
     return f"pump_supply_{direction}.txt"
 
 
-def ratio_list(ratios=RATIOS):
-    """The ratio file that pump_current.sp's control block loops over."""
+def ratio_list(ratios=RATIOS, trims=TRIMS):
+    """The ratio and trim file that pump_current.sp's control block loops over."""
     for ratio in ratios:
         codes(ratio)
-    return "compose ratios values " + " ".join(str(int(ratio)) for ratio in ratios) + "\n"
+    for trim in trims:
+        trim_ratio(trim)
+    return ("compose ratios values " + " ".join(str(int(ratio)) for ratio in ratios) + "\n"
+            + "compose trims values " + " ".join(str(int(trim)) for trim in trims) + "\n")
 
 
 def read_sweep(path):
@@ -189,50 +204,70 @@ def worst(errors):
     return key, float(peaks[key])
 
 
-def measure(corner, folder, ratios=RATIOS, netlist=None):
+def measure(corner, folder, ratios=RATIOS, netlist=None, trims=TRIMS):
     """Runs the sweeps at one corner.
 
     netlist is the text of the cells in place of spice/, as the mismatch seeds give it. Returns
-    {(ratio, direction): (vctrl, error)}, Iu, {(ratio, direction): (vctrl, dump less vctrl)} and
-    {direction: (supply, pump current, Iu)} of the supply sweep at SUPPLY_RATIO, and the Vds of
-    the reference's follower and feed as read_headroom gives them.
+    {(trim, ratio, direction): (vctrl, error)}, {trim: Iu of every sweep at that trim},
+    {(trim, ratio, direction): (vctrl, dump less vctrl)} and {direction: (supply, pump current,
+    Iu)} of the supply sweep at SUPPLY_RATIO and NOMINAL_TRIM, and the Vds of the reference's
+    follower and feed as read_headroom gives them. Iu is an eighth of what the bias delivers,
+    so it carries the trim.
     """
     folder = Path(folder)
     hand = ngspice.HandCorner(corner, folder, cells=CELLS)
     hand.write_includes(folder, netlist=netlist)
-    (folder / RATIO_LIST).write_text(ratio_list(ratios))
-    for ratio in ratios:
-        for direction in DIRECTIONS:
-            (folder / sweep_file(ratio, direction)).unlink(missing_ok=True)
-            (folder / dump_file(ratio, direction)).unlink(missing_ok=True)
+    (folder / RATIO_LIST).write_text(ratio_list(ratios, trims))
+    keys = [(trim, ratio, direction) for trim in trims for ratio in ratios
+            for direction in DIRECTIONS]
+    for key in keys:
+        (folder / sweep_file(*key)).unlink(missing_ok=True)
+        (folder / dump_file(*key)).unlink(missing_ok=True)
     for direction in DIRECTIONS:
         (folder / supply_file(direction)).unlink(missing_ok=True)
     result = ngspice.run(DECK, folder, f"pump_{corner}")
     headroom = read_headroom(result.log)
     errors, dump = {}, {}
-    units = []
-    for ratio in ratios:
-        for direction in DIRECTIONS:
-            vctrl, pump, unit = read_sweep(folder / sweep_file(ratio, direction))
-            unit = unit / DELIVERED_UNITS
-            errors[(ratio, direction)] = (vctrl, ratio_error(pump, unit, ratio, direction))
-            units.append(unit)
-            dump_vctrl, voltage = read_dump(folder / dump_file(ratio, direction))
-            if not np.array_equal(dump_vctrl, vctrl):
-                raise ngspice.SimulationError(f"{dump_file(ratio, direction)}: vctrl differs "
-                                              "from the current sweep")
-            dump[(ratio, direction)] = (vctrl, voltage - vctrl)
+    units = {trim: [] for trim in trims}
+    for key in keys:
+        trim, ratio, direction = key
+        vctrl, pump, unit = read_sweep(folder / sweep_file(*key))
+        unit = unit / DELIVERED_UNITS
+        errors[key] = (vctrl, ratio_error(pump, unit, ratio, direction))
+        units[trim].append(unit)
+        dump_vctrl, voltage = read_dump(folder / dump_file(*key))
+        if not np.array_equal(dump_vctrl, vctrl):
+            raise ngspice.SimulationError(f"{dump_file(*key)}: vctrl differs from the current "
+                                          "sweep")
+        dump[key] = (vctrl, voltage - vctrl)
     supply = {}
     for direction in DIRECTIONS:
         voltage, pump, unit = read_sweep(folder / supply_file(direction))
         supply[direction] = (voltage, pump, unit / DELIVERED_UNITS)
-    return errors, np.concatenate(units), dump, supply, headroom
+    return errors, {trim: np.concatenate(values) for trim, values in units.items()}, dump, supply, headroom
 
 
-def mismatch_at(errors, ratio, voltage):
+def trim_transfer(units, nominal=NOMINAL_TRIM):
+    """Iu of each trim over Iu at the nominal trim, less its t, relative to t."""
+    if nominal not in units:
+        raise ValueError(f"no sweep at the nominal trim {nominal}")
+    reference = np.asarray(units[nominal], dtype=float)
+    if reference.size == 0 or not np.all(np.isfinite(reference)) or np.any(reference <= 0):
+        raise ValueError("the nominal trim's unit current is missing or not positive")
+    errors = {}
+    for trim, values in units.items():
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError(f"trim {trim}: unit current missing or not positive")
+        measured = float(np.mean(values) / np.mean(reference))
+        errors[trim] = measured / (trim_ratio(trim) / trim_ratio(nominal)) - 1
+    return errors
+
+
+def mismatch_at(errors, trim, ratio, voltage):
     """DN less UP current at one vctrl, relative to the mean of the two."""
-    up_vctrl, up_error = errors[(ratio, "up")]
-    dn_vctrl, dn_error = errors[(ratio, "dn")]
+    up_vctrl, up_error = errors[(trim, ratio, "up")]
+    dn_vctrl, dn_error = errors[(trim, ratio, "dn")]
     up = 1 + np.interp(voltage, up_vctrl, up_error)
     dn = 1 + np.interp(voltage, dn_vctrl, dn_error)
     return (dn - up) / ((dn + up) / 2)
@@ -289,14 +324,18 @@ def seed_spread(corner, folder, seeds=SEEDS):
     folder = Path(folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
     text = cell_text()
-    errors, _, _, supply, _ = measure(corner, folder / "nominal", netlist=text)
-    nominal, nominal_currents = at_vmid(errors, vdd), supply_point(supply, vdd)
+    trims = (NOMINAL_TRIM,)
+    errors, _, _, supply, _ = measure(corner, folder / "nominal", netlist=text, trims=trims)
+    nominal = {key[1:]: value for key, value in at_vmid(errors, vdd).items()}
+    nominal_currents = supply_point(supply, vdd)
     changes = {key: [] for key in nominal}
     currents = {"pump": [], "unit": []}
     for seed in seeds:
         netlist, _ = mismatch_netlist(text, MISMATCH_CELLS, seed)
-        errors, _, _, supply, _ = measure(corner, folder / f"seed_{seed:02d}", netlist=netlist)
-        for key, value in gain_change(at_vmid(errors, vdd), nominal).items():
+        errors, _, _, supply, _ = measure(corner, folder / f"seed_{seed:02d}", netlist=netlist,
+                                          trims=trims)
+        seed_errors = {key[1:]: value for key, value in at_vmid(errors, vdd).items()}
+        for key, value in gain_change(seed_errors, nominal).items():
             changes[key].append(value)
         for name, value, reference in zip(("pump", "unit"), supply_point(supply, vdd),
                                           nominal_currents):
@@ -331,22 +370,33 @@ def seed_report(corner, folder):
 def report(corner, folder):
     errors, units, dump, supply, headroom = measure(corner, folder)
     vdd = ngspice.CORNERS[corner]["vdd"]
-    print(f"{corner}: iu {units.min() * 1e6:.3f} to {units.max() * 1e6:.3f} uA")
-    print("  N  dir  at vmid   min over window  max over window   UP/DN mismatch at vmid")
-    for ratio in RATIOS:
-        for direction in DIRECTIONS:
-            vctrl, error = errors[(ratio, direction)]
-            middle = np.interp(vdd / 2, vctrl, error)
-            mismatch = f"{mismatch_at(errors, ratio, vdd / 2) * 100:+.2f} %" if direction == "dn" else ""
-            print(f"  {ratio}  {direction}   {middle * 100:+6.2f} %  {error.min() * 100:+6.2f} %"
-                  f"          {error.max() * 100:+6.2f} %          {mismatch}")
+    transfer = trim_transfer(units)
+    for trim in TRIMS:
+        print(f"{corner}, trim {trim} (t = {trim_ratio(trim):.4f}): iu {units[trim].min() * 1e6:.3f} "
+              f"to {units[trim].max() * 1e6:.3f} uA, {transfer[trim] * 100:+.2f} % against t times "
+              f"iu at trim {NOMINAL_TRIM}")
+        print("  N  dir  at vmid   min over window  max over window   UP/DN mismatch at vmid")
+        for ratio in RATIOS:
+            for direction in DIRECTIONS:
+                vctrl, error = errors[(trim, ratio, direction)]
+                middle = np.interp(vdd / 2, vctrl, error)
+                mismatch = (f"{mismatch_at(errors, trim, ratio, vdd / 2) * 100:+.2f} %"
+                            if direction == "dn" else "")
+                print(f"  {ratio}  {direction}   {middle * 100:+6.2f} %  {error.min() * 100:+6.2f} %"
+                      f"          {error.max() * 100:+6.2f} %          {mismatch}")
+    for trim in TRIMS:
+        spans = {key: float(np.ptp(error)) for key, (vctrl, error) in errors.items() if key[0] == trim}
+        widest = max(spans, key=spans.get)
+        print(f"  trim {trim}: widest span of the ratio over the window {spans[widest] * 100:.2f} % "
+              f"(N {widest[1]}, {widest[2]})")
     key, value = worst({key: error for key, (vctrl, error) in errors.items()})
     verdict = "pass" if abs(value) <= LIMIT else "FAIL"
-    print(f"  worst ratio error {value * 100:+.2f} % (N {key[0]}, {key[1]}), {verdict} against 5 %")
+    print(f"  worst ratio error {value * 100:+.2f} % (trim {key[0]}, N {key[1]}, {key[2]}), "
+          f"{verdict} against 5 %")
     dump_key, offset = worst({key: difference for key, (vctrl, difference) in dump.items()})
     dump_verdict = "pass" if abs(offset) <= DUMP_LIMIT else "FAIL"
-    print(f"  worst dump less vctrl {offset * 1e3:+.2f} mV (N {dump_key[0]}, {dump_key[1]}), "
-          f"{dump_verdict} against {DUMP_LIMIT * 1e3:.0f} mV")
+    print(f"  worst dump less vctrl {offset * 1e3:+.2f} mV (trim {dump_key[0]}, N {dump_key[1]}, "
+          f"{dump_key[2]}), {dump_verdict} against {DUMP_LIMIT * 1e3:.0f} mV")
     spans = []
     for direction in DIRECTIONS:
         voltage, pump, unit = supply[direction]
@@ -363,7 +413,8 @@ def report(corner, folder):
           f"{SUPPLY_LIMIT * 100:.0f} %")
 
     # HEADROOM
-    slow = measure(corner, Path(folder) / "slow_sense", netlist=slow_sense(cell_text()))
+    slow = measure(corner, Path(folder) / "slow_sense", netlist=slow_sense(cell_text()),
+                   trims=(NOMINAL_TRIM,))
     slow_span = max(supply_span(voltage, unit) for voltage, _, unit in slow[3].values())
     roomy = True
     for label, room in (("nominal", headroom), (f"Nsense {HEADROOM_SIGMAS} sigma slow", slow[4])):

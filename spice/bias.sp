@@ -33,31 +33,40 @@ Nstart vbp start vss vss nmos_rvt l=40n nfin=4 asej={4*1.458e-15} adej={4*1.458e
 * PUMP UNIT AND TRIM
 * iu carries (40 + trim)/80 of 8 Iu from a base of 40 fins and legs of 1 to 64 fins, each at
 * the reference's density. Every drain switch has as many fins as its copy, and the base's is
-* always on, so that base and legs see the same drop.
+* always on, so that base and legs see the same drop. A leg that is off runs into vss, which
+* reverse-biases its switch: a floating drain left each off switch at Vgs = 0, and at 125 C
+* the off legs leaked 2 to 4 % of iu into it.
 Runit vdd unit_source {8k*rscale}
 Nunit unit_drain vbp unit_source vdd pmos_slvt l=160n nfin=40 asej={40*1.458e-15} adej={40*1.458e-15} psej={40*0.162e-6} pdej={40*0.162e-6} $ half of 8 Iu, divided by eight in the pump
 Nunit_switch iu vss unit_drain vdd pmos_lvt l=20n nfin=40 asej={40*1.458e-15} adej={40*1.458e-15} psej={40*0.162e-6} pdej={40*0.162e-6}
 Rtrim0 vdd trim0_source {320k*rscale}
 Ntrim0 trim0_drain vbp trim0_source vdd pmos_slvt l=160n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ntrim0_switch iu trim0_b trim0_drain vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Ntrim0_dump trim0_drain trim0_b vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rtrim1 vdd trim1_source {160k*rscale}
 Ntrim1 trim1_drain vbp trim1_source vdd pmos_slvt l=160n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 Ntrim1_switch iu trim1_b trim1_drain vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ntrim1_dump trim1_drain trim1_b vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rtrim2 vdd trim2_source {80k*rscale}
 Ntrim2 trim2_drain vbp trim2_source vdd pmos_slvt l=160n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
 Ntrim2_switch iu trim2_b trim2_drain vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+Ntrim2_dump trim2_drain trim2_b vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rtrim3 vdd trim3_source {40k*rscale}
 Ntrim3 trim3_drain vbp trim3_source vdd pmos_slvt l=160n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6}
 Ntrim3_switch iu trim3_b trim3_drain vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6}
+Ntrim3_dump trim3_drain trim3_b vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rtrim4 vdd trim4_source {20k*rscale}
 Ntrim4 trim4_drain vbp trim4_source vdd pmos_slvt l=160n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6}
 Ntrim4_switch iu trim4_b trim4_drain vdd pmos_lvt l=20n nfin=16 asej={16*1.458e-15} adej={16*1.458e-15} psej={16*0.162e-6} pdej={16*0.162e-6}
+Ntrim4_dump trim4_drain trim4_b vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rtrim5 vdd trim5_source {10k*rscale}
 Ntrim5 trim5_drain vbp trim5_source vdd pmos_slvt l=160n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6}
 Ntrim5_switch iu trim5_b trim5_drain vdd pmos_lvt l=20n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6}
+Ntrim5_dump trim5_drain trim5_b vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rtrim6 vdd trim6_source {5k*rscale}
 Ntrim6 trim6_drain vbp trim6_source vdd pmos_slvt l=160n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6}
 Ntrim6_switch iu trim6_b trim6_drain vdd pmos_lvt l=20n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6}
+Ntrim6_dump trim6_drain trim6_b vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 
 * TRIM INVERTERS
 Ntrim0_inv_n trim0_b trim0 vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}

@@ -1,14 +1,14 @@
 .subckt cp_amp inp inn out iamp vdd vss
 
 * BIAS
-* The sink's 16 iamp comes through a stage of 2 iamp, so that no copy is more than 8 times
+* The sink's 24 iamp comes through a stage of 3 iamp, so that no copy is more than 8 times
 * its reference. Every device runs at about 0.16 uA a fin at tt.
 Nbias iamp iamp vss vss nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ iamp, 3.5 mV of sigma
 Ntail tail iamp vss vss nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.458e-15} psej={32*0.162e-6} pdej={32*0.162e-6} $ 1:1
-Nstage stage iamp vss vss nmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 2:1
-Nstage_diode stage stage vdd vdd pmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 2 iamp
-Nsink_feed sink_gate stage vdd vdd pmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 1:1
-Nsink_ref sink_gate sink_gate vss vss nmos_lvt l=40n nfin=64 asej={64*1.458e-15} adej={64*1.458e-15} psej={64*0.162e-6} pdej={64*0.162e-6} $ 2 iamp
+Nstage stage iamp vss vss nmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6} $ 3:1
+Nstage_diode stage stage vdd vdd pmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6} $ 3 iamp
+Nsink_feed sink_gate stage vdd vdd pmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6} $ 1:1
+Nsink_ref sink_gate sink_gate vss vss nmos_lvt l=40n nfin=96 asej={96*1.458e-15} adej={96*1.458e-15} psej={96*0.162e-6} pdej={96*0.162e-6} $ 3 iamp
 
 * INPUT STAGE
 * An offset of dump against vctrl moves the charge of the sources' drain nodes into vctrl on every
@@ -21,9 +21,10 @@ Nload_diode mirror mirror vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.458e-15} ade
 Nload first mirror vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.458e-15} adej={48*1.458e-15} psej={48*0.162e-6} pdej={48*0.162e-6}
 
 * OUTPUT STAGE
-* The sink runs 16 times iamp, above the largest pump current that dump must take.
-Nsource out first vdd vdd pmos_lvt l=40n nfin=1536 asej={1536*1.458e-15} adej={1536*1.458e-15} psej={1536*0.162e-6} pdej={1536*0.162e-6} $ density of the loads
-Nsink out sink_gate vss vss nmos_lvt l=40n nfin=512 asej={512*1.458e-15} adej={512*1.458e-15} psej={512*0.162e-6} pdej={512*0.162e-6} $ 8:1, 16 iamp
+* The sink runs 24 times iamp, above the largest pump current that dump must take (t = 1.8 at
+* N = 18 is 32.4 Iu, against 32 Iu in 16 iamp).
+Nsource out first vdd vdd pmos_lvt l=40n nfin=2304 asej={2304*1.458e-15} adej={2304*1.458e-15} psej={2304*0.162e-6} pdej={2304*0.162e-6} $ density of the loads
+Nsink out sink_gate vss vss nmos_lvt l=40n nfin=768 asej={768*1.458e-15} adej={768*1.458e-15} psej={768*0.162e-6} pdej={768*0.162e-6} $ 8:1, 24 iamp
 Rzero first zero {1k*rscale}
 Cmiller zero out {0.12p*cscale}
 Cdump out vss {0.5p*cscale} $ holds dump through a pump pulse

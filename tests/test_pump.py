@@ -362,6 +362,29 @@ def test_mismatch_fails_on_a_missing_cell_or_fin_count():
 
 # STIMULUS
 
+def test_trim_params_bit_six_first():
+    assert pump.trim_params(40) == "trim6=0 trim5=1 trim4=0 trim3=1 trim2=0 trim1=0 trim0=0"
+    assert pump.trim_params(104) == "trim6=1 trim5=1 trim4=0 trim3=1 trim2=0 trim1=0 trim0=0"
+    assert pump.trim_params(4) == "trim6=0 trim5=0 trim4=0 trim3=0 trim2=1 trim1=0 trim0=0"
+    for bad in (-1, 128, 40.0):
+        with pytest.raises(ValueError):
+            pump.trim_params(bad)
+
+
+def test_pump_runs_carry_their_trim_and_grid():
+    offsets = [0.0, 0.0]
+    nominal, _ = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, True)
+    assert f".param {pump.trim_params(pump.NOMINAL_TRIM)}" in nominal.splitlines()
+    end, _ = pump.pump_stimulus(VDD, offsets, 8, 0.35, 16, 12, True, trim=104,
+                                fine=pump.TRIM_FINE_STEP)
+    assert f".param {pump.trim_params(104)}" in end.splitlines()
+    # the coarser grid of the trim's ends holds fewer points
+    assert len(end) < len(nominal)
+    deck = pump.DECK.read_text()
+    for bit in range(7):
+        assert f"Vtrim{bit} trim{bit} 0 {{trim{bit}*vdd}}" in deck.splitlines()
+
+
 def test_codes_of_integer_mode():
     assert pump.code_params(16, 12) == "icp3=1 icp2=1 icp1=0 icp0=0 nsel2=0 nsel1=1 nsel0=0"
     assert pump.code_params(18, 14) == "icp3=1 icp2=1 icp1=1 icp0=0 nsel2=1 nsel1=0 nsel0=0"

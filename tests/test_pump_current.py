@@ -12,11 +12,20 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 # SIMULATION AT TT
 
-def test_pump_current_is_n_times_unit_at_tt(tmp_path):
-    errors, units, dump, supply, headroom = pump_current.measure("tt", tmp_path)
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    return pump_current.measure("tt", tmp_path_factory.mktemp("pump_current_tt"))
+
+
+def test_pump_current_is_n_times_unit_at_tt(tt_run):
+    errors, units, dump, supply, headroom = tt_run
     assert headroom["follow"] >= pump_current.FOLLOW_HEADROOM
     assert headroom["feed"] >= pump_current.FEED_HEADROOM
-    assert np.all(units > 2.0e-6) and np.all(units < 3.0e-6)
+    assert set(units) == set(pump_current.TRIMS)
+    for trim, unit in units.items():
+        # an eighth of what the bias delivers, t times 2.5 uA
+        low, high = 2.0e-6 * pump_current.trim_ratio(trim), 3.0e-6 * pump_current.trim_ratio(trim)
+        assert np.all(unit > low) and np.all(unit < high), trim
     assert set(supply) == set(pump_current.DIRECTIONS)
     for direction, (voltage, pump, unit) in supply.items():
         assert voltage[0] == pytest.approx(0.665) and voltage[-1] == pytest.approx(0.735)
@@ -25,13 +34,25 @@ def test_pump_current_is_n_times_unit_at_tt(tmp_path):
         # up sources into vctrl and dn sinks, about N times Iu
         sign = 1 if direction == "up" else -1
         assert sign * pump / (pump_current.SUPPLY_RATIO * unit) == pytest.approx(1, abs=0.05)
-    assert set(errors) == {(ratio, direction) for ratio in pump_current.RATIOS
-                           for direction in pump_current.DIRECTIONS}
+    assert set(errors) == {(trim, ratio, direction) for trim in pump_current.TRIMS
+                           for ratio in pump_current.RATIOS for direction in pump_current.DIRECTIONS}
     assert set(dump) == set(errors)
-    for (ratio, direction), (vctrl, error) in errors.items():
+    for (trim, ratio, direction), (vctrl, error) in errors.items():
         assert vctrl[0] == pytest.approx(0.2) and vctrl[-1] == pytest.approx(0.5)
-        assert np.max(np.abs(error)) <= pump_current.LIMIT, (ratio, direction)
-        assert np.max(np.abs(dump[(ratio, direction)][1])) <= pump_current.DUMP_LIMIT
+        assert np.max(np.abs(dump[(trim, ratio, direction)][1])) <= pump_current.DUMP_LIMIT
+        if trim == pump_current.NOMINAL_TRIM:
+            assert np.max(np.abs(error)) <= pump_current.LIMIT, (ratio, direction)
+    # the trim moves the unit by t within a few percent
+    for trim, value in pump_current.trim_transfer(units).items():
+        assert abs(value) < 0.03, trim
+
+
+@pytest.mark.xfail(strict=True, reason="the pump's mirror chain leaves 5 % at the trim's ends "
+                   "(design notes, level source and pump trim)")
+def test_pump_current_holds_at_the_trim_ends_at_tt(tt_run):
+    errors = tt_run[0]
+    for (trim, ratio, direction), (vctrl, error) in errors.items():
+        assert np.max(np.abs(error)) <= pump_current.LIMIT, (trim, ratio, direction)
 
 
 def test_seeds_move_the_pump_current_at_tt(tmp_path):
@@ -50,6 +71,48 @@ def test_seeds_move_the_pump_current_at_tt(tmp_path):
 
 
 # MEASUREMENT
+
+def test_trim_ratio_of_the_codes():
+    assert pump_current.trim_ratio(40) == 1.0
+    assert pump_current.trim_ratio(4) == pytest.approx(0.55)
+    assert pump_current.trim_ratio(104) == pytest.approx(1.8)
+    assert pump_current.trim_ratio(0) == 0.5 and pump_current.trim_ratio(127) == pytest.approx(2.0875)
+    for bad in (-1, 128, 4.0, "40"):
+        with pytest.raises(ValueError):
+            pump_current.trim_ratio(bad)
+
+
+def test_trim_transfer_known_answer_and_order():
+    units = {40: np.full(3, 2.5e-6), 4: np.full(3, 2.5e-6 * 0.55 * 1.02), 104: np.full(3, 2.5e-6 * 1.8 * 0.97)}
+    transfer = pump_current.trim_transfer(units)
+    assert transfer[40] == pytest.approx(0.0, abs=1e-12)
+    assert transfer[4] == pytest.approx(0.02) and transfer[104] == pytest.approx(-0.03)
+    # a trim read as its neighbour twice as large is a factor of two off
+    doubled = pump_current.trim_transfer({40: units[40], 104: 2 * units[104]})
+    assert doubled[104] == pytest.approx(2 * 0.97 - 1)
+    reordered = pump_current.trim_transfer(dict(reversed(list(units.items()))))
+    assert reordered == pytest.approx(transfer)
+
+
+@pytest.mark.parametrize("units", [
+    {4: np.full(3, 1e-6)},
+    {40: np.zeros(3), 4: np.full(3, 1e-6)},
+    {40: np.full(3, 2.5e-6), 4: np.array([1e-6, np.nan])},
+    {40: np.full(3, 2.5e-6), 4: np.zeros(0)},
+])
+def test_trim_transfer_refuses_missing_or_garbled(units):
+    with pytest.raises(ValueError):
+        pump_current.trim_transfer(units)
+
+
+def test_ratio_list_holds_ratios_and_trims():
+    text = pump_current.ratio_list((14, 18), (4, 104))
+    assert text.splitlines() == ["compose ratios values 14 18", "compose trims values 4 104"]
+    with pytest.raises(ValueError):
+        pump_current.ratio_list((14,), (128,))
+    with pytest.raises(ValueError):
+        pump_current.ratio_list((20,), (40,))
+
 
 def test_codes_are_ratio_less_four():
     assert pump_current.codes(14) == [0, 1, 0, 1]
@@ -108,10 +171,13 @@ def test_worst_refuses_missing_or_garbled(errors):
 
 def test_mismatch_known_answer():
     vctrl = np.array([0.2, 0.35, 0.5])
-    errors = {(16, "up"): (vctrl, np.array([0.0, -0.01, 0.0])),
-              (16, "dn"): (vctrl, np.array([0.0, 0.01, 0.0]))}
-    assert pump_current.mismatch_at(errors, 16, 0.35) == pytest.approx(0.02)
-    assert pump_current.mismatch_at(errors, 16, 0.2) == pytest.approx(0.0)
+    errors = {(40, 16, "up"): (vctrl, np.array([0.0, -0.01, 0.0])),
+              (40, 16, "dn"): (vctrl, np.array([0.0, 0.01, 0.0])),
+              (104, 16, "up"): (vctrl, np.array([0.0, 0.0, 0.0])),
+              (104, 16, "dn"): (vctrl, np.array([0.0, -0.03, 0.0]))}
+    assert pump_current.mismatch_at(errors, 40, 16, 0.35) == pytest.approx(0.02)
+    assert pump_current.mismatch_at(errors, 40, 16, 0.2) == pytest.approx(0.0)
+    assert pump_current.mismatch_at(errors, 104, 16, 0.35) == pytest.approx(-0.03 / 0.985)
 
 
 def test_gain_change_known_answer():
