@@ -581,13 +581,15 @@ def nodeset(table, running=False):
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in chosen.items())
 
 
-def find_guess(bench, band, vctrl, ratio, icp):
+def find_guess(bench, band, vctrl, ratio, icp, trim=NOMINAL_TRIM):
     """Operating point of the nominal deck in mode 2 at vctrl, or at the nearest nudge of it
     where none is found there. Returns the nudge."""
     for nudge in GUESS_NUDGES:
         stimulus, _ = pump_stimulus(bench.corner.vdd, [0.0], band, vctrl + nudge, ratio, icp,
-                                    False, stop=GUESS_STOP)
+                                    False, stop=GUESS_STOP, trim=trim)
         name = f"operating_point_{1e3 * nudge:+.0f}mV"
+        if trim != NOMINAL_TRIM:
+            name += f"_trim_{trim}"
         try:
             bench.run(name, stimulus, starts=STARTS)
         except SimulationError as error:
@@ -806,17 +808,24 @@ def main():
 
     # TRIM ENDS
     # The worst seed of trim 40 stands for the seeds at both ends, each at its own zero there.
+    # Each end takes an operating point of its own as the guess: the one of trim 40 left seed 3
+    # at trim 4 to the second start at tt.
     ends = {}
+    nominal_guess = bench.guess
     for trim in TRIM_ENDS:
         start_cpu = bench.cpu
+        find_guess(bench, band, vctrl, RATIO, ICP, trim)
         end_zero, end_skew, _ = search_zero(bench, f"offset_trim_{trim}", zero - skew,
                                             SEARCH_SPAN, band, vctrl, RATIO, ICP, points=3,
                                             cycles=SEARCH_CYCLES, trim=trim)
+        zero_cpu = bench.cpu
         end_spur, _, end_half, record = spur_run(bench, f"spur_trim_{trim}", end_zero - end_skew,
                                                  band, vctrl, kvco, trim=trim,
                                                  fine=TRIM_FINE_STEP)
-        print(f"  trim {trim}: zero-charge offset {end_zero * ps:.2f} ps, spur run: {record}",
-              file=sys.stderr)
+        print(f"  trim {trim}: zero-charge offset {end_zero * ps:.2f} ps "
+              f"({zero_cpu - start_cpu:.0f} s CPU), spur run: {record}, "
+              f"{bench.cpu - zero_cpu:.0f} s CPU", file=sys.stderr)
+        seed_cpu = bench.cpu
         end_seed_zero, end_seed_skew, _ = search_zero(
             bench, f"seed_{SEEDS[worst]:02d}_trim_{trim}", values[worst] - skews[worst],
             SEED_SPAN, band, vctrl, RATIO, ICP, points=2, cycles=SEED_CYCLES,
@@ -825,12 +834,13 @@ def main():
             bench, f"spur_seed_{SEEDS[worst]:02d}_trim_{trim}", end_seed_zero - end_seed_skew,
             band, vctrl, kvco, netlists[worst], trim=trim, fine=TRIM_FINE_STEP)
         print(f"  trim {trim}, seed {SEEDS[worst]}: zero-charge offset {end_seed_zero * ps:.2f} ps, "
-              f"spur run: {record}", file=sys.stderr)
+              f"spur run: {record}, {bench.cpu - seed_cpu:.0f} s CPU", file=sys.stderr)
         print(f"  trim {trim}: spur {end_spur:.2f} dBc nominal, {end_seed_spur:.2f} dBc at seed "
               f"{SEEDS[worst]}, at half the reference {end_half:.2f} and {end_seed_half:.2f} dBc, "
               f"{bench.cpu - start_cpu:.0f} s CPU", file=sys.stderr)
         ends[trim] = {"zero": end_zero, "seed_zero": end_seed_zero, "spur": end_spur,
                       "seed_spur": end_seed_spur, "half": worse_spur(end_half, end_seed_half)}
+    bench.guess = nominal_guess
     print(f"  {bench.cpu:.0f} s CPU in all", file=sys.stderr)
     print("  runs repeated from another start: " + (", ".join(bench.restarts) or "none"),
           file=sys.stderr)

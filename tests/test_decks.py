@@ -11,6 +11,7 @@ import cycles
 import deck_scan
 import divider
 import hand
+import level_source
 import loop
 import ngspice
 import osc
@@ -27,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 DECKS = ("osc", "divider", "divider_ring", "loop", "pump", "cycles", "pfd_check", "pfd_reset",
-         "pump_current", "cancel", "qdac", "qsense")
+         "pump_current", "cancel", "qdac", "qsense", "vcal")
 SHARED = ("corner.sp", "cells.sp")  # written into every run folder, no default in benches/
 COPIED = ("modulator.sp", "cancel_logic.sp")  # committed includes that a driver copies into its run folder
 
@@ -198,8 +199,10 @@ DRIVERS = {
         ngspice.HandCorner("tt", folder, cells=("vco", "bias", "clkbuf", "div"))),
     "osc extremes": lambda corner, folder, patch: osc_extremes.measure("ss_0.665V_-40C_rc1.2", folder),
     "qsense": lambda corner, folder, patch: qsense.Bench(corner).run("probe", [20e-6], 0.35),
+    "level source": lambda corner, folder, patch: level_source.measure("tt", folder),
 }
-DECK_OF = {"pump ring": "pump", "pump seed": "pump", "tuning": "osc", "osc extremes": "osc"}
+DECK_OF = {"pump ring": "pump", "pump seed": "pump", "tuning": "osc", "osc extremes": "osc",
+           "level source": "vcal"}
 
 
 @pytest.mark.parametrize("driver", sorted(DRIVERS))
