@@ -32,23 +32,26 @@ Namp_load iamp iamp 0 0 nmos_lvt l=40n nfin=32 asej={32*1.458e-15} adej={32*1.45
 Cw_unit_load_source unit_load_source 0 {wload}
 
 * LEVEL SOURCE AND FILTER
-Xvcal hold cal_low cal_high ical vmid vctrl vzero vdd_cal 0 vcal
+* Vctrl_sense and Vzero_sense read what the level source drives into each filter node.
+Xvcal hold cal_low cal_high ical vmid vctrl_out vzero_out vdd_cal 0 vcal
+Vctrl_sense vctrl_out vctrl 0
+Vzero_sense vzero_out vzero 0
 Xlpf vctrl vzero 0 lpf
+Cw_vctrl_out vctrl_out 0 {wload}
+Cw_vzero_out vzero_out 0 {wload}
 
-* RELEASED COPY
-* A second level source, released throughout, has both outputs held at one voltage, which the
-* last sweep moves over the control window to read what its switches leak into each filter
-* node. Its own switch keeps it off ical.
-Xvcal_released 0 0 0 ical vmid leak_ctrl leak_zero vdd 0 vcal
-Vleak_ctrl leak leak_ctrl 0
-Vleak_zero leak leak_zero 0
-Vleak leak 0 {vdd/2}
-Cw_leak leak 0 {wload}
+* LEAKAGE PROBE
+* Open until the last sweep, which ties both filter nodes to Vforce to read what the released
+* outputs leak into them over the control window.
+Vforce force 0 {vdd/2}
+Rforce_ctrl force vctrl 1e15
+Rforce_zero force vzero 1e15
+Cw_force force 0 {wload}
 
 * Released at the start, the filter sits at the bottom of the control window.
 .ic v(vctrl)=0.2 v(vzero)=0.2
 * At tt a 2 ns step stopped the transient on "Timestep too small" as the amplifier powered up.
-.options method=trap rshunt=1e10
+.options method=trap
 .csparam entry={entry}
 .csparam window={window}
 .csparam step={step}
@@ -135,10 +138,14 @@ print i_hold i_released
 
 * LEAKAGE RELEASED
 * The current that each released output draws out of its filter node, from 0.2 V to vdd - 0.2 V
+alter rforce_ctrl = 1
+alter rforce_zero = 1
 let top = $supply - 0.2 + 0.001
 set top = $&top
-dc vleak 0.2 $top 0.025
-wrdata vcal_leakage.txt i(vleak_ctrl) i(vleak_zero)
+dc vforce 0.2 $top 0.025
+let drawn_ctrl = -i(vctrl_sense)
+let drawn_zero = -i(vzero_sense)
+wrdata vcal_leakage.txt drawn_ctrl drawn_zero
 let entry = $entry
 let window = $window
 print entry window
