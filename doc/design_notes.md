@@ -2238,6 +2238,120 @@ Set before the design of the calibration, the clock at every legal extreme and t
 | planted fault of the calibration, model bench rerun at five corners | 30 CPU-minutes |
 | the whole `.ci/run` | 180 CPU-minutes on 8 cores |
 
+### Level source and pump trim
+
+The analog side of the calibration is a 7-bit trim of the pump's unit in the bias block, an untrimmed copy of the unit (ical) for the level source, and the level source itself (spice/vcal.sp). While hold is high it drives both filter nodes, vctrl and vzero, to vmid, vmid − ΔV or vmid + ΔV. The pump's old hold switch to vmid is gone, so the pump now only steers both currents into dump in hold, and the filter exposes vzero as a port.
+
+#### Trim of the pump's unit
+
+iu carries (40 + c)/80 of 8 Iu for the code c = trim[6:0]. The copy is a base of 40 fins and legs of 1 to 64 fins, each on its own source resistor at the density of the 80-fin reference (8 kΩ on the base, 320 kΩ/nfin on a leg), so the copies keep the reference's 80 mV of degeneration. Each drain has an lvt switch with as many fins as its copy, driven by an inverter of its bit, and the base has one that is always on, so that base and legs see the same drop. A leg that is off runs into vss through a 1-fin rvt switch. ical is an 80-fin copy of the reference, 8 Iu at every trim, without a switch of its own: the level source's input switch takes the place of one.
+
+The trim's transfer, Iu at a code over Iu at code 40, against t (`python3 benches/pump_current.py --corner CORNER` on 1b37ff0, schematic):
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| code 4 (t = 0.55) | +0.51 % | +0.63 % | +0.41 % | +1.00 % | +0.36 % |
+| code 104 (t = 1.8) | −1.34 % | −1.54 % | −1.00 % | −3.44 % | −0.76 % |
+
+What remains is the copies' drain voltage. The pump's unit diode drops 0.11·t V on its source resistor, so iu sits at 0.27 V at code 4 and 0.44 V at code 104 at tt, and the copies lose Vds as t rises. At a fixed code the bias alone gave 1.9 % less current from 0.27 to 0.44 V at tt and 4.3 % less from 0.27 to 0.42 V at ss_hot_rlow (scratch DC sweep of iu's voltage).
+
+#### Level source
+
+ical enters through an 80-fin lvt switch like the trim's, so the bias copies of ical and iu sit at the same drain voltage at code 40, into a copy of the pump's unit diode (1,024 fins, l=480n, 5.5 kΩ). A two-stage amplifier holds its inverting input inn at vmid, and Rcal (30 kΩ, an ideal resistor of the filter's kind) runs from its output to inn. A fixed source of Iu and two switched sinks of Iu sit on inn, so the output is vmid − Iu·Rcal with both sinks off (cal_low), vmid with one and vmid + Iu·Rcal with both (cal_high). The difference of the two levels, 2·Iu·Rcal, rests on the two sinks alone, which copy the unit diode as the pump's fixed copy does (128 fins on 44 kΩ, 0.11 V). The fixed source (a turn through a 32-fin PMOS diode on 40 kΩ) and the amplifier's offset move all three levels together and only shift vmid by a few millivolts. The amplifier's input takes no current from the vmid divider.
+
+- **Amplifier.** The pump's dump amplifier at the same densities: a 60-fin slvt pair on a 2 Iu tail, 48-fin loads, and an output stage of 32 Iu (1,536-fin PMOS, 512-fin sink), whose pole into C1 + C2 we put near 36 Mrad/s at ss_hot by hand. Cmiller of 2.4 pF with 1 kΩ puts the crossover near 15 Mrad/s there, also by hand. The level difference carries the loop gain's A/(1 + A), so a one-stage amplifier was not tried.
+- **Outputs.** A 48 + 48-fin lvt transmission gate drives vzero (C1) and a 12 + 12-fin one drives vctrl, so neither level settles through R1. The feedback is taken before the switches.
+- **Released.** The input switch takes ical off, every gate line goes to its rail, and an 8-fin slvt switch holds the output at vmid, which keeps the gates of every off switch beyond both its terminals. The supply current then falls to leakage.
+
+ΔV = Iu·Rcal follows Iu·rscale, as Iu·R1 does. Figures from the schematic, `python3 benches/level_source.py` on 6ed00f3 (benches/vcal.sp with the bias block and the filter, one core, other work on the machine):
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| vmid − ΔV, vmid, vmid + ΔV (V) | 0.2754, 0.3504, 0.4253 | 0.2654, 0.3323, 0.3992 | 0.2895, 0.3685, 0.4477 | 0.2541, 0.3302, 0.4064 | 0.2959, 0.3694, 0.4430 |
+| vmid of the bias (V) | 0.3500 | 0.3314 | 0.3680 | 0.3290 | 0.3692 |
+| ΔV (mV), the same at codes 4 and 104 to 0.14 % | 74.94 | 66.87 | 79.08 | 76.19 | 73.59 |
+| least margin to the control window (mV) | 74.7 | 65.4 | 87.3 | 54.1 | 92.0 |
+| time to 1 % of ΔV on both nodes: entry from 0.2 V, to the low level, to the high level, back to vmid (ns) | 144, 139, 124, 138 | 186, 260, 214, 257 | 96, 72, 71, 71 | 120, 117, 129, 117 | 213, 156, 157, 152 |
+| supply in hold (µA), released (nA) | 123.3, 82 | 96.5, 3,601 | 162.1, 7.5 | 159.6, 3,608 | 103.0, 7.5 |
+| released, drawn from vctrl and vzero together within 0.1 V of vmid, and at worst over the window (pA) | 75, 113 | 272, 542 | 101, 180 | 277, 548 | 101, 181 |
+| CPU (s) | 11.2 | 11.5 | 13.3 | 11.8 | 12.3 |
+
+- Every level settles within 260 ns, half of CAL_SETTLE (512 ns), slowest at ss_hot where Iu is lowest and C1 + C2 is 20 % high. The steps down overshoot by 2.0 to 3.0 % of their size (1.47 mV at 200 ns at ss_hot) and the step up by 0.2 to 0.4 %, so the 1 % settling is the overshoot's return.
+- Released at 125 °C the block draws 3.6 µA, the output stage's leakage, which runs through the holding switch into vmid. vmid serves nothing while hold is low.
+- The released leakage into the filter, 0.28 nA within 0.1 V of vmid at ss_hot, would move the lock point by about 0.04 ps against a 30 µA pump. The pump's old hold switch (24 lvt fins from vctrl to vmid) leaked 0.03 to 0.12 nA over the window at ss_hot in a scratch DC run on the first cut, with a 10 GΩ shunt on every node. No bench with the level source measures the static error or the spur, because the pump bench holds the detector, pump and filter without it.
+
+The count difference D = 2·Kvco·ΔV·W/(R·f_ref) with W = 640, estimated from ΔV above, the band the search picks for each integer ratio (the pump bench's band frequencies at vmid, on a line in period) and that band's Kvco at vmid from the tuning table above (ring of 9186cf5). These are estimates; the model bench counts the corner's own ring.
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| least D over N = 14 to 18 (bands) | 103.6 (3 to 7) | 80.6 (2 to 6) | 116.9 (4 to 7) | 78.0 (7 to 13) | 115.3 (0 to 3) |
+| D at the lowest Kvco of bands 2 to 15 and R = 18 | 56 | 44 | 64 | 57 | 45 |
+
+#### Pump at the trim's ends
+
+The calibration runs the pump from t = 0.55 to 1.8 with N = 14 to 18, so the pump current reaches 1.8 × 18 = 32.4 Iu, 81 µA at tt and 104 µA at ss_hot_rlow. The dump amplifier's sink of 16 iamp (32 Iu) no longer covered the up current it takes, so it is now 24 iamp (768 fins from a 96-fin reference through a stage of 3 iamp, Nsource 2,304 fins at the loads' density). benches/pump_current.py sweeps codes 4, 40 and 104, and benches/pump.py adds the spur at codes 4 and 104 for the nominal netlist and the worst seed of code 40, each at its own zero-charge offset and from an operating point at that code.
+
+Pump current against t·N·Iu, the worst over N = 14 to 18, both directions and the control window, and the widest span over the window (`python3 benches/pump_current.py --corner CORNER` on 1b37ff0, schematic, limit 5 %):
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| code 4 | +5.45 % (N 14 up) | +11.60 % (N 14 up) | +3.90 % | +8.25 % (N 14 up) | +4.98 % |
+| code 40 | −1.20 % | +4.89 % | −1.44 % | −4.16 % | +1.23 % |
+| code 104 | −15.88 % (N 18 up) | −12.75 % (N 18 up) | −16.02 % (N 18 up) | −27.68 % (N 18 up) | −7.70 % (N 18 up) |
+| widest span over the window at codes 4, 40, 104 | 0.90, 0.81, 0.97 % | 1.79, 2.12, 3.03 % | 0.65, 0.52, 0.55 % | 2.31, 3.65, 4.63 % | 0.67, 0.51, 0.43 % |
+| worst dump less vctrl | −0.64 mV | +1.74 mV | −0.49 mV | −1.38 mV | −0.49 mV |
+
+The current stays flat over the window at every code (4.63 % at worst), and the dump amplifier holds dump within 1.74 mV, but the pump's gain against t·N·Iu misses 5 % at both ends of the trim, so this part of the task is not done. The test of the trim's ends at tt stays in tests/test_pump_current.py as a listed miss. Stage by stage at N = 14 and 18 (scratch DC runs with zero-volt sensors in the quarter reference, the feeds and the turn):
+
+| Stage error (%) | tt, code 4, N 14 | tt, code 104, N 18 | ss_hot_rlow, code 104, N 18 | ss_hot, code 4, N 14 |
+|---|---|---|---|---|
+| array legs into the quarter reference | +1.1 | −9.4 | −16.0 | +2.9 |
+| quarter reference to the dn feed | +1.3 | −1.6 | −3.3 | +2.9 |
+| quarter reference to the turn | +1.9 | −2.8 | −6.4 | +3.4 |
+| turn to the up feed | +1.8 | −3.5 | −2.8 | +3.4 |
+| UP, DN in all | +5.1, +2.5 | −15.0, −10.8 | −23.5, −18.8 | +11.1, +5.9 |
+
+- **High end.** The unit diode's 0.11·t V of degeneration reaches 0.2 V, and the array node under the quarter reference falls to 0.195 V at ss_hot_rlow against 0.164 V on the legs' own resistors, so the legs leave saturation. The DAC copies the same diode at its density and degeneration, so its resistor cannot change alone.
+- **Low end.** Every degenerated stage has its diode and its copies at unequal drain voltages, and in weak inversion a drain voltage moves the current through DIBL, divided by the degeneration. At t = 0.55 the degeneration is 0.06 V, and each stage runs 1 to 3 % high, four stages on the up path.
+- **Tried, on scratch copies of the pump:** slvt quarter reference and feeds with their resistors at 0.45 and 0.6 (code 104 at −3 to −13 %, code 4 at +8 to +18 %); cascodes on the array legs and the unit diode, with their gates on iu (the array stage stayed near +1.5 % at code 4 and the high end still failed at ss_hot_rlow); the quarter reference, feeds and turn at l=1.44 µm with three times the fins (no change, so the drain dependence is not one of channel length in these cards).
+- **What would close it (not built).** Stages whose diodes and copies sit at one drain voltage over the whole trim, which needs headroom that 0.665 V does not leave at 32.4 Iu with the present unit diode, or a unit diode with less degeneration and more fins, with the DAC's copies changed with it. The narrower trim that the review found enough (0.57 to 1.4 with seeds) would ease both ends.
+
+Pump bench at the five corners (`signoff sim signoff/bamspreadclock.toml pump --corner CORNER --out build/runs/s3pump.CORNER` on f38f39d, schematic, one core, load average 6 to 9 on 8 cores):
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| spur at code 40, nominal and seed 3 (dBc) | −95.20, −88.70 | −97.27, −91.84 | −97.67, −85.97 | −91.98, −85.83 | −102.2, −97.14 |
+| spur at code 4, nominal and seed 3 (dBc) | −103.3, −95.00 | −104.5, −96.68 | −103.2, −91.44 | −97.50, −89.75 | −105.5, −106.3 |
+| spur at code 104, nominal and seed 3 (dBc) | −96.99, −84.83 | −96.72, −88.16 | −94.92, −79.68 | −93.02, −83.30 | −102.7, −90.29 |
+| spur_dbc (limit −30), the worst of all | −84.83 | −88.16 | −79.68 | −83.30 | −90.29 |
+| zero-charge offset at codes 4, 40, 104, nominal (ps) | −6.59, −7.02, −5.94 | −8.16, −8.43, −7.14 | −3.84, −4.36, −3.97 | −9.60, −9.08, −6.52 | −2.32, −3.59, −3.73 |
+| static_error_ps, worst seed (stretch limit 30) | 21.56 | 24.43 | 18.30 | 20.40 | 21.98 |
+| CPU of the bench, of it the trim's ends (s) | 315, 162 | 250, 125 | 290, 108 | 275, 154 | 269, 144 |
+
+- The spur rises with t, since the worst seed's mismatch charge grows with the current: at code 104 it reads 4 to 6 dB above code 40 and stays 50 dB inside the limit. It is not as before at the top of the trim.
+- The trim's ends took 0.8 to 1.3 times the rest of the bench in the same runs, which took 1.3 to 1.8 times their CPU in the CI run of ffcb605 (93 to 100 s). By that ratio the ends cost about 100 s a corner alone, over the 60 s of the budget. A 3 ps grid on their spur runs, against 1.5 ps at code 40, took their spur 0.4 dB higher and their CPU 37 % lower in one scratch pair at tt; coarser grids and steps saved nothing. At ss_hot_rlow and ff_cold_rhigh the trim's spur runs needed the second start.
+- Seed 3 is the worst at every corner, where the runs before had seed 2 at tt. The removed hold switch was a device of the pump, so every later draw in netlist order moved. With a dummy device in its place the tt bench on f7206be gave 17.01 ps at seed 2, mean −7.32 ps and 3σ 18.63 ps, against 17.1 ps, −7.30 and 18.66 ps before, so the new figures are other draws and no change of the design.
+
+Cycles bench after the amplifier change (`signoff sim ... cycles --corner CORNER` on 1b37ff0 at tt and 6ed00f3 elsewhere): count and correction 0 at all five corners, power_mw 2.273 at tt (2.215 before, the larger sink), and 1.773, 3.012, 2.629 and 1.964 mW at ss_hot, ff_cold, ss_hot_rlow and ff_cold_rhigh. qdac bench at tt on 6ed00f3: dac_inl 0.623 LSB.
+
+#### Benches on the first cut
+
+On f7206be, the trim at code 40 and the level source released, at tt (`signoff sim signoff/bamspreadclock.toml pump|cycles|qdac --corner tt --out build/runs/BENCH.tt`), against the CI run of ffcb605: reference_spur −89.16 dBc (−88.02), static_phase_error 21.9 ps (17.1, other draws as above), power 2.215 mW (2.215), count and correction 0 (0), dac_inl 0.6257 LSB (0.6212). The pump current at code 40 read −1.20 to +1.15 % over the window at tt, as before.
+
+#### Design failures
+
+- **Off trim legs leaked into iu.** With an off leg's drain left floating, its switch sat at Vgs = 0, and at 125 °C the off legs put 2 to 4 % of iu into it (+5.0 % at code 4 and +2 % at code 40 at ss_hot). The off legs now run into vss, which reverse-biases their switches.
+- **Timestep too small in the level source's deck.** At tt a 2 ns step stopped the transient as the amplifier powered up. The deck steps at 0.5 ns.
+- **Released output held too weakly.** A 2-fin lvt switch to vmid let the released output sit 42 mV above vmid at ss_hot, against the output stage's leakage. 8 slvt fins hold it within 14 mV.
+- **slvt output switches.** Released, 32 + 8 slvt fins leaked up to 2.2 nA into the filter at the top of the window at ss_hot. lvt switches of 48 + 12 fins leak 0.8 nA there and settle the levels in the same time.
+- **A released copy in the deck moved vmid.** A second level source in the deck, released to read the leakage, pushed its 3.6 µA of output leakage into vmid at 125 °C and raised the levels by 9 mV. The deck reads the leakage on its own level source through sensors in its outputs.
+- **The pump's gain at the trim's ends.** Open, see above.
+
+#### Not done
+
+- The model bench stops at tt with "no subcircuit lpf with two ports in the netlist" (`signoff sim signoff/bamspreadclock.toml model --corner tt` on 6ed00f3), because model/blocks.py reads the filter as a two-port cell. Two tests in tests/test_model_decks.py are listed misses for the same reader, and the model bench's hold-switch sweep (benches/model_pump_dc.sp) has no hold switch left to read. The loop bench runs the same script and was not run.
+- The calibrated loop was not run on transistors.
+
 ## CI run time
 
 ### Runs of 91bf962 and ffcb605 with the 7 ps step and the shared-line DAC
