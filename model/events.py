@@ -74,15 +74,19 @@ class LoopModel:
     falling edge half a period later, exact between events as the pump's current is. Hold
     steers it away with the pump. vctrl is recorded at every falling edge, so the window from
     fall n - 1 to fall n holds the pump pulse and the DAC pulse of cycle n.
+
+    In hold the level source drives vctrl and vzero each to fit.level(level) with the time
+    constant fit.tau_cal. The pump's current, its measured charge correction and the DAC's
+    charge all scale by fit.trim_scale(trim), since the DAC copies the pump's unit.
     """
 
     def __init__(self, fit, band, vctrl, icp, hold=False, running=True, ref_start=0.0,
-                 vzero=None, bias=None, phase=0.0, dac=None, dac_start=DAC_START):
+                 vzero=None, bias=None, phase=0.0, dac=None, dac_start=DAC_START, level=0,
+                 trim=None):
         self.fit = fit
         self.c1, self.c2, self.r1 = fit.c1, fit.c2, fit.r1
         self.ctotal = self.c1 + self.c2
         self.tau = self.r1 * self.c1 * self.c2 / self.ctotal
-        self.tau_hold = (self.r1 + fit.r_hold) * self.c1
         self.period = 1.0 / fit.f_ref
         self.skew = fit.up_delay - fit.dn_delay
         self._bands = [_Band(fit, b) for b in range(BANDS)]
@@ -95,6 +99,9 @@ class LoopModel:
         self.icp = int(icp)
         fit.pump_current(self.icp)
         self.hold = bool(hold)
+        self.held_at = fit.level(level)  # V, the level source's target
+        self.trim = fit.trim_fit if trim is None else int(trim)
+        self.trim_scale = fit.trim_scale(self.trim)
         self.running = bool(running)
         self.bias = (1.0 if running else 0.0) if bias is None else float(bias)
         self.phase = float(phase)  # ring cycles since the division in progress began
@@ -146,8 +153,8 @@ class LoopModel:
             raise ModelError(f"band {band} is outside 0 to {BANDS - 1}")
         return band
 
-    def set_controls(self, band=None, icp=None, hold=None, running=None):
-        """Changes codes and modes from now on."""
+    def set_controls(self, band=None, icp=None, hold=None, running=None, level=None, trim=None):
+        """Changes codes and modes from now on; level is -1, 0 or 1 (fit.level)."""
         if band is not None:
             self.band = self._check_band(band)
         if icp is not None:
@@ -159,6 +166,11 @@ class LoopModel:
             if not running:
                 self.bias = 0.0
             self.running = bool(running)
+        if level is not None:
+            self.held_at = self.fit.level(level)
+        if trim is not None:
+            self.trim_scale = self.fit.trim_scale(trim)
+            self.trim = int(trim)
 
     # CURRENT AND TRAJECTORY
 
@@ -167,7 +179,7 @@ class LoopModel:
             return 0.0
         if not (self.up or self.dn):
             return self.dac_current
-        unit = self.fit.pump_current(self.icp)
+        unit = self.fit.pump_current(self.icp) * self.trim_scale
         up_scale, dn_scale = self.fit.scales(self.vctrl)
         pump = unit * ((up_scale if self.up else 0.0) - (dn_scale if self.dn else 0.0))
         return pump + self.dac_current
@@ -175,9 +187,11 @@ class LoopModel:
     def _filter(self, span, current):
         """Filter state (q, d) span seconds from now at a constant current."""
         if self.hold:
-            vmid = self.fit.vmid
-            vzero = vmid + (self.vzero - vmid) * math.exp(-span / self.tau_hold)
-            return self.c2 * vmid + self.c1 * vzero, vmid - vzero
+            level = self.held_at
+            decay = math.exp(-span / self.fit.tau_cal)
+            vctrl = level + (self.vctrl - level) * decay
+            vzero = level + (self.vzero - level) * decay
+            return self.c2 * vctrl + self.c1 * vzero, vctrl - vzero
         settled = current * self.tau / self.c2
         return self.q + current * span, settled + (self.d - settled) * math.exp(-span / self.tau)
 
@@ -210,10 +224,18 @@ class LoopModel:
         exp = math.exp
 
         if self.hold:
-            held = frequency(self.fit.vmid)
+            level, tau_cal = self.held_at, self.fit.tau_cal
+            start = self.vctrl - level
+            # Once vctrl stands within a femtovolt of its level the ring's rate is that of the level.
+            if abs(start) < 1e-15:
+                held = frequency(level)
 
-            def rate(s):
-                return held * (1.0 - gap * exp(-s / tau_bias))
+                def rate(s):
+                    return held * (1.0 - gap * exp(-s / tau_bias))
+            else:
+                def rate(s):
+                    v = level + start * exp(-s / tau_cal)
+                    return frequency(v) * (1.0 - gap * exp(-s / tau_bias))
         else:
             q0, d0, c1, ctotal, tau = self.q, self.d, self.c1, self.ctotal, self.tau
             settled = current * tau / self.c2
@@ -279,6 +301,7 @@ class LoopModel:
         charge = float(charge)
         if not math.isfinite(charge):
             raise ModelError(f"dac({self.dac_index}) gave {charge}, not a finite charge")
+        charge *= self.trim_scale
         self.dac_charges.append(charge)
         self.dac_on = True
         self.dac_current = charge / (self.period / 2 - self.dac_start)
@@ -325,7 +348,7 @@ class LoopModel:
         self.up = self.dn = False
         self.reset_at = None
         if not self.hold:
-            extra = self.fit.charge_correction(error, self.icp, self.vctrl)
+            extra = self.fit.charge_correction(error, self.icp, self.vctrl) * self.trim_scale
             self.q += extra
             self.d += extra / self.c2
 

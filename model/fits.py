@@ -8,6 +8,13 @@ BANDS = 16
 F_REF = 250e6
 REQUIRED = ("corner", "vdd", "vctrl", "band_hz", "i_unit", "r1", "c1", "c2", "reset_width")
 RESIDUAL = 0.01  # largest share by which a band's polynomial may miss its own points
+TRIM_CODES = 128
+TRIM_BASE = 40  # fins always on; a code c switches on c more of the 80-fin reference's
+
+
+def ideal_trim():
+    """The pump unit's trim t(c) = (40 + c) / 80 for every 7-bit code c."""
+    return (TRIM_BASE + np.arange(TRIM_CODES)) / 80.0
 
 
 class FitError(ValueError):
@@ -28,7 +35,11 @@ class Fit:
     i_up(v) = (icp + 4) i_unit up_scale(v) into the filter while up is set, and sinks
     i_dn(v) = (icp + 4) i_unit dn_scale(v) while dn is set; up and dn rise up_delay and dn_delay
     after their edges and fall reset_width after both are set. The filter is R1 in series with C1,
-    beside C2. In hold the pump is steered away and the control is held at vmid through r_hold.
+    beside C2. In hold the pump is steered away, and the level source drives both vctrl and the
+    R1 to C1 node to vmid, or to vmid - delta_v and vmid + delta_v for the calibration's counts,
+    relaxing with tau_cal. r_hold is the measured hold switch, which the model no longer uses.
+    The pump's unit scales with its trim code c as trim_ratio[c] / trim_ratio[trim_fit], where
+    trim_fit is the code at which i_unit and the charge table were measured.
     """
 
     corner: str
@@ -49,6 +60,10 @@ class Fit:
     window: tuple = (0.2, None)  # V, None for vdd - 0.2
     vmid: float = None  # V, default vdd / 2
     r_hold: float = 2e3  # ohm, hold switch
+    delta_v: float = 0.07  # V, calibration levels either side of vmid
+    tau_cal: float = 60e-9  # s, level source's settling of vctrl and the R1 to C1 node
+    trim_ratio: np.ndarray = None  # t(c) for codes 0 to 127, default (40 + c) / 80
+    trim_fit: int = TRIM_BASE  # code at which the pump was measured
     bias_tau_hold: float = 20e-9  # s, ring bias settling with its filter shorted
     bias_tau_open: float = 8e-6  # s, ring bias settling through its 20 kHz filter
     f_ref: float = F_REF  # Hz
@@ -75,7 +90,8 @@ class Fit:
             if value.shape != self.vctrl.shape or np.any(value <= 0):
                 raise FitError(f"{name} must be positive on the vctrl grid")
             setattr(self, name, value)
-        for name in ("vdd", "i_unit", "r1", "c1", "c2", "f_ref", "bias_tau_hold", "bias_tau_open"):
+        for name in ("vdd", "i_unit", "r1", "c1", "c2", "f_ref", "bias_tau_hold", "bias_tau_open",
+                     "delta_v", "tau_cal"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
                 raise FitError(f"{name} must be a positive number, not {value!r}")
@@ -83,6 +99,7 @@ class Fit:
             raise FitError(f"reset_width {self.reset_width} s is not inside a reference period")
         if self.vmid is None:
             self.vmid = self.vdd / 2
+        self._check_trim()
         if self.charge_vctrl is None:
             self.charge_vctrl = self.vmid
         self.measured_bands = (list(range(BANDS)) if self.measured_bands is None
@@ -147,6 +164,33 @@ class Fit:
         """UP and DN current scales at control voltage v."""
         return (float(np.interp(v, self.vctrl, self.up_scale)),
                 float(np.interp(v, self.vctrl, self.dn_scale)))
+
+    # TRIM AND CALIBRATION LEVELS
+
+    def _check_trim(self):
+        ratio = ideal_trim() if self.trim_ratio is None else np.asarray(self.trim_ratio, dtype=float)
+        if ratio.shape != (TRIM_CODES,) or not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+            raise FitError(f"trim_ratio must be {TRIM_CODES} positive values, one a code")
+        self.trim_ratio = ratio
+        if isinstance(self.trim_fit, bool) or not isinstance(self.trim_fit, (int, np.integer)) \
+                or not 0 <= self.trim_fit < TRIM_CODES:
+            raise FitError(f"trim_fit {self.trim_fit!r} is not a code from 0 to {TRIM_CODES - 1}")
+        self.trim_fit = int(self.trim_fit)
+        if not 0 < self.vmid - self.delta_v < self.vmid + self.delta_v < self.vdd:
+            raise FitError(f"vmid +- delta_v ({self.vmid:.3f} +- {self.delta_v:.3f} V) leaves "
+                           "the supply")
+
+    def trim_scale(self, code):
+        """Pump unit at trim code over the unit that the fit measured."""
+        if isinstance(code, bool) or not 0 <= int(code) < TRIM_CODES or int(code) != code:
+            raise FitError(f"trim code {code!r} is outside 0 to {TRIM_CODES - 1}")
+        return float(self.trim_ratio[int(code)] / self.trim_ratio[self.trim_fit])
+
+    def level(self, step):
+        """Voltage (V) that the level source holds for step -1 (cal_low), 0 or +1 (cal_high)."""
+        if step not in (-1, 0, 1):
+            raise FitError(f"level step {step!r} is not -1, 0 or 1")
+        return self.vmid + step * self.delta_v
 
     # MEASURED CHARGE AGAINST PHASE
 

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import resource
+import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
@@ -24,18 +25,27 @@ import measure  # noqa: E402
 SOURCES = [ROOT / "rtl" / name for name in (
     "sscg_ctrl.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv",
     "gray_count.sv", "synchronizer.sv", "ratio_ramp.sv", "spread_profile.sv", "dsm2.sv",
-    "qcancel.sv")]
+    "qcancel.sv", "gain_calibration.sv", "gain_trim.sv")]
 TOP = "sscg_ctrl"
 ONE = 1 << 20
 
 # REGISTERS
-CTRL, NINT, FRAC, STATUS, CANCEL, GAIN = range(6)
+CTRL, NINT, FRAC, STATUS, CANCEL, GAIN, TRIM = range(7)
 ENABLE, SPREAD, MODE, PAIR = 1, 2, 4, 8
-LOCK, LOL, CAL_FAIL, REFUSED = 1, 2, 4, 8
+LOCK, LOL, CAL_FAIL, REFUSED, TRIM_LIMIT = 1, 2, 4, 8, 128
 CANCEL_ENABLE, FREEZE, STEP_SHIFT, STEP_RESET = 1, 2, 4, 4
 GAIN_MASK, GAIN_LIMIT = 0x1FF, 1 << 16
 GAIN_MIN, GAIN_MAX = 128, 384  # 0.5 and 1.5
-STATES = ("off", "hold", "search", "lock_wait", "locked", "failed")
+TRIM_MASK, TRIM_FORCE, DIFFERENCE_SHIFT = 0x7F, 0x80, 16
+TRIM_RESET = 40
+STATES = ("off", "hold", "search", "lock_wait", "locked", "failed", "calibrate")
+
+# GAIN CALIBRATION
+KINDS = ("integer", "fixed", "spread", "pair")  # the code of each is its index
+CAL_SETTLE, CAL_WINDOW = 128, 640  # ref cycles, the RTL's own parameters
+TRIM_BENCH = ROOT / "model" / "gain_trim_bench.sv"
+TRIM_SOURCES = [ROOT / "rtl" / "gain_trim.sv"]
+COUNT_LAG = 3  # ref edges from a fb count's sample to the count the calibration reads
 
 # CLOCKS
 FB_HIGH_FS = 400_000  # the divider's output pulse
@@ -83,6 +93,42 @@ def cancel_word(enable=True, freeze=False, step=STEP_RESET):
     return (CANCEL_ENABLE if enable else 0) | (FREEZE if freeze else 0) | int(step) << STEP_SHIFT
 
 
+def trim_word(code, force=True):
+    """A TRIM register write: the forced code and the force bit."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= TRIM_MASK:
+        raise ValueError(f"trim code {code!r} does not fit 7 bits")
+    return code | (TRIM_FORCE if force else 0)
+
+
+def read_trim(word):
+    """Applied code, force bit and count difference D (signed) of a TRIM register read."""
+    difference = (word >> DIFFERENCE_SHIFT) & 0x3FF
+    if difference >= 0x200:
+        difference -= 0x400
+    return word & TRIM_MASK, bool(word & TRIM_FORCE), difference
+
+
+def channel_kind(frac=0, spread=False, fractional=None, pair=False):
+    """Kind of a channel (KINDS) as the sequencer decodes it, with configure()'s defaults."""
+    fractional = (frac != 0 and not pair) if fractional is None else fractional
+    return "pair" if pair else "integer" if not fractional else "spread" if spread else "fixed"
+
+
+def trim_arithmetic(count_low, count_high, nint, k_mode):
+    """The trim code c = round(K / (D N)) - 40 with D = count_high - count_low, rounded half
+    up and clamped to 0 to 127, as (code, limit, D). D <= 0 gives code 127 with the limit."""
+    for name, value in (("count_low", count_low), ("count_high", count_high), ("nint", nint),
+                        ("k_mode", k_mode)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise ValueError(f"{name} {value!r} is not a count")
+    difference = int(count_high) - int(count_low)
+    if difference <= 0 or nint == 0:
+        return 127, True, difference
+    product = difference * int(nint)
+    code = (2 * int(k_mode) + product) // (2 * product) - TRIM_RESET
+    return min(max(code, 0), 127), not 0 <= code <= 127, difference
+
+
 class BusOperation:
     def __init__(self, address, data=None):
         self.address = address
@@ -97,8 +143,9 @@ class Harness:
 
     clk_ref rises at the model's own reference edges. clk_fb rises at each fb edge that the
     model gives, dividing by 14 + nsel + the mod bit launched fit.latency divisions earlier.
-    band, icp, hold and pd go into the model at every clk_ref edge; the ring runs only while
-    pd is low. stop_ring stops it whatever pd says, and force_hold keeps the loop open.
+    band, icp, hold, pd, trim and the calibration levels (cal_low, cal_high) go into the model
+    at every clk_ref edge; the ring runs only while pd is low. stop_ring stops it whatever pd
+    says, and force_hold keeps the loop open. Every fb edge's time is kept in fb_times_fs.
 
     The cancellation DAC puts dac_code * i_unit T_ref / 16 * dac_unit into the model in each
     reference cycle, sunk with dac_sign high, from the code that stands at the rising edge.
@@ -141,13 +188,15 @@ class Harness:
         self.nsel = 1
         self.ratio = 15.0
         self.fb_edges = 0
+        self.fb_times_fs = []
         self.controls = {}
         self.status = {}
         self.changes = {name: [] for name in ("state", "lock", "cal_fail", "lol", "band", "hold",
-                                              "pd", "nsel", "icp")}
+                                              "pd", "nsel", "icp", "trim", "cal_low", "cal_high")}
         self.on_ref = []
         self.on_fb = []
         self.reset_release = None
+        self.calibrations = CalibrationWatch(self)
 
     # TIME
 
@@ -196,9 +245,15 @@ class Harness:
         icp = self._read("icp")
         hold = self._read("hold")
         pd = self._read("pd")
+        trim = self._read("trim")
+        cal_low = self._read("cal_low")
+        cal_high = self._read("cal_high")
+        if cal_low and cal_high:
+            raise HarnessError(f"cal_low and cal_high both high at {self.now * 1e9:.3f} ns")
         running = not pd and not self.stop_ring
         held = bool(hold) or self.force_hold
-        wanted = {"band": band, "icp": icp, "hold": held, "running": running}
+        wanted = {"band": band, "icp": icp, "hold": held, "running": running,
+                  "level": cal_high - cal_low, "trim": trim}
         changed = {key: value for key, value in wanted.items() if self.controls.get(key) != value}
         if changed:
             self.model.set_controls(**changed)
@@ -206,7 +261,8 @@ class Harness:
         state = self._read("state", self.dut.control.state)
         self.status = {"state": state, "lock": self._read("lock"),
                        "cal_fail": self._read("cal_fail"), "lol": self._read("lol"),
-                       "band": band, "hold": hold, "pd": pd, "icp": icp}
+                       "band": band, "hold": hold, "pd": pd, "icp": icp, "trim": trim,
+                       "cal_low": cal_low, "cal_high": cal_high}
         for name, value in self.status.items():
             self._record(name, value)
         if self.operation is not None and self.operation.started and not self.operation.done:
@@ -275,6 +331,7 @@ class Harness:
         self.nsel = self._read("nsel")
         self._record("nsel", self.nsel)
         self.fb_edges += 1
+        self.fb_times_fs.append(self.now_fs)
         self.mods.append(mod)
         launched = self.mods.popleft()
         for action in self.on_fb:
@@ -450,13 +507,18 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
     if settled is not None and lock_asserted is not None:
         lock_time = max(settled, lock_asserted) - start
     search = harness.first("state", 2, start)
+    calibration = harness.first("state", 6, start)
+    runs = [run for run in harness.calibrations.runs if run["start_s"] >= start]
     return {
         "lock_time_s": lock_time,
         "settle_time_s": since(settled),
         "lock_asserted_s": since(lock_asserted),
         "release_s": since(release),
         "search_start_s": since(search),
+        "calibration_start_s": since(calibration),
         "band": harness.status["band"],
+        "trim": harness.status["trim"],
+        "calibration": runs[-1] if runs else None,
         "cal_fail": bool(harness.status["cal_fail"]),
         "state": harness.state,
         "slips": harness.slips_after(release if release is not None else start),
@@ -468,6 +530,152 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
         "stopped_codes": harness.stopped_codes,
         "fired_codes": harness.fired_codes,
     }
+
+
+# GAIN CALIBRATION
+
+class CalibrationWatch:
+    """Every calibration the RTL runs, as a dict: for each level ("low", "high") the span of
+    ref edges (fs) whose fb counts it differences, the RTL's count and the model's own fb edges
+    over that span; then the RTL's channel integer part, kind, applied code, limit and D.
+
+    The count that the calibration reads at a ref edge is the fb edge count sampled COUNT_LAG
+    edges earlier, so each span is the window's own edges moved back by that lag.
+    """
+
+    IDLE, LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT, MID_SETTLE, ALIGN, FINISHED = range(8)
+
+    def __init__(self, harness):
+        self.runs = []
+        self.state = self.IDLE
+        harness.on_ref.append(self)
+
+    def _edges(self, harness, start, stop):
+        times = harness.fb_times_fs
+        return int(np.searchsorted(times, stop, "left") - np.searchsorted(times, start, "left"))
+
+    def __call__(self, harness):
+        unit = harness.dut.calibration
+        state = harness._read("calibration state", unit.state)
+        sampled = harness.now_fs - COUNT_LAG * harness.period_fs
+        previous, self.state = self.state, state
+        if state == previous:
+            return
+        if state == self.LOW_SETTLE:
+            self.runs.append({"start_s": harness.now, "low": {}, "high": {}, "done": False,
+                              "no_edge": False})
+        if not self.runs:
+            return
+        run = self.runs[-1]
+        if state in (self.LOW_COUNT, self.HIGH_COUNT):
+            run["low" if state == self.LOW_COUNT else "high"]["span_fs"] = [sampled, None]
+        if previous in (self.LOW_COUNT, self.HIGH_COUNT) and state != self.IDLE:
+            level = run["low" if previous == self.LOW_COUNT else "high"]
+            level["span_fs"][1] = sampled
+            level["model"] = self._edges(harness, *level["span_fs"])
+            name = "count_low" if previous == self.LOW_COUNT else "count_high"
+            level["rtl"] = harness._read(name, getattr(unit, name))
+        if state == self.FINISHED:
+            run.update({
+                "done": True,
+                "end_s": harness.now,
+                "no_edge": bool(harness._read("no_edge", unit.no_edge)),
+                "nint": harness._read("nint", unit.nint),
+                "kind": KINDS[harness._read("kind", unit.kind)],
+                "trim": harness._read("trim", unit.trim),
+                "limit": bool(harness._read("limit", unit.limit)),
+                "difference": unit.difference.value.to_signed(),
+            })
+
+
+def calibration_constants(dut):
+    """K of each channel kind, from the parameters of the RTL's gain_trim."""
+    arithmetic = dut.calibration.arithmetic
+    names = {"integer": "K_INTEGER", "fixed": "K_FIXED", "spread": "K_SPREAD", "pair": "K_PAIR"}
+    return {kind: int(getattr(arithmetic, name).value) for kind, name in names.items()}
+
+
+def check_calibration(run, constants):
+    """Problems (strings) of one calibration's record against the model's own counts and the
+    trim arithmetic in Python; an empty list when the RTL agrees."""
+    problems = []
+    if not run["done"] or run["no_edge"]:
+        return [f"the calibration did not finish with both counts: {run}"]
+    counts = {}
+    for name in ("low", "high"):
+        level = run[name]
+        if level.get("rtl") is None or level.get("model") is None:
+            return [f"no {name} count in {run}"]
+        if level["rtl"] != level["model"]:
+            problems.append(f"{name} count {level['rtl']} in the RTL, {level['model']} fb edges "
+                            "in the model over its span")
+        counts[name] = level["model"]
+    code, limit, difference = trim_arithmetic(counts["low"], counts["high"], run["nint"],
+                                              constants[run["kind"]])
+    register = max(min(difference, 511), -512)
+    if (run["trim"], run["limit"], run["difference"]) != (code, limit, register):
+        problems.append(f"RTL trim {run['trim']}, limit {run['limit']}, D {run['difference']}; "
+                        f"Python {code}, {limit}, {register} from the model's counts")
+    return problems
+
+
+def trim_codes(cases, folder):
+    """Runs rtl/gain_trim.sv alone in Icarus on each (count_low, count_high, nint, kind) and
+    returns (code, limit, D) for each, with K of each kind as the RTL holds it.
+
+    kind is a name of KINDS or its index. Fails on a build warning, an unknown output or a
+    result missing or left over.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for case in cases:
+        count_low, count_high, nint, kind = case
+        kind = KINDS.index(kind) if isinstance(kind, str) else int(kind)
+        if not (0 <= int(count_low) < 4096 and 0 <= int(count_high) < 4096
+                and 0 <= int(nint) < 32 and 0 <= kind < len(KINDS)):
+            raise HarnessError(f"trim case {case!r} does not fit the ports")
+        rows.append(f"{int(count_low)} {int(count_high)} {int(nint)} {kind}\n")
+    if not rows:
+        raise HarnessError("no trim case to run")
+    program = folder / "gain_trim.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s",
+                            "gain_trim_bench", "-o", str(program), str(TRIM_BENCH),
+                            *[str(path) for path in TRIM_SOURCES]],
+                           capture_output=True, text=True)
+    message = (build.stdout + build.stderr).strip()
+    if build.returncode != 0 or message:
+        raise HarnessError(f"iverilog failed or warned on the trim bench: {message}")
+    stimulus = folder / "trim_cases.txt"
+    stimulus.write_text("".join(rows))
+    run = subprocess.run(["vvp", "-n", str(program), f"+stimulus={stimulus}"], cwd=folder,
+                         capture_output=True, text=True)
+    (folder / "trim.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise HarnessError(f"the trim bench exited with {run.returncode}: {run.stderr.strip()}")
+    results, constants = [], None
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["constants"] and len(words) == 5 and constants is None:
+            constants = dict(zip(KINDS, (int(word) for word in words[1:])))
+        elif words[:1] == ["trim"] and len(words) == 5 and all(w.lstrip("-").isdigit()
+                                                               for w in words[1:]):
+            code, limit, difference = (int(word) for word in words[1:4])
+            if not (0 <= code <= 127 and limit in (0, 1)):
+                raise HarnessError(f"unreadable trim line {line!r}")
+            results.append((code, bool(limit), difference))
+        elif words[:1] in (["constants"], ["trim"]):
+            raise HarnessError(f"unreadable trim line {line!r}")
+    if constants is None or len(results) != len(rows):
+        raise HarnessError(f"the trim bench gave {len(results)} results for {len(rows)} cases "
+                           f"and {'no' if constants is None else 'its'} constants")
+    return results, constants
+
+
+def trim_code(count_low, count_high, nint, kind, folder):
+    """The code, limit flag and count difference D that rtl/gain_trim.sv gives, alone in Icarus."""
+    results, _ = trim_codes([(count_low, count_high, nint, kind)], folder)
+    return results[0]
 
 
 # CANCELLATION

@@ -1,8 +1,8 @@
 // Band search by successive approximation on fb edges counted over reference windows.
 module band_search #(
-    parameter int WINDOW = 256,      // ref cycles a count, and the count at the target
+    parameter int WINDOW = 128,      // ref cycles a count, and the count at the target
     parameter int GUARD = 16,        // ref cycles for the ring and the count to follow a band
-    parameter int REACH = 15,        // counts either side of the target that a band reaches
+    parameter int REACH = 8,         // counts either side of the target that a band reaches
     parameter int COUNT_BITS = 12
 ) (
     input  logic       clk_ref,
@@ -15,7 +15,8 @@ module band_search #(
     output logic       no_edge,      // a window saw no fb edge
     output logic       missed,       // the chosen band ends outside its reach
     output logic       fb_active,    // an fb edge in the last four clk_ref cycles
-    output logic [COUNT_BITS-1:0] chosen_count
+    output logic [COUNT_BITS-1:0] chosen_count,
+    output logic [COUNT_BITS-1:0] fb_count      // free-running fb edges, clk_ref domain
 );
 
   localparam logic [COUNT_BITS-1:0] TARGET = COUNT_BITS'(WINDOW);
@@ -23,8 +24,6 @@ module band_search #(
   localparam logic [1:0] IDLE = 2'd0, SETTLE = 2'd1, COUNT = 2'd2, FINISHED = 2'd3;
 
   // FB COUNT
-  logic [COUNT_BITS-1:0] fb_count;
-
   gray_count #(.WIDTH(COUNT_BITS)) counter (
       .clk_fb(clk_fb),
       .fb_reset(fb_reset),

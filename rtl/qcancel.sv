@@ -191,19 +191,40 @@ module qcancel #(
     end
   end
 
+  // DECISION
+  // sense_sign settles about 1.3 ns after the falling edge that raised compare, so it is taken
+  // into a flop at the next rising edge before any logic sees it, with the window it decides.
+  // The gain then moves a cycle later, and the next decision comes a cycle after that.
+  logic sign_taken;
+  logic window_taken, taken_positive, taken_negative;
+
+  always_ff @(posedge clk_ref or posedge ref_reset) begin
+    if (ref_reset) begin
+      sign_taken <= 1'b0;
+      window_taken <= 1'b0;
+      taken_positive <= 1'b0;
+      taken_negative <= 1'b0;
+    end else begin
+      sign_taken <= sense_sign;
+      window_taken <= decided && sense_compare;
+      taken_positive <= decided_positive;
+      taken_negative <= decided_negative;
+    end
+  end
+
   // GAIN CALIBRATION
-  // Sign-sign LMS, read at the clk_ref rising edge 2 ns after compare rose. A net charge
-  // still positive across a window with s~ > 0 means the DAC sank too little, so G rises.
+  // Sign-sign LMS. A net charge still positive across a window with s~ > 0 means the DAC sank
+  // too little, so G rises.
   logic [ACCUMULATOR_BITS-1:0] accumulator;
   logic [ACCUMULATOR_BITS:0] raised;
   logic [ACCUMULATOR_BITS:0] lowered;
   logic [ACCUMULATOR_BITS-1:0] stepped;
   logic up, down;
 
-  assign up = decided && sense_compare
-           && (decided_positive && sense_sign || decided_negative && !sense_sign);
-  assign down = decided && sense_compare
-             && (decided_positive && !sense_sign || decided_negative && sense_sign);
+  assign up = window_taken
+           && (taken_positive && sign_taken || taken_negative && !sign_taken);
+  assign down = window_taken
+             && (taken_positive && !sign_taken || taken_negative && sign_taken);
   assign raised = {1'b0, accumulator} + (ACCUMULATOR_BITS + 1)'(step);
   assign lowered = {1'b0, accumulator} - (ACCUMULATOR_BITS + 1)'(step);
   assign stepped = up ? (raised >= {1'b0, HIGHEST} ? HIGHEST : raised[ACCUMULATOR_BITS-1:0])

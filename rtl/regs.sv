@@ -24,6 +24,12 @@ module regs #(
     output logic [8:0]  preset_gain,
     input  logic [8:0]  gain,
     input  logic        limit,
+    // pump trim
+    output logic        trim_force,
+    output logic [6:0]  forced_trim,
+    input  logic [6:0]  trim,
+    input  logic        trim_limit,
+    input  logic [9:0]  trim_difference,
     // status
     input  logic        lock,
     input  logic        lost,
@@ -35,7 +41,8 @@ module regs #(
 );
 
   localparam logic [2:0] CTRL = 3'd0, NINT = 3'd1, FRAC = 3'd2, STATUS = 3'd3, CANCEL = 3'd4,
-                         GAIN = 3'd5;
+                         GAIN = 3'd5, TRIM = 3'd6;
+  localparam logic [6:0] TRIM_RESET = 7'd40;
   localparam logic [19:0] FRAC_MIN = 20'd104858;   // 0.1 of 2^20, rounded up
   localparam logic [19:0] FRAC_MAX = 20'd943718;   // 0.9 of 2^20, rounded down
   localparam logic [3:0] STEP_RESET = 4'd4;
@@ -75,13 +82,15 @@ module regs #(
               && (!fractional_next || has_fraction)
               && (!(spread_next && has_fraction) || depth_fits);
 
-  // CANCELLATION WRITES
+  // CANCELLATION AND TRIM WRITES
   // CANCEL holds enable, freeze and step; a GAIN write presets the gain within its limits.
-  logic cancel_valid, gain_valid;
+  // TRIM holds the force bit and the forced code, which reach the pump at the next calibration.
+  logic cancel_valid, gain_valid, trim_valid;
 
   assign cancel_valid = write_data[31:8] == '0 && write_data[3:2] == '0;
   assign gain_valid = write_data[31:9] == '0 && write_data[8:0] >= GAIN_MIN
                    && write_data[8:0] <= GAIN_MAX;
+  assign trim_valid = write_data[31:8] == '0;
 
   // REGISTERS
   always_ff @(posedge clk_ref or posedge ref_reset) begin
@@ -94,6 +103,8 @@ module regs #(
       step <= STEP_RESET;
       preset <= 1'b0;
       preset_gain <= '0;
+      trim_force <= 1'b0;
+      forced_trim <= TRIM_RESET;
       lol <= 1'b0;
       refused <= 1'b0;
     end else begin
@@ -110,6 +121,9 @@ module regs #(
       end else if (write && address == GAIN && gain_valid) begin
         preset <= 1'b1;
         preset_gain <= write_data[8:0];
+      end else if (write && address == TRIM && trim_valid) begin
+        trim_force <= write_data[7];
+        forced_trim <= write_data[6:0];
       end else if (write && address <= FRAC && valid) begin
         {pair, mode, spread, enable} <= control_next;
         nint <= nint_next;
@@ -128,9 +142,10 @@ module regs #(
       CTRL:    read_data = {28'd0, pair, mode, spread, enable};
       NINT:    read_data = {27'd0, nint};
       FRAC:    read_data = {12'd0, frac};
-      STATUS:  read_data = {20'd0, band, 1'b0, state, refused, cal_fail, lol, lock};
+      STATUS:  read_data = {20'd0, band, trim_limit, state, refused, cal_fail, lol, lock};
       CANCEL:  read_data = {24'd0, step, 2'd0, freeze, cancel_enable};
       GAIN:    read_data = {15'd0, limit, 7'd0, gain};
+      TRIM:    read_data = {6'd0, trim_difference, 8'd0, trim_force, trim};
       default: read_data = '0;
     endcase
   end

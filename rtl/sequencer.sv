@@ -1,4 +1,4 @@
-// Start-up sequencer: power-up, hold, band search, release, lock and restart.
+// Start-up sequencer: power-up, hold, band search, gain calibration, release, lock and restart.
 module sequencer #(
     parameter int HOLD_CYCLES = 128,      // 0.5 us at 250 MHz
     parameter int HOLD_LIMIT = 2000,      // 8 us at 250 MHz
@@ -18,9 +18,14 @@ module sequencer #(
     input  logic        search_done,
     input  logic        no_edge,
     input  logic        missed,
+    input  logic        calibration_done,
+    input  logic        calibration_no_edge,
     input  logic        lock_seen,
     input  logic        lost,
     output logic        search_run,
+    output logic        calibration_run,
+    output logic [1:0]  kind,           // integer, fixed fraction, spread, pair
+    output logic [4:0]  channel_nint,   // integer part of the captured channel
     output logic        lock_arm,
     // loop controls
     output logic        pd,
@@ -39,7 +44,7 @@ module sequencer #(
 );
 
   localparam logic [2:0] OFF = 3'd0, HOLD = 3'd1, SEARCH = 3'd2, LOCK_WAIT = 3'd3,
-                         LOCKED = 3'd4, FAILED = 3'd5;
+                         LOCKED = 3'd4, FAILED = 3'd5, CALIBRATE = 3'd6;
   localparam int TIMER_BITS = $clog2(LOCK_TIMEOUT + 1);
 
   // ACTIVE CHANNEL
@@ -72,7 +77,7 @@ module sequencer #(
           capture = 1'b1;
         end
 
-        HOLD, SEARCH: begin
+        HOLD, SEARCH, CALIBRATE: begin
           if (new_ratio || new_mode || new_spread) begin
             state_next = HOLD;
             capture = 1'b1;
@@ -80,7 +85,9 @@ module sequencer #(
                                          || held == TIMER_BITS'(HOLD_LIMIT - 1)))
             state_next = SEARCH;
           else if (state == SEARCH && search_done)
-            state_next = no_edge || missed ? FAILED : LOCK_WAIT;
+            state_next = no_edge || missed ? FAILED : CALIBRATE;
+          else if (state == CALIBRATE && calibration_done)
+            state_next = calibration_no_edge ? FAILED : LOCK_WAIT;
         end
 
         LOCK_WAIT: begin
@@ -126,6 +133,7 @@ module sequencer #(
       pd <= 1'b1;
       hold <= 1'b1;
       search_run <= 1'b0;
+      calibration_run <= 1'b0;
       lock_arm <= 1'b0;
       lock <= 1'b0;
       cal_fail <= 1'b0;
@@ -156,8 +164,9 @@ module sequencer #(
       end
       pd <= state_next == OFF;
       hold <= state_next == OFF || state_next == HOLD || state_next == SEARCH
-           || state_next == FAILED;
+           || state_next == CALIBRATE || state_next == FAILED;
       search_run <= state_next == SEARCH;
+      calibration_run <= state_next == CALIBRATE;
       lock_arm <= state_next == LOCK_WAIT || state_next == LOCKED;
       lock <= state_next == LOCKED;
       cal_fail <= state_next == FAILED;
@@ -165,9 +174,9 @@ module sequencer #(
   end
 
   // SEARCH RATIO
-  // The search divides by the middle of the range that the channel holds without a new
-  // search: the integer and fractional pair, the sweep, or the fixed ratio. Half the spread
-  // depth is ratio / 400, here ratio (2^-9 + 2^-11 + 2^-14), 0.1 % high.
+  // The search and the calibration divide by the middle of the range that the channel holds
+  // without a new search: the integer and fractional pair, the sweep, or the fixed ratio. Half
+  // the spread depth is ratio / 400, here ratio (2^-9 + 2^-11 + 2^-14), 0.1 % high.
   logic [24:0] active_ratio;
   logic [19:0] half_depth;
   logic [19:0] middle;
@@ -181,11 +190,13 @@ module sequencer #(
   assign searching = state != LOCK_WAIT && state != LOCKED;
 
   assign icp = 4'(active_nint - 5'd4);
+  assign channel_nint = active_nint;
   assign fb_nsel = 3'(active_nint - 5'd14);
   assign fb_fraction = searching ? middle : active_mode ? active_frac : '0;
   assign fb_fractional = searching ? active_pair || active_mode : active_mode;
   assign fb_sweep = !searching && active_mode;
   assign fb_ramp = state == LOCKED;
   assign fb_spread = !searching && active_mode && active_spread;
+  assign kind = active_pair ? 2'd3 : !active_mode ? 2'd0 : active_spread ? 2'd2 : 2'd1;
 
 endmodule

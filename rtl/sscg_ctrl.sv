@@ -11,10 +11,14 @@ module sscg_ctrl (
     // loop controls
     output logic [3:0]  band,
     output logic [3:0]  icp,
+    output logic [6:0]  trim,           // pump unit (40 + trim) / 80
     output logic [2:0]  nsel,
     output logic        hold,
     output logic        pd,
     output logic        mod,
+    // calibration levels, vmid - dV and vmid + dV while hold is high
+    output logic        cal_low,
+    output logic        cal_high,
     // cancellation DAC and sense comparator
     output logic [5:0]  dac_code,
     output logic        dac_sign,
@@ -64,6 +68,9 @@ module sscg_ctrl (
   logic cancel_enable, freeze, preset, limit;
   logic [3:0] step;
   logic [8:0] preset_gain, gain;
+  logic trim_force, trim_limit;
+  logic [6:0] forced_trim;
+  logic [9:0] trim_difference;
 
   regs #(.GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) registers (
       .clk_ref(clk_ref),
@@ -85,6 +92,11 @@ module sscg_ctrl (
       .preset_gain(preset_gain),
       .gain(gain),
       .limit(limit),
+      .trim_force(trim_force),
+      .forced_trim(forced_trim),
+      .trim(trim),
+      .trim_limit(trim_limit),
+      .trim_difference(trim_difference),
       .lock(lock),
       .lost(lost),
       .cal_fail(cal_fail),
@@ -96,6 +108,10 @@ module sscg_ctrl (
 
   // SEQUENCE
   logic search_done, no_edge, missed, search_run, fb_active;
+  logic calibration_done, calibration_no_edge, calibration_run;
+  logic [1:0] kind;
+  logic [4:0] channel_nint;
+  logic [11:0] fb_count;
   logic lock_seen, lock_arm;
   logic [2:0] fb_nsel;
   logic [19:0] fb_fraction;
@@ -114,9 +130,14 @@ module sscg_ctrl (
       .search_done(search_done),
       .no_edge(no_edge),
       .missed(missed),
+      .calibration_done(calibration_done),
+      .calibration_no_edge(calibration_no_edge),
       .lock_seen(lock_seen),
       .lost(lost),
       .search_run(search_run),
+      .calibration_run(calibration_run),
+      .kind(kind),
+      .channel_nint(channel_nint),
       .lock_arm(lock_arm),
       .pd(pd),
       .hold(hold),
@@ -143,7 +164,26 @@ module sscg_ctrl (
       .no_edge(no_edge),
       .missed(missed),
       .fb_active(fb_active),
-      .chosen_count()
+      .chosen_count(),
+      .fb_count(fb_count)
+  );
+
+  gain_calibration calibration (
+      .clk_ref(clk_ref),
+      .ref_reset(ref_reset),
+      .run(calibration_run),
+      .fb_count(fb_count),
+      .nint(channel_nint),
+      .kind(kind),
+      .forced(trim_force),
+      .forced_code(forced_trim),
+      .cal_low(cal_low),
+      .cal_high(cal_high),
+      .done(calibration_done),
+      .no_edge(calibration_no_edge),
+      .trim(trim),
+      .limit(trim_limit),
+      .difference(trim_difference)
   );
 
   lock_detect detector (

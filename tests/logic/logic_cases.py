@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = json.loads((ROOT / "tests" / "cases" / "logic_cases.json").read_text())
 TT = Fit.from_json(ROOT / "tests" / "cases" / CASES["fit"])
 RESOLUTION = CASES["resolution_counts"]
-WINDOW = 256
+WINDOW = 128
 LOCK_WINDOW = 64
 COLD_START_LIMIT = 20e-6
 HOLD_LIMIT = 8e-6
@@ -126,8 +126,8 @@ async def band_choice(dut, bracket, steps_from_faster):
     harness = start(dut, fit)
     await harness.power_up()
     await harness.configure(config["nint"])
-    await harness.run(until=lambda: harness.state in ("lock_wait", "failed"), duration=8e-6)
-    require(harness.state == "lock_wait", f"search ended in {harness.state}")
+    await harness.run(until=lambda: harness.state in ("calibrate", "failed"), duration=8e-6)
+    require(harness.state == "calibrate", f"search ended in {harness.state}")
     allowed = nearest_bands(fit, target)
     require(allowed <= set(bracket), f"bad case: {allowed} outside {bracket}")
     require(harness.status["band"] in allowed,

@@ -9,10 +9,13 @@ module sscg_ctrl_planted (
     output logic [31:0] read_data,
     output logic [3:0]  band,
     output logic [3:0]  icp,
+    output logic [6:0]  trim,
     output logic [2:0]  nsel,
     output logic        hold,
     output logic        pd,
     output logic        mod,
+    output logic        cal_low,
+    output logic        cal_high,
     output logic [5:0]  dac_code,
     output logic        dac_sign,
     output logic        sense_sample,
@@ -29,6 +32,7 @@ module sscg_ctrl_planted (
   sscg_ctrl inner (
       .clk_ref(clk_ref), .clk_fb(clk_fb), .reset(reset), .address(address),
       .write_data(write_data), .write(write), .read_data(read_data), .band(band), .icp(icp),
+      .trim(trim), .cal_low(cal_low), .cal_high(cal_high),
       .nsel(nsel), .hold(hold), .pd(pd), .mod(inner_mod), .dac_code(dac_code),
       .dac_sign(dac_sign), .sense_sample(sense_sample), .sense_compare(sense_compare),
       .sense_sign(sense_sign), .lock(lock), .lol(lol), .cal_fail(cal_fail)

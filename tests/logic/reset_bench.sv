@@ -6,7 +6,7 @@
 module reset_bench;
   localparam int CYCLES = 100;
   localparam int RESET_CYCLES = 20;
-  localparam int MID_RUN_CYCLES = 450;   // past the first search window, so band has moved
+  localparam int MID_RUN_CYCLES = 2700;  // past the calibration, so band and trim have moved
 
   logic clk_ref = 1'b0;
   logic clk_fb = 1'b0;
@@ -21,9 +21,11 @@ module reset_bench;
   logic bus_busy = 1'b0;
   wire [31:0] read_data;
   wire [3:0] band, icp;
+  wire [6:0] trim;
   wire [2:0] nsel;
   wire [5:0] dac_code;
-  wire hold, pd, mod, dac_sign, sense_sample, sense_compare, lock, lol, cal_fail;
+  wire hold, pd, mod, dac_sign, sense_sample, sense_compare, cal_low, cal_high, lock, lol;
+  wire cal_fail;
 
   `DUT dut (.*);
 
@@ -32,20 +34,23 @@ module reset_bench;
   always #1.95 if (fb_running) clk_fb = !clk_fb;
 
   // OUTPUT BITS
-  localparam int BITS = 58;
-  wire [BITS-1:0] outputs = {read_data, band, icp, nsel, dac_code, dac_sign, sense_sample,
-                             sense_compare, hold, pd, mod, lock, lol, cal_fail};
+  localparam int BITS = 67;
+  wire [BITS-1:0] outputs = {read_data, band, icp, trim, nsel, dac_code, dac_sign, sense_sample,
+                             sense_compare, cal_low, cal_high, hold, pd, mod, lock, lol, cal_fail};
 
   function automatic string bit_name(input int index);
-    if (index >= 26) return $sformatf("read_data[%0d]", index - 26);
-    if (index >= 22) return $sformatf("band[%0d]", index - 22);
-    if (index >= 18) return $sformatf("icp[%0d]", index - 18);
-    if (index >= 15) return $sformatf("nsel[%0d]", index - 15);
-    if (index >= 9) return $sformatf("dac_code[%0d]", index - 9);
+    if (index >= 35) return $sformatf("read_data[%0d]", index - 35);
+    if (index >= 31) return $sformatf("band[%0d]", index - 31);
+    if (index >= 27) return $sformatf("icp[%0d]", index - 27);
+    if (index >= 20) return $sformatf("trim[%0d]", index - 20);
+    if (index >= 17) return $sformatf("nsel[%0d]", index - 17);
+    if (index >= 11) return $sformatf("dac_code[%0d]", index - 11);
     case (index)
-      8: return "dac_sign";
-      7: return "sense_sample";
-      6: return "sense_compare";
+      10: return "dac_sign";
+      9: return "sense_sample";
+      8: return "sense_compare";
+      7: return "cal_low";
+      6: return "cal_high";
       5: return "hold";
       4: return "pd";
       3: return "mod";
@@ -57,8 +62,9 @@ module reset_bench;
 
   // RESET VALUES
   // CTRL 0, NINT 15, FRAC 0, STATUS with band 8 in bits 11:8, CANCEL enabled with step 4,
-  // GAIN 256; band 8, icp 11 and nsel 1 for NINT 15; code 0 with the sense comparator
-  // tracking; hold and pd high, the rest low.
+  // GAIN 256, TRIM with code 40 applied; band 8, icp 11, trim 40 and nsel 1 for NINT 15;
+  // code 0 with the sense comparator tracking; both calibration levels low; hold and pd
+  // high, the rest low.
   function automatic logic [31:0] register_reset(input logic [2:0] at);
     case (at)
       3'd0: return 32'd0;
@@ -67,13 +73,14 @@ module reset_bench;
       3'd3: return 32'h800;
       3'd4: return 32'h41;
       3'd5: return 32'h100;
+      3'd6: return 32'h28;
       default: return 32'd0;
     endcase
   endfunction
 
   function automatic logic [BITS-1:0] reset_values(input logic [2:0] at);
-    return {register_reset(at), 4'd8, 4'd11, 3'd1, 6'd0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0,
-            1'b0, 1'b0, 1'b0};
+    return {register_reset(at), 4'd8, 4'd11, 7'd40, 3'd1, 6'd0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0,
+            1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
   endfunction
 
   // CHECKS
