@@ -26,6 +26,8 @@ SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 EDGE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+clock (\S+) \(rise edge\)\s*$")
 CROSSING = re.compile(r"^crossing (\S+) (\S+) (\d+)$")
 AREA = re.compile(r"^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization\.$")
+STARTPOINT = re.compile(r"^Startpoint: (\S+)")
+SENSE_PORT = "sense_sign"
 
 
 class FlowError(RuntimeError):
@@ -139,6 +141,42 @@ def untimed_crossings(report):
     return sum(counts.values())
 
 
+def sense_sign_slacks(report):
+    """Slack in ns of the path from the sense_sign port, by corner and check.
+
+    Each section must time exactly one path, and it must start at the port.
+    """
+    sections, current = {}, None
+    for line in report.splitlines():
+        if match := SECTION.match(line.strip()):
+            current = (match.group(1), match.group(2))
+            if current in sections:
+                raise FlowError(f"the sense_sign report repeats {' '.join(current)}")
+            sections[current] = {"starts": [], "slacks": []}
+        elif current is None and line.strip():
+            raise FlowError(f"the sense_sign report has a line before any corner: {line!r}")
+        elif match := STARTPOINT.match(line.strip()):
+            sections[current]["starts"].append(match.group(1))
+        elif match := SLACK.match(line):
+            slack = float(match.group(1))
+            if (slack < 0) != (match.group(2) == "VIOLATED"):
+                raise FlowError(f"slack {slack} is marked {match.group(2)}")
+            sections[current]["slacks"].append(slack)
+        elif "No paths found" in line:
+            raise FlowError(f"no sense_sign path was timed at {' '.join(current)}")
+    slacks = {}
+    for corner in CORNERS:
+        for check in CHECKS:
+            found = sections.get((corner, check))
+            if found is None:
+                raise FlowError(f"the sense_sign report has no {check} at the {corner} corner")
+            if found["starts"] != [SENSE_PORT] or len(found["slacks"]) != 1:
+                raise FlowError(f"the sense_sign report's {corner} {check} section times "
+                                f"{found['starts']} with {len(found['slacks'])} slacks")
+            slacks[corner, check] = found["slacks"][0] / 1000.0
+    return slacks
+
+
 def design_area(log):
     for line in reversed(log.splitlines()):
         if match := AREA.match(line.strip()):
@@ -159,8 +197,9 @@ def collect(folder):
         **counts,
     }
     slacks = corner_slacks(corners)
+    sense = sense_sign_slacks(read(reports / "6_sense_sign.rpt"))
     area, utilization = design_area(read(logs / "6_report.log"))
-    return figures, slacks, area, utilization
+    return figures, slacks, sense, area, utilization
 
 
 # FLOW
@@ -189,7 +228,7 @@ def main():
     cores = int(os.environ.get("FLOW_CORES", "2"))
     try:
         run_flow(folder, cores)
-        figures, slacks, area, utilization = collect(folder)
+        figures, slacks, sense, area, utilization = collect(folder)
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
@@ -197,6 +236,9 @@ def main():
     for name, count in figures.items():
         if count:
             print(f"{name} violations: {count}", file=sys.stderr)
+    print("sense_sign into its flop: " + ", ".join(
+        f"{check} {corner} {sense[corner, check]:.4f} ns" for corner in CORNERS for check in CHECKS),
+        file=sys.stderr)
     print(f"violations = {sum(figures.values())}")
     for corner in CORNERS:
         for check in CHECKS:

@@ -17,6 +17,19 @@ foreach corner $::env(CORNERS) {
   }
 }
 
+# SENSE SIGN
+# The comparator's decision comes in late in the cycle, so its own path is reported apart.
+set sense_report $::env(REPORTS_DIR)/6_sense_sign.rpt
+close [open $sense_report w]
+
+foreach corner $::env(CORNERS) {
+  foreach {check path_delay} {setup max hold min} {
+    append_line $sense_report "\ncorner $corner $check"
+    report_checks -path_delay $path_delay -scenes $corner -from [get_ports sense_sign] \
+      -format full_clock_expanded -digits 2 >> $sense_report
+  }
+}
+
 # CROSSINGS
 # Every path from one clock to the other must fall under a crossing's max delay.
 # One timed against the clocks' edges would mean a crossing missing from the SDC.

@@ -14,10 +14,14 @@ set_timing_derate -late 1.05
 
 # PORTS
 # The DAC code and the sense controls leave flops on clk_ref's falling edge, and the DAC
-# fires at the rising edge after it. The comparator's decision follows compare's rise at the
-# falling edge and is read at the next rising edge.
+# fires at the rising edge after it. The comparator's decision settles about 1.35 ns after
+# the falling edge that raises compare (a falling-edge flop, then the latch at ss_hot), and
+# one flop takes it at the next rising edge.
 set_output_delay 800 -clock clk_ref [get_ports {dac_code* dac_sign sense_sample sense_compare}]
-set_input_delay 800 -clock clk_ref -clock_fall [get_ports sense_sign]
+set_input_delay 1350 -clock clk_ref -clock_fall [get_ports sense_sign]
+
+# The trim and the calibration levels move only while hold is high.
+set_output_delay 800 -clock clk_ref [get_ports {trim* cal_low cal_high}]
 
 # The register bus and the analog controls sit on clk_ref. mod and nsel go to the divider,
 # whose own flop samples them on clk_fb.

@@ -445,6 +445,10 @@ class Harness:
     def ever(self, name, value, after=0.0):
         return self.first(name, value, after) is not None
 
+    def moved(self, name, after=0.0):
+        """Whether name changed at or after after (s)."""
+        return any(moment >= after for moment, _ in self.changes[name][1:])
+
     def slips_after(self, start):
         return sum(1 for moment in self.model.slips if moment >= start)
 
@@ -653,23 +657,35 @@ def trim_codes(cases, folder):
     (folder / "trim.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise HarnessError(f"the trim bench exited with {run.returncode}: {run.stderr.strip()}")
-    results, constants = [], None
-    for line in run.stdout.splitlines():
+    return parse_trim(run.stdout, len(rows))
+
+
+def parse_trim(text, cases):
+    """(code, limit, D) of each case and K of each kind from the trim bench's output.
+
+    Fails unless the output holds one line of constants and exactly one result a case.
+    """
+    results, constants = [], []
+    for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["constants"] and len(words) == 5 and constants is None:
-            constants = dict(zip(KINDS, (int(word) for word in words[1:])))
-        elif words[:1] == ["trim"] and len(words) == 5 and all(w.lstrip("-").isdigit()
-                                                               for w in words[1:]):
-            code, limit, difference = (int(word) for word in words[1:4])
-            if not (0 <= code <= 127 and limit in (0, 1)):
+        if words[:1] not in (["constants"], ["trim"]):
+            continue
+        numbers = words[1:]
+        if not all(word.lstrip("-").isdigit() for word in numbers):
+            raise HarnessError(f"unreadable trim line {line!r}")
+        if words[0] == "constants" and len(numbers) == len(KINDS):
+            constants.append(dict(zip(KINDS, (int(word) for word in numbers))))
+        elif words[0] == "trim" and len(numbers) == 4:
+            code, limit, difference = (int(word) for word in numbers[:3])
+            if not (0 <= code <= 127 and limit in (0, 1) and -512 <= difference <= 511):
                 raise HarnessError(f"unreadable trim line {line!r}")
             results.append((code, bool(limit), difference))
-        elif words[:1] in (["constants"], ["trim"]):
+        else:
             raise HarnessError(f"unreadable trim line {line!r}")
-    if constants is None or len(results) != len(rows):
-        raise HarnessError(f"the trim bench gave {len(results)} results for {len(rows)} cases "
-                           f"and {'no' if constants is None else 'its'} constants")
-    return results, constants
+    if len(constants) != 1 or len(results) != cases:
+        raise HarnessError(f"the trim bench gave {len(results)} results for {cases} cases and "
+                           f"{len(constants)} lines of constants")
+    return results, constants[0]
 
 
 def trim_code(count_low, count_high, nint, kind, folder):
@@ -805,6 +821,8 @@ async def spread_on_off_run(harness, nint=15, frac=0.5, sweep_share=0.5):
         "slips": harness.slips_after(switched),
         "overloads": watch.overloads,
         "lost_lock": harness.ever("lock", 0, switched),
+        "kept": {name: not harness.moved(name, switched) for name in ("band", "trim")},
+        "recalibrated": harness.ever("cal_low", 1, switched),
         "new_searches": harness.ever("state", 2, switched),
         "sweep_cycles": int(on[-1] - on[0] + 1) if on.size else 0,
         "sweep_gaps": int(np.count_nonzero(~sweeping[on[0]:on[-1] + 1])) if on.size else 0,
@@ -868,6 +886,8 @@ async def integer_spread_run(harness, nint=15, frac=0.9, start_fractional=False,
         "slips": harness.slips_after(switched),
         "overloads": watch.overloads,
         "lost_lock": harness.ever("lock", 0, switched),
+        "kept": {name: not harness.moved(name, switched) for name in ("band", "trim")},
+        "recalibrated": harness.ever("cal_low", 1, switched),
         "new_searches": harness.ever("state", 2, switched),
         "legs": results,
         "max_error_s": float(np.abs(harness.errors_after(switched)[1]).max()),

@@ -226,3 +226,69 @@ def test_dac_giving_no_charge_fails(charge):
     model = LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False, dac=lambda n: charge)
     with pytest.raises(ModelError):
         model.next_fb_edge(15, limit=1 / F_REF)
+
+
+# LEVEL SOURCE AND TRIM
+
+@pytest.mark.parametrize("level", [-1, 1])
+def test_held_control_and_filter_node_relax_to_the_level(level):
+    fit = Fit.synthetic(delta_v=0.05, tau_cal=40e-9)
+    model = LoopModel(fit, band=6, vctrl=fit.vmid, vzero=fit.vmid + 0.02, icp=11, hold=True,
+                      running=False, ref_start=0.0)
+    model.set_controls(level=level)
+    span = 70e-9
+    assert model.next_fb_edge(15, limit=span) is None
+    target = fit.vmid + level * 0.05
+    decay = math.exp(-span / 40e-9)
+    assert model.vctrl == pytest.approx(target + (fit.vmid - target) * decay, abs=1e-12)
+    assert model.vzero == pytest.approx(target + (fit.vmid + 0.02 - target) * decay, abs=1e-12)
+    # A swapped sign, a time constant off by two or the old path through R1 would miss by mV.
+    model.set_controls(level=0)
+    model.next_fb_edge(15, limit=span + 2e-6)
+    assert model.vctrl == pytest.approx(fit.vmid, abs=1e-12)
+    assert model.vzero == pytest.approx(fit.vmid, abs=1e-12)
+
+
+def test_held_ring_follows_the_relaxing_control():
+    # On a linear curve f = a + b v the phase is a t + b (L t + (v0 - L) tau (1 - exp(-t / tau))).
+    fit = Fit.synthetic(delta_v=0.07, tau_cal=60e-9)
+    band = 6
+    slope = (fit.frequency(band, 0.5) - fit.frequency(band, 0.2)) / 0.3
+    model = LoopModel(fit, band=band, vctrl=fit.vmid, icp=11, hold=True, ref_start=1.0, level=1)
+    edge = model.next_fb_edge(15)
+    level, tau = fit.vmid + 0.07, 60e-9
+    cycles = fit.frequency(band, level) * edge - slope * 0.07 * tau * (1 - math.exp(-edge / tau))
+    assert cycles == pytest.approx(15, abs=1e-6)
+    assert edge > 15 / fit.frequency(band, level)
+
+
+@pytest.mark.parametrize("trim", [0, 40, 127])
+def test_trim_scales_the_pump_and_the_dac(trim):
+    fit = Fit.synthetic()
+    scale = (40 + trim) / 80
+    model = LoopModel(fit, band=6, vctrl=0.35, icp=11, running=False, ref_start=0.0, trim=trim)
+    model.next_fb_edge(15, limit=1e-9)
+    total = (fit.c1 + fit.c2) * 0.35 + fit.pump_current(11) * scale * 1e-9
+    assert model.q == pytest.approx(total, rel=1e-12, abs=0)
+
+    charge = 2e-15
+    plain = LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False, ref_start=1e-9)
+    pulsed = LoopModel(fit, band=0, vctrl=0.35, icp=11, running=False, ref_start=1e-9,
+                       dac=lambda n: charge)
+    pulsed.set_controls(trim=trim)
+    for run in (plain, pulsed):
+        run.next_fb_edge(15, limit=1e-9 + 0.9 / F_REF)
+    assert pulsed.q - plain.q == pytest.approx(charge * scale, rel=1e-9)
+
+
+def test_a_measured_trim_transfer_scales_from_the_fitted_code():
+    ratio = (40 + np.arange(128)) / 80 * 1.02
+    ratio[100] = 1.5
+    fit = Fit.synthetic(trim_ratio=ratio, trim_fit=60)
+    assert fit.trim_scale(100) == pytest.approx(1.5 / ratio[60])
+    assert fit.trim_scale(60) == 1.0
+    for bad in (-1, 128, 2.5, True):
+        with pytest.raises(FitError):
+            fit.trim_scale(bad)
+    with pytest.raises(FitError):
+        fit.level(2)

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.events import LoopModel  # noqa: E402
 from model.fits import Fit, FitError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 F_REF = 250e6
 ERRORS = np.array([-600, -300, -100, -40, -10, 0, 10, 40, 100, 300, 600]) * 1e-12
 
@@ -90,3 +91,30 @@ def test_output_cycles_of_a_held_ring_run_at_its_frequency():
 def test_a_made_up_ring_takes_its_source():
     assert Fit.synthetic().source == "synthetic"
     assert Fit.synthetic(source="logic case").source == "logic case"
+
+
+# CALIBRATION FIELDS
+
+def test_calibration_fields_default_and_round_trip(tmp_path):
+    fit = Fit.synthetic()
+    assert (fit.delta_v, fit.tau_cal, fit.trim_fit) == (0.07, 60e-9, 40)
+    assert fit.trim_ratio[[0, 40, 127]] == pytest.approx([0.5, 1.0, 2.0875])
+    assert fit.level(-1) == pytest.approx(fit.vmid - 0.07)
+    assert fit.level(1) == pytest.approx(fit.vmid + 0.07)
+    ratio = np.linspace(0.48, 2.1, 128)
+    changed = dataclasses.replace(fit, delta_v=0.051, tau_cal=90e-9, trim_ratio=ratio, trim_fit=12)
+    changed.to_json(tmp_path / "fit.json")
+    again = Fit.from_json(tmp_path / "fit.json")
+    assert (again.delta_v, again.tau_cal, again.trim_fit) == (0.051, 90e-9, 12)
+    assert again.trim_ratio == pytest.approx(ratio)
+    # A fit written before these fields reads with their defaults.
+    assert Fit.from_json(ROOT / "tests" / "cases" / "fit_tt.json").delta_v == 0.07
+
+
+@pytest.mark.parametrize("options", [
+    {"delta_v": 0.0}, {"delta_v": 0.4}, {"tau_cal": -1e-9}, {"trim_ratio": np.ones(127)},
+    {"trim_ratio": -np.ones(128)}, {"trim_fit": 128}, {"trim_fit": 3.5}, {"trim_fit": True},
+])
+def test_unusable_calibration_fields_fail(options):
+    with pytest.raises(FitError):
+        Fit.synthetic(**options)

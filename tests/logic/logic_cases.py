@@ -12,6 +12,8 @@ from model.fits import Fit
 ROOT = Path(__file__).resolve().parents[2]
 CASES = json.loads((ROOT / "tests" / "cases" / "logic_cases.json").read_text())
 TT = Fit.from_json(ROOT / "tests" / "cases" / CASES["fit"])
+CORNER_FITS = {corner: ROOT / "tests" / "cases" / name
+               for corner, name in CASES["trim_corner"]["fits"].items()}
 RESOLUTION = CASES["resolution_counts"]
 WINDOW = 128
 LOCK_WINDOW = 64
@@ -81,12 +83,40 @@ def check_locked(result, message=""):
             f"{result['stopped_codes']} DAC codes fired with hold high or without lock")
 
 
+def check_trim(dut, harness, run, forced=None):
+    """The calibration's counts and trim against the model's own fb edges and the arithmetic
+    in Python, with the trim on the pins and in the model."""
+    constants = rtl.calibration_constants(dut)
+    problems = rtl.check_calibration(run, constants)
+    if forced is not None:
+        # The forced code is applied; the calibration's own limit and D still stand.
+        problems = [problem for problem in problems if not problem.startswith("RTL trim")]
+        code, limit, difference = rtl.trim_arithmetic(run["low"]["model"], run["high"]["model"],
+                                                      run["nint"], constants[run["kind"]])
+        require((run["trim"], run["limit"], run["difference"]) == (forced, limit, difference),
+                f"forced {forced}: applied {run['trim']}, limit {run['limit']}, D "
+                f"{run['difference']}, against {limit} and {difference} from the model's counts")
+    require(not problems, "; ".join(problems))
+    require(harness.status["trim"] == run["trim"] == harness.model.trim,
+            f"trim {harness.status['trim']} on the pins, {harness.model.trim} in the model, "
+            f"{run['trim']} applied")
+
+
+async def check_registers(harness, run, forced=False):
+    code, force, difference = rtl.read_trim(await harness.read(rtl.TRIM))
+    status = await harness.read(rtl.STATUS)
+    require((code, force, difference) == (run["trim"], forced, run["difference"]),
+            f"TRIM reads code {code}, force {force}, D {difference} against {run}")
+    require(bool(status & rtl.TRIM_LIMIT) == run["limit"], f"STATUS {status:#x}, limit {run['limit']}")
+
+
 async def cold_start(dut, case):
     harness = start(dut, TT)
     frac = case.get("frac", 0.0)
     result = await rtl.cold_start_run(harness, case["nint"], rtl.fraction_code(frac),
                                       case.get("spread", False))
     check_locked(result)
+    check_trim(dut, harness, result["calibration"])
     allowed = nearest_bands(TT, middle_hz(TT, case["nint"], frac, case.get("spread", False)))
     require(result["band"] in allowed, f"band {result['band']}, expected one of {allowed}")
     if not frac:
@@ -345,6 +375,8 @@ def check_switch(result):
     require(result["overloads"] == 0, f"modulator clamped {result['overloads']} times")
     require(not result["lost_lock"], "lock lost")
     require(not result["new_searches"], "a new band search ran")
+    require(not result["recalibrated"] and all(result["kept"].values()),
+            f"recalibrated {result['recalibrated']}, kept {result['kept']}")
 
 
 async def integer_to_spread(dut):
@@ -389,6 +421,8 @@ async def spread_off_mid_triangle(dut):
     require(result["slips"] == 0, f"{result['slips']} slips")
     require(result["overloads"] == 0, f"modulator clamped {result['overloads']} times")
     require(not result["lost_lock"] and not result["new_searches"], "lock lost or new search")
+    require(not result["recalibrated"] and all(result["kept"].values()),
+            f"recalibrated {result['recalibrated']}, kept {result['kept']}")
     require(result["starts_at_top"], "the triangle did not start at its top")
     require(result["sweep_gaps"] == 0 and result["sweep_cycles"] == 8000,
             f"swept {result['sweep_cycles']} cycles with {result['sweep_gaps']} gaps")
@@ -483,8 +517,8 @@ async def cancel_limit(dut, case):
     check_steady(harness, lock_at)
 
 
-async def cancel_fixed_fraction(dut):
-    config = CASES["cancel_fixed_fraction"]
+async def fixed_fraction(dut, case):
+    config = {**CASES["cancel_fixed_fraction"], **case}
     harness = start(dut, TT)
     result = await rtl.cold_start_run(harness, config["nint"], rtl.fraction_code(config["frac"]))
     check_locked(result)
@@ -502,6 +536,10 @@ async def cancel_fixed_fraction(dut):
     require(largest <= 1.0, f"shaping error {largest} LSB")
     require(inband <= config["limit_lsb"], f"shaping error {inband} LSB rms in the loop band")
     check_steady(harness, lock_at)
+    word = await harness.read(rtl.GAIN)
+    dut._log.info(f"GAIN {word:#x}, gains {min(watch.gains)} to {max(watch.gains)}, "
+                  f"{len(harness.decisions)} decisions")
+    require(not word & rtl.GAIN_LIMIT and not any(watch.limits), f"gain at a limit, GAIN {word:#x}")
 
 
 async def cancel_off(dut):
@@ -523,6 +561,137 @@ async def cancel_off(dut):
     require(word == 256, f"GAIN {word:#x} moved")
     control = await harness.read(rtl.CANCEL)
     require(control == rtl.cancel_word(enable=False), f"CANCEL {control:#x}")
+
+
+# GAIN CALIBRATION
+
+def search_ratio(nint, frac=0.0, spread=False, pair=False):
+    return middle_hz(TT, nint, frac, spread, pair) / TT.f_ref
+
+
+def check_levels(fit, run, band, ratio):
+    """Each count of the model's fb edges against the ring's own frequency at its level."""
+    for name, step in (("low", -1), ("high", 1)):
+        expected = fit.frequency(band, fit.level(step)) / ratio * rtl.CAL_WINDOW / fit.f_ref
+        counted = run[name]["model"]
+        require(abs(counted - expected) <= 1.5,
+                f"{name} level: {counted} fb edges against {expected:.2f} from the tuning curve")
+
+
+async def trim_corner(dut, corner, case):
+    fit = Fit.from_json(CORNER_FITS[corner])
+    harness = start(dut, fit)
+    code = rtl.fraction_code(case.get("frac", 0.0))
+    pair = case.get("pair", False)
+    result = await rtl.cold_start_run(harness, case["nint"], code, case.get("spread", False),
+                                      pair=pair, fractional=False if pair else None)
+    check_locked(result)
+    run = result["calibration"]
+    kind = rtl.channel_kind(code, case.get("spread", False), None if not pair else False, pair)
+    dut._log.info(f"{corner}: {run}")
+    require(run["kind"] == kind and run["nint"] == case["nint"], f"channel {run}, kind {kind}")
+    check_trim(dut, harness, run)
+    check_levels(fit, run, result["band"],
+                 search_ratio(case["nint"], case.get("frac", 0.0), case.get("spread", False), pair))
+    await check_registers(harness, run)
+
+
+async def trim_reach(dut, case):
+    config = CASES["trim_reach"]
+    target = config["nint"] * TT.f_ref
+    fit = ring(target, config["band"], config["step"], case["span"])
+    harness = start(dut, fit)
+    result = await rtl.cold_start_run(harness, config["nint"])
+    run = result["calibration"]
+    dut._log.info(f"span {case['span']}: {run}")
+    require(run is not None and run["limit"] and run["trim"] == case["code"],
+            f"trim {None if run is None else run['trim']}, expected {case['code']} with the limit")
+    check_trim(dut, harness, run)
+    check_locked(result)
+    await check_registers(harness, run)
+
+
+async def calibration_no_edge(dut):
+    config = CASES["calibration_no_edge"]
+    harness = start(dut, TT)
+
+    def stop_in_window(h):
+        if h._read("calibration state", h.dut.calibration.state) == config["stop_state"]:
+            h.stop_ring = True
+
+    harness.on_ref.append(stop_in_window)
+    await harness.power_up()
+    await harness.configure(config["nint"])
+    await harness.run(until=lambda: harness.status["cal_fail"], duration=config["limit_s"])
+    await harness.run(duration=1e-6)
+    runs = harness.calibrations.runs
+    require(harness.status["cal_fail"] == 1 and harness.state == "failed",
+            f"no cal_fail, state {harness.state}")
+    require(runs and runs[-1]["no_edge"], f"the calibration saw an edge: {runs}")
+    require(not harness.ever("lock", 1), "lock claimed")
+    require(not harness.ever("hold", 0, harness.reset_release), "loop released")
+    require(not harness.moved("trim"), "the trim moved")
+    status = await harness.read(rtl.STATUS)
+    require(status & rtl.CAL_FAIL and not status & rtl.LOCK, f"STATUS {status:#x}")
+
+
+async def channel_load_recalibrates(dut):
+    config = CASES["channel_load_recalibrates"]
+    harness = start(dut, TT)
+    result = await rtl.cold_start_run(harness, config["nint"])
+    check_locked(result)
+    first = result["calibration"]
+    check_trim(dut, harness, first)
+    written = harness.now
+    await harness.write(rtl.NINT, config["new_nint"])
+    await harness.run(until=lambda: harness.status["lock"] and harness.first("lock", 1, written),
+                      duration=config["lock_limit_s"])
+    runs = [run for run in harness.calibrations.runs if run["start_s"] >= written]
+    dut._log.info(f"first {first}, after the write {runs}")
+    require(harness.status["lock"] == 1, f"no lock after the write, state {harness.state}")
+    require(len(runs) == 1, f"{len(runs)} calibrations after the write")
+    require(runs[0]["nint"] == config["new_nint"], f"calibrated at {runs[0]['nint']}")
+    check_trim(dut, harness, runs[0])
+    await check_registers(harness, runs[0])
+    require(runs[0]["trim"] != first["trim"], f"trim {first['trim']} on both channels")
+    require(harness.slips_after(harness.first("hold", 0, written)) == 0, "slips after release")
+
+
+async def forced_trim(dut):
+    config = CASES["forced_trim"]
+    harness = start(dut, TT)
+    await harness.power_up()
+    await harness.write(rtl.TRIM, rtl.trim_word(config["code"]))
+    require(harness.status["trim"] == rtl.TRIM_RESET, "the forced code reached the pins in off")
+    await harness.configure(config["nint"])
+    await harness.run(until=lambda: harness.status["lock"] or harness.status["cal_fail"],
+                      duration=rtl.LOCK_LIMIT)
+    require(harness.status["lock"] == 1, f"no lock, state {harness.state}")
+    run = harness.calibrations.runs[-1]
+    check_trim(dut, harness, run, forced=config["code"])
+    await check_registers(harness, run, forced=True)
+    require(harness.first("trim", config["code"]) < harness.first("hold", 0),
+            "the forced code came after release")
+
+    # A write with a bit above the field is refused, and clearing force waits for the next
+    # calibration.
+    await harness.write(rtl.TRIM, rtl.trim_word(config["code"]) | config["refused_bit"])
+    status = await harness.read(rtl.STATUS)
+    require(status & rtl.REFUSED, f"STATUS {status:#x} without the refused bit")
+    await check_registers(harness, run, forced=True)
+    cleared = harness.now
+    await harness.write(rtl.TRIM, rtl.trim_word(config["code"], force=False))
+    await harness.run(duration=config["hold_s"])
+    require(not harness.moved("trim", cleared), "the trim moved with the loop closed")
+    require(not harness.ever("lock", 0, cleared), "lock lost")
+    written = harness.now
+    await harness.write(rtl.NINT, config["new_nint"])
+    await harness.run(until=lambda: harness.status["lock"] and harness.first("lock", 1, written),
+                      duration=rtl.LOCK_LIMIT)
+    require(harness.status["lock"] == 1, f"no lock on NINT {config['new_nint']}")
+    run = harness.calibrations.runs[-1]
+    check_trim(dut, harness, run)
+    await check_registers(harness, run)
 
 
 # REGISTRY
@@ -553,5 +722,13 @@ register("channel_load_in_spread", channel_load)
 register("cancel_settling", cancel_settling)
 for case in CASES["cancel_limit"]["cases"]:
     register(f"cancel_limit_{case['name']}", cancel_limit, case)
-register("cancel_fixed_fraction", cancel_fixed_fraction)
+for case in CASES["cancel_fixed_fraction"]["cases"]:
+    register(case["check"], fixed_fraction, case)
+for corner, case in CASES["trim_corner"]["channels"].items():
+    register(f"trim_corner_{corner}", trim_corner, corner, case)
+for case in CASES["trim_reach"]["cases"]:
+    register(f"trim_reach_{case['name']}", trim_reach, case)
+register("calibration_no_edge", calibration_no_edge)
+register("channel_load_recalibrates", channel_load_recalibrates)
+register("forced_trim", forced_trim)
 register("cancel_off", cancel_off)

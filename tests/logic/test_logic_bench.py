@@ -190,3 +190,91 @@ def test_shaping_errors_known_answer():
     watch.gains_used = [320, 320, 320, 320]
     watch.codes = [0, -10, 9, 10]
     assert watch.shaping_errors() == pytest.approx([0.0, 1.0, -20.0])
+
+
+# GAIN TRIM
+
+def test_trim_arithmetic_known_answers():
+    # 65280 / (72 * 15) = 60.4, so code 20; the placeholder gives t = 0.85 at D N = 960.
+    assert rtl.trim_arithmetic(600, 672, 15, 65280) == (20, False, 72)
+    assert rtl.trim_arithmetic(0, 64, 15, 65280) == (28, False, 64)
+    # Half rounds up: 81 / 2 = 40.5 gives 41, code 1, where rounding to even would give 0.
+    assert rtl.trim_arithmetic(0, 2, 1, 81) == (1, False, 2)
+    assert rtl.trim_arithmetic(0, 2, 1, 80) == (0, False, 2)
+    # Clamps at both ends, and a count that falls or stands still takes the top code.
+    assert rtl.trim_arithmetic(600, 800, 18, 65280) == (0, True, 200)
+    assert rtl.trim_arithmetic(600, 610, 14, 65280) == (127, True, 10)
+    assert rtl.trim_arithmetic(640, 600, 15, 65280) == (127, True, -40)
+    assert rtl.trim_arithmetic(640, 640, 15, 65280) == (127, True, 0)
+    for bad in ((-1, 600, 15, 65280), (600, 640.0, 15, 65280), (600, 640, True, 65280)):
+        with pytest.raises(ValueError):
+            rtl.trim_arithmetic(*bad)
+
+
+def test_rtl_trim_matches_the_arithmetic(tmp_path):
+    generator = np.random.default_rng(7)
+    cases = [(600, 672, 15, "integer"), (640, 600, 15, "spread"), (640, 640, 16, "fixed"),
+             (100, 4095, 18, "pair"), (4095, 0, 14, 0), (600, 601, 17, 1), (600, 610, 14, 2)]
+    for _ in range(200):
+        low = int(generator.integers(400, 900))
+        cases.append((low, low + int(generator.integers(-20, 250)), int(generator.integers(14, 19)),
+                      int(generator.integers(0, 4))))
+    results, constants = rtl.trim_codes(cases, tmp_path)
+    # Placeholders until the model sets them: t = 0.85 at D N = 960 for every kind.
+    assert constants == dict.fromkeys(rtl.KINDS, 80 * 85 * 960 // 100)
+    for case, (code, limit, difference) in zip(cases, results):
+        kind = rtl.KINDS[case[3]] if isinstance(case[3], int) else case[3]
+        expected = rtl.trim_arithmetic(*case[:3], constants[kind])
+        assert (code, limit) == expected[:2], case
+        assert difference == min(max(expected[2], -512), 511), case
+    assert rtl.trim_code(600, 672, 15, "integer", tmp_path) == (20, False, 72)
+
+
+def test_trim_bench_rejects_bad_cases_and_garbled_output(tmp_path):
+    for bad in ([], [(600, 4096, 15, 0)], [(600, 640, 15, 4)], [(600, 640, 32, "integer")]):
+        with pytest.raises((rtl.HarnessError, ValueError)):
+            rtl.trim_codes(bad, tmp_path)
+    good = "constants 1 2 3 4\ntrim 20 0 72 19\n"
+    assert rtl.parse_trim(good, 1) == ([(20, False, 72)], dict(zip(rtl.KINDS, (1, 2, 3, 4))))
+    for text in ("", "trim 20 0 72 19\n", good + good, good + "trim 20 0 72 19\n",
+                 "constants 1 2 3 4\ntrim 20 0 x 19\n", "constants 1 2 3 4\ntrim 128 0 72 19\n",
+                 "constants 1 2 3\ntrim 20 0 72 19\n", "constants 1 2 3 4\ntrim 20 2 72 19\n"):
+        with pytest.raises(rtl.HarnessError):
+            rtl.parse_trim(text, 1)
+
+
+def test_trim_register_and_kind_helpers():
+    assert rtl.trim_word(100) == 0xE4 and rtl.trim_word(5, force=False) == 5
+    for bad in (-1, 128, 2.0, True):
+        with pytest.raises(ValueError):
+            rtl.trim_word(bad)
+    assert rtl.read_trim(0x28) == (40, False, 0)
+    assert rtl.read_trim((72 << 16) | 0x80 | 100) == (100, True, 72)
+    assert rtl.read_trim((0x3D8 << 16) | 127) == (127, False, -40)
+    assert rtl.channel_kind() == "integer"
+    assert rtl.channel_kind(1 << 19) == "fixed"
+    assert rtl.channel_kind(1 << 19, spread=True) == "spread"
+    assert rtl.channel_kind(1 << 19, spread=True, fractional=False, pair=True) == "pair"
+
+
+def calibration_run(low=600, high=672, model_low=None, model_high=None, trim=20, limit=False,
+                    difference=72, kind="integer"):
+    return {"done": True, "no_edge": False, "nint": 15, "kind": kind, "trim": trim,
+            "limit": limit, "difference": difference,
+            "low": {"rtl": low, "model": low if model_low is None else model_low},
+            "high": {"rtl": high, "model": high if model_high is None else model_high}}
+
+
+def test_check_calibration_known_answers():
+    constants = dict.fromkeys(rtl.KINDS, 65280)
+    assert rtl.check_calibration(calibration_run(), constants) == []
+    # A count one off in the RTL, a code off by one and a swapped pair of counts are caught.
+    assert len(rtl.check_calibration(calibration_run(model_high=673), constants)) == 2
+    assert len(rtl.check_calibration(calibration_run(trim=21), constants)) == 1
+    swapped = calibration_run(low=672, high=600, trim=127, limit=True, difference=-72)
+    assert rtl.check_calibration(swapped, constants) == []
+    assert len(rtl.check_calibration(dict(swapped, trim=20, limit=False, difference=72),
+                                     constants)) == 1
+    assert rtl.check_calibration(calibration_run(), dict(constants, integer=70000)) != []
+    assert rtl.check_calibration(dict(calibration_run(), no_edge=True), constants) != []
+    assert rtl.check_calibration(dict(calibration_run(), low={"rtl": 600}), constants) != []
