@@ -472,7 +472,8 @@ class Harness:
 
 async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fractional=None,
                          lock_limit=LOCK_LIMIT, settle_limit=SETTLE_LIMIT):
-    """Reset release through band search to settled and lock asserted."""
+    """Reset release through band search and calibration to settled and lock asserted. The
+    result holds the trim on the pins, TRIM as read at the end and the calibration's record."""
     bias = {}
 
     def watch_bias(h):
@@ -503,6 +504,7 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
                 break
             await harness.run(duration=SETTLE_STEP)
     harness.on_ref.remove(watch_bias)
+    code, forced, difference = read_trim(await harness.read(TRIM))
 
     def since(moment):
         return None if moment is None else moment - start
@@ -522,6 +524,7 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
         "calibration_start_s": since(calibration),
         "band": harness.status["band"],
         "trim": harness.status["trim"],
+        "trim_register": {"code": code, "force": forced, "difference": difference},
         "calibration": runs[-1] if runs else None,
         "cal_fail": bool(harness.status["cal_fail"]),
         "state": harness.state,

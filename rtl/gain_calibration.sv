@@ -43,15 +43,14 @@ module gain_calibration #(
   // PHASE
   // A ref cycle that sees no fb edge or two marks an fb edge passing a ref edge, where the
   // detector in hold has just slipped, so its phase error is near zero.
-  logic [COUNT_BITS-1:0] last_count;
+  logic [1:0] last_count;
   logic passing;
 
-  assign passing = fb_count - last_count != COUNT_BITS'(1);
+  assign passing = fb_count[1:0] - last_count != 2'd1;
 
   // TRIM
   logic trim_start, trim_done, trim_limit;
   logic [6:0] trim_code;
-  logic signed [9:0] trim_difference;
 
   gain_trim #(.COUNT_BITS(COUNT_BITS)) arithmetic (
       .clk_ref(clk_ref),
@@ -64,7 +63,7 @@ module gain_calibration #(
       .done(trim_done),
       .code(trim_code),
       .limit(trim_limit),
-      .difference(trim_difference)
+      .difference(difference)
   );
 
   // SEQUENCE
@@ -87,10 +86,9 @@ module gain_calibration #(
       no_edge <= 1'b0;
       trim <= TRIM_RESET;
       limit <= 1'b0;
-      difference <= '0;
     end else begin
       running <= run;
-      last_count <= fb_count;
+      last_count <= fb_count[1:0];
       trim_start <= 1'b0;
       if (!run) begin
         state <= IDLE;
@@ -145,7 +143,6 @@ module gain_calibration #(
               computed <= 1'b1;
               trim <= forced ? forced_code : trim_code;
               limit <= trim_limit;
-              difference <= trim_difference;
             end
             if (timer >= TIMER_BITS'(SETTLE - 1) && computed) begin
               timer <= '0;

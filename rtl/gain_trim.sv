@@ -9,7 +9,7 @@ module gain_trim #(
 ) (
     input  logic                  clk_ref,
     input  logic                  ref_reset,
-    input  logic                  start,        // one cycle, with the counts standing
+    input  logic                  start,        // one cycle; the inputs stand until done
     input  logic [COUNT_BITS-1:0] count_low,
     input  logic [COUNT_BITS-1:0] count_high,
     input  logic [4:0]            nint,
@@ -56,11 +56,13 @@ module gain_trim #(
 
   // DIVISION
   // round(K / (D N)) is floor((2 K + D N) / (2 D N)), one quotient bit a clk_ref cycle, so
-  // no wide divider stands between flops.
+  // no wide divider stands between flops. The divisor is taken from the standing counts.
   logic busy;
   logic [STEP_BITS-1:0] steps;
   logic [DIVISOR_BITS-1:0] divisor;
   logic [DIVIDEND_BITS-1:0] shifter;            // dividend bits out, quotient bits in
+
+  assign divisor = {product, 1'b0};
   logic [DIVISOR_BITS-1:0] remainder;
   logic [DIVISOR_BITS:0] widened;
   logic [DIVISOR_BITS:0] reduced;
@@ -82,7 +84,6 @@ module gain_trim #(
     if (ref_reset) begin
       busy <= 1'b0;
       steps <= '0;
-      divisor <= '0;
       shifter <= '0;
       remainder <= '0;
       done <= 1'b0;
@@ -103,7 +104,6 @@ module gain_trim #(
         end else begin
           busy <= 1'b1;
           steps <= '0;
-          divisor <= {product, 1'b0};
           shifter <= (k_mode << 1) + DIVIDEND_BITS'(product);
           remainder <= '0;
         end

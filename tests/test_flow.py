@@ -55,6 +55,36 @@ def test_report_without_clock_edges_fails():
         flow.corner_slacks(stripped)
 
 
+# SENSE SIGN
+
+def test_sense_sign_slacks_of_each_corner_in_ns():
+    slacks = flow.sense_sign_slacks(text("sense_sign.rpt"))
+    assert slacks["slow", "setup"] == pytest.approx(0.68741)
+    assert slacks["slow", "hold"] == pytest.approx(3.19975)
+    assert set(slacks) == {(corner, check) for corner in flow.CORNERS for check in flow.CHECKS}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("corner fast hold", "corner fast setup"), "repeats"),
+    (("Startpoint: sense_sign", "Startpoint: cancel.sign_taken"), "times"),
+    (("687.41   slack (MET)", "-687.41   slack (MET)"), "marked MET"),
+    (("corner slow hold", "corner slow hold\nNo paths found."), "no sense_sign path"),
+])
+def test_garbled_sense_sign_report_fails(change, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.sense_sign_slacks(text("sense_sign.rpt").replace(*change, 1))
+
+
+def test_sense_sign_report_missing_a_section_or_path_fails():
+    lines = text("sense_sign.rpt").split("corner fast hold")[0]
+    with pytest.raises(flow.FlowError, match="no hold at the fast corner"):
+        flow.sense_sign_slacks(lines)
+    with pytest.raises(flow.FlowError, match="times"):
+        flow.sense_sign_slacks(text("sense_sign.rpt").replace("687.41   slack (MET)", "", 1))
+    with pytest.raises(flow.FlowError, match="before any corner"):
+        flow.sense_sign_slacks("Startpoint: sense_sign\n" + text("sense_sign.rpt"))
+
+
 # CROSSINGS
 
 def test_crossings_all_covered():
@@ -132,6 +162,7 @@ def run_folder(tmp_path):
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     shutil.copy(CASES / "corners.rpt", reports / "6_corners.rpt")
+    shutil.copy(CASES / "sense_sign.rpt", reports / "6_sense_sign.rpt")
     shutil.copy(CASES / "route_drc.rpt", reports / "5_route_drc.rpt")
     shutil.copy(CASES / "route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "report.log", logs / "6_report.log")
@@ -140,12 +171,13 @@ def run_folder(tmp_path):
 
 def test_collect_adds_every_violation(tmp_path):
     run_folder(tmp_path)
-    figures, slacks, area, utilization = flow.collect(tmp_path)
+    figures, slacks, sense, area, utilization = flow.collect(tmp_path)
     assert sum(figures.values()) == 2 + 2 + 0 + 1 + 0 + 2 + 108 + 0
     assert slacks["fast", "hold"] == pytest.approx(0.018)
+    assert sense["fast", "setup"] == pytest.approx(0.66638)
 
 
-@pytest.mark.parametrize("missing", ["6_corners.rpt", "5_route_drc.rpt"])
+@pytest.mark.parametrize("missing", ["6_corners.rpt", "5_route_drc.rpt", "6_sense_sign.rpt"])
 def test_collect_fails_on_a_missing_report(tmp_path, missing):
     reports, _ = run_folder(tmp_path)
     (reports / missing).unlink()

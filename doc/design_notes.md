@@ -1678,15 +1678,18 @@ The control logic (`rtl/sscg_ctrl.sv` and the modules under it) starts the loop,
 | read_data[31:0] | out | clk_ref | register at address, combinational |
 | band[3:0] | out | clk_ref | ring band, 0 fastest |
 | icp[3:0] | out | clk_ref | pump current code, N - 4 |
+| trim[6:0] | out | clk_ref | pump unit trim c, a unit of (40 + c)/80 of the 80-fin reference; moves only while hold is high |
 | nsel[2:0] | out | clk_fb | divider ratio, N - 14 |
-| hold | out | clk_ref | pump steered to dump, vctrl at vmid, ring bias filter shorted |
+| hold | out | clk_ref | pump steered to dump, vctrl and the R1 to C1 node driven by the level source, ring bias filter shorted |
 | pd | out | clk_ref | bias and ring powered down |
 | mod | out | clk_fb | modulator bit, one more input period in the division after next |
+| cal_low | out | clk_ref | level source at vmid - ΔV, only while hold is high |
+| cal_high | out | clk_ref | level source at vmid + ΔV, only while hold is high |
 | dac_code[5:0] | out | clk_ref fall | cancellation DAC magnitude, fired in the next high phase of clk_ref |
 | dac_sign | out | clk_ref fall | 1 sinks the DAC charge from vctrl |
 | sense_sample | out | clk_ref fall | sense comparator tracks while high, holds vctrl from its fall |
 | sense_compare | out | clk_ref fall | the comparator decides at its rise, its latch resets while low |
-| sense_sign | in | clk_ref | comparator decision, 1 when vctrl rose across the window, read while compare is high |
+| sense_sign | in | clk_ref | comparator decision, 1 when vctrl rose across the window, taken into a flop at the rising edge after compare rose |
 | lock | out | clk_ref | sequencer locked |
 | lol | out | clk_ref | lock was lost since STATUS.lol was last cleared |
 | cal_fail | out | clk_ref | band search or lock failed |
@@ -1700,11 +1703,12 @@ The register block leaves reset on the second clk_ref edge after reset falls. Wr
 | 0 | CTRL | 0 enable, 1 spread, 2 mode (1 fractional), 3 pair |
 | 1 | NINT | 4:0 integer part N |
 | 2 | FRAC | 19:0 fraction k, in units of 2^-20 |
-| 3 | STATUS | 0 lock, 1 lol (write 1 to clear), 2 cal_fail, 3 refused (write 1 to clear), 6:4 sequencer state, 11:8 band |
+| 3 | STATUS | 0 lock, 1 lol (write 1 to clear), 2 cal_fail, 3 refused (write 1 to clear), 6:4 sequencer state, 7 trim_limit, 11:8 band |
 | 4 | CANCEL | 0 cancellation enable, 1 freeze the gain, 7:4 LMS step in 1/16 of a gain LSB |
 | 5 | GAIN | read: 8:0 gain word G (gain G/256), 16 limit flag; write: 8:0 gain preset, which clears the flag |
+| 6 | TRIM | read: 6:0 applied trim code, 7 force, 25:16 D of the last calibration (two's complement, saturating at -512 and 511); write: 6:0 forced code, 7 force |
 
-Reset leaves CTRL at 0, NINT at 15, FRAC at 0, CANCEL at 0x41 (enabled, not frozen, step 4) and GAIN at 256. A CANCEL write with bits 3:2 or above 7 set, a GAIN write outside 128 to 384 or with bits above 8 set, and a write to addresses 6 and 7 are refused like a channel write. A write is checked against the channel that it would make, and refused (STATUS.refused set, nothing changed, nothing sent to the fb domain) unless all of these hold:
+Reset leaves CTRL at 0, NINT at 15, FRAC at 0, CANCEL at 0x41 (enabled, not frozen, step 4), GAIN at 256 and TRIM at 0x28 (code 40 applied, force clear, D 0). A CANCEL write with bits 3:2 or above 7 set, a GAIN write outside 128 to 384 or with bits above 8 set, a TRIM write with bits above 7 set, and a write to address 7 are refused like a channel write. trim_limit is cleared when a calibration starts. A TRIM write moves no pin: the force bit and the forced code reach the pump at the next calibration, so the trim never moves with the loop closed. A write is checked against the channel that it would make, and refused (STATUS.refused set, nothing changed, nothing sent to the fb domain) unless all of these hold:
 
 - NINT is 14 to 18, and no bit above the field is set.
 - FRAC is 0, or 104,858 to 943,718 (0.1 to 0.9 of 2^20). A non-zero FRAC needs NINT 17 or less.
@@ -1719,14 +1723,15 @@ Pair marks a channel that will switch between integer NINT and fractional NINT +
 |---|---|---|---|---|
 | off | 0 | 1 | 1 | enable is set |
 | hold | 1 | 0 | 1 | 128 clk_ref cycles (0.5 µs) of a running ring, or 2,000 cycles in all |
-| search | 2 | 0 | 1 | the band search ends, to lock wait or to failed |
+| search | 2 | 0 | 1 | the band search ends, to calibrate or to failed |
+| calibrate | 6 | 0 | 1 | the calibration ends (lock wait), or one of its windows sees no fb edge (failed) |
 | lock wait | 3 | 0 | 0 | lock is seen, or 2,000 cycles (8 µs) pass (failed) |
 | locked | 4 | 0 | 0 | lock is lost (hold, lol set), lost a second time since the channel was captured (failed, lol set), or a new channel (hold) |
 | failed | 5 | 0 | 1 | a new channel or enable |
 
-A restart after a loss of lock keeps the channel and its count of losses, and a captured channel (a write that changes it, or enable set again) clears the count. Hold counts only cycles in which the band search's fb counter moved within the last four, so a search never starts on a ring that is still stopped. A channel change in hold, search or failed restarts hold. In locked, a mode change of a pair channel and every spread change stay in locked and go to the fb domain as a ramp.
+A restart after a loss of lock keeps the channel and its count of losses, and a captured channel (a write that changes it, or enable set again) clears the count. Hold counts only cycles in which the band search's fb counter moved within the last four, so a search never starts on a ring that is still stopped. A channel change in hold, search, calibrate or failed restarts hold. In locked, a mode change of a pair channel and every spread change stay in locked and go to the fb domain as a ramp.
 
-The search divides by the middle of the range that the channel holds without a new search:
+The search and the calibration divide by the middle of the range that the channel holds without a new search:
 
 | Channel | Search fraction |
 |---|---|
@@ -1737,10 +1742,39 @@ The search divides by the middle of the range that the channel holds without a n
 
 ### Band search
 
-Each of five windows waits 16 clk_ref cycles for the ring and the counter to follow the band, then counts fb edges over 256 cycles. At the target the count is 256 whatever the channel, because the divider already divides by the channel's middle ratio. Windows 1 to 4 test bits 3 to 0 and keep a bit while the count is 256 or more (the ring still too fast). The fifth window counts the end code's slower neighbour, or band 0 where no bit was kept, and the nearer count wins. The search takes 1,360 cycles (5.44 µs).
+Each of five windows waits 16 clk_ref cycles for the ring and the counter to follow the band, then counts fb edges over 128 cycles. At the target the count is 128 whatever the channel, because the divider already divides by the channel's middle ratio. Windows 1 to 4 test bits 3 to 0 and keep a bit while the count is 128 or more (the ring still too fast). The fifth window counts the end code's slower neighbour, or band 0 where no bit was kept, and the nearer count wins. The search takes 720 cycles (2.88 µs). One count is 0.78 % of frequency, about a ninth of a band step.
 
 - A window with no fb edge raises cal_fail at once.
-- A winner more than 15 counts (5.9 %) from 256 raises cal_fail without releasing the loop. That is the widest half-span of a band at any corner (ff_cold, 9.5 to 11.5 % span), so no band that can reach the target is refused. A band that misses at a narrower corner is caught by the 8 µs lock timeout.
+- A winner more than 8 counts (6.25 %) from 128 raises cal_fail without releasing the loop. The widest half-span of a band at any corner is 5.75 % (ff_cold, 9.5 to 11.5 % span), 7.4 counts, and a count can read one more from the window's phase, so no band that can reach the target is refused. The first count refused, 9 (7.0 %), stands where 16 of 256 (6.25 %) stood with the 256-cycle windows. A band that misses at a narrower corner is caught by the 8 µs lock timeout.
+
+### Loop-gain calibration
+
+After every band search, with hold still high and the divider still at the search's ratio, `rtl/gain_calibration.sv` counts fb edges with vctrl held at two levels by the level source, and `rtl/gain_trim.sv` turns the two counts into the pump's trim code. The code is applied before the loop is released and stays until the next calibration. The counts come from the band search's own Gray counter.
+
+| Step | cal_low, cal_high | clk_ref cycles | What |
+|---|---|---|---|
+| low settle | 1, 0 | CAL_SETTLE = 128 | vctrl and the R1 to C1 node move to vmid - ΔV |
+| low count | 1, 0 | CAL_WINDOW = 640 | fb edges, count_low |
+| high settle | 0, 1 | 128 | to vmid + ΔV |
+| high count | 0, 1 | 640 | count_high |
+| vmid | 0, 0 | 128 | back to vmid; the trim is computed in 19 cycles and applied at once |
+| align | 0, 0 | 0 to 256 | waits for a reference cycle whose fb count moved by 0 or 2 |
+
+- The code is c = round(K/(D·N)) - 40 with D = count_high - count_low and N the channel's NINT, rounded half up. gain_trim divides 2K + D·N by 2·D·N by restoring division, one quotient bit a cycle, so no wide divider stands between flops.
+- K is a parameter for each channel kind (integer, fixed fraction, spread, pair), taken from the captured channel: pair, else integer without the mode bit, else spread or fixed. All four are placeholders of 65,280 = 80 · 0.85 · 960 for now, which gives t = 0.85 at D·N = 960, the same for every kind, until the model sets them. Because they are equal, nothing can yet show a mix-up of kinds.
+- A code below 0 or above 127 clamps there and sets trim_limit, and lock proceeds. D ≤ 0 takes 127 with the flag. A window with no fb edge raises cal_fail and goes to failed without release, and the trim stays as it was.
+- With TRIM.force set the calibration still counts and reports D and trim_limit, and applies the forced code.
+- The code is applied in the wait at vmid as soon as it is computed, so that the pump's unit current has the rest of that wait to settle before release.
+- Spread on and off and the ratio ramps stay in locked, so band and trim are kept. A channel load searches and calibrates again.
+- Each window starts CAL_SETTLE cycles after its level was set. In the model the level settles with tau_cal (60 ns by default), so 128 cycles are 8.5 time constants.
+
+The release waits for an fb edge to pass a ref edge. A reference cycle with no fb edge or two marks that moment, and it is where the detector, running in hold, has just slipped. The loop is then released a few cycles later from a phase error of a few hundred ps that moves away from the next slip, with a whole beat of the ring against the reference ahead of it. The wait ends after 256 cycles in any case, which only a ring within 0.39 % of its target reaches. Without it a cold start on the edge ring of 3.5 GHz slipped once after release (Failures met).
+
+### Cold start
+
+Cold start at 250 MHz with the sequence above, in clk_ref cycles from reset release (the register writes of the harness included):
+
+COLD_START_TABLE
 
 ### Lock detector
 
@@ -1815,6 +1849,8 @@ With the DAC off it was 1.93 mV, so one cycle of mispairing adds charge rather t
 
 **Gain calibration.** sense_sample and sense_compare fall together at the falling edge that puts a code on the DAC, so the comparator holds vctrl before that code's pulse and the pump pulse beside it, and rise together a cycle later to decide. At the rising edge after that the gain moves by step·sgn(s~)·(sense_sign ? +1 : −1), where s~ is the one that made the code of the window: a net charge still positive with s~ > 0 means the DAC sank too little. The step is CANCEL[7:4] in 1/16 of a gain LSB, 4 at reset, so the gain moves by 1/1024 of unity in each decision, one every 8 ns. The accumulator clamps at 0.5 and 1.5, and the limit flag rises when a step lands on a limit and stays until a gain preset. Freeze holds the gain and the code keeps running. A larger step settles faster, but each decision sees the 300 µV of comparator noise and about 160 µV of residual that the gain cannot remove. Over 16 µs of settled spread at 15.5 the gain spread 0.96 % rms (225 to 238) at step 4 and 1.42 % rms (220 to 240) at step 8, whose excursions reach the edge of the 5 % band (runs outside the repository on 5d5db8b).
 
+**Sense decision.** sense_sign settles about 1.3 ns after the falling edge that raises compare at ss_hot (a falling-edge flop, then the latch), and it used to run straight into the 13-bit add and clamp of the gain accumulator, whose flops could then take a mix of raised and lowered bits. It is now taken into a flop at the next rising edge, with the signs of s~ of its window, and the gain moves one edge later. Decisions come every other cycle, so the extra cycle costs the LMS nothing. The flow gives the port its true delay of 1,350 ps after the falling edge (Logic flow).
+
 **Harness.** The DAC puts dac_code·i_unit·T_ref/16 into the model in each reference cycle, negative with dac_sign high, from the code that stands at the rising edge, as a constant current from 10 ps after the edge to the falling edge (the model's own pulse). The comparator holds the model's vctrl at the falling edge where sense_sample falls, and where sense_compare rises it answers 1 when vctrl has risen since, after a seeded Gaussian noise of 300 µV rms. That noise is our kT/C estimate, until qsense gives its own figure. While compare is low it gives random bits. `dac_unit` scales the DAC's LSB. Cancellation is on by default, so every case of the bench and every RTL run of the model bench runs with the DAC and the comparator.
 
 | Check | Case | Result |
@@ -1857,7 +1893,11 @@ Under the planted fault `tests/faults/band_search_direction.patch` the settling 
 
 ### Harness and bench
 
-`model/rtl.py` runs sscg_ctrl in Icarus under cocotb, closed around `model.events.LoopModel`. clk_ref rises at the model's own reference edges and clk_fb at each fb edge that the model returns. Each division uses 14 + nsel + the mod bit launched `fit.latency` divisions earlier. band, icp, hold and pd go into the model at every clk_ref edge, and the ring runs only while pd is low. The model bench calls `cold_start(fit, folder, nint, frac, spread)` and `mode_switch(fit, folder, ...)`. Each call builds and runs one simulation and costs about 2.7 CPU seconds of start-up (iverilog, vvp, Python imports) on top of the run.
+`model/rtl.py` runs sscg_ctrl in Icarus under cocotb, closed around `model.events.LoopModel`. clk_ref rises at the model's own reference edges and clk_fb at each fb edge that the model returns. Each division uses 14 + nsel + the mod bit launched `fit.latency` divisions earlier. band, icp, hold, pd, trim, cal_low and cal_high go into the model at every clk_ref edge, and the ring runs only while pd is low. The model bench calls `cold_start(fit, folder, nint, frac, spread)` and `mode_switch(fit, folder, ...)`. Each call builds and runs one simulation and costs about 2.7 CPU seconds of start-up (iverilog, vvp, Python imports) on top of the run. A cold start's result also holds the trim, TRIM as read on the bus at its end, and the record of its calibration.
+
+In hold the model drives vctrl and the R1 to C1 node each to the level (vmid, vmid - delta_v with cal_low, vmid + delta_v with cal_high) with the time constant tau_cal, in place of the old path through the hold switch and R1. The pump's current, its measured charge correction and the DAC's charge scale by t(c)/t(c_fit), from the fit's trim transfer (`trim_ratio`, by default the ideal (40 + c)/80) and the code at which the pump was measured (`trim_fit`, 40). The fit's delta_v (0.07 V) and tau_cal (60 ns) are defaults until the model bench measures the level source.
+
+`trim_code(count_low, count_high, nint, kind, folder)` runs `rtl/gain_trim.sv` alone in Icarus through `model/gain_trim_bench.sv` and returns the code, the limit flag and D; `trim_codes()` runs a list of cases in one simulation and returns the K of each kind as the RTL holds them. `tests/logic/test_logic_bench.py` checks 207 cases of it against `trim_arithmetic()`, the same arithmetic in Python, and the placeholders of K.
 
 The logic bench (`benches/logic.py`) runs the reset test and 34 checks around the tt fit. `tests/cases/fit_tt.json` is the model bench's tt fit of the present ring with the threefold detector (`signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model.tt` on a copy of commit 4db9677), and on it `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` gave 34 checks, 0 failures and 0 reset unknowns (71.5 CPU seconds of cases on a loaded machine). The table below is from the earlier provisional fit. The made-up rings of the edge cases are in `tests/cases/logic_cases.json`.
 
@@ -1924,13 +1964,16 @@ Not covered yet: the mod latency of the harness has no known-answer test of its 
 | derate | early 0.95, late 1.05 | cells and wires, data and clocks |
 | uncertainty, transition | 20 ps, 30 ps | |
 | register bus in, analog controls out | 800 ps of clk_ref | |
+| trim, cal_low, cal_high out | 800 ps of clk_ref | they move only while hold is high |
 | mod, nsel out | 300 ps of clk_fb | the divider's retiming flop |
 | dac_code, dac_sign, sense_sample, sense_compare out | 800 ps of clk_ref | launched on the falling edge, so 1.2 ns before the rising edge that fires the DAC |
-| sense_sign in | 800 ps after clk_ref's falling edge | decided at compare's rise, read at the next rising edge |
+| sense_sign in | 1,350 ps after clk_ref's falling edge | compare leaves a falling-edge flop and the latch decides 0.68 to 1.25 ns after it; one flop takes the sign at the next rising edge |
 | crossings | max delay 1,500 ps without clock latency, min delay 0 | Gray bus skew below one fb count, channel settled before load |
 | reset, and pd into the fb reset stage | false path | asserted asynchronously, released through two flops |
 
 The crossings are the first stages of request, spread level, acknowledge and both Gray counts, the channel `sent` into the fb datapath, and the cancel logic's capture flops (`cancel.capture*`). Every other path between the clocks would be timed on their edges, and the bench counts any such path as a violation.
+
+`flow/final_corners.tcl` also writes the path from sense_sign at each corner into `6_sense_sign.rpt`, and the bench prints its setup and hold slack on stderr (`sense_sign into its flop: ...`). It fails when that report is missing, when a section times no path or another start point.
 
 ### Results
 
