@@ -173,6 +173,7 @@ class Harness:
         self.decisions = []  # (time, vctrl step, sense_sign)
         self.dac_code = 0  # signed, fired in the cycle that began at the last rising edge
         self.stopped_codes = 0  # codes fired although the edge before had hold high or no lock
+        self.released_trims = 0  # edges at which the trim moved with hold low
         self.fired_codes = 0  # codes other than 0
         self.running = False  # lock asserted and hold low at the last rising edge
         self.now_fs = origin_fs
@@ -258,6 +259,8 @@ class Harness:
         if changed:
             self.model.set_controls(**changed)
             self.controls.update(changed)
+        if self.status and trim != self.status["trim"] and not hold:
+            self.released_trims += 1
         state = self._read("state", self.dut.control.state)
         self.status = {"state": state, "lock": self._read("lock"),
                        "cal_fail": self._read("cal_fail"), "lol": self._read("lol"),
@@ -536,6 +539,7 @@ async def cold_start_run(harness, nint, frac=0, spread=False, pair=False, fracti
         "ring_hz": harness.model.frequency(),
         "stopped_codes": harness.stopped_codes,
         "fired_codes": harness.fired_codes,
+        "released_trims": harness.released_trims,
     }
 
 
@@ -825,6 +829,7 @@ async def spread_on_off_run(harness, nint=15, frac=0.5, sweep_share=0.5):
         "overloads": watch.overloads,
         "lost_lock": harness.ever("lock", 0, switched),
         "kept": {name: not harness.moved(name, switched) for name in ("band", "trim")},
+        "released_trims": harness.released_trims,
         "recalibrated": harness.ever("cal_low", 1, switched),
         "new_searches": harness.ever("state", 2, switched),
         "sweep_cycles": int(on[-1] - on[0] + 1) if on.size else 0,
@@ -890,6 +895,7 @@ async def integer_spread_run(harness, nint=15, frac=0.9, start_fractional=False,
         "overloads": watch.overloads,
         "lost_lock": harness.ever("lock", 0, switched),
         "kept": {name: not harness.moved(name, switched) for name in ("band", "trim")},
+        "released_trims": harness.released_trims,
         "recalibrated": harness.ever("cal_low", 1, switched),
         "new_searches": harness.ever("state", 2, switched),
         "legs": results,

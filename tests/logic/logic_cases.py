@@ -81,6 +81,8 @@ def check_locked(result, message=""):
     require(result["vbias_settled"], f"ring bias not settled at the search: {result}")
     require(result["stopped_codes"] == 0,
             f"{result['stopped_codes']} DAC codes fired with hold high or without lock")
+    require(result["released_trims"] == 0,
+            f"the trim moved {result['released_trims']} times with hold low")
 
 
 def check_trim(dut, harness, run, forced=None):
@@ -107,7 +109,8 @@ async def check_registers(harness, run, forced=False):
     status = await harness.read(rtl.STATUS)
     require((code, force, difference) == (run["trim"], forced, run["difference"]),
             f"TRIM reads code {code}, force {force}, D {difference} against {run}")
-    require(bool(status & rtl.TRIM_LIMIT) == run["limit"], f"STATUS {status:#x}, limit {run['limit']}")
+    require(bool(status & rtl.TRIM_LIMIT) == run["limit"],
+            f"STATUS {status:#x}, limit {run['limit']}")
 
 
 async def cold_start(dut, case):
@@ -375,8 +378,10 @@ def check_switch(result):
     require(result["overloads"] == 0, f"modulator clamped {result['overloads']} times")
     require(not result["lost_lock"], "lock lost")
     require(not result["new_searches"], "a new band search ran")
-    require(not result["recalibrated"] and all(result["kept"].values()),
-            f"recalibrated {result['recalibrated']}, kept {result['kept']}")
+    require(not result["recalibrated"] and all(result["kept"].values())
+            and result["released_trims"] == 0,
+            f"recalibrated {result['recalibrated']}, kept {result['kept']}, trim moved "
+            f"{result['released_trims']} times with hold low")
 
 
 async def integer_to_spread(dut):
@@ -421,8 +426,10 @@ async def spread_off_mid_triangle(dut):
     require(result["slips"] == 0, f"{result['slips']} slips")
     require(result["overloads"] == 0, f"modulator clamped {result['overloads']} times")
     require(not result["lost_lock"] and not result["new_searches"], "lock lost or new search")
-    require(not result["recalibrated"] and all(result["kept"].values()),
-            f"recalibrated {result['recalibrated']}, kept {result['kept']}")
+    require(not result["recalibrated"] and all(result["kept"].values())
+            and result["released_trims"] == 0,
+            f"recalibrated {result['recalibrated']}, kept {result['kept']}, trim moved "
+            f"{result['released_trims']} times with hold low")
     require(result["starts_at_top"], "the triangle did not start at its top")
     require(result["sweep_gaps"] == 0 and result["sweep_cycles"] == 8000,
             f"swept {result['sweep_cycles']} cycles with {result['sweep_gaps']} gaps")
@@ -655,6 +662,8 @@ async def channel_load_recalibrates(dut):
     await check_registers(harness, runs[0])
     require(runs[0]["trim"] != first["trim"], f"trim {first['trim']} on both channels")
     require(harness.slips_after(harness.first("hold", 0, written)) == 0, "slips after release")
+    require(harness.released_trims == 0,
+            f"the trim moved {harness.released_trims} times with hold low")
 
 
 async def forced_trim(dut):
@@ -692,6 +701,8 @@ async def forced_trim(dut):
     run = harness.calibrations.runs[-1]
     check_trim(dut, harness, run)
     await check_registers(harness, run)
+    require(harness.released_trims == 0,
+            f"the trim moved {harness.released_trims} times with hold low")
 
 
 # REGISTRY
