@@ -1774,7 +1774,28 @@ The release waits for an fb edge to pass a ref edge. A reference cycle with no f
 
 Cold start at 250 MHz with the sequence above, in clk_ref cycles from reset release (the register writes of the harness included):
 
-COLD_START_TABLE
+| Step | clk_ref cycles | µs |
+|---|---|---|
+| reset release to hold: register block out of reset, NINT, FRAC and CTRL written | 7 | 0.03 |
+| hold, 128 cycles of a running ring and the ring's start | 134 | 0.54 |
+| band search, 5 × (16 + 128) and its start | 722 | 2.89 |
+| calibration, 2 × (128 + 640) + 128 and its start | 1,666 | 6.66 |
+| wait for an fb edge to pass a ref edge | 0 to 256 | 0 to 1.02 |
+| release to lock asserted, 17 windows of 64 | 1,089 | 4.36 |
+| total | 3,618 to 3,874 | 14.47 to 15.50 |
+
+The target is 16 µs and the specification's limit 20 µs. The loop settles 0.2 to 0.4 µs after release, so lock asserted sets the lock time. Cold starts from `cold_start()` of `model/rtl.py` (`rtl.run_jobs` of `cold_start_job` on `tests/cases/fit_tt.json` and `fit_ss_hot.json`, commit fa58e21, model), in µs from reset release:
+
+| Channel | tt band, trim, D | tt release | tt lock | ss_hot band, trim, D | ss_hot release | ss_hot lock |
+|---|---|---|---|---|---|---|
+| 14 | 13, 42, 57 | 10.35 | 14.70 | 6, 12, 89 | 10.18 | 14.54 |
+| 15 | 11, 39, 55 | 10.20 | 14.55 | 5, 9, 88 | 10.64 | 15.00 |
+| 16 | 9, 34, 55 | 10.56 | 14.92 | 4, 7, 87 | 10.17 | 14.53 |
+| 17 | 7, 30, 55 | 10.25 | 14.60 | 3, 5, 86 | 10.64 | 14.99 |
+| 18 | 6, 27, 54 | 10.31 | 14.67 | 2, 2, 87 | 10.35 | 14.71 |
+| 15.5, spread | 10, 39, 55 | 10.24 | 14.59 | 5, 11, 85 | 10.17 | 14.52 |
+
+The longest is 15.00 µs at ss_hot, and the wait for alignment took 11 to 130 cycles in these runs. No start slipped after release. The codes come from the placeholder K and the fits' default ΔV of 0.07 V, so they are not the design's trims. `mode_switch()` on the tt fit gave no slip, no new search and no calibration, with band and trim kept, in 21.1 CPU seconds.
 
 ### Lock detector
 
@@ -1899,7 +1920,7 @@ In hold the model drives vctrl and the R1 to C1 node each to the level (vmid, vm
 
 `trim_code(count_low, count_high, nint, kind, folder)` runs `rtl/gain_trim.sv` alone in Icarus through `model/gain_trim_bench.sv` and returns the code, the limit flag and D; `trim_codes()` runs a list of cases in one simulation and returns the K of each kind as the RTL holds them. `tests/logic/test_logic_bench.py` checks 207 cases of it against `trim_arithmetic()`, the same arithmetic in Python, and the placeholders of K.
 
-The logic bench (`benches/logic.py`) runs the reset test and 34 checks around the tt fit. `tests/cases/fit_tt.json` is the model bench's tt fit of the present ring with the threefold detector (`signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model.tt` on a copy of commit 4db9677), and on it `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` gave 34 checks, 0 failures and 0 reset unknowns (71.5 CPU seconds of cases on a loaded machine). The table below is from the earlier provisional fit. The made-up rings of the edge cases are in `tests/cases/logic_cases.json`.
+The logic bench (`benches/logic.py`) runs the reset test and its checks (55 now) around the tt fit, and the calibration's cases around the fits of all five corners (Calibration cases below). `tests/cases/fit_tt.json` is the model bench's tt fit of the present ring with the threefold detector (`signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model.tt` on a copy of commit 4db9677), and on it `signoff sim signoff/bamspreadclock.toml logic --corner tt --out build/runs/logic` gave 34 checks, 0 failures and 0 reset unknowns (71.5 CPU seconds of cases on a loaded machine). The table below is from the earlier provisional fit. The made-up rings of the edge cases are in `tests/cases/logic_cases.json`.
 
 | Check | Case | Result (`signoff sim ... logic --corner tt`) |
 |---|---|---|
@@ -1915,9 +1936,9 @@ The logic bench (`benches/logic.py`) runs the reset test and 34 checks around th
 | refused (6) | NINT 13, 19, 18 with a fraction, FRAC 0.05, 0.95, 0.15 with spread at NINT 17 | passed |
 | mode_switch_integer_to_spread, spread_to_integer | NINT 15 pair with FRAC 0.9 | passed |
 | spread_off_mid_triangle | 15.5, spread off 4,001 cycles into the triangle | passed |
-| reset test | power-up reset with clk_fb still, 450 cycles running, a reset with both clocks running, 100 cycles more | 0 unknown bits, 0 wrong values |
+| reset test | power-up reset with clk_fb still, 2,700 cycles running (past the calibration, so band and trim have moved), a reset with both clocks running, 100 cycles more | 0 unknown bits, 0 wrong values |
 
-The reset test checks every output bit's reset value, in the power-up reset and in the reset with both clocks running: read_data 0 at CTRL and FRAC, 15 at NINT, 0x800 at STATUS, 0x41 at CANCEL, 0x100 at GAIN and 0 at addresses 6 and 7, band 8, icp 11, nsel 1, dac_code 0, dac_sign low, sense_sample and sense_compare high, hold and pd high, mod, lock, lol and cal_fail low. A wrong value is printed as `reset_wrong` and counted as the check reset_values among the failures, since logic_reset counts unknown bits. `tests/logic/planted_reset.sv` (lol resetting high) gives one wrong value and `tests/logic/planted_x.sv` one unknown bit.
+The reset test checks every output bit's reset value, in the power-up reset and in the reset with both clocks running: read_data 0 at CTRL and FRAC, 15 at NINT, 0x800 at STATUS, 0x41 at CANCEL, 0x100 at GAIN, 0x28 at TRIM and 0 at address 7, band 8, icp 11, trim 40, nsel 1, dac_code 0, dac_sign low, sense_sample and sense_compare high, cal_low and cal_high low, hold and pd high, mod, lock, lol and cal_fail low. A wrong value is printed as `reset_wrong` and counted as the check reset_values among the failures, since logic_reset counts unknown bits. `tests/logic/planted_reset.sv` (lol resetting high) gives one wrong value and `tests/logic/planted_x.sv` one unknown bit.
 
 With the cases above, `signoff sim signoff/bamspreadclock.toml logic --out build/runs/logic2` on 1c7d361 passed 38 checks and the reset values with no failure in 110 CPU seconds. The planted fault `tests/faults/band_search_direction.patch`, applied to a copy, failed 37 of 39 checks (all but no_fb_from_reset and reset_values).
 
@@ -1936,8 +1957,67 @@ Lock is asserted five lock windows (1.28 µs) after release on every channel, so
 
 Not covered yet: the mod latency of the harness has no known-answer test of its own (a wrong ratio or a dropped mod bit is caught by `tests/logic/test_logic_bench.py`), and the crossings are constrained in `flow/sscg_ctrl.sdc` (see Logic flow).
 
+### Calibration cases
+
+The calibration's cases run the RTL around the model on the model bench's fits of all five corners. `tests/cases/fit_tt.json` is the earlier tt fit (above), and `fit_ss_hot.json`, `fit_ff_cold.json`, `fit_ss_hot_rlow.json` and `fit_ff_cold_rhigh.json` are the fit.json that `signoff sim signoff/bamspreadclock.toml model --corner C --out build/runs/model.C` wrote on an export of commit a0b3b4e, each copied unchanged (model, from schematic block decks). None of these fits carries delta_v or tau_cal, so the cases run at the defaults of 0.07 V and 60 ns. In every cold start of the bench the harness records each calibration: the span of ref edges that each count differences (its window moved back by the three cycles from a Gray sample to the count), the RTL's count, and the model's own fb edges over that span. A calibration is right when both counts equal the model's and the code, limit and D equal `trim_arithmetic()` of the model's counts with the K that the RTL holds, and when the pins, the model and TRIM agree on the code.
+
+| Check | Case | What must hold |
+|---|---|---|
+| trim_corner_tt, ss_hot, ff_cold, ss_hot_rlow, ff_cold_rhigh | each corner's fit: integer 16, spread 15.5, fixed 16.25, pair 15 and 15.9, integer 18 | lock as in every cold start, the kind and N of the channel, counts and trim as above, each count within 1.5 of the tuning curve's frequency at its level, TRIM and STATUS.trim_limit as applied |
+| trim_reach_low_gain, high_gain | rings of span 0.05 and 0.6 at 3.75 GHz (D near 15 and near 138 at NINT 15) | code 127 and 0 with trim_limit set, and lock follows |
+| calibration_no_edge | the ring stopped while vmid + ΔV settles | cal_fail, failed, never released, no lock, trim unchanged |
+| channel_load_recalibrates | NINT 15 locked, then NINT 17 written | exactly one calibration after the write, at N = 17, right as above, a new code, lock and no slip |
+| forced_trim | code 100 forced before enable, then a write with bit 8 set, force cleared while locked, NINT 16 written | 100 applied in hold before release with the calibration's own D and limit; the write refused and TRIM unchanged; no move of the trim for 1 µs with the loop closed; the computed code at the new channel |
+| cancel_fixed_fraction_half | 15.5 fixed, where the modulator settles into 1100 | the shaping checks of cancel_fixed_fraction, lock held, and the gain never at a limit |
+| cold_start cases, mode switches, spread_off_mid_triangle | as above | each cold start's calibration right as above; no calibration and no move of band or trim after each switch |
+
+From `taskset -c 4 signoff sim signoff/bamspreadclock.toml logic --out build/runs/logic` on 2428b08 (RTL around the model; the RTL is that of fa58e21):
+
+| Figure | Value |
+|---|---|
+| checks, failures | 55, 0 |
+| reset_unknowns, reset_wrong | 0, 0 |
+| cancel_settle_us | 6.696 µs (from lock 1.396, from 0.60 4.104, from 1.40 6.696) |
+| cancel_gain | 0.897 |
+| cases_cpu_s | 106.5 s |
+
+| Check | D (count_low, count_high) | N, kind | Code |
+|---|---|---|---|
+| trim_corner_tt | 55 (608, 663) | 16, integer | 34 |
+| trim_corner_ss_hot | 85 (581, 666) | 15, spread | 11 |
+| trim_corner_ff_cold | 109 (594, 703) | 16, fixed | 0, trim_limit |
+| trim_corner_ss_hot_rlow | 74 (610, 684) | 15, pair | 19 |
+| trim_corner_ff_cold_rhigh | 115 (598, 713) | 18, integer | 0, trim_limit |
+| trim_reach_low_gain | 14 (633, 647) | 15, integer | 127, trim_limit |
+| trim_reach_high_gain | 138 (571, 709) | 15, integer | 0, trim_limit |
+| channel_load_recalibrates | 55, then 56 | 15, then 17 | 39, then 29 |
+
+Every count equalled the model's own fb edges over its span. At ff_cold and ff_cold_rhigh the placeholder K with ΔV at 0.07 V puts the code below 0, so those two cases also cover the clamp on a corner's own ring. cancel_fixed_fraction_half held lock with shaping errors within 0.969 LSB (0.0055 LSB rms over 64 cycles), and its gain moved from 256 to 223 with no limit flag.
+
+The cases took 106.5 CPU-seconds alone on core 4. For the budget, an export of fa58e21 (before the check that the trim moves only in hold) and an export of a0b3b4e ran the same command side by side on core 4, with the flow's fault run on cores 4 and 7 beside them: 107.6 s for 55 checks against 82.7 s for 44 (`build/runs/logic_cmp`, `build/runs/logic_base_cmp`). The new cases and checks add about 25 s there, about 18 s at the 60.4 s of the CI run, inside the 60 s allowed. `make test` on the same tree passed 1,100 tests with the one listed miss.
+
+Under the planted fault `tests/faults/band_search_direction.patch`, applied to an export of fa58e21 (`taskset -c 4 signoff sim signoff/bamspreadclock.toml logic --out build/runs/logic_fault_band`), the bench printed 53 failures of 55 checks and no settling figure, in 26.1 CPU-seconds of cases, so logic_bench and cancel_settle both fail.
+
+**Failures before the fixes.** The RTL at the start of the branch (a0b3b4e) has no trim, cal_low or cal_high, so every new case stops at the harness's first read of them (`sscg_ctrl contains no child object named trim`, run on a copy of the present tree with the RTL of a0b3b4e). Each case was also run on a copy of the present RTL without the feature it checks:
+
+| RTL without | Case | Failure |
+|---|---|---|
+| N in the trim, the count alone (N fixed at 15) | trim_corner_tt, channel_load_recalibrates | code 39 against 34 at N = 16, and 38 against 29 at N = 17; trim_corner_ss_hot (N = 15) passed |
+| the clamp (the code taken modulo 128, no flag) | trim_reach_low_gain, high_gain | codes 15 and 120 where 127 and 0 were due, no trim_limit |
+| the no-edge check of the windows | calibration_no_edge | no cal_fail, the loop released into lock wait |
+| the force of TRIM | forced_trim | the computed 39 applied with force set |
+| the apply step for a forced code (TRIM's force and code straight to the pins) | forced_trim | the forced code reached the pins before enable, outside any calibration |
+| a calibration after every search (only after the first) | channel_load_recalibrates | no calibration after the write |
+| the reach scaled to the 128-cycle window (15 counts kept) | range_miss_fast | no cal_fail, the loop released into lock wait; range_miss_slow still passed |
+| the wait for an fb edge to pass a ref edge | cold_start_edge_ring_3p5, in the whole bench | one slip after release (Failures met) |
+
+cancel_fixed_fraction_half passed on a0b3b4e with its own harness (the bench's fixed-fraction case at a FRAC of exactly one half): there the gain never left 256 and the code stood at exactly 7, so every shaping error was 0, which fits the review's finding that one parity of the sense windows sees no decision. On the present RTL, whose lock comes at another cycle, the windows of the other parity decide and the gain moved to 223 by the end of the run. Which parity decides is set by the cycle at which lock is asserted, so the case covers one of the two on each RTL. The logic part of finding 62 is the case itself, and no RTL change was made for it. The band and trim checks of the mode switches and of spread_off_mid_triangle pass on the present RTL and cannot run on a0b3b4e; no RTL without the feature was made for them, because spread and the ramps never leave locked. With K equal for every kind, a trim recomputed on a change of kind would not move either, so these checks will only bite once the model sets K by kind.
+
 ### Failures met
 
+- With the calibration in place and before the release waited for alignment, cold_start_edge_ring_3p5 slipped once 35 ns after release in the whole bench (on a run alone it did not). The ring in hold ran 1.7 % fast, so the detector slipped once in each beat of about 150 to 230 ns, and the longer hold of the new sequence released it at a phase of -3.93 ns, just before a slip, which the loop could not pull back in time. Over eight starts in one simulation, seven slipped. The phase at release is set by the sequence's length and the ring's offset, so the old sequence released this ring at -1.28 ns by the same chance. The release now waits for a reference cycle whose fb count moved by 0 or 2, which marks the detector's slip in hold, and the same eight starts released at -418 ps with no slip.
+- The band_choice cases waited for lock wait, which now comes after the calibration, so all twelve timed out in calibrate. They now end at the start of the calibration.
+- calibration_no_edge first stopped the ring as the count at vmid + ΔV started, and the count still saw the fb edges of the three cycles that a Gray sample takes to reach it, so no cal_fail came. The ring now stops while that level settles.
 - With the ring held 0.3 % slow and the loop open, the four-window detector asserted lock 1.284 µs after release, lost it, and claimed it four times with five searches in 40 µs, never raising cal_fail. 0.3 % fast behaved the same. Four windows passed any move below 0.39 %. With the ring stopped twice while locked, a third search followed the second loss. The 16-window detector and failed on the second loss fixed both (the new cases failed on the RTL before 97f4082 and pass on it).
 - With FRAC 0.8 written while locked in spread, the search counted with the old triangle (0.4238 to 0.4503 against 0.7605), lock was asserted 7.25 µs after the write, and at the old triangle's top (22.3 µs) the fraction jumped with the loop closed, a 601 ps phase error. A load without a ramp now parks the profile.
 - The first park held every profile register, which let the channel reach five `dividend` flops that synthesis leaves unnamed, outside the SDC's `profile.*`, and the flow counted 10 untimed crossings (on 1a89796). The park now sets only state and swept. Any later path from the channel into those flops would show the same way, since the SDC's `fb_datapath` group depends on register names.
@@ -1973,7 +2053,7 @@ Not covered yet: the mod latency of the harness has no known-answer test of its 
 
 The crossings are the first stages of request, spread level, acknowledge and both Gray counts, the channel `sent` into the fb datapath, and the cancel logic's capture flops (`cancel.capture*`). Every other path between the clocks would be timed on their edges, and the bench counts any such path as a violation.
 
-`flow/final_corners.tcl` also writes the path from sense_sign at each corner into `6_sense_sign.rpt`, and the bench prints its setup and hold slack on stderr (`sense_sign into its flop: ...`). It fails when that report is missing, when a section times no path or another start point.
+`flow/final_corners.tcl` also writes the path from sense_sign at each corner into `6_sense_sign.rpt`, and the bench prints its setup and hold slack on stderr (`sense_sign into its flop: ...`). It fails when that report is missing, when a section times no path or another start point. `tests/cases/flow/sense_sign.rpt` is that report as the flow bench wrote it on 8d65826 (`build/runs/flow`), unchanged.
 
 ### Results
 
@@ -2008,6 +2088,27 @@ The cancel logic adds the residue register and its adder on clk_fb, and on clk_r
 | detailed route | 382 s, six passes (1,032, 76, 15, 1, 1, 0) | 266 s, four passes (617, 25, 7, 0) |
 
 The worst setup path at the slow corner is still the ramp's fraction, and no path of the cancel logic is among the worst of either corner. The flow took 23 % more CPU than main's under the same load, more than the 15 % we aimed at, and 47 % more than the 434 s of the CI run of de3e266. The area grew 19 %, and the router's first pass met 1,032 violations against 617. One spacing violation on M3 outlived two repair passes, and the pass that cleared it swept the whole die as a stubborn-tiles iteration for 70 CPU-seconds. We did not try to shrink the logic or retune the router for it.
+
+### With the calibration logic
+
+The calibration adds gain_calibration (its timer, three 12-bit count registers and the control), gain_trim (a 12 by 5 bit product and an 18-bit restoring division), the TRIM fields and the flop on sense_sign, all on clk_ref. We ran the flow bench on an export of fa58e21 (`taskset -c 4,7 signoff sim signoff/bamspreadclock.toml flow --out build/runs/flow2`) and, for the CPU under the same load, on an export of a0b3b4e (`--out build/runs/flow_base2`), both at once on cores 4 and 7 with two flow threads each.
+
+| Figure | fa58e21 | a0b3b4e |
+|---|---|---|
+| violations | 0 | 0 |
+| setup slack, slow | 0.0867 ns | 0.0909 ns |
+| hold slack, slow | 0.0553 ns | 0.0551 ns |
+| setup slack, fast | 0.6643 ns | 0.8398 ns |
+| hold slack, fast | 0.0130 ns | 0.0140 ns |
+| sense_sign into its flop, setup slow and fast | 0.6852 ns, 0.6643 ns | |
+| sense_sign into its flop, hold slow and fast | 3.2024 ns, 3.2584 ns | |
+| cell area | 1,222 µm², 45 % | 1,058 µm², 45 % |
+| flow_cpu_s | 616 s | 596 s |
+| detailed route | 371 s, six passes (1,180, 51, 11, 3, 3, 0) | 353 s, six passes (1,032, 76, 15, 1, 1, 0) |
+
+The area grew 15.5 % and the flow's CPU 3.4 % under the same load, inside the 15 % allowed. The worst setup path at the fast corner is now sense_sign, which leaves 2,650 ps of the cycle to the logic after its true delay of 1,350 ps and reaches one flop. The worst setup path at the slow corner is still in the fb datapath. An earlier run of 8d65826, one flow at a time (`build/runs/flow`, 761 s, against 581 s for a0b3b4e run after it in `build/runs/flow_base`), gave 0 violations and 0.0675, 0.0564, 0.6664 and 0.0138 ns; its global placement alone took 70 CPU-seconds against 13 for the same number of iterations, so one flow at a time is no fair measure of a change's CPU on this machine. fa58e21 then took the trim's divisor from the standing counts, D from gain_trim's own register and only two bits of the fb count for the alignment (1,254 to 1,222 µm²).
+
+`tests/faults/flow_mod_clock.patch` still applies to the constraints (10 lines further down) and is still caught: on a patched export of fa58e21 (`taskset -c 4,7 signoff sim signoff/bamspreadclock.toml flow --out build/runs/flow_fault`) the flow ran to its final report with violations = 12 (four untimed crossings at each corner and four setup misses at the slow corner, -0.1463 ns), in 523 CPU-seconds.
 
 ### Run time
 
