@@ -27,6 +27,7 @@ SPREAD = True
 RUN = 600e-9  # s, longest closed-loop run
 PROBE = 6e-9  # s; the first fb edge comes near 3 ns
 START_ERROR = 0.5e-9
+TRIM = 40  # the pump's trim code where none is given, t = 1
 # Against 4 ps, a 5 ps step gave the same settling and slips at tt, with e_k within 1.4 ps rms
 # and 8 % less CPU. With the cancellation DAC in the core, 6 and 7 ps gave the same settling
 # (153.5 ns) and no slip at tt, with model errors of 0.92 and 1.23 % against 1.11 % at 5 ps; on a
@@ -69,12 +70,18 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def code_params(band=None, ratio=RATIO, icp=None):
-    """The .param line of the codes: band, pump current icp (ratio - 4 by default) and nsel."""
+def code_params(band=None, ratio=RATIO, icp=None, trim=None):
+    """The .param line of the codes: band, pump current icp (ratio - 4 by default), nsel and,
+    where given, the pump's trim."""
     icp = ratio - 4 if icp is None else icp
     if not 14 <= ratio <= 18 or not 0 <= icp <= 15:
         raise ValueError(f"ratio {ratio} or icp {icp} out of range")
     values = {f"icp{3 - k}": bit for k, bit in enumerate(bits(icp, 4))}
+    if trim is not None:
+        if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) \
+                or not 0 <= trim <= 127:
+            raise ValueError(f"trim {trim!r} out of range")
+        values.update({f"trim{6 - k}": bit for k, bit in enumerate(bits(int(trim), 7))})
     values.update({f"nsel{2 - k}": bit for k, bit in enumerate(bits(ratio - 14, 3))})
     if band is not None:
         if not 0 <= band <= 15:
@@ -105,22 +112,24 @@ def ring_params(ring, ratio=RATIO):
             f"ring_tau={ring.tau:.9g}")
 
 
-def write_settings(folder, band, vctrl, stop, ref_delay, step, ring=None, paused=False):
+def write_settings(folder, band, vctrl, stop, ref_delay, step, ring=None, paused=False,
+                   trim=TRIM):
     """The run's own include: codes, start state, step and stop time, the ring of a settling run,
-    and whether the bench pauses the run itself. Returns the deck to run."""
+    and whether the bench pauses the run itself. The settling run's bias block holds trim 40.
+    Returns the deck to run."""
     timing = (f".param ref_delay={ref_delay:.6g} vctrl_start={vctrl:.6g} step={step:.3g} "
               f"stop={stop:.6g}\n.csparam paused={int(paused)}\n")
     if ring is None:
-        (folder / LOOP_SETTINGS).write_text(code_params(band) + "\n" + timing)
+        (folder / LOOP_SETTINGS).write_text(code_params(band, trim=trim) + "\n" + timing)
         return LOOP_DECK
     (folder / SETTLE_SETTINGS).write_text(code_params(None) + "\n" + ring_params(ring) + "\n" + timing)
     return SETTLE_DECK
 
 
-def loop_run(corner, folder, band, vctrl, stop, ref_delay, step, ring=None):
+def loop_run(corner, folder, band, vctrl, stop, ref_delay, step, ring=None, trim=TRIM):
     """The transistor loop, or with ring the settling run on a behavioural ring and divider, in
     one batch run."""
-    deck = write_settings(folder, band, vctrl, stop, ref_delay, step, ring)
+    deck = write_settings(folder, band, vctrl, stop, ref_delay, step, ring, trim=trim)
     result = ngspice.run(deck, folder, "core", progress=PROGRESS)
     return result.raw(), result.cpu_seconds
 
@@ -203,6 +212,7 @@ class Start(NamedTuple):
     folder: Path
     cpu_seconds: float  # the probe's
     ring: Optional[Ring] = None  # behavioural ring of a settling run, None for the transistor loop
+    trim: int = 40  # the pump's trim code
 
     @property
     def error(self):
@@ -210,9 +220,10 @@ class Start(NamedTuple):
         return self.fb_first - self.ref_delay
 
 
-def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None, gain=0):
-    """The probe run from a start of band and vctrl, which sets the reference edge for the start
-    error, with the cancel logic frozen at gain. ring makes it a settling run's."""
+def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None, gain=0, trim=TRIM):
+    """The probe run from a start of band and vctrl at the pump's trim code, which sets the
+    reference edge for the start error, with the cancel logic frozen at gain. ring makes it a
+    settling run's."""
     folder = Path(corner.folder) / "loop"
     corner.write_includes(folder, core=True)
     if ring is None:
@@ -222,7 +233,7 @@ def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None, gain=0):
         cosim.compile_wrapper(folder, RATIO, FRACTION, SPREAD)
 
     # The first fb edge of a run with the reference held back sets the start error.
-    wave, cpu = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step, ring)
+    wave, cpu = loop_run(corner, folder, band, vctrl, PROBE, 1e-6, step, ring, trim)
     fb_first = measure.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
     if fb_first.size == 0:
         raise SimulationError(f"no fb edge in the first {PROBE * 1e9:.0f} ns")
@@ -232,7 +243,8 @@ def probe(corner, band, vctrl, points, step=MAX_STEP, ring=None, gain=0):
         ref_delay = fb_first[0] - START_ERROR
     else:
         ref_delay = fb_first[0] + START_ERROR
-    return Start(band, vctrl, points, float(fb_first[0]), float(ref_delay), folder, cpu, ring)
+    return Start(band, vctrl, points, float(fb_first[0]), float(ref_delay), folder, cpu, ring,
+                 trim)
 
 
 def decided_settling(t, error, run_end):
@@ -259,7 +271,7 @@ def closed_loop(corner, start, shortest, step=MAX_STEP, longest=RUN):
                               f"inside 0 to {RUN * 1e9:.0f} ns")
     folder = start.folder
     deck = write_settings(folder, start.band, start.vctrl, longest, start.ref_delay, step,
-                          start.ring, paused=True)
+                          start.ring, paused=True, trim=start.trim)
 
     def decided(wave):
         _, t_k, e_k, _ = loop_measurements(corner, wave)

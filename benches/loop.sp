@@ -1,6 +1,7 @@
 * bamspreadclock loop: the transistor core closed in spread mode, mod from the RTL through d_cosim
 .param vdd=0.7 rscale=1 cscale=1 step=2p stop=600n
 .param band3=1 band2=0 band1=1 band0=0 icp3=1 icp2=0 icp1=1 icp0=1 nsel2=0 nsel1=0 nsel0=1
+.param trim6=0 trim5=1 trim4=0 trim3=1 trim2=0 trim1=0 trim0=0
 .param ref_delay=1n vctrl_start=0.35
 * no preclocking of the cancel logic, whose reset spans the first fb edges
 .param pre_start=1 pre_spacing=1n pre_count=1 pre_end=1p
@@ -41,6 +42,20 @@ Rnsel1_high nsel1 vdd {nsel1 > 0.5 ? 1 : 1e12}
 Rnsel1_low nsel1 0 {nsel1 > 0.5 ? 1e12 : 1}
 Rnsel0_high nsel0 vdd {nsel0 > 0.5 ? 1 : 1e12}
 Rnsel0_low nsel0 0 {nsel0 > 0.5 ? 1e12 : 1}
+Rtrim6_high trim6 vdd {trim6 > 0.5 ? 1 : 1e12}
+Rtrim6_low trim6 0 {trim6 > 0.5 ? 1e12 : 1}
+Rtrim5_high trim5 vdd {trim5 > 0.5 ? 1 : 1e12}
+Rtrim5_low trim5 0 {trim5 > 0.5 ? 1e12 : 1}
+Rtrim4_high trim4 vdd {trim4 > 0.5 ? 1 : 1e12}
+Rtrim4_low trim4 0 {trim4 > 0.5 ? 1e12 : 1}
+Rtrim3_high trim3 vdd {trim3 > 0.5 ? 1 : 1e12}
+Rtrim3_low trim3 0 {trim3 > 0.5 ? 1e12 : 1}
+Rtrim2_high trim2 vdd {trim2 > 0.5 ? 1 : 1e12}
+Rtrim2_low trim2 0 {trim2 > 0.5 ? 1e12 : 1}
+Rtrim1_high trim1 vdd {trim1 > 0.5 ? 1 : 1e12}
+Rtrim1_low trim1 0 {trim1 > 0.5 ? 1e12 : 1}
+Rtrim0_high trim0 vdd {trim0 > 0.5 ? 1 : 1e12}
+Rtrim0_low trim0 0 {trim0 > 0.5 ? 1e12 : 1}
 
 * REFERENCE
 Vref refsource 0 pulse(0 {vdd} {ref_delay} 20p 20p 1.98n 4n)
@@ -49,7 +64,7 @@ Rref refsource ref 200
 * CORE
 * The DAC takes its code from the cancel logic at its preset gain, and the sense clocks are
 * still, since the frozen gain reads no decision.
-xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 0 vdd 0 vdd 0 0 0 0 0 nsel2 nsel1 nsel0 mod dac5 dac4 dac3 dac2 dac1 dac0 dac_sign 0 0 sense_sign fb clk_out vdd 0 pll_core
+xcore ref 0 0 band3 band2 band1 band0 icp3 icp2 icp1 icp0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 0 nsel2 nsel1 nsel0 mod dac5 dac4 dac3 dac2 dac1 dac0 dac_sign 0 0 sense_sign fb clk_out vdd 0 pll_core
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.vzero)={vctrl_start} v(xcore.xvco.n1)=0
 * pd would stop the bias block and start its 20 kHz filter from zero, so the core runs with pd
 * low and the divider's held nodes start by .ic. The prescaler starts as pd leaves it and the

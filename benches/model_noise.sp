@@ -17,7 +17,7 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 
 * LOOP BLOCKS
-Xbias pd 0 vdd 0 vdd 0 0 0 iu iamp ical vbias vmid vdd 0 bias
+Xbias pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 iu iamp ical vbias vmid vdd 0 bias
 Xpump up upb dn dnb icp3 icp2 icp1 icp0 0 vctrl dump iu vdd 0 cp
 Xamp vctrl dump dump iamp vdd 0 cp_amp
 Xlpf vctrl vzero 0 lpf
@@ -56,7 +56,7 @@ Rnoise_input noise_input 0 1 noisy=0
 .options noopiter gminfactor=2
 
 * CODES
-* The control block sets the band and pump codes of each channel.
+* The control block sets the band, pump and trim codes of each channel.
 Vband0 band0 0 0
 Vband1 band1 0 0
 Vband2 band2 0 0
@@ -65,6 +65,13 @@ Vicp0 icp0 0 0
 Vicp1 icp1 0 0
 Vicp2 icp2 0 0
 Vicp3 icp3 0 0
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 {vdd}
+Vtrim4 trim4 0 0
+Vtrim5 trim5 0 {vdd}
+Vtrim6 trim6 0 0
 
 .include model_noise_nodeset.sp
 
@@ -74,9 +81,9 @@ Vicp3 icp3 0 0
 
 .control
 * channel_count, point_count, kicked (the channel whose control voltage is tested too, or -1),
-* channels (band, icp and vctrl of each channel), levels (n1, n2 and n3 of each bias point,
-* channel by channel) and skip_gmin. The values go in threes because ngspice cannot index a
-* vector of one.
+* channels (band, icp, vctrl and trim of each channel), levels (n1, n2 and n3 of each bias
+* point, channel by channel) and skip_gmin. The values go in threes and fours because ngspice
+* cannot index a vector of one.
 .include model_noise_points.sp
 if skip_gmin = 1
   option gminsteps=0
@@ -89,7 +96,15 @@ let ring_icp = 11
 * RING AT EACH BIAS POINT OF EACH CHANNEL
 let channel = 0
 while channel < channel_count
-  let band = channels[3 * channel]
+  let band = channels[4 * channel]
+  let trim = channels[4 * channel + 3]
+  alter vtrim0 dc = supply * (floor(trim) % 2)
+  alter vtrim1 dc = supply * (floor(trim / 2) % 2)
+  alter vtrim2 dc = supply * (floor(trim / 4) % 2)
+  alter vtrim3 dc = supply * (floor(trim / 8) % 2)
+  alter vtrim4 dc = supply * (floor(trim / 16) % 2)
+  alter vtrim5 dc = supply * (floor(trim / 32) % 2)
+  alter vtrim6 dc = supply * (floor(trim / 64) % 2)
   alter vband0 dc = supply * (floor(band) % 2)
   alter vband1 dc = supply * (floor(band / 2) % 2)
   alter vband2 dc = supply * (floor(band / 4) % 2)
@@ -98,7 +113,7 @@ while channel < channel_count
   alter vicp1 dc = supply * (floor(ring_icp / 2) % 2)
   alter vicp2 dc = supply * (floor(ring_icp / 4) % 2)
   alter vicp3 dc = supply * (floor(ring_icp / 8) % 2)
-  alter vctrl dc = channels[3 * channel + 2]
+  alter vctrl dc = channels[4 * channel + 2]
   let point = 0
   while point < point_count
     let at = 3 * (channel * point_count + point)
@@ -170,8 +185,16 @@ destroy all
 * PUMP, BIAS AND FILTER AT EACH CHANNEL, PUMP ON AND OFF
 let channel = 0
 while channel < channel_count
-  let band = channels[3 * channel]
-  let icp = channels[3 * channel + 1]
+  let band = channels[4 * channel]
+  let icp = channels[4 * channel + 1]
+  let trim = channels[4 * channel + 3]
+  alter vtrim0 dc = supply * (floor(trim) % 2)
+  alter vtrim1 dc = supply * (floor(trim / 2) % 2)
+  alter vtrim2 dc = supply * (floor(trim / 4) % 2)
+  alter vtrim3 dc = supply * (floor(trim / 8) % 2)
+  alter vtrim4 dc = supply * (floor(trim / 16) % 2)
+  alter vtrim5 dc = supply * (floor(trim / 32) % 2)
+  alter vtrim6 dc = supply * (floor(trim / 64) % 2)
   alter vband0 dc = supply * (floor(band) % 2)
   alter vband1 dc = supply * (floor(band / 2) % 2)
   alter vband2 dc = supply * (floor(band / 4) % 2)
@@ -180,7 +203,7 @@ while channel < channel_count
   alter vicp1 dc = supply * (floor(icp / 2) % 2)
   alter vicp2 dc = supply * (floor(icp / 4) % 2)
   alter vicp3 dc = supply * (floor(icp / 8) % 2)
-  alter vctrl dc = channels[3 * channel + 2]
+  alter vctrl dc = channels[4 * channel + 2]
   alter vup dc = supply
   alter vupb dc = 0
   alter vdn dc = supply

@@ -1,8 +1,8 @@
-* bamspreadclock model bench: pump current at each code of the loop, for the nominal netlist or a mismatch seed
+* bamspreadclock model bench: pump current at each code and trim, the trim's legs and the calibration current, for the nominal netlist or a mismatch seed
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
 
 * corner.sp holds the corner header and cells.sp the block netlists, the nominal ones or a
-* mismatch seed's. model_pump_codes_list.sp holds the codes.
+* mismatch seed's. model_pump_codes_list.sp holds the codes and what to run.
 .include corner.sp
 .include cells.sp
 
@@ -12,7 +12,7 @@ Vhold hold 0 0
 
 * The control voltage is held at mid-supply by Vctrl; Vsense reads the pump's current into it
 * and Viu the bias block's unit current.
-Xbias pd 0 vdd 0 vdd 0 0 0 bias_iu iamp ical vbias vmid vdd 0 bias
+Xbias pd trim6 trim5 trim4 trim3 trim2 trim1 trim0 bias_iu iamp ical vbias vmid vdd 0 bias
 Viu bias_iu iu 0
 Xpump up upb dn dnb icp3 icp2 icp1 icp0 hold pump_out dump iu vdd 0 cp
 Vsense pump_out vctrl 0
@@ -22,19 +22,40 @@ Vctrl vctrl 0 {vdd/2}
 Cw_pump_out pump_out 0 {wload}
 Cw_bias_iu bias_iu 0 {wload}
 
+* CALIBRATION CURRENT
+* ical runs through Vical into the level source's input in hold, its switch and its copy of the
+* pump's unit diode, as in spice/vcal.sp.
+Vical ical ical_in 0
+Nical_switch ical_load 0 ical_in vdd pmos_lvt l=20n nfin=80 asej={80*1.458e-15} adej={80*1.458e-15} psej={80*0.162e-6} pdej={80*0.162e-6}
+Nical_load ical_load ical_load ical_load_source 0 nmos_lvt l=480n nfin=1024 asej={1024*1.458e-15} adej={1024*1.458e-15} psej={1024*0.162e-6} pdej={1024*0.162e-6}
+Rical_load ical_load_source 0 {5.5k*rscale}
+Cw_ical_in ical_in 0 {wload}
+Cw_ical_load ical_load 0 {wload}
+Cw_ical_load_source ical_load_source 0 {wload}
+
 * CODES
-* Each code and direction is a point of one dc sweep, which starts every point from the one
-* before. A full operating point at every code took three times as long.
-Vcode code 0 10
-Vdirection direction 0 0
-Bicp0 icp0 0 V = {vdd} * (floor((v(code) + 0.25)) - 2 * floor((v(code) + 0.25) / 2))
-Bicp1 icp1 0 V = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-Bicp2 icp2 0 V = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-Bicp3 icp3 0 V = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-Bup up 0 V = {vdd} * (1 - v(direction))
-Bupb upb 0 V = {vdd} * v(direction)
-Bdn dn 0 V = {vdd} * v(direction)
-Bdnb dnb 0 V = {vdd} * (1 - v(direction))
+* code is twice the pump code plus the direction (0 up, 1 dn) and trim the trim code. Each
+* setting is a point of a dc sweep, which starts every point from the one before. A new trim
+* flips the bias block's trim inverters, from which direct iteration never converged here, so
+* each costs a gmin stepping of about 0.25 s, and the trim's legs are read through meters in
+* one setting rather than one trim at a time.
+Vcode code 0 22
+Vtrim trim 0 40
+Bicp0 icp0 0 V = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+Bicp1 icp1 0 V = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
+Bicp2 icp2 0 V = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
+Bicp3 icp3 0 V = {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
+Bup up 0 V = {vdd} * (1 - floor(v(code) + 0.25) + 2 * floor((v(code) + 0.25) / 2))
+Bupb upb 0 V = {vdd} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
+Bdn dn 0 V = {vdd} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
+Bdnb dnb 0 V = {vdd} * (1 - floor(v(code) + 0.25) + 2 * floor((v(code) + 0.25) / 2))
+Btrim0 trim0 0 V = {vdd} * (floor(v(trim) + 0.25) - 2 * floor((v(trim) + 0.25) / 2))
+Btrim1 trim1 0 V = {vdd} * (floor((v(trim) + 0.25) / 2) - 2 * floor((v(trim) + 0.25) / 4))
+Btrim2 trim2 0 V = {vdd} * (floor((v(trim) + 0.25) / 4) - 2 * floor((v(trim) + 0.25) / 8))
+Btrim3 trim3 0 V = {vdd} * (floor((v(trim) + 0.25) / 8) - 2 * floor((v(trim) + 0.25) / 16))
+Btrim4 trim4 0 V = {vdd} * (floor((v(trim) + 0.25) / 16) - 2 * floor((v(trim) + 0.25) / 32))
+Btrim5 trim5 0 V = {vdd} * (floor((v(trim) + 0.25) / 32) - 2 * floor((v(trim) + 0.25) / 64))
+Btrim6 trim6 0 V = {vdd} * (floor((v(trim) + 0.25) / 64) - 2 * floor((v(trim) + 0.25) / 128))
 
 * Direct iteration fails from the first junction guess and the sweep's points fall back to gmin
 * stepping, so it is skipped, and gmin steps by a factor of 2 took 0.40 to 0.66 of the default's
@@ -42,27 +63,85 @@ Bdnb dnb 0 V = {vdd} * (1 - v(direction))
 .options noopiter gminfactor=2
 
 .control
-* code_count and codes
+* first_code and last_code (icp), table_code (the pump code of the table over trims) and
+* table_step (its trim step, or 0 for no table)
 .include model_pump_codes_list.sp
 set numdgt=12
+let first = 2 * first_code
+let last = 2 * last_code + 1
 
-* UP AND DN CURRENT AT EACH CODE
-* The sweep runs up and then dn at every code from the lowest to the highest; one line a code
-* and direction for the driver.
-let first_code = vecmin(codes)
-let last_code = vecmax(codes)
-dc vdirection 0 1 1 vcode $&first_code $&last_code 1
-let index = 0
-while index < code_count
-  let icp = codes[index]
-  let at = 2 * (icp - first_code)
-  let up_current = i(vsense)[at]
+* UP AND DN CURRENT AT EACH PUMP CODE, TRIM 40
+dc vcode $&first $&last 1
+let current = i(vical)[0]
+echo "ical $&current"
+let at = 0
+while at < last - first + 1
+  let icp = floor((first + at) / 2)
+  let current = i(vsense)[at]
   let unit_current = i(viu)[at]
-  echo "pump code $&icp up $&up_current unit $&unit_current"
-  let dn_current = i(vsense)[at + 1]
+  echo "pump code $&icp trim 40 up $&current unit $&unit_current"
+  let current = i(vsense)[at + 1]
   let unit_current = i(viu)[at + 1]
-  echo "pump code $&icp dn $&dn_current unit $&unit_current"
-  let index = index + 1
+  echo "pump code $&icp trim 40 dn $&current unit $&unit_current"
+  let at = at + 2
 end
+setplot const
+destroy all
+
+* TABLE OVER TRIMS
+* Pump code table_code at trims 0, table_step, ... up to 120, then at 127. Every sweep ends with
+* destroy all, so that the loop's own vectors stay in the constants plot.
+if table_step > 0
+  let top = 120 - (120 % table_step)
+  let table_first = 2 * table_code
+  let table_last = 2 * table_code + 1
+  dc vcode $&table_first $&table_last 1 vtrim 0 $&top $&table_step
+  let row = 0
+  while row < top / table_step + 1
+    let trim = row * table_step
+    let current = i(vsense)[2 * row]
+    let unit_current = i(viu)[2 * row]
+    echo "table trim $&trim up $&current unit $&unit_current"
+    let current = i(vsense)[2 * row + 1]
+    let unit_current = i(viu)[2 * row + 1]
+    echo "table trim $&trim dn $&current unit $&unit_current"
+    let row = row + 1
+  end
+  setplot const
+  destroy all
+  alter vtrim dc = 127
+  dc vcode $&table_first $&table_last 1
+  let current = i(vsense)[0]
+  let unit_current = i(viu)[0]
+  echo "table trim 127 up $&current unit $&unit_current"
+  let current = i(vsense)[1]
+  let unit_current = i(viu)[1]
+  echo "table trim 127 dn $&current unit $&unit_current"
+  setplot const
+  destroy all
+end
+
+* TRIM LEGS
+* Every leg on, each read through its meter in the bias block (cells.sp), pump code first_code
+* up.
+alter vcode dc = first
+alter vtrim dc = 127
+op
+let current = i(v.xbias.vmeter_unit)
+echo "leg unit $&current"
+let current = i(v.xbias.vmeter_trim0)
+echo "leg trim0 $&current"
+let current = i(v.xbias.vmeter_trim1)
+echo "leg trim1 $&current"
+let current = i(v.xbias.vmeter_trim2)
+echo "leg trim2 $&current"
+let current = i(v.xbias.vmeter_trim3)
+echo "leg trim3 $&current"
+let current = i(v.xbias.vmeter_trim4)
+echo "leg trim4 $&current"
+let current = i(v.xbias.vmeter_trim5)
+echo "leg trim5 $&current"
+let current = i(v.xbias.vmeter_trim6)
+echo "leg trim6 $&current"
 .endc
 .end

@@ -1,3 +1,5 @@
-* Hand-run default: the pump codes of integer 14 to 18.
-let code_count = 5
-compose codes values 10 11 12 13 14
+* Hand-run default: the pump codes of integer 14 to 18 and the table of icp 11 every 8 trims.
+let first_code = 10
+let last_code = 14
+let table_code = 11
+let table_step = 8

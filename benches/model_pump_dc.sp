@@ -1,10 +1,9 @@
-* bamspreadclock model bench: pump current against control voltage, unit current, hold switch and filter values
+* bamspreadclock model bench: pump current against control voltage, unit current and bias nodes
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
-.param window_edge=0.2 sweep_step=0.025 hold_offset=0.02
+.param window_edge=0.2 sweep_step=0.025
 
 * corner.sp holds the corner header and cells.sp the block netlists. model_pump_dc_code.sp
-* holds the pump code, the control window's edge, the sweep step and the hold switch's offset
-* either side of mid-supply.
+* holds the pump code, the control window's edge and the sweep step.
 .include corner.sp
 .include cells.sp
 
@@ -36,7 +35,6 @@ Cw_bias_iu bias_iu 0 {wload}
 .csparam supply={vdd}
 .csparam window_edge={window_edge}
 .csparam sweep_step={sweep_step}
-.csparam hold_offset={hold_offset}
 
 .control
 set wr_singlescale
@@ -44,9 +42,6 @@ set wr_singlescale
 * SWEEP LIMITS
 * Each sweep stops a little past its last point, so that rounding keeps that point.
 let sweep_top = supply - window_edge + sweep_step / 2
-let hold_bottom = supply / 2 - hold_offset
-let hold_top = supply / 2 + hold_offset + 1e-4
-let hold_step = 2 * hold_offset
 
 * UNIT CURRENT AND BIAS NODES
 op
@@ -67,14 +62,5 @@ alter vdnb dc = 0
 dc vctrl $&window_edge $&sweep_top $&sweep_step
 wrdata pump_dc_dn.txt i(vsense) i(viu)
 
-* HOLD SWITCH
-* One point either side of mid-supply.
-alter vup dc = 0
-alter vupb dc = supply
-alter vdn dc = 0
-alter vdnb dc = supply
-alter vhold dc = supply
-dc vctrl $&hold_bottom $&hold_top $&hold_step
-wrdata pump_dc_hold.txt i(vctrl)
 .endc
 .end

@@ -1,6 +1,7 @@
 import argparse
 import os
 import dataclasses
+import tomllib
 import json
 import math
 import re
@@ -17,19 +18,20 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+import level_source  # noqa: E402
 import qdac  # noqa: E402
 from measure import MeasurementError, crossings, high_intervals  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 from pump_current import DELIVERED_UNITS  # noqa: E402
-from model import agreement, blocks, cancel, channels, noise, rtl, seeds, spread  # noqa: E402
+from model import agreement, blocks, calibration, cancel, channels, noise, rtl, spread  # noqa: E402
 from model.events import LoopModel, ModelError  # noqa: E402
 from model.fits import BANDS, Fit, FitError  # noqa: E402
 from model.loop import LoopError, SampledLoop  # noqa: E402
 from model.noise import NoiseError  # noqa: E402
-from model.seeds import SeedError  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
+LIMITS = ROOT / "signoff" / "bamspreadclock.limits.toml"
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 
@@ -109,7 +111,6 @@ WARMUP_CYCLES = 2
 PUMP_STEP = 5e-12  # s, at most; within 0.01 fC of 3 ps at tt, where 10 ps moved it by 0.13 fC
 EDGE_TIME = 20e-12  # s, reference and fb drive edges
 SWEEP_STEP = 0.025  # V
-HOLD_OFFSET = 0.02  # V either side of vmid for the hold switch
 TABLE_POINT = "spread 3.875 GHz top"
 
 # MISMATCH
@@ -127,7 +128,12 @@ SEED_SETTLE = 0.4e-9  # s at least, and SEED_SETTLE_PERIODS
 SEED_SETTLE_PERIODS = 2
 SEED_WINDOW_PERIODS = 3
 SEED_STEP = 8e-12  # s, at most
-PUMP_LINE = re.compile(r"^pump code (\S+) (up|dn) (\S+) unit (\S+)\s*$", re.MULTILINE)
+PUMP_LINE = re.compile(r"^(?:pump code (\S+)|table) trim (\S+) (up|dn) (\S+) unit (\S+)\s*$",
+                       re.MULTILINE)
+LEG_LINE = re.compile(r"^leg (\S+) (\S+)\s*$", re.MULTILINE)
+LEVEL_LINE = re.compile(r"^level (low|high) (\S+)\s*$", re.MULTILINE)
+TRIM_LEGS = ("unit",) + tuple(f"trim{bit}" for bit in range(7))
+TABLE_STEP = 8  # trim codes between the points of the nominal netlist's table over the trim
 
 # LOOP COMPARISON
 RING_GAIN_DELTA = 0.025  # V either side of the run's start
@@ -172,6 +178,7 @@ FIRST_EDGE_CYCLE = -1
 PARITIES = ("even", "odd")
 RTL_PARITY = 0
 CALIBRATION_RUNS = 8  # runs at new words before the calibrated word must settle
+TRIM_ENDS = (0, 127)  # codes at which the LMS's gain word is shown
 
 # STABILITY
 # A loop with no positive margin cannot hold lock. Every corner's loop holds more than 47 degrees,
@@ -609,8 +616,7 @@ def printed(log, name):
 def pump_dc(corner, folder, ledger, icp):
     vdd = corner.vdd
     lines = [f"Vicp{bit} icp{bit} 0 {vdd * level}" for bit, level in enumerate(bits(icp))]
-    lines += [f".param window_edge={WINDOW_EDGE} sweep_step={SWEEP_STEP} hold_offset={HOLD_OFFSET}",
-              ""]
+    lines += [f".param window_edge={WINDOW_EDGE} sweep_step={SWEEP_STEP}", ""]
     with ledger.part("pump, current against vctrl"):
         result = simulate(corner, folder, "model_pump_dc",
                           {"model_pump_dc_code.sp": "\n".join(lines)}, outputs=("pump_dc_*.txt",))
@@ -629,20 +635,15 @@ def pump_dc(corner, folder, ledger, icp):
         if table.shape[1] != 3 or table.shape[0] < 3 or not np.all(np.isfinite(table)):
             raise BenchError(f"pump_dc_{direction}.txt is not a sweep of two currents")
         sweeps[direction] = (table[:, 0], table[:, 1])
-    hold = np.loadtxt(folder / "pump_dc_hold.txt", ndmin=2)
-    if hold.shape != (2, 2) or not np.all(np.isfinite(hold)):
-        raise BenchError("pump_dc_hold.txt does not hold two points")
-    # Vctrl takes what the hold switch draws towards vmid, so its current falls as vctrl rises.
-    r_hold = float((hold[1, 0] - hold[0, 0]) / -(hold[1, 1] - hold[0, 1]))
-    if not (math.isfinite(unit) and unit > 0 and r_hold > 0):
-        raise BenchError(f"unit current {unit!r} A or hold switch {r_hold!r} ohm is not positive")
+    if not (math.isfinite(unit) and unit > 0):
+        raise BenchError(f"unit current {unit!r} A is not positive")
     vctrl = sweeps["up"][0]
     up_current = sweeps["up"][1]
     dn_current = -sweeps["dn"][1]
     if np.any(up_current <= 0) or np.any(dn_current <= 0):
         raise BenchError("the pump's up current does not source or its dn current does not sink")
     code = icp + 4
-    return {"i_unit": unit, "vmid": vmid_measured, "r_hold": r_hold, "sweep_vctrl": vctrl,
+    return {"i_unit": unit, "vmid": vmid_measured, "sweep_vctrl": vctrl,
             "bias_nodes": bias_nodes,
             "up_scale": up_current / (code * unit), "dn_scale": dn_current / (code * unit)}
 
@@ -709,8 +710,8 @@ def noise_deck(corner, folder, ledger, noise_channels, kicked, bias_nodes):
     data = [f"let channel_count = {len(names)}", f"let point_count = {BIAS_POINTS}",
             f"let kicked = {names.index(kicked) if kicked in names else -1}"]
     if names:
-        settings = [(int(channel["band"]), int(channel["icp"]), channel["vctrl"])
-                    for channel in channels_]
+        settings = [(int(channel["band"]), int(channel["icp"]), channel["vctrl"],
+                     int(channel["trim"])) for channel in channels_]
         levels = [channel["levels"][node][point] for channel in channels_
                   for point in range(BIAS_POINTS) for node in stages]
         data += [vector_line("channels", np.ravel(settings)), vector_line("levels", levels)]
@@ -861,168 +862,356 @@ def single_pole(frequency, impedance):
     return math.sqrt(slope / floor) / (2 * math.pi)
 
 
-# MISMATCH
+# PUMP AT ITS CODES AND TRIMS
 
-def code_currents(log, codes):
-    """Pump current at each code, the mean of its up and dn currents, and the unit current, from
-    the lines of the codes deck."""
+def read_pump_codes(log, codes, table_code=None):
+    """From the lines of the codes deck: the pump current (the mean of up and dn) at each of
+    codes with trim BASE, the unit current there, the table at table_code over the trim where
+    one was asked for, each trim leg's current and ical."""
     rows = {}
-    for code_text, direction, current_text, unit_text in PUMP_LINE.findall(log):
+    for icp_text, trim_text, direction, current_text, unit_text in PUMP_LINE.findall(log):
+        if not icp_text:
+            if table_code is None:
+                raise BenchError("the pump deck printed a table that was not asked for")
+            icp_text = f"table {table_code}"
         try:
-            code, current, unit = int(float(code_text)), float(current_text), float(unit_text)
+            icp = int(icp_text.split()[-1])
+            key = (f"table {icp}" if icp_text.startswith("table") else icp,
+                   int(float(trim_text)), direction)
+            values = (float(current_text), float(unit_text))
         except ValueError as error:
-            raise BenchError(f"unreadable pump line for code {code_text}: {error}") from error
-        if (code, direction) in rows:
-            raise BenchError(f"the pump deck printed code {code} {direction} twice")
-        rows[(code, direction)] = (current, unit)
-    wanted = {(int(code), direction) for code in codes for direction in ("up", "dn")}
-    if set(rows) != wanted:
-        raise BenchError(f"the pump deck printed {sorted(rows)}, not {sorted(wanted)}")
+            raise BenchError(f"unreadable pump line for code {icp_text}: {error}") from error
+        if key in rows:
+            raise BenchError(f"the pump deck printed code {key[0]} trim {key[1]} {key[2]} twice")
+        rows[key] = values
+    table_trims = (list(range(0, 121, TABLE_STEP)) + [calibration.TOP]
+                   if table_code is not None else [])
+    wanted = {(int(code), calibration.BASE) for code in codes}
+    wanted |= {(f"table {table_code}", trim) for trim in table_trims}
+    found = {(icp, trim) for icp, trim, _ in rows}
+    if found != wanted or len(rows) != 2 * len(wanted):
+        raise BenchError(f"the pump deck printed {sorted(found, key=str)} in {len(rows)} lines, "
+                         f"not {sorted(wanted, key=str)} up and dn")
     currents, units = {}, {}
-    for code in codes:
-        (up, unit_up), (dn, unit_dn) = rows[(int(code), "up")], rows[(int(code), "dn")]
-        values = (up, dn, unit_up, unit_dn)
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"code {code}: a pump current is not finite")
+    for icp, trim in wanted:
+        (up, unit_up), (dn, unit_dn) = rows[(icp, trim, "up")], rows[(icp, trim, "dn")]
+        if not all(math.isfinite(value) for value in (up, dn, unit_up, unit_dn)):
+            raise BenchError(f"code {icp} trim {trim}: a pump current is not finite")
         # Vsense reads the current into vctrl, so the dn current reads negative.
         if not (up > 0 and dn < 0 and unit_up > 0 and unit_dn > 0):
-            raise BenchError(f"code {code}: up {up!r} A does not source or dn {dn!r} A does "
-                             "not sink")
-        currents[int(code)] = (up - dn) / 2
-        units[int(code)] = (unit_up + unit_dn) / 2
-    return currents, units
+            raise BenchError(f"code {icp} trim {trim}: up {up!r} A does not source or dn "
+                             f"{dn!r} A does not sink")
+        currents[(icp, trim)] = (up - dn) / 2
+        units[(icp, trim)] = (unit_up + unit_dn) / 2 / DELIVERED_UNITS
+    legs = {}
+    for name, text in LEG_LINE.findall(log):
+        if name in legs or name not in TRIM_LEGS:
+            raise BenchError(f"the pump deck printed leg {name} twice or a leg it has not")
+        try:
+            legs[name] = float(text)
+        except ValueError as error:
+            raise BenchError(f"unreadable current of leg {name}") from error
+    if set(legs) != set(TRIM_LEGS) or not all(math.isfinite(v) and v > 0 for v in legs.values()):
+        raise BenchError(f"the trim's legs read {legs}, not a positive current for each")
+    found_ical = re.findall(r"^ical (\S+)\s*$", log, re.MULTILINE)
+    try:
+        ical = float(found_ical[0]) if len(found_ical) == 1 else math.nan
+    except ValueError:
+        ical = math.nan
+    if not (math.isfinite(ical) and ical > 0):
+        raise BenchError(f"the pump deck printed {len(found_ical)} lines of ical, not one "
+                         "positive current")
+    return {"pump": {int(code): currents[(int(code), calibration.BASE)] for code in codes},
+            "unit": {int(code): units[(int(code), calibration.BASE)] for code in codes},
+            "table": ({trim: currents[(f"table {table_code}", trim)] for trim in table_trims}
+                      if table_code is not None else None),
+            "legs": legs, "ical": ical}
 
 
-def pump_codes(corner, folder, ledger, codes, netlist=None):
-    """Pump current (A) at each code with vctrl at mid-supply, for the nominal netlist or a
-    seed's, and the unit currents."""
-    lines = [f"let code_count = {len(codes)}", vector_line("codes", codes), ""]
-    with ledger.part("mismatch, pump at every code"):
+def pump_trims(corner, folder, ledger, codes, table_code=None, netlist=None):
+    """The pump deck at the corner for the nominal netlist or a seed's, with the trim's meters
+    in the bias block: read_pump_codes of its log."""
+    codes = sorted(int(code) for code in codes)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise BenchError(f"pump codes {codes} are not a run of whole numbers")
+    text = corner.netlist.read_text() if netlist is None else netlist
+    lines = [f"let first_code = {codes[0]}", f"let last_code = {codes[-1]}",
+             f"let table_code = {codes[0] if table_code is None else int(table_code)}",
+             f"let table_step = {0 if table_code is None else TABLE_STEP}", ""]
+    with ledger.part("pump at its codes and trims"):
         result = simulate(corner, folder, "model_pump_codes",
-                          {"model_pump_codes_list.sp": "\n".join(lines)}, netlist=netlist)
-    currents, units = code_currents(result.log, codes)
-    return currents, {code: unit / DELIVERED_UNITS for code, unit in units.items()}
+                          {"model_pump_codes_list.sp": "\n".join(lines)},
+                          netlist=blocks.metered_bias(text, TRIM_LEGS))
+    return read_pump_codes(result.log, codes, table_code)
 
 
-def ring_gain(corner, folder, ledger, band, vctrl, hz, netlist=None):
-    """Ring gain (Hz/V) of one band at vctrl from a step of GAIN_DELTA either side, and the
-    frequency there, for the nominal netlist or a seed's."""
-    vdd = corner.vdd
-    points = [(band, vctrl - GAIN_DELTA), (band, vctrl + GAIN_DELTA)]
-    segments, windows, stop = segments_from(points, [SEED_SLOW_SHARE * hz] * 2, SEED_START,
-                                            SEED_SETTLE, [SEED_WINDOW_PERIODS] * 2,
+def measured_trim(table):
+    """t(c) of every code, the nominal pump's table over the trim against its current at code
+    BASE."""
+    return np.array([calibration.table_ratio(table, code) for code in range(calibration.TOP + 1)])
+
+
+# LEVEL SOURCE
+
+def level_source_run(corner, folder, ledger):
+    """The levels, dV and settling of benches/vcal.sp at the corner, read by the level source
+    bench's own readers, and the single time constant that takes as long as the slowest of the
+    calibration's three steps to come within 1 % of dV."""
+    with ledger.part("level source"):
+        result = simulate(corner, folder, "vcal", {},
+                          outputs=(level_source.STEPS, level_source.LEAKAGE))
+        figures = level_source.read_figures(result.log)
+        time_, vctrl, vzero = level_source.read_steps(folder / level_source.STEPS)
+        times = level_source.settling(figures, time_, vctrl, vzero)
+    steps = {"low": figures["v_mid"] - figures["v_low"],
+             "high": figures["v_high"] - figures["v_low"],
+             "mid": figures["v_high"] - figures["v_mid"]}
+    tau, by_step = calibration.level_time_constant({name: times[name] for name in steps}, steps,
+                                                   figures["delta_v"])
+    print(f"level source: {figures['v_low']:.4f}, {figures['v_mid']:.4f} and "
+          f"{figures['v_high']:.4f} V, dV {figures['delta_v'] * 1e3:.2f} mV; to 1 % of dV in "
+          + ", ".join(f"{times[name] * 1e9:.0f} ns to {name}" for name in steps)
+          + f", each as a single pole {', '.join(f'{value * 1e9:.1f}' for value in by_step.values())}"
+          f" ns, so tau_cal {tau * 1e9:.1f} ns", file=sys.stderr)
+    return {"low": figures["v_low"], "mid": figures["v_mid"], "high": figures["v_high"],
+            "delta_v": figures["delta_v"], "tau": tau}
+
+
+# CALIBRATION
+
+def level_ring(corner, folder, ledger, band, levels, hz, netlist=None):
+    """The ring's frequency at band at each of three rising control voltages, from a short run
+    in hold, for the nominal netlist or a seed's; hz is about the frequency at the middle."""
+    points = [(band, float(v)) for v in levels]
+    if len(points) != 3 or not points[0][1] < points[1][1] < points[2][1]:
+        raise BenchError(f"the levels {levels} are not three rising voltages")
+    segments, windows, stop = segments_from(points, [SEED_SLOW_SHARE * hz] * 3, SEED_START,
+                                            SEED_SETTLE, [SEED_WINDOW_PERIODS] * 3,
                                             SEED_SETTLE_PERIODS)
-    wave = ring_deck(corner, folder, ledger, "mismatch, ring gain", segments, stop, SEED_STEP,
+    wave = ring_deck(corner, folder, ledger, "ring at the levels", segments, stop, SEED_STEP,
                      netlist=netlist)
-    low, high = blocks.window_frequencies(wave["time"], *ring_waves(wave, vdd), windows)
-    if not high > low:
-        raise BenchError(f"band {band} does not speed up from {vctrl - GAIN_DELTA:.4f} to "
-                         f"{vctrl + GAIN_DELTA:.4f} V")
-    return float((high - low) / (2 * GAIN_DELTA)), float((high + low) / 2)
+    frequencies = blocks.window_frequencies(wave["time"], *ring_waves(wave, corner.vdd), windows)
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"band {band} does not speed up over {levels} V: {frequencies}")
+    return [float(v) for v in levels], [float(f) for f in frequencies]
 
 
-def mismatch_runs(corner, folder, ledger, codes, band, vctrl, hz):
-    """The pump at every code and the ring's gain at the locked point, on the nominal netlist and
-    on every seed's."""
-    text = corner.netlist.read_text()
-    nominal_pump, nominal_unit = pump_codes(corner, folder / "nominal", ledger, codes)
-    nominal_gain, nominal_hz = ring_gain(corner, folder / "nominal", ledger, band, vctrl, hz)
-    pump, unit, ring, frequency = {}, {}, {}, {}
-    for seed in SEEDS:
-        netlist, draws = mismatch_netlist(text, MISMATCH_CELLS, seed)
-        seed_folder = folder / f"seed_{seed:02d}"
-        pump[seed], unit[seed] = pump_codes(corner, seed_folder, ledger, codes, netlist)
-        ring[seed], frequency[seed] = ring_gain(corner, seed_folder, ledger, band, vctrl, hz,
-                                                netlist)
-    print(f"mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
-          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}; ring at band "
-          f"{band}, {vctrl:.4f} V ({nominal_hz / 1e9:.4f} GHz, {nominal_gain / 1e9:.3f} GHz/V "
-          "nominal)", file=sys.stderr)
-    return {"codes": [int(code) for code in codes], "band": int(band), "vctrl": float(vctrl),
-            "nominal": {"pump": nominal_pump, "unit": nominal_unit, "ring_gain": nominal_gain,
-                        "ring_hz": nominal_hz},
-            "pump": pump, "unit": unit, "ring_gain": ring, "ring_hz": frequency}
+def seed_levels(levels, ical, nominal_ical):
+    """vmid - dV, vmid and vmid + dV of a seed, whose dV follows its ical."""
+    step = levels["delta_v"] * ical / nominal_ical
+    return (levels["mid"] - step, levels["mid"], levels["mid"] + step)
 
 
-def write_mismatch(path, runs):
-    """The seeds' pump currents and ring gains, for the design notes."""
-    def keyed(table):
-        return {str(key): keyed(value) if isinstance(value, dict) else value
-                for key, value in table.items()}
-    Path(path).write_text(json.dumps(keyed(runs), indent=1) + "\n")
-
-
-def seed_rows(plan, pump_ratio, ring_ratio):
-    """(name, phase margin, bandwidth) of every loop point for one seed's ratios."""
+def netlist_points(fit, plan, first, ring, levels, visited=None, own_bands=True):
+    """Each loop point of one netlist: the band its search picks (the plan's, unless own_bands),
+    its lock, its local gain, its counts over the windows' phases and the sampled loop there at
+    trim BASE, or vctrl None where its band does not reach it."""
+    vmid_hz = ring.at_vmid(first["vmid_hz"], fit.vmid)
     rows = []
     for name, entry in plan.items():
-        if "loop" not in entry:
-            continue
-        loop = seeds.scaled(entry["loop"], pump_ratio[entry["point"].icp], ring_ratio)
-        _, pm = loop.phase_margin()
-        rows.append((name, pm, loop.bandwidth()))
-    if not rows:
-        raise BenchError("no loop point to judge under the seeds")
+        point = entry["point"]
+        band = channels.pick_band(vmid_hz, point.target) if own_bands else entry["band"]
+        v = ring.lock(band, point.frequency, solve_vctrl)
+        f_low, f_high = ring.levels(band, levels[0], levels[-1])
+        ratio = point.target / F_REF
+        pairs = calibration.count_choices(f_low, f_high, ratio)
+        row = {"name": name, "point": point, "band": band, "vctrl": v, "pairs": pairs,
+               "d": [high - low for low, high in pairs],
+               "exact": calibration.cycles(f_high, ratio) - calibration.cycles(f_low, ratio),
+               "secant": (f_high - f_low) / (levels[-1] - levels[0])}
+        if v is not None:
+            row["loop"] = dataclasses.replace(loop_at(fit, band, v, point, visited),
+                                              kvco=ring.kvco(band, v))
+        rows.append(row)
     return rows
 
 
-def judged(nominal, low, high):
-    """The printed phase margin and bandwidths, each the worse of the nominal netlist's and the
-    seeds'. nominal, low and high are rows of (name, phase margin, bandwidth) of the nominal
-    netlist and of the seeds of least and most loop gain. The least bandwidth is taken at the
-    least gain and the most at the most; the margin at both, because it falls with a gain above
-    the filter's optimum as well as below it. Returns each figure's value with the rows it was
-    taken from, the nominal's first."""
-    def least(rows, column):
-        return min(rows, key=lambda row: (row[column], row[0]))
-
-    def most(rows, column):
-        return max(rows, key=lambda row: (row[column], row[0]))
-
-    result = {}
-    for figure, pick, column, sets in (("phase_margin_deg", least, 1, (low, high)),
-                                       ("bandwidth_min_mhz", least, 2, (low,)),
-                                       ("bandwidth_max_mhz", most, 2, (high,))):
-        picked = [pick(rows, column) for rows in (nominal, *sets)]
-        result[figure] = (pick(picked, column)[column], *picked)
-    return result
+def trim_cases(rows):
+    """The gain_trim cases of every row's count pairs."""
+    return [(low, high, row["point"].nint, calibration.LOGIC_KINDS[row["point"].kind])
+            for row in rows for low, high in row["pairs"]]
 
 
-def mismatch_figures(plan, rows, runs):
-    """Phase margin and bandwidths judged beside the seeds of least and most loop gain. The
-    ring's gain ratio at the locked point is taken at every loop point, and the pump's ratio of
-    each code at mid-supply at every point of that code."""
-    pump = seeds.pump_ratios(runs["nominal"]["pump"], runs["pump"])
-    ring = seeds.ring_ratios(runs["nominal"]["ring_gain"], runs["ring_gain"])
-    gains = seeds.gain_ratios(pump, ring)
-    low, high = seeds.extremes(gains)
-    codes = runs["codes"]
-    print("  seed  pump current ratio at icp " + " ".join(f"{code:6d}" for code in codes)
-          + "  ring gain ratio  ring frequency ratio  loop gain ratio", file=sys.stderr)
-    for seed in sorted(gains):
-        ratios = " ".join(f"{pump[seed][code]:6.4f}" for code in codes)
-        shift = runs["ring_hz"][seed] / runs["nominal"]["ring_hz"]
-        print(f"  {seed:4d}  {ratios:>{26 + 7 * len(codes)}s}  {ring[seed]:15.4f}  {shift:20.4f}"
-              f"  {min(gains[seed].values()):.4f} to {max(gains[seed].values()):.4f}",
-              file=sys.stderr)
+def apply_codes(rows, results):
+    """Each row's codes and limit flags from gain_trim's results in the order of trim_cases,
+    checked against the RTL's D."""
+    index = 0
+    for row in rows:
+        row["codes"], row["limits"] = [], []
+        for d in row["d"]:
+            code, limit, difference = results[index]
+            if difference != max(min(d, 511), -512):
+                raise BenchError(f"{row['name']}: gain_trim read D {difference}, the counts give {d}")
+            row["codes"].append(code)
+            row["limits"].append(limit)
+            index += 1
+    if index != len(results):
+        raise BenchError(f"{len(results)} trim results for {index} cases")
 
-    nominal = [(row[0], row[6], row[8]) for row in rows]
-    result = judged(nominal, seed_rows(plan, pump[low], ring[low]),
-                    seed_rows(plan, pump[high], ring[high]))
-    least, most = min(gains[low].values()), max(gains[high].values())
-    figures = {}
-    for figure, (value, at_nominal, *at_seeds) in result.items():
-        column, scale, unit = (1, 1.0, "deg") if figure == "phase_margin_deg" else (2, 1e6, "MHz")
-        picked = {"phase_margin_deg": ((low, least), (high, most)),
-                  "bandwidth_min_mhz": ((low, least),),
-                  "bandwidth_max_mhz": ((high, most),)}[figure]
-        seeds_text = ", ".join(
-            f"seed {seed} at {gain:.4f} of the nominal loop gain {row[column] / scale:.3f} {unit} "
-            f"({row[0]})" for (seed, gain), row in zip(picked, at_seeds))
-        print(f"  {figure}: nominal {at_nominal[column] / scale:.3f} {unit} ({at_nominal[0]}), "
-              f"{seeds_text}", file=sys.stderr)
-        figures[figure] = value / scale
-    return figures
+
+def scale_rows(rows, pump, nominal, table_code):
+    """Each solved row's loop scale at trim BASE (before) and at each of its codes (after): its
+    loop's gain, measured at table_code and BASE, taken to its own code and trim by its netlist's
+    pump against the nominal's at table_code and BASE."""
+    base = nominal["pump"][table_code]
+    for row in rows:
+        if row["vctrl"] is None:
+            continue
+        point, loop = row["point"], row["loop"]
+        ideal = (table_code + 4) / (point.icp + 4)
+
+        def scale(code):
+            current = calibration.pump_at(pump["pump"], nominal["table"], pump["legs"],
+                                          nominal["legs"], point.icp, code)
+            return loop.gain * current / base * ideal * loop.kvco / point.frequency
+        row["before"] = scale(calibration.BASE)
+        row["after"] = [scale(code) for code in row["codes"]]
+        row["trimmed_gain"] = loop.gain * row["after"][0] / loop.scale
+
+
+def corner_family(fit, rows):
+    """The corner's loop family over every row's scales, with room either side."""
+    scales = [scale for row in rows if row["vctrl"] is not None
+              for scale in [row["before"], *row["after"]]]
+    if not scales:
+        raise BenchError("no loop point to judge")
+    delay = fit.divider_delay + (fit.up_delay + fit.dn_delay) / 2
+    return calibration.LoopFamily(fit.r1, fit.c1, fit.c2, delay, fit.f_ref, min(scales) / 2,
+                                  max(scales) * 2)
+
+
+def extremes(rows, family, after=True):
+    """Least bandwidth, most bandwidth and least margin over rows (and over each row's codes
+    where after), each as (value, row, scale), from the family's table and then the exact loop
+    at the scale picked. Of equal values the first row counts."""
+    items = [(row, scale) for row in rows if row["vctrl"] is not None
+             for scale in (row["after"] if after else [row["before"]])]
+    if not items:
+        raise BenchError("no solved loop point to judge")
+    widths = [family.bandwidth(scale) for _, scale in items]
+    margins = [family.margin(scale) for _, scale in items]
+    found = {}
+    for figure, values, pick in (("least", widths, min), ("most", widths, max),
+                                 ("margin", margins, min)):
+        index = values.index(pick(values))
+        row, scale = items[index]
+        margin, width = family.exact(scale)
+        found[figure] = (margin if figure == "margin" else width, row, scale)
+    return found
+
+
+def netlist_label(row):
+    return "nominal" if row.get("seed") is None else f"seed {row['seed']}"
+
+
+def print_nominal_points(rows, family):
+    print("  point                                  band  vctrl   D          code      "
+          "before MHz  after MHz", file=sys.stderr)
+    for row in rows:
+        if row["vctrl"] is None:
+            print(f"  {row['name']:38s} {row['band']:4d}  band does not reach it",
+                  file=sys.stderr)
+            continue
+        after = [family.bandwidth(scale) / 1e6 for scale in row["after"]]
+        d = "/".join(str(value) for value in row["d"])
+        codes = "/".join(str(value) for value in row["codes"])
+        print(f"  {row['name']:38s} {row['band']:4d}  {row['vctrl']:.4f}  {d:9s}  {codes:8s}  "
+              f"{family.bandwidth(row['before']) / 1e6:10.2f}  {min(after):.2f} to "
+              f"{max(after):.2f}" + ("  clamped" if any(row["limits"]) else ""), file=sys.stderr)
+
+
+def describe_extremes(label, found):
+    return (f"{label}: {found['least'][0] / 1e6:.3f} to {found['most'][0] / 1e6:.3f} MHz "
+            f"({netlist_label(found['least'][1])}, {found['least'][1]['name']}; "
+            f"{netlist_label(found['most'][1])}, {found['most'][1]['name']}), least PM "
+            f"{found['margin'][0]:.2f} deg ({netlist_label(found['margin'][1])}, "
+            f"{found['margin'][1]['name']})")
+
+
+def calibrated_limits(path=LIMITS):
+    """The least and most bandwidth (Hz) of the calibrated rows."""
+    rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        return (float(rows["bandwidth_calibrated_low"]["min"]) * 1e6,
+                float(rows["bandwidth_calibrated_high"]["max"]) * 1e6)
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path} has no limits of the calibrated bandwidth rows") from error
+
+
+def print_calibrated(figures):
+    for name in ("phase_margin_deg", "bandwidth_min_mhz", "bandwidth_max_mhz"):
+        ngspice.figure(name, figures[name])
+
+
+def judged_figures(found):
+    return {"phase_margin_deg": found["margin"][0], "bandwidth_min_mhz": found["least"][0] / 1e6,
+            "bandwidth_max_mhz": found["most"][0] / 1e6}
+
+
+def seed_runs(corner, folder, ledger, fit, plan, first, levels, nominal_pump, codes, table_code,
+              visited):
+    """Every seed's pump, levels, ring at its levels and points, their codes from one gain_trim
+    run and their loop scales. Returns the rows and each seed's measurements."""
+    locked = plan[TABLE_POINT]
+    band, at, hz = locked["band"], locked["vctrl"], locked["frequency"]
+    nominal_levels = (levels["low"], levels["mid"], levels["high"])
+    nominal_run = level_ring(corner, folder / "nominal", ledger, band, nominal_levels, hz)
+    text = corner.netlist.read_text()
+    rows, data = [], {}
+    for seed in SEEDS:
+        netlist, draws = mismatch_netlist(text, MISMATCH_CELLS, seed)
+        seed_folder = folder / f"seed_{seed:02d}"
+        pump = pump_trims(corner, seed_folder, ledger, codes, None, netlist)
+        seed_lv = seed_levels(levels, pump["ical"], nominal_pump["ical"])
+        run = level_ring(corner, seed_folder, ledger, band, seed_lv, hz, netlist)
+        with ledger.part("calibration"):
+            ring = calibration.SeedRing.measured(fit, band, at, nominal_run, run)
+            found = netlist_points(fit, plan, first, ring, seed_lv, visited)
+        for row in found:
+            row["seed"] = seed
+        rows += found
+        data[seed] = {"pump": pump, "levels": seed_lv, "ring": run,
+                      "ratios": {"offset": ring.offset, "local": ring.local,
+                                 "secant": ring.secant}}
+    with ledger.part("calibration"):
+        results, _ = rtl.trim_codes(trim_cases(rows), folder / "trim")
+        apply_codes(rows, results)
+        for seed in SEEDS:
+            scale_rows([row for row in rows if row["seed"] == seed], data[seed]["pump"],
+                       nominal_pump, table_code)
+    print(f"mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
+          f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}; ring at band "
+          f"{band} at the levels, its ratios read at {at:.4f} V", file=sys.stderr)
+    print("  seed  pump at trim 40 over nominal, codes " + " ".join(f"{code:d}" for code in codes)
+          + "  ical   ring at lock  local gain  secant   D        codes", file=sys.stderr)
+    for seed in SEEDS:
+        pump, ratios = data[seed]["pump"], data[seed]["ratios"]
+        mine = [row for row in rows if row["seed"] == seed]
+        used = [code for row in mine for code in row["codes"]]
+        counts = [d for row in mine for d in row["d"]]
+        print(f"  {seed:4d}  " + " ".join(f"{pump['pump'][code] / nominal_pump['pump'][code]:.4f}"
+                                          for code in codes)
+              + f"  {pump['ical'] / nominal_pump['ical']:.4f}  {ratios['offset']:12.4f}  "
+              f"{ratios['local']:10.4f}  {ratios['secant']:.4f}  {min(counts)} to {max(counts)}"
+              f"  {min(used)} to {max(used)}", file=sys.stderr)
+    return rows, {"nominal": {"ring": nominal_run}, **data}
+
+
+def write_calibration(path, levels, nominal, seeds_, rows, constants):
+    """Every netlist's levels, pump and points, before and after the trim, for the design
+    arithmetic of benches/calibration_budget.py."""
+    def plain(row):
+        loop = row.get("loop")
+        return {"seed": row.get("seed"), "name": row["name"], "kind": row["point"].kind,
+                "nint": row["point"].nint, "frequency": row["point"].frequency,
+                "band": row["band"], "vctrl": row["vctrl"], "pairs": row["pairs"],
+                "exact": row["exact"], "secant": row["secant"],
+                "kvco": None if loop is None else loop.kvco,
+                "gain": None if loop is None else loop.gain, "codes": row.get("codes"),
+                "before": row.get("before"), "after": row.get("after")}
+    data = {"levels": levels, "constants": constants, "nominal": nominal, "seeds": seeds_,
+            "rows": [plain(row) for row in rows]}
+    Path(path).write_text(json.dumps(data, indent=1, default=float) + "\n")
 
 
 # FIT
@@ -1048,7 +1237,7 @@ def assemble_fit(corner, first, fine, dc, table, tau_open, source):
                r1=table["r1"], c1=table["c1"], c2=table["c2"], reset_width=table["reset_width"],
                up_scale=up_scale, dn_scale=dn_scale, up_delay=table["up_delay"],
                dn_delay=table["dn_delay"], divider_delay=first["divider_delay"], latency=1,
-               window=(WINDOW_EDGE, vdd - WINDOW_EDGE), vmid=dc["vmid"], r_hold=dc["r_hold"],
+               window=(WINDOW_EDGE, vdd - WINDOW_EDGE), vmid=dc["vmid"],
                bias_tau_hold=first["tau_hold"], bias_tau_open=tau_open,
                charge_error=table["error"], charge=table["charge"], charge_icp=table["icp"],
                charge_vctrl=table["vctrl"], measured_bands=measured, source=source)
@@ -1131,7 +1320,7 @@ def block_fit(corner, folder, ledger, source, loop_band=None, stop=None):
     print(f"pump: unit {dc['i_unit'] * 1e6:.3f} uA, reset width {table['reset_width'] * 1e12:.1f} ps, "
           f"up and dn delays {table['up_delay'] * 1e12:.1f} and {table['dn_delay'] * 1e12:.1f} ps, "
           f"filter {table['r1'] / 1e3:.2f} kohm, {table['c1'] * 1e12:.3f} pF, "
-          f"{table['c2'] * 1e12:.3f} pF, hold switch {dc['r_hold']:.0f} ohm", file=sys.stderr)
+          f"{table['c2'] * 1e12:.3f} pF", file=sys.stderr)
     # The pump decks do not depend on the drift, which read below the record's scatter at tt,
     # ss_hot, ff_cold and ff_cold_rhigh, so it is read after them and a fit that stop refuses
     # costs no drift run.
@@ -1261,7 +1450,8 @@ def spread_run(fit, entry, words, mod_bits):
     point = entry["point"]
     band, vctrl = entry["band"], entry["vctrl"]
     division_ratios = agreement.ratios(point.nint, mod_bits, mod_bits.size)
-    model = LoopModel(fit, band, vctrl, point.icp, ref_start=division_ratios[0] / point.frequency)
+    model = LoopModel(fit, band, vctrl, point.icp, ref_start=division_ratios[0] / point.frequency,
+                      trim=entry.get("trim"))
     for ratio in division_ratios:
         model.next_fb_edge(ratio)
     return model
@@ -1351,7 +1541,37 @@ def model_bench():
     if fitted is None:
         ledger.report(folder)
         return 0
-    provisional, plan, _, dc = fitted
+    provisional, plan, first, dc = fitted
+
+    # LEVEL SOURCE AND THE PUMP'S TRIM
+    # The hold level, dV and tau_cal come from the level source, and the trim's transfer from
+    # the pump's table at the spread channel's code.
+    levels = level_source_run(corner, folder / "levels", ledger)
+    table_code = plan[TABLE_POINT]["point"].icp
+    codes = sorted({entry["point"].icp for entry in plan.values()})
+    nominal_pump = pump_trims(corner, folder / "pump" / "codes", ledger, codes, table_code)
+    transfer = measured_trim(nominal_pump["table"])
+    provisional = dataclasses.replace(provisional, vmid=levels["mid"], delta_v=levels["delta_v"],
+                                      tau_cal=levels["tau"], trim_ratio=transfer,
+                                      trim_fit=calibration.BASE)
+    print(f"pump at code {table_code}: t(c) over (40 + c)/80 " + ", ".join(
+        f"{transfer[code] / calibration.trim_share(code):.4f} at {code}"
+        for code in (0, 4, 20, 60, 100, 127)) + f"; ical {nominal_pump['ical'] * 1e6:.3f} uA",
+        file=sys.stderr)
+
+    # NOMINAL COUNTS AND CODES
+    nominal_levels = (levels["low"], levels["mid"], levels["high"])
+    nominal_ring = calibration.SeedRing(provisional)
+    with ledger.part("calibration"):
+        counted = netlist_points(provisional, plan, first, nominal_ring, nominal_levels,
+                                 own_bands=False)
+        results, constants = rtl.trim_codes(trim_cases(counted), folder / "trim" / "nominal")
+        apply_codes(counted, results)
+    print("gain_trim's constants: " + ", ".join(f"K_{kind} {value}"
+                                                 for kind, value in constants.items()),
+          file=sys.stderr)
+    for row in counted:
+        plan[row["name"]]["trim"] = row["codes"][0]
 
     # The fit before the bias filter's time constant is known sets every channel's vctrl.
     with ledger.part("fit and loop"):
@@ -1364,12 +1584,58 @@ def model_bench():
                       "GHz inside the control window, so its noise is not run", file=sys.stderr)
             else:
                 reachable.append(name)
+
+    # The fractional points take the pump gain over the errors that the spread run visits, at
+    # the spread channel's own trim. The run starts with the ring settled, so the bias filter's
+    # time constant does not enter it.
+    swept_run = visited = None
+    if plan[TABLE_POINT].get("vctrl") is None:
+        print(f"{TABLE_POINT} is not reached, so the spread run is not made and the fractional "
+              "points take the pump gain at zero error", file=sys.stderr)
+    else:
+        swept_run = spread_model(folder, ledger, provisional, plan[TABLE_POINT])
+        visited = swept_run[2]
+    with ledger.part("fit and loop"):
+        _, failed = figures_of_loop(provisional, plan, visited)
+
+    # NOMINAL NETLIST, BEFORE AND AFTER THE TRIM
+    with ledger.part("calibration"):
+        nominal_rows = netlist_points(provisional, plan, first, nominal_ring, nominal_levels,
+                                      visited, own_bands=False)
+        for row, done in zip(nominal_rows, counted):
+            row.update(codes=done["codes"], limits=done["limits"], seed=None)
+        scale_rows(nominal_rows, nominal_pump, nominal_pump, table_code)
+        family = None if failed else corner_family(provisional, nominal_rows)
+    if family is not None:
+        print("nominal netlist, each point at its band, its lock and its own count pairs over the "
+              "windows' phases:", file=sys.stderr)
+        print_nominal_points(nominal_rows, family)
+        nominal_found = extremes(nominal_rows, family)
+        print("  " + describe_extremes("before the trim",
+                                        extremes(nominal_rows, family, after=False)),
+              file=sys.stderr)
+        print("  " + describe_extremes("after the trim", nominal_found), file=sys.stderr)
+        for row in nominal_rows:
+            entry = plan[row["name"]]
+            entry.update(vctrl=row["vctrl"], trim=row["codes"][0],
+                         loop=dataclasses.replace(entry["loop"], gain=row["trimmed_gain"]))
+        low_limit, high_limit = calibrated_limits()
+        if nominal_found["least"][0] < low_limit or nominal_found["most"][0] > high_limit:
+            print(f"the nominal netlist's calibrated bandwidth already lies outside "
+                  f"{low_limit / 1e6:g} to {high_limit / 1e6:g} MHz, so the bench stops before the "
+                  "seeds, the kicks, the noise deck, the cancellation and the cold starts; the "
+                  "phase margin and bandwidths printed are the nominal netlist's alone",
+                  file=sys.stderr)
+            print_calibrated(judged_figures(nominal_found))
+            ledger.report(folder)
+            return 0
+
     isf = waves = None
     kicked = ISF_CHANNEL if ISF_CHANNEL in reachable else (reachable[0] if reachable else None)
     if kicked:
         isf, waves = kick_pass(corner, folder / "ring", ledger, plan, reachable, kicked)
     noise_folder = folder / "noise"
-    noise_channels = {name: dict(channel, icp=plan[name]["point"].icp)
+    noise_channels = {name: dict(channel, icp=plan[name]["point"].icp, trim=plan[name]["trim"])
                       for name, channel in (waves or {}).items()}
     noise_index = noise_deck(corner, noise_folder, ledger, noise_channels, kicked,
                              dc["bias_nodes"])
@@ -1382,30 +1648,37 @@ def model_bench():
         print(f"fit written to {folder / 'fit.json'}; ring bias filter {tau_open * 1e6:.2f} us",
               file=sys.stderr)
 
-    # The fractional points take the pump gain over the errors that the spread run visits.
-    swept_run = visited = None
-    if plan[TABLE_POINT].get("vctrl") is None:
-        print(f"{TABLE_POINT} is not reached, so the spread run is not made and the fractional "
-              "points take the pump gain at zero error", file=sys.stderr)
-    else:
-        swept_run = spread_model(folder, ledger, fit, plan[TABLE_POINT])
-        visited = swept_run[2]
-    with ledger.part("fit and loop"):
-        rows, failed = figures_of_loop(fit, plan, visited)
-
-    # The seeds matter only to the phase margin and bandwidths, which need every point.
+    # SEEDS
+    # The phase margin and bandwidths need every point of every seed.
     under_seeds = None
     if failed:
         print("the mismatch seeds are not run, since phase margin and bandwidth are not printed",
               file=sys.stderr)
     else:
-        locked = plan[TABLE_POINT]
-        codes = sorted({entry["point"].icp for entry in plan.values()})
-        runs = mismatch_runs(corner, folder / "mismatch", ledger, codes, locked["band"],
-                             locked["vctrl"], locked["frequency"])
-        write_mismatch(folder / "mismatch.json", runs)
-        with ledger.part("fit and loop"):
-            under_seeds = mismatch_figures(plan, rows, runs)
+        seed_rows, seed_data = seed_runs(corner, folder / "mismatch", ledger, fit, plan, first,
+                                         levels, nominal_pump, codes, table_code, visited)
+        all_rows = nominal_rows + seed_rows
+        with ledger.part("calibration"):
+            unsolved = [row for row in seed_rows if row["vctrl"] is None]
+            if unsolved:
+                print("phase margin and bandwidth are not printed: " + "; ".join(
+                    f"seed {row['seed']} {row['name']} on band {row['band']}"
+                    for row in unsolved[:6]) + f" ({len(unsolved)} in all) lie outside the "
+                    "control window", file=sys.stderr)
+            else:
+                before = extremes(all_rows, family, after=False)
+                after = extremes(all_rows, family)
+                print("nominal netlist and 20 seeds, every point:", file=sys.stderr)
+                print("  " + describe_extremes("before the trim", before), file=sys.stderr)
+                print("  " + describe_extremes("after the trim", after), file=sys.stderr)
+                used = [code for row in all_rows for code in row["codes"]]
+                differences = [d for row in all_rows for d in row["d"]]
+                print(f"  codes {min(used)} to {max(used)}, D {min(differences)} to "
+                      f"{max(differences)}, {sum(any(row['limits']) for row in all_rows)} points "
+                      "clamped", file=sys.stderr)
+                under_seeds = judged_figures(after)
+            write_calibration(folder / "calibration.json", levels, nominal_pump, seed_data,
+                              all_rows, constants)
 
     with ledger.part("noise and jitter"):
         ring = {}
@@ -1482,11 +1755,11 @@ def model_bench():
     if failed:
         print(f"phase margin and bandwidth are not printed: {len(failed)} points lie outside "
               "their band's control window", file=sys.stderr)
-    else:
-        print("phase margin and bandwidth are the worse of the nominal netlist and the seeds of "
-              "least and most loop gain", file=sys.stderr)
-        for name, value in under_seeds.items():
-            ngspice.figure(name, value)
+    elif under_seeds is not None:
+        print("phase margin and bandwidths are the calibrated loop's, the worst of every point "
+              "of the nominal netlist and of the 20 seeds, each at its own count pairs' codes",
+              file=sys.stderr)
+        print_calibrated(under_seeds)
     if spread_pct is not None:
         ngspice.figure("spread_pct", spread_pct)
     if lock_time is None:
@@ -1604,7 +1877,8 @@ def cancelled_run(fit, entry, mod_bits, charges, shift):
                                        latency=DIVIDER_LATENCY)
     model = LoopModel(fit, entry["band"], entry["vctrl"], point.icp,
                       ref_start=division_ratios[0] / point.frequency,
-                      dac=cancel.DacSequence(charges, FIRST_EDGE_CYCLE + shift))
+                      dac=cancel.DacSequence(charges, FIRST_EDGE_CYCLE + shift),
+                      trim=entry.get("trim"))
     for ratio in division_ratios:
         model.next_fb_edge(ratio)
     return model
@@ -1730,11 +2004,42 @@ def cancel_figures(corner, folder, ledger, fit, entry, swept_run, random_spread,
         print(f"  {name:35s}  {gain:.4f}  {word:3d}  {ratio:24.3f}  {drift:+10.4f}  {extra:4d}  "
               f"{lag:11d}  {quantization * 1e12:17.3f}  {jitter * 1e12:11.3f}", file=sys.stderr)
 
+    with ledger.part("calibrated spread run at the trim's ends"):
+        ends = trim_end_words(fit, entry, folder, tables, transfers["nominal"], signs, shift,
+                              noise, swept_run)
+    own = next(row for row in rows if row[0] == f"nominal, {PARITIES[RTL_PARITY]} cycles sensed")
+    print(f"  LMS gain word with the nominal DAC transfer, {PARITIES[RTL_PARITY]} cycles sensed, "
+          f"the DAC's unit following the pump's trim: G {own[2]} at the channel's code "
+          f"{entry['trim']}, " + ", ".join(f"G {word} ({gain:.4f}) at code {code}"
+                                         for code, (gain, word) in ends.items()), file=sys.stderr)
+
     worst_name, _ = cancel.worst(jitters)
     closed, free, f_out = spectra[TABLE_POINT]
     residual = spread.band_density(errors[worst_name], F_REF, grid)
     spectra[CANCELLED_POINT] = ({**closed, "quantization": residual}, free, f_out)
     return jitters
+
+
+def trim_end_words(fit, entry, folder, tables, transfer, signs, shift, noise, swept_run,
+                   codes=TRIM_ENDS):
+    """The gain (in words) and word at which the sign-sign LMS settles with the loop at each of
+    the trim codes, on the spread channel, sensing the RTL's parity. The DAC's unit follows the
+    pump's measured trim, as the event model scales both."""
+    words, _, visited, mod_bits = swept_run
+    found = {}
+    for code in codes:
+        at_code = dict(entry, trim=code)
+        uncancelled = spread_run(fit, at_code, words, mod_bits)
+        _, _, word = cancel_gain(fit, at_code, transfer, visited)
+        if word not in tables:
+            tables[word] = cancelled_table(folder, word, signs)
+        table = tables[word]
+        charges = transfer.charges(table[2], table[3])
+        cancelled = {0: uncancelled, word: cancelled_run(fit, at_code, table[1], charges, shift)}
+        gain, used, _ = calibrate(fit, at_code, folder, tables, transfer, cancelled, signs, shift,
+                                  RTL_PARITY, noise)
+        found[code] = (gain / cancel.GAIN_ONE, used)
+    return found
 
 
 def rtl_runs(fit, folder):
@@ -2126,6 +2431,42 @@ def behavioural_ring(fit, band, vctrl, gap, tau, delta=RING_GAIN_DELTA):
                                 gap=float(gap) if tau else 0.0, tau=float(tau) if tau else 1.0)
 
 
+def transistor_trim(corner, folder, ledger, fit, plan):
+    """The trim code of the loop's channel from the transistor ring: the level source's DC
+    levels, the ring in hold at its band at each level, the counts over CAL_WINDOW at the
+    search ratio as the counter counts them, and gain_trim in Icarus. Returns the code and the
+    fit whose pump, charge table and DAC unit are taken to that code by the pump's measured
+    trim."""
+    entry = plan[TABLE_POINT]
+    point, band = entry["point"], entry["band"]
+    with ledger.part("trim, levels"):
+        result = simulate(corner, folder / "levels", "model_levels", {})
+    found = dict(LEVEL_LINE.findall(result.log))
+    mids = re.findall(r"^level mid (\S+)\s*$", result.log, re.MULTILINE)
+    try:
+        levels = (float(found["low"]), float(mids[0]), float(found["high"]))
+    except (KeyError, IndexError, ValueError) as error:
+        raise BenchError("the levels deck did not print its three levels") from error
+    if len(mids) != 1 or not levels[0] < levels[1] < levels[2]:
+        raise BenchError(f"the levels {levels} V do not rise from cal_low to cal_high")
+    pump = pump_trims(corner, folder / "pump", ledger, [point.icp], point.icp)
+    fit = dataclasses.replace(fit, trim_ratio=measured_trim(pump["table"]),
+                              trim_fit=calibration.BASE)
+    with ledger.part("trim, ring at the levels"):
+        voltages, frequencies = level_ring(corner, folder / "ring", ledger, band, levels,
+                                           entry["frequency"])
+    low, high = calibration.count_choices(frequencies[0], frequencies[-1],
+                                          point.target / F_REF)[0]
+    code, limit, d = rtl.trim_code(low, high, point.nint,
+                                   calibration.LOGIC_KINDS[point.kind], folder / "icarus")
+    print(f"trim: levels {levels[0]:.4f} and {levels[2]:.4f} V, ring at band {band} "
+          f"{frequencies[0] / 1e9:.4f} and {frequencies[-1] / 1e9:.4f} GHz in hold, counts {low} and "
+          f"{high} over {calibration.WINDOW} cycles at {point.target / F_REF:.4f}, D {d}, gain_trim "
+          f"code {code}" + (" (clamped)" if limit else "") + f", the pump's measured t "
+          f"{fit.trim_scale(code):.4f}", file=sys.stderr)
+    return code, agreement.with_offset(fit, 0.0, fit.trim_scale(code))
+
+
 def loop_bench(settling=False):
     """The loop bench: the whole transistor loop, or with settling the settling run of the
     detector, pump, amplifier, filter and bias on transistors around a behavioural ring and
@@ -2145,6 +2486,14 @@ def loop_bench(settling=False):
     folder = corner.folder / "comparison"
     fit, plan, first, _ = block_fit(corner, folder, ledger, "")
     gap, tau = first["drift"]
+
+    # TRIM
+    # The transistor loop runs at the code that gain_trim gives for the transistor ring's counts
+    # at the level source's levels, and the model at the same code. The settling run's bias block
+    # holds code 40.
+    trim = calibration.BASE
+    if not settling:
+        trim, fit = transistor_trim(corner, corner.folder / "trim", ledger, fit, plan)
     settled = dataclasses.replace(fit, bias_tau_open=tau) if tau else fit
 
     # START
@@ -2180,7 +2529,7 @@ def loop_bench(settling=False):
               f"{transfer.per_period() * 1e15:.4f} fC", file=sys.stderr)
     with ledger.part("probe"):
         start = transistor_loop.probe(corner, band, vctrl, points, step=step, ring=ring_run,
-                                      gain=0 if settling else gain)
+                                      gain=0 if settling else gain, trim=trim)
 
     # AGREEMENT WINDOW AND RUN LENGTH
     with ledger.part("agreement window"):
@@ -2221,7 +2570,7 @@ def loop_bench(settling=False):
     source = (f"make settle CORNER={corner.name}, settling run on the schematic's detector, pump, "
               "amplifier, filter and bias around a behavioural ring and divider" if settling
               else f"signoff sim signoff/bamspreadclock.toml loop --corner {corner.name}, schematic, "
-                   "whole transistor loop")
+                   f"whole transistor loop at trim code {trim}, the fit's pump taken to that code")
     length = {"window": window, "shortest": shortest, "stop": run_end,
               "ref_delay": start.ref_delay, "planned_error": start.error, "predicted_bits": bits}
     fit = dataclasses.replace(fit, source=source)
@@ -2254,7 +2603,7 @@ def main():
         return model_bench() if arguments.bench == "model" else loop_bench(settling)
     except (ngspice.SimulationError, MeasurementError, NoiseError, FitError, LoopError,
             ModelError, agreement.AgreementError, channels.ChannelError, rtl.HarnessError,
-            SeedError, BenchError, OSError) as error:
+            calibration.CalibrationError, BenchError, OSError) as error:
         print(f"pll_model {arguments.bench}: {error}", file=sys.stderr)
         return 1
 

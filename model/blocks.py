@@ -152,14 +152,15 @@ def pulse_timing(ref, fb, up, dn, span=20e-12):
 # NETLIST
 
 def lpf_elements(netlist, name="lpf"):
-    """Names of R1, the capacitors at its far node (C1) and at vctrl (C2) of the filter."""
-    match = re.search(rf"^\.subckt\s+{name}\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", netlist,
+    """Names of R1, the capacitors at its far node (C1) and at vctrl (C2) of the filter, whose
+    ports are vctrl, the R1 to C1 node and ground."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", netlist,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise MeasurementError(f"no subcircuit {name} with two ports in the netlist")
-    top, ground = match.group(1).lower(), match.group(2).lower()
+        raise MeasurementError(f"no subcircuit {name} with three ports in the netlist")
+    top, zero, ground = (match.group(index).lower() for index in (1, 2, 3))
     resistors, capacitors = [], []
-    for line in match.group(3).splitlines():
+    for line in match.group(4).splitlines():
         fields = line.split()
         if not fields or fields[0][0] in "*+.":
             continue
@@ -168,12 +169,9 @@ def lpf_elements(netlist, name="lpf"):
             resistors.append((element, nodes))
         elif element[0] == "c":
             capacitors.append((element, nodes))
-    series = [(element, nodes) for element, nodes in resistors if top in nodes and ground not in nodes]
-    if len(series) != 1 or len(resistors) != 1:
-        raise MeasurementError(f"the filter must hold one resistor from {top}, not "
-                               f"{[element for element, _ in resistors]}")
-    r1, nodes = series[0]
-    zero = nodes[1] if nodes[0] == top else nodes[0]
+    if len(resistors) != 1 or set(resistors[0][1]) != {top, zero}:
+        raise MeasurementError(f"the filter must hold one resistor from {top} to {zero}, not "
+                               f"{[(element, nodes) for element, nodes in resistors]}")
     groups = {top: [], zero: []}
     for element, nodes in capacitors:
         if ground not in nodes or not set(nodes) & set(groups):
@@ -181,7 +179,42 @@ def lpf_elements(netlist, name="lpf"):
         groups[nodes[0] if nodes[1] == ground else nodes[1]].append(element)
     if not groups[top] or not groups[zero]:
         raise MeasurementError("the filter needs a capacitor at each of its two nodes")
-    return {"r1": [r1], "c1": groups[zero], "c2": groups[top]}
+    return {"r1": [resistors[0][0]], "c1": groups[zero], "c2": groups[top]}
+
+
+def metered_bias(text, legs):
+    """The cells' text with a 0 V meter between iu and the drain switch of each of legs (the
+    trim's base unit and its legs trim0 to trim6) in the bias block, Vmeter_LEG, each reading
+    the leg's current into iu."""
+    lines = text.splitlines()
+    inside, ends, found = False, None, set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "bias"
+            continue
+        if keyword == ".ends" and inside:
+            ends, inside = index, False
+            continue
+        match = re.fullmatch(r"n(unit|trim\d)_switch", keyword) if inside else None
+        if not match:
+            continue
+        leg = match.group(1)
+        if leg in found or leg not in legs:
+            raise MeasurementError(f"bias holds {words[0]} twice or a leg not asked for")
+        if len(words) < 5 or words[1].lower() != "iu":
+            raise MeasurementError(f"{words[0]} does not drive iu from its first node")
+        words[1] = f"{leg}_meter"
+        lines[index] = " ".join(words)
+        found.add(leg)
+    if ends is None:
+        raise MeasurementError("the netlist has no subcircuit bias")
+    missing = [leg for leg in legs if leg not in found]
+    if missing:
+        raise MeasurementError("bias lacks the drain switch of " + ", ".join(missing))
+    meters = [f"Vmeter_{leg} {leg}_meter iu 0" for leg in legs]
+    return "\n".join(lines[:ends] + meters + lines[ends:]) + "\n"
 
 
 def element_values(log):

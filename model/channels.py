@@ -12,6 +12,9 @@ FRACTION_LIMITS = (0.1, 0.9)
 DEPTH = 0.005
 SWITCH_FRACTION = 0.9  # the widest integer-to-spread pair the register block allows
 SWITCH_INTEGERS = (14, 15, 16, 17)
+# A fixed fraction is searched at its own frequency and holds it alone. The logic bench's
+# fixed-fraction channel sits at 16.25.
+FIXED_RATIOS = (16.25,)
 ONE = 1 << 20
 
 
@@ -61,14 +64,18 @@ def spread_channels(f_ref=F_REF):
 def points(f_ref=F_REF):
     """Every point the loop holds without a new band search.
 
-    Integer channels sit at their own target. A spread channel is searched at the middle of
-    its sweep and holds both ends of it. A mode-switch pair is searched at the middle of the
-    integer frequency and the top of its spread sweep, and holds both.
+    Integer channels and fixed fractions sit at their own target. A spread channel is searched
+    at the middle of its sweep and holds both ends of it. A mode-switch pair is searched at the
+    middle of the integer frequency and the top of its spread sweep, and holds both.
     """
     result = []
     for nint in INTEGER_RATIOS:
         f = nint * f_ref
         result.append(Point(f"integer {nint}", f, f, nint))
+    for ratio in FIXED_RATIOS:
+        f = ratio * f_ref
+        nint, _ = split(ratio)
+        result.append(Point(f"fixed {ratio:g}", f, f, nint, "fraction"))
     for nominal in spread_channels(f_ref):
         middle = nominal * (1 - DEPTH / 2)
         nint, _ = split(nominal / f_ref)

@@ -1,11 +1,11 @@
 // Pump trim code from the two calibration counts, the integer ratio and the channel's kind.
 module gain_trim #(
     parameter int COUNT_BITS = 12,
-    // 80 t D N for each kind. Placeholders, all equal, that give t = 0.85 at D N = 960.
-    parameter int K_INTEGER = 65280,
-    parameter int K_FIXED = 65280,
-    parameter int K_SPREAD = 65280,
-    parameter int K_PAIR = 65280
+    // 80 t D N for each kind, from the model bench's design arithmetic (design notes)
+    parameter int K_INTEGER = 105510,
+    parameter int K_FIXED = 110402,
+    parameter int K_SPREAD = 113213,
+    parameter int K_PAIR = 105046
 ) (
     input  logic                  clk_ref,
     input  logic                  ref_reset,

@@ -24,10 +24,23 @@ def test_codes_take_another_pump_current_and_leave_the_band_out():
                       "nsel2": "1", "nsel1": "0", "nsel0": "0"}
 
 
+def test_codes_take_the_trim_msb_first():
+    values = dict(item.split("=") for item in loop.code_params(None, 15, trim=37).split()[1:])
+    # 37 is 0100101
+    assert [values[f"trim{bit}"] for bit in range(6, -1, -1)] == list("0100101")
+    deck = loop.LOOP_DECK.read_text()
+    # the deck's own default is code 40
+    assert ".param trim6=0 trim5=1 trim4=0 trim3=1 trim2=0 trim1=0 trim0=0" in deck
+    assert " trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 0 nsel2" in deck
+
+
 @pytest.mark.parametrize("band, ratio, icp", [(16, 15, None), (3, 13, None), (3, 19, None), (3, 15, 16)])
 def test_codes_out_of_range_fail(band, ratio, icp):
     with pytest.raises(ValueError):
         loop.code_params(band, ratio, icp)
+    for trim in (-1, 128, 40.0, True):
+        with pytest.raises(ValueError):
+            loop.code_params(3, 15, trim=trim)
 
 
 def test_target_of_the_spread_channel():

@@ -457,7 +457,7 @@ def synthetic_plan(fit):
 def test_a_healthy_loop_has_margin_at_every_point_and_no_unstable_point():
     fit = Fit.synthetic()
     rows = pll_model.margins_of_loop(fit, synthetic_plan(fit))
-    assert len(rows) == 51
+    assert len(rows) == 52
     assert min(row[2] for row in rows) > 45
     assert pll_model.unstable_points(rows) == []
 
@@ -476,7 +476,7 @@ def test_a_filter_without_its_zero_leaves_no_positive_margin():
                                  divider_delay=130e-12)
     rows = pll_model.margins_of_loop(broken, plan)
     unstable = pll_model.unstable_points(rows)
-    assert len(unstable) == len(rows) == 51
+    assert len(unstable) == len(rows) == 52
     assert all(-2 < row[2] < 0 for row in unstable)
     # half of R1 still leaves the loop stable
     assert pll_model.unstable_points(pll_model.margins_of_loop(
@@ -499,10 +499,10 @@ def test_unstable_points_refuse_garbled_rows(rows):
 
 
 def test_the_stop_prints_the_least_margin_as_the_figure(capsys):
-    pll_model.stop_unstable([("integer 18", 3.4e6, -0.6), ("integer 14", 3.1e6, -0.2)], 51)
+    pll_model.stop_unstable([("integer 18", 3.4e6, -0.6), ("integer 14", 3.1e6, -0.2)], 52)
     captured = capsys.readouterr()
     assert captured.out == "phase_margin_deg = -0.6\n"
-    assert "2 of 51 points" in captured.err
+    assert "2 of 52 points" in captured.err
 
 
 def fake_fit_decks(monkeypatch, calls):
@@ -518,7 +518,7 @@ def fake_fit_decks(monkeypatch, calls):
     monkeypatch.setattr(pll_model, "drift_pass", lambda *args: calls.append("drift") or (
         3.875e9, 0.0, None))
     monkeypatch.setattr(pll_model, "pump_dc", lambda *args: calls.append("pump dc") or {
-        "i_unit": 2.5e-6, "r_hold": 3e3})
+        "i_unit": 2.5e-6})
     monkeypatch.setattr(pll_model, "pump_transient", lambda *args: calls.append("pump") or {
         "reset_width": 4e-11, "up_delay": 2e-11, "dn_delay": 2e-11, "r1": 1.0, "c1": 1.0,
         "c2": 1.0})
@@ -533,7 +533,7 @@ def test_a_stop_before_the_drift_leaves_the_drift_unrun(monkeypatch):
     assert pll_model.block_fit(corner, Path("unused"), pll_model.Ledger(), "test",
                                stop=lambda fit, plan: seen.append(len(plan)) or True) is None
     assert calls == ["first", "fine", "pump dc", "pump", "fit"]
-    assert seen == [51]
+    assert seen == [52]
     calls.clear()
     fitted = pll_model.block_fit(corner, Path("unused"), pll_model.Ledger(), "test",
                                  stop=lambda fit, plan: False)

@@ -136,6 +136,19 @@ def test_filter_with_a_second_resistor_or_a_missing_value_fails():
         blocks.lpf_elements("* nothing here\n")
 
 
+def test_filter_reader_takes_the_three_ports_only():
+    text = (CASES / "model_lpf.sp").read_text()
+    # the two-port filter of the first cut, and R1 to a node other than the vzero port
+    with pytest.raises(MeasurementError):
+        blocks.lpf_elements(text.replace("lpf vctrl vzero vss", "lpf vctrl vss"))
+    with pytest.raises(MeasurementError):
+        blocks.lpf_elements(text.replace("R1 vctrl vzero", "R1 vctrl inner"))
+    # the capacitors go by node, whatever their names
+    swapped = text.replace("C1 vzero", "Cbig vzero").replace("C2 vctrl", "Csmall vctrl")
+    assert blocks.lpf_elements(swapped) == {"r1": ["r1"], "c1": ["cbig", "cw_zero"],
+                                            "c2": ["csmall", "cw_vctrl"]}
+
+
 # NOISE
 
 def noise_run(scale=1.0):

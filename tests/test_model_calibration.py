@@ -19,10 +19,8 @@ def linear(v, vmid=0.35):
     return CENTRE + KVCO * (v - vmid)
 
 
-def counts(step, ratio=15.0, phase_low=0.0, phase_high=0.0):
-    low = calibration.fb_count(linear(0.35 - step), ratio, phase=phase_low)
-    high = calibration.fb_count(linear(0.35 + step), ratio, phase=phase_high)
-    return low, high
+def counts(step, ratio=15.0):
+    return calibration.count_choices(linear(0.35 - step), linear(0.35 + step), ratio)[0]
 
 
 def loop_of(gain=40e-6):
@@ -43,19 +41,9 @@ def test_a_straight_line_counts_as_by_hand():
 
 
 def test_an_exact_ratio_counts_its_whole_periods():
-    assert calibration.fb_count(3.5e9, 14) == 640
-    assert calibration.fb_count(3.5e9, 14, phase=0.999) == 640
-    assert calibration.fb_count(3.5e9, 14, window=128) == 128
-
-
-def test_the_window_phase_moves_a_count_by_one_at_most():
-    low, high = calibration.difference_span(linear(0.28), linear(0.42), 15)
-    assert (low, high) == (94, 96)
-    seen = {calibration.difference(*counts(0.07, phase_low=a, phase_high=b))
-            for a in (0.0, 0.5, 0.9) for b in (0.0, 0.5, 0.9)}
-    assert seen == {94, 95, 96}
-    # whole periods at both levels leave no phase to step on
-    assert calibration.difference_span(3.5e9, 3.75e9, 15, window=600) == (40, 40)
+    # nine decimals keep 3.5 GHz over 14 from landing a count below 640
+    assert calibration.count_choices(3.5e9, 3.5e9 * 1.125, 14) == [(640, 720)]
+    assert calibration.cycles(3.5e9, 14, window=128) == pytest.approx(128)
 
 
 def test_a_higher_level_counts_more_and_the_difference_keeps_its_sign():
@@ -112,64 +100,17 @@ def test_garbled_trim_inputs_fail(arguments):
 
 
 @pytest.mark.parametrize("call", [
-    lambda: calibration.fb_count(math.nan, 15), lambda: calibration.fb_count(3.5e9, 0),
-    lambda: calibration.fb_count(3.5e9, 15, phase=1.0),
-    lambda: calibration.fb_count(3.5e9, 15, phase=-0.1),
-    lambda: calibration.fb_count(3.5e9, 15, window=640.0),
+    lambda: calibration.count_choices(math.nan, 3.9e9, 15),
+    lambda: calibration.count_choices(3.5e9, 3.9e9, 0),
+    lambda: calibration.count_choices(3.5e9, 3.9e9, 15, window=640.0),
     lambda: calibration.trim_share(128), lambda: calibration.trim_share(-1),
-    lambda: calibration.level_step(2.5e-6, -3.65e3, 7.67),
     lambda: calibration.centre([]), lambda: calibration.centre([1.0, math.inf])])
 def test_garbled_inputs_fail(call):
     with pytest.raises(CalibrationError):
         call()
 
 
-# TRIMMED LOOP
-
-def test_the_ideal_transfer_scales_from_the_fit_code():
-    assert calibration.trim_ratio(40) == 1.0
-    assert calibration.trim_ratio(120) == pytest.approx(2.0)
-    assert calibration.trim_ratio(0) == pytest.approx(0.5)
-    assert calibration.trim_ratio(40, fit_code=0) == pytest.approx(2.0)
-    assert calibration.trim_ratio(0, fit_code=40) == pytest.approx(0.5)
-
-
-def test_a_measured_transfer_is_read_code_by_code():
-    transfer = {40: 20e-6, 60: 24.5e-6}
-    assert calibration.trim_ratio(60, transfer=transfer) == pytest.approx(1.225)
-    assert calibration.trim_ratio(40, fit_code=60, transfer=transfer) == pytest.approx(1 / 1.225)
-    with pytest.raises(CalibrationError):
-        calibration.trim_ratio(61, transfer=transfer)
-    with pytest.raises(CalibrationError):
-        calibration.trim_ratio(60, transfer={40: 20e-6, 60: 0.0})
-
-
-def test_the_calibrated_loop_carries_the_trimmed_pump():
-    loop = loop_of()
-    trimmed = calibration.calibrated_loop(loop, 120)
-    assert trimmed.gain == pytest.approx(2 * loop.gain, rel=1e-12)
-    assert trimmed.kvco == loop.kvco
-    doubled = dataclasses.replace(loop, gain=2 * loop.gain)
-    margin, bandwidth = calibration.calibrated_figures(loop, 120)
-    assert margin == pytest.approx(doubled.phase_margin()[1], rel=1e-12)
-    assert bandwidth == pytest.approx(doubled.bandwidth(), rel=1e-12)
-    assert bandwidth > 1.6 * loop.bandwidth()
-    with pytest.raises(CalibrationError):
-        calibration.calibrated_loop("loop", 40)
-
-
-# LEVELS AND CONSTANTS
-
-def test_the_step_follows_iu_r1():
-    assert calibration.level_step(2.5e-6, 3.65e3, 7.67) == pytest.approx(0.06999, rel=1e-4)
-    assert calibration.level_step(5e-6, 3.65e3, 7.67) == pytest.approx(0.13998, rel=1e-4)
-
-
-def test_the_ideal_constant_gives_back_its_share():
-    constant = calibration.ideal_constant(0.875, 95, 15)
-    assert constant == pytest.approx(99_750)
-    assert calibration.trim_code(592, 687, 15, int(round(constant)))[0] == 30
-
+# CONSTANTS
 
 def test_the_centre_is_the_geometric_middle_in_either_order():
     assert calibration.centre([2.0, 8.0, 5.0]) == pytest.approx(4.0)
@@ -180,15 +121,157 @@ def test_every_loop_point_has_a_kind():
     kinds = [point.kind for point in channels.points()]
     assert set(kinds) <= set(calibration.KINDS)
     assert kinds.count("integer") == 5 and kinds.count("pair") == 12
+    assert kinds.count("fraction") == 1
     assert all(point.kind == "spread" for point in channels.points()
                if point.name.startswith("spread"))
 
 
-def test_every_kind_has_a_constant_that_the_logic_can_hold():
-    assert set(calibration.CONSTANTS) == set(calibration.KINDS)
-    for constant in calibration.CONSTANTS.values():
-        assert isinstance(constant, int) and 0 < constant < 1 << 17
-    # a count of 50 to 110 at nint 14 to 18 stays inside the trim's reach
-    for constant in calibration.CONSTANTS.values():
-        assert calibration.trim_code(0, 110, 18, constant)[1] is False
-        assert calibration.trim_code(0, 50, 14, constant)[1] is False
+# COUNT PAIRS OVER THE WINDOWS' PHASES
+
+def test_count_pairs_take_each_window_one_count_up():
+    # 592.21 and 687.79 fb periods: either window can count one more over its phase
+    pairs = calibration.count_choices(linear(0.28), linear(0.42), 15)
+    assert pairs == [(592, 687), (592, 688), (593, 687)]
+    assert [high - low for low, high in pairs] == [95, 96, 94]
+    # whole periods in both windows leave the one pair
+    assert calibration.count_choices(3.5e9, 3.9375e9, 14) == [(640, 720)]
+
+
+# LEVEL SOURCE
+
+def test_the_level_time_constant_of_known_poles():
+    delta_v = 0.07
+    steps = {"low": 0.07, "high": 0.14, "mid": 0.07}
+    taus = {"low": 30e-9, "high": 20e-9, "mid": 25e-9}
+    times = {name: taus[name] * math.log(steps[name] / (0.01 * delta_v)) for name in steps}
+    tau, found = calibration.level_time_constant(times, steps, delta_v)
+    assert tau == pytest.approx(30e-9)
+    assert found == pytest.approx(taus)
+    # the slowest step counts whatever its place
+    times["high"], times["low"] = times["low"] * 2, times["high"]
+    assert calibration.level_time_constant(times, steps, delta_v)[0] == pytest.approx(
+        times["high"] / math.log(200))
+
+
+@pytest.mark.parametrize("times, steps", [
+    ({"low": 1e-7}, {"low": 0.07, "high": 0.14}), ({"low": 0.0}, {"low": 0.07}),
+    ({"low": 1e-7}, {"low": 0.0005}), ({"low": math.nan}, {"low": 0.07}), ({}, {})])
+def test_garbled_level_settling_fails(times, steps):
+    with pytest.raises(CalibrationError):
+        calibration.level_time_constant(times, steps, 0.07)
+
+
+# LOOP FAMILY
+
+def test_the_family_reads_the_exact_loop_between_its_points():
+    loop = loop_of()
+    family = calibration.LoopFamily(loop.r1, loop.c1, loop.c2, loop.delay, loop.f_ref,
+                                    loop.scale / 3, loop.scale * 3, points=120)
+    for share in (0.5, 1.0, 1.7):
+        margin, bandwidth = family.exact(loop.scale * share)
+        scaled = dataclasses.replace(loop, gain=loop.gain * share)
+        assert bandwidth == pytest.approx(scaled.bandwidth(), rel=1e-9)
+        assert margin == pytest.approx(scaled.phase_margin()[1], rel=1e-9)
+        assert family.bandwidth(loop.scale * share) == pytest.approx(bandwidth, rel=2e-3)
+        assert family.margin(loop.scale * share) == pytest.approx(margin, abs=0.05)
+    assert family.bandwidth(2 * loop.scale) > 1.6 * family.bandwidth(loop.scale)
+    for bad in (loop.scale / 4, loop.scale * 4, -1.0):
+        with pytest.raises(CalibrationError):
+            family.bandwidth(bad)
+    with pytest.raises(CalibrationError):
+        calibration.LoopFamily(loop.r1, loop.c1, loop.c2, loop.delay, loop.f_ref, 2.0, 1.0)
+
+
+# A SEED'S RING
+
+def ring_fit():
+    from model.fits import Fit
+    return Fit.synthetic()
+
+
+def test_the_nominal_ring_is_the_fit():
+    fit = ring_fit()
+    ring = calibration.SeedRing(fit)
+    assert ring.frequency(8, 0.33) == fit.frequency(8, 0.33)
+    assert ring.kvco(8, 0.33) == fit.kvco(8, 0.33)
+    low, high = ring.levels(8, 0.28, 0.42)
+    assert (low, high) == (fit.frequency(8, 0.28), fit.frequency(8, 0.42))
+
+
+def test_a_seed_ten_percent_fast_reads_ten_percent_in_every_ratio():
+    fit = ring_fit()
+    nominal_v, seed_v = (0.28, 0.35, 0.42), (0.275, 0.35, 0.425)
+    nominal = (nominal_v, [fit.frequency(8, v) for v in nominal_v])
+    seed = (seed_v, [1.1 * fit.frequency(8, v) for v in seed_v])
+    ring = calibration.SeedRing.measured(fit, 8, 0.33, nominal, seed)
+    assert (ring.offset, ring.local, ring.secant) == pytest.approx((1.1, 1.1, 1.1), rel=1e-9)
+    assert ring.kvco(5, 0.3) == pytest.approx(1.1 * fit.kvco(5, 0.3))
+    low, high = ring.levels(5, 0.28, 0.42)
+    span = fit.frequency(5, 0.42) - fit.frequency(5, 0.28)
+    assert high - low == pytest.approx(1.1 * span)
+    assert ring.lock(8, 1.1 * fit.frequency(8, 0.33), lambda f, b, hz: hz) == pytest.approx(
+        fit.frequency(8, 0.33), rel=1e-9)
+
+
+def test_a_seed_of_a_steeper_slope_only_moves_its_gains_not_its_offset():
+    fit = ring_fit()
+    voltages = (0.28, 0.35, 0.42)
+    nominal = (voltages, [fit.frequency(8, v) for v in voltages])
+    centre = fit.frequency(8, 0.35)
+    seed = (voltages, [centre + 1.2 * (fit.frequency(8, v) - centre) for v in voltages])
+    ring = calibration.SeedRing.measured(fit, 8, 0.35, nominal, seed)
+    assert ring.offset == pytest.approx(1.0, rel=1e-9)
+    assert (ring.local, ring.secant) == pytest.approx((1.2, 1.2), rel=1e-9)
+
+
+@pytest.mark.parametrize("seed", [
+    ((0.28, 0.35), (3.0e9, 3.2e9)), ((0.42, 0.35, 0.28), (3.3e9, 3.2e9, 3.0e9)),
+    ((0.28, 0.35, 0.42), (3.0e9, 3.0e9, 3.3e9)), ((0.28, 0.35, 0.42), (3.0e9, math.nan, 3.3e9))])
+def test_a_garbled_seed_ring_fails(seed):
+    fit = ring_fit()
+    voltages = (0.28, 0.35, 0.42)
+    nominal = (voltages, [fit.frequency(8, v) for v in voltages])
+    with pytest.raises(CalibrationError):
+        calibration.SeedRing.measured(fit, 8, 0.35, nominal, seed)
+
+
+# PUMP AT ITS TRIM
+
+LEGS = {"unit": 10e-6, **{f"trim{bit}": 0.25e-6 * 2 ** bit for bit in range(7)}}
+
+
+def test_the_legs_of_a_code_add_up():
+    assert calibration.leg_sum(LEGS, 40) == pytest.approx(20e-6)
+    assert calibration.leg_sum(LEGS, 0) == pytest.approx(10e-6)
+    assert calibration.leg_sum(LEGS, 127) == pytest.approx(10e-6 + 127 * 0.25e-6)
+    with pytest.raises(CalibrationError):
+        calibration.leg_sum({"unit": 1e-5}, 1)
+    with pytest.raises(CalibrationError):
+        calibration.leg_sum(LEGS, 128)
+
+
+def test_the_table_is_read_on_a_line_against_its_base():
+    table = {0: 20e-6, 40: 40e-6, 80: 56e-6}
+    assert calibration.table_ratio(table, 40) == 1.0
+    assert calibration.table_ratio(table, 20) == pytest.approx(0.75)
+    assert calibration.table_ratio(table, 60) == pytest.approx(1.2)
+    for bad in ({0: 1.0, 80: 2.0}, {40: 1.0, 80: 2.0}):
+        with pytest.raises(CalibrationError):
+            calibration.table_ratio(bad, 20)
+
+
+def test_a_seed_pump_follows_its_own_legs_against_the_nominal():
+    table = {0: 20e-6, 40: 40e-6, 80: 56e-6}
+    pump = {11: 44e-6}
+    nominal = calibration.pump_at(pump, table, LEGS, LEGS, 11, 60)
+    assert nominal == pytest.approx(44e-6 * 1.2)
+    # a seed whose leg of 16 runs 10 % high: code 56 (32 + 16 + 8) against code 40 (32 + 8)
+    seed_legs = dict(LEGS, trim4=LEGS["trim4"] * 1.1)
+    ratio = (calibration.leg_sum(seed_legs, 56) / calibration.leg_sum(LEGS, 56))
+    seed = calibration.pump_at({11: 46e-6}, table, seed_legs, LEGS, 11, 56)
+    assert seed == pytest.approx(46e-6 * calibration.table_ratio(table, 56) * ratio)
+    assert ratio == pytest.approx(1 + 0.4e-6 / 24e-6)
+    # at its own base code the legs cancel
+    assert calibration.pump_at({11: 46e-6}, table, seed_legs, LEGS, 11, 40) == pytest.approx(46e-6)
+    with pytest.raises(CalibrationError):
+        calibration.pump_at(pump, table, LEGS, LEGS, 12, 40)

@@ -30,6 +30,10 @@ def test_points_hold_both_ends_of_sweeps_and_pairs():
     assert pair.target == pytest.approx(3.8625e9)
     assert pair.icp == 11
     assert points["integer 18"].icp == 14
+    fixed = points["fixed 16.25"]
+    assert fixed.frequency == fixed.target == pytest.approx(4.0625e9)
+    assert (fixed.nint, fixed.icp, fixed.kind) == (16, 12, "fraction")
+    assert len(points) == 52
 
 
 def test_band_pick_is_the_nearest_at_vmid_and_refuses_a_garbled_table():

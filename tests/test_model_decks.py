@@ -15,10 +15,6 @@ import pll_model  # noqa: E402
 
 BENCHES = ROOT / "benches"
 DECKS = ("model_ring", "model_pump_dc", "model_pump", "model_noise", "model_pump_codes")
-# model/blocks.py reads the filter as a two-port cell, and spice/lpf.sp now exposes vzero as a
-# third port for the calibration's level source, so these stay listed misses until the reader
-# takes the three ports.
-TWO_PORT_FILTER = pytest.mark.xfail(strict=True, reason="the filter reader expects two ports")
 CORNER_FILES = ("corner.sp", "cells.sp")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -175,15 +171,17 @@ def fake_corner(folder, temp=25.0):
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
-    netlist.write_text((ROOT / "spice" / "lpf.sp").read_text())
+    netlist.write_text((ROOT / "spice" / "lpf.sp").read_text()
+                       + (ROOT / "spice" / "bias.sp").read_text())
     return SimpleNamespace(name="tt", vdd=0.7, temp=temp, header=header, netlist=netlist)
 
 
 def noise_channels():
     levels = {node: np.linspace(0.05, 0.65, pll_model.BIAS_POINTS) + shift
               for node, shift in (("n1", 0.0), ("n2", -0.06), ("n3", 0.01))}
-    return {"integer 14": {"band": 13, "vctrl": 0.359985, "icp": 10, "levels": levels},
-            "spread 3.875 GHz top": {"band": 9, "vctrl": 0.41, "icp": 11, "levels": levels}}
+    return {"integer 14": {"band": 13, "vctrl": 0.359985, "icp": 10, "trim": 25, "levels": levels},
+            "spread 3.875 GHz top": {"band": 9, "vctrl": 0.41, "icp": 11, "trim": 31,
+                                     "levels": levels}}
 
 
 def drivers(tmp_path, corner):
@@ -198,8 +196,8 @@ def drivers(tmp_path, corner):
         "model_noise": lambda: pll_model.noise_deck(
             corner, tmp_path / "noise", ledger, noise_channels(), "spread 3.875 GHz top",
             {"vbias": 0.328643, "xbias.start": 0.0018617}),
-        "model_pump_codes": lambda: pll_model.pump_codes(corner, tmp_path / "codes", ledger,
-                                                         [10, 11, 12, 13, 14]),
+        "model_pump_codes": lambda: pll_model.pump_trims(corner, tmp_path / "codes", ledger,
+                                                         [10, 11, 12, 13, 14], 11),
     }
 
 
@@ -212,9 +210,7 @@ def deck_parameters(text):
 
 
 @pytest.mark.parametrize("deck", DECKS)
-def test_each_driver_writes_every_file_its_deck_includes(tmp_path, monkeypatch, deck, request):
-    if deck == "model_pump":
-        request.applymarker(TWO_PORT_FILTER)
+def test_each_driver_writes_every_file_its_deck_includes(tmp_path, monkeypatch, deck):
     corner = fake_corner(tmp_path / "corner")
     seen = {}
 
@@ -232,7 +228,11 @@ def test_each_driver_writes_every_file_its_deck_includes(tmp_path, monkeypatch, 
     assert named[:2] == list(CORNER_FILES) and len(named) > 2
     assert missing_includes(folder, committed) == []
     assert (folder / "corner.sp").read_text() == f".include {corner.header}\n"
-    assert (folder / "cells.sp").read_text() == f".include {corner.netlist}\n"
+    cells = f".include {corner.netlist}\n"
+    if deck == "model_pump_codes":
+        # the trim's meters go into the bias block's text
+        cells = pll_model.blocks.metered_bias(corner.netlist.read_text(), pll_model.TRIM_LEGS)
+    assert (folder / "cells.sp").read_text() == cells
     defaults = deck_parameters(committed)
     for stimulus in named[2:]:
         text = (folder / stimulus).read_text()
@@ -274,19 +274,20 @@ def test_every_stimulus_file_has_a_hand_run_default(deck):
 def test_seed_runs_take_the_seed_netlist_in_place_of_the_corner_cells(tmp_path, monkeypatch):
     corner = fake_corner(tmp_path / "corner")
     monkeypatch.setattr(pll_model.ngspice, "run", stop)
-    seed_text = "* seed 3\n.subckt lpf vctrl vss\n.ends\n"
+    seed_text = "* seed 3\n" + (ROOT / "spice" / "bias.sp").read_text()
     ledger = pll_model.Ledger()
     with pytest.raises(Stop):
-        pll_model.pump_codes(corner, tmp_path / "codes", ledger, [10, 11], netlist=seed_text)
-    assert (tmp_path / "codes" / "cells.sp").read_text() == seed_text
+        pll_model.pump_trims(corner, tmp_path / "codes", ledger, [10, 11], netlist=seed_text)
+    written = (tmp_path / "codes" / "cells.sp").read_text()
+    assert written.startswith("* seed 3\n") and "Vmeter_trim6 trim6_meter iu 0" in written
     assert (tmp_path / "codes" / "model_pump_codes_list.sp").read_text().splitlines() == [
-        "let code_count = 2", "compose codes values 10 11"]
+        "let first_code = 10", "let last_code = 11", "let table_code = 10", "let table_step = 0"]
     with pytest.raises(Stop):
-        pll_model.ring_gain(corner, tmp_path / "ring", ledger, 9, 0.36, 3.875e9, netlist=seed_text)
+        pll_model.level_ring(corner, tmp_path / "ring", ledger, 9, (0.28, 0.35, 0.42), 3.875e9,
+                             netlist=seed_text)
     assert (tmp_path / "ring" / "cells.sp").read_text() == seed_text
 
 
-@TWO_PORT_FILTER
 def test_pump_deck_prints_every_filter_element():
     elements = pll_model.blocks.lpf_elements((ROOT / "spice" / "lpf.sp").read_text())
     printed = re.findall(r"^print @([rc])\.xlpf\.(\w+)\[(resistance|capacitance)\]$",
@@ -314,7 +315,7 @@ def test_noise_points_hold_each_channel_in_turn(tmp_path, monkeypatch):
     lines = (tmp_path / "noise" / "model_noise_points.sp").read_text().splitlines()
     assert lines[:3] == ["let channel_count = 2", f"let point_count = {pll_model.BIAS_POINTS}",
                          "let kicked = 1"]
-    assert lines[3] == "compose channels values 13 10 0.359985 9 11 0.41"
+    assert lines[3] == "compose channels values 13 10 0.359985 25 9 11 0.41 31"
     levels = lines[4].split()
     assert levels[:3] == ["compose", "levels", "values"]
     assert levels[3:9] == ["0.05", "(-0.01)", "0.06", "0.104545", "0.0445455", "0.114545"]

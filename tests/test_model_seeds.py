@@ -1,4 +1,3 @@
-import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -10,191 +9,249 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import pll_model  # noqa: E402
-from model import channels, seeds  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+from model import blocks, calibration, channels  # noqa: E402
 from model.fits import Fit  # noqa: E402
-from model.seeds import SeedError  # noqa: E402
 
 CODES = (10, 11)
+LEGS = {"unit": 9.8e-6, **{f"trim{bit}": 0.245e-6 * 2 ** bit for bit in range(7)}}
 
 
 def point(name="spread 3.875 GHz top"):
     return next(item for item in channels.points() if item.name == name)
 
 
-def plan_of(fit, names=("spread 3.875 GHz top", "integer 14")):
-    plan = {}
-    for name in names:
-        entry = point(name)
-        band = int(np.argmin([abs(fit.frequency(b, fit.vmid) - entry.target) for b in range(16)]))
-        vctrl = pll_model.solve_vctrl(fit, band, entry.frequency)
-        plan[name] = {"point": entry, "band": band, "vctrl": vctrl,
-                      "loop": pll_model.loop_at(fit, band, vctrl, entry)}
-    return plan
+def code_log(table=False, legs=LEGS):
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 25.000000", "ical 1.9992E-05"]
+    for code, current in ((10, 40e-6), (11, 44e-6)):
+        lines += [f"pump code {code} trim 40 up {current * 1.003:.6e} unit 2.0e-05",
+                  f"pump code {code} trim 40 dn {-current * 0.997:.6e} unit 2.0e-05"]
+    if table:
+        for trim in list(range(0, 121, pll_model.TABLE_STEP)) + [127]:
+            current = 44e-6 * (40 + trim) / 80
+            lines += [f"table trim {trim} up {current:.6e} unit 2.0e-05",
+                      f"table trim {trim} dn {-current:.6e} unit 2.0e-05"]
+    lines += [f"leg {name} {value:.6e}" for name, value in legs.items()]
+    return "\n".join(lines) + "\n"
 
 
-# PICKING THE SEEDS
+# PUMP AT ITS CODES AND TRIMS
 
-def test_least_and_most_loop_gain_in_either_order():
-    low = {10: 0.91, 11: 0.93}
-    high = {10: 1.08, 11: 1.12}
-    middle = {10: 1.0, 11: 0.99}
-    assert seeds.extremes({3: low, 7: high, 9: middle}) == (3, 7)
-    assert seeds.extremes({3: high, 7: low, 9: middle}) == (7, 3)
-    assert seeds.extremes({9: middle, 7: low, 3: high}) == (7, 3)
-
-
-def test_a_seed_low_at_one_code_only_is_the_least():
-    # seed 4 is higher at code 10 but lowest of all at code 11
-    gains = {2: {10: 0.95, 11: 0.96}, 4: {10: 1.02, 11: 0.90}, 6: {10: 1.01, 11: 1.13}}
-    assert seeds.extremes(gains) == (4, 6)
-
-
-def test_gain_ratio_is_the_pump_ratio_times_the_ring_ratio():
-    pump = seeds.pump_ratios({10: 40e-6, 11: 44e-6}, {1: {10: 36e-6, 11: 44e-6},
-                                                      2: {10: 44e-6, 11: 48.4e-6}})
-    ring = seeds.ring_ratios(2.4e9, {1: 2.64e9, 2: 1.92e9})
-    gains = seeds.gain_ratios(pump, ring)
-    assert gains[1] == pytest.approx({10: 0.9 * 1.1, 11: 1.1})
-    assert gains[2] == pytest.approx({10: 1.1 * 0.8, 11: 1.1 * 0.8})
-    assert seeds.extremes(gains) == (2, 1)
-
-
-# SCALING A LOOP
-
-def test_twice_the_pump_current_gives_the_loop_of_twice_the_current():
-    fit = Fit.synthetic()
-    doubled = dataclasses.replace(fit, i_unit=2 * fit.i_unit)
-    plan, plan_doubled = plan_of(fit), plan_of(doubled)
-    runs_pump = seeds.pump_ratios({code: 40e-6 for code in CODES},
-                                  {5: {code: 80e-6 for code in CODES}})
-    ring = seeds.ring_ratios(2.4e9, {5: 2.4e9})
-    rows = pll_model.seed_rows(plan, runs_pump[5], ring[5])
-    for (name, pm, bandwidth), entry in zip(rows, plan_doubled.values()):
-        _, expected_pm = entry["loop"].phase_margin()
-        assert pm == pytest.approx(expected_pm, rel=1e-9)
-        assert bandwidth == pytest.approx(entry["loop"].bandwidth(), rel=1e-9)
-    loop = plan["integer 14"]["loop"]
-    assert seeds.scaled(loop, 2.0, 1.0).gain == pytest.approx(2 * loop.gain, rel=1e-12)
-    assert seeds.scaled(loop, 1.0, 0.5).kvco == pytest.approx(0.5 * loop.kvco, rel=1e-12)
-    # the higher gain raises the bandwidth; half the current would not
-    assert rows[0][2] > plan["spread 3.875 GHz top"]["loop"].bandwidth() * 1.3
-
-
-def test_ring_and_pump_ratios_act_on_the_loop_alike():
-    fit = Fit.synthetic()
-    plan = plan_of(fit)
-    by_pump = pll_model.seed_rows(plan, {code: 1.2 for code in CODES}, 1.0)
-    by_ring = pll_model.seed_rows(plan, {code: 1.0 for code in CODES}, 1.2)
-    assert np.allclose([row[1:] for row in by_pump], [row[1:] for row in by_ring], rtol=1e-9)
-
-
-def test_the_printed_figure_is_the_worse_of_nominal_and_seed():
-    nominal = [("a", 55.0, 8.0e6), ("b", 54.0, 11.0e6)]
-    weaker = [("a", 53.0, 7.0e6), ("b", 56.0, 10.0e6)]
-    stronger = [("a", 56.0, 9.0e6), ("b", 55.0, 12.5e6)]
-    result = pll_model.judged(nominal, weaker, stronger)
-    assert result["phase_margin_deg"][0] == 53.0
-    assert result["bandwidth_min_mhz"][0] == 7.0e6
-    assert result["bandwidth_max_mhz"][0] == 12.5e6
-    # the nominal netlist is printed where it is worse than the seeds
-    result = pll_model.judged(weaker, nominal, nominal)
-    assert result["phase_margin_deg"][0] == 53.0
-    assert result["bandwidth_min_mhz"][0] == 7.0e6
-    assert result["bandwidth_max_mhz"][0] == 11.0e6
-    assert result["phase_margin_deg"][1:] == (("a", 53.0, 7.0e6), ("b", 54.0, 11.0e6),
-                                              ("b", 54.0, 11.0e6))
-
-
-def test_the_margin_is_taken_at_the_most_loop_gain_too():
-    # above the filter's optimum the margin falls with more gain
-    nominal = [("a", 50.0, 8.0e6)]
-    weaker = [("a", 54.0, 5.0e6)]
-    stronger = [("a", 40.0, 12.0e6)]
-    assert pll_model.judged(nominal, weaker, stronger)["phase_margin_deg"][0] == 40.0
-    assert pll_model.judged(nominal, stronger, weaker)["phase_margin_deg"][0] == 40.0
-
-
-def test_mismatch_figures_of_known_runs():
-    fit = Fit.synthetic()
-    plan = plan_of(fit)
-    rows = []
-    for name, entry in plan.items():
-        loop = entry["loop"]
-        _, pm = loop.phase_margin()
-        rows.append((name, entry["band"], entry["vctrl"], loop.kvco, loop.gain, 0.0, pm, pm,
-                     loop.bandwidth()))
-    runs = {"codes": list(CODES), "nominal": {"pump": {10: 40e-6, 11: 44e-6}, "ring_gain": 2.4e9,
-                                             "ring_hz": 3.87e9},
-            "pump": {1: {10: 40e-6, 11: 44e-6}, 2: {10: 20e-6, 11: 22e-6},
-                     3: {10: 60e-6, 11: 66e-6}},
-            "ring_gain": {1: 2.4e9, 2: 2.4e9, 3: 2.4e9}, "ring_hz": {1: 3.87e9, 2: 3.8e9, 3: 3.9e9}}
-    figures = pll_model.mismatch_figures(plan, rows, runs)
-    half = pll_model.seed_rows(plan, {10: 0.5, 11: 0.5}, 1.0)
-    more = pll_model.seed_rows(plan, {10: 1.5, 11: 1.5}, 1.0)
-    assert figures["bandwidth_min_mhz"] == pytest.approx(min(row[2] for row in half) / 1e6)
-    assert figures["bandwidth_max_mhz"] == pytest.approx(max(row[2] for row in more) / 1e6)
-    nominal_pm = min(row[6] for row in rows)
-    assert figures["phase_margin_deg"] == pytest.approx(min(
-        nominal_pm, min(row[1] for row in half), min(row[1] for row in more)))
-
-
-# MISSING OR GARBLED SEEDS
-
-@pytest.mark.parametrize("garble", ["missing code", "extra code", "nan", "negative", "text",
-                                    "no seed", "seed name"])
-def test_garbled_pump_seeds_fail(garble):
-    nominal = {10: 40e-6, 11: 44e-6}
-    row = {10: 41e-6, 11: 43e-6}
-    table = {
-        "missing code": {1: {10: 41e-6}},
-        "extra code": {1: {**row, 12: 48e-6}},
-        "nan": {1: {**row, 11: math.nan}},
-        "negative": {1: {**row, 10: -41e-6}},
-        "text": {1: {**row, 10: "41e-6"}},
-        "no seed": {},
-        "seed name": {"1": row},
-    }[garble]
-    with pytest.raises(SeedError):
-        seeds.pump_ratios(nominal, table)
-
-
-def test_garbled_ring_seeds_and_unmatched_seeds_fail():
-    with pytest.raises(SeedError):
-        seeds.ring_ratios(2.4e9, {1: 2.3e9, 2: None})
-    with pytest.raises(SeedError):
-        seeds.ring_ratios(0.0, {1: 2.3e9})
-    with pytest.raises(SeedError):
-        seeds.ring_ratios(2.4e9, {1: math.inf})
-    with pytest.raises(SeedError):
-        seeds.gain_ratios({1: {10: 1.0}, 2: {10: 1.0}}, {1: 1.0})
-    with pytest.raises(SeedError):
-        seeds.extremes({1: {}})
-    with pytest.raises(SeedError):
-        seeds.scaled(plan_of(Fit.synthetic())["integer 14"]["loop"], 0.0, 1.0)
-
-
-CODE_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 25.000000
-pump code 10 up 4.012e-05 unit 2.5e-06
-pump code 10 dn -3.988e-05 unit 2.5e-06
-pump code 11 up 4.41e-05 unit 2.51e-06
-pump code 11 dn -4.39e-05 unit 2.51e-06
-"""
-
-
-def test_code_currents_of_a_known_log():
-    currents, units = pll_model.code_currents(CODE_LOG, [10, 11])
-    assert currents == pytest.approx({10: 40.0e-6, 11: 44.0e-6})
-    assert units == pytest.approx({10: 2.5e-6, 11: 2.51e-6})
+def test_the_pump_log_gives_each_code_the_table_the_legs_and_ical():
+    found = pll_model.read_pump_codes(code_log(table=True), CODES, 11)
+    assert found["pump"] == pytest.approx({10: 40e-6, 11: 44e-6})
+    assert found["unit"] == pytest.approx({10: 2.5e-6, 11: 2.5e-6})
+    assert found["table"][40] == pytest.approx(44e-6)
+    assert found["table"][127] == pytest.approx(44e-6 * 167 / 80)
+    assert found["legs"] == pytest.approx(LEGS)
+    assert found["ical"] == pytest.approx(19.992e-6)
+    trim = pll_model.measured_trim(found["table"])
+    assert trim[40] == 1.0 and trim[120] == pytest.approx(2.0)
+    assert trim[3] == pytest.approx(43 / 80)
+    seed = pll_model.read_pump_codes(code_log(), CODES)
+    assert seed["table"] is None
 
 
 @pytest.mark.parametrize("log", [
-    CODE_LOG.replace("pump code 11 dn -4.39e-05 unit 2.51e-06\n", ""),
-    CODE_LOG + "pump code 11 dn -4.39e-05 unit 2.51e-06\n",
-    CODE_LOG.replace("dn -3.988e-05", "dn 3.988e-05"),
-    CODE_LOG.replace("up 4.41e-05", "up nan"),
-    CODE_LOG.replace("up 4.41e-05", "up 4.4l-05"),
+    code_log().replace("pump code 11 trim 40 dn", "pump code 11 trim 40 up"),
+    code_log().replace("pump code 10 trim 40 up 4.012000e-05 unit 2.0e-05\n", ""),
+    code_log().replace("dn -4.", "dn 4."),
+    code_log().replace("ical 1.9992E-05\n", ""),
+    code_log() + "ical 2e-05\n",
+    code_log().replace("leg trim6", "leg trim7"),
+    code_log().replace("leg unit 9.800000e-06", "leg unit nan"),
+    code_log(table=True),
+    code_log().replace("up 4.4132", "up 4.4l32"),
     "",
 ])
-def test_a_missing_or_garbled_code_line_fails(log):
+def test_a_missing_or_garbled_pump_line_fails(log):
     with pytest.raises(pll_model.BenchError):
-        pll_model.code_currents(log, [10, 11])
+        pll_model.read_pump_codes(log, CODES)
+
+
+def test_a_table_asked_for_must_be_printed_whole():
+    log = code_log(table=True).replace("table trim 64 dn", "table trim 65 dn")
+    with pytest.raises(pll_model.BenchError):
+        pll_model.read_pump_codes(log, CODES, 11)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.read_pump_codes(code_log(), CODES, 11)
+
+
+def test_meters_go_between_iu_and_every_leg_of_the_bias_block():
+    text = (ROOT / "spice" / "bias.sp").read_text()
+    metered = blocks.metered_bias(text, pll_model.TRIM_LEGS)
+    for leg in pll_model.TRIM_LEGS:
+        assert f"\nVmeter_{leg} {leg}_meter iu 0\n" in metered
+        assert f"N{leg}_switch {leg}_meter " in metered
+    assert metered.count("\n") == text.count("\n") + len(pll_model.TRIM_LEGS)
+    with pytest.raises(MeasurementError):
+        blocks.metered_bias(text.replace("Ntrim6_switch iu", "Ntrim6_switch out"),
+                            pll_model.TRIM_LEGS)
+    with pytest.raises(MeasurementError):
+        blocks.metered_bias(text.replace(".subckt bias", ".subckt bias_old"), pll_model.TRIM_LEGS)
+    with pytest.raises(MeasurementError):
+        blocks.metered_bias(text, pll_model.TRIM_LEGS + ("trim7",))
+
+
+# LEVELS, COUNTS AND CODES
+
+def test_a_seed_level_follows_its_calibration_current():
+    levels = {"low": 0.275, "mid": 0.35, "high": 0.425, "delta_v": 0.075}
+    assert pll_model.seed_levels(levels, 2.1e-5, 2.0e-5) == pytest.approx(
+        (0.35 - 0.07875, 0.35, 0.35 + 0.07875))
+
+
+def synthetic_rows(fit, names=("integer 15", "spread 3.875 GHz top")):
+    first = {"vmid_hz": np.array([fit.frequency(band, fit.vmid) for band in range(16)])}
+    plan = pll_model.plan_points(first["vmid_hz"])
+    plan = {name: plan[name] for name in names}
+    ring = calibration.SeedRing(fit)
+    rows = pll_model.netlist_points(fit, plan, first, ring, (fit.vmid - 0.07, fit.vmid,
+                                                               fit.vmid + 0.07), own_bands=False)
+    return plan, rows
+
+
+def test_every_row_counts_its_own_band_at_the_levels():
+    fit = Fit.synthetic()
+    plan, rows = synthetic_rows(fit)
+    for row in rows:
+        band, ratio = row["band"], row["point"].target / 250e6
+        low = calibration.cycles(fit.frequency(band, fit.vmid - 0.07), ratio)
+        high = calibration.cycles(fit.frequency(band, fit.vmid + 0.07), ratio)
+        assert row["pairs"][0] == (math.floor(low), math.floor(high))
+        assert row["exact"] == pytest.approx(high - low)
+        assert row["d"][0] == row["pairs"][0][1] - row["pairs"][0][0]
+        assert row["band"] == plan[row["name"]]["band"]
+    cases = pll_model.trim_cases(rows)
+    assert cases[0][2:] == (15, "integer")
+    assert all(case[3] == "spread" for case in cases[len(rows[0]["pairs"]):])
+
+
+def test_codes_go_to_their_rows_and_a_wrong_d_fails():
+    fit = Fit.synthetic()
+    _, rows = synthetic_rows(fit)
+    results = [(20 + index, False, d) for index, d in enumerate(d for row in rows
+                                                                 for d in row["d"])]
+    pll_model.apply_codes(rows, results)
+    assert rows[0]["codes"] == [20 + index for index in range(len(rows[0]["d"]))]
+    bad = list(results)
+    bad[0] = (20, False, bad[0][2] + 1)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.apply_codes(rows, bad)
+    with pytest.raises(pll_model.BenchError):
+        pll_model.apply_codes(rows, results + [(1, False, 1)])
+
+
+def pump_record(scale=1.0, legs=LEGS):
+    table = {trim: 44e-6 * (40 + trim) / 80 for trim in list(range(0, 121, 8)) + [127]}
+    return {"pump": {code: scale * 4e-6 * (code + 4) for code in range(10, 15)},
+            "table": table, "legs": legs, "ical": 2e-5}
+
+
+def test_the_trimmed_scale_of_a_known_pump():
+    fit = Fit.synthetic()
+    _, rows = synthetic_rows(fit)
+    for row in rows:
+        row["codes"] = [40, 80]
+    nominal = pump_record()
+    pll_model.scale_rows(rows, nominal, nominal, 11)
+    for row in rows:
+        assert row["before"] == pytest.approx(row["loop"].scale)
+        assert row["after"] == pytest.approx([row["loop"].scale, 1.5 * row["loop"].scale])
+    # a seed of pump 10 % high at every code
+    pll_model.scale_rows(rows, pump_record(1.1), nominal, 11)
+    assert rows[0]["before"] == pytest.approx(1.1 * rows[0]["loop"].scale)
+
+
+# JUDGING
+
+def row_of(name, before, after, seed=None):
+    return {"name": name, "seed": seed, "vctrl": 0.35, "before": before, "after": after}
+
+
+class Family:
+    """A made-up family: bandwidth in MHz equal to the scale, margin falling with it."""
+
+    def bandwidth(self, scale):
+        return scale * 1e6
+
+    def margin(self, scale):
+        return 60.0 - scale
+
+    def exact(self, scale):
+        return 60.0 - scale, scale * 1e6
+
+
+def test_the_extremes_are_picked_in_either_order():
+    rows = [row_of("a", 9.0, [7.0, 7.5]), row_of("b", 11.0, [8.0, 9.5], seed=3),
+            row_of("c", 6.0, [6.5, 7.2], seed=5)]
+    for order in (rows, rows[::-1]):
+        found = pll_model.extremes(order, Family())
+        assert found["least"][0] == 6.5e6 and found["least"][1]["name"] == "c"
+        assert found["most"][0] == 9.5e6 and found["most"][1]["name"] == "b"
+        assert found["margin"][0] == pytest.approx(50.5)
+        before = pll_model.extremes(order, Family(), after=False)
+        assert (before["least"][0], before["most"][0]) == (6e6, 11e6)
+    figures = pll_model.judged_figures(pll_model.extremes(rows, Family()))
+    assert figures == pytest.approx({"phase_margin_deg": 50.5, "bandwidth_min_mhz": 6.5,
+                                     "bandwidth_max_mhz": 9.5})
+    with pytest.raises(pll_model.BenchError):
+        pll_model.extremes([dict(rows[0], vctrl=None)], Family())
+
+
+def test_the_calibrated_rows_limits_come_from_the_locked_file(tmp_path):
+    assert pll_model.calibrated_limits() == (6e6, 10e6)
+    bad = tmp_path / "limits.toml"
+    bad.write_text('[[spec]]\nname = "bandwidth_calibrated_low"\nmin = 6\n')
+    with pytest.raises(pll_model.BenchError):
+        pll_model.calibrated_limits(bad)
+
+
+# LEVEL SOURCE
+
+VCAL_LOG = """v_low = 2.750000e-01
+v_mid = 3.500000e-01
+v_high = 4.250000e-01
+delta_v = 7.500000e-02
+vmid_bias = 3.500000e-01
+v_low_vzero = 2.750000e-01
+v_mid_vzero = 3.500000e-01
+v_high_vzero = 4.250000e-01
+delta_v_trim_low = 7.500000e-02
+delta_v_trim_high = 7.500000e-02
+i_hold = 1.2e-04
+i_released = 8.5e-08
+entry = 2.000000e-08
+window = 6.000000e-07
+"""
+
+
+def single_pole_steps(taus, entry=20e-9, window=600e-9, start=0.2):
+    """vctrl and vzero of the deck's four windows, each a single pole to its level."""
+    time = np.arange(0, entry + 4 * window, 0.5e-9)
+    levels = (0.35, 0.275, 0.425, 0.35)
+    trace = np.full(time.size, start)
+    value = start
+    for index, (level, tau) in enumerate(zip(levels, taus)):
+        begin = entry + index * window
+        inside = (time >= begin) & (time < begin + window)
+        trace[inside] = level + (value - level) * np.exp(-(time[inside] - begin) / tau)
+        value = trace[inside][-1]
+    zeros = np.zeros(time.size)
+    return np.column_stack((time, trace, trace, zeros, zeros, zeros))
+
+
+def test_the_level_source_gives_the_slowest_step_as_tau_cal(tmp_path, monkeypatch):
+    for taus, expected in (((25e-9, 30e-9, 20e-9, 24e-9), 30e-9),
+                           ((25e-9, 20e-9, 24e-9, 33e-9), 33e-9)):
+        def run(corner, folder, name, files, outputs=(), netlist=None):
+            assert name == "vcal" and files == {}
+            folder.mkdir(parents=True, exist_ok=True)
+            np.savetxt(folder / "vcal_steps.txt", single_pole_steps(taus))
+            return type("Result", (), {"log": VCAL_LOG})()
+        monkeypatch.setattr(pll_model, "simulate", run)
+        found = pll_model.level_source_run(None, tmp_path, pll_model.Ledger())
+        # the 0.5 ns grid and the last sample outside the band read up to a sample long
+        assert found["tau"] == pytest.approx(expected, rel=0.03)
+        assert (found["low"], found["mid"], found["high"]) == (0.275, 0.35, 0.425)
+        assert found["delta_v"] == 0.075

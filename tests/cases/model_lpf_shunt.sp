@@ -1,6 +1,6 @@
-.subckt lpf vctrl vss
-R1 vctrl zero {14.5k*rscale}
+.subckt lpf vctrl vzero vss
+R1 vctrl vzero {14.5k*rscale}
 Rleak vctrl vss 1meg
-C1 zero vss {7.6p*cscale}
+C1 vzero vss {7.6p*cscale}
 C2 vctrl vss {0.76p*cscale}
 .ends lpf

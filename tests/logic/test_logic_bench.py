@@ -220,14 +220,19 @@ def test_rtl_trim_matches_the_arithmetic(tmp_path):
         cases.append((low, low + int(generator.integers(-20, 250)), int(generator.integers(14, 19)),
                       int(generator.integers(0, 4))))
     results, constants = rtl.trim_codes(cases, tmp_path)
-    # Placeholders until the model sets them: t = 0.85 at D N = 960 for every kind.
-    assert constants == dict.fromkeys(rtl.KINDS, 80 * 85 * 960 // 100)
+    # The model bench's constants: a count of 50 to 110 at nint 14 to 18 stays inside the trim's
+    # reach.
+    for constant in constants.values():
+        assert 0 < constant < 1 << 17
+        assert not rtl.trim_arithmetic(0, 110, 18, constant)[1]
+        assert not rtl.trim_arithmetic(0, 50, 14, constant)[1]
     for case, (code, limit, difference) in zip(cases, results):
         kind = rtl.KINDS[case[3]] if isinstance(case[3], int) else case[3]
         expected = rtl.trim_arithmetic(*case[:3], constants[kind])
         assert (code, limit) == expected[:2], case
         assert difference == min(max(expected[2], -512), 511), case
-    assert rtl.trim_code(600, 672, 15, "integer", tmp_path) == (20, False, 72)
+    assert rtl.trim_code(600, 672, 15, "integer", tmp_path) == rtl.trim_arithmetic(
+        600, 672, 15, constants["integer"])
 
 
 def test_trim_bench_rejects_bad_cases_and_garbled_output(tmp_path):
