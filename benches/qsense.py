@@ -58,6 +58,10 @@ LEAD = 500e-6
 LATE_START = REF_PERIOD - STEP_WIDTH - 2 * EDGE
 WEIGHT_PROBE = 15e-6
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
+# Both sense clocks leave one flop on clk_ref's fall. In the routed flow on a0b3b4e their
+# arrivals at the two output pins differ by at most 28.6 ps (slow corner, falling edge), with
+# sample the later at both corners and both edges; the check takes either sign.
+SKEW = 30e-12  # s
 EDGE_STEPS = (50e-6, -50e-6, 2e-3, -2e-3)
 SEED_STEPS = (24e-6, -24e-6, 8e-6, -8e-6)
 
@@ -124,19 +128,29 @@ def step_currents(steps, rscale=1.0, cscale=1.0, step_start=STEP_START):
     return np.array(currents[0::2]), np.array(currents[1::2])
 
 
-def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0, step_start=STEP_START,
-             max_step=MAX_STEPS[0]):
-    """Sample, compare and step sources of a run, one hold window a step."""
-    currents, shares = step_currents(steps, rscale, cscale, step_start)
-    holds = FIRST_HOLD + PERIOD * np.arange(len(currents))
+def clock_corners(vdd, holds, lead=0.0):
+    """PWL corners of the sense clock that falls at each hold less lead and rises a reference
+    period later, high from the start."""
     corners = [(0.0, vdd)]
-    for hold in holds:
+    for hold in np.asarray(holds) - lead:
         corners += [(hold, vdd), (hold + EDGE, 0.0), (hold + REF_PERIOD, 0.0),
                     (hold + REF_PERIOD + EDGE, vdd)]
+    return corners
+
+
+def stimulus(vdd, steps, vctrl_start, rscale=1.0, cscale=1.0, step_start=STEP_START,
+             max_step=MAX_STEPS[0], lead=0.0):
+    """Sample, compare and step sources of a run, one hold window a step. Every edge of sample
+    comes lead ahead of compare's (behind it where lead is negative)."""
+    if not abs(lead) < min(FIRST_HOLD, REF_PERIOD) / 4:
+        raise MeasurementError(f"a lead of {lead * 1e12:.0f} ps does not leave the windows apart")
+    currents, shares = step_currents(steps, rscale, cscale, step_start)
+    holds = FIRST_HOLD + PERIOD * np.arange(len(currents))
     stop = holds[-1] + REF_PERIOD + READ_DELAY + TAIL
-    sample = "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
+    sample = "PWL(" + " ".join(f"{time:.9e} {value:.6g}"
+                               for time, value in clock_corners(vdd, holds, lead)) + ")"
     # compare starts low, which holds the latch in reset through the operating point
-    corners = [(0.0, 0.0)] + corners[3:]
+    corners = [(0.0, 0.0)] + clock_corners(vdd, holds)[3:]
     compare = "PWL(" + " ".join(f"{time:.9e} {value:.6g}" for time, value in corners) + ")"
     points = [(0.0, 0.0)]
     for hold, current, share in zip(holds, currents, shares):
@@ -327,13 +341,13 @@ class Bench:
         self.cpu = 0.0
         self.retries = []
 
-    def run(self, name, steps, vctrl_start, netlist=None, step_start=STEP_START):
+    def run(self, name, steps, vctrl_start, netlist=None, step_start=STEP_START, lead=0.0):
         folder = Path(self.corner.folder) / name
         self.corner.write_includes(folder, netlist=netlist)
         for index, max_step in enumerate(MAX_STEPS):
             (folder / STIMULUS).write_text(stimulus(self.corner.vdd, steps, vctrl_start,
                                                     self.corner.rscale, self.corner.cscale,
-                                                    step_start, max_step))
+                                                    step_start, max_step, lead))
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             try:
                 result = ngspice.run(self.deck, folder, self.deck.stem)
@@ -375,6 +389,24 @@ def corner_figures(bench):
           file=sys.stderr)
     print("  latch input (mV) " + ", ".join(f"{1e3 * value:+.1f}" for value in latch),
           file=sys.stderr)
+
+    # SKEWED CLOCKS
+    # The smallest step decided right, of either sign, with every edge of sample ahead of
+    # compare's by the skew and then behind it.
+    size = figures["resolution_uv"] * 1e-6
+    skewed = []
+    for name, lead in (("sample_early", SKEW), ("sample_late", -SKEW)):
+        targets = (size, -size, -size, size)
+        wave = bench.run(name, targets, corner.vdd / 2, lead=lead)
+        steps, decisions, _ = window_record(wave, level)
+        if steps.size != len(targets):
+            raise MeasurementError(f"{steps.size} windows read of {len(targets)}")
+        skewed += list(wrong_decisions(steps, decisions))
+        print(f"  sample {1e12 * lead:+.0f} ps on compare: " + ", ".join(
+            f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
+            file=sys.stderr)
+    figures["skew_ps"] = 1e12 * SKEW
+    figures["decisions_wrong_skew"] = len(skewed)
 
     # OFFSET AFTER A RISE AND AFTER A FALL
     # Each side's bracket comes from every probe that followed a lead of its sign; a second
@@ -463,10 +495,17 @@ def main():
     parser = argparse.ArgumentParser(description="Check of the sense comparator at one corner.")
     parser.add_argument("--corner", choices=ngspice.CORNER_NAMES, default="tt")
     parser.add_argument("--seeds", action="store_true", help="also the 20 mismatch seeds")
+    parser.add_argument("--qsense", type=Path,
+                        help="the comparator's netlist in place of spice/qsense.sp")
     arguments = parser.parse_args()
-    folder = (FOLDER / arguments.corner).resolve()
+    name = arguments.corner if arguments.qsense is None else f"{arguments.qsense.stem}.{arguments.corner}"
+    folder = (FOLDER / name).resolve()
     try:
-        corner = ngspice.HandCorner(arguments.corner, folder, cells=CELLS)
+        if arguments.qsense is None:
+            corner = ngspice.HandCorner(arguments.corner, folder, cells=CELLS)
+        else:
+            corner = ngspice.HandCorner(arguments.corner, folder, cells=CELLS[1:],
+                                        extra=(arguments.qsense.resolve(),))
         bench = Bench(corner)
         figures = corner_figures(bench)
         cpu = bench.cpu

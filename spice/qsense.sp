@@ -54,16 +54,20 @@ Nsign_n sign sign_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.4
 
 * DECISION CLOCK
 * The latch fires 0.7 to 1.25 ns after compare rises (1 ns at tt), once the stages have settled
-* on the step, and resets as soon as compare falls.
+* on the step. It resets when both compare and sample have fallen: a reset while the first
+* switch is still closed reaches x1 through the three stages, and a compare that fell 30 ps
+* ahead of sample then turned steps of 20 uV into rises.
 Ncompare_b_p compare_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ncompare_b_n compare_b compare vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rcompare compare_b compare_rc {150k*rscale}
 Ccompare compare_rc vss {8f*cscale} $ 1.2 ns with Rcompare
 Ncompare_late_p compare_late compare_rc vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ncompare_late_n compare_late compare_rc vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nclock_pa clock_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_pa clock_b compare clock_series vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_pc clock_series sample vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nclock_pb clock_b compare_late vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nclock_na clock_b compare clock_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nclock_nc clock_b sample clock_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nclock_nb clock_stack compare_late vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nclock_p clock clock_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ drives the tail and five resets
 Nclock_n clock clock_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
@@ -71,6 +75,10 @@ Nclock_n clock clock_b vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*
 * ZEROING CLOCKS
 * While a decision is pending (compare high, latch undecided) zeroing waits, and it stops
 * at once when sample falls. Each later stage follows by one stagger delay.
+* Zeroing also waits for sample_late, so that a sample which rises ahead of compare cannot close
+* the first switch before the latch has fired. A gate on compare_late cannot do this, because
+* such a sample leaves every input at the levels of the zeroed start (sample high, compare low)
+* that the operating points of the decks take.
 Ndecided_pa decided rose_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ndecided_pb decided fell_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Ndecided_na decided rose_b decided_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
@@ -81,10 +89,18 @@ Npending_pa pending_b compare vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} a
 Npending_pb pending_b undecided vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Npending_na pending_b compare pending_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Npending_nb pending_stack undecided vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nsample_b_p sample_b sample vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nsample_b_n sample_b sample vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Rsample sample_b sample_rc {60k*rscale}
+Csample sample_rc vss {8f*cscale} $ about 0.5 ns, far above the skew of the two pins and below the decision delay
+Nsample_late_p sample_late sample_rc vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nsample_late_n sample_late sample_rc vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_pa zero1_b sample vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_pb zero1_b pending_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_pc zero1_b sample_late vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_na zero1_b sample zero1_stack vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nzero1_nb zero1_stack pending_b vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_nb zero1_stack pending_b zero1_stack_late vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nzero1_nc zero1_stack_late sample_late vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_p zero1 zero1_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nzero1_n zero1 zero1_b vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Rstagger2 zero1_b stagger2 {30k*rscale}
@@ -132,6 +148,7 @@ Cw_compare_rc compare_rc vss {wload}
 Cw_compare_late compare_late vss {wload}
 Cw_clock_b clock_b vss {wload}
 Cw_clock_stack clock_stack vss {wload}
+Cw_clock_series clock_series vss {wload}
 Cw_decided decided vss {wload}
 Cw_decided_stack decided_stack vss {wload}
 Cw_undecided undecided vss {wload}
@@ -139,6 +156,10 @@ Cw_pending_b pending_b vss {wload}
 Cw_pending_stack pending_stack vss {wload}
 Cw_sample sample vss {wload}
 Cw_zero1_stack zero1_stack vss {wload}
+Cw_zero1_stack_late zero1_stack_late vss {wload}
+Cw_sample_b sample_b vss {wload}
+Cw_sample_rc sample_rc vss {wload}
+Cw_sample_late sample_late vss {wload}
 Cw_stagger2 stagger2 vss {wload}
 Cw_stagger3 stagger3 vss {wload}
 

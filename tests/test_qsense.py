@@ -97,6 +97,35 @@ def test_stimulus_holds_no_deck_text_but_sources_and_parameters():
     assert sample.endswith(compare[compare.index("1.000000000e-08 0 "):])
 
 
+def pwl_points(text):
+    values = [float(word) for word in text[text.index("(") + 1:text.index(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("lead", [30e-12, -30e-12])
+def test_skewed_sample_moves_every_edge_of_sample_by_the_lead(lead):
+    text = qsense.stimulus(0.7, [20e-6, -20e-6], 0.35, lead=lead)
+    lines = text.splitlines()
+    sample = pwl_points(lines[1].split(None, 3)[3])
+    compare = pwl_points(lines[2].split(None, 3)[3])
+    level = 0.35
+    for rising in (True, False):
+        sample_edges = qsense.measure.crossings(*sample, level, rising=rising)
+        compare_edges = qsense.measure.crossings(*compare, level, rising=rising)
+        # compare is low from the start, so it has no fall at the first hold
+        sample_edges = sample_edges[-compare_edges.size:]
+        assert sample_edges.size == compare_edges.size >= 1 + rising
+        assert compare_edges - sample_edges == pytest.approx(np.full(sample_edges.size, lead),
+                                                             abs=1e-15)
+    plain = qsense.stimulus(0.7, [20e-6, -20e-6], 0.35).splitlines()
+    assert lines[2] == plain[2] and lines[3] == plain[3]
+
+
+def test_a_lead_that_merges_the_windows_fails():
+    with pytest.raises(MeasurementError):
+        qsense.stimulus(0.7, [20e-6], 0.35, lead=1.5e-9)
+
+
 # WINDOWS
 
 def test_record_gives_the_steps_decisions_and_latch_inputs():
