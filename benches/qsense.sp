@@ -18,10 +18,11 @@ Xsense vctrl sample compare sign vdd 0 qsense
 .ic v(vctrl)={vctrl_start} v(xlpf.zero)={vctrl_start}
 
 * The steps are a few microvolts on 0.35 V, so reltol is tightened to 3.5 uV there. A vntol of
-* 1 nV left Newton with no operating point at ff_cold, so it stays at its default. Mismatch seed
-* 13 of the 78-device comparator ended every method of the operating point with every node NaN
-* at tt, and 1 TOhm on every node gets past it; it takes about 50 s to move the charge on Cin.
-.options method=trap reltol=1e-5 abstol=1e-13 rshunt=1e12
+* 1 nV left Newton with no operating point at ff_cold, so it stays at its default. Mismatch seeds
+* 13 and 16 of the 78-device comparator ended every method of the operating point with every
+* node NaN at tt. 100 GOhm on every node gets past both (1 TOhm only past seed 13), and it moves
+* x1 by about 0.3 uV in a hold.
+.options method=trap reltol=1e-5 abstol=1e-13 rshunt=1e11
 .tran 1p {stop} 0 {max_step}
 .save v(vctrl) v(sample) v(compare) v(sign) v(xsense.x3) v(xsense.y3) v(xsense.clock) i(vsupply)
 .control
