@@ -1,5 +1,6 @@
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,10 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 import pump  # noqa: E402
 import qdac  # noqa: E402
+import sense_noise  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from model import cancel as model_cancel  # noqa: E402
+from model.events import DAC_START  # noqa: E402
 from ngspice import SimulationError  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "cancel.sp"
@@ -46,6 +49,8 @@ LOCK_FROM = 16
 LOCK_DIVISIONS = 256
 DAC_CURRENT = "i(v.xcore.vdac_out)"
 SAMPLE, COMPARE = "v(sense_sample)", "v(sense_compare)"
+PARITIES = ("even", "odd")
+CALIBRATION_RUNS = 8  # words run before the balance must settle
 
 
 # MEASUREMENTS
@@ -227,6 +232,58 @@ def rms(values):
     return float(np.sqrt(np.mean(values ** 2)))
 
 
+def lms_words(folder, transfer, ring, sensed, cancelling):
+    """The word at which the model's sign-sign LMS balances over the model bench's spread
+    triangle, for each parity of sensed cycles: the RTL's codes at a frozen word through the
+    DAC's transfer, in a linear loop of the corner's filter, the pump and the ring, and the line
+    through the vctrl steps with the DAC off and at the last word run, from the cancelling word
+    on, as the model bench takes it. ring holds the pump's net current a second of phase error
+    (A), the ring's frequency (Hz) and its gain (Hz/V). Returns the calibration of each parity."""
+    import pll_model
+    pump_current, ring_hz, kvco = ring
+    tables = {cancelling: pll_model.cancelled_table(folder, cancelling, None)}
+    words, bits = tables[cancelling][:2]
+    signs = model_cancel.code_signs(*tables[cancelling])
+    # The code of fb cycle j cancels s~ of two divisions before, whose pump pulse shares its
+    # reference cycle.
+    residue = np.concatenate(([0.0, 0.0], model_cancel.residues(words, bits)[:-2] / 1024))
+
+    def steps(word):
+        if word == 0:
+            dac = np.zeros(residue.size)
+        else:
+            if word not in tables:
+                tables[word] = pll_model.cancelled_table(folder, word, signs)
+            dac = transfer.charges(*tables[word][2:])
+        return model_cancel.window_steps(residue, dac, sensed.filter_values, REF_PERIOD,
+                                         pump_current, ring_hz, kvco, DAC_START)[0]
+
+    off = steps(0)
+    calibrations = {}
+    for parity, name in enumerate(PARITIES):
+        lines = np.arange(pll_model.SPREAD_AT + parity, pll_model.SPREAD_AT + pll_model.TRIANGLE, 2)
+        visited = [cancelling]
+        for _ in range(CALIBRATION_RUNS):
+            calibration = model_cancel.calibrated_gain(
+                signs[lines], {0: off[lines], visited[-1]: steps(visited[-1])[lines]}, sensed.sigma)
+            if calibration.word in visited or not calibration.resolved:
+                break
+            visited.append(calibration.word)
+        else:
+            raise MeasurementError(f"the balancing word moved through {visited} without settling")
+        calibrations[name] = calibration
+    return calibrations
+
+
+def balanced_word(calibrations, cancelling):
+    """Of the parities' calibrations, the name and word farther from the cancelling word, which
+    leaves the more charge."""
+    if not calibrations:
+        raise MeasurementError("no parity was calibrated")
+    name = max(calibrations, key=lambda key: (abs(calibrations[key].word - cancelling), key))
+    return name, calibrations[name].word
+
+
 def predicted_bits(folder, cycles_count, held):
     """The mod bit that each fb edge launches, from the RTL's own profile and modulator behind
     held edges of the wrapper's reset, and the fraction of each edge; both from the first
@@ -328,11 +385,28 @@ def main():
     print(off.describe("without the DAC"), file=sys.stderr)
     slope = pump_gain(off.errors, off.charges)
     period_charge = slope / off.ring_hz
-    gain = model_cancel.gain_word(model_cancel.cancelling_gain(
+    cancelling = model_cancel.gain_word(model_cancel.cancelling_gain(
         period_charge, model_cancel.LSB_SHARE * lsb))
     print(f"  pump {slope * 1e6:.3f} uA of net charge a second of e_k, so Q_period "
-          f"{period_charge * 1e15:.4f} fC at {off.ring_hz / 1e9:.4f} GHz, and G = {gain} "
-          f"({gain / model_cancel.GAIN_ONE:.4f})", file=sys.stderr)
+          f"{period_charge * 1e15:.4f} fC at {off.ring_hz / 1e9:.4f} GHz, and the cancelling "
+          f"G = {cancelling} ({cancelling / model_cancel.GAIN_ONE:.4f})", file=sys.stderr)
+
+    # GAIN WHERE THE LMS BALANCES
+    sensed = sense_noise.input_noise(corner, corner.folder / "sense_noise")
+    print("  " + sense_noise.describe(sensed), file=sys.stderr)
+    transfer = model_cancel.from_words(*qdac.code_charges(legs), "nominal")
+    calibrations = lms_words(corner.folder / "lms", transfer, (slope, off.ring_hz, kvco), sensed,
+                             cancelling)
+    parity, gain = balanced_word(calibrations, cancelling)
+    print("  the model's sign-sign LMS balances at " + ", ".join(
+        f"{calibration.gain:.2f} ({name} cycles sensed"
+        + ("" if calibration.resolved else ", held at its preset") + ")"
+        for name, calibration in calibrations.items())
+        + f" on the filter C1 {sensed.filter_values[0] * 1e12:.4g} pF, C2 "
+          f"{sensed.filter_values[1] * 1e12:.4g} pF, R1 {sensed.filter_values[2] / 1e3:.4g} kOhm "
+          f"and the ring's {kvco / 1e9:.3f} GHz/V; "
+          f"the run takes G = {gain} ({parity}), {gain / cancelling:.3f} of the cancelling "
+          f"G = {cancelling}", file=sys.stderr)
 
     # WITH THE DAC
     on = Cycles(runs.run("with", ref_delay, stop, gain), corner.vdd, bits)
@@ -341,7 +415,8 @@ def main():
     agree_on, count_on, _ = sense_agreement(on.sensed, on.above, on.charges)
     agree_off, count_off, _ = sense_agreement(off.sensed, off.above, off.charges)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in all",
+    print(f"  {runs.cpu:.0f} s CPU in the core runs, {usage.ru_utime + usage.ru_stime:.0f} s in "
+          f"all the simulators and {time.process_time():.0f} s in the bench's own Python",
           file=sys.stderr)
 
     ngspice.figure("band", band)
@@ -349,6 +424,8 @@ def main():
     ngspice.figure("q_lsb_fc", lsb * 1e15)
     ngspice.figure("q_period_fc", period_charge * 1e15)
     ngspice.figure("gain_word", gain)
+    ngspice.figure("cancelling_word", cancelling)
+    ngspice.figure("sense_noise_uv", sensed.sigma * 1e6)
     ngspice.figure("rms_without_fc", rms(off.charges) * 1e15)
     ngspice.figure("rms_with_fc", rms(on.charges) * 1e15)
     ngspice.figure("sense_agree_with", agree_on / count_on)

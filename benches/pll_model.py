@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import qdac  # noqa: E402
+import sense_noise  # noqa: E402
 from measure import MeasurementError, crossings, high_intervals  # noqa: E402
 from mismatch import SEEDS, SIGMA_ONE_FIN, mismatch_netlist  # noqa: E402
 from pump_current import DELIVERED_UNITS  # noqa: E402
@@ -1669,7 +1670,10 @@ def cancel_figures(corner, folder, ledger, fit, entry, swept_run, random_spread,
     least residual at the nominal transfer and the cancelling gain. Returns the jitter at the
     calibrated gain by transfer and sensed parity."""
     words, uncancelled, visited, mod_bits = swept_run
-    noise = cancel.SENSE_NOISE[corner.name]
+    with ledger.part("comparator noise"):
+        sensed = sense_noise.input_noise(corner, folder / "sense_noise")
+    print("  " + sense_noise.describe(sensed), file=sys.stderr)
+    noise = sensed.sigma
     jitters, rows, presets, errors, tables = {}, [], [], {}, {}
     shift = signs = None
     transfers, inl = dac_transfers(corner, folder / "qdac", ledger, entry["vctrl"])
@@ -1722,7 +1726,7 @@ def cancel_figures(corner, folder, ledger, fit, entry, swept_run, random_spread,
               f"{word:3d}  {lag:11d}  {quantization * 1e12:17.3f}  {jitter * 1e12:11.3f}",
               file=sys.stderr)
     print(f"  at the calibrated gain, where the sign-sign LMS balances with the comparator's "
-          f"noise of {noise * 1e6:.0f} uV rms (the qsense estimate); the RTL of model_dsm senses the "
+          f"noise of {noise * 1e6:.0f} uV rms (the qsense noise deck); the RTL of model_dsm senses the "
           f"{PARITIES[RTL_PARITY]} cycles", file=sys.stderr)
     print("  transfer and sensed cycles           gain    G  against the cancelling G  "
           "drift at G  runs  profile lag  quantization (ps)  jitter (ps)", file=sys.stderr)

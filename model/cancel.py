@@ -1,4 +1,5 @@
 import math
+import sys
 
 import numpy as np
 from scipy.special import erf
@@ -16,16 +17,6 @@ SHIFTS = range(-2, 3)  # reference cycles tried between a code and its division
 LMS_LOWEST = 128  # qcancel's GAIN_MIN
 LMS_HIGHEST = 384  # qcancel's GAIN_MAX
 BISECTIONS = 60
-# Input-referred noise of the sense comparator (V rms), the kT/C of its input capacitor with
-# its first stage's thermal noise. These are the estimates in the qsense section of
-# doc/design_notes.md (Noise and load), from a scratch noise deck, not from a transient run.
-SENSE_NOISE = {
-    "tt": 363e-6,
-    "ss_hot": 435e-6,
-    "ff_cold": 336e-6,
-    "ss_hot_rlow": 487e-6,
-    "ff_cold_rhigh": 292e-6,
-}
 
 
 class CancelError(RuntimeError):
@@ -176,15 +167,41 @@ def balance(signs, steps, noise):
     return float(np.mean(signs * erf(steps / (noise * math.sqrt(2)))))
 
 
-def calibrated_gain(signs, steps, noise):
+class Calibration(tuple):
+    """(gain, word) of a calibration, in words. resolved is False where the LMS had nothing to
+    act on and G stays at its preset. It unpacks as the pair, the form that the model bench's
+    calibration reads."""
+
+    def __new__(cls, gain, word, resolved=True):
+        calibration = super().__new__(cls, (float(gain), int(word)))
+        calibration.resolved = bool(resolved)
+        return calibration
+
+    @property
+    def gain(self):
+        return self[0]
+
+    @property
+    def word(self):
+        return self[1]
+
+
+def calibrated_gain(signs, steps, noise, preset=GAIN_ONE):
     """Gain word at which the sign-sign LMS balances, and the word it rounds to.
 
     steps maps two gain words to the vctrl steps dv[n] (V) across the sensed windows at that
     word (word 0 for the DAC off). dv[n](G) is the straight line through the two, and the
     balance sum of sgn(s~[n]) erf(dv[n](G) / (sigma sqrt 2)) must fall through 0 as G rises
     within the LMS limits, since a gain that sinks too little leaves dv with the sign of s~.
+
+    Where no window votes (s~ is 0 in every sensed window, as in the even cycles of a fixed
+    fraction of one half) or the drift is 0 at both limits, the LMS never moves G from its
+    preset word, and the result holds the preset with resolved False.
     """
     noise = _finite("sense noise", noise)
+    preset = _finite("preset word", preset)
+    if not (LMS_LOWEST <= preset <= LMS_HIGHEST and preset == round(preset)):
+        raise CancelError(f"preset word {preset:g} is outside {LMS_LOWEST} to {LMS_HIGHEST}")
     if noise <= 0:
         raise CancelError(f"sense noise {noise!r} V must be positive")
     if len(steps) != 2:
@@ -203,6 +220,12 @@ def calibrated_gain(signs, steps, noise):
         return balance(signs, low_steps + slope * (word - low), noise)
 
     lower, upper = float(LMS_LOWEST), float(LMS_HIGHEST)
+    if not np.any(signs) or drift(lower) == drift(upper) == 0:
+        voting = np.count_nonzero(signs)
+        print(f"calibrated_gain: {voting} of {signs.size} windows vote and the drift is 0 from "
+              f"word {lower:g} to {upper:g}, so the LMS cannot resolve the gain and G holds its "
+              f"preset {preset:g}", file=sys.stderr)
+        return Calibration(preset, preset, resolved=False)
     if not drift(lower) > 0 > drift(upper):
         raise CancelError(f"the LMS drifts {drift(lower):+.4f} at word {lower:g} and "
                           f"{drift(upper):+.4f} at {upper:g}, so it settles at a limit")
@@ -213,7 +236,80 @@ def calibrated_gain(signs, steps, noise):
         else:
             upper = middle
     gain = (lower + upper) / 2
-    return gain, int(round(gain))
+    return Calibration(gain, round(gain))
+
+
+# WINDOWS ON THE FILTER
+
+def _segment(q, d, current, span, c1, c2, tau):
+    """The filter's state after span at a constant current into vctrl, and the integral of vctrl
+    over it; q is the total charge C2 v + C1 vz and d is v - vz."""
+    decay = math.exp(-span / tau)
+    settled = current * tau / c2
+    integral = (q * span + current * span ** 2 / 2
+                + c1 * (settled * span + (d - settled) * tau * (1 - decay))) / (c1 + c2)
+    return q + current * span, settled + (d - settled) * decay, integral
+
+
+def window_steps(residue, dac, filter_values, period, pump_current, ring_hz, kvco, dac_start):
+    """vctrl step (V) across the window of every reference cycle, fall n - 1 to fall n, and the
+    pump's charge (C) of each cycle, in a linear loop of the filter R1 C1 beside C2 and the ring,
+    from lock.
+
+    Cycle n's phase error is residue[n] ring periods plus the shift of its fb edge that the
+    ring's gain kvco (Hz/V) has built up from vctrl, each cycle's integral taken from a quarter
+    period before its reference edge; kvco 0 leaves the loop open. The pump's charge is
+    pump_current times the error and is taken at its middle, the error's half after the edge,
+    a few picoseconds against the filter's nanoseconds. The DAC's charge dac[n] (C, positive into
+    vctrl) flows evenly from dac_start after the edge to the fall half a period later.
+    """
+    residue = np.asarray(residue, dtype=float)
+    dac = np.asarray(dac, dtype=float)
+    if residue.ndim != 1 or residue.shape != dac.shape or residue.size == 0:
+        raise CancelError("the residues and DAC charges must be one record each, of the same length")
+    if not (np.all(np.isfinite(residue)) and np.all(np.isfinite(dac))):
+        raise CancelError("a residue or DAC charge is not finite")
+    c1, c2, r1 = (_finite(name, value) for name, value in zip(("C1", "C2", "R1"), filter_values))
+    period, pump_current = _finite("period", period), _finite("pump current", pump_current)
+    ring_hz, kvco = _finite("ring frequency", ring_hz), _finite("ring gain", kvco)
+    dac_start = _finite("DAC start", dac_start)
+    if min(c1, c2, r1, period, pump_current, ring_hz) <= 0 or kvco < 0:
+        raise CancelError("a filter value, the period, the pump current or the ring's frequency "
+                          "is not positive, or its gain is negative")
+    if not 0 <= dac_start < period / 2:
+        raise CancelError("the DAC does not start inside the reference's high phase")
+    tau = r1 * c1 * c2 / (c1 + c2)
+    width = period / 2 - dac_start
+    q = d = shift = 0.0
+    falls, charges = np.empty(residue.size), np.empty(residue.size)
+    for cycle in range(residue.size):
+        error = residue[cycle] / ring_hz + shift
+        middle = error / 2
+        if not abs(middle) < period / 4:
+            raise CancelError(f"the phase error of cycle {cycle}, {error * 1e12:.0f} ps, leaves "
+                              "the pump's pulse outside its quarter period")
+        charges[cycle] = pump_current * error
+        # events from a quarter period before the edge: the pump's charge, the DAC's pulse, the
+        # fall that ends the window and the end of the quarter after it
+        current = dac[cycle] / width
+        events = sorted([(middle, "pump"), (dac_start, "on"), (period / 2, "fall"),
+                         (3 * period / 4, "end")])
+        now, flowing, integral = -period / 4, 0.0, 0.0
+        for moment, event in events:
+            q, d, part = _segment(q, d, flowing, moment - now, c1, c2, tau)
+            integral += part
+            now = moment
+            if event == "pump":
+                q += charges[cycle]
+                d += charges[cycle] / c2
+            elif event == "on":
+                flowing = current
+            elif event == "fall":
+                flowing = 0.0
+                falls[cycle] = (q + c1 * d) / (c1 + c2)
+        # A higher vctrl runs the ring faster, so the next fb edge comes earlier.
+        shift -= kvco * integral / ring_hz
+    return np.diff(falls, prepend=0.0), charges
 
 
 # PAIRING

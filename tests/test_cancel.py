@@ -6,7 +6,9 @@ import pytest
 import cancel
 import cosim
 import cycles
+import sense_noise
 from measure import MeasurementError
+from model import cancel as model_cancel
 from signals import modulator, trapezoids
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -229,3 +231,57 @@ def test_reset_edges_picks_the_count_whose_last_preclocking_bit_matches():
         cancel.reset_edges({1: two, 2: two}, 0)
     with pytest.raises(MeasurementError):
         cancel.reset_edges({1: one, 2: one}, 0)
+
+
+# GAIN WHERE THE LMS BALANCES
+
+def sensed_on(filter_values, sigma=365e-6):
+    return sense_noise.SenseNoise(sigma, 225e-6, 287e-6, 26.0, filter_values, 0.1)
+
+
+def ideal(lsb):
+    steps = lsb * np.arange(64)
+    return model_cancel.Transfer(steps, -steps, "ideal")
+
+
+@pytest.fixture(scope="module")
+def balances(tmp_path_factory):
+    # An ideal DAC whose 16 codes at G = 240 put the pump's 9.3 fC a period, on the filter of
+    # spice/lpf.sp and on one whose R1 is so small that nothing relaxes between charges.
+    folder = tmp_path_factory.mktemp("lms")
+    period_charge = 9.3 * FC
+    lsb = period_charge / 16 * 256 / 240
+    ring = 3.875e9
+    runs = {}
+    for name, r1, kvco in (("lpf", 3.65e3, 3e9), ("lpf open", 3.65e3, 0.0),
+                           ("no relaxation", 1e-3, 0.0)):
+        runs[name] = cancel.lms_words(folder / name.replace(" ", "_"), ideal(lsb),
+                                      (period_charge * ring, ring, kvco),
+                                      sensed_on((28.6e-12, 2.86e-12, r1)), 240)
+    return runs
+
+
+def test_a_filter_that_does_not_relax_balances_at_the_cancelling_word(balances):
+    for calibration in balances["no relaxation"].values():
+        assert calibration.resolved
+        assert abs(calibration.gain - 240) < 2
+
+
+def test_the_loop_filter_balances_below_the_cancelling_word(balances):
+    # The filter alone weights the DAC's charge about 0.91 of the pump's at these values, and
+    # the ring's phase gained between the two pulses moves the next pump pulse.
+    for name in ("lpf", "lpf open"):
+        for calibration in balances[name].values():
+            assert calibration.resolved
+            assert 0.85 * 240 < calibration.gain < 0.96 * 240
+    for parity in cancel.PARITIES:
+        assert balances["lpf"][parity].gain != pytest.approx(balances["lpf open"][parity].gain,
+                                                             abs=0.5)
+
+
+def test_the_balanced_word_is_the_parity_farther_from_the_cancelling_word():
+    near, far = model_cancel.Calibration(236.4, 236), model_cancel.Calibration(229.6, 230)
+    assert cancel.balanced_word({"even": near, "odd": far}, 245) == ("odd", 230)
+    assert cancel.balanced_word({"even": far, "odd": near}, 245) == ("even", 230)
+    with pytest.raises(MeasurementError):
+        cancel.balanced_word({}, 245)

@@ -21,13 +21,14 @@ import pump
 import pump_current
 import qdac
 import qsense
+import sense_noise
 import tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 DECKS = ("osc", "divider", "divider_ring", "loop", "pump", "cycles", "pfd_check", "pfd_reset",
-         "pump_current", "cancel", "qdac", "qsense")
+         "pump_current", "cancel", "qdac", "qsense", "qsense_noise")
 SHARED = ("corner.sp", "cells.sp")  # written into every run folder, no default in benches/
 COPIED = ("modulator.sp", "cancel_logic.sp")  # committed includes that a driver copies into its run folder
 
@@ -198,6 +199,7 @@ DRIVERS = {
         ngspice.HandCorner("tt", folder, cells=("vco", "bias", "clkbuf", "div"))),
     "osc extremes": lambda corner, folder, patch: osc_extremes.measure("ss_0.665V_-40C_rc1.2", folder),
     "qsense": lambda corner, folder, patch: qsense.Bench(corner).run("probe", [20e-6], 0.35),
+    "qsense_noise": lambda corner, folder, patch: sense_noise.input_noise(corner, folder / "noise"),
 }
 DECK_OF = {"pump ring": "pump", "pump seed": "pump", "tuning": "osc", "osc extremes": "osc"}
 

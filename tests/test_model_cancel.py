@@ -159,8 +159,6 @@ def test_balance_of_one_window_is_the_mean_decision():
     assert cancel.balance(np.array([1.0]), np.array([noise]), noise) == pytest.approx(
         0.68269, abs=1e-5)
     assert cancel.balance(np.array([-1.0, 1.0]), np.array([noise, noise]), noise) == 0.0
-    assert cancel.SENSE_NOISE["ss_hot_rlow"] / cancel.SENSE_NOISE["ff_cold_rhigh"] == (
-        pytest.approx(487 / 292))
 
 
 @pytest.mark.parametrize("words", [(0, 200), (250, 0), (210, 240)])
@@ -217,6 +215,158 @@ def test_garbled_calibration_input_fails(change):
         steps = {math.nan: steps[0], 200: steps[200]}
     with pytest.raises(CancelError):
         cancel.calibrated_gain(signs, steps, noise)
+
+
+def test_calibration_unpacks_as_gain_and_word_and_is_resolved():
+    signs = np.tile([1, -1, 0, 1, -1], 40)
+    calibration = cancel.calibrated_gain(signs, steps_towards(signs, 231.0, 400e-6, (0, 200)),
+                                         363e-6)
+    gain, word = calibration
+    assert (gain, word) == (calibration.gain, calibration.word)
+    assert calibration.resolved and word == 231
+
+
+def half_fraction_signs(lines):
+    # The bits of 0.5 run 0 1 0 0 and then 1 1 0 0 over and over, so s~ is 0 in every even
+    # division.
+    bits = np.concatenate(([0, 1, 0, 0], np.tile([1, 1, 0, 0], lines // 4 - 1)))
+    return np.sign(cancel.residues(np.full(bits.size, 1 << 19), bits))
+
+
+@pytest.mark.parametrize("preset", [256, 240])
+def test_a_record_without_votes_holds_the_preset_and_says_so(preset, capsys):
+    signs = half_fraction_signs(400)[0::2]
+    assert not np.any(signs)
+    steps = {0: np.full(signs.size, 300e-6), 250: np.full(signs.size, -300e-6)}
+    calibration = cancel.calibrated_gain(signs, steps, 363e-6, preset=preset)
+    assert tuple(calibration) == (float(preset), preset)
+    assert not calibration.resolved
+    assert f"holds its preset {preset}" in capsys.readouterr().err
+
+
+def test_the_other_parity_of_one_half_is_resolved(capsys):
+    signs = half_fraction_signs(400)[1::2]
+    assert np.all(np.abs(signs) == 1)
+    calibration = cancel.calibrated_gain(signs, steps_towards(signs, 250.0, 300e-6, (0, 240)),
+                                         363e-6)
+    assert calibration.resolved
+    assert calibration.gain == pytest.approx(250.0, abs=1e-6)
+    assert capsys.readouterr().err == ""
+
+
+def test_steps_that_never_move_hold_the_preset_and_a_limit_still_fails():
+    signs = np.tile([1.0, -1.0], 20)
+    still = {0: np.zeros(signs.size), 200: np.zeros(signs.size)}
+    assert not cancel.calibrated_gain(signs, still, 363e-6).resolved
+    with pytest.raises(CancelError, match="settles at a limit"):
+        cancel.calibrated_gain(signs, steps_towards(signs, 100.0, 400e-6, (0, 200)), 363e-6)
+
+
+@pytest.mark.parametrize("preset", [100, 400, 250.5, math.nan])
+def test_a_preset_outside_the_lms_limits_fails(preset):
+    signs = np.zeros(10)
+    with pytest.raises(CancelError):
+        cancel.calibrated_gain(signs, {0: np.zeros(10), 200: np.zeros(10)}, 363e-6, preset=preset)
+
+
+# WINDOWS ON THE FILTER
+
+FILTER = (28.6e-12, 2.86e-12, 3.65e3)  # C1, C2, R1 of spice/lpf.sp
+PERIOD = 4e-9
+RING = 3.875e9  # Hz
+KVCO = 3e9  # Hz/V
+
+
+def test_open_window_steps_follow_the_filter_under_each_pulse():
+    # Each charge against qsense's own pulse response of the filter, which integrates a unit
+    # current in closed form.
+    import qsense
+    rng = np.random.default_rng(5)
+    residue = rng.uniform(-0.6, 0.6, 12)
+    dac = rng.normal(0, 10e-15, 12)
+    current = 37.5e-6
+    start = 10e-12
+    steps, charges = cancel.window_steps(residue, dac, FILTER, PERIOD, current, RING, 0.0, start)
+    assert charges == pytest.approx(current * residue / RING)
+    c1, c2, r1 = FILTER
+    falls = PERIOD / 2 + PERIOD * np.arange(residue.size)
+    vctrl = np.zeros(residue.size)
+    for cycle in range(residue.size):
+        edge = PERIOD * cycle
+        error = residue[cycle] / RING
+        vctrl += np.sign(error) * current * qsense.pulse_response(
+            falls, edge + min(0.0, error), abs(error), c1, c2, r1)
+        spread = PERIOD / 2 - start
+        vctrl += dac[cycle] / spread * qsense.pulse_response(falls, edge + start, spread, c1, c2, r1)
+    assert steps == pytest.approx(np.diff(vctrl, prepend=0.0), rel=1e-3, abs=1e-10)
+
+
+def test_a_dac_that_cancels_the_pump_leaves_a_step_against_its_sign():
+    # The pump's charge at the edge has relaxed through R1 for half a period at the fall, and
+    # the DAC's, spread over the high phase, for a quarter on average.
+    charge = 10e-15
+    residue = np.array([charge * RING, 0.0, 0.0])  # at 1 A, a pulse of 10 fs
+    steps, charges = cancel.window_steps(residue, -residue / RING, FILTER, PERIOD, 1.0, RING, 0.0,
+                                         10e-12)
+    c1, c2, r1 = FILTER
+    tau = r1 * c1 * c2 / (c1 + c2)
+    width = PERIOD / 2 - 10e-12
+    pump_weight = 1 + c1 / c2 * math.exp(-PERIOD / 2 / tau)
+    dac_weight = 1 + c1 / c2 * tau / width * (1 - math.exp(-width / tau))
+    assert charges[0] == pytest.approx(charge)
+    assert steps[0] == pytest.approx(charge / (c1 + c2) * (pump_weight - dac_weight), rel=1e-4)
+    assert steps[0] < 0 < steps[1]
+    assert steps[2] / steps[1] == pytest.approx(math.exp(-PERIOD / tau))
+
+
+def test_the_ring_moves_the_next_edge_by_its_phase_gained_from_vctrl():
+    # One charge at the edge of cycle 0: vctrl over the three quarters after it speeds the ring,
+    # so the fb edge of cycle 1 comes early by the phase gained over the ring's frequency.
+    current, charge = 1.0, 10e-15
+    residue = np.array([charge * RING, 0.0])
+    _, charges = cancel.window_steps(residue, np.zeros(2), FILTER, PERIOD, current, RING, KVCO, 0.0)
+    c1, c2, r1 = FILTER
+    tau = r1 * c1 * c2 / (c1 + c2)
+    span = 3 * PERIOD / 4
+    integral = charge / (c1 + c2) * (span + c1 / c2 * tau * (1 - math.exp(-span / tau)))
+    assert charges[1] == pytest.approx(-current * KVCO * integral / RING, rel=1e-6)
+
+
+def test_the_loop_holds_a_long_record_and_differs_from_the_open_one():
+    rng = np.random.default_rng(7)
+    residue = rng.uniform(-0.6, 0.6, 4000)
+    closed, charges = cancel.window_steps(residue, np.zeros(residue.size), FILTER, PERIOD,
+                                          37.5e-6, RING, KVCO, 10e-12)
+    opened, _ = cancel.window_steps(residue, np.zeros(residue.size), FILTER, PERIOD, 37.5e-6,
+                                    RING, 0.0, 10e-12)
+    assert np.max(np.abs(charges[-1000:])) < 2 * np.max(np.abs(charges[:1000]))
+    assert 1e-3 < np.sqrt(np.mean((closed - opened) ** 2) / np.mean(opened ** 2)) < 0.5
+
+
+@pytest.mark.parametrize("change", ["length", "nan", "current", "start", "long", "filter",
+                                    "gain", "ring"])
+def test_garbled_window_input_fails(change):
+    residue, dac = np.full(4, 0.2), np.zeros(4)
+    arguments = dict(filter_values=FILTER, period=PERIOD, pump_current=37.5e-6, ring_hz=RING,
+                     kvco=KVCO, dac_start=10e-12)
+    if change == "length":
+        dac = dac[:-1]
+    elif change == "nan":
+        residue[2] = math.nan
+    elif change == "current":
+        arguments["pump_current"] = 0.0
+    elif change == "start":
+        arguments["dac_start"] = PERIOD / 2
+    elif change == "long":
+        residue[1] = 9.0
+    elif change == "filter":
+        arguments["filter_values"] = (28.6e-12, -2.86e-12, 3.65e3)
+    elif change == "gain":
+        arguments["kvco"] = -1e9
+    elif change == "ring":
+        arguments["ring_hz"] = 0.0
+    with pytest.raises(CancelError):
+        cancel.window_steps(residue, dac, **arguments)
 
 
 def test_residues_at_a_fraction_of_half():
