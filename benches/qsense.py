@@ -392,16 +392,17 @@ def corner_figures(bench):
 
     # SKEWED CLOCKS
     # The smallest step decided right, of either sign, with every edge of sample ahead of
-    # compare's by the skew and then behind it.
+    # compare's by the skew and then behind it. The first window after the operating point is
+    # not judged, as in the middle run.
     size = figures["resolution_uv"] * 1e-6
     skewed = []
     for name, lead in (("sample_early", SKEW), ("sample_late", -SKEW)):
-        targets = (size, -size, -size, size)
+        targets = (0.0, size, -size, -size, size)
         wave = bench.run(name, targets, corner.vdd / 2, lead=lead)
         steps, decisions, _ = window_record(wave, level)
         if steps.size != len(targets):
             raise MeasurementError(f"{steps.size} windows read of {len(targets)}")
-        skewed += list(wrong_decisions(steps, decisions))
+        skewed += list(wrong_decisions(steps[1:], decisions[1:]))
         print(f"  sample {1e12 * lead:+.0f} ps on compare: " + ", ".join(
             f"{1e6 * step:+.2f}:{decision}" for step, decision in zip(steps, decisions)),
             file=sys.stderr)
