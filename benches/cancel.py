@@ -237,10 +237,10 @@ def lms_words(folder, transfer, ring, sensed, cancelling):
     triangle, for each parity of sensed cycles: the RTL's codes at a frozen word through the
     DAC's transfer, in a linear loop of the corner's filter, the pump and the ring, and the line
     through the vctrl steps with the DAC off and at the last word run, from the cancelling word
-    on, as the model bench takes it. ring holds the pump's net current a second of phase error
-    (A), the ring's frequency (Hz) and its gain (Hz/V). Returns the calibration of each parity."""
+    on, as the model bench takes it. ring holds the pump's table (a PumpTable), the ring's
+    frequency (Hz) and its gain (Hz/V). Returns the calibration of each parity."""
     import pll_model
-    pump_current, ring_hz, kvco = ring
+    pump, ring_hz, kvco = ring
     tables = {cancelling: pll_model.cancelled_table(folder, cancelling, None)}
     words, bits = tables[cancelling][:2]
     signs = model_cancel.code_signs(*tables[cancelling])
@@ -255,8 +255,8 @@ def lms_words(folder, transfer, ring, sensed, cancelling):
             if word not in tables:
                 tables[word] = pll_model.cancelled_table(folder, word, signs)
             dac = transfer.charges(*tables[word][2:])
-        return model_cancel.window_steps(residue, dac, sensed.filter_values, REF_PERIOD,
-                                         pump_current, ring_hz, kvco, DAC_START)[0]
+        return model_cancel.window_steps(residue, dac, sensed.filter_values, REF_PERIOD, pump,
+                                         ring_hz, kvco, DAC_START)[0]
 
     off = steps(0)
     calibrations = {}
@@ -273,6 +273,19 @@ def lms_words(folder, transfer, ring, sensed, cancelling):
             raise MeasurementError(f"the balancing word moved through {visited} without settling")
         calibrations[name] = calibration
     return calibrations
+
+
+def pump_table(near, cycles):
+    """The pump's PumpTable from (error, charge) pairs of the offset search and of the cycles
+    without the DAC."""
+    points = list(near) + list(cycles)
+    if not points:
+        raise MeasurementError("no pump points")
+    errors, charges = zip(*points)
+    try:
+        return model_cancel.PumpTable(errors, charges)
+    except model_cancel.CancelError as error:
+        raise MeasurementError(f"the pump's points give no table: {error}") from error
 
 
 def balanced_word(calibrations, cancelling):
@@ -331,8 +344,8 @@ def main():
     # ZERO-CHARGE OFFSET
     offsets = pump.Bench(corner)
     pump.find_guess(offsets, band, vctrl, RATIO, ICP)
-    zero, _, _ = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
-                                  RATIO, ICP, points=E0_POINTS, cycles=pump.SEARCH_CYCLES)
+    zero, _, searched = pump.search_zero(offsets, "offset", 0.0, pump.SEARCH_SPAN, band, vctrl,
+                                         RATIO, ICP, points=E0_POINTS, cycles=pump.SEARCH_CYCLES)
     print(f"  zero-charge offset e0 {zero * ps:.2f} ps at N = {RATIO}, icp = {ICP}, "
           f"{offsets.cpu:.0f} s CPU", file=sys.stderr)
 
@@ -395,13 +408,20 @@ def main():
     sensed = sense_noise.input_noise(corner, corner.folder / "sense_noise")
     print("  " + sense_noise.describe(sensed), file=sys.stderr)
     transfer = model_cancel.from_words(*qdac.code_charges(legs), "nominal")
-    calibrations = lms_words(corner.folder / "lms", transfer, (slope, off.ring_hz, kvco), sensed,
+    # The pump is steeper within a few tens of ps of its zero than across the ten cycles' errors,
+    # which raised the model bench's balance by four words at tt, so its table takes the offset
+    # search's points near zero beside the cycles without the DAC.
+    near = [point for pins, charges in searched for point in zip(pins, charges)]
+    table = pump_table(near, zip(off.errors, off.charges))
+    calibrations = lms_words(corner.folder / "lms", transfer, (table, off.ring_hz, kvco), sensed,
                              cancelling)
     parity, gain = balanced_word(calibrations, cancelling)
     print("  the model's sign-sign LMS balances at " + ", ".join(
         f"{calibration.gain:.2f} ({name} cycles sensed"
         + ("" if calibration.resolved else ", held at its preset") + ")"
         for name, calibration in calibrations.items())
+        + f" with the pump table (ps, fC) " + ", ".join(
+            f"{error * 1e12:.1f} {charge * 1e15:+.3f}" for error, charge in zip(table.errors, table.charges))
         + f" on the filter C1 {sensed.filter_values[0] * 1e12:.4g} pF, C2 "
           f"{sensed.filter_values[1] * 1e12:.4g} pF, R1 {sensed.filter_values[2] / 1e3:.4g} kOhm "
           f"and the ring's {kvco / 1e9:.3f} GHz/V; "

@@ -251,17 +251,54 @@ def _segment(q, d, current, span, c1, c2, tau):
     return q + current * span, settled + (d - settled) * decay, integral
 
 
-def window_steps(residue, dac, filter_values, period, pump_current, ring_hz, kvco, dac_start):
+class PumpTable:
+    """Net charge (C) of the pump a cycle against the phase error (s), straight between the
+    measured points and beyond the last ones. Points closer than merge are taken as one, at
+    their means."""
+
+    def __init__(self, errors, charges, merge=3e-12):
+        errors = np.asarray(errors, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+        if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+            raise CancelError("the pump table needs two or more errors, each with its charge")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+            raise CancelError("a pump error or charge is not finite")
+        order = np.argsort(errors)
+        groups = np.split(order, np.flatnonzero(np.diff(errors[order]) > merge) + 1)
+        self.errors = np.array([errors[group].mean() for group in groups])
+        self.charges = np.array([charges[group].mean() for group in groups])
+        if self.errors.size < 2 or np.any(np.diff(self.charges) <= 0):
+            raise CancelError("the pump's charge does not rise with the phase error over two or "
+                              "more points")
+        if not self.charges[0] < 0 < self.charges[-1]:
+            raise CancelError("the pump table does not hold its zero-charge error")
+        self.zero = float(np.interp(0.0, self.charges, self.errors))
+
+    @classmethod
+    def linear(cls, current, zero=0.0):
+        return cls(zero + np.array([-1e-9, 1e-9]), current * np.array([-1e-9, 1e-9]))
+
+    def __call__(self, error):
+        errors, charges = self.errors, self.charges
+        if error < errors[0]:
+            return charges[0] + (error - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
+        if error > errors[-1]:
+            return charges[-1] + (error - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+        return float(np.interp(error, errors, charges))
+
+
+def window_steps(residue, dac, filter_values, period, pump, ring_hz, kvco, dac_start):
     """vctrl step (V) across the window of every reference cycle, fall n - 1 to fall n, and the
     pump's charge (C) of each cycle, in a linear loop of the filter R1 C1 beside C2 and the ring,
     from lock.
 
-    Cycle n's phase error is residue[n] ring periods plus the shift of its fb edge that the
-    ring's gain kvco (Hz/V) has built up from vctrl, each cycle's integral taken from a quarter
-    period before its reference edge; kvco 0 leaves the loop open. The pump's charge is
-    pump_current times the error and is taken at its middle, the error's half after the edge,
-    a few picoseconds against the filter's nanoseconds. The DAC's charge dac[n] (C, positive into
-    vctrl) flows evenly from dac_start after the edge to the fall half a period later.
+    Cycle n's phase error is the pump table's zero-charge error, plus residue[n] ring periods,
+    plus the shift of its fb edge that the ring's gain kvco (Hz/V) has built up from vctrl, each
+    cycle's integral taken from a quarter period before its reference edge; kvco 0 leaves the
+    loop open. The pump's charge comes from its table (a PumpTable) and is taken at the error's
+    middle after the edge, a few picoseconds against the filter's nanoseconds. The DAC's charge
+    dac[n] (C, positive into vctrl) flows evenly from dac_start after the edge to the fall half
+    a period later.
     """
     residue = np.asarray(residue, dtype=float)
     dac = np.asarray(dac, dtype=float)
@@ -269,13 +306,15 @@ def window_steps(residue, dac, filter_values, period, pump_current, ring_hz, kvc
         raise CancelError("the residues and DAC charges must be one record each, of the same length")
     if not (np.all(np.isfinite(residue)) and np.all(np.isfinite(dac))):
         raise CancelError("a residue or DAC charge is not finite")
+    if not isinstance(pump, PumpTable):
+        raise CancelError(f"the pump {pump!r} is not a PumpTable")
     c1, c2, r1 = (_finite(name, value) for name, value in zip(("C1", "C2", "R1"), filter_values))
-    period, pump_current = _finite("period", period), _finite("pump current", pump_current)
+    period = _finite("period", period)
     ring_hz, kvco = _finite("ring frequency", ring_hz), _finite("ring gain", kvco)
     dac_start = _finite("DAC start", dac_start)
-    if min(c1, c2, r1, period, pump_current, ring_hz) <= 0 or kvco < 0:
-        raise CancelError("a filter value, the period, the pump current or the ring's frequency "
-                          "is not positive, or its gain is negative")
+    if min(c1, c2, r1, period, ring_hz) <= 0 or kvco < 0:
+        raise CancelError("a filter value, the period or the ring's frequency is not positive, "
+                          "or its gain is negative")
     if not 0 <= dac_start < period / 2:
         raise CancelError("the DAC does not start inside the reference's high phase")
     tau = r1 * c1 * c2 / (c1 + c2)
@@ -283,12 +322,12 @@ def window_steps(residue, dac, filter_values, period, pump_current, ring_hz, kvc
     q = d = shift = 0.0
     falls, charges = np.empty(residue.size), np.empty(residue.size)
     for cycle in range(residue.size):
-        error = residue[cycle] / ring_hz + shift
+        error = pump.zero + residue[cycle] / ring_hz + shift
         middle = error / 2
         if not abs(middle) < period / 4:
             raise CancelError(f"the phase error of cycle {cycle}, {error * 1e12:.0f} ps, leaves "
                               "the pump's pulse outside its quarter period")
-        charges[cycle] = pump_current * error
+        charges[cycle] = pump(error)
         # events from a quarter period before the edge: the pump's charge, the DAC's pulse, the
         # fall that ends the window and the end of the quarter after it
         current = dac[cycle] / width

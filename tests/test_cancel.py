@@ -255,9 +255,9 @@ def balances(tmp_path_factory):
     runs = {}
     for name, r1, kvco in (("lpf", 3.65e3, 3e9), ("lpf open", 3.65e3, 0.0),
                            ("no relaxation", 1e-3, 0.0)):
+        pump = model_cancel.PumpTable.linear(period_charge * ring)
         runs[name] = cancel.lms_words(folder / name.replace(" ", "_"), ideal(lsb),
-                                      (period_charge * ring, ring, kvco),
-                                      sensed_on((28.6e-12, 2.86e-12, r1)), 240)
+                                      (pump, ring, kvco), sensed_on((28.6e-12, 2.86e-12, r1)), 240)
     return runs
 
 
@@ -285,3 +285,14 @@ def test_the_balanced_word_is_the_parity_farther_from_the_cancelling_word():
     assert cancel.balanced_word({"even": far, "odd": near}, 245) == ("even", 230)
     with pytest.raises(MeasurementError):
         cancel.balanced_word({}, 245)
+
+
+def test_pump_table_of_the_search_and_the_cycles():
+    near = [(-26e-12, -0.75e-15), (14e-12, 0.75e-15)]
+    cycles = [(-149e-12, -5.1e-15), (120e-12, 4.5e-15), (-16e-12, -0.4e-15), (117e-12, 4.4e-15)]
+    table = cancel.pump_table(near, cycles)
+    assert list(table.errors * 1e12) == pytest.approx([-149, -26, -16, 14, 118.5])
+    assert table.zero == pytest.approx(-16e-12 + 30e-12 * 0.4 / 1.15)
+    for garbled in ([], [(-1e-11, 1e-15), (1e-11, -1e-15)], [(-1e-11, float("nan")), (1e-11, 1e-15)]):
+        with pytest.raises(MeasurementError):
+            cancel.pump_table(garbled, [])

@@ -286,7 +286,8 @@ def test_open_window_steps_follow_the_filter_under_each_pulse():
     dac = rng.normal(0, 10e-15, 12)
     current = 37.5e-6
     start = 10e-12
-    steps, charges = cancel.window_steps(residue, dac, FILTER, PERIOD, current, RING, 0.0, start)
+    steps, charges = cancel.window_steps(residue, dac, FILTER, PERIOD,
+                                         cancel.PumpTable.linear(current), RING, 0.0, start)
     assert charges == pytest.approx(current * residue / RING)
     c1, c2, r1 = FILTER
     falls = PERIOD / 2 + PERIOD * np.arange(residue.size)
@@ -306,8 +307,8 @@ def test_a_dac_that_cancels_the_pump_leaves_a_step_against_its_sign():
     # the DAC's, spread over the high phase, for a quarter on average.
     charge = 10e-15
     residue = np.array([charge * RING, 0.0, 0.0])  # at 1 A, a pulse of 10 fs
-    steps, charges = cancel.window_steps(residue, -residue / RING, FILTER, PERIOD, 1.0, RING, 0.0,
-                                         10e-12)
+    steps, charges = cancel.window_steps(residue, -residue / RING, FILTER, PERIOD,
+                                         cancel.PumpTable.linear(1.0), RING, 0.0, 10e-12)
     c1, c2, r1 = FILTER
     tau = r1 * c1 * c2 / (c1 + c2)
     width = PERIOD / 2 - 10e-12
@@ -324,7 +325,8 @@ def test_the_ring_moves_the_next_edge_by_its_phase_gained_from_vctrl():
     # so the fb edge of cycle 1 comes early by the phase gained over the ring's frequency.
     current, charge = 1.0, 10e-15
     residue = np.array([charge * RING, 0.0])
-    _, charges = cancel.window_steps(residue, np.zeros(2), FILTER, PERIOD, current, RING, KVCO, 0.0)
+    _, charges = cancel.window_steps(residue, np.zeros(2), FILTER, PERIOD,
+                                     cancel.PumpTable.linear(current), RING, KVCO, 0.0)
     c1, c2, r1 = FILTER
     tau = r1 * c1 * c2 / (c1 + c2)
     span = 3 * PERIOD / 4
@@ -335,26 +337,68 @@ def test_the_ring_moves_the_next_edge_by_its_phase_gained_from_vctrl():
 def test_the_loop_holds_a_long_record_and_differs_from_the_open_one():
     rng = np.random.default_rng(7)
     residue = rng.uniform(-0.6, 0.6, 4000)
-    closed, charges = cancel.window_steps(residue, np.zeros(residue.size), FILTER, PERIOD,
-                                          37.5e-6, RING, KVCO, 10e-12)
-    opened, _ = cancel.window_steps(residue, np.zeros(residue.size), FILTER, PERIOD, 37.5e-6,
-                                    RING, 0.0, 10e-12)
+    pump = cancel.PumpTable.linear(37.5e-6)
+    closed, charges = cancel.window_steps(residue, np.zeros(residue.size), FILTER, PERIOD, pump,
+                                          RING, KVCO, 10e-12)
+    opened, _ = cancel.window_steps(residue, np.zeros(residue.size), FILTER, PERIOD, pump, RING,
+                                    0.0, 10e-12)
     assert np.max(np.abs(charges[-1000:])) < 2 * np.max(np.abs(charges[:1000]))
     assert 1e-3 < np.sqrt(np.mean((closed - opened) ** 2) / np.mean(opened ** 2)) < 0.5
+
+
+def test_pump_table_between_and_beyond_its_points_and_its_zero():
+    table = cancel.PumpTable([-150e-12, 10e-12, -20e-12, 151e-12, 149e-12],
+                             [-5.0e-15, 0.6e-15, -0.5e-15, 5.6e-15, 5.4e-15])
+    assert list(table.errors) == pytest.approx([-150e-12, -20e-12, 10e-12, 150e-12])
+    assert table.zero == pytest.approx(-20e-12 + 30e-12 * 0.5 / 1.1)
+    assert table(-5e-12) == pytest.approx(0.05e-15)
+    assert table(300e-12) == pytest.approx(5.5e-15 + 150e-12 * 4.9e-15 / 140e-12)
+    assert table(-300e-12) == pytest.approx(-5.0e-15 - 150e-12 * 4.5e-15 / 130e-12)
+    linear = cancel.PumpTable.linear(37.5e-6, zero=-6e-12)
+    assert linear.zero == pytest.approx(-6e-12)
+    assert linear(94e-12) == pytest.approx(37.5e-6 * 100e-12)
+
+
+@pytest.mark.parametrize("points", [
+    ([0.0], [1e-15]),
+    ([-1e-10, 1e-10], [1e-15, -1e-15]),
+    ([-1e-10, 0.0, 1e-10], [-1e-15, 2e-15, 1e-15]),
+    ([1e-11, 1e-10], [1e-16, 1e-15]),
+    ([-1e-10, math.nan], [-1e-15, 1e-15]),
+    ([-1e-10, 1e-10], [-1e-15]),
+])
+def test_garbled_pump_table_fails(points):
+    with pytest.raises(CancelError):
+        cancel.PumpTable(*points)
+
+
+def test_a_pump_steeper_near_its_zero_gives_small_errors_more_charge():
+    # as the tt fit's pump, about 37.5 uA within 40 ps of its zero and 36.5 uA beyond
+    errors = np.array([-591, -291, -141, -51, -21, -6.2, 4, 9, 13.9, 24, 39, 69, 159, 309, 609]) * 1e-12
+    bent = cancel.PumpTable(errors, 36.5e-6 * (errors + 6.2e-12)
+                            + 1.0e-6 * 30e-12 * np.tanh((errors + 6.2e-12) / 30e-12))
+    straight = cancel.PumpTable.linear(36.5e-6, zero=-6.2e-12)
+    rng = np.random.default_rng(3)
+    residue = rng.uniform(-0.6, 0.6, 2000)
+    charge = {name: cancel.window_steps(residue, np.zeros(residue.size), FILTER, PERIOD, table,
+                                        RING, 0.0, 10e-12)[1]
+              for name, table in (("bent", bent), ("straight", straight))}
+    small = np.abs(residue) < 0.1
+    assert np.all(np.abs(charge["bent"][small]) > np.abs(charge["straight"][small]))
 
 
 @pytest.mark.parametrize("change", ["length", "nan", "current", "start", "long", "filter",
                                     "gain", "ring"])
 def test_garbled_window_input_fails(change):
     residue, dac = np.full(4, 0.2), np.zeros(4)
-    arguments = dict(filter_values=FILTER, period=PERIOD, pump_current=37.5e-6, ring_hz=RING,
-                     kvco=KVCO, dac_start=10e-12)
+    arguments = dict(filter_values=FILTER, period=PERIOD, pump=cancel.PumpTable.linear(37.5e-6),
+                     ring_hz=RING, kvco=KVCO, dac_start=10e-12)
     if change == "length":
         dac = dac[:-1]
     elif change == "nan":
         residue[2] = math.nan
     elif change == "current":
-        arguments["pump_current"] = 0.0
+        arguments["pump"] = 37.5e-6
     elif change == "start":
         arguments["dac_start"] = PERIOD / 2
     elif change == "long":
