@@ -248,15 +248,19 @@ def lms_words(folder, transfer, ring, sensed, cancelling):
     # reference cycle.
     residue = np.concatenate(([0.0, 0.0], model_cancel.residues(words, bits)[:-2] / 1024))
 
+    runs = {}
+
     def steps(word):
-        if word == 0:
-            dac = np.zeros(residue.size)
-        else:
-            if word not in tables:
-                tables[word] = pll_model.cancelled_table(folder, word, signs)
-            dac = transfer.charges(*tables[word][2:])
-        return model_cancel.window_steps(residue, dac, sensed.filter_values, REF_PERIOD, pump,
-                                         ring_hz, kvco, DAC_START)[0]
+        if word not in runs:
+            if word == 0:
+                dac = np.zeros(residue.size)
+            else:
+                if word not in tables:
+                    tables[word] = pll_model.cancelled_table(folder, word, signs)
+                dac = transfer.charges(*tables[word][2:])
+            runs[word] = model_cancel.window_steps(residue, dac, sensed.filter_values, REF_PERIOD,
+                                                   pump, ring_hz, kvco, DAC_START)[0]
+        return runs[word]
 
     off = steps(0)
     calibrations = {}

@@ -90,9 +90,9 @@ Each bench target runs `signoff sim` at `CORNER` (tt unless given; ss_hot, ff_co
 | `make divider` | the divider's ratios from 14 to 19 with mod, swept up in frequency by 20 % and then by 5 % near the limit | 0.8 to 0.9 min | the same, under `divider/` |
 | `make pump` | zero-charge offset, spur and static error under 20 seeds | 1.6 to 1.7 min | the same, under `pump/` |
 | `make cycles` | ten transistor cycles from each side, count, sign and power | 1.9 to 2.3 min | the same, under `cycles/` |
-| `make cancel` | ten spread-mode cycles of the whole transistor core from lock, with the cancellation DAC at its preset gain and with its code at 0, and the residual net charge | 2.4 to 3.1 min | the same, under `cancel/` |
+| `make cancel` | ten spread-mode cycles of the whole transistor core from lock, with the cancellation DAC at the word where the model's sign-sign LMS balances and with its code at 0, and the residual net charge | 2.4 to 3.1 min | the same, under `cancel/` |
 | `make qdac` | the cancellation DAC's INL on the nominal netlist and 20 mismatch seeds at vctrl = vdd/2, and its INL and gain at the control window's edges | 1.3 to 1.4 min | the same, under `qdac/` |
-| `make qsense` | the sense comparator on the loop filter at the five corners, outside signoff: offset, resolution, kick, late weight and power, with 20 mismatch seeds at tt | 0.7 to 1.6 min a corner, 1.6 min more for the seeds (on f98ebad) | `build/qsense/CORNER.log` |
+| `make qsense` | the sense comparator on the loop filter at the five corners, outside signoff: offset, resolution, decisions with the sense clocks 30 ps apart, kick, late weight and power, with 20 mismatch seeds at tt | 0.75 to 1.5 min a corner, 1.5 min more for the seeds (on 3d41d4e, machine shared) | `build/qsense/CORNER.log` |
 | `make model` | block fit, phase margin, bandwidth, jitter, cold start, mode switches and spread | 4.6 to 5.4 min | the same, under `model/` |
 | `make loop` | the whole transistor loop and its comparison with the model | 9.7 to 10.8 min | the same, under `loop/` |
 | `make settle` | the loop bench's settling run on a behavioural ring and divider, for design work | 3.7 min at tt (on 5fbfd89) | `build/runs/settle.CORNER/spec/loop/CORNER/command.log` |

@@ -269,21 +269,22 @@ The figures below are from the qdac bench in the CI run of ffcb605 named under R
 
 ### Sense comparator
 
-The sense comparator (`spice/qsense.sp`, 70 transistors) reads vctrl through a 50 fF input capacitor into three auto-zeroed lvt inverters coupled by 6 fF. A clocked latch compares the last inverter's input with its output, which the zeroing left equal, so the latch's own offset is divided by the whole chain's gain, and a NAND pair keeps the decision on sense_sign while the latch is reset. The latch fires 0.68 to 1.25 ns after sense_compare rises, through an RC delay. Zeroing waits until a pending decision has been taken, so sense_sample and sense_compare can rise together. The comparator has no bias input.
+The sense comparator (`spice/qsense.sp`, 78 transistors) reads vctrl through a 50 fF input capacitor into three auto-zeroed lvt inverters coupled by 6 fF. A clocked latch compares the last inverter's input with its output, which the zeroing left equal, so the latch's own offset is divided by the whole chain's gain, and a NAND pair keeps the decision on sense_sign while the latch is reset. The latch fires 0.68 to 1.25 ns after sense_compare rises, through an RC delay, and resets once both clocks have fallen. Zeroing waits until a pending decision has been taken and until sense_sample has been high for about 0.5 ns, so either clock may lead the other. The check decides every step right with the clocks 30 ps apart either way, against 28.6 ps between the two pins in the routed logic. The comparator has no bias input.
 
-The figures are from `make qsense` on f98ebad (`python3 benches/qsense.py --corner CORNER`, with `--seeds` at tt), which gave the same figures as the same check on c9b443d. It runs the comparator on the real filter at hand corner headers, outside signoff, so no row reads it. Schematic, 1x wire loads.
+The figures are from `make qsense` on 3d41d4e (`python3 benches/qsense.py --corner CORNER`, with `--seeds` at tt). It runs the comparator on the real filter at hand corner headers, outside signoff, so no row reads it. Schematic, 1x wire loads.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| offset (µV) | +0.13 | −3.1 | +18.6 | −4.1 | +14.5 |
-| offset after a rise less after a fall (µV) | −0.4 | 0.0 | −0.5 | −0.7 | −0.1 |
+| offset (µV) | +0.68 | −2.89 | +15.2 | −3.79 | +10.4 |
+| offset after a rise less after a fall (µV) | −0.4 | 0.0 | −0.8 | −0.8 | −0.1 |
 | smallest step decided right (µV) | 20 | 20 | 20 | 20 | 20 |
-| kick on vctrl across a window, across a cycle (µV) | 0.04, 0.13 | 0.34, 0.22 | 0.12, 0.11 | 0.36, 0.24 | 0.33, 0.19 |
-| weight of a step late in the window (%) | 95.4 | 98.6 | 96.8 | 81.4 | 99.8 |
-| input noise σ, estimate (µV rms) | 363 | 435 | 336 | 487 | 292 |
-| power (µW) | 16.2 | 13.7 | 22.6 | 12.9 | 23.5 |
+| wrong decisions with the clocks 30 ps apart either way, of 8 | 0 | 0 | 0 | 0 | 0 |
+| kick on vctrl across a window, across a cycle (µV) | 0.22, 0.15 | 0.43, 0.21 | 0.08, 0.18 | 0.49, 0.25 | 0.17, 0.07 |
+| weight of a step late in the window (%) | 95.2 | 98.5 | 97.4 | 81.6 | 99.8 |
+| input noise σ, estimate (µV rms) | 365.1 | 435.8 | 337.1 | 488.3 | 292.8 |
+| power (µW) | 16.96 | 14.56 | 23.31 | 13.45 | 24.54 |
 
-The noise is an estimate from kT/C of the input capacitor and a `.noise` run of the first stage; no transient noise was simulated. At tt the 20 mismatch seeds put every offset within ±24 µV. vctrl sees the input capacitor while the comparator zeroes and 1.3 to 1.8 fF in hold.
+The noise is an estimate from kT/C of the input capacitor and a `.noise` run of the whole comparator on the filter in hold, its first stage's output referred to vctrl (`benches/sense_noise.py`, which the model and cancel benches run at their own corner; the values are from the cancel bench on ce3e6da); no transient noise was simulated. At tt the 20 mismatch seeds put every offset within ±24 µV. vctrl sees the input capacitor while the comparator zeroes and 1.3 to 1.8 fF in hold.
 
 ### Cancel logic
 
@@ -313,7 +314,7 @@ The LMS settles below the gain that cancels the pump's charge, 0.901 here agains
 
 jitter_spread_cancelled is the spread-mode jitter at 3.875 GHz with the DAC, from the model fitted to the schematic. The model bench runs the qdac decks at the channel's own vctrl, takes the nominal transfer and the seed of worst INL, runs the RTL's codes through the event model and adds jitter_spread's random part in rms. The figure is taken at the gain where the sign-sign LMS balances with the comparator's estimated noise, the worst over the two transfers and both parities of the sensed cycles. Random jitter is an estimate from simulated sensitivities and device noise, and the DAC's own device noise is not in it.
 
-cancel_residual is from the whole transistor core (schematic, 1x wire loads). The cancel bench runs ten spread-mode cycles at 3.875 GHz from lock with the DAC at a preset G and the same ten with its code at 0, and gives the rms of the net charge per cycle with the DAC over that without it. G comes from the pump's measured charge per ring period and the qdac bench's q_lsb, not from the LMS.
+cancel_residual is from the whole transistor core (schematic, 1x wire loads). The cancel bench runs ten spread-mode cycles at 3.875 GHz from lock with the DAC at a preset G and the same ten with its code at 0, and gives the rms of the net charge per cycle with the DAC over that without it. In the CI run of ffcb605 G was the cancelling word, from the pump's measured charge per ring period and the qdac bench's q_lsb. From ce3e6da on it is the word where the model's sign-sign LMS balances on the corner's filter, pump and ring with the comparator's noise, and the bench prints the cancelling word beside it.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
@@ -326,7 +327,9 @@ cancel_residual is from the whole transistor core (schematic, 1x wire loads). Th
 | dac_inl (LSB, at most 1), schematic | 0.621 | 0.595 | 0.658 | 0.595 | 0.649 |
 | cancel_settle (µs, at most 20), RTL | 6.36 | | | | |
 
-Every figure of the table but cancel_settle is from the CI run of ffcb605 named under Results (the model, cancel and qdac benches), with the comparator's noise at the estimate above; cancel_settle is from the logic run on 5362d67 above. In that run the model's own DAC decks, at each channel's vctrl, read a worst INL of 0.449 to 0.627 LSB over 20 seeds. With the first DAC (CI run of 7dab0d8) jitter_spread_cancelled read 2.759 to 3.861 ps and cancel_residual 3.222 to 10.83 %.
+At the LMS balance the cancel bench on ce3e6da read cancel_residual 22.68, 12.91, 20.75, 23.96 and 9.999 % at G of 220, 234, 206, 210 and 229 against cancelling words of 240, 252, 234, 242 and 243 (schematic, at the five corners in the order of the table).
+
+Every figure of the table but cancel_settle is from the CI run of ffcb605 named under Results (the model, cancel and qdac benches), with the comparator's noise at the earlier estimate of 363, 435, 336, 487 and 292 µV; cancel_settle is from the logic run on 5362d67 above. In that run the model's own DAC decks, at each channel's vctrl, read a worst INL of 0.449 to 0.627 LSB over 20 seeds. With the first DAC (CI run of 7dab0d8) jitter_spread_cancelled read 2.759 to 3.861 ps and cancel_residual 3.222 to 10.83 %.
 
 About 1 ps of quantization residual stays even with an ideal DAC at the cancelling gain (0.87 to 1.43 ps over the corners, model), because the ring gains phase from the vctrl step between the pump's pulse at the reference edge and the DAC's pulse over the high phase. The residual stays below the random part at every corner, at most 0.79 of it (ff_cold at the calibrated gain).
 
@@ -334,7 +337,7 @@ In the CI run of ffcb605 the whole transistor loop with the cancel logic frozen 
 
 ### Power
 
-The DAC drew 69.2 µA at tt (about 48 µW) in the cycles bench at code 0 (CI run of 91bf962): its two halves' legs in series through dump, its reference chain and 30 µA in its dump amplifier. The comparator draws 12.9 to 23.5 µW with its clocks running (table above). The cycles bench at tt in the CI run of ffcb605, with the DAC at code 0 and the comparator's clocks still, gave 2.215 mW for the whole core against 2.162 mW in the CI run of de3e266, before the DAC (schematic). The DAC's and comparator's power at the other corners was not read from the core.
+The DAC drew 69.2 µA at tt (about 48 µW) in the cycles bench at code 0 (CI run of 91bf962): its two halves' legs in series through dump, its reference chain and 30 µA in its dump amplifier. The comparator draws 13.5 to 24.5 µW with its clocks running (table above). The cycles bench at tt in the CI run of ffcb605, with the DAC at code 0 and the comparator's clocks still, gave 2.215 mW for the whole core against 2.162 mW in the CI run of de3e266, before the DAC (schematic). The DAC's and comparator's power at the other corners was not read from the core.
 
 ## Results
 

@@ -2001,8 +2001,19 @@ The sense comparator gives the sign of the vctrl step across each hold window fo
 ### Design
 
 - **Stages.** While sample is high each inverter is shorted input to output by its own transmission gate, so Cin stores vctrl less the first trip point and each coupling capacitor the difference of two trip points. When sample falls the switches open in order, about 0.2 ns apart, and a step of vctrl then reaches the latch amplified about 27 times a stage. The latch's inputs are x3 and y3, which the zeroing left equal, so the latch's own offset is divided by the whole chain's gain.
-- **Decision.** compare goes through an RC delay (150 kΩ × rscale, 8 fF × cscale) and a NAND, so the latch fires 0.68 ns (ff_cold), 0.98 ns (tt) and 1.25 ns (ss_hot) after compare rises, once the stages have settled on the last of the window's charge, and resets as soon as compare falls. sign is valid well before the logic reads it 2 ns after compare rises.
-- **Zeroing.** Zeroing starts when sample is high and no decision is pending (compare high with the latch undecided), so the decision is taken first although sample and compare rise together. It stops at once when sample falls.
+- **Decision.** compare goes through an RC delay (150 kΩ × rscale, 8 fF × cscale) to compare_late, and the latch clock is compare_late and (compare or sample), so the latch fires 0.68 ns (ff_cold), 0.99 ns (tt) and 1.25 ns (ss_hot) after compare rises, once the stages have settled on the last of the window's charge. It resets when both compare and sample have fallen, 17 to 29 ps after sample over the corners. sign is valid well before the logic reads it 2 ns after compare rises.
+- **Zeroing.** Zeroing needs sample high, its delayed copy sample_late high (60 kΩ × rscale, 8 fF × cscale, 0.62 ns after sample rises at ss_hot) and no decision pending (compare high with the latch undecided). The decision is therefore taken first whichever of sample and compare rises first, up to a lead of sample of about the delay. Zeroing stops at once when sample falls.
+
+sscg_ctrl drives both sense pins from one flop since its synthesis merged the two equal registers, but each pin has its own buffers. In the routed flow of a0b3b4e (`taskset -c 7 signoff sim signoff/bamspreadclock.toml flow --out build/runs/flow`, read with OpenROAD's `report_checks` to each pin on the final database and its parasitics) the arrivals differ by:
+
+| Corner | Edge | sample (ps) | compare (ps) | sample later by (ps) |
+|---|---|---|---|---|
+| slow, max paths | rise, fall | 2366.82, 2360.18 | 2341.59, 2331.60 | 25.2, 28.6 |
+| slow, min paths | rise, fall | 2310.66, 2305.34 | 2288.67, 2280.18 | 22.0, 25.2 |
+| fast, max paths | rise, fall | 2180.19, 2178.86 | 2167.84, 2165.98 | 12.4, 12.9 |
+| fast, min paths | rise, fall | 2152.23, 2151.26 | 2141.41, 2139.94 | 10.8, 11.3 |
+
+Sample arrives later at both corners and edges. The check takes 30 ps of either sign, the worst skew of 28.6 ps rounded up, since a later layout or a split of the flop can turn the sign.
 
 | Devices | Size | Reason |
 |---|---|---|
@@ -2012,48 +2023,75 @@ The sense comparator gives the sign of the vctrl step across each hold window fo
 | zeroing switches | lvt pairs, 1 fin | their charges of opposite sign partly cancel |
 | Ccouple2, Ccouple3 | 6 fF × cscale | six times the next input's own capacitance, which divides its switch's charge |
 | latch | slvt input pair of 4 fins, lvt tail of 4, slvt cross pair of 2, lvt resets of 1 | headroom at mid supply; the tail is precharged in reset |
+| sample delay | lvt inverters of 1 fin, 60 kΩ × rscale, 8 fF × cscale | far longer than the pins' skew, shorter than the decision delay |
+| zeroing gate's NMOS stack, reset's series PMOS pair | lvt, 2 fins each | the three-high stack and the pair switch as fast as the two-input gates they replace |
 | logic | lvt, 1 fin; the clock and sign drivers 2 | |
 
 ### Check
 
-`make qsense` runs `python3 benches/qsense.py --corner CORNER` at the five corners, with `--seeds` at tt. Each run puts the comparator on the real filter (spice/lpf.sp) with hand corner headers built as benches/osc_extremes.py builds them, so it is not a signoff bench and no row reads it. sample and compare follow the interface's waveform, compare starting low so that the operating point has the latch in reset. A current pulse into vctrl 2 ns after each hold, where the pump's pulse lies, gives the step; its charge is solved from the filter's response so that the step across each window is the target, and a second pulse 1.5 ns after compare rises brings vctrl level with the zero node, so that vctrl stands still from there to the next window's pulse. The step that is judged is the simulated vctrl at compare rising less vctrl at sample falling.
+`make qsense` runs `python3 benches/qsense.py --corner CORNER` at the five corners, with `--seeds` at tt. Each run puts the comparator on the real filter (spice/lpf.sp) with hand corner headers built as benches/osc_extremes.py builds them, so it is not a signoff bench and no row reads it. sample and compare follow the interface's waveform, compare starting low so that the operating point has the latch in reset. A current pulse into vctrl 2 ns after each hold, where the pump's pulse lies, gives the step; its charge is solved from the filter's response so that the step across each window is the target, and a second pulse 1.5 ns after compare rises brings vctrl level with the zero node, so that vctrl stands still from there to the next window's pulse. The step that is judged is the simulated vctrl at compare rising less vctrl at sample falling. `--qsense FILE` runs the same check on another netlist of the comparator.
 
 - **Decisions.** Steps of ±20, 50, 100, 200 and 500 µV and ±2 mV at vctrl = vdd/2, and ±50 µV and ±2 mV at 0.2 V and at vdd − 0.2 V. resolution_uv is the smallest step size decided right from there up.
+- **Skewed clocks.** Two runs with every edge of sample 30 ps ahead of compare's and 30 ps behind it, each a lead-in window and then steps of resolution_uv of both signs in both orders. decisions_wrong_skew counts the wrong ones.
 - **Offset.** The offset is the middle of the largest step decided as a fall and the smallest decided as a rise. Probes around the first estimate follow a lead step of +500 µV and of −500 µV, then a fine run probes each side again at ±2 µV; offset_after_rise_uv and offset_after_fall_uv are the two sides, offset_asymmetry_uv their difference and offset_bracket_uv the larger half width.
 - **Kick.** kick_window_uv and kick_cycle_uv are vctrl's largest move across a hold window and across a whole 8 ns sense cycle in two windows with no step, so they hold only what the comparator does to vctrl.
 - **Late step.** late_weight_pct is the latch input's slope for a step whose pulse ends as compare rises against one at the pump's time, both ±15 µV around the offset.
-- **Mismatch.** At tt, 20 seeds (1 to 20) of delvtrand with sigma 20 mV/sqrt(nfin) on all 70 devices, each seed with steps of ±24 and ±8 µV, so each seed's offset is known to ±8 µV.
+- **Mismatch.** At tt, 20 seeds (1 to 20) of delvtrand with sigma 20 mV/sqrt(nfin) on all 78 devices, each seed with steps of ±24 and ±8 µV, so each seed's offset is known to ±8 µV.
 
 ### Results
 
-Schematic, 1x wire loads, `python3 benches/qsense.py --corner CORNER` (`--seeds` at tt) on c9b443d, with the load of other workers' benches on the machine (load average about 6.5 on 8 cores).
+Schematic, 1x wire loads, `make qsense` on 3d41d4e (run from an export of the commit under build/), and the same check with `--qsense` on the netlist of a0b3b4e, before the skew repair, on the same deck. The machine carried the other workers' benches (load average about 7.5 on 8 cores).
 
-| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+| Figure, 3d41d4e (a0b3b4e) | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| offset (µV) | +0.13 | −3.1 | +18.6 | −4.1 | +14.5 |
-| offset after a rise, after a fall (µV) | −0.06, +0.32 | −3.14, −3.10 | +18.4, +18.9 | −4.5, −3.8 | +14.4, +14.5 |
-| bracket half width (µV) | 2.0 | 3.8 | 1.0 | 3.3 | 3.1 |
-| resolution (µV), wrong decisions | 20, 0 | 20, 0 | 20, 0 | 20, 0 | 20, 0 |
-| kick across a window, a cycle (µV) | 0.04, 0.13 | 0.34, 0.22 | 0.12, 0.11 | 0.36, 0.24 | 0.33, 0.19 |
-| weight of a late step (%) | 95.4 | 98.6 | 96.8 | 81.4 | 99.8 |
-| power (µW) | 16.2 | 13.7 | 22.6 | 12.9 | 23.5 |
+| offset (µV) | +0.68 (+1.07) | −2.89 (−3.15) | +15.2 (+18.6) | −3.79 (−4.18) | +10.4 |
+| offset after a rise, after a fall (µV) | +0.49, +0.87 | −2.92, −2.87 | +14.8, +15.6 | −4.18, −3.41 | +10.3, +10.4 |
+| bracket half width (µV) | 2.0 (1.0) | 3.8 (3.8) | 3.1 (1.0) | 3.4 (3.3) | 2.0 |
+| resolution (µV), wrong decisions | 20, 0 (20, 0) | 20, 0 (20, 0) | 20, 0 (20, 0) | 20, 0 (20, 0) | 20, 0 |
+| wrong decisions with the clocks 30 ps apart, of 8 | 0 (4) | 0 (2) | 0 (4) | 0 (2) | 0 |
+| kick across a window, a cycle (µV) | 0.22, 0.15 (0.02, 0.14) | 0.43, 0.21 (0.32, 0.23) | 0.08, 0.18 (0.13, 0.11) | 0.49, 0.25 (0.34, 0.24) | 0.17, 0.07 |
+| weight of a late step (%) | 95.2 (97.2) | 98.5 (98.6) | 97.4 (96.5) | 81.6 (81.3) | 99.8 |
+| power (µW) | 16.96 (16.21) | 14.56 (13.70) | 23.31 (22.61) | 13.45 (12.89) | 24.54 |
 | kT/C of Cin (µV) | 287 | 303 | 284 | 371 | 232 |
-| CPU (s) | 57 | 76 | 142 | 56 | 50 |
+| CPU (s) | 68 | 76 | 55 | 45 | 92 |
 
-At tt the 20 mismatch seeds put every offset within ±24 µV: 8 seeds within ±8 µV, 8 between +8 and +24 µV and 4 between −24 and −8 µV (mean +3.2 µV and sigma 12.2 µV of the bracket middles, coarse because of the ±8 µV brackets). The seeds took 115 s of CPU. At ff_cold the three runs at 0.2 V, vdd/2 and vdd − 0.2 V each stopped with too small a step near the last decision and were repeated at a 5 ps step, which is why that corner took 142 s. tt, ss_hot_rlow and ff_cold_rhigh ran within 60 s and ss_hot took 76 s. The figures at 0.2 V and vdd − 0.2 V are the same as at vdd/2 to the printed digit, because only the ideal Cin touches vctrl.
+The netlist of a0b3b4e found no operating point at ff_cold_rhigh on this deck (every node NaN after each method of ngspice), so that corner has no figure in brackets; on the deck before the shunt below it read +14.5 µV of offset and 23.5 µW (c9b443d). The offsets moved by 0.3 to 0.4 µV, inside the brackets, and by 3.4 µV at ff_cold, just beyond its bracket of ±3.1 µV, and every step of ±20 µV is decided right. The sample delay and the wider gates cost 0.56 to 0.86 µW. At ff_cold_rhigh the middle run and both window edges stopped once with too small a step near a decision and were repeated at the 5 ps step.
 
-`make qsense` on f98ebad (the same comparator and check) gave every figure again to the printed digit, at a lighter load (load average about 4), in 49 s at tt with 94 s for the seeds, 69 s at ss_hot, 97 s at ff_cold (the same three repeats), 42 s at ss_hot_rlow and 44 s at ff_cold_rhigh.
+With the clocks 30 ps apart the old netlist decided 2 or 4 of the 8 steps wrong at each corner that ran. With sample ahead, stage 1's switch closed before the latch fired and turned −20 µV into rises (tt, ff_cold). With compare ahead, the latch reset while the first switch was still closed, and −20 µV read as rises at all four corners (the same kick reached vctrl through Cin, so those windows' steps read 2 to 3 µV short). Scratch runs of the repaired netlist (the same windows without the lead-in) decided every step right with the clocks 150 and 300 ps apart either way at ss_hot and ff_cold. With sample 300 ps ahead the latch input of the negative steps at ff_cold had turned to +65 mV against −250 mV at 150 ps, so the margin ends not far beyond.
+
+At tt the 20 mismatch seeds put every offset within ±24 µV: 11 seeds within ±8 µV, 6 between +8 and +24 µV and 3 between −24 and −8 µV (mean +2.6 µV and sigma 10.6 µV of the bracket middles, coarse because of the ±8 µV brackets). The seeds took 88 s of CPU.
 
 ### Noise and load
 
-The noise figure is an estimate. We take kT/C of Cin (above) and the first stage's own thermal noise, from a scratch `.noise` deck of the first stage with the second stage as its load, biased at its trip point through 1 GΩ and integrated from 50 MHz to 2 GHz, which the later stages and the decision delay bound. That deck is not committed.
+The noise figure is an estimate from kT/C of Cin and the first stage's own noise; no transient noise is simulated. `benches/sense_noise.py` runs `benches/qsense_noise.sp` at the corner of the bench that calls it: the whole comparator on the filter (spice/lpf.sp) in hold, with both clocks low, every stage held at its trip point through a noiseless 1 GΩ from its output, and a test source between the filter and Cin. The first stage's output noise is integrated from 50 MHz to 2 GHz, which the zeroing and the later stages with the decision delay bound, and referred to vctrl by the stage's gain at 50 MHz, where it is flat. kT/C of Cin comes from the corner's netlist and temperature, and the two add in rms. The same run prints the filter's element values. The model bench takes its σ from there for the calibrated gain, and so does the cancel bench. A run takes 0.1 to 0.3 s of CPU.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| first stage, referred to vctrl (µV rms) | 222 | 312 | 181 | 316 | 178 |
-| total sigma, with kT/C (µV rms) | 363 | 435 | 336 | 487 | 292 |
+| first stage, referred to vctrl (µV rms) | 225.7 | 313.6 | 182.0 | 317.8 | 179.1 |
+| the same, earlier scratch deck | 222 | 312 | 181 | 316 | 178 |
+| gain of stage 1 at 50 MHz | 26.07 | 20.02 | 27.09 | 19.81 | 27.49 |
+| total σ, with kT/C (µV rms) | 365.1 | 435.8 | 337.1 | 488.3 | 292.8 |
+| the same, earlier scratch deck (the model's former table) | 363 | 435 | 336 | 487 | 292 |
 
-The event model should take a decision as sign(Δvctrl + n) with n of 0.36 mV sigma at tt and up to 0.49 mV at ss_hot_rlow. vctrl sees Cin (50 fF × cscale) while the comparator zeroes and 1.3 to 1.8 fF in hold (Cin in series with x1's own capacitance, from the same scratch deck at 100 MHz).
+The deck's values lie 0.5 to 1.7 % above the scratch deck's in the first stage and 0.2 to 0.6 % above in the total, which is what the method leaves open: the scratch deck had the second stage alone as its load, and this one every switch and the latch, and its gain taken at 10 MHz in place of 50 MHz moves the figure by 0.3 %. The filter's R1 adds 16 µV at tt at the first stage's output referred to vctrl, 0.5 µV in rms. The values are those of the cancel bench runs on ce3e6da named under Cancellation DAC on the core, and at tt of the model bench below as well; scratch runs of the same deck on the netlist of a0b3b4e gave the same digits, since the repair left the first stage alone.
+
+vctrl sees Cin (50 fF × cscale) while the comparator zeroes and 1.3 to 1.8 fF in hold (Cin in series with x1's own capacitance, from the earlier scratch deck at 100 MHz).
+
+`signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model.tt` on 3d41d4e ran to its last figure with σ = 365.1 µV from the deck (0.3 s of its 414 s of CPU), and jitter_spread_cancelled read 3.258 ps, as in the CI run of ffcb605 with the table's 363 µV (model figure). The nominal DAC's calibrated word was 228 in both parities against a cancelling word of 246 (0.927).
+
+**Corner outside the five.** The model bench stopped with KeyError at any other corner while σ came from a table by corner name. We ran its command (`python3 benches/pll_model.py model`, taskset to one core) by hand on 3d41d4e at tt with rscale = cscale = 0.8, with SIGNOFF_HEADER a header in build/hand_corner/tt_rc0.8 written as signoff writes one (TT models, 25 °C, vdd 0.7 V, both scales 0.8, 1x wires), SIGNOFF_NETLIST the cells netlist of the tt run above, and SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _SEED, _RSCALE and _CSCALE set as signoff sets them. It ran to its last figure and exited 0 (model figures, 330 s of CPU):
+
+| Figure | tt, R and C 20 % low |
+|---|---|
+| comparator σ (µV rms): first stage, kT/C of 40 fF | 393.5: 227.9, 320.8 |
+| jitter_integer_ps, estimate | 2.413 |
+| jitter_spread_ps | 8.138 |
+| jitter_spread_cancelled_ps (worst of the nominal DAC and seed 3, both parities) | 3.068 |
+| calibrated over cancelling word, nominal DAC, even and odd | 217 and 216 of 245 (0.886, 0.882) |
+| phase_margin_deg | 52.31 |
+| bandwidth_min_mhz, bandwidth_max_mhz | 7.226, 11.89 |
+| spread_pct | 0.5002 |
+| lock_time_us, mode_switch_slips | 10.37, 0 |
 
 ### Findings for the calibration
 
@@ -2068,13 +2106,18 @@ The event model should take a decision as sign(Δvctrl + n) with n of 0.36 mV si
 - **Slow stages.** rvt stages 2 and 3 (gain near 40) weighted a step at the end of the window 70 % of one at the pump's time. lvt stages give 81 to 99.8 %, at about 4 µW more at tt.
 - **No operating point at −40 °C.** With vntol at 1 nV, and with the latch's tail floating in reset, Newton found no operating point at ff_cold. The deck keeps the default vntol and reltol at 1e-5, the tail is precharged in reset, and the latch starts in reset (compare low at the operating point), with zeroing allowed whenever compare is low.
 - **The check's own.** Without the share pulse, vctrl's relaxation through R1 after a ±500 µV lead step read as up to 30 µV of asymmetry at tt. The share pulse sits 1.5 ns after compare rises, right after the latest decision, so that the zeroing has 2 ns to settle on its move before the next hold. The latch input at the clock edge disagreed in sign with the decision by up to 60 mV near the offset, and an interpolation on it put the offset 9 µV from the decisions' bracket at tt, so the offset is the bracket's middle.
+- **Sample ahead of compare.** Zeroing started when sample was high with no decision pending, and compare low was read as no decision pending, so a sample 30 ps ahead closed the first switch before the latch fired and the decision inverted (tt, ff_cold). A gate on compare_late cannot tell this case from the zeroed start that every deck's operating point takes (sample high, compare low), because all inputs stand at the same levels in both. A delayed copy of sample can, so zeroing now also waits for sample_late.
+- **Compare ahead of sample.** The latch reset on compare's fall, and with compare 30 ps ahead the reset reached x1 through the three stages while the first switch was still closing: x1 moved by 0.37 mV at tt instead of 0.01 mV and −20 µV steps read as rises at all four corners that ran. The reset now waits for both clocks to fall.
+- **Slow zeroing gate.** With one-fin devices the three-high stack started the zeroing 56 ps later and the third switch closed 100 ps later at ss_hot than before, and the offset after a rise moved 9 µV from that after a fall there (5 µV with two fins in the stack alone). Two fins in the stack and in the reset's series pair put the timing back (at ss_hot the zeroing about 16 ps and the reset 4 ps later than in a0b3b4e) and the asymmetry at ss_hot back to −0.04 µV.
+- **No operating point under mismatch.** With the repaired netlist, seeds 13 and 16 at tt ended every method of ngspice's operating point with every node NaN. 1 TΩ on every node got past seed 13 only, and 100 GΩ past both, so the deck carries rshunt=1e11, which moves x1 by about 0.3 µV in a hold. The netlist of a0b3b4e has no operating point at ff_cold_rhigh with it.
+- **First window in the skewed runs.** In the first cut of the check at ff_cold the first window after the operating point read a step of +19.8 µV as a fall in both skewed runs, so those runs now open with a lead-in window that is not judged, as the middle run does.
 
 ### Not done
 
 - Transient noise was not simulated; the noise figure is the estimate above.
-- Only the tt corner has mismatch seeds, and each seed's offset is known to ±8 µV.
-- The comparator has not run in the core or beside the DAC; the kick was read on the filter alone.
-- Power is 13 to 23 µW, over the few µW aimed at, for the settling speed above.
+- Only the tt corner has mismatch seeds, and each seed's offset is known to ±8 µV. The skewed clocks were run on the nominal netlist only.
+- The comparator has not run beside the DAC outside the cancel bench; the kick was read on the filter alone.
+- Power is 13 to 25 µW, over the few µW aimed at, for the settling speed above.
 
 ## Cancellation DAC on the core
 
@@ -2101,12 +2144,13 @@ The sense clocks start with sample high and compare low wherever they run, which
 - **Lock.** The RTL's own bits (`model_dsm` through `rtl_bits`) give the phase walk S at each fb edge, and the loop in lock centres S on its mean over 256 divisions. The reference then starts where e_k of fb edge i is e0 + T_vco (S[i] − mean), which puts cycle i at its quantization alone. The run's mod bits are checked against the RTL's, and a difference fails the bench.
 - **Preclocking.** The cancel logic takes two falling edges of ref from a capture to a code, and from reset the modulator puts the first fb edge about a period late in lock. `cancel_logic.sp` therefore clocks the logic alone with 16 fb edges 50 ps apart, each between two falling edges of ref, before the core's first cycle, while ref is low and the DAC idle, and keeps the core's fb from the logic until they end. The last preclocking bit, read on mod before the core's first fb edge, checks the count of the wrapper's reset edges.
 - **Charge.** The net charge of a cycle is the sum of the currents of every capacitor of the filter, integrated by the trapezoid rule from a quarter period before its ref edge to three quarters after it, which holds the pump pulse and the DAC pulse. The DAC's own charge comes from Vdac_out over the same window.
-- **Gain.** Q_period is the slope of net charge against e_k over the ten cycles without the DAC, times the ring period measured over them. q_lsb is the slope of the qdac bench's transfer of the nominal netlist (one operating point and one transient, `qdac.transfer` with no seeds). G is `gain_word(cancelling_gain(Q_period, 16 q_lsb))` of `model/cancel.py`.
+- **Cancelling gain.** Q_period is the slope of net charge against e_k over the ten cycles without the DAC, times the ring period measured over them. q_lsb is the slope of the qdac bench's transfer of the nominal netlist (one operating point and one transient, `qdac.transfer` with no seeds). The cancelling word is `gain_word(cancelling_gain(Q_period, 16 q_lsb))` of `model/cancel.py`, printed as cancelling_word.
+- **Gain of the run.** The run with the DAC takes the word where the model's sign-sign LMS balances (gain_word). `lms_words` runs the RTL's codes over the model bench's spread triangle at a frozen word, puts each window's pump charge (from s~ two divisions back) and the DAC's charge (the nominal transfer) into a linear loop of the corner's filter and the ring, and hands the vctrl steps of the DAC off and of the last word to `calibrated_gain` with σ from the comparator's noise deck, from the cancelling word on until a word repeats, as the model bench's calibration does. The filter's values come from the noise deck's own print, and the ring's gain and frequency and the pump's charge against e_k from the bench's runs: the offset search's two points near zero and the ten cycles without the DAC (`window_steps` and `PumpTable` in `model/cancel.py`). Of the two parities the run takes the word farther from the cancelling one, which leaves the more charge.
 - **Sense.** The comparator holds across every other cycle from cycle 1 on. Its decision, read at the next ref edge, is printed against the sign of the cycle's net charge (sense_agree_with and sense_agree_without, which no row reads). A decision within a quarter supply of mid-rail counts as undecided and does not agree.
 
-The tests (`tests/test_cancel.py`) cover the walk, the lock offset and the start with known answers, the residual of synthetic pump and DAC pulses (0.75 of the pump's charge reads 25 %, 1.5 reads 50 % and a DAC of the wrong sign 200 %), the gain and residual of the recorded case `tests/cases/cancel_charges.txt`, the code and sense readers, and missing or garbled inputs.
+The tests (`tests/test_cancel.py`, and `tests/test_model_cancel.py` for the window steps and the pump table) cover the balance at the cancelling word on a filter that does not relax and below it on the loop filter, the parity picked in either order, the filter's response to each pulse against qsense's closed form, the ring's phase carried to the next edge, the walk, the lock offset and the start with known answers, the residual of synthetic pump and DAC pulses (0.75 of the pump's charge reads 25 %, 1.5 reads 50 % and a DAC of the wrong sign 200 %), the gain and residual of the recorded case `tests/cases/cancel_charges.txt`, the code and sense readers, and missing or garbled inputs.
 
-### Results
+### Results at the cancelling gain
 
 Schematic, 1x wire loads, `signoff sim signoff/bamspreadclock.toml cancel --corner CORNER --out build/runs/cancel_CORNER` on 8465f36, at a load average of 1 to 7 on 8 cores shared with other benches.
 
@@ -2138,6 +2182,35 @@ In the CI run of ffcb605, with the present DAC (shared firing lines, dump at vct
 | CPU (s), all | 161 | 143 | 184 | 145 | 187 |
 
 ss_hot moved from 3.222 % to 12.9 %, the other corners by at most 1.1 points. At ss_hot the DAC's source legs whose bits are low put 0.096 fC into vctrl at every firing of their half and the sink legs 0.012 fC (qdac bench), a charge that follows the sign of the code and that no gain takes out; why ss_hot read so little with the first DAC was not looked into.
+
+### At the gain where the LMS balances
+
+Schematic, 1x wire loads, `taskset -c 7 signoff sim signoff/bamspreadclock.toml cancel --corner CORNER --out build/runs/cancel2.CORNER` on ce3e6da, one corner at a time, with other workers' benches on the machine (load average 2 to 7.5 on 8 cores).
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| band, e0 (ps) | 5, −6.267 | 5, −9.203 | 6, −4.877 | 10, −8.364 | 2, −4.456 |
+| q_lsb (fC), Q_period (fC) | 0.6135, 9.208 | 0.4582, 7.216 | 0.8105, 11.87 | 0.7776, 11.78 | 0.5033, 7.643 |
+| comparator σ from the noise deck (µV rms) | 365.1 | 435.8 | 337.1 | 488.3 | 292.8 |
+| cancelling word | 240 | 252 | 234 | 242 | 243 |
+| balance of the LMS, even and odd cycles (words) | 220.00, 219.87 | 233.69, 233.67 | 206.45, 206.06 | 209.81, 210.95 | 227.10, 227.37 |
+| G of the run (over the cancelling word) | 220 (0.917) | 234 (0.929) | 206 (0.880) | 210 (0.868) | 229 (0.942) |
+| the model bench's calibrated over cancelling word, nominal DAC (CI run of ffcb605) | 0.927 | 0.949 | 0.872 to 0.877 | 0.880 | 0.939 to 0.943 |
+| rms without and with the DAC (fC) | 3.329, 0.755 | 2.577, 0.3328 | 4.36, 0.9047 | 4.262, 1.021 | 2.749, 0.2749 |
+| residual_pct (cancel_residual, at most 25) | 22.68 | 12.91 | 20.75 | 23.96 | 9.999 |
+| the same at the cancelling word, CI run of ffcb605 | 10.37 | 12.9 | 8.193 | 11.72 | 10.78 |
+| sense decisions agreeing, without / with the DAC (share) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| CPU (s), core runs / all the simulators | 209 / 235 | 166 / 198 | 249 / 273 | 169 / 195 | 234 / 260 |
+
+cancel_residual is met at every corner, with 1.0 to 4.3 points to spare at tt, ff_cold and ss_hot_rlow. The balance lies 8 to 13 % below the cancelling word there, so the ten cycles' codes for s~ of ±0.5 ring period are 6 where the cancelling word gives 7 and 8, and each of those cycles keeps about a fifth of its charge. The residual moves in steps of a code: at tt the first cut's word of 217 gave the same 22.68 % as 220. At ss_hot and ff_cold_rhigh the codes stay at 7, and the residual (12.91 and 10.00 %) is about that of the cancelling word (12.9 and 10.78 %).
+
+The bench's balance lies 0.010 below the model bench's ratio at tt, 0.020 at ss_hot and 0.012 at ss_hot_rlow, and 0.003 to 0.008 above it at ff_cold. The model bench's event model, run by hand on its tt fit with an ideal DAC of the same 16-code charge (9.8325 fC) and σ = 365.1 µV, balanced at 229 and 228 of 246 with its measured pump table and at 224 with a straight pump of the same chord, and this bench's linear loop on the same fit gave 224 with the straight pump and 228 with the fit's table. The loop and the filter are therefore the model's, and what is left is the pump's bend near zero, which this bench reads at four points where the model bench reads fifteen.
+
+The added parts cost about 2.7 s a corner: the noise deck 0.1 to 0.2 s, the RTL at two to four words about 1.1 s and the balance's own Python 1.3 s (a scratch run of `lms_words` at tt). The core runs are the decks of ffcb605. The totals above are 34 to 48 % over the CI run of ffcb605 (161, 143, 184, 145, 187 s), because the machine was shared: a0b3b4e's bench at tt, run in the same hour from an export of that commit, took 181 s in its core runs and 202 s in all, and the same core runs at tt took 179 s on 3d41d4e and 209 s on ce3e6da an hour apart. Against the CI run the bench therefore needs about 2 % more, which was not measured alone.
+
+### Gain the LMS cannot resolve
+
+At a fixed fraction of exactly one half the modulator settles into 1100, so s~ is 0 in every even division and no sensed window of that parity votes. `calibrated_gain` then returns the preset word (256 by default, the logic's reset value, or the preset it is given) with resolved False, and prints that it holds the preset on stderr; it raised 'settles at a limit' before. Its result unpacks as (gain, word) as before, so the model bench's calibration reads it unchanged. A drift that stays 0 at both limits is held the same way, and a drift of one sign at both limits still fails. The tests hold a record of the even cycles of one half (held at 256 and at a preset of 240, with the stderr line), its odd cycles (resolved), still steps, and a preset outside 128 to 384.
 
 ### Loop bench with the DAC
 
@@ -2207,6 +2280,7 @@ The cancel bench spends about nine tenths of its CPU in its two core runs of 41 
 
 ### Design failures
 
+- **Straight pump in the balance.** With the pump taken as the slope of the ten cycles (runs on 3d41d4e, `--out build/runs/cancel.CORNER`), the balance came out at 217 at tt (0.904 of the cancelling word) and 232 at ss_hot (0.921), about 5 and 7 words below what the model bench's ratios give. Its pump is steeper within a few tens of ps of zero, which the windows of small s~ carry. The table from the offset search's points and the cycles put it at 220 and 234.
 - **Comparator without an operating point.** With its clocks tied low the first cut of qsense gave Newton no operating point in the core (tt), and its later cut none with both clocks high. The decks now start it zeroed (sample high, compare low), and tie both low where it is still.
 - **First zeroing.** Started in hold, the comparator's first zeroing put 8 fC into vctrl in cycle 1 of the cancel bench. Fix as above.
 - **Unknown codes.** With one reset edge the wrapper left reset at Icarus's first value of fb, before any falling edge of ref, so the logic's registers on clk_ref stayed unknown and the code pins sat at mid-rail. The reset now spans the first preclocking edges, which include a falling edge of ref.
@@ -2215,7 +2289,8 @@ The cancel bench spends about nine tenths of its CPU in its two core runs of 41 
 
 ### Not done
 
-- The cancel bench's CPU and the loop bench's were over their budgets in the runs above; in the CI run of ffcb605 both are within them (CI run time).
+- The cancel bench's CPU and the loop bench's were over their budgets in the runs above; in the CI run of ffcb605 both are within them (CI run time). The bench at the LMS balance was not run alone on the machine.
+- The balance of the cancel bench reads the pump's bend at four points only; a charge table like the model bench's would cost a pump deck of about 15 s a corner.
 - cosim_bits of the loop bench still predicts four reset edges, where the run with the cancel logic shows three, so the loop's agreement window is found on bits one edge out (the bench says so); the agreement replays the run's own bits.
 - No doubled-wire run and no mismatch seed were made with the DAC on the core.
 
