@@ -2079,7 +2079,7 @@ vctrl sees Cin (50 fF × cscale) while the comparator zeroes and 1.3 to 1.8 fF i
 
 `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model.tt` on 3d41d4e ran to its last figure with σ = 365.1 µV from the deck (0.3 s of its 414 s of CPU), and jitter_spread_cancelled read 3.258 ps, as in the CI run of ffcb605 with the table's 363 µV (model figure). The nominal DAC's calibrated word was 228 in both parities against a cancelling word of 246 (0.927).
 
-**Corner outside the five.** The model bench stopped with KeyError at any other corner while σ came from a table by corner name. We ran its command (`python3 benches/pll_model.py model`, taskset to one core) by hand on 3d41d4e at tt with rscale = cscale = 0.8, with SIGNOFF_HEADER a header in build/hand_corner/tt_rc0.8 written as signoff writes one (TT models, 25 °C, vdd 0.7 V, both scales 0.8, 1x wires), SIGNOFF_NETLIST the cells netlist of the tt run above, and SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _SEED, _RSCALE and _CSCALE set as signoff sets them. It ran to its last figure and exited 0 (model figures, 330 s of CPU):
+**Corner outside the five.** The model bench stopped with KeyError at any other corner while σ came from a table by corner name. We ran its command (`python3 benches/pll_model.py model`, taskset to one core) by hand on 3d41d4e (the worktree then held the pump table of ce3e6da, which the model bench does not call) at tt with rscale = cscale = 0.8, with SIGNOFF_HEADER a header in build/hand_corner/tt_rc0.8 written as signoff writes one (TT models, 25 °C, vdd 0.7 V, both scales 0.8, 1x wires), SIGNOFF_NETLIST the cells netlist of the tt run above, and SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _SEED, _RSCALE and _CSCALE set as signoff sets them. It ran to its last figure and exited 0 (model figures, 330 s of CPU):
 
 | Figure | tt, R and C 20 % low |
 |---|---|
@@ -2206,7 +2206,7 @@ cancel_residual is met at every corner, with 1.0 to 4.3 points to spare at tt, f
 
 The bench's balance lies 0.010 below the model bench's ratio at tt, 0.020 at ss_hot and 0.012 at ss_hot_rlow, and 0.003 to 0.008 above it at ff_cold. The model bench's event model, run by hand on its tt fit with an ideal DAC of the same 16-code charge (9.8325 fC) and σ = 365.1 µV, balanced at 229 and 228 of 246 with its measured pump table and at 224 with a straight pump of the same chord, and this bench's linear loop on the same fit gave 224 with the straight pump and 228 with the fit's table. The loop and the filter are therefore the model's, and what is left is the pump's bend near zero, which this bench reads at four points where the model bench reads fifteen.
 
-The added parts cost about 2.7 s a corner: the noise deck 0.1 to 0.2 s, the RTL at two to four words about 1.1 s and the balance's own Python 1.3 s (a scratch run of `lms_words` at tt). The core runs are the decks of ffcb605. The totals above are 34 to 48 % over the CI run of ffcb605 (161, 143, 184, 145, 187 s), because the machine was shared: a0b3b4e's bench at tt, run in the same hour from an export of that commit, took 181 s in its core runs and 202 s in all, and the same core runs at tt took 179 s on 3d41d4e and 209 s on ce3e6da an hour apart. Against the CI run the bench therefore needs about 2 % more, which was not measured alone.
+The added parts cost about 2.7 s a corner: the noise deck 0.1 to 0.2 s, the RTL at two to four words about 1.1 s and the balance's own Python 1.3 s (a scratch run of `lms_words` at tt on f788108, which keeps each word's steps once computed and otherwise gives the same words). The core runs are the decks of ffcb605. The totals above are 34 to 48 % over the CI run of ffcb605 (161, 143, 184, 145, 187 s), because the machine was shared: a0b3b4e's bench at tt, run in the same hour from an export of that commit, took 181 s in its core runs and 202 s in all, and the same core runs at tt took 179 s on 3d41d4e and 209 s on ce3e6da an hour apart. Against the CI run the bench therefore needs about 2 % more, which was not measured alone.
 
 ### Gain the LMS cannot resolve
 
