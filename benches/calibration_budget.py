@@ -41,18 +41,23 @@ def read_run(folder):
 
 def trim_ratios(record):
     """For each netlist (None for the nominal) the pump's current at a code over its current at
-    code 40, from the nominal's table and the netlist's legs."""
+    code 40, from the nominal's table, the netlist's legs and its correction at its end codes.
+    Beyond a seed's end codes its correction holds at its last value."""
     nominal = record["nominal"]
     table = {int(code): value for code, value in nominal["table"].items()}
 
-    def ratio_of(legs):
+    def ratio_of(legs, correction=None):
+        if correction:
+            points = sorted((int(key), value) for key, value in correction.items())
+            correction = {0: points[0][1], calibration.TOP: points[-1][1], **dict(points)}
+
         def ratio(code):
-            return calibration.pump_at({0: 1.0}, table, legs, nominal["legs"], 0, code)
+            return calibration.pump_at({0: 1.0}, table, legs, nominal["legs"], 0, code, correction)
         return ratio
     ratios = {None: ratio_of(nominal["legs"])}
     for seed, data in record["seeds"].items():
         if seed != "nominal":
-            ratios[int(seed)] = ratio_of(data["pump"]["legs"])
+            ratios[int(seed)] = ratio_of(data["pump"]["legs"], data["pump"].get("correction"))
     return ratios
 
 

@@ -63,85 +63,79 @@ Btrim6 trim6 0 V = {vdd} * (floor((v(trim) + 0.25) / 64) - 2 * floor((v(trim) + 
 .options noopiter gminfactor=2
 
 .control
-* first_code and last_code (icp), table_code (the pump code of the table over trims) and
-* table_step (its trim step, or 0 for no table)
+* first_code and last_code (icp), whole (1 to run every pump code at trim 40, the trim's legs and
+* ical), table_code (the pump code of the table), table_count and table_trims (the trims of the
+* table, ending with a copy of the last, because ngspice cannot index a vector of one)
 .include model_pump_codes_list.sp
 set numdgt=12
 let first = 2 * first_code
 let last = 2 * last_code + 1
 
 * UP AND DN CURRENT AT EACH PUMP CODE, TRIM 40
-dc vcode $&first $&last 1
-let current = i(vical)[0]
-echo "ical $&current"
-let at = 0
-while at < last - first + 1
-  let icp = floor((first + at) / 2)
-  let current = i(vsense)[at]
-  let unit_current = i(viu)[at]
-  echo "pump code $&icp trim 40 up $&current unit $&unit_current"
-  let current = i(vsense)[at + 1]
-  let unit_current = i(viu)[at + 1]
-  echo "pump code $&icp trim 40 dn $&current unit $&unit_current"
-  let at = at + 2
-end
-setplot const
-destroy all
-
-* TABLE OVER TRIMS
-* Pump code table_code at trims 0, table_step, ... up to 120, then at 127. Every sweep ends with
-* destroy all, so that the loop's own vectors stay in the constants plot.
-if table_step > 0
-  let top = 120 - (120 % table_step)
-  let table_first = 2 * table_code
-  let table_last = 2 * table_code + 1
-  dc vcode $&table_first $&table_last 1 vtrim 0 $&top $&table_step
-  let row = 0
-  while row < top / table_step + 1
-    let trim = row * table_step
-    let current = i(vsense)[2 * row]
-    let unit_current = i(viu)[2 * row]
-    echo "table trim $&trim up $&current unit $&unit_current"
-    let current = i(vsense)[2 * row + 1]
-    let unit_current = i(viu)[2 * row + 1]
-    echo "table trim $&trim dn $&current unit $&unit_current"
-    let row = row + 1
+* Every sweep ends with destroy all, so that the loop's own vectors stay in the constants plot.
+if whole > 0
+  dc vcode $&first $&last 1
+  let current = i(vical)[0]
+  echo "ical $&current"
+  let at = 0
+  while at < last - first + 1
+    let icp = floor((first + at) / 2)
+    let current = i(vsense)[at]
+    let unit_current = i(viu)[at]
+    echo "pump code $&icp trim 40 up $&current unit $&unit_current"
+    let current = i(vsense)[at + 1]
+    let unit_current = i(viu)[at + 1]
+    echo "pump code $&icp trim 40 dn $&current unit $&unit_current"
+    let at = at + 2
   end
   setplot const
   destroy all
-  alter vtrim dc = 127
+end
+
+* TABLE OVER TRIMS
+* Pump code table_code at each trim of table_trims, one sweep of its two directions a trim. The
+* trim's own name is a node's, whose vector a dc plot holds.
+let table_first = 2 * table_code
+let table_last = 2 * table_code + 1
+let row = 0
+while row < table_count
+  let code_now = table_trims[row]
+  alter vtrim dc = code_now
   dc vcode $&table_first $&table_last 1
   let current = i(vsense)[0]
   let unit_current = i(viu)[0]
-  echo "table trim 127 up $&current unit $&unit_current"
+  echo "table trim $&code_now up $&current unit $&unit_current"
   let current = i(vsense)[1]
   let unit_current = i(viu)[1]
-  echo "table trim 127 dn $&current unit $&unit_current"
+  echo "table trim $&code_now dn $&current unit $&unit_current"
   setplot const
   destroy all
+  let row = row + 1
 end
 
 * TRIM LEGS
 * Every leg on, each read through its meter in the bias block (cells.sp), pump code first_code
 * up.
-alter vcode dc = first
-alter vtrim dc = 127
-op
-let current = i(v.xbias.vmeter_unit)
-echo "leg unit $&current"
-let current = i(v.xbias.vmeter_trim0)
-echo "leg trim0 $&current"
-let current = i(v.xbias.vmeter_trim1)
-echo "leg trim1 $&current"
-let current = i(v.xbias.vmeter_trim2)
-echo "leg trim2 $&current"
-let current = i(v.xbias.vmeter_trim3)
-echo "leg trim3 $&current"
-let current = i(v.xbias.vmeter_trim4)
-echo "leg trim4 $&current"
-let current = i(v.xbias.vmeter_trim5)
-echo "leg trim5 $&current"
-let current = i(v.xbias.vmeter_trim6)
-echo "leg trim6 $&current"
+if whole > 0
+  alter vcode dc = first
+  alter vtrim dc = 127
+  op
+  let current = i(v.xbias.vmeter_unit)
+  echo "leg unit $&current"
+  let current = i(v.xbias.vmeter_trim0)
+  echo "leg trim0 $&current"
+  let current = i(v.xbias.vmeter_trim1)
+  echo "leg trim1 $&current"
+  let current = i(v.xbias.vmeter_trim2)
+  echo "leg trim2 $&current"
+  let current = i(v.xbias.vmeter_trim3)
+  echo "leg trim3 $&current"
+  let current = i(v.xbias.vmeter_trim4)
+  echo "leg trim4 $&current"
+  let current = i(v.xbias.vmeter_trim5)
+  echo "leg trim5 $&current"
+  let current = i(v.xbias.vmeter_trim6)
+  echo "leg trim6 $&current"
+end
 .endc
 .end

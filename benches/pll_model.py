@@ -134,7 +134,10 @@ PUMP_LINE = re.compile(r"^(?:pump code (\S+)|table) trim (\S+) (up|dn) (\S+) uni
 LEG_LINE = re.compile(r"^leg (\S+) (\S+)\s*$", re.MULTILINE)
 LEVEL_LINE = re.compile(r"^level (low|high) (\S+)\s*$", re.MULTILINE)
 TRIM_LEGS = ("unit",) + tuple(f"trim{bit}" for bit in range(7))
-TABLE_STEP = 8  # trim codes between the points of the nominal netlist's table over the trim
+# Every new trim code costs a gmin stepping of the pump deck, so the nominal netlist's table
+# over the trim takes every 8th code, within 0.12 % of all 128 on a line between them at tt.
+NOMINAL_TABLE = tuple(range(0, 121, 8)) + (127,)
+
 
 # LOOP COMPARISON
 RING_GAIN_DELTA = 0.025  # V either side of the run's start
@@ -865,30 +868,24 @@ def single_pole(frequency, impedance):
 
 # PUMP AT ITS CODES AND TRIMS
 
-def read_pump_codes(log, codes, table_code=None):
-    """From the lines of the codes deck: the pump current (the mean of up and dn) at each of
-    codes with trim BASE, the unit current there, the table at table_code over the trim where
-    one was asked for, each trim leg's current and ical."""
+def read_pump_codes(log, codes, table=(), whole=True):
+    """From the lines of the codes deck: with whole, the pump current (the mean of up and dn) at
+    each of codes with trim BASE, the unit current there, each trim leg's current and ical; and
+    the table's current at each of its trims."""
     rows = {}
     for icp_text, trim_text, direction, current_text, unit_text in PUMP_LINE.findall(log):
-        if not icp_text:
-            if table_code is None:
-                raise BenchError("the pump deck printed a table that was not asked for")
-            icp_text = f"table {table_code}"
         try:
-            icp = int(icp_text.split()[-1])
-            key = (f"table {icp}" if icp_text.startswith("table") else icp,
-                   int(float(trim_text)), direction)
+            key = ("table" if not icp_text else int(float(icp_text)), int(float(trim_text)),
+                   direction)
             values = (float(current_text), float(unit_text))
         except ValueError as error:
             raise BenchError(f"unreadable pump line for code {icp_text}: {error}") from error
         if key in rows:
             raise BenchError(f"the pump deck printed code {key[0]} trim {key[1]} {key[2]} twice")
         rows[key] = values
-    table_trims = (list(range(0, 121, TABLE_STEP)) + [calibration.TOP]
-                   if table_code is not None else [])
-    wanted = {(int(code), calibration.BASE) for code in codes}
-    wanted |= {(f"table {table_code}", trim) for trim in table_trims}
+    wanted = {("table", int(trim)) for trim in table}
+    if whole:
+        wanted |= {(int(code), calibration.BASE) for code in codes}
     found = {(icp, trim) for icp, trim, _ in rows}
     if found != wanted or len(rows) != 2 * len(wanted):
         raise BenchError(f"the pump deck printed {sorted(found, key=str)} in {len(rows)} lines, "
@@ -904,6 +901,7 @@ def read_pump_codes(log, codes, table_code=None):
                              f"{dn!r} A does not sink")
         currents[(icp, trim)] = (up - dn) / 2
         units[(icp, trim)] = (unit_up + unit_dn) / 2 / DELIVERED_UNITS
+    result = {"table": {int(trim): currents[("table", int(trim))] for trim in table} or None}
     legs = {}
     for name, text in LEG_LINE.findall(log):
         if name in legs or name not in TRIM_LEGS:
@@ -912,9 +910,13 @@ def read_pump_codes(log, codes, table_code=None):
             legs[name] = float(text)
         except ValueError as error:
             raise BenchError(f"unreadable current of leg {name}") from error
+    found_ical = re.findall(r"^ical (\S+)\s*$", log, re.MULTILINE)
+    if not whole:
+        if legs or found_ical:
+            raise BenchError("the pump deck printed the legs or ical where it ran the table only")
+        return result
     if set(legs) != set(TRIM_LEGS) or not all(math.isfinite(v) and v > 0 for v in legs.values()):
         raise BenchError(f"the trim's legs read {legs}, not a positive current for each")
-    found_ical = re.findall(r"^ical (\S+)\s*$", log, re.MULTILINE)
     try:
         ical = float(found_ical[0]) if len(found_ical) == 1 else math.nan
     except ValueError:
@@ -922,28 +924,35 @@ def read_pump_codes(log, codes, table_code=None):
     if not (math.isfinite(ical) and ical > 0):
         raise BenchError(f"the pump deck printed {len(found_ical)} lines of ical, not one "
                          "positive current")
-    return {"pump": {int(code): currents[(int(code), calibration.BASE)] for code in codes},
-            "unit": {int(code): units[(int(code), calibration.BASE)] for code in codes},
-            "table": ({trim: currents[(f"table {table_code}", trim)] for trim in table_trims}
-                      if table_code is not None else None),
-            "legs": legs, "ical": ical}
+    return dict(result, pump={int(code): currents[(int(code), calibration.BASE)] for code in codes},
+                unit={int(code): units[(int(code), calibration.BASE)] for code in codes},
+                legs=legs, ical=ical)
 
 
-def pump_trims(corner, folder, ledger, codes, table_code=None, netlist=None):
+def pump_trims(corner, folder, ledger, codes, table_code=None, netlist=None, table=(),
+               whole=True):
     """The pump deck at the corner for the nominal netlist or a seed's, with the trim's meters
-    in the bias block: read_pump_codes of its log."""
+    in the bias block: read_pump_codes of its log. With whole the deck runs every pump code at
+    trim BASE, the legs and ical; table_code, where given, runs at each trim of table."""
     codes = sorted(int(code) for code in codes)
     if codes != list(range(codes[0], codes[-1] + 1)):
         raise BenchError(f"pump codes {codes} are not a run of whole numbers")
+    table = sorted({int(trim) for trim in table})
+    if table and table_code is None:
+        raise BenchError("a table over the trim needs its pump code")
     text = corner.netlist.read_text() if netlist is None else netlist
+    # The vector ends with a copy of its last value, because ngspice cannot index a vector of one.
+    padded = table + table[-1:] if table else [calibration.BASE, calibration.BASE]
     lines = [f"let first_code = {codes[0]}", f"let last_code = {codes[-1]}",
+             f"let whole = {int(whole)}",
              f"let table_code = {codes[0] if table_code is None else int(table_code)}",
-             f"let table_step = {0 if table_code is None else TABLE_STEP}", ""]
+             f"let table_count = {len(table)}",
+             "compose table_trims values " + " ".join(str(trim) for trim in padded), ""]
     with ledger.part("pump at its codes and trims"):
         result = simulate(corner, folder, "model_pump_codes",
                           {"model_pump_codes_list.sp": "\n".join(lines)},
                           netlist=blocks.metered_bias(text, TRIM_LEGS))
-    return read_pump_codes(result.log, codes, table_code)
+    return read_pump_codes(result.log, codes, table, whole)
 
 
 def measured_trim(table):
@@ -1063,7 +1072,8 @@ def scale_rows(rows, pump, nominal, table_code):
 
         def scale(code):
             current = calibration.pump_at(pump["pump"], nominal["table"], pump["legs"],
-                                          nominal["legs"], point.icp, code)
+                                          nominal["legs"], point.icp, code,
+                                          pump.get("correction"))
             return loop.gain * current / base * ideal * loop.kvco / point.frequency
         row["before"] = scale(calibration.BASE)
         row["after"] = [scale(code) for code in row["codes"]]
@@ -1144,6 +1154,22 @@ def print_calibrated(figures):
         ngspice.figure(name, figures[name])
 
 
+def stopped_early(found, limits):
+    """Where the nominal netlist's calibrated bandwidths (extremes) already miss the calibrated
+    rows' limits (Hz), prints its phase margin and bandwidths and says so, since the seeds can
+    only widen the range. Returns whether it stopped."""
+    low, high = limits
+    if low <= found["least"][0] and found["most"][0] <= high:
+        return False
+    print(f"the nominal netlist's calibrated bandwidth, {found['least'][0] / 1e6:.3f} to "
+          f"{found['most'][0] / 1e6:.3f} MHz, already lies outside {low / 1e6:g} to "
+          f"{high / 1e6:g} MHz, so the bench stops before the seeds, the kicks, the noise deck, "
+          "the cancellation and the cold starts; the phase margin and bandwidths printed are the "
+          "nominal netlist's alone", file=sys.stderr)
+    print_calibrated(judged_figures(found))
+    return True
+
+
 def judged_figures(found):
     return {"phase_margin_deg": found["margin"][0], "bandwidth_min_mhz": found["least"][0] / 1e6,
             "bandwidth_max_mhz": found["most"][0] / 1e6}
@@ -1177,24 +1203,42 @@ def seed_runs(corner, folder, ledger, fit, plan, first, levels, nominal_pump, co
     with ledger.part("calibration"):
         results, _ = rtl.trim_codes(trim_cases(rows), folder / "trim")
         apply_codes(rows, results)
-        for seed in SEEDS:
-            scale_rows([row for row in rows if row["seed"] == seed], data[seed]["pump"],
-                       nominal_pump, table_code)
+    # Each seed's pump at its lowest and highest code, at the table's pump code, sets a
+    # correction of its estimate between them.
+    for seed in SEEDS:
+        netlist, _ = mismatch_netlist(text, MISMATCH_CELLS, seed)
+        mine = [row for row in rows if row["seed"] == seed]
+        used = [code for row in mine for code in row["codes"]]
+        ends = sorted({min(used), max(used)} - {calibration.BASE})
+        pump = data[seed]["pump"]
+        if ends:
+            ends_run = pump_trims(corner, folder / f"seed_{seed:02d}" / "ends", ledger, codes,
+                                  table_code, netlist, table=ends, whole=False)
+            pump["correction"] = {calibration.BASE: 1.0, **{
+                code: ends_run["table"][code] / calibration.pump_at(
+                    pump["pump"], nominal_pump["table"], pump["legs"], nominal_pump["legs"],
+                    table_code, code) for code in ends}}
+        with ledger.part("calibration"):
+            scale_rows(mine, pump, nominal_pump, table_code)
     print(f"mismatch: delvtrand on {len(draws)} devices of {', '.join(MISMATCH_CELLS)}, sigma "
           f"{SIGMA_ONE_FIN * 1e3:.0f} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}; ring at band "
           f"{band} at the levels, its ratios read at {at:.4f} V", file=sys.stderr)
     print("  seed  pump at trim 40 over nominal, codes " + " ".join(f"{code:d}" for code in codes)
-          + "  ical   ring at lock  local gain  secant   D        codes", file=sys.stderr)
+          + "  ical   ring at lock  local gain  secant   D        codes     estimate "
+          "corrected", file=sys.stderr)
     for seed in SEEDS:
         pump, ratios = data[seed]["pump"], data[seed]["ratios"]
         mine = [row for row in rows if row["seed"] == seed]
         used = [code for row in mine for code in row["codes"]]
         counts = [d for row in mine for d in row["d"]]
+        correction = pump.get("correction") or {}
         print(f"  {seed:4d}  " + " ".join(f"{pump['pump'][code] / nominal_pump['pump'][code]:.4f}"
                                           for code in codes)
               + f"  {pump['ical'] / nominal_pump['ical']:.4f}  {ratios['offset']:12.4f}  "
               f"{ratios['local']:10.4f}  {ratios['secant']:.4f}  {min(counts)} to {max(counts)}"
-              f"  {min(used)} to {max(used)}", file=sys.stderr)
+              f"  {min(used)} to {max(used)}  " + ", ".join(
+                  f"{100 * (value - 1):+.2f} % at {code}" for code, value in correction.items()
+                  if code != calibration.BASE), file=sys.stderr)
     return rows, {"nominal": {"ring": nominal_run}, **data}
 
 
@@ -1550,7 +1594,8 @@ def model_bench():
     levels = level_source_run(corner, folder / "levels", ledger)
     table_code = plan[TABLE_POINT]["point"].icp
     codes = sorted({entry["point"].icp for entry in plan.values()})
-    nominal_pump = pump_trims(corner, folder / "pump" / "codes", ledger, codes, table_code)
+    nominal_pump = pump_trims(corner, folder / "pump" / "codes", ledger, codes, table_code,
+                              table=NOMINAL_TABLE)
     transfer = measured_trim(nominal_pump["table"])
     provisional = dataclasses.replace(provisional, vmid=levels["mid"], delta_v=levels["delta_v"],
                                       tau_cal=levels["tau"], trim_ratio=transfer,
@@ -1620,14 +1665,7 @@ def model_bench():
             entry = plan[row["name"]]
             entry.update(vctrl=row["vctrl"], trim=row["codes"][0],
                          loop=dataclasses.replace(entry["loop"], gain=row["trimmed_gain"]))
-        low_limit, high_limit = calibrated_limits()
-        if nominal_found["least"][0] < low_limit or nominal_found["most"][0] > high_limit:
-            print(f"the nominal netlist's calibrated bandwidth already lies outside "
-                  f"{low_limit / 1e6:g} to {high_limit / 1e6:g} MHz, so the bench stops before the "
-                  "seeds, the kicks, the noise deck, the cancellation and the cold starts; the "
-                  "phase margin and bandwidths printed are the nominal netlist's alone",
-                  file=sys.stderr)
-            print_calibrated(judged_figures(nominal_found))
+        if stopped_early(nominal_found, calibrated_limits()):
             ledger.report(folder)
             return 0
 
@@ -2077,7 +2115,12 @@ def _microseconds(value):
 
 
 def describe_start(result):
-    return (f"band {result.get('band')}, release {_microseconds(result.get('release_s'))}, "
+    calibration_run = result.get("calibration") or {}
+    return (f"band {result.get('band')}, search from "
+            f"{_microseconds(result.get('search_start_s'))}, calibration from "
+            f"{_microseconds(result.get('calibration_start_s'))}, trim {result.get('trim')} "
+            f"(D {calibration_run.get('difference')}), release "
+            f"{_microseconds(result.get('release_s'))}, "
             f"settled {_microseconds(result.get('settle_time_s'))}, lock "
             f"{_microseconds(result.get('lock_asserted_s'))}, cal_fail {result.get('cal_fail')}, "
             f"{result.get('slips')} slips, {result.get('cpu_s', 0.0):.1f} s CPU")
@@ -2453,9 +2496,6 @@ def transistor_trim(corner, folder, ledger, fit, plan):
         raise BenchError("the levels deck did not print its three levels") from error
     if len(mids) != 1 or not levels[0] < levels[1] < levels[2]:
         raise BenchError(f"the levels {levels} V do not rise from cal_low to cal_high")
-    pump = pump_trims(corner, folder / "pump", ledger, [point.icp], point.icp)
-    fit = dataclasses.replace(fit, trim_ratio=measured_trim(pump["table"]),
-                              trim_fit=calibration.BASE)
     with ledger.part("trim, ring at the levels"):
         voltages, frequencies = level_ring(corner, folder / "ring", ledger, band, levels,
                                            entry["frequency"])
@@ -2463,12 +2503,15 @@ def transistor_trim(corner, folder, ledger, fit, plan):
                                           point.target / F_REF)[0]
     code, limit, d = rtl.trim_code(low, high, point.nint,
                                    calibration.LOGIC_KINDS[point.kind], folder / "icarus")
+    pump = pump_trims(corner, folder / "pump", ledger, [point.icp], point.icp,
+                      table=(calibration.BASE, code), whole=False)
+    share = pump["table"][code] / pump["table"][calibration.BASE]
     print(f"trim: levels {levels[0]:.4f} and {levels[2]:.4f} V, ring at band {band} "
           f"{frequencies[0] / 1e9:.4f} and {frequencies[-1] / 1e9:.4f} GHz in hold, counts {low} and "
           f"{high} over {calibration.WINDOW} cycles at {point.target / F_REF:.4f}, D {d}, gain_trim "
-          f"code {code}" + (" (clamped)" if limit else "") + f", the pump's measured t "
-          f"{fit.trim_scale(code):.4f}", file=sys.stderr)
-    return code, agreement.with_offset(fit, 0.0, fit.trim_scale(code))
+          f"code {code}" + (" (clamped)" if limit else "") + f", the pump's current there "
+          f"{share:.4f} of code {calibration.BASE}'s", file=sys.stderr)
+    return code, agreement.with_offset(fit, 0.0, share)
 
 
 def loop_bench(settling=False):

@@ -282,12 +282,23 @@ def table_ratio(table, code):
     return float(np.interp(code, codes, values)) / table[BASE]
 
 
-def pump_at(pump, table, legs, nominal_legs, icp, code):
+def pump_at(pump, table, legs, nominal_legs, icp, code, correction=None):
     """A netlist's pump current (A) at pump code icp and trim code: its own current at icp and
     BASE, times the nominal netlist's table ratio at code, times its legs' sum at code over the
-    nominal's, taken against the same at BASE. The nominal netlist passes its own legs."""
+    nominal's, taken against the same at BASE. The nominal netlist passes its own legs.
+    correction maps trim codes to a measured share of this estimate, read on a line between
+    them, and must span code."""
     if icp not in pump:
         raise CalibrationError(f"no pump current at code {icp}")
     legs_ratio = ((leg_sum(legs, code) / leg_sum(nominal_legs, code))
                   / (leg_sum(legs, BASE) / leg_sum(nominal_legs, BASE)))
-    return _positive(f"pump at code {icp}", pump[icp]) * table_ratio(table, code) * legs_ratio
+    share = 1.0
+    if correction:
+        points = sorted((int(key), _positive("correction", value))
+                        for key, value in correction.items())
+        if not points[0][0] <= code <= points[-1][0]:
+            raise CalibrationError(f"the correction over codes {points[0][0]} to "
+                                   f"{points[-1][0]} does not reach {code}")
+        share = float(np.interp(code, *zip(*points)))
+    return (_positive(f"pump at code {icp}", pump[icp]) * table_ratio(table, code) * legs_ratio
+            * share)

@@ -542,3 +542,13 @@ def test_a_stop_before_the_drift_leaves_the_drift_unrun(monkeypatch):
     calls.clear()
     pll_model.block_fit(corner, Path("unused"), pll_model.Ledger(), "test")
     assert calls == ["first", "fine", "pump dc", "pump", "drift", "fit"]
+
+
+def test_a_cold_start_is_described_step_by_step():
+    text = pll_model.describe_start({
+        "band": 5, "search_start_s": 0.62e-6, "calibration_start_s": 3.51e-6, "trim": 29,
+        "calibration": {"difference": 109}, "release_s": 10.9e-6, "settle_time_s": 11.06e-6,
+        "lock_asserted_s": 15.27e-6, "cal_fail": False, "slips": 0, "cpu_s": 1.1})
+    assert text.startswith("band 5, search from 0.620 us, calibration from 3.510 us, trim 29 "
+                           "(D 109), release 10.900 us, settled 11.060 us, lock 15.270 us")
+    assert "calibration from none" in pll_model.describe_start({"band": 5})

@@ -275,3 +275,17 @@ def test_a_seed_pump_follows_its_own_legs_against_the_nominal():
     assert calibration.pump_at({11: 46e-6}, table, seed_legs, LEGS, 11, 40) == pytest.approx(46e-6)
     with pytest.raises(CalibrationError):
         calibration.pump_at(pump, table, LEGS, LEGS, 12, 40)
+
+
+def test_a_correction_is_read_on_a_line_between_its_codes():
+    table = {0: 20e-6, 40: 40e-6, 80: 56e-6}
+    pump = {11: 44e-6}
+    correction = {"12": 1.02, 40: 1.0, 68: 0.99}
+    plain = calibration.pump_at(pump, table, LEGS, LEGS, 11, 26)
+    assert calibration.pump_at(pump, table, LEGS, LEGS, 11, 26, correction) == pytest.approx(
+        plain * 1.01)
+    assert calibration.pump_at(pump, table, LEGS, LEGS, 11, 68, correction) == pytest.approx(
+        calibration.pump_at(pump, table, LEGS, LEGS, 11, 68) * 0.99)
+    for code in (11, 69):
+        with pytest.raises(CalibrationError):
+            calibration.pump_at(pump, table, LEGS, LEGS, 11, code, correction)

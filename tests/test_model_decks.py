@@ -197,7 +197,8 @@ def drivers(tmp_path, corner):
             corner, tmp_path / "noise", ledger, noise_channels(), "spread 3.875 GHz top",
             {"vbias": 0.328643, "xbias.start": 0.0018617}),
         "model_pump_codes": lambda: pll_model.pump_trims(corner, tmp_path / "codes", ledger,
-                                                         [10, 11, 12, 13, 14], 11),
+                                                         [10, 11, 12, 13, 14], 11,
+                                                         table=pll_model.NOMINAL_TABLE),
     }
 
 
@@ -281,7 +282,8 @@ def test_seed_runs_take_the_seed_netlist_in_place_of_the_corner_cells(tmp_path, 
     written = (tmp_path / "codes" / "cells.sp").read_text()
     assert written.startswith("* seed 3\n") and "Vmeter_trim6 trim6_meter iu 0" in written
     assert (tmp_path / "codes" / "model_pump_codes_list.sp").read_text().splitlines() == [
-        "let first_code = 10", "let last_code = 11", "let table_code = 10", "let table_step = 0"]
+        "let first_code = 10", "let last_code = 11", "let whole = 1", "let table_code = 10",
+        "let table_count = 0", "compose table_trims values 40 40"]
     with pytest.raises(Stop):
         pll_model.level_ring(corner, tmp_path / "ring", ledger, 9, (0.28, 0.35, 0.42), 3.875e9,
                              netlist=seed_text)

@@ -21,24 +21,27 @@ def point(name="spread 3.875 GHz top"):
     return next(item for item in channels.points() if item.name == name)
 
 
-def code_log(table=False, legs=LEGS):
-    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 25.000000", "ical 1.9992E-05"]
-    for code, current in ((10, 40e-6), (11, 44e-6)):
-        lines += [f"pump code {code} trim 40 up {current * 1.003:.6e} unit 2.0e-05",
-                  f"pump code {code} trim 40 dn {-current * 0.997:.6e} unit 2.0e-05"]
-    if table:
-        for trim in list(range(0, 121, pll_model.TABLE_STEP)) + [127]:
-            current = 44e-6 * (40 + trim) / 80
-            lines += [f"table trim {trim} up {current:.6e} unit 2.0e-05",
-                      f"table trim {trim} dn {-current:.6e} unit 2.0e-05"]
-    lines += [f"leg {name} {value:.6e}" for name, value in legs.items()]
+def code_log(table=(), legs=LEGS, whole=True):
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 25.000000"]
+    if whole:
+        lines.append("ical 1.9992E-05")
+        for code, current in ((10, 40e-6), (11, 44e-6)):
+            lines += [f"pump code {code} trim 40 up {current * 1.003:.6e} unit 2.0e-05",
+                      f"pump code {code} trim 40 dn {-current * 0.997:.6e} unit 2.0e-05"]
+    for trim in table:
+        current = 44e-6 * (40 + trim) / 80
+        lines += [f"table trim {trim} up {current:.6e} unit 2.0e-05",
+                  f"table trim {trim} dn {-current:.6e} unit 2.0e-05"]
+    if whole:
+        lines += [f"leg {name} {value:.6e}" for name, value in legs.items()]
     return "\n".join(lines) + "\n"
 
 
 # PUMP AT ITS CODES AND TRIMS
 
 def test_the_pump_log_gives_each_code_the_table_the_legs_and_ical():
-    found = pll_model.read_pump_codes(code_log(table=True), CODES, 11)
+    found = pll_model.read_pump_codes(code_log(pll_model.NOMINAL_TABLE), CODES,
+                                      pll_model.NOMINAL_TABLE)
     assert found["pump"] == pytest.approx({10: 40e-6, 11: 44e-6})
     assert found["unit"] == pytest.approx({10: 2.5e-6, 11: 2.5e-6})
     assert found["table"][40] == pytest.approx(44e-6)
@@ -48,8 +51,9 @@ def test_the_pump_log_gives_each_code_the_table_the_legs_and_ical():
     trim = pll_model.measured_trim(found["table"])
     assert trim[40] == 1.0 and trim[120] == pytest.approx(2.0)
     assert trim[3] == pytest.approx(43 / 80)
-    seed = pll_model.read_pump_codes(code_log(), CODES)
-    assert seed["table"] is None
+    assert pll_model.read_pump_codes(code_log(), CODES)["table"] is None
+    ends = pll_model.read_pump_codes(code_log((12, 60), whole=False), CODES, (12, 60), whole=False)
+    assert ends == {"table": pytest.approx({12: 44e-6 * 52 / 80, 60: 44e-6 * 100 / 80})}
 
 
 @pytest.mark.parametrize("log", [
@@ -60,7 +64,7 @@ def test_the_pump_log_gives_each_code_the_table_the_legs_and_ical():
     code_log() + "ical 2e-05\n",
     code_log().replace("leg trim6", "leg trim7"),
     code_log().replace("leg unit 9.800000e-06", "leg unit nan"),
-    code_log(table=True),
+    code_log((0, 8)),
     code_log().replace("up 4.4132", "up 4.4l32"),
     "",
 ])
@@ -69,12 +73,14 @@ def test_a_missing_or_garbled_pump_line_fails(log):
         pll_model.read_pump_codes(log, CODES)
 
 
-def test_a_table_asked_for_must_be_printed_whole():
-    log = code_log(table=True).replace("table trim 64 dn", "table trim 65 dn")
+def test_a_table_asked_for_must_be_printed_whole_and_alone():
+    log = code_log((0, 8, 16)).replace("table trim 8 dn", "table trim 9 dn")
     with pytest.raises(pll_model.BenchError):
-        pll_model.read_pump_codes(log, CODES, 11)
+        pll_model.read_pump_codes(log, CODES, (0, 8, 16))
     with pytest.raises(pll_model.BenchError):
-        pll_model.read_pump_codes(code_log(), CODES, 11)
+        pll_model.read_pump_codes(code_log(), CODES, (0, 8))
+    with pytest.raises(pll_model.BenchError):
+        pll_model.read_pump_codes(code_log((0, 8)), CODES, (0, 8), whole=False)
 
 
 def test_meters_go_between_iu_and_every_leg_of_the_bias_block():
@@ -255,3 +261,59 @@ def test_the_level_source_gives_the_slowest_step_as_tau_cal(tmp_path, monkeypatc
         assert found["tau"] == pytest.approx(expected, rel=0.03)
         assert (found["low"], found["mid"], found["high"]) == (0.275, 0.35, 0.425)
         assert found["delta_v"] == 0.075
+
+
+def test_the_bench_stops_early_only_where_the_nominal_misses(capsys):
+    rows = [row_of("a", 9.0, [7.0, 7.5]), row_of("b", 11.0, [8.0, 9.5])]
+    found = pll_model.extremes(rows, Family())
+    assert not pll_model.stopped_early(found, (6e6, 10e6))
+    assert capsys.readouterr().out == ""
+    for limits in ((7.2e6, 10e6), (6e6, 9.4e6)):
+        assert pll_model.stopped_early(found, limits)
+        captured = capsys.readouterr()
+        assert captured.out.splitlines() == ["phase_margin_deg = 50.5", "bandwidth_min_mhz = 7",
+                                             "bandwidth_max_mhz = 9.5"]
+        assert "the bench stops before the seeds" in captured.err
+
+
+# THE LOOP BENCH'S TRIM
+
+def test_the_loop_takes_the_code_of_the_transistor_ring_counts(tmp_path, monkeypatch):
+    from model import rtl
+    fit = Fit.synthetic()
+    plan = pll_model.plan_points(np.array([fit.frequency(band, fit.vmid) for band in range(16)]))
+    log = "level mid 3.503e-01\nlevel low 2.754e-01\nlevel high 4.253e-01\n"
+    monkeypatch.setattr(pll_model, "simulate",
+                        lambda *args, **kwargs: type("Result", (), {"log": log})())
+    asked = {}
+
+    def pump(*args, table=(), whole=True, **kwargs):
+        asked.update(table=table, whole=whole)
+        return {"table": {trim: 44e-6 * (40 + trim) / 80 * (1.02 if trim != 40 else 1.0)
+                          for trim in table}}
+    monkeypatch.setattr(pll_model, "pump_trims", pump)
+    # 3.9 and 4.3 GHz at the search ratio 15.46 count 645 and 711 over 640 cycles; the pump
+    # deck then runs the loop's code beside code 40
+    monkeypatch.setattr(pll_model, "level_ring", lambda corner, folder, ledger, band, levels, hz: (
+        list(levels), [3.9e9, 4.1e9, 4.3e9]))
+    code, trimmed = pll_model.transistor_trim(None, tmp_path, pll_model.Ledger(), fit, plan)
+    ratio = 3.875e9 * 0.9975 / 250e6
+    low, high = math.floor(3.9e9 * 640 / (ratio * 250e6)), math.floor(4.3e9 * 640 / (ratio * 250e6))
+    assert (low, high) == (645, 711)
+    _, constants = rtl.trim_codes([(low, high, 15, "spread")], tmp_path / "check")
+    assert code == rtl.trim_arithmetic(low, high, 15, constants["spread"])[0]
+    assert asked == {"table": (40, code), "whole": False}
+    assert trimmed.i_unit == pytest.approx(fit.i_unit * 1.02 * (40 + code) / 80)
+    assert trimmed.trim_scale(trimmed.trim_fit) == 1.0
+    monkeypatch.setattr(pll_model, "simulate", lambda *args, **kwargs: type(
+        "Result", (), {"log": log.replace("level low 2.754e-01\n", "")})())
+    with pytest.raises(pll_model.BenchError):
+        pll_model.transistor_trim(None, tmp_path, pll_model.Ledger(), fit, plan)
+
+
+def test_the_levels_deck_holds_the_level_source_bench_circuit():
+    levels = (ROOT / "benches" / "model_levels.sp").read_text().splitlines()
+    bench = (ROOT / "benches" / "vcal.sp").read_text().splitlines()
+    for name in ("Xbias ", "Nunit_load ", "Runit_load ", "Namp_load ", "Xlpf "):
+        assert [line for line in levels if line.startswith(name)] == [
+            line for line in bench if line.startswith(name)]
