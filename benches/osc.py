@@ -15,6 +15,11 @@ BANDS = 16
 WINDOW_EDGE = 0.2  # V, the control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 EDGE = 10e-12  # s, band and vctrl steps
 MIN_CYCLES = 4
+# The clock at the spine must come within this share of vdd of both rails in every window, and
+# no gap between its rising edges, or between a window's ends and its first and last edges, may
+# exceed GAP periods.
+SWING = 0.1
+GAP = 1.5
 # The period of a settled ring drifts far less than this between the two halves of a window.
 DRIFT = 2e-3
 MISMATCH_CELLS = ("bias", "vco")
@@ -86,7 +91,7 @@ FIRST_GROUPS = ((0, "top"),), ((BANDS - 1, "bottom"), (BANDS - 1, "top"))
 TABLE_GROUPS = (range(BANDS - 2, 11, -1), range(11, 7, -1), range(7, 3, -1), range(3, -1, -1))
 # The ring's held node at the start, and the state it gives the stage outputs and the tap, as a
 # starting guess of the operating point where Newton fails without one.
-RING_START = {"xvco.n2": "vdd", "xvco.n3": 0.0, "xvco.tap": "vdd", "out": 0.0}
+RING_START = {"xvco.n2": "vdd", "xvco.n3": 0.0, "xvco.tap": 0.0, "xvco.drive": "vdd", "out": 0.0}
 # A run that starts in another band than the saved operating point given as its guess found no
 # operating point without gmin stepping, 0.7 to 1.8 thousand Newton iterations and 1.6 to 3.4 s
 # a run (table runs at tt and ff_cold). With the band's bits and capacitor nodes set in the
@@ -133,6 +138,32 @@ def frequency(time, voltage, level, start=0.0, stop=np.inf):
     if abs(late / early - 1.0) > DRIFT:
         raise MeasurementError(f"period drifts by {100 * (late / early - 1):.2f} % over the record")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def clock_frequency(time, voltage, vdd, start=0.0, stop=np.inf):
+    """Mean frequency of the buffered clock from start to stop, read at vdd/2.
+
+    Fails unless the clock swings from within SWING * vdd of vss to within SWING * vdd of vdd
+    in the window and runs through all of it, so that a buffer that is dead, toggles short of
+    the rails or stops inside the window gives no frequency."""
+    time, voltage = (vector(name, values) for name, values in (("time", time), ("clock", voltage)))
+    if time.size != voltage.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time and clock differ in length or time does not rise")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples from {start:.4g} s to {stop:.4g} s")
+    low, high = voltage[inside].min(), voltage[inside].max()
+    if low > SWING * vdd or high < (1 - SWING) * vdd:
+        raise MeasurementError(f"no full-swing clock from {start:.4g} s to {stop:.4g} s: it spans "
+                               f"{low:.3f} to {high:.3f} V at vdd {vdd:.3f} V")
+    result = frequency(time, voltage, vdd / 2, start, stop)
+    edges = crossings(time, voltage, vdd / 2)
+    edges = edges[(edges >= start) & (edges <= min(stop, time[-1]))]
+    gaps = np.concatenate(([edges[0] - start], np.diff(edges), [min(stop, time[-1]) - edges[-1]]))
+    if gaps.max() * result > GAP:
+        raise MeasurementError(f"the clock stops or skips from {start:.4g} s to {stop:.4g} s: a gap of "
+                               f"{gaps.max() * result:.2f} periods")
+    return result
 
 
 def mean_power(time, current, vdd, start, stop):
@@ -346,7 +377,7 @@ def measure(corner, runs, step=STEP, folder=None, netlist=None, start=START):
     result = ngspice.run(DECK, folder, "osc")
     raw = result.raw()
     starts, ends = windows(runs, start)
-    frequencies = [frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)
+    frequencies = [clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end)
                    for start, end in zip(starts, ends)]
     powers = [mean_power(raw["time"], raw["i(vdd)"], corner.vdd, start, end) for start, end in zip(starts, ends)]
     return np.array(frequencies), np.array(powers), result.cpu_seconds
@@ -415,7 +446,7 @@ def measure_runs(corner, folder, runs, slow, fast, margin, netlist=None, guesses
             notes.append(f"operating point from the guess {tried[-1]} after {', '.join(tried[:-1])}")
         raw = result.raw()
         try:
-            frequencies = np.array([frequency(raw["time"], raw["v(out)"], corner.vdd / 2, start, end)
+            frequencies = np.array([clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end)
                                     for start, end in zip(plan.starts, plan.ends)])
         except MeasurementError as error:
             if attempt + 1 == ATTEMPTS:

@@ -1,4 +1,4 @@
-* bamspreadclock osc: ring fed by the bias block, loaded by the clock buffer and the divider
+* bamspreadclock osc: ring fed by the bias block, loaded by the clock buffer and the divider, read at the spine
 .param vdd=0.7 rscale=1 cscale=1 step=2p stop=20n vbot_start=0.33
 * corner header, cells, and Vctrl, Vband0 to Vband3, the stop time of the segments and vbot's
 * level at the start, written next to this deck by benches/osc.py
@@ -44,7 +44,7 @@ Xdiv out vss vss vdd vss divider_pd divided vdd vss div
 if $&capture
   save all
 else
-  save v(out) i(vdd)
+  save v(spine) i(vdd)
 end
 run
 write osc.raw

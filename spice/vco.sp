@@ -96,12 +96,22 @@ Ncap3_3 vss cap3_3 vss vss nmos_slvt l=40n nfin=1856 asej={1856*1.458e-15} adej=
 Rbleed3_3 cap3_3 vss {75k*rscale}
 
 * OUTPUT
-* The tap sees the ring's swing from vbot to vdd. A weak rvt NMOS against a strong PMOS puts its
-* threshold high enough that vbot (up to 0.38 V at ff_cold_rhigh) reads as a low.
-Ntap_p tap n3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ light load on n3
-Ntap_n tap n3 vss vss nmos_rvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
-Nout_p out tap vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6} $ drives clkbuf and div
-Nout_n out tap vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
+* The tap senses n3 as a stage of the ring does, with an NMOS on vbot and a PMOS on vdd, so that
+* their currents balance near the middle of the swing from vbot to vdd at every corner. One
+* mirror turns each current onto tap, so tap swings from vss to vdd and each of its edges passes
+* one mirror, which keeps the ring's duty cycle. Nsense_n returns its current to vbot and so takes
+* a little of the sinks' current from the ring.
+Nsense_n up_mirror n3 vbot vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ light load on n3
+Nsense_p down_mirror n3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+* slvt diodes leave Nsense_n some drain voltage where vdd - vbot is only 0.26 V (ff, 125 C)
+Nup_diode up_mirror up_mirror vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nup tap up_mirror vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ twice the sensed current
+Ndown_diode down_mirror down_mirror vss vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Ndown tap down_mirror vss vss nmos_slvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
+Nbuffer_p drive tap vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nbuffer_n drive tap vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+Nout_p out drive vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6} $ drives clkbuf and div
+Nout_n out drive vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 
 * WIRE LOADS
 Cw_vctrl vctrl vss {wload}
@@ -118,6 +128,9 @@ Cw_n1 n1 vss {wload}
 Cw_n2 n2 vss {wload}
 Cw_n3 n3 vss {wload}
 Cw_tap tap vss {wload}
+Cw_up_mirror up_mirror vss {wload}
+Cw_down_mirror down_mirror vss {wload}
+Cw_drive drive vss {wload}
 Cw_tune_p tune_p vss {wload}
 Cw_tune_x tune_x vss {wload}
 Cw_tune_n tune_n vss {wload}

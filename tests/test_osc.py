@@ -69,6 +69,79 @@ def test_garbled_waveform_fails(time, voltage):
         osc.frequency(time, voltage, 0.35)
 
 
+# CLOCK AT THE SPINE
+
+def clock(time, frequency, low, high, edge=0.08):
+    """A clock from low to high with edges of the given share of its period."""
+    phase = (time * frequency) % 1.0
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - 0.5) / edge, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+def test_full_swing_clock_gives_its_frequency():
+    time = uneven_time(4e-9, 2e-12, seed=11)
+    spine = clock(time, 3.6e9, 0.0, 0.735)
+    assert osc.clock_frequency(time, spine, 0.735, 0.5e-9, 3.5e-9) == pytest.approx(3.6e9, rel=1e-3)
+    assert osc.clock_frequency(time, spine, 0.735, 0.5e-9, 3.5e-9) != pytest.approx(7.2e9, rel=0.1)
+
+
+def test_dead_buffer_behind_a_ring_output_that_crosses_vdd_half_fails():
+    # band 6 at 0.2 V at ff, 0.735 V, 125 C, R and C high on the former tap: the ring's output
+    # swung from 0.215 V to vdd, and the spine from 0.499 V to vdd, never below vdd/2
+    time = uneven_time(4e-9, 2e-12, seed=12)
+    ring = clock(time, 2.72e9, 0.215, 0.736, edge=0.3)
+    assert osc.frequency(time, ring, 0.735 / 2, 0.5e-9, 3.5e-9) == pytest.approx(2.72e9, rel=1e-3)
+    for spine in (clock(time, 2.72e9, 0.499, 0.742), np.full(time.size, 0.735)):
+        with pytest.raises(osc.MeasurementError, match="no full-swing clock"):
+            osc.clock_frequency(time, spine, 0.735, 0.5e-9, 3.5e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 0.735), (0.0, 0.6), (0.499, 0.742)])
+def test_clock_short_of_either_rail_fails(low, high):
+    time = uneven_time(4e-9, 2e-12, seed=13)
+    with pytest.raises(osc.MeasurementError, match="no full-swing clock"):
+        osc.clock_frequency(time, clock(time, 3.6e9, low, high), 0.735, 0.5e-9, 3.5e-9)
+
+
+def test_clock_that_stops_inside_its_window_fails():
+    time = uneven_time(4e-9, 2e-12, seed=14)
+    spine = np.where(time < 2.6e-9, clock(time, 3.6e9, 0.0, 0.7), 0.7)
+    assert osc.clock_frequency(time, spine, 0.7, 0.5e-9, 2.5e-9) == pytest.approx(3.6e9, rel=1e-3)
+    with pytest.raises(osc.MeasurementError, match="stops or skips"):
+        osc.clock_frequency(time, spine, 0.7, 0.5e-9, 3.5e-9)
+    late = np.where(time > 1.4e-9, clock(time, 3.6e9, 0.0, 0.7), 0.0)
+    assert osc.clock_frequency(time, late, 0.7, 1.5e-9, 3.5e-9) == pytest.approx(3.6e9, rel=1e-3)
+    with pytest.raises(osc.MeasurementError, match="stops or skips"):
+        osc.clock_frequency(time, late, 0.7, 0.5e-9, 3.5e-9)
+
+
+def test_clock_that_skips_a_cycle_fails():
+    time = uneven_time(4e-9, 2e-12, seed=15)
+    spine = clock(time, 3.6e9, 0.0, 0.7)
+    cycle = np.floor(time * 3.6e9)
+    spine = np.where(cycle == 6, 0.0, spine)
+    with pytest.raises(osc.MeasurementError, match="drifts|stops or skips"):
+        osc.clock_frequency(time, spine, 0.7, 0.5e-9, 3.5e-9)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    (np.array([0.0, 1.0, np.nan, 3.0]), np.zeros(4)),
+    (np.arange(4.0), np.zeros(3)),
+    (np.arange(4.0), ["high", "low", "high", "low"]),
+    (np.array([0.0, 2.0, 1.0, 3.0]), np.zeros(4)),
+])
+def test_garbled_clock_fails(time, voltage):
+    with pytest.raises(osc.MeasurementError):
+        osc.clock_frequency(time, voltage, 0.7)
+
+
+def test_clock_window_outside_the_record_fails():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(osc.MeasurementError):
+        osc.clock_frequency(time, clock(time, 4e9, 0.0, 0.7), 0.7, 2e-9, 3e-9)
+
+
 # POWER
 
 def test_mean_power_of_a_known_current():
@@ -261,7 +334,7 @@ def test_deck_feeds_the_ring_from_the_bias_block_and_loads_it():
     assert "Vpd pd 0 0" in lines and "Vhold hold 0 {vdd}" in lines
     netlist = lines[:lines.index(".control")]
     assert not any(line.split()[0].upper().startswith("I") for line in netlist if line.strip() and line[0] != "*")
-    assert "  save v(out) i(vdd)" in lines and "  save all" in lines and "write osc.raw" in lines
+    assert "  save v(spine) i(vdd)" in lines and "  save all" in lines and "write osc.raw" in lines
     assert lines.index(".csparam capture=0") < lines.index(f".include {osc.SEGMENTS}")
 
 
@@ -419,12 +492,14 @@ def test_table_periods_tell_the_bottom_of_the_window_from_its_top():
 
 class FakeNgspice:
     """Writes a log and a raw file of a ring at a fixed frequency for every run of the osc deck;
-    operating points fail for the first `failures` runs."""
+    operating points fail for the first `failures` runs, and the clock at the spine rests at vdd
+    from `dead` on."""
 
-    def __init__(self, frequency, failures=0, error="Error: Transient op failed, timestep too small"):
+    def __init__(self, frequency, failures=0, error="Error: Transient op failed, timestep too small", dead=None):
         self.frequency = frequency
         self.failures = failures
         self.error = error
+        self.dead = dead
         self.segments = []
 
     def __call__(self, deck, folder, name, **options):
@@ -435,7 +510,10 @@ class FakeNgspice:
             raise ngspice.SimulationError(f"{name}: ngspice exit 1, see {folder / name}.log")
         step, stop = (float(value) for value in re.search(r"step=(\S+) stop=(\S+)", text).groups())
         time = np.arange(0.0, stop + step, step)
-        raw = {"time": time, "v(out)": 0.35 + 0.3 * np.sin(2 * np.pi * self.frequency * time),
+        spine = clock(time, self.frequency, 0.0, 0.7)
+        if self.dead is not None:
+            spine = np.where(time < self.dead, spine, 0.7)
+        raw = {"time": time, "v(spine)": spine, "v(out)": 0.35 + 0.3 * np.sin(2 * np.pi * self.frequency * time),
                "i(vdd)": np.full(time.size, -1e-3), "v(xvco.n1)": np.zeros(time.size),
                "v(xvco.vbot)": np.where(time < 1e-9, 0.0, 0.33)}
         return FakeResult(raw)
@@ -469,7 +547,7 @@ def test_a_ring_at_its_expected_period_is_measured_once(tmp_path, monkeypatch):
     assert run.frequencies == pytest.approx([2.0e9], rel=1e-3)
     assert run.powers == pytest.approx([0.7e-3])
     assert len(fake.segments) == 1 and run.notes == []
-    assert run.operating_point == {"out": pytest.approx(0.35), "xvco.n1": 0.0, "xvco.vbot": 0.0}
+    assert run.operating_point == {"out": pytest.approx(0.35), "spine": 0.0, "xvco.n1": 0.0, "xvco.vbot": 0.0}
     # the window starts after the fake's vbot has risen to 0.33 V
     assert run.virtual_grounds == pytest.approx([0.33])
 
@@ -496,6 +574,22 @@ def test_a_saved_run_without_the_virtual_ground_fails(tmp_path, monkeypatch):
     with pytest.raises(osc.MeasurementError, match="vbot"):
         osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", [(15, 0.2)], [500e-12], [500e-12], 1.2,
                          save_all=True)
+
+
+def test_a_band_whose_buffer_is_dead_fails_the_run(tmp_path, monkeypatch):
+    runs = [(15, 0.2), (14, 0.2), (13, 0.2)]
+    periods = [500e-12, 470e-12, 440e-12]
+    plan = osc.layout(runs, periods, periods, 1.2)
+    # the first window reads, and the spine stops between the first and the second
+    fake = FakeNgspice(2.0e9, dead=(plan.ends[0] + plan.starts[1]) / 2)
+    monkeypatch.setattr(ngspice, "run", fake)
+    with pytest.raises(osc.MeasurementError, match="no full-swing clock|stops or skips"):
+        osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", runs, periods, periods, 1.2)
+    assert len(fake.segments) == osc.ATTEMPTS
+    alive = FakeNgspice(2.0e9)
+    monkeypatch.setattr(ngspice, "run", alive)
+    run = osc.measure_runs(fake_corner(tmp_path), tmp_path / "alive", runs, periods, periods, 1.2)
+    assert run.frequencies == pytest.approx([2.0e9] * 3, rel=1e-3)
 
 
 def test_a_ring_too_slow_for_its_window_is_run_again_with_longer_windows(tmp_path, monkeypatch):

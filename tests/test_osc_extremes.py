@@ -88,7 +88,7 @@ def test_hand_corner_from_values_serves_the_bench(tmp_path):
     assert corner.header.read_text() == (ngspice.corner_header(values)
                                          + f".include {ROOT / 'spice' / 'wire_1x.sp'}\n")
     _, draws = mismatch.mismatch_netlist(corner.netlist.read_text(), ("bias", "vco"), seed=1)
-    assert len(draws) == 71
+    assert len(draws) == 77
 
 
 def test_hand_corner_of_a_committed_name_is_unchanged(tmp_path):
