@@ -20,6 +20,9 @@ MIN_CYCLES = 4
 # exceed GAP periods.
 SWING = 0.1
 GAP = 1.5
+# The drift check reads the ring's output (out) in place of the spine. At the 11 ps step of the
+# slowest rings the spine's 20 ps edges moved by up to 1.3 ps from period to period, which read
+# as 0.28 % of drift in a settled ring (seed 15, band 15 at 0.2 V, tt), while out read 0.03 %.
 # The period of a settled ring drifts far less than this between the two halves of a window.
 DRIFT = 2e-3
 MISMATCH_CELLS = ("bias", "vco")
@@ -125,8 +128,9 @@ class BandOrderError(MeasurementError):
 
 # MEASUREMENT
 
-def frequency(time, voltage, level, start=0.0, stop=np.inf):
-    """Mean frequency of the rising crossings from start to stop; fails on a ring that has not settled."""
+def frequency(time, voltage, level, start=0.0, stop=np.inf, settled=True):
+    """Mean frequency of the rising crossings from start to stop; fails on a ring that has not
+    settled, unless settled is False."""
     edges = crossings(time, voltage, level)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < MIN_CYCLES + 1:
@@ -135,17 +139,18 @@ def frequency(time, voltage, level, start=0.0, stop=np.inf):
     periods = np.diff(edges)
     half = periods.size // 2
     early, late = periods[:half].mean(), periods[-half:].mean()
-    if abs(late / early - 1.0) > DRIFT:
+    if settled and abs(late / early - 1.0) > DRIFT:
         raise MeasurementError(f"period drifts by {100 * (late / early - 1):.2f} % over the record")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def clock_frequency(time, voltage, vdd, start=0.0, stop=np.inf):
+def clock_frequency(time, voltage, vdd, start=0.0, stop=np.inf, ring=None):
     """Mean frequency of the buffered clock from start to stop, read at vdd/2.
 
     Fails unless the clock swings from within SWING * vdd of vss to within SWING * vdd of vdd
     in the window and runs through all of it, so that a buffer that is dead, toggles short of
-    the rails or stops inside the window gives no frequency."""
+    the rails or stops inside the window gives no frequency. ring, the ring's own output on the
+    same time points, takes the drift check in place of the clock where it is given."""
     time, voltage = (vector(name, values) for name, values in (("time", time), ("clock", voltage)))
     if time.size != voltage.size or time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasurementError("time and clock differ in length or time does not rise")
@@ -156,7 +161,9 @@ def clock_frequency(time, voltage, vdd, start=0.0, stop=np.inf):
     if low > SWING * vdd or high < (1 - SWING) * vdd:
         raise MeasurementError(f"no full-swing clock from {start:.4g} s to {stop:.4g} s: it spans "
                                f"{low:.3f} to {high:.3f} V at vdd {vdd:.3f} V")
-    result = frequency(time, voltage, vdd / 2, start, stop)
+    if ring is not None:
+        frequency(time, ring, vdd / 2, start, stop)
+    result = frequency(time, voltage, vdd / 2, start, stop, settled=ring is None)
     edges = crossings(time, voltage, vdd / 2)
     edges = edges[(edges >= start) & (edges <= min(stop, time[-1]))]
     gaps = np.concatenate(([edges[0] - start], np.diff(edges), [min(stop, time[-1]) - edges[-1]]))
@@ -377,7 +384,7 @@ def measure(corner, runs, step=STEP, folder=None, netlist=None, start=START):
     result = ngspice.run(DECK, folder, "osc")
     raw = result.raw()
     starts, ends = windows(runs, start)
-    frequencies = [clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end)
+    frequencies = [clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end, raw["v(out)"])
                    for start, end in zip(starts, ends)]
     powers = [mean_power(raw["time"], raw["i(vdd)"], corner.vdd, start, end) for start, end in zip(starts, ends)]
     return np.array(frequencies), np.array(powers), result.cpu_seconds
@@ -446,8 +453,8 @@ def measure_runs(corner, folder, runs, slow, fast, margin, netlist=None, guesses
             notes.append(f"operating point from the guess {tried[-1]} after {', '.join(tried[:-1])}")
         raw = result.raw()
         try:
-            frequencies = np.array([clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end)
-                                    for start, end in zip(plan.starts, plan.ends)])
+            frequencies = np.array([clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end,
+                                                    raw["v(out)"]) for start, end in zip(plan.starts, plan.ends)])
         except MeasurementError as error:
             if attempt + 1 == ATTEMPTS:
                 raise

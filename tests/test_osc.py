@@ -125,6 +125,20 @@ def test_clock_that_skips_a_cycle_fails():
         osc.clock_frequency(time, spine, 0.7, 0.5e-9, 3.5e-9)
 
 
+def test_drift_check_reads_the_ring_where_it_is_given():
+    # the clock's edges wander by a few ps, as the spine's did at an 11 ps step, on a settled ring
+    time = uneven_time(4e-9, 2e-12, seed=16)
+    wander = 4e-12 * np.sin(2 * np.pi * time / 6e-9)
+    spine = clock(time + wander, 1.8e9, 0.0, 0.7)
+    ring = clock(time, 1.8e9, 0.3, 0.7, edge=0.3)
+    with pytest.raises(osc.MeasurementError, match="drifts"):
+        osc.clock_frequency(time, spine, 0.7, 0.4e-9, 3.9e-9)
+    assert osc.clock_frequency(time, spine, 0.7, 0.4e-9, 3.9e-9, ring) == pytest.approx(1.8e9, rel=3e-3)
+    chirp = clock(time + 0.03 * time ** 2 / 4e-9, 1.8e9, 0.0, 0.7)
+    with pytest.raises(osc.MeasurementError, match="drifts"):
+        osc.clock_frequency(time, clock(time, 1.8e9, 0.0, 0.7), 0.7, 0.4e-9, 3.9e-9, chirp)
+
+
 @pytest.mark.parametrize("time, voltage", [
     (np.array([0.0, 1.0, np.nan, 3.0]), np.zeros(4)),
     (np.arange(4.0), np.zeros(3)),
@@ -334,7 +348,7 @@ def test_deck_feeds_the_ring_from_the_bias_block_and_loads_it():
     assert "Vpd pd 0 0" in lines and "Vhold hold 0 {vdd}" in lines
     netlist = lines[:lines.index(".control")]
     assert not any(line.split()[0].upper().startswith("I") for line in netlist if line.strip() and line[0] != "*")
-    assert "  save v(spine) i(vdd)" in lines and "  save all" in lines and "write osc.raw" in lines
+    assert "  save v(spine) v(out) i(vdd)" in lines and "  save all" in lines and "write osc.raw" in lines
     assert lines.index(".csparam capture=0") < lines.index(f".include {osc.SEGMENTS}")
 
 
