@@ -20,9 +20,11 @@ MIN_CYCLES = 4
 # exceed GAP periods.
 SWING = 0.1
 GAP = 1.5
-# The drift check reads the ring's output (out) in place of the spine. At the 11 ps step of the
-# slowest rings the spine's 20 ps edges moved by up to 1.3 ps from period to period, which read
-# as 0.28 % of drift in a settled ring (seed 15, band 15 at 0.2 V, tt), while out read 0.03 %.
+# The ring's node n3 times each window once the spine is found to follow it edge for edge. At
+# the 11 ps step of the slow rings the 20 ps edges of out and the spine moved by up to 3 ps from
+# period to period: against a 2 ps run the spine read a window of band 13 at 0.2 V at ff_cold
+# 0.10 % fast with 0.37 % of drift, and n3, whose edges take a third of a period, 0.03 % slow
+# with none.
 # The period of a settled ring drifts far less than this between the two halves of a window.
 DRIFT = 2e-3
 MISMATCH_CELLS = ("bias", "vco")
@@ -128,9 +130,8 @@ class BandOrderError(MeasurementError):
 
 # MEASUREMENT
 
-def frequency(time, voltage, level, start=0.0, stop=np.inf, settled=True):
-    """Mean frequency of the rising crossings from start to stop; fails on a ring that has not
-    settled, unless settled is False."""
+def frequency(time, voltage, level, start=0.0, stop=np.inf):
+    """Mean frequency of the rising crossings from start to stop; fails on a ring that has not settled."""
     edges = crossings(time, voltage, level)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < MIN_CYCLES + 1:
@@ -139,18 +140,21 @@ def frequency(time, voltage, level, start=0.0, stop=np.inf, settled=True):
     periods = np.diff(edges)
     half = periods.size // 2
     early, late = periods[:half].mean(), periods[-half:].mean()
-    if settled and abs(late / early - 1.0) > DRIFT:
+    if abs(late / early - 1.0) > DRIFT:
         raise MeasurementError(f"period drifts by {100 * (late / early - 1):.2f} % over the record")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def clock_frequency(time, voltage, vdd, start=0.0, stop=np.inf, ring=None):
-    """Mean frequency of the buffered clock from start to stop, read at vdd/2.
+    """Frequency of the buffered clock from start to stop.
 
     Fails unless the clock swings from within SWING * vdd of vss to within SWING * vdd of vdd
     in the window and runs through all of it, so that a buffer that is dead, toggles short of
-    the rails or stops inside the window gives no frequency. ring, the ring's own output on the
-    same time points, takes the drift check in place of the clock where it is given."""
+    the rails or stops inside the window gives no frequency. Without ring, the clock's rising
+    crossings of vdd/2 give the frequency. ring, a node of the ring on the same time points,
+    times the clock in its place: its crossings of the middle of its own swing give the
+    frequency and the drift check, and the clock must give as many rising edges, give or take
+    one at the window's ends."""
     time, voltage = (vector(name, values) for name, values in (("time", time), ("clock", voltage)))
     if time.size != voltage.size or time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasurementError("time and clock differ in length or time does not rise")
@@ -161,12 +165,25 @@ def clock_frequency(time, voltage, vdd, start=0.0, stop=np.inf, ring=None):
     if low > SWING * vdd or high < (1 - SWING) * vdd:
         raise MeasurementError(f"no full-swing clock from {start:.4g} s to {stop:.4g} s: it spans "
                                f"{low:.3f} to {high:.3f} V at vdd {vdd:.3f} V")
-    if ring is not None:
-        frequency(time, ring, vdd / 2, start, stop)
-    result = frequency(time, voltage, vdd / 2, start, stop, settled=ring is None)
+    end = min(stop, time[-1])
     edges = crossings(time, voltage, vdd / 2)
-    edges = edges[(edges >= start) & (edges <= min(stop, time[-1]))]
-    gaps = np.concatenate(([edges[0] - start], np.diff(edges), [min(stop, time[-1]) - edges[-1]]))
+    edges = edges[(edges >= start) & (edges <= end)]
+    if ring is None:
+        result = frequency(time, voltage, vdd / 2, start, stop)
+    else:
+        ring = vector("ring", ring)
+        if ring.size != time.size:
+            raise MeasurementError(f"time has {time.size} samples and the ring {ring.size}")
+        level = (ring[inside].min() + ring[inside].max()) / 2
+        result = frequency(time, ring, level, start, stop)
+        timed = crossings(time, ring, level)
+        timed = timed[(timed >= start) & (timed <= end)]
+        if abs(edges.size - timed.size) > 1:
+            raise MeasurementError(f"the clock gives {edges.size} rising edges from {start:.4g} s to "
+                                   f"{stop:.4g} s against the ring's {timed.size}")
+    if edges.size == 0:
+        raise MeasurementError(f"the clock gives no rising edge from {start:.4g} s to {stop:.4g} s")
+    gaps = np.concatenate(([edges[0] - start], np.diff(edges), [end - edges[-1]]))
     if gaps.max() * result > GAP:
         raise MeasurementError(f"the clock stops or skips from {start:.4g} s to {stop:.4g} s: a gap of "
                                f"{gaps.max() * result:.2f} periods")
@@ -384,7 +401,7 @@ def measure(corner, runs, step=STEP, folder=None, netlist=None, start=START):
     result = ngspice.run(DECK, folder, "osc")
     raw = result.raw()
     starts, ends = windows(runs, start)
-    frequencies = [clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end, raw["v(out)"])
+    frequencies = [clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end, raw["v(xvco.n3)"])
                    for start, end in zip(starts, ends)]
     powers = [mean_power(raw["time"], raw["i(vdd)"], corner.vdd, start, end) for start, end in zip(starts, ends)]
     return np.array(frequencies), np.array(powers), result.cpu_seconds
@@ -454,7 +471,7 @@ def measure_runs(corner, folder, runs, slow, fast, margin, netlist=None, guesses
         raw = result.raw()
         try:
             frequencies = np.array([clock_frequency(raw["time"], raw["v(spine)"], corner.vdd, start, end,
-                                                    raw["v(out)"]) for start, end in zip(plan.starts, plan.ends)])
+                                                    raw["v(xvco.n3)"]) for start, end in zip(plan.starts, plan.ends)])
         except MeasurementError as error:
             if attempt + 1 == ATTEMPTS:
                 raise

@@ -44,7 +44,7 @@ Xdiv out vss vss vdd vss divider_pd divided vdd vss div
 if $&capture
   save all
 else
-  save v(spine) v(out) i(vdd)
+  save v(spine) v(xvco.n3) i(vdd)
 end
 run
 write osc.raw

@@ -108,8 +108,10 @@ Nup_diode up_mirror up_mirror vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} 
 Nup tap up_mirror vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ twice the sensed current
 Ndown_diode down_mirror down_mirror vss vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 Ndown tap down_mirror vss vss nmos_slvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6}
-Nbuffer_p drive tap vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
-Nbuffer_n drive tap vss vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
+* One fin each keeps out's edge near 12 ps. With two (10 ps), five osc runs at ff_cold_rhigh
+* stopped on an 11 ps step with the timestep too small, and one fin ran them through.
+Nbuffer_p drive tap vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
+Nbuffer_n drive tap vss vss nmos_lvt l=20n nfin=1 asej={1*1.458e-15} adej={1*1.458e-15} psej={1*0.162e-6} pdej={1*0.162e-6}
 Nout_p out drive vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.458e-15} adej={8*1.458e-15} psej={8*0.162e-6} pdej={8*0.162e-6} $ drives clkbuf and div
 Nout_n out drive vss vss nmos_lvt l=20n nfin=6 asej={6*1.458e-15} adej={6*1.458e-15} psej={6*0.162e-6} pdej={6*0.162e-6}
 

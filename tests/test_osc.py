@@ -125,18 +125,30 @@ def test_clock_that_skips_a_cycle_fails():
         osc.clock_frequency(time, spine, 0.7, 0.5e-9, 3.5e-9)
 
 
-def test_drift_check_reads_the_ring_where_it_is_given():
-    # the clock's edges wander by a few ps, as the spine's did at an 11 ps step, on a settled ring
+def test_ring_times_a_clock_that_follows_it():
+    # the spine's edges wander by a few ps, as at an 11 ps step, on a settled ring of 0.33 to 0.7 V
     time = uneven_time(4e-9, 2e-12, seed=16)
     wander = 4e-12 * np.sin(2 * np.pi * time / 6e-9)
     spine = clock(time + wander, 1.8e9, 0.0, 0.7)
-    ring = clock(time, 1.8e9, 0.3, 0.7, edge=0.3)
+    ring = clock(time + 0.1e-9, 1.8e9, 0.33, 0.7, edge=0.3)
     with pytest.raises(osc.MeasurementError, match="drifts"):
         osc.clock_frequency(time, spine, 0.7, 0.4e-9, 3.9e-9)
-    assert osc.clock_frequency(time, spine, 0.7, 0.4e-9, 3.9e-9, ring) == pytest.approx(1.8e9, rel=3e-3)
-    chirp = clock(time + 0.03 * time ** 2 / 4e-9, 1.8e9, 0.0, 0.7)
+    assert osc.clock_frequency(time, spine, 0.7, 0.4e-9, 3.9e-9, ring) == pytest.approx(1.8e9, rel=1e-4)
+    # a drifting ring fails under a clock that is steady
+    chirp = clock(time + 0.03 * time ** 2 / 4e-9, 1.8e9, 0.33, 0.7, edge=0.3)
     with pytest.raises(osc.MeasurementError, match="drifts"):
         osc.clock_frequency(time, clock(time, 1.8e9, 0.0, 0.7), 0.7, 0.4e-9, 3.9e-9, chirp)
+
+
+def test_clock_at_half_the_ring_frequency_fails():
+    time = uneven_time(6e-9, 2e-12, seed=17)
+    ring = clock(time, 3.0e9, 0.33, 0.7, edge=0.3)
+    assert osc.clock_frequency(time, clock(time, 3.0e9, 0.0, 0.7), 0.7, 0.5e-9, 5.5e-9, ring) == pytest.approx(
+        3.0e9, rel=1e-3)
+    with pytest.raises(osc.MeasurementError, match="rising edges"):
+        osc.clock_frequency(time, clock(time, 1.5e9, 0.0, 0.7), 0.7, 0.5e-9, 5.5e-9, ring)
+    with pytest.raises(osc.MeasurementError):
+        osc.clock_frequency(time, clock(time, 3.0e9, 0.0, 0.7), 0.7, 0.5e-9, 5.5e-9, ring[:-1])
 
 
 @pytest.mark.parametrize("time, voltage", [
@@ -348,7 +360,7 @@ def test_deck_feeds_the_ring_from_the_bias_block_and_loads_it():
     assert "Vpd pd 0 0" in lines and "Vhold hold 0 {vdd}" in lines
     netlist = lines[:lines.index(".control")]
     assert not any(line.split()[0].upper().startswith("I") for line in netlist if line.strip() and line[0] != "*")
-    assert "  save v(spine) v(out) i(vdd)" in lines and "  save all" in lines and "write osc.raw" in lines
+    assert "  save v(spine) v(xvco.n3) i(vdd)" in lines and "  save all" in lines and "write osc.raw" in lines
     assert lines.index(".csparam capture=0") < lines.index(f".include {osc.SEGMENTS}")
 
 
@@ -527,7 +539,8 @@ class FakeNgspice:
         spine = clock(time, self.frequency, 0.0, 0.7)
         if self.dead is not None:
             spine = np.where(time < self.dead, spine, 0.7)
-        raw = {"time": time, "v(spine)": spine, "v(out)": 0.35 + 0.3 * np.sin(2 * np.pi * self.frequency * time),
+        raw = {"time": time, "v(spine)": spine, "v(xvco.n3)": clock(time, self.frequency, 0.33, 0.7, edge=0.3),
+               "v(out)": 0.35 + 0.3 * np.sin(2 * np.pi * self.frequency * time),
                "i(vdd)": np.full(time.size, -1e-3), "v(xvco.n1)": np.zeros(time.size),
                "v(xvco.vbot)": np.where(time < 1e-9, 0.0, 0.33)}
         return FakeResult(raw)
@@ -561,7 +574,8 @@ def test_a_ring_at_its_expected_period_is_measured_once(tmp_path, monkeypatch):
     assert run.frequencies == pytest.approx([2.0e9], rel=1e-3)
     assert run.powers == pytest.approx([0.7e-3])
     assert len(fake.segments) == 1 and run.notes == []
-    assert run.operating_point == {"out": pytest.approx(0.35), "spine": 0.0, "xvco.n1": 0.0, "xvco.vbot": 0.0}
+    assert run.operating_point == {"out": pytest.approx(0.35), "spine": 0.0, "xvco.n1": 0.0, "xvco.n3": 0.33,
+                                   "xvco.vbot": 0.0}
     # the window starts after the fake's vbot has risen to 0.33 V
     assert run.virtual_grounds == pytest.approx([0.33])
 
@@ -597,7 +611,7 @@ def test_a_band_whose_buffer_is_dead_fails_the_run(tmp_path, monkeypatch):
     # the first window reads, and the spine stops between the first and the second
     fake = FakeNgspice(2.0e9, dead=(plan.ends[0] + plan.starts[1]) / 2)
     monkeypatch.setattr(ngspice, "run", fake)
-    with pytest.raises(osc.MeasurementError, match="no full-swing clock|stops or skips"):
+    with pytest.raises(osc.MeasurementError, match="no full-swing clock|rising edges"):
         osc.measure_runs(fake_corner(tmp_path), tmp_path / "run", runs, periods, periods, 1.2)
     assert len(fake.segments) == osc.ATTEMPTS
     alive = FakeNgspice(2.0e9)
