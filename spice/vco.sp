@@ -103,7 +103,7 @@ Rbleed3_3 cap3_3 vss {75k*rscale}
 * a little of the sinks' current from the ring.
 Nsense_n up_mirror n3 vbot vss nmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6} $ light load on n3
 Nsense_p down_mirror n3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
-* slvt diodes leave Nsense_n some drain voltage where vdd - vbot is only 0.26 V (ff, 125 C)
+* slvt diodes leave Nsense_n some drain voltage where vdd - vbot is only 0.29 V (ff, 125 C)
 Nup_diode up_mirror up_mirror vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
 Nup tap up_mirror vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.458e-15} adej={4*1.458e-15} psej={4*0.162e-6} pdej={4*0.162e-6} $ twice the sensed current
 Ndown_diode down_mirror down_mirror vss vss nmos_slvt l=20n nfin=2 asej={2*1.458e-15} adej={2*1.458e-15} psej={2*0.162e-6} pdej={2*0.162e-6}
