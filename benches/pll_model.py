@@ -2496,9 +2496,8 @@ def transistor_trim(corner, folder, ledger, fit, plan):
         raise BenchError("the levels deck did not print its three levels") from error
     if len(mids) != 1 or not levels[0] < levels[1] < levels[2]:
         raise BenchError(f"the levels {levels} V do not rise from cal_low to cal_high")
-    with ledger.part("trim, ring at the levels"):
-        voltages, frequencies = level_ring(corner, folder / "ring", ledger, band, levels,
-                                           entry["frequency"])
+    voltages, frequencies = level_ring(corner, folder / "ring", ledger, band, levels,
+                                       entry["frequency"])
     low, high = calibration.count_choices(frequencies[0], frequencies[-1],
                                           point.target / F_REF)[0]
     code, limit, d = rtl.trim_code(low, high, point.nint,
