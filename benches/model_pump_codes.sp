@@ -65,9 +65,15 @@ Btrim6 trim6 0 V = {vdd} * (floor((v(trim) + 0.25) / 64) - 2 * floor((v(trim) + 
 .control
 * first_code and last_code (icp), whole (1 to run every pump code at trim 40, the trim's legs and
 * ical), table_code (the pump code of the table), table_count and table_trims (the trims of the
-* table, ending with a copy of the last, because ngspice cannot index a vector of one)
+* table, ending with a copy of the last, because ngspice cannot index a vector of one), and
+* op_retry
 .include model_pump_codes_list.sp
 set numdgt=12
+* op_retry takes gmin steps by the default factor of 10, for a netlist whose sweep missed an
+* operating point with a factor of 2.
+if op_retry > 0
+  option gminfactor=10
+end
 let first = 2 * first_code
 let last = 2 * last_code + 1
 
@@ -115,26 +121,26 @@ end
 
 * TRIM LEGS
 * Every leg on, each read through its meter in the bias block (cells.sp), pump code first_code
-* up.
+* up. Code 127 is reached from code 40, where an operating point of its own found no solution
+* for seed 12 at tt.
 if whole > 0
   alter vcode dc = first
-  alter vtrim dc = 127
-  op
-  let current = i(v.xbias.vmeter_unit)
+  dc vtrim 40 127 87
+  let current = i(v.xbias.vmeter_unit)[1]
   echo "leg unit $&current"
-  let current = i(v.xbias.vmeter_trim0)
+  let current = i(v.xbias.vmeter_trim0)[1]
   echo "leg trim0 $&current"
-  let current = i(v.xbias.vmeter_trim1)
+  let current = i(v.xbias.vmeter_trim1)[1]
   echo "leg trim1 $&current"
-  let current = i(v.xbias.vmeter_trim2)
+  let current = i(v.xbias.vmeter_trim2)[1]
   echo "leg trim2 $&current"
-  let current = i(v.xbias.vmeter_trim3)
+  let current = i(v.xbias.vmeter_trim3)[1]
   echo "leg trim3 $&current"
-  let current = i(v.xbias.vmeter_trim4)
+  let current = i(v.xbias.vmeter_trim4)[1]
   echo "leg trim4 $&current"
-  let current = i(v.xbias.vmeter_trim5)
+  let current = i(v.xbias.vmeter_trim5)[1]
   echo "leg trim5 $&current"
-  let current = i(v.xbias.vmeter_trim6)
+  let current = i(v.xbias.vmeter_trim6)[1]
   echo "leg trim6 $&current"
 end
 .endc

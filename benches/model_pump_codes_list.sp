@@ -5,3 +5,4 @@ let whole = 1
 let table_code = 11
 let table_count = 2
 compose table_trims values 20 60 60
+let op_retry = 0

@@ -947,11 +947,21 @@ def pump_trims(corner, folder, ledger, codes, table_code=None, netlist=None, tab
              f"let whole = {int(whole)}",
              f"let table_code = {codes[0] if table_code is None else int(table_code)}",
              f"let table_count = {len(table)}",
-             "compose table_trims values " + " ".join(str(trim) for trim in padded), ""]
-    with ledger.part("pump at its codes and trims"):
-        result = simulate(corner, folder, "model_pump_codes",
-                          {"model_pump_codes_list.sp": "\n".join(lines)},
-                          netlist=blocks.metered_bias(text, TRIM_LEGS))
+             "compose table_trims values " + " ".join(str(trim) for trim in padded)]
+    for retry in (0, 1):
+        try:
+            with ledger.part("pump at its codes and trims"):
+                result = simulate(corner, folder, "model_pump_codes",
+                                  {"model_pump_codes_list.sp": "\n".join(
+                                      lines + [f"let op_retry = {retry}", ""])},
+                                  netlist=blocks.metered_bias(text, TRIM_LEGS))
+            break
+        except ngspice.SimulationError:
+            log = folder / "model_pump_codes.log"
+            if retry or not (log.is_file() and NO_OPERATING_POINT in log.read_text().lower()):
+                raise
+            print(f"pump deck: no operating point in {folder}, so the deck runs again with gmin "
+                  "steps of the default factor", file=sys.stderr)
     return read_pump_codes(result.log, codes, table, whole)
 
 

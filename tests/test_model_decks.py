@@ -283,7 +283,7 @@ def test_seed_runs_take_the_seed_netlist_in_place_of_the_corner_cells(tmp_path, 
     assert written.startswith("* seed 3\n") and "Vmeter_trim6 trim6_meter iu 0" in written
     assert (tmp_path / "codes" / "model_pump_codes_list.sp").read_text().splitlines() == [
         "let first_code = 10", "let last_code = 11", "let whole = 1", "let table_code = 10",
-        "let table_count = 0", "compose table_trims values 40 40"]
+        "let table_count = 0", "compose table_trims values 40 40", "let op_retry = 0"]
     with pytest.raises(Stop):
         pll_model.level_ring(corner, tmp_path / "ring", ledger, 9, (0.28, 0.35, 0.42), 3.875e9,
                              netlist=seed_text)

@@ -317,3 +317,31 @@ def test_the_levels_deck_holds_the_level_source_bench_circuit():
     for name in ("Xbias ", "Nunit_load ", "Runit_load ", "Namp_load ", "Xlpf "):
         assert [line for line in levels if line.startswith(name)] == [
             line for line in bench if line.startswith(name)]
+
+
+def test_a_pump_deck_without_an_operating_point_runs_again_once(tmp_path, monkeypatch):
+    calls = []
+    corner = type("Corner", (), {"netlist": ROOT / "spice" / "bias.sp"})()
+
+    def run(corner_, folder, name, files, outputs=(), netlist=None):
+        calls.append(files["model_pump_codes_list.sp"].splitlines()[-1])
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(calls) == 1:
+            (folder / "model_pump_codes.log").write_text(
+                "Error: The operating point could not be simulated successfully.\n")
+            raise pll_model.ngspice.SimulationError("no operating point")
+        return type("Result", (), {"log": code_log()})()
+    monkeypatch.setattr(pll_model, "simulate", run)
+    found = pll_model.pump_trims(corner, tmp_path, pll_model.Ledger(), CODES)
+    assert calls == ["let op_retry = 0", "let op_retry = 1"]
+    assert found["ical"] == pytest.approx(19.992e-6)
+    calls.clear()
+
+    def failing(corner_, folder, name, files, outputs=(), netlist=None):
+        calls.append(1)
+        (folder / "model_pump_codes.log").write_text("Error: singular matrix\n")
+        raise pll_model.ngspice.SimulationError("failed")
+    monkeypatch.setattr(pll_model, "simulate", failing)
+    with pytest.raises(pll_model.ngspice.SimulationError):
+        pll_model.pump_trims(corner, tmp_path, pll_model.Ledger(), CODES)
+    assert calls == [1]
