@@ -2,10 +2,10 @@
 module gain_trim #(
     parameter int COUNT_BITS = 12,
     // 80 t D N for each kind, from the model bench's design arithmetic (design notes)
-    parameter int K_INTEGER = 105510,
-    parameter int K_FIXED = 110402,
-    parameter int K_SPREAD = 113213,
-    parameter int K_PAIR = 105046
+    parameter int K_INTEGER = 105627,
+    parameter int K_FIXED = 112355,
+    parameter int K_SPREAD = 113979,
+    parameter int K_PAIR = 106040
 ) (
     input  logic                  clk_ref,
     input  logic                  ref_reset,

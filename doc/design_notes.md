@@ -1914,7 +1914,7 @@ After every band search, with hold still high and the divider still at the searc
 | align | 0, 0 | 0 to 256 | waits for a reference cycle whose fb count moved by 0 or 2 |
 
 - The code is c = round(K/(D·N)) - 40 with D = count_high - count_low and N the channel's NINT, rounded half up. gain_trim divides 2K + D·N by 2·D·N by restoring division, one quotient bit a cycle, so no wide divider stands between flops.
-- K is a parameter for each channel kind (integer, fixed fraction, spread, pair), taken from the captured channel: pair, else integer without the mode bit, else spread or fixed. The values (105,510, 110,402, 113,213 and 105,046) come from the model bench's design arithmetic (Calibrated loop). With 18 bits for 2K they take 20 cycles, one more than the placeholders of 65,280 took.
+- K is a parameter for each channel kind (integer, fixed fraction, spread, pair), taken from the captured channel: pair, else integer without the mode bit, else spread or fixed. The values (105,627, 112,355, 113,979 and 106,040) come from the model bench's design arithmetic (Calibrated loop). With 18 bits for 2K they take 20 cycles, one more than the placeholders of 65,280 took.
 - A code below 0 or above 127 clamps there and sets trim_limit, and lock proceeds. D ≤ 0 takes 127 with the flag. A window with no fb edge raises cal_fail and goes to failed without release, and the trim stays as it was.
 - With TRIM.force set the calibration still counts and reports D and trim_limit, and applies the forced code.
 - The code is applied in the wait at vmid as soon as it is computed, so that the pump's unit current has the rest of that wait to settle before release.
