@@ -1718,101 +1718,168 @@ R1 in ohms keeps a zero near 1.5 GHz whose lead nearly cancels the delays' lag a
 
 ### Calibrated loop
 
-After the band search the level source holds vctrl at vmid − dV and then at vmid + dV, and a fresh window of W = 640 reference cycles at each level counts fb edges at the search ratio. The trim logic takes D = count_high − count_low and sets the code c = round(K/(D·N)) − 40, clamped to 0 to 127, so the pump runs t·N·Iu with t = (40 + c)/80. D·N follows Iu·R·Kvco, so the code takes out the ring's gain, the ratio and the unit current together, and K carries one factor a channel kind for what the count does not see. `model/calibration.py` holds the counts as the counter counts them, D, the code as the logic computes it (halves rounded up, D ≤ 0 clamped at 127), the trimmed loop and its figures, with the constants below. `benches/calibration_budget.py` sets the constants and works out every figure of this section from the model bench's own `fit.json`, `mismatch.json` and log at each corner.
+After the band search the level source holds vctrl at vmid − dV and then at vmid + dV, and a fresh window of W = 640 reference cycles at each level counts fb edges at the search ratio. gain_trim takes D = count_high − count_low and sets the code c = round(K/(D·N)) − 40, clamped to 0 to 127, so the pump runs at the trim's t(c) of N·Iu, where t is about (40 + c)/80. D·N follows Iu·R·Kvco, so the code takes out the ring's gain, the ratio and the unit current together, and K carries one factor a channel kind for what the count does not see.
 
-The model bench does not run the calibration yet, because the level source and the trim logic are not built. The figures below are therefore the model's design arithmetic on the bench's fits, not printed rows. They come from `signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/model.CORNER` on c719391 (schematic, 1x wire loads, two at a time on two cores beside other runs, 374 to 491 CPU-seconds a corner by `/usr/bin/time`), whose `fit.json` and `mismatch.json` are byte for byte those of the same runs on a0b3b4e (245 to 303 CPU-seconds). The script then ran as `python3 benches/calibration_budget.py --json build/calibration_budget.json` on e4b3d32 (106 to 151 CPU-seconds in two runs, the same output).
+The model bench judges this loop as the logic and the circuits build it. Its phase_margin_deg, bandwidth_min_mhz and bandwidth_max_mhz are the calibrated loop's, so bandwidth_low, bandwidth_high, bandwidth_calibrated_low, bandwidth_calibrated_high and phase_margin all read them. `model/calibration.py` holds the equations (counts, the code as the logic computes it, the level source's time constant, the table of a corner's loops, a seed's ring, the pump at a trim) and `benches/calibration_budget.py` the design arithmetic that sets K from the bench's own records.
 
-#### How a point is judged
+#### What the bench measures and computes
 
-- Every one of the 51 loop points is taken at the band its search picks and at its own local gain, as the bench takes it, with the pump's slope at lock for integer points and its secant over the visited errors for fractional ones.
-- dV is 7.67·Iu·R1 from each corner's fitted unit current and R1 (70.0 mV at tt, 62.9 to 73.8 mV over the corners). The count is floor(f_ring·W/(R_count·f_ref)) plus the window's phase, and every phase of the two windows is taken, so D carries its ±1 count.
-- The trim transfer is ideal, (40 + c)/80 against the fit's code 40.
-- A seed's pump current is its ratio at its own code. Its dV follows its unit current, as if I_cal were an exact copy of Iu, so the count misses only the pump's own mirrors. Its ring is the nominal curve run faster by the seed's frequency ratio and steeper by its gain ratio, both read at the one band and vctrl that the mismatch decks measure. A seed therefore picks its own band, locks at its own vctrl and counts its own secant. This ring is an estimate, since the decks do not measure a seed at the levels.
-- All 20 seeds are judged at every point. Once the count takes out the ring's ratio, the seeds of least and most untrimmed loop gain are no longer the extremes: the calibrated extremes are seeds 14 and 20 at every corner but one, the seeds of least and most pump mirror.
+- **Level source.** benches/vcal.sp at the corner, read by benches/level_source.py's readers, gives the three hold levels, dV and the time to 1 % of dV of each step. The fit's vmid becomes the level source's middle level, and delta_v its dV. tau_cal is the longest single pole that takes as long as one of the three calibration steps (low, high, back to vmid) to come within 1 % of dV.
+- **Pump at its trim.** One DC deck a netlist (benches/model_pump_codes.sp) gives the pump at every pump code at trim 40, ical through a copy of the level source's input, and each trim leg's current through 0 V meters that the driver puts between iu and the legs' drain switches. For the nominal netlist it also gives the pump at the spread channel's pump code at every 8th trim code and at 127, the trim's measured transfer (the fit's trim_ratio). Every new trim code costs a gmin stepping here, so a seed's pump at a code is estimated: its own current at trim 40, times the nominal's table ratio at the code, times its legs' sum at the code over the nominal's. A second small deck then measures each seed at its lowest and highest code and corrects the estimate on a line between them.
+- **Counts.** The nominal netlist counts on its own fit at the measured levels. A seed's dV follows its ical. Its ring runs at its own levels, in hold, at the spread channel's band (3 segments, benches/model_ring.sp), and three ratios against the nominal's run in the same deck carry it to every band: its frequency and local gain at the spread channel's lock (from the quadratic through the three points) and its secant over the levels. A seed therefore picks its own band, locks at its own vctrl and counts its own secant. Each window's count is floor(f_fb·W/f_ref) and may read one more over the window's phase, so every point takes the up to three count pairs (D − 1, D and D + 1) that the phases give.
+- **Codes.** rtl/gain_trim.sv runs in Icarus on every count pair (rtl.trim_codes, which already took a list of cases), once for the nominal netlist and once for the 20 seeds together.
+- **Judging.** Every one of the 52 points (the fixed fraction 16.25 is new) of the nominal netlist and of each seed is taken at its own band, lock and local gain, with the pump's slope at lock for integer points and its secant over the spread run's errors for fractional ones, its netlist's pump at each of its codes, and its trim's ratio against code 40. A corner's loops differ only in gain·Kvco/f_out, so their bandwidth and margin come from a table of 300 sampled loops, and the three extremes from the exact loop at the scale picked.
+- **The rest of the bench** runs at the nominal netlist's own codes: the noise deck's pump and bias at each channel's code, the spread run and the cancellation with the pump (and the DAC's unit with it) scaled by the measured transfer, the jitter through the trimmed loop, and the cold starts and mode switches through the RTL, which counts the event model's own fb edges at the fit's levels.
+- **Early stop.** Where the nominal netlist's calibrated bandwidths already miss 6 to 10 MHz, the bench prints its phase margin and bandwidths and stops before the seeds, saying so on stderr, since the seeds can only widen the range.
 
 #### Constants
 
 | Constant | Value |
 |---|---|
-| dV | 7.67·Iu·R1 (70 mV at tt) |
 | CAL_WINDOW | 640 reference cycles |
-| G_target (K_integer/80) | 1228.2 |
-| K_integer | 98252 (F 1.0000) |
-| K_fraction | 105967 (F 1.0785) |
-| K_spread | 105967 (F 1.0785) |
-| K_pair | 99568 (F 1.0134) |
+| K_integer | 105,627 |
+| K_fixed | 112,355 |
+| K_spread | 113,979 |
+| K_pair | 106,040 |
 
-Each kind's K is the value at which its least bandwidth over 6 MHz equals 10 MHz over its most, as near as whole codes allow, at every corner, seed and window phase. That puts the kinds' middles near 7.75 MHz, the geometric middle of the rows, rather than 8 MHz. The terms act as factors, and the rows sit at 0.75 and 1.25 of 8 MHz, so a range centred on 8 MHz reaches 10 MHz first. Centred on 8 MHz (K 101754, 109906 and 103602) the seeds reach 10.26 MHz at ss_hot_rlow. A fixed fraction has no loop point, so it takes the spread channels' K, since its pump also acts with the secant over the modulator's errors. Every K fits in 17 bits.
+Each kind's K is the one that leaves its least bandwidth over 6 MHz and 10 MHz over its most equally far in ratio, over every corner, seed and count pair, as near as whole codes allow (the constants within 2 % of that point, 20 apart, are tried and the one of the largest worse margin taken). `python3 benches/calibration_budget.py --prefix m5` on model bench runs of 8a8d5e6 (tt of f010c29), with the ring's new output stage and the constants before these, gave them, and the same script on the runs of a8456a7 below gives them back. With 2K in 18 bits gain_trim now takes 20 cycles. The logic bench passed with them (`taskset -c 3 signoff sim signoff/bamspreadclock.toml logic --out build/runs/logic2` on a8456a7: 55 checks, 0 failures, 71 s CPU). Its case of a gain beyond the trim's reach now uses a span of 1.2 (D near 224) for code 0.
 
 #### Results
 
-| Corner | dV (mV) | Levels (V) | Least D | Before, bench print (MHz, °) | Before, nominal (MHz) | Before, seeds (MHz) | After, nominal (MHz) | After, seeds (MHz) | PM before, nominal and seeds (°) | PM after (°) | Codes |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 70.0 | 0.280 to 0.420 | 88 | 6.82 to 11.79, 54.38 | 8.03 to 11.30 | 7.19 to 12.15 | 7.00 to 8.41 | 6.44 to 9.04 | 54.73, 54.10 | 55.84, 55.49 | 11 to 44 |
-| ss_hot | 62.9 | 0.268 to 0.394 | 69 | 5.32 to 9.43, 53.05 | 5.98 to 9.21 | 5.65 to 9.93 | 6.70 to 8.60 | 6.39 to 9.18 | 53.33, 52.39 | 54.08, 53.37 | 25 to 68 |
-| ff_cold | 73.8 | 0.294 to 0.442 | 97 | 7.51 to 12.83, 52.82 | 9.06 to 12.25 | 7.93 to 13.19 | 7.26 to 8.26 | 6.76 to 8.93 | 54.60, 53.42 | 52.40, 51.47 | 5 to 37 |
-| ss_hot_rlow | 71.7 | 0.257 to 0.401 | 69 | 5.74 to 9.57, 48.80 | 6.16 to 9.29 | 5.74 to 10.17 | 6.89 to 9.40 | 6.42 to 9.86 | 49.96, 48.81 | 51.64, 50.61 | 28 to 68 |
-| ff_cold_rhigh | 68.6 | 0.301 to 0.438 | 92 | 6.74 to 11.84, 49.74 | 8.37 to 11.34 | 7.20 to 11.68 | 6.69 to 7.69 | 6.15 to 8.47 | 50.47, 49.98 | 55.11, 54.31 | 4 to 40 |
+`signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/m6.CORNER` on a8456a7, schematic, 1x wire loads, the five corners side by side on five cores with other work on the machine.
 
-The bench print is the bench's own untrimmed figure, judged at its seeds of least and most loop gain. The untrimmed columns here take every seed with the seed ring above, which is why they differ from it. No code clamps at any corner, seed or phase.
+| Corner | dV (mV) | tau_cal (ns) | D | codes | before, nominal (MHz, °) | before, 20 seeds | after, nominal | after, 20 seeds |
+|---|---|---|---|---|---|---|---|---|
+| tt | 74.94 | 30.1 | 98 to 120 | 11 to 42 | 8.04 to 11.24, 54.77 | 7.17 to 12.04, 54.19 | 7.06 to 8.52, 55.86 | 6.37 to 8.99, 55.44 |
+| ss_hot | 66.87 | 56.4 | 75 to 91 | 24 to 69 | 5.99 to 9.07, 53.51 | 5.33 to 9.59, 52.84 | 6.66 to 8.55, 54.13 | 6.18 to 9.09, 53.49 |
+| ff_cold | 79.08 | 15.7 | 111 to 137 | 4 to 33 | 9.10 to 12.22, 54.63 | 8.11 to 13.50, 53.64 | 7.37 to 8.35, 52.59 | 6.60 to 9.04, 51.13 |
+| ss_hot_rlow | 76.19 | 25.5 | 73 to 87 | 28 to 70 | 6.17 to 9.17, 50.01 | 5.61 to 9.68, 48.38 | 6.85 to 9.38, 51.54 | 6.35 to 9.74, 50.45 |
+| ff_cold_rhigh | 73.59 | 33.8 | 106 to 137 | 3 to 35 | 8.40 to 11.37, 50.44 | 7.71 to 12.22, 49.16 | 6.78 to 7.88, 54.93 | 6.14 to 8.46, 54.32 |
 
-- bandwidth_calibrated_low and bandwidth_calibrated_high are met on this arithmetic: 6.15 MHz at its lowest (ff_cold_rhigh, seed 14, spread top of the pair 14 to 14.9) and 9.86 MHz at its highest (ss_hot_rlow, seed 20, integer end of the pair 15 to 15.9), 2.5 % and 1.4 % inside the rows. The nominal netlist gives 6.69 to 9.40 MHz.
-- Phase margin is 50.61° at its least (ss_hot_rlow, seed 11), where it was 48.81° before the trim. It rises at every corner but ff_cold. There R and C are 20 % low, the filter's margin peaks near 12.4 MHz, and the trim moves the loop from 7.9 to 13.2 MHz down to near 7.75 MHz, away from that peak, so the least margin falls from 53.42° to 51.47°.
-- D is at least 69 (ss_hot and ss_hot_rlow, under the seeds), so one count is at most 1.45 % of D at every corner and ratio, inside the 2 % aimed at. W = 640 and dV of 70 mV at tt need no change, and vmid ± dV stays inside 0.2 V to vdd − 0.2 V at every corner.
-- The codes run 4 to 68, so t runs 0.55 to 1.35. At ff_cold and ff_cold_rhigh the lowest code is 4 above the clamp, because the untrimmed loop there runs at 8.4 to 12.3 MHz on the nominal netlist. The trim's reach above t = 1.35 is not used.
+"Before" is every point at code 40 and "after" at its codes, nominal netlist and all 20 seeds alike. No code clamps.
 
-Least and most bandwidth of each kind, every seed and phase included (MHz):
-
-| Kind | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+| Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| integer | 7.15 to 8.66 | 7.21 to 8.54 | 7.06 to 8.61 | 7.49 to 9.15 | 6.59 to 8.11 |
-| spread | 6.96 to 8.53 | 6.91 to 8.49 | 7.23 to 8.93 | 7.27 to 8.98 | 6.67 to 8.43 |
-| pair | 6.44 to 9.04 | 6.39 to 9.18 | 6.76 to 8.93 | 6.42 to 9.86 | 6.15 to 8.47 |
+| bandwidth_min_mhz | 6.372 | 6.181 | 6.603 | 6.349 | 6.136 |
+| bandwidth_max_mhz | 8.986 | 9.085 | 9.039 | 9.739 | 8.462 |
+| phase_margin_deg | 55.44 | 53.49 | 51.13 | 50.45 | 54.32 |
+| jitter_integer_ps (estimate) | 3.183 | 3.111 | 2.839 | 2.199 | 3.973 |
+| jitter_spread_ps | 6.262 | 5.504 | 7.239 | 7.238 | 5.926 |
+| jitter_spread_cancelled_ps | 3.342 | 3.384 | 3.186 | 2.730 | 4.119 |
+| spread_pct | 0.5002 | 0.5002 | 0.5002 | 0.5002 | 0.5002 |
+| lock_time_us | 15.28 | 15.50 | 14.75 | 15.50 | 15.51 |
+| mode_switch_slips | 0 | 0 | 0 | 0 | 0 |
+| bench CPU (s, /usr/bin/time) | 394 | 351 | 447 | 366 | 476 |
+
+- bandwidth_calibrated_low and bandwidth_calibrated_high are met at every corner: 6.136 MHz at the least (ff_cold_rhigh, seed 14, spread top of the pair 16 to 16.9) and 9.739 MHz at the most (ss_hot_rlow, seed 20, integer end of the pair 15 to 15.9), 2.2 % and 2.6 % inside the rows. The least phase margin is 50.45° (ss_hot_rlow, seed 8, spread top of the pair 14 to 14.9), where it was 48.38° before the trim.
+- Every other model row holds, and cold start is at most 15.51 µs, inside the 16 µs held to. At tt a same-hour run of a0b3b4e's untrimmed bench read 3.032, 6.825 and 3.258 ps of jitter against 3.183, 6.262 and 3.342 ps here.
+- The pump's measured transfer at the spread channel's code, t(c) over (40 + c)/80: 1.036 to 1.068 at code 0, 1.014 to 1.029 at code 20, 0.971 to 0.989 at code 60 and 0.743 to 0.915 at code 127. Over the codes used, 3 to 70, the pump runs 0.94 to 1.06 of t.
+- A seed's estimate of its pump at its end codes was corrected by −2.0 % to +0.9 % at tt. A scratch check at tt, with every 8th code simulated for seeds 13, 14 and 20 on the codes deck of d549993, found the estimate within 0.5 % for seed 20 and 1.0 to 3.3 % off at codes 0 and 127 for seeds 13 and 14, which is why the ends are measured.
 
 #### Budget of the rows
 
-The rows leave a factor of 1.29 either way about 7.75 MHz, and near there the bandwidth moves with the 0.86 to 0.93 power of the loop gain. Each term below is a factor on the loop gain that the count does not see, from the same runs. The share is the one the plan gave it.
+The rows leave a factor of 1.29 either way about 7.75 MHz, and near there the bandwidth moves with the 0.86 to 0.93 power of the loop gain. Each term is a factor on the loop gain that the count does not see, worked out by `python3 benches/calibration_budget.py --runs build/runs/budget6 --prefix m6` from the runs above. The share is the one the plan gave it.
 
-| Term | Share | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | Held |
-|---|---|---|---|---|---|---|---|
-| curve's bend (local gain at lock over the counted secant, every point) | ±9 % | 0.987 to 1.018 | 0.945 to 1.029 | 0.993 to 1.012 | 0.915 to 1.081 | 0.978 to 1.013 | yes |
-| pair's span (each end about its pair's middle) | ±6 % | 0.915 to 1.093 | 0.887 to 1.127 | 0.942 to 1.061 | 0.859 to 1.164 | 0.941 to 1.063 | no |
-| corner (integer and spread points against their K, bend taken out) | none | 0.997 to 1.020 | 0.996 to 1.042 | 1.005 to 1.042 | 1.056 to 1.095 | 0.937 to 0.965 | no share |
-| pump's mirrors over seeds (pump ratio over unit ratio) | 0.913 to 1.090 | 0.914 to 1.079 | 0.922 to 1.059 | 0.906 to 1.099 | 0.929 to 1.054 | 0.900 to 1.107 | no |
-| seed's ring on the bend (seed's local over secant against the nominal's) | none | 0.973 to 1.027 | 0.941 to 1.063 | 0.981 to 1.014 | 0.894 to 1.093 | 0.971 to 1.031 | no share |
-| count, ±1 | ±2 % | ±1.14 % | ±1.45 % | ±1.03 % | ±1.45 % | ±1.09 % | yes |
-| trim's step | ±2 % | 0.990 to 1.009 | 0.993 to 1.007 | 0.989 to 1.009 | 0.994 to 1.006 | 0.990 to 1.009 | yes |
-| bandwidth per loop gain (d ln B / d ln G) | | 0.932 | 0.897 | 0.859 | 0.860 | 0.896 | |
-| pump's gain against N·Iu (slope at lock, secant over the visited errors) | | 0.975 to 1.072 | 1.006 to 1.132 | 0.961 to 1.002 | 0.977 to 1.091 | 0.972 to 1.021 | |
-| loop shape (Iu·R1·Kvco/f_out for 7.75 MHz against its middle) | | 1.010 | 1.044 | 0.958 | 0.956 | 1.046 | |
-| reset width (ps) | | 39.9 | 53.3 | 31.6 | 53.5 | 31.5 | |
-| filter's best margin (°, at MHz) | | 56.06 at 8.05 | 56.17 at 5.63 | 55.74 at 12.40 | 55.61 at 12.40 | 56.24 at 5.60 | |
+| Term | Share | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|---|
+| curve's bend (local gain at lock over the counted secant) | ±9 % | 0.987 to 1.019 | 0.944 to 1.030 | 0.993 to 1.013 | 0.915 to 1.082 | 0.985 to 1.018 |
+| pair's span (each end about its pair's middle) | ±6 % | 0.910 to 1.099 | 0.877 to 1.140 | 0.940 to 1.064 | 0.837 to 1.195 | 0.938 to 1.066 |
+| corner (single points against their K, bend taken out) | none | 1.005 to 1.041 | 0.981 to 1.054 | 1.026 to 1.070 | 1.043 to 1.117 | 0.950 to 0.986 |
+| pump's mirrors over the level's current (seeds) | 0.913 to 1.090 | 0.908 to 1.085 | 0.918 to 1.064 | 0.900 to 1.106 | 0.926 to 1.058 | 0.893 to 1.114 |
+| seed's ring, local gain over counted secant against the nominal's | none | 0.972 to 1.027 | 0.932 to 1.060 | 0.983 to 1.018 | 0.903 to 1.093 | 0.965 to 1.030 |
+| count, ±1 | ±2 % | ±1.0 % | ±1.3 % | ±0.9 % | ±1.4 % | ±0.9 % |
+| trim's step | ±2 % | 0.991 to 1.009 | 0.992 to 1.006 | 0.989 to 1.010 | 0.994 to 1.006 | 0.989 to 1.010 |
+| d ln B / d ln G | | 0.932 | 0.897 | 0.859 | 0.860 | 0.896 |
 
-The pair's span, the mirrors and two terms that the plan does not list break the plan's shares, and together they would not fit the rows term by term. The rows hold on the computed extremes only because the terms peak at different points: the pair's span is widest at ss_hot_rlow, where the mirrors are narrowest (0.929 to 1.054), and the corner term lies high there and low at ff_cold_rhigh, where the pair's span is narrow. So 1.4 % is the whole margin, and any term that grows will cost a row.
+Least and most bandwidth of each kind (MHz):
 
-- **Pair's span.** The two ends of a pair share one band, one count and one trim, and differ in three ways: the pump acts with its slope in integer mode and its secant in spread mode (1.04 to 1.13 apart), the spread end runs at (N + 0.9)/(N + 0.45) of the counted ratio and the integer end at N/(N + 0.45) (1.06 apart), and the ends sit 0.04 to 0.08 V apart on a bent curve (1.02 apart at tt, 1.14 at ss_hot_rlow). No factor can split them under one trim. A second code would hold the span. Both codes come from the one D, one with K_pair_integer = 93296 and the other with K_pair_spread = 110544, and the code changes at the ramp. The pairs then run 6.49 to 9.27 MHz (integer ends) and 6.77 to 8.92 MHz (spread ends), and all points run 6.49 to 9.27 MHz with 51.91° at least, 8 % and 7 % inside the rows. That needs the shared contract changed, because it keeps the trim through a ramp. It also needs the analog branch to show that a step of the pump's unit (and of the DAC's, which copies it) is clean while locked.
-- **Corner.** The count sees neither the pump's gain against N·Iu nor the loop's shape. The pump's slope at lock runs 1.00 (ff_cold) to 1.13 (ss_hot) of N·Iu in integer mode and its secant 0.96 to 1.01 in spread mode. The slope rises with the reset width (31.5 ps at ff_cold to 53.5 ps at ss_hot_rlow) and is lower at ss_hot_rlow than at ss_hot, at the same width, where the pump current is 1.7 times larger. The Iu·R1·Kvco that a corner's filter and delays need for 7.75 MHz moves by ±4.5 % (the loop-shape row above), because R and C together move the filter's zero, and the filter's best margin lies at 5.6 MHz with R and C 20 % high and at 12.4 MHz with them 20 % low. The constants take the middle, and the remaining 0.94 to 1.10 is held by nothing in the count. A narrower spread of the detector's reset width is what would shrink the pump's part.
-- **Mirrors.** With dV following the seed's unit current, the count misses only the pump's own mirror, which spreads 0.900 to 1.107 at ff_cold_rhigh. The pump ratio alone spreads 0.907 to 1.092 there. If I_cal does not follow the seed's Iu, the count misses that whole ratio, and the rows give 6.14 to 9.78 MHz (K 98419, 105833 and 99225). How I_cal's copy shares the bias block's mismatch is the analog branch's to give. Larger pump output mirrors are what would hold the term itself.
-- **Seed's ring on the bend.** A seed whose ring runs up to 7 % off the nominal at one vctrl locks up to about 60 mV away on the same band, or on the next one, while the count stays at vmid ± dV. At ss_hot_rlow, where the curve bends most, that moves the gain by 0.894 to 1.093 against the nominal's bend. A third count at vmid would see it, but its second difference carries up to ±2 counts, about ±4/D on the local gain at a lock dV from vmid (±6 % at D = 69). That is more than it removes: with a third window the rows give 6.06 to 9.87 MHz, and 6.42 to 9.33 MHz with the second pair code as well. Windows about four times longer would make it pay, and that breaks the cold-start budget.
-- **Count and step.** These are held. dV could rise, or W fall to 512 (D at least 55, one count 1.8 %, 1.0 µs less cold start), but neither is needed.
+| Kind | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| integer | 7.11 to 8.78 | 7.37 to 8.48 | 7.03 to 8.82 | 7.55 to 9.23 | 6.50 to 8.23 |
+| fixed fraction | 7.08 to 8.31 | 6.94 to 7.94 | 7.26 to 8.79 | 7.56 to 8.58 | 6.80 to 8.13 |
+| spread | 6.94 to 8.69 | 6.97 to 8.42 | 7.22 to 9.04 | 7.27 to 8.98 | 6.61 to 8.46 |
+| pair | 6.37 to 8.99 | 6.18 to 9.09 | 6.60 to 9.03 | 6.35 to 9.74 | 6.14 to 8.46 |
 
-#### Cold start
+The pairs set both rows. Their span (two ends of one band, one count and one trim, the pump's slope at the integer end against its secant at the spread ends, and the ends 0.04 to 0.08 V apart on a bent curve) reaches 0.84 to 1.20 at ss_hot_rlow, three times its share, and the pump's mirrors against the level's current spread 0.89 to 1.11. The other kinds keep 7 % or more inside each row. A second code for a pair's integer end, changed at the ramp, would hold the span; it needs the shared contract changed, since the trim is kept through a ramp. Larger pump output mirrors would hold the mirrors' term.
 
-The sequence is HOLD (128 cycles), five search windows of 16 + 128 cycles, three settles of CAL_SETTLE = 128 cycles (the low level, the high level, back to vmid) and two windows of 640, in all 2,512 reference cycles or 10.05 µs. With about 4.4 µs from release to lock, as the cold-start runs give today (10.37 µs less 5.95 µs of hold and search), cold start comes to 14.5 µs, inside the 16 µs held to. This is arithmetic on the sequence, not a run.
+#### Cold start at ss_hot
+
+The longest cold start at ss_hot is integer 17 (15.501 µs), from the RTL closed around the event model:
+
+| Step | From (µs) | clk_ref cycles |
+|---|---|---|
+| hold, 128 cycles of a running ring | 0 | 142 |
+| band search, five windows of 16 + 128 | 0.569 | 722 |
+| calibration: low settle and count, high settle and count, back to vmid with the trim computed and applied | 3.457 | 1,664 |
+| align wait, ended at its limit of 256 | 10.113 | 258 |
+| release | 11.145 | |
+| settled | 11.593 | |
+| lock asserted | 15.501 | 1,089 from release |
+
+The align wait reached its limit here, and the release came after all 1,024 ns of it. The spread channel's start at ss_hot waited 4 cycles and took 14.485 µs.
+
+#### LMS gain word at the trim's ends
+
+The bench computes the word at which the sign-sign LMS balances on the spread channel with the nominal DAC transfer, the RTL's parity sensed, with the loop at the channel's own code and at codes 0 and 127 (runs above):
+
+| | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|---|
+| channel's code, G | 30, 229 | 54, 240 | 23, 212 | 53, 220 | 25, 230 |
+| code 0, G (gain) | 228 (0.891) | 240 (0.937) | 212 (0.828) | 219 (0.856) | 230 (0.900) |
+| code 127, G (gain) | 230 (0.897) | 241 (0.940) | 213 (0.834) | 220 (0.860) | 231 (0.903) |
+
+The word moves by at most two over the whole trim, well inside the GAIN register's 128 to 384. This rests on the model's DAC unit following the pump's measured transfer exactly. The qdac decks measure the DAC at code 40 only, so how the DAC's own copies track the pump's at codes 0 and 127 is not simulated.
+
+#### Loop bench
+
+The whole transistor loop now runs at the trim that gain_trim gives for the transistor ring's own counts: the level source's DC levels from benches/model_levels.sp (the circuit of benches/vcal.sp, hold high), the ring in hold at the loop's band at each level from a short run of benches/model_ring.sp, the counts as the counter counts them over CAL_WINDOW at the channel's search ratio, and gain_trim in Icarus. The loop deck takes that code on trim6..0, and the agreement model's fit takes the pump, its charge table and the DAC's unit to that code by the pump's current there against code 40, from the codes deck. The settling run keeps code 40.
+
+`taskset -c N signoff sim signoff/bamspreadclock.toml loop --corner CORNER --out build/runs/loop6.CORNER` on a8456a7, schematic, beside four other runs:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| counts, D | 587 and 696, 109 | 583 and 665, 82 | 574 and 695, 121 |
+| code, pump at the code over code 40 | 30, 0.882 | 53, 1.146 | 23, 0.797 |
+| lock (settle_ns) | 153.3 | 165.5 | 129.2 |
+| lock_slips | 0 | 0 | 0 |
+| model_agreement (%) | 0.832 | 0.972 | 0.942 |
+| trim decks, CPU (s) | 4.9 | 4.2 | 5.5 |
+| bench CPU (s, /usr/bin/time) | 819 | 749 | 883 |
+
+The loop settles as fast as at code 40 in the CI run of ffcb605 (153.5, 169.7 and 129.4 ns). The trim's decks cost about 5 s a corner against the 60 s budgeted. The rest of the bench's CPU is the transistor loop itself, which ran beside four other benches here (525 to 556 s in that CI run alone on the machine). The model bench picks code 30, 54 and 23 for the same channel from the fit, one code apart at ss_hot, where the transistor ring counted D = 82 in hold against the fit's D = 81.
+
+#### Planted fault
+
+tests/faults/rcal_unscaled.patch writes the level source's Rcal as a fixed 30 kΩ, without rscale, so dV falls as 1/rscale and the calibrated loop gain follows rscale. It is a [[fault]] of signoff/bamspreadclock.toml with fails = "spec:bandwidth_calibrated_low". On a scratch copy of a8456a7 with the patch applied (`signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/fault.CORNER`, schematic):
+
+| | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+|---|---|---|---|---|
+| dV (mV) | 55.72 | 98.72 | 95.24 | 73.59 (unchanged) |
+| bandwidth_min_mhz, bandwidth_max_mhz | 7.188, 10.54 | 5.559, 7.554 | 5.898, 7.826 (nominal netlist alone) | 7.179, 9.924 |
+| row missed | bandwidth_calibrated_high | bandwidth_calibrated_low | bandwidth_calibrated_low | none |
+| CPU (s) | 380 | 511 | 142, stopped after the nominal netlist | 530 |
+
+At tt nothing changes. The low row fails at ff_cold and ss_hot_rlow, where R and C are 20 % low, and the high row at ss_hot. At ff_cold_rhigh the trim's rise (about 17 %) leaves 9.924 MHz, inside the row. The fault's reruns at five corners cost about 33 CPU-minutes here (tt taken as the normal run), against the 30 budgeted, because the bench stops early only at ss_hot_rlow.
+
+#### CPU
+
+Side by side at tt on two cores, with other work on the machine, `signoff sim signoff/bamspreadclock.toml model --corner tt` took 502 s on a8456a7 (build/runs/m7.tt) and 432 s on main at 2946523 (the same tree without this work, whose bench judges the untrimmed loop), 70 s more, inside the 90 s a corner budgeted. By the bench's own ledger the difference is the level source (5.3 s), the pump decks (23.6 s against 8.2 s for the old codes deck), the calibration's arithmetic and Icarus (8.3 s), the seeds' rings at their levels (99.3 s against 70.6 s for the old ring gains), the LMS at the trim's ends (9.2 s) and the noise deck's per-channel trims (54.0 s against 52.0 s). None of these runs was alone on the machine, so the figures compare only side by side.
 
 #### Failures met
 
-- The first version picked each point's band from the fitted cubics at vdd/2, and at ss_hot it picked band 5 for the 3.9 GHz spread top where the bench picks band 4 (the cubic misses its own points by up to 1 %). The script now picks from the measured frequencies at vdd/2, as the bench does, and stops where its nominal band or vctrl differs from the bench's log by more than 60 µV.
-- With K centred on 8 MHz the seeds reached 10.26 MHz at ss_hot_rlow. The constants are now balanced between the rows.
-- A third count at vmid for the curve's bend made the range wider (6.06 to 9.87 MHz), as its count error above shows.
+- **Trim codes in DC.** Each new trim code flips the bias block's trim inverters, from which direct iteration never converged, so every code cost a gmin stepping of 0.1 to 0.3 s, and a table of all 128 codes for each of 21 netlists would have cost about 25 s a netlist. The nominal netlist now takes every 8th code (within 0.12 % of all 128 at tt), each seed its legs through meters in one setting and its two end codes.
+- **Level source in the pump deck.** Three levels in each seed's pump deck raised it from 0.8 to 2.7 s. A seed's dV now follows its ical, read in the same deck through a copy of the level source's input.
+- **Vectors named after nodes.** A control variable named trim read the node trim's vector after a dc sweep, so the table printed "20 20". Renamed.
+- **Operating point at code 127.** Seed 12 at tt found none for the legs' setting with gmin steps of 2. Code 127 is now reached from code 40 in one dc step, and a pump deck without an operating point runs again once with the default factor.
+- **First constants.** Stage 1's constants scaled to the measured dV gave 10.05 MHz at ss_hot_rlow; the ring's new output stage then moved the range to 6.04 to 9.66 MHz. Both times the constants were balanced again on the bench's own runs.
 
 #### Not done
 
-- The model bench prints no calibrated row yet. It needs the level source's dV and settling, gain_trim run in Icarus, the counts of each seed's own ring at the two levels, and all 20 seeds at every point.
-- The seed's ring at the levels is the estimate above, not a simulation.
-- The trim transfer is ideal. The trim's own legs and I_cal's copy carry no mismatch here.
-- No fixed-fraction channel is among the loop points, so K_fraction is judged by no figure.
-- D ≤ 0 clamping at 127 is this model's reading of the shared contract, which leaves the end open.
+- A seed's ring is measured at its levels at the spread channel's band only; its other bands take the fit's curves through the three ratios read there.
+- The nominal pump's table is taken at one pump code and carried to the others by their current at code 40; at tt that held within 0.2 % up to code 60 and was 1.5 % off at code 80 at N = 18 (scratch DC run).
+- The level source's own devices carry no mismatch draw. A seed's dV follows its ical alone.
+- The nominal netlist counts on its fit, whose ring runs with hold low and settled, where the calibration counts in hold.
+- The counts come from the rings' frequencies, not from simulated windows of 640 cycles.
 
 ## Control logic
 
