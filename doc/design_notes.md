@@ -1364,7 +1364,9 @@ We also checked by hand how the margin and bandwidth move when R and C spread in
 
 ### Mismatch in the loop's gain
 
-Phase margin and both bandwidths are also judged under the 20 mismatch seeds of `benches/mismatch.py` (seeds 1 to 20, delvtrand of 20 mV/√nfin on each of the 107 devices of bias, cp, cp_amp and vco). For each seed, and for the nominal netlist in the same decks:
+The bench now judges every point of every seed at its own band, lock, counts and trim, as Calibrated loop describes, and writes `calibration.json` in place of `mismatch.json`. What follows is the untrimmed judgement it made before, with the runs that gave it.
+
+Phase margin and both bandwidths were also judged under the 20 mismatch seeds of `benches/mismatch.py` (seeds 1 to 20, delvtrand of 20 mV/√nfin on each of the 107 devices of bias, cp, cp_amp and vco). For each seed, and for the nominal netlist in the same decks:
 
 - the pump current at every code that the loop uses (icp 10 to 14) is the mean of the UP and DN currents into vctrl held at vmid, from one DC deck (`benches/model_pump_codes.sp`) that steps through the codes;
 - the ring's gain is read at the band and vctrl at which the nominal fit runs at 3.875 GHz, from one short transient of the ring at that vctrl less and plus 25 mV.
