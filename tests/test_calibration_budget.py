@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import calibration_budget as budget  # noqa: E402
-from model import calibration  # noqa: E402
 from model.fits import Fit  # noqa: E402
 
 LEGS = {"unit": 10e-6, **{f"trim{bit}": 0.25e-6 * 2 ** bit for bit in range(7)}}
