@@ -74,7 +74,9 @@ GRID_CLEARANCE = 0.5e-12  # no grid point this near a corner of either clock
 # grid. Against a plain 1 ps step it read 0.26 dB low on a 1.5 ps grid, 0.94 dB low on a 3 ps
 # grid and 2.8 dB low with a plain 2 ps step. An 8 ps step moved both spur runs by at most
 # 0.15 dB against 5 ps at tt and ff_cold_rhigh, with a quarter fewer points.
-RUNNING_STEP = 8e-12  # 31 steps a cycle at 4 GHz
+# A running run whose step fails (trim 104 at ff_cold_rhigh, in the bias's quiet stretch 0.5 ns
+# before an edge) is repeated at 5 ps, which passed it.
+RUNNING_STEPS = (8e-12, 5e-12)  # 31 steps a cycle at 4 GHz, then 50
 RUNNING_FINE_STEP = 1.5e-12
 # With the ring standing still, trap rings from point to point on the pump's nodes, which took
 # five Newton iterations a step and a seventh of the steps rejected. A little damping of trap
@@ -468,11 +470,11 @@ def ring_stimulus(vdd, points, windows, ratio=RATIO, step=RING_STEP, hold=1):
 
 
 def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, read=None,
-                  quiet=QUIET_STEPS[0], trim=NOMINAL_TRIM, fine=None):
+                  step=None, trim=NOMINAL_TRIM, fine=None):
     """Ref and fb clocks of a pump run, fb shifted by offsets[k] in cycle k.
 
     read flags the cycles whose charge is read; the others settle on the coarser grid. fine
-    replaces the grid step of the read cycles.
+    replaces the grid step of the read cycles, and step the largest step.
     """
     rises = FIRST_EDGE + REF_PERIOD * np.arange(len(offsets))
     fb_rises = rises + np.asarray(offsets, dtype=float)
@@ -481,11 +483,13 @@ def pump_stimulus(vdd, offsets, band, vctrl, ratio, icp, running, stop=None, rea
     read = [True] * len(rises) if read is None else list(read)
     if fine is None:
         fine = RUNNING_FINE_STEP if running else FINE_STEP
+    if step is None:
+        step = RUNNING_STEPS[0] if running else QUIET_STEPS[0]
     grid = edge_grid(rises, fb_rises, read, stop, vdd, fine)
     lines = [f".param mode={1 if running else 2} hold=0 vctrl_start={vctrl:.6g} "
              f"{code_params(ratio, icp)}",
              f".param {trim_params(trim)}",
-             f".param stop={stop:.9g} max_step={RUNNING_STEP if running else quiet:.3g}",
+             f".param stop={stop:.9g} max_step={step:.3g}",
              f"Vref ref_source 0 {clock(rises, stop, vdd, grid=grid)}",
              f"Vfb fb_source 0 {clock(fb_rises, stop, vdd, grid=grid)}"]
     lines += [f"Vband{bit} band{bit} 0 {vdd * (band >> bit & 1):.6g}" for bit in range(4)]
@@ -664,17 +668,18 @@ def pump_cycles(bench, name, offsets, band, vctrl, ratio, icp, running=False, ne
                 stop=None, read=None, trim=NOMINAL_TRIM, fine=None):
     """Pin offsets and net pump charges of every cycle of one run, and the waveform."""
     guess = nodeset(bench.guess, running) if bench.guess else None
-    for index, quiet in enumerate(QUIET_STEPS):
+    steps = RUNNING_STEPS if running else QUIET_STEPS
+    for index, step in enumerate(steps):
         stimulus, rises = pump_stimulus(bench.corner.vdd, offsets, band, vctrl, ratio, icp,
-                                        running, stop, read, quiet, trim, fine)
+                                        running, stop, read, step, trim, fine)
         try:
             wave = bench.run(name, stimulus, netlist, STARTS, guess)
             break
         except SimulationError as error:
-            if (running or index + 1 == len(QUIET_STEPS)
-                    or not STEP_FAILURE.search(str(error) + bench.last_log)):
+            if index + 1 == len(steps) or not STEP_FAILURE.search(str(error) + bench.last_log):
                 raise
-            bench.restarts.append(f"{name} at a {quiet * 1e12:.0f} ps quiet step")
+            kind = "running" if running else "quiet"
+            bench.restarts.append(f"{name} at a {step * 1e12:.0f} ps {kind} step")
     whole = rises[rises + 3 * REF_PERIOD / 4 <= wave["time"][-1] + 1e-15]
     pins, charges = cycle_record(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["i(vsense)"],
                                  bench.corner.vdd / 2, whole)

@@ -714,6 +714,23 @@ def test_a_step_failure_between_edges_is_repeated_at_the_finer_quiet_step(tmp_pa
     assert bench.restarts == ["seed_09_0 at a 200 ps quiet step"]
 
 
+def test_a_step_failure_of_a_running_run_is_repeated_at_the_finer_running_step(tmp_path,
+                                                                               monkeypatch):
+    failure = ('pump: doAnalyses: TRAN:  Timestep too small; time = 4.477e-09, '
+               'timestep = 1e-23: trouble with node "xbias.pdb"')
+    bench, run = fake_bench(tmp_path, monkeypatch, [failure])
+    offsets = [0.0, 10 * PS]
+    monkeypatch.setattr(ngspice.Result, "raw", lambda self: still_clocks(offsets))
+    pump.pump_cycles(bench, "spur_trim_104", offsets, 8, 0.35, 16, 12, running=True, trim=104)
+    assert len(run.stimuli) == 2
+    assert "max_step=8e-12" in run.stimuli[0] and "max_step=5e-12" in run.stimuli[1]
+    assert bench.restarts == ["spur_trim_104 at a 8 ps running step"]
+    bench, run = fake_bench(tmp_path, monkeypatch, [failure, failure])
+    with pytest.raises(ngspice.SimulationError):
+        pump.pump_cycles(bench, "spur_trim_104", offsets, 8, 0.35, 16, 12, running=True)
+    assert len(run.stimuli) == 2
+
+
 def test_an_operating_point_or_a_second_step_failure_is_not_repeated(tmp_path, monkeypatch):
     failure = 'pump: doAnalyses: TRAN:  Timestep too small; time = 1.33465e-08, timestep = 1.25e-22'
     bench, run = fake_bench(tmp_path, monkeypatch, [failure, failure])
