@@ -6,9 +6,11 @@ corners, and a second review of the plan added two cases. Each finding below was
 case. Findings 1 to 23 were fixed in the plan, 24 and 25 in the design, and 26 was found in the
 ring's own scratch runs. Findings 27 to 36 come from the review of the built specification, 37
 from the runs of the redesigned ring, 38 from the loop's CPU, 39 to 44 from the review of the
-five-corner design, 45 to 49 from the review of the cancellation plan, and 50 and 51 from the
-benches of the cancellation DAC and its sense comparator. The last column names the test or run that covers each, or says
-plainly that nothing covers it yet.
+five-corner design, 45 to 49 from the review of the cancellation plan, 50 and 51 from the
+benches of the cancellation DAC and its sense comparator, 52 to 54 from the review of the built
+DAC, 55 to 60 from the review of the calibration and integrator plan, and 61 and 62 from runs of
+the built design at corners and fractions that no bench runs. The last column names the test or
+run that covers each, or says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -364,10 +366,14 @@ plainly that nothing covers it yet.
      - minor
      - None in the design. ``make osc-extremes`` (``benches/osc_extremes.py``) runs the osc bench's own
        measurement outside signoff at the sixteen process, supply, temperature and R and C extremes.
-     - ``make osc-extremes`` on af757f4 (circuits of 9a410b3, 1x) in the design notes: at fifteen
-       corners every row holds, range_high least 4.635 GHz at ff, 0.665 V, −40 °C, R and C high;
-       ``tests/test_osc_extremes.py``. Open: ff, 0.735 V, 125 °C, R and C high gives no figures (no
-       crossing in band 4 at 0.2 V, and in a scratch run no clock at the buffer in bands 6, 4, 2 and 0 there)
+     - ``make osc-extremes`` on 1e1f45f (1x) in the design notes: every band gives a full-swing
+       clock at the spine at both ends of the control window, which bound it, at all sixteen
+       extremes, nominal and under every seed, and every range row holds at each (worst range_low
+       2.956 GHz, range_high 4.687 GHz, band_overlap 172.8 %). At ff, 0.735 V, 125 °C, R and C high the former output tap gave no
+       clock in bands 0 to 7 at 0.2 V (vbot at 0.443 V, above the tap's threshold), and the ring's
+       new output stage, which senses n3 against vbot and vdd, fixed it. The osc bench reads its
+       figures at the spine, so a dead buffer fails it; ``tests/test_osc_extremes.py``,
+       ``tests/test_osc.py``
    * - 44
      - The known-answer case with C2 halved reads 14.93 %, under 20 %.
      - none
@@ -451,3 +457,106 @@ plainly that nothing covers it yet.
        swings; the half with least headroom keeps 88 to 99 % of its charge at the window's edges.
      - qdac bench in the CI run of ffcb605 at the five corners, the nominal netlist at both edges
        (INL 0.15 to 1.80 LSB, printed, judged by no row); dac_inl is judged at vdd/2
+   * - 52
+     - The sense comparator could start zeroing stage 1 before it decided. sample and compare rise
+       from two flops, and with sample ahead stage 1's switch closed before the latch fired and
+       inverted the decision.
+     - moderate
+     - Zeroing waits for a delayed copy of sample (``sample_late``) and for the decision, and the
+       latch resets only after both clocks have fallen, so either pin may lead.
+     - ``make qsense`` on 3d41d4e at the five corners, with the clocks 30 ps apart either way (the
+       routed logic's worst skew is 28.6 ps): 0 wrong decisions of 8 at every corner, against 2 or 4
+       with the netlist of a0b3b4e; ``tests/test_qsense.py``. The check runs outside signoff, on the
+       nominal netlist only
+   * - 53
+     - sense_sign was constrained 0.45 ns early and ran straight into the gain's accumulator, whose
+       flops could take a mix of raised and lowered bits.
+     - moderate
+     - One rising-edge flop on clk_ref takes sense_sign before the accumulator, and the constraints
+       give it its true input delay of 1,350 ps. ``flow/final_corners.tcl`` writes that path's slack
+       to ``6_sense_sign.rpt``, and the flow bench prints it and fails when the report is missing.
+     - flow bench on fa58e21: sense_sign into its flop 0.6852 and 0.6643 ns of setup slack at the
+       slow and fast corners, 3.2024 and 3.2584 ns of hold, 0 violations; ``tests/test_flow.py``
+       (``tests/cases/flow/sense_sign.rpt`` and garbled copies); flow bench of the CI run named in
+       the README
+   * - 54
+     - cancel_residual was taken at the cancelling gain, not at the gain where the calibration
+       settles.
+     - minor
+     - The cancel bench's with-DAC run takes the word where the model's sign-sign LMS balances on the
+       corner's filter, pump and ring with the comparator's noise, and prints the cancelling word
+       beside it.
+     - cancel bench at the five corners on ce3e6da: 22.68, 12.91, 20.75, 23.96 and 9.999 % at G of
+       220, 234, 206, 210 and 229 against cancelling words of 240, 252, 234, 242 and 243; cancel
+       bench of the CI run named in the README. The margin at tt is thin (finding 50 stays open)
+   * - 55
+     - A trim from the count alone leaves the spread over ratios, since the count carries 1/N and the
+       crossover does not.
+     - serious
+     - ``rtl/gain_trim.sv`` sets the pump's unit trim to c = round(K/(D·N)) − 40, t about
+       (40 + c)/80, with one K for each channel kind, and ``rtl/gain_calibration.sv`` runs it after
+       every band search. A count out of the trim's reach clamps the code and sets STATUS.trim_limit,
+       and lock proceeds; a window with no fb edge is cal_fail.
+     - logic bench on 2428b08 (55 checks, no failure): the trim from each corner's fit, both ends of
+       the reach, a window with no fb edge, a channel load, a forced trim, spread on and off; each new
+       case failed on the RTL without its part (design notes, Calibration cases); model bench on
+       a8456a7: the calibrated bandwidths 6.136 to 9.739 MHz over the five corners, 20 seeds and 52
+       points (bandwidth_calibrated_low and bandwidth_calibrated_high)
+   * - 56
+     - The search's own count could not be the calibration's first point, the hold path settled in
+       1.29 µs to 1 %, and two 1,024-cycle windows put cold start at 19.98 µs at ss_hot.
+     - serious
+     - A buffered level source (``spice/vcal.sp``) drives vctrl and the filter's zero node to
+       vmid − ΔV and vmid + ΔV, with ΔV = Iu·Rcal and Rcal of the filter's kind, and a fresh window of
+       640 cycles counts at each level 128 cycles after it was set. The search's windows are 128
+       cycles, and the loop is released from vmid.
+     - model bench on a8456a7: ΔV 66.9 to 79.1 mV, its time constant 15.7 to 56.4 ns, D 73 to 137
+       (one count at most 1.4 % of D, ss_hot_rlow), cold_start 14.75 to 15.51 µs at the five corners,
+       its steps at ss_hot in the design notes; ``tests/test_level_source.py``
+   * - 57
+     - The rows had no margin on the plan's reasoning, because the count does not see the pair's
+       span, the pump's spread secant, the pump's gain against N·Iu or the curve's bend.
+     - serious
+     - A K for each channel kind, from the bench's own figures by ``benches/calibration_budget.py``,
+       and the rows' budget term by term in the design notes (Calibrated loop).
+     - model bench on a8456a7: least bandwidth 6.136 MHz and most 9.739 MHz, 2.2 % and 2.6 % inside
+       the rows, least phase margin 50.45° (48.38° before the trim); ``tests/test_calibration_budget.py``.
+       The pairs' span reaches three times its share at ss_hot_rlow and sets both rows
+   * - 58
+     - The EMI figure was line power in the bandwidth, which no receiver reads.
+     - moderate
+     - Open: the model's output phase through a Gaussian 1 MHz filter at −6 dB with peak and average
+       detectors, at the carrier and its third harmonic, is not built yet.
+     - nothing yet; ``emi_average_reduction`` stands on ``signoff/pending``
+   * - 59
+     - Transistor counts for the loop bench's trim would cost 70 to 115 CPU-minutes a corner.
+     - moderate
+     - The counts come from the transistor ring's frequency at the level source's two DC levels in
+       short decks, rounded as the counter counts over 640 cycles, and gain_trim runs on them in
+       Icarus.
+     - loop bench on a8456a7 at tt, ss_hot and ff_cold: codes 30, 53 and 23 from D of 109, 82 and
+       121, settle_ns 153.3, 165.5 and 129.2 with no slip, model_agreement 0.832 to 0.972 %, the trim's
+       decks 4.2 to 5.5 s a corner; loop bench of the CI run named in the README
+   * - 60
+     - The buffer's noise was given the loop's in-band transfer, but the buffer lies outside the loop.
+     - minor
+     - Open: the buffer's edge noise added at the output over 100 kHz to 100 MHz is not built yet.
+     - nothing yet
+   * - 61
+     - The model bench stopped with KeyError at any corner but the five, because the comparator's
+       noise came from a table typed in by corner name.
+     - moderate
+     - ``benches/sense_noise.py`` runs ``benches/qsense_noise.sp``, the whole comparator on the filter
+       in hold, at the corner of the bench that calls it, and the model and cancel benches take the
+       noise from it.
+     - model bench at tt on 3d41d4e (σ 365.1 µV from the deck); the model bench's command by hand at
+       tt with R and C 20 % low on 3d41d4e ran to its last figure (σ 393.5 µV, jitter_spread_cancelled
+       3.068 ps, model); ``tests/test_sense_noise.py``
+   * - 62
+     - At a fixed fraction of exactly one half the sign-sign calibration gets no decisions in one
+       parity, and the model's calibration stopped with 'settles at a limit'.
+     - minor
+     - The model holds a gain that the LMS cannot resolve at its preset, marked unresolved, and says
+       so. The logic bench's fixed-fraction cases include exactly one half.
+     - logic bench on 2428b08, ``cancel_fixed_fraction_half`` (lock held, shaping errors within
+       0.969 LSB, the gain never at a limit); ``tests/test_cancel.py``

@@ -1,22 +1,24 @@
 # bamspreadclock
 
-bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. A DAC beside the pump cancels the charge of the modulator's quantization in each reference cycle, and a clocked comparator on the filter gives the sign that calibrates its gain. The control logic starts the loop, picks the band by a counted search, detects lock, ramps the ratio for mode switches and makes the DAC's code. The analog core is pre-layout: every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model, and taken through the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners.
+bamspreadclock is a spread-spectrum clock generator for the PHY of a wide stacked-memory interface. It is a charge-pump PLL that multiplies a 250 MHz reference to 3.5 to 4.5 GHz on the ASAP7 predictive FinFET models at 0.7 V ±5 % over -40 to 125 °C. A single N/N+1 divider is dithered by a single-bit second-order delta-sigma modulator, so f_out = (N + k/2^20) · f_ref, and a triangular profile sweeps k for a 0.5 % down-spread at 31.25 kHz. The oscillator is a three-stage current-controlled CMOS ring on a shared virtual ground, whose fixed and tuning sinks take their currents from the same Vgs/R reference as the pump, with a 4-bit bank of slvt gate capacitors behind PMOS switches. After every band search a level source holds the filter at two levels, the logic counts the ring's output at each, and a 7-bit trim of the pump's unit current is set from the difference, so that the loop's bandwidth holds to 8 MHz ±25 % over bands, channels and corners. A DAC beside the pump cancels the charge of the modulator's quantization in each reference cycle, and a clocked comparator on the filter gives the sign that calibrates its gain. The control logic starts the loop, picks the band by a counted search, calibrates the loop's gain, detects lock, ramps the ratio for mode switches and makes the DAC's code. The analog core is pre-layout: every analog block is a hand-written SPICE subcircuit. The logic is synthesisable SystemVerilog, checked by a cocotb bench in Icarus that closes it around the model, and taken through the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners.
 
 ```
- ref ──►┌─────┐ up, dn ┌──────────┐     ┌─────┐     vctrl     ┌─────┐ ring ┌────────┐
-        │ pfd ├───────►│ cp       ├──┬─►│ lpf ├───┬──────────►│ vco ├──┬──►│ clkbuf ├──► clk_out, 20 fF spine
-  ┌────►└─────┘        │ + cp_amp │  │  └─────┘   │           └──▲──┘  │   └────────┘
-  │ fb                 └────▲─────┘  ▲            ▼              │     │   bias: iu, iamp, vbias, vmid
-  │                         │     ┌──┴───┐    ┌───┴──────┐       │     │
-  │        ref, iu, hold ───┼────►│ qdac │    │ qsense   │       │     │
-  │                         │     └──▲───┘    └─┬──────▲─┘       │     │
-  │   ┌──────────────────┐  │        │          │      │         │     │
-  └───┤ div  N/N+1       │◄─┼────────┼──────────┼──────┼─────────┼─────┘
-      │ prescaler, retime│  │ icp,   │ code,    │ sign │ sample, │ band, hold
-      └──▲────────▲──────┘  │ hold   │ sign     │      │ compare │
-     nsel│     mod│  ┌──────┴────────┴──────────▼──────┴─────────┴──┐
-         └────────┴──┤ sscg_ctrl                                    │◄── clk_ref, clk_fb, register bus
-                     └──────────────────────────────────────────────┘
+ ref ──►┌─────┐ up, dn ┌──────────┐         ┌─────┐  vctrl                ┌─────┐ ring  ┌────────┐
+        │ pfd ├───────►│ cp       ├──┬─────►│ lpf ├──┬───────┬───────────►│ vco ├──┬───►│ clkbuf ├──► clk_out, 20 fF spine
+  ┌────►└─────┘        │ + cp_amp │  │      └──▲──┘  │       │            └──▲──┘  │    └────────┘
+  │ fb                 └────▲─────┘  │   vzero │     │       │               │     │    bias: iu (7-bit trim), ical,
+  │                         │        ▲         │     ▲       ▼               │     │    iamp, vbias, vmid
+  │                         │     ┌──┴───┐ ┌───┴─────┴─┐ ┌───┴─────────┐     │     │
+  │        ref, iu, hold ───┼────►│ qdac │ │ vcal      │ │ qsense      │     │     │
+  │                         │     └──▲───┘ └───▲───────┘ └─┬───────▲───┘     │     │
+  │   ┌──────────────────┐  │        │         │           │       │         │     │
+  └───┤ div  N/N+1       │◄─┼────────┼─────────┼───────────┼───────┼─────────┼─────┘
+      │ prescaler, retime│  │ icp,   │ code,   │ hold,     │ sign  │ sample, │ band, hold
+      └──▲────────▲──────┘  │ hold,  │ sign    │ cal_low,  │       │ compare │
+     nsel│     mod│         │ trim   │         │ cal_high  │       │         │
+         │        │  ┌──────┴────────┴─────────┴───────────▼───────┴─────────┴───┐
+         └────────┴──┤ sscg_ctrl                                                 │◄── clk_ref, clk_fb, register bus
+                     └───────────────────────────────────────────────────────────┘
 ```
 
 ## Results
@@ -25,44 +27,49 @@ Every figure below comes from the whole `signoff run signoff/bamspreadclock.toml
 
 <!-- results of one run: generated by doc/results.py -->
 
-Generated by `doc/results.py` from `signoff run signoff/bamspreadclock.toml` at commit ffcb605 (verdict PASS). Each row is judged at the corners it names; the logic and flow rows have none. schematic means transistors with 1x wire loads and no layout, model the phase-domain model fitted to the schematic's block decks at that corner, RTL the logic in Icarus, routed logic the logic after the stock OpenROAD flow, timed on the kit's slow and fast Liberty. Random jitter is an estimate from simulated sensitivities and device noise.
+Generated by `doc/results.py` from `signoff run signoff/bamspreadclock.toml` at commit 21d3a35 (verdict OPEN). Each row is judged at the corners it names; the logic and flow rows have none. schematic means transistors with 1x wire loads and no layout, model the phase-domain model fitted to the schematic's block decks at that corner, RTL the logic in Icarus, routed logic the logic after the stock OpenROAD flow, timed on the kit's slow and fast Liberty. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | From |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.088 | 2.175 | 2.052 | 2.966 | 1.425 | schematic, osc |
-| range_high | at least 4.5 GHz | 6.206 | 5.635 | 7.119 | 7.356 | 5.064 | schematic, osc |
-| band_overlap | at least 20 % | 270.6 | 226.5 | 270.7 | 182.7 | 291.2 | schematic, osc |
+| range_low | at most 3.5 GHz | 2.063 | 2.156 | 2.02 | 2.945 | 1.408 | schematic, osc |
+| range_high | at least 4.5 GHz | 6.284 | 5.678 | 7.225 | 7.381 | 5.151 | schematic, osc |
+| band_overlap | at least 20 % | 269.2 | 226.4 | 270.9 | 183.3 | 290.3 | schematic, osc |
 | divider_margin | at least 20 % | 100.0 | 100.0 | 100.0 | 80.0 | 100.0 | schematic, divider |
-| reference_spur | at most -30 dBc | -88.02 | -93.07 | -82.89 | -86.2 | -95.63 | schematic, pump |
-| static_phase_error (stretch) | at most 30 ps | 17.1 | 21.13 | 14.41 | 17.37 | 16.69 | schematic, pump |
-| power | at most 12 mW | 2.215 |  |  |  |  | schematic, cycles |
+| reference_spur | at most -30 dBc | -84.84 | -88.06 | -79.79 | -83.38 | -90.25 | schematic, pump |
+| static_phase_error (stretch) | at most 30 ps | 21.57 | 24.44 | 18.31 | 20.41 | 22.03 | schematic, pump |
+| power | at most 12 mW | 2.28 |  |  |  |  | schematic, cycles |
 | count | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, cycles |
 | correction | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, cycles |
-| lock_typical | at most 1000 ns | 153.5 |  |  |  |  | schematic, loop |
+| lock_typical | at most 1000 ns | 153.3 |  |  |  |  | schematic, loop |
 | lock_typical_slips | at most 0 | 0.0 |  |  |  |  | schematic, loop |
-| lock | at most 1000 ns | 153.5 | 169.7 | 129.4 |  |  | schematic, loop |
+| lock | at most 1000 ns | 153.3 | 165.5 | 129.2 |  |  | schematic, loop |
 | lock_slips | at most 0 | 0.0 | 0.0 | 0.0 |  |  | schematic, loop |
-| model_agreement | at most 20 % | 1.308 | 1.267 | 0.9013 |  |  | schematic, loop |
-| jitter_integer | at most 5 ps | 3.032 | 3.19 | 2.393 | 2.355 | 3.674 | model, model |
-| jitter_spread | at most 20 ps | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 | model, model |
-| jitter_spread_stretch (stretch) | at most 15 ps | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 | model, model |
-| phase_margin | at least 45 deg | 54.38 | 53.05 | 52.82 | 48.8 | 49.74 | model, model |
-| bandwidth_low | at least 4 MHz | 6.818 | 5.319 | 7.509 | 5.744 | 6.737 | model, model |
-| bandwidth_high | at most 16 MHz | 11.79 | 9.432 | 12.83 | 9.567 | 11.84 | model, model |
-| cold_start | at most 20 us | 10.37 | 10.37 | 10.37 | 10.37 | 10.38 | model, model |
+| model_agreement | at most 20 % | 0.8315 | 0.9719 | 0.9417 |  |  | schematic, loop |
+| jitter_integer | at most 5 ps | 3.183 | 3.111 | 2.839 | 2.199 | 3.973 | model, model |
+| jitter_spread | at most 20 ps | 6.262 | 5.504 | 7.239 | 7.238 | 5.926 | model, model |
+| jitter_spread_stretch (stretch) | at most 15 ps | 6.262 | 5.504 | 7.239 | 7.238 | 5.926 | model, model |
+| phase_margin | at least 45 deg | 55.44 | 53.49 | 51.13 | 50.45 | 54.32 | model, model |
+| bandwidth_low | at least 4 MHz | 6.372 | 6.181 | 6.603 | 6.349 | 6.136 | model, model |
+| bandwidth_high | at most 16 MHz | 8.986 | 9.085 | 9.039 | 9.739 | 8.462 | model, model |
+| cold_start | at most 20 us | 15.28 | 15.5 | 14.75 | 15.5 | 15.51 | model, model |
 | mode_switch | at most 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | model, model |
 | spread | 0.45 to 0.55 % | 0.5002 | 0.5002 | 0.5002 | 0.5002 | 0.5002 | model, model |
-| jitter_spread_cancelled | at most 5 ps | 3.258 | 3.556 | 3.214 | 2.762 | 3.87 | model, model |
-| cancel_residual | at most 25 % | 10.37 | 12.9 | 8.193 | 11.72 | 10.78 | schematic, cancel |
-| dac_inl | at most 1 LSB | 0.6212 | 0.5953 | 0.6582 | 0.5945 | 0.6495 | schematic, qdac |
+| jitter_spread_cancelled | at most 5 ps | 3.342 | 3.384 | 3.186 | 2.73 | 4.119 | model, model |
+| cancel_residual | at most 25 % | 23.31 | 13.44 | 22.63 | 24.38 | 19.03 | schematic, cancel |
+| dac_inl | at most 1 LSB | 0.623 | 0.5969 | 0.6603 | 0.5953 | 0.6519 | schematic, qdac |
+| bandwidth_calibrated_low | at least 6 MHz | 6.372 | 6.181 | 6.603 | 6.349 | 6.136 | model, model |
+| bandwidth_calibrated_high | at most 10 MHz | 8.986 | 9.085 | 9.039 | 9.739 | 8.462 | model, model |
+| emi_average_reduction | at least 20 dB | pending | pending | pending | pending | pending | model, model |
+| duty_error | at most 5 % | pending | pending | pending | pending | pending | schematic, osc |
+| supply_pushing | at most 0.2 %/% | pending | pending | pending | pending | pending | schematic, osc |
 | logic_bench | at most 0 | 0.0 |  |  |  |  | RTL, logic |
 | logic_reset | at most 0 | 0.0 |  |  |  |  | RTL, logic |
-| cancel_settle | at most 20 us | 6.36 |  |  |  |  | RTL, logic |
+| cancel_settle | at most 20 us | 5.784 |  |  |  |  | RTL, logic |
 | flow_routing | at most 0 | 0.0 |  |  |  |  | routed logic, flow |
-| flow_setup_slow | at least 0 ns | 0.0909 |  |  |  |  | routed logic, flow |
-| flow_hold_slow | at least 0 ns | 0.0551 |  |  |  |  | routed logic, flow |
-| flow_setup_fast | at least 0 ns | 0.8398 |  |  |  |  | routed logic, flow |
-| flow_hold_fast | at least 0 ns | 0.014 |  |  |  |  | routed logic, flow |
+| flow_setup_slow | at least 0 ns | 0.0563 |  |  |  |  | routed logic, flow |
+| flow_hold_slow | at least 0 ns | 0.0531 |  |  |  |  | routed logic, flow |
+| flow_setup_fast | at least 0 ns | 0.6679 |  |  |  |  | routed logic, flow |
+| flow_hold_fast | at least 0 ns | 0.0123 |  |  |  |  | routed logic, flow |
 
 <!-- end of results of one run -->
 

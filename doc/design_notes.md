@@ -423,9 +423,9 @@ Every reference device runs at the current density of its copies, and no stage o
 | turn | Nturn_n, nmos_slvt l=480n, 128 fins | Nfeed_up 512 | N · Iu/4 to N · Iu | 0.1 V at N = 16 |
 | PMOS output | Npref, pmos_rvt l=40n, 240 fins, lvt cascode | Nup 240 | N · Iu | none |
 | NMOS output | Nnref, nmos_rvt l=40n, 240 fins, lvt cascode | Ndn 240 | N · Iu | none |
-| amplifier bias | Nbias, nmos_lvt l=40n, 32 fins | Ntail 32, Nstage 64 | iamp to iamp and 2 iamp | none |
-| amplifier stage | Nstage_diode, pmos_lvt l=40n, 64 fins | Nsink_feed 64 | 2 iamp | none |
-| amplifier sink | Nsink_ref, nmos_lvt l=40n, 64 fins | Nsink 512 | 2 iamp to 16 iamp | none |
+| amplifier bias | Nbias, nmos_lvt l=40n, 32 fins | Ntail 32, Nstage 96 | iamp to iamp and 3 iamp | none |
+| amplifier stage | Nstage_diode, pmos_lvt l=40n, 96 fins | Nsink_feed 96 | 3 iamp | none |
+| amplifier sink | Nsink_ref, nmos_lvt l=40n, 96 fins | Nsink 768 | 3 iamp to 24 iamp | none |
 
 - Only the output sources need the compliance of the window. Source, cascode and switch must fit in 0.2 V at the window's edge, so the output pairs run in weak inversion without degeneration. Every mirror ahead of them has an ideal source resistor of about 0.11 V, which turns a threshold offset ΔVt into a current error of about ΔVt/(V_R + n·Ut) instead of ΔVt/(n·Ut), about a quarter.
 - The degenerated stages run at l=480n. A diode and its copies sit at drain voltages up to 0.1 V apart, which at l=40n put 0.7 to 1.4 % of error into each stage and +8.7 % into the up current at ss_hot_rlow (scratch runs of `benches/pump_current.py` on candidate netlists). At 480n the whole chain stays within the window figures below.
@@ -2787,11 +2787,12 @@ On f7206be, the trim at code 40 and the level source released, at tt (`signoff s
 - **slvt output switches.** Released, 32 + 8 slvt fins leaked up to 2.2 nA into the filter at the top of the window at ss_hot. lvt switches of 48 + 12 fins leak 0.8 nA there and settle the levels in the same time.
 - **A released copy in the deck moved vmid.** A second level source in the deck, released to read the leakage, pushed its 3.6 µA of output leakage into vmid at 125 °C and raised the levels by 9 mV. The deck reads the leakage on its own level source through sensors in its outputs.
 - **The pump's gain at the trim's ends.** Open, see above.
+- **Spur run at the trim's top stopped at ff_cold_rhigh.** In the CI run of 57b28fd the pump bench stopped at ff_cold_rhigh on its spur run at trim 104 with "Timestep too small" at xbias.pdb, 4.48 ns into the run, in the quiet stretch before a reference edge, so reference_spur had no value there. Its deck ran through at a 5 ps and a 6 ps largest step (20 s of CPU each, by hand). A running run whose step fails is now made again at 5 ps, as the held runs already were at 20 ps, and the bench lists it among the runs repeated.
 
 #### Not done
 
-- The model bench stops at tt with "no subcircuit lpf with two ports in the netlist" (`signoff sim signoff/bamspreadclock.toml model --corner tt` on 6ed00f3), because model/blocks.py reads the filter as a two-port cell. Two tests in tests/test_model_decks.py are listed misses for the same reader, and the model bench's hold-switch sweep (benches/model_pump_dc.sp) has no hold switch left to read. The loop bench runs the same script and was not run.
-- The calibrated loop was not run on transistors.
+- The model bench once stopped at tt with "no subcircuit lpf with two ports in the netlist" (on 6ed00f3), because model/blocks.py read the filter as a two-port cell. The reader now takes the three-port filter (`vctrl vzero vss`), and the model bench runs at every corner (Calibrated loop).
+- The calibrated loop runs on transistors in the loop bench at tt, ss_hot and ff_cold (Calibrated loop, Loop bench). A pump with cascoded units and legs at the DAC's drain voltage and 480-fin output mains was drawn to hold t·N·Iu within 5 % at codes 4 and 104, but it was not run through the pump, qdac, cycles and mismatch benches at every corner, so it is not in the design, and the trim's ends stay a listed miss.
 
 ## CI run time
 
