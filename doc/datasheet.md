@@ -34,7 +34,7 @@ The trim code drives the bias block, whose output iu sets the unit current of th
 | Spread | 0.5 % triangular down-spread at 31.25 kHz |
 | Supply | 0.7 V ±5 % |
 | Temperature | -40 to 125 °C |
-| Power at tt | 2.273 mW, whole core in integer mode at 4.5 GHz (schematic, `signoff sim signoff/bamspreadclock.toml cycles --corner tt` on 1b37ff0) |
+| Power at tt | 2.280 mW, whole core in integer mode at 4.5 GHz (schematic, cycles bench of the CI run of 21d3a35 named under Results) |
 
 The analog figures are judged at five corners: tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, ideal resistors and capacitors 20 % high), ff_cold (0.735 V, -40 °C, 20 % low), and ss_hot_rlow and ff_cold_rhigh, which set the resistors and capacitors 20 % against the process (ss at 125 °C with them 20 % low, ff at -40 °C with them 20 % high). The transistor loop's rows are judged at the first three. The figures of the CI run of ffcb605 at each corner, each marked schematic or model, are in the results section below, and the calibrated loop's under Loop-gain calibration.
 
@@ -406,30 +406,29 @@ so 1 LSB is a unit current of t · Iu/8 for half a reference period, 1/16 of the
 - **Pulse.** The strobe is ref, and each half has one firing line for its six legs, so all legs of a half see the same pulse. A pulse starts one or two gate delays after ref rises and ends 10 to 16 ps after ref falls, before the code can change. It is 1,991 to 1,995 ps wide over the corners, and the two halves' widths differ by about 1 ps.
 - **Idle.** Neither half fires at code 0 or while hold is high (−0.0035 to −0.0029 fC at code 0 and −0.0041 to −0.0033 fC for +63 with hold high over the corners).
 
-The figures below are from the qdac bench in the CI run of ffcb605 named under Results, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. Each word's charge is built from each leg's charge fired (in the full code of its sign) or idle (in a code of its half with its bit low, since the half's on switches turn in every nonzero code). The superposition row shows how far a leg's charge moves between a partial code and the full code, an error of that construction which dac_inl does not include. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
+The figures below are from the qdac bench in the CI run of 21d3a35 named under Results, schematic with 1x wire loads and vctrl held at vdd/2. dac_inl is the worst deviation from the least-squares line over all 128 words, in LSB of that line's slope, over the nominal netlist and 20 mismatch seeds. Each word's charge is built from each leg's charge fired (in the full code of its sign) or idle (in a code of its half with its bit low, since the half's on switches turn in every nonzero code). The superposition row shows how far a leg's charge moves between a partial code and the full code, an error of that construction which dac_inl does not include. The gain of each half is its own slope over Iu · T_ref/16 with the netlist's own Iu, and the calibration takes up its shortfall.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| dac_inl, worst of nominal and 20 seeds (LSB, at most 1) | 0.621 (seed 20) | 0.595 (seed 20) | 0.658 (seed 20) | 0.595 (seed 20) | 0.649 (seed 20) |
-| INL of the nominal netlist (LSB) | 0.213 | 0.264 | 0.219 | 0.246 | 0.190 |
-| q_lsb, the line's slope (fC) | 0.6135 | 0.4582 | 0.8105 | 0.7776 | 0.5033 |
-| gain of the negative and positive halves | 0.9864, 0.9753 | 0.9829, 0.9724 | 0.9907, 0.98 | 0.9781, 0.9647 | 0.9896, 0.9799 |
-| code -0 and +0, nothing fires (fC) | -0.0033, -0.0031 | -0.0031, -0.0029 | -0.0035, -0.0032 | -0.0032, -0.0030 | -0.0035, -0.0032 |
-| legs with their bit low while their half fires, sink and source halves (fC) | +0.0429, +0.0791 | +0.0115, +0.0959 | +0.0986, +0.0207 | +0.0448, +0.0811 | +0.0605, +0.0846 |
-| superposition: a leg's charge in a partial code against the full code, at most (fC) | 0.1121 | 0.0501 | 0.0236 | 0.2200 | 0.0814 |
+| dac_inl, worst of nominal and 20 seeds (LSB, at most 1) | 0.623 (seed 20) | 0.597 (seed 20) | 0.660 (seed 20) | 0.595 (seed 20) | 0.652 (seed 20) |
+| INL of the nominal netlist (LSB) | 0.212 | 0.262 | 0.217 | 0.245 | 0.189 |
+| q_lsb, the line's slope (fC) | 0.6131 | 0.4578 | 0.8102 | 0.7762 | 0.5031 |
+| gain of the negative and positive halves | 0.9863, 0.9753 | 0.9828, 0.9725 | 0.9907, 0.9800 | 0.9781, 0.9648 | 0.9896, 0.9799 |
+| code 0, nothing fires (fC) | -0.0033 | -0.0031 | -0.0035 | -0.0032 | -0.0035 |
+| superposition: a leg's charge in a partial code against the full code, at most (fC) | 0.1093 | 0.0493 | 0.0250 | 0.2177 | 0.0793 |
 | charge of code +63 with hold high (fC) | -0.0036 | -0.0034 | -0.0041 | -0.0033 | -0.0041 |
-| pulse width, source and sink halves (ps) | 1993.1, 1994.0 | 1990.9, 1992.0 | 1994.4, 1995.2 | 1990.9, 1992.0 | 1994.4, 1995.2 |
+| pulse width (ps) | 1993 | 1991 | 1994 | 1991 | 1994 |
 | latest pulse end after strobe's fall, over all netlists (ps) | 12.6 | 15.6 | 10.3 | 15.5 | 10.4 |
-| CPU (s) | 78.7 | 76.3 | 78.5 | 76.2 | 83.3 |
+| CPU (s) | 126.7 | 100.9 | 112.5 | 101.2 | 105.3 |
 
 **Compliance.** With the legs' drains held at vctrl, the DAC keeps most of its charge over the whole control window (0.2 V to vdd − 0.2 V). The same runs, with vctrl held at the window's edges on the nominal netlist, show the half whose legs have least headroom keeping 88 to 99 % of its charge. These figures are printed by the bench and judged by no row. The first design of the DAC, with its idle legs dumped to the rails, read 2.42 to 5.53 LSB at the edges.
 
 | | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| INL at vctrl = 0.2 V (LSB) | 0.21 | 0.38 | 0.15 | 0.85 | 0.19 |
-| gain of the sink half at 0.2 V | 0.971 | 0.960 | 0.983 | 0.924 | 0.987 |
-| INL at vctrl = vdd - 0.2 V (LSB) | 0.70 | 1.01 | 0.41 | 1.80 | 0.44 |
-| gain of the source half at vdd - 0.2 V | 0.952 | 0.932 | 0.967 | 0.878 | 0.972 |
+| INL at vctrl = 0.2 V (LSB) | 0.21 | 0.38 | 0.14 | 0.85 | 0.19 |
+| gain of the sink half at 0.2 V | 0.971 | 0.960 | 0.982 | 0.925 | 0.987 |
+| INL at vctrl = vdd - 0.2 V (LSB) | 0.70 | 1.01 | 0.40 | 1.80 | 0.44 |
+| gain of the source half at vdd - 0.2 V | 0.952 | 0.933 | 0.967 | 0.879 | 0.972 |
 
 ### Sense comparator
 
@@ -478,40 +477,32 @@ The LMS settles below the gain that cancels the pump's charge, 0.901 and 0.897 h
 
 jitter_spread_cancelled is the spread-mode jitter at 3.875 GHz with the DAC, from the model fitted to the schematic. The model bench runs the qdac decks at the channel's own vctrl, takes the nominal transfer and the seed of worst INL, runs the RTL's codes through the event model and adds jitter_spread's random part in rms. The figure is taken at the gain where the sign-sign LMS balances with the comparator's estimated noise, the worst over the two transfers and both parities of the sensed cycles. Random jitter is an estimate from simulated sensitivities and device noise, and the DAC's own device noise is not in it.
 
-cancel_residual is from the whole transistor core (schematic, 1x wire loads). The cancel bench runs ten spread-mode cycles at 3.875 GHz from lock with the DAC at a preset G and the same ten with its code at 0, and gives the rms of the net charge per cycle with the DAC over that without it. In the CI run of ffcb605 G was the cancelling word, from the pump's measured charge per ring period and the qdac bench's q_lsb. From ce3e6da on it is the word where the model's sign-sign LMS balances on the corner's filter, pump and ring with the comparator's noise, and the bench prints the cancelling word beside it.
+cancel_residual is from the whole transistor core (schematic, 1x wire loads). The cancel bench runs ten spread-mode cycles at 3.875 GHz from lock with the DAC at a preset G and the same ten with its code at 0, and gives the rms of the net charge per cycle with the DAC over that without it. G is the word where the model's sign-sign LMS balances on the corner's filter, pump and ring with the comparator's noise, and the bench prints the cancelling word beside it. Up to the CI run of ffcb605 it was the cancelling word.
 
 | Figure | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| jitter_spread_cancelled at the calibrated gain (ps, at most 5), model | 3.258 | 3.556 | 3.214 | 2.762 | 3.870 |
-| the same at the cancelling gain (ps), model | 3.195 | 3.549 | 2.921 | 2.591 | 3.843 |
-| calibrated over cancelling gain, nominal DAC, model | 0.927 | 0.949 | 0.872 to 0.877 | 0.880 | 0.939 to 0.943 |
-| jitter_spread without the DAC (ps), model | 6.825 | 5.175 | 8.769 | 6.482 | 6.485 |
-| cancel_residual (%, at most 25), schematic | 10.37 | 12.90 | 8.193 | 11.72 | 10.78 |
-| G of the cancel bench, schematic | 240 | 252 | 234 | 242 | 244 |
-| dac_inl (LSB, at most 1), schematic | 0.621 | 0.595 | 0.658 | 0.595 | 0.649 |
-| cancel_settle (µs, at most 20), RTL | 6.36 | | | | |
+| jitter_spread_cancelled at the calibrated gain (ps, at most 5), model | 3.342 | 3.384 | 3.186 | 2.730 | 4.119 |
+| the same at the cancelling gain (ps), model | 3.296 | 3.371 | 3.008 | 2.531 | 4.103 |
+| calibrated over cancelling gain, nominal DAC, model | 0.927 to 0.931 | 0.949 | 0.869 to 0.873 | 0.880 | 0.943 |
+| jitter_spread without the DAC (ps), model | 6.262 | 5.504 | 7.239 | 7.238 | 5.926 |
+| cancel_residual (%, at most 25), schematic | 23.31 | 13.44 | 22.63 | 24.38 | 19.03 |
+| G of the cancel bench, and the cancelling word, schematic | 219, 240 | 235, 253 | 204, 236 | 210, 243 | 223, 242 |
+| dac_inl (LSB, at most 1), schematic | 0.623 | 0.597 | 0.660 | 0.595 | 0.652 |
+| cancel_settle (µs, at most 20), RTL | 5.784 | | | | |
 
-At the LMS balance the cancel bench on ce3e6da read cancel_residual 22.68, 12.91, 20.75, 23.96 and 9.999 % at G of 220, 234, 206, 210 and 229 against cancelling words of 240, 252, 234, 242 and 243 (schematic, at the five corners in the order of the table).
-
-Every figure of the table but cancel_settle is from the CI run of ffcb605 named under Results (the model, cancel and qdac benches), with the comparator's noise at the earlier estimate of 363, 435, 336, 487 and 292 µV; cancel_settle is from the logic run on 5362d67 above. In that run the model's own DAC decks, at each channel's vctrl, read a worst INL of 0.449 to 0.627 LSB over 20 seeds. With the first DAC (CI run of 7dab0d8) jitter_spread_cancelled read 2.759 to 3.861 ps and cancel_residual 3.222 to 10.83 %. The calibrated loop's jitter figures, from a later model run, are under Loop-gain calibration.
+Every figure of the table is from the CI run of 21d3a35 named under Results (the model, cancel, qdac and logic benches), with the calibrated loop, the comparator's noise from its noise deck at each corner and the model's DAC decks at each channel's vctrl (worst INL 0.528 to 0.597 LSB over 20 seeds). cancel_residual holds with 0.6 to 2.4 points to spare at tt, ff_cold and ss_hot_rlow, because the LMS settles at 0.87 to 0.95 of the cancelling gain (Limitations). In the CI run of ffcb605, at the cancelling word, it read 8.193 to 12.90 %. With the first DAC (CI run of 7dab0d8) jitter_spread_cancelled read 2.759 to 3.861 ps and cancel_residual 3.222 to 10.83 %.
 
 About 1 ps of quantization residual stays even with an ideal DAC at the cancelling gain (0.87 to 1.43 ps over the corners, model), because the ring gains phase from the vctrl step between the pump's pulse at the reference edge and the DAC's pulse over the high phase. The residual stays below the random part at every corner, at most 0.79 of it (ff_cold at the calibrated gain).
 
-In the CI run of ffcb605 the whole transistor loop with the cancel logic frozen at the model's preset gain settled in 153.5, 169.7 and 129.4 ns at tt, ss_hot and ff_cold with no slip, and a model error of 1.308, 1.267 and 0.901 % (schematic). With the DAC at code 0 and the comparator clocked, the pump bench gave a reference spur of −88.02 to −82.89 dBc at the worst seed over the five corners, and −109.3 to −86.97 dBc at half the reference; code 0 toggles no switch of the DAC.
+In the CI run of 21d3a35 the whole transistor loop, at the trim from its own ring's counts and with the cancel logic frozen at the model's preset gain, settled in 153.3, 165.5 and 129.2 ns at tt, ss_hot and ff_cold with no slip, and a model error of 0.832, 0.972 and 0.942 % (schematic). With the DAC at code 0 and the comparator clocked, the pump bench gave a reference spur of −90.25 to −79.79 dBc at the worst over the five corners, the nominal netlist and the worst seed, and the trim's codes 4, 40 and 104; code 0 toggles no switch of the DAC.
 
 ### Power
 
-The DAC drew 69.2 µA at tt (about 48 µW) in the cycles bench at code 0 (CI run of 91bf962): its two halves' legs in series through dump, its reference chain and 30 µA in its dump amplifier. The comparator draws 13.5 to 24.5 µW with its clocks running (table above). The cycles bench at tt in the CI run of ffcb605, with the DAC at code 0 and the comparator's clocks still, gave 2.215 mW for the whole core against 2.162 mW in the CI run of de3e266, before the DAC (schematic). The DAC's and comparator's power at the other corners was not read from the core.
+The DAC draws 34.5 to 67.0 µW over the corners in the cycles bench at code 0 (CI run of 21d3a35, Power by block): its two halves' legs in series through dump, its reference chain and its dump amplifier. The comparator draws 13.5 to 24.5 µW with its clocks running (table above), and 0 to 9.4 µW of leakage with its clocks still in the cycles bench. The cycles bench at tt gave 2.280 mW for the whole core, against 2.215 mW in the CI run of ffcb605 and 2.162 mW in the CI run of de3e266, before the DAC (schematic).
 
 ## Results
 
-The table below is from the CI run of ffcb605 (`.ci/run` on a fresh clone with an empty HOME), which ended `SIGNOFF PASS` with every row met and `signoff/pending` empty. The transistor loop ran with the cancellation DAC at the gain preset from the model. That run predates the loop-gain calibration and the ring's output stage, so its model rows are those of the loop at a fixed pump unit and it has no bandwidth_calibrated rows. The calibrated loop's figures are under Loop-gain calibration. The osc bench with the output stage gave the range rows below (schematic, `signoff sim signoff/bamspreadclock.toml osc --corner CORNER --out build/runs/osc.CORNER` on 1e1f45f).
-
-| Row | Limit | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
-|---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.058 | 2.156 | 2.011 | 2.934 | 1.409 |
-| range_high | at least 4.5 GHz | 6.244 | 5.642 | 7.183 | 7.342 | 5.127 |
-| band_overlap | at least 20 % | 269.2 | 226.3 | 270.9 | 183.3 | 290.3 |
+The table below is from the CI run of 21d3a35 (`.ci/run` on a fresh clone with an empty HOME), which ended `SIGNOFF OPEN`: every row built is met at every corner it names, and the three rows of the integrator's figures (emi_average_reduction, duty_error, supply_pushing) stand on `signoff/pending`, not built yet. The transistor loop ran at the trim from its own ring's counts, with the cancellation DAC at the gain preset from the model. The model rows are those of the calibrated loop (Loop-gain calibration).
 
 <!-- results of one run: generated by doc/results.py -->
 
@@ -610,43 +601,44 @@ Generated by `doc/wire_loads.py`. Each row is judged at the corners it names; th
 
 ## Power by block
 
-Each block's mean power over the ten cycles of the cycles bench's fb late run (integer mode at 4.5 GHz, N = 18, the run that gives the power figure), read from a zero-volt supply sensor of each block in `spice/pll_core.sp`, from the CI run named under Results, on the schematic with 1x wire loads. The specification gives power at tt only (12 mW at most).
+Each block's mean power over the ten cycles of the cycles bench's fb late run (integer mode at 4.5 GHz, N = 18, the run that gives the power figure), read from a zero-volt supply sensor of each block in `spice/pll_core.sp`, from the CI run of 21d3a35 named under Results, on the schematic with 1x wire loads. The DAC sits at code 0 and the comparator's clocks stand still, and the pump runs at trim code 40. The specification gives power at tt only (12 mW at most).
 
-| Block | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
+| Block (mW) | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| detector (pfd) | 0.0142 | 0.0121 | 0.0150 | 0.0121 | 0.0151 |
-| pump (cp) | 0.1096 | 0.0795 | 0.1511 | 0.1327 | 0.0945 |
-| dump amplifier (cp_amp) | 0.0894 | 0.0671 | 0.1231 | 0.1110 | 0.0780 |
-| bias | 0.2059 | 0.1480 | 0.2858 | 0.2411 | 0.1837 |
-| ring (vco) | 1.6462 | 1.2806 | 2.1892 | 1.9088 | 1.3805 |
-| divider (div) | 0.0097 | 0.0091 | 0.0113 | 0.0091 | 0.0112 |
-| clock buffer and spine (clkbuf) | 0.0873 | 0.0856 | 0.0901 | 0.0697 | 0.1096 |
-| whole core (power_mw) | 2.162 | 1.682 | 2.865 | 2.485 | 1.873 |
-
-The table predates the cancellation DAC and its comparator, whose power is given under Quantization-noise cancellation, and the level source, the pump's trim and the dump amplifier's larger sink, with which the whole core drew 2.273 mW at tt (Overview). The level source's supply is given under Loop-gain calibration.
+| detector (pfd) | 0.0137 | 0.0119 | 0.0141 | 0.0120 | 0.0140 |
+| pump (cp) | 0.1096 | 0.0795 | 0.1510 | 0.1325 | 0.0944 |
+| dump amplifier (cp_amp) | 0.1321 | 0.0994 | 0.1819 | 0.1640 | 0.1153 |
+| bias | 0.2213 | 0.1583 | 0.3072 | 0.2591 | 0.1970 |
+| ring (vco) | 1.6546 | 1.2883 | 2.2016 | 1.9210 | 1.3877 |
+| divider (div) | 0.0098 | 0.0092 | 0.0114 | 0.0092 | 0.0114 |
+| clock buffer and spine (clkbuf) | 0.0876 | 0.0859 | 0.0895 | 0.0700 | 0.1092 |
+| cancellation DAC (qdac) | 0.0484 | 0.0345 | 0.0670 | 0.0586 | 0.0416 |
+| sense comparator (qsense), clocks still | 0.0032 | 0.0094 | 0.0000 | 0.0093 | 0.0000 |
+| level source (vcal), released | 0.0001 | 0.0024 | 0.0000 | 0.0024 | 0.0000 |
+| whole core (power_mw) | 2.280 | 1.779 | 3.024 | 2.638 | 1.971 |
 
 
 ## Logic implementation
 
 The control logic is taken through the stock OpenROAD flow of the kit's asap7 platform by `benches/flow.py` (`flow/config.mk`, constraints in `flow/sscg_ctrl.sdc`). It is synthesised to the kit's slow Liberty and repaired, clock-tree built and finally reported at the slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) Liberty corners together, with OpenRCX parasitics. clk_ref is timed at 4 ns and clk_fb at 1.5 ns, its fastest in a band search, with a derate of 0.95 early and 1.05 late. sense_sign arrives 1,350 ps after clk_ref's falling edge, and trim, cal_low and cal_high leave with 800 ps of output delay, as the other analog controls do. Every crossing between the clocks is bounded at one clk_fb period without clock latency, and the flow counts any path between the clocks that no crossing covers.
 
-| Figure | CI run of ffcb605 | fa58e21, with the calibration logic |
+| Figure | CI run of 21d3a35, with the calibration logic | CI run of ffcb605, before it |
 |---|---|---|
-| Cells | 1,058 µm² at 45 % of a square core (routed) | 1,222 µm² at 45 % |
+| Cells | 1,229 µm² at 45 % of a square core (routed) | 1,058 µm² at 45 % |
 | Routing violations, antenna, slew, capacitance, fanout, uncovered crossings | 0 | 0 |
-| Setup slack, slow corner | 0.0909 ns | 0.0867 ns |
-| Hold slack, slow corner | 0.0551 ns | 0.0553 ns |
-| Setup slack, fast corner | 0.8398 ns | 0.6643 ns |
-| Hold slack, fast corner | 0.0140 ns | 0.0130 ns |
-| sense_sign into its flop, setup slack at the slow and fast corners | | 0.6852 ns, 0.6643 ns |
-| sense_sign into its flop, hold slack at the slow and fast corners | | 3.2024 ns, 3.2584 ns |
-| Flow CPU time | 6.4 min on 2 threads (385 s) | 616 s on 2 threads, beside a second flow |
+| Setup slack, slow corner | 0.0563 ns | 0.0909 ns |
+| Hold slack, slow corner | 0.0531 ns | 0.0551 ns |
+| Setup slack, fast corner | 0.6679 ns | 0.8398 ns |
+| Hold slack, fast corner | 0.0123 ns | 0.0140 ns |
+| sense_sign into its flop, setup slack at the slow and fast corners | 0.6895 ns, 0.6679 ns | |
+| sense_sign into its flop, hold slack at the slow and fast corners | 3.1969 ns, 3.2540 ns | |
+| Flow CPU time | 455 s on 2 threads, beside the other benches | 385 s on 2 threads |
 
-The first column is from the flow bench of the CI run of ffcb605 named under Results, with the cancel logic. The CI run of 7dab0d8 gave the same figures in 613 CPU-seconds on a machine shared with a second run. Before the cancel logic, in the CI run of de3e266, the logic took 888 µm² of cells and the flow 434 CPU-seconds. The second column is from `taskset -c 4,7 signoff sim signoff/bamspreadclock.toml flow --out build/runs/flow2` on an export of fa58e21, with the calibration logic (gain_calibration, gain_trim, the TRIM fields and the flop on sense_sign), which ran beside the same bench on a0b3b4e. There the calibration logic added 15.5 % of cell area and 3.4 % of flow CPU. That run predates gain_trim's present constants of K (a8456a7), which take one more division cycle. The worst setup paths at the slow corner are the fb datapath's single adders. At the fast corner the worst setup path is now sense_sign, which reaches one flop, and the worst hold paths sit at the fast corner. The flow's power report is not used, because it rests on a default switching activity.
+The first column is from the flow bench of the CI run of 21d3a35 named under Results, with the calibration logic (gain_calibration, gain_trim, the TRIM fields and the flop on sense_sign), and the second from the CI run of ffcb605, with the cancel logic only. The calibration logic added 16 % of cell area. Before the cancel logic, in the CI run of de3e266, the logic took 888 µm² of cells and the flow 434 CPU-seconds. The worst setup paths at the slow corner are the fb datapath's single adders. At the fast corner the worst setup path is now sense_sign, which reaches one flop, and the worst hold paths sit at the fast corner. The flow's power report is not used, because it rests on a default switching activity.
 
 ![Routed control logic](plots/logic_layout.png)
 
-The routed layout is the flow's own picture of the final routing of the flow bench in the CI run of ffcb605, reduced by `benches/plot_layout.py` (`make layout` redraws it from a run of its own).
+The routed layout is the flow's own picture of the final routing of the flow bench in the CI run of 21d3a35, with the calibration logic, reduced by `benches/plot_layout.py` (`make layout` redraws it from a run of its own).
 
 ## Plots
 
@@ -656,11 +648,11 @@ The tuning curves show the ring frequency of bands 0 to 15 over the control wind
 
 ![Lock transient of the transistor loop at tt](plots/lock_tt.png)
 
-The lock transient shows the phase error, its centred 64-cycle mean and vctrl of the transistor loop at tt, started 0.5 ns off in phase in spread mode at 3.875 GHz. It was made by `benches/plot_lock.py` from the loop bench at tt in the CI run of ffcb605 (schematic, with the cancellation DAC at the gain preset from the model), which settled with no slip at 153.5 ns. The DAC cancels the modulator's charge, not its timing, so e_k still carries the quantization's ±150 ps while the 64-cycle mean and vctrl settle.
+The lock transient shows the phase error, its centred 64-cycle mean and vctrl of the transistor loop at tt, started 0.5 ns off in phase in spread mode at 3.875 GHz. It was made by `benches/plot_lock.py` from the loop bench at tt in the CI run of 21d3a35 (schematic, at trim code 30 from the ring's own counts, with the cancellation DAC at the gain preset from the model), which settled with no slip at 153.3 ns. The DAC cancels the modulator's charge, not its timing, so e_k still carries the quantization's ±150 ps while the 64-cycle mean and vctrl settle.
 
 ![Closed-loop phase noise by source at tt](plots/phase_noise_tt.png)
 
-The phase noise plot shows the closed-loop phase noise by source at integer 14, at the 3.875 GHz spread channel and at the same channel with the cancellation DAC, an estimate from the model fitted to the schematic. With the DAC, quantization is the event model's residual with the profile removed, at the worse of the nominal and the worst-INL DAC transfer. It was made by `benches/plot_phase_noise.py` from `phase_noise.csv` of `signoff sim signoff/bamspreadclock.toml model --corner tt --out build/runs/model_tt` on 204a446.
+The phase noise plot shows the closed-loop phase noise by source at integer 16, the integer channel of most jitter at tt, at the 3.875 GHz spread channel and at the same channel with the cancellation DAC, each at its own trim, an estimate from the model fitted to the schematic. With the DAC, quantization is the event model's residual with the profile removed, at the worse of the nominal and the worst-INL DAC transfer. It was made by `benches/plot_phase_noise.py` from `phase_noise.csv` of the model bench at tt in the CI run of 21d3a35.
 
 ## Limitations
 
@@ -668,12 +660,12 @@ The design is pre-layout. No analog block is drawn, so there is no DRC, LVS or e
 
 These findings are open:
 
-- The cancellation DAC is judged at vctrl = vdd/2. At the control window's edges its INL reads 0.15 to 1.80 LSB (1.80 at vdd − 0.2 V at ss_hot_rlow, where the source half keeps 88 % of its charge), which no row judges. Its words are built from each leg's charge by superposition, and a leg's charge in a partial code lies up to 0.22 fC (0.28 LSB, ss_hot_rlow) from its charge in the full code, which dac_inl does not include. At the cancelling word cancel_residual at ss_hot is 12.9 % against 3.2 % with the first design of the DAC, the largest of the corners (CI run of ffcb605).
-- At the gain where the LMS balances, cancel_residual is thin, at 23.96 % at ss_hot_rlow, 22.68 % at tt and 20.75 % at ff_cold against 25 % (`taskset -c 7 signoff sim signoff/bamspreadclock.toml cancel --corner CORNER --out build/runs/cancel2.CORNER` on ce3e6da, schematic). The balance lies 8 to 13 % below the cancelling word at those corners, so the codes of the ten cycles for s~ of ±0.5 ring period are 6 where the cancelling word gives 7 and 8, and each of those cycles keeps about a fifth of its charge.
+- The cancellation DAC is judged at vctrl = vdd/2. At the control window's edges its INL reads 0.14 to 1.80 LSB (1.80 at vdd − 0.2 V at ss_hot_rlow, where the source half keeps 88 % of its charge), which no row judges. Its words are built from each leg's charge by superposition, and a leg's charge in a partial code lies up to 0.22 fC (0.28 LSB, ss_hot_rlow) from its charge in the full code, which dac_inl does not include. At the cancelling word cancel_residual at ss_hot is 12.9 % against 3.2 % with the first design of the DAC, the largest of the corners (CI run of ffcb605).
+- At the gain where the LMS balances, cancel_residual is thin, at 24.38 % at ss_hot_rlow, 23.31 % at tt and 22.63 % at ff_cold against 25 % (cancel bench of the CI run of 21d3a35, schematic). The balance lies 8 to 13 % below the cancelling word at those corners, so the codes of the ten cycles for s~ of ±0.5 ring period are 6 where the cancelling word gives 7 and 8, and each of those cycles keeps about a fifth of its charge.
 - The sense comparator weights the DAC's charge more than the pump's. vctrl peaks by C1/C2 after a charge and relaxes through R1 (τ about 9.5 ns), and the DAC's charge, spread over the reference's high phase, has relaxed about 1 ns less at the decision than the pump's. The comparator's zero therefore lies at a DAC charge of 0.86 to 0.91 of the pump's from the filter's values alone (0.875 to 0.95 with the comparator's own weight of late charge, qsense check), and the LMS settles at 0.86 to 0.96 of the cancelling gain (model bench on 65f2a29 and 5caf1a6), 0.901 and 0.897 against about 0.968 in the logic bench at tt. jitter_spread_cancelled is taken at that calibrated gain and rises by 0.009 to 0.30 ps over the cancelling gain. Sensing the filter's total charge, for example through input capacitors from vctrl and from the filter's zero node in the ratio C2:C1, would remove the bias and is not built. In the cancel bench, where the cycles keep a few tenths of a fC, the comparator's decision went against the sign of the cycle's net charge in every held cycle at ss_hot, ff_cold and ss_hot_rlow, because the step it reads then holds the relaxation of earlier cycles' charge.
 - The comparator's noise is an estimate (kT/C and a `.noise` run of its first stage), and the calibrated gain rests on it. It has mismatch seeds at tt only.
 - No doubled-wire run was made with the DAC and the comparator in the core, and no mismatch seed of the core with them. The doubled-wire table under Results is from de3e266 and predates the DAC, the level source and the pump's trim.
-- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (14.0 ps in the CI run of ffcb605, 13.0 ps with the calibration logic on fa58e21).
+- The logic is timed on the kit's own slow and fast Liberty (0.63 V at 100 °C and 0.77 V at 0 °C), not at our corners, and its routing is checked by the router's own DRC. The kit has no sign-off DRC deck beyond the flow's, and no LVS of the routed logic was run. The logic is not placed beside the analog core, so the wires between them are the estimated loads of the schematic. Hold at the fast corner is thin (12.3 ps in the CI run of 21d3a35, with the calibration logic, against 14.0 ps in the CI run of ffcb605).
 - The whole transistor loop runs at tt, ss_hot and ff_cold, the corners of the locked loop rows, at the trim of the transistor ring's counts. At ss_hot_rlow and ff_cold_rhigh the loop is judged by the model alone, and the calibrated bandwidth rows come from the model at every corner.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise. Reference, detector and divider noise are not in the jitter, and the ring's impulse sensitivity is taken at 3.875 GHz only.
 - Phase margin is least at ss_hot_rlow, 50.45° with the calibration (seed 8, spread top of the pair 14 to 14.9), where it was 48.38° at trim code 40 (model bench on a8456a7).
@@ -682,8 +674,8 @@ These findings are open:
 - The qdac decks measure the DAC at trim code 40 only. The model takes the DAC's unit to follow the pump's measured transfer exactly, and how the DAC's own copies track the pump at other codes is not simulated.
 - The model's counts come from the rings' frequencies, not from simulated windows of 640 cycles. A seed's ring is measured at its levels at the spread channel's band only, and the nominal netlist counts on its fit, whose ring runs with hold low and settled, where the calibration counts in hold. The level source's devices carry no mismatch draw, so a seed's ΔV follows its ical alone.
 - No bench with the level source measures the static phase error or the reference spur, because the pump bench holds the detector, pump and filter without it. Released, the level source draws 0.28 nA from the filter at ss_hot (Loop-gain calibration).
-- static_phase_error, a stretch row, is met at every corner (at most 21.13 ps at ss_hot in the CI run of ffcb605, and 24.43 ps at the worst seed at ss_hot in `signoff sim signoff/bamspreadclock.toml pump --corner CORNER --out build/runs/s3pump.CORNER` on f38f39d, schematic, whose seeds drew anew once the pump's hold switch was removed). Its 20 seeds sample only about ±2σ, and an earlier draw of the same σ, before devices added ahead of them in the netlist moved the seeds, read 30.87 ps at ss_hot.
+- static_phase_error, a stretch row, is met at every corner (at most 24.44 ps at the worst seed at ss_hot in the CI run of 21d3a35, schematic, against 21.13 ps in the CI run of ffcb605, whose seeds drew anew once the pump's hold switch was removed). Its 20 seeds sample only about ±2σ, and an earlier draw of the same σ, before devices added ahead of them in the netlist moved the seeds, read 30.87 ps at ss_hot.
 - Outside the five corners, the osc bench at the sixteen process, supply, temperature and R extremes (`taskset -c 0,1 make osc-extremes JOBS=2` on 1e1f45f, schematic) holds every range row at all sixteen, and every band gives a full-swing clock at the spine at both ends of the control window, nominal and under every seed. range_low is highest at ss, 0.735 V, 125 °C with R and C low (2.956 GHz), range_high least at ff, 0.665 V, −40 °C with R and C high (4.687 GHz, 4.2 % to spare) and band_overlap least at ff, 0.665 V, 125 °C with R and C low (172.8 %). The extremes are a make target and no sign-off row reads them.
 - The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the cold-start time.
 - pd resets the detector and the divider, and their own decks need no shunt, but every deck that holds the ring and the bias block keeps a 10 GΩ shunt on every node, since Newton finds no operating point at −40 °C without it.
-- CPU of CI: see README. CPU seconds of one bench move by up to half with the machine's load, so a shared machine reads more.
+- CPU of CI: the CI run of 21d3a35 took 221.2 CPU-minutes on 8 cores, over the 190 that CI is held to, and the same code pinned to two cores 118.9 minutes, over the 105 held to (README and design notes, CI run time). CPU seconds of one bench move by up to half with the machine's load, so a shared machine reads more.

@@ -1852,7 +1852,9 @@ The loop settles as fast as at code 40 in the CI run of ffcb605 (153.5, 169.7 an
 
 #### Planted fault
 
-tests/faults/rcal_unscaled.patch writes the level source's Rcal as a fixed 30 kΩ, without rscale, so dV falls as 1/rscale and the calibrated loop gain follows rscale. It is a [[fault]] of signoff/bamspreadclock.toml with fails = "spec:bandwidth_calibrated_low". On a scratch copy of a8456a7 with the patch applied (`signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/fault.CORNER`, schematic):
+The calibration's planted fault is tests/faults/rcal_half.patch, which writes the level source's Rcal as 15 kΩ, half its value. dV is Iu·Rcal, so D reads half, the trim asks for twice the pump current (up to code 127, where that lies out of reach) and the calibrated bandwidth rises at every corner. It is a [[fault]] of signoff/bamspreadclock.toml with fails = "spec:bandwidth_calibrated_high". In the CI run of 21d3a35 it read 13.52 to 15.53 MHz over the five corners, and the model bench stopped after the nominal netlist at each (117 to 170 CPU-seconds a corner, 656 s in all).
+
+The first fault, tests/faults/rcal_unscaled.patch, wrote Rcal as a fixed 30 kΩ without rscale, so dV fell as 1/rscale and the calibrated loop gain followed rscale. On a scratch copy of a8456a7 with it applied (`signoff sim signoff/bamspreadclock.toml model --corner CORNER --out build/runs/fault.CORNER`, schematic):
 
 | | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh |
 |---|---|---|---|---|
@@ -1861,7 +1863,7 @@ tests/faults/rcal_unscaled.patch writes the level source's Rcal as a fixed 30 k�
 | row missed | bandwidth_calibrated_high | bandwidth_calibrated_low | bandwidth_calibrated_low | none |
 | CPU (s) | 380 | 511 | 142, stopped after the nominal netlist | 530 |
 
-At tt nothing changes. The low row fails at ff_cold and ss_hot_rlow, where R and C are 20 % low, and the high row at ss_hot. At ff_cold_rhigh the trim's rise (about 17 %) leaves 9.924 MHz, inside the row. The fault's reruns at five corners cost about 33 CPU-minutes here (tt taken as the normal run), against the 30 budgeted, because the bench stops early only at ss_hot_rlow.
+At tt it changes nothing, and at ff_cold_rhigh the trim's rise (about 17 %) left 9.924 MHz, inside the row, so the bench ran whole at two corners and stopped early only at ss_hot_rlow. Its reruns at five corners took about 33 CPU-minutes here, against the 30 budgeted, and the faults phase of the CI run of 57b28fd lasted 1,815 s of wall time, against 664 s with the half-value fault in the CI run of 21d3a35. A fault in R's kind is seen only at the corners where R moves, and the seeds, not the nominal netlist, carry it past the rows at ss_hot and ff_cold, so it cannot be caught by a short bench. The half-value fault is caught on the nominal netlist at every corner.
 
 #### CPU
 
@@ -2679,6 +2681,8 @@ Set before the design of the calibration, the clock at every legal extreme and t
 | planted fault of the calibration, model bench rerun at five corners | 30 CPU-minutes |
 | the whole `.ci/run` | 180 CPU-minutes on 8 cores |
 
+The CI run of 21d3a35 took 221.2 CPU-minutes on 8 cores. The pump bench's trim ends, the model, qdac and osc benches and the loop bench missed their lines, and the transistor runs of the core pay for its 84 new transistors (CI run time).
+
 ### Level source and pump trim
 
 The analog side of the calibration is a 7-bit trim of the pump's unit in the bias block, an untrimmed copy of the unit (ical) for the level source, and the level source itself (spice/vcal.sp). While hold is high it drives both filter nodes, vctrl and vzero, to vmid, vmid − ΔV or vmid + ΔV. The pump's old hold switch to vmid is gone, so the pump now only steers both currents into dump in hold, and the filter exposes vzero as a port.
@@ -2795,6 +2799,38 @@ On f7206be, the trim at code 40 and the level source released, at tt (`signoff s
 - The calibrated loop runs on transistors in the loop bench at tt, ss_hot and ff_cold (Calibrated loop, Loop bench). A pump with cascoded units and legs at the DAC's drain voltage and 480-fin output mains was drawn to hold t·N·Iu within 5 % at codes 4 and 104, but it was not run through the pump, qdac, cycles and mismatch benches at every corner, so it is not in the design, and the trim's ends stay a listed miss.
 
 ## CI run time
+
+### Runs of 57b28fd and 21d3a35 with the loop-gain calibration
+
+The CI run of 57b28fd failed after 3,510 s: the pump bench stopped at ff_cold_rhigh on its spur run at trim 104 (Level source and pump trim, Design failures), and the run took 250.2 CPU-minutes (as `.ci/run` printed them), with the faults phase at 1,815 s of wall time, most of it the model bench's reruns for rcal_unscaled at five corners (Calibrated loop, Planted fault). 21d3a35 repeats a running run whose step fails at 5 ps and plants the calibration's fault as Rcal at half its value.
+
+`.ci/run` on a fresh clone of 21d3a35 with an empty HOME, on 8 cores with nothing else running, ended `SIGNOFF OPEN`: 34 of 37 binding rows met and the three rows of the integrator's figures on `signoff/pending`, 6 of 6 faults, `make test` 1,250 passed and 2 listed misses, in 37.4 minutes of wall time and 221.2 CPU-minutes (13,163 s user and 106 s system, `/usr/bin/time`; spec 1,503 s, faults 664 s of wall time). That is over the 190 CPU-minutes that CI is held to. The README's results are from this run.
+
+CPU seconds a corner, from each bench's own ledger (tt, ss_hot, ff_cold, ss_hot_rlow, ff_cold_rhigh), against the CI run of ffcb605 and the budgets of Loop-gain calibration, CPU budget:
+
+| Bench | tt | ss_hot | ff_cold | ss_hot_rlow | ff_cold_rhigh | Budget | ffcb605 |
+|---|---|---|---|---|---|---|---|
+| osc | 111.4 | 112.9 | 141.5 | 111.4 | 147.6 | 94 to 123 | 78.6 to 111.7 |
+| divider (ring and sweep) | 48 | 47 | 50 | 52 | 54 | | 46 to 52 |
+| pump | 200 | 278 | 258 | 292 | 342 | 153 to 160 | 93 to 100 |
+| of it the trim's ends | 91 | 143 | 126 | 166 | 224 | 60 | |
+| cycles | 183 | 169 | 212 | 233 | 243 | | 114 to 135 |
+| cancel | 198 | 166 | 248 | 193 | 247 | 143 to 187 | 143 to 187 |
+| qdac | 126.7 | 100.9 | 112.5 | 101.2 | 105.3 | 76 to 83 | 76.2 to 83.3 |
+| model | 494 | 435 | 519 | 431 | 539 | 366 to 416 | 276 to 326 |
+| loop | 945 | 832 | 980 | | | 644 to 709 | 584 to 649 |
+| lpf_c1_femtofarads fault, model rerun | 112 | 79 | 115 | 97 | 106 | | 66 to 73 |
+| up_dn_swap fault, cycles rerun | 148 | 87 | 129 | 101 | 100 | | 72 to 91 |
+| qdac_leg fault, qdac rerun | 4.7 | 4.3 | 4.6 | 5.4 | 4.6 | | 4.0 to 4.4 |
+| rcal_half fault, model rerun | 170 | 125 | 126 | 117 | 118 | 1,800 in all | |
+
+The logic bench's cases took 88.5 s and the flow 455 s (617 s in its fault). Against ffcb605 the run grew by 86.6 CPU-minutes: the pump bench's trim ends (12.5), the model bench (about 15, of it the seeds' rings at their levels 86 to 108 s a corner, the noise deck at each channel's trim and the pump's codes), the loop bench (about 15), the cycles and cancel benches (about 11), the faults (about 21, of it rcal_half 11) and the rest in the osc, qdac and flow benches.
+
+- **The core's transistor count.** The core has 544 transistors where ffcb605 had 460: the bias block's trim (37 more), the level source (34), the comparator's zeroing repair (8) and the ring's output stage (6), less the pump's hold switch. On 14 ns of the cycles deck at tt (`ngspice -b` on copies of the CI run's deck with `rusage all`), the core took 8,272 Newton iterations at 2,052 time points and the core of ffcb605 8,071, and its CPU rose by 23 % (25.0 s against 20.2 s, two runs side by side). ngspice spent nine tenths of it in the devices' loads, and copies without the level source, the comparator or the DAC took CPU in proportion to the transistors left. Every transistor run of the core (loop, cycles, cancel and the up_dn_swap fault, about 90 CPU-minutes of the run) pays the 23 %.
+- **Load.** The same deck took 25.6 s alone and 30.9 to 38.3 s (36 % more on average) with eight copies at once on the 8 cores, where the record of ffcb605 above gives 10 %. The run of 21d3a35 was made with nothing else running, so the machine's own state that day is in its figure. With two runs at once the deck took 25.0 s, as alone.
+- **Over budget.** The pump bench's trim ends took 91 to 224 s a corner against 60 s, and the model bench 65 to 123 s over its budget. At ff_cold_rhigh the trim-104 spur run failed its step and its first start, and was made three times.
+
+`.ci/run` on a fresh clone of 350590a (documents only on top of 21d3a35) pinned to cores 6 and 7 with `taskset -c 6,7`, HOME empty and nothing else running, ended `SIGNOFF OPEN` with the same rows and faults, in 118.9 minutes of wall time and 230.0 CPU-minutes (13,706 s user and 95 s system; spec 5,994 s, faults 1,030 s), over the 105 minutes that a 2-core machine is held to. signoff ran two benches at a time. Each bench took more CPU than in the 8-core run (the osc bench 198 to 302 s a corner, the loop bench 1,220 s at tt), and the cycles deck at tt, alone on core 0 during the run, took 33.7 s against 25.6 s before the 8-core run, so the machine ran about a third slower than that morning.
 
 ### Runs of 91bf962 and ffcb605 with the 7 ps step and the shared-line DAC
 
