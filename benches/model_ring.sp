@@ -1,6 +1,6 @@
 * bamspreadclock model bench: ring tuning, divider delay, bias start and charge kicks
 .param vdd=0.7 rscale=1 cscale=1 wload=0.15f
-.param tstop=4n tmax=4p
+.param tstop=4n tmax=4p start_n3=0
 
 * corner.sp holds the corner header and cells.sp the block netlists. model_ring_steps.sp holds
 * the pd, hold, band and vctrl sources, the kick current into xvco.n1, the transient's stop
@@ -23,8 +23,13 @@ Xbuffer out spine vdd 0 clkbuf
 Cspine spine 0 {20f*cscale}
 Xdiv out 0 0 0 0 0 fb vdd 0 div
 
-* One node held low in the operating point starts the ring.
+* One node held low in the operating point starts the ring. With n1 held, seed 8 at tt with R
+* and C 20 % low found no operating point by any stepping, and with n3 held it did.
+.if (start_n3 == 1)
+.ic v(xvco.n3)=0
+.else
 .ic v(xvco.n1)=0
+.endif
 .tran 1p {tstop} 0 {tmax}
 
 * Newton finds no operating point of the ring and the bias block without a shunt on every node

@@ -314,12 +314,13 @@ def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netl
              f"Vctrl vctrl 0 {pwl(stepped([v for _, _, v in segments], starts))}",
              *band_sources([b for _, b, _ in segments], starts, vdd), kick,
              f".param tstop={stop:.9g} tmax={step:.3g}"]
-    attempts = [(0, 0), (1, 0)]
+    attempts = [(0, 0, 0), (1, 0, 0), (0, 0, 1)]
     if corner.name in SOURCE_STEPPING:
-        attempts.insert(0, (0, 1))
-    for index, (retry, skip) in enumerate(attempts):
+        attempts.insert(0, (0, 1, 0))
+    for index, (retry, skip, start_n3) in enumerate(attempts):
         files = {"model_ring_steps.sp": "\n".join(
-            lines + [f".csparam op_retry={retry}", f".csparam skip_gmin={skip}", ""])}
+            lines + [f".csparam op_retry={retry}", f".csparam skip_gmin={skip}",
+                     f".param start_n3={start_n3}", ""])}
         try:
             with ledger.part(part):
                 result = simulate(corner, folder, "model_ring", files,
@@ -329,9 +330,13 @@ def ring_deck(corner, folder, ledger, part, segments, stop, step, kicks=(), netl
             if index + 1 == len(attempts) or not (
                     skip or (log.is_file() and NO_OPERATING_POINT in log.read_text().lower())):
                 raise
+            following = attempts[index + 1]
             print(f"{part}: " + (f"the deck in {folder} failed without gmin stepping, so it runs "
                                  "again with it" if skip else f"no operating point in {folder}, so "
-                                 "the deck runs again with a gmin factor of 2"), file=sys.stderr)
+                                 "the deck runs again " + ("with n3 held low in place of n1"
+                                                           if following[2] else
+                                                           "with a gmin factor of 2")),
+                  file=sys.stderr)
             continue
         log = result.log.lower()
         # A transient operating point would start the ring from another state.

@@ -549,9 +549,11 @@ run that covers each, or says plainly that nothing covers it yet.
      - ``benches/sense_noise.py`` runs ``benches/qsense_noise.sp``, the whole comparator on the filter
        in hold, at the corner of the bench that calls it, and the model and cancel benches take the
        noise from it.
-     - model bench at tt on 3d41d4e (σ 365.1 µV from the deck); the model bench's command by hand at
-       tt with R and C 20 % low on 3d41d4e ran to its last figure (σ 393.5 µV, jitter_spread_cancelled
-       3.068 ps, model); ``tests/test_sense_noise.py``
+     - model bench at tt on 3d41d4e (σ 365.1 µV from the deck); the calibrated model bench's command
+       by hand at tt with R and C 20 % low ran to its last figure once a seed's ring deck there got
+       a last start with n3 held low (σ 393.5 µV, calibrated bandwidth 6.752 to 9.273 MHz,
+       jitter_spread_cancelled 3.033 ps, model; design notes, Noise and load);
+       ``tests/test_sense_noise.py``, ``tests/test_model_decks.py``
    * - 62
      - At a fixed fraction of exactly one half the sign-sign calibration gets no decisions in one
        parity, and the model's calibration stopped with 'settles at a limit'.

@@ -376,14 +376,17 @@ def test_ring_deck_runs_again_with_a_smaller_gmin_factor_only_without_an_operati
     corner = fake_corner(tmp_path / "corner")
     segments = [(0.0, 8, 0.35), (2e-9, 9, 0.4)]
     failed = "Note: Starting source stepping\nError: The operating point could not be simulated successfully.\n"
-    for outcomes, expected in ((["ok"], [0]), ([failed, "ok"], [0, 1]), (["Error: Timestep too small"], None),
-                               ([failed, failed], None)):
+    for outcomes, expected in ((["ok"], [(0, 0)]), ([failed, "ok"], [(0, 0), (1, 0)]),
+                               (["Error: Timestep too small"], None),
+                               ([failed, failed, "ok"], [(0, 0), (1, 0), (0, 1)]),
+                               ([failed, failed, failed], None)):
         calls = []
 
         def run(deck, folder, name, outcomes=outcomes, calls=calls):
-            retry = int(re.search(r"^\.csparam op_retry=(\d)$",
-                                  (Path(folder) / "model_ring_steps.sp").read_text(), re.M).group(1))
-            calls.append(retry)
+            steps = (Path(folder) / "model_ring_steps.sp").read_text()
+            retry = int(re.search(r"^\.csparam op_retry=(\d)$", steps, re.M).group(1))
+            start = int(re.search(r"^\.param start_n3=(\d)$", steps, re.M).group(1))
+            calls.append((retry, start))
             log = outcomes[len(calls) - 1]
             (Path(folder) / "model_ring.log").write_text(log)
             if log != "ok":
@@ -401,6 +404,8 @@ def test_ring_deck_runs_again_with_a_smaller_gmin_factor_only_without_an_operati
             assert calls == expected
     deck = (BENCHES / "model_ring.sp").read_text()
     assert "if op_retry = 1\n  option gminfactor=2\nend\n" in deck
+    assert (".if (start_n3 == 1)\n.ic v(xvco.n3)=0\n.else\n.ic v(xvco.n1)=0\n.endif\n" in deck
+            and "start_n3=0" in deck.splitlines()[2])
 
 
 # GMIN STEPPING
@@ -467,7 +472,8 @@ def test_a_ring_deck_without_gmin_stepping_falls_back_to_it(tmp_path, monkeypatc
                                (["Error: Timestep too small", "ok"], [(0, 1), (0, 0)]),
                                ([transient, "ok"], [(0, 1), (0, 0)]),
                                ([NO_OP_LOG, NO_OP_LOG, "ok"], [(0, 1), (0, 0), (1, 0)]),
-                               ([NO_OP_LOG, NO_OP_LOG, NO_OP_LOG], None),
+                               ([NO_OP_LOG] * 3 + ["ok"], [(0, 1), (0, 0), (1, 0), (0, 0)]),
+                               ([NO_OP_LOG] * 4, None),
                                ([NO_OP_LOG, "Error: Timestep too small"], None)):
         monkeypatch.setattr(pll_model, "SOURCE_STEPPING", {"tt"})
         calls = scripted_ring_runs(monkeypatch, outcomes)

@@ -2461,6 +2461,21 @@ vctrl sees Cin (50 fF × cscale) while the comparator zeroes and 1.3 to 1.8 fF i
 | spread_pct | 0.5002 |
 | lock_time_us, mode_switch_slips | 10.37, 0 |
 
+The same by hand on the calibrated bench (the code of 21d3a35 with the fallback below), the header and cells of the tt run of the CI run of 21d3a35 with both scales at 0.8, `taskset -c 1 python3 benches/pll_model.py model` with the SIGNOFF_ variables set as signoff sets them (build/hand_corner/tt_rc0.8). It first stopped in the seeds' rings at their levels: seed 8 found no operating point by source stepping, by gmin stepping or with a gmin factor of 2, with n1 held low by the deck's .ic. With n3 held low in place of n1 the same deck converged and the ring started at once, and with no .ic or a .nodeset of n1 it converged too but started the ring 1.1 ns late. benches/model_ring.sp now holds n3 low where the stimulus sets start_n3, and ring_deck takes that as its last attempt, after the gmin factor of 2, so no deck of the five corners changes. The bench then ran to its last figure and exited 0 (model figures, 453 s of CPU):
+
+| Figure | tt, R and C 20 % low, calibrated |
+|---|---|
+| comparator σ (µV rms): first stage, kT/C | 393.5: 227.9, 320.8 |
+| bandwidth before the trim, nominal and 20 seeds (MHz) | 7.722 to 12.812 |
+| bandwidth_min_mhz, bandwidth_max_mhz | 6.752, 9.273 |
+| phase_margin_deg | 51.41 |
+| codes, D | 11 to 41, 100 to 120, none clamped |
+| jitter_integer_ps, estimate | 2.647 |
+| jitter_spread_ps | 7.316 |
+| jitter_spread_cancelled_ps | 3.033 |
+| spread_pct | 0.5002 |
+| lock_time_us, mode_switch_slips | 15.31, 0 |
+
 ### Findings for the calibration
 
 - **Charge late in the window.** The decision weights charge that arrives just before compare rises 81 % (ss_hot_rlow) to 99.8 % (ff_cold_rhigh) of charge at the pump's time. The RC delay is shortest at ss_hot_rlow, where the stages are slow. A delay that tracks the devices would even this out.
