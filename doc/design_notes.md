@@ -2847,6 +2847,8 @@ The logic bench's cases took 88.5 s and the flow 455 s (617 s in its fault). Aga
 
 `.ci/run` on a fresh clone of 350590a (documents only on top of 21d3a35) pinned to cores 6 and 7 with `taskset -c 6,7`, HOME empty and nothing else running, ended `SIGNOFF OPEN` with the same rows and faults, in 118.9 minutes of wall time and 230.0 CPU-minutes (13,706 s user and 95 s system; spec 5,994 s, faults 1,030 s), over the 105 minutes that a 2-core machine is held to. signoff ran two benches at a time. Each bench took more CPU than in the 8-core run (the osc bench 198 to 302 s a corner, the loop bench 1,220 s at tt), and the cycles deck at tt, alone on core 0 during the run, took 33.7 s against 25.6 s before the 8-core run, so the machine ran about a third slower than that morning.
 
+`.ci/run` on a fresh clone of 8312e1a (a last start with n3 held low for a ring deck without an operating point, taken at no corner of the five) with an empty HOME, on 8 cores with nothing else running, ended `SIGNOFF OPEN` with spec/values.csv equal to that of 21d3a35 line for line and 6 of 6 faults, `make test` 1,250 passed and 2 listed misses, in 41.8 minutes of wall time and 247.8 CPU-minutes (14,750 s user and 118 s system; spec 1,735 s, faults 661 s). The same code and figures took 12 % more CPU than in the run of 21d3a35, and the test suite 111 s against 74 s, so the machine's speed moved by that much within the day.
+
 ### Runs of 91bf962 and ffcb605 with the 7 ps step and the shared-line DAC
 
 Two changes went in after the run of 7dab0d8. The core's runs (loop, cycles and cancel benches) step at 7 ps in place of 5 ps, and the DAC fires each half's legs from one line with a static code switch in each leg and its idle legs into a dump that its own amplifier holds at vctrl (133 transistors in place of 162, Cancellation DAC above). On 12 ns of the cycles deck at tt (the deck of the CI run of 7dab0d8, scratch copies run four at a time on an otherwise idle machine), 7 ps took 29 % less CPU than 5 ps, at 3.9 Newton iterations a time point against 3.6, and ran the ring 0.04 % slower; 6, 8 and 10 ps took 17, 30 and 40 % less. At 10 ps cancel_residual read 14.71 % at tt against 10.47 % at 7 ps and 10.34 % at 5 ps, so 10 ps was not taken. Looser tolerances did not help: reltol 3e-3 and 5e-3, vntol 1e-5 and 1e-4, abstol 1e-9 and gear each left the Newton iterations within 2 %, and the CPU moved by 2 to 10 %, no more than two runs of one deck moved under different loads; KLU took 5 % off the core slice and nothing off an osc deck, and was not taken. Running eight copies of one deck at once on the 8 cores took 10 % more CPU each than one alone, and twelve at once 14 %.
