@@ -2400,8 +2400,8 @@ Sample arrives later at both corners and edges. The check takes 30 ps of either 
 `make qsense` runs `python3 benches/qsense.py --corner CORNER` at the five corners, with `--seeds` at tt. Each run puts the comparator on the real filter (spice/lpf.sp) with hand corner headers built as benches/osc_extremes.py builds them, so it is not a signoff bench and no row reads it. sample and compare follow the interface's waveform, compare starting low so that the operating point has the latch in reset. A current pulse into vctrl 2 ns after each hold, where the pump's pulse lies, gives the step; its charge is solved from the filter's response so that the step across each window is the target, and a second pulse 1.5 ns after compare rises brings vctrl level with the zero node, so that vctrl stands still from there to the next window's pulse. The step that is judged is the simulated vctrl at compare rising less vctrl at sample falling. `--qsense FILE` runs the same check on another netlist of the comparator.
 
 - **Decisions.** Steps of ±20, 50, 100, 200 and 500 µV and ±2 mV at vctrl = vdd/2, and ±50 µV and ±2 mV at 0.2 V and at vdd − 0.2 V. resolution_uv is the smallest step size decided right from there up.
-- **Skewed clocks.** Two runs with every edge of sample 30 ps ahead of compare's and 30 ps behind it, each a lead-in window and then steps of resolution_uv of both signs in both orders. decisions_wrong_skew counts the wrong ones.
-- **Offset.** The offset is the middle of the largest step decided as a fall and the smallest decided as a rise. Probes around the first estimate follow a lead step of +500 µV and of −500 µV, then a fine run probes each side again at ±2 µV; offset_after_rise_uv and offset_after_fall_uv are the two sides, offset_asymmetry_uv their difference and offset_bracket_uv the larger half width.
+- **Skewed clocks.** Two runs with every edge of sample 30 ps ahead of compare's and 30 ps behind it, each an opening window that is not judged and then steps of resolution_uv of both signs in both orders. decisions_wrong_skew counts the wrong ones.
+- **Offset.** The offset is the middle of the largest step decided as a fall and the smallest decided as a rise. Probes around the first estimate follow a preceding step of +500 µV and of −500 µV, then a fine run probes each side again at ±2 µV; offset_after_rise_uv and offset_after_fall_uv are the two sides, offset_asymmetry_uv their difference and offset_bracket_uv the larger half width.
 - **Kick.** kick_window_uv and kick_cycle_uv are vctrl's largest move across a hold window and across a whole 8 ns sense cycle in two windows with no step, so they hold only what the comparator does to vctrl.
 - **Late step.** late_weight_pct is the latch input's slope for a step whose pulse ends as compare rises against one at the pump's time, both ±15 µV around the offset.
 - **Mismatch.** At tt, 20 seeds (1 to 20) of delvtrand with sigma 20 mV/sqrt(nfin) on all 78 devices, each seed with steps of ±24 and ±8 µV, so each seed's offset is known to ±8 µV.
@@ -2425,7 +2425,7 @@ Schematic, 1x wire loads, `make qsense` on 3d41d4e (run from an export of the co
 
 The netlist of a0b3b4e found no operating point at ff_cold_rhigh on this deck (every node NaN after each method of ngspice), so that corner has no figure in brackets; on the deck before the shunt below it read +14.5 µV of offset and 23.5 µW (c9b443d). The offsets moved by 0.3 to 0.4 µV, inside the brackets, and by 3.4 µV at ff_cold, just beyond its bracket of ±3.1 µV, and every step of ±20 µV is decided right. The sample delay and the wider gates cost 0.56 to 0.86 µW. At ff_cold_rhigh the middle run and both window edges stopped once with too small a step near a decision and were repeated at the 5 ps step.
 
-With the clocks 30 ps apart the old netlist decided 2 or 4 of the 8 steps wrong at each corner that ran. With sample ahead, stage 1's switch closed before the latch fired and turned −20 µV into rises (tt, ff_cold). With compare ahead, the latch reset while the first switch was still closed, and −20 µV read as rises at all four corners (the same kick reached vctrl through Cin, so those windows' steps read 2 to 3 µV short). Scratch runs of the repaired netlist (the same windows without the lead-in) decided every step right with the clocks 150 and 300 ps apart either way at ss_hot and ff_cold. With sample 300 ps ahead the latch input of the negative steps at ff_cold had turned to +65 mV against −250 mV at 150 ps, so the margin ends not far beyond.
+With the clocks 30 ps apart the old netlist decided 2 or 4 of the 8 steps wrong at each corner that ran. With sample ahead, stage 1's switch closed before the latch fired and turned −20 µV into rises (tt, ff_cold). With compare ahead, the latch reset while the first switch was still closed, and −20 µV read as rises at all four corners (the same kick reached vctrl through Cin, so those windows' steps read 2 to 3 µV short). Scratch runs of the repaired netlist (the same windows without the opening window) decided every step right with the clocks 150 and 300 ps apart either way at ss_hot and ff_cold. With sample 300 ps ahead the latch input of the negative steps at ff_cold had turned to +65 mV against −250 mV at 150 ps, so the margin ends not far beyond.
 
 At tt the 20 mismatch seeds put every offset within ±24 µV: 11 seeds within ±8 µV, 6 between +8 and +24 µV and 3 between −24 and −8 µV (mean +2.6 µV and sigma 10.6 µV of the bracket middles, coarse because of the ±8 µV brackets). The seeds took 88 s of CPU.
 
@@ -2488,12 +2488,12 @@ The same by hand on the calibrated bench (the code of 21d3a35 with the fallback 
 - **Switch charge.** With 2 fF couplings the offset was +23 µV at tt and +36 µV at ff_cold, mostly from the second switch's charge on x2. 6 fF brought it to −12 µV at tt.
 - **Slow stages.** rvt stages 2 and 3 (gain near 40) weighted a step at the end of the window 70 % of one at the pump's time. lvt stages give 81 to 99.8 %, at about 4 µW more at tt.
 - **No operating point at −40 °C.** With vntol at 1 nV, and with the latch's tail floating in reset, Newton found no operating point at ff_cold. The deck keeps the default vntol and reltol at 1e-5, the tail is precharged in reset, and the latch starts in reset (compare low at the operating point), with zeroing allowed whenever compare is low.
-- **The check's own.** Without the share pulse, vctrl's relaxation through R1 after a ±500 µV lead step read as up to 30 µV of asymmetry at tt. The share pulse sits 1.5 ns after compare rises, right after the latest decision, so that the zeroing has 2 ns to settle on its move before the next hold. The latch input at the clock edge disagreed in sign with the decision by up to 60 mV near the offset, and an interpolation on it put the offset 9 µV from the decisions' bracket at tt, so the offset is the bracket's middle.
+- **The check's own.** Without the share pulse, vctrl's relaxation through R1 after a ±500 µV preceding step read as up to 30 µV of asymmetry at tt. The share pulse sits 1.5 ns after compare rises, right after the latest decision, so that the zeroing has 2 ns to settle on its move before the next hold. The latch input at the clock edge disagreed in sign with the decision by up to 60 mV near the offset, and an interpolation on it put the offset 9 µV from the decisions' bracket at tt, so the offset is the bracket's middle.
 - **Sample ahead of compare.** Zeroing started when sample was high with no decision pending, and compare low was read as no decision pending, so a sample 30 ps ahead closed the first switch before the latch fired and the decision inverted (tt, ff_cold). A gate on compare_late cannot tell this case from the zeroed start that every deck's operating point takes (sample high, compare low), because all inputs stand at the same levels in both. A delayed copy of sample can, so zeroing now also waits for sample_late.
 - **Compare ahead of sample.** The latch reset on compare's fall, and with compare 30 ps ahead the reset reached x1 through the three stages while the first switch was still closing: x1 moved by 0.37 mV at tt instead of 0.01 mV and −20 µV steps read as rises at all four corners that ran. The reset now waits for both clocks to fall.
 - **Slow zeroing gate.** With one-fin devices the three-high stack started the zeroing 56 ps later and the third switch closed 100 ps later at ss_hot than before, and the offset after a rise moved 9 µV from that after a fall there (5 µV with two fins in the stack alone). Two fins in the stack and in the reset's series pair put the timing back (at ss_hot the zeroing about 16 ps and the reset 4 ps later than in a0b3b4e) and the asymmetry at ss_hot back to −0.04 µV.
 - **No operating point under mismatch.** With the repaired netlist, seeds 13 and 16 at tt ended every method of ngspice's operating point with every node NaN. 1 TΩ on every node got past seed 13 only, and 100 GΩ past both, so the deck carries rshunt=1e11, which moves x1 by about 0.3 µV in a hold. The netlist of a0b3b4e has no operating point at ff_cold_rhigh with it.
-- **First window in the skewed runs.** In the first cut of the check at ff_cold the first window after the operating point read a step of +19.8 µV as a fall in both skewed runs, so those runs now open with a lead-in window that is not judged, as the middle run does.
+- **First window in the skewed runs.** In the first cut of the check at ff_cold the first window after the operating point read a step of +19.8 µV as a fall in both skewed runs, so those runs now open with a window that is not judged, as the middle run does.
 
 ### Not done
 
