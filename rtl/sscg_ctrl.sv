@@ -33,8 +33,8 @@ module sscg_ctrl (
 
   // RESETS
   // CROSSING: reset is asserted asynchronously in both domains and released through two
-  // flops of each clock. The fb domain is also held in reset while pd is high, because the
-  // ring and so clk_fb are stopped then.
+  // flops of each clock. The fb domain is also held in reset while pd is high, because pd
+  // holds the divider in reset with its output low, so clk_fb is still then.
   logic ref_reset;
   logic fb_reset;
   logic fb_reset_source;

@@ -47,7 +47,7 @@ The ports are those of `.subckt pll_core` in `spice/pll_core.sp`. Every control 
 | Pin | Direction | Width | Domain or level | Function |
 |---|---|---|---|---|
 | ref | in | 1 | 250 MHz clock, CMOS | reference into the detector |
-| pd | in | 1 | static, CMOS | high powers down the bias block, which stops the ring and turns off vmid |
+| pd | in | 1 | static, CMOS | high powers down the bias block and turns off vmid. It does not stop the ring, whose tuning sink follows vctrl, and vctrl is not held low while pd is high |
 | hold | in | 1 | static, CMOS | high steers both pump currents to dump, lets the level source drive vctrl and the filter's zero node (vzero), keeps the DAC from firing and shorts the ring's bias filter. Low releases both filter nodes |
 | band3 to band0 | in | 4 | static, CMOS | ring band, 0 fastest and 15 slowest, each bit switching a binary-weighted MOS capacitor onto every stage |
 | icp3 to icp0 | in | 4 | static, CMOS | pump current (icp + 4) · t · Iu, with Iu = 2.50 µA at tt and t set by the trim |
@@ -90,7 +90,7 @@ The ports are those of `module sscg_ctrl` in `rtl/sscg_ctrl.sv`.
 | trim | out | 7 | clk_ref | pump unit trim code (trim6 to trim0), moves only while hold is high |
 | nsel | out | 3 | clk_fb | divide ratio, N - 14 |
 | hold | out | 1 | clk_ref | hold of the pump, level source and ring |
-| pd | out | 1 | clk_ref | power-down of the bias and ring |
+| pd | out | 1 | clk_ref | power-down of the bias block |
 | mod | out | 1 | clk_fb | modulator bit |
 | cal_low | out | 1 | clk_ref | level source at vmid − ΔV, only while hold is high |
 | cal_high | out | 1 | clk_ref | level source at vmid + ΔV, only while hold is high |
@@ -124,7 +124,7 @@ The register block sits on clk_ref. It leaves reset on the second clk_ref edge a
 
 | Address | Name | Bits | Field | Reset | Access | Description |
 |---|---|---|---|---|---|---|
-| 0 | CTRL | 0 | enable | 0 | RW | 1 starts the sequence, 0 powers the loop down from any state |
+| 0 | CTRL | 0 | enable | 0 | RW | 1 starts the sequence, 0 returns the sequencer to off (pd and hold high) from any state |
 | 0 | CTRL | 1 | spread | 0 | RW | triangular down-spread of a fractional channel, not used in integer mode |
 | 0 | CTRL | 2 | mode | 0 | RW | 1 fractional (N + k/2^20), 0 integer (N) |
 | 0 | CTRL | 3 | pair | 0 | RW | the channel switches between integer N and fractional N + k with the loop closed |
@@ -237,7 +237,7 @@ The times below are the RTL's counts at 250 MHz (4 ns a clk_ref cycle).
 | enable to lock, hold, search, calibration, alignment and lock detection | 3,600 to 3,856 | 14.4 to 15.42 µs |
 
 1. **Reset.** reset is asynchronous and active high. It puts the sequencer in off with pd and hold high, and the fb domain stays in reset while pd is high.
-2. **Enable.** With CTRL.enable set, the sequencer takes the channel and enters hold. pd falls and the bias and ring start, while hold keeps the pump on dump, the level source holds vctrl and vzero at vmid and the ring's bias filter is shorted. The fb domain leaves reset on the second clk_fb edge. icp is set to N - 4 and nsel to N - 14, and the trim keeps its last code (40 after reset).
+2. **Enable.** With CTRL.enable set, the sequencer takes the channel and enters hold. pd falls and the bias block starts, while hold keeps the pump on dump, the level source holds vctrl and vzero at vmid and the ring's bias filter is shorted. The fb domain leaves reset on the second clk_fb edge. icp is set to N - 4 and nsel to N - 14, and the trim keeps its last code (40 after reset).
 3. **Hold.** Hold lasts 128 clk_ref cycles in which the search's fb counter has moved within the last four cycles, so a search never starts on a ring that is still stopped. After 2,000 cycles in hold the search starts anyway, and it then finds no fb edge.
 4. **Band search.** The divider divides by the middle of the range that the channel holds without a new search, so the fb count of a band on target is 128 in every channel. The search fraction is 0 for an integer channel (modulator off), FRAC/2 for a pair, FRAC for a fixed fraction, and FRAC less half the spread depth in spread mode. Each of five windows waits 16 cycles for the ring and counter to follow the band, then counts fb edges over 128 cycles. One count is 0.78 % of frequency. The search starts at band 8, and windows 1 to 4 test bits 3 to 0 by successive approximation, keeping a bit while the count is 128 or more (the ring still too fast). The fifth window counts the end code's slower neighbour, or band 0 itself where no bit was kept, and the count nearer 128 wins.
 5. **Calibration.** With hold still high and the divider still at the search ratio, cal_low puts vctrl and vzero at vmid − ΔV. fb edges are counted over CAL_WINDOW (640 cycles) once the level has had CAL_SETTLE (128 cycles), then cal_high does the same at vmid + ΔV. Both then return to vmid for 128 cycles. The trim code is computed from the two counts in 20 cycles of that wait and applied at once, so the pump's unit current has the rest of the wait to settle. Loop-gain calibration gives the arithmetic.

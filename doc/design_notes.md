@@ -301,6 +301,7 @@ The floor is met on every band at every corner with at least 1.78 % to spare, le
 - **Tap without a buffer.** With tap driving the 8/6-fin output inverter directly, the spine read up to 57.3 % at 4.3 GHz at ss_hot (scratch), so a small inverter sits between them.
 - **Two-fin buffer.** A 2-fin inverter after tap gave out a 10 ps edge, and five runs of the osc bench at ff_cold_rhigh stopped on an 11 ps step with the timestep too small, at nodes of the bias block, vbot and the tuning mirror, and the bench ran them again at half the step. With one fin, out's edge is about 12 ps and the same five decks ran through at 11 ps (scratch). The stage still restarts more seeds from another guess at −40 °C than the former tap did, 5 against 0 of 40 runs of band 15 at 0.2 V at ff_cold and ff_cold_rhigh in a scratch count, at 2 to 4 s of CPU each. Bleed resistors of 1 MΩ on the mirror nodes and a 5/4-fin output inverter each left four restarts or halvings in the same count, and standing currents of about 1 µA through the mirrors failed a seed at ff_cold from every guess, so none was kept.
 - **Spine read at an 11 ps step.** Reading the drift check on the spine failed seed 15 of band 15 at 0.2 V at tt with 0.28 % of drift in a settled ring, and reading it on out failed the table run of bands 14 to 12 at ff_cold with 0.34 %, because both have edges of 10 to 20 ps. The bench times each window on n3 (Osc bench at the spine).
+- **pd did not stop the ring.** The pin tables said that pd stops the ring and that CTRL.enable = 0 powers the loop down. pd pulls vbias low, which turns off the ring's fixed sink, but the tuning path (Nvi on vctrl, Rtune and the tuning mirrors from vdd) has no gate, and nothing holds vctrl low while pd is high, so the ring keeps running on vctrl and clk_out keeps toggling. The divider is held in reset with its output low, so clk_fb is still and the logic's fb domain stays in reset as it should. A scratch run of the ring with its bias block, buffer and divider on the TT cards at 0.7 V and 27 °C, pd and hold high and vctrl held at vdd/2, showed the ring and the buffer running with vbias and vmid near 0 V and the divider's output low. No deck of the project raises pd with the ring's tuning path biased. pd is checked on the detector's and the divider's resets and on the bias block's current, and every deck that holds the ring keeps pd low. The specification sets no power-down figure, so no circuit was changed, and the pin tables and CTRL.enable now say what pd does.
 
 ## Divider
 
@@ -1905,7 +1906,7 @@ The control logic (`rtl/sscg_ctrl.sv` and the modules under it) starts the loop,
 | trim[6:0] | out | clk_ref | pump unit trim c, a unit of (40 + c)/80 of the 80-fin reference; moves only while hold is high |
 | nsel[2:0] | out | clk_fb | divider ratio, N - 14 |
 | hold | out | clk_ref | pump steered to dump, vctrl and the R1 to C1 node driven by the level source, ring bias filter shorted |
-| pd | out | clk_ref | bias and ring powered down |
+| pd | out | clk_ref | bias block powered down |
 | mod | out | clk_fb | modulator bit, one more input period in the division after next |
 | cal_low | out | clk_ref | level source at vmid - ΔV, only while hold is high |
 | cal_high | out | clk_ref | level source at vmid + ΔV, only while hold is high |
