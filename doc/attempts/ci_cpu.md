@@ -10,6 +10,7 @@ CI is held to 190 CPU-minutes on 8 cores and 105 minutes of wall time pinned to 
 | 21d3a35 | a running pump run that fails its step made again at 5 ps; rcal_half as the fault | 221.2 | 37.4 min | `SIGNOFF OPEN`, 3 rows not built yet |
 | 350590a, pinned to two cores | documents only on top of 21d3a35 | 230.0 | 118.9 min | `SIGNOFF OPEN`, 3 rows not built yet |
 | 8312e1a | a last start for a ring deck without an operating point, taken at no corner of the five | 247.8 | 41.8 min | `SIGNOFF OPEN`, the figures of 21d3a35 line for line |
+| 3ace6bb | documents and one RTL comment on pd | 203.1 (from bash's `time`) | 34.7 min | `SIGNOFF OPEN`, 3 rows not built yet, 6 of 6 faults |
 
 The first run was the CI of the landing and the others were ours on this machine. The last one repeated the figures of 21d3a35 exactly with 12 % more CPU, so the machine's own speed moves the figure by that much. The second took 28.9 CPU-minutes less, nearly all of it in the faults phase, where the half-value fault stops the model bench after the nominal netlist at every corner (656 CPU-seconds in all, against about 33 CPU-minutes for the unscaled fault).
 
