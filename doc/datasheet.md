@@ -678,4 +678,4 @@ These findings are open:
 - Outside the five corners, the osc bench at the sixteen process, supply, temperature and R extremes (`taskset -c 0,1 make osc-extremes JOBS=2` on 1e1f45f, schematic) holds every range row at all sixteen, and every band gives a full-swing clock at the spine at both ends of the control window, nominal and under every seed. range_low is highest at ss, 0.735 V, 125 °C with R and C low (2.956 GHz), range_high least at ff, 0.665 V, −40 °C with R and C high (4.687 GHz, 4.2 % to spare) and band_overlap least at ff, 0.665 V, 125 °C with R and C low (172.8 %). The extremes are a make target and no sign-off row reads them.
 - The cold-start model starts the ring with the bias already up, so the bias block's power-up is not in the cold-start time.
 - pd resets the detector and the divider, and their own decks need no shunt, but every deck that holds the ring and the bias block keeps a 10 GΩ shunt on every node, since Newton finds no operating point at −40 °C without it.
-- CPU of CI: the CI run of 21d3a35 took 221.2 CPU-minutes on 8 cores, over the 190 that CI is held to, and the same code pinned to two cores 118.9 minutes, over the 105 held to. The CI run of 8312e1a gave the same figures in 247.8 CPU-minutes on 8 cores, and that of 3ace6bb took 203.1 (README and design notes, CI run time). CPU seconds of one bench move by up to half with the machine's load, so a shared machine reads more.
+- CPU of CI: the CI run of 21d3a35 took 221.2 CPU-minutes on 8 cores, over the 190 that CI is held to, and the same code pinned to two cores 118.9 minutes, over the 105 held to. The CI run of 8312e1a gave the same figures in 247.8 CPU-minutes on 8 cores, and that of 3ace6bb took 203.1. Pinned to two cores, aacaa83 (documents only on top of it) took 101.6 minutes, within 105 (README and design notes, CI run time). CPU seconds of one bench move by up to half with the machine's load, so a shared machine reads more.

@@ -11,6 +11,7 @@ CI is held to 190 CPU-minutes on 8 cores and 105 minutes of wall time pinned to 
 | 350590a, pinned to two cores | documents only on top of 21d3a35 | 230.0 | 118.9 min | `SIGNOFF OPEN`, 3 rows not built yet |
 | 8312e1a | a last start for a ring deck without an operating point, taken at no corner of the five | 247.8 | 41.8 min | `SIGNOFF OPEN`, the figures of 21d3a35 line for line |
 | 3ace6bb | documents and one RTL comment on pd | 203.1 (from bash's `time`) | 34.7 min | `SIGNOFF OPEN`, 3 rows not built yet, 6 of 6 faults |
+| aacaa83, pinned to two cores | documents only on top of 3ace6bb | 196.3 (from bash's `time`) | 101.6 min | `SIGNOFF OPEN`, the figures of 3ace6bb line for line, 6 of 6 faults |
 
 The first run was the CI of the landing and the others were ours on this machine. The last one repeated the figures of 21d3a35 exactly with 12 % more CPU, so the machine's own speed moves the figure by that much. The second took 28.9 CPU-minutes less, nearly all of it in the faults phase, where the half-value fault stops the model bench after the nominal netlist at every corner (656 CPU-seconds in all, against about 33 CPU-minutes for the unscaled fault).
 
@@ -31,4 +32,4 @@ These would take the run under 190 CPU-minutes on 8 cores, and none is built:
 - The trim's ends in the pump bench at the worst seed alone, or the low end left out. In the run of 21d3a35 code 4 read 0.6 to 8.5 dB below code 40 at every corner, on the nominal netlist and at the worst seed alike, and code 104 at the worst seed set reference_spur at all five. Either would leave a configuration out of the bench that the trim's reach asks for, so it was not taken.
 - Fewer mismatch seeds in the model bench's DAC transfer, whose 20 seeds take 84 s a corner.
 
-Pinned to two cores the run took 118.9 minutes, over the 105 held to and near the 120 that any machine must end within. The machine ran slower during it than during the 8-core run (design notes, CI run time), but even at the 8-core run's own CPU two cores would take about 111 minutes, so the 2-core limit is missed as well.
+Pinned to two cores the run of 350590a took 118.9 minutes, over the 105 held to and near the 120 that any machine must end within. The pinned run of aacaa83 took 101.6 minutes, within 105, on a day when the 8-core run also read less (203.1 CPU-minutes), so the margin rests on the machine's speed. The machine ran slower during it than during the 8-core run (design notes, CI run time), but even at the 8-core run's own CPU two cores would take about 111 minutes, so the 2-core limit is missed as well.
